@@ -1,0 +1,36 @@
+* Eclap: 5.0 to 7.0 GHz dividerless ring PLL, the whole loop.
+*
+* The leaf blocks joined as docs/design.md draws them. This file instantiates the
+* blocks and includes none of their files: the benches get them through the
+* sign-off netlist ($SIGNOFF_NETLIST), and each defines .param cwire.
+*
+* Main loop: refbuf -> wingen (window, refd, pul/pulb, rst_pac) -> apd (ring against
+* refd inside the window) -> pac (pulse width to held VP/VN) -> pump (equal pulses
+* of T_d, amplitudes VP/VN) -> lpf -> ring -> outbuf.
+* Aid loop: ring -> div (N = 20..28) -> pfd (against refd) -> dzc (dead zone) ->
+* pump2 into the same filter node; aen low powers it down.
+*
+* Joins that the ports do not show: wingen vc and dzc vdz take vbn, so the window
+* and the dead zone track the bias; ibias en is tied to vdd; prechg drives icp, the
+* node of C1 and C2, so that a preset reaches every capacitor of the filter.
+*
+* Ports: ref_in and the codes in; clk_out out; ref_buf, div, upd and dnd out to the
+* logic (its clock, the divider it counts, and the aid activity).
+
+.subckt eclap ref_in clk_out ref_buf div upd dnd
++ b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen m0 m1 m2 m3 m4 ren den aen vdd vss
+xibias  vdd vbn vbp vdd vss ibias
+xrefbuf ref_in ref_buf vdd vss refbuf
+xwingen ref_buf vbn win refd pul pulb rst_pac vdd vss wingen
+xapd    refd ring win up dn vdd vss apd
+xpac    up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss pac
+xpump   vp vn pul pulb icp vbn vdd vss pump
+xlpf    icp vctl vss lpf
+xprechg p0 p1 p2 p3 pen icp vdd vss prechg
+xring   vctl b0 b1 b2 b3 ren ring vdd vss ring
+xoutbuf ring clk_out vdd vss outbuf
+xdiv    ring den m0 m1 m2 m3 m4 div vdd vss div
+xpfd    refd div up2 dn2 vdd vss pfd
+xdzc    up2 dn2 vbn upd dnd vdd vss dzc
+xpump2  upd dnd aen icp vbn vbp vdd vss pump2
+.ends eclap

@@ -1,0 +1,96 @@
+# Eclap design notes: conventions, interfaces and the timing plan
+
+This note fixes what every block file, bench and script of Eclap keeps to. The
+specification's limits are in `signoff/eclap.limits.toml`; this note adds the
+project's own choices.
+
+## Conventions of every block file (analog/BLOCK.sp)
+
+- One `.subckt` a file, named as the block, with the ports listed below. The
+  header comment gives the topology and the reason for each size.
+- Transistors are the kit's BSIM-CMG devices, written with names that start with
+  `N` (`Nm1 d g s b nmos_rvt l=20n nfin=4`); models `nmos_lvt|rvt|slvt` and
+  `pmos_lvt|rvt|slvt`. `m=` multiplies a device. Bulk: NMOS to `vss`, PMOS to `vdd`.
+- Kit standard cells may be used where a gate is just a gate
+  (`Xg1 vss vdd a y INVx1_ASAP7_75t_R`, with the kit's port order, VSS VDD first).
+- Resistors and capacitors are ideal and written `{R*rscale}` and `{C*cscale}`;
+  the corners spread `rscale` and `cscale` by 15% either way. The MOS capacitor of
+  the PAC is a transistor, not an ideal C.
+- Every local net of a block (each node that is not a supply) carries the estimated
+  wire load `C<n> net vss {cwire}`. `cwire` is a global parameter that every deck
+  defines: 0.15 fF (`.param cwire=0.15f`), doubled to 0.30 fF by the wire-load margin
+  run. Port nets carry their load in the block that drives them.
+- No ideal source, switch, delay, amplifier or behavioural element in or between the
+  blocks: no B, E, F, G, H sources, no XSPICE, no `.model sw`.
+- Bias currents come from `vbn` / `vbp` of `ibias`: the unit mirror devices are
+  `nmos_rvt l=40n nfin=2` (gate `vbn`, source `vss`) and `pmos_rvt l=40n nfin=2` (gate
+  `vbp`, source `vdd`), each carrying the unit current I0 = 10 uA at typical. I0 is
+  set by a resistor, so it moves as 1/rscale over corners.
+
+## Ports (supplies `vdd vss` last everywhere)
+
+| Block | Ports |
+|---|---|
+| ibias | `en vbn vbp vdd vss` |
+| refbuf | `ref_in ref_buf vdd vss` |
+| wingen | `ref_buf vc win refd pul pulb rst_pac vdd vss` |
+| apd | `ref_buf ring win up dn vdd vss` |
+| pac | `up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss` |
+| pump | `vp vn pul pulb icp vbn vdd vss` |
+| lpf | `icp vctl vss` |
+| prechg | `p0 p1 p2 p3 pen vctl vdd vss` |
+| ring | `vctl b0 b1 b2 b3 ren ring vdd vss` |
+| outbuf | `ring clk_out vdd vss` |
+| div | `ring den m0 m1 m2 m3 m4 div vdd vss` |
+| pfd | `ref_buf div up2 dn2 vdd vss` |
+| dzc | `up2 dn2 vdz upd dnd vdd vss` |
+| pump2 | `upd dnd aen icp vbn vbp vdd vss` |
+
+One port differs from the first interface of the blocks: wingen has the extra
+output `refd`, the ref_buf edge delayed by the first of its two matched delay
+cells. It is the centre of the window, and the top joins it to the `ref_buf` port
+of the APD and of the aid PFD, so that both detectors compare the ring with the
+same edge, in the middle of the window.
+
+Top-level joins (analog/eclap.sp) that the ports alone do not show:
+
+- wingen `vc` and dzc `vdz` are tied to `vbn`, so the window and the dead zone track
+  the bias current.
+- ibias `en` is tied to `vdd`: the reference stays on in standby, since every block
+  that wakes needs it.
+- prechg drives the filter node `icp` (the node of C1 and C2), so that a preset
+  reaches every capacitor of the filter and not only C3.
+
+## Sense of every signal
+
+- `up` (APD) and `up2` (aid PFD): the ring is late, so the frequency must rise.
+- The pump sources current into `icp` for `up` and sinks it for `dn`; the ring's
+  frequency rises with `vctl`.
+- Band code `b[3:0]`: a higher code switches in more capacitance and lowers the
+  frequency; b = 0 is the fastest band.
+- Codes are one-bit ports, least significant bit first, high = 1.
+- `ren`, `den`, `aen` high: ring, divider and aid pump run. `pen` high: the
+  precharge drives the filter.
+
+## Timing plan of one reference cycle (T_ref = 4 ns)
+
+Times from a rising edge of ref_buf at typical.
+
+| What | When | Why |
+|---|---|---|
+| `win` high | about +5 ps to +105 ps | two matched delay cells of about 50 ps; the window must stay below 142.85 ps (one period at 7 GHz) at every corner and temperature |
+| `refd` rises | about +55 ps | the middle of the window |
+| `up`, `dn` | inside the window, t_rst of about 30 ps past the later edge | APD: NAND PFD held in reset while `win` is low, so only rising edges inside the window count; a missing ring edge ends at the window's close |
+| PAC integrates | while `up` / `dn` are high | VP, VN = I_PAC x pulse width / Cp, then held |
+| `pul` high | about +0.3 ns to +1.34 ns | T_d = 0.26 T_ref = 1.04 ns, after the PAC has settled |
+| `rst_pac` high | about +1.5 ns to +2.5 ns | after `pul` falls, over before the next window |
+
+Lock is equal pump currents: VP = VN, so the two APD pulses are equally wide and
+the ring edge sits on `refd`.
+
+## Loop gain
+
+beta = K_APD x K_PAC x g_m x T_d/T_ref (A/rad), K_APD = 1/omega_vco,
+K_PAC = I_PAC / Cp (V/s), g_m the pump's transconductance at the locked VP.
+The open-loop unity-gain frequency is about beta x K_VCO x R1 (C1 much larger
+than C2 and C3). The loop is designed from the measured K_VCO of the vco bench.
