@@ -1,0 +1,190 @@
+* prechg: preset of the loop-filter node from a 4-bit code (resistor ladder,
+* transmission-gate tree, strong output switch)
+*
+* Ports: p0..p3 (code, p0 the least significant bit, high = 1), pen (high = drive
+* the node), vctl (the node driven; the top joins it to icp, the node of C1 and C2
+* of the loop filter), vdd, vss.
+*
+* Levels. A ladder from vdd to vss, switched at both ends by pen: Rb = 2.83k at the
+* bottom, fifteen 300-ohm steps between the taps t0..t15, Rt = 2.73k at the top
+* (about 10.5k in all, 67 uA while pen is high, none while it is low). The end
+* resistors are 0.17k and 0.27k short of ten steps to make up for the on-resistance
+* of the end switches, so that at typical the taps sit at 0.20 V + 20 mV x code:
+* a fixed fraction of the supply, (9.57 + k)/35 of vdd less the switches. Code k
+* reaches, into 11 pF (bench bias, `signoff sim signoff/eclap.toml bias`,
+* schematic with estimated wire loads; figures of the bench, not of this file):
+*   tt (0.70 V, 25 C):    0.201 V at code 0, 0.341 V at 7, 0.501 V at 15, in 20.0 mV steps
+*   ss (0.665 V, 125 C):  0.191 V at 0, 0.322 V at 7, 0.472 V at 15, 18.7 mV steps
+*   ff (0.735 V, -40 C):  0.211 V at 0, 0.359 V at 7, 0.528 V at 15, 21.2 mV steps
+* Since the levels are ratios of one ladder, the difference between two codes is
+* free of amplifier offset and of device mismatch (the gain trim measures K_VCO
+* between two codes); it scales with vdd.
+*
+* Selection. A tree of transmission gates, four in series from a tap to m: p0
+* chooses within each pair of taps, then p1, p2, p3. The gates are slvt (the
+* lowest threshold of the kit) with nfin=12 each side, about 0.7k each at mid-rail
+* at the slow corner: their leakage is of no concern, since the tree sits behind
+* the output switch. Worst-case source resistance from the ladder and the tree,
+* about 6k at mid-rail, slow corner.
+*
+* Output switch Non/Nop (rvt, the kit's highest threshold): NMOS nfin=12 for the
+* low codes, PMOS nfin=4 for the high ones (a PMOS held off with its gate at vdd
+* leaks with the node near 0.6 V, which is only 65 mV below the slow corner's
+* supply, so it is kept small). Into 11 pF x cscale the preset settles to 5 mV in
+* about 0.5 us at the slow corner.
+*
+* Leakage with pen low. The ladder floats, and Nld (a diode-connected NMOS, nfin=1)
+* holds it, and with it the tree and m, at 0.1-0.2 V, where Nld carries the leak
+* of the top switch. The NMOS of the output switch then has its gate at least
+* 0.1 V below its source for any node voltage of 0.1 V or more, and the PMOS sees
+* its gate at vdd; what leaks into the node is well under 1 nA over 0.1 V to 0.6 V
+* (largest at 0.6 V, slow corner, about 0.6 nA). The block then draws only the
+* top switch's leak, tens of nA at 125 C.
+*
+* Control. p0..p3 each drive one half of their gates directly and the other half
+* through a local inverter (the code is static while pen is high); pen goes
+* through two inverters (penb, pena) so that the pin loads one small gate.
+*
+* Estimated wire loads: {cwire} on every local net and on vctl.
+
+.subckt prechg p0 p1 p2 p3 pen vctl vdd vss
+* code inverters (static lines) and the two-stage pen buffer
+Nip0 p0b p0 vss vss nmos_rvt l=20n nfin=2
+Npp0 p0b p0 vdd vdd pmos_rvt l=20n nfin=2
+Nip1 p1b p1 vss vss nmos_rvt l=20n nfin=2
+Npp1 p1b p1 vdd vdd pmos_rvt l=20n nfin=2
+Nip2 p2b p2 vss vss nmos_rvt l=20n nfin=2
+Npp2 p2b p2 vdd vdd pmos_rvt l=20n nfin=2
+Nip3 p3b p3 vss vss nmos_rvt l=20n nfin=2
+Npp3 p3b p3 vdd vdd pmos_rvt l=20n nfin=2
+Nipen penb pen vss vss nmos_rvt l=20n nfin=2
+Nppen penb pen vdd vdd pmos_rvt l=20n nfin=2
+Nipa pena penb vss vss nmos_rvt l=20n nfin=4
+Nppa pena penb vdd vdd pmos_rvt l=20n nfin=4
+* ladder, switched at both ends; Nld holds it near 0.1-0.2 V while pen is low
+Nlt lt penb vdd vdd pmos_rvt l=20n nfin=32
+Nlb lb pena vss vss nmos_rvt l=20n nfin=32
+Nld lb lb vss vss nmos_rvt l=20n nfin=1
+Rb lb t0 {2.83k*rscale}
+R1 t0 t1 {300*rscale}
+R2 t1 t2 {300*rscale}
+R3 t2 t3 {300*rscale}
+R4 t3 t4 {300*rscale}
+R5 t4 t5 {300*rscale}
+R6 t5 t6 {300*rscale}
+R7 t6 t7 {300*rscale}
+R8 t7 t8 {300*rscale}
+R9 t8 t9 {300*rscale}
+R10 t9 t10 {300*rscale}
+R11 t10 t11 {300*rscale}
+R12 t11 t12 {300*rscale}
+R13 t12 t13 {300*rscale}
+R14 t13 t14 {300*rscale}
+R15 t14 t15 {300*rscale}
+Rt t15 lt {2.73k*rscale}
+* transmission-gate tree: p0 picks within pairs of taps, p3 last
+Na00n t0 p0b a0 vss nmos_slvt l=20n nfin=12
+Na00p t0 p0 a0 vdd pmos_slvt l=20n nfin=12
+Na01n t1 p0 a0 vss nmos_slvt l=20n nfin=12
+Na01p t1 p0b a0 vdd pmos_slvt l=20n nfin=12
+Na10n t2 p0b a1 vss nmos_slvt l=20n nfin=12
+Na10p t2 p0 a1 vdd pmos_slvt l=20n nfin=12
+Na11n t3 p0 a1 vss nmos_slvt l=20n nfin=12
+Na11p t3 p0b a1 vdd pmos_slvt l=20n nfin=12
+Na20n t4 p0b a2 vss nmos_slvt l=20n nfin=12
+Na20p t4 p0 a2 vdd pmos_slvt l=20n nfin=12
+Na21n t5 p0 a2 vss nmos_slvt l=20n nfin=12
+Na21p t5 p0b a2 vdd pmos_slvt l=20n nfin=12
+Na30n t6 p0b a3 vss nmos_slvt l=20n nfin=12
+Na30p t6 p0 a3 vdd pmos_slvt l=20n nfin=12
+Na31n t7 p0 a3 vss nmos_slvt l=20n nfin=12
+Na31p t7 p0b a3 vdd pmos_slvt l=20n nfin=12
+Na40n t8 p0b a4 vss nmos_slvt l=20n nfin=12
+Na40p t8 p0 a4 vdd pmos_slvt l=20n nfin=12
+Na41n t9 p0 a4 vss nmos_slvt l=20n nfin=12
+Na41p t9 p0b a4 vdd pmos_slvt l=20n nfin=12
+Na50n t10 p0b a5 vss nmos_slvt l=20n nfin=12
+Na50p t10 p0 a5 vdd pmos_slvt l=20n nfin=12
+Na51n t11 p0 a5 vss nmos_slvt l=20n nfin=12
+Na51p t11 p0b a5 vdd pmos_slvt l=20n nfin=12
+Na60n t12 p0b a6 vss nmos_slvt l=20n nfin=12
+Na60p t12 p0 a6 vdd pmos_slvt l=20n nfin=12
+Na61n t13 p0 a6 vss nmos_slvt l=20n nfin=12
+Na61p t13 p0b a6 vdd pmos_slvt l=20n nfin=12
+Na70n t14 p0b a7 vss nmos_slvt l=20n nfin=12
+Na70p t14 p0 a7 vdd pmos_slvt l=20n nfin=12
+Na71n t15 p0 a7 vss nmos_slvt l=20n nfin=12
+Na71p t15 p0b a7 vdd pmos_slvt l=20n nfin=12
+Nb00n a0 p1b b0 vss nmos_slvt l=20n nfin=12
+Nb00p a0 p1 b0 vdd pmos_slvt l=20n nfin=12
+Nb01n a1 p1 b0 vss nmos_slvt l=20n nfin=12
+Nb01p a1 p1b b0 vdd pmos_slvt l=20n nfin=12
+Nb10n a2 p1b b1 vss nmos_slvt l=20n nfin=12
+Nb10p a2 p1 b1 vdd pmos_slvt l=20n nfin=12
+Nb11n a3 p1 b1 vss nmos_slvt l=20n nfin=12
+Nb11p a3 p1b b1 vdd pmos_slvt l=20n nfin=12
+Nb20n a4 p1b b2 vss nmos_slvt l=20n nfin=12
+Nb20p a4 p1 b2 vdd pmos_slvt l=20n nfin=12
+Nb21n a5 p1 b2 vss nmos_slvt l=20n nfin=12
+Nb21p a5 p1b b2 vdd pmos_slvt l=20n nfin=12
+Nb30n a6 p1b b3 vss nmos_slvt l=20n nfin=12
+Nb30p a6 p1 b3 vdd pmos_slvt l=20n nfin=12
+Nb31n a7 p1 b3 vss nmos_slvt l=20n nfin=12
+Nb31p a7 p1b b3 vdd pmos_slvt l=20n nfin=12
+Nc00n b0 p2b c0 vss nmos_slvt l=20n nfin=12
+Nc00p b0 p2 c0 vdd pmos_slvt l=20n nfin=12
+Nc01n b1 p2 c0 vss nmos_slvt l=20n nfin=12
+Nc01p b1 p2b c0 vdd pmos_slvt l=20n nfin=12
+Nc10n b2 p2b c1 vss nmos_slvt l=20n nfin=12
+Nc10p b2 p2 c1 vdd pmos_slvt l=20n nfin=12
+Nc11n b3 p2 c1 vss nmos_slvt l=20n nfin=12
+Nc11p b3 p2b c1 vdd pmos_slvt l=20n nfin=12
+Nm00n c0 p3b m vss nmos_slvt l=20n nfin=12
+Nm00p c0 p3 m vdd pmos_slvt l=20n nfin=12
+Nm01n c1 p3 m vss nmos_slvt l=20n nfin=12
+Nm01p c1 p3b m vdd pmos_slvt l=20n nfin=12
+* output switch onto the filter node
+Non m pena vctl vss nmos_rvt l=20n nfin=12
+Nop m penb vctl vdd pmos_rvt l=20n nfin=4
+* estimated wire loads
+Cw1 p0b vss {cwire}
+Cw2 p1b vss {cwire}
+Cw3 p2b vss {cwire}
+Cw4 p3b vss {cwire}
+Cw5 penb vss {cwire}
+Cw6 pena vss {cwire}
+Cw7 lt vss {cwire}
+Cw8 lb vss {cwire}
+Cw9 t0 vss {cwire}
+Cw10 t1 vss {cwire}
+Cw11 t2 vss {cwire}
+Cw12 t3 vss {cwire}
+Cw13 t4 vss {cwire}
+Cw14 t5 vss {cwire}
+Cw15 t6 vss {cwire}
+Cw16 t7 vss {cwire}
+Cw17 t8 vss {cwire}
+Cw18 t9 vss {cwire}
+Cw19 t10 vss {cwire}
+Cw20 t11 vss {cwire}
+Cw21 t12 vss {cwire}
+Cw22 t13 vss {cwire}
+Cw23 t14 vss {cwire}
+Cw24 t15 vss {cwire}
+Cw25 a0 vss {cwire}
+Cw26 a1 vss {cwire}
+Cw27 a2 vss {cwire}
+Cw28 a3 vss {cwire}
+Cw29 a4 vss {cwire}
+Cw30 a5 vss {cwire}
+Cw31 a6 vss {cwire}
+Cw32 a7 vss {cwire}
+Cw33 b0 vss {cwire}
+Cw34 b1 vss {cwire}
+Cw35 b2 vss {cwire}
+Cw36 b3 vss {cwire}
+Cw37 c0 vss {cwire}
+Cw38 c1 vss {cwire}
+Cw39 m vss {cwire}
+Cw40 vctl vss {cwire}
+.ends prechg

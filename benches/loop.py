@@ -1,0 +1,367 @@
+"""Bench loop: Eclap's closed loop on transistors at one corner and one channel.
+
+Run by signoff (bench `loop`, every leaf block in `cell`); it starts in the
+project's root, with $SIGNOFF_HEADER (models, corner, rscale, cscale),
+$SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD and
+$SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
+
+1. Preset, measured here at this corner (benches share no results), by short
+   runs of the ring with its real loads (outbuf into the digitizer's 20 fF, the
+   APD's ring input, the divider with the aid PFD and 5 fF on div), its control
+   voltage from a DC source:
+   a. every band at two control voltages: the band whose interpolated control
+      voltage for N x 250 MHz lies nearest the middle of the control window;
+   b. that band at three control voltages around the estimate, the ring started
+      by ren and the divider by den at known moments: the control voltage for
+      N x 250 MHz (quadratic interpolation), the ring's start-up (the time from
+      ren to each rising edge), and the divider's start (the count of ring edges
+      from den to the first rising edge of div, and its delay);
+   c. that voltage again, checked: its timing is what the loop run uses.
+   The same stage measures the delay from ref_in to refd (the window's centre)
+   through refbuf and wingen with the APD and aid PFD on refd.
+2. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
+   with 50 ps edges through 200 ohm and a 10 fF pad; clk_out into 20 fF; ref_buf,
+   div, upd, dnd into 5 fF each (the logic's inputs, the logic not yet built);
+   codes from DC sources through 1 kohm: b the band from 1a, g = 16 (mid gain),
+   p = 0 and pen = 0 (the precharge off), m = N, aen = 1. The filter's nodes (icp,
+   the C1 node, vctl) are preset by .ic to the voltage of 1b/1c. The bench stands
+   in for the logic's start-up: ren rises (a 20 ps edge through 1 kohm) at the
+   moment that puts the ring's rising edge nearest the first refd edge 30 ps late
+   (PHASE_ERR0); den rises midway between two ring edges, chosen so that the
+   divider's first rising edge falls on the ring edge nearest that refd edge, well
+   inside the aid path's dead zone.
+3. CYCLES reference cycles with .options method=trap and a 2 ps maximum step (about
+   70 steps a ring cycle at 7 GHz), one ngspice process. Figures (benches/
+   loop_measure.py): locked, lock_ns (from the first reference edge),
+   phase_offset_ps (ring minus ref_buf, mean over the last SPAN cycles, the nearest
+   ring edge taken to ref_buf plus the refd delay of this run, the lock point, so
+   that it does not wrap near half a ring period), fout_ghz,
+   power_mw (from the supply source vdd alone), and phase_err0_ps (ring minus refd
+   at the first reference edge, for information). lock_vctl.csv in $SIGNOFF_DIR
+   holds the offset and vctl of every reference cycle for the plot.
+Any ngspice error, an aborted run, or missing or garbled data fails the bench.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import spice
+import loop_measure
+
+T_REF = 4e-9
+F_REF = 250e6
+PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
+CYCLES = 120               # reference cycles of the loop run after the first edge
+SPAN = 25                  # the last cycles over which lock is judged
+MAX_STEP = "2p"
+VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
+BANDS = 16
+TOP = Path("analog/eclap.sp")
+PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen "
+         "m0 m1 m2 m3 m4 ren den aen vdd vss")
+GAIN_CODE = 16
+
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def ring_copy(k, vctl, band, n, ren, den):
+    """One ring with its loop loads, its control from a DC source (deck lines)."""
+    b = " ".join(f"k{k}b{i}" for i in range(4))
+    m = " ".join("m%d" % i for i in range(5))
+    lines = [f"Vctl{k} vc{k} 0 {vctl:.6f}",
+             f"xr{k} vc{k} {b} {ren} ring{k} vdd vss ring",
+             f"xo{k} ring{k} clk{k} vdd vss outbuf",
+             f"Cclk{k} clk{k} 0 20f",
+             f"xa{k} idle ring{k} idle up{k} dn{k} vdd vss apd",
+             f"Cup{k} up{k} 0 1f",
+             f"Cdn{k} dn{k} 0 1f",
+             f"xd{k} ring{k} {den} {m} div{k} vdd vss div",
+             f"Cdv{k} div{k} 0 5f",
+             f"xp{k} idle div{k} u2{k} d2{k} vdd vss pfd",
+             f"Cu2{k} u2{k} 0 1f",
+             f"Cd2{k} d2{k} 0 1f"]
+    for i, bit in enumerate(bits(band, 4)):
+        lines += [f"Vk{k}b{i} k{k}b{i}s 0 {'{vdd}' if bit else '0'}", f"Rk{k}b{i} k{k}b{i}s k{k}b{i} 1k"]
+    return lines
+
+
+def common_sources(n):
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vidle idle_s 0 0", "Ridle idle_s idle 1k"]
+    for i, bit in enumerate(bits(n, 5)):
+        lines += [f"Vm{i} m{i}s 0 {'{vdd}' if bit else '0'}", f"Rm{i} m{i}s m{i} 1k"]
+    return lines
+
+
+def edge_source(name, node, t_edge):
+    """A low-to-high step at t_edge (50 % point), 20 ps edge, through 1 kohm."""
+    return [f"V{name} {node}_s 0 PWL(0 0 {t_edge - 10e-12:.6e} 0 {t_edge + 10e-12:.6e} {{vdd}})",
+            f"R{name} {node}_s {node} 1k"]
+
+
+def ref_source():
+    """ref_in: 0 to vdd square, 250 MHz, 50 ps edges, through 200 ohm and a 10 fF pad.
+
+    The first rising edge starts at T_REF_IN0 (its 50 % point 25 ps later).
+    """
+    return [f"Vref ref_s 0 PULSE(0 {{vdd}} {T_REF_IN0:.6e} 50p 50p 1.95n 4n)",
+            "Rref ref_s ref_in 200", "Cpad ref_in 0 10f"]
+
+
+T_REF_IN0 = 1e-9           # start of the first rising edge of ref_in in the preset runs
+T_REN = 0.2e-9             # ren's rising edge in the preset runs
+
+
+def write_deck(path, head, body, t_stop, probes, data_name):
+    text = head + "\n".join(body) + f"""
+.options method=trap
+.tran 1p {t_stop:.6e} 0 {MAX_STEP}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata {data_name} {' '.join(probes)}
+quit
+.endc
+.end
+"""
+    Path(path).write_text(text)
+
+
+def run_copies(folder, head, stage, copies, n, t_stop, den_time=None):
+    """Run ring copies [(vctl, band)], return per copy its ring edges (s after ren) and div's first edge."""
+    body = common_sources(n)
+    body += edge_source("ren", "ren", T_REN)
+    body += edge_source("den", "den", den_time) if den_time else ["Vden den 0 0"]
+    for k, (vctl, band) in enumerate(copies):
+        body += ring_copy(k, vctl, band, n, "ren", "den")
+    probes = [f"v(ring{k})" for k in range(len(copies))] + [f"v(div{k})" for k in range(len(copies))]
+    deck = folder / f"preset_{stage}.sp"
+    write_deck(deck, head, body, t_stop, probes, f"preset_{stage}.txt")
+    spice.run(deck, folder / f"preset_{stage}.log", minutes=20)
+    data = spice.read_wrdata(folder / f"preset_{stage}.txt", probes, t_end=t_stop)
+    out = []
+    for k in range(len(copies)):
+        edges = loop_measure.rising_edges(data["time"], data[f"v(ring{k})"], VDD) - T_REN
+        divs = loop_measure.rising_edges(data["time"], data[f"v(div{k})"], VDD)
+        out.append((edges, divs))
+    return out
+
+
+def steady_frequency(edges, skip=4):
+    if edges.size < skip + 3:
+        raise spice.SimulationError(f"the ring gave {edges.size} edges in the preset run: it does not run")
+    e = edges[skip:]
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def refd_delay(folder, head):
+    """Delay from the 50 % point of the ref_in source's first rising edge to refd's, through refbuf and wingen."""
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *ref_source(),
+            "xrb ref_in ref_buf vdd vss refbuf", "Cref ref_buf 0 5f",
+            "xib vdd vbn vbp vdd vss ibias",
+            "xwg ref_buf vbn win refd pul pulb rst_pac vdd vss wingen",
+            "xa refd ringi win up dn vdd vss apd", "Vri ringi 0 0",
+            "Cup up 0 1f", "Cdn dn 0 1f", "Cpul pul 0 2f", "Cpulb pulb 0 2f", "Crst rst_pac 0 2f",
+            "xp refd divi up2 dn2 vdd vss pfd", "Vdi divi 0 0", "Cu2 up2 0 1f", "Cd2 dn2 0 1f"]
+    deck = folder / "preset_refd.sp"
+    t_stop = T_REF_IN0 + 2 * T_REF
+    write_deck(deck, head, body, t_stop, ["v(ref_s)", "v(refd)"], "preset_refd.txt")
+    spice.run(deck, folder / "preset_refd.log", minutes=10)
+    data = spice.read_wrdata(folder / "preset_refd.txt", ["v(ref_s)", "v(refd)"], t_end=t_stop)
+    ref = loop_measure.rising_edges(data["time"], data["v(ref_s)"], VDD)
+    refd = loop_measure.rising_edges(data["time"], data["v(refd)"], VDD)
+    if ref.size < 1 or refd.size < 1 or refd[0] < ref[0]:
+        raise spice.SimulationError("refd does not follow ref_in in the preset run")
+    return refd[0] - ref[0]
+
+
+def preset(folder, head, n):
+    """(band, vctl, ring edges after ren, divider count c and delay, refd delay) for N x 250 MHz."""
+    target = n * F_REF
+    copies = [(v, b) for b in range(BANDS) for v in (VCTL_LO, VCTL_HI)]
+    result = run_copies(folder, head, "bands", copies, n, T_REN + 2.5e-9)
+    best = None
+    for b in range(BANDS):
+        f_lo = steady_frequency(result[2 * b][0])
+        f_hi = steady_frequency(result[2 * b + 1][0])
+        if f_hi == f_lo:
+            continue
+        v = VCTL_LO + (target - f_lo) * (VCTL_HI - VCTL_LO) / (f_hi - f_lo)
+        print(f"preset: band {b}: {f_lo / 1e9:.4f} GHz at {VCTL_LO} V, {f_hi / 1e9:.4f} GHz at {VCTL_HI} V")
+        if VCTL_LO - 0.05 <= v <= VCTL_HI + 0.05:
+            score = abs(v - (VCTL_LO + VCTL_HI) / 2)
+            if best is None or score < best[0]:
+                best = (score, b, v)
+    if best is None:
+        raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz inside the control window")
+    _, band, v_est = best
+    # b: three points around the estimate, with the divider started
+    f_est = target
+    start = result[2 * band][0]
+    first = start[0] if start.size else 10e-12
+    den_at = T_REN + first + (12.5) / f_est
+    copies = [(v_est + dv, band) for dv in (-0.02, 0.0, 0.02)]
+    t_stop = den_at + (2 * n + 24) / f_est
+    fine = run_copies(folder, head, "fine", copies, n, t_stop, den_time=den_at)
+    freqs = np.array([steady_frequency(e) for e, _ in fine])
+    volts = np.array([c[0] for c in copies])
+    coef = np.polyfit(volts, freqs - target, 2)
+    roots = [r.real for r in np.roots(coef) if abs(r.imag) < 1e-12 and abs(r.real - v_est) < 0.1]
+    if not roots:
+        raise spice.SimulationError("the ring's frequency does not cross the channel near the estimate")
+    v0 = min(roots, key=lambda r: abs(r - v_est))
+    # c: the check at v0; its edges and divider start are what the loop uses
+    (edges, divs), = run_copies(folder, head, "check", [(v0, band)], n, t_stop, den_time=den_at)
+    f0 = steady_frequency(edges)
+    if abs(f0 / target - 1) > 5e-4:
+        # one secant step from the check
+        slope = np.polyval(np.polyder(coef), v0)
+        v0 = v0 - (f0 - target) / slope
+        (edges, divs), = run_copies(folder, head, "check2", [(v0, band)], n, t_stop, den_time=den_at)
+        f0 = steady_frequency(edges)
+    if abs(f0 / target - 1) > 1e-3:
+        raise spice.SimulationError(f"the preset ring runs at {f0 / 1e9:.4f} GHz, not {target / 1e9:.4f}")
+    den_rel = den_at - T_REN
+    after = np.nonzero(edges > den_rel)[0]
+    div_first = divs[divs > den_at]
+    if after.size == 0 or div_first.size == 0:
+        raise spice.SimulationError("the divider gave no rising edge after den in the preset run")
+    div_rel = div_first[0] - T_REN
+    trigger = np.nonzero(edges < div_rel)[0][-1]
+    count = trigger - (after[0] - 1)          # ring edges from den to the one that makes div rise
+    delay = div_rel - edges[trigger]
+    print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; divider rises "
+          f"{count} ring edges after den, {delay * 1e12:.1f} ps after the edge")
+    return band, v0, edges, count, delay, f0
+
+
+def loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd):
+    """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes)."""
+    period = 1 / f0
+    lead = int(np.round((PHASE_ERR0 + delay) / period))   # ring edges between the trigger and the aligned one
+    aligned = count + lead + 8                             # index of the ring edge 30 ps after refd 1
+    if aligned >= edges.size:
+        raise spice.SimulationError("the preset run holds too few ring edges")
+    t_ref1 = 1e-9 + edges[aligned]                         # leaves room for ren before the first edge
+    t_refd1 = t_ref1 + d_refd
+    t_ren = t_refd1 + PHASE_ERR0 - edges[aligned]
+    den_index = aligned - lead - count + 1                 # den between the edge before this one and it
+    t_den = t_ren + (edges[den_index - 1] + edges[den_index]) / 2
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
+            f"Vref ref_s 0 PULSE(0 {{vdd}} {t_ref1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+            "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
+            f".include {(Path.cwd() / TOP).resolve()}",
+            f"xdut {PORTS} eclap",
+            "Cclk clk_out 0 20f", "Crb ref_buf 0 5f", "Cdiv div 0 5f", "Cupd upd 0 5f", "Cdnd dnd 0 5f"]
+    codes = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
+    codes.update({f"g{i}": bit for i, bit in enumerate(bits(GAIN_CODE, 5))})
+    codes.update({f"p{i}": 0 for i in range(4)})
+    codes.update({"pen": 0, "aen": 1})
+    codes.update({f"m{i}": bit for i, bit in enumerate(bits(n, 5))})
+    for name, bit in codes.items():
+        body += [f"Vc{name} {name}_s 0 {'{vdd}' if bit else '0'}", f"Rc{name} {name}_s {name} 1k"]
+    body += edge_source("ren", "ren", t_ren) + edge_source("den", "den", t_den)
+    body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f}")
+    t_stop = t_refd1 + CYCLES * T_REF + 0.5e-9
+    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "i(vdd)"]
+    deck = folder / "loop.sp"
+    write_deck(deck, head, body, t_stop, probes, "loop.txt")
+    print(f"loop: ref_in first edge {t_ref1 * 1e9:.4f} ns, refd {d_refd * 1e12:.1f} ps later; ren at "
+          f"{t_ren * 1e9:.4f} ns, den at {t_den * 1e9:.4f} ns; {CYCLES} reference cycles to {t_stop * 1e9:.1f} ns")
+    return deck, t_stop, t_refd1, probes
+
+
+def analyse(folder, data, n, t_refd1, d_refd, power=True):
+    time = data["time"]
+    ref_buf = loop_measure.rising_edges(time, data["v(ref_buf)"], VDD)
+    refd_at = loop_measure.rising_edges(time, data["v(xdut.refd)"], VDD)
+    if ref_buf.size < 2 or refd_at.size < 2:
+        raise spice.SimulationError("ref_buf or refd has fewer than two rising edges")
+    # the lock point: refd, measured from ref_buf in this run
+    centre = float(np.median(refd_at[:5] - ref_buf[np.searchsorted(ref_buf, refd_at[:5]) - 1]))
+    figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)" if power else None,
+                                   VDD, n, SPAN, centre)
+    ring = loop_measure.rising_edges(time, data["v(xdut.ring)"], VDD)
+    refd = loop_measure.rising_edges(time, data["v(xdut.refd)"], VDD)
+    used, off = loop_measure.offsets(ring, refd)
+    if used.size == 0 or abs(used[0] - t_refd1) > 0.5 * T_REF:
+        raise spice.SimulationError("the first refd edge is not where the bench placed it")
+    figures["phase_err0_ps"] = off[0] * 1e12
+    loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
+                                time, data["v(xdut.vctl)"])
+    return figures
+
+
+def report(figures):
+    spice.print_figure("locked", figures["locked"])
+    if figures["lock_ns"] is not None:
+        spice.print_figure("lock_ns", figures["lock_ns"])
+    else:
+        print("lock_ns: not locked by the end of the run", flush=True)
+    for name in ("phase_offset_ps", "fout_ghz", "power_mw", "phase_err0_ps"):
+        if name in figures:
+            spice.print_figure(name, figures[name])
+        else:
+            print(f"{name}: not measured", flush=True)
+
+
+def channel():
+    text = os.environ.get("SIGNOFF_CHAN", "")
+    try:
+        n = int(float(text))
+    except ValueError:
+        raise spice.SimulationError(f"$SIGNOFF_CHAN is {text!r}, not a channel 20 to 28") from None
+    if not 20 <= n <= 28:
+        raise spice.SimulationError(f"channel {n} is outside 20 to 28")
+    return n
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise spice.SimulationError("$SIGNOFF_VDD is not set to a number") from None
+
+
+VDD = 0.7
+
+
+def run_loop(head, folder, n, power=True):
+    """The whole bench from a deck head (corner and cells); returns the figures."""
+    band, v0, edges, count, delay, f0 = preset(folder, head, n)
+    d_refd = refd_delay(folder, head)
+    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd)
+    began = time.time()
+    spice.run(deck, folder / "loop.log", minutes=40)
+    seconds = time.time() - began
+    print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
+          f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
+    data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
+    return analyse(folder, data, n, t_refd1, d_refd, power)
+
+
+def main():
+    global VDD
+    try:
+        header, netlist, folder = spice.sign_off_inputs()
+        VDD = supply()
+        n = channel()
+        if not TOP.is_file():
+            raise spice.SimulationError(f"{TOP} is missing; the bench starts in the project's root")
+        head = spice.deck_head("Eclap closed loop", header, netlist)
+        report(run_loop(head, folder, n))
+    except spice.SimulationError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,185 @@
+"""Lock figures of the closed loop from its waveforms (bench loop and the bring-up runs).
+
+The loop's variable is the offset of each reference cycle: for every rising edge
+of ref_buf, the nearest rising edge of the ring, both taken at vdd/2 by linear
+interpolation, as ring minus reference in ps (positive: the ring is late).
+
+Over the last `span` reference cycles of the run:
+- locked = 1 only if every offset stays within 10 ps of their mean AND the mean
+  ring frequency is N x 250 MHz within 0.1 %; else 0. The frequency test is what
+  catches a ring locked at a multiple or fraction of the channel, whose nearest
+  edges can also sit still.
+- phase_offset_ps: the mean offset; fout_ghz: the mean ring frequency, from the
+  first to the last ring edge inside the span.
+- power_mw: the time average of vdd x the supply's current over the span; an
+  ngspice voltage source reports the current that flows into its + terminal, so
+  the power drawn is -v x i, and a negative result is an error.
+lock_ns is the time, from the first reference edge of the run, of the first
+reference edge from which every offset to the end lies within 10 ps of the
+span's mean; it exists only when locked.
+
+Anything that makes these worthless (a missing column, too few edges, a value
+that is not finite, a span longer than the run) raises spice.SimulationError.
+"""
+
+import csv
+
+import numpy as np
+
+import spice
+
+F_REF = 250e6          # Hz, the reference
+WINDOW_PS = 10.0       # a locked offset stays within this of its mean
+FREQ_TOL = 1e-3        # a locked ring is within this share of N x F_REF
+
+
+def _finite(name, values):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"{name} is empty or holds a value that is not a number")
+    return values
+
+
+def rising_edges(time, volts, vdd):
+    """Rising crossings of vdd/2, interpolated (s)."""
+    time, volts = _finite("time", time), _finite("voltage", volts)
+    if not vdd > 0:
+        raise spice.SimulationError(f"vdd must be positive, not {vdd}")
+    if np.any(np.diff(time) < 0):
+        raise spice.SimulationError("time runs backwards")
+    return spice.crossings(time, volts, vdd / 2)
+
+
+def offsets(ring_edges, ref_edges, centre=0.0):
+    """(reference edges used, offset of the nearest ring edge, ring minus reference, s).
+
+    'Nearest' is taken to the reference edge plus centre (s): with centre at the
+    loop's lock point (the window's centre, refd, some 55 ps after ref_buf), an
+    offset does not wrap to the previous ring edge when the lock point lies near
+    half a ring period (71 ps at 7 GHz). A reference edge is used only if ring
+    edges lie on both sides of edge + centre; with none on one side it is left out.
+    """
+    ring = _finite("ring edges", ring_edges)
+    ref = _finite("reference edges", ref_edges)
+    if not np.isfinite(centre):
+        raise spice.SimulationError("the offset centre is not a number")
+    if ring.size < 2:
+        raise spice.SimulationError(f"the ring has {ring.size} rising edges: it does not run")
+    aim = ref + centre
+    keep = (aim > ring[0]) & (aim < ring[-1])
+    inside, aim = ref[keep], aim[keep]
+    if inside.size == 0:
+        raise spice.SimulationError("no reference edge falls while the ring runs")
+    after = np.searchsorted(ring, aim)
+    late, early = ring[after], ring[after - 1]
+    nearest = np.where(late - aim < aim - early, late, early)
+    return inside, nearest - inside
+
+
+def max_deviation(values):
+    """The largest |value - mean| (the worst offset from the mean)."""
+    values = _finite("offsets", values)
+    return float(np.max(np.abs(values - values.mean())))
+
+
+def mean_frequency(ring_edges, start, stop):
+    """Mean frequency (Hz) from the first to the last ring edge within [start, stop]."""
+    ring = _finite("ring edges", ring_edges)
+    inside = ring[(ring >= start) & (ring <= stop)]
+    if inside.size < 3:
+        raise spice.SimulationError(f"only {inside.size} ring edges between {start:.4g} s and {stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def average_power(time, vdd_volts, supply_amps, start, stop):
+    """Time average of -v x i (W) over [start, stop], from an ngspice source's current."""
+    time = _finite("time", time)
+    volts = _finite("supply voltage", np.broadcast_to(vdd_volts, time.shape))
+    amps = _finite("supply current", supply_amps)
+    if amps.shape != time.shape:
+        raise spice.SimulationError("the supply current and time differ in length")
+    if not (time[0] <= start < stop <= time[-1] * (1 + 1e-9)):
+        raise spice.SimulationError(f"the power span {start:.4g} s to {stop:.4g} s is outside the run")
+    keep = (time >= start) & (time <= stop)
+    t, p = time[keep], -(volts * amps)[keep]
+    if t.size < 2:
+        raise spice.SimulationError("too few points in the power span")
+    power = float(np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+    if power <= 0:
+        raise spice.SimulationError(f"the supply delivers {power:.3g} W: its current has the wrong sign or no load")
+    return float(power)
+
+
+def lock_figures(ring_edges, ref_edges, n, span, centre=0.0):
+    """locked, lock_ns, phase_offset_ps, fout_ghz and the span's (start, stop) in s.
+
+    span: the count of reference cycles at the end of the run over which lock is judged;
+    centre: as in offsets().
+    """
+    if int(span) != span or span < 2:
+        raise spice.SimulationError(f"the lock span must be a count of at least 2 cycles, not {span}")
+    used, offset = offsets(ring_edges, ref_edges, centre)
+    if used.size < span + 1:
+        raise spice.SimulationError(f"the run holds {used.size} reference cycles with the ring running, "
+                                    f"fewer than the span of {span} and one more")
+    if np.any(np.diff(used) <= 0.5 / F_REF):
+        raise spice.SimulationError("the reference edges are closer than half a reference period")
+    last = offset[-span:]
+    start, stop = used[-span], used[-1]
+    mean = float(last.mean())
+    fout = mean_frequency(ring_edges, start, stop)
+    steady = max_deviation(last) <= WINDOW_PS * 1e-12
+    on_channel = abs(fout / (n * F_REF) - 1) <= FREQ_TOL
+    locked = bool(steady and on_channel)
+    lock_ns = None
+    if locked:
+        outside = np.nonzero(np.abs(offset - mean) > WINDOW_PS * 1e-12)[0]
+        first = 0 if outside.size == 0 else outside[-1] + 1
+        lock_ns = (used[first] - ref_edges[0]) * 1e9
+    return {"locked": int(locked), "lock_ns": lock_ns, "phase_offset_ps": mean * 1e12,
+            "fout_ghz": fout / 1e9, "span": (start, stop), "edges": used, "offsets": offset}
+
+
+def measure(data, ring, ref, supply, vdd, n, span, centre=0.0):
+    """All the loop's figures from wrdata columns (spice.read_wrdata's dict).
+
+    ring, ref, supply: the column names of the ring, ref_buf and the supply current;
+    supply None leaves power_mw out (a loop of behavioural stand-ins draws none).
+    """
+    for name in ("time", ring, ref) + ((supply,) if supply is not None else ()):
+        if name not in data:
+            raise spice.SimulationError(f"the waveforms have no column {name}")
+    time = data["time"]
+    ring_edges = rising_edges(time, data[ring], vdd)
+    ref_edges = rising_edges(time, data[ref], vdd)
+    if ref_edges.size < 2:
+        raise spice.SimulationError("ref_buf has fewer than two rising edges")
+    figures = lock_figures(ring_edges, ref_edges, n, span, centre)
+    start, stop = figures["span"]
+    if supply is not None:
+        figures["power_mw"] = average_power(time, vdd, data[supply], start, stop) * 1e3
+    return figures
+
+
+def write_lock_csv(path, edges, offset, time, vctl, every=1):
+    """One row a reference cycle (every `every`-th): time (ns), offset (ps), vctl (V) at that edge."""
+    edges, offset = _finite("edges", edges), _finite("offsets", offset)
+    vctl_at = np.interp(edges, _finite("time", time), _finite("vctl", vctl))
+    with open(path, "w", newline="") as stream:
+        out = csv.writer(stream)
+        out.writerow(["time_ns", "offset_ps", "vctl_v"])
+        for k in range(0, edges.size, max(1, int(every))):
+            out.writerow([f"{edges[k] * 1e9:.4f}", f"{offset[k] * 1e12:.3f}", f"{vctl_at[k]:.5f}"])
+
+
+def read_lock_csv(path):
+    """The columns of write_lock_csv as arrays; a missing or garbled file raises."""
+    try:
+        data = np.genfromtxt(path, delimiter=",", names=True)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"can't read {path}: {error}") from None
+    if data.dtype.names != ("time_ns", "offset_ps", "vctl_v") or data.size < 2:
+        raise spice.SimulationError(f"{path} is not a lock record")
+    for name in data.dtype.names:
+        _finite(name, data[name])
+    return data

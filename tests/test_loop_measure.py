@@ -1,0 +1,219 @@
+"""Known answers for the closed loop's lock figures (benches/loop_measure.py)."""
+
+import numpy as np
+import pytest
+
+import loop_measure as lm
+import spice
+
+T_REF = 4e-9
+VDD = 0.7
+
+
+def ring_edges_for(offsets_ps, n=28, multiple=1):
+    """Ring edges: in reference cycle j, n * multiple edges evenly spaced from ref_j + offset_j."""
+    edges = []
+    period = T_REF / (n * multiple)
+    for j, off in enumerate(offsets_ps):
+        edges.extend(j * T_REF + off * 1e-12 + period * np.arange(n * multiple))
+    return np.array(edges)
+
+
+def ref_edges_for(cycles):
+    return np.arange(cycles) * T_REF
+
+
+def clock(edges, t_end, step=1e-12, rise=10e-12, high=None):
+    """A 0 to VDD trapezoid whose rising half-swing points are the given edges."""
+    time = np.arange(0, t_end, step)
+    volts = np.zeros_like(time)
+    edges = np.asarray(edges)
+    width = high if high is not None else np.min(np.diff(edges)) / 2
+    for e in edges:
+        start = e - rise / 2
+        up = (time >= start) & (time < start + rise)
+        volts[up] = (time[up] - start) / rise * VDD
+        flat = (time >= start + rise) & (time < start + width)
+        volts[flat] = VDD
+        down = (time >= start + width) & (time < start + width + rise)
+        volts[down] = (1 - (time[down] - start - width) / rise) * VDD
+    return time, volts
+
+
+def test_a_locked_clock_gives_its_offset_and_frequency():
+    ring = ring_edges_for(np.full(40, 30.0))
+    # The ring runs before the first reference edge (at 4 ns), so it is locked from that edge.
+    fig = lm.lock_figures(ring, ref_edges_for(40)[1:], n=28, span=20)
+    assert fig["locked"] == 1
+    assert fig["phase_offset_ps"] == pytest.approx(30.0, abs=1e-6)
+    assert fig["fout_ghz"] == pytest.approx(7.0, rel=1e-9)
+    assert fig["lock_ns"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_ring_late_and_early_give_opposite_signs():
+    late = lm.lock_figures(ring_edges_for(np.full(30, 25.0), n=20), ref_edges_for(30), n=20, span=20)
+    early = lm.lock_figures(ring_edges_for(np.full(30, -25.0), n=20), ref_edges_for(30), n=20, span=20)
+    assert late["phase_offset_ps"] == pytest.approx(25.0, abs=1e-6)
+    assert early["phase_offset_ps"] == pytest.approx(-25.0, abs=1e-6)
+    assert late["fout_ghz"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_swapped_ring_and_reference_flip_the_offset():
+    a = np.arange(1, 30) * T_REF
+    b = a + 30e-12
+    _, forward = lm.offsets(b, a)
+    _, backward = lm.offsets(a, b)
+    assert forward == pytest.approx(np.full(forward.size, 30e-12), abs=1e-15)
+    assert backward == pytest.approx(np.full(backward.size, -30e-12), abs=1e-15)
+
+
+def test_a_ring_at_twice_the_channel_is_not_locked():
+    ring = ring_edges_for(np.full(40, 30.0), n=28, multiple=2)
+    fig = lm.lock_figures(ring, ref_edges_for(40), n=28, span=20)
+    assert fig["fout_ghz"] == pytest.approx(14.0, rel=1e-9)
+    assert fig["locked"] == 0 and fig["lock_ns"] is None
+
+
+def test_a_ring_at_half_the_channel_is_not_locked():
+    ring = ring_edges_for(np.full(40, 30.0), n=14)
+    fig = lm.lock_figures(ring, ref_edges_for(40), n=28, span=20)
+    assert fig["locked"] == 0
+
+
+def test_an_offset_that_wanders_by_15_ps_is_not_locked():
+    offs = np.full(40, 30.0)
+    offs[30] = 45.0
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(40), n=28, span=20)
+    assert fig["locked"] == 0
+
+
+def test_an_offset_that_wanders_by_8_ps_stays_locked():
+    offs = np.full(40, 30.0)
+    offs[30] = 38.0
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(40), n=28, span=20)
+    assert fig["locked"] == 1
+
+
+def test_lock_time_is_after_the_last_excursion():
+    offs = 30 + 60 * np.exp(-np.arange(60) / 4.0)     # 90 ps settling to 30 ps
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(60), n=28, span=20)
+    # 60 exp(-k/4) <= 10 first at k = 8 (7.2 ps); k = 7 gives 10.4 ps.
+    assert fig["locked"] == 1
+    assert fig["lock_ns"] == pytest.approx(8 * 4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 11.5), (11.5, 40.0)])
+def test_lock_time_takes_the_later_of_two_unequal_excursions(first, second):
+    offs = np.zeros(60)
+    offs[5], offs[20] = first, second
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(60), n=28, span=20)
+    assert fig["locked"] == 1
+    assert fig["lock_ns"] == pytest.approx(21 * 4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("values", [[30, 30, 44, 30, 22], [22, 30, 44, 30, 30], [30, 44, 30, 30, 22]])
+def test_the_worst_deviation_in_any_order(values):
+    # Mean 31.2: 44 is 12.8 away, 22 is 9.2 away.
+    assert lm.max_deviation(values) == pytest.approx(12.8)
+
+
+@pytest.mark.parametrize("values", [[30, 30, 18, 30, 40], [40, 30, 18, 30, 30]])
+def test_the_worst_deviation_below_the_mean(values):
+    # Mean 29.6: 18 is 11.6 away, 40 is 10.4 away.
+    assert lm.max_deviation(values) == pytest.approx(11.6)
+
+
+def test_the_whole_measurement_from_waveforms():
+    cycles = 12
+    ref = ref_edges_for(cycles) + 1e-9
+    ring = ring_edges_for(np.full(cycles, 30.0)) + 1e-9
+    t_end = ref[-1] + 1e-9
+    time, vring = clock(ring[ring < t_end - 50e-12], t_end)
+    _, vref = clock(ref, t_end, high=2e-9)
+    amps = np.where(np.mod(time, 1e-9) < 0.5e-9, -1e-3, -3e-3)   # 2 mA drawn on average
+    data = {"time": time, "v(ring)": vring, "v(ref)": vref, "i(vdd)": amps}
+    fig = lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8)
+    assert fig["locked"] == 1
+    assert fig["phase_offset_ps"] == pytest.approx(30.0, abs=0.05)
+    assert fig["fout_ghz"] == pytest.approx(7.0, rel=1e-5)
+    assert fig["power_mw"] == pytest.approx(1.4, rel=2e-3)
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    amps = np.where(time < 5e-9, -1e-3, -4e-3)
+    # Over 5 to 10 ns, 4 mA at 0.7 V: 2.8 mW; over 0 to 10 ns, 2.5 mA: 1.75 mW.
+    assert lm.average_power(time, 0.7, amps, 5e-9, 10e-9) == pytest.approx(2.8e-3, rel=1e-3)
+    assert lm.average_power(time, 0.7, amps, 0, 10e-9) == pytest.approx(1.75e-3, rel=2e-3)
+
+
+def test_power_on_uneven_steps_is_a_time_average():
+    time = np.array([0, 1e-9, 1.1e-9, 1.2e-9, 10e-9])
+    amps = np.array([-1e-3, -1e-3, -1e-3, -1e-3, -1e-3])
+    assert lm.average_power(time, 0.7, amps, 0, 10e-9) == pytest.approx(0.7e-3, rel=1e-9)
+
+
+def test_a_supply_current_of_the_wrong_sign_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(spice.SimulationError):
+        lm.average_power(time, 0.7, np.full(101, 2e-3), 0, 10e-9)
+
+
+@pytest.mark.parametrize("drop", ["v(ring)", "v(ref)", "i(vdd)", "time"])
+def test_a_missing_column_fails(drop):
+    time = np.linspace(0, 100e-9, 1001)
+    data = {"time": time, "v(ring)": time * 0, "v(ref)": time * 0, "i(vdd)": time * 0 - 1e-3}
+    del data[drop]
+    with pytest.raises(spice.SimulationError):
+        lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8)
+
+
+def test_a_garbled_value_fails():
+    ring = ring_edges_for(np.full(30, 30.0))
+    ring[100] = np.nan
+    with pytest.raises(spice.SimulationError):
+        lm.lock_figures(ring, ref_edges_for(30), n=28, span=20)
+
+
+def test_a_ring_that_does_not_run_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    _, vref = clock(ref_edges_for(20) + 1e-9, 100e-9, high=2e-9)
+    data = {"time": time, "v(ring)": np.full(time.size, 0.1), "v(ref)": vref[:time.size],
+            "i(vdd)": np.full(time.size, -1e-3)}
+    with pytest.raises(spice.SimulationError):
+        lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8)
+
+
+def test_a_span_longer_than_the_run_fails():
+    with pytest.raises(spice.SimulationError):
+        lm.lock_figures(ring_edges_for(np.full(10, 30.0)), ref_edges_for(10), n=28, span=20)
+
+
+def test_the_lock_record_round_trip(tmp_path):
+    edges = ref_edges_for(5) + 1e-9
+    path = tmp_path / "lock.csv"
+    lm.write_lock_csv(path, edges, np.array([30, 20, 10, 5, 1]) * 1e-12, np.array([0, 30e-9]),
+                      np.array([0.3, 0.6]))
+    data = lm.read_lock_csv(path)
+    assert data["offset_ps"] == pytest.approx([30, 20, 10, 5, 1])
+    assert data["vctl_v"][0] == pytest.approx(0.3 + 0.3 * 1 / 30, abs=1e-5)
+
+
+def test_a_garbled_lock_record_fails(tmp_path):
+    path = tmp_path / "lock.csv"
+    path.write_text("time_ns,offset_ps,vctl_v\n1,x,0.3\n2,3,0.4\n")
+    with pytest.raises(spice.SimulationError):
+        lm.read_lock_csv(path)
+    with pytest.raises(spice.SimulationError):
+        lm.read_lock_csv(tmp_path / "none.csv")
+
+
+def test_an_offset_past_half_a_ring_period_does_not_wrap_with_its_centre():
+    # Ring 85 ps late at 7 GHz (period 142.9 ps): nearest to the edge itself is the
+    # previous ring edge (-57.9 ps); nearest to the edge + 55 ps is the right one.
+    ring = ring_edges_for(np.full(30, 85.0))
+    plain = lm.lock_figures(ring, ref_edges_for(30)[1:], n=28, span=20)
+    centred = lm.lock_figures(ring, ref_edges_for(30)[1:], n=28, span=20, centre=55e-12)
+    assert plain["phase_offset_ps"] == pytest.approx(85.0 - 4000 / 28, abs=1e-6)
+    assert centred["phase_offset_ps"] == pytest.approx(85.0, abs=1e-6)
+    assert centred["locked"] == 1
