@@ -66,9 +66,13 @@ Nsb st vbn sx vdd pmos_rvt l=100n nfin=1
 Nsc st vbn vss vss nmos_rvt l=20n nfin=1
 Nsd st enb vss vss nmos_rvt l=20n nfin=1
 Nss pb st vss vss nmos_rvt l=20n nfin=2
-* MOS decoupling of the outputs
-Ncn vss vbn vss vss nmos_rvt l=1u nfin=10 m=8
-Ncp vdd vbp vdd vdd pmos_rvt l=1u nfin=10 m=8
+* MOS decoupling of the outputs; the drain reaches the rail through a 1-ohm strap
+* (a MOS capacitor with drain and source on one node gives ngspice a singular
+* matrix with this kit's models)
+Ncn cxn vbn vss vss nmos_rvt l=1u nfin=10 m=8
+Rcn cxn vss {1*rscale}
+Ncp cxp vbp vdd vdd pmos_rvt l=1u nfin=10 m=8
+Rcp cxp vdd {1*rscale}
 * estimated wire loads
 C1 enb vss {cwire}
 C2 nb vss {cwire}
@@ -78,4 +82,6 @@ C5 vbn vss {cwire}
 C6 vbp vss {cwire}
 C7 sx vss {cwire}
 C8 st vss {cwire}
+C9 cxn vss {cwire}
+C10 cxp vss {cwire}
 .ends ibias

@@ -5,62 +5,69 @@
 * While up is high a trimmable current I_PAC charges the MOS capacitor Cp on vp, so
 * vp rises by I_PAC x (pulse width) / Cp; when up falls vp holds until rst_pac. The
 * dn half does the same on vn. Lock is VP = VN (equal pulses of t_rst); the pump
-* turns VP and VN into its up and down currents.
+* turns VP and VN into its up and down current amplitudes.
 *
 * Ports: up, dn (APD pulses, high = charge), rst_pac (high = reset vp and vn),
 * g0..g4 (gain code, LSB first, high = 1), vbp (unit PMOS bias of ibias), vp, vn
 * (held outputs to the pump's input gates), vdd, vss.
 *
-* Reset level. The reference resets VP/VN to 0 and lets t_rst lift V_lock above the
-* CP input threshold (its eq. 19). With t_rst of about 30 ps that would need
-* K_PAC > 12 mV/ps and put the largest pulse (80 ps) near 1 V, above the supply.
-* Here vp and vn are reset to vr, the gate voltage of Nrep, a diode-connected
-* replica of the pump's input device (nmos_lvt l=400n nfin=2, m=22 copies) carrying
-* 10 uA, i.e. about 0.45 uA a copy: vr sits about 75 mV below the pump's locked
-* input level, in the input's subthreshold region, and the 30 ps lock pulse lifts
-* vp by K_PAC x 30 ps into the region where the pump carries about 1 uA. Since vr
-* is a diode voltage of the same kind of device as the pump input, fed from the
-* bias current, the locked pump current follows the bias over corners instead of
-* the absolute threshold. Both halves reset to the same node at the same time, so
-* whatever vr carries over from the previous cycle is common to VP and VN.
-* Ncv (l=1u, about 60 fF) holds vr against the charge that the reset returns.
+* Reset level. The reference resets VP/VN to 0 and relies on t_rst to lift V_lock
+* above the CP input threshold (its eq. 19). With t_rst of about 30 ps that would
+* need K_PAC above 12 mV/ps and put an 80 ps pulse near 1 V, above the supply. Here
+* vp and vn are reset to vr instead: the gate of Nrep, a diode-connected replica of
+* the pump's input device (nmos_lvt l=700n nfin=2, m=14 copies) carrying 5 uA, about
+* 0.36 uA a copy. vr sits about 0.1 V below the pump's locked input level, in the
+* input's weak-inversion region, and the 30 ps lock pulse lifts vp by K_PAC x 30 ps
+* to where the pump carries about 1.2 uA. Because vr is a diode voltage of the same
+* kind of device as the pump input, fed from the bias current, the locked pump
+* current follows the bias over corners rather than the input threshold. Both
+* halves reset to the same node at the same time, so what vr carries over from the
+* previous cycle is common to VP and VN. Ncv (about 80 fF) holds vr against the
+* charge that the reset returns. Nkp/Nkn (nmos_slvt l=20n nfin=1, gate and source
+* on vr) give vp and vn a DC path to vr of about 1e-8 S, so that the operating point
+* is not singular while the reset switches are off; they leak under 1 nA, the same
+* on both halves, which moves a held level by tens of uV.
 *
 * Current. A local PMOS bias pl (Nlb1-Nlb4: 10 uA from vbp into an NMOS diode,
 * 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin) keeps the switching
-* nodes of the PAC away from the shared vbp line and sets the LSB leg to
-* pmos_rvt l=40n nfin=1 = I0/4 = 2.5 uA. Each half has a base leg of nfin=16
-* (40 uA) and binary legs nfin=1,2,4,8,16 (g0..g4): I_PAC = 2.5 uA x (16 + g),
-* 40 uA at g=0, 80 uA at g=16, 117.5 uA at g=31 (x0.5 .. x1.47 of mid-code). The
-* pump's locked transconductance rises with the locked level, which rises with
-* K_PAC, so the loop gain spreads wider than I_PAC does (see the pacpump bench).
-* All legs of bit k of both halves share one gate node gk, switched between pl
-* (through a transmission gate) and vdd; the halves' legs are identical. I_PAC
-* tracks I0, which moves as 1/rscale, so K_PAC = I_PAC/Cp tracks R1 of the filter.
+* nodes of the PAC off the shared vbp line and lets the unit leg be pmos_rvt l=40n
+* nfin=1 = I0/4 = 2.5 uA. The code g[4:0] sets I_PAC = 2.5 uA x (1 + g4) x (16 +
+* g[3:0]): code 0 gives 40 uA, code 15 77.5 uA, code 16 80 uA, code 31 155 uA, so
+* K_PAC spans x0.5 to x1.94 of its mid-code value, monotonic, in steps of 3 % to 6 %
+* (the MSB doubles the base leg and the four binary legs; a plain base-plus-binary
+* DAC could not reach x2 of mid-code at the top without going far below x0.5 at the
+* bottom). Each half: base leg Nub (nfin=16) and binary legs Nu0-Nu3 (nfin=1,2,4,8)
+* into su; their copies Nuc, Nu0c-Nu3c into su2, joined to su by Nug while g4 is
+* high. All legs of bit k of both halves share one gate node gk, switched between pl
+* (transmission gate) and vdd. I_PAC follows I0, which moves as 1/rscale, so
+* K_PAC = I_PAC/Cp tracks R1 of the loop filter.
 *
-* Steering. The legs' drain su (sd) is steered by two pmos_slvt l=20n nfin=8
-* switches: to vp while up is high (gate upb), else to the dummy diode dmu (gate
-* upd), so the source never collapses. upb and upd come from two kit inverters in
-* series on up (INVx2, the APD's load). The dummy diodes (nmos_slvt l=40n nfin=10)
-* sit near the locked level so su moves little when the current is steered. The
-* two halves are the same circuit with the same loads, so the switch charge that
-* reaches vp equals that reaching vn; it depends on neither pulse width.
+* Steering. su (sd) is steered by two pmos_slvt l=20n nfin=8 switches: to vp while
+* up is high (gate upb), else to the dummy diode dmu (gate upd), so the source never
+* collapses. upb and upd come from two kit inverters in series on up (INVx2: the
+* APD's load). The dummy diodes (nmos_slvt l=40n nfin=10) sit near the held levels,
+* so su moves little when the current is steered. The two halves are the same
+* circuit with the same loads, so the switch charge that reaches vp equals that
+* reaching vn, and it depends on neither pulse width.
 *
-* Cp. An nmos_slvt (gate vp, channel to vss) and a pmos_slvt (gate vp, channel to
-* vdd), each l=500n nfin=14, about 24 fF together with the pump's input gate. The
-* NMOS gate capacitance rises with vp while the PMOS one falls, so their sum stays
-* within about 5 % from 0.25 V to 0.45 V, where vp lives; K_PAC = 80 uA / 27 fF is
-* about 3 mV/ps at mid-code (the bench gives the measured value).
+* Cp. On each of vp and vn: Ncpn (nmos_slvt l=500n nfin=10, gate on vp, channel on
+* vss) and Ncpp (the same device, gate on vdd, channel on vp). The first one's
+* capacitance rises with vp and the second one's falls, so their sum stays within
+* about 4 % from 0.25 V to 0.45 V. With the pump's input gate and the switches'
+* drains Cp is about 24 fF: K_PAC = 80 uA / 24 fF, 3.4 mV/ps at mid-code (the bench
+* gives the measured value). Channel straps of 1 ohm: see pump.sp.
 *
 * Reset switches: transmission gates (nmos_slvt/pmos_slvt l=20n nfin=4) from vp and
-* vn to vr; with about 2 kOhm they settle Cp in well under the 1 ns of rst_pac.
-
+* vn to vr, well under 1 ns to settle Cp within the 1 ns of rst_pac.
+*
 .subckt pac up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss
 * ---- local bias: pl carries 2.5 uA a fin of pmos_rvt l=40n
 Nlb1 nb1 vbp vdd vdd pmos_rvt l=40n nfin=2
 Nlb2 nb1 nb1 vss vss nmos_rvt l=40n nfin=2
 Nlb3 pl nb1 vss vss nmos_rvt l=40n nfin=4
 Nlb4 pl pl vdd vdd pmos_rvt l=40n nfin=8
-Ncpl vdd pl vdd vdd pmos_rvt l=500n nfin=20
+Ncpl pl vdd xcpl vss nmos_slvt l=500n nfin=20
+Rcpl xcpl pl {1*rscale}
 * ---- gain code: gate node gk = pl when g_k is high, vdd when low
 Xgi0 vss vdd g0 g0b INVx1_ASAP7_75t_R
 Xgi1 vss vdd g1 g1b INVx1_ASAP7_75t_R
@@ -79,47 +86,62 @@ Ngu2 gk2 g2 vdd vdd pmos_rvt l=20n nfin=2
 Ngn3 gk3 g3 pl vss nmos_rvt l=20n nfin=2
 Ngp3 gk3 g3b pl vdd pmos_rvt l=20n nfin=2
 Ngu3 gk3 g3 vdd vdd pmos_rvt l=20n nfin=2
-Ngn4 gk4 g4 pl vss nmos_rvt l=20n nfin=2
-Ngp4 gk4 g4b pl vdd pmos_rvt l=20n nfin=2
-Ngu4 gk4 g4 vdd vdd pmos_rvt l=20n nfin=2
-* ---- up half: legs into su
-Nub  su pl  vdd vdd pmos_rvt l=40n nfin=16
-Nu0  su gk0 vdd vdd pmos_rvt l=40n nfin=1
-Nu1  su gk1 vdd vdd pmos_rvt l=40n nfin=2
-Nu2  su gk2 vdd vdd pmos_rvt l=40n nfin=4
-Nu3  su gk3 vdd vdd pmos_rvt l=40n nfin=8
-Nu4  su gk4 vdd vdd pmos_rvt l=40n nfin=16
+* ---- up half: base and binary legs into su; their copies into su2, on with g4
+Nub  su  pl  vdd vdd pmos_rvt l=40n nfin=16
+Nu0  su  gk0 vdd vdd pmos_rvt l=40n nfin=1
+Nu1  su  gk1 vdd vdd pmos_rvt l=40n nfin=2
+Nu2  su  gk2 vdd vdd pmos_rvt l=40n nfin=4
+Nu3  su  gk3 vdd vdd pmos_rvt l=40n nfin=8
+Nuc  su2 pl  vdd vdd pmos_rvt l=40n nfin=16
+Nu0c su2 gk0 vdd vdd pmos_rvt l=40n nfin=1
+Nu1c su2 gk1 vdd vdd pmos_rvt l=40n nfin=2
+Nu2c su2 gk2 vdd vdd pmos_rvt l=40n nfin=4
+Nu3c su2 gk3 vdd vdd pmos_rvt l=40n nfin=8
+Nug  su  g4b su2 vdd pmos_slvt l=20n nfin=16
 Xui1 vss vdd up upb INVx2_ASAP7_75t_R
 Xui2 vss vdd upb upd INVx2_ASAP7_75t_R
 Nus1 vp  upb su vdd pmos_slvt l=20n nfin=8
 Nus2 dmu upd su vdd pmos_slvt l=20n nfin=8
 Nud  dmu dmu vss vss nmos_slvt l=40n nfin=10
 * ---- dn half: the same circuit into sd
-Ndb  sd pl  vdd vdd pmos_rvt l=40n nfin=16
-Nd0  sd gk0 vdd vdd pmos_rvt l=40n nfin=1
-Nd1  sd gk1 vdd vdd pmos_rvt l=40n nfin=2
-Nd2  sd gk2 vdd vdd pmos_rvt l=40n nfin=4
-Nd3  sd gk3 vdd vdd pmos_rvt l=40n nfin=8
-Nd4  sd gk4 vdd vdd pmos_rvt l=40n nfin=16
+Ndb  sd  pl  vdd vdd pmos_rvt l=40n nfin=16
+Nd0  sd  gk0 vdd vdd pmos_rvt l=40n nfin=1
+Nd1  sd  gk1 vdd vdd pmos_rvt l=40n nfin=2
+Nd2  sd  gk2 vdd vdd pmos_rvt l=40n nfin=4
+Nd3  sd  gk3 vdd vdd pmos_rvt l=40n nfin=8
+Ndc  sd2 pl  vdd vdd pmos_rvt l=40n nfin=16
+Nd0c sd2 gk0 vdd vdd pmos_rvt l=40n nfin=1
+Nd1c sd2 gk1 vdd vdd pmos_rvt l=40n nfin=2
+Nd2c sd2 gk2 vdd vdd pmos_rvt l=40n nfin=4
+Nd3c sd2 gk3 vdd vdd pmos_rvt l=40n nfin=8
+Ndg  sd  g4b sd2 vdd pmos_slvt l=20n nfin=16
 Xdi1 vss vdd dn dnb INVx2_ASAP7_75t_R
 Xdi2 vss vdd dnb dnd INVx2_ASAP7_75t_R
 Nds1 vn  dnb sd vdd pmos_slvt l=20n nfin=8
 Nds2 dmd dnd sd vdd pmos_slvt l=20n nfin=8
 Ndd  dmd dmd vss vss nmos_slvt l=40n nfin=10
-* ---- Cp: complementary MOS capacitors on vp and vn
-Ncpn vss vp vss vss nmos_slvt l=500n nfin=14
-Ncpp vdd vp vdd vdd pmos_slvt l=500n nfin=14
-Ncnn vss vn vss vss nmos_slvt l=500n nfin=14
-Ncnp vdd vn vdd vdd pmos_slvt l=500n nfin=14
+* ---- Cp: a rising and a falling MOS capacitance on each of vp and vn
+Ncpn xcpn vp vss vss nmos_slvt l=500n nfin=10
+Rcpn xcpn vss {1*rscale}
+Ncpp vp vdd xcpp vss nmos_slvt l=500n nfin=10
+Rcpp xcpp vp {1*rscale}
+Ncnn xcnn vn vss vss nmos_slvt l=500n nfin=10
+Rcnn xcnn vss {1*rscale}
+Ncnp vn vdd xcnp vss nmos_slvt l=500n nfin=10
+Rcnp xcnp vn {1*rscale}
 * ---- reset to the replica level vr
 Xri  vss vdd rst_pac rstb INVx1_ASAP7_75t_R
 Nrpn vp rst_pac vr vss nmos_slvt l=20n nfin=4
 Nrpp vp rstb    vr vdd pmos_slvt l=20n nfin=4
 Nrnn vn rst_pac vr vss nmos_slvt l=20n nfin=4
 Nrnp vn rstb    vr vdd pmos_slvt l=20n nfin=4
-Nrl  vr pl vdd vdd pmos_rvt l=40n nfin=4
-Nrep vr vr vss vss nmos_lvt l=400n nfin=2 m=22
-Ncv  vss vr vss vss nmos_slvt l=1u nfin=40
+Nrl  vr pl vdd vdd pmos_rvt l=40n nfin=2
+Nrep vr vr vss vss nmos_lvt l=700n nfin=2 m=14
+Ncv  vr vdd xcv vss nmos_slvt l=1u nfin=40
+Rcv  xcv vr {1*rscale}
+* keepers: a DC path from vp and vn to vr while the reset switches are off
+Nkp  vp vr vr vss nmos_slvt l=20n nfin=1
+Nkn  vn vr vr vss nmos_slvt l=20n nfin=1
 * ---- estimated wire loads
 Cw1  nb1 vss {cwire}
 Cw2  pl vss {cwire}
@@ -132,7 +154,14 @@ Cw8  gk0 vss {cwire}
 Cw9  gk1 vss {cwire}
 Cw10 gk2 vss {cwire}
 Cw11 gk3 vss {cwire}
-Cw12 gk4 vss {cwire}
+Cw12 su2 vss {cwire}
+Cw25 sd2 vss {cwire}
+Cw26 xcpl vss {cwire}
+Cw27 xcpn vss {cwire}
+Cw28 xcpp vss {cwire}
+Cw29 xcnn vss {cwire}
+Cw30 xcnp vss {cwire}
+Cw31 xcv vss {cwire}
 Cw13 su vss {cwire}
 Cw14 sd vss {cwire}
 Cw15 upb vss {cwire}

@@ -21,11 +21,11 @@
 * between two codes); it scales with vdd.
 *
 * Selection. A tree of transmission gates, four in series from a tap to m: p0
-* chooses within each pair of taps, then p1, p2, p3. The gates are slvt (the
-* lowest threshold of the kit) with nfin=12 each side, about 0.7k each at mid-rail
-* at the slow corner: their leakage is of no concern, since the tree sits behind
-* the output switch. Worst-case source resistance from the ladder and the tree,
-* about 6k at mid-rail, slow corner.
+* chooses within each pair of taps, then p1, p2, p3. The gates are rvt with nfin=16
+* each side, about 1.4k each at mid-rail at the slow corner; the worst-case source
+* resistance of ladder and tree is then about 8.5k there. (slvt and lvt gates,
+* three times stronger, made the operating point fail at the fast corner, -40 C:
+* their models returned NaN at the bias that the pen-low state gives.)
 *
 * Output switch Non/Nop (rvt, the kit's highest threshold): NMOS nfin=12 for the
 * low codes, PMOS nfin=4 for the high ones (a PMOS held off with its gate at vdd
@@ -34,12 +34,15 @@
 * about 0.5 us at the slow corner.
 *
 * Leakage with pen low. The ladder floats, and Nld (a diode-connected NMOS, nfin=1)
-* holds it, and with it the tree and m, at 0.1-0.2 V, where Nld carries the leak
-* of the top switch. The NMOS of the output switch then has its gate at least
-* 0.1 V below its source for any node voltage of 0.1 V or more, and the PMOS sees
-* its gate at vdd; what leaks into the node is well under 1 nA over 0.1 V to 0.6 V
-* (largest at 0.6 V, slow corner, about 0.6 nA). The block then draws only the
-* top switch's leak, tens of nA at 125 C.
+* holds it, and with it the tree and m, at about 0.2 V, carrying the 50-80 nA that
+* Rpu (10 Mohm from vdd, always connected) feeds it; that keeps the floating state
+* defined at every temperature (with leakage alone it sat anywhere from 0.1 V to
+* 0.63 V), costs 70 nA with pen high (a few microvolts at lb), and is all that the
+* block draws with pen low. The NMOS of the output switch then has its gate at
+* least 0.1 V below its source for any node voltage of 0.1 V or more, and the PMOS
+* sees its gate at vdd; what leaks into the node stays under 1 nA over 0.1 V to
+* 0.6 V (largest at 0.6 V at the slow corner, where the node is only 65 mV below
+* the supply).
 *
 * Control. p0..p3 each drive one half of their gates directly and the other half
 * through a local inverter (the code is static while pen is high); pen goes
@@ -65,6 +68,7 @@ Nppa pena penb vdd vdd pmos_rvt l=20n nfin=4
 Nlt lt penb vdd vdd pmos_rvt l=20n nfin=32
 Nlb lb pena vss vss nmos_rvt l=20n nfin=32
 Nld lb lb vss vss nmos_rvt l=20n nfin=1
+Rpu vdd lb {10Meg*rscale}
 Rb lb t0 {2.83k*rscale}
 R1 t0 t1 {300*rscale}
 R2 t1 t2 {300*rscale}
@@ -83,66 +87,66 @@ R14 t13 t14 {300*rscale}
 R15 t14 t15 {300*rscale}
 Rt t15 lt {2.73k*rscale}
 * transmission-gate tree: p0 picks within pairs of taps, p3 last
-Na00n t0 p0b a0 vss nmos_slvt l=20n nfin=12
-Na00p t0 p0 a0 vdd pmos_slvt l=20n nfin=12
-Na01n t1 p0 a0 vss nmos_slvt l=20n nfin=12
-Na01p t1 p0b a0 vdd pmos_slvt l=20n nfin=12
-Na10n t2 p0b a1 vss nmos_slvt l=20n nfin=12
-Na10p t2 p0 a1 vdd pmos_slvt l=20n nfin=12
-Na11n t3 p0 a1 vss nmos_slvt l=20n nfin=12
-Na11p t3 p0b a1 vdd pmos_slvt l=20n nfin=12
-Na20n t4 p0b a2 vss nmos_slvt l=20n nfin=12
-Na20p t4 p0 a2 vdd pmos_slvt l=20n nfin=12
-Na21n t5 p0 a2 vss nmos_slvt l=20n nfin=12
-Na21p t5 p0b a2 vdd pmos_slvt l=20n nfin=12
-Na30n t6 p0b a3 vss nmos_slvt l=20n nfin=12
-Na30p t6 p0 a3 vdd pmos_slvt l=20n nfin=12
-Na31n t7 p0 a3 vss nmos_slvt l=20n nfin=12
-Na31p t7 p0b a3 vdd pmos_slvt l=20n nfin=12
-Na40n t8 p0b a4 vss nmos_slvt l=20n nfin=12
-Na40p t8 p0 a4 vdd pmos_slvt l=20n nfin=12
-Na41n t9 p0 a4 vss nmos_slvt l=20n nfin=12
-Na41p t9 p0b a4 vdd pmos_slvt l=20n nfin=12
-Na50n t10 p0b a5 vss nmos_slvt l=20n nfin=12
-Na50p t10 p0 a5 vdd pmos_slvt l=20n nfin=12
-Na51n t11 p0 a5 vss nmos_slvt l=20n nfin=12
-Na51p t11 p0b a5 vdd pmos_slvt l=20n nfin=12
-Na60n t12 p0b a6 vss nmos_slvt l=20n nfin=12
-Na60p t12 p0 a6 vdd pmos_slvt l=20n nfin=12
-Na61n t13 p0 a6 vss nmos_slvt l=20n nfin=12
-Na61p t13 p0b a6 vdd pmos_slvt l=20n nfin=12
-Na70n t14 p0b a7 vss nmos_slvt l=20n nfin=12
-Na70p t14 p0 a7 vdd pmos_slvt l=20n nfin=12
-Na71n t15 p0 a7 vss nmos_slvt l=20n nfin=12
-Na71p t15 p0b a7 vdd pmos_slvt l=20n nfin=12
-Nb00n a0 p1b b0 vss nmos_slvt l=20n nfin=12
-Nb00p a0 p1 b0 vdd pmos_slvt l=20n nfin=12
-Nb01n a1 p1 b0 vss nmos_slvt l=20n nfin=12
-Nb01p a1 p1b b0 vdd pmos_slvt l=20n nfin=12
-Nb10n a2 p1b b1 vss nmos_slvt l=20n nfin=12
-Nb10p a2 p1 b1 vdd pmos_slvt l=20n nfin=12
-Nb11n a3 p1 b1 vss nmos_slvt l=20n nfin=12
-Nb11p a3 p1b b1 vdd pmos_slvt l=20n nfin=12
-Nb20n a4 p1b b2 vss nmos_slvt l=20n nfin=12
-Nb20p a4 p1 b2 vdd pmos_slvt l=20n nfin=12
-Nb21n a5 p1 b2 vss nmos_slvt l=20n nfin=12
-Nb21p a5 p1b b2 vdd pmos_slvt l=20n nfin=12
-Nb30n a6 p1b b3 vss nmos_slvt l=20n nfin=12
-Nb30p a6 p1 b3 vdd pmos_slvt l=20n nfin=12
-Nb31n a7 p1 b3 vss nmos_slvt l=20n nfin=12
-Nb31p a7 p1b b3 vdd pmos_slvt l=20n nfin=12
-Nc00n b0 p2b c0 vss nmos_slvt l=20n nfin=12
-Nc00p b0 p2 c0 vdd pmos_slvt l=20n nfin=12
-Nc01n b1 p2 c0 vss nmos_slvt l=20n nfin=12
-Nc01p b1 p2b c0 vdd pmos_slvt l=20n nfin=12
-Nc10n b2 p2b c1 vss nmos_slvt l=20n nfin=12
-Nc10p b2 p2 c1 vdd pmos_slvt l=20n nfin=12
-Nc11n b3 p2 c1 vss nmos_slvt l=20n nfin=12
-Nc11p b3 p2b c1 vdd pmos_slvt l=20n nfin=12
-Nm00n c0 p3b m vss nmos_slvt l=20n nfin=12
-Nm00p c0 p3 m vdd pmos_slvt l=20n nfin=12
-Nm01n c1 p3 m vss nmos_slvt l=20n nfin=12
-Nm01p c1 p3b m vdd pmos_slvt l=20n nfin=12
+Na00n t0 p0b a0 vss nmos_rvt l=20n nfin=16
+Na00p t0 p0 a0 vdd pmos_rvt l=20n nfin=16
+Na01n t1 p0 a0 vss nmos_rvt l=20n nfin=16
+Na01p t1 p0b a0 vdd pmos_rvt l=20n nfin=16
+Na10n t2 p0b a1 vss nmos_rvt l=20n nfin=16
+Na10p t2 p0 a1 vdd pmos_rvt l=20n nfin=16
+Na11n t3 p0 a1 vss nmos_rvt l=20n nfin=16
+Na11p t3 p0b a1 vdd pmos_rvt l=20n nfin=16
+Na20n t4 p0b a2 vss nmos_rvt l=20n nfin=16
+Na20p t4 p0 a2 vdd pmos_rvt l=20n nfin=16
+Na21n t5 p0 a2 vss nmos_rvt l=20n nfin=16
+Na21p t5 p0b a2 vdd pmos_rvt l=20n nfin=16
+Na30n t6 p0b a3 vss nmos_rvt l=20n nfin=16
+Na30p t6 p0 a3 vdd pmos_rvt l=20n nfin=16
+Na31n t7 p0 a3 vss nmos_rvt l=20n nfin=16
+Na31p t7 p0b a3 vdd pmos_rvt l=20n nfin=16
+Na40n t8 p0b a4 vss nmos_rvt l=20n nfin=16
+Na40p t8 p0 a4 vdd pmos_rvt l=20n nfin=16
+Na41n t9 p0 a4 vss nmos_rvt l=20n nfin=16
+Na41p t9 p0b a4 vdd pmos_rvt l=20n nfin=16
+Na50n t10 p0b a5 vss nmos_rvt l=20n nfin=16
+Na50p t10 p0 a5 vdd pmos_rvt l=20n nfin=16
+Na51n t11 p0 a5 vss nmos_rvt l=20n nfin=16
+Na51p t11 p0b a5 vdd pmos_rvt l=20n nfin=16
+Na60n t12 p0b a6 vss nmos_rvt l=20n nfin=16
+Na60p t12 p0 a6 vdd pmos_rvt l=20n nfin=16
+Na61n t13 p0 a6 vss nmos_rvt l=20n nfin=16
+Na61p t13 p0b a6 vdd pmos_rvt l=20n nfin=16
+Na70n t14 p0b a7 vss nmos_rvt l=20n nfin=16
+Na70p t14 p0 a7 vdd pmos_rvt l=20n nfin=16
+Na71n t15 p0 a7 vss nmos_rvt l=20n nfin=16
+Na71p t15 p0b a7 vdd pmos_rvt l=20n nfin=16
+Nb00n a0 p1b b0 vss nmos_rvt l=20n nfin=16
+Nb00p a0 p1 b0 vdd pmos_rvt l=20n nfin=16
+Nb01n a1 p1 b0 vss nmos_rvt l=20n nfin=16
+Nb01p a1 p1b b0 vdd pmos_rvt l=20n nfin=16
+Nb10n a2 p1b b1 vss nmos_rvt l=20n nfin=16
+Nb10p a2 p1 b1 vdd pmos_rvt l=20n nfin=16
+Nb11n a3 p1 b1 vss nmos_rvt l=20n nfin=16
+Nb11p a3 p1b b1 vdd pmos_rvt l=20n nfin=16
+Nb20n a4 p1b b2 vss nmos_rvt l=20n nfin=16
+Nb20p a4 p1 b2 vdd pmos_rvt l=20n nfin=16
+Nb21n a5 p1 b2 vss nmos_rvt l=20n nfin=16
+Nb21p a5 p1b b2 vdd pmos_rvt l=20n nfin=16
+Nb30n a6 p1b b3 vss nmos_rvt l=20n nfin=16
+Nb30p a6 p1 b3 vdd pmos_rvt l=20n nfin=16
+Nb31n a7 p1 b3 vss nmos_rvt l=20n nfin=16
+Nb31p a7 p1b b3 vdd pmos_rvt l=20n nfin=16
+Nc00n b0 p2b c0 vss nmos_rvt l=20n nfin=16
+Nc00p b0 p2 c0 vdd pmos_rvt l=20n nfin=16
+Nc01n b1 p2 c0 vss nmos_rvt l=20n nfin=16
+Nc01p b1 p2b c0 vdd pmos_rvt l=20n nfin=16
+Nc10n b2 p2b c1 vss nmos_rvt l=20n nfin=16
+Nc10p b2 p2 c1 vdd pmos_rvt l=20n nfin=16
+Nc11n b3 p2 c1 vss nmos_rvt l=20n nfin=16
+Nc11p b3 p2b c1 vdd pmos_rvt l=20n nfin=16
+Nm00n c0 p3b m vss nmos_rvt l=20n nfin=16
+Nm00p c0 p3 m vdd pmos_rvt l=20n nfin=16
+Nm01n c1 p3 m vss nmos_rvt l=20n nfin=16
+Nm01p c1 p3b m vdd pmos_rvt l=20n nfin=16
 * output switch onto the filter node
 Non m pena vctl vss nmos_rvt l=20n nfin=12
 Nop m penb vctl vdd pmos_rvt l=20n nfin=4

@@ -37,7 +37,7 @@ vmp mp 0 0.35
 Nmp mp vbp vdi vdi pmos_rvt l=40n nfin=2
 
 * ---------------------------------------------------------------- ibias, supply ramp
-vsr vdr 0 pwl(0 0 1n {vdd})
+vsr vdr 0 dc {vdd} pwl(0 0 1n {vdd})
 xibr vdr vbnr vbpr vdr 0 ibias
 clnr vbnr 0 20f
 clpr vbpr 0 20f
@@ -47,7 +47,7 @@ Nmr mr vbnr 0 0 nmos_rvt l=40n nfin=2
 * ---------------------------------------------------------------- ibias, enable
 * en low to 200 ns (shut down from the start), high to 600 ns, low again after
 vse vde 0 {vdd}
-ven ens 0 pwl(0 0 200n 0 200.02n {vdd} 600n {vdd} 600.02n 0)
+ven ens 0 dc {vdd} pwl(0 0 200n 0 200.02n {vdd} 600n {vdd} 600.02n 0)
 ren ens en 1k
 xibe en vbne vbpe vde 0 ibias
 clne vbne 0 20f
@@ -102,10 +102,12 @@ xlf15 f15 g15 0 lpf
 cg15 g15 0 10f
 .ic v(n0)=0.5 v(n15)=0.2 v(f0)=0.5 v(xlf0.n1)=0.5 v(g0)=0.5 v(f15)=0.2 v(xlf15.n1)=0.2 v(g15)=0.2
 
-.options method=trap
+.options method=trap reltol=1e-4 rshunt=1e12 itl1=1000
 
 .control
-* ---- DC: ibias at vdd and +/-5 %
+* Vectors made by let live in the plot of the analysis before them, so values that
+* later analyses need are kept in shell variables (set).
+* ---- DC: ibias at vdd
 op
 let vd = v(vdi)
 let i0_ua = -i(vmn)*1e6
@@ -118,64 +120,73 @@ echo "i0p_ua = $&i0p_ua"
 echo "vbn = $&vbn"
 echo "vbp = $&vbp"
 echo "ibias_idd_ua = $&ibias_idd_ua"
-* ---- prechg leakage, pen low, the node held at 0.1, 0.35, 0.6 V
-let worst = 0
-let ik = i(vnk)*1e9
-echo "prechg_leak_035_na = $&ik"
-if abs(ik) > worst
-  let worst = abs(ik)
-end
+set s_vd = "$&vd"
+set s_i0 = "$&i0_ua"
+let vlo = vd*0.95
+let vhi = vd*1.05
+set s_vlo = "$&vlo"
+set s_vhi = "$&vhi"
+* ---- prechg with pen low: its supply current, and the node held at 0.35, 0.1, 0.6 V
 let prechg_off_na = -i(vsk)*1e9
 echo "prechg_off_na = $&prechg_off_na"
+let ik = i(vnk)*1e9
+echo "prechg_leak_035_na = $&ik"
+set s_k1 = "$&ik"
 alter vnk dc = 0.1
 op
 let ik = i(vnk)*1e9
 echo "prechg_leak_01_na = $&ik"
-if abs(ik) > worst
-  let worst = abs(ik)
-end
+set s_k2 = "$&ik"
 alter vnk dc = 0.6
 op
 let ik = i(vnk)*1e9
 echo "prechg_leak_06_na = $&ik"
-if abs(ik) > worst
-  let worst = abs(ik)
+set s_k3 = "$&ik"
+let k = abs($s_k1)
+let worst = k
+let k = abs($s_k2)
+if k > worst
+  let worst = k
+end
+let k = abs($s_k3)
+if k > worst
+  let worst = k
 end
 echo "prechg_leak_na = $&worst"
 alter vnk dc = 0.35
 * ---- supply sensitivity of I0
-let vlo = vd*0.95
-let vhi = vd*1.05
-alter vsi dc = $&vlo
+alter vsi dc = $s_vlo
 op
 let i0_ua_lo = -i(vmn)*1e6
-alter vsi dc = $&vhi
+echo "i0_ua_lo = $&i0_ua_lo"
+set s_lo = "$&i0_ua_lo"
+alter vsi dc = $s_vhi
 op
 let i0_ua_hi = -i(vmn)*1e6
-alter vsi dc = $&vd
-let i0_supply_pct = (i0_ua_hi - i0_ua_lo)/i0_ua*100
-echo "i0_ua_lo = $&i0_ua_lo"
 echo "i0_ua_hi = $&i0_ua_hi"
+let i0_supply_pct = (i0_ua_hi - $s_lo)/$s_i0*100
 echo "i0_supply_pct = $&i0_supply_pct"
+alter vsi dc = $s_vd
 * ---- prechg level of every code
-let code = 0
-while code < 16
-  let b0 = (code % 2)*vd
-  let b1 = (floor(code/2) % 2)*vd
-  let b2 = (floor(code/4) % 2)*vd
-  let b3 = (floor(code/8) % 2)*vd
+set s_code = 0
+repeat 16
+  let code = $s_code
+  let b0 = (code % 2)*$s_vd
+  let b1 = (floor(code/2) % 2)*$s_vd
+  let b2 = (floor(code/4) % 2)*$s_vd
+  let b3 = (floor(code/8) % 2)*$s_vd
   alter vq0 dc = $&b0
   alter vq1 dc = $&b1
   alter vq2 dc = $&b2
   alter vq3 dc = $&b3
   op
   let lv = v(lvl)
-  let c = code
-  echo "prechg_v$&c = $&lv"
-  let code = code + 1
+  echo "prechg_v$s_code = $&lv"
+  let code = $s_code + 1
+  set s_code = "$&code"
 end
 * ---- transients: start-up, enable, preset settling
-tran 0.1n 4u
+tran 0.1n 4u uic
 meas tran i0r_end find i(vmr) at=190n
 let thr = i0r_end*0.98
 meas tran tr_last when i(vmr)=$&thr cross=last

@@ -1,26 +1,37 @@
 Eclap PAC and pump bench: charge per cycle into icp against the up/dn pulse-width difference, gain per code, offsets over the control window
-* Driven as in the loop: up and dn pulses as the APD makes them (the later edge at
-* refd, both ending t_rst = 30 ps after it, so the wider pulse is t_rst + |dt|),
-* pul high 0.3 ns to 1.34 ns and rst_pac high 1.5 ns to 2.5 ns after each reference
-* edge, period 4 ns; every input from an ideal pulse source through two kit inverters
-* (real edges and source impedance). The bias is the real ibias cell. icp is held by
-* an ideal source (the stand-in for the loop filter, whose node moves by well under
-* a millivolt a cycle at lock) at 0.35 V, and at the ends of the control window, 0.20
-* and 0.50 V. Each case runs four cycles and is measured on the fourth.
-* Figures: vlock_v (vp at equal 30 ps pulses), vp_max_v (dt = +50 ps), qcyc_fc_dtX
-* (charge into icp in one cycle at dt = X ps, dt = up width - dn width), gt_na_ps_gK
-* (d(average pump current)/d(dt) from dt = -10..+10 ps, code K), ilock_ua (locked
-* down current = pump supply current with the down path on its dummy minus that with
-* it on icp), offset_ps_vNN (charge at dt = 0 over G_t T_ref, at icp = 0.NN V;
-* positive: the loop settles at dt = -offset), pac_uw, pump_uw (average power).
+* Blocks: ibias (vbn, vbp), pac, pump, as transistors with estimated wire loads.
+* Drive, as in the loop: up and dn as the APD makes them (the later edge at
+* refd, 55 ps after the reference edge, both ending t_rst = 30 ps after it, so the
+* wider pulse is t_rst + |dt|, dt = up width - dn width); pul high 0.3 ns to 1.34 ns
+* and rst_pac high 1.5 ns to 2.5 ns after each reference edge; period 4 ns. Every
+* input comes from an ideal pulse source through two kit inverters (real edges and
+* source impedance); the gain code through two kit inverters too. vp and vn are
+* loaded by the pump's input gates. icp is held by an ideal source, the stand-in for
+* the loop filter (whose node moves by well under a millivolt a cycle at lock), at
+* 0.35 V and at the ends of the ring's control window, 0.20 V and 0.50 V.
+* Each case runs three cycles and is measured on the third (q_prev: the second).
+* A second pump, xprb, with DC inputs, pul held high and the other input at 0 V,
+* gives the pump's DC up current and transconductance at the measured V_lock.
+* Figures (schematic, estimated wire loads):
+*   vlock_v, vlock_v_gK      vp at equal 30 ps pulses (held value), code K
+*   vp_max_v, vp_max_v_gK    vp at dt = +50 ps
+*   qcyc_fc_dtX              charge into icp in one cycle at dt = X ps (code 16)
+*   gt_na_ps_gK              G_t = d(average pump current)/d(dt), dt = -10..+10 ps
+*   kpac_mv_ps_gK            K_PAC = d(vp)/d(up width), 30 to 40 ps
+*   ilock_ua_gK, gm_us_gK    DC up current and dI/dV of the pump at V_lock
+*   gt_calc_na_ps_gK         g_m x K_PAC x T_d/T_ref, from the three above
+*   offset_ps_vNN            net charge at dt = 0 over G_t T_ref, icp = 0.NN V;
+*                            positive: the loop settles at dt = -offset
+*   pac_uw, pump_uw          average power from the blocks' own supplies, code 16
 .param cwire=0.15f
 .param trst=30p tlate=0.155n tper=4n dtp=0 vic=0.35
 .param gv0=0 gv1=0 gv2=0 gv3=0 gv4=1
-.param tr=15p
+.param tr=15p vpr=0 vnr=0
 .param wu={trst+max(dtp,0)} wd={trst+max(-dtp,0)}
 vsup vdd 0 {vdd}
 vpac vddp 0 {vdd}
 vpmp vddq 0 {vdd}
+vprs vddr 0 {vdd}
 xib vdd vbn vbp vdd 0 ibias
 * ---- up and dn: both fall t_rst after the later rising edge
 vsu su0 0 pulse(0 {vdd} {tlate+trst-wu-tr/2} {tr} {tr} {wu-tr} {tper})
@@ -29,7 +40,7 @@ xbu1 0 vdd su0 su1 INVx2_ASAP7_75t_R
 xbu2 0 vdd su1 up INVx2_ASAP7_75t_R
 xbd1 0 vdd sd0 sd1 INVx2_ASAP7_75t_R
 xbd2 0 vdd sd1 dn INVx2_ASAP7_75t_R
-* ---- pump window pul / pulb (0.4 ns to 1.44 ns) and PAC reset (1.6 ns to 2.6 ns)
+* ---- pump window pul / pulb (0.4 ns to 1.44 ns), PAC reset (1.6 ns to 2.6 ns)
 vsp sp0 0 pulse(0 {vdd} {0.4n-tr/2} {tr} {tr} {1.04n-tr} {tper})
 vspb spb0 0 pulse({vdd} 0 {0.4n-tr/2} {tr} {tr} {1.04n-tr} {tper})
 vsr sr0 0 pulse(0 {vdd} {1.6n-tr/2} {tr} {tr} {1n-tr} {tper})
@@ -55,11 +66,15 @@ xd1 0 vdd c1b g1 INVx1_ASAP7_75t_R
 xd2 0 vdd c2b g2 INVx1_ASAP7_75t_R
 xd3 0 vdd c3b g3 INVx1_ASAP7_75t_R
 xd4 0 vdd c4b g4 INVx1_ASAP7_75t_R
-* ---- the blocks under test; vp/vn load: the pump's input gates
+* ---- the blocks under test
 xpac up dn rstp g0 g1 g2 g3 g4 vbp vp vn vddp 0 pac
 xpmp vp vn pul pulb icp vbn vddq 0 pump
-* ---- icp held by the filter's stand-in
 vicp icp 0 {vic}
+* ---- DC probe pump
+vpr0 pr 0 {vpr}
+vnr0 nr 0 {vnr}
+xprb pr nr vddr 0 icpr vbn vddr 0 pump
+vicr icpr 0 0.35
 * wire loads of the bench's own nets
 cw1 up 0 {cwire}
 cw2 dn 0 {cwire}
@@ -77,24 +92,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-40e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_m40 = $&q_c
-set q3_g16_v35_m40 = $&q_c3
 set vp_g16_v35_m40 = $&vp_h
 set vn_g16_v35_m40 = $&vn_h
-set idn_g16_v35_m40 = $&idn
 set pp_g16_v35_m40 = $&ppac
 set pq_g16_v35_m40 = $&ppmp
 echo "case g16_v35_m40: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -107,24 +117,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-30e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_m30 = $&q_c
-set q3_g16_v35_m30 = $&q_c3
 set vp_g16_v35_m30 = $&vp_h
 set vn_g16_v35_m30 = $&vn_h
-set idn_g16_v35_m30 = $&idn
 set pp_g16_v35_m30 = $&ppac
 set pq_g16_v35_m30 = $&ppmp
 echo "case g16_v35_m30: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -137,24 +142,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-20e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_m20 = $&q_c
-set q3_g16_v35_m20 = $&q_c3
 set vp_g16_v35_m20 = $&vp_h
 set vn_g16_v35_m20 = $&vn_h
-set idn_g16_v35_m20 = $&idn
 set pp_g16_v35_m20 = $&ppac
 set pq_g16_v35_m20 = $&ppmp
 echo "case g16_v35_m20: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -167,24 +167,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_m10 = $&q_c
-set q3_g16_v35_m10 = $&q_c3
 set vp_g16_v35_m10 = $&vp_h
 set vn_g16_v35_m10 = $&vn_h
-set idn_g16_v35_m10 = $&idn
 set pp_g16_v35_m10 = $&ppac
 set pq_g16_v35_m10 = $&ppmp
 echo "case g16_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -197,27 +192,44 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=0e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_p0 = $&q_c
-set q3_g16_v35_p0 = $&q_c3
 set vp_g16_v35_p0 = $&vp_h
 set vn_g16_v35_p0 = $&vn_h
-set idn_g16_v35_p0 = $&idn
 set pp_g16_v35_p0 = $&ppac
 set pq_g16_v35_p0 = $&ppmp
 echo "case g16_v35_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+set vlk = $&vp_h
+alterparam vpr=$vlk
+alterparam vnr=0
+reset
+op
+let ir = i(vicr)
+set iu_g16_v35_p0 = $&ir
+let vpx = $vlk + 5m
+alterparam vpr=$&vpx
+alterparam vnr=0
+reset
+op
+let ir = i(vicr)
+set iu5_g16_v35_p0 = $&ir
+alterparam vpr=0
+alterparam vnr=$vlk
+reset
+op
+let ir = i(vicr)
+set id_g16_v35_p0 = $&ir
+alterparam vpr=0
+alterparam vnr=0
 * ---- code 16, icp 0.35 V, dt 10 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -227,24 +239,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_p10 = $&q_c
-set q3_g16_v35_p10 = $&q_c3
 set vp_g16_v35_p10 = $&vp_h
 set vn_g16_v35_p10 = $&vn_h
-set idn_g16_v35_p10 = $&idn
 set pp_g16_v35_p10 = $&ppac
 set pq_g16_v35_p10 = $&ppmp
 echo "case g16_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -257,24 +264,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=20e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_p20 = $&q_c
-set q3_g16_v35_p20 = $&q_c3
 set vp_g16_v35_p20 = $&vp_h
 set vn_g16_v35_p20 = $&vn_h
-set idn_g16_v35_p20 = $&idn
 set pp_g16_v35_p20 = $&ppac
 set pq_g16_v35_p20 = $&ppmp
 echo "case g16_v35_p20: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -287,24 +289,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=30e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_p30 = $&q_c
-set q3_g16_v35_p30 = $&q_c3
 set vp_g16_v35_p30 = $&vp_h
 set vn_g16_v35_p30 = $&vn_h
-set idn_g16_v35_p30 = $&idn
 set pp_g16_v35_p30 = $&ppac
 set pq_g16_v35_p30 = $&ppmp
 echo "case g16_v35_p30: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -317,24 +314,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=40e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_p40 = $&q_c
-set q3_g16_v35_p40 = $&q_c3
 set vp_g16_v35_p40 = $&vp_h
 set vn_g16_v35_p40 = $&vn_h
-set idn_g16_v35_p40 = $&idn
 set pp_g16_v35_p40 = $&ppac
 set pq_g16_v35_p40 = $&ppmp
 echo "case g16_v35_p40: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -347,24 +339,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=50e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v35_p50 = $&q_c
-set q3_g16_v35_p50 = $&q_c3
 set vp_g16_v35_p50 = $&vp_h
 set vn_g16_v35_p50 = $&vn_h
-set idn_g16_v35_p50 = $&idn
 set pp_g16_v35_p50 = $&ppac
 set pq_g16_v35_p50 = $&ppmp
 echo "case g16_v35_p50: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -377,24 +364,19 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=-10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g0_v35_m10 = $&q_c
-set q3_g0_v35_m10 = $&q_c3
 set vp_g0_v35_m10 = $&vp_h
 set vn_g0_v35_m10 = $&vn_h
-set idn_g0_v35_m10 = $&idn
 set pp_g0_v35_m10 = $&ppac
 set pq_g0_v35_m10 = $&ppmp
 echo "case g0_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -407,27 +389,44 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=0e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g0_v35_p0 = $&q_c
-set q3_g0_v35_p0 = $&q_c3
 set vp_g0_v35_p0 = $&vp_h
 set vn_g0_v35_p0 = $&vn_h
-set idn_g0_v35_p0 = $&idn
 set pp_g0_v35_p0 = $&ppac
 set pq_g0_v35_p0 = $&ppmp
 echo "case g0_v35_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+set vlk = $&vp_h
+alterparam vpr=$vlk
+alterparam vnr=0
+reset
+op
+let ir = i(vicr)
+set iu_g0_v35_p0 = $&ir
+let vpx = $vlk + 5m
+alterparam vpr=$&vpx
+alterparam vnr=0
+reset
+op
+let ir = i(vicr)
+set iu5_g0_v35_p0 = $&ir
+alterparam vpr=0
+alterparam vnr=$vlk
+reset
+op
+let ir = i(vicr)
+set id_g0_v35_p0 = $&ir
+alterparam vpr=0
+alterparam vnr=0
 * ---- code 0, icp 0.35 V, dt 10 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -437,24 +436,19 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g0_v35_p10 = $&q_c
-set q3_g0_v35_p10 = $&q_c3
 set vp_g0_v35_p10 = $&vp_h
 set vn_g0_v35_p10 = $&vn_h
-set idn_g0_v35_p10 = $&idn
 set pp_g0_v35_p10 = $&ppac
 set pq_g0_v35_p10 = $&ppmp
 echo "case g0_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -467,24 +461,19 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=50e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g0_v35_p50 = $&q_c
-set q3_g0_v35_p50 = $&q_c3
 set vp_g0_v35_p50 = $&vp_h
 set vn_g0_v35_p50 = $&vn_h
-set idn_g0_v35_p50 = $&idn
 set pp_g0_v35_p50 = $&ppac
 set pq_g0_v35_p50 = $&ppmp
 echo "case g0_v35_p50: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -497,24 +486,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g31_v35_m10 = $&q_c
-set q3_g31_v35_m10 = $&q_c3
 set vp_g31_v35_m10 = $&vp_h
 set vn_g31_v35_m10 = $&vn_h
-set idn_g31_v35_m10 = $&idn
 set pp_g31_v35_m10 = $&ppac
 set pq_g31_v35_m10 = $&ppmp
 echo "case g31_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -527,27 +511,44 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=0e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g31_v35_p0 = $&q_c
-set q3_g31_v35_p0 = $&q_c3
 set vp_g31_v35_p0 = $&vp_h
 set vn_g31_v35_p0 = $&vn_h
-set idn_g31_v35_p0 = $&idn
 set pp_g31_v35_p0 = $&ppac
 set pq_g31_v35_p0 = $&ppmp
 echo "case g31_v35_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+set vlk = $&vp_h
+alterparam vpr=$vlk
+alterparam vnr=0
+reset
+op
+let ir = i(vicr)
+set iu_g31_v35_p0 = $&ir
+let vpx = $vlk + 5m
+alterparam vpr=$&vpx
+alterparam vnr=0
+reset
+op
+let ir = i(vicr)
+set iu5_g31_v35_p0 = $&ir
+alterparam vpr=0
+alterparam vnr=$vlk
+reset
+op
+let ir = i(vicr)
+set id_g31_v35_p0 = $&ir
+alterparam vpr=0
+alterparam vnr=0
 * ---- code 31, icp 0.35 V, dt 10 ps
 alterparam gv0=1
 alterparam gv1=1
@@ -557,24 +558,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g31_v35_p10 = $&q_c
-set q3_g31_v35_p10 = $&q_c3
 set vp_g31_v35_p10 = $&vp_h
 set vn_g31_v35_p10 = $&vn_h
-set idn_g31_v35_p10 = $&idn
 set pp_g31_v35_p10 = $&ppac
 set pq_g31_v35_p10 = $&ppmp
 echo "case g31_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -587,24 +583,19 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=50e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g31_v35_p50 = $&q_c
-set q3_g31_v35_p50 = $&q_c3
 set vp_g31_v35_p50 = $&vp_h
 set vn_g31_v35_p50 = $&vn_h
-set idn_g31_v35_p50 = $&idn
 set pp_g31_v35_p50 = $&ppac
 set pq_g31_v35_p50 = $&ppmp
 echo "case g31_v35_p50: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -617,24 +608,19 @@ alterparam gv4=1
 alterparam vic=0.2
 alterparam dtp=-10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v20_m10 = $&q_c
-set q3_g16_v20_m10 = $&q_c3
 set vp_g16_v20_m10 = $&vp_h
 set vn_g16_v20_m10 = $&vn_h
-set idn_g16_v20_m10 = $&idn
 set pp_g16_v20_m10 = $&ppac
 set pq_g16_v20_m10 = $&ppmp
 echo "case g16_v20_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -647,24 +633,19 @@ alterparam gv4=1
 alterparam vic=0.2
 alterparam dtp=0e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v20_p0 = $&q_c
-set q3_g16_v20_p0 = $&q_c3
 set vp_g16_v20_p0 = $&vp_h
 set vn_g16_v20_p0 = $&vn_h
-set idn_g16_v20_p0 = $&idn
 set pp_g16_v20_p0 = $&ppac
 set pq_g16_v20_p0 = $&ppmp
 echo "case g16_v20_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -677,24 +658,19 @@ alterparam gv4=1
 alterparam vic=0.2
 alterparam dtp=10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v20_p10 = $&q_c
-set q3_g16_v20_p10 = $&q_c3
 set vp_g16_v20_p10 = $&vp_h
 set vn_g16_v20_p10 = $&vn_h
-set idn_g16_v20_p10 = $&idn
 set pp_g16_v20_p10 = $&ppac
 set pq_g16_v20_p10 = $&ppmp
 echo "case g16_v20_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -707,24 +683,19 @@ alterparam gv4=1
 alterparam vic=0.5
 alterparam dtp=-10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v50_m10 = $&q_c
-set q3_g16_v50_m10 = $&q_c3
 set vp_g16_v50_m10 = $&vp_h
 set vn_g16_v50_m10 = $&vn_h
-set idn_g16_v50_m10 = $&idn
 set pp_g16_v50_m10 = $&ppac
 set pq_g16_v50_m10 = $&ppmp
 echo "case g16_v50_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -737,24 +708,19 @@ alterparam gv4=1
 alterparam vic=0.5
 alterparam dtp=0e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v50_p0 = $&q_c
-set q3_g16_v50_p0 = $&q_c3
 set vp_g16_v50_p0 = $&vp_h
 set vn_g16_v50_p0 = $&vn_h
-set idn_g16_v50_p0 = $&idn
 set pp_g16_v50_p0 = $&ppac
 set pq_g16_v50_p0 = $&ppmp
 echo "case g16_v50_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -767,24 +733,19 @@ alterparam gv4=1
 alterparam vic=0.5
 alterparam dtp=10e-12
 reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ioff find i(vpmp) at=12.35n
-meas tran ion find i(vpmp) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eq integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let idn = ion - ioff
+tran 1p 12.2n 0 1p
+meas tran q_c integ i(vicp) from=8n to=12n
+meas tran q_c3 integ i(vicp) from=4n to=8n
+meas tran vp_h find v(vp) at=9.2n
+meas tran vn_h find v(vn) at=9.2n
+meas tran ep integ i(vpac) from=8n to=12n
+meas tran eqp integ i(vpmp) from=8n to=12n
+meas tran vs find v(vddp) at=8n
 let ppac = -ep*vs/4n
-let ppmp = -eq*vs/4n
+let ppmp = -eqp*vs/4n
 set q_g16_v50_p10 = $&q_c
-set q3_g16_v50_p10 = $&q_c3
 set vp_g16_v50_p10 = $&vp_h
 set vn_g16_v50_p10 = $&vn_h
-set idn_g16_v50_p10 = $&idn
 set pp_g16_v50_p10 = $&ppac
 set pq_g16_v50_p10 = $&ppmp
 echo "case g16_v50_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
@@ -809,49 +770,71 @@ let x = $q_g16_v35_p40*1e15
 echo "qcyc_fc_dtp40 = $&x"
 let gt0 = ($q_g0_v35_p10 - ($q_g0_v35_m10))/20e-12/4e-09*1e-3
 echo "gt_na_ps_g0 = $&gt0"
-let gt16 = ($q_g16_v35_p10 - ($q_g16_v35_m10))/20e-12/4e-09*1e-3
-echo "gt_na_ps_g16 = $&gt16"
-let gt31 = ($q_g31_v35_p10 - ($q_g31_v35_m10))/20e-12/4e-09*1e-3
-echo "gt_na_ps_g31 = $&gt31"
+let kp0 = ($vp_g0_v35_p10 - $vp_g0_v35_p0)/10e-12
+let x = kp0*1e-9
+echo "kpac_mv_ps_g0 = $&x"
+let gm0 = ($iu5_g0_v35_p0 - $iu_g0_v35_p0)/5m
+let x = gm0*1e6
+echo "gm_us_g0 = $&x"
+let x = $iu_g0_v35_p0*1e6
+echo "ilock_ua_g0 = $&x"
+let x = -$id_g0_v35_p0*1e6
+echo "idn_lock_ua_g0 = $&x"
+let x = gm0*kp0*1.04n/4e-09*1e-3
+echo "gt_calc_na_ps_g0 = $&x"
 let x = $vp_g0_v35_p0
 echo "vlock_v_g0 = $&x"
 let x = $vp_g0_v35_p50
 echo "vp_max_v_g0 = $&x"
-let x = $idn_g0_v35_p0*1e6
-echo "ilock_ua_g0 = $&x"
+let gt16 = ($q_g16_v35_p10 - ($q_g16_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g16 = $&gt16"
+let kp16 = ($vp_g16_v35_p10 - $vp_g16_v35_p0)/10e-12
+let x = kp16*1e-9
+echo "kpac_mv_ps_g16 = $&x"
+let gm16 = ($iu5_g16_v35_p0 - $iu_g16_v35_p0)/5m
+let x = gm16*1e6
+echo "gm_us_g16 = $&x"
+let x = $iu_g16_v35_p0*1e6
+echo "ilock_ua_g16 = $&x"
+let x = -$id_g16_v35_p0*1e6
+echo "idn_lock_ua_g16 = $&x"
+let x = gm16*kp16*1.04n/4e-09*1e-3
+echo "gt_calc_na_ps_g16 = $&x"
 let x = $vp_g16_v35_p0
 echo "vlock_v_g16 = $&x"
 let x = $vp_g16_v35_p50
 echo "vp_max_v_g16 = $&x"
-let x = $idn_g16_v35_p0*1e6
-echo "ilock_ua_g16 = $&x"
+let gt31 = ($q_g31_v35_p10 - ($q_g31_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g31 = $&gt31"
+let kp31 = ($vp_g31_v35_p10 - $vp_g31_v35_p0)/10e-12
+let x = kp31*1e-9
+echo "kpac_mv_ps_g31 = $&x"
+let gm31 = ($iu5_g31_v35_p0 - $iu_g31_v35_p0)/5m
+let x = gm31*1e6
+echo "gm_us_g31 = $&x"
+let x = $iu_g31_v35_p0*1e6
+echo "ilock_ua_g31 = $&x"
+let x = -$id_g31_v35_p0*1e6
+echo "idn_lock_ua_g31 = $&x"
+let x = gm31*kp31*1.04n/4e-09*1e-3
+echo "gt_calc_na_ps_g31 = $&x"
 let x = $vp_g31_v35_p0
 echo "vlock_v_g31 = $&x"
 let x = $vp_g31_v35_p50
 echo "vp_max_v_g31 = $&x"
-let x = $idn_g31_v35_p0*1e6
-echo "ilock_ua_g31 = $&x"
 let x = $vp_g16_v35_p0
 echo "vlock_v = $&x"
 let x = $vp_g16_v35_p50
 echo "vp_max_v = $&x"
-let x = $idn_g16_v35_p0*1e6
-echo "ilock_ua = $&x"
 let gtv = ($q_g16_v20_p10 - ($q_g16_v20_m10))/20e-12/4e-09
 let x = $q_g16_v20_p0/gtv/4e-09*1e12
 echo "offset_ps_v20 = $&x"
-let x = gtv*1e-3
-echo "gt_na_ps_v20 = $&x"
 let gtv = ($q_g16_v35_p10 - ($q_g16_v35_m10))/20e-12/4e-09
 let x = $q_g16_v35_p0/gtv/4e-09*1e12
 echo "offset_ps_v35 = $&x"
-let x = gtv*1e-3
-echo "gt_na_ps_v35 = $&x"
 let gtv = ($q_g16_v50_p10 - ($q_g16_v50_m10))/20e-12/4e-09
 let x = $q_g16_v50_p0/gtv/4e-09*1e12
 echo "offset_ps_v50 = $&x"
-let x = gtv*1e-3
-echo "gt_na_ps_v50 = $&x"
 let x = $pp_g16_v35_p0*1e6
 echo "pac_uw = $&x"
 let x = $pq_g16_v35_p0*1e6

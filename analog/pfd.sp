@@ -1,0 +1,131 @@
+* pfd: phase-frequency detector of Eclap's frequency-locked aid loop
+*
+* Technique: the aid loop of "A Dividerless PLL With Low Power and Low Reference
+* Spur by Aperture-Phase Detector and Phase-to-Analog Converter", section II-A: a
+* divider, a PFD and a pump, with a dead-zone creator between PFD and pump. This is
+* the PFD: a precharged (dynamic) phase-frequency detector, one set stage a side,
+* cleared together by a delayed reset once both sides are set.
+*
+* Ports: ref_buf (at the top joined to wingen's refd, the reference edge at the
+* centre of the APD window), div (divider output), up2, dn2 (outputs to the
+* dead-zone creator), vdd, vss. Senses: up2 when div lags (the ring must speed up),
+* dn2 when div leads. Only rising edges count.
+*
+* Reference replica (Nr1-Nr15, Nrc1, Nrc2). The divider's output follows the ring
+* edge that causes it by a fixed delay D_div (its clock gate, one TSPC output stage,
+* a NOR and two inverters). The main loop puts that ring edge on refd, so without
+* care the aid loop would see div late by D_div at main-loop lock, a standing up2
+* pulse that the dead zone would have to swallow at every corner. The reference
+* therefore passes the same six kinds of stage before it sets up2: a NAND with one
+* input tied high (the divider's clock gate), an inverter (its clock driver), an
+* inverter with a two-NMOS pull-down (the TSPC output stage), an inverter with a
+* two-PMOS pull-up (the NOR), and two inverters, the last loaded by the MOS pair
+* Nrc1/Nrc2 (l=40n nfin=12 each) in place of the logic's 5 fF on div. The kinds of
+* stage matter more than their sizes: the replica then follows the divider over the
+* corners (their ratio stays within a few percent at ss and ff), where a chain of
+* plain inverters would not. The pair's size sets the match at typical.
+* The MOS capacitors' drains reach their rails through 1-ohm straps: a MOS
+* capacitor with drain and source on one node gives ngspice a singular matrix with
+* this kit's models.
+*
+* Set stages (Nu1-Nu8 up, Nd1-Nd8 down, alike). x is precharged high through two
+* series PMOS (gates: the input and rst) while the input is low and rst is low; the
+* rising input then discharges y through Nu4/Nu5 (y low = set), and the output
+* inverter raises up2. rst pulls x low, which turns Nu3 on and clears y; with the
+* rst PMOS in series with the precharge PMOS, rst never fights the precharge, so a
+* side clears whether its input is still high or already low (the divider's output
+* is a pulse one ring period wide, the reference a half-period square). After rst,
+* x stays low until the input has fallen, so a side sets again only on a new rising
+* edge. Nu9, a weak keeper (l=40n nfin=1, gate up2), holds y high while the side is
+* clear, so that no node of the idle detector floats (a node between an off PMOS and
+* an off NMOS has no defined operating point); Nu4/Nu5 (nfin=2) overcome it when the
+* edge comes, and it lets go as up2 rises. y is dynamic only while set (Nu3 and Nu9
+* off, the input low), at most one reference period. The rest minimum.
+*
+* Reset (Nq1-Nq8). rn = NOR(yu, yd) is high when both sides are set; two inverters
+* delay it to rst. The loop delay through the NOR, the two inverters, x and y sets
+* the reset width t_rst (the width of up2 and dn2 when the edges coincide): about
+* 40 ps, so that both sides settle fully before they are cleared (no dead zone of
+* the PFD itself) and the outputs stay well inside the dead zone that follows.
+*
+* Figures: see benches/aid.sp (bench aid) for t_rst, the replica match and the
+* pulse widths against offset, each from the schematic (transistors with
+* estimated wire loads).
+
+.subckt pfd ref_buf div up2 dn2 vdd vss
+* ---- reference replica of the divider's ring-to-div path
+Nr1 r1 ref_buf r1m vss nmos_rvt l=20n nfin=2
+Nr2 r1m vdd vss vss nmos_rvt l=20n nfin=2
+Nr3 r1 ref_buf vdd vdd pmos_rvt l=20n nfin=2
+Nr4 r2 r1 vss vss nmos_rvt l=20n nfin=1
+Nr5 r2 r1 vdd vdd pmos_rvt l=20n nfin=1
+Nr6 r3 r2 r3m vss nmos_rvt l=20n nfin=1
+Nr7 r3m vdd vss vss nmos_rvt l=20n nfin=1
+Nr8 r3 r2 vdd vdd pmos_rvt l=20n nfin=1
+Nr9 r4 r3 vss vss nmos_rvt l=20n nfin=1
+Nr10 r4 r3 r4m vdd pmos_rvt l=20n nfin=1
+Nr11 r4m vss vdd vdd pmos_rvt l=20n nfin=1
+Nr12 r5 r4 vss vss nmos_rvt l=20n nfin=1
+Nr13 r5 r4 vdd vdd pmos_rvt l=20n nfin=1
+Nr14 rd r5 vss vss nmos_rvt l=20n nfin=1
+Nr15 rd r5 vdd vdd pmos_rvt l=20n nfin=1
+Nrc1 rcn rd vss vss nmos_rvt l=40n nfin=12
+Rrc1 rcn vss {1*rscale}
+Nrc2 rcp rd vdd vdd pmos_rvt l=40n nfin=12
+Rrc2 rcp vdd {1*rscale}
+* ---- up side, set by the reference replica's edge rd
+Nu1 pu rd vdd vdd pmos_rvt l=20n nfin=1
+Nu8 xu rst pu vdd pmos_rvt l=20n nfin=1
+Nu2 xu rst vss vss nmos_rvt l=20n nfin=1
+Nu3 yu xu vdd vdd pmos_rvt l=20n nfin=1
+Nu4 yu rd mu vss nmos_rvt l=20n nfin=2
+Nu5 mu xu vss vss nmos_rvt l=20n nfin=2
+Nu6 up2 yu vss vss nmos_rvt l=20n nfin=1
+Nu7 up2 yu vdd vdd pmos_rvt l=20n nfin=2
+Nu9 yu up2 vdd vdd pmos_rvt l=40n nfin=1
+* ---- down side, set by the divider's edge
+Nd1 pd div vdd vdd pmos_rvt l=20n nfin=1
+Nd8 xd rst pd vdd pmos_rvt l=20n nfin=1
+Nd2 xd rst vss vss nmos_rvt l=20n nfin=1
+Nd3 yd xd vdd vdd pmos_rvt l=20n nfin=1
+Nd4 yd div md vss nmos_rvt l=20n nfin=2
+Nd5 md xd vss vss nmos_rvt l=20n nfin=2
+Nd6 dn2 yd vss vss nmos_rvt l=20n nfin=1
+Nd7 dn2 yd vdd vdd pmos_rvt l=20n nfin=2
+Nd9 yd dn2 vdd vdd pmos_rvt l=40n nfin=1
+* ---- reset: rn = NOR(yu, yd), delayed by two inverters
+Nq1 rn yu vss vss nmos_rvt l=20n nfin=1
+Nq2 rn yd vss vss nmos_rvt l=20n nfin=1
+Nq3 rn yd rq vdd pmos_rvt l=20n nfin=2
+Nq4 rq yu vdd vdd pmos_rvt l=20n nfin=2
+Nq5 rnb rn vss vss nmos_rvt l=20n nfin=1
+Nq6 rnb rn vdd vdd pmos_rvt l=20n nfin=1
+Nq7 rst rnb vss vss nmos_rvt l=20n nfin=1
+Nq8 rst rnb vdd vdd pmos_rvt l=20n nfin=1
+* ---- estimated wire loads
+C1 r1 vss {cwire}
+C2 r1m vss {cwire}
+C3 r2 vss {cwire}
+C4 r3 vss {cwire}
+C5 r3m vss {cwire}
+C6 r4 vss {cwire}
+C7 r4m vss {cwire}
+C8 r5 vss {cwire}
+C9 rd vss {cwire}
+C10 rcn vss {cwire}
+C11 rcp vss {cwire}
+C12 pu vss {cwire}
+C13 xu vss {cwire}
+C14 yu vss {cwire}
+C15 mu vss {cwire}
+C16 pd vss {cwire}
+C17 xd vss {cwire}
+C18 yd vss {cwire}
+C19 md vss {cwire}
+C20 rn vss {cwire}
+C21 rq vss {cwire}
+C22 rnb vss {cwire}
+C23 rst vss {cwire}
+C24 up2 vss {cwire}
+C25 dn2 vss {cwire}
+.ends pfd

@@ -1,0 +1,356 @@
+Eclap aid-path bench: divider ratios, aid PFD and dead-zone creator, aid pump current and leakage
+* Blocks: div, pfd, dzc and pump2, biased by the real ibias cell (en high).
+* Sources: every clock and control enters from an ideal source through a kit
+* inverter (INVx1_ASAP7_75t_R: real edges and source impedance); the static codes
+* m0..m4 through 1 kohm. Loads: div drives the aid PFD and 5 fF (the logic's input);
+* upd, dnd drive the aid pump and 3 fF each (the logic's inputs); the ring node
+* carries 1 fF besides the divider (a stand-in for the output buffer and the APD
+* input, which the ring itself drives with fast edges); icp is held by ideal
+* sources (the loop filter's stand-in, whose node moves by millivolts a cycle).
+*
+* Runs (alterparam, then a transient from the operating point each time):
+* 1. Division: ring at fr, ratio nd (m = nd), den rising at tden (the middle of a
+*    low half of the ring); the divider's output is timed over two periods, after
+*    its first edge. div_nNN = the measured ratio (period of div x fr) at 7 GHz,
+*    one line a period; div_nNN_5g at 5 GHz and div_nNN_10g at 10 GHz (the fast
+*    bands that band search counts). A missing edge prints the ratio 0.
+*    At 7 GHz and N = 28 also: div_delay_ps (D_div, from the ring edge that causes
+*    a div edge to that edge, both at vdd/2), div_on_ua (the divider's supply
+*    current while running) and, with the ring running and den still low,
+*    div_off_na (its supply current over seven whole ring periods: leakage, and the
+*    simulator's shunt of at most 70 pA a node) and div_off_c0_mv (the largest
+*    excursion of its inner clock c0: no switching in standby).
+* 2. Dead zone: ring at 7 GHz, N = 28; the ref_buf edges are placed against the
+*    ring edge that causes each div edge (found in run 1: the same start gives the
+*    same edges), one offset a reference cycle: off = t(causing ring edge) -
+*    t(ref_buf edge), positive when div lags (up2, the ring must speed up).
+*    Per offset OO (p: positive, m: negative, in ps): off_ps_OO (the offset as
+*    measured), up2_ps_OO, dn2_ps_OO, upd_ps_OO, dnd_ps_OO (widths at vdd/2; 0 for
+*    no crossing), q2_fc_OO (charge that pump2, driven by the dead-zone creator,
+*    puts into icp at 0.35 V in that cycle; positive = sourced).
+*    trst_ps: up2 width at offset 0 (the PFD's reset width); aid_offset_ps: the
+*    offset at which up2 and dn2 are equally wide (the aid path's own offset);
+*    dz_ps: the offset at which upd first appears, from the straight line through
+*    the upd widths at +150 and +200 ps extrapolated to zero width; dz_dn_ps the
+*    same for dnd (negative offsets, printed as a magnitude).
+* 3. Aid pump at operating points, on a second pump2 (the same cell) with static
+*    controls: i2_up_ua_VV, i2_dn_ua_VV: current with upd (dnd) high and aen high,
+*    icp at 0.VV V (0.20, 0.35, 0.50 V); i2_ua the mean of up and down at 0.35 V.
+*    Then aen low with upd and dnd both high: i2_leak_na_VV at icp = 0.10, 0.35,
+*    0.60 V (current into icp; that of a bare node held at the same voltage is
+*    subtracted, so that the simulator's shunt conductance does not count).
+* Figures come from the schematic (transistors with estimated wire loads).
+* Operating point: .options rshunt (10 Gohm from every node) gives the simulator a
+* conductance at nodes that only off devices reach (the stacks of the dynamic
+* gates); without it the operating point fails at and below 20 C with this kit's
+* models (docs/failures/div-cold-operating-point.md). It moves 70 pA at most a node.
+.param cwire=0.15f
+.param fr=7g nd=28 tc=2n
+.param tden={floor(1.5n*fr)/fr}
+.param b0={nd-2*floor(nd/2)} b1={floor(nd/2)-2*floor(nd/4)} b2={floor(nd/4)-2*floor(nd/8)}
+.param b3={floor(nd/8)-2*floor(nd/16)} b4={floor(nd/16)-2*floor(nd/32)}
+* ---- supplies: the divider on its own source, for its current
+vsup vdd 0 {vdd}
+vdiv vddd 0 {vdd}
+* ---- bias: the real reference
+xib vdd vbn vbp vdd 0 ibias
+* ---- ring clock: an ideal square through a kit inverter; the ring rises 0.25/fr
+vrs rs 0 pulse({vdd} 0 {0.25/fr-5p} 10p 10p {0.5/fr-10p} {1/fr})
+xri 0 vdd rs ring INVx1_ASAP7_75t_R
+cring ring 0 1f
+* ---- divider enable: rises at tden through a kit inverter
+vdn dens 0 pwl(0 {vdd} {tden-5p} {vdd} {tden+5p} 0)
+xden 0 vdd dens den INVx1_ASAP7_75t_R
+* ---- ratio code through 1 kohm
+vm0 m0s 0 {b0*vdd}
+vm1 m1s 0 {b1*vdd}
+vm2 m2s 0 {b2*vdd}
+vm3 m3s 0 {b3*vdd}
+vm4 m4s 0 {b4*vdd}
+rm0 m0s m0 1k
+rm1 m1s m1 1k
+rm2 m2s m2 1k
+rm3 m3s m3 1k
+rm4 m4s m4 1k
+* ---- the aid path
+xdiv ring den m0 m1 m2 m3 m4 div vddd 0 div
+cdiv div 0 5f
+xpfd ref_buf div up2 dn2 vdd 0 pfd
+xdzc up2 dn2 vbn upd dnd vdd 0 dzc
+cupd upd 0 3f
+cdnd dnd 0 3f
+xp2 upd dnd aen icp vbn vbp vdd 0 pump2
+vicp icp 0 0.35
+vaen aen 0 {vdd}
+* ---- reference: one edge a cycle at tc + k 4 ns - offset_k (k = 0..11), 2 ns high;
+*      the source falls there, the kit inverter makes the rising ref_buf edge.
+*      Offsets in order: 0 (k = 0, not measured: it starts the detector from a
+*      coincidence), 0, +30, -30, +60, -60, +100, -100, +150, -150, +200, -200 ps.
+.param e0={tc} e1={tc+4n} e2={tc+8n-30p} e3={tc+12n+30p} e4={tc+16n-60p} e5={tc+20n+60p}
+.param e6={tc+24n-100p} e7={tc+28n+100p} e8={tc+32n-150p} e9={tc+36n+150p}
+.param e10={tc+40n-200p} e11={tc+44n+200p}
+vrf rfs 0 pwl(0 {vdd}
++ {e0-15p} {vdd} {e0-5p} 0 {e0+2n-15p} 0 {e0+2n-5p} {vdd}
++ {e1-15p} {vdd} {e1-5p} 0 {e1+2n-15p} 0 {e1+2n-5p} {vdd}
++ {e2-15p} {vdd} {e2-5p} 0 {e2+2n-15p} 0 {e2+2n-5p} {vdd}
++ {e3-15p} {vdd} {e3-5p} 0 {e3+2n-15p} 0 {e3+2n-5p} {vdd}
++ {e4-15p} {vdd} {e4-5p} 0 {e4+2n-15p} 0 {e4+2n-5p} {vdd}
++ {e5-15p} {vdd} {e5-5p} 0 {e5+2n-15p} 0 {e5+2n-5p} {vdd}
++ {e6-15p} {vdd} {e6-5p} 0 {e6+2n-15p} 0 {e6+2n-5p} {vdd}
++ {e7-15p} {vdd} {e7-5p} 0 {e7+2n-15p} 0 {e7+2n-5p} {vdd}
++ {e8-15p} {vdd} {e8-5p} 0 {e8+2n-15p} 0 {e8+2n-5p} {vdd}
++ {e9-15p} {vdd} {e9-5p} 0 {e9+2n-15p} 0 {e9+2n-5p} {vdd}
++ {e10-15p} {vdd} {e10-5p} 0 {e10+2n-15p} 0 {e10+2n-5p} {vdd}
++ {e11-15p} {vdd} {e11-5p} 0 {e11+2n-15p} 0 {e11+2n-5p} {vdd})
+xrf 0 vdd rfs ref_buf INVx1_ASAP7_75t_R
+* ---- a second pump2 for its current and leakage, at operating points (static
+*      controls through 1 kohm): upd3, dnd3, aen3 and icp3 set by alterparam.
+.param u3=0 d3=0 a3=1 v3=0.35
+vu3 u3s 0 {u3*vdd}
+vd3 d3s 0 {d3*vdd}
+va3 a3s 0 {a3*vdd}
+ru3 u3s upd3 1k
+rd3 d3s dnd3 1k
+ra3 a3s aen3 1k
+xp3 upd3 dnd3 aen3 icp3 vbn vbp vdd 0 pump2
+vicp3 icp3 0 {v3}
+* a bare node at the same voltage: its current is the simulator's shunt alone
+vref3 icpr 0 {v3}
+* ---- wire loads of the bench's own nets
+cw1 ring 0 {cwire}
+cw2 den 0 {cwire}
+cw3 ref_buf 0 {cwire}
+cw4 upd3 0 {cwire}
+cw5 dnd3 0 {cwire}
+cw6 aen3 0 {cwire}
+.options method=trap rshunt=1e10
+.control
+* every vector that outlives one analysis is made here, before the first one
+let vh = 0
+let tcal = 0
+let ddiv = 0
+let k = 0
+let x = 0
+let v = 0
+let iu35 = 0
+let id35 = 0
+* ring frequency (GHz) and ratio of each case, in the order of the labels
+compose cf values 7 7 7 7 7 5 5 10 10
+compose cn values 28 20 21 24 27 20 28 21 28
+* icp of the pump's current and leakage runs
+compose vv values 0.2 0.35 0.5
+compose vl values 0.1 0.35 0.6
+* ==== run 1: division =================================================
+let k = 0
+foreach tag n28 n20 n21 n24 n27 n20_5g n28_5g n21_10g n28_10g
+  let f = cf[k]*1e9
+  let nn = cn[k]
+  alterparam fr=$&f
+  alterparam nd=$&nn
+  reset
+  let tden = floor(1.5e-9*f)/f
+  let tstop = tden + 3.6*nn/f + 0.2e-9
+  tran 1p $&tstop 0 1p
+  let vh = v(vdd)[0]/2
+  let t1 = 0
+  let t2 = 0
+  let t3 = 0
+  meas tran t1 when v(div)=$&vh rise=1 from=$&tden
+  meas tran t2 when v(div)=$&vh rise=2 from=$&tden
+  meas tran t3 when v(div)=$&vh rise=3 from=$&tden
+  let r1 = 0
+  let r2 = 0
+  if t3 > 0
+    let r1 = (t2 - t1)*f
+    let r2 = (t3 - t2)*f
+  end
+  echo "div_$tag = $&r1"
+  echo "div_$tag = $&r2"
+  if k = 0
+*   the ring's first rising edge, and the ring edge that causes the first div edge
+    meas tran tr0 when v(ring)=$&vh rise=1
+    let j = floor((t1 - tr0)*f)
+    let tcal = tr0 + j/f
+    let ddiv = t1 - tcal
+    let ddivp = ddiv*1e12
+    echo "div_delay_ps = $&ddivp"
+*   standby: seven whole ring periods before den rises
+    let tsb = tden - 8/f
+    let teb = tden - 1/f
+    meas tran ioff avg i(vdiv) from=$&tsb to=$&teb
+    meas tran c0max max v(xdiv.c0) from=0.2n to=$&tden
+    meas tran c0min min v(xdiv.c0) from=0.2n to=$&tden
+    meas tran ion avg i(vdiv) from=$&t2 to=$&t3
+    let ioffn = -ioff*1e9
+    let ionu = -ion*1e6
+    let c0mv = max(abs(c0max), abs(c0min))*1e3
+    echo "div_off_na = $&ioffn"
+    echo "div_off_c0_mv = $&c0mv"
+    echo "div_on_ua = $&ionu"
+  end
+  let k = k + 1
+end
+* ==== run 2: dead zone (7 GHz, N = 28) =================================
+alterparam fr=7e9
+alterparam nd=28
+alterparam tc=$&tcal
+reset
+let tstop = tcal + 46.5e-9
+tran 1p $&tstop 0 1p
+let vh = v(vdd)[0]/2
+let k = 1
+let trst = 0
+let op30 = 0
+let um30 = 0
+let dp30 = 0
+let om30 = 0
+let up30 = 0
+let dm30 = 0
+let o150 = 0
+let o200 = 0
+let u150 = 0
+let u200 = 0
+let n150 = 0
+let n200 = 0
+let d150 = 0
+let d200 = 0
+foreach oo p000 p030 m030 p060 m060 p100 m100 p150 m150 p200 m200
+  let ts = tcal + k*4e-9 - 0.45e-9
+  let te = ts + 1.2e-9
+* this cycle's reference edge, divider edge, and the ring edge that caused it
+  meas tran tref when v(ref_buf)=$&vh rise=1 from=$&ts
+  meas tran tdv when v(div)=$&vh rise=1 from=$&ts
+  let offm = (tdv - ddiv - tref)*1e12
+  echo "off_ps_$oo = $&offm"
+  meas tran pk max v(up2) from=$&ts to=$&te
+  let wu = 0
+  if pk > vh
+    meas tran wa when v(up2)=$&vh rise=1 from=$&ts
+    meas tran wb when v(up2)=$&vh fall=1 from=$&wa
+    let wu = (wb - wa)*1e12
+  end
+  echo "up2_ps_$oo = $&wu"
+  meas tran pk max v(dn2) from=$&ts to=$&te
+  let wd = 0
+  if pk > vh
+    meas tran wa when v(dn2)=$&vh rise=1 from=$&ts
+    meas tran wb when v(dn2)=$&vh fall=1 from=$&wa
+    let wd = (wb - wa)*1e12
+  end
+  echo "dn2_ps_$oo = $&wd"
+  meas tran pk max v(upd) from=$&ts to=$&te
+  let wud = 0
+  if pk > vh
+    meas tran wa when v(upd)=$&vh rise=1 from=$&ts
+    meas tran wb when v(upd)=$&vh fall=1 from=$&wa
+    let wud = (wb - wa)*1e12
+  end
+  echo "upd_ps_$oo = $&wud"
+  meas tran pk max v(dnd) from=$&ts to=$&te
+  let wdd = 0
+  if pk > vh
+    meas tran wa when v(dnd)=$&vh rise=1 from=$&ts
+    meas tran wb when v(dnd)=$&vh fall=1 from=$&wa
+    let wdd = (wb - wa)*1e12
+  end
+  echo "dnd_ps_$oo = $&wdd"
+  meas tran qc integ i(vicp) from=$&ts to=$&te
+  let qf = qc*1e15
+  echo "q2_fc_$oo = $&qf"
+  if k = 1
+    let trst = wu
+  end
+  if k = 2
+    let op30 = offm
+    let up30 = wu
+    let dp30 = wd
+  end
+  if k = 3
+    let om30 = offm
+    let um30 = wu
+    let dm30 = wd
+  end
+  if k = 8
+    let o150 = offm
+    let u150 = wud
+  end
+  if k = 9
+    let n150 = offm
+    let d150 = wdd
+  end
+  if k = 10
+    let o200 = offm
+    let u200 = wud
+  end
+  if k = 11
+    let n200 = offm
+    let d200 = wdd
+  end
+  let k = k + 1
+end
+echo "trst_ps = $&trst"
+* up2 - dn2 is linear in the offset between -30 and +30 ps: its zero
+let aoff = 0
+if op30 > om30
+  let g30 = ((up30 - dp30) - (um30 - dm30))/(op30 - om30)
+  if g30 > 0
+    let aoff = om30 - (um30 - dm30)/g30
+  end
+end
+echo "aid_offset_ps = $&aoff"
+* beyond the dead zone the widths of upd and dnd grow one for one with the offset
+let dzu = 0
+let dzd = 0
+if u200 > u150
+  let dzu = o150 - u150*(o200 - o150)/(u200 - u150)
+end
+if d200 > d150
+  let dzd = -(n150 - d150*(n200 - n150)/(d200 - d150))
+end
+echo "dz_ps = $&dzu"
+echo "dz_dn_ps = $&dzd"
+* ==== run 3: aid pump at operating points ===============================
+* current with aen high: up (upd high), then down (dnd high), icp at 0.20/0.35/0.50 V
+let k = 0
+foreach lab 20 35 50
+  let v = vv[k]
+  alterparam a3=1
+  alterparam u3=1
+  alterparam d3=0
+  alterparam v3=$&v
+  reset
+  op
+  let x = (i(vicp3) - i(vref3))*1e6
+  echo "i2_up_ua_$lab = $&x"
+  if k = 1
+    let iu35 = x
+  end
+  alterparam u3=0
+  alterparam d3=1
+  reset
+  op
+  let x = -(i(vicp3) - i(vref3))*1e6
+  echo "i2_dn_ua_$lab = $&x"
+  if k = 1
+    let id35 = x
+  end
+  let k = k + 1
+end
+let x = (iu35 + id35)/2
+echo "i2_ua = $&x"
+* leakage with aen low, upd and dnd both high (current into icp)
+let k = 0
+foreach lab 10 35 60
+  let v = vl[k]
+  alterparam a3=0
+  alterparam u3=1
+  alterparam d3=1
+  alterparam v3=$&v
+  reset
+  op
+  let x = (i(vicp3) - i(vref3))*1e9
+  echo "i2_leak_na_$lab = $&x"
+  let k = k + 1
+end
+.endc
+.end

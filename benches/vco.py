@@ -1,0 +1,225 @@
+"""Oscillator bench: tuning curves of every band of the ring, loaded as in the loop.
+
+One deck holds sixteen rings side by side, one for each band code b[3:0] = 0..15,
+all on one control voltage. Each ring drives what it drives in the loop: the output
+buffer (outbuf) into the digitizer's clock load of 20 fF, the APD's ring input and the
+divider's clock input. The divider is the real block (analog/div.sp), enabled at
+m = 28; the APD's input is stood in for by one kit inverter (INVx2_ASAP7_75t_R) on
+the ring node until analog/apd.sp exists; see APD_STAND_IN below.
+
+The control voltage steps through the window that the pump can hold, 0.20 V to 0.50 V,
+in seven points (an ideal staircase: the bench biases what it tests). Each point lasts
+1.5 ns, the first 2 ns (start-up); the frequency is measured over the last 1 ns of each
+point from the rising crossings of vdd/2 (interpolated), with a maximum time step of
+1 ps. The ring settles within 0.5 ns of a step: run at 2 ns a point, the frequencies
+of the three successive 0.5 ns windows before each point's end agreed to four digits.
+
+Start-up: the supplies ramp up in 50 ps (the transient starts from zero, uic), with
+ren low, so that every ring starts from its stopped state (n1 high, n2 low, ring high);
+ren rises at 0.3 ns through a kit inverter, a real edge. Each ring has its own supply
+source, so that the ring's own power is measured apart from its loads.
+
+Figures (name = number):
+  fmin_ghz      lowest frequency: band 15 (most capacitance) at vctl = 0.20 V
+  fmax_ghz      highest frequency: band 0 at vctl = 0.50 V
+  overlap_pct   one line for each adjacent band pair (k, k+1): overlap of their
+                frequency ranges over the window, in % of the narrower band's span
+  For information, under other names: each band's lowest and highest frequency, its
+  mean K_VCO over the window and its lowest and highest local K_VCO; the ring's power
+  at 7.0 GHz; the 20-80 % rise and fall times of the ring node and of clk_out at the
+  point nearest 7.0 GHz in that band.
+The tuning curves go to $SIGNOFF_DIR/tuning.csv (benches/plot_tuning.py plots them).
+
+All figures come from the schematic (transistors with estimated wire loads).
+Exits non-zero, with the reason, if ngspice fails or aborts, a ring does not
+oscillate, or any data is missing or garbled.
+"""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice  # noqa: E402
+import vco_measure as measure  # noqa: E402
+
+BANDS = 16
+VCTL = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+FIRST = 2.0e-9          # length of the first point (includes the start-up)
+POINT = 1.5e-9          # length of each later point
+WINDOW = 1.0e-9         # measured: the last WINDOW of each point
+STEP = 1.0e-12          # maximum time step
+REN_RISE = 0.3e-9       # ren rises here (through a kit inverter)
+CLOCK_LOAD = "20f"      # the digitizer's clock input, on clk_out
+TARGET_GHZ = 7.0        # the power and edge rate are reported at this frequency
+
+# The APD's ring input and the divider's clock input. A block that does not exist yet
+# is stood in for by one kit inverter (INVx2) on the ring node, whose output carries a
+# wire load and one more small inverter's input. The real blocks are held as in the
+# locked loop: the APD inactive (its window and reference low), the divider enabled
+# at m = 28, its output into the aid PFD's input, stood in for by a kit inverter.
+APD_STAND_IN = True     # analog/apd.sp does not exist yet
+DIV_STAND_IN = False    # analog/div.sp
+DIVIDE_BY = 28
+
+
+def point_ends():
+    """End time of each control-voltage point."""
+    return [FIRST + index * POINT for index in range(len(VCTL))]
+
+
+def bits(code):
+    """Band code as four one-bit values, LSB first."""
+    return [(code >> k) & 1 for k in range(4)]
+
+
+def columns():
+    """The vectors that the deck writes, in order."""
+    return ([f"v(ring{code})" for code in range(BANDS)] + [f"v(clk{code})" for code in range(BANDS)]
+            + [f"i(vr{code})" for code in range(BANDS)])
+
+
+def deck(header, netlist):
+    """The bench's deck, as text."""
+    ends = point_ends()
+    staircase = [f"0 {VCTL[0]}"]
+    for index in range(1, len(VCTL)):
+        start = ends[index - 1]
+        staircase.append(f"{start:.6g} {VCTL[index - 1]} {start + 5e-12:.6g} {VCTL[index]}")
+    lines = [spice.deck_head("Eclap oscillator bench: every band over the control window",
+                             header, netlist).rstrip("\n"),
+             ".options method=trap",
+             "Vss vss 0 0",
+             "Vdd vdd 0 pwl(0 0 50p {vdd})",
+             "Vhi hi 0 pwl(0 0 50p {vdd})",
+             f"Vctl vctl 0 pwl({' '.join(staircase)})",
+             f"Vrenb renb 0 pwl(0 0 50p {{vdd}} {REN_RISE:.6g} {{vdd}} {REN_RISE + 20e-12:.6g} 0)"]
+    for code in range(BANDS):
+        b = " ".join("hi" if bit else "vss" for bit in bits(code))
+        lines += [
+            f"* band {code}",
+            f"Vr{code} vr{code} 0 pwl(0 0 50p {{vdd}})",
+            f"Xen{code} vss vdd renb ren{code} INVx1_ASAP7_75t_R",
+            f"Xr{code} vctl {b} ren{code} ring{code} vr{code} vss ring",
+            f"Xo{code} ring{code} clk{code} vdd vss outbuf",
+            f"Cl{code} clk{code} vss {CLOCK_LOAD}",
+        ]
+        for name, stand_in in (("apd", APD_STAND_IN), ("div", DIV_STAND_IN)):
+            if stand_in:
+                lines += [
+                    f"X{name}{code} vss vdd ring{code} {name}{code} INVx2_ASAP7_75t_R",
+                    f"X{name}{code}b vss vdd {name}{code} {name}b{code} INVx1_ASAP7_75t_R",
+                    f"C{name}{code} {name}{code} vss {{cwire}}",
+                    f"C{name}{code}b {name}b{code} vss {{cwire}}",
+                ]
+        if not APD_STAND_IN:
+            lines += [
+                f"Xapd{code} vss ring{code} vss up{code} dn{code} vdd vss apd",
+                f"Cup{code} up{code} vss {{cwire}}",
+                f"Cdn{code} dn{code} vss {{cwire}}",
+            ]
+        if not DIV_STAND_IN:
+            m = " ".join("hi" if (DIVIDE_BY >> k) & 1 else "vss" for k in range(5))
+            lines += [
+                f"Xdiv{code} ring{code} hi {m} div{code} vdd vss div",
+                f"Xpfd{code} vss vdd div{code} divb{code} INVx1_ASAP7_75t_R",
+                f"Cdivb{code} divb{code} vss {{cwire}}",
+            ]
+    vectors = " ".join(columns())
+    lines += [
+        f".tran {STEP:.6g} {ends[-1]:.6g} 0 {STEP:.6g} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata vco_waves.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(data, vdd):
+    """{code: {'f': [Hz], 'p': [W]}} and the edge times, from the waveforms."""
+    ends = point_ends()
+    time = data["time"]
+    curves = {}
+    for code in range(BANDS):
+        volts = data[f"v(ring{code})"]
+        current = data[f"i(vr{code})"]
+        freqs, powers = [], []
+        for vctl, end in zip(VCTL, ends):
+            try:
+                freqs.append(measure.frequency(time, volts, vdd, end - WINDOW, end))
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"band {code} at vctl = {vctl:.2f} V: {error}") from None
+            keep = (time >= end - WINDOW) & (time <= end)
+            t, i = time[keep], current[keep]
+            # The source's current flows into its + node: the ring draws -i.
+            powers.append(-vdd * float(((i[1:] + i[:-1]) / 2 * (t[1:] - t[:-1])).sum()) / (t[-1] - t[0]))
+        curves[code] = {"f": freqs, "p": powers}
+    return curves
+
+
+def main():
+    header, netlist, folder = spice.sign_off_inputs()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck_path = folder / "vco.sp"
+    deck_path.write_text(deck(header, netlist))
+    spice.run(deck_path, folder / "vco.log", minutes=15)
+    data = spice.read_wrdata(folder / "vco_waves.txt", columns(), t_end=point_ends()[-1])
+    curves = analyse(data, vdd)
+
+    with open(folder / "tuning.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "temp_c", "vdd_v", "band", "vctl_v", "f_ghz", "ring_power_mw"])
+        for code in range(BANDS):
+            for vctl, f, p in zip(VCTL, curves[code]["f"], curves[code]["p"]):
+                writer.writerow([os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_TEMP", ""),
+                                 f"{vdd:.4g}", code, f"{vctl:.3f}", f"{f / 1e9:.5f}", f"{p * 1e3:.5f}"])
+
+    ranges = {code: measure.band_range([f / 1e9 for f in curves[code]["f"]]) for code in range(BANDS)}
+    spice.print_figure("fmin_ghz", curves[BANDS - 1]["f"][0] / 1e9)
+    spice.print_figure("fmax_ghz", curves[0]["f"][-1] / 1e9)
+    overlaps = [measure.overlap_pct(ranges[code], ranges[code + 1]) for code in range(BANDS - 1)]
+    for value in overlaps:
+        spice.print_figure("overlap_pct", value)
+    for code, value in enumerate(overlaps):
+        spice.print_figure(f"pair{code}_{code + 1}_overlap_pct", value)
+    for code in range(BANDS):
+        mean, low, high = measure.kvco(VCTL, [f / 1e9 for f in curves[code]["f"]])
+        spice.print_figure(f"band{code}_flo_ghz", ranges[code][0])
+        spice.print_figure(f"band{code}_fhi_ghz", ranges[code][1])
+        spice.print_figure(f"band{code}_kvco_ghz_v", mean)
+        spice.print_figure(f"band{code}_kvco_local_min_ghz_v", low)
+        spice.print_figure(f"band{code}_kvco_local_max_ghz_v", high)
+
+    # Power and edge rate at 7.0 GHz: in the band whose range puts 7.0 GHz nearest its middle.
+    target = TARGET_GHZ
+    reach = [code for code in range(BANDS) if ranges[code][0] <= target <= ranges[code][1]]
+    if not reach:
+        print(f"note: no band reaches {target} GHz; power and edge rate not measured", flush=True)
+        return
+    code = min(reach, key=lambda k: abs((ranges[k][0] + ranges[k][1]) / 2 - target))
+    f_ghz = [f / 1e9 for f in curves[code]["f"]]
+    spice.print_figure("ring_power_7g_mw", measure.at_frequency(f_ghz, curves[code]["p"], target) * 1e3)
+    spice.print_figure("ring_power_7g_band", code)
+    index = min(range(len(VCTL)), key=lambda k: abs(f_ghz[k] - target))
+    end = point_ends()[index]
+    rise, fall = measure.transition_times(data["time"], data[f"v(ring{code})"], vdd, end - WINDOW, end)
+    spice.print_figure("ring_rise_20_80_ps", rise * 1e12)
+    spice.print_figure("ring_fall_80_20_ps", fall * 1e12)
+    rise, fall = measure.transition_times(data["time"], data[f"v(clk{code})"], vdd, end - WINDOW, end)
+    spice.print_figure("clk_out_rise_20_80_ps", rise * 1e12)
+    spice.print_figure("clk_out_fall_80_20_ps", fall * 1e12)
+    spice.print_figure("edges_at_ghz", f_ghz[index])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
