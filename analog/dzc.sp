@@ -13,33 +13,47 @@
 * gate of the unit NMOS diode of ibias), upd, dnd (to the aid pump and to the
 * logic's lock and loss-of-lock detection), vdd, vss.
 *
-* Each side (up: Nua*, down: Nda*, alike):
-* - Delay. A current-starved inverter: Nua1 (PMOS) resets ua high at once when up2
-*   falls; when up2 rises, Nua2 lets the starving device Nua3 (nmos_rvt l=40n
-*   nfin=1, gate vdz: half the unit device, about 5 uA at typical) discharge ua at a
-*   constant current. ua carries the MOS capacitor Nua4 (nmos_rvt l=40n nfin=9,
-*   about 0.8 fF in inversion over the swing that matters), so ua falls as a ramp of
-*   about 5 mV/ps and crosses the threshold of the inverter Nua5/Nua6 about 80 ps
-*   after up2 rises; ud is up2 delayed on its rising edge only. A MOS capacitor (not
-*   an ideal one) keeps the delay free of the capacitor corner (cscale); the delay
-*   then follows the bias current (1/rscale) and the device corner. Its drain goes
-*   to vss through a 1-ohm strap (a MOS capacitor with drain and source on one node
-*   gives ngspice a singular matrix with this kit's models).
+* Each side (up: Nub*, Nua*; down: Ndb*, Nda*; alike) delays the rising edge of its
+* input in two parts, then ANDs the delayed copy with the input:
+* - Gate part. Nub1/Nub2, an inverter loaded by the MOS capacitor Nub3 (nmos_rvt
+*   l=40n nfin=36, about 3 fF), then the inverter Nub4/Nub5: about 45 ps at typical
+*   that moves with the gate delays of the kit (slower at ss, faster at ff), as the
+*   PFD's reset width t_rst does (43 ps at tt, 64 ps at ss, 33 ps at ff).
+* - Bias part. A current-starved inverter: Nua1 (PMOS) resets ua high at once when
+*   the input falls; when it rises, Nua2 lets the starving device Nua3 (nmos_rvt
+*   l=40n nfin=1, gate vdz: half the unit device, about 5 uA at typical) discharge
+*   ua at a constant current, and ua crosses the threshold of the inverter Nua5/
+*   Nua6 some 50 ps later at typical. Nua4 (l=40n nfin=2) trims that time. This part
+*   follows the bias current: it is shorter at ss (the reference current of ibias
+*   rises with temperature, to about 11.6 uA at 125 C) and longer at ff.
 * - Gate. upd = AND(up2, ud): NAND Nua7-Nua10 and the inverter Nua11/Nua12
 *   (nfin=2, for the pump's switch logic and the logic's input, about 3 fF). upd
-*   rises when the delay has run out and falls with up2, so upd is the part of
-*   up2 beyond the delay.
-* The dead zone of the aid loop is then the delay less the PFD's own reset width
-* t_rst (up2 and dn2 are t_rst wide when the edges coincide): about 70 ps at
-* typical, see benches/aid.sp (bench aid) for the figure at each corner, from the
-* schematic (transistors with estimated wire loads).
+*   rises when the delay has run out and falls with up2, so upd is the part of up2
+*   beyond the delay.
+* The dead zone of the aid loop is the delay less the PFD's own reset width. With
+* the bias part alone it shrank from 73 ps at tt to 35 ps at ss, where the reset
+* width grows and the bias part shrinks (docs/failures/dzc-dead-zone-corner.md);
+* the gate part grows with the reset width, and with the two parts split about
+* two to three the dead zone stays near 70-80 ps at all three corners. The size of
+* Nub3 sets the gate part, that of Nua4 the bias part.
+* MOS capacitors (not ideal ones) keep the delay free of the capacitor corner
+* (cscale). Their drains go to vss through 1-ohm straps (a MOS capacitor with drain
+* and source on one node gives ngspice a singular matrix with this kit's models).
+* Figures: benches/aid.sp (bench aid), from the schematic (transistors with
+* estimated wire loads).
 
 .subckt dzc up2 dn2 vdz upd dnd vdd vss
 * ---- up side
-Nua1 ua up2 vdd vdd pmos_rvt l=20n nfin=1
-Nua2 ua up2 us vss nmos_rvt l=20n nfin=1
+Nub1 ub1 up2 vss vss nmos_rvt l=20n nfin=1
+Nub2 ub1 up2 vdd vdd pmos_rvt l=20n nfin=1
+Nub3 ubc ub1 vss vss nmos_rvt l=40n nfin=36
+Rub3 ubc vss {1*rscale}
+Nub4 ub2 ub1 vss vss nmos_rvt l=20n nfin=1
+Nub5 ub2 ub1 vdd vdd pmos_rvt l=20n nfin=1
+Nua1 ua ub2 vdd vdd pmos_rvt l=20n nfin=1
+Nua2 ua ub2 us vss nmos_rvt l=20n nfin=1
 Nua3 us vdz vss vss nmos_rvt l=40n nfin=1
-Nua4 uc ua vss vss nmos_rvt l=40n nfin=9
+Nua4 uc ua vss vss nmos_rvt l=40n nfin=2
 Rua4 uc vss {1*rscale}
 Nua5 ud ua vss vss nmos_rvt l=20n nfin=1
 Nua6 ud ua vdd vdd pmos_rvt l=20n nfin=1
@@ -50,10 +64,16 @@ Nua10 unb ud vdd vdd pmos_rvt l=20n nfin=1
 Nua11 upd unb vss vss nmos_rvt l=20n nfin=2
 Nua12 upd unb vdd vdd pmos_rvt l=20n nfin=2
 * ---- down side
-Nda1 da dn2 vdd vdd pmos_rvt l=20n nfin=1
-Nda2 da dn2 ds vss nmos_rvt l=20n nfin=1
+Ndb1 db1 dn2 vss vss nmos_rvt l=20n nfin=1
+Ndb2 db1 dn2 vdd vdd pmos_rvt l=20n nfin=1
+Ndb3 dbc db1 vss vss nmos_rvt l=40n nfin=36
+Rdb3 dbc vss {1*rscale}
+Ndb4 db2 db1 vss vss nmos_rvt l=20n nfin=1
+Ndb5 db2 db1 vdd vdd pmos_rvt l=20n nfin=1
+Nda1 da db2 vdd vdd pmos_rvt l=20n nfin=1
+Nda2 da db2 ds vss nmos_rvt l=20n nfin=1
 Nda3 ds vdz vss vss nmos_rvt l=40n nfin=1
-Nda4 dc da vss vss nmos_rvt l=40n nfin=9
+Nda4 dc da vss vss nmos_rvt l=40n nfin=2
 Rda4 dc vss {1*rscale}
 Nda5 dd da vss vss nmos_rvt l=20n nfin=1
 Nda6 dd da vdd vdd pmos_rvt l=20n nfin=1
@@ -78,4 +98,10 @@ C11 dd vss {cwire}
 C12 dnb vss {cwire}
 C13 dn vss {cwire}
 C14 dnd vss {cwire}
+C15 ub1 vss {cwire}
+C16 ubc vss {cwire}
+C17 ub2 vss {cwire}
+C18 db1 vss {cwire}
+C19 dbc vss {cwire}
+C20 db2 vss {cwire}
 .ends dzc

@@ -26,19 +26,35 @@
 * PMOS diode's 0.47-0.50 V, about 0.16 V at the slow corner.
 *
 * Decoupling. Ncn (NMOS, l=1u nfin=10 m=8, about 120 fF) on vbn and Ncp (PMOS, same
-* size, about 140 fF) on vbp: with the diodes' 1/gm of about 7.7k these put the
-* nodes' corner near 150 MHz, so kicks from switched mirrors fade within a
-* nanosecond and the reference noise is filtered.
+* size, about 140 fF) on vbp: with the diodes' 1/gm (7.6k at vbn, 9.6k at vbp) these
+* put the nodes' corner near 150 MHz, so kicks from switched mirrors fade within a
+* nanosecond and the reference noise is filtered. Each capacitor's drain reaches
+* its rail through a 1-ohm strap (Rcn, Rcp): with drain and source on one node the
+* kit's device gives ngspice a singular matrix.
 *
 * Start-up (Nsa-Nsd, Nss). st = NOR(vbn, enb): while en is high and vbn is low,
 * st is high and Nss pulls the PMOS gate pb down, which starts the core. Once vbn
 * is up, Nsc pulls st to vss and Nss is off; the only static current left is the
 * subthreshold leak of the long PMOS pair Nsa/Nsb (l=100n nfin=1, gate at vbn),
-* about 0.1 uA.
+* 36-75 nA over the three corners (trial operating points outside signoff).
 *
 * Shutdown. en low: Nsd1/Nsd2 hold nb and vbn at vss, Nsd3/Nsd4 hold pb and vbp at
 * vdd, the start-up is disabled by enb; the block draws only leakage.
 * Nie/Npe: the enable inverter (enb).
+*
+* Figures of bench bias (`signoff sim signoff/eclap.toml bias --corner tt|ss|ff`;
+* schematic with estimated wire loads, 20 fF on each output; I0 is the current of a
+* unit NMOS mirror into 0.35 V, I0p that of a unit PMOS mirror into 0.35 V):
+*             I0 (uA) I0p     vbn (V) vbp     I0 over vdd -/+5 %   supply   start
+*   tt        10.02   9.68    0.441   0.227   9.83 / 10.19 uA      41 uA    5.3 ns
+*   ss        11.30  10.20    0.473   0.157  10.92 / 11.60 uA      48 uA    5.4 ns
+*   ff         9.32   9.29    0.420   0.280   9.16 /  9.47 uA      38 uA    5.3 ns
+* (start: from the start of a 1 ns supply ramp to within 2 % of the settled I0;
+* from en rising, 4.2-4.7 ns.) With en low: vbn below 32 uV, vbp at vdd, 1.5 nA
+* (31 nA at the slow corner, 125 C). I0 is proportional to absolute temperature
+* over R1: at tt it is 7.84 uA at -40 C and 13.40 uA at 125 C (same bench, --at
+* temp=-40 and temp=125); the slow corner's higher I0 is that PTAT term (398 K
+* against 298 K) less the 15 % higher R1.
 
 .subckt ibias en vbn vbp vdd vss
 * enable inverter

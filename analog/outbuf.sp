@@ -8,9 +8,9 @@
 *
 * Topology: four tapered inverters, so clk_out is in phase with the ring node. The
 * first inverter is small, so that the buffer adds little load to the ring node (its
-* gate is about 0.4 fF beside the ring stage's own 20 fF or so); each later inverter is
-* about 2.6 times the one before, which gives a fan-out near 3 per stage from 2 fins to
-* the 20 fF load in four steps.
+* gate is roughly 0.4 fF beside roughly 20 fF of the ring's own on that node, both
+* estimates from fin counts); each later inverter is about 2.6 times the one before,
+* which gives a fan-out near 3 per stage from 2 fins to the 20 fF load in four steps.
 *
 * Sizes (lvt, l = 20n: speed at the slow corner, 0.665 V and 125 C, at 7 GHz and more;
 * NMOS and PMOS fins equal, as the kit's own inverters are):
@@ -18,6 +18,11 @@
 *   inverter 4: nfin = 34
 * Every local net carries {cwire}; clk_out carries its own {cwire} as the port this
 * block drives.
+*
+* Figures (signoff sim signoff/eclap.toml vco, each corner; from the schematic:
+* transistors with estimated wire loads), 20-80 % rise / fall of clk_out into 20 fF
+* with the ring near 7.0 GHz: tt 25 C 9.8 / 8.1 ps; ss 125 C 14.8 / 11.4 ps; ff -40 C
+* 6.8 / 6.0 ps.
 
 .subckt outbuf ring clk_out vdd vss
 Np1 a1 ring vdd vdd pmos_lvt l=20n nfin=2

@@ -9,38 +9,40 @@
 *
 * Ports: up, dn (APD pulses, high = charge), rst_pac (high = reset vp and vn),
 * g0..g4 (gain code, LSB first, high = 1), vbp (unit PMOS bias of ibias), vp, vn
-* (held outputs to the pump's input gates), vdd, vss.
+* (held outputs to the pump's track-and-hold inputs), vdd, vss.
 *
 * Reset level. The reference resets VP/VN to 0 and relies on t_rst to lift V_lock
 * above the CP input threshold (its eq. 19). With t_rst of about 30 ps that would
 * need K_PAC above 12 mV/ps and put an 80 ps pulse near 1 V, above the supply. Here
 * vp and vn are reset to vr instead: the gate of Nrep, a diode-connected replica of
-* the pump's input device (nmos_lvt l=700n nfin=2, m=14 copies) carrying 5 uA, about
-* 0.36 uA a copy. vr sits about 0.1 V below the pump's locked input level, in the
+* the pump's input device (nmos_lvt l=700n nfin=2, m=28 copies) carrying 5 uA, about
+* 0.18 uA a copy. vr sits about 90 mV below the pump's locked input level, in the
 * input's weak-inversion region, and the 30 ps lock pulse lifts vp by K_PAC x 30 ps
-* to where the pump carries about 1.2 uA. Because vr is a diode voltage of the same
+* to where the pump carries about 0.8 uA. Because vr is a diode voltage of the same
 * kind of device as the pump input, fed from the bias current, the locked pump
 * current follows the bias over corners rather than the input threshold. Both
 * halves reset to the same node at the same time, so what vr carries over from the
-* previous cycle is common to VP and VN. Ncv (about 80 fF) holds vr against the
-* charge that the reset returns. Nkp/Nkn (nmos_slvt l=20n nfin=1, gate and source
-* on vr) give vp and vn a DC path to vr of about 1e-8 S, so that the operating point
-* is not singular while the reset switches are off; they leak under 1 nA, the same
-* on both halves, which moves a held level by tens of uV.
+* previous cycle is common to VP and VN. Ccv (100 fF, ideal) holds vr against the
+* charge that the reset returns. Rkp/Rkn (100 MOhm) give vp and vn a DC path to vr,
+* so that the operating point is defined while the reset switches are off; across
+* the 0.1 V of a held level they leak 1 nA, which moves it by about 50 uV in the
+* 1.3 ns hold, the same on both halves.
 *
 * Current. A local PMOS bias pl (Nlb1-Nlb4: 10 uA from vbp into an NMOS diode,
-* 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin) keeps the switching
-* nodes of the PAC off the shared vbp line and lets the unit leg be pmos_rvt l=40n
-* nfin=1 = I0/4 = 2.5 uA. The code g[4:0] sets I_PAC = 2.5 uA x (1 + g4) x (16 +
-* g[3:0]): code 0 gives 40 uA, code 15 77.5 uA, code 16 80 uA, code 31 155 uA, so
-* K_PAC spans x0.5 to x1.94 of its mid-code value, monotonic, in steps of 3 % to 6 %
-* (the MSB doubles the base leg and the four binary legs; a plain base-plus-binary
-* DAC could not reach x2 of mid-code at the top without going far below x0.5 at the
-* bottom). Each half: base leg Nub (nfin=16) and binary legs Nu0-Nu3 (nfin=1,2,4,8)
-* into su; their copies Nuc, Nu0c-Nu3c into su2, joined to su by Nug while g4 is
-* high. All legs of bit k of both halves share one gate node gk, switched between pl
-* (transmission gate) and vdd. I_PAC follows I0, which moves as 1/rscale, so
-* K_PAC = I_PAC/Cp tracks R1 of the loop filter.
+* 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin; Ccpl, 100 fF to
+* vdd, ideal, holds it) keeps the switching nodes of the PAC off the shared vbp line
+* and lets the unit leg be pmos_rvt l=40n nfin=1 = I0/4 = 2.5 uA. The code g[4:0]
+* sets I_PAC = 2.5 uA x (1 + g4) x (16 + g[3:0]): code 0 gives 40 uA, code 15
+* 77.5 uA, code 16 80 uA, code 31 155 uA, so K_PAC spans x0.5 to x1.94 of its
+* mid-code value, monotonic, in steps of 3 % to 6 % (the MSB doubles the base leg
+* and the four binary legs; a plain base-plus-binary DAC could not reach x2 of
+* mid-code at the top without going far below x0.5 at the bottom). Each half: base
+* leg Nub (nfin=16) and binary legs Nu0-Nu3 (nfin=1,2,4,8) into su; their copies
+* Nuc, Nu0c-Nu3c into su2, joined to su by Nug while g4 is high. All legs of bit k
+* of both halves share one gate node gk, switched between pl (transmission gate)
+* and vdd. I_PAC follows I0, which moves as 1/rscale, so K_PAC = I_PAC/Cp tracks R1
+* of the loop filter. At the top codes the legs run short of headroom once vp
+* passes about 0.55 V, so K_PAC grows less than I_PAC there.
 *
 * Steering. su (sd) is steered by two pmos_slvt l=20n nfin=8 switches: to vp while
 * up is high (gate upb), else to the dummy diode dmu (gate upd), so the source never
@@ -50,15 +52,20 @@
 * circuit with the same loads, so the switch charge that reaches vp equals that
 * reaching vn, and it depends on neither pulse width.
 *
-* Cp. On each of vp and vn: Ncpn (nmos_slvt l=500n nfin=10, gate on vp, channel on
+* Cp. On each of vp and vn: Ncpn (nmos_slvt l=500n nfin=13, gate on vp, channel on
 * vss) and Ncpp (the same device, gate on vdd, channel on vp). The first one's
 * capacitance rises with vp and the second one's falls, so their sum stays within
-* about 4 % from 0.25 V to 0.45 V. With the pump's input gate and the switches'
-* drains Cp is about 24 fF: K_PAC = 80 uA / 24 fF, 3.4 mV/ps at mid-code (the bench
-* gives the measured value). Channel straps of 1 ohm: see pump.sp.
+* about 4 % from 0.25 V to 0.45 V. With the switches' drains Cp is about 27 fF:
+* K_PAC = 80 uA / 27 fF, 3 mV/ps at mid-code (the bench gives the measured value).
+* Each capacitor's channel reaches its node through a 1-ohm strap: a MOS capacitor
+* with drain and source on one node makes this kit's models give ngspice a singular
+* matrix. Cp is the block's only MOS capacitor; the bias nodes use ideal ones.
 *
 * Reset switches: transmission gates (nmos_slvt/pmos_slvt l=20n nfin=4) from vp and
 * vn to vr, well under 1 ns to settle Cp within the 1 ns of rst_pac.
+*
+* Figures in this header: bench pacpump (signoff sim signoff/eclap.toml pacpump
+* --corner tt), schematic with estimated wire loads; the bench prints them per corner.
 *
 .subckt pac up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss
 * ---- local bias: pl carries 2.5 uA a fin of pmos_rvt l=40n
@@ -66,8 +73,7 @@ Nlb1 nb1 vbp vdd vdd pmos_rvt l=40n nfin=2
 Nlb2 nb1 nb1 vss vss nmos_rvt l=40n nfin=2
 Nlb3 pl nb1 vss vss nmos_rvt l=40n nfin=4
 Nlb4 pl pl vdd vdd pmos_rvt l=40n nfin=8
-Ncpl pl vdd xcpl vss nmos_slvt l=500n nfin=20
-Rcpl xcpl pl {1*rscale}
+Ccpl pl vdd {100f*cscale}
 * ---- gain code: gate node gk = pl when g_k is high, vdd when low
 Xgi0 vss vdd g0 g0b INVx1_ASAP7_75t_R
 Xgi1 vss vdd g1 g1b INVx1_ASAP7_75t_R
@@ -121,13 +127,13 @@ Nds1 vn  dnb sd vdd pmos_slvt l=20n nfin=8
 Nds2 dmd dnd sd vdd pmos_slvt l=20n nfin=8
 Ndd  dmd dmd vss vss nmos_slvt l=40n nfin=10
 * ---- Cp: a rising and a falling MOS capacitance on each of vp and vn
-Ncpn xcpn vp vss vss nmos_slvt l=500n nfin=10
+Ncpn xcpn vp vss vss nmos_slvt l=500n nfin=13
 Rcpn xcpn vss {1*rscale}
-Ncpp vp vdd xcpp vss nmos_slvt l=500n nfin=10
+Ncpp vp vdd xcpp vss nmos_slvt l=500n nfin=13
 Rcpp xcpp vp {1*rscale}
-Ncnn xcnn vn vss vss nmos_slvt l=500n nfin=10
+Ncnn xcnn vn vss vss nmos_slvt l=500n nfin=13
 Rcnn xcnn vss {1*rscale}
-Ncnp vn vdd xcnp vss nmos_slvt l=500n nfin=10
+Ncnp vn vdd xcnp vss nmos_slvt l=500n nfin=13
 Rcnp xcnp vn {1*rscale}
 * ---- reset to the replica level vr
 Xri  vss vdd rst_pac rstb INVx1_ASAP7_75t_R
@@ -136,12 +142,11 @@ Nrpp vp rstb    vr vdd pmos_slvt l=20n nfin=4
 Nrnn vn rst_pac vr vss nmos_slvt l=20n nfin=4
 Nrnp vn rstb    vr vdd pmos_slvt l=20n nfin=4
 Nrl  vr pl vdd vdd pmos_rvt l=40n nfin=2
-Nrep vr vr vss vss nmos_lvt l=700n nfin=2 m=14
-Ncv  vr vdd xcv vss nmos_slvt l=1u nfin=40
-Rcv  xcv vr {1*rscale}
+Nrep vr vr vss vss nmos_lvt l=700n nfin=2 m=28
+Ccv  vr vss {100f*cscale}
 * keepers: a DC path from vp and vn to vr while the reset switches are off
-Nkp  vp vr vr vss nmos_slvt l=20n nfin=1
-Nkn  vn vr vr vss nmos_slvt l=20n nfin=1
+Rkp  vp vr {100meg*rscale}
+Rkn  vn vr {100meg*rscale}
 * ---- estimated wire loads
 Cw1  nb1 vss {cwire}
 Cw2  pl vss {cwire}
@@ -156,12 +161,11 @@ Cw10 gk2 vss {cwire}
 Cw11 gk3 vss {cwire}
 Cw12 su2 vss {cwire}
 Cw25 sd2 vss {cwire}
-Cw26 xcpl vss {cwire}
 Cw27 xcpn vss {cwire}
 Cw28 xcpp vss {cwire}
 Cw29 xcnn vss {cwire}
 Cw30 xcnp vss {cwire}
-Cw31 xcv vss {cwire}
+
 Cw13 su vss {cwire}
 Cw14 sd vss {cwire}
 Cw15 upb vss {cwire}

@@ -10,12 +10,15 @@
 * (about 10.5k in all, 67 uA while pen is high, none while it is low). The end
 * resistors are 0.17k and 0.27k short of ten steps to make up for the on-resistance
 * of the end switches, so that at typical the taps sit at 0.20 V + 20 mV x code:
-* a fixed fraction of the supply, (9.57 + k)/35 of vdd less the switches. Code k
-* reaches, into 11 pF (bench bias, `signoff sim signoff/eclap.toml bias`,
-* schematic with estimated wire loads; figures of the bench, not of this file):
-*   tt (0.70 V, 25 C):    0.201 V at code 0, 0.341 V at 7, 0.501 V at 15, in 20.0 mV steps
-*   ss (0.665 V, 125 C):  0.191 V at 0, 0.322 V at 7, 0.472 V at 15, 18.7 mV steps
-*   ff (0.735 V, -40 C):  0.211 V at 0, 0.359 V at 7, 0.528 V at 15, 21.2 mV steps
+* a fixed fraction of the supply, (9.57 + k)/35 of vdd less the switches. Level
+* reached at each code (bench bias, `signoff sim signoff/eclap.toml bias --corner
+* tt|ss|ff`, pen high, settled; schematic with estimated wire loads):
+*   code     0     1     2     3     4     5     6     7     8     9    10    11    12    13    14    15
+*   tt     201   221   241   261   281   301   321   341   361   381   401   421   441   461   481   501   mV
+*   ss     191   210   229   247   266   285   304   322   341   360   379   397   416   435   454   472   mV
+*   ff     211   232   253   274   295   317   338   359   380   401   422   444   465   486   507   528   mV
+*   tt (0.70 V, 25 C): 20.0 mV a step; ss (0.665 V, 125 C): 18.7 mV; ff (0.735 V,
+*   -40 C): 21.2 mV.
 * Since the levels are ratios of one ladder, the difference between two codes is
 * free of amplifier offset and of device mismatch (the gain trim measures K_VCO
 * between two codes); it scales with vdd.
@@ -30,19 +33,24 @@
 * Output switch Non/Nop (rvt, the kit's highest threshold): NMOS nfin=12 for the
 * low codes, PMOS nfin=4 for the high ones (a PMOS held off with its gate at vdd
 * leaks with the node near 0.6 V, which is only 65 mV below the slow corner's
-* supply, so it is kept small). Into 11 pF x cscale the preset settles to 5 mV in
-* about 0.5 us at the slow corner.
+* supply, so it is kept small). Into 11 pF x cscale, from pen rising until the node
+* stays within 5 mV of its level (bench bias): code 0 from 0.5 V 265 / 411 / 162 ns,
+* code 15 from 0.2 V 399 / 614 / 241 ns at tt / ss / ff. Into the loop filter (cell
+* lpf at icp, judged on vctl) the same steps take 932 / 1360 / 616 ns and
+* 1258 / 1799 / 830 ns: R1-C1 (264 ns at typical) dominates there.
 *
 * Leakage with pen low. The ladder floats, and Nld (a diode-connected NMOS, nfin=1)
 * holds it, and with it the tree and m, at about 0.2 V, carrying the 50-80 nA that
 * Rpu (10 Mohm from vdd, always connected) feeds it; that keeps the floating state
 * defined at every temperature (with leakage alone it sat anywhere from 0.1 V to
-* 0.63 V), costs 70 nA with pen high (a few microvolts at lb), and is all that the
-* block draws with pen low. The NMOS of the output switch then has its gate at
-* least 0.1 V below its source for any node voltage of 0.1 V or more, and the PMOS
-* sees its gate at vdd; what leaks into the node stays under 1 nA over 0.1 V to
-* 0.6 V (largest at 0.6 V at the slow corner, where the node is only 65 mV below
-* the supply).
+* 0.63 V), costs 70 nA with pen high (a few microvolts at lb), and is nearly all
+* that the block draws with pen low (47 / 81 / 55 nA at tt / ss / ff, bench bias).
+* The NMOS of the output switch then has its gate at least 0.1 V below its source
+* for any node voltage of 0.1 V or more, and the PMOS sees its gate at vdd. Current
+* into the node held at 0.1 / 0.35 / 0.6 V (bench bias; negative: drawn from it):
+*   tt  +0.002 / -0.007 / -0.049 nA;  ss  +0.14 / -0.016 / -0.60 nA;
+*   ff  0.000 / -0.009 / -0.065 nA;  tt at 125 C (--at temp=125)  +0.22 / -0.028 /
+*   -0.34 nA, with 108 nA drawn from the supply.
 *
 * Control. p0..p3 each drive one half of their gates directly and the other half
 * through a local inverter (the code is static while pen is high); pen goes
@@ -60,11 +68,11 @@ Nip2 p2b p2 vss vss nmos_rvt l=20n nfin=2
 Npp2 p2b p2 vdd vdd pmos_rvt l=20n nfin=2
 Nip3 p3b p3 vss vss nmos_rvt l=20n nfin=2
 Npp3 p3b p3 vdd vdd pmos_rvt l=20n nfin=2
-Nipen penb pen vss vss nmos_rvt l=20n nfin=2
-Nppen penb pen vdd vdd pmos_rvt l=20n nfin=2
+Nipen penb pen vss vss nmos_rvt l=20n nfin=4
+Nppen penb pen vdd vdd pmos_rvt l=20n nfin=4
 Nipa pena penb vss vss nmos_rvt l=20n nfin=4
 Nppa pena penb vdd vdd pmos_rvt l=20n nfin=4
-* ladder, switched at both ends; Nld holds it near 0.1-0.2 V while pen is low
+* ladder, switched at both ends; Nld (fed by Rpu) holds it near 0.2 V while pen is low
 Nlt lt penb vdd vdd pmos_rvt l=20n nfin=32
 Nlb lb pena vss vss nmos_rvt l=20n nfin=32
 Nld lb lb vss vss nmos_rvt l=20n nfin=1

@@ -7,53 +7,64 @@
 * nodes instead of being switched off. The pulses are equal in width, so lock is
 * equal amplitudes, I_up(VP) = I_dn(VN), i.e. VP = VN.
 *
-* Ports: vp, vn (held PAC outputs; they see only the input gates), pul, pulb (pump
-* window and its complement), icp (loop-filter node), vbn (unit NMOS bias), vdd, vss.
+* Ports: vp, vn (held PAC outputs), pul, pulb (pump window and its complement), icp
+* (loop-filter node), vbn (unit NMOS bias), vdd, vss.
 *
-* Inputs. Nmp (gate vp) and Nmn (gate vn) are identical nmos_lvt l=700n nfin=2. At
-* the locked level (about 0.42 V at tt) they carry about 1.2 uA with gm about 10 uS
-* (gm/I about 8 /V, moderate inversion). The long, narrow device keeps gm low for
-* its current, so that the loop gain G_t = gm x K_PAC x T_d/T_ref = 8 nA/ps is
-* reached with a large K_PAC (3.4 mV/ps): an input offset of 1 mV is then only
-* 0.3 ps of phase. The PAC resets vp/vn to a diode replica of this device (see
-* pac.sp), so the two files must keep the same input device.
+* Track and hold. The input gates vpi, vni follow vp, vn through transmission gates
+* (slvt l=20n nfin=2) while pul is high and hold their value while it is low, so the
+* pump does not see the PAC reset: at lock its input current does not step from
+* cycle to cycle and the up path's mirror has nothing to settle when pul rises.
+* (Without it, vp stepped by about 0.1 V each cycle between reset and lock level,
+* and the mirror was still settling inside the window: about -1.5 ps of offset.)
+* vpi holds on the input gate (about 2.5 fF) against Cp (about 27 fF): 9 % of the
+* previous cycle's level is mixed into the next window, the same on both sides.
+* The gates load pul with NMOS and pulb with PMOS gates of the same size. Rkp/Rkn
+* (100 MOhm) from vpi, vni to vp, vn define the held nodes at the operating point
+* (without them the operating point failed at ff, -40 C); the reset's 0.1 V across
+* them for 1 ns moves the held level by about 0.4 mV, equally on both sides.
+*
+* Inputs. Nmp (gate vpi) and Nmn (gate vni) are identical nmos_lvt l=700n nfin=2. At
+* the locked level (about 0.37 V at tt) they carry about 0.8 uA with gm about 10 uS
+* (moderate inversion). The long, narrow device keeps gm low for its current, so
+* that the loop gain G_t = gm x K_PAC x T_d/T_ref = 8 nA/ps is reached with a large
+* K_PAC (3 mV/ps), and 1 mV of input offset is only 0.34 ps of phase. The PAC
+* resets vp/vn to a diode replica of this device (see pac.sp): the two files must
+* keep the same input device.
 *
 * Paths. An NMOS input can only sink, so the up path needs one PMOS mirror that the
-* down path does not (with one input type, no arrangement gives both paths the same
+* down path does not (with one input type no arrangement gives both paths the same
 * number of mirrors); everything else is the same circuit on both sides.
 * Down: Nmn's drain xn goes through the steering pair Nsn1 (to icp) / Nsn2 (to the
 * dummy dmd). Up: Nmp's drain xp goes through Ncp, a copy of an on NMOS steering
-* switch, into the PMOS mirror Npr/Npo (pmos_lvt l=100n nfin=2), whose output yo
+* switch, into the PMOS mirror Npr/Npo (pmos_lvt l=200n nfin=2), whose output yo
 * goes through the steering pair Nsp1 (to icp) / Nsp2 (to the dummy dmu). Nmp and
 * Nmn see the same drain voltage (xp = xn), so I_up = I_dn at VP = VN. The mirror
 * is a low-voltage cascode: Npc, a copy of an on PMOS steering switch, sits under
 * its diode side, so Npr and Npo see the same drain voltage. Its gate node dref
-* sits near 0.38 V, near the middle of the control window: at icp = dref the two
-* paths are the same circuit at the same voltages. The mirror devices are small
-* (100 nm) so that dref settles within the 0.2 ns between the PAC pulse and pul:
-* VP steps from the reset level to V_lock every cycle, and with 200 nm devices the
-* up path was still settling 0.5 ns into the window (about 1.5 ps of offset).
+* sits near 0.37 V at the locked current, mid-window: at icp = dref the two
+* paths are the same circuit at the same voltages, and the error grows with
+* |icp - dref| through the finite output resistance of each path.
+* Phase offset per mV of threshold offset on one device (DC operating point of the
+* pump alone at the locked level, delvtrand = 1 mV, tt, schematic): Nmp, Nmn
+* 0.33 ps; Npr, Npo 0.37 ps; Ncp, Nsn1, Npc, Nsp1 0.02 to 0.03 ps; bias diodes 0.
 *
 * Steering switches as cascodes. The on switch of each pair has its gate at a bias
 * level, not at a rail: the NMOS switch gates swing between vss and vcn, the PMOS
 * ones between vdd and vcp. An on switch is then the cascode of its path and holds
-* xn (and yo) about 0.12 V from its rail whether the current goes to icp or to the
-* dummy: two devices in each stack, the least that leaves the switch some room at
-* icp = 0.20 V (NMOS side) and 0.50 V (PMOS side) from a 0.7 V supply. Switches and
-* their copies Ncp, Npc: slvt l=40n nfin=4, in weak inversion (low saturation
-* voltage); four fins rather than more keep the gate charge, which kicks the vcn
-* and vcp rails at each edge, small.
+* xn (and yo) about 0.16 V (0.15 V) from its rail whether the current goes to icp
+* or to the dummy: two devices in each stack, the least that leaves the switch room
+* at icp = 0.20 V (NMOS side) and 0.50 V (PMOS side) from 0.7 V. Switches and their
+* copies Ncp, Npc: slvt l=40n nfin=8, in weak inversion (low saturation voltage);
+* eight fins keep the input's drain high enough for its gm at the upper codes.
 *
 * Bias. Nb0 (unit, vbn) pulls 10 uA from the local PMOS diode Nb1; Nb2 feeds 10 uA
-* into the nmos_slvt diode Nb3 (nfin=2): vcn is about 0.12 V above the Vgs of an
-* on NMOS switch, which sets xn = xp. Nb4 (unit) pulls 10 uA from the pmos_slvt
-* diode Nb5 (nfin=4): vcp, which puts yo about 0.11 V below vdd. The diode-to-switch
+* into the nmos_slvt diode Nb3 (nfin=2): vcn sits that much above the Vgs of an on
+* NMOS switch, which sets xn = xp. Nb4 (unit) pulls 10 uA from the pmos_slvt diode
+* Nb5 (nfin=4): vcp, which puts yo about 0.15 V below vdd. The diode-to-switch
 * current-density ratio sets these levels, so they follow the bias and the
-* temperature as the switches do. Ncvn/Ncvp (nmos_slvt l=1u nfin=60, gate at vdd,
-* channel on the rail, about 0.1 pF) hold vcn and vcp against the drivers' charge.
-* Every MOS capacitor here and in pac.sp has its channel on one node through a
-* 1-ohm strap and its gate on the other: a MOS capacitor with drain and source on
-* one node makes this kit's models give ngspice a singular matrix.
+* temperature as the switches do. Cdn, Cdp (0.5 pF, ideal) hold vcn and vcp
+* against the gate charge that the drivers draw at each edge (a kick of vcn moves
+* both input drains at once, and only the down path follows it at once).
 *
 * Drivers. Four inverters: Dn* have their PMOS from vcn (NMOS switch gates gna, gnb:
 * vss or vcn), Dp* their NMOS to vcp (PMOS switch gates gpa, gpb: vdd or vcp). pul
@@ -63,10 +74,14 @@
 * so that a switch turns on about as fast as its partner turns off.
 *
 * Dummies. dmd (down dummy) is a PMOS diode (pmos_rvt l=40n nfin=1) and dmu (up
-* dummy) an NMOS diode (nmos_rvt l=40n nfin=1): both sit near 0.3 V to 0.35 V at the
-* locked current, inside the control window, so the switch nodes move little when
-* the current is steered. For scale: one ps of phase is G_t x T_ref = 32 aC a cycle
-* at the design gain, so a charge error of 10 aC at the edges is 0.3 ps.
+* dummy) an NMOS diode (nmos_rvt l=40n nfin=1): both sit near 0.3 V at the locked
+* current, inside the control window, so the switch nodes move little when the
+* current is steered. For scale: one ps of phase is G_t x T_ref = 32 aC a cycle at
+* the design gain, so a charge error of 10 aC at the edges is 0.3 ps.
+*
+* Other figures in this header: bench pacpump (signoff sim signoff/eclap.toml
+* pacpump --corner tt), schematic with estimated wire loads; the bench prints them
+* per corner.
 *
 .subckt pump vp vn pul pulb icp vbn vdd vss
 * ---- bias
@@ -76,10 +91,8 @@ Nb2  vcn pb  vdd vdd pmos_rvt l=40n nfin=2
 Nb3  vcn vcn vss vss nmos_slvt l=40n nfin=2
 Nb4  vcp vbn vss vss nmos_rvt l=40n nfin=2
 Nb5  vcp vcp vdd vdd pmos_slvt l=40n nfin=4
-Ncvn vcn vdd xcvn vss nmos_slvt l=1u nfin=60
-Rcvn xcvn vcn {1*rscale}
-Ncvp vcp vdd xcvp vss nmos_slvt l=1u nfin=60
-Rcvp xcvp vcp {1*rscale}
+Cdn  vcn vss {500f*cscale}
+Cdp  vcp vdd {500f*cscale}
 * ---- drivers: NMOS switch gates between vss and vcn
 Nda1 gna pulb vss vss nmos_rvt l=20n nfin=1
 Nda2 gna pulb vcn vdd pmos_slvt l=20n nfin=8
@@ -91,19 +104,27 @@ Nea2 gpa pul  vdd vdd pmos_rvt l=20n nfin=1
 Neb1 gpb pulb vcp vss nmos_slvt l=20n nfin=8
 Neb2 gpb pulb vdd vdd pmos_rvt l=20n nfin=1
 * ---- inputs
-Nmp  xp  vp  vss vss nmos_lvt l=700n nfin=2
-Nmn  xn  vn  vss vss nmos_lvt l=700n nfin=2
+* ---- track and hold: vpi, vni follow vp, vn while pul is high, hold otherwise
+Ntp1 vpi pul  vp vss nmos_slvt l=20n nfin=2
+Ntp2 vpi pulb vp vdd pmos_slvt l=20n nfin=2
+Ntn1 vni pul  vn vss nmos_slvt l=20n nfin=2
+Ntn2 vni pulb vn vdd pmos_slvt l=20n nfin=2
+* keepers: a DC path from vpi, vni to vp, vn while the gates are off
+Rkp  vpi vp {100meg*rscale}
+Rkn  vni vn {100meg*rscale}
+Nmp  xp  vpi vss vss nmos_lvt l=700n nfin=2
+Nmn  xn  vni vss vss nmos_lvt l=700n nfin=2
 * ---- down path: steering pair on xn
-Nsn1 icp gna xn vss nmos_slvt l=40n nfin=4
-Nsn2 dmd gnb xn vss nmos_slvt l=40n nfin=4
+Nsn1 icp gna xn vss nmos_slvt l=40n nfin=8
+Nsn2 dmd gnb xn vss nmos_slvt l=40n nfin=8
 Ndd  dmd dmd vdd vdd pmos_rvt l=40n nfin=1
 * ---- up path: cascode, low-voltage cascode PMOS mirror, steering pair on yo
-Ncp  dref vcn xp vss nmos_slvt l=40n nfin=4
-Npr  yr  dref vdd vdd pmos_lvt l=100n nfin=2
-Npc  dref vcp yr  vdd pmos_slvt l=40n nfin=4
-Npo  yo  dref vdd vdd pmos_lvt l=100n nfin=2
-Nsp1 icp gpa yo  vdd pmos_slvt l=40n nfin=4
-Nsp2 dmu gpb yo  vdd pmos_slvt l=40n nfin=4
+Ncp  dref vcn xp vss nmos_slvt l=40n nfin=8
+Npr  yr  dref vdd vdd pmos_lvt l=200n nfin=2
+Npc  dref vcp yr  vdd pmos_slvt l=40n nfin=8
+Npo  yo  dref vdd vdd pmos_lvt l=200n nfin=2
+Nsp1 icp gpa yo  vdd pmos_slvt l=40n nfin=8
+Nsp2 dmu gpb yo  vdd pmos_slvt l=40n nfin=8
 Ndu  dmu dmu vss vss nmos_rvt l=40n nfin=1
 * ---- estimated wire loads
 Cw1  pb vss {cwire}
@@ -121,6 +142,6 @@ Cw12 yr vss {cwire}
 Cw13 yo vss {cwire}
 Cw14 dmu vss {cwire}
 Cw15 icp vss {cwire}
-Cw16 xcvn vss {cwire}
-Cw17 xcvp vss {cwire}
+Cw16 vpi vss {cwire}
+Cw17 vni vss {cwire}
 .ends pump

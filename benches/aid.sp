@@ -8,7 +8,8 @@ Eclap aid-path bench: divider ratios, aid PFD and dead-zone creator, aid pump cu
 * input, which the ring itself drives with fast edges); icp is held by ideal
 * sources (the loop filter's stand-in, whose node moves by millivolts a cycle).
 *
-* Runs (alterparam, then a transient from the operating point each time):
+* Runs (alterparam, then a transient from zero each time, the supplies ramped in
+* 50 ps: uic, no operating point; see the end of this header):
 * 1. Division: ring at fr, ratio nd (m = nd), den rising at tden (the middle of a
 *    low half of the ring); the divider's output is timed over two periods, after
 *    its first edge. div_nNN = the measured ratio (period of div x fr) at 7 GHz,
@@ -33,25 +34,27 @@ Eclap aid-path bench: divider ratios, aid PFD and dead-zone creator, aid pump cu
 *    dz_ps: the offset at which upd first appears, from the straight line through
 *    the upd widths at +150 and +200 ps extrapolated to zero width; dz_dn_ps the
 *    same for dnd (negative offsets, printed as a magnitude).
-* 3. Aid pump at operating points, on a second pump2 (the same cell) with static
-*    controls: i2_up_ua_VV, i2_dn_ua_VV: current with upd (dnd) high and aen high,
-*    icp at 0.VV V (0.20, 0.35, 0.50 V); i2_ua the mean of up and down at 0.35 V.
-*    Then aen low with upd and dnd both high: i2_leak_na_VV at icp = 0.10, 0.35,
-*    0.60 V (current into icp; that of a bare node held at the same voltage is
-*    subtracted, so that the simulator's shunt conductance does not count).
+* 3. Aid pump, in run 2, on a second pump2 (the same cell) driven by its own
+*    sources: i2_up_ua_VV, i2_dn_ua_VV: average current into (up) or out of (down)
+*    icp with upd (dnd) high and aen high, icp at 0.VV V (0.20, 0.35, 0.50 V);
+*    i2_ua the mean of up and down at 0.35 V. Then aen low, with upd and dnd both
+*    high: i2_leak_na_VV, the average current into icp at 0.10, 0.35, 0.60 V over
+*    the last 4 ns of 8 ns at each level (positive: into icp).
 * Figures come from the schematic (transistors with estimated wire loads).
-* Operating point: .options rshunt (10 Gohm from every node) gives the simulator a
-* conductance at nodes that only off devices reach (the stacks of the dynamic
-* gates); without it the operating point fails at and below 20 C with this kit's
-* models (docs/failures/div-cold-operating-point.md). It moves 70 pA at most a node.
+* No operating point: with this kit's models the divider's operating point fails at
+* and below 20 C unless every node gets a shunt conductance (rshunt), and a shunt
+* would in turn falsify the aid pump's leakage by giving the inner nodes of its off
+* stacks a path (docs/failures/div-cold-operating-point.md). So every run starts
+* from zero with the supplies ramped, and the circuit settles (the divider's
+* standby state, the bias) for 1.3 ns or more before anything is measured.
 .param cwire=0.15f
 .param fr=7g nd=28 tc=2n
-.param tden={floor(1.5n*fr)/fr}
+.param tden={floor(2.5n*fr)/fr}
 .param b0={nd-2*floor(nd/2)} b1={floor(nd/2)-2*floor(nd/4)} b2={floor(nd/4)-2*floor(nd/8)}
 .param b3={floor(nd/8)-2*floor(nd/16)} b4={floor(nd/16)-2*floor(nd/32)}
 * ---- supplies: the divider on its own source, for its current
-vsup vdd 0 {vdd}
-vdiv vddd 0 {vdd}
+vsup vdd 0 pwl(0 0 50p {vdd})
+vdiv vddd 0 pwl(0 0 50p {vdd})
 * ---- bias: the real reference
 xib vdd vbn vbp vdd 0 ibias
 * ---- ring clock: an ideal square through a kit inverter; the ring rises 0.25/fr
@@ -103,27 +106,28 @@ vrf rfs 0 pwl(0 {vdd}
 + {e10-15p} {vdd} {e10-5p} 0 {e10+2n-15p} 0 {e10+2n-5p} {vdd}
 + {e11-15p} {vdd} {e11-5p} 0 {e11+2n-15p} 0 {e11+2n-5p} {vdd})
 xrf 0 vdd rfs ref_buf INVx1_ASAP7_75t_R
-* ---- a second pump2 for its current and leakage, at operating points (static
-*      controls through 1 kohm): upd3, dnd3, aen3 and icp3 set by alterparam.
-.param u3=0 d3=0 a3=1 v3=0.35
-vu3 u3s 0 {u3*vdd}
-vd3 d3s 0 {d3*vdd}
-va3 a3s 0 {a3*vdd}
-ru3 u3s upd3 1k
-rd3 d3s dnd3 1k
-ra3 a3s aen3 1k
-xp3 upd3 dnd3 aen3 icp3 vbn vbp vdd 0 pump2
-vicp3 icp3 0 {v3}
-* a bare node at the same voltage: its current is the simulator's shunt alone
-vref3 icpr 0 {v3}
+* ---- a second pump2 for its current and leakage (measured in run 2):
+*      upd held 8-14 ns, dnd 14-20 ns, icp2 at 0.20/0.35/0.50 V for 2 ns each;
+*      aen low from 21.5 ns with upd and dnd both held high again from 22 ns,
+*      icp2 at 0.10/0.35/0.60 V for 8 ns each from 24 ns.
+vub ubs 0 pwl(0 {vdd} 7.99n {vdd} 8n 0 13.99n 0 14n {vdd} 21.99n {vdd} 22n 0)
+vdb dbs 0 pwl(0 {vdd} 13.99n {vdd} 14n 0 19.99n 0 20n {vdd} 21.99n {vdd} 22n 0)
+vab abs 0 pwl(0 0 21.49n 0 21.5n {vdd})
+xub 0 vdd ubs upb INVx1_ASAP7_75t_R
+xdb 0 vdd dbs dnb INVx1_ASAP7_75t_R
+xab 0 vdd abs aenb2 INVx1_ASAP7_75t_R
+xp3 upb dnb aenb2 icp2 vbn vbp vdd 0 pump2
+vicp2 icp2 0 pwl(0 0.35 7.99n 0.35 8n 0.2 9.99n 0.2 10n 0.35 11.99n 0.35 12n 0.5
++ 13.99n 0.5 14n 0.2 15.99n 0.2 16n 0.35 17.99n 0.35 18n 0.5 23.99n 0.5 24n 0.1
++ 31.99n 0.1 32n 0.35 39.99n 0.35 40n 0.6)
 * ---- wire loads of the bench's own nets
 cw1 ring 0 {cwire}
 cw2 den 0 {cwire}
 cw3 ref_buf 0 {cwire}
-cw4 upd3 0 {cwire}
-cw5 dnd3 0 {cwire}
-cw6 aen3 0 {cwire}
-.options method=trap rshunt=1e10
+cw4 upb 0 {cwire}
+cw5 dnb 0 {cwire}
+cw6 aenb2 0 {cwire}
+.options method=trap
 .control
 * every vector that outlives one analysis is made here, before the first one
 let vh = 0
@@ -131,15 +135,9 @@ let tcal = 0
 let ddiv = 0
 let k = 0
 let x = 0
-let v = 0
-let iu35 = 0
-let id35 = 0
 * ring frequency (GHz) and ratio of each case, in the order of the labels
 compose cf values 7 7 7 7 7 5 5 10 10
 compose cn values 28 20 21 24 27 20 28 21 28
-* icp of the pump's current and leakage runs
-compose vv values 0.2 0.35 0.5
-compose vl values 0.1 0.35 0.6
 * ==== run 1: division =================================================
 let k = 0
 foreach tag n28 n20 n21 n24 n27 n20_5g n28_5g n21_10g n28_10g
@@ -148,10 +146,10 @@ foreach tag n28 n20 n21 n24 n27 n20_5g n28_5g n21_10g n28_10g
   alterparam fr=$&f
   alterparam nd=$&nn
   reset
-  let tden = floor(1.5e-9*f)/f
+  let tden = floor(2.5e-9*f)/f
   let tstop = tden + 3.6*nn/f + 0.2e-9
-  tran 1p $&tstop 0 1p
-  let vh = v(vdd)[0]/2
+  tran 1p $&tstop 0 1p uic
+  let vh = vecmax(v(vdd))/2
   let t1 = 0
   let t2 = 0
   let t3 = 0
@@ -168,7 +166,7 @@ foreach tag n28 n20 n21 n24 n27 n20_5g n28_5g n21_10g n28_10g
   echo "div_$tag = $&r2"
   if k = 0
 *   the ring's first rising edge, and the ring edge that causes the first div edge
-    meas tran tr0 when v(ring)=$&vh rise=1
+    meas tran tr0 when v(ring)=$&vh rise=1 from=1n
     let j = floor((t1 - tr0)*f)
     let tcal = tr0 + j/f
     let ddiv = t1 - tcal
@@ -195,9 +193,9 @@ alterparam fr=7e9
 alterparam nd=28
 alterparam tc=$&tcal
 reset
-let tstop = tcal + 46.5e-9
-tran 1p $&tstop 0 1p
-let vh = v(vdd)[0]/2
+let tstop = max(tcal + 46.5e-9, 48.2e-9)
+tran 1p $&tstop 0 1p uic
+let vh = vecmax(v(vdd))/2
 let k = 1
 let trst = 0
 let op30 = 0
@@ -309,48 +307,35 @@ if d200 > d150
 end
 echo "dz_ps = $&dzu"
 echo "dz_dn_ps = $&dzd"
-* ==== run 3: aid pump at operating points ===============================
-* current with aen high: up (upd high), then down (dnd high), icp at 0.20/0.35/0.50 V
-let k = 0
-foreach lab 20 35 50
-  let v = vv[k]
-  alterparam a3=1
-  alterparam u3=1
-  alterparam d3=0
-  alterparam v3=$&v
-  reset
-  op
-  let x = (i(vicp3) - i(vref3))*1e6
-  echo "i2_up_ua_$lab = $&x"
-  if k = 1
-    let iu35 = x
-  end
-  alterparam u3=0
-  alterparam d3=1
-  reset
-  op
-  let x = -(i(vicp3) - i(vref3))*1e6
-  echo "i2_dn_ua_$lab = $&x"
-  if k = 1
-    let id35 = x
-  end
-  let k = k + 1
-end
-let x = (iu35 + id35)/2
+* ---- the second pump: currents with aen high, leakage with aen low (run 2)
+meas tran iu20 avg i(vicp2) from=9.0n to=9.99n
+meas tran iu35 avg i(vicp2) from=11.0n to=11.99n
+meas tran iu50 avg i(vicp2) from=13.0n to=13.99n
+meas tran id20 avg i(vicp2) from=15.0n to=15.99n
+meas tran id35 avg i(vicp2) from=17.0n to=17.99n
+meas tran id50 avg i(vicp2) from=19.0n to=19.99n
+meas tran il10 avg i(vicp2) from=28n to=31.99n
+meas tran il35 avg i(vicp2) from=36n to=39.99n
+meas tran il60 avg i(vicp2) from=44n to=47.99n
+let x = iu20*1e6
+echo "i2_up_ua_20 = $&x"
+let x = iu35*1e6
+echo "i2_up_ua_35 = $&x"
+let x = iu50*1e6
+echo "i2_up_ua_50 = $&x"
+let x = -id20*1e6
+echo "i2_dn_ua_20 = $&x"
+let x = -id35*1e6
+echo "i2_dn_ua_35 = $&x"
+let x = -id50*1e6
+echo "i2_dn_ua_50 = $&x"
+let x = (iu35 - id35)*0.5e6
 echo "i2_ua = $&x"
-* leakage with aen low, upd and dnd both high (current into icp)
-let k = 0
-foreach lab 10 35 60
-  let v = vl[k]
-  alterparam a3=0
-  alterparam u3=1
-  alterparam d3=1
-  alterparam v3=$&v
-  reset
-  op
-  let x = (i(vicp3) - i(vref3))*1e9
-  echo "i2_leak_na_$lab = $&x"
-  let k = k + 1
-end
+let x = il10*1e9
+echo "i2_leak_na_10 = $&x"
+let x = il35*1e9
+echo "i2_leak_na_35 = $&x"
+let x = il60*1e9
+echo "i2_leak_na_60 = $&x"
 .endc
 .end

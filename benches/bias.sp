@@ -8,26 +8,40 @@ Eclap bias bench: ibias unit currents, start-up and shutdown; prechg levels, set
 *   i0_ua_lo, i0_ua_hi i0_ua at vdd -5 % and +5 %; i0_supply_pct = (hi - lo) / i0 in %
 *   ibias_idd_ua       the reference's own supply current
 *   ibias_start_ns     from the start of a 1 ns supply ramp (0 to vdd) until the unit
-*                      NMOS mirror is within 2 % of its final current
-*   ibias_en_start_ns  from en rising (after a shutdown) to within 2 % likewise
-*   ibias_off_vbn, ibias_off_vbp, ibias_off_na   with en low: nodes and supply current
-*   prechg_v0 .. prechg_v15   preset level of each code (pen high, DC)
+*                      NMOS mirror is within 2 % of its settled current
+*   ibias_en_start_ns  from en rising (after the supply came up with en low) to 2 %
+*   ibias_off_vbn, ibias_off_vbp, ibias_off_na   with en low (before it first rises,
+*                      and after it falls): worst node voltages and supply current
+*   prechg_v0 .. prechg_v15   preset level of each code (pen high, settled)
 *   prechg_settle0_ns  code 0 from 0.5 V, prechg_settle15_ns code 15 from 0.2 V, into
 *                      {11p*cscale}: from pen rising to the last time the node is
 *                      5 mV or more from its final level; prechg_settle_ns the larger
 *   prechg_lpf_settle0_ns, prechg_lpf_settle15_ns   the same into the loop filter (cell
 *                      lpf, its vctl loaded by 10 fF for the ring's input), judged on
 *                      vctl, the ring's node
-*   prechg_leak_na     worst current into (or out of) the node with pen low, node held
-*                      at 0.1, 0.35 and 0.6 V (each also printed); prechg_off_na the
-*                      block's supply current with pen low
-* Ideal sources drive and bias what is tested; the control pins enter through 1 kohm.
-* Each ibias output carries 20 fF standing in for the mirror gates of the blocks.
+*   prechg_leak_035_na, _01_na, _06_na   current pushed into the node (negative: drawn
+*                      from it) with pen low, the node held at 0.35, 0.1 and 0.6 V;
+*                      prechg_leak_na the largest magnitude; prechg_off_na the block's
+*                      supply current with pen low
+* Everything is one transient from rest (uic): with this many high-impedance nodes
+* (ladders that float while pen is low) the kit's models made the operating point
+* fail at the fast corner, so settled values are read at the end of each interval.
+* Ideal sources drive and bias what is tested; control pins enter through 1 kohm
+* with 20 ps edges. Each ibias output carries 20 fF standing in for the mirror gates
+* of the blocks.
+*
+* Timeline: supplies ramp 0 to vdd over the first 1 ns.
+*   ibias xib: vdd to 1.0 us, 0.95 vdd to 1.5 us, 1.05 vdd to 2.0 us, then vdd.
+*   ibias xibe: en low to 200 ns, high to 600 ns, low after.
+*   prechg xpl (levels, 100 fF): pen high from 5 ns, code k over 100 + 60k ns.
+*   prechg xpk (leakage): pen high 5-100 ns (sets its floating ladder near rest),
+*     then low; node at 0.35 V, 0.1 V from 1.2 us, 0.6 V from 2.2 us.
+*   prechg xp0, xp15, xf0, xf15 (settling): pen rises at 10 ns.
 
 .param cwire=0.15f
 
-* ---------------------------------------------------------------- ibias, DC
-vsi vdi 0 {vdd}
+* ---------------------------------------------------------------- ibias: supply steps
+vsi vdi 0 pwl(0 0 1n {vdd} 1u {vdd} 1.0001u {vdd*0.95} 1.5u {vdd*0.95} 1.5001u {vdd*1.05} 2u {vdd*1.05} 2.0001u {vdd})
 xib vdi vbn vbp vdi 0 ibias
 cln vbn 0 20f
 clp vbp 0 20f
@@ -36,18 +50,9 @@ Nmn mn vbn 0 0 nmos_rvt l=40n nfin=2
 vmp mp 0 0.35
 Nmp mp vbp vdi vdi pmos_rvt l=40n nfin=2
 
-* ---------------------------------------------------------------- ibias, supply ramp
-vsr vdr 0 dc {vdd} pwl(0 0 1n {vdd})
-xibr vdr vbnr vbpr vdr 0 ibias
-clnr vbnr 0 20f
-clpr vbpr 0 20f
-vmr mr 0 0.35
-Nmr mr vbnr 0 0 nmos_rvt l=40n nfin=2
-
-* ---------------------------------------------------------------- ibias, enable
-* en low to 200 ns (shut down from the start), high to 600 ns, low again after
-vse vde 0 {vdd}
-ven ens 0 dc {vdd} pwl(0 0 200n 0 200.02n {vdd} 600n {vdd} 600.02n 0)
+* ---------------------------------------------------------------- ibias: enable
+vse vde 0 pwl(0 0 1n {vdd})
+ven ens 0 pwl(0 0 200n 0 200.02n {vdd} 600n {vdd} 600.02n 0)
 ren ens en 1k
 xibe en vbne vbpe vde 0 ibias
 clne vbne 0 20f
@@ -55,39 +60,40 @@ clpe vbpe 0 20f
 vme me 0 0.35
 Nme me vbne 0 0 nmos_rvt l=40n nfin=2
 
-* ---------------------------------------------------------------- prechg, levels (DC)
-vsp vdp 0 {vdd}
-vq0 q0s 0 0
-vq1 q1s 0 0
-vq2 q2s 0 0
-vq3 q3s 0 0
+* ---------------------------------------------------------------- prechg: levels
+vsp vdp 0 pwl(0 0 1n {vdd})
+vq0 q0s 0 pwl(0 0 160n {0*vdd} 160.02n {1*vdd} 220n {1*vdd} 220.02n {0*vdd} 280n {0*vdd} 280.02n {1*vdd} 340n {1*vdd} 340.02n {0*vdd} 400n {0*vdd} 400.02n {1*vdd} 460n {1*vdd} 460.02n {0*vdd} 520n {0*vdd} 520.02n {1*vdd} 580n {1*vdd} 580.02n {0*vdd} 640n {0*vdd} 640.02n {1*vdd} 700n {1*vdd} 700.02n {0*vdd} 760n {0*vdd} 760.02n {1*vdd} 820n {1*vdd} 820.02n {0*vdd} 880n {0*vdd} 880.02n {1*vdd} 940n {1*vdd} 940.02n {0*vdd} 1000n {0*vdd} 1000.02n {1*vdd})
+vq1 q1s 0 pwl(0 0 220n {0*vdd} 220.02n {1*vdd} 340n {1*vdd} 340.02n {0*vdd} 460n {0*vdd} 460.02n {1*vdd} 580n {1*vdd} 580.02n {0*vdd} 700n {0*vdd} 700.02n {1*vdd} 820n {1*vdd} 820.02n {0*vdd} 940n {0*vdd} 940.02n {1*vdd})
+vq2 q2s 0 pwl(0 0 340n {0*vdd} 340.02n {1*vdd} 580n {1*vdd} 580.02n {0*vdd} 820n {0*vdd} 820.02n {1*vdd})
+vq3 q3s 0 pwl(0 0 580n {0*vdd} 580.02n {1*vdd})
 rq0 q0s q0 1k
 rq1 q1s q1 1k
 rq2 q2s q2 1k
 rq3 q3s q3 1k
-vqe qes 0 {vdd}
+vqe qes 0 pwl(0 0 5n 0 5.02n {vdd})
 rqe qes qe 1k
 xpl q0 q1 q2 q3 qe lvl vdp 0 prechg
-cll lvl 0 {11p*cscale}
+cll lvl 0 100f
 
-* ---------------------------------------------------------------- prechg, leakage
-vsk vdk 0 {vdd}
+* ---------------------------------------------------------------- prechg: leakage
+vsk vdk 0 pwl(0 0 1n {vdd})
 vkl kls 0 0
 rkl kls kl 1k
-vkh khs 0 {vdd}
+vkh khs 0 pwl(0 0 1n {vdd})
 rkh khs kh 1k
-xpk kl kh kh kl kl nk vdk 0 prechg
-vnk nk 0 0.35
+vke kes 0 pwl(0 0 5n 0 5.02n {vdd} 100n {vdd} 100.02n 0)
+rke kes ke 1k
+xpk kl kh kh kl ke nk vdk 0 prechg
+vnk nk 0 pwl(0 0.35 1.2u 0.35 1.2001u 0.1 2.2u 0.1 2.2001u 0.6)
 
-* ---------------------------------------------------------------- prechg, settling
-* pen rises at 10 ns through 1 kohm with a 20 ps edge
+* ---------------------------------------------------------------- prechg: settling
 vpen pens 0 pwl(0 0 10n 0 10.02n {vdd})
 rpen pens pen 1k
-vhi his 0 {vdd}
+vhi his 0 pwl(0 0 1n {vdd})
 rhi his hi 1k
 vlo los 0 0
 rlo los lo 1k
-vst vds 0 {vdd}
+vst vds 0 pwl(0 0 1n {vdd})
 * code 0 from 0.5 V, code 15 from 0.2 V, into 11 pF
 xp0 lo lo lo lo pen n0 vds 0 prechg
 c0 n0 0 {11p*cscale}
@@ -102,94 +108,39 @@ xlf15 f15 g15 0 lpf
 cg15 g15 0 10f
 .ic v(n0)=0.5 v(n15)=0.2 v(f0)=0.5 v(xlf0.n1)=0.5 v(g0)=0.5 v(f15)=0.2 v(xlf15.n1)=0.2 v(g15)=0.2
 
-.options method=trap reltol=1e-4 rshunt=1e12 itl1=1000
+* reltol=1e-4 and chgtol=1e-16: at the defaults (and at reltol=1e-4 alone, at some
+* corners and temperatures) the step control gave up just after pen's rising edge
+* ("timestep too small", trouble with node pen or p0b); with both, the runs at tt
+* (25, -40 and 125 C), ss and ff go through.
+.options method=trap reltol=1e-4 chgtol=1e-16
 
 .control
-* Vectors made by let live in the plot of the analysis before them, so values that
-* later analyses need are kept in shell variables (set).
-* ---- DC: ibias at vdd
-op
-let vd = v(vdi)
-let i0_ua = -i(vmn)*1e6
-let i0p_ua = i(vmp)*1e6
-let vbn = v(vbn)
-let vbp = v(vbp)
-let ibias_idd_ua = (-i(vsi) - i(vmp))*1e6
+tran 0.1n 4u uic
+* ---- ibias: settled at vdd, at 0.95 vdd and at 1.05 vdd
+meas tran i0_a find i(vmn) at=0.95u
+meas tran i0p_a find i(vmp) at=0.95u
+meas tran vbn_a find v(vbn) at=0.95u
+meas tran vbp_a find v(vbp) at=0.95u
+meas tran isi_a find i(vsi) at=0.95u
+meas tran i0_lo find i(vmn) at=1.45u
+meas tran i0_hi find i(vmn) at=1.95u
+let i0_ua = -i0_a*1e6
+let i0p_ua = i0p_a*1e6
+let ibias_idd_ua = (-isi_a - i0p_a)*1e6
+let i0_ua_lo = -i0_lo*1e6
+let i0_ua_hi = -i0_hi*1e6
+let i0_supply_pct = (i0_ua_hi - i0_ua_lo)/i0_ua*100
 echo "i0_ua = $&i0_ua"
 echo "i0p_ua = $&i0p_ua"
-echo "vbn = $&vbn"
-echo "vbp = $&vbp"
+echo "vbn = $&vbn_a"
+echo "vbp = $&vbp_a"
 echo "ibias_idd_ua = $&ibias_idd_ua"
-set s_vd = "$&vd"
-set s_i0 = "$&i0_ua"
-let vlo = vd*0.95
-let vhi = vd*1.05
-set s_vlo = "$&vlo"
-set s_vhi = "$&vhi"
-* ---- prechg with pen low: its supply current, and the node held at 0.35, 0.1, 0.6 V
-let prechg_off_na = -i(vsk)*1e9
-echo "prechg_off_na = $&prechg_off_na"
-let ik = i(vnk)*1e9
-echo "prechg_leak_035_na = $&ik"
-set s_k1 = "$&ik"
-alter vnk dc = 0.1
-op
-let ik = i(vnk)*1e9
-echo "prechg_leak_01_na = $&ik"
-set s_k2 = "$&ik"
-alter vnk dc = 0.6
-op
-let ik = i(vnk)*1e9
-echo "prechg_leak_06_na = $&ik"
-set s_k3 = "$&ik"
-let k = abs($s_k1)
-let worst = k
-let k = abs($s_k2)
-if k > worst
-  let worst = k
-end
-let k = abs($s_k3)
-if k > worst
-  let worst = k
-end
-echo "prechg_leak_na = $&worst"
-alter vnk dc = 0.35
-* ---- supply sensitivity of I0
-alter vsi dc = $s_vlo
-op
-let i0_ua_lo = -i(vmn)*1e6
 echo "i0_ua_lo = $&i0_ua_lo"
-set s_lo = "$&i0_ua_lo"
-alter vsi dc = $s_vhi
-op
-let i0_ua_hi = -i(vmn)*1e6
 echo "i0_ua_hi = $&i0_ua_hi"
-let i0_supply_pct = (i0_ua_hi - $s_lo)/$s_i0*100
 echo "i0_supply_pct = $&i0_supply_pct"
-alter vsi dc = $s_vd
-* ---- prechg level of every code
-set s_code = 0
-repeat 16
-  let code = $s_code
-  let b0 = (code % 2)*$s_vd
-  let b1 = (floor(code/2) % 2)*$s_vd
-  let b2 = (floor(code/4) % 2)*$s_vd
-  let b3 = (floor(code/8) % 2)*$s_vd
-  alter vq0 dc = $&b0
-  alter vq1 dc = $&b1
-  alter vq2 dc = $&b2
-  alter vq3 dc = $&b3
-  op
-  let lv = v(lvl)
-  echo "prechg_v$s_code = $&lv"
-  let code = $s_code + 1
-  set s_code = "$&code"
-end
-* ---- transients: start-up, enable, preset settling
-tran 0.1n 4u uic
-meas tran i0r_end find i(vmr) at=190n
-let thr = i0r_end*0.98
-meas tran tr_last when i(vmr)=$&thr cross=last
+* ---- ibias: start-up from the supply ramp, and from en
+let thr = i0_a*0.98
+meas tran tr_last when i(vmn)=$&thr cross=last from=0 to=0.99u
 let ibias_start_ns = tr_last*1e9
 echo "ibias_start_ns = $&ibias_start_ns"
 meas tran i0e_end find i(vme) at=590n
@@ -197,23 +148,78 @@ let thr = i0e_end*0.98
 meas tran te_last when i(vme)=$&thr cross=last from=200n to=590n
 let ibias_en_start_ns = (te_last - 200n)*1e9
 echo "ibias_en_start_ns = $&ibias_en_start_ns"
-meas tran vbne_off find v(vbne) at=190n
-meas tran vbpe_off find v(vbpe) at=190n
-meas tran idde_off avg i(vse) from=150n to=190n
+meas tran vbne_off1 find v(vbne) at=190n
+meas tran vbpe_off1 find v(vbpe) at=190n
 meas tran vbne_off2 find v(vbne) at=990n
 meas tran vbpe_off2 find v(vbpe) at=990n
-let ibias_off_vbn = vbne_off
+meas tran ise_off avg i(vse) from=900n to=990n
+let ibias_off_vbn = vbne_off1
 if vbne_off2 > ibias_off_vbn
   let ibias_off_vbn = vbne_off2
 end
-let ibias_off_vbp = vbpe_off
+let ibias_off_vbp = vbpe_off1
 if vbpe_off2 < ibias_off_vbp
   let ibias_off_vbp = vbpe_off2
 end
-let ibias_off_na = -idde_off*1e9
+let ibias_off_na = -ise_off*1e9
 echo "ibias_off_vbn = $&ibias_off_vbn"
 echo "ibias_off_vbp = $&ibias_off_vbp"
 echo "ibias_off_na = $&ibias_off_na"
+* ---- prechg: level of every code
+meas tran lev0 find v(lvl) at=155n
+echo "prechg_v0 = $&lev0"
+meas tran lev1 find v(lvl) at=215n
+echo "prechg_v1 = $&lev1"
+meas tran lev2 find v(lvl) at=275n
+echo "prechg_v2 = $&lev2"
+meas tran lev3 find v(lvl) at=335n
+echo "prechg_v3 = $&lev3"
+meas tran lev4 find v(lvl) at=395n
+echo "prechg_v4 = $&lev4"
+meas tran lev5 find v(lvl) at=455n
+echo "prechg_v5 = $&lev5"
+meas tran lev6 find v(lvl) at=515n
+echo "prechg_v6 = $&lev6"
+meas tran lev7 find v(lvl) at=575n
+echo "prechg_v7 = $&lev7"
+meas tran lev8 find v(lvl) at=635n
+echo "prechg_v8 = $&lev8"
+meas tran lev9 find v(lvl) at=695n
+echo "prechg_v9 = $&lev9"
+meas tran lev10 find v(lvl) at=755n
+echo "prechg_v10 = $&lev10"
+meas tran lev11 find v(lvl) at=815n
+echo "prechg_v11 = $&lev11"
+meas tran lev12 find v(lvl) at=875n
+echo "prechg_v12 = $&lev12"
+meas tran lev13 find v(lvl) at=935n
+echo "prechg_v13 = $&lev13"
+meas tran lev14 find v(lvl) at=995n
+echo "prechg_v14 = $&lev14"
+meas tran lev15 find v(lvl) at=1055n
+echo "prechg_v15 = $&lev15"
+* ---- prechg: leakage with pen low
+meas tran ik1 avg i(vnk) from=1.1u to=1.2u
+meas tran ik2 avg i(vnk) from=2.1u to=2.2u
+meas tran ik3 avg i(vnk) from=3.1u to=3.2u
+meas tran isk avg i(vsk) from=1.1u to=1.2u
+let prechg_leak_035_na = ik1*1e9
+let prechg_leak_01_na = ik2*1e9
+let prechg_leak_06_na = ik3*1e9
+let prechg_off_na = -isk*1e9
+echo "prechg_leak_035_na = $&prechg_leak_035_na"
+echo "prechg_leak_01_na = $&prechg_leak_01_na"
+echo "prechg_leak_06_na = $&prechg_leak_06_na"
+let prechg_leak_na = abs(prechg_leak_035_na)
+if abs(prechg_leak_01_na) > prechg_leak_na
+  let prechg_leak_na = abs(prechg_leak_01_na)
+end
+if abs(prechg_leak_06_na) > prechg_leak_na
+  let prechg_leak_na = abs(prechg_leak_06_na)
+end
+echo "prechg_leak_na = $&prechg_leak_na"
+echo "prechg_off_na = $&prechg_off_na"
+* ---- prechg: settling into 11 pF and into the loop filter
 meas tran n0_end find v(n0) at=3.99u
 let thr = n0_end + 0.005
 meas tran t0_last when v(n0)=$&thr cross=last

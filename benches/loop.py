@@ -9,8 +9,11 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    runs of the ring with its real loads (outbuf into the digitizer's 20 fF, the
    APD's ring input, the divider with the aid PFD and 5 fF on div), its control
    voltage from a DC source:
-   a. every band at two control voltages: the band whose interpolated control
-      voltage for N x 250 MHz lies nearest the middle of the control window;
+   a. every band at two control voltages, the ring and its output buffer alone
+      (the whole set of loads on 32 rings would take many minutes); then the two
+      bands whose interpolated control voltage for N x 250 MHz lies nearest the
+      middle of the control window again with every real load: of those, the one
+      nearest the middle;
    b. that band at three control voltages around the estimate, the ring started
       by ren and the divider by den at known moments: the control voltage for
       N x 250 MHz (quadratic interpolation), the ring's start-up (the time from
@@ -55,7 +58,7 @@ import loop_measure
 T_REF = 4e-9
 F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
-CYCLES = 120               # reference cycles of the loop run after the first edge
+CYCLES = 60                # reference cycles of the loop run after the first edge
 SPAN = 25                  # the last cycles over which lock is judged
 MAX_STEP = "2p"
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
@@ -70,15 +73,24 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def ring_copy(k, vctl, band, n, ren, den):
-    """One ring with its loop loads, its control from a DC source (deck lines)."""
+def ring_copy(k, vctl, band, n, ren, den, light=False):
+    """One ring with its loop loads, its control from a DC source (deck lines).
+
+    light: the ring and its output buffer alone, for the coarse choice of band; its
+    frequency then differs from the loaded ring's by a few per cent, which the
+    loaded runs that follow measure.
+    """
     b = " ".join(f"k{k}b{i}" for i in range(4))
     m = " ".join("m%d" % i for i in range(5))
     lines = [f"Vctl{k} vc{k} 0 {vctl:.6f}",
              f"xr{k} vc{k} {b} {ren} ring{k} vdd vss ring",
              f"xo{k} ring{k} clk{k} vdd vss outbuf",
-             f"Cclk{k} clk{k} 0 20f",
-             f"xa{k} idle ring{k} idle up{k} dn{k} vdd vss apd",
+             f"Cclk{k} clk{k} 0 20f"]
+    for i, bit in enumerate(bits(band, 4)):
+        lines += [f"Vk{k}b{i} k{k}b{i}s 0 {'{vdd}' if bit else '0'}", f"Rk{k}b{i} k{k}b{i}s k{k}b{i} 1k"]
+    if light:
+        return lines
+    lines += [f"xa{k} idle ring{k} idle up{k} dn{k} vdd vss apd",
              f"Cup{k} up{k} 0 1f",
              f"Cdn{k} dn{k} 0 1f",
              f"xd{k} ring{k} {den} {m} div{k} vdd vss div",
@@ -86,8 +98,6 @@ def ring_copy(k, vctl, band, n, ren, den):
              f"xp{k} idle div{k} u2{k} d2{k} vdd vss pfd",
              f"Cu2{k} u2{k} 0 1f",
              f"Cd2{k} d2{k} 0 1f"]
-    for i, bit in enumerate(bits(band, 4)):
-        lines += [f"Vk{k}b{i} k{k}b{i}s 0 {'{vdd}' if bit else '0'}", f"Rk{k}b{i} k{k}b{i}s k{k}b{i} 1k"]
     return lines
 
 
@@ -120,7 +130,7 @@ T_REN = 0.2e-9             # ren's rising edge in the preset runs
 def write_deck(path, head, body, t_stop, probes, data_name):
     text = head + "\n".join(body) + f"""
 .options method=trap
-.tran 1p {t_stop:.6e} 0 {MAX_STEP}
+.tran 1p {t_stop:.6e} 0 {MAX_STEP} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -134,14 +144,14 @@ quit
     Path(path).write_text(text)
 
 
-def run_copies(folder, head, stage, copies, n, t_stop, den_time=None):
+def run_copies(folder, head, stage, copies, n, t_stop, den_time=None, light=False):
     """Run ring copies [(vctl, band)], return per copy its ring edges (s after ren) and div's first edge."""
     body = common_sources(n)
     body += edge_source("ren", "ren", T_REN)
     body += edge_source("den", "den", den_time) if den_time else ["Vden den 0 0"]
     for k, (vctl, band) in enumerate(copies):
-        body += ring_copy(k, vctl, band, n, "ren", "den")
-    probes = [f"v(ring{k})" for k in range(len(copies))] + [f"v(div{k})" for k in range(len(copies))]
+        body += ring_copy(k, vctl, band, n, "ren", "den", light)
+    probes = [f"v(ring{k})" for k in range(len(copies))] + [f"v(div{k})" for k in range(len(copies)) if not light]
     deck = folder / f"preset_{stage}.sp"
     write_deck(deck, head, body, t_stop, probes, f"preset_{stage}.txt")
     spice.run(deck, folder / f"preset_{stage}.log", minutes=20)
@@ -149,7 +159,7 @@ def run_copies(folder, head, stage, copies, n, t_stop, den_time=None):
     out = []
     for k in range(len(copies)):
         edges = loop_measure.rising_edges(data["time"], data[f"v(ring{k})"], VDD) - T_REN
-        divs = loop_measure.rising_edges(data["time"], data[f"v(div{k})"], VDD)
+        divs = np.array([]) if light else loop_measure.rising_edges(data["time"], data[f"v(div{k})"], VDD)
         out.append((edges, divs))
     return out
 
@@ -177,7 +187,10 @@ def refd_delay(folder, head):
     data = spice.read_wrdata(folder / "preset_refd.txt", ["v(ref_s)", "v(refd)"], t_end=t_stop)
     ref = loop_measure.rising_edges(data["time"], data["v(ref_s)"], VDD)
     refd = loop_measure.rising_edges(data["time"], data["v(refd)"], VDD)
-    if ref.size < 1 or refd.size < 1 or refd[0] < ref[0]:
+    # The run starts from zero on every node (uic): refd may rise once as the
+    # window generator powers up, before any reference edge; that edge is not one.
+    refd = refd[refd > ref[0]] if ref.size else refd
+    if ref.size < 1 or refd.size < 1 or refd[0] - ref[0] > 0.5 * T_REF:
         raise spice.SimulationError("refd does not follow ref_in in the preset run")
     return refd[0] - ref[0]
 
@@ -185,26 +198,41 @@ def refd_delay(folder, head):
 def preset(folder, head, n):
     """(band, vctl, ring edges after ren, divider count c and delay, refd delay) for N x 250 MHz."""
     target = n * F_REF
+    # a: every band, the ring and its output buffer alone, at two control voltages
     copies = [(v, b) for b in range(BANDS) for v in (VCTL_LO, VCTL_HI)]
-    result = run_copies(folder, head, "bands", copies, n, T_REN + 2.5e-9)
-    best = None
+    result = run_copies(folder, head, "bands", copies, n, T_REN + 2.5e-9, light=True)
+    ranked = []
     for b in range(BANDS):
         f_lo = steady_frequency(result[2 * b][0])
         f_hi = steady_frequency(result[2 * b + 1][0])
-        if f_hi == f_lo:
-            continue
-        v = VCTL_LO + (target - f_lo) * (VCTL_HI - VCTL_LO) / (f_hi - f_lo)
-        print(f"preset: band {b}: {f_lo / 1e9:.4f} GHz at {VCTL_LO} V, {f_hi / 1e9:.4f} GHz at {VCTL_HI} V")
-        if VCTL_LO - 0.05 <= v <= VCTL_HI + 0.05:
-            score = abs(v - (VCTL_LO + VCTL_HI) / 2)
-            if best is None or score < best[0]:
-                best = (score, b, v)
+        print(f"preset: band {b} (ring and outbuf alone): {f_lo / 1e9:.4f} GHz at {VCTL_LO} V, "
+              f"{f_hi / 1e9:.4f} GHz at {VCTL_HI} V")
+        if f_hi > f_lo:
+            v = VCTL_LO + (target - f_lo) * (VCTL_HI - VCTL_LO) / (f_hi - f_lo)
+            ranked.append((abs(v - (VCTL_LO + VCTL_HI) / 2), b))
+    # a2: the two bands nearest the middle of the window, with every real load
+    best = None
+    candidates = [b for _, b in sorted(ranked)[:2]]
+    if candidates:
+        copies = [(v, b) for b in candidates for v in (VCTL_LO, VCTL_HI)]
+        loaded = run_copies(folder, head, "loaded", copies, n, T_REN + 2.5e-9)
+        for index, b in enumerate(candidates):
+            f_lo = steady_frequency(loaded[2 * index][0])
+            f_hi = steady_frequency(loaded[2 * index + 1][0])
+            print(f"preset: band {b} (loaded): {f_lo / 1e9:.4f} GHz at {VCTL_LO} V, {f_hi / 1e9:.4f} GHz at {VCTL_HI} V")
+            if f_hi <= f_lo:
+                continue
+            v = VCTL_LO + (target - f_lo) * (VCTL_HI - VCTL_LO) / (f_hi - f_lo)
+            if VCTL_LO - 0.05 <= v <= VCTL_HI + 0.05:
+                score = abs(v - (VCTL_LO + VCTL_HI) / 2)
+                if best is None or score < best[0]:
+                    best = (score, b, v)
     if best is None:
         raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz inside the control window")
     _, band, v_est = best
     # b: three points around the estimate, with the divider started
     f_est = target
-    start = result[2 * band][0]
+    start = loaded[2 * candidates.index(band)][0]
     first = start[0] if start.size else 10e-12
     den_at = T_REN + first + (12.5) / f_est
     copies = [(v_est + dv, band) for dv in (-0.02, 0.0, 0.02)]
@@ -226,8 +254,11 @@ def preset(folder, head, n):
         v0 = v0 - (f0 - target) / slope
         (edges, divs), = run_copies(folder, head, "check2", [(v0, band)], n, t_stop, den_time=den_at)
         f0 = steady_frequency(edges)
-    if abs(f0 / target - 1) > 1e-3:
+    # The preset only has to start the loop near lock: the loop pulls in the rest.
+    # 0.5 % at 7 GHz is about 7 mV of control voltage.
+    if abs(f0 / target - 1) > 5e-3:
         raise spice.SimulationError(f"the preset ring runs at {f0 / 1e9:.4f} GHz, not {target / 1e9:.4f}")
+    print(f"preset: the ring runs {(f0 / target - 1) * 100:+.3f} % off the channel at the preset", flush=True)
     den_rel = den_at - T_REN
     after = np.nonzero(edges > den_rel)[0]
     div_first = divs[divs > den_at]
@@ -280,17 +311,20 @@ def loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd):
 
 def analyse(folder, data, n, t_refd1, d_refd, power=True):
     time = data["time"]
+    # Edges before the first reference edge come from the power-up of a run that
+    # starts from zero on every node (uic); they are not reference edges.
     ref_buf = loop_measure.rising_edges(time, data["v(ref_buf)"], VDD)
+    ref_buf = ref_buf[ref_buf > t_refd1 - 0.5 * T_REF]
     refd_at = loop_measure.rising_edges(time, data["v(xdut.refd)"], VDD)
+    refd_at = refd_at[refd_at > t_refd1 - 0.5 * T_REF]
     if ref_buf.size < 2 or refd_at.size < 2:
         raise spice.SimulationError("ref_buf or refd has fewer than two rising edges")
     # the lock point: refd, measured from ref_buf in this run
     centre = float(np.median(refd_at[:5] - ref_buf[np.searchsorted(ref_buf, refd_at[:5]) - 1]))
     figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)" if power else None,
-                                   VDD, n, SPAN, centre)
+                                   VDD, n, SPAN, centre, start=t_refd1 - 0.5 * T_REF)
     ring = loop_measure.rising_edges(time, data["v(xdut.ring)"], VDD)
-    refd = loop_measure.rising_edges(time, data["v(xdut.refd)"], VDD)
-    used, off = loop_measure.offsets(ring, refd)
+    used, off = loop_measure.offsets(ring, refd_at)
     if used.size == 0 or abs(used[0] - t_refd1) > 0.5 * T_REF:
         raise spice.SimulationError("the first refd edge is not where the bench placed it")
     figures["phase_err0_ps"] = off[0] * 1e12

@@ -140,11 +140,13 @@ def lock_figures(ring_edges, ref_edges, n, span, centre=0.0):
             "fout_ghz": fout / 1e9, "span": (start, stop), "edges": used, "offsets": offset}
 
 
-def measure(data, ring, ref, supply, vdd, n, span, centre=0.0):
+def measure(data, ring, ref, supply, vdd, n, span, centre=0.0, start=None):
     """All the loop's figures from wrdata columns (spice.read_wrdata's dict).
 
     ring, ref, supply: the column names of the ring, ref_buf and the supply current;
     supply None leaves power_mw out (a loop of behavioural stand-ins draws none).
+    start: reference edges before this time (s) are left out (a run that powers up
+    from zero can show an edge before the first real one).
     """
     for name in ("time", ring, ref) + ((supply,) if supply is not None else ()):
         if name not in data:
@@ -152,6 +154,8 @@ def measure(data, ring, ref, supply, vdd, n, span, centre=0.0):
     time = data["time"]
     ring_edges = rising_edges(time, data[ring], vdd)
     ref_edges = rising_edges(time, data[ref], vdd)
+    if start is not None:
+        ref_edges = ref_edges[ref_edges >= start]
     if ref_edges.size < 2:
         raise spice.SimulationError("ref_buf has fewer than two rising edges")
     figures = lock_figures(ring_edges, ref_edges, n, span, centre)

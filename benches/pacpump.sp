@@ -6,12 +6,17 @@ Eclap PAC and pump bench: charge per cycle into icp against the up/dn pulse-widt
 * and rst_pac high 1.5 ns to 2.5 ns after each reference edge; period 4 ns. Every
 * input comes from an ideal pulse source through two kit inverters (real edges and
 * source impedance); the gain code through two kit inverters too. vp and vn are
-* loaded by the pump's input gates. icp is held by an ideal source, the stand-in for
-* the loop filter (whose node moves by well under a millivolt a cycle at lock), at
-* 0.35 V and at the ends of the ring's control window, 0.20 V and 0.50 V.
-* Each case runs three cycles and is measured on the third (q_prev: the second).
-* A second pump, xprb, with DC inputs, pul held high and the other input at 0 V,
-* gives the pump's DC up current and transconductance at the measured V_lock.
+* loaded by the pump (its track-and-hold gates). icp is held by an ideal source,
+* the stand-in for the loop filter (whose node moves by well under a millivolt a
+* cycle at lock), at 0.35 V and at the ends of the ring's control window, 0.20 V
+* and 0.50 V.
+* Each case runs four cycles and is measured on the fourth; q_prev, the charge of
+* the third, shows how far a case still is from its periodic state (the pump's
+* track and hold carries about 9 % of one cycle's input level into the next).
+* A second pump, xprb, with DC inputs and pul held high, gives the pump's DC up
+* current and transconductance at the measured V_lock, with its other input at
+* 0.15 V (where it passes under 0.5 % of the locked current; at 0 V its idle paths
+* float and the operating point fails at ff). Between cases both inputs sit at 0.3 V.
 * Figures (schematic, estimated wire loads):
 *   vlock_v, vlock_v_gK      vp at equal 30 ps pulses (held value), code K
 *   vp_max_v, vp_max_v_gK    vp at dt = +50 ps
@@ -26,7 +31,7 @@ Eclap PAC and pump bench: charge per cycle into icp against the up/dn pulse-widt
 .param cwire=0.15f
 .param trst=30p tlate=0.155n tper=4n dtp=0 vic=0.35
 .param gv0=0 gv1=0 gv2=0 gv3=0 gv4=1
-.param tr=15p vpr=0 vnr=0
+.param tr=15p vpr=0.3 vnr=0.3
 .param wu={trst+max(dtp,0)} wd={trst+max(-dtp,0)}
 vsup vdd 0 {vdd}
 vpac vddp 0 {vdd}
@@ -83,6 +88,8 @@ cw4 pulb 0 {cwire}
 cw5 rstp 0 {cwire}
 .options method=trap
 .control
+* keep only what the figures use (24 transients)
+save v(vp) v(vn) i(vicp) i(vpac) i(vpmp) v(vddp) i(vicr)
 * ---- code 16, icp 0.35 V, dt -40 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -92,14 +99,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-40e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_m40 = $&q_c
@@ -117,14 +124,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-30e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_m30 = $&q_c
@@ -142,14 +149,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-20e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_m20 = $&q_c
@@ -167,14 +174,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_m10 = $&q_c
@@ -192,14 +199,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=0e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_p0 = $&q_c
@@ -210,26 +217,26 @@ set pq_g16_v35_p0 = $&ppmp
 echo "case g16_v35_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 set vlk = $&vp_h
 alterparam vpr=$vlk
-alterparam vnr=0
+alterparam vnr=0.15
 reset
 op
 let ir = i(vicr)
 set iu_g16_v35_p0 = $&ir
 let vpx = $vlk + 5m
 alterparam vpr=$&vpx
-alterparam vnr=0
+alterparam vnr=0.15
 reset
 op
 let ir = i(vicr)
 set iu5_g16_v35_p0 = $&ir
-alterparam vpr=0
+alterparam vpr=0.15
 alterparam vnr=$vlk
 reset
 op
 let ir = i(vicr)
 set id_g16_v35_p0 = $&ir
-alterparam vpr=0
-alterparam vnr=0
+alterparam vpr=0.3
+alterparam vnr=0.3
 * ---- code 16, icp 0.35 V, dt 10 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -239,14 +246,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_p10 = $&q_c
@@ -264,14 +271,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=20e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_p20 = $&q_c
@@ -289,14 +296,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=30e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_p30 = $&q_c
@@ -314,14 +321,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=40e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_p40 = $&q_c
@@ -339,14 +346,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=50e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v35_p50 = $&q_c
@@ -364,14 +371,14 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=-10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g0_v35_m10 = $&q_c
@@ -389,14 +396,14 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=0e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g0_v35_p0 = $&q_c
@@ -407,26 +414,26 @@ set pq_g0_v35_p0 = $&ppmp
 echo "case g0_v35_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 set vlk = $&vp_h
 alterparam vpr=$vlk
-alterparam vnr=0
+alterparam vnr=0.15
 reset
 op
 let ir = i(vicr)
 set iu_g0_v35_p0 = $&ir
 let vpx = $vlk + 5m
 alterparam vpr=$&vpx
-alterparam vnr=0
+alterparam vnr=0.15
 reset
 op
 let ir = i(vicr)
 set iu5_g0_v35_p0 = $&ir
-alterparam vpr=0
+alterparam vpr=0.15
 alterparam vnr=$vlk
 reset
 op
 let ir = i(vicr)
 set id_g0_v35_p0 = $&ir
-alterparam vpr=0
-alterparam vnr=0
+alterparam vpr=0.3
+alterparam vnr=0.3
 * ---- code 0, icp 0.35 V, dt 10 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -436,14 +443,14 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g0_v35_p10 = $&q_c
@@ -461,14 +468,14 @@ alterparam gv4=0
 alterparam vic=0.35
 alterparam dtp=50e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g0_v35_p50 = $&q_c
@@ -486,14 +493,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=-10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g31_v35_m10 = $&q_c
@@ -511,14 +518,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=0e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g31_v35_p0 = $&q_c
@@ -529,26 +536,26 @@ set pq_g31_v35_p0 = $&ppmp
 echo "case g31_v35_p0: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 set vlk = $&vp_h
 alterparam vpr=$vlk
-alterparam vnr=0
+alterparam vnr=0.15
 reset
 op
 let ir = i(vicr)
 set iu_g31_v35_p0 = $&ir
 let vpx = $vlk + 5m
 alterparam vpr=$&vpx
-alterparam vnr=0
+alterparam vnr=0.15
 reset
 op
 let ir = i(vicr)
 set iu5_g31_v35_p0 = $&ir
-alterparam vpr=0
+alterparam vpr=0.15
 alterparam vnr=$vlk
 reset
 op
 let ir = i(vicr)
 set id_g31_v35_p0 = $&ir
-alterparam vpr=0
-alterparam vnr=0
+alterparam vpr=0.3
+alterparam vnr=0.3
 * ---- code 31, icp 0.35 V, dt 10 ps
 alterparam gv0=1
 alterparam gv1=1
@@ -558,14 +565,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g31_v35_p10 = $&q_c
@@ -583,14 +590,14 @@ alterparam gv4=1
 alterparam vic=0.35
 alterparam dtp=50e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g31_v35_p50 = $&q_c
@@ -608,14 +615,14 @@ alterparam gv4=1
 alterparam vic=0.2
 alterparam dtp=-10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v20_m10 = $&q_c
@@ -633,14 +640,14 @@ alterparam gv4=1
 alterparam vic=0.2
 alterparam dtp=0e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v20_p0 = $&q_c
@@ -658,14 +665,14 @@ alterparam gv4=1
 alterparam vic=0.2
 alterparam dtp=10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v20_p10 = $&q_c
@@ -683,14 +690,14 @@ alterparam gv4=1
 alterparam vic=0.5
 alterparam dtp=-10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v50_m10 = $&q_c
@@ -708,14 +715,14 @@ alterparam gv4=1
 alterparam vic=0.5
 alterparam dtp=0e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v50_p0 = $&q_c
@@ -733,14 +740,14 @@ alterparam gv4=1
 alterparam vic=0.5
 alterparam dtp=10e-12
 reset
-tran 1p 12.2n 0 1p
-meas tran q_c integ i(vicp) from=8n to=12n
-meas tran q_c3 integ i(vicp) from=4n to=8n
-meas tran vp_h find v(vp) at=9.2n
-meas tran vn_h find v(vn) at=9.2n
-meas tran ep integ i(vpac) from=8n to=12n
-meas tran eqp integ i(vpmp) from=8n to=12n
-meas tran vs find v(vddp) at=8n
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
 let ppac = -ep*vs/4n
 let ppmp = -eqp*vs/4n
 set q_g16_v50_p10 = $&q_c

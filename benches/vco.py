@@ -1,33 +1,44 @@
 """Oscillator bench: tuning curves of every band of the ring, loaded as in the loop.
 
-One deck holds sixteen rings side by side, one for each band code b[3:0] = 0..15,
-all on one control voltage. Each ring drives what it drives in the loop: the output
-buffer (outbuf) into the digitizer's clock load of 20 fF, the APD's ring input and the
-divider's clock input. The divider is the real block (analog/div.sp), enabled at
-m = 28; the APD's input is stood in for by one kit inverter (INVx2_ASAP7_75t_R) on
-the ring node until analog/apd.sp exists; see APD_STAND_IN below.
+Two decks, run one after the other in $SIGNOFF_DIR.
 
-The control voltage steps through the window that the pump can hold, 0.20 V to 0.50 V,
-in seven points (an ideal staircase: the bench biases what it tests). Each point lasts
-1.5 ns, the first 2 ns (start-up); the frequency is measured over the last 1 ns of each
-point from the rising crossings of vdd/2 (interpolated), with a maximum time step of
-1 ps. The ring settles within 0.5 ns of a step: run at 2 ns a point, the frequencies
-of the three successive 0.5 ns windows before each point's end agreed to four digits.
+Deck vco_bands.sp: sixteen rings side by side, one for each band code b[3:0] = 0..15,
+all on one control voltage. The control voltage steps through the window that the
+pump can hold, 0.20 V to 0.50 V, in seven points (an ideal staircase: the bench
+biases what it tests). Each point lasts 1.5 ns, the first 2 ns (start-up); the
+frequency is measured over the last 1 ns of each point from the rising crossings of
+vdd/2 (interpolated), with a maximum time step of 1 ps. The ring settles within
+0.5 ns of a step: run at 2 ns a point, the frequencies of the three successive 0.5 ns
+windows before each point's end agreed to four digits.
+Each ring drives what it drives in the loop: the output buffer (outbuf) into the
+digitizer's clock load of 20 fF, the APD's ring input and the divider's clock input.
+In this deck both inputs are stood in for by kit inverters on the ring node (see
+STAND_IN below): the real divider (144 transistors) on each of sixteen rings made the
+run take more than 15 minutes, and the APD (104) would add nearly as much again. The ends
+deck measures the difference that the real loads make.
 
-Start-up: the supplies ramp up in 50 ps (the transient starts from zero, uic), with
-ren low, so that every ring starts from its stopped state (n1 high, n2 low, ring high);
-ren rises at 0.3 ns through a kit inverter, a real edge. Each ring has its own supply
-source, so that the ring's own power is measured apart from its loads.
+Deck vco_ends.sp: the two points that the range rows judge, band 15 at vctl = 0.20 V
+and band 0 at vctl = 0.50 V, each ring loaded by the real blocks: the divider
+(analog/div.sp) enabled at m = 28, its output into the aid PFD's input (a kit
+inverter), and the APD (analog/apd.sp) held inactive, its window and reference low,
+its outputs on wire loads. 2 ns, measured over the last 1 ns.
+
+Start-up, both decks: the supplies ramp up in 50 ps (the transient starts from zero,
+uic), with ren low, so that every ring starts from its stopped state (n1 high, n2 low,
+ring high); ren rises at 0.3 ns through a kit inverter, a real edge. Each ring has its
+own supply source, so that the ring's own power is measured apart from its loads.
 
 Figures (name = number):
-  fmin_ghz      lowest frequency: band 15 (most capacitance) at vctl = 0.20 V
-  fmax_ghz      highest frequency: band 0 at vctl = 0.50 V
-  overlap_pct   one line for each adjacent band pair (k, k+1): overlap of their
-                frequency ranges over the window, in % of the narrower band's span
-  For information, under other names: each band's lowest and highest frequency, its
-  mean K_VCO over the window and its lowest and highest local K_VCO; the ring's power
-  at 7.0 GHz; the 20-80 % rise and fall times of the ring node and of clk_out at the
-  point nearest 7.0 GHz in that band.
+  fmin_ghz      lowest frequency: band 15 (most capacitance) at vctl = 0.20 V (ends deck)
+  fmax_ghz      highest frequency: band 0 at vctl = 0.50 V (ends deck)
+  overlap_pct   one line for each adjacent band pair (k, k+1), in order: overlap of
+                their frequency ranges over the window, in % of the narrower band's
+                span (bands deck)
+  For information, under other names: the same two ends in the bands deck (stand-in
+  loads); each band's lowest and highest frequency, its mean K_VCO over the window and
+  its lowest and highest local K_VCO; the ring's power at 7.0 GHz; the 20-80 % rise
+  and fall times of the ring node and of clk_out at the point nearest 7.0 GHz in the
+  band that holds 7.0 GHz nearest its middle.
 The tuning curves go to $SIGNOFF_DIR/tuning.csv (benches/plot_tuning.py plots them).
 
 All figures come from the schematic (transistors with estimated wire loads).
@@ -54,19 +65,17 @@ STEP = 1.0e-12          # maximum time step
 REN_RISE = 0.3e-9       # ren rises here (through a kit inverter)
 CLOCK_LOAD = "20f"      # the digitizer's clock input, on clk_out
 TARGET_GHZ = 7.0        # the power and edge rate are reported at this frequency
-
-# The APD's ring input and the divider's clock input. A block that does not exist yet
-# is stood in for by one kit inverter (INVx2) on the ring node, whose output carries a
-# wire load and one more small inverter's input. The real blocks are held as in the
-# locked loop: the APD inactive (its window and reference low), the divider enabled
-# at m = 28, its output into the aid PFD's input, stood in for by a kit inverter.
-APD_STAND_IN = True     # analog/apd.sp does not exist yet
-DIV_STAND_IN = False    # analog/div.sp
-DIVIDE_BY = 28
+DIVIDE_BY = 28          # the divider's ratio while it loads the ring
+APD_STAND_IN = False    # True: an APD stand-in in the ends deck too (before analog/apd.sp)
+# Stand-ins on the ring node in the bands deck: a kit INVxp67 (2 + 2 fins, l = 20n)
+# for each, the same gate as the divider's clock-gate input and as the ring input of
+# the APD's input gate; it drives an INVx1 (about the divider's 3-fin clock driver).
+STAND_IN = {"apd": "INVxp67_ASAP7_75t_R", "div": "INVxp67_ASAP7_75t_R"}
+ENDS = [(BANDS - 1, VCTL[0]), (0, VCTL[-1])]   # (band, vctl) of fmin and fmax
 
 
 def point_ends():
-    """End time of each control-voltage point."""
+    """End time of each control-voltage point of the bands deck."""
     return [FIRST + index * POINT for index in range(len(VCTL))]
 
 
@@ -76,73 +85,93 @@ def bits(code):
 
 
 def columns():
-    """The vectors that the deck writes, in order."""
+    """The vectors that the bands deck writes, in order."""
     return ([f"v(ring{code})" for code in range(BANDS)] + [f"v(clk{code})" for code in range(BANDS)]
             + [f"i(vr{code})" for code in range(BANDS)])
 
 
+def end_columns():
+    """The vectors that the ends deck writes, in order."""
+    return [f"v(ring{index})" for index in range(len(ENDS))]
+
+
+def head(title, header, netlist):
+    """Title, corner, cells, wire load, options and the supplies and ren driver's input."""
+    return [spice.deck_head(title, header, netlist).rstrip("\n"),
+            ".options method=trap",
+            "Vss vss 0 0",
+            "Vdd vdd 0 pwl(0 0 50p {vdd})",
+            "Vhi hi 0 pwl(0 0 50p {vdd})",
+            f"Vrenb renb 0 pwl(0 0 50p {{vdd}} {REN_RISE:.6g} {{vdd}} {REN_RISE + 20e-12:.6g} 0)"]
+
+
+def ring_with_loads(tag, code, vctl, real):
+    """Deck lines: ring `tag` in band `code` on control node `vctl`, with its loop loads.
+
+    real: the divider (and the APD, once it exists) as the real blocks; else every
+    load but the output buffer is a kit-inverter stand-in (STAND_IN).
+    """
+    b = " ".join("hi" if bit else "vss" for bit in bits(code))
+    lines = [f"* ring {tag}: band {code}",
+             f"Vr{tag} vr{tag} 0 pwl(0 0 50p {{vdd}})",
+             f"Xen{tag} vss vdd renb ren{tag} INVx1_ASAP7_75t_R",
+             f"Xr{tag} {vctl} {b} ren{tag} ring{tag} vr{tag} vss ring",
+             f"Xo{tag} ring{tag} clk{tag} vdd vss outbuf",
+             f"Cl{tag} clk{tag} vss {CLOCK_LOAD}"]
+    stand_ins = ["apd", "div"] if not real else (["apd"] if APD_STAND_IN else [])
+    for name in stand_ins:
+        lines += [f"X{name}{tag} vss vdd ring{tag} {name}{tag} {STAND_IN[name]}",
+                  f"X{name}{tag}b vss vdd {name}{tag} {name}b{tag} INVx1_ASAP7_75t_R",
+                  f"C{name}{tag} {name}{tag} vss {{cwire}}",
+                  f"C{name}{tag}b {name}b{tag} vss {{cwire}}"]
+    if real and not APD_STAND_IN:
+        lines += [f"Xapd{tag} vss ring{tag} vss up{tag} dn{tag} vdd vss apd",
+                  f"Cup{tag} up{tag} vss {{cwire}}",
+                  f"Cdn{tag} dn{tag} vss {{cwire}}"]
+    if real:
+        m = " ".join("hi" if (DIVIDE_BY >> k) & 1 else "vss" for k in range(5))
+        lines += [f"Xdiv{tag} ring{tag} hi {m} div{tag} vdd vss div",
+                  f"Xpfd{tag} vss vdd div{tag} divb{tag} INVx1_ASAP7_75t_R",
+                  f"Cdivb{tag} divb{tag} vss {{cwire}}"]
+    return lines
+
+
+def tail(t_end, data_file, vectors):
+    return [f".tran {STEP:.6g} {t_end:.6g} 0 {STEP:.6g} uic",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {data_file} {' '.join(vectors)}",
+            ".endc",
+            ".end"]
+
+
 def deck(header, netlist):
-    """The bench's deck, as text."""
+    """The bands deck, as text: sixteen rings over the control window."""
     ends = point_ends()
     staircase = [f"0 {VCTL[0]}"]
     for index in range(1, len(VCTL)):
         start = ends[index - 1]
         staircase.append(f"{start:.6g} {VCTL[index - 1]} {start + 5e-12:.6g} {VCTL[index]}")
-    lines = [spice.deck_head("Eclap oscillator bench: every band over the control window",
-                             header, netlist).rstrip("\n"),
-             ".options method=trap",
-             "Vss vss 0 0",
-             "Vdd vdd 0 pwl(0 0 50p {vdd})",
-             "Vhi hi 0 pwl(0 0 50p {vdd})",
-             f"Vctl vctl 0 pwl({' '.join(staircase)})",
-             f"Vrenb renb 0 pwl(0 0 50p {{vdd}} {REN_RISE:.6g} {{vdd}} {REN_RISE + 20e-12:.6g} 0)"]
+    lines = head("Eclap oscillator bench: every band over the control window", header, netlist)
+    lines.append(f"Vctl vctl 0 pwl({' '.join(staircase)})")
     for code in range(BANDS):
-        b = " ".join("hi" if bit else "vss" for bit in bits(code))
-        lines += [
-            f"* band {code}",
-            f"Vr{code} vr{code} 0 pwl(0 0 50p {{vdd}})",
-            f"Xen{code} vss vdd renb ren{code} INVx1_ASAP7_75t_R",
-            f"Xr{code} vctl {b} ren{code} ring{code} vr{code} vss ring",
-            f"Xo{code} ring{code} clk{code} vdd vss outbuf",
-            f"Cl{code} clk{code} vss {CLOCK_LOAD}",
-        ]
-        for name, stand_in in (("apd", APD_STAND_IN), ("div", DIV_STAND_IN)):
-            if stand_in:
-                lines += [
-                    f"X{name}{code} vss vdd ring{code} {name}{code} INVx2_ASAP7_75t_R",
-                    f"X{name}{code}b vss vdd {name}{code} {name}b{code} INVx1_ASAP7_75t_R",
-                    f"C{name}{code} {name}{code} vss {{cwire}}",
-                    f"C{name}{code}b {name}b{code} vss {{cwire}}",
-                ]
-        if not APD_STAND_IN:
-            lines += [
-                f"Xapd{code} vss ring{code} vss up{code} dn{code} vdd vss apd",
-                f"Cup{code} up{code} vss {{cwire}}",
-                f"Cdn{code} dn{code} vss {{cwire}}",
-            ]
-        if not DIV_STAND_IN:
-            m = " ".join("hi" if (DIVIDE_BY >> k) & 1 else "vss" for k in range(5))
-            lines += [
-                f"Xdiv{code} ring{code} hi {m} div{code} vdd vss div",
-                f"Xpfd{code} vss vdd div{code} divb{code} INVx1_ASAP7_75t_R",
-                f"Cdivb{code} divb{code} vss {{cwire}}",
-            ]
-    vectors = " ".join(columns())
-    lines += [
-        f".tran {STEP:.6g} {ends[-1]:.6g} 0 {STEP:.6g} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata vco_waves.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+        lines += ring_with_loads(str(code), code, "vctl", real=False)
+    return "\n".join(lines + tail(ends[-1], "vco_waves.txt", columns())) + "\n"
+
+
+def deck_ends(header, netlist):
+    """The ends deck, as text: the two points of fmin and fmax, with the real loads."""
+    lines = head("Eclap oscillator bench: the two ends of the range, real loads", header, netlist)
+    for index, (code, vctl) in enumerate(ENDS):
+        lines.append(f"Vctl{index} vctl{index} 0 {vctl}")
+        lines += ring_with_loads(str(index), code, f"vctl{index}", real=True)
+    return "\n".join(lines + tail(FIRST, "vco_ends.txt", end_columns())) + "\n"
 
 
 def analyse(data, vdd):
-    """{code: {'f': [Hz], 'p': [W]}} and the edge times, from the waveforms."""
+    """{code: {'f': [Hz], 'p': [W]}} from the bands deck's waveforms."""
     ends = point_ends()
     time = data["time"]
     curves = {}
@@ -163,14 +192,29 @@ def analyse(data, vdd):
     return curves
 
 
+def analyse_ends(data, vdd):
+    """[f_min, f_max] in Hz from the ends deck's waveforms."""
+    result = []
+    for index, (code, vctl) in enumerate(ENDS):
+        try:
+            result.append(measure.frequency(data["time"], data[f"v(ring{index})"], vdd, FIRST - WINDOW, FIRST))
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"band {code} at vctl = {vctl:.2f} V, real loads: {error}") from None
+    return result
+
+
 def main():
     header, netlist, folder = spice.sign_off_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck_path = folder / "vco.sp"
-    deck_path.write_text(deck(header, netlist))
-    spice.run(deck_path, folder / "vco.log", minutes=15)
+
+    (folder / "vco_bands.sp").write_text(deck(header, netlist))
+    spice.run(folder / "vco_bands.sp", folder / "vco_bands.log", minutes=10)
     data = spice.read_wrdata(folder / "vco_waves.txt", columns(), t_end=point_ends()[-1])
     curves = analyse(data, vdd)
+
+    (folder / "vco_ends.sp").write_text(deck_ends(header, netlist))
+    spice.run(folder / "vco_ends.sp", folder / "vco_ends.log", minutes=4)
+    f_min, f_max = analyse_ends(spice.read_wrdata(folder / "vco_ends.txt", end_columns(), t_end=FIRST), vdd)
 
     with open(folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -180,9 +224,11 @@ def main():
                 writer.writerow([os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_TEMP", ""),
                                  f"{vdd:.4g}", code, f"{vctl:.3f}", f"{f / 1e9:.5f}", f"{p * 1e3:.5f}"])
 
+    spice.print_figure("fmin_ghz", f_min / 1e9)
+    spice.print_figure("fmax_ghz", f_max / 1e9)
+    spice.print_figure("fmin_stand_in_loads_ghz", curves[BANDS - 1]["f"][0] / 1e9)
+    spice.print_figure("fmax_stand_in_loads_ghz", curves[0]["f"][-1] / 1e9)
     ranges = {code: measure.band_range([f / 1e9 for f in curves[code]["f"]]) for code in range(BANDS)}
-    spice.print_figure("fmin_ghz", curves[BANDS - 1]["f"][0] / 1e9)
-    spice.print_figure("fmax_ghz", curves[0]["f"][-1] / 1e9)
     overlaps = [measure.overlap_pct(ranges[code], ranges[code + 1]) for code in range(BANDS - 1)]
     for value in overlaps:
         spice.print_figure("overlap_pct", value)
@@ -196,11 +242,11 @@ def main():
         spice.print_figure(f"band{code}_kvco_local_min_ghz_v", low)
         spice.print_figure(f"band{code}_kvco_local_max_ghz_v", high)
 
-    # Power and edge rate at 7.0 GHz: in the band whose range puts 7.0 GHz nearest its middle.
+    # Power and edge rates at 7.0 GHz: in the band whose range puts 7.0 GHz nearest its middle.
     target = TARGET_GHZ
     reach = [code for code in range(BANDS) if ranges[code][0] <= target <= ranges[code][1]]
     if not reach:
-        print(f"note: no band reaches {target} GHz; power and edge rate not measured", flush=True)
+        print(f"note: no band reaches {target} GHz; power and edge rates not measured", flush=True)
         return
     code = min(reach, key=lambda k: abs((ranges[k][0] + ranges[k][1]) / 2 - target))
     f_ghz = [f / 1e9 for f in curves[code]["f"]]

@@ -127,6 +127,24 @@ def test_deck_codes_are_lsb_first(tmp_path):
     assert text.count(" outbuf\n") == vco.BANDS
 
 
+def test_ends_deck_loads_the_real_divider_at_28(tmp_path):
+    text = vco.deck_ends(tmp_path / "header.spice", tmp_path / "cells.spice")
+    # Ring 0 is band 15 at 0.20 V (fmin), ring 1 band 0 at 0.50 V (fmax); m = 28 is 11100.
+    assert "Vctl0 vctl0 0 0.2\n" in text and "Vctl1 vctl1 0 0.5\n" in text
+    assert "Xr0 vctl0 hi hi hi hi ren0 ring0 vr0 vss ring" in text
+    assert "Xr1 vctl1 vss vss vss vss ren1 ring1 vr1 vss ring" in text
+    assert "Xdiv0 ring0 hi vss vss hi hi hi div0 vdd vss div" in text
+
+
+def test_ends_analysis_of_a_known_run():
+    time, fast = clock(10.4e9, vco.FIRST)
+    _, slow = clock(3.1e9, vco.FIRST)
+    f_min, f_max = vco.analyse_ends({"time": time, "v(ring0)": slow, "v(ring1)": fast}, VDD)
+    assert (f_min, f_max) == pytest.approx((3.1e9, 10.4e9), rel=1e-3)
+    with pytest.raises(measure.MeasurementError, match="band 0"):
+        vco.analyse_ends({"time": time, "v(ring0)": slow, "v(ring1)": np.zeros_like(time)}, VDD)
+
+
 def synthetic_run(freq_of, stop=None):
     """Waveforms as the bench reads them: band k oscillates at freq_of(k, vctl) at each point."""
     ends = vco.point_ends()

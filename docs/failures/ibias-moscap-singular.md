@@ -1,21 +1,21 @@
-# ibias: operating point failed with the MOS decoupling capacitors
+# ibias: singular-matrix warnings from the MOS decoupling capacitors
 
-**Symptom.** The bias bench's operating point failed ("Warning: singular matrix:
-check node n.xib.ncp#di", then "Dynamic gmin stepping failed", "source stepping
-failed", "Transient op failed, timestep too small"), and every figure after it was
-empty. Small decks with ibias alone converged but printed the same singular-matrix
-warnings at some corners, mostly for the instance that was shut down.
+**Symptom.** With the decoupling capacitors of vbn and vbp written as kit MOS
+devices with drain, source and bulk on one rail, ngspice printed "Warning: singular
+matrix: check node n.xib.ncp#di" (or "...#t") while finding the operating point,
+at some corners and supplies, mostly for a reference that was shut down (en low).
+The operating point then converged after gmin stepping in small decks, but in the
+bias bench it failed outright ("Dynamic gmin stepping failed", "source stepping
+failed"), and benches/spice.py takes any singular-matrix warning for a failed run.
 
-**Cause.** Two things. The MOS capacitors (gate on vbn or vbp, drain, source and
-bulk on one rail) leave the device's internal nodes with next to no conductance at
-the first Newton iterations, which ngspice reports as a singular matrix. And the
-bench as a whole (three references, five precharge blocks with their ladders
-floating while pen is low) needs more than the default 100 Newton iterations for its
-operating point; once those ran out, gmin and source stepping failed on the nearly
-singular capacitors.
+**Cause.** A kit device with its drain and source on the same node has internal
+nodes (drain and thermal) with next to no DC conductance in the first Newton
+iterations. (The ring and the PAC met the same warning with their MOS capacitors.)
 
 **Fix.** Each MOS capacitor's drain reaches its rail through a 1-ohm strap
-({1*rscale}), which removed the warnings for an enabled reference at every corner
-and supply tried; the bench sets `.options itl1=1000` (and `rshunt=1e12` for its
-capacitor-only nodes). With both, the bench runs clean at tt, ss and ff. Benches
-that include ibias and meet a singular-matrix warning should raise itl1 first.
+({1*rscale}): drain and source are then different nodes. With the straps an enabled
+reference gave no warning at tt, ss and ff over 0.63 to 0.77 V in decks of its own
+(two references each, one enabled and one shut down, trial runs outside signoff;
+a few warnings remained for the shut-down one, which then converged). The top ties
+en to vdd. The bias bench now runs as one transient from rest, for the reason given
+in prechg-bench-operating-point.md.

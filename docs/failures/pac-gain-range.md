@@ -1,6 +1,7 @@
 # pac: a base-plus-binary current DAC could not span x0.5 to x2 of mid-code gain
 
-Symptom. With I_PAC = I_u x (a + g), g = 0..31, the pacpump bench (tt) gave G_t at
+Symptom. With I_PAC = I_u x (a + g), g = 0..31, the pacpump bench (schematic with
+estimated wire loads, tt, earlier versions of pac and pump) gave G_t at
 codes 0, 16 and 31 of 3.2, 11.5 and 19.5 nA/ps for a = 12 (x0.28 and x1.69 of
 mid-code), and 5.0, 12.4, 18.1 nA/ps for a = 16 (x0.40 and x1.46).
 

@@ -15,4 +15,5 @@ even without the ringing.
 
 Fix. The bench takes the locked current from a DC operating point of a second copy of
 the pump (inputs at the measured V_lock, pul held high, the other input at 0 V), and
-uses only integrals (charge, energy) of transient currents.
+uses only integrals (charge, energy) of transient currents. (Figures above: pacpump
+bench, schematic with estimated wire loads, tt, an earlier pump.)

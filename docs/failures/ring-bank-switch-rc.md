@@ -1,7 +1,8 @@
 # ring: bank switches too small for the faster stages
 
 Symptom. With 5 fF bank units and 4-fin switches, the ratio of band 0 to band 15
-(both at vctl = 0.20 V, typical, schematic) was 1.85 with rvt stages but only 1.61
+(both at vctl = 0.20 V, typical; schematic, in a band-sweep deck run with ngspice
+outside signoff while the ring was being sized) was 1.85 with rvt stages but only 1.61
 with lvt and 1.39 with slvt stages, so the faster stages lost much of the bank's
 range.
 

@@ -1,6 +1,8 @@
 # ring: the oscillator bench's operating point needs gmin stepping
 
-Symptom. Sixteen rings in one deck, ren low: at ss and ff, -40 C, ngspice fell back to
+Symptom. Sixteen rings in one deck, ren low (a deck like the oscillator bench's,
+run with ngspice outside signoff, and operating-point decks of one and sixteen
+rings): at ss and ff, -40 C, ngspice fell back to
 gmin stepping and printed "Warning: singular matrix: check node n.xr15.x2.nn#di" (the
 internal drain of a main NMOS) before completing, so the run counts as failed.
 .nodeset on the ring nodes, rshunt = 1e12 and a smaller gmin did not remove it;

@@ -1,8 +1,9 @@
 # ring: stop devices in the footer leave nodes with no DC path
 
 Symptom. In the first topology, ren gated the fixed footer NMOS of stage 1 and a
-second NMOS in series with the starving device. With sixteen rings in one deck the
-operating point at ss, -40 C failed: every node went to NaN ("Transient op failed,
+second NMOS in series with the starving device. With several rings in one deck (a
+band-sweep deck of the schematic run with ngspice outside signoff) the operating
+point at ss, -40 C failed: every node went to NaN ("Transient op failed,
 timestep too small"), although one ring alone converged.
 
 Cause. With ren low both footer paths of stage 1 are off, so its footer node and the

@@ -2,7 +2,8 @@
 
 Symptom. The fixed load on n1 and n2 was tried as MOS capacitors (kit NMOS with the
 gate on the node and drain, source and bulk on vss; and PMOS likewise on vdd), so
-that it would not spread with cscale. ngspice then printed "Warning: singular
+that it would not spread with cscale (band-sweep decks of the schematic, run with
+ngspice outside signoff). ngspice then printed "Warning: singular
 matrix: check node n....ncn#di" (and #t) while finding the operating point, which
 benches/spice.py rightly takes for a failed run. A MOS capacitor that is off at the
 operating point (for example the NMOS one on n2, which is low when the ring is
