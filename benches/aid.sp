@@ -129,6 +129,8 @@ cw5 dnb 0 {cwire}
 cw6 aenb2 0 {cwire}
 .options method=trap
 .control
+* keep only the waveforms that are measured (memory and time of the long runs)
+save v(vdd) v(ring) v(div) v(ref_buf) v(up2) v(dn2) v(upd) v(dnd) v(xdiv.c0) i(vdiv) i(vicp) i(vicp2)
 * every vector that outlives one analysis is made here, before the first one
 let vh = 0
 let tcal = 0

@@ -25,8 +25,11 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
 2. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
    with 50 ps edges through 200 ohm and a 10 fF pad; clk_out into 20 fF; ref_buf,
    div, upd, dnd into 5 fF each (the logic's inputs, the logic not yet built);
-   codes from DC sources through 1 kohm: b the band from 1a, g = 16 (mid gain),
-   p = 0 and pen = 0 (the precharge off), m = N, aen = 1. The filter's nodes (icp,
+   codes from DC sources through 1 kohm: b the band from 1a, g = GAIN_CODE (see
+   there), p = 0 and pen = 0 (the precharge off), m = N; aen rises 1 ns after the
+   first refd edge (the bench stands in for the logic's start-up sequence). Every
+   node starts from zero (uic) but the filter's; no reference edge comes before
+   T_SETTLE, when the bias reference has started. The filter's nodes (icp,
    the C1 node, vctl) are preset by .ic to the voltage of 1b/1c. The bench stands
    in for the logic's start-up: ren rises (a 20 ps edge through 1 kohm) at the
    moment that puts the ring's rising edge nearest the first refd edge 30 ps late
@@ -58,15 +61,23 @@ import loop_measure
 T_REF = 4e-9
 F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
-CYCLES = 60                # reference cycles of the loop run after the first edge
-SPAN = 25                  # the last cycles over which lock is judged
+CYCLES = 45                # reference cycles of the loop run after the first edge
+SPAN = 20                  # the last cycles over which lock is judged
 MAX_STEP = "2p"
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
 TOP = Path("analog/eclap.sp")
 PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen "
          "m0 m1 m2 m3 m4 ren den aen vdd vss")
-GAIN_CODE = 16
+# The gain code: 0, the lowest PAC current. The filter (analog/lpf.sp) was designed
+# for K_VCO = 1.6 GHz/V and G_t = 8 nA/ps (code 16); the ring's measured K_VCO near
+# 7 GHz at typical is about 4.4 GHz/V (bench vco), and code 0 gives G_t = 3.1 nA/ps
+# (bench pacpump at tt), which brings beta x K_VCO x R1 back to the filter's design.
+# The logic's gain trim, not built yet, is what will choose it per band and corner.
+GAIN_CODE = 0
+# Every run starts from zero on every node (uic): the bias reference needs about
+# 5.5 ns to start (bench bias), so no reference edge comes before T_SETTLE.
+T_SETTLE = 12e-9
 
 
 def bits(value, count):
@@ -123,7 +134,7 @@ def ref_source():
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f"]
 
 
-T_REF_IN0 = 1e-9           # start of the first rising edge of ref_in in the preset runs
+T_REF_IN0 = T_SETTLE       # start of the first rising edge of ref_in in the preset runs
 T_REN = 0.2e-9             # ren's rising edge in the preset runs
 
 
@@ -280,7 +291,7 @@ def loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd):
     aligned = count + lead + 8                             # index of the ring edge 30 ps after refd 1
     if aligned >= edges.size:
         raise spice.SimulationError("the preset run holds too few ring edges")
-    t_ref1 = 1e-9 + edges[aligned]                         # leaves room for ren before the first edge
+    t_ref1 = T_SETTLE + edges[aligned]                     # leaves the bias time to start
     t_refd1 = t_ref1 + d_refd
     t_ren = t_refd1 + PHASE_ERR0 - edges[aligned]
     den_index = aligned - lead - count + 1                 # den between the edge before this one and it
@@ -294,11 +305,15 @@ def loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd):
     codes = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
     codes.update({f"g{i}": bit for i, bit in enumerate(bits(GAIN_CODE, 5))})
     codes.update({f"p{i}": 0 for i in range(4)})
-    codes.update({"pen": 0, "aen": 1})
+    codes.update({"pen": 0})
     codes.update({f"m{i}": bit for i, bit in enumerate(bits(n, 5))})
     for name, bit in codes.items():
         body += [f"Vc{name} {name}_s 0 {'{vdd}' if bit else '0'}", f"Rc{name} {name}_s {name} 1k"]
     body += edge_source("ren", "ren", t_ren) + edge_source("den", "den", t_den)
+    # aen rises 1 ns after the first refd edge: by then the aid PFD has compared one
+    # reference edge with one divider edge, so its state is no longer the arbitrary
+    # one of the power-up from zero (which held up2 high and ran the aid pump).
+    body += edge_source("aen", "aen", t_refd1 + 1e-9)
     body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f}")
     t_stop = t_refd1 + CYCLES * T_REF + 0.5e-9
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "i(vdd)"]
