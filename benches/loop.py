@@ -388,7 +388,7 @@ def run_loop(head, folder, n, power=True):
     d_refd = refd_delay(folder, head)
     deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd)
     began = time.time()
-    spice.run(deck, folder / "loop.log", minutes=40)
+    spice.run(deck, folder / "loop.log", minutes=60)
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)

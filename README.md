@@ -42,7 +42,46 @@ topology and the reason for each size.
 
 ## Results
 
-RESULTS-TABLE
+Every figure below comes from one run of `.ci/run` (that is, `make test`, which
+runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit 7051a71,
+on 8 cores, on 2026-12-19. T: the schematic, every block as kit transistors with
+estimated wire loads (0.15 fF a local net), ideal R and C spread by the corners;
+M: the real-number model (not built yet). Corners: tt (0.70 V, 25 C), ss
+(0.665 V, 125 C, R and C +15 %), ff (0.735 V, -40 C, R and C -15 %); rows with a
+temperature list run each corner at -40, 25 and 125 C. "Worst" is the worst value
+over every run of the row.
+
+| Row | Limit | Worst figure (where) | From | Status |
+|---|---|---|---|---|
+| range_low: lowest frequency, slowest band at vctl = 0.20 V | at most 5.0 GHz | 4.707 GHz (ff, -40 C); 3.131 GHz at tt 25 C | T, bench vco | met |
+| range_high: highest frequency, fastest band at vctl = 0.50 V | at least 7.0 GHz | 7.650 GHz (ss, 125 C); 11.11 GHz at tt 25 C | T, bench vco | met |
+| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C) | T, bench vco | met |
+| window_width: APD window at half swing | at most 142.85 ps | 113.47 ps (ss, 125 C) over the 7 points measured; 92.9 ps at tt 25 C; tt and ff at -40 C ran past the deck's 30-minute limit | T, bench window | not measured at -40 C: pending |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed | at most 15 ps | none | T, bench detpump | not built: pending |
+| mismatch_seeds | at least 20 | none | T, bench detpump | not built: pending |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | 0.232 (ff, 125 C) and 0.299 (ss, -40 C); 0.256 at tt 25 C | T, bench window | missed (stretch, gates nothing) |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | none | M | not built: pending |
+| phase_margin after gain trim | at least 50 deg | none | M | not built: pending |
+| relock from standby to 10 ps | at most 1.5 us | none | M | not built: pending |
+| cold_start with band search | at most 10 us | none | M | not built: pending |
+| jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
+| jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
+| lock_typical: locked at tt, N = 28 | 1 | 0: fout 6.98859 GHz (the preset's, 0.17 % low), mean offset 75.8 ps, first edge 33.8 ps late | T, bench loop | 0: fout 6.98859 GHz (the preset's, 0.17 % low), mean offset 75.8 ps, first edge 33.8 ps late_STATUS |
+| lock_corners: locked at every corner, N = 20 and 28 | 1 | 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); tt N = 20, ff N = 20 and 28: see the CI log | T, bench loop | 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); tt N = 20, ff N = 20 and 28: see the CI log_STATUS |
+| model_agreement: settling, model against transistors | at most 20 % | none | M against T | not built: pending |
+| spur at 250 MHz, ss | at most -32 dBc | none | T, bench loop | not measured yet: pending |
+| spur_stretch | at most -35 dBc | none | T, bench loop | not measured yet (stretch) |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.976 mW (tt, N = 28, the loop not locked) | T, bench loop | within the limit, but measured unlocked |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | logic | not built: pending |
+| flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
+
+The closed loop on transistors does not lock yet: the main loop does not pull
+the ring in from its preset (docs/failures/loop-main-loop-inactive.md). Bench loop
+takes about 6 minutes of preset and 32 to 36 minutes of one core for the loop run
+(196 ns, 45 reference cycles) on a loaded 8-core machine (10.8 s a ns at tt,
+N = 28, in that CI run), so the whole CI run takes about an hour, above the
+30 minutes aimed at. The behavioural bring-up (docs/bringup.md) locked, also with
+ibias, PAC and pump as transistors.
 
 ## Sign-off
 

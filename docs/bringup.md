@@ -58,3 +58,21 @@ of the PAC (xpac.ncpl, xpac.ncpp) and recovered by gmin stepping; the shared run
 helper treats that line as a failed run, so run.py stopped there and the figures
 above were taken from the same waveforms by the same code (loop.analyse) by hand.
 See docs/failures/loop-pac-singular-op.md.
+
+## The whole loop on transistors
+
+The remaining blocks (refbuf, wingen, apd, prechg, ring, outbuf, div, pfd, dzc,
+pump2) were not swapped in one at a time on the behavioural loop: they were
+finished after the swaps above, and went into the loop together, in bench loop
+itself (`signoff sim signoff/eclap.toml loop --corner tt --at chan=28`), every
+block as transistors. That step of the bring-up was skipped for lack of time, and
+a failure of the whole loop can't be traced to one block from these runs.
+
+| # | bench loop as of | corner | N | gain code | cycles (judged) | locked | figures | run |
+|---|---|---|---|---|---|---|---|---|
+| 4 | the first whole run | tt | 28 | 16 | 60 (25) | 0 | fout 6.9976 GHz, power 1.024 mW, the first edge found the ring 15.6 ps early (30 ps late planned); vctl ran from 0.375 V to 0.54 V in the first 20 ns and came back near 0.378 V after 150 ns, the offset still drifting 2.5 ps a cycle at the end | preset 5 min and loop 34 min of one core, on a loaded machine (about 8.3 s a ns for 245 ns) |
+
+Run 4's failure and its fixes are in docs/failures/loop-power-up-aid-pump.md and
+docs/failures/loop-kvco-above-design.md: the bias now starts before the first
+reference edge, the aid pump is enabled after the first comparison, and the gain
+code is 0. The runs of CI at every corner follow in the README's table.
