@@ -20,12 +20,14 @@ signoff:
 # The locked loop on transistors at one corner and channel, and its lock-transient plot.
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at chan=$(CHAN)
-	$(PYTHON) benches/plot_lock.py --corner $(CORNER) --chan $(CHAN)
+	$(PYTHON) benches/plot_lock.py $$(ls build/signoff/eclap.sim.loop/spec/loop/$(CORNER)_chan_$(CHAN)*/lock_vctl.csv | head -n 1) \
+	  docs/plots/lock_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN), schematic (transistors with estimated wire loads)"
 
 # Tuning curves of every band, and their plot.
 vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)
-	$(PYTHON) benches/plot_tuning.py --corner $(CORNER)
+	$(PYTHON) benches/plot_tuning.py $$(ls build/signoff/eclap.sim.vco/spec/vco/$(CORNER)_temp_25*/tuning.csv | head -n 1) \
+	  docs/plots/tuning_$(CORNER).png
 
 window:
 	signoff sim $(CONFIG) window --corner $(CORNER)

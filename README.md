@@ -81,7 +81,9 @@ takes about 6 minutes of preset and 32 to 36 minutes of one core for the loop ru
 (196 ns, 45 reference cycles) on a loaded 8-core machine (10.8 s a ns at tt,
 N = 28, in that CI run), so the whole CI run takes about an hour, above the
 30 minutes aimed at. The behavioural bring-up (docs/bringup.md) locked, also with
-ibias, PAC and pump as transistors.
+ibias, PAC and pump as transistors. docs/plots/lock_tt_transistors.png is the
+transient of that CI run at tt, N = 28 (schematic); docs/plots/lock_tt.png is still the
+behavioural bring-up's (run 1 of docs/bringup.md) until `make loop` writes it anew.
 
 ## Sign-off
 

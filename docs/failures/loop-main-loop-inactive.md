@@ -19,3 +19,12 @@ and the gain at code 0 (3.1 nA/ps at tt, bench pacpump) with the filter.
 Fix. Not made yet. Next: probe up/dn, vp/vn and icp of the loop run over a few
 reference cycles, and swap the blocks in one at a time on the behavioural loop
 (benches/bringup/run.py), as the bring-up should have done.
+
+A contradiction to check first. The record of that run (lock_vctl.csv, plotted in
+docs/plots/lock_tt_transistors.png) shows the offset of the last 20 reference
+cycles moving only from 100 to 89 ps, about 0.5 ps a cycle, while the ring's own
+edges over the last 80 ns give 6.987 GHz (560 edges, periods 142.45 to 144.01 ps),
+which would move the offset by about 6.8 ps a cycle. One of the two readings is
+wrong (the offset's choice of the nearest ring edge about the lock point, or the
+reference edges that it uses); until that is settled, neither "not locked" nor
+"locked" is proved by this run beyond the bench's own verdict, locked = 0.
