@@ -7,7 +7,7 @@ preset (0.17 % below the channel), phase_offset_ps = 75.8 (the mean over the
 last 20 cycles), the first reference edge having found the ring 33.8 ps late.
 A ring that keeps its preset frequency for 180 ns is a ring whose control voltage
 the main pump hardly moves. ss at N = 20 likewise ended with locked = 0 (fout
-4.99115 GHz). The earlier run at gain code 16 (docs/bringup.md, run 4) also did
+4.99115 GHz), while tt at N = 20 locked (locked = 1, fout 5.0001 GHz). The earlier run at gain code 16 (docs/bringup.md, run 4) also did
 not lock, but there the aid pump's power-up charge dominated.
 
 Cause. Not found yet. The behavioural loop and the loop with ibias, pac and pump
