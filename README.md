@@ -67,7 +67,7 @@ over every run of the row.
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
 | lock_typical: locked at tt, N = 28 | 1 | 0: fout 6.98859 GHz (the preset's, 0.17 % low), mean offset 75.8 ps, first edge 33.8 ps late | T, bench loop | 0: fout 6.98859 GHz (the preset's, 0.17 % low), mean offset 75.8 ps, first edge 33.8 ps late_STATUS |
-| lock_corners: locked at every corner, N = 20 and 28 | 1 | 1 at tt N = 20 (fout 5.0001 GHz, mean offset 67.1 ps); 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); ff N = 20 and 28 had not finished when this table was written | T, bench loop | 1 at tt N = 20 (fout 5.0001 GHz, mean offset 67.1 ps); 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); ff N = 20 and 28 had not finished when this table was written_STATUS |
+| lock_corners: locked at every corner, N = 20 and 28 | 1 | 1 at tt N = 20 (fout 5.0001 GHz, mean offset 67.1 ps); 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); 1 at ff N = 20 (fout 4.99973 GHz); 0 at ff N = 28 (fout 6.99036 GHz) | T, bench loop | 1 at tt N = 20 (fout 5.0001 GHz, mean offset 67.1 ps); 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); 1 at ff N = 20 (fout 4.99973 GHz); 0 at ff N = 28 (fout 6.99036 GHz)_STATUS |
 | model_agreement: settling, model against transistors | at most 20 % | none | M against T | not built: pending |
 | spur at 250 MHz, ss | at most -32 dBc | none | T, bench loop | not measured yet: pending |
 | spur_stretch | at most -35 dBc | none | T, bench loop | not measured yet (stretch) |
@@ -75,7 +75,7 @@ over every run of the row.
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | logic | not built: pending |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
-The closed loop on transistors locks at tt on N = 20 but not on N = 28, where
+The closed loop on transistors locks at tt and ff on N = 20 but not on N = 28, where
 the ring stays at its preset frequency (docs/failures/loop-main-loop-inactive.md). Bench loop
 takes about 6 minutes of preset and 32 to 36 minutes of one core for the loop run
 (196 ns, 45 reference cycles) on a loaded 8-core machine (10.8 s a ns at tt,
