@@ -1,4 +1,92 @@
-* apd (header to come)
+* apd: aperture phase detector of Eclap
+*
+* Technique: "A Dividerless PLL With Low Power and Low Reference Spur by
+* Aperture-Phase Detector and Phase-to-Analog Converter", section III-A: the ring's
+* rising edge is compared directly with the reference's inside a window narrower
+* than one ring period, by a classical PFD that sees only the edges inside the window,
+* so the main loop needs no divider. At lock the edges coincide and up and dn are both
+* t_rst wide (the PFD's reset delay); otherwise the pulse of the earlier input is
+* longer by the offset. The PFD is the NAND-based one (four NANDs a side): a PFD of
+* D flip-flops set its output too late (failure note "apd: a D flip-flop PFD with
+* D = win set its output 40 ps after the edge").
+*
+* Ports: ref_buf (the reference edge; at the top wingen's refd, the middle of the
+* window), ring (the ring node), win (the window from wingen, high = open), up (the
+* reference came first: the ring is late and the frequency must rise), dn (the ring
+* came first), vdd, vss. Side r takes the reference and makes up; side v takes the
+* ring and makes dn; the two sides are the same circuit.
+*
+* Topology, stage by stage:
+*   Input gate: a = NOT(in AND (win OR wd2b)), an OAI21. win closes the input one
+*     gate after it falls (failure note "apd: the window closed late, and early edges
+*     raced the end of the hold"); wd2b opens it again only once the hold has begun, so
+*     no edge slips in between the close and the hold.
+*   PFD: b = NAND(a, q); q = NAND3(b, c, rx), the active-low output; c = NAND(b, e)
+*     and e = NAND(c, rx), the arming latch. Armed (input low, rx high): b low, c
+*     high, e low, q high. A rising input (a falls) raises b, which pulls q low, and q
+*     then holds b high whatever the input does. While rx is low, q and e are high and
+*     c = NOT b: a side whose input is high when the reset ends stays disarmed (c low)
+*     until its input has fallen, so only a new rising edge sets it.
+*   Reset: s = NAND(b, c) of each side falls once that side is set; rst = NOR(s_r,
+*     s_v), its PMOS as two series stacks in parallel with the order swapped, so that
+*     the gate is the same seen from either side (failure note "apd: the reset time
+*     depended on which side came last"); four inverters rd0-rd3 delay rst; rx =
+*     NOR(rd3, hold), active low, resets both sides.
+*   Window timing: eight inverters w0-w7 give wd = w7, win delayed by D_f; three more
+*     give wd2b, inverted. hold = NOR(win, wd) is high from D_f after the window
+*     closes until it opens again: the PFD is held in reset while the window is shut,
+*     and a side set with no partner edge in the window is cleared D_f after the close.
+*   Outputs: up = NOT q_r, dn = NOT q_v.
+*
+* Sizes (all rvt, l = 20n; P + N fins, the same on both sides):
+*   Input OAI21: 2 fins a device, so the ring node and refd each see 2 + 2 fins of
+*     gate (the vco bench stands in for it on the ring with a kit INVxp67 of that
+*     size).
+*   b: NAND2 of 3 fins, it drives q, c and s. q: NAND3 with 4-fin NMOS (three in
+*     series) and 3-fin PMOS, into b and the output inverter. b and q are the set
+*     path, two gates behind the input.
+*   c, e: NAND2 of 2 fins: the arming latch switches only at reset and re-arming, off
+*     the set path.
+*   s: NAND2 of 3 fins; rst: NOR2 of 3-fin devices (four PMOS in the swapped stacks):
+*     the reset's detection, fast beside the delay chain that follows.
+*   rd0-rd3: 2-fin inverters that set t_rst near 38 ps (the timing plan of the design
+*     notes: about 30 ps), so that the pulses reach full swing into the PAC's input;
+*     with no added delay (t_rst 14 ps) they did not, and up - dn read 15.3 ps for a
+*     10 ps offset (trial runs with ideal edges, tt, own deck outside signoff;
+*     failure note "apd: with a short reset the pulses were not full swing").
+*   rx: NOR2 of 6-fin series PMOS and 4-fin NMOS, for its load: the rx gates of both
+*     sides (each side's NAND3 and e, 11 fins a side).
+*   w0-w7, wd2x, wd2y, wd2b: 1-fin inverters, the smallest: they only make delay.
+*   hold: NOR2 of 2 fins, into one gate (rx's, 6 + 4 fins).
+*   Outputs: 4 + 4 fins into the PAC's input inverters (kit INVx2) and wire.
+*
+* Loads. ref_buf (refd at the top): 2 + 2 fins, beside the aid PFD's input. ring:
+* 2 + 2 fins, beside the output buffer and the divider. win: 14 fins (2 + 2 on each
+* input gate, w0 1 + 1, hold 2 + 2). up, dn: a kit INVx2 each in the PAC (2 fF
+* stand-ins in the benches). {cwire} on every local net and on up and dn.
+*
+* Known limitations, measured in the design review of the first loop (section 2:
+* design review, short transistor runs of the APD's response at tt, 7 GHz; to be
+* re-measured by bench apd):
+*   The capture is narrower than the window: ring edges are taken only from about -40
+*     to +32 ps of refd, while win spans about -45 to +48 ps. Edges at +33.8 and
+*     +35.3 ps (13 to 15 ps before win falls) and at -43.9 and -40.3 ps were lost. The
+*     capture is about 72 ps of the 142.9 ps period, its middle about 4 ps before refd.
+*   Outside the capture the APD gives up = 108 ps, dn = 0, whichever side of refd the
+*     ring edge is on (vp about 452 mV, vn at its reset level): the reference side is
+*     set at refd and, with no partner, cleared by the hold about 60 ps after the
+*     close. That is the right sign for a late ring and the wrong one for a ring 40 to
+*     71 ps early; while the ring slips, the average output is "up".
+*   Bench apd prints up and dn from -60 to +60 ps in 10 ps steps but fits its gain
+*     and linearity over -30 to +30 ps only; it judges neither where the capture ends
+*     nor the one-sided output beyond it. (The acceptance of about -43 to +45 ps in
+*     the failure note on the window's close came from a trial run with ideal edges
+*     and a 100 ps window centred on refd, not from this bench.)
+*
+* Figures. Bench apd (`signoff sim signoff/eclap.toml apd --corner tt`, also ss and ff;
+* schematic: transistors with estimated wire loads) prints up and dn against the
+* offset, t_rst_ps, lock_diff_ps, lin_err_ps, apd_gain and ring_cin_ff; no value of
+* them is recorded in the project yet.
 
 .subckt apd ref_buf ring win up dn vdd vss
 * input gates: a = NOT(in AND (win OR wd2b)), an OAI21; the input is blocked from the window's close until the hold has begun

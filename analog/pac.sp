@@ -23,10 +23,8 @@
 * current follows the bias over corners rather than the input threshold. Both
 * halves reset to the same node at the same time, so what vr carries over from the
 * previous cycle is common to VP and VN. Ccv (100 fF, ideal) holds vr against the
-* charge that the reset returns. Rkp/Rkn (100 MOhm) give vp and vn a DC path to vr,
-* so that the operating point is defined while the reset switches are off; across
-* the 0.1 V of a held level they leak 1 nA, which moves it by about 50 uV in the
-* 1.3 ns hold, the same on both halves.
+* charge that the reset returns. Rkp/Rkn (100 MOhm) from vp and vn to vr are a
+* simulator aid (see "Simulator aids" below).
 *
 * Current. A local PMOS bias pl (Nlb1-Nlb4: 10 uA from vbp into an NMOS diode,
 * 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin; Ccpl, 100 fF to
@@ -57,12 +55,29 @@
 * capacitance rises with vp and the second one's falls, so their sum stays within
 * about 4 % from 0.25 V to 0.45 V. With the switches' drains Cp is about 27 fF:
 * K_PAC = 80 uA / 27 fF, 3 mV/ps at mid-code (the bench gives the measured value).
-* Each capacitor's channel reaches its node through a 1-ohm strap: a MOS capacitor
-* with drain and source on one node makes this kit's models give ngspice a singular
-* matrix. Cp is the block's only MOS capacitor; the bias nodes use ideal ones.
+* Each capacitor's channel reaches its node through a 1-ohm strap, a simulator aid
+* (below). Cp is the block's only MOS capacitor; the bias nodes use ideal ones.
 *
 * Reset switches: transmission gates (nmos_slvt/pmos_slvt l=20n nfin=4) from vp and
 * vn to vr, well under 1 ns to settle Cp within the 1 ns of rst_pac.
+*
+* Simulator aids: in the netlist for ngspice, not part of the circuit that would be
+* drawn.
+*   Rkp, Rkn (100 MOhm x rscale, vp and vn to vr). While the reset switches and the
+*   steering switches are off, vp and vn have no DC path, one of the two causes of a
+*   singular operating point in bench pacpump (failure note "pac: singular operating
+*   point (MOS capacitors and held nodes)"). In a drawn block Cp holds these
+*   nodes and only leakage defines them. Effect: about 1 nA across the 0.1 V between a
+*   held level and vr, which moves the held level by about 50 uV in the 1.3 ns hold (a
+*   time constant of 100 MOhm x 27 fF = 2.7 us): the same on both halves at lock, and
+*   about 5e-4 of VP - VN off lock.
+*   Rcpn, Rcpp, Rcnn, Rcnp (1 ohm x rscale), the straps of Cp's channels. A kit MOS
+*   device with drain and source on one node leaves its model's inner drain and
+*   thermal nodes without DC conductance, and ngspice's matrix is singular (same
+*   failure note); in a drawn block drain and source join directly. Effect: no DC
+*   current (the capacitors pass displacement current only); 1 ohm in series with
+*   each device's half of Cp, a time constant of some 10 fs, nothing beside the
+*   picoseconds of a pulse.
 *
 * Figures in this header: bench pacpump (signoff sim signoff/eclap.toml pacpump
 * --corner tt), schematic with estimated wire loads; the bench prints them per corner.

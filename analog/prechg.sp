@@ -52,6 +52,19 @@
 *   ff  0.000 / -0.009 / -0.065 nA;  tt at 125 C (--at temp=125)  +0.22 / -0.028 /
 *   -0.34 nA, with 108 nA drawn from the supply.
 *
+* Simulator aid: Rpu (10 Mohm x rscale, vdd to lb). It gives the floating ladder a
+* DC level for ngspice: held by leakage alone (conductances of 1e-15 S and less at
+* -40 C), decks with several of these blocks wandered into NaN at ff, -40 C (failure
+* note "prechg: operating point of the bias bench failed at the fast corner"). A
+* 10 Mohm resistor is not part of the circuit that would be drawn. The pen-low
+* leakage figures above, however, rest on the level that it sets with Nld: with
+* leakage alone the ladder sat anywhere from 0.1 V to 0.63 V, and at 0.63 V (slow
+* corner) the output PMOS was only 30 mV from on (failure note "prechg: leakage into
+* the filter node with pen low"). A drawn block needs a current of the same order into
+* Nld from a drawn device to keep them. Effect in the simulation: 70 nA from vdd while
+* pen is high (a few microvolts at lb); with pen low it is nearly all that the block
+* draws, 47 / 81 / 55 nA at tt / ss / ff (bench bias).
+*
 * Control. p0..p3 each drive one half of their gates directly and the other half
 * through a local inverter (the code is static while pen is high); pen goes
 * through two inverters (penb, pena) so that the pin loads one small gate.

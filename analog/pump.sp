@@ -19,9 +19,7 @@
 * vpi holds on the input gate (about 2.5 fF) against Cp (about 27 fF): 9 % of the
 * previous cycle's level is mixed into the next window, the same on both sides.
 * The gates load pul with NMOS and pulb with PMOS gates of the same size. Rkp/Rkn
-* (100 MOhm) from vpi, vni to vp, vn define the held nodes at the operating point
-* (without them the operating point failed at ff, -40 C); the reset's 0.1 V across
-* them for 1 ns moves the held level by about 0.4 mV, equally on both sides.
+* (100 MOhm) from vpi, vni to vp, vn are a simulator aid (see "Simulator aid" below).
 *
 * Inputs. Nmp (gate vpi) and Nmn (gate vni) are identical nmos_lvt l=700n nfin=2. At
 * the locked level (about 0.37 V at tt) they carry about 0.8 uA with gm about 10 uS
@@ -78,6 +76,19 @@
 * current, inside the control window, so the switch nodes move little when the
 * current is steered. For scale: one ps of phase is G_t x T_ref = 32 aC a cycle at
 * the design gain, so a charge error of 10 aC at the edges is 0.3 ps.
+*
+* Simulator aid: in the netlist for ngspice, not part of the circuit that would be
+* drawn. Rkp, Rkn (100 MOhm x rscale) from vpi, vni to vp, vn. While pul is low both
+* transmission gates are off and the held gates vpi, vni have no DC path: the
+* operating point then failed outright at ff, -40 C (singular matrix, gmin and source
+* stepping failed; failure note "pac: singular operating point (MOS capacitors and
+* held nodes)"). In a drawn block only the gates' leakage defines these nodes.
+* Effect: (vpi - vp) / 100 MOhm while the gates are off, about 1 nA while vp sits at
+* the PAC's reset level, about 0.1 V below the held level. That lasts from rst_pac's
+* rise to the next up/dn pulse, about 2.5 ns at typical by the timing plan of the
+* design notes, and moves vpi (about 2.5 fF; a time constant of 250 ns) by about 1 mV
+* toward the reset level: the same on both sides at lock, and only 9 % of the held
+* level reaches the next window (above).
 *
 * Other figures in this header: bench pacpump (signoff sim signoff/eclap.toml
 * pacpump --corner tt), schematic with estimated wire loads; the bench prints them

@@ -1,4 +1,119 @@
-* wingen (header to come)
+* wingen: window generator and pump/PAC clocks of Eclap
+*
+* Technique: "A Dividerless PLL With Low Power and Low Reference Spur by
+* Aperture-Phase Detector and Phase-to-Analog Converter", section III-D: two identical
+* delay cells make the APD's window, whose middle is the reference edge that the APD
+* compares the ring with; the reference edge delayed further gives the pump's
+* complementary pulse pair (made symmetric by a latch), after the PAC has settled, and
+* the PAC's reset after the pulse. One change from there: the edge in the middle of
+* the window is refd (ref_buf through the first cell), which the top joins to the
+* reference inputs of the APD and of the aid PFD.
+*
+* Ports: ref_buf (buffered reference), vc (delay bias; at the top tied to vbn, the
+* gate of ibias's unit NMOS diode, so the starved stages follow the bias current), win
+* (APD window, high = open), refd (the window's centre edge), pul, pulb (the pump
+* pulse, T_d wide, and its complement), rst_pac (high = reset the PAC), vdd, vss.
+*
+* Delay cell (window cells w1, w2; pulse chain c1-c6; reset chain f1, f2). Four
+* inversions, so a cell does not invert:
+*   x   a starved inverter: its NMOS in series with a starving NMOS (gate vc, l=40n),
+*       loaded by an NMOS capacitor (gate on x, channel on cst);
+*   x2  an inverter (_a);
+*   y   the slow stage (_w), loaded by a larger NMOS capacitor (_d);
+*   out an output inverter (_b).
+* On a rising input x falls through the starving device and y falls through the slow
+* stage's NMOS: the timed transitions are those of a rising input, the edge that every
+* output of the block is timed from (the reset chain inverts ref_buf first, so it
+* times the falling edge of ref_buf). A falling input passes faster: x rises through
+* its unstarved PMOS. The reference's bias current rises with absolute temperature, so
+* the starved delay falls with temperature while plain gates slow down; with the
+* starved part near a fifth of the cell's delay the two drifts cancel at typical
+* (failure note "wingen: purely starved delays followed the bias current over
+* temperature"). Few stages, each loaded by a MOS capacitor several times its wire
+* load, keep the wire share of the delay small (failure note "wingen: a window of
+* inverter chains moved 26 % with the wire load doubled"); MOS capacitors, not ideal
+* ones, make the delay follow the device corners rather than cscale.
+*
+* Sizes (all rvt, l = 20n except the starving devices; P + N fins):
+*   Window cells w1, w2 (identical), about 50 ps each at typical (timing plan of the
+*     design notes), so that the window, two of them, can stay below one ring period
+*     at 7 GHz (142.85 ps, the specification's window_width) at every corner: starved
+*     inverter 2 + 2 with a starving NMOS of m = 4 x 2 fins (four unit mirror devices,
+*     a current capped near 4 I0 = 40 uA at typical); capacitor on x 3 x 4 fins (about
+*     0.7 fF); x2 and y stages 3 + 3; capacitor on y 14 x 4 fins (about 3 fF); output
+*     3 + 3, the drive that t1 needs for the next cell and the refd gate.
+*   Pulse and reset cells c1-c6, f1, f2 (identical), about a quarter of T_d each
+*     (0.26 ns at typical by the timing plan): starved inverter 2 + 2 with a starving
+*     NMOS of one unit (2 fins, about I0); capacitor on x 2 x 4 fins; x2 stage 2 + 2;
+*     slow y stage of a 1-fin PMOS and two 1-fin NMOS in series (half the pull-down of
+*     one fin, for the timed falling edge of y); capacitor on y 42 x 4 fins; output
+*     2 + 2.
+*   Taps: t0 is ref_buf through two 2 + 2 inverters, so the window opens on an edge
+*     driven like a cell output. The three taps carry the same gates: t0 the input of
+*     w1 and one input of gw, t1 the input of w2 and one input of gr, t2 a dummy cell
+*     input (2 + 2, dm) and the inverter t2i (3 + 3), so both window cells see the
+*     same load.
+*   win = t0 AND NOT t2: NAND gw (3 fins, t0 on the input next to the output) and a
+*     4 + 4 driver. refd = t1 through the same NAND (gr, its other input tied to vdd)
+*     and the same driver, so refd follows t1 as win's rise follows t0. win's close
+*     passes one more inverter (t2i) and the NAND's other input, so win's middle sits
+*     a little after refd.
+*   Pump pulse: ps = NAND(k1, NOT k5) (2 fins, k5 inverted by k5i): low from k1's rise
+*     to k5's, so pul starts one cell after ref_buf, once the APD's pulses are over and
+*     the PAC holds, and T_d is the delay of cells 2 to 5. pul is three inversions of ps
+*     (pt1 2 fins, pt2 3 fins, driver 6 fins); pulb two inversions and a transmission
+*     gate that is always on (pc1 4 fins, gate 4 + 4, driver 6 fins) in place of the
+*     third inversion's delay. A latch of two 1-fin inverters across yt and yc pulls
+*     the two paths into step, so pul and pulb cross together. The 6 + 6 fin drivers
+*     each drive 22 fins of the pump's gates (its four steering-switch drivers and its
+*     track-and-hold gates; 4 fF stand-ins in the benches).
+*   PAC reset: rst_pac = k6 OR (NOT ref_buf AND NOT f2). It rises with k6, one cell
+*     after pul falls, and ends at the later of k6's fall (the falling edge of ref_buf
+*     through six cells, on their fast path) and f2's rise (two timed cell delays
+*     after ref_buf falls, through rfb, f1 and f2): +1.5 to +2.5 ns at typical by the
+*     timing plan. Gates rfb, f2i, k6i, rq, rr and rst1 2 fins; rst2 3 fins into the
+*     PAC's reset switches (4 + 4 fins of NMOS gate and a kit INVx1; 3 fF in the
+*     benches).
+*
+* Loads. ref_buf: three 2 + 2 fin inputs (the t0 rebuffer, c1, rfb). vc: the gates
+* of the starving devices, 32 fins of l=40n NMOS. win: the APD (14 fins: its two input
+* gates, its window delay chain and its hold gate). refd: the APD's reference input
+* (2 + 2) and the aid PFD's (2 + 2). pul, pulb: 22 fins of the pump each. rst_pac: the
+* PAC's reset switches. {cwire} on every local net and on each output.
+*
+* Known limitations (design review of the first loop: sections 4 and 2).
+*   T_d is four cell delays, an absolute time that nothing matches to T_ref or trims:
+*     over the corners T_d / T_ref ran from 0.232 (ff, 125 C) to 0.299 (ss, -40 C),
+*     0.256 at tt, 25 C, against the 0.247 to 0.273 of the specification's stretch row
+*     pulse_width (bench window, below). The loop gain is proportional to T_d / T_ref.
+*   rst_pac's end is timed from the falling edge of ref_buf, so it depends on the
+*     reference's duty cycle. The pulse chain does too: the rising edge must be through
+*     cell 6 before ref_buf falls, or the faster falling edge catches it, which cuts
+*     pul short and starts rst_pac at ref_buf's fall. Every bench drives a 50 %
+*     reference; none varies the duty cycle.
+*   At tt, 7 GHz, win spans about -45 to +48 ps around refd (design review, short
+*     transistor runs); the APD takes edges over a narrower range (see apd.sp).
+*
+* Simulator aid, not part of the circuit that would be drawn: Rst (1 ohm x rscale)
+* from cst to vss. All the block's MOS capacitors have their channel (drain) on cst:
+* a kit MOS device with drain and source on one node leaves internal nodes of its
+* model without a DC path, and ngspice's operating point was singular, then failed at
+* -40 C (failure note "wingen: MOS capacitors with drain and source on one node"). In
+* a drawn block drain, source and bulk join vss directly. Effect: no DC current flows
+* in it (the capacitors pass only displacement current and gate leakage); it adds
+* 1 ohm in series with capacitors driven through kilohms, and the switching currents
+* that meet in it lift cst by at most tens of microvolts (1 ohm times tens of
+* microamperes, an estimate, not simulated apart).
+*
+* Figures (bench window, `signoff sim signoff/eclap.toml window --corner tt`, also ss
+* and ff, with --at temp=-40 or temp=125; schematic: transistors with estimated wire
+* loads; the values are those of the CI run of commit 7051a71, `signoff run
+* signoff/eclap.toml`): window width at half swing 92.9 ps at tt, 25 C, and at most
+* 113.47 ps (ss, 125 C) over the seven points measured, below the specification's
+* 142.85 ps; tt and ff at -40 C not measured (the deck ran past its 30-minute limit).
+* T_d / T_ref as above. The bench also prints the edges of win, refd, pul and
+* rst_pac, refd's offset from the window's middle, the pul/pulb skew and the supply
+* current; those values are not recorded in the project yet.
 
 .subckt wingen ref_buf vc win refd pul pulb rst_pac vdd vss
 * window taps: t0 (ref_buf rebuffered like a cell output), t1, t2

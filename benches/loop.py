@@ -14,12 +14,15 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
       bands whose interpolated control voltage for N x 250 MHz lies nearest the
       middle of the control window again with every real load: of those, the one
       nearest the middle;
-   b. that band at three control voltages around the estimate, the ring started
-      by ren and the divider by den at known moments: the control voltage for
-      N x 250 MHz (quadratic interpolation), the ring's start-up (the time from
-      ren to each rising edge), and the divider's start (the count of ring edges
-      from den to the first rising edge of div, and its delay);
-   c. that voltage again, checked: its timing is what the loop run uses.
+   b. that band's ring alone with every real load, the ring started by ren and
+      the divider by den at known moments, at the control voltage interpolated
+      from the loaded pair, then by secant steps until the ring runs within
+      PRESET_TOL (0.02 %) of N x 250 MHz (at most PRESET_STEPS more runs; the
+      preset fails beyond 0.5 %); the last run gives the ring's start-up (the time
+      from ren to each rising edge) and the divider's start (the count of ring
+      edges from den to the first rising edge of div), which the loop run uses.
+   Every ring copy has its own sources: copies that shared a code or enable line
+   pulled one another's frequency.
    The same stage measures the delay from ref_in to refd (the window's centre)
    through refbuf and wingen with the APD and aid PFD on refd.
 2. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
@@ -30,18 +33,25 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    first refd edge (the bench stands in for the logic's start-up sequence). Every
    node starts from zero (uic) but the filter's; no reference edge comes before
    T_SETTLE, when the bias reference has started. The filter's nodes (icp,
-   the C1 node, vctl) are preset by .ic to the voltage of 1b/1c. The bench stands
+   the C1 node, vctl) are preset by .ic to the voltage of 1b. The bench stands
    in for the logic's start-up: ren rises (a 20 ps edge through 1 kohm) at the
    moment that puts the ring's rising edge nearest the first refd edge 30 ps late
    (PHASE_ERR0); den rises midway between two ring edges, chosen so that the
-   divider's first rising edge falls on the ring edge nearest that refd edge, well
-   inside the aid path's dead zone.
-3. CYCLES reference cycles with .options method=trap and a 2 ps maximum step (about
-   70 steps a ring cycle at 7 GHz), one ngspice process. Figures (benches/
+   divider's trigger edge (the ring edge whose count makes div rise) is that ring
+   edge, 30 ps after refd. The aid PFD compares div with a replica-delayed refd, so
+   div itself rises the divider's delay later and the aid path sees an error of
+   30 ps, well inside its dead zone.
+3. CYCLES reference cycles with .options method=trap and klu, a maximum step of one
+   50th of the channel's ring period (2.86 ps at 7 GHz, 4 ps at 5 GHz; the preset
+   runs use the same step, since the step's own period error, a fraction of a ps a
+   cycle, would otherwise offset the preset), one ngspice process, only the probes
+   saved. Figures (benches/
    loop_measure.py): locked, lock_ns (from the first reference edge),
    phase_offset_ps (ring minus ref_buf, mean over the last SPAN cycles, the nearest
    ring edge taken to ref_buf plus the refd delay of this run, the lock point, so
-   that it does not wrap near half a ring period), fout_ghz,
+   that it does not wrap near half a ring period), refd_offset_ps (the same mean
+   less the refd delay of this run, refd_delay_ps: the settled offset from the lock
+   point, signed, positive when the ring is late), fout_ghz,
    power_mw (from the supply source vdd alone), and phase_err0_ps (ring minus refd
    at the first reference edge, for information). lock_vctl.csv in $SIGNOFF_DIR
    holds the offset and vctl of every reference cycle for the plot.
@@ -63,9 +73,11 @@ F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
 CYCLES = 45                # reference cycles of the loop run after the first edge
 SPAN = 20                  # the last cycles over which lock is judged
-MAX_STEP = "2p"
+STEPS_A_CYCLE = 50         # maximum time step: this share of the channel's ring period
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
+PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
+PRESET_STEPS = 4           # secant runs allowed to reach it
 TOP = Path("analog/eclap.sp")
 PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen "
          "m0 m1 m2 m3 m4 ren den aen vdd vss")
@@ -84,38 +96,47 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def ring_copy(k, vctl, band, n, ren, den, light=False):
+def ring_copy(k, vctl, band, n, t_den=None, light=False):
     """One ring with its loop loads, its control from a DC source (deck lines).
 
+    Every copy has sources of its own (control voltage, band, ren, den, channel code,
+    the idle inputs): copies that shared a code or enable line through its 1 kohm
+    source resistance pulled one another's frequency (docs/failures/
+    loop-preset-copies-coupled.md).
+    t_den: the moment den rises (s), or None to hold the divider stopped.
     light: the ring and its output buffer alone, for the coarse choice of band; its
     frequency then differs from the loaded ring's by a few per cent, which the
     loaded runs that follow measure.
     """
     b = " ".join(f"k{k}b{i}" for i in range(4))
-    m = " ".join("m%d" % i for i in range(5))
     lines = [f"Vctl{k} vc{k} 0 {vctl:.6f}",
-             f"xr{k} vc{k} {b} {ren} ring{k} vdd vss ring",
+             *edge_source(f"ren{k}", f"ren{k}", T_REN),
+             f"xr{k} vc{k} {b} ren{k} ring{k} vdd vss ring",
              f"xo{k} ring{k} clk{k} vdd vss outbuf",
              f"Cclk{k} clk{k} 0 20f"]
-    for i, bit in enumerate(bits(band, 4)):
-        lines += [f"Vk{k}b{i} k{k}b{i}s 0 {'{vdd}' if bit else '0'}", f"Rk{k}b{i} k{k}b{i}s k{k}b{i} 1k"]
+    lines += code_sources(f"k{k}b", bits(band, 4))
     if light:
         return lines
-    lines += [f"xa{k} idle ring{k} idle up{k} dn{k} vdd vss apd",
-             f"Cup{k} up{k} 0 1f",
-             f"Cdn{k} dn{k} 0 1f",
-             f"xd{k} ring{k} {den} {m} div{k} vdd vss div",
-             f"Cdv{k} div{k} 0 5f",
-             f"xp{k} idle div{k} u2{k} d2{k} vdd vss pfd",
-             f"Cu2{k} u2{k} 0 1f",
-             f"Cd2{k} d2{k} 0 1f"]
+    m = " ".join(f"k{k}m{i}" for i in range(5))
+    lines += code_sources(f"k{k}m", bits(n, 5))
+    lines += code_sources(f"k{k}idle", [0])
+    lines += edge_source(f"den{k}", f"den{k}", t_den) if t_den else [f"Vden{k} den{k} 0 0"]
+    lines += [f"xa{k} k{k}idle0 ring{k} k{k}idle0 up{k} dn{k} vdd vss apd",
+              f"Cup{k} up{k} 0 1f",
+              f"Cdn{k} dn{k} 0 1f",
+              f"xd{k} ring{k} den{k} {m} div{k} vdd vss div",
+              f"Cdv{k} div{k} 0 5f",
+              f"xp{k} k{k}idle0 div{k} u2{k} d2{k} vdd vss pfd",
+              f"Cu2{k} u2{k} 0 1f",
+              f"Cd2{k} d2{k} 0 1f"]
     return lines
 
 
-def common_sources(n):
-    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vidle idle_s 0 0", "Ridle idle_s idle 1k"]
-    for i, bit in enumerate(bits(n, 5)):
-        lines += [f"Vm{i} m{i}s 0 {'{vdd}' if bit else '0'}", f"Rm{i} m{i}s m{i} 1k"]
+def code_sources(prefix, values):
+    """Nodes prefix0, prefix1, ... held at vdd (1) or 0 by DC sources through 1 kohm."""
+    lines = []
+    for i, bit in enumerate(values):
+        lines += [f"V{prefix}{i} {prefix}{i}s 0 {'{vdd}' if bit else '0'}", f"R{prefix}{i} {prefix}{i}s {prefix}{i} 1k"]
     return lines
 
 
@@ -138,10 +159,17 @@ T_REF_IN0 = T_SETTLE       # start of the first rising edge of ref_in in the pre
 T_REN = 0.2e-9             # ren's rising edge in the preset runs
 
 
-def write_deck(path, head, body, t_stop, probes, data_name):
+def max_step(n):
+    """The maximum time step (s): one STEPS_A_CYCLE-th of the ring period at channel n."""
+    return 1 / (STEPS_A_CYCLE * n * F_REF)
+
+
+def write_deck(path, head, body, t_stop, probes, data_name, n):
+    step = max_step(n)
     text = head + "\n".join(body) + f"""
-.options method=trap
-.tran 1p {t_stop:.6e} 0 {MAX_STEP} uic
+.options method=trap klu
+.save {' '.join(probes)}
+.tran {step:.6e} {t_stop:.6e} 0 {step:.6e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -157,15 +185,13 @@ quit
 
 def run_copies(folder, head, stage, copies, n, t_stop, den_time=None, light=False):
     """Run ring copies [(vctl, band)], return per copy its ring edges (s after ren) and div's first edge."""
-    body = common_sources(n)
-    body += edge_source("ren", "ren", T_REN)
-    body += edge_source("den", "den", den_time) if den_time else ["Vden den 0 0"]
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     for k, (vctl, band) in enumerate(copies):
-        body += ring_copy(k, vctl, band, n, "ren", "den", light)
+        body += ring_copy(k, vctl, band, n, den_time, light)
     probes = [f"v(ring{k})" for k in range(len(copies))] + [f"v(div{k})" for k in range(len(copies)) if not light]
     deck = folder / f"preset_{stage}.sp"
-    write_deck(deck, head, body, t_stop, probes, f"preset_{stage}.txt")
-    spice.run(deck, folder / f"preset_{stage}.log", minutes=20)
+    write_deck(deck, head, body, t_stop, probes, f"preset_{stage}.txt", n)
+    spice.run(deck, folder / f"preset_{stage}.log")
     data = spice.read_wrdata(folder / f"preset_{stage}.txt", probes, t_end=t_stop)
     out = []
     for k in range(len(copies)):
@@ -182,7 +208,7 @@ def steady_frequency(edges, skip=4):
     return (e.size - 1) / (e[-1] - e[0])
 
 
-def refd_delay(folder, head):
+def refd_delay(folder, head, n):
     """Delay from the 50 % point of the ref_in source's first rising edge to refd's, through refbuf and wingen."""
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *ref_source(),
             "xrb ref_in ref_buf vdd vss refbuf", "Cref ref_buf 0 5f",
@@ -193,8 +219,8 @@ def refd_delay(folder, head):
             "xp refd divi up2 dn2 vdd vss pfd", "Vdi divi 0 0", "Cu2 up2 0 1f", "Cd2 dn2 0 1f"]
     deck = folder / "preset_refd.sp"
     t_stop = T_REF_IN0 + 2 * T_REF
-    write_deck(deck, head, body, t_stop, ["v(ref_s)", "v(refd)"], "preset_refd.txt")
-    spice.run(deck, folder / "preset_refd.log", minutes=10)
+    write_deck(deck, head, body, t_stop, ["v(ref_s)", "v(refd)"], "preset_refd.txt", n)
+    spice.run(deck, folder / "preset_refd.log")
     data = spice.read_wrdata(folder / "preset_refd.txt", ["v(ref_s)", "v(refd)"], t_end=t_stop)
     ref = loop_measure.rising_edges(data["time"], data["v(ref_s)"], VDD)
     refd = loop_measure.rising_edges(data["time"], data["v(refd)"], VDD)
@@ -207,7 +233,7 @@ def refd_delay(folder, head):
 
 
 def preset(folder, head, n):
-    """(band, vctl, ring edges after ren, divider count c and delay, refd delay) for N x 250 MHz."""
+    """(band, vctl, ring edges after ren, divider count from den) for N x 250 MHz."""
     target = n * F_REF
     # a: every band, the ring and its output buffer alone, at two control voltages
     copies = [(v, b) for b in range(BANDS) for v in (VCTL_LO, VCTL_HI)]
@@ -241,30 +267,33 @@ def preset(folder, head, n):
     if best is None:
         raise spice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz inside the control window")
     _, band, v_est = best
-    # b: three points around the estimate, with the divider started
-    f_est = target
-    start = loaded[2 * candidates.index(band)][0]
+    # b: the band's ring alone with every real load, started by ren and its divider
+    # by den, at the estimate and then by secant steps (the first from the loaded
+    # pair's slope) until it runs within PRESET_TOL of the channel, at most
+    # PRESET_STEPS runs more: a preset error is a frequency step that the loop's
+    # integrator must take up through the slow tail of R1-C1. The last run's edges
+    # and divider start are what the loop uses.
+    index = candidates.index(band)
+    f_lo, f_hi = steady_frequency(loaded[2 * index][0]), steady_frequency(loaded[2 * index + 1][0])
+    slope = (f_hi - f_lo) / (VCTL_HI - VCTL_LO)
+    start = loaded[2 * index][0]
     first = start[0] if start.size else 10e-12
-    den_at = T_REN + first + (12.5) / f_est
-    copies = [(v_est + dv, band) for dv in (-0.02, 0.0, 0.02)]
-    t_stop = den_at + (2 * n + 24) / f_est
-    fine = run_copies(folder, head, "fine", copies, n, t_stop, den_time=den_at)
-    freqs = np.array([steady_frequency(e) for e, _ in fine])
-    volts = np.array([c[0] for c in copies])
-    coef = np.polyfit(volts, freqs - target, 2)
-    roots = [r.real for r in np.roots(coef) if abs(r.imag) < 1e-12 and abs(r.real - v_est) < 0.1]
-    if not roots:
-        raise spice.SimulationError("the ring's frequency does not cross the channel near the estimate")
-    v0 = min(roots, key=lambda r: abs(r - v_est))
-    # c: the check at v0; its edges and divider start are what the loop uses
+    den_at = T_REN + first + 12.5 / target
+    t_stop = den_at + (2 * n + 24) / target
+    v0 = v_est
     (edges, divs), = run_copies(folder, head, "check", [(v0, band)], n, t_stop, den_time=den_at)
     f0 = steady_frequency(edges)
-    if abs(f0 / target - 1) > 5e-4:
-        # one secant step from the check
-        slope = np.polyval(np.polyder(coef), v0)
-        v0 = v0 - (f0 - target) / slope
-        (edges, divs), = run_copies(folder, head, "check2", [(v0, band)], n, t_stop, den_time=den_at)
+    print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
+    for step in range(PRESET_STEPS):
+        if abs(f0 / target - 1) <= PRESET_TOL:
+            break
+        v_prev, f_prev = v0, f0
+        v0 = min(max(v0 - (f0 - target) / slope, VCTL_LO - 0.05), VCTL_HI + 0.05)
+        (edges, divs), = run_copies(folder, head, f"check{step + 2}", [(v0, band)], n, t_stop, den_time=den_at)
         f0 = steady_frequency(edges)
+        print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
+        if (f0 - f_prev) * (v0 - v_prev) > 0:
+            slope = (f0 - f_prev) / (v0 - v_prev)
     # The preset only has to start the loop near lock: the loop pulls in the rest.
     # 0.5 % at 7 GHz is about 7 mV of control voltage.
     if abs(f0 / target - 1) > 5e-3:
@@ -281,20 +310,22 @@ def preset(folder, head, n):
     delay = div_rel - edges[trigger]
     print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; divider rises "
           f"{count} ring edges after den, {delay * 1e12:.1f} ps after the edge")
-    return band, v0, edges, count, delay, f0
+    return band, v0, edges, count
 
 
-def loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd):
+def loop_deck(folder, head, n, band, v0, edges, count, d_refd):
     """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes)."""
-    period = 1 / f0
-    lead = int(np.round((PHASE_ERR0 + delay) / period))   # ring edges between the trigger and the aligned one
-    aligned = count + lead + 8                             # index of the ring edge 30 ps after refd 1
+    # The divider's trigger edge is the ring edge 30 ps after the first refd edge:
+    # the aid PFD delays refd by a replica of the divider's delay, so this edge,
+    # not the one that lines div itself up with refd, is the one the aid path
+    # pairs with refd.
+    aligned = count + 8                                    # index of the ring edge 30 ps after refd 1
     if aligned >= edges.size:
         raise spice.SimulationError("the preset run holds too few ring edges")
     t_ref1 = T_SETTLE + edges[aligned]                     # leaves the bias time to start
     t_refd1 = t_ref1 + d_refd
     t_ren = t_refd1 + PHASE_ERR0 - edges[aligned]
-    den_index = aligned - lead - count + 1                 # den between the edge before this one and it
+    den_index = aligned - count + 1                        # den between the edge before this one and it
     t_den = t_ren + (edges[den_index - 1] + edges[den_index]) / 2
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
             f"Vref ref_s 0 PULSE(0 {{vdd}} {t_ref1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
@@ -318,7 +349,7 @@ def loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd):
     t_stop = t_refd1 + CYCLES * T_REF + 0.5e-9
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "i(vdd)"]
     deck = folder / "loop.sp"
-    write_deck(deck, head, body, t_stop, probes, "loop.txt")
+    write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
     print(f"loop: ref_in first edge {t_ref1 * 1e9:.4f} ns, refd {d_refd * 1e12:.1f} ps later; ren at "
           f"{t_ren * 1e9:.4f} ns, den at {t_den * 1e9:.4f} ns; {CYCLES} reference cycles to {t_stop * 1e9:.1f} ns")
     return deck, t_stop, t_refd1, probes
@@ -343,6 +374,9 @@ def analyse(folder, data, n, t_refd1, d_refd, power=True):
     if used.size == 0 or abs(used[0] - t_refd1) > 0.5 * T_REF:
         raise spice.SimulationError("the first refd edge is not where the bench placed it")
     figures["phase_err0_ps"] = off[0] * 1e12
+    # the settled offset from the lock point, signed (positive: the ring is late on refd)
+    figures["refd_offset_ps"] = figures["phase_offset_ps"] - centre * 1e12
+    figures["refd_delay_ps"] = centre * 1e12
     loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
                                 time, data["v(xdut.vctl)"])
     return figures
@@ -354,7 +388,7 @@ def report(figures):
         spice.print_figure("lock_ns", figures["lock_ns"])
     else:
         print("lock_ns: not locked by the end of the run", flush=True)
-    for name in ("phase_offset_ps", "fout_ghz", "power_mw", "phase_err0_ps"):
+    for name in ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "phase_err0_ps"):
         if name in figures:
             spice.print_figure(name, figures[name])
         else:
@@ -384,11 +418,11 @@ VDD = 0.7
 
 def run_loop(head, folder, n, power=True):
     """The whole bench from a deck head (corner and cells); returns the figures."""
-    band, v0, edges, count, delay, f0 = preset(folder, head, n)
-    d_refd = refd_delay(folder, head)
-    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, count, delay, f0, d_refd)
+    band, v0, edges, count = preset(folder, head, n)
+    d_refd = refd_delay(folder, head, n)
+    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, count, d_refd)
     began = time.time()
-    spice.run(deck, folder / "loop.log", minutes=60)
+    spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)

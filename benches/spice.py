@@ -55,12 +55,17 @@ def deck_head(title, header, netlist, cwire="0.15f"):
     ]) + "\n"
 
 
-def run(deck, log, minutes=30):
-    """Run ngspice in batch on deck, writing log. Raises SimulationError on any sign of failure."""
+def run(deck, log, minutes=None):
+    """Run ngspice in batch on deck, writing log. Raises SimulationError on any sign of failure.
+
+    The benches set no time-out of their own (minutes None): signoff's `minutes` for
+    the bench carries it. minutes is for runs outside signoff.
+    """
     deck, log = Path(deck), Path(log)
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=None if minutes is None else minutes * 60)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:

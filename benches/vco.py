@@ -1,15 +1,19 @@
 """Oscillator bench: tuning curves of every band of the ring, loaded as in the loop.
 
-Two decks, run one after the other in $SIGNOFF_DIR.
+Three decks, run one after the other in $SIGNOFF_DIR: a short probe that sets the
+time step, then the bands deck and the ends deck, which measure.
 
 Deck vco_bands.sp: sixteen rings side by side, one for each band code b[3:0] = 0..15,
 all on one control voltage. The control voltage steps through the window that the
 pump can hold, 0.20 V to 0.50 V, in seven points (an ideal staircase: the bench
 biases what it tests). Each point lasts 1.5 ns, the first 2 ns (start-up); the
 frequency is measured over the last 1 ns of each point from the rising crossings of
-vdd/2 (interpolated), with a maximum time step of 1 ps. The ring settles within
-0.5 ns of a step: run at 2 ns a point, the frequencies of the three successive 0.5 ns
-windows before each point's end agreed to four digits.
+vdd/2 (interpolated). The ring settles within 0.5 ns of a step: run at 2 ns a point,
+the frequencies of the three successive 0.5 ns windows before each point's end agreed
+to four digits. The points are as short as the measurement allows: the first period
+after a step is up to 0.6 % off (tt 25 C), the second 0.08 %, and the slowest ring
+(band 15 at 0.20 V, 2.17 GHz at ss 125 C) gives only two rising edges in a 1 ns
+window, the fewest that the frequency needs.
 Each ring drives what it drives in the loop: the output buffer (outbuf) into the
 digitizer's clock load of 20 fF, the APD's ring input and the divider's clock input.
 In this deck both inputs are stood in for by kit inverters on the ring node (see
@@ -23,7 +27,25 @@ and band 0 at vctl = 0.50 V, each ring loaded by the real blocks: the divider
 inverter), and the APD (analog/apd.sp) held inactive, its window and reference low,
 its outputs on wire loads. 2 ns, measured over the last 1 ns.
 
-Start-up, both decks: the supplies ramp up in 50 ps (the transient starts from zero,
+Deck vco_probe.sp, first: band 0 at vctl = 0.50 V (the fastest ring), stand-in loads
+as in the bands deck, 1 ns at a maximum step of 1 ps, its frequency measured over the
+last 0.4 ns. The other two decks run at a maximum time step of 1/50 of its period
+(STEPS_PER_CYCLE, rounded down to 0.01 ps), the fewest steps a cycle that the project
+allows for a frequency on this kit: 1.81 ps at tt 25 C (11.0 GHz), 1.26 ps at ff -40 C
+(15.8 GHz), 2.63 ps at ss 125 C (7.6 GHz). The run's cost follows its number of time
+points, which the maximum step sets (every point was set by it at 1 ps). Against the
+former fixed 1 ps, 1.81 ps at tt 25 C moved fmax by -0.11 %, fmin by -0.01 % and every
+band pair's overlap by at most 0.05 %; 1.26 ps at ff -40 C moved none of them by more
+than 0.06 %, 2.63 ps at ss 125 C none by more than 0.13 % (the 20-80 % edge times, for
+information only, by up to 1.3 %). It halves the run's time at tt 25 C. Every deck
+runs with method=trap and the KLU solver (.options klu: the same figures to every
+digit as Sparse, faster) and saves only the vectors that it writes with wrdata
+(.save), which changes no figure and keeps the run's memory small. No .options interp
+(it corrupts the edge times). The step and the steps a cycle of the fastest ring
+measured (real or stand-in loads) are printed for information (max_step_ps,
+steps_per_fastest_cycle).
+
+Start-up, all decks: the supplies ramp up in 50 ps (the transient starts from zero,
 uic), with ren low, so that every ring starts from its stopped state (n1 high, n2 low,
 ring high); ren rises at 0.3 ns through a kit inverter, a real edge. Each ring has its
 own supply source, so that the ring's own power is measured apart from its loads.
@@ -47,6 +69,7 @@ oscillate, or any data is missing or garbled.
 """
 
 import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -61,7 +84,11 @@ VCTL = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 FIRST = 2.0e-9          # length of the first point (includes the start-up)
 POINT = 1.5e-9          # length of each later point
 WINDOW = 1.0e-9         # measured: the last WINDOW of each point
-STEP = 1.0e-12          # maximum time step
+STEPS_PER_CYCLE = 50    # maximum time step: this share of the fastest ring's period
+PROBE = 1.0e-9          # length of the probe run that finds the fastest ring's period
+PROBE_WINDOW = 0.4e-9   # the probe measures its last PROBE_WINDOW
+PROBE_STEP = 1.0e-12    # maximum time step of the probe run
+OPTIONS = "method=trap klu"   # trapezoidal integration; the KLU solver
 REN_RISE = 0.3e-9       # ren rises here (through a kit inverter)
 CLOCK_LOAD = "20f"      # the digitizer's clock input, on clk_out
 TARGET_GHZ = 7.0        # the power and edge rate are reported at this frequency
@@ -98,7 +125,7 @@ def end_columns():
 def head(title, header, netlist):
     """Title, corner, cells, wire load, options and the supplies and ren driver's input."""
     return [spice.deck_head(title, header, netlist).rstrip("\n"),
-            ".options method=trap",
+            f".options {OPTIONS}",
             "Vss vss 0 0",
             "Vdd vdd 0 pwl(0 0 50p {vdd})",
             "Vhi hi 0 pwl(0 0 50p {vdd})",
@@ -136,8 +163,10 @@ def ring_with_loads(tag, code, vctl, real):
     return lines
 
 
-def tail(t_end, data_file, vectors):
-    return [f".tran {STEP:.6g} {t_end:.6g} 0 {STEP:.6g} uic",
+def tail(t_end, step, data_file, vectors):
+    """Deck lines: save only the vectors written, the transient at maximum step `step`, wrdata, the end."""
+    return [f".save {' '.join(vectors)}",
+            f".tran {step:.6g} {t_end:.6g} 0 {step:.6g} uic",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -147,7 +176,27 @@ def tail(t_end, data_file, vectors):
             ".end"]
 
 
-def deck(header, netlist):
+def deck_probe(header, netlist):
+    """The probe deck, as text: the fastest ring (band 0 at the top of the window), stand-in loads."""
+    lines = head("Eclap oscillator bench: the fastest ring, for the time step", header, netlist)
+    lines.append(f"Vctl0 vctl0 0 {VCTL[-1]}")
+    lines += ring_with_loads("0", 0, "vctl0", real=False)
+    return "\n".join(lines + tail(PROBE, PROBE_STEP, "vco_probe.txt", probe_columns())) + "\n"
+
+
+def probe_columns():
+    """The vectors that the probe deck writes."""
+    return ["v(ring0)"]
+
+
+def step_for(f_fastest):
+    """Maximum time step for the decks: 1/STEPS_PER_CYCLE of the fastest period, rounded down to 0.01 ps."""
+    if not f_fastest > 0:
+        raise measure.MeasurementError(f"no time step for a fastest ring of {f_fastest} Hz")
+    return math.floor(1e14 / (STEPS_PER_CYCLE * f_fastest)) * 1e-14
+
+
+def deck(header, netlist, step=PROBE_STEP):
     """The bands deck, as text: sixteen rings over the control window."""
     ends = point_ends()
     staircase = [f"0 {VCTL[0]}"]
@@ -158,16 +207,16 @@ def deck(header, netlist):
     lines.append(f"Vctl vctl 0 pwl({' '.join(staircase)})")
     for code in range(BANDS):
         lines += ring_with_loads(str(code), code, "vctl", real=False)
-    return "\n".join(lines + tail(ends[-1], "vco_waves.txt", columns())) + "\n"
+    return "\n".join(lines + tail(ends[-1], step, "vco_waves.txt", columns())) + "\n"
 
 
-def deck_ends(header, netlist):
+def deck_ends(header, netlist, step=PROBE_STEP):
     """The ends deck, as text: the two points of fmin and fmax, with the real loads."""
     lines = head("Eclap oscillator bench: the two ends of the range, real loads", header, netlist)
     for index, (code, vctl) in enumerate(ENDS):
         lines.append(f"Vctl{index} vctl{index} 0 {vctl}")
         lines += ring_with_loads(str(index), code, f"vctl{index}", real=True)
-    return "\n".join(lines + tail(FIRST, "vco_ends.txt", end_columns())) + "\n"
+    return "\n".join(lines + tail(FIRST, step, "vco_ends.txt", end_columns())) + "\n"
 
 
 def analyse(data, vdd):
@@ -207,13 +256,23 @@ def main():
     header, netlist, folder = spice.sign_off_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    (folder / "vco_bands.sp").write_text(deck(header, netlist))
-    spice.run(folder / "vco_bands.sp", folder / "vco_bands.log", minutes=10)
+    # The time step: STEPS_PER_CYCLE a cycle of the fastest ring at this corner and temperature.
+    (folder / "vco_probe.sp").write_text(deck_probe(header, netlist))
+    spice.run(folder / "vco_probe.sp", folder / "vco_probe.log")
+    probe = spice.read_wrdata(folder / "vco_probe.txt", probe_columns(), t_end=PROBE)
+    try:
+        f_probe = measure.frequency(probe["time"], probe["v(ring0)"], vdd, PROBE - PROBE_WINDOW, PROBE)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"probe, band 0 at vctl = {VCTL[-1]:.2f} V: {error}") from None
+    step = step_for(f_probe)
+
+    (folder / "vco_bands.sp").write_text(deck(header, netlist, step))
+    spice.run(folder / "vco_bands.sp", folder / "vco_bands.log")
     data = spice.read_wrdata(folder / "vco_waves.txt", columns(), t_end=point_ends()[-1])
     curves = analyse(data, vdd)
 
-    (folder / "vco_ends.sp").write_text(deck_ends(header, netlist))
-    spice.run(folder / "vco_ends.sp", folder / "vco_ends.log", minutes=4)
+    (folder / "vco_ends.sp").write_text(deck_ends(header, netlist, step))
+    spice.run(folder / "vco_ends.sp", folder / "vco_ends.log")
     f_min, f_max = analyse_ends(spice.read_wrdata(folder / "vco_ends.txt", end_columns(), t_end=FIRST), vdd)
 
     with open(folder / "tuning.csv", "w", newline="") as stream:
@@ -226,6 +285,8 @@ def main():
 
     spice.print_figure("fmin_ghz", f_min / 1e9)
     spice.print_figure("fmax_ghz", f_max / 1e9)
+    spice.print_figure("max_step_ps", step * 1e12)
+    spice.print_figure("steps_per_fastest_cycle", 1 / (max(f_max, curves[0]["f"][-1]) * step))
     spice.print_figure("fmin_stand_in_loads_ghz", curves[BANDS - 1]["f"][0] / 1e9)
     spice.print_figure("fmax_stand_in_loads_ghz", curves[0]["f"][-1] / 1e9)
     ranges = {code: measure.band_range([f / 1e9 for f in curves[code]["f"]]) for code in range(BANDS)}

@@ -1,25 +1,49 @@
-Eclap window bench: reference buffer, window generator and APD timing over one reference cycle
+Eclap window bench: reference buffer, window generator and APD timing, two reference cycles
 *
-* Run: signoff sim signoff/eclap.toml window --corner tt (ss, ff; --at temp=-40 or
-* temp=125 for the row's temperatures). Schematic: transistors with estimated wire
-* loads ({cwire} on every local net).
+* Run: signoff sim signoff/eclap.toml window --corner tt --at temp=25 (ss, ff; temp=-40,
+* 25, 125 for the row's temperatures; one ngspice run a point). Schematic: transistors
+* with estimated wire loads ({cwire} on every local net).
 *
 * What is simulated. The 250 MHz reference, a 0-to-vdd square with 50 ps edges and a
-* 50 % duty cycle, enters refbuf through a 200 ohm source resistance and 10 fF of pad
-* capacitance. ref_buf drives wingen and a 28 fF stand-in for the logic's clock tree
-* (about 30 fF on ref_buf in all, with wingen's inputs). wingen's vc is vbn of the
-* real bias reference (cell ibias, en tied to vdd, 20 fF on each output standing in for
-* the mirror gates of the other blocks). Its outputs carry their real next stage or a
-* stated stand-in: win and refd drive the APD (cell apd); refd also drives 1 fF
-* standing in for the aid PFD's input; pul and pulb 4 fF each (the pump's steering
-* switch gates), rst_pac 3 fF (the PAC's reset devices); the APD's up and dn 2 fF each
-* (the PAC's charge switches). The APD's ring input is a real 7 GHz clock: an ideal
-* 0-to-vdd square with 20 ps edges through 1 kohm into a kit inverter (INVx1).
+* 50 % duty cycle (rising edges at 1, 5 and 9 ns), enters refbuf through a 200 ohm
+* source resistance and 10 fF of pad capacitance. ref_buf drives wingen and a 28 fF
+* stand-in for the logic's clock tree (about 30 fF on ref_buf in all, with wingen's
+* inputs). wingen's vc is vbn of the real bias reference (cell ibias, en tied to vdd,
+* 20 fF on each output standing in for the mirror gates of the other blocks). Its
+* outputs carry their real next stage or a stated stand-in: win and refd drive the APD
+* (cell apd); refd also drives 1 fF standing in for the aid PFD's input; pul and pulb
+* 4 fF each (the pump's steering switch gates), rst_pac 3 fF (the PAC's reset devices);
+* the APD's up and dn 2 fF each (the PAC's charge switches). The APD's ring input is a
+* real 7 GHz clock: an ideal 0-to-vdd square with 20 ps edges through 1 kohm into a kit
+* inverter (INVx1). The run is 9.2 ns: the figures come from the second reference edge
+* (5 ns) and its cycle, the first edge (1 ns) gives the start-up check.
 *
-* Start-up. The supply ramps from 0 in 100 ps and the transient starts from zero (uic),
-* as the kit's models make the DC operating point of these blocks fail to converge at
-* -40 C. The bias reference starts within about 6 ns; figures are taken on the
-* reference edge at 14 ns (the fourth), with the third (10 ns) for a settling check.
+* Start-up: from a DC operating point, no uic. The bias reference has its own DC supply
+* (vdd); the logic (refbuf, wingen, the ring's inverter, the APD) hangs on vdl, which is
+* 0 V at the operating point and ramps to vdd in the first 100 ps. The operating point
+* is therefore that of the running bias reference with the logic unpowered, and it
+* converges at every corner and temperature (dynamic gmin stepping, under a second).
+* It is the bias point of the whole circuit, because the logic takes no DC current from
+* vbn (it only drives gates): at tt, 25 C, where the operating point of the whole deck
+* on one supply also converges (by source stepping), vbn is 0.4412466 V both ways. It is
+* the running state, not the zero-current one that ibias's start-up (Nss pulling pb
+* down while vbn is low) is there to exclude: vbn_op_v is 0.420 to 0.473 V over the 9
+* points. The logic starts from zero on its ramp as it did before (only now with the
+* bias reference already running) and reaches its periodic state within the first
+* cycle. Checks, over the 9 points: vbn at 0.9 and 4.9 ns is within 4 uV of its
+* operating point (vbn_shift1_uv, vbn_shift2_uv), and the window of the first cycle
+* equals that of the second within 0.003 ps (width_prev_ps). The operating point of
+* the whole deck on one supply fails at -40 C (docs/failures/apd-no-operating-point.md);
+* the former start from zero (uic) waited about 6 ns for the bias reference to charge
+* its decoupling, and without abstol (below) the deck ran past 30 minutes at -40 C
+* (docs/failures/window-cold-runtime.md). The first Newton attempt may print "singular
+* matrix" on some device's internal node (tt at 25 and 125 C) before the dynamic gmin
+* stepping converges; that is not an error.
+*
+* Time step. At most 1 ps, trap. Against 0.5 ps in the same deck (klu, abstol=1e-10),
+* width_ps moved by +0.03 ps (92.894 to 92.924 ps at tt, 25 C; 94.432 to 94.466 ps at
+* tt, -40 C), td_ratio by less than 1e-4. The former deck (uic, 0.5 ps, 18.2 ns) gave
+* 92.9 ps at tt, 25 C and 113.47 ps at ss, 125 C; this one gives 92.924 and 113.485 ps.
 *
 * Figures (times from the rising half-swing crossing of ref_buf; half swing = vdd/2):
 *   width_ps         win's width at half swing (row window_width, at most 142.85 ps)
@@ -37,26 +61,47 @@ Eclap window bench: reference buffer, window generator and APD timing over one r
 *   refbuf_rise_ps, refbuf_fall_ps      ref_buf 20-80 % edge times
 *   refbuf_duty_pct  ref_buf high time over the period
 *   wingen_iavg_ua, refbuf_iavg_ua      average supply current over the cycle
+*   vbn_op_v         vbn at the operating point
+*   vbn_shift1_uv, vbn_shift2_uv        vbn at 0.9 ns and 4.9 ns (just before the first
+*                    and the second reference edge) minus vbn_op_v (start-up check)
+*
+* Figures of `signoff sim signoff/eclap.toml window --corner C --at temp=T -j 1`
+* (schematic; wall time of each run, one thread, on a loaded machine):
+*                      tt                      ss                      ff
+*   temp (C)     -40     25     125     -40     25     125     -40     25     125
+*   width_ps    94.47  92.92  94.05   109.95 111.09 113.49   85.19  81.61  81.14
+*   td_ratio    0.2593 0.2565 0.2549  0.2992 0.2978 0.2950  0.2373 0.2335 0.2322
+*   refd_off_ps  0.71   0.83   0.92    1.34   1.46   1.52    0.27   0.33   0.39
+*   rst_end_margin_ns
+*                1.445  1.397  1.335   1.262  1.206  1.143   1.507  1.514  1.472
+*   wall (s)     79     76     76      68     64     84      67     70     74
+*   (a repeat at tt and ff, -40 C: 80 and 85 s)
 
 .param cwire=0.15f
 
+* the supply as a number for the measurements (a node is also called vdd)
+.csparam vsup={vdd}
+
 * ---------------------------------------------------------------- supplies and bias
-vdd vdd 0 pwl(0 0 100p {vdd})
+* vdd (DC) feeds the bias reference; vdl feeds the logic (refbuf, wingen, the ring
+* input inverter, the APD) and is 0 V at the operating point, then ramps to vdd
+vdd vdd 0 {vdd}
+vdl vdl 0 pwl(0 0 100p {vdd})
 xib vdd vbn vbp vdd 0 ibias
 cbn vbn 0 20f
 cbp vbp 0 20f
 
 * ---------------------------------------------------------------- reference and refbuf
-vref refs 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+vref refs 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rref refs ref_in 200
 cpad ref_in 0 10f
-vmr vdd vdd_rb 0
+vmr vdl vdd_rb 0
 xrb ref_in ref_buf vdd_rb 0 refbuf
 * the logic's clock tree (stand-in)
 clog ref_buf 0 28f
 
 * ---------------------------------------------------------------- window generator
-vmw vdd vdd_wg 0
+vmw vdl vdd_wg 0
 xwg ref_buf vbn win refd pul pulb rst_pac vdd_wg 0 wingen
 cpfd refd 0 1f
 cpul pul 0 4f
@@ -66,43 +111,55 @@ crst rst_pac 0 3f
 * ---------------------------------------------------------------- APD as the load
 vring rings 0 pulse(0 {vdd} 0 20p 20p 51.43p 142.857p)
 rring rings ringi 1k
-xri 0 vdd ringi ring INVx1_ASAP7_75t_R
-xapd refd ring win up dn vdd 0 apd
+xri 0 vdl ringi ring INVx1_ASAP7_75t_R
+xapd refd ring win up dn vdl 0 apd
 cup up 0 2f
 cdn dn 0 2f
 
-.options method=trap
-.tran 0.5p 18.2n 0 0.5p uic
+* abstol: at -40 C the kit's models cannot meet the default 1 pA current tolerance and
+* the time step collapses (docs/failures/refbuf-cold-timestep.md); 0.1 nA is 1e-5 of
+* the microamps that set these timings. KLU gave the figures of Sparse (tt, 25 C: equal
+* but for the last digit of the currents) in about the same time (92 s against 87 s).
+* .save: only the vectors read below.
+.options method=trap abstol=1e-10 klu
+.save v(vbn) v(ref_in) v(ref_buf) v(win) v(refd) v(pul) v(pulb) v(rst_pac) i(vmw) i(vmr)
+* no uic: the transient starts from the operating point (see the header)
+.tran 1p 9.2n 0 1p
 
 .control
 run
-let half = vdd/2
-let lo = 0.2*vdd
-let hi = 0.8*vdd
-* fourth reference edge (14 ns) and the one before it (10 ns)
-meas tran t_ref when v(ref_buf)=half rise=1 from=13.5n
-meas tran t_in when v(ref_in)=half rise=1 from=13.5n
-meas tran t_wr when v(win)=half rise=1 from=13.9n
-meas tran t_wf when v(win)=half fall=1 from=13.9n
-meas tran t_rd when v(refd)=half rise=1 from=13.9n
-meas tran t_pr when v(pul)=half rise=1 from=13.9n
-meas tran t_pf when v(pul)=half fall=1 from=13.9n
-meas tran t_pbf when v(pulb)=half fall=1 from=13.9n
-meas tran t_pbr when v(pulb)=half rise=1 from=13.9n
-meas tran t_sr when v(rst_pac)=half rise=1 from=13.9n
-meas tran t_sf when v(rst_pac)=half fall=1 from=13.9n
-meas tran t_rf when v(ref_buf)=half fall=1 from=13.9n
-meas tran t_ref2 when v(ref_buf)=half rise=1 from=16.5n
-meas tran t_wr3 when v(win)=half rise=1 from=9.9n
-meas tran t_wf3 when v(win)=half fall=1 from=9.9n
-meas tran t_r20 when v(ref_buf)=lo rise=1 from=13.5n
-meas tran t_r80 when v(ref_buf)=hi rise=1 from=13.5n
-meas tran t_f80 when v(ref_buf)=hi fall=1 from=13.9n
-meas tran t_f20 when v(ref_buf)=lo fall=1 from=13.9n
-meas tran q_wg integ i(vmw) from=13.9n to=17.9n
-meas tran q_rb integ i(vmr) from=13.9n to=17.9n
+let half = vsup/2
+let lo = 0.2*vsup
+let hi = 0.8*vsup
+* second reference edge (5 ns) for the figures, the first (1 ns) for the start-up check
+meas tran t_ref when v(ref_buf)=half rise=1 from=4.5n
+meas tran t_in when v(ref_in)=half rise=1 from=4.5n
+meas tran t_wr when v(win)=half rise=1 from=4.9n
+meas tran t_wf when v(win)=half fall=1 from=4.9n
+meas tran t_rd when v(refd)=half rise=1 from=4.9n
+meas tran t_pr when v(pul)=half rise=1 from=4.9n
+meas tran t_pf when v(pul)=half fall=1 from=4.9n
+meas tran t_pbf when v(pulb)=half fall=1 from=4.9n
+meas tran t_pbr when v(pulb)=half rise=1 from=4.9n
+meas tran t_sr when v(rst_pac)=half rise=1 from=4.9n
+meas tran t_sf when v(rst_pac)=half fall=1 from=4.9n
+meas tran t_rf when v(ref_buf)=half fall=1 from=4.9n
+meas tran t_ref2 when v(ref_buf)=half rise=1 from=8.5n
+meas tran t_wr1 when v(win)=half rise=1 from=0.9n
+meas tran t_wf1 when v(win)=half fall=1 from=0.9n
+meas tran t_r20 when v(ref_buf)=lo rise=1 from=4.5n
+meas tran t_r80 when v(ref_buf)=hi rise=1 from=4.5n
+meas tran t_f80 when v(ref_buf)=hi fall=1 from=4.9n
+meas tran t_f20 when v(ref_buf)=lo fall=1 from=4.9n
+meas tran q_wg integ i(vmw) from=4.9n to=8.9n
+meas tran q_rb integ i(vmr) from=4.9n to=8.9n
+meas tran vbn_c1 find v(vbn) at=0.9n
+meas tran vbn_c2 find v(vbn) at=4.9n
+let vbn_op_v = v(vbn)[0]
+let vbn_shift1_uv = (vbn_c1 - vbn_op_v)*1e6
+let vbn_shift2_uv = (vbn_c2 - vbn_op_v)*1e6
 let width_ps = (t_wf - t_wr)*1e12
-let width_prev_ps = (t_wf3 - t_wr3)*1e12
+let width_prev_ps = (t_wf1 - t_wr1)*1e12
 let win_rise_ps = (t_wr - t_ref)*1e12
 let win_fall_ps = (t_wf - t_ref)*1e12
 let refd_ps = (t_rd - t_ref)*1e12
@@ -143,5 +200,8 @@ echo "refbuf_fall_ps = $&refbuf_fall_ps"
 echo "refbuf_duty_pct = $&refbuf_duty_pct"
 echo "wingen_iavg_ua = $&wingen_iavg_ua"
 echo "refbuf_iavg_ua = $&refbuf_iavg_ua"
+echo "vbn_op_v = $&vbn_op_v"
+echo "vbn_shift1_uv = $&vbn_shift1_uv"
+echo "vbn_shift2_uv = $&vbn_shift2_uv"
 .endc
 .end

@@ -136,6 +136,38 @@ def test_ends_deck_loads_the_real_divider_at_28(tmp_path):
     assert "Xdiv0 ring0 hi vss vss hi hi hi div0 vdd vss div" in text
 
 
+def test_time_step_is_a_fiftieth_of_the_fastest_period():
+    # 11.0 GHz: 90.91 ps a cycle, 1.818 ps a step, rounded down (never up) to 1.81 ps.
+    assert vco.step_for(11.0e9) == pytest.approx(1.81e-12, abs=1e-16)
+    assert vco.step_for(15.76e9) == pytest.approx(1.26e-12, abs=1e-16)
+    assert vco.step_for(10e9) * 10e9 * vco.STEPS_PER_CYCLE <= 1
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(measure.MeasurementError):
+            vco.step_for(bad)
+
+
+def test_decks_run_at_the_step_given_with_klu_and_only_their_vectors_saved(tmp_path):
+    for text, vectors in ((vco.deck(tmp_path / "h", tmp_path / "c", 1.81e-12), vco.columns()),
+                          (vco.deck_ends(tmp_path / "h", tmp_path / "c", 1.81e-12), vco.end_columns()),
+                          (vco.deck_probe(tmp_path / "h", tmp_path / "c"), vco.probe_columns())):
+        lines = text.split("\n")
+        assert ".options method=trap klu" in lines
+        assert f".save {' '.join(vectors)}" in lines
+        assert "interp" not in text
+        tran = [line for line in lines if line.startswith(".tran")]
+        assert len(tran) == 1
+    assert ".tran 1.81e-12 1.1e-08 0 1.81e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", 1.81e-12)
+    assert ".tran 1.81e-12 2e-09 0 1.81e-12 uic" in vco.deck_ends(tmp_path / "h", tmp_path / "c", 1.81e-12)
+
+
+def test_probe_deck_is_the_fastest_ring_with_stand_in_loads(tmp_path):
+    text = vco.deck_probe(tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert "Vctl0 vctl0 0 0.5\n" in text
+    assert "Xr0 vctl0 vss vss vss vss ren0 ring0 vr0 vss ring" in text
+    assert "Xapd0 vss vdd ring0 apd0 INVxp67_ASAP7_75t_R" in text and " div\n" not in text
+    assert ".tran 1e-12 1e-09 0 1e-12 uic" in text
+
+
 def test_ends_analysis_of_a_known_run():
     time, fast = clock(10.4e9, vco.FIRST)
     _, slow = clock(3.1e9, vco.FIRST)

@@ -12,8 +12,8 @@ Cause. Two internal nodes of the PAC (ncpl, ncpp, by their names the holding
 devices of the MOS capacitors) have no DC path at the operating point, so the
 matrix is singular until gmin is added.
 
-Fix. Not made here (analog/pac.sp is not a file of the loop). The PAC needs a
-defined DC level on those nodes at the operating point (for example a reset
-device that is on at time zero, or a start state of the reset and up/dn inputs
-that connects them). Until then the loop bench with the transistor PAC fails by
-design rather than trusting a gmin-stepped start.
+Fix. Made in the PAC itself afterwards (docs/failures/pac-singular-op.md): the
+held nodes reach the reset level through 100 Mohm simulator aids and the MOS
+capacitors have 1-ohm straps, and the devices ncpl and ncpp no longer exist in
+analog/pac.sp. The loop bench now starts every run from zero (uic), so it finds
+no operating point at all.

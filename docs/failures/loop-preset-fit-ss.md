@@ -10,8 +10,9 @@ What the run shows. The loaded stage of the preset measured band 0 at 6.80 GHz
 keeps band 0, with about 0.30 V for 7.0 GHz. The fine fit (three control voltages
 around that estimate, the divider running) and its check then gave 6.59 GHz.
 
-Cause. Not found yet. The fine and check runs differ from the loaded stage in
-running the divider (den released) and in their length; which of these, or a bad
-root of the quadratic fit, moved the frequency by 6 % was not looked into.
+Cause. Found in a later run at the same point: the three copies of the fine fit
+shared code and enable lines and pulled one another to one frequency, so the fit
+saw almost no gain and its root was wrong (docs/failures/loop-preset-copies-coupled.md).
 
-Fix. Not made yet; it stands in the pending list under lock_corners.
+Fix. Every copy has its own sources, and the fit is a lone ring run by secant
+steps (docs/failures/loop-preset-copies-coupled.md).

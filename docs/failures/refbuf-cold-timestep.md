@@ -13,3 +13,6 @@ sets a breakpoint every few tens of picoseconds, so the run never recovered.
 Fix. The window and APD benches set abstol=1e-10 (0.1 nA, 1e-5 of the currents
 that set their timings). The full window deck then ran 3 ns at -40 C in 21 s,
 and the window width at tt, 25 C was unchanged (92.9 ps with and without).
+
+The option reached benches/window.sp only later (window-cold-runtime.md); until
+then the window deck ran without it.
