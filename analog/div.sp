@@ -14,7 +14,13 @@
 * Ratio. A chain of n 2/3 cells divides by 2^n + sum(p_i 2^i); with n = 4 and
 * p_i = m_i, N = 16 + 8 m3 + 4 m2 + 2 m1 + m0, which equals m for every m from 16 to
 * 31 (m4 = 1), so over the channels N = 20..28 the ratio is m. m4 is therefore not
-* connected: it is 1 for every channel.
+* connected: it is 1 for every channel. Four cells cover 16..31, which holds every
+* channel, so the ratio logic needs no fifth bit (a fifth cell would move the
+* range to 32..63). The port stays because the ports are the interface of
+* ../shared/blocks.md: the logic (rtl/, not written yet) is to drive the whole code
+* m[4:0], and analog/eclap.sp joins m4 to this port. The divider ignores m4: by
+* the formula above a code with m4 = 0 divides by m + 16 (not simulated), so the
+* logic must write only 20..28.
 *
 * Cell i (clock c: the ring gated by den for cell 0, qa of cell i-1 otherwise).
 * Flip-flops A and B are positive-edge TSPC (9 transistors: a clocked first stage,
@@ -62,8 +68,29 @@
 * Cells 1-3 run at half the ring rate or less: minimum devices (nfin=1). Output
 * buffer nfin 2/2 and 4/5 for the logic's 5 fF and the aid PFD.
 *
-* Devices: 144 transistors. Figures (bench aid, benches/aid.sp, from the schematic:
-* transistors with estimated wire loads): see the datasheet values of that bench.
+* Operating point: inner nodes of the stacks are reached only through off devices,
+* and with this kit's models ngspice then fails to find an operating point at 20 C
+* and below; a deck that holds the divider needs .options rshunt=1e10 or a start
+* from zero (uic) (docs/failures/div-cold-operating-point.md).
+*
+* Devices: 144 transistors (clock gate 6, cell 0: 34, cells 1 and 2: 36 each,
+* cell 3: 28, output buffer 4).
+*
+* Figures, from the schematic (transistors with estimated wire loads):
+* - bench aid (`signoff sim signoff/eclap.toml aid --corner tt`, `--corner ss`,
+*   `--corner ff`, one run each): every ratio counted exactly over two periods at
+*   each corner: N = 20, 21, 24, 27, 28 with the ring at 7 GHz, 20 and 28 at 5 GHz,
+*   21 and 28 at 10 GHz (these codes set m0..m3 each both ways).
+*   D_div (ring edge to div edge at vdd/2, 7 GHz, div into the aid PFD and 5 fF):
+*   64.1 ps tt, 90.3 ps ss, 47.0 ps ff. Supply current running (7 GHz, N = 28):
+*   24.9 uA tt, 22.7 uA ss, 28.3 uA ff. Standby, ring running, den low: 14.8 nA tt,
+*   55.6 nA ss, 10.5 nA ff (leakage), and c0 moves by less than 0.9 mV.
+* - scratch decks outside signoff (ngspice with the kit's models, the divider alone,
+*   the ring from an ideal pulse through a 3-fin inverter, 5 fF on div; N = 21 and
+*   28): counts correctly up to 22 GHz at tt (not at 23 GHz) and up to 15 GHz at ss
+*   (not at 17 GHz); with the wire loads doubled (0.30 fF) still at 12 GHz at ss.
+*   Ring input: 0.22 fF while running, 0.12-0.13 fF with den low (charge drawn from
+*   an ideal 20 ps ramp, tt).
 
 .subckt div ring den m0 m1 m2 m3 m4 div vdd vss
 * clock gate: cgb = NAND(ring, den), c0 = not cgb (den low holds c0 low)

@@ -20,10 +20,13 @@
 * input tied high (the divider's clock gate), an inverter (its clock driver), an
 * inverter with a two-NMOS pull-down (the TSPC output stage), an inverter with a
 * two-PMOS pull-up (the NOR), and two inverters, the last loaded by the MOS pair
-* Nrc1/Nrc2 (l=40n nfin=12 each) in place of the logic's 5 fF on div. The kinds of
+* Nrc1/Nrc2 (l=40n nfin=10 each) in place of the logic's 5 fF on div. The kinds of
 * stage matter more than their sizes: the replica then follows the divider over the
 * corners (their ratio stays within a few percent at ss and ff), where a chain of
-* plain inverters would not. The pair's size sets the match at typical.
+* plain inverters would not (scratch decks outside signoff, with the pair at
+* nfin=12: replica 62.4, 85.5, 47.2 ps against the divider's 61.9, 87.3, 45.5 ps at
+* tt, ss, ff). The pair's size sets the balance point: nfin=10
+* (docs/failures/pfd-replica-offset-sign.md).
 * The MOS capacitors' drains reach their rails through 1-ohm straps: a MOS
 * capacitor with drain and source on one node gives ngspice a singular matrix with
 * this kit's models.
@@ -45,12 +48,26 @@
 * Reset (Nq1-Nq8). rn = NOR(yu, yd) is high when both sides are set; two inverters
 * delay it to rst. The loop delay through the NOR, the two inverters, x and y sets
 * the reset width t_rst (the width of up2 and dn2 when the edges coincide): about
-* 40 ps, so that both sides settle fully before they are cleared (no dead zone of
-* the PFD itself) and the outputs stay well inside the dead zone that follows.
+* 45 ps at typical, so that both sides settle fully before they are cleared (no
+* dead zone of the PFD itself); the dead-zone creator that follows adds its dead
+* zone beyond it.
 *
-* Figures: see benches/aid.sp (bench aid) for t_rst, the replica match and the
-* pulse widths against offset, each from the schematic (transistors with
-* estimated wire loads).
+* Devices: 43 transistors.
+*
+* Figures, from the schematic (transistors with estimated wire loads), bench aid
+* (`signoff sim signoff/eclap.toml aid --corner tt`, `--corner ss`, `--corner ff`,
+* one run each; ring at 7 GHz, N = 28, the real divider on div; offset = causing
+* ring edge minus ref_buf edge):
+* - t_rst (the shorter pulse of a pair): 44.8 ps tt, 63.6 ps ss, 32.8 ps ff.
+* - offset at which up2 and dn2 are equally wide (the replica's residual against
+*   the divider): +1.2 ps tt, -2.3 ps ss, +4.2 ps ff; so the aid loop balances
+*   with the ring edge that makes div within a few ps of refd, the main loop's
+*   lock point.
+* - the wider pulse against the offset, from 0 to +/-200 ps: up2 width less the
+*   offset spreads over 1.2, 1.8, 0.9 ps (tt, ss, ff) about 43.4, 65.3, 28.4 ps;
+*   dn2 width less the offset's magnitude falls from 46.0 to 41.4 ps (tt), 60.8
+*   to 54.9 ps (ss) and 36.9 to 33.2 ps (ff) between -30 and -200 ps, most of it
+*   between -60 and -150 ps (a slope of 0.91 to 0.98 ps a ps there).
 
 .subckt pfd ref_buf div up2 dn2 vdd vss
 * ---- reference replica of the divider's ring-to-div path
@@ -69,9 +86,9 @@ Nr12 r5 r4 vss vss nmos_rvt l=20n nfin=1
 Nr13 r5 r4 vdd vdd pmos_rvt l=20n nfin=1
 Nr14 rd r5 vss vss nmos_rvt l=20n nfin=1
 Nr15 rd r5 vdd vdd pmos_rvt l=20n nfin=1
-Nrc1 rcn rd vss vss nmos_rvt l=40n nfin=12
+Nrc1 rcn rd vss vss nmos_rvt l=40n nfin=10
 Rrc1 rcn vss {1*rscale}
-Nrc2 rcp rd vdd vdd pmos_rvt l=40n nfin=12
+Nrc2 rcp rd vdd vdd pmos_rvt l=40n nfin=10
 Rrc2 rcp vdd {1*rscale}
 * ---- up side, set by the reference replica's edge rd
 Nu1 pu rd vdd vdd pmos_rvt l=20n nfin=1

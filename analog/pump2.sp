@@ -32,8 +32,25 @@
 * Control devices minimum size (nfin=1): they switch at most once per reference
 * cycle and drive only the switch gates.
 *
-* Figures: see benches/aid.sp (bench aid), from the schematic (transistors with
-* estimated wire loads).
+* Devices: 22 transistors.
+*
+* Figures, from the schematic (transistors with estimated wire loads), bench aid
+* (`signoff sim signoff/eclap.toml aid --corner tt`, `--corner ss`, `--corner ff`,
+* one run each; bias from the real ibias):
+* - current, up / down, at icp = 0.20, 0.35, 0.50 V:
+*   tt 18.4, 18.1, 15.8 / 18.0, 19.4, 19.6 uA;
+*   ss 18.2, 17.0, 12.3 / 18.2, 20.9, 21.2 uA;
+*   ff 18.1, 18.0, 17.0 / 17.3, 18.4, 18.6 uA.
+*   The up source runs short of drain voltage near 0.5 V (ss: 0.665 V supply).
+* - aen low, upd and dnd high: current into icp at 0.10, 0.35, 0.60 V, averaged
+*   over the last 4 ns of 8 ns at each level: tt 0.21, 0.04, -0.03 nA; ss 0.57,
+*   0.45, 0.26 nA; ff 0.09, 0.05, -0.01 nA. At power-down the gate edges kick the
+*   inner nodes of the off stacks (us above vdd, ds below vss) and leakage brings
+*   them back slowly (tens of ns at tt), so these averages are not yet the DC
+*   leakage: a DC operating point of the cell alone gave +0.005, +0.001, -0.02 nA
+*   at tt and +0.69, +0.63, +0.47 nA at ss (scratch deck outside signoff, ideal
+*   bias). The largest, 0.69 nA at ss and icp = 0.1 V, is under 1 nA, the design
+*   target for a pump that must leave icp untouched when off.
 
 .subckt pump2 upd dnd aen icp vbn vbp vdd vss
 * ---- control: upsb = NAND(upd, aen), dns = AND(dnd, aen), aenb = not aen

@@ -29,11 +29,13 @@ Eclap aid-path bench: divider ratios, aid PFD and dead-zone creator, aid pump cu
 *    measured), up2_ps_OO, dn2_ps_OO, upd_ps_OO, dnd_ps_OO (widths at vdd/2; 0 for
 *    no crossing), q2_fc_OO (charge that pump2, driven by the dead-zone creator,
 *    puts into icp at 0.35 V in that cycle; positive = sourced).
-*    trst_ps: up2 width at offset 0 (the PFD's reset width); aid_offset_ps: the
+*    trst_ps: the shorter of up2 and dn2 at offset 0 (the PFD's reset width:
+*    the pulse set by the later edge lasts t_rst); aid_offset_ps: the
 *    offset at which up2 and dn2 are equally wide (the aid path's own offset);
 *    dz_ps: the offset at which upd first appears, from the straight line through
-*    the upd widths at +150 and +200 ps extrapolated to zero width; dz_dn_ps the
-*    same for dnd (negative offsets, printed as a magnitude).
+*    the upd widths at the two smallest offsets that pass a pulse, extrapolated to
+*    zero width; dz_dn_ps the same for dnd (negative offsets, printed as a
+*    magnitude).
 * 3. Aid pump, in run 2, on a second pump2 (the same cell) driven by its own
 *    sources: i2_up_ua_VV, i2_dn_ua_VV: average current into (up) or out of (down)
 *    icp with upd (dnd) high and aen high, icp at 0.VV V (0.20, 0.35, 0.50 V);
@@ -206,12 +208,20 @@ let dp30 = 0
 let om30 = 0
 let up30 = 0
 let dm30 = 0
+let o060 = 0
+let o100 = 0
 let o150 = 0
 let o200 = 0
+let u060 = 0
+let u100 = 0
 let u150 = 0
 let u200 = 0
+let n060 = 0
+let n100 = 0
 let n150 = 0
 let n200 = 0
+let d060 = 0
+let d100 = 0
 let d150 = 0
 let d200 = 0
 foreach oo p000 p030 m030 p060 m060 p100 m100 p150 m150 p200 m200
@@ -258,7 +268,11 @@ foreach oo p000 p030 m030 p060 m060 p100 m100 p150 m150 p200 m200
   let qf = qc*1e15
   echo "q2_fc_$oo = $&qf"
   if k = 1
+*   the shorter pulse of a pair is the one set by the later edge: t_rst wide
     let trst = wu
+    if wd < wu
+      let trst = wd
+    end
   end
   if k = 2
     let op30 = offm
@@ -269,6 +283,22 @@ foreach oo p000 p030 m030 p060 m060 p100 m100 p150 m150 p200 m200
     let om30 = offm
     let um30 = wu
     let dm30 = wd
+  end
+  if k = 4
+    let o060 = offm
+    let u060 = wud
+  end
+  if k = 5
+    let n060 = offm
+    let d060 = wdd
+  end
+  if k = 6
+    let o100 = offm
+    let u100 = wud
+  end
+  if k = 7
+    let n100 = offm
+    let d100 = wdd
   end
   if k = 8
     let o150 = offm
@@ -298,14 +328,29 @@ if op30 > om30
   end
 end
 echo "aid_offset_ps = $&aoff"
-* beyond the dead zone the widths of upd and dnd grow one for one with the offset
+* the dead zone: the offset at which upd (dnd) first reaches vdd/2, from the
+* straight line through the two smallest offsets that pass a pulse (near the edge
+* of the dead zone the width grows faster than the offset, so the nearest pair is
+* used; 0 when fewer than two pass)
 let dzu = 0
 let dzd = 0
 if u200 > u150
   let dzu = o150 - u150*(o200 - o150)/(u200 - u150)
 end
+if u100 > 0
+  let dzu = o100 - u100*(o150 - o100)/(u150 - u100)
+end
+if u060 > 0
+  let dzu = o060 - u060*(o100 - o060)/(u100 - u060)
+end
 if d200 > d150
   let dzd = -(n150 - d150*(n200 - n150)/(d200 - d150))
+end
+if d100 > 0
+  let dzd = -(n100 - d100*(n150 - n100)/(d150 - d100))
+end
+if d060 > 0
+  let dzd = -(n060 - d060*(n100 - n060)/(d100 - d060))
 end
 echo "dz_ps = $&dzu"
 echo "dz_dn_ps = $&dzd"
