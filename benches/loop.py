@@ -41,8 +41,10 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    edge, 30 ps after refd. The aid PFD compares div with a replica-delayed refd, so
    div itself rises the divider's delay later and the aid path sees an error of
    30 ps, well inside its dead zone.
-3. CYCLES reference cycles with .options method=trap and klu, a maximum step of one
-   50th of the channel's ring period (2.86 ps at 7 GHz, 4 ps at 5 GHz; the preset
+3. CYCLES reference cycles with .options method=trap, klu and abstol=1e-10 (at
+   -40 C the default 1 pA let the step collapse near a reference edge and ngspice
+   stopped, docs/failures/loop-cold-timestep.md), a maximum step of one
+   50.37th of the channel's ring period (2.84 ps at 7 GHz, 3.97 ps at 5 GHz; the preset
    runs use the same step, since the step's own period error, a fraction of a ps a
    cycle, would otherwise offset the preset), one ngspice process, only the probes
    saved. Figures (benches/
@@ -71,9 +73,19 @@ import loop_measure
 T_REF = 4e-9
 F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
-CYCLES = 45                # reference cycles of the loop run after the first edge
-SPAN = 20                  # the last cycles over which lock is judged
-STEPS_A_CYCLE = 50         # maximum time step: this share of the channel's ring period
+# The run's length. In 45-cycle runs from this start (tt and ss, N = 28, schematic),
+# the offset was within 10 ps of its end value from cycle 7 (tt) and 9 (ss) on, and
+# within 1 ps from cycle 24 and 27; 36 cycles judged over the last 16 keep the
+# settled part of those runs in the span at 80 % of their cost.
+CYCLES = 36                # reference cycles of the loop run after the first edge
+SPAN = 16                  # the last cycles over which lock is judged
+# The maximum time step: this share of the channel's ring period, a little over 50
+# (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
+# steps fills a reference period (N x 50.37 is never a whole number for N = 20 to 28):
+# at exactly 4 ps (N = 20, 1000 steps a reference period) the steps met the reference
+# source's breakpoints within rounding and ngspice stopped, "timestep too small", on
+# the fifth reference edge at every corner (docs/failures/loop-step-breakpoint.md).
+STEPS_A_CYCLE = 50.37
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
 PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
@@ -167,7 +179,7 @@ def max_step(n):
 def write_deck(path, head, body, t_stop, probes, data_name, n):
     step = max_step(n)
     text = head + "\n".join(body) + f"""
-.options method=trap klu
+.options method=trap klu abstol=1e-10
 .save {' '.join(probes)}
 .tran {step:.6e} {t_stop:.6e} 0 {step:.6e} uic
 .control

@@ -10,21 +10,30 @@ the main pump hardly moves. ss at N = 20 likewise ended with locked = 0 (fout
 4.99115 GHz), while tt at N = 20 locked (locked = 1, fout 5.0001 GHz). The earlier run at gain code 16 (docs/bringup.md, run 4) also did
 not lock, but there the aid pump's power-up charge dominated.
 
-Cause. Not found yet. The behavioural loop and the loop with ibias, pac and pump
-as transistors locked (docs/bringup.md, runs 1 to 3), so the suspects are the
-blocks that went in together afterwards: the APD's response inside the window
-against refd (bench apd), the pul/rst_pac timing of wingen against the PAC's hold,
-and the gain at code 0 (3.1 nA/ps at tt, bench pacpump) with the filter.
+Cause. The bench, not the loop: it started the divider one ring edge early.
+benches/loop.py chose the divider's trigger edge with lead = round((PHASE_ERR0 +
+D_div) / T_ring), which lines up the divider's own output edge with refd; but the
+aid PFD already delays refd by a replica of the divider's delay D_div, so the edge
+that it must pair with refd is the ring edge that the preset puts 30 ps after refd
+(lead = 0). At tt, N = 28 (D_div about 64 ps) the formula gave lead = 1; at tt and
+ff, N = 20 it gave 0, and the loop locked exactly there. With lead = 1 the aid PFD,
+left in its up state by refd's one pulse at power-up, paired refd(k) with div(k+1),
+read the divider as about 3.9 ns late, and the aid pump sourced about 13 uA for
+most of every cycle (40 to 57 fC a cycle against the main path's 1.5 fC at most)
+until the divider had gained a whole reference period and the loop slipped; the
+45-cycle record holds that slip near 125 ns, so fout, the mean over it, matched the
+preset's -0.17 % by coincidence. The contradiction above was that slip: the
+measurement code read the waveform correctly. (Design review of the first loop,
+section 1: a 10-cycle run of the bench with the internal nodes saved, and an edge
+analysis of the saved waveform.)
 
-Fix. Not made yet. Next: probe up/dn, vp/vn and icp of the loop run over a few
-reference cycles, and swap the blocks in one at a time on the behavioural loop
-(benches/bringup/run.py), as the bring-up should have done.
-
-A contradiction to check first. The record of that run (lock_vctl.csv, plotted in
-docs/plots/lock_tt_transistors.png) shows the offset of the last 20 reference
-cycles moving only from 100 to 89 ps, about 0.5 ps a cycle, while the ring's own
-edges over the last 80 ns give 6.987 GHz (560 edges, periods 142.45 to 144.01 ps),
-which would move the offset by about 6.8 ps a cycle. One of the two readings is
-wrong (the offset's choice of the nearest ring edge about the lock point, or the
-reference edges that it uses); until that is settled, neither "not locked" nor
-"locked" is proved by this run beyond the bench's own verdict, locked = 0.
+Fix. The divider's trigger edge is the ring edge 30 ps after refd (lead = 0,
+benches/loop.py). With it, `signoff sim signoff/eclap.toml loop --corner tt --at
+chan=28` (schematic, the working tree that became commit edb08af, whose preset still
+had a three-copy fine fit; its checks set the ring 0.002 % off the channel) gave
+locked = 1, lock_ns = 28, fout 7.000 GHz, power 0.977 mW: the offset from ref_buf
+went from 101.6 ps at the first edge to 64.6 ps by cycle 10 and stayed within
+0.1 ps of 64.55 ps from cycle 27 to 45, about 3 ps before refd. The design still
+leaves the aid loop's pairing at enable undefined (the aid PFD has no reset, the
+divider no synchronous start): the logic must start the divider in step with the
+reference and hold the aid PFD until aen rises; that stands open with the logic.
