@@ -44,7 +44,8 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
 3. CYCLES reference cycles with .options method=trap, klu and abstol=1e-10 (at
    -40 C the default 1 pA let the step collapse near a reference edge and ngspice
    stopped, docs/failures/loop-cold-timestep.md), a maximum step of one
-   50.37th of the channel's ring period (2.84 ps at 7 GHz, 3.97 ps at 5 GHz; the preset
+   50.37th of the 7.0 GHz ring period at every channel (2.836 ps; at 5 GHz the step
+   of its own period, 3.97 ps, let the step collapse at -40 C; the preset
    runs use the same step, since the step's own period error, a fraction of a ps a
    cycle, would otherwise offset the preset), one ngspice process, only the probes
    saved. Figures (benches/
@@ -86,6 +87,7 @@ SPAN = 16                  # the last cycles over which lock is judged
 # source's breakpoints within rounding and ngspice stopped, "timestep too small", on
 # the fifth reference edge at every corner (docs/failures/loop-step-breakpoint.md).
 STEPS_A_CYCLE = 50.37
+TOP_CHANNEL = 28           # the step is that of the top channel's ring period at every channel
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
 PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
@@ -172,8 +174,13 @@ T_REN = 0.2e-9             # ren's rising edge in the preset runs
 
 
 def max_step(n):
-    """The maximum time step (s): one STEPS_A_CYCLE-th of the ring period at channel n."""
-    return 1 / (STEPS_A_CYCLE * n * F_REF)
+    """The maximum time step (s): one STEPS_A_CYCLE-th of the ring period at 7.0 GHz.
+
+    The same at every channel, n included only to say so: at 5 GHz one 50.37th of its
+    own period (3.97 ps) let ngspice's step collapse at -40 C (docs/failures/
+    loop-cold-timestep.md).
+    """
+    return 1 / (STEPS_A_CYCLE * max(n, TOP_CHANNEL) * F_REF)
 
 
 def write_deck(path, head, body, t_stop, probes, data_name, n):
@@ -387,7 +394,7 @@ def analyse(folder, data, n, t_refd1, d_refd, power=True):
         raise spice.SimulationError("the first refd edge is not where the bench placed it")
     figures["phase_err0_ps"] = off[0] * 1e12
     # the settled offset from the lock point, signed (positive: the ring is late on refd)
-    figures["refd_offset_ps"] = figures["phase_offset_ps"] - centre * 1e12
+    figures["refd_offset_ps"] = figures["centre_offset_ps"]
     figures["refd_delay_ps"] = centre * 1e12
     loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
                                 time, data["v(xdut.vctl)"])

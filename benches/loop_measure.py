@@ -9,8 +9,9 @@ Over the last `span` reference cycles of the run:
   ring frequency is N x 250 MHz within 0.1 %; else 0. The frequency test is what
   catches a ring locked at a multiple or fraction of the channel, whose nearest
   edges can also sit still.
-- phase_offset_ps: the mean offset; fout_ghz: the mean ring frequency, from the
-  first to the last ring edge inside the span.
+- phase_offset_ps: the mean offset; centre_offset_ps: the same less the centre of
+  the nearest-edge search (the lock point, refd), signed; fout_ghz: the mean ring
+  frequency, from the first to the last ring edge inside the span.
 - power_mw: the time average of vdd x the supply's current over the span; an
   ngspice voltage source reports the current that flows into its + terminal, so
   the power drawn is -v x i, and a negative result is an error.
@@ -114,7 +115,9 @@ def lock_figures(ring_edges, ref_edges, n, span, centre=0.0):
     """locked, lock_ns, phase_offset_ps, fout_ghz and the span's (start, stop) in s.
 
     span: the count of reference cycles at the end of the run over which lock is judged;
-    centre: as in offsets().
+    centre: as in offsets(). centre_offset_ps is the mean offset less centre: with
+    centre at the lock point (refd), the settled offset from it, positive when the
+    ring is late on it.
     """
     if int(span) != span or span < 2:
         raise spice.SimulationError(f"the lock span must be a count of at least 2 cycles, not {span}")
@@ -137,6 +140,7 @@ def lock_figures(ring_edges, ref_edges, n, span, centre=0.0):
         first = 0 if outside.size == 0 else outside[-1] + 1
         lock_ns = (used[first] - ref_edges[0]) * 1e9
     return {"locked": int(locked), "lock_ns": lock_ns, "phase_offset_ps": mean * 1e12,
+            "centre_offset_ps": (mean - centre) * 1e12,
             "fout_ghz": fout / 1e9, "span": (start, stop), "edges": used, "offsets": offset}
 
 

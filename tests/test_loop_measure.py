@@ -217,3 +217,12 @@ def test_an_offset_past_half_a_ring_period_does_not_wrap_with_its_centre():
     assert plain["phase_offset_ps"] == pytest.approx(85.0 - 4000 / 28, abs=1e-6)
     assert centred["phase_offset_ps"] == pytest.approx(85.0, abs=1e-6)
     assert centred["locked"] == 1
+
+
+@pytest.mark.parametrize("offset_ps, centre_ps, expected", [(60.0, 55.0, 5.0), (50.0, 55.0, -5.0),
+                                                            (55.0, 0.0, 55.0)])
+def test_the_offset_from_the_lock_point_is_signed(offset_ps, centre_ps, expected):
+    ring = ring_edges_for([offset_ps] * 30)
+    figures = lm.lock_figures(ring, ref_edges_for(30), n=28, span=20, centre=centre_ps * 1e-12)
+    assert figures["phase_offset_ps"] == pytest.approx(offset_ps, abs=1e-6)
+    assert figures["centre_offset_ps"] == pytest.approx(expected, abs=1e-6)
