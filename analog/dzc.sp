@@ -43,6 +43,9 @@
 * MOS capacitors (not ideal ones) keep the delay free of the capacitor corner
 * (cscale). Their drains go to vss through 1-ohm straps (a MOS capacitor with drain
 * and source on one node gives ngspice a singular matrix with this kit's models).
+* The straps (Rub3, Rua4, Rdb3, Rda4) are a simulator aid, not part of the circuit
+* that would be drawn, where drain and source join vss directly: they carry no DC
+* current and add 1 ohm in series with capacitors of about 3 fF (a few fs).
 * Devices: 34 transistors.
 *
 * Figures, from the schematic (transistors with estimated wire loads), bench aid

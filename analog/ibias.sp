@@ -30,7 +30,9 @@
 * put the nodes' corner near 150 MHz, so kicks from switched mirrors fade within a
 * nanosecond and the reference noise is filtered. Each capacitor's drain reaches
 * its rail through a 1-ohm strap (Rcn, Rcp): with drain and source on one node the
-* kit's device gives ngspice a singular matrix.
+* kit's device gives ngspice a singular matrix. The straps are a simulator aid, not
+* part of the circuit that would be drawn (drain and source on the rail directly);
+* they carry no DC current and add 1 ohm in series with the decoupling.
 *
 * Start-up (Nsa-Nsd, Nss). st = NOR(vbn, enb): while en is high and vbn is low,
 * st is high and Nss pulls the PMOS gate pb down, which starts the core. Once vbn

@@ -27,9 +27,11 @@
 * nfin=12: replica 62.4, 85.5, 47.2 ps against the divider's 61.9, 87.3, 45.5 ps at
 * tt, ss, ff). The pair's size sets the balance point: nfin=10
 * (docs/failures/pfd-replica-offset-sign.md).
-* The MOS capacitors' drains reach their rails through 1-ohm straps: a MOS
-* capacitor with drain and source on one node gives ngspice a singular matrix with
-* this kit's models.
+* The MOS capacitors' drains reach their rails through 1-ohm straps (Rrc1, Rrc2): a
+* MOS capacitor with drain and source on one node gives ngspice a singular matrix
+* with this kit's models. They are a simulator aid, not part of the circuit that
+* would be drawn (drain and source on the rail directly); they carry no DC current
+* and add 1 ohm in series with a few fF.
 *
 * Set stages (Nu1-Nu8 up, Nd1-Nd8 down, alike). x is precharged high through two
 * series PMOS (gates: the input and rst) while the input is low and rst is low; the

@@ -2,7 +2,7 @@
 
 Run by signoff (bench `loop`, every leaf block in `cell`); it starts in the
 project's root, with $SIGNOFF_HEADER (models, corner, rscale, cscale),
-$SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD and
+$SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD, $SIGNOFF_TEMP and
 $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
 
 1. Preset, measured here at this corner (benches share no results), by short
@@ -14,13 +14,16 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
       bands whose interpolated control voltage for N x 250 MHz lies nearest the
       middle of the control window again with every real load: of those, the one
       nearest the middle;
-   b. that band's ring alone with every real load, the ring started by ren and
-      the divider by den at known moments, at the control voltage interpolated
-      from the loaded pair, then by secant steps until the ring runs within
-      PRESET_TOL (0.02 %) of N x 250 MHz (at most PRESET_STEPS more runs; the
-      preset fails beyond 0.5 %); the last run gives the ring's start-up (the time
-      from ren to each rising edge) and the divider's start (the count of ring
-      edges from den to the first rising edge of div), which the loop run uses.
+   b. that band's ring alone with every real load, at the control voltage
+      interpolated from the loaded pair, then by secant steps until the ring runs
+      within PRESET_TOL (0.02 %) of N x 250 MHz (at most PRESET_STEPS more runs; the
+      preset fails beyond 0.5 %). In these runs ren rises at T_SETTLE and den
+      between the ring's edges 8 and 9 after it, the moments of the loop run: the
+      divider's first count after den depends on the state in which the power-up
+      from zero left its dynamic nodes, so the checks give it the loop's history
+      (docs/failures/loop-divider-first-count.md). The last run gives the ring's
+      edges after ren and the divider's trigger edge (the ring edge whose count
+      makes div rise first), which the loop run uses.
    Every ring copy has its own sources: copies that shared a code or enable line
    pulled one another's frequency.
    The same stage measures the delay from ref_in to refd (the window's centre)
@@ -34,18 +37,17 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    node starts from zero (uic) but the filter's; no reference edge comes before
    T_SETTLE, when the bias reference has started. The filter's nodes (icp,
    the C1 node, vctl) are preset by .ic to the voltage of 1b. The bench stands
-   in for the logic's start-up: ren rises (a 20 ps edge through 1 kohm) at the
-   moment that puts the ring's rising edge nearest the first refd edge 30 ps late
-   (PHASE_ERR0); den rises midway between two ring edges, chosen so that the
-   divider's trigger edge (the ring edge whose count makes div rise) is that ring
-   edge, 30 ps after refd. The aid PFD compares div with a replica-delayed refd, so
-   div itself rises the divider's delay later and the aid path sees an error of
+   in for the logic's start-up: ren and den rise (20 ps edges through 1 kohm) at
+   the moments of the preset's last check, and the reference is placed so that the
+   first refd edge comes PHASE_ERR0 (30 ps) before the divider's trigger edge: the
+   ring is 30 ps late there. The aid PFD compares div with a replica-delayed refd,
+   so div itself rises the divider's delay later and the aid path sees an error of
    30 ps, well inside its dead zone.
-3. CYCLES reference cycles with .options method=trap, klu and abstol=1e-10 (at
-   -40 C the default 1 pA let the step collapse near a reference edge and ngspice
-   stopped, docs/failures/loop-cold-timestep.md), a maximum step of one
-   50.37th of the 7.0 GHz ring period at every channel (2.836 ps; at 5 GHz the step
-   of its own period, 3.97 ps, let the step collapse at -40 C; the preset
+3. CYCLES reference cycles with .options method=trap, klu and abstol=1e-10 (as
+   the window and APD benches, for -40 C), a maximum step of one 50.37th of the
+   7.0 GHz ring period at every channel (2.836 ps), and 1/sqrt(2) of that (2.005 ps)
+   below 0 C, where larger steps let ngspice's step collapse
+   (docs/failures/loop-cold-timestep.md; the preset
    runs use the same step, since the step's own period error, a fraction of a ps a
    cycle, would otherwise offset the preset), one ngspice process, only the probes
    saved. Figures (benches/
@@ -88,6 +90,7 @@ SPAN = 16                  # the last cycles over which lock is judged
 # the fifth reference edge at every corner (docs/failures/loop-step-breakpoint.md).
 STEPS_A_CYCLE = 50.37
 TOP_CHANNEL = 28           # the step is that of the top channel's ring period at every channel
+COLD_STEP_DIVIDER = 2 ** 0.5   # below 0 C (a reference period is then 1994.6 steps, not a whole count)
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
 PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
@@ -110,21 +113,22 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def ring_copy(k, vctl, band, n, t_den=None, light=False):
+def ring_copy(k, vctl, band, n, t_ren, t_den=None, light=False):
     """One ring with its loop loads, its control from a DC source (deck lines).
 
     Every copy has sources of its own (control voltage, band, ren, den, channel code,
     the idle inputs): copies that shared a code or enable line through its 1 kohm
     source resistance pulled one another's frequency (docs/failures/
     loop-preset-copies-coupled.md).
-    t_den: the moment den rises (s), or None to hold the divider stopped.
+    t_ren, t_den: the moments ren and den rise (s); t_den None holds the divider
+    stopped.
     light: the ring and its output buffer alone, for the coarse choice of band; its
     frequency then differs from the loaded ring's by a few per cent, which the
     loaded runs that follow measure.
     """
     b = " ".join(f"k{k}b{i}" for i in range(4))
     lines = [f"Vctl{k} vc{k} 0 {vctl:.6f}",
-             *edge_source(f"ren{k}", f"ren{k}", T_REN),
+             *edge_source(f"ren{k}", f"ren{k}", t_ren),
              f"xr{k} vc{k} {b} ren{k} ring{k} vdd vss ring",
              f"xo{k} ring{k} clk{k} vdd vss outbuf",
              f"Cclk{k} clk{k} 0 20f"]
@@ -170,17 +174,21 @@ def ref_source():
 
 
 T_REF_IN0 = T_SETTLE       # start of the first rising edge of ref_in in the preset runs
-T_REN = 0.2e-9             # ren's rising edge in the preset runs
+T_REN = 0.2e-9             # ren's rising edge in the preset's band runs (no divider)
+DEN_AFTER = 9              # den rises between ring edges 8 and 9 after ren
+DEN_MARGIN = 0.2           # den at least this share of a ring period from a ring edge
 
 
 def max_step(n):
-    """The maximum time step (s): one STEPS_A_CYCLE-th of the ring period at 7.0 GHz.
+    """The maximum time step (s): one STEPS_A_CYCLE-th of the ring period at 7.0 GHz
+    (2.836 ps), below 0 C that divided by COLD_STEP_DIVIDER (2.005 ps).
 
-    The same at every channel, n included only to say so: at 5 GHz one 50.37th of its
-    own period (3.97 ps) let ngspice's step collapse at -40 C (docs/failures/
-    loop-cold-timestep.md).
+    The same at every channel, n included only to say so. At -40 C, steps of 3.97 ps
+    and 2.836 ps let ngspice's step collapse after a reference edge in three runs of
+    five; the earlier runs at 2 ps went through (docs/failures/loop-cold-timestep.md).
     """
-    return 1 / (STEPS_A_CYCLE * max(n, TOP_CHANNEL) * F_REF)
+    step = 1 / (STEPS_A_CYCLE * max(n, TOP_CHANNEL) * F_REF)
+    return step / COLD_STEP_DIVIDER if TEMP < 0 else step
 
 
 def write_deck(path, head, body, t_stop, probes, data_name, n):
@@ -202,11 +210,15 @@ quit
     Path(path).write_text(text)
 
 
-def run_copies(folder, head, stage, copies, n, t_stop, den_time=None, light=False):
-    """Run ring copies [(vctl, band)], return per copy its ring edges (s after ren) and div's first edge."""
+def run_copies(folder, head, stage, copies, n, t_stop, t_ren=None, den_time=None, light=False):
+    """Run ring copies [(vctl, band)]; per copy its ring edges and div's edges, both in s after ren.
+
+    t_ren: ren's rising edge (default T_REN).
+    """
+    t_ren = T_REN if t_ren is None else t_ren
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     for k, (vctl, band) in enumerate(copies):
-        body += ring_copy(k, vctl, band, n, den_time, light)
+        body += ring_copy(k, vctl, band, n, t_ren, den_time, light)
     probes = [f"v(ring{k})" for k in range(len(copies))] + [f"v(div{k})" for k in range(len(copies)) if not light]
     deck = folder / f"preset_{stage}.sp"
     write_deck(deck, head, body, t_stop, probes, f"preset_{stage}.txt", n)
@@ -214,8 +226,8 @@ def run_copies(folder, head, stage, copies, n, t_stop, den_time=None, light=Fals
     data = spice.read_wrdata(folder / f"preset_{stage}.txt", probes, t_end=t_stop)
     out = []
     for k in range(len(copies)):
-        edges = loop_measure.rising_edges(data["time"], data[f"v(ring{k})"], VDD) - T_REN
-        divs = np.array([]) if light else loop_measure.rising_edges(data["time"], data[f"v(div{k})"], VDD)
+        edges = loop_measure.rising_edges(data["time"], data[f"v(ring{k})"], VDD) - t_ren
+        divs = np.array([]) if light else loop_measure.rising_edges(data["time"], data[f"v(div{k})"], VDD) - t_ren
         out.append((edges, divs))
     return out
 
@@ -251,8 +263,14 @@ def refd_delay(folder, head, n):
     return refd[0] - ref[0]
 
 
-def preset(folder, head, n):
-    """(band, vctl, ring edges after ren, divider count from den) for N x 250 MHz."""
+def preset(folder, head, n, t_ren):
+    """(band, vctl, ring edges after ren, index of the divider's trigger edge, den after ren) for N x 250 MHz.
+
+    t_ren: the moment ren rises in the checks of stage b, the loop run's own (s from
+    the start of a run from zero): the divider's first count after den depends on
+    the state in which the power-up left its dynamic nodes, so the checks give it
+    the loop's history, and den rises after ren as it will in the loop.
+    """
     target = n * F_REF
     # a: every band, the ring and its output buffer alone, at two control voltages
     copies = [(v, b) for b in range(BANDS) for v in (VCTL_LO, VCTL_HI)]
@@ -295,12 +313,18 @@ def preset(folder, head, n):
     index = candidates.index(band)
     f_lo, f_hi = steady_frequency(loaded[2 * index][0]), steady_frequency(loaded[2 * index + 1][0])
     slope = (f_hi - f_lo) / (VCTL_HI - VCTL_LO)
-    start = loaded[2 * index][0]
-    first = start[0] if start.size else 10e-12
-    den_at = T_REN + first + 12.5 / target
+    # den midway between ring edges DEN_AFTER - 1 and DEN_AFTER (counted from 0 after
+    # ren), from the loaded pair's edges interpolated to the estimate
+    w = (v_est - VCTL_LO) / (VCTL_HI - VCTL_LO)
+    lo, hi = loaded[2 * index][0], loaded[2 * index + 1][0]
+    if min(lo.size, hi.size) <= DEN_AFTER:
+        raise spice.SimulationError("the loaded preset run holds too few ring edges")
+    guess = (1 - w) * lo[:DEN_AFTER + 1] + w * hi[:DEN_AFTER + 1]
+    den_rel = (guess[DEN_AFTER - 1] + guess[DEN_AFTER]) / 2
+    den_at = t_ren + den_rel
     t_stop = den_at + (2 * n + 24) / target
     v0 = v_est
-    (edges, divs), = run_copies(folder, head, "check", [(v0, band)], n, t_stop, den_time=den_at)
+    (edges, divs), = run_copies(folder, head, "check", [(v0, band)], n, t_stop, t_ren, den_at)
     f0 = steady_frequency(edges)
     print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
     for step in range(PRESET_STEPS):
@@ -308,7 +332,7 @@ def preset(folder, head, n):
             break
         v_prev, f_prev = v0, f0
         v0 = min(max(v0 - (f0 - target) / slope, VCTL_LO - 0.05), VCTL_HI + 0.05)
-        (edges, divs), = run_copies(folder, head, f"check{step + 2}", [(v0, band)], n, t_stop, den_time=den_at)
+        (edges, divs), = run_copies(folder, head, f"check{step + 2}", [(v0, band)], n, t_stop, t_ren, den_at)
         f0 = steady_frequency(edges)
         print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
         if (f0 - f_prev) * (v0 - v_prev) > 0:
@@ -318,34 +342,39 @@ def preset(folder, head, n):
     if abs(f0 / target - 1) > 5e-3:
         raise spice.SimulationError(f"the preset ring runs at {f0 / 1e9:.4f} GHz, not {target / 1e9:.4f}")
     print(f"preset: the ring runs {(f0 / target - 1) * 100:+.3f} % off the channel at the preset", flush=True)
-    den_rel = den_at - T_REN
     after = np.nonzero(edges > den_rel)[0]
-    div_first = divs[divs > den_at]
+    div_first = divs[divs > den_rel]
     if after.size == 0 or div_first.size == 0:
         raise spice.SimulationError("the divider gave no rising edge after den in the preset run")
-    div_rel = div_first[0] - T_REN
-    trigger = np.nonzero(edges < div_rel)[0][-1]
-    count = trigger - (after[0] - 1)          # ring edges from den to the one that makes div rise
-    delay = div_rel - edges[trigger]
-    print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; divider rises "
-          f"{count} ring edges after den, {delay * 1e12:.1f} ps after the edge")
-    return band, v0, edges, count
+    gap = min(edges[after[0]] - den_rel, den_rel - edges[after[0] - 1]) if after[0] > 0 else 0.0
+    if gap < DEN_MARGIN / target:
+        raise spice.SimulationError(f"den rose {gap * 1e12:.1f} ps from a ring edge in the preset run: "
+                                    "the divider's start is a race")
+    trigger = np.nonzero(edges < div_first[0])[0][-1]  # the ring edge that makes div rise
+    count = trigger - (after[0] - 1)                   # ring edges from den to it
+    delay = div_first[0] - edges[trigger]
+    print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; den {den_rel * 1e9:.4f} ns after ren; "
+          f"divider rises {count} ring edges after den, {delay * 1e12:.1f} ps after the edge")
+    return band, v0, edges, trigger, den_rel
 
 
-def loop_deck(folder, head, n, band, v0, edges, count, d_refd):
-    """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes)."""
-    # The divider's trigger edge is the ring edge 30 ps after the first refd edge:
-    # the aid PFD delays refd by a replica of the divider's delay, so this edge,
-    # not the one that lines div itself up with refd, is the one the aid path
-    # pairs with refd.
-    aligned = count + 8                                    # index of the ring edge 30 ps after refd 1
-    if aligned >= edges.size:
+def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd):
+    """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes).
+
+    ren and den rise at the moments of the preset's last check (t_ren, and den_rel
+    after it), so that the ring and the divider start as they did there; the
+    reference is placed so that the first refd edge comes PHASE_ERR0 before the
+    divider's trigger edge. That edge, not the one that lines div itself up with
+    refd, is the one that the aid PFD pairs with refd, since it delays refd by a
+    replica of the divider's delay.
+    """
+    if trigger >= edges.size:
         raise spice.SimulationError("the preset run holds too few ring edges")
-    t_ref1 = T_SETTLE + edges[aligned]                     # leaves the bias time to start
-    t_refd1 = t_ref1 + d_refd
-    t_ren = t_refd1 + PHASE_ERR0 - edges[aligned]
-    den_index = aligned - count + 1                        # den between the edge before this one and it
-    t_den = t_ren + (edges[den_index - 1] + edges[den_index]) / 2
+    t_refd1 = t_ren + edges[trigger] - PHASE_ERR0
+    t_ref1 = t_refd1 - d_refd
+    if t_ref1 < T_SETTLE:
+        raise spice.SimulationError("the first reference edge would come before the bias has started")
+    t_den = t_ren + den_rel
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
             f"Vref ref_s 0 PULSE(0 {{vdd}} {t_ref1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
@@ -425,21 +454,23 @@ def channel():
     return n
 
 
-def supply():
+def environment_number(name):
     try:
-        return float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ[name])
     except (KeyError, ValueError):
-        raise spice.SimulationError("$SIGNOFF_VDD is not set to a number") from None
+        raise spice.SimulationError(f"${name} is not set to a number") from None
 
 
 VDD = 0.7
+TEMP = 25.0
 
 
 def run_loop(head, folder, n, power=True):
     """The whole bench from a deck head (corner and cells); returns the figures."""
-    band, v0, edges, count = preset(folder, head, n)
     d_refd = refd_delay(folder, head, n)
-    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, count, d_refd)
+    t_ren = T_SETTLE           # ren in the preset's checks and in the loop run
+    band, v0, edges, trigger, den_rel = preset(folder, head, n, t_ren)
+    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd)
     began = time.time()
     spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
@@ -450,10 +481,11 @@ def run_loop(head, folder, n, power=True):
 
 
 def main():
-    global VDD
+    global VDD, TEMP
     try:
         header, netlist, folder = spice.sign_off_inputs()
-        VDD = supply()
+        VDD = environment_number("SIGNOFF_VDD")
+        TEMP = environment_number("SIGNOFF_TEMP")
         n = channel()
         if not TOP.is_file():
             raise spice.SimulationError(f"{TOP} is missing; the bench starts in the project's root")

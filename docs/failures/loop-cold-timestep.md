@@ -11,17 +11,28 @@ of the 5 GHz ring period (3.97 ps), stopped before its end every time:
   message.
 tt and ss at N = 20 with the same step, and ff at N = 28 (2.84 ps), ran through.
 
-What was tried (the same deck cut to 36 ns, ngspice alone, one thread): the Sparse
-solver in place of KLU, with and without abstol: stopped at 32.56 and 24.64 ns;
-a 50 fF pad on ref_in in place of 10 fF: stopped at 28.63 ns (node xibias.enb);
-method=gear: singular-matrix warnings at xpump.nmn, so the bench would fail;
-a step of 3.0 ps: ran through.
+What was tried (the same deck cut to 36 ns, ngspice alone, one thread, unless
+said): the Sparse solver in place of KLU, with and without abstol: stopped at 32.56
+and 24.64 ns; a 50 fF pad on ref_in in place of 10 fF: stopped at 28.63 ns (node
+xibias.enb); method=gear: singular-matrix warnings at xpump.nmn, so the bench would
+fail; rshunt=1e12: stopped at 24.64 ns; reltol=1e-4: singular-matrix warnings at
+xpump.nsn2; trtol=1: stopped at 20.56 ns; xmu=0.4 (damped trapezoidal rule): ran
+through, but moved a lone ring's frequency from 7.0005 to 7.1956 GHz at tt, far too
+much; a step of 3.0 ps: ran through 36 ns. Then with the step at 2.836 ps at every
+channel (commit 30155c5): its CI run went through at ff, N = 20 and 28, but the next
+run at ff, N = 28 (the bench with the divider's start moved, docs/failures/
+loop-divider-first-count.md) stopped at 51.26 ns after "singular matrix" warnings at
+node m0, "trouble with node ref_in". The earlier CI run of commit 7051a71, at 2 ps
+with neither klu nor abstol, went through at ff, N = 20 and 28 (196 ns each).
 
-Cause. Not pinned down: at -40 C the kit's models and a step of about 4 ps let
-ngspice's step control collapse at moments that move with the options, in a
-different block each time; it did not happen at 3 ps or less.
+Cause. Not pinned down: at -40 C the kit's models and a step of about 3 to 4 ps let
+ngspice's step control collapse shortly after a reference edge (within 200 ps of
+it each time), at moments that move with the options and with the sources' timing,
+and in a different block each time; that the failure comes and goes with the step
+while the solver, gmin-like shunts and tolerances do not cure it points at the
+integration of the fastest edges at the cold corner, not at a floating node.
 
 Fix. The maximum step is one 50.37th of the 7.0 GHz ring period (2.836 ps) at every
-channel (benches/loop.py, max_step), the step that the N = 28 runs use at every
-corner; abstol=1e-10 stays, as in the window and APD benches. The cost at N = 20 is
-about 1.4 times the points of the 3.97 ps step.
+channel and, below 0 C, 1/sqrt(2) of that (2.005 ps, near the 2 ps of the runs that
+went through); abstol=1e-10 stays, as in the window and APD benches (benches/loop.py,
+max_step). The cost at -40 C is about 1.4 times the points.
