@@ -78,10 +78,12 @@ F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
 # The run's length. In 45-cycle runs from this start (tt and ss, N = 28, schematic),
 # the offset was within 10 ps of its end value from cycle 7 (tt) and 9 (ss) on, and
-# within 1 ps from cycle 24 and 27; 36 cycles judged over the last 16 keep the
-# settled part of those runs in the span at 80 % of their cost.
-CYCLES = 36                # reference cycles of the loop run after the first edge
-SPAN = 16                  # the last cycles over which lock is judged
+# within 1 ps from cycle 24 and 27; in the CI run of commit 86db811 (36 cycles, every
+# corner, N = 20 and 28) lock_ns was 32 to 48 ns, cycles 8 to 12. 26 cycles judged
+# over the last 12 keep the settled part in the span, the last few ps of the slow
+# tail included, at the cost that the CI budget allows (about 200 core-minutes).
+CYCLES = 26                # reference cycles of the loop run after the first edge
+SPAN = 12                  # the last cycles over which lock is judged
 # The maximum time step: this share of the channel's ring period, a little over 50
 # (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
 # steps fills a reference period (N x 50.37 is never a whole number for N = 20 to 28):

@@ -28,8 +28,8 @@ one thread.
 
 Run 1: the offset falls from +30 ps (on refd) to within 10 ps in 40 ns with no
 visible overshoot (it settles 3 ps early of refd, the stand-in detector's own
-offset); vctl rises 3 mV and returns to the preset 0.325 V
-(docs/plots/lock_tt.png). Run 2 is faster, as the hand analysis of analog/lpf.sp
+offset); vctl rises 3 mV and returns to the preset 0.325 V (its plot was
+docs/plots/lock_tt.png until the transistor loop's lock transient replaced it). Run 2 is faster, as the hand analysis of analog/lpf.sp
 expects for N = 20 at an untrimmed gain (6.1 MHz against 4.5 MHz).
 
 Earlier behavioural runs (60 and 100 cycles, N = 28) lost lock through a
@@ -75,4 +75,10 @@ a failure of the whole loop can't be traced to one block from these runs.
 Run 4's failure and its fixes are in docs/failures/loop-power-up-aid-pump.md and
 docs/failures/loop-kvco-above-design.md: the bias now starts before the first
 reference edge, the aid pump is enabled after the first comparison, and the gain
-code is 0. The runs of CI at every corner follow in the README's table.
+code is 0. The CI run of commit 7051a71 (45 cycles, 2 ps step) then locked at tt
+and ff, N = 20 only; at N = 28 the bench had started the divider one ring edge
+early (docs/failures/loop-main-loop-inactive.md). With that start fixed, the preset's
+copies made independent and the divider started as in the preset
+(docs/failures/loop-preset-copies-coupled.md, loop-divider-first-count.md), and the
+steps of docs/failures/loop-step-breakpoint.md and loop-cold-timestep.md, the runs of
+CI at every corner follow in the README's table.

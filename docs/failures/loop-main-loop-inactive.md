@@ -22,7 +22,9 @@ read the divider as about 3.9 ns late, and the aid pump sourced about 13 uA for
 most of every cycle (40 to 57 fC a cycle against the main path's 1.5 fC at most)
 until the divider had gained a whole reference period and the loop slipped; the
 45-cycle record holds that slip near 125 ns, so fout, the mean over it, matched the
-preset's -0.17 % by coincidence. The contradiction above was that slip: the
+preset's -0.17 % by coincidence. That slip also explains what this note first
+recorded as a contradiction (the offsets of the last 20 cycles moved about 0.5 ps
+a cycle while the ring's edges over the last 80 ns gave 6.987 GHz): the
 measurement code read the waveform correctly. (Design review of the first loop,
 section 1: a 10-cycle run of the bench with the internal nodes saved, and an edge
 analysis of the saved waveform.)
@@ -32,7 +34,7 @@ benches/loop.py). With it, `signoff sim signoff/eclap.toml loop --corner tt --at
 chan=28` (schematic, the working tree that became commit edb08af, whose preset still
 had a three-copy fine fit; its checks set the ring 0.002 % off the channel) gave
 locked = 1, lock_ns = 28, fout 7.000 GHz, power 0.977 mW: the offset from ref_buf
-went from 101.6 ps at the first edge to 64.6 ps by cycle 10 and stayed within
+went from 101.6 ps at the first edge to 64.2 ps by cycle 10 and stayed within
 0.1 ps of 64.55 ps from cycle 27 to 45, about 3 ps before refd. The design still
 leaves the aid loop's pairing at enable undefined (the aid PFD has no reset, the
 divider no synchronous start): the logic must start the divider in step with the
