@@ -43,47 +43,71 @@ topology and the reason for each size.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`, which
-runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit 7051a71,
-on 8 cores, on 2026-12-19. T: the schematic, every block as kit transistors with
-estimated wire loads (0.15 fF a local net), ideal R and C spread by the corners;
-M: the real-number model (not built yet). Corners: tt (0.70 V, 25 C), ss
-(0.665 V, 125 C, R and C +15 %), ff (0.735 V, -40 C, R and C -15 %); rows with a
-temperature list run each corner at -40, 25 and 125 C. "Worst" is the worst value
-over every run of the row.
+runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit 8a92da9, on
+8 cores, on 2026-12-19; it ended SIGNOFF OPEN, every failure on the pending list.
+T: the schematic, every block as kit transistors with estimated wire loads
+(0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
+model (not built yet). Nothing is drawn, so no figure comes from an extracted
+layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
+(0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
-| range_low: lowest frequency, slowest band at vctl = 0.20 V | at most 5.0 GHz | 4.707 GHz (ff, -40 C); 3.131 GHz at tt 25 C | T, bench vco | met |
-| range_high: highest frequency, fastest band at vctl = 0.50 V | at least 7.0 GHz | 7.650 GHz (ss, 125 C); 11.11 GHz at tt 25 C | T, bench vco | met |
-| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C) | T, bench vco | met |
-| window_width: APD window at half swing | at most 142.85 ps | 113.47 ps (ss, 125 C) over the 7 points measured; 92.9 ps at tt 25 C; tt and ff at -40 C ran past the deck's 30-minute limit | T, bench window | not measured at -40 C: pending |
+| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.706 GHz (ff, -40 C); 3.131 GHz at tt 25 C | T, bench vco | met |
+| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.640 GHz (ss, 125 C); 11.09 GHz at tt 25 C | T, bench vco | met |
+| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
+| window_width: APD window at half swing | at most 142.85 ps | 113.49 ps (ss, 125 C); 92.92 ps at tt 25 C; 85.19 ps at ff -40 C | T, bench window | met at all 9 points |
 | static_phase_error, 20 fixed mismatch seeds, untrimmed | at most 15 ps | none | T, bench detpump | not built: pending |
 | mismatch_seeds | at least 20 | none | T, bench detpump | not built: pending |
-| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | 0.232 (ff, 125 C) and 0.299 (ss, -40 C); 0.256 at tt 25 C | T, bench window | missed (stretch, gates nothing) |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | none from its bench (detpump, not built); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C), 0.256 at tt 25 C | T, bench window (for information) | not measured; missed by the window bench's figures (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | none | M | not built: pending |
 | phase_margin after gain trim | at least 50 deg | none | M | not built: pending |
 | relock from standby to 10 ps | at most 1.5 us | none | M | not built: pending |
 | cold_start with band search | at most 10 us | none | M | not built: pending |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 0: fout 6.98859 GHz (the preset's, 0.17 % low), mean offset 75.8 ps, first edge 33.8 ps late | T, bench loop | 0: fout 6.98859 GHz (the preset's, 0.17 % low), mean offset 75.8 ps, first edge 33.8 ps late_STATUS |
-| lock_corners: locked at every corner, N = 20 and 28 | 1 | 1 at tt N = 20 (fout 5.0001 GHz, mean offset 67.1 ps); 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); 1 at ff N = 20 (fout 4.99973 GHz); 0 at ff N = 28 (fout 6.99036 GHz) | T, bench loop | 1 at tt N = 20 (fout 5.0001 GHz, mean offset 67.1 ps); 0 at tt N = 28 and ss N = 20 (fout 4.99115 GHz); ss N = 28: the preset failed (6.5939 GHz); 1 at ff N = 20 (fout 4.99973 GHz); 0 at ff N = 28 (fout 6.99036 GHz)_STATUS |
+| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 36, fout 6.99969 GHz, settled 6.9 ps before refd (refd_offset_ps = -6.90), 0.977 mW | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28 | 1 | 1 in all six runs (lock_ns; fout; offset from refd): tt N = 20 (36 ns; 4.99969 GHz; -8.5 ps), tt N = 28 (36 ns; 6.99969 GHz; -6.9 ps), ss N = 20 (40 ns; 4.99939 GHz; -8.0 ps), ss N = 28 (40 ns; 6.99942 GHz; -9.3 ps), ff N = 20 (44 ns; 5.00057 GHz; -0.9 ps), ff N = 28 (40 ns; 7.00060 GHz; -3.2 ps) | T, bench loop | met at all 6 runs |
 | model_agreement: settling, model against transistors | at most 20 % | none | M against T | not built: pending |
 | spur at 250 MHz, ss | at most -32 dBc | none | T, bench loop | not measured yet: pending |
 | spur_stretch | at most -35 dBc | none | T, bench loop | not measured yet (stretch) |
-| power, locked at 7.0 GHz, tt | at most 20 mW | 0.976 mW (tt, N = 28, the loop not locked) | T, bench loop | within the limit, but measured unlocked |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.977 mW (tt, N = 28, locked); 0.67 to 1.40 mW over the six loop runs | T, bench loop | met (see below: the aid pump was enabled, not powered down) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | logic | not built: pending |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
-The closed loop on transistors locks at tt and ff on N = 20 but not on N = 28, where
-the ring stays at its preset frequency (docs/failures/loop-main-loop-inactive.md). Bench loop
-takes about 6 minutes of preset and 32 to 36 minutes of one core for the loop run
-(196 ns, 45 reference cycles) on a loaded 8-core machine (10.8 s a ns at tt,
-N = 28, in that CI run), so the whole CI run takes about an hour, above the
-30 minutes aimed at. The behavioural bring-up (docs/bringup.md) locked, also with
-ibias, PAC and pump as transistors. docs/plots/lock_tt_transistors.png is the
-transient of that CI run at tt, N = 28 (schematic); docs/plots/lock_tt.png is still the
-behavioural bring-up's (run 1 of docs/bringup.md) until `make loop` writes it anew.
+How the loop runs (benches/loop.py). Every analog block is transistors; the bench
+stands in for the logic, which is not built yet: it presets the band (chosen by
+short runs of the ring at this corner), gain code 0, the control voltage (the ring's
+measured voltage for the channel, within 0.02 %) and the divider's start, starts the
+ring 30 ps late on refd (the window's centre, the lock point), raises aen 1 ns after
+the first refd edge, and runs 26 reference cycles, judging lock over the last 12
+(every ring edge nearest a ref_buf edge within 10 ps of its mean, and the ring
+within 0.1 % of N x 250 MHz). At every corner and both channels the mean offset over
+the judged cycles was 0.9 to 9.3 ps before refd. The slow tail of R1-C1 still moves
+it by a few ps there: in 45-cycle runs of earlier versions of the bench (`signoff
+sim signoff/eclap.toml loop --corner tt --at chan=28`, and `--corner ss`, schematic,
+working trees around commit edb08af) the offset was within 1 ps of its end from
+cycle 24 (tt) and 27 (ss) on. The loop has not yet been run after a phase or
+frequency kick.
+
+Power: the whole IP from its supply over the judged cycles, locked, with the aid
+pump enabled (aen high) but idle (the error inside its dead zone) and the aid
+divider running; the row's condition "aid path powered down" needs the logic, which
+is not built, and would draw less.
+
+Run time, in that CI run (8 cores, six loop runs, nine vco and nine window runs side
+by side): bench loop took 16.6 to 24.8 minutes a run, of which 3 to 5.5 minutes of
+preset and 13.7 to 19.5 minutes of loop (about 121 ns at 6.8 to 7.4 s a ns at tt and
+ss, 9.7 s a ns at ff, whose step below 0 C is 2.005 ps); at tt, N = 28 it took 17.6
+minutes in all, 14.6 of them the loop. Bench vco took 1.6 to 3.5 minutes and bench
+window 0.8 to 1.0 minutes a point. The benches add up to 149 core-minutes (loop
+117.5, vco 23.3, window 8.4), and CI took 29 minutes from start to end on 8 cores.
+On a 2-core machine that would be about 75 minutes (not run).
+
+Plots: docs/plots/lock_tt.png, the lock transient of that CI run at tt, N = 28
+(offset and vctl of every reference cycle; schematic), and docs/plots/tuning_tt.png,
+the tuning curves of every band at tt 25 C from the same run (schematic).
 
 ## Sign-off
 
@@ -101,14 +125,16 @@ On a fresh machine of this kind, from a clone with `../shared` beside it:
 
 - `make loop` runs the main job: the closed loop, every analog block as
   transistors, at the typical corner on channel 28 (7.0 GHz), prints its figures
-  (`locked`, `lock_ns`, `phase_offset_ps`, `fout_ghz`, `power_mw`) and writes the
-  lock transient to `docs/plots/lock_tt.png`. `make loop CORNER=ss CHAN=20` runs
-  another corner and channel.
+  (`locked`, `lock_ns`, `phase_offset_ps`, `refd_offset_ps`, `fout_ghz`,
+  `power_mw`) and writes the lock transient to `docs/plots/lock_tt.png`; it takes
+  about 25 minutes of one core. `make loop CORNER=ss CHAN=20` runs another corner
+  and channel.
 - `make test` runs the tests of the project's own measurement code, then
   `signoff run signoff/eclap.toml` whole, and prints `signoff/pending`. CI
   (`.ci/run`) installs what the project uses and calls it.
-- `make vco` runs the tuning curves and writes `docs/plots/tuning_tt.png`;
-  `make window` the window bench.
+- `make vco` runs the tuning curves at tt (-40, 25 and 125 C, three runs side by
+  side) and writes `docs/plots/tuning_tt.png` from the 25 C run; `make window` the
+  window bench at tt, the same three temperatures.
 - `make model`, `make budget` and `make wireload` are the entry points of the
   real-number model, the noise budget and the doubled-wire-load margin run; they
   are not built yet and say so.
