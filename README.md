@@ -126,9 +126,9 @@ On a fresh machine of this kind, from a clone with `../shared` beside it:
 - `make loop` runs the main job: the closed loop, every analog block as
   transistors, at the typical corner on channel 28 (7.0 GHz), prints its figures
   (`locked`, `lock_ns`, `phase_offset_ps`, `refd_offset_ps`, `fout_ghz`,
-  `power_mw`) and writes the lock transient to `docs/plots/lock_tt.png`; it takes
-  about 25 minutes of one core. `make loop CORNER=ss CHAN=20` runs another corner
-  and channel.
+  `power_mw`) and writes the lock transient to `docs/plots/lock_tt.png`; the same
+  bench took 17.6 minutes of one core at tt, N = 28 in the CI run above.
+  `make loop CORNER=ss CHAN=20` runs another corner and channel.
 - `make test` runs the tests of the project's own measurement code, then
   `signoff run signoff/eclap.toml` whole, and prints `signoff/pending`. CI
   (`.ci/run`) installs what the project uses and calls it.
