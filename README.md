@@ -103,7 +103,10 @@ ss, 9.7 s a ns at ff, whose step below 0 C is 2.005 ps); at tt, N = 28 it took 1
 minutes in all, 14.6 of them the loop. Bench vco took 1.6 to 3.5 minutes and bench
 window 0.8 to 1.0 minutes a point. The benches add up to 149 core-minutes (loop
 117.5, vco 23.3, window 8.4), and CI took 29 minutes from start to end on 8 cores.
-On a 2-core machine that would be about 75 minutes (not run).
+A second CI run on the same machine (commit 2c83a99, every figure the same) took
+40 minutes and 194 core-minutes, the longest loop run (ff, N = 28) 34.8 minutes:
+run times here vary by a third from run to run. On a 2-core machine 149 to 194
+core-minutes would take about 75 to 100 minutes (not run).
 
 Plots: docs/plots/lock_tt.png, the lock transient of that CI run at tt, N = 28
 (offset and vctl of every reference cycle; schematic), and docs/plots/tuning_tt.png,
