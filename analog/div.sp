@@ -17,7 +17,7 @@
 * connected: it is 1 for every channel. Four cells cover 16..31, which holds every
 * channel, so the ratio logic needs no fifth bit (a fifth cell would move the
 * range to 32..63). The port stays because the ports are the interface of
-* ../shared/blocks.md: the logic (rtl/, not written yet) is to drive the whole code
+* "Eclap: blocks and ports": the logic (rtl/) drives the whole code
 * m[4:0], and analog/eclap.sp joins m4 to this port. The divider ignores m4: by
 * the formula above a code with m4 = 0 divides by m + 16 (not simulated), so the
 * logic must write only 20..28.

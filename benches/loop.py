@@ -33,7 +33,11 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    div, upd, dnd into 5 fF each (the logic's inputs, the logic not yet built);
    codes from DC sources through 1 kohm: b the band from 1a, g = GAIN_CODE (see
    there), p = 0 and pen = 0 (the precharge off), m = N; aen rises 1 ns after the
-   first refd edge (the bench stands in for the logic's start-up sequence). Every
+   first refd edge and falls 1 ns after refd edge AID_OFF_CYCLE (12), before the
+   span over which lock, power and spur are judged, so that they are taken with
+   the aid pump powered down, as in lock (the bench stands in for the logic's
+   start-up sequence and its lock detection; the divider, the aid PFD and the
+   dead-zone creator keep running, as the logic's watch for loss of lock needs). Every
    node starts from zero (uic) but the filter's; no reference edge comes before
    T_SETTLE, when the bias reference has started. The filter's nodes (icp,
    the C1 node, vctl) are preset by .ic to the voltage of 1b. The bench stands
@@ -57,7 +61,9 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    that it does not wrap near half a ring period), refd_offset_ps (the same mean
    less the refd delay of this run, refd_delay_ps: the settled offset from the lock
    point, signed, positive when the ring is late), fout_ghz,
-   power_mw (from the supply source vdd alone), and phase_err0_ps (ring minus refd
+   power_mw (from the supply source vdd alone, the whole IP, aid pump off),
+   spur_dbc (the reference spur of the ring's edge times over the span's whole
+   reference periods, loop_measure.spur), and phase_err0_ps (ring minus refd
    at the first reference edge, for information). lock_vctl.csv in $SIGNOFF_DIR
    holds the offset and vctl of every reference cycle for the plot.
 Any ngspice error, an aborted run, or missing or garbled data fails the bench.
@@ -84,6 +90,10 @@ PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
 # tail included, at the cost that the CI budget allows (about 200 core-minutes).
 CYCLES = 26                # reference cycles of the loop run after the first edge
 SPAN = 12                  # the last cycles over which lock is judged
+# aen falls 1 ns after this refd edge (counted from the first, 0): in the CI runs of
+# commits 8a92da9 and 2c83a99 every run was locked by 44 ns (cycle 11), and the span
+# (cycles CYCLES - SPAN to CYCLES) starts two cycles after it.
+AID_OFF_CYCLE = 12
 # The maximum time step: this share of the channel's ring period, a little over 50
 # (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
 # steps fills a reference period (N x 50.37 is never a whole number for N = 20 to 28):
@@ -394,7 +404,11 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd)
     # aen rises 1 ns after the first refd edge: by then the aid PFD has compared one
     # reference edge with one divider edge, so its state is no longer the arbitrary
     # one of the power-up from zero (which held up2 high and ran the aid pump).
-    body += edge_source("aen", "aen", t_refd1 + 1e-9)
+    t_aen_on, t_aen_off = t_refd1 + 1e-9, t_refd1 + AID_OFF_CYCLE * T_REF + 1e-9
+    if CYCLES - SPAN <= AID_OFF_CYCLE:
+        raise spice.SimulationError("the aid pump would still run in the span over which lock is judged")
+    body += [f"Vaen aen_s 0 PWL(0 0 {t_aen_on - 10e-12:.6e} 0 {t_aen_on + 10e-12:.6e} {{vdd}} "
+             f"{t_aen_off - 10e-12:.6e} {{vdd}} {t_aen_off + 10e-12:.6e} 0)", "Raen aen_s aen 1k"]
     body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f}")
     t_stop = t_refd1 + CYCLES * T_REF + 0.5e-9
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "i(vdd)"]
@@ -438,7 +452,8 @@ def report(figures):
         spice.print_figure("lock_ns", figures["lock_ns"])
     else:
         print("lock_ns: not locked by the end of the run", flush=True)
-    for name in ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "phase_err0_ps"):
+    for name in ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
+                 "phase_err0_ps"):
         if name in figures:
             spice.print_figure(name, figures[name])
         else:

@@ -19,6 +19,15 @@ lock_ns is the time, from the first reference edge of the run, of the first
 reference edge from which every offset to the end lies within 10 ps of the
 span's mean; it exists only when locked.
 
+spur_dbc (spur()): the reference spur of the ring's output from its edge times
+over the span. The edge times t_k (k = 0, 1, ...) are fitted by least squares as
+    t_k = c0 + c1 k + c2 k^2 + a cos(2 pi f_ref t_k) + b sin(2 pi f_ref t_k),
+where c1 is the ring's period T_o, c0 and c2 take out its phase and the loop's
+slow residual drift over the span; the peak phase deviation at f_ref is
+    A = 2 pi sqrt(a^2 + b^2) / T_o  (radians),
+and narrow-band phase modulation puts A/2 of the carrier's amplitude in each
+sideband: spur = 20 log10(A / 2) dBc.
+
 Anything that makes these worthless (a missing column, too few edges, a value
 that is not finite, a span longer than the run) raises spice.SimulationError.
 """
@@ -164,9 +173,46 @@ def measure(data, ring, ref, supply, vdd, n, span, centre=0.0, start=None):
         raise spice.SimulationError("ref_buf has fewer than two rising edges")
     figures = lock_figures(ring_edges, ref_edges, n, span, centre)
     start, stop = figures["span"]
+    # the span's whole reference periods: from its first reference edge to its last
+    figures["spur_dbc"] = spur(ring_edges, start, span - 1)
     if supply is not None:
         figures["power_mw"] = average_power(time, vdd, data[supply], start, stop) * 1e3
     return figures
+
+
+SPUR_MIN_EDGES = 40    # edges a reference period at least twice over, for a spur figure
+
+
+def spur(ring_edges, start, periods, f_ref=F_REF):
+    """The reference spur (dBc) of a clock from its rising edges (s), spur_dbc above.
+
+    start: the first reference edge of the span (s); periods: the whole count of
+    reference periods from it over which the ring's edges are taken.
+    """
+    ring = _finite("ring edges", ring_edges)
+    if int(periods) != periods or periods < 2:
+        raise spice.SimulationError(f"the spur span must be a count of at least 2 reference periods, not {periods}")
+    if not (np.isfinite(start) and f_ref > 0):
+        raise spice.SimulationError("the spur span's start or the reference frequency is not a number")
+    stop = start + periods / f_ref
+    if ring.size == 0 or ring[-1] < stop or ring[0] > start:
+        raise spice.SimulationError("the ring's edges do not cover the spur span")
+    t = ring[(ring >= start) & (ring < stop)]
+    if t.size < SPUR_MIN_EDGES or np.any(np.diff(t) <= 0):
+        raise spice.SimulationError(f"{t.size} ring edges in the spur span: too few, or not rising in time")
+    k = np.arange(t.size, dtype=float)
+    w = 2 * np.pi * f_ref * t
+    basis = np.column_stack([np.ones_like(k), k, k ** 2, np.cos(w), np.sin(w)])
+    scale = np.abs(basis).max(axis=0)
+    coef, *_ = np.linalg.lstsq(basis / scale, t - t[0], rcond=None)
+    coef = coef / scale
+    period = coef[1]
+    if not period > 0:
+        raise spice.SimulationError("the ring's edges give no positive period")
+    amplitude = 2 * np.pi * np.hypot(coef[3], coef[4]) / period
+    if amplitude <= 0:
+        raise spice.SimulationError("the ring's phase shows no component at the reference frequency")
+    return float(20 * np.log10(amplitude / 2))
 
 
 def write_lock_csv(path, edges, offset, time, vctl, every=1):

@@ -226,3 +226,64 @@ def test_the_offset_from_the_lock_point_is_signed(offset_ps, centre_ps, expected
     figures = lm.lock_figures(ring, ref_edges_for(30), n=28, span=20, centre=centre_ps * 1e-12)
     assert figures["phase_offset_ps"] == pytest.approx(offset_ps, abs=1e-6)
     assert figures["centre_offset_ps"] == pytest.approx(expected, abs=1e-6)
+
+
+# ---------------------------------------------------------------- reference spur
+
+def modulated_edges(amp_rad, f_mod, n=28, periods=12, f_ref=250e6, phase=0.3, drift=0.0):
+    """Rising edges of an N x f_ref clock whose phase is amp_rad sin(2 pi f_mod t + phase),
+    plus a slow drift, drift x t^2 (drift in 1/s), standing in for a loop's residual tail."""
+    f_o = n * f_ref
+    k = np.arange(int(n * periods) + 40)
+    ideal = k / f_o
+    return ideal - amp_rad * np.sin(2 * np.pi * f_mod * ideal + phase) / (2 * np.pi * f_o) + drift * ideal ** 2
+
+
+@pytest.mark.parametrize("amp_rad", [0.02, 0.1])
+def test_the_spur_of_a_known_phase_modulation(amp_rad):
+    edges = modulated_edges(amp_rad, 250e6)
+    expected = 20 * np.log10(amp_rad / 2)        # -40 dBc at 0.02 rad, -26 at 0.1
+    assert lm.spur(edges, 0.0, 10) == pytest.approx(expected, abs=0.1)
+
+
+def test_the_spur_doubles_with_the_modulation():
+    small = lm.spur(modulated_edges(0.02, 250e6), 0.0, 10)
+    large = lm.spur(modulated_edges(0.04, 250e6), 0.0, 10)
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_a_modulation_at_twice_the_reference_is_no_reference_spur():
+    assert lm.spur(modulated_edges(0.05, 500e6), 0.0, 10) < -80
+
+
+def test_the_spur_is_found_at_either_channel_end():
+    for n in (20, 28):
+        assert lm.spur(modulated_edges(0.03, 250e6, n=n), 0.0, 10) == pytest.approx(20 * np.log10(0.015), abs=0.1)
+
+
+def test_a_slow_drift_over_the_span_does_not_read_as_a_spur():
+    # 2 ps of quadratic drift over 40 ns (1250 / s x (40 ns)^2), a settling tail, with a -40 dBc spur
+    edges = modulated_edges(0.02, 250e6, drift=1.25e3)
+    assert lm.spur(edges, 0.0, 10) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_a_spur_span_outside_the_edges_fails():
+    with pytest.raises(spice.SimulationError):
+        lm.spur(modulated_edges(0.02, 250e6, periods=4), 0.0, 10)
+
+
+@pytest.mark.parametrize("periods", [1, 2.5])
+def test_a_spur_span_that_is_not_a_whole_count_fails(periods):
+    with pytest.raises(spice.SimulationError):
+        lm.spur(modulated_edges(0.02, 250e6), 0.0, periods)
+
+
+def test_garbled_edges_fail_the_spur():
+    edges = modulated_edges(0.02, 250e6)
+    edges[100] = np.nan
+    with pytest.raises(spice.SimulationError):
+        lm.spur(edges, 0.0, 10)
+
+
+def test_a_slow_drift_alone_gives_no_spur():
+    assert lm.spur(modulated_edges(0.0, 250e6, drift=1.25e3), 0.0, 10) < -70

@@ -124,7 +124,7 @@ met yet and the parts not built yet, each with its reason.
 
 ## Commands
 
-On a fresh machine of this kind, from a clone with `../shared` beside it:
+On a fresh machine of this kind, from a clone of the project alone:
 
 - `make loop` runs the main job: the closed loop, every analog block as
   transistors, at the typical corner on channel 28 (7.0 GHz), prints its figures
