@@ -1,0 +1,100 @@
+# Eclap's real-number model
+
+Real-number SystemVerilog models of Eclap's analog blocks (model/*.sv), one model a
+block, run with the logic's own RTL (rtl/eclap_ctrl.sv) under Verilator. The models
+are event-driven: the reference edges, the divider's output edges and the aid
+path's pulses come at their modelled times (1 fs resolution); the loop filter, the
+ring's phase and the pumps' charge are advanced on a fixed grid of TICK = 50 ps
+(80 points a reference cycle). The 7 GHz ring is not toggled: its phase is a real
+number of cycles, and the blocks that need its edges (divider, APD) compute them
+from it.
+
+| File | Block | What it computes |
+|---|---|---|
+| model/eclap_model_pkg.sv | (parameters) | reads the parameter file, holds the values, table look-up |
+| model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped while ren is low |
+| model/div_model.sv | div | counts ring edges from den's rise; div rises div_delay_s after every N-th edge, one ring period wide |
+| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c, delivered as a current pulse of td_s centred pump_delay_s after refd |
+| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), each output passed only beyond the dead zone, aid pump of aid_i_a while aen is high |
+| model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
+| model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
+| model/run_model.py | | builds and runs the model with the RTL for one parameter file and one channel |
+
+Assertions (each prints `ASSERT name: ...` and counts as a failure): `vctl_window`
+(the control voltage outside [vctl_min_v, vctl_max_v] while the ring runs and the
+precharge is off), `code_range` (m outside 20..28 while the divider runs; a table
+look-up outside its code range), `both_sides` (upd and dnd high at once, or the aid
+PFD's up2 and dn2 both high past its reset delay), `param` (a parameter missing,
+repeated, unknown or out of its range).
+
+## Parameter file: format (stable)
+
+Plain text, one parameter a line: `name value`, the value a number in SI units
+(seconds, volts, hertz, amperes, ohms, farads, coulombs, A/s), as read by C's
+`strtod`. `#` starts a comment; blank lines are ignored. Names are lower case; an
+index is part of the name (`ring_f_hz_3_2`). Every name below marked "required"
+must appear exactly once; an unknown or repeated name, a missing required name or a
+value that is not a number is an error, and the model does not run. Another
+bench writes this file from block simulations at each corner: the names, units and
+meanings below are the interface, and they change only by adding optional names.
+
+| Name | Unit | Required | Meaning |
+|---|---|---|---|
+| `ring_points` | - | yes | K, the number of control voltages in the ring's table (2 to 9) |
+| `ring_vctl_v_<k>` | V | yes, k = 0..K-1 | the table's control voltages, strictly increasing |
+| `ring_f_hz_<b>_<k>` | Hz | yes, b = 0..15, k = 0..K-1 | ring frequency in band b at ring_vctl_v_k (with its real loads); linear between points, extended by the end segments' slopes outside |
+| `vctl_min_v`, `vctl_max_v` | V | yes | the control window that the pump can hold |
+| `gt_a_per_s_<c>` | A/s | yes, c = 0..31 | G_t at gain code c: d(average pump current)/d(dt), dt = ring edge minus refd |
+| `q_sat_c` | C | yes | the largest net charge of the main pump in one reference cycle (either sign) |
+| `capture_early_s`, `capture_late_s` | s | yes | the capture edges: ring edges from capture_early_s (negative, before refd) to capture_late_s after refd give the linear response |
+| `window_early_s`, `window_late_s` | s | yes | the APD window about refd; a ring edge in the window but outside the capture gives the saturated charge (sign: see apd_outside_up); no edge in the window gives +q_sat_c |
+| `pump_delay_s` | s | yes | the pump pulse's centre after refd |
+| `td_s` | s | yes | the pump pulse's width T_d |
+| `dead_zone_s` | s | yes | the aid path's dead zone: a PFD pulse passes only beyond this width |
+| `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
+| `prechg_v_<p>` | V | yes, p = 0..15 | the precharge level at code p |
+| `div_delay_s` | s | yes | the divider's delay from its trigger ring edge to div's rise |
+| `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
+| `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
+| `ring_start_s` | s | no (30e-12) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd |
+| `apd_outside_up` | - | no (1) | 1: a ring edge in the window but outside the capture gives +q_sat_c whichever side it is on (today's APD); 0: q_sat_c with the error's sign |
+| `pfd_offset_s` | s | no (0) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
+| `pfd_rst_s` | s | no (45e-12) | the aid PFD's reset width t_rst |
+| `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
+
+Defaults of the optional names: prechg_r_ohm from the settling of the precharge
+given in analog/prechg.sp's header (code 0 from 0.5 V into 11 pF in 265 ns at tt,
+schematic, bench bias): a source resistance of about 6 kohm; ring_start_s the
+30 ps start of the transistor loop bench (benches/loop.py); pfd_rst_s the aid
+PFD's t_rst at tt in analog/pfd.sp's header (bench aid, schematic, 44.8 ps);
+apd_outside_up the behaviour of today's APD (Review of the first loop, section 2).
+
+Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
+rise); the pump sources current into icp for dt > 0; the ring's frequency rises
+with vctl; band 0 is the fastest. The model takes ref_buf and refd as one edge
+(the logic is clocked by it; refd's delay from ref_buf does not enter the loop's
+dynamics). The reference is 250 MHz (T_ref = 4 ns).
+
+Test sets that the project writes itself lie in tests/cases/*.params; they are
+synthetic (written from the blocks' header figures to span the corners' spread),
+not the output of a block bench.
+
+## run_model.py
+
+    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE]
+
+builds the model and the RTL with Verilator in DIR (default: a new temporary
+folder; nothing is cached), runs one cold start, lock, standby and wake at channel
+CHANNEL (20 to 28), and prints `name = value` lines:
+
+| Name | Meaning |
+|---|---|
+| `coldstart_us` | reset release to lock: from the release, the time after which the logic's lock is high and the phase error stays within 10 ps to the end of the locked span |
+| `relock_us` | wake (the register write that ends standby) to within 10 ps, staying so |
+| `band`, `gain`, `prechg` | the band, gain and precharge codes that the logic chose |
+| `kvco_count` | the trim's count difference between its two precharge codes |
+| `cal_err`, `assertions` | the logic's cal_err at the end, and the number of failed model assertions |
+
+It exits non-zero, printing no figure, when the build or the run fails, when an
+assertion failed, when the logic flags cal_err, or when lock is not reached.
+--trace writes one line a reference cycle (time_s, dt_s, vctl_v, state).
