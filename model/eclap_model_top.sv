@@ -1,0 +1,457 @@
+// eclap_model_top: Eclap's loop in real-number block models, closed by the logic's
+// own RTL (eclap_ctrl), as analog/eclap.sp joins the blocks; and the runs made with
+// it (scenarios). Run under Verilator (--timing); plusargs:
+//   +params=FILE    the parameter file (model/README.md)
+//   +chan=N         the channel, 20..28
+//   +scenario=NAME  basic: cold start, lock, standby, wake (model/run_model.py);
+//                   full: basic with the logic's checks, a reference phase step, a
+//                   register test and a loss of lock (benches/logic.py);
+//                   calerr: a calibration that can't succeed (benches/logic.py)
+//   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p
+//                   f_ghz upd dnd
+// Output lines: "FIG name = value", "CHECK name PASS|FAIL detail", "ASSERT ..." and
+// a last line "END assertions = N".
+//
+// The phase error is dt of apd_pump_model: the ring's rising edge nearest refd, less
+// refd (ps). "Within 10 ps" means |dt| <= 10 ps in every reference cycle from a
+// moment on, with the ring running; a settling time is taken from the start of that
+// last run of cycles, and only when the run lasts to the end of the span watched.
+`timescale 1ps/1fs
+module eclap_model_top;
+  import eclap_model_pkg::*;
+  import eclap_pkg::*;
+
+  localparam real WITHIN_PS    = 10.0;      // the specification's relock and cold-start bound
+  localparam real HOLD_PS      = 3.0e6;     // span watched after lock: 3 us
+  localparam real COLD_MAX_PS  = 40.0e6;    // longest wait for a first lock
+  localparam real RELOCK_MAX_PS = 20.0e6;   // longest wait for a relock
+  localparam real STBY_PS      = 2.0e6;     // time in standby
+  localparam real STEP_PS      = 20.0;      // the reference phase step
+  localparam real FSTEP        = 1.02;      // the ring's frequency step for a loss of lock
+  localparam real COLD_SPEC_US = 10.0;      // cold start, the specification's limit
+  localparam real RELOCK_SPEC_US = 1.5;     // relock, the specification's limit
+
+  // ---------------------------------------------------------------- signals
+  logic tick = 1'b0;
+  logic ref_buf = 1'b0;      // the logic's clock
+  logic refd = 1'b0;         // the window's centre: ref_buf delayed by refd_delay_s
+  logic rst_n = 1'b0;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic [7:0] reg_rdata;
+  logic [3:0] b;
+  logic [4:0] g;
+  logic [3:0] p;
+  logic pen, ren, den, aen, lock, lol, cal_err;
+  logic [4:0] m;
+  logic div, up2, dn2, upd, dnd;
+
+  real vctl, icp, v1, v_pre;
+  real r_t0, r_t1, r_ph0, r_fr;
+  int  r_seq;
+  real q_done, pa, pb, pi, dt_ps;
+  bit  edge_seen;
+  int  cycle;
+  real q_acc, run_i, t_on;
+  real f_scale = 1.0;
+  real q_kick = 0.0;
+
+  // ---------------------------------------------------------------- the loop
+  eclap_ctrl u_ctrl (
+    .ref_buf(ref_buf), .rst_n(rst_n), .div(div), .upd(upd), .dnd(dnd),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .b(b), .g(g), .p(p), .pen(pen), .m(m), .ren(ren), .den(den), .aen(aen),
+    .lock(lock), .lol(lol), .cal_err(cal_err));
+
+  ring_model u_ring (.tick(tick), .vctl(vctl), .b(b), .ren(ren), .pen(pen), .f_scale(f_scale),
+                     .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr), .seq(r_seq));
+  div_model u_div (.den(den), .m(m), .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr),
+                   .seq(r_seq), .div(div));
+  apd_pump_model u_apd (.refd(refd), .g(g), .t0(r_t0), .ph0(r_ph0), .fr(r_fr),
+                        .q_done(q_done), .pa(pa), .pb(pb), .pi(pi), .dt_ps(dt_ps),
+                        .edge_seen(edge_seen), .cycle(cycle));
+  aid_model u_aid (.refd(refd), .div(div), .den(den), .aen(aen), .up2(up2), .dn2(dn2),
+                   .upd(upd), .dnd(dnd), .q_acc(q_acc), .run_i(run_i), .t_on(t_on));
+  prechg_model u_pre (.tick(tick), .pen(pen), .p(p), .v_pre(v_pre));
+  lpf_model u_lpf (.tick(tick), .pen(pen), .v_pre(v_pre), .q_done(q_done), .pa(pa), .pb(pb),
+                   .pi(pi), .q_acc(q_acc), .run_i(run_i), .t_on(t_on), .q_kick(q_kick),
+                   .v1(v1), .icp(icp), .vctl(vctl));
+
+  // ---------------------------------------------------------------- sources
+  always #(TICK_PS / 2.0) tick = ~tick;
+
+  real ref_delay = 0.0;      // added to every reference edge from now on (phase step)
+  real t_ref_rise = -1.0;
+  initial begin : reference
+    longint k;
+    real t_next;
+    k = 1;
+    forever begin
+      t_next = k * T_REF_PS + ref_delay;
+      #(t_next - $realtime);
+      ref_buf = 1'b1;
+      t_ref_rise = $realtime;
+      #(opt("refd_delay_s", 55e-12) * 1e12);
+      refd = 1'b1;
+      #(T_REF_PS / 2.0 - opt("refd_delay_s", 55e-12) * 1e12);
+      ref_buf = 1'b0;
+      #(opt("refd_delay_s", 55e-12) * 1e12);
+      refd = 1'b0;
+      k++;
+    end
+  end
+
+  // ---------------------------------------------------------------- watching
+  int   fails = 0;
+  int   den_off_step = 0;
+  real  good_since = -1.0;   // start of the current run of cycles within WITHIN_PS
+  int   chan;
+  int   trace_fd = 0;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    if (!ok) fails++;
+    $display("CHECK %s %s %s", name, ok ? "PASS" : "FAIL", detail);
+  endtask
+
+  // the divider starts in step with the reference: den rises on a ref_buf edge
+  always @(posedge den) if (rst_n && ($realtime - t_ref_rise) > 1e-3) den_off_step++;
+
+  always @(cycle) begin
+    #(0.001);
+    if (ren && edge_seen && rabs(dt_ps) <= WITHIN_PS) begin
+      if (good_since < 0.0) good_since = $realtime;
+    end else begin
+      good_since = -1.0;
+    end
+    if (trace_fd != 0)
+      $fdisplay(trace_fd, "%.3f %.3f %.5f %0d %0d %0d %0d %0d %0d %.6f %b%b", $realtime / 1000.0,
+                ren ? dt_ps : 0.0, vctl, u_ctrl.u_seq.state, lock, ren, b, g, p, r_fr * 1e3,
+                upd, dnd);
+  end
+
+  // diagnostics: +dbg_from_ns=A +dbg_to_ns=B print the aid path's edges in [A, B]
+  real dbg_a = -1.0, dbg_b = -1.0;
+  initial begin
+    if ($value$plusargs("dbg_from_ns=%f", dbg_a)) dbg_a = dbg_a * 1000.0;
+    if ($value$plusargs("dbg_to_ns=%f", dbg_b)) dbg_b = dbg_b * 1000.0;
+  end
+  function automatic bit dbg_on();
+    return dbg_a >= 0.0 && $realtime >= dbg_a && $realtime <= dbg_b;
+  endfunction
+  always @(posedge div) if (dbg_on()) $display("DBG %.2f div", $realtime);
+  always @(posedge ref_buf)
+    if (dbg_on() && u_ctrl.u_seq.win_done)
+      $display("DBG %.2f window count %0d pulses %0d state %0d", $realtime, u_ctrl.u_seq.win_count,
+               u_ctrl.u_seq.win_pulses, u_ctrl.u_seq.state);
+  always @(posedge refd) if (dbg_on()) $display("DBG %.2f refd dt %.2f", $realtime, dt_ps);
+  always @(up2 or dn2 or upd or dnd or den or aen)
+    if (dbg_on()) $display("DBG %.2f up2 %b dn2 %b upd %b dnd %b den %b aen %b", $realtime,
+                           up2, dn2, upd, dnd, den, aen);
+
+  // ---------------------------------------------------------------- bus
+  task automatic reg_write(input logic [3:0] addr, input logic [7:0] data);
+    @(negedge ref_buf);
+    reg_we = 1'b1;
+    reg_addr = addr;
+    reg_wdata = data;
+    @(negedge ref_buf);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [3:0] addr, output logic [7:0] data);
+    @(negedge ref_buf);
+    reg_addr = addr;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // ---------------------------------------------------------------- waits
+  // wait until lock (1) or cal_err (2), or until max_ps have passed (0)
+  task automatic wait_lock(input real max_ps, output int how);
+    real t_end;
+    t_end = $realtime + max_ps;
+    how = 0;
+    while ($realtime < t_end) begin
+      @(posedge ref_buf);
+      if (lock) begin how = 1; return; end
+      if (cal_err) begin how = 2; return; end
+    end
+  endtask
+
+  // watch span_ps more; settle = start of the last run within WITHIN_PS, if it lasts
+  // to the end; lock_lost counts cycles with lock low
+  task automatic watch(input real span_ps, output real settle_at, output int lock_lost,
+                       output real vctl_mean);
+    real t_end, vsum;
+    int n;
+    t_end = $realtime + span_ps;
+    lock_lost = 0;
+    vsum = 0.0;
+    n = 0;
+    while ($realtime < t_end) begin
+      @(posedge ref_buf);
+      if (!lock) lock_lost++;
+      vsum += vctl;
+      n++;
+    end
+    #(1.0);
+    settle_at = good_since;
+    vctl_mean = (n > 0) ? vsum / n : 0.0;
+  endtask
+
+  // ---------------------------------------------------------------- truths
+  function automatic int best_band(input int n);
+    real target, e, best_e;
+    int best;
+    target = n * 250.0e6;
+    best = 0;
+    best_e = 1e30;
+    for (int bb = 0; bb < NB; bb++) begin
+      e = rabs(ring_hz(bb, pre_v[P_MID]) - target);
+      if (e < best_e) begin best_e = e; best = bb; end
+    end
+    return best;
+  endfunction
+
+  // ---------------------------------------------------------------- the runs
+  real t_rel, t_lock, t_wake, settle_at, vmean, cold_us, relock_us;
+  int  how, lost, lost2;
+  logic [3:0] b_lock, p_lock_code;
+  logic [4:0] g_lock;
+  string scenario, pfile, tfile;
+
+  initial begin : main
+    logic [7:0] rd;
+    int errs;
+    if (!$value$plusargs("params=%s", pfile)) pfile = "";
+    if (!$value$plusargs("chan=%d", chan)) chan = 28;
+    if (!$value$plusargs("scenario=%s", scenario)) scenario = "basic";
+    if ($value$plusargs("trace=%s", tfile)) trace_fd = $fopen(tfile, "w");
+    errs = load(pfile);
+    if (errs != 0) begin
+      $display("END assertions = %0d", n_assert);
+      $finish;
+    end
+    if (chan < N_MIN || chan > N_MAX) begin
+      fail("code_range", $sformatf("channel %0d outside 20..28", chan));
+      $display("END assertions = %0d", n_assert);
+      $finish;
+    end
+
+    // ---- reset, with the inputs at defined levels
+    rst_n = 1'b0;
+    repeat (8) @(posedge ref_buf);
+    if (scenario != "basic")
+      check("reset_outputs_safe", !ren && !den && !aen && !pen && !lock && !lol && !cal_err,
+            $sformatf("ren %b den %b aen %b pen %b lock %b lol %b cal_err %b",
+                      ren, den, aen, pen, lock, lol, cal_err));
+    @(negedge ref_buf);
+    rst_n = 1'b1;
+    t_rel = $realtime;
+    // the registers leave reset two ref_buf edges after rst_n (eclap_rstsync)
+    repeat (3) @(posedge ref_buf);
+    if (chan != N_DEFAULT) reg_write(A_CHAN, 8'(chan));
+
+    // ---- cold start
+    wait_lock(COLD_MAX_PS, how);
+    if (scenario == "calerr") begin
+      run_calerr(how);
+    end else if (how != 1) begin
+      check("cold_lock", 0, how == 2 ? "cal_err set" : "no lock within 40 us");
+      $display("FIG cal_err = %0d", cal_err);
+    end else begin
+      t_lock = $realtime;
+      b_lock = b;
+      g_lock = g;
+      watch(HOLD_PS, settle_at, lost, vmean);
+      p_lock_code = u_ctrl.u_seq.pre_k;
+      if (settle_at < 0.0 || lost != 0) begin
+        check("cold_lock", 0, $sformatf("not within %.0f ps at the end (lock lost in %0d cycles)",
+                                         WITHIN_PS, lost));
+      end else begin
+        cold_us = (rmax(settle_at, t_lock) - t_rel) / 1e6;
+        $display("FIG coldstart_us = %.4f", cold_us);
+        $display("FIG band = %0d", b);
+        $display("FIG gain = %0d", g);
+        $display("FIG prechg = %0d", p_lock_code);
+        $display("FIG kvco_count = %0d", u_ctrl.u_seq.kcnt);
+        $display("FIG vctl_locked_v = %.4f", vmean);
+        if (scenario == "full") checks_locked(vmean);
+        if (scenario == "full") run_phase_step();
+        run_standby_wake();
+        if (scenario == "full") run_registers();
+        if (scenario == "full") run_loss_of_lock();
+      end
+    end
+    if (scenario != "basic") begin
+      check("den_in_step", den_off_step == 0,
+            $sformatf("%0d rises of den off a ref_buf edge", den_off_step));
+      check("model_assertions", n_assert == 0, $sformatf("%0d failed", n_assert));
+    end
+    $display("FIG cal_err = %0d", cal_err);
+    $display("END assertions = %0d fails = %0d", n_assert, fails);
+    if (trace_fd != 0) $fclose(trace_fd);
+    $finish;
+  end
+
+  // ---- the logic's choices against the model's own truths
+  task automatic checks_locked(input real vmean);
+    int bb, gbest, pbest;
+    real target, e_sel, e_best, k_true, rel_ideal, e, eb;
+    target = chan * 250.0e6;
+    bb = best_band(chan);
+    e_sel = rabs(ring_hz(int'(b), pre_v[P_MID]) - target);
+    e_best = rabs(ring_hz(bb, pre_v[P_MID]) - target);
+    check("band_nearest", e_sel <= e_best + 2.0 * target / BS_WIN,
+          $sformatf("band %0d (%.4f GHz at P_MID), nearest %0d (%.4f GHz), channel %.3f GHz",
+                    b, ring_hz(int'(b), pre_v[P_MID]) / 1e9, bb, ring_hz(bb, pre_v[P_MID]) / 1e9,
+                    target / 1e9));
+    // K_VCO of the chosen band between the trim's two precharge levels
+    k_true = (ring_hz(int'(b), pre_v[TRIM_P_HI]) - ring_hz(int'(b), pre_v[TRIM_P_LO])) /
+             (pre_v[TRIM_P_HI] - pre_v[TRIM_P_LO]);
+    rel_ideal = rel_gain(GAIN_REF_CODE) * (KVCO_REF_MHZ_PER_V * 1e6 / N_REF) * chan / k_true;
+    gbest = 0;
+    eb = 1e30;
+    for (int c = 0; c < NG; c++) begin
+      e = rabs(rel_gain(c) - rel_ideal);
+      if (e < eb) begin eb = e; gbest = c; end
+    end
+    check("gain_code", rabs(rel_gain(int'(g)) - rel_ideal) <= eb + 0.12 * rel_ideal,
+          $sformatf("code %0d (%0d units), ideal %.2f units (code %0d) for K_VCO %.3f GHz/V at N = %0d",
+                    g, rel_gain(int'(g)), rel_ideal, gbest, k_true / 1e9, chan));
+    pbest = 0;
+    eb = 1e30;
+    for (int q = 0; q < NP; q++) begin
+      e = rabs(pre_v[q] - vmean);
+      if (e < eb) begin eb = e; pbest = q; end
+    end
+    check("prechg_code", (int'(p_lock_code) - pbest <= 1) && (pbest - int'(p_lock_code) <= 1),
+          $sformatf("kept code %0d (%.4f V), nearest %0d, locked vctl %.4f V",
+                    p_lock_code, pre_v[p_lock_code], pbest, vmean));
+    check("cold_start_time", cold_us <= COLD_SPEC_US, $sformatf("%.3f us", cold_us));
+    check("locked_aid_off", !aen && den && ren && !pen, $sformatf("aen %b den %b ren %b pen %b",
+                                                               aen, den, ren, pen));
+    check("locked_status", lock && !lol && !cal_err, $sformatf("lock %b lol %b cal_err %b",
+                                                                lock, lol, cal_err));
+  endtask
+
+  task automatic run_phase_step();
+    real t_step, sa, vm;
+    int lost_s;
+    t_step = $realtime;
+    ref_delay = ref_delay + STEP_PS;
+    watch(HOLD_PS, sa, lost_s, vm);
+    check("phase_step_keeps_lock", lost_s == 0 && !lol,
+          $sformatf("lock low in %0d cycles, lol %b", lost_s, lol));
+    check("phase_step_settles", sa >= 0.0 && (sa - t_step) <= RELOCK_SPEC_US * 1e6,
+          sa >= 0.0 ? $sformatf("within %.0f ps after %.3f us", WITHIN_PS, (sa - t_step) / 1e6)
+                    : "not settled");
+    if (sa >= 0.0) $display("INFO phase_step_settle_us = %.4f", (sa - t_step) / 1e6);
+  endtask
+
+  task automatic run_standby_wake();
+    int changed_band, band_search;
+    real sa, vm;
+    reg_write(A_CTRL, 8'h01);
+    repeat (4) @(posedge ref_buf);
+    if (scenario == "full")
+      check("standby_outputs", !ren && !den && !aen && pen && !lock && b == b_lock &&
+                               g == g_lock && p == p_lock_code,
+            $sformatf("ren %b den %b aen %b pen %b lock %b b %0d/%0d g %0d/%0d p %0d/%0d",
+                      ren, den, aen, pen, lock, b, b_lock, g, g_lock, p, p_lock_code));
+    #(STBY_PS);
+    changed_band = 0;
+    band_search = 0;
+    fork
+      begin : watch_wake
+        forever begin
+          @(posedge ref_buf);
+          if (b != b_lock) changed_band++;
+          if (u_ctrl.u_seq.state == S_BAND) band_search++;
+        end
+      end
+    join_none
+    reg_write(A_CTRL, 8'h00);
+    t_wake = $realtime - T_REF_PS / 2.0;  // the write's ref_buf edge
+    wait_lock(RELOCK_MAX_PS, how);
+    if (how != 1) begin
+      disable watch_wake;
+      check("wake_lock", 0, "no lock after wake");
+      return;
+    end
+    watch(HOLD_PS, sa, lost2, vm);
+    disable watch_wake;
+    if (sa < 0.0 || lost2 != 0) begin
+      check("wake_lock", 0, $sformatf("not within %.0f ps at the end (lock lost in %0d cycles)",
+                                      WITHIN_PS, lost2));
+      return;
+    end
+    relock_us = (sa - t_wake) / 1e6;
+    $display("FIG relock_us = %.4f", relock_us);
+    if (scenario == "full") begin
+      check("wake_no_band_search", changed_band == 0 && band_search == 0,
+            $sformatf("band changed in %0d cycles, band search in %0d", changed_band, band_search));
+      check("relock_time", relock_us <= RELOCK_SPEC_US, $sformatf("%.3f us", relock_us));
+    end
+  endtask
+
+  task automatic run_registers();
+    logic [7:0] rd;
+    reg_read(A_ID, rd);
+    check("reg_id", rd == ID_VALUE, $sformatf("%h", rd));
+    reg_read(A_BAND, rd);
+    check("reg_band", rd == 8'(b), $sformatf("%0d against b = %0d", rd, b));
+    reg_read(A_GAIN, rd);
+    check("reg_gain", rd == 8'(g), $sformatf("%0d against g = %0d", rd, g));
+    reg_read(A_STATUS, rd);
+    check("reg_status", rd[0] == lock && rd[2] == cal_err && rd[3] == !ren,
+          $sformatf("%b", rd));
+    reg_write(A_CHAN, 8'd31);   // out of range: ignored
+    @(posedge ref_buf);
+    check("reg_chan_range", m == 5'(chan) && lock, $sformatf("m = %0d after writing 31", m));
+  endtask
+
+  task automatic run_loss_of_lock();
+    real t0_lol, sa, vm;
+    int h, lost_l;
+    logic saw_aen;
+    t0_lol = $realtime;
+    f_scale = FSTEP;
+    saw_aen = 0;
+    h = 0;
+    while ($realtime < t0_lol + 4.0e6) begin
+      @(posedge ref_buf);
+      if (aen) saw_aen = 1;
+      if (lol) h = 1;
+      if (h && saw_aen) break;
+    end
+    check("lol_detected", h == 1 && saw_aen, $sformatf("lol %b, aen rose %b, %.3f us after a %.0f %% step",
+                                                      lol, saw_aen, ($realtime - t0_lol) / 1e6,
+                                                      (FSTEP - 1.0) * 100.0));
+    wait_lock(RELOCK_MAX_PS, h);
+    if (h == 1) watch(HOLD_PS, sa, lost_l, vm);
+    check("lol_relock", h == 1 && sa >= 0.0 && lost_l == 0 && b == b_lock,
+          $sformatf("lock %b, within %.0f ps %b, band %0d (was %0d)", lock, WITHIN_PS, sa >= 0.0,
+                    b, b_lock));
+    check("lol_sticky", lol, "lol stays set after relock");
+    reg_write(A_STATUS, 8'h02);
+    @(posedge ref_buf);
+    check("lol_clear", !lol, "lol cleared by writing 1");
+  endtask
+
+  task automatic run_calerr(input int how_cold);
+    real vm, sa;
+    int lost_c;
+    check("calerr_flagged", how_cold == 2 && cal_err && !lock,
+          $sformatf("cal_err %b lock %b", cal_err, lock));
+    watch(STBY_PS, sa, lost_c, vm);
+    check("calerr_codes_safe", !ren && !den && !aen && pen && p == 4'(P_MID) && g == '0 &&
+                               !lock && cal_err,
+          $sformatf("ren %b den %b aen %b pen %b p %0d g %0d lock %b", ren, den, aen, pen, p, g,
+                    lock));
+    check("calerr_vctl_held", vctl >= need("vctl_min_v") && vctl <= need("vctl_max_v"),
+          $sformatf("vctl %.4f V", vctl));
+    $display("FIG band = %0d", b);
+  endtask
+endmodule

@@ -1,0 +1,189 @@
+"""Runs Eclap's real-number model with the logic's RTL: one cold start, lock,
+standby and wake at one channel, from one parameter file.
+
+    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE]
+
+PARAMS is a parameter file in the format of model/README.md; CHANNEL is N, 20 to
+28. The model (model/*.sv) and the RTL (rtl/*.sv) are built from source with
+Verilator in DIR (default: a new temporary folder, removed afterwards; nothing is
+cached), then run once (scenario "basic" of model/eclap_model_top.sv). Printed,
+one `name = value` line each: coldstart_us, relock_us, band, gain, prechg,
+kvco_count, cal_err, assertions. The run exits non-zero and prints no figure when
+the build or the run fails, when a model assertion failed, when the logic set
+cal_err, or when a figure is missing or unreadable. --trace FILE keeps the run's
+per-cycle trace (t_ns dt_ps vctl_v state lock ren b g p f_ghz upd dnd).
+
+Other scripts may import run() and parse_output().
+"""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["eclap_pkg.sv", "eclap_rstsync.sv", "eclap_sync.sv", "eclap_divcnt.sv",
+       "eclap_pulsecatch.sv", "eclap_regs.sv", "eclap_seq.sv", "eclap_ctrl.sv"]
+MODEL = ["eclap_model_pkg.sv", "ring_model.sv", "div_model.sv", "apd_pump_model.sv",
+         "aid_model.sv", "prechg_model.sv", "lpf_model.sv", "eclap_model_top.sv"]
+TOP = "eclap_model_top"
+N_MIN, N_MAX = 20, 28
+# Figures of scenario "basic", in the order printed; integers where marked.
+FIGURES = {"coldstart_us": float, "relock_us": float, "band": int, "gain": int,
+           "prechg": int, "kvco_count": int, "cal_err": int}
+
+FIG_LINE = re.compile(r"^FIG (\w+) = (\S+)\s*$")
+END_LINE = re.compile(r"^END assertions = (\d+)(?: fails = (\d+))?\s*$")
+
+
+class ModelError(RuntimeError):
+    """The model could not be built or run, or gave no usable figure."""
+
+
+def sources():
+    files = [ROOT / "rtl" / f for f in RTL] + [ROOT / "model" / f for f in MODEL]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise ModelError("missing source files: " + ", ".join(missing))
+    return files
+
+
+def build(folder):
+    """Builds the model and the RTL into folder; returns the executable's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("verilator") is None:
+        raise ModelError("verilator is not on PATH")
+    cmd = ["verilator", "--binary", "--timing", "-O1", "--build-jobs", "1",
+           "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+           "--top-module", TOP, "-Mdir", str(folder / "obj")] + [str(f) for f in sources()]
+    log = folder / "build.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
+    exe = folder / "obj" / ("V" + TOP)
+    if proc.returncode != 0 or not exe.is_file():
+        tail = log.read_text(errors="replace").splitlines()[-20:]
+        raise ModelError("the Verilator build failed:\n" + "\n".join(tail))
+    return exe
+
+
+def parse_output(text):
+    """Figures and the assertion count of one run's output.
+
+    Returns (figures, assertions, fails): figures is a dict of the FIG lines (each
+    name once, its value a finite number); assertions and fails come from the END
+    line, which must be there and be the last line of the model's own output."""
+    figures = {}
+    end = None
+    for line in text.splitlines():
+        line = line.strip()
+        m = FIG_LINE.match(line)
+        if m:
+            name, value = m.group(1), m.group(2)
+            try:
+                number = float(value)
+            except ValueError:
+                raise ModelError(f"figure {name} = {value!r} is not a number") from None
+            if not math.isfinite(number):
+                raise ModelError(f"figure {name} = {value!r} is not finite")
+            if name in figures and figures[name] != number:
+                raise ModelError(f"figure {name} printed twice with different values")
+            figures[name] = number
+            continue
+        m = END_LINE.match(line)
+        if m:
+            end = (int(m.group(1)), int(m.group(2) or 0))
+        elif line.startswith("FIG ") or line.startswith("END "):
+            raise ModelError(f"unreadable line: {line!r}")
+    if end is None:
+        raise ModelError("the run ended without its END line (crash or time-out)")
+    return figures, end[0], end[1]
+
+
+def figures_of(text):
+    """The figures of scenario basic, checked: every one present, integers whole,
+    no assertion, no cal_err. Returns a dict name -> value."""
+    figures, assertions, _ = parse_output(text)
+    if assertions != 0:
+        raise ModelError(f"{assertions} model assertions failed")
+    if figures.get("cal_err", 0) != 0:
+        raise ModelError("the logic set cal_err: calibration did not succeed")
+    result = {}
+    for name, kind in FIGURES.items():
+        if name not in figures:
+            raise ModelError(f"figure {name} missing (no lock, or no relock, in the run)")
+        value = figures[name]
+        if kind is int:
+            if value != int(value):
+                raise ModelError(f"figure {name} = {value} is not a whole number")
+            value = int(value)
+        elif value < 0:
+            raise ModelError(f"figure {name} = {value} is negative")
+        result[name] = value
+    result["assertions"] = assertions
+    return result
+
+
+def check_channel(text):
+    try:
+        chan = int(text)
+    except ValueError:
+        raise ModelError(f"channel {text!r} is not a whole number") from None
+    if not N_MIN <= chan <= N_MAX:
+        raise ModelError(f"channel {chan} is not 20 to 28")
+    return chan
+
+
+def run(params, chan, build_dir=None, trace=None, scenario="basic"):
+    """Builds and runs the model; returns the output text of the run."""
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise ModelError(f"parameter file {params} not found")
+    chan = check_channel(str(chan))
+    temp = None
+    if build_dir is None:
+        temp = tempfile.mkdtemp(prefix="eclap_model_")
+        build_dir = temp
+    try:
+        exe = build(build_dir)
+        cmd = [str(exe), f"+params={params}", f"+chan={chan}", f"+scenario={scenario}"]
+        if trace:
+            cmd.append(f"+trace={Path(trace).resolve()}")
+        proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, cwd=build_dir)
+        if proc.returncode != 0:
+            raise ModelError(f"the model run exited with {proc.returncode}:\n"
+                             + "\n".join(proc.stdout.splitlines()[-20:]))
+        return proc.stdout
+    finally:
+        if temp is not None:
+            shutil.rmtree(temp, ignore_errors=True)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("params")
+    ap.add_argument("channel")
+    ap.add_argument("--build", help="build folder (kept)")
+    ap.add_argument("--trace", help="per-cycle trace file")
+    args = ap.parse_args(argv)
+    try:
+        text = run(args.params, args.channel, args.build, args.trace)
+        for line in text.splitlines():
+            if line.startswith("ASSERT "):
+                print(line, file=sys.stderr)
+        result = figures_of(text)
+    except ModelError as err:
+        print(f"run_model: {err}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+// eclap_ctrl: Eclap's control logic, clocked by ref_buf (250 MHz).
+//
+// Start-up sequencer, band search, gain trim, lock and loss-of-lock detection,
+// standby and wake (eclap_seq); the register block (eclap_regs, whose header holds
+// the register map); the div count in div's own domain (eclap_divcnt) and the upd/dnd
+// pulse catchers (eclap_pulsecatch). The forced codes of the registers (OVR) replace
+// the sequencer's band, gain and precharge codes at the outputs; every output is a
+// register or a multiplexer of registers, defined from reset on.
+//
+// Ports (blocks and ports of the design notes): div (the aid divider's output, counted
+// for band search and K_VCO), upd, dnd (the dead-zone creator's outputs: aid
+// activity), rst_n (asynchronous, active low), the register bus; b (band), g (gain
+// code), p (precharge code), pen (precharge on), m (divider ratio N), ren (ring on),
+// den (divider on), aen (aid pump on), lock, lol (sticky loss of lock), cal_err.
+`timescale 1ps/1fs
+module eclap_ctrl
+  import eclap_pkg::*;
+(
+  input  logic              ref_buf,
+  input  logic              rst_n,
+  input  logic              div,
+  input  logic              upd,
+  input  logic              dnd,
+  input  logic              reg_we,
+  input  logic [3:0]        reg_addr,
+  input  logic [7:0]        reg_wdata,
+  output logic [7:0]        reg_rdata,
+  output logic [BAND_W-1:0] b,
+  output logic [GAIN_W-1:0] g,
+  output logic [PRE_W-1:0]  p,
+  output logic              pen,
+  output logic [M_W-1:0]    m,
+  output logic              ren,
+  output logic              den,
+  output logic              aen,
+  output logic              lock,
+  output logic              lol,
+  output logic              cal_err
+);
+  logic              rst_n_sync;
+  logic [CNT_W-1:0]  dcount;
+  logic              up_ev, dn_ev;
+  logic              standby, bypass, recal;
+  logic [M_W-1:0]    chan;
+  logic              ovr_band, ovr_gain, ovr_pre;
+  logic [BAND_W-1:0] band_set, band_seq, band_k;
+  logic [GAIN_W-1:0] gain_set, gain_seq, gain_k;
+  logic [PRE_W-1:0]  pre_set, pre_seq, pre_k;
+  logic [7:0]        pre_time;
+  logic              lol_event;
+  logic [3:0]        state;
+  logic [CNT_W-1:0]  kcnt;
+
+  eclap_rstsync u_rst (.clk(ref_buf), .rst_n(rst_n), .rst_n_sync(rst_n_sync));
+
+  // The counters of the div and upd/dnd domains clear on rst_n itself: their clocks
+  // may be stopped during reset.
+  eclap_divcnt u_divcnt (.clk(ref_buf), .rst_n(rst_n), .div(div), .count(dcount));
+  eclap_pulsecatch u_up (.clk(ref_buf), .rst_n(rst_n), .pulse(upd), .strobe(up_ev));
+  eclap_pulsecatch u_dn (.clk(ref_buf), .rst_n(rst_n), .pulse(dnd), .strobe(dn_ev));
+
+  eclap_regs u_regs (
+    .clk(ref_buf), .rst_n(rst_n_sync),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .standby(standby), .bypass(bypass), .recal(recal), .chan(chan),
+    .ovr_band(ovr_band), .ovr_gain(ovr_gain), .ovr_pre(ovr_pre),
+    .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set), .pre_time(pre_time),
+    .lol(lol), .lol_event(lol_event), .lock(lock), .cal_err(cal_err), .stopped(~ren),
+    .state(state), .band(band_k), .gain(gain_k), .pre(pre_k), .kcnt(kcnt));
+
+  eclap_seq u_seq (
+    .clk(ref_buf), .rst_n(rst_n_sync),
+    .standby(standby), .bypass(bypass), .recal(recal), .pre_time(pre_time),
+    .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set),
+    .dcount(dcount), .up_ev(up_ev), .dn_ev(dn_ev),
+    .band(band_seq), .gain(gain_seq), .pre(pre_seq),
+    .pen(pen), .ren(ren), .den(den), .aen(aen),
+    .lock(lock), .cal_err(cal_err), .lol_event(lol_event), .state_o(state),
+    .band_k(band_k), .gain_k(gain_k), .pre_k(pre_k), .kcnt(kcnt));
+
+  assign b = ovr_band ? band_set : band_seq;
+  assign g = ovr_gain ? gain_set : gain_seq;
+  assign p = ovr_pre  ? pre_set  : pre_seq;
+  assign m = chan;
+endmodule

@@ -1,0 +1,479 @@
+// eclap_seq: Eclap's start-up sequencer, band search, gain trim, lock and
+// loss-of-lock detection, standby and wake (clocked by ref_buf).
+//
+// Sequence after reset (times in reference cycles, constants of eclap_pkg):
+//   S_PRE0     ring and divider run (ren, den), the precharge drives the filter to
+//              P_MID, the middle of the control window (pen); PRE_TIME x 8 cycles.
+//   S_BAND     binary search over the 16 bands: each band is given GUARD_CYCLES, then
+//              div is counted over BS_WIN cycles; a ring at N x 250 MHz counts BS_WIN.
+//              The search ends between the last band faster than the channel and the
+//              first slower one, both counted on the way; the one whose count lies
+//              nearer BS_WIN is chosen (the band whose frequency at the window's
+//              middle is nearest N x 250 MHz).
+//   S_TRIM_LO, S_TRIM_HI  the precharge presets TRIM_P_LO, then TRIM_P_HI (settle
+//              PRE_TIME x 8 cycles each); div is counted over TRIM_WIN at each:
+//              cA, cB. dC = cB - cA is K_VCO x dV x TRIM_WIN / (N x 250 MHz).
+//   S_GAIN     the gain code c whose rel_gain(c) x dC is nearest TRIM_PRODUCT, which
+//              holds rel_gain x K_VCO / N (beta x K_VCO x R1) at its target (32 cycles).
+//   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC /
+//              TRIM_DP is nearest TRIM_WIN, the channel (the control voltage of lock,
+//              from the trim's two points; 16 cycles); kept for wake.
+//   S_PREACQ   the precharge drives that code for PRE_ACQ_CYCLES.
+//   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
+//              one ref_buf edge (the divider starts in step with the reference), pen
+//              falls and aen rises on the same edge.
+//   S_ACQ      the aid loop acquires (aen high). Windows of LOCK_WIN cycles: LOCK_GOOD
+//              windows in a row with a div count of exactly LOCK_WIN and no upd/dnd
+//              pulse give lock. SLIP_WINS windows in a row with the right count but
+//              with pulses mean that the divider's trigger edge is not the ring edge
+//              nearest refd (a slip during acquisition: the aid loop then holds the
+//              main loop off its lock point): S_REALIGN stops the divider alone for
+//              RESTART_CYCLES and restarts it on a ref_buf edge.
+//   S_LOCK     lock high, aen low: the aid pump is powered down; the divider keeps
+//              running, so that upd/dnd (the aid PFD and dead-zone creator stay on)
+//              and the div count keep watching: a window whose count is off by more
+//              than LOL_TOL, or with LOL_EVENTS pulses or more, is a loss of lock: lol
+//              (sticky), back to S_ACQ with aen high, no band search.
+// Standby (CTRL.standby, from any state but S_ERR): ren, den, aen low (ring and
+// divider stopped), band, gain and precharge codes kept; pen stays high with the kept
+// precharge code, so the filter holds the lock voltage through standby (the ladder
+// draws about 67 uA, analog/prechg.sp). Wake: PRE_WAKE_CYCLES more of precharge,
+// then S_RESTART and S_ACQ, no band search (a cold start if no calibration was kept).
+// Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
+// beyond an end precharge code by more than PRE_REACH_STEPS steps, i.e. no band
+// reaches the channel; or no lock within ACQ_MAX cycles of the first acquisition):
+// S_ERR, cal_err high, and the codes left safe: ring and divider stopped (no clock of
+// a wrong frequency goes out), aid pump off, the precharge holding P_MID (the control
+// voltage inside its window), gain code 0 (the lowest loop gain), the band the search
+// found nearest (reported for diagnosis). It stays there until recal or a CHAN write.
+// An acquisition after a loss of lock that does not lock within ACQ_MAX starts a new
+// calibration. CTRL.bypass skips band search and trim: the forced codes of the
+// registers are used as found.
+`timescale 1ps/1fs
+module eclap_seq
+  import eclap_pkg::*;
+(
+  input  logic              clk,
+  input  logic              rst_n,
+  // registers
+  input  logic              standby,
+  input  logic              bypass,
+  input  logic              recal,
+  input  logic [7:0]        pre_time,
+  input  logic [BAND_W-1:0] band_set,
+  input  logic [GAIN_W-1:0] gain_set,
+  input  logic [PRE_W-1:0]  pre_set,
+  // measurements
+  input  logic [CNT_W-1:0]  dcount,    // div count, synchronised (eclap_divcnt)
+  input  logic              up_ev,     // upd pulse strobe
+  input  logic              dn_ev,     // dnd pulse strobe
+  // codes and enables
+  output logic [BAND_W-1:0] band,
+  output logic [GAIN_W-1:0] gain,
+  output logic [PRE_W-1:0]  pre,
+  output logic              pen,
+  output logic              ren,
+  output logic              den,
+  output logic              aen,
+  // status
+  output logic              lock,
+  output logic              cal_err,
+  output logic              lol_event,
+  output logic [3:0]        state_o,
+  output logic [BAND_W-1:0] band_k,    // chosen band
+  output logic [GAIN_W-1:0] gain_k,    // chosen gain code
+  output logic [PRE_W-1:0]  pre_k,     // kept precharge code
+  output logic [CNT_W-1:0]  kcnt       // dC of the trim
+);
+  localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
+  localparam int EV_W = 4;  // pulses counted in a window (saturating)
+
+  state_t state;
+  logic   meas;                         // 0: settling on the timer, 1: window open
+  logic [TIMER_W-1:0] timer;
+  logic [TIMER_W-1:0] acq_timer;
+  logic [WL_W-1:0]    win_left;
+  logic [CNT_W-1:0]   win_c0;
+  logic [EV_W-1:0]    win_ev;
+  logic               cal_valid;        // band, gain and precharge codes are kept
+  logic               first_acq;        // the acquisition right after calibration
+  logic [1:0]         good;             // good lock windows in a row
+  logic [1:0]         slip;             // windows in a row with the right count but pulses
+  // band search
+  logic [BAND_W:0]    bs_lo, bs_hi;     // 0..16
+  logic [CNT_W-1:0]   c_fast, c_slow;
+  // trim
+  logic [CNT_W-1:0]   c_lo;
+  logic [GAIN_W:0]    scan;             // scan index (0..32)
+  int                 best_err;
+  logic [GAIN_W-1:0]  best_code;
+
+  logic [CNT_W-1:0]   win_count;        // count over the window that ends now
+  logic [EV_W-1:0]    win_pulses;       // pulses in it, this cycle's included
+  logic               win_done;
+  logic [BAND_W:0]    bs_mid;
+  logic [TIMER_W-1:0] settle;
+
+  assign win_count = dcount - win_c0;
+  assign win_done  = meas && (win_left == '0);
+  assign win_pulses = (win_ev != '1 && (up_ev || dn_ev)) ? win_ev + 1'b1 : win_ev;
+  assign bs_mid    = (bs_lo + bs_hi) >> 1;
+  assign settle    = (pre_time == 8'd0) ? TIMER_W'(PRE_TIME_UNIT)
+                                        : TIMER_W'(pre_time) * TIMER_W'(PRE_TIME_UNIT);
+  assign state_o   = state;
+  assign lock      = (state == S_LOCK);
+  assign cal_err   = (state == S_ERR);
+
+  // |rel_gain(c) x dC - TRIM_PRODUCT|, and the precharge scan's residual
+  // |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC| (counts x code steps)
+  function automatic int gain_err(input int code, input int dc);
+    int e;
+    e = rel_gain(code) * dc - int'(TRIM_PRODUCT);
+    return (e < 0) ? -e : e;
+  endfunction
+
+  function automatic int pre_err(input int code, input int ca, input int dc);
+    int e;
+    e = TRIM_DP * (ca - TRIM_WIN) + (code - TRIM_P_LO) * dc;
+    return (e < 0) ? -e : e;
+  endfunction
+
+  // open a window of len cycles now: it ends (win_done) len cycles later, with the
+  // count of div over those len cycles and the pulses of its cycles after this one
+  task automatic open_window(input logic [WL_W-1:0] len);
+    meas     <= 1'b1;
+    win_left <= len - 1'b1;
+    win_c0   <= dcount;
+    win_ev   <= '0;
+  endtask
+
+  task automatic start_restart();
+    state <= S_RESTART;
+    meas  <= 1'b0;
+    timer <= TIMER_W'(RESTART_CYCLES);
+    ren   <= 1'b0;
+    den   <= 1'b0;
+    aen   <= 1'b0;
+    pen   <= 1'b1;
+    pre   <= pre_k;
+  endtask
+
+  task automatic start_cold();
+    state     <= S_PRE0;
+    meas      <= 1'b0;
+    timer     <= settle;
+    cal_valid <= 1'b0;
+    ren       <= 1'b1;
+    den       <= 1'b1;
+    aen       <= 1'b0;
+    pen       <= 1'b1;
+    pre       <= bypass ? pre_set : PRE_W'(P_MID);
+    band      <= bypass ? band_set : band_k;
+    gain      <= bypass ? gain_set : gain_k;
+  endtask
+
+  task automatic enter_standby();
+    state <= S_STBY;
+    meas  <= 1'b0;
+    ren   <= 1'b0;
+    den   <= 1'b0;
+    aen   <= 1'b0;
+    pen   <= 1'b1;
+  endtask
+
+  // band search step on the window that ends now (band bs_mid has been counted; a
+  // count below BS_WIN is slower than N x 250 MHz)
+  logic              bs_slower;
+  logic [BAND_W:0]   bs_new_lo, bs_new_hi;
+  logic [CNT_W-1:0]  bs_cf, bs_cs;
+  logic [BAND_W-1:0] bs_pick;
+  always_comb begin
+    bs_slower = (win_count < CNT_W'(BS_WIN));
+    bs_new_lo = bs_slower ? bs_lo : bs_mid + 1'b1;
+    bs_new_hi = bs_slower ? bs_mid : bs_hi;
+    bs_cf     = bs_slower ? c_fast : win_count;
+    bs_cs     = bs_slower ? win_count : c_slow;
+    // at the end bs_new_lo is the first band slower than the channel (16: none); the
+    // last faster one (bs_new_lo - 1) and it were both counted on the way
+    if (bs_new_lo == (BAND_W+1)'(NUM_BANDS)) bs_pick = BAND_W'(NUM_BANDS - 1);
+    else if (bs_new_lo == '0)              bs_pick = '0;
+    else if ((bs_cf - CNT_W'(BS_WIN)) <= (CNT_W'(BS_WIN) - bs_cs))
+      bs_pick = BAND_W'(bs_new_lo - 1'b1);
+    else
+      bs_pick = BAND_W'(bs_new_lo);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= S_IDLE;
+      meas      <= 1'b0;
+      timer     <= '0;
+      acq_timer <= '0;
+      win_left  <= '0;
+      win_c0    <= '0;
+      win_ev    <= '0;
+      cal_valid <= 1'b0;
+      first_acq <= 1'b0;
+      good      <= '0;
+      slip      <= '0;
+      bs_lo     <= '0;
+      bs_hi     <= '0;
+      c_fast    <= '0;
+      c_slow    <= '0;
+      c_lo      <= '0;
+      kcnt      <= '0;
+      scan      <= '0;
+      best_err  <= 0;
+      best_code <= '0;
+      band      <= '0;
+      gain      <= '0;
+      pre       <= PRE_W'(P_MID);
+      band_k    <= '0;
+      gain_k    <= '0;
+      pre_k     <= PRE_W'(P_MID);
+      pen       <= 1'b0;
+      ren       <= 1'b0;
+      den       <= 1'b0;
+      aen       <= 1'b0;
+      lol_event <= 1'b0;
+    end else begin
+      lol_event <= 1'b0;
+      // window bookkeeping (the states below read win_done and win_count)
+      if (meas && win_left != '0) begin
+        win_left <= win_left - 1'b1;
+        if ((up_ev || dn_ev) && win_ev != '1) win_ev <= win_ev + 1'b1;
+      end
+      if (!meas && timer != '0) timer <= timer - 1'b1;
+
+      if (recal) begin
+        if (standby) begin
+          cal_valid <= 1'b0;
+          enter_standby();
+          pre <= PRE_W'(P_MID);
+        end else begin
+          start_cold();
+        end
+      end else if (standby && state != S_STBY && state != S_ERR) begin
+        enter_standby();
+        pre <= cal_valid ? pre_k : PRE_W'(P_MID);
+      end else begin
+        unique case (state)
+          S_IDLE: start_cold();
+
+          S_PRE0: if (timer == '0) begin
+            if (bypass) begin
+              band_k    <= band_set;
+              gain_k    <= gain_set;
+              pre_k     <= pre_set;
+              cal_valid <= 1'b1;
+              first_acq <= 1'b1;
+              state     <= S_PREACQ;
+              timer     <= TIMER_W'(PRE_ACQ_CYCLES);
+            end else begin
+              state  <= S_BAND;
+              bs_lo  <= '0;
+              bs_hi  <= (BAND_W+1)'(NUM_BANDS);
+              band   <= BAND_W'(NUM_BANDS / 2);
+              timer  <= TIMER_W'(GUARD_CYCLES);
+            end
+          end
+
+          S_BAND: begin
+            if (!meas && timer == '0) open_window(WL_W'(BS_WIN));
+            if (win_done) begin
+              meas   <= 1'b0;
+              bs_lo  <= bs_new_lo;
+              bs_hi  <= bs_new_hi;
+              c_fast <= bs_cf;
+              c_slow <= bs_cs;
+              if (bs_new_lo == bs_new_hi) begin
+                band_k <= bs_pick;
+                band   <= bs_pick;
+                state  <= S_TRIM_LO;
+                pre    <= PRE_W'(TRIM_P_LO);
+                timer  <= settle;
+              end else begin
+                band  <= BAND_W'((bs_new_lo + bs_new_hi) >> 1);
+                timer <= TIMER_W'(GUARD_CYCLES);
+              end
+            end
+          end
+
+          S_TRIM_LO: begin
+            if (!meas && timer == '0) open_window(WL_W'(TRIM_WIN));
+            if (win_done) begin
+              meas  <= 1'b0;
+              c_lo  <= win_count;
+              state <= S_TRIM_HI;
+              pre   <= PRE_W'(TRIM_P_HI);
+              timer <= settle;
+            end
+          end
+
+          S_TRIM_HI: begin
+            if (!meas && timer == '0) open_window(WL_W'(TRIM_WIN));
+            if (win_done) begin
+              meas <= 1'b0;
+              kcnt <= win_count - c_lo;
+              if ($signed(win_count - c_lo) < $signed(CNT_W'(KCNT_MIN))) begin
+                state <= S_ERR;
+              end else begin
+                state     <= S_GAIN;
+                scan      <= '0;
+                best_err  <= 32'h7fff_ffff;
+                best_code <= '0;
+              end
+            end
+          end
+
+          S_GAIN: begin
+            if (scan == (GAIN_W+1)'(NUM_GAINS)) begin
+              gain_k    <= best_code;
+              gain      <= best_code;
+              state     <= S_PCODE;
+              scan      <= '0;
+              best_err  <= 32'h7fff_ffff;
+              best_code <= '0;
+            end else begin
+              if (gain_err(int'(scan), int'(kcnt)) < best_err) begin
+                best_err  <= gain_err(int'(scan), int'(kcnt));
+                best_code <= GAIN_W'(scan);
+              end
+              scan <= scan + 1'b1;
+            end
+          end
+
+          S_PCODE: begin
+            if (scan == (GAIN_W+1)'(NUM_PRES)) begin
+              pre_k <= PRE_W'(best_code);
+              if ((best_code == '0 || best_code == GAIN_W'(NUM_PRES - 1)) &&
+                  best_err > PRE_REACH_STEPS * int'(kcnt)) begin
+                state <= S_ERR;
+              end else begin
+                cal_valid <= 1'b1;
+                first_acq <= 1'b1;
+                state     <= S_PREACQ;
+                pre       <= PRE_W'(best_code);
+                timer     <= TIMER_W'(PRE_ACQ_CYCLES);
+              end
+            end else begin
+              if (pre_err(int'(scan), int'(c_lo), int'(kcnt)) < best_err) begin
+                best_err  <= pre_err(int'(scan), int'(c_lo), int'(kcnt));
+                best_code <= GAIN_W'(scan);
+              end
+              scan <= scan + 1'b1;
+            end
+          end
+
+          S_PREACQ: begin
+            pre  <= pre_k;
+            band <= band_k;
+            gain <= gain_k;
+            if (timer == '0) start_restart();
+          end
+
+          S_RESTART: if (timer == '0) begin
+            state     <= S_ACQ;
+            ren       <= 1'b1;
+            den       <= 1'b1;
+            aen       <= 1'b1;
+            pen       <= 1'b0;
+            acq_timer <= TIMER_W'(ACQ_MAX);
+            good      <= '0;
+            timer     <= TIMER_W'(GUARD_CYCLES);
+          end
+
+          S_ACQ: begin
+            if (acq_timer == '0) begin
+              // no lock within ACQ_MAX cycles
+              if (first_acq) state <= S_ERR;
+              else           start_cold();
+            end else begin
+              acq_timer <= acq_timer - 1'b1;
+              if (!meas && timer == '0) open_window(WL_W'(LOCK_WIN));
+              if (win_done) begin
+                open_window(WL_W'(LOCK_WIN));
+                slip <= '0;
+                if (win_count == CNT_W'(LOCK_WIN) && win_pulses == '0) begin
+                  if (good == 2'(LOCK_GOOD - 1)) begin
+                    state     <= S_LOCK;
+                    aen       <= 1'b0;
+                    first_acq <= 1'b0;
+                  end
+                  good <= good + 1'b1;
+                end else begin
+                  good <= '0;
+                  if (win_count == CNT_W'(LOCK_WIN)) begin
+                    slip <= slip + 1'b1;
+                    if (slip == 2'(SLIP_WINS - 1)) begin
+                      state <= S_REALIGN;
+                      meas  <= 1'b0;
+                      den   <= 1'b0;
+                      timer <= TIMER_W'(RESTART_CYCLES);
+                      slip  <= '0;
+                    end
+                  end
+                end
+              end
+            end
+          end
+
+          S_REALIGN: begin
+            if (acq_timer != '0) acq_timer <= acq_timer - 1'b1;
+            if (timer == '0) begin
+              state <= S_ACQ;
+              den   <= 1'b1;
+              timer <= TIMER_W'(GUARD_CYCLES);
+            end
+          end
+
+          S_LOCK: begin
+            if (win_done) begin
+              open_window(WL_W'(LOCK_WIN));
+              if ((win_count > CNT_W'(LOCK_WIN + LOL_TOL)) ||
+                  (win_count < CNT_W'(LOCK_WIN - LOL_TOL)) ||
+                  (win_pulses >= EV_W'(LOL_EVENTS))) begin
+                lol_event <= 1'b1;
+                state     <= S_ACQ;
+                aen       <= 1'b1;
+                acq_timer <= TIMER_W'(ACQ_MAX);
+                good      <= '0;
+              end
+            end
+          end
+
+          S_STBY: begin
+            pre <= cal_valid ? pre_k : PRE_W'(P_MID);
+            if (!standby) begin
+              state <= S_WAKE;
+              timer <= TIMER_W'(PRE_WAKE_CYCLES);
+            end
+          end
+
+          S_WAKE: if (timer == '0) begin
+            if (cal_valid) begin
+              first_acq <= 1'b0;
+              start_restart();
+            end else begin
+              start_cold();
+            end
+          end
+
+          S_ERR: begin
+            // safe codes: see the header
+            meas <= 1'b0;
+            ren  <= 1'b0;
+            den  <= 1'b0;
+            aen  <= 1'b0;
+            pen  <= 1'b1;
+            pre  <= PRE_W'(P_MID);
+            gain <= '0;
+            band <= band_k;
+          end
+
+          default: start_cold();
+        endcase
+      end
+    end
+  end
+endmodule

@@ -61,19 +61,22 @@ meanings below are the interface, and they change only by adding optional names.
 | `pfd_offset_s` | s | no (0) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
 | `pfd_rst_s` | s | no (45e-12) | the aid PFD's reset width t_rst |
 | `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
+| `refd_delay_s` | s | no (55e-12) | refd's delay after ref_buf (the window generator's first cell); the logic is clocked by ref_buf, the detectors compare with refd |
 
 Defaults of the optional names: prechg_r_ohm from the settling of the precharge
 given in analog/prechg.sp's header (code 0 from 0.5 V into 11 pF in 265 ns at tt,
 schematic, bench bias): a source resistance of about 6 kohm; ring_start_s the
-30 ps start of the transistor loop bench (benches/loop.py); pfd_rst_s the aid
+30 ps start of the transistor loop bench (benches/loop.py); refd_delay_s the
+window generator's timing plan (about 55 ps, docs/design.md); pfd_rst_s the aid
 PFD's t_rst at tt in analog/pfd.sp's header (bench aid, schematic, 44.8 ps);
 apd_outside_up the behaviour of today's APD (Review of the first loop, section 2).
 
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
 rise); the pump sources current into icp for dt > 0; the ring's frequency rises
-with vctl; band 0 is the fastest. The model takes ref_buf and refd as one edge
-(the logic is clocked by it; refd's delay from ref_buf does not enter the loop's
-dynamics). The reference is 250 MHz (T_ref = 4 ns).
+with vctl; band 0 is the fastest. The logic is clocked by ref_buf; the APD and the
+aid PFD compare with refd, refd_delay_s later; den and ren rise on ref_buf edges, so
+the divider's trigger edge is the first ring edge after ref_buf. The reference is
+250 MHz (T_ref = 4 ns).
 
 Test sets that the project writes itself lie in tests/cases/*.params; they are
 synthetic (written from the blocks' header figures to span the corners' spread),
