@@ -9,13 +9,15 @@
 //                   calerr: a calibration that can't succeed (benches/logic.py)
 //   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p
 //                   f_ghz upd dnd
-// Output lines: "FIG name = value", "CHECK name PASS|FAIL detail", "ASSERT ..." and
-// a last line "END assertions = N".
+// Output lines: "FIG name = value", "EVENT name t_ns" (the moments between which
+// model/run_model.py takes the settling times from the trace), "CHECK name PASS|FAIL
+// detail", "ASSERT ..." and a last line "END assertions = N fails = M".
 //
 // The phase error is dt of apd_pump_model: the ring's rising edge nearest refd, less
 // refd (ps). "Within 10 ps" means |dt| <= 10 ps in every reference cycle from a
-// moment on, with the ring running; a settling time is taken from the start of that
-// last run of cycles, and only when the run lasts to the end of the span watched.
+// moment on, with the ring running. The checks here only ask that the last cycle of
+// a span watched be within; the settling times themselves are computed from the
+// trace by model/run_model.py (settle_ns), which has its tests.
 `timescale 1ps/1fs
 module eclap_model_top;
   import eclap_model_pkg::*;
@@ -28,8 +30,6 @@ module eclap_model_top;
   localparam real STBY_PS      = 2.0e6;     // time in standby
   localparam real STEP_PS      = 20.0;      // the reference phase step
   localparam real FSTEP        = 1.02;      // the ring's frequency step for a loss of lock
-  localparam real COLD_SPEC_US = 10.0;      // cold start, the specification's limit
-  localparam real RELOCK_SPEC_US = 1.5;     // relock, the specification's limit
 
   // ---------------------------------------------------------------- signals
   logic tick = 1'b0;
@@ -215,7 +215,12 @@ module eclap_model_top;
   endfunction
 
   // ---------------------------------------------------------------- the runs
-  real t_rel, t_lock, t_wake, settle_at, vmean, cold_us, relock_us;
+  real t_rel, t_lock, t_wake, t_relock, settle_at, vmean;
+
+  // the moments that the settling figures are taken between (model/run_model.py)
+  task automatic event_at(input string name, input real t);
+    $display("EVENT %s %.3f", name, t / 1000.0);
+  endtask
   int  how, lost, lost2;
   logic [3:0] b_lock, p_lock_code;
   logic [4:0] g_lock;
@@ -270,8 +275,9 @@ module eclap_model_top;
         check("cold_lock", 0, $sformatf("not within %.0f ps at the end (lock lost in %0d cycles)",
                                          WITHIN_PS, lost));
       end else begin
-        cold_us = (rmax(settle_at, t_lock) - t_rel) / 1e6;
-        $display("FIG coldstart_us = %.4f", cold_us);
+        event_at("release", t_rel);
+        event_at("lock", t_lock);
+        event_at("cold_end", $realtime);
         $display("FIG band = %0d", b);
         $display("FIG gain = %0d", g);
         $display("FIG prechg = %0d", p_lock_code);
@@ -329,7 +335,6 @@ module eclap_model_top;
     check("prechg_code", (int'(p_lock_code) - pbest <= 1) && (pbest - int'(p_lock_code) <= 1),
           $sformatf("kept code %0d (%.4f V), nearest %0d, locked vctl %.4f V",
                     p_lock_code, pre_v[p_lock_code], pbest, vmean));
-    check("cold_start_time", cold_us <= COLD_SPEC_US, $sformatf("%.3f us", cold_us));
     check("locked_aid_off", !aen && den && ren && !pen, $sformatf("aen %b den %b ren %b pen %b",
                                                                aen, den, ren, pen));
     check("locked_status", lock && !lol && !cal_err, $sformatf("lock %b lol %b cal_err %b",
@@ -344,10 +349,8 @@ module eclap_model_top;
     watch(HOLD_PS, sa, lost_s, vm);
     check("phase_step_keeps_lock", lost_s == 0 && !lol,
           $sformatf("lock low in %0d cycles, lol %b", lost_s, lol));
-    check("phase_step_settles", sa >= 0.0 && (sa - t_step) <= RELOCK_SPEC_US * 1e6,
-          sa >= 0.0 ? $sformatf("within %.0f ps after %.3f us", WITHIN_PS, (sa - t_step) / 1e6)
-                    : "not settled");
-    if (sa >= 0.0) $display("INFO phase_step_settle_us = %.4f", (sa - t_step) / 1e6);
+    event_at("step", t_step);
+    event_at("step_end", $realtime);
   endtask
 
   task automatic run_standby_wake();
@@ -375,6 +378,7 @@ module eclap_model_top;
     reg_write(A_CTRL, 8'h00);
     t_wake = $realtime - T_REF_PS / 2.0;  // the write's ref_buf edge
     wait_lock(RELOCK_MAX_PS, how);
+    t_relock = $realtime;
     if (how != 1) begin
       disable watch_wake;
       check("wake_lock", 0, "no lock after wake");
@@ -387,12 +391,12 @@ module eclap_model_top;
                                       WITHIN_PS, lost2));
       return;
     end
-    relock_us = (sa - t_wake) / 1e6;
-    $display("FIG relock_us = %.4f", relock_us);
+    event_at("wake", t_wake);
+    event_at("relock", t_relock);
+    event_at("wake_end", $realtime);
     if (scenario == "full") begin
       check("wake_no_band_search", changed_band == 0 && band_search == 0,
             $sformatf("band changed in %0d cycles, band search in %0d", changed_band, band_search));
-      check("relock_time", relock_us <= RELOCK_SPEC_US, $sformatf("%.3f us", relock_us));
     end
   endtask
 

@@ -37,6 +37,8 @@ FIGURES = {"coldstart_us": float, "relock_us": float, "band": int, "gain": int,
            "prechg": int, "kvco_count": int, "cal_err": int}
 
 FIG_LINE = re.compile(r"^FIG (\w+) = (\S+)\s*$")
+EVENT_LINE = re.compile(r"^EVENT (\w+) (\S+)\s*$")
+WITHIN_PS = 10.0      # the specification's bound on the phase error for relock and cold start
 END_LINE = re.compile(r"^END assertions = (\d+)(?: fails = (\d+))?\s*$")
 
 
@@ -81,6 +83,9 @@ def parse_output(text):
     end = None
     for line in text.splitlines():
         line = line.strip()
+        m = EVENT_LINE.match(line)
+        if m:
+            continue
         m = FIG_LINE.match(line)
         if m:
             name, value = m.group(1), m.group(2)
@@ -104,10 +109,106 @@ def parse_output(text):
     return figures, end[0], end[1]
 
 
-def figures_of(text):
+def parse_events(text):
+    """The EVENT lines of a run: a dict name -> time in ns (each name once)."""
+    events = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("EVENT"):
+            continue
+        m = EVENT_LINE.match(line)
+        if not m:
+            raise ModelError(f"unreadable line: {line!r}")
+        name, value = m.groups()
+        try:
+            t = float(value)
+        except ValueError:
+            raise ModelError(f"event {name} at {value!r} is not a number") from None
+        if not math.isfinite(t) or t < 0:
+            raise ModelError(f"event {name} at {value!r} is not a time")
+        if name in events:
+            raise ModelError(f"event {name} printed twice")
+        events[name] = t
+    return events
+
+
+def read_trace(path):
+    """The per-cycle trace: a list of (t_ns, dt_ps, ren), in time order."""
+    rows = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise ModelError(f"trace {path}: {err}") from None
+    for k, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) < 6:
+            raise ModelError(f"trace line {k}: {len(words)} columns, at least 6 expected")
+        try:
+            t, dt, ren = float(words[0]), float(words[1]), int(words[5])
+        except ValueError:
+            raise ModelError(f"trace line {k} unreadable: {line!r}") from None
+        if not (math.isfinite(t) and math.isfinite(dt)) or ren not in (0, 1):
+            raise ModelError(f"trace line {k} unreadable: {line!r}")
+        if rows and t <= rows[-1][0]:
+            raise ModelError(f"trace line {k}: time does not increase")
+        rows.append((t, dt, ren))
+    if not rows:
+        raise ModelError(f"trace {path} is empty")
+    return rows
+
+
+def settle_ns(trace, t_from, t_to, within=WITHIN_PS):
+    """The moment (ns) from which every cycle of the trace in (t_from, t_to] has the
+    ring running and |dt| <= within ps: the time of the first cycle of the last run
+    of such cycles that lasts to t_to. None if the last cycle in the span is not
+    within, or the span holds no cycle."""
+    if not t_to > t_from:
+        raise ModelError(f"empty span {t_from} to {t_to} ns")
+    span = [(t, dt, ren) for t, dt, ren in trace if t_from < t <= t_to]
+    if not span:
+        return None
+    start = None
+    for t, dt, ren in span:
+        if ren == 1 and abs(dt) <= within:
+            if start is None:
+                start = t
+        else:
+            start = None
+    return start
+
+
+def settling(events, trace):
+    """coldstart_us and relock_us from a run's events and trace.
+
+    coldstart_us: from reset release to the later of the logic's lock and the moment
+    from which the phase error stays within 10 ps until the end of the watched span
+    (cold_end). relock_us: the same from wake to the end of its span (wake_end),
+    against the lock after wake."""
+    need = ["release", "lock", "cold_end", "wake", "relock", "wake_end"]
+    missing = [n for n in need if n not in events]
+    if missing:
+        raise ModelError("events missing: " + ", ".join(missing) + " (no lock or no relock)")
+    out = {}
+    for fig, start, lock, end in [("coldstart_us", "release", "lock", "cold_end"),
+                                  ("relock_us", "wake", "relock", "wake_end")]:
+        t0, tl, te = events[start], events[lock], events[end]
+        if not t0 <= tl <= te:
+            raise ModelError(f"events {start}, {lock}, {end} out of order")
+        ts = settle_ns(trace, t0, te)
+        if ts is None:
+            raise ModelError(f"the phase error is not within {WITHIN_PS:g} ps at the end of "
+                             f"the span after {start}")
+        out[fig] = (max(ts, tl) - t0) / 1000.0
+    return out
+
+
+def figures_of(text, trace=None):
     """The figures of scenario basic, checked: every one present, integers whole,
-    no assertion, no cal_err. Returns a dict name -> value."""
+    no assertion, no cal_err; coldstart_us and relock_us from the trace (a list of
+    read_trace). Returns a dict name -> value."""
     figures, assertions, _ = parse_output(text)
+    if trace is not None:
+        figures.update(settling(parse_events(text), trace))
     if assertions != 0:
         raise ModelError(f"{assertions} model assertions failed")
     if figures.get("cal_err", 0) != 0:
@@ -139,7 +240,8 @@ def check_channel(text):
 
 
 def run(params, chan, build_dir=None, trace=None, scenario="basic"):
-    """Builds and runs the model; returns the output text of the run."""
+    """Builds and runs the model; returns (the output text of the run, its trace as
+    read_trace gives it). trace: a path to keep the trace file at."""
     params = Path(params).resolve()
     if not params.is_file():
         raise ModelError(f"parameter file {params} not found")
@@ -150,15 +252,15 @@ def run(params, chan, build_dir=None, trace=None, scenario="basic"):
         build_dir = temp
     try:
         exe = build(build_dir)
-        cmd = [str(exe), f"+params={params}", f"+chan={chan}", f"+scenario={scenario}"]
-        if trace:
-            cmd.append(f"+trace={Path(trace).resolve()}")
+        trace_path = Path(trace).resolve() if trace else Path(build_dir) / "trace.txt"
+        cmd = [str(exe), f"+params={params}", f"+chan={chan}", f"+scenario={scenario}",
+               f"+trace={trace_path}"]
         proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, cwd=build_dir)
         if proc.returncode != 0:
             raise ModelError(f"the model run exited with {proc.returncode}:\n"
                              + "\n".join(proc.stdout.splitlines()[-20:]))
-        return proc.stdout
+        return proc.stdout, read_trace(trace_path)
     finally:
         if temp is not None:
             shutil.rmtree(temp, ignore_errors=True)
@@ -172,11 +274,11 @@ def main(argv=None):
     ap.add_argument("--trace", help="per-cycle trace file")
     args = ap.parse_args(argv)
     try:
-        text = run(args.params, args.channel, args.build, args.trace)
+        text, trace = run(args.params, args.channel, args.build, args.trace)
         for line in text.splitlines():
             if line.startswith("ASSERT "):
                 print(line, file=sys.stderr)
-        result = figures_of(text)
+        result = figures_of(text, trace)
     except ModelError as err:
         print(f"run_model: {err}", file=sys.stderr)
         return 1

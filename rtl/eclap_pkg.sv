@@ -100,8 +100,9 @@ package eclap_pkg;
   localparam int ACQ_MAX = 4000;
   // Ring and divider held stopped for RESTART_CYCLES before they restart in step.
   localparam int RESTART_CYCLES = 2;
-  // Pairing slip: SLIP_WINS windows in a row with the div count exactly LOCK_WIN (the
-  // frequency is right) but upd/dnd pulses (the divider's trigger edge is not the ring
+  // Pairing slip: SLIP_WINS windows in a row with the div count within LOL_TOL of
+  // LOCK_WIN (the frequency is right; a div edge next to a ref_buf edge makes the count
+  // 31, 32 or 33) but upd/dnd pulses (the divider's trigger edge is not the ring
   // edge nearest refd, so the aid loop holds the main loop off its lock point): the
   // divider alone is stopped for RESTART_CYCLES and restarted in step.
   localparam int SLIP_WINS = 2;

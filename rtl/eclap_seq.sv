@@ -24,8 +24,8 @@
 //              falls and aen rises on the same edge.
 //   S_ACQ      the aid loop acquires (aen high). Windows of LOCK_WIN cycles: LOCK_GOOD
 //              windows in a row with a div count of exactly LOCK_WIN and no upd/dnd
-//              pulse give lock. SLIP_WINS windows in a row with the right count but
-//              with pulses mean that the divider's trigger edge is not the ring edge
+//              pulse give lock. SLIP_WINS windows in a row with a count within
+//              LOL_TOL of LOCK_WIN but with pulses mean that the divider's trigger edge is not the ring edge
 //              nearest refd (a slip during acquisition: the aid loop then holds the
 //              main loop off its lock point): S_REALIGN stops the divider alone for
 //              RESTART_CYCLES and restarts it on a ref_buf edge.
@@ -403,7 +403,8 @@ module eclap_seq
                   good <= good + 1'b1;
                 end else begin
                   good <= '0;
-                  if (win_count == CNT_W'(LOCK_WIN)) begin
+                  if (win_count <= CNT_W'(LOCK_WIN + LOL_TOL) &&
+                      win_count >= CNT_W'(LOCK_WIN - LOL_TOL)) begin
                     slip <= slip + 1'b1;
                     if (slip == 2'(SLIP_WINS - 1)) begin
                       state <= S_REALIGN;
