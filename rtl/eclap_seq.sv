@@ -87,6 +87,11 @@ module eclap_seq
 );
   localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
   localparam int EV_W = 4;  // pulses counted in a window (saturating)
+  // The scans' residuals: rel_gain (6 bits) x dC (12 bits), and TRIM_DP x (cA - TRIM_WIN)
+  // + (p - TRIM_P_LO) x dC, both below 2^18 in magnitude: 20 bits with the sign.
+  localparam int ERR_W = 20;
+  typedef logic signed [ERR_W-1:0] err_t;
+  localparam err_t ERR_MAX = {1'b0, {(ERR_W-1){1'b1}}};
 
   state_t state;
   logic   meas;                         // 0: settling on the timer, 1: window open
@@ -105,7 +110,7 @@ module eclap_seq
   // trim
   logic [CNT_W-1:0]   c_lo;
   logic [GAIN_W:0]    scan;             // scan index (0..32)
-  int                 best_err;
+  err_t               best_err;
   logic [GAIN_W-1:0]  best_code;
 
   logic [CNT_W-1:0]   win_count;        // count over the window that ends now
@@ -126,17 +131,26 @@ module eclap_seq
 
   // |rel_gain(c) x dC - TRIM_PRODUCT|, and the precharge scan's residual
   // |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC| (counts x code steps)
-  function automatic int gain_err(input int code, input int dc);
-    int e;
-    e = rel_gain(code) * dc - int'(TRIM_PRODUCT);
+  function automatic err_t gain_err(input logic [GAIN_W-1:0] code, input logic [CNT_W-1:0] dc);
+    err_t e;
+    e = err_t'(rel_gain(int'(code))) * err_t'(dc) - err_t'(TRIM_PRODUCT);
     return (e < 0) ? -e : e;
   endfunction
 
-  function automatic int pre_err(input int code, input int ca, input int dc);
-    int e;
-    e = TRIM_DP * (ca - TRIM_WIN) + (code - TRIM_P_LO) * dc;
+  function automatic err_t pre_err(input logic [PRE_W-1:0] code, input logic [CNT_W-1:0] ca,
+                                   input logic [CNT_W-1:0] dc);
+    err_t e;
+    e = err_t'(TRIM_DP) * (err_t'(ca) - err_t'(TRIM_WIN)) +
+        (err_t'(code) - err_t'(TRIM_P_LO)) * err_t'(dc);
     return (e < 0) ? -e : e;
   endfunction
+
+  // the residual of the scan's current code: gain codes in S_GAIN, precharge codes else
+  err_t scan_err;
+  always_comb begin
+    if (state == S_GAIN) scan_err = gain_err(GAIN_W'(scan), kcnt);
+    else                 scan_err = pre_err(PRE_W'(scan), c_lo, kcnt);
+  end
 
   // open a window of len cycles now: it ends (win_done) len cycles later, with the
   // count of div over those len cycles and the pulses of its cycles after this one
@@ -223,7 +237,7 @@ module eclap_seq
       c_lo      <= '0;
       kcnt      <= '0;
       scan      <= '0;
-      best_err  <= 0;
+      best_err  <= '0;
       best_code <= '0;
       band      <= '0;
       gain      <= '0;
@@ -320,7 +334,7 @@ module eclap_seq
               end else begin
                 state     <= S_GAIN;
                 scan      <= '0;
-                best_err  <= 32'h7fff_ffff;
+                best_err  <= ERR_MAX;
                 best_code <= '0;
               end
             end
@@ -332,11 +346,11 @@ module eclap_seq
               gain      <= best_code;
               state     <= S_PCODE;
               scan      <= '0;
-              best_err  <= 32'h7fff_ffff;
+              best_err  <= ERR_MAX;
               best_code <= '0;
             end else begin
-              if (gain_err(int'(scan), int'(kcnt)) < best_err) begin
-                best_err  <= gain_err(int'(scan), int'(kcnt));
+              if (scan_err < best_err) begin
+                best_err  <= scan_err;
                 best_code <= GAIN_W'(scan);
               end
               scan <= scan + 1'b1;
@@ -347,7 +361,7 @@ module eclap_seq
             if (scan == (GAIN_W+1)'(NUM_PRES)) begin
               pre_k <= PRE_W'(best_code);
               if ((best_code == '0 || best_code == GAIN_W'(NUM_PRES - 1)) &&
-                  best_err > PRE_REACH_STEPS * int'(kcnt)) begin
+                  best_err > err_t'(PRE_REACH_STEPS) * err_t'(kcnt)) begin
                 state <= S_ERR;
               end else begin
                 cal_valid <= 1'b1;
@@ -357,8 +371,8 @@ module eclap_seq
                 timer     <= TIMER_W'(PRE_ACQ_CYCLES);
               end
             end else begin
-              if (pre_err(int'(scan), int'(c_lo), int'(kcnt)) < best_err) begin
-                best_err  <= pre_err(int'(scan), int'(c_lo), int'(kcnt));
+              if (scan_err < best_err) begin
+                best_err  <= scan_err;
                 best_code <= GAIN_W'(scan);
               end
               scan <= scan + 1'b1;
