@@ -30,6 +30,10 @@ module eclap_model_top;
   localparam real STBY_PS      = 2.0e6;     // time in standby
   localparam real STEP_PS      = 20.0;      // the reference phase step
   localparam real FSTEP        = 1.02;      // the ring's frequency step for a loss of lock
+  // The gain trim's target, rel_gain x K_VCO / N in units x Hz/V: K_VCO = 4.4 GHz/V at
+  // N = 28 on code 8 (24 units). Typed here apart from eclap_pkg (TRIM_PRODUCT), so that
+  // a slip in either is caught; the loop-gain analysis changes both together.
+  localparam real GAIN_TARGET  = 24.0 * 4.4e9 / 28.0;
 
   // ---------------------------------------------------------------- signals
   logic tick = 1'b0;
@@ -316,7 +320,7 @@ module eclap_model_top;
     // K_VCO of the chosen band between the trim's two precharge levels
     k_true = (ring_hz(int'(b), pre_v[TRIM_P_HI]) - ring_hz(int'(b), pre_v[TRIM_P_LO])) /
              (pre_v[TRIM_P_HI] - pre_v[TRIM_P_LO]);
-    rel_ideal = rel_gain(GAIN_REF_CODE) * (KVCO_REF_MHZ_PER_V * 1e6 / N_REF) * chan / k_true;
+    rel_ideal = GAIN_TARGET * chan / k_true;
     gbest = 0;
     eb = 1e30;
     for (int c = 0; c < NG; c++) begin

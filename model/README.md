@@ -82,22 +82,60 @@ Test sets that the project writes itself lie in tests/cases/*.params; they are
 synthetic (written from the blocks' header figures to span the corners' spread),
 not the output of a block bench.
 
+## Timing inside the model
+
+Each block reads the others' values as they stood at the last edge of the grid:
+the ring takes vctl from the filter's last step (half a tick, 25 ps, earlier), the
+filter takes the pumps' charge up to the instant of its step (exact, since each
+pump publishes the charge it has delivered as a function of time). The pump pulse's
+position inside a tick is lost (a smear of at most 50 ps against its 1.04 ns width
+and the 0.8 ns delay); the lags of one tick (50 ps) and half a tick (25 ps) cost
+0.14 degree of phase at 5 MHz.
+
+The aid PFD is held in reset while den is low (the divider is stopped), so that the
+PFD and the divider start together on a ref_buf edge. Today's analog/pfd.sp has no
+reset input: the model assumes one (from den, or from aen until it first rises), a
+port that the aid path still needs.
+
+## Scenarios of model/eclap_model_top.sv
+
+`+scenario=basic` (model/run_model.py): reset, cold start (band search, trim,
+acquisition), lock held 3 us, standby 2 us, wake, lock held 3 us.
+`+scenario=full` (benches/logic.py): the same, with the logic's checks, a 20 ps
+reference phase step, a register test and a loss of lock (the ring's frequency
+stepped by 2 %). `+scenario=calerr`: a calibration that can't succeed.
+
+Output lines: `FIG name = value` (band, gain, prechg, kvco_count, vctl_locked_v,
+cal_err), `EVENT name t_ns` (release, lock, cold_end, step, step_end, wake, relock,
+wake_end: the moments between which the settling times are taken), `CHECK name
+PASS|FAIL detail`, `ASSERT name: ...`, and last `END assertions = N fails = M`.
+`+trace=FILE` writes one line a reference cycle, 1 fs after refd: t_ns, dt_ps (0
+while the ring is stopped), vctl_v, the sequencer's state, lock, ren, b, g, p, the
+ring's frequency in GHz, upd and dnd. `+dbg_from_ns=A +dbg_to_ns=B` prints the aid
+path's edges and the logic's count windows between A and B ns.
+
 ## run_model.py
 
     python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE]
 
 builds the model and the RTL with Verilator in DIR (default: a new temporary
-folder; nothing is cached), runs one cold start, lock, standby and wake at channel
-CHANNEL (20 to 28), and prints `name = value` lines:
+folder, removed afterwards; nothing is cached; about 50 s on one core), runs
+scenario basic at channel CHANNEL (20 to 28; about 1.5 s), and prints `name = value`
+lines:
 
 | Name | Meaning |
 |---|---|
-| `coldstart_us` | reset release to lock: from the release, the time after which the logic's lock is high and the phase error stays within 10 ps to the end of the locked span |
-| `relock_us` | wake (the register write that ends standby) to within 10 ps, staying so |
-| `band`, `gain`, `prechg` | the band, gain and precharge codes that the logic chose |
-| `kvco_count` | the trim's count difference between its two precharge codes |
-| `cal_err`, `assertions` | the logic's cal_err at the end, and the number of failed model assertions |
+| `coldstart_us` | reset release to the later of the logic's lock and the moment from which the phase error stays within 10 ps in every reference cycle to the end of the 3 us watched after lock |
+| `relock_us` | wake (the ref_buf edge of the register write that ends standby) to the later of the logic's lock after wake and the moment from which the phase error stays within 10 ps, likewise |
+| `band`, `gain`, `prechg` | the band, gain and precharge codes that the logic chose (kept for wake) |
+| `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.2 V x 256 / (N x 250 MHz) at typical) |
+| `cal_err`, `assertions` | the logic's cal_err and the number of failed model assertions: both 0 when figures are printed |
 
-It exits non-zero, printing no figure, when the build or the run fails, when an
-assertion failed, when the logic flags cal_err, or when lock is not reached.
---trace writes one line a reference cycle (time_s, dt_s, vctl_v, state).
+The settling times are computed in Python from the trace and the EVENT lines
+(run_model.settle_ns and settling, with tests in tests/test_run_model.py). The run
+exits non-zero and prints no figure when the build or the run fails, when an
+assertion failed (a parameter file that is garbled or incomplete among them), when
+the logic set cal_err, when lock or relock was not reached, or when the phase error
+is not within 10 ps at the end of a watched span. Every figure it prints comes from
+the model, not from the schematic. Other scripts may import run(), figures_of() and
+the functions above.
