@@ -292,6 +292,7 @@ module eclap_model_top;
         run_standby_wake();
         if (scenario == "full") run_registers();
         if (scenario == "full") run_loss_of_lock();
+        if (scenario == "full") run_bypass_and_overrides();
       end
     end
     if (scenario != "basic") begin
@@ -446,6 +447,46 @@ module eclap_model_top;
     reg_write(A_STATUS, 8'h02);
     @(posedge ref_buf);
     check("lol_clear", !lol, "lol cleared by writing 1");
+  endtask
+
+  // CTRL.bypass with the codes of this calibration forced: a start with no band search
+  // or trim (the transistor loop bench's preset codes); then OVR forcing a band.
+  task automatic run_bypass_and_overrides();
+    int searched, h;
+    real sa, vm;
+    int lost_b;
+    logic [3:0] other;
+    reg_write(A_STATUS, 8'h02);
+    reg_write(A_BAND_SET, 8'(b_lock));
+    reg_write(A_GAIN_SET, 8'(g_lock));
+    reg_write(A_PRE_SET, 8'(p_lock_code));
+    searched = 0;
+    fork
+      begin : watch_bypass
+        forever begin
+          @(posedge ref_buf);
+          if (u_ctrl.u_seq.state inside {S_BAND, S_TRIM_LO, S_TRIM_HI}) searched++;
+        end
+      end
+    join_none
+    reg_write(A_CTRL, 8'h06);             // bypass and recal
+    reg_write(A_CTRL, 8'h04);             // bypass kept for later starts
+    wait_lock(RELOCK_MAX_PS, h);
+    if (h == 1) watch(HOLD_PS, sa, lost_b, vm);
+    disable watch_bypass;
+    check("bypass_start", h == 1 && searched == 0 && sa >= 0.0 && lost_b == 0 &&
+                          b == b_lock && g == g_lock,
+          $sformatf("lock %b, %0d cycles of band search or trim, within %.0f ps %b, b %0d g %0d",
+                    lock, searched, WITHIN_PS, sa >= 0.0, b, g));
+    other = b_lock + 4'd1;
+    reg_write(A_BAND_SET, 8'(other));
+    reg_write(A_OVR, 8'h01);
+    @(posedge ref_buf);
+    check("override_band", b == other, $sformatf("b %0d with BAND_SET %0d forced", b, other));
+    reg_write(A_OVR, 8'h00);
+    @(posedge ref_buf);
+    check("override_release", b == b_lock, $sformatf("b %0d after the override, %0d kept", b,
+                                                     b_lock));
   endtask
 
   task automatic run_calerr(input int how_cold);
