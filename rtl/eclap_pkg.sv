@@ -102,10 +102,13 @@ package eclap_pkg;
   localparam int RESTART_CYCLES = 2;
   // Pairing slip: SLIP_WINS windows in a row with the div count within LOL_TOL of
   // LOCK_WIN (the frequency is right; a div edge next to a ref_buf edge makes the count
-  // 31, 32 or 33) but upd/dnd pulses (the divider's trigger edge is not the ring
+  // 31, 32 or 33) but SLIP_PULSES upd/dnd pulses or more (the divider's trigger edge is not the ring
   // edge nearest refd, so the aid loop holds the main loop off its lock point): the
   // divider alone is stopped for RESTART_CYCLES and restarted in step.
   localparam int SLIP_WINS = 2;
+  // ... and a window holds at least SLIP_PULSES pulses (a standing fight pulses in most
+  // cycles; a pulse or two left from the pull-in is no slip).
+  localparam int SLIP_PULSES = 12;
 
   // ---------------------------------------------------------------- registers
   localparam logic [3:0] A_CTRL     = 4'h0;  // rw [0] standby [1] recal (strobe) [2] bypass

@@ -25,10 +25,11 @@
 //   S_ACQ      the aid loop acquires (aen high). Windows of LOCK_WIN cycles: LOCK_GOOD
 //              windows in a row with a div count of exactly LOCK_WIN and no upd/dnd
 //              pulse give lock. SLIP_WINS windows in a row with a count within
-//              LOL_TOL of LOCK_WIN but with pulses mean that the divider's trigger edge is not the ring edge
-//              nearest refd (a slip during acquisition: the aid loop then holds the
-//              main loop off its lock point): S_REALIGN stops the divider alone for
-//              RESTART_CYCLES and restarts it on a ref_buf edge.
+//              LOL_TOL of LOCK_WIN but with SLIP_PULSES pulses or more mean that the
+//              divider's trigger edge is not the ring edge nearest refd (a slip during
+//              acquisition: the aid loop then holds the main loop off its lock point):
+//              S_REALIGN stops the divider alone for RESTART_CYCLES and restarts it on
+//              a ref_buf edge.
 //   S_LOCK     lock high, aen low: the aid pump is powered down; the divider keeps
 //              running, so that upd/dnd (the aid PFD and dead-zone creator stay on)
 //              and the div count keep watching: a window whose count is off by more
@@ -36,7 +37,8 @@
 //              (sticky), back to S_ACQ with aen high, no band search.
 // Standby (CTRL.standby, from any state but S_ERR): ren, den, aen low (ring and
 // divider stopped), band, gain and precharge codes kept; pen stays high with the kept
-// precharge code, so the filter holds the lock voltage through standby (the ladder
+// precharge code, so the filter holds the control voltage at that code's level, the
+// nearest to the lock voltage, through standby (the ladder
 // draws about 67 uA, analog/prechg.sp). Wake: PRE_WAKE_CYCLES more of precharge,
 // then S_RESTART and S_ACQ, no band search (a cold start if no calibration was kept).
 // Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
@@ -418,7 +420,8 @@ module eclap_seq
                 end else begin
                   good <= '0;
                   if (win_count <= CNT_W'(LOCK_WIN + LOL_TOL) &&
-                      win_count >= CNT_W'(LOCK_WIN - LOL_TOL)) begin
+                      win_count >= CNT_W'(LOCK_WIN - LOL_TOL) &&
+                      win_pulses >= EV_W'(SLIP_PULSES)) begin
                     slip <= slip + 1'b1;
                     if (slip == 2'(SLIP_WINS - 1)) begin
                       state <= S_REALIGN;
