@@ -21,10 +21,13 @@ Eclap PAC and pump bench: charge per cycle into icp against the up/dn pulse-widt
 *   vlock_v, vlock_v_gK      vp at equal 30 ps pulses (held value), code K
 *   vp_max_v, vp_max_v_gK    vp at dt = +50 ps
 *   qcyc_fc_dtX              charge into icp in one cycle at dt = X ps (code 16)
-*   gt_na_ps_gK              G_t = d(average pump current)/d(dt), dt = -10..+10 ps
+*   gt_na_ps_gK              G_t = d(average pump current)/d(dt), dt = -10..+10 ps,
+*                            codes 0, 8, 12, 15, 16, 20, 24 and 31 (the table of gain
+*                            by code that the gain trim holds, model/loop_gain.py)
 *   kpac_mv_ps_gK            K_PAC = d(vp)/d(up width), 30 to 40 ps
 *   ilock_ua_gK, gm_us_gK    DC up current and dI/dV of the pump at V_lock
 *   gt_calc_na_ps_gK         g_m x K_PAC x T_d/T_ref, from the three above
+*   gt_na_ps_g16_vNN         G_t at code 16 with icp = 0.NN V (0.20, 0.50)
 *   offset_ps_vNN            net charge at dt = 0 over G_t T_ref, icp = 0.NN V;
 *                            positive: the loop settles at dt = -offset
 *   pac_uw, pump_uw          average power from the blocks' own supplies, code 16
@@ -86,10 +89,338 @@ cw2 dn 0 {cwire}
 cw3 pul 0 {cwire}
 cw4 pulb 0 {cwire}
 cw5 rstp 0 {cwire}
-.options method=trap
+.options method=trap klu
 .control
-* keep only what the figures use (24 transients)
+* keep only what the figures use (34 transients)
 save v(vp) v(vn) i(vicp) i(vpac) i(vpmp) v(vddp) i(vicr)
+* ---- G_t by code first (dt -10 and +10 ps, icp 0.35 V), each code's figure as soon as it is measured
+* ---- code 0, icp 0.35 V, dt -10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=0
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
+let ppac = -ep*vs/4n
+let ppmp = -eqp*vs/4n
+set q_g0_v35_m10 = $&q_c
+set vp_g0_v35_m10 = $&vp_h
+set vn_g0_v35_m10 = $&vn_h
+set pp_g0_v35_m10 = $&ppac
+set pq_g0_v35_m10 = $&ppmp
+echo "case g0_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 0, icp 0.35 V, dt 10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=0
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
+let ppac = -ep*vs/4n
+let ppmp = -eqp*vs/4n
+set q_g0_v35_p10 = $&q_c
+set vp_g0_v35_p10 = $&vp_h
+set vn_g0_v35_p10 = $&vn_h
+set pp_g0_v35_p10 = $&ppac
+set pq_g0_v35_p10 = $&ppmp
+echo "case g0_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt0 = ($q_g0_v35_p10 - ($q_g0_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g0 = $&gt0"
+* ---- code 8, icp 0.35 V, dt -10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=1
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g8_v35_m10 = $&q_c
+echo "case g8_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 8, icp 0.35 V, dt 10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=1
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g8_v35_p10 = $&q_c
+echo "case g8_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt8 = ($q_g8_v35_p10 - ($q_g8_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g8 = $&gt8"
+* ---- code 12, icp 0.35 V, dt -10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=1
+alterparam gv3=1
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g12_v35_m10 = $&q_c
+echo "case g12_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 12, icp 0.35 V, dt 10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=1
+alterparam gv3=1
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g12_v35_p10 = $&q_c
+echo "case g12_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt12 = ($q_g12_v35_p10 - ($q_g12_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g12 = $&gt12"
+* ---- code 15, icp 0.35 V, dt -10 ps
+alterparam gv0=1
+alterparam gv1=1
+alterparam gv2=1
+alterparam gv3=1
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g15_v35_m10 = $&q_c
+echo "case g15_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 15, icp 0.35 V, dt 10 ps
+alterparam gv0=1
+alterparam gv1=1
+alterparam gv2=1
+alterparam gv3=1
+alterparam gv4=0
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g15_v35_p10 = $&q_c
+echo "case g15_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt15 = ($q_g15_v35_p10 - ($q_g15_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g15 = $&gt15"
+* ---- code 16, icp 0.35 V, dt -10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=0
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
+let ppac = -ep*vs/4n
+let ppmp = -eqp*vs/4n
+set q_g16_v35_m10 = $&q_c
+set vp_g16_v35_m10 = $&vp_h
+set vn_g16_v35_m10 = $&vn_h
+set pp_g16_v35_m10 = $&ppac
+set pq_g16_v35_m10 = $&ppmp
+echo "case g16_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 16, icp 0.35 V, dt 10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=0
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
+let ppac = -ep*vs/4n
+let ppmp = -eqp*vs/4n
+set q_g16_v35_p10 = $&q_c
+set vp_g16_v35_p10 = $&vp_h
+set vn_g16_v35_p10 = $&vn_h
+set pp_g16_v35_p10 = $&ppac
+set pq_g16_v35_p10 = $&ppmp
+echo "case g16_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt16 = ($q_g16_v35_p10 - ($q_g16_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g16 = $&gt16"
+* ---- code 20, icp 0.35 V, dt -10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=1
+alterparam gv3=0
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g20_v35_m10 = $&q_c
+echo "case g20_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 20, icp 0.35 V, dt 10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=1
+alterparam gv3=0
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g20_v35_p10 = $&q_c
+echo "case g20_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt20 = ($q_g20_v35_p10 - ($q_g20_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g20 = $&gt20"
+* ---- code 24, icp 0.35 V, dt -10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=1
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g24_v35_m10 = $&q_c
+echo "case g24_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 24, icp 0.35 V, dt 10 ps
+alterparam gv0=0
+alterparam gv1=0
+alterparam gv2=0
+alterparam gv3=1
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+set q_g24_v35_p10 = $&q_c
+echo "case g24_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt24 = ($q_g24_v35_p10 - ($q_g24_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g24 = $&gt24"
+* ---- code 31, icp 0.35 V, dt -10 ps
+alterparam gv0=1
+alterparam gv1=1
+alterparam gv2=1
+alterparam gv3=1
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=-10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
+let ppac = -ep*vs/4n
+let ppmp = -eqp*vs/4n
+set q_g31_v35_m10 = $&q_c
+set vp_g31_v35_m10 = $&vp_h
+set vn_g31_v35_m10 = $&vn_h
+set pp_g31_v35_m10 = $&ppac
+set pq_g31_v35_m10 = $&ppmp
+echo "case g31_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+* ---- code 31, icp 0.35 V, dt 10 ps
+alterparam gv0=1
+alterparam gv1=1
+alterparam gv2=1
+alterparam gv3=1
+alterparam gv4=1
+alterparam vic=0.35
+alterparam dtp=10e-12
+reset
+tran 1p 16.2n 0 1p
+meas tran q_c integ i(vicp) from=12n to=16n
+meas tran q_c3 integ i(vicp) from=8n to=12n
+meas tran vp_h find v(vp) at=13.2n
+meas tran vn_h find v(vn) at=13.2n
+meas tran ep integ i(vpac) from=12n to=16n
+meas tran eqp integ i(vpmp) from=12n to=16n
+meas tran vs find v(vddp) at=12n
+let ppac = -ep*vs/4n
+let ppmp = -eqp*vs/4n
+set q_g31_v35_p10 = $&q_c
+set vp_g31_v35_p10 = $&vp_h
+set vn_g31_v35_p10 = $&vn_h
+set pp_g31_v35_p10 = $&ppac
+set pq_g31_v35_p10 = $&ppmp
+echo "case g31_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
+let gt31 = ($q_g31_v35_p10 - ($q_g31_v35_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g31 = $&gt31"
+* ---- the transfer curve at code 16, the locked levels and offsets
 * ---- code 16, icp 0.35 V, dt -40 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -165,31 +496,6 @@ set vn_g16_v35_m20 = $&vn_h
 set pp_g16_v35_m20 = $&ppac
 set pq_g16_v35_m20 = $&ppmp
 echo "case g16_v35_m20: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
-* ---- code 16, icp 0.35 V, dt -10 ps
-alterparam gv0=0
-alterparam gv1=0
-alterparam gv2=0
-alterparam gv3=0
-alterparam gv4=1
-alterparam vic=0.35
-alterparam dtp=-10e-12
-reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eqp integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let ppac = -ep*vs/4n
-let ppmp = -eqp*vs/4n
-set q_g16_v35_m10 = $&q_c
-set vp_g16_v35_m10 = $&vp_h
-set vn_g16_v35_m10 = $&vn_h
-set pp_g16_v35_m10 = $&ppac
-set pq_g16_v35_m10 = $&ppmp
-echo "case g16_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 * ---- code 16, icp 0.35 V, dt 0 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -237,31 +543,6 @@ let ir = i(vicr)
 set id_g16_v35_p0 = $&ir
 alterparam vpr=0.3
 alterparam vnr=0.3
-* ---- code 16, icp 0.35 V, dt 10 ps
-alterparam gv0=0
-alterparam gv1=0
-alterparam gv2=0
-alterparam gv3=0
-alterparam gv4=1
-alterparam vic=0.35
-alterparam dtp=10e-12
-reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eqp integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let ppac = -ep*vs/4n
-let ppmp = -eqp*vs/4n
-set q_g16_v35_p10 = $&q_c
-set vp_g16_v35_p10 = $&vp_h
-set vn_g16_v35_p10 = $&vn_h
-set pp_g16_v35_p10 = $&ppac
-set pq_g16_v35_p10 = $&ppmp
-echo "case g16_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 * ---- code 16, icp 0.35 V, dt 20 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -362,31 +643,6 @@ set vn_g16_v35_p50 = $&vn_h
 set pp_g16_v35_p50 = $&ppac
 set pq_g16_v35_p50 = $&ppmp
 echo "case g16_v35_p50: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
-* ---- code 0, icp 0.35 V, dt -10 ps
-alterparam gv0=0
-alterparam gv1=0
-alterparam gv2=0
-alterparam gv3=0
-alterparam gv4=0
-alterparam vic=0.35
-alterparam dtp=-10e-12
-reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eqp integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let ppac = -ep*vs/4n
-let ppmp = -eqp*vs/4n
-set q_g0_v35_m10 = $&q_c
-set vp_g0_v35_m10 = $&vp_h
-set vn_g0_v35_m10 = $&vn_h
-set pp_g0_v35_m10 = $&ppac
-set pq_g0_v35_m10 = $&ppmp
-echo "case g0_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 * ---- code 0, icp 0.35 V, dt 0 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -434,31 +690,6 @@ let ir = i(vicr)
 set id_g0_v35_p0 = $&ir
 alterparam vpr=0.3
 alterparam vnr=0.3
-* ---- code 0, icp 0.35 V, dt 10 ps
-alterparam gv0=0
-alterparam gv1=0
-alterparam gv2=0
-alterparam gv3=0
-alterparam gv4=0
-alterparam vic=0.35
-alterparam dtp=10e-12
-reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eqp integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let ppac = -ep*vs/4n
-let ppmp = -eqp*vs/4n
-set q_g0_v35_p10 = $&q_c
-set vp_g0_v35_p10 = $&vp_h
-set vn_g0_v35_p10 = $&vn_h
-set pp_g0_v35_p10 = $&ppac
-set pq_g0_v35_p10 = $&ppmp
-echo "case g0_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 * ---- code 0, icp 0.35 V, dt 50 ps
 alterparam gv0=0
 alterparam gv1=0
@@ -484,31 +715,6 @@ set vn_g0_v35_p50 = $&vn_h
 set pp_g0_v35_p50 = $&ppac
 set pq_g0_v35_p50 = $&ppmp
 echo "case g0_v35_p50: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
-* ---- code 31, icp 0.35 V, dt -10 ps
-alterparam gv0=1
-alterparam gv1=1
-alterparam gv2=1
-alterparam gv3=1
-alterparam gv4=1
-alterparam vic=0.35
-alterparam dtp=-10e-12
-reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eqp integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let ppac = -ep*vs/4n
-let ppmp = -eqp*vs/4n
-set q_g31_v35_m10 = $&q_c
-set vp_g31_v35_m10 = $&vp_h
-set vn_g31_v35_m10 = $&vn_h
-set pp_g31_v35_m10 = $&ppac
-set pq_g31_v35_m10 = $&ppmp
-echo "case g31_v35_m10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 * ---- code 31, icp 0.35 V, dt 0 ps
 alterparam gv0=1
 alterparam gv1=1
@@ -556,31 +762,6 @@ let ir = i(vicr)
 set id_g31_v35_p0 = $&ir
 alterparam vpr=0.3
 alterparam vnr=0.3
-* ---- code 31, icp 0.35 V, dt 10 ps
-alterparam gv0=1
-alterparam gv1=1
-alterparam gv2=1
-alterparam gv3=1
-alterparam gv4=1
-alterparam vic=0.35
-alterparam dtp=10e-12
-reset
-tran 1p 16.2n 0 1p
-meas tran q_c integ i(vicp) from=12n to=16n
-meas tran q_c3 integ i(vicp) from=8n to=12n
-meas tran vp_h find v(vp) at=13.2n
-meas tran vn_h find v(vn) at=13.2n
-meas tran ep integ i(vpac) from=12n to=16n
-meas tran eqp integ i(vpmp) from=12n to=16n
-meas tran vs find v(vddp) at=12n
-let ppac = -ep*vs/4n
-let ppmp = -eqp*vs/4n
-set q_g31_v35_p10 = $&q_c
-set vp_g31_v35_p10 = $&vp_h
-set vn_g31_v35_p10 = $&vn_h
-set pp_g31_v35_p10 = $&ppac
-set pq_g31_v35_p10 = $&ppmp
-echo "case g31_v35_p10: q = $&q_c, q_prev = $&q_c3, vp = $&vp_h, vn = $&vn_h"
 * ---- code 31, icp 0.35 V, dt 50 ps
 alterparam gv0=1
 alterparam gv1=1
@@ -775,8 +956,6 @@ let x = $q_g16_v35_p30*1e15
 echo "qcyc_fc_dtp30 = $&x"
 let x = $q_g16_v35_p40*1e15
 echo "qcyc_fc_dtp40 = $&x"
-let gt0 = ($q_g0_v35_p10 - ($q_g0_v35_m10))/20e-12/4e-09*1e-3
-echo "gt_na_ps_g0 = $&gt0"
 let kp0 = ($vp_g0_v35_p10 - $vp_g0_v35_p0)/10e-12
 let x = kp0*1e-9
 echo "kpac_mv_ps_g0 = $&x"
@@ -793,8 +972,6 @@ let x = $vp_g0_v35_p0
 echo "vlock_v_g0 = $&x"
 let x = $vp_g0_v35_p50
 echo "vp_max_v_g0 = $&x"
-let gt16 = ($q_g16_v35_p10 - ($q_g16_v35_m10))/20e-12/4e-09*1e-3
-echo "gt_na_ps_g16 = $&gt16"
 let kp16 = ($vp_g16_v35_p10 - $vp_g16_v35_p0)/10e-12
 let x = kp16*1e-9
 echo "kpac_mv_ps_g16 = $&x"
@@ -811,8 +988,6 @@ let x = $vp_g16_v35_p0
 echo "vlock_v_g16 = $&x"
 let x = $vp_g16_v35_p50
 echo "vp_max_v_g16 = $&x"
-let gt31 = ($q_g31_v35_p10 - ($q_g31_v35_m10))/20e-12/4e-09*1e-3
-echo "gt_na_ps_g31 = $&gt31"
 let kp31 = ($vp_g31_v35_p10 - $vp_g31_v35_p0)/10e-12
 let x = kp31*1e-9
 echo "kpac_mv_ps_g31 = $&x"
@@ -842,6 +1017,10 @@ echo "offset_ps_v35 = $&x"
 let gtv = ($q_g16_v50_p10 - ($q_g16_v50_m10))/20e-12/4e-09
 let x = $q_g16_v50_p0/gtv/4e-09*1e12
 echo "offset_ps_v50 = $&x"
+let x = ($q_g16_v20_p10 - ($q_g16_v20_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g16_v20 = $&x"
+let x = ($q_g16_v50_p10 - ($q_g16_v50_m10))/20e-12/4e-09*1e-3
+echo "gt_na_ps_g16_v50 = $&x"
 let x = $pp_g16_v35_p0*1e6
 echo "pac_uw = $&x"
 let x = $pq_g16_v35_p0*1e6
