@@ -7,6 +7,8 @@
 //                   full: basic with the logic's checks, a reference phase step, a
 //                   register test and a loss of lock (benches/logic.py);
 //                   calerr: a calibration that can't succeed (benches/logic.py)
+//   +step_ps=X      scenario basic: a reference phase step of X ps after the cold
+//                   start's watched span (the later reference edges X ps later)
 //   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p
 //                   f_ghz upd dnd
 // Output lines: "FIG name = value", "EVENT name t_ns" (the moments between which
@@ -229,6 +231,7 @@ module eclap_model_top;
   logic [3:0] b_lock, p_lock_code;
   logic [4:0] g_lock;
   string scenario, pfile, tfile;
+  real step_ps = 0.0;       // +step_ps=X: scenario basic adds a reference phase step
 
   initial begin : main
     logic [7:0] rd;
@@ -237,6 +240,7 @@ module eclap_model_top;
     if (!$value$plusargs("chan=%d", chan)) chan = 28;
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "basic";
     if ($value$plusargs("trace=%s", tfile)) trace_fd = $fopen(tfile, "w");
+    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 0.0;
     errs = load(pfile);
     if (errs != 0) begin
       $display("END assertions = %0d", n_assert);
@@ -288,7 +292,8 @@ module eclap_model_top;
         $display("FIG kvco_count = %0d", u_ctrl.u_seq.kcnt);
         $display("FIG vctl_locked_v = %.4f", vmean);
         if (scenario == "full") checks_locked(vmean);
-        if (scenario == "full") run_phase_step();
+        if (scenario == "full") run_phase_step(STEP_PS);
+        else if (step_ps != 0.0) run_phase_step(step_ps);
         run_standby_wake();
         if (scenario == "full") run_registers();
         if (scenario == "full") run_loss_of_lock();
@@ -346,14 +351,16 @@ module eclap_model_top;
                                                                 lock, lol, cal_err));
   endtask
 
-  task automatic run_phase_step();
+  // a step of the reference's phase: every later edge comes step later
+  task automatic run_phase_step(input real step);
     real t_step, sa, vm;
     int lost_s;
     t_step = $realtime;
-    ref_delay = ref_delay + STEP_PS;
+    ref_delay = ref_delay + step;
     watch(HOLD_PS, sa, lost_s, vm);
-    check("phase_step_keeps_lock", lost_s == 0 && !lol,
-          $sformatf("lock low in %0d cycles, lol %b", lost_s, lol));
+    if (scenario == "full")
+      check("phase_step_keeps_lock", lost_s == 0 && !lol,
+            $sformatf("lock low in %0d cycles, lol %b", lost_s, lol));
     event_at("step", t_step);
     event_at("step_end", $realtime);
   endtask

@@ -1,7 +1,7 @@
 """Runs Eclap's real-number model with the logic's RTL: one cold start, lock,
 standby and wake at one channel, from one parameter file.
 
-    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE]
+    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE] [--step PS]
 
 PARAMS is a parameter file in the format of model/README.md; CHANNEL is N, 20 to
 28. The model (model/*.sv) and the RTL (rtl/*.sv) are built from source with
@@ -11,7 +11,11 @@ one `name = value` line each: coldstart_us, relock_us, band, gain, prechg,
 kvco_count, cal_err, assertions. The run exits non-zero and prints no figure when
 the build or the run fails, when a model assertion failed, when the logic set
 cal_err, or when a figure is missing or unreadable. --trace FILE keeps the run's
-per-cycle trace (t_ns dt_ps vctl_v state lock ren b g p f_ghz upd dnd).
+per-cycle trace (t_ns dt_ps vctl_v state lock ren b g p f_ghz upd dnd). --step PS
+adds a reference phase step of PS ps once the cold start's 3 us span has been
+watched, watches 3 us more, and prints step_settle_ns as well: the time after the
+step from which the phase error stays within 10 % of the step of its final value
+(the mean over the last 1 us of that span; step_settle_ns).
 
 Other scripts may import run() and parse_output().
 """
@@ -202,6 +206,36 @@ def settling(events, trace):
     return out
 
 
+STEP_TOL = 0.1       # a step response has settled within this share of the step
+STEP_TAIL_NS = 1000.0  # its final value: the mean over this last part of the span
+
+
+def step_settle_ns(trace, t_step, t_end, step_ps, tol=STEP_TOL, tail_ns=STEP_TAIL_NS):
+    """Settling after a reference phase step of step_ps at t_step: the time (ns, from
+    t_step) after which every cycle up to t_end has the ring running and dt within
+    tol x |step_ps| of its final value, the mean dt over the last tail_ns of the span.
+    None if the last cycle is not within; an error if the span is shorter than two
+    tails or the step is 0."""
+    if step_ps == 0:
+        raise ModelError("a step of 0 ps has no settling time")
+    if not t_end - t_step >= 2 * tail_ns:
+        raise ModelError(f"span {t_step} to {t_end} ns shorter than {2 * tail_ns} ns")
+    span = [(t, dt, ren) for t, dt, ren in trace if t_step < t <= t_end]
+    tail = [dt for t, dt, ren in span if t > t_end - tail_ns and ren == 1]
+    if not span or not tail:
+        raise ModelError("no cycle in the step's span")
+    final = sum(tail) / len(tail)
+    band = tol * abs(step_ps)
+    start = None
+    for t, dt, ren in span:
+        if ren == 1 and abs(dt - final) <= band:
+            if start is None:
+                start = t
+        else:
+            start = None
+    return None if start is None else start - t_step
+
+
 def figures_of(text, trace=None):
     """The figures of scenario basic, checked: every one present, integers whole,
     no assertion, no cal_err; coldstart_us and relock_us from the trace (a list of
@@ -239,7 +273,7 @@ def check_channel(text):
     return chan
 
 
-def run(params, chan, build_dir=None, trace=None, scenario="basic"):
+def run(params, chan, build_dir=None, trace=None, scenario="basic", step_ps=0.0):
     """Builds and runs the model; returns (the output text of the run, its trace as
     read_trace gives it). trace: a path to keep the trace file at."""
     params = Path(params).resolve()
@@ -255,6 +289,8 @@ def run(params, chan, build_dir=None, trace=None, scenario="basic"):
         trace_path = Path(trace).resolve() if trace else Path(build_dir) / "trace.txt"
         cmd = [str(exe), f"+params={params}", f"+chan={chan}", f"+scenario={scenario}",
                f"+trace={trace_path}"]
+        if step_ps:
+            cmd.append(f"+step_ps={step_ps}")
         proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, cwd=build_dir)
         if proc.returncode != 0:
@@ -272,13 +308,24 @@ def main(argv=None):
     ap.add_argument("channel")
     ap.add_argument("--build", help="build folder (kept)")
     ap.add_argument("--trace", help="per-cycle trace file")
+    ap.add_argument("--step", type=float, default=0.0,
+                    help="a reference phase step (ps) after the cold start's span")
     args = ap.parse_args(argv)
     try:
-        text, trace = run(args.params, args.channel, args.build, args.trace)
+        text, trace = run(args.params, args.channel, args.build, args.trace,
+                          step_ps=args.step)
         for line in text.splitlines():
             if line.startswith("ASSERT "):
                 print(line, file=sys.stderr)
         result = figures_of(text, trace)
+        if args.step:
+            events = parse_events(text)
+            if "step" not in events or "step_end" not in events:
+                raise ModelError("the run gave no step events")
+            settle = step_settle_ns(trace, events["step"], events["step_end"], args.step)
+            if settle is None:
+                raise ModelError("the step response had not settled at the end of its span")
+            result["step_settle_ns"] = settle
     except ModelError as err:
         print(f"run_model: {err}", file=sys.stderr)
         return 1

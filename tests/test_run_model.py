@@ -182,3 +182,33 @@ def test_read_trace_garbled_fails(tmp_path):
 def test_channel_out_of_range_fails(text):
     with pytest.raises(rm.ModelError):
         rm.check_channel(text)
+
+
+# ---------------------------------------------------------------- step_settle_ns
+
+def step_trace(n, step_ps, tau_cycles, final_ps=2.0):
+    """dt after a step at t = 0: final + step x 0.5^(k / tau), one cycle a 4 ns."""
+    return trace_of([(final_ps + step_ps * 0.5 ** (k / tau_cycles), 1) for k in range(n)])
+
+
+def test_step_settle_known_answer():
+    # 20 ps halving every 5 cycles: within 2 ps (10 %) of the final value from k = 17
+    trace = step_trace(1000, 20.0, 5.0)
+    assert rm.step_settle_ns(trace, 0.0, 4000.0, 20.0) == pytest.approx(18 * T_REF_NS)
+
+
+def test_step_settle_sign_and_tolerance():
+    down = step_trace(1000, -20.0, 5.0)
+    assert rm.step_settle_ns(down, 0.0, 4000.0, -20.0) == pytest.approx(18 * T_REF_NS)
+    # a factor of 2 in the step (tolerance 4 ps): within from k = 13
+    assert rm.step_settle_ns(step_trace(1000, 20.0, 5.0), 0.0, 4000.0, 40.0) == \
+        pytest.approx(13 * T_REF_NS)
+
+
+def test_step_settle_unsettled_or_short_span_fails():
+    ringing = trace_of([(2.0 + (5.0 if k % 2 else -5.0), 1) for k in range(1000)])
+    assert rm.step_settle_ns(ringing, 0.0, 4000.0, 20.0) is None
+    with pytest.raises(rm.ModelError):
+        rm.step_settle_ns(step_trace(1000, 20.0, 5.0), 0.0, 1500.0, 20.0)
+    with pytest.raises(rm.ModelError):
+        rm.step_settle_ns(step_trace(1000, 20.0, 5.0), 0.0, 4000.0, 0.0)

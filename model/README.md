@@ -97,6 +97,11 @@ PFD and the divider start together on a ref_buf edge. Today's analog/pfd.sp has 
 reset input: the model assumes one (from den, or from aen until it first rises), a
 port that the aid path still needs.
 
+The grid's size does not show in the figures: with TICK_PS = 20 ps in place of 50 ps,
+tests/cases/tt_nominal.params at N = 28, ss_slow.params and high_kvco.params at
+N = 20 gave the same coldstart_us and relock_us to the reference cycle (model,
+model/run_model.py on a copy of the tree with the one constant changed).
+
 ## Scenarios of model/eclap_model_top.sv
 
 `+scenario=basic` (model/run_model.py): reset, cold start (band search, trim,
@@ -116,7 +121,7 @@ path's edges and the logic's count windows between A and B ns.
 
 ## run_model.py
 
-    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE]
+    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE] [--step PS]
 
 builds the model and the RTL with Verilator in DIR (default: a new temporary
 folder, removed afterwards; nothing is cached; about 50 s on one core), runs
@@ -130,6 +135,7 @@ lines:
 | `band`, `gain`, `prechg` | the band, gain and precharge codes that the logic chose (kept for wake) |
 | `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.2 V x 256 / (N x 250 MHz) at typical) |
 | `cal_err`, `assertions` | the logic's cal_err and the number of failed model assertions: both 0 when figures are printed |
+| `step_settle_ns` | with --step PS only: a reference phase step of PS ps (every later reference edge PS ps later) after the cold start's watched span; the time from the step after which the phase error stays within 10 % of PS of its final value (the mean over the last 1 us of a 3 us span) |
 
 The settling times are computed in Python from the trace and the EVENT lines
 (run_model.settle_ns and settling, with tests in tests/test_run_model.py). The run
