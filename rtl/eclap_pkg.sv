@@ -133,6 +133,10 @@ package eclap_pkg;
   localparam int OVR_BAND     = 0;
   localparam int OVR_GAIN     = 1;
   localparam int OVR_PRE      = 2;
+  localparam int ST_LOCK      = 0;   // STATUS bits
+  localparam int ST_LOL       = 1;
+  localparam int ST_CAL_ERR   = 2;
+  localparam int ST_STOPPED   = 3;
 
   // ---------------------------------------------------------------- sequencer states
   typedef enum logic [3:0] {

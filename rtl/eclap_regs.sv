@@ -67,7 +67,7 @@ module eclap_regs
   assign wr_chan    = reg_we && (reg_addr == A_CHAN);
   assign chan_valid = (reg_wdata[M_W-1:0] >= M_W'(N_MIN)) && (reg_wdata[M_W-1:0] <= M_W'(N_MAX))
                       && (reg_wdata[7:M_W] == '0);
-  assign lol_clear  = reg_we && (reg_addr == A_STATUS) && reg_wdata[1];
+  assign lol_clear  = reg_we && (reg_addr == A_STATUS) && reg_wdata[ST_LOL];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,14 +108,27 @@ module eclap_regs
   always_comb begin
     reg_rdata = '0;
     unique case (reg_addr)
-      A_CTRL:     reg_rdata = {5'b0, bypass, 1'b0, standby};
+      A_CTRL: begin
+        reg_rdata[CTRL_STANDBY] = standby;
+        reg_rdata[CTRL_BYPASS]  = bypass;
+      end
       A_CHAN:     reg_rdata = 8'(chan);
-      A_OVR:      reg_rdata = {5'b0, ovr_pre, ovr_gain, ovr_band};
+      A_OVR: begin
+        reg_rdata[OVR_BAND] = ovr_band;
+        reg_rdata[OVR_GAIN] = ovr_gain;
+        reg_rdata[OVR_PRE]  = ovr_pre;
+      end
       A_BAND_SET: reg_rdata = 8'(band_set);
       A_GAIN_SET: reg_rdata = 8'(gain_set);
       A_PRE_SET:  reg_rdata = 8'(pre_set);
       A_PRE_TIME: reg_rdata = pre_time;
-      A_STATUS:   reg_rdata = {state, stopped, cal_err, lol, lock};
+      A_STATUS: begin
+        reg_rdata[ST_LOCK]    = lock;
+        reg_rdata[ST_LOL]     = lol;
+        reg_rdata[ST_CAL_ERR] = cal_err;
+        reg_rdata[ST_STOPPED] = stopped;
+        reg_rdata[7:4]        = state;
+      end
       A_BAND:     reg_rdata = 8'(band);
       A_GAIN:     reg_rdata = 8'(gain);
       A_PRE:      reg_rdata = 8'(pre);

@@ -124,9 +124,10 @@ path's edges and the logic's count windows between A and B ns.
     python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE] [--step PS]
 
 builds the model and the RTL with Verilator in DIR (default: a new temporary
-folder, removed afterwards; nothing is cached; about 50 s on one core), runs
-scenario basic at channel CHANNEL (20 to 28; about 1.5 s), and prints `name = value`
-lines:
+folder, removed afterwards; nothing is cached), runs scenario basic at channel
+CHANNEL (20 to 28), and prints `name = value` lines. `python3 model/run_model.py
+tests/cases/tt_nominal.params 24` took 55 s in all on a shared machine, nearly all of
+it the build; a run of the built model takes about 1.5 s.
 
 | Name | Meaning |
 |---|---|
