@@ -55,10 +55,14 @@ package eclap_pkg;
   // ---------------------------------------------------------------- gain trim
   // K_VCO is measured between two precharge codes, div counted over TRIM_WIN cycles
   // at each: dC = count(TRIM_P_HI) - count(TRIM_P_LO) = K_VCO x dV x TRIM_WIN /
-  // (N x 250 MHz), dV = (TRIM_P_HI - TRIM_P_LO) x PRE_LSB.
+  // (N x 250 MHz), dV = (TRIM_P_HI - TRIM_P_LO) x PRE_LSB. The first point is the band
+  // search's own level, already settled, which saves a settle of the precharge (1 us of
+  // the cold start). So K_VCO is the chord from 0.34 to 0.48 V (typical), the upper half
+  // of the control window: where a band's curve bends, the loop-gain analysis sets the
+  // target for the slope at the lock point against this chord.
   localparam int TRIM_WIN  = 256;
-  localparam int TRIM_P_LO = 3;    // 0.26 V at typical
-  localparam int TRIM_P_HI = 13;   // 0.46 V at typical
+  localparam int TRIM_P_LO = P_MID;  // 0.34 V at typical: the band search's level
+  localparam int TRIM_P_HI = 14;   // 0.48 V at typical
   localparam int TRIM_DP   = TRIM_P_HI - TRIM_P_LO;
   // Smallest dC accepted (a smaller one: the ring does not tune; cal_err).
   localparam int KCNT_MIN  = 4;
@@ -77,7 +81,7 @@ package eclap_pkg;
   // Since dC is proportional to K_VCO / N, holding rel_gain x K_VCO / N at its target
   // is holding rel_gain(code) x dC at TRIM_PRODUCT, the product at the design point:
   // rel_gain(GAIN_REF_CODE) x KVCO_REF x TRIM_WIN x TRIM_DP x PRE_LSB / (N_REF x F_REF)
-  // (772 with the values above: dC = 32.2 counts on 24 units).
+  // (541 with the values above: dC = 22.5 counts on 24 units).
   localparam longint TRIM_PRODUCT =
       (longint'(rel_gain(GAIN_REF_CODE)) * KVCO_REF_MHZ_PER_V * TRIM_WIN * TRIM_DP *
        PRE_LSB_UV + (N_REF * F_REF_HZ) / 2) / (N_REF * F_REF_HZ);

@@ -10,9 +10,10 @@
 //              first slower one, both counted on the way; the one whose count lies
 //              nearer BS_WIN is chosen (the band whose frequency at the window's
 //              middle is nearest N x 250 MHz).
-//   S_TRIM_LO, S_TRIM_HI  the precharge presets TRIM_P_LO, then TRIM_P_HI (settle
-//              PRE_TIME x 8 cycles each); div is counted over TRIM_WIN at each:
-//              cA, cB. dC = cB - cA is K_VCO x dV x TRIM_WIN / (N x 250 MHz).
+//   S_TRIM_LO, S_TRIM_HI  div is counted over TRIM_WIN at TRIM_P_LO (P_MID, the band
+//              search's level: GUARD_CYCLES only), then at TRIM_P_HI after PRE_TIME x 8
+//              cycles of settling: cA, cB. dC = cB - cA is K_VCO x dV x TRIM_WIN /
+//              (N x 250 MHz).
 //   S_GAIN     the gain code c whose rel_gain(c) x dC is nearest TRIM_PRODUCT, which
 //              holds rel_gain x K_VCO / N (beta x K_VCO x R1) at its target (32 cycles).
 //   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC /
@@ -307,7 +308,8 @@ module eclap_seq
                 band   <= bs_pick;
                 state  <= S_TRIM_LO;
                 pre    <= PRE_W'(TRIM_P_LO);
-                timer  <= settle;
+                // the first trim point is the band search's own level: no new settle
+                timer  <= (TRIM_P_LO == P_MID) ? TIMER_W'(GUARD_CYCLES) : settle;
               end else begin
                 band  <= BAND_W'((bs_new_lo + bs_new_hi) >> 1);
                 timer <= TIMER_W'(GUARD_CYCLES);

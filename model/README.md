@@ -134,7 +134,7 @@ it the build; a run of the built model takes about 1.5 s.
 | `coldstart_us` | reset release to the later of the logic's lock and the moment from which the phase error stays within 10 ps in every reference cycle to the end of the 3 us watched after lock |
 | `relock_us` | wake (the ref_buf edge of the register write that ends standby) to the later of the logic's lock after wake and the moment from which the phase error stays within 10 ps, likewise |
 | `band`, `gain`, `prechg` | the band, gain and precharge codes that the logic chose (kept for wake) |
-| `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.2 V x 256 / (N x 250 MHz) at typical) |
+| `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.14 V x 256 / (N x 250 MHz) at typical: the chord from precharge code 7 to 14) |
 | `cal_err`, `assertions` | the logic's cal_err and the number of failed model assertions: both 0 when figures are printed |
 | `step_settle_ns` | with --step PS only: a reference phase step of PS ps (every later reference edge PS ps later) after the cold start's watched span; the time from the step after which the phase error stays within 10 % of PS of its final value (the mean over the last 1 us of a 3 us span) |
 
