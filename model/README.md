@@ -97,6 +97,11 @@ PFD and the divider start together on a ref_buf edge. Today's analog/pfd.sp has 
 reset input: the model assumes one (from den, or from aen until it first rises), a
 port that the aid path still needs.
 
+The grid's size does not show in the figures: with TICK_PS = 20 ps in place of 50 ps,
+tests/cases/tt_nominal.params at N = 28, ss_slow.params and high_kvco.params at
+N = 20 gave the same coldstart_us and relock_us to the reference cycle (model,
+model/run_model.py on a copy of the tree with the one constant changed).
+
 ## Scenarios of model/eclap_model_top.sv
 
 `+scenario=basic` (model/run_model.py): reset, cold start (band search, trim,
@@ -116,20 +121,22 @@ path's edges and the logic's count windows between A and B ns.
 
 ## run_model.py
 
-    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE]
+    python3 model/run_model.py PARAMS CHANNEL [--build DIR] [--trace FILE] [--step PS]
 
 builds the model and the RTL with Verilator in DIR (default: a new temporary
-folder, removed afterwards; nothing is cached; about 50 s on one core), runs
-scenario basic at channel CHANNEL (20 to 28; about 1.5 s), and prints `name = value`
-lines:
+folder, removed afterwards; nothing is cached), runs scenario basic at channel
+CHANNEL (20 to 28), and prints `name = value` lines. `python3 model/run_model.py
+tests/cases/tt_nominal.params 24` took 55 s in all on a shared machine, nearly all of
+it the build; a run of the built model takes about 1.5 s.
 
 | Name | Meaning |
 |---|---|
 | `coldstart_us` | reset release to the later of the logic's lock and the moment from which the phase error stays within 10 ps in every reference cycle to the end of the 3 us watched after lock |
 | `relock_us` | wake (the ref_buf edge of the register write that ends standby) to the later of the logic's lock after wake and the moment from which the phase error stays within 10 ps, likewise |
 | `band`, `gain`, `prechg` | the band, gain and precharge codes that the logic chose (kept for wake) |
-| `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.2 V x 256 / (N x 250 MHz) at typical) |
+| `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.14 V x 256 / (N x 250 MHz) at typical: the chord from precharge code 7 to 14) |
 | `cal_err`, `assertions` | the logic's cal_err and the number of failed model assertions: both 0 when figures are printed |
+| `step_settle_ns` | with --step PS only: a reference phase step of PS ps (every later reference edge PS ps later) after the cold start's watched span; the time from the step after which the phase error stays within 10 % of PS of its final value (the mean over the last 1 us of a 3 us span) |
 
 The settling times are computed in Python from the trace and the EVENT lines
 (run_model.settle_ns and settling, with tests in tests/test_run_model.py). The run
