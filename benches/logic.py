@@ -13,8 +13,9 @@ then runs the model, one run a case:
     model's own truths (band nearest the channel, gain code, kept precharge code),
     a reference phase step, standby and wake (no band search), the register block,
     a loss of lock (a 2 % step of the ring's frequency) and its relock, a start with
-    CTRL.bypass and the calibration's codes forced (no band search, no trim), and a
-    band forced through OVR;
+    CTRL.bypass and the calibration's codes forced (no band search, no trim), a
+    band forced through OVR, and standby asked for during a calibration (wake then
+    calibrates again);
   - scenario calerr for the set whose bands do not reach 7.0 GHz, at channel 28:
     cal_err set and the codes left safe;
   - a garbled parameter file, which the model must refuse.
@@ -57,7 +58,8 @@ EXPECTED = {
              "standby_outputs", "wake_no_band_search",
              "reg_id", "reg_band", "reg_gain", "reg_status", "reg_chan_range",
              "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "bypass_start",
-             "override_band", "override_release", "den_in_step", "model_assertions"],
+             "override_band", "override_release", "standby_in_calibration",
+             "wake_recalibrates", "den_in_step", "model_assertions"],
     "calerr": ["reset_outputs_safe", "calerr_flagged", "calerr_codes_safe",
                "calerr_vctl_held", "den_in_step", "model_assertions"],
 }

@@ -220,6 +220,15 @@ module eclap_model_top;
     return best;
   endfunction
 
+  // a band as near the channel at P_MID as the nearest, within two counts of the band
+  // search's window (its resolution)
+  function automatic bit band_ok(input int bb, input int n);
+    real target;
+    target = n * 250.0e6;
+    return rabs(ring_hz(bb, pre_v[P_MID]) - target) <=
+           rabs(ring_hz(best_band(n), pre_v[P_MID]) - target) + 2.0 * target / BS_WIN;
+  endfunction
+
   // ---------------------------------------------------------------- the runs
   real t_rel, t_lock, t_wake, t_relock, settle_at, vmean;
 
@@ -298,6 +307,7 @@ module eclap_model_top;
         if (scenario == "full") run_registers();
         if (scenario == "full") run_loss_of_lock();
         if (scenario == "full") run_bypass_and_overrides();
+        if (scenario == "full") run_standby_in_calibration();
       end
     end
     if (scenario != "basic") begin
@@ -319,7 +329,7 @@ module eclap_model_top;
     bb = best_band(chan);
     e_sel = rabs(ring_hz(int'(b), pre_v[P_MID]) - target);
     e_best = rabs(ring_hz(bb, pre_v[P_MID]) - target);
-    check("band_nearest", e_sel <= e_best + 2.0 * target / BS_WIN,
+    check("band_nearest", band_ok(int'(b), chan),
           $sformatf("band %0d (%.4f GHz at P_MID), nearest %0d (%.4f GHz), channel %.3f GHz",
                     b, ring_hz(int'(b), pre_v[P_MID]) / 1e9, bb, ring_hz(bb, pre_v[P_MID]) / 1e9,
                     target / 1e9));
@@ -463,6 +473,7 @@ module eclap_model_top;
     real sa, vm;
     int lost_b;
     logic [3:0] other;
+    f_scale = 1.0;                        // the ring as calibrated again
     reg_write(A_STATUS, 8'h02);
     reg_write(A_BAND_SET, 8'(b_lock));
     reg_write(A_GAIN_SET, 8'(g_lock));
@@ -494,6 +505,40 @@ module eclap_model_top;
     @(posedge ref_buf);
     check("override_release", b == b_lock, $sformatf("b %0d after the override, %0d kept", b,
                                                      b_lock));
+  endtask
+
+  // standby asked for in the middle of a calibration: stopped at once; wake starts a
+  // whole calibration again (no codes were kept), which locks in the same band
+  task automatic run_standby_in_calibration();
+    int h, searched;
+    real sa, vm;
+    int lost_c;
+    reg_write(A_CTRL, 8'h02);             // recal, bypass off
+    wait (u_ctrl.u_seq.state == S_BAND);
+    reg_write(A_CTRL, 8'h01);             // standby
+    repeat (4) @(posedge ref_buf);
+    check("standby_in_calibration", !ren && !den && !aen && pen && !lock &&
+                                    u_ctrl.u_seq.state == S_STBY,
+          $sformatf("ren %b den %b aen %b pen %b state %0d", ren, den, aen, pen,
+                    u_ctrl.u_seq.state));
+    #(1.0e6);
+    searched = 0;
+    fork
+      begin : watch_recal
+        forever begin
+          @(posedge ref_buf);
+          if (u_ctrl.u_seq.state == S_BAND) searched++;
+        end
+      end
+    join_none
+    reg_write(A_CTRL, 8'h00);             // wake
+    wait_lock(COLD_MAX_PS, h);
+    if (h == 1) watch(HOLD_PS, sa, lost_c, vm);
+    disable watch_recal;
+    check("wake_recalibrates", h == 1 && searched > 0 && sa >= 0.0 && lost_c == 0 &&
+                               band_ok(int'(b), chan),
+          $sformatf("lock %b, band search %0d cycles, within %.0f ps %b, band %0d (was %0d)",
+                    lock, searched, WITHIN_PS, sa >= 0.0, b, b_lock));
   endtask
 
   task automatic run_calerr(input int how_cold);
