@@ -236,17 +236,18 @@ def step_settle_ns(trace, t_step, t_end, step_ps, tol=STEP_TOL, tail_ns=STEP_TAI
     return None if start is None else start - t_step
 
 
-def figures_of(text, trace=None):
+def figures_of(text, trace):
     """The figures of scenario basic, checked: every one present, integers whole,
     no assertion, no cal_err; coldstart_us and relock_us from the trace (a list of
-    read_trace). Returns a dict name -> value."""
+    read_trace, or None: an error). Returns a dict name -> value."""
     figures, assertions, _ = parse_output(text)
-    if trace is not None:
-        figures.update(settling(parse_events(text), trace))
     if assertions != 0:
         raise ModelError(f"{assertions} model assertions failed")
     if figures.get("cal_err", 0) != 0:
         raise ModelError("the logic set cal_err: calibration did not succeed")
+    if trace is None:
+        raise ModelError("the run wrote no trace")
+    figures.update(settling(parse_events(text), trace))
     result = {}
     for name, kind in FIGURES.items():
         if name not in figures:
@@ -275,7 +276,8 @@ def check_channel(text):
 
 def run(params, chan, build_dir=None, trace=None, scenario="basic", step_ps=0.0):
     """Builds and runs the model; returns (the output text of the run, its trace as
-    read_trace gives it). trace: a path to keep the trace file at."""
+    read_trace gives it, or None when the run wrote none). trace: a path to keep the
+    trace file at."""
     params = Path(params).resolve()
     if not params.is_file():
         raise ModelError(f"parameter file {params} not found")
@@ -296,7 +298,10 @@ def run(params, chan, build_dir=None, trace=None, scenario="basic", step_ps=0.0)
         if proc.returncode != 0:
             raise ModelError(f"the model run exited with {proc.returncode}:\n"
                              + "\n".join(proc.stdout.splitlines()[-20:]))
-        return proc.stdout, read_trace(trace_path)
+        trace_rows = None
+        if trace_path.is_file() and trace_path.stat().st_size > 0:
+            trace_rows = read_trace(trace_path)
+        return proc.stdout, trace_rows
     finally:
         if temp is not None:
             shutil.rmtree(temp, ignore_errors=True)

@@ -212,3 +212,8 @@ def test_step_settle_unsettled_or_short_span_fails():
         rm.step_settle_ns(step_trace(1000, 20.0, 5.0), 0.0, 1500.0, 20.0)
     with pytest.raises(rm.ModelError):
         rm.step_settle_ns(step_trace(1000, 20.0, 5.0), 0.0, 4000.0, 0.0)
+
+
+def test_figures_of_without_trace_fails():
+    with pytest.raises(rm.ModelError, match="trace"):
+        rm.figures_of(GOOD, None)
