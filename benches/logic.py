@@ -43,7 +43,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import run_model  # noqa: E402
 
-SETS = ["tt_nominal", "ss_slow", "ff_fast", "low_kvco", "high_kvco", "coarse_bands"]
+SETS = ["tt_nominal", "ss_slow", "ff_fast", "low_kvco", "high_kvco", "coarse_bands",
+        "repaired_apd"]
 CHANNELS = [20, 24, 28]
 CALERR_SET, CALERR_CHAN = "unreachable", 28
 GARBLED = "garbled"          # written by this bench into its folder
