@@ -12,6 +12,19 @@
 // activity), rst_n (asynchronous, active low), the register bus; b (band), g (gain
 // code), p (precharge code), pen (precharge on), m (divider ratio N), ren (ring on),
 // den (divider on), aen (aid pump on), lock, lol (sticky loss of lock), cal_err.
+//
+// Clock domains and their crossings (for the timing constraints):
+//   ref_buf  250 MHz: every register but the four below.
+//   div      the aid divider's output, up to the ring's highest frequency over N = 20
+//            (11.1 GHz / 20 = 555 MHz at typical, during the band search): the Gray
+//            counter of eclap_divcnt (CNT_W bits, and its binary copy). It crosses into
+//            ref_buf through eclap_sync (two registers) as a Gray code only.
+//   upd, dnd pulses of a few ps to a few ns, at most one a reference cycle each: one
+//            toggle register each (eclap_pulsecatch), crossing through eclap_sync.
+//   rst_n    asynchronous assertion everywhere; released in the ref_buf domain by
+//            eclap_rstsync; the div, upd and dnd registers take rst_n directly.
+// Nothing else crosses: the paths into the synchronisers' first registers are the only
+// ones between domains, and they are not timed as synchronous paths.
 `timescale 1ps/1fs
 module eclap_ctrl
   import eclap_pkg::*;
