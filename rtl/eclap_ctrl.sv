@@ -14,8 +14,8 @@
 // den (divider on), aen (aid pump on), lock, lol (sticky loss of lock), cal_err.
 //
 // Clock domains and their crossings (for the timing constraints):
-//   ref_buf  250 MHz: every register but the four below; the register bus (reg_we,
-//            reg_addr, reg_wdata) is taken as synchronous to it.
+//   ref_buf  250 MHz: every register but those of div, upd and dnd below; the register
+//            bus (reg_we, reg_addr, reg_wdata) is taken as synchronous to it.
 //   div      the aid divider's output, up to the ring's highest frequency over N = 20
 //            (11.1 GHz / 20 = 555 MHz at typical, during the band search): the Gray
 //            counter of eclap_divcnt (CNT_W bits, and its binary copy). It crosses into
