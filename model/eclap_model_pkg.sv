@@ -1,5 +1,5 @@
 // eclap_model_pkg: parameters of Eclap's real-number block models, read from the
-// parameter file (format: model/README.md), and the helpers the models share.
+// parameter file (format: model/README.md), and the functions the models share.
 //
 // Units inside the models: time in ps (the simulation's time unit), frequency in
 // cycles a ps, charge in C, current in C/ps, voltage in V, R in ohm, C in F. The
@@ -240,7 +240,7 @@ package eclap_model_pkg;
     return need(name) * 1e12;
   endfunction
 
-  // ---------------------------------------------------------------- small helpers
+  // ---------------------------------------------------------------- small functions
   function automatic real clamp(input real x, input real lo, input real hi);
     return (x < lo) ? lo : ((x > hi) ? hi : x);
   endfunction

@@ -85,7 +85,7 @@ if __name__ == "__main__":
           bands(9.45e9, (3.0 / 9.45) ** (1 / 15), 0.21, 0.28), 1.9e3, PRE_TT, (1.0, 1.0), TT)
     write("coarse_bands", "large band steps (12 % a band) and a higher pump gain",
           bands(8.6e9, 0.88, 0.17, 0.24), 2.6e3, PRE_TT, (1.0, 1.0), TT)
-    write("repaired_apd", "typical, with the aid path's repairs of the design review: a 50 ps "
+    write("repaired_apd", "typical, with the aid path's repairs of Review of the first loop, section 2: a 50 ps "
           "dead zone and an APD whose output outside the capture has the error's sign",
           bands(9.45e9, (3.10 / 9.45) ** (1 / 15), 0.17, 0.24), 1.9e3, PRE_TT, (1.0, 1.0),
           dict(TT, dead_zone_s="50e-12", apd_outside_up="0"))
