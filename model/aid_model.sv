@@ -6,7 +6,8 @@
 //   both are high they clear together pfd_rst_s later. So up2 is (div's trigger edge
 //   - refd - pfd_offset_s) + pfd_rst_s wide when div is late, and dn2 likewise when it
 //   is early. The PFD is held in reset while den is low: it starts in step with the
-//   divider. (Today's pfd.sp has no reset input; the model assumes one, driven by den.)
+//   divider; with pfd_reset_by_aen = 1 also while aen is low (then it watches nothing
+//   in lock). (Today's pfd.sp has no reset input; the model assumes one.)
 // Dead-zone creator: upd = up2 AND (up2 delayed by dead_zone_s + pfd_rst_s), so a
 //   pulse passes only the part by which the error exceeds dead_zone_s; dnd alike.
 // Aid pump: sources aid_i_a into icp while upd is high, sinks it while dnd is high,
@@ -43,16 +44,28 @@ module aid_model
     fork
       begin
         #(ps("div_delay_s") + opt("pfd_offset_s", 0.0) * 1e12);
-        if (den && g == gen_ref) set_up();
+        if (pfd_on() && g == gen_ref) set_up();
       end
     join_none
   end
 
-  always @(posedge div) if (den) set_dn();
+  always @(posedge div) if (pfd_on()) set_dn();
+
+  // the PFD's reset: den low, or aen low with pfd_reset_by_aen
+  function automatic bit pfd_on();
+    return den && (aen || opt("pfd_reset_by_aen", 0.0) == 0.0);
+  endfunction
 
   always @(negedge den) begin
     gen_ref++;
     clear();
+  end
+
+  always @(negedge aen) begin
+    if (opt("pfd_reset_by_aen", 0.0) != 0.0) begin
+      gen_ref++;
+      clear();
+    end
   end
 
   task automatic set_up();

@@ -41,7 +41,7 @@ package eclap_model_pkg;
 
   function automatic bit is_optional(input string name);
     return name inside {"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s",
-                        "pfd_rst_s", "vctl_init_v", "refd_delay_s"};
+                        "pfd_rst_s", "vctl_init_v", "refd_delay_s", "pfd_reset_by_aen"};
   endfunction
 
   // names of the indexed families, for the check of unknown names
@@ -215,7 +215,8 @@ package eclap_model_pkg;
         fail("param", "the window must hold the capture");
       foreach (par[name])
         if (name != "capture_early_s" && name != "window_early_s" && name != "pfd_offset_s" &&
-            name != "vctl_init_v" && name != "apd_outside_up" && par[name] <= 0.0)
+            name != "vctl_init_v" && name != "apd_outside_up" &&
+            name != "pfd_reset_by_aen" && par[name] <= 0.0)
           fail("param", {name, " must be positive"});
       if (par["pump_delay_s"] + par["td_s"] / 2 >= T_REF_PS * 1e-12 - 1e-10 ||
           par["pump_delay_s"] - par["td_s"] / 2 <= 0.0)

@@ -62,6 +62,7 @@ meanings below are the interface, and they change only by adding optional names.
 | `pfd_rst_s` | s | no (45e-12) | the aid PFD's reset width t_rst |
 | `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
 | `refd_delay_s` | s | no (55e-12) | refd's delay after ref_buf (the window generator's first cell); the logic is clocked by ref_buf, the detectors compare with refd |
+| `pfd_reset_by_aen` | - | no (0) | 0: the aid PFD is held in reset while den is low; 1: also while aen is low, so that in lock (aen low) upd and dnd stay low and only the div count watches for a loss of lock |
 
 Defaults of the optional names: prechg_r_ohm from the settling of the precharge
 given in analog/prechg.sp's header (code 0 from 0.5 V into 11 pF in 265 ns at tt,
@@ -93,9 +94,14 @@ and the 0.8 ns delay); the lags of one tick (50 ps) and half a tick (25 ps) cost
 0.14 degree of phase at 5 MHz.
 
 The aid PFD is held in reset while den is low (the divider is stopped), so that the
-PFD and the divider start together on a ref_buf edge. Today's analog/pfd.sp has no
-reset input: the model assumes one (from den, or from aen until it first rises), a
-port that the aid path still needs.
+PFD and the divider start together on a ref_buf edge; with pfd_reset_by_aen = 1 also
+while aen is low. Today's analog/pfd.sp has no reset input: the model assumes one, a
+port that the aid path still needs. The default keeps upd and dnd watching in lock: with
+pfd_reset_by_aen = 1 (tests/cases/tt_nominal.params with that line added, N = 20,
+scenario full, model) the 2 % step of the ring's frequency was found by the div count
+alone, 1.84 us after the step, and vctl had left the control window (0.5004 V, an
+assertion) before the relock; with the default (bench logic, the same set) it was
+found in 0.05 us.
 
 The grid's size does not show in the figures: with TICK_PS = 20 ps in place of 50 ps,
 tests/cases/tt_nominal.params at N = 28, ss_slow.params and high_kvco.params at
