@@ -89,7 +89,7 @@ cw2 dn 0 {cwire}
 cw3 pul 0 {cwire}
 cw4 pulb 0 {cwire}
 cw5 rstp 0 {cwire}
-.options method=trap klu
+.options method=trap
 .control
 * keep only what the figures use (34 transients)
 save v(vp) v(vn) i(vicp) i(vpac) i(vpmp) v(vddp) i(vicr)

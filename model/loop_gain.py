@@ -482,19 +482,45 @@ def pac_units(code):
 def gain_by_code(measured):
     """G_t of all 32 codes from the measured ones ({code: G_t}), log-log interpolation in I_PAC units.
 
-    Codes 0 and 31 must be among the measured ones (no extrapolation); every value must
-    be positive and rise with the current.
+    The two halves of the code range are interpolated apart: codes 16 to 31 add the
+    MSB's copy legs through the series switch Nug, which has its own drop, so the gain
+    need not rise from code 15 to code 16 (at tt it falls by 1 %, bench pacpump). Codes
+    0, 15, 16 and 31, the ends of both halves, must be measured (no extrapolation);
+    every value must be positive and rise with the current inside its half.
     """
-    if 0 not in measured or 31 not in measured:
-        raise LoopModelError("gain by code: codes 0 and 31 must be measured")
-    points = sorted((pac_units(c), float(g)) for c, g in measured.items())
-    units = np.array([p[0] for p in points], float)
-    gains = np.array([p[1] for p in points])
-    if np.any(~np.isfinite(gains)) or np.any(gains <= 0):
-        raise LoopModelError(f"gain by code: every G_t must be positive ({measured})")
-    if np.any(np.diff(units) <= 0) or np.any(np.diff(gains) <= 0):
-        raise LoopModelError(f"gain by code: G_t must rise with the PAC current ({measured})")
-    return [float(np.exp(np.interp(math.log(pac_units(c)), np.log(units), np.log(gains)))) for c in range(32)]
+    for code in (0, 15, 16, 31):
+        if code not in measured:
+            raise LoopModelError(f"gain by code: code {code} must be measured (codes 0, 15, 16 and 31)")
+    out = []
+    for half in (range(0, 16), range(16, 32)):
+        points = sorted((pac_units(c), float(g)) for c, g in measured.items() if c in half)
+        units = np.array([p[0] for p in points], float)
+        gains = np.array([p[1] for p in points])
+        if np.any(~np.isfinite(gains)) or np.any(gains <= 0):
+            raise LoopModelError(f"gain by code: every G_t must be positive ({measured})")
+        if np.any(np.diff(gains) <= 0):
+            raise LoopModelError(f"gain by code: G_t must rise with the PAC current inside codes "
+                                 f"{half.start} to {half.stop - 1} ({measured})")
+        out += [float(np.exp(np.interp(math.log(pac_units(c)), np.log(units), np.log(gains)))) for c in half]
+    return out
+
+
+def usable_codes(table):
+    """The codes that the trim may use: each one's gain above that of every lower usable code.
+
+    Where the MSB's step gives less gain than the code below it (code 16 against code 15),
+    the lower code is dropped, so that the usable codes rise in gain: the trim's table
+    is monotonic over them.
+    """
+    table = list(table)
+    if len(table) != 32:
+        raise LoopModelError(f"the table of gain by code holds {len(table)} values, not 32")
+    codes = []
+    for code, gain in enumerate(table):
+        while codes and table[codes[-1]] >= gain:
+            codes.pop()
+        codes.append(code)
+    return codes
 
 
 # ---------------------------------------------------------------- the gain trim
@@ -519,8 +545,8 @@ def trim_estimate(code, kvco, n, gt_ref=None, table=None, r1=None):
 
 
 def trim_code(kvco, n, target=None, gt_ref=None, table=None, r1=None):
-    """(code, room): the code whose trim estimate lies nearest the target in ratio, and the
-    codes left below and above the wanted gain (min of the two, in codes).
+    """(code, room): the usable code whose trim estimate lies nearest the target in ratio, and
+    the codes left below and above the wanted gain (the smaller of the two, in codes).
 
     Raises LoopModelError if the wanted gain lies outside the table (the trim can't reach it).
     """
@@ -530,15 +556,15 @@ def trim_code(kvco, n, target=None, gt_ref=None, table=None, r1=None):
         raise LoopModelError("trim: the target or the table of gain by code is not set")
     if not kvco > 0 or not n > 0:
         raise LoopModelError(f"trim: K_VCO {kvco} and N {n} must be positive")
-    est = np.array([trim_estimate(c, kvco, n, gt_ref, table, r1) for c in range(32)])
-    if np.any(np.diff(est) <= 0):
+    codes = usable_codes(table)
+    if len(codes) < 16:
         raise LoopModelError("trim: the table of gain by code must rise with the code")
-    ratio = np.abs(np.log(est / target))
-    code = int(np.argmin(ratio))
+    est = np.array([trim_estimate(c, kvco, n, gt_ref, table, r1) for c in codes])
     if target < est[0] * (est[0] / est[1]) ** 0.5 or target > est[-1] * (est[-1] / est[-2]) ** 0.5:
         raise LoopModelError(f"trim: the target {target:.4g} rad/s lies outside the codes' "
                              f"{est[0]:.4g} to {est[-1]:.4g} rad/s")
-    wanted = float(np.interp(math.log(target), np.log(est), np.arange(32)))
+    code = codes[int(np.argmin(np.abs(np.log(est / target))))]
+    wanted = float(np.interp(math.log(target), np.log(est), np.array(codes, float)))
     return code, min(wanted, 31 - wanted)
 
 
@@ -629,7 +655,8 @@ def corner_rows(curves, gains, filt, td, delay, channels=range(20, 29), pickable
             fs, pms = sampled_margins(loop)
             rows.append({"n": n, "band": band, "first": band == first, "vctl": vlock, "kvco": kvco,
                          "code": code, "room": room, "gt": gains[code], "bw": f_c, "pm": pm,
-                         "bw_sampled": fs, "pm_sampled": pms, "settle": settling_cycles(loop)})
+                         "bw_sampled": fs, "pm_sampled": pms, "settle": settling_cycles(loop),
+                         "settle1": settling_cycles(loop, band=1e-12)})
     return rows
 
 
@@ -656,11 +683,11 @@ def main(argv=None):
     print(f"corner {corner}: T_d {td * 1e9:.4f} ns, pulse centre {delay * 1e9:.4f} ns after refd; "
           f"filter zero {filt.zero_hz() / 1e6:.3f} MHz, poles "
           + ", ".join(f"{p / 1e6:.2f}" for p in filt.poles_hz()) + " MHz")
-    print("  N band first vctl_V kvco_GHz/V code room gt_nA/ps bw_MHz pm_deg bw_sampled pm_sampled settle_cycles")
+    print("*   N band vctl_V K_GHz/V code room G_t_nA/ps bw_MHz pm_deg bw_s_MHz pm_s_deg to10ps to1ps")
     for r in rows:
-        print(f"  {r['n']:2d} {r['band']:4d} {'yes' if r['first'] else 'no ':>5} {r['vctl']:6.3f} {r['kvco'] / 1e9:10.3f} "
-              f"{r['code']:4d} {r['room']:4.1f} {r['gt'] / 1e3:8.3f} {r['bw'] / 1e6:6.3f} {r['pm']:6.2f} "
-              f"{r['bw_sampled'] / 1e6:10.3f} {r['pm_sampled']:10.2f} {r['settle']:13d}")
+        print(f"*  {r['n']:2d} {r['band']:3d}{' ' if r['first'] else '*'} {r['vctl']:6.3f} {r['kvco'] / 1e9:7.2f} "
+              f"{r['code']:4d} {r['room']:4.1f} {r['gt'] / 1e3:9.2f} {r['bw'] / 1e6:6.2f} {r['pm']:6.1f} "
+              f"{r['bw_sampled'] / 1e6:8.2f} {r['pm_sampled']:8.1f} {r['settle']:5d} {r['settle1']:5d}")
     return 0
 
 

@@ -233,16 +233,35 @@ def test_read_tuning_garbled_fails(tmp_path, bad):
 
 def test_pac_units_and_gain_by_code():
     assert [lg.pac_units(c) for c in (0, 15, 16, 31)] == [16, 31, 32, 62]
-    law = {c: 2.0e3 * lg.pac_units(c) ** 1.3 for c in (0, 16, 31)}
+    law = {c: 2.0e3 * lg.pac_units(c) ** 1.3 for c in (0, 15, 16, 31)}
     table = lg.gain_by_code(law)
-    for c in (5, 15, 24):
+    for c in (5, 14, 24):
         assert table[c] == pytest.approx(2.0e3 * lg.pac_units(c) ** 1.3, rel=1e-9)
     with pytest.raises(lg.LoopModelError):
-        lg.gain_by_code({0: 1.0, 16: 2.0})
+        lg.gain_by_code({0: 1.0, 15: 1.5, 16: 2.0})                 # code 31 missing
     with pytest.raises(lg.LoopModelError):
-        lg.gain_by_code({0: 1.0, 16: 3.0, 31: 2.0})
+        lg.gain_by_code({0: 1.0, 8: 1.6, 15: 1.5, 16: 2.0, 31: 3.0})  # falls inside a half
     with pytest.raises(lg.LoopModelError):
         lg.pac_units(32)
+
+
+def test_each_half_interpolated_apart():
+    # the MSB half 4 % low: code 16 below code 15, and each half keeps its own law
+    law = {c: lg.pac_units(c) * (0.96 if c >= 16 else 1.0) for c in (0, 15, 16, 31)}
+    table = lg.gain_by_code(law)
+    assert table[16] < table[15]
+    assert table[20] == pytest.approx(0.96 * lg.pac_units(20), rel=1e-9)
+    assert table[10] == pytest.approx(lg.pac_units(10), rel=1e-9)
+
+
+def test_usable_codes_drop_the_code_above_the_msb_step():
+    table = [lg.pac_units(c) * (0.96 if c >= 16 else 1.0) for c in range(32)]
+    codes = lg.usable_codes(table)        # 15 (31) above 16 (30.72): 15 goes
+    assert 15 not in codes and 16 in codes and 14 in codes and len(codes) == 31
+    rising = [float(c) for c in range(32)]
+    assert lg.usable_codes(rising) == list(range(32))
+    with pytest.raises(lg.LoopModelError):
+        lg.usable_codes(rising[:31])
 
 
 def linear_table():
@@ -275,6 +294,13 @@ def test_trim_outside_the_table_fails():
         lg.trim_code(4e9, 28, bottom, gt_ref, falling, r1)
 
 
+def test_trim_skips_an_unusable_code():
+    table, gt_ref, r1 = [lg.pac_units(c) * (0.96 if c >= 16 else 1.0) / 32 for c in range(32)], 3e3, 10e3
+    target = lg.trim_estimate(15, 4e9, 28, gt_ref, table, r1)
+    code, _ = lg.trim_code(4e9, 28, target, gt_ref, table, r1)
+    assert code in (14, 16)
+
+
 def test_read_figures(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("case g0: q = 1\ngt_na_ps_g0 = 3.1\nnoise\ngt_na_ps_g16 = 8.25e+00\n")
@@ -287,3 +313,43 @@ def test_read_figures(tmp_path):
     path.write_text("gt_na_ps_g0 = 3.1x\n")
     with pytest.raises(lg.LoopModelError):
         lg.read_figures(path, ["gt_na_ps_g0"])
+
+
+def test_pump_timing_from_window_figures(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("td_ratio = 0.25\npul_rise_ps = 300\npul_fall_ps = 1300\nrefd_ps = 72\n")
+    td, delay = lg.pump_timing(path)
+    assert td == pytest.approx(1e-9) and delay == pytest.approx(728e-12)
+    path.write_text("td_ratio = 0.25\npul_rise_ps = 300\npul_fall_ps = 1300\n")
+    with pytest.raises(lg.LoopModelError):
+        lg.pump_timing(path)
+
+
+def test_loop_gains_scale_with_the_pulse_width(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("".join(f"gt_na_ps_g{c} = {lg.pac_units(c) / 8:.6f}\n" for c in lg.GT_CODES))
+    gains = lg.loop_gains(path, 2.08e-9)                 # twice the bench's pulse: twice the gain
+    assert gains[16] == pytest.approx(2 * 4e3, rel=1e-6)
+    assert gains[5] == pytest.approx(2 * 1e3 * lg.pac_units(5) / 8, rel=1e-6)
+    path.write_text("gt_na_ps_g0 = 2\n")
+    with pytest.raises(lg.LoopModelError):
+        lg.loop_gains(path, 1.04e-9)
+
+
+def test_corner_rows_trim_each_channel_to_the_target():
+    v = np.array([0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50])
+    # one band for each channel, locked at 0.35 V with 4 GHz/V; its neighbours 62.5 mV away
+    curves = {b: (v, (28 - b) * 250e6 + 4e9 * (v - 0.35)) for b in range(10)}
+    table = [lg.pac_units(c) / 32 for c in range(32)]
+    gains = [8e3 * g for g in table]
+    filt = lg.Filter(6e3, 28e-12, 0.6e-12, 4e3, 0.4e-12)
+    target = 2 * math.pi * 4e6
+    rows = lg.corner_rows(curves, gains, filt, 1.04e-9, 0.75e-9, channels=[20, 28],
+                          target=target, gt_ref=8e3, table=table, r1=6e3)
+    assert [r["n"] for r in rows] == [20, 28]
+    for r in rows:
+        assert r["kvco"] == pytest.approx(4e9, rel=1e-6) and r["vctl"] == pytest.approx(0.35, abs=1e-6)
+        # the trim estimate of the chosen code lies within half a step of the target
+        est = lg.trim_estimate(r["code"], 4e9, r["n"], 8e3, table, 6e3)
+        assert abs(math.log(est / target)) < 0.035
+    assert rows[1]["code"] > rows[0]["code"]           # N = 28 wants 1.4 times the gain of N = 20
