@@ -525,13 +525,34 @@ def usable_codes(table):
 
 # ---------------------------------------------------------------- the gain trim
 
-# Table of relative gain by code, G_t(code) / G_t(REF_CODE), that the logic's trim holds:
-# bench pacpump at tt (codes 0, 8, 12, 15, 16, 20, 24, 31 measured, the others
-# interpolated by gain_by_code). Set from the run named in analog/lpf.sp's header.
+# The design's constants of the gain trim, in one place.
+# G_t measured by bench pacpump at tt (`signoff sim signoff/eclap.toml pacpump --corner tt`,
+# schematic with estimated wire loads), nA/ps at the bench's T_d of 1.04 ns:
+GT_TT_NA_PS = {0: 3.1062, 8: 5.69778, 12: 7.07372, 15: 8.07527, 16: 7.989, 20: 10.2844,
+               24: 12.0885, 31: 14.1285}
+# T_d at tt, bench window (`signoff sim signoff/eclap.toml window --corner tt --at
+# temp=25`, td_ratio = 0.256495):
+TD_TT = 0.256495 * T_REF
 REF_CODE = 16
-GT_REF = None            # A/s, G_t at REF_CODE at tt with the loop's T_d (set below)
-RELATIVE_GAIN = None     # 32 values (set below)
-TRIM_TARGET = None       # rad/s, the target of beta x K_VCO x R1 (set below)
+# G_t at REF_CODE at tt with the loop's own T_d (A/s): 7.881 nA/ps.
+GT_REF = GT_TT_NA_PS[REF_CODE] * 1e3 * TD_TT / TD_PACPUMP
+# Table of relative gain by code, G_t(code) / G_t(REF_CODE) at tt: gain_by_code of
+# GT_TT_NA_PS (codes 0, 8, 12, 15, 16, 20, 24 and 31 measured, the others
+# interpolated), four decimals. This is the table that the logic's trim holds. Code
+# 15 lies above code 16 (docs/failures/pac-msb-step.md): usable_codes leaves it out.
+RELATIVE_GAIN = (
+    0.3888, 0.4257, 0.4637, 0.5028, 0.5429, 0.5840, 0.6261, 0.6692,
+    0.7132, 0.7553, 0.7980, 0.8414, 0.8854, 0.9268, 0.9686, 1.0108,
+    1.0000, 1.0710, 1.1426, 1.2147, 1.2873, 1.3442, 1.4008, 1.4571,
+    1.5131, 1.5513, 1.5888, 1.6257, 1.6622, 1.6981, 1.7335, 1.7685)
+# The target of beta x K_VCO x R1 (rad/s), in the logic's terms (GT_REF, RELATIVE_GAIN,
+# R1 of this design, the measured K_VCO). Chosen so that, after the trim, the lowest
+# and the highest crossover over the three corners, every channel and every band that
+# the preset can pick lie equally far, in ratio, inside the specification's 3 to
+# 6 MHz (analog/lpf.sp's table): the corners move G_t x T_d x R1, which the trim
+# can't see, to about 0.70 (ff) and 1.15 (ss) of tt's.
+F_TARGET = 4.75e6
+TRIM_TARGET = 2 * math.pi * F_TARGET
 
 
 def trim_estimate(code, kvco, n, gt_ref=None, table=None, r1=None):
@@ -660,6 +681,17 @@ def corner_rows(curves, gains, filt, td, delay, channels=range(20, 29), pickable
     return rows
 
 
+def format_rows(rows, prefix="*"):
+    """The rows of corner_rows as text lines (a band marked * is the preset's second choice)."""
+    lines = [f"{prefix}   N band vctl_V K_GHz/V code room G_t_nA/ps bw_MHz pm_deg bw_s_MHz pm_s_deg to10ps to1ps"]
+    for r in rows:
+        lines.append(f"{prefix}  {r['n']:2d} {r['band']:3d}{' ' if r['first'] else '*'} {r['vctl']:6.3f} "
+                     f"{r['kvco'] / 1e9:7.2f} {r['code']:4d} {r['room']:4.1f} {r['gt'] / 1e3:9.2f} "
+                     f"{r['bw'] / 1e6:6.2f} {r['pm']:6.1f} {r['bw_sampled'] / 1e6:8.2f} {r['pm_sampled']:8.1f} "
+                     f"{r['settle']:5d} {r['settle1']:5d}")
+    return lines
+
+
 CORNER_SCALES = {"tt": (1.0, 1.0), "ss": (1.15, 1.15), "ff": (0.85, 0.85)}   # (rscale, cscale), eclap.limits.toml
 
 
@@ -683,11 +715,7 @@ def main(argv=None):
     print(f"corner {corner}: T_d {td * 1e9:.4f} ns, pulse centre {delay * 1e9:.4f} ns after refd; "
           f"filter zero {filt.zero_hz() / 1e6:.3f} MHz, poles "
           + ", ".join(f"{p / 1e6:.2f}" for p in filt.poles_hz()) + " MHz")
-    print("*   N band vctl_V K_GHz/V code room G_t_nA/ps bw_MHz pm_deg bw_s_MHz pm_s_deg to10ps to1ps")
-    for r in rows:
-        print(f"*  {r['n']:2d} {r['band']:3d}{' ' if r['first'] else '*'} {r['vctl']:6.3f} {r['kvco'] / 1e9:7.2f} "
-              f"{r['code']:4d} {r['room']:4.1f} {r['gt'] / 1e3:9.2f} {r['bw'] / 1e6:6.2f} {r['pm']:6.1f} "
-              f"{r['bw_sampled'] / 1e6:8.2f} {r['pm_sampled']:8.1f} {r['settle']:5d} {r['settle1']:5d}")
+    print("\n".join(format_rows(rows)))
     return 0
 
 
