@@ -48,6 +48,14 @@ corner does to G_t x R1 (not trimmed) and by the filter's poles.
 
 Every function raises LoopModelError on input it can't use; no default stands in for
 a missing figure.
+
+For a bench at one corner: read_filter(rscale=..., cscale=...) for the filter;
+read_tuning, preset_candidates and lock_point for the band and its K_VCO;
+pump_timing (bench window's figures) for T_d and the pulse centre; loop_gains
+(bench pacpump's gt_na_ps_gK) for G_t of every code; trim_code for the code;
+Loop, margins, sampled_margins and settling_cycles for the loop; corner_rows does
+all of it for every channel. `python3 model/loop_gain.py CORNER TUNING PACPUMP_LOG
+WINDOW_LOG` prints one corner's table.
 """
 
 import csv

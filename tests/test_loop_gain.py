@@ -353,3 +353,21 @@ def test_corner_rows_trim_each_channel_to_the_target():
         est = lg.trim_estimate(r["code"], 4e9, r["n"], 8e3, table, 6e3)
         assert abs(math.log(est / target)) < 0.035
     assert rows[1]["code"] > rows[0]["code"]           # N = 28 wants 1.4 times the gain of N = 20
+
+
+def test_the_trim_table_is_the_measured_one():
+    table = lg.gain_by_code(lg.GT_TT_NA_PS)
+    assert len(lg.RELATIVE_GAIN) == 32 and lg.RELATIVE_GAIN[lg.REF_CODE] == 1.0
+    assert lg.RELATIVE_GAIN == pytest.approx([g / table[lg.REF_CODE] for g in table], abs=6e-5)
+    assert lg.usable_codes(lg.RELATIVE_GAIN) == [c for c in range(32) if c != 15]
+    assert lg.GT_REF == pytest.approx(7.989e3 * 0.256495 * 4 / 1.04, rel=1e-6)
+
+
+def test_the_trim_with_the_design_constants():
+    # twice the K_VCO at the same channel wants half the gain, to within a code's step
+    high, _ = lg.trim_code(6.0e9, 28)
+    low, _ = lg.trim_code(3.0e9, 28)
+    assert 0 < high < low < 31
+    assert lg.RELATIVE_GAIN[low] / lg.RELATIVE_GAIN[high] == pytest.approx(2.0, rel=0.06)
+    est = lg.trim_estimate(high, 6.0e9, 28)
+    assert abs(math.log(est / lg.TRIM_TARGET)) < 0.035
