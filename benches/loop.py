@@ -30,9 +30,10 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
    through refbuf and wingen with the APD and aid PFD on refd.
 2. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
    with 50 ps edges through 200 ohm and a 10 fF pad; clk_out into 20 fF; ref_buf,
-   div, upd, dnd into 5 fF each (the logic's inputs, the logic not yet built);
-   codes from DC sources through 1 kohm: b the band from 1a, g = GAIN_CODE (see
-   there), p = 0 and pen = 0 (the precharge off), m = N; aen rises 1 ns after the
+   div, upd, dnd into 5 fF each (the logic's inputs; the logic does not act in this run);
+   codes from DC sources through 1 kohm: b the band from 1a, g the trim law's code
+   for the preset's K_VCO (gain_code, printed as gain_code), p = 0 and pen = 0 (the
+   precharge off), m = N; aen rises 1 ns after the
    first refd edge and falls 1 ns after refd edge AID_OFF_CYCLE (12), before the
    span over which lock, power and spur are judged, so that they are taken with
    the aid pump powered down, as in lock (the bench stands in for the logic's
@@ -79,6 +80,9 @@ import numpy as np
 import spice
 import loop_measure
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop_gain  # noqa: E402  (the trim law, in model/)
+
 T_REF = 4e-9
 F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
@@ -110,12 +114,11 @@ PRESET_STEPS = 4           # secant runs allowed to reach it
 TOP = Path("analog/eclap.sp")
 PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen "
          "m0 m1 m2 m3 m4 ren den aen vdd vss")
-# The gain code: 0, the lowest PAC current. The filter (analog/lpf.sp) was designed
-# for K_VCO = 1.6 GHz/V and G_t = 8 nA/ps (code 16); the ring's measured K_VCO near
-# 7 GHz at typical is about 4.4 GHz/V (bench vco), and code 0 gives G_t = 3.1 nA/ps
-# (bench pacpump at tt), which brings beta x K_VCO x R1 back to the filter's design.
-# The logic's gain trim, not built yet, is what will choose it per band and corner.
-GAIN_CODE = 0
+# The gain code: the one that the logic's trim law picks (model/loop_gain.py,
+# trim_code: the code that holds beta x K_VCO x R1 at its target) for this channel and
+# the K_VCO that the preset measured in the chosen band (its last secant slope, or the
+# loaded pair's chord), as the logic would load it through its register block; the
+# bench stands in for the logic's own trim, which counts the divider instead.
 # Every run starts from zero on every node (uic): the bias reference needs about
 # 5.5 ns to start (bench bias), so no reference edge comes before T_SETTLE.
 T_SETTLE = 12e-9
@@ -367,10 +370,21 @@ def preset(folder, head, n, t_ren):
     delay = div_first[0] - edges[trigger]
     print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; den {den_rel * 1e9:.4f} ns after ren; "
           f"divider rises {count} ring edges after den, {delay * 1e12:.1f} ps after the edge")
-    return band, v0, edges, trigger, den_rel
+    return band, v0, edges, trigger, den_rel, slope
 
 
-def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd):
+def gain_code(kvco, n):
+    """The trim law's gain code for the preset's K_VCO (Hz/V) at channel n."""
+    try:
+        code, room = loop_gain.trim_code(kvco, n)
+    except loop_gain.LoopModelError as error:
+        raise spice.SimulationError(f"the gain trim has no code for K_VCO {kvco / 1e9:.3f} GHz/V: {error}") from None
+    print(f"preset: K_VCO {kvco / 1e9:.3f} GHz/V in the chosen band, gain code {code} "
+          f"({room:.1f} codes of room)", flush=True)
+    return code
+
+
+def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd, code):
     """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes).
 
     ren and den rise at the moments of the preset's last check (t_ren, and den_rel
@@ -394,7 +408,7 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd)
             f"xdut {PORTS} eclap",
             "Cclk clk_out 0 20f", "Crb ref_buf 0 5f", "Cdiv div 0 5f", "Cupd upd 0 5f", "Cdnd dnd 0 5f"]
     codes = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
-    codes.update({f"g{i}": bit for i, bit in enumerate(bits(GAIN_CODE, 5))})
+    codes.update({f"g{i}": bit for i, bit in enumerate(bits(code, 5))})
     codes.update({f"p{i}": 0 for i in range(4)})
     codes.update({"pen": 0})
     codes.update({f"m{i}": bit for i, bit in enumerate(bits(n, 5))})
@@ -453,7 +467,7 @@ def report(figures):
     else:
         print("lock_ns: not locked by the end of the run", flush=True)
     for name in ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
-                 "phase_err0_ps"):
+                 "phase_err0_ps", "band", "gain_code"):
         if name in figures:
             spice.print_figure(name, figures[name])
         else:
@@ -486,15 +500,20 @@ def run_loop(head, folder, n, power=True):
     """The whole bench from a deck head (corner and cells); returns the figures."""
     d_refd = refd_delay(folder, head, n)
     t_ren = T_SETTLE           # ren in the preset's checks and in the loop run
-    band, v0, edges, trigger, den_rel = preset(folder, head, n, t_ren)
-    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd)
+    band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren)
+    code = gain_code(kvco, n)
+    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
+                                              code)
     began = time.time()
     spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
-    return analyse(folder, data, n, t_refd1, d_refd, power)
+    figures = analyse(folder, data, n, t_refd1, d_refd, power)
+    figures["gain_code"] = code
+    figures["band"] = band
+    return figures
 
 
 def main():
