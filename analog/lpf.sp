@@ -48,9 +48,9 @@
 *     others interpolated in I_PAC units (model/loop_gain.py, gain_by_code), scaled
 *     from the bench's T_d of 1.04 ns to the window bench's.
 *     gt_na_ps_gK (nA/ps, bench T_d), codes 0 / 8 / 12 / 15 / 16 / 20 / 24 / 31:
-*       tt  3.106 / 5.698 / 7.074 / 8.075 / 7.989 / 10.284 / 12.089 / 14.129
+*       tt  3.106 / 5.698 / 7.074 / 8.075 / 7.989 / 10.284 / 12.088 / 14.129
+*       ss  3.153 / 5.565 / 6.766 / 7.603 / 7.396 /  9.108 / 10.235 / 11.199
 *       ff  2.625 / 4.853 / 6.105 / 7.061 / 7.035 /  9.385 / 11.467 / 14.331
-*       ss  3.153 /   -   /   -   /   -   / 7.396 /    -   /    -   / 11.471 (preliminary)
 *
 * Re-centring. With the earlier values a crossover of 4.5 MHz, the middle of the
 * specification's 3 to 6 MHz, asked for 2.3 to 2.5 nA/ps at tt (N = 20 to 28), below
@@ -94,7 +94,7 @@
 * (the MSB's copy legs reach su through Nug, docs/failures/pac-msb-step.md): the
 * trim leaves code 15 out, which keeps its table monotonic. What the trim can't see
 * is what the corner does to G_t x T_d x R1 at a given code: after the trim the
-* crossover is about 0.96 of the target at tt, 0.69 at ff and 1.13 at ss. The
+* crossover is about 0.96 of the target at tt, 0.69 at ff and 1.14 at ss. The
 * target, 2 pi x 4.75 MHz, was chosen so that the lowest and the highest crossover
 * over all corners, channels and bands lie about equally far, in ratio, inside 3 and
 * 6 MHz (to within a code's step).
@@ -106,7 +106,7 @@
 * second choice; K: local K_VCO, also the trim's; G_t with the corner's own T_d). The
 * model's inputs come from the schematic (transistors with estimated wire loads):
 * tt (0.70 V, 25 C): vco --corner tt --at temp=25, window --corner tt --at temp=25,
-*   pacpump --corner tt (its eight gt_na_ps_gK, printed first;\n*   the rest of the run was still going when this table was made)
+*   pacpump --corner tt (the whole run)
 *   N band vctl_V K_GHz/V code room G_t_nA/ps bw_MHz pm_deg bw_s_MHz pm_s_deg to10ps to1ps
 *  20   8   0.398    3.90   10 10.3      6.29   4.53   64.2     4.53     64.2     9    86
 *  21   7   0.305    4.15   10 10.0      6.29   4.59   64.1     4.58     64.2     9    85
@@ -120,20 +120,20 @@
 *  27   4   0.350    5.32   10 10.1      6.29   4.57   64.1     4.57     64.2     9    86
 *  28   4   0.398    5.05   12 11.7      6.98   4.64   64.1     4.64     64.2     9    85
 * ss (0.665 V, 125 C): vco --corner ss --at temp=125, window --corner ss --at
-*   temp=125, pacpump --corner ss (PRELIMINARY: codes 0, 16 and 31 from
-*   the case lines of a run stopped by its time-out; the other codes from tt's shape)
+*   temp=125, pacpump --corner ss (its eight gt_na_ps_gK, printed first; the run
+*   was stopped after them, at the 17th of its 34 transients)
 *   N band vctl_V K_GHz/V code room G_t_nA/ps bw_MHz pm_deg bw_s_MHz pm_s_deg to10ps to1ps
-*  20   3   0.274    3.23   14 14.6      8.20   5.41   61.1     5.41     61.2     8    84
+*  20   3   0.274    3.23   14 14.6      8.31   5.48   61.0     5.47     61.0     8    83
 *  20   4*  0.432    2.80   18 13.2      9.37   5.37   61.2     5.37     61.3     8    84
-*  21   3   0.344    3.69   12 12.3      7.56   5.44   61.1     5.44     61.1     8    83
-*  22   2   0.286    3.54   14 14.7      8.20   5.40   61.2     5.40     61.2     8    84
+*  21   3   0.344    3.69   12 12.3      7.68   5.51   60.9     5.51     61.0     8    82
+*  22   2   0.286    3.54   14 14.7      8.31   5.47   61.0     5.46     61.1     8    83
 *  22   3*  0.416    3.17   17 13.7      8.88   5.25   61.5     5.25     61.6     8    86
-*  23   2   0.352    3.81   14 13.6      8.20   5.54   60.8     5.54     60.9     8    82
+*  23   2   0.352    3.81   14 13.6      8.31   5.61   60.7     5.60     60.7     8    81
 *  24   2   0.422    3.28   18 12.8      9.37   5.25   61.5     5.25     61.6     8    86
 *  25   1   0.312    3.97   16 15.4      8.39   5.44   61.1     5.44     61.1     8    83
 *  26   1   0.374    3.92   17 14.3      8.88   5.46   61.0     5.46     61.1     8    83
 *  27   0   0.269    3.52   19 12.0      9.85   5.26   61.5     5.26     61.6     8    86
-*  27   1*  0.444    3.22   21 10.3     10.69   5.23   61.6     5.22     61.6     8    86
+*  27   1*  0.444    3.22   21 10.3     10.66   5.21   61.6     5.21     61.7     8    86
 *  28   0   0.333    4.15   17 14.1      8.88   5.38   61.2     5.38     61.3     8    84
 * ff (0.735 V, -40 C): vco --corner ff --at temp=-40, window --corner ff --at
 *   temp=-40, pacpump --corner ff (its eight gt_na_ps_gK, printed first; the run was
@@ -155,19 +155,22 @@
 *  28   8   0.334    6.07    8  8.4      4.43   3.23   60.3     3.23     60.3    12    89
 *  28   9*  0.390    5.86    9  9.0      4.71   3.30   60.6     3.30     60.6    11    88
 * Summary: tt 4.49 to 4.67 MHz, 64.1 to 64.2 deg, codes 9 to 12, room >= 9.3, 9 to 9
-*   cycles to 10 ps, 85 to 86 to 1 ps; ss 5.23 to 5.54 MHz, 60.8 to 61.6 deg, codes 12
-*   to 21, room >= 10.3, 8 to 8 cycles to 10 ps, 82 to 86 to 1 ps; ff 3.22 to 3.36 MHz,
+*   cycles to 10 ps, 85 to 86 to 1 ps; ss 5.21 to 5.61 MHz, 60.7 to 61.6 deg, codes 12
+*   to 21, room >= 10.3, 8 to 8 cycles to 10 ps, 81 to 86 to 1 ps; ff 3.22 to 3.36 MHz,
 *   60.3 to 60.8 deg, codes 8 to 9, room >= 7.6, 11 to 12 cycles to 10 ps, 87 to 89 to 1
 *   ps.
 * Settling (the sampled model, a 30 ps phase step): 8 to 12 reference cycles to stay
-* within 10 ps, 82 to 89 cycles to within 1 ps (the tail of the closed-loop pole near
-* the zero). The earlier filter at code 0, as the loop bench ran it, gives 8 to 9 and
-* 71 to 92 cycles (the same model and inputs, N = 20 and 28, each corner): ss and tt
-* about as before, ff three cycles slower, since its crossover falls from 4.5 to 3.3 MHz.
-* Not in the model: G_t's dependence on the icp voltage (bench pacpump prints
-* gt_na_ps_g16_v20 and _v50 at code 16), the pump's saturation beyond about 40 ps
-* (qcyc_fc_dtX), the doubled wire loads. No loop run on transistors was made with
-* these values.
+* within 10 ps, 81 to 89 cycles to within 1 ps (the tail of the closed-loop pole near
+* the zero). The earlier filter at code 0, as the loop bench ran it (the same model
+* and inputs, N = 20 and 28, each corner's first band): 4.47 to 6.08 MHz (6.08 at ss,
+* N = 20, above the specification's 6 MHz), 53.1 to 64.9 degrees, 8 to 9 cycles to
+* 10 ps and 71 to 92 to 1 ps. So the loop settles one cycle slower at tt (9 against
+* 8), as fast at ss (8), and two to three cycles slower at ff (11 to 12 against 9),
+* where its crossover falls from about 4.5 to 3.3 MHz.
+* Not in the model: G_t's dependence on the icp voltage (at tt, code 16: 7.927 /
+* 7.989 / 7.952 nA/ps with icp at 0.20 / 0.35 / 0.50 V, gt_na_ps_g16_v20 and _v50:
+* under 1 %), the pump's saturation beyond about 40 ps (qcyc_fc_dtX), the doubled
+* wire loads (not run). No loop run on transistors was made with these values.
 *
 * Wire loads: {cwire} on n1 and on vctl, the net this block drives.
 

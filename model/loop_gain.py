@@ -558,7 +558,7 @@ RELATIVE_GAIN = (
 # and the highest crossover over the three corners, every channel and every band that
 # the preset can pick lie equally far, in ratio, inside the specification's 3 to
 # 6 MHz (analog/lpf.sp's table): the corners move G_t x T_d x R1, which the trim
-# can't see, to about 0.70 (ff) and 1.15 (ss) of tt's.
+# can't see, to about 0.72 (ff) and 1.18 (ss) of tt's.
 F_TARGET = 4.75e6
 TRIM_TARGET = 2 * math.pi * F_TARGET
 
