@@ -82,6 +82,17 @@
 * Figures in this header: bench pacpump (signoff sim signoff/eclap.toml pacpump
 * --corner tt), schematic with estimated wire loads; the bench prints them per corner.
 *
+* Loop gain by code (bench pacpump, gt_na_ps_gK, nA/ps at the bench's T_d of 1.04 ns;
+* schematic with estimated wire loads), codes 0 / 8 / 12 / 15 / 16 / 20 / 24 / 31:
+*   tt  3.106 / 5.698 / 7.074 / 8.075 / 7.989 / 10.284 / 12.088 / 14.129
+*   ss  3.153 / 5.565 / 6.766 / 7.603 / 7.396 /  9.108 / 10.235 / 11.199
+*   ff  2.625 / 4.853 / 6.105 / 7.061 / 7.035 /  9.385 / 11.467 / 14.331
+* (ss and ff: the runs were stopped after these figures, which the bench prints first.)
+* Code 16 gives 1 to 3 % less than code 15: the MSB's copy legs reach su through Nug,
+* whose drop costs them headroom (docs/failures/pac-msb-step.md); the gain trim's table
+* (model/loop_gain.py) leaves code 15 out. The trimmed codes run from about 8 to 21
+* (analog/lpf.sp).
+*
 .subckt pac up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss
 * ---- local bias: pl carries 2.5 uA a fin of pmos_rvt l=40n
 Nlb1 nb1 vbp vdd vdd pmos_rvt l=40n nfin=2
