@@ -11,7 +11,11 @@ adjacent bands still overlap by 20 % at the fast corner, where the frequency is
 about 1.5 times that at typical, and the slow corner needs 0.7 times (the ring's
 header and docs/failures/ring-corner-spread.md).
 
-Fix. For now the loop bench starts at gain code 0 (G_t = 3.1 nA/ps at tt, bench
-pacpump), which brings beta x K_VCO x R1 back to the filter's design near 7 GHz.
-The gain trim of the logic, not built yet, is meant to choose the code per band
-and corner.
+Fix. First the loop bench started at gain code 0 (G_t = 3.1 nA/ps at tt, bench
+pacpump), which brought beta x K_VCO x R1 back near the filter's design at 7 GHz,
+but left the trim's target below the lowest code. The filter was then re-chosen
+from the measured K_VCO and G_t (R1 6 kohm, C1 28 pF, C2 0.6 pF, R2 4 kohm, C3
+0.4 pF; analog/lpf.sp's header has the analysis and the trimmed codes, 8 to 21
+over the corners), and the loop bench takes the gain code from the trim law
+(model/loop_gain.py, trim_code) for the K_VCO that its preset measures
+(docs/failures/lpf-designed-for-hand-kvco.md).
