@@ -14,8 +14,10 @@
 //              search's level: GUARD_CYCLES only), then at TRIM_P_HI after PRE_TIME x 8
 //              cycles of settling: cA, cB. dC = cB - cA is K_VCO x dV x TRIM_WIN /
 //              (N x 250 MHz).
-//   S_GAIN     the gain code c whose rel_gain(c) x dC is nearest TRIM_PRODUCT, which
-//              holds rel_gain x K_VCO / N (beta x K_VCO x R1) at its target (32 cycles).
+//   S_GAIN     the usable gain code whose relative gain trim_rel(c) x dC lies nearest,
+//              in ratio, to TRIM_PRODUCT, which holds G_t x K_VCO x R1 / N (beta x
+//              K_VCO x R1) at its target: the scan over the 32 codes takes the first
+//              code for which trim_take(c, dC) holds, else TRIM_CODE_MAX (32 cycles).
 //   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC /
 //              TRIM_DP is nearest TRIM_WIN, the channel (the control voltage of lock,
 //              from the trim's two points; 16 cycles); kept for wake.
@@ -90,8 +92,8 @@ module eclap_seq
 );
   localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
   localparam int EV_W = 4;  // pulses counted in a window (saturating)
-  // The scans' residuals: rel_gain (6 bits) x dC (12 bits), and TRIM_DP x (cA - TRIM_WIN)
-  // + (p - TRIM_P_LO) x dC, both below 2^18 in magnitude: 20 bits with the sign.
+  // The precharge scan's residual: TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC,
+  // below 2^18 in magnitude: 20 bits with the sign.
   localparam int ERR_W = 20;
   typedef logic signed [ERR_W-1:0] err_t;
   localparam err_t ERR_MAX = {1'b0, {(ERR_W-1){1'b1}}};
@@ -115,6 +117,7 @@ module eclap_seq
   logic [GAIN_W:0]    scan;             // scan index (0..32)
   err_t               best_err;
   logic [GAIN_W-1:0]  best_code;
+  logic               gain_found;       // the gain scan has taken its code
 
   logic [CNT_W-1:0]   win_count;        // count over the window that ends now
   logic [EV_W-1:0]    win_pulses;       // pulses in it, this cycle's included
@@ -132,14 +135,8 @@ module eclap_seq
   assign lock      = (state == S_LOCK);
   assign cal_err   = (state == S_ERR);
 
-  // |rel_gain(c) x dC - TRIM_PRODUCT|, and the precharge scan's residual
-  // |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC| (counts x code steps)
-  function automatic err_t gain_err(input logic [GAIN_W-1:0] code, input logic [CNT_W-1:0] dc);
-    err_t e;
-    e = err_t'(rel_gain(int'(code))) * err_t'(dc) - err_t'(TRIM_PRODUCT);
-    return (e < 0) ? -e : e;
-  endfunction
-
+  // the precharge scan's residual |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC|
+  // (counts x code steps)
   function automatic err_t pre_err(input logic [PRE_W-1:0] code, input logic [CNT_W-1:0] ca,
                                    input logic [CNT_W-1:0] dc);
     err_t e;
@@ -148,12 +145,12 @@ module eclap_seq
     return (e < 0) ? -e : e;
   endfunction
 
-  // the residual of the scan's current code: gain codes in S_GAIN, precharge codes else
+  // the residual of the precharge scan's current code, and whether the gain scan takes
+  // its current code
   err_t scan_err;
-  always_comb begin
-    if (state == S_GAIN) scan_err = gain_err(GAIN_W'(scan), kcnt);
-    else                 scan_err = pre_err(PRE_W'(scan), c_lo, kcnt);
-  end
+  logic gain_take;
+  assign scan_err  = pre_err(PRE_W'(scan), c_lo, kcnt);
+  assign gain_take = (scan < (GAIN_W+1)'(NUM_GAINS)) && trim_take(int'(scan), kcnt);
 
   // open a window of len cycles now: it ends (win_done) len cycles later, with the
   // count of div over those len cycles and the pulses of its cycles after this one
@@ -242,6 +239,7 @@ module eclap_seq
       scan      <= '0;
       best_err  <= '0;
       best_code <= '0;
+      gain_found <= 1'b0;
       band      <= '0;
       gain      <= '0;
       pre       <= PRE_W'(P_MID);
@@ -336,10 +334,10 @@ module eclap_seq
               if ($signed(win_count - c_lo) < $signed(CNT_W'(KCNT_MIN))) begin
                 state <= S_ERR;
               end else begin
-                state     <= S_GAIN;
-                scan      <= '0;
-                best_err  <= ERR_MAX;
-                best_code <= '0;
+                state      <= S_GAIN;
+                scan       <= '0;
+                best_code  <= GAIN_W'(TRIM_CODE_MAX);
+                gain_found <= 1'b0;
               end
             end
           end
@@ -353,9 +351,9 @@ module eclap_seq
               best_err  <= ERR_MAX;
               best_code <= '0;
             end else begin
-              if (scan_err < best_err) begin
-                best_err  <= scan_err;
-                best_code <= GAIN_W'(scan);
+              if (!gain_found && gain_take) begin
+                best_code  <= GAIN_W'(scan);
+                gain_found <= 1'b1;
               end
               scan <= scan + 1'b1;
             end
