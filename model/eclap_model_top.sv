@@ -32,10 +32,18 @@ module eclap_model_top;
   localparam real STBY_PS      = 2.0e6;     // time in standby
   localparam real STEP_PS      = 20.0;      // the reference phase step
   localparam real FSTEP        = 1.02;      // the ring's frequency step for a loss of lock
-  // The gain trim's target, rel_gain x K_VCO / N in units x Hz/V: K_VCO = 4.4 GHz/V at
-  // N = 28 on code 8 (24 units). Typed here apart from eclap_pkg (TRIM_PRODUCT), so that
-  // a slip in either is caught; the loop-gain analysis changes both together.
-  localparam real GAIN_TARGET  = 24.0 * 4.4e9 / 28.0;
+  // The gain trim's target in the loop-gain analysis's terms (model/loop_gain.py):
+  // GT_REF x rel(code) x K_VCO x R1 / (N x 250 MHz) nearest TRIM_TARGET in ratio, with
+  // K_VCO the local slope at the lock point and rel the parameter set's own G_t by
+  // code relative to code 16. Typed here apart from eclap_pkg's generated constants, so
+  // that a slip in either is caught.
+  localparam real TRIM_TARGET_RAD_S = 2.0 * 3.14159265358979 * 4.75e6;
+  localparam real TRIM_GT_REF       = 7.8813e3;   // A/s, G_t of code 16 at typical
+  localparam real TRIM_R1           = 6.0e3;      // ohm, the design's R1
+  // Allowance, in ln of the relative gain, for what the trim's measurement can't see:
+  // the chord between its two precharge levels against the local slope, and one count
+  // of dC (about 4 % of 25 counts).
+  localparam real TRIM_ALLOW        = 0.12;
 
   // ---------------------------------------------------------------- signals
   logic tick = 1'b0;
@@ -229,6 +237,18 @@ module eclap_model_top;
            rabs(ring_hz(best_band(n), pre_v[P_MID]) - target) + 2.0 * target / BS_WIN;
   endfunction
 
+  // the ring's slope (Hz/V) in band bb at control voltage v: its table's segment there
+  function automatic real ring_slope(input int bb, input real v);
+    return (ring_hz(bb, v + 1.0e-3) - ring_hz(bb, v - 1.0e-3)) / 2.0e-3;
+  endfunction
+
+  // a code whose G_t lies above that of every lower code (as loop_gain.usable_codes)
+  function automatic bit gain_usable(input int c);
+    for (int k = c + 1; k < NG; k++)
+      if (gt[k] <= gt[c]) return 1'b0;
+    return 1'b1;
+  endfunction
+
   // ---------------------------------------------------------------- the runs
   real t_rel, t_lock, t_wake, t_relock, settle_at, vmean;
 
@@ -333,19 +353,23 @@ module eclap_model_top;
           $sformatf("band %0d (%.4f GHz at P_MID), nearest %0d (%.4f GHz), channel %.3f GHz",
                     b, ring_hz(int'(b), pre_v[P_MID]) / 1e9, bb, ring_hz(bb, pre_v[P_MID]) / 1e9,
                     target / 1e9));
-    // K_VCO of the chosen band between the trim's two precharge levels
-    k_true = (ring_hz(int'(b), pre_v[TRIM_P_HI]) - ring_hz(int'(b), pre_v[TRIM_P_LO])) /
-             (pre_v[TRIM_P_HI] - pre_v[TRIM_P_LO]);
-    rel_ideal = GAIN_TARGET * chan / k_true;
+    // K_VCO of the chosen band: the local slope of the ring's table at the locked
+    // control voltage (the model's ring is linear between its points)
+    k_true = ring_slope(int'(b), vmean);
+    rel_ideal = TRIM_TARGET_RAD_S * chan * 250.0e6 / (TRIM_GT_REF * k_true * TRIM_R1);
+    // the nearest code in ratio among the set's usable codes (each above every lower one)
     gbest = 0;
     eb = 1e30;
     for (int c = 0; c < NG; c++) begin
-      e = rabs(rel_gain(c) - rel_ideal);
+      if (!gain_usable(c)) continue;
+      e = rabs($ln(gt[c] / gt[16] / rel_ideal));
       if (e < eb) begin eb = e; gbest = c; end
     end
-    check("gain_code", rabs(rel_gain(int'(g)) - rel_ideal) <= eb + 0.12 * rel_ideal,
-          $sformatf("code %0d (%0d units), ideal %.2f units (code %0d) for K_VCO %.3f GHz/V at N = %0d",
-                    g, rel_gain(int'(g)), rel_ideal, gbest, k_true / 1e9, chan));
+    check("gain_code", rabs($ln(gt[int'(g)] / gt[16] / rel_ideal)) <= eb + TRIM_ALLOW &&
+                       int'(g) == trim_pick(u_ctrl.u_seq.kcnt),
+          $sformatf("code %0d (%.4f of code 16), ideal %.4f (code %0d) for K_VCO %.3f GHz/V at N = %0d; dC %0d, trim_pick %0d",
+                    g, gt[int'(g)] / gt[16], rel_ideal, gbest, k_true / 1e9, chan,
+                    u_ctrl.u_seq.kcnt, trim_pick(u_ctrl.u_seq.kcnt)));
     pbest = 0;
     eb = 1e30;
     for (int q = 0; q < NP; q++) begin

@@ -2,16 +2,49 @@
 
 The sets span the spread of Eclap's corners as the blocks' header comments give it
 (analog/ring.sp, prechg.sp, pfd.sp, dzc.sp, pump2.sp, lpf.sp; schematic figures of
-benches vco, bias and aid) and the oscillator gains of 2.5 to 5.3 GHz/V. They are
-typed-in estimates for testing the logic and the model, not block-bench results;
-the model bench writes the real sets from block simulations at each corner.
+benches vco, bias, aid, window and pacpump). They are typed-in estimates for testing
+the logic and the model, not block-bench results; the model bench writes the real
+sets from block simulations at each corner.
 
     python3 tests/cases/make_cases.py      # rewrites the .params files beside it
+
+What each set takes from where:
+  filter    analog/lpf.sp's element values (model/loop_gain.py, read_filter), R and C
+            scaled by the corner's rscale and cscale (1.15 at ss, 0.85 at ff).
+  G_t       by code, the loop's own T_d: bench pacpump's gt_na_ps_gK (bench T_d
+            1.04 ns) as analog/lpf.sp's header gives them, interpolated over the codes
+            by model/loop_gain.py's gain_by_code, scaled by T_d / 1.04 ns. tt:
+            loop_gain.GT_TT_NA_PS (`signoff sim signoff/eclap.toml pacpump --corner
+            tt`); ff: GT_FF_NA_PS below (pacpump --corner ff); ss: codes 0, 16 and 31
+            of a run stopped by its time-out (pacpump --corner ss, PRELIMINARY), the
+            other codes from tt's shape (their ratio to tt interpolated over the PAC
+            current between the measured codes, each half of the code range apart).
+  T_d, tau  bench window (td_ratio; the pulse centre after refd): 1.026 / 1.180 /
+            0.949 ns and 0.742 / 0.853 / 0.684 ns at tt / ss / ff (analog/lpf.sp's
+            header).
+  ring      synthetic bands (bands_k): each band's local slope at the middle of the
+            control window follows K_VCO, linear in frequency between the values at
+            5.0 and 7.0 GHz: tt 3.9 to 5.3, ss 2.8 to 4.2, ff 4.4 to 6.1 GHz/V (bench
+            vco's local slopes at the lock point, analog/lpf.sp's header); the sets
+            low_kvco and high_kvco take ss's and ff's slopes with tt's gain, so that the
+            sets span 2.8 to 6.1 GHz/V and the corners' G_t x T_d x R1 spread
+            (spread() prints it: 0.66 to 0.80 at ff and 1.07 to 1.34 at ss of tt's
+            over codes 0, 16 and 31).
+  precharge the levels of analog/prechg.sp's header (bench bias) at each corner.
 """
 
+import math
+import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_gain as lg  # noqa: E402
+
 VCTL = [0.20, 0.275, 0.35, 0.425, 0.50]
 PRE_TT = [0.201, 0.221, 0.241, 0.261, 0.281, 0.301, 0.321, 0.341,
           0.361, 0.381, 0.401, 0.421, 0.441, 0.461, 0.481, 0.501]
@@ -20,28 +53,74 @@ PRE_SS = [0.191, 0.210, 0.229, 0.247, 0.266, 0.285, 0.304, 0.322,
 PRE_FF = [0.211, 0.232, 0.253, 0.274, 0.295, 0.317, 0.338, 0.359,
           0.380, 0.401, 0.422, 0.444, 0.465, 0.486, 0.507, 0.528]
 
+# bench pacpump's gt_na_ps_gK (nA/ps at its T_d of 1.04 ns), analog/lpf.sp's header
+GT_FF_NA_PS = {0: 2.625, 8: 4.853, 12: 6.105, 15: 7.061, 16: 7.035, 20: 9.385, 24: 11.467,
+               31: 14.331}
+GT_SS_NA_PS = {0: 3.153, 16: 7.396, 31: 11.471}       # preliminary (a run stopped by its time-out)
+# bench window's T_d and pulse centre after refd (s)
+TIMING = {"tt": (1.026e-9, 0.742e-9), "ss": (1.180e-9, 0.853e-9), "ff": (0.949e-9, 0.684e-9)}
+SCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}            # rscale = cscale
+KVCO = {"tt": (3.9e9, 5.3e9), "ss": (2.8e9, 4.2e9), "ff": (4.4e9, 6.1e9)}   # at 5.0 and 7.0 GHz
 
-def rel_gain(code):
-    """The PAC's current in units: (1 + g4) x (16 + g[3:0])."""
-    return (1 + (code >> 4)) * (16 + (code & 15))
+
+def gains_na_ps(corner):
+    """G_t of the 32 codes (nA/ps at bench pacpump's T_d) at a corner."""
+    if corner == "tt":
+        return lg.gain_by_code(lg.GT_TT_NA_PS)
+    if corner == "ff":
+        return lg.gain_by_code(GT_FF_NA_PS)
+    if corner == "ss":
+        tt = lg.gain_by_code(lg.GT_TT_NA_PS)
+        out = []
+        for lo, hi in ((0, 16), (16, 31)):
+            ends = [math.log(lg.pac_units(c)) for c in (lo, hi)]
+            ratios = [math.log(GT_SS_NA_PS[c] / tt[c]) for c in (lo, hi)]
+            codes = range(0, 16) if lo == 0 else range(16, 32)
+            for c in codes:
+                r = np.interp(math.log(lg.pac_units(c)), ends, ratios)
+                out.append(tt[c] * math.exp(r))
+        return out
+    raise ValueError(corner)
 
 
-def bands(f_top0, step, span0, span15):
-    """f[b][k]: band b's bottom frequency f_top0 x step^b, its span over the window
-    span0 (band 0) to span15 (band 15) of the bottom, slightly concave."""
+def loop_gt(corner, factor=1.0):
+    """G_t (A/s) of the 32 codes with the corner's own T_d."""
+    td = TIMING[corner][0]
+    return [g * 1e3 * td / lg.TD_PACPUMP * factor for g in gains_na_ps(corner)]
+
+
+def kvco_at(f, k5, k7):
+    return k5 + (k7 - k5) * (f - 5.0e9) / 2.0e9
+
+
+def bands_k(f_bottom0, step, k5, k7):
+    """f[b][k]: band b's bottom frequency f_bottom0 x step^b and a span over the window
+    that gives the local slope K_VCO(f) at the window's middle (0.35 V), K_VCO linear in
+    frequency from k5 at 5.0 GHz to k7 at 7.0 GHz; slightly concave over the window."""
     table = []
+    width = VCTL[-1] - VCTL[0]
     for b in range(16):
-        f0 = f_top0 * step ** b
-        span = span0 + (span15 - span0) * b / 15
+        f0 = f_bottom0 * step ** b
+        span = 0.2
+        for _ in range(50):
+            f_mid = f0 * (1 + span * (1.1 * 0.5 - 0.1 * 0.25))
+            span = kvco_at(f_mid, k5, k7) * width / f0       # slope at u = 0.5: f0 span / width
         row = []
         for v in VCTL:
-            u = (v - VCTL[0]) / (VCTL[-1] - VCTL[0])
+            u = (v - VCTL[0]) / width
             row.append(f0 * (1 + span * (1.1 * u - 0.1 * u * u)))
         table.append(row)
     return table
 
 
-def write(name, about, ring, gt0, pre, filt, extra):
+def filter_values(scale):
+    f = lg.read_filter(cwire=0.0, c_icp=0.0, c_vctl=0.0)
+    return [("r1_ohm", f.r1 * scale), ("c1_f", f.c1 * scale), ("c2_f", f.c2 * scale),
+            ("r2_ohm", f.r2 * scale), ("c3_f", f.c3 * scale)]
+
+
+def write(name, about, ring, gt, pre, corner, extra):
+    td, tau = TIMING[corner]
     lines = [f"# {name}: {about}",
              "# Synthetic set written by tests/cases/make_cases.py from the blocks' header",
              "# figures (schematic), for the logic's bench; not a block-bench result.",
@@ -50,18 +129,27 @@ def write(name, about, ring, gt0, pre, filt, extra):
     for b, row in enumerate(ring):
         lines += [f"ring_f_hz_{b}_{k} {f:.6e}" for k, f in enumerate(row)]
     lines += ["vctl_min_v 0.20", "vctl_max_v 0.50"]
-    lines += [f"gt_a_per_s_{c} {gt0 * rel_gain(c) / 16:.6e}" for c in range(32)]
+    lines += [f"gt_a_per_s_{c} {g:.6e}" for c, g in enumerate(gt)]
     lines += [f"prechg_v_{p} {v:.4f}" for p, v in enumerate(pre)]
-    r, c = filt
-    lines += [f"r1_ohm {16.5e3 * r:.6e}", f"c1_f {16e-12 * c:.6e}", f"c2_f {0.3e-12 * c:.6e}",
-              f"r2_ohm {13e3 * r:.6e}", f"c3_f {0.2e-12 * c:.6e}"]
+    lines += [f"{k} {v:.6e}" for k, v in filter_values(SCALE[corner])]
+    lines += [f"td_s {td:.4e}", f"pump_delay_s {tau:.4e}"]
     lines += [f"{k} {v}" for k, v in extra.items()]
     (HERE / f"{name}.params").write_text("\n".join(lines) + "\n")
 
 
+def spread():
+    """G_t x T_d x R1 at ss and ff against tt, codes 0, 16, 31 (T_d is in the loop's G_t)."""
+    tt = loop_gt("tt")
+    out = {}
+    for corner in ("ss", "ff"):
+        g = loop_gt(corner)
+        out[corner] = [g[c] * SCALE[corner] / tt[c] for c in (0, 16, 31)]
+    return out
+
+
 TT = {"q_sat_c": "1.5e-15", "capture_early_s": "-40e-12", "capture_late_s": "32e-12",
-      "window_early_s": "-45e-12", "window_late_s": "48e-12", "pump_delay_s": "0.8e-9",
-      "td_s": "1.04e-9", "dead_zone_s": "78e-12", "aid_i_a": "18e-6",
+      "window_early_s": "-45e-12", "window_late_s": "48e-12",
+      "dead_zone_s": "78e-12", "aid_i_a": "18e-6",
       "div_delay_s": "63.5e-12", "prechg_r_ohm": "6.0e3"}
 SS = dict(TT, capture_early_s="-48e-12", capture_late_s="40e-12", window_early_s="-55e-12",
           window_late_s="58e-12", dead_zone_s="95e-12", aid_i_a="17e-6", div_delay_s="89.5e-12",
@@ -69,26 +157,28 @@ SS = dict(TT, capture_early_s="-48e-12", capture_late_s="40e-12", window_early_s
 FF = dict(TT, capture_early_s="-36e-12", capture_late_s="29e-12", window_early_s="-40e-12",
           window_late_s="43e-12", dead_zone_s="85e-12", div_delay_s="46.6e-12",
           prechg_r_ohm="5.0e3", pfd_offset_s="4.2e-12")
+STEP = (3.10 / 9.45) ** (1 / 15)
 
 if __name__ == "__main__":
-    write("tt_nominal", "typical: bands 9.45 to 3.10 GHz at the window's bottom, spans 17 to 24 %",
-          bands(9.45e9, (3.10 / 9.45) ** (1 / 15), 0.17, 0.24), 1.9e3, PRE_TT, (1.0, 1.0), TT)
-    write("ss_slow", "slow corner: every band 0.69 times typical, R and C +15 %",
-          bands(0.69 * 9.45e9, (3.10 / 9.45) ** (1 / 15), 0.17, 0.24), 1.9e3 / 1.15, PRE_SS,
-          (1.15, 1.15), SS)
-    write("ff_fast", "fast corner: every band 1.52 times typical, R and C -15 %",
-          bands(1.52 * 9.45e9, (3.10 / 9.45) ** (1 / 15), 0.17, 0.24), 1.9e3 / 0.85, PRE_FF,
-          (0.85, 0.85), FF)
-    write("low_kvco", "low oscillator gain: spans 15 to 19 %, about 2.5 GHz/V at 5 GHz",
-          bands(9.0e9, (3.3 / 9.0) ** (1 / 15), 0.15, 0.19), 1.9e3, PRE_TT, (1.0, 1.0), TT)
-    write("high_kvco", "high oscillator gain: spans 21 to 28 %, about 5.3 GHz/V at 7 GHz",
-          bands(9.45e9, (3.0 / 9.45) ** (1 / 15), 0.21, 0.28), 1.9e3, PRE_TT, (1.0, 1.0), TT)
-    write("coarse_bands", "large band steps (12 % a band) and a higher pump gain",
-          bands(8.6e9, 0.88, 0.17, 0.24), 2.6e3, PRE_TT, (1.0, 1.0), TT)
+    write("tt_nominal", "typical: band bottoms 9.45 to 3.10 GHz, K_VCO 3.9 (5 GHz) to 5.3 GHz/V (7 GHz)",
+          bands_k(9.45e9, STEP, *KVCO["tt"]), loop_gt("tt"), PRE_TT, "tt", TT)
+    write("ss_slow", "slow corner: every band 0.69 times typical, K_VCO 2.8 to 4.2 GHz/V, "
+          "R and C +15 %, G_t preliminary",
+          bands_k(0.69 * 9.45e9, STEP, *KVCO["ss"]), loop_gt("ss"), PRE_SS, "ss", SS)
+    write("ff_fast", "fast corner: every band 1.52 times typical, K_VCO 4.4 to 6.1 GHz/V, R and C -15 %",
+          bands_k(1.52 * 9.45e9, STEP, *KVCO["ff"]), loop_gt("ff"), PRE_FF, "ff", FF)
+    write("low_kvco", "typical with the slow corner's oscillator gain: K_VCO 2.8 to 4.2 GHz/V",
+          bands_k(9.0e9, (3.3 / 9.0) ** (1 / 15), *KVCO["ss"]), loop_gt("tt"), PRE_TT, "tt", TT)
+    write("high_kvco", "typical with the fast corner's oscillator gain: K_VCO 4.4 to 6.1 GHz/V",
+          bands_k(9.45e9, (3.0 / 9.45) ** (1 / 15), *KVCO["ff"]), loop_gt("tt"), PRE_TT, "tt", TT)
+    write("coarse_bands", "large band steps (12 % a band) and the slow corner's higher pump gain "
+          "(typical's G_t x 1.2)",
+          bands_k(8.6e9, 0.88, *KVCO["tt"]), loop_gt("tt", 1.2), PRE_TT, "tt", TT)
     write("repaired_apd", "typical, with the aid path's repairs of Review of the first loop, section 2: a 50 ps "
           "dead zone and an APD whose output outside the capture has the error's sign",
-          bands(9.45e9, (3.10 / 9.45) ** (1 / 15), 0.17, 0.24), 1.9e3, PRE_TT, (1.0, 1.0),
+          bands_k(9.45e9, STEP, *KVCO["tt"]), loop_gt("tt"), PRE_TT, "tt",
           dict(TT, dead_zone_s="50e-12", apd_outside_up="0"))
     write("unreachable", "no band reaches 7.0 GHz: every band 0.55 times typical (top 6.1 GHz)",
-          bands(0.55 * 9.45e9, (3.10 / 9.45) ** (1 / 15), 0.17, 0.24), 1.9e3, PRE_TT,
-          (1.0, 1.0), TT)
+          bands_k(0.55 * 9.45e9, STEP, *KVCO["tt"]), loop_gt("tt"), PRE_TT, "tt", TT)
+    for corner, ratios in spread().items():
+        print(f"{corner}: G_t x T_d x R1 / tt's at codes 0, 16, 31: " + ", ".join(f"{r:.3f}" for r in ratios))
