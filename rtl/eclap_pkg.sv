@@ -32,10 +32,16 @@ package eclap_pkg;
   // Nominal precharge step (the ladder's levels are fractions of vdd, 20 mV at 0.70 V).
   localparam longint PRE_LSB_UV = 20000;
   // Default settle time of the precharge, in units of PRE_TIME_UNIT cycles (register
-  // PRE_TIME): 32 x 8 = 256 cycles, 1.02 us, about 2.8 time constants of R1-C1 with the
-  // precharge's source resistance at typical (analog/prechg.sp header).
+  // PRE_TIME): 48 x 8 = 384 cycles, 1.54 us. The precharge charges C1 through R1 and its
+  // own source resistance (about 6 kohm at typical, 7.5 kohm at ss, 5 kohm at ff,
+  // analog/prechg.sp header): (6 + 6) kohm x 28 pF = 336 ns at typical, 480 ns at ss
+  // and 245 ns at ff with R and C spread 15 %. The trim's second point is a 140 mV step
+  // and its dC is K_VCO x the step actually reached: 1.54 us is 4.6 time constants at
+  // typical (1 % short), 3.2 at ss (4 %), 6.3 at ff. The earlier 1.02 us left it 5 %
+  // short at typical and 12 % at ss, which the trim took for a lower K_VCO
+  // (docs/failures/trim-precharge-settle.md).
   localparam int PRE_TIME_UNIT    = 8;
-  localparam int PRE_TIME_DEFAULT = 32;
+  localparam int PRE_TIME_DEFAULT = 48;
   // Short precharge before acquisition (from the trim's last point to the lock code)
   // and on wake (the level is held through standby): the fast part of the step.
   localparam int PRE_ACQ_CYCLES  = 64;

@@ -13,7 +13,7 @@
 //   0x3 BAND_SET [3:0] forced band                                                  rw 0
 //   0x4 GAIN_SET [4:0] forced gain code                                             rw 0
 //   0x5 PRE_SET  [3:0] forced precharge code                                        rw 7
-//   0x6 PRE_TIME [7:0] precharge settle time, units of PRE_TIME_UNIT (8) cycles;    rw 32
+//   0x6 PRE_TIME [7:0] precharge settle time, units of PRE_TIME_UNIT (8) cycles;    rw 48
 //                0 reads as given and acts as 1
 //   0x8 STATUS   [0] lock  [1] lol (sticky; write 1 to clear)  [2] cal_err          r/w1c
 //                [3] stopped (ring and divider off)  [7:4] the sequencer's state

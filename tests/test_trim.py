@@ -212,3 +212,52 @@ def test_rtl_both_sides_of_the_ends(rtl_picks, n):
     assert trim_code(k_local_of(hi, n), n)[0] in (0, 1)
     assert picks[hi] == trim_code(k_local_of(hi, n), n)[0]
     assert not reachable(hi + 1) and picks[hi + 1] == 0 and picks[4095] == 0
+
+
+# ---------------------------------------------------------------- the chord and the slope
+
+def write_tuning(path, bands):
+    """tuning.csv with f = f0 + a (v - 0.2) + b (v - 0.2)^2 per band (Hz, V), 7 points 0.2..0.5 V."""
+    lines = ["corner,temp_c,vdd_v,band,vctl_v,f_ghz,ring_power_mw"]
+    for band, (f0, a, b) in enumerate(bands):
+        for k in range(7):
+            v = 0.2 + 0.05 * k
+            lines.append(f"tt,25.0,0.7,{band},{v:.3f},{(f0 + a * (v - 0.2) + b * (v - 0.2) ** 2) / 1e9:.9f},0.6")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_chord_rows_known_answer(tmp_path):
+    # a band that bends: slope a + 2 b (v - 0.2); chord over 0.341..0.481 is a + b (0.141 + 0.281)
+    a, b = 6e9, -6e9
+    bands = [(f0, a, b) for f0 in (3.9e9, 4.6e9, 5.4e9, 6.2e9, 7.0e9)]
+    write_tuning(tmp_path / "tuning.csv", bands)
+    rows = {r["n"]: r for r in mk.chord_rows(tmp_path / "tuning.csv", channels=[20, 24])}
+    r = rows[20]
+    # N = 20 (5 GHz): the band whose level at 0.341 V is nearest 5 GHz is band 1 (4.6 GHz bottom)
+    assert r["band"] == 1
+    f_lo = 4.6e9 + a * 0.141 + b * 0.141 ** 2
+    assert abs(f_lo - 5e9) < abs(3.9e9 + a * 0.141 + b * 0.141 ** 2 - 5e9)
+    # its lock point solves 4.6e9 + a x + b x^2 = 5e9, x = v - 0.2
+    x = (-a + math.sqrt(a * a + 4 * b * 0.4e9)) / (2 * b)
+    assert r["vlock"] == pytest.approx(0.2 + x, abs=1e-6)
+    assert r["k_local"] == pytest.approx(a + 2 * b * x, rel=1e-6)
+    assert r["chord"] == pytest.approx(a + b * (0.141 + 0.281), rel=1e-6)
+    assert r["rho"] == pytest.approx((a + 2 * b * x) / (a + b * 0.422), rel=1e-6)
+    assert r["dc"] == pytest.approx(r["chord"] * 0.14 * 256 / 5e9, rel=1e-6)
+    assert r["code"] == trim_code(r["k_local"], 20)[0]
+    assert r["rtl"] == (mk.pick(math.floor(r["dc"])), mk.pick(math.ceil(r["dc"])))
+
+
+def test_chord_rows_refuse_a_garbled_curve(tmp_path):
+    path = tmp_path / "tuning.csv"
+    path.write_text("corner,temp_c,vdd_v,band,vctl_v,f_ghz\ntt,25,0.7,0,0.2,five\n")
+    with pytest.raises(lg.LoopModelError):
+        mk.chord_rows(path)
+    with pytest.raises(lg.LoopModelError):
+        mk.chord_rows(tmp_path / "missing.csv")
+
+
+def test_python_pick_is_the_rtls(rtl_picks):
+    picks, _ = rtl_picks
+    nums = mk.trim_numbers()
+    assert all(mk.pick(dc, nums) == picks[dc] for dc in range(1, 4096))
