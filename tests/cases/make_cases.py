@@ -22,8 +22,8 @@ What each set takes from where:
   T_d, tau  bench window (td_ratio; the pulse centre after refd): 1.026 / 1.180 /
             0.949 ns and 0.742 / 0.853 / 0.684 ns at tt / ss / ff (analog/lpf.sp's
             header).
-  ring      synthetic bands (bands_k): each band's local slope at the middle of the
-            control window follows K_VCO, linear in frequency between the values at
+  ring      synthetic bands (bands_k), nine points over 0.20 to 0.50 V, S-shaped (BEND);
+            each band's local slope at the middle of the control window follows K_VCO, linear in frequency between the values at
             5.0 and 7.0 GHz: tt 3.9 to 5.3, ss 2.8 to 4.2, ff 4.4 to 6.1 GHz/V (bench
             vco's local slopes at the lock point, analog/lpf.sp's header); the sets
             low_kvco and high_kvco take ss's and ff's slopes with tt's gain, so that the
@@ -45,7 +45,11 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop_gain as lg  # noqa: E402
 
-VCTL = [0.20, 0.275, 0.35, 0.425, 0.50]
+VCTL = [0.20 + 0.0375 * k for k in range(9)]
+# The curves' bend: the slope falls to 1 - BEND / 4 of its middle value at either end
+# of the window (a tuning curve's S shape; with it K_local / K_chord between the trim's
+# precharge levels is about 1.06 near the middle, as bench vco's curves at tt give).
+BEND = 1.0
 PRE_TT = [0.201, 0.221, 0.241, 0.261, 0.281, 0.301, 0.321, 0.341,
           0.361, 0.381, 0.401, 0.421, 0.441, 0.461, 0.481, 0.501]
 PRE_SS = [0.191, 0.210, 0.229, 0.247, 0.266, 0.285, 0.304, 0.322,
@@ -93,23 +97,24 @@ def kvco_at(f, k5, k7):
     return k5 + (k7 - k5) * (f - 5.0e9) / 2.0e9
 
 
+def shape(u):
+    """The curves' shape over the window (u = 0 to 1): slope 1 - BEND (u - 0.5)^2, 1 at the middle."""
+    return u - BEND * ((u - 0.5) ** 3 + 0.125) / 3
+
+
 def bands_k(f_bottom0, step, k5, k7):
     """f[b][k]: band b's bottom frequency f_bottom0 x step^b and a span over the window
     that gives the local slope K_VCO(f) at the window's middle (0.35 V), K_VCO linear in
-    frequency from k5 at 5.0 GHz to k7 at 7.0 GHz; slightly concave over the window."""
+    frequency from k5 at 5.0 GHz to k7 at 7.0 GHz; the slope falls off to both ends."""
     table = []
     width = VCTL[-1] - VCTL[0]
     for b in range(16):
         f0 = f_bottom0 * step ** b
         span = 0.2
         for _ in range(50):
-            f_mid = f0 * (1 + span * (1.1 * 0.5 - 0.1 * 0.25))
+            f_mid = f0 * (1 + span * shape(0.5))
             span = kvco_at(f_mid, k5, k7) * width / f0       # slope at u = 0.5: f0 span / width
-        row = []
-        for v in VCTL:
-            u = (v - VCTL[0]) / width
-            row.append(f0 * (1 + span * (1.1 * u - 0.1 * u * u)))
-        table.append(row)
+        table.append([f0 * (1 + span * shape((v - VCTL[0]) / width)) for v in VCTL])
     return table
 
 
@@ -125,7 +130,7 @@ def write(name, about, ring, gt, pre, corner, extra):
              "# Synthetic set written by tests/cases/make_cases.py from the blocks' header",
              "# figures (schematic), for the logic's bench; not a block-bench result.",
              f"ring_points {len(VCTL)}"]
-    lines += [f"ring_vctl_v_{k} {v:.4f}" for k, v in enumerate(VCTL)]
+    lines += [f"ring_vctl_v_{k} {v:.5f}" for k, v in enumerate(VCTL)]
     for b, row in enumerate(ring):
         lines += [f"ring_f_hz_{b}_{k} {f:.6e}" for k, f in enumerate(row)]
     lines += ["vctl_min_v 0.20", "vctl_max_v 0.50"]

@@ -22,12 +22,19 @@ Fix. PRE_TIME's default is now 48 units, 1.54 us: 1 % short at typical, 4 % at s
 the cold start grows by about 1 us (the first precharge and the trim's second point
 both use it): 6.3 to 7.2 us before, 7.3 to 8.2 us after over the seven sets and
 channels 20, 24 and 28 (`signoff sim signoff/eclap.toml logic --corner tt -j 1`,
-model). With it the misses at ss_slow N = 20 and ff_fast N = 28 are gone; ff_fast
-N = 24 still misses: code 7 (dC 31) against code 9, since the ladder's +6 % at ff,
-the set's curve (K_local / K_chord about 1.03 against the 1.065 that the trim assumes)
-and the rounding of dC (30 would give code 8) add up. Code 7 there gives a crossover of
-2.96 MHz and 59.2 degrees, below the specification's 3 MHz; code 9 gives 3.30 MHz
-(model/loop_gain.py's delay model on that set's filter, G_t, T_d and K_VCO). It stays
-a listed miss of the logic bench. The ladder's supply dependence is not fixed by the
-logic; a step referred to a supply-independent voltage, or a trim that measures a
-frequency step instead of a voltage step, would remove it.
+model). With it the misses at ss_slow N = 20 and ff_fast N = 28 were gone.
+
+Still open. The ladder's supply dependence is not fixed by the logic. With the test
+sets' curves given the S shape of bench vco's curves (tests/cases/make_cases.py, BEND),
+the same bench run misses at ff_fast N = 20: code 6 (dC 33) where the set's own table
+and the local K_VCO of 4.24 GHz/V want code 9; at ff_fast N = 24 and 28 the logic
+takes code 8 against 10 (inside the check's allowance). The ladder's +6 % at ff, the
+shape of ff's gain table (code 6 is 0.605 of code 16 at ff, 0.626 in typical's table,
+which the logic holds) and the curve's K_local / K_chord there (1.04 against the
+1.065 that the trim assumes) add up. Model/loop_gain.py's delay model on that set's
+filter, G_t, T_d and K_VCO: code 6 gives 2.83 MHz and 58.5 degrees, below the
+specification's 3 MHz; code 9 gives 3.34 MHz; ff_fast N = 24 and 28 on code 8 give
+3.05 and 3.02 MHz. It stays a listed miss of the logic bench. A step referred to a
+supply-independent voltage, or a trim that measures a frequency step instead of a
+voltage step, would remove the ladder's part; the rest is the corners' spread that
+the trim can't see, which the target's centring (analog/lpf.sp) has to hold.
