@@ -14,39 +14,84 @@
 * window), ring (the ring node), win (the window from wingen, high = open), up (the
 * reference came first: the ring is late and the frequency must rise), dn (the ring
 * came first), vdd, vss. Side r takes the reference and makes up; side v takes the
-* ring and makes dn; the two sides are the same circuit.
+* ring and makes dn; the two sides are the same circuit. A third side, x, makes dn
+* for a ring edge that came before the window (below).
+*
+* Choice (the repair of the gap between the capture and the aid loop's dead zone):
+* an APD whose output outside its capture has the sign of the error, with the aid
+* loop's dead zone narrower than the capture half-width (analog/dzc.sp). The first
+* design gave up = 103 ps, dn = 0 for any ring edge outside its capture, early or
+* late, so for a ring early by 45 to 71 ps at 7 GHz the main loop pushed the wrong way
+* (docs/failures/apd-early-edge-wrong-sign.md). Now, when at refd the ring side is
+* disarmed (its input was high when the hold ended: the ring rose before the window
+* opened) and the ring is still high, the reference side is blocked and side x, set
+* by refd, gives dn until the hold clears it. Whether the ring is still high at refd
+* is a comparison of the ring's falling edge with refd: a ring late by up to half a
+* period fell just before refd, one early by up to half a period falls just after.
 *
 * Topology, stage by stage:
-*   Input gate: a = NOT(in AND (win OR wd2b)), an OAI21. win closes the input one
-*     gate after it falls (failure note "apd: the window closed late, and early edges
-*     raced the end of the hold"); wd2b opens it again only once the hold has begun, so
-*     no edge slips in between the close and the hold.
-*   PFD: b = NAND(a, q); q = NAND3(b, c, rx), the active-low output; c = NAND(b, e)
-*     and e = NAND(c, rx), the arming latch. Armed (input low, rx high): b low, c
-*     high, e low, q high. A rising input (a falls) raises b, which pulls q low, and q
-*     then holds b high whatever the input does. While rx is low, q and e are high and
-*     c = NOT b: a side whose input is high when the reset ends stays disarmed (c low)
-*     until its input has fallen, so only a new rising edge sets it.
-*   Reset: s = NAND(b, c) of each side falls once that side is set; rst = NOR(s_r,
+*   Input gates: a = NOT(in AND g AND (wc OR wd2b)). wc, win through four inverters,
+*     closes the input four gates after win falls: the late edge of the capture moves
+*     that much later, to centre the capture on refd (the first design closed it with
+*     win itself, and its capture ran from -45 to +35 ps, centre -5 ps; two inverters
+*     left it there, bench figures below). wd2b opens the
+*     input again only once the hold has begun, so no edge slips in between the close
+*     and the hold (failure note "apd: the window closed late, and early edges raced
+*     the end of the hold"). g_r = dlb, the decision (low blocks the reference side);
+*     g_v is tied to vdd, the matched dummy of g_r, so both set paths are the same.
+*   PFD sides r, v: b = NAND(a, q); q = NAND3(b, c, rx), the active-low output; c =
+*     NAND(b, e) and e = NAND(c, rx), the arming latch. Armed (input low, rx high): b
+*     low, c high, e low, q high. A rising input (a falls) raises b, which pulls q
+*     low, and q then holds b high whatever the input does. While rx is low, q and e
+*     are high and c = NOT b: a side whose input is high when the reset ends stays
+*     disarmed (c low) until its input has fallen, so only a new rising edge sets it.
+*   Decision: d = NOR(a_v, c_v), high while the ring side is disarmed and the ring
+*     high (a_v low). A latch (a clocked inverter and a clocked keeper) takes d while
+*     ref_buf is low and holds it while ref_buf is high: lb = NOT d, dl = NOT lb,
+*     dlb = NOT dl. Its clock is ref_buf through four inversions (rb, rbb, rx1, rx2),
+*     about as long as the data path from the ring's fall (a_v, d, lb), so the decision
+*     turns where the ring's falling edge meets refd (failure note "apd: the first
+*     decision latch read late ring edges as early"); it closes before a captured
+*     cycle's reset can disarm the ring side. Held, the decision stands for the rest
+*     of the cycle: side x cannot set after a captured cycle's reset.
+*   Side x: the same PFD side, its input NAND(rx4, dl), rx4 = ref_buf through six
+*     inversions, so that it sets only once the latch has closed. It has no partner:
+*     the hold clears it. While x is set it also holds the reference side clear (q_r
+*     = NAND4(b_r, c_r, rx, q_x); q_v has the matched dummy input tied to vdd): when
+*     the ring side was disarmed only just before refd (a ring edge that raced the
+*     window's opening, failure note "apd: a ring edge that raced the window's opening
+*     gave up"), the reference side may already have set at refd; x then ends its
+*     pulse, so the output keeps the sign of the error.
+*   Reset: s = NAND(b, c) of sides r and v falls once that side is set; rst = NOR(s_r,
 *     s_v), its PMOS as two series stacks in parallel with the order swapped, so that
 *     the gate is the same seen from either side (failure note "apd: the reset time
 *     depended on which side came last"); four inverters rd0-rd3 delay rst; rx =
-*     NOR(rd3, hold), active low, resets both sides.
+*     NOR(rd3, hold), active low, resets all three sides.
 *   Window timing: eight inverters w0-w7 give wd = w7, win delayed by D_f; three more
 *     give wd2b, inverted. hold = NOR(win, wd) is high from D_f after the window
 *     closes until it opens again: the PFD is held in reset while the window is shut,
 *     and a side set with no partner edge in the window is cleared D_f after the close.
-*   Outputs: up = NOT q_r, dn = NOT q_v.
+*   Outputs: up = NAND(q_r, vdd), dn = NAND(q_v, q_x): the same gate on both sides.
 *
-* Sizes (all rvt, l = 20n; P + N fins, the same on both sides):
-*   Input OAI21: 2 fins a device, so the ring node and refd each see 2 + 2 fins of
+* Sizes (all rvt, l = 20n; P + N fins, the same on sides r and v):
+*   Input gates: 2 fins on the input, so the ring node and refd each see 2 + 2 fins of
 *     gate (the vco bench stands in for it on the ring with a kit INVxp67 of that
-*     size).
-*   b: NAND2 of 3 fins, it drives q, c and s. q: NAND3 with 4-fin NMOS (three in
-*     series) and 3-fin PMOS, into b and the output inverter. b and q are the set
-*     path, two gates behind the input.
+*     size); the g device 3 fins (NMOS, in the middle of the stack) and 1 fin (PMOS,
+*     off whenever the side may set); wc and wd2b 2 fins.
+*   wc: inverters of 2, 2, 2 and 3 fins, the last into the four window gates of sides r
+*     and v.
+*   b: NAND2 of 3 fins, it drives q, c and s. q: NAND4 with 4-fin NMOS (four in
+*     series, the fourth gated by q_x on side r, tied to vdd on side v) and 3-fin PMOS
+*     (1 fin on the fourth input), into b and the output gate. b and q are the set path,
+*     two gates behind the input.
 *   c, e: NAND2 of 2 fins: the arming latch switches only at reset and re-arming, off
-*     the set path.
+*     the set path. c_r carries a dummy of the decision gate's input on c_v, and a_r
+*     one of its input on a_v (1 + 2 fins each), so that the two set paths stay alike.
+*   Decision: d of 1-fin NMOS and 2-fin series PMOS (its timed edge is the fall, on
+*     the NMOS); rb, rbb, rx1, rx2 2 fins (they clock the latch and side x's delay); the
+*     latch's clocked inverter 2 fins a device, its keeper 1 fin; dl, dlb 2 fins (dlb
+*     drives the reference side's g devices); rx3, rx4 1 fin.
+*   Side x: 1 to 3 fins: its timing only sets the length of an out-of-capture pulse.
 *   s: NAND2 of 3 fins; rst: NOR2 of 3-fin devices (four PMOS in the swapped stacks):
 *     the reset's detection, fast beside the delay chain that follows.
 *   rd0-rd3: 2-fin inverters that set t_rst near 38 ps (the timing plan of the design
@@ -54,54 +99,107 @@
 *     with no added delay (t_rst 14 ps) they did not, and up - dn read 15.3 ps for a
 *     10 ps offset (trial runs with ideal edges, tt, own deck outside signoff;
 *     failure note "apd: with a short reset the pulses were not full swing").
-*   rx: NOR2 of 6-fin series PMOS and 4-fin NMOS, for its load: the rx gates of both
-*     sides (each side's NAND3 and e, 11 fins a side).
+*   rx: NOR2 of 8-fin series PMOS and 5-fin NMOS, for its load: the rx gates of the
+*     three sides (each side's q gate and e).
 *   w0-w7, wd2x, wd2y, wd2b: 1-fin inverters, the smallest: they only make delay.
-*   hold: NOR2 of 2 fins, into one gate (rx's, 6 + 4 fins).
-*   Outputs: 4 + 4 fins into the PAC's input inverters (kit INVx2) and wire.
+*   hold: NOR2 of 2 fins, into one gate (rx's).
+*   Outputs: NAND2 of 4-fin devices into the PAC's input inverters (kit INVx2) and wire.
 *
-* Loads. ref_buf (refd at the top): 2 + 2 fins, beside the aid PFD's input. ring:
-* 2 + 2 fins, beside the output buffer and the divider. win: 14 fins (2 + 2 on each
-* input gate, w0 1 + 1, hold 2 + 2). up, dn: a kit INVx2 each in the PAC (2 fF
-* stand-ins in the benches). {cwire} on every local net and on up and dn.
+* Loads. ref_buf (refd at the top): 4 + 4 fins (the input gate and rb), beside the aid
+* PFD's input. ring: 2 + 2 fins, beside the output buffer and the divider. win: 10 fins
+* (wc's first inverter 2 + 2, w0 1 + 1, hold 2 + 2). up, dn: a kit INVx2 each in the PAC
+* (2 fF stand-ins in the benches). {cwire} on every local net and on up and dn.
 *
-* Known limitations, measured in the design review of the first loop (section 2:
-* design review, short transistor runs of the APD's response at tt, 7 GHz; to be
-* re-measured by bench apd):
-*   The capture is narrower than the window: ring edges are taken only from about -40
-*     to +32 ps of refd, while win spans about -45 to +48 ps. Edges at +33.8 and
-*     +35.3 ps (13 to 15 ps before win falls) and at -43.9 and -40.3 ps were lost. The
-*     capture is about 72 ps of the 142.9 ps period, its middle about 4 ps before refd.
-*   Outside the capture the APD gives up = 108 ps, dn = 0, whichever side of refd the
-*     ring edge is on (vp about 452 mV, vn at its reset level): the reference side is
-*     set at refd and, with no partner, cleared by the hold about 60 ps after the
-*     close. That is the right sign for a late ring and the wrong one for a ring 40 to
-*     71 ps early; while the ring slips, the average output is "up".
-*   Bench apd prints up and dn from -60 to +60 ps in 10 ps steps but fits its gain
-*     and linearity over -30 to +30 ps only; it judges neither where the capture ends
-*     nor the one-sided output beyond it. (The acceptance of about -43 to +45 ps in
-*     the failure note on the window's close came from a trial run with ideal edges
-*     and a 100 ps window centred on refd, not from this bench.)
+* Devices: 178 transistors (the first design had 120).
 *
-* Figures. Bench apd (`signoff sim signoff/eclap.toml apd --corner tt`, also ss and ff;
-* schematic: transistors with estimated wire loads) prints up and dn against the
-* offset, t_rst_ps, lock_diff_ps, lin_err_ps, apd_gain and ring_cin_ff; no value of
-* them is recorded in the project yet.
+* Figures. Bench apd (`signoff sim signoff/eclap.toml apd --corner C --at chan=N -j 1`,
+* schematic: transistors with estimated wire loads; the ring edge stepped 10 ps a
+* reference cycle over a whole ring period about refd; figures by benches/apd_measure.py;
+* capture edges are the midpoints between the last followed and the first lost offset):
+*   This design, tt, chan = 28 (run build/signoff/apd_tt28): capture from -45.0 to
+*     +45.0 ps (bracketed by -40.0/-50.0 and +40.0/+50.0 ps), centre -0.04 ps, half-width
+*     45.0 ps; out of the capture dn and no up on the early side (up - dn = -75 ps at
+*     -70 and -60 ps, -39 ps at -50 ps, a ring edge that raced the window's opening)
+*     and up and no dn on the late side (+83.5 and +72.5 ps at +50 and +60 ps);
+*     wrong_sign_n 0; the sign turns between +60 and +70 ps (the ring's half period is
+*     71.6 ps). t_rst 42.2 ps, lock_diff -3.34 ps, apd_gain 1.064, lin_err 3.65 ps;
+*     ring_cin 0.211 fF.
+*   APD_CORNERS
+*   The first design (commit fe44574), the same bench, tt, chan = 28 (run
+*     build/signoff/apd_old_tt28): capture from -45.0 to +35.0 ps (-40.0/-50.0,
+*     +30.0/+40.0), centre -5.0 ps; up = 102.8 ps, dn = 0 at every offset outside it,
+*     early or late (wrong_sign_n 2: -50 and -60 ps); t_rst 38.1 ps, lock_diff -1.63 ps.
+*   Not run: the mismatch seeds (bench detpump, not built), doubled wire loads.
 
 .subckt apd ref_buf ring win up dn vdd vss
-* input gates: a = NOT(in AND (win OR wd2b)), an OAI21; the input is blocked from the window's close until the hold has begun
+* input gates: a = NOT(in AND g AND (wc OR wd2b)), wc = win delayed by four gates; the
+* input is blocked from the delayed close until the hold has begun. g_r = dlb (the
+* decision latch: low blocks the reference side when the ring's edge came before the
+* window), g_v tied to vdd (the matched dummy of g_r on the ring side)
 Nn_ar_0 a_r ref_buf ar_s vss nmos_rvt l=20n nfin=2
-Nn_ar_1 ar_s win vss vss nmos_rvt l=20n nfin=2
-Nn_ar_2 ar_s wd2b vss vss nmos_rvt l=20n nfin=2
+Nn_ar_g ar_s dlb ar_g vss nmos_rvt l=20n nfin=3
+Nn_ar_1 ar_g wc vss vss nmos_rvt l=20n nfin=2
+Nn_ar_2 ar_g wd2b vss vss nmos_rvt l=20n nfin=2
 Np_ar_0 a_r ref_buf vdd vdd pmos_rvt l=20n nfin=2
-Np_ar_1 a_r win ar_t vdd pmos_rvt l=20n nfin=2
+Np_ar_g a_r dlb vdd vdd pmos_rvt l=20n nfin=1
+Np_ar_1 a_r wc ar_t vdd pmos_rvt l=20n nfin=2
 Np_ar_2 ar_t wd2b vdd vdd pmos_rvt l=20n nfin=2
 Nn_av_0 a_v ring av_s vss nmos_rvt l=20n nfin=2
-Nn_av_1 av_s win vss vss nmos_rvt l=20n nfin=2
-Nn_av_2 av_s wd2b vss vss nmos_rvt l=20n nfin=2
+Nn_av_g av_s vdd av_g vss nmos_rvt l=20n nfin=3
+Nn_av_1 av_g wc vss vss nmos_rvt l=20n nfin=2
+Nn_av_2 av_g wd2b vss vss nmos_rvt l=20n nfin=2
 Np_av_0 a_v ring vdd vdd pmos_rvt l=20n nfin=2
-Np_av_1 a_v win av_t vdd pmos_rvt l=20n nfin=2
+Np_av_g a_v vdd vdd vdd pmos_rvt l=20n nfin=1
+Np_av_1 a_v wc av_t vdd pmos_rvt l=20n nfin=2
 Np_av_2 av_t wd2b vdd vdd pmos_rvt l=20n nfin=2
+* wc = win through four inverters: the inputs close four gates after win falls
+Nn_wc0 wcb win vss vss nmos_rvt l=20n nfin=2
+Np_wc0 wcb win vdd vdd pmos_rvt l=20n nfin=2
+Nn_wc1 wc1 wcb vss vss nmos_rvt l=20n nfin=2
+Np_wc1 wc1 wcb vdd vdd pmos_rvt l=20n nfin=2
+Nn_wc2 wc2 wc1 vss vss nmos_rvt l=20n nfin=2
+Np_wc2 wc2 wc1 vdd vdd pmos_rvt l=20n nfin=2
+Nn_wc3 wc wc2 vss vss nmos_rvt l=20n nfin=3
+Np_wc3 wc wc2 vdd vdd pmos_rvt l=20n nfin=3
+* decision: d = NOR(a_v, c_v) is high while the ring side is disarmed (its input was
+* high when the hold ended: the ring rose before the window opened) and the ring is
+* still high. The latch takes d while ref_buf is low (rb high, rbb low) and holds it
+* while ref_buf is high: lb = NOT d, dl = NOT lb, dlb = NOT dl. The data path (ring
+* falls, a_v, d) and the clock path (ref_buf, rb, rbb) are two gates each, so the
+* decision turns where the ring's falling edge meets the reference edge
+Nn_dd_0 d a_v vss vss nmos_rvt l=20n nfin=1
+Nn_dd_1 d c_v vss vss nmos_rvt l=20n nfin=1
+Np_dd_0 d a_v dd_p vdd pmos_rvt l=20n nfin=2
+Np_dd_1 dd_p c_v vdd vdd pmos_rvt l=20n nfin=2
+Nn_rb rb ref_buf vss vss nmos_rvt l=20n nfin=2
+Np_rb rb ref_buf vdd vdd pmos_rvt l=20n nfin=2
+Nn_rbb rbb rb vss vss nmos_rvt l=20n nfin=2
+Np_rbb rbb rb vdd vdd pmos_rvt l=20n nfin=2
+Np_dl_0 dl_p d vdd vdd pmos_rvt l=20n nfin=2
+Np_dl_1 lb rx2 dl_p vdd pmos_rvt l=20n nfin=2
+Nn_dl_1 lb rx1 dl_n vss nmos_rvt l=20n nfin=2
+Nn_dl_0 dl_n d vss vss nmos_rvt l=20n nfin=2
+Np_dk_0 dk_p dl vdd vdd pmos_rvt l=20n nfin=1
+Np_dk_1 lb rx1 dk_p vdd pmos_rvt l=20n nfin=1
+Nn_dk_1 lb rx2 dk_n vss nmos_rvt l=20n nfin=1
+Nn_dk_0 dk_n dl vss vss nmos_rvt l=20n nfin=1
+Nn_dl dl lb vss vss nmos_rvt l=20n nfin=2
+Np_dl dl lb vdd vdd pmos_rvt l=20n nfin=2
+Nn_dlb dlb dl vss vss nmos_rvt l=20n nfin=2
+Np_dlb dlb dl vdd vdd pmos_rvt l=20n nfin=2
+* the latch's clock: ref_buf through four inversions (rb, rbb, rx1, rx2); the early
+* side's: two more (rx3, rx4), so that it sets only once the latch has closed
+Nn_rx1 rx1 rbb vss vss nmos_rvt l=20n nfin=2
+Np_rx1 rx1 rbb vdd vdd pmos_rvt l=20n nfin=2
+Nn_rx2 rx2 rx1 vss vss nmos_rvt l=20n nfin=2
+Np_rx2 rx2 rx1 vdd vdd pmos_rvt l=20n nfin=2
+Nn_rx3 rx3 rx2 vss vss nmos_rvt l=20n nfin=1
+Np_rx3 rx3 rx2 vdd vdd pmos_rvt l=20n nfin=1
+Nn_rx4 rx4 rx3 vss vss nmos_rvt l=20n nfin=1
+Np_rx4 rx4 rx3 vdd vdd pmos_rvt l=20n nfin=1
+* a_r carries a dummy of the decision gate's input on a_v (1 + 2 fins)
+Nn_ad ad a_r vss vss nmos_rvt l=20n nfin=1
+Np_ad ad a_r vdd vdd pmos_rvt l=20n nfin=2
 * PFD side r: b = NAND(a, q), q = NAND(b, c, rx) is the active-low output, c/e the arming latch
 Nn_br_0 b_r a_r br_s1 vss nmos_rvt l=20n nfin=3
 Np_br_0 b_r a_r vdd vdd pmos_rvt l=20n nfin=3
@@ -111,8 +209,10 @@ Nn_qr_0 q_r b_r qr_s1 vss nmos_rvt l=20n nfin=4
 Np_qr_0 q_r b_r vdd vdd pmos_rvt l=20n nfin=3
 Nn_qr_1 qr_s1 c_r qr_s2 vss nmos_rvt l=20n nfin=4
 Np_qr_1 q_r c_r vdd vdd pmos_rvt l=20n nfin=3
-Nn_qr_2 qr_s2 rx vss vss nmos_rvt l=20n nfin=4
+Nn_qr_2 qr_s2 rx qr_s3 vss nmos_rvt l=20n nfin=4
 Np_qr_2 q_r rx vdd vdd pmos_rvt l=20n nfin=3
+Nn_qr_3 qr_s3 q_x vss vss nmos_rvt l=20n nfin=4
+Np_qr_3 q_r q_x vdd vdd pmos_rvt l=20n nfin=1
 Nn_cr_0 c_r b_r cr_s1 vss nmos_rvt l=20n nfin=2
 Np_cr_0 c_r b_r vdd vdd pmos_rvt l=20n nfin=2
 Nn_cr_1 cr_s1 e_r vss vss nmos_rvt l=20n nfin=2
@@ -121,6 +221,9 @@ Nn_er_0 e_r c_r er_s1 vss nmos_rvt l=20n nfin=2
 Np_er_0 e_r c_r vdd vdd pmos_rvt l=20n nfin=2
 Nn_er_1 er_s1 rx vss vss nmos_rvt l=20n nfin=2
 Np_er_1 e_r rx vdd vdd pmos_rvt l=20n nfin=2
+* c_r carries a dummy of the decision gate's input on c_v (1 + 2 fins)
+Np_cd cd c_r vdd vdd pmos_rvt l=20n nfin=2
+Nn_cd cd c_r vss vss nmos_rvt l=20n nfin=1
 * PFD side v: b = NAND(a, q), q = NAND(b, c, rx) is the active-low output, c/e the arming latch
 Nn_bv_0 b_v a_v bv_s1 vss nmos_rvt l=20n nfin=3
 Np_bv_0 b_v a_v vdd vdd pmos_rvt l=20n nfin=3
@@ -130,8 +233,10 @@ Nn_qv_0 q_v b_v qv_s1 vss nmos_rvt l=20n nfin=4
 Np_qv_0 q_v b_v vdd vdd pmos_rvt l=20n nfin=3
 Nn_qv_1 qv_s1 c_v qv_s2 vss nmos_rvt l=20n nfin=4
 Np_qv_1 q_v c_v vdd vdd pmos_rvt l=20n nfin=3
-Nn_qv_2 qv_s2 rx vss vss nmos_rvt l=20n nfin=4
+Nn_qv_2 qv_s2 rx qv_s3 vss nmos_rvt l=20n nfin=4
 Np_qv_2 q_v rx vdd vdd pmos_rvt l=20n nfin=3
+Nn_qv_3 qv_s3 vdd vss vss nmos_rvt l=20n nfin=4
+Np_qv_3 q_v vdd vdd vdd pmos_rvt l=20n nfin=1
 Nn_cv_0 c_v b_v cv_s1 vss nmos_rvt l=20n nfin=2
 Np_cv_0 c_v b_v vdd vdd pmos_rvt l=20n nfin=2
 Nn_cv_1 cv_s1 e_v vss vss nmos_rvt l=20n nfin=2
@@ -140,6 +245,30 @@ Nn_ev_0 e_v c_v ev_s1 vss nmos_rvt l=20n nfin=2
 Np_ev_0 e_v c_v vdd vdd pmos_rvt l=20n nfin=2
 Nn_ev_1 ev_s1 rx vss vss nmos_rvt l=20n nfin=2
 Np_ev_1 e_v rx vdd vdd pmos_rvt l=20n nfin=2
+* PFD side x (the early side): set by the delayed reference edge rx2 when the decision
+* latch holds dl high; it has no partner and is cleared by the hold; its pulse goes to dn
+Nn_ax_0 a_x rx4 ax_s vss nmos_rvt l=20n nfin=1
+Nn_ax_1 ax_s dl vss vss nmos_rvt l=20n nfin=1
+Np_ax_0 a_x rx4 vdd vdd pmos_rvt l=20n nfin=1
+Np_ax_1 a_x dl vdd vdd pmos_rvt l=20n nfin=1
+Nn_bx_0 b_x a_x bx_s1 vss nmos_rvt l=20n nfin=2
+Np_bx_0 b_x a_x vdd vdd pmos_rvt l=20n nfin=2
+Nn_bx_1 bx_s1 q_x vss vss nmos_rvt l=20n nfin=2
+Np_bx_1 b_x q_x vdd vdd pmos_rvt l=20n nfin=2
+Nn_qx_0 q_x b_x qx_s1 vss nmos_rvt l=20n nfin=3
+Np_qx_0 q_x b_x vdd vdd pmos_rvt l=20n nfin=2
+Nn_qx_1 qx_s1 c_x qx_s2 vss nmos_rvt l=20n nfin=3
+Np_qx_1 q_x c_x vdd vdd pmos_rvt l=20n nfin=2
+Nn_qx_2 qx_s2 rx vss vss nmos_rvt l=20n nfin=3
+Np_qx_2 q_x rx vdd vdd pmos_rvt l=20n nfin=2
+Nn_cx_0 c_x b_x cx_s1 vss nmos_rvt l=20n nfin=1
+Np_cx_0 c_x b_x vdd vdd pmos_rvt l=20n nfin=1
+Nn_cx_1 cx_s1 e_x vss vss nmos_rvt l=20n nfin=1
+Np_cx_1 c_x e_x vdd vdd pmos_rvt l=20n nfin=1
+Nn_ex_0 e_x c_x ex_s1 vss nmos_rvt l=20n nfin=1
+Np_ex_0 e_x c_x vdd vdd pmos_rvt l=20n nfin=1
+Nn_ex_1 ex_s1 rx vss vss nmos_rvt l=20n nfin=1
+Np_ex_1 e_x rx vdd vdd pmos_rvt l=20n nfin=1
 * reset: s = NAND(b, c) per side falls when that side has taken its edge; rst = NOR(s_r, s_v)
 Nn_sr_0 s_r b_r sr_s1 vss nmos_rvt l=20n nfin=3
 Np_sr_0 s_r b_r vdd vdd pmos_rvt l=20n nfin=3
@@ -164,11 +293,11 @@ Nn_rd2 rd2 rd1 vss vss nmos_rvt l=20n nfin=2
 Np_rd2 rd2 rd1 vdd vdd pmos_rvt l=20n nfin=2
 Nn_rd3 rd3 rd2 vss vss nmos_rvt l=20n nfin=2
 Np_rd3 rd3 rd2 vdd vdd pmos_rvt l=20n nfin=2
-* rx (active-low reset of both sides) = NOR(rst delayed, hold)
-Np_rx_0 rx rd3 rx_s1 vdd pmos_rvt l=20n nfin=6
-Nn_rx_0 rx rd3 vss vss nmos_rvt l=20n nfin=4
-Np_rx_1 rx_s1 hold vdd vdd pmos_rvt l=20n nfin=6
-Nn_rx_1 rx hold vss vss nmos_rvt l=20n nfin=4
+* rx (active-low reset of all three sides) = NOR(rst delayed, hold)
+Np_rx_0 rx rd3 rx_s1 vdd pmos_rvt l=20n nfin=8
+Nn_rx_0 rx rd3 vss vss nmos_rvt l=20n nfin=5
+Np_rx_1 rx_s1 hold vdd vdd pmos_rvt l=20n nfin=8
+Nn_rx_1 rx hold vss vss nmos_rvt l=20n nfin=5
 * window timing: wd = win delayed by D_f, wd2 a little later
 Nn_wd0 w0 win vss vss nmos_rvt l=20n nfin=1
 Np_wd0 w0 win vdd vdd pmos_rvt l=20n nfin=1
@@ -192,67 +321,109 @@ Nn_wd2c wd2y wd2x vss vss nmos_rvt l=20n nfin=1
 Np_wd2c wd2y wd2x vdd vdd pmos_rvt l=20n nfin=1
 Nn_wd2d wd2b wd2y vss vss nmos_rvt l=20n nfin=1
 Np_wd2d wd2b wd2y vdd vdd pmos_rvt l=20n nfin=1
-* hold = NOR(win, wd): forced reset from wd falling until win rises; holdb = NOT hold
+* hold = NOR(win, wd): forced reset from wd falling until win rises
 Np_ho_0 hold win ho_s1 vdd pmos_rvt l=20n nfin=2
 Nn_ho_0 hold win vss vss nmos_rvt l=20n nfin=2
 Np_ho_1 ho_s1 w7 vdd vdd pmos_rvt l=20n nfin=2
 Nn_ho_1 hold w7 vss vss nmos_rvt l=20n nfin=2
-* outputs
-Nn_ou up q_r vss vss nmos_rvt l=20n nfin=4
-Np_ou up q_r vdd vdd pmos_rvt l=20n nfin=4
-Nn_od dn q_v vss vss nmos_rvt l=20n nfin=4
-Np_od dn q_v vdd vdd pmos_rvt l=20n nfin=4
+* outputs: up = NAND(q_r, vdd), dn = NAND(q_v, q_x): the same gate on both sides
+Np_ou_0 up q_r vdd vdd pmos_rvt l=20n nfin=4
+Np_ou_1 up vdd vdd vdd pmos_rvt l=20n nfin=4
+Nn_ou_0 up q_r ou_s vss nmos_rvt l=20n nfin=4
+Nn_ou_1 ou_s vdd vss vss nmos_rvt l=20n nfin=4
+Np_od_0 dn q_v vdd vdd pmos_rvt l=20n nfin=4
+Np_od_1 dn q_x vdd vdd pmos_rvt l=20n nfin=4
+Nn_od_0 dn q_v od_s vss nmos_rvt l=20n nfin=4
+Nn_od_1 od_s q_x vss vss nmos_rvt l=20n nfin=4
 * estimated wire load on every local net
 Cw0 a_r vss {cwire}
-Cw1 ar_s vss {cwire}
-Cw2 wd2b vss {cwire}
-Cw3 ar_t vss {cwire}
-Cw4 a_v vss {cwire}
-Cw5 av_s vss {cwire}
-Cw6 av_t vss {cwire}
-Cw7 b_r vss {cwire}
-Cw8 br_s1 vss {cwire}
-Cw9 q_r vss {cwire}
-Cw10 qr_s1 vss {cwire}
-Cw11 c_r vss {cwire}
-Cw12 qr_s2 vss {cwire}
-Cw13 rx vss {cwire}
-Cw14 cr_s1 vss {cwire}
-Cw15 e_r vss {cwire}
-Cw16 er_s1 vss {cwire}
-Cw17 b_v vss {cwire}
-Cw18 bv_s1 vss {cwire}
-Cw19 q_v vss {cwire}
-Cw20 qv_s1 vss {cwire}
-Cw21 c_v vss {cwire}
-Cw22 qv_s2 vss {cwire}
-Cw23 cv_s1 vss {cwire}
-Cw24 e_v vss {cwire}
-Cw25 ev_s1 vss {cwire}
-Cw26 s_r vss {cwire}
-Cw27 sr_s1 vss {cwire}
-Cw28 s_v vss {cwire}
-Cw29 sv_s1 vss {cwire}
-Cw30 rst vss {cwire}
-Cw31 rs_s1 vss {cwire}
-Cw32 rs_s2 vss {cwire}
-Cw33 rd0 vss {cwire}
-Cw34 rd1 vss {cwire}
-Cw35 rd2 vss {cwire}
-Cw36 rd3 vss {cwire}
-Cw37 rx_s1 vss {cwire}
-Cw38 hold vss {cwire}
-Cw39 w0 vss {cwire}
-Cw40 w1 vss {cwire}
-Cw41 w2 vss {cwire}
-Cw42 w3 vss {cwire}
-Cw43 w4 vss {cwire}
-Cw44 w5 vss {cwire}
-Cw45 w6 vss {cwire}
-Cw46 w7 vss {cwire}
-Cw47 wd2x vss {cwire}
-Cw48 wd2y vss {cwire}
-Cw49 ho_s1 vss {cwire}
+Cw1 a_v vss {cwire}
+Cw2 a_x vss {cwire}
+Cw3 ad vss {cwire}
+Cw4 ar_g vss {cwire}
+Cw5 ar_s vss {cwire}
+Cw6 ar_t vss {cwire}
+Cw7 av_g vss {cwire}
+Cw8 av_s vss {cwire}
+Cw9 av_t vss {cwire}
+Cw10 ax_s vss {cwire}
+Cw11 b_r vss {cwire}
+Cw12 b_v vss {cwire}
+Cw13 b_x vss {cwire}
+Cw14 br_s1 vss {cwire}
+Cw15 bv_s1 vss {cwire}
+Cw16 bx_s1 vss {cwire}
+Cw17 c_r vss {cwire}
+Cw18 c_v vss {cwire}
+Cw19 c_x vss {cwire}
+Cw20 cd vss {cwire}
+Cw21 cr_s1 vss {cwire}
+Cw22 cv_s1 vss {cwire}
+Cw23 cx_s1 vss {cwire}
+Cw24 d vss {cwire}
+Cw25 dd_p vss {cwire}
+Cw26 dk_n vss {cwire}
+Cw27 dk_p vss {cwire}
+Cw28 dl vss {cwire}
+Cw29 dl_n vss {cwire}
+Cw30 dl_p vss {cwire}
+Cw31 dlb vss {cwire}
+Cw32 e_r vss {cwire}
+Cw33 e_v vss {cwire}
+Cw34 e_x vss {cwire}
+Cw35 er_s1 vss {cwire}
+Cw36 ev_s1 vss {cwire}
+Cw37 ex_s1 vss {cwire}
+Cw38 ho_s1 vss {cwire}
+Cw39 hold vss {cwire}
+Cw40 lb vss {cwire}
+Cw41 od_s vss {cwire}
+Cw42 ou_s vss {cwire}
+Cw43 q_r vss {cwire}
+Cw44 q_v vss {cwire}
+Cw45 q_x vss {cwire}
+Cw46 qr_s1 vss {cwire}
+Cw47 qr_s2 vss {cwire}
+Cw48 qr_s3 vss {cwire}
+Cw49 qv_s1 vss {cwire}
+Cw50 qv_s2 vss {cwire}
+Cw51 qv_s3 vss {cwire}
+Cw52 qx_s1 vss {cwire}
+Cw53 qx_s2 vss {cwire}
+Cw54 rb vss {cwire}
+Cw55 rbb vss {cwire}
+Cw56 rd0 vss {cwire}
+Cw57 rd1 vss {cwire}
+Cw58 rd2 vss {cwire}
+Cw59 rd3 vss {cwire}
+Cw60 rs_s1 vss {cwire}
+Cw61 rs_s2 vss {cwire}
+Cw62 rst vss {cwire}
+Cw63 rx vss {cwire}
+Cw64 rx1 vss {cwire}
+Cw65 rx2 vss {cwire}
+Cw66 rx3 vss {cwire}
+Cw67 rx4 vss {cwire}
+Cw68 rx_s1 vss {cwire}
+Cw69 s_r vss {cwire}
+Cw70 s_v vss {cwire}
+Cw71 sr_s1 vss {cwire}
+Cw72 sv_s1 vss {cwire}
+Cw73 w0 vss {cwire}
+Cw74 w1 vss {cwire}
+Cw75 w2 vss {cwire}
+Cw76 w3 vss {cwire}
+Cw77 w4 vss {cwire}
+Cw78 w5 vss {cwire}
+Cw79 w6 vss {cwire}
+Cw80 w7 vss {cwire}
+Cw81 wc vss {cwire}
+Cw82 wc1 vss {cwire}
+Cw83 wc2 vss {cwire}
+Cw84 wcb vss {cwire}
+Cw85 wd2b vss {cwire}
+Cw86 wd2x vss {cwire}
+Cw87 wd2y vss {cwire}
 Cwup up vss {cwire}
 Cwdn dn vss {cwire}
 .ends apd

@@ -26,8 +26,9 @@ Figures (ps unless named otherwise):
 - out_early_ps: the largest up - dn over the lost points with dt < 0 (the one
   nearest the wrong sign; below 0 is the sign of the error); out_late_ps: the
   smallest up - dn over the lost points with dt > 0 (above 0 is the right sign);
-  out_early_mean_ps, out_late_mean_ps: their means. No lost point on a side: the
-  figure is not printed for that side.
+  out_early_mean_ps, out_late_mean_ps: their means. Points within WRAP_GUARD_PS of
+  +-T/2 are left out (there the nearest edge of either side is a valid answer). No
+  such lost point on a side: the figure is not printed for that side.
 - wrong_sign_n: the number of points with WRAP_GUARD_PS < |dt| < T/2 -
   WRAP_GUARD_PS whose up - dn has the sign opposite to dt's (near T/2 the nearest
   edge of either side is a valid answer, and near 0 the sign is the lock point's).
@@ -156,8 +157,9 @@ def figures(period, points):
     out["capture_half_ps"] = (cap_hi - cap_lo) / 2
     out["capture_complete"] = complete
 
-    early = [up - dn for dt, up, dn in pts[:lo]]
-    late = [up - dn for dt, up, dn in pts[hi + 1:]]
+    edge = period / 2 - WRAP_GUARD_PS
+    early = [up - dn for dt, up, dn in pts[:lo] if dt > -edge]
+    late = [up - dn for dt, up, dn in pts[hi + 1:] if dt < edge]
     if early:
         out["out_early_ps"] = max(early)
         out["out_early_mean_ps"] = sum(early) / len(early)

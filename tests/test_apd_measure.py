@@ -91,19 +91,27 @@ def test_worst_out_of_capture_point_in_both_orders():
     base = points(detector(-40, 30, (0.0, 108.0)))
     # one early lost point nearer the wrong sign, placed first and last among them
     a = [list(p) for p in base]
-    a[0][1:] = [50.0, 60.0]       # dt = -70: up - dn = -10
+    a[1][1:] = [50.0, 60.0]       # dt = -60: up - dn = -10
     b = [list(p) for p in base]
     b[2][1:] = [50.0, 60.0]       # dt = -50: up - dn = -10
     for pts in (a, b):
         f = am.figures(T, [tuple(p) for p in pts])
         assert f["out_early_ps"] == pytest.approx(-10.0)
     c = [list(p) for p in base]
-    c[-1][1:] = [20.0, 0.0]       # dt = +70: up - dn = 20, the smallest late output
+    c[-2][1:] = [20.0, 0.0]       # dt = +60: up - dn = 20, the smallest late output
     d = [list(p) for p in base]
-    d[-3][1:] = [20.0, 0.0]       # dt = +50
+    d[-4][1:] = [20.0, 0.0]       # dt = +40
     for pts in (c, d):
         f = am.figures(T, [tuple(p) for p in pts])
         assert f["out_late_ps"] == pytest.approx(20.0)
+
+
+def test_points_at_the_wrap_are_left_out_of_the_outputs():
+    pts = [list(p) for p in points(detector(-40, 30, (0.0, 108.0)))]
+    pts[-1][1:] = [0.0, 108.0]    # dt = +70, within the guard of T/2 = 71.6: flips sign
+    f = am.figures(T, [tuple(p) for p in pts])
+    assert f["out_late_ps"] == pytest.approx(108.0)
+    assert f["wrong_sign_n"] == 0
 
 
 def test_order_of_the_lines_does_not_matter():
