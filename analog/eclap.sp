@@ -8,7 +8,8 @@
 * refd inside the window) -> pac (pulse width to held VP/VN) -> pump (equal pulses
 * of T_d, amplitudes VP/VN) -> lpf -> ring -> outbuf.
 * Aid loop: ring -> div (N = 20..28) -> pfd (against refd) -> dzc (dead zone) ->
-* pump2 into the same filter node; aen low powers it down.
+* pump2 into the same filter node; aen low powers pump2 down and holds pfd in reset
+* (pfd's ports: ref_buf div aen up2 dn2 vdd vss).
 *
 * Joins that the ports do not show: wingen vc and dzc vdz take vbn, so the window
 * and the dead zone track the bias; ibias en is tied to vdd; prechg drives icp, the
@@ -30,7 +31,7 @@ xprechg p0 p1 p2 p3 pen icp vdd vss prechg
 xring   vctl b0 b1 b2 b3 ren ring vdd vss ring
 xoutbuf ring clk_out vdd vss outbuf
 xdiv    ring den m0 m1 m2 m3 m4 div vdd vss div
-xpfd    refd div up2 dn2 vdd vss pfd
+xpfd    refd div aen up2 dn2 vdd vss pfd
 xdzc    up2 dn2 vbn upd dnd vdd vss dzc
 xpump2  upd dnd aen icp vbn vbp vdd vss pump2
 .ends eclap

@@ -6,10 +6,21 @@
 * the PFD: a precharged (dynamic) phase-frequency detector, one set stage a side,
 * cleared together by a delayed reset once both sides are set.
 *
-* Ports: ref_buf (at the top joined to wingen's refd, the reference edge at the
-* centre of the APD window), div (divider output), up2, dn2 (outputs to the
-* dead-zone creator), vdd, vss. Senses: up2 when div lags (the ring must speed up),
-* dn2 when div leads. Only rising edges count.
+* Ports (in this order): ref_buf (at the top joined to wingen's refd, the reference
+* edge at the centre of the APD window), div (divider output), aen (the aid loop's
+* enable, the same net as the aid pump's: low holds the PFD in reset), up2, dn2
+* (outputs to the dead-zone creator), vdd, vss. Senses: up2 when div lags (the ring
+* must speed up), dn2 when div leads. Only rising edges count.
+* Port change: aen is new (the first design had ref_buf div up2 dn2 vdd vss). With
+* aen low nothing decides which reference edge the PFD pairs with which divider edge
+* at enable: refd pulsed once at power-up and left up2 set, and the next div edge
+* then paired refd(k) with div(k+1) (design review of the first loop, section 1;
+* docs/failures/loop-divider-first-count.md). Held in reset until aen rises, the PFD
+* starts from both sides clear, and each side sets only on a rising edge that comes
+* after aen: with the divider started in step with the reference, the first
+* reference edge after aen pairs with the divider edge of the same cycle. With aen
+* low, up2 and dn2 stay low, so the logic reads no aid activity on upd and dnd
+* then.
 *
 * Reference replica (Nr1-Nr15, Nrc1, Nrc2). The divider's output follows the ring
 * edge that causes it by a fixed delay D_div (its clock gate, one TSPC output stage,
@@ -47,31 +58,37 @@
 * edge comes, and it lets go as up2 rises. y is dynamic only while set (Nu3 and Nu9
 * off, the input low), at most one reference period. The rest minimum.
 *
-* Reset (Nq1-Nq8). rn = NOR(yu, yd) is high when both sides are set; two inverters
-* delay it to rst. The loop delay through the NOR, the two inverters, x and y sets
-* the reset width t_rst (the width of up2 and dn2 when the edges coincide): about
-* 45 ps at typical, so that both sides settle fully before they are cleared (no
-* dead zone of the PFD itself); the dead-zone creator that follows adds its dead
-* zone beyond it.
+* Reset (Nq1-Nq10). rn = NOR(yu, yd) is high when both sides are set; an inverter
+* and rst = NAND(rnb, aen) delay it to rst, which is also held high while aen is low
+* (Nq9, Nq10: the NAND's second input; the NAND's NMOS 2 fins each, so that its
+* series pair pulls down as the former 1-fin inverter did). rst high pulls x low
+* through Nu2 and Nd2, y then rises through Nu3 and Nd3, and with the rst PMOS in
+* series with each precharge PMOS nothing fights: the sides stay clear for as long
+* as aen is low, and x stays low until its input has fallen after aen rises. The
+* loop delay through the NOR, the inverter, the NAND, x and y sets the reset width
+* t_rst (the width of up2 and dn2 when the edges coincide): about 45 ps at typical,
+* so that both sides settle fully before they are cleared (no dead zone of the PFD
+* itself); the dead-zone creator that follows passes only the part of the leading
+* pulse that outlasts the lagging one by more than its dead zone.
 *
-* Devices: 43 transistors.
+* Devices: 45 transistors.
 *
-* Figures, from the schematic (transistors with estimated wire loads), bench aid
-* (`signoff sim signoff/eclap.toml aid --corner tt`, `--corner ss`, `--corner ff`,
-* one run each; ring at 7 GHz, N = 28, the real divider on div; offset = causing
-* ring edge minus ref_buf edge):
-* - t_rst (the shorter pulse of a pair): 44.8 ps tt, 63.6 ps ss, 32.8 ps ff.
-* - offset at which up2 and dn2 are equally wide (the replica's residual against
-*   the divider): +1.2 ps tt, -2.3 ps ss, +4.2 ps ff; so the aid loop balances
-*   with the ring edge that makes div within a few ps of refd, the main loop's
-*   lock point.
-* - the wider pulse against the offset, from 0 to +/-200 ps: up2 width less the
-*   offset spreads over 1.2, 1.8, 0.9 ps (tt, ss, ff) about 43.4, 65.3, 28.4 ps;
-*   dn2 width less the offset's magnitude falls from 46.0 to 41.4 ps (tt), 60.8
-*   to 54.9 ps (ss) and 36.9 to 33.2 ps (ff) between -30 and -200 ps, most of it
-*   between -60 and -150 ps (a slope of 0.91 to 0.98 ps a ps there).
+* Figures, from the schematic (transistors with estimated wire loads), bench aidzone
+* (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1`, run build/signoff/aidzone_tt;
+* the PFD driven by refd from refbuf and wingen, as at the top; the real divider on
+* div; ring at 7 GHz, N = 28; offset = causing ring edge minus refd edge):
+* - enable: with aen low, a lone refd edge left up2 and dn2 at 0; with aen raised
+*   1.48 ns before the first paired edges, the first two cycles (offsets +12.8 and
+*   -17.0 ps) paired refd with the divider edge of the same cycle (up2 - dn2 within
+*   2.2 ps of the offset) and passed no upd or dnd (aid pump charge below 1e-4 fC).
+* - t_rst 46.4 ps; offset at which up2 and dn2 are equally wide +1.7 ps, so the aid
+*   loop balances with the ring edge that makes div within 2 ps of refd, the main
+*   loop's lock point.
+* ss and ff: not run with this bench. The first design's figures (bench aid of commit
+* fe44574, the PFD driven by a kit inverter in place of refd): t_rst 44.8 ps tt, 63.6
+* ps ss, 32.8 ps ff; balance +1.2, -2.3, +4.2 ps.
 
-.subckt pfd ref_buf div up2 dn2 vdd vss
+.subckt pfd ref_buf div aen up2 dn2 vdd vss
 * ---- reference replica of the divider's ring-to-div path
 Nr1 r1 ref_buf r1m vss nmos_rvt l=20n nfin=2
 Nr2 r1m vdd vss vss nmos_rvt l=20n nfin=2
@@ -112,15 +129,18 @@ Nd5 md xd vss vss nmos_rvt l=20n nfin=2
 Nd6 dn2 yd vss vss nmos_rvt l=20n nfin=1
 Nd7 dn2 yd vdd vdd pmos_rvt l=20n nfin=2
 Nd9 yd dn2 vdd vdd pmos_rvt l=40n nfin=1
-* ---- reset: rn = NOR(yu, yd), delayed by two inverters
+* ---- reset: rn = NOR(yu, yd), delayed by an inverter and rst = NAND(rnb, aen): rst is
+*      also held high while aen is low
 Nq1 rn yu vss vss nmos_rvt l=20n nfin=1
 Nq2 rn yd vss vss nmos_rvt l=20n nfin=1
 Nq3 rn yd rq vdd pmos_rvt l=20n nfin=2
 Nq4 rq yu vdd vdd pmos_rvt l=20n nfin=2
 Nq5 rnb rn vss vss nmos_rvt l=20n nfin=1
 Nq6 rnb rn vdd vdd pmos_rvt l=20n nfin=1
-Nq7 rst rnb vss vss nmos_rvt l=20n nfin=1
+Nq7 rst rnb qa vss nmos_rvt l=20n nfin=2
+Nq9 qa aen vss vss nmos_rvt l=20n nfin=2
 Nq8 rst rnb vdd vdd pmos_rvt l=20n nfin=1
+Nq10 rst aen vdd vdd pmos_rvt l=20n nfin=1
 * ---- estimated wire loads
 C1 r1 vss {cwire}
 C2 r1m vss {cwire}
@@ -147,4 +167,5 @@ C22 rnb vss {cwire}
 C23 rst vss {cwire}
 C24 up2 vss {cwire}
 C25 dn2 vss {cwire}
+C26 qa vss {cwire}
 .ends pfd

@@ -1,0 +1,186 @@
+"""Enable and dead-zone figures of the aid path from bench aid's points (post script of bench aid).
+
+The deck benches/aid.sp prints one line "aid_point k off up2 dn2 upd dnd q2" for each
+reference cycle k = -1 .. 14 of its run 2: off, the ring edge that causes div's
+edge k minus refd's edge k (ps; positive: div lags, up2 leads); the widths at vdd/2
+of up2, dn2 (the aid PFD) and upd, dnd (the dead-zone creator), in ps, 0 when the
+pulse does not reach vdd/2; q2, the charge that the aid pump puts into icp in that
+cycle (fC, positive: sourced). Cycle -1 comes while aen is low (the PFD held in
+reset), and it has no div edge (off printed as 0). The nominal offsets of cycles
+0 .. 14 are NOMINAL_PS; a measured one further than OFFSET_TOL_PS from its nominal
+means the bench did not place its edges, and fails.
+
+Figures (ps unless named otherwise):
+- en_pre_up2_ps, en_pre_dn2_ps, en_pre_q2_fc: cycle -1, aen low: the aid PFD must
+  pass nothing (0, 0, about 0).
+- en_upd_ps, en_dnd_ps: the widest upd and dnd over the two cycles just after aen
+  rises (0 and 1, offsets +15 and -15 ps, inside the dead zone); en_q2_fc: the
+  largest |q2| of those cycles; en_pair_err_ps: the largest |(up2 - dn2) - off|
+  over them, a few ps when the PFD pairs refd's edge with the div edge of the same
+  cycle, and nanoseconds when it pairs it with another.
+- trst_ps: the shorter of up2 and dn2 in the cycle of offset 0 (the PFD's reset
+  width); aid_offset_ps: the offset at which up2 and dn2 are equally wide, from the
+  straight line of up2 - dn2 through the cycles of +20 and -20 ps.
+- dz_ps (dz_dn_ps): the offset (its magnitude, on the negative side) at which upd
+  (dnd) first reaches vdd/2, from the straight line through the widths at the two
+  smallest offsets of that sign that pass a pulse, taken to zero width, but never
+  below the largest offset without a pulse (near the threshold the width grows
+  faster than the offset, and the line would end below it); dz_in_ps and dz_out_ps
+  (dz_dn_in_ps, dz_dn_out_ps): the largest offset without a pulse and the smallest
+  with one, which bracket it. Fewer than two passing offsets on a side fail.
+- per cycle 0 .. 14, tagged by the nominal offset (p015, m015, p000, ...): off_ps_TAG,
+  up2_ps_TAG, dn2_ps_TAG, upd_ps_TAG, dnd_ps_TAG, q2_fc_TAG.
+
+A missing, doubled or garbled line, a point that the deck reports as missing and a
+number that is not finite raise spice.SimulationError.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import spice
+
+NOMINAL_PS = [15, -15, 0, 20, -20, 30, -30, 40, -40, 50, -50, 60, -60, 100, -100]
+OFFSET_TOL_PS = 10.0
+ENABLE_CYCLES = (0, 1)
+
+POINT = re.compile(r"^\s*aid_point\s+(-?\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+SINGULAR_WARNING = re.compile(r"^\s*Warning: singular matrix:")
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise spice.SimulationError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise spice.SimulationError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def parse(text):
+    """{k: (off, up2, dn2, upd, dnd, q2)} for k = -1 .. 12 from the log's text."""
+    points = {}
+    for line in text.splitlines():
+        stripped = line.lstrip()
+        if stripped.startswith("aid_point_missing"):
+            raise spice.SimulationError(f"the deck found no edge: {stripped}")
+        if stripped.startswith("aid_point"):
+            match = POINT.match(line)
+            if not match:
+                raise spice.SimulationError(f"garbled point line: {stripped!r}")
+            k = int(match.group(1))
+            if k in points:
+                raise spice.SimulationError(f"point {k} appears twice")
+            points[k] = tuple(_number(v, f"point {k}") for v in match.groups()[1:])
+    wanted = list(range(-1, len(NOMINAL_PS)))
+    if sorted(points) != wanted:
+        raise spice.SimulationError(f"the log holds points {sorted(points)}, not {wanted}")
+    return points
+
+
+def _tag(nominal):
+    return ("m" if nominal < 0 else "p") + f"{abs(nominal):03d}"
+
+
+def _width(value):
+    # a pulse that did not reach vdd/2 is printed as 0; a negative width is an error
+    if value < 0:
+        raise spice.SimulationError(f"a negative pulse width {value}")
+    return value
+
+
+def _zero_crossing(pairs, name):
+    """Offset (ps) of zero width from the two smallest |offsets| that pass a pulse."""
+    passing = sorted((abs(o), w) for o, w in pairs if w > 0)
+    if len(passing) < 2:
+        raise spice.SimulationError(f"{name}: fewer than two offsets pass a pulse")
+    (o1, w1), (o2, w2) = passing[0], passing[1]
+    if w2 <= w1:
+        raise spice.SimulationError(f"{name}: the width does not grow with the offset ({w1}, {w2})")
+    blocked = [abs(o) for o, w in pairs if w <= 0 and abs(o) < o1]
+    line = o1 - w1 * (o2 - o1) / (w2 - w1)
+    floor = max(blocked) if blocked else None
+    return (line if floor is None else max(line, floor)), floor, o1
+
+
+def figures(points):
+    out = {}
+    for k, nominal in enumerate(NOMINAL_PS):
+        off = points[k][0]
+        if abs(off - nominal) > OFFSET_TOL_PS:
+            raise spice.SimulationError(f"cycle {k}: offset {off:.1f} ps, not {nominal} ps")
+    pre = points[-1]
+    out["en_pre_up2_ps"] = _width(pre[1])
+    out["en_pre_dn2_ps"] = _width(pre[2])
+    out["en_pre_q2_fc"] = pre[5]
+    en = [points[k] for k in ENABLE_CYCLES]
+    out["en_upd_ps"] = max(_width(p[3]) for p in en)
+    out["en_dnd_ps"] = max(_width(p[4]) for p in en)
+    out["en_q2_fc"] = max(abs(p[5]) for p in en)
+    out["en_pair_err_ps"] = max(abs((p[1] - p[2]) - p[0]) for p in en)
+
+    by_nominal = {nominal: points[k] for k, nominal in enumerate(NOMINAL_PS) if k not in ENABLE_CYCLES}
+    zero = by_nominal[0]
+    out["trst_ps"] = min(_width(zero[1]), _width(zero[2]))
+    plus, minus = by_nominal[20], by_nominal[-20]
+    if plus[0] <= minus[0]:
+        raise spice.SimulationError("the +20 and -20 ps cycles are not in order")
+    slope = ((plus[1] - plus[2]) - (minus[1] - minus[2])) / (plus[0] - minus[0])
+    if slope <= 0:
+        raise spice.SimulationError(f"up2 - dn2 does not grow with the offset (slope {slope})")
+    out["aid_offset_ps"] = minus[0] - (minus[1] - minus[2]) / slope
+
+    ups = [(p[0], _width(p[3])) for n, p in by_nominal.items() if n > 0]
+    dns = [(p[0], _width(p[4])) for n, p in by_nominal.items() if n < 0]
+    dz, dz_in, dz_out = _zero_crossing(ups, "upd")
+    out["dz_ps"] = dz
+    if dz_in is not None:
+        out["dz_in_ps"] = dz_in
+    out["dz_out_ps"] = dz_out
+    dz, dz_in, dz_out = _zero_crossing(dns, "dnd")
+    out["dz_dn_ps"] = dz
+    if dz_in is not None:
+        out["dz_dn_in_ps"] = dz_in
+    out["dz_dn_out_ps"] = dz_out
+
+    for k, nominal in enumerate(NOMINAL_PS):
+        tag = _tag(nominal)
+        off, up2, dn2, upd, dnd, q2 = points[k]
+        out[f"off_ps_{tag}"] = off
+        out[f"up2_ps_{tag}"] = up2
+        out[f"dn2_ps_{tag}"] = dn2
+        out[f"upd_ps_{tag}"] = upd
+        out[f"dnd_ps_{tag}"] = dnd
+        out[f"q2_fc_{tag}"] = q2
+    return out
+
+
+def main(argv):
+    if len(argv) > 1:
+        log = Path(argv[1])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        if not folder:
+            raise spice.SimulationError("$SIGNOFF_DIR is not set; run the bench through signoff")
+        log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise spice.SimulationError(f"no log {log}")
+    text = log.read_text(errors="replace")
+    # the first Newton attempt may warn of a singular matrix before gmin stepping
+    # converges: a warning, not an error
+    spice.check_log("\n".join(line for line in text.splitlines() if not SINGULAR_WARNING.match(line)),
+                    str(log))
+    for name, value in figures(parse(text)).items():
+        spice.print_figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except spice.SimulationError as error:
+        print(f"aid_measure: {error}", file=sys.stderr)
+        sys.exit(1)
