@@ -39,12 +39,13 @@
 *     and the hold (failure note "apd: the window closed late, and early edges raced
 *     the end of the hold"). g_r = dlb, the decision (low blocks the reference side);
 *     g_v is tied to vdd, the matched dummy of g_r, so both set paths are the same.
-*   PFD sides r, v: b = NAND(a, q); q = NAND3(b, c, rx), the active-low output; c =
-*     NAND(b, e) and e = NAND(c, rx), the arming latch. Armed (input low, rx high): b
-*     low, c high, e low, q high. A rising input (a falls) raises b, which pulls q
-*     low, and q then holds b high whatever the input does. While rx is low, q and e
-*     are high and c = NOT b: a side whose input is high when the reset ends stays
-*     disarmed (c low) until its input has fallen, so only a new rising edge sets it.
+*   PFD sides r, v: b = NAND(a, q); q = NAND3(b, c, rx) (a fourth input on r, below),
+*     the active-low output; c = NAND(b, e) and e = NAND(c, rx), the arming latch.
+*     Armed (input low, rx high): b low, c high, e low, q high. A rising input (a
+*     falls) raises b, which pulls q low, and q then holds b high whatever the input
+*     does. While rx is low, q and e are high and c = NOT b: a side whose input is
+*     high when the reset ends stays disarmed (c low) until its input has fallen, so
+*     only a new rising edge sets it.
 *   Decision: d = NOR(a_v, c_v), high while the ring side is disarmed and the ring
 *     high (a_v low). A latch (a clocked inverter and a clocked keeper) takes d while
 *     ref_buf is low and holds it while ref_buf is high: lb = NOT d, dl = NOT lb,
@@ -124,7 +125,30 @@
 *     wrong_sign_n 0; the sign turns between +60 and +70 ps (the ring's half period is
 *     71.6 ps). t_rst 42.2 ps, lock_diff -3.34 ps, apd_gain 1.064, lin_err 3.65 ps;
 *     ring_cin 0.211 fF.
-*   APD_CORNERS
+*   ss, chan = 28 (run build/signoff/apd_ss28): capture from -55.0 to +35.0 ps
+*     (-50.0/-60.0, +30.0/+40.0), centre -10.0 ps, half-width 45.0 ps; wrong_sign_n 0:
+*     dn and no up at -70 ps (97.7 ps), and at -60 ps both sides set with up - dn =
+*     -49.5 ps (10.5 ps short of the offset, so counted as lost); on the late side up
+*     - dn only 25.7 and 23.6 ps at +40 and +50 ps, then up alone (98.6 ps) at +60 ps.
+*     t_rst 58.8 ps, lock_diff -5.12 ps, apd_gain 1.036, lin_err 5.82 ps.
+*   ff, chan = 28 (run build/signoff/apd_ff28): capture from -45.0 to +45.0 ps
+*     (-40.0/-50.0, +40.0/+50.0), centre +0.01 ps, half-width 45.0 ps; dn alone (63.2
+*     ps) at -70 to -50 ps, up alone (74.8, 63.7 ps) at +50 and +60 ps; wrong_sign_n 0.
+*     t_rst 31.4 ps, lock_diff -2.46 ps, apd_gain 1.063, lin_err 3.06 ps.
+*   Known limitation (ss): on the late side the reference side's block (dlb) is the
+*     latch's output, five gates behind the ring's fall while the latch is open; for a
+*     ring late by 30 to 55 ps the previous ring pulse disarmed the ring side at the
+*     window's opening, and at ss dlb releases the reference side up to some 15 ps
+*     after refd, so up starts late and the capture's late edge sits at +35 ps, its
+*     centre at -10 ps. The sign stays right. Not yet tried: gating the reference side
+*     by NOT d directly (two gates behind the ring's fall), which side x's hold on
+*     q_r already makes safe against a late set.
+*   tt, chan = 20 (run build/signoff/apd_tt20; ring period 200.5 ps, offsets -100 to
+*     +100 ps): capture from -45.0 to +45.0 ps (-40.0/-50.0, +40.0/+50.0), centre
+*     -0.01 ps; dn alone (74 to 75 ps) from -100 to -60 ps, up - dn = -39 ps at -50 ps;
+*     up alone (101 to 70 ps) from +50 to +90 ps; the sign turns between +90 and
+*     +100 ps; wrong_sign_n 0. t_rst 42.2 ps, lock_diff -3.36 ps, apd_gain 1.075.
+*   Not run: ss and ff at chan = 20 (ff was started too late to be recorded here).
 *   The first design (commit fe44574), the same bench, tt, chan = 28 (run
 *     build/signoff/apd_old_tt28): capture from -45.0 to +35.0 ps (-40.0/-50.0,
 *     +30.0/+40.0), centre -5.0 ps; up = 102.8 ps, dn = 0 at every offset outside it,
