@@ -13,121 +13,138 @@
 * gate of the unit NMOS diode of ibias), upd, dnd (to the aid pump and to the
 * logic's lock and loss-of-lock detection), vdd, vss.
 *
-* Each side (up: Nub*, Nua*; down: Ndb*, Nda*; alike) delays the rising edge of its
-* input in two parts, then ANDs the delayed copy with the input:
-* - Gate part. Nub1/Nub2, an inverter loaded by the MOS capacitor Nub3 (nmos_rvt
-*   l=40n nfin=36, about 3 fF), then the inverter Nub4/Nub5: a delay that moves with
-*   the kit's gate delays (slower at ss, faster at ff), as the PFD's reset width
-*   t_rst does.
-* - Bias part. A current-starved inverter: Nua1 (PMOS) resets ua high at once when
-*   the input falls; when it rises, Nua2 lets the starving device Nua3 (nmos_rvt
-*   l=40n nfin=1, gate vdz: half the unit device, about 5 uA at typical) discharge
-*   ua at a constant current, and ua crosses the threshold of the inverter Nua5/
-*   Nua6. Nua4 (l=40n nfin=2) trims that time. This part follows the bias current:
-*   it is shorter at ss (the reference current of ibias rises with temperature, to
-*   about 11.6 uA at 125 C) and longer at ff.
-*   The two parts, from up2 rising to ub2 and from ub2 to ud at vdd/2 (scratch deck
-*   outside signoff, the bias an ideal 10, 11.6, 9.3 uA into the unit diode):
-*   gate part 50, 59, 45 ps; bias part 46, 42, 53 ps (tt, ss, ff).
-* - Gate. upd = AND(up2, ud): NAND Nua7-Nua10 and the inverter Nua11/Nua12
-*   (nfin=2, for the pump's switch logic and the logic's input, about 3 fF). upd
-*   rises when the delay has run out and falls with up2, so upd is the part of up2
-*   beyond the delay.
-* The dead zone of the aid loop is the delay less the PFD's own reset width. With
-* the bias part alone it shrank from 73 ps at tt to 35 ps at ss, where the reset
-* width grows and the bias part shrinks (docs/failures/dzc-dead-zone-corner.md);
-* the gate part grows with the reset width, and with the two parts split about
-* evenly (the scratch figures above) the dead zone stays between 76 and 95 ps at
-* all three corners (bench figures below). The size of Nub3 sets the gate part,
-* that of Nua4 the bias part.
+* Choice (the aid loop's repair against the APD's capture): the dead zone must be
+* narrower than the APD's capture half-width at every corner, and the APD's own output
+* outside its capture has the sign of the error (analog/apd.sp), so that at no offset
+* within half a ring period of refd do the two loops push against each other.
+* The first creator ANDed each PFD pulse with a delayed copy of itself, so its dead
+* zone was the delay less the PFD's reset width, 76 to 95 ps over the corners: wider
+* than the capture (docs/failures/dzc-dead-zone-wider-than-capture.md). This one
+* takes the exclusive part of each pulse first, ue = up2 AND NOT dn2 (de alike): its
+* width is the offset itself, from the leading edge to the lagging one, whatever the
+* PFD's reset width. The delay-and-AND of the technique then acts on ue, and the dead
+* zone is the delay alone.
+*
+* Each side (up: Nue*, Nua*; down: Nde*, Nda*; alike):
+* - Exclusive part. up2b = NOT up2 (Nue1/Nue2, 2 fins); ue = NOR(up2b, dn2) (Nue3-
+*   Nue6: 2-fin NMOS, 4-fin series PMOS, for a fast rising edge into three gates). The
+*   inverter shortens ue by about 5 ps against the offset (scratch deck below).
+* - Delay. A starved inverter: Nua1 (PMOS) resets ua high at once when ue falls; when
+*   ue rises, Nua2 (2 fins) lets the starving devices Nua3 (nmos_rvt l=40n nfin=1 m=16,
+*   gate vdz: sixteen half-unit devices, about 80 uA at typical) discharge ua, and ua
+*   crosses the threshold of the inverter Nua5/Nua6 (2 fins), whose output ud rises.
+*   Nua4 (a MOS capacitor, l=40n nfin=1) is the trim: its size sets the starved part.
+*   vdz tunes the delay (the tunable creator of the technique): at the top it is vbn,
+*   so the starved part follows the bias current (shorter at ss, where the current of
+*   ibias rises with temperature; longer at ff, -40 C), against the gate delays of the
+*   rest (longer at ss, shorter at ff).
+* - Gate. upd = AND(ue, ud): NAND Nua7-Nua10 and the inverter Nua11/Nua12 (2 fins,
+*   for the pump's switch logic and the logic's input, about 3 fF). upd rises when the
+*   delay has run out and falls with ue: upd is the part of ue beyond the delay.
+* Sizes. The delay is as short as the cell's own gates allow: with the first design's
+* gate part (an inverter loaded by a MOS capacitor, then an inverter) and 1-fin gates
+* the dead zone stopped near 50 ps (docs/failures/dzc-narrow-delay-floor.md); the
+* rest minimum.
 * MOS capacitors (not ideal ones) keep the delay free of the capacitor corner
 * (cscale). Their drains go to vss through 1-ohm straps (a MOS capacitor with drain
 * and source on one node gives ngspice a singular matrix with this kit's models).
-* The straps (Rub3, Rua4, Rdb3, Rda4) are a simulator aid, not part of the circuit
-* that would be drawn, where drain and source join vss directly: they carry no DC
-* current and add 1 ohm in series with capacitors of about 3 fF (a few fs).
-* Devices: 34 transistors.
+* The straps (Rua4, Rda4) are a simulator aid, not part of the circuit that would be
+* drawn, where drain and source join vss directly: they carry no DC current and add
+* 1 ohm in series with a capacitor of a fraction of a fF.
+* Devices: 36 transistors (two of them MOS capacitors).
+*
+* Scratch figures (deck outside signoff: the cell alone, biased by the real ibias, fed
+* PFD-like pulse pairs from kit inverters, the leading edge 5 to 60 ps before the
+* lagging one, both falling 45 ps after the lagging one; schematic): the offset at
+* which upd (dnd) first reaches vdd/2, from the widths at the two offsets either side,
+* 29 to 31 ps at tt, 34 to 37 ps at ss, 23 to 24 ps at ff, up and down alike; beyond
+* it upd grows 0.84 to 1.2 ps a ps (those figures with m=8 starving devices; m=16
+* was chosen after the bench figures below came out wider, and has no scratch figure).
 *
 * Figures, from the schematic (transistors with estimated wire loads), bench aid
-* (`signoff sim signoff/eclap.toml aid --corner tt`, `--corner ss`, `--corner ff`,
-* one run each; the real divider, PFD and ibias; ring at 7 GHz, N = 28; offset =
-* causing ring edge minus ref_buf edge):
-* - dead zone, the offset at which upd (dnd) first reaches vdd/2: 75.6 ps up and
-*   78.9 ps down at tt, 76.8 and 95.2 ps at ss, 85.5 and 77.8 ps at ff. The bench
-*   offsets lie 40 to 50 ps apart, so each figure is the straight line through the
-*   widths at the two smallest offsets that pass a pulse, taken to zero width; the
-*   bench brackets it between the last offset without a pulse (+/-55 to 65 ps at
-*   every corner) and the first with one (+/-95 to 105 ps). The widest, 95.2 ps
-*   down at ss, sits next to its bracket's end (dnd only 3.2 ps wide at -97 ps).
-* - inside it (offsets of 0, +/-30 and +/-60 ps at every corner) upd and dnd stay
-*   below vdd/2 and the aid pump moves less than 0.01 fC a cycle.
-* - just past it the pump moves less than the width suggests: at -96 ps at tt
-*   dnd is 20.3 ps wide and moves no charge (below 0.01 fC), at +104 ps upd is
-*   32.9 ps wide and moves 0.38 fC; beyond +/-145 ps the charge follows the width
-*   (1.35 to 1.50 fC at +/-150 ps over the three corners).
-* - from up2 rising to upd rising (up2 width less upd width): 107 ps at +150 and
-*   +200 ps, 115 ps at +100 ps (tt).
+* (`signoff sim signoff/eclap.toml aid --corner C`; the real divider and PFD, refd
+* from refbuf and wingen as at the top, ibias; ring at 7 GHz, N = 28; offset =
+* causing ring edge minus refd edge), tt only (run build/signoff/aidzone2_tt):
+* - dead zone, the offset at which upd (dnd) first reaches vdd/2: up 42.4 ps (no pulse
+*   at +38.0, 9.4 ps at +48.0, 26.4 ps at +58.0 ps), down 42.0 ps (no pulse at -42.0,
+*   22.2 ps at -52.0 ps: the straight line would end at 37.3 ps, below an offset that
+*   passed nothing, so the figure is that offset). With m=8 starving devices (run
+*   build/signoff/aidzone_tt, offsets 20 ps apart there) no pulse passed at +38 and
+*   -42 ps, and 23.6 and 35.5 ps passed at +58 and -62 ps. The dead zone is below the
+*   APD's capture half-width at tt (45.0 ps, analog/apd.sp) by 3 ps only, and above
+*   the 30 ps of the scratch deck: the PFD's own output edges shorten ue.
+* - in charge the aid loop's dead zone is wider: the aid pump moved nothing for upd
+*   9.4 ps and dnd 22.2 ps wide, 1.46 fC at +58 ps, -3.00 fC at -62 ps, 5.07 and
+*   -6.85 fC at +98 and -102 ps; by straight lines about 2.6 fC at +71 ps and -3.9
+*   fC at -71 ps (half the 7 GHz ring period), against the main pump's largest net
+*   charge of about 1.5 fC a cycle (design review of the first loop, section 2).
+* - enable (the aid PFD's reset): no upd or dnd in the two cycles after aen rises at
+*   errors of +12.8 and -17.0 ps.
+* Not run: ss and ff with this bench (the scratch figures above are the only ones at
+*   those corners), mismatch, doubled wire loads.
 
 .subckt dzc up2 dn2 vdz upd dnd vdd vss
-* ---- up side
-Nub1 ub1 up2 vss vss nmos_rvt l=20n nfin=1
-Nub2 ub1 up2 vdd vdd pmos_rvt l=20n nfin=1
-Nub3 ubc ub1 vss vss nmos_rvt l=40n nfin=36
-Rub3 ubc vss {1*rscale}
-Nub4 ub2 ub1 vss vss nmos_rvt l=20n nfin=1
-Nub5 ub2 ub1 vdd vdd pmos_rvt l=20n nfin=1
-Nua1 ua ub2 vdd vdd pmos_rvt l=20n nfin=1
-Nua2 ua ub2 us vss nmos_rvt l=20n nfin=1
-Nua3 us vdz vss vss nmos_rvt l=40n nfin=1
-Nua4 uc ua vss vss nmos_rvt l=40n nfin=2
+* ---- exclusive parts: ue = up2 AND NOT dn2, de = dn2 AND NOT up2 (NOR of the inverted
+*      own input and the other input): each lasts from the leading edge to the lagging one
+Nue1 up2b up2 vss vss nmos_rvt l=20n nfin=2
+Nue2 up2b up2 vdd vdd pmos_rvt l=20n nfin=2
+Nue3 ue up2b vss vss nmos_rvt l=20n nfin=2
+Nue4 ue dn2 vss vss nmos_rvt l=20n nfin=2
+Nue5 ue up2b ue_p vdd pmos_rvt l=20n nfin=4
+Nue6 ue_p dn2 vdd vdd pmos_rvt l=20n nfin=4
+Nde1 dn2b dn2 vss vss nmos_rvt l=20n nfin=2
+Nde2 dn2b dn2 vdd vdd pmos_rvt l=20n nfin=2
+Nde3 de dn2b vss vss nmos_rvt l=20n nfin=2
+Nde4 de up2 vss vss nmos_rvt l=20n nfin=2
+Nde5 de dn2b de_p vdd pmos_rvt l=20n nfin=4
+Nde6 de_p up2 vdd vdd pmos_rvt l=20n nfin=4
+* ---- up side: gate part, bias part, AND
+Nua1 ua ue vdd vdd pmos_rvt l=20n nfin=1
+Nua2 ua ue us vss nmos_rvt l=20n nfin=2
+Nua3 us vdz vss vss nmos_rvt l=40n nfin=1 m=16
+Nua4 uc ua vss vss nmos_rvt l=40n nfin=1
 Rua4 uc vss {1*rscale}
-Nua5 ud ua vss vss nmos_rvt l=20n nfin=1
-Nua6 ud ua vdd vdd pmos_rvt l=20n nfin=1
-Nua7 unb up2 un vss nmos_rvt l=20n nfin=1
+Nua5 ud ua vss vss nmos_rvt l=20n nfin=2
+Nua6 ud ua vdd vdd pmos_rvt l=20n nfin=2
+Nua7 unb ue un vss nmos_rvt l=20n nfin=1
 Nua8 un ud vss vss nmos_rvt l=20n nfin=1
-Nua9 unb up2 vdd vdd pmos_rvt l=20n nfin=1
+Nua9 unb ue vdd vdd pmos_rvt l=20n nfin=1
 Nua10 unb ud vdd vdd pmos_rvt l=20n nfin=1
 Nua11 upd unb vss vss nmos_rvt l=20n nfin=2
 Nua12 upd unb vdd vdd pmos_rvt l=20n nfin=2
-* ---- down side
-Ndb1 db1 dn2 vss vss nmos_rvt l=20n nfin=1
-Ndb2 db1 dn2 vdd vdd pmos_rvt l=20n nfin=1
-Ndb3 dbc db1 vss vss nmos_rvt l=40n nfin=36
-Rdb3 dbc vss {1*rscale}
-Ndb4 db2 db1 vss vss nmos_rvt l=20n nfin=1
-Ndb5 db2 db1 vdd vdd pmos_rvt l=20n nfin=1
-Nda1 da db2 vdd vdd pmos_rvt l=20n nfin=1
-Nda2 da db2 ds vss nmos_rvt l=20n nfin=1
-Nda3 ds vdz vss vss nmos_rvt l=40n nfin=1
-Nda4 dc da vss vss nmos_rvt l=40n nfin=2
+* ---- down side, alike
+Nda1 da de vdd vdd pmos_rvt l=20n nfin=1
+Nda2 da de ds vss nmos_rvt l=20n nfin=2
+Nda3 ds vdz vss vss nmos_rvt l=40n nfin=1 m=16
+Nda4 dc da vss vss nmos_rvt l=40n nfin=1
 Rda4 dc vss {1*rscale}
-Nda5 dd da vss vss nmos_rvt l=20n nfin=1
-Nda6 dd da vdd vdd pmos_rvt l=20n nfin=1
-Nda7 dnb dn2 dn vss nmos_rvt l=20n nfin=1
+Nda5 dd da vss vss nmos_rvt l=20n nfin=2
+Nda6 dd da vdd vdd pmos_rvt l=20n nfin=2
+Nda7 dnb de dn vss nmos_rvt l=20n nfin=1
 Nda8 dn dd vss vss nmos_rvt l=20n nfin=1
-Nda9 dnb dn2 vdd vdd pmos_rvt l=20n nfin=1
+Nda9 dnb de vdd vdd pmos_rvt l=20n nfin=1
 Nda10 dnb dd vdd vdd pmos_rvt l=20n nfin=1
 Nda11 dnd dnb vss vss nmos_rvt l=20n nfin=2
 Nda12 dnd dnb vdd vdd pmos_rvt l=20n nfin=2
 * ---- estimated wire loads
-C1 ua vss {cwire}
-C2 us vss {cwire}
-C3 uc vss {cwire}
-C4 ud vss {cwire}
-C5 unb vss {cwire}
-C6 un vss {cwire}
-C7 upd vss {cwire}
-C8 da vss {cwire}
+C1 da vss {cwire}
+C2 dc vss {cwire}
+C3 dd vss {cwire}
+C4 de vss {cwire}
+C5 de_p vss {cwire}
+C6 dn vss {cwire}
+C7 dn2b vss {cwire}
+C8 dnb vss {cwire}
 C9 ds vss {cwire}
-C10 dc vss {cwire}
-C11 dd vss {cwire}
-C12 dnb vss {cwire}
-C13 dn vss {cwire}
-C14 dnd vss {cwire}
-C15 ub1 vss {cwire}
-C16 ubc vss {cwire}
-C17 ub2 vss {cwire}
-C18 db1 vss {cwire}
-C19 dbc vss {cwire}
-C20 db2 vss {cwire}
+C10 ua vss {cwire}
+C11 uc vss {cwire}
+C12 ud vss {cwire}
+C13 ue vss {cwire}
+C14 ue_p vss {cwire}
+C15 un vss {cwire}
+C16 unb vss {cwire}
+C17 up2b vss {cwire}
+C18 us vss {cwire}
+C19 upd vss {cwire}
+C20 dnd vss {cwire}
 .ends dzc

@@ -74,13 +74,14 @@
 * Devices: 45 transistors.
 *
 * Figures, from the schematic (transistors with estimated wire loads), bench aidzone
-* (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1`, run build/signoff/aidzone_tt;
+* (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1`, run build/signoff/aidzone2_tt;
 * the PFD driven by refd from refbuf and wingen, as at the top; the real divider on
 * div; ring at 7 GHz, N = 28; offset = causing ring edge minus refd edge):
 * - enable: with aen low, a lone refd edge left up2 and dn2 at 0; with aen raised
 *   1.48 ns before the first paired edges, the first two cycles (offsets +12.8 and
 *   -17.0 ps) paired refd with the divider edge of the same cycle (up2 - dn2 within
 *   2.2 ps of the offset) and passed no upd or dnd (aid pump charge below 1e-4 fC).
+*   The same in the earlier run build/signoff/aidzone_tt.
 * - t_rst 46.4 ps; offset at which up2 and dn2 are equally wide +1.7 ps, so the aid
 *   loop balances with the ring edge that makes div within 2 ps of refd, the main
 *   loop's lock point.
