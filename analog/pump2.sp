@@ -13,29 +13,31 @@
 * Current, sized against the main pump. Eight units each way: Nu1 (pmos_rvt l=40n
 * nfin=2 m=8, gate gp = vbp) and Nd1 (nmos_rvt l=40n nfin=2 m=8, gate gn = vbn), one
 * unit mirror device each, copy eight times I0, about 70 uA at typical (the first
-* design had two, 12 to 20 uA); plain two-device stacks (source and switch) keep the most headroom from
-* 0.7 V. The size is set by the hand-over: once the aid PFD's pairing is right, the
+* design had two, 12 to 20 uA); plain two-device stacks (source and switch) keep the
+* most headroom from 0.7 V. The size is set by the hand-over: once the aid PFD's pairing is right, the
 * aid pump must beat the main pump wherever the two disagree. The APD pulls the ring
 * to its nearest edge; an aid error e_aid between half a ring period and a period
 * (the ring on the wrong edge, or acquisition from a wide error) has the main pump
 * pushing the other way at up to its saturated charge, about 1.5 fC a cycle (design
 * review of the first loop, section 2), and the aid pump, with the dead-zone creator
 * passing e_aid - dz, moves I2 x (e_aid - dz). The worst point is e_aid = T/2 at
-* 7 GHz: I2 x (71.4 ps - dz) > 1.5 fC needs I2 > 41 uA with the widest dead zone
-* (about 35 ps at ss, analog/dzc.sp); the up source at icp = 0.5 V, where it runs
-* shortest of drain voltage, gives some 50 uA at ss (bench aid below). With the first
-* design's two units (12 to 20 uA) the two pumps could stand off at an error of some
-* 100 ps. Inside the dead zone the aid pump is silent and the main loop alone acts;
+* 7 GHz: with the dead zone of 42 ps at tt (bench aidzone, analog/dzc.sp), I2 x
+* (71.4 ps - 42 ps) > 1.5 fC needs I2 > 51 uA; eight units give 57 to 77 uA at tt
+* over icp = 0.2 to 0.5 V, and bench aidzone measured some 2.6 fC (up) and 3.9 fC
+* (down) at an aid error of T/2 (analog/dzc.sp). ss and ff were not measured with
+* this sizing. With the first design's two units (12 to 20 uA) the two pumps could
+* stand off at an error of some 100 ps. Inside the dead zone the aid pump is silent and the main loop alone acts;
 * beyond it the aid loop's gain (I2 a second of pulse, 70 aC a ps at typical) is about
 * four times the main loop's (about 18 aC a ps a cycle at code 0): the loop is then
 * faster but its margin smaller, until the error is inside the dead zone.
 * Over the control window the current falls where its source runs out of drain
-* voltage (up near icp = 0.5 V, down near 0.2 V); bench aid prints it at both ends.
+* voltage (up near icp = 0.5 V, down near 0.2 V); bench aidzone prints it at both ends.
 *
 * Switches. Nu3 and Nd3 (l=40n nfin=12) next to icp: wide for a small drop at the
 * larger current, l=40n for less channel leakage than l=20n when off. upsb = NAND(upd,
-* aen) and dns = AND(dnd, aen) (NAND plus inverter; the gates that drive the switches,
-* Ng1-Ng4, Ng9, Ng10, of 2 fins for the 12-fin switch gates), so both switches are off
+* aen) through two inverters (Ng1-Ng4 2 fins, Ng13/Ng14 2 fins, Ng15/Ng16 4 fins) and
+* dns = AND(dnd, aen) (NAND Ng5-Ng8 2 fins, inverter Ng9/Ng10 4 fins) drive the 12-fin
+* switch gates fast (docs/failures/pump2-switch-drive-slow.md), so both switches are off
 * whenever aen is low, whatever upd and dnd do.
 *
 * Power-down. aen low also turns the sources off: the transmission gates Nt1/Nt2
@@ -49,7 +51,7 @@
 * The other control devices minimum size (nfin=1): they switch at most once per reference
 * cycle and drive only the switch gates.
 *
-* Devices: 22 transistors.
+* Devices: 26 transistors.
 *
 * Figures, from the schematic (transistors with estimated wire loads), bench aidzone
 * (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1`, run
