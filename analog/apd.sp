@@ -148,7 +148,10 @@
 *     -0.01 ps; dn alone (74 to 75 ps) from -100 to -60 ps, up - dn = -39 ps at -50 ps;
 *     up alone (101 to 70 ps) from +50 to +90 ps; the sign turns between +90 and
 *     +100 ps; wrong_sign_n 0. t_rst 42.2 ps, lock_diff -3.36 ps, apd_gain 1.075.
-*   Not run: ss and ff at chan = 20 (ff was started too late to be recorded here).
+*   ff, chan = 20 (run build/signoff/apd_ff20): capture from -45.0 to +45.0 ps, centre
+*     0.0 ps; dn alone (63 ps) from -100 to -50 ps, up alone (82 to 63 ps) from +50 to
+*     +90 ps; wrong_sign_n 0. t_rst 31.3 ps, lock_diff -2.46 ps, apd_gain 1.063.
+*   Not run: ss at chan = 20.
 *   The first design (commit fe44574), the same bench, tt, chan = 28 (run
 *     build/signoff/apd_old_tt28): capture from -45.0 to +35.0 ps (-40.0/-50.0,
 *     +30.0/+40.0), centre -5.0 ps; up = 102.8 ps, dn = 0 at every offset outside it,
