@@ -159,7 +159,7 @@ def ring_copy(k, vctl, band, n, t_ren, t_den=None, light=False):
               f"Cdn{k} dn{k} 0 1f",
               f"xd{k} ring{k} den{k} {m} div{k} vdd vss div",
               f"Cdv{k} div{k} 0 5f",
-              f"xp{k} k{k}idle0 div{k} u2{k} d2{k} vdd vss pfd",
+              f"xp{k} k{k}idle0 div{k} den{k} u2{k} d2{k} vdd vss pfd",
               f"Cu2{k} u2{k} 0 1f",
               f"Cd2{k} d2{k} 0 1f"]
     return lines
@@ -262,7 +262,7 @@ def refd_delay(folder, head, n):
             "xwg ref_buf vbn win refd pul pulb rst_pac vdd vss wingen",
             "xa refd ringi win up dn vdd vss apd", "Vri ringi 0 0",
             "Cup up 0 1f", "Cdn dn 0 1f", "Cpul pul 0 2f", "Cpulb pulb 0 2f", "Crst rst_pac 0 2f",
-            "xp refd divi up2 dn2 vdd vss pfd", "Vdi divi 0 0", "Cu2 up2 0 1f", "Cd2 dn2 0 1f"]
+            "xp refd divi vdd up2 dn2 vdd vss pfd", "Vdi divi 0 0", "Cu2 up2 0 1f", "Cd2 dn2 0 1f"]
     deck = folder / "preset_refd.sp"
     t_stop = T_REF_IN0 + 2 * T_REF
     write_deck(deck, head, body, t_stop, ["v(ref_s)", "v(refd)"], "preset_refd.txt", n)
