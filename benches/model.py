@@ -1,0 +1,1079 @@
+"""Bench model: the blocks characterised at this corner, the model's parameter file, the model.
+
+Run by signoff (bench `model`, every leaf block in `cell`) at one corner, from the
+project's root, with $SIGNOFF_HEADER (models, corner, temperature, vdd, rscale,
+cscale), $SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD,
+$SIGNOFF_TEMP, $SIGNOFF_RSCALE and $SIGNOFF_CSCALE. Benches share no results: every
+parameter is measured here, at this corner, by its own ngspice runs (one process at a
+time, one thread each: signoff's .spiceinit), and none is read from another bench or
+an earlier run. Every figure comes from the schematic (the kit's transistors with
+estimated wire loads, {cwire} = 0.15 fF a local net).
+
+Stages, each a deck written and run in $SIGNOFF_DIR:
+  ring     the ring's frequency against vctl in every band at VCTL (four control
+           voltages over the window 0.20 to 0.50 V), with the loads of the vco bench's
+           bands deck (benches/vco.py, ring_with_loads: outbuf into 20 fF, kit-inverter
+           stand-ins for the APD's and the divider's inputs), from a probe of the
+           fastest ring that sets the step (50 steps a cycle, as the vco bench)
+  timing   one reference cycle of the main path: ibias, refbuf (ref_in a 0-to-vdd
+           square with 50 ps edges through 200 ohm and a 10 fF pad, ref_buf loaded by
+           wingen and 5 fF), wingen, apd, pac at code 16, pump into icp held at 0.35 V,
+           the aid PFD on refd; the ring node driven by a source through two
+           inverters of the ring's sizes, loaded by the APD, outbuf into 20 fF and a
+           stand-in for the divider's input (ring_driver). It gives refd's delay, the
+           window about refd, the pump pulse (T_d, its centre), the PAC reset.
+  capture  the APD's capture edges about refd: a bisection, one reference cycle a run,
+           on whether the APD took the ring edge (both up and dn pulsed)
+  chain    the main path, one reference cycle at each offset of the ring edge from
+           refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
+           (halfway from the capture edge to half a 7.0 GHz period); the PAC's held
+           levels, sampled between the APD's pulses and the pump pulse
+  pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
+           calibrated on the chain at code 16 (scale_bank)
+  pump     the pump fed each code's held levels from DC sources: the charge of one
+           settled reference cycle into icp (then G_t, the lock offset and the
+           saturated charge by code: gain_table, interpolate_codes)
+  filter   lpf's elements at this corner, as the simulator holds them
+  prechg   the precharge level of every code (operating points, pen high)
+  div      the divider's delay from the ring edge that causes its output, and its
+           ratio, at 7.0 GHz and N = 28 (driven by the ring-sized source, loaded by
+           the aid PFD and 5 fF)
+  aid      aid PFD, dead-zone creator and aid pump, one offset a cycle: the dead zone
+           on each side, the PFD's reset width and balance point, the aid pump's
+           current (a second and third pump with upd, dnd held high)
+Then the parameter file ($SIGNOFF_DIR/model_params.txt: parameters, the one place
+that names them) and the model step (run_model_step).
+
+Why the main path is measured in parts. The pump's track-and-hold mixes the
+previous cycle's held level into each pump pulse, so the charge of one reference
+cycle depends on the cycles before it: after a step of the offset the first cycle
+gives 70 % of the settled charge, the third 99.5 % (docs/failures/model-pump-memory.md).
+Measured whole, every offset would need three cycles of the whole path. The PAC
+resets every cycle and its held levels carry no memory; in a settled cycle the pump
+sees those levels for its whole pulse. So the chain gives the held levels (one cycle
+an offset) and the pump fed the same levels gives the settled charge; at tt this
+reproduced the whole path's settled charge within 1.3 % (the failure note). The
+printed chain_q_first_cycle_fc_* (the chain's own charge, its first cycle at the
+offset) and pump_q_settled_fc_* show the two side by side.
+
+What the model takes is written by `parameters`, in the names of the model's
+parameter file (model/README.md, "Parameter file"); what it does not take is printed
+as figures only: G_t in nA/ps and the lock offset of every code (gt_na_ps_gK,
+lock_offset_ps_gK, "_interpolated" for codes not simulated), both saturated charges,
+the chain's offsets, pulse widths and held levels, the aid path's widths and charges
+at each offset, and each stage's run time (seconds_*, wall time of its ngspice runs).
+Every figure is `name = value`. Any failed simulation or measurement, and a missing
+model step, fails the bench (exit 1).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice  # noqa: E402
+import vco  # noqa: E402
+import model_measure as mm  # noqa: E402
+
+T_REF = 4e-9               # s, the reference period
+F_REF = 1 / T_REF
+CHANNELS = range(20, 29)
+TOP_CHANNEL = 28           # the ring edges of the chain are those of 7.0 GHz
+OPTIONS = "method=trap abstol=1e-10 klu"
+# Maximum time step: 4 ns / 1017.5 (3.931 ps) at and above 0 C, 4 ns / 1999.5 below.
+# A step that divides the reference period exactly stops ngspice on a source breakpoint
+# (docs/failures/loop-step-breakpoint.md); steps of 4.93 to 9.73 ps stopped the chain
+# deck at tt ("timestep too small"); at -40 C the loop needs about 2 ps
+# (docs/failures/loop-cold-timestep.md).
+STEP_WARM = T_REF / 1017.5
+STEP_COLD = T_REF / 1999.5
+VCTL = [0.20, 0.30, 0.40, 0.50]        # control voltages of the ring stage (V)
+VCTL_WINDOW = (0.20, 0.50)             # the control window that the pump can hold (V)
+RING_FIRST, RING_POINT, RING_WINDOW = 1.5e-9, 1.2e-9, 0.8e-9
+GT_OFFSET = 10e-12         # s, the offsets +-GT_OFFSET about refd give G_t
+ICP_LEVEL = 0.35           # V, the filter node held in the chain and pump decks
+T0 = 0.4e-9                # first reference edge (50 % of the ref_in source) after the start
+CAPTURE_RESOLUTION = 2e-12   # s, the asked bracket at the end of the bisection
+PAC_PERIOD = 1.6e-9        # the PAC bank's cycle: pulses, hold, 1 ns of reset
+AID_PERIOD = 1.6e-9        # the aid deck's cycle
+# The gain codes whose PAC is simulated (the PAC bank), and the runs of codes between
+# which G_t is interpolated linearly in the code: the PAC's current is
+# 2.5 uA x (1 + g4) x (16 + g[3:0]) (analog/pac.sp), linear in the code from 0 to 15
+# and from 16 to 31. A bank of all 32 codes took more than 2.5 minutes at tt
+# (32 copies of the PAC with their kit inverters), past the bench's budget.
+PAC_CODES = [0, 5, 10, 15, 16, 21, 26, 31]
+PAC_SEGMENTS = [(0, 15), (16, 31)]
+AID_OFFSETS = [0, 20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12, 160e-12, 200e-12]
+
+
+class Bench:
+    """The corner's inputs and the run folder; runs decks one at a time."""
+
+    def __init__(self):
+        self.header, self.netlist, self.folder = spice.sign_off_inputs()
+        self.vdd = environment_number("SIGNOFF_VDD")
+        self.temp = environment_number("SIGNOFF_TEMP")
+        self.rscale = environment_number("SIGNOFF_RSCALE")
+        self.cscale = environment_number("SIGNOFF_CSCALE")
+        self.step = STEP_COLD if self.temp < 0 else STEP_WARM
+        self.cells = read_ports(self.netlist.read_text())
+        self.seconds = {}
+
+    def head(self, title):
+        return spice.deck_head(title, self.header, self.netlist) + f".options {OPTIONS}\n"
+
+    def run(self, name, text, columns, t_end=None, op_stepping=True):
+        """Write deck NAME.sp, run it, read NAME.txt's columns (if any).
+
+        op_stepping: the operating point may warn of a singular matrix on its first
+        Newton attempt if gmin or source stepping then completes (see run_ngspice).
+        """
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        began = clock.time()
+        log = run_ngspice(deck, self.folder / f"{name}.log", op_stepping)
+        self.seconds[name] = self.seconds.get(name, 0.0) + clock.time() - began
+        if not columns:
+            return log
+        return spice.read_wrdata(self.folder / f"{name}.txt", columns, t_end=t_end)
+
+    def x(self, name, cell, **nets):
+        """An instance line of cell, its ports joined by name (every port must be given)."""
+        return instance(self.cells, name, cell, nets)
+
+
+STEPPING_DONE = re.compile(r"(?im)^note: (dynamic gmin|gmin|source) stepping completed")
+SINGULAR = re.compile(r"(?im)^warning: singular matrix:.*$")
+
+
+def run_ngspice(deck, log, op_stepping=False):
+    """ngspice in batch on deck (spice.run), or, with op_stepping, the same with one allowance.
+
+    With op_stepping, "Warning: singular matrix" lines that come before a completed
+    gmin or source stepping of the operating point are the first Newton attempt's,
+    which the stepping then resolved (the window bench meets the same, benches/
+    window.sp); every other sign of failure still fails the run.
+    """
+    if not op_stepping:
+        return spice.run(deck, log)
+    deck, log = Path(deck), Path(log)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise spice.SimulationError("ngspice is not installed") from None
+    text = done.stdout.decode(errors="replace")
+    log.write_text(text)
+    stepping = STEPPING_DONE.search(text)
+    checked = text
+    if stepping:
+        head, tail = text[:stepping.start()], text[stepping.start():]
+        checked = SINGULAR.sub("", head) + tail
+    spice.check_log(checked, f"{log}")
+    if done.returncode != 0:
+        raise spice.SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
+    return text
+
+
+def environment_number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise spice.SimulationError(f"${name} is not set to a number") from None
+
+
+def read_ports(netlist_text):
+    """{cell: [ports]} of every .subckt in the netlist (lower case)."""
+    cells = {}
+    lines = netlist_text.replace("\n+", " ").split("\n")
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            cells[words[1].lower()] = [w.lower() for w in words[2:] if "=" not in w]
+    return cells
+
+
+def instance(cells, name, cell, nets):
+    """'x<name> <nets in port order> <cell>'; a port not given, or a net for no port, is an error."""
+    ports = cells.get(cell.lower())
+    if ports is None:
+        raise spice.SimulationError(f"the netlist has no cell {cell}")
+    given = {k.lower(): v for k, v in nets.items()}
+    missing = [p for p in ports if p not in given]
+    extra = [k for k in given if k not in ports]
+    if missing or extra:
+        raise spice.SimulationError(f"cell {cell} has ports {ports}: the model bench does not drive "
+                                    f"{missing} and drives no port {extra}")
+    return f"x{name} " + " ".join(given[p] for p in ports) + f" {cell}"
+
+
+def tran(step, t_stop, data, columns, uic=False):
+    """Deck lines: save the columns, run the transient, write them, end."""
+    return "\n".join([
+        f".save {' '.join(columns)}",
+        f".tran {step:.6e} {t_stop:.6e} 0 {step:.6e}" + (" uic" if uic else ""),
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+        f"wrdata {data} {' '.join(columns)}", "quit", ".endc", ".end"]) + "\n"
+
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def code_sources(prefix, values):
+    """Nodes prefix0.. held at vdd (1) or 0 through 1 kohm (deck lines)."""
+    lines = []
+    for i, bit in enumerate(values):
+        lines += [f"V{prefix}{i} {prefix}{i}s 0 {'{vdd}' if bit else '0'}", f"R{prefix}{i} {prefix}{i}s {prefix}{i} 1k"]
+    return lines
+
+
+def inverter(name, inp, out, supply, p_fins, n_fins, flavour="rvt", length="20n"):
+    """An inverter of the kit's devices (deck lines), with {cwire} on its output."""
+    return [f"Np{name} {out} {inp} {supply} {supply} pmos_{flavour} l={length} nfin={p_fins}",
+            f"Nn{name} {out} {inp} 0 0 nmos_{flavour} l={length} nfin={n_fins}",
+            f"Cw{name} {out} 0 {{cwire}}"]
+
+
+def driven(name, node, points, supply, fins=(2, 4)):
+    """node driven through two inverters (fins of the first and the second) from an ideal PWL.
+
+    points: [(t, level 0/1)] of the source; the node follows them, delayed by two
+    gates: a real edge through a real source impedance.
+    """
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in points)
+    return ([f"V{name} {name}_s 0 pwl({pwl})", f"R{name} {name}_s {name}_i 1k"]
+            + inverter(f"{name}a", f"{name}_i", f"{name}_b", supply, fins[0], fins[0])
+            + inverter(f"{name}b", f"{name}_b", node, supply, fins[1], fins[1]))
+
+
+def pulse_points(rise, fall, t_first=0.0, edge=10e-12):
+    """PWL points of a 0-1-0 pulse with 50 % points at rise and fall."""
+    return [(t_first, 0), (rise - edge / 2, 0), (rise + edge / 2, 1), (fall - edge / 2, 1), (fall + edge / 2, 0)]
+
+
+# ---------------------------------------------------------------- stage ring
+
+def stage_ring(bench):
+    """{band: [f (Hz) at each of VCTL]} with the vco bench's bands-deck loads."""
+    bands = vco.BANDS
+    ends = [RING_FIRST + k * RING_POINT for k in range(len(VCTL))]
+    stairs = [f"0 {VCTL[0]}"]
+    for k in range(1, len(VCTL)):
+        stairs.append(f"{ends[k - 1]:.6g} {VCTL[k - 1]} {ends[k - 1] + 5e-12:.6g} {VCTL[k]}")
+    # the fastest ring (band 0 at the top of the window) sets the step: 50 steps a cycle
+    # at about 11 GHz (tt) to 16 GHz (ff), as the vco bench does
+    lines = vco.head("Eclap model bench: the ring's frequency in every band", bench.header, bench.netlist)
+    lines.append(f"Vctl vctl 0 pwl({' '.join(stairs)})")
+    for code in range(bands):
+        lines += vco.ring_with_loads(str(code), code, "vctl", real=False)
+    columns = [f"v(ring{code})" for code in range(bands)]
+    step = ring_step(bench)
+    data = bench.run("ring", "\n".join(lines) + "\n" + tran(step, ends[-1], "ring.txt", columns, uic=True),
+                     columns, t_end=ends[-1])
+    curves = {}
+    for code in range(bands):
+        freqs = []
+        for vctl, end in zip(VCTL, ends):
+            try:
+                freqs.append(mm.steady_frequency(data["time"], data[f"v(ring{code})"], bench.vdd, end - RING_WINDOW, end))
+            except mm.MeasurementError as error:
+                raise mm.MeasurementError(f"ring, band {code} at vctl = {vctl:.2f} V: {error}") from None
+        if np.any(np.diff(freqs) <= 0):
+            raise mm.MeasurementError(f"ring, band {code}: the frequency does not rise with vctl: {freqs}")
+        curves[code] = freqs
+    return curves, step
+
+
+def ring_step(bench):
+    """The ring stage's maximum step: the vco bench's probe (band 0 at 0.50 V), 50 steps a cycle."""
+    text = vco.deck_probe(bench.header, bench.netlist).replace("vco_probe.txt", "ring_probe.txt")
+    data = bench.run("ring_probe", text, vco.probe_columns(), t_end=vco.PROBE)
+    f = mm.steady_frequency(data["time"], data["v(ring0)"], bench.vdd, vco.PROBE - vco.PROBE_WINDOW, vco.PROBE)
+    return vco.step_for(f)
+
+
+# ---------------------------------------------------------------- the main path (chain)
+
+def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns):
+    """The main path: ibias, refbuf, wingen, apd (refd also into the aid PFD), pac, pump into icp held.
+
+    cycles: the number of reference edges (50 % of the ref_in source at T0 + k T_REF).
+    ring_at: the times (s) of the 50 % points of the ideal source's rising edges that
+    drive the ring node (through two inverters of the ring's own sizes). The bias
+    reference, the PAC and the pump hang on the DC supply vdd and start from their
+    operating point; refbuf, wingen, the APD, the aid PFD and the ring driver hang on
+    vdl, 0 V at the operating point, ramped to vdd in the first 100 ps (the window
+    bench's start, benches/window.sp).
+    """
+    lines = [bench.head(title).rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             f"Vref refs 0 pulse(0 {{vdd}} {T0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+             "Rref refs ref_in 200", "Cpad ref_in 0 10f",
+             bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
+             "Crb ref_buf 0 5f",
+             bench.x("wg", "wingen", ref_buf="ref_buf", vc="vbn", win="win", refd="refd", pul="pul",
+                     pulb="pulb", rst_pac="rst_pac", vdd="vdl", vss="0"),
+             bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
+             *aid_pfd_load(bench),
+             *code_sources("g", bits(code, pac_bits(bench))),
+             bench.x("pac", "pac", up="up", dn="dn", rst_pac="rst_pac", vbp="vbp", vp="vp", vn="vn", vdd="vdd",
+                     vss="0", **{f"g{i}": f"g{i}" for i in range(pac_bits(bench))}),
+             bench.x("pmp", "pump", vp="vp", vn="vn", pul="pul", pulb="pulb", icp="icp", vbn="vbn", vdd="vdd", vss="0"),
+             f"Vicp icp 0 {ICP_LEVEL}"]
+    lines += ring_driver(ring_at)
+    return "\n".join(lines) + "\n" + tran(bench.step, t_stop, data, columns)
+
+
+def pac_bits(bench):
+    bits_ = [p for p in bench.cells.get("pac", []) if re.fullmatch(r"g\d+", p)]
+    if not bits_:
+        raise spice.SimulationError("the pac cell has no gain-code ports g0..")
+    return len(bits_)
+
+
+def aid_pfd_load(bench):
+    """The aid PFD on refd, as at the top; its divider input held low, its outputs on 1 fF."""
+    nets = {"ref_buf": "refd", "div": "divq", "up2": "up2q", "dn2": "dn2q", "vdd": "vdl", "vss": "0"}
+    ports = bench.cells.get("pfd", [])
+    extra = [p for p in ports if p not in nets]
+    # a reset or enable port (the aid path may add one): held in its idle state, low
+    for p in extra:
+        nets[p] = "0"
+    return [bench.x("pfdq", "pfd", **nets), "Vdivq divq 0 0", "Cu2q up2q 0 1f", "Cd2q dn2q 0 1f"]
+
+
+def ring_driver(rises):
+    """The ring node: an ideal 0/1 source (10 ps edges) through 1 kohm and two inverters.
+
+    The second inverter has the sizes of the ring's stages (slvt, l = 40n, 80 fins a
+    side), the first drives it through an added 40 fF, about the band bank's load on
+    the ring's inner node, so that the ring node's edges are about as fast as the ring's.
+    The ring node carries the APD's ring input, the output buffer into 20 fF, a 2 + 2 fin
+    inverter in place of the divider's clock input, and {cwire}. Each rising edge comes
+    with the falling edge half a 7.0 GHz period later.
+    """
+    half = 0.5 / (TOP_CHANNEL * F_REF)
+    points = [(0.0, 0)]
+    for t in sorted(rises):
+        points += [(t - 5e-12, 0), (t + 5e-12, 1), (t + half - 5e-12, 1), (t + half + 5e-12, 0)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise spice.SimulationError("the ring's edges overlap")
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in points)
+    # the source is inverted twice: ring follows it
+    return [f"Vrg rgs 0 pwl({pwl})", "Rrg rgs rgi 1k",
+            "Nd1p rg1 rgi vdl vdl pmos_slvt l=40n nfin=8 m=3", "Nd1n rg1 rgi 0 0 nmos_slvt l=40n nfin=8 m=3",
+            "Cd1 rg1 0 40f",
+            "Nd2p ring rg1 vdl vdl pmos_slvt l=40n nfin=8 m=10", "Nd2n ring rg1 0 0 nmos_slvt l=40n nfin=8 m=10",
+            "Cwring ring 0 {cwire}",
+            "xob ring clk vdl 0 outbuf", "Cclk clk 0 20f",
+            "Ndvp dvb ring vdl vdl pmos_rvt l=20n nfin=2", "Ndvn dvb ring 0 0 nmos_rvt l=20n nfin=2",
+            "Cdvb dvb 0 {cwire}"]
+
+
+def ring_times(offsets, timing):
+    """Source edge times for one ring edge at each offset (s, ring minus refd) per cycle.
+
+    Each cycle's edge comes with the ring edges one 7.0 GHz period before and after
+    it (and one more before), as a running ring has them.
+    """
+    period = 1 / (TOP_CHANNEL * F_REF)
+    times = []
+    for k, dt in enumerate(offsets):
+        centre = T0 + k * T_REF + timing["refd_delay"] + dt - timing["drive_delay"]
+        times += [centre + j * period for j in (-2, -1, 0, 1)]
+    return times
+
+
+CHAIN_COLUMNS = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)", "v(pul)", "v(rst_pac)", "v(vp)", "v(vn)",
+                 "i(vicp)", "v(ref_in)", "v(ref_buf)"]
+
+
+def cycle_figures(data, vdd, k, sample_after_pul=False):
+    """One reference cycle k of a chain run: edges about refd, the pulses, the held levels."""
+    time = data["time"]
+    t_nom = T0 + k * T_REF
+    refd = mm.first_crossing(time, data["v(refd)"], vdd / 2, True, t_nom, t_nom + 0.5e-9)
+    ring = spice.crossings(time, data["v(ring)"], vdd / 2, rising=True)
+    if ring.size == 0:
+        raise mm.MeasurementError(f"cycle {k}: the ring node has no rising edge")
+    near = float(ring[np.argmin(np.abs(ring - refd))])
+    win = mm.pulse(time, data["v(win)"], vdd, refd - 0.3e-9, refd + 0.1e-9)
+    if win is None:
+        raise mm.MeasurementError(f"cycle {k}: the window did not open")
+    up = mm.pulse(time, data["v(up)"], vdd, win[0] - 20e-12, win[1] + 0.2e-9)
+    dn = mm.pulse(time, data["v(dn)"], vdd, win[0] - 20e-12, win[1] + 0.2e-9)
+    out = {"refd": refd, "dt": near - refd, "win": (win[0] - refd, win[1] - refd), "up": up, "dn": dn,
+           "captured": mm.captured(up, dn)}
+    t_end = time[-1]
+    if t_end > refd + 0.5e-9:
+        pul = mm.pulse(time, data["v(pul)"], vdd, refd, refd + 1e-9)
+        if pul is None:
+            raise mm.MeasurementError(f"cycle {k}: no pump pulse")
+        done = max(x[1] for x in (up, dn) if x is not None)
+        if not done < pul[0]:
+            raise mm.MeasurementError(f"cycle {k}: the APD's pulses end {1e12 * (done - pul[0]):.1f} ps "
+                                      "after the pump pulse opens")
+        t_sample = (done + pul[0]) / 2
+        out.update(pul=(pul[0] - refd, pul[1] - refd), t_sample=t_sample - refd,
+                   vp=mm.value_at(time, data["v(vp)"], t_sample), vn=mm.value_at(time, data["v(vn)"], t_sample))
+        if t_end >= t_nom + T_REF - 0.2e-9:
+            rst = mm.pulse(time, data["v(rst_pac)"], vdd, pul[1], refd + T_REF - 0.2e-9)
+            if rst is None:
+                raise mm.MeasurementError(f"cycle {k}: no PAC reset")
+            out["rst"] = (rst[0] - refd, rst[1] - refd)
+            out["vr"] = mm.value_at(time, data["v(vp)"], rst[1] - 50e-12)
+        if t_end >= refd - 0.1e-9 + T_REF:
+            out["q_cycle"] = mm.charge(time, data["i(vicp)"], refd - 0.1e-9, refd - 0.1e-9 + T_REF)
+    return out
+
+
+def stage_timing(bench):
+    """One cycle with the ring edge at the estimated lock point: delays, window, pump pulse."""
+    # First a guess of refd's delay (the loop bench measured 87 ps at tt); the run
+    # itself gives the real one, and the ring source's own delay.
+    guess = {"refd_delay": 87e-12, "drive_delay": 20e-12}
+    t_stop = T0 + T_REF - 0.1e-9
+    data = bench.run("timing", chain_deck(bench, "Eclap model bench: main path timing, one cycle", "timing.txt",
+                                          1, 16 % 2 ** pac_bits(bench), t_stop,
+                                          ring_times([0.0], guess), CHAIN_COLUMNS),
+                     CHAIN_COLUMNS, t_end=t_stop)
+    time = data["time"]
+    ref_in = mm.first_crossing(time, data["v(ref_in)"], bench.vdd / 2, True, T0 - 0.2e-9, T0 + 0.3e-9)
+    ref_buf = mm.first_crossing(time, data["v(ref_buf)"], bench.vdd / 2, True, ref_in, ref_in + 0.3e-9)
+    c = cycle_figures(data, bench.vdd, 0)
+    source_edge = ring_times([0.0], guess)[2]
+    ring = spice.crossings(time, data["v(ring)"], bench.vdd / 2, rising=True)
+    drive = float(ring[np.argmin(np.abs(ring - source_edge))]) - source_edge
+    pul = mm.pulse(time, data["v(pul)"], bench.vdd, c["refd"], c["refd"] + 1e-9)
+    rst = mm.pulse(time, data["v(rst_pac)"], bench.vdd, pul[1], time[-1])
+    if rst is None:
+        raise mm.MeasurementError("timing: no PAC reset in the cycle")
+    return {"refd_delay": c["refd"] - T0, "ref_in_delay": c["refd"] - ref_in, "drive_delay": drive,
+            "refd_after_ref_buf": c["refd"] - ref_buf,
+            "win": c["win"], "pul": (pul[0] - c["refd"], pul[1] - c["refd"]),
+            "rst": (rst[0] - c["refd"], rst[1] - c["refd"]), "dt": c["dt"]}
+
+
+def stage_capture(bench, timing):
+    """(capture_lo, capture_hi): the outermost offsets about refd at which the APD takes the ring edge."""
+    runs = {"count": 0}
+
+    def taken(dt):
+        runs["count"] += 1
+        # the APD has decided once the window has closed and its hold has begun
+        t_stop = T0 + timing["refd_delay"] + timing["win"][1] + 0.2e-9
+        cols = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)"]
+        code = 16 % 2 ** pac_bits(bench)
+        data = bench.run("capture", chain_deck(bench, "Eclap model bench: APD capture, one cycle", "capture.txt",
+                                               1, code, t_stop, ring_times([dt], timing), cols), cols, t_end=t_stop)
+        c = cycle_figures(data, bench.vdd, 0)
+        print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: "
+              f"{'taken' if c['captured'] else 'not taken'}", flush=True)
+        return c["captured"], c["dt"]
+
+    lo_win, hi_win = timing["win"]
+    edges = []
+    for outer in (hi_win + 5e-12, lo_win - 5e-12):
+        flag, measured = taken(outer)
+        if flag:
+            raise mm.MeasurementError(f"the APD takes a ring edge {measured * 1e12:+.1f} ps from refd, "
+                                      "outside its window")
+        # The bracket's inner end, a third of the way out to the window's edge, is taken
+        # (checked at the end: the chain stage's offsets 0 and +-GT_OFFSET lie inside it)
+        inside, outside = mm.bisect_edge(outer / 3, outer, taken, CAPTURE_RESOLUTION)
+        if inside == outer / 3:
+            flag, inside = taken(outer / 3)
+            if not flag:
+                raise mm.MeasurementError(f"the APD does not take a ring edge {inside * 1e12:+.1f} ps from refd: "
+                                          "the capture is narrower than the bisection assumes")
+        edges.append((inside + outside) / 2)
+    return min(edges), max(edges), runs["count"]
+
+
+def stage_chain(bench, timing, capture):
+    """The main path at offsets 0, +-GT_OFFSET and both saturated sides: one cycle each (and one to settle)."""
+    lo, hi = capture
+    period = 1 / (TOP_CHANNEL * F_REF)
+    # saturated: the ring edge halfway between the capture edge and half a ring period
+    sat_hi = (hi + period / 2) / 2
+    sat_lo = (lo - period / 2) / 2
+    offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET, sat_hi, sat_lo]
+    names = ["settle", "zero", "plus", "minus", "sat_hi", "sat_lo"]
+    t_stop = T0 + len(offsets) * T_REF - 0.1e-9
+    code = 16 % 2 ** pac_bits(bench)
+    data = bench.run("chain", chain_deck(bench, "Eclap model bench: main path, one cycle an offset", "chain.txt",
+                                         len(offsets), code, t_stop, ring_times(offsets, timing), CHAIN_COLUMNS),
+                     CHAIN_COLUMNS, t_end=t_stop)
+    cycles = {}
+    for k, name in enumerate(names):
+        c = cycle_figures(data, bench.vdd, k)
+        if name in ("zero", "plus", "minus") and not c["captured"]:
+            raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was not captured")
+        if name.startswith("sat") and c["captured"]:
+            raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was captured")
+        cycles[name] = c
+    cycles["code"] = code
+    return cycles
+
+
+# ---------------------------------------------------------------- PAC bank: every code
+
+def stage_pac(bench, chain, timing):
+    """{code: {offset name: (vp, vn, reset level)}}: the PAC at PAC_CODES fed the APD's pulses of the chain.
+
+    Each copy has its own drivers: up and dn from ideal PWL sources through two inverters
+    (2 + 2 and 4 + 4 fins, the APD's output stage), rst_pac through two (2 + 2, 3 + 3, the
+    window generator's reset driver), with the pulses' 50 % widths of the chain run, and
+    the pump's two track-and-hold gates on vp and vn (held off, as before the pump pulse),
+    each into 2.5 fF, the pump's input gate. The cycle is PAC_PERIOD: the pulses, the
+    held levels sampled where the chain sampled them, then 1 ns of reset as in the loop.
+    """
+    # the chain's cycles in the chain's order, its settling cycle first: the PAC's first
+    # cycle from the operating point holds far less than the later ones, and its reset
+    # level carries a few mV from cycle to cycle (the chain run, tt)
+    names = ["settle", "zero", "plus", "minus"]
+    nbits = pac_bits(bench)
+    codes = [c for c in PAC_CODES if c < 2 ** nbits]
+    lead = 0.3e-9
+    rst_len = timing["rst"][1] - timing["rst"][0]
+    up_pts, dn_pts, rst_pts, samples, resets = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [], []
+    for k, name in enumerate(names):
+        c = chain[name]
+        base = lead + k * PAC_PERIOD
+        for pts, p in ((up_pts, c["up"]), (dn_pts, c["dn"])):
+            if p is not None:
+                pts += pulse_points(base + p[0] - c["refd"], base + p[1] - c["refd"])[1:]
+        samples.append(base + c["t_sample"])
+        r0 = base + c["t_sample"] + 0.15e-9
+        rst_pts += pulse_points(r0, r0 + rst_len)[1:]
+        resets.append(r0 + rst_len - 50e-12)
+    t_stop = lead + len(names) * PAC_PERIOD
+    lines = [bench.head("Eclap model bench: the PAC at every gain code").rstrip("\n"),
+             "Vdd vdd 0 {vdd}",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
+    columns = []
+    for code in codes:
+        tag = f"c{code}"
+        lines += driven(f"up{tag}", f"up{tag}", up_pts, "vdd", (2, 4))
+        lines += driven(f"dn{tag}", f"dn{tag}", dn_pts, "vdd", (2, 4))
+        lines += driven(f"rs{tag}", f"rs{tag}", rst_pts, "vdd", (2, 3))
+        lines += code_sources(f"g{tag}_", bits(code, nbits))
+        lines.append(bench.x(f"pac{tag}", "pac", up=f"up{tag}", dn=f"dn{tag}", rst_pac=f"rs{tag}", vbp="vbp",
+                             vp=f"vp{tag}", vn=f"vn{tag}", vdd="vdd", vss="0",
+                             **{f"g{i}": f"g{tag}_{i}" for i in range(nbits)}))
+        for side in ("vp", "vn"):
+            lines += [f"Nth{side}{tag} {side}h{tag} 0 {side}{tag} 0 nmos_slvt l=20n nfin=2",
+                      f"Ntp{side}{tag} {side}h{tag} vdd {side}{tag} vdd pmos_slvt l=20n nfin=2",
+                      f"Cth{side}{tag} {side}h{tag} 0 2.5f", f"Rth{side}{tag} {side}h{tag} {side}{tag} 100meg"]
+        columns += [f"v(vp{tag})", f"v(vn{tag})"]
+    data = bench.run("pac", "\n".join(lines) + "\n" + tran(bench.step, t_stop, "pac.txt", columns),
+                     columns, t_end=t_stop)
+    levels = {}
+    for code in codes:
+        levels[code] = {name: (mm.value_at(data["time"], data[f"v(vpc{code})"], t),
+                               mm.value_at(data["time"], data[f"v(vnc{code})"], t),
+                               mm.value_at(data["time"], data[f"v(vpc{code})"], r))
+                        for name, t, r in zip(names, samples, resets) if name != "settle"}
+    return levels
+
+
+def scale_bank(bank, chain, ref):
+    """Each code's held levels (vp, vn) at the chain's offsets, the bank calibrated on the chain.
+
+    The bank's stand-in drivers give the PAC pulses of the chain's widths but not the
+    APD's own edges, and its held levels come out a few mV off the chain's at the
+    same code (tt: 5 to 9 mV above). What the bank gives each code is its rise above
+    the reset level; it is scaled, at each offset and side, by the chain's rise over
+    the bank's at the reference code, and put on the chain's reset level. Returns
+    ({code: {name: (vp, vn)}}, the scale factors): factors that differ by more than
+    10 % between offsets and sides fail the bench (the bank is then not a scaled
+    copy of the chain).
+    """
+    scales = []
+    factor = {}
+    for name, (vp, vn, vr) in bank[ref].items():
+        c = chain[name]
+        for side, value in (("vp", vp), ("vn", vn)):
+            rise = value - vr
+            if not rise > 0:
+                raise mm.MeasurementError(f"the PAC bank at code {ref} held {side} below its reset level at '{name}'")
+            factor[(name, side)] = (c[side] - c["vr"]) / rise
+            scales.append(factor[(name, side)])
+    if max(scales) / min(scales) > 1.10 or min(scales) <= 0:
+        raise mm.MeasurementError(f"the PAC bank's scale onto the chain varies too much: {scales}")
+    levels = {}
+    for code, rows in bank.items():
+        levels[code] = {}
+        for name, (vp, vn, vr) in rows.items():
+            base = chain[name]["vr"]
+            levels[code][name] = (base + factor[(name, "vp")] * (vp - vr), base + factor[(name, "vn")] * (vn - vr))
+    return levels, scales
+
+
+# ---------------------------------------------------------------- pump bank
+
+def stage_pump(bench, pairs, timing):
+    """{key: charge (C) into icp in one settled reference cycle} for the pump fed DC levels (vp, vn).
+
+    pairs: {key: (vp, vn)}. Each copy: vp and vn from DC sources (the held levels of a
+    settled cycle), pul and pulb each through two inverters (2 + 2 and 6 + 6 fins, the
+    window generator's pulse drivers) from ideal sources with the chain's pulse width,
+    icp held at ICP_LEVEL. One pulse from the operating point; the charge is that of
+    the pulse and its edges (to 0.4 ns after pul falls) plus the current at the
+    operating point over the rest of the reference period.
+    """
+    rise = 0.2e-9
+    fall = rise + (timing["pul"][1] - timing["pul"][0])
+    t_stop = fall + 0.45e-9
+    lines = [bench.head("Eclap model bench: the pump fed held levels").rstrip("\n"),
+             "Vdd vdd 0 {vdd}",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
+    columns = []
+    keys = list(pairs)
+    for n, key in enumerate(keys):
+        vp, vn = pairs[key]
+        tag = f"k{n}"
+        lines += [f"Vvp{tag} vp{tag} 0 {vp:.6f}", f"Vvn{tag} vn{tag} 0 {vn:.6f}"]
+        lines += driven(f"pl{tag}", f"pl{tag}", pulse_points(rise, fall), "vdd", (2, 6))
+        lines += driven(f"pb{tag}", f"pb{tag}", [(0.0, 1), (rise - 5e-12, 1), (rise + 5e-12, 0),
+                                                  (fall - 5e-12, 0), (fall + 5e-12, 1)], "vdd", (2, 6))
+        lines += [bench.x(f"pm{tag}", "pump", vp=f"vp{tag}", vn=f"vn{tag}", pul=f"pl{tag}", pulb=f"pb{tag}",
+                          icp=f"icp{tag}", vbn="vbn", vdd="vdd", vss="0"),
+                  f"Vicp{tag} icp{tag} 0 {ICP_LEVEL}"]
+        columns.append(f"i(vicp{tag})")
+    data = bench.run("pump", "\n".join(lines) + "\n" + tran(bench.step, t_stop, "pump.txt", columns),
+                     columns, t_end=t_stop)
+    out = {}
+    for n, key in enumerate(keys):
+        i = data[f"i(vicp{tag_of(n)})"]
+        # ngspice gives the current into the source's + node: current the pump sends into icp
+        pulse_q = mm.charge(data["time"], i, 0.05e-9, t_stop)
+        rest = float(i[0]) * (T_REF - (t_stop - 0.05e-9))
+        out[key] = pulse_q + rest
+    return out
+
+
+def tag_of(n):
+    return f"k{n}"
+
+
+# ---------------------------------------------------------------- filter, precharge
+
+LPF_ELEMENTS = ("r1", "c1", "c2", "r2", "c3")
+
+
+def stage_filter(bench):
+    """{r1, c1, c2, r2, c3}: lpf's elements at this corner, as the simulator holds them."""
+    body = lpf_elements(bench.netlist.read_text())
+    missing = [e for e in LPF_ELEMENTS if e not in body]
+    if missing:
+        raise mm.MeasurementError(f"lpf has no element {missing}: the model bench reads R1, C1, C2, R2 and C3")
+    lines = [bench.head("Eclap model bench: filter elements").rstrip("\n"),
+             bench.x("f", "lpf", icp="icp", vctl="vctl", vss="0"), "Vi icp 0 0.35",
+             ".control", "op"]
+    for name in body:
+        kind = "resistance" if name.startswith("r") else "capacitance"
+        lines += [f"let v_{name} = @{name[0]}.xf.{name}[{kind}]", f"echo \"lpf_{name} = $&v_{name}\""]
+    lines += ["quit", ".endc", ".end"]
+    log = bench.run("filter", "\n".join(lines) + "\n", None)
+    values = {}
+    for name in body:
+        match = re.search(rf"(?m)^lpf_{name} = (\S+)\s*$", log)
+        if not match:
+            raise mm.MeasurementError(f"the filter run printed no value of {name}")
+        values[name] = float(match.group(1))
+        if not values[name] > 0:
+            raise mm.MeasurementError(f"lpf element {name} is {values[name]}")
+    return values
+
+
+def lpf_elements(netlist_text):
+    """Names (lower case) of the R and C elements of the lpf subcircuit in the netlist."""
+    match = re.search(r"(?ims)^\.subckt\s+lpf\b.*?^\.ends", netlist_text)
+    if not match:
+        raise mm.MeasurementError("the netlist has no lpf subcircuit")
+    names = []
+    for line in match.group(0).split("\n")[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word[:1] in ("r", "c") and not word.startswith(".") :
+            names.append(word)
+    return names
+
+
+def stage_prechg(bench):
+    """[level (V) of each code]: prechg with pen high into its node alone, at the operating point."""
+    pbits = [p for p in bench.cells.get("prechg", []) if re.fullmatch(r"p\d+", p)]
+    if not pbits:
+        raise mm.MeasurementError("the prechg cell has no code ports p0..")
+    n = len(pbits)
+    lines = [bench.head("Eclap model bench: precharge levels").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}"]
+    for code in range(2 ** n):
+        lines += [f"Vp{code}_{i} p{code}_{i} 0 {'{vdd}' if b else '0'}" for i, b in enumerate(bits(code, n))]
+        lines.append(bench.x(f"pc{code}", "prechg", pen="pen", vctl=f"lv{code}", vdd="vdd", vss="0",
+                             **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
+        lines.append(f"Cl{code} lv{code} 0 1p")
+    lines += [".control", "op"]
+    lines += [f"echo \"prechg_{code} = $&v(lv{code})\"" for code in range(2 ** n)]
+    lines += ["quit", ".endc", ".end"]
+    log = bench.run("prechg", "\n".join(lines) + "\n", None, op_stepping=True)
+    levels = []
+    for code in range(2 ** n):
+        match = re.search(rf"(?m)^prechg_{code} = (\S+)\s*$", log)
+        if not match:
+            raise mm.MeasurementError(f"the precharge run printed no level for code {code}")
+        levels.append(float(match.group(1)))
+    if np.any(np.diff(levels) <= 0):
+        raise mm.MeasurementError(f"the precharge levels do not rise with the code: {levels}")
+    return levels
+
+
+# ---------------------------------------------------------------- divider and aid path
+
+def stage_div(bench):
+    """(delay (s) from the causing ring edge to div's rising edge, the ratio counted) at 7.0 GHz, N = 28."""
+    n = TOP_CHANNEL
+    period = 1 / (n * F_REF)
+    t_den = 0.3e-9 + 0.5 * period
+    t_stop = t_den + 2.3 * n * period
+    rises = [0.1e-9 + k * period for k in range(int((t_stop - 0.1e-9) / period) + 1)]
+    lines = [bench.head("Eclap model bench: divider delay").rstrip("\n"),
+             "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vdl vdl 0 pwl(0 0 50p {vdd})"]
+    lines += ring_driver(rises)
+    lines += [f"Vden dens 0 pwl(0 0 {t_den - 10e-12:.6e} 0 {t_den + 10e-12:.6e} {{vdd}})", "Rden dens den 1k"]
+    lines += code_sources("m", bits(n, 5))
+    lines += [bench.x("dv", "div", ring="ring", den="den", div="div", vdd="vdd", vss="0",
+                      **{f"m{i}": f"m{i}" for i in range(5)}),
+              "Cdiv div 0 5f"]
+    nets = {"ref_buf": "refq", "div": "div", "up2": "u2", "dn2": "d2", "vdd": "vdd", "vss": "0"}
+    for p in bench.cells.get("pfd", []):
+        nets.setdefault(p, "0")
+    lines += [bench.x("pf", "pfd", **nets), "Vrq refq 0 0", "Cu2 u2 0 1f", "Cd2 d2 0 1f"]
+    cols = ["v(ring)", "v(div)"]
+    step = min(bench.step, period / 50.37)
+    data = bench.run("div", "\n".join(lines) + "\n" + tran(step, t_stop, "div.txt", cols, uic=True), cols, t_end=t_stop)
+    ring = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2, rising=True)
+    divs = spice.crossings(data["time"], data["v(div)"], bench.vdd / 2, rising=True)
+    divs = divs[divs > t_den]
+    if divs.size < 2:
+        raise mm.MeasurementError(f"the divider gave {divs.size} rising edges after den")
+    delays = [t - mm.ring_edge_after(ring, t) for t in divs[1:]]
+    ratio = int(np.sum((ring > divs[0]) & (ring <= divs[1])))
+    if ratio != n:
+        raise mm.MeasurementError(f"the divider counted {ratio} ring edges, not {n}")
+    return float(delays[0]), ratio
+
+
+def stage_aid(bench, div_delay):
+    """Dead zone (up and down, s) and the aid pump's current (A) and charge slope.
+
+    The aid PFD's reference input is driven as refd is (through two inverters, 2 + 2 and
+    4 + 4 fins), its divider input as div is (a pulse one 7.0 GHz period wide through
+    2 + 2 and 4 + 5 fins, the divider's output buffer, plus the logic's 5 fF). The offset
+    of a cycle is the ring edge that causes div minus refd: the div input's edge less
+    div_delay, minus the reference input's edge. The dead-zone creator takes vbn; the
+    aid pump drives icp held at ICP_LEVEL, aen high. One offset a cycle of AID_PERIOD
+    (every block is cleared within the cycle: the PFD resets once both edges are in).
+    A second aid pump with upd (then dnd) held high gives the current.
+    """
+    period = 1 / (TOP_CHANNEL * F_REF)
+    offsets = []
+    for o in AID_OFFSETS:
+        offsets += [o, -o] if o else [0.0]
+    lead = 0.5e-9
+    ref_pts, div_pts, nominal = [(0.0, 0)], [(0.0, 0)], []
+    for k, off in enumerate(offsets):
+        t_ref = lead + k * AID_PERIOD
+        t_div = t_ref + off + div_delay
+        nominal.append(off)
+        ref_pts += pulse_points(t_ref, t_ref + AID_PERIOD / 2)[1:]
+        div_pts += pulse_points(t_div, t_div + period)[1:]
+    t_stop = lead + len(offsets) * AID_PERIOD
+    lines = [bench.head("Eclap model bench: aid path dead zone and pump").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
+    lines += driven("rq", "refq", ref_pts, "vdl", (2, 4))
+    lines += driven("dq", "divq", div_pts, "vdl", (2, 4))
+    lines.append("Cdivq divq 0 5f")
+    nets = {"ref_buf": "refq", "div": "divq", "up2": "up2", "dn2": "dn2", "vdd": "vdl", "vss": "0"}
+    for p in bench.cells.get("pfd", []):
+        nets.setdefault(p, "vdl")   # an enable or reset port: the enabled state (aen high)
+    lines += [bench.x("pf", "pfd", **nets),
+              bench.x("dz", "dzc", up2="up2", dn2="dn2", vdz="vbn", upd="upd", dnd="dnd", vdd="vdl", vss="0"),
+              "Cupd upd 0 3f", "Cdnd dnd 0 3f",
+              bench.x("p2", "pump2", upd="upd", dnd="dnd", aen="vdd", icp="icp", vbn="vbn", vbp="vbp",
+                      vdd="vdd", vss="0"),
+              f"Vicp icp 0 {ICP_LEVEL}",
+              # the DC current: a second aid pump, upd high (source), then a third, dnd high (sink)
+              bench.x("p2u", "pump2", upd="vdd", dnd="0", aen="vdd", icp="icu", vbn="vbn", vbp="vbp",
+                      vdd="vdd", vss="0"), f"Vicu icu 0 {ICP_LEVEL}",
+              bench.x("p2d", "pump2", upd="0", dnd="vdd", aen="vdd", icp="icd", vbn="vbn", vbp="vbp",
+                      vdd="vdd", vss="0"), f"Vicd icd 0 {ICP_LEVEL}"]
+    cols = ["v(refq)", "v(divq)", "v(upd)", "v(dnd)", "v(up2)", "v(dn2)", "i(vicp)", "i(vicu)", "i(vicd)"]
+    data = bench.run("aid", "\n".join(lines) + "\n" + tran(bench.step, t_stop, "aid.txt", cols), cols, t_end=t_stop)
+    time = data["time"]
+    rows, pfd_rows = [], []
+    for k, off in enumerate(offsets):
+        t0 = lead + k * AID_PERIOD
+        tr = mm.first_crossing(time, data["v(refq)"], bench.vdd / 2, True, t0 - 0.1e-9, t0 + 0.2e-9)
+        td = mm.first_crossing(time, data["v(divq)"], bench.vdd / 2, True, t0 + off + div_delay - 0.1e-9,
+                               t0 + off + div_delay + 0.2e-9)
+        measured = td - div_delay - tr
+        span = (t0 - 0.35e-9, t0 + 0.9e-9)
+        widths = {}
+        for name in ("upd", "dnd", "up2", "dn2"):
+            p = mm.pulse(time, data[f"v({name})"], bench.vdd, *span)
+            widths[name] = 0.0 if p is None else p[1] - p[0]
+        q = mm.charge(time, data["i(vicp)"], t0 - 0.35e-9, t0 - 0.35e-9 + AID_PERIOD)
+        rows.append((measured, widths["upd"], widths["dnd"], q))
+        pfd_rows.append((measured, widths["up2"], widths["dn2"]))
+    up_rows = [(o, wu) for o, wu, wd, q in rows if o > -1e-12]
+    dn_rows = [(-o, wd) for o, wu, wd, q in rows if o < 1e-12]
+    wrong = [(o, wu, wd) for o, wu, wd, q in rows if (o > 0 and wd > 0) or (o < 0 and wu > 0)]
+    if wrong:
+        o, wu, wd = wrong[0]
+        raise mm.MeasurementError(f"aid path: at an offset of {o * 1e12:+.1f} ps the wrong side pulsed "
+                                  f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
+    dz_up = mm.dead_zone([r[0] for r in up_rows], [r[1] for r in up_rows])
+    dz_dn = mm.dead_zone([r[0] for r in dn_rows], [r[1] for r in dn_rows])
+    i_up = float(data["i(vicu)"][0])
+    i_dn = -float(data["i(vicd)"][0])
+    # charge slope past the dead zone: the two largest offsets on each side
+    far_up = sorted([(o, q) for o, wu, wd, q in rows if o > 0])[-2:]
+    far_dn = sorted([(o, q) for o, wu, wd, q in rows if o < 0])[:2]
+    slope_up, _ = mm.line_fit([r[0] for r in far_up], [r[1] for r in far_up])
+    slope_dn, _ = mm.line_fit([r[0] for r in far_dn], [r[1] for r in far_dn])
+    # the PFD's own reset width and balance point: its pulses at the offsets within 25 ps
+    near = [r for r in pfd_rows if abs(r[0]) < 25e-12]
+    if len(near) < 3 or any(u <= 0 or d <= 0 for _, u, d in near):
+        raise mm.MeasurementError("aid path: the PFD did not give both pulses near zero offset")
+    pfd_offset = mm.zero_crossing([r[0] for r in near], [u - d for _, u, d in near])
+    zero = min(near, key=lambda r: abs(r[0]))
+    pfd_rst = min(zero[1], zero[2])
+    return {"dz_up": dz_up, "dz_dn": dz_dn, "i_up": i_up, "i_dn": i_dn, "slope_up": slope_up,
+            "slope_dn": slope_dn, "rows": rows, "pfd_offset": pfd_offset, "pfd_rst": pfd_rst}
+
+
+# ---------------------------------------------------------------- derived: G_t by code
+
+def gain_table(levels, charges, chain):
+    """{code: (G_t in A/s, lock offset in s, q_sat_hi, q_sat_lo in C)} from the PAC levels and pump charges."""
+    dts = [chain[name]["dt"] for name in ("zero", "plus", "minus")]
+    table = {}
+    for code in levels:
+        q = [charges[(code, name)] for name in ("zero", "plus", "minus")]
+        slope, _ = mm.line_fit(dts, q)
+        if not slope > 0:
+            raise mm.MeasurementError(f"code {code}: the charge does not rise with the ring's lag (slope {slope})")
+        offset = mm.zero_crossing(dts, q)
+        table[code] = (slope / T_REF, offset, charges.get((code, "sat_hi")), charges.get((code, "sat_lo")))
+    return table
+
+
+def interpolate_codes(measured, count):
+    """{code: (G_t, offset, q_sat_hi, q_sat_lo)} for every code 0..count-1.
+
+    Codes not simulated take G_t and the lock offset by straight lines in the code
+    between the simulated codes of their segment (PAC_SEGMENTS); their saturated
+    charges are not known (None).
+    """
+    table = {}
+    for code in range(count):
+        if code in measured:
+            table[code] = measured[code]
+            continue
+        segment = [s for s in PAC_SEGMENTS if s[0] <= code <= s[1]]
+        if not segment:
+            raise mm.MeasurementError(f"gain code {code} lies in no segment of PAC_SEGMENTS")
+        lo_end, hi_end = segment[0]
+        known = sorted(c for c in measured if lo_end <= c <= hi_end)
+        below = [c for c in known if c < code]
+        above = [c for c in known if c > code]
+        if not below or not above:
+            raise mm.MeasurementError(f"gain code {code} has no simulated code on both sides in its segment")
+        a, b = below[-1], above[0]
+        w = (code - a) / (b - a)
+        table[code] = tuple((1 - w) * measured[a][i] + w * measured[b][i] for i in (0, 1)) + (None, None)
+    return table
+
+
+# ---------------------------------------------------------------- the parameter file
+
+def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, aid):
+    """The model's parameters as {name: SI value}: the one place that names them.
+
+    The names, units and meanings are those of the model's parameter file (model/
+    README.md, "Parameter file"); the file accepts no other name, so what the model
+    does not read (each code's lock offset and saturated charges, the aid pump's
+    charge slope, the chain's own figures) is printed as figures only.
+    """
+    p = {"ring_points": len(VCTL)}
+    for k, v in enumerate(VCTL):
+        p[f"ring_vctl_v_{k}"] = v
+    for band, freqs in curves.items():
+        for k, f in enumerate(freqs):
+            p[f"ring_f_hz_{band}_{k}"] = f
+    p["vctl_min_v"], p["vctl_max_v"] = VCTL_WINDOW
+    for code, (gt, offset, q_hi, q_lo) in table.items():
+        p[f"gt_a_per_s_{code}"] = gt
+    ref = chain["code"]
+    p["q_sat_c"] = max(abs(table[ref][2]), abs(table[ref][3]))
+    p["capture_early_s"], p["capture_late_s"] = capture
+    p["window_early_s"], p["window_late_s"] = timing["win"]
+    p["pump_delay_s"] = (timing["pul"][0] + timing["pul"][1]) / 2
+    p["td_s"] = timing["pul"][1] - timing["pul"][0]
+    p["dead_zone_s"] = min(aid["dz_up"], aid["dz_dn"])
+    p["aid_i_a"] = (aid["i_up"] + aid["i_dn"]) / 2
+    for code, level in enumerate(prechg):
+        p[f"prechg_v_{code}"] = level
+    p["div_delay_s"] = div_delay
+    p["r1_ohm"], p["c1_f"], p["c2_f"], p["r2_ohm"], p["c3_f"] = (filt[e] for e in LPF_ELEMENTS)
+    # optional names, measured here
+    p["apd_outside_up"] = 1 if table[ref][3] > 0 else 0
+    p["pfd_offset_s"] = aid["pfd_offset"]
+    p["pfd_rst_s"] = aid["pfd_rst"]
+    p["refd_delay_s"] = timing["refd_after_ref_buf"]
+    return p
+
+
+def write_parameter_file(path, params):
+    mm.write_params(path, params)
+
+
+# ---------------------------------------------------------------- figures
+
+def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check):
+    """Every parameter of the file as a figure line (SI units, as in the file), then the
+    measurements behind them in the units their names give."""
+    for name, value in params.items():
+        spice.print_figure(name, value)
+    for code, (gt, offset, q_hi, q_lo) in table.items():
+        tag = "" if code in measured else "_interpolated"
+        spice.print_figure(f"gt_na_ps_g{code}{tag}", gt * 1e-3)
+        spice.print_figure(f"lock_offset_ps_g{code}{tag}", offset * 1e12)
+    ref = chain["code"]
+    spice.print_figure("sat_code", ref)
+    spice.print_figure("q_sat_hi_fc", table[ref][2] * 1e15)
+    spice.print_figure("q_sat_lo_fc", table[ref][3] * 1e15)
+    for name in ("zero", "plus", "minus", "sat_hi", "sat_lo"):
+        c = chain[name]
+        spice.print_figure(f"chain_dt_ps_{name}", c["dt"] * 1e12)
+        spice.print_figure(f"chain_vp_v_{name}", c["vp"])
+        spice.print_figure(f"chain_vn_v_{name}", c["vn"])
+        for side in ("up", "dn"):
+            p = c[side]
+            spice.print_figure(f"chain_{side}_ps_{name}", 0.0 if p is None else (p[1] - p[0]) * 1e12)
+    for name, (first, settled) in q_chain.items():
+        if math.isfinite(first):
+            spice.print_figure(f"chain_q_first_cycle_fc_{name}", first * 1e15)
+        spice.print_figure(f"pump_q_settled_fc_{name}", settled * 1e15)
+    spice.print_figure("pac_bank_scale_spread_pct", bank_check * 100)
+    spice.print_figure("capture_runs", capture_runs)
+    spice.print_figure("refd_after_ref_in_ps", timing["ref_in_delay"] * 1e12)
+    spice.print_figure("rst_pac_rise_ps", timing["rst"][0] * 1e12)
+    spice.print_figure("rst_pac_fall_ps", timing["rst"][1] * 1e12)
+    spice.print_figure("td_ratio", params["td_s"] / T_REF)
+    for off, wu, wd, q in aid["rows"]:
+        tag = f"{'p' if off >= 0 else 'm'}{abs(off) * 1e12:.0f}"
+        spice.print_figure(f"aid_upd_ps_{tag}", wu * 1e12)
+        spice.print_figure(f"aid_dnd_ps_{tag}", wd * 1e12)
+        spice.print_figure(f"aid_q_fc_{tag}", q * 1e15)
+    spice.print_figure("dead_zone_up_ps", aid["dz_up"] * 1e12)
+    spice.print_figure("dead_zone_dn_ps", aid["dz_dn"] * 1e12)
+    spice.print_figure("aid_i_up_ua", aid["i_up"] * 1e6)
+    spice.print_figure("aid_i_dn_ua", aid["i_dn"] * 1e6)
+    spice.print_figure("aid_q_slope_up_ua", aid["slope_up"] * 1e6)
+    spice.print_figure("aid_q_slope_dn_ua", aid["slope_dn"] * 1e6)
+    total = 0.0
+    for name, seconds in bench.seconds.items():
+        spice.print_figure(f"seconds_{name}", seconds)
+        total += seconds
+    spice.print_figure("seconds_characterisation", total)
+
+
+# ---------------------------------------------------------------- the model step
+
+MODEL_FILES = (Path("model/loop_gain.py"), Path("model/run_model.py"))
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text):
+    """{name: float} of every `name = number` line of a program's output."""
+    out = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            try:
+                out[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return out
+
+
+def run_model_step(params_path, folder):
+    """The model on the parameter file: per channel the codes, bw_mhz, pm_deg, relock_us, coldstart_us.
+
+    model/run_model.py PARAMS CHANNEL (the real-number model with the RTL) gives the
+    logic's chosen codes, relock_us and coldstart_us; model/loop_gain.py gives the
+    bandwidth and phase margin at the chosen codes. A missing program fails the bench.
+    """
+    missing = [str(p) for p in MODEL_FILES if not p.is_file()]
+    if missing:
+        raise spice.SimulationError(f"the model step is missing: {', '.join(missing)} not in the project; "
+                                    "bandwidth, phase margin, relock and cold start are not computed")
+    raise spice.SimulationError("the model step is not joined to model/loop_gain.py and model/run_model.py yet")
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    bench = Bench()
+    curves, ring_dt = stage_ring(bench)
+    print(f"ring: max step {ring_dt * 1e12:.3f} ps", flush=True)
+    timing = stage_timing(bench)
+    print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
+          f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
+    lo, hi, runs = stage_capture(bench, timing)
+    chain = stage_chain(bench, timing, (lo, hi))
+    bank = stage_pac(bench, chain, timing)
+    ref = chain["code"]
+    levels, scales = scale_bank(bank, chain, ref)
+    names = ["zero", "plus", "minus", "sat_hi", "sat_lo"]
+    pairs = {(code, name): levels[code][name] for code in levels for name in names[:3]}
+    for name in names:
+        pairs[("chain", name)] = (chain[name]["vp"], chain[name]["vn"])
+    charges = stage_pump(bench, pairs, timing)
+    for name in names:
+        charges[(ref, name)] = charges[("chain", name)]
+    measured = gain_table(levels, charges, chain)
+    table = interpolate_codes(measured, 2 ** pac_bits(bench))
+    q_chain = {name: (chain[name].get("q_cycle", float("nan")), charges[("chain", name)]) for name in names}
+    bank_check = max(scales) / min(scales) - 1
+    filt = stage_filter(bench)
+    prechg = stage_prechg(bench)
+    div_delay, ratio = stage_div(bench)
+    aid = stage_aid(bench, div_delay)
+    params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, div_delay, aid)
+    path = bench.folder / "model_params.txt"
+    write_parameter_file(path, params)
+    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check)
+    print(f"model: parameters written to {path}", flush=True)
+    run_model_step(path, bench.folder)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, OSError, ValueError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

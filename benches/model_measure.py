@@ -1,0 +1,258 @@
+"""Measurements of the model bench (benches/model.py): the blocks' parameters from waveforms.
+
+Each function turns simulated waveforms (or numbers read from them) into one of the
+real-number model's parameters. Anything that makes a parameter worthless (a pulse
+that is missing, a charge window that the data does not cover, a fit with too few
+points, a value that is not finite) raises MeasurementError, and the bench fails.
+The parameter file is written and read here too (write_params, read_params): one
+`name value` line each, SI units, lists as comma-separated numbers.
+"""
+
+import math
+import re
+
+import numpy as np
+
+from spice import SimulationError, crossings
+
+
+class MeasurementError(SimulationError):
+    """A parameter of the model bench can't be measured from the data given."""
+
+
+def _arrays(time, values):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError("time and values are not two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("a waveform holds a value that is not finite")
+    return time, values
+
+
+def first_crossing(time, volts, level, rising, t_from, t_to):
+    """Time of the first crossing of level (rising or falling) between t_from and t_to."""
+    time, volts = _arrays(time, volts)
+    edges = crossings(time, volts, level, rising=rising)
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    if edges.size == 0:
+        kind = "rising" if rising else "falling"
+        raise MeasurementError(f"no {kind} crossing of {level:.3f} V between {t_from:.4g} s and {t_to:.4g} s")
+    return float(edges[0])
+
+
+def pulse(time, volts, vdd, t_from, t_to):
+    """(rise, fall) of the first pulse above vdd/2 that starts between t_from and t_to.
+
+    A pulse that starts in the span but has not ended by the end of the data is an
+    error; a span with no rising crossing returns None (no pulse).
+    """
+    time, volts = _arrays(time, volts)
+    rises = crossings(time, volts, vdd / 2, rising=True)
+    rises = rises[(rises >= t_from) & (rises <= t_to)]
+    if rises.size == 0:
+        return None
+    falls = crossings(time, volts, vdd / 2, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError(f"a pulse rises at {rises[0]:.4g} s and never falls")
+    return float(rises[0]), float(falls[0])
+
+
+def value_at(time, values, t):
+    """values linearly interpolated at t, which the data must cover."""
+    time, values = _arrays(time, values)
+    if not time[0] <= t <= time[-1]:
+        raise MeasurementError(f"no data at {t:.4g} s (the data spans {time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(t, time, values))
+
+
+def charge(time, current, t_from, t_to):
+    """Integral of current from t_from to t_to (trapezoids on the samples, the ends interpolated)."""
+    time, current = _arrays(time, current)
+    if not (time[0] <= t_from < t_to <= time[-1] * (1 + 1e-12)):
+        raise MeasurementError(f"the charge window {t_from:.4g} to {t_to:.4g} s is not inside the data "
+                               f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inner = (time > t_from) & (time < t_to)
+    t = np.concatenate([[t_from], time[inner], [t_to]])
+    i = np.concatenate([[np.interp(t_from, time, current)], current[inner], [np.interp(t_to, time, current)]])
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
+def line_fit(x, y, min_points=2):
+    """(slope, intercept) of the least-squares line through the points (x, y)."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < min_points:
+        raise MeasurementError(f"a line fit needs at least {min_points} points, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a line fit got a value that is not finite")
+    if np.ptp(x) <= 0:
+        raise MeasurementError("a line fit needs points at two different abscissae")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def zero_crossing(x, y):
+    """The abscissa where the least-squares line through (x, y) crosses zero."""
+    slope, intercept = line_fit(x, y)
+    if slope == 0:
+        raise MeasurementError("a flat line has no zero crossing")
+    return -intercept / slope
+
+
+def captured(up, dn):
+    """True if the detector took the ring edge in this cycle: both up and dn pulsed.
+
+    up, dn: the (rise, fall) pairs of the two outputs in the cycle, or None where an
+    output did not pulse. With only one output pulsing, the ring edge fell outside
+    the capture; with neither, the cycle is garbled.
+    """
+    if up is None and dn is None:
+        raise MeasurementError("neither up nor dn pulsed in the cycle: the detector did not see the reference")
+    return up is not None and dn is not None
+
+
+def bisect_edge(inside, outside, is_inside, resolution, max_steps=12):
+    """Bisect the boundary between an offset inside the capture and one outside it.
+
+    inside, outside: offsets (s) on either side, in either order; is_inside(offset)
+    runs a measurement at that offset and returns True if the edge there was taken,
+    or (flag, measured offset). The bisection moves in the offsets asked for (a bench
+    places its edges with a small systematic error); it returns the measured offsets
+    (last inside, first outside) once the asked bracket is narrower than resolution.
+    At most max_steps measurements.
+    """
+    if not resolution > 0:
+        raise MeasurementError("the bisection needs a positive resolution")
+    measured_in, measured_out = inside, outside
+    steps = 0
+    while abs(outside - inside) > resolution:
+        steps += 1
+        if steps > max_steps:
+            raise MeasurementError(f"the bisection did not close in {max_steps} steps")
+        middle = (inside + outside) / 2
+        answer = is_inside(middle)
+        flag, measured = answer if isinstance(answer, tuple) else (answer, middle)
+        if flag:
+            inside, measured_in = middle, measured
+        else:
+            outside, measured_out = middle, measured
+    return measured_in, measured_out
+
+
+def dead_zone(offsets, widths):
+    """Offset magnitude at which the dead-zone creator first passes a pulse.
+
+    offsets: magnitudes (s) on one side; widths: the output pulse width at each (0 for
+    no pulse). The dead zone is the straight line through the widths at the two
+    smallest offsets that pass a pulse, taken to zero width, and it must lie between
+    the largest offset without a pulse below them and the smallest with one.
+    """
+    o, w = np.asarray(offsets, float), np.asarray(widths, float)
+    if o.ndim != 1 or o.shape != w.shape or o.size < 3:
+        raise MeasurementError("a dead zone needs at least three offsets")
+    if np.any(o < 0) or np.any(w < 0) or not (np.all(np.isfinite(o)) and np.all(np.isfinite(w))):
+        raise MeasurementError("offsets and widths must be finite magnitudes")
+    order = np.argsort(o)
+    o, w = o[order], w[order]
+    passing = np.nonzero(w > 0)[0]
+    if passing.size < 2:
+        raise MeasurementError("fewer than two offsets pass a pulse: the dead zone is beyond the sweep")
+    first = passing[0]
+    if np.any(w[first:] <= 0):
+        raise MeasurementError("an offset beyond the dead zone passed no pulse: the output is not monotonic")
+    if first == 0:
+        raise MeasurementError("the smallest offset already passes a pulse: the dead zone is below the sweep")
+    a, b = passing[0], passing[1]
+    slope = (w[b] - w[a]) / (o[b] - o[a])
+    if not slope > 0:
+        raise MeasurementError("the pulse width does not grow with the offset past the dead zone")
+    zone = o[a] - w[a] / slope
+    low = o[first - 1]
+    return float(min(max(zone, low), o[a]))
+
+
+def dead_zone_bracket(offsets, widths):
+    """(largest offset that passed no pulse, smallest that passed one), magnitudes in s."""
+    o, w = np.asarray(offsets, float), np.asarray(widths, float)
+    quiet, active = o[w <= 0], o[w > 0]
+    if quiet.size == 0 or active.size == 0:
+        raise MeasurementError("the sweep does not bracket the dead zone")
+    return float(quiet.max()), float(active.min())
+
+
+def steady_frequency(time, volts, vdd, t_from, t_to):
+    """Frequency (Hz) from the rising vdd/2 crossings between t_from and t_to (at least 2)."""
+    time, volts = _arrays(time, volts)
+    keep = (time >= t_from) & (time <= t_to)
+    t, v = time[keep], volts[keep]
+    if t.size < 2:
+        raise MeasurementError("no samples in the frequency window")
+    if v.min() > 0.2 * vdd or v.max() < 0.8 * vdd:
+        raise MeasurementError(f"the node does not swing rail to rail ({v.min():.3f} to {v.max():.3f} V)")
+    edges = crossings(t, v, vdd / 2, rising=True)
+    if edges.size < 2:
+        raise MeasurementError(f"only {edges.size} rising edges between {t_from:.4g} and {t_to:.4g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def ring_edge_after(edges, t):
+    """The last edge at or before t (the edge that causes an event at t)."""
+    edges = np.asarray(edges, float)
+    before = edges[edges <= t]
+    if before.size == 0:
+        raise MeasurementError(f"no edge before {t:.4g} s")
+    return float(before[-1])
+
+
+# ---------------------------------------------------------------- the parameter file
+
+_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+def format_value(value):
+    """A number, or a list of numbers, as the parameter file writes it."""
+    if isinstance(value, (list, tuple, np.ndarray)):
+        values = [float(v) for v in value]
+        if not values:
+            raise MeasurementError("an empty list can't be written")
+        return ",".join(format_value(v) for v in values)
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasurementError(f"the value {value} is not finite")
+    return f"{value:.9g}"
+
+
+def write_params(path, params):
+    """Write params {name: number or list} as `name value` lines, in the order given."""
+    lines = []
+    for name, value in params.items():
+        if not _NAME.match(name):
+            raise MeasurementError(f"{name!r} is not a parameter name (lower case, digits, underscores)")
+        lines.append(f"{name} {format_value(value)}")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """The parameter file as {name: float or list of floats}; a garbled line is an error."""
+    params = {}
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            words = text.split()
+            if len(words) != 2 or not _NAME.match(words[0]):
+                raise MeasurementError(f"{path}:{number}: not a `name value` line: {line.strip()!r}")
+            try:
+                values = [float(v) for v in words[1].split(",")]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: {words[1]!r} is not a number or a list") from None
+            if not all(math.isfinite(v) for v in values):
+                raise MeasurementError(f"{path}:{number}: a value is not finite")
+            if words[0] in params:
+                raise MeasurementError(f"{path}:{number}: {words[0]} is given twice")
+            params[words[0]] = values[0] if len(values) == 1 and "," not in words[1] else values
+    if not params:
+        raise MeasurementError(f"{path} holds no parameter")
+    return params

@@ -1,0 +1,258 @@
+"""Known answers for the model bench's measurements (benches/model_measure.py, benches/model.py)."""
+
+import numpy as np
+import pytest
+
+import model
+import model_measure as mm
+
+VDD = 0.7
+
+
+def trapezoid(t_rise, t_fall, edge=10e-12, t_end=2e-9, step=0.5e-12):
+    """A 0-VDD-0 pulse, 50 % points at t_rise and t_fall."""
+    time = np.arange(0, t_end + step / 2, step)
+    up = np.clip((time - (t_rise - edge / 2)) / edge, 0, 1)
+    down = np.clip(((t_fall + edge / 2) - time) / edge, 0, 1)
+    return time, VDD * np.minimum(up, down)
+
+
+def test_pulse_edges_and_width():
+    time, volts = trapezoid(0.3e-9, 0.34e-9)
+    rise, fall = mm.pulse(time, volts, VDD, 0.1e-9, 0.5e-9)
+    assert rise == pytest.approx(0.3e-9, abs=0.05e-12)
+    assert fall - rise == pytest.approx(40e-12, abs=0.1e-12)   # not 20 or 80: no factor of 2
+
+
+def test_pulse_absent_and_unfinished():
+    time, volts = trapezoid(0.3e-9, 0.34e-9)
+    assert mm.pulse(time, volts, VDD, 0.5e-9, 1.0e-9) is None
+    time, volts = trapezoid(1.9e-9, 5e-9)           # rises, never falls within the data
+    with pytest.raises(mm.MeasurementError):
+        mm.pulse(time, volts, VDD, 1.5e-9, 2e-9)
+
+
+def test_first_crossing_falling_and_missing():
+    time, volts = trapezoid(0.3e-9, 0.8e-9)
+    assert mm.first_crossing(time, volts, VDD / 2, False, 0, 2e-9) == pytest.approx(0.8e-9, abs=0.05e-12)
+    with pytest.raises(mm.MeasurementError):
+        mm.first_crossing(time, volts, VDD / 2, True, 0.5e-9, 2e-9)
+
+
+def test_charge_of_a_rectangle():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where((time >= 1e-9) & (time < 2e-9), 1e-6, 0.0)
+    assert mm.charge(time, current, 0, 4e-9) == pytest.approx(1e-15, rel=2e-3)
+    # a sink gives a negative charge
+    assert mm.charge(time, -current, 0.5e-9, 3e-9) == pytest.approx(-1e-15, rel=2e-3)
+    with pytest.raises(mm.MeasurementError):
+        mm.charge(time, current, 1e-9, 5e-9)
+
+
+def test_garbled_waveform_fails():
+    time, volts = trapezoid(0.3e-9, 0.34e-9)
+    volts[100] = np.nan
+    with pytest.raises(mm.MeasurementError):
+        mm.pulse(time, volts, VDD, 0, 1e-9)
+    with pytest.raises(mm.MeasurementError):
+        mm.value_at(time[:5], volts[:4], 0)
+
+
+def test_line_fit_and_zero_crossing():
+    x = np.array([-10e-12, 0.0, 10e-12])
+    y = 8e3 * 4e-9 * (x + 3e-12)              # G_t = 8 nA/ps, zero at -3 ps
+    slope, _ = mm.line_fit(x, y)
+    assert slope / 4e-9 == pytest.approx(8e3, rel=1e-9)
+    assert mm.zero_crossing(x, y) == pytest.approx(-3e-12, abs=1e-18)
+    assert mm.zero_crossing(x[::-1], y[::-1]) == pytest.approx(-3e-12, abs=1e-18)
+    with pytest.raises(mm.MeasurementError):
+        mm.line_fit([1.0], [2.0])
+    with pytest.raises(mm.MeasurementError):
+        mm.line_fit([1.0, 1.0], [2.0, 3.0])
+
+
+def test_captured():
+    assert mm.captured((0, 1), (0, 1)) is True
+    assert mm.captured((0, 1), None) is False
+    assert mm.captured(None, (0, 1)) is False
+    with pytest.raises(mm.MeasurementError):
+        mm.captured(None, None)
+
+
+@pytest.mark.parametrize("edge", [35.3e-12, -38.7e-12])
+def test_bisect_edge_finds_a_known_boundary_on_either_side(edge):
+    def inside(offset):
+        return abs(offset) < abs(edge), offset + 0.4e-12    # measured a little off the asked offset
+    outer = np.sign(edge) * 60e-12
+    last_in, first_out = mm.bisect_edge(0.0, outer, inside, 1e-12)
+    assert abs(last_in) < abs(edge) + 0.4e-12 and abs(first_out) > abs(edge) - 0.4e-12
+    assert (last_in + first_out) / 2 == pytest.approx(edge + 0.4e-12, abs=0.6e-12)
+
+
+def test_bisect_edge_gives_up():
+    with pytest.raises(mm.MeasurementError):
+        mm.bisect_edge(0.0, 60e-12, lambda x: x < 30e-12, 1e-15, max_steps=5)
+
+
+def test_dead_zone_known_answer_in_either_order():
+    offsets = np.array([0, 20, 40, 60, 80, 100, 130]) * 1e-12
+    widths = np.clip(offsets - 50e-12, 0, None)           # a dead zone of 50 ps, slope 1
+    assert mm.dead_zone(offsets, widths) == pytest.approx(50e-12, abs=1e-15)
+    assert mm.dead_zone(offsets[::-1], widths[::-1]) == pytest.approx(50e-12, abs=1e-15)
+    assert mm.dead_zone_bracket(offsets, widths) == (pytest.approx(40e-12), pytest.approx(60e-12))
+
+
+def test_dead_zone_fails_on_bad_sweeps():
+    offsets = np.array([0, 20, 40, 60]) * 1e-12
+    with pytest.raises(mm.MeasurementError):
+        mm.dead_zone(offsets, np.zeros(4))                       # never passes: beyond the sweep
+    with pytest.raises(mm.MeasurementError):
+        mm.dead_zone(offsets, np.array([5, 10, 20, 30]) * 1e-12)   # passes at 0: below the sweep
+    with pytest.raises(mm.MeasurementError):
+        mm.dead_zone(offsets, np.array([0, 10, 0, 30]) * 1e-12)    # not monotonic
+
+
+def test_steady_frequency():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    volts = VDD / 2 * (1 + np.sin(2 * np.pi * 6.3e9 * time))
+    assert mm.steady_frequency(time, volts, VDD, 1e-9, 3e-9) == pytest.approx(6.3e9, rel=1e-3)
+    with pytest.raises(mm.MeasurementError):
+        mm.steady_frequency(time, 0.5 * volts, VDD, 1e-9, 3e-9)
+
+
+def test_ring_edge_after():
+    assert mm.ring_edge_after([1.0, 2.0, 3.0], 2.5) == 2.0
+    with pytest.raises(mm.MeasurementError):
+        mm.ring_edge_after([1.0, 2.0], 0.5)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    mm.write_params(path, {"gt_a_s_g16": 8.1e3, "band03_f_hz": [5.1e9, 5.6e9, 6.0e9], "r1_ohm": 16500})
+    text = path.read_text().split("\n")
+    assert text[0] == "gt_a_s_g16 8100"
+    back = mm.read_params(path)
+    assert back["band03_f_hz"] == [5.1e9, 5.6e9, 6.0e9]
+    assert back["r1_ohm"] == 16500.0
+
+
+@pytest.mark.parametrize("line", ["gt 1 2", "Gt 1", "gt one", "gt nan", "gt 1,", ""])
+def test_parameter_file_garbled(tmp_path, line):
+    path = tmp_path / "p.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(mm.MeasurementError):
+        mm.read_params(path)
+
+
+def test_parameter_file_refuses_bad_values(tmp_path):
+    with pytest.raises(mm.MeasurementError):
+        mm.write_params(tmp_path / "p.txt", {"x": float("inf")})
+    with pytest.raises(mm.MeasurementError):
+        mm.write_params(tmp_path / "p.txt", {"X y": 1.0})
+    with pytest.raises(mm.MeasurementError):
+        mm.write_params(tmp_path / "p.txt", {"x": []})
+
+
+NETLIST = """* cells
+.subckt lpf icp vctl vss
+R1 icp n1 {16.5k*rscale}
+C1 n1 vss {16p*cscale}
+C2 icp vss {0.3p*cscale}
+R2 icp vctl {13k*rscale}
+C3 vctl vss {0.2p*cscale}
+.ends lpf
+.subckt pump vp vn pul pulb
++ icp vbn vdd vss
+.ends pump
+"""
+
+
+def test_ports_and_instances():
+    cells = model.read_ports(NETLIST)
+    assert cells["pump"] == ["vp", "vn", "pul", "pulb", "icp", "vbn", "vdd", "vss"]
+    line = model.instance(cells, "f", "lpf", {"vctl": "b", "icp": "a", "vss": "0"})
+    assert line == "xf a b 0 lpf"
+    with pytest.raises(model.spice.SimulationError):
+        model.instance(cells, "f", "lpf", {"icp": "a", "vss": "0"})              # a port not driven
+    with pytest.raises(model.spice.SimulationError):
+        model.instance(cells, "f", "lpf", {"icp": "a", "vctl": "b", "vss": "0", "en": "1"})
+    with pytest.raises(model.spice.SimulationError):
+        model.instance(cells, "f", "nokit_cell", {})
+
+
+def test_lpf_elements():
+    assert model.lpf_elements(NETLIST) == ["r1", "c1", "c2", "r2", "c3"]
+    with pytest.raises(mm.MeasurementError):
+        model.lpf_elements(".subckt ring a b\n.ends\n")
+
+
+def test_ring_times_place_each_edge_at_its_offset():
+    timing = {"refd_delay": 100e-12, "drive_delay": 28e-12}
+    times = model.ring_times([0.0, 10e-12], timing)
+    period = 1 / (28 * 250e6)
+    assert len(times) == 8
+    # the third edge of each group is the one at the offset, seen at the ring node
+    assert times[2] + timing["drive_delay"] == pytest.approx(model.T0 + 100e-12)
+    assert times[6] + timing["drive_delay"] == pytest.approx(model.T0 + model.T_REF + 110e-12)
+    assert times[3] - times[2] == pytest.approx(period)
+
+
+def test_gain_table_known_slope_and_sign():
+    chain = {"zero": {"dt": 0.5e-12}, "plus": {"dt": 10.5e-12}, "minus": {"dt": -9.5e-12}}
+    gt = 6e3                                           # A/s: 6 nA/ps
+    charges = {}
+    for name, c in chain.items():
+        charges[(3, name)] = gt * model.T_REF * (c["dt"] + 2e-12)
+    charges[(3, "sat_hi")], charges[(3, "sat_lo")] = 1.5e-15, -0.9e-15
+    table = model.gain_table({3: None}, charges, chain)
+    g, offset, hi, lo = table[3]
+    assert g == pytest.approx(gt, rel=1e-9)
+    assert offset == pytest.approx(-2e-12, abs=1e-18)
+    assert (hi, lo) == (1.5e-15, -0.9e-15)
+    # the wrong sign (more lag, less charge) must fail
+    flipped = {k: -v for k, v in charges.items()}
+    with pytest.raises(mm.MeasurementError):
+        model.gain_table({3: None}, flipped, chain)
+
+
+def test_interpolate_codes_between_simulated_codes():
+    measured = {0: (2e3, -1e-12, 1e-15, 1e-15), 15: (5e3, -4e-12, 2e-15, 2e-15),
+                16: (5.2e3, -4e-12, 2e-15, 2e-15), 31: (9e3, 2e-12, 3e-15, 3e-15)}
+    saved = model.PAC_SEGMENTS
+    try:
+        model.PAC_SEGMENTS = [(0, 15), (16, 31)]
+        table = model.interpolate_codes(measured, 32)
+    finally:
+        model.PAC_SEGMENTS = saved
+    assert table[5][0] == pytest.approx(2e3 + 3e3 * 5 / 15)
+    assert table[20][0] == pytest.approx(5.2e3 + 3.8e3 * 4 / 15)
+    assert table[20][2] is None and table[16][2] == 2e-15
+    with pytest.raises(mm.MeasurementError):
+        model.interpolate_codes({0: measured[0], 31: measured[31]}, 32)   # 0..15 has no upper end
+
+
+def test_scale_bank_maps_the_reference_code_onto_the_chain():
+    chain = {"zero": {"vp": 0.396, "vn": 0.394, "vr": 0.300},
+             "plus": {"vp": 0.427, "vn": 0.397, "vr": 0.302}}
+    bank = {16: {"zero": (0.405, 0.403, 0.301), "plus": (0.433, 0.404, 0.301)},
+            31: {"zero": (0.501, 0.499, 0.301), "plus": (0.551, 0.494, 0.301)}}
+    levels, scales = model.scale_bank(bank, chain, 16)
+    assert levels[16]["zero"] == (pytest.approx(0.396), pytest.approx(0.394))
+    assert levels[16]["plus"] == (pytest.approx(0.427), pytest.approx(0.397))
+    # code 31 rises twice as far above the reset level as code 16 in the bank: so on the chain
+    rise16 = 0.396 - 0.300
+    assert levels[31]["zero"][0] - 0.300 == pytest.approx(rise16 * 0.200 / 0.104, rel=1e-9)
+    bad = {16: {"zero": (0.405, 0.403, 0.301), "plus": (0.500, 0.404, 0.301)}}
+    with pytest.raises(mm.MeasurementError):
+        model.scale_bank(bad, chain, 16)
+
+
+def test_parse_figures():
+    text = "noise\nbw_mhz = 4.5\nband = 3\nx = garbled\n  pm_deg=61.2 \n"
+    assert model.parse_figures(text) == {"bw_mhz": 4.5, "band": 3.0, "pm_deg": 61.2}
+
+
+def test_model_step_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(model.spice.SimulationError, match="missing"):
+        model.run_model_step(tmp_path / "p.txt", tmp_path)
