@@ -543,12 +543,12 @@ def stage_pac(bench, chain, timing):
     names = ["settle", "zero", "plus", "minus"]
     nbits = pac_bits(bench)
     codes = [c for c in PAC_CODES if c < 2 ** nbits]
-    lead = 0.3e-9
+    t_start = 0.3e-9
     rst_len = timing["rst"][1] - timing["rst"][0]
     up_pts, dn_pts, rst_pts, samples, resets = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)], [], []
     for k, name in enumerate(names):
         c = chain[name]
-        base = lead + k * PAC_PERIOD
+        base = t_start + k * PAC_PERIOD
         for pts, p in ((up_pts, c["up"]), (dn_pts, c["dn"])):
             if p is not None:
                 pts += pulse_points(base + p[0] - c["refd"], base + p[1] - c["refd"])[1:]
@@ -556,7 +556,7 @@ def stage_pac(bench, chain, timing):
         r0 = base + c["t_sample"] + 0.15e-9
         rst_pts += pulse_points(r0, r0 + rst_len)[1:]
         resets.append(r0 + rst_len - 50e-12)
-    t_stop = lead + len(names) * PAC_PERIOD
+    t_stop = t_start + len(names) * PAC_PERIOD
     lines = [bench.head("Eclap model bench: the PAC at every gain code").rstrip("\n"),
              "Vdd vdd 0 {vdd}",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
@@ -789,15 +789,15 @@ def stage_aid(bench, div_delay):
     offsets = []
     for o in AID_OFFSETS:
         offsets += [o, -o] if o else [0.0]
-    lead = 0.5e-9
+    t_start = 0.5e-9
     ref_pts, div_pts, nominal = [(0.0, 0)], [(0.0, 0)], []
     for k, off in enumerate(offsets):
-        t_ref = lead + k * AID_PERIOD
+        t_ref = t_start + k * AID_PERIOD
         t_div = t_ref + off + div_delay
         nominal.append(off)
         ref_pts += pulse_points(t_ref, t_ref + AID_PERIOD / 2)[1:]
         div_pts += pulse_points(t_div, t_div + period)[1:]
-    t_stop = lead + len(offsets) * AID_PERIOD
+    t_stop = t_start + len(offsets) * AID_PERIOD
     lines = [bench.head("Eclap model bench: aid path dead zone and pump").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
@@ -823,7 +823,7 @@ def stage_aid(bench, div_delay):
     time = data["time"]
     rows, pfd_rows = [], []
     for k, off in enumerate(offsets):
-        t0 = lead + k * AID_PERIOD
+        t0 = t_start + k * AID_PERIOD
         tr = mm.first_crossing(time, data["v(refq)"], bench.vdd / 2, True, t0 - 0.1e-9, t0 + 0.2e-9)
         td = mm.first_crossing(time, data["v(divq)"], bench.vdd / 2, True, t0 + off + div_delay - 0.1e-9,
                                t0 + off + div_delay + 0.2e-9)
@@ -1022,15 +1022,49 @@ def parse_figures(text):
 def run_model_step(params_path, folder):
     """The model on the parameter file: per channel the codes, bw_mhz, pm_deg, relock_us, coldstart_us.
 
-    model/run_model.py PARAMS CHANNEL (the real-number model with the RTL) gives the
-    logic's chosen codes, relock_us and coldstart_us; model/loop_gain.py gives the
-    bandwidth and phase margin at the chosen codes. A missing program fails the bench.
+    model/run_model.py (the real-number model with the RTL, built with Verilator in
+    $SIGNOFF_DIR/model_build: built once in this run, then run once a channel) gives
+    the logic's chosen band, gain and precharge codes, relock_us and coldstart_us;
+    model/loop_gain.py gives the bandwidth and phase margin at the chosen codes
+    (loop_figures). A missing program fails the bench.
     """
     missing = [str(p) for p in MODEL_FILES if not p.is_file()]
     if missing:
         raise spice.SimulationError(f"the model step is missing: {', '.join(missing)} not in the project; "
                                     "bandwidth, phase margin, relock and cold start are not computed")
-    raise spice.SimulationError("the model step is not joined to model/loop_gain.py and model/run_model.py yet")
+    sys.path.insert(0, str(MODEL_FILES[0].resolve().parent))
+    import run_model  # noqa: E402
+    import loop_gain  # noqa: E402
+    params = mm.read_params(params_path)
+    build = Path(folder) / "model_build"
+    rows = []
+    for n in CHANNELS:
+        began = clock.time()
+        try:
+            text, trace = run_model.run(params_path, n, build_dir=build, trace=Path(folder) / f"model_trace_{n}.txt")
+            (Path(folder) / f"model_{n}.log").write_text(text)
+            figures = run_model.figures_of(text, trace)
+        except run_model.ModelError as error:
+            raise spice.SimulationError(f"the model at N = {n}: {error}") from None
+        bw, pm = loop_figures(loop_gain, params, n, figures)
+        rows.append((n, figures, bw, pm, clock.time() - began))
+    for name in ("bw_mhz", "pm_deg", "relock_us", "coldstart_us"):
+        for n, figures, bw, pm, seconds in rows:
+            value = {"bw_mhz": bw, "pm_deg": pm}.get(name, figures.get(name))
+            spice.print_figure(name, value)
+    for n, figures, bw, pm, seconds in rows:
+        for name in ("band", "gain", "prechg"):
+            spice.print_figure(f"{name}_n{n}", figures[name])
+        spice.print_figure(f"bw_mhz_n{n}", bw)
+        spice.print_figure(f"pm_deg_n{n}", pm)
+        spice.print_figure(f"relock_us_n{n}", figures["relock_us"])
+        spice.print_figure(f"coldstart_us_n{n}", figures["coldstart_us"])
+        spice.print_figure(f"seconds_model_n{n}", seconds)
+
+
+def loop_figures(loop_gain, params, n, figures):
+    """(bw_mhz, pm_deg) of channel n at the logic's chosen band and gain code, from model/loop_gain.py."""
+    raise spice.SimulationError("model/loop_gain.py is in the project, but the model bench does not call it yet")
 
 
 # ---------------------------------------------------------------- main
