@@ -171,15 +171,20 @@ def run_ngspice(deck, log, op_stepping=False):
         raise spice.SimulationError("ngspice is not installed") from None
     text = done.stdout.decode(errors="replace")
     log.write_text(text)
+    check_stepping_log(text, f"{log}")
+    if done.returncode != 0:
+        raise spice.SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
+    return text
+
+
+def check_stepping_log(text, where="the log"):
+    """spice.check_log, less the singular-matrix warnings that a completed op stepping resolved."""
     stepping = STEPPING_DONE.search(text)
     checked = text
     if stepping:
         head, tail = text[:stepping.start()], text[stepping.start():]
         checked = SINGULAR.sub("", head) + tail
-    spice.check_log(checked, f"{log}")
-    if done.returncode != 0:
-        raise spice.SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
-    return text
+    spice.check_log(checked, where)
 
 
 def environment_number(name):

@@ -256,3 +256,66 @@ def test_model_step_missing_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(model.spice.SimulationError, match="missing"):
         model.run_model_step(tmp_path / "p.txt", tmp_path)
+
+
+def test_stepping_log_allowance():
+    good = ("Warning: singular matrix:  check node xpc3.m\nNote: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\nprechg_0 = 0.2\n")
+    model.check_stepping_log(good)
+    with pytest.raises(model.spice.SimulationError):
+        model.check_stepping_log("Warning: singular matrix:  check node xpc3.m\nprechg_0 = 0.2\n")
+    with pytest.raises(model.spice.SimulationError):
+        # a singular matrix after the stepping, or an aborted analysis, still fails
+        model.check_stepping_log(good + "Warning: singular matrix: check node x\n")
+    with pytest.raises(model.spice.SimulationError):
+        model.check_stepping_log(good + "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def chain_cycle(dt, up_w, dn_w, vp, vn, t_refd=model.T0 + 100e-12, step=0.5e-12):
+    """Synthetic waveforms of one chain cycle (cycle 0): refd, window, ring, pulses, held levels."""
+    time = np.arange(0, model.T0 + model.T_REF + 0.2e-9, step)
+
+    def pulse_wave(rise, fall, edge=8e-12):
+        up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
+        down = np.clip(((fall + edge / 2) - time) / edge, 0, 1)
+        return VDD * np.minimum(up, down)
+
+    later = t_refd + max(dt, 0.0)
+    end = later + 38e-12
+    data = {"time": time,
+            "v(refd)": pulse_wave(t_refd, t_refd + 2e-9),
+            "v(win)": pulse_wave(t_refd - 45e-12, t_refd + 49e-12),
+            "v(ring)": pulse_wave(t_refd + dt, t_refd + dt + 70e-12),
+            "v(up)": pulse_wave(end - up_w, end) if up_w else np.zeros_like(time),
+            "v(dn)": pulse_wave(end - dn_w, end) if dn_w else np.zeros_like(time),
+            "v(pul)": pulse_wave(t_refd + 220e-12, t_refd + 1250e-12),
+            "v(rst_pac)": pulse_wave(t_refd + 1.5e-9, t_refd + 2.55e-9)}
+    held = (time > end) & (time < t_refd + 1.5e-9)
+    data["v(vp)"] = np.where(held, vp, 0.3)
+    data["v(vn)"] = np.where(held, vn, 0.3)
+    data["i(vicp)"] = np.where((time > t_refd + 220e-12) & (time < t_refd + 1250e-12), 1e-7, 0.0)
+    return data
+
+
+def test_cycle_figures_known_cycle():
+    data = chain_cycle(10e-12, 48e-12, 38e-12, 0.427, 0.397)
+    c = model.cycle_figures(data, VDD, 0)
+    assert c["dt"] == pytest.approx(10e-12, abs=0.05e-12)        # ring late: positive, not -10
+    assert c["win"] == (pytest.approx(-45e-12, abs=0.1e-12), pytest.approx(49e-12, abs=0.1e-12))
+    assert c["captured"]
+    assert (c["up"][1] - c["up"][0]) == pytest.approx(48e-12, abs=0.1e-12)
+    assert (c["vp"], c["vn"]) == (pytest.approx(0.427), pytest.approx(0.397))   # not swapped
+    assert c["pul"][1] - c["pul"][0] == pytest.approx(1.03e-9, abs=0.1e-12)
+    assert c["vr"] == pytest.approx(0.3)
+    assert c["q_cycle"] == pytest.approx(1e-7 * 1.03e-9, rel=1e-2)
+    early = model.cycle_figures(chain_cycle(-10e-12, 38e-12, 48e-12, 0.397, 0.427), VDD, 0)
+    assert early["dt"] == pytest.approx(-10e-12, abs=0.05e-12)
+
+
+def test_cycle_figures_outside_capture_and_missing_window():
+    c = model.cycle_figures(chain_cycle(60e-12, 108e-12, 0, 0.61, 0.30), VDD, 0)
+    assert not c["captured"]
+    data = chain_cycle(0.0, 40e-12, 40e-12, 0.4, 0.4)
+    data["v(win)"] = np.zeros_like(data["time"])
+    with pytest.raises(mm.MeasurementError):
+        model.cycle_figures(data, VDD, 0)
