@@ -86,7 +86,10 @@ T_REF = 4e-9               # s, the reference period
 F_REF = 1 / T_REF
 CHANNELS = range(20, 29)
 TOP_CHANNEL = 28           # the ring edges of the chain are those of 7.0 GHz
-OPTIONS = "method=trap abstol=1e-10 klu"
+# rshunt: 1 Tohm from every node to ground, for the operating point at ff (-40 C), which
+# failed without it (docs/failures/model-cold-operating-point.md); it draws 0.7 pA at
+# most a node, which moves a held PAC level (27 fF) by 34 nV over its 1.3 ns hold.
+OPTIONS = "method=trap abstol=1e-10 klu rshunt=1e12"
 # Maximum time step: 4 ns / 1017.5 (3.931 ps) at and above 0 C, 4 ns / 1999.5 below.
 # A step that divides the reference period exactly stops ngspice on a source breakpoint
 # (docs/failures/loop-step-breakpoint.md); steps of 4.93 to 9.73 ps stopped the chain
@@ -96,7 +99,11 @@ STEP_WARM = T_REF / 1017.5
 STEP_COLD = T_REF / 1999.5
 VCTL = [0.20, 0.30, 0.40, 0.50]        # control voltages of the ring stage (V)
 VCTL_WINDOW = (0.20, 0.50)             # the control window that the pump can hold (V)
-RING_FIRST, RING_POINT, RING_WINDOW = 1.5e-9, 1.2e-9, 0.8e-9
+# Each control voltage: the window measured (two periods of the slowest ring, band 15 at
+# 0.20 V, 2.17 GHz at ss, fit in 1 ns; 0.8 ns held one rising edge at ss), after 0.45 ns
+# for the ring to settle from the step (the vco bench: within 0.5 ns), the first point
+# after the start (ren at 0.3 ns).
+RING_FIRST, RING_POINT, RING_WINDOW = 1.7e-9, 1.45e-9, 1.0e-9
 GT_OFFSET = 10e-12         # s, the offsets +-GT_OFFSET about refd give G_t
 ICP_LEVEL = 0.35           # V, the filter node held in the chain and pump decks
 T0 = 0.4e-9                # first reference edge (50 % of the ref_in source) after the start
@@ -504,13 +511,25 @@ def stage_capture(bench, timing):
     return min(edges), max(edges), runs["count"]
 
 
+def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
+    """(early, late) offsets of the saturated cycles: a ring edge inside the window but outside the capture.
+
+    Halfway between the capture edge and the window's edge on each side; where the two
+    lie closer than gap, beyond the window's edge by `beyond` (no ring edge in the
+    window, which the model treats as saturated too).
+    """
+    out = []
+    for edge, win, sign in ((capture[0], window[0], -1), (capture[1], window[1], 1)):
+        if sign * (win - edge) >= gap:
+            out.append((edge + win) / 2)
+        else:
+            out.append(win + sign * beyond)
+    return tuple(out)
+
+
 def stage_chain(bench, timing, capture):
     """The main path at offsets 0, +-GT_OFFSET and both saturated sides: one cycle each (and one to settle)."""
-    lo, hi = capture
-    period = 1 / (TOP_CHANNEL * F_REF)
-    # saturated: the ring edge halfway between the capture edge and half a ring period
-    sat_hi = (hi + period / 2) / 2
-    sat_lo = (lo - period / 2) / 2
+    sat_lo, sat_hi = saturated_offsets(capture, timing["win"])
     offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET, sat_hi, sat_lo]
     names = ["settle", "zero", "plus", "minus", "sat_hi", "sat_lo"]
     t_stop = T0 + len(offsets) * T_REF - 0.1e-9

@@ -319,3 +319,11 @@ def test_cycle_figures_outside_capture_and_missing_window():
     data["v(win)"] = np.zeros_like(data["time"])
     with pytest.raises(mm.MeasurementError):
         model.cycle_figures(data, VDD, 0)
+
+
+def test_saturated_offsets_inside_the_window_outside_the_capture():
+    lo, hi = model.saturated_offsets((-38e-12, 36e-12), (-44.6e-12, 49e-12))
+    assert lo == pytest.approx(-41.3e-12) and hi == pytest.approx(42.5e-12)
+    # a capture as wide as the window: beyond the window's edges
+    lo, hi = model.saturated_offsets((-44e-12, 48e-12), (-44.6e-12, 49e-12))
+    assert lo == pytest.approx(-49.6e-12) and hi == pytest.approx(54e-12)
