@@ -955,13 +955,17 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["window_early_s"], p["window_late_s"] = timing["win"]
     p["pump_delay_s"] = (timing["pul"][0] + timing["pul"][1]) / 2
     p["td_s"] = timing["pul"][1] - timing["pul"][0]
+    # the model's dead zone and aid current are one value for both sides: the narrower
+    # side's dead zone (where the aid loop acts first) and the mean of the two currents;
+    # both sides are printed (dead_zone_up_ps, dead_zone_dn_ps, aid_i_up_ua, aid_i_dn_ua)
     p["dead_zone_s"] = min(aid["dz_up"], aid["dz_dn"])
     p["aid_i_a"] = (aid["i_up"] + aid["i_dn"]) / 2
     for code, level in enumerate(prechg):
         p[f"prechg_v_{code}"] = level
     p["div_delay_s"] = div_delay
     p["r1_ohm"], p["c1_f"], p["c2_f"], p["r2_ohm"], p["c3_f"] = (filt[e] for e in LPF_ELEMENTS)
-    # optional names, measured here
+    # optional names, measured here. apd_outside_up: 1 if an early ring edge inside the
+    # window but outside the capture (the sat_lo cycle) gave a positive (up) charge
     p["apd_outside_up"] = 1 if table[ref][3] > 0 else 0
     p["pfd_offset_s"] = aid["pfd_offset"]
     p["pfd_rst_s"] = aid["pfd_rst"]

@@ -327,3 +327,28 @@ def test_saturated_offsets_inside_the_window_outside_the_capture():
     # a capture as wide as the window: beyond the window's edges
     lo, hi = model.saturated_offsets((-44e-12, 48e-12), (-44.6e-12, 49e-12))
     assert lo == pytest.approx(-49.6e-12) and hi == pytest.approx(54e-12)
+
+
+def test_parameter_names_are_the_model_files():
+    """parameters() writes every required name of the model's parameter file and no other."""
+    curves = {b: [5e9 + b, 5.5e9, 6e9, 6.4e9] for b in range(16)}
+    timing = {"win": (-44e-12, 49e-12), "pul": (0.22e-9, 1.25e-9), "refd_after_ref_buf": 68e-12}
+    table = {c: (3e3 + 100 * c, -1e-13, 2.8e-15, 2.9e-15) for c in range(32)}
+    chain = {"code": 16}
+    filt = {"r1": 16.5e3, "c1": 16e-12, "c2": 0.3e-12, "r2": 13e3, "c3": 0.2e-12}
+    aid = {"dz_up": 80e-12, "dz_dn": 84e-12, "i_up": 18e-6, "i_dn": 19e-6, "pfd_offset": 1e-12, "pfd_rst": 44e-12}
+    p = model.parameters(curves, timing, (-38e-12, 36e-12), chain, table, filt, [0.2 + 0.02 * k for k in range(16)],
+                         62e-12, aid)
+    required = ({"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s", "capture_late_s",
+                 "window_early_s", "window_late_s", "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
+                 "div_delay_s", "r1_ohm", "c1_f", "c2_f", "r2_ohm", "c3_f"}
+                | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
+                | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
+    optional = {"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
+                "refd_delay_s"}
+    assert required <= set(p)
+    assert set(p) <= required | optional
+    assert p["pump_delay_s"] == pytest.approx(0.735e-9) and p["td_s"] == pytest.approx(1.03e-9)
+    assert p["dead_zone_s"] == 80e-12                 # the narrower side, where the aid loop acts first
+    assert p["q_sat_c"] == 2.9e-15 and p["apd_outside_up"] == 1
+    assert p["capture_early_s"] < 0 < p["capture_late_s"]
