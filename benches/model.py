@@ -680,8 +680,9 @@ def stage_pump(bench, pairs, timing):
     for n, key in enumerate(keys):
         i = data[f"i(vicp{tag_of(n)})"]
         # ngspice gives the current into the source's + node: current the pump sends into icp
-        pulse_q = mm.charge(data["time"], i, 0.05e-9, t_stop)
-        rest = float(i[0]) * (T_REF - (t_stop - 0.05e-9))
+        t_end = float(data["time"][-1])      # t_stop, as the data file rounds it
+        pulse_q = mm.charge(data["time"], i, 0.05e-9, t_end)
+        rest = float(i[0]) * (T_REF - (t_end - 0.05e-9))
         out[key] = pulse_q + rest
     return out
 
