@@ -90,6 +90,10 @@ TOP_CHANNEL = 28           # the ring edges of the chain are those of 7.0 GHz
 # failed without it (docs/failures/model-cold-operating-point.md); it draws 0.7 pA at
 # most a node, which moves a held PAC level (27 fF) by 34 nV over its 1.3 ns hold.
 OPTIONS = "method=trap abstol=1e-10 klu rshunt=1e12"
+# The aid deck's operating point failed at ff (-40 C) with 1 Tohm too (singular at the aid
+# pump's switch, n.xp2.nd3#t); 10 Gohm (70 pA at most a node, beside the pump's 18 uA and
+# the dead-zone creator's 5 uA ramp) let it converge.
+AID_OPTIONS = "method=trap abstol=1e-10 klu rshunt=1e10"
 # Maximum time step: 4 ns / 1017.5 (3.931 ps) at and above 0 C, 4 ns / 1999.5 below.
 # A step that divides the reference period exactly stops ngspice on a source breakpoint
 # (docs/failures/loop-step-breakpoint.md); steps of 4.93 to 9.73 ps stopped the chain
@@ -133,8 +137,8 @@ class Bench:
         self.cells = read_ports(self.netlist.read_text())
         self.seconds = {}
 
-    def head(self, title):
-        return spice.deck_head(title, self.header, self.netlist) + f".options {OPTIONS}\n"
+    def head(self, title, options=None):
+        return spice.deck_head(title, self.header, self.netlist) + f".options {options or OPTIONS}\n"
 
     def run(self, name, text, columns, t_end=None, op_stepping=True):
         """Write deck NAME.sp, run it, read NAME.txt's columns (if any).
@@ -823,7 +827,7 @@ def stage_aid(bench, div_delay):
         ref_pts += pulse_points(t_ref, t_ref + AID_PERIOD / 2)[1:]
         div_pts += pulse_points(t_div, t_div + period)[1:]
     t_stop = t_start + len(offsets) * AID_PERIOD
-    lines = [bench.head("Eclap model bench: aid path dead zone and pump").rstrip("\n"),
+    lines = [bench.head("Eclap model bench: aid path dead zone and pump", AID_OPTIONS).rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
     lines += driven("rq", "refq", ref_pts, "vdl", (2, 4))

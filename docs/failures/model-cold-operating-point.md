@@ -17,3 +17,10 @@ Fix. .options rshunt=1e12 in the bench's decks (benches/model.py, OPTIONS): with
 same deck's operating point converged at ff after dynamic gmin stepping (ngspice alone
 in the run folder). 1 Tohm draws at most 0.7 pA from a node; on a held PAC level (about
 27 fF) that is 34 nV over its 1.3 ns hold.
+
+The aid deck (aid PFD, dead-zone creator and aid pumps, on the same kind of start) then
+failed the same way at ff with 1 Tohm ("singular matrix: check node n.xp2.nd3#t", the
+aid pump's switch; every stepping failed). With .options rshunt=1e10 in that deck alone
+(benches/model.py, AID_OPTIONS) its operating point converged at ff (ngspice alone in the
+run folder): 10 Gohm draws at most 70 pA from a node, beside the aid pump's 18 uA and the
+dead-zone creator's 5 uA ramp; the bench measures no leakage.
