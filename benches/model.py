@@ -725,6 +725,23 @@ def stage_filter(bench):
     return values
 
 
+def lpf_wire_loads(netlist_text, values):
+    """{node: F} of lpf's capacitors other than C1, C2, C3 (its wire loads), by the node they load."""
+    match = re.search(r"(?ims)^\.subckt\s+lpf\b.*?^\.ends", netlist_text)
+    if not match:
+        raise mm.MeasurementError("the netlist has no lpf subcircuit")
+    loads = {}
+    for line in match.group(0).split("\n")[1:]:
+        words = line.split()
+        if len(words) < 3 or not words[0].lower().startswith("c") or words[0].lower() in LPF_ELEMENTS:
+            continue
+        nodes = [w.lower() for w in words[1:3] if w.lower() not in ("vss", "0")]
+        if len(nodes) != 1:
+            raise mm.MeasurementError(f"lpf's capacitor {words[0]} is not a load to vss")
+        loads[nodes[0]] = loads.get(nodes[0], 0.0) + values[words[0].lower()]
+    return loads
+
+
 def lpf_elements(netlist_text):
     """Names (lower case) of the R and C elements of the lpf subcircuit in the netlist."""
     match = re.search(r"(?ims)^\.subckt\s+lpf\b.*?^\.ends", netlist_text)
@@ -1052,7 +1069,7 @@ def parse_figures(text):
     return out
 
 
-def run_model_step(params_path, folder):
+def run_model_step(params_path, folder, extra):
     """The model on the parameter file: per channel the codes, bw_mhz, pm_deg, relock_us, coldstart_us.
 
     model/run_model.py (the real-number model with the RTL, built with Verilator in
@@ -1068,8 +1085,9 @@ def run_model_step(params_path, folder):
     sys.path.insert(0, str(MODEL_FILES[0].resolve().parent))
     import run_model  # noqa: E402
     import loop_gain  # noqa: E402
-    params = mm.read_params(params_path)
-    build = Path(folder) / "model_build"
+    params = dict(mm.read_params(params_path), **extra)
+    folder = Path(folder).resolve()
+    build = folder / "model_build"
     rows = []
     for n in CHANNELS:
         began = clock.time()
@@ -1079,25 +1097,71 @@ def run_model_step(params_path, folder):
             figures = run_model.figures_of(text, trace)
         except run_model.ModelError as error:
             raise spice.SimulationError(f"the model at N = {n}: {error}") from None
-        bw, pm = loop_figures(loop_gain, params, n, figures)
-        rows.append((n, figures, bw, pm, clock.time() - began))
+        bw, pm, bw_s, pm_s, kvco = loop_figures(loop_gain, params, n, figures, params["pump_carry"])
+        rows.append((n, figures, (bw, pm, bw_s, pm_s, kvco), clock.time() - began))
+    spice.print_figure("pump_carry", params["pump_carry"])
     for name in ("bw_mhz", "pm_deg", "relock_us", "coldstart_us"):
-        for n, figures, bw, pm, seconds in rows:
-            value = {"bw_mhz": bw, "pm_deg": pm}.get(name, figures.get(name))
+        for n, figures, loop, seconds in rows:
+            value = {"bw_mhz": loop[0], "pm_deg": loop[1]}.get(name, figures.get(name))
             spice.print_figure(name, value)
-    for n, figures, bw, pm, seconds in rows:
+    for n, figures, loop, seconds in rows:
         for name in ("band", "gain", "prechg"):
             spice.print_figure(f"{name}_n{n}", figures[name])
-        spice.print_figure(f"bw_mhz_n{n}", bw)
-        spice.print_figure(f"pm_deg_n{n}", pm)
+        spice.print_figure(f"kvco_ghz_v_n{n}", loop[4] / 1e9)
+        spice.print_figure(f"bw_mhz_n{n}", loop[0])
+        spice.print_figure(f"pm_deg_n{n}", loop[1])
+        spice.print_figure(f"bw_sampled_mhz_n{n}", loop[2])
+        spice.print_figure(f"pm_sampled_deg_n{n}", loop[3])
         spice.print_figure(f"relock_us_n{n}", figures["relock_us"])
         spice.print_figure(f"coldstart_us_n{n}", figures["coldstart_us"])
         spice.print_figure(f"seconds_model_n{n}", seconds)
 
 
-def loop_figures(loop_gain, params, n, figures):
-    """(bw_mhz, pm_deg) of channel n at the logic's chosen band and gain code, from model/loop_gain.py."""
-    raise spice.SimulationError("model/loop_gain.py is in the project, but the model bench does not call it yet")
+def loop_figures(loop_gain, params, n, figures, carry):
+    """(bw_mhz, pm_deg, sampled bw_mhz, sampled pm_deg) of channel n at the logic's chosen band and gain code.
+
+    model/loop_gain.py's delay model (margins) and sampled model (sampled_margins) of
+    the loop built from this corner's parameters: lpf's elements with its wire loads
+    and loop_gain's estimates of the capacitance outside lpf (C_ICP_EXTRA on icp,
+    C_VCTL_EXTRA on vctl), G_t of the chosen code, K_VCO at the lock point of the
+    chosen band's tuning curve (loop_gain.lock_point), the pump pulse's centre and
+    width, and the track-and-hold carry measured in the chain (pump_carry).
+    """
+    try:
+        filt = loop_gain.Filter(params["r1_ohm"], params["c1_f"], params["c2_f"], params["r2_ohm"], params["c3_f"],
+                                c_n1=params["lpf_cw_n1_f"], c_icp=loop_gain.C_ICP_EXTRA + params["lpf_cw_icp_f"],
+                                c_vctl=loop_gain.C_VCTL_EXTRA + params["lpf_cw_vctl_f"])
+        band, code = int(figures["band"]), int(figures["gain"])
+        k = int(params["ring_points"])
+        vctl = [params[f"ring_vctl_v_{i}"] for i in range(k)]
+        freq = [params[f"ring_f_hz_{band}_{i}"] for i in range(k)]
+        _, kvco = loop_gain.lock_point(vctl, freq, n * F_REF)
+        loop = loop_gain.Loop(filt, params[f"gt_a_per_s_{code}"], kvco, n, params["pump_delay_s"],
+                              td=params["td_s"], carry=carry)
+        f_c, pm = loop_gain.margins(loop)
+        f_s, pm_s = loop_gain.sampled_margins(loop)
+    except (loop_gain.LoopModelError, KeyError) as error:
+        raise spice.SimulationError(f"the loop model at N = {n}: {error}") from None
+    return f_c / 1e6, pm, f_s / 1e6, pm_s, kvco
+
+
+def pump_carry(chain, charges):
+    """The pump's track-and-hold carry from the chain: 1 - (first cycle's step) / (settled step).
+
+    The chain's cycle 'plus' follows 'zero': its own charge (the first cycle at +GT_OFFSET)
+    rose from the settled charge at zero by 1 - carry of the settled step (loop_gain's
+    hold model H = (1 - carry) / (1 - carry z^-1)).
+    """
+    first = chain["plus"].get("q_cycle")
+    if first is None:
+        raise mm.MeasurementError("the chain has no charge for its cycle 'plus'")
+    step = charges[("chain", "plus")] - charges[("chain", "zero")]
+    if not step > 0:
+        raise mm.MeasurementError("the settled charge does not rise from the offset 0 to +GT_OFFSET")
+    carry = 1 - (first - charges[("chain", "zero")]) / step
+    if not 0 <= carry < 1:
+        raise mm.MeasurementError(f"the pump's track-and-hold carry {carry:.3f} is not in [0, 1)")
+    return carry
 
 
 # ---------------------------------------------------------------- main
@@ -1134,7 +1198,10 @@ def main():
     write_parameter_file(path, params)
     report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check)
     print(f"model: parameters written to {path}", flush=True)
-    run_model_step(path, bench.folder)
+    wires = lpf_wire_loads(bench.netlist.read_text(), filt)
+    extra = {"pump_carry": pump_carry(chain, charges), "lpf_cw_n1_f": wires.get("n1", 0.0),
+             "lpf_cw_vctl_f": wires.get("vctl", 0.0), "lpf_cw_icp_f": wires.get("icp", 0.0)}
+    run_model_step(path, bench.folder, extra)
     return 0
 
 

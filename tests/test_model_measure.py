@@ -180,6 +180,12 @@ def test_ports_and_instances():
         model.instance(cells, "f", "nokit_cell", {})
 
 
+def test_lpf_wire_loads():
+    text = NETLIST.replace("C3 vctl vss {0.2p*cscale}", "C3 vctl vss {0.2p*cscale}\nCw1 n1 vss {cwire}\nCw2 vctl vss {cwire}")
+    values = {"r1": 1, "c1": 1, "c2": 1, "r2": 1, "c3": 1, "cw1": 0.15e-15, "cw2": 0.2e-15}
+    assert model.lpf_wire_loads(text, values) == {"n1": 0.15e-15, "vctl": 0.2e-15}
+
+
 def test_lpf_elements():
     assert model.lpf_elements(NETLIST) == ["r1", "c1", "c2", "r2", "c3"]
     with pytest.raises(mm.MeasurementError):
@@ -255,7 +261,7 @@ def test_parse_figures():
 def test_model_step_missing_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(model.spice.SimulationError, match="missing"):
-        model.run_model_step(tmp_path / "p.txt", tmp_path)
+        model.run_model_step(tmp_path / "p.txt", tmp_path, {})
 
 
 def test_stepping_log_allowance():
