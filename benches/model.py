@@ -898,10 +898,13 @@ def stage_aid(bench, div_delay):
     far_dn = sorted([(o, q) for o, wu, wd, q in rows if o < 0])[:2]
     slope_up, _ = mm.line_fit([r[0] for r in far_up], [r[1] for r in far_up])
     slope_dn, _ = mm.line_fit([r[0] for r in far_dn], [r[1] for r in far_dn])
-    # the PFD's own reset width and balance point: its pulses at the offsets within 25 ps
-    near = [r for r in pfd_rows if abs(r[0]) < 25e-12]
+    # the PFD's own reset width and balance point: its pulses at the four offsets nearest 0
+    # (up2 - dn2 follows the offset on both sides of the balance point)
+    near = sorted(pfd_rows, key=lambda r: abs(r[0]))[:4]
     if len(near) < 3 or any(u <= 0 or d <= 0 for _, u, d in near):
-        raise mm.MeasurementError("aid path: the PFD did not give both pulses near zero offset")
+        raise mm.MeasurementError("aid path: the PFD did not give both pulses near zero offset: "
+                                  + ", ".join(f"{o * 1e12:+.1f} ps: up2 {u * 1e12:.1f}, dn2 {d * 1e12:.1f} ps"
+                                              for o, u, d in pfd_rows))
     pfd_offset = mm.zero_crossing([r[0] for r in near], [u - d for _, u, d in near])
     zero = min(near, key=lambda r: abs(r[0]))
     pfd_rst = min(zero[1], zero[2])
