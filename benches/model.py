@@ -64,6 +64,30 @@ the chain's offsets, pulse widths and held levels, the aid path's widths and cha
 at each offset, and each stage's run time (seconds_*, wall time of its ngspice runs).
 Every figure is `name = value`. Any failed simulation or measurement, and a missing
 model step, fails the bench (exit 1).
+
+The model step: model/run_model.py at every channel N = 20 to 28 (the logic's band
+search and gain trim, cold start, standby and wake on the real-number model) gives
+the chosen band, gain and precharge codes, coldstart_us and relock_us;
+model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and code
+(K_VCO at the lock point of that band's tuning curve), its sampled model
+bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
+track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its default.
+
+Figures (schematic: the kit's transistors with estimated wire loads; the model where
+named), from `signoff sim signoff/eclap.toml model --corner tt -j 1 --out
+build/signoff/model_tt` on the merge of this bench with the project's logic, model and
+loop model (a shared, loaded machine):
+  tt  capture -38.1 to +35.8 ps about refd inside a window of -44.6 to +49.0 ps; T_d
+      1.027 ns (0.257 T_ref), its centre 0.732 ns after refd; G_t 3.41 nA/ps at code 0,
+      8.31 at 16, 13.68 at 31 (code 15, 8.37 nA/ps, lies above code 16); saturated
+      charge 2.84 fC (up on both sides: apd_outside_up = 1); pump carry 0.289; dead zone
+      81.6 ps up, 84.3 ps down; aid pump 18.1 / 19.4 uA; divider delay 61.9 ps;
+      precharge 0.2010 to 0.5011 V. Model, N = 20 to 28: bandwidth 8.24 to 9.71 MHz and
+      phase margin 43.0 to 48.2 deg at the logic's codes (gain 5 to 8), both outside the
+      specification's rows; relock 0.33 to 1.20 us, cold start 7.14 to 7.44 us.
+  Run time of the characterisation (seconds_characterisation, the wall time of its
+  ngspice runs, one at a time): 512 s at tt (ring 121, capture 89, chain 110, pac 56,
+  div 46, aid 48, the rest 42); the model step about 90 s more.
 """
 
 import math
