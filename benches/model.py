@@ -85,6 +85,14 @@ loop model (a shared, loaded machine):
       precharge 0.2010 to 0.5011 V. Model, N = 20 to 28: bandwidth 8.24 to 9.71 MHz and
       phase margin 43.0 to 48.2 deg at the logic's codes (gain 5 to 8), both outside the
       specification's rows; relock 0.33 to 1.20 us, cold start 7.14 to 7.44 us.
+  ss  (`--corner ss`, the same way) capture -45.9 to +41.6 ps in a window of -54.0 to
+      +60.5 ps; T_d 1.110 ns (0.277 T_ref), centre 0.847 ns; G_t 4.42 nA/ps at code 0,
+      7.75 at 15, 7.56 at 16, 6.22 at 31 (the gain falls above code 15: the held levels
+      pass 0.5 V); saturated charge 2.53 fC; pump carry 0.258; dead zone 83.9 ps up,
+      90.8 ps down; aid pump 17.0 / 20.9 uA; divider delay 86.4 ps; precharge 0.1913 to
+      0.4723 V. Model: bandwidth 8.29 to 10.85 MHz and phase margin 30.9 to 41.3 deg
+      (gain codes 9 to 16), both outside the rows; relock 0.33 to 0.91 us, cold start
+      7.17 to 7.71 us.
   ff  (`--corner ff`, the same way) capture -37.1 to +33.8 ps in a window of -40.9 to
       +44.7 ps; T_d 0.950 ns (0.238 T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0,
       6.63 at 16, 14.34 at 31; saturated charge 2.03 fC; pump carry 0.249; dead zone
@@ -94,7 +102,7 @@ loop model (a shared, loaded machine):
       0.91 us, cold start 6.85 to 6.86 us.
   Run time of the characterisation (seconds_characterisation, the wall time of its
   ngspice runs, one at a time): 512 s at tt (ring 121, capture 89, chain 110, pac 56,
-  div 46, aid 48, the rest 42), 819 s at ff (ring 173, capture 112, chain 264, pac 105,
+  div 46, aid 48, the rest 42), 451 s at ss, 819 s at ff (ring 173, capture 112, chain 264, pac 105,
   div 44, aid 58: the ring's 1.26 ps step and the 2.0 ps step below 0 C); the model
   step about 90 s more. The budget of 8 minutes a corner holds at tt, not at ff.
 """
