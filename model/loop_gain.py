@@ -48,6 +48,14 @@ corner does to G_t x R1 (not trimmed) and by the filter's poles.
 
 Every function raises LoopModelError on input it can't use; no default stands in for
 a missing figure.
+
+For a bench at one corner: read_filter(rscale=..., cscale=...) for the filter;
+read_tuning, preset_candidates and lock_point for the band and its K_VCO;
+pump_timing (bench window's figures) for T_d and the pulse centre; loop_gains
+(bench pacpump's gt_na_ps_gK) for G_t of every code; trim_code for the code;
+Loop, margins, sampled_margins and settling_cycles for the loop; corner_rows does
+all of it for every channel. `python3 model/loop_gain.py CORNER TUNING PACPUMP_LOG
+WINDOW_LOG` prints one corner's table.
 """
 
 import csv
@@ -482,30 +490,77 @@ def pac_units(code):
 def gain_by_code(measured):
     """G_t of all 32 codes from the measured ones ({code: G_t}), log-log interpolation in I_PAC units.
 
-    Codes 0 and 31 must be among the measured ones (no extrapolation); every value must
-    be positive and rise with the current.
+    The two halves of the code range are interpolated apart: codes 16 to 31 add the
+    MSB's copy legs through the series switch Nug, which has its own drop, so the gain
+    need not rise from code 15 to code 16 (at tt it falls by 1 %, bench pacpump). Codes
+    0, 15, 16 and 31, the ends of both halves, must be measured (no extrapolation);
+    every value must be positive and rise with the current inside its half.
     """
-    if 0 not in measured or 31 not in measured:
-        raise LoopModelError("gain by code: codes 0 and 31 must be measured")
-    points = sorted((pac_units(c), float(g)) for c, g in measured.items())
-    units = np.array([p[0] for p in points], float)
-    gains = np.array([p[1] for p in points])
-    if np.any(~np.isfinite(gains)) or np.any(gains <= 0):
-        raise LoopModelError(f"gain by code: every G_t must be positive ({measured})")
-    if np.any(np.diff(units) <= 0) or np.any(np.diff(gains) <= 0):
-        raise LoopModelError(f"gain by code: G_t must rise with the PAC current ({measured})")
-    return [float(np.exp(np.interp(math.log(pac_units(c)), np.log(units), np.log(gains)))) for c in range(32)]
+    for code in (0, 15, 16, 31):
+        if code not in measured:
+            raise LoopModelError(f"gain by code: code {code} must be measured (codes 0, 15, 16 and 31)")
+    out = []
+    for half in (range(0, 16), range(16, 32)):
+        points = sorted((pac_units(c), float(g)) for c, g in measured.items() if c in half)
+        units = np.array([p[0] for p in points], float)
+        gains = np.array([p[1] for p in points])
+        if np.any(~np.isfinite(gains)) or np.any(gains <= 0):
+            raise LoopModelError(f"gain by code: every G_t must be positive ({measured})")
+        if np.any(np.diff(gains) <= 0):
+            raise LoopModelError(f"gain by code: G_t must rise with the PAC current inside codes "
+                                 f"{half.start} to {half.stop - 1} ({measured})")
+        out += [float(np.exp(np.interp(math.log(pac_units(c)), np.log(units), np.log(gains)))) for c in half]
+    return out
+
+
+def usable_codes(table):
+    """The codes that the trim may use: each one's gain above that of every lower usable code.
+
+    Where the MSB's step gives less gain than the code below it (code 16 against code 15),
+    the lower code is dropped, so that the usable codes rise in gain: the trim's table
+    is monotonic over them.
+    """
+    table = list(table)
+    if len(table) != 32:
+        raise LoopModelError(f"the table of gain by code holds {len(table)} values, not 32")
+    codes = []
+    for code, gain in enumerate(table):
+        while codes and table[codes[-1]] >= gain:
+            codes.pop()
+        codes.append(code)
+    return codes
 
 
 # ---------------------------------------------------------------- the gain trim
 
-# Table of relative gain by code, G_t(code) / G_t(REF_CODE), that the logic's trim holds:
-# bench pacpump at tt (codes 0, 8, 12, 15, 16, 20, 24, 31 measured, the others
-# interpolated by gain_by_code). Set from the run named in analog/lpf.sp's header.
+# The design's constants of the gain trim, in one place.
+# G_t measured by bench pacpump at tt (`signoff sim signoff/eclap.toml pacpump --corner tt`,
+# schematic with estimated wire loads), nA/ps at the bench's T_d of 1.04 ns:
+GT_TT_NA_PS = {0: 3.1062, 8: 5.69778, 12: 7.07372, 15: 8.07527, 16: 7.989, 20: 10.2844,
+               24: 12.0885, 31: 14.1285}
+# T_d at tt, bench window (`signoff sim signoff/eclap.toml window --corner tt --at
+# temp=25`, td_ratio = 0.256495):
+TD_TT = 0.256495 * T_REF
 REF_CODE = 16
-GT_REF = None            # A/s, G_t at REF_CODE at tt with the loop's T_d (set below)
-RELATIVE_GAIN = None     # 32 values (set below)
-TRIM_TARGET = None       # rad/s, the target of beta x K_VCO x R1 (set below)
+# G_t at REF_CODE at tt with the loop's own T_d (A/s): 7.881 nA/ps.
+GT_REF = GT_TT_NA_PS[REF_CODE] * 1e3 * TD_TT / TD_PACPUMP
+# Table of relative gain by code, G_t(code) / G_t(REF_CODE) at tt: gain_by_code of
+# GT_TT_NA_PS (codes 0, 8, 12, 15, 16, 20, 24 and 31 measured, the others
+# interpolated), four decimals. This is the table that the logic's trim holds. Code
+# 15 lies above code 16 (docs/failures/pac-msb-step.md): usable_codes leaves it out.
+RELATIVE_GAIN = (
+    0.3888, 0.4257, 0.4637, 0.5028, 0.5429, 0.5840, 0.6261, 0.6692,
+    0.7132, 0.7553, 0.7980, 0.8414, 0.8854, 0.9268, 0.9686, 1.0108,
+    1.0000, 1.0710, 1.1426, 1.2147, 1.2873, 1.3442, 1.4008, 1.4571,
+    1.5131, 1.5513, 1.5888, 1.6257, 1.6622, 1.6981, 1.7335, 1.7685)
+# The target of beta x K_VCO x R1 (rad/s), in the logic's terms (GT_REF, RELATIVE_GAIN,
+# R1 of this design, the measured K_VCO). Chosen so that, after the trim, the lowest
+# and the highest crossover over the three corners, every channel and every band that
+# the preset can pick lie equally far, in ratio, inside the specification's 3 to
+# 6 MHz (analog/lpf.sp's table): the corners move G_t x T_d x R1, which the trim
+# can't see, to about 0.72 (ff) and 1.18 (ss) of tt's.
+F_TARGET = 4.75e6
+TRIM_TARGET = 2 * math.pi * F_TARGET
 
 
 def trim_estimate(code, kvco, n, gt_ref=None, table=None, r1=None):
@@ -519,8 +574,8 @@ def trim_estimate(code, kvco, n, gt_ref=None, table=None, r1=None):
 
 
 def trim_code(kvco, n, target=None, gt_ref=None, table=None, r1=None):
-    """(code, room): the code whose trim estimate lies nearest the target in ratio, and the
-    codes left below and above the wanted gain (min of the two, in codes).
+    """(code, room): the usable code whose trim estimate lies nearest the target in ratio, and
+    the codes left below and above the wanted gain (the smaller of the two, in codes).
 
     Raises LoopModelError if the wanted gain lies outside the table (the trim can't reach it).
     """
@@ -530,15 +585,15 @@ def trim_code(kvco, n, target=None, gt_ref=None, table=None, r1=None):
         raise LoopModelError("trim: the target or the table of gain by code is not set")
     if not kvco > 0 or not n > 0:
         raise LoopModelError(f"trim: K_VCO {kvco} and N {n} must be positive")
-    est = np.array([trim_estimate(c, kvco, n, gt_ref, table, r1) for c in range(32)])
-    if np.any(np.diff(est) <= 0):
+    codes = usable_codes(table)
+    if len(codes) < 16:
         raise LoopModelError("trim: the table of gain by code must rise with the code")
-    ratio = np.abs(np.log(est / target))
-    code = int(np.argmin(ratio))
+    est = np.array([trim_estimate(c, kvco, n, gt_ref, table, r1) for c in codes])
     if target < est[0] * (est[0] / est[1]) ** 0.5 or target > est[-1] * (est[-1] / est[-2]) ** 0.5:
         raise LoopModelError(f"trim: the target {target:.4g} rad/s lies outside the codes' "
                              f"{est[0]:.4g} to {est[-1]:.4g} rad/s")
-    wanted = float(np.interp(math.log(target), np.log(est), np.arange(32)))
+    code = codes[int(np.argmin(np.abs(np.log(est / target))))]
+    wanted = float(np.interp(math.log(target), np.log(est), np.array(codes, float)))
     return code, min(wanted, 31 - wanted)
 
 
@@ -629,8 +684,20 @@ def corner_rows(curves, gains, filt, td, delay, channels=range(20, 29), pickable
             fs, pms = sampled_margins(loop)
             rows.append({"n": n, "band": band, "first": band == first, "vctl": vlock, "kvco": kvco,
                          "code": code, "room": room, "gt": gains[code], "bw": f_c, "pm": pm,
-                         "bw_sampled": fs, "pm_sampled": pms, "settle": settling_cycles(loop)})
+                         "bw_sampled": fs, "pm_sampled": pms, "settle": settling_cycles(loop),
+                         "settle1": settling_cycles(loop, band=1e-12)})
     return rows
+
+
+def format_rows(rows, prefix="*"):
+    """The rows of corner_rows as text lines (a band marked * is the preset's second choice)."""
+    lines = [f"{prefix}   N band vctl_V K_GHz/V code room G_t_nA/ps bw_MHz pm_deg bw_s_MHz pm_s_deg to10ps to1ps"]
+    for r in rows:
+        lines.append(f"{prefix}  {r['n']:2d} {r['band']:3d}{' ' if r['first'] else '*'} {r['vctl']:6.3f} "
+                     f"{r['kvco'] / 1e9:7.2f} {r['code']:4d} {r['room']:4.1f} {r['gt'] / 1e3:9.2f} "
+                     f"{r['bw'] / 1e6:6.2f} {r['pm']:6.1f} {r['bw_sampled'] / 1e6:8.2f} {r['pm_sampled']:8.1f} "
+                     f"{r['settle']:5d} {r['settle1']:5d}")
+    return lines
 
 
 CORNER_SCALES = {"tt": (1.0, 1.0), "ss": (1.15, 1.15), "ff": (0.85, 0.85)}   # (rscale, cscale), eclap.limits.toml
@@ -656,11 +723,7 @@ def main(argv=None):
     print(f"corner {corner}: T_d {td * 1e9:.4f} ns, pulse centre {delay * 1e9:.4f} ns after refd; "
           f"filter zero {filt.zero_hz() / 1e6:.3f} MHz, poles "
           + ", ".join(f"{p / 1e6:.2f}" for p in filt.poles_hz()) + " MHz")
-    print("  N band first vctl_V kvco_GHz/V code room gt_nA/ps bw_MHz pm_deg bw_sampled pm_sampled settle_cycles")
-    for r in rows:
-        print(f"  {r['n']:2d} {r['band']:4d} {'yes' if r['first'] else 'no ':>5} {r['vctl']:6.3f} {r['kvco'] / 1e9:10.3f} "
-              f"{r['code']:4d} {r['room']:4.1f} {r['gt'] / 1e3:8.3f} {r['bw'] / 1e6:6.3f} {r['pm']:6.2f} "
-              f"{r['bw_sampled'] / 1e6:10.3f} {r['pm_sampled']:10.2f} {r['settle']:13d}")
+    print("\n".join(format_rows(rows)))
     return 0
 
 
