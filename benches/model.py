@@ -74,37 +74,37 @@ bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
 track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its default.
 
 Figures (schematic: the kit's transistors with estimated wire loads; the model where
-named), from `signoff sim signoff/eclap.toml model --corner tt -j 1 --out
-build/signoff/model_tt` on the merge of this bench with the project's logic, model and
-loop model (a shared, loaded machine):
+named), from `signoff sim signoff/eclap.toml model --corner C -j 1 --out
+build/signoff/model_C` on a shared, loaded machine. Block figures: the runs of commit
+717eec4 (tt, ss, ff); model figures: tt on commit f3761b7 (the re-chosen filter,
+R1 = 6 kohm, C1 = 28 pF, and the logic's trim), ss and ff of commit 717eec4 (the former
+filter, R1 = 16.5 kohm) where the line says so.
   tt  capture -38.1 to +35.8 ps about refd inside a window of -44.6 to +49.0 ps; T_d
       1.027 ns (0.257 T_ref), its centre 0.732 ns after refd; G_t 3.41 nA/ps at code 0,
       8.31 at 16, 13.68 at 31 (code 15, 8.37 nA/ps, lies above code 16); saturated
       charge 2.84 fC (up on both sides: apd_outside_up = 1); pump carry 0.289; dead zone
       81.6 ps up, 84.3 ps down; aid pump 18.1 / 19.4 uA; divider delay 61.9 ps;
-      precharge 0.2010 to 0.5011 V. Model, N = 20 to 28: bandwidth 8.24 to 9.71 MHz and
-      phase margin 43.0 to 48.2 deg at the logic's codes (gain 5 to 8), both outside the
-      specification's rows; relock 0.33 to 1.20 us, cold start 7.14 to 7.44 us.
-  ss  (`--corner ss`, the same way) capture -45.9 to +41.6 ps in a window of -54.0 to
-      +60.5 ps; T_d 1.110 ns (0.277 T_ref), centre 0.847 ns; G_t 4.42 nA/ps at code 0,
-      7.75 at 15, 7.56 at 16, 6.22 at 31 (the gain falls above code 15: the held levels
-      pass 0.5 V); saturated charge 2.53 fC; pump carry 0.258; dead zone 83.9 ps up,
-      90.8 ps down; aid pump 17.0 / 20.9 uA; divider delay 86.4 ps; precharge 0.1913 to
-      0.4723 V. Model: bandwidth 8.29 to 10.85 MHz and phase margin 30.9 to 41.3 deg
-      (gain codes 9 to 16), both outside the rows; relock 0.33 to 0.91 us, cold start
-      7.17 to 7.71 us.
-  ff  (`--corner ff`, the same way) capture -37.1 to +33.8 ps in a window of -40.9 to
-      +44.7 ps; T_d 0.950 ns (0.238 T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0,
-      6.63 at 16, 14.34 at 31; saturated charge 2.03 fC; pump carry 0.249; dead zone
-      90.3 ps up, 81.7 ps down; aid pump 18.0 / 18.4 uA; divider delay 45.5 ps;
-      precharge 0.2108 to 0.5283 V. Model: bandwidth 5.33 to 6.43 MHz (8 channels of 9
-      above 6 MHz), phase margin 59.8 to 62.1 deg (gain codes 1 to 3), relock 0.47 to
-      0.91 us, cold start 6.85 to 6.86 us.
+      precharge 0.2010 to 0.5011 V. Model (f3761b7), N = 20 to 28 at the logic's gain
+      codes 5 to 8: bandwidth 3.64 to 4.18 MHz, phase margin 62.45 to 62.55 deg, relock
+      0.33 to 0.91 us, cold start 6.85 to 6.87 us: the four rows met at tt.
+  ss  capture -45.9 to +41.6 ps in a window of -54.0 to +60.5 ps; T_d 1.110 ns (0.277
+      T_ref), centre 0.847 ns; G_t 4.42 nA/ps at code 0, 7.75 at 15, 7.56 at 16, 6.22 at
+      31 (the gain falls above code 15: the held levels pass 0.5 V); saturated charge
+      2.53 fC; pump carry 0.258; dead zone 83.9 ps up, 90.8 ps down; aid pump 17.0 /
+      20.9 uA; divider delay 86.4 ps; precharge 0.1913 to 0.4723 V. Model with the
+      former filter (717eec4): bandwidth 8.29 to 10.85 MHz, phase margin 30.9 to 41.3 deg.
+  ff  capture -37.1 to +33.8 ps in a window of -40.9 to +44.7 ps; T_d 0.950 ns (0.238
+      T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0, 6.63 at 16, 14.34 at 31;
+      saturated charge 2.03 fC; pump carry 0.249; dead zone 90.3 ps up, 81.7 ps down; aid
+      pump 18.0 / 18.4 uA; divider delay 45.5 ps; precharge 0.2108 to 0.5283 V. Model
+      with the former filter (717eec4): bandwidth 5.33 to 6.43 MHz, phase margin 59.8 to
+      62.1 deg, relock 0.47 to 0.91 us, cold start 6.85 to 6.86 us.
   Run time of the characterisation (seconds_characterisation, the wall time of its
-  ngspice runs, one at a time): 512 s at tt (ring 121, capture 89, chain 110, pac 56,
-  div 46, aid 48, the rest 42), 451 s at ss, 819 s at ff (ring 173, capture 112, chain 264, pac 105,
-  div 44, aid 58: the ring's 1.26 ps step and the 2.0 ps step below 0 C); the model
-  step about 90 s more. The budget of 8 minutes a corner holds at tt, not at ff.
+  ngspice runs, one at a time): 453 to 512 s at tt (ring 121, capture 89, chain 110,
+  pac 56, div 46, aid 48, the rest 42 in one run), 451 s at ss, 819 s at ff (ring 173,
+  capture 112, chain 264, pac 105: the ring's 1.26 ps step and the 2.0 ps step below
+  0 C); the model step about 90 s more. The budget of 8 minutes a corner holds at tt
+  and ss, not at ff.
 """
 
 import math
