@@ -76,8 +76,8 @@ track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its defa
 Figures (schematic: the kit's transistors with estimated wire loads; the model where
 named), from `signoff sim signoff/eclap.toml model --corner C -j 1 --out
 build/signoff/model_C` on a shared, loaded machine. Block figures: the runs of commit
-717eec4 (tt, ss, ff); model figures: tt on commit f3761b7 (the re-chosen filter,
-R1 = 6 kohm, C1 = 28 pF, and the logic's trim), ss and ff of commit 717eec4 (the former
+717eec4 (tt, ss, ff); model figures: tt and ff on commit f3761b7 (the re-chosen filter,
+R1 = 6 kohm, C1 = 28 pF, and the logic's trim), ss of commit 717eec4 (the former
 filter, R1 = 16.5 kohm) where the line says so.
   tt  capture -38.1 to +35.8 ps about refd inside a window of -44.6 to +49.0 ps; T_d
       1.027 ns (0.257 T_ref), its centre 0.732 ns after refd; G_t 3.41 nA/ps at code 0,
@@ -97,11 +97,12 @@ filter, R1 = 16.5 kohm) where the line says so.
       T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0, 6.63 at 16, 14.34 at 31;
       saturated charge 2.03 fC; pump carry 0.249; dead zone 90.3 ps up, 81.7 ps down; aid
       pump 18.0 / 18.4 uA; divider delay 45.5 ps; precharge 0.2108 to 0.5283 V. Model
-      with the former filter (717eec4): bandwidth 5.33 to 6.43 MHz, phase margin 59.8 to
-      62.1 deg, relock 0.47 to 0.91 us, cold start 6.85 to 6.86 us.
+      (f3761b7) at the logic's gain codes 1 to 3: bandwidth 2.27 to 2.68 MHz, below the
+      row's 3 MHz; phase margin 53.9 to 56.7 deg, relock 0.33 to 0.75 us, cold start 6.29
+      to 6.70 us.
   Run time of the characterisation (seconds_characterisation, the wall time of its
   ngspice runs, one at a time): 453 to 512 s at tt (ring 121, capture 89, chain 110,
-  pac 56, div 46, aid 48, the rest 42 in one run), 451 s at ss, 819 s at ff (ring 173,
+  pac 56, div 46, aid 48, the rest 42 in one run), 451 s at ss, 647 to 819 s at ff (ring 173,
   capture 112, chain 264, pac 105: the ring's 1.26 ps step and the 2.0 ps step below
   0 C); the model step about 90 s more. The budget of 8 minutes a corner holds at tt
   and ss, not at ff.
