@@ -76,9 +76,8 @@ track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its defa
 Figures (schematic: the kit's transistors with estimated wire loads; the model where
 named), from `signoff sim signoff/eclap.toml model --corner C -j 1 --out
 build/signoff/model_C` on a shared, loaded machine. Block figures: the runs of commit
-717eec4 (tt, ss, ff); model figures: tt and ff on commit f3761b7 (the re-chosen filter,
-R1 = 6 kohm, C1 = 28 pF, and the logic's trim), ss of commit 717eec4 (the former
-filter, R1 = 16.5 kohm) where the line says so.
+717eec4 (tt, ss, ff); model figures: on commit f3761b7 (the re-chosen filter,
+R1 = 6 kohm, C1 = 28 pF, and the logic's trim).
   tt  capture -38.1 to +35.8 ps about refd inside a window of -44.6 to +49.0 ps; T_d
       1.027 ns (0.257 T_ref), its centre 0.732 ns after refd; G_t 3.41 nA/ps at code 0,
       8.31 at 16, 13.68 at 31 (code 15, 8.37 nA/ps, lies above code 16); saturated
@@ -91,8 +90,9 @@ filter, R1 = 16.5 kohm) where the line says so.
       T_ref), centre 0.847 ns; G_t 4.42 nA/ps at code 0, 7.75 at 15, 7.56 at 16, 6.22 at
       31 (the gain falls above code 15: the held levels pass 0.5 V); saturated charge
       2.53 fC; pump carry 0.258; dead zone 83.9 ps up, 90.8 ps down; aid pump 17.0 /
-      20.9 uA; divider delay 86.4 ps; precharge 0.1913 to 0.4723 V. Model with the
-      former filter (717eec4): bandwidth 8.29 to 10.85 MHz, phase margin 30.9 to 41.3 deg.
+      20.9 uA; divider delay 86.4 ps; precharge 0.1913 to 0.4723 V. Model (f3761b7) at
+      the logic's gain codes 9 to 16: bandwidth 3.63 to 5.06 MHz, phase margin 60.2 to
+      63.1 deg, relock 0.33 to 0.91 us, cold start 6.88 to 7.43 us: the four rows met.
   ff  capture -37.1 to +33.8 ps in a window of -40.9 to +44.7 ps; T_d 0.950 ns (0.238
       T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0, 6.63 at 16, 14.34 at 31;
       saturated charge 2.03 fC; pump carry 0.249; dead zone 90.3 ps up, 81.7 ps down; aid
@@ -102,7 +102,7 @@ filter, R1 = 16.5 kohm) where the line says so.
       to 6.70 us.
   Run time of the characterisation (seconds_characterisation, the wall time of its
   ngspice runs, one at a time): 453 to 512 s at tt (ring 121, capture 89, chain 110,
-  pac 56, div 46, aid 48, the rest 42 in one run), 451 s at ss, 647 to 819 s at ff (ring 173,
+  pac 56, div 46, aid 48, the rest 42 in one run), 366 to 451 s at ss, 647 to 819 s at ff (ring 173,
   capture 112, chain 264, pac 105: the ring's 1.26 ps step and the 2.0 ps step below
   0 C); the model step about 90 s more. The budget of 8 minutes a corner holds at tt
   and ss, not at ff.
