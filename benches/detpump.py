@@ -140,7 +140,7 @@ RING_SOURCE_EDGE = 20e-12    # s: the ring source's edges
 MAX_STEP = 2.5e-12           # s: the transient's largest time step
 REFD_GUESS = 105e-12        # s: refd after the reference source's 50 % point, for run A's ring edge
 HELD_READ = 0.12e-9         # s: run A reads the PAC's held level this long after refd
-STOP_MARGIN = 30e-12        # s: the run goes on this long past the nominal charge span
+STOP_MARGIN = 0.6e-9        # s: the run goes on this long past the nominal charge span (mismatch moved T_d by -7 to +28 % at tt)
 VDD = 0.7
 
 

@@ -1,0 +1,18 @@
+# detpump: mismatch moved T_d past the end of the run
+
+Symptom. The first whole runs of bench detpump (`signoff sim signoff/eclap.toml
+detpump --corner tt -j 1 --out build/signoff/detpump`, and `--corner ss`) failed
+after their 20-seed run B: "the charge span 6.543e-09 to 6.643e-09 s lies outside
+the run (0 to 6.56e-09 s)" at tt, the same at ss (schematic).
+
+Cause. The run ended 30 ps after the nominal copy's charge span (pul's fall plus
+0.3 ns), but mismatch moves T_d a long way: over the 20 seeds pul was 0.95 to
+1.32 ns wide at tt (nominal 1.03 ns; T_d / T_ref 0.238 to 0.330) and 1.13 to 1.27 ns
+at ss (nominal 1.18 ns). T_d is four starved cells of wingen, each starved by one
+unit mirror device whose current a 12 mV offset moves by tens of per cent.
+
+Fix. The runs go on 0.6 ns past the nominal charge span (STOP_MARGIN), which
+covers T_d up to about 1.6 ns at tt; a seed whose pul still ends later fails the
+bench rather than being measured short. The spread itself bears on the stretch row
+pulse_width (T_d / T_ref within 0.247 to 0.273), which the bench prints one seed a
+line.
