@@ -396,35 +396,58 @@ def main():
         spice.print_figure("spe_nominal_ps", spe_nominal * 1e12)
         spice.print_figure("td_ratio_nominal", td_nominal)
 
-        # B: every seed at offset 0
+        # B: every seed at offset 0 from the nominal refd
         t_stop = stop_time(refd_delay, pul_fall, MEASURED)
         copies = [(i, seeded[s], rises(refd_delay, 0.0, MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
         data = run_deck(folder, head, cells, "first", copies, t_stop)
-        first = {s: [figures_of(data, i, c, refd_delay) for c in range(MEASURED + 1)] for i, s in enumerate(SEEDS)}
-
-        # C: every seed at the zero that the nominal curve, shifted through its point, predicts
-        targets = {s: dm.predicted_zero(first[s][MEASURED]["offset"], first[s][MEASURED]["charge"], *shape, LIMIT)
-                   for s in SEEDS}
-        copies = [(i, seeded[s], rises(refd_delay, targets[s], MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
-        data = run_deck(folder, head, cells, "second", copies, t_stop)
-        worst_step = 0.0
-        spes = []
+        first, delays = {}, {}
         for i, s in enumerate(SEEDS):
-            second = [figures_of(data, i, c, refd_delay) for c in range(MEASURED + 1)]
-            z = [dm.zero_offset(a["offset"], a["charge"], b["offset"], b["charge"])
-                 for a, b in zip(first[s], second)]
+            # the seed's own refd delay (mismatch in refbuf and wingen moves it)
+            t_refd = dm.first_crossing(data["time"], data[f"v(refd{i})"], VDD / 2, ref_edge(MEASURED),
+                                       ref_edge(MEASURED) + 0.5e-9)
+            delays[s] = t_refd - ref_edge(MEASURED)
+            try:
+                first[s] = [figures_of(data, i, c, delays[s]) for c in range(MEASURED + 1)]
+            except dm.NoRingEdge:
+                first[s] = None
+                print(f"seed {s}: refd lies {(delays[s] - refd_delay) * 1e12:+.1f} ps from the nominal copy's, "
+                      f"too far for the ring edge of run B; run C places it on the seed's own refd", flush=True)
+
+        # C: every seed at the zero that the nominal curve, shifted through its point of B, predicts,
+        # from its own refd; a seed with no point of B at its own refd
+        targets = {s: dm.predicted_zero(first[s][MEASURED]["offset"], first[s][MEASURED]["charge"], *shape, LIMIT)
+                   if first[s] else 0.0 for s in SEEDS}
+        copies = [(i, seeded[s], rises(delays[s], targets[s], MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
+        data = run_deck(folder, head, cells, "second", copies, stop_time(max(delays.values()), pul_fall, MEASURED))
+        worst_step = 0.0
+        spes, tds = [], []
+        for i, s in enumerate(SEEDS):
+            second = [figures_of(data, i, c, delays[s]) for c in range(MEASURED + 1)]
+            if first[s]:
+                z = [dm.zero_offset(a["offset"], a["charge"], b["offset"], b["charge"])
+                     for a, b in zip(first[s], second)]
+                worst_step = max(worst_step, abs(second[-1]["offset"] - z[-1]))
+                a = first[s][-1]
+                points = (f"from {a['offset'] * 1e12:+.3f} ps {a['charge'] * 1e18:+.3f} aC and ")
+                td = a["td_ratio"]
+            else:
+                # one point: the nominal curve shifted through it (the prediction that run C uses)
+                z = [dm.predicted_zero(b["offset"], b["charge"], *shape, 1e-9) for b in second]
+                points = "one point only, the nominal curve shifted through it: "
+                td = second[-1]["td_ratio"]
+            b = second[-1]
             spe = dm.settled(z[-2], z[-1], ratio)
-            worst_step = max(worst_step, abs(second[-1]["offset"] - z[-1]))
             spes.append(spe)
-            a, b = first[s][-1], second[-1]
+            tds.append(td)
+            span = "" if abs(spe) <= LIMIT else f", beyond the +-{LIMIT * 1e12:.0f} ps of the second point: extrapolated"
             print(f"seed {s}: static phase error {spe * 1e12:+.3f} ps (cycle {MEASURED}: {z[-1] * 1e12:+.3f} ps "
-                  f"from {a['offset'] * 1e12:+.3f} ps {a['charge'] * 1e18:+.3f} aC and {b['offset'] * 1e12:+.3f} ps "
-                  f"{b['charge'] * 1e18:+.3f} aC; cycle {MEASURED - 1}: {z[-2] * 1e12:+.3f} ps), "
-                  f"T_d/T_ref {a['td_ratio']:.5f}", flush=True)
+                  f"{points}{b['offset'] * 1e12:+.3f} ps {b['charge'] * 1e18:+.3f} aC; cycle {MEASURED - 1}: "
+                  f"{z[-2] * 1e12:+.3f} ps{span}), refd {(delays[s] - refd_delay) * 1e12:+.2f} ps from the nominal's, "
+                  f"T_d/T_ref {td:.5f}", flush=True)
         for spe in spes:
             spice.print_figure("spe_ps", abs(spe) * 1e12)
-        for s in SEEDS:
-            spice.print_figure("td_ratio", first[s][MEASURED]["td_ratio"])
+        for td in tds:
+            spice.print_figure("td_ratio", td)
         spice.print_figure("seeds", len(spes))
         index, value = dm.worst(spes)
         print(f"worst seed: {SEEDS[index]}, static phase error {value * 1e12:+.3f} ps; over the seeds: mean "

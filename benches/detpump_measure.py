@@ -30,6 +30,11 @@ SETTLE = 0.3e-9         # s: the charge is integrated to this long after pul fal
 LEAK_SPAN = 0.1e-9      # s: the leak into the filter is the mean current of the span's last LEAK_SPAN
 
 
+class NoRingEdge(spice.SimulationError):
+    """No ring edge lies within half a ring period of the refd edge: the copy's refd is
+    not where the ring edge was placed."""
+
+
 def _array(name, values):
     values = np.asarray(values, float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
@@ -89,7 +94,7 @@ def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False):
     rings = spice.crossings(_array("time", time), _array("ring", ring), half, True)
     rings = rings[np.abs(rings - t_refd) <= RING_PERIOD / 2]
     if rings.size != 1:
-        raise spice.SimulationError(f"{rings.size} ring edges within half a ring period of refd at "
+        raise NoRingEdge(f"{rings.size} ring edges within half a ring period of refd at "
                                     f"{t_refd * 1e9:.4f} ns, not one")
     t_rise = first_crossing(time, pul, half, t_refd, t_refd + T_REF / 2)
     t_fall = first_crossing(time, pul, half, t_rise, t_refd + T_REF / 2, rising=False)
