@@ -83,7 +83,12 @@ Runs (one ngspice process at a time, one thread, trap, largest step MAX_STEP =
   B. first: every seed at 0 from the nominal refd, to cycle MEASURED = 1.
   C. second: every seed at the zero that the nominal parabola, shifted along the
      offset through the seed's point of B, predicts, held within +-LIMIT = 28 ps
-     (inside the APD's capture, about -40 to +32 ps at tt).
+     (inside the APD's capture, about -40 to +32 ps at tt), placed from the seed's
+     own refd delay measured in B (mismatch in refbuf and wingen moves refd: by -8 to
+     +4 ps at ss, and by up to +168 ps at ff, seed 8). A seed whose refd lies more
+     than half a ring period from the nominal's has no point in B; it is measured from
+     its point of C alone, with the nominal curve shifted through it, and its log line
+     says so.
   A seed's zero in a cycle is that of the secant through its two points (B, C) of that
   cycle; its static phase error is the zero of cycle 1 extrapolated with the nominal
   settling ratio from cycles 0 and 1 (detpump_measure.settled). The static phase
@@ -107,6 +112,22 @@ Figures printed:
   detpump_minutes (the bench's wall time).
 Any ngspice error, an aborted run, missing or garbled data, an edge that is not where
 it must be, or a charge that does not rise with the offset fails the bench.
+
+Figures (schematic, estimated wire loads; `signoff sim signoff/eclap.toml detpump
+--corner C -j 1 --out build/signoff/detpump[_C]`, one run a corner, two runs side by
+side on a loaded 8-core machine):
+  tt (bench code of commit 5d36b58, which placed run C's ring edges from the nominal
+  refd; at tt every seed's refd lay within -8 to +5 ps of it but seed 8's, +38 ps):
+    |spe| 0.44 to 59.15 ps, 8 of 20 seeds above 15 ps; signed mean -0.22 ps, one
+    sigma 22.1 ps; spe_nominal_ps -2.41; gt_na_ps 3.52; settling_ratio 0.181;
+    td_ratio 0.238 to 0.330 (nominal 0.2569); refd_delay_ps 104.4; ring_rise_ps
+    13.8; second_step_ps 82 (several seeds' charge hardly moves with the offset
+    inside the capture, so their zeros are extrapolations:
+    docs/failures/detpump-static-phase-error.md); 43.4 minutes (A 19 s, N 199 s,
+    B 1207 s, C 1177 s).
+  ss, ff: FIGURES_SS_FF
+The bench costs several times the 8 core-minutes a corner that CI has for it:
+docs/failures/detpump-ci-budget.md.
 """
 
 import csv

@@ -1,0 +1,23 @@
+# detpump: mismatch moves wingen's T_d and refd a long way
+
+Symptom. In bench detpump, with 12 mV threshold offsets on every transistor, the
+pump pulse pul was 0.238 to 0.330 of T_ref wide over the 20 seeds at tt (nominal
+0.257; 10 of 20 seeds outside the stretch row's 0.247 to 0.273), and refd, the
+window's centre, moved from the nominal copy's by -8 to +4 ps at ss and by up to
++168 ps at ff (seed 8, -40 C), where the ring edge of the bench's first 20-seed run
+missed it by half a ring period and the run failed (`signoff sim
+signoff/eclap.toml detpump --corner tt|ss|ff -j 1`, schematic).
+
+Cause. Each of wingen's delay cells is starved by mirror devices on vbn (one unit
+device in the pulse cells, four in the window cells), in or near weak inversion,
+where a 12 mV offset moves the current by tens of per cent, more so when cold. T_d
+is four such cells; refd is the first window cell, so the window (two cells) moves
+too. Bench window runs without mismatch and so does not show it.
+
+Fix. In the bench: the run ends 0.6 ns past the nominal charge span
+(docs/failures/detpump-run-end.md), and each seed's ring edge in its second run is
+placed from that seed's own refd. In the design (not made here, analog/ is wingen's
+designer's): starving devices large enough, or far enough in strong inversion, that
+12 mV moves their current by a few per cent, or a T_d and window set by a ratio of
+matched elements; the window's width with mismatch against the 142.85 ps of the
+window_width row is not measured by any bench.
