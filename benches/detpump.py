@@ -117,7 +117,7 @@ Figures (schematic, estimated wire loads; `signoff sim signoff/eclap.toml detpum
 --corner C -j 1 --out build/signoff/detpump[_C]`, one run a corner, two runs side by
 side on a loaded 8-core machine):
   tt (bench code of commit 5d36b58, which placed run C's ring edges from the nominal
-  refd; at tt every seed's refd lay within -8 to +5 ps of it but seed 8's, +38 ps):
+  refd; at tt every seed's refd lay within -5 to +12 ps of it but seed 8's, +39 ps):
     |spe| 0.44 to 59.15 ps, 8 of 20 seeds above 15 ps; signed mean -0.22 ps, one
     sigma 22.1 ps; spe_nominal_ps -2.41; gt_na_ps 3.52; settling_ratio 0.181;
     td_ratio 0.238 to 0.330 (nominal 0.2569); refd_delay_ps 104.4; ring_rise_ps
@@ -125,7 +125,14 @@ side on a loaded 8-core machine):
     inside the capture, so their zeros are extrapolations:
     docs/failures/detpump-static-phase-error.md); 43.4 minutes (A 19 s, N 199 s,
     B 1207 s, C 1177 s).
-  ss, ff: FIGURES_SS_FF
+  ss, ff (bench code of commit 382797e, each seed's run C placed from its own refd):
+    run C had not ended at either corner when this header was written, so no spe_ps
+    of theirs is recorded here (their run folders hold them). What they had given:
+      ss: refd_delay_ps 131.1, ring_rise_ps 21.2, gt_na_ps 4.41, settling_ratio 0.109,
+        spe_nominal_ps -3.46, td_ratio_nominal 0.2957; runs A 18 s, N 219 s, B 1270 s.
+      ff: refd_delay_ps 88.6, ring_rise_ps 9.7, gt_na_ps 2.43, settling_ratio 0.304,
+        spe_nominal_ps -1.41, td_ratio_nominal 0.2376; runs A 12 s, N 152 s, B 912 s,
+        C over 28 minutes; seed 8's refd lay 168 ps after the nominal copy's.
 The bench costs several times the 8 core-minutes a corner that CI has for it:
 docs/failures/detpump-ci-budget.md.
 """
