@@ -132,7 +132,11 @@ side on a loaded 8-core machine):
         spe_nominal_ps -3.46, td_ratio_nominal 0.2957; runs A 18 s, N 219 s, B 1270 s.
       ff: refd_delay_ps 88.6, ring_rise_ps 9.7, gt_na_ps 2.43, settling_ratio 0.304,
         spe_nominal_ps -1.41, td_ratio_nominal 0.2376; runs A 12 s, N 152 s, B 912 s,
-        C over 28 minutes; seed 8's refd lay 168 ps after the nominal copy's.
+        C 1859 s, which then failed: seed 8's refd lay 168 ps after the nominal copy's
+        and its charge span ran past run C's end (docs/failures/detpump-run-end.md);
+        seeds 1 to 7 gave |spe| 17.95, 6.07, 23.56, 13.50, 13.34, 161 (extrapolated),
+        16.71 ps. Run C now ends past each seed's own charge span of run B; that
+        version has not been run whole.
 The bench costs several times the 8 core-minutes a corner that CI has for it:
 docs/failures/detpump-ci-budget.md.
 """
@@ -169,6 +173,7 @@ MAX_STEP = 2.5e-12           # s: the transient's largest time step
 REFD_GUESS = 105e-12        # s: refd after the reference source's 50 % point, for run A's ring edge
 HELD_READ = 0.12e-9         # s: run A reads the PAC's held level this long after refd
 STOP_MARGIN = 0.6e-9        # s: the run goes on this long past the nominal charge span (mismatch moved T_d by -7 to +28 % at tt)
+SECOND_MARGIN = 50e-12       # s: run C goes on this long past the seeds' latest charge span of run B
 VDD = 0.7
 
 
@@ -428,12 +433,15 @@ def main():
         t_stop = stop_time(refd_delay, pul_fall, MEASURED)
         copies = [(i, seeded[s], rises(refd_delay, 0.0, MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
         data = run_deck(folder, head, cells, "first", copies, t_stop)
-        first, delays = {}, {}
+        first, delays, falls = {}, {}, {}
         for i, s in enumerate(SEEDS):
             # the seed's own refd delay (mismatch in refbuf and wingen moves it)
             t_refd = dm.first_crossing(data["time"], data[f"v(refd{i})"], VDD / 2, ref_edge(MEASURED),
                                        ref_edge(MEASURED) + 0.5e-9)
             delays[s] = t_refd - ref_edge(MEASURED)
+            # the seed's own pul fall in that cycle, for run C's end (pul does not depend on the ring)
+            falls[s] = dm.first_crossing(data["time"], data[f"v(pul{i})"], VDD / 2, t_refd, data["time"][-1],
+                                         rising=False)
             try:
                 first[s] = [figures_of(data, i, c, delays[s]) for c in range(MEASURED + 1)]
             except dm.NoRingEdge:
@@ -446,7 +454,8 @@ def main():
         targets = {s: dm.predicted_zero(first[s][MEASURED]["offset"], first[s][MEASURED]["charge"], *shape, LIMIT)
                    if first[s] else 0.0 for s in SEEDS}
         copies = [(i, seeded[s], rises(delays[s], targets[s], MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
-        data = run_deck(folder, head, cells, "second", copies, stop_time(max(delays.values()), pul_fall, MEASURED))
+        # run C ends past the latest of the seeds' own charge spans (their pul falls in run B)
+        data = run_deck(folder, head, cells, "second", copies, max(falls.values()) + dm.SETTLE + SECOND_MARGIN)
         worst_step = 0.0
         spes, tds = [], []
         for i, s in enumerate(SEEDS):

@@ -16,3 +16,13 @@ covers T_d up to about 1.6 ns at tt; a seed whose pul still ends later fails the
 bench rather than being measured short. The spread itself bears on the stretch row
 pulse_width (T_d / T_ref within 0.247 to 0.273), which the bench prints one seed a
 line.
+
+Second occurrence. At ff (`signoff sim signoff/eclap.toml detpump --corner ff -j 1
+--out build/signoff/detpump_ff`, bench code of commit 382797e) run C failed the same
+way for seed 8, whose refd lay 168 ps after the nominal copy's and whose pul ended
+later still: "the charge span 7.194e-09 to 7.294e-09 s lies outside the run (0 to
+7.189e-09 s)"; seeds 1 to 7 had been measured (|spe| 6.1 to 23.6 ps, and 161 ps
+extrapolated for seed 6). Fix: run C now ends 50 ps past the latest of the seeds'
+own charge spans, from each seed's pul fall measured in run B (7.344 ns for that
+ff run, checked by writing run C's deck from that run's data; the bench has not
+been run whole since).
