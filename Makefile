@@ -5,7 +5,7 @@ CONFIG := signoff/eclap.toml
 CORNER ?= tt
 CHAN ?= 28
 
-.PHONY: test unit signoff loop vco window model budget wireload
+.PHONY: test unit signoff loop vco window model logic reset detpump budget wireload
 
 # The tests of the project's own measurement code, then the whole sign-off.
 test: unit signoff
@@ -32,5 +32,22 @@ vco:
 window:
 	signoff sim $(CONFIG) window --corner $(CORNER)
 
-model budget wireload:
+# The block characterisation at one corner and the real-number model with the RTL:
+# bandwidth, phase margin, relock and cold start for every channel.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The logic's self-checking bench around the model, and its reset test in Icarus.
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
+
+# The detector and pump with 20 fixed mismatch seeds at one corner (static phase error,
+# T_d / T_ref): about 43 minutes of one core a corner, so CI does not run it.
+detpump:
+	signoff sim $(CONFIG) detpump_sweep --corner $(CORNER)
+
+budget wireload:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
