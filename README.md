@@ -138,9 +138,18 @@ On a fresh machine of this kind, from a clone of the project alone:
 - `make vco` runs the tuning curves at tt (-40, 25 and 125 C, three runs side by
   side) and writes `docs/plots/tuning_tt.png` from the 25 C run; `make window` the
   window bench at tt, the same three temperatures.
-- `make model`, `make budget` and `make wireload` are the entry points of the
-  real-number model, the noise budget and the doubled-wire-load margin run; they
-  are not built yet and say so.
+- `make model` characterises every block at one corner (`CORNER=tt` by default)
+  and runs the real-number model with the logic's RTL (bench model: bandwidth,
+  phase margin, relock and cold start for every channel). It does not yet write
+  the lock transient of model against transistors (not built).
+- `make logic` and `make reset` run the logic's self-checking bench around the
+  model (Verilator) and its reset test (Icarus).
+- `make detpump` runs the detector and pump with 20 fixed mismatch seeds at one
+  corner (static phase error, T_d / T_ref). It costs about 43 minutes of one core
+  a corner, more than CI's budget holds beside the loop, so CI does not run it and
+  its rows stay on the pending list.
+- `make budget` and `make wireload`, the noise budget and the doubled-wire-load
+  margin run, are not built yet and say so.
 
 ## Layout
 
@@ -152,5 +161,13 @@ On a fresh machine of this kind, from a clone of the project alone:
   `fixtures/` for files from elsewhere, `faults/` for planted-bug patches).
 - `docs/`: design notes, plots, bring-up record, `failures/` (a note for each
   design failure met: symptom, cause, fix).
-- `rtl/`, `model/`, `flow/`: the logic, the real-number model and noise budget,
-  and the logic's flow; not built yet.
+- `rtl/`: the logic, `eclap_ctrl` (start-up sequencer, band search, gain trim,
+  lock and loss-of-lock detection, registers, standby and wake), one module a
+  file; the register map is in `rtl/eclap_regs.sv`; the gain trim's constants are
+  generated from `model/loop_gain.py` by `rtl/make_trim_pkg.py`.
+- `model/`: the real-number SystemVerilog block models (`model/README.md`: the
+  models, their assertions and the parameter file), `run_model.py` (the model with
+  the RTL under Verilator) and `loop_gain.py` (the linear loop model and the trim
+  law).
+- `flow/`: the logic's OpenROAD flow; not built yet. The noise budget is not built
+  yet either.

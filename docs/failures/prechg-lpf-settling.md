@@ -16,3 +16,10 @@ ideal source at icp and more with the precharge's own 4-6 kohm in series.
 also drives C1's node (n1 inside lpf) directly, which needs a port of lpf and a second
 output of prechg (or a join at the top); or the relock budget must allow for the
 R1-C1 settling. Left open, for the top-level design.
+
+**Later.** The filter was re-chosen from the measured K_VCO and G_t (R1 6 kohm,
+C1 28 pF: R1 x C1 = 168 ns at typical; analog/lpf.sp). With the precharge's own 4
+to 8.5 kohm in series the charging time constant is about (6 + 6) kohm x 28 pF =
+336 ns (analog/lpf.sp's header, an estimate, not re-run with bench bias). The
+logic holds the precharge for 1.54 us by default before the trim counts
+(docs/failures/trim-precharge-settle.md); the relock figures are the model's.
