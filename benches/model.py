@@ -132,6 +132,12 @@ TOP_CHANNEL = 28           # the ring edges of the chain are those of 7.0 GHz
 # failed without it (docs/failures/model-cold-operating-point.md); it draws 0.7 pA at
 # most a node, which moves a held PAC level (27 fF) by 34 nV over its 1.3 ns hold.
 OPTIONS = "method=trap abstol=1e-10 klu rshunt=1e12"
+# Below 0 C (ff runs at -40 C) the main-path decks' operating point failed with 1 Tohm
+# once the APD had its third side and decision latch (singular at the pump's xp; gmin
+# and source stepping failed: docs/failures/model-ff-main-path-operating-point.md);
+# 10 Gohm, as the aid deck below, let gmin stepping complete. 70 pA at most a node moves
+# a held PAC level (27 fF) by 3.4 uV over its 1.3 ns hold.
+OPTIONS_COLD = "method=trap abstol=1e-10 klu rshunt=1e10"
 # The aid deck's operating point failed at ff (-40 C) with 1 Tohm too (singular at the aid
 # pump's switch, n.xp2.nd3#t); 10 Gohm (70 pA at most a node, beside the pump's 18 uA and
 # the dead-zone creator's 5 uA ramp) let it converge.
@@ -154,6 +160,9 @@ GT_OFFSET = 10e-12         # s, the offsets +-GT_OFFSET about refd give G_t
 ICP_LEVEL = 0.35           # V, the filter node held in the chain and pump decks
 T0 = 0.4e-9                # first reference edge (50 % of the ref_in source) after the start
 CAPTURE_RESOLUTION = 2e-12   # s, the asked bracket at the end of the bisection
+# s: a ring edge is inside the capture while the APD's width difference up - dn lies
+# within this of its line about refd (at 45 ps, 11 % of the offset)
+CAPTURE_LINEARITY = 5e-12
 PAC_PERIOD = 1.6e-9        # the PAC bank's cycle: pulses, hold, 1 ns of reset
 AID_PERIOD = 1.6e-9        # the aid deck's cycle
 # The gain codes whose PAC is simulated (the PAC bank), and the runs of codes between
@@ -176,11 +185,12 @@ class Bench:
         self.rscale = environment_number("SIGNOFF_RSCALE")
         self.cscale = environment_number("SIGNOFF_CSCALE")
         self.step = STEP_COLD if self.temp < 0 else STEP_WARM
+        self.options = OPTIONS_COLD if self.temp < 0 else OPTIONS
         self.cells = read_ports(self.netlist.read_text())
         self.seconds = {}
 
     def head(self, title, options=None):
-        return spice.deck_head(title, self.header, self.netlist) + f".options {options or OPTIONS}\n"
+        return spice.deck_head(title, self.header, self.netlist) + f".options {options or self.options}\n"
 
     def run(self, name, text, columns, t_end=None, op_stepping=True):
         """Write deck NAME.sp, run it, read NAME.txt's columns (if any).
@@ -522,10 +532,19 @@ def stage_timing(bench):
 
 
 def stage_capture(bench, timing):
-    """(capture_lo, capture_hi): the outermost offsets about refd at which the APD takes the ring edge."""
+    """(capture_lo, capture_hi, runs, line): the outermost offsets about refd at which the APD's output
+    follows the ring edge linearly.
+
+    The APD's output outside its capture has the error's sign (analog/apd.sp): one-sided
+    (up for a late ring edge, dn for an early one), or, for an early edge that raced the
+    window's opening, both sides pulsed with side x ending the reference side's pulse.
+    So "taken" is not "both pulsed" but "the width difference up - dn lies within
+    CAPTURE_LINEARITY of the line fitted at 0 and +-GT_OFFSET" (mm.follows_line); the
+    bisection finds where that stops on each side.
+    """
     runs = {"count": 0}
 
-    def taken(dt):
+    def cycle(dt):
         runs["count"] += 1
         # the APD has decided once the window has closed and its hold has begun
         t_stop = T0 + timing["refd_delay"] + timing["win"][1] + 0.2e-9
@@ -533,17 +552,35 @@ def stage_capture(bench, timing):
         code = 16 % 2 ** pac_bits(bench)
         data = bench.run("capture", chain_deck(bench, "Eclap model bench: APD capture, one cycle", "capture.txt",
                                                1, code, t_stop, ring_times([dt], timing), cols), cols, t_end=t_stop)
-        c = cycle_figures(data, bench.vdd, 0)
-        print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: "
-              f"{'taken' if c['captured'] else 'not taken'}", flush=True)
-        return c["captured"], c["dt"]
+        return cycle_figures(data, bench.vdd, 0)
+
+    def width(p):
+        return 0.0 if p is None else p[1] - p[0]
+
+    inner = []
+    for dt in (0.0, GT_OFFSET, -GT_OFFSET):
+        c = cycle(dt)
+        if not c["captured"]:
+            raise mm.MeasurementError(f"the APD gave a one-sided output at {c['dt'] * 1e12:+.1f} ps from refd")
+        inner.append((c["dt"], width(c["up"]) - width(c["dn"])))
+    line = mm.line_fit([r[0] for r in inner], [r[1] for r in inner])
+    if not 0.5 < line[0] < 2.0:
+        raise mm.MeasurementError(f"the APD's width difference up - dn rises {line[0]:.2f} ps a ps of offset "
+                                  "about refd, not about 1")
+
+    def taken(dt):
+        c = cycle(dt)
+        flag = mm.follows_line(c["up"], c["dn"], c["dt"], line, CAPTURE_LINEARITY)
+        print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
+              f"dn {width(c['dn']) * 1e12:.1f} ps: {'taken' if flag else 'not taken'}", flush=True)
+        return flag, c["dt"]
 
     lo_win, hi_win = timing["win"]
     edges = []
     for outer in (hi_win + 5e-12, lo_win - 5e-12):
         flag, measured = taken(outer)
         if flag:
-            raise mm.MeasurementError(f"the APD takes a ring edge {measured * 1e12:+.1f} ps from refd, "
+            raise mm.MeasurementError(f"the APD's output follows a ring edge {measured * 1e12:+.1f} ps from refd, "
                                       "outside its window")
         # The bracket's inner end, a third of the way out to the window's edge, is taken
         # (checked at the end: the chain stage's offsets 0 and +-GT_OFFSET lie inside it)
@@ -551,10 +588,10 @@ def stage_capture(bench, timing):
         if inside == outer / 3:
             flag, inside = taken(outer / 3)
             if not flag:
-                raise mm.MeasurementError(f"the APD does not take a ring edge {inside * 1e12:+.1f} ps from refd: "
-                                          "the capture is narrower than the bisection assumes")
+                raise mm.MeasurementError(f"the APD's output does not follow a ring edge {inside * 1e12:+.1f} ps "
+                                          "from refd: the capture is narrower than the bisection assumes")
         edges.append((inside + outside) / 2)
-    return min(edges), max(edges), runs["count"]
+    return min(edges), max(edges), runs["count"], line
 
 
 def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
@@ -588,8 +625,9 @@ def stage_chain(bench, timing, capture):
         c = cycle_figures(data, bench.vdd, k)
         if name in ("zero", "plus", "minus") and not c["captured"]:
             raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was not captured")
-        if name.startswith("sat") and c["captured"]:
-            raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was captured")
+        # the saturated cycles lie outside the capture (stage_capture: up - dn off its line);
+        # the APD may still pulse on both sides there (an early edge that raced the
+        # window's opening), so both pulses are not a failure
         cycles[name] = c
     cycles["code"] = code
     return cycles
@@ -1218,7 +1256,9 @@ def main():
     timing = stage_timing(bench)
     print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
           f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
-    lo, hi, runs = stage_capture(bench, timing)
+    lo, hi, runs, line = stage_capture(bench, timing)
+    print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
+          f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
     chain = stage_chain(bench, timing, (lo, hi))
     bank = stage_pac(bench, chain, timing)
     ref = chain["code"]

@@ -111,6 +111,24 @@ def captured(up, dn):
     return up is not None and dn is not None
 
 
+def follows_line(up, dn, dt, line, tolerance):
+    """True if the detector's output at offset dt follows its linear response: it took the edge.
+
+    up, dn: the (rise, fall) pairs of the two outputs, or None (as in captured). line:
+    (slope, intercept) of the width difference up - dn (s) against the offset (s),
+    fitted inside the capture. The edge is taken if both outputs pulsed and up - dn
+    lies within tolerance (s) of the line at dt; a one-sided output, or two pulses whose
+    difference has left the line (the detector's saturated or blocked response), is not.
+    """
+    if not tolerance > 0:
+        raise MeasurementError("the linearity test needs a positive tolerance")
+    if not captured(up, dn):
+        return False
+    slope, intercept = line
+    difference = (up[1] - up[0]) - (dn[1] - dn[0])
+    return abs(difference - (slope * dt + intercept)) <= tolerance
+
+
 def bisect_edge(inside, outside, is_inside, resolution, max_steps=12):
     """Bisect the boundary between an offset inside the capture and one outside it.
 

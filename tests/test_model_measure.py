@@ -358,3 +358,33 @@ def test_parameter_names_are_the_model_files():
     assert p["dead_zone_s"] == 80e-12                 # the narrower side, where the aid loop acts first
     assert p["q_sat_c"] == 2.9e-15 and p["apd_outside_up"] == 1
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
+
+
+LINE = (1.0, 2e-12)      # up - dn = dt + 2 ps inside the capture
+
+
+def test_follows_line_takes_a_linear_output_and_rejects_a_departed_one():
+    # dt = +30 ps: up 40 ps, dn 8 ps, difference 32 ps = the line's 32 ps
+    assert mm.follows_line((0, 40e-12), (0, 8e-12), 30e-12, LINE, 5e-12) is True
+    # the same pulses at -30 ps (a swapped sign) lie 60 ps off the line
+    assert mm.follows_line((0, 40e-12), (0, 8e-12), -30e-12, LINE, 5e-12) is False
+    # swapped edges: dn the longer at +30 ps
+    assert mm.follows_line((0, 8e-12), (0, 40e-12), 30e-12, LINE, 5e-12) is False
+    # half the slope (a factor of 2): difference 16 ps at +30 ps
+    assert mm.follows_line((0, 24e-12), (0, 8e-12), 30e-12, LINE, 5e-12) is False
+
+
+def test_follows_line_at_the_tolerance_in_both_directions():
+    assert mm.follows_line((0, 44e-12), (0, 8e-12), 30e-12, LINE, 5e-12) is True     # 4 ps above
+    assert mm.follows_line((0, 28e-12), (0, 0), 30e-12, LINE, 5e-12) is True        # 4 ps below
+    assert mm.follows_line((0, 46e-12), (0, 8e-12), 30e-12, LINE, 5e-12) is False    # 6 ps above
+    assert mm.follows_line((0, 26e-12), (0, 0), 30e-12, LINE, 5e-12) is False        # 6 ps below
+
+
+def test_follows_line_one_sided_or_garbled():
+    assert mm.follows_line((0, 60e-12), None, 50e-12, LINE, 5e-12) is False
+    assert mm.follows_line(None, (0, 60e-12), -50e-12, LINE, 5e-12) is False
+    with pytest.raises(mm.MeasurementError):
+        mm.follows_line(None, None, 0.0, LINE, 5e-12)
+    with pytest.raises(mm.MeasurementError):
+        mm.follows_line((0, 1e-12), (0, 1e-12), 0.0, LINE, 0.0)
