@@ -7,7 +7,10 @@ $SIGNOFF_TEMP, $SIGNOFF_RSCALE and $SIGNOFF_CSCALE. Benches share no results: ev
 parameter is measured here, at this corner, by its own ngspice runs (one process at a
 time, one thread each: signoff's .spiceinit), and none is read from another bench or
 an earlier run. Every figure comes from the schematic (the kit's transistors with
-estimated wire loads, {cwire} = 0.15 fF a local net).
+estimated wire loads, {cwire} = 0.15 fF a local net). Simulator aids the bench adds
+to the blocks' own: .options rshunt (a resistance from every node to ground) of 1 Tohm
+in its decks at and above 0 C and 10 Gohm below 0 C and in the aid deck (OPTIONS,
+OPTIONS_COLD, AID_OPTIONS), for the operating point.
 
 Stages, each a deck written and run in $SIGNOFF_DIR:
   ring     the ring's frequency against vctl in every band at VCTL (four control
@@ -22,11 +25,16 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            inverters of the ring's sizes, loaded by the APD, outbuf into 20 fF and a
            stand-in for the divider's input (ring_driver). It gives refd's delay, the
            window about refd, the pump pulse (T_d, its centre), the PAC reset.
-  capture  the APD's capture edges about refd: a bisection, one reference cycle a run,
-           on whether the APD took the ring edge (both up and dn pulsed)
+  capture  the APD's capture edges about refd: the width difference up - dn fitted at 0
+           and +-GT_OFFSET, then a bisection, one reference cycle a run, on whether the
+           output still follows that line (within CAPTURE_LINEARITY, both outputs
+           pulsed): outside its capture the APD's output has the error's sign, one-sided
+           or, for an early edge that raced the window's opening, both sides pulsed with
+           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md)
   chain    the main path, one reference cycle at each offset of the ring edge from
            refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
-           (halfway from the capture edge to half a 7.0 GHz period); the PAC's held
+           (halfway from the capture edge to the window's edge; the early one sets
+           apd_outside_up from the sign of its charge); the PAC's held
            levels, sampled between the APD's pulses and the pump pulse
   pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
            calibrated on the chain at code 16 (scale_bank)
