@@ -574,7 +574,8 @@ def stage_capture(bench, timing):
     line = mm.line_fit([r[0] for r in inner], [r[1] for r in inner])
     if not 0.5 < line[0] < 2.0:
         raise mm.MeasurementError(f"the APD's width difference up - dn rises {line[0]:.2f} ps a ps of offset "
-                                  "about refd, not about 1")
+                                  "about refd, not about 1: " + ", ".join(
+                                      f"{d * 1e12:+.1f} ps: {w * 1e12:+.1f} ps" for d, w in inner))
 
     def taken(dt):
         c = cycle(dt)
