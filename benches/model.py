@@ -81,39 +81,26 @@ model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and 
 bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
 track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its default.
 
-Figures (schematic: the kit's transistors with estimated wire loads; the model where
-named), from `signoff sim signoff/eclap.toml model --corner C -j 1 --out
-build/signoff/model_C` on a shared, loaded machine. Block figures: the runs of commit
-717eec4 (tt, ss, ff); model figures: on commit f3761b7 (the re-chosen filter,
-R1 = 6 kohm, C1 = 28 pF, and the logic's trim).
-  tt  capture -38.1 to +35.8 ps about refd inside a window of -44.6 to +49.0 ps; T_d
-      1.027 ns (0.257 T_ref), its centre 0.732 ns after refd; G_t 3.41 nA/ps at code 0,
-      8.31 at 16, 13.68 at 31 (code 15, 8.37 nA/ps, lies above code 16); saturated
-      charge 2.84 fC (up on both sides: apd_outside_up = 1); pump carry 0.289; dead zone
-      81.6 ps up, 84.3 ps down; aid pump 18.1 / 19.4 uA; divider delay 61.9 ps;
-      precharge 0.2010 to 0.5011 V. Model (f3761b7), N = 20 to 28 at the logic's gain
-      codes 5 to 8: bandwidth 3.64 to 4.18 MHz, phase margin 62.45 to 62.55 deg, relock
-      0.33 to 0.91 us, cold start 6.85 to 6.87 us: the four rows met at tt.
-  ss  capture -45.9 to +41.6 ps in a window of -54.0 to +60.5 ps; T_d 1.110 ns (0.277
-      T_ref), centre 0.847 ns; G_t 4.42 nA/ps at code 0, 7.75 at 15, 7.56 at 16, 6.22 at
-      31 (the gain falls above code 15: the held levels pass 0.5 V); saturated charge
-      2.53 fC; pump carry 0.258; dead zone 83.9 ps up, 90.8 ps down; aid pump 17.0 /
-      20.9 uA; divider delay 86.4 ps; precharge 0.1913 to 0.4723 V. Model (f3761b7) at
-      the logic's gain codes 9 to 16: bandwidth 3.63 to 5.06 MHz, phase margin 60.2 to
-      63.1 deg, relock 0.33 to 0.91 us, cold start 6.88 to 7.43 us: the four rows met.
-  ff  capture -37.1 to +33.8 ps in a window of -40.9 to +44.7 ps; T_d 0.950 ns (0.238
-      T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0, 6.63 at 16, 14.34 at 31;
-      saturated charge 2.03 fC; pump carry 0.249; dead zone 90.3 ps up, 81.7 ps down; aid
-      pump 18.0 / 18.4 uA; divider delay 45.5 ps; precharge 0.2108 to 0.5283 V. Model
-      (f3761b7) at the logic's gain codes 1 to 3: bandwidth 2.27 to 2.68 MHz, below the
-      row's 3 MHz; phase margin 53.9 to 56.7 deg, relock 0.33 to 0.75 us, cold start 6.29
-      to 6.70 us.
-  Run time of the characterisation (seconds_characterisation, the wall time of its
-  ngspice runs, one at a time): 453 to 512 s at tt (ring 121, capture 89, chain 110,
-  pac 56, div 46, aid 48, the rest 42 in one run), 366 to 451 s at ss, 647 to 819 s at ff (ring 173,
-  capture 112, chain 264, pac 105: the ring's 1.26 ps step and the 2.0 ps step below
-  0 C); the model step about 90 s more. The budget of 8 minutes a corner holds at tt
-  and ss, not at ff.
+Figures on the APD with a third side and a decision latch, the 42 ps dead-zone creator,
+the 8-unit aid pump and the aid PFD with its en port (schematic: the kit's transistors
+with estimated wire loads), from `signoff sim signoff/eclap.toml model --corner C -j 1
+--out build/signoff/mfix_model_C` on commit acae108, on a shared, loaded machine:
+  tt  capture -39.0 to +32.0 ps about refd (up - dn = 0.998 dt - 1.24 ps inside it; the
+      late side compresses from about +26 ps: up held near 65 ps, dn at 40 ps) in a window
+      of -45.8 to +48.0 ps; T_d 1.027 ns, its centre 0.732 ns after refd; G_t 3.69 nA/ps at
+      code 0, 8.38 at 15, 8.33 at 16, 12.87 at 31; saturated charge +0.78 fC at +40.1 ps,
+      -1.20 fC at -41.8 ps (dn on the early side: apd_outside_up = 0); dead zone 39.7 ps up,
+      44.5 ps down; aid pump 67.2 / 75.6 uA; divider delay 61.9 ps; precharge 0.2010 to
+      0.5011 V; characterisation 398 s (ring 92, capture 91 in 15 runs, chain 90, pac 44,
+      aid 27, div 22, the rest 32). The model step failed at N = 20: model/aid_model.sv's
+      assertion both_sides (upd and dnd high at once, six times) with dead_zone_s 39.7 ps
+      beside pfd_rst_s 46.7 ps; no bw_mhz, pm_deg, relock_us or coldstart_us.
+  ss  failed in the capture stage: from a ring edge about -10 ps on, up rises a fixed time
+      after the ring edge, not after refd (up - dn near -8 ps from -10 to +30 ps; the
+      line's slope 0.28): docs/failures/model-apd-reference-side-late-ss.md.
+  ff  see the run folder (below 0 C with 10 Gohm rshunt: OPTIONS_COLD).
+Earlier figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the
+history of this file.
 """
 
 import math

@@ -1,0 +1,35 @@
+# model: at ss the APD's up followed the ring edge, not refd, in the model bench
+
+Symptom. `signoff sim signoff/eclap.toml model --corner ss -j 1 --out
+build/signoff/mfix_model_ss` (commit acae108) failed in the capture stage: "the APD's
+width difference up - dn rises 0.28 ps a ps of offset about refd, not about 1". The same
+one-cycle capture deck, re-run by hand with the ring source shifted (ngspice alone in a
+scratch folder; ss, 125 C, 0.665 V; schematic with estimated wire loads), gave, in ps
+after refd (rise, fall; width):
+
+| ring edge | up | dn | up - dn |
+|---|---|---|---|
+| -39.9 | 54.8 to 111.0 (56.1) | 18.5 to 111.5 (93.1) | -37.0 |
+| -10.1 | 55.8 to 111.3 (55.5) | 43.5 to 111.3 (67.9) | -12.3 |
+| +0.0 | 61.9 to 117.5 (55.6) | 53.5 to 117.6 (64.0) | -8.4 |
+| +10.1 | 70.2 to 125.9 (55.7) | 63.6 to 126.0 (62.4) | -6.7 |
+| +30.2 | 92.7 to 148.4 (55.6) | 84.2 to 148.6 (64.4) | -8.8 |
+
+From about -10 ps on, up rises a fixed time after the ring edge, not after refd: the
+reference side is released only after the ring side has set, and up - dn stays near
+-8 ps. At tt the same stage found the late side compressed from about +26 ps (up held at
+about 65 ps, dn at its reset width, 40 ps, from +26.9 to +35.7 ps).
+
+Cause (from these figures, not proven node by node). The APD's header names it as a
+known limitation at ss: the reference side's block dlb is the decision latch's output,
+five gates behind the ring's fall; the ring's previous pulse (its fall half a 7.0 GHz
+period, 71.4 ps, before the edge in this bench) disarms the ring side at the window's
+opening, and dlb releases the reference side late. In this bench the release at ss
+comes after the ring edge for every edge later than about -10 ps, at tt about 25 ps
+before the ring edge (so up is cut short for edges later than about +26 ps). The APD's
+own bench found -55 to +35 ps at ss; its ring waveform differs from this bench's (a
+ring-sized driver, 50 % duty, refd from wingen).
+
+Fix. Not in the model bench's files: the bench now refuses such a response with the
+three points it fitted. The header's untried repair (gate the reference side by NOT d,
+two gates behind the ring's fall) is for the APD.
