@@ -30,6 +30,14 @@ before the ring edge (so up is cut short for edges later than about +26 ps). The
 own bench found -55 to +35 ps at ss; its ring waveform differs from this bench's (a
 ring-sized driver, 50 % duty, refd from wingen).
 
+A check of the cause (the same deck by hand, ss): with the ring edge at +9.6 ps and
+only the ring's falling edges moved 20 ps earlier (the previous fall at -84.8 ps instead
+of about -61.5 ps, the window opening at -55.6 ps), up rose 54.8 ps after refd (as for
+edges at -40 and -10 ps) and dn 63.1 ps after, up - dn = +8.4 ps: the output followed the
+edge again. The previous ring fall landing just before the window opens is what blocks
+the reference side; the ring's own duty cycle at the APD's input (50 % in this bench)
+decides whether the loop sees it.
+
 Fix. Not in the model bench's files: the bench now refuses such a response with the
 three points it fitted. The header's untried repair (gate the reference side by NOT d,
 two gates behind the ring's fall) is for the APD.
