@@ -98,7 +98,7 @@ with estimated wire loads), from `signoff sim signoff/eclap.toml model --corner 
   ss  failed in the capture stage: from a ring edge about -10 ps on, up rises a fixed time
       after the ring edge, not after refd (up - dn near -8 ps from -10 to +30 ps; the
       line's slope 0.28): docs/failures/model-apd-reference-side-late-ss.md.
-  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD; commit 6d24a72) capture -34.2 to +44.3 ps
+  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD; commit f779859) capture -34.2 to +44.3 ps
       (up - dn = 1.092 dt - 0.77 ps) past a window of -41.9 to +43.7 ps; T_d 0.950 ns,
       centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81 at 16, 14.32 at 31;
       saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps (apd_outside_up = 0);

@@ -1,7 +1,7 @@
 # model: at ff the APD's capture ends after the window closes
 
 Symptom. `signoff sim signoff/eclap.toml model --corner ff -j 1 --out
-build/signoff/mfix_model_ff` (commit 6d24a72; schematic with estimated wire loads)
+build/signoff/mfix_model_ff` (commit f779859; schematic with estimated wire loads)
 characterised every block (765 s of ngspice runs) and wrote its parameter file; its
 model step failed at N = 20 on model assertion param: "the window must hold the
 capture". The capture's late edge is +44.3 ps (linear up to +43.9 ps: up 71.1 ps, dn
