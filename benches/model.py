@@ -7,7 +7,10 @@ $SIGNOFF_TEMP, $SIGNOFF_RSCALE and $SIGNOFF_CSCALE. Benches share no results: ev
 parameter is measured here, at this corner, by its own ngspice runs (one process at a
 time, one thread each: signoff's .spiceinit), and none is read from another bench or
 an earlier run. Every figure comes from the schematic (the kit's transistors with
-estimated wire loads, {cwire} = 0.15 fF a local net).
+estimated wire loads, {cwire} = 0.15 fF a local net). Simulator aids the bench adds
+to the blocks' own: .options rshunt (a resistance from every node to ground) of 1 Tohm
+in its decks at and above 0 C and 10 Gohm below 0 C and in the aid deck (OPTIONS,
+OPTIONS_COLD, AID_OPTIONS), for the operating point.
 
 Stages, each a deck written and run in $SIGNOFF_DIR:
   ring     the ring's frequency against vctl in every band at VCTL (four control
@@ -22,11 +25,16 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            inverters of the ring's sizes, loaded by the APD, outbuf into 20 fF and a
            stand-in for the divider's input (ring_driver). It gives refd's delay, the
            window about refd, the pump pulse (T_d, its centre), the PAC reset.
-  capture  the APD's capture edges about refd: a bisection, one reference cycle a run,
-           on whether the APD took the ring edge (both up and dn pulsed)
+  capture  the APD's capture edges about refd: the width difference up - dn fitted at 0
+           and +-GT_OFFSET, then a bisection, one reference cycle a run, on whether the
+           output still follows that line (within CAPTURE_LINEARITY, both outputs
+           pulsed): outside its capture the APD's output has the error's sign, one-sided
+           or, for an early edge that raced the window's opening, both sides pulsed with
+           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md)
   chain    the main path, one reference cycle at each offset of the ring edge from
            refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
-           (halfway from the capture edge to half a 7.0 GHz period); the PAC's held
+           (halfway from the capture edge to the window's edge; the early one sets
+           apd_outside_up from the sign of its charge); the PAC's held
            levels, sampled between the APD's pulses and the pump pulse
   pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
            calibrated on the chain at code 16 (scale_bank)
@@ -73,39 +81,34 @@ model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and 
 bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
 track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its default.
 
-Figures (schematic: the kit's transistors with estimated wire loads; the model where
-named), from `signoff sim signoff/eclap.toml model --corner C -j 1 --out
-build/signoff/model_C` on a shared, loaded machine. Block figures: the runs of commit
-717eec4 (tt, ss, ff); model figures: on commit f3761b7 (the re-chosen filter,
-R1 = 6 kohm, C1 = 28 pF, and the logic's trim).
-  tt  capture -38.1 to +35.8 ps about refd inside a window of -44.6 to +49.0 ps; T_d
-      1.027 ns (0.257 T_ref), its centre 0.732 ns after refd; G_t 3.41 nA/ps at code 0,
-      8.31 at 16, 13.68 at 31 (code 15, 8.37 nA/ps, lies above code 16); saturated
-      charge 2.84 fC (up on both sides: apd_outside_up = 1); pump carry 0.289; dead zone
-      81.6 ps up, 84.3 ps down; aid pump 18.1 / 19.4 uA; divider delay 61.9 ps;
-      precharge 0.2010 to 0.5011 V. Model (f3761b7), N = 20 to 28 at the logic's gain
-      codes 5 to 8: bandwidth 3.64 to 4.18 MHz, phase margin 62.45 to 62.55 deg, relock
-      0.33 to 0.91 us, cold start 6.85 to 6.87 us: the four rows met at tt.
-  ss  capture -45.9 to +41.6 ps in a window of -54.0 to +60.5 ps; T_d 1.110 ns (0.277
-      T_ref), centre 0.847 ns; G_t 4.42 nA/ps at code 0, 7.75 at 15, 7.56 at 16, 6.22 at
-      31 (the gain falls above code 15: the held levels pass 0.5 V); saturated charge
-      2.53 fC; pump carry 0.258; dead zone 83.9 ps up, 90.8 ps down; aid pump 17.0 /
-      20.9 uA; divider delay 86.4 ps; precharge 0.1913 to 0.4723 V. Model (f3761b7) at
-      the logic's gain codes 9 to 16: bandwidth 3.63 to 5.06 MHz, phase margin 60.2 to
-      63.1 deg, relock 0.33 to 0.91 us, cold start 6.88 to 7.43 us: the four rows met.
-  ff  capture -37.1 to +33.8 ps in a window of -40.9 to +44.7 ps; T_d 0.950 ns (0.238
-      T_ref), centre 0.682 ns; G_t 2.65 nA/ps at code 0, 6.63 at 16, 14.34 at 31;
-      saturated charge 2.03 fC; pump carry 0.249; dead zone 90.3 ps up, 81.7 ps down; aid
-      pump 18.0 / 18.4 uA; divider delay 45.5 ps; precharge 0.2108 to 0.5283 V. Model
-      (f3761b7) at the logic's gain codes 1 to 3: bandwidth 2.27 to 2.68 MHz, below the
-      row's 3 MHz; phase margin 53.9 to 56.7 deg, relock 0.33 to 0.75 us, cold start 6.29
-      to 6.70 us.
-  Run time of the characterisation (seconds_characterisation, the wall time of its
-  ngspice runs, one at a time): 453 to 512 s at tt (ring 121, capture 89, chain 110,
-  pac 56, div 46, aid 48, the rest 42 in one run), 366 to 451 s at ss, 647 to 819 s at ff (ring 173,
-  capture 112, chain 264, pac 105: the ring's 1.26 ps step and the 2.0 ps step below
-  0 C); the model step about 90 s more. The budget of 8 minutes a corner holds at tt
-  and ss, not at ff.
+Figures on the APD with a third side and a decision latch, the 42 ps dead-zone creator,
+the 8-unit aid pump and the aid PFD with its en port (schematic: the kit's transistors
+with estimated wire loads), from `signoff sim signoff/eclap.toml model --corner C -j 1
+--out build/signoff/mfix_model_C` on commit acae108, on a shared, loaded machine:
+  tt  capture -39.0 to +32.0 ps about refd (up - dn = 0.998 dt - 1.24 ps inside it; the
+      late side compresses from about +26 ps: up held near 65 ps, dn at 40 ps) in a window
+      of -45.8 to +48.0 ps; T_d 1.027 ns, its centre 0.732 ns after refd; G_t 3.69 nA/ps at
+      code 0, 8.38 at 15, 8.33 at 16, 12.87 at 31; saturated charge +0.78 fC at +40.1 ps,
+      -1.20 fC at -41.8 ps (dn on the early side: apd_outside_up = 0); dead zone 39.7 ps up,
+      44.5 ps down; aid pump 67.2 / 75.6 uA; divider delay 61.9 ps; precharge 0.2010 to
+      0.5011 V; characterisation 398 s (ring 92, capture 91 in 15 runs, chain 90, pac 44,
+      aid 27, div 22, the rest 32). The model step failed at N = 20: model/aid_model.sv's
+      assertion both_sides (upd and dnd high at once, six times) with dead_zone_s 39.7 ps
+      beside pfd_rst_s 46.7 ps; no bw_mhz, pm_deg, relock_us or coldstart_us.
+  ss  failed in the capture stage: from a ring edge about -10 ps on, up rises a fixed time
+      after the ring edge, not after refd (up - dn near -8 ps from -10 to +30 ps; the
+      line's slope 0.28): docs/failures/model-apd-reference-side-late-ss.md.
+  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD; commit f779859) capture -34.2 to +44.3 ps
+      (up - dn = 1.092 dt - 0.77 ps) past a window of -41.9 to +43.7 ps; T_d 0.950 ns,
+      centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81 at 16, 14.32 at 31;
+      saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps (apd_outside_up = 0);
+      dead zone 30.3 ps up, 26.5 ps down; aid pump 70.2 / 72.5 uA; divider delay 45.4 ps;
+      precharge 0.2108 to 0.5282 V; characterisation 765 s (ring 145, capture 164 in 14
+      runs, chain 228, pac 80, aid 50, div 37, the rest 61). The model step failed at
+      N = 20: assertion param, the window must hold the capture
+      (docs/failures/model-capture-past-window-ff.md).
+Earlier figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the
+history of this file.
 """
 
 import math
@@ -132,6 +135,12 @@ TOP_CHANNEL = 28           # the ring edges of the chain are those of 7.0 GHz
 # failed without it (docs/failures/model-cold-operating-point.md); it draws 0.7 pA at
 # most a node, which moves a held PAC level (27 fF) by 34 nV over its 1.3 ns hold.
 OPTIONS = "method=trap abstol=1e-10 klu rshunt=1e12"
+# Below 0 C (ff runs at -40 C) the main-path decks' operating point failed with 1 Tohm
+# once the APD had its third side and decision latch (singular at the pump's xp; gmin
+# and source stepping failed: docs/failures/model-ff-main-path-operating-point.md);
+# 10 Gohm, as the aid deck below, let gmin stepping complete. 70 pA at most a node moves
+# a held PAC level (27 fF) by 3.4 uV over its 1.3 ns hold.
+OPTIONS_COLD = "method=trap abstol=1e-10 klu rshunt=1e10"
 # The aid deck's operating point failed at ff (-40 C) with 1 Tohm too (singular at the aid
 # pump's switch, n.xp2.nd3#t); 10 Gohm (70 pA at most a node, beside the pump's 18 uA and
 # the dead-zone creator's 5 uA ramp) let it converge.
@@ -154,6 +163,9 @@ GT_OFFSET = 10e-12         # s, the offsets +-GT_OFFSET about refd give G_t
 ICP_LEVEL = 0.35           # V, the filter node held in the chain and pump decks
 T0 = 0.4e-9                # first reference edge (50 % of the ref_in source) after the start
 CAPTURE_RESOLUTION = 2e-12   # s, the asked bracket at the end of the bisection
+# s: a ring edge is inside the capture while the APD's width difference up - dn lies
+# within this of its line about refd (at 45 ps, 11 % of the offset)
+CAPTURE_LINEARITY = 5e-12
 PAC_PERIOD = 1.6e-9        # the PAC bank's cycle: pulses, hold, 1 ns of reset
 AID_PERIOD = 1.6e-9        # the aid deck's cycle
 # The gain codes whose PAC is simulated (the PAC bank), and the runs of codes between
@@ -176,11 +188,12 @@ class Bench:
         self.rscale = environment_number("SIGNOFF_RSCALE")
         self.cscale = environment_number("SIGNOFF_CSCALE")
         self.step = STEP_COLD if self.temp < 0 else STEP_WARM
+        self.options = OPTIONS_COLD if self.temp < 0 else OPTIONS
         self.cells = read_ports(self.netlist.read_text())
         self.seconds = {}
 
     def head(self, title, options=None):
-        return spice.deck_head(title, self.header, self.netlist) + f".options {options or OPTIONS}\n"
+        return spice.deck_head(title, self.header, self.netlist) + f".options {options or self.options}\n"
 
     def run(self, name, text, columns, t_end=None, op_stepping=True):
         """Write deck NAME.sp, run it, read NAME.txt's columns (if any).
@@ -522,10 +535,19 @@ def stage_timing(bench):
 
 
 def stage_capture(bench, timing):
-    """(capture_lo, capture_hi): the outermost offsets about refd at which the APD takes the ring edge."""
+    """(capture_lo, capture_hi, runs, line): the outermost offsets about refd at which the APD's output
+    follows the ring edge linearly.
+
+    The APD's output outside its capture has the error's sign (analog/apd.sp): one-sided
+    (up for a late ring edge, dn for an early one), or, for an early edge that raced the
+    window's opening, both sides pulsed with side x ending the reference side's pulse.
+    So "taken" is not "both pulsed" but "the width difference up - dn lies within
+    CAPTURE_LINEARITY of the line fitted at 0 and +-GT_OFFSET" (mm.follows_line); the
+    bisection finds where that stops on each side.
+    """
     runs = {"count": 0}
 
-    def taken(dt):
+    def cycle(dt):
         runs["count"] += 1
         # the APD has decided once the window has closed and its hold has begun
         t_stop = T0 + timing["refd_delay"] + timing["win"][1] + 0.2e-9
@@ -533,17 +555,36 @@ def stage_capture(bench, timing):
         code = 16 % 2 ** pac_bits(bench)
         data = bench.run("capture", chain_deck(bench, "Eclap model bench: APD capture, one cycle", "capture.txt",
                                                1, code, t_stop, ring_times([dt], timing), cols), cols, t_end=t_stop)
-        c = cycle_figures(data, bench.vdd, 0)
-        print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: "
-              f"{'taken' if c['captured'] else 'not taken'}", flush=True)
-        return c["captured"], c["dt"]
+        return cycle_figures(data, bench.vdd, 0)
+
+    def width(p):
+        return 0.0 if p is None else p[1] - p[0]
+
+    inner = []
+    for dt in (0.0, GT_OFFSET, -GT_OFFSET):
+        c = cycle(dt)
+        if not c["captured"]:
+            raise mm.MeasurementError(f"the APD gave a one-sided output at {c['dt'] * 1e12:+.1f} ps from refd")
+        inner.append((c["dt"], width(c["up"]) - width(c["dn"])))
+    line = mm.line_fit([r[0] for r in inner], [r[1] for r in inner])
+    if not 0.5 < line[0] < 2.0:
+        raise mm.MeasurementError(f"the APD's width difference up - dn rises {line[0]:.2f} ps a ps of offset "
+                                  "about refd, not about 1: " + ", ".join(
+                                      f"{d * 1e12:+.1f} ps: {w * 1e12:+.1f} ps" for d, w in inner))
+
+    def taken(dt):
+        c = cycle(dt)
+        flag = mm.follows_line(c["up"], c["dn"], c["dt"], line, CAPTURE_LINEARITY)
+        print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
+              f"dn {width(c['dn']) * 1e12:.1f} ps: {'taken' if flag else 'not taken'}", flush=True)
+        return flag, c["dt"]
 
     lo_win, hi_win = timing["win"]
     edges = []
     for outer in (hi_win + 5e-12, lo_win - 5e-12):
         flag, measured = taken(outer)
         if flag:
-            raise mm.MeasurementError(f"the APD takes a ring edge {measured * 1e12:+.1f} ps from refd, "
+            raise mm.MeasurementError(f"the APD's output follows a ring edge {measured * 1e12:+.1f} ps from refd, "
                                       "outside its window")
         # The bracket's inner end, a third of the way out to the window's edge, is taken
         # (checked at the end: the chain stage's offsets 0 and +-GT_OFFSET lie inside it)
@@ -551,10 +592,10 @@ def stage_capture(bench, timing):
         if inside == outer / 3:
             flag, inside = taken(outer / 3)
             if not flag:
-                raise mm.MeasurementError(f"the APD does not take a ring edge {inside * 1e12:+.1f} ps from refd: "
-                                          "the capture is narrower than the bisection assumes")
+                raise mm.MeasurementError(f"the APD's output does not follow a ring edge {inside * 1e12:+.1f} ps "
+                                          "from refd: the capture is narrower than the bisection assumes")
         edges.append((inside + outside) / 2)
-    return min(edges), max(edges), runs["count"]
+    return min(edges), max(edges), runs["count"], line
 
 
 def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
@@ -588,8 +629,9 @@ def stage_chain(bench, timing, capture):
         c = cycle_figures(data, bench.vdd, k)
         if name in ("zero", "plus", "minus") and not c["captured"]:
             raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was not captured")
-        if name.startswith("sat") and c["captured"]:
-            raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was captured")
+        # the saturated cycles lie outside the capture (stage_capture: up - dn off its line);
+        # the APD may still pulse on both sides there (an early edge that raced the
+        # window's opening), so both pulses are not a failure
         cycles[name] = c
     cycles["code"] = code
     return cycles
@@ -1218,7 +1260,9 @@ def main():
     timing = stage_timing(bench)
     print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
           f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
-    lo, hi, runs = stage_capture(bench, timing)
+    lo, hi, runs, line = stage_capture(bench, timing)
+    print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
+          f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
     chain = stage_chain(bench, timing, (lo, hi))
     bank = stage_pac(bench, chain, timing)
     ref = chain["code"]
