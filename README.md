@@ -77,24 +77,26 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
 How the loop runs (benches/loop.py). Every analog block is transistors; the bench
-stands in for the logic, which is not built yet: it presets the band (chosen by
-short runs of the ring at this corner), gain code 0, the control voltage (the ring's
-measured voltage for the channel, within 0.02 %) and the divider's start, starts the
-ring 30 ps late on refd (the window's centre, the lock point), raises aen 1 ns after
-the first refd edge, and runs 26 reference cycles, judging lock over the last 12
-(every ring edge nearest a ref_buf edge within 10 ps of its mean, and the ring
-within 0.1 % of N x 250 MHz). At every corner and both channels the mean offset over
-the judged cycles was 0.9 to 9.3 ps before refd. The slow tail of R1-C1 still moves
-it by a few ps there: in 45-cycle runs of earlier versions of the bench (`signoff
-sim signoff/eclap.toml loop --corner tt --at chan=28`, and `--corner ss`, schematic,
-working trees around commit edb08af) the offset was within 1 ps of its end from
-cycle 24 (tt) and 27 (ss) on. The loop has not yet been run after a phase or
-frequency kick.
+stands in for the logic, which does not act in this run yet (the d_cosim wrapper
+exists, rtl/eclap_ctrl_cosim.sv, but is not in the deck): it presets the band
+(chosen by short runs of the ring at this corner), the gain code that the trim law
+gives for the K_VCO that the preset measured (model/loop_gain.py), the control
+voltage (the ring's measured voltage for the channel, within 0.02 %) and the
+divider's start, starts the ring 30 ps late on refd (the window's centre, the lock
+point), raises aen 1 ns after the first refd edge and drops it 1 ns after the
+twelfth (the aid pump powered down, as the logic does once locked; the divider, the
+aid PFD and the dead-zone creator keep running, so that upd and dnd can show a
+loss of lock), and runs 26 reference cycles, judging lock, power and the reference
+spur over the last 12 (every ring edge nearest a ref_buf edge within 10 ps of its
+mean, and the ring within 0.1 % of N x 250 MHz). The loop has not yet been run
+after a phase or frequency kick.
 
 Power: the whole IP from its supply over the judged cycles, locked, with the aid
-pump enabled (aen high) but idle (the error inside its dead zone) and the aid
-divider running; the row's condition "aid path powered down" needs the logic, which
-is not built, and would draw less.
+pump powered down (aen low) and the divider running.
+
+Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py,
+spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
+and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
 Run time, in that CI run (8 cores, six loop runs, nine vco and nine window runs side
 by side): bench loop took 16.6 to 24.8 minutes a run, of which 3 to 5.5 minutes of
