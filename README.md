@@ -42,12 +42,12 @@ topology and the reason for each size.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`, which
-runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit 8a92da9, on
-8 cores, on 2026-12-19; it ended SIGNOFF OPEN, every failure on the pending list.
+Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
+test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
+001d9b9, on 8 cores, on 2026-12-19, unless the row names another run; it ended SIGNOFF OPEN (exit 0), every failure on the pending list.
 T: the schematic, every block as kit transistors with estimated wire loads
 (0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
-model (not built yet). Nothing is drawn, so no figure comes from an extracted
+model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row.
@@ -57,23 +57,23 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.706 GHz (ff, -40 C); 3.131 GHz at tt 25 C | T, bench vco | met |
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.640 GHz (ss, 125 C); 11.09 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
-| window_width: APD window at half swing | at most 142.85 ps | 113.49 ps (ss, 125 C); 92.92 ps at tt 25 C; 85.19 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed | at most 15 ps | none | T, bench detpump | not built: pending |
-| mismatch_seeds | at least 20 | none | T, bench detpump | not built: pending |
-| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | none from its bench (detpump, not built); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C), 0.256 at tt 25 C | T, bench window (for information) | not measured; missed by the window bench's figures (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | none | M | not built: pending |
-| phase_margin after gain trim | at least 50 deg | none | M | not built: pending |
-| relock from standby to 10 ps | at most 1.5 us | none | M | not built: pending |
-| cold_start with band search | at most 10 us | none | M | not built: pending |
+| window_width: APD window at half swing | at most 142.85 ps | 113.80 ps (ss, 125 C); 93.01 ps at tt 25 C; 85.30 ps at ff -40 C | T, bench window | met at all 9 points |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed | at most 15 ps | 59.15 ps (tt, 8 of 20 seeds above 15 ps), from `make detpump` on the earlier APD (commit 5d36b58 of its branch), not from CI | T, bench detpump_sweep | missed; not run by CI (43 core-minutes a corner): pending |
+| mismatch_seeds | at least 20 | 20 at tt from `make detpump`; the ss and ff runs stopped at seed 8 | T, bench detpump_sweep | not run by CI: pending |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | not measured by CI; `make detpump` at tt: 0.238 to 0.330 over the seeds (nominal 0.257); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | none: bench model stops on the redesigned APD and aid path (tt, ff: the model's aid assertion both_sides; ss: the APD's capture fit), see signoff/pending; linear model with the measured K_VCO and G_t (analog/lpf.sp): 3.22 to 5.61 MHz | M | pending |
+| phase_margin after gain trim | at least 50 deg | none: bench model stops on the redesigned APD and aid path (tt, ff: the model's aid assertion both_sides; ss: the APD's capture fit), see signoff/pending; linear model: 60.3 to 64.2 deg | M | pending |
+| relock from standby to 10 ps | at most 1.5 us | none: bench model stops on the redesigned APD and aid path (tt, ff: the model's aid assertion both_sides; ss: the APD's capture fit), see signoff/pending; the logic bench's model sets: 0.33 to 1.04 us | M | pending |
+| cold_start with band search | at most 10 us | none: bench model stops on the redesigned APD and aid path (tt, ff: the model's aid assertion both_sides; ss: the APD's capture fit), see signoff/pending; the logic bench's model sets: 7.30 to 8.22 us | M | pending |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 36, fout 6.99969 GHz, settled 6.9 ps before refd (refd_offset_ps = -6.90), 0.977 mW | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28 | 1 | 1 in all six runs (lock_ns; fout; offset from refd): tt N = 20 (36 ns; 4.99969 GHz; -8.5 ps), tt N = 28 (36 ns; 6.99969 GHz; -6.9 ps), ss N = 20 (40 ns; 4.99939 GHz; -8.0 ps), ss N = 28 (40 ns; 6.99942 GHz; -9.3 ps), ff N = 20 (44 ns; 5.00057 GHz; -0.9 ps), ff N = 28 (40 ns; 7.00060 GHz; -3.2 ps) | T, bench loop | met at all 6 runs |
+| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 48, fout 7.0008 GHz, settled offset from refd -2.59705 ps, gain code 11, band 4 | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28 | 1 | locked in all six runs (lock_ns; fout; offset from refd; gain code): tt N = 20 (40 ns; 5.0003 GHz; -6.2316 ps; code 10), tt N = 28 (48 ns; 7.0008 GHz; -2.59705 ps; code 11), ss N = 20 (48 ns; 5.00079 GHz; 0.458659 ps; code 16), ss N = 28 (44 ns; 7.00178 GHz; 13.5277 ps; code 18), ff N = 20 (48 ns; 5.00108 GHz; 1.51836 ps; code 9), ff N = 28 (48 ns; 7.00119 GHz; -0.0323006 ps; code 9) | T, bench loop | met at all 6 runs |
 | model_agreement: settling, model against transistors | at most 20 % | none | M against T | not built: pending |
-| spur at 250 MHz, ss | at most -32 dBc | none | T, bench loop | not measured yet: pending |
-| spur_stretch | at most -35 dBc | none | T, bench loop | not measured yet (stretch) |
-| power, locked at 7.0 GHz, tt | at most 20 mW | 0.977 mW (tt, N = 28, locked); 0.67 to 1.40 mW over the six loop runs | T, bench loop | met (see below: the aid pump was enabled, not powered down) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none | logic | not built: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -60.5 dBc (ss, worse of N = 20 and 28); -66.0 to -59.3 dBc over the six runs | T, bench loop | met |
+| spur_stretch | at most -35 dBc | -60.5 dBc (ss) | T, bench loop | met (stretch) |
+| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 1.017 mW (tt, N = 28); 0.72 to 1.44 mW over the six loop runs | T, bench loop | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code, a listed miss); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
 How the loop runs (benches/loop.py). Every analog block is transistors; the bench
@@ -98,21 +98,23 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time, in that CI run (8 cores, six loop runs, nine vco and nine window runs side
-by side): bench loop took 16.6 to 24.8 minutes a run, of which 3 to 5.5 minutes of
-preset and 13.7 to 19.5 minutes of loop (about 121 ns at 6.8 to 7.4 s a ns at tt and
-ss, 9.7 s a ns at ff, whose step below 0 C is 2.005 ps); at tt, N = 28 it took 17.6
-minutes in all, 14.6 of them the loop. Bench vco took 1.6 to 3.5 minutes and bench
-window 0.8 to 1.0 minutes a point. The benches add up to 149 core-minutes (loop
-117.5, vco 23.3, window 8.4), and CI took 29 minutes from start to end on 8 cores.
-A second CI run on the same machine (commit 2c83a99, every figure the same) took
-40 minutes and 194 core-minutes, the longest loop run (ff, N = 28) 34.8 minutes:
-run times here vary by a third from run to run. On a 2-core machine 149 to 194
-core-minutes would take about 75 to 100 minutes (not run).
+Run time, in that CI run (8 cores, every bench of a row side by side): CI took
+about 66 minutes from start to end, the sign-off's spec check 3771 s. From the run
+folders' file times, bench loop took 34 to 55 minutes a run (about 121 ns of loop at
+14.4 to 15.0 s a ns at tt and ss, more at ff, whose step below 0 C is 2.005 ps),
+bench model 3 to 14 minutes a corner (it stops, see the table), vco up to 5.7 and
+window up to 2.1 minutes a point, logic 2 minutes. The benches add up to about 327
+core-minutes (loop 248, vco 36, model 24, window 17, logic 2): above the 200 that a
+2-core machine needs to end CI within 120 minutes. The loop's cost a ns doubled
+against the CI run of commit 8a92da9 (6.8 to 7.4 s a ns), with the larger APD (178
+transistors, was 120) and aid path and eight runs sharing the machine; cutting it
+(fewer idle instances, the aid divider's and window generator's size) is open.
 
-Plots: docs/plots/lock_tt.png, the lock transient of that CI run at tt, N = 28
-(offset and vctl of every reference cycle; schematic), and docs/plots/tuning_tt.png,
-the tuning curves of every band at tt 25 C from the same run (schematic).
+Plots: docs/plots/lock_tt.png, the lock transient at tt, N = 28 (offset and vctl
+of every reference cycle; schematic) from the CI run of commit 8a92da9, with the
+earlier filter, APD and aid path (not remade from this run), and
+docs/plots/tuning_tt.png, the tuning curves of every band at tt 25 C from the same
+run (schematic).
 
 ## Sign-off
 
