@@ -94,9 +94,9 @@ PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
 # tail included, at the cost that the CI budget allows (about 200 core-minutes).
 CYCLES = 26                # reference cycles of the loop run after the first edge
 SPAN = 12                  # the last cycles over which lock is judged
-# aen falls 1 ns after this refd edge (counted from the first, 0): in the CI runs of
-# commits 8a92da9 and 2c83a99 every run was locked by 44 ns (cycle 11), and the span
-# (cycles CYCLES - SPAN to CYCLES) starts two cycles after it.
+# aen falls 1 ns after this refd edge (counted from the first, 0): in the CI run of
+# commit 001d9b9 every run was locked by 48 ns (cycle 12), and the span (cycles
+# CYCLES - SPAN to CYCLES) starts two cycles after it.
 AID_OFF_CYCLE = 12
 # The maximum time step: this share of the channel's ring period, a little over 50
 # (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
@@ -415,9 +415,8 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
     for name, bit in codes.items():
         body += [f"Vc{name} {name}_s 0 {'{vdd}' if bit else '0'}", f"Rc{name} {name}_s {name} 1k"]
     body += edge_source("ren", "ren", t_ren) + edge_source("den", "den", t_den)
-    # aen rises 1 ns after the first refd edge: by then the aid PFD has compared one
-    # reference edge with one divider edge, so its state is no longer the arbitrary
-    # one of the power-up from zero (which held up2 high and ran the aid pump).
+    # aen rises 1 ns after the first refd edge, once the aid PFD (released with the
+    # divider by den, its en input) has paired that edge with the divider's first.
     t_aen_on, t_aen_off = t_refd1 + 1e-9, t_refd1 + AID_OFF_CYCLE * T_REF + 1e-9
     if CYCLES - SPAN <= AID_OFF_CYCLE:
         raise spice.SimulationError("the aid pump would still run in the span over which lock is judged")
