@@ -36,10 +36,8 @@ number that is not finite raise spice.SimulationError.
 """
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 import spice
 
@@ -48,7 +46,6 @@ OFFSET_TOL_PS = 10.0
 ENABLE_CYCLES = (0, 1)
 
 POINT = re.compile(r"^\s*aid_point\s+(-?\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-SINGULAR_WARNING = re.compile(r"^\s*Warning: singular matrix:")
 
 
 def _number(text, what):
@@ -160,20 +157,7 @@ def figures(points):
 
 
 def main(argv):
-    if len(argv) > 1:
-        log = Path(argv[1])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise spice.SimulationError("$SIGNOFF_DIR is not set; run the bench through signoff")
-        log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise spice.SimulationError(f"no log {log}")
-    text = log.read_text(errors="replace")
-    # the first Newton attempt may warn of a singular matrix before gmin stepping
-    # converges: a warning, not an error
-    spice.check_log("\n".join(line for line in text.splitlines() if not SINGULAR_WARNING.match(line)),
-                    str(log))
+    text = spice.post_log_text(argv)
     for name, value in figures(parse(text)).items():
         spice.print_figure(name, value)
 

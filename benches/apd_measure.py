@@ -39,10 +39,8 @@ do not span the period) raises spice.SimulationError.
 """
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 import spice
 
@@ -52,7 +50,6 @@ WRAP_GUARD_PS = 10.0   # sign checks leave out this much near 0 and near T/2
 NEGATIVE_PS = 0.5      # a width below -this is an error, above it a zero
 
 POINT = re.compile(r"^\s*apd_point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-SINGULAR_WARNING = re.compile(r"^\s*Warning: singular matrix:")
 PERIOD = re.compile(r"^\s*apd_period_ps\s*=\s*(\S+)\s*$")
 
 
@@ -175,20 +172,7 @@ def figures(period, points):
 
 
 def main(argv):
-    if len(argv) > 1:
-        log = Path(argv[1])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise spice.SimulationError("$SIGNOFF_DIR is not set; run the bench through signoff")
-        log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise spice.SimulationError(f"no log {log}")
-    text = log.read_text(errors="replace")
-    # the first Newton attempt of the operating point may warn of a singular matrix on
-    # an unpowered node before gmin stepping converges: a warning, not an error
-    spice.check_log("\n".join(line for line in text.splitlines() if not SINGULAR_WARNING.match(line)),
-                    str(log))
+    text = spice.post_log_text(argv)
     period, points = parse(text)
     for name, value in figures(period, points).items():
         spice.print_figure(name, value)

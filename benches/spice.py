@@ -85,6 +85,31 @@ def check_log(text, where="the log"):
         raise SimulationError(f"ngspice failed: {bad[0][:200]}; see {where}")
 
 
+SINGULAR_WARNING = re.compile(r"^\s*Warning: singular matrix:")
+
+
+def post_log_text(argv):
+    """The text of a deck bench's ngspice log, for its post script, checked by check_log.
+
+    The log is argv[1] if given, else run.log in $SIGNOFF_DIR. "Warning: singular
+    matrix" lines are left out of the check: the first Newton attempt of the
+    operating point may warn on an unpowered node before gmin stepping converges (a
+    warning, not an error). A missing log or $SIGNOFF_DIR raises SimulationError.
+    """
+    if len(argv) > 1:
+        log = Path(argv[1])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        if not folder:
+            raise SimulationError("$SIGNOFF_DIR is not set; run the bench through signoff")
+        log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SimulationError(f"no log {log}")
+    text = log.read_text(errors="replace")
+    check_log("\n".join(line for line in text.splitlines() if not SINGULAR_WARNING.match(line)), str(log))
+    return text
+
+
 def read_wrdata(path, names, t_end=None):
     """Columns of a file written by 'set wr_singlescale', 'set wr_vecnames' and 'wrdata'.
 

@@ -68,3 +68,21 @@ def test_an_aborted_run_fails(line):
 
 def test_a_clean_log_passes():
     spice.check_log("Circuit: x\nNo. of Data Rows : 208\n")
+
+
+def test_a_post_script_reads_its_log_past_a_singular_warning(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: singular matrix:  check node x\nnote: gmin stepping completed\napd_period_ps = 142.9\n")
+    assert "apd_period_ps" in spice.post_log_text(["post", str(log)])
+
+
+def test_a_post_script_fails_on_an_error_or_a_missing_log(tmp_path, monkeypatch):
+    log = tmp_path / "run.log"
+    log.write_text("Error: no such vector\n")
+    with pytest.raises(spice.SimulationError):
+        spice.post_log_text(["post", str(log)])
+    with pytest.raises(spice.SimulationError):
+        spice.post_log_text(["post", str(tmp_path / "none.log")])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.post_log_text(["post"])
