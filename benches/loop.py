@@ -79,25 +79,34 @@ import numpy as np
 
 import spice
 import loop_measure
+import model_measure as mm
+import model as model_bench   # benches/model.py: its stages measure the main path for the model
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import loop_gain  # noqa: E402  (the trim law, in model/)
+import loop_gain  # noqa: E402  (the trim law and the sampled loop model, in model/)
 
 T_REF = 4e-9
 F_REF = 250e6
 PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
-# The run's length. In 45-cycle runs from this start (tt and ss, N = 28, schematic),
-# the offset was within 10 ps of its end value from cycle 7 (tt) and 9 (ss) on, and
-# within 1 ps from cycle 24 and 27; in the CI run of commit 86db811 (36 cycles, every
-# corner, N = 20 and 28) lock_ns was 32 to 48 ns, cycles 8 to 12. 26 cycles judged
-# over the last 12 keep the settled part in the span, the last few ps of the slow
-# tail included, at the cost that the CI budget allows (about 200 core-minutes).
-CYCLES = 26                # reference cycles of the loop run after the first edge
-SPAN = 12                  # the last cycles over which lock is judged
-# aen falls 1 ns after this refd edge (counted from the first, 0): in the CI run of
-# commit 001d9b9 every run was locked by 48 ns (cycle 12), and the span (cycles
-# CYCLES - SPAN to CYCLES) starts two cycles after it.
-AID_OFF_CYCLE = 12
+# The run. The start (PHASE_ERR0, the ring 30 ps late on refd) and a reference phase
+# step once locked: from refd edge STEP_CYCLE on, every ref_in edge comes STEP later,
+# so the ring is STEP early, inside the APD's capture on its early side (-45 ps at tt
+# and ff, -55 ps at ss). In the run at tt, N = 20 (schematic, before this timeline),
+# the offset was within 10 ps of refd from cycle 8 on and within 6 ps by cycle 10, and
+# a 30 ps step at cycle 13 re-entered +-10 ps of the lock point 11 cycles later; the
+# sampled model of the trimmed loop gives 8 cycles at tt and ss and 11 at ff. So: aen
+# falls after refd edge AID_OFF_CYCLE, the step comes one edge later, and the run ends
+# CYCLES - STEP_CYCLE = 17 edges after the step, so that a step that settles in 15
+# cycles still has the two settled samples that the settling time needs
+# (loop_measure.settle_time). Lock, power and spur are judged over the last SPAN cycles
+# (from 10 cycles after the step, the loop within about 10 ps of its lock point); the
+# lock before the step over the PRE_SPAN cycles before it.
+CYCLES = 28                # reference cycles of the loop run after the first edge
+SPAN = 8                   # the last cycles over which lock, power and spur are judged
+AID_OFF_CYCLE = 10         # aen falls 1 ns after this refd edge (counted from the first, 0)
+STEP_CYCLE = 11            # the first refd edge of the step
+STEP = 30e-12
+PRE_SPAN = 4               # cycles before the step over which the lock before it is judged
 # The maximum time step: this share of the channel's ring period, a little over 50
 # (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
 # steps fills a reference period (N x 50.37 is never a whole number for N = 20 to 28):
@@ -105,7 +114,7 @@ AID_OFF_CYCLE = 12
 # source's breakpoints within rounding and ngspice stopped, "timestep too small", on
 # the fifth reference edge at every corner (docs/failures/loop-step-breakpoint.md).
 STEPS_A_CYCLE = 50.37
-TOP_CHANNEL = 28           # the step is that of the top channel's ring period at every channel
+TOP_CHANNEL = 28           # below 0 C the step is that of the top channel's ring period at every channel
 COLD_STEP_DIVIDER = 2 ** 0.5   # below 0 C (a reference period is then 1994.6 steps, not a whole count)
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
@@ -119,9 +128,15 @@ PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2
 # the K_VCO that the preset measured in the chosen band (its last secant slope, or the
 # loaded pair's chord), as the logic would load it through its register block; the
 # bench stands in for the logic's own trim, which counts the divider instead.
-# Every run starts from zero on every node (uic): the bias reference needs about
-# 5.5 ns to start (bench bias), so no reference edge comes before T_SETTLE.
-T_SETTLE = 12e-9
+# Every run starts from zero on every node (uic) but the filter's and, in the loop run,
+# the bias reference's: its nodes start at their operating point (bias_point), so the
+# logic has only its own power-up (well under a nanosecond) before ren rises at T_SETTLE.
+# From zero the bias reference needs about 5.5 ns to start (bench bias), which the
+# runs used to wait for (T_SETTLE 12 ns); the loop run checks that vbn at the first
+# reference edge lies within BIAS_TOL of the operating point.
+T_SETTLE = 3e-9
+BIAS_TOL = 2e-3
+BIAS_NODES = ("vbn", "vbp", "xibias.nb", "xibias.pb", "xibias.ns")
 
 
 def bits(value, count):
@@ -179,31 +194,23 @@ def edge_source(name, node, t_edge):
             f"R{name} {node}_s {node} 1k"]
 
 
-def ref_source():
-    """ref_in: 0 to vdd square, 250 MHz, 50 ps edges, through 200 ohm and a 10 fF pad.
-
-    The first rising edge starts at T_REF_IN0 (its 50 % point 25 ps later).
-    """
-    return [f"Vref ref_s 0 PULSE(0 {{vdd}} {T_REF_IN0:.6e} 50p 50p 1.95n 4n)",
-            "Rref ref_s ref_in 200", "Cpad ref_in 0 10f"]
-
-
-T_REF_IN0 = T_SETTLE       # start of the first rising edge of ref_in in the preset runs
 T_REN = 0.2e-9             # ren's rising edge in the preset's band runs (no divider)
 DEN_AFTER = 9              # den rises between ring edges 8 and 9 after ren
 DEN_MARGIN = 0.2           # den at least this share of a ring period from a ring edge
 
 
 def max_step(n):
-    """The maximum time step (s): one STEPS_A_CYCLE-th of the ring period at 7.0 GHz
-    (2.836 ps), below 0 C that divided by COLD_STEP_DIVIDER (2.005 ps).
+    """The maximum time step (s): one STEPS_A_CYCLE-th of the channel's ring period
+    (3.971 ps at N = 20, 2.836 ps at N = 28); below 0 C one STEPS_A_CYCLE-th of the
+    7.0 GHz period divided by COLD_STEP_DIVIDER (2.005 ps) at every channel.
 
-    The same at every channel, n included only to say so. At -40 C, steps of 3.97 ps
-    and 2.836 ps let ngspice's step collapse after a reference edge in three runs of
-    five; the earlier runs at 2 ps went through (docs/failures/loop-cold-timestep.md).
+    At -40 C, steps of 3.97 ps and 2.836 ps let ngspice's step collapse after a
+    reference edge in three runs of five; the earlier runs at 2 ps went through
+    (docs/failures/loop-cold-timestep.md).
     """
-    step = 1 / (STEPS_A_CYCLE * max(n, TOP_CHANNEL) * F_REF)
-    return step / COLD_STEP_DIVIDER if TEMP < 0 else step
+    if TEMP < 0:
+        return 1 / (STEPS_A_CYCLE * TOP_CHANNEL * F_REF) / COLD_STEP_DIVIDER
+    return 1 / (STEPS_A_CYCLE * n * F_REF)
 
 
 def write_deck(path, head, body, t_stop, probes, data_name, n):
@@ -254,28 +261,109 @@ def steady_frequency(edges, skip=4):
     return (e.size - 1) / (e[-1] - e[0])
 
 
-def refd_delay(folder, head, n):
-    """Delay from the 50 % point of the ref_in source's first rising edge to refd's, through refbuf and wingen."""
-    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *ref_source(),
-            "xrb ref_in ref_buf vdd vss refbuf", "Cref ref_buf 0 5f",
-            "xib vdd vbn vbp vdd vss ibias",
-            "xwg ref_buf vbn win refd pul pulb rst_pac vdd vss wingen",
-            "xa refd ringi win up dn vdd vss apd", "Vri ringi 0 0",
-            "Cup up 0 1f", "Cdn dn 0 1f", "Cpul pul 0 2f", "Cpulb pulb 0 2f", "Crst rst_pac 0 2f",
-            "xp refd divi vdd up2 dn2 vdd vss pfd", "Vdi divi 0 0", "Cu2 up2 0 1f", "Cd2 dn2 0 1f"]
-    deck = folder / "preset_refd.sp"
-    t_stop = T_REF_IN0 + 2 * T_REF
-    write_deck(deck, head, body, t_stop, ["v(ref_s)", "v(refd)"], "preset_refd.txt", n)
-    spice.run(deck, folder / "preset_refd.log")
-    data = spice.read_wrdata(folder / "preset_refd.txt", ["v(ref_s)", "v(refd)"], t_end=t_stop)
-    ref = loop_measure.rising_edges(data["time"], data["v(ref_s)"], VDD)
-    refd = loop_measure.rising_edges(data["time"], data["v(refd)"], VDD)
-    # The run starts from zero on every node (uic): refd may rise once as the
-    # window generator powers up, before any reference edge; that edge is not one.
-    refd = refd[refd > ref[0]] if ref.size else refd
-    if ref.size < 1 or refd.size < 1 or refd[0] - ref[0] > 0.5 * T_REF:
-        raise spice.SimulationError("refd does not follow ref_in in the preset run")
-    return refd[0] - ref[0]
+
+def bias_point(folder, head):
+    """{node: V} of the bias reference at its operating point (ibias alone, en high).
+
+    Its outputs drive only gates at the top, so this is also its point in the whole
+    IP (the window bench found vbn the same both ways at tt, benches/window.sp).
+    """
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "xibias vdd vbn vbp vdd vss ibias",
+            ".options rshunt=1e12", ".control", "op"]
+    nodes = list(BIAS_NODES)
+    for k, name in enumerate(nodes):
+        body += [f"let bias{k} = v({name})", f"echo \"bias {name} = $&bias{k}\""]
+    body += ["quit", ".endc", ".end"]
+    deck = folder / "bias_op.sp"
+    deck.write_text(head + "\n".join(body) + "\n")
+    text = spice.run(deck, folder / "bias_op.log")
+    values = {}
+    for name in nodes:
+        found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+                 if line.startswith(f"bias {name} = ")]
+        try:
+            values[name] = float(found[-1])
+        except (IndexError, ValueError):
+            raise spice.SimulationError(f"the bias operating point printed no value of {name}") from None
+    if not 0.2 < values["vbn"] < VDD - 0.1:
+        raise spice.SimulationError(f"the bias reference is not running at its operating point: vbn {values['vbn']} V")
+    print("bias: " + ", ".join(f"{k} {v:.5f} V" for k, v in values.items()), flush=True)
+    return values
+
+
+def main_path_chain(bench, timing, code):
+    """The main path at the loop's gain code: one reference cycle at each of the ring
+    offsets 0 (twice: the first settles the PAC) and +-GT_OFFSET about refd, with the
+    model bench's deck (benches/model.py, chain_deck: ibias, refbuf, wingen, apd, pac,
+    pump into icp held, the aid PFD on refd, the ring node from a ring-sized driver)."""
+    offsets = [0.0, 0.0, model_bench.GT_OFFSET, -model_bench.GT_OFFSET]
+    names = ["settle", "zero", "plus", "minus"]
+    t_stop = model_bench.T0 + len(offsets) * T_REF - 0.1e-9
+    cols = model_bench.CHAIN_COLUMNS
+    data = bench.run("loop_chain", model_bench.chain_deck(
+        bench, "Eclap loop bench: the main path at the gain code", "loop_chain.txt", len(offsets), code, t_stop,
+        model_bench.ring_times(offsets, timing), cols), cols, t_end=t_stop)
+    chain = {}
+    for k, name in enumerate(names):
+        c = model_bench.cycle_figures(data, bench.vdd, k)
+        if name != "settle" and not c["captured"]:
+            raise spice.SimulationError(f"the main path did not capture the ring edge at {c['dt'] * 1e12:+.1f} ps")
+        chain[name] = c
+    return chain
+
+
+def loop_model(n, code, kvco):
+    """The sampled loop model (model/loop_gain.py) at this corner, channel and gain code.
+
+    Its parameters are measured here by the model bench's stages (benches/model.py):
+    the main path's timing (refd, the pump pulse's centre and width), the charge of a
+    settled cycle against the ring's offset at this gain code (the chain at 0 and
+    +-GT_OFFSET, then the pump fed each cycle's held levels), the pump's track-and-hold
+    carry, lpf's elements with its wire loads as the simulator holds them; K_VCO is
+    the preset's slope in the chosen band. Returns (the model, refd's delay after the
+    ref_in source's 50 % point, the parameters as figures).
+    """
+    bench = model_bench.Bench()
+    timing = model_bench.stage_timing(bench)
+    chain = main_path_chain(bench, timing, code)
+    pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in ("zero", "plus", "minus")}
+    charges = model_bench.stage_pump(bench, pairs, timing)
+    dts = [chain[name]["dt"] for name in ("zero", "plus", "minus")]
+    slope, _ = mm.line_fit(dts, [charges[("chain", name)] for name in ("zero", "plus", "minus")])
+    if not slope > 0:
+        raise spice.SimulationError(f"the main path's charge does not rise with the ring's lag ({slope} C/s)")
+    carry = model_bench.pump_carry(chain, charges)
+    # the lock point that the main path holds: the ring's offset from refd at which a
+    # settled cycle's charge is zero (the chain's offsets 0 and +-GT_OFFSET)
+    lock_offset = mm.zero_crossing(dts, [charges[("chain", name)] for name in ("zero", "plus", "minus")])
+    filt = model_bench.stage_filter(bench)
+    wires = model_bench.lpf_wire_loads(bench.netlist.read_text(), filt)
+    r1, c1, c2, r2, c3 = (filt[e] for e in model_bench.LPF_ELEMENTS)
+    pul = timing["pul"]
+    try:
+        loop = loop_gain.Loop(loop_gain.Filter(r1, c1, c2, r2, c3, c_n1=wires.get("n1", 0.0),
+                                               c_icp=loop_gain.C_ICP_EXTRA + wires.get("icp", 0.0),
+                                               c_vctl=loop_gain.C_VCTL_EXTRA + wires.get("vctl", 0.0)),
+                              slope / T_REF, kvco, n, (pul[0] + pul[1]) / 2, td=pul[1] - pul[0], carry=carry)
+        f_c, pm = loop_gain.sampled_margins(loop)
+    except loop_gain.LoopModelError as error:
+        raise spice.SimulationError(f"the loop model: {error}") from None
+    figures = {"model_gt_na_ps": slope / T_REF * 1e-3, "model_kvco_ghz_v": kvco / 1e9,
+               "model_td_ns": (pul[1] - pul[0]) * 1e9, "model_pump_delay_ns": (pul[0] + pul[1]) / 2 * 1e9,
+               "model_carry": carry, "model_bw_mhz": f_c / 1e6, "model_pm_deg": pm,
+               "model_lock_offset_ps": lock_offset * 1e12}
+    print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
+    return loop, timing["refd_delay"], lock_offset, figures
+
+
+def model_run(loop, e0, cycles):
+    """The sampled model's offset from its lock point at reference edges 0 .. cycles (s):
+    started e0 off it at the first edge, every node settled, and given the bench's
+    reference step (every reference edge STEP later from edge STEP_CYCLE on)."""
+    try:
+        return loop_gain.sampled_response(loop, e0, cycles, kicks={STEP_CYCLE: -STEP})
+    except loop_gain.LoopModelError as error:
+        raise spice.SimulationError(f"the loop model: {error}") from None
 
 
 def preset(folder, head, n, t_ren):
@@ -384,7 +472,20 @@ def gain_code(kvco, n):
     return code
 
 
-def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd, code):
+def reference_points(t_first, cycles, step_cycle, step):
+    """ref_in's source as PWL points: a 0-to-vdd square of T_REF, 50 ps edges, high 1.95 ns
+    from the start of each rise; the rising edge's 50 % point of cycle k at t_first +
+    k T_REF, and `step` later from cycle step_cycle on (the whole cycle moves)."""
+    points = [(0.0, 0)]
+    for k in range(cycles + 2):
+        t = t_first + k * T_REF + (step if k >= step_cycle else 0.0) - 25e-12
+        points += [(t, 0), (t + 50e-12, 1), (t + 2.0e-9, 1), (t + 2.05e-9, 0)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise spice.SimulationError("the reference's points do not rise in time")
+    return points
+
+
+def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd, code, bias):
     """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes).
 
     ren and den rise at the moments of the preset's last check (t_ren, and den_rel
@@ -401,8 +502,10 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
     if t_ref1 < T_SETTLE:
         raise spice.SimulationError("the first reference edge would come before the bias has started")
     t_den = t_ren + den_rel
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}"
+                   for t, v in reference_points(t_ref1, CYCLES, STEP_CYCLE, STEP))
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
-            f"Vref ref_s 0 PULSE(0 {{vdd}} {t_ref1 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+            f"Vref ref_s 0 PWL({pwl})",
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
             f".include {(Path.cwd() / TOP).resolve()}",
             f"xdut {PORTS} eclap",
@@ -418,21 +521,28 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
     # aen rises 1 ns after the first refd edge, once the aid PFD (released with the
     # divider by den, its en input) has paired that edge with the divider's first.
     t_aen_on, t_aen_off = t_refd1 + 1e-9, t_refd1 + AID_OFF_CYCLE * T_REF + 1e-9
-    if CYCLES - SPAN <= AID_OFF_CYCLE:
-        raise spice.SimulationError("the aid pump would still run in the span over which lock is judged")
+    if not AID_OFF_CYCLE < STEP_CYCLE < CYCLES - SPAN or STEP_CYCLE < PRE_SPAN + 1:
+        raise spice.SimulationError("the aid pump's power-down, the step and the judged spans overlap")
     body += [f"Vaen aen_s 0 PWL(0 0 {t_aen_on - 10e-12:.6e} 0 {t_aen_on + 10e-12:.6e} {{vdd}} "
              f"{t_aen_off - 10e-12:.6e} {{vdd}} {t_aen_off + 10e-12:.6e} 0)", "Raen aen_s aen 1k"]
-    body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f}")
-    t_stop = t_refd1 + CYCLES * T_REF + 0.5e-9
-    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "i(vdd)"]
+    body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f} "
+                + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
+    t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
+    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", "i(vdd)"]
     deck = folder / "loop.sp"
     write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
     print(f"loop: ref_in first edge {t_ref1 * 1e9:.4f} ns, refd {d_refd * 1e12:.1f} ps later; ren at "
-          f"{t_ren * 1e9:.4f} ns, den at {t_den * 1e9:.4f} ns; {CYCLES} reference cycles to {t_stop * 1e9:.1f} ns")
+          f"{t_ren * 1e9:.4f} ns, den at {t_den * 1e9:.4f} ns; {CYCLES} reference cycles to {t_stop * 1e9:.1f} ns, "
+          f"the reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}")
     return deck, t_stop, t_refd1, probes
 
 
-def analyse(folder, data, n, t_refd1, d_refd, power=True):
+MODEL_CYCLES = 120         # reference cycles of the model's run (it must settle within them)
+
+
+def analyse(folder, data, n, t_refd1, bias, loop, lock_offset):
+    """The loop's figures: lock, offset, power and spur over the last SPAN cycles, the lock
+    before the step, and the settling after it in the transistors and in the model."""
     time = data["time"]
     # Edges before the first reference edge come from the power-up of a run that
     # starts from zero on every node (uic); they are not reference edges.
@@ -442,9 +552,14 @@ def analyse(folder, data, n, t_refd1, d_refd, power=True):
     refd_at = refd_at[refd_at > t_refd1 - 0.5 * T_REF]
     if ref_buf.size < 2 or refd_at.size < 2:
         raise spice.SimulationError("ref_buf or refd has fewer than two rising edges")
-    # the lock point: refd, measured from ref_buf in this run
+    # the bias reference started at its operating point and stayed there
+    vbn = float(np.interp(t_refd1, time, loop_measure._finite("vbn", data["v(xdut.vbn)"])))
+    if abs(vbn - bias["vbn"]) > BIAS_TOL:
+        raise spice.SimulationError(f"vbn is {vbn:.5f} V at the first reference edge, not the operating "
+                                    f"point's {bias['vbn']:.5f} V: the bias reference had not settled")
+    # the lock point: refd, measured from ref_buf in this run (before the step)
     centre = float(np.median(refd_at[:5] - ref_buf[np.searchsorted(ref_buf, refd_at[:5]) - 1]))
-    figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)" if power else None,
+    figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)",
                                    VDD, n, SPAN, centre, start=t_refd1 - 0.5 * T_REF)
     ring = loop_measure.rising_edges(time, data["v(xdut.ring)"], VDD)
     used, off = loop_measure.offsets(ring, refd_at)
@@ -454,9 +569,50 @@ def analyse(folder, data, n, t_refd1, d_refd, power=True):
     # the settled offset from the lock point, signed (positive: the ring is late on refd)
     figures["refd_offset_ps"] = figures["centre_offset_ps"]
     figures["refd_delay_ps"] = centre * 1e12
+    # the lock before the step, and its time from the first reference edge
+    edges, offsets = figures["edges"], figures["offsets"]
+    first = edges[0]
+    if abs(first - (t_refd1 - centre)) > 0.5 * T_REF:
+        raise spice.SimulationError("the first reference edge of the offsets is not the run's first")
+    until = first + (STEP_CYCLE - 0.5) * T_REF
+    pre_locked, lock_ns, pre_mean = loop_measure.acquisition(edges, offsets, first, until, PRE_SPAN)
+    figures["locked_before_step"] = int(pre_locked)
+    figures["lock_ns"] = lock_ns
+    figures["locked"] = int(figures["locked"] and pre_locked)
+    # The step. The transistors' offsets and the model's, both from the lock point that
+    # the main path holds (lock_offset, measured on the chain at this gain code): the
+    # model starts where the transistors were at the first reference edge and is given
+    # the same step, so the start's own slow tail (R1-C1) is in both. The settling time
+    # of each: from the step's first edge until the offset stays within +-10 ps of the
+    # lock point (loop_measure.settle_time).
+    if edges.size < CYCLES + 1:
+        raise spice.SimulationError(f"the run holds {edges.size} reference cycles, not {CYCLES + 1}")
+    if abs(edges[STEP_CYCLE] - edges[STEP_CYCLE - 1] - T_REF - STEP) > 2e-12:
+        raise spice.SimulationError("the reference edge of the step is not where the bench placed it")
+    dev = offsets - centre - lock_offset     # offsets are ring minus ref_buf; centre is refd's delay
+    figures["step_ps"] = (offsets[STEP_CYCLE] - offsets[STEP_CYCLE - 1]) * 1e12
+    if abs(figures["step_ps"] * 1e-12 + STEP) > 0.5 * STEP:
+        raise spice.SimulationError(f"the step moved the ring's offset by {figures['step_ps']:+.1f} ps, "
+                                    f"not about {-STEP * 1e12:.0f} ps")
+    model_e = model_run(loop, dev[0], max(MODEL_CYCLES, edges.size - 1))
+    settle_t = loop_measure.settle_time(edges[STEP_CYCLE:], dev[STEP_CYCLE:])
+    settle_m = loop_measure.settle_time(np.arange(model_e.size - STEP_CYCLE) * T_REF, model_e[STEP_CYCLE:])
+    figures["settle_ns"] = settle_t * 1e9
+    figures["settle_model_ns"] = settle_m * 1e9
+    figures["settle_err_pct"] = abs(settle_m - settle_t) / settle_t * 100
+    figures["model_offset_end_ps"] = model_e[edges.size - 1] * 1e12
+    figures["offset_end_ps"] = dev[-1] * 1e12
+    loop_measure.write_step_csv(folder / "step.csv", edges, dev, model_e[:edges.size])
     loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
                                 time, data["v(xdut.vctl)"])
     return figures
+
+
+FIGURES = ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
+           "phase_err0_ps", "locked_before_step", "step_ps", "settle_ns", "settle_model_ns", "settle_err_pct",
+           "offset_end_ps", "model_offset_end_ps", "model_lock_offset_ps",
+           "band", "gain_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
+           "model_carry", "model_bw_mhz", "model_pm_deg")
 
 
 def report(figures):
@@ -464,9 +620,8 @@ def report(figures):
     if figures["lock_ns"] is not None:
         spice.print_figure("lock_ns", figures["lock_ns"])
     else:
-        print("lock_ns: not locked by the end of the run", flush=True)
-    for name in ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
-                 "phase_err0_ps", "band", "gain_code"):
+        print("lock_ns: not locked before the step", flush=True)
+    for name in FIGURES:
         if name in figures:
             spice.print_figure(name, figures[name])
         else:
@@ -495,21 +650,25 @@ VDD = 0.7
 TEMP = 25.0
 
 
-def run_loop(head, folder, n, power=True):
+def run_loop(head, folder, n):
     """The whole bench from a deck head (corner and cells); returns the figures."""
-    d_refd = refd_delay(folder, head, n)
     t_ren = T_SETTLE           # ren in the preset's checks and in the loop run
+    bias = bias_point(folder, head)
     band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren)
     code = gain_code(kvco, n)
+    began = time.time()
+    loop, d_refd, lock_offset, model_figures = loop_model(n, code, kvco)
+    print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
     deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
-                                              code)
+                                              code, bias)
     began = time.time()
     spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
-    figures = analyse(folder, data, n, t_refd1, d_refd, power)
+    figures = analyse(folder, data, n, t_refd1, bias, loop, lock_offset)
+    figures.update(model_figures)
     figures["gain_code"] = code
     figures["band"] = band
     return figures

@@ -1,4 +1,4 @@
-"""Lock figures of the closed loop from its waveforms (bench loop and the bring-up runs).
+"""Lock figures of the closed loop from its waveforms (bench loop).
 
 The loop's variable is the offset of each reference cycle: for every rising edge
 of ref_buf, the nearest rising edge of the ring, both taken at vdd/2 by linear
@@ -234,6 +234,99 @@ def read_lock_csv(path):
         raise spice.SimulationError(f"can't read {path}: {error}") from None
     if data.dtype.names != ("time_ns", "offset_ps", "vctl_v") or data.size < 2:
         raise spice.SimulationError(f"{path} is not a lock record")
+    for name in data.dtype.names:
+        _finite(name, data[name])
+    return data
+
+
+# ---------------------------------------------------------------- a reference phase step
+
+SETTLE_BAND = 10e-12   # s: the specification's bound on the phase error for relock and cold start
+SETTLE_AFTER = 2       # samples inside the band, at least, after the last one outside
+
+
+def settle_time(times, deviation, band=SETTLE_BAND, after=SETTLE_AFTER):
+    """The settling of a step response sampled once a cycle (s, from times[0]).
+
+    times: the sampling instants (s, rising); deviation: the response less its
+    settled value, one a sample (s). The settling time is the moment at which the
+    response last enters the band +-band, by linear interpolation between the last
+    sample outside it and the next one: the time after which every sample lies inside.
+    The first sample must lie outside the band (a step that moves nothing has no
+    settling time); the response must end inside it for at least `after` samples
+    (the run or the model must outlast its settling). Anything else raises.
+    """
+    t = _finite("settling times", times)
+    d = _finite("settling deviations", deviation)
+    if t.size != d.size or t.size < after + 2:
+        raise spice.SimulationError(f"a step response of {d.size} samples at {t.size} instants: "
+                                    f"too few or unequal")
+    if np.any(np.diff(t) <= 0):
+        raise spice.SimulationError("the step response's instants do not rise")
+    if not (band > 0 and np.isfinite(band)) or int(after) != after or after < 1:
+        raise spice.SimulationError(f"settling band {band} or count {after} is not usable")
+    outside = np.nonzero(np.abs(d) > band)[0]
+    if outside.size == 0 or outside[0] != 0:
+        raise spice.SimulationError(f"the step response starts {d[0] * 1e12:+.2f} ps from its settled value, "
+                                    f"inside the band of {band * 1e12:g} ps: no step")
+    last = int(outside[-1])
+    if last >= d.size - after:
+        raise spice.SimulationError(f"the step response is still outside +-{band * 1e12:g} ps "
+                                    f"{d.size - 1 - last} samples before its end: not settled")
+    edge = np.copysign(band, d[last])
+    frac = (d[last] - edge) / (d[last] - d[last + 1])
+    return float(t[last] - t[0] + frac * (t[last + 1] - t[last]))
+
+
+def acquisition(edges, offset, first_ref, until, cycles):
+    """Lock before a step: (locked, lock_ns, mean offset) over the reference edges before `until`.
+
+    edges, offset: as offsets() gives them; first_ref: the run's first reference edge
+    (s); until: the first edge of the step (s). Locked when the last `cycles` offsets
+    before it stay within WINDOW_PS of their mean; lock_ns is then the time, from
+    first_ref, of the first edge from which every offset up to the step lies within
+    WINDOW_PS of that mean (None when not locked).
+    """
+    edges, offset = _finite("edges", edges), _finite("offsets", offset)
+    before = edges < until
+    if int(cycles) != cycles or cycles < 2 or np.count_nonzero(before) < cycles:
+        raise spice.SimulationError(f"{np.count_nonzero(before)} reference cycles before the step, "
+                                    f"fewer than {cycles}")
+    e, o = edges[before], offset[before]
+    mean = float(o[-int(cycles):].mean())
+    if max_deviation(o[-int(cycles):]) > WINDOW_PS * 1e-12:
+        return False, None, mean
+    outside = np.nonzero(np.abs(o - mean) > WINDOW_PS * 1e-12)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return True, (e[first] - first_ref) * 1e9, mean
+
+
+STEP_COLUMNS = ("cycle", "time_ns", "transistors_ps", "model_ps")
+
+
+def write_step_csv(path, times, transistors, model):
+    """One row a reference cycle after the step: cycle, time from the step (ns), the
+    transistors' and the model's offset from the settled value (ps)."""
+    times, transistors, model = (_finite(n, v) for n, v in (("step times", times), ("step offsets", transistors),
+                                                             ("model offsets", model)))
+    if not times.size == transistors.size == model.size:
+        raise spice.SimulationError("the step record's columns differ in length")
+    with open(path, "w", newline="") as stream:
+        out = csv.writer(stream)
+        out.writerow(STEP_COLUMNS)
+        for k in range(times.size):
+            out.writerow([k, f"{(times[k] - times[0]) * 1e9:.4f}", f"{transistors[k] * 1e12:.3f}",
+                          f"{model[k] * 1e12:.3f}"])
+
+
+def read_step_csv(path):
+    """The columns of write_step_csv as arrays; a missing or garbled file raises."""
+    try:
+        data = np.genfromtxt(path, delimiter=",", names=True)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"can't read {path}: {error}") from None
+    if data.dtype.names != STEP_COLUMNS or data.size < 2:
+        raise spice.SimulationError(f"{path} is not a step record")
     for name in data.dtype.names:
         _finite(name, data[name])
     return data

@@ -340,21 +340,29 @@ def cycle_map(loop):
     return phi, gamma
 
 
-def sampled_response(loop, e0, cycles):
+def sampled_response(loop, e0, cycles, kicks=None):
     """e at the sampling instants 0 .. cycles after the ring starts e0 late (s), every node settled.
 
     The charge of cycle k is G_t T_ref times the held level: (1 - carry) e(k) plus carry
-    times the previous held level.
+    times the previous held level. kicks: {cycle k: de (s)}, a reference phase step at
+    sampling instant k: e(k) moves by de there (a reference edge de later moves e by
+    -de), before that cycle's charge; the loop is linear, so the response is the sum
+    of the responses to e0 and to each kick.
     """
     if cycles < 1:
         raise LoopModelError("sampled model: at least one cycle")
+    kicks = dict(kicks or {})
+    for k, de in kicks.items():
+        if int(k) != k or not 0 < k <= cycles or not math.isfinite(de):
+            raise LoopModelError(f"sampled model: a kick of {de} s at cycle {k} is outside 1 .. {cycles}")
     phi, gamma = cycle_map(loop)
     x = np.array([0.0, 0.0, 0.0, float(e0)])
     held = 0.0                                    # the held level of the cycle before the step (at lock)
     out = [x[3]]
-    for _ in range(cycles):
+    for k in range(1, cycles + 1):
         held = (1 - loop.carry) * x[3] + loop.carry * held
         x = phi @ x + gamma * loop.gt * T_REF * held
+        x[3] += kicks.get(k, 0.0)
         out.append(x[3])
     return np.array(out)
 

@@ -371,3 +371,26 @@ def test_the_trim_with_the_design_constants():
     assert lg.RELATIVE_GAIN[low] / lg.RELATIVE_GAIN[high] == pytest.approx(2.0, rel=0.06)
     est = lg.trim_estimate(high, 6.0e9, 28)
     assert abs(math.log(est / lg.TRIM_TARGET)) < 0.035
+
+
+def test_a_kick_of_a_proportional_loop():
+    # e(k+1) = (1 - g) e(k); a kick of -20 ps at cycle 3 adds -20 ps there
+    loop = proportional_loop(0.5)
+    e = lg.sampled_response(loop, 30e-12, 6, kicks={3: -20e-12})
+    want = [30, 15, 7.5, 3.75 - 20, (3.75 - 20) / 2, (3.75 - 20) / 4, (3.75 - 20) / 8]
+    assert e == pytest.approx(np.array(want) * 1e-12, rel=1e-4, abs=1e-18)
+
+
+def test_kicks_add_by_superposition():
+    # the project's filter, a trimmed gain, the measured carry: every state is in play
+    loop = lg.Loop(lg.read_filter(), 7e3, 4.5e9, 28, 0.73e-9, td=1.03e-9, carry=0.26)
+    both = lg.sampled_response(loop, 30e-12, 40, kicks={12: -30e-12})
+    start = lg.sampled_response(loop, 30e-12, 40)
+    kick = lg.sampled_response(loop, -30e-12, 28)
+    assert both[12:] == pytest.approx(start[12:] + kick, rel=1e-6, abs=1e-18)
+
+
+@pytest.mark.parametrize("kicks", [{0: 1e-12}, {9: 1e-12}, {2: float("nan")}, {1.5: 1e-12}])
+def test_a_kick_outside_the_run_or_garbled_fails(kicks):
+    with pytest.raises(lg.LoopModelError):
+        lg.sampled_response(proportional_loop(0.5), 30e-12, 8, kicks=kicks)

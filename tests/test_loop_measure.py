@@ -287,3 +287,119 @@ def test_garbled_edges_fail_the_spur():
 
 def test_a_slow_drift_alone_gives_no_spur():
     assert lm.spur(modulated_edges(0.0, 250e6, drift=1.25e3), 0.0, 10) < -70
+
+
+# ---------------------------------------------------------------- step settling
+
+def decay(step_ps, tau_cycles, cycles, overshoot=0.0):
+    k = np.arange(cycles)
+    return step_ps * 1e-12 * np.exp(-k / tau_cycles) * np.cos(overshoot * k)
+
+
+def test_the_settling_of_a_known_exponential():
+    # 30 ps decaying with a time constant of 4 cycles enters +-10 ps at 4 ln 3 cycles
+    times = np.arange(20) * T_REF
+    t = lm.settle_time(times, decay(-30, 4.0, 20))
+    exact = 4 * np.log(3) * T_REF
+    assert abs(t - exact) < 0.05 * exact
+
+
+def test_a_slower_response_settles_later_in_proportion():
+    times = np.arange(30) * T_REF
+    fast = lm.settle_time(times, decay(30, 4.0, 30))
+    slow = lm.settle_time(times, decay(30, 8.0, 30))
+    assert 1.9 < slow / fast < 2.1
+
+
+def test_the_settling_is_the_last_entry_into_the_band():
+    # inside at sample 2, out again at sample 4, inside from sample 5 on
+    d = np.array([-30, -15, -5, -8, -12, -6, -3, -1, 0, 0], float) * 1e-12
+    t = lm.settle_time(np.arange(d.size) * T_REF, d)
+    assert 4 * T_REF < t < 5 * T_REF
+    assert abs(t - (4 + 2 / 6) * T_REF) < 1e-15
+
+
+def test_either_sign_of_the_step_settles_alike():
+    times = np.arange(20) * T_REF
+    assert lm.settle_time(times, decay(30, 4.0, 20)) == pytest.approx(lm.settle_time(times, decay(-30, 4.0, 20)))
+
+
+def test_the_settling_counts_from_the_first_instant():
+    times = 7e-9 + np.arange(20) * T_REF
+    assert lm.settle_time(times, decay(30, 4.0, 20)) == pytest.approx(4 * np.log(3) * T_REF, rel=0.05)
+
+
+def test_a_response_that_ends_outside_the_band_fails():
+    with pytest.raises(spice.SimulationError):
+        lm.settle_time(np.arange(8) * T_REF, decay(30, 20.0, 8))
+
+
+def test_a_response_that_enters_on_its_last_sample_fails():
+    d = np.array([-30, -25, -20, -15, -12, -9], float) * 1e-12
+    with pytest.raises(spice.SimulationError):
+        lm.settle_time(np.arange(d.size) * T_REF, d)
+
+
+def test_a_step_inside_the_band_has_no_settling():
+    with pytest.raises(spice.SimulationError):
+        lm.settle_time(np.arange(10) * T_REF, decay(5, 4.0, 10))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_a_garbled_step_response_fails(bad):
+    d = decay(30, 4.0, 12)
+    d[3] = bad
+    with pytest.raises(spice.SimulationError):
+        lm.settle_time(np.arange(12) * T_REF, d)
+
+
+def test_unequal_instants_and_samples_fail():
+    with pytest.raises(spice.SimulationError):
+        lm.settle_time(np.arange(11) * T_REF, decay(30, 4.0, 12))
+
+
+def test_the_lock_before_a_step():
+    offs = [30, 20, 12, 6, 3, 1, 0, 0, 0, 0, -30, -20]
+    ring = ring_edges_for(offs)
+    ref = ref_edges_for(len(offs))
+    used, off = lm.offsets(ring, ref)
+    locked, lock_ns, mean = lm.acquisition(used, off, ref[0], ref[10] - 0.5 * T_REF, 4)
+    assert locked and mean == pytest.approx(0.0, abs=1e-13)
+    # offsets within 10 ps of 0 from cycle 2 (12 ps is out, 6 ps in): cycle 3
+    assert lock_ns == pytest.approx(3 * T_REF * 1e9, abs=1e-6)
+
+
+def test_no_lock_before_a_step_when_still_moving():
+    offs = [60, 45, 30, 15, 0, -15, -30, -30]
+    ring, ref = ring_edges_for(offs), ref_edges_for(len(offs))
+    used, off = lm.offsets(ring, ref)
+    locked, lock_ns, _ = lm.acquisition(used, off, ref[0], ref[6] - 0.5 * T_REF, 4)
+    assert not locked and lock_ns is None
+
+
+def test_too_few_cycles_before_a_step_fail():
+    offs = [0, 0, 0, -30, -30]
+    ring, ref = ring_edges_for(offs), ref_edges_for(len(offs))
+    used, off = lm.offsets(ring, ref)
+    with pytest.raises(spice.SimulationError):
+        lm.acquisition(used, off, ref[0], ref[3] - 0.5 * T_REF, 4)
+
+
+def test_the_step_record_round_trip(tmp_path):
+    t = np.arange(6) * T_REF
+    lm.write_step_csv(tmp_path / "s.csv", t, decay(-30, 4.0, 6), decay(-30, 5.0, 6))
+    data = lm.read_step_csv(tmp_path / "s.csv")
+    assert data["time_ns"][1] == pytest.approx(4.0)
+    assert data["transistors_ps"][0] == pytest.approx(-30.0)
+    assert data["model_ps"][2] == pytest.approx(-30 * np.exp(-2 / 5.0), abs=1e-3)
+
+
+def test_a_garbled_step_record_fails(tmp_path):
+    (tmp_path / "s.csv").write_text("cycle,time_ns,transistors_ps,model_ps\n0,0,abc,1\n1,4,2,2\n")
+    with pytest.raises(spice.SimulationError):
+        lm.read_step_csv(tmp_path / "s.csv")
+
+
+def test_a_missing_step_record_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        lm.read_step_csv(tmp_path / "none.csv")

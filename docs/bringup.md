@@ -1,5 +1,10 @@
 # Bring-up of the closed loop
 
+A record. The bring-up runner and its behavioural stand-ins (benches/bringup/) were
+retired once the real-number model (model/) and bench model took over the loop's
+behavioural role; they remain in the project's history. Bench loop no longer has the
+interface that the runner called.
+
 The loop was first closed on behavioural stand-ins of every block
 (benches/bringup/behavioural.sp: B sources, ideal delays and integrators, the
 ports of docs/design.md; scaffolding that never enters analog/ or bench loop),
