@@ -164,15 +164,21 @@
 * decision latch: low blocks the reference side when the ring's edge came before the
 * window), g_v tied to vdd (the matched dummy of g_r on the ring side)
 Nn_ar_0 a_r ref_buf ar_s vss nmos_rvt l=20n nfin=2
-Nn_ar_g ar_s dlb ar_g vss nmos_rvt l=20n nfin=3
+Nn_ar_gl ar_s lb ar_g vss nmos_rvt l=20n nfin=3
+Nn_ar_go ar_s rx1 ar_h vss nmos_rvt l=20n nfin=2
+Nn_ar_ga ar_h a_v ar_g vss nmos_rvt l=20n nfin=2
+Nn_ar_gc ar_h c_v ar_g vss nmos_rvt l=20n nfin=2
 Nn_ar_1 ar_g wc vss vss nmos_rvt l=20n nfin=2
 Nn_ar_2 ar_g wd2b vss vss nmos_rvt l=20n nfin=2
 Np_ar_0 a_r ref_buf vdd vdd pmos_rvt l=20n nfin=2
-Np_ar_g a_r dlb vdd vdd pmos_rvt l=20n nfin=1
+Np_ar_gl a_r lb ar_p1 vdd pmos_rvt l=20n nfin=1
+Np_ar_go ar_p1 rx1 vdd vdd pmos_rvt l=20n nfin=1
+Np_ar_gc ar_p1 c_v ar_p2 vdd pmos_rvt l=20n nfin=1
+Np_ar_ga ar_p2 a_v vdd vdd pmos_rvt l=20n nfin=1
 Np_ar_1 a_r wc ar_t vdd pmos_rvt l=20n nfin=2
 Np_ar_2 ar_t wd2b vdd vdd pmos_rvt l=20n nfin=2
 Nn_av_0 a_v ring av_s vss nmos_rvt l=20n nfin=2
-Nn_av_g av_s vdd av_g vss nmos_rvt l=20n nfin=3
+Nn_av_g av_s vdd av_g vss nmos_rvt l=20n nfin=4
 Nn_av_1 av_g wc vss vss nmos_rvt l=20n nfin=2
 Nn_av_2 av_g wd2b vss vss nmos_rvt l=20n nfin=2
 Np_av_0 a_v ring vdd vdd pmos_rvt l=20n nfin=2
@@ -212,8 +218,6 @@ Nn_dk_1 lb rx2 dk_n vss nmos_rvt l=20n nfin=1
 Nn_dk_0 dk_n dl vss vss nmos_rvt l=20n nfin=1
 Nn_dl dl lb vss vss nmos_rvt l=20n nfin=2
 Np_dl dl lb vdd vdd pmos_rvt l=20n nfin=2
-Nn_dlb dlb dl vss vss nmos_rvt l=20n nfin=2
-Np_dlb dlb dl vdd vdd pmos_rvt l=20n nfin=2
 * the latch's clock: ref_buf through four inversions (rb, rbb, rx1, rx2); the early
 * side's: two more (rx3, rx4), so that it sets only once the latch has closed
 Nn_rx1 rx1 rbb vss vss nmos_rvt l=20n nfin=2
@@ -225,8 +229,8 @@ Np_rx3 rx3 rx2 vdd vdd pmos_rvt l=20n nfin=1
 Nn_rx4 rx4 rx3 vss vss nmos_rvt l=20n nfin=1
 Np_rx4 rx4 rx3 vdd vdd pmos_rvt l=20n nfin=1
 * a_r carries a dummy of the decision gate's input on a_v (1 + 2 fins)
-Nn_ad ad a_r vss vss nmos_rvt l=20n nfin=1
-Np_ad ad a_r vdd vdd pmos_rvt l=20n nfin=2
+Nn_ad ad a_r vss vss nmos_rvt l=20n nfin=3
+Np_ad ad a_r vdd vdd pmos_rvt l=20n nfin=3
 * PFD side r: b = NAND(a, q), q = NAND(b, c, rx) is the active-low output, c/e the arming latch
 Nn_br_0 b_r a_r br_s1 vss nmos_rvt l=20n nfin=3
 Np_br_0 b_r a_r vdd vdd pmos_rvt l=20n nfin=3
@@ -249,8 +253,8 @@ Np_er_0 e_r c_r vdd vdd pmos_rvt l=20n nfin=2
 Nn_er_1 er_s1 rx vss vss nmos_rvt l=20n nfin=2
 Np_er_1 e_r rx vdd vdd pmos_rvt l=20n nfin=2
 * c_r carries a dummy of the decision gate's input on c_v (1 + 2 fins)
-Np_cd cd c_r vdd vdd pmos_rvt l=20n nfin=2
-Nn_cd cd c_r vss vss nmos_rvt l=20n nfin=1
+Np_cd cd c_r vdd vdd pmos_rvt l=20n nfin=3
+Nn_cd cd c_r vss vss nmos_rvt l=20n nfin=3
 * PFD side v: b = NAND(a, q), q = NAND(b, c, rx) is the active-low output, c/e the arming latch
 Nn_bv_0 b_v a_v bv_s1 vss nmos_rvt l=20n nfin=3
 Np_bv_0 b_v a_v vdd vdd pmos_rvt l=20n nfin=3
@@ -394,7 +398,9 @@ Cw27 dk_p vss {cwire}
 Cw28 dl vss {cwire}
 Cw29 dl_n vss {cwire}
 Cw30 dl_p vss {cwire}
-Cw31 dlb vss {cwire}
+Cw31 ar_p1 vss {cwire}
+Cw88 ar_p2 vss {cwire}
+Cw89 ar_h vss {cwire}
 Cw32 e_r vss {cwire}
 Cw33 e_v vss {cwire}
 Cw34 e_x vss {cwire}
