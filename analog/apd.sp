@@ -37,8 +37,23 @@
 *     left it there, bench figures below). wd2b opens the
 *     input again only once the hold has begun, so no edge slips in between the close
 *     and the hold (failure note "apd: the window closed late, and early edges raced
-*     the end of the hold"). g_r = dlb, the decision (low blocks the reference side);
-*     g_v is tied to vdd, the matched dummy of g_r, so both set paths are the same.
+*     the end of the hold"). g_r, the decision (low blocks the reference side), is
+*     g_r = lb OR (rx1 AND (a_v OR c_v)): while the decision latch is open (rx1 high,
+*     until three gates after refd) it is NOT d itself, a_v OR c_v, so the block lifts
+*     one gate after the ring falls (a_v rises) and the reference side two gates after
+*     (a_r); once the latch has closed it is lb, the latch's held NOT d. The held part
+*     keeps a reference side released at refd released when a captured cycle's reset
+*     disarms the ring side with the ring still high (d rises then); cutting the direct
+*     part at rx1 keeps a reference side blocked at refd blocked when an early ring
+*     falls after refd (it would set late; side x's hold on q_r would cut its pulse,
+*     but only after some 40 ps at ss: up 78 ps beside dn 98 ps at -70 ps in a
+*     scratch probe of the ungated form, in the failure note). g_v is tied to vdd,
+*     the matched dummy of g_r, so both set paths are alike. The latch is still
+*     needed: for side x (below) and for g_r's held part. (The previous design gated
+*     with dlb, the latch's output, five
+*     gates behind the ring's fall: at ss it released the reference side after refd
+*     for a ring late by 40 to 55 ps; failure note "apd: the reference side was
+*     released late at ss".)
 *   PFD sides r, v: b = NAND(a, q); q = NAND3(b, c, rx) (a fourth input on r, below),
 *     the active-low output; c = NAND(b, e) and e = NAND(c, rx), the arming latch.
 *     Armed (input low, rx high): b low, c high, e low, q high. A rising input (a
@@ -48,13 +63,16 @@
 *     only a new rising edge sets it.
 *   Decision: d = NOR(a_v, c_v), high while the ring side is disarmed and the ring
 *     high (a_v low). A latch (a clocked inverter and a clocked keeper) takes d while
-*     ref_buf is low and holds it while ref_buf is high: lb = NOT d, dl = NOT lb,
-*     dlb = NOT dl. Its clock is ref_buf through four inversions (rb, rbb, rx1, rx2),
+*     ref_buf is low and holds it while ref_buf is high: lb = NOT d, dl = NOT lb. Its
+*     clock is ref_buf through four inversions (rb, rbb, rx1, rx2),
 *     about as long as the data path from the ring's fall (a_v, d, lb), so the decision
 *     turns where the ring's falling edge meets refd (failure note "apd: the first
-*     decision latch read late ring edges as early"); it closes before a captured
+*     decision latch read late ring edges as early"; at ss about 11 ps before refd,
+*     figures below); it closes before a captured
 *     cycle's reset can disarm the ring side. Held, the decision stands for the rest
-*     of the cycle: side x cannot set after a captured cycle's reset.
+*     of the cycle: side x cannot set after a captured cycle's reset (d rises then
+*     whenever the ring is still high, so x needs the latch, not d), and g_r keeps
+*     the value it had at the close.
 *   Side x: the same PFD side, its input NAND(rx4, dl), rx4 = ref_buf through six
 *     inversions, so that it sets only once the latch has closed. It has no partner:
 *     the hold clears it. While x is set it also holds the reference side clear (q_r
@@ -77,8 +95,14 @@
 * Sizes (all rvt, l = 20n; P + N fins, the same on sides r and v):
 *   Input gates: 2 fins on the input, so the ring node and refd each see 2 + 2 fins of
 *     gate (the vco bench stands in for it on the ring with a kit INVxp67 of that
-*     size); the g device 3 fins (NMOS, in the middle of the stack) and 1 fin (PMOS,
-*     off whenever the side may set); wc and wd2b 2 fins.
+*     size); wc and wd2b 2 fins. g_r's NMOS, in the middle of the stack: lb 3 fins (it
+*     carries a capture's set once the latch has closed, the old g device's size),
+*     rx1 2 fins in series with a_v and c_v of 2 fins each in parallel (the direct
+*     path carries the set alone only when lb comes late, for a ring that fell just
+*     before refd); g_v's dummy one 4-fin NMOS, about the conductance of g_r's
+*     network with all on (3 + 1.3 fins). g_r's PMOS: 1-fin devices (lb at a_r, so
+*     that in a capture, lb high, the stack's inner nodes are cut off from a_r, as
+*     g_v's one 1-fin dummy): they only hold a_r high while the side is blocked.
 *   wc: inverters of 2, 2, 2 and 3 fins, the last into the four window gates of sides r
 *     and v.
 *   b: NAND2 of 3 fins, it drives q, c and s. q: NAND4 with 4-fin NMOS (four in
@@ -86,12 +110,14 @@
 *     (1 fin on the fourth input), into b and the output gate. b and q are the set path,
 *     two gates behind the input.
 *   c, e: NAND2 of 2 fins: the arming latch switches only at reset and re-arming, off
-*     the set path. c_r carries a dummy of the decision gate's input on c_v, and a_r
-*     one of its input on a_v (1 + 2 fins each), so that the two set paths stay alike.
+*     the set path. c_r carries a dummy of the decision gate's and g_r's inputs on
+*     c_v, and a_r one of those on a_v (3 + 3 fins each: d's 1 + 2, g_r's 2 + 1), so
+*     that the two set paths stay alike.
 *   Decision: d of 1-fin NMOS and 2-fin series PMOS (its timed edge is the fall, on
-*     the NMOS); rb, rbb, rx1, rx2 2 fins (they clock the latch and side x's delay); the
-*     latch's clocked inverter 2 fins a device, its keeper 1 fin; dl, dlb 2 fins (dlb
-*     drives the reference side's g devices); rx3, rx4 1 fin.
+*     the NMOS); rb, rbb, rx1, rx2 2 fins (they clock the latch and side x's delay; rx1
+*     also drives g_r's rx1 devices, 2 + 1 fins, and lb g_r's lb devices, 3 + 1); the
+*     latch's clocked inverter 2 fins a device, its keeper 1 fin; dl 2 fins; rx3, rx4
+*     1 fin.
 *   Side x: 1 to 3 fins: its timing only sets the length of an out-of-capture pulse.
 *   s: NAND2 of 3 fins; rst: NOR2 of 3-fin devices (four PMOS in the swapped stacks):
 *     the reset's detection, fast beside the delay chain that follows.
@@ -111,47 +137,79 @@
 * (wc's first inverter 2 + 2, w0 1 + 1, hold 2 + 2). up, dn: a kit INVx2 each in the PAC
 * (2 fF stand-ins in the benches). {cwire} on every local net and on up and dn.
 *
-* Devices: 178 transistors (the first design had 120).
+* Devices: 182 transistors (the previous design, gated by dlb, 178; the first design
+* 120).
 *
 * Figures. Bench apd (`signoff sim signoff/eclap.toml apd --corner C --at chan=N -j 1`,
 * schematic: transistors with estimated wire loads; the ring edge stepped 10 ps a
 * reference cycle over a whole ring period about refd; figures by benches/apd_measure.py;
 * capture edges are the midpoints between the last followed and the first lost offset):
-*   This design, tt, chan = 28 (run build/signoff/apd_tt28): capture from -45.0 to
-*     +45.0 ps (bracketed by -40.0/-50.0 and +40.0/+50.0 ps), centre -0.04 ps, half-width
-*     45.0 ps; out of the capture dn and no up on the early side (up - dn = -75 ps at
-*     -70 and -60 ps, -39 ps at -50 ps, a ring edge that raced the window's opening)
-*     and up and no dn on the late side (+83.5 and +72.5 ps at +50 and +60 ps);
-*     wrong_sign_n 0; the sign turns between +60 and +70 ps (the ring's half period is
-*     71.6 ps). t_rst 42.2 ps, lock_diff -3.34 ps, apd_gain 1.064, lin_err 3.65 ps;
-*     ring_cin 0.211 fF.
-*   ss, chan = 28 (run build/signoff/apd_ss28): capture from -55.0 to +35.0 ps
-*     (-50.0/-60.0, +30.0/+40.0), centre -10.0 ps, half-width 45.0 ps; wrong_sign_n 0:
-*     dn and no up at -70 ps (97.7 ps), and at -60 ps both sides set with up - dn =
-*     -49.5 ps (10.5 ps short of the offset, so counted as lost); on the late side up
-*     - dn only 25.7 and 23.6 ps at +40 and +50 ps, then up alone (98.6 ps) at +60 ps.
-*     t_rst 58.8 ps, lock_diff -5.12 ps, apd_gain 1.036, lin_err 5.82 ps.
+*   This design (commit 39c1808), ss, chan = 28 (run build/signoff/apd_ss28): capture
+*     from -65.0 to +55.0 ps (bracketed by -60.0/-70.0 and +50.0/+60.0 ps), centre
+*     -5.0 ps, half-width 60.0 ps; up - dn follows the offset on the late side (+5.8,
+*     +15.7, +26.7, +37.0, +44.6 ps at +10 to +50 ps: the reference side is released
+*     before refd), then up alone (123.3 ps) at +60 ps; dn alone (96.3 ps) at -70 ps,
+*     and at -60 ps, a ring edge that raced the window's opening, up - dn = -53.4 ps
+*     (followed); wrong_sign_n 0. t_rst 58.9 ps, lock_diff -4.89 ps, apd_gain 1.053,
+*     lin_err 6.01 ps; ring_cin 0.182 fF.
+*   tt, chan = 28 (run build/signoff/apd_tt28): capture from -55.0 to +45.0 ps
+*     (-50.0/-60.0, +40.0/+50.0), centre -5.0 ps, half-width 50.0 ps; dn alone (73.7,
+*     73.8 ps) at -70 and -60 ps; at -50 ps (the opening race) up - dn = -43.6 ps,
+*     6.4 ps short of the offset, so followed (the previous design: -39 ps, lost: the
+*     capture's early edge sits on that point, and the 10 ps grid moves the centre by
+*     5 ps with it); up alone (95.2, 86.0 ps) at +50 and +60 ps; wrong_sign_n 0.
+*     t_rst 42.2 ps, lock_diff -3.03 ps, apd_gain 1.072, lin_err 3.78 ps; ring_cin
+*     0.212 fF.
 *   ff, chan = 28 (run build/signoff/apd_ff28): capture from -45.0 to +45.0 ps
-*     (-40.0/-50.0, +40.0/+50.0), centre +0.01 ps, half-width 45.0 ps; dn alone (63.2
-*     ps) at -70 to -50 ps, up alone (74.8, 63.7 ps) at +50 and +60 ps; wrong_sign_n 0.
-*     t_rst 31.4 ps, lock_diff -2.46 ps, apd_gain 1.063, lin_err 3.06 ps.
-*   Known limitation (ss): on the late side the reference side's block (dlb) is the
-*     latch's output, five gates behind the ring's fall while the latch is open; for a
-*     ring late by 30 to 55 ps the previous ring pulse disarmed the ring side at the
-*     window's opening, and at ss dlb releases the reference side up to some 15 ps
-*     after refd, so up starts late and the capture's late edge sits at +35 ps, its
-*     centre at -10 ps. The sign stays right. Not yet tried: gating the reference side
-*     by NOT d directly (two gates behind the ring's fall), which side x's hold on
-*     q_r already makes safe against a late set.
-*   tt, chan = 20 (run build/signoff/apd_tt20; ring period 200.5 ps, offsets -100 to
-*     +100 ps): capture from -45.0 to +45.0 ps (-40.0/-50.0, +40.0/+50.0), centre
-*     -0.01 ps; dn alone (74 to 75 ps) from -100 to -60 ps, up - dn = -39 ps at -50 ps;
-*     up alone (101 to 70 ps) from +50 to +90 ps; the sign turns between +90 and
-*     +100 ps; wrong_sign_n 0. t_rst 42.2 ps, lock_diff -3.36 ps, apd_gain 1.075.
-*   ff, chan = 20 (run build/signoff/apd_ff20): capture from -45.0 to +45.0 ps, centre
-*     0.0 ps; dn alone (63 ps) from -100 to -50 ps, up alone (82 to 63 ps) from +50 to
-*     +90 ps; wrong_sign_n 0. t_rst 31.3 ps, lock_diff -2.46 ps, apd_gain 1.063.
-*   Not run: ss at chan = 20.
+*     (-40.0/-50.0, +40.0/+50.0), centre +0.00 ps, half-width 45.0 ps; dn alone (62.2
+*     to 62.4 ps) at -70 to -50 ps, up alone (79.3, 73.2 ps) at +50 and +60 ps;
+*     wrong_sign_n 0. t_rst 31.3 ps, lock_diff -1.88 ps, apd_gain 1.068, lin_err
+*     3.14 ps; ring_cin 0.245 fF.
+*   ss, chan = 20 (run build/signoff/apd_ss20; ring period 200.5 ps, offsets -100
+*     to +100 ps): capture from -65.0 to +55.0 ps (-60.0/-70.0, +50.0/+60.0), centre
+*     -5.0 ps; dn alone (97.0 to 97.3 ps) from -100 to -70 ps (the early ring falls 0
+*     to 30 ps after refd, and the reference side stays blocked); up - dn +48.1 ps at
+*     +50 ps; up alone (130.7 to 120.3 ps) from +60 to +80 ps; dn alone (95.6 ps) at
+*     +90.0 ps, so wrong_sign_n 1: that ring fell 10.2 ps before refd, and at ss the
+*     decision latch reads a fall later than about 11 ps before refd as early (the
+*     sign turns between +80 and +90 ps, 10 to 20 ps short of the half period, and
+*     the bench judges the sign up to 10.25 ps short of it). The previous design does
+*     the same: a scratch probe of commit d75b822's netlist (ngspice alone, the same
+*     header as signoff's, ss, chan = 20, offsets +80, +90, +100 ps) gave dn alone
+*     (96.3 ps) at +90 ps, its lb rising 35.6 ps after the ring's fall and pulled back
+*     by the latch's keeper at the close. t_rst 58.8 ps, lock_diff -4.82 ps, apd_gain
+*     1.059, lin_err 5.70 ps.
+*   tt, chan = 20 (run build/signoff/apd_tt20): capture from -55.0 to +45.0 ps
+*     (-50.0/-60.0, +40.0/+50.0), centre -5.0 ps; dn alone (73.2 to 74.1 ps) from -100
+*     to -60 ps, up - dn = -43.3 ps at -50 ps (followed); up alone (100.1 to 77.7 ps)
+*     from +50 to +90 ps; the sign turns between +90 and +100 ps; wrong_sign_n 0.
+*     t_rst 42.2 ps, lock_diff -3.09 ps, apd_gain 1.081, lin_err 3.85 ps.
+*   ff, chan = 20 (run build/signoff/apd_ff20): capture from -45.0 to +45.0 ps
+*     (-40.0/-50.0, +40.0/+50.0), centre +0.01 ps; dn alone (61.7 to 62.0 ps) from -90
+*     to -50 ps; up alone (81.2 to 71.8 ps) from +50 to +90 ps; wrong_sign_n 0. t_rst
+*     31.2 ps, lock_diff -1.88 ps, apd_gain 1.069, lin_err 3.16 ps.
+*   Known limitation (ss, a ring node of more than 50 % duty): g_r's direct part (rx1
+*     and a_v in series, 2 fins each) is weaker than its held part (lb, 3 fins). When
+*     the ring's previous fall comes so close before refd that lb rises only after refd,
+*     the direct part alone pulls a_r down slowly and up starts late. The model bench's
+*     capture deck drives the ring node high for 89.7 ps and low for 51.6 ps at ss: there
+*     a ring late by 32 ps fell 20 ps before refd, a_r crossed half swing 26.7 ps after
+*     refd (16 to 19 ps in bench apd) and up - dn was +12.8 ps (scratch run of that
+*     deck; the model bench's capture at ss ends at +22.3 ps, failure note "apd: the
+*     reference side was released late at ss"). A direct part of 4 + 4 fins gave +18.2
+*     ps in the same deck, 6 + 6 fins +20.5 ps; not run in the benches.
+*   The previous design (gated by dlb, 178 transistors, as at commit d75b822), the
+*     same bench: ss, chan = 28 (run build/signoff/apd_base_ss28, commit d75b822):
+*     capture from -55.0 to +35.0 ps, centre -10.0 ps; up - dn only 23.9, 25.7 and
+*     23.6 ps at +30, +40 and +50 ps (the late release; failure note "apd: the
+*     reference side was released late at ss"); t_rst 58.8 ps, lock_diff -5.12 ps,
+*     apd_gain 1.036, lin_err 5.82 ps. The header of commit d75b822 gives for that
+*     design (its runs build/signoff/apd_tt28, apd_ff28, apd_tt20, apd_ff20): tt and ff
+*     at chan = 28 and 20, capture from -45.0 to +45.0 ps, centre within 0.05 ps of 0;
+*     dn alone on the early side and up alone on the late side out of the capture
+*     (tt, chan = 28: up - dn = -39 ps at -50 ps, the opening race); wrong_sign_n 0;
+*     t_rst 42.2 (tt) and 31.4 ps (ff), lock_diff -3.34 (tt) and -2.46 ps (ff), apd_gain
+*     1.063 to 1.075.
 *   The first design (commit fe44574), the same bench, tt, chan = 28 (run
 *     build/signoff/apd_old_tt28): capture from -45.0 to +35.0 ps (-40.0/-50.0,
 *     +30.0/+40.0), centre -5.0 ps; up = 102.8 ps, dn = 0 at every offset outside it,
@@ -160,9 +218,10 @@
 
 .subckt apd ref_buf ring win up dn vdd vss
 * input gates: a = NOT(in AND g AND (wc OR wd2b)), wc = win delayed by four gates; the
-* input is blocked from the delayed close until the hold has begun. g_r = dlb (the
-* decision latch: low blocks the reference side when the ring's edge came before the
-* window), g_v tied to vdd (the matched dummy of g_r on the ring side)
+* input is blocked from the delayed close until the hold has begun. g_r = lb OR (rx1
+* AND (a_v OR c_v)): NOT d directly while the decision latch is open, then the latch's
+* held NOT d (low blocks the reference side when the ring's edge came before the
+* window); g_v tied to vdd (the matched dummy of g_r on the ring side)
 Nn_ar_0 a_r ref_buf ar_s vss nmos_rvt l=20n nfin=2
 Nn_ar_gl ar_s lb ar_g vss nmos_rvt l=20n nfin=3
 Nn_ar_go ar_s rx1 ar_h vss nmos_rvt l=20n nfin=2
@@ -197,9 +256,9 @@ Np_wc3 wc wc2 vdd vdd pmos_rvt l=20n nfin=3
 * decision: d = NOR(a_v, c_v) is high while the ring side is disarmed (its input was
 * high when the hold ended: the ring rose before the window opened) and the ring is
 * still high. The latch takes d while ref_buf is low (rb high, rbb low) and holds it
-* while ref_buf is high: lb = NOT d, dl = NOT lb, dlb = NOT dl. The data path (ring
-* falls, a_v, d) and the clock path (ref_buf, rb, rbb) are two gates each, so the
-* decision turns where the ring's falling edge meets the reference edge
+* while ref_buf is high: lb = NOT d (also g_r's held part), dl = NOT lb. The data
+* path (ring falls, a_v, d, lb) and the clock path (ref_buf, rb, rbb, rx1, rx2) are
+* about as long, so the decision turns near where the ring's falling edge meets refd
 Nn_dd_0 d a_v vss vss nmos_rvt l=20n nfin=1
 Nn_dd_1 d c_v vss vss nmos_rvt l=20n nfin=1
 Np_dd_0 d a_v dd_p vdd pmos_rvt l=20n nfin=2

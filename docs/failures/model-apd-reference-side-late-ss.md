@@ -35,9 +35,24 @@ only the ring's falling edges moved 20 ps earlier (the previous fall at -84.8 ps
 of about -61.5 ps, the window opening at -55.6 ps), up rose 54.8 ps after refd (as for
 edges at -40 and -10 ps) and dn 63.1 ps after, up - dn = +8.4 ps: the output followed the
 edge again. The previous ring fall landing just before the window opens is what blocks
-the reference side; the ring's own duty cycle at the APD's input (50 % in this bench)
-decides whether the loop sees it.
+the reference side; the ring's own duty cycle at the APD's input (50 % at this bench's
+source, 63 % at the ring node at ss, below) decides whether the loop sees it.
 
-Fix. Not in the model bench's files: the bench now refuses such a response with the
-three points it fitted. The header's untried repair (gate the reference side by NOT d,
-two gates behind the ring's fall) is for the APD.
+Fix. Not in the model bench's files: the bench refuses such a response with the three
+points it fitted. In the APD (failure note "apd: the reference side was released late
+at ss"), the reference side's gate is now NOT d itself while the decision latch is
+open and the latch's held NOT d after it, one gate behind the ring's fall where dlb
+was five. The same bench at ss (`signoff sim signoff/eclap.toml model --corner ss -j 1
+--out build/signoff/model_ss`, commit 39c1808's APD netlist, schematic) then passed
+the capture stage: up - dn = 0.878 dt - 2.69 ps about refd, capture -55.8 to +22.3 ps
+(window -55.6 to +58.8 ps), 16 runs; the rings at +22.9 to +32.0 ps were still not
+taken (up 67.1 to 68.5 ps, dn 54.9 to 55.1 ps). This deck's ring node is high for 89.7
+ps and low for 51.6 ps at ss (a scratch run of its capture deck), so a late ring's
+previous fall lands 20 ps before refd for a ring late by 32 ps, closer than in bench
+apd, and the gate's direct part, weaker than its held part, pulls the reference side's
+input down slowly (the APD's failure note has the figures). The characterisation
+ended (513.5 s) and wrote the model's parameters; the model step stopped at N = 20 on
+the assertion "the window must hold the capture": the capture's early edge, -55.8 ps,
+is the midpoint of a bisection bracket (-55.15 taken, -56.52 not) and lies 0.2 ps
+before the window's opening (-55.6 ps), the same assertion as at ff on the late side
+(failure note "model: at ff the APD's capture ends after the window closes").
