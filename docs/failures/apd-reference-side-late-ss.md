@@ -83,10 +83,15 @@ at ss (63 % duty; a scratch run of that deck, the capture deck of the model run 
 with the ring moved to +31.7 ps and the APD's inner nodes saved, its 3.9 ps step
 kept). There a ring late by 32 ps fell 20 ps before refd; a_v rose at -8.9 ps, but
 the direct part alone (rx1 and a_v in series, 2 fins each) pulls a_r down slowly: lb
-rose at +22.2 ps and a_r crossed half swing at +26.7 ps (16 to 19 ps after refd in
-bench apd), up - dn +12.8 ps. In the same deck a direct part of 4 + 4 fins (g_v 6,
+rose at +22.2 ps and a_r crossed half swing at +26.7 ps (+14.1 ps in the same deck
+for a ring at refd, whose previous fall came 51.6 ps before it), up - dn +12.8 ps. The
+latch's data path is slow there too: lb rose 19.3 ps after d fell, as the latch was
+closing. In the same deck a direct part of 4 + 4 fins (g_v 6,
 a_r's dummy 5 + 3) gave a_r at +20.3 ps and up - dn +18.2 ps, one of 6 + 6 fins
-+19.7 and +20.5 ps: better, not enough, and not run in the benches. The model bench
++19.7 and +20.5 ps (and +15.2 ps for a ring at refd): better, not enough (the model
+bench takes an edge within 5 ps of its line, 0.878 dt - 2.69 ps, here +25.1 ps), and
+not run in the benches. A later latch close (its turning point at ss lies about 11
+ps before refd, above) together with a stronger direct part is the next thing to try. The model bench
 itself (`signoff sim signoff/eclap.toml model --corner ss -j 1 --out
 build/signoff/model_ss`, commit 39c1808's netlist, schematic) now accepts the capture
 stage's fit (up - dn = 0.878 dt - 2.69 ps) and finds the capture from -55.8 to
