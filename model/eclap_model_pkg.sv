@@ -221,6 +221,9 @@ package eclap_model_pkg;
       if (par["pump_delay_s"] + par["td_s"] / 2 >= T_REF_PS * 1e-12 - 1e-10 ||
           par["pump_delay_s"] - par["td_s"] / 2 <= 0.0)
         fail("param", "the pump pulse must lie inside the reference cycle after refd");
+      // the aid path's dead-zone creator delays dead_zone_s -+ pfd_offset_s (aid_model.sv)
+      if (!(par["dead_zone_s"] > rabs(opt("pfd_offset_s", 0.0))))
+        fail("param", "dead_zone_s must exceed |pfd_offset_s| (the dead zone must hold the aid PFD's balance point)");
     end
     errs = n_assert - n_before;
     return errs;

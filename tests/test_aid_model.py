@@ -1,0 +1,113 @@
+"""Known answers for the model's aid path (model/aid_model.sv: aid PFD and the
+exclusive-pulse dead-zone creator), driven by tests/aid_tb.sv under Verilator.
+
+The set: tests/cases/tt_nominal.params with dead_zone_s 39.7 ps, pfd_offset_s +1.7 ps
+and pfd_rst_s 46.7 ps. Offsets o are the divider's trigger ring edge minus refd. The
+PFD's up side rises o - 1.7 ps before the down side; the creator's delays are
+39.7 - 1.7 = 38.0 ps (up) and 39.7 + 1.7 = 41.4 ps (down), so upd passes for
+o > 39.7 ps and dnd for o < -39.7 ps, each o - 39.7 ps (or -o - 39.7 ps) wide.
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BASE = ROOT / "tests" / "cases" / "tt_nominal.params"
+DZ, OFF, RST = 39.7, 1.7, 46.7
+
+
+@pytest.fixture(scope="module")
+def tb(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH: the aid model can't be run")
+    folder = tmp_path_factory.mktemp("aid")
+    cmd = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+           "-Wno-ZERODLY", "--top-module", "aid_tb", "--Mdir", str(folder / "obj"), "-o", "aid_tb",
+           str(ROOT / "model" / "eclap_model_pkg.sv"), str(ROOT / "model" / "aid_model.sv"),
+           str(ROOT / "tests" / "aid_tb.sv")]
+    build = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
+    assert build.returncode == 0, build.stdout[-2000:]
+    return folder
+
+
+def params(folder, dz=DZ, off=OFF, rst=RST):
+    text = BASE.read_text()
+    text = re.sub(r"(?m)^dead_zone_s .*$", f"dead_zone_s {dz}e-12", text)
+    assert not re.search(r"(?m)^(pfd_offset_s|pfd_rst_s) ", text)
+    text += f"pfd_offset_s {off}e-12\npfd_rst_s {rst}e-12\n"
+    path = folder / f"p_{dz}_{off}_{rst}.params"
+    path.write_text(text)
+    return path
+
+
+def run(folder, offsets, pfile, double=False):
+    ofile = folder / "offsets.txt"
+    ofile.write_text("".join(f"{o}\n" for o in offsets))
+    cmd = [str(folder / "obj" / "aid_tb"), f"+params={pfile}", f"+offsets={ofile}"]
+    if double:
+        cmd.append("+double")
+    out = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
+    assert out.returncode == 0, out.stdout[-2000:]
+    rows, end = {}, None
+    for line in out.stdout.splitlines():
+        w = line.split()
+        if w[:1] == ["ROW"]:
+            rows[float(w[1])] = tuple(float(x) for x in w[2:6]) + (int(w[6]),)
+        m = re.match(r"END assertions = (\d+)", line)
+        if m:
+            end = int(m.group(1))
+    assert end is not None, out.stdout[-2000:]
+    return rows, end
+
+
+def test_dead_zone_edges_and_widths(tb):
+    offsets = [45.0, 41.0, 38.0, 100.0, -45.0, -41.0, -38.0, -100.0, 0.0, 1.7]
+    rows, end = run(tb, offsets, params(tb))
+    assert end == 0
+    for o in offsets:
+        up2, dn2, upd, dnd, both = rows[o]
+        assert both == 0
+        lead = o - OFF                      # up2 leads dn2 by this much
+        assert up2 == pytest.approx(max(lead, 0) + RST, abs=0.01)
+        assert dn2 == pytest.approx(max(-lead, 0) + RST, abs=0.01)
+        assert upd == pytest.approx(max(o - DZ, 0.0), abs=0.01)
+        assert dnd == pytest.approx(max(-o - DZ, 0.0), abs=0.01)
+    # the figures themselves, so that a slip in the formula above is caught too
+    assert rows[45.0][2] == pytest.approx(5.3, abs=0.01)
+    assert rows[-45.0][3] == pytest.approx(5.3, abs=0.01)
+    assert rows[100.0][2] == pytest.approx(60.3, abs=0.01)
+    assert rows[38.0][2] == 0 and rows[-38.0][3] == 0
+
+
+def test_reset_width_does_not_move_the_dead_zone(tb):
+    rows, end = run(tb, [45.0, -45.0], params(tb, rst=30.0))
+    assert end == 0
+    assert rows[45.0][2] == pytest.approx(5.3, abs=0.01)
+    assert rows[-45.0][3] == pytest.approx(5.3, abs=0.01)
+    assert rows[45.0][1] == pytest.approx(30.0, abs=0.01)
+
+
+def test_edge_on_a_set_side_is_ignored(tb):
+    # div leads by 151.7 ps; a second div edge comes while both sides are set: the
+    # reset still comes pfd_rst_s after up2, and no both_sides
+    rows, end = run(tb, [-150.0], params(tb), double=True)
+    assert end == 0
+    up2, dn2, upd, dnd, both = rows[-150.0]
+    assert both == 0
+    assert up2 == pytest.approx(RST, abs=0.01)
+    assert dn2 == pytest.approx(150.0 + OFF + RST, abs=0.01)
+    assert dnd == pytest.approx(150.0 - DZ, abs=0.01)
+
+
+def test_dead_zone_inside_the_balance_offset_is_refused(tb):
+    rows, end = run(tb, [45.0], params(tb, dz=1.5, off=1.7))
+    assert end >= 1 and not rows
+
+
+def test_missing_parameter_file_fails(tb):
+    rows, end = run(tb, [45.0], tb / "no_such.params")
+    assert end >= 1 and not rows
