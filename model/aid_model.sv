@@ -57,10 +57,10 @@ module aid_model
 
   // the creator's delays (ps), from the measured dead zone (header)
   function automatic real d_up();
-    return ps("dead_zone_s") - opt("pfd_offset_s", 0.0) * 1e12;
+    return ps("dead_zone_s") - opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12;
   endfunction
   function automatic real d_dn();
-    return ps("dead_zone_s") + opt("pfd_offset_s", 0.0) * 1e12;
+    return ps("dead_zone_s") + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12;
   endfunction
 
   // ---- PFD
@@ -69,7 +69,7 @@ module aid_model
     automatic int g = gen_ref;
     fork
       begin
-        #(ps("div_delay_s") + opt("pfd_offset_s", 0.0) * 1e12);
+        #(ps("div_delay_s") + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12);
         if (pfd_on() && g == gen_ref) set_up();
       end
     join_none
@@ -114,7 +114,7 @@ module aid_model
     automatic int g = gen_pfd;
     fork
       begin
-        #(opt("pfd_rst_s", 45e-12) * 1e12);
+        #(opt("pfd_rst_s", PFD_RST_DEFAULT_S) * 1e12);
         if (g == gen_pfd) clear();
       end
     join_none

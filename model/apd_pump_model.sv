@@ -3,8 +3,10 @@
 //
 // At each refd edge t_r: dt = (the ring's rising edge nearest t_r) - t_r.
 //   capture_early_s <= dt <= capture_late_s:   Q = clamp(G_t(g) x dt x T_ref, +-q_sat_c)
-//   in the window but outside the capture:     Q = +q_sat_c (apd_outside_up = 1), or
-//                                              q_sat_c with the sign of dt (0)
+//   in the window but outside the capture:     Q = q_sat_c with the sign of dt
+//                                              (apd_outside_up = 0, the default:
+//                                              today's APD), or +q_sat_c whichever
+//                                              side (1: the first APD)
 //   no ring edge in the window (ring stopped): Q = +q_sat_c
 // Q is delivered as a constant current Q / td_s from pump_delay_s - td_s/2 to
 // pump_delay_s + td_s/2 after t_r (the pump's pulse of T_d, equal amplitudes VP/VN
@@ -61,7 +63,7 @@ module apd_pump_model
         edge_seen = 1;
         if (dt_ps >= ps("capture_early_s") && dt_ps <= ps("capture_late_s"))
           q = clamp(gt_c * dt_ps * 1e-12 * T_REF_PS * 1e-12, -qsat, qsat);
-        else if (opt("apd_outside_up", 1.0) != 0.0)
+        else if (opt("apd_outside_up", 0.0) != 0.0)
           q = qsat;
         else
           q = (dt_ps < 0.0) ? -qsat : qsat;

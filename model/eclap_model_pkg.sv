@@ -13,6 +13,10 @@ package eclap_model_pkg;
   localparam int  NG       = 32;      // gain codes
   localparam int  NP       = 16;      // precharge codes
   localparam int  MAXK     = 9;       // most points of the ring's table
+  // defaults of the aid PFD's optional names: analog/pfd.sp's header at tt (bench
+  // aidzone, schematic): t_rst 46.4 ps, up2 and dn2 equally wide at +1.7 ps
+  localparam real PFD_RST_DEFAULT_S    = 46.4e-12;
+  localparam real PFD_OFFSET_DEFAULT_S = 1.7e-12;
 
   // ---------------------------------------------------------------- values
   real par[string];        // every name of the file, SI units
@@ -222,7 +226,7 @@ package eclap_model_pkg;
           par["pump_delay_s"] - par["td_s"] / 2 <= 0.0)
         fail("param", "the pump pulse must lie inside the reference cycle after refd");
       // the aid path's dead-zone creator delays dead_zone_s -+ pfd_offset_s (aid_model.sv)
-      if (!(par["dead_zone_s"] > rabs(opt("pfd_offset_s", 0.0))))
+      if (!(par["dead_zone_s"] > rabs(opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S))))
         fail("param", "dead_zone_s must exceed |pfd_offset_s| (the dead zone must hold the aid PFD's balance point)");
     end
     errs = n_assert - n_before;

@@ -37,7 +37,7 @@ def tb(tmp_path_factory):
 def params(folder, dz=DZ, off=OFF, rst=RST):
     text = BASE.read_text()
     text = re.sub(r"(?m)^dead_zone_s .*$", f"dead_zone_s {dz}e-12", text)
-    assert not re.search(r"(?m)^(pfd_offset_s|pfd_rst_s) ", text)
+    text = re.sub(r"(?m)^(pfd_offset_s|pfd_rst_s) .*\n", "", text)
     text += f"pfd_offset_s {off}e-12\npfd_rst_s {rst}e-12\n"
     path = folder / f"p_{dz}_{off}_{rst}.params"
     path.write_text(text)
@@ -101,6 +101,19 @@ def test_edge_on_a_set_side_is_ignored(tb):
     assert up2 == pytest.approx(RST, abs=0.01)
     assert dn2 == pytest.approx(150.0 + OFF + RST, abs=0.01)
     assert dnd == pytest.approx(150.0 - DZ, abs=0.01)
+
+
+def test_defaults_are_todays_pfd(tb):
+    # no pfd_offset_s or pfd_rst_s: analog/pfd.sp's tt figures, +1.7 ps and 46.4 ps
+    text = re.sub(r"(?m)^(pfd_offset_s|pfd_rst_s) .*\n", "", BASE.read_text())
+    text = re.sub(r"(?m)^dead_zone_s .*$", f"dead_zone_s {DZ}e-12", text)
+    path = tb / "defaults.params"
+    path.write_text(text)
+    rows, end = run(tb, [0.0, 45.0], path)
+    assert end == 0
+    assert rows[0.0][0] == pytest.approx(46.4, abs=0.01)          # up2 lags by 1.7 ps
+    assert rows[0.0][1] == pytest.approx(46.4 + 1.7, abs=0.01)
+    assert rows[45.0][2] == pytest.approx(45.0 - DZ, abs=0.01)
 
 
 def test_dead_zone_inside_the_balance_offset_is_refused(tb):

@@ -31,6 +31,11 @@ What each set takes from where:
             (spread() prints it: 0.66 to 0.80 at ff and 1.07 to 1.34 at ss of tt's
             over codes 0, 16 and 31).
   precharge the levels of analog/prechg.sp's header (bench bias) at each corner.
+  APD, PFD  the first APD (apd_outside_up 1: +q_sat_c for a ring edge outside the
+            capture on either side) and the first aid PFD (pfd_rst_s 45 ps, pfd_offset_s 0
+            at tt), written out so that the sets keep their meaning when the model's
+            defaults follow today's blocks; repaired_apd takes the APD whose output
+            outside the capture has the error's sign (apd_outside_up 0).
 """
 
 import math
@@ -155,7 +160,8 @@ def spread():
 TT = {"q_sat_c": "1.5e-15", "capture_early_s": "-40e-12", "capture_late_s": "32e-12",
       "window_early_s": "-45e-12", "window_late_s": "48e-12",
       "dead_zone_s": "78e-12", "aid_i_a": "18e-6",
-      "div_delay_s": "63.5e-12", "prechg_r_ohm": "6.0e3"}
+      "div_delay_s": "63.5e-12", "prechg_r_ohm": "6.0e3", "apd_outside_up": "1",
+      "pfd_offset_s": "0", "pfd_rst_s": "45e-12"}
 SS = dict(TT, capture_early_s="-48e-12", capture_late_s="40e-12", window_early_s="-55e-12",
           window_late_s="58e-12", dead_zone_s="95e-12", aid_i_a="17e-6", div_delay_s="89.5e-12",
           prechg_r_ohm="7.5e3", pfd_offset_s="-2.3e-12")
