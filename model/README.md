@@ -15,7 +15,7 @@ from it.
 | model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped while ren is low |
 | model/div_model.sv | div | counts ring edges from den's rise; div rises div_delay_s after every N-th edge, one ring period wide |
 | model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c, delivered as a current pulse of td_s centred pump_delay_s after refd |
-| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), each output passed only beyond the dead zone, aid pump of aid_i_a while aen is high |
+| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low; the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike); aid pump of aid_i_a while aen is high |
 | model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
 | model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
 | model/run_model.py | | builds and runs the model with the RTL for one parameter file and one channel |
@@ -23,8 +23,9 @@ from it.
 Assertions (each prints `ASSERT name: ...` and counts as a failure): `vctl_window`
 (the control voltage outside [vctl_min_v, vctl_max_v] while the ring runs and the
 precharge is off), `code_range` (m outside 20..28 while the divider runs; a table
-look-up outside its code range), `both_sides` (upd and dnd high at once, or the aid
-PFD's up2 and dn2 both high past its reset delay), `param` (a parameter missing,
+look-up outside its code range), `both_sides` (upd and dnd high at once, which the
+exclusive-pulse creator of analog/dzc.sp never gives; or a main pump pulse still
+running at the next refd edge), `param` (a parameter missing,
 repeated, unknown or out of its range).
 
 ## Parameter file: format (stable)
@@ -50,27 +51,32 @@ meanings below are the interface, and they change only by adding optional names.
 | `window_early_s`, `window_late_s` | s | yes | the APD window about refd; a ring edge in the window but outside the capture gives the saturated charge (sign: see apd_outside_up); no edge in the window gives +q_sat_c |
 | `pump_delay_s` | s | yes | the pump pulse's centre after refd |
 | `td_s` | s | yes | the pump pulse's width T_d |
-| `dead_zone_s` | s | yes | the aid path's dead zone: a PFD pulse passes only beyond this width |
+| `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, dnd below -dead_zone_s, each as wide as the offset's excess; must exceed abs(pfd_offset_s) (see "The aid path") |
 | `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
 | `prechg_v_<p>` | V | yes, p = 0..15 | the precharge level at code p |
 | `div_delay_s` | s | yes | the divider's delay from its trigger ring edge to div's rise |
 | `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
 | `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
 | `ring_start_s` | s | no (30e-12) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd |
-| `apd_outside_up` | - | no (1) | 1: a ring edge in the window but outside the capture gives +q_sat_c whichever side it is on (today's APD); 0: q_sat_c with the error's sign |
-| `pfd_offset_s` | s | no (0) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
-| `pfd_rst_s` | s | no (45e-12) | the aid PFD's reset width t_rst |
+| `apd_outside_up` | - | no (0) | 0: a ring edge in the window but outside the capture gives q_sat_c with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
+| `pfd_offset_s` | s | no (1.7e-12) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
+| `pfd_rst_s` | s | no (46.4e-12) | the aid PFD's reset width t_rst (the width of up2 and dn2 when their edges coincide) |
 | `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
 | `refd_delay_s` | s | no (55e-12) | refd's delay after ref_buf (the window generator's first cell); the logic is clocked by ref_buf, the detectors compare with refd |
-| `pfd_reset_by_aen` | - | no (0) | 0: the aid PFD is held in reset while den is low; 1: also while aen is low, so that in lock (aen low) upd and dnd stay low and only the div count watches for a loss of lock |
+| `pfd_reset_by_aen` | - | no (0) | 0: the aid PFD is held in reset while den is low (analog/pfd.sp's en port, joined to den at the top); 1: also while aen is low, so that in lock (aen low) upd and dnd stay low and only the div count watches for a loss of lock |
 
 Defaults of the optional names: prechg_r_ohm from the settling of the precharge
 given in analog/prechg.sp's header (code 0 from 0.5 V into 11 pF in 265 ns at tt,
 schematic, bench bias): a source resistance of about 6 kohm; ring_start_s the
 30 ps start of the transistor loop bench (benches/loop.py); refd_delay_s the
-window generator's timing plan (about 55 ps, docs/design.md); pfd_rst_s the aid
-PFD's t_rst at tt in analog/pfd.sp's header (bench aid, schematic, 44.8 ps);
-apd_outside_up the behaviour of today's APD (Review of the first loop, section 2).
+window generator's timing plan (about 55 ps, docs/design.md); pfd_rst_s and
+pfd_offset_s the aid PFD's t_rst and balance point at tt in analog/pfd.sp's header
+(bench aidzone, schematic: 46.4 ps and +1.7 ps); apd_outside_up the behaviour of
+today's APD (analog/apd.sp: for a ring edge outside the capture its output has the
+error's sign). Bench model measures and writes all three at each corner, so the
+defaults serve hand-written sets only. The synthetic sets of tests/cases write out
+the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
+that they were made for, except repaired_apd (apd_outside_up 0).
 
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
 rise); the pump sources current into icp for dt > 0; the ring's frequency rises
@@ -94,9 +100,10 @@ and the 0.8 ns delay); the lags of one tick (50 ps) and half a tick (25 ps) cost
 0.14 degree of phase at 5 MHz.
 
 The aid PFD is held in reset while den is low (the divider is stopped), so that the
-PFD and the divider start together on a ref_buf edge; with pfd_reset_by_aen = 1 also
-while aen is low. Today's analog/pfd.sp has no reset input: the model assumes one, a
-port that the aid path still needs. The default keeps upd and dnd watching in lock: with
+PFD and the divider start together on a ref_buf edge, as analog/pfd.sp's en port
+does at the top (joined to den); with pfd_reset_by_aen = 1 also while aen is low (not
+the circuit's wiring). The default keeps upd and dnd watching in lock (figures from
+the model with the first dead-zone creator, not re-run since): with
 pfd_reset_by_aen = 1 (tests/cases/tt_nominal.params with that line added, N = 20,
 scenario full, model) the 2 % step of the ring's frequency was found by the div count
 alone, 1.84 us after the step, and vctl had left the control window (0.5004 V, an
@@ -107,6 +114,31 @@ The grid's size does not show in the figures: with TICK_PS = 20 ps in place of 5
 tests/cases/tt_nominal.params at N = 28, ss_slow.params and high_kvco.params at
 N = 20 gave the same coldstart_us and relock_us to the reference cycle (model,
 model/run_model.py on a copy of the tree with the one constant changed).
+
+## The aid path
+
+model/aid_model.sv follows analog/pfd.sp and dzc.sp. With o the offset (the
+divider's trigger ring edge minus refd): up2 rises div_delay_s + pfd_offset_s after
+refd (the reference through the PFD's replica of the divider), dn2 at div's rise,
+div_delay_s after the trigger edge; so the leading side rises o - pfd_offset_s (up2)
+or pfd_offset_s - o (dn2) before the other, and both clear pfd_rst_s after the
+lagging one. A rising edge on a side already set does nothing. The dead-zone creator
+takes the exclusive parts ue = up2 AND NOT dn2 and de = dn2 AND NOT up2, which last
+from the leading edge to the lagging one whatever pfd_rst_s is, and passes each
+beyond a delay: upd = ue AND (ue delayed by d_up), dnd = de AND (de delayed by d_dn),
+rising d_up (d_dn) after ue (de) and falling with it. upd and dnd are never high
+together.
+
+dead_zone_s means what bench model measures (benches/model.py, stage_aid): the offset
+magnitude at which upd (dnd) first passes, about refd, not about the PFD's balance
+point; the bench writes the narrower side's. So the delays are d_up = dead_zone_s -
+pfd_offset_s and d_dn = dead_zone_s + pfd_offset_s: upd passes for o > dead_zone_s,
+o - dead_zone_s wide, and dnd for o < -dead_zone_s, -o - dead_zone_s wide, whatever
+pfd_offset_s and pfd_rst_s are (known answers in tests/test_aid_model.py, with
+tests/aid_tb.sv). The first creator ANDed up2 with itself delayed by dead_zone_s +
+pfd_rst_s: its upd passed for o > dead_zone_s + pfd_offset_s (the balance point's
+offset dropped), and an edge on a side already set restarted the reset's delay, which
+let both outputs rise (docs/failures/model-aid-reset-restarted.md).
 
 ## Scenarios of model/eclap_model_top.sv
 

@@ -17,5 +17,17 @@ dead-zone delay of dead_zone_s + pfd_rst_s on each side, lets both outputs rise 
 dead zone is narrower than the PFD's reset width, which the circuit (exclusive pulses,
 analog/dzc.sp) does not.
 
-Fix. Not in the model bench's files: for the model (model/aid_model.sv). The bench
-keeps the measured dead zone; it does not widen a figure to pass the model.
+Fix (model/aid_model.sv, commit 7d95209; the bench keeps the measured dead zone and
+widens no figure). The cause was in the model, not in the dead zone's size: an edge on
+an aid PFD side already set restarted the reset's delay, and the first creator's
+delay of dead_zone_s + pfd_rst_s on up2 then ran out before the restarted reset
+(docs/failures/model-aid-reset-restarted.md). The model's creator is now dzc.sp's
+exclusive-pulse creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike),
+with delays dead_zone_s - pfd_offset_s (up) and dead_zone_s + pfd_offset_s (down), so
+that upd and dnd pass beyond +-dead_zone_s about refd, as bench model measures the
+dead zone (pfd_rst_s no longer enters); a set side ignores its input's edge; the
+assertion both_sides stays. The same parameter file then gave no assertion at N = 20
+(model only), and `signoff sim signoff/eclap.toml model --corner tt -j 1 --out
+build/signoff/model_tt_pre` (started on d75b822; its model step built from the model
+files of dbd0151, with benches, analog and signoff unchanged between the two) passed
+its model step at every channel N = 20 to 28.
