@@ -79,36 +79,54 @@ the chosen band, gain and precharge codes, coldstart_us and relock_us;
 model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and code
 (K_VCO at the lock point of that band's tuning curve), its sampled model
 bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
-track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its default.
+track-and-hold carry measured here (pump_carry: 0.260 at tt, run build/signoff/model_tt)
+in place of its default.
 
 Figures on the APD with a third side and a decision latch, the 42 ps dead-zone creator,
 the 8-unit aid pump and the aid PFD with its en port (schematic: the kit's transistors
-with estimated wire loads), from `signoff sim signoff/eclap.toml model --corner C -j 1
---out build/signoff/mfix_model_C` on commit acae108, on a shared, loaded machine:
-  tt  capture -39.0 to +32.0 ps about refd (up - dn = 0.998 dt - 1.24 ps inside it; the
-      late side compresses from about +26 ps: up held near 65 ps, dn at 40 ps) in a window
-      of -45.8 to +48.0 ps; T_d 1.027 ns, its centre 0.732 ns after refd; G_t 3.69 nA/ps at
-      code 0, 8.38 at 15, 8.33 at 16, 12.87 at 31; saturated charge +0.78 fC at +40.1 ps,
-      -1.20 fC at -41.8 ps (dn on the early side: apd_outside_up = 0); dead zone 39.7 ps up,
-      44.5 ps down; aid pump 67.2 / 75.6 uA; divider delay 61.9 ps; precharge 0.2010 to
-      0.5011 V; characterisation 398 s (ring 92, capture 91 in 15 runs, chain 90, pac 44,
-      aid 27, div 22, the rest 32). The model step failed at N = 20: model/aid_model.sv's
-      assertion both_sides (upd and dnd high at once, six times) with dead_zone_s 39.7 ps
-      beside pfd_rst_s 46.7 ps; no bw_mhz, pm_deg, relock_us or coldstart_us.
-  ss  failed in the capture stage: from a ring edge about -10 ps on, up rises a fixed time
-      after the ring edge, not after refd (up - dn near -8 ps from -10 to +30 ps; the
-      line's slope 0.28): docs/failures/model-apd-reference-side-late-ss.md.
-  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD; commit f779859) capture -34.2 to +44.3 ps
-      (up - dn = 1.092 dt - 0.77 ps) past a window of -41.9 to +43.7 ps; T_d 0.950 ns,
-      centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81 at 16, 14.32 at 31;
-      saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps (apd_outside_up = 0);
-      dead zone 30.3 ps up, 26.5 ps down; aid pump 70.2 / 72.5 uA; divider delay 45.4 ps;
-      precharge 0.2108 to 0.5282 V; characterisation 765 s (ring 145, capture 164 in 14
-      runs, chain 228, pac 80, aid 50, div 37, the rest 61). The model step failed at
+with estimated wire loads), on a shared, loaded machine. The model step's figures are
+from the model (model/run_model.py with the RTL, model/loop_gain.py), on the blocks'
+parameters measured in the same run.
+  tt  `signoff sim signoff/eclap.toml model --corner tt -j 1 --out build/signoff/model_tt`
+      on commit acdadde (the model's exclusive-pulse aid creator): capture -39.0 to +32.0 ps
+      about refd (up - dn = 0.998 dt - 1.24 ps inside it; the late side compresses from
+      about +26 ps: up held near 65 ps, dn at 40 ps) in a window of -45.8 to +48.0 ps; T_d
+      1.027 ns, its centre 0.732 ns after refd; G_t 3.69 nA/ps at code 0, 8.38 at 15, 8.33
+      at 16, 12.87 at 31; saturated charge +0.78 fC at +40.1 ps, -1.20 fC at -41.8 ps (dn on
+      the early side: apd_outside_up = 0); dead zone 39.7 ps up, 44.5 ps down (the model
+      takes 39.7 ps on both sides); aid PFD t_rst 46.7 ps, balance +1.19 ps; aid pump 67.2 /
+      75.6 uA; divider delay 61.9 ps; refd 69.1 ps after ref_buf; precharge 0.2010 to 0.5011
+      V; pump carry 0.260; characterisation 537 s (ring 124, capture 120 in 15 runs, chain
+      128, pac 48, aid 41, div 36, the rest 40), the model step 82 s (70 s of it the build).
+      Model step, N = 20 to 28: band 8, 7, 7, 6, 5, 5, 4, 4, 4; gain code 11, 10, 10, 10,
+      10, 11, 10, 11, 13; precharge code 10, 5, 8, 7, 4, 7, 5, 8, 10; K_VCO at the lock
+      point 4.01 to 5.28 GHz/V; bw_mhz 4.578 (N = 24) to 5.265 (N = 20); pm_deg 61.67
+      (N = 20) to 62.50 (N = 24); relock_us 0.332 to 0.908 (N = 27); coldstart_us 7.590 to
+      8.014 (N = 21, 23, 24). Run build/signoff/model_tt_pre (started on d75b822, its model
+      step built from the model files of dbd0151; benches, analog and signoff the same)
+      gave the same figures.
+  ss  failed in the capture stage (commit acae108, run build/signoff/mfix_model_ss): from a
+      ring edge about -10 ps on, up rises a fixed time after the ring edge, not after refd
+      (up - dn near -8 ps from -10 to +30 ps; the line's slope 0.28):
+      docs/failures/model-apd-reference-side-late-ss.md. Not re-run.
+  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD) `signoff sim signoff/eclap.toml model --corner
+      ff -j 1 --out build/signoff/model_ff`, started on commit 7d95209, its model step built
+      from the model files of dbd0151 (benches, analog and signoff the same in both):
+      capture -34.2 to +44.3 ps (up - dn = 1.092 dt - 0.77 ps) past a window of -41.9 to
+      +43.7 ps; T_d 0.950 ns, centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81
+      at 16, 14.32 at 31; saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps
+      (apd_outside_up = 0); dead zone 30.3 ps up, 26.5 ps down; aid PFD t_rst 33.7 ps,
+      balance +3.89 ps; aid pump 70.2 / 72.5 uA; divider delay 45.4 ps; refd 59.0 ps after
+      ref_buf; precharge 0.2108 to 0.5282 V; characterisation 855 s (ring 186, capture 192
+      in 14 runs, chain 206, pac 82, aid 70, div 46, the rest 73). The model step failed at
       N = 20: assertion param, the window must hold the capture
-      (docs/failures/model-capture-past-window-ff.md).
-Earlier figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the
-history of this file.
+      (docs/failures/model-capture-past-window-ff.md); no bw_mhz, pm_deg, relock_us or
+      coldstart_us. The characterisation gave the figures of the earlier run on commit
+      f779859 wherever this header gave them.
+The first runs of this APD and aid path (commit acae108 at tt, f779859 at ff) stopped on
+the model's aid assertion both_sides at tt and on the window at ff
+(docs/failures/model-aid-dead-zone-below-reset.md). Earlier figures (the first APD and
+aid path, commits 717eec4 and f3761b7) are in the history of this file.
 """
 
 import math

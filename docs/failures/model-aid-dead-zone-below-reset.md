@@ -30,4 +30,5 @@ assertion both_sides stays. The same parameter file then gave no assertion at N 
 (model only), and `signoff sim signoff/eclap.toml model --corner tt -j 1 --out
 build/signoff/model_tt_pre` (started on d75b822; its model step built from the model
 files of dbd0151, with benches, analog and signoff unchanged between the two) passed
-its model step at every channel N = 20 to 28.
+its model step at every channel N = 20 to 28, as did the same command with `--out
+build/signoff/model_tt` on commit acdadde (model figures in benches/model.py's header).

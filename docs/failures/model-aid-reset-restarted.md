@@ -37,5 +37,8 @@ parameter check refuses dead_zone_s <= |pfd_offset_s|. Known answers in
 tests/test_aid_model.py (tests/aid_tb.sv under Verilator; the model of d75b822 fails four
 of its six tests). After it: the measured tt set at N = 20 and the modified
 tt_nominal set at N = 20, 24, 28 gave no assertion (model only, commit dbd0151), and
-the bench run above passed its model step at every channel (model figures in
-benches/model.py's header).
+the bench run above passed its model step at every channel N = 20 to 28, and so did
+`signoff sim signoff/eclap.toml model --corner tt -j 1 --out build/signoff/model_tt`
+on commit acdadde, with the same figures (model: bw_mhz 4.578 to 5.265, pm_deg 61.67 to
+62.50, relock_us 0.332 to 0.908, coldstart_us 7.590 to 8.014; benches/model.py's
+header).
