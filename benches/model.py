@@ -599,12 +599,9 @@ def stage_capture(bench, timing):
 
     lo_win, hi_win = timing["win"]
     edges = []
-    for outer in (hi_win + 5e-12, lo_win - 5e-12):
-        flag, measured = taken(outer)
-        if flag:
-            raise mm.MeasurementError(f"the APD's output follows a ring edge {measured * 1e12:+.1f} ps from refd, "
-                                      "outside its window")
-        # The bracket's inner end, a third of the way out to the window's edge, is taken
+    for win_edge, sign in ((hi_win, 1), (lo_win, -1)):
+        outer = first_lost(win_edge, sign, taken)
+        # The bracket's inner end, a third of the way out to the outer offset, is taken
         # (checked at the end: the chain stage's offsets 0 and +-GT_OFFSET lie inside it)
         inside, outside = mm.bisect_edge(outer / 3, outer, taken, CAPTURE_RESOLUTION)
         if inside == outer / 3:
@@ -616,12 +613,42 @@ def stage_capture(bench, timing):
     return min(edges), max(edges), runs["count"], line
 
 
-def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
-    """(early, late) offsets of the saturated cycles: a ring edge inside the window but outside the capture.
+# The outer end of the capture's bisection: the first of these offsets past win's edge
+# (each side) at which the APD no longer follows its line. The APD's aperture runs a few
+# gates past win's fall (wc, analog/apd.sp), so the capture may end just past win; the
+# offsets stay within half a 7.0 GHz period less 10 ps, where the ring edge nearest refd
+# is still the one placed.
+OUTER_PAST_WIN = (5e-12, 15e-12, 25e-12, 35e-12)
+OUTER_LIMIT = 0.5 / (TOP_CHANNEL * F_REF) - 10e-12
 
-    Halfway between the capture edge and the window's edge on each side; where the two
-    lie closer than gap, beyond the window's edge by `beyond` (no ring edge in the
-    window, which the model treats as saturated too).
+
+def first_lost(win_edge, sign, taken):
+    """The first offset win_edge + sign x OUTER_PAST_WIN[k] (asked, s) at which taken(offset) is False.
+
+    taken(offset) -> (flag, measured offset), one run each: at most len(OUTER_PAST_WIN)
+    runs. Fails if the APD still follows its line at every such offset inside
+    OUTER_LIMIT (its capture would then reach half a ring period).
+    """
+    last = None
+    for past in OUTER_PAST_WIN:
+        outer = win_edge + sign * past
+        if abs(outer) > OUTER_LIMIT:
+            break
+        flag, last = taken(outer)
+        if not flag:
+            return outer
+    where = "no offset" if last is None else f"{last * 1e12:+.1f} ps"
+    raise mm.MeasurementError(f"the APD's output still follows a ring edge at {where} from refd, "
+                              f"{1e12 * max(OUTER_PAST_WIN):.0f} ps past win's edge or near half a ring period")
+
+
+def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
+    """(early, late) offsets of the saturated cycles: a ring edge outside the capture.
+
+    window: win's edges about refd (wingen's window, not read by the model). Halfway
+    between the capture edge and win's edge on each side; where the two lie closer than
+    gap, beyond win's edge by `beyond`. Either way the APD's output has the error's
+    sign there (analog/apd.sp), as the model's saturated charge has.
     """
     out = []
     for edge, win, sign in ((capture[0], window[0], -1), (capture[1], window[1], 1)):
@@ -1079,7 +1106,8 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     ref = chain["code"]
     p["q_sat_c"] = max(abs(table[ref][2]), abs(table[ref][3]))
     p["capture_early_s"], p["capture_late_s"] = capture
-    p["window_early_s"], p["window_late_s"] = timing["win"]
+    # no window_early_s, window_late_s: the model reads no window (model/README.md); win's
+    # edges are printed as figures only (win_open_ps, win_close_ps)
     p["pump_delay_s"] = (timing["pul"][0] + timing["pul"][1]) / 2
     p["td_s"] = timing["pul"][1] - timing["pul"][0]
     # the model's dead zone and aid current are one value for both sides: the narrower
@@ -1091,8 +1119,8 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
         p[f"prechg_v_{code}"] = level
     p["div_delay_s"] = div_delay
     p["r1_ohm"], p["c1_f"], p["c2_f"], p["r2_ohm"], p["c3_f"] = (filt[e] for e in LPF_ELEMENTS)
-    # optional names, measured here. apd_outside_up: 1 if an early ring edge inside the
-    # window but outside the capture (the sat_lo cycle) gave a positive (up) charge
+    # optional names, measured here. apd_outside_up: 1 if an early ring edge outside the
+    # capture (the sat_lo cycle) gave a positive (up) charge
     p["apd_outside_up"] = 1 if table[ref][3] > 0 else 0
     p["pfd_offset_s"] = aid["pfd_offset"]
     p["pfd_rst_s"] = aid["pfd_rst"]
@@ -1133,6 +1161,10 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
         spice.print_figure(f"pump_q_settled_fc_{name}", settled * 1e15)
     spice.print_figure("pac_bank_scale_spread_pct", bank_check * 100)
     spice.print_figure("capture_runs", capture_runs)
+    # wingen's win about refd (50 % points), where the chain and the capture place their
+    # outer offsets; not the APD's aperture, not a parameter of the model
+    spice.print_figure("win_open_ps", timing["win"][0] * 1e12)
+    spice.print_figure("win_close_ps", timing["win"][1] * 1e12)
     spice.print_figure("refd_after_ref_in_ps", timing["ref_in_delay"] * 1e12)
     spice.print_figure("rst_pac_rise_ps", timing["rst"][0] * 1e12)
     spice.print_figure("rst_pac_fall_ps", timing["rst"][1] * 1e12)

@@ -1,13 +1,24 @@
 // apd_pump_model: the main path, APD + PAC + amplitude-controlled pump (analog/apd.sp,
 // pac.sp, pump.sp), as the net charge of one reference cycle against the phase error.
 //
-// At each refd edge t_r: dt = (the ring's rising edge nearest t_r) - t_r.
+// At each refd edge t_r: dt = (the ring's rising edge nearest t_r) - t_r, so that
+// -T/2 < dt <= T/2 with T the ring's period at that moment.
 //   capture_early_s <= dt <= capture_late_s:   Q = clamp(G_t(g) x dt x T_ref, +-q_sat_c)
-//   in the window but outside the capture:     Q = q_sat_c with the sign of dt
+//   outside the capture, either side:          Q = q_sat_c with the sign of dt
 //                                              (apd_outside_up = 0, the default:
 //                                              today's APD), or +q_sat_c whichever
 //                                              side (1: the first APD)
-//   no ring edge in the window (ring stopped): Q = +q_sat_c
+//   the ring stopped (no edge at all):         Q = +q_sat_c
+// Today's APD (analog/apd.sp) gives the error's sign over the whole ring period outside
+// its capture: a ring edge inside its aperture but outside the capture sets both PFD
+// sides with the longer pulse on the error's side; an early edge before the aperture
+// gives dn through side x, a late one after it up alone (bench apd: no wrong-sign point).
+// So where the aperture ends makes no difference to the sign, and the model, which has
+// one saturated charge, does not read the window (window_early_s and window_late_s are
+// accepted and not read: model/README.md). Not modelled: the circuit's sign turns where
+// the ring's falling edge meets refd, a few ps before T/2 (bench apd at tt, N = 28:
+// between +60 and +70 ps, T/2 = 71.6 ps), so for dt within a few ps below +T/2 the
+// circuit gives dn where the model gives up.
 // Q is delivered as a constant current Q / td_s from pump_delay_s - td_s/2 to
 // pump_delay_s + td_s/2 after t_r (the pump's pulse of T_d, equal amplitudes VP/VN
 // less the error). The model publishes the charge delivered up to any time through
@@ -28,7 +39,7 @@ module apd_pump_model
   output real        pb,
   output real        pi,
   output real        dt_ps,  // the last cycle's offset (nan-free: 0 with no edge)
-  output bit         edge_seen,
+  output bit         edge_seen, // the ring ran at the last refd edge: dt_ps is its offset
   output int         cycle
 );
   initial begin
@@ -59,15 +70,13 @@ module apd_pump_model
       ph = ph0 + fr * (now - t0);
       x = ph - $floor(ph + 0.5);            // -0.5 .. 0.5: phase past the nearest edge
       dt_ps = -x / fr;
-      if (dt_ps >= ps("window_early_s") && dt_ps <= ps("window_late_s")) begin
-        edge_seen = 1;
-        if (dt_ps >= ps("capture_early_s") && dt_ps <= ps("capture_late_s"))
-          q = clamp(gt_c * dt_ps * 1e-12 * T_REF_PS * 1e-12, -qsat, qsat);
-        else if (opt("apd_outside_up", 0.0) != 0.0)
-          q = qsat;
-        else
-          q = (dt_ps < 0.0) ? -qsat : qsat;
-      end
+      edge_seen = 1;
+      if (dt_ps >= ps("capture_early_s") && dt_ps <= ps("capture_late_s"))
+        q = clamp(gt_c * dt_ps * 1e-12 * T_REF_PS * 1e-12, -qsat, qsat);
+      else if (opt("apd_outside_up", 0.0) != 0.0)
+        q = qsat;
+      else
+        q = (dt_ps < 0.0) ? -qsat : qsat;
     end else begin
       dt_ps = 0.0;
     end

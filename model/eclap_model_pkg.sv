@@ -37,15 +37,18 @@ package eclap_model_pkg;
   // ---------------------------------------------------------------- the file
   function automatic bit is_required(input string name);
     if (name inside {"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s",
-                     "capture_late_s", "window_early_s", "window_late_s", "pump_delay_s",
-                     "td_s", "dead_zone_s", "aid_i_a", "div_delay_s", "r1_ohm", "c1_f",
+                     "capture_late_s", "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a", "div_delay_s", "r1_ohm", "c1_f",
                      "c2_f", "r2_ohm", "c3_f"}) return 1;
     return 0;
   endfunction
 
+  // window_early_s and window_late_s: accepted (sets written while they were required
+  // carry them) and not read; the APD's output outside its capture has the error's sign
+  // wherever the ring edge lies (apd_pump_model.sv), so the model needs no window
   function automatic bit is_optional(input string name);
     return name inside {"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s",
-                        "pfd_rst_s", "vctl_init_v", "refd_delay_s", "pfd_reset_by_aen"};
+                        "pfd_rst_s", "vctl_init_v", "refd_delay_s", "pfd_reset_by_aen",
+                        "window_early_s", "window_late_s"};
   endfunction
 
   // names of the indexed families, for the check of unknown names
@@ -205,8 +208,7 @@ package eclap_model_pkg;
     for (int p = 0; p < NP; p++) pre_v[p] = need($sformatf("prechg_v_%0d", p));
     begin
       string req[$] = '{"vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s",
-                        "capture_late_s", "window_early_s", "window_late_s", "pump_delay_s",
-                        "td_s", "dead_zone_s", "aid_i_a", "div_delay_s", "r1_ohm", "c1_f",
+                        "capture_late_s", "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a", "div_delay_s", "r1_ohm", "c1_f",
                         "c2_f", "r2_ohm", "c3_f"};
       foreach (req[i]) void'(need(req[i]));
     end
@@ -214,11 +216,9 @@ package eclap_model_pkg;
       if (!(par["vctl_min_v"] < par["vctl_max_v"])) fail("param", "vctl_min_v >= vctl_max_v");
       if (!(par["capture_early_s"] < 0.0 && par["capture_late_s"] > 0.0))
         fail("param", "the capture must hold refd (capture_early_s < 0 < capture_late_s)");
-      if (!(par["window_early_s"] <= par["capture_early_s"] &&
-            par["window_late_s"] >= par["capture_late_s"]))
-        fail("param", "the window must hold the capture");
       foreach (par[name])
-        if (name != "capture_early_s" && name != "window_early_s" && name != "pfd_offset_s" &&
+        if (name != "capture_early_s" && name != "window_early_s" && name != "window_late_s" &&
+            name != "pfd_offset_s" &&
             name != "vctl_init_v" && name != "apd_outside_up" &&
             name != "pfd_reset_by_aen" && par[name] <= 0.0)
           fail("param", {name, " must be positive"});

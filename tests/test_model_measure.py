@@ -346,7 +346,7 @@ def test_parameter_names_are_the_model_files():
     p = model.parameters(curves, timing, (-38e-12, 36e-12), chain, table, filt, [0.2 + 0.02 * k for k in range(16)],
                          62e-12, aid)
     required = ({"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s", "capture_late_s",
-                 "window_early_s", "window_late_s", "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
+                 "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
                  "div_delay_s", "r1_ohm", "c1_f", "c2_f", "r2_ohm", "c3_f"}
                 | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
@@ -358,6 +358,31 @@ def test_parameter_names_are_the_model_files():
     assert p["dead_zone_s"] == 80e-12                 # the narrower side, where the aid loop acts first
     assert p["q_sat_c"] == 2.9e-15 and p["apd_outside_up"] == 1
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
+    # the model reads no window: win's edges are figures only, not parameters
+    assert "window_early_s" not in p and "window_late_s" not in p
+
+
+def test_first_lost_steps_past_win_until_the_apd_lets_go():
+    asked = []
+
+    def taken_until(edge):
+        def taken(dt):
+            asked.append(dt)
+            return (dt <= edge if dt > 0 else dt >= edge), dt + 0.1e-12
+        return taken
+
+    # late side: win's fall at +43.7 ps, the APD follows to +52 ps: +48.7 taken, +58.7 lost
+    assert model.first_lost(43.7e-12, 1, taken_until(52e-12)) == pytest.approx(58.7e-12)
+    assert asked == [pytest.approx(48.7e-12), pytest.approx(58.7e-12)]
+    # early side, lost at the first offset (5 ps before win opens): one run
+    asked.clear()
+    assert model.first_lost(-41.9e-12, -1, taken_until(-44e-12)) == pytest.approx(-46.9e-12)
+    assert len(asked) == 1
+    # still followed at every offset inside half a 7 GHz period less 10 ps (61.4 ps): fails
+    asked.clear()
+    with pytest.raises(mm.MeasurementError):
+        model.first_lost(43.7e-12, 1, taken_until(80e-12))
+    assert max(asked) < model.OUTER_LIMIT and len(asked) == 2
 
 
 LINE = (1.0, 2e-12)      # up - dn = dt + 2 ps inside the capture
