@@ -23,18 +23,24 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            wingen and 5 fF), wingen, apd, pac at code 16, pump into icp held at 0.35 V,
            the aid PFD on refd; the ring node driven by a source through two
            inverters of the ring's sizes, loaded by the APD, outbuf into 20 fF and a
-           stand-in for the divider's input (ring_driver). It gives refd's delay, the
-           window about refd, the pump pulse (T_d, its centre), the PAC reset.
+           stand-in for the divider's input (ring_driver). It gives refd's delay, win
+           about refd (printed, win_open_ps and win_close_ps, and used to place the
+           offsets below; not a parameter: the model reads no window), the pump pulse
+           (T_d, its centre), the PAC reset.
   capture  the APD's capture edges about refd: the width difference up - dn fitted at 0
            and +-GT_OFFSET, then a bisection, one reference cycle a run, on whether the
            output still follows that line (within CAPTURE_LINEARITY, both outputs
            pulsed): outside its capture the APD's output has the error's sign, one-sided
            or, for an early edge that raced the window's opening, both sides pulsed with
-           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md)
+           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md).
+           The bisection's outer end on each side is the first of 5, 15, 25, 35 ps past
+           win's edge (within half a 7.0 GHz period less 10 ps) that the APD no longer
+           follows (first_lost): its aperture runs a few gates past win's fall
   chain    the main path, one reference cycle at each offset of the ring edge from
            refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
-           (halfway from the capture edge to the window's edge; the early one sets
-           apd_outside_up from the sign of its charge); the PAC's held
+           (halfway from the capture edge to win's edge, or 5 ps past win where the two
+           lie closer than 3 ps; the early one sets apd_outside_up from the sign of its
+           charge); the PAC's held
            levels, sampled between the APD's pulses and the pump pulse
   pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
            calibrated on the chain at code 16 (scale_bank)
@@ -553,8 +559,9 @@ def stage_timing(bench):
 
 
 def stage_capture(bench, timing):
-    """(capture_lo, capture_hi, runs, line): the outermost offsets about refd at which the APD's output
-    follows the ring edge linearly.
+    """(capture_lo, capture_hi, runs, line, wrong): the outermost offsets about refd at which the APD's
+    output follows the ring edge linearly; wrong: the runs outside the capture whose output had
+    the wrong sign (wrong_sign_runs).
 
     The APD's output outside its capture has the error's sign (analog/apd.sp): one-sided
     (up for a late ring edge, dn for an early one), or, for an early edge that raced the
@@ -590,9 +597,13 @@ def stage_capture(bench, timing):
                                   "about refd, not about 1: " + ", ".join(
                                       f"{d * 1e12:+.1f} ps: {w * 1e12:+.1f} ps" for d, w in inner))
 
+    outside = []
+
     def taken(dt):
         c = cycle(dt)
         flag = mm.follows_line(c["up"], c["dn"], c["dt"], line, CAPTURE_LINEARITY)
+        if not flag:
+            outside.append((c["dt"], width(c["up"]), width(c["dn"])))
         print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
               f"dn {width(c['dn']) * 1e12:.1f} ps: {'taken' if flag else 'not taken'}", flush=True)
         return flag, c["dt"]
@@ -610,7 +621,23 @@ def stage_capture(bench, timing):
                 raise mm.MeasurementError(f"the APD's output does not follow a ring edge {inside * 1e12:+.1f} ps "
                                           "from refd: the capture is narrower than the bisection assumes")
         edges.append((inside + outside) / 2)
-    return min(edges), max(edges), runs["count"], line
+    return min(edges), max(edges), runs["count"], line, wrong_sign_runs(outside)
+
+
+def wrong_sign_runs(rows):
+    """The rows (dt, up width, dn width; s) whose width difference up - dn has not the sign of dt.
+
+    The model gives q_sat_c with the error's sign outside the capture (apd_outside_up = 0),
+    as today's APD is designed to; a run outside the capture that gave the other sign (or
+    no difference) is printed by the bench (capture_wrong_sign_runs), not hidden.
+    """
+    wrong = []
+    for dt, up, dn in rows:
+        if not (math.isfinite(dt) and math.isfinite(up) and math.isfinite(dn)):
+            raise mm.MeasurementError("a capture run gave a value that is not finite")
+        if dt == 0 or (up - dn) * dt <= 0:
+            wrong.append((dt, up, dn))
+    return wrong
 
 
 # The outer end of the capture's bisection: the first of these offsets past win's edge
@@ -1134,7 +1161,7 @@ def write_parameter_file(path, params):
 
 # ---------------------------------------------------------------- figures
 
-def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check):
+def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check, wrong=()):
     """Every parameter of the file as a figure line (SI units, as in the file), then the
     measurements behind them in the units their names give."""
     for name, value in params.items():
@@ -1161,6 +1188,11 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
         spice.print_figure(f"pump_q_settled_fc_{name}", settled * 1e15)
     spice.print_figure("pac_bank_scale_spread_pct", bank_check * 100)
     spice.print_figure("capture_runs", capture_runs)
+    # runs outside the capture whose output had the wrong sign (the model assumes none)
+    spice.print_figure("capture_wrong_sign_runs", len(wrong))
+    for dt, up, dn in wrong:
+        print(f"capture: wrong sign at {dt * 1e12:+.2f} ps from refd: up {up * 1e12:.1f} ps, dn {dn * 1e12:.1f} ps",
+              flush=True)
     # wingen's win about refd (50 % points), where the chain and the capture place their
     # outer offsets; not the APD's aperture, not a parameter of the model
     spice.print_figure("win_open_ps", timing["win"][0] * 1e12)
@@ -1310,7 +1342,7 @@ def main():
     timing = stage_timing(bench)
     print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
           f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
-    lo, hi, runs, line = stage_capture(bench, timing)
+    lo, hi, runs, line, wrong = stage_capture(bench, timing)
     print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
           f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
     chain = stage_chain(bench, timing, (lo, hi))
@@ -1335,7 +1367,7 @@ def main():
     params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, div_delay, aid)
     path = bench.folder / "model_params.txt"
     write_parameter_file(path, params)
-    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check)
+    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong)
     print(f"model: parameters written to {path}", flush=True)
     wires = lpf_wire_loads(bench.netlist.read_text(), filt)
     extra = {"pump_carry": pump_carry(chain, charges), "lpf_cw_n1_f": wires.get("n1", 0.0),

@@ -16,9 +16,10 @@
 // So where the aperture ends makes no difference to the sign, and the model, which has
 // one saturated charge, does not read the window (window_early_s and window_late_s are
 // accepted and not read: model/README.md). Not modelled: the circuit's sign turns where
-// the ring's falling edge meets refd, a few ps before T/2 (bench apd at tt, N = 28:
-// between +60 and +70 ps, T/2 = 71.6 ps), so for dt within a few ps below +T/2 the
-// circuit gives dn where the model gives up.
+// the ring's falling edge meets refd, a few ps before T/2 (bench apd, tt, N = 28, run
+// build/signoff/apd_tt28 in analog/apd.sp's header, schematic: between +60 and +70 ps,
+// T/2 = 71.6 ps), so for dt within a few ps below +T/2 the circuit gives dn where the
+// model gives up.
 // Q is delivered as a constant current Q / td_s from pump_delay_s - td_s/2 to
 // pump_delay_s + td_s/2 after t_r (the pump's pulse of T_d, equal amplitudes VP/VN
 // less the error). The model publishes the charge delivered up to any time through

@@ -413,3 +413,17 @@ def test_follows_line_one_sided_or_garbled():
         mm.follows_line(None, None, 0.0, LINE, 5e-12)
     with pytest.raises(mm.MeasurementError):
         mm.follows_line((0, 1e-12), (0, 1e-12), 0.0, LINE, 0.0)
+
+
+def test_wrong_sign_runs_known_rows():
+    rows = [(-49.87e-12, 105.9e-12, 0.0),        # early, up alone: wrong (the tt capture stage)
+            (-46.84e-12, 0.0, 64.6e-12),         # early, dn alone: right
+            (-41.94e-12, 40.6e-12, 77.8e-12),    # early, both, dn longer: right
+            (48.71e-12, 75.6e-12, 0.0),          # late, up alone: right
+            (35.66e-12, 40.0e-12, 64.7e-12),     # late, dn longer (swapped): wrong
+            (40e-12, 50e-12, 50e-12)]            # no difference: not the error's sign
+    wrong = model.wrong_sign_runs(rows)
+    assert [w[0] for w in wrong] == [-49.87e-12, 35.66e-12, 40e-12]
+    assert model.wrong_sign_runs([]) == []
+    with pytest.raises(mm.MeasurementError):
+        model.wrong_sign_runs([(float("nan"), 1e-12, 0.0)])

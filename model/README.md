@@ -14,7 +14,7 @@ from it.
 | model/eclap_model_pkg.sv | (parameters) | reads the parameter file, holds the values, table look-up |
 | model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped while ren is low |
 | model/div_model.sv | div | counts ring edges from den's rise; div rises div_delay_s after every N-th edge, one ring period wide |
-| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c, delivered as a current pulse of td_s centred pump_delay_s after refd |
+| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below) |
 | model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low; the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike); aid pump of aid_i_a while aen is high |
 | model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
 | model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
@@ -37,7 +37,9 @@ index is part of the name (`ring_f_hz_3_2`). Every name below marked "required"
 must appear exactly once; an unknown or repeated name, a missing required name or a
 value that is not a number is an error, and the model does not run. Another
 bench writes this file from block simulations at each corner: the names, units and
-meanings below are the interface, and they change only by adding optional names.
+meanings below are the interface, and they change only by adding optional names or
+by making a required name optional (window_early_s and window_late_s, once required,
+are now optional and not read: "The main path" below).
 
 | Name | Unit | Required | Meaning |
 |---|---|---|---|
@@ -48,7 +50,7 @@ meanings below are the interface, and they change only by adding optional names.
 | `gt_a_per_s_<c>` | A/s | yes, c = 0..31 | G_t at gain code c: d(average pump current)/d(dt), dt = ring edge minus refd |
 | `q_sat_c` | C | yes | the largest net charge of the main pump in one reference cycle (either sign) |
 | `capture_early_s`, `capture_late_s` | s | yes | the capture edges: ring edges from capture_early_s (negative, before refd) to capture_late_s after refd give the linear response |
-| `window_early_s`, `window_late_s` | s | yes | the APD window about refd; a ring edge in the window but outside the capture gives the saturated charge (sign: see apd_outside_up); no edge in the window gives +q_sat_c |
+| `window_early_s`, `window_late_s` | s | no (not read) | accepted so that sets written while they were required stay valid; the model reads neither and checks only that each is a number ("The main path") |
 | `pump_delay_s` | s | yes | the pump pulse's centre after refd |
 | `td_s` | s | yes | the pump pulse's width T_d |
 | `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, dnd below -dead_zone_s, each as wide as the offset's excess; must exceed abs(pfd_offset_s) (see "The aid path") |
@@ -58,7 +60,7 @@ meanings below are the interface, and they change only by adding optional names.
 | `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
 | `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
 | `ring_start_s` | s | no (30e-12) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd |
-| `apd_outside_up` | - | no (0) | 0: a ring edge in the window but outside the capture gives q_sat_c with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
+| `apd_outside_up` | - | no (0) | 0: a ring edge outside the capture, on either side and as far as half a ring period, gives q_sat_c with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
 | `pfd_offset_s` | s | no (1.7e-12) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
 | `pfd_rst_s` | s | no (46.4e-12) | the aid PFD's reset width t_rst (the width of up2 and dn2 when their edges coincide) |
 | `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
@@ -76,7 +78,8 @@ today's APD (analog/apd.sp: for a ring edge outside the capture its output has t
 error's sign). Bench model measures and writes all three at each corner, so the
 defaults serve hand-written sets only. The synthetic sets of tests/cases write out
 the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
-that they were made for, except repaired_apd (apd_outside_up 0).
+that they were made for, except repaired_apd (apd_outside_up 0); they still carry the
+window lines, which the model does not read.
 
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
 rise); the pump sources current into icp for dt > 0; the ring's frequency rises
@@ -114,6 +117,44 @@ The grid's size does not show in the figures: with TICK_PS = 20 ps in place of 5
 tests/cases/tt_nominal.params at N = 28, ss_slow.params and high_kvco.params at
 N = 20 gave the same coldstart_us and relock_us to the reference cycle (model,
 model/run_model.py on a copy of the tree with the one constant changed).
+
+## The main path
+
+model/apd_pump_model.sv takes, at each refd edge, dt = the ring's rising edge nearest
+refd minus refd, so that -T/2 < dt <= T/2 with T the ring's period at that moment.
+Inside the capture (capture_early_s to capture_late_s) the charge is G_t(g) x dt x
+T_ref, clamped at q_sat_c; outside it, with apd_outside_up = 0, q_sat_c with the sign
+of dt on either side; with the ring stopped, +q_sat_c.
+
+Why the model has no window. Today's APD (analog/apd.sp) follows ring edges inside its
+aperture, which is win delayed by four gates (wc closes its inputs), so it runs a little
+past win's fall; inside the aperture but outside the capture both PFD sides set and
+the longer pulse is on the error's side; an early edge before the aperture gives dn
+through side x, a late one after it up alone. Bench apd found no wrong-sign point over
+a whole ring period (analog/apd.sp's header: runs build/signoff/apd_tt28, apd_ff28,
+apd_ss28, apd_tt20; schematic). So the sign outside the capture does not depend on where
+the aperture ends, and with one saturated charge for every point outside the capture
+the aperture changes nothing the model computes. The first model gave +q_sat_c for a
+ring edge before win's opening (up, the wrong sign for today's APD: the circuit gives dn,
+e.g. at -46.8 ps at ff dn 64.6 ps and no up, in the capture stage of `signoff sim
+signoff/eclap.toml model --corner ff -j 1 --out build/signoff/model_ff`, commit 7d95209,
+schematic) and checked that win held the capture, which is not a property
+of today's APD: at ff the capture's late edge lay 0.6 ps past win's fall
+(docs/failures/model-capture-past-window-ff.md). Both went. The one check on the
+capture that states a property of the circuit stays: it holds refd (capture_early_s < 0
+< capture_late_s), where the loop locks. Bench model no longer writes the window; it
+prints win's edges as figures only (win_open_ps, win_close_ps).
+
+Not modelled. The circuit's sign turns where the ring's falling edge meets refd, a few
+ps before T/2 (bench apd, tt, N = 28, run build/signoff/apd_tt28: between +60 and
++70 ps, T/2 = 71.6 ps), so for dt a few ps below +T/2 the circuit gives dn where the
+model gives up; the charge outside the capture is one q_sat_c, while the circuit's
+differs between the sides and between inside and outside the aperture (bench model
+prints both saturated charges it measures, q_sat_hi_fc and q_sat_lo_fc, and writes the
+larger). Known answers: tests/test_apd_model.py with tests/apd_tb.sv.
+
+`edge_seen` (an output of the model) is high while the ring runs: dt_ps is then the
+offset of its nearest edge; the top counts a cycle as within 10 ps only with it high.
 
 ## The aid path
 
