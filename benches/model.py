@@ -597,13 +597,13 @@ def stage_capture(bench, timing):
                                   "about refd, not about 1: " + ", ".join(
                                       f"{d * 1e12:+.1f} ps: {w * 1e12:+.1f} ps" for d, w in inner))
 
-    outside = []
+    lost = []      # (dt, up width, dn width) of every run not taken
 
     def taken(dt):
         c = cycle(dt)
         flag = mm.follows_line(c["up"], c["dn"], c["dt"], line, CAPTURE_LINEARITY)
         if not flag:
-            outside.append((c["dt"], width(c["up"]), width(c["dn"])))
+            lost.append((c["dt"], width(c["up"]), width(c["dn"])))
         print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
               f"dn {width(c['dn']) * 1e12:.1f} ps: {'taken' if flag else 'not taken'}", flush=True)
         return flag, c["dt"]
@@ -621,7 +621,7 @@ def stage_capture(bench, timing):
                 raise mm.MeasurementError(f"the APD's output does not follow a ring edge {inside * 1e12:+.1f} ps "
                                           "from refd: the capture is narrower than the bisection assumes")
         edges.append((inside + outside) / 2)
-    return min(edges), max(edges), runs["count"], line, wrong_sign_runs(outside)
+    return min(edges), max(edges), runs["count"], line, wrong_sign_runs(lost)
 
 
 def wrong_sign_runs(rows):

@@ -427,3 +427,44 @@ def test_wrong_sign_runs_known_rows():
     assert model.wrong_sign_runs([]) == []
     with pytest.raises(mm.MeasurementError):
         model.wrong_sign_runs([(float("nan"), 1e-12, 0.0)])
+
+
+def test_stage_capture_on_a_synthetic_apd(monkeypatch):
+    """stage_capture's bisection and wrong-sign list on an APD made of rules, no simulator.
+
+    Capture -39 to +32 ps (up - dn = dt - 1 ps, up 40 ps), outside it the error's sign
+    (dn 77 ps alone early, up 70 ps alone late), except up 105.9 ps alone from -51.5 to
+    -49 ps (the tt race); win -45.8 to +48.0 ps, so the outer runs are at -50.8 (wrong)
+    and +53.0 ps.
+    """
+    def apd(dt):
+        ps = dt * 1e12
+        if -39 <= ps <= 32:
+            return (0, 40e-12 + max(ps - 1, 0) * 1e-12), (0, 40e-12 + max(1 - ps, 0) * 1e-12)
+        if -51.5 <= ps <= -49:
+            return (0, 105.9e-12), None
+        return ((None, (0, 77e-12)) if ps < 0 else ((0, 70e-12), None))
+
+    monkeypatch.setattr(model, "ring_times", lambda offsets, timing: list(offsets))
+    monkeypatch.setattr(model, "chain_deck", lambda bench, title, data, cycles, code, t_stop, ring_at, cols: ring_at[0])
+    monkeypatch.setattr(model, "pac_bits", lambda bench: 5)
+
+    def figures(dt, vdd, k):
+        up, dn = apd(dt)
+        return {"dt": dt, "up": up, "dn": dn, "captured": up is not None and dn is not None}
+
+    monkeypatch.setattr(model, "cycle_figures", figures)
+
+    class FakeBench:
+        vdd = VDD
+
+        def run(self, name, text, columns, t_end=None):
+            return text
+
+    timing = {"refd_delay": 100e-12, "win": (-45.8e-12, 48.0e-12)}
+    lo, hi, runs, line, wrong = model.stage_capture(FakeBench(), timing)
+    assert lo == pytest.approx(-39e-12, abs=1.5e-12) and hi == pytest.approx(32e-12, abs=1.5e-12)
+    assert line[0] == pytest.approx(1.0, rel=1e-6)
+    assert [w[0] for w in wrong] == [pytest.approx(-50.8e-12)]
+    assert wrong[0][1] == pytest.approx(105.9e-12) and wrong[0][2] == 0.0
+    assert 3 < runs < 30
