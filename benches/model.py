@@ -85,54 +85,67 @@ the chosen band, gain and precharge codes, coldstart_us and relock_us;
 model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and code
 (K_VCO at the lock point of that band's tuning curve), its sampled model
 bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
-track-and-hold carry measured here (pump_carry: 0.260 at tt, run build/signoff/model_tt)
+track-and-hold carry measured here (pump_carry: 0.260 at tt, run build/signoff/model_tt4)
 in place of its default.
 
 Figures on the APD with a third side and a decision latch, the 42 ps dead-zone creator,
 the 8-unit aid pump and the aid PFD with its en port (schematic: the kit's transistors
 with estimated wire loads), on a shared, loaded machine. The model step's figures are
 from the model (model/run_model.py with the RTL, model/loop_gain.py), on the blocks'
-parameters measured in the same run.
-  tt  `signoff sim signoff/eclap.toml model --corner tt -j 1 --out build/signoff/model_tt`
-      on commit acdadde (the model's exclusive-pulse aid creator): capture -39.0 to +32.0 ps
-      about refd (up - dn = 0.998 dt - 1.24 ps inside it; the late side compresses from
-      about +26 ps: up held near 65 ps, dn at 40 ps) in a window of -45.8 to +48.0 ps; T_d
-      1.027 ns, its centre 0.732 ns after refd; G_t 3.69 nA/ps at code 0, 8.38 at 15, 8.33
-      at 16, 12.87 at 31; saturated charge +0.78 fC at +40.1 ps, -1.20 fC at -41.8 ps (dn on
-      the early side: apd_outside_up = 0); dead zone 39.7 ps up, 44.5 ps down (the model
-      takes 39.7 ps on both sides); aid PFD t_rst 46.7 ps, balance +1.19 ps; aid pump 67.2 /
-      75.6 uA; divider delay 61.9 ps; refd 69.1 ps after ref_buf; precharge 0.2010 to 0.5011
-      V; pump carry 0.260; characterisation 537 s (ring 124, capture 120 in 15 runs, chain
-      128, pac 48, aid 41, div 36, the rest 40), the model step 82 s (70 s of it the build).
-      Model step, N = 20 to 28: band 8, 7, 7, 6, 5, 5, 4, 4, 4; gain code 11, 10, 10, 10,
-      10, 11, 10, 11, 13; precharge code 10, 5, 8, 7, 4, 7, 5, 8, 10; K_VCO at the lock
-      point 4.01 to 5.28 GHz/V; bw_mhz 4.578 (N = 24) to 5.265 (N = 20); pm_deg 61.67
-      (N = 20) to 62.50 (N = 24); relock_us 0.332 to 0.908 (N = 27); coldstart_us 7.590 to
-      8.014 (N = 21, 23, 24). Run build/signoff/model_tt_pre (started on d75b822, its model
-      step built from the model files of dbd0151; benches, analog and signoff the same)
-      gave the same figures.
+parameters measured in the same run; its APD gives q_sat_c with the error's sign
+outside the capture and reads no window (model/README.md, "The main path").
+  tt  `signoff sim signoff/eclap.toml model --corner tt -j 1 --out build/signoff/model_tt4`
+      on commit 61e36d9: capture -39.0 to +32.0 ps about refd (up - dn = 0.998 dt - 1.24 ps
+      inside it; the late side compresses from about +26 ps: up held near 65 ps, dn at 40
+      ps), the bisection's outer runs 5 ps past win's edges, win -45.8 to +48.0 ps
+      (win_open_ps, win_close_ps; figures only); capture_wrong_sign_runs 1: up 105.9 ps
+      alone at -49.87 ps (docs/failures/apd-opening-race-up-alone-tt.md); T_d 1.027 ns,
+      its centre 0.732 ns after refd; G_t 3.69 nA/ps at code 0, 8.38 at 15, 8.33 at 16,
+      12.87 at 31; saturated charge +0.78 fC at +40.1 ps, -1.20 fC at -41.8 ps (dn on the
+      early side: apd_outside_up = 0); dead zone 39.7 ps up, 44.5 ps down (the model takes
+      39.7 ps on both sides); aid PFD t_rst 46.7 ps, balance +1.19 ps; aid pump 67.2 / 75.6
+      uA; divider delay 61.9 ps; refd 69.1 ps after ref_buf; precharge 0.2010 to 0.5011 V;
+      pump carry 0.260; characterisation 557 s (ring 125, capture 129 in 15 runs, chain
+      132, pac 52, aid 40, div 36, the rest 43), the model step 81 s. Model step, N = 20 to
+      28: band 8, 7, 7, 6, 5, 5, 4, 4, 4; gain code 11, 10, 10, 10, 11, 10, 10, 11, 13;
+      precharge code 10, 5, 8, 7, 4, 7, 5, 8, 10; K_VCO at the lock point 4.01 to 5.28
+      GHz/V; bw_mhz 4.616 (N = 26) to 5.265 (N = 20); pm_deg 61.67 (N = 20) to 62.46
+      (N = 26); relock_us 0.332 (N = 21, 22, 25) to 0.748 (N = 27); coldstart_us 7.598 to
+      7.854 (N = 24). Run build/signoff/model_tt2 (commit 08d44e1: the same model, without
+      capture_wrong_sign_runs) gave the same figures. The model before (an edge before win's
+      opening +q_sat_c, run build/signoff/model_tt on acdadde, same characterisation) gave
+      gain code 10 at N = 24 and 11 at N = 25, bw_mhz 4.578 to 5.265, relock_us 0.332 to
+      0.908 and coldstart_us 7.590 to 8.014 (the model's one change: a ring edge before
+      win's opening gives -q_sat_c in place of +q_sat_c).
   ss  failed in the capture stage (commit acae108, run build/signoff/mfix_model_ss): from a
       ring edge about -10 ps on, up rises a fixed time after the ring edge, not after refd
       (up - dn near -8 ps from -10 to +30 ps; the line's slope 0.28):
-      docs/failures/model-apd-reference-side-late-ss.md. Not re-run.
+      docs/failures/model-apd-reference-side-late-ss.md. Not re-run (the APD's fix is
+      being made).
   ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD) `signoff sim signoff/eclap.toml model --corner
-      ff -j 1 --out build/signoff/model_ff`, started on commit 7d95209, its model step built
-      from the model files of dbd0151 (benches, analog and signoff the same in both):
-      capture -34.2 to +44.3 ps (up - dn = 1.092 dt - 0.77 ps) past a window of -41.9 to
-      +43.7 ps; T_d 0.950 ns, centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81
-      at 16, 14.32 at 31; saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps
-      (apd_outside_up = 0); dead zone 30.3 ps up, 26.5 ps down; aid PFD t_rst 33.7 ps,
-      balance +3.89 ps; aid pump 70.2 / 72.5 uA; divider delay 45.4 ps; refd 59.0 ps after
-      ref_buf; precharge 0.2108 to 0.5282 V; characterisation 855 s (ring 186, capture 192
-      in 14 runs, chain 206, pac 82, aid 70, div 46, the rest 73). The model step failed at
-      N = 20: assertion param, the window must hold the capture
-      (docs/failures/model-capture-past-window-ff.md); no bw_mhz, pm_deg, relock_us or
-      coldstart_us. The characterisation gave the figures of the earlier run on commit
-      f779859 wherever this header gave them.
+      ff -j 1 --out build/signoff/model_ff4` on commit 61e36d9: capture -34.2 to +44.3 ps
+      (up - dn = 1.092 dt - 0.77 ps), its late edge 0.6 ps past win's fall (win -41.9 to
+      +43.7 ps, figures only; the APD's aperture runs four gates past win, so this is no
+      fault), the outer runs 5 ps past win's edges; capture_wrong_sign_runs 0; T_d 0.950 ns,
+      centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81 at 16, 14.32 at 31;
+      saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps (apd_outside_up = 0);
+      dead zone 30.3 ps up, 26.5 ps down; aid PFD t_rst 33.7 ps, balance +3.89 ps; aid pump
+      70.2 / 72.5 uA; divider delay 45.4 ps; refd 59.0 ps after ref_buf; precharge 0.2108
+      to 0.5282 V; pump carry 0.190; characterisation 867 s (ring 177, capture 186 in 14
+      runs, chain 229, pac 95, aid 61, div 46, the rest 73), the model step 84 s. Model
+      step, N = 20 to 28: band 15, 15, 13, 12, 12, 11, 10, 9, 8; gain code 7, 8, 7, 8, 9, 9,
+      8, 8, 9; precharge code 5, 8, 6, 6, 8, 8, 7, 7, 5; K_VCO at the lock point 4.35 to
+      5.99 GHz/V; bw_mhz 3.283 (N = 20) to 3.710 (N = 25); pm_deg 59.88 (N = 20) to 61.10
+      (N = 25); relock_us 0.620 to 0.748; coldstart_us 7.590 (N = 28) to 7.598. Run build/signoff/model_ff2 (commit 08d44e1)
+      gave the same figures. Before, the model step stopped at N = 20 on the window check
+      (run build/signoff/model_ff, docs/failures/model-capture-past-window-ff.md).
 The first runs of this APD and aid path (commit acae108 at tt, f779859 at ff) stopped on
 the model's aid assertion both_sides at tt and on the window at ff
-(docs/failures/model-aid-dead-zone-below-reset.md). Earlier figures (the first APD and
-aid path, commits 717eec4 and f3761b7) are in the history of this file.
+(docs/failures/model-aid-dead-zone-below-reset.md). Runs of commit 35ab984 at tt and ff
+(build/signoff/model_tt3, model_ff3) stopped in the capture stage on a slip of the bench
+(a list and the bisection's outer offset shared a name), fixed in 61e36d9. Earlier
+figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the history of
+this file.
 """
 
 import math

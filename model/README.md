@@ -128,27 +128,34 @@ of dt on either side; with the ring stopped, +q_sat_c.
 
 Why the model has no window. Today's APD (analog/apd.sp) follows ring edges inside its
 aperture, which is win delayed by four gates (wc closes its inputs), so it runs a little
-past win's fall; inside the aperture but outside the capture both PFD sides set and
-the longer pulse is on the error's side; an early edge before the aperture gives dn
-through side x, a late one after it up alone. Bench apd found no wrong-sign point over
-a whole ring period (analog/apd.sp's header: runs build/signoff/apd_tt28, apd_ff28,
-apd_ss28, apd_tt20; schematic). So the sign outside the capture does not depend on where
-the aperture ends, and with one saturated charge for every point outside the capture
-the aperture changes nothing the model computes. The first model gave +q_sat_c for a
-ring edge before win's opening (up, the wrong sign for today's APD: the circuit gives dn,
-e.g. at -46.8 ps at ff dn 64.6 ps and no up, in the capture stage of `signoff sim
-signoff/eclap.toml model --corner ff -j 1 --out build/signoff/model_ff`, commit 7d95209,
-schematic) and checked that win held the capture, which is not a property
-of today's APD: at ff the capture's late edge lay 0.6 ps past win's fall
-(docs/failures/model-capture-past-window-ff.md). Both went. The one check on the
-capture that states a property of the circuit stays: it holds refd (capture_early_s < 0
-< capture_late_s), where the loop locks. Bench model no longer writes the window; it
+past win's fall; inside the aperture but outside the capture both PFD sides set and the
+longer pulse is on the error's side; an early edge before the aperture gives dn through
+side x, a late one after it up alone. Bench apd found no wrong-sign point over a whole
+ring period at its 10 ps steps (analog/apd.sp's header: runs build/signoff/apd_tt28,
+apd_ff28, apd_ss28, apd_tt20; schematic). So the sign outside the capture does not
+depend on where the aperture ends, and with one saturated charge for every point outside
+the capture the aperture changes nothing the model computes. The first model gave
++q_sat_c for a ring edge before win's opening (up, the wrong sign for today's APD: the
+circuit gives dn, e.g. at -46.8 ps at ff dn 64.6 ps and no up, in the capture stage of
+`signoff sim signoff/eclap.toml model --corner ff -j 1 --out build/signoff/model_ff`,
+commit 7d95209, schematic) and checked that win held the capture, which is not a
+property of today's APD: at ff the capture's late edge lay 0.6 ps past win's fall
+(docs/failures/model-capture-past-window-ff.md). Both went. The one check on the capture
+that states a property of the circuit stays: it holds refd (capture_early_s < 0 <
+capture_late_s), where the loop locks. Bench model no longer writes the window; it
 prints win's edges as figures only (win_open_ps, win_close_ps).
 
-Not modelled. The circuit's sign turns where the ring's falling edge meets refd, a few
-ps before T/2 (bench apd, tt, N = 28, run build/signoff/apd_tt28: between +60 and
-+70 ps, T/2 = 71.6 ps), so for dt a few ps below +T/2 the circuit gives dn where the
-model gives up; the charge outside the capture is one q_sat_c, while the circuit's
+Not modelled. At tt, in bench model's own one-cycle capture deck (run
+build/signoff/model_tt4 on commit 61e36d9 and diagnostic runs of its deck; schematic), a
+ring edge in a band of at most 2.2 ps about -50 ps (4 ps before win opens) gave up
+alone, 105.9 ps, the wrong sign, and from there to about -53 ps the right sign with only
+10 to 14 ps of net width: a race of the ring side's arming with the window's opening
+(docs/failures/apd-opening-race-up-alone-tt.md; none found at ff). The model gives
+-q_sat_c there, the APD's designed output; bench model prints such runs
+(capture_wrong_sign_runs). The circuit's sign turns where the ring's falling edge meets
+refd, a few ps before T/2 (bench apd, tt, N = 28, run build/signoff/apd_tt28: between
++60 and +70 ps, T/2 = 71.6 ps), so for dt a few ps below +T/2 the circuit gives dn where
+the model gives up; the charge outside the capture is one q_sat_c, while the circuit's
 differs between the sides and between inside and outside the aperture (bench model
 prints both saturated charges it measures, q_sat_hi_fc and q_sat_lo_fc, and writes the
 larger). Known answers: tests/test_apd_model.py with tests/apd_tb.sv.
