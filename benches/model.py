@@ -23,18 +23,24 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            wingen and 5 fF), wingen, apd, pac at code 16, pump into icp held at 0.35 V,
            the aid PFD on refd; the ring node driven by a source through two
            inverters of the ring's sizes, loaded by the APD, outbuf into 20 fF and a
-           stand-in for the divider's input (ring_driver). It gives refd's delay, the
-           window about refd, the pump pulse (T_d, its centre), the PAC reset.
+           stand-in for the divider's input (ring_driver). It gives refd's delay, win
+           about refd (printed, win_open_ps and win_close_ps, and used to place the
+           offsets below; not a parameter: the model reads no window), the pump pulse
+           (T_d, its centre), the PAC reset.
   capture  the APD's capture edges about refd: the width difference up - dn fitted at 0
            and +-GT_OFFSET, then a bisection, one reference cycle a run, on whether the
            output still follows that line (within CAPTURE_LINEARITY, both outputs
            pulsed): outside its capture the APD's output has the error's sign, one-sided
            or, for an early edge that raced the window's opening, both sides pulsed with
-           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md)
+           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md).
+           The bisection's outer end on each side is the first of 5, 15, 25, 35 ps past
+           win's edge (within half a 7.0 GHz period less 10 ps) that the APD no longer
+           follows (first_lost): its aperture runs a few gates past win's fall
   chain    the main path, one reference cycle at each offset of the ring edge from
            refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
-           (halfway from the capture edge to the window's edge; the early one sets
-           apd_outside_up from the sign of its charge); the PAC's held
+           (halfway from the capture edge to win's edge, or 5 ps past win where the two
+           lie closer than 3 ps; the early one sets apd_outside_up from the sign of its
+           charge); the PAC's held
            levels, sampled between the APD's pulses and the pump pulse
   pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
            calibrated on the chain at code 16 (scale_bank)
@@ -79,36 +85,67 @@ the chosen band, gain and precharge codes, coldstart_us and relock_us;
 model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and code
 (K_VCO at the lock point of that band's tuning curve), its sampled model
 bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
-track-and-hold carry measured here (pump_carry: 0.29 at tt) in place of its default.
+track-and-hold carry measured here (pump_carry: 0.260 at tt, run build/signoff/model_tt4)
+in place of its default.
 
 Figures on the APD with a third side and a decision latch, the 42 ps dead-zone creator,
 the 8-unit aid pump and the aid PFD with its en port (schematic: the kit's transistors
-with estimated wire loads), from `signoff sim signoff/eclap.toml model --corner C -j 1
---out build/signoff/mfix_model_C` on commit acae108, on a shared, loaded machine:
-  tt  capture -39.0 to +32.0 ps about refd (up - dn = 0.998 dt - 1.24 ps inside it; the
-      late side compresses from about +26 ps: up held near 65 ps, dn at 40 ps) in a window
-      of -45.8 to +48.0 ps; T_d 1.027 ns, its centre 0.732 ns after refd; G_t 3.69 nA/ps at
-      code 0, 8.38 at 15, 8.33 at 16, 12.87 at 31; saturated charge +0.78 fC at +40.1 ps,
-      -1.20 fC at -41.8 ps (dn on the early side: apd_outside_up = 0); dead zone 39.7 ps up,
-      44.5 ps down; aid pump 67.2 / 75.6 uA; divider delay 61.9 ps; precharge 0.2010 to
-      0.5011 V; characterisation 398 s (ring 92, capture 91 in 15 runs, chain 90, pac 44,
-      aid 27, div 22, the rest 32). The model step failed at N = 20: model/aid_model.sv's
-      assertion both_sides (upd and dnd high at once, six times) with dead_zone_s 39.7 ps
-      beside pfd_rst_s 46.7 ps; no bw_mhz, pm_deg, relock_us or coldstart_us.
-  ss  failed in the capture stage: from a ring edge about -10 ps on, up rises a fixed time
-      after the ring edge, not after refd (up - dn near -8 ps from -10 to +30 ps; the
-      line's slope 0.28): docs/failures/model-apd-reference-side-late-ss.md.
-  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD; commit f779859) capture -34.2 to +44.3 ps
-      (up - dn = 1.092 dt - 0.77 ps) past a window of -41.9 to +43.7 ps; T_d 0.950 ns,
+with estimated wire loads), on a shared, loaded machine. The model step's figures are
+from the model (model/run_model.py with the RTL, model/loop_gain.py), on the blocks'
+parameters measured in the same run; its APD gives q_sat_c with the error's sign
+outside the capture and reads no window (model/README.md, "The main path").
+  tt  `signoff sim signoff/eclap.toml model --corner tt -j 1 --out build/signoff/model_tt4`
+      on commit 61e36d9: capture -39.0 to +32.0 ps about refd (up - dn = 0.998 dt - 1.24 ps
+      inside it; the late side compresses from about +26 ps: up held near 65 ps, dn at 40
+      ps), the bisection's outer runs 5 ps past win's edges, win -45.8 to +48.0 ps
+      (win_open_ps, win_close_ps; figures only); capture_wrong_sign_runs 1: up 105.9 ps
+      alone at -49.87 ps (docs/failures/apd-opening-race-up-alone-tt.md); T_d 1.027 ns,
+      its centre 0.732 ns after refd; G_t 3.69 nA/ps at code 0, 8.38 at 15, 8.33 at 16,
+      12.87 at 31; saturated charge +0.78 fC at +40.1 ps, -1.20 fC at -41.8 ps (dn on the
+      early side: apd_outside_up = 0); dead zone 39.7 ps up, 44.5 ps down (the model takes
+      39.7 ps on both sides); aid PFD t_rst 46.7 ps, balance +1.19 ps; aid pump 67.2 / 75.6
+      uA; divider delay 61.9 ps; refd 69.1 ps after ref_buf; precharge 0.2010 to 0.5011 V;
+      pump carry 0.260; characterisation 557 s (ring 125, capture 129 in 15 runs, chain
+      132, pac 52, aid 40, div 36, the rest 43), the model step 81 s. Model step, N = 20 to
+      28: band 8, 7, 7, 6, 5, 5, 4, 4, 4; gain code 11, 10, 10, 10, 11, 10, 10, 11, 13;
+      precharge code 10, 5, 8, 7, 4, 7, 5, 8, 10; K_VCO at the lock point 4.01 to 5.28
+      GHz/V; bw_mhz 4.616 (N = 26) to 5.265 (N = 20); pm_deg 61.67 (N = 20) to 62.46
+      (N = 26); relock_us 0.332 (N = 21, 22, 25) to 0.748 (N = 27); coldstart_us 7.598 to
+      7.854 (N = 24). Run build/signoff/model_tt2 (commit 08d44e1: the same model, without
+      capture_wrong_sign_runs) gave the same figures. The model before (an edge before win's
+      opening +q_sat_c, run build/signoff/model_tt on acdadde, same characterisation) gave
+      gain code 10 at N = 24 and 11 at N = 25, bw_mhz 4.578 to 5.265, relock_us 0.332 to
+      0.908 and coldstart_us 7.590 to 8.014 (the model's one change: a ring edge before
+      win's opening gives -q_sat_c in place of +q_sat_c).
+  ss  failed in the capture stage (commit acae108, run build/signoff/mfix_model_ss): from a
+      ring edge about -10 ps on, up rises a fixed time after the ring edge, not after refd
+      (up - dn near -8 ps from -10 to +30 ps; the line's slope 0.28):
+      docs/failures/model-apd-reference-side-late-ss.md. Not re-run (the APD's fix is
+      being made).
+  ff  (-40 C, 10 Gohm rshunt: OPTIONS_COLD) `signoff sim signoff/eclap.toml model --corner
+      ff -j 1 --out build/signoff/model_ff4` on commit 61e36d9: capture -34.2 to +44.3 ps
+      (up - dn = 1.092 dt - 0.77 ps), its late edge 0.6 ps past win's fall (win -41.9 to
+      +43.7 ps, figures only; the APD's aperture runs four gates past win, so this is no
+      fault), the outer runs 5 ps past win's edges; capture_wrong_sign_runs 0; T_d 0.950 ns,
       centre 0.681 ns; G_t 2.69 nA/ps at code 0, 6.79 at 15, 6.81 at 16, 14.32 at 31;
       saturated charge +1.69 fC at +48.7 ps, -0.96 fC at -37.9 ps (apd_outside_up = 0);
-      dead zone 30.3 ps up, 26.5 ps down; aid pump 70.2 / 72.5 uA; divider delay 45.4 ps;
-      precharge 0.2108 to 0.5282 V; characterisation 765 s (ring 145, capture 164 in 14
-      runs, chain 228, pac 80, aid 50, div 37, the rest 61). The model step failed at
-      N = 20: assertion param, the window must hold the capture
-      (docs/failures/model-capture-past-window-ff.md).
-Earlier figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the
-history of this file.
+      dead zone 30.3 ps up, 26.5 ps down; aid PFD t_rst 33.7 ps, balance +3.89 ps; aid pump
+      70.2 / 72.5 uA; divider delay 45.4 ps; refd 59.0 ps after ref_buf; precharge 0.2108
+      to 0.5282 V; pump carry 0.190; characterisation 867 s (ring 177, capture 186 in 14
+      runs, chain 229, pac 95, aid 61, div 46, the rest 73), the model step 84 s. Model
+      step, N = 20 to 28: band 15, 15, 13, 12, 12, 11, 10, 9, 8; gain code 7, 8, 7, 8, 9, 9,
+      8, 8, 9; precharge code 5, 8, 6, 6, 8, 8, 7, 7, 5; K_VCO at the lock point 4.35 to
+      5.99 GHz/V; bw_mhz 3.283 (N = 20) to 3.710 (N = 25); pm_deg 59.88 (N = 20) to 61.10
+      (N = 25); relock_us 0.620 to 0.748; coldstart_us 7.590 (N = 28) to 7.598. Run build/signoff/model_ff2 (commit 08d44e1)
+      gave the same figures. Before, the model step stopped at N = 20 on the window check
+      (run build/signoff/model_ff, docs/failures/model-capture-past-window-ff.md).
+The first runs of this APD and aid path (commit acae108 at tt, f779859 at ff) stopped on
+the model's aid assertion both_sides at tt and on the window at ff
+(docs/failures/model-aid-dead-zone-below-reset.md). Runs of commit 35ab984 at tt and ff
+(build/signoff/model_tt3, model_ff3) stopped in the capture stage on a slip of the bench
+(a list and the bisection's outer offset shared a name), fixed in 61e36d9. Earlier
+figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the history of
+this file.
 """
 
 import math
@@ -535,8 +572,9 @@ def stage_timing(bench):
 
 
 def stage_capture(bench, timing):
-    """(capture_lo, capture_hi, runs, line): the outermost offsets about refd at which the APD's output
-    follows the ring edge linearly.
+    """(capture_lo, capture_hi, runs, line, wrong): the outermost offsets about refd at which the APD's
+    output follows the ring edge linearly; wrong: the runs outside the capture whose output had
+    the wrong sign (wrong_sign_runs).
 
     The APD's output outside its capture has the error's sign (analog/apd.sp): one-sided
     (up for a late ring edge, dn for an early one), or, for an early edge that raced the
@@ -572,21 +610,22 @@ def stage_capture(bench, timing):
                                   "about refd, not about 1: " + ", ".join(
                                       f"{d * 1e12:+.1f} ps: {w * 1e12:+.1f} ps" for d, w in inner))
 
+    lost = []      # (dt, up width, dn width) of every run not taken
+
     def taken(dt):
         c = cycle(dt)
         flag = mm.follows_line(c["up"], c["dn"], c["dt"], line, CAPTURE_LINEARITY)
+        if not flag:
+            lost.append((c["dt"], width(c["up"]), width(c["dn"])))
         print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
               f"dn {width(c['dn']) * 1e12:.1f} ps: {'taken' if flag else 'not taken'}", flush=True)
         return flag, c["dt"]
 
     lo_win, hi_win = timing["win"]
     edges = []
-    for outer in (hi_win + 5e-12, lo_win - 5e-12):
-        flag, measured = taken(outer)
-        if flag:
-            raise mm.MeasurementError(f"the APD's output follows a ring edge {measured * 1e12:+.1f} ps from refd, "
-                                      "outside its window")
-        # The bracket's inner end, a third of the way out to the window's edge, is taken
+    for win_edge, sign in ((hi_win, 1), (lo_win, -1)):
+        outer = first_lost(win_edge, sign, taken)
+        # The bracket's inner end, a third of the way out to the outer offset, is taken
         # (checked at the end: the chain stage's offsets 0 and +-GT_OFFSET lie inside it)
         inside, outside = mm.bisect_edge(outer / 3, outer, taken, CAPTURE_RESOLUTION)
         if inside == outer / 3:
@@ -595,15 +634,61 @@ def stage_capture(bench, timing):
                 raise mm.MeasurementError(f"the APD's output does not follow a ring edge {inside * 1e12:+.1f} ps "
                                           "from refd: the capture is narrower than the bisection assumes")
         edges.append((inside + outside) / 2)
-    return min(edges), max(edges), runs["count"], line
+    return min(edges), max(edges), runs["count"], line, wrong_sign_runs(lost)
+
+
+def wrong_sign_runs(rows):
+    """The rows (dt, up width, dn width; s) whose width difference up - dn has not the sign of dt.
+
+    The model gives q_sat_c with the error's sign outside the capture (apd_outside_up = 0),
+    as today's APD is designed to; a run outside the capture that gave the other sign (or
+    no difference) is printed by the bench (capture_wrong_sign_runs), not hidden.
+    """
+    wrong = []
+    for dt, up, dn in rows:
+        if not (math.isfinite(dt) and math.isfinite(up) and math.isfinite(dn)):
+            raise mm.MeasurementError("a capture run gave a value that is not finite")
+        if dt == 0 or (up - dn) * dt <= 0:
+            wrong.append((dt, up, dn))
+    return wrong
+
+
+# The outer end of the capture's bisection: the first of these offsets past win's edge
+# (each side) at which the APD no longer follows its line. The APD's aperture runs a few
+# gates past win's fall (wc, analog/apd.sp), so the capture may end just past win; the
+# offsets stay within half a 7.0 GHz period less 10 ps, where the ring edge nearest refd
+# is still the one placed.
+OUTER_PAST_WIN = (5e-12, 15e-12, 25e-12, 35e-12)
+OUTER_LIMIT = 0.5 / (TOP_CHANNEL * F_REF) - 10e-12
+
+
+def first_lost(win_edge, sign, taken):
+    """The first offset win_edge + sign x OUTER_PAST_WIN[k] (asked, s) at which taken(offset) is False.
+
+    taken(offset) -> (flag, measured offset), one run each: at most len(OUTER_PAST_WIN)
+    runs. Fails if the APD still follows its line at every such offset inside
+    OUTER_LIMIT (its capture would then reach half a ring period).
+    """
+    last = None
+    for past in OUTER_PAST_WIN:
+        outer = win_edge + sign * past
+        if abs(outer) > OUTER_LIMIT:
+            break
+        flag, last = taken(outer)
+        if not flag:
+            return outer
+    where = "no offset" if last is None else f"{last * 1e12:+.1f} ps"
+    raise mm.MeasurementError(f"the APD's output still follows a ring edge at {where} from refd, "
+                              f"{1e12 * max(OUTER_PAST_WIN):.0f} ps past win's edge or near half a ring period")
 
 
 def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
-    """(early, late) offsets of the saturated cycles: a ring edge inside the window but outside the capture.
+    """(early, late) offsets of the saturated cycles: a ring edge outside the capture.
 
-    Halfway between the capture edge and the window's edge on each side; where the two
-    lie closer than gap, beyond the window's edge by `beyond` (no ring edge in the
-    window, which the model treats as saturated too).
+    window: win's edges about refd (wingen's window, not read by the model). Halfway
+    between the capture edge and win's edge on each side; where the two lie closer than
+    gap, beyond win's edge by `beyond`. Either way the APD's output has the error's
+    sign there (analog/apd.sp), as the model's saturated charge has.
     """
     out = []
     for edge, win, sign in ((capture[0], window[0], -1), (capture[1], window[1], 1)):
@@ -1061,7 +1146,8 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     ref = chain["code"]
     p["q_sat_c"] = max(abs(table[ref][2]), abs(table[ref][3]))
     p["capture_early_s"], p["capture_late_s"] = capture
-    p["window_early_s"], p["window_late_s"] = timing["win"]
+    # no window_early_s, window_late_s: the model reads no window (model/README.md); win's
+    # edges are printed as figures only (win_open_ps, win_close_ps)
     p["pump_delay_s"] = (timing["pul"][0] + timing["pul"][1]) / 2
     p["td_s"] = timing["pul"][1] - timing["pul"][0]
     # the model's dead zone and aid current are one value for both sides: the narrower
@@ -1073,8 +1159,8 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
         p[f"prechg_v_{code}"] = level
     p["div_delay_s"] = div_delay
     p["r1_ohm"], p["c1_f"], p["c2_f"], p["r2_ohm"], p["c3_f"] = (filt[e] for e in LPF_ELEMENTS)
-    # optional names, measured here. apd_outside_up: 1 if an early ring edge inside the
-    # window but outside the capture (the sat_lo cycle) gave a positive (up) charge
+    # optional names, measured here. apd_outside_up: 1 if an early ring edge outside the
+    # capture (the sat_lo cycle) gave a positive (up) charge
     p["apd_outside_up"] = 1 if table[ref][3] > 0 else 0
     p["pfd_offset_s"] = aid["pfd_offset"]
     p["pfd_rst_s"] = aid["pfd_rst"]
@@ -1088,7 +1174,7 @@ def write_parameter_file(path, params):
 
 # ---------------------------------------------------------------- figures
 
-def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check):
+def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check, wrong=()):
     """Every parameter of the file as a figure line (SI units, as in the file), then the
     measurements behind them in the units their names give."""
     for name, value in params.items():
@@ -1115,6 +1201,15 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
         spice.print_figure(f"pump_q_settled_fc_{name}", settled * 1e15)
     spice.print_figure("pac_bank_scale_spread_pct", bank_check * 100)
     spice.print_figure("capture_runs", capture_runs)
+    # runs outside the capture whose output had the wrong sign (the model assumes none)
+    spice.print_figure("capture_wrong_sign_runs", len(wrong))
+    for dt, up, dn in wrong:
+        print(f"capture: wrong sign at {dt * 1e12:+.2f} ps from refd: up {up * 1e12:.1f} ps, dn {dn * 1e12:.1f} ps",
+              flush=True)
+    # wingen's win about refd (50 % points), where the chain and the capture place their
+    # outer offsets; not the APD's aperture, not a parameter of the model
+    spice.print_figure("win_open_ps", timing["win"][0] * 1e12)
+    spice.print_figure("win_close_ps", timing["win"][1] * 1e12)
     spice.print_figure("refd_after_ref_in_ps", timing["ref_in_delay"] * 1e12)
     spice.print_figure("rst_pac_rise_ps", timing["rst"][0] * 1e12)
     spice.print_figure("rst_pac_fall_ps", timing["rst"][1] * 1e12)
@@ -1260,7 +1355,7 @@ def main():
     timing = stage_timing(bench)
     print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
           f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
-    lo, hi, runs, line = stage_capture(bench, timing)
+    lo, hi, runs, line, wrong = stage_capture(bench, timing)
     print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
           f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
     chain = stage_chain(bench, timing, (lo, hi))
@@ -1285,7 +1380,7 @@ def main():
     params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, div_delay, aid)
     path = bench.folder / "model_params.txt"
     write_parameter_file(path, params)
-    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check)
+    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong)
     print(f"model: parameters written to {path}", flush=True)
     wires = lpf_wire_loads(bench.netlist.read_text(), filt)
     extra = {"pump_carry": pump_carry(chain, charges), "lpf_cw_n1_f": wires.get("n1", 0.0),

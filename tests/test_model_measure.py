@@ -346,7 +346,7 @@ def test_parameter_names_are_the_model_files():
     p = model.parameters(curves, timing, (-38e-12, 36e-12), chain, table, filt, [0.2 + 0.02 * k for k in range(16)],
                          62e-12, aid)
     required = ({"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s", "capture_late_s",
-                 "window_early_s", "window_late_s", "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
+                 "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
                  "div_delay_s", "r1_ohm", "c1_f", "c2_f", "r2_ohm", "c3_f"}
                 | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
@@ -358,6 +358,31 @@ def test_parameter_names_are_the_model_files():
     assert p["dead_zone_s"] == 80e-12                 # the narrower side, where the aid loop acts first
     assert p["q_sat_c"] == 2.9e-15 and p["apd_outside_up"] == 1
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
+    # the model reads no window: win's edges are figures only, not parameters
+    assert "window_early_s" not in p and "window_late_s" not in p
+
+
+def test_first_lost_steps_past_win_until_the_apd_lets_go():
+    asked = []
+
+    def taken_until(edge):
+        def taken(dt):
+            asked.append(dt)
+            return (dt <= edge if dt > 0 else dt >= edge), dt + 0.1e-12
+        return taken
+
+    # late side: win's fall at +43.7 ps, the APD follows to +52 ps: +48.7 taken, +58.7 lost
+    assert model.first_lost(43.7e-12, 1, taken_until(52e-12)) == pytest.approx(58.7e-12)
+    assert asked == [pytest.approx(48.7e-12), pytest.approx(58.7e-12)]
+    # early side, lost at the first offset (5 ps before win opens): one run
+    asked.clear()
+    assert model.first_lost(-41.9e-12, -1, taken_until(-44e-12)) == pytest.approx(-46.9e-12)
+    assert len(asked) == 1
+    # still followed at every offset inside half a 7 GHz period less 10 ps (61.4 ps): fails
+    asked.clear()
+    with pytest.raises(mm.MeasurementError):
+        model.first_lost(43.7e-12, 1, taken_until(80e-12))
+    assert max(asked) < model.OUTER_LIMIT and len(asked) == 2
 
 
 LINE = (1.0, 2e-12)      # up - dn = dt + 2 ps inside the capture
@@ -388,3 +413,58 @@ def test_follows_line_one_sided_or_garbled():
         mm.follows_line(None, None, 0.0, LINE, 5e-12)
     with pytest.raises(mm.MeasurementError):
         mm.follows_line((0, 1e-12), (0, 1e-12), 0.0, LINE, 0.0)
+
+
+def test_wrong_sign_runs_known_rows():
+    rows = [(-49.87e-12, 105.9e-12, 0.0),        # early, up alone: wrong (the tt capture stage)
+            (-46.84e-12, 0.0, 64.6e-12),         # early, dn alone: right
+            (-41.94e-12, 40.6e-12, 77.8e-12),    # early, both, dn longer: right
+            (48.71e-12, 75.6e-12, 0.0),          # late, up alone: right
+            (35.66e-12, 40.0e-12, 64.7e-12),     # late, dn longer (swapped): wrong
+            (40e-12, 50e-12, 50e-12)]            # no difference: not the error's sign
+    wrong = model.wrong_sign_runs(rows)
+    assert [w[0] for w in wrong] == [-49.87e-12, 35.66e-12, 40e-12]
+    assert model.wrong_sign_runs([]) == []
+    with pytest.raises(mm.MeasurementError):
+        model.wrong_sign_runs([(float("nan"), 1e-12, 0.0)])
+
+
+def test_stage_capture_on_a_synthetic_apd(monkeypatch):
+    """stage_capture's bisection and wrong-sign list on an APD made of rules, no simulator.
+
+    Capture -39 to +32 ps (up - dn = dt - 1 ps, up 40 ps), outside it the error's sign
+    (dn 77 ps alone early, up 70 ps alone late), except up 105.9 ps alone from -51.5 to
+    -49 ps (the tt race); win -45.8 to +48.0 ps, so the outer runs are at -50.8 (wrong)
+    and +53.0 ps.
+    """
+    def apd(dt):
+        ps = dt * 1e12
+        if -39 <= ps <= 32:
+            return (0, 40e-12 + max(ps - 1, 0) * 1e-12), (0, 40e-12 + max(1 - ps, 0) * 1e-12)
+        if -51.5 <= ps <= -49:
+            return (0, 105.9e-12), None
+        return ((None, (0, 77e-12)) if ps < 0 else ((0, 70e-12), None))
+
+    monkeypatch.setattr(model, "ring_times", lambda offsets, timing: list(offsets))
+    monkeypatch.setattr(model, "chain_deck", lambda bench, title, data, cycles, code, t_stop, ring_at, cols: ring_at[0])
+    monkeypatch.setattr(model, "pac_bits", lambda bench: 5)
+
+    def figures(dt, vdd, k):
+        up, dn = apd(dt)
+        return {"dt": dt, "up": up, "dn": dn, "captured": up is not None and dn is not None}
+
+    monkeypatch.setattr(model, "cycle_figures", figures)
+
+    class FakeBench:
+        vdd = VDD
+
+        def run(self, name, text, columns, t_end=None):
+            return text
+
+    timing = {"refd_delay": 100e-12, "win": (-45.8e-12, 48.0e-12)}
+    lo, hi, runs, line, wrong = model.stage_capture(FakeBench(), timing)
+    assert lo == pytest.approx(-39e-12, abs=1.5e-12) and hi == pytest.approx(32e-12, abs=1.5e-12)
+    assert line[0] == pytest.approx(1.0, rel=1e-6)
+    assert [w[0] for w in wrong] == [pytest.approx(-50.8e-12)]
+    assert wrong[0][1] == pytest.approx(105.9e-12) and wrong[0][2] == 0.0
+    assert 3 < runs < 30
