@@ -26,12 +26,22 @@ def plot(record, out, title):
     bottom.set_ylabel("vctl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, lw=0.3)
-    top.set_title(title, fontsize=8)
+    finish(fig, top, title, out)
+
+
+def finish(fig, ax, title, out):
+    """Title the top panel, lay the figure out and write it."""
+    ax.set_title(title, fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
-if __name__ == "__main__":
+def command_line(plot, usage):
+    """plot(RECORD, OUT, TITLE) from the command line, or the usage."""
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(usage)
     plot(*sys.argv[1:])
+
+
+if __name__ == "__main__":
+    command_line(plot, __doc__)

@@ -9,14 +9,13 @@ started from the same offset; the +-10 ps band of the settling time. A missing o
 garbled record fails.
 """
 
-import sys
-
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import loop_measure  # noqa: E402
+from plot_lock import command_line, finish  # noqa: E402
 
 
 def plot(record, out, title):
@@ -31,12 +30,8 @@ def plot(record, out, title):
     ax.set_ylabel("offset from settled (ps)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
-    ax.set_title(title, fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out)
+    finish(fig, ax, title, out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit(__doc__)
-    plot(*sys.argv[1:])
+    command_line(plot, __doc__)

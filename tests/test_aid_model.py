@@ -15,6 +15,8 @@ from pathlib import Path
 
 import pytest
 
+import model_tb
+
 ROOT = Path(__file__).resolve().parent.parent
 BASE = ROOT / "tests" / "cases" / "tt_nominal.params"
 DZ, OFF, RST = 39.7, 1.7, 46.7
@@ -22,16 +24,7 @@ DZ, OFF, RST = 39.7, 1.7, 46.7
 
 @pytest.fixture(scope="module")
 def tb(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not on PATH: the aid model can't be run")
-    folder = tmp_path_factory.mktemp("aid")
-    cmd = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "-Wno-ZERODLY", "--top-module", "aid_tb", "--Mdir", str(folder / "obj"), "-o", "aid_tb",
-           str(ROOT / "model" / "eclap_model_pkg.sv"), str(ROOT / "model" / "aid_model.sv"),
-           str(ROOT / "tests" / "aid_tb.sv")]
-    build = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
-    assert build.returncode == 0, build.stdout[-2000:]
-    return folder
+    return model_tb.build(tmp_path_factory, "aid_tb", "aid_model.sv", "aid model")
 
 
 def params(folder, dz=DZ, off=OFF, rst=RST):

@@ -17,6 +17,8 @@ from pathlib import Path
 
 import pytest
 
+import model_tb
+
 ROOT = Path(__file__).resolve().parent.parent
 BASE = ROOT / "tests" / "cases" / "tt_nominal.params"
 QSAT = 1.5
@@ -25,16 +27,7 @@ Q10 = 7881.456 * 10e-12 * 4e-9 * 1e15      # fC at +10 ps, code 16
 
 @pytest.fixture(scope="module")
 def tb(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not on PATH: the APD model can't be run")
-    folder = tmp_path_factory.mktemp("apd")
-    cmd = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "-Wno-ZERODLY", "--top-module", "apd_tb", "--Mdir", str(folder / "obj"), "-o", "apd_tb",
-           str(ROOT / "model" / "eclap_model_pkg.sv"), str(ROOT / "model" / "apd_pump_model.sv"),
-           str(ROOT / "tests" / "apd_tb.sv")]
-    build = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
-    assert build.returncode == 0, build.stdout[-2000:]
-    return folder
+    return model_tb.build(tmp_path_factory, "apd_tb", "apd_pump_model.sv", "APD model")
 
 
 def params(folder, name, outside_up=0, window=(-45e-12, 48e-12), capture=None, extra=""):

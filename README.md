@@ -82,14 +82,28 @@ exists, rtl/eclap_ctrl_cosim.sv, but is not in the deck): it presets the band
 (chosen by short runs of the ring at this corner), the gain code that the trim law
 gives for the K_VCO that the preset measured (model/loop_gain.py), the control
 voltage (the ring's measured voltage for the channel, within 0.02 %) and the
-divider's start, starts the ring 30 ps late on refd (the window's centre, the lock
-point), raises aen 1 ns after the first refd edge and drops it 1 ns after the
-twelfth (the aid pump powered down, as the logic does once locked; the divider, the
-aid PFD and the dead-zone creator keep running, so that upd and dnd can show a
-loss of lock), and runs 26 reference cycles, judging lock, power and the reference
-spur over the last 12 (every ring edge nearest a ref_buf edge within 10 ps of its
-mean, and the ring within 0.1 % of N x 250 MHz). The loop has not yet been run
-after a phase or frequency kick.
+divider's start; the bias reference starts at its operating point. It starts the
+ring 30 ps late on refd (the window's centre, the lock point), raises aen 1 ns after
+the first refd edge and drops it 1 ns after the tenth (the aid pump powered down, as
+the logic does once locked; the divider, the aid PFD and the dead-zone creator keep
+running, so that upd and dnd can show a loss of lock), delays every reference edge by
+30 ps from the eleventh on (a reference phase step, ring early), and runs 28
+reference cycles. Lock, power and the reference spur are judged over the last 8
+(10 to 17 cycles after the step: every ring edge nearest a ref_buf edge within 10 ps
+of its mean, and the ring within 0.1 % of N x 250 MHz), and lock also over the 4
+cycles before the step.
+
+Model against transistors (row model_agreement). The same bench measures, with the
+stages of bench model at the corner, the main path at its gain code (G_t, the pump
+pulse's centre and width, the track-and-hold carry, the lock point where a settled
+cycle's charge is zero) and lpf's elements, and with the preset's K_VCO builds the
+sampled loop model (model/loop_gain.py). The model starts where the transistors were
+at the first reference edge and takes the same step; the settling time of each is
+the time from the step until the offset stays within 10 ps of the lock point,
+interpolated between cycles. The model of this comparison is the linear sampled
+model, the one that the bandwidth and phase-margin rows come from, not the
+real-number SystemVerilog model, which needs every block's parameters (bench model)
+and is not run inside bench loop.
 
 Power: the whole IP from its supply over the judged cycles, locked, with the aid
 pump powered down (aen low) and the divider running.
@@ -132,9 +146,10 @@ On a fresh machine of this kind, from a clone of the project alone:
 
 - `make loop` runs the main job: the closed loop, every analog block as
   transistors, at the typical corner on channel 28 (7.0 GHz), prints its figures
-  (`locked`, `lock_ns`, `phase_offset_ps`, `refd_offset_ps`, `fout_ghz`,
-  `power_mw`) and writes the lock transient to `docs/plots/lock_tt.png`; the same
-  bench took 17.6 minutes of one core at tt, N = 28 in the CI run above.
+  (`locked`, `lock_ns`, `refd_offset_ps`, `fout_ghz`, `power_mw`, `spur_dbc`,
+  `settle_ns`, `settle_model_ns`, `settle_err_pct` and the model's parameters) and
+  writes the lock transient to `docs/plots/lock_tt.png` and the step's settling,
+  transistors against the model, to `docs/plots/step_tt.png`.
   `make loop CORNER=ss CHAN=20` runs another corner and channel.
 - `make test` runs the tests of the project's own measurement code, then
   `signoff run signoff/eclap.toml` whole, and prints `signoff/pending`. CI
@@ -144,8 +159,10 @@ On a fresh machine of this kind, from a clone of the project alone:
   window bench at tt, the same three temperatures.
 - `make model` characterises every block at one corner (`CORNER=tt` by default)
   and runs the real-number model with the logic's RTL (bench model: bandwidth,
-  phase margin, relock and cold start for every channel). It does not yet write
-  the lock transient of model against transistors (not built).
+  phase margin, relock and cold start for every channel), then `make loop` at that
+  corner and `CHAN` (28 by default), which writes `docs/plots/step_CORNER.png`: the
+  lock transient and the settling after the reference phase step, transistors
+  against the sampled loop model.
 - `make logic` and `make reset` run the logic's self-checking bench around the
   model (Verilator) and its reset test (Icarus).
 - `make detpump` runs the detector and pump with 20 fixed mismatch seeds at one
@@ -163,7 +180,7 @@ On a fresh machine of this kind, from a clone of the project alone:
 - `signoff/`: the configuration, the locked limits, the pending list.
 - `tests/`: tests of the measurement code (`cases/` for inputs the project writes,
   `fixtures/` for files from elsewhere, `faults/` for planted-bug patches).
-- `docs/`: design notes, plots, bring-up record, `failures/` (a note for each
+- `docs/`: design notes, plots, the bring-up record (its runner is retired), `failures/` (a note for each
   design failure met: symptom, cause, fix).
 - `rtl/`: the logic, `eclap_ctrl` (start-up sequencer, band search, gain trim,
   lock and loss-of-lock detection, registers, standby and wake), one module a
