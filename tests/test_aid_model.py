@@ -9,7 +9,6 @@ o > 39.7 ps and dnd for o < -39.7 ps, each o - 39.7 ps (or -o - 39.7 ps) wide.
 """
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 

@@ -11,7 +11,6 @@ not read: a set without them, or with a window narrower than the capture, runs a
 """
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
