@@ -666,17 +666,21 @@ def first_lost(win_edge, sign, taken):
     """The first offset win_edge + sign x OUTER_PAST_WIN[k] (asked, s) at which taken(offset) is False.
 
     taken(offset) -> (flag, measured offset), one run each: at most len(OUTER_PAST_WIN)
-    runs. Fails if the APD still follows its line at every such offset inside
-    OUTER_LIMIT (its capture would then reach half a ring period).
+    runs. An offset beyond OUTER_LIMIT is asked at OUTER_LIMIT instead, once (at ss
+    win's fall lies within 5 ps of it). Fails if the APD still follows its line at
+    every offset asked (its capture would then reach half a ring period).
     """
     last = None
     for past in OUTER_PAST_WIN:
         outer = win_edge + sign * past
-        if abs(outer) > OUTER_LIMIT:
-            break
+        clipped = abs(outer) > OUTER_LIMIT
+        if clipped:
+            outer = sign * OUTER_LIMIT
         flag, last = taken(outer)
         if not flag:
             return outer
+        if clipped:
+            break
     where = "no offset" if last is None else f"{last * 1e12:+.1f} ps"
     raise mm.MeasurementError(f"the APD's output still follows a ring edge at {where} from refd, "
                               f"{1e12 * max(OUTER_PAST_WIN):.0f} ps past win's edge or near half a ring period")

@@ -382,7 +382,17 @@ def test_first_lost_steps_past_win_until_the_apd_lets_go():
     asked.clear()
     with pytest.raises(mm.MeasurementError):
         model.first_lost(43.7e-12, 1, taken_until(80e-12))
-    assert max(asked) < model.OUTER_LIMIT and len(asked) == 2
+    assert max(asked) == pytest.approx(model.OUTER_LIMIT) and len(asked) == 3
+    # win's fall within 5 ps of that limit (ss: +58.8 ps): asked at the limit, once
+    asked.clear()
+    assert model.first_lost(58.8e-12, 1, taken_until(55e-12)) == pytest.approx(model.OUTER_LIMIT)
+    assert asked == [pytest.approx(model.OUTER_LIMIT)]
+    asked.clear()
+    assert model.first_lost(-58.8e-12, -1, taken_until(-55e-12)) == pytest.approx(-model.OUTER_LIMIT)
+    asked.clear()
+    with pytest.raises(mm.MeasurementError):
+        model.first_lost(58.8e-12, 1, taken_until(70e-12))
+    assert len(asked) == 1
 
 
 LINE = (1.0, 2e-12)      # up - dn = dt + 2 ps inside the capture
