@@ -17,11 +17,15 @@ signoff:
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: rows not met and parts not built"; cat signoff/pending; exit $$status
 
-# The locked loop on transistors at one corner and channel, and its lock-transient plot.
+# The locked loop on transistors at one corner and channel, its lock-transient plot, and
+# the plot of its settling after the reference phase step against the loop model's.
+LOOP_RUN = build/signoff/eclap.sim.loop/spec/loop/$(CORNER)_chan_$(CHAN)
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at chan=$(CHAN)
-	$(PYTHON) benches/plot_lock.py $$(ls build/signoff/eclap.sim.loop/spec/loop/$(CORNER)_chan_$(CHAN)*/lock_vctl.csv | head -n 1) \
+	$(PYTHON) benches/plot_lock.py $$(ls $(LOOP_RUN)*/lock_vctl.csv | head -n 1) \
 	  docs/plots/lock_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN), schematic (transistors with estimated wire loads)"
+	$(PYTHON) benches/plot_step.py $$(ls $(LOOP_RUN)*/step.csv | head -n 1) \
+	  docs/plots/step_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN): transistors (schematic) and the sampled loop model, 30 ps reference step at edge 11"
 
 # Tuning curves of every band, and their plot.
 vco:
@@ -33,9 +37,13 @@ window:
 	signoff sim $(CONFIG) window --corner $(CORNER)
 
 # The block characterisation at one corner and the real-number model with the RTL:
-# bandwidth, phase margin, relock and cold start for every channel.
+# bandwidth, phase margin, relock and cold start for every channel; then the loop on
+# transistors at that corner and CHAN, whose settling after a reference phase step is
+# compared with the loop model's (docs/plots/step_$(CORNER).png: model against
+# transistors).
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(MAKE) loop CORNER=$(CORNER) CHAN=$(CHAN)
 
 # The logic's self-checking bench around the model, and its reset test in Icarus.
 logic:

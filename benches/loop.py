@@ -1,14 +1,17 @@
-"""Bench loop: Eclap's closed loop on transistors at one corner and one channel.
+"""Bench loop: Eclap's closed loop on transistors at one corner and one channel, and the
+loop model's settling against it.
 
 Run by signoff (bench `loop`, every leaf block in `cell`); it starts in the
 project's root, with $SIGNOFF_HEADER (models, corner, rscale, cscale),
-$SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD, $SIGNOFF_TEMP and
-$SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
+$SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD, $SIGNOFF_TEMP,
+$SIGNOFF_RSCALE, $SIGNOFF_CSCALE and $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to
+7.0 GHz at 28). Benches share no results: everything is measured here, at this corner.
 
-1. Preset, measured here at this corner (benches share no results), by short
-   runs of the ring with its real loads (outbuf into the digitizer's 20 fF, the
-   APD's ring input, the divider with the aid PFD and 5 fF on div), its control
-   voltage from a DC source:
+0. The bias reference's operating point (ibias alone, .op): vbn, vbp and its inner
+   nodes, the start of the loop run (BIAS_NODES).
+1. Preset, by short runs of the ring with its real loads (outbuf into the digitizer's
+   20 fF, the APD's ring input, the divider with the aid PFD and 5 fF on div), its
+   control voltage from a DC source:
    a. every band at two control voltages, the ring and its output buffer alone
       (the whole set of loads on 32 rings would take many minutes); then the two
       bands whose interpolated control voltage for N x 250 MHz lies nearest the
@@ -23,50 +26,74 @@ $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to 7.0 GHz at 28).
       from zero left its dynamic nodes, so the checks give it the loop's history
       (docs/failures/loop-divider-first-count.md). The last run gives the ring's
       edges after ren and the divider's trigger edge (the ring edge whose count
-      makes div rise first), which the loop run uses.
+      makes div rise first), which the loop run uses, and K_VCO in the chosen band
+      (the last secant slope, or the loaded pair's chord).
    Every ring copy has its own sources: copies that shared a code or enable line
    pulled one another's frequency.
-   The same stage measures the delay from ref_in to refd (the window's centre)
-   through refbuf and wingen with the APD and aid PFD on refd.
-2. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
-   with 50 ps edges through 200 ohm and a 10 fF pad; clk_out into 20 fF; ref_buf,
+   The gain code: the one that the logic's trim law picks for that K_VCO
+   (model/loop_gain.py, trim_code), as the logic would load it through its register
+   block; the bench stands in for the logic's own trim, which counts the divider.
+2. The model's parameters at this corner and gain code, by the stages of bench model
+   (benches/model.py; the main path ibias, refbuf, wingen, APD, PAC and pump into a
+   held icp, the ring node from a ring-sized driver): the timing cycle (refd's delay
+   from the ref_in source, which places the loop's reference, and the pump pulse's
+   centre and width), the main path at the ring offsets 0 and +-10 ps about refd and
+   the pump fed each cycle's held levels (G_t, the charge of a settled cycle against
+   the offset; the lock point, where that charge is zero; the track-and-hold carry),
+   and lpf's elements with its wire loads. With K_VCO from 1b they make the sampled
+   loop model (model/loop_gain.py, Loop and sampled_response), whose bandwidth and
+   phase margin are printed (model_bw_mhz, model_pm_deg) beside its parameters.
+3. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
+   with 50 ps edges (PWL) through 200 ohm and a 10 fF pad; clk_out into 20 fF; ref_buf,
    div, upd, dnd into 5 fF each (the logic's inputs; the logic does not act in this run);
-   codes from DC sources through 1 kohm: b the band from 1a, g the trim law's code
-   for the preset's K_VCO (gain_code, printed as gain_code), p = 0 and pen = 0 (the
-   precharge off), m = N; aen rises 1 ns after the
-   first refd edge and falls 1 ns after refd edge AID_OFF_CYCLE (12), before the
-   span over which lock, power and spur are judged, so that they are taken with
-   the aid pump powered down, as in lock (the bench stands in for the logic's
-   start-up sequence and its lock detection; the divider, the aid PFD and the
-   dead-zone creator keep running, as the logic's watch for loss of lock needs). Every
-   node starts from zero (uic) but the filter's; no reference edge comes before
-   T_SETTLE, when the bias reference has started. The filter's nodes (icp,
-   the C1 node, vctl) are preset by .ic to the voltage of 1b. The bench stands
-   in for the logic's start-up: ren and den rise (20 ps edges through 1 kohm) at
+   codes from DC sources through 1 kohm: b the band from 1a, g the gain code, p = 0 and
+   pen = 0 (the precharge off), m = N. Every node starts from zero (uic) but the
+   filter's (icp, the C1 node, vctl: the preset's control voltage) and the bias
+   reference's (its operating point, step 0), so that only the logic's own power-up
+   comes before ren rises at T_SETTLE (3 ns); the bench fails if vbn at the first
+   reference edge is more than BIAS_TOL (2 mV) off its operating point. The bench
+   stands in for the logic's start-up: ren and den rise (20 ps edges through 1 kohm) at
    the moments of the preset's last check, and the reference is placed so that the
    first refd edge comes PHASE_ERR0 (30 ps) before the divider's trigger edge: the
    ring is 30 ps late there. The aid PFD compares div with a replica-delayed refd,
    so div itself rises the divider's delay later and the aid path sees an error of
-   30 ps, well inside its dead zone.
-3. CYCLES reference cycles with .options method=trap, klu and abstol=1e-10 (as
-   the window and APD benches, for -40 C), a maximum step of one 50.37th of the
-   7.0 GHz ring period at every channel (2.836 ps), and 1/sqrt(2) of that (2.005 ps)
-   below 0 C, where larger steps let ngspice's step collapse
-   (docs/failures/loop-cold-timestep.md; the preset
-   runs use the same step, since the step's own period error, a fraction of a ps a
-   cycle, would otherwise offset the preset), one ngspice process, only the probes
-   saved. Figures (benches/
-   loop_measure.py): locked, lock_ns (from the first reference edge),
-   phase_offset_ps (ring minus ref_buf, mean over the last SPAN cycles, the nearest
-   ring edge taken to ref_buf plus the refd delay of this run, the lock point, so
-   that it does not wrap near half a ring period), refd_offset_ps (the same mean
-   less the refd delay of this run, refd_delay_ps: the settled offset from the lock
-   point, signed, positive when the ring is late), fout_ghz,
-   power_mw (from the supply source vdd alone, the whole IP, aid pump off),
-   spur_dbc (the reference spur of the ring's edge times over the span's whole
-   reference periods, loop_measure.spur), and phase_err0_ps (ring minus refd
-   at the first reference edge, for information). lock_vctl.csv in $SIGNOFF_DIR
-   holds the offset and vctl of every reference cycle for the plot.
+   30 ps, inside its dead zone. aen rises 1 ns after the first refd edge and falls
+   1 ns after refd edge AID_OFF_CYCLE (10), as the logic powers the aid pump down
+   once locked; the divider, the aid PFD and the dead-zone creator keep running, as
+   the logic's watch for loss of lock needs. From refd edge STEP_CYCLE (11) on, every
+   reference edge comes STEP (30 ps) later: the reference phase step, with the aid
+   pump off. The run ends CYCLES (28) reference cycles after the first edge.
+   Transient: .options method=trap, klu and abstol=1e-10 (as the window and APD
+   benches, for -40 C); a maximum step of one 50.37th of the channel's ring period
+   (3.971 ps at N = 20, 2.836 ps at N = 28), and below 0 C one 50.37th of the 7.0 GHz
+   period over sqrt(2) (2.005 ps) at every channel, where larger steps let ngspice's
+   step collapse (docs/failures/loop-cold-timestep.md); the preset runs use the same
+   step, since the step's own period error, a fraction of a ps a cycle, would
+   otherwise offset the preset; one ngspice process, only the probes saved.
+4. Figures (benches/loop_measure.py), over the last SPAN (8) cycles, 10 to 17 cycles
+   after the step: locked (1 only if the loop was also locked over the PRE_SPAN (4)
+   cycles before the step, locked_before_step), phase_offset_ps (ring minus ref_buf,
+   mean over the span, the nearest ring edge taken to ref_buf plus the refd delay of
+   this run, the lock point, so that it does not wrap near half a ring period),
+   refd_offset_ps (the same mean less the refd delay of this run, refd_delay_ps:
+   positive when the ring is late; the span still holds the end of the step's
+   settling), fout_ghz, power_mw (from the supply source vdd alone, the whole IP,
+   aid pump off), spur_dbc (the reference spur of the ring's edge times over the
+   span's whole reference periods, loop_measure.spur); lock_ns (from the first
+   reference edge, the first edge from which every offset up to the step stays within
+   10 ps of the mean over the PRE_SPAN cycles before it); phase_err0_ps (ring minus
+   refd at the first reference edge, for information); step_ps (the offset's jump
+   at the step). The settling: the offset of every reference cycle from the lock
+   point that the main path holds (model_lock_offset_ps, step 2), in the transistors
+   and in the sampled model started where the transistors were at the first
+   reference edge and given the same step (so that the start's slow tail through
+   R1-C1 is in both); settle_ns and settle_model_ns, the time from the step's first
+   edge after which the offset stays within 10 ps of the lock point
+   (loop_measure.settle_time, interpolated between cycles); settle_err_pct =
+   |model - transistors| / transistors; offset_end_ps and model_offset_end_ps at
+   the last edge. In $SIGNOFF_DIR: lock_vctl.csv (offset and vctl of every
+   reference cycle) and step.csv (transistors and model from the lock point, every
+   cycle) for the plots (benches/plot_lock.py, benches/plot_step.py).
 Any ngspice error, an aborted run, or missing or garbled data fails the bench.
 """
 

@@ -1,12 +1,12 @@
-"""Plot of the settling after the reference phase step, transistors against the model,
-from the record that bench loop writes (step.csv).
+"""Plot of the lock transient and the settling after the reference phase step,
+transistors against the loop model, from the record that bench loop writes (step.csv).
 
     python3 benches/plot_step.py STEP.csv OUT.png "title naming the run"
 
-One panel against time from the step: the ring's offset less its settled value before
-the step, each reference cycle, for the transistor loop and for the sampled model
-started from the same offset; the +-10 ps band of the settling time. A missing or
-garbled record fails.
+One panel against time from the first reference edge: the ring's offset from the lock
+point that the main path holds, each reference cycle, for the transistor loop and for
+the sampled model started from the same offset and given the same step; the +-10 ps
+band of the settling time. A missing or garbled record fails.
 """
 
 import sys
@@ -27,8 +27,8 @@ def plot(record, out, title):
     band = loop_measure.SETTLE_BAND * 1e12
     for edge in (-band, band):
         ax.axhline(edge, color="grey", lw=0.6, ls=":")
-    ax.set_xlabel("time after the step (ns)")
-    ax.set_ylabel("offset from settled (ps)")
+    ax.set_xlabel("time from the first reference edge (ns)")
+    ax.set_ylabel("ring - lock point (ps)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     ax.set_title(title, fontsize=8)
