@@ -42,11 +42,12 @@ topology and the reason for each size.
 
 ## Results
 
-Each row names the run that made its figure. The rows of the loop and the model come
-from runs of single benches in the project's working trees on 2026-12-19 (`signoff
-sim`, named in the row), the others from one run of `.ci/run` (that is, `make test`,
-which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit 001d9b9,
-on 8 cores, which ended SIGNOFF OPEN (exit 0), every failure on the pending list.
+Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
+test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
+1094459, on 8 cores, on 2026-12-19, unless the row names another run; it ended SIGNOFF
+OPEN, every failure on the pending list. The same figures of the loop (tt, ss) and the
+model came first from single-bench runs (`signoff sim`) on commits 90e7128, 7719a72 and
+314cb27, which hold the same blocks and benches; they agreed to the last digit.
 T: the schematic, every block as kit transistors with estimated wire loads
 (0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
@@ -63,18 +64,18 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | static_phase_error, 20 fixed mismatch seeds, untrimmed | at most 15 ps | 59.15 ps (tt, 8 of 20 seeds above 15 ps), from `make detpump` on the earlier APD (commit 5d36b58 of its branch), not from CI | T, bench detpump_sweep | missed; not run by CI (43 core-minutes a corner): pending |
 | mismatch_seeds | at least 20 | 20 at tt from `make detpump`; the ss and ff runs stopped at seed 8 | T, bench detpump_sweep | not run by CI: pending |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | not measured by CI; `make detpump` at tt: 0.238 to 0.330 over the seeds (nominal 0.257); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.32 MHz (ss, N = 20 to 28: 3.32 to 4.71); tt 4.63 to 5.36; ff 3.34 to 3.78 | M, bench model, `signoff sim signoff/eclap.toml model --corner C -j 1` on commit 90e7128 (tt) and 314cb27 (ss, ff), not CI | met at every corner |
-| phase_margin after gain trim | at least 50 deg | 60.1 deg (ff); tt 61.5 to 62.5; ss 61.2 to 63.5; ff 60.1 to 61.3 | M, the same runs | met at every corner |
-| relock from standby to 10 ps | at most 1.5 us | 0.892 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, the same runs | met at every corner |
-| cold_start with band search | at most 10 us | 8.294 us (ss); tt 7.59 to 7.854; ff 7.59 to 7.598 | M, the same runs | met at every corner |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.32 MHz (ss, N = 20 to 28: 3.32 to 4.71); tt 4.63 to 5.36; ff 3.34 to 3.78 | M, bench model | met at every corner |
+| phase_margin after gain trim | at least 50 deg | 60.1 deg (ff); tt 61.5 to 62.5; ss 61.2 to 63.5; ff 60.1 to 61.3 | M, bench model | met at every corner |
+| relock from standby to 10 ps | at most 1.5 us | 0.892 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |
+| cold_start with band search | at most 10 us | 8.294 us (ss); tt 7.59 to 7.854; ff 7.59 to 7.598 | M, bench model | met at every corner |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.15 ps, gain code 11, band 4 | T, bench loop, `signoff sim signoff/eclap.toml loop --corner C --at chan=N -j 1`, tt and ss on commit 90e7128 (ss on 7719a72: the same bench and blocks) and ff on b8000fd (the APD before its reference-side gate), not CI | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | locked in all six runs (lock_ns; offset from refd over the span; gain code): tt N = 20 (24 ns; -6.97 ps; code 10), tt N = 28 (24 ns; -6.15 ps; code 11), ss N = 20 (16 ns; -3.13 ps; code 16), ss N = 28 (12 ns; -7.69 ps; code 18), ff N = 20 (16 ns; -7.58 ps; code 9), ff N = 28 (16 ns; -7.55 ps; code 9) | T, the same runs | met at all 6 runs |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 24.0 % (ss, N = 28: 59.9 ns transistors, 45.5 ns model); ss N = 20 4.5 %; tt N = 20 15.2 %, N = 28 14.1 %; ff N = 20 7.7 %, N = 28 9.9 % (docs/failures/loop-model-agreement-ss28.md) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, the same runs | missed at ss, N = 28: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -60.4 dBc (ss, N = 20); -69.0 dBc at ss, N = 28; -56.1 to -65.5 dBc over the six runs | T, the same runs | met |
-| spur_stretch | at most -35 dBc | -60.4 dBc (ss) | T, the same runs | met (stretch) |
-| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 1.017 mW (tt, N = 28); 0.72 to 1.44 mW over the six loop runs | T, the same runs | met |
+| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.15 ps, gain code 11, band 4 | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | locked in all six runs (lock_ns; offset from refd over the span; gain code): tt N = 20 (24 ns; -6.97 ps; code 10), tt N = 28 (24 ns; -6.15 ps; code 11), ss N = 20 (16 ns; -3.13 ps; code 16), ss N = 28 (12 ns; -7.69 ps; code 18), ff N = 20 (16 ns; -7.48 ps; code 9), ff N = 28 (20 ns; -7.56 ps; code 9) | T, bench loop | met at all 6 runs |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 24.0 % (ss, N = 28: 59.9 ns transistors, 45.5 ns model); ss N = 20 4.5 %; tt N = 20 15.2 %, N = 28 14.1 %; ff N = 20 7.6 %, N = 28 7.1 % (docs/failures/loop-model-agreement-ss28.md) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed at ss, N = 28: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -60.4 dBc (ss, N = 20); -69.0 dBc at ss, N = 28; -56.3 to -69.0 dBc over the six runs | T, bench loop | met |
+| spur_stretch | at most -35 dBc | -60.4 dBc (ss) | T, bench loop | met (stretch) |
+| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 1.017 mW (tt, N = 28); 0.72 to 1.44 mW over the six loop runs | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code, a listed miss); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
@@ -114,26 +115,24 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. The CI run of commit 001d9b9 took about 66 minutes on 8 cores, its benches
-about 327 core-minutes (loop 248, vco 36, model 24, window 17, logic 2). The loop
-bench as it is now (with the reference step and the model's main-path stages) took,
-in the runs of the table above with seven to ten simulations sharing 8 cores, 27 to
-37 minutes a run at tt and ss (5 to 7 of them before the loop run: the bias point,
-the preset and the model's parameters) and 57 to 61 at ff (119 to 120 ns of loop at
-10.6 to 15.3 s a ns at tt and ss and about 23 s a ns at ff, whose step below 0 C is
-2.005 ps): 246 core-minutes for the six; bench model 10 to 17 minutes a corner. So
-CI's benches add up to about 340 core-minutes, well above the 200 that a 2-core
-machine needs to end CI within 120 minutes; on 8 cores the longest loop run (ff) sets
-CI's wall time, about 65 to 75 minutes. The loop deck's cost is its point count times
-its 855 instances (BSIM-CMG costs the same idle or switching): the window generator's
-ten delay cells (178 transistors), the APD (182), the divider (144) and the idle
-precharge DAC (77) are most of it; cutting them, and the cold corner's smaller step,
-are open.
+Run time. That CI run took about 58 minutes from start to end on 8 cores, the
+sign-off's spec check 3436 s. From the run folders' file times its benches add up to
+about 289 core-minutes: loop 189 (23 to 31 minutes a run at tt and ss, 39 and 40 at
+ff, whose step below 0 C is 2.005 ps; each run spends 5 to 7 minutes before the loop
+run on the bias point, the preset and the model's parameters), vco 41, model 35,
+window 20, logic 2. That is above the 200 core-minutes that a 2-core machine needs to
+end CI within 120 minutes; on 8 cores the ff loop runs set CI's wall time. The loop
+deck's cost is its point count times its 855 instances (BSIM-CMG costs the same idle
+or switching): the window generator's ten delay cells (178 transistors), the APD
+(182), the divider (144) and the idle precharge DAC (77) are most of it; cutting
+them, and a step above 2 ps at the cold corner, are open. In single-bench runs with
+seven to ten simulations sharing the machine the same loop runs took 27 to 37
+minutes (tt, ss) and 57 to 61 (ff).
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 (offset and vctl of every reference cycle) and the same run's offsets from the
 lock point, transistors against the sampled loop model, with the 30 ps reference step
-(bench loop on commit 90e7128, the run of the table; schematic), and
+(bench loop on commit 90e7128, the same figures as the CI run; schematic), and
 docs/plots/tuning_tt.png, the tuning curves of every band at tt 25 C from the same
 run (schematic).
 
