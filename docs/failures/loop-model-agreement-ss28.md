@@ -24,4 +24,20 @@ it measures G_t (0.301 V here, band 0 at the top of the slow corner's range; 0.3
 (docs/failures/pump-output-resistance.md). Not tried yet: holding icp at the preset's
 control voltage in the main-path runs of the loop bench.
 
-Fix. None yet; the row stays on signoff/pending with this figure.
+Attempt 2: icp held at the preset's control voltage (a trial branch, not landed: the
+loop bench's main-path runs with icp at v0 instead of 0.35 V; `signoff sim
+signoff/eclap.toml loop --corner ss --at chan=28 -j 1` and `--corner tt --at chan=20`,
+schematic). G_t hardly moved (6.667 against 6.696 nA/ps at ss, N = 28; 6.982 against
+6.920 at tt, N = 20), so the pump's output resistance is not the cause. The lock point
+moved from +3.87 to +3.16 ps at ss, N = 28, and with it the transistors' settling from
+59.9 to 56.6 ns (the model's 45.5 to 45.8 ns): 19.0 %; tt, N = 20 went from 15.2 to
+15.7 %. So the figure leans on the lock point: near the end of the settling the
+transistors' offset crawls along the band's edge (about 1 ps a cycle), and 0.7 ps of
+lock point moves the settling time by 3.3 ns. The transistors are still about 25 %
+slower than the model over the start and the step at ss, N = 28; the cause of that is
+not found.
+
+Fix. None yet; the row stays on signoff/pending with the landed bench's figure
+(24.0 %). Next: a settling measure that does not lean on a crawl along the band's edge
+(a larger step, or a band set as a share of the step), and the loop gain of the
+transistors at ss, N = 28 (band 0, vctl 0.30 V) against the model's G_t x K_VCO.
