@@ -14,9 +14,10 @@
 * logic's lock and loss-of-lock detection), vdd, vss.
 *
 * Choice (the aid loop's repair against the APD's capture): the dead zone must be
-* narrower than the APD's capture half-width at every corner, and the APD's own output
-* outside its capture has the sign of the error (analog/apd.sp), so that at no offset
-* within half a ring period of refd do the two loops push against each other.
+* narrower than the APD's capture half-width at every corner (met at tt and ff, not at
+* ss: Figures), and the APD's own output outside its capture has the sign of the
+* error (analog/apd.sp), so that at no offset within half a ring period of refd do
+* the two loops push against each other.
 * The first creator ANDed each PFD pulse with a delayed copy of itself, so its dead
 * zone was the delay less the PFD's reset width, 76 to 95 ps over the corners: wider
 * than the capture (docs/failures/dzc-dead-zone-wider-than-capture.md). This one
@@ -61,27 +62,57 @@
 * it upd grows 0.84 to 1.2 ps a ps (those figures with m=8 starving devices; m=16
 * was chosen after the bench figures below came out wider, and has no scratch figure).
 *
-* Figures, from the schematic (transistors with estimated wire loads), bench aid
-* (`signoff sim signoff/eclap.toml aid --corner C`; the real divider and PFD, refd
-* from refbuf and wingen as at the top, ibias; ring at 7 GHz, N = 28; offset =
-* causing ring edge minus refd edge), tt only (run build/signoff/aidzone2_tt):
-* - dead zone, the offset at which upd (dnd) first reaches vdd/2: up 42.4 ps (no pulse
-*   at +38.0, 9.4 ps at +48.0, 26.4 ps at +58.0 ps), down 42.0 ps (no pulse at -42.0,
-*   22.2 ps at -52.0 ps: the straight line would end at 37.3 ps, below an offset that
-*   passed nothing, so the figure is that offset). With m=8 starving devices (run
-*   build/signoff/aidzone_tt, offsets 20 ps apart there) no pulse passed at +38 and
-*   -42 ps, and 23.6 and 35.5 ps passed at +58 and -62 ps. The dead zone is below the
-*   APD's capture half-width at tt (45.0 ps, analog/apd.sp) by 3 ps only, and above
-*   the 30 ps of the scratch deck: the PFD's own output edges shorten ue.
-* - in charge the aid loop's dead zone is wider: the aid pump moved nothing for upd
-*   9.4 ps and dnd 22.2 ps wide, 1.46 fC at +58 ps, -3.00 fC at -62 ps, 5.07 and
-*   -6.85 fC at +98 and -102 ps; by straight lines about 2.6 fC at +71 ps and -3.9
-*   fC at -71 ps (half the 7 GHz ring period), against the main pump's largest net
-*   charge of about 1.5 fC a cycle (design review of the first loop, section 2).
-* - enable (the aid PFD's reset): no upd or dnd in the two cycles after aen rises at
-*   errors of +12.8 and -17.0 ps.
-* Not run: ss and ff with this bench (the scratch figures above are the only ones at
-*   those corners), mismatch, doubled wire loads.
+* Figures, from the schematic (transistors with estimated wire loads), bench aidzone
+* (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the real divider and PFD,
+* refd from refbuf and wingen as at the top, ibias; ring at 7 GHz, N = 28; offset =
+* causing ring edge minus refd edge; figures by benches/aid_measure.py). tt: run
+* build/signoff/aidzone2_tt (the working tree that became commit 524d70b; the aid
+* path's cells and ibias, div, refbuf, wingen the same circuits as now); ss
+* (0.665 V, 125 C) and ff (0.735 V, -40 C): runs build/signoff/aidzone_ss and
+* aidzone_ff (commit 6a6cc96).
+* - dead zone, the offset at which upd (dnd) first reaches vdd/2:
+*   tt: up 42.4 ps (no pulse at +38.0, 9.4 ps at +48.0, 26.4 ps at +58.0 ps), down
+*     42.0 ps (no pulse at -42.0, 22.2 ps at -52.0 ps: the straight line would end at
+*     37.3 ps, below an offset that passed nothing, so the figure is that offset).
+*     With m=8 starving devices (run build/signoff/aidzone_tt, offsets 20 ps apart
+*     there) no pulse passed at +38 and -42 ps, and 23.6 and 35.5 ps passed at +58
+*     and -62 ps.
+*   ss: no figure. No upd or dnd passed at any offset from -62.0 to +57.9 ps; the
+*     first pulses came at the sweep's outer points, upd 64.8 ps at +97.9 ps, dnd
+*     65.8 ps at -102.1 ps, and the post script stopped on "upd: fewer than two
+*     offsets pass a pulse". So the dead zone lies between 57.9 and 97.9 ps (up) and
+*     between 62.0 and 102.1 ps (down): wider than the APD's capture at ss, a design
+*     fault (docs/failures/dzc-dead-zone-wide-ss.md).
+*   ff: up 34.1 ps (no pulse at +28.0, 6.7 ps at +38.0, 23.6 ps at +48.0 ps), down
+*     23.9 ps (no pulse at -22.1, 12.5 ps at -32.0, 27.9 ps at -42.0 ps).
+*   Against bench apd's capture at chan = 28 (analog/apd.sp, runs build/signoff/apd_tt28,
+*   apd_ss28, apd_ff28, commit 39c1808; edges on a 10 ps grid, so +-5 ps): tt -55.0 to
+*   +45.0 ps, the up side's 42.4 ps 2.6 ps inside the late edge (within the grid: the
+*   margin is not resolved), the down side's 42.0 ps 13 ps inside the early edge; ss
+*   -65.0 to +55.0 ps, the up side's dead zone at or beyond the late edge, the down
+*   side's within 3 ps of the early edge or beyond it; ff -45.0 to +45.0 ps, 11 and 21
+*   ps inside. The dead zone at tt lies above the 30 ps of the scratch deck, at ss 21 ps
+*   or more above its 34 to 37 ps, at ff 10 ps above its 23 to 24 ps on the up side
+*   and within them on the down side; the reason, the PFD's own output edges
+*   shortening ue, is an inference (the creator's inner nodes were not probed).
+* - in charge the aid loop's dead zone is wider (a narrow upd or dnd moves nothing
+*   through the aid pump's switches, analog/pump2.sp):
+*   tt: nothing for upd 9.4 ps and dnd 22.2 ps wide, 1.46 fC at +58 ps, -3.00 fC at
+*     -62 ps, 5.07 and -6.85 fC at +98 and -102 ps; by straight lines about 2.6 fC at
+*     +71 ps and -3.9 fC at -71 ps (half the 7 GHz ring period).
+*   ss: nothing from -62.0 to +57.9 ps; 3.13 fC at +97.9 ps, -4.47 fC at -102.1 ps.
+*   ff: nothing for upd 6.7 ps and dnd 12.5 ps wide; 1.89 / 2.95 / 5.98 fC at +48.0 /
+*     +58.0 / +98.0 ps, -2.67 / -3.83 / -4.75 / -7.84 fC at -42.0 / -52.0 / -62.0 /
+*     -102.0 ps; by straight lines about 4.0 fC at +71 ps and -5.5 fC at -71 ps.
+*   Against the main path's saturated charge (bench model, gain code 16: +0.78 /
+*   -1.20 fC at tt, run build/signoff/model_tt4; +1.69 / -0.96 fC at ff, model_ff4;
+*   commit 61e36d9; not measured at ss): the aid charge at half the ring period is
+*   2.2 to 3.3 times the larger saturated charge at tt and at ff; at ss none was
+*   measured up to +57.9 and -62.0 ps.
+* - enable (the aid PFD's reset): no upd or dnd in the two cycles after aen rises, at
+*   errors of +12.8 and -17.0 ps (tt), +12.9 and -17.0 ps (ss), +12.7 and -17.0 ps
+*   (ff).
+* Not run: mismatch, doubled wire loads.
 
 .subckt dzc up2 dn2 vdz upd dnd vdd vss
 * ---- exclusive parts: ue = up2 AND NOT dn2, de = dn2 AND NOT up2 (NOR of the inverted

@@ -18,9 +18,22 @@
 * and the ring (K_VCO in Hz/V, the local slope of the tuning curve at the locked
 * control voltage) closes the loop around e:
 *   G(s) = G_t K_VCO / f_vco x Z(s) / s x exp(-s tau) x (1 - a) / (1 - a exp(-s T_ref))
-* with f_vco = N x 250 MHz and a = 0.09, the share of the previous cycle that the
-* pump's track and hold carries into the next (analog/pump.sp). In the
-* specification's terms beta = G_t / (2 pi f_vco) (A/rad) and G = beta x Z x
+* with f_vco = N x 250 MHz and a the share of the previous cycle that the pump's
+* track and hold carries into the next (the carry). The tables below take the model's
+* default a = 0.09 (model/loop_gain.py, HOLD_CARRY: an estimate from the ratio of the
+* pump's input gate to Cp); the carry measured on transistors is larger: 0.260 at tt
+* and 0.190 at ff (bench model, pump_carry, runs build/signoff/model_tt4 and model_ff4,
+* commit 61e36d9), 0.25 at ss, N = 28 (bench loop, run build/signoff/I_ss28, commit
+* 7719a72, docs/failures/loop-model-agreement-ss28.md). Benches model and loop pass
+* their measured carry to the model; the tables do not. Six rows recomputed with the
+* measured carry (model/loop_gain.py, this branch, on the rows' own inputs; tt a =
+* 0.26, N = 20 and 28; ss a = 0.25, N = 27 band 1 and N = 28; ff a = 0.19, N = 20 and
+* 28): the crossover within 0.02 MHz of the table's, the margin 1.7 to 1.8 degrees
+* lower at tt and ss and 0.6 lower at ff (tt N = 28: 4.63 MHz, 62.4 deg against 4.64,
+* 64.1; ss N = 27 band 1: 5.20 MHz, 59.9 deg against 5.21, 61.6; ff N = 28: 3.23 MHz,
+* 59.7 deg against 3.23, 60.3), cycles to 10 ps the same but at ss N = 27 (9 against
+* 8).
+* In the specification's terms beta = G_t / (2 pi f_vco) (A/rad) and G = beta x Z x
 * 2 pi K_VCO / s; between the zero and the poles the crossover is about
 * beta x 2 pi K_VCO x R1 = G_t K_VCO R1 / f_vco, the quantity that the gain trim
 * holds. The poles are the roots of Z's denominator, not 1/(R1 C1 C2/(C1 + C2)) and
@@ -170,7 +183,12 @@
 * Not in the model: G_t's dependence on the icp voltage (at tt, code 16: 7.927 /
 * 7.989 / 7.952 nA/ps with icp at 0.20 / 0.35 / 0.50 V, gt_na_ps_g16_v20 and _v50:
 * under 1 %), the pump's saturation beyond about 40 ps (qcyc_fc_dtX), the doubled
-* wire loads (not run). No loop run on transistors was made with these values.
+* wire loads (not run).
+* The loop on transistors with these values: bench loop (`signoff sim signoff/eclap.toml
+* loop`, every block as transistors, schematic) locked at tt, ss and ff, N = 20 and 28,
+* before and after a 30 ps reference step, in the CI run of commit 1094459 (README,
+* rows lock_corners and model_agreement: settling within 4.5 to 15.2 % of the sampled
+* model's but at ss, N = 28, 24.0 %, docs/failures/loop-model-agreement-ss28.md).
 *
 * Wire loads: {cwire} on n1 and on vctl, the net this block drives.
 

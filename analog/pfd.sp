@@ -14,11 +14,12 @@
 * Port change: en is new (the first design had ref_buf div up2 dn2 vdd vss). With
 * no reset nothing decided which reference edge the PFD paired with which divider
 * edge at enable: refd pulsed once at power-up and left up2 set, and the next div edge
-* then paired refd(k) with div(k+1) (design review of the first loop, section 1;
-* docs/failures/loop-divider-first-count.md). Held in reset until en rises, the PFD
-* starts from both sides clear, and each side sets only on a rising edge that comes
-* after en: with the divider started in step with the reference, the first
-* reference edge after en pairs with the divider edge of the same cycle. With en
+* then paired refd(k) with div(k+1) (bench loop at ff, N = 28, and a 36 ns rerun of
+* its deck with the aid path's nodes saved: docs/failures/loop-divider-first-count.md).
+* Held in reset until en rises, the PFD starts from both sides clear, and each side
+* sets only on a rising edge that comes after en: with the divider started in step
+* with the reference, the first reference edge after en pairs with the divider edge
+* of the same cycle. With en
 * low, up2 and dn2 stay low. At the top en is den, which the logic raises on a
 * reference edge (the divider started in step with the reference): the PFD is
 * released with the divider and pairs the first divider edge with the reference
@@ -78,20 +79,31 @@
 * Devices: 45 transistors.
 *
 * Figures, from the schematic (transistors with estimated wire loads), bench aidzone
-* (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1`, run build/signoff/aidzone2_tt;
-* the PFD driven by refd from refbuf and wingen, as at the top; the real divider on
-* div; ring at 7 GHz, N = 28; offset = causing ring edge minus refd edge):
-* - enable: with en low, a lone refd edge left up2 and dn2 at 0; with en raised
-*   1.48 ns before the first paired edges, the first two cycles (offsets +12.8 and
-*   -17.0 ps) paired refd with the divider edge of the same cycle (up2 - dn2 within
-*   2.2 ps of the offset) and passed no upd or dnd (aid pump charge below 1e-4 fC).
-*   The same in the earlier run build/signoff/aidzone_tt.
-* - t_rst 46.4 ps; offset at which up2 and dn2 are equally wide +1.7 ps, so the aid
-*   loop balances with the ring edge that makes div within 2 ps of refd, the main
-*   loop's lock point.
-* ss and ff: not run with this bench. The first design's figures (bench aid of commit
-* fe44574, the PFD driven by a kit inverter in place of refd): t_rst 44.8 ps tt, 63.6
-* ps ss, 32.8 ps ff; balance +1.2, -2.3, +4.2 ps.
+* (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the PFD driven by refd
+* from refbuf and wingen, as at the top; the real divider on div; ring at 7 GHz,
+* N = 28; offset = causing ring edge minus refd edge; figures by
+* benches/aid_measure.py). tt: run build/signoff/aidzone2_tt (the working tree that
+* became commit 524d70b, whose circuit is this one with en then named aen); ss
+* (0.665 V, 125 C): run build/signoff/aidzone_ss; ff (0.735 V, -40 C): run
+* build/signoff/aidzone_ff (both commit 6a6cc96). At ss the post script stopped on the
+* dead zone (analog/dzc.sp) before it printed; the ss figures below are computed from
+* that run's aid_point lines by benches/aid_measure.py's own definitions.
+* - enable: with en low, a lone refd edge left up2 and dn2 at 0 (tt, ss, ff); with en
+*   raised 1.48 ns before the first paired edges, the first two cycles paired refd
+*   with the divider edge of the same cycle and passed no upd or dnd: up2 - dn2 within
+*   2.2 ps of the offset at tt (offsets +12.8, -17.0 ps) and at ss (+12.9, -17.0 ps),
+*   within 4.7 ps at ff (+12.7, -17.0 ps); aid pump charge below 1e-4 fC at tt and ff,
+*   0.0039 fC at ss, the same as in every cycle without a pulse there (about 3 nA over
+*   the 1.2 ns window). At tt the same in the earlier run build/signoff/aidzone_tt.
+* - t_rst (the shorter of up2 and dn2 at offset 0): 46.4 ps tt, 68.6 ps ss, 32.8 ps ff.
+* - balance (the offset at which up2 and dn2 are equally wide, from the cycles at +-20
+*   ps): +1.7 ps tt, -1.3 ps ss, +4.4 ps ff; so the aid loop balances with the ring
+*   edge that makes div within 5 ps of refd, the main loop's lock point, at every
+*   corner.
+* The first design's figures (bench aid of commit fe44574, the PFD driven by a kit
+* inverter in place of refd): t_rst 44.8 ps tt, 63.6 ps ss, 32.8 ps ff; balance +1.2,
+* -2.3, +4.2 ps.
+* Not run: mismatch, doubled wire loads.
 
 .subckt pfd ref_buf div en up2 dn2 vdd vss
 * ---- reference replica of the divider's ring-to-div path

@@ -36,15 +36,21 @@
 * supply, so it is kept small). Into 11 pF x cscale, from pen rising until the node
 * stays within 5 mV of its level (bench bias): code 0 from 0.5 V 265 / 411 / 162 ns,
 * code 15 from 0.2 V 399 / 614 / 241 ns at tt / ss / ff. Into the loop filter (cell
-* lpf at icp, judged on vctl) the same steps take 932 / 1360 / 616 ns and
-* 1258 / 1799 / 830 ns: R1-C1 (264 ns at typical) dominates there.
+* lpf at icp, judged on vctl) the same steps took 932 / 1360 / 616 ns and
+* 1258 / 1799 / 830 ns with the earlier filter (R1 16.5 kohm, C1 16 pF: R1 x C1 =
+* 264 ns at typical), where R1-C1 dominated. Those runs predate lpf's present values
+* and were not repeated with them: R1 = 6 kohm and C1 = 28 pF (analog/lpf.sp) give
+* R1 x C1 = 168 ns at typical, 222 ns at ss and 121 ns at ff (rscale x cscale 1.3225 /
+* 0.7225), and with this block's own 4 to 8.5 kohm in series about (6 + 6) kohm x
+* 28 pF = 336 ns at typical (an estimate, docs/failures/prechg-lpf-settling.md).
 *
 * Leakage with pen low. The ladder floats, and Nld (a diode-connected NMOS, nfin=1)
-* holds it, and with it the tree and m, at about 0.2 V, carrying the 50-80 nA that
-* Rpu (10 Mohm from vdd, always connected) feeds it; that keeps the floating state
-* defined at every temperature (with leakage alone it sat anywhere from 0.1 V to
-* 0.63 V), costs 70 nA with pen high (a few microvolts at lb), and is nearly all
-* that the block draws with pen low (47 / 81 / 55 nA at tt / ss / ff, bench bias).
+* holds it, and with it the tree and m, at about 0.2 V, carrying the current that
+* Rpu (10 Mohm from vdd, always connected) feeds it (40 to 63 nA by hand, below); that
+* keeps the floating state defined at every temperature (with leakage alone it sat
+* anywhere from 0.1 V to 0.63 V), costs about 70 nA with pen high (a few microvolts at
+* lb), and is most of what the block draws with pen low (47 / 81 / 55 nA at tt / ss /
+* ff, bench bias).
 * The NMOS of the output switch then has its gate at least 0.1 V below its source
 * for any node voltage of 0.1 V or more, and the PMOS sees its gate at vdd. Current
 * into the node held at 0.1 / 0.35 / 0.6 V (bench bias; negative: drawn from it):
@@ -52,18 +58,24 @@
 *   ff  0.000 / -0.009 / -0.065 nA;  tt at 125 C (--at temp=125)  +0.22 / -0.028 /
 *   -0.34 nA, with 108 nA drawn from the supply.
 *
-* Simulator aid: Rpu (10 Mohm x rscale, vdd to lb). It gives the floating ladder a
-* DC level for ngspice: held by leakage alone (conductances of 1e-15 S and less at
-* -40 C), decks with several of these blocks wandered into NaN at ff, -40 C (failure
-* note "prechg: operating point of the bias bench failed at the fast corner"). A
-* 10 Mohm resistor is not part of the circuit that would be drawn. The pen-low
-* leakage figures above, however, rest on the level that it sets with Nld: with
-* leakage alone the ladder sat anywhere from 0.1 V to 0.63 V, and at 0.63 V (slow
-* corner) the output PMOS was only 30 mV from on (failure note "prechg: leakage into
-* the filter node with pen low"). A drawn block needs a current of the same order into
-* Nld from a drawn device to keep them. Effect in the simulation: 70 nA from vdd while
-* pen is high (a few microvolts at lb); with pen low it is nearly all that the block
-* draws, 47 / 81 / 55 nA at tt / ss / ff (bench bias).
+* Rpu (10 Mohm x rscale, vdd to lb) is part of the circuit, not a simulator aid: it
+* models the weak pull-up current, tens of nA, that holds the idle ladder at Nld's
+* level. Two things rest on it. The pen-low leakage figures above: with leakage alone
+* the ladder sat anywhere from 0.1 V to 0.63 V, and at 0.63 V (slow corner) the output
+* PMOS was only 30 mV from on (failure note "prechg: leakage into the filter node with
+* pen low"). And the operating point: held by leakage alone (conductances of 1e-15 S
+* and less at -40 C), decks with several of these blocks wandered into NaN at ff,
+* -40 C (failure note "prechg: operating point of the bias bench failed at the fast
+* corner"). Why an ideal resistor: the kit's models hold transistors only (no resistor
+* device), and the project writes every resistor as an ideal one spread by rscale
+* (docs/design.md), as the ladder's are. Its current, (vdd - V(lb)) / (10 Mohm x
+* rscale), is 50 / 40 / 63 nA at tt / ss / ff by hand with V(lb) at 0.2 V; with pen
+* low the block draws 47 / 81 / 55 nA in all (bench bias), at ss half of it leakage. A kit transistor would set that current by its off or weak-inversion
+* current, which moves by orders of magnitude between -40 C and 125 C, and the level
+* that the figures rest on with it; no such leaker was sized or run. A layout of
+* this block needs a 10 Mohm resistor (or a current of the same order from a drawn
+* source) at this place. Cost: about 70 nA from vdd while pen is high (a few
+* microvolts at lb).
 *
 * Control. p0..p3 each drive one half of their gates directly and the other half
 * through a local inverter (the code is static while pen is high); pen goes

@@ -14,22 +14,31 @@
 * nfin=2 m=8, gate gp = vbp) and Nd1 (nmos_rvt l=40n nfin=2 m=8, gate gn = vbn), one
 * unit mirror device each, copy eight times I0, about 70 uA at typical (the first
 * design had two, 12 to 20 uA); plain two-device stacks (source and switch) keep the
-* most headroom from 0.7 V. The size is set by the hand-over: once the aid PFD's pairing is right, the
-* aid pump must beat the main pump wherever the two disagree. The APD pulls the ring
-* to its nearest edge; an aid error e_aid between half a ring period and a period
-* (the ring on the wrong edge, or acquisition from a wide error) has the main pump
-* pushing the other way at up to its saturated charge, about 1.5 fC a cycle (design
-* review of the first loop, section 2), and the aid pump, with the dead-zone creator
-* passing e_aid - dz, moves I2 x (e_aid - dz). The worst point is e_aid = T/2 at
-* 7 GHz: with the dead zone of 42 ps at tt (bench aidzone, analog/dzc.sp), I2 x
-* (71.4 ps - 42 ps) > 1.5 fC needs I2 > 51 uA; eight units give 57 to 77 uA at tt
-* over icp = 0.2 to 0.5 V, and bench aidzone measured some 2.6 fC (up) and 3.9 fC
-* (down) at an aid error of T/2 (analog/dzc.sp). ss and ff were not measured with
-* this sizing. With the first design's two units (12 to 20 uA) the two pumps could
-* stand off at an error of some 100 ps. Inside the dead zone the aid pump is silent and the main loop alone acts;
-* beyond it the aid loop's gain (I2 a second of pulse, 70 aC a ps at typical) is about
-* four times the main loop's (about 18 aC a ps a cycle at code 0): the loop is then
-* faster but its margin smaller, until the error is inside the dead zone.
+* most headroom from 0.7 V. The size is set by the hand-over: once the aid PFD's
+* pairing is right, the aid pump must beat the main pump wherever the two disagree.
+* The APD pulls the ring to its nearest edge; an aid error e_aid between half a ring
+* period and a period (the ring on the wrong edge, or acquisition from a wide error)
+* has the main pump pushing the other way at up to its saturated charge, +0.78 /
+* -1.20 fC a cycle at tt and +1.69 / -0.96 fC at ff (bench model, gain code 16, runs
+* build/signoff/model_tt4 and model_ff4, commit 61e36d9; not measured at ss), and the
+* aid pump, with the dead-zone creator passing e_aid - dz, moves I2 x (e_aid - dz).
+* The worst point is e_aid = T/2 at 7 GHz (71.4 ps). With the dead zones of bench
+* aidzone (analog/dzc.sp) and the currents below at icp = 0.35 V: tt 67.2 uA x
+* (71.4 - 42.4) ps = 1.9 fC up and 75.7 uA x (71.4 - 42.0) ps = 2.2 fC down, against
+* 1.20 fC; ff 70.2 uA x 37.3 ps = 2.6 fC and 72.6 uA x 47.5 ps = 3.4 fC, against
+* 1.69 fC; bench aidzone itself, by straight lines through its charges, about 2.6 and
+* 3.9 fC at tt and 4.0 and 5.5 fC at ff at T/2 (analog/dzc.sp). At ss the condition
+* fails, not for the current (55.7 / 75.9 uA) but for the dead zone: no aid charge at
+* all up to +57.9 and -62.0 ps (docs/failures/dzc-dead-zone-wide-ss.md). With the
+* first design's two units (12 to 20 uA) the two pumps could stand off at an error of
+* some 100 ps. Inside the dead zone the aid pump is silent and the main loop alone
+* acts; beyond it the aid loop's gain (I2 a second of pulse width: 67 to 76 aC a ps at
+* tt, 56 to 76 at ss, 70 to 73 at ff, up and down at icp = 0.35 V) is 2.4 to 3.2
+* times the main loop's at tt, 1.3 to 2.5 times at ss and 3.7 to 4.1 times at ff (G_t
+* x T_ref at the codes that the trim picks: 24 to 28, 31 to 43 and 18 to 19 aC a ps a
+* cycle, from G_t 5.95 to 6.98, 7.68 to 10.66 and 4.43 to 4.71 nA/ps in analog/lpf.sp's
+* tables, the model's figures on the schematic's inputs): the loop is then faster but
+* its margin smaller, until the error is inside the dead zone.
 * Over the control window the current falls where its source runs out of drain
 * voltage (up near icp = 0.5 V, down near 0.2 V); bench aidzone prints it at both ends.
 *
@@ -43,10 +52,11 @@
 * Power-down. aen low also turns the sources off: the transmission gates Nt1/Nt2
 * and Nt4/Nt5 open, Nt3 pulls gp to vdd and Nt6 pulls gn to vss. Each path is then
 * two off devices in series, no current flows, and icp sees only their leakage:
-* largest at the slow corner (125 C), where an off rvt PMOS leaks nanoamperes; the
-* stacked pair keeps the net leakage into icp under 1 nA from icp = 0.1 to 0.6 V
-* (bench aid prints it). With aen high the gates see vbp and vbn through the
-* transmission gates, which carry no DC current.
+* largest at the slow corner (125 C), where an off rvt PMOS leaks nanoamperes. The
+* stacked pair was meant to keep the net leakage into icp under 1 nA from icp = 0.1
+* to 0.6 V; bench aidzone (i2_leak_na_*) gives under 0.16 nA at tt and ff but 1.2 to
+* 1.7 nA at ss (Figures; docs/failures/pump2-leakage-ss.md). With aen high the gates
+* see vbp and vbn through the transmission gates, which carry no DC current.
 *
 * The other control devices minimum size (nfin=1): they switch at most once per reference
 * cycle and drive only the switch gates.
@@ -54,22 +64,35 @@
 * Devices: 26 transistors.
 *
 * Figures, from the schematic (transistors with estimated wire loads), bench aidzone
-* (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1`, run
-* build/signoff/aidzone2_tt; bias from the real ibias), tt only:
-* - current, up / down, at icp = 0.20, 0.35, 0.50 V: 69.3, 67.2, 56.6 / 68.5, 75.7,
-*   76.5 uA (the up source short of drain voltage near 0.5 V).
+* (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; bias from the real ibias;
+* a second pump2 driven by the bench's own sources, icp held by ideal sources). tt:
+* run build/signoff/aidzone2_tt (the working tree that became commit 524d70b, this
+* circuit); ss (0.665 V, 125 C) and ff (0.735 V, -40 C): runs build/signoff/aidzone_ss
+* and aidzone_ff (commit 6a6cc96).
+* - current (i2_up_ua_VV / i2_dn_ua_VV), up / down, at icp = 0.20, 0.35, 0.50 V:
+*   tt  69.3, 67.2, 56.6 / 68.5, 75.7, 76.5 uA
+*   ss  61.2, 55.7, 39.0 / 62.8, 75.9, 78.1 uA (i2_ua 65.8)
+*   ff  70.8, 70.2, 66.1 / 68.1, 72.6, 73.3 uA (i2_ua 71.4)
+*   The up source runs short of drain voltage near 0.5 V, most at ss (39.0 uA there).
 * - aen low, upd and dnd high: current into icp at 0.10, 0.35, 0.60 V, averaged over
-*   the last 4 ns of 8 ns at each level: 0.137, -0.006, -0.084 nA (not yet the DC
-*   leakage: the gate edges at power-down kick the inner nodes of the off stacks).
+*   the last 4 ns of 8 ns at each level (i2_leak_na_VV):
+*   tt  0.137, -0.006, -0.084 nA
+*   ss  1.718, 1.650, 1.206 nA
+*   ff  0.156, 0.005, -0.090 nA
+*   (not yet shown to be the DC leakage: the gate edges at power-down kick the inner
+*   nodes of the off stacks). At ss, 1.7 nA against the main loop's G_t of 7.68 to
+*   10.66 nA/ps at the trimmed codes (analog/lpf.sp) is about 0.2 ps of static phase
+*   error. With aen high and no pulse the cell put 0.0039 fC into icp in each 1.2 ns
+*   window of the bench's cycles at ss (about 3 nA), under 1e-4 fC at tt and ff.
 * - charge against pulse width, scratch deck (the cell alone, the real ibias, kit-
 *   inverter pulses on upd, dnd, icp at 0.35 V, tt): 35, 50, 75 ps moved 1.82, 3.10,
 *   4.86 fC up and 2.25, 3.92, 6.03 fC down; 15 and 25 ps moved nothing
 *   (docs/failures/pump2-switch-drive-slow.md). In bench aidzone upd 9.4 ps and dnd
-*   22.2 ps wide moved nothing either, 26.4 ps moved 1.46 fC.
-* ss and ff: not run with this sizing. The first design (two units, bench aid of
-* commit fe44574): 12.3 to 21.2 uA over the corners and icp, leakage at most 0.57 nA
-* (ss); with four times the devices the leakage at ss is expected near 2 nA, not
-* measured, about 0.5 ps of static phase error at the main loop's 4.4 nA/ps.
+*   22.2 ps wide moved nothing at tt, 26.4 ps moved 1.46 fC; at ff upd 6.7 ps and dnd
+*   12.5 ps moved nothing, upd 23.6 ps 1.89 fC and dnd 27.9 ps -2.67 fC.
+* The first design (two units, bench aid of commit fe44574): 12.3 to 21.2 uA over the
+* corners and icp, leakage at most 0.57 nA (ss).
+* Not run: mismatch, doubled wire loads.
 
 .subckt pump2 upd dnd aen icp vbn vbp vdd vss
 * ---- control: upsb = NAND(upd, aen) through two inverters, dns = AND(dnd, aen), aenb = not aen

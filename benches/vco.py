@@ -18,8 +18,8 @@ Each ring drives what it drives in the loop: the output buffer (outbuf) into the
 digitizer's clock load of 20 fF, the APD's ring input and the divider's clock input.
 In this deck both inputs are stood in for by kit inverters on the ring node (see
 STAND_IN below): the real divider (144 transistors) on each of sixteen rings made the
-run take more than 15 minutes, and the APD (104) would add nearly as much again. The ends
-deck measures the difference that the real loads make.
+run take more than 15 minutes, and the APD (182, analog/apd.sp) would add more again.
+The ends deck measures the difference that the real loads make.
 
 Deck vco_ends.sp: the two points that the range rows judge, band 15 at vctl = 0.20 V
 and band 0 at vctl = 0.50 V, each ring loaded by the real blocks: the divider
@@ -93,7 +93,6 @@ REN_RISE = 0.3e-9       # ren rises here (through a kit inverter)
 CLOCK_LOAD = "20f"      # the digitizer's clock input, on clk_out
 TARGET_GHZ = 7.0        # the power and edge rate are reported at this frequency
 DIVIDE_BY = 28          # the divider's ratio while it loads the ring
-APD_STAND_IN = False    # True: an APD stand-in in the ends deck too (before analog/apd.sp)
 # Stand-ins on the ring node in the bands deck: a kit INVxp67 (2 + 2 fins, l = 20n)
 # for each, the same gate as the divider's clock-gate input and as the ring input of
 # the APD's input gate; it drives an INVx1 (about the divider's 3-fin clock driver).
@@ -135,8 +134,8 @@ def head(title, header, netlist):
 def ring_with_loads(tag, code, vctl, real):
     """Deck lines: ring `tag` in band `code` on control node `vctl`, with its loop loads.
 
-    real: the divider (and the APD, once it exists) as the real blocks; else every
-    load but the output buffer is a kit-inverter stand-in (STAND_IN).
+    real: the divider and the APD as the real blocks; else every load but the output
+    buffer is a kit-inverter stand-in (STAND_IN).
     """
     b = " ".join("hi" if bit else "vss" for bit in bits(code))
     lines = [f"* ring {tag}: band {code}",
@@ -145,13 +144,13 @@ def ring_with_loads(tag, code, vctl, real):
              f"Xr{tag} {vctl} {b} ren{tag} ring{tag} vr{tag} vss ring",
              f"Xo{tag} ring{tag} clk{tag} vdd vss outbuf",
              f"Cl{tag} clk{tag} vss {CLOCK_LOAD}"]
-    stand_ins = ["apd", "div"] if not real else (["apd"] if APD_STAND_IN else [])
-    for name in stand_ins:
-        lines += [f"X{name}{tag} vss vdd ring{tag} {name}{tag} {STAND_IN[name]}",
-                  f"X{name}{tag}b vss vdd {name}{tag} {name}b{tag} INVx1_ASAP7_75t_R",
-                  f"C{name}{tag} {name}{tag} vss {{cwire}}",
-                  f"C{name}{tag}b {name}b{tag} vss {{cwire}}"]
-    if real and not APD_STAND_IN:
+    if not real:
+        for name in ("apd", "div"):
+            lines += [f"X{name}{tag} vss vdd ring{tag} {name}{tag} {STAND_IN[name]}",
+                      f"X{name}{tag}b vss vdd {name}{tag} {name}b{tag} INVx1_ASAP7_75t_R",
+                      f"C{name}{tag} {name}{tag} vss {{cwire}}",
+                      f"C{name}{tag}b {name}b{tag} vss {{cwire}}"]
+    if real:
         lines += [f"Xapd{tag} vss ring{tag} vss up{tag} dn{tag} vdd vss apd",
                   f"Cup{tag} up{tag} vss {{cwire}}",
                   f"Cdn{tag} dn{tag} vss {{cwire}}"]

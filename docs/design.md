@@ -42,12 +42,14 @@ project's own choices.
 | ring | `vctl b0 b1 b2 b3 ren ring vdd vss` |
 | outbuf | `ring clk_out vdd vss` |
 | div | `ring den m0 m1 m2 m3 m4 div vdd vss` |
-| pfd | `ref_buf div up2 dn2 vdd vss` |
+| pfd | `ref_buf div en up2 dn2 vdd vss` |
 | dzc | `up2 dn2 vdz upd dnd vdd vss` |
 | pump2 | `upd dnd aen icp vbn vbp vdd vss` |
 
-One port differs from the first interface of the blocks: wingen has the extra
-output `refd`, the ref_buf edge delayed by the first of its two matched delay
+Two ports differ from the first interface of the blocks. The aid PFD has the extra
+input `en` (low holds it in reset; analog/pfd.sp), so that it pairs the first
+reference edge after enable with the divider edge of the same cycle. And wingen has
+the extra output `refd`, the ref_buf edge delayed by the first of its two matched delay
 cells. It is the centre of the window, and the top joins it to the `ref_buf` port
 of the APD and of the aid PFD, so that both detectors compare the ring with the
 same edge, in the middle of the window.
@@ -56,6 +58,9 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
 
 - wingen `vc` and dzc `vdz` are tied to `vbn`, so the window and the dead zone track
   the bias current.
+- pfd `en` is joined to `den`: the aid PFD is held in reset (up2 and dn2 low) until
+  the divider is enabled, and then keeps running while the aid pump is off (`aen`
+  low), so that `upd` and `dnd` still show the logic a loss of lock (analog/pfd.sp).
 - ibias `en` is tied to `vdd`: the reference stays on in standby, since every block
   that wakes needs it.
 - prechg drives the filter node `icp` (the node of C1 and C2), so that a preset

@@ -16,8 +16,8 @@ trigger edge is the nearest one. During acquisition the ring slips against the
 divider (the APD's capture, -40 to +32 ps, is narrower than the window, and outside
 it the APD pushes up whichever side the edge is on), and the dead zone (78 ps at
 tt) is wider than half a ring period at 7 GHz (71 ps), so the aid loop can hand
-over with the wrong edge and then fight the main loop (Review of the first loop,
-section 2). A second effect: in that state div comes within a few ps of ref_buf,
+over with the wrong edge and then fight the main loop, as it did in the run above.
+A second effect: in that state div comes within a few ps of ref_buf,
 and its count over a window flickers between 31, 32 and 33.
 
 Fix, in the logic (eclap_seq): a window whose div count lies within one of

@@ -17,12 +17,19 @@ measured "divider rises 16 ring edges after den" with ren at 0.2 ns and den 1.9 
 later; in the loop run ren came at 12.1 ns and den 1.1 ns after it. The first count
 after den depends on the state in which the power-up from zero (uic) left the
 TSPC cells' dynamic nodes, and after 12 ns of leakage at -40 C the divider counted
-15. At tt and ss the two histories gave the same count. The design itself has no
-synchronous start of the divider and no reset of the aid PFD, so nothing but the
-bench defines this first pairing (design review of the first loop, section 1).
+15. At tt and ss the two histories gave the same count. The design itself had no
+synchronous start of the divider and no reset of the aid PFD (analog/div.sp and
+analog/pfd.sp of that commit), so nothing but the bench defined this first pairing:
+the 36 ns rerun above shows the pairing that the early edge left.
 
 Fix. In the bench: the preset's checks start the ring and the divider at the loop
 run's own moments (ren at T_SETTLE, den between the ring's edges 8 and 9 after it),
 and the loop takes ren, den and the trigger edge from the last check as they are
-(benches/loop.py). In the design, still open with the logic: the divider started in
+(benches/loop.py). In the design, then open with the logic: the divider started in
 step with the reference and the aid PFD held in reset until aen rises.
+
+Later. The aid PFD has a reset input, en (analog/pfd.sp), joined at the top to den,
+which the logic raises with the divider started in step with the reference; held in
+reset until en rises, it pairs the first reference edge after en with the divider
+edge of the same cycle. Bench aidzone tests that sequence (its enable figures are in
+analog/pfd.sp's header, at tt, ss and ff).

@@ -17,17 +17,18 @@ aid PFD already delays refd by a replica of the divider's delay D_div, so the ed
 that it must pair with refd is the ring edge that the preset puts 30 ps after refd
 (lead = 0). At tt, N = 28 (D_div about 64 ps) the formula gave lead = 1; at tt and
 ff, N = 20 it gave 0, and the loop locked exactly there. With lead = 1 the aid PFD,
-left in its up state by refd's one pulse at power-up, paired refd(k) with div(k+1),
-read the divider as about 3.9 ns late, and the aid pump sourced about 13 uA for
-most of every cycle (40 to 57 fC a cycle against the main path's 1.5 fC at most)
-until the divider had gained a whole reference period and the loop slipped; the
-45-cycle record holds that slip near 125 ns, so fout, the mean over it, matched the
-preset's -0.17 % by coincidence. That slip also explains what this note first
-recorded as a contradiction (the offsets of the last 20 cycles moved about 0.5 ps
-a cycle while the ring's edges over the last 80 ns gave 6.987 GHz): the
-measurement code read the waveform correctly. (Design review of the first loop,
-section 1: a 10-cycle run of the bench with the internal nodes saved, and an edge
-analysis of the saved waveform.)
+left in its up state by refd's one pulse at power-up, pairs refd(k) with div(k+1)
+and reads the divider as nearly a reference period late, so that the aid pump (then
+two units, 12.3 to 21.2 uA over the corners: bench aid of commit fe44574, whose
+pump2 is this commit's, analog/pump2.sp) sources for most of every cycle until the divider has gained a
+whole reference period and the loop slips. No run of the project saved the aid
+path's nodes at tt, N = 28; the same pairing was seen at ff, N = 28, in the 36 ns
+rerun of docs/failures/loop-divider-first-count.md, where upd was high for 2.8 to
+3.5 ns of each of the first cycles. A slip within the 45-cycle record would make
+fout, the mean over it, match the preset's -0.17 % by coincidence, and would explain
+what this note first recorded as a contradiction (the offsets of the last 20 cycles
+moved about 0.5 ps a cycle while the ring's edges over the last 80 ns gave
+6.987 GHz); the record was not analysed edge by edge in the project.
 
 Fix. The divider's trigger edge is the ring edge 30 ps after refd (lead = 0,
 benches/loop.py). With it, `signoff sim signoff/eclap.toml loop --corner tt --at
@@ -35,7 +36,7 @@ chan=28` (schematic, the working tree that became commit edb08af, whose preset s
 had a three-copy fine fit; its checks set the ring 0.002 % off the channel) gave
 locked = 1, lock_ns = 28, fout 7.000 GHz, power 0.977 mW: the offset from ref_buf
 went from 101.6 ps at the first edge to 64.2 ps by cycle 10 and stayed within
-0.1 ps of 64.55 ps from cycle 27 to 45, about 3 ps before refd. The design still
-leaves the aid loop's pairing at enable undefined (the aid PFD has no reset, the
-divider no synchronous start): the logic must start the divider in step with the
-reference and hold the aid PFD until aen rises; that stands open with the logic.
+0.1 ps of 64.55 ps from cycle 27 to 45, about 3 ps before refd. The design then
+left the aid loop's pairing at enable undefined (the aid PFD had no reset, the
+divider no synchronous start). Later the aid PFD got its reset input en
+(analog/pfd.sp; docs/failures/loop-divider-first-count.md, "Later").
