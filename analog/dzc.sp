@@ -66,8 +66,8 @@
 * (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the real divider and PFD,
 * refd from refbuf and wingen as at the top, ibias; ring at 7 GHz, N = 28; offset =
 * causing ring edge minus refd edge; figures by benches/aid_measure.py). tt: run
-* build/signoff/aidzone2_tt (the working tree that became commit 524d70b; the aid
-* path's cells and ibias, div, refbuf, wingen the same circuits as now); ss
+* build/signoff/aidzone2_tt (figures as commit 524d70b's header gave them; the aid
+* path's cells and ibias, div, refbuf, wingen are the same circuits now); ss
 * (0.665 V, 125 C) and ff (0.735 V, -40 C): runs build/signoff/aidzone_ss and
 * aidzone_ff (commit 6a6cc96).
 * - dead zone, the offset at which upd (dnd) first reaches vdd/2:

@@ -82,8 +82,8 @@
 * (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the PFD driven by refd
 * from refbuf and wingen, as at the top; the real divider on div; ring at 7 GHz,
 * N = 28; offset = causing ring edge minus refd edge; figures by
-* benches/aid_measure.py). tt: run build/signoff/aidzone2_tt (the working tree that
-* became commit 524d70b, whose circuit is this one with en then named aen); ss
+* benches/aid_measure.py). tt: run build/signoff/aidzone2_tt (figures as commit
+* 524d70b's header gave them; its circuit is this one, with en then named aen); ss
 * (0.665 V, 125 C): run build/signoff/aidzone_ss; ff (0.735 V, -40 C): run
 * build/signoff/aidzone_ff (both commit 6a6cc96). At ss the post script stopped on the
 * dead zone (analog/dzc.sp) before it printed; the ss figures below are computed from

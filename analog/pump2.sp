@@ -66,7 +66,7 @@
 * Figures, from the schematic (transistors with estimated wire loads), bench aidzone
 * (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; bias from the real ibias;
 * a second pump2 driven by the bench's own sources, icp held by ideal sources). tt:
-* run build/signoff/aidzone2_tt (the working tree that became commit 524d70b, this
+* run build/signoff/aidzone2_tt (figures as commit 524d70b's header gave them, this
 * circuit); ss (0.665 V, 125 C) and ff (0.735 V, -40 C): runs build/signoff/aidzone_ss
 * and aidzone_ff (commit 6a6cc96).
 * - current (i2_up_ua_VV / i2_dn_ua_VV), up / down, at icp = 0.20, 0.35, 0.50 V:
