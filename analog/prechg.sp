@@ -38,11 +38,15 @@
 * code 15 from 0.2 V 399 / 614 / 241 ns at tt / ss / ff. Into the loop filter (cell
 * lpf at icp, judged on vctl) the same steps took 932 / 1360 / 616 ns and
 * 1258 / 1799 / 830 ns with the earlier filter (R1 16.5 kohm, C1 16 pF: R1 x C1 =
-* 264 ns at typical), where R1-C1 dominated. Those runs predate lpf's present values
-* and were not repeated with them: R1 = 6 kohm and C1 = 28 pF (analog/lpf.sp) give
-* R1 x C1 = 168 ns at typical, 222 ns at ss and 121 ns at ff (rscale x cscale 1.3225 /
-* 0.7225), and with this block's own 4 to 8.5 kohm in series about (6 + 6) kohm x
-* 28 pF = 336 ns at typical (an estimate, docs/failures/prechg-lpf-settling.md).
+* 264 ns at typical), where R1-C1 dominated. lpf's present values, R1 = 6 kohm and
+* C1 = 28 pF (analog/lpf.sp), give R1 x C1 = 168 ns at typical, 222 ns at ss and
+* 121 ns at ff (rscale x cscale 1.3225 / 0.7225); with this block's own 4 to 8.5 kohm
+* in series, about (6 + 6) kohm x 28 pF = 336 ns at typical, and the larger C1 makes
+* the preset slower than before: bench bias at tt with this filter (`signoff sim
+* signoff/eclap.toml bias --corner tt -j 1 --out build/signoff/bias_tt`, commit
+* 6092ff3, the same circuit) gave prechg_lpf_settle0_ns 1082 and
+* prechg_lpf_settle15_ns 1536 ns. ss and ff not re-run with this filter (the earlier
+* filter's ss figures were 1.43 times its tt figures).
 *
 * Leakage with pen low. The ladder floats, and Nld (a diode-connected NMOS, nfin=1)
 * holds it, and with it the tree and m, at about 0.2 V, carrying the current that

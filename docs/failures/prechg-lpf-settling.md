@@ -20,6 +20,11 @@ R1-C1 settling. Left open, for the top-level design.
 **Later.** The filter was re-chosen from the measured K_VCO and G_t (R1 6 kohm,
 C1 28 pF: R1 x C1 = 168 ns at typical; analog/lpf.sp). With the precharge's own 4
 to 8.5 kohm in series the charging time constant is about (6 + 6) kohm x 28 pF =
-336 ns (analog/lpf.sp's header, an estimate, not re-run with bench bias). The
-logic holds the precharge for 1.54 us by default before the trim counts
-(docs/failures/trim-precharge-settle.md); the relock figures are the model's.
+336 ns (analog/lpf.sp's header, an estimate). Bench bias at tt with this filter
+(`signoff sim signoff/eclap.toml bias --corner tt -j 1 --out build/signoff/bias_tt`,
+commit 6092ff3) gave 1082 ns (code 0 from 0.5 V) and 1536 ns (code 15 from 0.2 V) to
+within 5 mV on vctl: slower than with the earlier filter. The logic holds the
+precharge for 1.54 us by default before the trim counts
+(docs/failures/trim-precharge-settle.md), which is the tt figure of the full-range
+step; ss and ff were not re-run with this filter (the earlier filter took 1.43 times
+as long at ss as at tt). The relock figures are the model's.
