@@ -44,7 +44,7 @@
 * in series, about (6 + 6) kohm x 28 pF = 336 ns at typical, and the larger C1 makes
 * the preset slower than before: bench bias at tt with this filter (`signoff sim
 * signoff/eclap.toml bias --corner tt -j 1 --out build/signoff/bias_tt`, commit
-* 6092ff3, the same circuit) gave prechg_lpf_settle0_ns 1082 and
+* 6a6cc96's circuits, run on this branch) gave prechg_lpf_settle0_ns 1082 and
 * prechg_lpf_settle15_ns 1536 ns. ss and ff not re-run with this filter (the earlier
 * filter's ss figures were 1.43 times its tt figures).
 *

@@ -22,7 +22,7 @@ C1 28 pF: R1 x C1 = 168 ns at typical; analog/lpf.sp). With the precharge's own 
 to 8.5 kohm in series the charging time constant is about (6 + 6) kohm x 28 pF =
 336 ns (analog/lpf.sp's header, an estimate). Bench bias at tt with this filter
 (`signoff sim signoff/eclap.toml bias --corner tt -j 1 --out build/signoff/bias_tt`,
-commit 6092ff3) gave 1082 ns (code 0 from 0.5 V) and 1536 ns (code 15 from 0.2 V) to
+commit 6a6cc96's circuits) gave 1082 ns (code 0 from 0.5 V) and 1536 ns (code 15 from 0.2 V) to
 within 5 mV on vctl: slower than with the earlier filter. The logic holds the
 precharge for 1.54 us by default before the trim counts
 (docs/failures/trim-precharge-settle.md), which is the tt figure of the full-range
