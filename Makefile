@@ -52,10 +52,11 @@ logic:
 reset:
 	signoff sim $(CONFIG) reset --corner tt
 
-# The detector and pump with 20 fixed mismatch seeds at one corner (static phase error,
-# T_d / T_ref): about 43 minutes of one core a corner, so CI does not run it.
+# The detector and pump with 20 fixed mismatch seeds at one corner (static phase error
+# from ref_in, T_d / T_ref), one ngspice process a seed over a pool of the machine's
+# cores (ECLAP_JOBS=N caps it); signoff run runs the same bench at tt, ss and ff.
 detpump:
-	signoff sim $(CONFIG) detpump_sweep --corner $(CORNER)
+	signoff sim $(CONFIG) detpump --corner $(CORNER)
 
 budget wireload:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -1,145 +1,186 @@
 """Bench detpump: Eclap's detector and pump with threshold mismatch, 20 fixed seeds.
 
-Run by signoff (bench `detpump`, `signoff sim signoff/eclap.toml detpump --corner tt
--j 1 --out build/signoff/detpump`); it starts in the project's root with
-$SIGNOFF_HEADER (models, corner, rscale, cscale), $SIGNOFF_NETLIST (the cells),
-$SIGNOFF_DIR (the run folder) and $SIGNOFF_VDD. Schematic: the kit's transistors with
-estimated wire loads ({cwire} = 0.15 fF on every local net); nothing is drawn.
+Rows: static_phase_error (detpump.spe_ps), mismatch_seeds (detpump.seeds), pulse_width
+(detpump.td_ratio). Run by signoff (`signoff run` at tt, ss and ff; while designing
+`signoff sim signoff/eclap.toml detpump --corner tt -j 1 --out build/signoff/detpump_tt`,
+or `make detpump CORNER=tt`); it starts in the project's root with $SIGNOFF_HEADER
+(models, corner, rscale, cscale), $SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run
+folder) and $SIGNOFF_VDD. Schematic: the kit's transistors with estimated wire loads
+({cwire} = 0.15 fF on every local net); nothing is drawn.
 
-What is simulated: for each seed one copy of the main loop's detector path, joined as
-at the top (analog/eclap.sp), every block its own transistors:
+Processes. Every ngspice run is its own process with one thread (`set num_threads=1`),
+trap, klu; the runs go through a pool of os.cpu_count() processes at once, so that the
+seeds spread over whatever cores are free. The environment variable ECLAP_JOBS sets the
+pool lower (for instance ECLAP_JOBS=3 while developing on a shared machine); it never
+raises it.
+
+The deck: one copy of the main loop's detector path, joined as at the top
+(analog/eclap.sp), every block its own transistors:
   the 250 MHz reference (a 0-to-vdd square, 50 ps edges, 50 % duty cycle) through
-  200 ohm and a 10 fF pad into refbuf; ref_buf into wingen and 5 fF (the logic's
-  input, as in bench loop); wingen's vc on vbn of the real bias reference ibias; refd
-  and win into the APD, refd also into 1 fF standing in for the aid PFD's input; the
-  ring-like edge into the APD's ring input; up, dn and rst_pac into the PAC; vp, vn,
-  pul and pulb into the pump; the pump's icp through a 0 V meter into the loop
-  filter lpf (analog/lpf.sp, as in analog/eclap.sp); 5 fF on vbn and on vbp for the
-  mirror gates of the aid path (dzc, pump2), which the bench leaves out; the gain
-  code g[4:0] from DC sources through 1 kohm. Left out, and so not in the figures:
-  the precharge's and the aid pump's leaks into the filter node (bench bias gives
-  0.05 nA for the precharge at tt, about 0.01 ps of phase at the measured G_t).
-The ring-like edge is a real clock: an ideal pulse source (20 ps edges) through
-1 kohm into a kit inverter (INVx1), which drives the APD's ring input and C_RING =
-1.8 fF standing in for the rest of the ring node's load (the output buffer, the
-divider's clock input, the ring's first stage). C_RING sets the edge's 20-80 % rise
-to 13.8 ps at tt (ring_rise_ps; 9.7 ps at ff), near the ring's own 13 ps at 7 GHz
-(analog/ring.sp). The zero depends on that slope: with 3 fF (20.9 ps rise) the
-nominal zero lay about 2 ps earlier (trial runs outside signoff, tt). In each
-reference cycle the ring node rises at the set offset from refd, and also carries
-the ring cycle before (high from one 7 GHz period before that edge, for half a
-period) and half a period high after it: within +-1.5 ring periods of the compared
-edge, which covers the APD's window (about -45 to +48 ps of refd), the node is that
-of a 7.0 GHz ring, the shortest ring period of the channels. Outside that it rests
-low. Every copy has its own reference, ring, code and bias sources; the supplies are
-ideal DC sources shared by all copies (no impedance through which they could couple).
+  200 ohm into a 10 fF pad: that node, ri, is ref_in, the IP's input pin; ref_in into
+  refbuf; ref_buf into wingen and 5 fF (the logic's input, as in bench loop); wingen's
+  vc on vbn of the real bias reference ibias; refd and win into the APD, refd also
+  into 1 fF standing in for the aid PFD's input; the ring-like edge into the APD's
+  ring input; up, dn and rst_pac into the PAC; vp, vn, pul and pulb into the pump; the
+  pump's icp through a 0 V meter into the loop filter lpf (analog/lpf.sp, as in
+  analog/eclap.sp); 5 fF on vbn and on vbp for the mirror gates of the aid path (dzc,
+  pump2), which the bench leaves out; the gain code g[4:0] from DC sources through
+  1 kohm. Left out, and so not in the figures: the precharge's and the aid pump's leaks
+  into the filter node. The supplies are ideal DC sources.
+The ring-like edge is a real clock: an ideal pulse source (20 ps edges) through 1 kohm
+into a kit inverter (INVx1), which drives the APD's ring input and C_RING = 1.8 fF
+standing in for the rest of the ring node's load; its 20-80 % rise is 13.7 ps at tt
+(ring_rise_ps), near the ring's own 13 ps at 7 GHz (analog/ring.sp). In each reference
+cycle the ring node rises at the set offset, also carries the ring cycle before (high
+from one 7 GHz period before that edge, for half a period) and is high for half a
+period after it; outside +-1.5 ring periods it rests low.
 
-Mismatch (benches/mismatch.py): a threshold offset drawn from a normal distribution
-of one sigma SIGMA_VT = 12 mV (the specification's) for every transistor of the
-blocks under test (ibias, refbuf, wingen, apd, pac with its ten kit inverters, pump:
-423 transistors a seed), as BSIM-CMG's instance parameter delvtrand, from numpy's
-default_rng(seed) for the stated SEEDS 1 to 20; untrimmed. A device with m = k gets
-one offset for its k devices (the pessimistic reading). The nominal copies have no
-mismatch, nor has the ring's inverter (the bench's source). Every seed's offsets
-are in mismatch.csv in $SIGNOFF_DIR.
+Mismatch (benches/mismatch.py, unchanged): a threshold offset of one sigma SIGMA_VT =
+12 mV (the specification's) on every transistor instance of ibias, refbuf, wingen, the
+APD, the PAC with its kit inverters and the pump (501 transistors a seed on today's
+blocks), as BSIM-CMG's delvtrand, from numpy's default_rng(seed) for SEEDS 1 to 20;
+untrimmed. A device with m = k gets one offset. The nominal copy has none, nor has the
+ring's inverter (the bench's source). Every seed's offsets are in mismatch.csv.
 
-Gain code: GAIN_CODE = 0, the code that bench loop uses today (the trim, not built
-yet, will pick others per band and corner). It is also the worst code for this row:
-the lowest PAC current gives the smallest K_PAC, so a threshold offset in the pump
-(volts at its inputs) costs the most picoseconds there, while a PAC current mismatch
-(a ratio) costs the same picoseconds at every code.
+Gain code: GAIN_CODE = 8. The loop's trim picks codes 9 to 18 in bench loop's runs at
+tt, ss and ff (README, row lock_corners), and the filter's design table gives about 8
+to 21 over the corners (analog/lpf.sp); 8 lies at or below every code the loop runs
+at. A lower code gives a smaller K_PAC, so the pump's input-referred offsets (volts at
+its inputs) cost more picoseconds there, while a PAC current mismatch (a ratio) costs
+about the same at every code: code 8 is the pessimistic end of the codes in use.
 
-The filter node: the filter itself. Its nodes (icp, the C1 node, vctl) are held at
-VCTL0 = 0.35 V, the middle of the control window that bench loop presets to (0.25 to
-0.45 V), by .ic during the operating point and released at the start of the
-transient; from then on the filter holds icp as it does in the loop, since it is the
-pump's next stage: the pump's pulses go into C2 and through R1 into C1 (16 pF), so a
-net charge of a few hundred aC a cycle moves icp by well under a millivolt, and the
-pump sees the filter's real impedance at its output.
+The static phase error is reference-to-ring, as the row says: the offset of the ring
+edge from ref_in (the 50 % point of ri, the refbuf input) at which the net charge into
+the filter over one reference cycle is zero, in the periodic state, LESS the same
+offset of the mismatch-free copy at the same corner. Mismatch in refbuf and wingen
+moves refd, the APD's reference input and window centre, and so counts. Positive: the
+seed's ring settles later on ref_in. The charge of a cycle is integrated from 0.2 ns
+before refd to the later of 0.3 ns after pul's fall and QUIET = 2.25 ns after the
+reference edge's 50 % point (0.25 ns past the source's falling edge), plus the mean
+current of that span's last 0.1 ns (the pump's leak) over the rest of the period; a
+leak read above 1 nA fails the copy (the meter's ringing:
+docs/failures/detpump-meter-ringing.md).
 
-Start: from a DC operating point, no uic. ibias, the PAC and the pump run on the DC
-supply vdd, so their bias nodes (the PAC's local bias and reset level, the pump's
-cascode levels, ibias's decoupling) start settled; refbuf, wingen, the APD and the
-ring's inverter hang on vdl, which is 0 V at the operating point and ramps to vdd in
-the first 100 ps, as in bench window (with wingen or the APD powered, the operating
-point failed at ff: docs/failures/detpump-operating-point-ff.md). The logic takes no
-DC current from the bias, so the point is that of the running bias, PAC and pump.
-`.options rshunt=1e10` (100 pS from every node to ground) is a simulator aid that
-the operating point needs at ff (same note). The first reference edge comes at T0 =
-0.85 ns, once wingen has settled from its ramp. The first cycle from the operating
-point is not periodic (docs/failures/detpump-first-cycle-memory.md): its zero lay
-about 3 ps from the settled one at tt.
+Runs, each a process of its own:
+  A. refd: the nominal copy from its operating point (vdl, the logic's supply, ramps
+     from 0 in 100 ps; the filter's nodes held at VCTL0 = 0.35 V by .ic during the
+     operating point; `.options rshunt=1e10`: docs/failures/detpump-operating-point-ff.md),
+     one reference edge and one ring edge: the refd delay from the source, the ring
+     inverter's delay, the ring's rise, pul's fall.
+  N. three nominal copies, at -15, 0 and +15 ps from the nominal refd, from their
+     operating point for three reference cycles (0, 1, 2), in three processes; in each
+     cycle the zero of the parabola through the three points, and the settled zero
+     by the ratio (z2 - z1)/(z1 - z0) (docs/failures/detpump-first-cycle-memory.md);
+     cycle 2's parabola gives the nominal curve's form (slope at the zero, curvature).
+     The copy at 0 runs on to the state boundary, 0.3 ns before the reference edge of
+     cycle 3 (all idle there: pul low, the reference low, the ring at rest), where
+     every node of the copy (697 at tt: the blocks' inner nodes through their
+     instances, found from the netlist, and the top-level nets) is written out: the
+     bench's own mismatch-free periodic state.
+  Then a pool of tasks, each the same two runs from that state by `.ic`, with vdl on
+  from the start: the mismatch-free copy through the seeds' method ("nominal"), two
+  check copies (below), and the 20 seeds. A task's copy takes every node's voltage
+  from the state but the bias network's (BIAS_NODES: ibias, vbn, vbp, the pump's pb,
+  vcn, vcp, the PAC's nb1, pl, vr, gk*), which come from its own operating point:
+  mismatch moves their DC levels, and carried from the nominal copy they relaxed over
+  several cycles (a trial at tt outside signoff: seed 4's charge at one offset moved
+  by -292 aC from cycle 0 to cycle 1 with them carried, by -14 aC with them from its
+  own operating point; seed 6's by +298 and +99 aC).
+    1. refd: 0.65 ns, no ring edge: where the copy's own refd lies.
+    2. cycles: three reference cycles from the state, the ring at x_first from the
+       copy's own refd in cycles 0 and 1 and at x_last = x_first + 12 ps in cycle 2,
+       x_first = the nominal zero - 6 ps; the run ends past cycle 2's charge span.
+  The method. The charge of cycle n is taken to be Q_n = k P(h_n - z): P is the
+  nominal curve's form (parabola), k a scale, z the copy's zero, and h_n the held
+  equivalent offset, h_n = (1 - a) x_n + a h_(n-1), since the pump's track and hold
+  carries a fraction a of the previous cycle into the next; h_(-1) = h_s, the unknown
+  equivalent of the state the copy starts from. The three cycles give three equations
+  for k, z and h_s (detpump_measure.carry_zero, Newton from the linear solution). The
+  carry a is measured in every run, from the nominal task's cycles 1 and 2 read back
+  through the nominal curve (detpump_measure.carry_ratio; 0.210 at tt).
+  Check copies: the mismatch-free copy through the same method with both offsets
+  displaced by -15 and +15 ps; method_error_ps is their zero less the nominal runs'
+  settled zero, the error of the method for a copy whose zero lies 15 ps from where
+  its points are placed.
+A seed gives no figure (its log line says why, and it is not counted in `seeds`, so
+mismatch_seeds then fails) when its charge does not rise with the offset, a point lies
+beyond the nominal curve's minimum, the fit does not converge or leaves a residual, the
+zero lies more than REACH = 30 ps from its points (about the APD's capture), or its
+process fails. Any failure of run A, the nominal runs, the nominal task or a check
+copy fails the bench (non-zero exit).
 
-Runs (one ngspice process at a time, one thread, trap, largest step MAX_STEP =
-2.5 ps: docs/failures/detpump-time-step.md; klu, abstol 1e-10, probes saved only):
-  A. refd: one nominal copy, one reference edge and one ring edge: the delay from the
-     reference source's 50 % point to refd and from the ring source's falling 50 %
-     point to the ring's rising one, so that the next runs place the ring edges at the
-     offsets they want (the offsets used are the measured ones); pul's fall.
-  N. nominal: the nominal copy at -STEP, 0 and +STEP (15 ps) of refd, to cycle
-     NOMINAL_CYCLES = 2: in each cycle the zero of the parabola through the three
-     points (the charge is convex in the offset: docs/failures/detpump-outer-secant.md),
-     and the ratio by which the zeros settle from cycle to cycle, (z2 - z1)/(z1 - z0).
-  B. first: every seed at 0 from the nominal refd, to cycle MEASURED = 1.
-  C. second: every seed at the zero that the nominal parabola, shifted along the
-     offset through the seed's point of B, predicts, held within +-LIMIT = 28 ps
-     (inside the APD's capture, about -40 to +32 ps at tt), placed from the seed's
-     own refd delay measured in B (mismatch in refbuf and wingen moves refd: by -8 to
-     +4 ps at ss, and by up to +168 ps at ff, seed 8). A seed whose refd lies more
-     than half a ring period from the nominal's has no point in B; it is measured from
-     its point of C alone, with the nominal curve shifted through it, and its log line
-     says so.
-  A seed's zero in a cycle is that of the secant through its two points (B, C) of that
-  cycle; its static phase error is the zero of cycle 1 extrapolated with the nominal
-  settling ratio from cycles 0 and 1 (detpump_measure.settled). The static phase
-  error is the offset of the ring from refd at which the net charge into the filter
-  over one reference period is zero: refd, not ref_buf, is the reference edge, the
-  APD's reference input and the centre of its window, the point that the loop locks
-  the ring to (bench loop's refd_offset_ps); the designed delay from ref_buf to refd
-  is no error. The net charge of a period is integrated from 0.2 ns before refd to
-  0.3 ns after pul falls, plus the mean current of that span's last 0.1 ns (the
-  pump's leak into the filter, tens of pA, offset-dependent) over the rest of the
-  period; against the whole period integrated the zero moved by 0.02 ps (nominal,
-  tt, trial run outside signoff).
 Figures printed:
-  spe_ps = |static phase error| (ps), one line a seed; the signed value is in the log
-    line of the seed (positive: the ring settles late on refd).
+  spe_ps = |static phase error| (ps), one line a seed that gave one; the signed value
+    is in that seed's log line.
   seeds = the number of seeds that gave a static phase error.
-  td_ratio = T_d / T_ref, pul's width at half swing, one line a seed (run B, cycle 1).
-  For information: refd_delay_ps, ring_rise_ps, gt_na_ps (nominal G_t = dQ/dx / T_ref
-  in cycle 1), settling_ratio, spe_nominal_ps (signed, settled), td_ratio_nominal,
-  second_step_ps (the largest distance from a seed's second point to its zero),
-  detpump_minutes (the bench's wall time).
-Any ngspice error, an aborted run, missing or garbled data, an edge that is not where
-it must be, or a charge that does not rise with the offset fails the bench.
+  td_ratio = T_d / T_ref, pul's width at half swing over 4 ns, one line a seed (cycle 2).
+  For information (no row reads them): refd_shift_ps (a seed's refd-from-ref_in delay
+  less the nominal task's) and win_width_ps (win's width at half swing), one line a
+  seed; spe_nominal_ps (the nominal zero from ref_in, signed), refd_delay_ps (ref_in to
+  refd, nominal), win_width_nominal_ps, td_ratio_nominal, ring_rise_ps, gt_na_ps
+  (nominal G_t at the zero, cycle 2), settling_ratio, carry_ratio, method_error_ps
+  (two lines), sens_<pair>_ps_mv (below), detpump_core_minutes (the ngspice processes'
+  wall times added), detpump_minutes (the bench's wall time).
+Sensitivities: the seeds' signed static phase errors are fitted by least squares
+against the threshold differences of the pairs in PAIRS (ps a mV, with an intercept;
+the log gives each standard error and the fit's R^2). A device that a design splits
+into instances (Nmp_1 .. Nmp_k) counts by the mean of its instances' offsets
+(detpump_measure.matches and pair_value); a pair whose devices are gone is left out
+with a log line. These are correlations over 20 seeds, not derivatives: the seeds
+with no figure are out of the fit, and the other 495 devices' offsets are its noise.
 
-Figures (schematic, estimated wire loads; `signoff sim signoff/eclap.toml detpump
---corner C -j 1 --out build/signoff/detpump[_C]`, one run a corner, two runs side by
-side on a loaded 8-core machine):
-  tt (bench code of commit 5d36b58, which placed run C's ring edges from the nominal
-  refd; at tt every seed's refd lay within -5 to +12 ps of it but seed 8's, +39 ps):
-    |spe| 0.44 to 59.15 ps, 8 of 20 seeds above 15 ps; signed mean -0.22 ps, one
-    sigma 22.1 ps; spe_nominal_ps -2.41; gt_na_ps 3.52; settling_ratio 0.181;
-    td_ratio 0.238 to 0.330 (nominal 0.2569); refd_delay_ps 104.4; ring_rise_ps
-    13.8; second_step_ps 82 (several seeds' charge hardly moves with the offset
-    inside the capture, so their zeros are extrapolations:
-    docs/failures/detpump-static-phase-error.md); 43.4 minutes (A 19 s, N 199 s,
-    B 1207 s, C 1177 s).
-  ss, ff (bench code of commit 382797e, each seed's run C placed from its own refd):
-    run C had not ended at either corner when this header was written, so no spe_ps
-    of theirs is recorded here (their run folders hold them). What they had given:
-      ss: refd_delay_ps 131.1, ring_rise_ps 21.2, gt_na_ps 4.41, settling_ratio 0.109,
-        spe_nominal_ps -3.46, td_ratio_nominal 0.2957; runs A 18 s, N 219 s, B 1270 s.
-      ff: refd_delay_ps 88.6, ring_rise_ps 9.7, gt_na_ps 2.43, settling_ratio 0.304,
-        spe_nominal_ps -1.41, td_ratio_nominal 0.2376; runs A 12 s, N 152 s, B 912 s,
-        C 1859 s, which then failed: seed 8's refd lay 168 ps after the nominal copy's
-        and its charge span ran past run C's end (docs/failures/detpump-run-end.md);
-        seeds 1 to 7 gave |spe| 17.95, 6.07, 23.56, 13.50, 13.34, 161 (extrapolated),
-        16.71 ps. Run C now ends past each seed's own charge span of run B; that
-        version has not been run whole.
-The bench costs several times the 8 core-minutes a corner that CI has for it:
-docs/failures/detpump-ci-budget.md.
+Figures (schematic, estimated wire loads; `ECLAP_JOBS=3 signoff sim signoff/eclap.toml
+detpump --corner tt -j 1 --out build/signoff/detpump_tt`, the bench code of this
+branch's first commit, on a machine loaded by about four other simulations):
+  tt: seeds 16 of 20 (mismatch_seeds missed). Signed static phase error (ps), refd
+    shift (ps), window width (ps), T_d/T_ref, one seed each:
+       1  -5.68  -4.58   85.96 0.2420     11  +2.78  -3.29   89.89 0.2510
+       2 -15.52  -4.61   84.74 0.2436     12  -0.52  -4.21   87.40 0.2450
+       3  -3.19  -0.86   87.69 0.2472     13  -7.80  -0.98   92.60 0.2544
+       4 +12.86  +6.34  104.38 0.2791     14 -18.74  +0.54   94.06 0.2572
+       5  +6.80  -1.11   87.71 0.2477     15  -9.14  -5.07   88.08 0.2514
+       6  none   +2.03  102.50 0.2766     16  -4.06  -3.35   88.14 0.2385
+       7  -3.21  -1.63   90.23 0.2501     17  none  +12.11  110.65 0.2859
+       8  none  +39.09  165.92 0.3300     18  -3.99  -3.05   87.87 0.2453
+       9 -27.50  -1.28   91.46 0.2607     19  -4.54  -1.63   87.30 0.2505
+      10  none  +11.85  115.96 0.2790     20  -8.13  -1.47   88.14 0.2475
+    (none: seed 6 the fit did not converge, its charge rising 34 aC over the last
+    12 ps; seeds 8, 10, 17 the charge does not rise with the offset. All four have the
+    widest windows, 102.5 to 165.9 ps, and refd late by 2 to 39 ps.) |spe| 0.52 to
+    27.50 ps, 3 of 16 above 15 ps (seeds 2, 9, 14); signed mean -5.60 ps, one sigma
+    9.60 ps; T_d/T_ref 0.2385 to 0.3300, 10 of 20 outside 0.247 to 0.273.
+    Nominal: zero +100.835 ps from ref_in by the method (spe_nominal_ps), +100.916 ps
+    by the nominal runs' settled parabola (-1.762 ps from refd; cycles 0 to 2: +2.412,
+    -0.969, -1.611 ps; settling_ratio 0.190); refd 102.68 ps after ref_in; window 93.43
+    ps; T_d/T_ref 0.25695; G_t 6.69 nA/ps at code 8; carry 0.210; ring_rise_ps 13.67.
+    The seeds' scale k (their charge slope against the nominal's) was 0.13 to 2.51,
+    1.4 to 2.5 for 12 of the 16.
+    Error of the method: method_error_ps -2.60 ps (points displaced by -15 ps) and
+    -1.74 ps (by +15 ps) against the nominal runs' settled zero; for the nominal task,
+    whose points lie around its zero, -0.08 ps. Against a longer run of seed 1 (three
+    copies at -14.95, -2.95 and +9.05 ps from its refd, each from its own operating
+    point for four cycles, outside signoff in the same run folder, /tmp script not
+    kept): its zero settled at -2.90 and -2.96 ps from its refd in cycles 2 and 3; the
+    method gave -2.95 ps (+95.15 ps from ref_in against +95.02). Against a longer
+    nominal run (three copies at -13.76, -1.76 and +10.24 ps from refd, each from its
+    operating point, outside signoff in the same run folder; the first stopped in its
+    cycle 3 with "Timestep too small" at xib0.enb, the other two ran five cycles):
+    their secant zero settled at -1.958 and -1.980 ps from refd in cycles 3 and 4
+    (+100.66, +100.64 ps from ref_in). The nominal runs' three-cycle extrapolation
+    (-1.762 ps) is thus 0.22 ps late, the nominal task's zero by the method (+100.835
+    ps) 0.20 ps late, and the check copies lie -2.32 and -1.46 ps from the longer run:
+    a seed whose zero lies 15 ps from its points is measured about 2 ps early. The
+    nominal's own error cancels in spe_ps, which subtracts the nominal task's zero.
+    Sensitivities (ps a mV; 16 seeds; R^2 0.61, intercept -3.20 ps): pump Nmp-Nmn
+    +0.38 +- 0.20, pump Npr-Npo -0.17 +- 0.20, PAC Nub-Ndb +0.22 +- 0.16, wingen
+    Nn_w1_st -0.26 +- 0.24, ibias Nm1-Nm2 +0.12 +- 0.18, ibias Nm0 -0.36 +- 0.27.
+    Cost: 33.9 core-minutes (run A 21 s; runs N 73, 69, 67 s; the 23 tasks 64 to 90 s
+    each, 1333 s for the 17 seeds whose log line gives it); 12.1 minutes of wall time
+    with ECLAP_JOBS=3. The aim of 15 core-minutes a corner is missed by 2.3 times:
+    docs/failures/detpump-ci-budget.md.
+  ss, ff: not run with this bench when this header was written.
 """
+
 
 import csv
 import os
@@ -147,6 +188,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -158,23 +200,71 @@ import detpump_measure as dm
 SEEDS = tuple(range(1, 21))
 SIGMA_VT = 12e-3             # V, one sigma, every transistor of the blocks under test
 BLOCKS = ("ibias", "refbuf", "wingen", "apd", "pac", "pump")
-GAIN_CODE = 0
-VCTL0 = 0.35                 # V, the filter's nodes at the start
+GAIN_CODE = 8                # the PAC's gain code g[4:0] (header: why 8)
+VCTL0 = 0.35                 # V, the filter's nodes at the nominal runs' start
 T_REF = dm.T_REF
-T0 = 0.85e-9                 # s: start of the first rising edge of the reference source (50 % point 25 ps later)
-MEASURED = 1                 # the reference cycle (from 0) whose figures the seeds give
-NOMINAL_CYCLES = 2           # the nominal copies run to this cycle (the settling ratio)
-STEP = 15e-12                # s: the nominal copies' offsets -STEP, 0, +STEP
-LIMIT = 28e-12               # s: the second point's offset is held within this (inside the APD's capture)
+T0 = 0.85e-9                 # s: start of the nominal runs' first rising reference edge (50 % point 25 ps later)
+NOMINAL_CYCLES = 3           # the nominal runs: reference cycles 0, 1, 2, then the state at the boundary
+STEP = 15e-12                # s: the nominal copies' offsets -STEP, 0, +STEP from the nominal refd
+SPREAD = 12e-12              # s: a seed's third cycle lies this far after its first two
+CHECK_SHIFT = 15e-12         # s: the method's check copies are displaced by -+ this
+REACH = 30e-12               # s: a zero further than this from a seed's measured points is none
+LEAD_B = 0.3e-9              # s: the state boundary lies this long before a reference edge's 50 % point
 RING_PERIOD = dm.RING_PERIOD
-C_RING = 1.8e-15              # F: stand-in for the rest of the ring node's load
+C_RING = 1.8e-15             # F: stand-in for the rest of the ring node's load
 RING_SOURCE_EDGE = 20e-12    # s: the ring source's edges
-MAX_STEP = 2.5e-12           # s: the transient's largest time step
-REFD_GUESS = 105e-12        # s: refd after the reference source's 50 % point, for run A's ring edge
-HELD_READ = 0.12e-9         # s: run A reads the PAC's held level this long after refd
-STOP_MARGIN = 0.6e-9        # s: the run goes on this long past the nominal charge span (mismatch moved T_d by -7 to +28 % at tt)
-SECOND_MARGIN = 50e-12       # s: run C goes on this long past the seeds' latest charge span of run B
+MAX_STEP = 2.5e-12           # s: the largest step (at 2.857 ps the meter rang: header)
+REFD_GUESS = 105e-12         # s: refd after the reference source's 50 % point, for run A's ring edge
+PRE_SPAN = 0.65e-9           # s: a seed's refd run lasts this long (refd within 0.35 ns of the edge)
+STOP_MARGIN = 0.5e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
+LEAK_LIMIT = 1e-9            # A: a leak read above this is the meter's ringing, not a leak
+QUIET = 2.25e-9              # s: a cycle's charge span ends no earlier than this after its reference edge's
+                             # 50 % point (0.25 ns past the source's falling edge, a breakpoint: header)
 VDD = 0.7
+
+# Matched pairs whose sensitivity the bench fits from the seeds' own offsets: (label,
+# device prefix, device prefix or None). A prefix stands for every instance that a
+# design splits the device into (detpump_measure.matches: Nmp, Nmp1, Nmp_1, Nmp_a); a
+# side's offset is the mean of its instances' offsets (k parallel instances act as one
+# device whose threshold is near their mean); the pair's is the first side less the
+# second. A prefix that matches no device leaves its pair out, with a log line.
+PAIRS = (
+    ("pump_nmp_nmn", "pump.Nmp", "pump.Nmn"),
+    ("pump_npr_npo", "pump.Npr", "pump.Npo"),
+    ("pac_nub_ndb", "pac.Nub", "pac.Ndb"),
+    ("wingen_w1_starve", "wingen.Nn_w1_st", None),
+    ("ibias_nm1_nm2", "ibias.Nm1", "ibias.Nm2"),
+    ("ibias_nm0", "ibias.Nm0", None),
+)
+
+# Nodes that a seed's run takes from its own operating point, not from the nominal
+# state: the bias network's (every node of ibias, vbn, vbp; the pump's local bias pb,
+# vcn, vcp; the PAC's nb1, pl, vr and its code-selected gates gk*). Mismatch moves
+# their DC levels; carried from the nominal copy they relaxed over several cycles
+# (header). Each pattern must match a node of the netlist, else the bench fails.
+BIAS_NODES = (r"xib0\..*", r"vbn0", r"vbp0", r"xpmp0\.pb", r"xpmp0\.vcn", r"xpmp0\.vcp",
+              r"xpac0\.nb1", r"xpac0\.pl", r"xpac0\.vr", r"xpac0\.gk[0-9]+")
+
+# Each copy's instances (name prefix, block) and its top-level nets that carry a state.
+INSTANCES = (("xib", "ibias"), ("xrb", "refbuf"), ("xwg", "wingen"), ("xapd", "apd"), ("xpac", "pac"),
+             ("xpmp", "pump"), ("xlpf", "lpf"), ("xri", "invx1_asap7_75t_r"))
+TOP_NETS = ("ri", "rb", "vbn", "vbp", "win", "refd", "pul", "pulb", "rst", "up", "dn", "vp", "vn", "icp",
+            "vctl", "rri", "ring") + tuple(f"g{i}_" for i in range(5))
+
+
+def jobs():
+    """The pool's size: os.cpu_count(), or $ECLAP_JOBS if that is lower."""
+    count = os.cpu_count() or 1
+    text = os.environ.get("ECLAP_JOBS", "")
+    if text:
+        try:
+            value = int(text)
+        except ValueError:
+            raise spice.SimulationError(f"$ECLAP_JOBS is not a whole number: {text!r}") from None
+        if value < 1:
+            raise spice.SimulationError(f"$ECLAP_JOBS must be at least 1, not {value}")
+        count = min(count, value)
+    return count
 
 
 def bits(value, count):
@@ -193,15 +283,17 @@ def ring_source_points(rise_times, delay, vdd_text="{vdd}"):
         for start in (t - RING_PERIOD, t):
             a, b = start - delay, start + RING_PERIOD / 2 - delay
             if a - half <= float(points[-1][0]):
-                raise spice.SimulationError("the ring source's edges overlap")
+                raise spice.SimulationError("the ring source's edges overlap or start before the run")
             points += [(a - half, vdd_text), (a + half, "0"), (b - half, "0"), (b + half, vdd_text)]
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def copy_lines(k, names, ring_points, code=GAIN_CODE):
-    """Deck lines of copy k: its sources, blocks (names: {block: subckt}), filter and loads."""
+def copy_lines(k, names, ring_points, ref_delay, code=GAIN_CODE):
+    """Deck lines of copy k: its sources, blocks (names: {block: subckt}), filter and loads.
+
+    ref_delay: the reference source's PULSE delay (its first rising edge starts then)."""
     lines = [f"* ---- copy {k}",
-             f"Vref{k} rs{k} 0 PULSE(0 {{vdd}} {T0:.6e} 50p 50p 1.95n 4n)",
+             f"Vref{k} rs{k} 0 PULSE(0 {{vdd}} {ref_delay:.6e} 50p 50p 1.95n 4n)",
              f"Rref{k} rs{k} ri{k} 200", f"Cpad{k} ri{k} 0 10f",
              f"xib{k} vdd vbn{k} vbp{k} vdd 0 {names['ibias']}",
              f"Cbn{k} vbn{k} 0 5f", f"Cbp{k} vbp{k} 0 5f",
@@ -223,23 +315,89 @@ def copy_lines(k, names, ring_points, code=GAIN_CODE):
     return lines
 
 
-def probes(k):
-    return [f"v(refd{k})", f"v(ring{k})", f"v(pul{k})", f"i(vm{k})"]
+def probes(k, extra=False):
+    names = [f"v(refd{k})", f"v(ring{k})", f"v(pul{k})", f"i(vm{k})"]
+    return names + ([f"v(ri{k})", f"v(win{k})"] if extra else [])
 
 
-def write_deck(path, head, cells, body, t_stop, saved, data_name, ics):
+# ---------------------------------------------------------------- the state between runs
+
+def _nodes_of(line):
+    """The node words of one element line (R, C, L, V, I, N devices, X instances)."""
+    words = line.split("$")[0].split()
+    if not words:
+        return []
+    kind = words[0][0].lower()
+    if kind in "rclvi":
+        return words[1:3]
+    if kind in "nm":
+        out = []
+        for w in words[1:]:
+            if "=" in w or "mos" in w.lower():
+                break
+            out.append(w)
+        return out
+    if kind == "x":
+        target = mismatch.instance_target(line)
+        index = max(i for i, w in enumerate(words) if w.lower() == target)
+        return words[1:index]
+    return []
+
+
+def inner_nodes(subckts, name, prefix, seen=()):
+    """Hierarchical names (prefix.node, lower case) of every node inside .subckt name that is
+    not one of its ports, through its instances; nodes on a voltage source are left out."""
+    name = name.lower()
+    if name not in subckts or name in seen:
+        raise spice.SimulationError(f"no .subckt {name} to list the state of, or it instantiates itself")
+    lines = subckts[name]
+    ports = {w.lower() for w in lines[0].split()[2:] if "=" not in w}
+    found, sourced = [], set()
+    for line in lines[1:-1]:
+        code = line.split("$")[0].strip()
+        if not code or code[0] in "*.+":
+            continue
+        nodes = [n.lower() for n in _nodes_of(code)]
+        if code[0] in "Vv":
+            sourced.update(nodes)
+        for n in nodes:
+            if n not in ports and n != "0" and n not in found:
+                found.append(n)
+        if code[0] in "Xx":
+            target = mismatch.instance_target(code)
+            if target in subckts:
+                found += [f"{code.split()[0].lower()}.{n}" for n in inner_nodes(subckts, target, "", seen + (name,))]
+    out = [n for n in found if n not in sourced]
+    return [f"{prefix}.{n}" if prefix else n for n in out]
+
+
+def state_nodes(subckts, k):
+    """Every node of copy k whose voltage is carried from the nominal run into a seed's."""
+    nodes = [f"{net}{k}" for net in TOP_NETS if not net.endswith("_")]
+    nodes += [f"{net}{k}" for net in TOP_NETS if net.endswith("_")]
+    for instance, block in INSTANCES:
+        nodes += inner_nodes(subckts, block, f"{instance}{k}")
+    return nodes
+
+
+# ---------------------------------------------------------------- running
+
+def write_deck(path, head, cells, body, t_stop, saved, data_name, ics, ramp):
+    """A deck: the copies' body, the supplies (vdl ramps from 0 when ramp), the .ic lines."""
+    ic_lines = [".ic " + " ".join(ics[i:i + 12]) for i in range(0, len(ics), 12)]
     text = head + cells + "\n".join([
         "Vdd vdd 0 {vdd}",
-        "Vdl vdl 0 PWL(0 0 100p {vdd})",
+        "Vdl vdl 0 PWL(0 0 100p {vdd})" if ramp else "Vdl vdl 0 {vdd}",
         *body,
-        ".ic " + " ".join(ics),
+        *ic_lines,
         # abstol: at -40 C the kit's models cannot meet the default 1 pA (benches
         # window and apd); klu and .save of the probes only, as bench loop; rshunt
-        # (a simulator aid, see the header): without it the operating point failed at ff.
+        # (a simulator aid): without it the operating point failed at ff.
         ".options method=trap klu abstol=1e-10 rshunt=1e10",
         f".save {' '.join(saved)}",
         f".tran {MAX_STEP:.6e} {t_stop:.6e} 0 {MAX_STEP:.6e}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -251,20 +409,6 @@ def write_deck(path, head, cells, body, t_stop, saved, data_name, ics):
     Path(path).write_text(text)
 
 
-def filter_ics(k, held=None):
-    """.ic entries of copy k: the filter's nodes at VCTL0 and, with held (V), the pump's
-    held input gates vpi and vni at the PAC's locked level."""
-    ics = [f"v(icf{k})={VCTL0}", f"v(xlpf{k}.n1)={VCTL0}", f"v(vctl{k})={VCTL0}"]
-    if held is not None:
-        ics += [f"v(xpmp{k}.vpi)={held:.6f}", f"v(xpmp{k}.vni)={held:.6f}"]
-    return ics
-
-
-def ref_edge(j):
-    """The 50 % point of the reference source's rising edge of cycle j (s)."""
-    return T0 + 25e-12 + j * T_REF
-
-
 GMIN_DONE = re.compile(r"(?i)(dynamic|true) gmin stepping completed")
 SINGULAR = re.compile(r"(?i)^\s*warning: singular matrix")
 
@@ -274,7 +418,7 @@ def check_log(text, where):
     Newton attempt is no failure when gmin stepping then completed before the transient
     (the first Newton attempt leaves a series stack of off devices in wingen without a
     DC path; gmin stepping is ngspice's own remedy, and the point it finds is checked
-    by the transient that starts from it).
+    by the transient that starts from it). A log that never reached the transient fails.
     """
     lines = text.split("\n")
     start = next((i for i, line in enumerate(lines) if "Initial Transient Solution" in line), None)
@@ -300,45 +444,51 @@ def ngspice(deck, log):
         raise spice.SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
 
 
-def run_deck(folder, head, cells, stage, copies, t_stop, held=None, extra=()):
-    """Run copies [(k, names, ring rise times, ring delay)] in one deck; returns the data.
-
-    held: the pump's held gates' start level (filter_ics); extra: more vectors to save.
-    """
-    body, saved, ics = [], [], []
+def run_deck(folder, head, cells, stage, copies, t_stop, ics=(), ramp=True, extra=(), ref_delay=T0):
+    """Run copies [(k, names, ring rise times, ring delay)] in one deck; returns (data, seconds)."""
+    body, saved = [], []
     for k, names, rises, delay in copies:
-        body += copy_lines(k, names, ring_source_points(rises, delay))
-        saved += probes(k)
-        ics += filter_ics(k, held)
+        body += copy_lines(k, names, ring_source_points(rises, delay), ref_delay)
+        saved += probes(k, extra=True)
     saved += list(extra)
     deck = folder / f"{stage}.sp"
-    write_deck(deck, head, cells, body, t_stop, saved, f"{stage}.txt", ics)
+    write_deck(deck, head, cells, body, t_stop, saved, f"{stage}.txt", list(ics), ramp)
     began = time.time()
     ngspice(deck, folder / f"{stage}.log")
     seconds = time.time() - began
-    print(f"run {stage}: {len(copies)} copies, {t_stop * 1e9:.2f} ns, {seconds:.0f} s", flush=True)
-    return spice.read_wrdata(folder / f"{stage}.txt", saved, t_end=t_stop)
+    data = spice.read_wrdata(folder / f"{stage}.txt", saved, t_end=t_stop)
+    return data, seconds
 
 
-def figures_of(data, k, cycle, refd_delay, full=False):
-    return dm.cycle_figures(data["time"], data[f"v(refd{k})"], data[f"v(ring{k})"], data[f"v(pul{k})"],
-                            data[f"i(vm{k})"], VDD, ref_edge(cycle) + refd_delay, full)
+def ref_edge(j):
+    """The 50 % point of the nominal runs' reference source's rising edge of cycle j (s)."""
+    return T0 + 25e-12 + j * T_REF
 
+
+def filter_ics(k):
+    return [f"v(icf{k})={VCTL0}", f"v(xlpf{k}.n1)={VCTL0}", f"v(vctl{k})={VCTL0}"]
+
+
+def figures_of(data, k, refd_near, edge):
+    """The cycle figures of copy k near refd_near; edge: that cycle's reference 50 % point (s)."""
+    f = dm.cycle_figures(data["time"], data[f"v(refd{k})"], data[f"v(ring{k})"], data[f"v(pul{k})"],
+                         data[f"i(vm{k})"], VDD, refd_near, ref_in=data[f"v(ri{k})"], win=data[f"v(win{k})"],
+                         end_after=edge + QUIET)
+    if abs(f["leak"]) > LEAK_LIMIT:
+        raise spice.SimulationError(f"the meter reads {f['leak'] * 1e9:.2f} nA after pul: ringing, not a leak")
+    return f
+
+
+# ---------------------------------------------------------------- stages
 
 def stage_refd(folder, head):
-    """Run A, nominal copy, one reference edge and one ring edge placed at REFD_GUESS:
-    (refd delay, ring inverter delay, ring 20-80 % rise, pul's fall after refd, the
-    PAC's locked level).
-
-    The locked level is the held vp or vn of the side whose pulse is the shorter
-    (the later input's, t_rst wide), read after the APD's pulses and before pul
-    rises: it is what the PAC holds at lock, whichever side of refd the ring edge
-    fell on, as long as it fell inside the capture.
-    """
+    """Run A, the nominal copy from its operating point, one reference edge and one ring
+    edge: (refd delay from the source's 50 % point, ring inverter delay, ring 20-80 %
+    rise, pul's fall after refd)."""
     nominal = {block: block for block in BLOCKS}
     t_probe = ref_edge(0) + REFD_GUESS
-    data = run_deck(folder, head, "", "refd", [(0, nominal, [t_probe], 0.0)], ref_edge(0) + 1.8e-9,
-                    extra=("v(vp0)", "v(vn0)"))
+    data, seconds = run_deck(folder, head, "", "refd", [(0, nominal, [t_probe], 0.0)], ref_edge(0) + 1.8e-9,
+                             ics=filter_ics(0))
     half = VDD / 2
     t_refd = dm.first_crossing(data["time"], data["v(refd0)"], half, ref_edge(0), ref_edge(0) + 0.5e-9)
     t_ring = dm.first_crossing(data["time"], data["v(ring0)"], half, t_probe - 0.1e-9, t_probe + 0.2e-9)
@@ -346,34 +496,73 @@ def stage_refd(folder, head):
     r80 = dm.first_crossing(data["time"], data["v(ring0)"], 0.8 * VDD, t_probe - 0.1e-9, t_probe + 0.2e-9)
     t_rise = dm.first_crossing(data["time"], data["v(pul0)"], half, t_refd, t_refd + 1e-9)
     t_fall = dm.first_crossing(data["time"], data["v(pul0)"], half, t_rise, t_refd + 1.7e-9, rising=False)
-    t_read = t_refd + HELD_READ
-    if t_read >= t_rise:
-        raise spice.SimulationError("pul rises before the PAC's held level can be read")
-    held = min(float(np.interp(t_read, data["time"], data["v(vp0)"])),
-               float(np.interp(t_read, data["time"], data["v(vn0)"])))
-    print(f"run refd: ring inverter delay {(t_ring - t_probe) * 1e12:.2f} ps, ring edge "
-          f"{(t_ring - t_refd) * 1e12:+.2f} ps from refd, pul from {(t_rise - t_refd) * 1e9:.4f} to "
-          f"{(t_fall - t_refd) * 1e9:.4f} ns after refd, PAC locked level {held:.4f} V", flush=True)
-    return t_refd - ref_edge(0), t_ring - t_probe, (r80 - r20), t_fall - t_refd, held
+    print(f"run refd: {seconds:.0f} s; ring inverter delay {(t_ring - t_probe) * 1e12:.2f} ps, pul from "
+          f"{(t_rise - t_refd) * 1e9:.4f} to {(t_fall - t_refd) * 1e9:.4f} ns after refd", flush=True)
+    return t_refd - ref_edge(0), t_ring - t_probe, r80 - r20, t_fall - t_refd, seconds
 
 
-def stop_time(refd_delay, pul_fall, cycle):
-    """The run's end: past the charge span of reference cycle `cycle` (with a margin for mismatch)."""
-    return ref_edge(cycle) + refd_delay + pul_fall + dm.SETTLE + STOP_MARGIN
+def nominal_copy(folder, head, subckts, index, offset, refd_delay, ring_delay, state):
+    """One nominal copy from its operating point at offset (s, from the nominal refd) for
+    NOMINAL_CYCLES cycles, to the boundary LEAD_B before the next reference edge; with
+    state, also every node of the copy there. Returns ({cycle figures}, state, seconds)."""
+    nominal = {block: block for block in BLOCKS}
+    t_b = ref_edge(NOMINAL_CYCLES) - LEAD_B
+    rises = [ref_edge(j) + refd_delay + offset for j in range(NOMINAL_CYCLES)]
+    nodes = state_nodes(subckts, 0) if state else []
+    extra = [f"v({n})" for n in nodes if f"v({n})" not in probes(0, extra=True)]
+    data, seconds = run_deck(folder, head, "", f"nominal{index}", [(0, nominal, rises, ring_delay)], t_b,
+                             ics=filter_ics(0), extra=extra)
+    figures = [figures_of(data, 0, ref_edge(j) + refd_delay, ref_edge(j)) for j in range(NOMINAL_CYCLES)]
+    values = None
+    if state:
+        if abs(data["time"][-1] - t_b) > 1e-15:
+            raise spice.SimulationError(f"nominal run {index} ends at {data['time'][-1]:.6g} s, not at {t_b:.6g} s")
+        values = {n: float(data[f"v({n})"][-1]) for n in nodes}
+    return figures, values, seconds
 
 
-def rises(refd_delay, offset, cycles):
-    return [ref_edge(j) + refd_delay + offset for j in range(cycles + 1)]
+def seed_task(folder, head, cells, names, tag, state, x_first, x_last, ring_delay, pul_fall):
+    """A seed's (or a nominal check copy's) two runs from the nominal state: its refd, then
+    cycles 0 and 1 at x_first and cycle 2 at x_last (s, from its own refd). Returns
+    {figures: [three cycle dicts], seconds}."""
+    # the state's node names are those of copy 0; every deck here holds copy 0 only
+    ics = [f"v({n})={v:.8f}" for n, v in carried(state).items()]
+    quiet = []                      # no ring edge in the refd run
+    sub = folder / tag
+    sub.mkdir(exist_ok=True)
+    ref_delay = LEAD_B - 25e-12
+    data, s1 = run_deck(sub, head, cells, "refd", [(0, names, quiet, ring_delay)], LEAD_B + PRE_SPAN,
+                        ics=ics, ramp=False, ref_delay=ref_delay)
+    t_refd = dm.first_crossing(data["time"], data["v(refd0)"], VDD / 2, LEAD_B, LEAD_B + PRE_SPAN)
+    rises = [t_refd + j * T_REF + x for j, x in enumerate((x_first, x_first, x_last))]
+    t_stop = max(t_refd + 2 * T_REF + pul_fall + dm.SETTLE + STOP_MARGIN, LEAD_B + 2 * T_REF + QUIET + 20e-12)
+    data, s2 = run_deck(sub, head, cells, "cycles", [(0, names, rises, ring_delay)], t_stop,
+                        ics=ics, ramp=False, ref_delay=ref_delay)
+    figures = [figures_of(data, 0, t_refd + j * T_REF, LEAD_B + j * T_REF) for j in range(3)]
+    return {"figures": figures, "seconds": s1 + s2}
+
+
+def carried(state):
+    """The nominal state less the bias nodes (BIAS_NODES), which a seed takes from its own
+    operating point; a pattern that matches no node fails."""
+    out = dict(state)
+    for pattern in BIAS_NODES:
+        found = [n for n in state if re.fullmatch(pattern, n)]
+        if not found:
+            raise spice.SimulationError(f"no node of the nominal state matches the bias pattern {pattern}")
+        for n in found:
+            out.pop(n)
+    return out
 
 
 def write_mismatch(folder, subckts):
-    """The seeds' netlists and {seed: names}; every offset into mismatch.csv."""
-    seeded, record, cells = {}, [], ""
+    """The seeds' netlists {seed: (text, names)} and {seed: {device: dvt}}; every offset into mismatch.csv."""
+    seeded, offsets, record = {}, {}, []
     for seed in SEEDS:
-        text, names, offsets = mismatch.seed_netlist(subckts, BLOCKS, f"s{seed:02d}", seed, SIGMA_VT)
-        cells += text
-        seeded[seed] = names
-        record += [(seed, path, dvt) for path, dvt in offsets]
+        text, names, drawn = mismatch.seed_netlist(subckts, BLOCKS, f"s{seed:02d}", seed, SIGMA_VT)
+        seeded[seed] = (text, names)
+        offsets[seed] = {path: dvt for path, dvt in drawn}
+        record += [(seed, path, dvt) for path, dvt in drawn]
     with open(folder / "mismatch.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["seed", "device", "dvt_mv"])
@@ -381,7 +570,29 @@ def write_mismatch(folder, subckts):
     print(f"mismatch: {len(record) // len(SEEDS)} transistors a seed, sigma {SIGMA_VT * 1e3:.0f} mV, "
           f"seeds {SEEDS[0]} to {SEEDS[-1]}; drawn sigma {np.std([d for _, _, d in record]) * 1e3:.2f} mV",
           flush=True)
-    return cells, seeded
+    return seeded, offsets
+
+
+def sensitivities(offsets, spes):
+    """Log lines of the pairs' fitted ps per mV (least squares over the seeds that gave a
+    figure); they are informational and no row reads them."""
+    seeds = sorted(spes)
+    columns = {}
+    for label, plus, minus in PAIRS:
+        values = [dm.pair_value(offsets[s], plus, minus) for s in seeds]
+        if any(v is None for v in values):
+            print(f"pair {label}: no device matches {plus}{' or ' + minus if minus else ''}; left out", flush=True)
+            continue
+        columns[label] = [v * 1e3 for v in values]
+    try:
+        fitted, intercept, r2 = dm.fit_sensitivities(columns, [spes[s] * 1e12 for s in seeds])
+    except spice.SimulationError as error:
+        print(f"sensitivities not fitted: {error}", flush=True)
+        return
+    for label, (value, err) in fitted.items():
+        print(f"sensitivity {label}: {value:+.3f} +- {err:.3f} ps a mV", flush=True)
+        spice.print_figure(f"sens_{label}_ps_mv", value)
+    print(f"sensitivity fit over {len(seeds)} seeds: intercept {intercept:+.3f} ps, R^2 {r2:.3f}", flush=True)
 
 
 def main():
@@ -393,103 +604,141 @@ def main():
             VDD = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
             raise spice.SimulationError("$SIGNOFF_VDD is not set to a number") from None
+        pool_size = jobs()
         subckts = mismatch.parse_subckts(netlist.read_text())
         for block in BLOCKS + ("lpf", "invx1_asap7_75t_r"):
             if block not in subckts:
                 raise spice.SimulationError(f"the netlist holds no .subckt {block}")
         head = spice.deck_head("Eclap detector and pump with mismatch", header, netlist)
         nominal = {block: block for block in BLOCKS}
-        cells, seeded = write_mismatch(folder, subckts)
+        seeded, offsets = write_mismatch(folder, subckts)
+        print(f"pool: {pool_size} ngspice processes at once, one thread each; gain code {GAIN_CODE}", flush=True)
+        core_seconds = 0.0
 
         # A: where refd and the ring edge sit
-        refd_delay, ring_delay, ring_rise, pul_fall, _ = stage_refd(folder, head)
-        spice.print_figure("refd_delay_ps", refd_delay * 1e12)
+        refd_delay, ring_delay, ring_rise, pul_fall, seconds = stage_refd(folder, head)
+        core_seconds += seconds
         spice.print_figure("ring_rise_ps", ring_rise * 1e12)
 
-        # N: the nominal copy at -STEP, 0, +STEP for NOMINAL_CYCLES + 1 cycles
-        offsets = (-STEP, 0.0, STEP)
-        copies = [(k, nominal, rises(refd_delay, x, NOMINAL_CYCLES), ring_delay) for k, x in enumerate(offsets)]
-        data = run_deck(folder, head, "", "nominal", copies, stop_time(refd_delay, pul_fall, NOMINAL_CYCLES))
-        zn, slope = [], None
-        for cycle in range(NOMINAL_CYCLES + 1):
-            nom = [figures_of(data, k, cycle, refd_delay) for k in range(3)]
-            if cycle == MEASURED:
-                shape = ([f["offset"] for f in nom], [f["charge"] for f in nom])
-            zn.append(dm.quadratic_zero([f["offset"] for f in nom], [f["charge"] for f in nom]))
-            g = dm.gain([f["offset"] for f in nom], [f["charge"] for f in nom])
-            if cycle == MEASURED:
-                slope, td_nominal = g, nom[1]["td_ratio"]
-            print(f"nominal, cycle {cycle}: zero {zn[-1] * 1e12:+.3f} ps, G_t {g / T_REF * 1e-3:.4f} nA/ps; " + "; ".join(
-                f"{f['offset'] * 1e12:+.3f} ps {f['charge'] * 1e18:+.3f} aC (leak {f['leak'] * 1e12:+.2f} pA)"
-                for f in nom), flush=True)
-        ratio = dm.settling_ratio(*zn[MEASURED - 1:MEASURED + 2])
-        spe_nominal = dm.settled(zn[-2], zn[-1], ratio)
-        spice.print_figure("gt_na_ps", slope / T_REF * 1e-3)
+        # N: the nominal copy at -STEP, 0, +STEP from its operating point, each its own process
+        offsets_n = (-STEP, 0.0, STEP)
+        with ThreadPoolExecutor(max_workers=min(pool_size, 3)) as pool:
+            runs = list(pool.map(lambda i: nominal_copy(folder, head, subckts, i, offsets_n[i], refd_delay,
+                                                         ring_delay, i == 1), range(3)))
+        core_seconds += sum(r[2] for r in runs)
+        print(f"nominal runs: {', '.join(f'{r[2]:.0f} s' for r in runs)}", flush=True)
+        state = runs[1][1]
+        print(f"state: {len(carried(state))} nodes carried into the seeds' runs, "
+              f"{len(state) - len(carried(state))} bias nodes from each run's own operating point", flush=True)
+        zs = []
+        for cycle in range(NOMINAL_CYCLES):
+            nom = [runs[i][0][cycle] for i in range(3)]
+            xs, qs = [f["offset"] for f in nom], [f["charge"] for f in nom]
+            zs.append(dm.quadratic_zero(xs, qs))
+            g = dm.gain(xs, qs)
+            print(f"nominal, cycle {cycle}: zero {zs[-1] * 1e12:+.3f} ps from refd, G_t {g / T_REF * 1e-3:.4f} nA/ps; "
+                  + "; ".join(f"{f['offset'] * 1e12:+.3f} ps {f['charge'] * 1e18:+.3f} aC (leak {f['leak'] * 1e12:+.2f} pA)"
+                              for f in nom), flush=True)
+        ratio = dm.settling_ratio(*zs)
+        z_long = dm.settled(zs[-2], zs[-1], ratio)
+        last = [runs[i][0][-1] for i in range(3)]
+        z_par, g, c2 = dm.nominal_shape([f["offset"] for f in last], [f["charge"] for f in last])
+        shape = (z_long, g, c2)
+        spice.print_figure("gt_na_ps", g / T_REF * 1e-3)
         spice.print_figure("settling_ratio", ratio)
-        spice.print_figure("spe_nominal_ps", spe_nominal * 1e12)
-        spice.print_figure("td_ratio_nominal", td_nominal)
+        print(f"nominal periodic zero {z_long * 1e12:+.3f} ps from refd (cycle {NOMINAL_CYCLES - 1}: "
+              f"{z_par * 1e12:+.3f} ps, settled by the ratio {ratio:.3f}); curvature {c2 / g * 1e-12:.5f} a ps; "
+              f"state of {len(state)} nodes at {(ref_edge(NOMINAL_CYCLES) - LEAD_B) * 1e9:.4f} ns", flush=True)
 
-        # B: every seed at offset 0 from the nominal refd
-        t_stop = stop_time(refd_delay, pul_fall, MEASURED)
-        copies = [(i, seeded[s], rises(refd_delay, 0.0, MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
-        data = run_deck(folder, head, cells, "first", copies, t_stop)
-        first, delays, falls = {}, {}, {}
-        for i, s in enumerate(SEEDS):
-            # the seed's own refd delay (mismatch in refbuf and wingen moves it)
-            t_refd = dm.first_crossing(data["time"], data[f"v(refd{i})"], VDD / 2, ref_edge(MEASURED),
-                                       ref_edge(MEASURED) + 0.5e-9)
-            delays[s] = t_refd - ref_edge(MEASURED)
-            # the seed's own pul fall in that cycle, for run C's end (pul does not depend on the ring)
-            falls[s] = dm.first_crossing(data["time"], data[f"v(pul{i})"], VDD / 2, t_refd, data["time"][-1],
-                                         rising=False)
+        # the seeds, the nominal copy through the same method, and two check copies displaced
+        x_first, x_last = z_long - SPREAD / 2, z_long + SPREAD / 2
+        tasks = [("nominal", "", nominal, x_first, x_last),
+                 ("check_early", "", nominal, x_first - CHECK_SHIFT, x_last - CHECK_SHIFT),
+                 ("check_late", "", nominal, x_first + CHECK_SHIFT, x_last + CHECK_SHIFT)]
+        tasks += [(f"seed{s:02d}", seeded[s][0], seeded[s][1], x_first, x_last) for s in SEEDS]
+
+        def one(task):
+            tag, cells, names, xa, xb = task
             try:
-                first[s] = [figures_of(data, i, c, delays[s]) for c in range(MEASURED + 1)]
-            except dm.NoRingEdge:
-                first[s] = None
-                print(f"seed {s}: refd lies {(delays[s] - refd_delay) * 1e12:+.1f} ps from the nominal copy's, "
-                      f"too far for the ring edge of run B; run C places it on the seed's own refd", flush=True)
+                return tag, seed_task(folder, head, cells, names, tag, state, xa, xb, ring_delay, pul_fall)
+            except spice.SimulationError as error:
+                return tag, error
 
-        # C: every seed at the zero that the nominal curve, shifted through its point of B, predicts,
-        # from its own refd; a seed with no point of B at its own refd
-        targets = {s: dm.predicted_zero(first[s][MEASURED]["offset"], first[s][MEASURED]["charge"], *shape, LIMIT)
-                   if first[s] else 0.0 for s in SEEDS}
-        copies = [(i, seeded[s], rises(delays[s], targets[s], MEASURED), ring_delay) for i, s in enumerate(SEEDS)]
-        # run C ends past the latest of the seeds' own charge spans (their pul falls in run B)
-        data = run_deck(folder, head, cells, "second", copies, max(falls.values()) + dm.SETTLE + SECOND_MARGIN)
-        worst_step = 0.0
-        spes, tds = [], []
-        for i, s in enumerate(SEEDS):
-            second = [figures_of(data, i, c, delays[s]) for c in range(MEASURED + 1)]
-            if first[s]:
-                z = [dm.zero_offset(a["offset"], a["charge"], b["offset"], b["charge"])
-                     for a, b in zip(first[s], second)]
-                worst_step = max(worst_step, abs(second[-1]["offset"] - z[-1]))
-                a = first[s][-1]
-                points = (f"from {a['offset'] * 1e12:+.3f} ps {a['charge'] * 1e18:+.3f} aC and ")
-                td = a["td_ratio"]
-            else:
-                # one point: the nominal curve shifted through it (the prediction that run C uses)
-                z = [dm.predicted_zero(b["offset"], b["charge"], *shape, 1e-9) for b in second]
-                points = "one point only, the nominal curve shifted through it: "
-                td = second[-1]["td_ratio"]
-            b = second[-1]
-            spe = dm.settled(z[-2], z[-1], ratio)
-            spes.append(spe)
-            tds.append(td)
-            span = "" if abs(spe) <= LIMIT else f", beyond the +-{LIMIT * 1e12:.0f} ps of the second point: extrapolated"
-            print(f"seed {s}: static phase error {spe * 1e12:+.3f} ps (cycle {MEASURED}: {z[-1] * 1e12:+.3f} ps "
-                  f"{points}{b['offset'] * 1e12:+.3f} ps {b['charge'] * 1e18:+.3f} aC; cycle {MEASURED - 1}: "
-                  f"{z[-2] * 1e12:+.3f} ps{span}), refd {(delays[s] - refd_delay) * 1e12:+.2f} ps from the nominal's, "
-                  f"T_d/T_ref {td:.5f}", flush=True)
-        for spe in spes:
-            spice.print_figure("spe_ps", abs(spe) * 1e12)
+        with ThreadPoolExecutor(max_workers=pool_size) as pool:
+            results = dict(pool.map(one, tasks))
+        for tag in results:
+            if not isinstance(results[tag], spice.SimulationError):
+                core_seconds += results[tag]["seconds"]
+        for tag in ("nominal", "check_early", "check_late"):
+            if isinstance(results[tag], spice.SimulationError):
+                raise spice.SimulationError(f"the {tag} copy failed: {results[tag]}")
+
+        # the carry from the nominal copy's cycles 1 and 2, then every copy's zero from ref_in
+        nf = results["nominal"]["figures"]
+        a = dm.carry_ratio(nf[1]["offset"], nf[1]["charge"], nf[2]["offset"], nf[2]["charge"], shape)
+        spice.print_figure("carry_ratio", a)
+
+        def zero(figures):
+            fit = dm.carry_zero([f["ref_offset"] for f in figures], [f["charge"] for f in figures], a, shape, REACH)
+            return fit["z"], fit
+
+        z_nom, _ = zero(nf)
+        refd_nom = nf[-1]["refd_delay"]
+        spice.print_figure("spe_nominal_ps", z_nom * 1e12)
+        spice.print_figure("refd_delay_ps", refd_nom * 1e12)
+        spice.print_figure("win_width_nominal_ps", nf[-1]["win_width"] * 1e12)
+        spice.print_figure("td_ratio_nominal", nf[-1]["td_ratio"])
+        long_ri = z_long + refd_nom
+        print(f"nominal: zero {z_nom * 1e12:+.3f} ps from ref_in by the method, {long_ri * 1e12:+.3f} ps by the "
+              f"nominal runs' periodic zero; refd {refd_nom * 1e12:.2f} ps after ref_in", flush=True)
+        for tag in ("check_early", "check_late"):
+            z_check, _ = zero(results[tag]["figures"])
+            spice.print_figure("method_error_ps", (z_check - long_ri) * 1e12)
+            print(f"{tag}: points displaced by {'-' if tag == 'check_early' else '+'}{CHECK_SHIFT * 1e12:.0f} ps, zero "
+                  f"{z_check * 1e12:+.3f} ps from ref_in, {(z_check - long_ri) * 1e12:+.3f} ps from the nominal periodic zero",
+                  flush=True)
+
+        spes, tds, shifts, widths = {}, [], [], []
+        for s in SEEDS:
+            result = results[f"seed{s:02d}"]
+            if isinstance(result, spice.SimulationError):
+                print(f"seed {s}: no figure: {result}", flush=True)
+                continue
+            figures = result["figures"]
+            last_f = figures[-1]
+            tds.append(last_f["td_ratio"])
+            shift = last_f["refd_delay"] - refd_nom
+            shifts.append(shift)
+            widths.append(last_f["win_width"])
+            points = "; ".join(f"{f['ref_offset'] * 1e12:+.2f} ps {f['charge'] * 1e18:+.2f} aC" for f in figures)
+            try:
+                z, fit = zero(figures)
+            except dm.NoZero as error:
+                print(f"seed {s}: no figure: {error} (cycles: {points}; refd {shift * 1e12:+.2f} ps from the "
+                      f"nominal's)", flush=True)
+                continue
+            spes[s] = dm.static_phase_error(z, z_nom)
+            print(f"seed {s}: static phase error {spes[s] * 1e12:+.3f} ps (zero {z * 1e12:+.3f} ps from ref_in, "
+                  f"{(z - last_f['refd_delay']) * 1e12:+.3f} ps from its refd; scale {fit['k']:.3f}; cycles: {points}), "
+                  f"refd {shift * 1e12:+.2f} ps from the nominal's, window {last_f['win_width'] * 1e12:.2f} ps, "
+                  f"T_d/T_ref {last_f['td_ratio']:.5f}, {result['seconds']:.0f} s", flush=True)
+        for s in spes:
+            spice.print_figure("spe_ps", abs(spes[s]) * 1e12)
         for td in tds:
             spice.print_figure("td_ratio", td)
+        for shift in shifts:
+            spice.print_figure("refd_shift_ps", shift * 1e12)
+        for width in widths:
+            spice.print_figure("win_width_ps", width * 1e12)
         spice.print_figure("seeds", len(spes))
-        index, value = dm.worst(spes)
-        print(f"worst seed: {SEEDS[index]}, static phase error {value * 1e12:+.3f} ps; over the seeds: mean "
-              f"{np.mean(spes) * 1e12:+.3f} ps, one sigma {np.std(spes, ddof=1) * 1e12:.3f} ps", flush=True)
-        spice.print_figure("second_step_ps", worst_step * 1e12)
+        if spes:
+            values = [spes[s] for s in sorted(spes)]
+            index, value = dm.worst(values)
+            print(f"worst seed: {sorted(spes)[index]}, static phase error {value * 1e12:+.3f} ps; over the seeds: "
+                  f"mean {np.mean(values) * 1e12:+.3f} ps, one sigma "
+                  f"{(np.std(values, ddof=1) if len(values) > 1 else float('nan')) * 1e12:.3f} ps", flush=True)
+            sensitivities(offsets, spes)
+        spice.print_figure("detpump_core_minutes", core_seconds / 60)
         spice.print_figure("detpump_minutes", (time.time() - began) / 60)
     except spice.SimulationError as error:
         print(f"detpump bench failed: {error}", file=sys.stderr)

@@ -19,6 +19,8 @@ the data, a charge that does not rise with the offset, a value that is not a
 number) raises spice.SimulationError.
 """
 
+import re
+
 import numpy as np
 
 import spice
@@ -74,18 +76,24 @@ def charge(time, current, start, stop):
     return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
 
 
-def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False):
+def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False, ref_in=None, win=None, end_after=None):
     """Figures of one copy in the reference cycle whose refd edge lies near refd_near (s).
 
     refd, ring, pul: voltages at the APD's reference input, its ring input and the
     pump's pul; meter: the current into the filter (A). Returns a dict with t_refd,
-    offset (s), charge (C), leak (A), td (s), td_ratio.
+    offset (ring - refd, s), charge (C), leak (A), td (s), td_ratio, t_pul_fall; with
+    ref_in (the IP's input pin) also t_ref_in, ref_offset (ring - ref_in, s) and
+    refd_delay (refd - ref_in, s), the ref_in edge being its last rising vdd/2 crossing
+    within 0.5 ns before refd; with win (the APD's window) also win_width (s), from
+    win's last rising vdd/2 crossing before refd to its first falling one after it.
 
     The charge of the cycle: the integral of the meter current from LEAD before the
     refd edge to SETTLE after pul's fall, plus the current of the last LEAK_SPAN of
     that span (the pump's leak into the filter once both its currents are steered
     to the dummies) times the rest of the reference period; with full=True, the
-    integral over the whole period (the run must then reach that far).
+    integral over the whole period (the run must then reach that far). With end_after
+    (s), the span ends no earlier than that (the bench puts it past the reference
+    source's falling edge, a breakpoint that ends the meter's ringing).
     """
     if not vdd > 0:
         raise spice.SimulationError(f"vdd must be positive, not {vdd}")
@@ -102,28 +110,32 @@ def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False):
     if full:
         q, leak = charge(time, meter, start, stop), float("nan")
     else:
-        end = t_fall + SETTLE
+        end = t_fall + SETTLE if end_after is None else max(t_fall + SETTLE, end_after)
         leak = charge(time, meter, end - LEAK_SPAN, end) / LEAK_SPAN
         q = charge(time, meter, start, end) + leak * (stop - end)
-    return {"t_refd": t_refd, "offset": float(rings[0] - t_refd), "charge": q, "leak": leak,
-            "td": t_fall - t_rise, "td_ratio": (t_fall - t_rise) / T_REF, "t_pul_fall": t_fall}
+    out = {"t_refd": t_refd, "offset": float(rings[0] - t_refd), "charge": q, "leak": leak,
+           "td": t_fall - t_rise, "td_ratio": (t_fall - t_rise) / T_REF, "t_pul_fall": t_fall}
+    if ref_in is not None:
+        t_in = last_crossing(time, ref_in, half, t_refd - 0.5e-9, t_refd)
+        out.update(t_ref_in=t_in, ref_offset=float(rings[0] - t_in), refd_delay=t_refd - t_in)
+    if win is not None:
+        opens = last_crossing(time, win, half, t_refd - 0.3e-9, t_refd)
+        closes = first_crossing(time, win, half, t_refd, t_refd + 0.3e-9, rising=False)
+        out["win_width"] = closes - opens
+    return out
 
 
-def zero_offset(x_a, q_a, x_b, q_b):
-    """The offset at zero net charge (s) on the secant through (x_a, q_a) and (x_b, q_b).
-
-    The net charge must rise with the offset (a late ring makes the pump source):
-    a slope that is not positive, or two points at one offset, raise SimulationError.
-    """
-    values = np.array([x_a, q_a, x_b, q_b], float)
-    if not np.all(np.isfinite(values)):
-        raise spice.SimulationError("an offset or a charge is not a number")
-    if x_a == x_b:
-        raise spice.SimulationError("the two points lie at the same offset")
-    slope = (q_b - q_a) / (x_b - x_a)
-    if not slope > 0:
-        raise spice.SimulationError(f"the net charge does not rise with the offset (slope {slope:.3g} C/s)")
-    return float(x_a - q_a / slope)
+def last_crossing(time, volts, level, start, stop, rising=True):
+    """The last crossing of level in [start, stop] (s), rising or falling; else SimulationError."""
+    time, volts = _array("time", time), _array("voltage", volts)
+    if time.shape != volts.shape:
+        raise spice.SimulationError("time and voltage differ in length")
+    edges = spice.crossings(time, volts, level, rising)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        kind = "rising" if rising else "falling"
+        raise spice.SimulationError(f"no {kind} crossing of {level:.3g} V between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(edges[-1])
 
 
 def quadratic_zero(xs, qs):
@@ -179,41 +191,6 @@ def gain(xs, qs):
     return slope
 
 
-def predicted_zero(x, q, xs, qs, limit):
-    """The zero (s) of a curve with the nominal shape through (x, q), held within +-limit.
-
-    The nominal shape is the parabola through the three nominal points (xs, qs); the
-    seed's curve is taken to be that parabola shifted along the offset, so the
-    prediction is the nominal zero plus x less the offset at which the parabola
-    reaches q (on its rising side). Beyond the parabola's reach, the straight line
-    of the nominal points' slope stands in for it.
-    """
-    xs, qs = np.asarray(xs, float), np.asarray(qs, float)
-    if not (np.isfinite(x) and np.isfinite(q) and limit > 0):
-        raise spice.SimulationError("a prediction needs a finite point and a positive limit")
-    zero = quadratic_zero(xs, qs)
-    scale = np.ptp(xs)
-    c2, c1, c0 = np.polyfit(xs / scale, qs, 2)
-    y = None
-    if abs(c2) > 1e-12 * abs(c1):
-        disc = c1 * c1 - 4 * c2 * (c0 - q)
-        if disc >= 0:
-            roots = [(-c1 + sign * np.sqrt(disc)) / (2 * c2) * scale for sign in (1, -1)]
-            rising = [r for r in roots if 2 * c2 * r / scale + c1 > 0]
-            if rising:
-                y = min(rising, key=lambda r: abs(r - zero))
-    if y is None:
-        y = zero + q / gain(xs, qs)
-    return float(np.clip(zero + x - y, -limit, limit))
-
-
-def newton_offset(x, q, slope, limit):
-    """The next offset to try (s): x - q / slope, held within +-limit."""
-    if not (np.isfinite(x) and np.isfinite(q) and slope > 0 and limit > 0):
-        raise spice.SimulationError("a Newton step needs a finite point, a positive slope and a positive limit")
-    return float(np.clip(x - q / slope, -limit, limit))
-
-
 def worst(values):
     """(index, value) of the value of largest magnitude."""
     values = np.asarray(values, float)
@@ -221,3 +198,181 @@ def worst(values):
         raise spice.SimulationError("no finite values to pick the worst of")
     index = int(np.argmax(np.abs(values)))
     return index, float(values[index])
+
+
+# ---------------------------------------------------------------- the seeds' method
+#
+# A copy's net charge in reference cycle n is taken to be Q_n = k x P(h_n - z), where
+# P is the nominal copy's periodic charge curve about its zero (a parabola: slope g at
+# the zero, curvature c2), k scales it and z is the copy's zero (the offset at zero net
+# charge in the periodic state). h_n is the held equivalent offset: the pump's track
+# and hold carries a fraction a of the previous cycle's held level into the next,
+# h_n = (1 - a) x_n + a h_(n-1), with h_(-1) = h_s, the unknown equivalent of the state
+# the copy starts from. Three cycles (x_0, x_1, x_2) give three equations for k, z, h_s.
+
+class NoZero(spice.SimulationError):
+    """The copy's charge gives no zero within reach of its measured points (no zero inside
+    the capture), or the fit does not hold."""
+
+
+def nominal_shape(xs, qs):
+    """(z, g, c2) of the parabola through three (offset, charge) points: its rising zero
+    (quadratic_zero), the slope there (C/s) and its curvature (C/s^2)."""
+    z = quadratic_zero(xs, qs)
+    xs, qs = np.asarray(xs, float), np.asarray(qs, float)
+    scale = np.ptp(xs)
+    c2, c1, _ = np.polyfit(xs / scale, qs, 2)
+    c2, c1 = c2 / scale ** 2, c1 / scale
+    return z, float(2 * c2 * z + c1), float(c2)
+
+
+def shape_value(u, g, c2):
+    """P(u) = g u + c2 u^2: the nominal charge at u from its zero."""
+    return g * u + c2 * u * u
+
+
+def shape_inverse(q, g, c2):
+    """The u on P's rising branch at which P(u) = q (SimulationError if none)."""
+    disc = g * g + 4 * c2 * q
+    if not (np.isfinite(q) and g > 0 and disc > 0):
+        raise spice.SimulationError(f"no offset on the nominal curve gives a charge of {q:.4g} C")
+    return float(2 * q / (g + np.sqrt(disc)))
+
+
+def held_offsets(xs, a, h_start):
+    """h_n = (1 - a) x_n + a h_(n-1), from h_(-1) = h_start."""
+    out, h = [], h_start
+    for x in xs:
+        h = (1 - a) * x + a * h
+        out.append(h)
+    return out
+
+
+def carry_ratio(x_prev, q_prev, x_last, q_last, shape, least=3e-12):
+    """The track and hold's carry a from the nominal copy's two last cycles: cycle n-1 at
+    x_prev (after a cycle at the same offset) and cycle n at x_last, each charge read
+    back through the nominal periodic curve shape = (z, g, c2) as a held equivalent h:
+    a = (x_last - h_last) / (x_last - h_prev). It must lie in [0, 0.6)."""
+    z, g, c2 = shape
+    h_prev = z + shape_inverse(q_prev, g, c2)
+    h_last = z + shape_inverse(q_last, g, c2)
+    if abs(x_last - h_prev) < least:
+        raise spice.SimulationError("the nominal copy's last offset lies too near its previous one to give the carry")
+    a = (x_last - h_last) / (x_last - h_prev)
+    if not 0 <= a < 0.6:
+        raise spice.SimulationError(f"the track and hold's carry comes out at {a:.3g}, outside [0, 0.6)")
+    return float(a)
+
+
+def carry_zero(xs, qs, a, shape, reach, iterations=60):
+    """{z, k, h_s} of a copy from its charges qs in successive cycles at offsets xs (three).
+
+    shape = (z_nominal, g, c2): only g and c2 are used (the nominal curve's form). The
+    zero must lie within reach (s) of the mean of xs, k must be positive and every point
+    must lie on the curve's rising side; else NoZero. Offsets in s, charges in C.
+    """
+    xs, qs = np.asarray(xs, float) * 1e12, np.asarray(qs, float) * 1e18     # ps, aC
+    if xs.shape != (3,) or qs.shape != (3,) or not (np.all(np.isfinite(xs)) and np.all(np.isfinite(qs))):
+        raise spice.SimulationError("the method needs three finite points")
+    if not (0 <= a < 1) or not reach > 0:
+        raise spice.SimulationError(f"a carry of {a} or a reach of {reach}")
+    _, g, c2 = shape
+    g, c2 = g * 1e6, c2 * 1e-6              # aC/ps, aC/ps^2
+    if not g > 0:
+        raise spice.SimulationError("the nominal curve does not rise at its zero")
+    alpha = np.array(held_offsets(xs, a, 0.0))
+    beta = np.array([a ** (n + 1) for n in range(3)])
+    # linear start: Q_n = u alpha_n + v beta_n - w, u = k g, v = k g h_s, w = k g z
+    design = np.column_stack([alpha, beta, -np.ones(3)])
+    (u, v, w), *_ = np.linalg.lstsq(design, qs, rcond=None)
+    if not u > 0:
+        raise NoZero("the charge does not rise with the offset: no zero inside the capture")
+    k, z, hs = u / g, w / u, v / u
+    for _ in range(iterations):
+        h = alpha + beta * hs
+        du = h - z
+        p, dp = shape_value(du, g, c2), g + 2 * c2 * du
+        residual = k * p - qs
+        jac = np.column_stack([p, -k * dp, k * dp * beta])
+        step, *_ = np.linalg.lstsq(jac, -residual, rcond=None)
+        k, z, hs = k + step[0], z + step[1], hs + step[2]
+        if abs(step[1]) < 1e-7 and abs(step[2]) < 1e-5 and abs(step[0]) < 1e-9 * max(abs(k), 1.0):
+            break
+    else:
+        raise NoZero("the fit to the nominal curve's form did not converge")
+    du = alpha + beta * hs - z
+    if not (np.all(np.isfinite([k, z, hs])) and np.max(np.abs(k * shape_value(du, g, c2) - qs)) < 1e-3 * max(1.0, np.max(np.abs(qs)))):
+        raise NoZero("the fit to the nominal curve's form leaves a residual")
+    if not k > 0:
+        raise NoZero(f"the charge does not rise with the offset (scale {k:.3g}): no zero inside the capture")
+    if np.any(g + 2 * c2 * du <= 0):
+        raise NoZero("a point lies beyond the nominal curve's minimum: no zero inside the capture")
+    if abs(z - np.mean(xs)) > reach * 1e12:
+        raise NoZero(f"the zero lies {z - np.mean(xs):+.1f} ps from the measured points, beyond the "
+                     f"{reach * 1e12:.0f} ps reach: no zero inside the capture")
+    return {"z": float(z * 1e-12), "k": float(k), "h_s": float(hs * 1e-12)}
+
+
+def static_phase_error(z_seed, z_nominal):
+    """The seed's zero less the mismatch-free copy's, both offsets of the ring from ref_in (s);
+    positive: the seed's ring settles later on ref_in."""
+    if not (np.isfinite(z_seed) and np.isfinite(z_nominal)):
+        raise spice.SimulationError("a zero is not a number")
+    return float(z_seed - z_nominal)
+
+
+# ---------------------------------------------------------------- sensitivities of pairs
+
+def matches(path, prefix):
+    """True if the device path (block.device, or block.instance.device) is prefix, or prefix
+    followed by digits, '_' and digits, or '_' and a letter-or-digit suffix: one device
+    that a design splits into several instances (Nmp, Nmp1, Nmp_1, Nmp_a) counts as one."""
+    return re.fullmatch(re.escape(prefix) + r"(_?[0-9]+|_[a-z0-9]+)?", path, re.IGNORECASE) is not None
+
+
+def pair_value(offsets, plus, minus=None):
+    """Mean offset of the devices that match plus, less that of those that match minus (V);
+    None when a side matches no device. offsets: {device path: dvt}."""
+    def mean(prefix):
+        found = [d for p, d in offsets.items() if matches(p, prefix)]
+        return float(np.mean(found)) if found else None
+    a = mean(plus)
+    b = 0.0 if minus is None else mean(minus)
+    if a is None or b is None:
+        return None
+    return a - b
+
+
+def fit_sensitivities(columns, y):
+    """Least squares y = c0 + sum_i s_i x_i over the seeds.
+
+    columns: {name: values, one a seed}; y: one value a seed. Returns ({name: (s, its
+    standard error)}, c0, r2). Needs at least two more seeds than names.
+    """
+    names = list(columns)
+    y = np.asarray(y, float)
+    x = np.column_stack([np.asarray(columns[n], float) for n in names]) if names else np.zeros((y.size, 0))
+    if y.ndim != 1 or x.shape[0] != y.size or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise spice.SimulationError("the fit needs one finite value of each column a seed")
+    n, p = x.shape
+    if n < p + 2:
+        raise spice.SimulationError(f"{n} seeds cannot fit {p} sensitivities and an intercept")
+    design = np.column_stack([np.ones(n), x])
+    coef, *_ = np.linalg.lstsq(design, y, rcond=None)
+    residual = y - design @ coef
+    dof = n - p - 1
+    var = float(residual @ residual) / dof
+    cov = var * np.linalg.pinv(design.T @ design)
+    errors = np.sqrt(np.maximum(np.diag(cov), 0.0))
+    total = float(((y - y.mean()) ** 2).sum())
+    r2 = 1 - float(residual @ residual) / total if total > 0 else float("nan")
+    return ({name: (float(coef[i + 1]), float(errors[i + 1])) for i, name in enumerate(names)},
+            float(coef[0]), r2)
+
+
+def read_state(path, names, t_at):
+    """{name: value} of a wrdata file's last row, which must lie at t_at (s)."""
+    data = spice.read_wrdata(path, names, t_end=t_at)
+    if abs(data["time"][-1] - t_at) > 1e-15 + 1e-9 * t_at:
+        raise spice.SimulationError(f"{path}: the last row lies at {data['time'][-1]:.6g} s, not at {t_at:.6g} s")
+    return {name: float(data[name][-1]) for name in names}

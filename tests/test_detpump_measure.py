@@ -71,33 +71,6 @@ def test_charge_outside_the_run_fails():
         dm.charge(time, np.zeros_like(time), 1e-9, 5e-9)
 
 
-def test_zero_offset_of_a_known_line():
-    gain = 12.4e-18 / 1e-12              # 12.4 aC a ps
-    x0 = 7e-12
-    xa, xb = -15e-12, 15e-12
-    assert dm.zero_offset(xa, gain * (xa - x0), xb, gain * (xb - x0)) == pytest.approx(x0, abs=1e-16)
-    # the same points in the other order give the same zero
-    assert dm.zero_offset(xb, gain * (xb - x0), xa, gain * (xa - x0)) == pytest.approx(x0, abs=1e-16)
-
-
-@pytest.mark.parametrize("points", [(-1e-12, 5e-18, 1e-12, -5e-18), (1e-12, 0.0, 1e-12, 1e-18),
-                                    (0.0, float("nan"), 1e-12, 1e-18)])
-def test_zero_offset_refuses_a_falling_flat_or_garbled_line(points):
-    with pytest.raises(spice.SimulationError):
-        dm.zero_offset(*points)
-
-
-def test_gain_and_newton_step():
-    xs = [-15e-12, 0.0, 15e-12]
-    qs = [12.4e-6 * (x - 3e-12) for x in xs]
-    slope = dm.gain(xs, qs)
-    assert slope == pytest.approx(12.4e-6, rel=1e-9)
-    assert dm.newton_offset(0.0, qs[1], slope, 35e-12) == pytest.approx(3e-12, abs=1e-18)
-    assert dm.newton_offset(0.0, -1e-3, slope, 35e-12) == pytest.approx(35e-12)
-    with pytest.raises(spice.SimulationError):
-        dm.gain(xs, [-q for q in qs])
-
-
 def test_worst_in_both_orders():
     assert dm.worst([3.0, -9.0, 5.0]) == (1, -9.0)
     assert dm.worst([5.0, -9.0, 3.0][::-1]) == (1, -9.0)
@@ -129,7 +102,8 @@ def test_quadratic_zero_of_a_known_parabola():
     assert dm.quadratic_zero(xs, qs) == pytest.approx(z, abs=1e-16)
     assert dm.quadratic_zero(xs[::-1], qs[::-1]) == pytest.approx(z, abs=1e-16)
     # the outer secant misses it by more than a ps: why the nominal takes the parabola
-    assert abs(dm.zero_offset(xs[0], qs[0], xs[2], qs[2]) - z) > 1e-12
+    secant = xs[0] - qs[0] * (xs[2] - xs[0]) / (qs[2] - qs[0])
+    assert abs(secant - z) > 1e-12
     with pytest.raises(spice.SimulationError):
         dm.quadratic_zero(xs, [3e-18, 2e-18, 1e-18])   # falling: no zero the loop could hold
 
@@ -147,17 +121,11 @@ def test_settling_extrapolation():
         dm.settled(0.0, 1e-12, 0.7)
 
 
-def test_predicted_zero_follows_the_nominal_curve_shifted():
-    # the nominal curve: convex, zero at -2 ps; a seed with the same curve shifted by +12 ps
-    def nominal(x):
-        return 15e-6 * (x + 2e-12) + 0.09e6 * (x + 2e-12) ** 2
+
+
+def test_gain_of_a_known_line():
     xs = [-15e-12, 0.0, 15e-12]
-    qs = [nominal(x) for x in xs]
-    shift = 12e-12
-    x = 4e-12
-    q = nominal(x - shift)
-    assert dm.predicted_zero(x, q, xs, qs, 30e-12) == pytest.approx(-2e-12 + shift, abs=1e-15)
-    # held within the limit
-    assert dm.predicted_zero(x, nominal(x - 60e-12), xs, qs, 30e-12) == pytest.approx(30e-12)
-    # a seed shifted the other way
-    assert dm.predicted_zero(x, nominal(x + 9e-12), xs, qs, 30e-12) == pytest.approx(-2e-12 - 9e-12, abs=1e-15)
+    qs = [12.4e-6 * (x - 3e-12) for x in xs]
+    assert dm.gain(xs, qs) == pytest.approx(12.4e-6, rel=1e-9)
+    with pytest.raises(spice.SimulationError):
+        dm.gain(xs, [-q for q in qs])

@@ -61,9 +61,9 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.640 GHz (ss, 125 C); 11.09 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
 | window_width: APD window at half swing | at most 142.85 ps | 113.80 ps (ss, 125 C); 93.01 ps at tt 25 C; 85.30 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed | at most 15 ps | 59.15 ps (tt, 8 of 20 seeds above 15 ps), from `make detpump` on the earlier APD (commit 5d36b58 of its branch), not from CI | T, bench detpump_sweep | missed; not run by CI (43 core-minutes a corner): pending |
-| mismatch_seeds | at least 20 | 20 at tt from `make detpump`; the ss and ff runs stopped at seed 8 | T, bench detpump_sweep | not run by CI: pending |
-| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | not measured by CI; `make detpump` at tt: 0.238 to 0.330 over the seeds (nominal 0.257); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 27.50 ps (tt, seed 9; 3 of 16 seeds above 15 ps, signed mean -5.60 ps, one sigma 9.60 ps), gain code 8, `ECLAP_JOBS=3 signoff sim ... detpump --corner tt` on the mm-bench branch, not yet from CI | T, bench detpump | missed: pending |
+| mismatch_seeds | at least 20 | 16 at tt (seeds 6, 8, 10 and 17 gave no zero inside the capture) | T, bench detpump | missed: pending |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump at tt: 0.2385 to 0.3300 over the 20 seeds, 10 outside (nominal 0.2570); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.32 MHz (ss, N = 20 to 28: 3.32 to 4.71); tt 4.63 to 5.36; ff 3.34 to 3.78 | M, bench model | met at every corner |
 | phase_margin after gain trim | at least 50 deg | 60.1 deg (ff); tt 61.5 to 62.5; ss 61.2 to 63.5; ff 60.1 to 61.3 | M, bench model | met at every corner |
 | relock from standby to 10 ps | at most 1.5 us | 0.892 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |
@@ -127,7 +127,9 @@ or switching): the window generator's ten delay cells (178 transistors), the APD
 (182), the divider (144) and the idle precharge DAC (77) are most of it; cutting
 them, and a step above 2 ps at the cold corner, are open. In single-bench runs with
 seven to ten simulations sharing the machine the same loop runs took 27 to 37
-minutes (tt, ss) and 57 to 61 (ff).
+minutes (tt, ss) and 57 to 61 (ff). Bench detpump, which that CI run did not hold, adds
+about 34 core-minutes a corner (measured at tt with three processes on a loaded machine:
+benches/detpump.py), about 100 over the three corners, spread over the free cores.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 (offset and vctl of every reference cycle) and the same run's offsets from the
@@ -172,9 +174,10 @@ On a fresh machine of this kind, from a clone of the project alone:
 - `make logic` and `make reset` run the logic's self-checking bench around the
   model (Verilator) and its reset test (Icarus).
 - `make detpump` runs the detector and pump with 20 fixed mismatch seeds at one
-  corner (static phase error, T_d / T_ref). It costs about 43 minutes of one core
-  a corner, more than CI's budget holds beside the loop, so CI does not run it and
-  its rows stay on the pending list.
+  corner (static phase error from ref_in, T_d / T_ref): one ngspice process a seed,
+  spread over os.cpu_count() processes at once (ECLAP_JOBS=N sets fewer). It costs
+  about 34 core-minutes a corner (12 minutes of wall time with three processes at tt);
+  CI runs it at tt, ss and ff as bench detpump.
 - `make budget` and `make wireload`, the noise budget and the doubled-wire-load
   margin run, are not built yet and say so.
 

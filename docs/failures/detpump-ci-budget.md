@@ -1,27 +1,30 @@
-# detpump: the bench costs several times CI's budget for it
+# detpump: the bench costs more than CI's aim for it
 
-Symptom. The bench was to cost at most about 8 core-minutes a corner. At tt it took
-43.4 minutes on one thread (`signoff sim signoff/eclap.toml detpump --corner tt -j 1
---out build/signoff/detpump`, two such runs side by side on an 8-core machine with a
-load of about 7.5 from other work): run A 19 s, the nominal run N (3 copies, 11.1 ns)
-199 s, the 20-seed runs B and C (7.1 ns each) 1207 s and 1177 s. The ss and ff times
-are in the header of benches/detpump.py.
+Symptom. The bench was to cost about 15 core-minutes a corner. The earlier bench (all
+20 seeds in one ngspice process, two 20-seed runs of a warm-up and a measured cycle)
+took 43.4 minutes of one core at tt, so CI did not run it (it was registered under
+another name than the rows'). The rewritten bench (one process a seed, from its own
+nominal periodic state) took 33.9 core-minutes at tt and 12.1 minutes of wall time with
+ECLAP_JOBS=3 (`ECLAP_JOBS=3 signoff sim signoff/eclap.toml detpump --corner tt -j 1
+--out build/signoff/detpump_tt`, this branch's first commit, schematic, on a machine
+loaded by about four other simulations): run A 21 s, the three nominal runs 73, 69 and
+67 s, the 23 tasks (the nominal copy through the method, two check copies, 20 seeds)
+64 to 90 s each. The ss figure, where measured, is in the header of benches/detpump.py.
 
-Cause. The cost is points x devices. A seed's copy holds 423 BSIM-CMG transistors
-(wingen 178, APD 104, PAC 82 with its kit inverters, pump 30, ibias 21, refbuf 8), and
-a point costs about 13 ms a copy on one thread (the OSDI model costs the same for an
-idle device as for a switching one). The step is held at 2.5 ps
-(docs/failures/detpump-time-step.md), so a run of 7 ns is about 2,800 points. A seed
-needs at least a warm-up cycle and the measured one (4 ns apart, the reference
-period), since the first cycle from the operating point lies about 3 ps from the
-settled zero (docs/failures/detpump-first-cycle-memory.md), and two points near its
-zero, since the charge is convex in the offset (docs/failures/detpump-outer-secant.md)
-and the seeds' zeros spread far wider than the nominal curve covers. The floor of
-this method, one copy-run a seed, is about 20 x 2,800 points x 13 ms = 12 minutes.
+Cause. The cost is points x devices: a copy holds 501 BSIM-CMG transistors on today's
+blocks, and a point costs about 18 ms on one loaded core. The step is held at 2.5 ps
+(at 2.857 ps the meter rang: docs/failures/detpump-meter-ringing.md), so a reference
+cycle is 1,600 points. A seed needs three cycles from the nominal state (about 10.9 ns
+with the refd run): the pump's track and hold carries 0.21 of a cycle into the next and
+the start state's equivalent offset is unknown, so the method solves for three unknowns
+(scale, zero, start) from three cycles. Two cycles with the start taken as the nominal
+state's offset would cost about two thirds, at an error of about a x (the seed's start
+offset's error), which the seeds' spread made several ps; that was not run.
 
-Fix. Not reached. The bench's time-out (minutes in signoff/eclap.toml) is set to
-about twice the measured time, and the cost is stated. What would cut it: a PAC and
-pump whose bias nodes settle within a cycle (the warm-up cycle is half of every run),
-or a smaller window generator (178 of the 423 transistors a seed, idle for most of
-the cycle); a second point only for the seeds whose first point lies far from the
-zero; a larger step if the meter's ringing at 4 ps can be damped.
+Fix. Partly: the seeds spread over whatever cores are free (os.cpu_count() processes),
+so the wall time on an 8-core machine is about a third of the core time, and the bench
+runs in CI under the rows' name at tt, ss and ff with `minutes` at about twice the
+measured wall time. What would cut the core time further: a PAC and pump with less
+cycle-to-cycle memory (a seed's first cycle could then be measured), or a smaller window
+generator (178 of the 501 transistors a seed, idle most of the cycle); dropping the two
+check copies (2 of 23 tasks) from CI's runs.

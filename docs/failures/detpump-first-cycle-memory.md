@@ -24,3 +24,11 @@ the same bench: they run a third cycle, the ratio is (z2 - z1) / (z1 - z0), and 
 seed's value is z1 + (z1 - z0) x ratio / (1 - ratio) (benches/detpump_measure.py,
 settled). On the trial sequence above that gives -5.58 ps from cycles 0 and 1,
 against -5.61 ps in cycle 3.
+
+Since then. The rewritten bench starts every seed from its own nominal copy's state at
+a cycle boundary (the switching and held nodes; the bias nodes from the seed's own
+operating point: docs/failures/detpump-seed-start-state.md), and models the track and
+hold's carry instead of extrapolating: a = 0.210 at tt, from the nominal copy's cycles
+1 and 2 (header of benches/detpump.py). The three-cycle extrapolation above was 0.22 ps
+short of a five-cycle run at tt with gain code 8 (-1.762 against -1.980 ps from refd,
+same header).

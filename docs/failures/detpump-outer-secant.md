@@ -15,3 +15,9 @@ step from that point with the nominal slope, so that its secant spans only the
 last few ps to the zero, where the curvature costs little; the log prints each
 seed's two points, and the bench prints second_step_ps, the largest distance from
 the second point to the zero.
+
+Since then. The rewritten bench (one process a seed) no longer takes a Newton step:
+each seed's three cycles are fitted to the nominal parabola's form, scaled and shifted
+(detpump_measure.carry_zero), so the curvature enters the seed's zero; the nominal zero
+is still the parabola's through three copies. The log line of each seed prints its
+three points.

@@ -26,3 +26,9 @@ extrapolated for seed 6). Fix: run C now ends 50 ps past the latest of the seeds
 own charge spans, from each seed's pul fall measured in run B (7.344 ns for that
 ff run, checked by writing run C's deck from that run's data; the bench has not
 been run whole since).
+
+Since then. The rewritten bench ends each seed's run 0.5 ns past the nominal charge
+span of its third cycle (STOP_MARGIN) and no earlier than 2.27 ns after that cycle's
+reference edge; a seed whose pul still ends later gets no figure (its reason in its log
+line), and the other seeds are measured. In its tt run (header of benches/detpump.py)
+no seed failed this way; pul was 0.2385 to 0.3300 of T_ref.

@@ -31,3 +31,17 @@ about four times for 20 seeds to stay within 15 ps (about 2 sigma), for instance
 by running the pump's input pair and mirror and the PAC's legs in strong inversion
 (longer devices at a higher overdrive, lower g_m / I), by a higher K_PAC at the low
 codes, or by an offset trim (the row is untrimmed).
+
+Second measurement. The rewritten bench (from ref_in, less the nominal copy's zero,
+gain code 8, today's blocks of 501 transistors a seed; `ECLAP_JOBS=3 signoff sim
+signoff/eclap.toml detpump --corner tt -j 1 --out build/signoff/detpump_tt`, schematic)
+gave |spe| 0.52 to 27.50 ps over the 16 seeds that had a zero inside the capture, 3
+above 15 ps (seeds 2, 9, 14: -15.5, -27.5, -18.7 ps), signed mean -5.60 ps, one sigma
+9.60 ps; seeds 6, 8, 10 and 17 had none. The least-squares fit over the 16 gives pump
+Nmp-Nmn +0.38, Npr-Npo -0.17, PAC Nub-Ndb +0.22, wingen Nn_w1_st -0.26, ibias Nm1-Nm2
++0.12 and Nm0 -0.36 ps a mV, each with a standard error of 0.16 to 0.27 ps a mV (R^2
+0.61): at code 8 no single pair dominates, and the ibias diode Nm0 (vbn, which starves
+wingen and biases the pump) counts as much as the pump's input pair. The seeds' charge
+slopes were 0.13 to 2.51 times the nominal copy's (12 of 16 between 1.4 and 2.5; seed
+1's doubled slope held in a four-cycle periodic run of its own), so the nominal copy
+sits at a low-gain point of the pump's characteristic.

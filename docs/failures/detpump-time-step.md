@@ -15,3 +15,8 @@ Fix. The bench's largest step is 2.5 ps. Against 1 ps in the same deck the nomin
 zero of the second cycle moved by 0.17 ps (-4.80 to -4.97 ps, secant), G_t by
 0.4 % (3.591 to 3.606 nA/ps), and the leak stayed within a few pA; the run took
 48 % of the time (155 s against 325 s for three copies over 8 ns).
+
+Since then. At 2.857 ps (50 steps a 7 GHz ring cycle) the meter rang after pul in the
+rewritten bench's nominal copies, and at 2.5 ps in one seed; the bench keeps 2.5 ps and
+reads the leak past the reference source's falling edge
+(docs/failures/detpump-meter-ringing.md).

@@ -21,3 +21,11 @@ designer's): starving devices large enough, or far enough in strong inversion, t
 12 mV moves their current by a few per cent, or a T_d and window set by a ratio of
 matched elements; the window's width with mismatch against the 142.85 ps of the
 window_width row is not measured by any bench.
+
+Second measurement. The rewritten bench at tt (gain code 8, today's wingen; header of
+benches/detpump.py) prints each seed's refd shift from the nominal copy and its window
+width: refd -5.07 to +39.09 ps, window 84.74 to 165.92 ps (nominal 93.43 ps); seed 8's
+window of 165.9 ps is wider than the window_width row's 142.85 ps, which bench window
+checks without mismatch. The four seeds with no zero inside the capture (6, 8, 10, 17)
+are the four with the widest windows (102.5 to 165.9 ps) and refd 2 to 39 ps late: the
+slow window cells of those seeds leave their charge flat in the ring's offset.
