@@ -130,8 +130,8 @@ with a log line. These are correlations over 20 seeds, not derivatives: the seed
 with no figure are out of the fit, and the other 495 devices' offsets are its noise.
 
 Figures (schematic, estimated wire loads; `ECLAP_JOBS=3 signoff sim signoff/eclap.toml
-detpump --corner tt -j 1 --out build/signoff/detpump_tt`, the bench code of this
-branch's first commit, on a machine loaded by about four other simulations):
+detpump --corner tt -j 1 --out build/signoff/detpump_tt`, the bench code of
+commit 9ee06b6, on a machine loaded by about four other simulations):
   tt: seeds 16 of 20 (mismatch_seeds missed). Signed static phase error (ps), refd
     shift (ps), window width (ps), T_d/T_ref, one seed each:
        1  -5.68  -4.58   85.96 0.2420     11  +2.78  -3.29   89.89 0.2510
@@ -159,26 +159,55 @@ branch's first commit, on a machine loaded by about four other simulations):
     -1.74 ps (by +15 ps) against the nominal runs' settled zero; for the nominal task,
     whose points lie around its zero, -0.08 ps. Against a longer run of seed 1 (three
     copies at -14.95, -2.95 and +9.05 ps from its refd, each from its own operating
-    point for four cycles, outside signoff in the same run folder, /tmp script not
-    kept): its zero settled at -2.90 and -2.96 ps from its refd in cycles 2 and 3; the
-    method gave -2.95 ps (+95.15 ps from ref_in against +95.02). Against a longer
-    nominal run (three copies at -13.76, -1.76 and +10.24 ps from refd, each from its
-    operating point, outside signoff in the same run folder; the first stopped in its
-    cycle 3 with "Timestep too small" at xib0.enb, the other two ran five cycles):
-    their secant zero settled at -1.958 and -1.980 ps from refd in cycles 3 and 4
+    point for four cycles, outside signoff in the same run folder, by a script that
+    is not part of the project): its zero settled at -2.90 and -2.96 ps from its refd
+    in cycles 2 and 3; the method gave -2.95 ps (+95.15 ps from ref_in against +95.02),
+    and its charge slope there was 1.8 to 1.9 times the nominal's, as the fit's scale
+    k said (1.94). Against a longer nominal run (three copies at -13.76, -1.76 and
+    +10.24 ps from refd, each from its operating point, outside signoff in the same
+    run folder; the first stopped in its cycle 3 with "Timestep too small" at
+    xib0.enb, docs/failures/detpump-timestep-ibias-enable.md; the other two ran five
+    cycles): their secant zero settled at -1.958 and -1.980 ps from refd in cycles 3 and 4
     (+100.66, +100.64 ps from ref_in). The nominal runs' three-cycle extrapolation
     (-1.762 ps) is thus 0.22 ps late, the nominal task's zero by the method (+100.835
     ps) 0.20 ps late, and the check copies lie -2.32 and -1.46 ps from the longer run:
-    a seed whose zero lies 15 ps from its points is measured about 2 ps early. The
-    nominal's own error cancels in spe_ps, which subtracts the nominal task's zero.
+    a copy whose zero lies 15 ps after or before its points comes out 1.5 to 2.3 ps
+    early (-2.52 and -1.66 ps as spe_ps would give them, less the nominal task's zero,
+    for a copy without mismatch).
     Sensitivities (ps a mV; 16 seeds; R^2 0.61, intercept -3.20 ps): pump Nmp-Nmn
     +0.38 +- 0.20, pump Npr-Npo -0.17 +- 0.20, PAC Nub-Ndb +0.22 +- 0.16, wingen
     Nn_w1_st -0.26 +- 0.24, ibias Nm1-Nm2 +0.12 +- 0.18, ibias Nm0 -0.36 +- 0.27.
     Cost: 33.9 core-minutes (run A 21 s; runs N 73, 69, 67 s; the 23 tasks 64 to 90 s
-    each, 1333 s for the 17 seeds whose log line gives it); 12.1 minutes of wall time
+    each, 1266 s for the 16 seeds whose log line gives it); 12.1 minutes of wall time
     with ECLAP_JOBS=3. The aim of 15 core-minutes a corner is missed by 2.3 times:
     docs/failures/detpump-ci-budget.md.
-  ss, ff: not run with this bench when this header was written.
+  ss (same command with --corner ss and --out build/signoff/detpump_ss, same code, run
+    after the tt run): seeds 19 of 20 (mismatch_seeds missed).
+       1  -4.69  -3.60  110.11 0.2900     11  +6.55  -3.12  112.42 0.2923
+       2 -11.52  -2.87  109.55 0.2927     12  +3.40  -2.74  112.50 0.2940
+       3  -0.52  +0.55  110.71 0.2919     13  -9.09  -1.30  113.96 0.2979
+       4  +8.00  +1.37  117.30 0.3058     14 -12.73  -1.44  111.72 0.2969
+       5 +10.06  +0.48  110.86 0.2917     15  -7.67  -3.46  112.96 0.3010
+       6   none  -0.72  117.64 0.3059     16  -2.88  -1.98  112.56 0.2836
+       7  -2.93  -0.11  112.55 0.2932     17 -22.65  +3.37  118.64 0.3087
+       8 +30.47  +7.91  130.63 0.3170     18  -1.30  -0.62  113.99 0.2959
+       9 -23.07  -2.47  112.00 0.2972     19  -3.89  -0.30  111.02 0.2962
+      10 +18.84  +1.83  122.28 0.3018     20  -7.43  -0.32  112.28 0.2958
+    (none: seed 6's zero lay 36 ps beyond its points.) |spe| 0.52 to 30.47 ps, 4 of 19
+    above 15 ps (seeds 8, 9, 10, 17); signed mean -1.74 ps, one sigma 12.99 ps. Seeds
+    8, 10 and 17 had scales of 0.16, 0.07 and 0.21 (charge nearly flat in the offset):
+    their zeros, 14 to 28 ps from their points, are extrapolations along the nominal
+    curve's form. T_d/T_ref 0.2836 to 0.3170, all 20 outside 0.247 to 0.273 (nominal
+    0.2957). Nominal: zero +127.412 ps from ref_in by the method, +127.317 ps by the
+    nominal runs' settled parabola (-2.555 ps from refd; settling_ratio 0.122); refd
+    129.87 ps after ref_in; window 114.02 ps; G_t 6.92 nA/ps; carry 0.207;
+    ring_rise_ps 20.98. method_error_ps +0.32 (points displaced by -15 ps) and -1.57 ps
+    (by +15 ps). Sensitivities (19 seeds, R^2 0.61, intercept +2.25 ps): pump Nmp-Nmn
+    +0.29 +- 0.19, Npr-Npo -0.41 +- 0.19, PAC Nub-Ndb +0.54 +- 0.17, wingen Nn_w1_st
+    +0.12 +- 0.24, ibias Nm1-Nm2 -0.22 +- 0.18, Nm0 +0.17 +- 0.27. Cost: 34.7
+    core-minutes (run A 24 s; runs N 88, 96, 92 s; seeds 58 to 93 s each), 12.3 minutes
+    of wall time with ECLAP_JOBS=3.
+  ff: not run with this bench when this header was written.
 """
 
 

@@ -6,10 +6,11 @@ took 43.4 minutes of one core at tt, so CI did not run it (it was registered und
 another name than the rows'). The rewritten bench (one process a seed, from its own
 nominal periodic state) took 33.9 core-minutes at tt and 12.1 minutes of wall time with
 ECLAP_JOBS=3 (`ECLAP_JOBS=3 signoff sim signoff/eclap.toml detpump --corner tt -j 1
---out build/signoff/detpump_tt`, this branch's first commit, schematic, on a machine
+--out build/signoff/detpump_tt`, bench code of commit 9ee06b6, schematic, on a machine
 loaded by about four other simulations): run A 21 s, the three nominal runs 73, 69 and
 67 s, the 23 tasks (the nominal copy through the method, two check copies, 20 seeds)
-64 to 90 s each. The ss figure, where measured, is in the header of benches/detpump.py.
+64 to 90 s each. At ss the same command took 34.7 core-minutes and 12.3 minutes of wall
+time (header of benches/detpump.py); ff was not run.
 
 Cause. The cost is points x devices: a copy holds 501 BSIM-CMG transistors on today's
 blocks, and a point costs about 18 ms on one loaded core. The step is held at 2.5 ps

@@ -3,7 +3,7 @@
 Symptom. The rewritten bench detpump first ran with a largest step of 2.857 ps (50
 steps a 7 GHz ring cycle) and failed at its nominal runs: "the meter reads -2.16 nA
 after pul: ringing, not a leak" (`signoff sim signoff/eclap.toml detpump --corner tt -j 1
---out build/signoff/detpump_tt`, ECLAP_JOBS=3, this branch before its first commit,
+--out build/signoff/detpump_tt`, ECLAP_JOBS=3, uncommitted bench code before commit 9ee06b6,
 schematic, gain code 8). In all three nominal copies the current through the filter's
 meter alternated from step to step by about +-260 nA (standard deviation over 0.1 ns)
 from pul's fall until the reference source's falling edge about 0.65 ns later, a

@@ -5,7 +5,7 @@ at a cycle boundary (.ic). Charges of successive cycles at one and the same offs
 differed by far more than the track and hold's carry explains: seed 4 -529.6 then
 -821.5 aC, seed 6 -786.4 then -488.3 aC, seed 14 -22.8 then +90.6 aC (`ECLAP_JOBS=3
 signoff sim signoff/eclap.toml detpump --corner tt -j 1 --out build/signoff/detpump_tt`,
-this branch before its first commit, schematic, gain code 8); the nominal copy through
+uncommitted bench code before commit 9ee06b6, schematic, gain code 8); the nominal copy through
 the same method moved by -30 aC. The three-cycle fit then gave seed 14 no zero, and the
 nominal state also set the seeds' refd from the nominal vbn (seed 6's ring sat 4 ps
 earlier from ref_in than with its own bias).

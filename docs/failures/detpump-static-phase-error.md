@@ -40,8 +40,13 @@ above 15 ps (seeds 2, 9, 14: -15.5, -27.5, -18.7 ps), signed mean -5.60 ps, one 
 9.60 ps; seeds 6, 8, 10 and 17 had none. The least-squares fit over the 16 gives pump
 Nmp-Nmn +0.38, Npr-Npo -0.17, PAC Nub-Ndb +0.22, wingen Nn_w1_st -0.26, ibias Nm1-Nm2
 +0.12 and Nm0 -0.36 ps a mV, each with a standard error of 0.16 to 0.27 ps a mV (R^2
-0.61): at code 8 no single pair dominates, and the ibias diode Nm0 (vbn, which starves
+0.61): none lies more than about two standard errors from zero, so 16 seeds do not
+single out one pair at code 8, and the ibias diode Nm0 (vbn, which starves
 wingen and biases the pump) counts as much as the pump's input pair. The seeds' charge
 slopes were 0.13 to 2.51 times the nominal copy's (12 of 16 between 1.4 and 2.5; seed
 1's doubled slope held in a four-cycle periodic run of its own), so the nominal copy
-sits at a low-gain point of the pump's characteristic.
+sits at a low-gain point of the pump's characteristic. At ss (same command with --corner ss) 19 seeds gave |spe| 0.52 to 30.47 ps, 4 above
+15 ps (seeds 8, 9, 10, 17), signed mean -1.74 ps, one sigma 12.99 ps; the fit gave PAC
+Nub-Ndb +0.54 +- 0.17 and pump Npr-Npo -0.41 +- 0.19 ps a mV, the other pairs within
+about one and a half standard errors of zero. Seeds 8, 10 and 17 there had charge
+slopes of 0.07 to 0.21 of the nominal's, so their zeros are extrapolations.

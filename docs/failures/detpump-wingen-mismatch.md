@@ -28,4 +28,5 @@ width: refd -5.07 to +39.09 ps, window 84.74 to 165.92 ps (nominal 93.43 ps); se
 window of 165.9 ps is wider than the window_width row's 142.85 ps, which bench window
 checks without mismatch. The four seeds with no zero inside the capture (6, 8, 10, 17)
 are the four with the widest windows (102.5 to 165.9 ps) and refd 2 to 39 ps late: the
-slow window cells of those seeds leave their charge flat in the ring's offset.
+slow window cells of those seeds leave their charge flat in the ring's offset. At ss the windows were 109.55 to 130.63 ps (nominal 114.02 ps) and refd -3.60 to +7.91
+ps from the nominal's.
