@@ -207,7 +207,34 @@ commit 9ee06b6, on a machine loaded by about four other simulations):
     +0.12 +- 0.24, ibias Nm1-Nm2 -0.22 +- 0.18, Nm0 +0.17 +- 0.27. Cost: 34.7
     core-minutes (run A 24 s; runs N 88, 96, 92 s; seeds 58 to 93 s each), 12.3 minutes
     of wall time with ECLAP_JOBS=3.
-  ff: not run with this bench when this header was written.
+  ff (same command with --corner ff and --out build/signoff/detpump_ff, bench code of
+    the commit after 3b17993, with STOP_MARGIN raised from 0.5 to 0.8 ns: in the run
+    before it, on 3b17993, seed 8's charge span ran past its run's end,
+    docs/failures/detpump-run-end.md; the other seeds' figures were the same to the
+    printed digit in both runs): seeds 15 of 20 (mismatch_seeds missed).
+       1 -10.09  -8.37   70.29 0.2117     11  +0.09  -4.12   78.40 0.2283
+       2 -19.00  -8.86   67.96 0.2113     12  -6.25  -8.48   70.18 0.2134
+       3  -8.00  -4.44   74.19 0.2200     13  -5.80  -0.76   83.80 0.2300
+       4 +24.67 +16.49  111.37 0.2832     14   none  +3.70   91.19 0.2377
+       5  +2.64  -4.59   73.71 0.2208     15 -16.03  -9.15   71.11 0.2198
+       6   none +10.47  111.99 0.2818     16  -7.65  -7.11   71.83 0.2102
+       7  -2.74  -4.90   78.26 0.2251     17   none +28.98  127.40 0.2994
+       8   none +168.22 379.86 0.3007     18  -7.26  -7.53   70.41 0.2127
+       9 -24.70  -0.23   83.16 0.2448     19  -8.38  -4.98   72.72 0.2227
+      10   none +31.60  137.12 0.2887     20 -11.68  -4.38   73.19 0.2167
+    (none: seeds 6, 10, 17 the charge does not rise with the offset; seeds 8 and 14
+    the zero lay 120 and 45 ps beyond the points.) |spe| 0.09 to 24.70 ps, 4 of 15
+    above 15 ps (seeds 2, 4, 9, 15); signed mean -6.68 ps, one sigma 11.14 ps; scales
+    0.77 to 6.29. T_d/T_ref 0.2102 to 0.3007, all 20 outside 0.247 to 0.273 (nominal
+    0.2376). Nominal: zero +85.225 ps from ref_in by the method, +85.200 ps by the
+    nominal runs' settled parabola (-1.614 ps from refd; settling_ratio 0.242); refd
+    86.81 ps after ref_in; window 85.55 ps; G_t 4.88 nA/ps; carry 0.242; ring_rise_ps
+    9.61. method_error_ps -2.83 (points displaced by -15 ps) and -0.11 ps (by +15 ps).
+    Sensitivities (15 seeds, R^2 0.47, intercept -3.16 ps): pump Nmp-Nmn +0.49 +- 0.27,
+    Npr-Npo -0.32 +- 0.28, PAC Nub-Ndb +0.25 +- 0.23, wingen Nn_w1_st +0.14 +- 0.35,
+    ibias Nm1-Nm2 -0.05 +- 0.25, Nm0 -0.09 +- 0.37. Cost: 26.9 core-minutes (run A
+    16 s; runs N 71, 68, 67 s; seeds 50 to 72 s each), 9.6 minutes of wall time with
+    ECLAP_JOBS=3.
 """
 
 
@@ -245,7 +272,7 @@ RING_SOURCE_EDGE = 20e-12    # s: the ring source's edges
 MAX_STEP = 2.5e-12           # s: the largest step (at 2.857 ps the meter rang: header)
 REFD_GUESS = 105e-12         # s: refd after the reference source's 50 % point, for run A's ring edge
 PRE_SPAN = 0.65e-9           # s: a seed's refd run lasts this long (refd within 0.35 ns of the edge)
-STOP_MARGIN = 0.5e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
+STOP_MARGIN = 0.8e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
 LEAK_LIMIT = 1e-9            # A: a leak read above this is the meter's ringing, not a leak
 QUIET = 2.25e-9              # s: a cycle's charge span ends no earlier than this after its reference edge's
                              # 50 % point (0.25 ns past the source's falling edge, a breakpoint: header)

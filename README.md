@@ -61,9 +61,9 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.640 GHz (ss, 125 C); 11.09 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
 | window_width: APD window at half swing | at most 142.85 ps | 113.80 ps (ss, 125 C); 93.01 ps at tt 25 C; 85.30 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 30.47 ps (ss, seed 8; 4 of 19 seeds above 15 ps, one sigma 12.99 ps); tt 27.50 ps (seed 9; 3 of 16 above 15 ps, one sigma 9.60 ps); gain code 8, `ECLAP_JOBS=3 signoff sim ... detpump --corner tt` and `ss` (bench code of commit 9ee06b6), ff not run, not yet from CI | T, bench detpump | missed: pending |
-| mismatch_seeds | at least 20 | 16 at tt (seeds 6, 8, 10 and 17 gave no zero inside the capture), 19 at ss (seed 6); ff not run | T, bench detpump | missed: pending |
-| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2385 to 0.3300 (10 outside, nominal 0.2570), ss 0.2836 to 0.3170 (all outside, nominal 0.2957); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 30.47 ps (ss, seed 8; 4 of 19 seeds above 15 ps, one sigma 12.99 ps); tt 27.50 ps (seed 9; 3 of 16, one sigma 9.60 ps); ff 24.70 ps (seed 9; 4 of 15, one sigma 11.14 ps); gain code 8, `ECLAP_JOBS=3 signoff sim ... detpump --corner C` (benches/detpump.py gives the commits), not yet from CI | T, bench detpump | missed: pending |
+| mismatch_seeds | at least 20 | 15 at ff, 16 at tt, 19 at ss (the others had no zero inside the capture) | T, bench detpump | missed: pending |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2385 to 0.3300 (10 outside, nominal 0.2570), ss 0.2836 to 0.3170 and ff 0.2102 to 0.3007 (all outside; nominal 0.2957, 0.2376); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.32 MHz (ss, N = 20 to 28: 3.32 to 4.71); tt 4.63 to 5.36; ff 3.34 to 3.78 | M, bench model | met at every corner |
 | phase_margin after gain trim | at least 50 deg | 60.1 deg (ff); tt 61.5 to 62.5; ss 61.2 to 63.5; ff 60.1 to 61.3 | M, bench model | met at every corner |
 | relock from standby to 10 ps | at most 1.5 us | 0.892 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |

@@ -10,7 +10,7 @@ ECLAP_JOBS=3 (`ECLAP_JOBS=3 signoff sim signoff/eclap.toml detpump --corner tt -
 loaded by about four other simulations): run A 21 s, the three nominal runs 73, 69 and
 67 s, the 23 tasks (the nominal copy through the method, two check copies, 20 seeds)
 64 to 90 s each. At ss the same command took 34.7 core-minutes and 12.3 minutes of wall
-time (header of benches/detpump.py); ff was not run.
+time, at ff 26.9 and 9.6 (header of benches/detpump.py).
 
 Cause. The cost is points x devices: a copy holds 501 BSIM-CMG transistors on today's
 blocks, and a point costs about 18 ms on one loaded core. The step is held at 2.5 ps

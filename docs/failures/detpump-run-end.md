@@ -30,5 +30,14 @@ been run whole since).
 Since then. The rewritten bench ends each seed's run 0.5 ns past the nominal charge
 span of its third cycle (STOP_MARGIN) and no earlier than 2.27 ns after that cycle's
 reference edge; a seed whose pul still ends later gets no figure (its reason in its log
-line), and the other seeds are measured. In its tt run (header of benches/detpump.py)
-no seed failed this way; pul was 0.2385 to 0.3300 of T_ref.
+line), and the other seeds are measured. In its tt and ss runs (header of
+benches/detpump.py) no seed failed this way; pul was 0.2385 to 0.3300 of T_ref.
+
+Third occurrence. In the rewritten bench's first ff run (`ECLAP_JOBS=3 signoff sim
+signoff/eclap.toml detpump --corner ff -j 1 --out build/signoff/detpump_ff`, bench code
+of commit 3b17993, schematic) seed 8 got no figure: "the charge span 1.062e-08 to
+1.072e-08 s lies outside the run (0 to 1.057e-08 s)", and so printed no T_d either.
+Fix: STOP_MARGIN 0.8 ns (from 0.5 ns), which lengthens each run by 0.3 ns (about 3 %).
+The same command then measured seed 8 (refd 168.2 ps late, window 379.9 ps, T_d/T_ref
+0.3007; its zero lay beyond the 30 ps reach, so still no static phase error), and every
+other seed's figures came out as in the first run to the printed digit.

@@ -29,4 +29,7 @@ window of 165.9 ps is wider than the window_width row's 142.85 ps, which bench w
 checks without mismatch. The four seeds with no zero inside the capture (6, 8, 10, 17)
 are the four with the widest windows (102.5 to 165.9 ps) and refd 2 to 39 ps late: the
 slow window cells of those seeds leave their charge flat in the ring's offset. At ss the windows were 109.55 to 130.63 ps (nominal 114.02 ps) and refd -3.60 to +7.91
-ps from the nominal's.
+ps from the nominal's. At ff (header of benches/detpump.py) seed 8's refd lay 168.2 ps after the nominal's and
+its window was 379.9 ps wide (nominal 85.6 ps), as the earlier bench found for the same
+seed: no zero inside the capture; seeds 6, 10 and 17, with windows of 112 to 137 ps,
+had none either.
