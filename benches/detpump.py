@@ -208,7 +208,7 @@ commit 9ee06b6, on a machine loaded by about four other simulations):
     core-minutes (run A 24 s; runs N 88, 96, 92 s; seeds 58 to 93 s each), 12.3 minutes
     of wall time with ECLAP_JOBS=3.
   ff (same command with --corner ff and --out build/signoff/detpump_ff, bench code of
-    the commit after 3b17993, with STOP_MARGIN raised from 0.5 to 0.8 ns: in the run
+    commit f825952, with STOP_MARGIN raised from 0.5 to 0.8 ns: in the run
     before it, on 3b17993, seed 8's charge span ran past its run's end,
     docs/failures/detpump-run-end.md; the other seeds' figures were the same to the
     printed digit in both runs): seeds 15 of 20 (mismatch_seeds missed).
