@@ -98,7 +98,8 @@
 Nlb1 nb1 vbp vdd vdd pmos_rvt l=40n nfin=2
 Nlb2 nb1 nb1 vss vss nmos_rvt l=40n nfin=2
 Nlb3 pl nb1 vss vss nmos_rvt l=40n nfin=4
-Nlb4 pl pl vdd vdd pmos_rvt l=40n nfin=8
+Nlb4 pl pl snlb4 vdd pmos_rvt l=40n nfin=8
+Rlb4 vdd snlb4 {1k*rscale}
 Ccpl pl vdd {100f*cscale}
 * ---- gain code: gate node gk = pl when g_k is high, vdd when low
 Xgi0 vss vdd g0 g0b INVx1_ASAP7_75t_R
@@ -119,16 +120,46 @@ Ngn3 gk3 g3 pl vss nmos_rvt l=20n nfin=2
 Ngp3 gk3 g3b pl vdd pmos_rvt l=20n nfin=2
 Ngu3 gk3 g3 vdd vdd pmos_rvt l=20n nfin=2
 * ---- up half: base and binary legs into su; their copies into su2, on with g4
-Nub  su  pl  vdd vdd pmos_rvt l=40n nfin=16
-Nu0  su  gk0 vdd vdd pmos_rvt l=40n nfin=1
-Nu1  su  gk1 vdd vdd pmos_rvt l=40n nfin=2
-Nu2  su  gk2 vdd vdd pmos_rvt l=40n nfin=4
-Nu3  su  gk3 vdd vdd pmos_rvt l=40n nfin=8
-Nuc  su2 pl  vdd vdd pmos_rvt l=40n nfin=16
-Nu0c su2 gk0 vdd vdd pmos_rvt l=40n nfin=1
-Nu1c su2 gk1 vdd vdd pmos_rvt l=40n nfin=2
-Nu2c su2 gk2 vdd vdd pmos_rvt l=40n nfin=4
-Nu3c su2 gk3 vdd vdd pmos_rvt l=40n nfin=8
+Nub1 su pl snub1 vdd pmos_rvt l=40n nfin=2
+Rub1 vdd snub1 {4k*rscale}
+Nub2 su pl snub2 vdd pmos_rvt l=40n nfin=2
+Rub2 vdd snub2 {4k*rscale}
+Nub3 su pl snub3 vdd pmos_rvt l=40n nfin=2
+Rub3 vdd snub3 {4k*rscale}
+Nub4 su pl snub4 vdd pmos_rvt l=40n nfin=2
+Rub4 vdd snub4 {4k*rscale}
+Nub5 su pl snub5 vdd pmos_rvt l=40n nfin=2
+Rub5 vdd snub5 {4k*rscale}
+Nub6 su pl snub6 vdd pmos_rvt l=40n nfin=2
+Rub6 vdd snub6 {4k*rscale}
+Nub7 su pl snub7 vdd pmos_rvt l=40n nfin=2
+Rub7 vdd snub7 {4k*rscale}
+Nub8 su pl snub8 vdd pmos_rvt l=40n nfin=2
+Rub8 vdd snub8 {4k*rscale}
+Nu0 su gk0 snu0 vdd pmos_rvt l=40n nfin=1
+Ru0 vdd snu0 {8k*rscale}
+Nu1 su gk1 snu1 vdd pmos_rvt l=40n nfin=2
+Ru1 vdd snu1 {4k*rscale}
+Nu2 su gk2 snu2 vdd pmos_rvt l=40n nfin=4
+Ru2 vdd snu2 {2k*rscale}
+Nu3_1 su gk3 snu3_1 vdd pmos_rvt l=40n nfin=2
+Ru3_1 vdd snu3_1 {4k*rscale}
+Nu3_2 su gk3 snu3_2 vdd pmos_rvt l=40n nfin=2
+Ru3_2 vdd snu3_2 {4k*rscale}
+Nu3_3 su gk3 snu3_3 vdd pmos_rvt l=40n nfin=2
+Ru3_3 vdd snu3_3 {4k*rscale}
+Nu3_4 su gk3 snu3_4 vdd pmos_rvt l=40n nfin=2
+Ru3_4 vdd snu3_4 {4k*rscale}
+Nuc su2 pl snuc vdd pmos_rvt l=40n nfin=16
+Ruc vdd snuc {0.5k*rscale}
+Nu0c su2 gk0 snu0c vdd pmos_rvt l=40n nfin=1
+Ru0c vdd snu0c {8k*rscale}
+Nu1c su2 gk1 snu1c vdd pmos_rvt l=40n nfin=2
+Ru1c vdd snu1c {4k*rscale}
+Nu2c su2 gk2 snu2c vdd pmos_rvt l=40n nfin=4
+Ru2c vdd snu2c {2k*rscale}
+Nu3c su2 gk3 snu3c vdd pmos_rvt l=40n nfin=8
+Ru3c vdd snu3c {1k*rscale}
 Nug  su  g4b su2 vdd pmos_slvt l=20n nfin=16
 Xui1 vss vdd up upb INVx2_ASAP7_75t_R
 Xui2 vss vdd upb upd INVx2_ASAP7_75t_R
@@ -136,16 +167,46 @@ Nus1 vp  upb su vdd pmos_slvt l=20n nfin=8
 Nus2 dmu upd su vdd pmos_slvt l=20n nfin=8
 Nud  dmu dmu vss vss nmos_slvt l=40n nfin=10
 * ---- dn half: the same circuit into sd
-Ndb  sd  pl  vdd vdd pmos_rvt l=40n nfin=16
-Nd0  sd  gk0 vdd vdd pmos_rvt l=40n nfin=1
-Nd1  sd  gk1 vdd vdd pmos_rvt l=40n nfin=2
-Nd2  sd  gk2 vdd vdd pmos_rvt l=40n nfin=4
-Nd3  sd  gk3 vdd vdd pmos_rvt l=40n nfin=8
-Ndc  sd2 pl  vdd vdd pmos_rvt l=40n nfin=16
-Nd0c sd2 gk0 vdd vdd pmos_rvt l=40n nfin=1
-Nd1c sd2 gk1 vdd vdd pmos_rvt l=40n nfin=2
-Nd2c sd2 gk2 vdd vdd pmos_rvt l=40n nfin=4
-Nd3c sd2 gk3 vdd vdd pmos_rvt l=40n nfin=8
+Ndb1 sd pl sndb1 vdd pmos_rvt l=40n nfin=2
+Rdb1 vdd sndb1 {4k*rscale}
+Ndb2 sd pl sndb2 vdd pmos_rvt l=40n nfin=2
+Rdb2 vdd sndb2 {4k*rscale}
+Ndb3 sd pl sndb3 vdd pmos_rvt l=40n nfin=2
+Rdb3 vdd sndb3 {4k*rscale}
+Ndb4 sd pl sndb4 vdd pmos_rvt l=40n nfin=2
+Rdb4 vdd sndb4 {4k*rscale}
+Ndb5 sd pl sndb5 vdd pmos_rvt l=40n nfin=2
+Rdb5 vdd sndb5 {4k*rscale}
+Ndb6 sd pl sndb6 vdd pmos_rvt l=40n nfin=2
+Rdb6 vdd sndb6 {4k*rscale}
+Ndb7 sd pl sndb7 vdd pmos_rvt l=40n nfin=2
+Rdb7 vdd sndb7 {4k*rscale}
+Ndb8 sd pl sndb8 vdd pmos_rvt l=40n nfin=2
+Rdb8 vdd sndb8 {4k*rscale}
+Nd0 sd gk0 snd0 vdd pmos_rvt l=40n nfin=1
+Rd0 vdd snd0 {8k*rscale}
+Nd1 sd gk1 snd1 vdd pmos_rvt l=40n nfin=2
+Rd1 vdd snd1 {4k*rscale}
+Nd2 sd gk2 snd2 vdd pmos_rvt l=40n nfin=4
+Rd2 vdd snd2 {2k*rscale}
+Nd3_1 sd gk3 snd3_1 vdd pmos_rvt l=40n nfin=2
+Rd3_1 vdd snd3_1 {4k*rscale}
+Nd3_2 sd gk3 snd3_2 vdd pmos_rvt l=40n nfin=2
+Rd3_2 vdd snd3_2 {4k*rscale}
+Nd3_3 sd gk3 snd3_3 vdd pmos_rvt l=40n nfin=2
+Rd3_3 vdd snd3_3 {4k*rscale}
+Nd3_4 sd gk3 snd3_4 vdd pmos_rvt l=40n nfin=2
+Rd3_4 vdd snd3_4 {4k*rscale}
+Ndc sd2 pl sndc vdd pmos_rvt l=40n nfin=16
+Rdc vdd sndc {0.5k*rscale}
+Nd0c sd2 gk0 snd0c vdd pmos_rvt l=40n nfin=1
+Rd0c vdd snd0c {8k*rscale}
+Nd1c sd2 gk1 snd1c vdd pmos_rvt l=40n nfin=2
+Rd1c vdd snd1c {4k*rscale}
+Nd2c sd2 gk2 snd2c vdd pmos_rvt l=40n nfin=4
+Rd2c vdd snd2c {2k*rscale}
+Nd3c sd2 gk3 snd3c vdd pmos_rvt l=40n nfin=8
+Rd3c vdd snd3c {1k*rscale}
 Ndg  sd  g4b sd2 vdd pmos_slvt l=20n nfin=16
 Xdi1 vss vdd dn dnb INVx2_ASAP7_75t_R
 Xdi2 vss vdd dnb dnd INVx2_ASAP7_75t_R
@@ -167,8 +228,9 @@ Nrpn vp rst_pac vr vss nmos_slvt l=20n nfin=4
 Nrpp vp rstb    vr vdd pmos_slvt l=20n nfin=4
 Nrnn vn rst_pac vr vss nmos_slvt l=20n nfin=4
 Nrnp vn rstb    vr vdd pmos_slvt l=20n nfin=4
-Nrl  vr pl vdd vdd pmos_rvt l=40n nfin=2
-Nrep vr vr vss vss nmos_lvt l=700n nfin=2 m=28
+Nrl vr pl snrl vdd pmos_rvt l=40n nfin=2
+Rrl vdd snrl {4k*rscale}
+Nrep vr vr vss vss nmos_lvt l=700n nfin=2 m=27
 Ccv  vr vss {100f*cscale}
 * keepers: a DC path from vp and vn to vr while the reset switches are off
 Rkp  vp vr {100meg*rscale}
@@ -204,4 +266,46 @@ Cw21 rstb vss {cwire}
 Cw22 vr vss {cwire}
 Cw23 vp vss {cwire}
 Cw24 vn vss {cwire}
+Cw31 snlb4 vss {cwire}
+Cw32 snub1 vss {cwire}
+Cw33 snub2 vss {cwire}
+Cw34 snub3 vss {cwire}
+Cw35 snub4 vss {cwire}
+Cw36 snub5 vss {cwire}
+Cw37 snub6 vss {cwire}
+Cw38 snub7 vss {cwire}
+Cw39 snub8 vss {cwire}
+Cw40 snu0 vss {cwire}
+Cw41 snu1 vss {cwire}
+Cw42 snu2 vss {cwire}
+Cw43 snu3_1 vss {cwire}
+Cw44 snu3_2 vss {cwire}
+Cw45 snu3_3 vss {cwire}
+Cw46 snu3_4 vss {cwire}
+Cw47 snuc vss {cwire}
+Cw48 snu0c vss {cwire}
+Cw49 snu1c vss {cwire}
+Cw50 snu2c vss {cwire}
+Cw51 snu3c vss {cwire}
+Cw52 sndb1 vss {cwire}
+Cw53 sndb2 vss {cwire}
+Cw54 sndb3 vss {cwire}
+Cw55 sndb4 vss {cwire}
+Cw56 sndb5 vss {cwire}
+Cw57 sndb6 vss {cwire}
+Cw58 sndb7 vss {cwire}
+Cw59 sndb8 vss {cwire}
+Cw60 snd0 vss {cwire}
+Cw61 snd1 vss {cwire}
+Cw62 snd2 vss {cwire}
+Cw63 snd3_1 vss {cwire}
+Cw64 snd3_2 vss {cwire}
+Cw65 snd3_3 vss {cwire}
+Cw66 snd3_4 vss {cwire}
+Cw67 sndc vss {cwire}
+Cw68 snd0c vss {cwire}
+Cw69 snd1c vss {cwire}
+Cw70 snd2c vss {cwire}
+Cw71 snd3c vss {cwire}
+Cw72 snrl vss {cwire}
 .ends pac
