@@ -12,19 +12,29 @@
 * (held outputs to the pump's track-and-hold inputs), vdd, vss.
 *
 * Reset level. The reference resets VP/VN to 0 and relies on t_rst to lift V_lock
-* above the CP input threshold (its eq. 19). With t_rst of about 30 ps that would
-* need K_PAC above 12 mV/ps and put an 80 ps pulse near 1 V, above the supply. Here
-* vp and vn are reset to vr instead: the gate of Nrep, a diode-connected replica of
-* the pump's input device (nmos_lvt l=700n nfin=2, m=28 copies) carrying 5 uA, about
-* 0.18 uA a copy. vr sits about 90 mV below the pump's locked input level, in the
-* input's weak-inversion region, and the 30 ps lock pulse lifts vp by K_PAC x 30 ps
-* to where the pump carries about 0.8 uA. Because vr is a diode voltage of the same
-* kind of device as the pump input, fed from the bias current, the locked pump
-* current follows the bias over corners rather than the input threshold. Both
-* halves reset to the same node at the same time, so what vr carries over from the
-* previous cycle is common to VP and VN. Ccv (100 fF, ideal) holds vr against the
-* charge that the reset returns. Rkp/Rkn (100 MOhm) from vp and vn to vr are a
-* simulator aid (see "Simulator aids" below).
+* above the CP input threshold (its eq. 19). With this design's t_rst of 31 to 59 ps
+* that would need K_PAC of 6 to 12 mV/ps (0.37 V / t_rst), and at 12 mV/ps an 80 ps
+* pulse would end near 1 V, above the supply. Here vp and vn are reset to vr
+* instead: the gate of Nrep, a diode-connected replica of the pump's input device
+* (nmos_lvt l=700n nfin=2, m=27 copies) carrying 5 uA, about 0.19 uA a copy. vr sits
+* about 90 mV below the pump's locked input level, in the input's weak-inversion
+* region, and the lock pulse, t_rst wide, lifts vp by K_PAC x t_rst to where the pump
+* carries about 0.8 uA. t_rst is the APD's reset width: 31.3 ps at ff, 42.2 ps at tt,
+* 58.9 ps at ss (bench apd, runs build/signoff/apd_ff28, apd_tt28, apd_ss28, commit
+* 39c1808, analog/apd.sp's header); bench pacpump drives 30 ps at every corner, and
+* the sensitivity runs below use the APD's figure of each corner. So the locked
+* level, and with it the pump's gm, moves with t_rst: about 0.35 V at 30 ps and
+* 0.37 V at 42 ps at tt, code 8 (sensitivity decks below). Because vr is a diode
+* voltage of the same kind of device as the pump input, fed from the bias current,
+* the locked pump current follows the bias over corners rather than the input
+* threshold. m = 27 (28 before): the legs' degeneration and the pump's split mirror
+* lowered G_t by 0.9 to 1.5 % (codes 0 to 31, sensitivity decks, tt, g_m x K_PAC);
+* one copy less raises vr by about 1 mV (0.2866 V against 0.2856 V, tt, code 8,
+* t_rst 42 ps) and puts it back (G_t table below). Both halves reset to the same node
+* at the same time, so what vr carries over from the previous cycle is common to VP
+* and VN, and the replica's own offset moves both alike. Ccv (100 fF, ideal) holds
+* vr against the charge that the reset returns. Rkp/Rkn (100 MOhm) from vp and vn to
+* vr are a simulator aid (see "Simulator aids" below).
 *
 * Current. A local PMOS bias pl (Nlb1-Nlb4: 10 uA from vbp into an NMOS diode,
 * 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin; Ccpl, 100 fF to
@@ -35,12 +45,29 @@
 * mid-code value, monotonic, in steps of 3 % to 6 % (the MSB doubles the base leg
 * and the four binary legs; a plain base-plus-binary DAC could not reach x2 of
 * mid-code at the top without going far below x0.5 at the bottom). Each half: base
-* leg Nub (nfin=16) and binary legs Nu0-Nu3 (nfin=1,2,4,8) into su; their copies
+* leg Nub (16 fins) and binary legs Nu0-Nu3 (1, 2, 4, 8 fins) into su; their copies
 * Nuc, Nu0c-Nu3c into su2, joined to su by Nug while g4 is high. All legs of bit k
 * of both halves share one gate node gk, switched between pl (transmission gate)
 * and vdd. I_PAC follows I0, which moves as 1/rscale, so K_PAC = I_PAC/Cp tracks R1
 * of the loop filter. At the top codes the legs run short of headroom once vp
 * passes about 0.55 V, so K_PAC grows less than I_PAC there.
+* Matching of the halves. A fractional difference between the up and the dn half's
+* current moves the lock point by that fraction of t_rst (the lock pulse charges
+* each side for t_rst), whatever K_PAC: 0.36 ps a mV for the base leg
+* alone at tt, code 8, t_rst 42 ps before this design. Two measures, both for the
+* mismatch model's 12 mV a transistor instance:
+* - Split legs: the base legs Nub, Ndb are eight instances of two fins (Nub1-Nub8,
+*   Ndb1-Ndb8) and the bit-3 legs Nu3, Nd3 four of two fins (Nu3_1-Nu3_4,
+*   Nd3_1-Nd3_4), the same fins in all: each instance gets its own offset, as a drawn
+*   large device averages over its fins, so the legs that carry the current at the
+*   loop's codes (8 to 15 use Nub and Nu3) average eight and four offsets. The copy
+*   legs Nuc, Nu3c and the small legs stay whole (+20 instances in all).
+* - Source degeneration: every leg and the bias diode Nlb4 (and Nrl) has an ideal
+*   resistor from vdd to its source, 8 kOhm x rscale for one fin (a leg of k fins
+*   8/k kOhm), so every fin sees the same 20 mV and the legs still copy the diode
+*   fin for fin; it cuts a leg's current change per mV by about a fifth, for 20 mV
+*   of headroom (K_PAC at code 31 about 0.8 % lower, sensitivity decks, tt).
+*   16 kOhm a fin would cut it by a third but cost 2.3 % of K_PAC at code 31.
 *
 * Steering. su (sd) is steered by two pmos_slvt l=20n nfin=8 switches: to vp while
 * up is high (gate upb), else to the dummy diode dmu (gate upd), so the source never
@@ -79,15 +106,63 @@
 *   each device's half of Cp, a time constant of some 10 fs, nothing beside the
 *   picoseconds of a pulse.
 *
+* Mismatch budget (12 mV one sigma a transistor instance, benches/mismatch.py; the
+* lock point's shift in ps for +1 mV of |Vth| on one instance, gain code 8).
+* Method, PAC: a short transient of the PAC (bias from ibias, the pump loading vp and
+* vn with pul low): rst_pac high until 0.3 ns, then up and dn both t_rst wide (the
+* APD's t_rst of the corner, above), through two kit inverters as in bench pacpump;
+* VP - VN read at 0.95 ns, each up-half instance in turn with delvtrand = -2 mV
+* (+2 mV of |Vth|); the shift is -d(VP - VN)/K_PAC, K_PAC from the same deck with
+* t_rst + 5 ps. The dn half is the mirror image (its figures are minus the up
+* half's; checked at tt, 30 ps: Nub -1.1004, Ndb +1.1004 mV of VP - VN); the shared
+* bias, code and reset devices gave exactly 0 in a full run at tt and are not run;
+* the legs that are off at code 8 are not run. Decks of benches/mmsens.py (run as a
+* hand script on this branch: commit 45c1c14's netlists for the design after,
+* 6a6cc96's before; schematic with estimated wire loads), logs build/mm/r_base and
+* r_final, pac_CORNER_tTRST_c8.log. The pump's part and the totals: pump.sp's header.
+*                         before (commit 6a6cc96)      after (this design)
+*   corner, t_rst         tt 42   ss 59   ff 31 ps     tt 42   ss 59   ff 31 ps
+*   vr (reset level)      0.286   0.272   0.289        0.287   0.273   0.290 V
+*   V_lock, code 8        0.373   0.430   0.334        0.374   0.429   0.335 V
+*   base legs, a half     0.356   0.322   0.357        0.101   0.094   0.099 ps/mV
+*   base legs Nub/Ndb     0.503   0.456   0.505        0.143   0.132   0.140
+*     share               20.4    22.6    11.6 %        6.6     7.1     3.4 %
+*   bit-3 legs Nu3/Nd3    0.250   0.227   0.251        0.101   0.094   0.099
+*     share                5.0     5.6     2.9 %        3.3     3.5     1.7 %
+*   Cp Ncpn, Ncpp (x2)    0.076   0.114   0.064        0.076   0.113   0.063
+*     share                0.5     1.4     0.2 %        1.9     5.2     0.7 %
+*   steering Nus1, Nus2, Nud (x2)  0.039 / 0.069 / 0.028 both before and after
+*   inverters Xui1, Xui2 (x2)      0.031 / 0.047 / 0.021 both before and after
+*   PAC RSS               0.570   0.528   0.569        0.197   0.215   0.186
+*   PAC sigma (12 mV)      6.83    6.34    6.83         2.36    2.58    2.23 ps
+* (a pair: the RSS of both halves' instances; share: of the pump and PAC's variance.)
+* The legs' figure scales with t_rst: at ss (59 ps) a leg's current error costs the
+* most picoseconds, at ff (31 ps) the least. Cp's two devices and the steering switch
+* Nus1 now come close to the legs at ss; they were left whole.
+*
+* Device count: 102 transistor instances (74 device lines and 28 in the kit
+* inverters), 82 before the legs were split.
+*
 * Figures in this header: bench pacpump (signoff sim signoff/eclap.toml pacpump
 * --corner tt), schematic with estimated wire loads; the bench prints them per corner.
 *
 * Loop gain by code (bench pacpump, gt_na_ps_gK, nA/ps at the bench's T_d of 1.04 ns;
-* schematic with estimated wire loads), codes 0 / 8 / 12 / 15 / 16 / 20 / 24 / 31:
+* schematic with estimated wire loads), codes 0 / 8 / 12 / 15 / 16 / 20 / 24 / 31.
+* Before this design (commit 6a6cc96's netlists; the tt row is the table of
+* model/loop_gain.py, GT_TT_NA_PS):
 *   tt  3.106 / 5.698 / 7.074 / 8.075 / 7.989 / 10.284 / 12.088 / 14.129
 *   ss  3.153 / 5.565 / 6.766 / 7.603 / 7.396 /  9.108 / 10.235 / 11.199
 *   ff  2.625 / 4.853 / 6.105 / 7.061 / 7.035 /  9.385 / 11.467 / 14.331
 * (ss and ff: the runs were stopped after these figures, which the bench prints first.)
+* This design, tt (`signoff sim signoff/eclap.toml pacpump --corner tt -j 1 --out
+* build/signoff/pacpump_tt`, commit 45c1c14):
+*   tt  GTAFTER
+* ss and ff not run on this design.
+* The sensitivity decks' estimate g_m x K_PAC x T_d/T_ref (t_rst 30 ps as in the
+* bench, DC g_m at the PAC deck's V_lock; benches/mmsens.py's decks, tt), codes 0 /
+* 8 / 16 / 31: before 2.665 / 4.856 / 7.096 / 14.864, after 2.668 / 4.858 / 7.094 /
+* 14.664 nA/ps (+0.1 / +0.0 / -0.0 / -1.3 %). With m = 28 the same decks gave
+* -1.5 / -1.2 / -0.9 / -1.2 %.
 * Code 16 gives 1 to 3 % less than code 15: the MSB's copy legs reach su through Nug,
 * whose drop costs them headroom (docs/failures/pac-msb-step.md); the gain trim's table
 * (model/loop_gain.py) leaves code 15 out. The trimmed codes run from about 8 to 21

@@ -16,35 +16,101 @@
 * cycle to cycle and the up path's mirror has nothing to settle when pul rises.
 * (Without it, vp stepped by about 0.1 V each cycle between reset and lock level,
 * and the mirror was still settling inside the window: about -1.5 ps of offset.)
-* vpi holds on the input gate (about 2.5 fF) against Cp (about 27 fF): 9 % of the
-* previous cycle's level is mixed into the next window, the same on both sides.
+* vpi holds on the input gate against Cp: by hand about 2.5 fF against 27 fF, 9 %,
+* but the carry measured in the loop's own chain is larger: a cycle's carry (1 - the
+* first cycle's step of the pump's charge over the settled step) of 0.260 at tt and
+* 0.190 at ff (bench model's pump_carry, runs build/signoff/model_tt4 and model_ff4,
+* commit 61e36d9, schematic with estimated wire loads); the model uses the measured
+* figure, not the hand ratio. The same on both sides. The split of the input device
+* (below) keeps the ratio: the pump's capacitance at vp with pul high (the charge of
+* a 10 mV step at vp over 1.1 ns, tt, hand decks build/mm/r_base/cin_tt.sp and
+* r_final/cin_tt.sp of this branch, schematic) is 1.966 fF before and 1.970 fF after.
 * The gates load pul with NMOS and pulb with PMOS gates of the same size. Rkp/Rkn
 * (100 MOhm) from vpi, vni to vp, vn are a simulator aid (see "Simulator aid" below).
 *
-* Inputs. Nmp (gate vpi) and Nmn (gate vni) are identical nmos_lvt l=700n nfin=2. At
-* the locked level (about 0.37 V at tt) they carry about 0.8 uA with gm about 10 uS
-* (moderate inversion). The long, narrow device keeps gm low for its current, so
-* that the loop gain G_t = gm x K_PAC x T_d/T_ref = 8 nA/ps is reached with a large
-* K_PAC (3 mV/ps), and 1 mV of input offset is only 0.34 ps of phase. The PAC
-* resets vp/vn to a diode replica of this device (see pac.sp): the two files must
-* keep the same input device.
+* Inputs. Nmp (gate vpi) and Nmn (gate vni) are each the nmos_lvt l=700n device of
+* two fins, drawn as two parallel one-fin instances (Nmpa/Nmpb, Nmna/Nmnb): the same
+* device (BSIM-CMG scales by fins), so the input's I-V, the locked current and the
+* replica's device in pac.sp do not change. The reason is mismatch: the specification's model
+* gives every transistor instance its own 12 mV threshold offset, so a side of two
+* instances has 12 / sqrt(2) = 8.5 mV, as a drawn two-fin device would average over
+* its fins. At the locked level (about 0.37 V at tt, code 8, t_rst 42 ps) a side
+* carries about 0.8 uA with gm about 10 uS (moderate inversion). The long, narrow
+* device keeps gm low for its current, so that the loop gain G_t = gm x K_PAC x
+* T_d/T_ref is reached with a large K_PAC. An input offset moves the lock point by
+* offset / K_PAC whatever the device (tt, code 8: 0.45 ps a mV of a side's whole
+* offset, 0.23 ps a mV for each one-fin instance).
+* Series stacks of shorter devices (two, three, four of l=350n, 233n, 175n) would
+* average more but are not the same device: at fixed input voltage they gave 3.1 to
+* 3.5 %, 5.5 to 7.0 % and 7.7 to 9.9 % less gm, and with a matching replica G_t by
+* code moved by -5.4 % (code 31, two in series) or -10 % (code 31, three in series)
+* (docs/failures/pump-stacked-input-gain.md), outside the 2 % that the gain trim's
+* table allows. The PAC resets vp/vn to a diode replica of this device (see pac.sp):
+* the two files must keep the same input device.
 *
 * Paths. An NMOS input can only sink, so the up path needs one PMOS mirror that the
 * down path does not (with one input type no arrangement gives both paths the same
 * number of mirrors); everything else is the same circuit on both sides.
 * Down: Nmn's drain xn goes through the steering pair Nsn1 (to icp) / Nsn2 (to the
 * dummy dmd). Up: Nmp's drain xp goes through Ncp, a copy of an on NMOS steering
-* switch, into the PMOS mirror Npr/Npo (pmos_lvt l=200n nfin=2), whose output yo
-* goes through the steering pair Nsp1 (to icp) / Nsp2 (to the dummy dmu). Nmp and
-* Nmn see the same drain voltage (xp = xn), so I_up = I_dn at VP = VN. The mirror
-* is a low-voltage cascode: Npc, a copy of an on PMOS steering switch, sits under
-* its diode side, so Npr and Npo see the same drain voltage. Its gate node dref
-* sits near 0.37 V at the locked current, mid-window: at icp = dref the two
-* paths are the same circuit at the same voltages, and the error grows with
-* |icp - dref| through the finite output resistance of each path.
-* Phase offset per mV of threshold offset on one device (DC operating point of the
-* pump alone at the locked level, delvtrand = 1 mV, tt, schematic): Nmp, Nmn
-* 0.33 ps; Npr, Npo 0.37 ps; Ncp, Nsn1, Npc, Nsp1 0.02 to 0.03 ps; bias diodes 0.
+* switch, into the PMOS mirror Npr/Npo, whose output yo goes through the steering
+* pair Nsp1 (to icp) / Nsp2 (to the dummy dmu). Nmp and Nmn see the same drain
+* voltage (xp = xn), so I_up = I_dn at VP = VN. The mirror is a low-voltage cascode:
+* Npc, a copy of an on PMOS steering switch, sits under its diode side, so Npr and
+* Npo see the same drain voltage. Its gate node dref sits near 0.36 V at the locked
+* current (0.362 V at tt with both inputs at 0.374 V, icp 0.35 V, pul high; 0.371 V
+* before the mirror was split; DC decks of this branch), mid-window: at icp = dref the two paths are the same circuit at the same
+* voltages, and the error grows with |icp - dref| through the finite output
+* resistance of each path.
+* Mirror devices. Each side of the mirror (Npr: Npra1-4, Nprb1-4; Npo: Npoa1-4,
+* Npob1-4) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains
+* of four one-fin l=50n instances in series: the same fins, the same total length
+* and gate area, sixteen instances for the mirror in place of two. Reason: the
+* mirror is in weak to moderate inversion at 0.8 uA, where a threshold offset moves
+* its current by tens of per cent for 12 mV; each instance gets its own offset, and
+* a chain's current follows a weighted mean of its devices' thresholds (the weights
+* from the sensitivity runs below: 0.092, 0.060, 0.047, 0.040 ps a mV from the drain
+* end at tt), so a side's figure falls about 2.8 times. The mirror cannot be
+* degenerated or moved to strong inversion: at icp = 0.50 V it shares 0.20 V (tt,
+* 0.165 V at ss) with its steering switch. Splitting left gm within 0.6 % at fixed
+* input (sensitivity decks, tt, codes 0 to 31).
+*
+* Mismatch budget (12 mV one sigma a transistor instance, benches/mismatch.py; the
+* lock point's shift in ps for +1 mV of |Vth| on one instance, gain code 8).
+* Method, pump: a DC operating point of the pump alone (bias from ibias) with pul
+* high, both inputs at the PAC's locked level of that corner and icp at 0.35 V; each
+* instance in turn gets delvtrand = -2 mV (+2 mV of |Vth|); the shift is -dI/(gm x
+* K_PAC), dI the change of the net current into icp, gm = dI/dVP of the same deck,
+* K_PAC from the PAC deck of pac.sp's header at the same corner. It leaves out the
+* track-and-hold and the edges (steering charge). Decks of benches/mmsens.py (run as
+* a hand script on this branch: commit 45c1c14's netlists for the design after,
+* 6a6cc96's before; schematic with estimated wire loads); t_rst and the levels per
+* corner as in pac.sp.
+* Figures, ps of lock-point shift per mV (a pair or group: the RSS of its instances)
+* and the share of the pump and PAC's variance, gain code 8:
+*                         before (commit 6a6cc96)      after (this design)
+*   corner, t_rst         tt 42   ss 59   ff 31 ps     tt 42   ss 59   ff 31 ps
+*   K_PAC                 2.206   2.748   1.544        2.198   2.703   1.538 mV/ps
+*   V_lock (PAC deck)     0.373   0.430   0.334        0.374   0.429   0.335 V
+*   g_m at V_lock         10.20    8.39   10.32        10.22    8.33   10.40 uS
+*   input, a side         0.450   0.371   0.635        0.319   0.269   0.451
+*   mirror, a side        0.507   0.422   0.744        0.178   0.149   0.261
+*   input pair Nmp/Nmn    0.636   0.520   0.898        0.451   0.375   0.637
+*     share               32.6    29.4    36.5 %       65.6    57.0    70.2 %
+*   mirror Npr/Npo        0.713   0.594   1.036        0.252   0.209   0.369
+*     share               40.9    38.4    48.7 %       20.5    17.7    23.5 %
+*   Ncp, Npc, Nsn1, Nsp1  0.073   0.128   0.052        0.067   0.127   0.040
+*     share                0.4     1.8     0.1 %        1.4     6.5     0.3 %
+*   bias, drivers, track and hold, dummies: under 0.002 each (in DC only through
+*     the bias levels)
+*   pump RSS              0.959   0.800   1.372        0.521   0.447   0.737
+*   pump sigma (12 mV)    11.50    9.60   16.47         6.25    5.37    8.85 ps
+*   pump and PAC sigma    13.38   11.50   17.83         6.69    5.96    9.12 ps
+* (The PAC's part: pac.sp's header. Runs: build/mm/r_base and r_final, logs
+* pump_CORNER_tTRST_c8.log; the same decks are written by benches/mmsens.py.)
+* The input pair is the floor: sqrt(2) x 12 mV / sqrt(2 instances) / K_PAC = 5.4 ps
+* at tt, 7.7 ps at ff, code 8. The budget's 3.5 ps for pump and PAC together is not
+* met at any corner (docs/failures/pump-pac-mismatch-budget.md).
 *
 * Steering switches as cascodes. The on switch of each pair has its gate at a bias
 * level, not at a rail: the NMOS switch gates swing between vss and vcn, the PMOS
@@ -87,12 +153,13 @@
 * the PAC's reset level, about 0.1 V below the held level. That lasts from rst_pac's
 * rise to the next up/dn pulse, about 2.5 ns at typical by the timing plan of the
 * design notes, and moves vpi (about 2.5 fF; a time constant of 250 ns) by about 1 mV
-* toward the reset level: the same on both sides at lock, and only 9 % of the held
-* level reaches the next window (above).
+* toward the reset level: the same on both sides at lock, and only the carry (0.19
+* to 0.26, above) of the held level reaches the next window.
 *
-* Other figures in this header: bench pacpump (signoff sim signoff/eclap.toml
-* pacpump --corner tt), schematic with estimated wire loads; the bench prints them
-* per corner.
+* Other figures in this header, where no run is named: bench pacpump (signoff sim
+* signoff/eclap.toml pacpump --corner tt), schematic with estimated wire loads; the
+* bench prints them per corner.
+* Device count: 46 transistor instances (30 before the mirror and input were split).
 *
 .subckt pump vp vn pul pulb icp vbn vdd vss
 * ---- bias
