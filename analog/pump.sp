@@ -199,25 +199,17 @@ Nsn1 icp gna xn vss nmos_slvt l=40n nfin=8
 Nsn2 dmd gnb xn vss nmos_slvt l=40n nfin=8
 Ndd  dmd dmd vdd vdd pmos_rvt l=40n nfin=1
 * ---- up path: cascode, low-voltage cascode PMOS mirror, steering pair on yo
-* mirror sides Npr, Npo: each two parallel chains of four series one-fin instances
+* mirror sides Npr, Npo: each two parallel chains of two series one-fin instances
 Ncp  dref vcn xp vss nmos_slvt l=40n nfin=8
-Npra1 yr dref npra1 vdd pmos_lvt l=50n nfin=1
-Npra2 npra1 dref npra2 vdd pmos_lvt l=50n nfin=1
-Npra3 npra2 dref npra3 vdd pmos_lvt l=50n nfin=1
-Npra4 npra3 dref vdd vdd pmos_lvt l=50n nfin=1
-Nprb1 yr dref nprb1 vdd pmos_lvt l=50n nfin=1
-Nprb2 nprb1 dref nprb2 vdd pmos_lvt l=50n nfin=1
-Nprb3 nprb2 dref nprb3 vdd pmos_lvt l=50n nfin=1
-Nprb4 nprb3 dref vdd vdd pmos_lvt l=50n nfin=1
+Npra1 yr dref npra1 vdd pmos_lvt l=100n nfin=1
+Npra2 npra1 dref vdd vdd pmos_lvt l=100n nfin=1
+Nprb1 yr dref nprb1 vdd pmos_lvt l=100n nfin=1
+Nprb2 nprb1 dref vdd vdd pmos_lvt l=100n nfin=1
 Npc  dref vcp yr  vdd pmos_slvt l=40n nfin=8
-Npoa1 yo dref npoa1 vdd pmos_lvt l=50n nfin=1
-Npoa2 npoa1 dref npoa2 vdd pmos_lvt l=50n nfin=1
-Npoa3 npoa2 dref npoa3 vdd pmos_lvt l=50n nfin=1
-Npoa4 npoa3 dref vdd vdd pmos_lvt l=50n nfin=1
-Npob1 yo dref npob1 vdd pmos_lvt l=50n nfin=1
-Npob2 npob1 dref npob2 vdd pmos_lvt l=50n nfin=1
-Npob3 npob2 dref npob3 vdd pmos_lvt l=50n nfin=1
-Npob4 npob3 dref vdd vdd pmos_lvt l=50n nfin=1
+Npoa1 yo dref npoa1 vdd pmos_lvt l=100n nfin=1
+Npoa2 npoa1 dref vdd vdd pmos_lvt l=100n nfin=1
+Npob1 yo dref npob1 vdd pmos_lvt l=100n nfin=1
+Npob2 npob1 dref vdd vdd pmos_lvt l=100n nfin=1
 Nsp1 icp gpa yo  vdd pmos_slvt l=40n nfin=8
 Nsp2 dmu gpb yo  vdd pmos_slvt l=40n nfin=8
 Ndu  dmu dmu vss vss nmos_rvt l=40n nfin=1
@@ -240,15 +232,7 @@ Cw15 icp vss {cwire}
 Cw16 vpi vss {cwire}
 Cw17 vni vss {cwire}
 Cw18 npra1 vss {cwire}
-Cw19 npra2 vss {cwire}
-Cw20 npra3 vss {cwire}
-Cw21 nprb1 vss {cwire}
-Cw22 nprb2 vss {cwire}
-Cw23 nprb3 vss {cwire}
-Cw24 npoa1 vss {cwire}
-Cw25 npoa2 vss {cwire}
-Cw26 npoa3 vss {cwire}
-Cw27 npob1 vss {cwire}
-Cw28 npob2 vss {cwire}
-Cw29 npob3 vss {cwire}
+Cw19 nprb1 vss {cwire}
+Cw20 npoa1 vss {cwire}
+Cw21 npob1 vss {cwire}
 .ends pump
