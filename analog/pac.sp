@@ -53,15 +53,18 @@
 * passes about 0.55 V, so K_PAC grows less than I_PAC there.
 * Matching of the halves. A fractional difference between the up and the dn half's
 * current moves the lock point by that fraction of t_rst (the lock pulse charges
-* each side for t_rst), whatever K_PAC: 0.36 ps a mV for the base leg
-* alone at tt, code 8, t_rst 42 ps before this design. Two measures, both for the
+* each side for t_rst), whatever K_PAC: 0.36 ps a mV for the base leg alone at tt,
+* code 8, t_rst 42 ps before this design. Two measures, both for the
 * mismatch model's 12 mV a transistor instance:
 * - Split legs: the base legs Nub, Ndb are eight instances of two fins (Nub1-Nub8,
 *   Ndb1-Ndb8) and the bit-3 legs Nu3, Nd3 four of two fins (Nu3_1-Nu3_4,
 *   Nd3_1-Nd3_4), the same fins in all: each instance gets its own offset, as a drawn
 *   large device averages over its fins, so the legs that carry the current at the
-*   loop's codes (8 to 15 use Nub and Nu3) average eight and four offsets. The copy
-*   legs Nuc, Nu3c and the small legs stay whole (+20 instances in all).
+*   codes 8 to 15 (Nub and Nu3 carry 24 to 31 of the units) average eight and four
+*   offsets. The copy legs Nuc, Nu3c and the small legs stay whole (+20 instances in
+*   all, against the about +40 that the loop's simulation time allows for pump and
+*   PAC): from code 16 on, Nuc (16 fins, one offset) carries half of the base current
+*   again, so the loop's codes 16 to 18 match worse than code 8 (not measured here).
 * - Source degeneration: every leg and the bias diode Nlb4 (and Nrl) has an ideal
 *   resistor from vdd to its source, 8 kOhm x rscale for one fin (a leg of k fins
 *   8/k kOhm), so every fin sees the same 20 mV and the legs still copy the diode
@@ -116,11 +119,13 @@
 * t_rst + 5 ps. The dn half is the mirror image (its figures are minus the up
 * half's; checked at tt, 30 ps: Nub -1.1004, Ndb +1.1004 mV of VP - VN); the shared
 * bias, code and reset devices gave exactly 0 in a full run at tt and are not run;
-* the legs that are off at code 8 are not run. Decks of benches/mmsens.py (run as a
-* hand script on this branch: commit 45c1c14's netlists for the design after,
-* 6a6cc96's before; schematic with estimated wire loads), logs build/mm/r_base and
-* r_final, pac_CORNER_tTRST_c8.log. The pump's part and the totals: pump.sp's header.
-*                         before (commit 6a6cc96)      after (this design)
+* the legs that are off at code 8 are not run. Decks of benches/mmsens.py
+* (schematic with estimated wire loads): before, commit 6a6cc96's netlists, logs
+* build/mm/r_base/pac_CORNER_tTRST_c8.log (the same deck code as a hand script);
+* after, commit af6fa23, `python3 benches/mmsens.py CELLS . CORNER TRST
+* build/mm/r_fin_CORNER 8` (CELLS: the kit and ibias of build/signoff/pacpump_tt's
+* cells.spice). The pump's part and the totals: pump.sp's header.
+*                         before (commit 6a6cc96)      after (commit af6fa23)
 *   corner, t_rst         tt 42   ss 59   ff 31 ps     tt 42   ss 59   ff 31 ps
 *   vr (reset level)      0.286   0.272   0.289        0.287   0.273   0.290 V
 *   V_lock, code 8        0.373   0.430   0.334        0.374   0.429   0.335 V
@@ -154,15 +159,25 @@
 *   ss  3.153 / 5.565 / 6.766 / 7.603 / 7.396 /  9.108 / 10.235 / 11.199
 *   ff  2.625 / 4.853 / 6.105 / 7.061 / 7.035 /  9.385 / 11.467 / 14.331
 * (ss and ff: the runs were stopped after these figures, which the bench prints first.)
-* This design, tt (`signoff sim signoff/eclap.toml pacpump --corner tt -j 1 --out
-* build/signoff/pacpump_tt`, commit 45c1c14):
-*   tt  GTAFTER
-* ss and ff not run on this design.
+* This PAC with the pump's mirror in chains of four, tt (`signoff sim
+* signoff/eclap.toml pacpump --corner tt -j 1 --out build/signoff/pacpump_tt`,
+* commit 45c1c14):
+*   tt  3.108 / 5.694 / 7.061 / 8.054 / 7.972 / 10.229 / 11.969 / 13.838
+*       (+0.06 / -0.08 / -0.17 / -0.26 / -0.21 / -0.54 / -0.99 / -2.06 % against
+*       the table of model/loop_gain.py: code 31 is 0.06 % outside 2 %)
+* Bench pacpump was not run on commit af6fa23 (the mirror in chains of two), nor at
+* ss or ff on this design (the ff run on 45c1c14 stopped at code 12:
+* docs/failures/pump-mirror-stack-operating-point-ff.md; it gave 2.636 and 4.872
+* nA/ps at codes 0 and 8, +0.4 % against the ff row above).
 * The sensitivity decks' estimate g_m x K_PAC x T_d/T_ref (t_rst 30 ps as in the
-* bench, DC g_m at the PAC deck's V_lock; benches/mmsens.py's decks, tt), codes 0 /
-* 8 / 16 / 31: before 2.665 / 4.856 / 7.096 / 14.864, after 2.668 / 4.858 / 7.094 /
-* 14.664 nA/ps (+0.1 / +0.0 / -0.0 / -1.3 %). With m = 28 the same decks gave
-* -1.5 / -1.2 / -0.9 / -1.2 %.
+* bench, DC g_m at the PAC deck's V_lock; benches/mmsens.py's decks written by hand
+* script build/mm/run_gt.sh, tt), codes 0 / 8 / 16 / 31, nA/ps: before 2.665 / 4.856
+* / 7.096 / 14.864; commit 45c1c14 2.668 / 4.858 / 7.094 / 14.664 (+0.1 / +0.0 /
+* -0.0 / -1.3 %); commit af6fa23 2.668 / 4.859 / 7.095 / 14.726 (+0.1 / +0.1 / -0.0
+* / -0.9 %). With m = 28 (and the mirror in chains of four) the decks gave -1.5 /
+* -1.2 / -0.9 / -1.2 %. The decks' figure at code 31 fell 0.8 % less than the
+* bench's; af6fa23 gains 0.4 % there on 45c1c14 in the decks, so code 31 is expected
+* near -1.6 % in the bench, not measured.
 * Code 16 gives 1 to 3 % less than code 15: the MSB's copy legs reach su through Nug,
 * whose drop costs them headroom (docs/failures/pac-msb-step.md); the gain trim's table
 * (model/loop_gain.py) leaves code 15 out. The trimmed codes run from about 8 to 21

@@ -24,7 +24,7 @@
 * figure, not the hand ratio. The same on both sides. The split of the input device
 * (below) keeps the ratio: the pump's capacitance at vp with pul high (the charge of
 * a 10 mV step at vp over 1.1 ns, tt, hand decks build/mm/r_base/cin_tt.sp and
-* r_final/cin_tt.sp of this branch, schematic) is 1.966 fF before and 1.970 fF after.
+* r_fin/cin_tt.sp of this branch, schematic) is 1.966 fF before and 1.970 fF after.
 * The gates load pul with NMOS and pulb with PMOS gates of the same size. Rkp/Rkn
 * (100 MOhm) from vpi, vni to vp, vn are a simulator aid (see "Simulator aid" below).
 *
@@ -57,23 +57,25 @@
 * pair Nsp1 (to icp) / Nsp2 (to the dummy dmu). Nmp and Nmn see the same drain
 * voltage (xp = xn), so I_up = I_dn at VP = VN. The mirror is a low-voltage cascode:
 * Npc, a copy of an on PMOS steering switch, sits under its diode side, so Npr and
-* Npo see the same drain voltage. Its gate node dref sits near 0.36 V at the locked
-* current (0.362 V at tt with both inputs at 0.374 V, icp 0.35 V, pul high; 0.371 V
+* Npo see the same drain voltage. Its gate node dref sits near 0.37 V at the locked
+* current (0.368 V at tt with both inputs at 0.374 V, icp 0.35 V, pul high; 0.371 V
 * before the mirror was split; DC decks of this branch), mid-window: at icp = dref the two paths are the same circuit at the same
 * voltages, and the error grows with |icp - dref| through the finite output
 * resistance of each path.
-* Mirror devices. Each side of the mirror (Npr: Npra1-4, Nprb1-4; Npo: Npoa1-4,
-* Npob1-4) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains
-* of four one-fin l=50n instances in series: the same fins, the same total length
-* and gate area, sixteen instances for the mirror in place of two. Reason: the
-* mirror is in weak to moderate inversion at 0.8 uA, where a threshold offset moves
-* its current by tens of per cent for 12 mV; each instance gets its own offset, and
-* a chain's current follows a weighted mean of its devices' thresholds (the weights
-* from the sensitivity runs below: 0.092, 0.060, 0.047, 0.040 ps a mV from the drain
-* end at tt), so a side's figure falls about 2.8 times. The mirror cannot be
+* Mirror devices. Each side of the mirror (Npr: Npra1-2, Nprb1-2; Npo: Npoa1-2,
+* Npob1-2) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains
+* of two one-fin l=100n instances in series: the same fins, the same total length
+* and gate area, eight instances for the mirror in place of two. Reason: the mirror
+* is in weak to moderate inversion at 0.8 uA, where a threshold offset moves its
+* current by tens of per cent for 12 mV; each instance gets its own offset, and a
+* chain's current follows a weighted mean of its devices' thresholds (weights from
+* the sensitivity runs below: 0.156 and 0.096 ps a mV, drain end first, tt), so a
+* side's figure falls about 2 times (0.507 to 0.259 ps a mV at tt). Chains of four l=50n instances (sixteen for the
+* mirror) cut it 2.8 times but made bench pacpump's operating point fail at ff
+* (docs/failures/pump-mirror-stack-operating-point-ff.md). The mirror cannot be
 * degenerated or moved to strong inversion: at icp = 0.50 V it shares 0.20 V (tt,
-* 0.165 V at ss) with its steering switch. Splitting left gm within 0.6 % at fixed
-* input (sensitivity decks, tt, codes 0 to 31).
+* 0.165 V at ss) with its steering switch. Chains of two left g_m within 0.13 % at
+* fixed input (DC decks of this branch, tt, the locked levels of codes 0 to 31).
 *
 * Mismatch budget (12 mV one sigma a transistor instance, benches/mismatch.py; the
 * lock point's shift in ps for +1 mV of |Vth| on one instance, gain code 8).
@@ -82,32 +84,35 @@
 * instance in turn gets delvtrand = -2 mV (+2 mV of |Vth|); the shift is -dI/(gm x
 * K_PAC), dI the change of the net current into icp, gm = dI/dVP of the same deck,
 * K_PAC from the PAC deck of pac.sp's header at the same corner. It leaves out the
-* track-and-hold and the edges (steering charge). Decks of benches/mmsens.py (run as
-* a hand script on this branch: commit 45c1c14's netlists for the design after,
-* 6a6cc96's before; schematic with estimated wire loads); t_rst and the levels per
-* corner as in pac.sp.
+* track-and-hold and the edges (steering charge). Decks of benches/mmsens.py
+* (schematic with estimated wire loads); t_rst and the levels per corner as in
+* pac.sp.
 * Figures, ps of lock-point shift per mV (a pair or group: the RSS of its instances)
 * and the share of the pump and PAC's variance, gain code 8:
-*                         before (commit 6a6cc96)      after (this design)
+*                         before (commit 6a6cc96)      after (commit af6fa23)
 *   corner, t_rst         tt 42   ss 59   ff 31 ps     tt 42   ss 59   ff 31 ps
 *   K_PAC                 2.206   2.748   1.544        2.198   2.703   1.538 mV/ps
 *   V_lock (PAC deck)     0.373   0.430   0.334        0.374   0.429   0.335 V
-*   g_m at V_lock         10.20    8.39   10.32        10.22    8.33   10.40 uS
-*   input, a side         0.450   0.371   0.635        0.319   0.269   0.451
-*   mirror, a side        0.507   0.422   0.744        0.178   0.149   0.261
-*   input pair Nmp/Nmn    0.636   0.520   0.898        0.451   0.375   0.637
-*     share               32.6    29.4    36.5 %       65.6    57.0    70.2 %
-*   mirror Npr/Npo        0.713   0.594   1.036        0.252   0.209   0.369
-*     share               40.9    38.4    48.7 %       20.5    17.7    23.5 %
-*   Ncp, Npc, Nsn1, Nsp1  0.073   0.128   0.052        0.067   0.127   0.040
-*     share                0.4     1.8     0.1 %        1.4     6.5     0.3 %
+*   g_m at V_lock         10.20    8.39   10.32        10.23    8.38   10.40 uS
+*   input, a side         0.450   0.371   0.635        0.319   0.267   0.451
+*   mirror, a side        0.507   0.422   0.744        0.259   0.219   0.376
+*   input pair Nmp/Nmn    0.636   0.520   0.898        0.451   0.373   0.637
+*     share               32.6    29.4    36.5 %       53.5    47.2    56.2 %
+*   mirror Npr/Npo        0.713   0.594   1.036        0.366   0.308   0.529
+*     share               40.9    38.4    48.7 %       35.1    32.1    38.7 %
+*   Ncp, Npc, Nsn1, Nsp1  0.073   0.128   0.052        0.067   0.123   0.043
+*     share                0.4     1.8     0.1 %        1.2     5.1     0.3 %
 *   bias, drivers, track and hold, dummies: under 0.002 each (in DC only through
 *     the bias levels)
-*   pump RSS              0.959   0.800   1.372        0.521   0.447   0.737
-*   pump sigma (12 mV)    11.50    9.60   16.47         6.25    5.37    8.85 ps
-*   pump and PAC sigma    13.38   11.50   17.83         6.69    5.96    9.12 ps
-* (The PAC's part: pac.sp's header. Runs: build/mm/r_base and r_final, logs
-* pump_CORNER_tTRST_c8.log; the same decks are written by benches/mmsens.py.)
+*   pump RSS              0.959   0.800   1.372        0.584   0.499   0.829
+*   pump sigma (12 mV)    11.50    9.60   16.47         7.01    5.99    9.95 ps
+*   pump and PAC sigma    13.38   11.50   17.83         7.40    6.52   10.20 ps
+* (The PAC's part: pac.sp's header. Runs: before, build/mm/r_base, logs
+* pump_CORNER_tTRST_c8.log, written by the same deck code as a hand script; after,
+* `python3 benches/mmsens.py CELLS . CORNER TRST build/mm/r_fin_CORNER 8` with CELLS
+* the kit and ibias of build/signoff/pacpump_tt's cells.spice. The mirror in chains
+* of four, commit 45c1c14, gave 0.178 / 0.149 / 0.261 a side and a pump sigma of
+* 6.25 / 5.37 / 8.85 ps.)
 * The input pair is the floor: sqrt(2) x 12 mV / sqrt(2 instances) / K_PAC = 5.4 ps
 * at tt, 7.7 ps at ff, code 8. The budget's 3.5 ps for pump and PAC together is not
 * met at any corner (docs/failures/pump-pac-mismatch-budget.md).
@@ -159,7 +164,7 @@
 * Other figures in this header, where no run is named: bench pacpump (signoff sim
 * signoff/eclap.toml pacpump --corner tt), schematic with estimated wire loads; the
 * bench prints them per corner.
-* Device count: 46 transistor instances (30 before the mirror and input were split).
+* Device count: 38 transistor instances (30 before the mirror and input were split).
 *
 .subckt pump vp vn pul pulb icp vbn vdd vss
 * ---- bias

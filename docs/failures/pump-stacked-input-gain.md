@@ -24,6 +24,6 @@ restore it.
 
 Fix. The input stays the l=700n device and is split only into two parallel one-fin
 instances (BSIM-CMG scales by fins, so the device is unchanged: g_m within 0.01 % at
-every code in the same decks). The mirror was split into two parallel chains of four
-l=50n instances: there g_m changed by 0.0 to 0.6 %. The larger averaging of the input
+every code in the same decks). The mirror was split into two parallel chains of two
+l=100n instances: there g_m changed by 0.0 to 0.13 % (four l=50n: 0.0 to 0.6 %). The larger averaging of the input
 that the stacks would give is not taken (docs/failures/pump-pac-mismatch-budget.md).
