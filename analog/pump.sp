@@ -28,18 +28,18 @@
 * The gates load pul with NMOS and pulb with PMOS gates of the same size. Rkp/Rkn
 * (100 MOhm) from vpi, vni to vp, vn are a simulator aid (see "Simulator aid" below).
 *
-* Inputs. Nmp (gate vpi) and Nmn (gate vni) are each the nmos_lvt l=700n device of
-* two fins, drawn as two parallel one-fin instances (Nmpa/Nmpb, Nmna/Nmnb): the same
+* Inputs. Nmp (gate vpi) and Nmn (gate vni) are each the nmos_lvt l=700n device of two
+* fins, drawn as two parallel one-fin instances (Nmpa/Nmpb, Nmna/Nmnb): the same
 * device (BSIM-CMG scales by fins), so the input's I-V, the locked current and the
-* replica's device in pac.sp do not change. The reason is mismatch: the specification's model
-* gives every transistor instance its own 12 mV threshold offset, so a side of two
-* instances has 12 / sqrt(2) = 8.5 mV, as a drawn two-fin device would average over
-* its fins. At the locked level (about 0.37 V at tt, code 8, t_rst 42 ps) a side
-* carries about 0.8 uA with gm about 10 uS (moderate inversion). The long, narrow
-* device keeps gm low for its current, so that the loop gain G_t = gm x K_PAC x
-* T_d/T_ref is reached with a large K_PAC. An input offset moves the lock point by
-* offset / K_PAC whatever the device (tt, code 8: 0.45 ps a mV of a side's whole
-* offset, 0.23 ps a mV for each one-fin instance).
+* replica's device in pac.sp do not change. The reason is mismatch: the
+* specification's model gives every transistor instance its own 12 mV threshold
+* offset, so a side of two instances has 12 / sqrt(2) = 8.5 mV, as a drawn two-fin
+* device would average over its fins. At the locked level (about 0.37 V at tt, code 8,
+* t_rst 42 ps) a side carries about 0.8 uA with gm about 10 uS (moderate inversion).
+* The long, narrow device keeps gm low for its current, so that the loop gain G_t = gm
+* x K_PAC x T_d/T_ref is reached with a large K_PAC. An input offset moves the lock
+* point by offset / K_PAC whatever the device (tt, code 8: 0.45 ps a mV of a side's
+* whole offset, 0.23 ps a mV for each one-fin instance).
 * Series stacks of shorter devices (two, three, four of l=350n, 233n, 175n) would
 * average more but are not the same device: at fixed input voltage they gave 3.1 to
 * 3.5 %, 5.5 to 7.0 % and 7.7 to 9.9 % less gm, and with a matching replica G_t by
@@ -53,29 +53,29 @@
 * number of mirrors); everything else is the same circuit on both sides.
 * Down: Nmn's drain xn goes through the steering pair Nsn1 (to icp) / Nsn2 (to the
 * dummy dmd). Up: Nmp's drain xp goes through Ncp, a copy of an on NMOS steering
-* switch, into the PMOS mirror Npr/Npo, whose output yo goes through the steering
-* pair Nsp1 (to icp) / Nsp2 (to the dummy dmu). Nmp and Nmn see the same drain
-* voltage (xp = xn), so I_up = I_dn at VP = VN. The mirror is a low-voltage cascode:
-* Npc, a copy of an on PMOS steering switch, sits under its diode side, so Npr and
-* Npo see the same drain voltage. Its gate node dref sits near 0.37 V at the locked
-* current (0.368 V at tt with both inputs at 0.374 V, icp 0.35 V, pul high; 0.371 V
-* before the mirror was split; DC decks of this branch), mid-window: at icp = dref the two paths are the same circuit at the same
-* voltages, and the error grows with |icp - dref| through the finite output
-* resistance of each path.
+* switch, into the PMOS mirror Npr/Npo, whose output yo goes through the steering pair
+* Nsp1 (to icp) / Nsp2 (to the dummy dmu). Nmp and Nmn see the same drain voltage (xp
+* = xn), so I_up = I_dn at VP = VN. The mirror is a low-voltage cascode: Npc, a copy
+* of an on PMOS steering switch, sits under its diode side, so Npr and Npo see the
+* same drain voltage. Its gate node dref sits near 0.37 V at the locked current (0.368
+* V at tt with both inputs at 0.374 V, icp 0.35 V, pul high; 0.371 V before the mirror
+* was split; DC decks of this branch), mid-window: at icp = dref the two paths are the
+* same circuit at the same voltages, and the error grows with |icp - dref| through the
+* finite output resistance of each path.
 * Mirror devices. Each side of the mirror (Npr: Npra1-2, Nprb1-2; Npo: Npoa1-2,
-* Npob1-2) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains
-* of two one-fin l=100n instances in series: the same fins, the same total length
-* and gate area, eight instances for the mirror in place of two. Reason: the mirror
-* is in weak to moderate inversion at 0.8 uA, where a threshold offset moves its
-* current by tens of per cent for 12 mV; each instance gets its own offset, and a
-* chain's current follows a weighted mean of its devices' thresholds (weights from
-* the sensitivity runs below: 0.156 and 0.096 ps a mV, drain end first, tt), so a
-* side's figure falls about 2 times (0.507 to 0.259 ps a mV at tt). Chains of four l=50n instances (sixteen for the
-* mirror) cut it 2.8 times but made bench pacpump's operating point fail at ff
-* (docs/failures/pump-mirror-stack-operating-point-ff.md). The mirror cannot be
-* degenerated or moved to strong inversion: at icp = 0.50 V it shares 0.20 V (tt,
-* 0.165 V at ss) with its steering switch. Chains of two left g_m within 0.13 % at
-* fixed input (DC decks of this branch, tt, the locked levels of codes 0 to 31).
+* Npob1-2) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains of
+* two one-fin l=100n instances in series: the same fins, the same total length and
+* gate area, eight instances for the mirror in place of two. Reason: the mirror is in
+* weak to moderate inversion at 0.8 uA, where a threshold offset moves its current by
+* tens of per cent for 12 mV; each instance gets its own offset, and a chain's current
+* follows a weighted mean of its devices' thresholds (weights from the sensitivity
+* runs below: 0.156 and 0.096 ps a mV, drain end first, tt), so a side's figure falls
+* about 2 times (0.507 to 0.259 ps a mV at tt). Chains of four l=50n instances
+* (sixteen for the mirror) cut it 2.8 times but made bench pacpump's operating point
+* fail at ff (docs/failures/pump-mirror-stack-operating-point-ff.md). The mirror
+* cannot be degenerated or moved to strong inversion: at icp = 0.50 V it shares 0.20 V
+* (tt, 0.165 V at ss) with its steering switch. Chains of two left g_m within 0.13 %
+* at fixed input (DC decks of this branch, tt, the locked levels of codes 0 to 31).
 *
 * Mismatch budget (12 mV one sigma a transistor instance, benches/mismatch.py; the
 * lock point's shift in ps for +1 mV of |Vth| on one instance, gain code 8).
