@@ -165,6 +165,10 @@
 *   tt  3.108 / 5.694 / 7.061 / 8.054 / 7.972 / 10.229 / 11.969 / 13.838
 *       (+0.06 / -0.08 / -0.17 / -0.26 / -0.21 / -0.54 / -0.99 / -2.06 % against
 *       the table of model/loop_gain.py: code 31 is 0.06 % outside 2 %)
+*   the same run: kpac_mv_ps_g0 / g16 / g31 1.593 / 2.962 / 5.269, vlock_v_g0 / g16
+*   / g31 0.333 / 0.375 / 0.447 V, vp_max_v_g16 0.527 V, g31 0.657 V; pac_uw 116.6
+*   (code 16), pac_uw_g31 186.6 (no run of the bench on the design before was made
+*   here to compare these)
 * Bench pacpump was not run on commit af6fa23 (the mirror in chains of two), nor at
 * ss or ff on this design (the ff run on 45c1c14 stopped at code 12:
 * docs/failures/pump-mirror-stack-operating-point-ff.md; it gave 2.636 and 4.872

@@ -164,7 +164,13 @@
 * Other figures in this header, where no run is named: bench pacpump (signoff sim
 * signoff/eclap.toml pacpump --corner tt), schematic with estimated wire loads; the
 * bench prints them per corner.
+* Bench pacpump at tt on commit 45c1c14 (the mirror in chains of four; `signoff sim
+* signoff/eclap.toml pacpump --corner tt -j 1 --out build/signoff/pacpump_tt`):
+* ilock_ua_g0 / g16 / g31 0.416 / 0.788 / 1.581 uA, gm_us 7.54 / 10.40 / 10.83 uS,
+* offset_ps_v20 / v35 / v50 +0.60 / -0.03 / -0.53 ps, gt_na_ps_g16_v20 / v50 7.917 /
+* 7.914 nA/ps (7.972 at 0.35 V), pump_uw 21.9. Not run on af6fa23, nor at ss or ff.
 * Device count: 38 transistor instances (30 before the mirror and input were split).
+
 *
 .subckt pump vp vn pul pulb icp vbn vdd vss
 * ---- bias
