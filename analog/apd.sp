@@ -64,11 +64,13 @@
 *   Decision: d = NOR(a_v, c_v), high while the ring side is disarmed and the ring
 *     high (a_v low). A latch (a clocked inverter and a clocked keeper) takes d while
 *     ref_buf is low and holds it while ref_buf is high: lb = NOT d, dl = NOT lb. Its
-*     clock is ref_buf through four inversions (rb, rbb, rx1, rx2),
-*     about as long as the data path from the ring's fall (a_v, d, lb), so the decision
-*     turns where the ring's falling edge meets refd (failure note "apd: the first
-*     decision latch read late ring edges as early"; at ss about 11 ps before refd,
-*     figures below); it closes before a captured
+*     clocks are rx1 (ref_buf through three inversions, rb, rbb, rx1: high while
+*     ref_buf is low) on the clocked inverter's NMOS and the keeper's PMOS, and rx2
+*     (one inversion more) on the clocked inverter's PMOS and the keeper's NMOS; the
+*     clock path is about as long as the data path from the ring's fall (a_v, d, lb),
+*     so the decision turns where the ring's falling edge meets refd (failure note
+*     "apd: the first decision latch read late ring edges as early"; at ss about 11 ps
+*     before refd, figures below); it closes before a captured
 *     cycle's reset can disarm the ring side. Held, the decision stands for the rest
 *     of the cycle: side x cannot set after a captured cycle's reset (d rises then
 *     whenever the ring is still high, so x needs the latch, not d), and g_r keeps
@@ -255,7 +257,7 @@ Nn_wc3 wc wc2 vss vss nmos_rvt l=20n nfin=3
 Np_wc3 wc wc2 vdd vdd pmos_rvt l=20n nfin=3
 * decision: d = NOR(a_v, c_v) is high while the ring side is disarmed (its input was
 * high when the hold ended: the ring rose before the window opened) and the ring is
-* still high. The latch takes d while ref_buf is low (rb high, rbb low) and holds it
+* still high. The latch takes d while ref_buf is low (rx1 high, rx2 low) and holds it
 * while ref_buf is high: lb = NOT d (also g_r's held part), dl = NOT lb. The data
 * path (ring falls, a_v, d, lb) and the clock path (ref_buf, rb, rbb, rx1, rx2) are
 * about as long, so the decision turns near where the ring's falling edge meets refd
@@ -335,7 +337,7 @@ Nn_ev_0 e_v c_v ev_s1 vss nmos_rvt l=20n nfin=2
 Np_ev_0 e_v c_v vdd vdd pmos_rvt l=20n nfin=2
 Nn_ev_1 ev_s1 rx vss vss nmos_rvt l=20n nfin=2
 Np_ev_1 e_v rx vdd vdd pmos_rvt l=20n nfin=2
-* PFD side x (the early side): set by the delayed reference edge rx2 when the decision
+* PFD side x (the early side): set by the delayed reference edge rx4 when the decision
 * latch holds dl high; it has no partner and is cleared by the hold; its pulse goes to dn
 Nn_ax_0 a_x rx4 ax_s vss nmos_rvt l=20n nfin=1
 Nn_ax_1 ax_s dl vss vss nmos_rvt l=20n nfin=1

@@ -9,15 +9,17 @@
 * the window is refd (ref_buf through the first cell), which the top joins to the
 * reference inputs of the APD and of the aid PFD.
 *
-* Ports: ref_buf (buffered reference), vc (delay bias; at the top tied to vbn, the
-* gate of ibias's unit NMOS diode, so the starved stages follow the bias current), win
+* Ports: ref_buf (buffered reference), vc (delay bias of the pulse and reset cells; at
+* the top tied to vbn, the gate of ibias's unit NMOS diode, so their starved stages
+* follow the bias current; the window cells do not use it), win
 * (APD window, high = open), refd (the window's centre edge), pul, pulb (the pump
 * pulse, T_d wide, and its complement), rst_pac (high = reset the PAC), vdd, vss.
 *
 * Delay cell (window cells w1, w2; pulse chain c1-c6; reset chain f1, f2). Four
 * inversions, so a cell does not invert:
 *   x   a starved inverter: its NMOS in series with a starving NMOS (gate vc, l=40n),
-*       loaded by an NMOS capacitor (gate on x, channel on cst);
+*       loaded by an NMOS capacitor (gate on x, channel on cst); in the window cells a
+*       plain inverter (no starving device, below);
 *   x2  an inverter (_a);
 *   y   the slow stage (_w), loaded by a larger NMOS capacitor (_d);
 *   out an output inverter (_b).
@@ -29,19 +31,34 @@
 * the starved delay falls with temperature while plain gates slow down; with the
 * starved part near a fifth of the cell's delay the two drifts cancel at typical
 * (failure note "wingen: purely starved delays followed the bias current over
-* temperature"). Few stages, each loaded by a MOS capacitor several times its wire
-* load, keep the wire share of the delay small (failure note "wingen: a window of
-* inverter chains moved 26 % with the wire load doubled"); MOS capacitors, not ideal
-* ones, make the delay follow the device corners rather than cscale.
+* temperature"). That compensation is kept in the pulse and reset cells (T_d) only.
+* The window cells are unstarved: with their starving device (one instance, m = 4, on
+* vbn) refd and the window hung on ibias's current, whose mismatch (the core's and
+* mirrors' weak-inversion devices, each one instance) moved refd by 5.6 ps and the
+* width by 10.9 ps one sigma at tt, 16.7 and 32.8 ps at ff, -40 C (mismatch budget,
+* below; failure note "wingen: refd and the window hung on the bias current's
+* mismatch"). A starved share small enough to meet 2 ps would no longer compensate
+* anything. The window's temperature compensation is replaced by none: its cells
+* follow plain gates, and the width drifts with them (-40 to 125 C: figures below),
+* inside the window_width row at every corner. Few stages, each loaded by a MOS
+* capacitor several times its wire load, keep the wire share of the delay small
+* (failure note "wingen: a window of inverter chains moved 26 % with the wire load
+* doubled"); MOS capacitors, not ideal ones, make the delay follow the device corners
+* rather than cscale.
 *
 * Sizes (all rvt, l = 20n except the starving devices; P + N fins):
 *   Window cells w1, w2 (identical), about 50 ps each at typical (timing plan of the
 *     design notes), so that the window, two of them, can stay below one ring period
-*     at 7 GHz (142.85 ps, the specification's window_width) at every corner: starved
-*     inverter 2 + 2 with a starving NMOS of m = 4 x 2 fins (four unit mirror devices,
-*     a current capped near 4 I0 = 40 uA at typical); capacitor on x 3 x 4 fins (about
-*     0.7 fF); x2 and y stages 3 + 3; capacitor on y 14 x 4 fins (about 3 fF); output
-*     3 + 3, the drive that t1 needs for the next cell and the refd gate.
+*     at 7 GHz (142.85 ps, the specification's window_width) at every corner: x
+*     inverter 2 + 2 (no starving device); capacitor on x 3 x 4 fins (about 0.7 fF);
+*     x2 stage 3 + 3; y stage 3 + 3, its NMOS (the timed falling edge of y) drawn as
+*     three 1-fin instances in parallel (Nn_w1_w0-w2), so that their three offsets
+*     average: as one 3-fin device it was the cell's largest term, 0.055 to 0.064 ps
+*     a mV of refd at tt (runs below); capacitor on y 21 x 4 fins (about 4.5 fF; 14
+*     with the starving device; 21 brings the width at tt, 25 C back to 92.8 ps: 18,
+*     with the slow NMOS still one device, gave 86.9 ps, run build/sens/src1_tt25 of
+*     benches/refpath_sens.py); output 3 + 3, the drive that t1 needs for the next
+*     cell and the refd gate.
 *   Pulse and reset cells c1-c6, f1, f2 (identical), about a quarter of T_d each
 *     (0.26 ns at typical by the timing plan): starved inverter 2 + 2 with a starving
 *     NMOS of one unit (2 fins, about I0); capacitor on x 2 x 4 fins; x2 stage 2 + 2;
@@ -56,8 +73,8 @@
 *   win = t0 AND NOT t2: NAND gw (3 fins, t0 on the input next to the output) and a
 *     4 + 4 driver. refd = t1 through the same NAND (gr, its other input tied to vdd)
 *     and the same driver, so refd follows t1 as win's rise follows t0. win's close
-*     passes one more inverter (t2i) and the NAND's other input, so win's middle sits
-*     a little after refd.
+*     passes one more inverter (t2i) and the NAND's other input; measured, refd sits
+*     1.3 to 3.2 ps after win's middle (refd_off_ps, figures below).
 *   Pump pulse: ps = NAND(k1, NOT k5) (2 fins, k5 inverted by k5i): low from k1's rise
 *     to k5's, so pul starts one cell after ref_buf, once the APD's pulses are over and
 *     the PAC holds, and T_d is the delay of cells 2 to 5. pul is three inversions of ps
@@ -76,23 +93,37 @@
 *     benches).
 *
 * Loads. ref_buf: three 2 + 2 fin inputs (the t0 rebuffer, c1, rfb). vc: the gates
-* of the starving devices, 32 fins of l=40n NMOS. win: the APD (14 fins: its two input
-* gates, its window delay chain and its hold gate). refd: the APD's reference input
-* (2 + 2) and the aid PFD's (2 + 2). pul, pulb: 22 fins of the pump each. rst_pac: the
-* PAC's reset switches. {cwire} on every local net and on each output.
+* of the starving devices, 16 fins of l=40n NMOS (eight cells of 2 fins). win: the
+* APD (14 fins: its two input gates, its window delay chain and its hold gate). refd:
+* the APD's reference input (2 + 2) and the aid PFD's (2 + 2). pul, pulb: 22 fins of
+* the pump each. rst_pac: the PAC's reset switches. {cwire} on every local net and on
+* each output.
 *
-* Known limitations (design review of the first loop: sections 4 and 2).
+* Known limitations (bench window figures below; mismatch budget below).
 *   T_d is four cell delays, an absolute time that nothing matches to T_ref or trims:
-*     over the corners T_d / T_ref ran from 0.232 (ff, 125 C) to 0.299 (ss, -40 C),
-*     0.256 at tt, 25 C, against the 0.247 to 0.273 of the specification's stretch row
-*     pulse_width (bench window, below). The loop gain is proportional to T_d / T_ref.
+*     over the corners T_d / T_ref ran from 0.2322 (ff, 125 C) to 0.2992 (ss, -40 C),
+*     0.2565 at tt, 25 C, against the 0.247 to 0.273 of the specification's stretch
+*     row pulse_width. The loop gain is proportional to T_d / T_ref. With mismatch
+*     its one sigma is 0.020 of T_ref at tt and 0.044 at ff, -40 C, 94 to 97 % of it
+*     from ibias's current, which every starved pulse cell copies (budget below):
+*     wingen cannot reduce that share without giving up the pulse chain's temperature
+*     compensation; a better-matched ibias could (its core Nm1-Nm4 and copy Nm5 are
+*     single weak-inversion instances).
 *   rst_pac's end is timed from the falling edge of ref_buf, so it depends on the
 *     reference's duty cycle. The pulse chain does too: the rising edge must be through
 *     cell 6 before ref_buf falls, or the faster falling edge catches it, which cuts
 *     pul short and starts rst_pac at ref_buf's fall. Every bench drives a 50 %
 *     reference; none varies the duty cycle.
-*   At tt, 7 GHz, win spans about -45 to +48 ps around refd (design review, short
-*     transistor runs); the APD takes edges over a narrower range (see apd.sp).
+*   At tt, 25 C, 7 GHz, win spans -48.5 to +44.4 ps around refd (bench window:
+*     win_rise_ps and win_fall_ps less refd_ps); the APD takes edges over a narrower
+*     range (see apd.sp).
+*   The unstarved window is narrower when cold and wider when hot than the former
+*     compensated one (tt, -40 C: 87.5 ps against 94.5 ps; ff, -40 C: 75.2 against
+*     85.2 ps; ss, 125 C: 119.3 against 113.5 ps), so the APD's capture is narrower
+*     at the cold points. The APD, aid and model benches have not been rerun with this
+*     window; the aid loop's dead zone (analog/dzc.sp, a starved delay, so likely
+*     wider when cold; not measured there) must stay narrower than the capture
+*     half-width there.
 *
 * Simulator aid, not part of the circuit that would be drawn: Rst (1 ohm x rscale)
 * from cst to vss. All the block's MOS capacitors have their channel (drain) on cst:
@@ -105,15 +136,71 @@
 * that meet in it lift cst by at most tens of microvolts (1 ohm times tens of
 * microamperes, an estimate, not simulated apart).
 *
-* Figures (bench window, `signoff sim signoff/eclap.toml window --corner tt`, also ss
-* and ff, with --at temp=-40 or temp=125; schematic: transistors with estimated wire
-* loads; the values are those of the CI run of commit 7051a71, `signoff run
-* signoff/eclap.toml`): window width at half swing 92.9 ps at tt, 25 C, and at most
-* 113.47 ps (ss, 125 C) over the seven points measured, below the specification's
-* 142.85 ps; tt and ff at -40 C not measured (the deck ran past its 30-minute limit).
-* T_d / T_ref as above. The bench also prints the edges of win, refd, pul and
-* rst_pac, refd's offset from the window's middle, the pul/pulb skew and the supply
-* current; those values are not recorded in the project yet.
+* Figures (bench window, `signoff sim signoff/eclap.toml window --corner C -j 1 --out
+* build/signoff/window_C`, each corner at -40, 25 and 125 C; schematic: transistors
+* with estimated wire loads; this design, this branch, uncommitted at the run; times
+* in ps from ref_buf's rising half-swing crossing):
+*                      tt                      ss                      ff
+*   temp (C)     -40     25     125     -40     25     125     -40     25     125
+*   width_ps    87.47  92.84  98.28  106.62 113.36 119.33  75.15  79.45  84.34
+*   td_ratio    0.2593 0.2565 0.2549  0.2992 0.2978 0.2950  0.2372 0.2335 0.2322
+*   refd_ps     68.36  72.84  77.29   85.75  91.49  96.34  57.04  60.62  64.57
+*   refd_off_ps  1.93   2.07   2.23    2.79   3.02   3.20   1.34   1.43   1.54
+*   win_rise_ps 22.70  24.35  25.92   29.64  31.79  33.48  18.13  19.46  20.87
+*   win_fall_ps 110.2  117.2  124.2   136.3  145.1  152.8   93.3   98.9  105.2
+*   rst_end_margin_ns
+*                1.444  1.396  1.335   1.261  1.206  1.142  1.506  1.514  1.471
+*   wingen_iavg_ua
+*                19.9   20.2   21.6    16.7   16.9   17.9   24.4   24.8   26.5
+* width_prev_ps equals width_ps at every point (start-up check); the pul/pulb skew is
+* 0.14 to 0.89 ps. The window_width row (at most 142.85 ps) is met at all nine
+* points, by 23.5 ps at the widest (ss, 125 C). The former design (the compensated
+* window, commit 6a6cc96, same bench at tt, run build/signoff/window_tt_before): width
+* 94.54, 93.01, 94.11 ps and refd_off_ps 1.77, 2.00, 2.21 ps at -40, 25, 125 C; T_d /
+* T_ref as now (the pulse chain is unchanged); the other corners as in the bench's own
+* header (ss 109.95 to 113.49 ps, ff 81.14 to 85.19 ps).
+*
+* Mismatch budget (12 mV one sigma a transistor instance, the specification's; run:
+* `python3 benches/refpath_sens.py --corner C --temp T --out build/sens/after_CT
+* --no-td --stop 0.8n --seeds 1,2,3,4,5,6,7,8 --devices REGEX`, this branch; method in
+* that script: ibias + refbuf + wingen with the window bench's source and loads, the
+* APD replaced by its input gate load, one device offset by +12 mV a run, times from
+* ref_in; schematic). Figures: ps per mV of each group (root sum over its devices)
+* and its share of the variance; w2 is taken equal to w1 for the width (eight seeds
+* of all devices at once gave refd and width within 0.4 ps of the linear sums at the
+* three points):
+*                           refd from ref_in                width
+*                     tt 25     ff -40    ss 125     tt 25     ff -40    ss 125
+*   refbuf a1         .034 10%  .032 16%  .036  6%   -         -         -
+*   refbuf a2-a4      .044 16%  .030 14%  .065 18%   -         -         -
+*   t0 rebuffer       .035 10%  .022  7%  .053 12%   -         -         -
+*   w1 x stage        .046 18%  .031 15%  .066 19%   .065 29%  .047 27%  .095 31%
+*   w1 x2             .021  4%  .014  3%  .031  4%   .029  6%  .019  5%  .041  6%
+*   w1 slow NMOS x3   .034  9%  .024  9%  .047 10%   .046 14%  .033 13%  .065 14%
+*   w1 capacitor _d   .034 10%  .032 16%  .036  6%   .048 15%  .041 21%  .053 10%
+*   w1 output _b      .038 12%  .026 11%  .053 12%   .054 20%  .041 20%  .075 19%
+*   gr + refd driver  .036 11%  .024  9%  .053 13%   -         -         -
+*   gw, win, t2i, dm  -         -         -          .049 16%  .033 13%  .075 19%
+*   ibias (vbn)       .001  0%  .000  0%  .000  0%   .001  0%  .000  0%  .000  0%
+*   one sigma (ps)    1.32      0.96      1.81       1.46      1.08      2.04
+* ("w1 x stage": Nn_w1, Np_w1, Nn_w1_c; "-": below 0.5 % of the variance; for the
+* width each w1 group counts twice, w1 and w2.) The former design, the same method
+* (run build/sens/before_tt25, before_ff-40 and before_ss125 on commit 6a6cc96, every
+* device of refbuf, ibias's Nm0-Nm5 and the relevant wingen ones): refd 5.56 ps at
+* tt, 25 C (ibias 0.43 ps a mV together, 85 %: Nm5 0.25, Nm2 0.20, Nm3 0.19, Nm4
+* 0.16, Nm1 0.10, Nm0 0.08; Nn_w1_st 0.13, 7 %; refbuf's one-device Nn1 0.069) and
+* 16.70 ps at ff, -40 C (ibias 1.33 ps a mV, 91 %; Nn_w1_st 0.41, 9 %); @@BSS@@;
+* width 10.9 and 32.8 ps (ibias 94 and 95 %).
+* T_d (the pulse chain, unchanged; runs before_tt25 and before_ff-40): one sigma 78 ps,
+* 0.020 of T_ref, at tt, 25 C and 177 ps, 0.044 of T_ref, at ff, -40 C. ibias 6.3
+* and 14.6 ps a mV (94 and 97 %; Nm5 3.3 and 8.2, Nm3 -3.4 and -7.4, Nm2 2.7 and 6.2,
+* Nm4 2.3 and 5.4, Nm1 -1.7 and -3.6, Nm0 -1.4 and -3.2); the four cells c2-c5 1.6
+* and 2.5 ps a mV together (6 and 3 %; in one cell the slow stage's first NMOS _w0
+* 0.52 and 0.42, the starving device 0.44 and 1.11, the capacitor -0.27); the pulse
+* gates 0.1. The 20 seeds of bench detpump gave T_d / T_ref 0.238 to 0.330 at tt.
+*
+* Devices: 180 transistors (the compensated design 178: two starving devices out,
+* four slow-stage instances in).
 
 .subckt wingen ref_buf vc win refd pul pulb rst_pac vdd vss
 * window taps: t0 (ref_buf rebuffered like a cell output), t1, t2
@@ -122,25 +209,27 @@ Np_t0a r0b ref_buf vdd vdd pmos_rvt l=20n nfin=2
 Nn_t0b t0 r0b vss vss nmos_rvt l=20n nfin=2
 Np_t0b t0 r0b vdd vdd pmos_rvt l=20n nfin=2
 Np_w1 x_w1 t0 vdd vdd pmos_rvt l=20n nfin=2
-Nn_w1 x_w1 t0 s_w1 vss nmos_rvt l=20n nfin=2
-Nn_w1_st s_w1 vc vss vss nmos_rvt l=40n nfin=2 m=4
+Nn_w1 x_w1 t0 vss vss nmos_rvt l=20n nfin=2
 Nn_w1_c cst x_w1 vss vss nmos_rvt l=20n nfin=4 m=3
 Nn_w1_a x2_w1 x_w1 vss vss nmos_rvt l=20n nfin=3
 Np_w1_a x2_w1 x_w1 vdd vdd pmos_rvt l=20n nfin=3
 Np_w1_w y_w1 x2_w1 vdd vdd pmos_rvt l=20n nfin=3
-Nn_w1_w y_w1 x2_w1 vss vss nmos_rvt l=20n nfin=3
-Nn_w1_d cst y_w1 vss vss nmos_rvt l=20n nfin=4 m=14
+Nn_w1_w0 y_w1 x2_w1 vss vss nmos_rvt l=20n nfin=1
+Nn_w1_w1 y_w1 x2_w1 vss vss nmos_rvt l=20n nfin=1
+Nn_w1_w2 y_w1 x2_w1 vss vss nmos_rvt l=20n nfin=1
+Nn_w1_d cst y_w1 vss vss nmos_rvt l=20n nfin=4 m=21
 Nn_w1_b t1 y_w1 vss vss nmos_rvt l=20n nfin=3
 Np_w1_b t1 y_w1 vdd vdd pmos_rvt l=20n nfin=3
 Np_w2 x_w2 t1 vdd vdd pmos_rvt l=20n nfin=2
-Nn_w2 x_w2 t1 s_w2 vss nmos_rvt l=20n nfin=2
-Nn_w2_st s_w2 vc vss vss nmos_rvt l=40n nfin=2 m=4
+Nn_w2 x_w2 t1 vss vss nmos_rvt l=20n nfin=2
 Nn_w2_c cst x_w2 vss vss nmos_rvt l=20n nfin=4 m=3
 Nn_w2_a x2_w2 x_w2 vss vss nmos_rvt l=20n nfin=3
 Np_w2_a x2_w2 x_w2 vdd vdd pmos_rvt l=20n nfin=3
 Np_w2_w y_w2 x2_w2 vdd vdd pmos_rvt l=20n nfin=3
-Nn_w2_w y_w2 x2_w2 vss vss nmos_rvt l=20n nfin=3
-Nn_w2_d cst y_w2 vss vss nmos_rvt l=20n nfin=4 m=14
+Nn_w2_w0 y_w2 x2_w2 vss vss nmos_rvt l=20n nfin=1
+Nn_w2_w1 y_w2 x2_w2 vss vss nmos_rvt l=20n nfin=1
+Nn_w2_w2 y_w2 x2_w2 vss vss nmos_rvt l=20n nfin=1
+Nn_w2_d cst y_w2 vss vss nmos_rvt l=20n nfin=4 m=21
 Nn_w2_b t2 y_w2 vss vss nmos_rvt l=20n nfin=3
 Np_w2_b t2 y_w2 vdd vdd pmos_rvt l=20n nfin=3
 * dummy load on t2, equal to the input of a cell
@@ -305,13 +394,11 @@ Rst cst vss {1*rscale}
 Cw0 r0b vss {cwire}
 Cw1 t0 vss {cwire}
 Cw2 x_w1 vss {cwire}
-Cw3 s_w1 vss {cwire}
 Cw4 cst vss {cwire}
 Cw5 x2_w1 vss {cwire}
 Cw6 y_w1 vss {cwire}
 Cw7 t1 vss {cwire}
 Cw8 x_w2 vss {cwire}
-Cw9 s_w2 vss {cwire}
 Cw10 x2_w2 vss {cwire}
 Cw11 y_w2 vss {cwire}
 Cw12 t2 vss {cwire}
