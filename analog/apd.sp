@@ -216,7 +216,43 @@
 *     build/signoff/apd_old_tt28): capture from -45.0 to +35.0 ps (-40.0/-50.0,
 *     +30.0/+40.0), centre -5.0 ps; up = 102.8 ps, dn = 0 at every offset outside it,
 *     early or late (wrong_sign_n 2: -50 and -60 ps); t_rst 38.1 ps, lock_diff -1.63 ps.
-*   Not run: the mismatch seeds (bench detpump, not built), doubled wire loads.
+* Mismatch budget: the APD's own offset between its reference-side and ring-side
+*   paths (12 mV one sigma a transistor instance, the specification's; `python3
+*   benches/apd_sens.py --corner C --temp T --out build/sens/apd_CT [--devices
+*   REGEX]`, this branch, commit c6b0e38's APD, schematic). Method (in that script):
+*   the APD alone, refd and ring each from a 4 + 4 fin inverter without offsets
+*   (ideal squares with 20 ps edges through 1 kohm), the two rising edges together,
+*   the supply ramped from 0 V at ff, -40 C (a DC supply at tt and ss; the APD's
+*   operating point failed at -40 C with it up), win an ideal pulse about 46 ps
+*   either side, up and dn into 2 fF; one device offset by +12 mV a run. The shift
+*   of up - dn (half-swing widths) over the gain measured with the ring 5 ps late is
+*   the offset as if the ring were late (ps per mV): the static phase error this APD
+*   adds. Nominal (no offsets) up - dn and gain: tt, 25 C -2.11 ps, 1.067; ss, 125 C
+*   -2.68 ps, 1.095; ff, -40 C -1.74 ps, 1.244 (this deck's edges, not the bench's
+*   lock_diff). ps per mV by group (root sum over its devices), share of the variance:
+*                                   tt, 25 C       ss, 125 C      ff, -40 C
+*     output NANDs (ou, od)         0.105  47 %    0.150  48 %    0.062  43 %
+*     q NANDs (qr, qv)              0.085  31 %    0.119  31 %    0.050  28 %
+*     b NANDs (br, bv)              0.056  13 %    0.075  12 %    0.040  18 %
+*     input gates (a_r, a_v and
+*       their g, wc, wd2b devices)  0.046   9 %    0.064   9 %    0.030  10 %
+*     the other 128 devices         0.008   0 %    not run        not run
+*     one sigma (ps)                1.85           2.59           1.13
+*   The largest devices at tt (ps per mV, + = as if the ring were late): the output
+*   PMOS Np_ou_0 -0.059 and Np_od_0 +0.057, the output NMOS Nn_ou_0 +0.046 and Nn_od_0
+*   -0.046 (each sets one edge of its pulse), q's first NMOS Nn_qr_0 -0.044 and
+*   Nn_qv_0 +0.042 (the set), q's rx PMOS Np_qr_2 +0.040 and Np_qv_2 -0.040 (the
+*   reset's end), b's input PMOS Np_br_0 -0.043 and Np_bv_0 +0.036, the input NMOS
+*   Nn_ar_0 -0.034 and Nn_av_0 +0.031. Side x, the decision latch and its clocks, the
+*   reset chain and the window chain together 0.008 ps a mV at tt (all 182 devices
+*   run there; at ss and ff only the 54 devices of the four groups). The sides are
+*   matched, so each term comes in a pair of opposite sign. The widths are read at
+*   vdd/2; the PAC's input inverters switch near, not at, that level. The reference
+*   path (refbuf, wingen, ibias: analog/wingen.sp) adds 1.32, 1.81 and 0.96 ps one
+*   sigma at the same points: together 2.27, 3.16 and 1.48 ps one sigma before the
+*   PAC and pump.
+*   Not run: the mismatch seeds of bench detpump (benches/detpump.py) with this APD,
+*   doubled wire loads.
 
 .subckt apd ref_buf ring win up dn vdd vss
 * input gates: a = NOT(in AND g AND (wc OR wd2b)), wc = win delayed by four gates; the

@@ -42,7 +42,8 @@
 *
 * Figures. Bench window (`signoff sim signoff/eclap.toml window --corner C -j 1 --out
 * build/signoff/window_C`, each corner at -40, 25 and 125 C; schematic: transistors
-* with estimated wire loads; this design, this branch, uncommitted at the run; the
+* with estimated wire loads; this design, this branch, the circuit of commit c6b0e38,
+* uncommitted at the run; the
 * 30 fF load; edges 20-80 %):
 *                      tt                      ss                      ff
 *   temp (C)     -40     25     125     -40     25     125     -40     25     125
@@ -72,7 +73,7 @@
 * Devices: 11 transistors (8 with Nn1 as one device).
 
 .subckt refbuf ref_in ref_buf vdd vss
-* stage 1: 4 + 4 fins, trip point at mid-supply; the NMOS as four 1-fin instances (mismatch)
+* stage 1: 4 + 4 fins, trip point at mid-supply; NMOS as four 1-fin instances (mismatch)
 Nn1a a1 ref_in vss vss nmos_rvt l=20n nfin=1
 Nn1b a1 ref_in vss vss nmos_rvt l=20n nfin=1
 Nn1c a1 ref_in vss vss nmos_rvt l=20n nfin=1

@@ -53,12 +53,13 @@
 *     inverter 2 + 2 (no starving device); capacitor on x 3 x 4 fins (about 0.7 fF);
 *     x2 stage 3 + 3; y stage 3 + 3, its NMOS (the timed falling edge of y) drawn as
 *     three 1-fin instances in parallel (Nn_w1_w0-w2), so that their three offsets
-*     average: as one 3-fin device it was the cell's largest term, 0.055 to 0.064 ps
-*     a mV of refd at tt (runs below); capacitor on y 21 x 4 fins (about 4.5 fF; 14
-*     with the starving device; 21 brings the width at tt, 25 C back to 92.8 ps: 18,
-*     with the slow NMOS still one device, gave 86.9 ps, run build/sens/src1_tt25 of
-*     benches/refpath_sens.py); output 3 + 3, the drive that t1 needs for the next
-*     cell and the refd gate.
+*     average: as one 3-fin device it gave 0.055 ps a mV of refd at tt with the
+*     starving device (run build/sens/before_tt25, below) and 0.064 without it (run
+*     build/sens/src1_tt25); three instances 0.024 each, 0.041 together; capacitor
+*     on y 21 x 4 fins (about 4.5 fF; 14 with the starving device; 21 brings the
+*     width at tt, 25 C back to 92.8 ps: 18, with the slow NMOS still one device, gave
+*     86.9 ps, run build/sens/src1_tt25 of benches/refpath_sens.py); output 3 + 3,
+*     the drive that t1 needs for the next cell and the refd gate.
 *   Pulse and reset cells c1-c6, f1, f2 (identical), about a quarter of T_d each
 *     (0.26 ns at typical by the timing plan): starved inverter 2 + 2 with a starving
 *     NMOS of one unit (2 fins, about I0); capacitor on x 2 x 4 fins; x2 stage 2 + 2;
@@ -138,8 +139,8 @@
 *
 * Figures (bench window, `signoff sim signoff/eclap.toml window --corner C -j 1 --out
 * build/signoff/window_C`, each corner at -40, 25 and 125 C; schematic: transistors
-* with estimated wire loads; this design, this branch, uncommitted at the run; times
-* in ps from ref_buf's rising half-swing crossing):
+* with estimated wire loads; this design, this branch, the circuit of commit c6b0e38,
+* uncommitted at the run; times in ps from ref_buf's rising half-swing crossing):
 *                      tt                      ss                      ff
 *   temp (C)     -40     25     125     -40     25     125     -40     25     125
 *   width_ps    87.47  92.84  98.28  106.62 113.36 119.33  75.15  79.45  84.34
@@ -184,20 +185,31 @@
 *   ibias (vbn)       .001  0%  .000  0%  .000  0%   .001  0%  .000  0%  .000  0%
 *   one sigma (ps)    1.32      0.96      1.81       1.46      1.08      2.04
 * ("w1 x stage": Nn_w1, Np_w1, Nn_w1_c; "-": below 0.5 % of the variance; for the
-* width each w1 group counts twice, w1 and w2.) The former design, the same method
-* (run build/sens/before_tt25, before_ff-40 and before_ss125 on commit 6a6cc96, every
+* width each w1 group counts twice, w1 and w2; "ibias": Nm0 and Nm5, which move vbn
+* most; every ibias offset reaches wingen through vbn only, and the seeds drew all
+* of ibias's devices.) The other temperatures, the same
+* command without --seeds: one sigma of refd 1.26 ps (tt, -40 C), 1.29 (tt, 125 C),
+* 1.75 (ss, -40 C), 1.04 (ff, 125 C); of the width 1.42, 1.49, 2.03, 1.20 ps. With
+* the widest point's nominal (119.33 ps, ss, 125 C) three sigma (6.1 ps) stays 17 ps
+* inside window_width. The former design, the same method (runs
+* build/sens/before_tt25, before_ff-40 and before_ss125 on commit 6a6cc96, every
 * device of refbuf, ibias's Nm0-Nm5 and the relevant wingen ones): refd 5.56 ps at
 * tt, 25 C (ibias 0.43 ps a mV together, 85 %: Nm5 0.25, Nm2 0.20, Nm3 0.19, Nm4
 * 0.16, Nm1 0.10, Nm0 0.08; Nn_w1_st 0.13, 7 %; refbuf's one-device Nn1 0.069) and
-* 16.70 ps at ff, -40 C (ibias 1.33 ps a mV, 91 %; Nn_w1_st 0.41, 9 %); @@BSS@@;
-* width 10.9 and 32.8 ps (ibias 94 and 95 %).
-* T_d (the pulse chain, unchanged; runs before_tt25 and before_ff-40): one sigma 78 ps,
-* 0.020 of T_ref, at tt, 25 C and 177 ps, 0.044 of T_ref, at ff, -40 C. ibias 6.3
-* and 14.6 ps a mV (94 and 97 %; Nm5 3.3 and 8.2, Nm3 -3.4 and -7.4, Nm2 2.7 and 6.2,
-* Nm4 2.3 and 5.4, Nm1 -1.7 and -3.6, Nm0 -1.4 and -3.2); the four cells c2-c5 1.6
-* and 2.5 ps a mV together (6 and 3 %; in one cell the slow stage's first NMOS _w0
+* 16.70 ps at ff, -40 C (ibias 1.33 ps a mV, 91 %; Nn_w1_st 0.41, 9 %); 2.36 ps at
+* ss, 125 C (ibias 0.10 ps a mV, 27 %; the one-device slow NMOS Nn_w1_w 0.076, 15 %;
+* refbuf's Nn1 0.072, 13 %); width 10.9, 32.8 and 3.3 ps (ibias 94, 95 and 60 %; at
+* ss without the gates gw, win, t2i, dm, which that run left out).
+* T_d (the pulse chain, unchanged; runs before_tt25, before_ff-40, before_ss125; the
+* four cells c2-c5 taken equal to c3): one sigma 78 ps, 0.020 of T_ref, at tt, 25 C,
+* 177 ps, 0.044 of T_ref, at ff, -40 C and 31 ps, 0.008, at ss, 125 C (there ibias
+* 1.9 ps a mV, 55 %, the cells 1.7, 45 %). ibias 6.3 and 14.6 ps a mV at tt and ff
+* (94 and 97 %; Nm5 3.3 and 8.2, Nm3 -3.4 and -7.4, Nm2 2.7 and 6.2, Nm4 2.3 and
+* 5.4, Nm1 -1.7 and -3.6, Nm0 -1.4 and -3.2); the four cells c2-c5 1.6 and 2.5 ps a
+* mV together (6 and 3 %; in one cell the slow stage's first NMOS _w0
 * 0.52 and 0.42, the starving device 0.44 and 1.11, the capacitor -0.27); the pulse
-* gates 0.1. The 20 seeds of bench detpump gave T_d / T_ref 0.238 to 0.330 at tt.
+* gates 0.1. The 20 seeds of bench detpump gave T_d / T_ref 0.238 to 0.330 at tt
+* (failure note "detpump: mismatch moves wingen's T_d and refd a long way").
 *
 * Devices: 180 transistors (the compensated design 178: two starving devices out,
 * four slow-stage instances in).

@@ -28,7 +28,9 @@ from pathlib import Path
 import refpath_sens as rp
 
 CIRCUIT = """\
-vdd vdd 0 {vdd}
+* the supply ramps from 0 V in 100 ps: a trivial operating point (the APD's own at
+* -40 C did not converge with the supply up)
+vdd vdd 0 pwl(0 0 100p {vdd})
 * inverted squares: each inverter's output rises at 0.3 ns and 1.1 ns plus its delay
 vr rs 0 pulse({vdd} 0 0.3n 20p 20p 0.38n 0.8n)
 vv vs 0 pulse({vdd} 0 {0.3n+ringskew} 20p 20p 0.38n 0.8n)
@@ -119,6 +121,7 @@ def main():
     env = dict(os.environ, SPICE_USERINIT_DIR=str(out.resolve()))
     log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True, env=env)
     (out / "run.log").write_text(log.stdout + log.stderr)
+    rp.check_log(log.stdout + log.stderr)
     rows = rp.parse_rows(log.stdout)
     if "nominal" not in rows or "skew5" not in rows:
         raise SystemExit("no nominal or skew row: see run.log")

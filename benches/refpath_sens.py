@@ -109,6 +109,18 @@ def sigma(sens, dv_sigma):
     return math.sqrt(total), {k: (s * dv_sigma) ** 2 / total for k, s in sens.items()}
 
 
+FAILED = re.compile(r"(?i)transient solution failed|timestep too small|simulation\(s\) aborted|"
+                    r"interrupted due to error|no such vector|unable to find definition|unknown subckt")
+
+
+def check_log(log):
+    """Raise if the ngspice log shows a failed or aborted analysis (a failed run can
+    print rows of stale or zero figures)."""
+    match = FAILED.search(log)
+    if match:
+        raise ValueError(f"ngspice failed: {match.group(0)}")
+
+
 def parse_rows(log):
     """{name: (refd_ps, width_ps, td_ps)} from the ROW lines of a log; a garbled row raises."""
     rows = {}
@@ -179,6 +191,7 @@ def main():
     env = dict(os.environ, SPICE_USERINIT_DIR=str(out.resolve()))
     log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True, env=env)
     (out / "run.log").write_text(log.stdout + log.stderr)
+    check_log(log.stdout + log.stderr)
     rows = parse_rows(log.stdout)
     if "nominal" not in rows:
         raise SystemExit("no nominal row: see run.log")

@@ -77,3 +77,11 @@ def test_apd_gain_rejects_a_dead_or_reversed_detector():
         apd_sens.detector_gain(nom, (40.0, 47.0, 4.0))
     with pytest.raises(ValueError):
         apd_sens.detector_gain(nom, (40.0, 37.0, -1.0))
+
+
+def test_check_log_rejects_a_failed_analysis():
+    rp.check_log("Circuit: x\nROW nominal 1 2 3\n")
+    with pytest.raises(ValueError):
+        rp.check_log("doAnalyses: TRAN:  Timestep too small\nROW nominal 0 0 0\n")
+    with pytest.raises(ValueError):
+        rp.check_log("Transient solution failed -\n")
