@@ -54,8 +54,9 @@ same edge, in the middle of the window.
 
 Top-level joins (analog/eclap.sp) that the ports alone do not show:
 
-- wingen `vc` and dzc `vdz` are tied to `vbn`, so the window and the dead zone track
-  the bias current.
+- wingen `vc` and dzc `vdz` are tied to `vbn`, so the pump pulse T_d, the PAC's
+  reset and the dead zone track the bias current. The window does not: its cells are
+  unstarved, so that ibias's mismatch does not move refd (analog/wingen.sp).
 - ibias `en` is tied to `vdd`: the reference stays on in standby, since every block
   that wakes needs it.
 - prechg drives the filter node `icp` (the node of C1 and C2), so that a preset
