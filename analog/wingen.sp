@@ -121,10 +121,15 @@
 *   The unstarved window is narrower when cold and wider when hot than the former
 *     compensated one (tt, -40 C: 87.5 ps against 94.5 ps; ff, -40 C: 75.2 against
 *     85.2 ps; ss, 125 C: 119.3 against 113.5 ps), so the APD's capture is narrower
-*     at the cold points. The APD, aid and model benches have not been rerun with this
-*     window; the aid loop's dead zone (analog/dzc.sp, a starved delay, so likely
-*     wider when cold; not measured there) must stay narrower than the capture
-*     half-width there.
+*     at the cold points and on its late side. Bench apd with this window (`signoff
+*     sim signoff/eclap.toml apd --corner ff --at chan=28 --at temp=T -j 1`, this
+*     branch, runs build/signoff/apd_ff28 and apd_ff28_cold): ff, 25 C capture -45.0
+*     to +35.0 ps, -40 C -45.1 to +34.9 ps (half-width 40.0 ps both, wrong_sign_n 0,
+*     lock_diff -2.04 and -1.89 ps), against -45.0 to +45.0 ps in analog/apd.sp's
+*     header for the former window (its run build/signoff/apd_ff28). tt, -40 C: not finished. The
+*     aid and model benches have not been rerun with this window; the aid loop's
+*     dead zone (analog/dzc.sp, a starved delay, so likely wider when cold; not
+*     measured there) must stay narrower than the capture half-width.
 *
 * Simulator aid, not part of the circuit that would be drawn: Rst (1 ohm x rscale)
 * from cst to vss. All the block's MOS capacitors have their channel (drain) on cst:

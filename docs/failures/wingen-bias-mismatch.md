@@ -28,3 +28,10 @@ all devices at once agree with the linear sums within 0.4 ps). The window now
 drifts with plain gates over temperature (analog/wingen.sp, figures). T_d keeps its
 starved cells and its temperature compensation, so its spread is still ibias's
 (94 to 97 % of its variance): only a better-matched ibias can reduce it.
+
+Cost. Without its compensation the window is narrower when cold (tt, -40 C 87.5 ps
+against 94.5 ps; ff, -40 C 75.2 against 85.2 ps) and wider when hot (ss, 125 C 119.3
+against 113.5 ps; bench window, all nine points inside 142.85 ps). At ff, chan = 28
+bench apd's capture ends at +35 ps on the late side (25 and -40 C) against +45 ps
+with the former window (runs build/signoff/apd_ff28 and apd_ff28_cold); the aid
+loop's dead zone must stay inside it.
