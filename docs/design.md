@@ -56,8 +56,9 @@ same edge, in the middle of the window.
 
 Top-level joins (analog/eclap.sp) that the ports alone do not show:
 
-- wingen `vc` and dzc `vdz` are tied to `vbn`, so the window and the dead zone track
-  the bias current.
+- wingen `vc` and dzc `vdz` are tied to `vbn`, so the pump pulse T_d, the PAC's
+  reset and the dead zone track the bias current. The window does not: its cells are
+  unstarved, so that ibias's mismatch does not move refd (analog/wingen.sp).
 - pfd `en` is joined to `den`: the aid PFD is held in reset (up2 and dn2 low) until
   the divider is enabled, and then keeps running while the aid pump is off (`aen`
   low), so that `upd` and `dnd` still show the logic a loss of lock (analog/pfd.sp).
