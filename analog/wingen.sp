@@ -126,7 +126,10 @@
 *     branch, runs build/signoff/apd_ff28 and apd_ff28_cold): ff, 25 C capture -45.0
 *     to +35.0 ps, -40 C -45.1 to +34.9 ps (half-width 40.0 ps both, wrong_sign_n 0,
 *     lock_diff -2.04 and -1.89 ps), against -45.0 to +45.0 ps in analog/apd.sp's
-*     header for the former window (its run build/signoff/apd_ff28). tt, -40 C: not finished. The
+*     header for the former window (its run build/signoff/apd_ff28). tt, -40 C (run
+*     apd_tt28_cold): -45.0 to +45.0 ps (half-width 45.0, wrong_sign_n 0), the former
+*     window in the same bench -55.0 to +45.0 ps (half-width 50.0; run
+*     apd_tt28_cold_before, commit 6a6cc96's wingen and refbuf). The
 *     aid and model benches have not been rerun with this window; the aid loop's
 *     dead zone (analog/dzc.sp, a starved delay, so likely wider when cold; not
 *     measured there) must stay narrower than the capture half-width.

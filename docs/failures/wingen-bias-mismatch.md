@@ -33,5 +33,7 @@ Cost. Without its compensation the window is narrower when cold (tt, -40 C 87.5 
 against 94.5 ps; ff, -40 C 75.2 against 85.2 ps) and wider when hot (ss, 125 C 119.3
 against 113.5 ps; bench window, all nine points inside 142.85 ps). At ff, chan = 28
 bench apd's capture ends at +35 ps on the late side (25 and -40 C) against +45 ps
-with the former window (runs build/signoff/apd_ff28 and apd_ff28_cold); the aid
-loop's dead zone must stay inside it.
+with the former window (runs build/signoff/apd_ff28 and apd_ff28_cold); at tt, -40
+C it runs from -45 to +45 ps against -55 to +45 ps (apd_tt28_cold and
+apd_tt28_cold_before). The aid loop's dead zone (42 ps at tt, 25 C) must stay
+inside it: not rerun.
