@@ -25,6 +25,33 @@
 * project's unit devices. Nm6 has the least headroom of the block: vdd minus the
 * PMOS diode's 0.47-0.50 V, about 0.16 V at the slow corner.
 *
+* Mismatch: every matched device drawn as several instances. With the
+* specification's 12 mV one-sigma threshold offset on each transistor instance, the
+* core's current hangs on the threshold differences of Nm1/Nm2 and of the mirror
+* Nm3/Nm4 against the 66 mV across R1, and the outputs are weak-inversion copies
+* (Nm5 of Nm4, Nm6 of Nm1), where 1 mV moves a current by about 3 %. Drawn as one
+* instance each, the unit current spread over 20 seeds as 3.2 to 24.8 uA at tt
+* (I0 into 0.35 V; I0p 1.1 to 25.4 uA), and the PAC and the pump, which take their
+* currents and the PAC's reset level from vbp and vbn, lost up to 98 % of the main
+* path's gain in the seeds with the lowest I0p (docs/failures/detpump-seeds-without-zero.md).
+* So each device is drawn as parallel instances of the same length whose fins add up
+* to the device's (BSIM-CMG scales by fins, so the nominal circuit is the same: I0
+* 10.022 uA, I0p 9.682 uA at tt before and after): Nm1 and Nm6 as 16 one-fin
+* instances, Nm2 as 16 of 8 fins, Nm3, Nm4 and Nm5 as 16 of 2 fins, the unit diodes
+* Nm0 and Nm7 as 2 of 1 fin. Each instance has its own offset, as a drawn wide device
+* averages over its fins. One sigma of I0 (of I0p) over seeds 1 to 20, the block
+* alone, a unit mirror without mismatch reading each output into 0.35 V (operating
+* points of hand decks that draw the offsets by benches/mismatch.py, outside signoff;
+* schematic):
+*               one instance each   8 a device       16 a device (drawn)
+*   tt 25 C     55 % (96 %)         25 % (30 %)      15 % (16 %)
+*   ss 125 C    -                   16 % (16 %)       9 % ( 9 %)
+*   ff -40 C    -                   35 % (42 %)      20 % (23 %)
+* What remains is mostly the unit diodes Nm0 and Nm7 (two one-fin instances, so
+* about 8.5 mV against the copies of every block) and the core's threshold
+* differences (about 4 mV each against 66 mV). 100 of the block's 113 transistors
+* are these instances.
+*
 * Decoupling. Ncn (NMOS, l=1u nfin=10 m=8, about 120 fF) on vbn and Ncp (PMOS, same
 * size, about 140 fF) on vbp: with the diodes' 1/gm (7.6k at vbn, 9.6k at vbp) these
 * put the nodes' corner near 150 MHz, so kicks from switched mirrors fade within a
@@ -63,16 +90,108 @@
 Nie enb en vss vss nmos_rvt l=20n nfin=2
 Npe enb en vdd vdd pmos_rvt l=20n nfin=2
 * beta-multiplier core
-Nm1 nb nb vss vss nmos_rvt l=50n nfin=16
-Nm2 pb nb ns vss nmos_rvt l=50n nfin=128
+Nm1_1 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_2 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_3 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_4 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_5 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_6 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_7 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_8 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_9 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_10 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_11 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_12 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_13 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_14 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_15 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm1_16 nb nb vss vss nmos_rvt l=50n nfin=1
+Nm2_1 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_2 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_3 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_4 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_5 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_6 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_7 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_8 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_9 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_10 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_11 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_12 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_13 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_14 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_15 pb nb ns vss nmos_rvt l=50n nfin=8
+Nm2_16 pb nb ns vss nmos_rvt l=50n nfin=8
 R1 ns vss {6.35k*rscale}
-Nm3 pb pb vdd vdd pmos_rvt l=75n nfin=32
-Nm4 nb pb vdd vdd pmos_rvt l=75n nfin=32
+Nm3_1 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_2 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_3 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_4 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_5 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_6 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_7 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_8 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_9 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_10 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_11 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_12 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_13 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_14 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_15 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm3_16 pb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_1 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_2 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_3 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_4 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_5 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_6 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_7 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_8 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_9 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_10 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_11 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_12 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_13 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_14 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_15 nb pb vdd vdd pmos_rvt l=75n nfin=2
+Nm4_16 nb pb vdd vdd pmos_rvt l=75n nfin=2
 * output copies into the unit diodes
-Nm5 vbn pb vdd vdd pmos_rvt l=75n nfin=32
-Nm0 vbn vbn vss vss nmos_rvt l=40n nfin=2
-Nm6 vbp nb vss vss nmos_rvt l=50n nfin=16
-Nm7 vbp vbp vdd vdd pmos_rvt l=40n nfin=2
+Nm5_1 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_2 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_3 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_4 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_5 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_6 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_7 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_8 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_9 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_10 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_11 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_12 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_13 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_14 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_15 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm5_16 vbn pb vdd vdd pmos_rvt l=75n nfin=2
+Nm0_1 vbn vbn vss vss nmos_rvt l=40n nfin=1
+Nm0_2 vbn vbn vss vss nmos_rvt l=40n nfin=1
+Nm6_1 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_2 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_3 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_4 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_5 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_6 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_7 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_8 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_9 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_10 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_11 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_12 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_13 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_14 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_15 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm6_16 vbp nb vss vss nmos_rvt l=50n nfin=1
+Nm7_1 vbp vbp vdd vdd pmos_rvt l=40n nfin=1
+Nm7_2 vbp vbp vdd vdd pmos_rvt l=40n nfin=1
 * shutdown
 Nsd1 nb enb vss vss nmos_rvt l=20n nfin=2
 Nsd2 vbn enb vss vss nmos_rvt l=20n nfin=2

@@ -16,7 +16,7 @@
 * that would need K_PAC of 6 to 12 mV/ps (0.37 V / t_rst), and at 12 mV/ps an 80 ps
 * pulse would end near 1 V, above the supply. Here vp and vn are reset to vr
 * instead: the gate of Nrep, a diode-connected replica of the pump's input device
-* (nmos_lvt l=700n nfin=2, m=27 copies) carrying 5 uA, about 0.19 uA a copy. vr sits
+* (nmos_lvt l=700n nfin=2, 27 copies) carrying 5 uA, about 0.19 uA a copy. vr sits
 * about 90 mV below the pump's locked input level, in the input's weak-inversion
 * region, and the lock pulse, t_rst wide, lifts vp by K_PAC x t_rst to where the pump
 * carries about 0.8 uA. t_rst is the APD's reset width: 31.3 ps at ff, 42.2 ps at tt,
@@ -35,6 +35,15 @@
 * and VN, and the replica's own offset moves both alike. Ccv (100 fF, ideal) holds
 * vr against the charge that the reset returns. Rkp/Rkn (100 MOhm) from vp and vn to
 * vr are a simulator aid (see "Simulator aids" below).
+* The replica is drawn as nine instances of m = 3 (Nrep_1 to Nrep_9; the same 27
+* copies, so the same vr), and the local bias devices Nlb1 to Nlb4 (below) as one-fin
+* instances (Nlb1_k, Nlb2_k, Nlb3_k, Nlb4_k, the same fins; Nlb4's 1 kOhm
+* degeneration as 8 kOhm a fin): as single instances their offsets moved vr and the
+* current of every leg of both halves together, which leaves the lock point alone but
+* moves K_PAC and the pump's locked g_m, so that a seed's main-path gain in bench
+* detpump fell to 0.2 to 0.4 of the nominal in some seeds. Each instance gets its own
+* offset (a device with m = k one offset), as a drawn large device averages over its
+* units.
 *
 * Current. A local PMOS bias pl (Nlb1-Nlb4: 10 uA from vbp into an NMOS diode,
 * 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin; Ccpl, 100 fF to
@@ -145,8 +154,9 @@
 * most picoseconds, at ff (31 ps) the least. Cp's two devices and the steering switch
 * Nus1 now come close to the legs at ss; they were left whole.
 *
-* Device count: 102 transistor instances (74 device lines and 28 in the kit
-* inverters), 82 before the legs were split.
+* Device count: 122 transistor instances (94 device lines and 28 in the kit
+* inverters): 82 before the legs were split, 102 before the local bias and the
+* replica were.
 *
 * Figures in this header: bench pacpump (signoff sim signoff/eclap.toml pacpump
 * --corner tt), schematic with estimated wire loads; the bench prints them per corner.
@@ -189,11 +199,30 @@
 *
 .subckt pac up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss
 * ---- local bias: pl carries 2.5 uA a fin of pmos_rvt l=40n
-Nlb1 nb1 vbp vdd vdd pmos_rvt l=40n nfin=2
-Nlb2 nb1 nb1 vss vss nmos_rvt l=40n nfin=2
-Nlb3 pl nb1 vss vss nmos_rvt l=40n nfin=4
-Nlb4 pl pl snlb4 vdd pmos_rvt l=40n nfin=8
-Rlb4 vdd snlb4 {1k*rscale}
+Nlb1_1 nb1 vbp vdd vdd pmos_rvt l=40n nfin=1
+Nlb1_2 nb1 vbp vdd vdd pmos_rvt l=40n nfin=1
+Nlb2_1 nb1 nb1 vss vss nmos_rvt l=40n nfin=1
+Nlb2_2 nb1 nb1 vss vss nmos_rvt l=40n nfin=1
+Nlb3_1 pl nb1 vss vss nmos_rvt l=40n nfin=1
+Nlb3_2 pl nb1 vss vss nmos_rvt l=40n nfin=1
+Nlb3_3 pl nb1 vss vss nmos_rvt l=40n nfin=1
+Nlb3_4 pl nb1 vss vss nmos_rvt l=40n nfin=1
+Nlb4_1 pl pl snlb4_1 vdd pmos_rvt l=40n nfin=1
+Rlb4_1 vdd snlb4_1 {8k*rscale}
+Nlb4_2 pl pl snlb4_2 vdd pmos_rvt l=40n nfin=1
+Rlb4_2 vdd snlb4_2 {8k*rscale}
+Nlb4_3 pl pl snlb4_3 vdd pmos_rvt l=40n nfin=1
+Rlb4_3 vdd snlb4_3 {8k*rscale}
+Nlb4_4 pl pl snlb4_4 vdd pmos_rvt l=40n nfin=1
+Rlb4_4 vdd snlb4_4 {8k*rscale}
+Nlb4_5 pl pl snlb4_5 vdd pmos_rvt l=40n nfin=1
+Rlb4_5 vdd snlb4_5 {8k*rscale}
+Nlb4_6 pl pl snlb4_6 vdd pmos_rvt l=40n nfin=1
+Rlb4_6 vdd snlb4_6 {8k*rscale}
+Nlb4_7 pl pl snlb4_7 vdd pmos_rvt l=40n nfin=1
+Rlb4_7 vdd snlb4_7 {8k*rscale}
+Nlb4_8 pl pl snlb4_8 vdd pmos_rvt l=40n nfin=1
+Rlb4_8 vdd snlb4_8 {8k*rscale}
 Ccpl pl vdd {100f*cscale}
 * ---- gain code: gate node gk = pl when g_k is high, vdd when low
 Xgi0 vss vdd g0 g0b INVx1_ASAP7_75t_R
@@ -324,7 +353,15 @@ Nrnn vn rst_pac vr vss nmos_slvt l=20n nfin=4
 Nrnp vn rstb    vr vdd pmos_slvt l=20n nfin=4
 Nrl vr pl snrl vdd pmos_rvt l=40n nfin=2
 Rrl vdd snrl {4k*rscale}
-Nrep vr vr vss vss nmos_lvt l=700n nfin=2 m=27
+Nrep_1 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_2 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_3 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_4 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_5 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_6 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_7 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_8 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
+Nrep_9 vr vr vss vss nmos_lvt l=700n nfin=2 m=3
 Ccv  vr vss {100f*cscale}
 * keepers: a DC path from vp and vn to vr while the reset switches are off
 Rkp  vp vr {100meg*rscale}

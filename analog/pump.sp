@@ -29,7 +29,7 @@
 * (100 MOhm) from vpi, vni to vp, vn are a simulator aid (see "Simulator aid" below).
 *
 * Inputs. Nmp (gate vpi) and Nmn (gate vni) are each the nmos_lvt l=700n device of two
-* fins, drawn as two parallel one-fin instances (Nmpa/Nmpb, Nmna/Nmnb): the same
+* fins, drawn as two parallel one-fin instances (Nmp_a/Nmp_b, Nmn_a/Nmn_b): the same
 * device (BSIM-CMG scales by fins), so the input's I-V, the locked current and the
 * replica's device in pac.sp do not change. The reason is mismatch: the
 * specification's model gives every transistor instance its own 12 mV threshold
@@ -62,8 +62,8 @@
 * was split; DC decks of this branch), mid-window: at icp = dref the two paths are the
 * same circuit at the same voltages, and the error grows with |icp - dref| through the
 * finite output resistance of each path.
-* Mirror devices. Each side of the mirror (Npr: Npra1-2, Nprb1-2; Npo: Npoa1-2,
-* Npob1-2) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains of
+* Mirror devices. Each side of the mirror (Npr: Npr_a1-2, Npr_b1-2; Npo: Npo_a1-2,
+* Npo_b1-2) is the former pmos_lvt l=200n nfin=2 device drawn as two parallel chains of
 * two one-fin l=100n instances in series: the same fins, the same total length and
 * gate area, eight instances for the mirror in place of two. Reason: the mirror is in
 * weak to moderate inversion at 0.8 uA, where a threshold offset moves its current by
@@ -201,10 +201,10 @@ Ntn2 vni pulb vn vdd pmos_slvt l=20n nfin=2
 Rkp  vpi vp {100meg*rscale}
 Rkn  vni vn {100meg*rscale}
 * ---- inputs: each two parallel one-fin instances (one 12 mV offset each)
-Nmpa xp  vpi vss vss nmos_lvt l=700n nfin=1
-Nmpb xp  vpi vss vss nmos_lvt l=700n nfin=1
-Nmna xn  vni vss vss nmos_lvt l=700n nfin=1
-Nmnb xn  vni vss vss nmos_lvt l=700n nfin=1
+Nmp_a xp  vpi vss vss nmos_lvt l=700n nfin=1
+Nmp_b xp  vpi vss vss nmos_lvt l=700n nfin=1
+Nmn_a xn  vni vss vss nmos_lvt l=700n nfin=1
+Nmn_b xn  vni vss vss nmos_lvt l=700n nfin=1
 * ---- down path: steering pair on xn
 Nsn1 icp gna xn vss nmos_slvt l=40n nfin=8
 Nsn2 dmd gnb xn vss nmos_slvt l=40n nfin=8
@@ -212,15 +212,15 @@ Ndd  dmd dmd vdd vdd pmos_rvt l=40n nfin=1
 * ---- up path: cascode, low-voltage cascode PMOS mirror, steering pair on yo
 * mirror sides Npr, Npo: each two parallel chains of two series one-fin instances
 Ncp  dref vcn xp vss nmos_slvt l=40n nfin=8
-Npra1 yr dref npra1 vdd pmos_lvt l=100n nfin=1
-Npra2 npra1 dref vdd vdd pmos_lvt l=100n nfin=1
-Nprb1 yr dref nprb1 vdd pmos_lvt l=100n nfin=1
-Nprb2 nprb1 dref vdd vdd pmos_lvt l=100n nfin=1
+Npr_a1 yr dref npra1 vdd pmos_lvt l=100n nfin=1
+Npr_a2 npra1 dref vdd vdd pmos_lvt l=100n nfin=1
+Npr_b1 yr dref nprb1 vdd pmos_lvt l=100n nfin=1
+Npr_b2 nprb1 dref vdd vdd pmos_lvt l=100n nfin=1
 Npc  dref vcp yr  vdd pmos_slvt l=40n nfin=8
-Npoa1 yo dref npoa1 vdd pmos_lvt l=100n nfin=1
-Npoa2 npoa1 dref vdd vdd pmos_lvt l=100n nfin=1
-Npob1 yo dref npob1 vdd pmos_lvt l=100n nfin=1
-Npob2 npob1 dref vdd vdd pmos_lvt l=100n nfin=1
+Npo_a1 yo dref npoa1 vdd pmos_lvt l=100n nfin=1
+Npo_a2 npoa1 dref vdd vdd pmos_lvt l=100n nfin=1
+Npo_b1 yo dref npob1 vdd pmos_lvt l=100n nfin=1
+Npo_b2 npob1 dref vdd vdd pmos_lvt l=100n nfin=1
 Nsp1 icp gpa yo  vdd pmos_slvt l=40n nfin=8
 Nsp2 dmu gpb yo  vdd pmos_slvt l=40n nfin=8
 Ndu  dmu dmu vss vss nmos_rvt l=40n nfin=1

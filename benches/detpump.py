@@ -283,12 +283,14 @@ VDD = 0.7
 # design splits the device into (detpump_measure.matches: Nmp, Nmp1, Nmp_1, Nmp_a); a
 # side's offset is the mean of its instances' offsets (k parallel instances act as one
 # device whose threshold is near their mean); the pair's is the first side less the
-# second. A prefix that matches no device leaves its pair out, with a log line.
+# second. A prefix that matches no device leaves its pair out, with a log line. wingen's
+# window cells have no starving device (analog/wingen.sp): the first cell's slow-stage
+# NMOS (Nn_w1_w0 to w2) stands for refd's part.
 PAIRS = (
     ("pump_nmp_nmn", "pump.Nmp", "pump.Nmn"),
     ("pump_npr_npo", "pump.Npr", "pump.Npo"),
     ("pac_nub_ndb", "pac.Nub", "pac.Ndb"),
-    ("wingen_w1_starve", "wingen.Nn_w1_st", None),
+    ("wingen_w1_slow", "wingen.Nn_w1_w", None),
     ("ibias_nm1_nm2", "ibias.Nm1", "ibias.Nm2"),
     ("ibias_nm0", "ibias.Nm0", None),
 )
