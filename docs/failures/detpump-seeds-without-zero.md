@@ -45,7 +45,9 @@ What the runs show, stage by stage (offset of the ring edge from the deck's own 
 | seed 6    -0.28      |  -4.06     |  -0.05     | 0.224  |   +1.8      |
 | seed 6    +9.88      |  +7.50     |  +3.28     | 0.228  |   +7.7      |
 | seed 6   +29.85      | +29.43     |  +9.25     | 0.235  |  +21.4      |
+| seed 8   -20.09      | -19.50     |  -5.69     | 0.245  |  -23.3      |
 | seed 8    -8.00      |  -9.50     |  -2.66     | 0.244  |  -16.8      |
+| seed 8    -0.27      |  +1.93     |  -0.61     | 0.245  |  -13.8      |
 | seed 8    +9.99      | +12.68     |  +1.98     | 0.248  |   -9.0      |
 
 (vp at pul's fall; up-dn has the 2.5 ps step's resolution.) Slopes below are taken
@@ -58,7 +60,9 @@ between about -20 and +10 ps (seed 8: -8 and +10 ps).
   VP-VN (seeds 6, 8) against 11.4 aC a mV (nominal).
 - Net: 0.47 aC a ps (seed 6) and 0.43 aC a ps (seed 8) against 26.9 aC a ps, about
   1.7 % of the nominal slope. Seed 6's charge rises with the offset over the whole
-  span, -40 to +30 ps: its gain is small, not reversed.
+  span, -40 to +30 ps, and seed 8's from -20 to +10 ps: the gain is small, not
+  reversed (seed 8's charge is still -9.0 aC at +10 ps: at its slope a zero some 20 ps
+  further, near the capture's edge).
 - At one and the same offset the charge of seed 6 falls from cycle to cycle (-7.98 ps:
   +166.1, +105.5, +8.4, -1.7 aC in cycles 0 to 3; vp at pul's fall 0.313, 0.242,
   0.230, 0.224 V): the held levels relax from the nominal state's over several cycles,
@@ -81,8 +85,8 @@ nominal -13.80 mV):
 | APD                   |  -0.94     | 0.225  | -               | -       |
 | wingen and refbuf     |  -2.68     | 0.224  | -               | -       |
 
-(pl and vbp at the start of cycle 3; the nominal copy's operating point: pl 0.279 V,
-vr 0.287 V, vbp 0.227 V; seed 6's vr was 0.211 V.) Seed 8 likewise: -2.66 mV as
+(pl and vbp at the start of cycle 3; the nominal copy's operating point, its whole
+deck without .ic: pl 0.279 V, vr 0.287 V, vbp 0.227 V; seed 6's vr was 0.211 V.) Seed 8 likewise: -2.66 mV as
 drawn, -14.86 mV with ibias's offsets at 0, -2.21 mV with the PAC's. Seed 6 with
 ibias's offsets at 0 gives -44.6 aC at -7.98 ps and +260.3 aC at +9.88 ps (cycle 3;
 cycles 2 and 3 within 5.4 aC): a slope of 17.1 aC a ps (0.63 of nominal) and a zero
@@ -105,15 +109,16 @@ Why ibias spreads so far: its core current is the PTAT voltage n UT ln 8 (66 mV)
 R1, and that voltage is set against the threshold difference of the core pair Nm1/Nm2
 and the ratio of the weak-inversion PMOS mirror Nm3/Nm4, each a single instance with
 12 mV (a difference of 17 mV one sigma, a quarter of 66 mV); vbp is then a copy of
-Nm1 by Nm6, both in weak inversion, so each mV between them moves I0p by about 3 %.
+Nm1 by Nm6, both in weak inversion, so each mV between them moves I0p by about 3 %
+(1/(n UT), n about 1.3, by hand).
 The same deck with single devices' offsets at 0 (I0p): seed 6 (Nm1 -30.6 mV in
 mismatch.csv) 1.51 -> 8.40 uA with Nm1 at 0, 9.46 uA with the core Nm1-Nm4 at 0,
 1.49 uA with the output devices Nm0, Nm5-Nm7 at 0; seed 8 1.11 -> 5.01 uA (Nm3 at
 0), 3.31 uA (Nm1), 8.60 uA (core); seed 14 2.09 -> 5.44 uA (Nm1), 3.17 uA (Nm6),
 6.36 uA (core), 3.70 uA (output devices). The correlation over the seeds' charge
-slopes (earlier text of this note) found no device because the effect goes through
-the exponential of weak-inversion differences of several ibias devices, and seeds
-with no figure were left out of it.
+slopes (earlier text of this note) likely found no device because the effect goes
+through exponentials of the differences of several ibias devices, and the seeds
+with no figure, where it is largest, were left out of it.
 
 Fix proposed (not made here; ibias is the block to change, not the detector or the
 pump):
@@ -124,8 +129,8 @@ pump):
   2-fin instances has 4.2 mV, and with Nm2 as sixteen 8-fin instances the Nm1-Nm2
   difference has about 5 mV against 66 mV, by hand);
   and/or run the output copies in moderate or strong inversion with source
-  degeneration, as the PAC's legs are, so that a mV costs a few tenths of a per cent
-  instead of 3 %. Bench bias should then print I0 and I0p over the bench's 20 seeds,
+  degeneration, as the PAC's legs are, so that a mV costs less than the 3 % of weak
+  inversion (not sized or run here). Bench bias should then print I0 and I0p over the bench's 20 seeds,
   and the PAC's K_PAC and vr should be read over them.
 - Until then, a seed whose bias is far from nominal drifts for more than the three
   cycles the bench measures; the bench's three-cycle method cannot tell that drift
