@@ -140,3 +140,24 @@ pump):
 Row mismatch_seeds stays missed (16 of 20 at tt) and on the pending list. Not run:
 seed 14 and seed 10 in the transient (their I0p was read in the ibias deck only); any
 corner but tt; a bench detpump run with a changed ibias.
+
+Fix made (commit 2d83bbb). Three steps, each run as bench detpump at tt
+(`ECLAP_JOBS=N signoff sim signoff/eclap.toml detpump --corner tt -j 1 --out
+build/signoff/detpump_tt_*`, schematic, gain code 8; the seeds draw their offsets in
+the blocks' netlist order, so a split device changes every later draw and the
+seeds of two runs are not the same chips: compare the spreads, not the seeds):
+1. ibias's matched devices as 8 instances each (Nm0, Nm7 as 2): I0 one sigma 25 %
+   at tt (ibias alone, operating points of hand decks outside signoff; 55 % before);
+   bench detpump: 20 of 20 seeds gave a figure, |spe| up to 21.5 ps (3 above 15),
+   one sigma 9.5 ps; the lowest gains ("scale") 0.27 to 0.32.
+2. ibias's core and copies as 16 instances each: I0 one sigma 15 % at tt, 9 % at ss,
+   20 % at ff (the same hand decks); bench detpump: 18 of 20 seeds, two (5, 11) with
+   their zero beyond the bench's reach and gains of 0.2 to 0.4, |spe| up to 17.3 ps,
+   one sigma 7.8 ps. The gain still fell in some seeds: the PAC's own local bias
+   (Nlb1 to Nlb4, one instance each, in series from vbp to pl) and its replica Nrep
+   (one instance, m = 27) set K_PAC and vr for both halves.
+3. Those as one-fin instances and nine instances of m = 3 (analog/pac.sp): bench
+   detpump at tt 20 of 20 seeds, |spe| 0.09 to 11.65 ps, one sigma 5.0 ps; T_d/T_ref
+   0.247 to 0.277 (the bias current also starves the pulse chain).
+Every split keeps the nominal circuit: the nominal copy's zero is +100.988 ps from
+ref_in in every run above and +100.987 ps after step 3.
