@@ -18,10 +18,7 @@ Run: python3 benches/apd_sens.py --corner tt --temp 25 --out build/sens/apd_tt25
 """
 
 import argparse
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -115,14 +112,8 @@ def main():
     for n in chosen:
         deck += [f"alterparam {n}={-args.dv:.6e}", "reset", MEAS.format(name=n), f"alterparam {n}=0"]
     deck += [".endc", ".end", ""]
-    (out / "deck.sp").write_text("\n".join(deck))
-    (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                    "set numdgt=10\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(out.resolve()))
-    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True, env=env)
-    (out / "run.log").write_text(log.stdout + log.stderr)
-    rp.check_log(log.stdout + log.stderr)
-    rows = rp.parse_rows(log.stdout)
+    log = rp.run_ngspice(out, deck)
+    rows = rp.parse_rows(log)
     if "nominal" not in rows or "skew5" not in rows:
         raise SystemExit("no nominal or skew row: see run.log")
     missing = [n for n in chosen if n not in rows]

@@ -44,8 +44,8 @@ def _array(name, values):
     return values
 
 
-def first_crossing(time, volts, level, start, stop, rising=True):
-    """The first crossing of level in [start, stop] (s), rising or falling; else SimulationError."""
+def _crossings_within(time, volts, level, start, stop, rising):
+    """The crossings of level in [start, stop] (s), at least one; else SimulationError."""
     time, volts = _array("time", time), _array("voltage", volts)
     if time.shape != volts.shape:
         raise spice.SimulationError("time and voltage differ in length")
@@ -54,7 +54,12 @@ def first_crossing(time, volts, level, start, stop, rising=True):
     if edges.size == 0:
         kind = "rising" if rising else "falling"
         raise spice.SimulationError(f"no {kind} crossing of {level:.3g} V between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return float(edges[0])
+    return edges
+
+
+def first_crossing(time, volts, level, start, stop, rising=True):
+    """The first crossing of level in [start, stop] (s), rising or falling; else SimulationError."""
+    return float(_crossings_within(time, volts, level, start, stop, rising)[0])
 
 
 def charge(time, current, start, stop):
@@ -127,15 +132,7 @@ def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False, ref_
 
 def last_crossing(time, volts, level, start, stop, rising=True):
     """The last crossing of level in [start, stop] (s), rising or falling; else SimulationError."""
-    time, volts = _array("time", time), _array("voltage", volts)
-    if time.shape != volts.shape:
-        raise spice.SimulationError("time and voltage differ in length")
-    edges = spice.crossings(time, volts, level, rising)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size == 0:
-        kind = "rising" if rising else "falling"
-        raise spice.SimulationError(f"no {kind} crossing of {level:.3g} V between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return float(edges[-1])
+    return float(_crossings_within(time, volts, level, start, stop, rising)[-1])
 
 
 def quadratic_zero(xs, qs):

@@ -91,7 +91,7 @@ def param_block(body, blk, inv_cells, devs, params, extra):
 def header(corner):
     proc, vdd, temp, sc = CORNERS[corner]
     return (f"* sensitivity deck at {corner}, {vdd} V, {temp} C\n"
-            f".include /opt/pdk/asap7/models/ngspice/7nm_{proc}.pm\n"
+            f".include {os.environ.get('PDK_ROOT', '')}/asap7/models/ngspice/7nm_{proc}.pm\n"
             f".temp {temp}\n.param vdd={vdd}\n.param rscale={sc}\n.param cscale={sc}\n"
             f".param cwire=0.15f\n")
 
@@ -240,7 +240,7 @@ def main(argv):
     out = Path(outdir)
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                    "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n".replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
+                                    f"osdi {os.environ.get('PDK_ROOT', '')}/asap7/models/osdi/bsimcmg.osdi\n")
     vlock, vr, k, pac = parse_pac(_ngspice(write_deck(cells, src, corner, "pac", out, code, float(trst))))
     i0, gm, pump = parse_pump(_ngspice(write_deck(cells, src, corner, "pump", out, code, vlock)), k)
     print(f"{corner} code {code} t_rst {trst} ps: V_lock {vlock:.4f} V, vr {vr:.4f} V, K_PAC {k:.4f} mV/ps, "

@@ -32,7 +32,8 @@ import numpy as np
 
 CORNERS = {"tt": ("TT", 0.70), "ss": ("SS", 0.665), "ff": ("FF", 0.735)}
 BLOCKS = ("ibias", "refbuf", "wingen")
-MODELS = "/opt/pdk/asap7/models/ngspice"
+# The kit under $PDK_ROOT (an empty path when it is not set: the run then fails on the missing model).
+MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "asap7", "models", "ngspice")
 
 CIRCUIT = """\
 vdd vdd 0 {vdd}
@@ -121,6 +122,23 @@ def check_log(log):
         raise ValueError(f"ngspice failed: {match.group(0)}")
 
 
+def run_ngspice(out, deck):
+    """Write deck (lines) and its .spiceinit into folder out, run ngspice in batch on one
+    thread there, keep its log as run.log and return its standard output; raise if the
+    log shows a failed or aborted analysis."""
+    osdi = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SystemExit(f"the kit's BSIM-CMG model is missing: {osdi} ($PDK_ROOT)")
+    (out / "deck.sp").write_text("\n".join(deck))
+    (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                    f"set numdgt=10\nosdi {osdi}\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(out.resolve()))
+    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True, env=env)
+    (out / "run.log").write_text(log.stdout + log.stderr)
+    check_log(log.stdout + log.stderr)
+    return log.stdout
+
+
 def parse_rows(log):
     """{name: (refd_ps, width_ps, td_ps)} from the ROW lines of a log; a garbled row raises."""
     rows = {}
@@ -185,14 +203,8 @@ def main():
         deck += [f"alterparam {n}=0" for n in names]
         (out / f"seed{seed}.txt").write_text("".join(f"{n} {d:.6e}\n" for n, d in draw.items()))
     deck += [".endc", ".end", ""]
-    (out / "deck.sp").write_text("\n".join(deck))
-    (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                    "set numdgt=10\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(out.resolve()))
-    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, capture_output=True, text=True, env=env)
-    (out / "run.log").write_text(log.stdout + log.stderr)
-    check_log(log.stdout + log.stderr)
-    rows = parse_rows(log.stdout)
+    log = run_ngspice(out, deck)
+    rows = parse_rows(log)
     if "nominal" not in rows:
         raise SystemExit("no nominal row: see run.log")
     missing = [n for n in chosen if n not in rows]
