@@ -27,7 +27,7 @@
 * 0.37 V at 42 ps at tt, code 8 (sensitivity decks below). Because vr is a diode
 * voltage of the same kind of device as the pump input, fed from the bias current,
 * the locked pump current follows the bias over corners rather than the input
-* threshold. m = 27 (28 before): the legs' degeneration and the pump's split mirror
+* threshold. 27 copies (28 before): the legs' degeneration and the pump's split mirror
 * lowered G_t by 0.9 to 1.5 % (codes 0 to 31, sensitivity decks, tt, g_m x K_PAC);
 * one copy less raises vr by about 1 mV (0.2866 V against 0.2856 V, tt, code 8,
 * t_rst 42 ps) and puts it back (G_t table below). Both halves reset to the same node
@@ -46,7 +46,7 @@
 * units.
 *
 * Current. A local PMOS bias pl (Nlb1-Nlb4: 10 uA from vbp into an NMOS diode,
-* 20 uA back into the PMOS diode Nlb4, nfin=8, so 2.5 uA a fin; Ccpl, 100 fF to
+* 20 uA back into the PMOS diode Nlb4, 8 fins, so 2.5 uA a fin; Ccpl, 100 fF to
 * vdd, ideal, holds it) keeps the switching nodes of the PAC off the shared vbp line
 * and lets the unit leg be pmos_rvt l=40n nfin=1 = I0/4 = 2.5 uA. The code g[4:0]
 * sets I_PAC = 2.5 uA x (1 + g4) x (16 + g[3:0]): code 0 gives 40 uA, code 15

@@ -37,8 +37,8 @@ period after it; outside +-1.5 ring periods it rests low.
 
 Mismatch (benches/mismatch.py, unchanged): a threshold offset of one sigma SIGMA_VT =
 12 mV (the specification's) on every transistor instance of ibias, refbuf, wingen, the
-APD, the PAC with its kit inverters and the pump (501 transistors a seed on today's
-blocks), as BSIM-CMG's delvtrand, from numpy's default_rng(seed) for SEEDS 1 to 20;
+APD, the PAC with its kit inverters and the pump (646 transistors a seed at commit 2d83bbb; 501 on the blocks of
+commit 9ee06b6), as BSIM-CMG's delvtrand, from numpy's default_rng(seed) for SEEDS 1 to 20;
 untrimmed. A device with m = k gets one offset. The nominal copy has none, nor has the
 ring's inverter (the bench's source). Every seed's offsets are in mismatch.csv.
 
@@ -128,6 +128,31 @@ into instances (Nmp_1 .. Nmp_k) counts by the mean of its instances' offsets
 (detpump_measure.matches and pair_value); a pair whose devices are gone is left out
 with a log line. These are correlations over 20 seeds, not derivatives: the seeds
 with no figure are out of the fit, and the other 495 devices' offsets are its noise.
+
+Figures on today's blocks (schematic, estimated wire loads; `signoff run
+signoff/eclap.toml` in `.ci/run` on a clean clone of commit 423caeb, 8 cores, the three
+corners' pools sharing the machine with the other benches at a load of up to 28; the
+same figures to the printed digit as `ECLAP_JOBS=7 signoff sim ... detpump --corner tt`
+and `ECLAP_JOBS=4 ... --corner ss|ff` on the same blocks): 20 of 20 seeds at every
+corner.
+  corner  |spe| largest (seed)  one sigma  refd shift       window            T_d/T_ref
+  tt      11.65 ps (18)          5.00 ps   -2.36..+2.86 ps   90.83..96.21 ps   0.2472..0.2772
+  ss      12.26 ps (18)          5.30 ps   -3.16..+3.56 ps  116.40..123.37 ps  0.2875..0.3091
+  ff      11.72 ps (8)           5.75 ps   -1.95..+2.35 ps   73.58..78.01 ps   0.2214..0.2724
+  (one sigma of the signed values; refd's shift one sigma 1.29, 1.67, 1.06 ps and the
+  window's 1.18, 1.57, 0.99 ps.) Nominal: zero +100.987, +130.358, +80.322 ps from
+  ref_in; G_t 6.67, 6.83, 4.87 nA/ps at code 8; T_d/T_ref 0.2570, 0.2957, 0.2376.
+  Sensitivities (ps a mV, standard error after +-; R^2 0.65, 0.54, 0.75): pump Nmp-Nmn
+  +0.42 +- 0.10, +0.42 +- 0.12, +0.50 +- 0.10; pump Npr-Npo -0.27 +- 0.13, -0.19 +-
+  0.15, -0.44 +- 0.12; PAC Nub-Ndb +0.23 +- 0.17, +0.22 +- 0.21, +0.20 +- 0.17; the
+  others (wingen's slow NMOS of w1, ibias Nm1-Nm2, Nm0) within about one standard
+  error of zero. Wall time 18.6, 20.0, 19.5 minutes in that run; the bench's own
+  detpump_core_minutes (124, 134, 130) adds the tasks' wall times, which the load
+  stretched about 3.5 times: the README gives the CPU time.
+The runs below are the bench's first, on the blocks before the redesign that the
+figures above rest on (the pump's and PAC's split devices, the window cells without
+starving devices, ibias's and the PAC's bias as instances:
+docs/failures/detpump-seeds-without-zero.md).
 
 Figures (schematic, estimated wire loads; `ECLAP_JOBS=3 signoff sim signoff/eclap.toml
 detpump --corner tt -j 1 --out build/signoff/detpump_tt`, the bench code of

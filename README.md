@@ -60,10 +60,10 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.706 GHz (ff, -40 C); 3.131 GHz at tt 25 C | T, bench vco | met |
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.640 GHz (ss, 125 C); 11.09 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
-| window_width: APD window at half swing | at most 142.85 ps | 113.80 ps (ss, 125 C); 93.01 ps at tt 25 C; 85.30 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 30.47 ps (ss, seed 8; 4 of 19 seeds above 15 ps, one sigma 12.99 ps); tt 27.50 ps (seed 9; 3 of 16, one sigma 9.60 ps); ff 24.70 ps (seed 9; 4 of 15, one sigma 11.14 ps); gain code 8, `ECLAP_JOBS=3 signoff sim ... detpump --corner C` (benches/detpump.py gives the commits), not yet from CI | T, bench detpump | missed: pending |
-| mismatch_seeds | at least 20 | 15 at ff, 16 at tt, 19 at ss (the others had no zero inside the capture) | T, bench detpump | missed: pending |
-| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2385 to 0.3300 (10 outside, nominal 0.2570), ss 0.2836 to 0.3170 and ff 0.2102 to 0.3007 (all outside; nominal 0.2957, 0.2376); bench window prints 0.232 (ff, 125 C) to 0.299 (ss, -40 C) | T | missed (stretch, gates nothing) |
+| window_width: APD window at half swing | at most 142.85 ps | 119.33 ps (ss, 125 C); 92.84 ps at tt 25 C; 75.15 ps at ff -40 C (window cells without starving devices since commit c6b0e38: the width follows plain gates over temperature) | T, bench window | met at all 9 points |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 12.26 ps (ss, seed 18); tt 11.65 ps (seed 18), ff 11.72 ps (seed 8); one sigma 5.00 (tt), 5.30 (ss), 5.75 ps (ff); gain code 8. Over the seeds refd moved -2.36 to +2.86 ps (tt), -3.16 to +3.56 (ss), -1.95 to +2.35 (ff) from the nominal copy's, and the window was 90.83 to 96.21 ps (tt), 116.40 to 123.37 (ss), 73.58 to 78.01 (ff) wide | T, bench detpump | met at every corner |
+| mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2472 to 0.2772 (1 outside; nominal 0.2570), ss 0.2875 to 0.3091 (all outside; nominal 0.2957), ff 0.2214 to 0.2724 (17 outside; nominal 0.2376); bench window 0.2322 (ff, 125 C) to 0.2992 (ss, -40 C) | T | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.32 MHz (ss, N = 20 to 28: 3.32 to 4.71); tt 4.63 to 5.36; ff 3.34 to 3.78 | M, bench model | met at every corner |
 | phase_margin after gain trim | at least 50 deg | 60.1 deg (ff); tt 61.5 to 62.5; ss 61.2 to 63.5; ff 60.1 to 61.3 | M, bench model | met at every corner |
 | relock from standby to 10 ps | at most 1.5 us | 0.892 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |
