@@ -44,10 +44,7 @@ topology and the reason for each size.
 
 Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
 test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
-1094459, on 8 cores, on 2026-12-19, unless the row names another run; it ended SIGNOFF
-OPEN, every failure on the pending list. The same figures of the loop (tt, ss) and the
-model came first from single-bench runs (`signoff sim`) on commits 90e7128, 7719a72 and
-314cb27, which hold the same blocks and benches; they agreed to the last digit.
+423caeb, on 8 cores, on 2026-12-20, unless the row names another run; VERDICT_HERE
 T: the schematic, every block as kit transistors with estimated wire loads
 (0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
@@ -64,10 +61,10 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 12.26 ps (ss, seed 18); tt 11.65 ps (seed 18), ff 11.72 ps (seed 8); one sigma 5.00 (tt), 5.30 (ss), 5.75 ps (ff); gain code 8. Over the seeds refd moved -2.36 to +2.86 ps (tt), -3.16 to +3.56 (ss), -1.95 to +2.35 (ff) from the nominal copy's, and the window was 90.83 to 96.21 ps (tt), 116.40 to 123.37 (ss), 73.58 to 78.01 (ff) wide | T, bench detpump | met at every corner |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2472 to 0.2772 (1 outside; nominal 0.2570), ss 0.2875 to 0.3091 (all outside; nominal 0.2957), ff 0.2214 to 0.2724 (17 outside; nominal 0.2376); bench window 0.2322 (ff, 125 C) to 0.2992 (ss, -40 C) | T | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.32 MHz (ss, N = 20 to 28: 3.32 to 4.71); tt 4.63 to 5.36; ff 3.34 to 3.78 | M, bench model | met at every corner |
-| phase_margin after gain trim | at least 50 deg | 60.1 deg (ff); tt 61.5 to 62.5; ss 61.2 to 63.5; ff 60.1 to 61.3 | M, bench model | met at every corner |
-| relock from standby to 10 ps | at most 1.5 us | 0.892 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |
-| cold_start with band search | at most 10 us | 8.294 us (ss); tt 7.59 to 7.854; ff 7.59 to 7.598 | M, bench model | met at every corner |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.244 MHz (ff; ff 3.244 to 3.664); tt 4.617 to 5.339; ss 3.245 to 4.601 | M, bench model | met at every corner |
+| phase_margin after gain trim | at least 50 deg | 59.6 deg (ff); tt 61.5 to 62.4; ss 61.3 to 63.5; ff 59.6 to 60.9 | M, bench model | met at every corner |
+| relock from standby to 10 ps | at most 1.5 us | 0.908 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |
+| cold_start with band search | at most 10 us | 8.298 us (ss); tt 7.59 to 7.854; ff 7.59 to 7.598 | M, bench model | met at every corner |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
 | lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.15 ps, gain code 11, band 4 | T, bench loop | met |
@@ -107,6 +104,26 @@ interpolated between cycles. The model of this comparison is the linear sampled
 model, the one that the bandwidth and phase-margin rows come from, not the
 real-number SystemVerilog model, which needs every block's parameters (bench model)
 and is not run inside bench loop.
+
+How the detector and pump run with mismatch (bench detpump, benches/detpump.py; rows
+static_phase_error, mismatch_seeds and pulse_width). One copy of the main loop's
+detector path: the reference through 200 ohm and a 10 fF pad (ref_in), refbuf,
+wingen, the APD, the PAC and the pump into the loop filter, with the real bias
+reference, and a ring-like edge from a kit inverter; the gain code is 8, at or below
+every code the loop's trim picks. Seeds 1 to 20 draw 12 mV one sigma on every
+transistor instance of ibias, refbuf, wingen, the APD, the PAC and the pump (646 a
+seed), untrimmed; each seed is one ngspice process, started from the bench's own
+mismatch-free periodic state (its bias nodes from its own operating point), for three
+reference cycles. The static phase error is the ring's offset from ref_in at zero net
+charge a reference cycle, less the mismatch-free copy's at the same corner, so that a
+refd moved by mismatch counts. What holds it: matched devices drawn as parallel
+instances of the same fins (the bias reference's core and copies, the PAC's legs,
+local bias and replica, the pump's inputs and mirror), and window cells without a
+starving device, so that refd does not hang on the bias current; the budgets by
+device are in the headers of analog/pump.sp, pac.sp, wingen.sp, refbuf.sp, apd.sp
+and ibias.sp. On the blocks before that redesign (commit 6a6cc96) the same bench gave
+16 of 20 seeds a zero at tt and up to 27.50 ps, one sigma 9.60 ps
+(docs/failures/detpump-static-phase-error.md, detpump-seeds-without-zero.md).
 
 Power: the whole IP from its supply over the judged cycles, locked, with the aid
 pump powered down (aen low) and the divider running.
