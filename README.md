@@ -44,7 +44,9 @@ topology and the reason for each size.
 
 Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
 test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
-423caeb, on 8 cores, on 2026-12-20, unless the row names another run; VERDICT_HERE
+423caeb, on 8 cores, on 2026-12-20, unless the row names another run; it ended SIGNOFF
+OPEN (exit 0), every failure on the pending list: 15 of the 24 items of the spec check
+passed.
 T: the schematic, every block as kit transistors with estimated wire loads
 (0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
@@ -67,12 +69,12 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | cold_start with band search | at most 10 us | 8.298 us (ss); tt 7.59 to 7.854; ff 7.59 to 7.598 | M, bench model | met at every corner |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.15 ps, gain code 11, band 4 | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | locked in all six runs (lock_ns; offset from refd over the span; gain code): tt N = 20 (24 ns; -6.97 ps; code 10), tt N = 28 (24 ns; -6.15 ps; code 11), ss N = 20 (16 ns; -3.13 ps; code 16), ss N = 28 (12 ns; -7.69 ps; code 18), ff N = 20 (16 ns; -7.48 ps; code 9), ff N = 28 (20 ns; -7.56 ps; code 9) | T, bench loop | met at all 6 runs |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 24.0 % (ss, N = 28: 59.9 ns transistors, 45.5 ns model); ss N = 20 4.5 %; tt N = 20 15.2 %, N = 28 14.1 %; ff N = 20 7.6 %, N = 28 7.1 % (docs/failures/loop-model-agreement-ss28.md) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed at ss, N = 28: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -60.4 dBc (ss, N = 20); -69.0 dBc at ss, N = 28; -56.3 to -69.0 dBc over the six runs | T, bench loop | met |
-| spur_stretch | at most -35 dBc | -60.4 dBc (ss) | T, bench loop | met (stretch) |
-| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 1.017 mW (tt, N = 28); 0.72 to 1.44 mW over the six loop runs | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.20 ps, gain code 11, band 4 | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | locked in all six runs (lock_ns; offset from refd over the span; gain code): tt N = 20 (24 ns; -7.06 ps; code 10), tt N = 28 (24 ns; -6.20 ps; code 11), ss N = 20 (16 ns; -2.86 ps; code 16), ss N = 28 (12 ns; -7.78 ps; code 18), ff N = 20 (16 ns; -7.74 ps; code 9), ff N = 28 (20 ns; -8.00 ps; code 9) | T, bench loop | met at all 6 runs |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 23.9 % (ss N = 28: 60.8 ns transistors, 46.3 ns model); tt N = 20 15.7 %; tt N = 28 14.3 %; ss N = 20 9.6 %; ff N = 20 3.6 %; ff N = 28 0.3 % (docs/failures/loop-model-agreement-ss28.md) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed at ss, N = 28: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -59.6 dBc (ss N = 20); -67.1 dBc at ss N = 28; -67.1 to -57.5 dBc over the six runs | T, bench loop | met |
+| spur_stretch | at most -35 dBc | -59.6 dBc (ss) | T, bench loop | met (stretch) |
+| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 1.016 mW (tt, N = 28); 0.72 to 1.44 mW over the six loop runs | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code, a listed miss); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
@@ -132,21 +134,23 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. That CI run took about 58 minutes from start to end on 8 cores, the
-sign-off's spec check 3436 s. From the run folders' file times its benches add up to
-about 289 core-minutes: loop 189 (23 to 31 minutes a run at tt and ss, 39 and 40 at
-ff, whose step below 0 C is 2.005 ps; each run spends 5 to 7 minutes before the loop
-run on the bias point, the preset and the model's parameters), vco 41, model 35,
-window 20, logic 2. That is above the 200 core-minutes that a 2-core machine needs to
-end CI within 120 minutes; on 8 cores the ff loop runs set CI's wall time. The loop
-deck's cost is its point count times its 855 instances (BSIM-CMG costs the same idle
-or switching): the window generator's ten delay cells (178 transistors), the APD
-(182), the divider (144) and the idle precharge DAC (77) are most of it; cutting
-them, and a step above 2 ps at the cold corner, are open. In single-bench runs with
-seven to ten simulations sharing the machine the same loop runs took 27 to 37
-minutes (tt, ss) and 57 to 61 (ff). Bench detpump, which that CI run did not hold, adds
-about 34 core-minutes a corner (measured at tt with three processes on a loaded machine:
-benches/detpump.py), about 100 over the three corners, spread over the free cores.
+Run time. That CI run took 85 minutes from start to end on 8 cores (06:49 to 08:13,
+the sign-off's spec check 4851 s), with bench detpump's three pools of 8 processes
+sharing the cores at the start (a load of up to 28) so that the ss and ff loop runs
+started 25 to 31 minutes in. Core-minutes, about 420 in all: the loop's six runs about
+225 (the CPU time of their ngspice processes, read from /proc every 3 s by a script
+outside the project; 189 in the CI run of 1094459, before the loop deck grew from 845
+to 1008 transistor instances with the mismatch splits of ibias, the PAC and the pump),
+bench detpump about 105 (35 a corner on the same blocks outside CI at a load of about
+9; its own detpump_core_minutes, 124 to 134, adds its tasks' wall times, which CI's
+load stretched), model about 35, vco about 41, window about 20, logic 2 (the last
+three from the CI run of 1094459; this run's file times agree within its load). That
+is about twice the 200 core-minutes within which CI would end in 120 minutes on a
+2-core machine: signoff/pending lists it (ci-budget). The loop deck's cost is its
+point count times its instances (BSIM-CMG costs the same idle or switching): the
+APD (182), the window generator (180), the divider (144), the bias reference (113,
+100 of them its matched devices' instances) and the PAC (122) are most of it; a
+step above 2 ps at the cold corner is open.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 (offset and vctl of every reference cycle) and the same run's offsets from the
