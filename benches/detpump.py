@@ -266,7 +266,6 @@ commit 9ee06b6, on a machine loaded by about four other simulations):
 import csv
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -513,20 +512,6 @@ def check_log(text, where):
     spice.check_log("\n".join(op + lines[start:]), where)
 
 
-def ngspice(deck, log):
-    """Run ngspice in batch on deck, writing log; SimulationError on any sign of failure."""
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise spice.SimulationError("ngspice is not installed") from None
-    text = done.stdout.decode(errors="replace")
-    log.write_text(text)
-    check_log(text, str(log))
-    if done.returncode != 0:
-        raise spice.SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
-
-
 def run_deck(folder, head, cells, stage, copies, t_stop, ics=(), ramp=True, extra=(), ref_delay=T0):
     """Run copies [(k, names, ring rise times, ring delay)] in one deck; returns (data, seconds)."""
     body, saved = [], []
@@ -537,7 +522,7 @@ def run_deck(folder, head, cells, stage, copies, t_stop, ics=(), ramp=True, extr
     deck = folder / f"{stage}.sp"
     write_deck(deck, head, cells, body, t_stop, saved, f"{stage}.txt", list(ics), ramp)
     began = time.time()
-    ngspice(deck, folder / f"{stage}.log")
+    spice.run(deck, folder / f"{stage}.log", check=check_log)
     seconds = time.time() - began
     data = spice.read_wrdata(folder / f"{stage}.txt", saved, t_end=t_stop)
     return data, seconds

@@ -55,8 +55,11 @@ def deck_head(title, header, netlist, cwire="0.15f"):
     ]) + "\n"
 
 
-def run(deck, log, minutes=None):
+def run(deck, log, minutes=None, check=None):
     """Run ngspice in batch on deck, writing log. Raises SimulationError on any sign of failure.
+
+    check: the log check (text, where) to apply, check_log by default; a bench with
+    a stricter or more particular reading of its log passes its own.
 
     The benches set no time-out of their own (minutes None): signoff's `minutes` for
     the bench carries it. minutes is for runs outside signoff.
@@ -72,7 +75,7 @@ def run(deck, log, minutes=None):
         raise SimulationError(f"ngspice ran past {minutes} minutes on {deck.name}") from None
     text = done.stdout.decode(errors="replace")
     log.write_text(text)
-    check_log(text, f"{log}")
+    (check or check_log)(text, f"{log}")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
     return text
