@@ -81,10 +81,7 @@ import vco_measure as measure  # noqa: E402
 
 BANDS = 16
 VCTL = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
-FIRST = 2.0e-9          # length of the first point (includes the start-up)
-POINT = 1.5e-9          # length of each later point
-WINDOW = 1.0e-9         # measured: the last WINDOW of each point
-STEPS_PER_CYCLE = 50    # maximum time step: this share of the fastest ring's period
+STEPS_PER_CYCLE = 50    # maximum time step: this share of the period of the fastest ring in the deck
 PROBE = 1.0e-9          # length of the probe run that finds the fastest ring's period
 PROBE_WINDOW = 0.4e-9   # the probe measures its last PROBE_WINDOW
 PROBE_STEP = 1.0e-12    # maximum time step of the probe run
@@ -93,16 +90,60 @@ REN_RISE = 0.3e-9       # ren rises here (through a kit inverter)
 CLOCK_LOAD = "20f"      # the digitizer's clock input, on clk_out
 TARGET_GHZ = 7.0        # the power and edge rate are reported at this frequency
 DIVIDE_BY = 28          # the divider's ratio while it loads the ring
-# Stand-ins on the ring node in the bands deck: a kit INVxp67 (2 + 2 fins, l = 20n)
+# Stand-ins on the ring node in the bands decks: a kit INVxp67 (2 + 2 fins, l = 20n)
 # for each, the same gate as the divider's clock-gate input and as the ring input of
 # the APD's input gate; it drives an INVx1 (about the divider's 3-fin clock driver).
 STAND_IN = {"apd": "INVxp67_ASAP7_75t_R", "div": "INVxp67_ASAP7_75t_R"}
-ENDS = [(BANDS - 1, VCTL[0]), (0, VCTL[-1])]   # (band, vctl) of fmin and fmax
 
 
-def point_ends():
-    """End time of each control-voltage point of the bands deck."""
-    return [FIRST + index * POINT for index in range(len(VCTL))]
+class Group:
+    """One bands deck: some bands, their point lengths and their measured window.
+
+    Each point lasts `point` (the first `first`, which holds the start-up); the
+    frequency is measured over the last `window` of each point.
+    """
+
+    def __init__(self, name, bands, first, point, window):
+        self.name, self.bands = name, tuple(bands)
+        self.first, self.point, self.window = first, point, window
+
+    def ends(self):
+        """End time of each control-voltage point of this group's deck."""
+        return [self.first + index * self.point for index in range(len(VCTL))]
+
+    def t_end(self):
+        return self.ends()[-1]
+
+
+# The bands decks, fastest first. The fast and middle groups hold rings of two or more
+# periods in their shorter windows at every corner; the two slow groups keep the former
+# timing of every band (band 15 gives only two rising edges in 1 ns at ss 125 C).
+GROUPS = (Group("fast", range(0, 4), first=1.5e-9, point=1.0e-9, window=0.5e-9),
+          Group("middle", range(4, 8), first=1.6e-9, point=1.1e-9, window=0.6e-9),
+          Group("slow", range(8, 12), first=2.0e-9, point=1.5e-9, window=1.0e-9),
+          Group("slowest", range(12, BANDS), first=2.0e-9, point=1.5e-9, window=1.0e-9))
+
+
+class End:
+    """One ends deck: a ring with the real loads at one point, `length` long, measured
+    over its last `window`, at the maximum step of the bands deck of its band."""
+
+    def __init__(self, name, band, vctl):
+        self.name, self.band, self.vctl = name, band, vctl
+        self.group = group_of(band)
+        self.length, self.window = self.group.first, self.group.window
+
+
+def group_of(code):
+    """The group that holds band `code`."""
+    for group in GROUPS:
+        if code in group.bands:
+            return group
+    raise measure.MeasurementError(f"no bands deck holds band {code}")
+
+
+# fmin: band 15 at the bottom of the window; fmax: band 0 at the top (the probe's ring).
+ENDS = (End("bottom", BANDS - 1, VCTL[0]), End("top", 0, VCTL[-1]))
 
 
 def bits(code):
@@ -110,15 +151,15 @@ def bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def columns():
-    """The vectors that the bands deck writes, in order."""
-    return ([f"v(ring{code})" for code in range(BANDS)] + [f"v(clk{code})" for code in range(BANDS)]
-            + [f"i(vr{code})" for code in range(BANDS)])
+def columns(group):
+    """The vectors that a bands deck writes, in order."""
+    return ([f"v(ring{code})" for code in group.bands] + [f"v(clk{code})" for code in group.bands]
+            + [f"i(vr{code})" for code in group.bands])
 
 
 def end_columns():
-    """The vectors that the ends deck writes, in order."""
-    return [f"v(ring{index})" for index in range(len(ENDS))]
+    """The vectors that an ends deck writes."""
+    return ["v(ring0)"]
 
 
 def head(title, header, netlist):
@@ -195,67 +236,94 @@ def step_for(f_fastest):
     return math.floor(1e14 / (STEPS_PER_CYCLE * f_fastest)) * 1e-14
 
 
-def deck(header, netlist, step=PROBE_STEP):
-    """The bands deck, as text: sixteen rings over the control window."""
-    ends = point_ends()
+def check_steps(f_fastest, step, what):
+    """Raise MeasurementError if a ring at f_fastest gets fewer than STEPS_PER_CYCLE steps of `step` a cycle.
+
+    For the decks whose step was set from another ring than their own fastest.
+    """
+    if not (f_fastest > 0 and step > 0):
+        raise measure.MeasurementError(f"{what}: no steps a cycle from {f_fastest} Hz and a step of {step} s")
+    if 1 / (f_fastest * step) < STEPS_PER_CYCLE:
+        raise measure.MeasurementError(f"{what}: {1 / (f_fastest * step):.2f} steps a cycle at "
+                                       f"{f_fastest / 1e9:.4f} GHz, fewer than {STEPS_PER_CYCLE}")
+    return 1 / (f_fastest * step)
+
+
+def group_step(curves, group, probe_step):
+    """A bands deck's maximum step: the probe's for the first group; for a later one,
+    step_for the fastest frequency that the group before it measured in its slowest
+    band (the band next to this group's fastest, and faster than every ring of it)."""
+    index = GROUPS.index(group)
+    if not index:
+        return probe_step
+    before = GROUPS[index - 1]
+    try:
+        return step_for(max(curves[before.bands[-1]]["f"]))
+    except KeyError:
+        raise measure.MeasurementError(f"bands deck {group.name}: band {before.bands[-1]} "
+                                       "was not measured before it") from None
+
+
+def data_file(group):
+    return f"vco_{group.name}.txt"
+
+
+def deck(header, netlist, group, step=PROBE_STEP):
+    """A bands deck, as text: the group's rings over the control window."""
+    ends = group.ends()
     staircase = [f"0 {VCTL[0]}"]
     for index in range(1, len(VCTL)):
         start = ends[index - 1]
         staircase.append(f"{start:.6g} {VCTL[index - 1]} {start + 5e-12:.6g} {VCTL[index]}")
-    lines = head("Eclap oscillator bench: every band over the control window", header, netlist)
+    lines = head(f"Eclap oscillator bench: bands {group.bands[0]} to {group.bands[-1]} over the control window",
+                 header, netlist)
     lines.append(f"Vctl vctl 0 pwl({' '.join(staircase)})")
-    for code in range(BANDS):
+    for code in group.bands:
         lines += ring_with_loads(str(code), code, "vctl", real=False)
-    return "\n".join(lines + tail(ends[-1], step, "vco_waves.txt", columns())) + "\n"
+    return "\n".join(lines + tail(ends[-1], step, data_file(group), columns(group))) + "\n"
 
 
-def deck_ends(header, netlist, step=PROBE_STEP):
-    """The ends deck, as text: the two points of fmin and fmax, with the real loads."""
-    lines = head("Eclap oscillator bench: the two ends of the range, real loads", header, netlist)
-    for index, (code, vctl) in enumerate(ENDS):
-        lines.append(f"Vctl{index} vctl{index} 0 {vctl}")
-        lines += ring_with_loads(str(index), code, f"vctl{index}", real=True)
-    return "\n".join(lines + tail(FIRST, step, "vco_ends.txt", end_columns())) + "\n"
+def deck_end(header, netlist, end, step=PROBE_STEP):
+    """An ends deck, as text: one ring at one point with the real loads."""
+    lines = head(f"Eclap oscillator bench: band {end.band} at {end.vctl:.2f} V, real loads", header, netlist)
+    lines.append(f"Vctl0 vctl0 0 {end.vctl}")
+    lines += ring_with_loads("0", end.band, "vctl0", real=True)
+    return "\n".join(lines + tail(end.length, step, f"vco_{end.name}.txt", end_columns())) + "\n"
 
 
-def analyse(data, vdd):
-    """{code: {'f': [Hz], 'p': [W]}} from the bands deck's waveforms."""
-    ends = point_ends()
+def analyse(data, vdd, group):
+    """{code: {'f': [Hz], 'p': [W]}} from a bands deck's waveforms, for the group's bands."""
+    ends = group.ends()
     time = data["time"]
     curves = {}
-    for code in range(BANDS):
+    for code in group.bands:
         volts = data[f"v(ring{code})"]
         current = data[f"i(vr{code})"]
         freqs, powers = [], []
         for vctl, end in zip(VCTL, ends):
             try:
-                freqs.append(measure.frequency(time, volts, vdd, end - WINDOW, end))
+                freqs.append(measure.frequency(time, volts, vdd, end - group.window, end))
             except measure.MeasurementError as error:
                 raise measure.MeasurementError(f"band {code} at vctl = {vctl:.2f} V: {error}") from None
-            keep = (time >= end - WINDOW) & (time <= end)
-            t, i = time[keep], current[keep]
-            # The source's current flows into its + node: the ring draws -i.
-            powers.append(-vdd * float(((i[1:] + i[:-1]) / 2 * (t[1:] - t[:-1])).sum()) / (t[-1] - t[0]))
+            powers.append(measure.average_power(time, volts, current, vdd, end - group.window, end))
         curves[code] = {"f": freqs, "p": powers}
     return curves
 
 
-def analyse_ends(data, vdd):
-    """[f_min, f_max] in Hz from the ends deck's waveforms."""
-    result = []
-    for index, (code, vctl) in enumerate(ENDS):
-        try:
-            result.append(measure.frequency(data["time"], data[f"v(ring{index})"], vdd, FIRST - WINDOW, FIRST))
-        except measure.MeasurementError as error:
-            raise measure.MeasurementError(f"band {code} at vctl = {vctl:.2f} V, real loads: {error}") from None
-    return result
+def analyse_end(data, vdd, end):
+    """The frequency in Hz of an ends deck's ring."""
+    try:
+        return measure.frequency(data["time"], data["v(ring0)"], vdd, end.length - end.window, end.length)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"band {end.band} at vctl = {end.vctl:.2f} V, real loads: {error}") from None
 
 
 def main():
     header, netlist, folder = spice.sign_off_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # The time step: STEPS_PER_CYCLE a cycle of the fastest ring at this corner and temperature.
+    # The fast group's time step: STEPS_PER_CYCLE a cycle of the fastest ring at this
+    # corner and temperature.
     (folder / "vco_probe.sp").write_text(deck_probe(header, netlist))
     spice.run(folder / "vco_probe.sp", folder / "vco_probe.log")
     probe = spice.read_wrdata(folder / "vco_probe.txt", probe_columns(), t_end=PROBE)
@@ -263,16 +331,35 @@ def main():
         f_probe = measure.frequency(probe["time"], probe["v(ring0)"], vdd, PROBE - PROBE_WINDOW, PROBE)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"probe, band 0 at vctl = {VCTL[-1]:.2f} V: {error}") from None
-    step = step_for(f_probe)
+    probe_step = step_for(f_probe)
 
-    (folder / "vco_bands.sp").write_text(deck(header, netlist, step))
-    spice.run(folder / "vco_bands.sp", folder / "vco_bands.log")
-    data = spice.read_wrdata(folder / "vco_waves.txt", columns(), t_end=point_ends()[-1])
-    curves = analyse(data, vdd)
+    # The bands decks, fastest first (group_step); a later group's deck checks its step
+    # against the fastest ring that it measured.
+    curves, data, steps = {}, {}, {}
+    for index, group in enumerate(GROUPS):
+        step = group_step(curves, group, probe_step)
+        name = f"vco_{group.name}"
+        (folder / f"{name}.sp").write_text(deck(header, netlist, group, step))
+        spice.run(folder / f"{name}.sp", folder / f"{name}.log")
+        data[group.name] = spice.read_wrdata(folder / data_file(group), columns(group), t_end=group.t_end())
+        curves.update(analyse(data[group.name], vdd, group))
+        fastest = max(max(curves[code]["f"]) for code in group.bands)
+        steps[group.name] = (step, 1 / (fastest * step) if not index else
+                             check_steps(fastest, step, f"bands deck {group.name}"))
 
-    (folder / "vco_ends.sp").write_text(deck_ends(header, netlist, step))
-    spice.run(folder / "vco_ends.sp", folder / "vco_ends.log")
-    f_min, f_max = analyse_ends(spice.read_wrdata(folder / "vco_ends.txt", end_columns(), t_end=FIRST), vdd)
+    # The ends with the real loads, each at the step of its band's deck; a deck whose
+    # step was set from another ring checks it against its own.
+    f_end, end_steps = {}, {}
+    for end in ENDS:
+        step = steps[end.group.name][0]
+        name = f"vco_{end.name}"
+        (folder / f"{name}.sp").write_text(deck_end(header, netlist, end, step))
+        spice.run(folder / f"{name}.sp", folder / f"{name}.log")
+        f_end[end.name] = analyse_end(spice.read_wrdata(folder / f"{name}.txt", end_columns(), t_end=end.length),
+                                      vdd, end)
+        end_steps[end.name] = (step, 1 / (f_end[end.name] * step) if end.group is GROUPS[0] else
+                               check_steps(f_end[end.name], step, f"ends deck {end.name}"))
+    f_min, f_max = f_end["bottom"], f_end["top"]
 
     with open(folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -284,8 +371,14 @@ def main():
 
     spice.print_figure("fmin_ghz", f_min / 1e9)
     spice.print_figure("fmax_ghz", f_max / 1e9)
-    spice.print_figure("max_step_ps", step * 1e12)
-    spice.print_figure("steps_per_fastest_cycle", 1 / (max(f_max, curves[0]["f"][-1]) * step))
+    spice.print_figure("max_step_ps", steps[GROUPS[0].name][0] * 1e12)
+    spice.print_figure("steps_per_fastest_cycle", 1 / (max(f_max, curves[0]["f"][-1]) * steps[GROUPS[0].name][0]))
+    for name, (value, per_cycle) in steps.items():
+        spice.print_figure(f"{name}_max_step_ps", value * 1e12)
+        spice.print_figure(f"{name}_steps_per_fastest_cycle", per_cycle)
+    for name, (value, per_cycle) in end_steps.items():
+        spice.print_figure(f"{name}_end_max_step_ps", value * 1e12)
+        spice.print_figure(f"{name}_end_steps_per_cycle", per_cycle)
     spice.print_figure("fmin_stand_in_loads_ghz", curves[BANDS - 1]["f"][0] / 1e9)
     spice.print_figure("fmax_stand_in_loads_ghz", curves[0]["f"][-1] / 1e9)
     ranges = {code: measure.band_range([f / 1e9 for f in curves[code]["f"]]) for code in range(BANDS)}
@@ -309,15 +402,17 @@ def main():
         print(f"note: no band reaches {target} GHz; power and edge rates not measured", flush=True)
         return
     code = min(reach, key=lambda k: abs((ranges[k][0] + ranges[k][1]) / 2 - target))
+    group = group_of(code)
     f_ghz = [f / 1e9 for f in curves[code]["f"]]
     spice.print_figure("ring_power_7g_mw", measure.at_frequency(f_ghz, curves[code]["p"], target) * 1e3)
     spice.print_figure("ring_power_7g_band", code)
     index = min(range(len(VCTL)), key=lambda k: abs(f_ghz[k] - target))
-    end = point_ends()[index]
-    rise, fall = measure.transition_times(data["time"], data[f"v(ring{code})"], vdd, end - WINDOW, end)
+    end = group.ends()[index]
+    waves = data[group.name]
+    rise, fall = measure.transition_times(waves["time"], waves[f"v(ring{code})"], vdd, end - group.window, end)
     spice.print_figure("ring_rise_20_80_ps", rise * 1e12)
     spice.print_figure("ring_fall_80_20_ps", fall * 1e12)
-    rise, fall = measure.transition_times(data["time"], data[f"v(clk{code})"], vdd, end - WINDOW, end)
+    rise, fall = measure.transition_times(waves["time"], waves[f"v(clk{code})"], vdd, end - group.window, end)
     spice.print_figure("clk_out_rise_20_80_ps", rise * 1e12)
     spice.print_figure("clk_out_fall_80_20_ps", fall * 1e12)
     spice.print_figure("edges_at_ghz", f_ghz[index])

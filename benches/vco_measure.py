@@ -57,6 +57,25 @@ def frequency(time, volts, vdd, t_start, t_end, min_edges=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def average_power(time, volts, current, vdd, t_start, t_end):
+    """Mean power in W that a ring draws over whole periods of its node `volts`.
+
+    current is the ring's supply source's current, which flows into the source's +
+    node (the ring draws -current from vdd). The mean runs from the first to the last
+    rising crossing of vdd/2 between t_start and t_end (at least two), so that a
+    window that ends inside a period does not weigh part of a period's current.
+    """
+    check_swing(time, volts, vdd, t_start, t_end)
+    t, v = _window(time, volts, t_start, t_end)
+    _, i = _window(time, current, t_start, t_end)
+    edges = crossings(t, v, vdd / 2, rising=True)
+    if edges.size < 2:
+        raise MeasurementError(f"only {edges.size} rising edges between {t_start:.4g} s and {t_end:.4g} s")
+    charge = np.concatenate([[0.0], np.cumsum((i[1:] + i[:-1]) / 2 * np.diff(t))])
+    q_first, q_last = np.interp([edges[0], edges[-1]], t, charge)
+    return -vdd * float(q_last - q_first) / float(edges[-1] - edges[0])
+
+
 def transition_times(time, volts, vdd, t_start, t_end, low=0.2, high=0.8):
     """Mean (rise, fall) times in seconds between low*vdd and high*vdd in the window."""
     check_swing(time, volts, vdd, t_start, t_end, low, high)

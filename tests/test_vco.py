@@ -120,19 +120,43 @@ def test_value_at_a_frequency():
         measure.at_frequency([7.5, 6.5], [0.5, 0.6], 7.0)
 
 
+def test_groups_hold_every_band_once_fastest_first():
+    bands = [code for group in vco.GROUPS for code in group.bands]
+    assert bands == list(range(vco.BANDS))
+    # Each window is the end of its point, after at least 0.5 ns of settling (0.7 ns
+    # after ren in the first point), as in the former single deck.
+    for group in vco.GROUPS:
+        assert group.point - group.window >= 0.5e-9 - 1e-15
+        assert group.first - group.window - vco.REN_RISE >= 0.7e-9 - 1e-15
+    # The slow groups keep the former timing: 2 ns, then 1.5 ns points, 1 ns windows.
+    for slow in vco.GROUPS[2:]:
+        assert (slow.first, slow.point, slow.window) == (2.0e-9, 1.5e-9, 1.0e-9)
+        assert slow.ends()[-1] == pytest.approx(11e-9)
+    assert vco.group_of(0) is vco.GROUPS[0] and vco.group_of(15) is vco.GROUPS[-1]
+    with pytest.raises(measure.MeasurementError):
+        vco.group_of(16)
+
+
 def test_deck_codes_are_lsb_first(tmp_path):
-    text = vco.deck(tmp_path / "header.spice", tmp_path / "cells.spice")
-    assert "Xr1 vctl hi vss vss vss ren1 ring1 vr1 vss ring" in text
-    assert "Xr8 vctl vss vss vss hi ren8 ring8 vr8 vss ring" in text
-    assert text.count(" outbuf\n") == vco.BANDS
+    texts = {group.name: vco.deck(tmp_path / "header.spice", tmp_path / "cells.spice", group)
+             for group in vco.GROUPS}
+    assert "Xr1 vctl hi vss vss vss ren1 ring1 vr1 vss ring" in texts[vco.group_of(1).name]
+    assert "Xr8 vctl vss vss vss hi ren8 ring8 vr8 vss ring" in texts[vco.group_of(8).name]
+    for group in vco.GROUPS:
+        assert texts[group.name].count(" outbuf\n") == len(group.bands)
+    assert sum(text.count(" outbuf\n") for text in texts.values()) == vco.BANDS
 
 
-def test_ends_deck_loads_the_real_divider_at_28(tmp_path):
-    text = vco.deck_ends(tmp_path / "header.spice", tmp_path / "cells.spice")
-    # Ring 0 is band 15 at 0.20 V (fmin), ring 1 band 0 at 0.50 V (fmax); m = 28 is 11100.
-    assert "Vctl0 vctl0 0 0.2\n" in text and "Vctl1 vctl1 0 0.5\n" in text
+def test_ends_decks_load_the_real_divider_at_28(tmp_path):
+    bottom, top = vco.ENDS
+    text = vco.deck_end(tmp_path / "header.spice", tmp_path / "cells.spice", bottom)
+    # fmin: band 15 at 0.20 V; fmax: band 0 at 0.50 V; m = 28 is 11100.
+    assert "Vctl0 vctl0 0 0.2\n" in text
     assert "Xr0 vctl0 hi hi hi hi ren0 ring0 vr0 vss ring" in text
-    assert "Xr1 vctl1 vss vss vss vss ren1 ring1 vr1 vss ring" in text
+    assert "Xdiv0 ring0 hi vss vss hi hi hi div0 vdd vss div" in text and "Xapd0 vss ring0" in text
+    text = vco.deck_end(tmp_path / "header.spice", tmp_path / "cells.spice", top)
+    assert "Vctl0 vctl0 0 0.5\n" in text
+    assert "Xr0 vctl0 vss vss vss vss ren0 ring0 vr0 vss ring" in text
     assert "Xdiv0 ring0 hi vss vss hi hi hi div0 vdd vss div" in text
 
 
@@ -146,18 +170,68 @@ def test_time_step_is_a_fiftieth_of_the_fastest_period():
             vco.step_for(bad)
 
 
+def test_too_few_steps_a_cycle_fail():
+    # 1.81 ps at 11.0 GHz: 50.2 steps a cycle; 2 ps: 45.5, too few.
+    assert vco.check_steps(11.0e9, 1.81e-12, "x") == pytest.approx(50.23, abs=0.01)
+    with pytest.raises(measure.MeasurementError, match="45.45"):
+        vco.check_steps(11.0e9, 2e-12, "x")
+    for f, step in ((0.0, 1e-12), (float("nan"), 1e-12), (11e9, 0.0)):
+        with pytest.raises(measure.MeasurementError):
+            vco.check_steps(f, step, "x")
+
+
+def made_up_curves(codes, top_of):
+    """{code: {'f': [...], 'p': [...]}}: each band rising by 10 % to top_of(code) over the window."""
+    return {code: {"f": [top_of(code) * (0.9 + 0.1 * k / (len(vco.VCTL) - 1)) for k in range(len(vco.VCTL))],
+                   "p": [1e-3] * len(vco.VCTL)} for code in codes}
+
+
+def test_a_later_group_steps_at_the_top_of_the_band_before_it():
+    fast, middle, slow, slowest = vco.GROUPS
+    curves = made_up_curves(range(vco.BANDS), lambda code: 11.0e9 - 0.4e9 * code)
+    assert vco.group_step(curves, fast, 1.81e-12) == 1.81e-12
+    # Band 3 tops out at 9.8 GHz: 102.04 ps, 2.0408 ps a step, down to 2.04 ps.
+    assert vco.group_step(curves, middle, 1.81e-12) == pytest.approx(2.04e-12, abs=1e-16)
+    # Band 7 at 8.2 GHz: 121.95 ps, 2.4390 ps, down to 2.43 ps.
+    assert vco.group_step(curves, slow, 1.81e-12) == pytest.approx(2.43e-12, abs=1e-16)
+    # Band 11 at 6.6 GHz: 151.52 ps, 3.0303 ps, down to 3.03 ps.
+    assert vco.group_step(curves, slowest, 1.81e-12) == pytest.approx(3.03e-12, abs=1e-16)
+    # The top of the band, not its bottom (0.9 of it) nor its last point.
+    curves[7]["f"] = curves[7]["f"][::-1]
+    assert vco.group_step(curves, slow, 1.81e-12) == pytest.approx(2.43e-12, abs=1e-16)
+    del curves[7]
+    with pytest.raises(measure.MeasurementError, match="band 7"):
+        vco.group_step(curves, slow, 1.81e-12)
+
+
+def test_each_end_runs_with_the_timing_of_its_bands_deck():
+    bottom, top = vco.ENDS
+    assert (bottom.band, bottom.vctl, top.band, top.vctl) == (15, 0.20, 0, 0.50)
+    assert bottom.group is vco.GROUPS[-1] and top.group is vco.GROUPS[0]
+    assert (bottom.length, bottom.window) == (2.0e-9, 1.0e-9)
+    assert (top.length, top.window) == (vco.GROUPS[0].first, vco.GROUPS[0].window)
+
+
 def test_decks_run_at_the_step_given_with_klu_and_only_their_vectors_saved(tmp_path):
-    for text, vectors in ((vco.deck(tmp_path / "h", tmp_path / "c", 1.81e-12), vco.columns()),
-                          (vco.deck_ends(tmp_path / "h", tmp_path / "c", 1.81e-12), vco.end_columns()),
-                          (vco.deck_probe(tmp_path / "h", tmp_path / "c"), vco.probe_columns())):
+    decks = ([(vco.deck(tmp_path / "h", tmp_path / "c", group, 1.81e-12), vco.columns(group))
+              for group in vco.GROUPS]
+             + [(vco.deck_end(tmp_path / "h", tmp_path / "c", end, 1.81e-12), vco.end_columns())
+                for end in vco.ENDS]
+             + [(vco.deck_probe(tmp_path / "h", tmp_path / "c"), vco.probe_columns())])
+    for text, vectors in decks:
         lines = text.split("\n")
         assert ".options method=trap klu" in lines
         assert f".save {' '.join(vectors)}" in lines
         assert "interp" not in text
         tran = [line for line in lines if line.startswith(".tran")]
         assert len(tran) == 1
-    assert ".tran 1.81e-12 1.1e-08 0 1.81e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", 1.81e-12)
-    assert ".tran 1.81e-12 2e-09 0 1.81e-12 uic" in vco.deck_ends(tmp_path / "h", tmp_path / "c", 1.81e-12)
+    fast, middle, slow, slowest = vco.GROUPS
+    assert ".tran 1.81e-12 7.5e-09 0 1.81e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", fast, 1.81e-12)
+    assert ".tran 2.5e-12 8.2e-09 0 2.5e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", middle, 2.5e-12)
+    assert ".tran 3.3e-12 1.1e-08 0 3.3e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", slow, 3.3e-12)
+    bottom, top = vco.ENDS
+    assert ".tran 6.3e-12 2e-09 0 6.3e-12 uic" in vco.deck_end(tmp_path / "h", tmp_path / "c", bottom, 6.3e-12)
+    assert ".tran 1.81e-12 1.5e-09 0 1.81e-12 uic" in vco.deck_end(tmp_path / "h", tmp_path / "c", top, 1.81e-12)
 
 
 def test_probe_deck_is_the_fastest_ring_with_stand_in_loads(tmp_path):
@@ -169,21 +243,28 @@ def test_probe_deck_is_the_fastest_ring_with_stand_in_loads(tmp_path):
 
 
 def test_ends_analysis_of_a_known_run():
-    time, fast = clock(10.4e9, vco.FIRST)
-    _, slow = clock(3.1e9, vco.FIRST)
-    f_min, f_max = vco.analyse_ends({"time": time, "v(ring0)": slow, "v(ring1)": fast}, VDD)
-    assert (f_min, f_max) == pytest.approx((3.1e9, 10.4e9), rel=1e-3)
+    bottom, top = vco.ENDS
+    time, fast = clock(10.4e9, top.length)
+    assert vco.analyse_end({"time": time, "v(ring0)": fast}, VDD, top) == pytest.approx(10.4e9, rel=1e-3)
+    time, slow = clock(3.1e9, bottom.length)
+    assert vco.analyse_end({"time": time, "v(ring0)": slow}, VDD, bottom) == pytest.approx(3.1e9, rel=1e-3)
     with pytest.raises(measure.MeasurementError, match="band 0"):
-        vco.analyse_ends({"time": time, "v(ring0)": slow, "v(ring1)": np.zeros_like(time)}, VDD)
+        vco.analyse_end({"time": time[time <= top.length], "v(ring0)": np.zeros_like(time[time <= top.length])},
+                        VDD, top)
+    # The bottom end measures its last 1 ns: 5 GHz up to 1 ns, then 3.1 GHz, reads 3.1 GHz.
+    t1, v1 = clock(5e9, 1e-9)
+    t2, v2 = clock(3.1e9, 1e-9)
+    t, v = np.concatenate([t1, t2[1:] + 1e-9]), np.concatenate([v1, v2[1:]])
+    assert vco.analyse_end({"time": t, "v(ring0)": v}, VDD, bottom) == pytest.approx(3.1e9, rel=2e-3)
 
 
-def synthetic_run(freq_of, stop=None):
-    """Waveforms as the bench reads them: band k oscillates at freq_of(k, vctl) at each point."""
-    ends = vco.point_ends()
+def synthetic_run(group, freq_of, stop=None):
+    """A bands deck's waveforms as the bench reads them: band k at freq_of(k, vctl) at each point."""
+    ends = group.ends()
     step = 1e-12
     time = np.arange(0, ends[-1] + step / 2, step)
     data = {"time": time}
-    for code in range(vco.BANDS):
+    for code in group.bands:
         freq = np.zeros_like(time)
         start = 0.0
         for vctl, end in zip(vco.VCTL, ends):
@@ -198,26 +279,58 @@ def synthetic_run(freq_of, stop=None):
     return data
 
 
-def test_analysis_of_a_known_run():
+@pytest.mark.parametrize("index", range(len(vco.GROUPS)))
+def test_analysis_of_a_known_run(index):
+    group = vco.GROUPS[index]
+
     def freq_of(code, vctl):
         return (8e9 - 0.25e9 * code) * (1 + 0.5 * (vctl - 0.2))
 
-    curves = vco.analyse(synthetic_run(freq_of), VDD)
-    assert curves[15]["f"][0] == pytest.approx(freq_of(15, 0.2), rel=2e-3)
-    assert curves[0]["f"][-1] == pytest.approx(freq_of(0, 0.5), rel=2e-3)
-    assert curves[3]["p"][2] == pytest.approx(VDD * 1e-3)
+    curves = vco.analyse(synthetic_run(group, freq_of), VDD, group)
+    assert sorted(curves) == list(group.bands)
+    for code in group.bands:
+        assert curves[code]["f"][0] == pytest.approx(freq_of(code, 0.2), rel=2e-3)
+        assert curves[code]["f"][-1] == pytest.approx(freq_of(code, 0.5), rel=2e-3)
+        assert curves[code]["f"][3] == pytest.approx(freq_of(code, 0.35), rel=2e-3)
+    assert curves[group.bands[-1]]["p"][2] == pytest.approx(VDD * 1e-3)
+
+
+def test_analysis_reads_each_point_at_its_own_end():
+    # A ring that holds 6 GHz, but 5 GHz during the measured window of the fourth
+    # point only: the window, not the whole point, decides.
+    group = vco.GROUPS[0]
+    ends = group.ends()
+    data = synthetic_run(group, lambda code, vctl: 6e9)
+    time = data["time"]
+    freq = np.where((time > ends[3] - group.window) & (time <= ends[3]), 5e9, 6e9)
+    data[f"v(ring{group.bands[0]})"] = VDD / 2 * (1 - np.cos(2 * np.pi * np.cumsum(freq) * 1e-12))
+    f = vco.analyse(data, VDD, group)[group.bands[0]]["f"]
+    assert f[3] == pytest.approx(5e9, rel=5e-3)
+    assert f[2] == pytest.approx(6e9, rel=2e-3) and f[4] == pytest.approx(6e9, rel=2e-3)
 
 
 def test_analysis_fails_on_a_ring_that_stopped():
+    group = vco.group_of(6)
     with pytest.raises(measure.MeasurementError, match="band 6"):
-        vco.analyse(synthetic_run(lambda code, vctl: 6e9, stop=6), VDD)
+        vco.analyse(synthetic_run(group, lambda code, vctl: 6e9, stop=6), VDD, group)
 
 
 def test_analysis_fails_on_missing_data():
-    data = synthetic_run(lambda code, vctl: 6e9)
+    group = vco.group_of(9)
+    data = synthetic_run(group, lambda code, vctl: 6e9)
     del data["v(ring9)"]
     with pytest.raises(KeyError):
-        vco.analyse(data, VDD)
+        vco.analyse(data, VDD, group)
+
+
+def test_slowest_ring_of_a_group_needs_two_edges_in_its_window():
+    # A 0.5 ns window: 4.5 GHz (2.25 periods) reads; 1.9 GHz (0.95 periods) holds one
+    # rising edge at most and must fail rather than read.
+    group = vco.GROUPS[0]
+    curves = vco.analyse(synthetic_run(group, lambda code, vctl: 4.5e9), VDD, group)
+    assert curves[group.bands[0]]["f"][0] == pytest.approx(4.5e9, rel=2e-3)
+    with pytest.raises(measure.MeasurementError, match="rising edges"):
+        vco.analyse(synthetic_run(group, lambda code, vctl: 1.9e9), VDD, group)
 
 
 def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
@@ -225,3 +338,29 @@ def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SimulationError):
         vco.main()
+
+
+def test_power_is_averaged_over_whole_periods():
+    # The ring draws 1 mA plus a 4 mA pulse in the first fifth of each period (after its
+    # rising edge): 1.8 mA on average, 1.26 mW at 0.7 V. A 1 ns window of a 6.3 GHz ring
+    # holds 6.3 periods, whose plain mean would weigh the extra 0.3 period's pulse.
+    freq = 6.3e9
+    time, volts = clock(freq, 3e-9, step=0.1e-12)
+    phase = np.mod(time - 13e-12, 1 / freq) * freq
+    current = -(1e-3 + 4e-3 * (phase < 0.2))
+    assert measure.average_power(time, volts, current, VDD, 2e-9, 3e-9) == pytest.approx(VDD * 1.8e-3, rel=2e-3)
+    # The sign: a source that takes current in (current > 0) gives negative power.
+    assert measure.average_power(time, volts, -current, VDD, 2e-9, 3e-9) == pytest.approx(-VDD * 1.8e-3, rel=2e-3)
+
+
+def test_power_needs_two_edges_and_whole_data():
+    time, volts = clock(1.5e9, 3e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, volts, np.full_like(time, -1e-3), VDD, 2.5e-9, 3e-9)
+    time, volts = clock(6e9, 3e-9)
+    current = np.full_like(time, -1e-3)
+    current[2600] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, volts, current, VDD, 2e-9, 3e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, volts, current[:-5], VDD, 2e-9, 3e-9)
