@@ -124,42 +124,43 @@ cdn dn 0 2f
 .options method=trap abstol=1e-10 klu
 .save v(vbn) v(ref_in) v(ref_buf) v(win) v(refd) v(pul) v(pulb) v(rst_pac) i(vmw) i(vmr)
 * no uic: the transient starts from the operating point (see the header)
-.tran 1p 9.2n 0 1p
+.tran 1.5p 5.3n 0 1.5p
 
 .control
 run
 let half = vsup/2
 let lo = 0.2*vsup
 let hi = 0.8*vsup
-* second reference edge (5 ns) for the figures, the first (1 ns) for the start-up check
-meas tran t_ref when v(ref_buf)=half rise=1 from=4.5n
-meas tran t_in when v(ref_in)=half rise=1 from=4.5n
-meas tran t_wr when v(win)=half rise=1 from=4.9n
-meas tran t_wf when v(win)=half fall=1 from=4.9n
-meas tran t_rd when v(refd)=half rise=1 from=4.9n
-meas tran t_pr when v(pul)=half rise=1 from=4.9n
-meas tran t_pf when v(pul)=half fall=1 from=4.9n
-meas tran t_pbf when v(pulb)=half fall=1 from=4.9n
-meas tran t_pbr when v(pulb)=half rise=1 from=4.9n
-meas tran t_sr when v(rst_pac)=half rise=1 from=4.9n
-meas tran t_sf when v(rst_pac)=half fall=1 from=4.9n
-meas tran t_rf when v(ref_buf)=half fall=1 from=4.9n
-meas tran t_ref2 when v(ref_buf)=half rise=1 from=8.5n
-meas tran t_wr1 when v(win)=half rise=1 from=0.9n
-meas tran t_wf1 when v(win)=half fall=1 from=0.9n
-meas tran t_r20 when v(ref_buf)=lo rise=1 from=4.5n
-meas tran t_r80 when v(ref_buf)=hi rise=1 from=4.5n
-meas tran t_f80 when v(ref_buf)=hi fall=1 from=4.9n
-meas tran t_f20 when v(ref_buf)=lo fall=1 from=4.9n
-meas tran q_wg integ i(vmw) from=4.9n to=8.9n
-meas tran q_rb integ i(vmr) from=4.9n to=8.9n
+* first reference edge (1 ns) and its cycle for the figures; the second (5 ns) for the
+* start-up check (its window only)
+meas tran t_ref when v(ref_buf)=half rise=1 from=0.5n
+meas tran t_in when v(ref_in)=half rise=1 from=0.5n
+meas tran t_wr when v(win)=half rise=1 from=0.9n
+meas tran t_wf when v(win)=half fall=1 from=0.9n
+meas tran t_rd when v(refd)=half rise=1 from=0.9n
+meas tran t_pr when v(pul)=half rise=1 from=0.9n
+meas tran t_pf when v(pul)=half fall=1 from=0.9n
+meas tran t_pbf when v(pulb)=half fall=1 from=0.9n
+meas tran t_pbr when v(pulb)=half rise=1 from=0.9n
+meas tran t_sr when v(rst_pac)=half rise=1 from=0.9n
+meas tran t_sf when v(rst_pac)=half fall=1 from=0.9n
+meas tran t_rf when v(ref_buf)=half fall=1 from=0.9n
+meas tran t_ref2 when v(ref_buf)=half rise=1 from=4.5n
+meas tran t_wr2 when v(win)=half rise=1 from=4.9n
+meas tran t_wf2 when v(win)=half fall=1 from=4.9n
+meas tran t_r20 when v(ref_buf)=lo rise=1 from=0.5n
+meas tran t_r80 when v(ref_buf)=hi rise=1 from=0.5n
+meas tran t_f80 when v(ref_buf)=hi fall=1 from=0.9n
+meas tran t_f20 when v(ref_buf)=lo fall=1 from=0.9n
+meas tran q_wg integ i(vmw) from=1.3n to=5.3n
+meas tran q_rb integ i(vmr) from=1.3n to=5.3n
 meas tran vbn_c1 find v(vbn) at=0.9n
 meas tran vbn_c2 find v(vbn) at=4.9n
 let vbn_op_v = v(vbn)[0]
 let vbn_shift1_uv = (vbn_c1 - vbn_op_v)*1e6
 let vbn_shift2_uv = (vbn_c2 - vbn_op_v)*1e6
 let width_ps = (t_wf - t_wr)*1e12
-let width_prev_ps = (t_wf1 - t_wr1)*1e12
+let width_next_ps = (t_wf2 - t_wr2)*1e12
 let win_rise_ps = (t_wr - t_ref)*1e12
 let win_fall_ps = (t_wf - t_ref)*1e12
 let refd_ps = (t_rd - t_ref)*1e12
@@ -179,8 +180,9 @@ let refbuf_fall_ps = (t_f20 - t_f80)*1e12
 let refbuf_duty_pct = 100*(t_rf - t_ref)/(t_ref2 - t_ref)
 let wingen_iavg_ua = q_wg/4e-9*1e6
 let refbuf_iavg_ua = q_rb/4e-9*1e6
+let time_points = length(time)
 echo "width_ps = $&width_ps"
-echo "width_prev_ps = $&width_prev_ps"
+echo "width_next_ps = $&width_next_ps"
 echo "win_rise_ps = $&win_rise_ps"
 echo "win_fall_ps = $&win_fall_ps"
 echo "refd_ps = $&refd_ps"
@@ -203,5 +205,6 @@ echo "refbuf_iavg_ua = $&refbuf_iavg_ua"
 echo "vbn_op_v = $&vbn_op_v"
 echo "vbn_shift1_uv = $&vbn_shift1_uv"
 echo "vbn_shift2_uv = $&vbn_shift2_uv"
+echo "time_points = $&time_points"
 .endc
 .end
