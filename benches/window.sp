@@ -124,7 +124,7 @@ cdn dn 0 2f
 .options method=trap abstol=1e-10 klu
 .save v(vbn) v(ref_in) v(ref_buf) v(win) v(refd) v(pul) v(pulb) v(rst_pac) i(vmw) i(vmr)
 * no uic: the transient starts from the operating point (see the header)
-.tran 1.5p 5.3n 0 1.5p
+.tran 1.25p 5.3n 0 1.25p
 
 .control
 run
