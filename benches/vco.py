@@ -1,49 +1,88 @@
 """Oscillator bench: tuning curves of every band of the ring, loaded as in the loop.
 
-Three decks, run one after the other in $SIGNOFF_DIR: a short probe that sets the
-time step, then the bands deck and the ends deck, which measure.
+Seven decks, run one after the other in $SIGNOFF_DIR: a short probe that sets the
+first time step, then four bands decks, fastest first, and two ends decks, which
+measure.
 
-Deck vco_bands.sp: sixteen rings side by side, one for each band code b[3:0] = 0..15,
-all on one control voltage. The control voltage steps through the window that the
-pump can hold, 0.20 V to 0.50 V, in seven points (an ideal staircase: the bench
-biases what it tests). Each point lasts 1.5 ns, the first 2 ns (start-up); the
-frequency is measured over the last 1 ns of each point from the rising crossings of
-vdd/2 (interpolated). The ring settles within 0.5 ns of a step: run at 2 ns a point,
-the frequencies of the three successive 0.5 ns windows before each point's end agreed
-to four digits. The points are as short as the measurement allows: the first period
-after a step is up to 0.6 % off (tt 25 C), the second 0.08 %, and the slowest ring
-(band 15 at 0.20 V, 2.17 GHz at ss 125 C) gives only two rising edges in a 1 ns
-window, the fewest that the frequency needs.
+Bands decks vco_fast.sp (bands 0 to 3), vco_middle.sp (4 to 7), vco_slow.sp (8 to 11)
+and vco_slowest.sp (12 to 15), GROUPS below: the rings of a group side by side, one
+for each band code b[3:0], all on one control voltage. The control voltage steps
+through the window that the pump can hold, 0.20 V to 0.50 V, in seven points (an
+ideal staircase: the bench biases what it tests); the frequency is measured over the
+last part (window) of each point from the rising crossings of vdd/2 (interpolated).
+Points and windows, first point / later points / window: fast 1.5 / 1.0 / 0.5 ns,
+middle 1.6 / 1.1 / 0.6 ns, slow and slowest 2.0 / 1.5 / 1.0 ns. Every window starts
+0.5 ns after a step (0.7 ns after ren in the first point), as in the former single
+deck of all sixteen bands (2.0 / 1.5 / 1.0 ns), where the ring settled within 0.5 ns
+of a step: run at 2 ns a point, the frequencies of the three successive 0.5 ns
+windows before each point's end agreed to four digits; the first period after a step
+was up to 0.6 % off (tt 25 C), the second 0.08 %. A window must hold two rising
+edges of the group's slowest ring at every corner: the slowest ring of the fast
+group (band 3 at 0.20 V) runs at 4.82 GHz at ss 125 C, 2.4 periods in 0.5 ns; of
+the middle group (band 7) at 3.47 GHz, 2.1 periods in 0.6 ns. The slow groups keep
+the former timing: band 15 at 0.20 V (2.17 GHz at ss 125 C) gives only two rising
+edges in 1 ns, and band 15's first period in the window is the third after ren
+there, so that a shorter first point would move its figure.
+Each deck runs at a maximum time step of 1/50 of the period of its fastest ring
+(STEPS_PER_CYCLE, rounded down to 0.01 ps), the fewest steps a cycle that the project
+allows for a frequency on this kit: the fast deck's from the probe; each later deck's
+from the highest frequency that the deck before it measured in its slowest band (the
+band next to it, faster than any ring of the later deck: band 3 for the middle deck,
+7 for the slow, 11 for the slowest), and the deck then checks that its own fastest
+ring got at least 50 steps a cycle (fails if not). At tt 25 C the steps are 1.81,
+2.42, 3.31 and 4.36 ps, at ff -40 C 1.26, 1.67, 2.25 and 2.92 ps, at ss 125 C 2.63,
+3.49, 4.77 and 6.27 ps. The run's cost follows its time points times the rings in the
+deck; with one deck of sixteen rings at the fastest ring's step, the slow bands ran at
+up to 3.6 times the steps a cycle that they need (band 15 at 0.20 V: 178 at tt 25 C).
 Each ring drives what it drives in the loop: the output buffer (outbuf) into the
 digitizer's clock load of 20 fF, the APD's ring input and the divider's clock input.
-In this deck both inputs are stood in for by kit inverters on the ring node (see
+In these decks both inputs are stood in for by kit inverters on the ring node (see
 STAND_IN below): the real divider (144 transistors) on each of sixteen rings made the
 run take more than 15 minutes, and the APD (182, analog/apd.sp) would add more again.
-The ends deck measures the difference that the real loads make.
+The ends decks measure the difference that the real loads make.
 
-Deck vco_ends.sp: the two points that the range rows judge, band 15 at vctl = 0.20 V
-and band 0 at vctl = 0.50 V, each ring loaded by the real blocks: the divider
-(analog/div.sp) enabled at m = 28, its output into the aid PFD's input (a kit
-inverter), and the APD (analog/apd.sp) held inactive, its window and reference low,
-its outputs on wire loads. 2 ns, measured over the last 1 ns.
+Ends decks vco_bottom.sp and vco_top.sp: the two points that the range rows judge,
+band 15 at vctl = 0.20 V and band 0 at vctl = 0.50 V, one ring a deck, loaded by the
+real blocks: the divider (analog/div.sp) enabled at m = 28, its output into the aid
+PFD's input (a kit inverter), and the APD (analog/apd.sp) held inactive, its window
+and reference low, its outputs on wire loads. Each runs as long as its band's first
+point and is measured over the same window (bottom 2 ns, the last 1 ns; top 1.5 ns,
+the last 0.5 ns), at its bands deck's step (bottom: the slowest deck's, 73 steps a
+cycle of its ring at tt 25 C, checked; top: the probe's, as before).
 
 Deck vco_probe.sp, first: band 0 at vctl = 0.50 V (the fastest ring), stand-in loads
-as in the bands deck, 1 ns at a maximum step of 1 ps, its frequency measured over the
-last 0.4 ns. The other two decks run at a maximum time step of 1/50 of its period
-(STEPS_PER_CYCLE, rounded down to 0.01 ps), the fewest steps a cycle that the project
-allows for a frequency on this kit: 1.81 ps at tt 25 C (11.0 GHz), 1.26 ps at ff -40 C
-(15.8 GHz), 2.63 ps at ss 125 C (7.6 GHz). The run's cost follows its number of time
-points, which the maximum step sets (every point was set by it at 1 ps). Against the
-former fixed 1 ps, 1.81 ps at tt 25 C moved fmax by -0.11 %, fmin by -0.01 % and every
-band pair's overlap by at most 0.05 %; 1.26 ps at ff -40 C moved none of them by more
-than 0.06 %, 2.63 ps at ss 125 C none by more than 0.13 % (the 20-80 % edge times, for
-information only, by up to 1.3 %). It halves the run's time at tt 25 C. Every deck
-runs with method=trap and the KLU solver (.options klu: the same figures to every
-digit as Sparse, faster) and saves only the vectors that it writes with wrdata
+as in the bands decks, 1 ns at a maximum step of 1 ps, its frequency measured over the
+last 0.4 ns: 11.0 GHz at tt 25 C, 15.8 GHz at ff -40 C, 7.6 GHz at ss 125 C.
+Every deck runs with method=trap and the KLU solver (.options klu: the same figures to
+every digit as Sparse, faster) and saves only the vectors that it writes with wrdata
 (.save), which changes no figure and keeps the run's memory small. No .options interp
-(it corrupts the edge times). The step and the steps a cycle of the fastest ring
-measured (real or stand-in loads) are printed for information (max_step_ps,
-steps_per_fastest_cycle).
+(it corrupts the edge times). Each deck's step and the steps a cycle of its fastest
+ring are printed for information (GROUP_max_step_ps, GROUP_steps_per_fastest_cycle,
+bottom_end_ and top_end_max_step_ps and _steps_per_cycle; max_step_ps and
+steps_per_fastest_cycle as before, for the fast deck).
+
+The decks in this form against the former three (one deck of all sixteen bands at the
+fastest ring's step, one ends deck of both ends at that step), `signoff sim
+signoff/eclap.toml vco --corner C --at temp=T -j 1` on commit 3438c5d (former) and
+9855f4f (this form), schematic, one run at a time beside other work on 8 cores (load
+5 to 7); CPU time of the whole run (GNU time; ff -40 C former: its wall time, one
+thread):
+                            tt 25 C          ff -40 C          ss 125 C
+  CPU time (s)             194 -> 67        281 -> 120        138 -> 52
+  fmin_ghz                 3.13146 -> 3.12952   4.70663 -> 4.70397   2.19509 -> 2.19332
+  fmax_ghz                 11.0957 -> 11.0960   15.8242 -> 15.8239   7.64127 -> 7.64123
+  overlap_pct, worst move  -0.25 points         -0.26                -0.23
+                           (pair 7-8)           (pair 3-4)           (pair 3-4)
+  band ends, worst move    -0.11 %              -0.11 %              -0.11 %
+fmin moved by -0.062, -0.057 and -0.081 %, fmax by at most 0.003 %, the smallest
+overlap (the row's figure) from 35.168 to 35.152 % (tt 25 C), 38.318 to 38.336 (ff
+-40 C) and 33.114 to 33.100 (ss 125 C). For information only: the 20-80 % edge times at 7 GHz
+moved by up to +1.1 % (tt 25 C) and +2.5 % (clk_out's rise at ff -40 C: a 6.8 ps edge
+in band 9, at the slow deck's 2.25 ps step against 1.26 ps before), the ring's power at 7 GHz by +0.18, +0.37 and
+-0.79 %, local K_VCO by up to 1.3 %. The ring's power is now averaged over whole
+periods in the window (measure.average_power); a window that ended inside a period
+weighed part of a period's current (+3.3 % at tt 25 C with the middle deck's 0.6 ns
+window, before that change).
 
 Start-up, all decks: the supplies ramp up in 50 ps (the transient starts from zero,
 uic), with ren low, so that every ring starts from its stopped state (n1 high, n2 low,
@@ -51,21 +90,25 @@ ring high); ren rises at 0.3 ns through a kit inverter, a real edge. Each ring h
 own supply source, so that the ring's own power is measured apart from its loads.
 
 Figures (name = number):
-  fmin_ghz      lowest frequency: band 15 (most capacitance) at vctl = 0.20 V (ends deck)
-  fmax_ghz      highest frequency: band 0 at vctl = 0.50 V (ends deck)
+  fmin_ghz      lowest frequency: band 15 (most capacitance) at vctl = 0.20 V (ends
+                deck vco_bottom)
+  fmax_ghz      highest frequency: band 0 at vctl = 0.50 V (ends deck vco_top)
   overlap_pct   one line for each adjacent band pair (k, k+1), in order: overlap of
                 their frequency ranges over the window, in % of the narrower band's
-                span (bands deck)
-  For information, under other names: the same two ends in the bands deck (stand-in
+                span (bands decks)
+  For information, under other names: the same two ends in the bands decks (stand-in
   loads); each band's lowest and highest frequency, its mean K_VCO over the window and
-  its lowest and highest local K_VCO; the ring's power at 7.0 GHz; the 20-80 % rise
+  its lowest and highest local K_VCO; the ring's power at 7.0 GHz (averaged over whole
+  periods of its window, interpolated along the band's curve); the 20-80 % rise
   and fall times of the ring node and of clk_out at the point nearest 7.0 GHz in the
   band that holds 7.0 GHz nearest its middle.
 The tuning curves go to $SIGNOFF_DIR/tuning.csv (benches/plot_tuning.py plots them).
 
 All figures come from the schematic (transistors with estimated wire loads).
 Exits non-zero, with the reason, if ngspice fails or aborts, a ring does not
-oscillate, or any data is missing or garbled.
+oscillate or gives fewer than two rising edges in a window, a deck whose step came from
+another ring gives its own fastest ring fewer than 50 steps a cycle, or any data is
+missing or garbled.
 """
 
 import csv
