@@ -136,22 +136,22 @@ let hi = 0.8*vsup
 meas tran t_ref when v(ref_buf)=half rise=1 from=0.5n
 meas tran t_in when v(ref_in)=half rise=1 from=0.5n
 meas tran t_wr when v(win)=half rise=1 from=0.9n
-meas tran t_wf when v(win)=half fall=1 from=0.9n
+meas tran t_wf when v(win)=half fall=1 from=$&t_wr
 meas tran t_rd when v(refd)=half rise=1 from=0.9n
 meas tran t_pr when v(pul)=half rise=1 from=0.9n
-meas tran t_pf when v(pul)=half fall=1 from=0.9n
+meas tran t_pf when v(pul)=half fall=1 from=$&t_pr
 meas tran t_pbf when v(pulb)=half fall=1 from=0.9n
-meas tran t_pbr when v(pulb)=half rise=1 from=0.9n
-meas tran t_sr when v(rst_pac)=half rise=1 from=0.9n
-meas tran t_sf when v(rst_pac)=half fall=1 from=0.9n
-meas tran t_rf when v(ref_buf)=half fall=1 from=0.9n
+meas tran t_pbr when v(pulb)=half rise=1 from=$&t_pbf
+meas tran t_sr when v(rst_pac)=half rise=1 from=$&t_pr
+meas tran t_sf when v(rst_pac)=half fall=1 from=$&t_sr
+meas tran t_rf when v(ref_buf)=half fall=1 from=$&t_ref
 meas tran t_ref2 when v(ref_buf)=half rise=1 from=4.5n
 meas tran t_wr2 when v(win)=half rise=1 from=4.9n
-meas tran t_wf2 when v(win)=half fall=1 from=4.9n
+meas tran t_wf2 when v(win)=half fall=1 from=$&t_wr2
 meas tran t_r20 when v(ref_buf)=lo rise=1 from=0.5n
 meas tran t_r80 when v(ref_buf)=hi rise=1 from=0.5n
-meas tran t_f80 when v(ref_buf)=hi fall=1 from=0.9n
-meas tran t_f20 when v(ref_buf)=lo fall=1 from=0.9n
+meas tran t_f80 when v(ref_buf)=hi fall=1 from=$&t_ref
+meas tran t_f20 when v(ref_buf)=lo fall=1 from=$&t_ref
 meas tran q_wg integ i(vmw) from=1.3n to=5.3n
 meas tran q_rb integ i(vmr) from=1.3n to=5.3n
 meas tran vbn_c1 find v(vbn) at=0.9n
@@ -181,7 +181,13 @@ let refbuf_duty_pct = 100*(t_rf - t_ref)/(t_ref2 - t_ref)
 let wingen_iavg_ua = q_wg/4e-9*1e6
 let refbuf_iavg_ua = q_rb/4e-9*1e6
 let time_points = length(time)
-echo "width_ps = $&width_ps"
+* start-up check: the first window must equal the second; else no width_ps (the row fails)
+let startup_diff_ps = width_next_ps - width_ps
+if abs(startup_diff_ps) > 0.01
+  echo "start-up check failed: the second window differs from the first by $&startup_diff_ps ps"
+else
+  echo "width_ps = $&width_ps"
+end
 echo "width_next_ps = $&width_next_ps"
 echo "win_rise_ps = $&win_rise_ps"
 echo "win_fall_ps = $&win_fall_ps"
