@@ -1,11 +1,11 @@
-Eclap window bench: reference buffer, window generator and APD timing, two reference cycles
+Eclap window bench: reference buffer, window generator and APD timing, the first reference cycle
 *
 * Run: signoff sim signoff/eclap.toml window --corner tt --at temp=25 (ss, ff; temp=-40,
 * 25, 125 for the row's temperatures; one ngspice run a point). Schematic: transistors
 * with estimated wire loads ({cwire} on every local net).
 *
 * What is simulated. The 250 MHz reference, a 0-to-vdd square with 50 ps edges and a
-* 50 % duty cycle (rising edges at 1, 5 and 9 ns), enters refbuf through a 200 ohm
+* 50 % duty cycle (rising edges at 1 and 5 ns), enters refbuf through a 200 ohm
 * source resistance and 10 fF of pad capacitance. ref_buf drives wingen and a 28 fF
 * stand-in for the logic's clock tree (about 30 fF on ref_buf in all, with wingen's
 * inputs). wingen's vc is vbn of the real bias reference (cell ibias, en tied to vdd,
@@ -15,8 +15,14 @@ Eclap window bench: reference buffer, window generator and APD timing, two refer
 * 4 fF each (the pump's steering switch gates), rst_pac 3 fF (the PAC's reset devices);
 * the APD's up and dn 2 fF each (the PAC's charge switches). The APD's ring input is a
 * real 7 GHz clock: an ideal 0-to-vdd square with 20 ps edges through 1 kohm into a kit
-* inverter (INVx1). The run is 9.2 ns: the figures come from the second reference edge
-* (5 ns) and its cycle, the first edge (1 ns) gives the start-up check.
+* inverter (INVx1). The run is 5.3 ns: the figures come from the first reference edge
+* (1 ns) and its cycle; the second edge's window (5 ns, closed by about 5.2 ns at ss,
+* 125 C) gives the start-up check. Each fall is measured after its own rise in the
+* same cycle (rst_pac comes up high with vdl and falls only at about 0.95 ns at ss,
+* 125 C: docs/failures/window-first-cycle-reset-power-up.md). The supply currents are
+* averaged over 1.3 to 5.3 ns, one whole reference period that starts after the first
+* window has closed; over the first cycle (0.9 to 4.9 ns) wingen's current read up to
+* 6.0 % above the second cycle's (ss, 125 C), over 1.3 to 5.3 ns 0.2 %.
 *
 * Start-up: from a DC operating point, no uic. The bias reference has its own DC supply
 * (vdd); the logic (refbuf, wingen, the ring's inverter, the APD) hangs on vdl, which is
@@ -32,7 +38,15 @@ Eclap window bench: reference buffer, window generator and APD timing, two refer
 * bias reference already running) and reaches its periodic state within the first
 * cycle. Checks, over the 9 points: vbn at 0.9 and 4.9 ns is within 4 uV of its
 * operating point (vbn_shift1_uv, vbn_shift2_uv), and the window of the first cycle
-* equals that of the second within 0.003 ps (width_prev_ps). The operating point of
+* equals that of the second within 0.003 ps (width_next_ps; the deck prints no width_ps,
+* so that the row fails, if they differ by more than 0.01 ps). In the former deck, which
+* ran both cycles (commit 3438c5d, 1 ps; first-cycle measurements added; tt 25 C, ff
+* -40 C, ss 125 C), the first cycle's figures equal the second's: width_ps, win_rise_ps and win_fall_ps
+* to the last digit, refd_ps within 0.001 ps, rst_fall_ns to the last digit at tt and
+* ff (at ss the first-cycle measurement met rst_pac's power-up fall), td_ratio within
+* 9e-5, pul_rise_ps and pul_fall_ps within 0.43 ps, rst_rise_ns within 0.4 ps,
+* refbuf_duty_pct within 1e-4 %,
+* refbuf_iavg_ua within 0.04 %; wingen_iavg_ua as said above. The operating point of
 * the whole deck on one supply fails at -40 C (docs/failures/apd-no-operating-point.md);
 * the former start from zero (uic) waited about 6 ns for the bias reference to charge
 * its decoupling, and without abstol (below) the deck ran past 30 minutes at -40 C
@@ -40,14 +54,23 @@ Eclap window bench: reference buffer, window generator and APD timing, two refer
 * matrix" on some device's internal node (tt at 25 and 125 C) before the dynamic gmin
 * stepping converges; that is not an error.
 *
-* Time step. At most 1 ps, trap. Against 0.5 ps in the same deck (klu, abstol=1e-10),
-* width_ps moved by +0.03 ps (92.894 to 92.924 ps at tt, 25 C; 94.432 to 94.466 ps at
-* tt, -40 C), td_ratio by less than 1e-4. The former deck (uic, 0.5 ps, 18.2 ns) gave
-* 92.9 ps at tt, 25 C and 113.47 ps at ss, 125 C; this one gives 92.924 and 113.485 ps.
+* Time step. At most 1.25 ps, trap. The run's cost is its time points, nearly all of
+* them set by the maximum step (the former 9.2 ns at 1 ps: 10005 points, about 30000
+* Newton iterations; this deck: 4732 points, about 15000 iterations). Against the
+* former deck (second cycle, 1 ps; commit 3438c5d), width_ps moved by +0.017 ps at tt,
+* 25 C, +0.064 ps at ff, -40 C and +0.021 ps at ss, 125 C at 1.25 ps; by +0.064,
+* +0.086 and +0.041 ps at 1.5 ps, by +0.156 ps at 2 ps (tt, 25 C), and by +0.317 ps at
+* 2 ps with trtol=1 (ff, -40 C): the error follows the maximum step, not ngspice's
+* truncation-error control, and is largest where the edges are fastest (ff, -40 C).
+* 1.25 ps keeps it below 0.07 ps; the same deck at 1 ps gave the former deck's first-
+* cycle figures to every digit (tt, 25 C). (The 1.5 and 2 ps runs: ngspice on this deck
+* with the corner's header, outside signoff, same commit.) The 1 ps step had been
+* chosen against 0.5 ps, which moved width_ps by +0.03 ps (tt at 25 and -40 C, on the
+* window cells of that time).
 *
 * Figures (times from the rising half-swing crossing of ref_buf; half swing = vdd/2):
 *   width_ps         win's width at half swing (row window_width, at most 142.85 ps)
-*   width_prev_ps    the same one cycle earlier (start-up check: equal to width_ps)
+*   width_next_ps    the same one cycle later (start-up check: equal to width_ps)
 *   win_rise_ps, win_fall_ps, refd_ps   the edges of win and the rising edge of refd
 *   refd_off_ps      refd minus the middle of win (positive: refd late)
 *   td_ratio         pul's width at half swing over T_ref = 4 ns (the pump's T_d)
@@ -60,22 +83,33 @@ Eclap window bench: reference buffer, window generator and APD timing, two refer
 *   refbuf_delay_ps  ref_in to ref_buf, rising half-swing crossings
 *   refbuf_rise_ps, refbuf_fall_ps      ref_buf 20-80 % edge times
 *   refbuf_duty_pct  ref_buf high time over the period
-*   wingen_iavg_ua, refbuf_iavg_ua      average supply current over the cycle
+*   wingen_iavg_ua, refbuf_iavg_ua      average supply current over 1.3 to 5.3 ns
 *   vbn_op_v         vbn at the operating point
 *   vbn_shift1_uv, vbn_shift2_uv        vbn at 0.9 ns and 4.9 ns (just before the first
 *                    and the second reference edge) minus vbn_op_v (start-up check)
+*   time_points      the transient's time points (for the run's cost)
 *
-* Figures of `signoff sim signoff/eclap.toml window --corner C --at temp=T -j 1`
-* (schematic; wall time of each run, one thread, on a loaded machine):
+* Figures of `signoff sim signoff/eclap.toml window --corner C --at temp=T -j 1` on
+* commit 0fc2945 (schematic), and CPU time of each run (GNU time; one thread, 8 cores
+* loaded by other simulations) against the former deck (9.2 ns at 1 ps, second cycle,
+* commit 3438c5d, run in the same hour; at ss 125 C and ff -40 C ngspice on the former deck
+* with the corner's header and measurements of both cycles added, outside signoff):
 *                      tt                      ss                      ff
 *   temp (C)     -40     25     125     -40     25     125     -40     25     125
-*   width_ps    94.47  92.92  94.05   109.95 111.09 113.49   85.19  81.61  81.14
-*   td_ratio    0.2593 0.2565 0.2549  0.2992 0.2978 0.2950  0.2373 0.2335 0.2322
-*   refd_off_ps  0.71   0.83   0.92    1.34   1.46   1.52    0.27   0.33   0.39
+*   width_ps    87.499 92.854 98.297 106.645 113.377 119.347 75.215 79.518 84.365
+*     former    87.468 92.837 98.276 106.618 113.358 119.326 75.151 79.454 84.335
+*   width_next_ps equal to width_ps at every point (to 0.001 ps)
+*   td_ratio    0.2593 0.2565 0.2548  0.2992 0.2978 0.2949  0.2372 0.2335 0.2321
+*   refd_off_ps  1.94   2.07   2.22    2.79   3.02   3.20    1.34   1.42   1.53
 *   rst_end_margin_ns
-*                1.445  1.397  1.335   1.262  1.206  1.143   1.507  1.514  1.472
-*   wall (s)     79     76     76      68     64     84      67     70     74
-*   (a repeat at tt and ff, -40 C: 80 and 85 s)
+*                1.444  1.396  1.335   1.261  1.206  1.142   1.506  1.514  1.471
+*   CPU (s)      44     35     47      46     62     30      35     55     41
+*     former     82     115    106     92     86     117     88     106    81
+* In all 395 s against 874 s (45 %; the time points 4732 against 10005 a run). Against
+* the former deck, width_ps moved by +0.017 to +0.064 ps, td_ratio by at most 9e-5,
+* rst_end_margin_ns by at most 0.1 ps, wingen_iavg_ua by up to +0.22 % (ss, 125 C) and
+* refbuf_iavg_ua by up to 0.17 %. The CPU time of one run varied by up to two times with the
+* machine's load (ss at 25 and 125 C).
 
 .param cwire=0.15f
 
