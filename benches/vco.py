@@ -62,27 +62,32 @@ bottom_end_ and top_end_max_step_ps and _steps_per_cycle; max_step_ps and
 steps_per_fastest_cycle as before, for the fast deck).
 
 The decks in this form against the former three (one deck of all sixteen bands at the
-fastest ring's step, one ends deck of both ends at that step), `signoff sim
+fastest ring's step, one ends deck of both ends at that step): `signoff sim
 signoff/eclap.toml vco --corner C --at temp=T -j 1` on commit 3438c5d (former) and
-9855f4f (this form), schematic, one run at a time beside other work on 8 cores (load
-5 to 7); CPU time of the whole run (GNU time; ff -40 C former: its wall time, one
-thread):
-                            tt 25 C          ff -40 C          ss 125 C
-  CPU time (s)             194 -> 67        281 -> 120        138 -> 52
-  fmin_ghz                 3.13146 -> 3.12952   4.70663 -> 4.70397   2.19509 -> 2.19332
-  fmax_ghz                 11.0957 -> 11.0960   15.8242 -> 15.8239   7.64127 -> 7.64123
-  overlap_pct, worst move  -0.25 points         -0.26                -0.23
-                           (pair 7-8)           (pair 3-4)           (pair 3-4)
-  band ends, worst move    -0.11 %              -0.11 %              -0.11 %
-fmin moved by -0.062, -0.057 and -0.081 %, fmax by at most 0.003 %, the smallest
-overlap (the row's figure) from 35.168 to 35.152 % (tt 25 C), 38.318 to 38.336 (ff
--40 C) and 33.114 to 33.100 (ss 125 C). For information only: the 20-80 % edge times at 7 GHz
-moved by up to +1.1 % (tt 25 C) and +2.5 % (clk_out's rise at ff -40 C: a 6.8 ps edge
-in band 9, at the slow deck's 2.25 ps step against 1.26 ps before), the ring's power at 7 GHz by +0.18, +0.37 and
--0.79 %, local K_VCO by up to 1.3 %. The ring's power is now averaged over whole
-periods in the window (measure.average_power); a window that ended inside a period
-weighed part of a period's current (+3.3 % at tt 25 C with the middle deck's 0.6 ns
-window, before that change).
+9855f4f (this form), schematic, one run at a time for each, in the same hour, beside
+other work on 8 cores (load 5 to 7); CPU time of the whole run (GNU time):
+                tt                      ss                      ff
+  temp (C)   -40     25     125      -40     25     125      -40     25     125
+  CPU (s)     64     67      45       46     48      52      120     99     104
+    former   174    194     144      136    112     138      238    198     178
+  fmin_ghz   3.3124 3.1295 3.0416   2.3166 2.2121 2.1933   4.7040 4.4087 4.2033
+    former   3.3144 3.1315 3.0434   2.3185 2.2129 2.1951   4.7066 4.4112 4.2063
+  fmax_ghz   12.118 11.096 10.125   9.0185 8.2853 7.6412   15.824 14.459 13.085
+    former   12.118 11.096 10.125   9.0192 8.2848 7.6413   15.824 14.459 13.085
+  overlap_pct, smallest
+             38.403 35.152 30.070   38.880 36.478 33.100   38.336 34.777 28.421
+    former   38.412 35.168 30.085   38.843 36.481 33.114   38.318 34.745 28.418
+In all 645 s against 1511 s (43 %). fmin moved by -0.04 to -0.08 %, fmax by at most
+0.007 %, every band pair's overlap by at most 0.31 points (ff 125 C, pair 3-4), each
+band's lowest and highest frequency by at most 0.12 %. For information only: the
+20-80 % edge times at 7 GHz moved by up to +2.5 % (ff: 6 to 7 ps edges of clk_out in
+bands 8 (25 C) and 9 (-40 C), at the slow deck's step, 2.25 ps at -40 C against 1.26
+ps before), the ring's power at 7 GHz by -0.79 to +0.38 %, local K_VCO by up to 1.8 %.
+The ring's power is now averaged over whole periods in the window
+(measure.average_power); a window that ended inside a period weighed part of a
+period's current (+3.3 % at tt 25 C with the middle deck's 0.6 ns window, before that
+change). fmin's window holds a ring still settling
+from its start at tt and ss, as it did before (docs/failures/vco-bottom-end-start-up.md).
 
 Start-up, all decks: the supplies ramp up in 50 ps (the transient starts from zero,
 uic), with ren low, so that every ring starts from its stopped state (n1 high, n2 low,
