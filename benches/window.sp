@@ -39,7 +39,9 @@ Eclap window bench: reference buffer, window generator and APD timing, the first
 * cycle. Checks, over the 9 points: vbn at 0.9 and 4.9 ns is within 4 uV of its
 * operating point (vbn_shift1_uv, vbn_shift2_uv), and the window of the first cycle
 * equals that of the second within 0.003 ps (width_next_ps; the deck prints no width_ps,
-* so that the row fails, if they differ by more than 0.01 ps). In the former deck, which
+* so that the row fails, if they differ by more than 0.01 ps or either is missing: a
+* copy of this deck stopped at 5.12 ns, before the second window closes, left row
+* window_width "not measured" at tt 25 C in signoff sim, exit 1). In the former deck, which
 * ran both cycles (commit 3438c5d, 1 ps; first-cycle measurements added; tt 25 C, ff
 * -40 C, ss 125 C), the first cycle's figures equal the second's: width_ps, win_rise_ps and win_fall_ps
 * to the last digit, refd_ps within 0.001 ps, rst_fall_ns to the last digit at tt and
@@ -90,7 +92,8 @@ Eclap window bench: reference buffer, window generator and APD timing, the first
 *   time_points      the transient's time points (for the run's cost)
 *
 * Figures of `signoff sim signoff/eclap.toml window --corner C --at temp=T -j 1` on
-* commit 0fc2945 (schematic), and CPU time of each run (GNU time; one thread, 8 cores
+* commit 0fc2945 (schematic; the start-up check's present form gives the same figures,
+* tt 25 C), and CPU time of each run (GNU time; one thread, 8 cores
 * loaded by other simulations) against the former deck (9.2 ns at 1 ps, second cycle,
 * commit 3438c5d, run in the same hour; at ss 125 C and ff -40 C ngspice on the former deck
 * with the corner's header and measurements of both cycles added, outside signoff):
@@ -215,12 +218,15 @@ let refbuf_duty_pct = 100*(t_rf - t_ref)/(t_ref2 - t_ref)
 let wingen_iavg_ua = q_wg/4e-9*1e6
 let refbuf_iavg_ua = q_rb/4e-9*1e6
 let time_points = length(time)
-* start-up check: the first window must equal the second; else no width_ps (the row fails)
+* start-up check: the first window must equal the second; else, or if either is missing,
+* no width_ps (the row fails). startup_ok stays 0 if a vector is missing.
+let startup_ok = 0
 let startup_diff_ps = width_next_ps - width_ps
-if abs(startup_diff_ps) > 0.01
-  echo "start-up check failed: the second window differs from the first by $&startup_diff_ps ps"
-else
+let startup_ok = abs(startup_diff_ps) le 0.01
+if startup_ok
   echo "width_ps = $&width_ps"
+else
+  echo "start-up check failed: the second window differs from the first by $&startup_diff_ps ps"
 end
 echo "width_next_ps = $&width_next_ps"
 echo "win_rise_ps = $&win_rise_ps"
