@@ -11,8 +11,9 @@ through the window that the pump can hold, 0.20 V to 0.50 V, in seven points (an
 ideal staircase: the bench biases what it tests); the frequency is measured over the
 last part (window) of each point from the rising crossings of vdd/2 (interpolated).
 Points and windows, first point / later points / window: fast 1.5 / 1.0 / 0.5 ns,
-middle 1.6 / 1.1 / 0.6 ns, slow and slowest 2.0 / 1.5 / 1.0 ns. Every window starts
-0.5 ns after a step (0.7 ns after ren in the first point), as in the former single
+middle 1.6 / 1.1 / 0.6 ns, slow and slowest 3.0 / 1.5 / 1.0 ns. Every later window
+starts 0.5 ns after a step (the first 0.7 ns after ren in the fast and middle decks,
+1.7 ns in the slow ones, whose slowest rings start more slowly), as in the former single
 deck of all sixteen bands (2.0 / 1.5 / 1.0 ns), where the ring settled within 0.5 ns
 of a step: run at 2 ns a point, the frequencies of the three successive 0.5 ns
 windows before each point's end agreed to four digits; the first period after a step
@@ -20,9 +21,12 @@ was up to 0.6 % off (tt 25 C), the second 0.08 %. A window must hold two rising
 edges of the group's slowest ring at every corner: the slowest ring of the fast
 group (band 3 at 0.20 V) runs at 4.82 GHz at ss 125 C, 2.4 periods in 0.5 ns; of
 the middle group (band 7) at 3.47 GHz, 2.1 periods in 0.6 ns. The slow groups keep
-the former timing: band 15 at 0.20 V (2.17 GHz at ss 125 C) gives only two rising
-edges in 1 ns, and band 15's first period in the window is the third after ren
-there, so that a shorter first point would move its figure.
+the former later points: band 15 at 0.20 V (2.17 GHz at ss 125 C) gives only two
+rising edges in 1 ns. Their first point is 3.0 ns, not the former 2.0: with 2.0 ns
+the slowest rings were still settling from their start in the window (band 15 at
+0.20 V read 0.14 % low at tt 25 C and 0.93 % low at ss 125 C against a 4 ns run,
+docs/failures/vco-bottom-end-start-up.md), which made fmin and the slow bands' lowest
+frequencies read low, the optimistic side of range_low and band_overlap.
 Each deck runs at a maximum time step of 1/50 of the period of its fastest ring
 (STEPS_PER_CYCLE, rounded down to 0.01 ps), the fewest steps a cycle that the project
 allows for a frequency on this kit: the fast deck's from the probe; each later deck's
@@ -46,7 +50,7 @@ band 15 at vctl = 0.20 V and band 0 at vctl = 0.50 V, one ring a deck, loaded by
 real blocks: the divider (analog/div.sp) enabled at m = 28, its output into the aid
 PFD's input (a kit inverter), and the APD (analog/apd.sp) held inactive, its window
 and reference low, its outputs on wire loads. Each runs as long as its band's first
-point and is measured over the same window (bottom 2 ns, the last 1 ns; top 1.5 ns,
+point and is measured over the same window (bottom 3 ns, the last 1 ns; top 1.5 ns,
 the last 0.5 ns), at its bands deck's step (bottom: the slowest deck's, 73 steps a
 cycle of its ring at tt 25 C, checked; top: the probe's, as before).
 
@@ -87,7 +91,9 @@ The ring's power is now averaged over whole periods in the window
 (measure.average_power); a window that ended inside a period weighed part of a
 period's current (+3.3 % at tt 25 C with the middle deck's 0.6 ns window, before that
 change). fmin's window holds a ring still settling
-from its start at tt and ss, as it did before (docs/failures/vco-bottom-end-start-up.md).
+from its start at tt and ss in that form; the slow decks' first point is now 3 ns, which
+reads fmin 3.1340 GHz at tt 25 C and 2.2131 GHz at ss 125 C (the other seven points not
+re-run; docs/failures/vco-bottom-end-start-up.md).
 
 Start-up, all decks: the supplies ramp up in 50 ps (the transient starts from zero,
 uic), with ren low, so that every ring starts from its stopped state (n1 high, n2 low,
@@ -165,11 +171,13 @@ class Group:
 
 # The bands decks, fastest first. The fast and middle groups hold rings of two or more
 # periods in their shorter windows at every corner; the two slow groups keep the former
-# timing of every band (band 15 gives only two rising edges in 1 ns at ss 125 C).
+# point timing (band 15 gives only two rising edges in 1 ns at ss 125 C), but their
+# first point lasts 3 ns, measured over its last 1 ns: the slowest rings' start from
+# their stopped state is not over 0.7 ns after ren (docs/failures/vco-bottom-end-start-up.md).
 GROUPS = (Group("fast", range(0, 4), first=1.5e-9, point=1.0e-9, window=0.5e-9),
           Group("middle", range(4, 8), first=1.6e-9, point=1.1e-9, window=0.6e-9),
-          Group("slow", range(8, 12), first=2.0e-9, point=1.5e-9, window=1.0e-9),
-          Group("slowest", range(12, BANDS), first=2.0e-9, point=1.5e-9, window=1.0e-9))
+          Group("slow", range(8, 12), first=3.0e-9, point=1.5e-9, window=1.0e-9),
+          Group("slowest", range(12, BANDS), first=3.0e-9, point=1.5e-9, window=1.0e-9))
 
 
 class End:

@@ -130,8 +130,8 @@ def test_groups_hold_every_band_once_fastest_first():
         assert group.first - group.window - vco.REN_RISE >= 0.7e-9 - 1e-15
     # The slow groups keep the former timing: 2 ns, then 1.5 ns points, 1 ns windows.
     for slow in vco.GROUPS[2:]:
-        assert (slow.first, slow.point, slow.window) == (2.0e-9, 1.5e-9, 1.0e-9)
-        assert slow.ends()[-1] == pytest.approx(11e-9)
+        assert (slow.first, slow.point, slow.window) == (3.0e-9, 1.5e-9, 1.0e-9)
+        assert slow.ends()[-1] == pytest.approx(12e-9)
     assert vco.group_of(0) is vco.GROUPS[0] and vco.group_of(15) is vco.GROUPS[-1]
     with pytest.raises(measure.MeasurementError):
         vco.group_of(16)
@@ -208,7 +208,7 @@ def test_each_end_runs_with_the_timing_of_its_bands_deck():
     bottom, top = vco.ENDS
     assert (bottom.band, bottom.vctl, top.band, top.vctl) == (15, 0.20, 0, 0.50)
     assert bottom.group is vco.GROUPS[-1] and top.group is vco.GROUPS[0]
-    assert (bottom.length, bottom.window) == (2.0e-9, 1.0e-9)
+    assert (bottom.length, bottom.window) == (3.0e-9, 1.0e-9)
     assert (top.length, top.window) == (vco.GROUPS[0].first, vco.GROUPS[0].window)
 
 
@@ -228,9 +228,9 @@ def test_decks_run_at_the_step_given_with_klu_and_only_their_vectors_saved(tmp_p
     fast, middle, slow, slowest = vco.GROUPS
     assert ".tran 1.81e-12 7.5e-09 0 1.81e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", fast, 1.81e-12)
     assert ".tran 2.5e-12 8.2e-09 0 2.5e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", middle, 2.5e-12)
-    assert ".tran 3.3e-12 1.1e-08 0 3.3e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", slow, 3.3e-12)
+    assert ".tran 3.3e-12 1.2e-08 0 3.3e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", slow, 3.3e-12)
     bottom, top = vco.ENDS
-    assert ".tran 6.3e-12 2e-09 0 6.3e-12 uic" in vco.deck_end(tmp_path / "h", tmp_path / "c", bottom, 6.3e-12)
+    assert ".tran 6.3e-12 3e-09 0 6.3e-12 uic" in vco.deck_end(tmp_path / "h", tmp_path / "c", bottom, 6.3e-12)
     assert ".tran 1.81e-12 1.5e-09 0 1.81e-12 uic" in vco.deck_end(tmp_path / "h", tmp_path / "c", top, 1.81e-12)
 
 
@@ -251,10 +251,10 @@ def test_ends_analysis_of_a_known_run():
     with pytest.raises(measure.MeasurementError, match="band 0"):
         vco.analyse_end({"time": time[time <= top.length], "v(ring0)": np.zeros_like(time[time <= top.length])},
                         VDD, top)
-    # The bottom end measures its last 1 ns: 5 GHz up to 1 ns, then 3.1 GHz, reads 3.1 GHz.
-    t1, v1 = clock(5e9, 1e-9)
+    # The bottom end measures its last 1 ns: 5 GHz up to 2 ns, then 3.1 GHz, reads 3.1 GHz.
+    t1, v1 = clock(5e9, 2e-9)
     t2, v2 = clock(3.1e9, 1e-9)
-    t, v = np.concatenate([t1, t2[1:] + 1e-9]), np.concatenate([v1, v2[1:]])
+    t, v = np.concatenate([t1, t2[1:] + 2e-9]), np.concatenate([v1, v2[1:]])
     assert vco.analyse_end({"time": t, "v(ring0)": v}, VDD, bottom) == pytest.approx(3.1e9, rel=2e-3)
 
 

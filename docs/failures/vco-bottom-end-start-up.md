@@ -16,10 +16,11 @@ alike (tt 25 C: two periods -0.14 % and +0.14 % from their mean).
 Cause. The slowest ring's start from its stopped state takes more than the 0.7 ns after
 ren that the first point allows before its window: at ss 125 C that is 1.5 periods.
 
-Not fixed. The bench's bottom end and slow bands keep the former timing, so that fmin
-and the slow bands' figures stay comparable with the runs before (benches/vco.py).
-fmin reads low by 0.14 % at tt 25 C and 0.9 % at ss 125 C, the optimistic side of
-range_low (at most 5.0 GHz); the row's worst point, ff -40 C (4.704 GHz), is settled.
-The fix is a bottom deck of about 3 ns measured over its last 1 ns (one ring: a few
-seconds more a run), and a first point of the slow decks that long, when the figures
-may move.
+Fix. The slow and slowest bands decks' first point, and with it the bottom end's deck,
+last 3 ns, measured over the last 1 ns (1.7 ns after ren), in place of 2 ns (benches/vco.py,
+GROUPS). `signoff sim signoff/eclap.toml vco --corner C --at temp=T -j 1` with that
+change (schematic): fmin 3.1340 GHz at tt 25 C (was 3.1295; the 4 ns run's 3.13391) and
+2.2131 GHz at ss 125 C (was 2.1933; the 4 ns run's 2.21384); the smallest band overlap
+unchanged at both (35.152 %, 33.0995 %: their pairs lie in the fast deck). The other seven
+points were not re-run with it; at ff -40 C, the row's worst point, the ring had settled
+in the former window already.
