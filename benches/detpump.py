@@ -14,6 +14,19 @@ seeds spread over whatever cores are free. The environment variable ECLAP_JOBS s
 pool lower (for instance ECLAP_JOBS=3 while developing on a shared machine); it never
 raises it.
 
+The step. Every run is trap at a fixed largest step of 2.5 ps (MAX_STEP) with ngspice's
+default charge tolerance, under which the truncation-error control refuses no step (the
+kit's device charges lie two to three decades below chgtol = 1e-14 C): the step is
+2.5 ps nearly everywhere, and a run's cost is its points (4,423 in a seed's three-cycle
+run at tt, 2.7 Newton iterations a point, 91 % of the time in the devices' evaluation).
+2.5 ps, not the project's 50 steps a ring cycle (2.857 ps): the same task decks, rerun
+from the state of the 2.5 ps run at tt outside signoff, gave seed 18 a static phase
+error -0.34 ps off at 2.857 ps and -0.71 to +1.09 ps off at 3.3 to 5 ps; the
+truncation-error control made to work (chgtol 1e-17 C, largest step 10 ps) came within
+0.08 ps of a fixed 1 ps run at 21 % fewer iterations, but stopped with "Timestep too
+small" at ff (docs/failures/detpump-step-study.md, which also gives the 2.5 ps step's
+own error against 1 ps: 0.45 ps on the nominal zero, up to 0.30 ps on a seed).
+
 The deck: one copy of the main loop's detector path, joined as at the top
 (analog/eclap.sp), every block its own transistors:
   the 250 MHz reference (a 0-to-vdd square, 50 ps edges, 50 % duty cycle) through
@@ -72,11 +85,12 @@ Runs, each a process of its own:
      cycle the zero of the parabola through the three points, and the settled zero
      by the ratio (z2 - z1)/(z1 - z0) (docs/failures/detpump-first-cycle-memory.md);
      cycle 2's parabola gives the nominal curve's form (slope at the zero, curvature).
-     The copy at 0 runs on to the state boundary, 0.3 ns before the reference edge of
-     cycle 3 (all idle there: pul low, the reference low, the ring at rest), where
-     every node of the copy (697 at tt: the blocks' inner nodes through their
-     instances, found from the netlist, and the top-level nets) is written out: the
-     bench's own mismatch-free periodic state.
+     The copies at -15 and +15 ps end STOP_MARGIN past cycle 2's charge span (run_end:
+     11.33 ns at tt); the copy at 0 runs on to the state boundary, 0.3 ns before the
+     reference edge of cycle 3 (all idle there: pul low, the reference low, the ring at
+     rest), where every node of the copy (697 at tt: the blocks' inner nodes through
+     their instances, found from the netlist, and the top-level nets) is written out:
+     the bench's own mismatch-free periodic state.
   Then a pool of tasks, each the same two runs from that state by `.ic`, with vdl on
   from the start: the mismatch-free copy through the seeds' method ("nominal"), two
   check copies (below), and the 20 seeds. A task's copy takes every node's voltage
@@ -86,10 +100,13 @@ Runs, each a process of its own:
   several cycles (a trial at tt outside signoff: seed 4's charge at one offset moved
   by -292 aC from cycle 0 to cycle 1 with them carried, by -14 aC with them from its
   own operating point; seed 6's by +298 and +99 aC).
-    1. refd: 0.65 ns, no ring edge: where the copy's own refd lies.
+    1. refd: no ring edge, where the copy's own refd lies; the run stops at its first
+       point with refd above vdd/2 (ngspice's `stop when`), at most 0.65 ns past the
+       state boundary (about 0.40 ns at tt).
     2. cycles: three reference cycles from the state, the ring at x_first from the
        copy's own refd in cycles 0 and 1 and at x_last = x_first + 12 ps in cycle 2,
-       x_first = the nominal zero - 6 ps; the run ends past cycle 2's charge span.
+       x_first = the nominal zero - 6 ps; the run ends STOP_MARGIN past cycle 2's
+       nominal charge span, and no earlier than 20 ps past QUIET (run_end).
   The method. The charge of cycle n is taken to be Q_n = k P(h_n - z): P is the
   nominal curve's form (parabola), k a scale, z the copy's zero, and h_n the held
   equivalent offset, h_n = (1 - a) x_n + a h_(n-1), since the pump's track and hold
@@ -149,6 +166,17 @@ corner.
   error of zero. Wall time 18.6, 20.0, 19.5 minutes in that run; the bench's own
   detpump_core_minutes (124, 134, 130) adds the tasks' wall times, which the load
   stretched about 3.5 times: the README gives the CPU time.
+Cost at tt (schematic; `ECLAP_JOBS=3 signoff sim signoff/eclap.toml detpump --corner tt
+-j 1 --out build/signoff/dp_base` on commit 3438c5d, and `... --out
+build/signoff/dp_tt_new` with the bench code committed with this paragraph, on a machine
+loaded by three to five other simulations): 127,344 points in all before (run A 1,116;
+runs N 15,459; the 23 tasks' refd runs 9,062 and cycle runs 101,707), 121,337 after
+(runs N 14,463, refd runs 4,051, the rest the same): 33.7 core-minutes (the processes'
+wall times added) and 11.9 minutes of wall time before, 32.2 and 11.3 after, with every
+figure and every seed's line the same to the printed digit (20 of 20 seeds, worst
++11.652 ps at seed 18, one sigma 4.999 ps). The aim of 15 core-minutes a corner stays
+missed: the three-cycle runs are 84 % of the points, and a coarser step moves the
+figures (the step, above).
 The runs below are the bench's first, on the blocks before the redesign that the
 figures above rest on (the pump's and PAC's split devices, the window cells without
 starving devices, ibias's and the PAC's bias as instances:
@@ -293,7 +321,7 @@ LEAD_B = 0.3e-9              # s: the state boundary lies this long before a ref
 RING_PERIOD = dm.RING_PERIOD
 C_RING = 1.8e-15             # F: stand-in for the rest of the ring node's load
 RING_SOURCE_EDGE = 20e-12    # s: the ring source's edges
-MAX_STEP = 2.5e-12           # s: the largest step (at 2.857 ps the meter rang: header)
+MAX_STEP = 2.5e-12           # s: the largest step (header: the step; at 2.857 ps the meter rang)
 REFD_GUESS = 105e-12         # s: refd after the reference source's 50 % point, for run A's ring edge
 PRE_SPAN = 0.65e-9           # s: a seed's refd run lasts this long (refd within 0.35 ns of the edge)
 STOP_MARGIN = 0.8e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
@@ -464,8 +492,9 @@ def state_nodes(subckts, k):
 
 # ---------------------------------------------------------------- running
 
-def write_deck(path, head, cells, body, t_stop, saved, data_name, ics, ramp):
-    """A deck: the copies' body, the supplies (vdl ramps from 0 when ramp), the .ic lines."""
+def write_deck(path, head, cells, body, t_stop, saved, data_name, ics, ramp, stops=()):
+    """A deck: the copies' body, the supplies (vdl ramps from 0 when ramp), the .ic lines;
+    stops: control lines (`stop when ...`) set before the run."""
     ic_lines = [".ic " + " ".join(ics[i:i + 12]) for i in range(0, len(ics), 12)]
     text = head + cells + "\n".join([
         "Vdd vdd 0 {vdd}",
@@ -483,6 +512,7 @@ def write_deck(path, head, cells, body, t_stop, saved, data_name, ics, ramp):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        *stops,
         "run",
         f"wrdata {data_name} {' '.join(saved)}",
         "quit",
@@ -512,20 +542,33 @@ def check_log(text, where):
     spice.check_log("\n".join(op + lines[start:]), where)
 
 
-def run_deck(folder, head, cells, stage, copies, t_stop, ics=(), ramp=True, extra=(), ref_delay=T0):
-    """Run copies [(k, names, ring rise times, ring delay)] in one deck; returns (data, seconds)."""
+def run_deck(folder, head, cells, stage, copies, t_stop, ics=(), ramp=True, extra=(), ref_delay=T0,
+             stop_at_refd=False):
+    """Run copies [(k, names, ring rise times, ring delay)] in one deck; returns (data, seconds).
+
+    stop_at_refd: the run stops at the first point where copy 0's refd lies above vdd/2
+    (ngspice's `stop when`; the copy starts with refd low), or at t_stop if it never gets
+    there; the data end there, and the points up to it are those of the whole run."""
     body, saved = [], []
     for k, names, rises, delay in copies:
         body += copy_lines(k, names, ring_source_points(rises, delay), ref_delay)
         saved += probes(k, extra=True)
     saved += list(extra)
     deck = folder / f"{stage}.sp"
-    write_deck(deck, head, cells, body, t_stop, saved, f"{stage}.txt", list(ics), ramp)
+    stops = [f"stop when v(refd0) > {VDD / 2:.6g}"] if stop_at_refd else []
+    write_deck(deck, head, cells, body, t_stop, saved, f"{stage}.txt", list(ics), ramp, stops=stops)
     began = time.time()
     spice.run(deck, folder / f"{stage}.log", check=check_log)
     seconds = time.time() - began
-    data = spice.read_wrdata(folder / f"{stage}.txt", saved, t_end=t_stop)
+    data = spice.read_wrdata(folder / f"{stage}.txt", saved, t_end=None if stop_at_refd else t_stop)
     return data, seconds
+
+
+def run_end(t_refd, pul_fall, edge):
+    """The end of a run whose last cycle has its refd at t_refd and its reference edge's 50 %
+    point at edge (s): STOP_MARGIN past the nominal charge span (pul_fall after refd, then
+    SETTLE), and no earlier than 20 ps past QUIET after the edge."""
+    return max(t_refd + pul_fall + dm.SETTLE + STOP_MARGIN, edge + QUIET + 20e-12)
 
 
 def ref_edge(j):
@@ -569,16 +612,19 @@ def stage_refd(folder, head):
     return t_refd - ref_edge(0), t_ring - t_probe, r80 - r20, t_fall - t_refd, seconds
 
 
-def nominal_copy(folder, head, subckts, index, offset, refd_delay, ring_delay, state):
+def nominal_copy(folder, head, subckts, index, offset, refd_delay, ring_delay, pul_fall, state):
     """One nominal copy from its operating point at offset (s, from the nominal refd) for
-    NOMINAL_CYCLES cycles, to the boundary LEAD_B before the next reference edge; with
-    state, also every node of the copy there. Returns ({cycle figures}, state, seconds)."""
+    NOMINAL_CYCLES cycles; with state, to the boundary LEAD_B before the next reference edge
+    and every node of the copy there, else only to run_end past its last cycle's refd.
+    Returns ({cycle figures}, state, seconds)."""
     nominal = {block: block for block in BLOCKS}
     t_b = ref_edge(NOMINAL_CYCLES) - LEAD_B
+    t_stop = t_b if state else min(t_b, run_end(ref_edge(NOMINAL_CYCLES - 1) + refd_delay, pul_fall,
+                                                ref_edge(NOMINAL_CYCLES - 1)))
     rises = [ref_edge(j) + refd_delay + offset for j in range(NOMINAL_CYCLES)]
     nodes = state_nodes(subckts, 0) if state else []
     extra = [f"v({n})" for n in nodes if f"v({n})" not in probes(0, extra=True)]
-    data, seconds = run_deck(folder, head, "", f"nominal{index}", [(0, nominal, rises, ring_delay)], t_b,
+    data, seconds = run_deck(folder, head, "", f"nominal{index}", [(0, nominal, rises, ring_delay)], t_stop,
                              ics=filter_ics(0), extra=extra)
     figures = [figures_of(data, 0, ref_edge(j) + refd_delay, ref_edge(j)) for j in range(NOMINAL_CYCLES)]
     values = None
@@ -600,10 +646,10 @@ def seed_task(folder, head, cells, names, tag, state, x_first, x_last, ring_dela
     sub.mkdir(exist_ok=True)
     ref_delay = LEAD_B - 25e-12
     data, s1 = run_deck(sub, head, cells, "refd", [(0, names, quiet, ring_delay)], LEAD_B + PRE_SPAN,
-                        ics=ics, ramp=False, ref_delay=ref_delay)
+                        ics=ics, ramp=False, ref_delay=ref_delay, stop_at_refd=True)
     t_refd = dm.first_crossing(data["time"], data["v(refd0)"], VDD / 2, LEAD_B, LEAD_B + PRE_SPAN)
     rises = [t_refd + j * T_REF + x for j, x in enumerate((x_first, x_first, x_last))]
-    t_stop = max(t_refd + 2 * T_REF + pul_fall + dm.SETTLE + STOP_MARGIN, LEAD_B + 2 * T_REF + QUIET + 20e-12)
+    t_stop = run_end(t_refd + 2 * T_REF, pul_fall, LEAD_B + 2 * T_REF)
     data, s2 = run_deck(sub, head, cells, "cycles", [(0, names, rises, ring_delay)], t_stop,
                         ics=ics, ramp=False, ref_delay=ref_delay)
     figures = [figures_of(data, 0, t_refd + j * T_REF, LEAD_B + j * T_REF) for j in range(3)]
@@ -692,7 +738,7 @@ def main():
         offsets_n = (-STEP, 0.0, STEP)
         with ThreadPoolExecutor(max_workers=min(pool_size, 3)) as pool:
             runs = list(pool.map(lambda i: nominal_copy(folder, head, subckts, i, offsets_n[i], refd_delay,
-                                                         ring_delay, i == 1), range(3)))
+                                                         ring_delay, pul_fall, i == 1), range(3)))
         core_seconds += sum(r[2] for r in runs)
         print(f"nominal runs: {', '.join(f'{r[2]:.0f} s' for r in runs)}", flush=True)
         state = runs[1][1]

@@ -224,3 +224,25 @@ def test_the_charge_span_can_end_later_with_the_same_charge():
     ringing = meter + np.where((time > 1.0e-9 + 1.5e-9) & (time < 1.0e-9 + 2.0e-9), 5e-9 * (-1) ** np.arange(time.size), 0)
     ringing[(time > 2.65e-9) & (time < 2.75e-9) & (np.arange(time.size) % 2 == 0)] += 5e-9
     assert dm.cycle_figures(time, refd, ring, pul, ringing, VDD, 1.0e-9, end_after=3.4e-9)["leak"] == pytest.approx(leak, rel=1e-6)
+
+
+def test_the_run_ends_past_the_later_of_the_two_span_ends():
+    edge = 8.3e-9
+    # a short pul: the span ends QUIET after the edge, and the run 20 ps later
+    assert detpump.run_end(edge + 0.1e-9, 0.2e-9, edge) == pytest.approx(edge + detpump.QUIET + 20e-12, abs=1e-18)
+    # a long pul: STOP_MARGIN past pul's fall plus SETTLE
+    late = edge + 0.1e-9 + 1.5e-9 + dm.SETTLE + detpump.STOP_MARGIN
+    assert detpump.run_end(edge + 0.1e-9, 1.5e-9, edge) == pytest.approx(late, abs=1e-18)
+    # later refd, later end
+    assert detpump.run_end(edge + 0.2e-9, 1.5e-9, edge) > detpump.run_end(edge + 0.1e-9, 1.5e-9, edge)
+
+
+def test_the_stop_lines_come_before_the_run(tmp_path):
+    path = tmp_path / "d.sp"
+    detpump.write_deck(path, "* head\n", "", ["R1 a 0 1k"], 2e-9, ["v(a)"], "d.txt", [], True,
+                       stops=["stop when v(refd0) > 0.35"])
+    lines = path.read_text().splitlines()
+    assert lines.index("stop when v(refd0) > 0.35") == lines.index("run") - 1
+    detpump.write_deck(path, "* head\n", "", ["R1 a 0 1k"], 2e-9, ["v(a)"], "d.txt", [], True)
+    assert not any(line.startswith("stop") for line in path.read_text().splitlines())
+    assert ".tran 2.500000e-12 2.000000e-09 0 2.500000e-12" in path.read_text()

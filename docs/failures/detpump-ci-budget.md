@@ -29,3 +29,15 @@ measured wall time. What would cut the core time further: a PAC and pump with le
 cycle-to-cycle memory (a seed's first cycle could then be measured), or a smaller window
 generator (178 of the 501 transistors a seed, idle most of the cycle); dropping the two
 check copies (2 of 23 tasks) from CI's runs.
+
+Since then. A study of the step (docs/failures/detpump-step-study.md) found no larger
+fixed step that keeps the figures (seed 18 moved by -0.34 ps already at 2.857 ps), and
+the simulator's truncation-error control, which would cut the iterations by about a
+fifth at tt and come closer to a 1 ps run, stopped with "Timestep too small" at ff. The
+bench now simulates only what it reads: the nominal copies at -15 and +15 ps end after
+their last charge span, and each task's refd run stops at refd. At tt that took the
+points from 127,344 to 121,337 and the cost from 33.7 to 32.2 core-minutes, every figure
+the same (`ECLAP_JOBS=3 signoff sim signoff/eclap.toml detpump --corner tt -j 1 --out
+build/signoff/dp_base` on commit 3438c5d against `... --out build/signoff/dp_tt_new`
+with the change, schematic, a loaded machine). The aim of 15 core-minutes is still
+missed by about 2.1 times.
