@@ -174,9 +174,14 @@ runs N 15,459; the 23 tasks' refd runs 9,062 and cycle runs 101,707), 121,337 af
 (runs N 14,463, refd runs 4,051, the rest the same): 33.7 core-minutes (the processes'
 wall times added) and 11.9 minutes of wall time before, 32.2 and 11.3 after, with every
 figure and every seed's line the same to the printed digit (20 of 20 seeds, worst
-+11.652 ps at seed 18, one sigma 4.999 ps). The aim of 15 core-minutes a corner stays
-missed: the three-cycle runs are 84 % of the points, and a coarser step moves the
-figures (the step, above).
++11.652 ps at seed 18, one sigma 4.999 ps). The same bench code at ff (`... --corner ff
+--out build/signoff/dp_ff_new`, then at ss `... --corner ss --out build/signoff/dp_ss_new`,
+the same machine): 120,041 points, 29.0 core-minutes, 10.5 minutes of wall time, and at
+ss 123,932, 29.9 and 10.5; both gave the figures of the table above to its printed digit
+(20 of 20 seeds; ff worst 11.716 ps at seed 8, one sigma 5.749 ps; ss 12.262 ps at seed
+18, 5.299 ps; the ranges of refd's shift, the window and T_d/T_ref, the nominal zero and
+G_t the same). The aim of 15 core-minutes a corner stays missed: the three-cycle runs
+are 84 % of the points, and a coarser step moves the figures (the step, above).
 The runs below are the bench's first, on the blocks before the redesign that the
 figures above rest on (the pump's and PAC's split devices, the window cells without
 starving devices, ibias's and the PAC's bias as instances:

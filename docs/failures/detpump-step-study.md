@@ -51,6 +51,11 @@ to 2.9 ns, and at ff (-40 C) the bench's run A with chgtol 1e-17 and 10 ps stopp
 build/signoff/dp_ff_new`, uncommitted bench code on commit 3438c5d), while the same deck
 with the step written as 10e-12 rather than 1.000000e-11 ran through: whether a run
 survives hangs on the last bit of the step, as in docs/failures/loop-cold-timestep.md.
+That deck alone (ngspice outside signoff, ff, chgtol 1e-17) stopped at 0.496 ns with a
+largest step of 9.9, 9.99, 10.0 and 10.01 ps, ran through only at 10e-12, stopped at
+2.09 ns with xmu=0.45 added, and ran through at 4.99, 5.0 and 5.01 ps; at 5 ps it took
+3,718 Newton iterations against 3,385 at 10 ps (where it ran) and 4,642 at 2.5 ps, 20 %
+of its steps refused.
 
 Fix. The bench keeps the fixed 2.5 ps step with the default charge tolerance (its
 figures, those of the rows, stay as they were), and cuts only the time it simulates
