@@ -54,7 +54,10 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            the aid PFD and 5 fF)
   aid      aid PFD, dead-zone creator and aid pump, one offset a cycle: the dead zone
            on each side, the PFD's reset width and balance point, the aid pump's
-           current (a second and third pump with upd, dnd held high)
+           current (a second and third pump with upd, dnd held high); with the
+           capture, the margin by which the dead zone ends inside it on each side
+           (dead_zone_margin_early_ps: -capture_early - the down side's dead zone;
+           dead_zone_margin_late_ps: capture_late - the up side's; positive: inside)
 Then the parameter file ($SIGNOFF_DIR/model_params.txt: parameters, the one place
 that names them) and the model step (run_model_step).
 
@@ -1225,6 +1228,10 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
         spice.print_figure(f"aid_q_fc_{tag}", q * 1e15)
     spice.print_figure("dead_zone_up_ps", aid["dz_up"] * 1e12)
     spice.print_figure("dead_zone_dn_ps", aid["dz_dn"] * 1e12)
+    # the aid loop must fall silent inside the main path's capture on both sides
+    early, late = mm.capture_margins(params["capture_early_s"], params["capture_late_s"], aid["dz_up"], aid["dz_dn"])
+    spice.print_figure("dead_zone_margin_early_ps", early * 1e12)
+    spice.print_figure("dead_zone_margin_late_ps", late * 1e12)
     spice.print_figure("aid_i_up_ua", aid["i_up"] * 1e6)
     spice.print_figure("aid_i_dn_ua", aid["i_dn"] * 1e6)
     spice.print_figure("aid_q_slope_up_ua", aid["slope_up"] * 1e6)

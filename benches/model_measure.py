@@ -189,6 +189,25 @@ def dead_zone(offsets, widths):
     return float(min(max(zone, low), o[a]))
 
 
+def capture_margins(capture_early, capture_late, dz_up, dz_dn):
+    """(early margin, late margin), s: how far inside the APD's capture the aid loop's
+    dead zone ends on each side; positive when the aid loop falls silent inside it.
+
+    capture_early < 0 < capture_late: the capture's edges about refd (ring minus refd);
+    dz_up, dz_dn > 0: the dead zone's magnitude on the late side (upd: the ring late) and
+    on the early side (dnd). Late margin = capture_late - dz_up; early margin =
+    -capture_early - dz_dn.
+    """
+    values = (capture_early, capture_late, dz_up, dz_dn)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise MeasurementError("capture margins need four finite numbers")
+    if not capture_early < 0 < capture_late:
+        raise MeasurementError(f"the capture {capture_early:g} to {capture_late:g} s does not hold refd")
+    if not (dz_up > 0 and dz_dn > 0):
+        raise MeasurementError("a dead zone must be a positive magnitude")
+    return -capture_early - dz_dn, capture_late - dz_up
+
+
 def dead_zone_bracket(offsets, widths):
     """(largest offset that passed no pulse, smallest that passed one), magnitudes in s."""
     o, w = np.asarray(offsets, float), np.asarray(widths, float)

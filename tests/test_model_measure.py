@@ -478,3 +478,27 @@ def test_stage_capture_on_a_synthetic_apd(monkeypatch):
     assert [w[0] for w in wrong] == [pytest.approx(-50.8e-12)]
     assert wrong[0][1] == pytest.approx(105.9e-12) and wrong[0][2] == 0.0
     assert 3 < runs < 30
+
+
+def test_capture_margins_by_side():
+    # capture -45 to +35 ps, dead zone 34 ps up (late side) and 24 ps down (early side)
+    early, late = mm.capture_margins(-45e-12, 35e-12, 34e-12, 24e-12)
+    assert early == pytest.approx(21e-12, abs=1e-15)
+    assert late == pytest.approx(1e-12, abs=1e-15)
+    # the sides swap with the dead zones: unequal values in both orders
+    early, late = mm.capture_margins(-45e-12, 35e-12, 24e-12, 34e-12)
+    assert early == pytest.approx(11e-12, abs=1e-15)
+    assert late == pytest.approx(11e-12, abs=1e-15)
+    # a dead zone beyond the capture gives a negative margin on that side only
+    early, late = mm.capture_margins(-65e-12, 55e-12, 58e-12, 62e-12)
+    assert late == pytest.approx(-3e-12, abs=1e-15) and early == pytest.approx(3e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("args", [(45e-12, 35e-12, 30e-12, 30e-12),     # capture not about refd
+                                  (-45e-12, -5e-12, 30e-12, 30e-12),
+                                  (-45e-12, 35e-12, -30e-12, 30e-12),    # a signed dead zone
+                                  (-45e-12, 35e-12, 30e-12, float("nan")),
+                                  (-45e-12, 35e-12, None, 30e-12)])
+def test_capture_margins_reject_garbled_input(args):
+    with pytest.raises(mm.MeasurementError):
+        mm.capture_margins(*args)
