@@ -5,7 +5,9 @@
 // the register map); the div count in div's own domain (eclap_divcnt) and the upd/dnd
 // pulse catchers (eclap_pulsecatch). The forced codes of the registers (OVR) replace
 // the sequencer's band, gain and precharge codes at the outputs; every output is a
-// register or a multiplexer of registers, defined from reset on.
+// register or a multiplexer of registers, defined from reset on (lock and cal_err are
+// registers of the sequencer's state, one ref_buf edge after it; reg_rdata is the
+// register block's read multiplexer on reg_addr).
 //
 // Ports (blocks and ports of the design notes): div (the aid divider's output, counted
 // for band search and K_VCO), upd, dnd (the dead-zone creator's outputs: aid
@@ -20,12 +22,16 @@
 //            (11.1 GHz / 20 = 555 MHz at typical, during the band search): the Gray
 //            counter of eclap_divcnt (CNT_W bits, and its binary copy). It crosses into
 //            ref_buf through eclap_sync (two registers) as a Gray code only.
-//   upd, dnd pulses of a few ps to a few ns, at most one a reference cycle each: one
-//            toggle register each (eclap_pulsecatch), crossing through eclap_sync.
+//   upd, dnd pulses of a few ps to a few ns, at most one a reference cycle each: each
+//            sets a flag through its asynchronous set, which ref_buf clears and
+//            samples into two registers (eclap_pulsecatch; its header gives the
+//            minimum pulse it takes, 55 ps). No register is clocked by upd or dnd.
 //   rst_n    asynchronous assertion everywhere; released in the ref_buf domain by
-//            eclap_rstsync; the div, upd and dnd registers take rst_n directly.
-// Nothing else crosses: the paths into the synchronisers' first registers are the only
-// ones between domains, and they are not timed as synchronous paths.
+//            eclap_rstsync; the div registers and the catchers' sampling registers
+//            take rst_n directly (the catchers' flags have none: ref_buf clears them).
+// Nothing else crosses: the paths into the synchronisers' first registers (and from
+// upd, dnd to the flags' set inputs) are the only ones between domains, and they are
+// not timed as synchronous paths.
 `timescale 1ps/1fs
 module eclap_ctrl
   import eclap_pkg::*;
@@ -60,7 +66,8 @@ module eclap_ctrl
   logic [BAND_W-1:0] band_set, band_seq, band_k;
   logic [GAIN_W-1:0] gain_set, gain_seq, gain_k;
   logic [PRE_W-1:0]  pre_set, pre_seq, pre_k;
-  logic [7:0]        pre_time;
+  logic [7:0]        pre_time, lock_win, pre_acq;
+  logic [3:0]        realigns;
   logic              lol_event;
   logic [3:0]        state;
   logic [CNT_W-1:0]  kcnt;
@@ -79,18 +86,20 @@ module eclap_ctrl
     .standby(standby), .bypass(bypass), .recal(recal), .chan(chan),
     .ovr_band(ovr_band), .ovr_gain(ovr_gain), .ovr_pre(ovr_pre),
     .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set), .pre_time(pre_time),
-    .lol(lol), .lol_event(lol_event), .lock(lock), .cal_err(cal_err), .stopped(~ren),
-    .state(state), .band(band_k), .gain(gain_k), .pre(pre_k), .kcnt(kcnt));
+    .lock_win(lock_win), .pre_acq(pre_acq), .lol(lol), .lol_event(lol_event), .lock(lock), .cal_err(cal_err), .stopped(~ren),
+    .state(state), .band(band_k), .gain(gain_k), .pre(pre_k), .kcnt(kcnt),
+    .realigns(realigns));
 
   eclap_seq u_seq (
     .clk(ref_buf), .rst_n(rst_n_sync),
     .standby(standby), .bypass(bypass), .recal(recal), .pre_time(pre_time),
+    .lock_win(lock_win), .pre_acq(pre_acq),
     .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set),
     .dcount(dcount), .up_ev(up_ev), .dn_ev(dn_ev),
     .band(band_seq), .gain(gain_seq), .pre(pre_seq),
     .pen(pen), .ren(ren), .den(den), .aen(aen),
     .lock(lock), .cal_err(cal_err), .lol_event(lol_event), .state_o(state),
-    .band_k(band_k), .gain_k(gain_k), .pre_k(pre_k), .kcnt(kcnt));
+    .band_k(band_k), .gain_k(gain_k), .pre_k(pre_k), .kcnt(kcnt), .realigns(realigns));
 
   assign b = ovr_band ? band_set : band_seq;
   assign g = ovr_gain ? gain_set : gain_seq;

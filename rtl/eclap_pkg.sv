@@ -44,6 +44,8 @@ package eclap_pkg;
   localparam int PRE_TIME_DEFAULT = 48;
   // Short precharge before acquisition (from the trim's last point to the lock code)
   // and on wake (the level is held through standby): the fast part of the step.
+  // PRE_ACQ_CYCLES is the reset value of register PRE_ACQ (the product's wait; a
+  // transistor-level bench may load a shorter one), PRE_WAKE_CYCLES is fixed.
   localparam int PRE_ACQ_CYCLES  = 64;
   localparam int PRE_WAKE_CYCLES = 8;
 
@@ -199,7 +201,11 @@ package eclap_pkg;
   // Windows of LOCK_WIN cycles: lock after LOCK_GOOD windows in a row with the div
   // count exactly LOCK_WIN and no upd/dnd pulse; loss of lock in a window whose count
   // is off by more than LOL_TOL or that holds LOL_EVENTS pulses or more.
-  localparam int LOCK_WIN   = 32;
+  // LOCK_WIN is the reset value of register LOCK_WIN (the product's window; a
+  // transistor-level bench may load a shorter one); a value below LOCK_WIN_MIN acts as
+  // LOCK_WIN_MIN (the count's tolerance of LOL_TOL stays a small part of the window).
+  localparam int LOCK_WIN     = 32;
+  localparam int LOCK_WIN_MIN = 4;
   localparam int LOCK_GOOD  = 2;
   localparam int LOL_TOL    = 1;
   localparam int LOL_EVENTS = 2;
@@ -214,9 +220,22 @@ package eclap_pkg;
   // edge nearest refd, so the aid loop holds the main loop off its lock point): the
   // divider alone is stopped for RESTART_CYCLES and restarted in step.
   localparam int SLIP_WINS = 2;
-  // ... and a window holds at least SLIP_PULSES pulses (a standing fight pulses in most
-  // cycles; a pulse or two left from the pull-in is no slip).
+  // ... and a window holds at least SLIP_PULSES cycles with a pulse (a standing fight
+  // pulses in most cycles; a pulse or two left from the pull-in is no slip). SLIP_PULSES
+  // is for a window of LOCK_WIN cycles; a window of L cycles (register LOCK_WIN) takes
+  // ceil(L x SLIP_PULSES / LOCK_WIN) = (3 L + 7) / 8 (eclap_seq).
   localparam int SLIP_PULSES = 12;
+  // Realigns (S_REALIGN) allowed in one acquisition: the next slip, or a divider that
+  // gives no edge in S_ARM, is a failure (S_ERR, cal_err). The logic bench's acquisitions
+  // took 0 to 4 before the bound existed and 0 to 4 with it (model; `signoff sim
+  // signoff/eclap.toml logic --corner tt -j 1` on commit b0416a6 and on the commit that
+  // brought the bound: the realign counts of its info lines).
+  localparam int REALIGN_MAX = 8;
+  // S_ARM: the aid pump is turned on (aen) only once the synchronised div count shows
+  // the divider's first edge after den rose; if none comes within ARM_CYCLES (a
+  // reference cycle for the first count, the synchroniser's two and margin), the
+  // divider is restarted as in a realign, and the attempt counts as one.
+  localparam int ARM_CYCLES = 8;
 
   // ---------------------------------------------------------------- registers
   localparam logic [3:0] A_CTRL     = 4'h0;  // rw [0] standby [1] recal (strobe) [2] bypass
@@ -226,12 +245,14 @@ package eclap_pkg;
   localparam logic [3:0] A_GAIN_SET = 4'h4;  // rw [4:0] forced gain code
   localparam logic [3:0] A_PRE_SET  = 4'h5;  // rw [3:0] forced precharge code
   localparam logic [3:0] A_PRE_TIME = 4'h6;  // rw [7:0] precharge settle, x PRE_TIME_UNIT cycles
+  localparam logic [3:0] A_LOCK_WIN = 4'h7;  // rw [7:0] lock detector's window, cycles
+  localparam logic [3:0] A_PRE_ACQ  = 4'hE;  // rw [7:0] pre-acquisition wait, cycles
   localparam logic [3:0] A_STATUS   = 4'h8;  // r  [0] lock [1] lol (w1c) [2] cal_err [3] stopped [7:4] state
   localparam logic [3:0] A_BAND     = 4'h9;  // r  [3:0] chosen band
   localparam logic [3:0] A_GAIN     = 4'hA;  // r  [4:0] chosen gain code
   localparam logic [3:0] A_PRE      = 4'hB;  // r  [3:0] kept precharge code
   localparam logic [3:0] A_KCNT_LO  = 4'hC;  // r  dC [7:0]
-  localparam logic [3:0] A_KCNT_HI  = 4'hD;  // r  dC [11:8]
+  localparam logic [3:0] A_KCNT_HI  = 4'hD;  // r  [3:0] dC [11:8], [7:4] realigns
   localparam logic [3:0] A_ID       = 4'hF;  // r  ID_VALUE
   localparam logic [7:0] ID_VALUE   = 8'hEC;
 
@@ -262,7 +283,8 @@ package eclap_pkg;
     S_STBY    = 4'd11,  // standby: ring and divider stopped, codes kept
     S_WAKE    = 4'd12,  // wake: precharge with the kept code
     S_ERR     = 4'd13,  // calibration failed: safe codes, cal_err
-    S_REALIGN = 4'd14   // divider stopped, then restarted in step (pairing slip)
+    S_REALIGN = 4'd14,  // divider stopped, restarted in step (slip, loss of lock)
+    S_ARM     = 4'd15   // divider running, aid pump off until its first edge is seen
   } state_t;
 
 endpackage

@@ -15,6 +15,12 @@
 //   0x5 PRE_SET  [3:0] forced precharge code                                        rw 7
 //   0x6 PRE_TIME [7:0] precharge settle time, units of PRE_TIME_UNIT (8) cycles;    rw 48
 //                0 reads as given and acts as 1
+//   0x7 LOCK_WIN [7:0] the lock detector's window, reference cycles (lock, loss   rw 32
+//                of lock and the slip test all count over it); below 4 reads as
+//                given and acts as 4. A window that is open keeps the length it
+//                opened with. The product's value is the reset value; a transistor
+//                loop bench may load a shorter one (the slip test needs
+//                ceil(3 L / 8) cycles with a pulse in a window of L)
 //   0x8 STATUS   [0] lock  [1] lol (sticky; write 1 to clear)  [2] cal_err          r/w1c
 //                [3] stopped (ring and divider off)  [7:4] the sequencer's state
 //   0x9 BAND     [3:0] the band chosen by the band search                           r
@@ -22,8 +28,15 @@
 //   0xB PRE      [3:0] the precharge code kept for wake                             r
 //   0xC KCNT_LO  [7:0] the trim's count difference dC (K_VCO) ...                   r
 //   0xD KCNT_HI  [3:0] ... its upper bits                                           r
+//                [7:4] REALIGNS: the realigns (S_REALIGN) of the latest acquisition,
+//                cleared when an acquisition starts (after S_RESTART, or on a loss
+//                of lock); at most REALIGN_MAX (8): the next one is S_ERR, cal_err
+//   0xE PRE_ACQ  [7:0] the pre-acquisition wait (S_PREACQ: the precharge drives    rw 64
+//                the lock code before the restart), reference cycles; the state
+//                lasts PRE_ACQ + 1 cycles. The product's value is the reset value;
+//                a transistor loop bench may load a shorter one
 //   0xF ID       0xEC                                                               r
-//   others read 0.
+//   Every address is decoded: none reads unknown.
 // The registers leave reset on the second ref_buf edge after rst_n rises (eclap_rstsync):
 // writes before then are lost.
 `timescale 1ps/1fs
@@ -49,6 +62,8 @@ module eclap_regs
   output logic [GAIN_W-1:0] gain_set,
   output logic [PRE_W-1:0]  pre_set,
   output logic [7:0]        pre_time,
+  output logic [7:0]        lock_win,
+  output logic [7:0]        pre_acq,
   output logic              lol,        // sticky loss of lock
   // from the sequencer
   input  logic              lol_event,  // one-cycle strobe: loss of lock detected
@@ -59,7 +74,8 @@ module eclap_regs
   input  logic [BAND_W-1:0] band,
   input  logic [GAIN_W-1:0] gain,
   input  logic [PRE_W-1:0]  pre,
-  input  logic [CNT_W-1:0]  kcnt
+  input  logic [CNT_W-1:0]  kcnt,
+  input  logic [3:0]        realigns
 );
   logic wr_ctrl, wr_chan, chan_valid, lol_clear;
 
@@ -82,6 +98,8 @@ module eclap_regs
       gain_set <= '0;
       pre_set  <= PRE_W'(P_MID);
       pre_time <= 8'(PRE_TIME_DEFAULT);
+      lock_win <= 8'(LOCK_WIN);
+      pre_acq  <= 8'(PRE_ACQ_CYCLES);
       lol      <= 1'b0;
     end else begin
       recal <= (wr_ctrl && reg_wdata[CTRL_RECAL]) || (wr_chan && chan_valid);
@@ -99,6 +117,8 @@ module eclap_regs
       if (reg_we && reg_addr == A_GAIN_SET) gain_set <= reg_wdata[GAIN_W-1:0];
       if (reg_we && reg_addr == A_PRE_SET)  pre_set  <= reg_wdata[PRE_W-1:0];
       if (reg_we && reg_addr == A_PRE_TIME) pre_time <= reg_wdata;
+      if (reg_we && reg_addr == A_LOCK_WIN) lock_win <= reg_wdata;
+      if (reg_we && reg_addr == A_PRE_ACQ)  pre_acq  <= reg_wdata;
       // a loss of lock in the same cycle as the clear wins: it is never lost
       if (lol_event)      lol <= 1'b1;
       else if (lol_clear) lol <= 1'b0;
@@ -122,6 +142,7 @@ module eclap_regs
       A_GAIN_SET: reg_rdata = 8'(gain_set);
       A_PRE_SET:  reg_rdata = 8'(pre_set);
       A_PRE_TIME: reg_rdata = pre_time;
+      A_LOCK_WIN: reg_rdata = lock_win;
       A_STATUS: begin
         reg_rdata[ST_LOCK]    = lock;
         reg_rdata[ST_LOL]     = lol;
@@ -133,7 +154,8 @@ module eclap_regs
       A_GAIN:     reg_rdata = 8'(gain);
       A_PRE:      reg_rdata = 8'(pre);
       A_KCNT_LO:  reg_rdata = kcnt[7:0];
-      A_KCNT_HI:  reg_rdata = 8'(kcnt[CNT_W-1:8]);
+      A_KCNT_HI:  reg_rdata = {realigns, kcnt[CNT_W-1:8]};
+      A_PRE_ACQ:  reg_rdata = pre_acq;
       A_ID:       reg_rdata = ID_VALUE;
       default:    reg_rdata = '0;
     endcase

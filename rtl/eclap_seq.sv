@@ -21,23 +21,54 @@
 //   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC /
 //              TRIM_DP is nearest TRIM_WIN, the channel (the control voltage of lock,
 //              from the trim's two points; 16 cycles); kept for wake.
-//   S_PREACQ   the precharge drives that code for PRE_ACQ_CYCLES.
+//   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
+//              reset value PRE_ACQ_CYCLES = 64).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
-//              one ref_buf edge (the divider starts in step with the reference), pen
-//              falls and aen rises on the same edge.
-//   S_ACQ      the aid loop acquires (aen high). Windows of LOCK_WIN cycles: LOCK_GOOD
-//              windows in a row with a div count of exactly LOCK_WIN and no upd/dnd
-//              pulse give lock. SLIP_WINS windows in a row with a count within
-//              LOL_TOL of LOCK_WIN but with SLIP_PULSES pulses or more mean that the
-//              divider's trigger edge is not the ring edge nearest refd (a slip during
+//              one ref_buf edge (the divider starts in step with the reference), with
+//              aen still low and pen still high (the precharge holds the lock code).
+//   S_ARM      the aid pump waits for the divider: aen rises, and pen falls, on the
+//              first ref_buf edge at which the synchronised div count differs from its
+//              value on den's edge, i.e. once the divider's first edge after den has
+//              come (two to three cycles after it, the synchroniser's latency).
+//              Choice for the aid PFD's first pairing: at the top den also releases
+//              the aid PFD (analog/pfd.sp, en), which then takes refd of den's own
+//              cycle at once, whatever the divider's first count after den is
+//              (docs/failures/loop-divider-first-count.md); a first count longer than
+//              one ring edge pairs that refd with the divider's first edge, a long up2
+//              pulse. With aen low until that first edge has come, that pairing never
+//              reaches the aid pump: the pump acts only on pairings that begin after
+//              the divider's first edge, each a reference edge with the divider edge
+//              that follows it. Which ring edge the divider triggers on stays the
+//              circuit's (its first count); a wrong one shows as a slip, below. No
+//              edge within ARM_CYCLES: a realign (below), counted as one.
+//   S_ACQ      the aid loop acquires (aen high). Windows of L cycles (register
+//              LOCK_WIN, reset value LOCK_WIN = 32; below LOCK_WIN_MIN acts as
+//              LOCK_WIN_MIN): LOCK_GOOD windows in a row with a div count of exactly L
+//              and no cycle with an upd/dnd pulse give lock. SLIP_WINS windows in a row
+//              with a count within LOL_TOL of L but with ceil(3 L / 8) cycles with a
+//              pulse or more (SLIP_PULSES = 12 for L = 32) mean that the divider's
+//              trigger edge is not the ring edge nearest refd (a slip during
 //              acquisition: the aid loop then holds the main loop off its lock point):
-//              S_REALIGN stops the divider alone for RESTART_CYCLES and restarts it on
-//              a ref_buf edge.
+//              S_REALIGN stops the divider alone for RESTART_CYCLES, with aen low, and
+//              restarts it on a ref_buf edge, through S_ARM again. Realigns are
+//              counted (realigns, register KCNT_HI [7:4], cleared when an acquisition
+//              starts) and bounded: after REALIGN_MAX of them in one acquisition the
+//              next slip (or an S_ARM without a divider edge) is S_ERR, cal_err.
 //   S_LOCK     lock high, aen low: the aid pump is powered down; the divider keeps
 //              running, so that upd/dnd (the aid PFD and dead-zone creator stay on)
 //              and the div count keep watching: a window whose count is off by more
-//              than LOL_TOL, or with LOL_EVENTS pulses or more, is a loss of lock: lol
-//              (sticky), back to S_ACQ with aen high, no band search.
+//              than LOL_TOL (judged at its end), or LOL_EVENTS cycles with a pulse in
+//              one window (judged as soon as they are there), is a loss of lock: lol
+//              (sticky), no band search; the divider is stopped and restarted in step
+//              as in S_REALIGN (not counted as a realign) and the aid pump goes on
+//              through S_ARM. With the pump off, the aid PFD's pairing runs on while
+//              the error grows, and by the window's end a 2 % step of the ring had
+//              made dnd nearly a whole cycle wide; turned on with that pairing the
+//              pump drove vctl below the control window in two cycles
+//              (docs/failures/logic-lol-stale-pairing.md).
+// lock and cal_err are registers: lock is high in the cycle after each cycle in
+// S_LOCK, cal_err in the cycle after each cycle in S_ERR (one ref_buf edge after the
+// state, which STATUS [7:4] shows without that delay).
 // Standby (CTRL.standby, from any state but S_ERR): ren, den, aen low (ring and
 // divider stopped), band, gain and precharge codes kept; pen stays high with the kept
 // precharge code, so the filter holds the control voltage at that code's level, the
@@ -46,7 +77,8 @@
 // then S_RESTART and S_ACQ, no band search (a cold start if no calibration was kept).
 // Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
 // beyond an end precharge code by more than PRE_REACH_STEPS steps, i.e. no band
-// reaches the channel; or no lock within ACQ_MAX cycles of the first acquisition):
+// reaches the channel; no lock within ACQ_MAX cycles of the first acquisition; or the
+// realigns of one acquisition spent, after a loss of lock too):
 // S_ERR, cal_err high, and the codes left safe: ring and divider stopped (no clock of
 // a wrong frequency goes out), aid pump off, the precharge holding P_MID (the control
 // voltage inside its window), gain code 0 (the lowest loop gain), the band the search
@@ -65,6 +97,8 @@ module eclap_seq
   input  logic              bypass,
   input  logic              recal,
   input  logic [7:0]        pre_time,
+  input  logic [7:0]        lock_win,  // lock detector's window, cycles (register LOCK_WIN)
+  input  logic [7:0]        pre_acq,   // pre-acquisition wait, cycles (register PRE_ACQ)
   input  logic [BAND_W-1:0] band_set,
   input  logic [GAIN_W-1:0] gain_set,
   input  logic [PRE_W-1:0]  pre_set,
@@ -88,10 +122,11 @@ module eclap_seq
   output logic [BAND_W-1:0] band_k,    // chosen band
   output logic [GAIN_W-1:0] gain_k,    // chosen gain code
   output logic [PRE_W-1:0]  pre_k,     // kept precharge code
-  output logic [CNT_W-1:0]  kcnt       // dC of the trim
+  output logic [CNT_W-1:0]  kcnt,      // dC of the trim
+  output logic [3:0]        realigns   // realigns of the latest acquisition
 );
   localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
-  localparam int EV_W = 4;  // pulses counted in a window (saturating)
+  localparam int EV_W = 8;  // cycles with a pulse counted in a window (saturating)
   // The precharge scan's residual: TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC,
   // below 2^18 in magnitude: 20 bits with the sign.
   localparam int ERR_W = 20;
@@ -109,6 +144,8 @@ module eclap_seq
   logic               first_acq;        // the acquisition right after calibration
   logic [1:0]         good;             // good lock windows in a row
   logic [1:0]         slip;             // windows in a row with the right count but pulses
+  logic [WL_W-1:0]    win_len;          // length of the window that is open
+  logic [CNT_W-1:0]   arm_c0;           // the div count when den rose (S_ARM)
   // band search
   logic [BAND_W:0]    bs_lo, bs_hi;     // 0..16
   logic [CNT_W-1:0]   c_fast, c_slow;
@@ -124,6 +161,8 @@ module eclap_seq
   logic               win_done;
   logic [BAND_W:0]    bs_mid;
   logic [TIMER_W-1:0] settle;
+  logic [WL_W-1:0]    lwin;             // the lock window from its register
+  logic [EV_W-1:0]    slip_thr;         // cycles with a pulse that make a slip window
 
   assign win_count = dcount - win_c0;
   assign win_done  = meas && (win_left == '0);
@@ -132,8 +171,20 @@ module eclap_seq
   assign settle    = (pre_time == 8'd0) ? TIMER_W'(PRE_TIME_UNIT)
                                         : TIMER_W'(pre_time) * TIMER_W'(PRE_TIME_UNIT);
   assign state_o   = state;
-  assign lock      = (state == S_LOCK);
-  assign cal_err   = (state == S_ERR);
+  assign lwin      = (lock_win < 8'(LOCK_WIN_MIN)) ? WL_W'(LOCK_WIN_MIN) : WL_W'(lock_win);
+  // ceil(L x SLIP_PULSES / LOCK_WIN), LOCK_WIN a power of two (a shift): 12 for L = 32
+  assign slip_thr  = EV_W'((14'(lwin) * 14'(SLIP_PULSES) + 14'(LOCK_WIN - 1)) >> $clog2(LOCK_WIN));
+
+  // lock and cal_err are registers: the state's decode, one clk edge later
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock    <= 1'b0;
+      cal_err <= 1'b0;
+    end else begin
+      lock    <= (state == S_LOCK);
+      cal_err <= (state == S_ERR);
+    end
+  end
 
   // the precharge scan's residual |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC|
   // (counts x code steps)
@@ -157,8 +208,25 @@ module eclap_seq
   task automatic open_window(input logic [WL_W-1:0] len);
     meas     <= 1'b1;
     win_left <= len - 1'b1;
+    win_len  <= len;
     win_c0   <= dcount;
     win_ev   <= '0;
+  endtask
+
+  // the divider alone stopped for RESTART_CYCLES and restarted in step (S_REALIGN),
+  // the aid pump off; or, once REALIGN_MAX realigns of this acquisition are spent, S_ERR
+  task automatic realign_or_fail();
+    meas <= 1'b0;
+    slip <= '0;
+    aen  <= 1'b0;
+    if (realigns == 4'(REALIGN_MAX)) begin
+      state <= S_ERR;
+    end else begin
+      realigns <= realigns + 1'b1;
+      state    <= S_REALIGN;
+      den      <= 1'b0;
+      timer    <= TIMER_W'(RESTART_CYCLES);
+    end
   endtask
 
   task automatic start_restart();
@@ -230,6 +298,9 @@ module eclap_seq
       first_acq <= 1'b0;
       good      <= '0;
       slip      <= '0;
+      win_len   <= '0;
+      arm_c0    <= '0;
+      realigns  <= '0;
       bs_lo     <= '0;
       bs_hi     <= '0;
       c_fast    <= '0;
@@ -283,7 +354,7 @@ module eclap_seq
               cal_valid <= 1'b1;
               first_acq <= 1'b1;
               state     <= S_PREACQ;
-              timer     <= TIMER_W'(PRE_ACQ_CYCLES);
+              timer     <= TIMER_W'(pre_acq);
             end else begin
               state  <= S_BAND;
               bs_lo  <= '0;
@@ -370,7 +441,7 @@ module eclap_seq
                 first_acq <= 1'b1;
                 state     <= S_PREACQ;
                 pre       <= PRE_W'(best_code);
-                timer     <= TIMER_W'(PRE_ACQ_CYCLES);
+                timer     <= TIMER_W'(pre_acq);
               end
             end else begin
               if (scan_err < best_err) begin
@@ -389,14 +460,32 @@ module eclap_seq
           end
 
           S_RESTART: if (timer == '0) begin
-            state     <= S_ACQ;
+            // ring and divider start on this edge; the aid pump waits in S_ARM
+            state     <= S_ARM;
             ren       <= 1'b1;
             den       <= 1'b1;
-            aen       <= 1'b1;
-            pen       <= 1'b0;
+            arm_c0    <= dcount;
             acq_timer <= TIMER_W'(ACQ_MAX);
+            realigns  <= '0;
             good      <= '0;
-            timer     <= TIMER_W'(GUARD_CYCLES);
+            slip      <= '0;
+            timer     <= TIMER_W'(ARM_CYCLES);
+          end
+
+          S_ARM: begin
+            if (acq_timer != '0) acq_timer <= acq_timer - 1'b1;
+            if (dcount != arm_c0) begin
+              // the divider's first edge after den has been seen: the aid PFD's pairing
+              // that began before it is over, the aid pump and the loop filter go free
+              state <= S_ACQ;
+              aen   <= 1'b1;
+              pen   <= 1'b0;
+              good  <= '0;
+              slip  <= '0;
+              timer <= TIMER_W'(GUARD_CYCLES);
+            end else if (timer == '0) begin
+              realign_or_fail();
+            end
           end
 
           S_ACQ: begin
@@ -406,11 +495,11 @@ module eclap_seq
               else           start_cold();
             end else begin
               acq_timer <= acq_timer - 1'b1;
-              if (!meas && timer == '0) open_window(WL_W'(LOCK_WIN));
+              if (!meas && timer == '0) open_window(lwin);
               if (win_done) begin
-                open_window(WL_W'(LOCK_WIN));
+                open_window(lwin);
                 slip <= '0;
-                if (win_count == CNT_W'(LOCK_WIN) && win_pulses == '0) begin
+                if (win_count == CNT_W'(win_len) && win_pulses == '0) begin
                   if (good == 2'(LOCK_GOOD - 1)) begin
                     state     <= S_LOCK;
                     aen       <= 1'b0;
@@ -419,17 +508,11 @@ module eclap_seq
                   good <= good + 1'b1;
                 end else begin
                   good <= '0;
-                  if (win_count <= CNT_W'(LOCK_WIN + LOL_TOL) &&
-                      win_count >= CNT_W'(LOCK_WIN - LOL_TOL) &&
-                      win_pulses >= EV_W'(SLIP_PULSES)) begin
+                  if (win_count <= CNT_W'(win_len) + CNT_W'(LOL_TOL) &&
+                      win_count >= CNT_W'(win_len) - CNT_W'(LOL_TOL) &&
+                      win_pulses >= slip_thr) begin
                     slip <= slip + 1'b1;
-                    if (slip == 2'(SLIP_WINS - 1)) begin
-                      state <= S_REALIGN;
-                      meas  <= 1'b0;
-                      den   <= 1'b0;
-                      timer <= TIMER_W'(RESTART_CYCLES);
-                      slip  <= '0;
-                    end
+                    if (slip == 2'(SLIP_WINS - 1)) realign_or_fail();
                   end
                 end
               end
@@ -439,24 +522,31 @@ module eclap_seq
           S_REALIGN: begin
             if (acq_timer != '0) acq_timer <= acq_timer - 1'b1;
             if (timer == '0) begin
-              state <= S_ACQ;
-              den   <= 1'b1;
-              timer <= TIMER_W'(GUARD_CYCLES);
+              state  <= S_ARM;
+              den    <= 1'b1;
+              arm_c0 <= dcount;
+              timer  <= TIMER_W'(ARM_CYCLES);
             end
           end
 
           S_LOCK: begin
-            if (win_done) begin
-              open_window(WL_W'(LOCK_WIN));
-              if ((win_count > CNT_W'(LOCK_WIN + LOL_TOL)) ||
-                  (win_count < CNT_W'(LOCK_WIN - LOL_TOL)) ||
-                  (win_pulses >= EV_W'(LOL_EVENTS))) begin
-                lol_event <= 1'b1;
-                state     <= S_ACQ;
-                aen       <= 1'b1;
-                acq_timer <= TIMER_W'(ACQ_MAX);
-                good      <= '0;
-              end
+            if (meas && ((win_pulses >= EV_W'(LOL_EVENTS)) ||
+                         (win_done && ((win_count > CNT_W'(win_len) + CNT_W'(LOL_TOL)) ||
+                                       (win_count < CNT_W'(win_len) - CNT_W'(LOL_TOL)))))) begin
+              // loss of lock: the aid PFD's pairing has run on with the pump off and
+              // may be far off by now; the divider (and with it the PFD) restarts in
+              // step, and the pump goes on through S_ARM (not counted as a realign)
+              lol_event <= 1'b1;
+              state     <= S_REALIGN;
+              meas      <= 1'b0;
+              den       <= 1'b0;
+              timer     <= TIMER_W'(RESTART_CYCLES);
+              acq_timer <= TIMER_W'(ACQ_MAX);
+              realigns  <= '0;
+              good      <= '0;
+              slip      <= '0;
+            end else if (win_done) begin
+              open_window(lwin);
             end
           end
 
