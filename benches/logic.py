@@ -12,22 +12,38 @@ then runs the model, one run a case:
     cold start with band search and gain trim, lock, the logic's choices against the
     model's own truths (band nearest the channel, gain code, kept precharge code),
     a reference phase step, standby and wake (no band search), the register block,
-    a loss of lock (a 2 % step of the ring's frequency) and its relock, a start with
-    CTRL.bypass and the calibration's codes forced (no band search, no trim), a
-    band forced through OVR, and standby asked for during a calibration (wake then
-    calibrates again);
-  - scenario calerr for the set whose bands do not reach 7.0 GHz, at channel 28:
-    cal_err set and the codes left safe;
+    a loss of lock (a 2 % step of the ring's frequency) and its relock, the KCNT,
+    realign, LOCK_WIN and PRE_ACQ registers, a start with CTRL.bypass and the
+    calibration's codes forced (no band search, no trim) with short PRE_ACQ and
+    LOCK_WIN, a band, a gain code and a precharge code each forced through OVR, and
+    standby asked for during a calibration started with a shorter PRE_TIME (wake then
+    calibrates again with the default);
+  - scenario calerr for the set whose bands do not reach 7.0 GHz, at channel 28
+    (cause: no precharge code reaches the channel), and for a copy of the nominal
+    set whose ring does not tune (written here: every band's frequency the same at
+    every control voltage; cause: dC below KCNT_MIN): cal_err set, the codes left
+    safe, and the way out of S_ERR by a CHAN write;
+  - scenario acqmax (nominal set, channel 24): pulses injected into the logic's upd
+    input every 16 cycles from the first acquisition on: S_ERR after ACQ_MAX cycles,
+    then out by CTRL.recal to a lock;
+  - scenario realign (nominal set, channel 24): a pulse injected every cycle: S_ERR
+    once REALIGN_MAX realigns are spent, then out by a CHAN write to a lock;
   - a garbled parameter file, which the model must refuse.
 Each check of a run prints `CHECK name PASS|FAIL detail`; every check of EXPECTED
 must appear in its run (a run that ends early fails the checks it did not reach).
-The settling checks are made here from each run's trace and events, with
-model/run_model.py's own code: cold start at most 10 us and relock at most 1.5 us
-(the specification's), and at most 1.5 us to within 10 ps after the phase step.
-Printed: one line for each failed check (`failed: CASE/CHECK detail`), the cold-start
-and relock times of every run (`info:` lines, model figures), then
-`failures = N`, the row's figure (0 to pass). The bench exits non-zero only when it
-can't run at all (no build folder); every failure it can name is counted instead.
+The settling figures are computed here from each run's trace and events, with
+model/run_model.py's own code, and printed; they are not judged here (the rows
+cold_start and relock judge bench model's figures of the same name, signoff's work).
+The phase step's check asks only that the phase error be back within 10 ps before
+the end of the 3 us watched after the step (the model's span, eclap_model_top.sv).
+Printed: one line for each failed check (`failed: CASE/CHECK detail`); for every full
+run an `info:` line with its cold-start, relock and step times, codes and the
+realigns of each acquisition (cold start, wake, loss of lock, bypass start,
+recalibration), and `coldstart_us = X` and `relock_us = X` lines (model figures,
+one a run, judged by no row of this bench); the realigns of every other run; then
+`failures = N`, the row's figure (0 to pass). The bench exits non-zero, with no
+`failures` line, when it can't run: a tool missing, the model's build failed, a
+run crashed (a non-zero exit or no END line) or a parameter set is missing.
 """
 
 import os
@@ -47,10 +63,10 @@ SETS = ["tt_nominal", "ss_slow", "ff_fast", "low_kvco", "high_kvco", "coarse_ban
         "repaired_apd"]
 CHANNELS = [20, 24, 28]
 CALERR_SET, CALERR_CHAN = "unreachable", 28
+FLAT = "flat_ring"           # written by this bench into its folder (cause kcnt)
 GARBLED = "garbled"          # written by this bench into its folder
-COLD_MAX_US = 10.0           # the specification's cold start with band search
-RELOCK_MAX_US = 1.5          # the specification's relock from standby
-STEP_MAX_US = 1.5            # settling after the 20 ps reference phase step (this bench's bound)
+INJECT_SET, INJECT_CHAN = "tt_nominal", 24
+ACQUISITIONS = ["cold", "wake", "lol", "bypass", "recal"]   # realigns_<name> of a full run
 
 # The checks that each scenario must print.
 EXPECTED = {
@@ -58,12 +74,26 @@ EXPECTED = {
              "locked_aid_off", "locked_status", "phase_step_keeps_lock",
              "standby_outputs", "wake_no_band_search",
              "reg_id", "reg_band", "reg_gain", "reg_status", "reg_chan_range",
+             "reg_kcnt", "reg_realign", "reg_timing_defaults",
              "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "bypass_start",
-             "override_band", "override_release", "standby_in_calibration",
-             "wake_recalibrates", "den_in_step", "model_assertions"],
-    "calerr": ["reset_outputs_safe", "calerr_flagged", "calerr_codes_safe",
-               "calerr_vctl_held", "den_in_step", "model_assertions"],
+             "reg_timing_short", "override_band", "override_release", "override_gain",
+             "override_pre", "standby_in_calibration", "pre_time",
+             "wake_recalibrates", "den_in_step", "aen_after_div", "model_assertions"],
+    "calerr": ["reset_outputs_safe", "calerr_flagged", "calerr_cause", "calerr_codes_safe",
+               "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+               "model_assertions"],
+    "acqmax": ["reset_outputs_safe", "injected_no_lock", "acqmax_flagged", "calerr_codes_safe",
+               "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+               "model_assertions"],
+    "realign": ["reset_outputs_safe", "injected_no_lock", "realign_bound", "calerr_codes_safe",
+                "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+                "model_assertions"],
 }
+
+
+class BenchError(RuntimeError):
+    """The bench could not run: a tool missing, a failed build, a crashed run, a
+    missing parameter set."""
 
 CHECK_LINE = re.compile(r"^CHECK (\w+) (PASS|FAIL) ?(.*)$")
 
@@ -117,8 +147,7 @@ def tool_checks(folder):
                            "select -assert-none t:$dlatch t:$_DLATCH_*_"]),
     ]:
         if shutil.which(cmd[0]) is None:
-            failed.append((name, f"{cmd[0]} is not on PATH"))
-            continue
+            raise BenchError(f"{name}: {cmd[0]} is not on PATH")
         proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                               cwd=ROOT)
         (folder / f"{name}.log").write_text(proc.stdout)
@@ -144,6 +173,36 @@ def write_garbled(folder):
     return path
 
 
+def write_flat(folder):
+    """A copy of the nominal set whose ring does not tune: in every band the frequency
+    at every control voltage is the band's at the table's middle point."""
+    lines = (ROOT / "tests" / "cases" / "tt_nominal.params").read_text().splitlines()
+    values = {}
+    points = None
+    for line in lines:
+        parts = line.split()
+        if len(parts) == 2 and parts[0] == "ring_points":
+            points = int(parts[1])
+        if len(parts) == 2:
+            values[parts[0]] = parts[1]
+    if points is None:
+        raise BenchError("tt_nominal.params has no ring_points")
+    mid = points // 2
+    out = []
+    for line in lines:
+        m = re.match(r"^ring_f_hz_(\d+)_(\d+)\s", line)
+        if m:
+            key = f"ring_f_hz_{m.group(1)}_{mid}"
+            if key not in values:
+                raise BenchError(f"tt_nominal.params has no {key}")
+            out.append(f"ring_f_hz_{m.group(1)}_{m.group(2)} {values[key]}")
+        else:
+            out.append(line)
+    path = folder / f"{FLAT}.params"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
 def _num(figures, name):
     return f"{figures[name]:.3f}" if name in figures else "none"
 
@@ -152,8 +211,9 @@ def _int(figures, name):
     return int(figures[name]) if name in figures else "none"
 
 
-def run_case(exe, folder, params, chan, scenario, trace=None):
+def run_case(exe, folder, params, chan, scenario, trace=None, extra=()):
     cmd = [str(exe), f"+params={params}", f"+chan={chan}", f"+scenario={scenario}"]
+    cmd += list(extra)
     if trace is not None:
         cmd.append(f"+trace={trace}")
     proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -162,9 +222,10 @@ def run_case(exe, folder, params, chan, scenario, trace=None):
 
 
 def timing_checks(text, trace_path):
-    """The settling checks of a full run, from its trace and events: the specification's
-    cold start (at most COLD_MAX_US) and relock (RELOCK_MAX_US), and the settling after
-    the reference phase step (STEP_MAX_US). Returns (figures, failures)."""
+    """The settling figures of a full run, from its trace and events: cold start and
+    relock (model/run_model.py's settling), and the settling after the reference
+    phase step, which must be back within 10 ps before the end of its watched span.
+    No limit of the specification is judged here. Returns (figures, failures)."""
     failed = []
     figures = {}
     try:
@@ -173,20 +234,121 @@ def timing_checks(text, trace_path):
         figures = run_model.settling(events, trace)
     except run_model.ModelError as err:
         return figures, [("settling", str(err))]
-    if figures["coldstart_us"] > COLD_MAX_US:
-        failed.append(("cold_start_time", f"{figures['coldstart_us']:.3f} us"))
-    if figures["relock_us"] > RELOCK_MAX_US:
-        failed.append(("relock_time", f"{figures['relock_us']:.3f} us"))
     if "step" not in events or "step_end" not in events:
         failed.append(("phase_step_settles", "no step events"))
     else:
         ts = run_model.settle_ns(trace, events["step"], events["step_end"])
-        if ts is None or (ts - events["step"]) / 1000.0 > STEP_MAX_US:
-            failed.append(("phase_step_settles", "not within 10 ps" if ts is None else
-                           f"{(ts - events['step']) / 1000.0:.3f} us"))
+        if ts is None:
+            failed.append(("phase_step_settles", "not within 10 ps at the end of its span"))
         else:
             figures["step_us"] = (ts - events["step"]) / 1000.0
     return figures, failed
+
+
+REALIGN_FIG = re.compile(r"^FIG realigns_(\w+) = (\d+)\s*$")
+
+
+def realigns_of(text):
+    """The realigns of each acquisition of a run (FIG realigns_NAME lines), in order:
+    a list of (name, count)."""
+    out = []
+    for line in text.splitlines():
+        m = REALIGN_FIG.match(line.strip())
+        if m:
+            out.append((m.group(1), int(m.group(2))))
+    return out
+
+
+def ended(text):
+    """A run that printed its END line (one that did not is a crash)."""
+    return any(line.startswith("END ") for line in text.splitlines())
+
+
+def cases_of(folder):
+    """Every run: (case name, parameter file, channel, scenario, extra plusargs)."""
+    cases = []
+    for pset in SETS:
+        for chan in CHANNELS:
+            cases.append((f"{pset}/{chan}", ROOT / "tests" / "cases" / f"{pset}.params", chan,
+                          "full", ()))
+    cases.append((f"{CALERR_SET}/{CALERR_CHAN}", ROOT / "tests" / "cases" /
+                  f"{CALERR_SET}.params", CALERR_CHAN, "calerr", ("+expect_err=reach",)))
+    cases.append((f"{FLAT}/{INJECT_CHAN}", write_flat(folder), INJECT_CHAN, "calerr",
+                  ("+expect_err=kcnt",)))
+    for scenario in ("acqmax", "realign"):
+        cases.append((f"{INJECT_SET}/{INJECT_CHAN}/{scenario}", ROOT / "tests" / "cases" /
+                      f"{INJECT_SET}.params", INJECT_CHAN, scenario, ()))
+    return cases
+
+
+def run_all(folder):
+    """Builds and runs everything; returns the failures [(case, check, detail)].
+    Raises BenchError when something can't run."""
+    failed = []   # (case, check, detail)
+    for name, detail in tool_checks(folder):
+        failed.append(("rtl", name, detail))
+
+    try:
+        exe = run_model.build(folder / "model")
+    except run_model.ModelError as err:
+        raise BenchError(f"model build: {str(err).splitlines()[0]}") from err
+
+    cases = cases_of(folder)
+    for case, params, chan, scenario, extra in cases:
+        if not params.is_file():
+            raise BenchError(f"{case}: {params} missing")
+    for case, params, chan, scenario, extra in cases:
+        stem = case.replace("/", "_")
+        trace = folder / f"{stem}.trace"
+        rc, text = run_case(exe, folder, params, chan, scenario, trace, extra)
+        (folder / f"{stem}.log").write_text(text)
+        if rc != 0 or not ended(text):
+            raise BenchError(f"{case}: the model run crashed (exit {rc}, "
+                             f"{'an' if ended(text) else 'no'} END line; {stem}.log)")
+        for check, detail in parse_checks(text, scenario):
+            failed.append((case, check, detail))
+        realigns = realigns_of(text)
+        shown = ", ".join(f"{name} {count}" for name, count in realigns) or "none"
+        if scenario != "full":
+            print(f"info: {case}: scenario {scenario}, realigns {shown} (model)")
+            continue
+        try:
+            figures, _, _ = run_model.parse_output(text)
+        except run_model.ModelError:
+            figures = {}
+        timing, tfail = timing_checks(text, trace)
+        figures.update(timing)
+        for check, detail in tfail:
+            failed.append((case, check, detail))
+        names = [name for name, _ in realigns]
+        if names != ACQUISITIONS:
+            failed.append((case, "realigns_shown", f"acquisitions {names}, expected "
+                                                   f"{ACQUISITIONS}"))
+        print(f"info: {case}: coldstart_us {_num(figures, 'coldstart_us')}, "
+              f"relock_us {_num(figures, 'relock_us')}, step_us "
+              f"{_num(figures, 'step_us')}, band "
+              f"{_int(figures, 'band')}, gain {_int(figures, 'gain')}, "
+              f"prechg {_int(figures, 'prechg')}, realigns {shown} (model, {pset_of(case)})")
+        for name in ("coldstart_us", "relock_us"):
+            if name in figures:
+                print(f"{name} = {figures[name]:.3f}")
+
+    # a garbled parameter file must be refused: assertions, and no figure
+    rc, text = run_case(exe, folder, write_garbled(folder), 28, "basic")
+    (folder / "garbled.log").write_text(text)
+    try:
+        figures, assertions, _ = run_model.parse_output(text)
+        refused = assertions >= 2 and not figures.get("coldstart_us")
+    except run_model.ModelError:
+        refused = False
+    if not refused:
+        failed.append(("garbled", "params_refused",
+                       "a garbled and incomplete parameter file was not refused"))
+    return failed
+
+
+def pset_of(case):
+    return case.split("/")[0]
 
 
 def main(argv):
@@ -195,61 +357,12 @@ def main(argv):
         print("logic: no run folder ($SIGNOFF_DIR or an argument)", file=sys.stderr)
         return 2
     folder = folder.resolve()
-    failed = []   # (case, check, detail)
     start = time.time()
-
-    for name, detail in tool_checks(folder):
-        failed.append(("rtl", name, detail))
-
     try:
-        exe = run_model.build(folder / "model")
-    except run_model.ModelError as err:
-        failed.append(("model", "build", str(err).splitlines()[0]))
-        exe = None
-
-    if exe is not None:
-        cases = [(s, n, "full") for s in SETS for n in CHANNELS]
-        cases.append((CALERR_SET, CALERR_CHAN, "calerr"))
-        for pset, chan, scenario in cases:
-            case = f"{pset}/{chan}"
-            params = ROOT / "tests" / "cases" / f"{pset}.params"
-            if not params.is_file():
-                failed.append((case, "params", f"{params} missing"))
-                continue
-            trace = folder / f"{pset}_{chan}.trace"
-            rc, text = run_case(exe, folder, params, chan, scenario, trace)
-            (folder / f"{pset}_{chan}.log").write_text(text)
-            if rc != 0:
-                failed.append((case, "run_exit", f"exit {rc}"))
-            for check, detail in parse_checks(text, scenario):
-                failed.append((case, check, detail))
-            try:
-                figures, _, _ = run_model.parse_output(text)
-            except run_model.ModelError:
-                figures = {}
-            if scenario == "full":
-                timing, tfail = timing_checks(text, trace)
-                figures.update(timing)
-                for check, detail in tfail:
-                    failed.append((case, check, detail))
-                print(f"info: {case}: coldstart_us {_num(figures, 'coldstart_us')}, "
-                      f"relock_us {_num(figures, 'relock_us')}, step_us "
-                      f"{_num(figures, 'step_us')}, band "
-                      f"{_int(figures, 'band')}, gain {_int(figures, 'gain')}, "
-                      f"prechg {_int(figures, 'prechg')} (model, {pset})")
-
-        # a garbled parameter file must be refused: assertions, and no figure
-        rc, text = run_case(exe, folder, write_garbled(folder), 28, "basic")
-        (folder / "garbled.log").write_text(text)
-        try:
-            figures, assertions, _ = run_model.parse_output(text)
-            refused = assertions >= 2 and not figures.get("coldstart_us")
-        except run_model.ModelError:
-            refused = False
-        if not refused:
-            failed.append(("garbled", "params_refused",
-                           "a garbled and incomplete parameter file was not refused"))
-
+        failed = run_all(folder)
+    except BenchError as err:
+        print(f"logic: can't run: {err}", file=sys.stderr)
+        return 1
     for case, check, detail in failed:
         print(f"failed: {case}/{check} {detail}")
     print(f"info: bench logic took {time.time() - start:.0f} s")

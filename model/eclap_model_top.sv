@@ -6,7 +6,17 @@
 //   +scenario=NAME  basic: cold start, lock, standby, wake (model/run_model.py);
 //                   full: basic with the logic's checks, a reference phase step, a
 //                   register test and a loss of lock (benches/logic.py);
-//                   calerr: a calibration that can't succeed (benches/logic.py)
+//                   calerr: a calibration that can't succeed, and the way out of
+//                   S_ERR by a CHAN write (benches/logic.py; +expect_err=reach or
+//                   kcnt names the cause that the run must find);
+//                   acqmax: pulses injected into the logic's upd input (not the aid
+//                   pump's) every 16 cycles from the first acquisition on, so that no
+//                   lock window is clean: S_ERR after ACQ_MAX cycles, then the way out
+//                   by CTRL.recal and a lock with the injection stopped;
+//                   realign: a pulse injected every cycle from the first acquisition
+//                   on, so that every window with the right count is a slip window:
+//                   S_ERR once REALIGN_MAX realigns are spent, then the way out by a
+//                   CHAN write and a lock
 //   +step_ps=X      scenario basic: a reference phase step of X ps after the cold
 //                   start's watched span (the later reference edges X ps later)
 //   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p
@@ -60,6 +70,8 @@ module eclap_model_top;
   logic pen, ren, den, aen, lock, lol, cal_err;
   logic [4:0] m;
   logic div, up2, dn2, upd, dnd;
+  logic inj_up = 1'b0;       // pulses injected into the logic's upd input only
+  int   inj_every = 0;       // 0: no injection; else a pulse every inj_every cycles
 
   real vctl, icp, v1, v_pre;
   real r_t0, r_t1, r_ph0, r_fr;
@@ -73,7 +85,7 @@ module eclap_model_top;
 
   // ---------------------------------------------------------------- the loop
   eclap_ctrl u_ctrl (
-    .ref_buf(ref_buf), .rst_n(rst_n), .div(div), .upd(upd), .dnd(dnd),
+    .ref_buf(ref_buf), .rst_n(rst_n), .div(div), .upd(upd | inj_up), .dnd(dnd),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .b(b), .g(g), .p(p), .pen(pen), .m(m), .ren(ren), .den(den), .aen(aen),
     .lock(lock), .lol(lol), .cal_err(cal_err));
@@ -131,6 +143,61 @@ module eclap_model_top;
   // the divider starts in step with the reference: den rises on a ref_buf edge
   always @(posedge den) if (rst_n && ($realtime - t_ref_rise) > 1e-3) den_off_step++;
 
+  // the aid pump goes on only after the divider's first edge since den rose
+  bit div_since_den = 0;
+  int aen_before_div = 0, aen_rises = 0;
+  always @(posedge den) div_since_den = 0;
+  always @(posedge div) if (den) div_since_den = 1;
+  always @(posedge aen) begin
+    aen_rises++;
+    if (!div_since_den) aen_before_div++;
+  end
+
+  // injected pulses (scenarios acqmax, realign): INJ_PS wide, INJ_AT_PS after refd
+  localparam real INJ_PS = 60.0, INJ_AT_PS = 300.0;
+  int inj_count = 0;
+  always @(posedge refd) begin
+    if (inj_every > 0) begin
+      inj_count++;
+      if (inj_count % inj_every == 0) begin
+        #(INJ_AT_PS);
+        inj_up = 1'b1;
+        #(INJ_PS);
+        inj_up = 1'b0;
+      end
+    end
+  end
+
+  // the lengths of the sequencer's visits to S_PRE0, S_PREACQ and S_REALIGN (cycles),
+  // and the state from which it entered S_ERR
+  int pre0_len[$], preacq_len[$];
+  int acq_cycles = 0;          // cycles from the first S_ARM to S_ERR or S_LOCK
+  bit acq_on = 0, inj_started = 0;
+  int realign_entries = 0;
+  int run_len = 0;
+  state_t st_prev = S_IDLE, err_from = S_IDLE;
+  always @(posedge ref_buf) begin
+    #(1.0);
+    if (acq_on) acq_cycles++;
+    if (u_ctrl.u_seq.state == st_prev) begin
+      run_len++;
+    end else begin
+      if (st_prev == S_PRE0) pre0_len.push_back(run_len);
+      if (st_prev == S_PREACQ) preacq_len.push_back(run_len);
+      if (u_ctrl.u_seq.state == S_REALIGN) realign_entries++;
+      if (u_ctrl.u_seq.state == S_ERR) err_from = st_prev;
+      if (u_ctrl.u_seq.state == S_ARM && st_prev == S_RESTART && !inj_started &&
+          (scenario == "acqmax" || scenario == "realign")) begin
+        inj_started = 1;
+        acq_on = 1;
+        inj_every = (scenario == "acqmax") ? 16 : 1;
+      end
+      if (u_ctrl.u_seq.state inside {S_ERR, S_LOCK}) acq_on = 0;
+      run_len = 1;
+      st_prev = u_ctrl.u_seq.state;
+    end
+  end
+
   always @(cycle) begin
     #(0.001);
     if (ren && edge_seen && rabs(dt_ps) <= WITHIN_PS) begin
@@ -178,6 +245,13 @@ module eclap_model_top;
     reg_addr = addr;
     #1;
     data = reg_rdata;
+  endtask
+
+  // the realigns of the acquisition that just locked, read through register KCNT_HI
+  task automatic report_realigns(input string acq);
+    logic [7:0] rd;
+    reg_read(A_KCNT_HI, rd);
+    $display("FIG realigns_%s = %0d", acq, rd[7:4]);
   endtask
 
   // ---------------------------------------------------------------- waits
@@ -299,6 +373,8 @@ module eclap_model_top;
     wait_lock(COLD_MAX_PS, how);
     if (scenario == "calerr") begin
       run_calerr(how);
+    end else if (scenario == "acqmax" || scenario == "realign") begin
+      run_injected(how);
     end else if (how != 1) begin
       check("cold_lock", 0, how == 2 ? "cal_err set" : "no lock within 40 us");
       $display("FIG cal_err = %0d", cal_err);
@@ -315,6 +391,7 @@ module eclap_model_top;
         event_at("release", t_rel);
         event_at("lock", t_lock);
         event_at("cold_end", $realtime);
+        report_realigns("cold");
         $display("FIG band = %0d", b);
         $display("FIG gain = %0d", g);
         $display("FIG prechg = %0d", p_lock_code);
@@ -333,6 +410,9 @@ module eclap_model_top;
     if (scenario != "basic") begin
       check("den_in_step", den_off_step == 0,
             $sformatf("%0d rises of den off a ref_buf edge", den_off_step));
+      check("aen_after_div", aen_before_div == 0 && (aen_rises > 0 || scenario == "calerr"),
+            $sformatf("%0d of %0d rises of aen before a div edge since den rose",
+                      aen_before_div, aen_rises));
       check("model_assertions", n_assert == 0, $sformatf("%0d failed", n_assert));
     end
     $display("FIG cal_err = %0d", cal_err);
@@ -440,6 +520,7 @@ module eclap_model_top;
     event_at("wake", t_wake);
     event_at("relock", t_relock);
     event_at("wake_end", $realtime);
+    report_realigns("wake");
     if (scenario == "full") begin
       check("wake_no_band_search", changed_band == 0 && band_search == 0,
             $sformatf("band changed in %0d cycles, band search in %0d", changed_band, band_search));
@@ -455,8 +536,24 @@ module eclap_model_top;
     reg_read(A_GAIN, rd);
     check("reg_gain", rd == 8'(g), $sformatf("%0d against g = %0d", rd, g));
     reg_read(A_STATUS, rd);
-    check("reg_status", rd[0] == lock && rd[2] == cal_err && rd[3] == !ren,
+    check("reg_status", rd[0] == lock && rd[2] == cal_err && rd[3] == !ren &&
+                        rd[7:4] == u_ctrl.u_seq.state,
           $sformatf("%b", rd));
+    begin
+      logic [7:0] lo, hi;
+      reg_read(A_KCNT_LO, lo);
+      reg_read(A_KCNT_HI, hi);
+      check("reg_kcnt", {hi[3:0], lo} == u_ctrl.u_seq.kcnt && u_ctrl.u_seq.kcnt >= KCNT_MIN,
+            $sformatf("KCNT %0d against dC %0d", {hi[3:0], lo}, u_ctrl.u_seq.kcnt));
+      check("reg_realign", hi[7:4] == u_ctrl.u_seq.realigns && hi[7:4] <= 4'(REALIGN_MAX),
+            $sformatf("REALIGNS %0d against %0d", hi[7:4], u_ctrl.u_seq.realigns));
+      reg_read(A_LOCK_WIN, lo);
+      reg_read(A_PRE_ACQ, hi);
+      check("reg_timing_defaults", lo == 8'(LOCK_WIN) && hi == 8'(PRE_ACQ_CYCLES) &&
+                                   u_ctrl.u_seq.win_len == 9'(LOCK_WIN),
+            $sformatf("LOCK_WIN %0d PRE_ACQ %0d, window open %0d", lo, hi,
+                      u_ctrl.u_seq.win_len));
+    end
     reg_write(A_CHAN, 8'd31);   // out of range: ignored
     @(posedge ref_buf);
     check("reg_chan_range", m == 5'(chan) && lock, $sformatf("m = %0d after writing 31", m));
@@ -480,6 +577,7 @@ module eclap_model_top;
                                                       lol, saw_aen, ($realtime - t0_lol) / 1e6,
                                                       (FSTEP - 1.0) * 100.0));
     wait_lock(RELOCK_MAX_PS, h);
+    if (h == 1) report_realigns("lol");
     if (h == 1) watch(HOLD_PS, sa, lost_l, vm);
     check("lol_relock", h == 1 && sa >= 0.0 && lost_l == 0 && b == b_lock,
           $sformatf("lock %b, within %.0f ps %b, band %0d (was %0d)", lock, WITHIN_PS, sa >= 0.0,
@@ -491,7 +589,9 @@ module eclap_model_top;
   endtask
 
   // CTRL.bypass with the codes of this calibration forced: a start with no band search
-  // or trim (the transistor loop bench's preset codes); then OVR forcing a band.
+  // or trim (the transistor loop bench's preset codes), with the short pre-acquisition
+  // wait and lock window that such a bench loads (PRE_ACQ 8, LOCK_WIN 16); then OVR
+  // forcing a band, a gain code and a precharge code, each alone.
   task automatic run_bypass_and_overrides();
     int searched, h;
     real sa, vm;
@@ -502,6 +602,8 @@ module eclap_model_top;
     reg_write(A_BAND_SET, 8'(b_lock));
     reg_write(A_GAIN_SET, 8'(g_lock));
     reg_write(A_PRE_SET, 8'(p_lock_code));
+    reg_write(A_PRE_ACQ, 8'd8);
+    reg_write(A_LOCK_WIN, 8'd16);
     searched = 0;
     fork
       begin : watch_bypass
@@ -520,6 +622,14 @@ module eclap_model_top;
                           b == b_lock && g == g_lock,
           $sformatf("lock %b, %0d cycles of band search or trim, within %.0f ps %b, b %0d g %0d",
                     lock, searched, WITHIN_PS, sa >= 0.0, b, g));
+    if (h == 1) report_realigns("bypass");
+    // S_PREACQ lasts PRE_ACQ + 1 cycles; the lock windows are LOCK_WIN long
+    check("reg_timing_short", preacq_len.size() > 0 && preacq_len[$] == 9 &&
+                              u_ctrl.u_seq.win_len == 9'd16,
+          $sformatf("S_PREACQ %0d cycles with PRE_ACQ 8, window %0d with LOCK_WIN 16",
+                    preacq_len.size() > 0 ? preacq_len[$] : -1, u_ctrl.u_seq.win_len));
+    reg_write(A_PRE_ACQ, 8'(PRE_ACQ_CYCLES));
+    reg_write(A_LOCK_WIN, 8'(LOCK_WIN));
     other = b_lock + 4'd1;
     reg_write(A_BAND_SET, 8'(other));
     reg_write(A_OVR, 8'h01);
@@ -529,6 +639,35 @@ module eclap_model_top;
     @(posedge ref_buf);
     check("override_release", b == b_lock, $sformatf("b %0d after the override, %0d kept", b,
                                                      b_lock));
+    begin
+      logic [4:0] g_other, g_forced;
+      logic [3:0] p_other, p_forced;
+      logic ok_g, ok_p;
+      g_other = g_lock ^ 5'h15;
+      p_other = p_lock_code ^ 4'h5;
+      reg_write(A_GAIN_SET, 8'(g_other));
+      reg_write(A_PRE_SET, 8'(p_other));
+      reg_write(A_OVR, 8'h02);
+      @(posedge ref_buf);
+      g_forced = g;
+      ok_g = (g == g_other) && (b == b_lock) && (p == p_lock_code);
+      reg_write(A_OVR, 8'h00);
+      @(posedge ref_buf);
+      ok_g = ok_g && (g == g_lock);
+      check("override_gain", ok_g, $sformatf("g %0d with GAIN_SET %0d forced, then %0d (%0d kept)",
+                                             g_forced, g_other, g, g_lock));
+      reg_write(A_OVR, 8'h04);
+      @(posedge ref_buf);
+      p_forced = p;
+      ok_p = (p == p_other) && (g == g_lock) && (b == b_lock);
+      reg_write(A_OVR, 8'h00);
+      @(posedge ref_buf);
+      ok_p = ok_p && (p == p_lock_code);
+      check("override_pre", ok_p, $sformatf("p %0d with PRE_SET %0d forced, then %0d (%0d kept)",
+                                            p_forced, p_other, p, p_lock_code));
+      reg_write(A_GAIN_SET, 8'(g_lock));
+      reg_write(A_PRE_SET, 8'(p_lock_code));
+    end
   endtask
 
   // standby asked for in the middle of a calibration: stopped at once; wake starts a
@@ -537,8 +676,10 @@ module eclap_model_top;
     int h, searched;
     real sa, vm;
     int lost_c;
+    reg_write(A_PRE_TIME, 8'd16);         // a shorter settle for this calibration
     reg_write(A_CTRL, 8'h02);             // recal, bypass off
     wait (u_ctrl.u_seq.state == S_BAND);
+    reg_write(A_PRE_TIME, 8'(PRE_TIME_DEFAULT));
     reg_write(A_CTRL, 8'h01);             // standby
     repeat (4) @(posedge ref_buf);
     check("standby_in_calibration", !ren && !den && !aen && pen && !lock &&
@@ -559,24 +700,109 @@ module eclap_model_top;
     wait_lock(COLD_MAX_PS, h);
     if (h == 1) watch(HOLD_PS, sa, lost_c, vm);
     disable watch_recal;
+    if (h == 1) report_realigns("recal");
+    // S_PRE0 lasts PRE_TIME x PRE_TIME_UNIT + 1 cycles: with 16, then the default again
+    check("pre_time", pre0_len.size() >= 2 &&
+                      pre0_len[pre0_len.size() - 2] == 16 * PRE_TIME_UNIT + 1 &&
+                      pre0_len[pre0_len.size() - 1] == PRE_TIME_DEFAULT * PRE_TIME_UNIT + 1,
+          $sformatf("S_PRE0 %0d cycles with PRE_TIME 16, %0d with %0d",
+                    pre0_len.size() >= 2 ? pre0_len[pre0_len.size() - 2] : -1,
+                    pre0_len.size() >= 1 ? pre0_len[pre0_len.size() - 1] : -1,
+                    PRE_TIME_DEFAULT));
     check("wake_recalibrates", h == 1 && searched > 0 && sa >= 0.0 && lost_c == 0 &&
                                band_ok(int'(b), chan),
           $sformatf("lock %b, band search %0d cycles, within %.0f ps %b, band %0d (was %0d)",
                     lock, searched, WITHIN_PS, sa >= 0.0, b, b_lock));
   endtask
 
-  task automatic run_calerr(input int how_cold);
+  // the safe codes of S_ERR, held for STBY_PS
+  task automatic check_err_safe();
     real vm, sa;
     int lost_c;
-    check("calerr_flagged", how_cold == 2 && cal_err && !lock,
-          $sformatf("cal_err %b lock %b", cal_err, lock));
     watch(STBY_PS, sa, lost_c, vm);
     check("calerr_codes_safe", !ren && !den && !aen && pen && p == 4'(P_MID) && g == '0 &&
-                               !lock && cal_err,
-          $sformatf("ren %b den %b aen %b pen %b p %0d g %0d lock %b", ren, den, aen, pen, p, g,
-                    lock));
+                               !lock && cal_err && u_ctrl.u_seq.state == S_ERR,
+          $sformatf("ren %b den %b aen %b pen %b p %0d g %0d lock %b state %0d", ren, den, aen,
+                    pen, p, g, lock, u_ctrl.u_seq.state));
     check("calerr_vctl_held", vctl >= need("vctl_min_v") && vctl <= need("vctl_max_v"),
           $sformatf("vctl %.4f V", vctl));
+  endtask
+
+  // the way out of S_ERR: a CHAN write (recal = 0) or CTRL.recal (1) starts a
+  // calibration at once (cal_err low, S_PRE0 within 4 cycles); with want_lock it
+  // must then lock and hold within 10 ps
+  task automatic check_err_exit(input bit by_recal, input bit want_lock);
+    int h, lost_e, n;
+    real sa, vm;
+    bit left;
+    if (by_recal) reg_write(A_CTRL, 8'h02);
+    else          reg_write(A_CHAN, 8'(chan));
+    left = 0;
+    for (n = 0; n < 4; n++) begin
+      @(posedge ref_buf);
+      #(1.0);
+      if (!cal_err && u_ctrl.u_seq.state == S_PRE0) left = 1;
+    end
+    if (!want_lock) begin
+      check("err_exit", left, $sformatf("%s: cal_err %b state %0d", by_recal ? "CTRL.recal" :
+                                        "CHAN write", cal_err, u_ctrl.u_seq.state));
+      return;
+    end
+    wait_lock(COLD_MAX_PS, h);
+    sa = -1.0;
+    lost_e = -1;
+    if (h == 1) watch(HOLD_PS, sa, lost_e, vm);
+    if (h == 1) report_realigns("exit");
+    check("err_exit", left && h == 1 && sa >= 0.0 && lost_e == 0,
+          $sformatf("%s: left S_ERR %b, lock %b, within %.0f ps %b", by_recal ? "CTRL.recal" :
+                    "CHAN write", left, h == 1, WITHIN_PS, sa >= 0.0));
+  endtask
+
+  task automatic run_calerr(input int how_cold);
+    string want;
+    logic [7:0] lo, hi;
+    if (!$value$plusargs("expect_err=%s", want)) want = "";
+    check("calerr_flagged", how_cold == 2 && cal_err && !lock,
+          $sformatf("cal_err %b lock %b", cal_err, lock));
+    reg_read(A_KCNT_LO, lo);
+    reg_read(A_KCNT_HI, hi);
+    // reach: the precharge scan found no code that reaches the channel (from S_PCODE);
+    // kcnt: the trim's dC below KCNT_MIN (from S_TRIM_HI), read through KCNT
+    if (want == "kcnt")
+      check("calerr_cause", err_from == S_TRIM_HI && {hi[3:0], lo} < 12'(KCNT_MIN),
+            $sformatf("S_ERR from state %0d, KCNT %0d (KCNT_MIN %0d)", err_from, {hi[3:0], lo},
+                      KCNT_MIN));
+    else
+      check("calerr_cause", want == "reach" && err_from == S_PCODE,
+            $sformatf("S_ERR from state %0d, expected %s", err_from, want));
+    check_err_safe();
     $display("FIG band = %0d", b);
+    check_err_exit(1'b0, 1'b0);
+  endtask
+
+  // pulses injected into the logic's upd input from the first acquisition on
+  task automatic run_injected(input int how_cold);
+    logic [7:0] hi;
+    int t0, cyc;
+    // the cold start's wait ended at lock or cal_err: the injection must have started
+    // before lock, so the run starts it as the sequencer reaches S_ARM (see below)
+    check("injected_no_lock", how_cold == 2 && cal_err && !lock,
+          $sformatf("cal_err %b lock %b, how %0d", cal_err, lock, how_cold));
+    reg_read(A_KCNT_HI, hi);
+    $display("FIG realigns_%s = %0d", scenario, hi[7:4]);
+    if (scenario == "acqmax")
+      // ACQ_MAX cycles from S_RESTART's end to S_ERR, a few more for the last window
+      check("acqmax_flagged", err_from == S_ACQ && acq_cycles >= ACQ_MAX &&
+                              acq_cycles <= ACQ_MAX + 4 && hi[7:4] < 4'(REALIGN_MAX),
+            $sformatf("S_ERR from state %0d after %0d cycles of acquisition (ACQ_MAX %0d), %0d realigns",
+                      err_from, acq_cycles, ACQ_MAX, hi[7:4]));
+    else
+      check("realign_bound", err_from == S_ACQ && hi[7:4] == 4'(REALIGN_MAX) &&
+                             realign_entries == REALIGN_MAX,
+            $sformatf("S_ERR from state %0d, REALIGNS %0d, %0d realigns seen (REALIGN_MAX %0d)",
+                      err_from, hi[7:4], realign_entries, REALIGN_MAX));
+    check_err_safe();
+    inj_every = 0;
+    check_err_exit(scenario == "acqmax", 1'b1);
   endtask
 endmodule

@@ -76,3 +76,100 @@ def test_reset_run_known_answer():
 def test_reset_run_garbled_fails(text):
     with pytest.raises(reset.ResetError):
         reset.parse_run(text, 1)
+
+
+# ---------------------------------------------------------------- the bench's own paths
+
+def injected_run(scenario):
+    lines = [f"CHECK {name} PASS x" for name in logic.EXPECTED[scenario]]
+    return "\n".join(lines + ["END assertions = 0 fails = 0"]) + "\n"
+
+
+@pytest.mark.parametrize("scenario", ["calerr", "acqmax", "realign"])
+def test_other_scenarios_known_answer(scenario):
+    assert logic.parse_checks(injected_run(scenario), scenario) == []
+    text = injected_run(scenario).replace("CHECK err_exit PASS", "CHECK err_exit FAIL")
+    assert [n for n, _ in logic.parse_checks(text, scenario)] == ["err_exit"]
+
+
+def test_realigns_of_known_answer():
+    text = ("FIG realigns_cold = 3\nFIG band = 4\nFIG realigns_wake = 0\n"
+            "FIG realigns_lol = 12\nFIG realigns_bypass = x\n")
+    # a garbled count is not read, so the run's list of acquisitions is short
+    assert logic.realigns_of(text) == [("cold", 3), ("wake", 0), ("lol", 12)]
+
+
+def test_write_flat(tmp_path):
+    path = logic.write_flat(tmp_path)
+    src = (ROOT / "tests" / "cases" / "tt_nominal.params").read_text().splitlines()
+    out = path.read_text().splitlines()
+    assert len(src) == len(out)
+    table = {}
+    for a, b in zip(src, out):
+        if a.startswith("ring_f_hz_"):
+            name, value = b.split()
+            assert name == a.split()[0]
+            band = name.split("_")[3]
+            table.setdefault(band, set()).add(value)
+        else:
+            assert a == b
+    assert len(table) == 16 and all(len(v) == 1 for v in table.values())
+    # the band's frequency at the middle point of the source table
+    mid = int(next(l.split()[1] for l in src if l.startswith("ring_points "))) // 2
+    want = next(l.split()[1] for l in src if l.startswith(f"ring_f_hz_3_{mid} "))
+    assert table["3"] == {want}
+
+
+def test_missing_tool_cannot_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic.shutil, "which", lambda name: None)
+    with pytest.raises(logic.BenchError):
+        logic.tool_checks(tmp_path)
+
+
+def _stub_build(monkeypatch, tmp_path, run_case):
+    monkeypatch.setattr(logic, "tool_checks", lambda folder: [])
+    monkeypatch.setattr(logic.run_model, "build", lambda folder: tmp_path / "exe")
+    monkeypatch.setattr(logic, "run_case", run_case)
+
+
+@pytest.mark.parametrize("rc,text", [(0, "CHECK reset_outputs_safe PASS x\n"),   # no END
+                                     (139, "END assertions = 0 fails = 0\n")])   # a crash
+def test_crashed_run_cannot_run(monkeypatch, tmp_path, rc, text):
+    _stub_build(monkeypatch, tmp_path, lambda *a, **k: (rc, text))
+    with pytest.raises(logic.BenchError):
+        logic.run_all(tmp_path)
+
+
+def test_failed_build_cannot_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "tool_checks", lambda folder: [])
+
+    def broken(folder):
+        raise logic.run_model.ModelError("verilator failed")
+    monkeypatch.setattr(logic.run_model, "build", broken)
+    with pytest.raises(logic.BenchError):
+        logic.run_all(tmp_path)
+
+
+def test_missing_params_cannot_run(monkeypatch, tmp_path):
+    _stub_build(monkeypatch, tmp_path, lambda *a, **k: (0, "END assertions = 0 fails = 0\n"))
+    monkeypatch.setattr(logic, "cases_of", lambda folder: [
+        ("nokit/20", tmp_path / "nokit.params", 20, "full", ())])
+    with pytest.raises(logic.BenchError):
+        logic.run_all(tmp_path)
+
+
+def test_main_exits_non_zero_without_figure(monkeypatch, tmp_path, capsys):
+    def cannot(folder):
+        raise logic.BenchError("verilator is not on PATH")
+    monkeypatch.setattr(logic, "run_all", cannot)
+    assert logic.main(["logic.py", str(tmp_path)]) != 0
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_main_counts_failures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic, "run_all", lambda folder: [("a/20", "gain_code", "x"),
+                                                          ("b/24", "err_exit", "y")])
+    assert logic.main(["logic.py", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "failures = 2" in out and "failed: b/24/err_exit y" in out
+

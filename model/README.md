@@ -105,7 +105,11 @@ and the 0.8 ns delay); the lags of one tick (50 ps) and half a tick (25 ps) cost
 The aid PFD is held in reset while den is low (the divider is stopped), so that the
 PFD and the divider start together on a ref_buf edge, as analog/pfd.sp's en port
 does at the top (joined to den); with pfd_reset_by_aen = 1 also while aen is low (not
-the circuit's wiring). The default keeps upd and dnd watching in lock (figures from
+the circuit's wiring). The model's divider gives its first edge on the first ring edge
+after den (a first count of one); the logic raises aen only once it has counted that
+edge (state S_ARM of rtl/eclap_seq.sv), which the scenarios other than basic check
+(aen_after_div). A divider whose first count is longer, the circuit's case, is not
+modelled. The default keeps upd and dnd watching in lock (figures from
 the model with the first dead-zone creator, not re-run since): with
 pfd_reset_by_aen = 1 (tests/cases/tt_nominal.params with that line added, N = 20,
 scenario full, model) the 2 % step of the ring's frequency was found by the div count
@@ -193,11 +197,21 @@ let both outputs rise (docs/failures/model-aid-reset-restarted.md).
 `+scenario=basic` (model/run_model.py): reset, cold start (band search, trim,
 acquisition), lock held 3 us, standby 2 us, wake, lock held 3 us.
 `+scenario=full` (benches/logic.py): the same, with the logic's checks, a 20 ps
-reference phase step, a register test and a loss of lock (the ring's frequency
-stepped by 2 %). `+scenario=calerr`: a calibration that can't succeed.
+reference phase step, a register test (KCNT, the realign count, LOCK_WIN and PRE_ACQ),
+a loss of lock (the ring's frequency stepped by 2 %), a start with CTRL.bypass and
+short PRE_ACQ (8) and LOCK_WIN (16), the band, gain and precharge overrides, and a
+calibration started with PRE_TIME 16. `+scenario=calerr` (with `+expect_err=reach` or
+`kcnt`, the cause the run must find): a calibration that can't succeed, then the way
+out of S_ERR by a CHAN write. `+scenario=acqmax` and `+scenario=realign`: pulses
+injected into the logic's upd input only (60 ps wide, 300 ps after refd; the aid pump
+does not see them) every 16 cycles, or every cycle, from the first acquisition on, so
+that the acquisition ends in S_ERR by ACQ_MAX or by the realign bound; then the way
+out by CTRL.recal or a CHAN write, and a lock.
 
 Output lines: `FIG name = value` (band, gain, prechg, kvco_count, vctl_locked_v,
-cal_err), `EVENT name t_ns` (release, lock, cold_end, step, step_end, wake, relock,
+cal_err, and realigns_NAME, the realigns of each acquisition read through register
+KCNT_HI [7:4]: cold, wake, lol, bypass, recal, exit, acqmax, realign), `EVENT name
+t_ns` (release, lock, cold_end, step, step_end, wake, relock,
 wake_end: the moments between which the settling times are taken), `CHECK name
 PASS|FAIL detail`, `ASSERT name: ...`, and last `END assertions = N fails = M`.
 `+trace=FILE` writes one line a reference cycle, 1 fs after refd: t_ns, dt_ps (0
