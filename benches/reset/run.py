@@ -5,8 +5,11 @@ in $SIGNOFF_DIR (or the folder given as its argument). It compiles rtl/ and
 benches/reset/reset_tb.sv with iverilog -g2012 there, then runs the testbench once
 for each pattern of held input levels (all low, all high, each input alone high,
 each alone low: PATTERNS runs), every register unknown at the start, and judges
-every output bit at four points (reset with no clock edge, reset with the clock
-running, 4 and 64 cycles after release; reset_tb.sv says which). Printed: each
+every output bit at five points (reset with no clock edge, reset with the clock
+running, 4 and 64 cycles after release with the inputs held, and past the band
+search's first window, the first use of the div count, with div, upd and dnd
+toggling), and reg_rdata at all 16 addresses at three of them (reset_tb.sv says
+which). Printed: each
 unknown output bit (`unknown: pattern K point name[bit]`), then
 `unknown_outputs = N`, the number of output bits that were X or Z over all runs and
 points (0 to pass). The bench exits non-zero, printing no figure, when it can't
@@ -93,7 +96,8 @@ def main(argv):
     except ResetError as err:
         print(f"reset: {err}", file=sys.stderr)
         return 1
-    print(f"info: {PATTERNS} patterns of held inputs, 4 points each, Icarus Verilog")
+    print(f"info: {PATTERNS} patterns of held inputs, 5 points each (reg_rdata at all 16 "
+          f"addresses at 3), Icarus Verilog")
     print(f"unknown_outputs = {total}")
     return 0
 
