@@ -62,6 +62,19 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
 - pfd `en` is joined to `den`: the aid PFD is held in reset (up2 and dn2 low) until
   the divider is enabled, and then keeps running while the aid pump is off (`aen`
   low), so that `upd` and `dnd` still show the logic a loss of lock (analog/pfd.sp).
+  Released with `den`, the PFD takes the reference edge of that cycle before the
+  divider has counted; the logic therefore raises `aen` only once its synchronised div
+  count shows the divider's first edge after `den` (state S_ARM, rtl/eclap_seq.sv), so
+  that the aid pump acts only on pairings that begin after that edge, and at a loss of
+  lock it restarts the divider (and with it the PFD) in step before the pump goes on.
+  Which ring edge the divider's first count lands on stays the divider's (its reset
+  state); a wrong one shows as a pairing slip, which the logic realigns at most 8 times
+  an acquisition (register KCNT_HI [7:4] counts them) before it gives cal_err.
+- `upd` and `dnd` reach the logic through a pulse-stretching catcher
+  (rtl/eclap_pulsecatch.sv): each pulse sets a flag through its asynchronous set, which
+  ref_buf samples and clears; its minimum pulse is 55 ps (the kit's set pulse width
+  at SS), and narrower ones, at the dead zone's edge, may be missed (that header gives
+  why that is safe).
 - ibias `en` is tied to `vdd`: the reference stays on in standby, since every block
   that wakes needs it.
 - prechg drives the filter node `icp` (the node of C1 and C2), so that a preset
