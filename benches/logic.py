@@ -308,7 +308,8 @@ def run_all(folder):
         for check, detail in parse_checks(text, scenario):
             failed.append((case, check, detail))
         realigns = realigns_of(text)
-        shown = ", ".join(f"{name} {count}" for name, count in realigns) or "none"
+        shown = (", ".join(f"{name} {count}" for name, count in realigns) or
+                 "none (no acquisition)")
         if scenario != "full":
             print(f"info: {case}: scenario {scenario}, realigns {shown} (model)")
             continue
