@@ -25,5 +25,6 @@ window's end; and a loss of lock stops the divider, and with it the aid PFD, for
 RESTART_CYCLES and restarts it in step (as a realign, not counted as one), so that
 the pump goes on through S_ARM on a fresh pairing. Both sets then pass
 model_assertions and lol_relock, lol 0.056 us after the step (model runs of the
-rebuilt model at ff_fast/20, ss_slow/20 and tt_nominal/24; the bench's whole run is
-in the commit that brings this note).
+rebuilt model at ff_fast/20, ss_slow/20 and tt_nominal/24), and the whole bench
+(`signoff sim signoff/eclap.toml logic --corner tt -j 1`, commit 6a332f8, model) fails
+only ff_fast/20/gain_code, the trim's miss listed in signoff/pending.

@@ -15,4 +15,7 @@ through its asynchronous set (a level), ref_buf clears it at the first edge with
 pulse low and samples it into two registers. Its minimum pulse, 55 ps, is the kit's
 SETN minimum pulse width at SS (the library's table, read, not simulated), stated in
 the header with why a missed narrower pulse is safe. The strobe now counts reference
-cycles with a pulse. Bench logic and bench reset pass with it (the commit's runs).
+cycles with a pulse (tests/test_pulsecatch.py: known answers in Icarus). With it bench
+reset gives unknown_outputs = 0 and bench logic fails only the listed
+ff_fast/20/gain_code (`signoff sim signoff/eclap.toml logic|reset --corner tt -j 1`,
+commit 6a332f8, model and Icarus).
