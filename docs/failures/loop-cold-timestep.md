@@ -36,3 +36,21 @@ Fix. The maximum step is one 50.37th of the 7.0 GHz ring period (2.836 ps) at ev
 channel and, below 0 C, 1/sqrt(2) of that (2.005 ps, near the 2 ps of the runs that
 went through); abstol=1e-10 stays, as in the window and APD benches (benches/loop.py,
 max_step). The cost at -40 C is about 1.4 times the points.
+
+Re-run on the blocks of commit 3438c5d (1008 transistor instances in the deck). The
+loop deck that bench loop wrote at ff, N = 20 (`signoff sim signoff/eclap.toml loop
+--corner ff --at chan=20 -j 1`, its loop.sp), run by ngspice alone with one thread and
+only the maximum step changed to one 50.37th of the 5 GHz ring period (3.971 ps):
+stopped at 11.541 ns, 180 ps after the end of the second reference edge's ramp,
+"Timestep too small; timestep = 4.96325e-24: trouble with node ref_in", after
+"singular matrix" warnings at an inner node of a wingen device and at the divider's
+qbb0. With `.options itl4=100` added: the same stop at the same time to every digit
+(Newton's iteration limit is not the cause). With method=gear maxord=2 in place of
+trap: stopped at 7.397 ns, 37 ps after the first reference edge's ramp, the same
+message. The step at the stop is 1.25e-12 of the maximum step in all three, so ngspice
+cut the step to its floor at one time point rather than shrinking it over a stretch:
+the Newton iteration at that point does not converge at any step, which points at a
+device evaluation (the kit's BSIM-CMG at -40 C) rather than at the integration of an
+edge. Not pinned down further; the fix above (2.005 ps below 0 C) stands, and its cost
+is the largest single item of CI's core-minutes that a cure would save (about 0.3 of
+the two ff runs; README, Run time).
