@@ -44,7 +44,7 @@ topology and the reason for each size.
 
 Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
 test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
-423caeb, on 8 cores, on 2026-12-20, unless the row names another run; it ended SIGNOFF
+8da85fd, on 8 cores, on 2026-12-20, unless the row names another run; it ended SIGNOFF
 OPEN (exit 0), every failure on the pending list: 15 of the 24 items of the spec check
 passed.
 T: the schematic, every block as kit transistors with estimated wire loads
@@ -56,17 +56,17 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
-| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.706 GHz (ff, -40 C); 3.131 GHz at tt 25 C | T, bench vco | met |
-| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.640 GHz (ss, 125 C); 11.09 GHz at tt 25 C | T, bench vco | met |
+| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.704 GHz (ff, -40 C); 3.134 GHz at tt 25 C | T, bench vco | met |
+| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.641 GHz (ss, 125 C); 11.10 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
-| window_width: APD window at half swing | at most 142.85 ps | 119.33 ps (ss, 125 C); 92.84 ps at tt 25 C; 75.15 ps at ff -40 C (window cells without starving devices since commit c6b0e38: the width follows plain gates over temperature) | T, bench window | met at all 9 points |
+| window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C (window cells without starving devices since commit c6b0e38: the width follows plain gates over temperature) | T, bench window | met at all 9 points |
 | static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 12.26 ps (ss, seed 18); tt 11.65 ps (seed 18), ff 11.72 ps (seed 8); one sigma 5.00 (tt), 5.30 (ss), 5.75 ps (ff); gain code 8. Over the seeds refd moved -2.36 to +2.86 ps (tt), -3.16 to +3.56 (ss), -1.95 to +2.35 (ff) from the nominal copy's, and the window was 90.83 to 96.21 ps (tt), 116.40 to 123.37 (ss), 73.58 to 78.01 (ff) wide | T, bench detpump | met at every corner |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2472 to 0.2772 (1 outside; nominal 0.2570), ss 0.2875 to 0.3091 (all outside; nominal 0.2957), ff 0.2214 to 0.2724 (17 outside; nominal 0.2376); bench window 0.2322 (ff, 125 C) to 0.2992 (ss, -40 C) | T | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.244 MHz (ff; ff 3.244 to 3.664); tt 4.617 to 5.339; ss 3.245 to 4.601 | M, bench model | met at every corner |
 | phase_margin after gain trim | at least 50 deg | 59.6 deg (ff); tt 61.5 to 62.4; ss 61.3 to 63.5; ff 59.6 to 60.9 | M, bench model | met at every corner |
-| relock from standby to 10 ps | at most 1.5 us | 0.908 us (ss); tt 0.332 to 0.62; ff 0.62 to 0.748 | M, bench model | met at every corner |
-| cold_start with band search | at most 10 us | 8.298 us (ss); tt 7.59 to 7.854; ff 7.59 to 7.598 | M, bench model | met at every corner |
+| relock from standby to 10 ps | at most 1.5 us | 0.948 us (ss); tt 0.348 to 0.648; ss 0.348 to 0.948; ff 0.648 to 0.776 (the logic's start arms the aid pump only after the divider's first edge since commit 6f1b502) | M, bench model | met at every corner |
+| cold_start with band search | at most 10 us | 8.318 us (ss); tt 7.63 to 7.766; ss 7.830 to 8.318; ff 7.63 to 7.638 | M, bench model | met at every corner |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
 | lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.20 ps, gain code 11, band 4 | T, bench loop | met |
@@ -107,6 +107,15 @@ model, the one that the bandwidth and phase-margin rows come from, not the
 real-number SystemVerilog model, which needs every block's parameters (bench model)
 and is not run inside bench loop.
 
+Dead zone against capture (bench model). The aid loop must fall silent inside the main
+path's capture on each side; bench model prints the margin by which its dead zone ends
+inside the capture (dead_zone_margin_early_ps, dead_zone_margin_late_ps): tt -3.2 and
++5.5 ps, ss +1.5 and -33.4 ps (the capture's late edge at +22.5 ps, where the late
+side's wrong-sign band begins), ff +4.1 and +6.7 ps (CI run of 8da85fd, schematic). The
+two negative margins are on signoff/pending (dzc-dead-zone-capture, apd-late-side-duty).
+The capture stage drives the APD's ring input from a ring-sized driver, not from the
+ring itself.
+
 How the detector and pump run with mismatch (bench detpump, benches/detpump.py; rows
 static_phase_error, mismatch_seeds and pulse_width). One copy of the main loop's
 detector path: the reference through 200 ohm and a 10 fF pad (ref_in), refbuf,
@@ -134,23 +143,27 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. That CI run took 85 minutes from start to end on 8 cores (06:49 to 08:13,
-the sign-off's spec check 4851 s), with bench detpump's three pools of 8 processes
-sharing the cores at the start (a load of up to 28) so that the ss and ff loop runs
-started 25 to 31 minutes in. Core-minutes, about 420 in all: the loop's six runs about
-225 (the CPU time of their ngspice processes, read from /proc every 3 s by a script
-outside the project; 189 in the CI run of 1094459, before the loop deck grew from 845
-to 1008 transistor instances with the mismatch splits of ibias, the PAC and the pump),
-bench detpump about 105 (35 a corner on the same blocks outside CI at a load of about
-9; its own detpump_core_minutes, 124 to 134, adds its tasks' wall times, which CI's
-load stretched), model about 35, vco about 41, window about 20, logic 2 (the last
-three from the CI run of 1094459; this run's file times agree within its load). That
-is about twice the 200 core-minutes within which CI would end in 120 minutes on a
-2-core machine: signoff/pending lists it (ci-budget). The loop deck's cost is its
-point count times its instances (BSIM-CMG costs the same idle or switching): the
-APD (182), the window generator (180), the divider (144), the bias reference (113,
-100 of them its matched devices' instances) and the PAC (122) are most of it; a
-step above 2 ps at the cold corner is open.
+Run time. That CI run took 67 minutes from start to end on 8 cores (11:54 to 13:01,
+the sign-off's spec check 3958 s, exit 0). Its processes used 328 core-minutes of CPU
+(user and system time of `.ci/run`'s whole process tree, GNU time); by bench, the CPU
+time of the ngspice processes, read from /proc every 3 s by a script outside the
+project: the loop's six runs 177.5 core-minutes (each transient 17 to 31 minutes, the
+two ff runs longest at the 2.005 ps step below 0 C), bench detpump 94.2 (31 a corner),
+model 27.8, vco 11.6, window 6.8; the logic bench, the reset test, the builds and
+Python the rest. The CI run of 423caeb used about 420 (vco 41, window 20 then; the
+benches vco and window now run their decks by speed and from the first reference
+cycle, and detpump stops each run once it has what it reads). That is still above the
+200 core-minutes within which CI would end in 120 minutes on a 2-core machine:
+signoff/pending lists it (ci-budget). The loop deck's cost is its point count times
+its instances: a run's points are its length over the maximum step (4,285 accepted
+points for 12 ns at 2.836 ps, one rejected), at 3.5 Newton iterations a point, 91 % of
+the time in the transistors' evaluation (ngspice's rusage of a 12 ns cut of the tt,
+N = 28 deck, one thread); the APD (182), the window generator (180), the divider
+(144), the bias reference (113) and the PAC (122) are most of the 1008 instances. The
+three detpump pools of os.cpu_count() processes each loaded the machine to about 28 at
+the start, so that the ss and ff loop runs, CI's longest, started 21 to 27 minutes in,
+as the pools ended (run-folder file times), and the two tt runs' preset and model stages
+took 17 minutes.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 (offset and vctl of every reference cycle) and the same run's offsets from the
@@ -197,7 +210,8 @@ On a fresh machine of this kind, from a clone of the project alone:
 - `make detpump` runs the detector and pump with 20 fixed mismatch seeds at one
   corner (static phase error from ref_in, T_d / T_ref): one ngspice process a seed,
   spread over os.cpu_count() processes at once (ECLAP_JOBS=N sets fewer). It costs
-  about 34 core-minutes a corner (12 minutes of wall time with three processes at tt);
+  about 32 core-minutes a corner at tt (11.3 minutes of wall time with three processes),
+  29 to 30 at ss and ff (benches/detpump.py);
   CI runs it at tt, ss and ff as bench detpump.
 - `make budget` and `make wireload`, the noise budget and the doubled-wire-load
   margin run, are not built yet and say so.
