@@ -160,8 +160,8 @@ points for 12 ns at 2.836 ps, one rejected), at 3.5 Newton iterations a point, 9
 the time in the transistors' evaluation (ngspice's rusage of a 12 ns cut of the tt,
 N = 28 deck, one thread); the APD (182), the window generator (180), the divider
 (144), the bias reference (113) and the PAC (122) are most of the 1008 instances. The
-three detpump pools of os.cpu_count() processes each loaded the machine to about 28 at
-the start, so that the ss and ff loop runs, CI's longest, started 21 to 27 minutes in,
+three detpump pools of os.cpu_count() processes together loaded the machine to about 28
+at the start, so that the ss and ff loop runs, CI's longest, started 21 to 27 minutes in,
 as the pools ended (run-folder file times), and the two tt runs' preset and model stages
 took 17 minutes.
 
