@@ -54,3 +54,20 @@ device evaluation (the kit's BSIM-CMG at -40 C) rather than at the integration o
 edge. Not pinned down further; the fix above (2.005 ps below 0 C) stands, and its cost
 is the largest single item of CI's core-minutes that a cure would save (about 0.3 of
 the two ff runs; README, Run time).
+
+Third look, on the deck of commit 8da85fd (bench loop's loop.sp of CI's run at ff,
+N = 20, run by ngspice alone with one thread and the kit's start-up file, the maximum
+step 3.971 ps): to 14 ns, the deck as written stops at 11.541 ns as before (six
+"singular matrix" warnings first, at an inner node of the PAC's Ndg), and so do
+gmin=1e-10, pivrel=1e-2 with pivtol=1e-10, and abstol=1e-9 (the last without the
+warnings), each to the same digit. vntol=1e-5 (node voltage tolerance 10 uV, against
+the default 1 uV; reltol's 1e-3 of a node's level is the larger term on every node
+above 10 mV) ran through 14 ns with no warning; the whole 120 ns run with it stopped at
+39.533 ns, "trouble with node xdut.xibias.enb" (the bias reference's enable inverter
+output, a static node at 0 V), and with vntol=1e-4 at the same time to every digit.
+All node voltages at the last point (the run with every vector saved): the APD's ad
+and the PAC's dn inverters are in the middle of an edge there, and several stacked or
+MOS-capacitor inner nodes of wingen, the APD and the divider sit 0.05 to 0.12 V below
+ground or above vdd (charge coupled onto nodes that the cold devices barely leak).
+So the node tolerance was one obstacle at 11.54 ns and not the one at 39.53 ns; the
+cause there is not found. Nothing changed in the bench: 2.005 ps below 0 C stands.
