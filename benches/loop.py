@@ -7,6 +7,17 @@ $SIGNOFF_NETLIST (the cells), $SIGNOFF_DIR (the run folder), $SIGNOFF_VDD, $SIGN
 $SIGNOFF_RSCALE, $SIGNOFF_CSCALE and $SIGNOFF_CHAN (N, the channel: 5.0 GHz at 20 to
 7.0 GHz at 28). Benches share no results: everything is measured here, at this corner.
 
+Every deck of the bench (the bias point, the preset's runs, the model's stages and the
+loop run) reads the cells from cells_merged.spice in $SIGNOFF_DIR: $SIGNOFF_NETLIST
+with each set of identical parallel transistors inside a cell drawn as one instance
+with m = their number (spice.merge_parallel). The blocks draw such sets so that bench
+detpump's mismatch gives each instance its own offset; this bench draws no mismatch,
+where k instances in parallel are exactly one of m = k (BSIM-CMG scales currents and
+charges by m), and each merged instance is one device fewer to evaluate a time point:
+the whole loop, eclap, holds 1008 transistor instances and 894 after the merge
+(ibias 113 -> 21, refbuf 11 -> 8, wingen 180 -> 176, pac 94 -> 81, pump 38 -> 36;
+the cells of commit 4ba3ed3). The bench prints both counts.
+
 0. The bias reference's operating point (ibias alone, .op): vbn, vbp and its inner
    nodes, the start of the loop run (BIAS_NODES).
 1. Preset, by short runs of the ring with its real loads (outbuf into the digitizer's
@@ -339,7 +350,7 @@ def main_path_chain(bench, timing, code):
     return chain
 
 
-def loop_model(n, code, kvco):
+def loop_model(n, code, kvco, netlist):
     """The sampled loop model (model/loop_gain.py) at this corner, channel and gain code.
 
     Its parameters are measured here by the model bench's stages (benches/model.py):
@@ -348,9 +359,10 @@ def loop_model(n, code, kvco):
     +-GT_OFFSET, then the pump fed each cycle's held levels), the pump's track-and-hold
     carry, lpf's elements with its wire loads as the simulator holds them; K_VCO is
     the preset's slope in the chosen band. Returns (the model, refd's delay after the
-    ref_in source's 50 % point, the parameters as figures).
+    ref_in source's 50 % point, the parameters as figures). netlist: the cells' path
+    (the bench's merged cells).
     """
-    bench = model_bench.Bench()
+    bench = model_bench.Bench(netlist)
     timing = model_bench.stage_timing(bench)
     chain = main_path_chain(bench, timing, code)
     pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in ("zero", "plus", "minus")}
@@ -677,14 +689,15 @@ VDD = 0.7
 TEMP = 25.0
 
 
-def run_loop(head, folder, n):
-    """The whole bench from a deck head (corner and cells); returns the figures."""
+def run_loop(head, folder, n, netlist):
+    """The whole bench from a deck head (corner and cells) and the cells' path (the same
+    cells, for the model's stages); returns the figures."""
     t_ren = T_SETTLE           # ren in the preset's checks and in the loop run
     bias = bias_point(folder, head)
     band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren)
     code = gain_code(kvco, n)
     began = time.time()
-    loop, d_refd, lock_offset, model_figures = loop_model(n, code, kvco)
+    loop, d_refd, lock_offset, model_figures = loop_model(n, code, kvco, netlist)
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
     deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
                                               code, bias)
@@ -701,6 +714,23 @@ def run_loop(head, folder, n):
     return figures
 
 
+def merged_cells(netlist, folder):
+    """The cells of netlist with identical parallel transistors merged (spice.merge_parallel),
+    written to cells_merged.spice in folder; returns its path."""
+    text = netlist.read_text()
+    merged, counts = spice.merge_parallel(text)
+    top = TOP.read_text()
+    before = spice.flat_count(text + "\n" + top, "eclap")
+    after = spice.flat_count(merged + "\n" + top, "eclap")
+    path = folder / "cells_merged.spice"
+    path.write_text(f"* {netlist}: identical parallel transistors merged by benches/spice.py "
+                    f"(merge_parallel), for bench loop, which draws no mismatch\n" + merged + "\n")
+    cells = ", ".join(f"{cell} {b} -> {a}" for cell, (b, a) in counts.items() if a != b)
+    print(f"cells: eclap holds {before} transistor instances, {after} with parallel duplicates merged "
+          f"({cells})", flush=True)
+    return path
+
+
 def main():
     global VDD, TEMP
     try:
@@ -710,8 +740,9 @@ def main():
         n = channel()
         if not TOP.is_file():
             raise spice.SimulationError(f"{TOP} is missing; the bench starts in the project's root")
+        netlist = merged_cells(netlist, folder)
         head = spice.deck_head("Eclap closed loop", header, netlist)
-        report(run_loop(head, folder, n))
+        report(run_loop(head, folder, n, netlist))
     except spice.SimulationError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -221,8 +221,11 @@ AID_OFFSETS = [0, 20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12, 160e-12, 200
 class Bench:
     """The corner's inputs and the run folder; runs decks one at a time."""
 
-    def __init__(self):
+    def __init__(self, netlist=None):
+        """netlist: the cells' path, $SIGNOFF_NETLIST if None (bench loop gives its merged cells)."""
         self.header, self.netlist, self.folder = spice.sign_off_inputs()
+        if netlist is not None:
+            self.netlist = Path(netlist)
         self.vdd = environment_number("SIGNOFF_VDD")
         self.temp = environment_number("SIGNOFF_TEMP")
         self.rscale = environment_number("SIGNOFF_RSCALE")

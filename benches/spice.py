@@ -161,3 +161,229 @@ def crossings(time, volts, level, rising=True):
 def print_figure(name, value):
     """One line 'name = value', the form that signoff reads."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# Parallel duplicates. Several blocks draw one device as k identical parallel
+# instances so that a mismatch bench (benches/mismatch.py) gives each its own
+# threshold offset and the offsets average as over a drawn device's fins. Without
+# mismatch the k instances are exactly one instance with m = k: BSIM-CMG scales its
+# currents and charges by m (a DC and ramp deck at tt, nmos_rvt and pmos_rvt:
+# m=4 gave four times one instance's drain and gate currents to the last digit,
+# and four instances within 1e-9 of that). merge_parallel makes that substitution
+# in the cells of a deck that draws no mismatch, to cut the devices evaluated a
+# time point.
+
+MERGED_TYPES = ("n", "m")      # element letters merged: the kit's BSIM-CMG devices (N) and MOSFETs (M)
+_INLINE_COMMENT = re.compile(r"\s\$.*$")
+
+
+class NetlistError(SimulationError):
+    """A netlist that merge_parallel can't read, or one that it must not merge."""
+
+
+def _logical_lines(text):
+    """[(kind, [physical lines])]: kind 'comment' (comment or blank, one line) or 'line'
+    (a statement with its '+' continuation lines). A continuation with no statement
+    before it raises NetlistError."""
+    items = []
+    last = None
+    for number, raw in enumerate(text.split("\n"), 1):
+        stripped = raw.strip()
+        if stripped.startswith("+"):
+            if last is None:
+                raise NetlistError(f"line {number}: a continuation with no statement before it")
+            items[last][1].append(raw)
+        elif not stripped or stripped.startswith("*"):
+            items.append(("comment", [raw]))
+        else:
+            items.append(("line", [raw]))
+            last = len(items) - 1
+    return items
+
+
+def _words(statement, where):
+    """The words of a statement (continuations joined, the inline $ comment dropped),
+    with 'key = value' joined to 'key=value'; braces, parentheses and quotes are
+    kept whole. Unbalanced brackets or quotes raise NetlistError."""
+    text = " ".join([statement[0]] + [line.strip()[1:] for line in statement[1:]])
+    text = _INLINE_COMMENT.sub("", " " + text).strip()
+    words, word, depth, quote = [], "", 0, False
+    for char in text:
+        if char == "'":
+            quote = not quote
+        elif not quote and char in "{(":
+            depth += 1
+        elif not quote and char in "})":
+            depth -= 1
+            if depth < 0:
+                raise NetlistError(f"{where}: a closing bracket with none open")
+        if char.isspace() and depth == 0 and not quote:
+            if word:
+                words.append(word)
+            word = ""
+        else:
+            word += char
+    if depth or quote:
+        raise NetlistError(f"{where}: an unclosed bracket or quote")
+    if word:
+        words.append(word)
+    joined = []
+    for w in words:
+        if joined and (w.startswith("=") or joined[-1].endswith("=")):
+            joined[-1] += w
+        else:
+            joined.append(w)
+    return joined
+
+
+def _device(words, where):
+    """(name, nodes, model, [(key, value)]) of a transistor line; raises NetlistError if
+    it has fewer than three nodes, a word that is neither a node nor key=value after
+    its parameters, a parameter without a value, or a parameter twice."""
+    positional, params = [], []
+    for w in words[1:]:
+        if "=" in w:
+            key, value = w.split("=", 1)
+            if not key or not value:
+                raise NetlistError(f"{where}: parameter {w!r} without a name or value")
+            params.append((key, value))
+        elif params:
+            raise NetlistError(f"{where}: {w!r} after the parameters")
+        else:
+            positional.append(w)
+    if len(positional) < 4:
+        raise NetlistError(f"{where}: a transistor needs three nodes or more and a model")
+    keys = [k.lower() for k, _ in params]
+    if len(set(keys)) != len(keys):
+        raise NetlistError(f"{where}: a parameter given twice")
+    return words[0], positional[:-1], positional[-1], params
+
+
+def _multiplier(params, where):
+    """The device's m as a float (1 if absent), or None if m is an expression."""
+    for key, value in params:
+        if key.lower() == "m":
+            try:
+                m = float(value)
+            except ValueError:
+                return None
+            if not m > 0:
+                raise NetlistError(f"{where}: m={value} is not a positive number")
+            return m
+    return 1.0
+
+
+def merge_parallel(text, types=MERGED_TYPES):
+    """The netlist text with every set of identical parallel transistors inside a
+    .subckt drawn as one instance with m = the sum of their m (1 where none is given).
+
+    Identical: the same element letter (of types), nodes, model and parameters other
+    than m, compared case-insensitively word by word (l=20n and l=2e-08 count as
+    different; the parameters' order does not matter). The merged line keeps the first
+    instance's name, nodes and parameters, in its place, with m set, after a comment
+    line naming the instances it stands for. Lines outside a .subckt, of other
+    element letters, with an m that is an expression, and single instances are left
+    as they were, and so is everything in a .control block.
+
+    Only for decks that draw no mismatch: a transistor carrying delvtrand raises
+    NetlistError (its instances would lose their own offsets). So does a netlist that
+    can't be read: a continuation with nothing before it, an unbalanced bracket or
+    quote, a transistor line with fewer than three nodes or a stray word, a .ends
+    with no .subckt, a .subckt with no .ends.
+    Returns (text, {cell: (transistor lines before, after)}).
+    """
+    out = []             # output slots: the physical lines of each item
+    scopes = []          # open .subckt: (cell, {key: group})
+    groups = []          # every group of identical instances
+    counts = {}
+    control = False
+    for kind, lines in _logical_lines(text):
+        out.append(lines)
+        if kind == "comment":
+            continue
+        where = f"'{lines[0].strip()[:60]}'"
+        head = lines[0].strip().lower()
+        if control:
+            control = not head.startswith(".endc")
+            continue
+        if head.startswith(".control"):
+            control = True
+            continue
+        if head.startswith(".subckt"):
+            words = _words(lines, where)
+            if len(words) < 2:
+                raise NetlistError(f"{where}: a .subckt without a name")
+            scopes.append((words[1].lower(), {}))
+            counts.setdefault(words[1].lower(), [0, 0])
+            continue
+        if head.startswith(".ends"):
+            if not scopes:
+                raise NetlistError(f"{where}: .ends with no .subckt open")
+            scopes.pop()
+            continue
+        if head[0] not in types:
+            continue
+        name, nodes, model, params = _device(_words(lines, where), where)
+        if any(k.lower() == "delvtrand" for k, _ in params):
+            raise NetlistError(f"{where}: a transistor with delvtrand (mismatch): its instances must stay apart")
+        if not scopes:
+            continue
+        cell, keyed = scopes[-1]
+        counts[cell][0] += 1
+        m = _multiplier(params, where)
+        if m is None:
+            counts[cell][1] += 1
+            continue
+        key = (head[0], tuple(n.lower() for n in nodes), model.lower(),
+               frozenset((k.lower(), v.lower()) for k, v in params if k.lower() != "m"))
+        if key in keyed:
+            keyed[key]["m"] += m
+            keyed[key]["names"].append(name)
+            out[-1] = []
+        else:
+            keyed[key] = {"slot": len(out) - 1, "device": (name, nodes, model, params), "m": m, "names": [name]}
+            groups.append(keyed[key])
+            counts[cell][1] += 1
+    if control:
+        raise NetlistError("a .control block with no .endc")
+    if scopes:
+        raise NetlistError(f".subckt {scopes[-1][0]} has no .ends")
+    for group in groups:
+        if len(group["names"]) < 2:
+            continue
+        name, nodes, model, params = group["device"]
+        m = group["m"]
+        m_text = f"{int(m)}" if m == int(m) else f"{m:.12g}"
+        words = [f"{k}={v}" for k, v in params if k.lower() != "m"] + [f"m={m_text}"]
+        out[group["slot"]] = [f"* {len(group['names'])} parallel instances merged: {', '.join(group['names'])}",
+                              " ".join([name, *nodes, model, *words])]
+    merged = "\n".join(line for lines in out for line in lines)
+    return merged, {cell: tuple(c) for cell, c in counts.items()}
+
+
+def flat_count(text, top, types=MERGED_TYPES):
+    """Transistor instances (element letters of types, m not counted) in cell top of
+    the netlist text, its subcircuit instances expanded. An instance of a cell that the
+    text does not define raises NetlistError."""
+    cells, body = {}, None
+    for kind, lines in _logical_lines(text):
+        if kind == "comment":
+            continue
+        head = lines[0].strip().lower()
+        if head.startswith(".subckt"):
+            body = cells.setdefault(_words(lines, head[:60])[1].lower(), [])
+        elif head.startswith(".ends"):
+            body = None
+        elif body is not None and head[0] in types:
+            body.append(("device", None))
+        elif body is not None and head[0] == "x":
+            words = [w for w in _words(lines, head[:60]) if "=" not in w]
+            body.append(("x", words[-1].lower()))
+
+    def count(cell, path):
+        if cell not in cells:
+            raise NetlistError(f"no .subckt {cell} for an instance in {' / '.join(path) or 'the top'}")
+        if cell in path:
+            raise NetlistError(f"cell {cell} instantiates itself")
+        return sum(1 if kind == "device" else count(sub, path + (cell,)) for kind, sub in cells[cell])
+    return count(top.lower(), ())

@@ -86,3 +86,103 @@ def test_a_post_script_fails_on_an_error_or_a_missing_log(tmp_path, monkeypatch)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.post_log_text(["post"])
+
+
+# merge_parallel: identical parallel transistors inside a .subckt as one with m = k.
+
+CELL = """* a cell
+.subckt cell a b vdd vss
+N1_1 a b vss vss nmos_rvt l=20n nfin=2
+N1_2 a b vss vss nmos_rvt l=20n nfin=2
+N1_3 A B VSS VSS NMOS_RVT nfin=2 l=20n $x=0.07 $y=0.03
+N2_1 a b vss vss nmos_rvt l=20n nfin=2 m=3
+Np a b vdd vdd pmos_rvt l=20n nfin=2
+Np2 a b vdd vdd pmos_rvt l=20n nfin=2 m=2
+R1 a b 1k
+R2 a b 1k
+.ends cell
+"""
+
+
+def test_merge_parallel_known_netlist():
+    text, counts = spice.merge_parallel(CELL)
+    lines = [line for line in text.split("\n") if line and not line.startswith("*")]
+    # N1_1..N1_3 and N2_1 (m=3) differ only in case, order and m: one device of m=6;
+    # the two PMOS sum to m=3; resistors are not transistors and stay apart.
+    assert lines == [".subckt cell a b vdd vss",
+                     "N1_1 a b vss vss nmos_rvt l=20n nfin=2 m=6",
+                     "Np a b vdd vdd pmos_rvt l=20n nfin=2 m=3",
+                     "R1 a b 1k", "R2 a b 1k", ".ends cell"]
+    assert counts == {"cell": (6, 2)}
+    assert "* 4 parallel instances merged: N1_1, N1_2, N1_3, N2_1" in text
+
+
+def test_merge_parallel_leaves_lines_differing_in_a_node_or_a_parameter():
+    cell = """.subckt c a b c vss
+Na a b vss vss nmos_rvt l=20n nfin=2
+Nb a c vss vss nmos_rvt l=20n nfin=2
+Nc a b vss vss nmos_rvt l=40n nfin=2
+Nd a b vss vss nmos_rvt l=20n nfin=3
+Ne a b vss vss nmos_lvt l=20n nfin=2
+Nf a b vss vss nmos_rvt l=20n
+Ng a b vss vss nmos_rvt l=20n nfin=2 m={k}
+Nh b a vss vss nmos_rvt l=20n nfin=2
+.ends c
+"""
+    text, counts = spice.merge_parallel(cell)
+    assert text == cell
+    assert counts == {"c": (8, 8)}
+
+
+def test_merge_parallel_joins_continuations_and_keeps_the_rest():
+    netlist = """* top
+N0 a b 0 0 nmos_rvt l=20n nfin=1
+N00 a b 0 0 nmos_rvt l=20n nfin=1
+.subckt inv a
++ y vdd vss
+Na y a vss vss nmos_rvt
++ l=20n nfin=1
+* between
+Nb y a vss vss
++ nmos_rvt l = 20n
++ nfin=1
+.ends
+"""
+    text, counts = spice.merge_parallel(netlist)
+    # the two top-level lines stay (outside every .subckt), the cell's two merge
+    assert text.split("\n")[:3] == ["* top", "N0 a b 0 0 nmos_rvt l=20n nfin=1", "N00 a b 0 0 nmos_rvt l=20n nfin=1"]
+    assert "Na y a vss vss nmos_rvt l=20n nfin=1 m=2" in text.split("\n")
+    assert "Nb" not in text.replace("Na, Nb", "")
+    assert "* between" in text
+    assert counts == {"inv": (2, 1)}
+
+
+def test_flat_count_expands_instances():
+    netlist = CELL + ".subckt top a b vdd vss\nx1 a b vdd vss cell\nx2 b a vdd vss cell\nN9 a b vss vss nmos_rvt\n.ends\n"
+    assert spice.flat_count(netlist, "top") == 2 * 6 + 1
+    merged, _ = spice.merge_parallel(netlist)
+    assert spice.flat_count(merged, "top") == 2 * 2 + 1
+    with pytest.raises(spice.NetlistError):
+        spice.flat_count(netlist + ".subckt bad a\nx1 a missing\n.ends\n", "bad")
+
+
+@pytest.mark.parametrize("text", [
+    "+ l=20n\n.subckt c a\n.ends\n",                                    # a continuation with nothing before it
+    ".subckt c a b\nNa a b vss vss nmos_rvt l={2*lmin\n.ends\n",         # unbalanced brace
+    ".subckt c a b\nNa a b nmos_rvt\n.ends\n",                           # two nodes
+    ".subckt c a b\nNa a b vss vss nmos_rvt l=20n stray\n.ends\n",       # a word after the parameters
+    ".subckt c a b\nNa a b vss vss nmos_rvt l=\n.ends\n",                # no value
+    ".subckt c a b\nNa a b vss vss nmos_rvt l=20n l=40n\n.ends\n",       # a parameter twice
+    ".subckt c a b\nNa a b vss vss nmos_rvt m=0\n.ends\n",               # m not positive
+    ".subckt c a b\nNa a b vss vss nmos_rvt\n",                          # no .ends
+    "Na a b vss vss nmos_rvt\n.ends\n",                                  # .ends with no .subckt
+])
+def test_merge_parallel_refuses_a_garbled_netlist(text):
+    with pytest.raises(spice.NetlistError):
+        spice.merge_parallel(text)
+
+
+def test_merge_parallel_refuses_mismatch():
+    cell = ".subckt c a b\nNa a b vss vss nmos_rvt delvtrand=0.012\nNb a b vss vss nmos_rvt delvtrand=-0.004\n.ends\n"
+    with pytest.raises(spice.NetlistError, match="delvtrand"):
+        spice.merge_parallel(cell)
