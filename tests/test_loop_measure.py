@@ -403,3 +403,43 @@ def test_a_garbled_step_record_fails(tmp_path):
 def test_a_missing_step_record_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         lm.read_step_csv(tmp_path / "none.csv")
+
+
+def preset_edges(t_pre, t_post, den, count_after, start_up=(-3.0e-9, -2.9e-9)):
+    """Ring edges of a preset check: power-up edges, a fast ring before den (t_pre), a
+    divider start that stretches the first two periods after den, then t_post."""
+    edges = list(start_up) + list(0.17e-9 + t_pre * np.arange(int((den - 0.17e-9) / t_pre) + 1))
+    last = edges[-1]
+    edges += [last + 1.3 * t_post, last + 2.5 * t_post]
+    edges += list(edges[-1] + t_post * np.arange(1, count_after + 1))
+    return np.array(edges)
+
+
+def test_preset_frequency_is_the_ring_with_its_divider_running():
+    den = 1.1e-9
+    edges = preset_edges(142.7e-12, 142.85e-12, den, 36)
+    f = lm.preset_frequency(edges, den, 28)
+    # the steady period after den alone: the start-up, the fast edges before den and
+    # the divider's start (both stretched periods are the first two after den) are out
+    assert f == pytest.approx(1 / 142.85e-12, rel=1e-9)
+    # the other order: a ring slower before den gives the same post-den answer
+    assert lm.preset_frequency(preset_edges(143.0e-12, 142.85e-12, den, 36), den, 28) == pytest.approx(
+        1 / 142.85e-12, rel=1e-9)
+    # the first edges (the old skip of 4 from the start) would carry the fast edges' bias
+    old = (edges[4:].size - 1) / (edges[-1] - edges[4])
+    assert abs(old * 142.85e-12 - 1) > 1e-4
+
+
+def test_preset_frequency_refuses_a_short_or_garbled_run():
+    den = 1.1e-9
+    edges = preset_edges(142.7e-12, 142.85e-12, den, 20)
+    with pytest.raises(spice.SimulationError):
+        lm.preset_frequency(edges, den, 28)            # 21 periods after the skip, not 28
+    with pytest.raises(spice.SimulationError):
+        lm.preset_frequency(edges, edges[-1] + 1e-12, 28)   # den after the last edge
+    bad = edges.copy()
+    bad[10] = np.nan
+    with pytest.raises(spice.SimulationError):
+        lm.preset_frequency(bad, den, 10)
+    with pytest.raises(spice.SimulationError):
+        lm.preset_frequency(edges[::-1], den, 10)
