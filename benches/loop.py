@@ -729,14 +729,11 @@ def run_loop(head, folder, n, netlist):
 def merged_cells(netlist, folder):
     """The cells of netlist with identical parallel transistors merged (spice.merge_parallel),
     written to cells_merged.spice in folder; returns its path."""
-    text = netlist.read_text()
-    merged, counts = spice.merge_parallel(text)
-    top = TOP.read_text()
-    before = spice.flat_count(text + "\n" + top, "eclap")
-    after = spice.flat_count(merged + "\n" + top, "eclap")
     path = folder / "cells_merged.spice"
-    path.write_text(f"* {netlist}: identical parallel transistors merged by benches/spice.py "
-                    f"(merge_parallel), for bench loop, which draws no mismatch\n" + merged + "\n")
+    counts = spice.write_merged_cells(netlist, path, "loop")
+    top = TOP.read_text()
+    before = spice.flat_count(netlist.read_text() + "\n" + top, "eclap")
+    after = spice.flat_count(path.read_text() + "\n" + top, "eclap")
     cells = ", ".join(f"{cell} {b} -> {a}" for cell, (b, a) in counts.items() if a != b)
     print(f"cells: eclap holds {before} transistor instances, {after} with parallel duplicates merged "
           f"({cells})", flush=True)

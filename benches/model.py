@@ -12,6 +12,15 @@ to the blocks' own: .options rshunt (a resistance from every node to ground) of 
 in its decks at and above 0 C and 10 Gohm below 0 C and in the aid deck (OPTIONS,
 OPTIONS_COLD, AID_OPTIONS), for the operating point.
 
+Every deck reads the cells from cells_merged.spice in $SIGNOFF_DIR: $SIGNOFF_NETLIST
+with each set of identical parallel transistors inside a cell drawn as one instance
+with m = their number (spice.merge_parallel; Bench.merge_cells). The blocks draw such
+sets for bench detpump's mismatch, one offset an instance; this bench draws none, and
+without mismatch k instances in parallel are exactly one of m = k (BSIM-CMG scales
+currents and charges by m): ibias 113 -> 21 transistors, refbuf 11 -> 8, wingen
+180 -> 176, pac 94 -> 81, pump 38 -> 36 (the cells of commit 4ba3ed3). The bench
+prints the counts.
+
 Stages, each a deck written and run in $SIGNOFF_DIR:
   ring     the ring's frequency against vctl in every band at VCTL (four control
            voltages over the window 0.20 to 0.50 V), with the loads of the vco bench's
@@ -234,6 +243,16 @@ class Bench:
         self.options = OPTIONS_COLD if self.temp < 0 else OPTIONS
         self.cells = read_ports(self.netlist.read_text())
         self.seconds = {}
+
+    def merge_cells(self):
+        """Read the cells from now on from cells_merged.spice in the run folder: the
+        netlist with identical parallel transistors merged (spice.merge_parallel)."""
+        path = self.folder / "cells_merged.spice"
+        counts = spice.write_merged_cells(self.netlist, path, "model")
+        self.netlist = path
+        self.cells = read_ports(path.read_text())
+        merged = ", ".join(f"{cell} {b} -> {a}" for cell, (b, a) in counts.items() if a != b)
+        print(f"cells: parallel duplicates merged ({merged})", flush=True)
 
     def head(self, title, options=None):
         return spice.deck_head(title, self.header, self.netlist) + f".options {options or self.options}\n"
@@ -1364,6 +1383,7 @@ def pump_carry(chain, charges):
 
 def main():
     bench = Bench()
+    bench.merge_cells()
     curves, ring_dt = stage_ring(bench)
     print(f"ring: max step {ring_dt * 1e12:.3f} ps", flush=True)
     timing = stage_timing(bench)

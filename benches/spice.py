@@ -361,6 +361,16 @@ def merge_parallel(text, types=MERGED_TYPES):
     return merged, {cell: tuple(c) for cell, c in counts.items()}
 
 
+def write_merged_cells(netlist, path, bench):
+    """Write the cells of netlist (a path) with identical parallel transistors merged
+    (merge_parallel) to path, under a comment naming bench; returns the counts
+    {cell: (before, after)}."""
+    merged, counts = merge_parallel(Path(netlist).read_text())
+    Path(path).write_text(f"* {netlist}: identical parallel transistors merged by benches/spice.py "
+                          f"(merge_parallel), for bench {bench}, which draws no mismatch\n" + merged + "\n")
+    return counts
+
+
 def flat_count(text, top, types=MERGED_TYPES):
     """Transistor instances (element letters of types, m not counted) in cell top of
     the netlist text, its subcircuit instances expanded. An instance of a cell that the

@@ -186,3 +186,16 @@ def test_merge_parallel_refuses_mismatch():
     cell = ".subckt c a b\nNa a b vss vss nmos_rvt delvtrand=0.012\nNb a b vss vss nmos_rvt delvtrand=-0.004\n.ends\n"
     with pytest.raises(spice.NetlistError, match="delvtrand"):
         spice.merge_parallel(cell)
+
+
+def test_write_merged_cells(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(CELL)
+    counts = spice.write_merged_cells(source, tmp_path / "merged.spice", "nobench")
+    text = (tmp_path / "merged.spice").read_text()
+    assert text.startswith(f"* {source}: identical parallel transistors merged")
+    assert "N1_1 a b vss vss nmos_rvt l=20n nfin=2 m=6" in text
+    assert counts == {"cell": (6, 2)}
+    with pytest.raises(spice.NetlistError):
+        source.write_text(".subckt c a\nNa a b vss vss nmos_rvt delvtrand=0.01\n.ends\n")
+        spice.write_merged_cells(source, tmp_path / "merged.spice", "nobench")
