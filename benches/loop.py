@@ -35,16 +35,10 @@ the cells of commit 4ba3ed3). The bench prints both counts.
       between the ring's edges 8 and 9 after it, the moments of the loop run: the
       divider's first count after den depends on the state in which the power-up
       from zero left its dynamic nodes, so the checks give it the loop's history
-      (docs/failures/loop-divider-first-count.md). Each check runs to N +
-      CHECK_PAST (12) ring periods after den, and its frequency is the ring's with
-      the divider running, the mean from the DEN_SKIP-th (2nd) ring edge after den to
-      the last (loop_measure.preset_frequency): before den the stopped divider loads
-      the ring less and it runs 0.085 to 0.138 % faster (CI's six loop runs of commit
-      8da85fd, schematic), which the checks' earlier mean from the 3rd edge after ren
-      to the end of a 2N + 24 period run took in as +61 to +117 ppm. The last run
-      gives the ring's edges after ren and the divider's trigger edge (the ring edge
-      whose count makes div rise first), which the loop run uses, and K_VCO in the
-      chosen band (the last secant slope, or the loaded pair's chord).
+      (docs/failures/loop-divider-first-count.md). The last run gives the ring's
+      edges after ren and the divider's trigger edge (the ring edge whose count
+      makes div rise first), which the loop run uses, and K_VCO in the chosen band
+      (the last secant slope, or the loaded pair's chord).
    Every ring copy has its own sources: copies that shared a code or enable line
    pulled one another's frequency.
    The gain code: the one that the logic's trim law picks for that K_VCO
@@ -241,12 +235,6 @@ def edge_source(name, node, t_edge):
 T_REN = 0.2e-9             # ren's rising edge in the preset's band runs (no divider)
 DEN_AFTER = 9              # den rises between ring edges 8 and 9 after ren
 DEN_MARGIN = 0.2           # den at least this share of a ring period from a ring edge
-# A check runs to CHECK_PAST ring periods past one divider cycle (N) after den: it needs
-# the divider's trigger edge (15 or 16 ring edges after den in all six loop runs of CI's
-# run of commit 8da85fd, tt, ss, ff at N = 20 and 28) and one divider cycle or more of
-# the ring with its divider running, from the DEN_SKIP-th edge after den
-# (loop_measure.preset_frequency: N + 9 periods), for its frequency.
-CHECK_PAST = 12
 
 
 def max_step(n):
@@ -476,10 +464,10 @@ def preset(folder, head, n, t_ren):
     guess = (1 - w) * lo[:DEN_AFTER + 1] + w * hi[:DEN_AFTER + 1]
     den_rel = (guess[DEN_AFTER - 1] + guess[DEN_AFTER]) / 2
     den_at = t_ren + den_rel
-    t_stop = den_at + (n + CHECK_PAST) / target
+    t_stop = den_at + (2 * n + 24) / target
     v0 = v_est
     (edges, divs), = run_copies(folder, head, "check", [(v0, band)], n, t_stop, t_ren, den_at)
-    f0 = loop_measure.preset_frequency(edges, den_rel, n)
+    f0 = steady_frequency(edges)
     print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
     for step in range(PRESET_STEPS):
         if abs(f0 / target - 1) <= PRESET_TOL:
@@ -487,7 +475,7 @@ def preset(folder, head, n, t_ren):
         v_prev, f_prev = v0, f0
         v0 = min(max(v0 - (f0 - target) / slope, VCTL_LO - 0.05), VCTL_HI + 0.05)
         (edges, divs), = run_copies(folder, head, f"check{step + 2}", [(v0, band)], n, t_stop, t_ren, den_at)
-        f0 = loop_measure.preset_frequency(edges, den_rel, n)
+        f0 = steady_frequency(edges)
         print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
         if (f0 - f_prev) * (v0 - v_prev) > 0:
             slope = (f0 - f_prev) / (v0 - v_prev)

@@ -101,32 +101,6 @@ def mean_frequency(ring_edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-DEN_SKIP = 2           # ring edges after den left out of the preset's frequency (the divider's start)
-
-
-def preset_frequency(ring_edges, den, periods, skip=DEN_SKIP):
-    """The ring's frequency with its divider running (Hz): the mean over the ring edges
-    from the skip-th after den (the first edge after den is the 0th) to the last.
-
-    The preset's checks (bench loop) start the ring by ren and its divider by den
-    some 8 edges later; before den the stopped divider loads the ring less, and it
-    runs about 0.12 % faster (0.085 to 0.138 % in the 13 checks of the six loop runs,
-    tt, ss and ff at N = 20 and 28, of CI's run of commit 8da85fd; schematic), so
-    edges before den, and the ring's start-up after ren, are left out. At least `periods` periods (one divider cycle, N) must lie in
-    the span, or SimulationError.
-    """
-    ring = _finite("ring edges", ring_edges)
-    if np.any(np.diff(ring) <= 0):
-        raise spice.SimulationError("the ring edges do not rise in time")
-    if not np.isfinite(den):
-        raise spice.SimulationError("den's moment is not a number")
-    after = ring[ring > den][skip:]
-    if after.size - 1 < periods:
-        raise spice.SimulationError(f"only {max(after.size - 1, 0)} ring periods from the {skip}th edge after den, "
-                                    f"not {periods}: the preset run is too short")
-    return (after.size - 1) / (after[-1] - after[0])
-
-
 def average_power(time, vdd_volts, supply_amps, start, stop):
     """Time average of -v x i (W) over [start, stop], from an ngspice source's current."""
     time = _finite("time", time)
