@@ -16,7 +16,17 @@ where k instances in parallel are exactly one of m = k (BSIM-CMG scales currents
 charges by m), and each merged instance is one device fewer to evaluate a time point:
 the whole loop, eclap, holds 1008 transistor instances and 894 after the merge
 (ibias 113 -> 21, refbuf 11 -> 8, wingen 180 -> 176, pac 94 -> 81, pump 38 -> 36;
-the cells of commit 4ba3ed3). The bench prints both counts.
+the cells of commit 4ba3ed3). The bench prints both counts. The tt, N = 28 loop deck of
+CI's run of commit 8da85fd, cut to 12 ns (ngspice -b, one thread, the two copies side
+by side; schematic), took 92.1 s of CPU with the cells as drawn and 80.1 s merged,
+over the same 4284 time points; the ring's and clk_out's edges agreed within 0.001
+fs and vctl within 0.4 nV. The same pair of the model stage's chain deck
+(loop_chain.sp) took 74.7 and 63.6 s. The whole bench (`signoff sim
+signoff/eclap.toml loop --corner tt --at chan=28 -j 1`) printed CI's figures to five
+or six digits on commit b6d30cf (settle_err_pct 14.3045 against 14.3043,
+model_carry 0.261916 against 0.261924; run build/signoff/loop_tt28_merge), in 1321 s
+of CPU. Commit 4ba3ed3, run on the same machine at another time, took 1424 s and
+printed CI's figures exactly.
 
 0. The bias reference's operating point (ibias alone, .op): vbn, vbp and its inner
    nodes, the start of the loop run (BIAS_NODES).

@@ -19,7 +19,13 @@ sets for bench detpump's mismatch, one offset an instance; this bench draws none
 without mismatch k instances in parallel are exactly one of m = k (BSIM-CMG scales
 currents and charges by m): ibias 113 -> 21 transistors, refbuf 11 -> 8, wingen
 180 -> 176, pac 94 -> 81, pump 38 -> 36 (the cells of commit 4ba3ed3). The bench
-prints the counts.
+prints the counts. At tt (`signoff sim signoff/eclap.toml model --corner tt -j 1`,
+schematic): on commit e6af1d9 (run build/signoff/model_tt_merge) the 400 figures
+other than the run times agreed with those of commit 4ba3ed3 within 6.4e-4 of their
+value (the worst, lock_offset_ps_g0: 1.12573 ps against 1.12645), and bands, codes,
+relock_us and coldstart_us were the same. The bench took 379 s of CPU, against 474 s
+on 4ba3ed3 (at another time, under other load). The chain deck of the two runs, side
+by side (ngspice -b, one thread each), took 101.4 s merged and 115.7 s as drawn.
 
 Stages, each a deck written and run in $SIGNOFF_DIR:
   ring     the ring's frequency against vctl in every band at VCTL (four control
