@@ -12,6 +12,21 @@ to the blocks' own: .options rshunt (a resistance from every node to ground) of 
 in its decks at and above 0 C and 10 Gohm below 0 C and in the aid deck (OPTIONS,
 OPTIONS_COLD, AID_OPTIONS), for the operating point.
 
+Every deck reads the cells from cells_merged.spice in $SIGNOFF_DIR: $SIGNOFF_NETLIST
+with each set of identical parallel transistors inside a cell drawn as one instance
+with m = their number (spice.merge_parallel; Bench.merge_cells). The blocks draw such
+sets for bench detpump's mismatch, one offset an instance; this bench draws none, and
+without mismatch k instances in parallel are exactly one of m = k (BSIM-CMG scales
+currents and charges by m): ibias 113 -> 21 transistors, refbuf 11 -> 8, wingen
+180 -> 176, pac 94 -> 81, pump 38 -> 36 (the cells of commit 4ba3ed3). The bench
+prints the counts. At tt (`signoff sim signoff/eclap.toml model --corner tt -j 1`,
+schematic): on commit e6af1d9 (run build/signoff/model_tt_merge) the 400 figures
+other than the run times agreed with those of commit 4ba3ed3 within 6.4e-4 of their
+value (the worst, lock_offset_ps_g0: 1.12573 ps against 1.12645), and bands, codes,
+relock_us and coldstart_us were the same. The bench took 379 s of CPU, against 474 s
+on 4ba3ed3 (at another time, under other load). The chain deck of the two runs, side
+by side (ngspice -b, one thread each), took 101.4 s merged and 115.7 s as drawn.
+
 Stages, each a deck written and run in $SIGNOFF_DIR:
   ring     the ring's frequency against vctl in every band at VCTL (four control
            voltages over the window 0.20 to 0.50 V), with the loads of the vco bench's
@@ -221,8 +236,11 @@ AID_OFFSETS = [0, 20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12, 160e-12, 200
 class Bench:
     """The corner's inputs and the run folder; runs decks one at a time."""
 
-    def __init__(self):
+    def __init__(self, netlist=None):
+        """netlist: the cells' path, $SIGNOFF_NETLIST if None (bench loop gives its merged cells)."""
         self.header, self.netlist, self.folder = spice.sign_off_inputs()
+        if netlist is not None:
+            self.netlist = Path(netlist)
         self.vdd = environment_number("SIGNOFF_VDD")
         self.temp = environment_number("SIGNOFF_TEMP")
         self.rscale = environment_number("SIGNOFF_RSCALE")
@@ -231,6 +249,16 @@ class Bench:
         self.options = OPTIONS_COLD if self.temp < 0 else OPTIONS
         self.cells = read_ports(self.netlist.read_text())
         self.seconds = {}
+
+    def merge_cells(self):
+        """Read the cells from now on from cells_merged.spice in the run folder: the
+        netlist with identical parallel transistors merged (spice.merge_parallel)."""
+        path = self.folder / "cells_merged.spice"
+        counts = spice.write_merged_cells(self.netlist, path, "model")
+        self.netlist = path
+        self.cells = read_ports(path.read_text())
+        merged = ", ".join(f"{cell} {b} -> {a}" for cell, (b, a) in counts.items() if a != b)
+        print(f"cells: parallel duplicates merged ({merged})", flush=True)
 
     def head(self, title, options=None):
         return spice.deck_head(title, self.header, self.netlist) + f".options {options or self.options}\n"
@@ -1361,6 +1389,7 @@ def pump_carry(chain, charges):
 
 def main():
     bench = Bench()
+    bench.merge_cells()
     curves, ring_dt = stage_ring(bench)
     print(f"ring: max step {ring_dt * 1e12:.3f} ps", flush=True)
     timing = stage_timing(bench)
