@@ -13,12 +13,16 @@ detpump at the corner (its run folder holds header.spice and cells.spice):
 
     python3 benches/detpump_share.py RUN_FOLDER BLOCK[,BLOCK...] OUT_FOLDER
 
+where a BLOCK may also be a pattern of device paths as mismatch.csv names them (for
+instance pump.nt* for the pump's track-and-hold gates),
+
 for instance `python3 benches/detpump_share.py build/signoff/detpump_ff/spec/detpump/ff
 pump build/share/ff_pump`. SPICE_USERINIT_DIR must name the folder of the kit's
 start-up file (signoff writes one under its run folder, in spice/). ECLAP_JOBS sets
 the pool as in the bench. The bench's own log lines go to stdout.
 """
 
+import fnmatch
 import os
 import re
 import sys
@@ -32,12 +36,18 @@ import spice     # noqa: E402
 
 
 def kept_draw(keep):
-    """A Draw.next that draws as the bench does and returns 0 outside the blocks in keep."""
+    """A Draw.next that draws as the bench does and returns 0 outside keep: block names
+    (every device of the block) or patterns of device paths (fnmatch, case-blind, for
+    instance 'pump.nt*' for the pump's track and hold)."""
     draw_next = mismatch.Draw.next
+
+    def kept(path):
+        path = path.lower()
+        return any(path.split(".")[0] == k if "." not in k else fnmatch.fnmatchcase(path, k) for k in keep)
 
     def next_kept(self, path):
         dvt = draw_next(self, path)
-        if path.split(".")[0].lower() in keep:
+        if kept(path):
             return dvt
         self.record[-1] = (path, 0.0)
         return 0.0
@@ -45,9 +55,10 @@ def kept_draw(keep):
 
 
 def parse_blocks(text):
-    """The set of block names from 'a,b'; each must be one of the bench's blocks."""
+    """The set of block names or device patterns from 'a,b.n*'; each must name one of the
+    bench's blocks (a pattern by its first part)."""
     blocks = {b.strip().lower() for b in text.split(",") if b.strip()}
-    unknown = blocks - set(detpump.BLOCKS)
+    unknown = {b.split(".")[0] for b in blocks} - set(detpump.BLOCKS)
     if not blocks or unknown:
         raise spice.SimulationError(f"blocks must be among {', '.join(detpump.BLOCKS)}, not {text!r}")
     return blocks

@@ -56,3 +56,13 @@ def test_supply_from_the_header(tmp_path):
 def test_a_missing_run_folder_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         detpump_share.main(["x", str(tmp_path / "none"), "pump", str(tmp_path / "out")])
+
+
+def test_device_patterns_keep_only_their_devices():
+    paths = ["pump.Ntp1", "pump.Nmp_a", "pump.Ntn2", "pac.Nt1"]
+    full, _ = draws(mismatch.Draw.next, paths)
+    kept, _ = draws(detpump_share.kept_draw({"pump.nt*"}), paths)
+    assert kept == [full[0], 0.0, full[2], 0.0]
+    assert detpump_share.parse_blocks("pump.nt*,pac") == {"pump.nt*", "pac"}
+    with pytest.raises(spice.SimulationError):
+        detpump_share.parse_blocks("ring.n*")
