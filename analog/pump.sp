@@ -116,6 +116,11 @@
 * The input pair is the floor: sqrt(2) x 12 mV / sqrt(2 instances) / K_PAC = 5.4 ps
 * at tt, 7.7 ps at ff, code 8. The budget's 3.5 ps for pump and PAC together is not
 * met at any corner (docs/failures/pump-pac-mismatch-budget.md).
+* More gate area at the same W/L was tried and not kept (the mirror as four chains of two
+* l=200n, the input as three chains of two l=525n, each and both): it slows the pump's
+* response to a step of its held inputs, bench detpump's carry at ff rose from 0.244 to
+* 0.31 to 0.40 and the seeds' sigma did not fall (6.5 to 8.7 ps against 5.75 ps; runs
+* and figures in docs/failures/pump-area-carry.md).
 *
 * Steering switches as cascodes. The on switch of each pair has its gate at a bias
 * level, not at a rail: the NMOS switch gates swing between vss and vcn, the PMOS

@@ -33,3 +33,9 @@ and reset levels, the replica and the G_t table re-chosen together, and the gain
 trim's table re-measured), or an offset trim of the main path, or an input that
 samples its own threshold (the pump's input device as its own replica while rst_pac
 is high).
+
+Since then. More gate area at the same W/L in the input pair and the mirror (the split
+devices as more one-fin instances) was tried in bench detpump at ff and not kept: the
+pump's step response slows, the carry rises from 0.244 to 0.31 to 0.40, and the seeds'
+sigma did not fall (docs/failures/pump-area-carry.md). The options above must keep the
+up path's step response.
