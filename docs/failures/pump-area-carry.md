@@ -42,6 +42,21 @@ rough. The pairs' part falls where the area grew (input x2.25: the input pair
 from 36 to 9 ps^2), but what the fit does not explain grows with the carry (8 ps^2 at
 8da85fd, 13 to 21 ps^2 on the variants), and so does the method's own error.
 
+A paired reading of the mirror x4 run. Its draw equals 8da85fd's for every instance
+of 8da85fd but eight, which come after the mirror's first four instances in the
+netlist (Npc, Npo_a1 to Npo_b2, Nsp1, Nsp2, Ndu): 12,760 of 12,920 offsets the same
+(both runs' mismatch.csv). Seed by seed, over
+its 19 seeds, the change of the static phase error follows the change of the mirror
+pair's mean offset (Npr less Npo) by -0.75 ps/mV, -0.17 ps, with 2.3 ps of one sigma
+left (the redrawn Npc, Nsp1, Nsp2, Ndu and the slower up path). The mirror pair's
+spread over the 20 seeds fell from 6.59 to 4.63 mV, as the four times the instances
+should give, and yet the sigma rose, 5.75 to 7.40 ps: in 8da85fd's draw the mirror's
+offsets partly cancel the input pair's (correlation of the two pairs' values over the
+seeds +0.17, against -0.18 in the new draw; e.g. seed 15, input pair +12.6 mV and
+mirror +15.1 mV gave -1.17 ps, with the mirror at -0.07 mV +14.88 ps). 8da85fd's 5.75
+ps at ff is a favourable draw, not the design's spread (a redraw in signoff/pending's
+detpump-sigma row gave 8.49 ps).
+
 Cause. The extra area slows the pump's response to a change of its held inputs. The
 up current's step response to a 10 mV step at vp (pump alone, pul high, vp from an
 ideal source at the PAC's locked level of code 8, ff; hand decks build/mm/tau_i.py of
