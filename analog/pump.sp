@@ -119,8 +119,9 @@
 * More gate area at the same W/L was tried and not kept (the mirror as four chains of two
 * l=200n, the input as three chains of two l=525n, each and both): it slows the pump's
 * response to a step of its held inputs, bench detpump's carry at ff rose from 0.244 to
-* 0.31 to 0.40 and the seeds' sigma did not fall (6.5 to 8.7 ps against 5.75 ps; runs
-* and figures in docs/failures/pump-area-carry.md).
+* 0.31 to 0.40 and the seeds' sigma did not fall (6.5 to 8.7 ps against 5.75 ps; the
+* mirror alone at tt 5.75 against 5.00, at ss 5.99 against 5.30 ps; runs and figures in
+* docs/failures/pump-area-carry.md).
 *
 * Steering switches as cascodes. The on switch of each pair has its gate at a bias
 * level, not at a rail: the NMOS switch gates swing between vss and vcn, the PMOS

@@ -57,6 +57,16 @@ mirror +15.1 mV gave -1.17 ps, with the mirror at -0.07 mV +14.88 ps). 8da85fd's
 ps at ff is a favourable draw, not the design's spread (a redraw in signoff/pending's
 detpump-sigma row gave 8.49 ps).
 
+The mirror x4 at tt and ss (the same command with --corner tt, --out
+build/signoff/dp_tt_m4, and --corner ss, dp_ss_m4; the same paired draw), against the
+CI run of 8da85fd: tt 20 seeds, worst 11.46 ps, one sigma 5.75 ps (8da85fd 11.65 and
+5.00), carry 0.305 (0.215), method errors -4.61 / -5.92 ps (-2.40 / -1.57); ss 19
+seeds (seed 14: the meter read 1.18 nA after pul, "ringing, not a leak"; mismatch_seeds
+missed), worst 11.04 ps, one sigma 5.99 ps (12.26 and 5.30), carry 0.282 (0.209),
+method errors -2.34 / -5.61 ps (+0.06 / -1.65). Paired slopes -0.50 (tt) and -0.39
+ps/mV (ss) of the mirror pair, 1.8 ps of one sigma left at both. Bench model was not
+run on any variant.
+
 Cause. The extra area slows the pump's response to a change of its held inputs. The
 up current's step response to a 10 mV step at vp (pump alone, pul high, vp from an
 ideal source at the PAC's locked level of code 8, ff; hand decks build/mm/tau_i.py of
@@ -97,4 +107,4 @@ what pump-pac-mismatch-budget.md lists: a higher K_PAC with a lower g_m (the loc
 reset levels, replica and G_t table re-chosen together), an offset trim of the main
 path, or an input that samples its own threshold; any of them must keep the up path's
 step response, which the carry and bench detpump's method error show.
-Not run: bench detpump at tt and ss on any variant, bench model on any variant.
+Not run: bench detpump at tt and ss on the input variants, bench model on any variant.
