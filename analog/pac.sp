@@ -397,7 +397,14 @@ Cw21 rstb vss {cwire}
 Cw22 vr vss {cwire}
 Cw23 vp vss {cwire}
 Cw24 vn vss {cwire}
-Cw31 snlb4 vss {cwire}
+Cw31_1 snlb4_1 vss {cwire}
+Cw31_2 snlb4_2 vss {cwire}
+Cw31_3 snlb4_3 vss {cwire}
+Cw31_4 snlb4_4 vss {cwire}
+Cw31_5 snlb4_5 vss {cwire}
+Cw31_6 snlb4_6 vss {cwire}
+Cw31_7 snlb4_7 vss {cwire}
+Cw31_8 snlb4_8 vss {cwire}
 Cw32 snub1 vss {cwire}
 Cw33 snub2 vss {cwire}
 Cw34 snub3 vss {cwire}
