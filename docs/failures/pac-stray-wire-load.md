@@ -14,6 +14,6 @@ path: the benches ran through it only because their operating points use rshunt 
 uic. Every other block passed the check.
 
 Fix. Cw31 is now eight capacitors of {cwire}, one on each snlb4_k, as on every other
-local net (analog/pac.sp). The change adds 1.05 fF of wire load to eight source nodes
+local net (analog/pac.sp): 0.15 fF on each of eight source nodes
 behind 8 kohm each; the benches' figures after it are those of the CI run that follows
 this change (README).
