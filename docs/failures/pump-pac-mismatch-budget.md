@@ -39,3 +39,38 @@ devices as more one-fin instances) was tried in bench detpump at ff and not kept
 pump's step response slows, the carry rises from 0.244 to 0.31 to 0.40, and the seeds'
 sigma did not fall (docs/failures/pump-area-carry.md). The options above must keep the
 up path's step response.
+
+The budget by block, by bench detpump's own method. benches/detpump_share.py runs the
+bench unchanged with the offsets of one block (or one group of a block's devices)
+kept and every other offset set to zero, the same 20 seeds and the same draw, so each
+seed's figure splits into its parts. At ff (the cells of CI's run of commit 8da85fd,
+its header and cells as the study's input; `SPICE_USERINIT_DIR=... ECLAP_JOBS=3
+python3 benches/detpump_share.py RUN_FOLDER BLOCKS OUT` on commits 3f7a145 to
+b687ce2, schematic), one sigma over the seeds against 5.75 ps with every offset:
+
+| offsets kept | one sigma (ps) | worst seed |
+|---|---|---|
+| pump, every device | 6.38 | +11.73 (seed 8) |
+| pump inputs Nmp/Nmn (four instances) | 5.43 | +10.25 (seed 7) |
+| pump mirror Npr/Npo (eight instances) | 4.42 | -8.47 (seed 15) |
+| pump bias, drivers, switches, their copies, dummies | 1.40 | +3.26 (seed 18) |
+| pump track and hold (Ntp, Ntn) | 0.03 | -0.06 (seed 9) |
+| PAC | 1.83 | -4.68 (seed 1) |
+| APD | 1.06 | +2.92 (seed 4) |
+| wingen and refbuf (19 seeds) | 1.15 | -2.33 (seed 8) |
+| ibias | 0.25 | -0.57 (seed 2) |
+
+The parts add: the pump's four groups summed seed by seed come within 0.30 ps rms of
+the pump's run, and the blocks' runs summed (wingen and refbuf left out) within 1.9 ps
+rms of the whole. So the pump is the sigma: its input pair and its mirror, 29.5 and
+19.5 ps^2 of variance against 3.4 for the PAC and about 1 for each of the others. In
+this draw the input pair's and the mirror's parts partly cancel (the pump's 6.38 ps
+is below their 7.0 ps in quadrature), which is why main's whole figure, 5.75 ps, lies
+below what the parts' variances add to (about 7.5 ps). For 5 ps at ff the pump must
+come to about 4.4 ps, the input pair and the mirror to about 3 ps each: 3.3 and 2.2
+times their gate area at the same step response, that is at a higher current in the
+pump's branches with source degeneration to hold g_m and the G_t table, or a higher
+K_PAC. In the study's wingen-and-refbuf run seed 10's first run stopped at its initial
+time point ("Timestep too small; initial timepoint: trouble with node ri0"); with
+every block's offsets the same seed runs, so the bench's start is fragile for some
+draws: the bench counts such a seed as giving no figure, which fails mismatch_seeds.
