@@ -122,6 +122,15 @@
 * 0.31 to 0.40 and the seeds' sigma did not fall (6.5 to 8.7 ps against 5.75 ps; the
 * mirror alone at tt 5.75 against 5.00, at ss 5.99 against 5.30 ps; runs and figures in
 * docs/failures/pump-area-carry.md).
+* The budget by bench detpump's own method (benches/detpump_share.py: the bench with
+* only one group's offsets kept, the same 20 seeds and draw; ff, gain code 8, the cells
+* of CI's run of commit 8da85fd, schematic): one sigma of the static phase error
+* 6.38 ps from the pump's devices against 5.75 ps with every block's, of which the
+* input pair Nmp/Nmn 5.43 ps, the mirror Npr/Npo 4.42 ps, bias, drivers, switches and
+* dummies 1.40 ps, the track and hold 0.03 ps; the PAC 1.83, the APD 1.06, wingen and
+* refbuf 1.15, ibias 0.25 ps. The pump's input pair and mirror are the whole of the
+* sigma's excess over 5 ps; the table and the parts' sums are in
+* docs/failures/pump-pac-mismatch-budget.md.
 *
 * Steering switches as cascodes. The on switch of each pair has its gate at a bias
 * level, not at a rail: the NMOS switch gates swing between vss and vcn, the PMOS
