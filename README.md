@@ -84,7 +84,11 @@ exists, rtl/eclap_ctrl_cosim.sv, but is not in the deck): it presets the band
 (chosen by short runs of the ring at this corner), the gain code that the trim law
 gives for the K_VCO that the preset measured (model/loop_gain.py), the control
 voltage (the ring's measured voltage for the channel, within 0.02 %) and the
-divider's start; the bias reference starts at its operating point. It starts the
+divider's start; the bias reference starts at its operating point. Its decks read
+the cells with each set of identical parallel transistors (drawn as instances for
+bench detpump's mismatch) as one instance of m = their number, exact without
+mismatch: 894 transistor instances in place of 1008, about 13 % less CPU a point
+(benches/loop.py's header; bench model's decks the same). It starts the
 ring 30 ps late on refd (the window's centre, the lock point), raises aen 1 ns after
 the first refd edge and drops it 1 ns after the tenth (the aid pump powered down, as
 the logic does once locked; the divider, the aid PFD and the dead-zone creator keep
@@ -135,6 +139,12 @@ device are in the headers of analog/pump.sp, pac.sp, wingen.sp, refbuf.sp, apd.s
 and ibias.sp. On the blocks before that redesign (commit 6a6cc96) the same bench gave
 16 of 20 seeds a zero at tt and up to 27.50 ps, one sigma 9.60 ps
 (docs/failures/detpump-static-phase-error.md, detpump-seeds-without-zero.md).
+What is left of the sigma, by the bench's own method with one block's offsets kept at
+a time (benches/detpump_share.py, ff, the same 20 seeds; schematic): the pump 6.38 ps
+(its input pair 5.43, its mirror 4.42), the PAC 1.83, wingen and refbuf 1.15, the APD
+1.06, ibias 0.25 ps (docs/failures/pump-pac-mismatch-budget.md); more gate area in the
+pump at the same current slowed its up path and did not help
+(docs/failures/pump-area-carry.md).
 
 Power: the whole IP from its supply over the judged cycles, locked, with the aid
 pump powered down (aen low) and the divider running.
@@ -213,6 +223,10 @@ On a fresh machine of this kind, from a clone of the project alone:
   about 32 core-minutes a corner at tt (11.3 minutes of wall time with three processes),
   29 to 30 at ss and ff (benches/detpump.py);
   CI runs it at tt, ss and ff as bench detpump.
+  `python3 benches/detpump_share.py RUN_FOLDER BLOCKS OUT` (a design study, not in
+  CI) runs the same bench with only some blocks' offsets kept (or groups of devices,
+  such as `pump.nm*`), the same seeds and draw: the static phase error's budget by
+  block (its docstring says how to run it).
 - `make budget` and `make wireload`, the noise budget and the doubled-wire-load
   margin run, are not built yet and say so.
 
