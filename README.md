@@ -44,7 +44,7 @@ topology and the reason for each size.
 
 Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
 test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
-8da85fd, on 8 cores, on 2026-12-20, unless the row names another run; it ended SIGNOFF
+2cd4cc3, on 8 cores, on 2026-12-20, unless the row names another run; it ended SIGNOFF
 OPEN (exit 0), every failure on the pending list: 15 of the 24 items of the spec check
 passed.
 T: the schematic, every block as kit transistors with estimated wire loads
@@ -60,7 +60,7 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.641 GHz (ss, 125 C); 11.10 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
 | window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C (window cells without starving devices since commit c6b0e38: the width follows plain gates over temperature) | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 12.26 ps (ss, seed 18); tt 11.65 ps (seed 18), ff 11.72 ps (seed 8); one sigma 5.00 (tt), 5.30 (ss), 5.75 ps (ff); gain code 8. Over the seeds refd moved -2.36 to +2.86 ps (tt), -3.16 to +3.56 (ss), -1.95 to +2.35 (ff) from the nominal copy's, and the window was 90.83 to 96.21 ps (tt), 116.40 to 123.37 (ss), 73.58 to 78.01 (ff) wide | T, bench detpump | met at every corner |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 12.26 ps (ss, seed 18); tt 11.65 ps (seed 18), ff 11.76 ps (seed 8); one sigma 5.00 (tt), 5.30 (ss), 5.76 ps (ff); gain code 8. Over the seeds refd moved -2.36 to +2.86 ps (tt), -3.16 to +3.56 (ss), -1.95 to +2.35 (ff) from the nominal copy's, and the window was 90.83 to 96.21 ps (tt), 116.40 to 123.37 (ss), 73.58 to 78.01 (ff) wide | T, bench detpump | met at every corner |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2472 to 0.2772 (1 outside; nominal 0.2570), ss 0.2875 to 0.3091 (all outside; nominal 0.2957), ff 0.2214 to 0.2724 (17 outside; nominal 0.2376); bench window 0.2322 (ff, 125 C) to 0.2992 (ss, -40 C) | T | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.244 MHz (ff; ff 3.244 to 3.664); tt 4.617 to 5.339; ss 3.245 to 4.601 | M, bench model | met at every corner |
@@ -115,7 +115,7 @@ Dead zone against capture (bench model). The aid loop must fall silent inside th
 path's capture on each side; bench model prints the margin by which its dead zone ends
 inside the capture (dead_zone_margin_early_ps, dead_zone_margin_late_ps): tt -3.2 and
 +5.5 ps, ss +1.5 and -33.4 ps (the capture's late edge at +22.5 ps, where the late
-side's wrong-sign band begins), ff +4.1 and +6.7 ps (CI run of 8da85fd, schematic). The
+side's wrong-sign band begins), ff +4.1 and +6.7 ps (CI runs of 8da85fd and 2cd4cc3, schematic). The
 two negative margins are on signoff/pending (dzc-dead-zone-capture, apd-late-side-duty).
 The capture stage drives the APD's ring input from a ring-sized driver, not from the
 ring itself.
@@ -153,27 +153,29 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. That CI run took 67 minutes from start to end on 8 cores (11:54 to 13:01,
-the sign-off's spec check 3958 s, exit 0). Its processes used 328 core-minutes of CPU
+Run time. That CI run took 57 minutes from start to end on 8 cores (17:37 to 18:34,
+the sign-off's spec check 3369 s, exit 0). Its processes used 306 core-minutes of CPU
 (user and system time of `.ci/run`'s whole process tree, GNU time); by bench, the CPU
 time of the ngspice processes, read from /proc every 3 s by a script outside the
-project: the loop's six runs 177.5 core-minutes (each transient 17 to 31 minutes, the
-two ff runs longest at the 2.005 ps step below 0 C), bench detpump 94.2 (31 a corner),
-model 27.8, vco 11.6, window 6.8; the logic bench, the reset test, the builds and
-Python the rest. The CI run of 423caeb used about 420 (vco 41, window 20 then; the
-benches vco and window now run their decks by speed and from the first reference
-cycle, and detpump stops each run once it has what it reads). That is still above the
-200 core-minutes within which CI would end in 120 minutes on a 2-core machine:
-signoff/pending lists it (ci-budget). The loop deck's cost is its point count times
-its instances: a run's points are its length over the maximum step (4,285 accepted
-points for 12 ns at 2.836 ps, one rejected), at 3.5 Newton iterations a point, 91 % of
-the time in the transistors' evaluation (ngspice's rusage of a 12 ns cut of the tt,
-N = 28 deck, one thread); the APD (182), the window generator (180), the divider
-(144), the bias reference (113) and the PAC (122) are most of the 1008 instances. The
-three detpump pools of os.cpu_count() processes together loaded the machine to about 28
-at the start, so that the ss and ff loop runs, CI's longest, started 21 to 27 minutes in,
-as the pools ended (run-folder file times), and the two tt runs' preset and model stages
-took 17 minutes.
+project: the loop's six runs 152.5 core-minutes (each closed-loop transient 13 to 25
+minutes, the two ff runs longest at the 2.005 ps step below 0 C), bench detpump 103.8
+(35 a corner), model 24.2, vco 11.6, window 6.7; the logic bench, the reset test, the
+builds and Python the rest. The CI run of 8da85fd used 328 (loop 177.5, detpump 94.2,
+model 27.8): since then bench loop's and bench model's decks read the cells with
+identical parallel transistors merged (894 instances in the loop deck in place of
+1008), which took the loop's six runs down by 14 % and model's by 13 %; bench
+detpump's rose from 94.2 to 103.8 for the same runs (cause not separated: one more
+design process shared the machine in this run, and a point's CPU time grows with the
+machine's load). That is still above the 200 core-minutes within
+which CI would end in 120 minutes on a 2-core machine: signoff/pending lists it
+(ci-budget). The loop deck's cost is its point count times its instances: a run's
+points are its length over the maximum step (4,285 accepted points for 12 ns at
+2.836 ps, one rejected), at 3.5 Newton iterations a point, 91 % of the time in the
+transistors' evaluation (ngspice's rusage of a 12 ns cut of the tt, N = 28 deck, one
+thread, before the merge); the APD (182), the window generator (176 merged), the
+divider (144) and the PAC (81 merged) are most of the 894. The three detpump pools of
+os.cpu_count() processes together load the machine to about 28 at the start, so that
+the loop runs' preset and model stages wait on them (run-folder file times).
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 (offset and vctl of every reference cycle) and the same run's offsets from the
