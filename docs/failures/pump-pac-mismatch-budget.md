@@ -38,7 +38,10 @@ Since then. More gate area at the same W/L in the input pair and the mirror (the
 devices as more one-fin instances) was tried in bench detpump at ff and not kept: the
 pump's step response slows, the carry rises from 0.244 to 0.31 to 0.40, and the seeds'
 sigma did not fall (docs/failures/pump-area-carry.md). The options above must keep the
-up path's step response.
+up path's step response. Four times the input's instances at the same current and g_m
+(source degeneration that follows the corners, the replica likewise) and a degenerated
+mirror of twice the instances brought the pump's own part at ff to 3.44 ps, but one seed
+left 15 ps and the up path slowed (docs/failures/pump-degenerated-input.md).
 
 The budget by block, by bench detpump's own method. benches/detpump_share.py runs the
 bench unchanged with the offsets of one block (or one group of a block's devices)
