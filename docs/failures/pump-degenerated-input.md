@@ -91,6 +91,13 @@ nominal) vcn is 0.250 V and xp, xn 0.068 and 0.076 V: the pump's own bias device
 lower vcn; with only ibias's or only the PAC's, vr rises to 0.327 or 0.328 V and vcn stays
 at 0.287 V. Together the higher input level (more current, a larger drop) and the lower
 drain cross the margin that the degeneration's drop and the lower-density input left.
+The pump's part is Nb3's, the single nmos_slvt diode that sets vcn: seed 14 drew -31.5 mV
+of |Vth| on it (2.6 sigma; +12.3 mV in main's draw, mismatch.csv of both runs). With Nb3
+at nfin = 1 (vcn about 45 mV higher, xn 0.182 V at ff against 0.136 V) seed 14's DC deck
+gives vcn 0.295 V and xp, xn 0.103 and 0.111 V; but the input was partly drain-limited
+already, and g_m x K_PAC at code 8 then rises by 3.1 % (ff) and 7.1 % (ss) over
+today's, so the degeneration would have to be fitted again (not done, and not run in
+the bench).
 
 The up path is slower. A 10 mV step at vp (vn) with the other path off, fraction of the
 final step at 100 / 200 / 400 ps, up path: ff -0.32 / 0.38 / 0.93 (today -0.02 / 0.66 /
