@@ -127,8 +127,10 @@
 * with the mirror as four degenerated chains of two a side were tried and not kept: the
 * pump's own part at ff fell from 6.38 to 3.44 ps by bench detpump's own method, but
 * the up path slowed (carry 0.243 to 0.323), one seed's input drain left saturation
-* (19.56 ps), and G_t at the top codes at tt and ss left the table's 2 % (runs and
-* figures in docs/failures/pump-degenerated-input.md).
+* (19.56 ps), and G_t at the top codes at tt and ss left the table's 2 %. With Nb3 at
+* one fin and the degeneration fitted again, bench detpump at ff gave one sigma 3.46
+* ps, worst 6.69 ps, but G_t by code moved by up to 13 % at tt and ss (not kept; runs
+* and figures in docs/failures/pump-degenerated-input.md).
 * The budget by bench detpump's own method (benches/detpump_share.py: the bench with
 * only one group's offsets kept, the same 20 seeds and draw; ff, gain code 8, the cells
 * of CI's run of commit 8da85fd, schematic): one sigma of the static phase error

@@ -1,4 +1,4 @@
-# pump: a degenerated input of more instances at the same g_m; the area came, the sigma did not fall enough and a seed left 15 ps
+# pump: a degenerated input of more instances at the same g_m; the area came at ff, the gain by code and the step response did not hold
 
 Symptom. The aim was the pump's input pair and mirror at about 3 ps each in bench
 detpump's budget at ff (pump-pac-mismatch-budget.md, "The budget by block"): 3.3 and 2.2
@@ -96,8 +96,27 @@ of |Vth| on it (2.6 sigma; +12.3 mV in main's draw, mismatch.csv of both runs). 
 at nfin = 1 (vcn about 45 mV higher, xn 0.182 V at ff against 0.136 V) seed 14's DC deck
 gives vcn 0.295 V and xp, xn 0.103 and 0.111 V; but the input was partly drain-limited
 already, and g_m x K_PAC at code 8 then rises by 3.1 % (ff) and 7.1 % (ss) over
-today's, so the degeneration would have to be fitted again (not done, and not run in
-the bench).
+today's, so the degeneration was fitted again at code 8 for a second run (below).
+
+A second run: Nb3 at one fin. The same design with Nb3 nmos_slvt l=40n nfin=1 and the
+degeneration fitted again at code 8 (ideal 158 kOhm x rscale, the triode device
+l=1400n, the replica's R/31 and m = 31 likewise; the same instance count, so the same
+draw). DC, same hand decks: g_m x K_PAC x 0.26 against today's, codes 0 / 8 / 16 / 31,
+ff -0.4 / +0.2 / -0.5 / +12.2 %, tt -0.6 / -0.4 / +3.0 / +13.1 %, ss -5.4 / -0.3 /
++7.3 / -5.7 %: code 8 holds at every corner, the slope by code does not (the drain no
+longer compresses g_m at the upper codes); xn 0.183 / 0.221 / 0.271 V at code 8 (ff /
+tt / ss); the step response, up 0.42 / 0.59 / 0.62 at 200 ps (ff / tt / ss), down
+1.08 / 1.25 / 1.49 at 200 ps (the 1 fF compensation too large where the triode part is
+larger). Bench detpump at ff (`ECLAP_JOBS=6 signoff sim signoff/eclap.toml detpump
+--corner ff -j 1 --out build/signoff/dp_ff_h2`, tree of commit 2cd4cc3 with this
+variant's pump.sp and pac.sp, not committed; schematic): 20 seeds, worst +6.69 ps (seed
+4), mean +1.38 ps, one sigma 3.46 ps; seed 14 +4.37 ps; carry_ratio 0.318,
+method_error_ps -4.65 / -0.07, gt_na_ps 4.848, fit Nmp-Nmn +0.33 +- 0.19, Npr-Npo -0.52
++- 0.11 ps/mV, R^2 0.731; rows static_phase_error and mismatch_seeds met at ff (the
+stretch row pulse_width missed as on main: 0.221 against 0.247, T_d/T_ref nominal
+0.2376 in both). Not run at tt or ss, and not landed: G_t by code leaves the gain
+trim's table (above), the down path overshoots at ss, and the carry and the method's
+error (-4.65 ps) are larger than today's.
 
 The up path is slower. A 10 mV step at vp (vn) with the other path off, fraction of the
 final step at 100 / 200 / 400 ps, up path: ff -0.32 / 0.38 / 0.93 (today -0.02 / 0.66 /
@@ -142,7 +161,8 @@ instances' lower density for the area instead.
 
 Fix. None landed: pump.sp and pac.sp stay as they are. What the attempt shows: the
 instances at the same g_m bring the pump's own part down as the DC decks say (6.38 to
-3.44 ps at ff in the bench's own method); the costs are the input's drain headroom
+3.44 ps at ff in the bench's own method), and with the input drains' bias given margin
+the whole bench at ff came to one sigma 3.46 ps, worst 6.69 ps (second run above); the costs are the input's drain headroom
 against the bias's and the replica's spread (seed 14), the up path's step response (C_gd
 of the input on the mirror's input node, the mirror's gate node), the compensation's
 dependence on g_m, and G_t at the top codes at tt and ss. Left to try: more margin at

@@ -41,7 +41,9 @@ sigma did not fall (docs/failures/pump-area-carry.md). The options above must ke
 up path's step response. Four times the input's instances at the same current and g_m
 (source degeneration that follows the corners, the replica likewise) and a degenerated
 mirror of twice the instances brought the pump's own part at ff to 3.44 ps, but one seed
-left 15 ps and the up path slowed (docs/failures/pump-degenerated-input.md).
+left 15 ps and the up path slowed; with more margin at the input drains the whole bench
+at ff came to one sigma 3.46 ps, but G_t by code no longer held at tt and ss
+(docs/failures/pump-degenerated-input.md).
 
 The budget by block, by bench detpump's own method. benches/detpump_share.py runs the
 bench unchanged with the offsets of one block (or one group of a block's devices)
