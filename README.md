@@ -144,7 +144,10 @@ a time (benches/detpump_share.py, ff, the same 20 seeds; schematic): the pump 6.
 (its input pair 5.43, its mirror 4.42), the PAC 1.83, wingen and refbuf 1.15, the APD
 1.06, ibias 0.25 ps (docs/failures/pump-pac-mismatch-budget.md); more gate area in the
 pump at the same current slowed its up path and did not help
-(docs/failures/pump-area-carry.md).
+(docs/failures/pump-area-carry.md); an input of eight degenerated instances a side at the
+same g_m gave one sigma 3.46 ps at ff in bench detpump (20 seeds, worst 6.69 ps) but moved
+G_t by code beyond the gain trim's table (up to 13 %), and is not landed
+(docs/failures/pump-degenerated-input.md).
 
 Power: the whole IP from its supply over the judged cycles, locked, with the aid
 pump powered down (aen low) and the divider running.
