@@ -14,7 +14,8 @@
 * creator keep running in lock with the aid pump off (upd and dnd watch for loss of
 * lock).
 *
-* Joins that the ports do not show: wingen vc and dzc vdz take vbn, so the window
+* Joins that the ports do not show: wingen's pump gate pg is tied to vdd (the pump
+* pulse always passes); wingen vc and dzc vdz take vbn, so the window
 * and the dead zone track the bias; ibias en is tied to vdd; prechg drives icp, the
 * node of C1 and C2, so that a preset reaches every capacitor of the filter.
 *
@@ -25,7 +26,7 @@
 + b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen m0 m1 m2 m3 m4 ren den aen vdd vss
 xibias  vdd vbn vbp vdd vss ibias
 xrefbuf ref_in ref_buf vdd vss refbuf
-xwingen ref_buf vbn win refd pul pulb rst_pac vdd vss wingen
+xwingen ref_buf vbn win refd pul pulb rst_pac vdd vdd vss wingen
 xapd    refd ring win up dn vdd vss apd
 xpac    up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss pac
 xpump   vp vn pul pulb icp vbn vdd vss pump

@@ -13,7 +13,9 @@
 * the top tied to vbn, the gate of ibias's unit NMOS diode, so their starved stages
 * follow the bias current; the window cells do not use it), win
 * (APD window, high = open), refd (the window's centre edge), pul, pulb (the pump
-* pulse, T_d wide, and its complement), rst_pac (high = reset the PAC), vdd, vss.
+* pulse, T_d wide, and its complement), rst_pac (high = reset the PAC), pg (pump
+* gate: high lets the pump pulse through; low holds ps high, so that no pump pulse
+* starts; the benches of the main path alone tie it to the supply), vdd, vss.
 *
 * Delay cell (window cells w1, w2; pulse chain c1-c6; reset chain f1, f2). Four
 * inversions, so a cell does not invert:
@@ -76,7 +78,8 @@
 *     and the same driver, so refd follows t1 as win's rise follows t0. win's close
 *     passes one more inverter (t2i) and the NAND's other input; measured, refd sits
 *     1.3 to 3.2 ps after win's middle (refd_off_ps, figures below).
-*   Pump pulse: ps = NAND(k1, NOT k5) (2 fins, k5 inverted by k5i): low from k1's rise
+*   Pump pulse: ps = NAND(k1, NOT k5, pg) (2 fins, k5 inverted by k5i; pg's NMOS at the
+*     foot of the stack, since pg is held through a cycle): low from k1's rise
 *     to k5's, so pul starts one cell after ref_buf, once the APD's pulses are over and
 *     the PAC holds, and T_d is the delay of cells 2 to 5. pul is three inversions of ps
 *     (pt1 2 fins, pt2 3 fins, driver 6 fins); pulb two inversions and a transmission
@@ -219,10 +222,10 @@
 * gates 0.1. The 20 seeds of bench detpump gave T_d / T_ref 0.238 to 0.330 at tt
 * (failure note "detpump: mismatch moves wingen's T_d and refd a long way").
 *
-* Devices: 180 transistors (the compensated design 178: two starving devices out,
+* Devices: 182 transistors (the pump gate's pg input two more; before it 180; the compensated design 178: two starving devices out,
 * four slow-stage instances in).
 
-.subckt wingen ref_buf vc win refd pul pulb rst_pac vdd vss
+.subckt wingen ref_buf vc win refd pul pulb rst_pac pg vdd vss
 * window taps: t0 (ref_buf rebuffered like a cell output), t1, t2
 Nn_t0a r0b ref_buf vss vss nmos_rvt l=20n nfin=2
 Np_t0a r0b ref_buf vdd vdd pmos_rvt l=20n nfin=2
@@ -347,8 +350,10 @@ Nn_k5i k5b k5 vss vss nmos_rvt l=20n nfin=2
 Np_k5i k5b k5 vdd vdd pmos_rvt l=20n nfin=2
 Nn_ps_0 ps k1 ps_s1 vss nmos_rvt l=20n nfin=2
 Np_ps_0 ps k1 vdd vdd pmos_rvt l=20n nfin=2
-Nn_ps_1 ps_s1 k5b vss vss nmos_rvt l=20n nfin=2
+Nn_ps_1 ps_s1 k5b ps_s2 vss nmos_rvt l=20n nfin=2
 Np_ps_1 ps k5b vdd vdd pmos_rvt l=20n nfin=2
+Nn_ps_2 ps_s2 pg vss vss nmos_rvt l=20n nfin=2
+Np_ps_2 ps pg vdd vdd pmos_rvt l=20n nfin=2
 * complementary pair: three inversions to pul, two inversions and a transmission gate to pulb, a latch across
 Nn_pt1 pt1 ps vss vss nmos_rvt l=20n nfin=2
 Np_pt1 pt1 ps vdd vdd pmos_rvt l=20n nfin=2
@@ -496,4 +501,6 @@ Cwrefd refd vss {cwire}
 Cwpul pul vss {cwire}
 Cwpulb pulb vss {cwire}
 Cwrst_pac rst_pac vss {cwire}
+Cwps_s2 ps_s2 vss {cwire}
+Cwpg pg vss {cwire}
 .ends wingen

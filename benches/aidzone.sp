@@ -126,7 +126,7 @@ rref refs ref_in 200
 cpad ref_in 0 10f
 xrb ref_in ref_buf vdd 0 refbuf
 clog ref_buf 0 5f
-xwg ref_buf vbn win refd pul pulb rst_pac vdd 0 wingen
+xwg ref_buf vbn win refd pul pulb rst_pac vdd vdd 0 wingen
 capd refd 0 0.5f
 cwin win 0 0.6f
 cpul pul 0 4f

@@ -66,7 +66,7 @@ rref refs ref_in 200
 cpad ref_in 0 10f
 xrb ref_in ref_buf vdl 0 refbuf
 clog ref_buf 0 28f
-xwg ref_buf vbn win refd pul pulb rst_pac vdl 0 wingen
+xwg ref_buf vbn win refd pul pulb rst_pac vdl vdl 0 wingen
 cpfd refd 0 1f
 cpul pul 0 4f
 cpulb pulb 0 4f

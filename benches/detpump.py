@@ -413,7 +413,7 @@ def copy_lines(k, names, ring_points, ref_delay, code=GAIN_CODE):
              f"xib{k} vdd vbn{k} vbp{k} vdd 0 {names['ibias']}",
              f"Cbn{k} vbn{k} 0 5f", f"Cbp{k} vbp{k} 0 5f",
              f"xrb{k} ri{k} rb{k} vdl 0 {names['refbuf']}", f"Crb{k} rb{k} 0 5f",
-             f"xwg{k} rb{k} vbn{k} win{k} refd{k} pul{k} pulb{k} rst{k} vdl 0 {names['wingen']}",
+             f"xwg{k} rb{k} vbn{k} win{k} refd{k} pul{k} pulb{k} rst{k} vdl vdl 0 {names['wingen']}",
              f"Cpfd{k} refd{k} 0 1f",
              f"xapd{k} refd{k} ring{k} win{k} up{k} dn{k} vdl 0 {names['apd']}",
              f"xpac{k} up{k} dn{k} rst{k} " + " ".join(f"g{i}_{k}" for i in range(5))

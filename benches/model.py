@@ -460,7 +460,7 @@ def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns):
              bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
              "Crb ref_buf 0 5f",
              bench.x("wg", "wingen", ref_buf="ref_buf", vc="vbn", win="win", refd="refd", pul="pul",
-                     pulb="pulb", rst_pac="rst_pac", vdd="vdl", vss="0"),
+                     pulb="pulb", rst_pac="rst_pac", pg="vdl", vdd="vdl", vss="0"),
              bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
              *aid_pfd_load(bench),
              *code_sources("g", bits(code, pac_bits(bench))),

@@ -46,7 +46,7 @@ rref refs ref_in 200
 cpad ref_in 0 10f
 xrb ref_in ref_buf vdl 0 refbuf
 clog ref_buf 0 28f
-xwg ref_buf vbn win refd pul pulb rst_pac vdl 0 wingen
+xwg ref_buf vbn win refd pul pulb rst_pac vdl vdl 0 wingen
 * the APD's input load: refd 4 + 4 fins (its input gate and rb), win 10 fins
 Nnar1 ard refd 0 0 nmos_rvt l=20n nfin=2
 Npar1 ard refd vdl vdl pmos_rvt l=20n nfin=2

@@ -139,7 +139,7 @@ clog ref_buf 0 28f
 
 * ---------------------------------------------------------------- window generator
 vmw vdl vdd_wg 0
-xwg ref_buf vbn win refd pul pulb rst_pac vdd_wg 0 wingen
+xwg ref_buf vbn win refd pul pulb rst_pac vdd_wg vdd_wg 0 wingen
 cpfd refd 0 1f
 cpul pul 0 4f
 cpulb pulb 0 4f
