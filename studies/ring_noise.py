@@ -42,7 +42,9 @@ The steps, in the order the script runs them:
    (the bench biases what it tests). With --band auto a probe deck runs all sixteen
    bands at vctl (1.5 ns at 1 ps steps, the frequency over the last 0.6 ns) and takes
    the band whose frequency there lies nearest 7.0 GHz, the loop's top channel (band 4
-   at tt on today's ring). A bias run (one ring, SETTLE_CYCLES = 10 cycles and 3 more
+   at tt on today's ring); a band that gives no frequency in that window runs below
+   3.33 GHz (two rising edges in 0.6 ns), and the choice fails if such a band could lie
+   nearer 7.0 GHz than the best measured one. A bias run (one ring, SETTLE_CYCLES = 10 cycles and 3 more
    at T/200 steps) gives the period and every node's waveform over one cycle.
 
 2. The noisy nodes, from the netlist: every node that is a drain or source of one of
@@ -55,7 +57,10 @@ The steps, in the order the script runs them:
 
 3. The devices' noise at the cycle's bias points. At --instants phases spread evenly
    over one cycle of the bias run, every node of the ring (its internal nodes and its
-   output) is held at its value of that instant by a DC source, the loop broken, and
+   output) and the net of each driven input (ren, which a kit inverter drives) is held
+   at its value of that instant by a DC source, the loop broken; these decks hold the
+   ring and its own supply only, without its loads, which then bias none of its
+   devices (with them the operating point failed at ff, -40 C); and
    `.noise` on the default solver (Sparse; never KLU, which breaks .noise) reads, per
    device (ngspice's per-device output), the noise current into the held nodes
    through noiseless current-sensing sources of 1 ohm. With every terminal held, a
@@ -349,6 +354,17 @@ def nearest_band(freqs, target=TARGET_HZ):
     return ranked[0]
 
 
+def choose_band(freqs, slow, bound, target=TARGET_HZ):
+    """The band nearest target (nearest_band) of the measured ones ({code: Hz}), where
+    the bands in slow gave no frequency in the probe's window and so run below bound
+    (Hz); if one of them could lie nearer target than the best measured band, raise."""
+    best = nearest_band(freqs, target)
+    if slow and abs(freqs[best] - target) >= target - bound:
+        raise StudyError(f"bands {sorted(slow)} gave no frequency in the probe (below {bound / 1e9:.2f} GHz) and "
+                         f"may lie nearer {target / 1e9:g} GHz than band {best}")
+    return best
+
+
 def phase_step(kicks):
     """m, the integer nearest 0.382 kicks that is prime to kicks (the kicks' phase step is m/kicks)."""
     if kicks < 3:
@@ -529,6 +545,14 @@ class Ring:
             noisy.update(n for n in (d["drain"], d["source"]) if n not in SUPPLIES and n not in inputs)
         self.noisy = [n for n in self.held if n in noisy]
 
+    def driven_inputs(self, instance_lines, sources=("vss", "0", "vdd", "hi", "vctl")):
+        """The nets of this copy's input ports that a bench gate drives (not a supply, the
+        band's tie-offs or the control source): ren's, driven by a kit inverter."""
+        words = next(line.split() for line in instance_lines if line.startswith("Xr"))
+        mapping = dict(zip(self.ports, (w.lower() for w in words[1:1 + len(self.ports)])))
+        return [mapping[p] for p in self.ports
+                if p != OUTPUT and p not in SUPPLIES and mapping[p] not in sources]
+
     def floating(self, instance_lines):
         """The internal nodes on which every transistor is off for good in this copy: an
         NMOS whose gate is tied low or a PMOS whose gate is tied high (ports mapped by
@@ -660,7 +684,7 @@ def bias_deck(corner, cells, ring, band, vctl, period):
     lines.append(f"Vctl vctl 0 {vctl:g}")
     lines += loaded_ring(ring, "0", band, "vctl")
     t_end = REN_RISE + (SETTLE_CYCLES + 3) * period
-    vectors = [f"v({net(n, '0')})" for n in ring.held]
+    vectors = [f"v({net(n, '0')})" for n in ring.held] + [f"v({n})" for n in ring.driven_inputs(lines)]
     return "\n".join(lines + tran_tail(period / STEPS_PER_CYCLE, t_end, "bias.txt", vectors)) + "\n", t_end
 
 
@@ -682,17 +706,23 @@ def noise_plan(ring):
     return groups, read
 
 
-def noise_deck(corner, cells, ring, band, vctl, held, index):
-    """The deck of one instant: the nodes held at held ({node: volts}), .noise for each
-    group of nodes (noise_INDEX_GROUP.txt). One deck an instant, so that its noise
-    plots are noise1, noise3, ... of its run."""
+def noise_deck(corner, cells, ring, band, vctl, held, index, inputs):
+    """The deck of one instant: the nodes held at held ({node: volts}) and the driven
+    input nets at inputs ({net: volts}), .noise for each group of nodes
+    (noise_INDEX_GROUP.txt). One deck an instant, so that its noise plots are noise1,
+    noise3, ... of its run."""
     lines = head(f"ring noise study: device noise held at instant {index}", corner, cells, ".options method=trap",
                  dc=True)
     lines.append(f"Vctl vctl 0 {vctl:g}")
-    lines += loaded_ring(ring, "0", band, "vctl", dc=True)
+    # The ring and its own supply only: with every node of the ring and its driven inputs
+    # held, the loads bias no device of the ring and their noise is not read, and with
+    # them the operating point failed at ff (docs/failures/ring-noise-held-operating-point.md).
+    lines += [line for line in loaded_ring(ring, "0", band, "vctl", dc=True) if line.startswith(("Xr0 ", "Vr0 "))]
     groups, read = noise_plan(ring)
     for node in ring.held:
         lines.append(f"Vh_{node} {net(node, '0')} 0 dc {held[node]:.9g} ac 0")
+    for name, value in inputs.items():
+        lines.append(f"Vi_{name} {name} 0 dc {value:.9g}")
     for k, group in enumerate(groups):
         # noiseless current sensing, stacked: v(sense_k) is the sum of the group's held currents
         for j, node in enumerate(group):
@@ -922,17 +952,28 @@ def main(argv):
     bands = list(range(vco.BANDS)) if args.band == "auto" else [int(args.band)]
     run(folder, "probe", probe_deck(corner, cells, ring, bands, args.vctl))
     probe = spice.read_wrdata(folder / "probe.txt", [f"v(ring{b})" for b in bands], t_end=PROBE_LENGTH)
-    freqs = {b: vco_measure.frequency(probe["time"], probe[f"v(ring{b})"], vdd, PROBE_LENGTH - PROBE_WINDOW,
-                                      PROBE_LENGTH) for b in bands}
-    band = nearest_band(freqs) if args.band == "auto" else bands[0]
+    freqs, slow = {}, []
+    for b in bands:
+        try:
+            freqs[b] = vco_measure.frequency(probe["time"], probe[f"v(ring{b})"], vdd, PROBE_LENGTH - PROBE_WINDOW,
+                                             PROBE_LENGTH)
+        except vco_measure.MeasurementError as error:
+            if args.band != "auto":
+                raise
+            slow.append(b)
+            print(f"  probe: band {b} gives no frequency in the last {PROBE_WINDOW * 1e9:g} ns ({error}): slower "
+                  f"than {2 / PROBE_WINDOW / 1e9:.2f} GHz or not yet running")
+    band = choose_band(freqs, slow, 2 / PROBE_WINDOW) if args.band == "auto" else bands[0]
     if args.band == "auto":
         print("  probe, vctl = {:.3f} V: ".format(args.vctl)
-              + ", ".join(f"band {b} {freqs[b] / 1e9:.3f}" for b in bands) + " GHz")
+              + ", ".join(f"band {b} {freqs[b] / 1e9:.3f}" for b in bands if b in freqs) + " GHz")
     print(f"  band {band}: {freqs[band] / 1e9:.4f} GHz at vctl = {args.vctl:.3f} V (probe"
           + (f"; the band nearest {TARGET_HZ / 1e9:g} GHz" if args.band == "auto" else "") + ")")
     text, t_bias = bias_deck(corner, cells, ring, band, args.vctl, 1 / freqs[band])
     run(folder, "bias", text)
-    bias = spice.read_wrdata(folder / "bias.txt", [f"v({net(n, '0')})" for n in ring.held], t_end=t_bias)
+    driven = ring.driven_inputs(loaded_ring(ring, "0", band, "vctl"))
+    bias = spice.read_wrdata(folder / "bias.txt", [f"v({net(n, '0')})" for n in ring.held]
+                             + [f"v({n})" for n in driven], t_end=t_bias)
     rising = spice.crossings(bias["time"], bias[f"v({net(OUTPUT, '0')})"], vdd / 2)
     rising = rising[rising > REN_RISE + SETTLE_CYCLES / freqs[band]]
     if rising.size < 3:
@@ -950,7 +991,8 @@ def main(argv):
     cap_instants = list(range(0, args.instants, CAP_EVERY))
     caps = {}
     for j, held in enumerate(instants):
-        text, groups, read = noise_deck(corner, cells, ring, band, args.vctl, held, j)
+        inputs = {n: float(np.interp(t_inst[j], bias["time"], bias[f"v({n})"])) for n in driven}
+        text, groups, read = noise_deck(corner, cells, ring, band, args.vctl, held, j, inputs)
         run(folder, f"noise_{j}", text, quiet=True, check=check_held_log)
         if j in cap_instants:
             text, measured = capacitance_deck(corner, cells, ring, band, args.vctl, held, j, floating)

@@ -449,3 +449,19 @@ def test_check_prediction_at_the_pulsed_copys_own_phase():
     ahead = rn.check_predictions([centre], [peak], base, rising, [np.pi / 2 + 0.1], x, h)[0]
     assert same == pytest.approx(1e13 * np.pi / 2 * charge, rel=1e-3)
     assert ahead - same == pytest.approx(1e13 * 0.1 * charge, rel=1e-2)
+
+
+def test_choose_band_with_bands_too_slow_to_measure():
+    bound = 2 / rn.PROBE_WINDOW                        # 3.33 GHz
+    assert rn.choose_band({3: 7.5e9, 4: 6.75e9}, [14, 15], bound) == 4
+    assert rn.choose_band({4: 6.75e9, 3: 7.5e9}, [15, 14], bound) == 4
+    # The best measured band 3.5 GHz off 7 GHz: a band below 3.33 GHz (over 3.67 GHz off) is not nearer,
+    # but with the best 3.8 GHz off it could.
+    assert rn.choose_band({0: 10.5e9}, [15], bound) == 0
+    with pytest.raises(rn.StudyError):
+        rn.choose_band({0: 10.8e9}, [15], bound)
+
+
+def test_driven_inputs_of_the_loaded_ring():
+    ring = rn.Ring(ROOT / "analog" / "ring.sp")
+    assert ring.driven_inputs(rn.loaded_ring(ring, "0", 4, "vctl")) == ["ren0"]

@@ -18,3 +18,16 @@ benches/spice.py's check without the "Warning: singular matrix" lines, as the de
 benches' post scripts do, and a "source stepping failed" still fails the run, as does
 any error. The buffer stays in the deck: it loads the ring node as in the loop, which
 its capacitance reading needs.
+
+Second occurrence. At ff (-40 C, band 8; `python3 studies/ring_noise.py --corner ff`,
+commit 807239c, schematic) the noise deck of instant 20 found no operating point:
+dynamic and true gmin stepping, source stepping and ngspice's transient operating
+point all failed ("Transient op failed, timestep too small"; every node nan), and the
+run stopped there, as it should. Holding ren as well (its kit inverter's nodes had run
+to -1.6 V) cured instant 20, but instant 30 then failed the same way. The same deck of
+instant 30 without the loads (the output buffer, the stand-ins and ren's inverter)
+converged at the first Newton attempt. Fix: the noise decks hold ren at its value of
+the instant and hold the ring and its own supply only, without its loads: with every
+node of the ring held, the loads bias none of its devices, and their own noise is not
+read. The capacitance decks keep the loads (the ring node's capacitance includes
+them) and ren free; all of them converged at tt, ss and ff.
