@@ -126,9 +126,55 @@ The steps, in the order the script runs them:
    as in step 4, against the ISF's prediction, the integral of h_n1(x(t)) i(t) dt at
    the pulsed copy's own phase.
 
-Cost: about 16.5 minutes of one core at tt for today's ring (the kicks' transient,
-23 copies of 17.9 ns at 0.74 ps steps, 15 minutes of it); the run time is printed at
-the end.
+Figures of today's ring (analog/ring.sp of commit ba0cc3c): `python3
+studies/ring_noise.py --corner C`, the script of commit ba0cc3c, one run a corner on
+2026-12-21, one ngspice process at a time beside other work on 8 cores; schematic
+(the kit's transistors with estimated wire loads); every figure an estimate from
+simulated sensitivities and device noise. vctl = 0.35 V, --band auto, 32 kicks, 32
+instants.
+
+                                  tt               ss               ff
+  band (nearest 7.0 GHz)          4                0                8
+  free-running (GHz)              6.7550           7.0810           7.1013
+  L(1 MHz) (dBc/Hz)               -79.4            -79.8            -81.1
+    white / flicker part          -79.9 / -89.1    -80.3 / -89.7    -81.8 / -89.3
+  L(10 MHz) (dBc/Hz)              -99.8            -100.2           -101.7
+  1/f^3 corner (MHz)              0.12             0.11             0.18
+  free-running jitter, 10 kHz to 100 MHz (ps rms, reference only)
+                                  89.5             79.8             81.4
+  Gamma_rms / Gamma_dc
+    n1                            3.820 / -1.330   2.298 / -0.712   4.222 / -1.625
+    n2                            4.487 / -0.064   2.541 / -0.142   4.773 / -0.005
+    ring                          0.760 / -0.093   0.574 / -0.054   0.752 / -0.094
+    x1, x2, x3                    0.090, 0.150, 0.202 (dc -0.039, -0.019, -0.039) at tt
+    s1, s2, s3                    0.061, 0.111, 0.157 (dc -0.027, -0.015, -0.031) at tt
+    band-bit plates d12, d22 at tt 0.313, 0.459; d13, d23 at ff 0.317, 0.468 (dc
+    below 0.01)
+  q_max = C vdd (fC): n1 82.8, n2 83.4, ring 9.9 at tt (C 118.3, 119.1, 14.2 fF)
+  share of L(1 MHz), % (of which flicker):
+    stage 3 (ring)                47.7 (1.6)       40.5 (1.5)       47.1 (1.8)
+    stage 2 (n2)                  24.1 (1.7)       30.9 (2.7)       22.0 (1.8)
+    stage 1 (n1)                  23.3 (7.4)       28.5 (6.1)       26.4 (11.3)
+    band switches                 4.9              -                4.2
+    by device: main PMOS 41.4, fixed footers 28.8 (flicker 7.4), main NMOS 13.9,
+    starving footers 8.4, band switches 4.9, enable NMOS 2.6 at tt; the largest
+    single devices np3 22.1, np2 12.2, nf1 11.6 (flicker 5.8), nf3 11.1 %
+  ISF at q against 2q (rms of the difference, in % of max|Gamma|): at most 1.0 %
+    for every node at every corner but n2: 2.4 % (tt), 0.8 % (ss), 3.3 % (ff),
+    largest 10.4 % and 12.7 % at tt and ff, where n2's ISF swings from +4.9 to -4.5
+    within about 45 degrees, which kicks 11.25 degrees apart resolve coarsely (the
+    interpolation between them, not the kick's size: its Gamma_rms at q and 2q agree
+    within 0.7 %)
+  check pulses into n1, measured against the ISF's prediction: tt +2.6, +0.2, +1.4 %;
+    ss +1.2, +0.1, +0.9 %; ff +2.8, +1.1, -1.7 %
+  run time (ngspice CPU): tt 17.7, ss 12.8, ff 18.2 minutes (the kicks' transient
+    16.4, 11.7 and 16.9 minutes of it: 23, 19 and 23 copies of about 17 ns at T/200)
+
+What these figures leave out: the loads' own noise (the output buffer, the stand-ins,
+ren's inverter), the control voltage's and the supply's noise, and the loop; the
+flicker level is BSIM-CMG's default, which no kit data calibrates, so the flicker
+part and the 1/f^3 corner carry that uncertainty. Not run: other bands or control
+voltages, -40 C and 125 C at tt, the wire loads doubled.
 """
 
 import argparse
