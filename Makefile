@@ -5,7 +5,7 @@ CONFIG := signoff/eclap.toml
 CORNER ?= tt
 CHAN ?= 28
 
-.PHONY: test unit signoff loop vco window model logic reset detpump budget wireload
+.PHONY: test unit signoff loop capture vco window model logic reset detpump budget wireload
 
 # The tests of the project's own measurement code, then the whole sign-off.
 test: unit signoff
@@ -26,6 +26,13 @@ loop:
 	  docs/plots/lock_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN), schematic (transistors with estimated wire loads)"
 	$(PYTHON) benches/plot_step.py $$(ls $(LOOP_RUN)*/step.csv | head -n 1) \
 	  docs/plots/step_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN): transistors (schematic) and the sampled loop model, 30 ps reference step at edge 11"
+
+# The loop's acquisition from eight starting phases spread over one ring period, at
+# tt, N = 28 then N = 20: bench loop whole from each start (ECLAP_LOOP_START), a pool
+# of the machine's cores (ECLAP_JOBS=N caps it), and the table docs/capture.md. A
+# sweep outside CI: 16 runs of 13 to 25 minutes of CPU each.
+capture:
+	$(PYTHON) benches/capture.py
 
 # Tuning curves of every band, and their plot.
 vco:

@@ -75,15 +75,24 @@ printed CI's figures exactly.
    reference edge is more than BIAS_TOL (2 mV) off its operating point. The bench
    stands in for the logic's start-up: ren and den rise (20 ps edges through 1 kohm) at
    the moments of the preset's last check, and the reference is placed so that the
-   first refd edge comes PHASE_ERR0 (30 ps) before the divider's trigger edge: the
-   ring is 30 ps late there. The aid PFD compares div with a replica-delayed refd,
-   so div itself rises the divider's delay later and the aid path sees an error of
-   30 ps, inside its dead zone. aen rises 1 ns after the first refd edge and falls
-   1 ns after refd edge AID_OFF_CYCLE (10), as the logic powers the aid pump down
-   once locked; the divider, the aid PFD and the dead-zone creator keep running, as
-   the logic's watch for loss of lock needs. From refd edge STEP_CYCLE (11) on, every
-   reference edge comes STEP (30 ps) later: the reference phase step, with the aid
-   pump off. The run ends CYCLES (28) reference cycles after the first edge.
+   divider's trigger edge (the ring edge that the aid PFD pairs with refd, which it
+   delays by a replica of the divider's delay) comes the run's start after the first
+   refd edge: a fraction of the ring period 1 / (N x 250 MHz), positive when the ring
+   is late, from the table START_FRAC by corner and channel (six phases over both
+   halves of the period, each corner one start more than a quarter period out; tt,
+   N = 28 at +7/16) or from $ECLAP_LOOP_START (a sweep's own start, -0.5 to 0.5:
+   make capture, benches/capture.py), with the ring at the preset's frequency. The
+   bench states the start in its log before it runs anything and prints it as figures
+   (start_frac, start_ps) with phase_err0_ps, the ring minus refd at the first edge as
+   the run gave it (the bench fails if that lies more than START_CHECK, a tenth of the
+   ring period, from the start it set: a wrong edge or sign). aen rises
+   1 ns after the first refd edge and falls 1 ns after refd edge AID_OFF_CYCLE (32),
+   as the logic powers the aid pump down once locked; the divider, the aid PFD and
+   the dead-zone creator keep running, as the logic's watch for loss of lock needs.
+   From refd edge STEP_CYCLE (33) on, every reference edge comes STEP (30 ps) later:
+   the reference phase step, with the aid pump off. The run ends CYCLES (57)
+   reference cycles after the first edge; the counts and their reasons are at
+   AID_ACQ_CYCLES below.
    Transient: .options method=trap, klu and abstol=1e-10 (as the window and APD
    benches, for -40 C); a maximum step of one 50.37th of the channel's ring period
    (3.971 ps at N = 20, 2.836 ps at N = 28), and below 0 C one 50.37th of the 7.0 GHz
@@ -91,19 +100,29 @@ printed CI's figures exactly.
    step collapse (docs/failures/loop-cold-timestep.md); the preset runs use the same
    step, since the step's own period error, a fraction of a ps a cycle, would
    otherwise offset the preset; one ngspice process, only the probes saved.
-4. Figures (benches/loop_measure.py), over the last SPAN (8) cycles, 10 to 17 cycles
-   after the step: locked (1 only if the loop was also locked over the PRE_SPAN (4)
-   cycles before the step, locked_before_step), phase_offset_ps (ring minus ref_buf,
-   mean over the span, the nearest ring edge taken to ref_buf plus the refd delay of
-   this run, the lock point, so that it does not wrap near half a ring period),
-   refd_offset_ps (the same mean less the refd delay of this run, refd_delay_ps:
-   positive when the ring is late; the span still holds the end of the step's
-   settling), fout_ghz, power_mw (from the supply source vdd alone, the whole IP,
-   aid pump off), spur_dbc (the reference spur of the ring's edge times over the
-   span's whole reference periods, loop_measure.spur); lock_ns (from the first
-   reference edge, the first edge from which every offset up to the step stays within
-   10 ps of the mean over the PRE_SPAN cycles before it); phase_err0_ps (ring minus
-   refd at the first reference edge, for information); step_ps (the offset's jump
+4. Figures (benches/loop_measure.py). Lock is judged at the lock point that the
+   design holds, model_lock_offset_ps from refd (step 2: where the main path's settled
+   charge is zero at this gain code), printed again as lock_point_ps: over a judged
+   span every ring edge within 10 ps of it and the ring's frequency within 1e-4 of
+   N x 250 MHz (loop_measure.judge); a loop held at another offset (a false lock, the
+   next ring edge) is not locked. locked (1 only if locked over the last SPAN (8)
+   cycles, 16 to 23 after the step, locked_after_step, and over the PRE_SPAN (4)
+   cycles before the step, locked_before_step); for each span the mean and the
+   largest offset from the lock point and the frequency error
+   (lock_offset_before_ps, lock_worst_before_ps, freq_err_before_ppm; the same
+   _after_); lock_ns and lock_cycle (from the first reference edge, the first edge
+   from which every offset up to the step stays within 10 ps of the lock point);
+   slips_before_step and slips (reference cycles in which the ring edge nearest the
+   reference moved by a ring period, loop_measure.slips; slips_net their sum, signed);
+   aid_pulses, aid_pulses_after_aen and aid_last_cycle (upd and dnd pulses by
+   reference cycle; the last is where the logic's lock detector would start its quiet
+   windows before it lets aen fall); phase_offset_ps (ring minus ref_buf, mean over
+   the last SPAN cycles, the nearest ring edge taken to ref_buf plus the refd delay of
+   this run, so that it does not wrap near half a ring period), refd_offset_ps (the
+   same mean less the refd delay of this run, refd_delay_ps: positive when the ring
+   is late), fout_ghz, power_mw (from the supply source vdd alone, the whole IP, aid
+   pump off), spur_dbc (the reference spur of the ring's edge times over the span's
+   whole reference periods, loop_measure.spur); step_ps (the offset's jump
    at the step). The settling: the offset of every reference cycle from the lock
    point that the main path holds (model_lock_offset_ps, step 2), in the transistors
    and in the sampled model started where the transistors were at the first
@@ -115,7 +134,9 @@ printed CI's figures exactly.
    the last edge. In $SIGNOFF_DIR: lock_vctl.csv (offset and vctl of every
    reference cycle) and step.csv (transistors and model from the lock point, every
    cycle) for the plots (benches/plot_lock.py, benches/plot_step.py).
-Any ngspice error, an aborted run, or missing or garbled data fails the bench.
+Any ngspice error, an aborted run, or missing or garbled data fails the bench. A loop
+that did not settle after the step, or slipped at it, has no settling time: the bench
+prints every other figure, then fails with the reason.
 """
 
 import os
@@ -135,26 +156,84 @@ import loop_gain  # noqa: E402  (the trim law and the sampled loop model, in mod
 
 T_REF = 4e-9
 F_REF = 250e6
-PHASE_ERR0 = 30e-12        # s, ring late at the first reference edge
-# The run. The start (PHASE_ERR0, the ring 30 ps late on refd) and a reference phase
-# step once locked: from refd edge STEP_CYCLE on, every ref_in edge comes STEP later,
-# so the ring is STEP early, inside the APD's capture on its early side (-45 ps at tt
-# and ff, -55 ps at ss). In the run at tt, N = 20 (schematic, before this timeline),
-# the offset was within 10 ps of refd from cycle 8 on and within 6 ps by cycle 10, and
-# a 30 ps step at cycle 13 re-entered +-10 ps of the lock point 11 cycles later; the
-# sampled model of the trimmed loop gives 8 cycles at tt and ss and 11 at ff. So: aen
-# falls after refd edge AID_OFF_CYCLE, the step comes one edge later, and the run ends
-# CYCLES - STEP_CYCLE = 17 edges after the step, so that a step that settles in 15
-# cycles still has the two settled samples that the settling time needs
-# (loop_measure.settle_time). Lock, power and spur are judged over the last SPAN cycles
-# (from 10 cycles after the step, the loop within about 10 ps of its lock point); the
-# lock before the step over the PRE_SPAN cycles before it.
-CYCLES = 28                # reference cycles of the loop run after the first edge
-SPAN = 8                   # the last cycles over which lock, power and spur are judged
-AID_OFF_CYCLE = 10         # aen falls 1 ns after this refd edge (counted from the first, 0)
-STEP_CYCLE = 11            # the first refd edge of the step
-STEP = 30e-12
+# The start: the divider's trigger edge against the first refd edge, as a fraction of
+# the channel's ring period 1 / (N x 250 MHz), positive when the ring is late. A run
+# started only near its lock point never shows the acquisition, so each of CI's six
+# runs starts from its own phase, by this rule: the phases are those of the capture
+# sweep's grid ((k + 0.5) / 8 - 0.5 of the period, k = 0 .. 7, benches/capture.py) less
+# the two nearest refd (+-1/16, where the former start of 30 ps lay near: 0.21 of the
+# period at 7.0 GHz, 0.15 at 5.0 GHz); each corner takes one start in the late half and
+# one in the early half, and the three magnitudes 3/16, 5/16 and 7/16 rotate over the
+# corners so that each appears once in each half. So the six cover both halves, and
+# every corner has a start more than a quarter period from its lock point (which lies
+# within a few ps of refd); tt, N = 28 (the row lock_typical) starts 7/16 late, the
+# late half where the wrong-sign band of a ring high for 58 to 61 % of its period lay.
+START_FRAC = {("tt", 28): +7 / 16, ("tt", 20): -5 / 16,
+              ("ss", 28): -7 / 16, ("ss", 20): +3 / 16,
+              ("ff", 28): +5 / 16, ("ff", 20): -3 / 16}
+# A start of its own, for a sweep (make capture, benches/capture.py): the fraction of
+# the ring period in this environment variable, from -0.5 to 0.5, replaces the table's
+# (CI's runs do not set it). The start is set as the table's: from the preset's
+# frequency and the divider's trigger edge.
+START_VARIABLE = "ECLAP_LOOP_START"
+START_LIMIT = 0.5          # |fraction| below this: the trigger edge is the ring edge nearest refd
+START_CHECK = 0.1          # the run's ring - refd at the first edge lies within this share of the period of the start
+# The run, by counts of reference cycles: the acquisition from the start, the lock
+# judged before the step, a reference phase step (from refd edge STEP_CYCLE on every
+# ref_in edge comes STEP later, so the ring is STEP early, inside the APD's capture on
+# its early side), its settling, and the lock judged at the run's end. Lock is judged
+# at the design's lock point with the ring's frequency within 1e-4 of N x 250 MHz
+# (loop_measure.judge), so every judged span must come after the loop's settling has
+# slowed below 0.4 ps of drift a reference cycle, not only after it has entered
+# +-10 ps. The counts:
+# - AID_ACQ_CYCLES, the aid loop's pull-in from the farthest start (7/16 of the ring
+#   period from refd): measured on transistors at tt, N = 28 (a probe of this bench's
+#   deck started 62.2 ps early, 20 cycles, aen high throughout; schematic, the blocks
+#   of commit ea75d11): the aid path (dnd about 20 ps wide) and the main path (dn)
+#   took the ring from -62.2 to -53.8 ps in four cycles, where the aid path fell
+#   silent, and the saturated main path took it on to -38.0 ps, the capture's edge
+#   (-39 ps at tt), at cycle 10. So 10 cycles to the capture's edge. With the dead
+#   zone inside the capture and the main pump held off while the aid path acts, the
+#   aid path alone carries the ring that far; its charge a cycle grows with the error
+#   beyond its dead zone, so the count stands until a run of the repaired blocks
+#   shows another.
+# - MAIN_SETTLE_CYCLES, from the capture's edge to a lock that the judge accepts over
+#   PRE_SPAN cycles: the sampled loop model (model/loop_gain.py) with this bench's
+#   parameters at tt, N = 28 (G_t 7.226 nA/ps at code 11, K_VCO 5.303 GHz/V, T_d
+#   1.023 ns, pulse centre 0.734 ns, carry 0.282; the model stage of
+#   `signoff sim signoff/eclap.toml loop --corner tt --at chan=28 -j 1` on the working
+#   tree after commit ea75d11): from 40 and 50 ps the first 4-cycle window within
+#   10 ps of the lock point and 1e-4 of the channel, and every later one, starts 18
+#   and 19 cycles on. 19.
+# - POST_SETTLE_CYCLES, from the step to the first of the SPAN judged cycles at the
+#   run's end: the same model gives 16 for a 30 ps step and an 8-cycle window (the
+#   window that starts 10 cycles after the step, this bench's former one, drifts
+#   2.8e-4, as the transistors did in CI's run of 2cd4cc3: fout 6.99802 GHz).
+# So the step comes at AID_ACQ + MAIN_SETTLE + PRE_SPAN = 33, aen falls 1 ns after the
+# edge before it (the aid pump powered down as the logic does once locked, the
+# divider, the aid PFD and the dead-zone creator still running), and the run ends
+# POST_SETTLE + SPAN = 24 cycles after the step, which also leaves the settling time
+# (at most 15 cycles in CI's runs) its two settled samples (loop_measure.settle_time).
+# 57 cycles in place of the former 28: about 29 minutes more CPU a run at tt, N = 28
+# (52 s a reference cycle in the probe above, one thread on a loaded machine) and
+# about 1.4 times that at ff's 2.005 ps step. The same model with the slower corners'
+# loops (ss, N = 28: the parameters of docs/failures/loop-model-agreement-ss28.md,
+# 3.96 MHz, and at 0.75 of that gain, the transistors' pace there, 3.04 MHz; ff: tt's
+# gain at 0.7 and 0.8 with ff's R and C, 3.22 and 3.62 MHz, near bench model's 3.24 to
+# 3.66 MHz; none of them measured in this bench) needs 19 to 25 cycles after the step,
+# and 23 to 30 from a capture's edge of 40 to 50 ps (ff at 3.22 MHz up to 50: its slow
+# tail overshoots past 10 ps): there the counts below leave the judge short, and a
+# run that ends before its drift has slowed below 1e-4 reads as not locked. Counts
+# for those corners (about 75 cycles) would put ff's run past CI's time-out.
+AID_ACQ_CYCLES = 10        # the aid loop's pull-in from the farthest start to the capture's edge
+MAIN_SETTLE_CYCLES = 19    # the main path from the capture's edge to a lock that the judge accepts
+POST_SETTLE_CYCLES = 16    # from the step to the first judged cycle at the run's end
 PRE_SPAN = 4               # cycles before the step over which the lock before it is judged
+SPAN = 8                   # the last cycles over which lock, power and spur are judged
+STEP_CYCLE = AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN   # the first refd edge of the step (33)
+AID_OFF_CYCLE = STEP_CYCLE - 1     # aen falls 1 ns after this refd edge (counted from the first, 0)
+CYCLES = STEP_CYCLE + POST_SETTLE_CYCLES + SPAN                # reference cycles of the loop run (57)
+STEP = 30e-12
 # The maximum time step: this share of the channel's ring period, a little over 50
 # (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
 # steps fills a reference period (N x 50.37 is never a whole number for N = 20 to 28):
@@ -534,19 +613,41 @@ def reference_points(t_first, cycles, step_cycle, step):
     return points
 
 
-def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd, code, bias):
+def start_fraction(corner, n, environ=os.environ):
+    """(the start as a fraction of the ring period, where it came from) for this run.
+
+    The table START_FRAC by corner and channel, unless the environment variable
+    START_VARIABLE holds a fraction of its own (-START_LIMIT < value < START_LIMIT).
+    An unknown corner or channel, or a value that is not such a number, fails.
+    """
+    text = environ.get(START_VARIABLE)
+    if text is not None and text.strip() != "":
+        try:
+            frac = float(text)
+        except ValueError:
+            raise spice.SimulationError(f"${START_VARIABLE} is {text!r}, not a fraction of the ring period") from None
+        if not (np.isfinite(frac) and -START_LIMIT < frac < START_LIMIT):
+            raise spice.SimulationError(f"${START_VARIABLE} is {frac}: the start must lie within "
+                                        f"+-{START_LIMIT} of the ring period")
+        return frac, f"${START_VARIABLE}"
+    if (corner, n) not in START_FRAC:
+        raise spice.SimulationError(f"the start table has no entry for corner {corner!r}, N = {n}")
+    return START_FRAC[(corner, n)], "the bench's table"
+
+
+def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd, code, bias, phase_err0):
     """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes).
 
     ren and den rise at the moments of the preset's last check (t_ren, and den_rel
     after it), so that the ring and the divider start as they did there; the
-    reference is placed so that the first refd edge comes PHASE_ERR0 before the
-    divider's trigger edge. That edge, not the one that lines div itself up with
+    reference is placed so that the first refd edge comes phase_err0 (s, the start)
+    before the divider's trigger edge. That edge, not the one that lines div itself up with
     refd, is the one that the aid PFD pairs with refd, since it delays refd by a
     replica of the divider's delay.
     """
     if trigger >= edges.size:
         raise spice.SimulationError("the preset run holds too few ring edges")
-    t_refd1 = t_ren + edges[trigger] - PHASE_ERR0
+    t_refd1 = t_ren + edges[trigger] - phase_err0
     t_ref1 = t_refd1 - d_refd
     if t_ref1 < T_SETTLE:
         raise spice.SimulationError("the first reference edge would come before the bias has started")
@@ -577,7 +678,8 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
     body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f} "
                 + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
     t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
-    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", "i(vdd)"]
+    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", "v(upd)", "v(dnd)",
+              "i(vdd)"]
     deck = folder / "loop.sp"
     write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
     print(f"loop: ref_in first edge {t_ref1 * 1e9:.4f} ns, refd {d_refd * 1e12:.1f} ps later; ren at "
@@ -589,9 +691,14 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
 MODEL_CYCLES = 120         # reference cycles of the model's run (it must settle within them)
 
 
-def analyse(folder, data, n, t_refd1, bias, loop, lock_offset):
-    """The loop's figures: lock, offset, power and spur over the last SPAN cycles, the lock
-    before the step, and the settling after it in the transistors and in the model."""
+def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0):
+    """The loop's figures: the start, the acquisition and the lock before the step at the
+    lock point, lock, offset, power and spur over the last SPAN cycles, and the settling
+    after the step in the transistors and in the model.
+
+    Returns (figures, error): error is None, or the reason (text) why the step's
+    settling could not be measured (a loop that did not settle, or slipped at the
+    step); the other figures stand, and the bench prints them before it fails."""
     time = data["time"]
     # Edges before the first reference edge come from the power-up of a run that
     # starts from zero on every node (uic); they are not reference edges.
@@ -606,59 +713,96 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset):
     if abs(vbn - bias["vbn"]) > BIAS_TOL:
         raise spice.SimulationError(f"vbn is {vbn:.5f} V at the first reference edge, not the operating "
                                     f"point's {bias['vbn']:.5f} V: the bias reference had not settled")
-    # the lock point: refd, measured from ref_buf in this run (before the step)
+    # refd's delay from ref_buf in this run (before the step), the centre of the
+    # nearest-edge search; the lock point that the design holds lies lock_offset from it
     centre = float(np.median(refd_at[:5] - ref_buf[np.searchsorted(ref_buf, refd_at[:5]) - 1]))
+    lock_point = centre + lock_offset        # from ref_buf
     figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)",
-                                   VDD, n, SPAN, centre, start=t_refd1 - 0.5 * T_REF)
+                                   VDD, n, SPAN, lock_point, centre, start=t_refd1 - 0.5 * T_REF)
     ring = loop_measure.rising_edges(time, data["v(xdut.ring)"], VDD)
     used, off = loop_measure.offsets(ring, refd_at)
     if used.size == 0 or abs(used[0] - t_refd1) > 0.5 * T_REF:
         raise spice.SimulationError("the first refd edge is not where the bench placed it")
     figures["phase_err0_ps"] = off[0] * 1e12
-    # the settled offset from the lock point, signed (positive: the ring is late on refd)
+    if abs(off[0] - phase_err0) > START_CHECK / (n * F_REF):
+        raise spice.SimulationError(f"the ring was {off[0] * 1e12:+.1f} ps from the first refd edge, not the "
+                                    f"{phase_err0 * 1e12:+.1f} ps that the bench set")
+    figures["lock_point_ps"] = lock_offset * 1e12
+    figures["locked_after_step"] = figures["locked"]
+    figures["lock_offset_after_ps"] = figures["lock_offset_ps"]
+    figures["lock_worst_after_ps"] = figures["lock_worst_ps"]
+    figures["freq_err_after_ppm"] = figures["freq_err"] * 1e6
+    # the offset from refd over the last SPAN cycles, signed (positive: the ring is late on refd)
     figures["refd_offset_ps"] = figures["centre_offset_ps"]
     figures["refd_delay_ps"] = centre * 1e12
-    # the lock before the step, and its time from the first reference edge
     edges, offsets = figures["edges"], figures["offsets"]
     first = edges[0]
     if abs(first - (t_refd1 - centre)) > 0.5 * T_REF:
         raise spice.SimulationError("the first reference edge of the offsets is not the run's first")
+    if edges.size < CYCLES + 1:
+        raise spice.SimulationError(f"the run holds {edges.size} reference cycles, not {CYCLES + 1}")
+    # The acquisition: cycle slips and the aid path's pulses (upd, dnd), by reference
+    # cycle from the first (0); the last cycle with an aid pulse is where the logic's
+    # lock detector would start counting its quiet windows before it lets aen fall.
+    slip = loop_measure.slips(ring, edges, offsets, n)
+    figures["slips_before_step"] = int(np.count_nonzero(slip[:STEP_CYCLE - 1]))
+    figures["slips"] = int(np.count_nonzero(slip))
+    figures["slips_net"] = int(slip.sum())
+    ref_cycles = edges + centre                # refd's edges, one a reference cycle
+    pulses = np.concatenate([loop_measure.pulse_cycles(time, data[name], VDD, ref_cycles)
+                             for name in ("v(upd)", "v(dnd)")])
+    figures["aid_pulses"] = int(pulses.size)
+    figures["aid_pulses_after_aen"] = int(np.count_nonzero(pulses > AID_OFF_CYCLE))
+    if pulses.size:
+        figures["aid_last_cycle"] = int(pulses.max())
+    # the lock before the step at the lock point, and its time from the first reference edge
     until = first + (STEP_CYCLE - 0.5) * T_REF
-    pre_locked, lock_ns, pre_mean = loop_measure.acquisition(edges, offsets, first, until, PRE_SPAN)
-    figures["locked_before_step"] = int(pre_locked)
-    figures["lock_ns"] = lock_ns
-    figures["locked"] = int(figures["locked"] and pre_locked)
+    pre = loop_measure.acquisition(ring, edges, offsets, first, until, PRE_SPAN, lock_point, n)
+    figures["locked_before_step"] = pre["locked"]
+    figures["lock_offset_before_ps"] = pre["mean_ps"]
+    figures["lock_worst_before_ps"] = pre["worst_ps"]
+    figures["freq_err_before_ppm"] = pre["freq_err"] * 1e6
+    figures["lock_ns"] = pre["lock_ns"]
+    if pre["lock_ns"] is not None:
+        figures["lock_cycle"] = int(round(pre["lock_ns"] * 1e-9 / T_REF))
+    figures["locked"] = int(figures["locked"] and pre["locked"])
+    loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
+                                time, data["v(xdut.vctl)"])
     # The step. The transistors' offsets and the model's, both from the lock point that
     # the main path holds (lock_offset, measured on the chain at this gain code): the
     # model starts where the transistors were at the first reference edge and is given
     # the same step, so the start's own slow tail (R1-C1) is in both. The settling time
     # of each: from the step's first edge until the offset stays within +-10 ps of the
     # lock point (loop_measure.settle_time).
-    if edges.size < CYCLES + 1:
-        raise spice.SimulationError(f"the run holds {edges.size} reference cycles, not {CYCLES + 1}")
     if abs(edges[STEP_CYCLE] - edges[STEP_CYCLE - 1] - T_REF - STEP) > 2e-12:
         raise spice.SimulationError("the reference edge of the step is not where the bench placed it")
-    dev = offsets - centre - lock_offset     # offsets are ring minus ref_buf; centre is refd's delay
+    dev = offsets - lock_point               # offsets are ring minus ref_buf
     figures["step_ps"] = (offsets[STEP_CYCLE] - offsets[STEP_CYCLE - 1]) * 1e12
-    if abs(figures["step_ps"] * 1e-12 + STEP) > 0.5 * STEP:
-        raise spice.SimulationError(f"the step moved the ring's offset by {figures['step_ps']:+.1f} ps, "
-                                    f"not about {-STEP * 1e12:.0f} ps")
-    model_e = model_run(loop, dev[0], max(MODEL_CYCLES, edges.size - 1))
-    settle_t = loop_measure.settle_time(edges[STEP_CYCLE:], dev[STEP_CYCLE:])
-    settle_m = loop_measure.settle_time(np.arange(model_e.size - STEP_CYCLE) * T_REF, model_e[STEP_CYCLE:])
+    figures["offset_end_ps"] = dev[-1] * 1e12
+    try:
+        if abs(figures["step_ps"] * 1e-12 + STEP) > 0.5 * STEP:
+            raise spice.SimulationError(f"the step moved the ring's offset by {figures['step_ps']:+.1f} ps, "
+                                        f"not about {-STEP * 1e12:.0f} ps")
+        model_e = model_run(loop, dev[0], max(MODEL_CYCLES, edges.size - 1))
+        figures["model_offset_end_ps"] = model_e[edges.size - 1] * 1e12
+        loop_measure.write_step_csv(folder / "step.csv", edges, dev, model_e[:edges.size])
+        settle_t = loop_measure.settle_time(edges[STEP_CYCLE:], dev[STEP_CYCLE:])
+        settle_m = loop_measure.settle_time(np.arange(model_e.size - STEP_CYCLE) * T_REF, model_e[STEP_CYCLE:])
+    except spice.SimulationError as error:
+        return figures, f"the step's settling: {error}"
     figures["settle_ns"] = settle_t * 1e9
     figures["settle_model_ns"] = settle_m * 1e9
     figures["settle_err_pct"] = abs(settle_m - settle_t) / settle_t * 100
-    figures["model_offset_end_ps"] = model_e[edges.size - 1] * 1e12
-    figures["offset_end_ps"] = dev[-1] * 1e12
-    loop_measure.write_step_csv(folder / "step.csv", edges, dev, model_e[:edges.size])
-    loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
-                                time, data["v(xdut.vctl)"])
-    return figures
+    return figures, None
 
 
-FIGURES = ("phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
-           "phase_err0_ps", "locked_before_step", "step_ps", "settle_ns", "settle_model_ns", "settle_err_pct",
+FIGURES = ("start_frac", "start_ps", "phase_err0_ps", "lock_point_ps",
+           "locked_before_step", "lock_cycle", "lock_offset_before_ps", "lock_worst_before_ps",
+           "freq_err_before_ppm", "locked_after_step", "lock_offset_after_ps", "lock_worst_after_ps",
+           "freq_err_after_ppm", "slips_before_step", "slips", "slips_net", "aid_pulses",
+           "aid_pulses_after_aen", "aid_last_cycle",
+           "phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
+           "step_ps", "settle_ns", "settle_model_ns", "settle_err_pct",
            "offset_end_ps", "model_offset_end_ps", "model_lock_offset_ps",
            "band", "gain_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
            "model_carry", "model_bw_mhz", "model_pm_deg")
@@ -699,9 +843,13 @@ VDD = 0.7
 TEMP = 25.0
 
 
-def run_loop(head, folder, n, netlist):
+def run_loop(head, folder, n, netlist, corner):
     """The whole bench from a deck head (corner and cells) and the cells' path (the same
     cells, for the model's stages); returns the figures."""
+    frac, source = start_fraction(corner, n)
+    phase_err0 = frac / (n * F_REF)
+    print(f"start: the divider's trigger edge {frac:+.4f} of the ring period ({phase_err0 * 1e12:+.2f} ps) "
+          f"from the first refd edge, positive late ({source}; corner {corner}, N = {n})", flush=True)
     t_ren = T_SETTLE           # ren in the preset's checks and in the loop run
     bias = bias_point(folder, head)
     band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren)
@@ -710,18 +858,20 @@ def run_loop(head, folder, n, netlist):
     loop, d_refd, lock_offset, model_figures = loop_model(n, code, kvco, netlist)
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
     deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
-                                              code, bias)
+                                              code, bias, phase_err0)
     began = time.time()
     spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
-    figures = analyse(folder, data, n, t_refd1, bias, loop, lock_offset)
+    figures, error = analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0)
     figures.update(model_figures)
     figures["gain_code"] = code
     figures["band"] = band
-    return figures
+    figures["start_frac"] = frac
+    figures["start_ps"] = phase_err0 * 1e12
+    return figures, error
 
 
 def merged_cells(netlist, folder):
@@ -745,11 +895,15 @@ def main():
         VDD = environment_number("SIGNOFF_VDD")
         TEMP = environment_number("SIGNOFF_TEMP")
         n = channel()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
         if not TOP.is_file():
             raise spice.SimulationError(f"{TOP} is missing; the bench starts in the project's root")
         netlist = merged_cells(netlist, folder)
         head = spice.deck_head("Eclap closed loop", header, netlist)
-        report(run_loop(head, folder, n, netlist))
+        figures, error = run_loop(head, folder, n, netlist, corner)
+        report(figures)
+        if error is not None:
+            raise spice.SimulationError(error)
     except spice.SimulationError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

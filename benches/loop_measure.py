@@ -4,20 +4,29 @@ The loop's variable is the offset of each reference cycle: for every rising edge
 of ref_buf, the nearest rising edge of the ring, both taken at vdd/2 by linear
 interpolation, as ring minus reference in ps (positive: the ring is late).
 
-Over the last `span` reference cycles of the run:
-- locked = 1 only if every offset stays within 10 ps of their mean AND the mean
-  ring frequency is N x 250 MHz within 0.1 %; else 0. The frequency test is what
-  catches a ring locked at a multiple or fraction of the channel, whose nearest
-  edges can also sit still.
+Lock is judged at the lock point that the design holds (judge()): the offset at
+which the main path's charge of a settled cycle is zero, which bench loop measures
+for its model (the lock point from refd) and passes in from the reference edge. Over
+a run's judged reference cycles:
+- locked = 1 only if every judged cycle's offset lies within 10 ps of the lock point
+  AND the ring's mean frequency over them (the least-squares slope of the count of
+  ring edges against the times of the edges nearest the judged reference edges) is
+  N x 250 MHz within 1e-4; else 0. A ring held at another offset (a false lock
+  between the two loops, or the next ring edge), one still drifting by more than
+  0.4 ps a reference cycle, or one at a multiple or fraction of the channel is not
+  locked.
+Over the last `span` reference cycles of the run (lock_figures):
+- locked as above; lock_offset_ps and lock_worst_ps: the mean and the largest
+  |offset - lock point|; freq_err: the relative frequency error;
 - phase_offset_ps: the mean offset; centre_offset_ps: the same less the centre of
-  the nearest-edge search (the lock point, refd), signed; fout_ghz: the mean ring
-  frequency, from the first to the last ring edge inside the span.
+  the nearest-edge search (refd), signed; fout_ghz: the mean ring frequency, from
+  the first to the last ring edge inside the span.
 - power_mw: the time average of vdd x the supply's current over the span; an
   ngspice voltage source reports the current that flows into its + terminal, so
   the power drawn is -v x i, and a negative result is an error.
 lock_ns is the time, from the first reference edge of the run, of the first
-reference edge from which every offset to the end lies within 10 ps of the
-span's mean; it exists only when locked.
+reference edge from which every offset to the end (or to the step, acquisition())
+lies within 10 ps of the lock point; it exists only when locked.
 
 spur_dbc (spur()): the reference spur of the ring's output from its edge times
 over the span. The edge times t_k (k = 0, 1, ...) are fitted by least squares as
@@ -29,7 +38,8 @@ and narrow-band phase modulation puts A/2 of the carrier's amplitude in each
 sideband: spur = 20 log10(A / 2) dBc.
 
 Anything that makes these worthless (a missing column, too few edges, a value
-that is not finite, a span longer than the run) raises spice.SimulationError.
+that is not finite, a span longer than the run, a judged reference cycle missing)
+raises spice.SimulationError.
 """
 
 import csv
@@ -40,7 +50,8 @@ import spice
 
 F_REF = 250e6          # Hz, the reference
 WINDOW_PS = 10.0       # a locked offset stays within this of its mean
-FREQ_TOL = 1e-3        # a locked ring is within this share of N x F_REF
+FREQ_TOL = 1e-4        # a locked ring is within this share of N x F_REF
+CYCLE_TOL = 0.25       # judged reference edges lie one period apart within this share of it
 
 
 def _finite(name, values):
@@ -120,13 +131,76 @@ def average_power(time, vdd_volts, supply_amps, start, stop):
     return float(power)
 
 
-def lock_figures(ring_edges, ref_edges, n, span, centre=0.0):
+def judge(ring_edges, used, offset, lock_point, n, first, count):
+    """Lock over the judged reference cycles used[first : first + count].
+
+    ring_edges: the ring's rising edges (s); used, offset: as offsets() gives them
+    (reference edges, nearest ring edge minus reference edge, s); lock_point: the
+    offset (s) at which the design holds lock; n: the channel. Locked when every
+    judged cycle's offset lies within WINDOW_PS of the lock point and the ring's mean
+    frequency over them (the least-squares slope of the count of ring edges against
+    the times of the edges nearest the judged reference edges) lies within FREQ_TOL
+    of n x F_REF. A lock
+    at another offset, or a ring drifting, slipping or at another multiple, is no lock.
+    Returns {locked, mean_ps (mean offset less the lock point), worst_ps (the largest
+    |offset - lock point|), freq_err (relative)}. Fewer judged cycles than count, a
+    reference cycle missing or doubled among them, or garbled values raise.
+    """
+    ring = _finite("ring edges", ring_edges)
+    used, offset = _finite("reference edges", used), _finite("offsets", offset)
+    if not np.isfinite(lock_point):
+        raise spice.SimulationError("the lock point is not a number")
+    if int(count) != count or count < 2 or int(first) != first or first < 0:
+        raise spice.SimulationError(f"the judged cycles must be a count of at least 2 from a cycle, "
+                                    f"not {count} from {first}")
+    first, count = int(first), int(count)
+    if used.size != offset.size or used.size < first + count:
+        raise spice.SimulationError(f"{used.size - first} reference cycles from cycle {first}, fewer than "
+                                    f"the {count} judged")
+    e, o = used[first:first + count], offset[first:first + count]
+    gaps = np.diff(e) * F_REF
+    if np.any(np.abs(gaps - 1) > CYCLE_TOL):
+        raise spice.SimulationError(f"the judged reference edges lie {gaps.min():.3f} to {gaps.max():.3f} "
+                                    f"reference periods apart: a cycle is missing or doubled")
+    dev = o - lock_point
+    nearest = e + o
+    after = np.clip(np.searchsorted(ring, nearest), 1, ring.size - 1)
+    index = np.where(ring[after] - nearest < nearest - ring[after - 1], after, after - 1)
+    if np.any(np.abs(ring[index] - nearest) > 1e-15):
+        raise spice.SimulationError("the offsets' ring edges are not among the ring's edges")
+    if index[-1] - index[0] <= 0:
+        raise spice.SimulationError("the ring gave no edge over the judged cycles")
+    # the ring's frequency: the least-squares slope of the nearest edges' count against
+    # their times (a cycle slip or a multiple of the channel moves the count)
+    x = nearest - nearest.mean()
+    y = (index - index[0]).astype(float)
+    freq = float(np.sum(x * (y - y.mean())) / np.sum(x * x))
+    freq_err = freq / (n * F_REF) - 1
+    worst = float(np.max(np.abs(dev)))
+    locked = bool(worst <= WINDOW_PS * 1e-12 and abs(freq_err) <= FREQ_TOL)
+    return {"locked": int(locked), "mean_ps": float(dev.mean()) * 1e12, "worst_ps": worst * 1e12,
+            "freq_err": float(freq_err)}
+
+
+def lock_time(used, offset, lock_point, first_ref, stop):
+    """The time (ns, from first_ref) of the first reference edge from which every offset
+    up to reference cycle stop (excluded) lies within WINDOW_PS of the lock point."""
+    dev = _finite("offsets", offset)[:stop] - lock_point
+    outside = np.nonzero(np.abs(dev) > WINDOW_PS * 1e-12)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= stop:
+        return None
+    return float((used[first] - first_ref) * 1e9)
+
+
+def lock_figures(ring_edges, ref_edges, n, span, lock_point, centre=0.0):
     """locked, lock_ns, phase_offset_ps, fout_ghz and the span's (start, stop) in s.
 
-    span: the count of reference cycles at the end of the run over which lock is judged;
-    centre: as in offsets(). centre_offset_ps is the mean offset less centre: with
-    centre at the lock point (refd), the settled offset from it, positive when the
-    ring is late on it.
+    span: the count of reference cycles at the end of the run over which lock is
+    judged (judge(), at lock_point, s, ring minus reference edge); centre: as in
+    offsets(). centre_offset_ps is the mean offset less centre: with centre at refd,
+    the settled offset from it, positive when the ring is late on it;
+    lock_offset_ps, lock_worst_ps, freq_err: judge()'s.
     """
     if int(span) != span or span < 2:
         raise spice.SimulationError(f"the lock span must be a count of at least 2 cycles, not {span}")
@@ -136,24 +210,19 @@ def lock_figures(ring_edges, ref_edges, n, span, centre=0.0):
                                     f"fewer than the span of {span} and one more")
     if np.any(np.diff(used) <= 0.5 / F_REF):
         raise spice.SimulationError("the reference edges are closer than half a reference period")
+    verdict = judge(ring_edges, used, offset, lock_point, n, used.size - span, span)
     last = offset[-span:]
     start, stop = used[-span], used[-1]
     mean = float(last.mean())
     fout = mean_frequency(ring_edges, start, stop)
-    steady = max_deviation(last) <= WINDOW_PS * 1e-12
-    on_channel = abs(fout / (n * F_REF) - 1) <= FREQ_TOL
-    locked = bool(steady and on_channel)
-    lock_ns = None
-    if locked:
-        outside = np.nonzero(np.abs(offset - mean) > WINDOW_PS * 1e-12)[0]
-        first = 0 if outside.size == 0 else outside[-1] + 1
-        lock_ns = (used[first] - ref_edges[0]) * 1e9
-    return {"locked": int(locked), "lock_ns": lock_ns, "phase_offset_ps": mean * 1e12,
-            "centre_offset_ps": (mean - centre) * 1e12,
+    lock_ns = lock_time(used, offset, lock_point, ref_edges[0], used.size) if verdict["locked"] else None
+    return {"locked": verdict["locked"], "lock_ns": lock_ns, "phase_offset_ps": mean * 1e12,
+            "centre_offset_ps": (mean - centre) * 1e12, "lock_offset_ps": verdict["mean_ps"],
+            "lock_worst_ps": verdict["worst_ps"], "freq_err": verdict["freq_err"],
             "fout_ghz": fout / 1e9, "span": (start, stop), "edges": used, "offsets": offset}
 
 
-def measure(data, ring, ref, supply, vdd, n, span, centre=0.0, start=None):
+def measure(data, ring, ref, supply, vdd, n, span, lock_point, centre=0.0, start=None):
     """All the loop's figures from wrdata columns (spice.read_wrdata's dict).
 
     ring, ref, supply: the column names of the ring, ref_buf and the supply current;
@@ -171,13 +240,49 @@ def measure(data, ring, ref, supply, vdd, n, span, centre=0.0, start=None):
         ref_edges = ref_edges[ref_edges >= start]
     if ref_edges.size < 2:
         raise spice.SimulationError("ref_buf has fewer than two rising edges")
-    figures = lock_figures(ring_edges, ref_edges, n, span, centre)
+    figures = lock_figures(ring_edges, ref_edges, n, span, lock_point, centre)
     start, stop = figures["span"]
     # the span's whole reference periods: from its first reference edge to its last
     figures["spur_dbc"] = spur(ring_edges, start, span - 1)
     if supply is not None:
         figures["power_mw"] = average_power(time, vdd, data[supply], start, stop) * 1e3
     return figures
+
+
+def slips(ring_edges, used, offset, n):
+    """Cycle slips: for each pair of consecutive reference cycles, the count of ring
+    edges between their nearest ring edges less n (0 when the ring kept its edge;
+    +1 when it made one edge more, gaining a ring period; -1 one fewer, losing one).
+
+    ring_edges, used, offset: as judge() takes them. Reference edges that are not one
+    reference period apart (a missing cycle) raise.
+    """
+    ring = _finite("ring edges", ring_edges)
+    used, offset = _finite("reference edges", used), _finite("offsets", offset)
+    if used.size != offset.size or used.size < 2:
+        raise spice.SimulationError("slips need at least two reference cycles with their offsets")
+    gaps = np.diff(used) * F_REF
+    if np.any(np.abs(gaps - 1) > CYCLE_TOL):
+        raise spice.SimulationError("the reference edges are not one period apart: a cycle is missing")
+    nearest = used + offset
+    after = np.clip(np.searchsorted(ring, nearest), 1, ring.size - 1)
+    index = np.where(ring[after] - nearest < nearest - ring[after - 1], after, after - 1)
+    if np.any(np.abs(ring[index] - nearest) > 1e-15):
+        raise spice.SimulationError("the offsets' ring edges are not among the ring's edges")
+    return np.diff(index) - int(n)
+
+
+def pulse_cycles(time, volts, vdd, ref_edges):
+    """The reference cycle (index of the nearest reference edge, from 0) of every
+    pulse of a logic signal: each rising crossing of vdd/2 (the aid path's upd and
+    dnd pulse around refd, less than half a ring period from it)."""
+    ref = _finite("reference edges", ref_edges)
+    if ref.size < 2 or np.any(np.diff(ref) <= 0):
+        raise spice.SimulationError("pulse cycles need at least two rising reference edges")
+    rises = rising_edges(time, volts, vdd)
+    after = np.clip(np.searchsorted(ref, rises), 1, ref.size - 1)
+    index = np.where(ref[after] - rises < rises - ref[after - 1], after, after - 1)
+    return index.astype(int)
 
 
 SPUR_MIN_EDGES = 40    # edges a reference period at least twice over, for a spur figure
@@ -278,27 +383,22 @@ def settle_time(times, deviation, band=SETTLE_BAND, after=SETTLE_AFTER):
     return float(t[last] - t[0] + frac * (t[last + 1] - t[last]))
 
 
-def acquisition(edges, offset, first_ref, until, cycles):
-    """Lock before a step: (locked, lock_ns, mean offset) over the reference edges before `until`.
+def acquisition(ring_edges, edges, offset, first_ref, until, cycles, lock_point, n):
+    """Lock before a step, over the last `cycles` reference edges before `until`.
 
-    edges, offset: as offsets() gives them; first_ref: the run's first reference edge
-    (s); until: the first edge of the step (s). Locked when the last `cycles` offsets
-    before it stay within WINDOW_PS of their mean; lock_ns is then the time, from
-    first_ref, of the first edge from which every offset up to the step lies within
-    WINDOW_PS of that mean (None when not locked).
+    ring_edges: the ring's rising edges (s); edges, offset: as offsets() gives them;
+    first_ref: the run's first reference edge (s); until: the first edge of the step
+    (s); lock_point, n: as judge() takes them. Returns judge()'s verdict with lock_ns:
+    the time, from first_ref, of the first edge from which every offset up to the step
+    lies within WINDOW_PS of the lock point (None when not locked).
     """
     edges, offset = _finite("edges", edges), _finite("offsets", offset)
-    before = edges < until
-    if int(cycles) != cycles or cycles < 2 or np.count_nonzero(before) < cycles:
-        raise spice.SimulationError(f"{np.count_nonzero(before)} reference cycles before the step, "
-                                    f"fewer than {cycles}")
-    e, o = edges[before], offset[before]
-    mean = float(o[-int(cycles):].mean())
-    if max_deviation(o[-int(cycles):]) > WINDOW_PS * 1e-12:
-        return False, None, mean
-    outside = np.nonzero(np.abs(o - mean) > WINDOW_PS * 1e-12)[0]
-    first = 0 if outside.size == 0 else outside[-1] + 1
-    return True, (e[first] - first_ref) * 1e9, mean
+    before = int(np.count_nonzero(edges < until))
+    if int(cycles) != cycles or cycles < 2 or before < cycles:
+        raise spice.SimulationError(f"{before} reference cycles before the step, fewer than {cycles}")
+    verdict = judge(ring_edges, edges, offset, lock_point, n, before - int(cycles), cycles)
+    verdict["lock_ns"] = lock_time(edges, offset, lock_point, first_ref, before) if verdict["locked"] else None
+    return verdict
 
 
 STEP_COLUMNS = ("cycle", "time_ns", "transistors_ps", "model_ps")

@@ -43,19 +43,24 @@ def clock(edges, t_end, step=1e-12, rise=10e-12, high=None):
 def test_a_locked_clock_gives_its_offset_and_frequency():
     ring = ring_edges_for(np.full(40, 30.0))
     # The ring runs before the first reference edge (at 4 ns), so it is locked from that edge.
-    fig = lm.lock_figures(ring, ref_edges_for(40)[1:], n=28, span=20)
+    fig = lm.lock_figures(ring, ref_edges_for(40)[1:], n=28, span=20, lock_point=30e-12)
     assert fig["locked"] == 1
     assert fig["phase_offset_ps"] == pytest.approx(30.0, abs=1e-6)
+    assert fig["lock_offset_ps"] == pytest.approx(0.0, abs=1e-6)
     assert fig["fout_ghz"] == pytest.approx(7.0, rel=1e-9)
+    assert fig["freq_err"] == pytest.approx(0.0, abs=1e-9)
     assert fig["lock_ns"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_a_ring_late_and_early_give_opposite_signs():
-    late = lm.lock_figures(ring_edges_for(np.full(30, 25.0), n=20), ref_edges_for(30), n=20, span=20)
-    early = lm.lock_figures(ring_edges_for(np.full(30, -25.0), n=20), ref_edges_for(30), n=20, span=20)
+    late = lm.lock_figures(ring_edges_for(np.full(30, 25.0), n=20), ref_edges_for(30), n=20, span=20,
+                           lock_point=25e-12)
+    early = lm.lock_figures(ring_edges_for(np.full(30, -25.0), n=20), ref_edges_for(30), n=20, span=20,
+                            lock_point=-25e-12)
     assert late["phase_offset_ps"] == pytest.approx(25.0, abs=1e-6)
     assert early["phase_offset_ps"] == pytest.approx(-25.0, abs=1e-6)
     assert late["fout_ghz"] == pytest.approx(5.0, rel=1e-9)
+    assert late["locked"] == 1 and early["locked"] == 1
 
 
 def test_swapped_ring_and_reference_flip_the_offset():
@@ -69,34 +74,127 @@ def test_swapped_ring_and_reference_flip_the_offset():
 
 def test_a_ring_at_twice_the_channel_is_not_locked():
     ring = ring_edges_for(np.full(40, 30.0), n=28, multiple=2)
-    fig = lm.lock_figures(ring, ref_edges_for(40), n=28, span=20)
+    fig = lm.lock_figures(ring, ref_edges_for(40), n=28, span=20, lock_point=30e-12)
     assert fig["fout_ghz"] == pytest.approx(14.0, rel=1e-9)
     assert fig["locked"] == 0 and fig["lock_ns"] is None
 
 
 def test_a_ring_at_half_the_channel_is_not_locked():
     ring = ring_edges_for(np.full(40, 30.0), n=14)
-    fig = lm.lock_figures(ring, ref_edges_for(40), n=28, span=20)
+    fig = lm.lock_figures(ring, ref_edges_for(40), n=28, span=20, lock_point=30e-12)
+    assert fig["locked"] == 0
+
+
+# ---------------------------------------------------------------- lock at the lock point
+
+def test_a_run_held_at_the_lock_point_is_locked():
+    # every judged cycle within 3 ps of a lock point of -7 ps, late and early of it
+    offs = np.full(30, -7.0)
+    offs[-8:] += [1, -2, 3, -3, 2, -1, 0, 0]
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(30), n=28, span=8, lock_point=-7e-12)
+    assert fig["locked"] == 1
+    assert fig["lock_worst_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert fig["lock_offset_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("away_ps", [40.0, -40.0])
+def test_a_run_locked_40_ps_from_the_lock_point_is_not_locked(away_ps):
+    # steady (a false lock), on the channel's frequency, but 40 ps from the design's lock point
+    offs = np.full(30, -7.0 + away_ps)
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(30), n=28, span=8, lock_point=-7e-12)
+    assert fig["locked"] == 0 and fig["lock_ns"] is None
+    assert fig["lock_offset_ps"] == pytest.approx(away_ps, abs=1e-6)
+    assert fig["freq_err"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("away_ps, locked", [(9.0, 1), (11.0, 0), (-9.0, 1), (-11.0, 0)])
+def test_the_lock_window_is_10_ps_either_side(away_ps, locked):
+    offs = np.zeros(30)
+    offs[-3] = away_ps
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(30), n=28, span=8, lock_point=0.0)
+    assert fig["locked"] == locked
+
+
+def ring_at(rel_freq, n=28, cycles=30, start=-1e-9, centre_ps=0.0):
+    """Edges of a ring at n x 250 MHz x (1 + rel_freq), its edge at the middle
+    reference edge of the last 8 cycles centre_ps late."""
+    period = 1 / (n * 250e6 * (1 + rel_freq))
+    t_mid = (cycles - 4.5) * T_REF + centre_ps * 1e-12
+    k = np.arange(int((cycles * T_REF - start) / period) + 2)
+    return t_mid + (k - np.floor((t_mid - start) / period)) * period
+
+
+@pytest.mark.parametrize("rel_freq", [2e-4, -2e-4, 1.5e-4])
+def test_a_ring_off_in_frequency_by_more_than_1e_4_is_not_locked(rel_freq):
+    # within 10 ps of the lock point over the 8 judged cycles (at most 3.5 x 4 ns x 2e-4
+    # = 2.8 ps from it), but not on the channel's frequency
+    fig = lm.lock_figures(ring_at(rel_freq), ref_edges_for(30), n=28, span=8, lock_point=0.0)
+    assert fig["lock_worst_ps"] < 10
+    assert fig["freq_err"] == pytest.approx(rel_freq, rel=0.02)
+    assert fig["locked"] == 0
+
+
+@pytest.mark.parametrize("rel_freq", [7e-5, -7e-5])
+def test_a_ring_within_1e_4_is_locked(rel_freq):
+    fig = lm.lock_figures(ring_at(rel_freq), ref_edges_for(30), n=28, span=8, lock_point=0.0)
+    assert fig["freq_err"] == pytest.approx(rel_freq, rel=0.02)
+    assert fig["locked"] == 1
+
+
+def test_a_faster_ring_has_a_positive_frequency_error():
+    fast = lm.lock_figures(ring_at(5e-5, n=20), ref_edges_for(30), n=20, span=8, lock_point=0.0)
+    slow = lm.lock_figures(ring_at(-5e-5, n=20), ref_edges_for(30), n=20, span=8, lock_point=0.0)
+    assert fast["freq_err"] > 0 > slow["freq_err"]
+
+
+def test_a_missing_reference_cycle_fails():
+    ring = ring_edges_for(np.zeros(30))
+    ref = np.delete(ref_edges_for(30), 26)       # inside the last 8 cycles
+    with pytest.raises(spice.SimulationError):
+        lm.lock_figures(ring, ref, n=28, span=8, lock_point=0.0)
+
+
+def test_a_missing_cycle_before_the_step_fails():
+    offs = np.zeros(16)
+    ring, ref = ring_edges_for(offs), ref_edges_for(16)
+    used, off = lm.offsets(ring, ref)
+    used, off = np.delete(used, 8), np.delete(off, 8)
+    with pytest.raises(spice.SimulationError):
+        lm.acquisition(ring, used, off, ref[0], ref[11] - 0.5 * T_REF, 4, 0.0, 28)
+
+
+def test_a_lock_point_that_is_not_a_number_fails():
+    ring = ring_edges_for(np.zeros(30))
+    with pytest.raises(spice.SimulationError):
+        lm.lock_figures(ring, ref_edges_for(30), n=28, span=8, lock_point=np.nan)
+
+
+@pytest.mark.parametrize("devs", [[12.0, -9.0], [-9.0, 12.0], [-12.0, 9.0], [9.0, -12.0]])
+def test_the_worst_judged_cycle_in_either_order(devs):
+    offs = np.zeros(30)
+    offs[-5], offs[-2] = devs
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(30), n=28, span=8, lock_point=0.0)
+    assert fig["lock_worst_ps"] == pytest.approx(12.0, abs=1e-6)
     assert fig["locked"] == 0
 
 
 def test_an_offset_that_wanders_by_15_ps_is_not_locked():
     offs = np.full(40, 30.0)
     offs[30] = 45.0
-    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(40), n=28, span=20)
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(40), n=28, span=20, lock_point=30e-12)
     assert fig["locked"] == 0
 
 
 def test_an_offset_that_wanders_by_8_ps_stays_locked():
     offs = np.full(40, 30.0)
     offs[30] = 38.0
-    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(40), n=28, span=20)
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(40), n=28, span=20, lock_point=30e-12)
     assert fig["locked"] == 1
 
 
 def test_lock_time_is_after_the_last_excursion():
     offs = 30 + 60 * np.exp(-np.arange(60) / 4.0)     # 90 ps settling to 30 ps
-    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(60), n=28, span=20)
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(60), n=28, span=20, lock_point=30e-12)
     # 60 exp(-k/4) <= 10 first at k = 8 (7.2 ps); k = 7 gives 10.4 ps.
     assert fig["locked"] == 1
     assert fig["lock_ns"] == pytest.approx(8 * 4.0, abs=1e-6)
@@ -106,9 +204,70 @@ def test_lock_time_is_after_the_last_excursion():
 def test_lock_time_takes_the_later_of_two_unequal_excursions(first, second):
     offs = np.zeros(60)
     offs[5], offs[20] = first, second
-    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(60), n=28, span=20)
+    fig = lm.lock_figures(ring_edges_for(offs), ref_edges_for(60), n=28, span=20, lock_point=0.0)
     assert fig["locked"] == 1
     assert fig["lock_ns"] == pytest.approx(21 * 4.0, abs=1e-6)
+
+
+# ---------------------------------------------------------------- slips and aid pulses
+
+def drifting_ring(n, cycles, shift_of_cycle):
+    """Ring edges at n x 250 MHz whose lateness at time t is shift_of_cycle(t / T_REF) (s)."""
+    period = T_REF / n
+    k = np.arange(-2, cycles * n + 2)
+    ideal = k * period
+    return ideal + np.array([shift_of_cycle(t / T_REF) for t in ideal])
+
+
+def test_a_ring_that_falls_a_period_behind_loses_one_edge():
+    period = T_REF / 28
+    # late by 0.2 of a period, falling behind to 1.2 of a period from cycle 5 to 9
+    ring = drifting_ring(28, 20, lambda c: period * (0.2 + np.clip((c - 5) / 4, 0, 1)))
+    used, off = lm.offsets(ring, ref_edges_for(20)[1:-1])
+    slip = lm.slips(ring, used, off, 28)
+    assert slip.sum() == -1 and np.count_nonzero(slip) == 1
+    assert 4 <= int(np.nonzero(slip)[0][0]) <= 8
+
+
+def test_a_ring_that_runs_a_period_ahead_gains_one_edge():
+    period = T_REF / 20
+    ring = drifting_ring(20, 20, lambda c: period * (-0.2 - np.clip((c - 5) / 4, 0, 1)))
+    used, off = lm.offsets(ring, ref_edges_for(20)[1:-1])
+    slip = lm.slips(ring, used, off, 20)
+    assert slip.sum() == 1 and np.count_nonzero(slip) == 1
+
+
+def test_a_ring_that_keeps_its_edge_has_no_slip():
+    ring = ring_edges_for(30 + 20 * np.sin(np.arange(20)))
+    used, off = lm.offsets(ring, ref_edges_for(20))
+    assert np.count_nonzero(lm.slips(ring, used, off, 28)) == 0
+
+
+def test_slips_with_a_missing_cycle_fail():
+    ring = ring_edges_for(np.zeros(20))
+    used, off = lm.offsets(ring, ref_edges_for(20))
+    with pytest.raises(spice.SimulationError):
+        lm.slips(ring, np.delete(used, 5), np.delete(off, 5), 28)
+
+
+def test_pulses_are_counted_in_the_nearest_reference_cycle():
+    ref = ref_edges_for(10) + 1e-9
+    # pulses 60 ps after reference edge 2 and 40 ps before edge 7, 10 ps wide
+    time, volts = clock([ref[2] + 60e-12, ref[7] - 40e-12], 45e-9, step=1e-12, rise=4e-12, high=10e-12)
+    assert list(lm.pulse_cycles(time, volts, VDD, ref)) == [2, 7]
+
+
+def test_no_pulse_gives_no_cycle():
+    time = np.linspace(0, 40e-9, 4001)
+    assert lm.pulse_cycles(time, np.zeros_like(time), VDD, ref_edges_for(10)).size == 0
+
+
+def test_garbled_pulses_fail():
+    time = np.linspace(0, 40e-9, 4001)
+    volts = np.zeros_like(time)
+    volts[100] = np.nan
+    with pytest.raises(spice.SimulationError):
+        lm.pulse_cycles(time, volts, VDD, ref_edges_for(10))
 
 
 @pytest.mark.parametrize("values", [[30, 30, 44, 30, 22], [22, 30, 44, 30, 30], [30, 44, 30, 30, 22]])
@@ -132,7 +291,7 @@ def test_the_whole_measurement_from_waveforms():
     _, vref = clock(ref, t_end, high=2e-9)
     amps = np.where(np.mod(time, 1e-9) < 0.5e-9, -1e-3, -3e-3)   # 2 mA drawn on average
     data = {"time": time, "v(ring)": vring, "v(ref)": vref, "i(vdd)": amps}
-    fig = lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8)
+    fig = lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8, lock_point=30e-12)
     assert fig["locked"] == 1
     assert fig["phase_offset_ps"] == pytest.approx(30.0, abs=0.05)
     assert fig["fout_ghz"] == pytest.approx(7.0, rel=1e-5)
@@ -165,14 +324,14 @@ def test_a_missing_column_fails(drop):
     data = {"time": time, "v(ring)": time * 0, "v(ref)": time * 0, "i(vdd)": time * 0 - 1e-3}
     del data[drop]
     with pytest.raises(spice.SimulationError):
-        lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8)
+        lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8, lock_point=0.0)
 
 
 def test_a_garbled_value_fails():
     ring = ring_edges_for(np.full(30, 30.0))
     ring[100] = np.nan
     with pytest.raises(spice.SimulationError):
-        lm.lock_figures(ring, ref_edges_for(30), n=28, span=20)
+        lm.lock_figures(ring, ref_edges_for(30), n=28, span=20, lock_point=30e-12)
 
 
 def test_a_ring_that_does_not_run_fails():
@@ -181,12 +340,12 @@ def test_a_ring_that_does_not_run_fails():
     data = {"time": time, "v(ring)": np.full(time.size, 0.1), "v(ref)": vref[:time.size],
             "i(vdd)": np.full(time.size, -1e-3)}
     with pytest.raises(spice.SimulationError):
-        lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8)
+        lm.measure(data, "v(ring)", "v(ref)", "i(vdd)", VDD, n=28, span=8, lock_point=0.0)
 
 
 def test_a_span_longer_than_the_run_fails():
     with pytest.raises(spice.SimulationError):
-        lm.lock_figures(ring_edges_for(np.full(10, 30.0)), ref_edges_for(10), n=28, span=20)
+        lm.lock_figures(ring_edges_for(np.full(10, 30.0)), ref_edges_for(10), n=28, span=20, lock_point=30e-12)
 
 
 def test_the_lock_record_round_trip(tmp_path):
@@ -212,8 +371,8 @@ def test_an_offset_past_half_a_ring_period_does_not_wrap_with_its_centre():
     # Ring 85 ps late at 7 GHz (period 142.9 ps): nearest to the edge itself is the
     # previous ring edge (-57.9 ps); nearest to the edge + 55 ps is the right one.
     ring = ring_edges_for(np.full(30, 85.0))
-    plain = lm.lock_figures(ring, ref_edges_for(30)[1:], n=28, span=20)
-    centred = lm.lock_figures(ring, ref_edges_for(30)[1:], n=28, span=20, centre=55e-12)
+    plain = lm.lock_figures(ring, ref_edges_for(30)[1:], n=28, span=20, lock_point=85e-12)
+    centred = lm.lock_figures(ring, ref_edges_for(30)[1:], n=28, span=20, lock_point=85e-12, centre=55e-12)
     assert plain["phase_offset_ps"] == pytest.approx(85.0 - 4000 / 28, abs=1e-6)
     assert centred["phase_offset_ps"] == pytest.approx(85.0, abs=1e-6)
     assert centred["locked"] == 1
@@ -223,7 +382,8 @@ def test_an_offset_past_half_a_ring_period_does_not_wrap_with_its_centre():
                                                             (55.0, 0.0, 55.0)])
 def test_the_offset_from_the_lock_point_is_signed(offset_ps, centre_ps, expected):
     ring = ring_edges_for([offset_ps] * 30)
-    figures = lm.lock_figures(ring, ref_edges_for(30), n=28, span=20, centre=centre_ps * 1e-12)
+    figures = lm.lock_figures(ring, ref_edges_for(30), n=28, span=20, lock_point=offset_ps * 1e-12,
+                              centre=centre_ps * 1e-12)
     assert figures["phase_offset_ps"] == pytest.approx(offset_ps, abs=1e-6)
     assert figures["centre_offset_ps"] == pytest.approx(expected, abs=1e-6)
 
@@ -363,18 +523,28 @@ def test_the_lock_before_a_step():
     ring = ring_edges_for(offs)
     ref = ref_edges_for(len(offs))
     used, off = lm.offsets(ring, ref)
-    locked, lock_ns, mean = lm.acquisition(used, off, ref[0], ref[10] - 0.5 * T_REF, 4)
-    assert locked and mean == pytest.approx(0.0, abs=1e-13)
+    pre = lm.acquisition(ring, used, off, ref[0], ref[10] - 0.5 * T_REF, 4, 0.0, 28)
+    assert pre["locked"] == 1 and pre["mean_ps"] == pytest.approx(0.0, abs=1e-6)
     # offsets within 10 ps of 0 from cycle 2 (12 ps is out, 6 ps in): cycle 3
-    assert lock_ns == pytest.approx(3 * T_REF * 1e9, abs=1e-6)
+    assert pre["lock_ns"] == pytest.approx(3 * T_REF * 1e9, abs=1e-6)
+
+
+def test_a_lock_before_the_step_away_from_the_lock_point_is_none():
+    # settled and steady, but at +40 ps where the design holds lock at 0
+    offs = [60, 50, 45, 42, 40, 40, 40, 40, 40, 40, 10, 20]
+    ring, ref = ring_edges_for(offs), ref_edges_for(len(offs))
+    used, off = lm.offsets(ring, ref)
+    pre = lm.acquisition(ring, used, off, ref[0], ref[10] - 0.5 * T_REF, 4, 0.0, 28)
+    assert pre["locked"] == 0 and pre["lock_ns"] is None
+    assert pre["mean_ps"] == pytest.approx(40.0, abs=1e-6)
 
 
 def test_no_lock_before_a_step_when_still_moving():
     offs = [60, 45, 30, 15, 0, -15, -30, -30]
     ring, ref = ring_edges_for(offs), ref_edges_for(len(offs))
     used, off = lm.offsets(ring, ref)
-    locked, lock_ns, _ = lm.acquisition(used, off, ref[0], ref[6] - 0.5 * T_REF, 4)
-    assert not locked and lock_ns is None
+    pre = lm.acquisition(ring, used, off, ref[0], ref[6] - 0.5 * T_REF, 4, 0.0, 28)
+    assert pre["locked"] == 0 and pre["lock_ns"] is None
 
 
 def test_too_few_cycles_before_a_step_fail():
@@ -382,7 +552,7 @@ def test_too_few_cycles_before_a_step_fail():
     ring, ref = ring_edges_for(offs), ref_edges_for(len(offs))
     used, off = lm.offsets(ring, ref)
     with pytest.raises(spice.SimulationError):
-        lm.acquisition(used, off, ref[0], ref[3] - 0.5 * T_REF, 4)
+        lm.acquisition(ring, used, off, ref[0], ref[3] - 0.5 * T_REF, 4, 0.0, 28)
 
 
 def test_the_step_record_round_trip(tmp_path):
