@@ -25,12 +25,12 @@ loop:
 	$(PYTHON) benches/plot_lock.py $$(ls $(LOOP_RUN)*/lock_vctl.csv | head -n 1) \
 	  docs/plots/lock_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN), schematic (transistors with estimated wire loads)"
 	$(PYTHON) benches/plot_step.py $$(ls $(LOOP_RUN)*/step.csv | head -n 1) \
-	  docs/plots/step_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN): transistors (schematic) and the sampled loop model, 30 ps reference step at edge 11"
+	  docs/plots/step_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN): transistors (schematic) and the sampled loop model, 30 ps reference step at edge 33"
 
 # The loop's acquisition from eight starting phases spread over one ring period, at
 # tt, N = 28 then N = 20: bench loop whole from each start (ECLAP_LOOP_START), a pool
 # of the machine's cores (ECLAP_JOBS=N caps it), and the table docs/capture.md. A
-# sweep outside CI: 16 runs of 13 to 25 minutes of CPU each.
+# sweep outside CI: 16 runs of about 45 (N = 20) to 62 (N = 28) minutes of CPU each.
 capture:
 	$(PYTHON) benches/capture.py
 

@@ -12,8 +12,11 @@ with the start passed in by the environment variable that bench loop reads
 (loop.START_VARIABLE, ECLAP_LOOP_START; CI's runs do not set it, and take the
 bench's own table). The runs share a pool of at most os.cpu_count() processes, one
 ngspice thread each; ECLAP_JOBS sets fewer. Each run is bench loop whole (its
-preset, its model stage, the closed loop with its reference step), so a run costs
-what one of CI's loop runs costs (13 to 25 minutes of CPU at tt).
+preset, its model stage, the closed loop of 57 reference cycles with its reference
+step), so a run costs what one of CI's loop runs costs: 62 minutes at tt, N = 28 on a
+machine loaded by other simulations (commit 52d6ef2, docs/failures/loop-late-start.md),
+about 0.7 of that at N = 20 (a 3.971 ps step against 2.836): some 14 core-hours for
+the sweep, about two hours on 8 cores.
 
 From each run's log it takes bench loop's printed figures (loop.FIGURES) and writes
 the table TABLE (docs/capture.md): the start, the cycles to lock (lock_cycle: the

@@ -16,7 +16,7 @@ where k instances in parallel are exactly one of m = k (BSIM-CMG scales currents
 charges by m), and each merged instance is one device fewer to evaluate a time point:
 the whole loop, eclap, holds 1008 transistor instances and 894 after the merge
 (ibias 113 -> 21, refbuf 11 -> 8, wingen 180 -> 176, pac 94 -> 81, pump 38 -> 36;
-the cells of commit 4ba3ed3). The bench prints both counts. The tt, N = 28 loop deck of
+the cells of commit 4ba3ed3; 1010 and 896 on commit 52d6ef2, wingen 182 -> 178). The bench prints both counts. The tt, N = 28 loop deck of
 CI's run of commit 8da85fd, cut to 12 ns (ngspice -b, one thread, the two copies side
 by side; schematic), took 92.1 s of CPU with the cells as drawn and 80.1 s merged,
 over the same 4284 time points; the ring's and clk_out's edges agreed within 0.001
@@ -188,8 +188,9 @@ START_CHECK = 0.1          # the run's ring - refd at the first edge lies within
 # +-10 ps. The counts:
 # - AID_ACQ_CYCLES, the aid loop's pull-in from the farthest start (7/16 of the ring
 #   period from refd): measured on transistors at tt, N = 28 (a probe of this bench's
-#   deck started 62.2 ps early, 20 cycles, aen high throughout; schematic, the blocks
-#   of commit ea75d11): the aid path (dnd about 20 ps wide) and the main path (dn)
+#   deck started 62.2 ps early, 20 cycles, aen high to edge 16, the former step at
+#   edge 11; schematic, the blocks of commit ea75d11, docs/failures/loop-late-start.md):
+#   the aid path (dnd about 20 ps wide) and the main path (dn)
 #   took the ring from -62.2 to -53.8 ps in four cycles, where the aid path fell
 #   silent, and the saturated main path took it on to -38.0 ps, the capture's edge
 #   (-39 ps at tt), at cycle 10. So 10 cycles to the capture's edge. With the dead
@@ -214,9 +215,11 @@ START_CHECK = 0.1          # the run's ring - refd at the first edge lies within
 # divider, the aid PFD and the dead-zone creator still running), and the run ends
 # POST_SETTLE + SPAN = 24 cycles after the step, which also leaves the settling time
 # (at most 15 cycles in CI's runs) its two settled samples (loop_measure.settle_time).
-# 57 cycles in place of the former 28: about 29 minutes more CPU a run at tt, N = 28
-# (52 s a reference cycle in the probe above, one thread on a loaded machine) and
-# about 1.4 times that at ff's 2.005 ps step. The same model with the slower corners'
+# 57 cycles in place of the former 28: 29 cycles more, about 27 minutes more CPU a run
+# at tt, N = 28 (55.6 s a reference cycle: the whole bench took 62.1 minutes, its
+# transient 3266 s for 235 ns, in `signoff sim signoff/eclap.toml loop --corner tt
+# --at chan=28 -j 1` on commit 52d6ef2, one thread on a machine loaded by other
+# simulations) and about 1.4 times that at ff's 2.005 ps step. The same model with the slower corners'
 # loops (ss, N = 28: the parameters of docs/failures/loop-model-agreement-ss28.md,
 # 3.96 MHz, and at 0.75 of that gain, the transistors' pace there, 3.04 MHz; ff: tt's
 # gain at 0.7 and 0.8 with ff's R and C, 3.22 and 3.62 MHz, near bench model's 3.24 to

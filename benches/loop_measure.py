@@ -49,7 +49,7 @@ import numpy as np
 import spice
 
 F_REF = 250e6          # Hz, the reference
-WINDOW_PS = 10.0       # a locked offset stays within this of its mean
+WINDOW_PS = 10.0       # a locked ring edge stays within this of the lock point (ps)
 FREQ_TOL = 1e-4        # a locked ring is within this share of N x F_REF
 CYCLE_TOL = 0.25       # judged reference edges lie one period apart within this share of it
 
