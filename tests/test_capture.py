@@ -123,3 +123,41 @@ def test_a_start_outside_half_a_period_or_garbled_fails(value):
 def test_a_start_for_an_unknown_corner_or_channel_fails(corner, n):
     with pytest.raises(spice.SimulationError):
         loop.start_fraction(corner, n, {})
+
+
+# ---------------------------------------------------------------- one run, through a stand-in for signoff
+
+FAKE = """#!/bin/sh
+# a stand-in for signoff sim: writes a bench log under --out with the start it was given
+out=""
+while [ $# -gt 0 ]; do [ "$1" = "--out" ] && out="$2"; shift; done
+[ -n "$FAIL" ] && { echo "loop bench failed: $FAIL"; exit 1; }
+mkdir -p "$out/spec/loop/tt_chan_28.0"
+sed "s/^start_frac = .*/start_frac = $ECLAP_LOOP_START/" "$CASE" > "$out/spec/loop/tt_chan_28.0/command.log"
+"""
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "signoff").write_text(FAKE)
+    (bin_dir / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("CASE", str(CASES / "capture_locked.log"))
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def test_a_run_passes_its_start_and_reads_its_log(fake_signoff):
+    n, frac, figures, failure, command = capture.run_one(28, 7, 0.4375)
+    assert failure is None
+    assert figures["start_frac"] == pytest.approx(0.4375)
+    assert "ECLAP_LOOP_START=+0.4375" in command and "--corner tt --at chan=28" in command
+    assert capture.row(n, frac, figures, failure, command)[1]
+
+
+def test_a_run_that_leaves_no_log_fails(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAIL", "ngspice is not installed")
+    _, _, figures, failure, _ = capture.run_one(28, 0, -0.4375)
+    assert figures == {} and "no bench log" in failure
