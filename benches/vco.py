@@ -113,11 +113,20 @@ Figures (name = number):
   periods of its window, interpolated along the band's curve); the 20-80 % rise
   and fall times of the ring node and of clk_out at the point nearest 7.0 GHz in the
   band that holds 7.0 GHz nearest its middle.
-The tuning curves go to $SIGNOFF_DIR/tuning.csv (benches/plot_tuning.py plots them).
+  The ring node's high fraction (the share of each period above vdd/2, over whole
+  periods of the measured window, measure.high_fraction), which the APD's early/late
+  decision assumes to be one half: duty_min and duty_max over every band and control
+  point of the bands decks (stand-in loads), with the band and control voltage of each
+  (duty_min_band, duty_min_vctl_v, duty_max_band, duty_max_vctl_v), and bottom_end_duty
+  and top_end_duty from the ends decks (the real divider and APD). No row reads them.
+The tuning curves go to $SIGNOFF_DIR/tuning.csv (benches/plot_tuning.py plots them),
+with each point's high fraction (ring_duty).
 
 All figures come from the schematic (transistors with estimated wire loads).
 Exits non-zero, with the reason, if ngspice fails or aborts, a ring does not
-oscillate or gives fewer than two rising edges in a window, a deck whose step came from
+oscillate or gives fewer than two rising edges in a window, a period of a ring node
+holds more than one falling edge or differs from the window's median period by more
+than 10 % (a missing or extra edge), a deck whose step came from
 another ring gives its own fastest ring fewer than 50 steps a cycle, or any data is
 missing or garbled.
 """
@@ -355,23 +364,42 @@ def analyse(data, vdd, group):
     for code in group.bands:
         volts = data[f"v(ring{code})"]
         current = data[f"i(vr{code})"]
-        freqs, powers = [], []
+        freqs, powers, duties = [], [], []
         for vctl, end in zip(VCTL, ends):
             try:
                 freqs.append(measure.frequency(time, volts, vdd, end - group.window, end))
+                duties.append(measure.high_fraction(time, volts, vdd, end - group.window, end))
             except measure.MeasurementError as error:
                 raise measure.MeasurementError(f"band {code} at vctl = {vctl:.2f} V: {error}") from None
             powers.append(measure.average_power(time, volts, current, vdd, end - group.window, end))
-        curves[code] = {"f": freqs, "p": powers}
+        curves[code] = {"f": freqs, "p": powers, "d": duties}
     return curves
 
 
 def analyse_end(data, vdd, end):
-    """The frequency in Hz of an ends deck's ring."""
+    """(frequency in Hz, high fraction of the ring node) of an ends deck's ring."""
     try:
-        return measure.frequency(data["time"], data["v(ring0)"], vdd, end.length - end.window, end.length)
+        args = (data["time"], data["v(ring0)"], vdd, end.length - end.window, end.length)
+        return measure.frequency(*args), measure.high_fraction(*args)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"band {end.band} at vctl = {end.vctl:.2f} V, real loads: {error}") from None
+
+
+def duty_figures(curves, duty_end):
+    """The ring node's high fraction, for information: {figure name: value}.
+
+    duty_min and duty_max over every band and control point of the bands decks, the
+    band and control voltage of each, and the two ends decks' (real loads).
+    """
+    points = [(d, code, vctl) for code in sorted(curves) for vctl, d in zip(VCTL, curves[code]["d"])]
+    if len(points) != len(curves) * len(VCTL) or not points:
+        raise measure.MeasurementError("the high fraction is missing for some band or control point")
+    low, high = min(points), max(points)
+    figures = {"duty_min": low[0], "duty_min_band": low[1], "duty_min_vctl_v": low[2],
+               "duty_max": high[0], "duty_max_band": high[1], "duty_max_vctl_v": high[2]}
+    for name in ("bottom", "top"):
+        figures[f"{name}_end_duty"] = duty_end[name]
+    return figures
 
 
 def main():
@@ -405,25 +433,26 @@ def main():
 
     # The ends with the real loads, each at the step of its band's deck; a deck whose
     # step was set from another ring checks it against its own.
-    f_end, end_steps = {}, {}
+    f_end, duty_end, end_steps = {}, {}, {}
     for end in ENDS:
         step = steps[end.group.name][0]
         name = f"vco_{end.name}"
         (folder / f"{name}.sp").write_text(deck_end(header, netlist, end, step))
         spice.run(folder / f"{name}.sp", folder / f"{name}.log")
-        f_end[end.name] = analyse_end(spice.read_wrdata(folder / f"{name}.txt", end_columns(), t_end=end.length),
-                                      vdd, end)
+        f_end[end.name], duty_end[end.name] = analyse_end(
+            spice.read_wrdata(folder / f"{name}.txt", end_columns(), t_end=end.length), vdd, end)
         end_steps[end.name] = (step, 1 / (f_end[end.name] * step) if end.group is GROUPS[0] else
                                check_steps(f_end[end.name], step, f"ends deck {end.name}"))
     f_min, f_max = f_end["bottom"], f_end["top"]
 
     with open(folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["corner", "temp_c", "vdd_v", "band", "vctl_v", "f_ghz", "ring_power_mw"])
+        writer.writerow(["corner", "temp_c", "vdd_v", "band", "vctl_v", "f_ghz", "ring_power_mw", "ring_duty"])
         for code in range(BANDS):
-            for vctl, f, p in zip(VCTL, curves[code]["f"], curves[code]["p"]):
+            for vctl, f, p, d in zip(VCTL, curves[code]["f"], curves[code]["p"], curves[code]["d"]):
                 writer.writerow([os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_TEMP", ""),
-                                 f"{vdd:.4g}", code, f"{vctl:.3f}", f"{f / 1e9:.5f}", f"{p * 1e3:.5f}"])
+                                 f"{vdd:.4g}", code, f"{vctl:.3f}", f"{f / 1e9:.5f}", f"{p * 1e3:.5f}",
+                                 f"{d:.4f}"])
 
     spice.print_figure("fmin_ghz", f_min / 1e9)
     spice.print_figure("fmax_ghz", f_max / 1e9)
@@ -435,6 +464,8 @@ def main():
     for name, (value, per_cycle) in end_steps.items():
         spice.print_figure(f"{name}_end_max_step_ps", value * 1e12)
         spice.print_figure(f"{name}_end_steps_per_cycle", per_cycle)
+    for name, value in duty_figures(curves, duty_end).items():
+        spice.print_figure(name, value)
     spice.print_figure("fmin_stand_in_loads_ghz", curves[BANDS - 1]["f"][0] / 1e9)
     spice.print_figure("fmax_stand_in_loads_ghz", curves[0]["f"][-1] / 1e9)
     ranges = {code: measure.band_range([f / 1e9 for f in curves[code]["f"]]) for code in range(BANDS)}

@@ -1,4 +1,4 @@
-"""Measurements of the oscillator bench (benches/vco.py): frequency, band ranges, overlap.
+"""Measurements of the oscillator bench (benches/vco.py): frequency, band ranges, overlap, duty.
 
 The bench runs every band of the ring over the control window and writes the ring
 nodes with wrdata; these functions turn the waveforms into the figures. Anything that
@@ -74,6 +74,47 @@ def average_power(time, volts, current, vdd, t_start, t_end):
     charge = np.concatenate([[0.0], np.cumsum((i[1:] + i[:-1]) / 2 * np.diff(t))])
     q_first, q_last = np.interp([edges[0], edges[-1]], t, charge)
     return -vdd * float(q_last - q_first) / float(edges[-1] - edges[0])
+
+
+# high_fraction: the largest share by which one period may differ from the window's
+# median period. A ring settled at one control voltage holds its period within well
+# under 1 % (benches/vco.py: the first period after a step is up to 0.6 % off); two
+# periods merged by a missing edge pair are 100 % off.
+PERIOD_SPREAD = 0.1
+
+
+def high_fraction(time, volts, vdd, t_start, t_end):
+    """Share of the time that the node spends above vdd/2, over whole periods in the window.
+
+    The periods run from each rising crossing of vdd/2 to the next (at least two
+    rising crossings in the window); each must hold exactly one falling crossing, and
+    the node is high from the rising crossing to it. The figure is the sum of those
+    high times over the span from the first to the last rising crossing, so that a
+    window that ends inside a period does not weigh part of one. A period with more
+    than one falling crossing (an extra pulse), or a period more than PERIOD_SPREAD
+    away from the median period (a falling and a rising edge both missing, so that
+    two periods read as one) is a missing or extra edge: MeasurementError, as for a
+    node that does not swing rail to rail.
+    """
+    check_swing(time, volts, vdd, t_start, t_end)
+    t, v = _window(time, volts, t_start, t_end)
+    rises = crossings(t, v, vdd / 2, rising=True)
+    falls = crossings(t, v, vdd / 2, rising=False)
+    if rises.size < 2:
+        raise MeasurementError(f"only {rises.size} rising edges between {t_start:.4g} s and {t_end:.4g} s")
+    periods = np.diff(rises)
+    median = float(np.median(periods))
+    if np.any(np.abs(periods - median) > PERIOD_SPREAD * median):
+        raise MeasurementError(f"the periods between {t_start:.4g} s and {t_end:.4g} s run from "
+                               f"{periods.min():.4g} s to {periods.max():.4g} s: an edge is missing or extra")
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasurementError(f"the period from {start:.6g} s to {stop:.6g} s holds {inside.size} "
+                                   "falling edges, not one")
+        high += inside[0] - start
+    return float(high / (rises[-1] - rises[0]))
 
 
 def transition_times(time, volts, vdd, t_start, t_end, low=0.2, high=0.8):

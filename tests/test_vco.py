@@ -245,9 +245,15 @@ def test_probe_deck_is_the_fastest_ring_with_stand_in_loads(tmp_path):
 def test_ends_analysis_of_a_known_run():
     bottom, top = vco.ENDS
     time, fast = clock(10.4e9, top.length)
-    assert vco.analyse_end({"time": time, "v(ring0)": fast}, VDD, top) == pytest.approx(10.4e9, rel=1e-3)
+    f, duty = vco.analyse_end({"time": time, "v(ring0)": fast}, VDD, top)
+    assert f == pytest.approx(10.4e9, rel=1e-3)
+    # clock(): rise 10 ps from the period's start, fall 20 ps from its half: high from
+    # 5 ps to T/2 + 10 ps, that is T/2 + 5 ps of the period.
+    assert duty == pytest.approx(0.5 + 5e-12 * 10.4e9, abs=2e-3)
     time, slow = clock(3.1e9, bottom.length)
-    assert vco.analyse_end({"time": time, "v(ring0)": slow}, VDD, bottom) == pytest.approx(3.1e9, rel=1e-3)
+    f, duty = vco.analyse_end({"time": time, "v(ring0)": slow}, VDD, bottom)
+    assert f == pytest.approx(3.1e9, rel=1e-3)
+    assert duty == pytest.approx(0.5 + 5e-12 * 3.1e9, abs=2e-3)
     with pytest.raises(measure.MeasurementError, match="band 0"):
         vco.analyse_end({"time": time[time <= top.length], "v(ring0)": np.zeros_like(time[time <= top.length])},
                         VDD, top)
@@ -255,7 +261,7 @@ def test_ends_analysis_of_a_known_run():
     t1, v1 = clock(5e9, 2e-9)
     t2, v2 = clock(3.1e9, 1e-9)
     t, v = np.concatenate([t1, t2[1:] + 2e-9]), np.concatenate([v1, v2[1:]])
-    assert vco.analyse_end({"time": t, "v(ring0)": v}, VDD, bottom) == pytest.approx(3.1e9, rel=2e-3)
+    assert vco.analyse_end({"time": t, "v(ring0)": v}, VDD, bottom)[0] == pytest.approx(3.1e9, rel=2e-3)
 
 
 def synthetic_run(group, freq_of, stop=None):
@@ -364,3 +370,102 @@ def test_power_needs_two_edges_and_whole_data():
         measure.average_power(time, volts, current, VDD, 2e-9, 3e-9)
     with pytest.raises(measure.MeasurementError):
         measure.average_power(time, volts, current[:-5], VDD, 2e-9, 3e-9)
+
+
+def square(freq, t_end, high, delay=13e-12, step=0.25e-12, edge=4e-12):
+    """A 0 to VDD clock of frequency freq, high for the share `high` of each period
+    (between its vdd/2 crossings), with straight edges of `edge`."""
+    time = np.arange(0, t_end + step / 2, step)
+    period = 1 / freq
+    phase = np.mod(time - delay, period)
+    up = np.clip((phase + edge / 2) / edge, 0, 1)
+    down = np.clip((phase - high * period + edge / 2) / edge, 0, 1)
+    # the period wraps: a phase near its end lies in the next period's rising edge
+    wrap = np.clip((phase - period + edge / 2) / edge, 0, 1)
+    return time, VDD * np.clip(up - down + wrap, 0, 1)
+
+
+@pytest.mark.parametrize("high", [0.5, 0.6, 0.4])
+@pytest.mark.parametrize("freq", [3.1e9, 7.0e9, 11.0e9])
+def test_high_fraction_of_known_squares(high, freq):
+    # 0.6 and 0.4 are the same square with its edges swapped (inverted): a measure
+    # that took the low time, or the falling edge for the rising one, reads 0.4 for 0.6.
+    time, volts = square(freq, 3e-9, high)
+    assert measure.high_fraction(time, volts, VDD, 2e-9, 3e-9) == pytest.approx(high, abs=1e-3)
+    inverted = VDD - volts
+    assert measure.high_fraction(time, inverted, VDD, 2e-9, 3e-9) == pytest.approx(1 - high, abs=1e-3)
+
+
+def test_high_fraction_counts_whole_periods_only():
+    # A 1 ns window of a 60 % square at 6.3 GHz holds 6.3 periods: the part period at
+    # its end (high for its first 0.3 / 0.6 of the high time) must not move the figure.
+    time, volts = square(6.3e9, 3e-9, 0.6)
+    for start in (1.9e-9, 1.93e-9, 1.97e-9):
+        assert measure.high_fraction(time, volts, VDD, start, start + 1e-9) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_high_fraction_with_a_missing_or_extra_edge_fails():
+    time, volts = square(7e9, 3e-9, 0.5)
+    # a missing edge pair: one period held high through its second half, so that a
+    # falling and the next rising edge are gone and two periods read as one
+    period = 1 / 7e9
+    held = (time > 2.3e-9) & (time < 2.3e-9 + period)
+    missing = np.where(held, VDD, volts)
+    with pytest.raises(measure.MeasurementError, match="missing or extra"):
+        measure.high_fraction(time, missing, VDD, 2e-9, 3e-9)
+    # an extra pulse: a glitch low inside a high half makes two falling edges in a period
+    glitch = volts.copy()
+    rise = 13e-12 + period * np.ceil((2.4e-9 - 13e-12) / period)
+    glitch[(time > rise + 0.15 * period) & (time < rise + 0.2 * period)] = 0.0
+    with pytest.raises(measure.MeasurementError, match="missing or extra|falling edges"):
+        measure.high_fraction(time, glitch, VDD, 2e-9, 3e-9)
+
+
+def test_high_fraction_of_a_garbled_or_short_node_fails():
+    time, volts = square(7e9, 3e-9, 0.5)
+    bad = volts.copy()
+    bad[9000] = np.nan
+    for t, v in ((time, bad), (time[time < 2.5e-9], volts[time < 2.5e-9]), (time, np.full_like(time, VDD)),
+                 (time, VDD / 2 + 0.1 * (volts / VDD - 0.5))):
+        with pytest.raises(measure.MeasurementError):
+            measure.high_fraction(t, v, VDD, 2e-9, 3e-9)
+    # one rising edge in the window is no period
+    time, volts = square(1.5e9, 3e-9, 0.5)
+    with pytest.raises(measure.MeasurementError, match="rising edges"):
+        measure.high_fraction(time, volts, VDD, 2.5e-9, 3e-9)
+
+
+def duty_curves(values):
+    """{code: {'d': [...]}}: made-up high fractions, one list of len(VCTL) a band."""
+    return {code: {"d": list(d)} for code, d in values.items()}
+
+
+def test_duty_figures_pick_the_lowest_and_highest_in_either_order():
+    n = len(vco.VCTL)
+    values = {0: [0.50] * n, 1: [0.50] * n, 2: [0.50] * n}
+    values[2][1] = 0.47   # band 2 at vctl[1], lowest
+    values[0][5] = 0.53   # band 0 at vctl[5], highest
+    ends = {"bottom": 0.49, "top": 0.51}
+    for order in (sorted(values), sorted(values, reverse=True)):
+        figures = vco.duty_figures(duty_curves({code: values[code] for code in order}), ends)
+        assert (figures["duty_min"], figures["duty_min_band"], figures["duty_min_vctl_v"]) == (0.47, 2, vco.VCTL[1])
+        assert (figures["duty_max"], figures["duty_max_band"], figures["duty_max_vctl_v"]) == (0.53, 0, vco.VCTL[5])
+        assert (figures["bottom_end_duty"], figures["top_end_duty"]) == (0.49, 0.51)
+
+
+def test_duty_figures_with_a_point_missing_fail():
+    n = len(vco.VCTL)
+    with pytest.raises(measure.MeasurementError):
+        vco.duty_figures(duty_curves({0: [0.5] * n, 1: [0.5] * (n - 1)}), {"bottom": 0.5, "top": 0.5})
+    with pytest.raises(measure.MeasurementError):
+        vco.duty_figures({}, {"bottom": 0.5, "top": 0.5})
+    with pytest.raises(KeyError):
+        vco.duty_figures(duty_curves({0: [0.5] * n}), {"bottom": 0.5})
+
+
+def test_analysis_reads_each_band_duty():
+    # A sine's high fraction is 0.5 at every point of every band.
+    group = vco.GROUPS[1]
+    curves = vco.analyse(synthetic_run(group, lambda code, vctl: 6e9), VDD, group)
+    for code in group.bands:
+        assert curves[code]["d"] == pytest.approx([0.5] * len(vco.VCTL), abs=2e-3)
