@@ -1,5 +1,5 @@
-* ring: three-stage single-ended inverter ring, lightly starved by vctl, with a
-* switched-capacitor band bank of 16 bands.
+* ring: three-stage single-ended inverter ring, lightly starved by vctl on both edges,
+* with a switched-capacitor band bank of 16 bands.
 *
 * Ports: vctl (control, 0.20 V to 0.50 V; the frequency rises with it), b0..b3 (band
 * code, LSB b0; a higher code switches in more capacitance and lowers the frequency,
@@ -9,113 +9,175 @@
 * Topology
 *   Stage 1 (n1): NAND of ring and ren. Stages 2 (n2) and 3 (ring): inverters built the
 *   same way, with their enable inputs tied high, so the three stages match.
-*   Each stage: PMOS pull-up from vdd; NMOS pull-down in series with an enable NMOS into
-*   a footer node sK; the footer is a fixed NMOS (gate vdd) in parallel with the starving
-*   NMOS (gate vctl). Only the pull-down is starved, and only in part: the fixed footer
-*   always carries most of the current, so vctl tunes the ring lightly and the ring
-*   keeps running at the bottom of the window.
+*   Each stage is its own mirror image, pull-up for pull-down:
+*     pull-down: main NMOS Nn (gate: the stage input) in series with an enable NMOS Ne
+*       into a footer node sK; the footer is a fixed NMOS Nf (gate vdd) in parallel with
+*       the starving NMOS Nc (gate vctl);
+*     pull-up: main PMOS Np (gate: the stage input) in series with a PMOS Nq (gate vss),
+*       the counterpart of Ne, from a header node hK; the header is a fixed PMOS Ng
+*       (gate vss) in parallel with the starving PMOS Nb (gate vbp).
+*   Bias vbp: a replica of the starving NMOS, Nr (gate vctl, source vss), into a diode-
+*   connected PMOS Nd (vbp). The replica has a tenth of one stage's starving fins and
+*   the diode a tenth of one stage's starving header, so each header's starving PMOS
+*   carries the current of its stage's starving NMOS; the diode has twice the replica's
+*   fins, which keeps the replica saturated over the whole window (vbp 0.27 to 0.51 V at
+*   tt) and makes the copy hold at the small drain voltages of the header and footer
+*   while an edge passes: at 50 mV across both, the header's starving PMOS carries
+*   0.90 to 1.14 times the footer's starving NMOS over 0.20 to 0.50 V at tt, ss and ff,
+*   -40, 25 and 125 C (a DC sweep of the replica, the diode and one fin group of each,
+*   ngspice with the kit's corner models outside signoff). vbp has a DC path through
+*   the diode in every state and its own {cwire}; its pole (the diode's g_m into the
+*   header gates) lies above 500 MHz at vctl = 0.20 V, far above the loop's bandwidth.
+*   Only the part of each edge current that flows in Nc and Nb tunes: the fixed
+*   devices carry most of it, a light starving.
 *   Band bank on n1 and n2 (the same code on both): each bit is an ideal capacitor from
 *   the node to a switch node dX_k and a kit NMOS from dX_k to vss, gate b_k. A switched-
 *   off capacitor floats in series with the small drain capacitance of its switch. A
 *   fixed capacitor on n1 and n2 sets the top band. The ring node carries no bank: the
 *   third stage drives it with fast edges into the output buffer, the APD's ring input
 *   and the divider's clock input.
-*   ren low: the enable NMOS of stage 1 opens its pull-down and a small PMOS pulls n1
-*   high, so n1 = 1, n2 = 0, ring = 1, with no static path (leakage only). In stages 2
-*   and 3 the same PMOS sits with its gate at vdd (off), as a matched dummy load.
+*   ren low: the enable NMOS of stage 1 opens its pull-down and a small PMOS Nh pulls n1
+*   high, so n1 = 1, n2 = 0, ring = 1. In stages 2 and 3 the same PMOS sits with its gate
+*   at vdd (off), as a matched dummy load. Every node keeps a DC path when stopped (the
+*   header and footer nodes through their fixed devices). The replica is not switched
+*   off, so that vbp is settled when the ring starts: the stopped ring draws the
+*   replica's current (figures below) besides leakage.
+*
+* Why the duty is 50 % by construction
+*   The ring node is high from its rise to its fall, that is for the delays of n1's
+*   fall, n2's rise and the ring's fall; it is low for n1's rise, n2's fall and the
+*   ring's rise. With each stage a mirror image of itself (the same devices in the pull-
+*   up as in the pull-down, the starving current of the header a copy of the footer's
+*   through the replica), each node rises as it falls, whatever its band capacitance,
+*   the control voltage or the slope of its input, so the two halves are equal. What is
+*   left is the ratio of PMOS to NMOS strength of the fixed and main devices, which
+*   moves with the corner (a PMOS carries 0.65 to 0.84 of an NMOS of the same fins in
+*   the linear region, 0.70 to 0.89 saturated, over tt, ss and ff at -40 to 125 C: DC
+*   runs of the kit's models outside signoff); the PMOS fins are sized for equal
+*   strength at tt, 25 C. Such a mismatch of pull-up against pull-down alternates in
+*   sign around an odd ring (n1's fall, n2's rise and ring's fall against their
+*   opposites), so it moves the ring node's high fraction only by about a twelfth of the
+*   stage's relative mismatch; most of what remains comes from the inner nodes' slow
+*   edges meeting a switching level that is not quite half the supply, which is why the
+*   high fraction drifts a little with the band's capacitance (figures below).
+*   The former ring starved only its pull-downs and was high for 0.52 to 0.64 of its
+*   period (docs/failures/ring-duty-apd-decision.md).
 *
 * Sizes and their reasons
-*   Main PMOS / NMOS: slvt, l = 40n (twice the minimum, for lower flicker noise),
-*     nfin = 8, m = 10 (80 fins each). slvt has the most overdrive at 0.7 V, hence the
-*     smallest frequency spread over process, supply and temperature of the three
-*     flavours tried (docs/failures/ring-corner-spread.md); 80 fins set the node
-*     charge and the power (about 0.7 mW at 7 GHz at typical), since a larger node
-*     charge gives lower phase noise.
-*   Enable NMOS: slvt, l = 20n, nfin = 8, m = 20: wide and short, so that it adds little
-*     resistance in series with the main NMOS.
-*   Fixed footer: slvt, l = 40n, nfin = 8, m = 3. Starving NMOS: slvt, l = 40n, nfin = 4,
-*     m = 5. Their ratio sets the tuning span of a band over the window (17 % of its
-*     frequency in band 0 to 24 % in band 15 at typical): wide enough that adjacent
-*     bands overlap by more than 20 % of a band's span at every corner, the fastest
-*     pair (the largest relative step) included. slvt keeps the starving device
-*     conducting at vctl = 0.20 V, which keeps the tuning curve close to linear.
-*   Stop PMOS: slvt, l = 20n, nfin = 2: only holds n1 high when stopped.
-*   Band bank, the same on n1 and n2: bit 0 14 fF, bit 1 30 fF, bit 2 61.5 fF, bit 3
-*     136 fF, switched by nmos_rvt l = 20n of 22, 2 x 24, 4 x 25 and 8 x 27 fins (about
-*     1.6 fins a fF in every bit, so every bit has the same RC, estimated at a few
-*     ps). The
-*     weights are binary with bit 0 trimmed and the upper bits raised a little: the
-*     step between codes then grows with the code, so the relative step between the
-*     fastest bands (the smallest overlap) shrinks, and the range grows, at little
-*     cost to the slower pairs. Every higher code adds capacitance (steps of 14, 16,
-*     14, 17.5, ..., 30.5 fF a node at code 7 to 8). The bank's span is set by the
-*     spread of the kit's corners: the fastest band at vctl = 0.50 V must reach 7.0 GHz
-*     at ss (0.665 V, cscale 1.15) at 125 C, and the slowest band at vctl = 0.20 V must
-*     reach down to 5.0 GHz at ff (0.735 V, cscale 0.85) at -40 C.
-*   Fixed capacitor: 40 fF on n1 and on n2, which puts the top of the fastest band at
-*     about 11 GHz at typical (an ideal capacitor: MOS capacitors made the operating point
-*     singular, docs/failures/ring-moscap-singular.md).
+*   Main PMOS / NMOS Np / Nn: slvt, l = 40n (twice the minimum, for lower flicker
+*     noise), 176 / 128 fins (nfin = 8, m = 22 / 16). slvt has the most overdrive at
+*     0.7 V, hence the smallest frequency spread over process, supply and temperature
+*     (docs/failures/ring-corner-spread.md). The footer and header are weaker than the
+*     main devices (about 0.4 of their fins), so that they, not the main devices, limit
+*     each edge's current: the footer node then rises while an edge passes, the starving
+*     device works near saturation and the tuning curve keeps its slope over the window
+*     (a stronger footer, about as strong as the main device, gave a curve that peaked
+*     at 0.27 V and flattened above it; the logic's gain trim reads K_VCO as a chord from
+*     0.34 to 0.48 V and applies it at the lock point).
+*   PMOS against NMOS, every pair: 1.33 to 1.5 times the fins (main 176 / 128, series
+*     256 / 192, fixed 48 / 32), for equal pull-up and pull-down strength at tt, 25 C;
+*     the ring node's high fraction is 0.499 to 0.506 there.
+*   Enable NMOS Ne and series PMOS Nq: l = 20n, 192 / 256 fins: wide and short, so that
+*     they add little resistance in series with the main devices (with 128 / 176 fins
+*     the ring ran 7 % slower).
+*   Fixed footer Nf / header Ng: slvt, l = 40n, 32 / 48 fins. Starving NMOS Nc: slvt,
+*     l = 40n, 20 fins (nfin = 4, m = 5); starving PMOS Nb: slvt, l = 40n, 40 fins
+*     (nfin = 8, m = 5), the mirror of Nc through the replica. The ratio of starving to
+*     fixed fins sets the tuning span of a band over the window (19 % of its frequency in
+*     band 0 to 25 % in band 15 at tt): wide enough that adjacent bands overlap by more
+*     than 20 % of a band's span at every corner, the fastest pair included. slvt keeps
+*     the starving devices conducting at vctl = 0.20 V.
+*   Replica Nr: slvt, l = 40n, 2 fins (a tenth of Nc); diode Nd: slvt, l = 40n, 4 fins
+*     (a tenth of Nb). Their current is 1.3 uA at vctl = 0.20 V, 16 uA at 0.35 V and
+*     39 uA at 0.50 V (tt, 25 C, DC), 11 uW at the middle of the window, 1.5 % of the
+*     ring's power at 7 GHz.
+*   Stop PMOS Nh: slvt, l = 20n, nfin = 2: only holds n1 high when stopped.
+*   Band bank, the same on n1 and n2: bit 0 12 fF, bit 1 25.5 fF, bit 2 52.5 fF, bit 3
+*     115.5 fF, switched by nmos_rvt l = 20n of 19, 2 x 20, 4 x 21 and 8 x 23 fins
+*     (about 1.6 fins a fF in every bit, so every bit has the same RC,
+*     docs/failures/ring-bank-switch-rc.md). The weights are binary with bit 0 trimmed
+*     and the upper bits raised a little: the step between codes then grows with the
+*     code, so the relative step between the fastest bands (the smallest overlap)
+*     shrinks, and the range grows, at little cost to the slower pairs. The bank's span
+*     is set by the spread of the kit's corners: the fastest band at vctl = 0.50 V must
+*     reach 7.0 GHz at ss (0.665 V, cscale 1.15) at 125 C, and the slowest band at
+*     vctl = 0.20 V must reach down to 5.0 GHz at ff (0.735 V, cscale 0.85) at -40 C. The
+*     devices' own capacitance on n1 and n2 is larger than on the former ring (the
+*     pull-up now has its header), so the bank is 0.85 of the former one.
+*   Fixed capacitor: 14 fF on n1 and on n2, which puts the top of the fastest band at
+*     about 11.6 GHz at typical (an ideal capacitor: MOS capacitors made the operating
+*     point singular, docs/failures/ring-moscap-singular.md).
 *   Every local net carries {cwire}.
 *
-* Loads on the inputs (estimates from gate counts): vctl about 6 fF (three starving
-* gates of 20 fins); ren about 10 fF (160 enable fins and the stop PMOS); b3 about
-* 2 x 216 switch fins, b0 2 x 22.
-* Stopped (ren low): leakage only, 0.3 uA at tt 25 C, 8.7 uA at ff 125 C (one ring,
-* vctl = 0.35 V: a transient of the schematic run with ngspice outside signoff).
+* Noise sources (for the phase-noise study): every transistor of the three stages
+* (the main devices Np, Nn, the series devices Nq, Ne, the fixed and starving footer and
+* header devices Nf, Nc, Ng, Nb) on the stage nodes n1, n2, ring and their inner nodes
+* xK, yK, sK, hK; the replica Nr and diode Nd on vbp, whose noise reaches every stage's
+* header at once, in phase (the three Nb share vbp); vctl's own noise through Nc and Nr.
+* The bank switches are on (b = 1) or off and add only their channel's thermal noise in
+* series with their capacitors. The node names n1, n2, ring are those of the former
+* ring.
 *
-* Figures (signoff sim signoff/eclap.toml vco --corner tt, ss, ff; from the schematic:
-* transistors with estimated wire loads; loads: the output buffer into 20 fF, the
-* divider's clock input (a matched kit-inverter stand-in over all bands, the real
-* divider at the two ends of the range) and a kit-inverter stand-in for the APD's
-* input). At tt, 25 C: band 0 spans 9.45 to 11.05 GHz (K_VCO 5.3 GHz/V over the
-* window), band 15 spans 3.10 to 3.84 GHz (2.5 GHz/V); with the real loads the range
-* is 3.13 to 11.11 GHz; the ring draws about 0.71 mW at 7.0 GHz; the ring node's
-* 20-80 % rise and fall times there are 13 and 15 ps. At the corners: highest
-* frequency 7.65 GHz at ss, 125 C; lowest 4.71 GHz at ff, -40 C; smallest overlap of
-* adjacent bands 28.4 % (ff, 125 C, bands 1 and 2).
+* Loads on the inputs (estimates from gate counts): vctl about 5 fF (three starving
+* gates of 20 fins and the replica's 2); ren about 10 fF (192 enable fins and the stop
+* PMOS); b3 about 2 x 184 switch fins, b0 2 x 19.
+*
+* Figures: see the end of this header (filled from the runs named there).
 
 .subckt ring vctl b0 b1 b2 b3 ren ring vdd vss
 * stage 1: NAND(ring, ren) -> n1
-Np1  n1 ring vdd vdd pmos_slvt l=40n nfin=8 m=10
-Nn1  n1 ring x1  vss nmos_slvt l=40n nfin=8 m=10
-Ne1  x1 ren  s1  vss nmos_slvt l=20n nfin=8 m=20
-Nf1  s1 vdd  vss vss nmos_slvt l=40n nfin=8 m=3
+Np1  n1 ring y1  vdd pmos_slvt l=40n nfin=8 m=22
+Nq1  y1 vss  h1  vdd pmos_slvt l=20n nfin=8 m=32
+Ng1  h1 vss  vdd vdd pmos_slvt l=40n nfin=8 m=6
+Nb1  h1 vbp  vdd vdd pmos_slvt l=40n nfin=8 m=5
+Nn1  n1 ring x1  vss nmos_slvt l=40n nfin=8 m=16
+Ne1  x1 ren  s1  vss nmos_slvt l=20n nfin=8 m=24
+Nf1  s1 vdd  vss vss nmos_slvt l=40n nfin=8 m=4
 Nc1  s1 vctl vss vss nmos_slvt l=40n nfin=4 m=5
 Nh1  n1 ren  vdd vdd pmos_slvt l=20n nfin=2
 * stage 2: n1 -> n2
-Np2  n2 n1   vdd vdd pmos_slvt l=40n nfin=8 m=10
-Nn2  n2 n1   x2  vss nmos_slvt l=40n nfin=8 m=10
-Ne2  x2 vdd  s2  vss nmos_slvt l=20n nfin=8 m=20
-Nf2  s2 vdd  vss vss nmos_slvt l=40n nfin=8 m=3
+Np2  n2 n1   y2  vdd pmos_slvt l=40n nfin=8 m=22
+Nq2  y2 vss  h2  vdd pmos_slvt l=20n nfin=8 m=32
+Ng2  h2 vss  vdd vdd pmos_slvt l=40n nfin=8 m=6
+Nb2  h2 vbp  vdd vdd pmos_slvt l=40n nfin=8 m=5
+Nn2  n2 n1   x2  vss nmos_slvt l=40n nfin=8 m=16
+Ne2  x2 vdd  s2  vss nmos_slvt l=20n nfin=8 m=24
+Nf2  s2 vdd  vss vss nmos_slvt l=40n nfin=8 m=4
 Nc2  s2 vctl vss vss nmos_slvt l=40n nfin=4 m=5
 Nh2  n2 vdd  vdd vdd pmos_slvt l=20n nfin=2
 * stage 3: n2 -> ring
-Np3  ring n2 vdd vdd pmos_slvt l=40n nfin=8 m=10
-Nn3  ring n2 x3  vss nmos_slvt l=40n nfin=8 m=10
-Ne3  x3 vdd  s3  vss nmos_slvt l=20n nfin=8 m=20
-Nf3  s3 vdd  vss vss nmos_slvt l=40n nfin=8 m=3
+Np3  ring n2 y3  vdd pmos_slvt l=40n nfin=8 m=22
+Nq3  y3 vss  h3  vdd pmos_slvt l=20n nfin=8 m=32
+Ng3  h3 vss  vdd vdd pmos_slvt l=40n nfin=8 m=6
+Nb3  h3 vbp  vdd vdd pmos_slvt l=40n nfin=8 m=5
+Nn3  ring n2 x3  vss nmos_slvt l=40n nfin=8 m=16
+Ne3  x3 vdd  s3  vss nmos_slvt l=20n nfin=8 m=24
+Nf3  s3 vdd  vss vss nmos_slvt l=40n nfin=8 m=4
 Nc3  s3 vctl vss vss nmos_slvt l=40n nfin=4 m=5
 Nh3  ring vdd vdd vdd pmos_slvt l=20n nfin=2
+* the header bias: replica of the starving NMOS into a diode
+Nr   vbp vctl vss vss nmos_slvt l=40n nfin=2
+Nd   vbp vbp  vdd vdd pmos_slvt l=40n nfin=4
 * band bank on n1
-Cb10 n1 d10 {14f*cscale}
-Cb11 n1 d11 {30f*cscale}
-Cb12 n1 d12 {61.5f*cscale}
-Cb13 n1 d13 {136f*cscale}
-Ns10 d10 b0 vss vss nmos_rvt l=20n nfin=22 m=1
-Ns11 d11 b1 vss vss nmos_rvt l=20n nfin=24 m=2
-Ns12 d12 b2 vss vss nmos_rvt l=20n nfin=25 m=4
-Ns13 d13 b3 vss vss nmos_rvt l=20n nfin=27 m=8
-Cf1  n1 vss {40f*cscale}
+Cb10 n1 d10 {12f*cscale}
+Cb11 n1 d11 {25.5f*cscale}
+Cb12 n1 d12 {52.5f*cscale}
+Cb13 n1 d13 {115.5f*cscale}
+Ns10 d10 b0 vss vss nmos_rvt l=20n nfin=19 m=1
+Ns11 d11 b1 vss vss nmos_rvt l=20n nfin=20 m=2
+Ns12 d12 b2 vss vss nmos_rvt l=20n nfin=21 m=4
+Ns13 d13 b3 vss vss nmos_rvt l=20n nfin=23 m=8
+Cf1  n1 vss {14f*cscale}
 * band bank on n2
-Cb20 n2 d20 {14f*cscale}
-Cb21 n2 d21 {30f*cscale}
-Cb22 n2 d22 {61.5f*cscale}
-Cb23 n2 d23 {136f*cscale}
-Ns20 d20 b0 vss vss nmos_rvt l=20n nfin=22 m=1
-Ns21 d21 b1 vss vss nmos_rvt l=20n nfin=24 m=2
-Ns22 d22 b2 vss vss nmos_rvt l=20n nfin=25 m=4
-Ns23 d23 b3 vss vss nmos_rvt l=20n nfin=27 m=8
-Cf2  n2 vss {40f*cscale}
+Cb20 n2 d20 {12f*cscale}
+Cb21 n2 d21 {25.5f*cscale}
+Cb22 n2 d22 {52.5f*cscale}
+Cb23 n2 d23 {115.5f*cscale}
+Ns20 d20 b0 vss vss nmos_rvt l=20n nfin=19 m=1
+Ns21 d21 b1 vss vss nmos_rvt l=20n nfin=20 m=2
+Ns22 d22 b2 vss vss nmos_rvt l=20n nfin=21 m=4
+Ns23 d23 b3 vss vss nmos_rvt l=20n nfin=23 m=8
+Cf2  n2 vss {14f*cscale}
 * wire load on every local net
 Cw1  n1   vss {cwire}
 Cw2  n2   vss {cwire}
@@ -134,4 +196,11 @@ Cw14 d20  vss {cwire}
 Cw15 d21  vss {cwire}
 Cw16 d22  vss {cwire}
 Cw17 d23  vss {cwire}
+Cw18 y1   vss {cwire}
+Cw19 y2   vss {cwire}
+Cw20 y3   vss {cwire}
+Cw21 h1   vss {cwire}
+Cw22 h2   vss {cwire}
+Cw23 h3   vss {cwire}
+Cw24 vbp  vss {cwire}
 .ends ring
