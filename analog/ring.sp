@@ -167,7 +167,7 @@ Ns10 d10 b0 vss vss nmos_rvt l=20n nfin=19 m=1
 Ns11 d11 b1 vss vss nmos_rvt l=20n nfin=20 m=2
 Ns12 d12 b2 vss vss nmos_rvt l=20n nfin=21 m=4
 Ns13 d13 b3 vss vss nmos_rvt l=20n nfin=23 m=8
-Cf1  n1 vss {14f*cscale}
+Cf1  n1 vss {19f*cscale}
 * band bank on n2
 Cb20 n2 d20 {12f*cscale}
 Cb21 n2 d21 {25.5f*cscale}
@@ -177,7 +177,7 @@ Ns20 d20 b0 vss vss nmos_rvt l=20n nfin=19 m=1
 Ns21 d21 b1 vss vss nmos_rvt l=20n nfin=20 m=2
 Ns22 d22 b2 vss vss nmos_rvt l=20n nfin=21 m=4
 Ns23 d23 b3 vss vss nmos_rvt l=20n nfin=23 m=8
-Cf2  n2 vss {14f*cscale}
+Cf2  n2 vss {19f*cscale}
 * wire load on every local net
 Cw1  n1   vss {cwire}
 Cw2  n2   vss {cwire}

@@ -11,7 +11,7 @@ through the window that the pump can hold, 0.20 V to 0.50 V, in seven points (an
 ideal staircase: the bench biases what it tests); the frequency is measured over the
 last part (window) of each point from the rising crossings of vdd/2 (interpolated).
 Points and windows, first point / later points / window: fast 1.5 / 1.0 / 0.5 ns,
-middle 1.6 / 1.1 / 0.6 ns, slow and slowest 3.0 / 1.5 / 1.0 ns. Every later window
+middle 1.7 / 1.2 / 0.7 ns, slow and slowest 3.0 / 1.5 / 1.0 ns. Every later window
 starts 0.5 ns after a step (the first 0.7 ns after ren in the fast and middle decks,
 1.7 ns in the slow ones, whose slowest rings start more slowly), as in the former single
 deck of all sixteen bands (2.0 / 1.5 / 1.0 ns), where the ring settled within 0.5 ns
@@ -184,7 +184,7 @@ class Group:
 # first point lasts 3 ns, measured over its last 1 ns: the slowest rings' start from
 # their stopped state is not over 0.7 ns after ren (docs/failures/vco-bottom-end-start-up.md).
 GROUPS = (Group("fast", range(0, 4), first=1.5e-9, point=1.0e-9, window=0.5e-9),
-          Group("middle", range(4, 8), first=1.6e-9, point=1.1e-9, window=0.6e-9),
+          Group("middle", range(4, 8), first=1.7e-9, point=1.2e-9, window=0.7e-9),
           Group("slow", range(8, 12), first=3.0e-9, point=1.5e-9, window=1.0e-9),
           Group("slowest", range(12, BANDS), first=3.0e-9, point=1.5e-9, window=1.0e-9))
 

@@ -227,7 +227,7 @@ def test_decks_run_at_the_step_given_with_klu_and_only_their_vectors_saved(tmp_p
         assert len(tran) == 1
     fast, middle, slow, slowest = vco.GROUPS
     assert ".tran 1.81e-12 7.5e-09 0 1.81e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", fast, 1.81e-12)
-    assert ".tran 2.5e-12 8.2e-09 0 2.5e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", middle, 2.5e-12)
+    assert ".tran 2.5e-12 8.9e-09 0 2.5e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", middle, 2.5e-12)
     assert ".tran 3.3e-12 1.2e-08 0 3.3e-12 uic" in vco.deck(tmp_path / "h", tmp_path / "c", slow, 3.3e-12)
     bottom, top = vco.ENDS
     assert ".tran 6.3e-12 3e-09 0 6.3e-12 uic" in vco.deck_end(tmp_path / "h", tmp_path / "c", bottom, 6.3e-12)
