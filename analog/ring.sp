@@ -23,11 +23,14 @@
 *   fins, which keeps the replica saturated over the whole window (vbp 0.27 to 0.51 V at
 *   tt) and makes the copy hold at the small drain voltages of the header and footer
 *   while an edge passes: at 50 mV across both, the header's starving PMOS carries
-*   0.90 to 1.14 times the footer's starving NMOS over 0.20 to 0.50 V at tt, ss and ff,
+*   0.91 to 1.14 times the footer's starving NMOS over 0.20 to 0.50 V at tt, ss and ff,
 *   -40, 25 and 125 C (a DC sweep of the replica, the diode and one fin group of each,
-*   ngspice with the kit's corner models outside signoff). vbp has a DC path through
-*   the diode in every state and its own {cwire}; its pole (the diode's g_m into the
-*   header gates) lies above 500 MHz at vctl = 0.20 V, far above the loop's bandwidth.
+*   ngspice with the kit's corner models outside signoff). With a diode of the replica's
+*   own fins the replica left saturation (vbp down to 0.18 V) and the copy fell to 0.68
+*   at 0.50 V. vbp has a DC path through the diode in every state and its own {cwire};
+*   its pole (the diode's g_m into the three headers' gates) is at 0.95 GHz at
+*   vctl = 0.20 V and 2.8 GHz at 0.35 V (tt; an AC run of the replica, the diode and the
+*   headers' gates, ngspice outside signoff), far above the loop's bandwidth.
 *   Only the part of each edge current that flows in Nc and Nb tunes: the fixed
 *   devices carry most of it, a light starving.
 *   Band bank on n1 and n2 (the same code on both): each bit is an ideal capacitor from
@@ -68,7 +71,7 @@
 *     noise), 176 / 128 fins (nfin = 8, m = 22 / 16). slvt has the most overdrive at
 *     0.7 V, hence the smallest frequency spread over process, supply and temperature
 *     (docs/failures/ring-corner-spread.md). The footer and header are weaker than the
-*     main devices (about 0.4 of their fins), so that they, not the main devices, limit
+*     main devices (0.4 to 0.5 of their fins), so that they, not the main devices, limit
 *     each edge's current: the footer node then rises while an edge passes, the starving
 *     device works near saturation and the tuning curve keeps its slope over the window
 *     (a stronger footer, about as strong as the main device, gave a curve that peaked
@@ -79,7 +82,8 @@
 *     the ring node's high fraction is 0.499 to 0.506 there.
 *   Enable NMOS Ne and series PMOS Nq: l = 20n, 192 / 256 fins: wide and short, so that
 *     they add little resistance in series with the main devices (with 128 / 176 fins
-*     the ring ran 7 % slower).
+*     the fastest band ran about 7 % slower: a deck of the ring with the oscillator
+*     bench's loads, ngspice outside signoff, tt).
 *   Fixed footer Nf / header Ng: slvt, l = 40n, 32 / 48 fins. Starving NMOS Nc: slvt,
 *     l = 40n, 20 fins (nfin = 4, m = 5); starving PMOS Nb: slvt, l = 40n, 40 fins
 *     (nfin = 8, m = 5), the mirror of Nc through the replica. The ratio of starving to
@@ -89,7 +93,7 @@
 *     the starving devices conducting at vctl = 0.20 V.
 *   Replica Nr: slvt, l = 40n, 2 fins (a tenth of Nc); diode Nd: slvt, l = 40n, 4 fins
 *     (a tenth of Nb). Their current is 1.3 uA at vctl = 0.20 V, 16 uA at 0.35 V and
-*     39 uA at 0.50 V (tt, 25 C, DC), 11 uW at the middle of the window, 1.5 % of the
+*     39 uA at 0.50 V (tt, 25 C, DC), 11 uW at the middle of the window, 1.6 % of the
 *     ring's power at 7 GHz.
 *   Stop PMOS Nh: slvt, l = 20n, nfin = 2: only holds n1 high when stopped.
 *   Band bank, the same on n1 and n2: bit 0 12 fF, bit 1 25.5 fF, bit 2 52.5 fF, bit 3
@@ -104,9 +108,14 @@
 *     vctl = 0.20 V must reach down to 5.0 GHz at ff (0.735 V, cscale 0.85) at -40 C. The
 *     devices' own capacitance on n1 and n2 is larger than on the former ring (the
 *     pull-up now has its header), so the bank is 0.85 of the former one.
-*   Fixed capacitor: 14 fF on n1 and on n2, which puts the top of the fastest band at
-*     about 11.6 GHz at typical (an ideal capacitor: MOS capacitors made the operating
-*     point singular, docs/failures/ring-moscap-singular.md).
+*   Fixed capacitor: 19 fF on n1 and on n2, which puts the top of the fastest band at
+*     10.8 GHz at typical and 7.69 GHz at ss, 125 C (real loads). An ideal capacitor:
+*     MOS capacitors made the operating point singular
+*     (docs/failures/ring-moscap-singular.md). With
+*     14 fF the fastest band reached 8.37 GHz at ss, 125 C, its step to band 1 was 12.9 %
+*     and the logic's band search locked N = 28 there at 0.205 V, at the edge of the
+*     window (docs/failures/ring-band-search-low-lock-ss.md); 19 fF makes that step 12.0 %
+*     and keeps the margin of range_high near the former ring's (9 to 10 %).
 *   Every local net carries {cwire}.
 *
 * Noise sources (for the phase-noise study): every transistor of the three stages
@@ -122,7 +131,59 @@
 * gates of 20 fins and the replica's 2); ren about 10 fF (192 enable fins and the stop
 * PMOS); b3 about 2 x 184 switch fins, b0 2 x 19.
 *
-* Figures: see the end of this header (filled from the runs named there).
+* Stopped (ren low, vctl = 0.35 V): 16.8 uA at tt 25 C (the replica's 16.4 uA and
+* leakage), 19.5 uA at ss 125 C, 36.2 uA at ff 125 C (one ring on 2 fF, a transient of
+* the schematic run with ngspice outside signoff on commit 2b80c91); n1 = 1, n2 = 0,
+* ring = 1.
+*
+* Figures (from the schematic: transistors with estimated wire loads). Bench vco:
+* `signoff sim signoff/eclap.toml vco --corner C -j 2` (C = tt, ss, ff; -40, 25 and
+* 125 C each) on commit 2b80c91, loads as in the loop: the output buffer into 20 fF,
+* the divider's clock input and the APD's ring input (kit-inverter stand-ins over all
+* bands, the real divider and APD at the two ends of the range). High fraction of the
+* ring node over every band and control point (duty_min .. duty_max; the two ends decks
+* with the real loads, bottom / top), fmin / fmax (band 15 at 0.20 V / band 0 at 0.50 V,
+* real loads), smallest overlap of adjacent bands, the ring's power at 7.0 GHz, the
+* ring node's 20-80 % rise / fall there:
+*   point     duty            ends           fmin   fmax    overlap P(7 GHz) edges (ps)
+*   tt -40 C  0.502 .. 0.512  0.511 / 0.502  3.265 11.964 42.1 % 0.732 mW 15.9 / 15.3
+*   tt  25 C  0.499 .. 0.506  0.504 / 0.504  3.023 10.808 42.1 % 0.686 mW 20.1 / 18.8
+*   tt 125 C  0.495 .. 0.510  0.500 / 0.507  2.821  9.536 43.2 % 0.705 mW 26.8 / 24.4
+*   ss -40 C  0.498 .. 0.506  0.506 / 0.501  2.325  9.534 40.0 % 0.517 mW 16.5 / 15.6
+*   ss  25 C  0.491 .. 0.505  0.497 / 0.503  2.161  8.629 40.1 % 0.469 mW 20.7 / 18.8
+*   ss 125 C  0.486 .. 0.508  0.492 / 0.505  2.048  7.687 41.6 % 0.459 mW 26.9 / 23.5
+*   ff -40 C  0.503 .. 0.515  0.516 / 0.503  4.498 14.375 46.3 % 1.160 mW 15.2 / 14.6
+*   ff  25 C  0.505 .. 0.511  0.511 / 0.505  4.156 12.979 46.2 % 1.081 mW 18.9 / 17.8
+*   ff 125 C  0.504 .. 0.513  0.509 / 0.510  3.833 11.384 44.7 % 1.063 mW 25.2 / 23.1
+*   At every point the lowest high fraction lies at vctl = 0.50 V, the highest at 0.20 to
+*   0.25 V. The former ring (commit ea75d11, tt 25 C, the same bench): 0.523 ..
+*   0.641, fmin 3.134, fmax 11.096 GHz, 35.2 %, 0.713 mW, 13.2 / 14.8 ps; its rows'
+*   worst: fmin 4.704 GHz (ff -40 C), fmax 7.641 GHz (ss 125 C), overlap 28.4 % (ff 125 C).
+*   Rows: range_low worst 4.498 GHz (ff -40 C), range_high worst 7.687 GHz (ss 125 C),
+*   band_overlap worst 40.0 % (ss -40 C): met at all nine points.
+*   Tuning at tt 25 C (stand-in loads): band 0 9.03 to 10.77 GHz (K_VCO over the window
+*   5.78 GHz/V, a span of 19.2 %), band 15 3.01 to 3.75 GHz (2.47 GHz/V, 24.6 %); the
+*   former ring 5.31 and 2.44 GHz/V. K_VCO at the lock point against the gain trim's
+*   chord from 0.341 to 0.481 V (`python3 rtl/make_trim_pkg.py --chord` on each run's
+*   tuning.csv, N = 20 to 28, the band nearest at 0.341 V, model/loop_gain.py's lock
+*   point): 0.978 to 1.136, geometric mean 1.085, at tt 25 C (the trim assumes 1.0652;
+*   the former ring 0.969 to 1.118); 1.080 to 1.189 at ss 125 C; 1.045 to 1.106 at
+*   ff -40 C.
+*   Bench model (`signoff sim signoff/eclap.toml model --corner C -j 1` on commit
+*   2b80c91; the loop model with the logic's band search and gain trim, every block
+*   characterised at the corner), N = 20 to 28:
+*     tt: bandwidth 4.616 to 5.564 MHz, phase margin 60.82 to 62.15 deg, gain codes 8 to
+*         10, lock at 0.287 to 0.393 V, relock 0.476 to 0.776 us, cold start 7.638 to
+*         7.766 us (the former ring, CI run of commit 2cd4cc3: 4.617 to 5.339 MHz,
+*         61.5 to 62.4 deg);
+*     ss: 4.627 to 5.212 MHz, 59.69 to 61.16 deg, codes 11 to 14, lock at 0.260 to
+*         0.393 V, relock 0.348 to 0.904 us, cold start 7.794 to 8.270 us (former:
+*         3.245 to 4.601 MHz, 61.3 to 63.5 deg);
+*     ff: 3.346 to 3.702 MHz, 59.97 to 60.96 deg, codes 7 to 10, lock at 0.332 to
+*         0.401 V, relock 0.348 to 0.648 us, cold start 7.630 to 7.638 us (former:
+*         3.244 to 3.664 MHz, 59.6 to 60.9 deg).
+*   Not run on this ring: bench loop (the closed loop on transistors), the APD's bench
+*   with this ring's edges, the doubled-wire-load margin, the phase-noise study.
 
 .subckt ring vctl b0 b1 b2 b3 ren ring vdd vss
 * stage 1: NAND(ring, ren) -> n1

@@ -19,10 +19,12 @@ of a step: run at 2 ns a point, the frequencies of the three successive 0.5 ns
 windows before each point's end agreed to four digits; the first period after a step
 was up to 0.6 % off (tt 25 C), the second 0.08 %. A window must hold two rising
 edges of the group's slowest ring at every corner: the slowest ring of the fast
-group (band 3 at 0.20 V) runs at 4.82 GHz at ss 125 C, 2.4 periods in 0.5 ns; of
-the middle group (band 7) at 3.47 GHz, 2.1 periods in 0.6 ns. The slow groups keep
-the former later points: band 15 at 0.20 V (2.17 GHz at ss 125 C) gives only two
-rising edges in 1 ns. Their first point is 3.0 ns, not the former 2.0: with 2.0 ns
+group (band 3 at 0.20 V) runs at 4.58 GHz at ss 125 C, 2.3 periods in 0.5 ns; of
+the middle group (band 7) at 3.26 GHz, 2.3 periods in 0.7 ns (the former 0.6 ns window,
+1.95 periods, failed: docs/failures/vco-middle-deck-window.md). The slow groups keep
+the former later points: band 15 at 0.20 V (2.03 GHz at ss 125 C) gives only two
+rising edges in 1 ns. (Frequencies: signoff sim signoff/eclap.toml vco --corner ss -j 2
+on commit 2b80c91, schematic.) Their first point is 3.0 ns, not the former 2.0: with 2.0 ns
 the slowest rings were still settling from their start in the window (band 15 at
 0.20 V read 0.14 % low at tt 25 C and 0.93 % low at ss 125 C against a 4 ns run,
 docs/failures/vco-bottom-end-start-up.md), which made fmin and the slow bands' lowest
