@@ -53,8 +53,9 @@ reset:
 	signoff sim $(CONFIG) reset --corner tt
 
 # The detector and pump with 20 fixed mismatch seeds at one corner (static phase error
-# from ref_in, T_d / T_ref), one ngspice process a seed over a pool of the machine's
-# cores (ECLAP_JOBS=N caps it); signoff run runs the same bench at tt, ss and ff.
+# from ref_in, T_d / T_ref), one ngspice process a seed over a pool of a third of the
+# machine's cores (ECLAP_JOBS=N caps it lower); signoff run runs the same bench at tt,
+# ss and ff side by side.
 detpump:
 	signoff sim $(CONFIG) detpump --corner $(CORNER)
 

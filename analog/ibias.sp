@@ -30,7 +30,8 @@
 * core's current hangs on the threshold differences of Nm1/Nm2 and of the mirror
 * Nm3/Nm4 against the 66 mV across R1, and the outputs are weak-inversion copies
 * (Nm5 of Nm4, Nm6 of Nm1), where 1 mV moves a current by about 3 %. Drawn as one
-* instance each, the unit current spread over 20 seeds as 3.2 to 24.8 uA at tt
+* instance each, the unit current spread over 20 seeds (the former, order-keyed
+* draw) as 3.2 to 24.8 uA at tt
 * (I0 into 0.35 V; I0p 1.1 to 25.4 uA), and the PAC and the pump, which take their
 * currents and the PAC's reset level from vbp and vbn, lost up to 98 % of the main
 * path's gain in the seeds with the lowest I0p (docs/failures/detpump-seeds-without-zero.md).
@@ -41,8 +42,9 @@
 * Nm0 and Nm7 as 2 of 1 fin. Each instance has its own offset, as a drawn wide device
 * averages over its fins. One sigma of I0 (of I0p) over seeds 1 to 20, the block
 * alone, a unit mirror without mismatch reading each output into 0.35 V (operating
-* points of hand decks that draw the offsets by benches/mismatch.py, outside signoff;
-* schematic):
+* points of hand decks that draw the offsets by benches/mismatch.py's former,
+* order-keyed draw, one generator a seed in netlist order, before the draw was keyed
+* by the instance's name; outside signoff; schematic):
 *               one instance each   8 a device       16 a device (drawn)
 *   tt 25 C     55 % (96 %)         25 % (30 %)      15 % (16 %)
 *   ss 125 C    -                   16 % (16 %)       9 % ( 9 %)

@@ -41,7 +41,8 @@
 * degeneration as 8 kOhm a fin): as single instances their offsets moved vr and the
 * current of every leg of both halves together, which leaves the lock point alone but
 * moves K_PAC and the pump's locked g_m, so that a seed's main-path gain in bench
-* detpump fell to 0.2 to 0.4 of the nominal in some seeds. Each instance gets its own
+* detpump fell to 0.2 to 0.4 of the nominal in some seeds (the former, order-keyed
+* draw of benches/mismatch.py). Each instance gets its own
 * offset (a device with m = k one offset), as a drawn large device averages over its
 * units.
 *

@@ -119,7 +119,8 @@
 * More gate area at the same W/L was tried and not kept (the mirror as four chains of two
 * l=200n, the input as three chains of two l=525n, each and both): it slows the pump's
 * response to a step of its held inputs, bench detpump's carry at ff rose from 0.244 to
-* 0.31 to 0.40 and the seeds' sigma did not fall (6.5 to 8.7 ps against 5.75 ps; the
+* 0.31 to 0.40 and the seeds' sigma did not fall (the former, order-keyed draw of
+* benches/mismatch.py, code 8: 6.5 to 8.7 ps against 5.75 ps; the
 * mirror alone at tt 5.75 against 5.00, at ss 5.99 against 5.30 ps; runs and figures in
 * docs/failures/pump-area-carry.md).
 * Eight one-fin instances a side at today's current and g_m (nmos_rvt l=700n, each
@@ -128,11 +129,13 @@
 * pump's own part at ff fell from 6.38 to 3.44 ps by bench detpump's own method, but
 * the up path slowed (carry 0.243 to 0.323), one seed's input drain left saturation
 * (19.56 ps), and G_t at the top codes at tt and ss left the table's 2 %. With Nb3 at
-* one fin and the degeneration fitted again, bench detpump at ff gave one sigma 3.46
+* one fin and the degeneration fitted again, bench detpump at ff (the former draw) gave one sigma 3.46
 * ps, worst 6.69 ps, but G_t by code moved by up to 13 % at tt and ss (not kept; runs
 * and figures in docs/failures/pump-degenerated-input.md).
 * The budget by bench detpump's own method (benches/detpump_share.py: the bench with
-* only one group's offsets kept, the same 20 seeds and draw; ff, gain code 8, the cells
+* only one group's offsets kept, the same 20 seeds and draw, the former, order-keyed
+* draw of benches/mismatch.py, whose seeds are other dies than the keyed draw's; ff,
+* gain code 8, the cells
 * of CI's run of commit 8da85fd, schematic): one sigma of the static phase error
 * 6.38 ps from the pump's devices against 5.75 ps with every block's, of which the
 * input pair Nmp/Nmn 5.43 ps, the mirror Npr/Npo 4.42 ps, bias, drivers, switches and

@@ -219,7 +219,8 @@
 * 5.4, Nm1 -1.7 and -3.6, Nm0 -1.4 and -3.2); the four cells c2-c5 1.6 and 2.5 ps a
 * mV together (6 and 3 %; in one cell the slow stage's first NMOS _w0
 * 0.52 and 0.42, the starving device 0.44 and 1.11, the capacitor -0.27); the pulse
-* gates 0.1. The 20 seeds of bench detpump gave T_d / T_ref 0.238 to 0.330 at tt
+* gates 0.1. The 20 seeds of bench detpump (the former, order-keyed draw of
+* benches/mismatch.py) gave T_d / T_ref 0.238 to 0.330 at tt
 * (failure note "detpump: mismatch moves wingen's T_d and refd a long way").
 *
 * Devices: 182 transistors (the pump gate's pg input two more; before it 180; the compensated design 178: two starving devices out,

@@ -9,10 +9,12 @@ folder) and $SIGNOFF_VDD. Schematic: the kit's transistors with estimated wire l
 ({cwire} = 0.15 fF on every local net); nothing is drawn.
 
 Processes. Every ngspice run is its own process with one thread (`set num_threads=1`),
-trap, klu; the runs go through a pool of os.cpu_count() processes at once, so that the
-seeds spread over whatever cores are free. The environment variable ECLAP_JOBS sets the
-pool lower (for instance ECLAP_JOBS=3 while developing on a shared machine); it never
-raises it.
+trap, klu; the runs go through a pool of max(1, os.cpu_count() // 3) processes at once
+(2 on 8 cores): signoff runs the bench's three corners side by side, and three pools of
+a third of the cores never put more ngspice processes on the machine than it has cores
+(pools of os.cpu_count() each put 24 on 8 cores, a load of about 28, while the loop's
+runs waited). The environment variable ECLAP_JOBS sets the pool lower (for instance
+ECLAP_JOBS=1 while developing on a shared machine); it never raises it.
 
 The step. Every run is trap at a fixed largest step of 2.5 ps (MAX_STEP) with ngspice's
 default charge tolerance, under which the truncation-error control refuses no step (the
@@ -48,19 +50,41 @@ cycle the ring node rises at the set offset, also carries the ring cycle before 
 from one 7 GHz period before that edge, for half a period) and is high for half a
 period after it; outside +-1.5 ring periods it rests low.
 
-Mismatch (benches/mismatch.py, unchanged): a threshold offset of one sigma SIGMA_VT =
-12 mV (the specification's) on every transistor instance of ibias, refbuf, wingen, the
-APD, the PAC with its kit inverters and the pump (646 transistors a seed at commit 2d83bbb; 501 on the blocks of
-commit 9ee06b6), as BSIM-CMG's delvtrand, from numpy's default_rng(seed) for SEEDS 1 to 20;
-untrimmed. A device with m = k gets one offset. The nominal copy has none, nor has the
-ring's inverter (the bench's source). Every seed's offsets are in mismatch.csv.
+Mismatch (benches/mismatch.py): a threshold offset of one sigma SIGMA_VT = 12 mV (the
+specification's, read as one offset a transistor instance: docs/design.md, "Mismatch:
+what the 12 mV belongs to") on every transistor instance of ibias, refbuf, wingen, the
+APD, the PAC with its kit inverters and the pump (648 a seed on the blocks of commit
+ea75d11), as BSIM-CMG's delvtrand, for SEEDS 1 to 20; untrimmed. Each instance's offset
+is keyed by the seed and the instance's full name (BLOCK.DEVICE or
+BLOCK.INSTANCE.DEVICE, numpy's SeedSequence of the seed and the name's SHA-256), so
+that a seed is the same die however the blocks around an instance change: a device
+added to one block moves no other instance's offset. A device with m = k gets one
+offset. The nominal copy has none, nor has the ring's inverter (the bench's source).
+Every seed's offsets are in mismatch.csv. Every figure of this header before the
+keyed draw (the tables under "Figures on the former draw" below) came from the
+former, order-keyed draw, one default_rng(seed) in netlist order, whose seeds are
+other dies: two more devices in one block redrew every later instance (a window
+generator with two more transistors gave a new sample at ff, worst 16.37 ps).
 
-Gain code: GAIN_CODE = 8. The loop's trim picks codes 9 to 18 in bench loop's runs at
-tt, ss and ff (README, row lock_corners), and the filter's design table gives about 8
-to 21 over the corners (analog/lpf.sp); 8 lies at or below every code the loop runs
-at. A lower code gives a smaller K_PAC, so the pump's input-referred offsets (volts at
-its inputs) cost more picoseconds there, while a PAC current mismatch (a ratio) costs
-about the same at every code: code 8 is the pessimistic end of the codes in use.
+Gain code and control voltage (OPERATING_POINTS, one row a corner). The bench cannot
+measure the loop's trim itself, so a table gives each corner's gain code and the
+filter's control voltage (held on its nodes at the nominal runs' start; the seeds
+carry it from the nominal state). The rows are those of bench loop at N = 28, the
+channel that gives the highest code at ss and so the PAC's unsplit copy legs Nuc, Ndc
+their largest share of the base current: the code that the loop's trim law picks
+for the preset's K_VCO and the preset's control voltage, where the locked ring runs
+at 7.0 GHz (bench loop's preset stage, `signoff sim signoff/eclap.toml loop --corner C
+--at chan=28 -j 1 --out build/signoff/mm_loop_C28`, stopped after the preset, on
+commit ea75d11; schematic): tt band 4, 0.37846 V, K_VCO 5.303 GHz/V, code 11; ss band
+0, 0.30145 V, 3.952 GHz/V, code 18; ff band 9, 0.37876 V, 6.004 GHz/V, code 9 (CI's
+loop runs gave the same codes). The former bench ran code 8 with the filter at 0.35 V
+at every corner, on the reasoning that a lower code, a smaller K_PAC, costs the pump's
+input-referred offsets more picoseconds; but from code 16 the unsplit Nuc, Ndc (16
+fins, one offset each) carry half the base current, and the PAC's current ratio sets
+the lock point whatever K_PAC. The study below ran the bench at both codes, at the
+loop's control voltage, and the table holds, at each corner, the code whose one sigma
+came out higher.
+  Study: not run yet on this commit; the table holds the loop's N = 28 codes.
 
 The static phase error is reference-to-ring, as the row says: the offset of the ring
 edge from ref_in (the 50 % point of ri, the refbuf input) at which the net charge into
@@ -76,8 +100,8 @@ docs/failures/detpump-meter-ringing.md).
 
 Runs, each a process of its own:
   A. refd: the nominal copy from its operating point (vdl, the logic's supply, ramps
-     from 0 in 100 ps; the filter's nodes held at VCTL0 = 0.35 V by .ic during the
-     operating point; `.options rshunt=1e10`: docs/failures/detpump-operating-point-ff.md),
+     from 0 in 100 ps; the filter's nodes held at VCTL0, the corner's control voltage
+     (OPERATING_POINTS), by .ic during the operating point; `.options rshunt=1e10`: docs/failures/detpump-operating-point-ff.md),
      one reference edge and one ring edge: the refd delay from the source, the ring
      inverter's delay, the ring's rise, pul's fall.
   N. three nominal copies, at -15, 0 and +15 ps from the nominal refd, from their
@@ -146,7 +170,11 @@ into instances (Nmp_1 .. Nmp_k) counts by the mean of its instances' offsets
 with a log line. These are correlations over 20 seeds, not derivatives: the seeds
 with no figure are out of the fit, and the other 495 devices' offsets are its noise.
 
-Figures on today's blocks (schematic, estimated wire loads; `signoff run
+Figures on the former draw. Every table and figure from here to the end of this
+header came from the former, order-keyed draw, at gain code 8 with the filter at
+0.35 V at every corner; the keyed draw's seeds are other dies, and its figures are
+under "Gain code and control voltage" above.
+On the blocks of commit 423caeb (schematic, estimated wire loads; `signoff run
 signoff/eclap.toml` in `.ci/run` on a clean clone of commit 423caeb, 8 cores, the three
 corners' pools sharing the machine with the other benches at a load of up to 28; the
 same figures to the printed digit as `ECLAP_JOBS=7 signoff sim ... detpump --corner tt`
@@ -313,8 +341,17 @@ import detpump_measure as dm
 SEEDS = tuple(range(1, 21))
 SIGMA_VT = 12e-3             # V, one sigma, every transistor of the blocks under test
 BLOCKS = ("ibias", "refbuf", "wingen", "apd", "pac", "pump")
-GAIN_CODE = 8                # the PAC's gain code g[4:0] (header: why 8)
-VCTL0 = 0.35                 # V, the filter's nodes at the nominal runs' start
+# The operating point of each corner: (the PAC's gain code g[4:0], the filter's control
+# voltage in V, held on its nodes by .ic at the nominal runs' start). The header's
+# "Gain code and control voltage" gives the study that chose them and its runs; the
+# bench cannot measure the loop's trim itself. A corner not listed fails the bench.
+OPERATING_POINTS = {
+    "tt": (11, 0.378),
+    "ss": (18, 0.301),
+    "ff": (9, 0.379),
+}
+GAIN_CODE = None             # set by main() from OPERATING_POINTS (or by a study script)
+VCTL0 = None                 # V, likewise
 T_REF = dm.T_REF
 T0 = 0.85e-9                 # s: start of the nominal runs' first rising reference edge (50 % point 25 ps later)
 NOMINAL_CYCLES = 3           # the nominal runs: reference cycles 0, 1, 2, then the state at the boundary
@@ -367,9 +404,32 @@ TOP_NETS = ("ri", "rb", "vbn", "vbp", "win", "refd", "pul", "pulb", "rst", "up",
             "vctl", "rri", "ring") + tuple(f"g{i}_" for i in range(5))
 
 
+def operating_point(corner):
+    """(gain code, control voltage) of corner from OPERATING_POINTS; a corner not listed fails."""
+    key = (corner or "").strip().lower()
+    if key not in OPERATING_POINTS:
+        raise spice.SimulationError(f"bench detpump has no gain code and control voltage for corner {corner!r} "
+                                    f"(it knows {', '.join(OPERATING_POINTS)})")
+    code, vctl = OPERATING_POINTS[key]
+    return check_point(code, vctl)
+
+
+def check_point(code, vctl):
+    """(code, vctl) if the code is a whole number 0 to 31 and vctl lies inside 0.20 to 0.50 V
+    (the ring's tuning range at the bands' ends); else SimulationError."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise spice.SimulationError(f"the gain code must be a whole number 0 to 31, not {code!r}")
+    if isinstance(vctl, bool) or not isinstance(vctl, (int, float)) or not 0.20 <= vctl <= 0.50:
+        raise spice.SimulationError(f"the control voltage must lie within 0.20 to 0.50 V, not {vctl!r}")
+    return code, float(vctl)
+
+
 def jobs():
-    """The pool's size: os.cpu_count(), or $ECLAP_JOBS if that is lower."""
-    count = os.cpu_count() or 1
+    """The pool's size: os.cpu_count() // 3 (at least 1), or $ECLAP_JOBS if that is lower.
+
+    signoff runs the bench's three corners side by side, so that three pools of a third
+    of the cores never start more ngspice processes than there are cores."""
+    count = max(1, (os.cpu_count() or 1) // 3)
     text = os.environ.get("ECLAP_JOBS", "")
     if text:
         try:
@@ -403,10 +463,14 @@ def ring_source_points(rise_times, delay, vdd_text="{vdd}"):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def copy_lines(k, names, ring_points, ref_delay, code=GAIN_CODE):
+def copy_lines(k, names, ring_points, ref_delay, code=None):
     """Deck lines of copy k: its sources, blocks (names: {block: subckt}), filter and loads.
 
-    ref_delay: the reference source's PULSE delay (its first rising edge starts then)."""
+    ref_delay: the reference source's PULSE delay (its first rising edge starts then);
+    code: the gain code (default: GAIN_CODE, which main() sets)."""
+    code = GAIN_CODE if code is None else code
+    if code is None:
+        raise spice.SimulationError("no gain code set: the bench's operating point comes from OPERATING_POINTS")
     lines = [f"* ---- copy {k}",
              f"Vref{k} rs{k} 0 PULSE(0 {{vdd}} {ref_delay:.6e} 50p 50p 1.95n 4n)",
              f"Rref{k} rs{k} ri{k} 200", f"Cpad{k} ri{k} 0 10f",
@@ -582,6 +646,8 @@ def ref_edge(j):
 
 
 def filter_ics(k):
+    if VCTL0 is None:
+        raise spice.SimulationError("no control voltage set: the bench's operating point comes from OPERATING_POINTS")
     return [f"v(icf{k})={VCTL0}", f"v(xlpf{k}.n1)={VCTL0}", f"v(vctl{k})={VCTL0}"]
 
 
@@ -714,8 +780,10 @@ def sensitivities(offsets, spes):
     print(f"sensitivity fit over {len(seeds)} seeds: intercept {intercept:+.3f} ps, R^2 {r2:.3f}", flush=True)
 
 
-def main():
-    global VDD
+def main(point=None):
+    """The bench. point: (gain code, control voltage) for a design study (benches/
+    detpump_point.py); None, as signoff runs it, takes the corner's OPERATING_POINTS."""
+    global VDD, GAIN_CODE, VCTL0
     began = time.time()
     try:
         header, netlist, folder = spice.sign_off_inputs()
@@ -723,6 +791,16 @@ def main():
             VDD = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
             raise spice.SimulationError("$SIGNOFF_VDD is not set to a number") from None
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if point is None:
+            GAIN_CODE, VCTL0 = operating_point(corner)
+            origin = f"the table's for corner {corner}"
+        else:
+            GAIN_CODE, VCTL0 = check_point(*point)
+            origin = f"a study's, not the table's for corner {corner or '(none)'}"
+        print(f"operating point: gain code {GAIN_CODE}, control voltage {VCTL0:.3f} V ({origin})", flush=True)
+        spice.print_figure("gain_code", GAIN_CODE)
+        spice.print_figure("vctl_v", VCTL0)
         pool_size = jobs()
         subckts = mismatch.parse_subckts(netlist.read_text())
         for block in BLOCKS + ("lpf", "invx1_asap7_75t_r"):
@@ -731,7 +809,8 @@ def main():
         head = spice.deck_head("Eclap detector and pump with mismatch", header, netlist)
         nominal = {block: block for block in BLOCKS}
         seeded, offsets = write_mismatch(folder, subckts)
-        print(f"pool: {pool_size} ngspice processes at once, one thread each; gain code {GAIN_CODE}", flush=True)
+        print(f"pool: {pool_size} ngspice processes at once, one thread each; gain code {GAIN_CODE}, "
+              f"control voltage {VCTL0:.3f} V", flush=True)
         core_seconds = 0.0
 
         # A: where refd and the ring edge sit

@@ -1,12 +1,16 @@
 """Design study of the static phase error's mismatch budget by block (no row reads it).
 
-Bench detpump (benches/detpump.py) run unchanged, but with the threshold offsets of
-only the blocks named kept: every seed draws the same offsets as in the bench, in the
-same order, and the offsets of the other blocks' transistors are set to zero. A seed's
-static phase error from one block is then that block's part of the seed's figure in
-the bench, to the extent that the parts add (they do where the charge is linear in the
-offsets; the study's table shows how far). Not run by signoff or CI: a sweep whose
-results are recorded in the blocks' headers.
+Bench detpump (benches/detpump.py) run unchanged, at the corner's gain code and control
+voltage of the bench's table, but with the threshold offsets of only the blocks named
+kept: every seed draws the same offsets as in the bench (each keyed by the seed and
+the instance's name, benches/mismatch.py), and the offsets of the other blocks'
+transistors are set to zero. A seed's static phase error from one block is then that
+block's part of the seed's figure in the bench, to the extent that the parts add (they
+do where the charge is linear in the offsets; the study's table shows how far). Not run
+by signoff or CI: a sweep whose results are recorded in the blocks' headers. Figures
+quoted from it before the keyed draw (in analog/pump.sp and the failure notes) came
+from the former, order-keyed draw, the seeds' offsets drawn in netlist order, which
+gives other dies.
 
 Run from the project's root, with the header and cells of a signoff run of bench
 detpump at the corner (its run folder holds header.spice and cells.spice):
@@ -36,7 +40,8 @@ import spice     # noqa: E402
 
 
 def kept_draw(keep):
-    """A Draw.next that draws as the bench does and returns 0 outside keep: block names
+    """A Draw.next that draws as the bench does (and so checks every name as the bench does)
+    and returns 0 outside keep: block names
     (every device of the block) or patterns of device paths (fnmatch, case-blind, for
     instance 'pump.nt*' for the pump's track and hold)."""
     draw_next = mismatch.Draw.next
@@ -72,19 +77,37 @@ def header_vdd(header):
     return found.group(1)
 
 
-def main(argv):
-    if len(argv) != 4:
-        raise spice.SimulationError("usage: detpump_share.py RUN_FOLDER BLOCK[,BLOCK...] OUT_FOLDER")
-    run, blocks, out = Path(argv[1]), parse_blocks(argv[2]), Path(argv[3])
+def header_corner(header):
+    """The corner from a signoff header's first line ('* tt', '* ss chan=28.0'); it must be
+    one of the bench's (detpump.OPERATING_POINTS)."""
+    lines = header.read_text().splitlines()
+    words = lines[0].split() if lines else []
+    if len(words) < 2 or words[0] != "*" or words[1].lower() not in detpump.OPERATING_POINTS:
+        raise spice.SimulationError(f"{header} does not name a corner of the bench on its first line")
+    return words[1].lower()
+
+
+def study_environment(run, out):
+    """Set the environment that signoff gives bench detpump from a run folder of the bench
+    (its header.spice and cells.spice), with OUT as the run folder; a missing file or
+    SPICE_USERINIT_DIR fails."""
     header, cells = run / "header.spice", run / "cells.spice"
     for path in (header, cells):
         if not path.is_file():
             raise spice.SimulationError(f"{path} is missing")
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise spice.SimulationError("SPICE_USERINIT_DIR is not set")
+    vdd, corner = header_vdd(header), header_corner(header)
     out.mkdir(parents=True, exist_ok=True)
     os.environ.update(SIGNOFF_HEADER=str(header.resolve()), SIGNOFF_NETLIST=str(cells.resolve()),
-                      SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=header_vdd(header))
+                      SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=vdd, SIGNOFF_CORNER=corner)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise spice.SimulationError("usage: detpump_share.py RUN_FOLDER BLOCK[,BLOCK...] OUT_FOLDER")
+    run, blocks, out = Path(argv[1]), parse_blocks(argv[2]), Path(argv[3])
+    study_environment(run, out)
     mismatch.Draw.next = kept_draw(blocks)
     print(f"share: offsets kept on {', '.join(sorted(blocks))} only; the other blocks' set to 0", flush=True)
     return detpump.main()

@@ -1,11 +1,22 @@
 """Threshold mismatch for Eclap's command benches: per-seed copies of cells with delvtrand.
 
 ASAP7 has no statistical models, so a bench that needs mismatch draws it itself:
-every transistor of the blocks under test gets BSIM-CMG's instance parameter
-delvtrand, drawn from numpy's default_rng(seed) with a stated one-sigma threshold
-offset, in a fixed order (the blocks in the order asked for, the lines of each
-.subckt in netlist order, a cell instantiated inside a block where its line stands),
-so that a seed always gives the same offsets.
+every transistor instance of the blocks under test gets BSIM-CMG's instance
+parameter delvtrand, drawn with a stated one-sigma threshold offset.
+
+The draw is keyed by the seed and the instance's name. Each instance's offset is
+one normal draw from numpy's default_rng(SeedSequence([seed, k0, k1, k2, k3])), where
+k0..k3 are the first 16 bytes of the SHA-256 of the instance's full hierarchical name
+(lower case, from its block: BLOCK.DEVICE, or BLOCK.INSTANCE.DEVICE for a device in
+a cell that the block instantiates), read as four little-endian 32-bit words (offset()
+below). A seed is thus the same die however the netlists around an instance change:
+an instance keeps its offset when devices are added to, removed from or reordered in
+any block, and only a renamed or new instance draws afresh. The name is hashed by
+SHA-256, not by Python's hash(), which changes between runs. The same name drawn
+twice at one seed fails (two devices would share one offset, or a netlist is read
+twice). Benches before this draw took every offset from one default_rng(seed) in
+netlist order (the former, order-keyed draw), so that two more devices in one block
+redrew every later instance; figures quoted from that draw say so where they stand.
 
 Sign. In the kit's BSIM-CMG (ngspice with the OSDI model), delvtrand = d lowers the
 magnitude of the threshold by d for both device types: an nmos_rvt with
@@ -20,13 +31,16 @@ INVx1 and INVx2) becomes a copy of its own for that instance, BLOCK__TAG__INSTAN
 since one .subckt shared by two instances would give them one offset; the cells'
 parasitic sub-blocks (resistors and capacitors only) are shared. A device line with
 m = k gets one offset for its k parallel devices: a lumped device, which is the
-pessimistic reading (k drawn devices would average to 12 mV / sqrt(k)).
+pessimistic reading (k drawn devices would average to 12 mV / sqrt(k)); a device
+that a design splits for matching is written as k device lines of their own names.
 
 Anything unexpected (a block missing from the netlist, a device line that already
-has delvtrand, a .subckt that never ends) raises spice.SimulationError: a bench that
-can't draw its mismatch must fail, not run without it.
+has delvtrand, a .subckt that never ends, a name drawn twice, a seed that is not a
+whole number of at least 0) raises spice.SimulationError: a bench that can't draw its
+mismatch must fail, not run without it.
 """
 
+import hashlib
 import re
 
 import numpy as np
@@ -107,18 +121,46 @@ def has_devices(name, subckts, seen=()):
     return False
 
 
+def name_key(path):
+    """The four 32-bit words of an instance's name that key its draw: the first 16 bytes
+    of the SHA-256 of the lower-case name, little-endian. Stable between runs."""
+    if not isinstance(path, str) or not path.strip():
+        raise spice.SimulationError(f"an instance to draw needs a name, not {path!r}")
+    digest = hashlib.sha256(path.strip().lower().encode("utf-8")).digest()
+    return [int.from_bytes(digest[i:i + 4], "little") for i in range(0, 16, 4)]
+
+
+def check_seed(seed):
+    """The seed as an int; a bool, a fraction, a negative number or text fails."""
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise spice.SimulationError(f"a mismatch seed must be a whole number of at least 0, not {seed!r}")
+    return int(seed)
+
+
+def offset(seed, path, sigma):
+    """The threshold shift (V) of instance path at seed: one normal draw of one sigma
+    sigma from a generator seeded by the seed and the name (name_key)."""
+    rng = np.random.default_rng(np.random.SeedSequence([check_seed(seed)] + name_key(path)))
+    return float(rng.normal(0.0, sigma))
+
+
 class Draw:
-    """The offsets of one seed: dvt values (V) in the fixed order, and their record."""
+    """The offsets of one seed, each keyed by the seed and the instance's name, and their record."""
 
     def __init__(self, seed, sigma):
         if not sigma > 0:
             raise spice.SimulationError(f"the mismatch sigma must be positive, not {sigma}")
-        self.rng = np.random.default_rng(seed)
+        self.seed = check_seed(seed)
         self.sigma = sigma
         self.record = []          # (path of the device, dvt in V)
+        self.drawn = set()        # lower-case names drawn so far
 
     def next(self, path):
-        dvt = float(self.rng.normal(0.0, self.sigma))
+        key = path.strip().lower() if isinstance(path, str) else path
+        if key in self.drawn:
+            raise spice.SimulationError(f"{path} is drawn twice at seed {self.seed}")
+        dvt = offset(self.seed, path, self.sigma)
+        self.drawn.add(key)
         self.record.append((path, dvt))
         return dvt
 

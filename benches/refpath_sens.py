@@ -8,7 +8,8 @@ device only, all in one ngspice process (alterparam and reset between runs), and
 nominal run first. Each figure's shift over the offset gives ps per mV; with 12 mV
 one sigma per instance the sigma of a figure is sqrt(sum((s_i * 12 mV)^2)), the
 shares s_i^2 / sum(s^2). Linear in each offset: a check over a few random seeds
-(all devices at once, benches/mismatch.py's draw) can follow with --seeds.
+(all devices at once, one default_rng(seed) in the order of this script's device list,
+not benches/mismatch.py's draw keyed by the instance's name) can follow with --seeds.
 
 Figures (times from ref_in's rising half-swing crossing; half swing = vdd/2):
   refd_ps   refd's rising edge (the window's centre, the APD's reference input)

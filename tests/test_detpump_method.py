@@ -201,8 +201,18 @@ def test_the_state_nodes_of_a_block():
 
 
 def test_the_pool_size(monkeypatch):
-    monkeypatch.setenv("ECLAP_JOBS", "2")
-    assert detpump.jobs() == min(2, __import__("os").cpu_count())
+    import os
+    monkeypatch.delenv("ECLAP_JOBS", raising=False)
+    # a third of the cores a corner, so that three corners side by side never exceed them
+    for cores, pool in ((8, 2), (9, 3), (24, 8), (2, 1), (1, 1), (None, 1)):
+        monkeypatch.setattr(os, "cpu_count", lambda c=cores: c)
+        assert detpump.jobs() == pool
+    monkeypatch.setattr(os, "cpu_count", lambda: 24)
+    monkeypatch.setenv("ECLAP_JOBS", "3")
+    assert detpump.jobs() == 3
+    # ECLAP_JOBS sets it lower, never higher
+    monkeypatch.setenv("ECLAP_JOBS", "20")
+    assert detpump.jobs() == 8
     monkeypatch.setenv("ECLAP_JOBS", "0")
     with pytest.raises(spice.SimulationError):
         detpump.jobs()
@@ -246,3 +256,41 @@ def test_the_stop_lines_come_before_the_run(tmp_path):
     detpump.write_deck(path, "* head\n", "", ["R1 a 0 1k"], 2e-9, ["v(a)"], "d.txt", [], True)
     assert not any(line.startswith("stop") for line in path.read_text().splitlines())
     assert ".tran 2.500000e-12 2.000000e-09 0 2.500000e-12" in path.read_text()
+
+
+def test_the_operating_point_of_each_corner():
+    for corner in ("tt", "ss", "ff"):
+        code, vctl = detpump.operating_point(corner)
+        assert (code, vctl) == detpump.OPERATING_POINTS[corner]
+        assert 0 <= code <= 31 and 0.20 <= vctl <= 0.50
+    assert detpump.operating_point(" TT ") == detpump.OPERATING_POINTS["tt"]
+    for bad in ("", None, "nokit", "fs"):
+        with pytest.raises(spice.SimulationError):
+            detpump.operating_point(bad)
+
+
+@pytest.mark.parametrize("code, vctl", [(-1, 0.3), (32, 0.3), (8.0, 0.3), (True, 0.3), ("8", 0.3),
+                                        (8, 0.19), (8, 0.51), (8, "0.3"), (8, None)])
+def test_a_point_out_of_range_or_garbled_fails(code, vctl):
+    with pytest.raises(spice.SimulationError):
+        detpump.check_point(code, vctl)
+
+
+def test_the_gain_code_and_control_voltage_reach_the_deck(monkeypatch):
+    monkeypatch.setattr(detpump, "GAIN_CODE", 18)
+    monkeypatch.setattr(detpump, "VCTL0", 0.30)
+    names = {b: b for b in detpump.BLOCKS}
+    lines = detpump.copy_lines(0, names, "0 0", 1e-9)
+    # code 18 = 0b10010, LSB first: g1 and g4 high
+    sources = {l.split()[0]: l.split()[-1] for l in lines if l.startswith("Vg")}
+    assert sources == {"Vg0_0": "0", "Vg1_0": "{vdd}", "Vg2_0": "0", "Vg3_0": "0", "Vg4_0": "{vdd}"}
+    assert detpump.filter_ics(0) == ["v(icf0)=0.3", "v(xlpf0.n1)=0.3", "v(vctl0)=0.3"]
+    # an explicit code wins; none set fails
+    lines = detpump.copy_lines(0, names, "0 0", 1e-9, code=9)
+    assert [l.split()[-1] for l in lines if l.startswith("Vg")] == ["{vdd}", "0", "0", "{vdd}", "0"]
+    monkeypatch.setattr(detpump, "GAIN_CODE", None)
+    monkeypatch.setattr(detpump, "VCTL0", None)
+    with pytest.raises(spice.SimulationError):
+        detpump.copy_lines(0, names, "0 0", 1e-9)
+    with pytest.raises(spice.SimulationError):
+        detpump.filter_ics(0)

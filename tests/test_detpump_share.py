@@ -66,3 +66,32 @@ def test_device_patterns_keep_only_their_devices():
     assert detpump_share.parse_blocks("pump.nt*,pac") == {"pump.nt*", "pac"}
     with pytest.raises(spice.SimulationError):
         detpump_share.parse_blocks("ring.n*")
+
+
+def test_the_corner_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include x\n.param vdd=0.665\n")
+    assert detpump_share.header_corner(header) == "ss"
+    header.write_text("* ff chan=28.0\n.param vdd=0.735\n")
+    assert detpump_share.header_corner(header) == "ff"
+    for text in ("* nokit\n", ".param vdd=0.7\n", ""):
+        header.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            detpump_share.header_corner(header)
+
+
+def test_the_study_environment(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text("* ss\n.param vdd=0.665\n")
+    (run / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    detpump_share.study_environment(run, tmp_path / "out")
+    import os
+    assert os.environ["SIGNOFF_CORNER"] == "ss" and os.environ["SIGNOFF_VDD"] == "0.665"
+    assert (tmp_path / "out").is_dir()
+    (run / "cells.spice").unlink()
+    with pytest.raises(spice.SimulationError):
+        detpump_share.study_environment(run, tmp_path / "out2")

@@ -113,3 +113,38 @@ beta = K_APD x K_PAC x g_m x T_d/T_ref (A/rad), K_APD = 1/omega_vco,
 K_PAC = I_PAC / Cp (V/s), g_m the pump's transconductance at the locked VP.
 The open-loop unity-gain frequency is about beta x K_VCO x R1 (C1 much larger
 than C2 and C3). The loop is designed from the measured K_VCO of the vco bench.
+
+## Mismatch: what the 12 mV belongs to
+
+The specification gives mismatch as a 12 mV one-sigma threshold offset and no law of
+area. The design reads it as one offset for each transistor instance: each device line
+of a block's netlist, and each transistor of a kit cell where it is instantiated, gets
+its own 12 mV one sigma, whatever its fins or length. A line with `m = k` is one
+instance and gets one offset for its k devices (the lumped, pessimistic reading).
+The smallest instance in the blocks is one fin (of its device's length), and it gets
+the same 12 mV as an unsplit 16-fin device. The draw (benches/mismatch.py) keys each
+instance's offset by the seed and the instance's full name, so that a seed is the same
+die however the netlists around an instance change.
+
+So a device drawn as k instances acts as one device of about 12 mV / sqrt(k): k
+parallel instances follow the mean of their offsets, and the series chains of the
+pump's mirror a weighted mean (weights measured in analog/pump.sp). An unsplit device
+keeps 12 mV. The devices split for matching, as the block headers give them (one
+sigma as a device in brackets):
+
+| Block | Split for matching | Left whole, where it matters |
+|---|---|---|
+| ibias | Nm1 and Nm6 as 16 one-fin instances, Nm2 as 16 of 8 fins, Nm3, Nm4, Nm5 as 16 of 2 fins (3 mV each); the unit diodes Nm0, Nm7 as 2 of 1 fin (8.5 mV) | the start-up, enable and decoupling devices |
+| refbuf | the first stage's NMOS Nn1 as four one-fin instances, Nn1a to Nn1d (6 mV) | the other seven devices |
+| wingen | the slow-stage NMOS of each window cell, Nn_w1_w0 to w2 and Nn_w2_w0 to w2, as three one-fin instances (6.9 mV) | the window cells' other stages, the pulse and reset cells |
+| apd | nothing | every device |
+| pac | the base legs Nub, Ndb as 8 of 2 fins (4.2 mV); the bit-3 legs Nu3, Nd3 as 4 of 2 fins (6 mV); the replica Nrep as 9 lines of m = 3 (4 mV); the local bias Nlb1, Nlb2 as 2 of 1 fin (8.5 mV), Nlb3 as 4 (6 mV), Nlb4 as 8 (4.2 mV) | the copy legs Nuc, Ndc (16 fins, 12 mV), which carry half the base current from code 16 on, and Nu0c to Nu3c, Nd0c to Nd3c; the small legs Nu0 to Nu2, Nd0 to Nd2; the steering switches, Cp, the reset gates, the kit inverters |
+| pump | the inputs Nmp, Nmn as 2 one-fin instances each (8.5 mV); the mirror sides Npr, Npo each as two parallel chains of two one-fin instances in series (four instances a side, about 6 mV) | the cascodes Ncp, Npc, the steering switches, the bias, drivers, track and hold and dummies |
+
+A split counts only where a layout draws the instances as separate devices (each its
+own gate over its own fins, as unit devices of a matched array). Instances that a
+layout would draw as one multi-fin device are one device with one 12 mV offset, not a
+split, and the figures that rest on the split (bench detpump's static phase error,
+the block headers' budgets) would not hold for it. Bench loop and bench model merge
+identical parallel instances into one line of m = k for speed, which is exact only
+because they draw no mismatch.
