@@ -94,9 +94,15 @@ moves refd, the APD's reference input and window centre, and so counts. Positive
 seed's ring settles later on ref_in. The charge of a cycle is integrated from 0.2 ns
 before refd to the later of 0.3 ns after pul's fall and QUIET = 2.25 ns after the
 reference edge's 50 % point (0.25 ns past the source's falling edge), plus the mean
-current of that span's last 0.1 ns (the pump's leak) over the rest of the period; a
-leak read above 1 nA fails the copy (the meter's ringing:
-docs/failures/detpump-meter-ringing.md).
+current of that span's last 0.1 ns (the pump's leak) over the rest of the period. A
+copy whose meter points over that last 0.1 ns spread by more than RING_LIMIT = 0.1 nA
+about their straight line fails: the meter's ringing, the trapezoidal rule's
+step-to-step alternation, 100 to 400 nA in the runs where it was seen
+(docs/failures/detpump-meter-ringing.md); a leak, steady to within 0.004 nA over that
+span in the runs of the keyed draw, is counted in the charge whatever its size. (The
+bench first failed a copy whose leak read above 1 nA, taking every such reading for
+ringing; at ss, code 18, seed 3's pump leaked a steady 1.03 to 1.47 nA and got no
+figure: docs/failures/detpump-leak-limit.md.)
 
 Runs, each a process of its own:
   A. refd: the nominal copy from its operating point (vdl, the logic's supply, ramps
@@ -155,7 +161,8 @@ Figures printed:
     is in that seed's log line.
   seeds = the number of seeds that gave a static phase error.
   td_ratio = T_d / T_ref, pul's width at half swing over 4 ns, one line a seed (cycle 2).
-  For information (no row reads them): refd_shift_ps (a seed's refd-from-ref_in delay
+  For information (no row reads them): gain_code and vctl_v (the operating point run),
+  refd_shift_ps (a seed's refd-from-ref_in delay
   less the nominal task's) and win_width_ps (win's width at half swing), one line a
   seed; spe_nominal_ps (the nominal zero from ref_in, signed), refd_delay_ps (ref_in to
   refd, nominal), win_width_nominal_ps, td_ratio_nominal, ring_rise_ps, gt_na_ps
@@ -367,7 +374,8 @@ MAX_STEP = 2.5e-12           # s: the largest step (header: the step; at 2.857 p
 REFD_GUESS = 105e-12         # s: refd after the reference source's 50 % point, for run A's ring edge
 PRE_SPAN = 0.65e-9           # s: a seed's refd run lasts this long (refd within 0.35 ns of the edge)
 STOP_MARGIN = 0.8e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
-LEAK_LIMIT = 1e-9            # A: a leak read above this is the meter's ringing, not a leak
+RING_LIMIT = 0.1e-9          # A: a spread of the meter's points about a line over the leak's span
+                             # above this is the meter's ringing, not a leak (header)
 QUIET = 2.25e-9              # s: a cycle's charge span ends no earlier than this after its reference edge's
                              # 50 % point (0.25 ns past the source's falling edge, a breakpoint: header)
 VDD = 0.7
@@ -656,8 +664,9 @@ def figures_of(data, k, refd_near, edge):
     f = dm.cycle_figures(data["time"], data[f"v(refd{k})"], data[f"v(ring{k})"], data[f"v(pul{k})"],
                          data[f"i(vm{k})"], VDD, refd_near, ref_in=data[f"v(ri{k})"], win=data[f"v(win{k})"],
                          end_after=edge + QUIET)
-    if abs(f["leak"]) > LEAK_LIMIT:
-        raise spice.SimulationError(f"the meter reads {f['leak'] * 1e9:.2f} nA after pul: ringing, not a leak")
+    if not f["leak_spread"] <= RING_LIMIT:
+        raise spice.SimulationError(f"the meter rings after pul: its points spread by {f['leak_spread'] * 1e9:.3f} nA "
+                                    f"about a line over the leak's span (mean {f['leak'] * 1e9:+.3f} nA), not a leak")
     return f
 
 
@@ -908,7 +917,8 @@ def main(point=None):
             shift = last_f["refd_delay"] - refd_nom
             shifts.append(shift)
             widths.append(last_f["win_width"])
-            points = "; ".join(f"{f['ref_offset'] * 1e12:+.2f} ps {f['charge'] * 1e18:+.2f} aC" for f in figures)
+            points = "; ".join(f"{f['ref_offset'] * 1e12:+.2f} ps {f['charge'] * 1e18:+.2f} aC "
+                               f"(leak {f['leak'] * 1e12:+.0f} pA)" for f in figures)
             try:
                 z, fit = zero(figures)
             except dm.NoZero as error:

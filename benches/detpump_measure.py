@@ -81,12 +81,30 @@ def charge(time, current, start, stop):
     return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
 
 
+def leak_spread(time, current, start, stop):
+    """The standard deviation (A) of the current's simulator points inside [start, stop]
+    about their least-squares straight line: near zero for a leak (a steady or slowly
+    drifting current), the swing for a meter that rings from step to step. Fewer than
+    five points, or a value that is not a number, fail."""
+    time, current = _array("time", time), _array("current", current)
+    if time.shape != current.shape:
+        raise spice.SimulationError("time and current differ in length")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 5:
+        raise spice.SimulationError(f"{np.count_nonzero(inside)} points between {start:.4g} and {stop:.4g} s: "
+                                    "too few to tell a leak from ringing")
+    t, i = time[inside], current[inside]
+    fit = np.polyval(np.polyfit(t - t[0], i, 1), t - t[0])
+    return float(np.std(i - fit))
+
+
 def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False, ref_in=None, win=None, end_after=None):
     """Figures of one copy in the reference cycle whose refd edge lies near refd_near (s).
 
     refd, ring, pul: voltages at the APD's reference input, its ring input and the
     pump's pul; meter: the current into the filter (A). Returns a dict with t_refd,
-    offset (ring - refd, s), charge (C), leak (A), td (s), td_ratio, t_pul_fall; with
+    offset (ring - refd, s), charge (C), leak (A), leak_spread (A, leak_spread over the
+    leak's span; nan with full=True), td (s), td_ratio, t_pul_fall; with
     ref_in (the IP's input pin) also t_ref_in, ref_offset (ring - ref_in, s) and
     refd_delay (refd - ref_in, s), the ref_in edge being its last rising vdd/2 crossing
     within 0.5 ns before refd; with win (the APD's window) also win_width (s), from
@@ -113,12 +131,13 @@ def cycle_figures(time, refd, ring, pul, meter, vdd, refd_near, full=False, ref_
     t_fall = first_crossing(time, pul, half, t_rise, t_refd + T_REF / 2, rising=False)
     start, stop = t_refd - LEAD, t_refd - LEAD + T_REF
     if full:
-        q, leak = charge(time, meter, start, stop), float("nan")
+        q, leak, spread = charge(time, meter, start, stop), float("nan"), float("nan")
     else:
         end = t_fall + SETTLE if end_after is None else max(t_fall + SETTLE, end_after)
         leak = charge(time, meter, end - LEAK_SPAN, end) / LEAK_SPAN
+        spread = leak_spread(time, meter, end - LEAK_SPAN, end)
         q = charge(time, meter, start, end) + leak * (stop - end)
-    out = {"t_refd": t_refd, "offset": float(rings[0] - t_refd), "charge": q, "leak": leak,
+    out = {"t_refd": t_refd, "offset": float(rings[0] - t_refd), "charge": q, "leak": leak, "leak_spread": spread,
            "td": t_fall - t_rise, "td_ratio": (t_fall - t_rise) / T_REF, "t_pul_fall": t_fall}
     if ref_in is not None:
         t_in = last_crossing(time, ref_in, half, t_refd - 0.5e-9, t_refd)

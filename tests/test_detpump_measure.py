@@ -129,3 +129,27 @@ def test_gain_of_a_known_line():
     assert dm.gain(xs, qs) == pytest.approx(12.4e-6, rel=1e-9)
     with pytest.raises(spice.SimulationError):
         dm.gain(xs, [-q for q in qs])
+
+
+def test_the_spread_of_a_leak_and_of_ringing():
+    time = np.arange(0, 1e-9, 2.5e-12)
+    steady = np.full_like(time, 1.5e-9) + 0.02e-9 * time / 1e-9      # a leak drifting 0.02 nA a ns
+    assert dm.leak_spread(time, steady, 0.5e-9, 0.6e-9) < 1e-15
+    ringing = steady + 260e-9 * (-1.0) ** np.arange(time.size)      # the trapezoidal rule's alternation
+    assert dm.leak_spread(time, ringing, 0.5e-9, 0.6e-9) == pytest.approx(260e-9, rel=0.05)
+    with pytest.raises(spice.SimulationError):
+        dm.leak_spread(time, steady, 0.5e-9, 0.505e-9)               # too few points
+    with pytest.raises(spice.SimulationError):
+        dm.leak_spread(time, np.where(time > 0.55e-9, np.nan, steady), 0.5e-9, 0.6e-9)
+
+
+def test_a_steady_leak_above_a_nanoamp_is_a_leak_and_counts_in_the_charge():
+    leak = 1.5e-9
+    time, refd, ring, pul, meter = waves(-20e-12, -30e-18, leak=leak)
+    short = dm.cycle_figures(time, refd, ring, pul, meter, VDD, 1.0e-9)
+    full = dm.cycle_figures(time, refd, ring, pul, meter, VDD, 1.0e-9, full=True)
+    assert short["leak"] == pytest.approx(leak, rel=1e-6)
+    assert short["leak_spread"] < 1e-15
+    # 1.5 nA over 4 ns is 6 aC, a fifth of the pulses' net -30 aC: a missing leak fails this
+    assert short["charge"] == pytest.approx(-30e-18 + leak * 4e-9, rel=0.01)
+    assert short["charge"] == pytest.approx(full["charge"], rel=0.01)

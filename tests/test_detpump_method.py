@@ -294,3 +294,21 @@ def test_the_gain_code_and_control_voltage_reach_the_deck(monkeypatch):
         detpump.copy_lines(0, names, "0 0", 1e-9)
     with pytest.raises(spice.SimulationError):
         detpump.filter_ics(0)
+
+
+def test_the_bench_fails_a_ringing_meter_and_keeps_a_steady_leak(monkeypatch):
+    from test_detpump_measure import waves, VDD
+    monkeypatch.setattr(detpump, "VDD", VDD)
+    time, refd, ring, pul, meter = waves(-6e-12, 40e-18, leak=1.5e-9)
+    data = {"time": time, "v(refd0)": refd, "v(ring0)": ring, "v(pul0)": pul, "v(ri0)": refd, "v(win0)": refd}
+    # ref_in and win stand in by refd's wave; the leak's span ends at end_after = edge + QUIET
+    edge = 1.0e-9 + 2.4e-9 - detpump.QUIET
+    data["v(ri0)"] = np.interp(time + 0.1e-9, time, refd)
+    data["v(win0)"] = np.interp(time + 0.05e-9, time, refd) * (time < 1.0e-9 + 0.05e-9)
+    data["i(vm0)"] = meter
+    f = detpump.figures_of(data, 0, 1.0e-9, edge)
+    assert f["leak"] == pytest.approx(1.5e-9, rel=1e-6)
+    ringing = meter + np.where(time > 3.0e-9, 260e-9 * (-1.0) ** np.arange(time.size), 0.0)
+    data["i(vm0)"] = ringing
+    with pytest.raises(spice.SimulationError, match="rings"):
+        detpump.figures_of(data, 0, 1.0e-9, edge)

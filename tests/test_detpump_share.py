@@ -30,7 +30,7 @@ def test_kept_blocks_draw_the_bench_offsets_and_the_rest_zero():
     assert [p for p, _ in record] == PATHS and record[0][1] == 0.0 and record[1][1] == full[1]
 
 
-def test_the_sequence_is_kept_whichever_block_comes_first():
+def test_the_kept_offsets_are_the_bench_offsets_whichever_block_comes_first():
     full, _ = draws(mismatch.Draw.next, PATHS)
     kept, _ = draws(detpump_share.kept_draw({"wingen", "pac"}), PATHS)
     assert kept[2] == full[2] and kept[4] == full[4]
