@@ -98,8 +98,9 @@ current of that span's last 0.1 ns (the pump's leak) over the rest of the period
 copy whose meter points over that last 0.1 ns spread by more than RING_LIMIT = 0.1 nA
 about their straight line fails: the meter's ringing, the trapezoidal rule's
 step-to-step alternation, 100 to 400 nA in the runs where it was seen
-(docs/failures/detpump-meter-ringing.md); a leak, steady to within 0.004 nA over that
-span in the runs of the keyed draw, is counted in the charge whatever its size. (The
+(docs/failures/detpump-meter-ringing.md); a leak, whose points spread by at most
+0.013 nA over that span in the keyed draw's runs at tt and ss, is counted in the charge
+whatever its size. (The
 bench first failed a copy whose leak read above 1 nA, taking every such reading for
 ringing; at ss, code 18, seed 3's pump leaked a steady 1.03 to 1.47 nA and got no
 figure: docs/failures/detpump-leak-limit.md.)
