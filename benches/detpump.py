@@ -95,12 +95,15 @@ seed's ring settles later on ref_in. The charge of a cycle is integrated from 0.
 before refd to the later of 0.3 ns after pul's fall and QUIET = 2.25 ns after the
 reference edge's 50 % point (0.25 ns past the source's falling edge), plus the mean
 current of that span's last 0.1 ns (the pump's leak) over the rest of the period. A
-copy whose meter points over that last 0.1 ns spread by more than RING_LIMIT = 0.1 nA
+copy whose meter points over that last 0.1 ns spread by more than RING_LIMIT = 1 nA
 about their straight line fails: the meter's ringing, the trapezoidal rule's
-step-to-step alternation, 100 to 400 nA in the runs where it was seen
-(docs/failures/detpump-meter-ringing.md); a leak, whose points spread by at most
-0.013 nA over that span in the keyed draw's runs at tt and ss, is counted in the charge
-whatever its size. (The
+step-to-step alternation, 100 to 400 nA in the runs where it was seen, where it moved
+the leak's reading by up to 7.6 nA (docs/failures/detpump-meter-ringing.md). An
+alternation of spread s biases the mean of the span's 40 points by about s / 34 (that
+note's ratio), so 1 nA of spread is about 0.03 nA of leak, 0.05 aC over the rest of
+the period, 0.003 ps. A leak is counted in the charge whatever its size; in the keyed
+draw's runs its points spread by at most 0.013 nA at tt and ss and 0.079 nA at ff (seed
+15, code 9: an alternation of +-0.08 nA). (The
 bench first failed a copy whose leak read above 1 nA, taking every such reading for
 ringing; at ss, code 18, seed 3's pump leaked a steady 1.03 to 1.47 nA and got no
 figure: docs/failures/detpump-leak-limit.md.)
@@ -375,7 +378,7 @@ MAX_STEP = 2.5e-12           # s: the largest step (header: the step; at 2.857 p
 REFD_GUESS = 105e-12         # s: refd after the reference source's 50 % point, for run A's ring edge
 PRE_SPAN = 0.65e-9           # s: a seed's refd run lasts this long (refd within 0.35 ns of the edge)
 STOP_MARGIN = 0.8e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
-RING_LIMIT = 0.1e-9          # A: a spread of the meter's points about a line over the leak's span
+RING_LIMIT = 1e-9            # A: a spread of the meter's points about a line over the leak's span
                              # above this is the meter's ringing, not a leak (header)
 QUIET = 2.25e-9              # s: a cycle's charge span ends no earlier than this after its reference edge's
                              # 50 % point (0.25 ns past the source's falling edge, a breakpoint: header)

@@ -308,7 +308,12 @@ def test_the_bench_fails_a_ringing_meter_and_keeps_a_steady_leak(monkeypatch):
     data["i(vm0)"] = meter
     f = detpump.figures_of(data, 0, 1.0e-9, edge)
     assert f["leak"] == pytest.approx(1.5e-9, rel=1e-6)
-    ringing = meter + np.where(time > 3.0e-9, 260e-9 * (-1.0) ** np.arange(time.size), 0.0)
-    data["i(vm0)"] = ringing
-    with pytest.raises(spice.SimulationError, match="rings"):
-        detpump.figures_of(data, 0, 1.0e-9, edge)
+    # a weak alternation (the quiet copies showed up to 0.08 nA) passes; 1.6 nA and 260 nA fail
+    def alternation(amplitude):
+        return meter + np.where(time > 3.0e-9, amplitude * (-1.0) ** np.arange(time.size), 0.0)
+    data["i(vm0)"] = alternation(0.6e-9)
+    assert detpump.figures_of(data, 0, 1.0e-9, edge)["leak"] == pytest.approx(1.5e-9, abs=0.05e-9)
+    for amplitude in (1.6e-9, 260e-9):
+        data["i(vm0)"] = alternation(amplitude)
+        with pytest.raises(spice.SimulationError, match="rings"):
+            detpump.figures_of(data, 0, 1.0e-9, edge)

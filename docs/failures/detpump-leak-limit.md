@@ -19,9 +19,15 @@ charge of a cycle already counts (1.5 nA over 4 ns is 6 aC, about 0.2 ps at G_t 
 7.37 nA/ps).
 
 Fix. The bench tells ringing from a leak by its signature: a copy fails when its meter
-points over the leak's span spread by more than RING_LIMIT = 0.1 nA about their
-straight line (detpump_measure.leak_spread), whatever the mean; a steady leak of any
-size is counted in the charge. Tests: a steady 1.5 nA leak gives its figure with the
-leak in the charge; an alternation of 260 nA over a 1.5 nA leak fails. The rerun of
+points over the leak's span spread by more than RING_LIMIT = 1 nA about their straight
+line (detpump_measure.leak_spread), whatever the mean; a steady leak of any size is
+counted in the charge. A first limit of 0.1 nA was too close to what quiet copies show:
+at ff (`... detpump --corner ff -j 1 --out build/signoff/dp_ff_c9`, commit 5a6a1bb,
+code 9) seed 15's points alternated by +-0.08 nA (spread 0.079 nA) in all three cycles,
+and the nominal copies' spread was 0.013 nA. An alternation of spread s moves the
+mean of the span's 40 points by about s / 34 (the ringing note's 260 nA against
+7.6 nA), so 1 nA of spread is about 0.03 nA of leak, 0.003 ps. Tests: a steady 1.5 nA
+leak gives its figure with the leak in the charge; an alternation of 0.6 nA passes,
+1.6 nA and 260 nA fail. The rerun of
 the same command on the bench with the fix is recorded in the bench's header
 (benches/detpump.py, "Gain code and control voltage").
