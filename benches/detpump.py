@@ -69,22 +69,74 @@ generator with two more transistors gave a new sample at ff, worst 16.37 ps).
 Gain code and control voltage (OPERATING_POINTS, one row a corner). The bench cannot
 measure the loop's trim itself, so a table gives each corner's gain code and the
 filter's control voltage (held on its nodes at the nominal runs' start; the seeds
-carry it from the nominal state). The rows are those of bench loop at N = 28, the
+carry it from the nominal state). The control voltage is bench loop's at N = 28, the
 channel that gives the highest code at ss and so the PAC's unsplit copy legs Nuc, Ndc
-their largest share of the base current: the code that the loop's trim law picks
-for the preset's K_VCO and the preset's control voltage, where the locked ring runs
-at 7.0 GHz (bench loop's preset stage, `signoff sim signoff/eclap.toml loop --corner C
+their largest share of the base current: the preset's, where the locked ring runs at
+7.0 GHz (bench loop's preset stage, `signoff sim signoff/eclap.toml loop --corner C
 --at chan=28 -j 1 --out build/signoff/mm_loop_C28`, stopped after the preset, on
-commit ea75d11; schematic): tt band 4, 0.37846 V, K_VCO 5.303 GHz/V, code 11; ss band
-0, 0.30145 V, 3.952 GHz/V, code 18; ff band 9, 0.37876 V, 6.004 GHz/V, code 9 (CI's
-loop runs gave the same codes). The former bench ran code 8 with the filter at 0.35 V
-at every corner, on the reasoning that a lower code, a smaller K_PAC, costs the pump's
-input-referred offsets more picoseconds; but from code 16 the unsplit Nuc, Ndc (16
-fins, one offset each) carry half the base current, and the PAC's current ratio sets
-the lock point whatever K_PAC. The study below ran the bench at both codes, at the
-loop's control voltage, and the table holds, at each corner, the code whose one sigma
-came out higher.
-  Study: not run yet on this commit; the table holds the loop's N = 28 codes.
+commit ea75d11; schematic): tt band 4, 0.37846 V, K_VCO 5.303 GHz/V, trim code 11; ss
+band 0, 0.30145 V, 3.952 GHz/V, code 18; ff band 9, 0.37876 V, 6.004 GHz/V, code 9
+(CI's loop runs gave the same codes). The code is, at each corner, the worse for the
+static phase error's one sigma of two: code 8 and the loop's N = 28 code. The former
+bench ran code 8 at 0.35 V at every corner, on the reasoning that a lower code, a
+smaller K_PAC, costs the pump's input-referred offsets more picoseconds; but from code
+16 on the unsplit Nuc, Ndc (16 fins, one offset each) carry half the base current, and
+the PAC's current ratio moves the lock point whatever K_PAC. So the study ran both.
+  Study (schematic, estimated wire loads; the keyed draw, seeds 1 to 20; ECLAP_JOBS=2 on
+  8 cores at a load of 7 to 8; 20 of 20 seeds in every run):
+    corner code vctl     worst |spe| (seed)  one sigma  mean      G_t nominal  carry  run
+    tt     11   0.378 V  12.87 ps (15)       6.36 ps    -0.91 ps  7.57 nA/ps   0.212  A
+    tt      8   0.378 V  13.60 ps (15)       6.81 ps    -1.13 ps  6.65 nA/ps   0.215  B
+    ss     18   0.301 V  12.37 ps (3)        6.58 ps    -0.38 ps  7.37 nA/ps   0.244  C
+    ss      8   0.301 V  13.30 ps (15)       6.45 ps    -0.99 ps  6.80 nA/ps   0.209  D
+    ff      9   0.379 V  16.02 ps (15)       8.02 ps    -1.11 ps  5.15 nA/ps   0.268  E
+    ff      8   0.379 V  16.52 ps (15)       8.25 ps    -1.23 ps  4.85 nA/ps   0.271  F
+  A: `ECLAP_JOBS=2 signoff sim signoff/eclap.toml detpump --corner tt -j 1 --out
+  build/signoff/dp_tt_c11` on commit 5a6a1bb (the table then held the loop's codes), E
+  the same with `--corner ff --out build/signoff/dp_ff_c9`, C with `--corner ss --out
+  build/signoff/dp_ss_c18b` on commit 347a45f. B, D, F: `python3 benches/detpump_point.py
+  RUN 8 VCTL build/point/C_c8` (RUN the run folder of A, of C's first run
+  build/signoff/dp_ss_c18, of E) on commit 347a45f, D on 366a7d1. C's first run, on
+  5a6a1bb, gave seed 3 no figure: its pump leaked a steady 1.03 to 1.47 nA, which the
+  bench then took for the meter's ringing (docs/failures/detpump-leak-limit.md); its
+  other 19 seeds' figures were C's to the printed digit. A, D and E read the leak under
+  the earlier checks, which every copy passed; their copies' leak spread by at most
+  0.079 nA, so they give the same figures on the bench of this header (re-read from the
+  runs' data with the bench's own functions, by a script outside the project).
+  Chosen (the larger sigma): tt code 8, ss code 18, ff code 8, each at the loop's
+  control voltage. At tt and ff the lower code costs more (the pump's input-referred
+  offsets over a smaller K_PAC; the pump's pairs' fitted ps a mV fall from code 8 to
+  the loop's code). At ss the copy legs Nuc, Ndc, on from code 16, nearly offset the
+  larger K_PAC (a fit over the seeds of C with Nuc - Ndc added to PAIRS, outside the
+  bench: +0.18 +- 0.08 ps a mV, against +0.07 +- 0.06 at code 8, D): the sigmas differ
+  by 2 %, less than 20 seeds resolve in a population, though the same 20 dies ran at
+  both codes; code 8's worst seed there is the larger (13.30 against 12.37 ps). Not
+  run: code 8 at 0.35 V with the keyed draw (so the control voltage's own part is not
+  separated), and any other channel's code or control voltage.
+  Rows on the chosen runs (B, C, F): static_phase_error met at tt (13.60 ps) and ss
+  (12.37 ps), missed at ff (16.52 ps, seed 15; one sigma 8.25 ps, about what the blocks'
+  variances predicted: docs/failures/pump-static-phase-error-ff.md); mismatch_seeds 20
+  at every corner. Signed static phase error (ps) by seed, B / C / F:
+     1 +11.37/ +4.57/+14.95    8  -5.74/ -5.86/ -6.12   15 -13.60/-10.44/-16.52
+     2  +2.40/ +3.61/ +2.20    9  +7.28/ +5.30/ +8.38   16  +2.45/ +5.22/ +2.95
+     3  -8.96/-12.37/ -7.43   10  +4.62/+11.32/ +3.73   17  +1.58/ -1.46/ +3.84
+     4  -9.04/ -5.61/-11.38   11  -1.69/ -1.81/ +0.26   18  +5.96/ +8.14/ +6.55
+     5  +5.43/ +1.69/ +7.40   12  +1.90/ +6.09/ +2.51   19 -11.44/-10.51/-14.61
+     6  -7.04/ -2.22/ -6.36   13  +2.69/ +3.70/ +1.93   20  -4.96/ +0.73/ -5.15
+     7  -4.94/ -1.78/-10.14   14  -0.82/ -5.98/ -1.53
+  refd's shift from the nominal's -2.18..+2.58 / -2.97..+3.98 / -1.53..+1.65 ps (one
+  sigma 1.44 / 1.97 / 1.07), the window 88.63..95.78 / 113.52..123.27 / 71.92..77.54 ps,
+  T_d/T_ref 0.2445..0.2679 (1 of 20 outside 0.247 to 0.273) / 0.2850..0.3081 (20) /
+  0.2200..0.2488 (19). Nominal: zero +101.113 / +130.474 / +80.545 ps from ref_in, refd
+  102.74 / 132.75 / 82.10 ps after ref_in, window 93.11 / 119.41 / 75.53 ps, T_d/T_ref
+  0.2558 / 0.2942 / 0.2368; method_error_ps -2.53 and -1.58 / +2.50 and -2.80 / -3.40 and
+  -0.47. Sensitivities (the bench's PAIRS; ps a mV, standard error after +-; R^2 0.82 /
+  0.44 / 0.88): pump Nmp-Nmn +0.41 +- 0.08 / +0.24 +- 0.14 / +0.52 +- 0.08, pump
+  Npr-Npo -0.37 +- 0.09 / -0.36 +- 0.15 / -0.50 +- 0.09, PAC Nub-Ndb +0.22 +- 0.13 /
+  +0.02 +- 0.22 / +0.23 +- 0.13; the others within one standard error of zero. Cost
+  with the pool of two: 22.8 / 24.4 / 21.4 minutes of wall time and 42.3 / 45.0 / 40.1
+  core-minutes by the bench's own count (the tasks' wall times added; GNU time's user
+  time 41.7 / 44.9 / 40.0 minutes), on a machine loaded to 7 to 8.
 
 The static phase error is reference-to-ring, as the row says: the offset of the ring
 edge from ref_in (the 50 % point of ri, the refbuf input) at which the net charge into
@@ -357,9 +409,9 @@ BLOCKS = ("ibias", "refbuf", "wingen", "apd", "pac", "pump")
 # "Gain code and control voltage" gives the study that chose them and its runs; the
 # bench cannot measure the loop's trim itself. A corner not listed fails the bench.
 OPERATING_POINTS = {
-    "tt": (11, 0.378),
+    "tt": (8, 0.378),
     "ss": (18, 0.301),
-    "ff": (9, 0.379),
+    "ff": (8, 0.379),
 }
 GAIN_CODE = None             # set by main() from OPERATING_POINTS (or by a study script)
 VCTL0 = None                 # V, likewise
