@@ -136,7 +136,11 @@ the PAC's current ratio moves the lock point whatever K_PAC. So the study ran bo
   +0.02 +- 0.22 / +0.23 +- 0.13; the others within one standard error of zero. Cost
   with the pool of two: 22.8 / 24.4 / 21.4 minutes of wall time and 42.3 / 45.0 / 40.1
   core-minutes by the bench's own count (the tasks' wall times added; GNU time's user
-  time 41.7 / 44.9 / 40.0 minutes), on a machine loaded to 7 to 8.
+  time 41.7 / 44.9 / 40.0 minutes), on a machine loaded to 7 to 8. The bench with this
+  table at ff (`ECLAP_JOBS=2 signoff sim signoff/eclap.toml detpump --corner ff -j 1 --out
+  build/signoff/dp_ff_final`, commit 1a79e07) gave every seed's line of F to the printed
+  digit, in 24.4 minutes of wall time; tt and ss were not rerun with the table (their
+  runs B and C are the same bench at the same code and control voltage).
 
 The static phase error is reference-to-ring, as the row says: the offset of the ring
 edge from ref_in (the 50 % point of ri, the refbuf input) at which the net charge into

@@ -8,7 +8,9 @@ name (benches/mismatch.py; schematic with estimated wire loads; 20 seeds):
   15), 20 of 20 seeds, one sigma 8.02 ps;
 - gain code 8, the same 0.379 V: `python3 benches/detpump_point.py
   build/signoff/dp_ff_c9/spec/detpump/ff 8 0.379 build/point/ff_c8`, commit 347a45f:
-  16.52 ps (seed 15), 20 of 20, one sigma 8.25 ps.
+  16.52 ps (seed 15), 20 of 20, one sigma 8.25 ps; the bench with code 8 at 0.379 V in
+  its table (`ECLAP_JOBS=2 signoff sim signoff/eclap.toml detpump --corner ff -j 1 --out
+  build/signoff/dp_ff_final`, commit 1a79e07) gave the same figures to the printed digit.
 Signed static phase error (ps) by seed, code 9 / code 8:
    1 +14.59/+14.95   6  -6.63/ -6.36  11  +0.15/ +0.26  16  +2.96/ +2.95
    2  +2.42/ +2.20   7  -9.36/-10.14  12  +2.73/ +2.51  17  +3.79/ +3.84
