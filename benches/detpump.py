@@ -9,10 +9,12 @@ folder) and $SIGNOFF_VDD. Schematic: the kit's transistors with estimated wire l
 ({cwire} = 0.15 fF on every local net); nothing is drawn.
 
 Processes. Every ngspice run is its own process with one thread (`set num_threads=1`),
-trap, klu; the runs go through a pool of os.cpu_count() processes at once, so that the
-seeds spread over whatever cores are free. The environment variable ECLAP_JOBS sets the
-pool lower (for instance ECLAP_JOBS=3 while developing on a shared machine); it never
-raises it.
+trap, klu; the runs go through a pool of max(1, os.cpu_count() // 3) processes at once
+(2 on 8 cores): signoff runs the bench's three corners side by side, and three pools of
+a third of the cores never put more ngspice processes on the machine than it has cores
+(pools of os.cpu_count() each put 24 on 8 cores, a load of about 28, while the loop's
+runs waited). The environment variable ECLAP_JOBS sets the pool lower (for instance
+ECLAP_JOBS=1 while developing on a shared machine); it never raises it.
 
 The step. Every run is trap at a fixed largest step of 2.5 ps (MAX_STEP) with ngspice's
 default charge tolerance, under which the truncation-error control refuses no step (the
@@ -48,19 +50,97 @@ cycle the ring node rises at the set offset, also carries the ring cycle before 
 from one 7 GHz period before that edge, for half a period) and is high for half a
 period after it; outside +-1.5 ring periods it rests low.
 
-Mismatch (benches/mismatch.py, unchanged): a threshold offset of one sigma SIGMA_VT =
-12 mV (the specification's) on every transistor instance of ibias, refbuf, wingen, the
-APD, the PAC with its kit inverters and the pump (646 transistors a seed at commit 2d83bbb; 501 on the blocks of
-commit 9ee06b6), as BSIM-CMG's delvtrand, from numpy's default_rng(seed) for SEEDS 1 to 20;
-untrimmed. A device with m = k gets one offset. The nominal copy has none, nor has the
-ring's inverter (the bench's source). Every seed's offsets are in mismatch.csv.
+Mismatch (benches/mismatch.py): a threshold offset of one sigma SIGMA_VT = 12 mV (the
+specification's, read as one offset a transistor instance: docs/design.md, "Mismatch:
+what the 12 mV belongs to") on every transistor instance of ibias, refbuf, wingen, the
+APD, the PAC with its kit inverters and the pump (648 a seed on the blocks of commit
+ea75d11), as BSIM-CMG's delvtrand, for SEEDS 1 to 20; untrimmed. Each instance's offset
+is keyed by the seed and the instance's full name (BLOCK.DEVICE or
+BLOCK.INSTANCE.DEVICE, numpy's SeedSequence of the seed and the name's SHA-256), so
+that a seed is the same die however the blocks around an instance change: a device
+added to one block moves no other instance's offset. A device with m = k gets one
+offset. The nominal copy has none, nor has the ring's inverter (the bench's source).
+Every seed's offsets are in mismatch.csv. Every figure of this header before the
+keyed draw (the tables under "Figures on the former draw" below) came from the
+former, order-keyed draw, one default_rng(seed) in netlist order, whose seeds are
+other dies: two more devices in one block redrew every later instance (a window
+generator with two more transistors gave a new sample at ff, worst 16.37 ps).
 
-Gain code: GAIN_CODE = 8. The loop's trim picks codes 9 to 18 in bench loop's runs at
-tt, ss and ff (README, row lock_corners), and the filter's design table gives about 8
-to 21 over the corners (analog/lpf.sp); 8 lies at or below every code the loop runs
-at. A lower code gives a smaller K_PAC, so the pump's input-referred offsets (volts at
-its inputs) cost more picoseconds there, while a PAC current mismatch (a ratio) costs
-about the same at every code: code 8 is the pessimistic end of the codes in use.
+Gain code and control voltage (OPERATING_POINTS, one row a corner). The bench cannot
+measure the loop's trim itself, so a table gives each corner's gain code and the
+filter's control voltage (held on its nodes at the nominal runs' start; the seeds
+carry it from the nominal state). The control voltage is bench loop's at N = 28, the
+channel that gives the highest code at ss and so the PAC's unsplit copy legs Nuc, Ndc
+their largest share of the base current: the preset's, where the locked ring runs at
+7.0 GHz (bench loop's preset stage, `signoff sim signoff/eclap.toml loop --corner C
+--at chan=28 -j 1 --out build/signoff/mm_loop_C28`, stopped after the preset, on
+commit ea75d11; schematic): tt band 4, 0.37846 V, K_VCO 5.303 GHz/V, trim code 11; ss
+band 0, 0.30145 V, 3.952 GHz/V, code 18; ff band 9, 0.37876 V, 6.004 GHz/V, code 9
+(CI's loop runs gave the same codes). The code is, at each corner, the worse for the
+static phase error's one sigma of two: code 8 and the loop's N = 28 code. The former
+bench ran code 8 at 0.35 V at every corner, on the reasoning that a lower code, a
+smaller K_PAC, costs the pump's input-referred offsets more picoseconds; but from code
+16 on the unsplit Nuc, Ndc (16 fins, one offset each) carry half the base current, and
+the PAC's current ratio moves the lock point whatever K_PAC. So the study ran both.
+  Study (schematic, estimated wire loads; the keyed draw, seeds 1 to 20; ECLAP_JOBS=2 on
+  8 cores at a load of 7 to 8; 20 of 20 seeds in every run):
+    corner code vctl     worst |spe| (seed)  one sigma  mean      G_t nominal  carry  run
+    tt     11   0.378 V  12.87 ps (15)       6.36 ps    -0.91 ps  7.57 nA/ps   0.212  A
+    tt      8   0.378 V  13.60 ps (15)       6.81 ps    -1.13 ps  6.65 nA/ps   0.215  B
+    ss     18   0.301 V  12.37 ps (3)        6.58 ps    -0.38 ps  7.37 nA/ps   0.244  C
+    ss      8   0.301 V  13.30 ps (15)       6.45 ps    -0.99 ps  6.80 nA/ps   0.209  D
+    ff      9   0.379 V  16.02 ps (15)       8.02 ps    -1.11 ps  5.15 nA/ps   0.268  E
+    ff      8   0.379 V  16.52 ps (15)       8.25 ps    -1.23 ps  4.85 nA/ps   0.271  F
+  A: `ECLAP_JOBS=2 signoff sim signoff/eclap.toml detpump --corner tt -j 1 --out
+  build/signoff/dp_tt_c11` on commit 5a6a1bb (the table then held the loop's codes), E
+  the same with `--corner ff --out build/signoff/dp_ff_c9`, C with `--corner ss --out
+  build/signoff/dp_ss_c18b` on commit 347a45f. B, D, F: `python3 benches/detpump_point.py
+  RUN 8 VCTL build/point/C_c8` (RUN the run folder of A, of C's first run
+  build/signoff/dp_ss_c18, of E) on commit 347a45f, D on 366a7d1. C's first run, on
+  5a6a1bb, gave seed 3 no figure: its pump leaked a steady 1.03 to 1.47 nA, which the
+  bench then took for the meter's ringing (docs/failures/detpump-leak-limit.md); its
+  other 19 seeds' figures were C's to the printed digit. A, D and E read the leak under
+  the earlier checks, which every copy passed; their copies' leak spread by at most
+  0.079 nA, so they give the same figures on the bench of this header (re-read from the
+  runs' data with the bench's own functions, by a script outside the project).
+  Chosen (the larger sigma): tt code 8, ss code 18, ff code 8, each at the loop's
+  control voltage. At tt and ff the lower code costs more (the pump's input-referred
+  offsets over a smaller K_PAC; the pump's pairs' fitted ps a mV fall from code 8 to
+  the loop's code). At ss the copy legs Nuc, Ndc, on from code 16, nearly offset the
+  larger K_PAC (a fit over the seeds of C with Nuc - Ndc added to PAIRS, outside the
+  bench: +0.18 +- 0.08 ps a mV, against +0.07 +- 0.06 at code 8, D): the sigmas differ
+  by 2 %, less than 20 seeds resolve in a population, though the same 20 dies ran at
+  both codes; code 8's worst seed there is the larger (13.30 against 12.37 ps). Not
+  run: code 8 at 0.35 V with the keyed draw (so the control voltage's own part is not
+  separated), and any other channel's code or control voltage.
+  Rows on the chosen runs (B, C, F): static_phase_error met at tt (13.60 ps) and ss
+  (12.37 ps), missed at ff (16.52 ps, seed 15; one sigma 8.25 ps, about what the blocks'
+  variances predicted: docs/failures/pump-static-phase-error-ff.md); mismatch_seeds 20
+  at every corner. Signed static phase error (ps) by seed, B / C / F:
+     1 +11.37/ +4.57/+14.95    8  -5.74/ -5.86/ -6.12   15 -13.60/-10.44/-16.52
+     2  +2.40/ +3.61/ +2.20    9  +7.28/ +5.30/ +8.38   16  +2.45/ +5.22/ +2.95
+     3  -8.96/-12.37/ -7.43   10  +4.62/+11.32/ +3.73   17  +1.58/ -1.46/ +3.84
+     4  -9.04/ -5.61/-11.38   11  -1.69/ -1.81/ +0.26   18  +5.96/ +8.14/ +6.55
+     5  +5.43/ +1.69/ +7.40   12  +1.90/ +6.09/ +2.51   19 -11.44/-10.51/-14.61
+     6  -7.04/ -2.22/ -6.36   13  +2.69/ +3.70/ +1.93   20  -4.96/ +0.73/ -5.15
+     7  -4.94/ -1.78/-10.14   14  -0.82/ -5.98/ -1.53
+  refd's shift from the nominal's -2.18..+2.58 / -2.97..+3.98 / -1.53..+1.65 ps (one
+  sigma 1.44 / 1.97 / 1.07), the window 88.63..95.78 / 113.52..123.27 / 71.92..77.54 ps,
+  T_d/T_ref 0.2445..0.2679 (1 of 20 outside 0.247 to 0.273) / 0.2850..0.3081 (20) /
+  0.2200..0.2488 (19). Nominal: zero +101.113 / +130.474 / +80.545 ps from ref_in, refd
+  102.74 / 132.75 / 82.10 ps after ref_in, window 93.11 / 119.41 / 75.53 ps, T_d/T_ref
+  0.2558 / 0.2942 / 0.2368; method_error_ps -2.53 and -1.58 / +2.50 and -2.80 / -3.40 and
+  -0.47. Sensitivities (the bench's PAIRS; ps a mV, standard error after +-; R^2 0.82 /
+  0.44 / 0.88): pump Nmp-Nmn +0.41 +- 0.08 / +0.24 +- 0.14 / +0.52 +- 0.08, pump
+  Npr-Npo -0.37 +- 0.09 / -0.36 +- 0.15 / -0.50 +- 0.09, PAC Nub-Ndb +0.22 +- 0.13 /
+  +0.02 +- 0.22 / +0.23 +- 0.13; the others within one standard error of zero. Cost
+  with the pool of two: 22.8 / 24.4 / 21.4 minutes of wall time and 42.3 / 45.0 / 40.1
+  core-minutes by the bench's own count (the tasks' wall times added; GNU time's user
+  time 41.7 / 44.9 / 40.0 minutes), on a machine loaded to 7 to 8. The bench with this
+  table at ff (`ECLAP_JOBS=2 signoff sim signoff/eclap.toml detpump --corner ff -j 1 --out
+  build/signoff/dp_ff_final`, commit 1a79e07) gave every seed's line of F to the printed
+  digit, in 24.4 minutes of wall time; tt and ss were not rerun with the table (their
+  runs B and C are the same bench at the same code and control voltage).
 
 The static phase error is reference-to-ring, as the row says: the offset of the ring
 edge from ref_in (the 50 % point of ri, the refbuf input) at which the net charge into
@@ -70,14 +150,24 @@ moves refd, the APD's reference input and window centre, and so counts. Positive
 seed's ring settles later on ref_in. The charge of a cycle is integrated from 0.2 ns
 before refd to the later of 0.3 ns after pul's fall and QUIET = 2.25 ns after the
 reference edge's 50 % point (0.25 ns past the source's falling edge), plus the mean
-current of that span's last 0.1 ns (the pump's leak) over the rest of the period; a
-leak read above 1 nA fails the copy (the meter's ringing:
-docs/failures/detpump-meter-ringing.md).
+current of that span's last 0.1 ns (the pump's leak) over the rest of the period. A
+copy whose meter points over that last 0.1 ns spread by more than RING_LIMIT = 1 nA
+about their straight line fails: the meter's ringing, the trapezoidal rule's
+step-to-step alternation, 100 to 400 nA in the runs where it was seen, where it moved
+the leak's reading by up to 7.6 nA (docs/failures/detpump-meter-ringing.md). An
+alternation of spread s biases the mean of the span's 40 points by about s / 34 (that
+note's ratio), so 1 nA of spread is about 0.03 nA of leak, 0.05 aC over the rest of
+the period, 0.003 ps. A leak is counted in the charge whatever its size; in the keyed
+draw's runs its points spread by at most 0.013 nA at tt and ss and 0.079 nA at ff (seed
+15, code 9: an alternation of +-0.08 nA). (The
+bench first failed a copy whose leak read above 1 nA, taking every such reading for
+ringing; at ss, code 18, seed 3's pump leaked a steady 1.03 to 1.47 nA and got no
+figure: docs/failures/detpump-leak-limit.md.)
 
 Runs, each a process of its own:
   A. refd: the nominal copy from its operating point (vdl, the logic's supply, ramps
-     from 0 in 100 ps; the filter's nodes held at VCTL0 = 0.35 V by .ic during the
-     operating point; `.options rshunt=1e10`: docs/failures/detpump-operating-point-ff.md),
+     from 0 in 100 ps; the filter's nodes held at VCTL0, the corner's control voltage
+     (OPERATING_POINTS), by .ic during the operating point; `.options rshunt=1e10`: docs/failures/detpump-operating-point-ff.md),
      one reference edge and one ring edge: the refd delay from the source, the ring
      inverter's delay, the ring's rise, pul's fall.
   N. three nominal copies, at -15, 0 and +15 ps from the nominal refd, from their
@@ -131,7 +221,8 @@ Figures printed:
     is in that seed's log line.
   seeds = the number of seeds that gave a static phase error.
   td_ratio = T_d / T_ref, pul's width at half swing over 4 ns, one line a seed (cycle 2).
-  For information (no row reads them): refd_shift_ps (a seed's refd-from-ref_in delay
+  For information (no row reads them): gain_code and vctl_v (the operating point run),
+  refd_shift_ps (a seed's refd-from-ref_in delay
   less the nominal task's) and win_width_ps (win's width at half swing), one line a
   seed; spe_nominal_ps (the nominal zero from ref_in, signed), refd_delay_ps (ref_in to
   refd, nominal), win_width_nominal_ps, td_ratio_nominal, ring_rise_ps, gt_na_ps
@@ -146,7 +237,11 @@ into instances (Nmp_1 .. Nmp_k) counts by the mean of its instances' offsets
 with a log line. These are correlations over 20 seeds, not derivatives: the seeds
 with no figure are out of the fit, and the other 495 devices' offsets are its noise.
 
-Figures on today's blocks (schematic, estimated wire loads; `signoff run
+Figures on the former draw. Every table and figure from here to the end of this
+header came from the former, order-keyed draw, at gain code 8 with the filter at
+0.35 V at every corner; the keyed draw's seeds are other dies, and its figures are
+under "Gain code and control voltage" above.
+On the blocks of commit 423caeb (schematic, estimated wire loads; `signoff run
 signoff/eclap.toml` in `.ci/run` on a clean clone of commit 423caeb, 8 cores, the three
 corners' pools sharing the machine with the other benches at a load of up to 28; the
 same figures to the printed digit as `ECLAP_JOBS=7 signoff sim ... detpump --corner tt`
@@ -313,8 +408,17 @@ import detpump_measure as dm
 SEEDS = tuple(range(1, 21))
 SIGMA_VT = 12e-3             # V, one sigma, every transistor of the blocks under test
 BLOCKS = ("ibias", "refbuf", "wingen", "apd", "pac", "pump")
-GAIN_CODE = 8                # the PAC's gain code g[4:0] (header: why 8)
-VCTL0 = 0.35                 # V, the filter's nodes at the nominal runs' start
+# The operating point of each corner: (the PAC's gain code g[4:0], the filter's control
+# voltage in V, held on its nodes by .ic at the nominal runs' start). The header's
+# "Gain code and control voltage" gives the study that chose them and its runs; the
+# bench cannot measure the loop's trim itself. A corner not listed fails the bench.
+OPERATING_POINTS = {
+    "tt": (8, 0.378),
+    "ss": (18, 0.301),
+    "ff": (8, 0.379),
+}
+GAIN_CODE = None             # set by main() from OPERATING_POINTS (or by a study script)
+VCTL0 = None                 # V, likewise
 T_REF = dm.T_REF
 T0 = 0.85e-9                 # s: start of the nominal runs' first rising reference edge (50 % point 25 ps later)
 NOMINAL_CYCLES = 3           # the nominal runs: reference cycles 0, 1, 2, then the state at the boundary
@@ -330,7 +434,8 @@ MAX_STEP = 2.5e-12           # s: the largest step (header: the step; at 2.857 p
 REFD_GUESS = 105e-12         # s: refd after the reference source's 50 % point, for run A's ring edge
 PRE_SPAN = 0.65e-9           # s: a seed's refd run lasts this long (refd within 0.35 ns of the edge)
 STOP_MARGIN = 0.8e-9         # s: a seed's run goes on this long past the nominal charge span (T_d spread)
-LEAK_LIMIT = 1e-9            # A: a leak read above this is the meter's ringing, not a leak
+RING_LIMIT = 1e-9            # A: a spread of the meter's points about a line over the leak's span
+                             # above this is the meter's ringing, not a leak (header)
 QUIET = 2.25e-9              # s: a cycle's charge span ends no earlier than this after its reference edge's
                              # 50 % point (0.25 ns past the source's falling edge, a breakpoint: header)
 VDD = 0.7
@@ -367,9 +472,32 @@ TOP_NETS = ("ri", "rb", "vbn", "vbp", "win", "refd", "pul", "pulb", "rst", "up",
             "vctl", "rri", "ring") + tuple(f"g{i}_" for i in range(5))
 
 
+def operating_point(corner):
+    """(gain code, control voltage) of corner from OPERATING_POINTS; a corner not listed fails."""
+    key = (corner or "").strip().lower()
+    if key not in OPERATING_POINTS:
+        raise spice.SimulationError(f"bench detpump has no gain code and control voltage for corner {corner!r} "
+                                    f"(it knows {', '.join(OPERATING_POINTS)})")
+    code, vctl = OPERATING_POINTS[key]
+    return check_point(code, vctl)
+
+
+def check_point(code, vctl):
+    """(code, vctl) if the code is a whole number 0 to 31 and vctl lies inside 0.20 to 0.50 V
+    (the ring's tuning range at the bands' ends); else SimulationError."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise spice.SimulationError(f"the gain code must be a whole number 0 to 31, not {code!r}")
+    if isinstance(vctl, bool) or not isinstance(vctl, (int, float)) or not 0.20 <= vctl <= 0.50:
+        raise spice.SimulationError(f"the control voltage must lie within 0.20 to 0.50 V, not {vctl!r}")
+    return code, float(vctl)
+
+
 def jobs():
-    """The pool's size: os.cpu_count(), or $ECLAP_JOBS if that is lower."""
-    count = os.cpu_count() or 1
+    """The pool's size: os.cpu_count() // 3 (at least 1), or $ECLAP_JOBS if that is lower.
+
+    signoff runs the bench's three corners side by side, so that three pools of a third
+    of the cores never start more ngspice processes than there are cores."""
+    count = max(1, (os.cpu_count() or 1) // 3)
     text = os.environ.get("ECLAP_JOBS", "")
     if text:
         try:
@@ -403,10 +531,14 @@ def ring_source_points(rise_times, delay, vdd_text="{vdd}"):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def copy_lines(k, names, ring_points, ref_delay, code=GAIN_CODE):
+def copy_lines(k, names, ring_points, ref_delay, code=None):
     """Deck lines of copy k: its sources, blocks (names: {block: subckt}), filter and loads.
 
-    ref_delay: the reference source's PULSE delay (its first rising edge starts then)."""
+    ref_delay: the reference source's PULSE delay (its first rising edge starts then);
+    code: the gain code (default: GAIN_CODE, which main() sets)."""
+    code = GAIN_CODE if code is None else code
+    if code is None:
+        raise spice.SimulationError("no gain code set: the bench's operating point comes from OPERATING_POINTS")
     lines = [f"* ---- copy {k}",
              f"Vref{k} rs{k} 0 PULSE(0 {{vdd}} {ref_delay:.6e} 50p 50p 1.95n 4n)",
              f"Rref{k} rs{k} ri{k} 200", f"Cpad{k} ri{k} 0 10f",
@@ -582,6 +714,8 @@ def ref_edge(j):
 
 
 def filter_ics(k):
+    if VCTL0 is None:
+        raise spice.SimulationError("no control voltage set: the bench's operating point comes from OPERATING_POINTS")
     return [f"v(icf{k})={VCTL0}", f"v(xlpf{k}.n1)={VCTL0}", f"v(vctl{k})={VCTL0}"]
 
 
@@ -590,8 +724,9 @@ def figures_of(data, k, refd_near, edge):
     f = dm.cycle_figures(data["time"], data[f"v(refd{k})"], data[f"v(ring{k})"], data[f"v(pul{k})"],
                          data[f"i(vm{k})"], VDD, refd_near, ref_in=data[f"v(ri{k})"], win=data[f"v(win{k})"],
                          end_after=edge + QUIET)
-    if abs(f["leak"]) > LEAK_LIMIT:
-        raise spice.SimulationError(f"the meter reads {f['leak'] * 1e9:.2f} nA after pul: ringing, not a leak")
+    if not f["leak_spread"] <= RING_LIMIT:
+        raise spice.SimulationError(f"the meter rings after pul: its points spread by {f['leak_spread'] * 1e9:.3f} nA "
+                                    f"about a line over the leak's span (mean {f['leak'] * 1e9:+.3f} nA), not a leak")
     return f
 
 
@@ -714,8 +849,10 @@ def sensitivities(offsets, spes):
     print(f"sensitivity fit over {len(seeds)} seeds: intercept {intercept:+.3f} ps, R^2 {r2:.3f}", flush=True)
 
 
-def main():
-    global VDD
+def main(point=None):
+    """The bench. point: (gain code, control voltage) for a design study (benches/
+    detpump_point.py); None, as signoff runs it, takes the corner's OPERATING_POINTS."""
+    global VDD, GAIN_CODE, VCTL0
     began = time.time()
     try:
         header, netlist, folder = spice.sign_off_inputs()
@@ -723,6 +860,16 @@ def main():
             VDD = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
             raise spice.SimulationError("$SIGNOFF_VDD is not set to a number") from None
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if point is None:
+            GAIN_CODE, VCTL0 = operating_point(corner)
+            origin = f"the table's for corner {corner}"
+        else:
+            GAIN_CODE, VCTL0 = check_point(*point)
+            origin = f"a study's, not the table's for corner {corner or '(none)'}"
+        print(f"operating point: gain code {GAIN_CODE}, control voltage {VCTL0:.3f} V ({origin})", flush=True)
+        spice.print_figure("gain_code", GAIN_CODE)
+        spice.print_figure("vctl_v", VCTL0)
         pool_size = jobs()
         subckts = mismatch.parse_subckts(netlist.read_text())
         for block in BLOCKS + ("lpf", "invx1_asap7_75t_r"):
@@ -731,7 +878,8 @@ def main():
         head = spice.deck_head("Eclap detector and pump with mismatch", header, netlist)
         nominal = {block: block for block in BLOCKS}
         seeded, offsets = write_mismatch(folder, subckts)
-        print(f"pool: {pool_size} ngspice processes at once, one thread each; gain code {GAIN_CODE}", flush=True)
+        print(f"pool: {pool_size} ngspice processes at once, one thread each; gain code {GAIN_CODE}, "
+              f"control voltage {VCTL0:.3f} V", flush=True)
         core_seconds = 0.0
 
         # A: where refd and the ring edge sit
@@ -829,7 +977,8 @@ def main():
             shift = last_f["refd_delay"] - refd_nom
             shifts.append(shift)
             widths.append(last_f["win_width"])
-            points = "; ".join(f"{f['ref_offset'] * 1e12:+.2f} ps {f['charge'] * 1e18:+.2f} aC" for f in figures)
+            points = "; ".join(f"{f['ref_offset'] * 1e12:+.2f} ps {f['charge'] * 1e18:+.2f} aC "
+                               f"(leak {f['leak'] * 1e12:+.0f} pA)" for f in figures)
             try:
                 z, fit = zero(figures)
             except dm.NoZero as error:

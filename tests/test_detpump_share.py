@@ -30,7 +30,7 @@ def test_kept_blocks_draw_the_bench_offsets_and_the_rest_zero():
     assert [p for p, _ in record] == PATHS and record[0][1] == 0.0 and record[1][1] == full[1]
 
 
-def test_the_sequence_is_kept_whichever_block_comes_first():
+def test_the_kept_offsets_are_the_bench_offsets_whichever_block_comes_first():
     full, _ = draws(mismatch.Draw.next, PATHS)
     kept, _ = draws(detpump_share.kept_draw({"wingen", "pac"}), PATHS)
     assert kept[2] == full[2] and kept[4] == full[4]
@@ -66,3 +66,32 @@ def test_device_patterns_keep_only_their_devices():
     assert detpump_share.parse_blocks("pump.nt*,pac") == {"pump.nt*", "pac"}
     with pytest.raises(spice.SimulationError):
         detpump_share.parse_blocks("ring.n*")
+
+
+def test_the_corner_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include x\n.param vdd=0.665\n")
+    assert detpump_share.header_corner(header) == "ss"
+    header.write_text("* ff chan=28.0\n.param vdd=0.735\n")
+    assert detpump_share.header_corner(header) == "ff"
+    for text in ("* nokit\n", ".param vdd=0.7\n", ""):
+        header.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            detpump_share.header_corner(header)
+
+
+def test_the_study_environment(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text("* ss\n.param vdd=0.665\n")
+    (run / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    detpump_share.study_environment(run, tmp_path / "out")
+    import os
+    assert os.environ["SIGNOFF_CORNER"] == "ss" and os.environ["SIGNOFF_VDD"] == "0.665"
+    assert (tmp_path / "out").is_dir()
+    (run / "cells.spice").unlink()
+    with pytest.raises(spice.SimulationError):
+        detpump_share.study_environment(run, tmp_path / "out2")
