@@ -182,8 +182,35 @@
 *     ff: 3.346 to 3.702 MHz, 59.97 to 60.96 deg, codes 7 to 10, lock at 0.332 to
 *         0.401 V, relock 0.348 to 0.648 us, cold start 7.630 to 7.638 us (former:
 *         3.244 to 3.664 MHz, 59.6 to 60.9 deg).
-*   Not run on this ring: bench loop (the closed loop on transistors), the APD's bench
-*   with this ring's edges, the doubled-wire-load margin, the phase-noise study.
+*   Phase noise, before and after (design study studies/ring_noise.py: the impulse
+*   sensitivity function from 32 charge kicks of 0.5 % of each node's C x vdd in one
+*   transient, checked at twice that size, and each device's noise by .noise at 32
+*   held bias points of the cycle; L(f) of the free-running ring at vctl = 0.35 V in the
+*   band nearest 7.0 GHz, loaded as in bench vco; an estimate from simulated
+*   sensitivities and device noise, the kit's noise section empty so BSIM-CMG's
+*   defaults give the flicker; schematic):
+*                         former ring (commit 47d9eaf)      this ring (commit 40d7c86)
+*     tt  L(1 MHz)        -79.4 dBc/Hz (band 4, 6.755 GHz)  -80.55 dBc/Hz (band 3, 7.250 GHz)
+*         L(10 MHz)       -99.8                             -100.8
+*         Gamma_dc n1/n2  -1.330 / -0.064                   +0.018 / -0.113
+*         1/f^3 corner    0.12 MHz                          0.075 MHz
+*     ss  L(1 MHz)        -79.8 (band 0, 7.081 GHz)         -79.81 (band 0, 7.050 GHz)
+*         L(10 MHz)       -100.2                            -100.0
+*     ff  L(1 MHz)        -81.1 (band 8, 7.101 GHz)         -83.03 (band 8, 6.695 GHz)
+*         L(10 MHz)       -101.7                            -103.4
+*   (`python3 studies/ring_noise.py analog/ring.sp --corner C`, one ngspice process a
+*   corner on a loaded machine; 13 to 18 minutes of CPU a corner on the former ring,
+*   31 to 39 on this one, whose header, footer and replica nodes are kicked too.) The
+*   symmetric edges take n1's Gamma_dc from about a third of its Gamma_rms to under 1 %
+*   of it at tt, so the footers' flicker reaches the phase less (flicker part of
+*   L(1 MHz) -92.1 against -89.1 dBc/Hz at tt); the white part is about the same. The
+*   free-running figures differ by the bands' frequencies, so they compare only within
+*   about 0.6 dB (20 log10 of the frequency ratio). The ISF's check against one
+*   transient each with a stated current pulse into n1: within 1.3 % at two pulses a
+*   corner, but 22 to 38 % at a third, at 278 to 290 degrees, where the phase shift is
+*   only 0.9 to 2.3 mrad (the ISF there is small and steep; the former ring gave 0.9
+*   to 2.8 % at all three).
+*   Not run on this ring: the doubled-wire-load margin.
 
 .subckt ring vctl b0 b1 b2 b3 ren ring vdd vss
 * stage 1: NAND(ring, ren) -> n1
