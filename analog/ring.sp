@@ -189,7 +189,7 @@
 *   band nearest 7.0 GHz, loaded as in bench vco; an estimate from simulated
 *   sensitivities and device noise, the kit's noise section empty so BSIM-CMG's
 *   defaults give the flicker; schematic):
-*                         former ring (commit 47d9eaf)      this ring (commit 40d7c86)
+*                         former ring (of ea75d11)          this ring (of 97b0001)
 *     tt  L(1 MHz)        -79.4 dBc/Hz (band 4, 6.755 GHz)  -80.55 dBc/Hz (band 3, 7.250 GHz)
 *         L(10 MHz)       -99.8                             -100.8
 *         Gamma_dc n1/n2  -1.330 / -0.064                   +0.018 / -0.113
@@ -199,7 +199,8 @@
 *     ff  L(1 MHz)        -81.1 (band 8, 7.101 GHz)         -83.03 (band 8, 6.695 GHz)
 *         L(10 MHz)       -101.7                            -103.4
 *   (`python3 studies/ring_noise.py analog/ring.sp --corner C`, one ngspice process a
-*   corner on a loaded machine; 13 to 18 minutes of CPU a corner on the former ring,
+*   corner on a loaded machine, the study of commit ba0cc3c; 13 to 18 minutes of CPU a
+*   corner on the former ring,
 *   31 to 39 on this one, whose header, footer and replica nodes are kicked too.) The
 *   symmetric edges take n1's Gamma_dc from about a third of its Gamma_rms to under 1 %
 *   of it at tt, so the footers' flicker reaches the phase less (flicker part of
