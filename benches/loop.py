@@ -384,7 +384,26 @@ def run_copies(folder, head, stage, copies, n, t_stop, t_ren=None, den_time=None
     return out
 
 
-def steady_frequency(edges, skip=4):
+BAND_RUN = 2.5e-9           # s: the preset's band runs last this long after ren
+STEADY_SKIP = 4             # rising edges after ren left out of a frequency
+SLOW_BAND_HZ = 2.8e9        # a band run with too few edges lies below this (7 edges in BAND_RUN)
+
+
+def too_slow_to_measure(edges, span, skip=STEADY_SKIP):
+    """True if a run of span after ren holds too few rising edges for steady_frequency,
+    and so few that the ring runs below SLOW_BAND_HZ (a ring at f gives about f x span
+    edges); a ring that gives none at all does not run, which raises."""
+    if edges.size == 0:
+        raise spice.SimulationError("the ring gave no edge in the preset run: it does not run")
+    if edges.size >= skip + 3:
+        return False
+    if edges.size / span > SLOW_BAND_HZ:
+        raise spice.SimulationError(f"the ring gave {edges.size} edges in {span * 1e9:.1f} ns: too few to "
+                                    "measure, too many for a band below every channel")
+    return True
+
+
+def steady_frequency(edges, skip=STEADY_SKIP):
     if edges.size < skip + 3:
         raise spice.SimulationError(f"the ring gave {edges.size} edges in the preset run: it does not run")
     e = edges[skip:]
@@ -508,11 +527,25 @@ def preset(folder, head, n, t_ren):
     target = n * F_REF
     # a: every band, the ring and its output buffer alone, at two control voltages
     copies = [(v, b) for b in range(BANDS) for v in (VCTL_LO, VCTL_HI)]
-    result = run_copies(folder, head, "bands", copies, n, T_REN + 2.5e-9, light=True)
+    result = run_copies(folder, head, "bands", copies, n, T_REN + BAND_RUN, light=True)
     ranked = []
+    slow_from = None
     for b in range(BANDS):
-        f_lo = steady_frequency(result[2 * b][0])
-        f_hi = steady_frequency(result[2 * b + 1][0])
+        edges_lo, edges_hi = result[2 * b][0], result[2 * b + 1][0]
+        if too_slow_to_measure(edges_lo, BAND_RUN) or too_slow_to_measure(edges_hi, BAND_RUN):
+            # a band too slow for the short run lies far below every channel (a run of
+            # BAND_RUN that ends before skip + 3 rising edges holds a ring below
+            # about 2.8 GHz); the bands are ordered, so every later one is slower still
+            print(f"preset: band {b} (ring and outbuf alone): {edges_lo.size} and {edges_hi.size} edges in "
+                  f"{BAND_RUN * 1e9:.1f} ns, below {SLOW_BAND_HZ / 1e9:.2f} GHz: too slow for N = {n}")
+            if slow_from is None:
+                slow_from = b
+            continue
+        if slow_from is not None:
+            raise spice.SimulationError(f"band {b} runs but the faster band {slow_from} did not: "
+                                        "the bands are not ordered")
+        f_lo = steady_frequency(edges_lo)
+        f_hi = steady_frequency(edges_hi)
         print(f"preset: band {b} (ring and outbuf alone): {f_lo / 1e9:.4f} GHz at {VCTL_LO} V, "
               f"{f_hi / 1e9:.4f} GHz at {VCTL_HI} V")
         if f_hi > f_lo:

@@ -135,3 +135,15 @@ def test_a_run_cut_short_fails(tmp_path, bench):
     keep = data["time"] < T1 + 9 * T_REF
     with pytest.raises(spice.SimulationError):
         analyse(tmp_path, bench, {k: v[keep] for k, v in data.items()}, 20.0)
+
+
+def test_preset_band_too_slow_to_measure():
+    """The preset's band runs: enough edges is a band to measure; too few at a low rate is
+    a band below every channel; too few at a high rate, or none, fails."""
+    span = loop.BAND_RUN
+    assert not loop.too_slow_to_measure(np.arange(8) * 0.3e-9, span)      # 3.3 GHz, 8 edges
+    assert loop.too_slow_to_measure(np.arange(6) * 0.45e-9, span)          # 6 edges in 2.5 ns
+    with pytest.raises(spice.SimulationError):
+        loop.too_slow_to_measure(np.array([]), span)                        # the ring does not run
+    with pytest.raises(spice.SimulationError):
+        loop.too_slow_to_measure(np.arange(6) * 0.1e-9, 1.0e-9)             # 6 in 1 ns: 6 GHz, not slow
