@@ -10,172 +10,176 @@
 * phase error is small and the main loop alone holds lock.
 *
 * Ports: up2, dn2 (from the aid PFD), vdz (delay bias: at the top tied to vbn, the
-* gate of the unit NMOS diode of ibias), upd, dnd (to the aid pump and to the
-* logic's lock and loss-of-lock detection), vdd, vss.
+* gate of the unit NMOS diode of ibias), upd, dnd (to the aid pump, the hand-over gate
+* and the logic's lock and loss-of-lock detection), vdd, vss.
 *
-* Choice (the aid loop's repair against the APD's capture): the dead zone must be
-* narrower than the APD's capture half-width at every corner (met at tt and ff, not at
-* ss: Figures), and the APD's own output outside its capture has the sign of the
-* error (analog/apd.sp), so that at no offset within half a ring period of refd do
-* the two loops push against each other.
-* The first creator ANDed each PFD pulse with a delayed copy of itself, so its dead
-* zone was the delay less the PFD's reset width, 76 to 95 ps over the corners: wider
-* than the capture (docs/failures/dzc-dead-zone-wider-than-capture.md). This one
-* takes the exclusive part of each pulse first, ue = up2 AND NOT dn2 (de alike): its
-* width is the offset itself, from the leading edge to the lagging one, whatever the
-* PFD's reset width. The delay-and-AND of the technique then acts on ue, and the dead
-* zone is the delay alone.
+* Offsets are the aid PFD's: o = the ring edge that causes div minus refd (positive: the
+* ring late, upd). The dead zone of a side is the offset at which upd (dnd) first reaches
+* vdd/2, as bench model's aid stage and bench aidzone measure it (its magnitude for dnd).
 *
-* Each side (up: Nue*, Nua*; down: Nde*, Nda*; alike):
-* - Exclusive part. up2b = NOT up2 (Nue1/Nue2, 2 fins); ue = NOR(up2b, dn2) (Nue3-
-*   Nue6: 2-fin NMOS, 4-fin series PMOS, for a fast rising edge into three gates). The
-*   inverter shortens ue by about 5 ps against the offset (scratch deck below).
-* - Delay. A starved inverter: Nua1 (PMOS) resets ua high at once when ue falls; when
-*   ue rises, Nua2 (2 fins) lets the starving devices Nua3 (nmos_rvt l=40n nfin=1 m=16,
-*   gate vdz: sixteen half-unit devices, about 80 uA at typical) discharge ua, and ua
-*   crosses the threshold of the inverter Nua5/Nua6 (2 fins), whose output ud rises.
-*   Nua4 (a MOS capacitor, l=40n nfin=1) is the trim: its size sets the starved part.
-*   vdz tunes the delay (the tunable creator of the technique): at the top it is vbn,
-*   so the starved part follows the bias current (shorter at ss, where the current of
-*   ibias rises with temperature; longer at ff, -40 C), against the gate delays of the
-*   rest (longer at ss, shorter at ff).
-* - Gate. upd = AND(ue, ud): NAND Nua7-Nua10 and the inverter Nua11/Nua12 (2 fins,
-*   for the pump's switch logic and the logic's input, about 3 fF). upd rises when the
-*   delay has run out and falls with ue: upd is the part of ue beyond the delay.
-* Sizes. The delay is as short as the cell's own gates allow: with the first design's
-* gate part (an inverter loaded by a MOS capacitor, then an inverter) and 1-fin gates
-* the dead zone stopped near 50 ps (docs/failures/dzc-narrow-delay-floor.md); the
-* rest minimum.
-* MOS capacitors (not ideal ones) keep the delay free of the capacitor corner
-* (cscale). Their drains go to vss through 1-ohm straps (a MOS capacitor with drain
-* and source on one node gives ngspice a singular matrix with this kit's models).
-* The straps (Rua4, Rda4) are a simulator aid, not part of the circuit that would be
-* drawn, where drain and source join vss directly: they carry no DC current and add
-* 1 ohm in series with a capacitor of a fraction of a fF.
-* Devices: 36 transistors (two of them MOS capacitors).
+* Choice. Two bounds on each side, at tt, ss and ff:
+* - Inside the APD's capture by at least 5 ps (bench model's capture, runs
+*   build/signoff/model_C_base, `signoff sim signoff/eclap.toml model --corner C -j 1` on
+*   the working tree of commit ea75d11, schematic: tt -41.3 to +45.2 ps, ss -59.4 to
+*   +22.5 ps, ff -30.6 to +37.0 ps), so that the aid loop falls silent where the main
+*   path's output still follows the error: up at most 40.2 (tt), 17.5 (ss), 32.0 ps
+*   (ff); down at most 36.3, 54.4, 25.6 ps.
+* - Wide enough that no upd or dnd passes at lock: the loop's lock point L (the ring's
+*   offset from refd in bench loop's six runs of the README's CI run: -6.20 and -7.06 ps
+*   at tt, -2.86 and -7.78 at ss, -7.74 and -8.00 at ff, N = 28 and 20) moved by the
+*   specification's static phase error of 15 ps either way must stay inside: up above
+*   L + 15 ps (8.8 tt, 12.1 ss, 7.3 ff), down above 15 ps - L (22.1, 22.8, 23.0). The
+*   offsets o already hold the aid PFD's balance and the divider replica's error, since
+*   both benches measure o from the causing ring edge with the divider's own delay.
+* The lock point lies early, so the down side needs the wider zone; and at ss the late
+* edge of the capture (the APD's late side compresses there) leaves the up side 5.4 ps
+* of room. So the zone is unequal, about 14 to 20 ps late and 24 to 32 ps early, and
+* each side's trend over the corners is set apart.
+* The first creator of this kind (the exclusive part ANDed with itself delayed by a
+* lightly starved inverter) gave 39.7 / 44.5 ps (up / down) at tt and 55.9 / 57.9 ps at
+* ss in bench model (runs model_tt_base, model_ss_base above): its 2-fin output inverter
+* into the logic's 3 fF ate some 20 ps of every pulse near the edge, and its starved part
+* was a few ps, so the zone followed the gates (docs/failures/dzc-output-drive.md).
 *
-* Scratch figures (deck outside signoff: the cell alone, biased by the real ibias, fed
-* PFD-like pulse pairs from kit inverters, the leading edge 5 to 60 ps before the
-* lagging one, both falling 45 ps after the lagging one; schematic): the offset at
-* which upd (dnd) first reaches vdd/2, from the widths at the two offsets either side,
-* 29 to 31 ps at tt, 34 to 37 ps at ss, 23 to 24 ps at ff, up and down alike; beyond
-* it upd grows 0.84 to 1.2 ps a ps (those figures with m=8 starving devices; m=16
-* was chosen after the bench figures below came out wider, and has no scratch figure).
+* Each side (up: Nul*, Nuc*, Nue*, Nua*; down: Ndl*, Nde*, Nda*):
+* - Lag path: the lagging input (dn2 for the up side) through three inverters, an odd
+*   count, into the exclusive part's NAND: the exclusive part ueb = NAND(up2, NOT dn2
+*   delayed) lasts from up2's rise to dn2's rise plus the lag path's delay L, so L
+*   narrows the dead zone. It is a gate delay: about 1.4 times longer at ss and 0.75
+*   times at ff than at tt. After the PFD's reset up2 falls with dn2 and ends ueb at once
+*   (the NAND's PMOS on up2), so the lag path's delay makes no pulse after the reset.
+* - ue = NOT ueb; a starved delay S of ue's rise: ua, precharged by Nua1 while ue is low,
+*   discharged through the starving devices (gate vdz, l = 40n, on top so that their
+*   source node, not ua, is the one discharged at rest) and the switch Nua3 once ue rises;
+*   ud = NOT ua. Nua1 resets ua at once when ue falls. S follows the bias current
+*   (ibias: 10.0 uA tt, 11.3 ss, 9.3 ff), shorter at ss and longer at ff, against the
+*   gates.
+* - AND: unb = NAND(ud, ue), upd = NOT unb: upd rises once the delay has run out and falls
+*   with ue. Its NAND 3 fins and its output inverter 8 (PMOS) and 6 (NMOS) fins drive the
+*   aid pump's input, the hand-over gate and the logic's 3 to 5 fF with edges of a few ps,
+*   so that the output stage takes little of a narrow pulse.
+* The dead zone of a side is about B + S - L, with B the floor of the exclusive part,
+* the AND and the output stage (20 to 26 ps over the corners with S = 0 and one lag
+* inverter: scratch runs below).
+* Sizes. Up side: twelve starving devices (S about 11 ps at tt, 10 at ss, 12 at ff) and
+*   a lag path of three 1-fin inverters loaded by two 2-fin MOS capacitors (Nuc0, Nuc1),
+*   so that L, the gate-like part, grows at ss by about as much as S shrinks: the up side
+*   is lowest at ss, where its room is least. Down side: four starving devices (S about
+*   14 to 16 ps) and three 2-fin inverters (L about 9 ps at tt): the zone is widest at
+*   ss, where the capture is widest, and narrowest at ff, where it is narrowest. The
+*   exclusive parts' gates 2 fins, the rest as above.
+* MOS capacitors (not ideal ones) keep the delay free of the capacitor corner (cscale).
+* Their drains go to vss through 1-ohm straps (Ruc0, Ruc1): a MOS capacitor with drain
+* and source on one node gives ngspice a singular matrix with this kit's models. The
+* straps are a simulator aid, not part of the circuit that would be drawn, where drain
+* and source join vss directly: they carry no DC current and add 1 ohm in series with a
+* capacitor of a fraction of a fF.
+* Devices: 48 transistors (two of them MOS capacitors; the starving devices as one
+* instance of m = 12 and one of m = 4: without mismatch, equal to so many in parallel).
 *
-* Figures, from the schematic (transistors with estimated wire loads), bench aidzone
-* (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the real divider and PFD,
-* refd from refbuf and wingen as at the top, ibias; ring at 7 GHz, N = 28; offset =
-* causing ring edge minus refd edge; figures by benches/aid_measure.py). tt: run
-* build/signoff/aidzone2_tt (figures as commit 524d70b's header gave them; the aid
-* path's cells and ibias, div, refbuf, wingen are the same circuits now); ss
-* (0.665 V, 125 C) and ff (0.735 V, -40 C): runs build/signoff/aidzone_ss and
-* aidzone_ff (commit 6a6cc96).
-* - dead zone, the offset at which upd (dnd) first reaches vdd/2:
-*   tt: up 42.4 ps (no pulse at +38.0, 9.4 ps at +48.0, 26.4 ps at +58.0 ps), down
-*     42.0 ps (no pulse at -42.0, 22.2 ps at -52.0 ps: the straight line would end at
-*     37.3 ps, below an offset that passed nothing, so the figure is that offset).
-*     With m=8 starving devices (run build/signoff/aidzone_tt, offsets 20 ps apart
-*     there) no pulse passed at +38 and -42 ps, and 23.6 and 35.5 ps passed at +58
-*     and -62 ps.
-*   ss: no figure. No upd or dnd passed at any offset from -62.0 to +57.9 ps; the
-*     first pulses came at the sweep's outer points, upd 64.8 ps at +97.9 ps, dnd
-*     65.8 ps at -102.1 ps, and the post script stopped on "upd: fewer than two
-*     offsets pass a pulse". So the dead zone lies between 57.9 and 97.9 ps (up) and
-*     between 62.0 and 102.1 ps (down): wider than the APD's capture at ss, a design
-*     fault (docs/failures/dzc-dead-zone-wide-ss.md).
-*   ff: up 34.1 ps (no pulse at +28.0, 6.7 ps at +38.0, 23.6 ps at +48.0 ps), down
-*     23.9 ps (no pulse at -22.1, 12.5 ps at -32.0, 27.9 ps at -42.0 ps).
-*   Against bench apd's capture at chan = 28 (analog/apd.sp, runs build/signoff/apd_tt28,
-*   apd_ss28, apd_ff28, commit 39c1808; edges on a 10 ps grid, so +-5 ps): tt -55.0 to
-*   +45.0 ps, the up side's 42.4 ps 2.6 ps inside the late edge (within the grid: the
-*   margin is not resolved), the down side's 42.0 ps 13 ps inside the early edge; ss
-*   -65.0 to +55.0 ps, the up side's dead zone at or beyond the late edge, the down
-*   side's within 3 ps of the early edge or beyond it; ff -45.0 to +45.0 ps, 11 and 21
-*   ps inside. The dead zone at tt lies above the 30 ps of the scratch deck, at ss 21 ps
-*   or more above its 34 to 37 ps, at ff 10 ps above its 23 to 24 ps on the up side
-*   and within them on the down side; the reason, the PFD's own output edges
-*   shortening ue, is an inference (the creator's inner nodes were not probed).
-* - in charge the aid loop's dead zone is wider (a narrow upd or dnd moves nothing
-*   through the aid pump's switches, analog/pump2.sp):
-*   tt: nothing for upd 9.4 ps and dnd 22.2 ps wide, 1.46 fC at +58 ps, -3.00 fC at
-*     -62 ps, 5.07 and -6.85 fC at +98 and -102 ps; by straight lines about 2.6 fC at
-*     +71 ps and -3.9 fC at -71 ps (half the 7 GHz ring period).
-*   ss: nothing from -62.0 to +57.9 ps; 3.13 fC at +97.9 ps, -4.47 fC at -102.1 ps.
-*   ff: nothing for upd 6.7 ps and dnd 12.5 ps wide; 1.89 / 2.95 / 5.98 fC at +48.0 /
-*     +58.0 / +98.0 ps, -2.67 / -3.83 / -4.75 / -7.84 fC at -42.0 / -52.0 / -62.0 /
-*     -102.0 ps; by straight lines about 4.0 fC at +71 ps and -5.5 fC at -71 ps.
-*   Against the main path's saturated charge (bench model, gain code 16: +0.78 /
-*   -1.20 fC at tt, run build/signoff/model_tt4; +1.69 / -0.96 fC at ff, model_ff4;
-*   commit 61e36d9; not measured at ss): the aid charge at half the ring period is
-*   2.2 to 3.3 times the larger saturated charge at tt and at ff; at ss none was
-*   measured up to +57.9 and -62.0 ps.
-* - enable (the aid PFD's reset): no upd or dnd in the two cycles after aen rises, at
-*   errors of +12.8 and -17.0 ps (tt), +12.9 and -17.0 ps (ss), +12.7 and -17.0 ps
-*   (ff).
-* Not run: mismatch, doubled wire loads.
+* Figures, from the schematic (transistors with estimated wire loads).
+* Design runs: bench model's aid stage deck (benches/model.py, aid_run and stage_aid: the
+* aid PFD, this creator and the aid pump, the PFD's inputs driven through inverters,
+* upd and dnd into 3 fF, icp held at 0.35 V, a 1 ps step, coarse offsets then 1 ps
+* offsets in each side's bracket), run outside signoff by a scratch script on the
+* corners' headers (the working tree after commit ea75d11):
+*              up (ps)  down (ps)   aid PFD balance (ps)
+*   tt          15.8     27.3        -0.1
+*   ss          14.2     31.8        -3.1
+*   ff          19.3     23.6        +3.1
+*   (each the largest offset that passed nothing; the next offset, 1 ps further, passed
+*   upd or dnd of 3.2 to 6.0 ps). The same runs' floor B (one 2-fin lag inverter, no
+*   starving device): up 20.7 / 25.9 / 19.0 ps, down 19.7 / - / 11.0 ps (tt / ss / ff,
+*   5 ps offsets).
+* Not run: mismatch, doubled wire loads, temperatures other than the corners' own.
 
 .subckt dzc up2 dn2 vdz upd dnd vdd vss
-* ---- exclusive parts: ue = up2 AND NOT dn2, de = dn2 AND NOT up2 (NOR of the inverted
-*      own input and the other input): each lasts from the leading edge to the lagging one
-Nue1 up2b up2 vss vss nmos_rvt l=20n nfin=2
-Nue2 up2b up2 vdd vdd pmos_rvt l=20n nfin=2
-Nue3 ue up2b vss vss nmos_rvt l=20n nfin=2
-Nue4 ue dn2 vss vss nmos_rvt l=20n nfin=2
-Nue5 ue up2b ue_p vdd pmos_rvt l=20n nfin=4
-Nue6 ue_p dn2 vdd vdd pmos_rvt l=20n nfin=4
-Nde1 dn2b dn2 vss vss nmos_rvt l=20n nfin=2
-Nde2 dn2b dn2 vdd vdd pmos_rvt l=20n nfin=2
-Nde3 de dn2b vss vss nmos_rvt l=20n nfin=2
-Nde4 de up2 vss vss nmos_rvt l=20n nfin=2
-Nde5 de dn2b de_p vdd pmos_rvt l=20n nfin=4
-Nde6 de_p up2 vdd vdd pmos_rvt l=20n nfin=4
-* ---- up side: gate part, bias part, AND
+* ==== up side (upd: the ring late, div lags refd)
+* ---- lag path: dn2 through three 1-fin inverters, loaded by two MOS capacitors
+Nul0n ul0 dn2 vss vss nmos_rvt l=20n nfin=1
+Nul0p ul0 dn2 vdd vdd pmos_rvt l=20n nfin=1
+Nul1n ul1 ul0 vss vss nmos_rvt l=20n nfin=1
+Nul1p ul1 ul0 vdd vdd pmos_rvt l=20n nfin=1
+Nul2n ul2 ul1 vss vss nmos_rvt l=20n nfin=1
+Nul2p ul2 ul1 vdd vdd pmos_rvt l=20n nfin=1
+Nuc0 uc0 ul0 vss vss nmos_rvt l=20n nfin=2
+Ruc0 uc0 vss {1*rscale}
+Nuc1 uc1 ul1 vss vss nmos_rvt l=20n nfin=2
+Ruc1 uc1 vss {1*rscale}
+* ---- exclusive part: ueb = NAND(up2, ul2), ue = NOT ueb
+Nue1 ueb up2 ue_s vss nmos_rvt l=20n nfin=2
+Nue2 ue_s ul2 vss vss nmos_rvt l=20n nfin=2
+Nue3 ueb up2 vdd vdd pmos_rvt l=20n nfin=2
+Nue4 ueb ul2 vdd vdd pmos_rvt l=20n nfin=2
+Nue5 ue ueb vss vss nmos_rvt l=20n nfin=2
+Nue6 ue ueb vdd vdd pmos_rvt l=20n nfin=2
+* ---- delay: ua precharged by Nua1, discharged through the starving devices Nua2 (gate
+*      vdz) and the switch Nua3 once ue is high; ud = NOT ua
 Nua1 ua ue vdd vdd pmos_rvt l=20n nfin=1
-Nua2 ua ue us vss nmos_rvt l=20n nfin=2
-Nua3 us vdz vss vss nmos_rvt l=40n nfin=1 m=16
-Nua4 uc ua vss vss nmos_rvt l=40n nfin=1
-Rua4 uc vss {1*rscale}
-Nua5 ud ua vss vss nmos_rvt l=20n nfin=2
-Nua6 ud ua vdd vdd pmos_rvt l=20n nfin=2
-Nua7 unb ue un vss nmos_rvt l=20n nfin=1
-Nua8 un ud vss vss nmos_rvt l=20n nfin=1
-Nua9 unb ue vdd vdd pmos_rvt l=20n nfin=1
-Nua10 unb ud vdd vdd pmos_rvt l=20n nfin=1
-Nua11 upd unb vss vss nmos_rvt l=20n nfin=2
-Nua12 upd unb vdd vdd pmos_rvt l=20n nfin=2
-* ---- down side, alike
+Nua2 ua vdz us vss nmos_rvt l=40n nfin=1 m=12
+Nua3 us ue vss vss nmos_rvt l=20n nfin=2
+Nua4 ud ua vss vss nmos_rvt l=20n nfin=2
+Nua5 ud ua vdd vdd pmos_rvt l=20n nfin=2
+* ---- AND: unb = NAND(ud, ue), upd = NOT unb
+Nua6 unb ud un vss nmos_rvt l=20n nfin=3
+Nua7 un ue vss vss nmos_rvt l=20n nfin=3
+Nua8 unb ud vdd vdd pmos_rvt l=20n nfin=3
+Nua9 unb ue vdd vdd pmos_rvt l=20n nfin=3
+Nua10 upd unb vss vss nmos_rvt l=20n nfin=6
+Nua11 upd unb vdd vdd pmos_rvt l=20n nfin=8
+* ==== down side (dnd: the ring early, div leads refd)
+* ---- lag path: up2 through three 2-fin inverters
+Ndl0n dl0 up2 vss vss nmos_rvt l=20n nfin=2
+Ndl0p dl0 up2 vdd vdd pmos_rvt l=20n nfin=2
+Ndl1n dl1 dl0 vss vss nmos_rvt l=20n nfin=2
+Ndl1p dl1 dl0 vdd vdd pmos_rvt l=20n nfin=2
+Ndl2n dl2 dl1 vss vss nmos_rvt l=20n nfin=2
+Ndl2p dl2 dl1 vdd vdd pmos_rvt l=20n nfin=2
+* ---- exclusive part: deb = NAND(dn2, dl2), de = NOT deb
+Nde1 deb dn2 de_s vss nmos_rvt l=20n nfin=2
+Nde2 de_s dl2 vss vss nmos_rvt l=20n nfin=2
+Nde3 deb dn2 vdd vdd pmos_rvt l=20n nfin=2
+Nde4 deb dl2 vdd vdd pmos_rvt l=20n nfin=2
+Nde5 de deb vss vss nmos_rvt l=20n nfin=2
+Nde6 de deb vdd vdd pmos_rvt l=20n nfin=2
+* ---- delay: four starving devices
 Nda1 da de vdd vdd pmos_rvt l=20n nfin=1
-Nda2 da de ds vss nmos_rvt l=20n nfin=2
-Nda3 ds vdz vss vss nmos_rvt l=40n nfin=1 m=16
-Nda4 dc da vss vss nmos_rvt l=40n nfin=1
-Rda4 dc vss {1*rscale}
-Nda5 dd da vss vss nmos_rvt l=20n nfin=2
-Nda6 dd da vdd vdd pmos_rvt l=20n nfin=2
-Nda7 dnb de dn vss nmos_rvt l=20n nfin=1
-Nda8 dn dd vss vss nmos_rvt l=20n nfin=1
-Nda9 dnb de vdd vdd pmos_rvt l=20n nfin=1
-Nda10 dnb dd vdd vdd pmos_rvt l=20n nfin=1
-Nda11 dnd dnb vss vss nmos_rvt l=20n nfin=2
-Nda12 dnd dnb vdd vdd pmos_rvt l=20n nfin=2
+Nda2 da vdz ds vss nmos_rvt l=40n nfin=1 m=4
+Nda3 ds de vss vss nmos_rvt l=20n nfin=2
+Nda4 dd da vss vss nmos_rvt l=20n nfin=2
+Nda5 dd da vdd vdd pmos_rvt l=20n nfin=2
+* ---- AND: dnb = NAND(dd, de), dnd = NOT dnb
+Nda6 dnb dd dn vss nmos_rvt l=20n nfin=3
+Nda7 dn de vss vss nmos_rvt l=20n nfin=3
+Nda8 dnb dd vdd vdd pmos_rvt l=20n nfin=3
+Nda9 dnb de vdd vdd pmos_rvt l=20n nfin=3
+Nda10 dnd dnb vss vss nmos_rvt l=20n nfin=6
+Nda11 dnd dnb vdd vdd pmos_rvt l=20n nfin=8
 * ---- estimated wire loads
-C1 da vss {cwire}
-C2 dc vss {cwire}
-C3 dd vss {cwire}
-C4 de vss {cwire}
-C5 de_p vss {cwire}
-C6 dn vss {cwire}
-C7 dn2b vss {cwire}
-C8 dnb vss {cwire}
-C9 ds vss {cwire}
-C10 ua vss {cwire}
-C11 uc vss {cwire}
-C12 ud vss {cwire}
-C13 ue vss {cwire}
-C14 ue_p vss {cwire}
-C15 un vss {cwire}
-C16 unb vss {cwire}
-C17 up2b vss {cwire}
-C18 us vss {cwire}
-C19 upd vss {cwire}
-C20 dnd vss {cwire}
+C1 ul0 vss {cwire}
+C2 ul1 vss {cwire}
+C3 ul2 vss {cwire}
+C4 uc0 vss {cwire}
+C5 uc1 vss {cwire}
+C6 ueb vss {cwire}
+C7 ue_s vss {cwire}
+C8 ue vss {cwire}
+C9 ua vss {cwire}
+C10 us vss {cwire}
+C11 ud vss {cwire}
+C12 unb vss {cwire}
+C13 un vss {cwire}
+C14 upd vss {cwire}
+C15 dl0 vss {cwire}
+C16 dl1 vss {cwire}
+C17 dl2 vss {cwire}
+C18 deb vss {cwire}
+C19 de_s vss {cwire}
+C20 de vss {cwire}
+C21 da vss {cwire}
+C22 ds vss {cwire}
+C23 dd vss {cwire}
+C24 dnb vss {cwire}
+C25 dn vss {cwire}
+C26 dnd vss {cwire}
 .ends dzc

@@ -13,11 +13,16 @@
 * joined to den), so the aid PFD starts with the divider, and it and the dead-zone
 * creator keep running in lock with the aid pump off (upd and dnd watch for loss of
 * lock).
+* Hand-over: aidgate (analog/aidgate.sp) watches upd and dnd while aen is high and
+* holds the main pump's next pulse off (wingen's pump gate pg) after every reference
+* cycle in which one passed, so that the aid loop wins wherever its pulses pass; with
+* aen low it is cleared and pg is high.
 *
-* Joins that the ports do not show: wingen's pump gate pg is tied to vdd (the pump
-* pulse always passes); wingen vc and dzc vdz take vbn, so the window
-* and the dead zone track the bias; ibias en is tied to vdd; prechg drives icp, the
-* node of C1 and C2, so that a preset reaches every capacitor of the filter.
+* Joins that the ports do not show: wingen's pump gate pg comes from aidgate, which
+* also takes ref_buf and refd for its timing; wingen vc and dzc vdz take vbn, so the
+* pulse cells and the dead zone's starved part follow the bias; ibias en is tied to
+* vdd; prechg drives icp, the node of C1 and C2, so that a preset reaches every
+* capacitor of the filter.
 *
 * Ports: ref_in and the codes in; clk_out out; ref_buf, div, upd and dnd out to the
 * logic (its clock, the divider it counts, and the aid activity).
@@ -26,7 +31,7 @@
 + b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen m0 m1 m2 m3 m4 ren den aen vdd vss
 xibias  vdd vbn vbp vdd vss ibias
 xrefbuf ref_in ref_buf vdd vss refbuf
-xwingen ref_buf vbn win refd pul pulb rst_pac vdd vdd vss wingen
+xwingen ref_buf vbn win refd pul pulb rst_pac pg vdd vss wingen
 xapd    refd ring win up dn vdd vss apd
 xpac    up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss pac
 xpump   vp vn pul pulb icp vbn vdd vss pump
@@ -38,4 +43,5 @@ xdiv    ring den m0 m1 m2 m3 m4 div vdd vss div
 xpfd    refd div den up2 dn2 vdd vss pfd
 xdzc    up2 dn2 vbn upd dnd vdd vss dzc
 xpump2  upd dnd aen icp vbn vbp vdd vss pump2
+xaidgate upd dnd aen ref_buf refd pg vdd vss aidgate
 .ends eclap

@@ -10,35 +10,37 @@
 * (the loop filter node, shared with the main pump), vbn, vbp (unit bias of ibias),
 * vdd, vss.
 *
-* Current, sized against the main pump. Eight units each way: Nu1 (pmos_rvt l=40n
-* nfin=2 m=8, gate gp = vbp) and Nd1 (nmos_rvt l=40n nfin=2 m=8, gate gn = vbn), one
-* unit mirror device each, copy eight times I0, about 70 uA at typical (the first
-* design had two, 12 to 20 uA); plain two-device stacks (source and switch) keep the
-* most headroom from 0.7 V. The size is set by the hand-over: once the aid PFD's
-* pairing is right, the aid pump must beat the main pump wherever the two disagree.
-* The APD pulls the ring to its nearest edge; an aid error e_aid between half a ring
-* period and a period (the ring on the wrong edge, or acquisition from a wide error)
-* has the main pump pushing the other way at up to its saturated charge, +0.78 /
-* -1.20 fC a cycle at tt and +1.69 / -0.96 fC at ff (bench model, gain code 16, runs
-* build/signoff/model_tt4 and model_ff4, commit 61e36d9; not measured at ss), and the
-* aid pump, with the dead-zone creator passing e_aid - dz, moves I2 x (e_aid - dz).
-* The worst point is e_aid = T/2 at 7 GHz (71.4 ps). With the dead zones of bench
-* aidzone (analog/dzc.sp) and the currents below at icp = 0.35 V: tt 67.2 uA x
-* (71.4 - 42.4) ps = 1.9 fC up and 75.7 uA x (71.4 - 42.0) ps = 2.2 fC down, against
-* 1.20 fC; ff 70.2 uA x 37.3 ps = 2.6 fC and 72.6 uA x 47.5 ps = 3.4 fC, against
-* 1.69 fC; bench aidzone itself, by straight lines through its charges, about 2.6 and
-* 3.9 fC at tt and 4.0 and 5.5 fC at ff at T/2 (analog/dzc.sp). At ss the condition
-* fails, not for the current (55.7 / 75.9 uA) but for the dead zone: no aid charge at
-* all up to +57.9 and -62.0 ps (docs/failures/dzc-dead-zone-wide-ss.md). With the
-* first design's two units (12 to 20 uA) the two pumps could stand off at an error of
-* some 100 ps. Inside the dead zone the aid pump is silent and the main loop alone
-* acts; beyond it the aid loop's gain (I2 a second of pulse width: 67 to 76 aC a ps at
-* tt, 56 to 76 at ss, 70 to 73 at ff, up and down at icp = 0.35 V) is 2.4 to 3.2
-* times the main loop's at tt, 1.3 to 2.5 times at ss and 3.7 to 4.1 times at ff (G_t
-* x T_ref at the codes that the trim picks: 24 to 28, 31 to 43 and 18 to 19 aC a ps a
+* Current. Eight units each way: Nu1 (pmos_rvt l=40n nfin=2 m=8, gate gp = vbp) and Nd1
+* (nmos_rvt l=40n nfin=2 m=8, gate gn = vbn), one unit mirror device each, copy eight
+* times I0, about 70 uA at typical (the first design had two, 12 to 20 uA); plain
+* two-device stacks (source and switch) keep the most headroom from 0.7 V.
+* Hand-over. The APD pulls the ring to its nearest edge; an aid error between half a ring
+* period and a period (the ring on the wrong edge after a slip, or acquisition from a
+* wide error) has the main path pushing the other way, at up to its saturated charge
+* (+0.78 / -1.20 fC a cycle at tt and +1.69 / -0.96 fC at ff, bench model, gain code 16,
+* runs build/signoff/model_tt4 and model_ff4, commit 61e36d9). The eight units were sized
+* for the aid pump to beat that charge at half the 7 GHz ring period (1.9 to 3.4 fC
+* against 1.20 and 1.69 fC at tt and ff with the first exclusive-pulse creator's dead
+* zones), and still the two loops could hold each other near the wrong edge (bench loop,
+* tt, N = 28, started 60 ps late: held at -64 to -67 ps of the divided edge while aen was
+* high). Since the hand-over gate (analog/aidgate.sp), that comparison is moot while aen
+* is high: after every reference cycle in which upd or dnd passes, the gate holds the main
+* pump's next pulse off, so that wherever the aid path acts the main pump is silent from
+* the next cycle on, and the aid loop wins whatever charge the main path would give. Only
+* the aid pulse's own cycle, whose pump pulse starts after it, sees both. The gate
+* catches every pulse that moves charge here (its figures: the aid pump moves nothing
+* for pulses of 14 ps and less at tt, while the gate catches 2 to 5 ps, analog/aidgate.sp).
+* Inside the dead zone (analog/dzc.sp: 14 to 20 ps late, 24 to 32 ps early over the
+* corners, inside the APD's capture) the aid pump is silent and the main loop alone
+* acts. While aen is low the aid pump is powered down (below): upd and dnd, which keep
+* running for the logic's loss-of-lock watch, move nothing, and only its leakage reaches
+* icp. Beyond the dead zone the aid loop's gain (I2 a second of pulse width: 67 to 76 aC
+* a ps at tt, 56 to 76 at ss, 70 to 73 at ff, up and down at icp = 0.35 V) is 2.4 to 3.2
+* times the main loop's at tt, 1.3 to 2.5 times at ss and 3.7 to 4.1 times at ff (G_t x
+* T_ref at the codes that the trim picks: 24 to 28, 31 to 43 and 18 to 19 aC a ps a
 * cycle, from G_t 5.95 to 6.98, 7.68 to 10.66 and 4.43 to 4.71 nA/ps in analog/lpf.sp's
-* tables, the model's figures on the schematic's inputs): the loop is then faster but
-* its margin smaller, until the error is inside the dead zone.
+* tables, the model's figures on the schematic's inputs); with the main pump held, the
+* aid loop acts alone there, faster, until the error is inside the dead zone.
 * Over the control window the current falls where its source runs out of drain
 * voltage (up near icp = 0.5 V, down near 0.2 V); bench aidzone prints it at both ends.
 *

@@ -1,14 +1,17 @@
-"""Enable and dead-zone figures of the aid path from bench aid's points (post script of bench aid).
+"""Enable, dead-zone and hand-over-gate figures of the aid path (post script of bench aidzone).
 
-The deck benches/aid.sp prints one line "aid_point k off up2 dn2 upd dnd q2" for each
-reference cycle k = -1 .. 14 of its run 2: off, the ring edge that causes div's
-edge k minus refd's edge k (ps; positive: div lags, up2 leads); the widths at vdd/2
-of up2, dn2 (the aid PFD) and upd, dnd (the dead-zone creator), in ps, 0 when the
-pulse does not reach vdd/2; q2, the charge that the aid pump puts into icp in that
-cycle (fC, positive: sourced). Cycle -1 comes while aen is low (the PFD held in
-reset), and it has no div edge (off printed as 0). The nominal offsets of cycles
-0 .. 14 are NOMINAL_PS; a measured one further than OFFSET_TOL_PS from its nominal
-means the bench did not place its edges, and fails.
+The deck benches/aidzone.sp prints one line "aid_point k off up2 dn2 upd dnd q2 pul peak"
+for each reference cycle k = -1 .. 22 of its run 2: off, the ring edge that causes
+div's edge k minus refd's edge k (ps; positive: div lags, up2 leads); the widths at
+vdd/2 of up2, dn2 (the aid PFD) and upd, dnd (the dead-zone creator), in ps, 0 when
+the pulse does not reach vdd/2; q2, the charge that the aid pump puts into icp in that
+cycle (fC, positive: sourced); pul, the width of wingen's pump pulse in that cycle (ps,
+0 when the hand-over gate held it); peak, the higher of the peaks of upd and dnd in
+that cycle (V). Cycle -1 comes while the PFD's enable and aen are low (the PFD held in
+reset), and it has no div edge (off printed as 0); cycles 21 and 22 (AEN_LOW_CYCLES,
+with -1) come with aen low and the PFD running. The nominal offsets of cycles 0 .. 22
+are NOMINAL_PS; a measured one further than OFFSET_TOL_PS from its nominal means the
+bench did not place its edges, and fails.
 
 Figures (ps unless named otherwise):
 - en_pre_up2_ps, en_pre_dn2_ps, en_pre_q2_fc: cycle -1, aen low: the aid PFD must
@@ -28,8 +31,21 @@ Figures (ps unless named otherwise):
   faster than the offset, and the line would end below it); dz_in_ps and dz_out_ps
   (dz_dn_in_ps, dz_dn_out_ps): the largest offset without a pulse and the smallest
   with one, which bracket it. Fewer than two passing offsets on a side fail.
-- per cycle 0 .. 14, tagged by the nominal offset (p015, m015, p000, ...): off_ps_TAG,
-  up2_ps_TAG, dn2_ps_TAG, upd_ps_TAG, dnd_ps_TAG, q2_fc_TAG.
+- the hand-over gate (analog/aidgate.sp): a cycle passes an aid pulse when upd or dnd
+  reaches vdd/2 in it; the pump pulse of cycle k must be held (pul 0) when cycle k-1
+  passed one and aen was high in both (hold expected), and must run otherwise, except
+  after a runt (upd or dnd above RUNT_V x vdd without reaching vdd/2), which the gate
+  may catch. gate_missed_n: cycles whose expected hold did not come; gate_false_n:
+  cycles held without cause (no pulse or runt before, or aen low in either cycle);
+  gate_runt_holds_n: holds after a runt; gate_caught_min_ps: the narrowest upd or dnd
+  whose next pump pulse was held; gate_free_max_ps: the widest upd or dnd of an
+  aen-high cycle whose next (aen-high) pump pulse ran (0: none); gate_free_q2_fc: the
+  largest |q2| of such a cycle, the aid pump's charge that the main path then meets;
+  gate_aen_low_pulses_n: cycles of AEN_LOW_CYCLES that passed upd or dnd (the gate must
+  not act on them); pul_ps: the shortest pump pulse that ran (its width at vdd/2).
+- per cycle 0 .. 22, tagged by the nominal offset (p000, p010, m010, ...; the enable
+  cycles 0 and 1 get _en, the cycles with aen low _aenlow): off_ps_TAG, up2_ps_TAG, dn2_ps_TAG,
+  upd_ps_TAG, dnd_ps_TAG, q2_fc_TAG, pul_ps_TAG, held_TAG (1: the pump pulse held).
 
 A missing, doubled or garbled line, a point that the deck reports as missing and a
 number that is not finite raise spice.SimulationError.
@@ -41,11 +57,14 @@ import sys
 
 import spice
 
-NOMINAL_PS = [15, -15, 0, 20, -20, 30, -30, 40, -40, 50, -50, 60, -60, 100, -100]
+NOMINAL_PS = [5, -10, 0, 10, -10, 15, -15, 20, -20, 25, -25, 30, -30, 35, -35, 40, -40, 60, -60,
+              100, -100, 60, -60]
 OFFSET_TOL_PS = 10.0
 ENABLE_CYCLES = (0, 1)
+AEN_LOW_CYCLES = (-1, 21, 22)
+RUNT_V = 0.2                # share of vdd: a peak above it that misses vdd/2 is a runt
 
-POINT = re.compile(r"^\s*aid_point\s+(-?\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+POINT = re.compile(r"^\s*aid_point\s+(-?\d+)" + r"\s+(\S+)" * 8 + r"\s*$")
 
 
 def _number(text, what):
@@ -59,7 +78,7 @@ def _number(text, what):
 
 
 def parse(text):
-    """{k: (off, up2, dn2, upd, dnd, q2)} for k = -1 .. 12 from the log's text."""
+    """{k: (off, up2, dn2, upd, dnd, q2, pul, peak)} for k = -1 .. 22 from the log's text."""
     points = {}
     for line in text.splitlines():
         stripped = line.lstrip()
@@ -104,7 +123,49 @@ def _zero_crossing(pairs, name):
     return (line if floor is None else max(line, floor)), floor, o1
 
 
-def figures(points):
+def gate_figures(points, vdd):
+    """The hand-over gate's figures (module docstring) from the points of every cycle."""
+    out = {}
+    cycles = sorted(points)
+    aen = {k: k not in AEN_LOW_CYCLES for k in cycles}
+    passed = {k: _width(points[k][3]) > 0 or _width(points[k][4]) > 0 for k in cycles}
+    runt = {k: not passed[k] and points[k][7] > RUNT_V * vdd for k in cycles}
+    held = {k: _width(points[k][6]) == 0 for k in cycles}
+    ran = [points[k][6] for k in cycles if not held[k]]
+    if not ran:
+        raise spice.SimulationError("no pump pulse ran in any cycle: the gate or the pulse chain is stuck")
+    missed = false = runts = 0
+    caught, free, free_q = [], [], []
+    for k in cycles[1:]:
+        j = k - 1
+        both = aen[j] and aen[k]
+        expect = both and passed[j]
+        if expect and not held[k]:
+            missed += 1
+        if held[k] and not expect:
+            if both and runt[j]:
+                runts += 1
+            else:
+                false += 1
+        if expect and held[k]:
+            caught.append(max(points[j][3], points[j][4]))
+        if both and not held[k]:
+            free.append(max(points[j][3], points[j][4]))
+            free_q.append(abs(points[j][5]))
+    out["gate_missed_n"] = missed
+    out["gate_false_n"] = false
+    out["gate_runt_holds_n"] = runts
+    if caught:
+        out["gate_caught_min_ps"] = min(caught)
+    out["gate_free_max_ps"] = max(free) if free else 0.0
+    out["gate_free_q2_fc"] = max(free_q) if free_q else 0.0
+    out["gate_aen_low_pulses_n"] = sum(1 for k in AEN_LOW_CYCLES if k in points and passed[k])
+    out["pul_ps"] = min(ran)
+    return out
+
+
+def figures(points, vdd=0.7):
+    """Every figure (module docstring); vdd, the supply, for the runt threshold of the gate."""
     out = {}
     for k, nominal in enumerate(NOMINAL_PS):
         off = points[k][0]
@@ -120,7 +181,8 @@ def figures(points):
     out["en_q2_fc"] = max(abs(p[5]) for p in en)
     out["en_pair_err_ps"] = max(abs((p[1] - p[2]) - p[0]) for p in en)
 
-    by_nominal = {nominal: points[k] for k, nominal in enumerate(NOMINAL_PS) if k not in ENABLE_CYCLES}
+    by_nominal = {nominal: points[k] for k, nominal in enumerate(NOMINAL_PS)
+                  if k not in ENABLE_CYCLES and k not in AEN_LOW_CYCLES}
     zero = by_nominal[0]
     out["trst_ps"] = min(_width(zero[1]), _width(zero[2]))
     plus, minus = by_nominal[20], by_nominal[-20]
@@ -144,21 +206,39 @@ def figures(points):
         out["dz_dn_in_ps"] = dz_in
     out["dz_dn_out_ps"] = dz_out
 
+    out.update(gate_figures(points, vdd))
+
     for k, nominal in enumerate(NOMINAL_PS):
-        tag = _tag(nominal)
-        off, up2, dn2, upd, dnd, q2 = points[k]
+        tag = _tag(nominal) + ("_en" if k in ENABLE_CYCLES else "_aenlow" if k in AEN_LOW_CYCLES else "")
+        off, up2, dn2, upd, dnd, q2, pul, peak = points[k]
         out[f"off_ps_{tag}"] = off
         out[f"up2_ps_{tag}"] = up2
         out[f"dn2_ps_{tag}"] = dn2
         out[f"upd_ps_{tag}"] = upd
         out[f"dnd_ps_{tag}"] = dnd
         out[f"q2_fc_{tag}"] = q2
+        out[f"pul_ps_{tag}"] = pul
+        out[f"held_{tag}"] = 1 if _width(pul) == 0 else 0
     return out
+
+
+VDD = re.compile(r"(?m)^\s*vdd_v\s*=\s*(\S+)\s*$")
+
+
+def supply(text):
+    """The supply (V) that the deck prints (vdd_v = ...); missing or not a number fails."""
+    match = VDD.search(text)
+    if not match:
+        raise spice.SimulationError("the log holds no vdd_v line")
+    value = _number(match.group(1), "vdd_v")
+    if not 0.3 < value < 1.2:
+        raise spice.SimulationError(f"vdd_v = {value} V is not a supply of this kit")
+    return value
 
 
 def main(argv):
     text = spice.post_log_text(argv)
-    for name, value in figures(parse(text)).items():
+    for name, value in figures(parse(text), supply(text)).items():
         spice.print_figure(name, value)
 
 

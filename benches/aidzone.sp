@@ -1,14 +1,15 @@
-Eclap aid-path bench: aid PFD from refd, its enable, the dead zone, the aid pump's current and leakage
-* Blocks: div, pfd, dzc and pump2 as at the top, biased by the real ibias cell (en
-* high); the PFD's reference is refd from refbuf and wingen, as at the top.
-* Sources: the ring clock, den and aen enter from ideal sources through kit inverters
-* (INVx1_ASAP7_75t_R: real edges and source impedance), the codes m0..m4 through
-* 1 kohm, the reference as at the top (below). Loads: div drives the aid PFD and 5 fF
-* (the logic's input); upd, dnd drive the aid pump and 3 fF each (the logic's
-* inputs); the ring node carries 1 fF besides the divider (a stand-in for the output
-* buffer and the APD input, which the ring itself drives with fast edges); icp is
-* held by ideal sources (the loop filter's stand-in, whose node moves by millivolts
-* a cycle).
+Eclap aid-path bench: aid PFD from refd, its enable, the dead zone, the hand-over gate, the aid pump's current and leakage
+* Blocks: div, pfd, dzc, aidgate and pump2 as at the top, biased by the real ibias cell
+* (en high); the PFD's reference is refd from refbuf and wingen, as at the top, and the
+* hand-over gate's pg drives wingen's pump gate input, as at the top.
+* Sources: the ring clock, den, the PFD's enable and aen enter from ideal sources through
+* kit inverters (INVx1_ASAP7_75t_R: real edges and source impedance), the codes m0..m4
+* through 1 kohm, the reference as at the top (below). Loads: div drives the aid PFD and
+* 5 fF (the logic's input); upd, dnd drive the aid pump, the hand-over gate and 3 fF
+* each (the logic's inputs); the ring node carries 1 fF besides the divider (a stand-in
+* for the output buffer and the APD input, which the ring itself drives with fast
+* edges); icp is held by ideal sources (the loop filter's stand-in, whose node moves by
+* millivolts a cycle).
 *
 * Runs (alterparam, then a transient from zero each time, the supplies ramped in
 * 50 ps: uic, no operating point; see the end of this header):
@@ -17,28 +18,33 @@ Eclap aid-path bench: aid PFD from refd, its enable, the dead zone, the aid pump
 *    edges in run 2), div_n28 (the ratio over two periods), div_delay_ps (D_div) and
 *    ref_to_refd_ps (ref_in to refd at vdd/2, the delay that run 2 places its
 *    reference edges by). The divider's ratios, standby and current are bench aid's.
-* 2. Enable and dead zone, ring at 7 GHz, N = 28. aen is low (the aid PFD held in
-*    reset) through reference cycle -1, whose refd edge has no divider edge (the
-*    divider is not yet counted out): it must leave nothing set. aen rises 1.5 ns
-*    before the first paired edges. Cycles 0 and 1 are the enable test: the divider
-*    started in step with the reference, errors of +15 and -15 ps (inside the dead
-*    zone at every corner): no aid pulse may pass and the PFD must pair refd with the
-*    divider edge of the same cycle. Cycles 2 to 14 step the offset (0, +-20, +-30,
-*    +-40, +-50, +-60, +-100 ps) for the PFD's reset width and balance and the dead
-*    zone.
+* 2. Enable, dead zone and hand-over gate, ring at 7 GHz, N = 28. The aid PFD's enable
+*    pfen (den at the top; here apart from den so that the PFD starts in step with the
+*    divider's first counted edge) and aen (the aid pump's and the gate's) are low
+*    through reference cycle -1, whose refd edge has no divider edge (the divider is
+*    not yet counted out): it must leave nothing set. Both rise 1.5 ns before the first
+*    paired edges. Cycles 0 and 1 are the enable test: the divider started in step with
+*    the reference, errors of +5 and -10 ps (inside the dead zone at every corner): no
+*    aid pulse may pass and the PFD must pair refd with the divider edge of the same
+*    cycle. Cycles 2 to 20 step the offset (0, +-10, +-15, +-20, +-25, +-30, +-35, +-40,
+*    +-60, +-100 ps) for the PFD's reset width and balance and the dead zone. aen falls
+*    1.5 ns before the paired edges of cycle 21 (pfen stays high): cycles 21 and 22
+*    (+60 and -60 ps) pass upd and dnd with aen low, where the gate must leave pg high.
 *    Offset = t(causing ring edge) - t(refd edge), positive when div lags (up2, the
 *    ring must speed up). The deck prints one line a cycle, "aid_point k off up2 dn2
-*    upd dnd q2" (widths at vdd/2, 0 for no crossing; q2 the charge that pump2,
+*    upd dnd q2 pul peak" (widths at vdd/2, 0 for no crossing; q2 the charge that pump2,
 *    driven by the dead-zone creator, puts into icp at 0.35 V in that cycle, positive
-*    = sourced), and aen_lead_ns (aen's rise before the first paired refd edge);
-*    benches/aid_measure.py, the post script, computes the figures and says what
-*    each means (en_*, trst_ps, aid_offset_ps, dz_ps, dz_dn_ps and per offset).
+*    = sourced; pul the width of wingen's pump pulse in that cycle, 0 when the gate held
+*    it; peak the higher of the peaks of upd and dnd), and aen_lead_ns (aen's rise
+*    before the first paired refd edge); benches/aid_measure.py, the post script,
+*    computes the figures and says what each means (en_*, trst_ps, aid_offset_ps,
+*    dz_ps, dz_dn_ps, gate_*, and per offset).
 * 3. Aid pump, in run 2, on a second pump2 (the same cell) driven by its own
 *    sources: i2_up_ua_VV, i2_dn_ua_VV: average current into (up) or out of (down)
 *    icp with upd (dnd) high and aen high, icp at 0.VV V (0.20, 0.35, 0.50 V);
 *    i2_ua the mean of up and down at 0.35 V. Then aen low, with upd and dnd both
 *    high: i2_leak_na_VV, the average current into icp at 0.10, 0.35, 0.60 V over
-*    the last 4 ns of 8 ns at each level (positive: into icp).
+*    the last 8 ns of 24 ns at each level (positive: into icp).
 * Figures come from the schematic (transistors with estimated wire loads).
 * No operating point: with this kit's models the divider's operating point fails at
 * and below 20 C unless every node gets a shunt conductance (rshunt), and a shunt
@@ -78,15 +84,19 @@ rm4 m4s m4 1k
 * ---- the aid path
 xdiv ring den m0 m1 m2 m3 m4 div vddd 0 div
 cdiv div 0 5f
-xpfd refd div aen up2 dn2 vdd 0 pfd
+xpfd refd div pfen up2 dn2 vdd 0 pfd
 xdzc up2 dn2 vbn upd dnd vdd 0 dzc
 cupd upd 0 3f
 cdnd dnd 0 3f
 xp2 upd dnd aen icp vbn vbp vdd 0 pump2
 vicp icp 0 0.35
-* ---- aen: low (the aid PFD held in reset) until 1.5 ns before the first paired edge
-*      (tc - 1.5 ns), then high; an ideal step through a kit inverter
-vae aes 0 pwl(0 {vdd} {tc-1.5n-5p} {vdd} {tc-1.5n+5p} 0)
+xag upd dnd aen ref_buf refd pg vdd 0 aidgate
+* ---- pfen (the aid PFD's enable): low (the PFD held in reset) until 1.5 ns before the
+*      first paired edge (tc - 1.5 ns), then high; aen: the same rise, and a fall 1.5 ns
+*      before the paired edges of cycle 21; ideal steps through kit inverters
+vpe pes 0 pwl(0 {vdd} {tc-1.5n-5p} {vdd} {tc-1.5n+5p} 0)
+xpe 0 vdd pes pfen INVx1_ASAP7_75t_R
+vae aes 0 pwl(0 {vdd} {tc-1.5n-5p} {vdd} {tc-1.5n+5p} 0 {tc+21*4n-1.5n-5p} 0 {tc+21*4n-1.5n+5p} {vdd})
 xae 0 vdd aes aen INVx1_ASAP7_75t_R
 * ---- reference, as at the top: an ideal 0-to-vdd source (50 ps edges, 2 ns high)
 *      through 200 ohm and a 10 fF pad into refbuf; ref_buf drives wingen and 5 fF
@@ -95,16 +105,21 @@ xae 0 vdd aes aen INVx1_ASAP7_75t_R
 *      the reference side, the decision latch's clock inverter and the early side);
 *      win carries 0.6 fF for the APD's window inputs (10 fins), pul and pulb 4 fF
 *      (the pump's switches), rst_pac 3 fF (the PAC's reset).
-*      Edge k (k = -1 .. 14) of ref_in crosses vdd/2 at tc + k 4 ns - off_k - tdrw,
+*      Edge k (k = -1 .. 22) of ref_in crosses vdd/2 at tc + k 4 ns - off_k - tdrw,
 *      tdrw the ref_in-to-refd delay (measured in run 1), so that refd's edge k lies
-*      off_k before the ring edge that causes div's edge k. Edge -1 comes while aen
-*      is low (the PFD must stay cleared); offsets k = 0 .. 12 in order:
-*      +15, -15, 0, +20, -20, +30, -30, +40, -40, +50, -50, +60, -60, +100, -100 ps.
+*      off_k before the ring edge that causes div's edge k. Edge -1 comes while pfen
+*      and aen are low (the PFD must stay cleared); offsets k = 0 .. 22 in order:
+*      +5, -10, 0, +10, -10, +15, -15, +20, -20, +25, -25, +30, -30, +35, -35, +40, -40,
+*      +60, -60, +100, -100 ps, then +60 and -60 ps with aen low.
 .param tdrw=0
-.param r0={tc-4n-(0p)-tdrw} r1={tc+0*4n-(15p)-tdrw} r2={tc+1*4n-(-15p)-tdrw} r3={tc+2*4n-(0p)-tdrw} r4={tc+3*4n-(20p)-tdrw}
-.param r5={tc+4*4n-(-20p)-tdrw} r6={tc+5*4n-(30p)-tdrw} r7={tc+6*4n-(-30p)-tdrw} r8={tc+7*4n-(40p)-tdrw} r9={tc+8*4n-(-40p)-tdrw}
-.param r10={tc+9*4n-(50p)-tdrw} r11={tc+10*4n-(-50p)-tdrw} r12={tc+11*4n-(60p)-tdrw} r13={tc+12*4n-(-60p)-tdrw} r14={tc+13*4n-(100p)-tdrw}
-.param r15={tc+14*4n-(-100p)-tdrw}
+.param r0={tc-4n-(0p)-tdrw} r1={tc+0*4n-(5p)-tdrw} r2={tc+1*4n-(-10p)-tdrw} r3={tc+2*4n-(0p)-tdrw}
+.param r4={tc+3*4n-(10p)-tdrw} r5={tc+4*4n-(-10p)-tdrw} r6={tc+5*4n-(15p)-tdrw}
+.param r7={tc+6*4n-(-15p)-tdrw} r8={tc+7*4n-(20p)-tdrw} r9={tc+8*4n-(-20p)-tdrw}
+.param r10={tc+9*4n-(25p)-tdrw} r11={tc+10*4n-(-25p)-tdrw} r12={tc+11*4n-(30p)-tdrw}
+.param r13={tc+12*4n-(-30p)-tdrw} r14={tc+13*4n-(35p)-tdrw} r15={tc+14*4n-(-35p)-tdrw}
+.param r16={tc+15*4n-(40p)-tdrw} r17={tc+16*4n-(-40p)-tdrw} r18={tc+17*4n-(60p)-tdrw}
+.param r19={tc+18*4n-(-60p)-tdrw} r20={tc+19*4n-(100p)-tdrw} r21={tc+20*4n-(-100p)-tdrw}
+.param r22={tc+21*4n-(60p)-tdrw} r23={tc+22*4n-(-60p)-tdrw}
 vrf refs 0 pwl(0 0
 + {r0-25p} 0 {r0+25p} {vdd} {r0+2n-25p} {vdd} {r0+2n+25p} 0
 + {r1-25p} 0 {r1+25p} {vdd} {r1+2n-25p} {vdd} {r1+2n+25p} 0
@@ -121,12 +136,20 @@ vrf refs 0 pwl(0 0
 + {r12-25p} 0 {r12+25p} {vdd} {r12+2n-25p} {vdd} {r12+2n+25p} 0
 + {r13-25p} 0 {r13+25p} {vdd} {r13+2n-25p} {vdd} {r13+2n+25p} 0
 + {r14-25p} 0 {r14+25p} {vdd} {r14+2n-25p} {vdd} {r14+2n+25p} 0
-+ {r15-25p} 0 {r15+25p} {vdd} {r15+2n-25p} {vdd} {r15+2n+25p} 0)
++ {r15-25p} 0 {r15+25p} {vdd} {r15+2n-25p} {vdd} {r15+2n+25p} 0
++ {r16-25p} 0 {r16+25p} {vdd} {r16+2n-25p} {vdd} {r16+2n+25p} 0
++ {r17-25p} 0 {r17+25p} {vdd} {r17+2n-25p} {vdd} {r17+2n+25p} 0
++ {r18-25p} 0 {r18+25p} {vdd} {r18+2n-25p} {vdd} {r18+2n+25p} 0
++ {r19-25p} 0 {r19+25p} {vdd} {r19+2n-25p} {vdd} {r19+2n+25p} 0
++ {r20-25p} 0 {r20+25p} {vdd} {r20+2n-25p} {vdd} {r20+2n+25p} 0
++ {r21-25p} 0 {r21+25p} {vdd} {r21+2n-25p} {vdd} {r21+2n+25p} 0
++ {r22-25p} 0 {r22+25p} {vdd} {r22+2n-25p} {vdd} {r22+2n+25p} 0
++ {r23-25p} 0 {r23+25p} {vdd} {r23+2n-25p} {vdd} {r23+2n+25p} 0)
 rref refs ref_in 200
 cpad ref_in 0 10f
 xrb ref_in ref_buf vdd 0 refbuf
 clog ref_buf 0 5f
-xwg ref_buf vbn win refd pul pulb rst_pac vdd vdd 0 wingen
+xwg ref_buf vbn win refd pul pulb rst_pac pg vdd 0 wingen
 capd refd 0 0.5f
 cwin win 0 0.6f
 cpul pul 0 4f
@@ -136,7 +159,7 @@ crst rst_pac 0 3f
 * ---- a second pump2 for its current and leakage (measured in run 2):
 *      upd held 8-14 ns, dnd 14-20 ns, icp2 at 0.20/0.35/0.50 V for 2 ns each;
 *      aen low from 21.5 ns with upd and dnd both held high again from 22 ns,
-*      icp2 at 0.10/0.35/0.60 V for 8 ns each from 24 ns.
+*      icp2 at 0.10/0.35/0.60 V for 24 ns each from 24 ns.
 vub ubs 0 pwl(0 {vdd} 7.99n {vdd} 8n 0 13.99n 0 14n {vdd} 21.99n {vdd} 22n 0)
 vdb dbs 0 pwl(0 {vdd} 13.99n {vdd} 14n 0 19.99n 0 20n {vdd} 21.99n {vdd} 22n 0)
 vab abs 0 pwl(0 0 21.49n 0 21.5n {vdd})
@@ -146,12 +169,13 @@ xab 0 vdd abs aenb2 INVx1_ASAP7_75t_R
 xp3 upb dnb aenb2 icp2 vbn vbp vdd 0 pump2
 vicp2 icp2 0 pwl(0 0.35 7.99n 0.35 8n 0.2 9.99n 0.2 10n 0.35 11.99n 0.35 12n 0.5
 + 13.99n 0.5 14n 0.2 15.99n 0.2 16n 0.35 17.99n 0.35 18n 0.5 23.99n 0.5 24n 0.1
-+ 31.99n 0.1 32n 0.35 39.99n 0.35 40n 0.6)
++ 47.99n 0.1 48n 0.35 71.99n 0.35 72n 0.6)
 * ---- wire loads of the bench's own nets
 cw1 ring 0 {cwire}
 cw2 den 0 {cwire}
 cw3 ref_buf 0 {cwire}
 cw7 aen 0 {cwire}
+cw9 pfen 0 {cwire}
 cw8 ref_in 0 {cwire}
 cw4 upb 0 {cwire}
 cw5 dnb 0 {cwire}
@@ -159,7 +183,7 @@ cw6 aenb2 0 {cwire}
 .options method=trap
 .control
 * keep only the waveforms that are measured (memory and time of the long runs)
-save v(vdd) v(ring) v(div) v(ref_buf) v(ref_in) v(refd) v(aen) v(up2) v(dn2) v(upd) v(dnd) v(xdiv.c0) i(vdiv) i(vicp) i(vicp2)
+save v(vdd) v(ring) v(div) v(ref_buf) v(ref_in) v(refd) v(aen) v(up2) v(dn2) v(upd) v(dnd) v(pul) v(xdiv.c0) i(vdiv) i(vicp) i(vicp2)
 * every vector that outlives one analysis is made here, before the first one
 let vh = 0
 let tcal = 0
@@ -232,16 +256,18 @@ alterparam nd=28
 alterparam tc=$&tcal
 alterparam tdrw=$&tdrw
 reset
-let tstop = tcal + 14*4e-9 + 1.2e-9
+let tstop = tcal + 22*4e-9 + 2.0e-9
 tran 1p $&tstop 0 1p uic
 let vh = vecmax(v(vdd))/2
-* each cycle k = -1 .. 14: the refd edge, the div edge, the widths at vdd/2 of up2,
+* each cycle k = -1 .. 22: the refd edge, the div edge, the widths at vdd/2 of up2,
 * dn2, upd, dnd (0 when the pulse does not reach vdd/2) and pump2's charge into icp,
-* from 0.45 ns before the causing ring edge for 1.2 ns; printed as
-* "aid_point k off up2 dn2 upd dnd q2" (ps, fC; for k = -1, before aen rises, off is 0
-* and no div edge is looked for) and read by benches/aid_measure.py
+* from 0.45 ns before the causing ring edge for 1.2 ns; the width of wingen's pump
+* pulse pul from 0.05 ns before the refd edge for 1.8 ns (0 when held); the higher
+* peak of upd and dnd; printed as "aid_point k off up2 dn2 upd dnd q2 pul peak" (ps,
+* fC, ps, V; for k = -1, before pfen rises, off is 0 and no div edge is looked for)
+* and read by benches/aid_measure.py
 let k = -1
-while k le 14
+while k le 22
   let ts = tcal + k*4e-9 - 0.45e-9
   let te = ts + 1.2e-9
   let tref = 0
@@ -274,6 +300,7 @@ while k le 14
   end
   let wud = 0
   meas tran pk max v(upd) from=$&ts to=$&te
+  let pku = pk
   if pk > vh
     meas tran wa when v(upd)=$&vh rise=1 from=$&ts
     meas tran wb when v(upd)=$&vh fall=1 from=$&wa
@@ -281,6 +308,10 @@ while k le 14
   end
   let wdd = 0
   meas tran pk max v(dnd) from=$&ts to=$&te
+  let pkud = pk
+  if pku > pkud
+    let pkud = pku
+  end
   if pk > vh
     meas tran wa when v(dnd)=$&vh rise=1 from=$&ts
     meas tran wb when v(dnd)=$&vh fall=1 from=$&wa
@@ -288,9 +319,21 @@ while k le 14
   end
   meas tran qc integ i(vicp) from=$&ts to=$&te
   let qf = qc*1e15
-  echo "aid_point $&k $&offm $&wu $&wd $&wud $&wdd $&qf"
+  let wp = 0
+  let tps = tref - 0.05e-9
+  let tpe = tref + 1.75e-9
+  meas tran pk max v(pul) from=$&tps to=$&tpe
+  if pk > vh
+    meas tran wa when v(pul)=$&vh rise=1 from=$&tps
+    meas tran wb when v(pul)=$&vh fall=1 from=$&wa
+    let wp = (wb - wa)*1e12
+  end
+  echo "aid_point $&k $&offm $&wu $&wd $&wud $&wdd $&qf $&wp $&pkud"
   let k = k + 1
 end
+* the supply, for the post script's runt threshold
+let vddv = 2*vh
+echo "vdd_v = $&vddv"
 * the edge of aen (its half-swing crossing) against the first paired refd edge
 meas tran tae when v(aen)=$&vh rise=1 from=0.5n
 meas tran tr0 when v(refd)=$&vh rise=1 from=$&tae
@@ -303,9 +346,9 @@ meas tran iu50 avg i(vicp2) from=13.0n to=13.99n
 meas tran id20 avg i(vicp2) from=15.0n to=15.99n
 meas tran id35 avg i(vicp2) from=17.0n to=17.99n
 meas tran id50 avg i(vicp2) from=19.0n to=19.99n
-meas tran il10 avg i(vicp2) from=28n to=31.99n
-meas tran il35 avg i(vicp2) from=36n to=39.99n
-meas tran il60 avg i(vicp2) from=44n to=47.99n
+meas tran il10 avg i(vicp2) from=40n to=47.99n
+meas tran il35 avg i(vicp2) from=64n to=71.99n
+meas tran il60 avg i(vicp2) from=88n to=95.99n
 let x = iu20*1e6
 echo "i2_up_ua_20 = $&x"
 let x = iu35*1e6

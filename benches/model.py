@@ -230,7 +230,11 @@ AID_PERIOD = 1.6e-9        # the aid deck's cycle
 # (32 copies of the PAC with their kit inverters), past the bench's budget.
 PAC_CODES = [0, 5, 10, 15, 16, 21, 26, 31]
 PAC_SEGMENTS = [(0, 15), (16, 31)]
-AID_OFFSETS = [0, 20e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12, 160e-12, 200e-12]
+# The aid stage's coarse offsets (each + and -), then fine ones AID_FINE_STEP apart inside
+# each side's bracket (stage_aid), at a maximum step of AID_STEP.
+AID_OFFSETS = [0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 80e-12, 100e-12, 130e-12, 160e-12, 200e-12]
+AID_FINE_STEP = 1e-12
+AID_STEP = 1e-12
 
 
 class Bench:
@@ -1023,28 +1027,28 @@ def stage_div(bench):
     return float(delays[0]), ratio
 
 
-def stage_aid(bench, div_delay):
-    """Dead zone (up and down, s) and the aid pump's current (A) and charge slope.
+def aid_run(bench, div_delay, offsets, name, currents=False):
+    """One deck of the aid path, one nominal offset (s) a cycle of AID_PERIOD: rows.
 
     The aid PFD's reference input is driven as refd is (through two inverters, 2 + 2 and
     4 + 4 fins), its divider input as div is (a pulse one 7.0 GHz period wide through
-    2 + 2 and 4 + 5 fins, the divider's output buffer, plus the logic's 5 fF). The offset
+    2 + 2 and 4 + 4 fins, the divider's output buffer, plus the logic's 5 fF). The offset
     of a cycle is the ring edge that causes div minus refd: the div input's edge less
-    div_delay, minus the reference input's edge. The dead-zone creator takes vbn; the
-    aid pump drives icp held at ICP_LEVEL, aen high. One offset a cycle of AID_PERIOD
-    (every block is cleared within the cycle: the PFD resets once both edges are in).
-    A second aid pump with upd (then dnd) held high gives the current.
+    div_delay, minus the reference input's edge, as measured (the 5 fF on div delays its
+    edge by some ps against the nominal offset). The dead-zone creator takes vbn; the aid
+    pump drives icp held at ICP_LEVEL, aen high. Every block is cleared within the cycle
+    (the PFD resets once both edges are in). With currents, a second aid pump with upd
+    held high and a third with dnd held high give the pump's current.
+    Returns (rows, pfd_rows, nominal-to-measured rows, (i_up, i_dn) or None): rows
+    (measured offset, upd width, dnd width, charge into icp), pfd_rows (measured offset,
+    up2 width, dn2 width).
     """
     period = 1 / (TOP_CHANNEL * F_REF)
-    offsets = []
-    for o in AID_OFFSETS:
-        offsets += [o, -o] if o else [0.0]
     t_start = 0.5e-9
-    ref_pts, div_pts, nominal = [(0.0, 0)], [(0.0, 0)], []
+    ref_pts, div_pts = [(0.0, 0)], [(0.0, 0)]
     for k, off in enumerate(offsets):
         t_ref = t_start + k * AID_PERIOD
         t_div = t_ref + off + div_delay
-        nominal.append(off)
         ref_pts += pulse_points(t_ref, t_ref + AID_PERIOD / 2)[1:]
         div_pts += pulse_points(t_div, t_div + period)[1:]
     t_stop = t_start + len(offsets) * AID_PERIOD
@@ -1062,16 +1066,19 @@ def stage_aid(bench, div_delay):
               "Cupd upd 0 3f", "Cdnd dnd 0 3f",
               bench.x("p2", "pump2", upd="upd", dnd="dnd", aen="vdd", icp="icp", vbn="vbn", vbp="vbp",
                       vdd="vdd", vss="0"),
-              f"Vicp icp 0 {ICP_LEVEL}",
-              # the DC current: a second aid pump, upd high (source), then a third, dnd high (sink)
-              bench.x("p2u", "pump2", upd="vdd", dnd="0", aen="vdd", icp="icu", vbn="vbn", vbp="vbp",
-                      vdd="vdd", vss="0"), f"Vicu icu 0 {ICP_LEVEL}",
-              bench.x("p2d", "pump2", upd="0", dnd="vdd", aen="vdd", icp="icd", vbn="vbn", vbp="vbp",
-                      vdd="vdd", vss="0"), f"Vicd icd 0 {ICP_LEVEL}"]
-    cols = ["v(refq)", "v(divq)", "v(upd)", "v(dnd)", "v(up2)", "v(dn2)", "i(vicp)", "i(vicu)", "i(vicd)"]
-    data = bench.run("aid", "\n".join(lines) + "\n" + tran(bench.step, t_stop, "aid.txt", cols), cols, t_end=t_stop)
+              f"Vicp icp 0 {ICP_LEVEL}"]
+    cols = ["v(refq)", "v(divq)", "v(upd)", "v(dnd)", "v(up2)", "v(dn2)", "i(vicp)"]
+    if currents:
+        # the DC current: a second aid pump, upd high (source), then a third, dnd high (sink)
+        lines += [bench.x("p2u", "pump2", upd="vdd", dnd="0", aen="vdd", icp="icu", vbn="vbn", vbp="vbp",
+                          vdd="vdd", vss="0"), f"Vicu icu 0 {ICP_LEVEL}",
+                  bench.x("p2d", "pump2", upd="0", dnd="vdd", aen="vdd", icp="icd", vbn="vbn", vbp="vbp",
+                          vdd="vdd", vss="0"), f"Vicd icd 0 {ICP_LEVEL}"]
+        cols += ["i(vicu)", "i(vicd)"]
+    step = min(bench.step, AID_STEP)
+    data = bench.run(name, "\n".join(lines) + "\n" + tran(step, t_stop, f"{name}.txt", cols), cols, t_end=t_stop)
     time = data["time"]
-    rows, pfd_rows = [], []
+    rows, pfd_rows, placed = [], [], []
     for k, off in enumerate(offsets):
         t0 = t_start + k * AID_PERIOD
         tr = mm.first_crossing(time, data["v(refq)"], bench.vdd / 2, True, t0 - 0.1e-9, t0 + 0.2e-9)
@@ -1080,12 +1087,64 @@ def stage_aid(bench, div_delay):
         measured = td - div_delay - tr
         span = (t0 - 0.35e-9, t0 + 0.9e-9)
         widths = {}
-        for name in ("upd", "dnd", "up2", "dn2"):
-            p = mm.pulse(time, data[f"v({name})"], bench.vdd, *span)
-            widths[name] = 0.0 if p is None else p[1] - p[0]
+        for net in ("upd", "dnd", "up2", "dn2"):
+            p = mm.pulse(time, data[f"v({net})"], bench.vdd, *span)
+            widths[net] = 0.0 if p is None else p[1] - p[0]
         q = mm.charge(time, data["i(vicp)"], t0 - 0.35e-9, t0 - 0.35e-9 + AID_PERIOD)
         rows.append((measured, widths["upd"], widths["dnd"], q))
         pfd_rows.append((measured, widths["up2"], widths["dn2"]))
+        placed.append((off, measured))
+    amps = (float(data["i(vicu)"][0]), -float(data["i(vicd)"][0])) if currents else None
+    return rows, pfd_rows, placed, amps
+
+
+def fine_offsets(rows, placed, side, step=None):
+    """Nominal offsets (s) that fill the bracket of one side's dead zone at AID_FINE_STEP.
+
+    rows: (measured offset, upd width, dnd width, q) of the coarse pass; placed: its
+    (nominal, measured) pairs, whose mean difference is the drive's skew; side: +1 (upd,
+    late ring) or -1 (dnd). The bracket runs from the largest |offset| of that side that
+    passed nothing to the smallest that passed a pulse; the fine offsets lie inside it.
+    """
+    step = AID_FINE_STEP if step is None else step
+    skew = float(np.mean([m - n for n, m in placed]))
+    col = 1 if side > 0 else 2
+    quiet = [abs(r[0]) for r in rows if r[0] * side >= 0 and r[col] <= 0]
+    active = [abs(r[0]) for r in rows if r[0] * side > 0 and r[col] > 0]
+    if not quiet or not active:
+        raise mm.MeasurementError(f"aid path: the coarse offsets do not bracket the {'up' if side > 0 else 'down'} "
+                                  "side's dead zone")
+    lo, hi = max(quiet), min(active)
+    if not lo < hi:
+        raise mm.MeasurementError("aid path: a pulse at a smaller offset than one without: not monotonic")
+    # the ends themselves are measured already: the last fine offset lies at least half a
+    # step inside the bracket
+    count = int(np.floor((hi - lo) / step - 0.5))
+    return [side * (lo + j * step) - skew for j in range(1, count + 1)]
+
+
+def stage_aid(bench, div_delay):
+    """Dead zone (up and down, s) and the aid pump's current (A) and charge slope.
+
+    Two decks (aid_run): the coarse offsets AID_OFFSETS (+ and -) with the aid pump's
+    current, then the fine offsets AID_FINE_STEP apart inside each side's bracket
+    (fine_offsets), so that the dead zone, the offset at which upd (dnd) first passes,
+    is bracketed to AID_FINE_STEP; the rows of both decks make the figures. Both at
+    AID_STEP, the narrow pulses near the dead zone's edge (a few ps) needing finer steps
+    than the bench's STEP_WARM (at 3.93 ps the dead-zone creator's pulses near its edge
+    came out up to 5 ps narrower than at 0.5 ps, and the dead zone 3.5 ps wider: scratch
+    runs of the stage's own deck, tt, schematic).
+    """
+    offsets = []
+    for o in AID_OFFSETS:
+        offsets += [o, -o] if o else [0.0]
+    rows, pfd_rows, placed, amps = aid_run(bench, div_delay, offsets, "aid", currents=True)
+    fine = fine_offsets(rows, placed, 1) + fine_offsets(rows, placed, -1)
+    if fine:
+        rows2, pfd2, _, _ = aid_run(bench, div_delay, fine, "aid_fine")
+        rows, pfd_rows = rows + rows2, pfd_rows + pfd2
+    rows = sorted(rows)
+    pfd_rows = sorted(pfd_rows)
     up_rows = [(o, wu) for o, wu, wd, q in rows if o > -1e-12]
     dn_rows = [(-o, wd) for o, wu, wd, q in rows if o < 1e-12]
     wrong = [(o, wu, wd) for o, wu, wd, q in rows if (o > 0 and wd > 0) or (o < 0 and wu > 0)]
@@ -1093,10 +1152,9 @@ def stage_aid(bench, div_delay):
         o, wu, wd = wrong[0]
         raise mm.MeasurementError(f"aid path: at an offset of {o * 1e12:+.1f} ps the wrong side pulsed "
                                   f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
-    dz_up = mm.dead_zone([r[0] for r in up_rows], [r[1] for r in up_rows])
-    dz_dn = mm.dead_zone([r[0] for r in dn_rows], [r[1] for r in dn_rows])
-    i_up = float(data["i(vicu)"][0])
-    i_dn = -float(data["i(vicd)"][0])
+    dz_up = mm.dead_zone([max(r[0], 0.0) for r in up_rows], [r[1] for r in up_rows])
+    dz_dn = mm.dead_zone([max(r[0], 0.0) for r in dn_rows], [r[1] for r in dn_rows])
+    i_up, i_dn = amps
     # charge slope past the dead zone: the two largest offsets on each side
     far_up = sorted([(o, q) for o, wu, wd, q in rows if o > 0])[-2:]
     far_dn = sorted([(o, q) for o, wu, wd, q in rows if o < 0])[:2]
@@ -1185,10 +1243,11 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     # edges are printed as figures only (win_open_ps, win_close_ps)
     p["pump_delay_s"] = (timing["pul"][0] + timing["pul"][1]) / 2
     p["td_s"] = timing["pul"][1] - timing["pul"][0]
-    # the model's dead zone and aid current are one value for both sides: the narrower
-    # side's dead zone (where the aid loop acts first) and the mean of the two currents;
-    # both sides are printed (dead_zone_up_ps, dead_zone_dn_ps, aid_i_up_ua, aid_i_dn_ua)
-    p["dead_zone_s"] = min(aid["dz_up"], aid["dz_dn"])
+    # the model's dead zone on each side (dead_zone_s: upd, the late side; dead_zone_dn_s:
+    # dnd, the early side), and one aid current, the mean of the two (both printed:
+    # aid_i_up_ua, aid_i_dn_ua)
+    p["dead_zone_s"] = aid["dz_up"]
+    p["dead_zone_dn_s"] = aid["dz_dn"]
     p["aid_i_a"] = (aid["i_up"] + aid["i_dn"]) / 2
     for code, level in enumerate(prechg):
         p[f"prechg_v_{code}"] = level
@@ -1250,7 +1309,9 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
     spice.print_figure("rst_pac_fall_ps", timing["rst"][1] * 1e12)
     spice.print_figure("td_ratio", params["td_s"] / T_REF)
     for off, wu, wd, q in aid["rows"]:
-        tag = f"{'p' if off >= 0 else 'm'}{abs(off) * 1e12:.0f}"
+        # the offset in tenths of a ps: p16_3 is +16.3 ps (the fine offsets lie 1 ps apart)
+        tenths = round(abs(off) * 1e13)
+        tag = f"{'p' if off >= 0 else 'm'}{tenths // 10}_{tenths % 10}"
         spice.print_figure(f"aid_upd_ps_{tag}", wu * 1e12)
         spice.print_figure(f"aid_dnd_ps_{tag}", wd * 1e12)
         spice.print_figure(f"aid_q_fc_{tag}", q * 1e15)

@@ -18,19 +18,19 @@
 //   upd = ue AND (ue delayed by d_up), dnd = de AND (de delayed by d_dn): upd rises d_up
 //   after ue rises if ue is still high, and falls with ue. So upd is the part of the
 //   exclusive pulse beyond the delay, and upd and dnd are never high together.
-//   dead_zone_s is the offset magnitude at which upd (o > 0) or dnd (o < 0) first
-//   passes, as the bench measures it (the narrower side's): upd passes for
-//   o - pfd_offset_s > d_up and dnd for pfd_offset_s - o > d_dn, so
-//   d_up = dead_zone_s - pfd_offset_s and d_dn = dead_zone_s + pfd_offset_s, and the
-//   model passes upd for o > dead_zone_s and dnd for o < -dead_zone_s. pfd_rst_s does
-//   not enter the creator (the exclusive part ends at the lagging edge, before the
-//   reset).
+//   dead_zone_s (dead_zone_dn_s) is the offset magnitude at which upd (o > 0) (dnd,
+//   o < 0) first passes, as the bench measures it; dead_zone_dn_s defaults to
+//   dead_zone_s (a creator alike on both sides). upd passes for o - pfd_offset_s > d_up
+//   and dnd for pfd_offset_s - o > d_dn, so d_up = dead_zone_s - pfd_offset_s and
+//   d_dn = dead_zone_dn_s + pfd_offset_s, and the model passes upd for o > dead_zone_s
+//   and dnd for o < -dead_zone_dn_s. pfd_rst_s does not enter the creator (the
+//   exclusive part ends at the lagging edge, before the reset).
 // Aid pump: sources aid_i_a into icp while upd is high, sinks it while dnd is high,
 //   only while aen is high. Its charge up to any time: q_acc + (run: sign x i x (t -
 //   t_on)), published as (q_acc, run_i, t_on).
-// Assertion both_sides: upd and dnd high at once (the exclusive creator never makes
-//   both). eclap_model_pkg's check() refuses dead_zone_s <= |pfd_offset_s| (param: a
-//   creator delay not above zero, a dead zone that does not hold the balance point).
+// Assertion both_sides: upd and dnd high at once (the creator never makes both).
+//   eclap_model_pkg's check() refuses a creator delay d_up or d_dn not above zero
+//   (param: a dead zone that does not hold the balance point).
 `timescale 1ps/1fs
 module aid_model
   import eclap_model_pkg::*;
@@ -60,7 +60,7 @@ module aid_model
     return ps("dead_zone_s") - opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12;
   endfunction
   function automatic real d_dn();
-    return ps("dead_zone_s") + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12;
+    return opt("dead_zone_dn_s", need("dead_zone_s")) * 1e12 + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12;
   endfunction
 
   // ---- PFD

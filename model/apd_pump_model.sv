@@ -24,6 +24,10 @@
 // pump_delay_s + td_s/2 after t_r (the pump's pulse of T_d, equal amplitudes VP/VN
 // less the error). The model publishes the charge delivered up to any time through
 // (q_done, pa, pb, pi): q_done + pulse_q(pa, pb, pi, t).
+// Pump gate (pg, from the hand-over gate, model/aidgate_model.sv; wingen's pump gate input
+// in the circuit): a cycle whose refd edge finds pg low delivers no charge, since the gate
+// holds pg steady from ref_buf's rise over the whole pump pulse (analog/aidgate.sp). The
+// cycle still counts, and dt_ps and edge_seen are still given.
 // Assertion both_sides: a pulse still running when the next refd edge comes (up and
 // down outputs of two cycles at once), or an unknown gain code.
 `timescale 1ps/1fs
@@ -31,6 +35,7 @@ module apd_pump_model
   import eclap_model_pkg::*;
 (
   input  logic       refd,
+  input  logic       pg,     // pump gate: low holds this cycle's pump pulse off
   input  logic [4:0] g,
   input  real        t0,     // the ring's current piece of phase
   input  real        ph0,
@@ -81,6 +86,7 @@ module apd_pump_model
     end else begin
       dt_ps = 0.0;
     end
+    if (!pg) q = 0.0;
     pa = now + ps("pump_delay_s") - ps("td_s") / 2.0;
     pb = pa + ps("td_s");
     pi = q / ps("td_s");

@@ -48,7 +48,7 @@ package eclap_model_pkg;
   function automatic bit is_optional(input string name);
     return name inside {"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s",
                         "pfd_rst_s", "vctl_init_v", "refd_delay_s", "pfd_reset_by_aen",
-                        "window_early_s", "window_late_s"};
+                        "window_early_s", "window_late_s", "dead_zone_dn_s"};
   endfunction
 
   // names of the indexed families, for the check of unknown names
@@ -225,9 +225,12 @@ package eclap_model_pkg;
       if (par["pump_delay_s"] + par["td_s"] / 2 >= T_REF_PS * 1e-12 - 1e-10 ||
           par["pump_delay_s"] - par["td_s"] / 2 <= 0.0)
         fail("param", "the pump pulse must lie inside the reference cycle after refd");
-      // the aid path's dead-zone creator delays dead_zone_s -+ pfd_offset_s (aid_model.sv)
-      if (!(par["dead_zone_s"] > rabs(opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S))))
-        fail("param", "dead_zone_s must exceed |pfd_offset_s| (the dead zone must hold the aid PFD's balance point)");
+      // the aid path's dead-zone creator delays dead_zone_s - pfd_offset_s (up) and
+      // dead_zone_dn_s + pfd_offset_s (down; dead_zone_dn_s defaults to dead_zone_s):
+      // both must be positive (aid_model.sv)
+      if (!(par["dead_zone_s"] > opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) &&
+            opt("dead_zone_dn_s", par["dead_zone_s"]) > -opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S)))
+        fail("param", "the dead zone must hold the aid PFD's balance point (dead_zone_s > pfd_offset_s > -dead_zone_dn_s)");
     end
     errs = n_assert - n_before;
     return errs;

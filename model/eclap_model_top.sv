@@ -70,6 +70,7 @@ module eclap_model_top;
   logic pen, ren, den, aen, lock, lol, cal_err;
   logic [4:0] m;
   logic div, up2, dn2, upd, dnd;
+  logic pg;                  // the hand-over gate's output (wingen's pump gate)
   logic inj_up = 1'b0;       // pulses injected into the logic's upd input only
   int   inj_every = 0;       // 0: no injection; else a pulse every inj_every cycles
 
@@ -94,11 +95,13 @@ module eclap_model_top;
                      .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr), .seq(r_seq));
   div_model u_div (.den(den), .m(m), .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr),
                    .seq(r_seq), .div(div));
-  apd_pump_model u_apd (.refd(refd), .g(g), .t0(r_t0), .ph0(r_ph0), .fr(r_fr),
+  apd_pump_model u_apd (.refd(refd), .pg(pg), .g(g), .t0(r_t0), .ph0(r_ph0), .fr(r_fr),
                         .q_done(q_done), .pa(pa), .pb(pb), .pi(pi), .dt_ps(dt_ps),
                         .edge_seen(edge_seen), .cycle(cycle));
   aid_model u_aid (.refd(refd), .div(div), .den(den), .aen(aen), .up2(up2), .dn2(dn2),
                    .upd(upd), .dnd(dnd), .q_acc(q_acc), .run_i(run_i), .t_on(t_on));
+  // the hand-over gate: a cycle with an aid pulse (aen high) holds the next pump pulse off
+  aidgate_model u_gate (.ref_buf(ref_buf), .refd(refd), .upd(upd), .dnd(dnd), .aen(aen), .pg(pg));
   prechg_model u_pre (.tick(tick), .pen(pen), .p(p), .v_pre(v_pre));
   lpf_model u_lpf (.tick(tick), .pen(pen), .v_pre(v_pre), .q_done(q_done), .pa(pa), .pb(pb),
                    .pi(pi), .q_acc(q_acc), .run_i(run_i), .t_on(t_on), .q_kick(q_kick),

@@ -33,7 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ["eclap_pkg.sv", "eclap_rstsync.sv", "eclap_sync.sv", "eclap_divcnt.sv",
        "eclap_pulsecatch.sv", "eclap_regs.sv", "eclap_seq.sv", "eclap_ctrl.sv"]
 MODEL = ["eclap_model_pkg.sv", "ring_model.sv", "div_model.sv", "apd_pump_model.sv",
-         "aid_model.sv", "prechg_model.sv", "lpf_model.sv", "eclap_model_top.sv"]
+         "aid_model.sv", "aidgate_model.sv", "prechg_model.sv", "lpf_model.sv", "eclap_model_top.sv"]
 TOP = "eclap_model_top"
 N_MIN, N_MAX = 20, 28
 # Figures of scenario "basic", in the order printed; integers where marked.

@@ -1,31 +1,33 @@
 // apd_tb: model/apd_pump_model.sv (the main path's charge a reference cycle) driven with
 // one ring offset a reference cycle, for tests/test_apd_model.py. Plusargs: +params=FILE
-// (a parameter file), +rows=FILE (one cycle a line: "dt_ps code f_ghz", the ring's
+// (a parameter file), +rows=FILE (one cycle a line: "dt_ps code f_ghz pg", the ring's
 // rising edge nearest refd minus refd, the gain code, the ring's frequency; f_ghz 0: the
-// ring stopped). Output: "ROW dt_ps code f_ghz q_fc dt_model_ps edge_seen" a cycle (q_fc
-// the charge of the cycle's pump pulse), then "END assertions = N".
+// ring stopped), pg (0 or 1: the pump gate at the cycle's refd edge). Output: "ROW dt_ps
+// code f_ghz q_fc dt_model_ps edge_seen" a cycle (q_fc the charge of the cycle's pump
+// pulse), then "END assertions = N".
 `timescale 1ps/1fs
 module apd_tb;
   import eclap_model_pkg::*;
 
   localparam real CYCLE_PS = 4000.0;
   logic refd = 0;
+  logic pg = 1;
   logic [4:0] g = 5'd16;
   real t0 = 0.0, ph0 = 0.0, fr = 0.0;
   real q_done, pa, pb, pi, dt_ps;
   bit edge_seen;
   int cycle;
 
-  apd_pump_model u_apd (.refd(refd), .g(g), .t0(t0), .ph0(ph0), .fr(fr), .q_done(q_done),
+  apd_pump_model u_apd (.refd(refd), .pg(pg), .g(g), .t0(t0), .ph0(ph0), .fr(fr), .q_done(q_done),
                         .pa(pa), .pb(pb), .pi(pi), .dt_ps(dt_ps), .edge_seen(edge_seen),
                         .cycle(cycle));
 
   initial begin
     string pfile, rfile, line;
-    int fd, errs, code;
+    int fd, errs, code, pgv, got;
     real o, f_ghz;
     real offs[$], freqs[$];
-    int codes[$];
+    int codes[$], pgs[$];
     if (!$value$plusargs("params=%s", pfile)) pfile = "";
     if (!$value$plusargs("rows=%s", rfile)) rfile = "";
     errs = load(pfile);
@@ -39,17 +41,21 @@ module apd_tb;
       $display("END assertions = %0d", n_assert);
       $finish;
     end
-    while ($fgets(line, fd))
-      if ($sscanf(line, "%f %d %f", o, code, f_ghz) == 3) begin
+    while ($fgets(line, fd)) begin
+      got = $sscanf(line, "%f %d %f %d", o, code, f_ghz, pgv);
+      if (got == 4) begin
         offs.push_back(o);
         codes.push_back(code);
         freqs.push_back(f_ghz);
+        pgs.push_back(pgv);
       end
+    end
     $fclose(fd);
     foreach (offs[k]) begin
       // the ring's phase is an integer (a rising edge) offs[k] ps after this cycle's refd
       #(CYCLE_PS / 2);
       g = codes[k][4:0];
+      pg = pgs[k] != 0;
       fr = freqs[k] * 1e-3;
       t0 = $realtime + CYCLE_PS / 4;
       ph0 = -offs[k] * fr;

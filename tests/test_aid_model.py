@@ -26,12 +26,14 @@ def tb(tmp_path_factory):
     return model_tb.build(tmp_path_factory, "aid_tb", "aid_model.sv", "aid model")
 
 
-def params(folder, dz=DZ, off=OFF, rst=RST):
+def params(folder, dz=DZ, off=OFF, rst=RST, dz_dn=None):
     text = BASE.read_text()
     text = re.sub(r"(?m)^dead_zone_s .*$", f"dead_zone_s {dz}e-12", text)
-    text = re.sub(r"(?m)^(pfd_offset_s|pfd_rst_s) .*\n", "", text)
+    text = re.sub(r"(?m)^(pfd_offset_s|pfd_rst_s|dead_zone_dn_s) .*\n", "", text)
     text += f"pfd_offset_s {off}e-12\npfd_rst_s {rst}e-12\n"
-    path = folder / f"p_{dz}_{off}_{rst}.params"
+    if dz_dn is not None:
+        text += f"dead_zone_dn_s {dz_dn}e-12\n"
+    path = folder / f"p_{dz}_{off}_{rst}_{dz_dn}.params"
     path.write_text(text)
     return path
 
@@ -111,6 +113,24 @@ def test_defaults_are_todays_pfd(tb):
 def test_dead_zone_inside_the_balance_offset_is_refused(tb):
     rows, end = run(tb, [45.0], params(tb, dz=1.5, off=1.7))
     assert end >= 1 and not rows
+    # the down side's own dead zone must hold the balance point too (here -1.7 ps)
+    rows, end = run(tb, [45.0], params(tb, dz=20.0, off=-1.7, dz_dn=1.5))
+    assert end >= 1 and not rows
+
+
+def test_sides_of_unequal_dead_zones(tb):
+    # dead_zone_s 17 ps (up), dead_zone_dn_s 27 ps (down): upd for o > 17, dnd for o < -27,
+    # whichever way round the two are
+    for up, dn in ((17.0, 27.0), (27.0, 17.0)):
+        offsets = [up + 5.0, up - 2.0, -(dn + 5.0), -(dn - 2.0), -(up + 5.0)]
+        rows, end = run(tb, offsets, params(tb, dz=up, dz_dn=dn))
+        assert end == 0
+        assert rows[up + 5.0][2] == pytest.approx(5.0, abs=0.01)
+        assert rows[up - 2.0][2] == 0
+        assert rows[-(dn + 5.0)][3] == pytest.approx(5.0, abs=0.01)
+        assert rows[-(dn - 2.0)][3] == 0
+        # -(up + 5) passes dnd only when it lies beyond the down side's dead zone
+        assert rows[-(up + 5.0)][3] == pytest.approx(max(up + 5.0 - dn, 0.0), abs=0.01)
 
 
 def test_missing_parameter_file_fails(tb):

@@ -45,8 +45,9 @@ def params(folder, name, outside_up=0, window=(-45e-12, 48e-12), capture=None, e
 
 
 def run(folder, rows, pfile):
+    """rows: (dt ps, code, ring GHz) or (dt, code, GHz, pg) a cycle (pg 1 when left out)."""
     rfile = folder / "rows.txt"
-    rfile.write_text("".join(f"{o} {c} {f}\n" for o, c, f in rows))
+    rfile.write_text("".join(" ".join(str(x) for x in (tuple(r) + (1,))[:4]) + "\n" for r in rows))
     out = subprocess.run([str(folder / "obj" / "apd_tb"), f"+params={pfile}", f"+rows={rfile}"],
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
     assert out.returncode == 0, out.stdout[-2000:]
@@ -116,6 +117,17 @@ def test_window_not_read(tb):
     got, end, text = run(tb, rows, params(tb, "narrow", window=(-30e-12, 30e-12)))
     assert end == 0, text[-2000:]
     assert got == ref
+
+
+def test_pump_gate_low_holds_the_cycle(tb):
+    # pg low at a cycle's refd edge: no charge that cycle, the offset still measured;
+    # the cycles around it (pg high, or left out) charge as ever, in either order
+    rows = [(10.0, 16, 7.0, 1), (10.0, 16, 7.0, 0), (-42.0, 16, 7.0, 0), (-42.0, 16, 7.0), (10.0, 16, 7.0, 1)]
+    got, end, text = run(tb, rows, params(tb, "gate"))
+    assert end == 0, text[-2000:]
+    assert [g[0] for g in got] == pytest.approx([Q10, 0.0, 0.0, -QSAT, Q10], abs=1e-6)
+    assert [g[1] for g in got] == pytest.approx([10.0, 10.0, -42.0, -42.0, 10.0], abs=1e-3)
+    assert all(g[2] == 1 for g in got)
 
 
 def test_capture_not_holding_refd_fails(tb):

@@ -351,15 +351,42 @@ def test_parameter_names_are_the_model_files():
                 | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
     optional = {"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
-                "refd_delay_s"}
+                "refd_delay_s", "dead_zone_dn_s"}
     assert required <= set(p)
     assert set(p) <= required | optional
     assert p["pump_delay_s"] == pytest.approx(0.735e-9) and p["td_s"] == pytest.approx(1.03e-9)
-    assert p["dead_zone_s"] == 80e-12                 # the narrower side, where the aid loop acts first
+    assert p["dead_zone_s"] == 80e-12 and p["dead_zone_dn_s"] == 84e-12   # up (late) and down (early) sides
     assert p["q_sat_c"] == 2.9e-15 and p["apd_outside_up"] == 1
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
     # the model reads no window: win's edges are figures only, not parameters
     assert "window_early_s" not in p and "window_late_s" not in p
+
+
+def test_fine_offsets_fill_each_sides_bracket():
+    ps = 1e-12
+    # coarse rows (measured, upd, dnd, q): the drive adds 15 ps to every nominal offset
+    nominal = [0.0, 10 * ps, -10 * ps, 20 * ps, -20 * ps, 30 * ps, -30 * ps, 40 * ps, -40 * ps, -50 * ps]
+    def widths(o):
+        return (max(o - 16.5 * ps, 0.0), max(-o - 27.2 * ps, 0.0))
+    rows = [(n + 15 * ps, *widths(n + 15 * ps), 0.0) for n in nominal]
+    placed = [(n, n + 15 * ps) for n in nominal]
+    # up: quiet at +15, passing at +25: +17, +19, +21, +23 measured, nominal 15 ps less
+    up = model.fine_offsets(rows, placed, 1, step=2 * ps)
+    assert up == pytest.approx([2 * ps, 4 * ps, 6 * ps, 8 * ps])
+    # down: quiet at -25 (measured), passing at -35: -27 .. -33 measured
+    dn = model.fine_offsets(rows, placed, -1, step=2 * ps)
+    assert dn == pytest.approx([-42 * ps, -44 * ps, -46 * ps, -48 * ps])
+    # the bench's own step (AID_FINE_STEP, 1 ps): the bracket filled at 1 ps
+    assert len(model.fine_offsets(rows, placed, 1)) == 9
+    # in the other order the same offsets
+    assert model.fine_offsets(rows[::-1], placed[::-1], 1, step=2 * ps) == pytest.approx(up)
+    # a side that no coarse offset brackets fails
+    with pytest.raises(mm.MeasurementError):
+        model.fine_offsets([(r[0], 0.0, 0.0, 0.0) for r in rows], placed, 1)
+    # a pulse at a smaller offset than one without fails
+    bad = rows + [(12 * ps, 3 * ps, 0.0, 0.0), (14 * ps, 0.0, 0.0, 0.0)]
+    with pytest.raises(mm.MeasurementError):
+        model.fine_offsets(bad, placed + [(-3 * ps, 12 * ps), (-1 * ps, 14 * ps)], 1)
 
 
 def test_first_lost_steps_past_win_until_the_apd_lets_go():

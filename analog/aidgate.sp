@@ -1,0 +1,142 @@
+* aidgate: hand-over gate between Eclap's aid loop and its main pump
+*
+* Purpose. The main loop takes the ring edge nearest refd, the aid loop the divided
+* edge; where they disagree on the direction (after a slip of one ring period, or from
+* a start far from lock) the stronger wins, and the two can hold each other while the
+* aid pump is on (docs/failures/loop-aid-pairing-fight.md). The gate lets the aid loop
+* win outright: while aen is high, every reference cycle in which the dead-zone creator
+* passes a pulse (upd or dnd) holds the main pump's next pulse off, through wingen's
+* pump gate input pg (wingen: ps = NAND3(k1, NOT k5, pg); pg low holds ps high, so no
+* pump pulse starts). Inside the dead zone, which ends inside the APD's capture
+* (analog/dzc.sp), no pulse passes and the main pump runs every cycle. With aen low the
+* gate is cleared and pg is high, whatever upd and dnd do (they keep watching for loss
+* of lock then).
+*
+* Ports: upd, dnd (from the dead-zone creator), aen (the aid pump's enable, high = on),
+* ref_buf (the buffered reference, the logic's clock), refd (the window's centre edge,
+* from wingen), pg (to wingen's pump gate: high lets the pump pulse through), vdd, vss.
+*
+* Topology.
+* - Catcher. Node cb is pulled low by upd or dnd (Ns1, Ns2, 2 fins each, above Ns3,
+*   gate aen, 4 fins), so it catches any pulse while aen is high; c = NOT cb (Nk1/Nk2)
+*   and the keeper Nk3-Nk5 hold it (a weak PMOS, l=40n, holds it clear; an NMOS pair
+*   holds it caught, off during the clear window so that the clear does not fight it).
+*   It is cleared (cb pulled high by Nr1, 2 fins) in the clear window wn, and held clear
+*   (Nr2, 2 fins) while aen is low.
+* - Clear window. wn = NAND(rbp, NOT refd): low from ref_buf's rise (two inverters, rbb
+*   and rbp, then the NAND) to refd's rise (an inverter, then the NAND). Every aid pulse
+*   ends after refd: dnd ends at the aid PFD's up2 edge, the divider replica's delay
+*   after refd (45 to 86 ps over the corners, analog/pfd.sp), and upd starts after it;
+*   so no pulse lies wholly inside the window, and a pulse still high at its end sets
+*   the catcher again.
+* - Latch. db = NAND(c, aen) enters a latch of clocked inverters (Nl1-Nl10) that is
+*   transparent while ref_buf is low (rbb high, rbp low) and holds while ref_buf is high;
+*   pg = NOT ln (Np1/Np2). So pg is steady while ref_buf is high, over the whole pump
+*   pulse (below), and follows the catcher while ref_buf is low, when no pump pulse
+*   runs. The latch closes one and two inverters after ref_buf's rise; the clear reaches
+*   the latch's input only after rbp, the NAND, cb, c and db: four gates of margin.
+*
+* Timing against the reference cycle (times from ref_buf's rising edge; bench window's
+* figures at tt, 25 C, analog/wingen.sp: refd +72.8 ps; the pump pulse from about +0.26
+* to +1.30 ns, T_d 1.03 ns; at ss up to T_d = 0.30 T_ref, ending by about +1.55 ns):
+* - aid pulses of cycle k: dnd from its start (anywhere before) to up2's rise at refd +
+*   D_div (about +135 ps at tt); upd from up2's rise plus the creator's delay to div's
+*   edge. They set the catcher.
+* - ref_buf falls (+2 ns): the latch opens, pg = NOT (caught AND aen).
+* - ref_buf rises (cycle k+1, +4 ns): the latch closes; the clear window runs to refd.
+* - the pump pulse of cycle k+1 (+4.26 to +5.30 ns) is held when pg is low.
+* So an aid pulse of cycle k holds the pump pulse of cycle k+1, the first pump pulse
+* that starts after the aid pulse has ended and the latch has closed. The same cycle's
+* pump pulse cannot be held cleanly: upd can end as late as div's edge, up to half a
+* ring period (71 to 100 ps) past refd plus D_div, within some tens of ps of the pump
+* pulse's start at ss. A dnd that spans the clear window (div leading refd by more than
+* refd's and the replica's delays, about 130 ps at tt: the ring slipped) holds two pump
+* pulses.
+* aen low clears the catcher at once and makes db high; pg follows at ref_buf's next
+* fall, so a pump pulse already held when aen falls stays held, and no pump pulse is
+* cut short by aen at any moment of the cycle. After power-up pg is high from the first
+* low half of ref_buf on (the catcher is held clear while aen is low), before any pump
+* pulse, which follows a rise of ref_buf. The reference's duty cycle must leave the
+* pump pulse inside ref_buf's high half, as wingen's pulse chain already needs
+* (analog/wingen.sp).
+*
+* Sizes. Ns1, Ns2 at 2 fins: a narrow pulse on upd or dnd discharges cb (about 0.4 fF)
+* past the threshold of Nk1/Nk2 in a few ps, faster than the aid pump's own input (its
+* NAND of two 2-fin devices in series drives further gates before its 12-fin switch,
+* analog/pump2.sp), so the gate catches every pulse that moves charge through the aid
+* pump (Figures); each adds one 2-fin gate to upd's or dnd's load. Ns3 at 4 fins keeps
+* the series foot from slowing them. The keeper's PMOS Nk5 at l=40n, 1 fin, restores cb
+* slowly enough that c and the hold NMOS take over after a pulse of a few ps; Nr1 and
+* Nr2 at 2 fins overcome the caught state's 1-fin hold within the window. The latch,
+* the clock inverters and the window's gates 1 fin (the NAND's NMOS 2 fins): they
+* switch at most twice a cycle and drive a few fins each. Np1/Np2 at 2 fins drive pg:
+* wingen's NAND3 input (2 + 2 fins) and the wire. Loads on the inputs: ref_buf and refd
+* one 1 + 1 fin inverter each, aen 4 + 2 + 1 + 1 fins.
+*
+* Devices: 36 transistors.
+*
+* Figures: none yet.
+
+.subckt aidgate upd dnd aen ref_buf refd pg vdd vss
+* ---- clocks: rbb = NOT ref_buf, rbp = NOT rbb; refdb = NOT refd
+Nc1 rbb ref_buf vss vss nmos_rvt l=20n nfin=1
+Nc2 rbb ref_buf vdd vdd pmos_rvt l=20n nfin=1
+Nc3 rbp rbb vss vss nmos_rvt l=20n nfin=1
+Nc4 rbp rbb vdd vdd pmos_rvt l=20n nfin=1
+Nc5 refdb refd vss vss nmos_rvt l=20n nfin=1
+Nc6 refdb refd vdd vdd pmos_rvt l=20n nfin=1
+* ---- clear window: wn = NAND(rbp, refdb), low from ref_buf's rise to refd's rise
+Nw1 wn rbp w_s vss nmos_rvt l=20n nfin=2
+Nw2 w_s refdb vss vss nmos_rvt l=20n nfin=2
+Nw3 wn rbp vdd vdd pmos_rvt l=20n nfin=1
+Nw4 wn refdb vdd vdd pmos_rvt l=20n nfin=1
+* ---- catcher: cb low = caught (upd or dnd with aen high); cleared by wn low or aen low
+Ns1 cb upd s_f vss nmos_rvt l=20n nfin=2
+Ns2 cb dnd s_f vss nmos_rvt l=20n nfin=2
+Ns3 s_f aen vss vss nmos_rvt l=20n nfin=4
+Nr1 cb wn vdd vdd pmos_rvt l=20n nfin=2
+Nr2 cb aen vdd vdd pmos_rvt l=20n nfin=2
+Nk1 c cb vss vss nmos_rvt l=20n nfin=1
+Nk2 c cb vdd vdd pmos_rvt l=20n nfin=1
+Nk3 cb c k_s vss nmos_rvt l=20n nfin=1
+Nk4 k_s wn vss vss nmos_rvt l=20n nfin=1
+Nk5 cb c vdd vdd pmos_rvt l=40n nfin=1
+* ---- latch input: db = NAND(c, aen), low when caught with aen high
+Nd1 db c d_s vss nmos_rvt l=20n nfin=1
+Nd2 d_s aen vss vss nmos_rvt l=20n nfin=1
+Nd3 db c vdd vdd pmos_rvt l=20n nfin=1
+Nd4 db aen vdd vdd pmos_rvt l=20n nfin=1
+* ---- latch: ln = NOT db while ref_buf is low; held by lq's clocked inverter while high
+Nl1 ln db l1 vss nmos_rvt l=20n nfin=1
+Nl2 l1 rbb vss vss nmos_rvt l=20n nfin=1
+Nl3 ln db l2 vdd pmos_rvt l=20n nfin=1
+Nl4 l2 rbp vdd vdd pmos_rvt l=20n nfin=1
+Nl5 lq ln vss vss nmos_rvt l=20n nfin=1
+Nl6 lq ln vdd vdd pmos_rvt l=20n nfin=1
+Nl7 ln lq l3 vss nmos_rvt l=20n nfin=1
+Nl8 l3 rbp vss vss nmos_rvt l=20n nfin=1
+Nl9 ln lq l4 vdd pmos_rvt l=20n nfin=1
+Nl10 l4 rbb vdd vdd pmos_rvt l=20n nfin=1
+* ---- output: pg = NOT ln
+Np1 pg ln vss vss nmos_rvt l=20n nfin=2
+Np2 pg ln vdd vdd pmos_rvt l=20n nfin=2
+* ---- estimated wire loads (pg, the port it drives, carries its own here)
+C1 rbb vss {cwire}
+C2 rbp vss {cwire}
+C3 refdb vss {cwire}
+C4 wn vss {cwire}
+C5 w_s vss {cwire}
+C6 cb vss {cwire}
+C7 s_f vss {cwire}
+C8 c vss {cwire}
+C9 k_s vss {cwire}
+C10 db vss {cwire}
+C11 d_s vss {cwire}
+C12 ln vss {cwire}
+C13 l1 vss {cwire}
+C14 l2 vss {cwire}
+C15 lq vss {cwire}
+C16 l3 vss {cwire}
+C17 l4 vss {cwire}
+C18 pg vss {cwire}
+.ends aidgate

@@ -14,8 +14,9 @@ from it.
 | model/eclap_model_pkg.sv | (parameters) | reads the parameter file, holds the values, table look-up |
 | model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped while ren is low |
 | model/div_model.sv | div | counts ring edges from den's rise; div rises div_delay_s after every N-th edge, one ring period wide |
-| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below) |
-| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low; the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike); aid pump of aid_i_a while aen is high |
+| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
+| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low; the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
+| model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
 | model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
 | model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
 | model/run_model.py | | builds and runs the model with the RTL for one parameter file and one channel |
@@ -53,7 +54,8 @@ are now optional and not read: "The main path" below).
 | `window_early_s`, `window_late_s` | s | no (not read) | accepted so that sets written while they were required stay valid; the model reads neither and checks only that each is a number ("The main path") |
 | `pump_delay_s` | s | yes | the pump pulse's centre after refd |
 | `td_s` | s | yes | the pump pulse's width T_d |
-| `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, dnd below -dead_zone_s, each as wide as the offset's excess; must exceed abs(pfd_offset_s) (see "The aid path") |
+| `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, each as wide as the offset's excess; dnd below -dead_zone_s too unless dead_zone_dn_s is given; must exceed pfd_offset_s (see "The aid path") |
+| `dead_zone_dn_s` | s | no (dead_zone_s) | the down side's dead zone: dnd passes for offsets below -dead_zone_dn_s, as wide as the excess; must exceed -pfd_offset_s |
 | `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
 | `prechg_v_<p>` | V | yes, p = 0..15 | the precharge level at code p |
 | `div_delay_s` | s | yes | the divider's delay from its trigger ring edge to div's rise |
@@ -181,16 +183,36 @@ beyond a delay: upd = ue AND (ue delayed by d_up), dnd = de AND (de delayed by d
 rising d_up (d_dn) after ue (de) and falling with it. upd and dnd are never high
 together.
 
-dead_zone_s means what bench model measures (benches/model.py, stage_aid): the offset
-magnitude at which upd (dnd) first passes, about refd, not about the PFD's balance
-point; the bench writes the narrower side's. So the delays are d_up = dead_zone_s -
-pfd_offset_s and d_dn = dead_zone_s + pfd_offset_s: upd passes for o > dead_zone_s,
-o - dead_zone_s wide, and dnd for o < -dead_zone_s, -o - dead_zone_s wide, whatever
-pfd_offset_s and pfd_rst_s are (known answers in tests/test_aid_model.py, with
-tests/aid_tb.sv). The first creator ANDed up2 with itself delayed by dead_zone_s +
+dead_zone_s and dead_zone_dn_s mean what bench model measures (benches/model.py,
+stage_aid): the offset magnitude at which upd (dnd) first passes, about refd, not about
+the PFD's balance point; the bench writes both sides (the creator of analog/dzc.sp
+gives them unequal, the early side wider: the loop's lock point lies a few ps early).
+So the delays are d_up = dead_zone_s - pfd_offset_s and d_dn = dead_zone_dn_s +
+pfd_offset_s: upd passes for o > dead_zone_s, o - dead_zone_s wide, and dnd for
+o < -dead_zone_dn_s, -o - dead_zone_dn_s wide, whatever pfd_offset_s and pfd_rst_s are
+(known answers in tests/test_aid_model.py, with tests/aid_tb.sv). A set without
+dead_zone_dn_s has one dead zone on both sides, as the sets of tests/cases do. The first creator ANDed up2 with itself delayed by dead_zone_s +
 pfd_rst_s: its upd passed for o > dead_zone_s + pfd_offset_s (the balance point's
 offset dropped), and an edge on a side already set restarted the reset's delay, which
 let both outputs rise (docs/failures/model-aid-reset-restarted.md).
+
+## The hand-over gate
+
+model/aidgate_model.sv follows analog/aidgate.sp, as a fixed rule with no parameter: a
+catcher is set while upd or dnd is high with aen high, and cleared while aen is low and
+in the clear window from each rise of ref_buf to the rise of refd (refd_delay_s later);
+a latch, transparent while ref_buf is low and holding while it is high, gives
+pg = NOT (caught AND aen). model/apd_pump_model.sv delivers no charge in a cycle whose
+refd edge finds pg low (the circuit's wingen then starts no pump pulse: ps =
+NAND3(k1, NOT k5, pg)). So an aid pulse between two rises of ref_buf holds the main
+pump's pulse of the next reference cycle; a dnd that spans a clear window (div leading
+refd by more than refd_delay_s plus the replica's delay) holds two; with aen low nothing
+is held, from the next fall of ref_buf on. The model's aid pulses come at the times of
+"The aid path" above, after refd, so a cycle's own pump pulse is never held by its own
+aid pulse, as in the circuit. Known answers: tests/test_aidgate_model.py with
+tests/aidgate_tb.sv, and the hold in tests/test_apd_model.py. The pulses injected into
+the logic's upd input (scenarios acqmax and realign) do not reach the gate, as they do
+not reach the aid pump.
 
 ## Scenarios of model/eclap_model_top.sv
 
