@@ -17,12 +17,12 @@
 * from wingen), pg (to wingen's pump gate: high lets the pump pulse through), vdd, vss.
 *
 * Topology.
-* - Catcher. Node cb is pulled low by upd or dnd (Ns1, Ns2, 2 fins each, above Ns3,
-*   gate aen, 4 fins), so it catches any pulse while aen is high; c = NOT cb (Nk1/Nk2)
-*   and the keeper Nk3-Nk5 hold it (a weak PMOS, l=40n, holds it clear; an NMOS pair
-*   holds it caught, off during the clear window so that the clear does not fight it).
-*   It is cleared (cb pulled high by Nr1, 2 fins) in the clear window wn, and held clear
-*   (Nr2, 2 fins) while aen is low.
+* - Catcher. Node cb is pulled low by upd or dnd (Ns1, Ns2, lvt, 4 fins each, above Ns3,
+*   gate aen, 8 fins), so it catches a pulse while aen is high; c = NOT cb (Nk1/Nk2, its
+*   PMOS lvt) and the keeper Nk3-Nk6 hold it (two stacked weak PMOS, l=40n, hold it
+*   clear; an NMOS pair holds it caught, off during the clear window so that the clear
+*   does not fight it). It is cleared (cb pulled high by Nr1, 2 fins) in the clear window
+*   wn, and held clear (Nr2, 2 fins) while aen is low.
 * - Clear window. wn = NAND(rbp, NOT refd): low from ref_buf's rise (two inverters, rbb
 *   and rbp, then the NAND) to refd's rise (an inverter, then the NAND). Every aid pulse
 *   ends after refd: dnd ends at the aid PFD's up2 edge, the divider replica's delay
@@ -60,22 +60,44 @@
 * pump pulse inside ref_buf's high half, as wingen's pulse chain already needs
 * (analog/wingen.sp).
 *
-* Sizes. Ns1, Ns2 at 2 fins: a narrow pulse on upd or dnd discharges cb (about 0.4 fF)
-* past the threshold of Nk1/Nk2 in a few ps, faster than the aid pump's own input (its
-* NAND of two 2-fin devices in series drives further gates before its 12-fin switch,
-* analog/pump2.sp), so the gate catches every pulse that moves charge through the aid
-* pump (Figures); each adds one 2-fin gate to upd's or dnd's load. Ns3 at 4 fins keeps
-* the series foot from slowing them. The keeper's PMOS Nk5 at l=40n, 1 fin, restores cb
-* slowly enough that c and the hold NMOS take over after a pulse of a few ps; Nr1 and
-* Nr2 at 2 fins overcome the caught state's 1-fin hold within the window. The latch,
-* the clock inverters and the window's gates 1 fin (the NAND's NMOS 2 fins): they
-* switch at most twice a cycle and drive a few fins each. Np1/Np2 at 2 fins drive pg:
-* wingen's NAND3 input (2 + 2 fins) and the wire. Loads on the inputs: ref_buf and refd
-* one 1 + 1 fin inverter each, aen 4 + 2 + 1 + 1 fins.
+* Sizes. The catcher must catch every pulse that moves charge through the aid pump,
+* whose input is an rvt NAND of two 2-fin devices in series driving two more gates
+* before its 12-fin switch (analog/pump2.sp). So its set devices are lvt (a lower
+* threshold: they conduct on a runt that the pump's rvt NAND does not pass) and 4 fins,
+* over an 8-fin foot that hardly slows them, and its sense inverter switches high (PMOS
+* lvt 2 fins against an rvt 1-fin NMOS), so that c rises, and the hold takes over, once
+* cb has fallen part of the way; the keeper is two stacked l=40n 1-fin PMOS, weak
+* enough to lose to the set devices at once and strong enough to hold cb high against
+* their leakage. In scratch runs (Figures) a first catcher of rvt 2-fin set devices, a
+* 1-fin l=40n keeper and an rvt inverter let through a 14 ps upd that moved 0.60 fC
+* through the aid pump: cb fell to 0.24 V, c reached only 0.26 V, and the keeper
+* restored cb. Each input adds a 4-fin gate to upd's or dnd's load (beside the aid
+* pump's 2 + 2 fins and the logic's 3 to 5 fF). Nr1 and Nr2 at 2 fins overcome the
+* caught state's 1-fin hold within the window. The latch, the clock inverters and the
+* window's gates 1 fin (the NAND's NMOS 2 fins): they switch at most twice a cycle and
+* drive a few fins each. Np1/Np2 at 2 fins drive pg: wingen's NAND3 input (2 + 2 fins)
+* and the wire. Loads on the inputs: ref_buf and refd one 1 + 1 fin inverter each, aen
+* 8 + 2 + 1 + 1 fins.
 *
-* Devices: 36 transistors.
+* Devices: 37 transistors.
 *
-* Figures: none yet.
+* Figures, from the schematic (transistors with estimated wire loads).
+* Catch against the aid pump (scratch deck outside signoff: this gate and the aid pump
+* alone, the real ibias, icp held at 0.35 V, ref_buf and refd from ideal 4 ns squares
+* through inverters, refd 70 ps after ref_buf; one pulse on upd (dnd) 150 ps after refd
+* in every other cycle, from an 8 + 6 fin inverter like the creator's output into 3 fF;
+* widths at vdd/2 on upd (dnd), 1 ps steps; the working tree after commit 15d06ac):
+*   tt, upd: caught from 7 ps (0.44 V peak) on; a runt of 0.36 V peak (1.5 ps at vdd/2)
+*     and lower ones not caught. The aid pump moved no charge at 11 ps (0.55 V peak) and
+*     below, 0.60 fC at 14 ps.
+*   ss, dnd: caught from 8 ps (0.41 V peak) on; a runt of 0.33 V peak not caught. The aid
+*     pump moved nothing beyond its leakage (0.013 fC a cycle) at 16 ps (0.52 V peak)
+*     and below, -0.75 fC at 23.5 ps.
+*   So every pulse that moves charge through the aid pump sets the gate, and the pulses
+*   that pass without setting it move none (against the main path's 0.3 fC a cycle at
+*   +10 ps, G_t 7.9 nA/ps at code 16, tt).
+* The first catcher (rvt 2-fin set devices, a 1-fin keeper, an rvt sense inverter) let
+* a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md).
 
 .subckt aidgate upd dnd aen ref_buf refd pg vdd vss
 * ---- clocks: rbb = NOT ref_buf, rbp = NOT rbb; refdb = NOT refd
@@ -91,16 +113,17 @@ Nw2 w_s refdb vss vss nmos_rvt l=20n nfin=2
 Nw3 wn rbp vdd vdd pmos_rvt l=20n nfin=1
 Nw4 wn refdb vdd vdd pmos_rvt l=20n nfin=1
 * ---- catcher: cb low = caught (upd or dnd with aen high); cleared by wn low or aen low
-Ns1 cb upd s_f vss nmos_rvt l=20n nfin=2
-Ns2 cb dnd s_f vss nmos_rvt l=20n nfin=2
-Ns3 s_f aen vss vss nmos_rvt l=20n nfin=4
+Ns1 cb upd s_f vss nmos_lvt l=20n nfin=4
+Ns2 cb dnd s_f vss nmos_lvt l=20n nfin=4
+Ns3 s_f aen vss vss nmos_rvt l=20n nfin=8
 Nr1 cb wn vdd vdd pmos_rvt l=20n nfin=2
 Nr2 cb aen vdd vdd pmos_rvt l=20n nfin=2
 Nk1 c cb vss vss nmos_rvt l=20n nfin=1
-Nk2 c cb vdd vdd pmos_rvt l=20n nfin=1
+Nk2 c cb vdd vdd pmos_lvt l=20n nfin=2
 Nk3 cb c k_s vss nmos_rvt l=20n nfin=1
 Nk4 k_s wn vss vss nmos_rvt l=20n nfin=1
-Nk5 cb c vdd vdd pmos_rvt l=40n nfin=1
+Nk5 cb c k_p vdd pmos_rvt l=40n nfin=1
+Nk6 k_p c vdd vdd pmos_rvt l=40n nfin=1
 * ---- latch input: db = NAND(c, aen), low when caught with aen high
 Nd1 db c d_s vss nmos_rvt l=20n nfin=1
 Nd2 d_s aen vss vss nmos_rvt l=20n nfin=1
@@ -139,4 +162,5 @@ C15 lq vss {cwire}
 C16 l3 vss {cwire}
 C17 l4 vss {cwire}
 C18 pg vss {cwire}
+C19 k_p vss {cwire}
 .ends aidgate

@@ -1036,8 +1036,9 @@ def aid_run(bench, div_delay, offsets, name, currents=False):
     of a cycle is the ring edge that causes div minus refd: the div input's edge less
     div_delay, minus the reference input's edge, as measured (the 5 fF on div delays its
     edge by some ps against the nominal offset). The dead-zone creator takes vbn; the aid
-    pump drives icp held at ICP_LEVEL, aen high. Every block is cleared within the cycle
-    (the PFD resets once both edges are in). With currents, a second aid pump with upd
+    pump drives icp held at ICP_LEVEL, aen high; upd and dnd also drive the hand-over
+    gate's inputs (a load here) and 3 fF each (the logic). Every block is cleared within
+    the cycle (the PFD resets once both edges are in). With currents, a second aid pump with upd
     held high and a third with dnd held high give the pump's current.
     Returns (rows, pfd_rows, nominal-to-measured rows, (i_up, i_dn) or None): rows
     (measured offset, upd width, dnd width, charge into icp), pfd_rows (measured offset,
@@ -1067,6 +1068,11 @@ def aid_run(bench, div_delay, offsets, name, currents=False):
               bench.x("p2", "pump2", upd="upd", dnd="dnd", aen="vdd", icp="icp", vbn="vbn", vbp="vbp",
                       vdd="vdd", vss="0"),
               f"Vicp icp 0 {ICP_LEVEL}"]
+    if "aidgate" in bench.cells:
+        # the hand-over gate on upd and dnd, as at the top: here a load only (its clocks on
+        # the reference input, its pg on nothing but its own wire load)
+        lines.append(bench.x("ag", "aidgate", upd="upd", dnd="dnd", aen="vdd", ref_buf="refq", refd="refq",
+                             pg="pgq", vdd="vdl", vss="0"))
     cols = ["v(refq)", "v(divq)", "v(upd)", "v(dnd)", "v(up2)", "v(dn2)", "i(vicp)"]
     if currents:
         # the DC current: a second aid pump, upd high (source), then a third, dnd high (sink)
