@@ -49,9 +49,11 @@
 * that starts after the aid pulse has ended and the latch has closed. The same cycle's
 * pump pulse cannot be held cleanly: upd can end as late as div's edge, up to half a
 * ring period (71 to 100 ps) past refd plus D_div, within some tens of ps of the pump
-* pulse's start at ss. A dnd that spans the clear window (div leading refd by more than
-* refd's and the replica's delays, about 130 ps at tt: the ring slipped) holds two pump
-* pulses.
+* pulse's start at ss. A dnd that starts before ref_buf's rise and lasts past the clear
+* window (div leading refd by more than refd's delay after ref_buf plus the replica's and
+* the creator's, about 160 ps at tt: the ring far off its edge) holds two pump pulses; one
+* that starts inside the window is caught after it and holds the pump pulse of the cycle
+* after.
 * aen low clears the catcher at once and makes db high; pg follows at ref_buf's next
 * fall, so a pump pulse already held when aen falls stays held, and no pump pulse is
 * cut short by aen at any moment of the cycle. After power-up pg is high from the first
@@ -96,8 +98,25 @@
 *   So every pulse that moves charge through the aid pump sets the gate, and the pulses
 *   that pass without setting it move none (against the main path's 0.3 fC a cycle at
 *   +10 ps, G_t 7.9 nA/ps at code 16, tt).
+* Bench aidzone (`signoff sim signoff/eclap.toml aidzone --corner C -j 1 --out
+* build/signoff/aidzone_C`, commit 1668275; the real divider, aid PFD, dead-zone creator
+* and aid pump, refd and the pump pulse from refbuf and wingen, this gate on wingen's pg;
+* benches/aid_measure.py, gate_* figures): every pump pulse after a cycle with upd or
+* dnd of 14.1 ps (tt) and 18.8 ps (ss) or more was held (pul 0) and no other
+* (gate_false_n 0, gate_runt_holds_n 0). The pulses that passed without setting the gate,
+* at the dead zone's edge: tt dnd 5.9 ps, ss upd 6.4 ps and dnd 4.3 ps; the aid
+* pump's charge in their cycles 2e-5 fC (tt), 0.0039 fC (ss: its own leakage with aen
+* high, as in every cycle without a pulse), against the main path's 0.32 fC at
+* +10 ps (G_t 7.9 nA/ps at code 16, tt): the bench counts them as gate_missed_n 1 (tt)
+* and 2 (ss), every pulse that reaches vdd/2 being counted. With aen low
+* (cycles 21 and 22: upd 53.8 and dnd 50.8 ps at tt, 61.4 and 51.3 ps at ss) pg stayed
+* high and the pump pulses ran. The pump pulse when it ran: 1021.4 ps (tt), 1174.0 ps
+* (ss) wide. The run at ff was stopped before its end: no figures at ff.
 * The first catcher (rvt 2-fin set devices, a 1-fin keeper, an rvt sense inverter) let
-* a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md).
+* a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md); in
+* bench aidzone at tt (commit 15d06ac, run build/signoff/aidzone_tt_gate) it let three
+* pulses through, the widest 17.35 ps with 0.55 fC.
+* Not run: mismatch, doubled wire loads, a reference duty cycle other than 50 %.
 
 .subckt aidgate upd dnd aen ref_buf refd pg vdd vss
 * ---- clocks: rbb = NOT ref_buf, rbp = NOT rbb; refdb = NOT refd

@@ -78,19 +78,44 @@
 * instance of m = 12 and one of m = 4: without mismatch, equal to so many in parallel).
 *
 * Figures, from the schematic (transistors with estimated wire loads).
-* Design runs: bench model's aid stage deck (benches/model.py, aid_run and stage_aid: the
-* aid PFD, this creator and the aid pump, the PFD's inputs driven through inverters,
-* upd and dnd into 3 fF, icp held at 0.35 V, a 1 ps step, coarse offsets then 1 ps
-* offsets in each side's bracket), run outside signoff by a scratch script on the
-* corners' headers (the working tree after commit ea75d11):
-*              up (ps)  down (ps)   aid PFD balance (ps)
-*   tt          15.8     27.3        -0.1
-*   ss          14.2     31.8        -3.1
-*   ff          19.3     23.6        +3.1
-*   (each the largest offset that passed nothing; the next offset, 1 ps further, passed
-*   upd or dnd of 3.2 to 6.0 ps). The same runs' floor B (one 2-fin lag inverter, no
-*   starving device): up 20.7 / 25.9 / 19.0 ps, down 19.7 / - / 11.0 ps (tt / ss / ff,
-*   5 ps offsets).
+* Bench model's aid stage (`signoff sim signoff/eclap.toml model --corner C -j 1 --out
+* build/signoff/model_C`, commit 1668275; benches/model.py, stage_aid: the aid PFD, this
+* creator, the aid pump and the hand-over gate's inputs, the PFD's inputs driven through
+* inverters, upd and dnd into 3 fF, icp held at 0.35 V, a 1 ps step, coarse offsets then
+* 1 ps offsets in each side's bracket), against the same runs' capture:
+*              dead zone (ps)   capture (ps)      margin (ps)      aid PFD (ps)
+*              up     down      early    late     early   late     balance  t_rst
+*   tt        17.07   26.93    -41.28   +45.23   14.35   28.16    +0.21    45.6
+*   ss        15.26   31.74    -59.37   +22.46   27.64    7.20    -2.63    66.3
+*   ff        19.83   23.57    -30.57   +37.02    7.00   17.19    +3.40    33.1
+*   (dead_zone_up_ps, dead_zone_dn_ps, capture_early_s, capture_late_s,
+*   dead_zone_margin_early_ps, dead_zone_margin_late_ps, pfd_offset_s, pfd_rst_s). The
+*   lock bound above holds with 8.3 (tt), 3.1 (ss) and 12.6 ps (ff) on the up side and
+*   4.9, 9.0 and 0.6 ps on the down side: the early side at ff is the tightest, both
+*   against the capture (7.0 ps) and against the lock point moved 15 ps early (0.6 ps).
+*   Before (runs model_C_base on the working tree of commit ea75d11, the first
+*   exclusive-pulse creator): 39.7 / 44.5 ps (tt), 55.9 / 57.9 (ss), 30.3 / 26.5 (ff);
+*   margins -3.2 / +5.5, +1.5 / -33.4, +4.1 / +6.7 ps (early / late).
+* Bench aidzone (`signoff sim signoff/eclap.toml aidzone --corner C -j 1 --out
+* build/signoff/aidzone_C`, commit 1668275; the real divider and aid PFD, refd from
+* refbuf and wingen, ibias, the hand-over gate on pg, ring at 7 GHz, N = 28; offsets 5 ps
+* apart near the dead zone, so each edge is bracketed to 5 ps; benches/aid_measure.py):
+*              dz_ps (bracket)          dz_dn_ps (bracket)       aid_offset_ps  trst_ps
+*   tt        17.88 (17.88 to 22.90)   24.50 (22.13 to 27.11)   +1.41          46.07
+*   ss        15.43 (12.91 to 17.92)   30.60 (27.09 to 32.09)   -1.72          68.14
+*   ff        not run to its end (stopped)
+*   No upd or dnd in the enable cycles (+5 and -10 ps) at any corner; en_pair_err_ps 2.03
+*   (tt), 2.04 (ss).
+* Charge (the aid pump's, in the cycle of the pulse; bench aidzone): the first pulses
+* past the edge move nothing: tt upd 14.1 ps and dnd 5.9 ps (2e-5 fC), ss upd 6.4 and
+* 19.3 ps and dnd 4.3 and 18.8 ps (0.0039 fC, the pump's leakage with aen high, as in
+* every cycle without a pulse); the first charges: tt 1.36 fC (upd 22.1 ps)
+* and -0.29 fC (dnd 17.2 ps); ss 1.15 fC (27.7 ps) and -1.33 fC (27.5 ps).
+* Design runs (the aid stage's deck run outside signoff by a scratch script on the
+* corners' headers, without the gate's load, the working tree after commit ea75d11):
+* up 15.8 / 14.2 / 19.3 ps, down 27.3 / 31.8 / 23.6 ps (tt / ss / ff); the floor B (one
+* 2-fin lag inverter, no starving device, 5 ps offsets): up 20.7 / 25.9 / 19.0 ps, down
+* 19.7 / - / 11.0 ps.
 * Not run: mismatch, doubled wire loads, temperatures other than the corners' own.
 
 .subckt dzc up2 dn2 vdz upd dnd vdd vss

@@ -28,8 +28,9 @@
 * pump's next pulse off, so that wherever the aid path acts the main pump is silent from
 * the next cycle on, and the aid loop wins whatever charge the main path would give. Only
 * the aid pulse's own cycle, whose pump pulse starts after it, sees both. The gate
-* catches every pulse that moves charge here (its figures: the aid pump moves nothing
-* for pulses of 14 ps and less at tt, while the gate catches 2 to 5 ps, analog/aidgate.sp).
+* catches every pulse that moves charge here (its scratch figures, analog/aidgate.sp:
+* this pump moved nothing for upd of 11 ps and less at tt and dnd of 16 ps and less at
+* ss, while the gate caught 7 and 8 ps).
 * Inside the dead zone (analog/dzc.sp: 14 to 20 ps late, 24 to 32 ps early over the
 * corners, inside the APD's capture) the aid pump is silent and the main loop alone
 * acts. While aen is low the aid pump is powered down (below): upd and dnd, which keep

@@ -67,12 +67,15 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
   div      the divider's delay from the ring edge that causes its output, and its
            ratio, at 7.0 GHz and N = 28 (driven by the ring-sized source, loaded by
            the aid PFD and 5 fF)
-  aid      aid PFD, dead-zone creator and aid pump, one offset a cycle: the dead zone
-           on each side, the PFD's reset width and balance point, the aid pump's
-           current (a second and third pump with upd, dnd held high); with the
-           capture, the margin by which the dead zone ends inside it on each side
-           (dead_zone_margin_early_ps: -capture_early - the down side's dead zone;
-           dead_zone_margin_late_ps: capture_late - the up side's; positive: inside)
+  aid      aid PFD, dead-zone creator and aid pump (upd and dnd also on the hand-over
+           gate's inputs), one offset a cycle, at a 1 ps step: coarse offsets, then 1 ps
+           offsets inside each side's bracket (stage_aid): the dead zone on each side
+           (both written: dead_zone_s up, dead_zone_dn_s down), the PFD's reset width
+           and balance point, the aid pump's current (a second and third pump with upd,
+           dnd held high); with the capture, the margin by which the dead zone ends
+           inside it on each side (dead_zone_margin_early_ps: -capture_early - the down
+           side's dead zone; dead_zone_margin_late_ps: capture_late - the up side's;
+           positive: inside)
 Then the parameter file ($SIGNOFF_DIR/model_params.txt: parameters, the one place
 that names them) and the model step (run_model_step).
 
@@ -157,6 +160,15 @@ outside the capture and reads no window (model/README.md, "The main path").
       (N = 25); relock_us 0.620 to 0.748; coldstart_us 7.590 (N = 28) to 7.598. Run build/signoff/model_ff2 (commit 08d44e1)
       gave the same figures. Before, the model step stopped at N = 20 on the window check
       (run build/signoff/model_ff, docs/failures/model-capture-past-window-ff.md).
+The aid stage on the unequal dead-zone creator and the hand-over gate (`signoff sim
+signoff/eclap.toml model --corner C -j 1 --out build/signoff/model_C`, commit 1668275,
+schematic): dead zone 17.07 / 26.93 ps (up / down) at tt, 15.26 / 31.74 at ss, 19.83 /
+23.57 at ff; dead_zone_margin_early_ps 14.35, 27.64, 7.00 and dead_zone_margin_late_ps
+28.16, 7.20, 17.19 against captures of -41.28 to +45.23, -59.37 to +22.46 and -30.57 to
++37.02 ps; the aid stage 346, 345 and 371 s of ngspice (two decks); bw_mhz 4.560 to 5.316,
+3.225 to 4.573, 3.234 to 3.651; pm_deg 61.23 to 62.20, 61.29 to 63.40, 59.59 to 60.83;
+relock_us 0.476 to 0.948, 0.476 to 1.248, 0.648 to 0.948; coldstart_us 7.930 to 7.938,
+7.938 to 8.514, 7.630 to 7.938 (the model, with its hand-over gate, on those parameters).
 The first runs of this APD and aid path (commit acae108 at tt, f779859 at ff) stopped on
 the model's aid assertion both_sides at tt and on the window at ff
 (docs/failures/model-aid-dead-zone-below-reset.md). Runs of commit 35ab984 at tt and ff

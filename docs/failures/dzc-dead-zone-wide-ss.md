@@ -40,3 +40,10 @@ pulse.
 Fix. None here: the aid path is being redesigned in other work. What a fix must meet
 at ss: upd and dnd from an offset inside the capture (below +55 ps and -65 ps), and an
 aid charge at 71.4 ps above the main path's saturated charge at that corner.
+
+Fix (later). The cause found: the creator's 2-fin output inverter into the logic's 3 fF
+ate some 20 ps of every pulse near the edge, and more at ss (docs/failures/
+dzc-output-drive.md). The creator was rebuilt (analog/dzc.sp): a strong output, the
+exclusive part widened by a gate-delay lag path and narrowed by a starved delay, with
+unequal sides; its dead zone lies inside bench model's capture on both sides at tt, ss
+and ff (its header).

@@ -30,3 +30,12 @@ acquisition. Still open in the analog blocks, which the logic can only work arou
 a dead zone narrower than half a ring period at every corner and an APD whose
 output outside the capture has the sign of the error; the model takes both as
 parameters (dead_zone_s, apd_outside_up).
+
+Later, in the circuit. The same fight held the transistor loop while the aid pump was on
+(bench loop, tt, N = 28, started 60 ps late: held at -64 to -67 ps of the divided edge
+while aen was high). The hand-over gate (analog/aidgate.sp) now holds the main pump's
+next pulse off after every reference cycle in which upd or dnd passes while aen is high,
+so that the two loops no longer push against each other cycle after cycle: wherever the
+aid path acts it acts alone, and the main pump runs only inside the dead zone, which now
+ends inside the APD's capture on both sides (analog/dzc.sp). The model does the same
+(model/aidgate_model.sv).

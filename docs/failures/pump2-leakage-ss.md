@@ -23,3 +23,10 @@ edges left on the stacks' inner nodes (analog/pump2.sp says the same of tt).
 Fix. None here (the aid path is being redesigned in other work). A longer hold at
 each level would tell DC leakage from settling; the up path's off stack (Nu1, Nu3) is
 where to look first.
+
+Later (bench aidzone with 24 ns at each level, averaged over the last 8 ns; `signoff
+sim signoff/eclap.toml aidzone --corner C -j 1 --out build/signoff/aidzone_C`, commit
+1668275, schematic): ss 1.973, 1.821, 1.317 nA at 0.10, 0.35, 0.60 V, a little more than
+over the last 4 ns of 8 ns, so it is the DC leakage of the off stacks, not the settling
+of their inner nodes after power-down; tt 0.045, -0.006, -0.060 nA. Not fixed: about
+0.2 ps of static phase error at ss (G_t 7.68 to 10.66 nA/ps at the trimmed codes).
