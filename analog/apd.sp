@@ -38,10 +38,15 @@
 *     input again only once the hold has begun, so no edge slips in between the close
 *     and the hold (failure note "apd: the window closed late, and early edges raced
 *     the end of the hold"). g_r, the decision (low blocks the reference side), is
-*     g_r = lb OR (rx1 AND (a_v OR c_v)): while the decision latch is open (rx1 high,
-*     until three gates after refd) it is NOT d itself, a_v OR c_v, so the block lifts
-*     one gate after the ring falls (a_v rises) and the reference side two gates after
-*     (a_r); once the latch has closed it is lb, the latch's held NOT d. The held part
+*     g_r = lb OR (rx1 AND (a_v OR db)), db = NOT d: while the decision latch is open
+*     (rx1 high, until five gates after refd) it is NOT d itself, a_v OR db, so the
+*     block lifts one gate after the ring falls (a_v rises) and the reference side two
+*     gates after (a_r); once the latch has closed it is lb, the latch's held NOT d.
+*     Its second input is db, not c_v as before: d reads a c_v that has not risen
+*     clear as disarmed (below), and g_r's direct part must read it the same way, or a
+*     ring edge that raced the window's opening left the reference side released at
+*     refd while the decision latch said early (failure note "apd: a ring edge that
+*     raced the window's opening still released the reference side"). The held part
 *     keeps a reference side released at refd released when a captured cycle's reset
 *     disarms the ring side with the ring still high (d rises then); cutting the direct
 *     part at rx1 keeps a reference side blocked at refd blocked when an early ring
@@ -62,23 +67,41 @@
 *     high when the reset ends stays disarmed (c low) until its input has fallen, so
 *     only a new rising edge sets it.
 *   Decision: d = NOR(a_v, c_v), high while the ring side is disarmed and the ring
-*     high (a_v low). A latch (a clocked inverter and a clocked keeper) takes d while
-*     ref_buf is low and holds it while ref_buf is high: lb = NOT d, dl = NOT lb. Its
-*     clocks are rx1 (ref_buf through three inversions, rb, rbb, rx1: high while
-*     ref_buf is low) on the clocked inverter's NMOS and the keeper's PMOS, and rx2
-*     (one inversion more) on the clocked inverter's PMOS and the keeper's NMOS; the
-*     clock path is about as long as the data path from the ring's fall (a_v, d, lb),
-*     so the decision turns where the ring's falling edge meets refd (failure note
-*     "apd: the first decision latch read late ring edges as early"; at ss about 11 ps
-*     before refd, figures below); it closes before a captured
+*     high (a_v low). Its c_v input is skewed high (an sram NMOS, the highest threshold
+*     the kit has, against a slvt PMOS): d reads c_v as armed only once it has risen
+*     past 0.46 V at tt (0.455 V at ss, 0.47 V at ff; 0.36 V with the rvt pair before;
+*     DC sweeps of the gate alone, a_v low, this branch's scratch decks), so a ring side
+*     whose arming latch is still resolving after a ring edge that raced the hold's
+*     release reads as disarmed: early. Whichever way that side then resolves the
+*     output keeps the sign of the error (set late: dn from sides v and x; disarmed: dn
+*     from x), where before a decision read as "not early" from a c_v still near
+*     0.4 V let the reference side set while the ring side did not (up 72 ps beside dn
+*     61 ps at -55.11 ps, tt, scratch deck; same failure note). A latch (a clocked
+*     inverter and a clocked keeper) takes d while ref_buf is low and holds it while
+*     ref_buf is high: lb = NOT d, dl = NOT lb. Its clocks are rx1 (ref_buf through five
+*     inversions, rb, rbb, rbk0, rbk1, rx1: high while ref_buf is low) on the clocked
+*     inverter's NMOS and the keeper's PMOS, and rx2 (one inversion more) on the clocked
+*     inverter's PMOS and the keeper's NMOS. The clock path is as long as the data
+*     path from the ring's fall (a_v, d, lb, dl, the keeper's threshold) at every
+*     corner, for the loop's ring (whose fall, 15 ps from 80 to 20 %, slows a_v): the
+*     decision turns where the ring's falling edge meets refd, within 1.5 ps at tt, ss
+*     and ff (figures below). With three inversions (rb, rbb, rx1) it turned 9.3 ps
+*     before refd at tt, 12.8 at ss and 8.1 at ff with a 6 ps fall, and 15.5 ps at tt
+*     on the loop's ring (a fall that far before refd still read as high, so late ring
+*     edges within that much of +T/2 gave dn alone on a 50 % ring; failure note "apd:
+*     the decision turned before refd, and later still on the loop's ring"); rbk0 and
+*     rbk1 are plain inverters, each loaded by a dummy gate, whose delay scales with
+*     the corner about as the data path's gates do. The latch closes before a captured
 *     cycle's reset can disarm the ring side. Held, the decision stands for the rest
 *     of the cycle: side x cannot set after a captured cycle's reset (d rises then
 *     whenever the ring is still high, so x needs the latch, not d), and g_r keeps
 *     the value it had at the close.
-*   Side x: the same PFD side, its input NAND(rx4, dl), rx4 = ref_buf through six
+*   Side x: the same PFD side, its input NAND(rx4, dl), rx4 = ref_buf through eight
 *     inversions, so that it sets only once the latch has closed. It has no partner:
 *     the hold clears it. While x is set it also holds the reference side clear (q_r
-*     = NAND4(b_r, c_r, rx, q_x); q_v has the matched dummy input tied to vdd): when
+*     = NAND4(b_r, c_r, rx, q_x), its q_x PMOS of 3 fins so that the clear takes a few
+*     picoseconds, not the 40 ps of the former 1 fin; q_v has the matched dummy input
+*     tied to vdd, also 3 fins): when
 *     the ring side was disarmed only just before refd (a ring edge that raced the
 *     window's opening, failure note "apd: a ring edge that raced the window's opening
 *     gave up"), the reference side may already have set at refd; x then ends its
@@ -94,7 +117,8 @@
 *     and a side set with no partner edge in the window is cleared D_f after the close.
 *   Outputs: up = NAND(q_r, vdd), dn = NAND(q_v, q_x): the same gate on both sides.
 *
-* Sizes (all rvt, l = 20n; P + N fins, the same on sides r and v):
+* Sizes (rvt but the decision gate's c_v input and its dummy on c_r, l = 20n; P + N
+* fins, the same on sides r and v):
 *   Input gates: 2 fins on the input, so the ring node and refd each see 2 + 2 fins of
 *     gate (the vco bench stands in for it on the ring with a kit INVxp67 of that
 *     size); wc and wd2b 2 fins. g_r's NMOS, in the middle of the stack: lb 3 fins (it
@@ -109,17 +133,25 @@
 *     and v.
 *   b: NAND2 of 3 fins, it drives q, c and s. q: NAND4 with 4-fin NMOS (four in
 *     series, the fourth gated by q_x on side r, tied to vdd on side v) and 3-fin PMOS
-*     (1 fin on the fourth input), into b and the output gate. b and q are the set path,
+*     (the fourth input's too, for x's quick clear), into b and the output gate. b and q are the set path,
 *     two gates behind the input.
 *   c, e: NAND2 of 2 fins: the arming latch switches only at reset and re-arming, off
-*     the set path. c_r carries a dummy of the decision gate's and g_r's inputs on
-*     c_v, and a_r one of those on a_v (3 + 3 fins each: d's 1 + 2, g_r's 2 + 1), so
-*     that the two set paths stay alike.
-*   Decision: d of 1-fin NMOS and 2-fin series PMOS (its timed edge is the fall, on
-*     the NMOS); rb, rbb, rx1, rx2 2 fins (they clock the latch and side x's delay; rx1
-*     also drives g_r's rx1 devices, 2 + 1 fins, and lb g_r's lb devices, 3 + 1); the
-*     latch's clocked inverter 2 fins a device, its keeper 1 fin; dl 2 fins; rx3, rx4
-*     1 fin.
+*     the set path. c_r carries a dummy of the decision gate's input on c_v (Np_cd,
+*     Nn_cd: the same 2-fin slvt PMOS and 1-fin sram NMOS), and a_r one of the decision
+*     gate's and g_r's inputs on a_v (3 + 3 fins: d's 1 + 2, g_r's 2 + 1), so that the
+*     two set paths stay alike.
+*   Decision: d's a_v input a 1-fin NMOS (its timed edge is the fall, on that NMOS)
+*     and a 2-fin rvt PMOS, its c_v input a 1-fin sram NMOS and a 2-fin slvt PMOS in
+*     series with it (the skew above); db, NOT d, a 1-fin inverter into g_r's two db
+*     devices (2 + 1 fins), the least load on d; rb, rbb, rx1, rx2 2 fins (they clock
+*     the latch and side x's delay; rx1 also drives g_r's rx1 devices, 2 + 1 fins, and
+*     lb g_r's lb devices, 3 + 1); rbk0, rbk1 1 fin, each loaded by a 1-fin dummy gate
+*     (rbkc, rbkd, their outputs on wire only): the delay that puts the turn on refd
+*     for the loop's ring (scratch decks on the loop's ring, tt and ss: without the
+*     dummies 3.8 and 3.5 ps before refd, with them 0.2 before and 1.3 ps after; a
+*     2-fin dummy on rbk1 alone: 0.1 and 2.4 ps after; rbk0 at l = 40 nm and a dummy on
+*     rbk1: 0.1 and 2.8 ps after); the latch's clocked inverter 2 fins a device, its keeper 1 fin; dl 2 fins;
+*     rx3, rx4 1 fin.
 *   Side x: 1 to 3 fins: its timing only sets the length of an out-of-capture pulse.
 *   s: NAND2 of 3 fins; rst: NOR2 of 3-fin devices (four PMOS in the swapped stacks):
 *     the reset's detection, fast beside the delay chain that follows.
@@ -137,10 +169,16 @@
 * Loads. ref_buf (refd at the top): 4 + 4 fins (the input gate and rb), beside the aid
 * PFD's input. ring: 2 + 2 fins, beside the output buffer and the divider. win: 10 fins
 * (wc's first inverter 2 + 2, w0 1 + 1, hold 2 + 2). up, dn: a kit INVx2 each in the PAC
-* (2 fF stand-ins in the benches). {cwire} on every local net and on up and dn.
+* (in bench apd and bench model's capture the PAC's two input cells a side). {cwire}
+* on every local net and on up and dn.
 *
-* Devices: 182 transistors (the previous design, gated by dlb, 178; the first design
-* 120).
+* Devices: 192 transistors. Added since commit ea75d11 (182): rbk0, rbk1 and their dummy
+* gates rbkc, rbkd (8, the decision latch's clock) and db (2, NOT d into g_r); changed:
+* d's c_v input (Nn_dd_1 to nmos_sram, Np_dd_1 to pmos_slvt), c_r's dummy of it (Np_cd,
+* Nn_cd: 2-fin slvt and 1-fin sram, were 3 + 3 rvt), g_r's c_v devices now on db
+* (Nn_ar_gc, Np_ar_gc), the fourth PMOS of q (Np_qr_3 and its dummy Np_qv_3, 1 to 3
+* fins). Every new device is one instance; no device drawn as parallel instances was
+* merged. (The previous design, gated by dlb, 178; the first design 120.)
 *
 * Figures. Bench apd (`signoff sim signoff/eclap.toml apd --corner C --at chan=N -j 1`,
 * schematic: transistors with estimated wire loads; the ring edge stepped 10 ps a
@@ -251,26 +289,30 @@
 *   path (refbuf, wingen, ibias: analog/wingen.sp) adds 1.32, 1.81 and 0.96 ps one
 *   sigma at the same points: together 2.27, 3.16 and 1.48 ps one sigma before the
 *   PAC and pump.
-*   Not run: the mismatch seeds of bench detpump (benches/detpump.py) with this APD,
-*   doubled wire loads.
+*   Not re-run on this APD (192 devices, working tree after commit ea75d11): its
+*   changes lie in the decision (d's c_v input, db, the latch's clock rbk0, rbk1 and
+*   their dummy gates: with side x and the latch 0.008 ps a mV together at tt before)
+*   and in q's fourth PMOS (3 fins on both sides, off in every set: Np_qr_3 gated by
+*   q_x, high until x sets, Np_qv_3 by vdd). Not run: the mismatch seeds of bench
+*   detpump (benches/detpump.py) with this APD, doubled wire loads.
 
 .subckt apd ref_buf ring win up dn vdd vss
 * input gates: a = NOT(in AND g AND (wc OR wd2b)), wc = win delayed by four gates; the
 * input is blocked from the delayed close until the hold has begun. g_r = lb OR (rx1
-* AND (a_v OR c_v)): NOT d directly while the decision latch is open, then the latch's
+* AND (a_v OR db)), db = NOT d: NOT d directly while the decision latch is open, then the latch's
 * held NOT d (low blocks the reference side when the ring's edge came before the
 * window); g_v tied to vdd (the matched dummy of g_r on the ring side)
 Nn_ar_0 a_r ref_buf ar_s vss nmos_rvt l=20n nfin=2
 Nn_ar_gl ar_s lb ar_g vss nmos_rvt l=20n nfin=3
 Nn_ar_go ar_s rx1 ar_h vss nmos_rvt l=20n nfin=2
 Nn_ar_ga ar_h a_v ar_g vss nmos_rvt l=20n nfin=2
-Nn_ar_gc ar_h c_v ar_g vss nmos_rvt l=20n nfin=2
+Nn_ar_gc ar_h db ar_g vss nmos_rvt l=20n nfin=2
 Nn_ar_1 ar_g wc vss vss nmos_rvt l=20n nfin=2
 Nn_ar_2 ar_g wd2b vss vss nmos_rvt l=20n nfin=2
 Np_ar_0 a_r ref_buf vdd vdd pmos_rvt l=20n nfin=2
 Np_ar_gl a_r lb ar_p1 vdd pmos_rvt l=20n nfin=1
 Np_ar_go ar_p1 rx1 vdd vdd pmos_rvt l=20n nfin=1
-Np_ar_gc ar_p1 c_v ar_p2 vdd pmos_rvt l=20n nfin=1
+Np_ar_gc ar_p1 db ar_p2 vdd pmos_rvt l=20n nfin=1
 Np_ar_ga ar_p2 a_v vdd vdd pmos_rvt l=20n nfin=1
 Np_ar_1 a_r wc ar_t vdd pmos_rvt l=20n nfin=2
 Np_ar_2 ar_t wd2b vdd vdd pmos_rvt l=20n nfin=2
@@ -293,14 +335,17 @@ Nn_wc3 wc wc2 vss vss nmos_rvt l=20n nfin=3
 Np_wc3 wc wc2 vdd vdd pmos_rvt l=20n nfin=3
 * decision: d = NOR(a_v, c_v) is high while the ring side is disarmed (its input was
 * high when the hold ended: the ring rose before the window opened) and the ring is
-* still high. The latch takes d while ref_buf is low (rx1 high, rx2 low) and holds it
+* still high; its c_v input (sram NMOS, slvt PMOS) reads a c_v that has not risen clear
+* as disarmed. The latch takes d while ref_buf is low (rx1 high, rx2 low) and holds it
 * while ref_buf is high: lb = NOT d (also g_r's held part), dl = NOT lb. The data
-* path (ring falls, a_v, d, lb) and the clock path (ref_buf, rb, rbb, rx1, rx2) are
-* about as long, so the decision turns near where the ring's falling edge meets refd
+* path (ring falls, a_v, d, lb, dl) and the clock path (ref_buf, rb, rbb, rbk0, rbk1,
+* rx1, rx2) are as long, so the decision turns where the ring's falling edge meets refd
+Nn_db db d vss vss nmos_rvt l=20n nfin=1
+Np_db db d vdd vdd pmos_rvt l=20n nfin=1
 Nn_dd_0 d a_v vss vss nmos_rvt l=20n nfin=1
-Nn_dd_1 d c_v vss vss nmos_rvt l=20n nfin=1
+Nn_dd_1 d c_v vss vss nmos_sram l=20n nfin=1
 Np_dd_0 d a_v dd_p vdd pmos_rvt l=20n nfin=2
-Np_dd_1 dd_p c_v vdd vdd pmos_rvt l=20n nfin=2
+Np_dd_1 dd_p c_v vdd vdd pmos_slvt l=20n nfin=2
 Nn_rb rb ref_buf vss vss nmos_rvt l=20n nfin=2
 Np_rb rb ref_buf vdd vdd pmos_rvt l=20n nfin=2
 Nn_rbb rbb rb vss vss nmos_rvt l=20n nfin=2
@@ -315,10 +360,19 @@ Nn_dk_1 lb rx2 dk_n vss nmos_rvt l=20n nfin=1
 Nn_dk_0 dk_n dl vss vss nmos_rvt l=20n nfin=1
 Nn_dl dl lb vss vss nmos_rvt l=20n nfin=2
 Np_dl dl lb vdd vdd pmos_rvt l=20n nfin=2
-* the latch's clock: ref_buf through four inversions (rb, rbb, rx1, rx2); the early
-* side's: two more (rx3, rx4), so that it sets only once the latch has closed
-Nn_rx1 rx1 rbb vss vss nmos_rvt l=20n nfin=2
-Np_rx1 rx1 rbb vdd vdd pmos_rvt l=20n nfin=2
+* the latch's clock: ref_buf through six inversions (rb, rbb, rbk0, rbk1, rx1, rx2); the
+* early side's: two more (rx3, rx4), so that it sets only once the latch has closed
+Nn_rbk0 rbk0 rbb vss vss nmos_rvt l=20n nfin=1
+Np_rbk0 rbk0 rbb vdd vdd pmos_rvt l=20n nfin=1
+Nn_rbk1 rbk1 rbk0 vss vss nmos_rvt l=20n nfin=1
+Np_rbk1 rbk1 rbk0 vdd vdd pmos_rvt l=20n nfin=1
+* the clock's delay: rbk0 and rbk1 each loaded by a 1-fin dummy gate (rbkc, rbkd)
+Nn_rbkc rbkc rbk0 vss vss nmos_rvt l=20n nfin=1
+Np_rbkc rbkc rbk0 vdd vdd pmos_rvt l=20n nfin=1
+Nn_rbkd rbkd rbk1 vss vss nmos_rvt l=20n nfin=1
+Np_rbkd rbkd rbk1 vdd vdd pmos_rvt l=20n nfin=1
+Nn_rx1 rx1 rbk1 vss vss nmos_rvt l=20n nfin=2
+Np_rx1 rx1 rbk1 vdd vdd pmos_rvt l=20n nfin=2
 Nn_rx2 rx2 rx1 vss vss nmos_rvt l=20n nfin=2
 Np_rx2 rx2 rx1 vdd vdd pmos_rvt l=20n nfin=2
 Nn_rx3 rx3 rx2 vss vss nmos_rvt l=20n nfin=1
@@ -340,7 +394,7 @@ Np_qr_1 q_r c_r vdd vdd pmos_rvt l=20n nfin=3
 Nn_qr_2 qr_s2 rx qr_s3 vss nmos_rvt l=20n nfin=4
 Np_qr_2 q_r rx vdd vdd pmos_rvt l=20n nfin=3
 Nn_qr_3 qr_s3 q_x vss vss nmos_rvt l=20n nfin=4
-Np_qr_3 q_r q_x vdd vdd pmos_rvt l=20n nfin=1
+Np_qr_3 q_r q_x vdd vdd pmos_rvt l=20n nfin=3
 Nn_cr_0 c_r b_r cr_s1 vss nmos_rvt l=20n nfin=2
 Np_cr_0 c_r b_r vdd vdd pmos_rvt l=20n nfin=2
 Nn_cr_1 cr_s1 e_r vss vss nmos_rvt l=20n nfin=2
@@ -349,9 +403,9 @@ Nn_er_0 e_r c_r er_s1 vss nmos_rvt l=20n nfin=2
 Np_er_0 e_r c_r vdd vdd pmos_rvt l=20n nfin=2
 Nn_er_1 er_s1 rx vss vss nmos_rvt l=20n nfin=2
 Np_er_1 e_r rx vdd vdd pmos_rvt l=20n nfin=2
-* c_r carries a dummy of the decision gate's input on c_v (1 + 2 fins)
-Np_cd cd c_r vdd vdd pmos_rvt l=20n nfin=3
-Nn_cd cd c_r vss vss nmos_rvt l=20n nfin=3
+* c_r carries a dummy of the decision gate's input on c_v (1-fin sram NMOS, 2-fin slvt PMOS)
+Np_cd cd c_r vdd vdd pmos_slvt l=20n nfin=2
+Nn_cd cd c_r vss vss nmos_sram l=20n nfin=1
 * PFD side v: b = NAND(a, q), q = NAND(b, c, rx) is the active-low output, c/e the arming latch
 Nn_bv_0 b_v a_v bv_s1 vss nmos_rvt l=20n nfin=3
 Np_bv_0 b_v a_v vdd vdd pmos_rvt l=20n nfin=3
@@ -364,7 +418,7 @@ Np_qv_1 q_v c_v vdd vdd pmos_rvt l=20n nfin=3
 Nn_qv_2 qv_s2 rx qv_s3 vss nmos_rvt l=20n nfin=4
 Np_qv_2 q_v rx vdd vdd pmos_rvt l=20n nfin=3
 Nn_qv_3 qv_s3 vdd vss vss nmos_rvt l=20n nfin=4
-Np_qv_3 q_v vdd vdd vdd pmos_rvt l=20n nfin=1
+Np_qv_3 q_v vdd vdd vdd pmos_rvt l=20n nfin=3
 Nn_cv_0 c_v b_v cv_s1 vss nmos_rvt l=20n nfin=2
 Np_cv_0 c_v b_v vdd vdd pmos_rvt l=20n nfin=2
 Nn_cv_1 cv_s1 e_v vss vss nmos_rvt l=20n nfin=2
@@ -554,6 +608,11 @@ Cw84 wcb vss {cwire}
 Cw85 wd2b vss {cwire}
 Cw86 wd2x vss {cwire}
 Cw87 wd2y vss {cwire}
+Cwk0 rbk0 vss {cwire}
+Cwk1 rbk1 vss {cwire}
+Cwdb db vss {cwire}
+Cwrbkc rbkc vss {cwire}
+Cwrbkd rbkd vss {cwire}
 Cwup up vss {cwire}
 Cwdn dn vss {cwire}
 .ends apd

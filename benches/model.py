@@ -42,15 +42,29 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            about refd (printed, win_open_ps and win_close_ps, and used to place the
            offsets below; not a parameter: the model reads no window), the pump pulse
            (T_d, its centre), the PAC reset.
-  capture  the APD's capture edges about refd: the width difference up - dn fitted at 0
-           and +-GT_OFFSET, then a bisection, one reference cycle a run, on whether the
-           output still follows that line (within CAPTURE_LINEARITY, both outputs
-           pulsed): outside its capture the APD's output has the error's sign, one-sided
-           or, for an early edge that raced the window's opening, both sides pulsed with
-           the reference side's pulse cut short (docs/failures/model-capture-new-apd.md).
-           The bisection's outer end on each side is the first of 5, 15, 25, 35 ps past
-           win's edge (within half a 7.0 GHz period less 10 ps) that the APD no longer
-           follows (first_lost): its aperture runs a few gates past win's fall
+  capture  the APD's capture edges about refd, on the loop's own ring (benches/loopring.py):
+           the ring cell at 7.0 GHz (TOP_CHANNEL) in the band that bench loop's rule picks
+           from the ring stage's curves, started from the state that a power-up and 20 ns
+           of running leave (a settling run), at the control voltage where it runs within
+           0.02 % of 7.0 GHz with the capture deck's loads (secant steps on short runs,
+           the APD idle), with the vco bench's loads but the APD's (outbuf into 20 fF, a
+           kit INVxp67 into an INVx1 for the divider's input); each run one reference
+           cycle of capture_deck (ibias, refbuf, wingen, the APD with the aid PFD on refd
+           and the PAC's input cells on up and dn: the PAC and pump, which the APD does not
+           drive beyond those cells, left out) with ren placed so that the ring's third
+           rising edge after ren (the second for the earliest offsets, where ren would
+           come before 50 ps) lies at the asked offset, at a maximum step of 2.836 ps (50
+           steps a 7.0 GHz cycle) or the bench's below 0 C; the width difference up - dn
+           fitted at 0 and +-GT_OFFSET, then a bisection, one reference cycle a run, on
+           whether the output still follows that line (within CAPTURE_LINEARITY, both
+           outputs pulsed): outside its capture the APD's output has the error's sign,
+           one-sided or, for an early edge that raced the window's opening, both sides
+           pulsed with the reference side's pulse cut short
+           (docs/failures/model-capture-new-apd.md). The bisection's outer end on each
+           side is the first of 5, 15, 25, 35 ps past win's edge (within half a 7.0 GHz
+           period less 10 ps) that the APD no longer follows (first_lost): its aperture
+           runs a few gates past win's fall. Printed with it: the ring's band, control
+           voltage, frequency and duty (capture_ring_*)
   chain    the main path, one reference cycle at each offset of the ring edge from
            refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
            (halfway from the capture edge to win's edge, or 5 ps past win where the two
@@ -180,6 +194,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice  # noqa: E402
 import vco  # noqa: E402
+import loopring  # noqa: E402
 import model_measure as mm  # noqa: E402
 
 T_REF = 4e-9               # s, the reference period
@@ -602,17 +617,110 @@ def stage_timing(bench):
             "rst": (rst[0] - c["refd"], rst[1] - c["refd"]), "dt": c["dt"]}
 
 
-def stage_capture(bench, timing):
+# The capture's ring: the loop's own ring cell at 7.0 GHz (TOP_CHANNEL), in the band that
+# bench loop's rule picks from this bench's ring stage and at the control voltage where
+# it runs at 7.0 GHz with the capture deck's loads (benches/loopring.py); a maximum step
+# of 50.37 steps a 7.0 GHz cycle (2.836 ps), or the bench's step where that is smaller
+# (below 0 C); the ring edge placed near refd is the K-th rising edge after ren,
+# K = CAPTURE_EDGE, or one fewer where ren would come before CAPTURE_REN_MIN.
+CAPTURE_STEP = 1 / (50.37 * TOP_CHANNEL * F_REF)
+CAPTURE_EDGE = 3
+CAPTURE_REN_MIN = 50e-12
+
+
+def capture_ring(bench, curves):
+    """The loop's ring for the capture: {band, vctl, f, ic, rises (s after ren), duty, step, settle}.
+
+    curves: the ring stage's {band: [f at VCTL]} (stand-in loads), read at the ends of
+    bench loop's window for the band (loopring.pick_band); then the settling run and the
+    secant on the control voltage with the ring, the APD idle and the PAC's input cells
+    (loopring), whose last run gives the ring's rising edges after ren.
+    """
+    target = TOP_CHANNEL * F_REF
+    lo, hi = loopring.BAND_VCTL
+    f_lo = {b: float(np.interp(lo, VCTL, f)) for b, f in curves.items()}
+    f_hi = {b: float(np.interp(hi, VCTL, f)) for b, f in curves.items()}
+    band, v, slope = loopring.pick_band(f_lo, f_hi, target)
+    step = min(bench.step, CAPTURE_STEP)
+    nodes = loopring.inner_nodes(bench.netlist.read_text(), "ring")
+    text, cols = loopring.settle_deck(bench.head(f"Eclap model bench: the capture's ring, band {band}, from power-up"),
+                                      bench.x, band, v, nodes, step, "capture_settle.txt")
+    ic, settle = loopring.settled_state(bench.run("capture_settle", text, cols, t_end=loopring.SETTLE_END),
+                                        bench.vdd, nodes)
+    last = {"k": 0}
+
+    def measure(vctl):
+        last["k"] += 1
+        name = f"capture_check{last['k']}"
+        deck = loopring.check_deck(bench.head(f"Eclap model bench: the capture's ring at {vctl:.5f} V, APD idle"),
+                                   bench.x, band, vctl, ic, step, f"{name}.txt")
+        last["data"] = bench.run(name, deck, ["v(ring)"], t_end=loopring.CHECK_END)
+        f = loopring.check_frequency(last["data"], bench.vdd)
+        print(f"capture: ring band {band} at {vctl:.5f} V: {f / 1e9:.5f} GHz", flush=True)
+        return f
+    vctl, f = loopring.secant(measure, v, slope, target)
+    data = last["data"]
+    rises = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2)
+    falls = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2, rising=False)
+    steady = rises[rises > loopring.CHECK_FROM]
+    highs = [falls[falls > r][0] - r for r in steady[:-1] if np.any(falls > r)]
+    duty = float(np.mean(highs)) * f
+    return {"band": band, "vctl": vctl, "f": f, "ic": ic, "rises": rises - loopring.T_REN, "duty": duty,
+            "step": step, "settle": settle, "runs": last["k"] + 1}
+
+
+def capture_ren(dt, timing, ring):
+    """ren's moment (s) that puts the ring's CAPTURE_EDGE-th rising edge after ren (or one
+    before it, where ren would come too early) dt after refd."""
+    t_refd = T0 + timing["refd_delay"]
+    for k in (CAPTURE_EDGE, CAPTURE_EDGE - 1):
+        if k <= len(ring["rises"]):
+            t_ren = t_refd + dt - ring["rises"][k - 1]
+            if t_ren >= CAPTURE_REN_MIN:
+                return t_ren
+    raise mm.MeasurementError(f"no ring start puts a settled ring edge {dt * 1e12:+.1f} ps from refd")
+
+
+def capture_deck(bench, title, data, t_stop, t_ren, ring, columns):
+    """The capture's deck: ibias, refbuf, wingen, the APD (refd also into the aid PFD), the PAC's
+    input cells on up and dn, the loop's ring started at t_ren from its settled state.
+
+    As chain_deck but for the ring and the APD's load: the PAC and pump are left out (the
+    APD drives only the PAC's input cells, two kit INVx2 in series a side, which stay),
+    with 20 fF on vbn and vbp for their bias gates.
+    """
+    lines = [bench.head(title).rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             "Cbn vbn 0 20f", "Cbp vbp 0 20f",
+             f"Vref refs 0 pulse(0 {{vdd}} {T0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+             "Rref refs ref_in 200", "Cpad ref_in 0 10f",
+             bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
+             "Crb ref_buf 0 5f",
+             bench.x("wg", "wingen", ref_buf="ref_buf", vc="vbn", win="win", refd="refd", pul="pul",
+                     pulb="pulb", rst_pac="rst_pac", pg="vdl", vdd="vdl", vss="0"),
+             "Cpul pul 0 4f", "Cpulb pulb 0 4f", "Crst rst_pac 0 3f",
+             bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
+             *aid_pfd_load(bench),
+             *loopring.pac_inputs("vdd")]
+    lines += loopring.ring_lines(bench.x, ring["band"], ring["vctl"], ring["ic"], t_ren=t_ren)
+    return "\n".join(lines) + "\n" + tran(ring["step"], t_stop, data, columns)
+
+
+def stage_capture(bench, timing, ring):
     """(capture_lo, capture_hi, runs, line, wrong): the outermost offsets about refd at which the APD's
     output follows the ring edge linearly; wrong: the runs outside the capture whose output had
     the wrong sign (wrong_sign_runs).
 
-    The APD's output outside its capture has the error's sign (analog/apd.sp): one-sided
-    (up for a late ring edge, dn for an early one), or, for an early edge that raced the
-    window's opening, both sides pulsed with side x ending the reference side's pulse.
-    So "taken" is not "both pulsed" but "the width difference up - dn lies within
-    CAPTURE_LINEARITY of the line fitted at 0 and +-GT_OFFSET" (mm.follows_line); the
-    bisection finds where that stops on each side.
+    The ring edge is the loop's own ring's (capture_ring), each run one reference cycle
+    with the ring started so that its edge lies the asked offset from refd
+    (capture_ren); the offset used is the one measured. The APD's output outside its
+    capture has the error's sign (analog/apd.sp): one-sided (up for a late ring edge, dn
+    for an early one), or, for an early edge that raced the window's opening, both
+    sides pulsed with side x ending the reference side's pulse. So "taken" is not "both
+    pulsed" but "the width difference up - dn lies within CAPTURE_LINEARITY of the line
+    fitted at 0 and +-GT_OFFSET" (mm.follows_line); the bisection finds where that stops
+    on each side.
     """
     runs = {"count": 0}
 
@@ -621,9 +729,9 @@ def stage_capture(bench, timing):
         # the APD has decided once the window has closed and its hold has begun
         t_stop = T0 + timing["refd_delay"] + timing["win"][1] + 0.2e-9
         cols = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)"]
-        code = 16 % 2 ** pac_bits(bench)
-        data = bench.run("capture", chain_deck(bench, "Eclap model bench: APD capture, one cycle", "capture.txt",
-                                               1, code, t_stop, ring_times([dt], timing), cols), cols, t_end=t_stop)
+        data = bench.run("capture", capture_deck(bench, "Eclap model bench: APD capture on the loop's ring, one cycle",
+                                                 "capture.txt", t_stop, capture_ren(dt, timing, ring), ring, cols),
+                         cols, t_end=t_stop)
         return cycle_figures(data, bench.vdd, 0)
 
     def width(p):
@@ -1395,7 +1503,10 @@ def main():
     timing = stage_timing(bench)
     print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
           f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
-    lo, hi, runs, line, wrong = stage_capture(bench, timing)
+    ring = capture_ring(bench, curves)
+    print(f"capture: the loop's ring in band {ring['band']} at {ring['vctl']:.5f} V, {ring['f'] / 1e9:.5f} GHz, "
+          f"duty {ring['duty']:.4f}", flush=True)
+    lo, hi, runs, line, wrong = stage_capture(bench, timing, ring)
     print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
           f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
     chain = stage_chain(bench, timing, (lo, hi))
@@ -1421,6 +1532,12 @@ def main():
     path = bench.folder / "model_params.txt"
     write_parameter_file(path, params)
     report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong)
+    for name, value in (("capture_ring_band", ring["band"]), ("capture_ring_vctl_v", ring["vctl"]),
+                        ("capture_ring_ghz", ring["f"] / 1e9), ("capture_ring_duty", ring["duty"]),
+                        ("capture_ring_runs", ring["runs"]),
+                        ("capture_ring_settle_period_early_ps", ring["settle"][0] * 1e12),
+                        ("capture_ring_settle_period_late_ps", ring["settle"][1] * 1e12)):
+        spice.print_figure(name, value)
     print(f"model: parameters written to {path}", flush=True)
     wires = lpf_wire_loads(bench.netlist.read_text(), filt)
     extra = {"pump_carry": pump_carry(chain, charges), "lpf_cw_n1_f": wires.get("n1", 0.0),

@@ -455,9 +455,8 @@ def test_stage_capture_on_a_synthetic_apd(monkeypatch):
             return (0, 105.9e-12), None
         return ((None, (0, 77e-12)) if ps < 0 else ((0, 70e-12), None))
 
-    monkeypatch.setattr(model, "ring_times", lambda offsets, timing: list(offsets))
-    monkeypatch.setattr(model, "chain_deck", lambda bench, title, data, cycles, code, t_stop, ring_at, cols: ring_at[0])
-    monkeypatch.setattr(model, "pac_bits", lambda bench: 5)
+    monkeypatch.setattr(model, "capture_ren", lambda dt, timing, ring: dt)
+    monkeypatch.setattr(model, "capture_deck", lambda bench, title, data, t_stop, t_ren, ring, cols: t_ren)
 
     def figures(dt, vdd, k):
         up, dn = apd(dt)
@@ -472,12 +471,29 @@ def test_stage_capture_on_a_synthetic_apd(monkeypatch):
             return text
 
     timing = {"refd_delay": 100e-12, "win": (-45.8e-12, 48.0e-12)}
-    lo, hi, runs, line, wrong = model.stage_capture(FakeBench(), timing)
+    lo, hi, runs, line, wrong = model.stage_capture(FakeBench(), timing, {})
     assert lo == pytest.approx(-39e-12, abs=1.5e-12) and hi == pytest.approx(32e-12, abs=1.5e-12)
     assert line[0] == pytest.approx(1.0, rel=1e-6)
     assert [w[0] for w in wrong] == [pytest.approx(-50.8e-12)]
     assert wrong[0][1] == pytest.approx(105.9e-12) and wrong[0][2] == 0.0
     assert 3 < runs < 30
+
+
+def test_capture_ren_places_the_settled_edge_at_the_offset():
+    # the ring's rising edges 172, 317, 461 ps after ren; refd 100 ps after T0
+    ring = {"rises": [172e-12, 317e-12, 461e-12, 604e-12]}
+    timing = {"refd_delay": 100e-12}
+    t_refd = model.T0 + 100e-12
+    # late offsets: the third edge after ren (two settled periods before it)
+    t = model.capture_ren(30e-12, timing, ring)
+    assert t + ring["rises"][2] == pytest.approx(t_refd + 30e-12)
+    # an early offset whose third edge would need ren before CAPTURE_REN_MIN: the second edge
+    early = t_refd - 60e-12 - ring["rises"][2]
+    assert early < model.CAPTURE_REN_MIN
+    t = model.capture_ren(-60e-12, timing, ring)
+    assert t + ring["rises"][1] == pytest.approx(t_refd - 60e-12)
+    with pytest.raises(mm.MeasurementError):
+        model.capture_ren(-0.5e-9, timing, ring)
 
 
 def test_capture_margins_by_side():
