@@ -413,9 +413,9 @@ BLOCKS = ("ibias", "refbuf", "wingen", "apd", "pac", "pump")
 # "Gain code and control voltage" gives the study that chose them and its runs; the
 # bench cannot measure the loop's trim itself. A corner not listed fails the bench.
 OPERATING_POINTS = {
-    "tt": (8, 0.378),
-    "ss": (18, 0.301),
-    "ff": (8, 0.379),
+    "tt": (8, 0.289),
+    "ss": (8, 0.318),
+    "ff": (8, 0.389),
 }
 GAIN_CODE = None             # set by main() from OPERATING_POINTS (or by a study script)
 VCTL0 = None                 # V, likewise
