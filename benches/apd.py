@@ -144,30 +144,13 @@ def channel():
     return n
 
 
-def environment_number(name):
-    try:
-        return float(os.environ[name])
-    except (KeyError, ValueError):
-        raise spice.SimulationError(f"${name} is not set to a number") from None
-
-
-def read_ports(text):
-    """{cell: [ports]} of every .subckt in the netlist text (lower case)."""
-    cells = {}
-    for line in text.replace("\n+", " ").split("\n"):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            cells[words[1].lower()] = [w.lower() for w in words[2:] if "=" not in w]
-    return cells
-
-
 class Bench:
     """The corner's inputs, the merged cells and the run folder."""
 
     def __init__(self):
         self.header, netlist, self.folder = spice.sign_off_inputs()
-        self.vdd = environment_number("SIGNOFF_VDD")
-        self.temp = environment_number("SIGNOFF_TEMP")
+        self.vdd = model.environment_number("SIGNOFF_VDD")
+        self.temp = model.environment_number("SIGNOFF_TEMP")
         self.options = OPTIONS_COLD if self.temp < 0 else loopring.OPTIONS
         self.n = channel()
         self.netlist = self.folder / "cells_merged.spice"
@@ -175,7 +158,7 @@ class Bench:
         merged = ", ".join(f"{cell} {b} -> {a}" for cell, (b, a) in counts.items() if a != b)
         print(f"cells: parallel duplicates merged ({merged or 'none'})", flush=True)
         text = self.netlist.read_text()
-        self.cells = read_ports(text)
+        self.cells = model.read_ports(text)
         missing = [c for c in CELLS if c not in self.cells]
         if missing:
             raise spice.SimulationError(f"the netlist has no cell {', '.join(missing)}")

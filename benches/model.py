@@ -486,12 +486,7 @@ def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns):
     lines = [bench.head(title).rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
-             f"Vref refs 0 pulse(0 {{vdd}} {T0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
-             "Rref refs ref_in 200", "Cpad ref_in 0 10f",
-             bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
-             "Crb ref_buf 0 5f",
-             bench.x("wg", "wingen", ref_buf="ref_buf", vc="vbn", win="win", refd="refd", pul="pul",
-                     pulb="pulb", rst_pac="rst_pac", pg="vdl", vdd="vdl", vss="0"),
+             *reference_front(bench),
              bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
              *aid_pfd_load(bench),
              *code_sources("g", bits(code, pac_bits(bench))),
@@ -697,6 +692,16 @@ def capture_ren(dt, timing, ring):
     raise mm.MeasurementError(f"no ring start puts a settled ring edge {dt * 1e12:+.1f} ps from refd")
 
 
+def reference_front(bench):
+    """ref_in (a 250 MHz square through 200 ohm and a 10 fF pad), refbuf and wingen on vdl (deck lines)."""
+    return [f"Vref refs 0 pulse(0 {{vdd}} {T0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+            "Rref refs ref_in 200", "Cpad ref_in 0 10f",
+            bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
+            "Crb ref_buf 0 5f",
+            bench.x("wg", "wingen", ref_buf="ref_buf", vc="vbn", win="win", refd="refd", pul="pul",
+                    pulb="pulb", rst_pac="rst_pac", pg="vdl", vdd="vdl", vss="0")]
+
+
 def capture_deck(bench, title, data, t_stop, t_ren, ring, columns):
     """The capture's deck: ibias, refbuf, wingen, the APD (refd also into the aid PFD), the PAC's
     input cells on up and dn, the loop's ring started at t_ren from its settled state.
@@ -709,12 +714,7 @@ def capture_deck(bench, title, data, t_stop, t_ren, ring, columns):
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
              "Cbn vbn 0 20f", "Cbp vbp 0 20f",
-             f"Vref refs 0 pulse(0 {{vdd}} {T0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
-             "Rref refs ref_in 200", "Cpad ref_in 0 10f",
-             bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
-             "Crb ref_buf 0 5f",
-             bench.x("wg", "wingen", ref_buf="ref_buf", vc="vbn", win="win", refd="refd", pul="pul",
-                     pulb="pulb", rst_pac="rst_pac", pg="vdl", vdd="vdl", vss="0"),
+             *reference_front(bench),
              "Cpul pul 0 4f", "Cpulb pulb 0 4f", "Crst rst_pac 0 3f",
              bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
              *aid_pfd_load(bench),
