@@ -180,7 +180,28 @@
 * fins). Every new device is one instance; no device drawn as parallel instances was
 * merged. (The previous design, gated by dlb, 178; the first design 120.)
 *
-* Figures. Bench apd (`signoff sim signoff/eclap.toml apd --corner C --at chan=N -j 1`,
+* Figures on the symmetric-edge ring. Bench apd as it is now (`signoff sim
+* signoff/eclap.toml apd --corner C --at chan=28 -j 1 --out build/signoff/apd_C28` on
+* commit 913baef, schematic: the APD on the loop's ring cell free-running in the loop's
+* band at 7.0 GHz from a power-up settling run, the ring edge stepped 1.8 ps a reference
+* cycle over a whole ring period about refd, fill runs for any gap over 2 ps; figures
+* by benches/apd_measure.py):
+*   tt (band 3 at 0.2921 V, duty 0.504; 83 cycles, no fill, largest gap 1.93 ps, 47
+*     minutes): capture -51.54 to +38.85 ps (-50.64/-52.45, +37.96/+39.75), centre
+*     -6.34 ps; wrong_sign_n 0: the sign turns 1.03 ps short of +T/2, the decision's
+*     turn 0.50 ps before refd; t_rst 41.85 ps, lock_diff +3.70 ps, apd_gain 1.038,
+*     lin_err 5.11 ps.
+*   ss (band 0, duty 0.506; 83 cycles and one fill, largest gap 1.80 ps, 47 minutes):
+*     capture -58.29 to +49.09 ps (-57.42/-59.16, +48.30/+49.88), centre -4.60 ps;
+*     wrong_sign_n 2: at +65.32 and +66.26 ps (up 56.0, dn 101.1 and 106.5 ps; the ring
+*     fell 5.17 and 4.27 ps before refd), the sign turning 6.55 ps short of +T/2, the
+*     decision's turn 5.62 ps before refd, where the one-cycle scratch decks on the
+*     loop's ring (above) gave 1.3 ps after it; t_rst 57.91 ps, lock_diff +4.99 ps,
+*     apd_gain 1.013, lin_err 5.28 ps.
+*   ff (band 8): the bench stopped on its own grid check after its six fill runs (a
+*     gap of 2.17 ps left between -42.27 and -40.09 ps): no figures at ff.
+*   N = 20 was not run on this ring.
+* Figures of the former ring and bench. Bench apd (`signoff sim signoff/eclap.toml apd --corner C --at chan=N -j 1`,
 * schematic: transistors with estimated wire loads; the ring edge stepped 10 ps a
 * reference cycle over a whole ring period about refd; figures by benches/apd_measure.py;
 * capture edges are the midpoints between the last followed and the first lost offset):

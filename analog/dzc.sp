@@ -96,6 +96,12 @@
 *   Before (runs model_C_base on the working tree of commit ea75d11, the first
 *   exclusive-pulse creator): 39.7 / 44.5 ps (tt), 55.9 / 57.9 (ss), 30.3 / 26.5 (ff);
 *   margins -3.2 / +5.5, +1.5 / -33.4, +4.1 / +6.7 ps (early / late).
+*   On the symmetric-edge ring with the capture on the loop's own ring (the same bench
+*   on commit 913baef, runs build/signoff/model_C in a clone of it): the dead zones as
+*   above to the digit; capture -42.29 / +41.67 (tt), -55.40 / +53.31 (ss), -34.45 /
+*   +34.39 ps (ff); margins +15.36 / +24.60, +23.66 / +38.05, +10.88 / +14.57 ps
+*   (early / late): inside on both sides at every corner, the tightest the early side
+*   at ff (10.9 ps).
 * Bench aidzone (`signoff sim signoff/eclap.toml aidzone --corner C -j 1 --out
 * build/signoff/aidzone_C`, commit 1668275; the real divider and aid PFD, refd from
 * refbuf and wingen, ibias, the hand-over gate on pg, ring at 7 GHz, N = 28; offsets 5 ps

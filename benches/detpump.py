@@ -70,18 +70,29 @@ Gain code and control voltage (OPERATING_POINTS, one row a corner). The bench ca
 measure the loop's trim itself, so a table gives each corner's gain code and the
 filter's control voltage (held on its nodes at the nominal runs' start; the seeds
 carry it from the nominal state). The control voltage is bench loop's at N = 28, the
-channel that gives the highest code at ss and so the PAC's unsplit copy legs Nuc, Ndc
-their largest share of the base current: the preset's, where the locked ring runs at
-7.0 GHz (bench loop's preset stage, `signoff sim signoff/eclap.toml loop --corner C
---at chan=28 -j 1 --out build/signoff/mm_loop_C28`, stopped after the preset, on
-commit ea75d11; schematic): tt band 4, 0.37846 V, K_VCO 5.303 GHz/V, trim code 11; ss
-band 0, 0.30145 V, 3.952 GHz/V, code 18; ff band 9, 0.37876 V, 6.004 GHz/V, code 9
-(CI's loop runs gave the same codes). The code is, at each corner, the worse for the
-static phase error's one sigma of two: code 8 and the loop's N = 28 code. The former
-bench ran code 8 at 0.35 V at every corner, on the reasoning that a lower code, a
-smaller K_PAC, costs the pump's input-referred offsets more picoseconds; but from code
-16 on the unsplit Nuc, Ndc (16 fins, one offset each) carry half the base current, and
-the PAC's current ratio moves the lock point whatever K_PAC. So the study ran both.
+channel that gives the highest code at ss: the preset's, where the locked ring runs at
+7.0 GHz. On the symmetric-edge ring (bench loop's preset stage, `signoff sim
+signoff/eclap.toml loop --corner C --at chan=28 -j 1`, stopped after the preset, on
+commit 8af6ab4; schematic): tt band 3, 0.28909 V, K_VCO 5.311 GHz/V, trim code 11; ss
+band 0, 0.31809 V, 5.094 GHz/V, code 12; ff band 8, 0.38945 V, 5.943 GHz/V, code 9. The
+code is code 8 at every corner: in the study below, on the ring before it (the same
+blocks of the detector path, the loop's control voltages then 0.378, 0.301 and 0.379
+V), code 8 gave the larger one sigma of the two at tt and ff, and at ss the two sigmas
+differed by 2 %, less than 20 seeds resolve, with code 8's worst seed the larger; the
+study was not repeated at the new control voltages against the loop's new codes
+(11, 12, 9). The table with code 8 at the new voltages (`signoff sim
+signoff/eclap.toml detpump --corner C -j 1 --out RUN`, ECLAP_JOBS=2 at ss and 1 at tt
+and ff, schematic): ss on the working tree of commit 8af6ab4
+with this table (run build/dp/ss_c8) worst 13.16 ps (seed 15), one sigma 6.44 ps, mean
+-0.95 ps, 20 of 20 seeds, 25.8 minutes with a pool of two; ff on commit dd6142c (run
+build/signoff/dp_ff) worst 16.03 ps (seed 15; seed 1 +15.85 ps), one sigma 8.46 ps,
+mean -0.80 ps, 20 of 20 seeds, G_t 4.83 nA/ps, carry 0.248, T_d/T_ref 0.2201 to
+0.2488, 48.4 minutes with a pool of one: static_phase_error missed at ff
+(docs/failures/pump-static-phase-error-ff.md); tt on commit dd6142c (run build/signoff/dp_tt) worst 13.77 ps (seed 15), one
+sigma 6.96 ps, mean -0.94 ps, 20 of 20 seeds, G_t 6.57 nA/ps, carry 0.195, 47.5
+minutes with a pool of one: met at tt and ss.
+The former table (tt code 8 at 0.378 V, ss code 18 at 0.301 V, ff code 8 at 0.379 V) and
+the study that chose it:
   Study (schematic, estimated wire loads; the keyed draw, seeds 1 to 20; ECLAP_JOBS=2 on
   8 cores at a load of 7 to 8; 20 of 20 seeds in every run):
     corner code vctl     worst |spe| (seed)  one sigma  mean      G_t nominal  carry  run

@@ -183,6 +183,14 @@ schematic): dead zone 17.07 / 26.93 ps (up / down) at tt, 15.26 / 31.74 at ss, 1
 3.225 to 4.573, 3.234 to 3.651; pm_deg 61.23 to 62.20, 61.29 to 63.40, 59.59 to 60.83;
 relock_us 0.476 to 0.948, 0.476 to 1.248, 0.648 to 0.948; coldstart_us 7.930 to 7.938,
 7.938 to 8.514, 7.630 to 7.938 (the model, with its hand-over gate, on those parameters).
+The same bench with the capture on the loop's own ring and the symmetric-edge ring
+(commit 913baef, runs build/signoff/model_C in a clone of it, schematic; 16.4, 17.9 and
+22.8 minutes at tt, ss and ff): the same dead zones; captures -42.29 to +41.67, -55.40 to
++53.31 and -34.45 to +34.39 ps (capture_wrong_sign_runs 0, the ring's duty 0.504, 0.506,
+0.510); dead_zone_margin_early_ps 15.36, 23.66, 10.88 and dead_zone_margin_late_ps 24.60,
+38.05, 14.57; bw_mhz 4.601 to 5.538, 4.555 to 5.231, 3.371 to 3.646; pm_deg 60.91 to
+62.20, 59.66 to 61.34, 60.06 to 60.83; relock_us 0.648 to 0.948, 0.380 to 1.248, 0.476 to
+0.948; coldstart_us 7.930 to 7.938, 7.938 to 8.514, 7.630 to 7.938.
 The first runs of this APD and aid path (commit acae108 at tt, f779859 at ff) stopped on
 the model's aid assertion both_sides at tt and on the window at ff
 (docs/failures/model-aid-dead-zone-below-reset.md). Runs of commit 35ab984 at tt and ff

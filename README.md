@@ -42,41 +42,66 @@ topology and the reason for each size.
 
 ## Results
 
-Every figure below marked T or M comes from one run of `.ci/run` (that is, `make
-test`, which runs `signoff run signoff/eclap.toml` whole) on a clean clone of commit
-2cd4cc3, on 8 cores, on 2026-12-20, unless the row names another run; it ended SIGNOFF
-OPEN (exit 0), every failure on the pending list: 15 of the 24 items of the spec check
-passed.
+Every figure below marked T or M names the run that made it: `signoff sim
+signoff/eclap.toml BENCH --corner C` (the same benches and locked limits that `.ci/run`,
+that is `make test`, runs whole through `signoff run signoff/eclap.toml`), on 8 cores,
+on 2026-12-21 unless the row names another day, with the run folder and commit.
 T: the schematic, every block as kit transistors with estimated wire loads
 (0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
--40, 25 and 125 C. "Worst" is the worst value over every run of the row.
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs:
+vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window in CI's run of
+commit 2cd4cc3 (2026-12-20, before wingen's pump-gate input of commit ea75d11, two
+transistors; not re-run since); detpump build/dp/ss_c8 (the working tree of 8af6ab4
+with the operating points of dd6142c), build/signoff/dp_ff and dp_tt (dd6142c); model
+build/signoff/model_C and loop build/signoff/loop6 (`--corner tt,ss,ff --at
+chan=20,28`), both on commit 913baef; logic and reset in CI's run of 2cd4cc3.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
-| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.704 GHz (ff, -40 C); 3.134 GHz at tt 25 C | T, bench vco | met |
-| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.641 GHz (ss, 125 C); 11.10 GHz at tt 25 C | T, bench vco | met |
-| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 28.4 % (ff, 125 C), 135 pairs over 9 points | T, bench vco | met |
-| window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C (window cells without starving devices since commit c6b0e38: the width follows plain gates over temperature) | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 12.26 ps (ss, seed 18); tt 11.65 ps (seed 18), ff 11.76 ps (seed 8); one sigma 5.00 (tt), 5.30 (ss), 5.76 ps (ff); gain code 8. Over the seeds refd moved -2.36 to +2.86 ps (tt), -3.16 to +3.56 (ss), -1.95 to +2.35 (ff) from the nominal copy's, and the window was 90.83 to 96.21 ps (tt), 116.40 to 123.37 (ss), 73.58 to 78.01 (ff) wide | T, bench detpump | met at every corner |
+| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.498 GHz (ff, -40 C); 3.023 GHz at tt 25 C | T, bench vco | met |
+| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.687 GHz (ss, 125 C); 10.808 GHz at tt 25 C | T, bench vco | met |
+| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 40.0 % (ss, -40 C), 135 pairs over 9 points | T, bench vco | met |
+| window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C | T, bench window | met at all 9 points |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.44 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
-| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | bench detpump over the 20 seeds: tt 0.2472 to 0.2772 (1 outside; nominal 0.2570), ss 0.2875 to 0.3091 (all outside; nominal 0.2957), ff 0.2214 to 0.2724 (17 outside; nominal 0.2376); bench window 0.2322 (ff, 125 C) to 0.2992 (ss, -40 C) | T | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.244 MHz (ff; ff 3.244 to 3.664); tt 4.617 to 5.339; ss 3.245 to 4.601 | M, bench model | met at every corner |
-| phase_margin after gain trim | at least 50 deg | 59.6 deg (ff); tt 61.5 to 62.4; ss 61.3 to 63.5; ff 59.6 to 60.9 | M, bench model | met at every corner |
-| relock from standby to 10 ps | at most 1.5 us | 0.948 us (ss); tt 0.348 to 0.648; ss 0.348 to 0.948; ff 0.648 to 0.776 (the logic's start arms the aid pump only after the divider's first edge since commit 6f1b502) | M, bench model | met at every corner |
-| cold_start with band search | at most 10 us | 8.318 us (ss); tt 7.63 to 7.766; ss 7.830 to 8.318; ff 7.63 to 7.638 | M, bench model | met at every corner |
+| pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.371 MHz (ff; ff 3.371 to 3.646); tt 4.601 to 5.538; ss 4.555 to 5.231 | M, bench model | met at every corner |
+| phase_margin after gain trim | at least 50 deg | 59.66 deg (ss); tt 60.91 to 62.20; ss 59.66 to 61.34; ff 60.06 to 60.83 | M, bench model | met at every corner |
+| relock from standby to 10 ps | at most 1.5 us | 1.248 us (ss); tt 0.648 to 0.948; ss 0.380 to 1.248; ff 0.476 to 0.948 | M, bench model | met at every corner |
+| cold_start with band search | at most 10 us | 8.514 us (ss); tt 7.930 to 7.938; ss 7.938 to 8.514; ff 7.630 to 7.938 | M, bench model | met at every corner |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: lock_ns 24, fout 6.99802 GHz (over the span after the step), offset from refd -6.20 ps, gain code 11, band 4 | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | locked in all six runs (lock_ns; offset from refd over the span; gain code): tt N = 20 (24 ns; -7.06 ps; code 10), tt N = 28 (24 ns; -6.20 ps; code 11), ss N = 20 (16 ns; -2.86 ps; code 16), ss N = 28 (12 ns; -7.78 ps; code 18), ff N = 20 (16 ns; -7.74 ps; code 9), ff N = 28 (20 ns; -8.00 ps; code 9) | T, bench loop | met at all 6 runs |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 23.9 % (ss N = 28: 60.8 ns transistors, 46.3 ns model); tt N = 20 15.7 %; tt N = 28 14.3 %; ss N = 20 9.6 %; ff N = 20 3.6 %; ff N = 28 0.3 % (docs/failures/loop-model-agreement-ss28.md) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed at ss, N = 28: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -59.6 dBc (ss N = 20); -67.1 dBc at ss N = 28; -67.1 to -57.5 dBc over the six runs | T, bench loop | met |
-| spur_stretch | at most -35 dBc | -59.6 dBc (ss) | T, bench loop | met (stretch) |
-| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 1.016 mW (tt, N = 28); 0.72 to 1.44 mW over the six loop runs | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late) no slip, but -11.26 ps from the lock point before the step (worst 11.42 ps; the loop's overshoot, docs/failures/loop-late-start.md); locked after the step (worst 6.55 ps); fout 6.99929 GHz, band 3, gain code 11 | T, bench loop | missed: pending |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 20 from -5/16: locked (lock at cycle 8, 32 ns; +3.74 ps from refd; code 11); ss N = 28 from -7/16: locked (cycle 15, 60 ns; +0.13 ps; code 12); tt N = 28: 0 (above); ss N = 20 from +3/16: no value, the loop rests 11.2 ps early of the measured lock point (docs/failures/loop-lock-point-ss20.md); ff N = 20 from -3/16: 0, locked before the step (cycle 13, 52 ns; +3.67 ps from refd; code 7) and after it every edge within 3.63 ps of the lock point but -133 ppm off the channel, outside the judge's 1e-4; ff N = 28 from +5/16: no value, the pull-in overshot to -17.3 ps from the lock point and was still 9.1 ps early at the run's end (docs/failures/loop-pull-in-overshoot-ff.md) | T, bench loop | missed: pending |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 42.4 % (ss N = 28: 42.2 ns transistors, 24.3 ns model); tt N = 20 27.3 %; tt N = 28 18.2 %; ff N = 20 316.6 % (35.6 ns against the model's 148.4 ns); ss N = 20 and ff N = 28 no value (not settled) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | ss N = 28 -77.5 dBc; ss N = 20 no value (the bench failed there; -70.3 dBc printed before); -77.5 to -70.8 dBc over the runs that ended | T, bench loop | missed (no value at ss, N = 20): pending |
+| spur_stretch | at most -35 dBc | as spur | T, bench loop | not measured at ss, N = 20 (stretch) |
+| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 0.991 mW (tt, N = 28, over the last 8 cycles); 0.72 to 1.06 mW over the runs that ended | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code, a listed miss); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
+
+Acquisition over the ring period. The APD's output has the error's sign over the whole
+ring period on the loop's own ring at tt: bench apd (the APD on the ring cell free-running in
+the loop's band at 7.0 GHz, the ring edge stepped 1.8 ps a reference cycle over a whole
+period about refd, no gap above 2 ps) gave wrong_sign_n 0 at tt (capture -51.5 to +38.9
+ps, the decision's turn 0.5 ps before refd; run build/signoff/apd_tt28 on commit
+913baef); at ss it gave 2, at +65.3 and +66.3 ps, within 6.6 ps of +T/2, where a
+push the wrong way only slips one ring period a few ps sooner (the decision turns 5.6
+ps before refd there; signoff/pending, apd-wrap-turn-ss); at ff the bench stopped on
+its own grid check after its fill runs, so ff has no count. The aid loop's dead zone ends
+inside bench model's capture (on the same ring) on both sides at
+every corner (bench model: dead_zone_margin_early_ps / _late_ps +15.36 / +24.60 at tt,
++23.66 / +38.05 at ss, +10.88 / +14.57 at ff; runs build/signoff/model_C on 913baef),
+and while the aid path acts the hand-over gate (analog/aidgate.sp) holds the main
+pump's next pulse off, so that the two loops do not push against each other. In the
+transistor loop no run slipped a ring period (slips 0 in all six), and each pull-in
+had four or five aid pulses. What keeps four of the six runs from the rows is the
+pull-in's overshoot and slow return (tt and ff at N = 28), the step's slow tail at ff,
+N = 20, and at ss, N = 20 a resting point 11 ps early of the lock point that the bench
+measures (lock_corners above).
 
 How the loop runs (benches/loop.py). Every analog block is transistors; the bench
 stands in for the logic, which does not act in this run yet (the d_cosim wrapper
@@ -87,17 +112,26 @@ voltage (the ring's measured voltage for the channel, within 0.02 %) and the
 divider's start; the bias reference starts at its operating point. Its decks read
 the cells with each set of identical parallel transistors (drawn as instances for
 bench detpump's mismatch) as one instance of m = their number, exact without
-mismatch: 894 transistor instances in place of 1008, about 13 % less CPU a point
-(benches/loop.py's header; bench model's decks the same). It starts the
-ring 30 ps late on refd (the window's centre, the lock point), raises aen 1 ns after
-the first refd edge and drops it 1 ns after the tenth (the aid pump powered down, as
-the logic does once locked; the divider, the aid PFD and the dead-zone creator keep
-running, so that upd and dnd can show a loss of lock), delays every reference edge by
-30 ps from the eleventh on (a reference phase step, ring early), and runs 28
-reference cycles. Lock, power and the reference spur are judged over the last 8
-(10 to 17 cycles after the step: every ring edge nearest a ref_buf edge within 10 ps
-of its mean, and the ring within 0.1 % of N x 250 MHz), and lock also over the 4
-cycles before the step.
+mismatch (benches/loop.py's header; bench model's decks the same). Each of CI's six
+runs starts from its own phase of the ring period (the divider's trigger edge against
+the first refd edge, positive when the ring is late): tt +7/16 (N = 28) and -5/16
+(N = 20), ss -7/16 and +3/16, ff +5/16 and -3/16, so that the six cover both halves of
+the period and every corner has one start more than a quarter period from its lock
+point (benches/loop.py, START_FRAC; `make capture` sweeps eight phases at one corner).
+aen rises 1 ns after the first refd edge and falls 1 ns after edge 32 (the aid pump
+powered down, as the logic does once locked; the divider, the aid PFD and the
+dead-zone creator keep running, so that upd and dnd can show a loss of lock); from
+edge 33 every reference edge comes 30 ps later (a reference phase step, ring early);
+the run is 57 reference cycles, counts whose reasons are in benches/loop.py
+(AID_ACQ_CYCLES). Lock is judged at the lock point that the design holds (the ring's
+offset from refd where the main path's settled charge is zero at this gain code,
+measured in the same bench, lock_point_ps), not at refd: over the 8 cycles at the
+run's end and the 4 before the step, every ring edge within 10 ps of the lock point
+and the ring within 1e-4 of N x 250 MHz; a loop held at another offset (a false lock
+on the next ring edge) is not locked. The bench also prints the reference cycles in
+which the ring slipped a period (slips_before_step, slips), the aid pulses by cycle
+(aid_pulses, aid_last_cycle) and the lock time from the first reference edge
+(lock_ns).
 
 Model against transistors (row model_agreement). The same bench measures, with the
 stages of bench model at the corner, the main path at its gain code (G_t, the pump
@@ -111,23 +145,21 @@ model, the one that the bandwidth and phase-margin rows come from, not the
 real-number SystemVerilog model, which needs every block's parameters (bench model)
 and is not run inside bench loop.
 
-Dead zone against capture (bench model). The aid loop must fall silent inside the main
-path's capture on each side; bench model prints the margin by which its dead zone ends
-inside the capture (dead_zone_margin_early_ps, dead_zone_margin_late_ps): tt -3.2 and
-+5.5 ps, ss +1.5 and -33.4 ps (the capture's late edge at +22.5 ps, where the late
-side's wrong-sign band begins), ff +4.1 and +6.7 ps (CI runs of 8da85fd and 2cd4cc3, schematic). The
-two negative margins are on signoff/pending (dzc-dead-zone-capture, apd-late-side-duty).
-The capture stage drives the APD's ring input from a ring-sized driver, not from the
-ring itself.
-
 How the detector and pump run with mismatch (bench detpump, benches/detpump.py; rows
 static_phase_error, mismatch_seeds and pulse_width). One copy of the main loop's
 detector path: the reference through 200 ohm and a 10 fF pad (ref_in), refbuf,
 wingen, the APD, the PAC and the pump into the loop filter, with the real bias
-reference, and a ring-like edge from a kit inverter; the gain code is 8, at or below
-every code the loop's trim picks. Seeds 1 to 20 draw 12 mV one sigma on every
-transistor instance of ibias, refbuf, wingen, the APD, the PAC and the pump (646 a
-seed), untrimmed; each seed is one ngspice process, started from the bench's own
+reference, and a ring-like edge from a kit inverter; at each corner gain code 8 with the filter
+held at the control voltage of bench loop's N = 28 preset (tt 0.289 V, ss 0.318 V, ff
+0.389 V), the code being the worse for the sigma of code 8 and the loop's own code in
+the study that benches/detpump.py's header gives. Seeds 1 to 20 draw 12 mV one sigma
+on every transistor instance of ibias, refbuf, wingen, the APD, the PAC and the pump,
+untrimmed, each instance's offset keyed by its seed and its own name, so that a block
+that gains or loses a device leaves every other instance's draw as it was; what the
+12 mV belongs to (an instance, whatever its fins, so that a device drawn as k
+instances acts as one of about 12 mV / sqrt(k)) is in docs/design.md, "Mismatch: what
+the 12 mV belongs to". Each seed is one ngspice process, at most a third of the
+machine's cores at once for each corner, started from the bench's own
 mismatch-free periodic state (its bias nodes from its own operating point), for three
 reference cycles. The static phase error is the ring's offset from ref_in at zero net
 charge a reference cycle, less the mismatch-free copy's at the same corner, so that a
@@ -156,36 +188,31 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. That CI run took 57 minutes from start to end on 8 cores (17:37 to 18:34,
-the sign-off's spec check 3369 s, exit 0). Its processes used 306 core-minutes of CPU
-(user and system time of `.ci/run`'s whole process tree, GNU time); by bench, the CPU
-time of the ngspice processes, read from /proc every 3 s by a script outside the
-project: the loop's six runs 152.5 core-minutes (each closed-loop transient 13 to 25
-minutes, the two ff runs longest at the 2.005 ps step below 0 C), bench detpump 103.8
-(35 a corner), model 24.2, vco 11.6, window 6.7; the logic bench, the reset test, the
-builds and Python the rest. The CI run of 8da85fd used 328 (loop 177.5, detpump 94.2,
-model 27.8): since then bench loop's and bench model's decks read the cells with
-identical parallel transistors merged (894 instances in the loop deck in place of
-1008), which took the loop's six runs down by 14 % and model's by 13 %; bench
-detpump's rose from 94.2 to 103.8 for the same runs (cause not separated: one more
-design process shared the machine in this run, and a point's CPU time grows with the
-machine's load). That is still above the 200 core-minutes within
-which CI would end in 120 minutes on a 2-core machine: signoff/pending lists it
-(ci-budget). The loop deck's cost is its point count times its instances: a run's
-points are its length over the maximum step (4,285 accepted points for 12 ns at
-2.836 ps, one rejected), at 3.5 Newton iterations a point, 91 % of the time in the
-transistors' evaluation (ngspice's rusage of a 12 ns cut of the tt, N = 28 deck, one
-thread, before the merge); the APD (182), the window generator (176 merged), the
-divider (144) and the PAC (81 merged) are most of the 894. The three detpump pools of
-os.cpu_count() processes together load the machine to about 28 at the start, so that
-the loop runs' preset and model stages wait on them (run-folder file times).
+Run time. CI's run of commit 8af6ab4 took 107 minutes from start to end on 8 cores
+(6427 s, its spec check 6336 s), within CI's 120, and failed (bench loop gave no
+value at tt, N = 28 and ss, N = 20 on the blocks before the repairs of the APD, the
+dead-zone creator and the hand-over gate). The same benches on commit 913baef, run
+here one bench to a folder, 8 cores loaded to 8 to 9: bench loop's six runs (57
+reference cycles each) took 45 to 65 minutes of one core each at tt and ss (the
+closed-loop transient 2711 to 3904 s, 11.5 to 16.6 s a ns) and about 100 minutes at ff (the transient 5207 and 5369 s, 22.0 and 22.9 s a ns), whose
+step below 0 C is 2.005 ps; bench detpump 48 core-minutes a corner with a pool of one
+(ff 48.4, 48.5 minutes of wall time; ss 48.1 core-minutes, 25.8 minutes with a pool
+of two); bench model 16.4 (tt), 17.9 (ss) and 22.8 minutes (ff) of one process; bench
+vco and window about 12 and 7 core-minutes (CI's run of 2cd4cc3). That adds up to
+about 660 core-minutes (the loop 445 by the runs' wall times, detpump 143, model 57, vco and window about 19), above the 200 within which CI would end in 120 minutes
+on a 2-core machine: signoff/pending lists it (ci-budget). With 8 cores the six loop
+runs set CI's wall time: each starts at once and runs beside the detpump pools (two
+processes a corner, six in all) and the shorter benches. The loop deck's cost is its
+point count times its instances: a run's points are its length over the maximum step
+(2.836 ps at N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), at 3.5 Newton
+iterations a point, most of the time in the transistors' evaluation.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
-N = 28 (offset and vctl of every reference cycle) and the same run's offsets from the
-lock point, transistors against the sampled loop model, with the 30 ps reference step
-(bench loop on commit 90e7128, the same figures as the CI run; schematic), and
-docs/plots/tuning_tt.png, the tuning curves of every band at tt 25 C from the same
-run (schematic).
+N = 28 from the start 62.5 ps late (offset and vctl of every reference cycle) and the
+same run's offsets from the lock point, transistors against the sampled loop model,
+with the 30 ps reference step at edge 33 (bench loop, run build/signoff/loop6 on commit
+913baef; schematic), and docs/plots/tuning_tt.png, the tuning curves of every band at
+tt 25 C (bench vco on commit 2b80c91; schematic).
 
 ## Sign-off
 
@@ -211,6 +238,14 @@ On a fresh machine of this kind, from a clone of the project alone:
 - `make test` runs the tests of the project's own measurement code, then
   `signoff run signoff/eclap.toml` whole, and prints `signoff/pending`. CI
   (`.ci/run`) installs what the project uses and calls it.
+- `make capture` runs bench loop whole from eight starting phases spread over one
+  ring period at tt, N = 28 then N = 20 (benches/capture.py, the table
+  docs/capture.md): a sweep outside CI, 16 runs of about an hour of CPU each.
+- `signoff sim signoff/eclap.toml apd --corner C --at chan=N` runs bench apd: the APD
+  on the loop's own ring, free-running in the loop's band at N x 250 MHz, its edge
+  stepped 1.8 ps a reference cycle over a whole ring period about refd (the capture
+  edges, wrong_sign_n: the offsets whose output has the wrong sign, the decision's
+  turning point; about 45 minutes of one core at N = 28; not in CI).
 - `make vco` runs the tuning curves at tt (-40, 25 and 125 C, three runs side by
   side) and writes `docs/plots/tuning_tt.png` from the 25 C run; `make window` the
   window bench at tt, the same three temperatures.
@@ -224,10 +259,12 @@ On a fresh machine of this kind, from a clone of the project alone:
   model (Verilator) and its reset test (Icarus).
 - `make detpump` runs the detector and pump with 20 fixed mismatch seeds at one
   corner (static phase error from ref_in, T_d / T_ref): one ngspice process a seed,
-  spread over os.cpu_count() processes at once (ECLAP_JOBS=N sets fewer). It costs
-  about 32 core-minutes a corner at tt (11.3 minutes of wall time with three processes),
-  29 to 30 at ss and ff (benches/detpump.py);
-  CI runs it at tt, ss and ff as bench detpump.
+  max(1, os.cpu_count() // 3) processes at once (ECLAP_JOBS=N sets fewer), so that
+  CI's three corners together start no more processes than the machine has cores. It
+  costs about 40 to 48 core-minutes a corner (22 to 26 minutes of wall time with two
+  processes on a loaded machine; benches/detpump.py); CI runs it at tt, ss and ff as
+  bench detpump. `python3 benches/detpump_point.py RUN CODE VCTL OUT` (a design study,
+  not in CI) runs the same seeds at another gain code and control voltage.
   `python3 benches/detpump_share.py RUN_FOLDER BLOCKS OUT` (a design study, not in
   CI) runs the same bench with only some blocks' offsets kept (or groups of devices,
   such as `pump.nm*`), the same seeds and draw: the static phase error's budget by
@@ -245,6 +282,8 @@ On a fresh machine of this kind, from a clone of the project alone:
   `fixtures/` for files from elsewhere, `faults/` for planted-bug patches).
 - `docs/`: design notes, plots, the bring-up record (its runner is retired), `failures/` (a note for each
   design failure met: symptom, cause, fix).
+- `studies/`: design studies that no row reads, with their figures in their own
+  headers (studies/ring_noise.py: the ring's phase noise from its impulse sensitivity).
 - `rtl/`: the logic, `eclap_ctrl` (start-up sequencer, band search, gain trim,
   lock and loss-of-lock detection, registers, standby and wake), one module a
   file; the register map is in `rtl/eclap_regs.sv`; the gain trim's constants are

@@ -55,3 +55,30 @@ pump held off while the aid path acts). Bench loop now starts each of CI's runs 
 its own phase over the period (benches/loop.py, START_FRAC) and judges lock at the
 design's lock point, so a run like this one gives locked = 0 with its slips and aid
 pulses printed, and the same start with the repaired blocks shows whether they cure it.
+
+Later, on the repaired blocks (the symmetric-edge ring, duty 0.504 at tt, 7.0 GHz; the
+APD whose decision turns at refd, bench apd at tt, N = 28: wrong_sign_n 0; the dead
+zone inside the capture on both sides; the hand-over gate): the same start, the whole
+bench (`signoff sim signoff/eclap.toml loop --corner tt,ss,ff --at chan=20,28 -j 6
+--out build/signoff/loop6` on commit 913baef; schematic). Ring minus refd by reference
+cycle at tt, N = 28: +62.6, +63.1, +55.5, +42.9, +29.5, +18.1, +10.8, +5.7, +1.6 ps at
+cycle 8, then past the lock point (+1.33 ps) to -10.7 ps at cycles 20 to 22, and back
+by about 0.1 ps a cycle to -9.8 ps at cycle 32 with aen still high: no slip (slips 0),
+five aid pulses at the start and none from cycle 5 to the step. So the sign is right
+over the whole pull-in and the two loops no longer hold each other. What is left is
+the overshoot: over the four cycles before the step the ring sat -11.26 ps from the
+lock point on average, worst 11.42 ps, 1.4 ps outside the judge's 10 ps, so
+locked_before_step = 0 and locked = 0. It is the loop's own: the sampled loop model
+with the same run's parameters (G_t 7.159 nA/ps, K_VCO 5.312 GHz/V, T_d 1.023 ns, pulse
+centre 0.734 ns, carry 0.279) started at the same +62.6 ps overshoots to -9.3 ps at
+cycle 26 and is at -8.6 ps at cycle 32; the transistors come in faster at the start
+(the aid pump's charge: +1.6 ps at cycle 8 against the model's +20.6) and overshoot
+further (-12.0 ps at cycles 20 to 23). After the step the loop locked (worst 6.55 ps,
+-99 ppm), settle_ns 53.4 against the model's 43.6 (18.2 %). The other late start on
+these blocks, ss, N = 20 from +3/16, is in docs/failures/loop-lock-point-ss20.md.
+
+Fix. Not yet: the overshoot after a pull-in from the far end of the period is set by
+the loop's zero and damping (bench model: phase margin 61 to 62 deg at tt), and a
+judge that waits for the slow return needs more cycles than CI's time-out leaves (the
+return from -12 ps runs at about 0.1 ps a cycle). The row lock_typical stays on
+signoff/pending with this run's figures.

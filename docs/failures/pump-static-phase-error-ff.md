@@ -37,3 +37,10 @@ Fix. None in this change: no circuit was changed. The row stays missed at ff wit
 keyed draw until the pump's input pair and mirror match better at the same loop gain
 (the attempts so far: pump-area-carry.md, pump-degenerated-input.md, pump-stacked-
 input-gain.md).
+
+Later, at the control voltage of the loop's preset on the symmetric-edge ring (ff,
+0.389 V in place of 0.379 V, code 8; `ECLAP_JOBS=1 signoff sim signoff/eclap.toml
+detpump --corner ff -j 1 --out build/signoff/dp_ff` on commit dd6142c, schematic): worst
+16.03 ps (seed 15, -16.03 ps), seed 1 +15.85 ps, one sigma 8.46 ps, mean -0.80 ps, 20
+of 20 seeds; sensitivities pump Nmp - Nmn +0.51, Npr - Npo -0.52, PAC Nub - Ndb +0.26
+ps a mV. Still missed at ff, now by two seeds.
