@@ -199,7 +199,11 @@
 *     loop's ring (above) gave 1.3 ps after it; t_rst 57.91 ps, lock_diff +4.99 ps,
 *     apd_gain 1.013, lin_err 5.28 ps.
 *   ff (band 8): the bench stopped on its own grid check after its six fill runs (a
-*     gap of 2.17 ps left between -42.27 and -40.09 ps): no figures at ff.
+*     gap of 2.17 ps left between -42.27 and -40.09 ps): no bench figures at ff. Its
+*     95 printed points read outside the bench with the grid check at 2.2 ps (failure
+*     note "apd: bench apd's fill runs did not close its grid at ff"): wrong_sign_n 0,
+*     the sign turning 2.46 ps short of +T/2, the decision's turn 1.07 ps before refd,
+*     capture -45.34 to +32.05 ps.
 *   N = 20 was not run on this ring.
 * Figures of the former ring and bench. Bench apd (`signoff sim signoff/eclap.toml apd --corner C --at chan=N -j 1`,
 * schematic: transistors with estimated wire loads; the ring edge stepped 10 ps a

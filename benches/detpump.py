@@ -84,7 +84,8 @@ study was not repeated at the new control voltages against the loop's new codes
 signoff/eclap.toml detpump --corner C -j 1 --out RUN`, ECLAP_JOBS=2 at ss and 1 at tt
 and ff, schematic): ss on the working tree of commit 8af6ab4
 with this table (run build/dp/ss_c8) worst 13.16 ps (seed 15), one sigma 6.44 ps, mean
--0.95 ps, 20 of 20 seeds, 25.8 minutes with a pool of two; ff on commit dd6142c (run
+-0.95 ps, 20 of 20 seeds, 25.8 minutes with a pool of two (CI's run of commit 7dc5a27,
+with the APD and aid path since merged: 13.16 ps, one sigma 6.42 ps, mean -0.99 ps); ff on commit dd6142c (run
 build/signoff/dp_ff) worst 16.03 ps (seed 15; seed 1 +15.85 ps), one sigma 8.46 ps,
 mean -0.80 ps, 20 of 20 seeds, G_t 4.83 nA/ps, carry 0.248, T_d/T_ref 0.2201 to
 0.2488, 48.4 minutes with a pool of one: static_phase_error missed at ff

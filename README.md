@@ -52,12 +52,15 @@ model or the linear loop model (model/). Nothing is drawn, so no figure comes fr
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs:
-vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window in CI's run of
-commit 2cd4cc3 (2026-12-20, before wingen's pump-gate input of commit ea75d11, two
-transistors; not re-run since); detpump build/dp/ss_c8 (the working tree of 8af6ab4
-with the operating points of dd6142c), build/signoff/dp_ff and dp_tt (dd6142c); model
+vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window, logic and reset in
+CI's run of commit 7dc5a27 (below); detpump build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27
+(below); model
 build/signoff/model_C and loop build/signoff/loop6 (`--corner tt,ss,ff --at
-chan=20,28`), both on commit 913baef; logic and reset in CI's run of 2cd4cc3.
+chan=20,28`), both on commit 913baef. CI's run of commit 7dc5a27 (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-21) ended SIGNOFF OPEN, exit 0, every failure
+on signoff/pending, 11 of the 24 spec items passed, and printed every row's figure
+above again to the digits shown (its cells and benches are those of the runs named;
+the commits between change comments, docs and the time-outs).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -65,7 +68,7 @@ chan=20,28`), both on commit 913baef; logic and reset in CI's run of 2cd4cc3.
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.687 GHz (ss, 125 C); 10.808 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 40.0 % (ss, -40 C), 135 pairs over 9 points | T, bench vco | met |
 | window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.44 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.371 MHz (ff; ff 3.371 to 3.646); tt 4.601 to 5.538; ss 4.555 to 5.231 | M, bench model | met at every corner |
@@ -91,7 +94,8 @@ ps, the decision's turn 0.5 ps before refd; run build/signoff/apd_tt28 on commit
 913baef); at ss it gave 2, at +65.3 and +66.3 ps, within 6.6 ps of +T/2, where a
 push the wrong way only slips one ring period a few ps sooner (the decision turns 5.6
 ps before refd there; signoff/pending, apd-wrap-turn-ss); at ff the bench stopped on
-its own grid check after its fill runs, so ff has no count. The aid loop's dead zone ends
+its own grid check after its fill runs, so ff has no count from the bench (its points,
+read outside it with the check at 2.2 ps, give 0; docs/failures/apd-bench-fill-ff.md). The aid loop's dead zone ends
 inside bench model's capture (on the same ring) on both sides at
 every corner (bench model: dead_zone_margin_early_ps / _late_ps +15.36 / +24.60 at tt,
 +23.66 / +38.05 at ss, +10.88 / +14.57 at ff; runs build/signoff/model_C on 913baef),
@@ -188,10 +192,13 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit 8af6ab4 took 107 minutes from start to end on 8 cores
-(6427 s, its spec check 6336 s), within CI's 120, and failed (bench loop gave no
-value at tt, N = 28 and ss, N = 20 on the blocks before the repairs of the APD, the
-dead-zone creator and the hand-over gate). The same benches on commit 913baef, run
+Run time. CI's run of commit 7dc5a27 took 97.5 minutes from start to end on 8 cores
+(5853 s, its spec check 5750 s), within CI's 120, and its processes used 604
+core-minutes of CPU (user and system time of `.ci/run`'s whole process tree, GNU time);
+the two ff loop runs, the last to end, set its wall time. CI's run of commit 8af6ab4
+took 107 minutes and failed (bench loop gave no value at tt, N = 28 and ss, N = 20 on
+the blocks before the repairs of the APD, the dead-zone creator and the hand-over
+gate). The same benches on commit 913baef, run
 here one bench to a folder, 8 cores loaded to 8 to 9: bench loop's six runs (57
 reference cycles each) took 45 to 65 minutes of one core each at tt and ss (the
 closed-loop transient 2711 to 3904 s, 11.5 to 16.6 s a ns) and about 100 minutes at ff (the transient 5207 and 5369 s, 22.0 and 22.9 s a ns), whose
