@@ -215,6 +215,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 import vco  # noqa: E402
 import loopring  # noqa: E402
+import apd_measure  # noqa: E402  (the ring node's high share, as bench apd reads it)
 import model_measure as mm  # noqa: E402
 
 T_REF = 4e-9               # s, the reference period
@@ -681,9 +682,7 @@ def capture_ring(bench, curves):
     data = last["data"]
     rises = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2)
     falls = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2, rising=False)
-    steady = rises[rises > loopring.CHECK_FROM]
-    highs = [falls[falls > r][0] - r for r in steady[:-1] if np.any(falls > r)]
-    duty = float(np.mean(highs)) * f
+    duty = apd_measure.duty(rises[rises > loopring.CHECK_FROM], falls)
     return {"band": band, "vctl": vctl, "f": f, "ic": ic, "rises": rises - loopring.T_REN, "duty": duty,
             "step": step, "settle": settle, "runs": last["k"] + 1}
 
