@@ -41,11 +41,10 @@ printed CI's figures exactly.
    b. that band's ring alone with every real load, at the control voltage
       interpolated from the loaded pair, then by secant steps until the ring runs
       within PRESET_TOL (0.02 %) of N x 250 MHz (at most PRESET_STEPS more runs; the
-      preset fails beyond 0.5 %). In these runs ren rises at T_SETTLE and den
-      between the ring's edges 8 and 9 after it, the moments of the loop run: the
-      divider's first count after den depends on the state in which the power-up
-      from zero left its dynamic nodes, so the checks give it the loop's history
-      (docs/failures/loop-divider-first-count.md). The last run gives the ring's
+      preset fails beyond 0.5 %). In these runs ren and den rise together at T_SETTLE
+   through 1 kohm with 20 ps edges, as the logic raises both on one ref_buf edge and
+   its bridges drive them (benches/loop_logic.py)
+ The last run gives the ring's
       edges after ren and the divider's trigger edge (the ring edge whose count
       makes div rise first), which the loop run uses, and K_VCO in the chosen band
       (the last secant slope, or the loaded pair's chord).
@@ -64,35 +63,50 @@ printed CI's figures exactly.
    and lpf's elements with its wire loads. With K_VCO from 1b they make the sampled
    loop model (model/loop_gain.py, Loop and sampled_response), whose bandwidth and
    phase margin are printed (model_bw_mhz, model_pm_deg) beside its parameters.
-3. The loop: xdut of eclap from analog/eclap.sp; ref_in a 250 MHz 0-to-vdd square
-   with 50 ps edges (PWL) through 200 ohm and a 10 fF pad; clk_out into 20 fF; ref_buf,
-   div, upd, dnd into 5 fF each (the logic's inputs; the logic does not act in this run);
-   codes from DC sources through 1 kohm: b the band from 1a, g the gain code, p = 0 and
-   pen = 0 (the precharge off), m = N. Every node starts from zero (uic) but the
-   filter's (icp, the C1 node, vctl: the preset's control voltage) and the bias
-   reference's (its operating point, step 0), so that only the logic's own power-up
-   comes before ren rises at T_SETTLE (3 ns); the bench fails if vbn at the first
-   reference edge is more than BIAS_TOL (2 mV) off its operating point. The bench
-   stands in for the logic's start-up: ren and den rise (20 ps edges through 1 kohm) at
-   the moments of the preset's last check, and the reference is placed so that the
-   divider's trigger edge (the ring edge that the aid PFD pairs with refd, which it
-   delays by a replica of the divider's delay) comes the run's start after the first
-   refd edge: a fraction of the ring period 1 / (N x 250 MHz), positive when the ring
-   is late, from the table START_FRAC by corner and channel (six phases over both
-   halves of the period, each corner one start more than a quarter period out; tt,
-   N = 28 at +7/16) or from $ECLAP_LOOP_START (a sweep's own start, -0.5 to 0.5:
-   make capture, benches/capture.py), with the ring at the preset's frequency. The
-   bench states the start in its log before it runs anything and prints it as figures
-   (start_frac, start_ps) with phase_err0_ps, the ring minus refd at the first edge as
-   the run gave it (the bench fails if that lies more than START_CHECK, a tenth of the
-   ring period, from the start it set: a wrong edge or sign). aen rises
-   1 ns after the first refd edge and falls 1 ns after refd edge AID_OFF_CYCLE (32),
-   as the logic powers the aid pump down once locked; the divider, the aid PFD and
-   the dead-zone creator keep running, as the logic's watch for loss of lock needs.
-   From refd edge STEP_CYCLE (33) on, every reference edge comes STEP (30 ps) later:
-   the reference phase step, with the aid pump off. The run ends CYCLES (57)
-   reference cycles after the first edge; the counts and their reasons are at
-   AID_ACQ_CYCLES below.
+3. The loop: xdut of eclap from analog/eclap.sp, and the logic, eclap_ctrl, built from
+   rtl/ in the run folder and acting through d_cosim (benches/loop_logic.py: the build,
+   the bridges and their delays and thresholds). ref_in a 250 MHz 0-to-vdd square with
+   50 ps edges (PWL) through 200 ohm and a 10 fF pad, from REF_START; clk_out into
+   20 fF; ref_buf, div, upd, dnd into 5 fF each and into the logic. Every node starts
+   from zero (uic) but the filter's (icp, the C1 node, vctl: the preset's control
+   voltage) and the bias reference's (its operating point, step 0); the bench fails if
+   vbn at the first paired reference edge is more than BIAS_TOL (2 mV) off its operating
+   point. rst_n rises at RST_AT; the bench then writes its preset through the register
+   bus as a user would (loop_logic.bus_program): CTRL with bypass and hold (a start
+   with the forced codes, the ring, divider and precharge off until the logic starts
+   them), BAND_SET (the band from 1), GAIN_SET (the gain code), PRE_SET (the
+   precharge code nearest the preset's control voltage, kept for wake), LOCK_WIN and
+   PRE_ACQ shortened (LOCK_WIN_LOADED, PRE_ACQ_LOADED; the product's values are the
+   reset values), and CHAN = N, whose write starts it. The logic then drives every
+   code and enable of the IP through its bridges and 1 kohm: b, g, p, m, pen (low
+   throughout: hold), ren and den (raised together on one ref_buf edge, which a run of
+   the logic alone on the same reference and writes finds first, logic_probe), and aen
+   (raised once the divider's first edge after den has been counted, S_ARM, and
+   dropped on its own lock decision, S_LOCK). The bench drives no enable. The start:
+   from the reference edge after ren on, every reference edge comes a fixed jump later
+   so that the divider's trigger edge (the ring edge that the aid PFD pairs with refd,
+   which it delays by a replica of the divider's delay; the preset's last check gives
+   its place after ren) comes the run's start after that refd edge: a fraction of the
+   ring period 1 / (N x 250 MHz), positive when the ring is late, from the table
+   START_FRAC by corner and channel (six phases over both halves of the period, each
+   corner one start more than a quarter period out; tt, N = 28 at +7/16) or from
+   $ECLAP_LOOP_START (a sweep's own start, -0.5 to 0.5: make capture,
+   benches/capture.py), with the ring at the preset's frequency. Without the jump the
+   ring would start natural_start_ps from that refd edge: the design's own start at
+   this corner and channel, printed with the jump (start_jump_ps). The bench states
+   the start in its log before it runs the loop and prints it as figures (start_frac,
+   start_ps) with phase_err0_ps, the ring minus refd at the first paired edge as the
+   run gave it (the bench fails if that lies more than START_CHECK, a tenth of the
+   ring period, from the start it set: a wrong edge or sign), and fails if the logic
+   raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (30, counted
+   from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
+   the reference phase step, with the aid pump off if the logic has locked by then.
+   The run ends CYCLES (51) reference cycles after the first paired edge; the counts
+   and their reasons are at AID_ACQ_CYCLES below. The logic's figures: ren_edge,
+   aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
+   logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
+   sequencer's states by cycle are printed), realigns (KCNT_HI's realign count, read
+   over the last cycles) and realign_states (visits of S_REALIGN seen in STATUS).
    Transient: .options method=trap, klu and abstol=1e-10 (as the window and APD
    benches, for -40 C); a maximum step of one 50.37th of the channel's ring period
    (3.971 ps at N = 20, 2.836 ps at N = 28), and below 0 C one 50.37th of the 7.0 GHz
@@ -115,8 +129,8 @@ printed CI's figures exactly.
    slips_before_step and slips (reference cycles in which the ring edge nearest the
    reference moved by a ring period, loop_measure.slips; slips_net their sum, signed);
    aid_pulses, aid_pulses_after_aen and aid_last_cycle (upd and dnd pulses by
-   reference cycle; the last is where the logic's lock detector would start its quiet
-   windows before it lets aen fall); phase_offset_ps (ring minus ref_buf, mean over
+   reference cycle, and those after the logic let aen fall; the last is where the logic's lock
+   detector starts its quiet windows before it lets aen fall); phase_offset_ps (ring minus ref_buf, mean over
    the last SPAN cycles, the nearest ring edge taken to ref_buf plus the refd delay of
    this run, so that it does not wrap near half a ring period), refd_offset_ps (the
    same mean less the refd delay of this run, refd_delay_ps: positive when the ring
@@ -147,6 +161,7 @@ from pathlib import Path
 import numpy as np
 
 import spice
+import loop_logic
 import loop_measure
 import model_measure as mm
 import model as model_bench   # benches/model.py: its stages measure the main path for the model
@@ -228,14 +243,41 @@ START_CHECK = 0.1          # the run's ring - refd at the first edge lies within
 # tail overshoots past 10 ps): there the counts below leave the judge short, and a
 # run that ends before its drift has slowed below 1e-4 reads as not locked. Counts
 # for those corners (about 75 cycles) would put ff's run past CI's time-out.
+# With the logic in the run (since the bench no longer stands in for ren, den and aen)
+# the run holds LOGIC_CYCLES more reference cycles before the first paired refd edge:
+# the register block's reset (2 edges), the seven writes of the preset, S_PREACQ
+# (1 cycle), then ren and den (loop_logic, logic_probe: edge 10, the first paired refd
+# edge 11), with the ring stopped: 11.5 s a ns of CPU against 17.6 with the ring
+# running (the tt, N = 28 loop deck of run build/signoff/loop6 on commit 913baef cut to
+# 16 ns, with ren held low and as run, one thread each, side by side), so 11 such
+# cycles cost about 7 of the closed loop's. To keep CI's ff runs (about 100 minutes on
+# commit 913baef) within its time-out, MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are 3
+# cycles shorter than the counts above give (19 and 16): the main path's settling before
+# the step and after it are judged 3 cycles sooner, which makes lock harder to reach,
+# not easier; the logic now powers the aid pump down on its own lock decision, before
+# the former AID_OFF_CYCLE (32) wherever it locks.
 AID_ACQ_CYCLES = 10        # the aid loop's pull-in from the farthest start to the capture's edge
-MAIN_SETTLE_CYCLES = 19    # the main path from the capture's edge to a lock that the judge accepts
-POST_SETTLE_CYCLES = 16    # from the step to the first judged cycle at the run's end
+MAIN_SETTLE_CYCLES = 16    # the main path from the capture's edge to the judged span before the step
+POST_SETTLE_CYCLES = 13    # from the step to the first judged cycle at the run's end
 PRE_SPAN = 4               # cycles before the step over which the lock before it is judged
 SPAN = 8                   # the last cycles over which lock, power and spur are judged
-STEP_CYCLE = AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN   # the first refd edge of the step (33)
-AID_OFF_CYCLE = STEP_CYCLE - 1     # aen falls 1 ns after this refd edge (counted from the first, 0)
-CYCLES = STEP_CYCLE + POST_SETTLE_CYCLES + SPAN                # reference cycles of the loop run (57)
+STEP_CYCLE = AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN   # the first refd edge of the step (30)
+CYCLES = STEP_CYCLE + POST_SETTLE_CYCLES + SPAN                # reference cycles from the first paired refd edge (51)
+# The logic's start (loop_logic): the reference from REF_START, rst_n at RST_AT (before
+# the first edge, so the register block leaves reset on edge 1 and takes the first
+# write on edge FIRST_WRITE), the preset's writes with the lock detector's window and
+# the pre-acquisition wait shortened (the product's reset values 32 and 64 cycles,
+# rtl/eclap_pkg.sv, LOCK_WIN and PRE_ACQ_CYCLES; the bench loads LOCK_WIN_LOADED and
+# PRE_ACQ_LOADED, so that lock can be declared within the run: LOCK_GOOD = 2 windows of
+# 4 cycles without aid pulses); the logic's probe run covers PROBE_EDGES edges. The
+# start's jump of the reference stays within MAX_JUMP.
+REF_START = 1.0e-9
+RST_AT = 0.5e-9
+FIRST_WRITE = 2
+LOCK_WIN_LOADED = 4
+PRE_ACQ_LOADED = 0
+PROBE_EDGES = 16
+MAX_JUMP = 1.5e-9
 STEP = 30e-12
 # The maximum time step: this share of the channel's ring period, a little over 50
 # (at least 50 steps a cycle for frequency and timing runs) so that no whole count of
@@ -325,8 +367,6 @@ def edge_source(name, node, t_edge):
 
 
 T_REN = 0.2e-9             # ren's rising edge in the preset's band runs (no divider)
-DEN_AFTER = 9              # den rises between ring edges 8 and 9 after ren
-DEN_MARGIN = 0.2           # den at least this share of a ring period from a ring edge
 
 
 def max_step(n):
@@ -503,7 +543,7 @@ def loop_model(n, code, kvco, netlist):
                "model_carry": carry, "model_bw_mhz": f_c / 1e6, "model_pm_deg": pm,
                "model_lock_offset_ps": lock_offset * 1e12}
     print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
-    return loop, timing["refd_delay"], lock_offset, figures
+    return loop, timing, lock_offset, figures
 
 
 def model_run(loop, e0, cycles):
@@ -580,14 +620,8 @@ def preset(folder, head, n, t_ren):
     index = candidates.index(band)
     f_lo, f_hi = steady_frequency(loaded[2 * index][0]), steady_frequency(loaded[2 * index + 1][0])
     slope = (f_hi - f_lo) / (VCTL_HI - VCTL_LO)
-    # den midway between ring edges DEN_AFTER - 1 and DEN_AFTER (counted from 0 after
-    # ren), from the loaded pair's edges interpolated to the estimate
-    w = (v_est - VCTL_LO) / (VCTL_HI - VCTL_LO)
-    lo, hi = loaded[2 * index][0], loaded[2 * index + 1][0]
-    if min(lo.size, hi.size) <= DEN_AFTER:
-        raise spice.SimulationError("the loaded preset run holds too few ring edges")
-    guess = (1 - w) * lo[:DEN_AFTER + 1] + w * hi[:DEN_AFTER + 1]
-    den_rel = (guess[DEN_AFTER - 1] + guess[DEN_AFTER]) / 2
+    # den rises with ren, as the logic raises both on one ref_buf edge (S_ARM)
+    den_rel = 0.0
     den_at = t_ren + den_rel
     t_stop = den_at + (2 * n + 24) / target
     v0 = v_est
@@ -609,19 +643,16 @@ def preset(folder, head, n, t_ren):
     if abs(f0 / target - 1) > 5e-3:
         raise spice.SimulationError(f"the preset ring runs at {f0 / 1e9:.4f} GHz, not {target / 1e9:.4f}")
     print(f"preset: the ring runs {(f0 / target - 1) * 100:+.3f} % off the channel at the preset", flush=True)
-    after = np.nonzero(edges > den_rel)[0]
     div_first = divs[divs > den_rel]
-    if after.size == 0 or div_first.size == 0:
+    if edges.size == 0 or div_first.size == 0:
         raise spice.SimulationError("the divider gave no rising edge after den in the preset run")
-    gap = min(edges[after[0]] - den_rel, den_rel - edges[after[0] - 1]) if after[0] > 0 else 0.0
-    if gap < DEN_MARGIN / target:
-        raise spice.SimulationError(f"den rose {gap * 1e12:.1f} ps from a ring edge in the preset run: "
-                                    "the divider's start is a race")
     trigger = np.nonzero(edges < div_first[0])[0][-1]  # the ring edge that makes div rise
-    count = trigger - (after[0] - 1)                   # ring edges from den to it
+    after = edges[edges > 0]
+    count = int(np.count_nonzero(after <= edges[trigger]))   # ring rising edges from den (with ren) to it
     delay = div_first[0] - edges[trigger]
-    print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; den {den_rel * 1e9:.4f} ns after ren; "
-          f"divider rises {count} ring edges after den, {delay * 1e12:.1f} ps after the edge")
+    print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; ren and den together, the ring's "
+          f"first rising edge {after[0] * 1e12:.1f} ps after them; divider rises on ring edge {count} after den, "
+          f"{delay * 1e12:.1f} ps after the edge", flush=True)
     return band, v0, edges, trigger, den_rel, slope
 
 
@@ -636,17 +667,36 @@ def gain_code(kvco, n):
     return code
 
 
-def reference_points(t_first, cycles, step_cycle, step):
-    """ref_in's source as PWL points: a 0-to-vdd square of T_REF, 50 ps edges, high 1.95 ns
-    from the start of each rise; the rising edge's 50 % point of cycle k at t_first +
-    k T_REF, and `step` later from cycle step_cycle on (the whole cycle moves)."""
+def reference_edges(count, jump_at, jump, step_at, step):
+    """ref_in's rising edges (50 % points, s): REF_START + k T_REF for k = 0 .. count - 1,
+    `jump` later from edge jump_at on (the start's phase error, set once the logic has
+    started the ring) and `step` later again from edge step_at on (the phase step)."""
+    edges = REF_START + T_REF * np.arange(count)
+    edges[jump_at:] += jump
+    edges[step_at:] += step
+    return edges
+
+
+def reference_points(edges):
+    """ref_in's source as PWL points: a 0-to-vdd square, 50 ps edges, high 1.95 ns from
+    the start of each rise, rising through its 50 % point at each of `edges`."""
     points = [(0.0, 0)]
-    for k in range(cycles + 2):
-        t = t_first + k * T_REF + (step if k >= step_cycle else 0.0) - 25e-12
+    for e in edges:
+        t = e - 25e-12
         points += [(t, 0), (t + 50e-12, 1), (t + 2.0e-9, 1), (t + 2.05e-9, 0)]
     if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise spice.SimulationError("the reference's points do not rise in time")
     return points
+
+
+def precharge_code(v0):
+    """The precharge code whose level lies nearest v0 (V): the levels of analog/prechg.sp's
+    table, 201 mV + 20.0 mV x code at tt and the same fractions of the supply at ss and ff
+    (191 + 18.7 k and 211 + 21.2 k mV there), vdd x (10.05 + k) / 35; the code the bench
+    loads as PRE_SET, kept by the logic for wake (the run itself starts with the
+    precharge off, CTRL.hold)."""
+    levels = VDD * (10.05 + np.arange(16)) / 35
+    return int(np.argmin(np.abs(levels - v0)))
 
 
 def start_fraction(corner, n, environ=os.environ):
@@ -671,70 +721,133 @@ def start_fraction(corner, n, environ=os.environ):
     return START_FRAC[(corner, n)], "the bench's table"
 
 
-def loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd, code, bias, phase_err0):
-    """The closed-loop deck; returns (deck, t_stop, t of the first refd edge, probes).
+def logic_probe(folder, head, library, writes, d_rb):
+    """The logic alone on the loop run's reference and register writes (no IP): the
+    ref_buf edge on which it raises ren, and ren's 50 % point after that edge (s).
 
-    ren and den rise at the moments of the preset's last check (t_ren, and den_rel
-    after it), so that the ring and the divider start as they did there; the
-    reference is placed so that the first refd edge comes phase_err0 (s, the start)
-    before the divider's trigger edge. That edge, not the one that lines div itself up with
-    refd, is the one that the aid PFD pairs with refd, since it delays refd by a
-    replica of the divider's delay.
+    ref_buf here is a square rising through vdd / 2 at the loop run's ref_buf edges
+    (REF_START + k T_REF + d_rb, before any jump: ren rises before it); div, upd and
+    dnd are held low, as the stopped divider and the aid PFD in reset hold them before
+    ren. The logic must raise ren once, and keep den with it."""
+    count = PROBE_EDGES
+    edges = REF_START + T_REF * np.arange(count) + d_rb
+    points = [(0.0, 0)]
+    for e in edges:
+        points += [(e - 10e-12, 0), (e + 10e-12, 1), (e + T_REF / 2 - 10e-12, 1), (e + T_REF / 2 + 10e-12, 0)]
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in points)
+    body = [f"Vrb ref_buf 0 PWL({pwl})", "Vdiv div 0 0", "Vupd upd 0 0", "Vdnd dnd 0 0"]
+    body += loop_logic.bridge_lines(library)
+    body += loop_logic.bus_sources(edges, writes, FIRST_WRITE, RST_AT, count - loop_logic.READ_TAIL)
+    body += [f"Cl{b} {b} 0 1f" for b in loop_logic.TO_PORTS]
+    t_stop = edges[-1] + T_REF / 4
+    probes = ["v(ref_buf)", "v(lg_d_ren)", "v(lg_d_den)", "v(lg_d_aen)", "v(lg_d_pen)"]
+    deck = folder / "logic_probe.sp"
+    text = head + "\n".join(body) + f"""
+.save {' '.join(probes)}
+.tran 1e-12 {t_stop:.6e} 0 2e-12
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata logic_probe.txt {' '.join(probes)}
+quit
+.endc
+.end
+"""
+    deck.write_text(text)
+    spice.run(deck, folder / "logic_probe.log")
+    data = spice.read_wrdata(folder / "logic_probe.txt", probes, t_end=t_stop)
+    time = data["time"]
+    ren = spice.crossings(time, data["v(lg_d_ren)"], VDD / 2, rising=True)
+    den = spice.crossings(time, data["v(lg_d_den)"], VDD / 2, rising=True)
+    if ren.size != 1 or den.size != 1 or abs(ren[0] - den[0]) > 1e-13:
+        raise loop_logic.LogicError(f"the logic raised ren {ren.size} and den {den.size} times in its probe run, "
+                                    "not once together")
+    for name in ("v(lg_d_pen)", "v(lg_d_aen)"):
+        if np.max(data[name]) > VDD / 2:
+            raise loop_logic.LogicError(f"the logic raised {name[5:-1]} before ren in its probe run")
+    k = int(np.searchsorted(edges, ren[0]) - 1)
+    latency = float(ren[0] - edges[k])
+    if not 0 < latency < T_REF / 4:
+        raise loop_logic.LogicError(f"ren rose {latency * 1e12:.1f} ps after a ref_buf edge in the probe run")
+    print(f"logic: ren and den rise on ref_buf edge {k} (counted from 0), {latency * 1e12:.1f} ps after it "
+          f"(the logic alone, {count} reference edges)", flush=True)
+    return k, latency
+
+
+def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias, phase_err0, library):
+    """The closed-loop deck with the logic acting; returns (deck, t_stop, t of the first
+    paired refd edge, probes, the start's figures).
+
+    The reference runs from REF_START; rst_n rises at RST_AT; the bench writes its
+    preset through the register bus (loop_logic.bus_program), and the logic raises ren
+    and den on the ref_buf edge that its probe run found (logic_probe). The ring's
+    edges after ren and the divider's trigger edge are those of the preset's last
+    check, where ren and den rose together through the same 1 kohm; from the next
+    reference edge on, every edge comes `jump` later, so that the first refd edge that
+    the aid PFD pairs with the trigger edge comes phase_err0 (s, the start) before it:
+    the start's phase error. Without the jump the ring would start natural_ps from
+    that refd edge (the design's own start at this corner and channel, printed).
     """
     if trigger >= edges.size:
         raise spice.SimulationError("the preset run holds too few ring edges")
-    t_refd1 = t_ren + edges[trigger] - phase_err0
-    t_ref1 = t_refd1 - d_refd
-    if t_ref1 < T_SETTLE:
-        raise spice.SimulationError("the first reference edge would come before the bias has started")
-    t_den = t_ren + den_rel
-    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}"
-                   for t, v in reference_points(t_ref1, CYCLES, STEP_CYCLE, STEP))
+    d_refd, d_rb = timing["refd_delay"], timing["refd_delay"] - timing["refd_after_ref_buf"]
+    writes = loop_logic.bus_program(n, band, code, pre, LOCK_WIN_LOADED, PRE_ACQ_LOADED)
+    e_ren, latency = logic_probe(folder, head, library, writes, d_rb)
+    t_ren = REF_START + e_ren * T_REF + d_rb + latency
+    t_trigger = t_ren + edges[trigger]
+    first = e_ren + 1                           # the reference edge paired with the trigger edge
+    natural = t_trigger - (REF_START + first * T_REF + d_refd)
+    t_refd1 = t_trigger - phase_err0
+    jump = t_refd1 - d_refd - (REF_START + first * T_REF)
+    if abs(jump) > MAX_JUMP:
+        raise spice.SimulationError(f"the start needs the reference {jump * 1e12:+.1f} ps off its period, "
+                                    f"beyond {MAX_JUMP * 1e9:.1f} ns")
+    count = first + CYCLES + 3
+    ref = reference_edges(count, first, jump, first + STEP_CYCLE, STEP)
+    t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
+    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in reference_points(ref))
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
             f"Vref ref_s 0 PWL({pwl})",
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
             f".include {(Path.cwd() / TOP).resolve()}",
             f"xdut {PORTS} eclap",
             "Cclk clk_out 0 20f", "Crb ref_buf 0 5f", "Cdiv div 0 5f", "Cupd upd 0 5f", "Cdnd dnd 0 5f"]
-    codes = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
-    codes.update({f"g{i}": bit for i, bit in enumerate(bits(code, 5))})
-    codes.update({f"p{i}": 0 for i in range(4)})
-    codes.update({"pen": 0})
-    codes.update({f"m{i}": bit for i, bit in enumerate(bits(n, 5))})
-    for name, bit in codes.items():
-        body += [f"Vc{name} {name}_s 0 {'{vdd}' if bit else '0'}", f"Rc{name} {name}_s {name} 1k"]
-    body += edge_source("ren", "ren", t_ren) + edge_source("den", "den", t_den)
-    # aen rises 1 ns after the first refd edge, once the aid PFD (released with the
-    # divider by den, its en input) has paired that edge with the divider's first.
-    t_aen_on, t_aen_off = t_refd1 + 1e-9, t_refd1 + AID_OFF_CYCLE * T_REF + 1e-9
-    if not AID_OFF_CYCLE < STEP_CYCLE < CYCLES - SPAN or STEP_CYCLE < PRE_SPAN + 1:
-        raise spice.SimulationError("the aid pump's power-down, the step and the judged spans overlap")
-    body += [f"Vaen aen_s 0 PWL(0 0 {t_aen_on - 10e-12:.6e} 0 {t_aen_on + 10e-12:.6e} {{vdd}} "
-             f"{t_aen_off - 10e-12:.6e} {{vdd}} {t_aen_off + 10e-12:.6e} 0)", "Raen aen_s aen 1k"]
+    body += loop_logic.bridge_lines(library)
+    tail_from = int(np.searchsorted(ref, t_stop - 1.5 * T_REF))
+    body += loop_logic.bus_sources(ref + d_rb, writes, FIRST_WRITE, RST_AT, tail_from)
     body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f} "
                 + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
-    t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", "v(upd)", "v(dnd)",
-              "i(vdd)"]
+              "i(vdd)", "v(ren)", "v(den)", "v(aen)", "v(pen)", "v(lg_d_ren)", "v(lg_lock)"]
+    probes += [f"v(lg_rd{i})" for i in range(8)]
     deck = folder / "loop.sp"
     write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
-    print(f"loop: ref_in first edge {t_ref1 * 1e9:.4f} ns, refd {d_refd * 1e12:.1f} ps later; ren at "
-          f"{t_ren * 1e9:.4f} ns, den at {t_den * 1e9:.4f} ns; {CYCLES} reference cycles to {t_stop * 1e9:.1f} ns, "
-          f"the reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}")
-    return deck, t_stop, t_refd1, probes
+    start = {"natural_ps": natural * 1e12, "natural_frac": natural * n * F_REF, "jump_ps": jump * 1e12,
+             "ren_edge": e_ren, "pre_code": pre, "t_ren": t_ren, "first": first, "v0": v0,
+             "status_from": FIRST_WRITE + len(writes), "tail_from": tail_from}
+    print(f"loop: the logic raises ren and den on reference edge {e_ren} ({t_ren * 1e9:.4f} ns); the ring would "
+          f"start {natural * 1e12:+.1f} ps from the refd edge it pairs with ({natural * n * F_REF:+.3f} of its "
+          f"period); the reference comes {jump * 1e12:+.1f} ps later from edge {first} on, for the start "
+          f"{phase_err0 * 1e12:+.1f} ps; {CYCLES} reference cycles from there to {t_stop * 1e9:.1f} ns, the "
+          f"reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}", flush=True)
+    return deck, t_stop, t_refd1, probes, start
 
 
 MODEL_CYCLES = 120         # reference cycles of the model's run (it must settle within them)
 
 
-def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0):
+def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_off_cycle=None):
     """The loop's figures: the start, the acquisition and the lock before the step at the
     lock point, lock, offset, power and spur over the last SPAN cycles, and the settling
     after the step in the transistors and in the model.
 
     Returns (figures, error): error is None, or the reason (text) why the step's
     settling could not be measured (a loop that did not settle, or slipped at the
-    step); the other figures stand, and the bench prints them before it fails."""
+    step); the other figures stand, and the bench prints them before it fails.
+    aid_off_cycle: the reference cycle (from the first paired refd edge, 0) after which
+    the aid pump is off (the logic's aen fell), or None if it stayed on."""
     time = data["time"]
     # Edges before the first reference edge come from the power-up of a run that
     # starts from zero on every node (uic); they are not reference edges.
@@ -788,7 +901,8 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0):
     pulses = np.concatenate([loop_measure.pulse_cycles(time, data[name], VDD, ref_cycles)
                              for name in ("v(upd)", "v(dnd)")])
     figures["aid_pulses"] = int(pulses.size)
-    figures["aid_pulses_after_aen"] = int(np.count_nonzero(pulses > AID_OFF_CYCLE))
+    figures["aid_pulses_after_aen"] = (int(np.count_nonzero(pulses > aid_off_cycle))
+                                       if aid_off_cycle is not None else 0)
     if pulses.size:
         figures["aid_last_cycle"] = int(pulses.max())
     # the lock before the step at the lock point, and its time from the first reference edge
@@ -832,7 +946,10 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0):
     return figures, None
 
 
-FIGURES = ("start_frac", "start_ps", "phase_err0_ps", "lock_point_ps",
+FIGURES = ("start_frac", "start_ps", "natural_start_ps", "natural_start_frac", "start_jump_ps", "ren_edge",
+           "phase_err0_ps", "lock_point_ps", "aen_on_cycle", "aen_off_cycle", "aen_rises", "aen_falls",
+           "vctl_drift_ren_mv", "logic_lock_cycle", "logic_locked_end", "realigns", "realign_states", "lol",
+           "cal_err",
            "locked_before_step", "lock_cycle", "lock_offset_before_ps", "lock_worst_before_ps",
            "freq_err_before_ppm", "locked_after_step", "lock_offset_after_ps", "lock_worst_after_ps",
            "freq_err_after_ppm", "slips_before_step", "slips", "slips_net", "aid_pulses",
@@ -840,7 +957,7 @@ FIGURES = ("start_frac", "start_ps", "phase_err0_ps", "lock_point_ps",
            "phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
            "step_ps", "settle_ns", "settle_model_ns", "settle_err_pct",
            "offset_end_ps", "model_offset_end_ps", "model_lock_offset_ps",
-           "band", "gain_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
+           "band", "gain_code", "pre_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
            "model_carry", "model_bw_mhz", "model_pm_deg")
 
 
@@ -879,6 +996,59 @@ VDD = 0.7
 TEMP = 25.0
 
 
+def logic_figures(data, t_refd1, start):
+    """The logic's part of the run: where it raised ren (against its probe run), aen's
+    rise and fall and lock's rise (reference cycles from the first paired refd edge, 0,
+    rounded down), the sequencer's states read in STATUS once a cycle (midway between
+    ref_buf edges), lol and cal_err at the end, and the realign count read in KCNT_HI
+    over the last cycles. Returns (figures, aid_off_cycle)."""
+    time = data["time"]
+    ren = loop_measure.rising_edges(time, data["v(lg_d_ren)"], VDD)
+    if ren.size == 0 or abs(ren[0] - start["t_ren"]) > 2e-12:
+        raise loop_logic.LogicError("the logic raised ren elsewhere than in its probe run"
+                                    + (f" ({(ren[0] - start['t_ren']) * 1e12:+.2f} ps)" if ren.size else ""))
+
+    def cycles_of(name, rising):
+        t = spice.crossings(time, data[name], VDD / 2, rising=rising)
+        return [int(np.floor((x - t_refd1) / T_REF)) for x in t]
+
+    # the control voltage when the logic starts the ring, against the preset's: before
+    # ren the main path sees no ring edge and its pump charges the filter (the precharge
+    # is off, CTRL.hold)
+    figures = {"vctl_drift_ren_mv": (float(np.interp(ren[0], time, data["v(xdut.vctl)"])) - start["v0"]) * 1e3}
+    aen_on, aen_off = cycles_of("v(aen)", True), cycles_of("v(aen)", False)
+    lock_on = cycles_of("v(lg_lock)", True)
+    figures["aen_rises"], figures["aen_falls"] = len(aen_on), len(aen_off)
+    if aen_on:
+        figures["aen_on_cycle"] = aen_on[0]
+    if aen_off:
+        figures["aen_off_cycle"] = aen_off[-1]
+    if lock_on:
+        figures["logic_lock_cycle"] = lock_on[0]
+    aid_off = aen_off[-1] if aen_off and (not aen_on or aen_off[-1] >= aen_on[-1]) else None
+    bits = [data[f"v(lg_rd{i})"] for i in range(8)]
+    # STATUS read a quarter period after each ref_buf edge from the first after the
+    # writes to the last before the address moves to KCNT_HI (the bus moves midway)
+    ref_buf = loop_measure.rising_edges(time, data["v(ref_buf)"], VDD)
+    ref_buf = ref_buf[ref_buf > REF_START - 0.5 * T_REF]
+    edges = np.arange(start["status_from"], start["tail_from"])
+    if ref_buf.size < edges[-1] + 1:
+        raise loop_logic.LogicError(f"the run holds {ref_buf.size} ref_buf edges, not {edges[-1] + 1}")
+    status = loop_logic.read_bits(time, bits, VDD, ref_buf[edges] + 0.25 * T_REF)
+    cycles = edges - start["first"]
+    lock, lol, cal_err, stopped, state = loop_logic.status_fields(status)
+    runs = loop_logic.state_runs(cycles, state)
+    print("logic: states by reference cycle (from the first paired refd edge, 0): "
+          + ", ".join(f"{name} from {c}" for c, name in runs), flush=True)
+    figures["lol"] = int(lol[-1])
+    figures["cal_err"] = int(cal_err[-1])
+    figures["logic_locked_end"] = int(lock[-1])
+    kcnt_hi = loop_logic.read_bits(time, bits, VDD, np.array([time[-1] - 0.25 * T_REF]))
+    figures["realigns"] = int(kcnt_hi[0] >> 4)
+    figures["realign_states"] = sum(1 for _, name in runs if name == "S_REALIGN")
+    return figures, aid_off
+
+
 def run_loop(head, folder, n, netlist, corner):
     """The whole bench from a deck head (corner and cells) and the cells' path (the same
     cells, for the model's stages); returns the figures."""
@@ -886,27 +1056,37 @@ def run_loop(head, folder, n, netlist, corner):
     phase_err0 = frac / (n * F_REF)
     print(f"start: the divider's trigger edge {frac:+.4f} of the ring period ({phase_err0 * 1e12:+.2f} ps) "
           f"from the first refd edge, positive late ({source}; corner {corner}, N = {n})", flush=True)
-    t_ren = T_SETTLE           # ren in the preset's checks and in the loop run
+    library = loop_logic.build(folder)
+    print(f"logic: built {library} from rtl/ (ngspice vlnggen, Verilator)", flush=True)
+    t_ren = T_SETTLE           # ren and den in the preset's checks
     bias = bias_point(folder, head)
     band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren)
     code = gain_code(kvco, n)
+    pre = precharge_code(v0)
     began = time.time()
-    loop, d_refd, lock_offset, model_figures = loop_model(n, code, kvco, netlist)
+    loop, timing, lock_offset, model_figures = loop_model(n, code, kvco, netlist)
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
-    deck, t_stop, t_refd1, probes = loop_deck(folder, head, n, band, v0, edges, trigger, den_rel, t_ren, d_refd,
-                                              code, bias, phase_err0)
+    deck, t_stop, t_refd1, probes, start = loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre,
+                                                     bias, phase_err0, library)
     began = time.time()
     spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
-    figures, error = analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0)
+    logic, aid_off = logic_figures(data, t_refd1, start)
+    figures, error = analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_off)
     figures.update(model_figures)
+    figures.update(logic)
     figures["gain_code"] = code
     figures["band"] = band
+    figures["pre_code"] = pre
     figures["start_frac"] = frac
     figures["start_ps"] = phase_err0 * 1e12
+    figures["natural_start_ps"] = start["natural_ps"]
+    figures["natural_start_frac"] = start["natural_frac"]
+    figures["start_jump_ps"] = start["jump_ps"]
+    figures["ren_edge"] = start["ren_edge"]
     return figures, error
 
 

@@ -20,7 +20,8 @@ T_O = T_REF / N
 REFD_DELAY = 60e-12          # refd after ref_buf
 LOCK_OFFSET = -5e-12         # the design's lock point from refd
 T1 = 10e-9                   # the first refd edge
-COUNTS = dict(CYCLES=14, STEP_CYCLE=6, AID_OFF_CYCLE=5, SPAN=4, PRE_SPAN=3)
+COUNTS = dict(CYCLES=14, STEP_CYCLE=6, SPAN=4, PRE_SPAN=3)
+AID_OFF_CYCLE = 5            # the logic's aen fell in this cycle
 
 
 def square(edges, t, high, rise=4e-12):
@@ -76,7 +77,7 @@ def settled(start_ps):
 
 def analyse(tmp_path, bench, data, start_ps):
     return loop.analyse(tmp_path, data, N, T1, {"vbn": 0.44}, bench, LOCK_OFFSET,
-                        (LOCK_OFFSET / 1e-12 + start_ps) * 1e-12)
+                        (LOCK_OFFSET / 1e-12 + start_ps) * 1e-12, AID_OFF_CYCLE)
 
 
 def test_a_run_that_settles_at_the_lock_point_is_locked(tmp_path, bench):
@@ -123,6 +124,16 @@ def test_a_late_aid_pulse_and_a_slip_are_counted(tmp_path, bench):
     figures, _ = analyse(tmp_path, bench, data, 20.0)
     assert figures["slips_before_step"] == 1 and figures["slips_net"] == -1
     assert figures["aid_last_cycle"] == 8 and figures["aid_pulses_after_aen"] == 1
+
+
+def test_aid_pulses_after_aen_need_aen_to_have_fallen(tmp_path, bench):
+    data = waveforms(settled(20.0), pulses=(1, 8))
+    figures, _ = loop.analyse(tmp_path, data, N, T1, {"vbn": 0.44}, bench, LOCK_OFFSET,
+                              (LOCK_OFFSET / 1e-12 + 20.0) * 1e-12, None)
+    assert figures["aid_pulses"] == 2 and figures["aid_pulses_after_aen"] == 0
+    figures, _ = loop.analyse(tmp_path, data, N, T1, {"vbn": 0.44}, bench, LOCK_OFFSET,
+                              (LOCK_OFFSET / 1e-12 + 20.0) * 1e-12, 0)
+    assert figures["aid_pulses_after_aen"] == 2
 
 
 def test_a_start_elsewhere_than_the_bench_set_fails(tmp_path, bench):
