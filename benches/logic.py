@@ -13,9 +13,13 @@ then runs the model, one run a case:
     model's own truths (band nearest the channel, gain code, kept precharge code),
     a reference phase step, standby and wake (no band search), the register block,
     a loss of lock (a 2 % step of the ring's frequency) and its relock, the KCNT,
-    realign, LOCK_WIN and PRE_ACQ registers, a start with CTRL.bypass and the
-    calibration's codes forced (no band search, no trim) with short PRE_ACQ and
-    LOCK_WIN, a band, a gain code and a precharge code each forced through OVR, and
+    realign, LOCK_WIN and PRE_ACQ registers, a start with CTRL.bypass and forced codes
+    (the calibration's band, the gain and precharge codes next to the calibration's;
+    no band search, no trim, ring and divider stopped until S_RESTART ends, the codes
+    those of the *_SET registers) with short PRE_ACQ and LOCK_WIN, a bypass start with
+    CTRL.hold from the locked control voltage (pen low from the start to lock, vctl
+    not moved by the precharge, PRE_SET four codes away), a band, a gain code and a
+    precharge code each forced through OVR, and
     standby asked for during a calibration started with a shorter PRE_TIME (wake then
     calibrates again with the default);
   - scenario calerr for the set whose bands do not reach 7.0 GHz, at channel 28
@@ -38,8 +42,8 @@ The phase step's check asks only that the phase error be back within 10 ps befor
 the end of the 3 us watched after the step (the model's span, eclap_model_top.sv).
 Printed: one line for each failed check (`failed: CASE/CHECK detail`); for every full
 run an `info:` line with its cold-start, relock and step times, codes and the
-realigns of each acquisition (cold start, wake, loss of lock, bypass start,
-recalibration), and `coldstart_us = X` and `relock_us = X` lines (model figures,
+realigns of each acquisition (cold start, wake, loss of lock, bypass start, bypass
+start with hold, recalibration), and `coldstart_us = X` and `relock_us = X` lines (model figures,
 one a run, judged by no row of this bench); the realigns of every other run; then
 `failures = N`, the row's figure (0 to pass). The bench exits non-zero, with no
 `failures` line, when it can't run: a tool missing, the model's build failed, a
@@ -66,7 +70,7 @@ CALERR_SET, CALERR_CHAN = "unreachable", 28
 FLAT = "flat_ring"           # written by this bench into its folder (cause kcnt)
 GARBLED = "garbled"          # written by this bench into its folder
 INJECT_SET, INJECT_CHAN = "tt_nominal", 24
-ACQUISITIONS = ["cold", "wake", "lol", "bypass", "recal"]   # realigns_<name> of a full run
+ACQUISITIONS = ["cold", "wake", "lol", "bypass", "hold", "recal"]   # realigns_<name> of a full run
 
 # The checks that each scenario must print.
 EXPECTED = {
@@ -76,6 +80,7 @@ EXPECTED = {
              "reg_id", "reg_band", "reg_gain", "reg_status", "reg_chan_range",
              "reg_kcnt", "reg_realign", "reg_timing_defaults",
              "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "bypass_start",
+             "bypass_stopped", "bypass_codes", "bypass_hold",
              "reg_timing_short", "override_band", "override_release", "override_gain",
              "override_pre", "standby_in_calibration", "pre_time",
              "wake_recalibrates", "den_in_step", "aen_after_div", "model_assertions"],

@@ -591,20 +591,90 @@ module eclap_model_top;
     check("lol_clear", !lol, "lol cleared by writing 1");
   endtask
 
-  // CTRL.bypass with the codes of this calibration forced: a start with no band search
-  // or trim (the transistor loop bench's preset codes), with the short pre-acquisition
-  // wait and lock window that such a bench loads (PRE_ACQ 8, LOCK_WIN 16); then OVR
-  // forcing a band, a gain code and a precharge code, each alone.
+  // CTRL.bypass with forced codes: a start with no band search or trim (the transistor
+  // loop bench's preset codes), with the short pre-acquisition wait and lock window that
+  // such a bench loads (PRE_ACQ 8, LOCK_WIN 16): the calibration's band, the usable gain
+  // code next to the calibration's and the precharge code next to the kept one, so that
+  // the codes taken are seen to be the *_SET registers'; the ring and divider stay
+  // stopped until S_RESTART ends. Then a bypass start with CTRL.hold from the locked
+  // control voltage, PRE_SET four codes away and the default PRE_ACQ: pen stays low
+  // from the start to lock, and the filter's charge (C1 v1 + C2 icp + C3 vctl, as a
+  // voltage over the three capacitors) has moved by S_ARM only by the main path's
+  // charge of the cycles with the ring stopped (q_sat_c a cycle up: apd_pump_model,
+  // the ring stopped), within 0.3 mV; the precharge would have moved it towards
+  // PRE_SET's level by a good part of the 80 mV in S_PREACQ's 65 cycles. Then OVR forcing a
+  // band, a gain code and a precharge code, each alone (b, g and p are registers: each
+  // is read one ref_buf edge after the write).
+  int by_pre0, by_run, by_preacq, by_pen, by_codes;
+  bit by_on = 0, by_hold = 0;
+  logic [3:0] by_b;
+  logic [4:0] by_g;
+  logic [3:0] by_p;
+  real by_v0, by_dv, by_q0, by_dq;
+  int  by_stopped;                        // refd edges with the ring stopped, start to S_ARM
+  // the filter's charge as a voltage over its three capacitors
+  function automatic real filter_q();
+    return (need("c1_f") * v1 + need("c2_f") * icp + need("c3_f") * vctl) /
+           (need("c1_f") + need("c2_f") + need("c3_f"));
+  endfunction
+  always @(posedge ref_buf) if (by_on) begin
+    #(1.0);
+    if (u_ctrl.u_seq.state == S_PRE0) by_pre0++;
+    if (u_ctrl.u_seq.state inside {S_PREACQ, S_RESTART} && (ren || den)) by_run++;
+    if (u_ctrl.u_seq.state == S_PREACQ) begin
+      by_preacq++;
+      // the codes at the outputs once S_PREACQ has run two cycles (b, g, p registered)
+      if (by_preacq >= 2 && !(b == by_b && g == by_g && p == by_p && pen == !by_hold))
+        by_codes++;
+    end
+    if (by_hold && pen) by_pen++;
+    if (u_ctrl.u_seq.state == S_ARM && by_dv <= -1.0) begin
+      by_dv = vctl - by_v0;
+      by_dq = filter_q() - by_q0;
+    end
+  end
+
+  always @(posedge refd) if (by_on && by_dv <= -1.0 && !ren) by_stopped++;
+
+  function automatic logic [4:0] usable_next(input logic [4:0] c);
+    if (c < 5'd31 && gain_usable(int'(c) + 1)) return c + 5'd1;
+    if (c > 5'd0 && gain_usable(int'(c) - 1)) return c - 5'd1;
+    return c;
+  endfunction
+
+  task automatic bypass_start(input bit with_hold, input logic [4:0] g_set,
+                              input logic [3:0] p_set, output int h);
+    by_b = b_lock;
+    by_g = g_set;
+    by_p = p_set;
+    by_hold = with_hold;
+    reg_write(A_BAND_SET, 8'(by_b));
+    reg_write(A_GAIN_SET, 8'(by_g));
+    reg_write(A_PRE_SET, 8'(by_p));
+    by_pre0 = 0;
+    by_run = 0;
+    by_preacq = 0;
+    by_pen = 0;
+    by_codes = 0;
+    by_dv = -2.0;
+    by_v0 = vctl;
+    by_q0 = filter_q();
+    by_stopped = 0;
+    by_on = 1;
+    reg_write(A_CTRL, with_hold ? 8'h0E : 8'h06);   // bypass (and hold) and recal
+    reg_write(A_CTRL, with_hold ? 8'h0C : 8'h04);   // kept for later starts
+    wait_lock(RELOCK_MAX_PS, h);
+    by_on = 0;
+  endtask
+
   task automatic run_bypass_and_overrides();
     int searched, h;
     real sa, vm;
     int lost_b;
-    logic [3:0] other;
+    logic [3:0] other, p_kept, p_h;
+    logic [4:0] g_kept, g_b;
     f_scale = 1.0;                        // the ring as calibrated again
     reg_write(A_STATUS, 8'h02);
-    reg_write(A_BAND_SET, 8'(b_lock));
-    reg_write(A_GAIN_SET, 8'(g_lock));
-    reg_write(A_PRE_SET, 8'(p_lock_code));
     reg_write(A_PRE_ACQ, 8'd8);
     reg_write(A_LOCK_WIN, 8'd16);
     searched = 0;
@@ -616,15 +686,25 @@ module eclap_model_top;
         end
       end
     join_none
-    reg_write(A_CTRL, 8'h06);             // bypass and recal
-    reg_write(A_CTRL, 8'h04);             // bypass kept for later starts
-    wait_lock(RELOCK_MAX_PS, h);
+    g_b = usable_next(g_lock);
+    bypass_start(1'b0, g_b, (p_lock_code < 4'd15) ? p_lock_code + 4'd1 : p_lock_code - 4'd1, h);
+    sa = -1.0;
+    lost_b = -1;
     if (h == 1) watch(HOLD_PS, sa, lost_b, vm);
     disable watch_bypass;
     check("bypass_start", h == 1 && searched == 0 && sa >= 0.0 && lost_b == 0 &&
-                          b == b_lock && g == g_lock,
-          $sformatf("lock %b, %0d cycles of band search or trim, within %.0f ps %b, b %0d g %0d",
-                    lock, searched, WITHIN_PS, sa >= 0.0, b, g));
+                          b == b_lock && g == g_b,
+          $sformatf("lock %b, %0d cycles of band search or trim, within %.0f ps %b, b %0d g %0d (GAIN_SET %0d)",
+                    lock, searched, WITHIN_PS, sa >= 0.0, b, g, g_b));
+    check("bypass_stopped", by_pre0 == 0 && by_run == 0 && by_preacq > 0,
+          $sformatf("%0d cycles in S_PRE0, %0d cycles of S_PREACQ or S_RESTART with ren or den high, %0d in S_PREACQ",
+                    by_pre0, by_run, by_preacq));
+    check("bypass_codes", by_codes == 0 && u_ctrl.u_seq.band_k == by_b &&
+                          u_ctrl.u_seq.gain_k == by_g && u_ctrl.u_seq.pre_k == by_p &&
+                          u_ctrl.u_seq.cal_valid,
+          $sformatf("%0d cycles of S_PREACQ with b, g, p, pen off BAND_SET %0d, GAIN_SET %0d, PRE_SET %0d, pen 1; kept %0d %0d %0d",
+                    by_codes, by_b, by_g, by_p, u_ctrl.u_seq.band_k, u_ctrl.u_seq.gain_k,
+                    u_ctrl.u_seq.pre_k));
     if (h == 1) report_realigns("bypass");
     // S_PREACQ lasts PRE_ACQ + 1 cycles; the lock windows are LOCK_WIN long
     check("reg_timing_short", preacq_len.size() > 0 && preacq_len[$] == 9 &&
@@ -633,41 +713,71 @@ module eclap_model_top;
                     preacq_len.size() > 0 ? preacq_len[$] : -1, u_ctrl.u_seq.win_len));
     reg_write(A_PRE_ACQ, 8'(PRE_ACQ_CYCLES));
     reg_write(A_LOCK_WIN, 8'(LOCK_WIN));
+    // the start with hold: PRE_SET four codes from the kept one, which the precharge
+    // would reach a good part of in S_PREACQ's 65 cycles
+    p_h = (p_lock_code < 4'd8) ? p_lock_code + 4'd4 : p_lock_code - 4'd4;
+    bypass_start(1'b1, g_lock, p_h, h);
+    sa = -1.0;
+    lost_b = -1;
+    if (h == 1) watch(HOLD_PS, sa, lost_b, vm);
+    check("bypass_hold", h == 1 && sa >= 0.0 && lost_b == 0 && by_pen == 0 && by_pre0 == 0 &&
+                         by_run == 0 && by_codes == 0 && by_dv > -1.0 && by_stopped > PRE_ACQ_CYCLES &&
+                         rabs(by_dq - by_stopped * need("q_sat_c") /
+                              (need("c1_f") + need("c2_f") + need("c3_f"))) < 0.3e-3 &&
+                         u_ctrl.u_seq.pre_k == p_h && u_ctrl.u_seq.gain_k == g_lock &&
+                         preacq_len.size() > 0 && preacq_len[$] == PRE_ACQ_CYCLES + 1,
+          $sformatf("lock %b, within %.0f ps %b; %0d cycles with pen high, %0d in S_PRE0, %0d stopped cycles running, %0d with codes off; by S_ARM the filter's charge moved %.3f mV (%.3f mV from the main path's charge of %0d cycles with the ring stopped), vctl %.2f mV (PRE_SET %0d at %.3f V, vctl from %.4f V); kept p %0d g %0d; S_PREACQ %0d cycles",
+                    lock, WITHIN_PS, sa >= 0.0, by_pen, by_pre0, by_run, by_codes, by_dq * 1e3,
+                    by_stopped * need("q_sat_c") / (need("c1_f") + need("c2_f") + need("c3_f")) * 1e3,
+                    by_stopped, by_dv * 1e3,
+                    p_h, pre_v[p_h], by_v0, u_ctrl.u_seq.pre_k, u_ctrl.u_seq.gain_k,
+                    preacq_len.size() > 0 ? preacq_len[$] : -1));
+    if (h == 1) report_realigns("hold");
+    reg_write(A_CTRL, 8'h04);             // hold off, bypass kept
+    p_kept = u_ctrl.u_seq.pre_k;
+    g_kept = u_ctrl.u_seq.gain_k;
     other = b_lock + 4'd1;
     reg_write(A_BAND_SET, 8'(other));
     reg_write(A_OVR, 8'h01);
     @(posedge ref_buf);
+    #(1.0);
     check("override_band", b == other, $sformatf("b %0d with BAND_SET %0d forced", b, other));
     reg_write(A_OVR, 8'h00);
     @(posedge ref_buf);
+    #(1.0);
     check("override_release", b == b_lock, $sformatf("b %0d after the override, %0d kept", b,
                                                      b_lock));
+    reg_write(A_BAND_SET, 8'(b_lock));
     begin
       logic [4:0] g_other, g_forced;
       logic [3:0] p_other, p_forced;
       logic ok_g, ok_p;
-      g_other = g_lock ^ 5'h15;
-      p_other = p_lock_code ^ 4'h5;
+      g_other = g_kept ^ 5'h15;
+      p_other = p_kept ^ 4'h5;
       reg_write(A_GAIN_SET, 8'(g_other));
       reg_write(A_PRE_SET, 8'(p_other));
       reg_write(A_OVR, 8'h02);
       @(posedge ref_buf);
+      #(1.0);
       g_forced = g;
-      ok_g = (g == g_other) && (b == b_lock) && (p == p_lock_code);
+      ok_g = (g == g_other) && (b == b_lock) && (p == p_kept);
       reg_write(A_OVR, 8'h00);
       @(posedge ref_buf);
-      ok_g = ok_g && (g == g_lock);
+      #(1.0);
+      ok_g = ok_g && (g == g_kept);
       check("override_gain", ok_g, $sformatf("g %0d with GAIN_SET %0d forced, then %0d (%0d kept)",
-                                             g_forced, g_other, g, g_lock));
+                                             g_forced, g_other, g, g_kept));
       reg_write(A_OVR, 8'h04);
       @(posedge ref_buf);
+      #(1.0);
       p_forced = p;
-      ok_p = (p == p_other) && (g == g_lock) && (b == b_lock);
+      ok_p = (p == p_other) && (g == g_kept) && (b == b_lock);
       reg_write(A_OVR, 8'h00);
       @(posedge ref_buf);
-      ok_p = ok_p && (p == p_lock_code);
+      #(1.0);
+      ok_p = ok_p && (p == p_kept);
       check("override_pre", ok_p, $sformatf("p %0d with PRE_SET %0d forced, then %0d (%0d kept)",
-                                            p_forced, p_other, p, p_lock_code));
+                                            p_forced, p_other, p, p_kept));
       reg_write(A_GAIN_SET, 8'(g_lock));
       reg_write(A_PRE_SET, 8'(p_lock_code));
     end
@@ -808,4 +918,5 @@ module eclap_model_top;
     inj_every = 0;
     check_err_exit(scenario == "acqmax", 1'b1);
   endtask
+
 endmodule

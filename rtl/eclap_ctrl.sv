@@ -60,7 +60,7 @@ module eclap_ctrl
   logic              rst_n_sync;
   logic [CNT_W-1:0]  dcount;
   logic              up_ev, dn_ev;
-  logic              standby, bypass, recal;
+  logic              standby, bypass, hold, recal;
   logic [M_W-1:0]    chan;
   logic              ovr_band, ovr_gain, ovr_pre;
   logic [BAND_W-1:0] band_set, band_seq, band_k;
@@ -83,7 +83,7 @@ module eclap_ctrl
   eclap_regs u_regs (
     .clk(ref_buf), .rst_n(rst_n_sync),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .standby(standby), .bypass(bypass), .recal(recal), .chan(chan),
+    .standby(standby), .bypass(bypass), .hold(hold), .recal(recal), .chan(chan),
     .ovr_band(ovr_band), .ovr_gain(ovr_gain), .ovr_pre(ovr_pre),
     .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set), .pre_time(pre_time),
     .lock_win(lock_win), .pre_acq(pre_acq), .lol(lol), .lol_event(lol_event), .lock(lock), .cal_err(cal_err), .stopped(~ren),
@@ -92,7 +92,7 @@ module eclap_ctrl
 
   eclap_seq u_seq (
     .clk(ref_buf), .rst_n(rst_n_sync),
-    .standby(standby), .bypass(bypass), .recal(recal), .pre_time(pre_time),
+    .standby(standby), .bypass(bypass), .hold(hold), .recal(recal), .pre_time(pre_time),
     .lock_win(lock_win), .pre_acq(pre_acq),
     .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set),
     .dcount(dcount), .up_ev(up_ev), .dn_ev(dn_ev),

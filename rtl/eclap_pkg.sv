@@ -238,7 +238,7 @@ package eclap_pkg;
   localparam int ARM_CYCLES = 8;
 
   // ---------------------------------------------------------------- registers
-  localparam logic [3:0] A_CTRL     = 4'h0;  // rw [0] standby [1] recal (strobe) [2] bypass
+  localparam logic [3:0] A_CTRL     = 4'h0;  // rw [0] standby [1] recal (strobe) [2] bypass [3] hold
   localparam logic [3:0] A_CHAN     = 4'h1;  // rw [4:0] N, 20..28 (other values ignored)
   localparam logic [3:0] A_OVR      = 4'h2;  // rw [0] band [1] gain [2] precharge forced
   localparam logic [3:0] A_BAND_SET = 4'h3;  // rw [3:0] forced band
@@ -259,6 +259,7 @@ package eclap_pkg;
   localparam int CTRL_STANDBY = 0;
   localparam int CTRL_RECAL   = 1;
   localparam int CTRL_BYPASS  = 2;
+  localparam int CTRL_HOLD    = 3;
   localparam int OVR_BAND     = 0;
   localparam int OVR_GAIN     = 1;
   localparam int OVR_PRE      = 2;

@@ -6,7 +6,16 @@
 //                [1] recal: writing 1 restarts the calibration (reads 0)           w
 //                [2] bypass: (re)starts skip band search and trim, and use the      rw 0
 //                    forced codes of BAND_SET, GAIN_SET, PRE_SET (bring-up, and the
-//                    transistor loop bench's preset codes)
+//                    transistor loop bench's preset codes): ring and divider stay
+//                    stopped (ren, den low) from the start through S_PREACQ (PRE_ACQ)
+//                    and S_RESTART; read when a (re)start begins
+//                [3] hold: with bypass, a (re)start leaves the precharge off (pen   rw 0
+//                    low in S_PREACQ, S_RESTART and S_ARM), so that the loop starts
+//                    from the control voltage its filter holds (bring-up, and the
+//                    transistor loop bench's preset voltage, finer than the
+//                    precharge's 20 mV steps); ignored without bypass; standby and
+//                    wake use the precharge as without it. The stopped ring lets the
+//                    main path pump up (eclap_seq's header): load a short PRE_ACQ
 //   0x1 CHAN     [4:0] N, the channel (20..28; other values are ignored); a write  rw 28
 //                of a valid N restarts the calibration
 //   0x2 OVR      [0] band, [1] gain, [2] precharge code forced from *_SET          rw 0
@@ -53,6 +62,7 @@ module eclap_regs
   // to the sequencer and the code outputs
   output logic              standby,
   output logic              bypass,
+  output logic              hold,
   output logic              recal,      // one-cycle strobe: recal written, or a valid CHAN
   output logic [M_W-1:0]    chan,
   output logic              ovr_band,
@@ -89,6 +99,7 @@ module eclap_regs
     if (!rst_n) begin
       standby  <= 1'b0;
       bypass   <= 1'b0;
+      hold     <= 1'b0;
       recal    <= 1'b0;
       chan     <= M_W'(N_DEFAULT);
       ovr_band <= 1'b0;
@@ -106,6 +117,7 @@ module eclap_regs
       if (wr_ctrl) begin
         standby <= reg_wdata[CTRL_STANDBY];
         bypass  <= reg_wdata[CTRL_BYPASS];
+        hold    <= reg_wdata[CTRL_HOLD];
       end
       if (wr_chan && chan_valid) chan <= reg_wdata[M_W-1:0];
       if (reg_we && reg_addr == A_OVR) begin
@@ -131,6 +143,7 @@ module eclap_regs
       A_CTRL: begin
         reg_rdata[CTRL_STANDBY] = standby;
         reg_rdata[CTRL_BYPASS]  = bypass;
+        reg_rdata[CTRL_HOLD]    = hold;
       end
       A_CHAN:     reg_rdata = 8'(chan);
       A_OVR: begin

@@ -22,7 +22,7 @@
 //              TRIM_DP is nearest TRIM_WIN, the channel (the control voltage of lock,
 //              from the trim's two points; 16 cycles); kept for wake.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
-//              reset value PRE_ACQ_CYCLES = 64).
+//              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
 //              one ref_buf edge (the divider starts in step with the reference), with
 //              aen still low and pen still high (the precharge holds the lock code).
@@ -84,8 +84,24 @@
 // voltage inside its window), gain code 0 (the lowest loop gain), the band the search
 // found nearest (reported for diagnosis). It stays there until recal or a CHAN write.
 // An acquisition after a loss of lock that does not lock within ACQ_MAX starts a new
-// calibration. CTRL.bypass skips band search and trim: the forced codes of the
-// registers are used as found.
+// calibration.
+// Bypass start (CTRL.bypass, read when a (re)start begins: reset, recal, a CHAN write,
+// a wake with no calibration kept, an acquisition after a loss of lock that timed
+// out): no S_PRE0, band search or trim. The start goes straight to S_PREACQ with the
+// forced codes of BAND_SET, GAIN_SET and PRE_SET (band_k, gain_k, pre_k and cal_valid
+// set there; first_acq set, so a failed acquisition is S_ERR), ren and den low (the
+// ring and divider stay stopped: without a band search nothing needs them to run, and
+// S_PRE0's precharge to PRE_SET only duplicated S_PREACQ's), PRE_ACQ + 1 cycles, then
+// S_RESTART and S_ARM as after a calibration. With CTRL.hold as well, pen stays low in
+// S_PREACQ, S_RESTART and S_ARM: the loop starts from the control voltage its filter
+// holds (bring-up, and the transistor loop bench's preset voltage, finer than the
+// ladder's 20 mV steps). Without bypass hold is ignored; standby and wake use the
+// precharge as without it (S_WAKE's S_RESTART has pen high). With hold the filter is
+// not held while the ring is stopped: the main path sees no ring edge and pumps its
+// saturated charge up each cycle (the model's apd_pump_model, ring stopped), 0.052 mV a
+// cycle with the nominal set's 1.5 fC and 28.8 pF (3.5 mV over the 68 stopped cycles of
+// PRE_ACQ = 64; bench logic, check bypass_hold, model); a bench that presets the
+// voltage with hold loads a short PRE_ACQ.
 `timescale 1ps/1fs
 module eclap_seq
   import eclap_pkg::*;
@@ -95,6 +111,7 @@ module eclap_seq
   // registers
   input  logic              standby,
   input  logic              bypass,
+  input  logic              hold,      // CTRL.hold: a bypass start leaves the precharge off
   input  logic              recal,
   input  logic [7:0]        pre_time,
   input  logic [7:0]        lock_win,  // lock detector's window, cycles (register LOCK_WIN)
@@ -141,6 +158,7 @@ module eclap_seq
   logic [CNT_W-1:0]   win_c0;
   logic [EV_W-1:0]    win_ev;
   logic               cal_valid;        // band, gain and precharge codes are kept
+  logic               hold_run;         // this start is a bypass start with CTRL.hold
   logic               first_acq;        // the acquisition right after calibration
   logic [1:0]         good;             // good lock windows in a row
   logic [1:0]         slip;             // windows in a row with the right count but pulses
@@ -229,29 +247,51 @@ module eclap_seq
     end
   endtask
 
-  task automatic start_restart();
+  // S_RESTART: ring and divider stopped; the precharge holds the kept code (pen_on),
+  // or stays off (a bypass start with CTRL.hold)
+  task automatic start_restart(input logic pen_on);
     state <= S_RESTART;
     meas  <= 1'b0;
     timer <= TIMER_W'(RESTART_CYCLES);
     ren   <= 1'b0;
     den   <= 1'b0;
     aen   <= 1'b0;
-    pen   <= 1'b1;
+    pen   <= pen_on;
     pre   <= pre_k;
   endtask
 
+  // a (re)start: a calibration from S_PRE0, or with CTRL.bypass straight to S_PREACQ
+  // with the forced codes, ring and divider stopped (and with CTRL.hold, pen low)
   task automatic start_cold();
-    state     <= S_PRE0;
     meas      <= 1'b0;
-    timer     <= settle;
-    cal_valid <= 1'b0;
-    ren       <= 1'b1;
-    den       <= 1'b1;
     aen       <= 1'b0;
-    pen       <= 1'b1;
-    pre       <= bypass ? pre_set : PRE_W'(P_MID);
-    band      <= bypass ? band_set : band_k;
-    gain      <= bypass ? gain_set : gain_k;
+    if (bypass) begin
+      state     <= S_PREACQ;
+      timer     <= TIMER_W'(pre_acq);
+      ren       <= 1'b0;
+      den       <= 1'b0;
+      pen       <= !hold;
+      hold_run  <= hold;
+      pre       <= pre_set;
+      band      <= band_set;
+      gain      <= gain_set;
+      band_k    <= band_set;
+      gain_k    <= gain_set;
+      pre_k     <= pre_set;
+      cal_valid <= 1'b1;
+      first_acq <= 1'b1;
+    end else begin
+      state     <= S_PRE0;
+      timer     <= settle;
+      cal_valid <= 1'b0;
+      hold_run  <= 1'b0;
+      ren       <= 1'b1;
+      den       <= 1'b1;
+      pen       <= 1'b1;
+      pre       <= PRE_W'(P_MID);
+      band      <= band_k;
+      gain      <= gain_k;
+    end
   endtask
 
   task automatic enter_standby();
@@ -295,6 +335,7 @@ module eclap_seq
       win_c0    <= '0;
       win_ev    <= '0;
       cal_valid <= 1'b0;
+      hold_run  <= 1'b0;
       first_acq <= 1'b0;
       good      <= '0;
       slip      <= '0;
@@ -347,21 +388,11 @@ module eclap_seq
           S_IDLE: start_cold();
 
           S_PRE0: if (timer == '0) begin
-            if (bypass) begin
-              band_k    <= band_set;
-              gain_k    <= gain_set;
-              pre_k     <= pre_set;
-              cal_valid <= 1'b1;
-              first_acq <= 1'b1;
-              state     <= S_PREACQ;
-              timer     <= TIMER_W'(pre_acq);
-            end else begin
-              state  <= S_BAND;
-              bs_lo  <= '0;
-              bs_hi  <= (BAND_W+1)'(NUM_BANDS);
-              band   <= BAND_W'(NUM_BANDS / 2);
-              timer  <= TIMER_W'(GUARD_CYCLES);
-            end
+            state  <= S_BAND;
+            bs_lo  <= '0;
+            bs_hi  <= (BAND_W+1)'(NUM_BANDS);
+            band   <= BAND_W'(NUM_BANDS / 2);
+            timer  <= TIMER_W'(GUARD_CYCLES);
           end
 
           S_BAND: begin
@@ -456,7 +487,7 @@ module eclap_seq
             pre  <= pre_k;
             band <= band_k;
             gain <= gain_k;
-            if (timer == '0) start_restart();
+            if (timer == '0) start_restart(!hold_run);
           end
 
           S_RESTART: if (timer == '0) begin
@@ -561,7 +592,8 @@ module eclap_seq
           S_WAKE: if (timer == '0) begin
             if (cal_valid) begin
               first_acq <= 1'b0;
-              start_restart();
+              hold_run  <= 1'b0;
+              start_restart(1'b1);
             end else begin
               start_cold();
             end
