@@ -32,6 +32,12 @@ then runs the model, one run a case:
     then out by CTRL.recal to a lock;
   - scenario realign (nominal set, channel 24): a pulse injected every cycle: S_ERR
     once REALIGN_MAX realigns are spent, then out by a CHAN write to a lock;
+  - scenario lolcount (nominal set, channel 24): after the cold start's lock, pulses
+    injected in lock until a loss of lock, then none until the relock, again and
+    again: each loss counts as a realign, and the loss after REALIGN_MAX is S_ERR
+    (from S_LOCK, lol and cal_err set); then out by a CHAN write to a lock;
+  - in every scenario, REALIGNS checked in every cycle against the realigns
+    (S_REALIGN entries) since the latest acquisition began after S_RESTART;
   - a garbled parameter file, which the model must refuse.
 Each check of a run prints `CHECK name PASS|FAIL detail`; every check of EXPECTED
 must appear in its run (a run that ends early fails the checks it did not reach).
@@ -93,7 +99,14 @@ EXPECTED = {
     "realign": ["reset_outputs_safe", "injected_no_lock", "realign_bound", "calerr_codes_safe",
                 "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
                 "model_assertions"],
+    "lolcount": ["reset_outputs_safe", "lol_cycles_bound", "calerr_codes_safe",
+                 "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+                 "model_assertions"],
 }
+# Every scenario but basic checks that REALIGNS counts every realign since the latest
+# acquisition began after S_RESTART, losses of lock included.
+for _names in EXPECTED.values():
+    _names.insert(_names.index("model_assertions"), "realigns_counted")
 
 
 class BenchError(RuntimeError):
@@ -280,7 +293,7 @@ def cases_of(folder):
                   f"{CALERR_SET}.params", CALERR_CHAN, "calerr", ("+expect_err=reach",)))
     cases.append((f"{FLAT}/{INJECT_CHAN}", write_flat(folder), INJECT_CHAN, "calerr",
                   ("+expect_err=kcnt",)))
-    for scenario in ("acqmax", "realign"):
+    for scenario in ("acqmax", "realign", "lolcount"):
         cases.append((f"{INJECT_SET}/{INJECT_CHAN}/{scenario}", ROOT / "tests" / "cases" /
                       f"{INJECT_SET}.params", INJECT_CHAN, scenario, ()))
     return cases

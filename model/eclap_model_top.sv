@@ -16,7 +16,12 @@
 //                   realign: a pulse injected every cycle from the first acquisition
 //                   on, so that every window with the right count is a slip window:
 //                   S_ERR once REALIGN_MAX realigns are spent, then the way out by a
-//                   CHAN write and a lock
+//                   CHAN write and a lock;
+//                   lolcount: after the cold start's lock, pulses injected into the
+//                   logic's upd input in lock until it sees a loss of lock, then none
+//                   until it relocks, again and again: each loss counts as a realign,
+//                   and once REALIGN_MAX are spent the next loss is S_ERR; then the
+//                   way out by a CHAN write and a lock
 //   +step_ps=X      scenario basic: a reference phase step of X ps after the cold
 //                   start's watched span (the later reference edges X ps later)
 //   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p
@@ -177,6 +182,10 @@ module eclap_model_top;
   int acq_cycles = 0;          // cycles from the first S_ARM to S_ERR or S_LOCK
   bit acq_on = 0, inj_started = 0;
   int realign_entries = 0;
+  int realign_at_restart = 0;  // realign_entries when the latest acquisition started
+  int realign_off = 0;         // cycles whose REALIGNS is not the realigns since then
+  bit restarted = 0;
+  int lol_realigns = 0;        // losses of lock that went to S_REALIGN
   int run_len = 0;
   state_t st_prev = S_IDLE, err_from = S_IDLE;
   always @(posedge ref_buf) begin
@@ -188,6 +197,11 @@ module eclap_model_top;
       if (st_prev == S_PRE0) pre0_len.push_back(run_len);
       if (st_prev == S_PREACQ) preacq_len.push_back(run_len);
       if (u_ctrl.u_seq.state == S_REALIGN) realign_entries++;
+      if (u_ctrl.u_seq.state == S_REALIGN && st_prev == S_LOCK) lol_realigns++;
+      if (u_ctrl.u_seq.state == S_ARM && st_prev == S_RESTART) begin
+        realign_at_restart = realign_entries;
+        restarted = 1;
+      end
       if (u_ctrl.u_seq.state == S_ERR) err_from = st_prev;
       if (u_ctrl.u_seq.state == S_ARM && st_prev == S_RESTART && !inj_started &&
           (scenario == "acqmax" || scenario == "realign")) begin
@@ -199,6 +213,10 @@ module eclap_model_top;
       run_len = 1;
       st_prev = u_ctrl.u_seq.state;
     end
+    // REALIGNS counts every S_REALIGN since the latest acquisition began after
+    // S_RESTART (slips, S_ARMs without a divider edge, losses of lock), cleared only there
+    if (restarted && int'(u_ctrl.u_seq.realigns) != realign_entries - realign_at_restart)
+      realign_off++;
   end
 
   always @(cycle) begin
@@ -378,6 +396,8 @@ module eclap_model_top;
       run_calerr(how);
     end else if (scenario == "acqmax" || scenario == "realign") begin
       run_injected(how);
+    end else if (scenario == "lolcount") begin
+      run_lolcount(how);
     end else if (how != 1) begin
       check("cold_lock", 0, how == 2 ? "cal_err set" : "no lock within 40 us");
       $display("FIG cal_err = %0d", cal_err);
@@ -416,6 +436,9 @@ module eclap_model_top;
       check("aen_after_div", aen_before_div == 0 && (aen_rises > 0 || scenario == "calerr"),
             $sformatf("%0d of %0d rises of aen before a div edge since den rose",
                       aen_before_div, aen_rises));
+      check("realigns_counted", (restarted || scenario == "calerr") && realign_off == 0,
+            $sformatf("REALIGNS off the S_REALIGN entries since the latest S_RESTART in %0d cycles (%0d entries, %0d from S_LOCK)",
+                      realign_off, realign_entries, lol_realigns));
       check("model_assertions", n_assert == 0, $sformatf("%0d failed", n_assert));
     end
     $display("FIG cal_err = %0d", cal_err);
@@ -919,4 +942,52 @@ module eclap_model_top;
     check_err_exit(scenario == "acqmax", 1'b1);
   endtask
 
+  // losses of lock made one after another (pulses injected into the logic's upd input
+  // in lock until the loss is seen, none until the relock): each counts as a realign,
+  // so that the REALIGN_MAX + 1 - r0-th loss (r0 the cold start's realigns) or sooner,
+  // if a relock took realigns of its own, is S_ERR from S_LOCK, with lol and cal_err
+  task automatic run_lolcount(input int how_cold);
+    logic [7:0] hi;
+    int h, losses, r_prev, r0, grew, n;
+    bit ok;
+    if (how_cold != 1) begin
+      check("lol_cycles_bound", 0, how_cold == 2 ? "cal_err set at the cold start" :
+                                                    "no lock at the cold start");
+      return;
+    end
+    reg_read(A_KCNT_HI, hi);
+    r0 = int'(hi[7:4]);
+    r_prev = r0;
+    losses = 0;
+    grew = 0;
+    h = 1;
+    while (h == 1 && losses <= REALIGN_MAX) begin
+      repeat (8) @(posedge ref_buf);     // locked for a few cycles
+      inj_every = 1;
+      n = 0;
+      while (u_ctrl.u_seq.state == S_LOCK && n < 100) begin
+        @(posedge ref_buf);
+        n++;
+      end
+      inj_every = 0;
+      if (u_ctrl.u_seq.state == S_LOCK) break;   // no loss of lock seen: the check fails
+      losses++;
+      wait_lock(RELOCK_MAX_PS, h);
+      if (h == 1) begin
+        reg_read(A_KCNT_HI, hi);
+        if (int'(hi[7:4]) >= r_prev + 1) grew++;
+        r_prev = int'(hi[7:4]);
+      end
+    end
+    reg_read(A_KCNT_HI, hi);
+    $display("FIG realigns_%s = %0d", scenario, hi[7:4]);
+    ok = h == 2 && err_from == S_LOCK && cal_err && lol && hi[7:4] == 4'(REALIGN_MAX) &&
+         lol_realigns == losses - 1 && grew == losses - 1 && losses >= 2 &&
+         losses <= REALIGN_MAX + 1 - r0;
+    check("lol_cycles_bound", ok,
+          $sformatf("%0d losses of lock (the cold start's realigns %0d), each relock's REALIGNS one more or above in %0d; S_ERR %b from state %0d, cal_err %b lol %b, REALIGNS %0d (REALIGN_MAX %0d)",
+                    losses, r0, grew, h == 2, err_from, cal_err, lol, hi[7:4], REALIGN_MAX));
+    check_err_safe();
+    check_err_exit(1'b0, 1'b1);
+  endtask
 endmodule

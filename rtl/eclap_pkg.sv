@@ -225,8 +225,11 @@ package eclap_pkg;
   // is for a window of LOCK_WIN cycles; a window of L cycles (register LOCK_WIN) takes
   // ceil(L x SLIP_PULSES / LOCK_WIN) = (3 L + 7) / 8 (eclap_seq).
   localparam int SLIP_PULSES = 12;
-  // Realigns (S_REALIGN) allowed in one acquisition: the next slip, or a divider that
-  // gives no edge in S_ARM, is a failure (S_ERR, cal_err). The logic bench's acquisitions
+  // Realigns (S_REALIGN: slips, S_ARMs without a divider edge and losses of lock in
+  // S_LOCK) allowed between two acquisitions that start after S_RESTART (the count is
+  // cleared only there): the next slip, S_ARM without an edge or loss of lock is a
+  // failure (S_ERR, cal_err), so that lock, loss and relock can't cycle for ever. The
+  // logic bench's acquisitions
   // took 0 to 4 before the bound existed and 0 to 4 with it (model; `signoff sim
   // signoff/eclap.toml logic --corner tt -j 1` on commit b0416a6 and on the commit that
   // brought the bound: the realign counts of its info lines).

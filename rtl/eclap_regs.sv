@@ -37,9 +37,11 @@
 //   0xB PRE      [3:0] the precharge code kept for wake                             r
 //   0xC KCNT_LO  [7:0] the trim's count difference dC (K_VCO) ...                   r
 //   0xD KCNT_HI  [3:0] ... its upper bits                                           r
-//                [7:4] REALIGNS: the realigns (S_REALIGN) of the latest acquisition,
-//                cleared when an acquisition starts (after S_RESTART, or on a loss
-//                of lock); at most REALIGN_MAX (8): the next one is S_ERR, cal_err
+//                [7:4] REALIGNS: the realigns (S_REALIGN: slips, S_ARMs without a
+//                divider edge, and losses of lock) since the latest acquisition
+//                started after S_RESTART (calibration, bypass start, wake), cleared
+//                only there (a loss of lock does not clear it); at most REALIGN_MAX
+//                (8): the next one is S_ERR, cal_err
 //   0xE PRE_ACQ  [7:0] the pre-acquisition wait (S_PREACQ: the precharge drives    rw 64
 //                the lock code before the restart), reference cycles; the state
 //                lasts PRE_ACQ + 1 cycles. The product's value is the reset value;

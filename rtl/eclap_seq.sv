@@ -51,16 +51,20 @@
 //              acquisition: the aid loop then holds the main loop off its lock point):
 //              S_REALIGN stops the divider alone for RESTART_CYCLES, with aen low, and
 //              restarts it on a ref_buf edge, through S_ARM again. Realigns are
-//              counted (realigns, register KCNT_HI [7:4], cleared when an acquisition
-//              starts) and bounded: after REALIGN_MAX of them in one acquisition the
-//              next slip (or an S_ARM without a divider edge) is S_ERR, cal_err.
+//              counted (realigns, register KCNT_HI [7:4]; a loss of lock in S_LOCK
+//              counts as one too) and cleared only when an acquisition starts after
+//              S_RESTART (after a calibration, a bypass start or a wake), and bounded:
+//              after REALIGN_MAX of them the next slip, loss of lock or S_ARM without
+//              a divider edge is S_ERR, cal_err.
 //   S_LOCK     lock high, aen low: the aid pump is powered down; the divider keeps
 //              running, so that upd/dnd (the aid PFD and dead-zone creator stay on)
 //              and the div count keep watching: a window whose count is off by more
 //              than LOL_TOL (judged at its end), or LOL_EVENTS cycles with a pulse in
 //              one window (judged as soon as they are there), is a loss of lock: lol
 //              (sticky), no band search; the divider is stopped and restarted in step
-//              as in S_REALIGN (not counted as a realign) and the aid pump goes on
+//              as in S_REALIGN, and counted as a realign (the realigns are not cleared:
+//              once REALIGN_MAX are spent, the next loss of lock is S_ERR, so that lock,
+//              loss and relock can't cycle for ever), and the aid pump goes on
 //              through S_ARM. With the pump off, the aid PFD's pairing runs on while
 //              the error grows, and by the window's end a 2 % step of the ring had
 //              made dnd nearly a whole cycle wide; turned on with that pairing the
@@ -78,7 +82,7 @@
 // Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
 // beyond an end precharge code by more than PRE_REACH_STEPS steps, i.e. no band
 // reaches the channel; no lock within ACQ_MAX cycles of the first acquisition; or the
-// realigns of one acquisition spent, after a loss of lock too):
+// realigns spent, losses of lock counted with them):
 // S_ERR, cal_err high, and the codes left safe: ring and divider stopped (no clock of
 // a wrong frequency goes out), aid pump off, the precharge holding P_MID (the control
 // voltage inside its window), gain code 0 (the lowest loop gain), the band the search
@@ -232,7 +236,8 @@ module eclap_seq
   endtask
 
   // the divider alone stopped for RESTART_CYCLES and restarted in step (S_REALIGN),
-  // the aid pump off; or, once REALIGN_MAX realigns of this acquisition are spent, S_ERR
+  // the aid pump off; or, once REALIGN_MAX realigns (slips, S_ARMs without a divider
+  // edge and losses of lock since the last S_RESTART) are spent, S_ERR
   task automatic realign_or_fail();
     meas <= 1'b0;
     slip <= '0;
@@ -566,16 +571,13 @@ module eclap_seq
                                        (win_count < CNT_W'(win_len) - CNT_W'(LOL_TOL)))))) begin
               // loss of lock: the aid PFD's pairing has run on with the pump off and
               // may be far off by now; the divider (and with it the PFD) restarts in
-              // step, and the pump goes on through S_ARM (not counted as a realign)
+              // step, and the pump goes on through S_ARM. It counts as a realign:
+              // once REALIGN_MAX are spent, S_ERR (lock, loss, relock can't cycle
+              // for ever)
               lol_event <= 1'b1;
-              state     <= S_REALIGN;
-              meas      <= 1'b0;
-              den       <= 1'b0;
-              timer     <= TIMER_W'(RESTART_CYCLES);
               acq_timer <= TIMER_W'(ACQ_MAX);
-              realigns  <= '0;
               good      <= '0;
-              slip      <= '0;
+              realign_or_fail();
             end else if (win_done) begin
               open_window(lwin);
             end

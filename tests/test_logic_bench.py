@@ -85,11 +85,23 @@ def injected_run(scenario):
     return "\n".join(lines + ["END assertions = 0 fails = 0"]) + "\n"
 
 
-@pytest.mark.parametrize("scenario", ["calerr", "acqmax", "realign"])
+@pytest.mark.parametrize("scenario", ["calerr", "acqmax", "realign", "lolcount"])
 def test_other_scenarios_known_answer(scenario):
     assert logic.parse_checks(injected_run(scenario), scenario) == []
     text = injected_run(scenario).replace("CHECK err_exit PASS", "CHECK err_exit FAIL")
     assert [n for n, _ in logic.parse_checks(text, scenario)] == ["err_exit"]
+
+
+def test_every_scenario_checks_the_realign_count():
+    for scenario, names in logic.EXPECTED.items():
+        assert names.count("realigns_counted") == 1, scenario
+    text = injected_run("lolcount").replace("CHECK realigns_counted PASS x\n", "")
+    assert [n for n, _ in logic.parse_checks(text, "lolcount")] == ["realigns_counted"]
+
+
+def test_lolcount_is_a_case(tmp_path):
+    cases = [c for c in logic.cases_of(tmp_path) if c[3] == "lolcount"]
+    assert len(cases) == 1 and cases[0][2] == logic.INJECT_CHAN
 
 
 def test_realigns_of_known_answer():
