@@ -36,6 +36,8 @@ then runs the model, one run a case:
     injected in lock until a loss of lock, then none until the relock, again and
     again: each loss counts as a realign, and the loss after REALIGN_MAX is S_ERR
     (from S_LOCK, lol and cal_err set); then out by a CHAN write to a lock;
+  - in scenarios calerr, acqmax, realign and lolcount, standby asked for in S_ERR:
+    pen low (the precharge off), S_ERR and cal_err kept, and pen high again without it;
   - in every scenario, REALIGNS checked in every cycle against the realigns
     (S_REALIGN entries) since the latest acquisition began after S_RESTART;
   - a garbled parameter file, which the model must refuse.
@@ -91,16 +93,16 @@ EXPECTED = {
              "override_pre", "standby_in_calibration", "pre_time",
              "wake_recalibrates", "den_in_step", "aen_after_div", "model_assertions"],
     "calerr": ["reset_outputs_safe", "calerr_flagged", "calerr_cause", "calerr_codes_safe",
-               "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+               "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                "model_assertions"],
     "acqmax": ["reset_outputs_safe", "injected_no_lock", "acqmax_flagged", "calerr_codes_safe",
-               "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+               "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                "model_assertions"],
     "realign": ["reset_outputs_safe", "injected_no_lock", "realign_bound", "calerr_codes_safe",
-                "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+                "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                 "model_assertions"],
     "lolcount": ["reset_outputs_safe", "lol_cycles_bound", "calerr_codes_safe",
-                 "calerr_vctl_held", "err_exit", "den_in_step", "aen_after_div",
+                 "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                  "model_assertions"],
 }
 # Every scenario but basic checks that REALIGNS counts every realign since the latest

@@ -864,6 +864,33 @@ module eclap_model_top;
           $sformatf("vctl %.4f V", vctl));
   endtask
 
+  // standby in S_ERR: pen low (the ladder's current off), ring, divider and aid pump
+  // off, the state S_ERR and cal_err kept, for 64 cycles; standby low again: pen high,
+  // S_ERR and cal_err still. 64 cycles, since the floating filter rises by the main
+  // path's charge of each stopped cycle (eclap_seq's header)
+  task automatic check_err_standby();
+    int bad_on, bad_off, n;
+    reg_write(A_CTRL, 8'h01);
+    repeat (2) @(posedge ref_buf);
+    bad_on = 0;
+    for (n = 0; n < 64; n++) begin
+      @(posedge ref_buf);
+      #(1.0);
+      if (pen || ren || den || aen || lock || !cal_err || u_ctrl.u_seq.state != S_ERR) bad_on++;
+    end
+    reg_write(A_CTRL, 8'h00);
+    repeat (2) @(posedge ref_buf);
+    bad_off = 0;
+    for (n = 0; n < 8; n++) begin
+      @(posedge ref_buf);
+      #(1.0);
+      if (!pen || ren || den || aen || !cal_err || u_ctrl.u_seq.state != S_ERR) bad_off++;
+    end
+    check("err_standby", bad_on == 0 && bad_off == 0,
+          $sformatf("%0d of 64 cycles in standby off pen 0, S_ERR, cal_err 1 (ren, den, aen 0); %0d of 8 after it off pen 1, S_ERR, cal_err 1",
+                    bad_on, bad_off));
+  endtask
+
   // the way out of S_ERR: a CHAN write (recal = 0) or CTRL.recal (1) starts a
   // calibration at once (cal_err low, S_PRE0 within 4 cycles); with want_lock it
   // must then lock and hold within 10 ps
@@ -912,6 +939,7 @@ module eclap_model_top;
       check("calerr_cause", want == "reach" && err_from == S_PCODE,
             $sformatf("S_ERR from state %0d, expected %s", err_from, want));
     check_err_safe();
+    check_err_standby();
     $display("FIG band = %0d", b);
     check_err_exit(1'b0, 1'b0);
   endtask
@@ -938,6 +966,7 @@ module eclap_model_top;
             $sformatf("S_ERR from state %0d, REALIGNS %0d, %0d realigns seen (REALIGN_MAX %0d)",
                       err_from, hi[7:4], realign_entries, REALIGN_MAX));
     check_err_safe();
+    check_err_standby();
     inj_every = 0;
     check_err_exit(scenario == "acqmax", 1'b1);
   endtask
@@ -988,6 +1017,7 @@ module eclap_model_top;
           $sformatf("%0d losses of lock (the cold start's realigns %0d), each relock's REALIGNS one more or above in %0d; S_ERR %b from state %0d, cal_err %b lol %b, REALIGNS %0d (REALIGN_MAX %0d)",
                     losses, r0, grew, h == 2, err_from, cal_err, lol, hi[7:4], REALIGN_MAX));
     check_err_safe();
+    check_err_standby();
     check_err_exit(1'b0, 1'b1);
   endtask
 endmodule

@@ -73,7 +73,7 @@
 // lock and cal_err are registers: lock is high in the cycle after each cycle in
 // S_LOCK, cal_err in the cycle after each cycle in S_ERR (one ref_buf edge after the
 // state, which STATUS [7:4] shows without that delay).
-// Standby (CTRL.standby, from any state but S_ERR): ren, den, aen low (ring and
+// Standby (CTRL.standby, from any state but S_ERR, below): ren, den, aen low (ring and
 // divider stopped), band, gain and precharge codes kept; pen stays high with the kept
 // precharge code, so the filter holds the control voltage at that code's level, the
 // nearest to the lock voltage, through standby (the ladder
@@ -87,6 +87,12 @@
 // a wrong frequency goes out), aid pump off, the precharge holding P_MID (the control
 // voltage inside its window), gain code 0 (the lowest loop gain), the band the search
 // found nearest (reported for diagnosis). It stays there until recal or a CHAN write.
+// Standby in S_ERR: the state stays S_ERR (cal_err stays) and pen goes low (ring,
+// divider and aid pump are already off), so that the ladder's current (about 67 uA)
+// is not drawn; with standby low again pen is high again. The filter then floats: the
+// main path, with the ring stopped, pumps it up by its saturated charge a cycle (0.052
+// mV a cycle in the model's nominal set), which the next start's precharge (S_PRE0)
+// removes. recal or a CHAN write with standby high goes to S_STBY, as from any state.
 // An acquisition after a loss of lock that does not lock within ACQ_MAX starts a new
 // calibration.
 // Bypass start (CTRL.bypass, read when a (re)start begins: reset, recal, a CHAN write,
@@ -602,12 +608,12 @@ module eclap_seq
           end
 
           S_ERR: begin
-            // safe codes: see the header
+            // safe codes: see the header; standby turns the precharge off as well
             meas <= 1'b0;
             ren  <= 1'b0;
             den  <= 1'b0;
             aen  <= 1'b0;
-            pen  <= 1'b1;
+            pen  <= !standby;
             pre  <= PRE_W'(P_MID);
             gain <= '0;
             band <= band_k;
