@@ -19,7 +19,8 @@ then runs the model, one run a case:
     those of the *_SET registers) with short PRE_ACQ and LOCK_WIN, a bypass start with
     CTRL.hold from the locked control voltage (pen low from the start to lock, vctl
     not moved by the precharge, PRE_SET four codes away), a band, a gain code and a
-    precharge code each forced through OVR, and
+    precharge code each forced through OVR (b, g and p registers: the forced code one
+    ref_buf edge after the OVR write, no code change off a ref_buf rising edge), and
     standby asked for during a calibration started with a shorter PRE_TIME (wake then
     calibrates again with the default);
   - scenario calerr for the set whose bands do not reach 7.0 GHz, at channel 28
@@ -90,7 +91,7 @@ EXPECTED = {
              "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "bypass_start",
              "bypass_stopped", "bypass_codes", "bypass_hold",
              "reg_timing_short", "override_band", "override_release", "override_gain",
-             "override_pre", "standby_in_calibration", "pre_time",
+             "override_pre", "codes_registered", "standby_in_calibration", "pre_time",
              "wake_recalibrates", "den_in_step", "aen_after_div", "model_assertions"],
     "calerr": ["reset_outputs_safe", "calerr_flagged", "calerr_cause", "calerr_codes_safe",
                "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",

@@ -148,6 +148,10 @@ module eclap_model_top;
     $display("CHECK %s %s %s", name, ok ? "PASS" : "FAIL", detail);
   endtask
 
+  // b, g and p change only on ref_buf's rising edges (registers of eclap_ctrl)
+  int code_off_edge = 0;
+  always @(b or g or p) if (rst_n && ($realtime - t_ref_rise) > 1e-3) code_off_edge++;
+
   // the divider starts in step with the reference: den rises on a ref_buf edge
   always @(posedge den) if (rst_n && ($realtime - t_ref_rise) > 1e-3) den_off_step++;
 
@@ -694,7 +698,8 @@ module eclap_model_top;
     int searched, h;
     real sa, vm;
     int lost_b;
-    logic [3:0] other, p_kept, p_h;
+    logic [3:0] other, p_kept, p_h, b_early, p_early;
+    logic [4:0] g_early;
     logic [4:0] g_kept, g_b;
     f_scale = 1.0;                        // the ring as calibrated again
     reg_write(A_STATUS, 8'h02);
@@ -762,6 +767,7 @@ module eclap_model_top;
     other = b_lock + 4'd1;
     reg_write(A_BAND_SET, 8'(other));
     reg_write(A_OVR, 8'h01);
+    b_early = b;
     @(posedge ref_buf);
     #(1.0);
     check("override_band", b == other, $sformatf("b %0d with BAND_SET %0d forced", b, other));
@@ -780,6 +786,7 @@ module eclap_model_top;
       reg_write(A_GAIN_SET, 8'(g_other));
       reg_write(A_PRE_SET, 8'(p_other));
       reg_write(A_OVR, 8'h02);
+      g_early = g;
       @(posedge ref_buf);
       #(1.0);
       g_forced = g;
@@ -791,6 +798,7 @@ module eclap_model_top;
       check("override_gain", ok_g, $sformatf("g %0d with GAIN_SET %0d forced, then %0d (%0d kept)",
                                              g_forced, g_other, g, g_kept));
       reg_write(A_OVR, 8'h04);
+      p_early = p;
       @(posedge ref_buf);
       #(1.0);
       p_forced = p;
@@ -803,6 +811,13 @@ module eclap_model_top;
                                             p_forced, p_other, p, p_kept));
       reg_write(A_GAIN_SET, 8'(g_lock));
       reg_write(A_PRE_SET, 8'(p_lock_code));
+      // b, g and p are registers: half a cycle after the edge that wrote OVR each still
+      // shows the code before it, and the forced code one ref_buf edge later; and no
+      // code changes between ref_buf's rising edges
+      check("codes_registered", b_early == b_lock && g_early == g_kept && p_early == p_kept &&
+                                 code_off_edge == 0,
+            $sformatf("after the OVR write's edge b %0d (kept %0d), g %0d (kept %0d), p %0d (kept %0d); %0d code changes off a ref_buf rising edge",
+                      b_early, b_lock, g_early, g_kept, p_early, p_kept, code_off_edge));
     end
   endtask
 

@@ -4,10 +4,16 @@
 // standby and wake (eclap_seq); the register block (eclap_regs, whose header holds
 // the register map); the div count in div's own domain (eclap_divcnt) and the upd/dnd
 // pulse catchers (eclap_pulsecatch). The forced codes of the registers (OVR) replace
-// the sequencer's band, gain and precharge codes at the outputs; every output is a
-// register or a multiplexer of registers, defined from reset on (lock and cal_err are
-// registers of the sequencer's state, one ref_buf edge after it; reg_rdata is the
-// register block's read multiplexer on reg_addr).
+// the sequencer's band, gain and precharge codes at the outputs. Every output to the
+// analog blocks is a register, defined from reset on, so that none can glitch: b, g
+// and p are registered here, one ref_buf edge after the choice of OVR between *_SET
+// and the sequencer's code (a write of OVR, or a code and its override changing on
+// the same edge, would otherwise pass a mixed code through the multiplexer); they
+// reset to the sequencer's reset codes (band 0, gain code 0, precharge P_MID); m is
+// register CHAN; pen, ren, den and aen are the sequencer's registers; lock and cal_err
+// are registers of the sequencer's state, one ref_buf edge after it; lol is the
+// register block's sticky flag. reg_rdata, the bus's read data, is the register
+// block's read multiplexer on reg_addr.
 //
 // Ports (blocks and ports of the design notes): div (the aid divider's output, counted
 // for band search and K_VCO), upd, dnd (the dead-zone creator's outputs: aid
@@ -101,8 +107,17 @@ module eclap_ctrl
     .lock(lock), .cal_err(cal_err), .lol_event(lol_event), .state_o(state),
     .band_k(band_k), .gain_k(gain_k), .pre_k(pre_k), .kcnt(kcnt), .realigns(realigns));
 
-  assign b = ovr_band ? band_set : band_seq;
-  assign g = ovr_gain ? gain_set : gain_seq;
-  assign p = ovr_pre  ? pre_set  : pre_seq;
+  // the codes to the analog blocks, registered (see the header)
+  always_ff @(posedge ref_buf or negedge rst_n_sync) begin
+    if (!rst_n_sync) begin
+      b <= '0;
+      g <= '0;
+      p <= PRE_W'(P_MID);
+    end else begin
+      b <= ovr_band ? band_set : band_seq;
+      g <= ovr_gain ? gain_set : gain_seq;
+      p <= ovr_pre  ? pre_set  : pre_seq;
+    end
+  end
   assign m = chan;
 endmodule

@@ -54,7 +54,8 @@ package eclap_pkg;
   // control voltage at P_MID; a ring at N x 250 MHz gives a count of BS_WIN.
   localparam int BS_WIN   = 64;
   // Cycles after a band or enable change before a window opens: the ring settles at
-  // once, the div count's synchroniser needs three cycles.
+  // once, the band code's output register (eclap_ctrl) takes one cycle and the div
+  // count's synchroniser three.
   localparam int GUARD_CYCLES = 4;
 
   // ---------------------------------------------------------------- gain trim
