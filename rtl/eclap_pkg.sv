@@ -47,6 +47,12 @@ package eclap_pkg;
   // PRE_ACQ_CYCLES is the reset value of register PRE_ACQ (the product's wait; a
   // transistor-level bench may load a shorter one), PRE_WAKE_CYCLES is fixed.
   localparam int PRE_ACQ_CYCLES  = 64;
+  // PRE_WAKE_CYCLES (8, 32 ns): not derived from a need. Through standby the precharge
+  // holds the filter at the kept code's level (pen high in S_STBY), so on wake there is
+  // nothing left for it to settle, and S_RESTART's RESTART_CYCLES follow with pen still
+  // high. The 8 cycles are a margin that no measurement sets; they cost 32 ns of the
+  // relock's 1.5 us (the logic bench's relocks 0.348 to 0.952 us, model; the run is
+  // named under lock detection below).
   localparam int PRE_WAKE_CYCLES = 8;
 
   // ---------------------------------------------------------------- band search
@@ -199,6 +205,9 @@ package eclap_pkg;
   localparam int PRE_REACH_STEPS = 1;
 
   // ---------------------------------------------------------------- lock detection
+  // The figures of the logic bench quoted below: `signoff sim signoff/eclap.toml logic
+  // --corner tt -j 1`, run build/signoff/logic_w5 on commit c41b424's RTL (model: the
+  // real-number loop with this RTL).
   // Windows of LOCK_WIN cycles: lock after LOCK_GOOD windows in a row with the div
   // count exactly LOCK_WIN and no upd/dnd pulse; loss of lock in a window whose count
   // is off by more than LOL_TOL or that holds LOL_EVENTS pulses or more.
@@ -207,13 +216,48 @@ package eclap_pkg;
   // LOCK_WIN_MIN (the count's tolerance of LOL_TOL stays a small part of the window).
   localparam int LOCK_WIN     = 32;
   localparam int LOCK_WIN_MIN = 4;
+  // LOCK_GOOD (2): lock, and with it the aid pump off, asks for two clean windows in a
+  // row (64 cycles, 256 ns at LOCK_WIN = 32): one clean window can come in the pull-in's
+  // tail while the error swings through the aid's dead zone, the second shows that it
+  // stays there (at the 4.75 MHz target bandwidth the main loop's time constant is
+  // about 34 ns, so the second window adds nearly four of them). Why 2 and not 3 is not
+  // measured: no run has counted false locks against LOCK_GOOD; each window more adds
+  // 128 ns to every lock (the relock limit is 1.5 us, the logic bench's relocks
+  // 0.348 to 0.952 us, model).
   localparam int LOCK_GOOD  = 2;
   localparam int LOL_TOL    = 1;
+  // LOL_EVENTS (2): in lock the error lies inside the aid path's dead zone, so that a
+  // locked loop gives no upd/dnd pulse at all. One pulse can be one disturbance that the
+  // main loop takes back (a relock costs 0.35 to 0.95 us), so one is not a loss; two in
+  // one window mean the error stays beyond the dead zone, and they are judged as soon
+  // as they are there: a persistent error pulses every cycle, so the loss is seen two
+  // cycles after the first pulse plus the catcher's two. A higher count would let the
+  // aid PFD's pairing, running on with the pump off, grow further before the restart
+  // (a 2 % step of the ring widens dnd by about 80 ps a cycle:
+  // docs/failures/logic-lol-stale-pairing.md).
   localparam int LOL_EVENTS = 2;
   // Acquisition that has not locked after ACQ_MAX cycles (16 us) fails: cal_err on the
   // first acquisition after calibration, a new calibration after a loss of lock.
+  // ACQ_MAX (4000): the 12-bit timer's largest round count (4095 at most). It lies far
+  // above what an acquisition needs: the logic bench's relocks take 87 to 238 cycles
+  // (0.348 to 0.952 us, model), and REALIGN_MAX realigns add at most 8 x (2 + 8 + 2 x 32)
+  // = 592 cycles (RESTART_CYCLES, ARM_CYCLES and two windows each), about 830 in all;
+  // and 16 us is past the cold start's limit of 10 us, so an acquisition that reaches it
+  // has failed the specification in any case. A smaller bound (1000 cycles, 4 us) would
+  // report cal_err sooner; none is needed by the loop, and no run has tried one.
   localparam int ACQ_MAX = 4000;
   // Ring and divider held stopped for RESTART_CYCLES before they restart in step.
+  // RESTART_CYCLES (2): set by the div count's synchroniser (eclap_divcnt, two ref_buf
+  // registers). S_ARM takes the synchronised count on den's rising edge (arm_c0) and
+  // waits for it to change; den is low from the edge that starts S_RESTART or
+  // S_REALIGN to RESTART_CYCLES + 1 edges later. The divider's last edge before it
+  // stopped comes at most just after den's falling edge; the synchroniser passes it two
+  // edges later, so with 2 the count taken on den's rise is the stopped divider's final
+  // count, and the first change that S_ARM sees is the restarted divider's first edge.
+  // With 1, a late last edge could show up after den rose and arm the aid pump on the
+  // PFD's stale pairing (check aen_after_div of bench logic). For the ring itself
+  // (S_RESTART stops it too: its first stage a NAND with ren, analog/ring.sp) no
+  // figure here says how long it must rest; the count's two edges set the number.
   localparam int RESTART_CYCLES = 2;
   // Pairing slip: SLIP_WINS windows in a row with the div count within LOL_TOL of
   // LOCK_WIN (the frequency is right; a div edge next to a ref_buf edge makes the count
@@ -225,6 +269,15 @@ package eclap_pkg;
   // pulses in most cycles; a pulse or two left from the pull-in is no slip). SLIP_PULSES
   // is for a window of LOCK_WIN cycles; a window of L cycles (register LOCK_WIN) takes
   // ceil(L x SLIP_PULSES / LOCK_WIN) = (3 L + 7) / 8 (eclap_seq).
+  // SLIP_PULSES (12 of 32, 3/8): a slip of one ring period puts the aid path's error
+  // about a ring period (143 to 200 ps over N = 20 to 28) beyond its dead zone (78 ps in
+  // the nominal set), so that it pulses in nearly every cycle while the main loop holds
+  // the other way; the pull-in's leftovers are a few pulses that die out as the error
+  // enters the dead zone. 12 sits between: a window of at least 3 pulses in 8 cycles,
+  // twice in a row (SLIP_WINS), is a fight. The number is a choice between those two
+  // cases, not a measured boundary: no run has counted the pulses of a window in a slip
+  // against those of a pull-in's tail (the logic bench's realign scenario injects a
+  // pulse every cycle, the far side of it).
   localparam int SLIP_PULSES = 12;
   // Realigns (S_REALIGN: slips, S_ARMs without a divider edge and losses of lock in
   // S_LOCK) allowed between two acquisitions that start after S_RESTART (the count is
