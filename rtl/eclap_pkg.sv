@@ -181,21 +181,39 @@ package eclap_pkg;
   // The wanted trim_rel x dC: TRIM_TARGET_PER_V x dV x TRIM_WIN, dV in volts, rounded.
   localparam longint TRIM_PRODUCT =
       (TRIM_TARGET_PER_V * TRIM_WIN * TRIM_DP * PRE_LSB_UV + 500_000) / 1_000_000;
-  localparam int TRIM_MUL_W = TRIM_REL_W + CNT_W;
 
   // Gain code `code` is taken for the count difference dc: it is usable and the
-  // wanted relative gain, TRIM_PRODUCT / dc, lies at or below its upper boundary.
-  function automatic logic trim_take(input int code, input logic [CNT_W-1:0] dc);
-    logic [TRIM_MUL_W-1:0] prod;
-    prod = TRIM_MUL_W'(trim_thr(code)) * TRIM_MUL_W'(dc);
-    return TRIM_USABLE[code[GAIN_W-1:0]] && trim_thr(code) != 0 &&
-           prod >= TRIM_MUL_W'(TRIM_PRODUCT);
+  // wanted relative gain, TRIM_PRODUCT / dc, lies at or below its upper boundary, i.e.
+  // trim_thr(code) x dc >= TRIM_PRODUCT. For positive integers that is dc >=
+  // ceil(TRIM_PRODUCT / trim_thr(code)), so the logic holds a table of those smallest
+  // counts (TRIM_DC_MIN, computed here at elaboration from the generated boundaries)
+  // and compares dc with one entry a cycle, with no multiplier: the same codes as the
+  // product's test for every dc (tests/test_trim.py runs trim_pick for dc = 0 to 4095
+  // against the product form of rtl/make_trim_pkg.py). A code that is not usable, or
+  // the highest usable one (boundary 0), has the entry 2^CNT_W: never taken.
+  localparam int DCMIN_W = CNT_W + 1;
+  function automatic logic [DCMIN_W-1:0] trim_dc_min_of(input int code);
+    logic [TRIM_REL_W-1:0] thr;   // the boundary, in the relative gain's fixed point
+    thr = TRIM_REL_W'(trim_thr(code));
+    if (!TRIM_USABLE[code] || thr == '0) return DCMIN_W'(1) << CNT_W;
+    return DCMIN_W'((TRIM_PRODUCT + longint'(thr) - 1) / longint'(thr));
+  endfunction
+  function automatic logic [NUM_GAINS*DCMIN_W-1:0] trim_dc_table();
+    logic [NUM_GAINS*DCMIN_W-1:0] t;
+    for (int c = 0; c < NUM_GAINS; c++) t[c*DCMIN_W +: DCMIN_W] = trim_dc_min_of(c);
+    return t;
+  endfunction
+  localparam logic [NUM_GAINS*DCMIN_W-1:0] TRIM_DC_MIN = trim_dc_table();
+
+  function automatic logic trim_take(input logic [GAIN_W-1:0] code,
+                                     input logic [CNT_W-1:0] dc);
+    return {1'b0, dc} >= TRIM_DC_MIN[int'(code)*DCMIN_W +: DCMIN_W];
   endfunction
 
   // The code the trim takes for dc (the scan of eclap_seq, written as one loop; for tests).
   function automatic int trim_pick(input logic [CNT_W-1:0] dc);
     for (int c = 0; c < NUM_GAINS; c++)
-      if (trim_take(c, dc)) return c;
+      if (trim_take(GAIN_W'(c), dc)) return c;
     return TRIM_CODE_MAX;
   endfunction
 

@@ -17,10 +17,19 @@
 //   S_GAIN     the usable gain code whose relative gain trim_rel(c) x dC lies nearest,
 //              in ratio, to TRIM_PRODUCT, which holds G_t x K_VCO x R1 / N (beta x
 //              K_VCO x R1) at its target: the scan over the 32 codes takes the first
-//              code for which trim_take(c, dC) holds, else TRIM_CODE_MAX (32 cycles).
+//              code for which trim_take(c, dC) holds, else TRIM_CODE_MAX (32 cycles):
+//              dC against the code's entry of eclap_pkg's table of smallest counts
+//              (TRIM_DC_MIN), one comparison a cycle and no multiplier.
 //   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC /
 //              TRIM_DP is nearest TRIM_WIN, the channel (the control voltage of lock,
-//              from the trim's two points; 16 cycles); kept for wake.
+//              from the trim's two points; 16 cycles); kept for wake. The residual
+//              TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC is an accumulator, set
+//              for p = 0 as the scan starts and stepped by dC a code (the same integers
+//              as the product form, in 20 bits with the sign).
+// Area (yosys read_slang, synth -top eclap_ctrl, generic cells): 3180 cells and 351
+// flip-flops with the table and the accumulator, against 4258 and 328 with the
+// product forms of trim_take and the precharge residual (the RTL of commit cb22e85),
+// whose multipliers were most of it.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
 //              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
@@ -214,22 +223,15 @@ module eclap_seq
     end
   end
 
-  // the precharge scan's residual |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC|
-  // (counts x code steps)
-  function automatic err_t pre_err(input logic [PRE_W-1:0] code, input logic [CNT_W-1:0] ca,
-                                   input logic [CNT_W-1:0] dc);
-    err_t e;
-    e = err_t'(TRIM_DP) * (err_t'(ca) - err_t'(TRIM_WIN)) +
-        (err_t'(code) - err_t'(TRIM_P_LO)) * err_t'(dc);
-    return (e < 0) ? -e : e;
-  endfunction
-
-  // the residual of the precharge scan's current code, and whether the gain scan takes
-  // its current code
+  // the precharge scan's residual TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC
+  // (counts x code steps) for the scan's code p, as an accumulator: set for p = 0 as
+  // the scan starts (two products by constants), then dC added a code; its magnitude
+  // below is the residual that the scan compares
+  err_t pacc;
   err_t scan_err;
   logic gain_take;
-  assign scan_err  = pre_err(PRE_W'(scan), c_lo, kcnt);
-  assign gain_take = (scan < (GAIN_W+1)'(NUM_GAINS)) && trim_take(int'(scan), kcnt);
+  assign scan_err  = (pacc < 0) ? -pacc : pacc;
+  assign gain_take = (scan < (GAIN_W+1)'(NUM_GAINS)) && trim_take(GAIN_W'(scan), kcnt);
 
   // open a window of len cycles now: it ends (win_done) len cycles later, with the
   // count of div over those len cycles and the pulses of its cycles after this one
@@ -362,6 +364,7 @@ module eclap_seq
       scan      <= '0;
       best_err  <= '0;
       best_code <= '0;
+      pacc      <= '0;
       gain_found <= 1'b0;
       band      <= '0;
       gain      <= '0;
@@ -463,6 +466,8 @@ module eclap_seq
               scan      <= '0;
               best_err  <= ERR_MAX;
               best_code <= '0;
+              pacc      <= err_t'(TRIM_DP) * (err_t'(c_lo) - err_t'(TRIM_WIN)) -
+                           err_t'(TRIM_P_LO) * err_t'(kcnt);
             end else begin
               if (!gain_found && gain_take) begin
                 best_code  <= GAIN_W'(scan);
@@ -490,6 +495,7 @@ module eclap_seq
                 best_err  <= scan_err;
                 best_code <= GAIN_W'(scan);
               end
+              pacc <= pacc + err_t'(kcnt);
               scan <= scan + 1'b1;
             end
           end
