@@ -27,3 +27,28 @@ over 512 cycles; none brought N = 24 within one code (2 or 3 codes). Still open:
 within its 10-minute limit on a loaded machine; ss was not run), and a measurement
 that brackets the lock point (a second pair of counts around the precharge code of
 lock, at about 1 us of cold start more).
+
+## ff_fast/20 in bench logic: what the miss is made of
+
+Symptom. Bench logic's one listed miss, ff_fast/20/gain_code: the trim takes code 7
+(0.6467 of code 16 in that set) for dC 32 where the set wants 0.7444 (code 9) for the
+local K_VCO of 4.239 GHz/V at the locked 0.272 V in band 15; the check allows the
+nearest code's ln error (0.015) plus 0.12, and code 7 lies 0.141 off, 0.005 beyond
+(`signoff sim signoff/eclap.toml logic --corner tt -j 1 --out build/signoff/logic_w5`,
+commit c41b424; model; before b, g and p were registered the same case took code 6
+from dC 33, 0.208 off).
+
+Cause, measured on the set's own tables (tests/cases/ff_fast.params, the model's
+linear ring and its ladder levels). The check's truth uses the typical G_t (GT_REF)
+and R1 with the set's relative gains, so the set's absolute G_t x T_d x R1 does not
+enter this miss. What the trim's measurement does not see: (1) its precharge step,
+taken as 7 x 20 mV = 140 mV, is 0.359 to 0.507 V = 148 mV in this set (the ladder's
+levels are fractions of vdd, 0.735 V at ff): dC is 5.7 % above what the target
+assumes; (2) the target carries RHO = 1.0652 (the mean K_local / K_chord at typical),
+while here the local slope at lock is 0.994 of the chord (4.239 against 4.266 GHz/V):
+7.2 %; (3) dC is counted 32 for an exact 32.33 (-1.0 %). Together the trim takes the
+loop's K_VCO for 4.755 GHz/V, 1.122 times the true local slope, and asks for a gain
+12 % low; (4) the set's relative gain of code 7 is 3.4 % below the typical table's
+(0.6467 against 0.6692), which the trim's table can't see either. Item (1) and (2)
+are most of it; a dV taken from the supply (the ladder's step scales with vdd) or a
+second pair of counts about the lock point (above) would remove them. Not done here.
