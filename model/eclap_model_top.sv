@@ -5,7 +5,8 @@
 //   +chan=N         the channel, 20..28
 //   +scenario=NAME  basic: cold start, lock, standby, wake (model/run_model.py);
 //                   full: basic with the logic's checks, a reference phase step, a
-//                   register test and a loss of lock (benches/logic.py);
+//                   register test, a loss of lock, bypass starts without and with
+//                   CTRL.hold and the overrides (benches/logic.py);
 //                   calerr: a calibration that can't succeed, and the way out of
 //                   S_ERR by a CHAN write (benches/logic.py; +expect_err=reach or
 //                   kcnt names the cause that the run must find);
@@ -21,7 +22,9 @@
 //                   logic's upd input in lock until it sees a loss of lock, then none
 //                   until it relocks, again and again: each loss counts as a realign,
 //                   and once REALIGN_MAX are spent the next loss is S_ERR; then the
-//                   way out by a CHAN write and a lock
+//                   way out by a CHAN write and a lock;
+//                   calerr, acqmax, realign and lolcount also ask for standby in
+//                   S_ERR (pen low, S_ERR kept) before the way out
 //   +step_ps=X      scenario basic: a reference phase step of X ps after the cold
 //                   start's watched span (the later reference edges X ps later)
 //   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p

@@ -185,3 +185,25 @@ def test_main_counts_failures(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "failures = 2" in out and "failed: b/24/err_exit y" in out
 
+
+
+def test_full_run_without_the_hold_start_is_a_failure(monkeypatch, tmp_path):
+    # a full run must report the realigns of every acquisition, the bypass start with
+    # CTRL.hold among them, in order
+    def realigns(names):
+        return "".join(f"FIG realigns_{n} = 1\n" for n in names)
+
+    def run_case(exe, folder, params, chan, scenario, trace=None, extra=()):
+        names = [n for n in logic.ACQUISITIONS if n != "hold"]
+        return 0, realigns(names) + full_run()
+    _stub_build(monkeypatch, tmp_path, run_case)
+    params = tmp_path / "nokit.params"
+    params.write_text("x 1\n")
+    monkeypatch.setattr(logic, "cases_of", lambda folder: [("nokit/24", params, 24, "full", ())])
+    failed = logic.run_all(tmp_path)
+    assert [d for c, n, d in failed if n == "realigns_shown"] and "hold" in logic.ACQUISITIONS
+
+    def run_case_all(exe, folder, params, chan, scenario, trace=None, extra=()):
+        return 0, realigns(logic.ACQUISITIONS) + full_run()
+    monkeypatch.setattr(logic, "run_case", run_case_all)
+    assert not [n for c, n, d in logic.run_all(tmp_path) if n == "realigns_shown"]

@@ -69,7 +69,8 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
   lock it restarts the divider (and with it the PFD) in step before the pump goes on.
   Which ring edge the divider's first count lands on stays the divider's (its reset
   state); a wrong one shows as a pairing slip, which the logic realigns at most 8 times
-  an acquisition (register KCNT_HI [7:4] counts them) before it gives cal_err.
+  between two restarts (register KCNT_HI [7:4] counts them, losses of lock with them)
+  before it gives cal_err.
 - `upd` and `dnd` reach the logic through a pulse-stretching catcher
   (rtl/eclap_pulsecatch.sv): each pulse sets a flag through its asynchronous set, which
   ref_buf samples and clears; its minimum pulse is 55 ps (the kit's set pulse width

@@ -221,18 +221,28 @@ acquisition), lock held 3 us, standby 2 us, wake, lock held 3 us.
 `+scenario=full` (benches/logic.py): the same, with the logic's checks, a 20 ps
 reference phase step, a register test (KCNT, the realign count, LOCK_WIN and PRE_ACQ),
 a loss of lock (the ring's frequency stepped by 2 %), a start with CTRL.bypass and
-short PRE_ACQ (8) and LOCK_WIN (16), the band, gain and precharge overrides, and a
-calibration started with PRE_TIME 16. `+scenario=calerr` (with `+expect_err=reach` or
-`kcnt`, the cause the run must find): a calibration that can't succeed, then the way
-out of S_ERR by a CHAN write. `+scenario=acqmax` and `+scenario=realign`: pulses
-injected into the logic's upd input only (60 ps wide, 300 ps after refd; the aid pump
-does not see them) every 16 cycles, or every cycle, from the first acquisition on, so
-that the acquisition ends in S_ERR by ACQ_MAX or by the realign bound; then the way
-out by CTRL.recal or a CHAN write, and a lock.
+short PRE_ACQ (8) and LOCK_WIN (16) (ring and divider stopped until S_RESTART ends, the
+codes of the *_SET registers), a bypass start with CTRL.hold (pen low from the start
+to lock; the filter's charge moved only by the main path's charge of the stopped
+cycles), the band, gain and precharge overrides (b, g, p one ref_buf edge after the
+OVR write), and a calibration started with PRE_TIME 16. `+scenario=calerr` (with
+`+expect_err=reach` or `kcnt`, the cause the run must find): a calibration that can't
+succeed, standby in S_ERR (pen low, S_ERR kept), then the way out of S_ERR by a CHAN
+write. `+scenario=acqmax` and `+scenario=realign`: pulses injected into the logic's
+upd input only (60 ps wide, 300 ps after refd; the aid pump does not see them) every
+16 cycles, or every cycle, from the first acquisition on, so that the acquisition ends
+in S_ERR by ACQ_MAX or by the realign bound; standby in S_ERR; then the way out by
+CTRL.recal or a CHAN write, and a lock. `+scenario=lolcount`: after the cold start's
+lock, the same pulses in lock until the logic sees a loss of lock, then none until it
+relocks, again and again, until a loss of lock finds the realigns spent (S_ERR);
+standby in S_ERR; the way out by a CHAN write, and a lock. In every scenario but
+basic, REALIGNS is checked in every cycle against the realigns since the latest
+S_RESTART.
 
 Output lines: `FIG name = value` (band, gain, prechg, kvco_count, vctl_locked_v,
 cal_err, and realigns_NAME, the realigns of each acquisition read through register
-KCNT_HI [7:4]: cold, wake, lol, bypass, recal, exit, acqmax, realign), `EVENT name
+KCNT_HI [7:4]: cold, wake, lol, bypass, hold, recal, exit, acqmax, realign,
+lolcount), `EVENT name
 t_ns` (release, lock, cold_end, step, step_end, wake, relock,
 wake_end: the moments between which the settling times are taken), `CHECK name
 PASS|FAIL detail`, `ASSERT name: ...`, and last `END assertions = N fails = M`.
