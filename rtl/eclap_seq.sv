@@ -17,12 +17,21 @@
 //   S_GAIN     the usable gain code whose relative gain trim_rel(c) x dC lies nearest,
 //              in ratio, to TRIM_PRODUCT, which holds G_t x K_VCO x R1 / N (beta x
 //              K_VCO x R1) at its target: the scan over the 32 codes takes the first
-//              code for which trim_take(c, dC) holds, else TRIM_CODE_MAX (32 cycles).
+//              code for which trim_take(c, dC) holds, else TRIM_CODE_MAX (32 cycles):
+//              dC against the code's entry of eclap_pkg's table of smallest counts
+//              (TRIM_DC_MIN), one comparison a cycle and no multiplier.
 //   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC /
 //              TRIM_DP is nearest TRIM_WIN, the channel (the control voltage of lock,
-//              from the trim's two points; 16 cycles); kept for wake.
+//              from the trim's two points; 16 cycles); kept for wake. The residual
+//              TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC is an accumulator, set
+//              for p = 0 as the scan starts and stepped by dC a code (the same integers
+//              as the product form, in 20 bits with the sign).
+// Area (yosys read_slang, synth -top eclap_ctrl, generic cells): 3180 cells and 351
+// flip-flops with the table and the accumulator, against 4258 and 328 with the
+// product forms of trim_take and the precharge residual (the RTL of commit cb22e85),
+// whose multipliers were most of it.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
-//              reset value PRE_ACQ_CYCLES = 64).
+//              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
 //              one ref_buf edge (the divider starts in step with the reference), with
 //              aen still low and pen still high (the precharge holds the lock code).
@@ -51,16 +60,20 @@
 //              acquisition: the aid loop then holds the main loop off its lock point):
 //              S_REALIGN stops the divider alone for RESTART_CYCLES, with aen low, and
 //              restarts it on a ref_buf edge, through S_ARM again. Realigns are
-//              counted (realigns, register KCNT_HI [7:4], cleared when an acquisition
-//              starts) and bounded: after REALIGN_MAX of them in one acquisition the
-//              next slip (or an S_ARM without a divider edge) is S_ERR, cal_err.
+//              counted (realigns, register KCNT_HI [7:4]; a loss of lock in S_LOCK
+//              counts as one too) and cleared only when an acquisition starts after
+//              S_RESTART (after a calibration, a bypass start or a wake), and bounded:
+//              after REALIGN_MAX of them the next slip, loss of lock or S_ARM without
+//              a divider edge is S_ERR, cal_err.
 //   S_LOCK     lock high, aen low: the aid pump is powered down; the divider keeps
 //              running, so that upd/dnd (the aid PFD and dead-zone creator stay on)
 //              and the div count keep watching: a window whose count is off by more
 //              than LOL_TOL (judged at its end), or LOL_EVENTS cycles with a pulse in
 //              one window (judged as soon as they are there), is a loss of lock: lol
 //              (sticky), no band search; the divider is stopped and restarted in step
-//              as in S_REALIGN (not counted as a realign) and the aid pump goes on
+//              as in S_REALIGN, and counted as a realign (the realigns are not cleared:
+//              once REALIGN_MAX are spent, the next loss of lock is S_ERR, so that lock,
+//              loss and relock can't cycle for ever), and the aid pump goes on
 //              through S_ARM. With the pump off, the aid PFD's pairing runs on while
 //              the error grows, and by the window's end a 2 % step of the ring had
 //              made dnd nearly a whole cycle wide; turned on with that pairing the
@@ -69,7 +82,7 @@
 // lock and cal_err are registers: lock is high in the cycle after each cycle in
 // S_LOCK, cal_err in the cycle after each cycle in S_ERR (one ref_buf edge after the
 // state, which STATUS [7:4] shows without that delay).
-// Standby (CTRL.standby, from any state but S_ERR): ren, den, aen low (ring and
+// Standby (CTRL.standby, from any state but S_ERR, below): ren, den, aen low (ring and
 // divider stopped), band, gain and precharge codes kept; pen stays high with the kept
 // precharge code, so the filter holds the control voltage at that code's level, the
 // nearest to the lock voltage, through standby (the ladder
@@ -78,14 +91,36 @@
 // Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
 // beyond an end precharge code by more than PRE_REACH_STEPS steps, i.e. no band
 // reaches the channel; no lock within ACQ_MAX cycles of the first acquisition; or the
-// realigns of one acquisition spent, after a loss of lock too):
+// realigns spent, losses of lock counted with them):
 // S_ERR, cal_err high, and the codes left safe: ring and divider stopped (no clock of
 // a wrong frequency goes out), aid pump off, the precharge holding P_MID (the control
 // voltage inside its window), gain code 0 (the lowest loop gain), the band the search
 // found nearest (reported for diagnosis). It stays there until recal or a CHAN write.
+// Standby in S_ERR: the state stays S_ERR (cal_err stays) and pen goes low (ring,
+// divider and aid pump are already off), so that the ladder's current (about 67 uA)
+// is not drawn; with standby low again pen is high again. The filter then floats: the
+// main path, with the ring stopped, pumps it up by its saturated charge a cycle (0.052
+// mV a cycle in the model's nominal set), which the next start's precharge (S_PRE0)
+// removes. recal or a CHAN write with standby high goes to S_STBY, as from any state.
 // An acquisition after a loss of lock that does not lock within ACQ_MAX starts a new
-// calibration. CTRL.bypass skips band search and trim: the forced codes of the
-// registers are used as found.
+// calibration.
+// Bypass start (CTRL.bypass, read when a (re)start begins: reset, recal, a CHAN write,
+// a wake with no calibration kept, an acquisition after a loss of lock that timed
+// out): no S_PRE0, band search or trim. The start goes straight to S_PREACQ with the
+// forced codes of BAND_SET, GAIN_SET and PRE_SET (band_k, gain_k, pre_k and cal_valid
+// set there; first_acq set, so a failed acquisition is S_ERR), ren and den low (the
+// ring and divider stay stopped: without a band search nothing needs them to run, and
+// S_PRE0's precharge to PRE_SET only duplicated S_PREACQ's), PRE_ACQ + 1 cycles, then
+// S_RESTART and S_ARM as after a calibration. With CTRL.hold as well, pen stays low in
+// S_PREACQ, S_RESTART and S_ARM: the loop starts from the control voltage its filter
+// holds (bring-up, and the transistor loop bench's preset voltage, finer than the
+// ladder's 20 mV steps). Without bypass hold is ignored; standby and wake use the
+// precharge as without it (S_WAKE's S_RESTART has pen high). With hold the filter is
+// not held while the ring is stopped: the main path sees no ring edge and pumps its
+// saturated charge up each cycle (the model's apd_pump_model, ring stopped), 0.052 mV a
+// cycle with the nominal set's 1.5 fC and 28.8 pF (3.5 mV over the 68 stopped cycles of
+// PRE_ACQ = 64; bench logic, check bypass_hold, model); a bench that presets the
+// voltage with hold loads a short PRE_ACQ.
 `timescale 1ps/1fs
 module eclap_seq
   import eclap_pkg::*;
@@ -95,6 +130,7 @@ module eclap_seq
   // registers
   input  logic              standby,
   input  logic              bypass,
+  input  logic              hold,      // CTRL.hold: a bypass start leaves the precharge off
   input  logic              recal,
   input  logic [7:0]        pre_time,
   input  logic [7:0]        lock_win,  // lock detector's window, cycles (register LOCK_WIN)
@@ -141,6 +177,7 @@ module eclap_seq
   logic [CNT_W-1:0]   win_c0;
   logic [EV_W-1:0]    win_ev;
   logic               cal_valid;        // band, gain and precharge codes are kept
+  logic               hold_run;         // this start is a bypass start with CTRL.hold
   logic               first_acq;        // the acquisition right after calibration
   logic [1:0]         good;             // good lock windows in a row
   logic [1:0]         slip;             // windows in a row with the right count but pulses
@@ -186,22 +223,15 @@ module eclap_seq
     end
   end
 
-  // the precharge scan's residual |TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC|
-  // (counts x code steps)
-  function automatic err_t pre_err(input logic [PRE_W-1:0] code, input logic [CNT_W-1:0] ca,
-                                   input logic [CNT_W-1:0] dc);
-    err_t e;
-    e = err_t'(TRIM_DP) * (err_t'(ca) - err_t'(TRIM_WIN)) +
-        (err_t'(code) - err_t'(TRIM_P_LO)) * err_t'(dc);
-    return (e < 0) ? -e : e;
-  endfunction
-
-  // the residual of the precharge scan's current code, and whether the gain scan takes
-  // its current code
+  // the precharge scan's residual TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC
+  // (counts x code steps) for the scan's code p, as an accumulator: set for p = 0 as
+  // the scan starts (two products by constants), then dC added a code; its magnitude
+  // below is the residual that the scan compares
+  err_t pacc;
   err_t scan_err;
   logic gain_take;
-  assign scan_err  = pre_err(PRE_W'(scan), c_lo, kcnt);
-  assign gain_take = (scan < (GAIN_W+1)'(NUM_GAINS)) && trim_take(int'(scan), kcnt);
+  assign scan_err  = (pacc < 0) ? -pacc : pacc;
+  assign gain_take = (scan < (GAIN_W+1)'(NUM_GAINS)) && trim_take(GAIN_W'(scan), kcnt);
 
   // open a window of len cycles now: it ends (win_done) len cycles later, with the
   // count of div over those len cycles and the pulses of its cycles after this one
@@ -214,7 +244,8 @@ module eclap_seq
   endtask
 
   // the divider alone stopped for RESTART_CYCLES and restarted in step (S_REALIGN),
-  // the aid pump off; or, once REALIGN_MAX realigns of this acquisition are spent, S_ERR
+  // the aid pump off; or, once REALIGN_MAX realigns (slips, S_ARMs without a divider
+  // edge and losses of lock since the last S_RESTART) are spent, S_ERR
   task automatic realign_or_fail();
     meas <= 1'b0;
     slip <= '0;
@@ -229,29 +260,51 @@ module eclap_seq
     end
   endtask
 
-  task automatic start_restart();
+  // S_RESTART: ring and divider stopped; the precharge holds the kept code (pen_on),
+  // or stays off (a bypass start with CTRL.hold)
+  task automatic start_restart(input logic pen_on);
     state <= S_RESTART;
     meas  <= 1'b0;
     timer <= TIMER_W'(RESTART_CYCLES);
     ren   <= 1'b0;
     den   <= 1'b0;
     aen   <= 1'b0;
-    pen   <= 1'b1;
+    pen   <= pen_on;
     pre   <= pre_k;
   endtask
 
+  // a (re)start: a calibration from S_PRE0, or with CTRL.bypass straight to S_PREACQ
+  // with the forced codes, ring and divider stopped (and with CTRL.hold, pen low)
   task automatic start_cold();
-    state     <= S_PRE0;
     meas      <= 1'b0;
-    timer     <= settle;
-    cal_valid <= 1'b0;
-    ren       <= 1'b1;
-    den       <= 1'b1;
     aen       <= 1'b0;
-    pen       <= 1'b1;
-    pre       <= bypass ? pre_set : PRE_W'(P_MID);
-    band      <= bypass ? band_set : band_k;
-    gain      <= bypass ? gain_set : gain_k;
+    if (bypass) begin
+      state     <= S_PREACQ;
+      timer     <= TIMER_W'(pre_acq);
+      ren       <= 1'b0;
+      den       <= 1'b0;
+      pen       <= !hold;
+      hold_run  <= hold;
+      pre       <= pre_set;
+      band      <= band_set;
+      gain      <= gain_set;
+      band_k    <= band_set;
+      gain_k    <= gain_set;
+      pre_k     <= pre_set;
+      cal_valid <= 1'b1;
+      first_acq <= 1'b1;
+    end else begin
+      state     <= S_PRE0;
+      timer     <= settle;
+      cal_valid <= 1'b0;
+      hold_run  <= 1'b0;
+      ren       <= 1'b1;
+      den       <= 1'b1;
+      pen       <= 1'b1;
+      pre       <= PRE_W'(P_MID);
+      band      <= band_k;
+      gain      <= gain_k;
+    end
   endtask
 
   task automatic enter_standby();
@@ -295,6 +348,7 @@ module eclap_seq
       win_c0    <= '0;
       win_ev    <= '0;
       cal_valid <= 1'b0;
+      hold_run  <= 1'b0;
       first_acq <= 1'b0;
       good      <= '0;
       slip      <= '0;
@@ -310,6 +364,7 @@ module eclap_seq
       scan      <= '0;
       best_err  <= '0;
       best_code <= '0;
+      pacc      <= '0;
       gain_found <= 1'b0;
       band      <= '0;
       gain      <= '0;
@@ -347,21 +402,11 @@ module eclap_seq
           S_IDLE: start_cold();
 
           S_PRE0: if (timer == '0) begin
-            if (bypass) begin
-              band_k    <= band_set;
-              gain_k    <= gain_set;
-              pre_k     <= pre_set;
-              cal_valid <= 1'b1;
-              first_acq <= 1'b1;
-              state     <= S_PREACQ;
-              timer     <= TIMER_W'(pre_acq);
-            end else begin
-              state  <= S_BAND;
-              bs_lo  <= '0;
-              bs_hi  <= (BAND_W+1)'(NUM_BANDS);
-              band   <= BAND_W'(NUM_BANDS / 2);
-              timer  <= TIMER_W'(GUARD_CYCLES);
-            end
+            state  <= S_BAND;
+            bs_lo  <= '0;
+            bs_hi  <= (BAND_W+1)'(NUM_BANDS);
+            band   <= BAND_W'(NUM_BANDS / 2);
+            timer  <= TIMER_W'(GUARD_CYCLES);
           end
 
           S_BAND: begin
@@ -421,6 +466,8 @@ module eclap_seq
               scan      <= '0;
               best_err  <= ERR_MAX;
               best_code <= '0;
+              pacc      <= err_t'(TRIM_DP) * (err_t'(c_lo) - err_t'(TRIM_WIN)) -
+                           err_t'(TRIM_P_LO) * err_t'(kcnt);
             end else begin
               if (!gain_found && gain_take) begin
                 best_code  <= GAIN_W'(scan);
@@ -448,6 +495,7 @@ module eclap_seq
                 best_err  <= scan_err;
                 best_code <= GAIN_W'(scan);
               end
+              pacc <= pacc + err_t'(kcnt);
               scan <= scan + 1'b1;
             end
           end
@@ -456,7 +504,7 @@ module eclap_seq
             pre  <= pre_k;
             band <= band_k;
             gain <= gain_k;
-            if (timer == '0) start_restart();
+            if (timer == '0) start_restart(!hold_run);
           end
 
           S_RESTART: if (timer == '0) begin
@@ -535,16 +583,13 @@ module eclap_seq
                                        (win_count < CNT_W'(win_len) - CNT_W'(LOL_TOL)))))) begin
               // loss of lock: the aid PFD's pairing has run on with the pump off and
               // may be far off by now; the divider (and with it the PFD) restarts in
-              // step, and the pump goes on through S_ARM (not counted as a realign)
+              // step, and the pump goes on through S_ARM. It counts as a realign:
+              // once REALIGN_MAX are spent, S_ERR (lock, loss, relock can't cycle
+              // for ever)
               lol_event <= 1'b1;
-              state     <= S_REALIGN;
-              meas      <= 1'b0;
-              den       <= 1'b0;
-              timer     <= TIMER_W'(RESTART_CYCLES);
               acq_timer <= TIMER_W'(ACQ_MAX);
-              realigns  <= '0;
               good      <= '0;
-              slip      <= '0;
+              realign_or_fail();
             end else if (win_done) begin
               open_window(lwin);
             end
@@ -561,19 +606,20 @@ module eclap_seq
           S_WAKE: if (timer == '0) begin
             if (cal_valid) begin
               first_acq <= 1'b0;
-              start_restart();
+              hold_run  <= 1'b0;
+              start_restart(1'b1);
             end else begin
               start_cold();
             end
           end
 
           S_ERR: begin
-            // safe codes: see the header
+            // safe codes: see the header; standby turns the precharge off as well
             meas <= 1'b0;
             ren  <= 1'b0;
             den  <= 1'b0;
             aen  <= 1'b0;
-            pen  <= 1'b1;
+            pen  <= !standby;
             pre  <= PRE_W'(P_MID);
             gain <= '0;
             band <= band_k;
