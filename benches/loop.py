@@ -246,11 +246,12 @@ START_CHECK = 0.1          # the run's ring - refd at the first edge lies within
 # With the logic in the run (since the bench no longer stands in for ren, den and aen)
 # the run holds LOGIC_CYCLES more reference cycles before the first paired refd edge:
 # the register block's reset (2 edges), the seven writes of the preset, S_PREACQ
-# (1 cycle), then ren and den (loop_logic, logic_probe: edge 10, the first paired refd
-# edge 11), with the ring stopped: 11.5 s a ns of CPU against 17.6 with the ring
+# (1 cycle) and S_RESTART, then ren and den (logic_probe: on edge 13, the first paired
+# refd edge 14), with the ring stopped: 11.5 s a ns of CPU against 17.6 with the ring
 # running (the tt, N = 28 loop deck of run build/signoff/loop6 on commit 913baef cut to
-# 16 ns, with ren held low and as run, one thread each, side by side), so 11 such
-# cycles cost about 7 of the closed loop's. To keep CI's ff runs (about 100 minutes on
+# 16 ns, with ren held low and as run, one thread each, side by side), so 14 such
+# cycles cost about 9 of the closed loop's, against the former start's 3 ns before ren
+# and about a cycle from ren to the first refd edge. To keep CI's ff runs (about 100 minutes on
 # commit 913baef) within its time-out, MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are 3
 # cycles shorter than the counts above give (19 and 16): the main path's settling before
 # the step and after it are judged 3 cycles sooner, which makes lock harder to reach,

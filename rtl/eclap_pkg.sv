@@ -277,6 +277,15 @@ package eclap_pkg;
   // (S_RESTART stops it too: its first stage a NAND with ren, analog/ring.sp) no
   // figure here says how long it must rest; the count's two edges set the number.
   localparam int RESTART_CYCLES = 2;
+  // IDLE_CYCLES: after reset the sequencer waits this many ref_buf edges in S_IDLE
+  // before its cold start, so that a register write taken on the first edge out of
+  // reset (the register block leaves reset with the sequencer, eclap_rstsync) acts
+  // before the ring or the precharge starts: a bypass start with CTRL.hold (bench
+  // loop's preset), or standby, written first, starts neither. With 1 the cold start
+  // began on that first edge, with the ring running and the precharge driving P_MID
+  // for one cycle before the written CTRL's recal stopped them. 2: the write's edge,
+  // and the edge at which its recal strobe acts.
+  localparam int IDLE_CYCLES = 2;
   // Pairing slip: SLIP_WINS windows in a row with the div count within LOL_TOL of
   // LOCK_WIN (the frequency is right; a div edge next to a ref_buf edge makes the count
   // 31, 32 or 33) but SLIP_PULSES upd/dnd pulses or more (the divider's trigger edge is not the ring
@@ -345,7 +354,7 @@ package eclap_pkg;
 
   // ---------------------------------------------------------------- sequencer states
   typedef enum logic [3:0] {
-    S_IDLE    = 4'd0,   // after reset, one cycle
+    S_IDLE    = 4'd0,   // after reset, IDLE_CYCLES cycles
     S_PRE0    = 4'd1,   // precharge to P_MID, ring and divider running
     S_BAND    = 4'd2,   // band search
     S_TRIM_LO = 4'd3,   // trim point TRIM_P_LO: settle, count

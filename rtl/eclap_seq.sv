@@ -2,6 +2,8 @@
 // loss-of-lock detection, standby and wake (clocked by ref_buf).
 //
 // Sequence after reset (times in reference cycles, constants of eclap_pkg):
+//   S_IDLE     IDLE_CYCLES cycles, nothing running (a register written on the first
+//              edge out of reset, CTRL's bypass, hold or standby, acts before the start).
 //   S_PRE0     ring and divider run (ren, den), the precharge drives the filter to
 //              P_MID, the middle of the control window (pen); PRE_TIME x 8 cycles.
 //   S_BAND     binary search over the 16 bands: each band is given GUARD_CYCLES, then
@@ -342,7 +344,7 @@ module eclap_seq
     if (!rst_n) begin
       state     <= S_IDLE;
       meas      <= 1'b0;
-      timer     <= '0;
+      timer     <= TIMER_W'(IDLE_CYCLES - 1);
       acq_timer <= '0;
       win_left  <= '0;
       win_c0    <= '0;
@@ -399,7 +401,7 @@ module eclap_seq
         pre <= cal_valid ? pre_k : PRE_W'(P_MID);
       end else begin
         unique case (state)
-          S_IDLE: start_cold();
+          S_IDLE: if (timer == '0) start_cold();
 
           S_PRE0: if (timer == '0) begin
             state  <= S_BAND;
