@@ -148,9 +148,13 @@ printed CI's figures exactly.
    the last edge. In $SIGNOFF_DIR: lock_vctl.csv (offset and vctl of every
    reference cycle) and step.csv (transistors and model from the lock point, every
    cycle) for the plots (benches/plot_lock.py, benches/plot_step.py).
-Any ngspice error, an aborted run, or missing or garbled data fails the bench. A loop
-that did not settle after the step, or slipped at it, has no settling time: the bench
-prints every other figure, then fails with the reason.
+Any ngspice error, an aborted run, a logic that can't be built or does not start the
+ring where its probe run did, or missing or garbled data fails the bench. A loop that
+did not settle after the step, or slipped at it, has no settling time: the bench prints
+every other figure and, in place of settle_ns, settle_model_ns and settle_err_pct, the
+reason (`settling: not measured: ...`), and exits 0, so that the rows of the figures
+it did measure (lock, power, spur) are judged on them and model_agreement, which reads
+settle_err_pct, has no value at that run and fails there (a row with no figure fails).
 """
 
 import os
@@ -1120,7 +1124,7 @@ def main():
         figures, error = run_loop(head, folder, n, netlist, corner)
         report(figures)
         if error is not None:
-            raise spice.SimulationError(error)
+            print(f"settling: not measured: {error}", flush=True)
     except spice.SimulationError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
