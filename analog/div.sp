@@ -42,23 +42,60 @@
 * stage cannot rise while its clock is high, so the change cannot be sampled there,
 * and the deciding edge (out of (0,1)) comes one or two input periods later. No
 * edge of the chain has to be met within a gate delay.
-* Output: div = mo0 through two inverters: high for one ring period, rising on the
-* ring edge that moves cell 0 into (0,1) when mod_in of cell 0 is active, through
-* the clock gate, one TSPC output stage (qbb0 falls), the NOR and the buffer: a
-* fixed delay D_div from that ring edge. The aid PFD (analog/pfd.sp) carries a
-* replica of this path on its reference side.
+* Output: div = mo0 through a NAND with g and an inverter: high for one ring period,
+* rising on the ring edge that moves cell 0 into (0,1) when mod_in of cell 0 is
+* active, through the clock gate, one TSPC output stage (qbb0 falls), the NOR, the
+* NAND and the inverter: a fixed delay D_div from that ring edge. The aid PFD
+* (analog/pfd.sp) carries a replica of this path on its reference side (the same
+* NAND, its other input tied high).
 *
-* Standby (den low): the NAND Ncg1-Ncg4 holds cgb high and c0 low; the PMOS Nra*,
-* Nrb* hold every qab and qbb high (state (0,0) in every cell), so every later clock
-* qa is low too. With all clocks low each first stage is a static gate and each
-* second stage is precharged high, and the only nodes a low clock leaves open (the
-* outputs) are held: no node drifts to mid-rail, no current flows, nothing switches,
-* and the ring sees only the gates of Ncg1 and Ncg3. When den rises the chain starts
-* from that state.
+* Standby (den low). The standby state is the state of every cell at div's rising
+* edge: all four cells in (QA, QB) = (0, 1). The chain's own sequence gives it: div
+* rises when cell 0 enters (0,1) with mod_in0 active; mod_in0 = mo1 is active only
+* while cell 1 is in (0,1) with mod_in1 active, and so on up to cell 3, whose modulus
+* input is always active: at div's rise cells 3, 2, 1 and 0 are each in (0,1). From
+* this state the chain counts one whole output cycle before div rises again, so the
+* first rising edge of div after den comes on the N-th rising edge of c0 after den,
+* and every later cycle is N edges (a model of the cell equations gives 20, 24 and
+* 28 for N = 20, 24 and 28 from this state; from the former standby (0,0) it gave
+* 16 at every N, as the transistors did). The holders: Nra* (PMOS, gate den) hold
+* every qab high (QA = 0) and Nrb* (NMOS, gate denb from the inverter Nsb1/Nsb2)
+* every qbb low (QB = 1). Every clock is then low (c0 by the clock gate: dl low, cgb
+* high; each later clock qa_i = QA_i = 0), so each first stage is a static gate, each
+* second stage is precharged high and the output stages' open outputs are the held
+* nodes, and no holder fights a pull-up or pull-down (the output stage's y-gated PMOS
+* is off with y high, its clocked NMOS off with the clock low): no current flows,
+* nothing switches, no gate node floats (the inner nodes of off stacks are reached
+* only through off devices, as while running: "Operating point" below), and the ring
+* sees only the gates of Ncg1, Ncg3, Ndl2 and Ndl5.
+* In that state mo0 is high, so div must be kept low: g, a set latch (the AOI21
+* Ngl1-Ngl6, gb = NOT(den AND (qbb0 OR g)), and the inverter Ngl7/Ngl8), is low while
+* den is low and rises only after qbb0 has risen once after den, that is after the
+* first c0 edge has moved cell 0 out of (0,1). mo0 falls one gate (the NOR) after
+* qbb0 rises, g rises two gates after it, so the NAND opens on mo0 low and the
+* first c0 edge makes no div pulse. A plain NAND with den would raise div with den
+* for the time from den to the first c0 edge's mo0 fall (a runt that the logic's
+* div counter would count).
+* Start: the clock gate passes den only while the ring is low. At the top ren and den
+* rise together (one flop of the logic, 10 to 30 ps after a ref_buf edge) while the
+* stopped ring is high (analog/ring.sp: ren low holds ring = 1). A plain NAND of ring
+* and den would raise c0 with den and drop it at the ring's first fall (three ring
+* stages after ren), a short first clock that made den's own edge the first count:
+* div then came on the ring's (N-1)-th rising edge after den, one ring period early
+* of the reference (failure note div-first-clock-at-den). So den passes a set latch
+* (Ndl1-Ndl8: dl = NOT(denb OR (ring AND dlb)), dlb = not dl), which lets dl rise only
+* while the ring is low and drops it with den at once; c0 = ring AND dl. The first c0
+* edge is then the ring's first rising edge after den (with a low ring in between),
+* whether den rose while the ring was high (the top) or low (the benches), and div's
+* first rising edge comes on the ring's N-th rising edge after den.
+* First pairing: the aid PFD is released at the first falling edge of refd after den
+* (analog/pfd.sp), so the first pairing after den is refd(k+1) with the divider's
+* first edge, where k is the reference cycle on whose edge den rose.
 *
-* Sizes. Ring input: Ncg1/Ncg3 nfin=2, about 0.3 fF of gate on the ring; Ncg1 (ring)
-* sits above Ncg2 (den) so that in standby the ring moves no charge through the
-* stack. c0 driver Ncg5/Ncg6 nfin=3: it drives the eight clocked gates of cell 0.
+* Sizes. Ring input: Ncg1/Ncg3 nfin=2 and the latch's Ndl2/Ndl5 nfin=1, about 0.4 fF
+* of gate on the ring; Ncg1 (ring) sits above Ncg2 (dl) so that in standby the ring
+* moves no charge through the stack. The clock latch Ndl1-Ndl8 minimum (nfin=1): dl is
+* static while the divider runs, and it has half a ring period to rise. c0 driver Ncg5/Ncg6 nfin=3: it drives the eight clocked gates of cell 0.
 * Cell 0 runs at the ring rate: nfin=2, except the output-stage pull-downs (nfin=1
 * under a nfin=2 pull-up), which keep small the dip of an output held high while its
 * y node discharges just after the clock edge. In every output stage the clocked
@@ -66,38 +103,77 @@
 * stage the clocked PMOS sits next to x: with the other orders a held node shares
 * charge with a discharged inner node (docs/failures/div-tspc-charge-sharing.md).
 * Cells 1-3 run at half the ring rate or less: minimum devices (nfin=1). Output
-* buffer nfin 2/2 and 4/5 for the logic's 5 fF and the aid PFD.
+* NAND: NMOS nfin=2 each (mo0's next to divb, as the late input), PMOS nfin=2 (mo0)
+* and 1 (g, static while running), the former 2/2 inverter's devices; last inverter
+* nfin 4/5 for the logic's 5 fF and the aid PFD. Holders Nra*, Nrb* nfin=1 (they only
+* hold a node that nothing drives in standby); Nsb1/Nsb2, Ngl1-Ngl8 nfin=1: den and
+* g are static while running, and the latch is only to be later than the NOR (it adds
+* 2 fins to qbb0).
 *
 * Operating point: inner nodes of the stacks are reached only through off devices,
 * and with this kit's models ngspice then fails to find an operating point at 20 C
 * and below; a deck that holds the divider needs .options rshunt=1e10 or a start
 * from zero (uic) (docs/failures/div-cold-operating-point.md).
 *
-* Devices: 144 transistors (clock gate 6, cell 0: 34, cells 1 and 2: 36 each,
-* cell 3: 28, output buffer 4).
+* Devices: 164 transistors (clock latch 8, clock gate 6, cell 0: 34, cells 1 and 2: 36 each,
+* cell 3: 28, standby inverter 2, output latch 8, output NAND and inverter 6).
 *
 * Figures, from the schematic (transistors with estimated wire loads):
-* - bench aid (`signoff sim signoff/eclap.toml aid --corner tt`, `--corner ss`,
-*   `--corner ff`, one run each): every ratio counted exactly over two periods at
-*   each corner: N = 20, 21, 24, 27, 28 with the ring at 7 GHz, 20 and 28 at 5 GHz,
-*   21 and 28 at 10 GHz (these codes set m0..m3 each both ways).
-*   D_div (ring edge to div edge at vdd/2, 7 GHz, div into the aid PFD and 5 fF):
-*   64.1 ps tt, 90.3 ps ss, 47.0 ps ff. Supply current running (7 GHz, N = 28):
-*   24.9 uA tt, 22.7 uA ss, 28.3 uA ff. Standby, ring running, den low: 14.8 nA tt,
-*   55.6 nA ss, 10.5 nA ff (leakage), and c0 moves by less than 0.9 mV.
-* - scratch decks outside signoff (ngspice with the kit's models, the divider alone,
-*   the ring from an ideal pulse through a 3-fin inverter, 5 fF on div; N = 21 and
-*   28): counts correctly up to 22 GHz at tt (not at 23 GHz) and up to 15 GHz at ss
-*   (not at 17 GHz); with the wire loads doubled (0.30 fF) still at 12 GHz at ss.
-*   Ring input: 0.22 fF while running, 0.12-0.13 fF with den low (charge drawn from
-*   an ideal 20 ps ramp, tt).
+* - bench aid at tt (`signoff sim signoff/eclap.toml aid --corner tt -j 1 --out
+*   build/signoff/aid_tt`, working tree after commit b9c7fc5 with this circuit):
+*   every ratio counted exactly over two periods (N = 20, 21, 24, 27, 28 with
+*   the ring at 7 GHz, 20 and 28 at 5 GHz, 21 and 28 at 10 GHz; these codes set m0..m3
+*   each both ways). D_div (ring edge to div edge at vdd/2, 7 GHz, div into the aid
+*   PFD and 5 fF): 70.8 ps (64.1 ps with the former output inverter). Supply current
+*   running (7 GHz, N = 28): 25.1 uA. Standby, ring running, den low: 27.9 nA
+*   (leakage of the added holders and latches; 14.8 nA before), and c0 moves by less
+*   than 0.8 mV. The run took 29 minutes of one core.
+* - bench aid at ss and ff: not rerun on this circuit. The former circuit (standby
+*   (0,0), a plain clock NAND, an output inverter; commit b9c7fc5's header) counted
+*   every ratio there, with D_div 90.3 ps ss, 47.0 ps ff, 22.7 and 28.3 uA running,
+*   55.6 and 10.5 nA in standby.
+* - the start (scratch decks outside signoff, ngspice 45, one run a case, working
+*   tree after commit b9c7fc5 with this circuit and analog/pfd.sp's release): the ring
+*   of analog/ring.sp with the output buffer (20 fF) and the APD on its node, this
+*   divider into the aid PFD and 5 fF, refbuf (the reference, 50 ps edges, through
+*   200 ohm and a 10 fF pad), wingen, the aid PFD on refd and the dead-zone creator;
+*   vctl held; ren and den rising together through 1 kohm (20 ps edges) 20.6 ps after
+*   a ref_buf rising edge, the stopped ring high. At tt: N = 28 (band 3, 0.289 V,
+*   6.966 GHz) and N = 20 (band 8, 0.426 V, 4.988 GHz): the first div edge on the
+*   ring's 28th and 20th rising edge after den, the later periods 28.000 and 20.000
+*   ring periods, div below 0.3 mV from den to its first edge; the causing ring edge
+*   -3.4 ps (N = 28) and +8.9 ps (N = 20) from refd(k+1) with the reference unshifted
+*   (the mean of the runs with the reference shifted by +100 and -100 ps after den:
+*   -103.4 / +96.6 ps and -91.1 / +108.9 ps). N = 24 with the ring at 6.966 GHz
+*   (band 3, 0.289 V): the first div edge on the ring's 24th rising edge after den.
+*   So the first count is N at N = 20, 24 and 28.
+*   Shorter decks of the same kind (the divider alone into the aid PFD, held, and
+*   5 fF; the ring from an ideal pulse through a 3-fin inverter; N = 20, tt): from den in the ring's low half and
+*   in its high half, the first div edge 19.80 and 20.30 ring periods after den,
+*   each the ring's 20th rising edge after den, then 20.000.
+* - scratch decks of the former circuit (commit b9c7fc5; the divider alone, the ring
+*   from an ideal pulse through a 3-fin inverter, 5 fF on div; N = 21 and 28): counts
+*   correctly up to 22 GHz at tt (not at 23 GHz) and up to 15 GHz at ss (not at
+*   17 GHz); with the wire loads doubled (0.30 fF) still at 12 GHz at ss. Ring input:
+*   0.22 fF while running, 0.12-0.13 fF with den low (charge drawn from an ideal 20 ps
+*   ramp, tt). Not rerun on this circuit (its clock path is the same NAND, now with
+*   the latch's two 1-fin gates more on the ring).
 
 .subckt div ring den m0 m1 m2 m3 m4 div vdd vss
-* clock gate: cgb = NAND(ring, den), c0 = not cgb (den low holds c0 low)
+* clock gate: dl = den passed while the ring is low (dl = NOT(denb OR (ring AND dlb)),
+* dlb = not dl), cgb = NAND(ring, dl), c0 = not cgb (den low holds c0 low)
+Ndl1 dl denb vss vss nmos_rvt l=20n nfin=1
+Ndl2 dl ring dlm vss nmos_rvt l=20n nfin=1
+Ndl3 dlm dlb vss vss nmos_rvt l=20n nfin=1
+Ndl4 dlp denb vdd vdd pmos_rvt l=20n nfin=1
+Ndl5 dl ring dlp vdd pmos_rvt l=20n nfin=1
+Ndl6 dl dlb dlp vdd pmos_rvt l=20n nfin=1
+Ndl7 dlb dl vss vss nmos_rvt l=20n nfin=1
+Ndl8 dlb dl vdd vdd pmos_rvt l=20n nfin=1
 Ncg1 cgb ring cgm vss nmos_rvt l=20n nfin=2
-Ncg2 cgm den vss vss nmos_rvt l=20n nfin=2
+Ncg2 cgm dl vss vss nmos_rvt l=20n nfin=2
 Ncg3 cgb ring vdd vdd pmos_rvt l=20n nfin=2
-Ncg4 cgb den vdd vdd pmos_rvt l=20n nfin=1
+Ncg4 cgb dl vdd vdd pmos_rvt l=20n nfin=1
 Ncg5 c0 cgb vss vss nmos_rvt l=20n nfin=3
 Ncg6 c0 cgb vdd vdd pmos_rvt l=20n nfin=3
 * cell 0 (clock c0 = ring): 2/3 prescaler A-B, program inverter, reset, mo0 = NOR(qbb0, mob1)
@@ -130,7 +206,7 @@ Nn5b0 s3b0 yb0 vss vss nmos_rvt l=20n nfin=1
 Npbn0 pb0 m0 vss vss nmos_rvt l=20n nfin=1
 Npbp0 pb0 m0 vdd vdd pmos_rvt l=20n nfin=1
 Nra0 qab0 den vdd vdd pmos_rvt l=20n nfin=1
-Nrb0 qbb0 den vdd vdd pmos_rvt l=20n nfin=1
+Nrb0 qbb0 denb vss vss nmos_rvt l=20n nfin=1
 Nmo10 mo0 qbb0 vss vss nmos_rvt l=20n nfin=1
 Nmo20 mo0 mob1 vss vss nmos_rvt l=20n nfin=1
 Nmo30 tm0 mob1 vdd vdd pmos_rvt l=20n nfin=2
@@ -165,7 +241,7 @@ Nn5b1 s3b1 yb1 vss vss nmos_rvt l=20n nfin=1
 Npbn1 pb1 m1 vss vss nmos_rvt l=20n nfin=1
 Npbp1 pb1 m1 vdd vdd pmos_rvt l=20n nfin=1
 Nra1 qab1 den vdd vdd pmos_rvt l=20n nfin=1
-Nrb1 qbb1 den vdd vdd pmos_rvt l=20n nfin=1
+Nrb1 qbb1 denb vss vss nmos_rvt l=20n nfin=1
 Nmo11 mo1 qbb1 vss vss nmos_rvt l=20n nfin=1
 Nmo21 mo1 mob2 vss vss nmos_rvt l=20n nfin=1
 Nmo31 tm1 mob2 vdd vdd pmos_rvt l=20n nfin=1
@@ -202,7 +278,7 @@ Nn5b2 s3b2 yb2 vss vss nmos_rvt l=20n nfin=1
 Npbn2 pb2 m2 vss vss nmos_rvt l=20n nfin=1
 Npbp2 pb2 m2 vdd vdd pmos_rvt l=20n nfin=1
 Nra2 qab2 den vdd vdd pmos_rvt l=20n nfin=1
-Nrb2 qbb2 den vdd vdd pmos_rvt l=20n nfin=1
+Nrb2 qbb2 denb vss vss nmos_rvt l=20n nfin=1
 Nmo12 mo2 qbb2 vss vss nmos_rvt l=20n nfin=1
 Nmo22 mo2 qbb3 vss vss nmos_rvt l=20n nfin=1
 Nmo32 tm2 qbb3 vdd vdd pmos_rvt l=20n nfin=1
@@ -238,10 +314,25 @@ Nn5b3 s3b3 yb3 vss vss nmos_rvt l=20n nfin=1
 Npbn3 pb3 m3 vss vss nmos_rvt l=20n nfin=1
 Npbp3 pb3 m3 vdd vdd pmos_rvt l=20n nfin=1
 Nra3 qab3 den vdd vdd pmos_rvt l=20n nfin=1
-Nrb3 qbb3 den vdd vdd pmos_rvt l=20n nfin=1
-* output buffer: div = mo0 through two inverters (5 fF of logic and the aid PFD)
-Nob1 divb mo0 vss vss nmos_rvt l=20n nfin=2
+Nrb3 qbb3 denb vss vss nmos_rvt l=20n nfin=1
+* standby inverter: denb = not den, the gate of the qbb holders Nrb*
+Nsb1 denb den vss vss nmos_rvt l=20n nfin=1
+Nsb2 denb den vdd vdd pmos_rvt l=20n nfin=1
+* output gate: g = den AND (qbb0 risen since den), a set latch (AOI21 gb = NOT(den AND
+* (qbb0 OR g)) and the inverter g), low in standby
+Ngl1 gb den glm vss nmos_rvt l=20n nfin=1
+Ngl2 glm qbb0 vss vss nmos_rvt l=20n nfin=1
+Ngl3 glm g vss vss nmos_rvt l=20n nfin=1
+Ngl4 gb den vdd vdd pmos_rvt l=20n nfin=1
+Ngl5 gb qbb0 glp vdd pmos_rvt l=20n nfin=1
+Ngl6 glp g vdd vdd pmos_rvt l=20n nfin=1
+Ngl7 g gb vss vss nmos_rvt l=20n nfin=1
+Ngl8 g gb vdd vdd pmos_rvt l=20n nfin=1
+* output buffer: divb = NAND(mo0, g), div = not divb (5 fF of logic and the aid PFD)
+Nob1 divb mo0 obm vss nmos_rvt l=20n nfin=2
+Nob5 obm g vss vss nmos_rvt l=20n nfin=2
 Nob2 divb mo0 vdd vdd pmos_rvt l=20n nfin=2
+Nob6 divb g vdd vdd pmos_rvt l=20n nfin=1
 Nob3 div divb vss vss nmos_rvt l=20n nfin=4
 Nob4 div divb vdd vdd pmos_rvt l=20n nfin=5
 * estimated wire load of every local net, and of the output
@@ -324,5 +415,15 @@ C75 yb3 vss {cwire}
 C76 s2b3 vss {cwire}
 C77 s3b3 vss {cwire}
 C78 divb vss {cwire}
+C79 denb vss {cwire}
+C80 gb vss {cwire}
+C81 g vss {cwire}
+C82 glm vss {cwire}
+C83 glp vss {cwire}
+C84 obm vss {cwire}
+C85 dl vss {cwire}
+C86 dlb vss {cwire}
+C87 dlm vss {cwire}
+C88 dlp vss {cwire}
 C_div div vss {cwire}
 .ends div

@@ -10,9 +10,11 @@
 * Aid loop: ring -> div (N = 20..28) -> pfd (against refd) -> dzc (dead zone) ->
 * pump2 into the same filter node; aen low powers pump2 down. den low stops the
 * divider and holds pfd in reset (pfd's ports: ref_buf div en up2 dn2 vdd vss, en
-* joined to den), so the aid PFD starts with the divider, and it and the dead-zone
-* creator keep running in lock with the aid pump off (upd and dnd watch for loss of
-* lock).
+* joined to den); the divider starts at den from the state it has at a div edge and
+* pfd is released at refd's next fall, so the first pairing after den is refd(k+1)
+* with the divider's first edge, where k is the reference cycle on whose edge den
+* rose; pfd and the dead-zone creator keep running in lock with the aid pump off
+* (upd and dnd watch for loss of lock).
 * Hand-over: aidgate (analog/aidgate.sp) watches upd and dnd while aen is high and
 * holds the main pump's next pulse off (wingen's pump gate pg) after every reference
 * cycle in which one passed, so that the aid loop wins wherever its pulses pass; with

@@ -16,26 +16,51 @@
 * edge at enable: refd pulsed once at power-up and left up2 set, and the next div edge
 * then paired refd(k) with div(k+1) (bench loop at ff, N = 28, and a 36 ns rerun of
 * its deck with the aid path's nodes saved: docs/failures/loop-divider-first-count.md).
-* Held in reset until en rises, the PFD starts from both sides clear, and each side
-* sets only on a rising edge that comes after en: with the divider started in step
-* with the reference, the first reference edge after en pairs with the divider edge
-* of the same cycle. With en
-* low, up2 and dn2 stay low. At the top en is den, which the logic raises on a
-* reference edge (the divider started in step with the reference): the PFD is
-* released with the divider and pairs the first divider edge with the reference
-* edge of the same cycle, and it keeps running in lock while the aid pump is off
-* (aen low), so that upd and dnd still show the logic a loss of lock. In the
-* benches aidzone and loop the enable is driven as the bench says.
+* Release (Ne1-Ne20). en does not release the PFD at once: it passes a small
+* edge-triggered latch pair clocked by the reference input's falling edge. ra = en
+* AND (ref_buf has been high since en rose), an AOI21 set latch (Ne5-Ne10) with its
+* inverter (Ne11/Ne12); pen = ra AND (ref_buf has been low since ra rose), a second
+* one (Ne13-Ne20); ref_buf enters through two minimum inverters (Ne1-Ne4: rfi = not
+* ref_buf, rfd = ref_buf), so that the reference input carries 2 fins more. pen, not
+* en, is the reset NAND's second input (below): while pen is low rst is high and both
+* sides stay clear. pen therefore rises on the first falling edge of the reference
+* after en (refd is a square wave, high for half the reference period: wingen's
+* refd follows ref_buf, and refbuf's input is the 50 % reference), whether en rose
+* while refd was low or high, and falls with en through the two latches at once (no
+* clock: four gate delays). A set latch, not a master-slave flop: an en edge that
+* meets the reference's edge can only delay the release by one cycle, never leave a
+* mid-level.
+* Pairing. At the top en is den, which the logic raises with ren on a ref_buf rising
+* edge (through a flop, 10 to 30 ps after it), so den rises about 40 ps before that
+* cycle's refd edge, refd(k). The divider starts at den from the state it has at a
+* div edge (analog/div.sp, "Standby") and its first edge comes one reference period
+* of ring edges later, near refd(k+1). The release at refd(k)'s fall, half a
+* reference period after den, lets refd(k) pass unpaired and leaves both sides clear
+* for the next edges: the first pairing after den is refd(k+1) with the divider's
+* first edge, where k is the reference cycle on whose edge den rose, whichever of
+* the two comes first, for any start phase that puts the divider's first edge after
+* the release and before refd(k+2) (about +-1.5 ns about refd(k+1) at 7 GHz: the
+* release comes 2 ns before refd(k+1)). Before, en released the PFD at den, which
+* takes refd(k); when the divider's first edge came before refd(k+1), every later
+* pairing was a cycle off, up2 high for most of every cycle
+* (docs/failures/pfd-release-at-den.md). With en low, up2 and dn2 stay low. The PFD
+* keeps running in lock while the aid pump is off (aen low), so that upd and dnd
+* still show the logic a loss of lock. In the benches aidzone and loop the enable is
+* driven as the bench says.
 *
-* Reference replica (Nr1-Nr15, Nrc1, Nrc2). The divider's output follows the ring
+* Reference replica (Nr1-Nr17, Nrc1, Nrc2). The divider's output follows the ring
 * edge that causes it by a fixed delay D_div (its clock gate, one TSPC output stage,
-* a NOR and two inverters). The main loop puts that ring edge on refd, so without
-* care the aid loop would see div late by D_div at main-loop lock, a standing up2
+* a NOR, a NAND with its output latch and an inverter). The main loop puts that ring
+* edge on refd, so without care the aid loop would see div late by D_div at main-loop lock, a standing up2
 * pulse that the dead zone would have to swallow at every corner. The reference
 * therefore passes the same six kinds of stage before it sets up2: a NAND with one
 * input tied high (the divider's clock gate), an inverter (its clock driver), an
 * inverter with a two-NMOS pull-down (the TSPC output stage), an inverter with a
-* two-PMOS pull-up (the NOR), and two inverters, the last loaded by the MOS pair
+* two-PMOS pull-up (the NOR), a NAND with one input tied high (Nr12, Nr13, Nr16,
+* Nr17: the divider's output NAND, whose latch input g is high while it runs; the
+* tied PMOS Nr17 off, as the divider's Nob6 is; minimum fins for the divider's 2-fin
+* NAND, as the replica's former inverter had for the divider's 2-fin one) and an
+* inverter, the last loaded by the MOS pair
 * Nrc1/Nrc2 (l=40n nfin=10 each) in place of the logic's 5 fF on div. The kinds of
 * stage matter more than their sizes: the replica then follows the divider over the
 * corners (their ratio stays within a few percent at ss and ff), where a chain of
@@ -64,21 +89,55 @@
 * off, the input low), at most one reference period. The rest minimum.
 *
 * Reset (Nq1-Nq10). rn = NOR(yu, yd) is high when both sides are set; an inverter
-* and rst = NAND(rnb, en) delay it to rst, which is also held high while en is low
+* and rst = NAND(rnb, pen) delay it to rst, which is also held high while pen is low
 * (Nq9, Nq10: the NAND's second input; the NAND's NMOS 2 fins each, so that its
 * series pair pulls down as the former 1-fin inverter did). rst high pulls x low
 * through Nu2 and Nd2, y then rises through Nu3 and Nd3, and with the rst PMOS in
 * series with each precharge PMOS nothing fights: the sides stay clear for as long
-* as en is low, and x stays low until its input has fallen after en rises. The
+* as pen is low, and x stays low until its input has fallen after pen rises. The
 * loop delay through the NOR, the inverter, the NAND, x and y sets the reset width
 * t_rst (the width of up2 and dn2 when the edges coincide): about 45 ps at typical,
 * so that both sides settle fully before they are cleared (no dead zone of the PFD
 * itself); the dead-zone creator that follows passes only the part of the leading
 * pulse that outlasts the lagging one by more than its dead zone.
 *
-* Devices: 45 transistors.
+* Devices: 67 transistors (replica 17 and its two capacitors, release 20, set stages
+* 9 each, reset 10).
 *
-* Figures, from the schematic (transistors with estimated wire loads), bench aidzone
+* Figures of this circuit, from the schematic (transistors with estimated wire loads):
+* scratch decks outside signoff (ngspice 45, one run a case, working tree after commit
+* b9c7fc5 with this circuit and analog/div.sp's start; the deck is described in
+* analog/div.sp's figures: the ring, the divider, refbuf with the 250 MHz reference
+* through 200 ohm and 10 fF, wingen, this PFD on refd and the dead-zone creator; ren
+* and den rising together 20.6 ps after a ref_buf edge; the reference shifted by
+* +100 or -100 ps after den; offset = causing ring edge minus refd).
+* - release: refd(k) rose 48.6 ps after den and was not paired; pen rose 28.9 ps after
+*   refd(k)'s fall; up2 and dn2 below 0.1 mV from 1 ns to the release (tt).
+* - first pairing, tt: N = 28 (6.966 GHz), offset -103.4 ps: dn2 144.3 ps, up2
+*   47.9 ps (the reset width); offset +96.6 ps: up2 145.5 ps, dn2 45.6 ps. N = 20
+*   (4.988 GHz), offset -91.1 ps: dn2 137.2, up2 47.9 ps; +108.9 ps: up2 157.5, dn2
+*   45.6 ps. Each of the three cycles after it paired refd(j) with the divider edge
+*   of the same cycle (widths following the ring's drift of 19.4 ps a cycle at
+*   N = 28, 9.4 ps at N = 20): no cycle-off pairing. Over the cycles with offsets
+*   within 70 ps (three: -64.8, -45.4, -63.0 ps), up2 - dn2 exceeded the offset by
+*   1.8 to 2.7 ps: the balance point
+*   lies about 2 to 3 ps early, the replica's NAND and the divider's within a few ps
+*   of each other at tt.
+* - ss (0.665 V, 125 C, R and C +15 %; N = 28, band 0, 0.30 V, 6.874 GHz; the
+*   reference shifted by +100 ps after den): the release 40.7 ps after refd(k)'s
+*   fall, up2 and dn2 below 0.1 mV before it; the first pairing refd(k+1) with the
+*   divider's first edge (offset -82.7 ps: dn2 137.0 ps, up2 67.5 ps), and the three
+*   cycles after it paired in their own cycles (the ring's drift 73.3 ps a cycle).
+*   There up2 - dn2 exceeded the offset by 7.9 and 8.6 ps at offsets -9.4 and +63.8 ps:
+*   the balance point lies about 8 ps early at ss (-1.3 ps in bench aidzone on the
+*   former circuit, a bench whose ring is a kit inverter), an open point
+*   (docs/failures/pfd-balance-ss.md).
+* The figures below are of the former circuit (en released the PFD at once; the
+* replica without the NAND stage) and bench aidzone has not been rerun on this one:
+* its deck now raises the enable in refd(-1)'s high half, so that the release comes
+* 2 ns before the first paired edges (a 1 ns run of the updated deck parses and runs;
+* its figures are not measured).
+* Figures of the former circuit, from the schematic, bench aidzone
 * (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the PFD driven by refd
 * from refbuf and wingen, as at the top; the real divider on div; ring at 7 GHz,
 * N = 28; offset = causing ring edge minus refd edge; figures by
@@ -118,14 +177,39 @@ Nr8 r3 r2 vdd vdd pmos_rvt l=20n nfin=1
 Nr9 r4 r3 vss vss nmos_rvt l=20n nfin=1
 Nr10 r4 r3 r4m vdd pmos_rvt l=20n nfin=1
 Nr11 r4m vss vdd vdd pmos_rvt l=20n nfin=1
-Nr12 r5 r4 vss vss nmos_rvt l=20n nfin=1
+Nr12 r5 r4 r5m vss nmos_rvt l=20n nfin=1
+Nr16 r5m vdd vss vss nmos_rvt l=20n nfin=1
 Nr13 r5 r4 vdd vdd pmos_rvt l=20n nfin=1
+Nr17 r5 vdd vdd vdd pmos_rvt l=20n nfin=1
 Nr14 rd r5 vss vss nmos_rvt l=20n nfin=1
 Nr15 rd r5 vdd vdd pmos_rvt l=20n nfin=1
 Nrc1 rcn rd vss vss nmos_rvt l=40n nfin=10
 Rrc1 rcn vss {1*rscale}
 Nrc2 rcp rd vdd vdd pmos_rvt l=40n nfin=10
 Rrc2 rcp vdd {1*rscale}
+* ---- release: pen = en, passed on at the first falling edge of ref_buf (refd at the
+*      top) after en rose, cleared with en: ra = en AND (ref high since en), an AOI21
+*      latch; pen = ra AND (ref low since ra), a second one
+Ne1 rfi ref_buf vss vss nmos_rvt l=20n nfin=1
+Ne2 rfi ref_buf vdd vdd pmos_rvt l=20n nfin=1
+Ne3 rfd rfi vss vss nmos_rvt l=20n nfin=1
+Ne4 rfd rfi vdd vdd pmos_rvt l=20n nfin=1
+Ne5 rab en ram vss nmos_rvt l=20n nfin=1
+Ne6 ram rfd vss vss nmos_rvt l=20n nfin=1
+Ne7 ram ra vss vss nmos_rvt l=20n nfin=1
+Ne8 rab en vdd vdd pmos_rvt l=20n nfin=1
+Ne9 rab rfd rap vdd pmos_rvt l=20n nfin=1
+Ne10 rap ra vdd vdd pmos_rvt l=20n nfin=1
+Ne11 ra rab vss vss nmos_rvt l=20n nfin=1
+Ne12 ra rab vdd vdd pmos_rvt l=20n nfin=1
+Ne13 peb ra pem vss nmos_rvt l=20n nfin=1
+Ne14 pem rfi vss vss nmos_rvt l=20n nfin=1
+Ne15 pem pen vss vss nmos_rvt l=20n nfin=1
+Ne16 peb ra vdd vdd pmos_rvt l=20n nfin=1
+Ne17 peb rfi pep vdd pmos_rvt l=20n nfin=1
+Ne18 pep pen vdd vdd pmos_rvt l=20n nfin=1
+Ne19 pen peb vss vss nmos_rvt l=20n nfin=1
+Ne20 pen peb vdd vdd pmos_rvt l=20n nfin=1
 * ---- up side, set by the reference replica's edge rd
 Nu1 pu rd vdd vdd pmos_rvt l=20n nfin=1
 Nu8 xu rst pu vdd pmos_rvt l=20n nfin=1
@@ -146,8 +230,8 @@ Nd5 md xd vss vss nmos_rvt l=20n nfin=2
 Nd6 dn2 yd vss vss nmos_rvt l=20n nfin=1
 Nd7 dn2 yd vdd vdd pmos_rvt l=20n nfin=2
 Nd9 yd dn2 vdd vdd pmos_rvt l=40n nfin=1
-* ---- reset: rn = NOR(yu, yd), delayed by an inverter and rst = NAND(rnb, en): rst is
-*      also held high while en is low
+* ---- reset: rn = NOR(yu, yd), delayed by an inverter and rst = NAND(rnb, pen): rst is
+*      also held high while pen is low
 Nq1 rn yu vss vss nmos_rvt l=20n nfin=1
 Nq2 rn yd vss vss nmos_rvt l=20n nfin=1
 Nq3 rn yd rq vdd pmos_rvt l=20n nfin=2
@@ -155,9 +239,9 @@ Nq4 rq yu vdd vdd pmos_rvt l=20n nfin=2
 Nq5 rnb rn vss vss nmos_rvt l=20n nfin=1
 Nq6 rnb rn vdd vdd pmos_rvt l=20n nfin=1
 Nq7 rst rnb qa vss nmos_rvt l=20n nfin=2
-Nq9 qa en vss vss nmos_rvt l=20n nfin=2
+Nq9 qa pen vss vss nmos_rvt l=20n nfin=2
 Nq8 rst rnb vdd vdd pmos_rvt l=20n nfin=1
-Nq10 rst en vdd vdd pmos_rvt l=20n nfin=1
+Nq10 rst pen vdd vdd pmos_rvt l=20n nfin=1
 * ---- estimated wire loads
 C1 r1 vss {cwire}
 C2 r1m vss {cwire}
@@ -185,4 +269,15 @@ C23 rst vss {cwire}
 C24 up2 vss {cwire}
 C25 dn2 vss {cwire}
 C26 qa vss {cwire}
+C27 r5m vss {cwire}
+C28 rfi vss {cwire}
+C29 rfd vss {cwire}
+C30 rab vss {cwire}
+C31 ram vss {cwire}
+C32 rap vss {cwire}
+C33 ra vss {cwire}
+C34 peb vss {cwire}
+C35 pem vss {cwire}
+C36 pep vss {cwire}
+C37 pen vss {cwire}
 .ends pfd

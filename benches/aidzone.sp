@@ -21,8 +21,12 @@ Eclap aid-path bench: aid PFD from refd, its enable, the dead zone, the hand-ove
 * 2. Enable, dead zone and hand-over gate, ring at 7 GHz, N = 28. The aid PFD's enable
 *    pfen (den at the top; here apart from den so that the PFD starts in step with the
 *    divider's first counted edge) and aen (the aid pump's and the gate's) are low
-*    through reference cycle -1, whose refd edge has no divider edge (the divider is
-*    not yet counted out): it must leave nothing set. Both rise 1.5 ns before the first
+*    when reference cycle -1's refd edge rises; that edge has no divider edge (the
+*    divider is not yet counted out): it must leave nothing set. pfen rises 3 ns
+*    before the first paired edges, while refd(-1) is high, so that the PFD's release
+*    (analog/pfd.sp: at the first falling edge of refd after its enable) comes at
+*    refd(-1)'s fall, about 2 ns before them, as den's release at the top comes half a
+*    reference period before its first pairing; aen rises 1.5 ns before the first
 *    paired edges. Cycles 0 and 1 are the enable test: the divider started in step with
 *    the reference, errors of +5 and -10 ps (inside the dead zone at every corner): no
 *    aid pulse may pass and the PFD must pair refd with the divider edge of the same
@@ -91,10 +95,12 @@ cdnd dnd 0 3f
 xp2 upd dnd aen icp vbn vbp vdd 0 pump2
 vicp icp 0 0.35
 xag upd dnd aen ref_buf refd pg vdd 0 aidgate
-* ---- pfen (the aid PFD's enable): low (the PFD held in reset) until 1.5 ns before the
-*      first paired edge (tc - 1.5 ns), then high; aen: the same rise, and a fall 1.5 ns
-*      before the paired edges of cycle 21; ideal steps through kit inverters
-vpe pes 0 pwl(0 {vdd} {tc-1.5n-5p} {vdd} {tc-1.5n+5p} 0)
+* ---- pfen (the aid PFD's enable): low (the PFD held in reset) until 3 ns before the
+*      first paired edge (tc - 3 ns, in refd(-1)'s high half: the release then comes at
+*      refd(-1)'s fall), then high; aen: low until 1.5 ns before the first paired edge,
+*      and a fall 1.5 ns before the paired edges of cycle 21; ideal steps through kit
+*      inverters
+vpe pes 0 pwl(0 {vdd} {tc-3n-5p} {vdd} {tc-3n+5p} 0)
 xpe 0 vdd pes pfen INVx1_ASAP7_75t_R
 vae aes 0 pwl(0 {vdd} {tc-1.5n-5p} {vdd} {tc-1.5n+5p} 0 {tc+21*4n-1.5n-5p} 0 {tc+21*4n-1.5n+5p} {vdd})
 xae 0 vdd aes aen INVx1_ASAP7_75t_R

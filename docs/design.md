@@ -47,8 +47,10 @@ project's own choices.
 | pump2 | `upd dnd aen icp vbn vbp vdd vss` |
 
 Two ports differ from the first interface of the blocks. The aid PFD has the extra
-input `en` (low holds it in reset; analog/pfd.sp), so that it pairs the first
-reference edge after enable with the divider edge of the same cycle. And wingen has
+input `en` (low holds it in reset; analog/pfd.sp), which releases it at the first
+falling edge of refd after en rises, so that the first pairing after den is refd(k+1)
+with the divider's first edge, where k is the reference cycle on whose edge den rose
+(the divider starts at den from the state it has at a div edge; analog/div.sp). And wingen has
 the extra output `refd`, the ref_buf edge delayed by the first of its two matched delay
 cells. It is the centre of the window, and the top joins it to the `ref_buf` port
 of the APD and of the aid PFD, so that both detectors compare the ring with the

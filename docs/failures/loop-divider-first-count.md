@@ -28,8 +28,13 @@ and the loop takes ren, den and the trigger edge from the last check as they are
 (benches/loop.py). In the design, then open with the logic: the divider started in
 step with the reference and the aid PFD held in reset until aen rises.
 
-Later. The aid PFD has a reset input, en (analog/pfd.sp), joined at the top to den,
-which the logic raises with the divider started in step with the reference; held in
-reset until en rises, it pairs the first reference edge after en with the divider
-edge of the same cycle. Bench aidzone tests that sequence (its enable figures are in
-analog/pfd.sp's header, at tt, ss and ff).
+Later. The design now defines the first pairing itself. The divider's standby state
+is the state of every cell at a div edge (all cells in (QA, QB) = (0, 1)), its
+output is held low until the first clock after den, and its clock gate passes den
+only while the ring is low, so that the first div edge comes on the ring's N-th
+rising edge after den (analog/div.sp). The aid PFD's enable en (den at the top)
+releases it only at the first falling edge of refd after en (analog/pfd.sp): the
+first pairing after den is refd(k+1) with the divider's first edge, where k is the
+reference cycle on whose edge den rose. Both are shown in a scratch deck at tt (the
+figures in analog/div.sp's and analog/pfd.sp's headers); bench aidzone's deck
+releases the PFD half a reference period before its first paired edges.
