@@ -146,7 +146,13 @@
 *   (the mean of the runs with the reference shifted by +100 and -100 ps after den:
 *   -103.4 / +96.6 ps and -91.1 / +108.9 ps). N = 24 with the ring at 6.966 GHz
 *   (band 3, 0.289 V): the first div edge on the ring's 24th rising edge after den.
-*   So the first count is N at N = 20, 24 and 28.
+*   So the first count is N at N = 20, 24 and 28. At ss (0.665 V, 125 C, R and C
+*   +15 %; N = 28, band 0, 0.30 V, 6.874 GHz) and ff (0.735 V, -40 C, R and C -15 %;
+*   N = 28, band 8, 0.389 V, 6.978 GHz), the reference shifted by +100 and -100 ps:
+*   the first div edge on the ring's 28th rising edge after den, then 28.000, div
+*   below 0.4 mV before it; the causing ring edge -82.7 / +117.3 ps (ss) and
+*   -92.1 / +107.9 ps (ff) from refd(k+1), +17.3 and +7.9 ps unshifted. D_div in
+*   these decks: 73.4 ps tt, 102.8 ps ss, 54.0 ps ff.
 *   Shorter decks of the same kind (the divider alone into the aid PFD, held, and
 *   5 fF; the ring from an ideal pulse through a 3-fin inverter; N = 20, tt): from den in the ring's low half and
 *   in its high half, the first div edge 19.80 and 20.30 ring periods after den,

@@ -124,14 +124,27 @@
 *   lies about 2 to 3 ps early, the replica's NAND and the divider's within a few ps
 *   of each other at tt.
 * - ss (0.665 V, 125 C, R and C +15 %; N = 28, band 0, 0.30 V, 6.874 GHz; the
-*   reference shifted by +100 ps after den): the release 40.7 ps after refd(k)'s
-*   fall, up2 and dn2 below 0.1 mV before it; the first pairing refd(k+1) with the
-*   divider's first edge (offset -82.7 ps: dn2 137.0 ps, up2 67.5 ps), and the three
-*   cycles after it paired in their own cycles (the ring's drift 73.3 ps a cycle).
-*   There up2 - dn2 exceeded the offset by 7.9 and 8.6 ps at offsets -9.4 and +63.8 ps:
+*   reference shifted by +100 and -100 ps after den): the release 40.7 ps after
+*   refd(k)'s fall, up2 and dn2 below 0.1 mV before it; the first pairing refd(k+1)
+*   with the divider's first edge (offset -82.7 ps: dn2 137.0 ps, up2 67.5 ps;
+*   +117.3 ps: up2 190.3 ps, dn2 64.6 ps), and the three cycles after it paired in
+*   their own cycles (the ring's drift 73.3 ps a cycle).
+*   There up2 - dn2 exceeded the offset by 7.9 to 8.6 ps at offsets -9.4, +63.8 and
+*   +117.3 ps:
 *   the balance point lies about 8 ps early at ss (-1.3 ps in bench aidzone on the
 *   former circuit, a bench whose ring is a kit inverter), an open point
 *   (docs/failures/pfd-balance-ss.md).
+* - ff (0.735 V, -40 C, R and C -15 %; N = 28, band 8, 0.389 V, 6.978 GHz; shifted
+*   +100 and -100 ps): the release 21.1 ps after refd(k)'s fall; the first pairing
+*   refd(k+1) with the divider's first edge (offset -92.1 ps: dn2 127.1, up2 34.9 ps;
+*   +107.9 ps: up2 140.5, dn2 33.3 ps), the three cycles after it in their own
+*   cycles; up2 - dn2 within 1.8 ps of the offset at -67.4 and -55.0 ps.
+* - start phase, tt, N = 28, the reference shifted by -1.2 and +1.2 ns after den: at
+*   -1.2 ns refd(k+1) came 0.8 ns after the release and the divider's first edge
+*   (causing ring edge) 1196.5 ps after refd(k+1): up2 1245.5 ps, dn2 45.6 ps; at
+*   +1.2 ns the divider's first edge came 2.0 ns after the release and 1203.4 ps
+*   before refd(k+1): dn2 1243.1 ps, up2 48.3 ps; in both the next three cycles kept
+*   the pairing (no cycle-off pairing whichever edge came first).
 * The figures below are of the former circuit (en released the PFD at once; the
 * replica without the NAND stage) and bench aidzone has not been rerun on this one:
 * its deck now raises the enable in refd(-1)'s high half, so that the release comes

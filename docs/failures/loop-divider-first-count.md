@@ -35,6 +35,6 @@ only while the ring is low, so that the first div edge comes on the ring's N-th
 rising edge after den (analog/div.sp). The aid PFD's enable en (den at the top)
 releases it only at the first falling edge of refd after en (analog/pfd.sp): the
 first pairing after den is refd(k+1) with the divider's first edge, where k is the
-reference cycle on whose edge den rose. Both are shown in a scratch deck at tt (the
-figures in analog/div.sp's and analog/pfd.sp's headers); bench aidzone's deck
+reference cycle on whose edge den rose. Both are shown in scratch decks at tt, ss
+and ff (the figures in analog/div.sp's and analog/pfd.sp's headers); bench aidzone's deck
 releases the PFD half a reference period before its first paired edges.

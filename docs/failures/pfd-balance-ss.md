@@ -3,9 +3,11 @@
 Symptom. In the scratch deck of analog/pfd.sp's header (ngspice 45 outside signoff,
 working tree after commit b9c7fc5 with the divider's new output NAND and latches and
 the replica's NAND; schematic), up2 - dn2 exceeded the offset (causing ring edge
-minus refd) by 7.9 and 8.6 ps at ss (offsets -9.4 and +63.8 ps, N = 28, 6.874 GHz),
-and by 1.8 to 2.7 ps at tt (offsets -64.8, -45.4, -63.0 ps): the aid loop balances
-with the ring edge about 8 ps before refd at ss and 2 to 3 ps before it at tt. Bench
+minus refd) by 7.9 to 8.6 ps at ss (offsets -9.4, +63.8 and +117.3 ps, N = 28,
+6.874 GHz), by 1.8 to 2.7 ps at tt (offsets -64.8, -45.4, -63.0 ps), and fell short
+of it by 1.7 to 1.8 ps at ff (offsets -67.4, -55.0 ps): the aid loop balances with
+the ring edge about 8 ps before refd at ss, 2 to 3 ps before it at tt and about 2 ps
+after it at ff. Bench
 aidzone on the former circuit gave -1.3 ps at ss and +1.7 ps at tt (analog/pfd.sp's
 header).
 
