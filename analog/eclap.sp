@@ -7,16 +7,22 @@
 * Main loop: refbuf -> wingen (window, refd, pul/pulb, rst_pac) -> apd (ring against
 * refd inside the window) -> pac (pulse width to held VP/VN) -> pump (equal pulses
 * of T_d, amplitudes VP/VN) -> lpf -> ring -> outbuf.
-* Aid loop: ring -> div (N = 20..28) -> pfd (against refd) -> dzc (dead zone) ->
-* pump2 into the same filter node; aen low powers pump2 down. den low stops the
-* divider and holds pfd in reset (pfd's ports: ref_buf div en up2 dn2 vdd vss, en
-* joined to den), so the aid PFD starts with the divider, and it and the dead-zone
-* creator keep running in lock with the aid pump off (upd and dnd watch for loss of
-* lock).
-* Hand-over: aidgate (analog/aidgate.sp) watches upd and dnd while aen is high and
+* Aid loop: ring -> div (N = 20..28) -> pfd (against refd) -> dzc (dead zone, its
+* outputs the nets upda and dnda) -> pump2 into the same filter node; aen low powers
+* pump2 down. den low stops the divider and holds pfd in reset (pfd's ports: ref_buf
+* div en up2 dn2 vdd vss, en joined to den), so the aid PFD starts with the divider, and
+* it and the dead-zone creator keep running in lock with the aid pump off (upd and dnd
+* watch for loss of lock).
+* Hand-over: aidgate (analog/aidgate.sp) watches upda and dnda while aen is high and
 * holds the main pump's next pulse off (wingen's pump gate pg) after every reference
 * cycle in which one passed, so that the aid loop wins wherever its pulses pass; with
 * aen low it is cleared and pg is high.
+*
+* Aid activity to the logic: two pulse stretchers (analog/pstretch.sp), one on upda and
+* one on dnda, drive the ports upd and dnd, so that every creator pulse that moves charge
+* through pump2 reaches the logic's catcher (rtl/eclap_pulsecatch.sv) at least 70 ps
+* wide, above its flop's 55 ps minimum set pulse; pump2 and aidgate keep the creator's own
+* pulses.
 *
 * Joins that the ports do not show: wingen's pump gate pg comes from aidgate, which
 * also takes ref_buf and refd for its timing; wingen vc and dzc vdz take vbn, so the
@@ -25,7 +31,7 @@
 * capacitor of the filter.
 *
 * Ports: ref_in and the codes in; clk_out out; ref_buf, div, upd and dnd out to the
-* logic (its clock, the divider it counts, and the aid activity).
+* logic (its clock, the divider it counts, and the aid activity, stretched).
 
 .subckt eclap ref_in clk_out ref_buf div upd dnd
 + b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen m0 m1 m2 m3 m4 ren den aen vdd vss
@@ -41,7 +47,9 @@ xring   vctl b0 b1 b2 b3 ren ring vdd vss ring
 xoutbuf ring clk_out vdd vss outbuf
 xdiv    ring den m0 m1 m2 m3 m4 div vdd vss div
 xpfd    refd div den up2 dn2 vdd vss pfd
-xdzc    up2 dn2 vbn upd dnd vdd vss dzc
-xpump2  upd dnd aen icp vbn vbp vdd vss pump2
-xaidgate upd dnd aen ref_buf refd pg vdd vss aidgate
+xdzc    up2 dn2 vbn upda dnda vdd vss dzc
+xpump2  upda dnda aen icp vbn vbp vdd vss pump2
+xaidgate upda dnda aen ref_buf refd pg vdd vss aidgate
+xpsu    upda upd vdd vss pstretch
+xpsd    dnda dnd vdd vss pstretch
 .ends eclap

@@ -45,6 +45,7 @@ project's own choices.
 | pfd | `ref_buf div en up2 dn2 vdd vss` |
 | dzc | `up2 dn2 vdz upd dnd vdd vss` |
 | pump2 | `upd dnd aen icp vbn vbp vdd vss` |
+| pstretch | `in out vdd vss` |
 
 Two ports differ from the first interface of the blocks. The aid PFD has the extra
 input `en` (low holds it in reset; analog/pfd.sp), so that it pairs the first
@@ -70,11 +71,14 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
   Which ring edge the divider's first count lands on stays the divider's (its reset
   state); a wrong one shows as a pairing slip, which the logic realigns at most 8 times
   an acquisition (register KCNT_HI [7:4] counts them) before it gives cal_err.
-- `upd` and `dnd` reach the logic through a pulse-stretching catcher
-  (rtl/eclap_pulsecatch.sv): each pulse sets a flag through its asynchronous set, which
-  ref_buf samples and clears; its minimum pulse is 55 ps (the kit's set pulse width
-  at SS), and narrower ones, at the dead zone's edge, may be missed (that header gives
-  why that is safe).
+- The creator's outputs (the top's nets `upda` and `dnda`) drive pump2 and aidgate
+  directly; the top's ports `upd` and `dnd`, the logic's inputs, are the outputs of two
+  pulse stretchers (analog/pstretch.sp, one on each), which turn every creator pulse
+  that moves charge through pump2 into one of at least 70 ps at every corner, ending
+  within 1.5 ns of the pulse. The logic's pulse-stretching catcher
+  (rtl/eclap_pulsecatch.sv) sets a flag through its asynchronous set, which ref_buf
+  samples and clears; its minimum pulse is 55 ps (the kit's set pulse width at SS),
+  which the stretchers' outputs exceed.
 - ibias `en` is tied to `vdd`: the reference stays on in standby, since every block
   that wakes needs it.
 - prechg drives the filter node `icp` (the node of C1 and C2), so that a preset
