@@ -7,11 +7,12 @@
 * pulses of a few ps to tens of ps near its dead zone's edge, which already move charge
 * through the aid pump (analog/pump2.sp). This cell turns every such pulse into one of at
 * least 70 ps, so that the logic's lock test sees all aid activity that moves charge. It
-* is instanced twice at the top (analog/eclap.sp), on upd and on dnd; the creator's
-* outputs keep driving the aid pump and the hand-over gate directly.
+* is instanced twice at the top (analog/eclap.sp), on the creator's outputs (the nets
+* upda and dnda there), and drives the ports upd and dnd; the creator's outputs keep
+* driving the aid pump and the hand-over gate directly.
 *
-* Ports: in (upd or dnd), out (to the logic), vdd, vss. The input net's wire load is the
-* creator's (its output's {cwire}); out carries its own here.
+* Ports: in (the creator's upd or dnd output), out (to the logic), vdd, vss. The input
+* net's wire load is the creator's (its output's {cwire}); out carries its own here.
 *
 * Topology: a set-hold gate reset by a delayed copy of its own state.
 * - Set-hold gate (an AOI21): sb = NOT(in OR (q AND qdb)). Pull-down: Ns (gate in) beside
@@ -41,8 +42,8 @@
 * - Ns: nmos_lvt, 2 fins. The aid pump's input is an rvt NAND of two 2-fin devices in
 *   series (analog/pump2.sp); an lvt set device conducts on a runt that the pump's NAND
 *   does not pass, and 2 fins overcome the pull-up (two 1-fin rvt devices in series,
-*   turning off as in rises) at once. The input's load is Ns and Npi: 0.16 fF of charge
-*   over vdd at tt (Figures, cin_ff), beside the pump's 2 + 2 fins and the gate's 4-fin
+*   turning off as in rises) at once. The input's load is Ns and Npi: 0.14 to 0.19 fF of
+*   charge over vdd (Figures, cin_ff), beside the pump's 2 + 2 fins and the gate's 4-fin
 *   lvt set device, and far less than the 3 to 5 fF of the logic's input that the
 *   creator's outputs drove at the top before this cell. Still, near the dead zone's
 *   edge it moves the aid pump's charge by tens of percent (Figures; a 1-fin set device
@@ -78,7 +79,7 @@
 * cell on upd and on dnd into 5 fF each; the aid PFD's outputs from kit inverters, 28
 * pulse pairs a side, offsets 0.5 ps apart across the dead zone's edge, then 25 ps to
 * 3 ns; widths at vdd/2; benches/pstretch.sp says what each figure means):
-*              w_q (ps)       below w_q (ps, fC)   minimum (ps)   no output (ps)  margin (ps)
+*              w_q (ps)       below w_q (ps, fC)   minimum (ps)  no output (ps) margin (ps)
 *              up     dn      up          dn       up     dn      up     dn       up    dn
 *   tt        13.00  12.68   12.24 0.022  11.92 0.052  6.54   6.12  5.19   4.68   6.46  6.56
 *   ss        18.29  16.60   17.51 0.099  15.80 0.031  8.94   8.88  7.61   7.56   9.35  7.72
@@ -120,7 +121,22 @@
 *   down, 0.039 against 0.098 fC); -15 to -25 % one pair (0.5 ps of offset) further. The
 *   bound of 5 % is not met (docs/failures/pstretch-input-load.md); the aid pump's first
 *   charge moves by 0.1 to 0.2 ps of offset.
-* Not run: mismatch, doubled wire loads, temperatures other than the corners' own, a
+* Doubled wire loads (cwire = 0.3 fF on every local net of the bench's blocks: the bench's
+*   own deck, run.sp of build/signoff/ps_C from the runs above with that one parameter
+*   changed, ngspice outside signoff, ss and ff; schematic), up / down:
+*   ss: w_q 27.40 / 25.78 ps (below it 21.73 / 14.37 ps), minimum 10.71 / 12.01 ps, no
+*       output at 9.34 / 10.67 ps, margin 16.69 / 13.77 ps; outputs 205.7 ps, gone at
+*       most 274 ps after the input's end.
+*   ff: up w_q 12.01 ps (below 11.29), minimum 5.76, no output at 4.27, margin 6.25 ps;
+*       down, the creator's edge moved past the ladder's fine steps: its last fine pulse
+*       (5.04 ps at 33 ps of offset) moved nothing and gave no output (0.06 mV), the next
+*       (16.32 ps at 40 ps) moved 1.27 fC with a full output, so the ladder gives no w_q
+*       or minimum there (dn_margin_ps printed 0). Outputs 107.0 ps, gone at most 147 ps
+*       after the input's end.
+*   missed_n 0 and partial_n 0 on both sides at both corners.
+* The bench's tt run repeated on commit efb6dc7 (`--out build/signoff/ps_tt_c`) gave
+*   every figure above to the digit.
+* Not run: mismatch, temperatures other than the corners' own, a
 *   second pulse within T_d after an output's end, the whole loop (bench loop) with
 *   this cell.
 
