@@ -67,7 +67,8 @@ printed CI's figures exactly.
    rtl/ in the run folder and acting through d_cosim (benches/loop_logic.py: the build,
    the bridges and their delays and thresholds). ref_in a 250 MHz 0-to-vdd square with
    50 ps edges (PWL) through 200 ohm and a 10 fF pad, from REF_START; clk_out into
-   20 fF; ref_buf, div, upd, dnd into 5 fF each and into the logic. Every node starts
+   20 fF; ref_buf, div, upd, dnd (the pulse stretchers' outputs) into 5 fF each and into
+   the logic. Every node starts
    from zero (uic) but the filter's (icp, the C1 node, vctl: the preset's control
    voltage) and the bias reference's (its operating point, step 0); the bench fails if
    vbn at the first paired reference edge is more than BIAS_TOL (2 mV) off its operating
@@ -824,7 +825,7 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     body += loop_logic.bus_sources(ref + d_rb, writes, FIRST_WRITE, RST_AT, tail_from)
     body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f} "
                 + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
-    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", "v(upd)", "v(dnd)",
+    probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", *AID_NODES,
               "i(vdd)", "v(ren)", "v(den)", "v(aen)", "v(pen)", "v(lg_d_ren)", "v(lg_lock)"]
     probes += [f"v(lg_rd{i})" for i in range(8)]
     deck = folder / "loop.sp"
@@ -840,6 +841,10 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     return deck, t_stop, t_refd1, probes, start
 
 
+# The aid pulses counted: the dead-zone creator's own outputs (the top's nets upda and
+# dnda, into the aid pump and the hand-over gate), not the ports upd and dnd, which the
+# pulse stretchers drive for the logic (analog/pstretch.sp).
+AID_NODES = ("v(xdut.upda)", "v(xdut.dnda)")
 MODEL_CYCLES = 120         # reference cycles of the model's run (it must settle within them)
 
 
@@ -904,7 +909,7 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
     figures["slips_net"] = int(slip.sum())
     ref_cycles = edges + centre                # refd's edges, one a reference cycle
     pulses = np.concatenate([loop_measure.pulse_cycles(time, data[name], VDD, ref_cycles)
-                             for name in ("v(upd)", "v(dnd)")])
+                             for name in AID_NODES])
     figures["aid_pulses"] = int(pulses.size)
     figures["aid_pulses_after_aen"] = (int(np.count_nonzero(pulses > aid_off_cycle))
                                        if aid_off_cycle is not None else 0)

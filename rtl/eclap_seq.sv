@@ -41,17 +41,20 @@
 //              first ref_buf edge at which the synchronised div count differs from its
 //              value on den's edge, i.e. once the divider's first edge after den has
 //              come (two to three cycles after it, the synchroniser's latency).
-//              Choice for the aid PFD's first pairing: at the top den also releases
-//              the aid PFD (analog/pfd.sp, en), which then takes refd of den's own
-//              cycle at once, whatever the divider's first count after den is
-//              (docs/failures/loop-divider-first-count.md); a first count longer than
-//              one ring edge pairs that refd with the divider's first edge, a long up2
-//              pulse. With aen low until that first edge has come, that pairing never
-//              reaches the aid pump: the pump acts only on pairings that begin after
-//              the divider's first edge, each a reference edge with the divider edge
-//              that follows it. Which ring edge the divider triggers on stays the
-//              circuit's (its first count); a wrong one shows as a slip, below. No
-//              edge within ARM_CYCLES: a realign (below), counted as one.
+//              The start of the aid path, one behaviour in analog/div.sp, analog/pfd.sp
+//              and here: ren and den rise together on ref_buf edge k (S_RESTART's
+//              end); the divider starts from its standby state, the state at a div
+//              edge, so its first edge comes on the ring's N-th rising edge after den,
+//              one reference period of ring edges later, in step with the reference;
+//              the aid PFD is released at the first falling edge of refd after den
+//              (en at the top is den), so its first pairing is refd(k+1) with the
+//              divider's first edge, whichever comes first, for any start within
+//              about half a reference period. aen waits here until that first edge
+//              has been counted, so the aid pump acts only on pairings of a divider
+//              that has counted. Which ring edge the divider triggers on stays the
+//              circuit's; a wrong one shows as a slip, below. No edge within
+//              ARM_CYCLES: a realign (below), counted as one. Bench loop shows this
+//              start on transistors with this logic acting (benches/loop.py).
 //   S_ACQ      the aid loop acquires (aen high). Windows of L cycles (register
 //              LOCK_WIN, reset value LOCK_WIN = 32; below LOCK_WIN_MIN acts as
 //              LOCK_WIN_MIN): LOCK_GOOD windows in a row with a div count of exactly L

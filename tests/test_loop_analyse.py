@@ -55,8 +55,8 @@ def waveforms(dev_of_cycle, pulses=(), slip_at=None):
     upd = [refd[c] + 20e-12 for c in pulses]
     return {"time": t, "v(xdut.ring)": square(ring, t, 0.5 * T_O), "v(ref_buf)": square(ref_buf, t, 2e-9),
             "v(xdut.refd)": square(refd, t, 1e-9), "v(xdut.vctl)": np.full(t.size, 0.38),
-            "v(xdut.vbn)": np.full(t.size, 0.44), "v(upd)": square(upd, t, 8e-12),
-            "v(dnd)": np.zeros(t.size), "i(vdd)": np.full(t.size, -1e-3)}
+            "v(xdut.vbn)": np.full(t.size, 0.44), loop.AID_NODES[0]: square(upd, t, 8e-12),
+            loop.AID_NODES[1]: np.zeros(t.size), "i(vdd)": np.full(t.size, -1e-3)}
 
 
 @pytest.fixture
