@@ -99,10 +99,10 @@ printed CI's figures exactly.
    start_ps) with phase_err0_ps, the ring minus refd at the first paired edge as the
    run gave it (the bench fails if that lies more than START_CHECK, a tenth of the
    ring period, from the start it set: a wrong edge or sign), and fails if the logic
-   raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (30, counted
+   raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (28, counted
    from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
    the reference phase step, with the aid pump off if the logic has locked by then.
-   The run ends CYCLES (51) reference cycles after the first paired edge; the counts
+   The run ends CYCLES (47) reference cycles after the first paired edge; the counts
    and their reasons are at AID_ACQ_CYCLES below. The logic's figures: ren_edge,
    aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
    logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
@@ -256,19 +256,22 @@ START_CHECK = 0.1          # the run's ring - refd at the first edge lies within
 # running (the tt, N = 28 loop deck of run build/signoff/loop6 on commit 913baef cut to
 # 16 ns, with ren held low and as run, one thread each, side by side), so 14 such
 # cycles cost about 9 of the closed loop's, against the former start's 3 ns before ren
-# and about a cycle from ren to the first refd edge. To keep CI's ff runs (about 100 minutes on
-# commit 913baef) within its time-out, MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are 3
-# cycles shorter than the counts above give (19 and 16): the main path's settling before
-# the step and after it are judged 3 cycles sooner, which makes lock harder to reach,
-# not easier; the logic now powers the aid pump down on its own lock decision, before
-# the former AID_OFF_CYCLE (32) wherever it locks.
+# and about a cycle from ren to the first refd edge; and the loop deck holds 1138
+# transistor instances in place of 1080 (the divider's and the aid PFD's start, the
+# two pulse stretchers). To keep CI's ff runs (about 97 minutes on commit 913baef, at
+# 57 cycles) within the bench's time-out, MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are
+# 5 cycles shorter than the counts above give (19 and 16): the main path's settling
+# before the step and after it are judged 5 cycles sooner, which makes lock harder to
+# reach, not easier. The logic now powers the aid pump down on its own lock decision
+# (two windows of LOCK_WIN_LOADED cycles with no aid pulse), before the former cycle 32
+# wherever it locks.
 AID_ACQ_CYCLES = 10        # the aid loop's pull-in from the farthest start to the capture's edge
-MAIN_SETTLE_CYCLES = 16    # the main path from the capture's edge to the judged span before the step
-POST_SETTLE_CYCLES = 13    # from the step to the first judged cycle at the run's end
+MAIN_SETTLE_CYCLES = 14    # the main path from the capture's edge to the judged span before the step
+POST_SETTLE_CYCLES = 11    # from the step to the first judged cycle at the run's end
 PRE_SPAN = 4               # cycles before the step over which the lock before it is judged
 SPAN = 8                   # the last cycles over which lock, power and spur are judged
-STEP_CYCLE = AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN   # the first refd edge of the step (30)
-CYCLES = STEP_CYCLE + POST_SETTLE_CYCLES + SPAN                # reference cycles from the first paired refd edge (51)
+STEP_CYCLE = AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN   # the first refd edge of the step (28)
+CYCLES = STEP_CYCLE + POST_SETTLE_CYCLES + SPAN                # reference cycles from the first paired refd edge (47)
 # The logic's start (loop_logic): the reference from REF_START, rst_n at RST_AT (before
 # the first edge, so the register block leaves reset on edge 1 and takes the first
 # write on edge FIRST_WRITE), the preset's writes with the lock detector's window and

@@ -27,18 +27,18 @@
 // transitions of 5 to 20 ps (37.3 to 41.1 ps at TT, 25.3 to 30.5 ps at FF; with CLK
 // high, the larger of its two cases; /opt/orfs/flow/platforms/asap7/lib/NLDM/
 // asap7sc7p5t_SEQ_RVT_{SS,TT,FF}_nldm_220123.lib, read for this header, no simulation).
-// A pulse of at least 55 ps sets the flag at every corner; a narrower one (a few ps, at
-// the dead zone's edge) may set it, leave it unset or leave it metastable for s1 and
-// s2 to resolve: it is counted or missed, never counted twice, and never reaches the
-// sequencer as an unknown level. Why missing it is safe: the logic reads the pulses
-// only to find aid activity. Lock waits for windows with the exact count and no
-// counted pulse; a missed pulse means that the divided edge lies less than the dead
-// zone plus 55 ps from refd, and lock then turns the aid pump off (aen low), so that
-// pulse no longer acts. A pairing slip (the divided edge a whole ring period, 143 to
-// 200 ps, off the main loop's edge, less the dead zone) and a loss of lock (an error
-// that grows every cycle) give pulses that pass 55 ps. A catcher that resolves
-// narrower pulses needs a stretcher in the dead-zone creator's output stage, in the
-// circuit, not in this logic.
+// A pulse of at least 55 ps sets the flag at every corner; a narrower one may set it,
+// leave it unset or leave it metastable for s1 and s2 to resolve: it is counted or
+// missed, never counted twice, and never reaches the sequencer as an unknown level.
+// At the top the dead-zone creator's pulses (a few ps to tens of ps near its dead
+// zone's edge) reach upd and dnd through the pulse stretchers (analog/pstretch.sp):
+// every creator pulse that moves 0.1 fC or more through the aid pump comes out at
+// least 112.8 / 155.1 / 84.5 ps wide at tt / ss / ff (bench pstretch, schematic; that
+// cell's header names the runs), above this catcher's 55 ps, and ends within 0.21 ns of
+// the creator's pulse, so it counts in one cycle. A creator pulse below the stretcher's
+// minimum (6.1 to 6.5 ps at tt, 8.9 at ss, 4.6 to 5.5 at ff) gives no output that
+// crosses vdd / 2 and is not counted: bench pstretch's narrowest pulses are that test,
+// below the narrowest pulse that moves 0.1 fC (9.8 to 18.3 ps over the corners).
 `timescale 1ps/1fs
 module eclap_pulsecatch (
   input  logic clk,     // ref_buf

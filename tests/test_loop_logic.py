@@ -147,3 +147,54 @@ def test_the_precharge_code_is_the_nearest_tap(monkeypatch):
     monkeypatch.setattr(loop, "VDD", 0.665)
     assert loop.precharge_code(0.318) == 7           # ss: 0.191 + 0.019 k, 0.324 nearest
     assert loop.precharge_code(0.10) == 0 and loop.precharge_code(0.60) == 15
+
+
+def logic_run(status_by_edge, t_refd1=1e-9 + 14 * T + 60e-12, first=14, aen=(2, 20), lock_at=20, kcnt_hi=0x20, ren_at=None):
+    """Synthetic waveforms of the logic's outputs in a loop run: ref_buf edges at
+    1 ns + k T; STATUS values by edge (from edge 9), KCNT_HI in the last cycles."""
+    n_edges = len(status_by_edge) + 9 + 3
+    t = np.arange(0, 1e-9 + n_edges * T, 5e-12)
+    rb = 1e-9 + T * np.arange(n_edges)
+    data = {"time": t, "v(ref_buf)": np.where(((t - 1e-9) % T) < T / 2, VDD, 0.0) * (t >= 1e-9 - 1e-12)}
+    ren_at = rb[first - 1] + 31e-12 if ren_at is None else ren_at
+    data["v(lg_d_ren)"] = np.where(t >= ren_at, VDD, 0.0)
+    on, off = (t_refd1 + (c + 0.3) * T for c in aen)
+    data["v(aen)"] = np.where((t >= on) & (t < off), VDD, 0.0)
+    data["v(lg_lock)"] = np.where(t >= t_refd1 + (lock_at + 0.3) * T, VDD, 0.0)
+    data["v(xdut.vctl)"] = np.full(t.size, 0.3)
+    value = np.zeros(t.size, dtype=int)
+    for k, v in enumerate(status_by_edge):
+        value[t >= rb[9 + k] + 0.1e-9] = v
+    tail = rb[9 + len(status_by_edge)] + T / 2
+    value[t >= tail] = kcnt_hi
+    for b in range(8):
+        data[f"v(lg_rd{b})"] = VDD * ((value >> b) & 1).astype(float)
+    start = {"t_ren": ren_at, "v0": 0.3, "first": first, "status_from": 9,
+             "tail_from": 9 + len(status_by_edge)}
+    return data, start
+
+
+def test_logic_figures_read_the_states_aen_lock_and_realigns(monkeypatch):
+    monkeypatch.setattr(loop, "VDD", VDD)
+    arm, acq, lock = 0xF0, 0x90, 0xA1
+    states = [0x70, 0x80, 0x80, 0x80, arm, arm, arm] + [acq] * 14 + [lock] * 10
+    data, start = logic_run(states)
+    t_refd1 = 1e-9 + 14 * T + 60e-12
+    figures, aid_off = loop.logic_figures(data, t_refd1, start)
+    assert figures["aen_on_cycle"] == 2 and figures["aen_off_cycle"] == 20 and aid_off == 20
+    assert figures["aen_rises"] == 1 and figures["aen_falls"] == 1
+    assert figures["logic_lock_cycle"] == 20 and figures["logic_locked_end"] == 1
+    assert figures["realigns"] == 2 and figures["realign_states"] == 0
+    assert figures["lol"] == 0 and figures["cal_err"] == 0
+    assert figures["vctl_drift_ren_mv"] == pytest.approx(0.0)
+
+
+def test_logic_figures_count_realigns_and_refuse_a_ren_elsewhere(monkeypatch):
+    monkeypatch.setattr(loop, "VDD", VDD)
+    states = [0x70, 0x80, 0xF0, 0xE0, 0xE0, 0xF0, 0x90, 0x90, 0xA1, 0xA3]
+    data, start = logic_run(states, kcnt_hi=0x10, aen=(3, 8), lock_at=8)
+    figures, _ = loop.logic_figures(data, 1e-9 + 14 * T + 60e-12, start)
+    assert figures["realign_states"] == 1 and figures["realigns"] == 1 and figures["lol"] == 1
+    start["t_ren"] += 5e-12
+    with pytest.raises(L.LogicError):
+        loop.logic_figures(data, 1e-9 + 14 * T + 60e-12, start)
