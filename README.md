@@ -107,26 +107,42 @@ pull-in's overshoot and slow return (tt and ff at N = 28), the step's slow tail 
 N = 20, and at ss, N = 20 a resting point 11 ps early of the lock point that the bench
 measures (lock_corners above).
 
-How the loop runs (benches/loop.py). Every analog block is transistors; the bench
-stands in for the logic, which does not act in this run yet (the d_cosim wrapper
-exists, rtl/eclap_ctrl_cosim.sv, but is not in the deck): it presets the band
-(chosen by short runs of the ring at this corner), the gain code that the trim law
-gives for the K_VCO that the preset measured (model/loop_gain.py), the control
-voltage (the ring's measured voltage for the channel, within 0.02 %) and the
-divider's start; the bias reference starts at its operating point. Its decks read
-the cells with each set of identical parallel transistors (drawn as instances for
-bench detpump's mismatch) as one instance of m = their number, exact without
-mismatch (benches/loop.py's header; bench model's decks the same). Each of CI's six
-runs starts from its own phase of the ring period (the divider's trigger edge against
-the first refd edge, positive when the ring is late): tt +7/16 (N = 28) and -5/16
-(N = 20), ss -7/16 and +3/16, ff +5/16 and -3/16, so that the six cover both halves of
-the period and every corner has one start more than a quarter period from its lock
-point (benches/loop.py, START_FRAC; `make capture` sweeps eight phases at one corner).
-aen rises 1 ns after the first refd edge and falls 1 ns after edge 32 (the aid pump
-powered down, as the logic does once locked; the divider, the aid PFD and the
-dead-zone creator keep running, so that upd and dnd can show a loss of lock); from
-edge 33 every reference edge comes 30 ps later (a reference phase step, ring early);
-the run is 57 reference cycles, counts whose reasons are in benches/loop.py
+How the loop runs (benches/loop.py). Every analog block is transistors, and the logic
+acts: eclap_ctrl is built from rtl/ in the run folder (ngspice's vlnggen script:
+Verilator, then g++ at -Os, no -march option) and runs through d_cosim, one input and
+one output vector (rtl/eclap_ctrl_cosim.sv), with stated bridges (benches/loop_logic.py:
+into the logic one threshold at vdd/2 and 1 ps, the logic's outputs 20 ps after their
+input event, out of it 0-to-vdd edges of 20 ps into 1 kohm at each of the IP's code and
+enable ports); ref_buf, div, upd and dnd reach it from the IP, upd and dnd through the
+drawn pulse stretchers (analog/pstretch.sp). The bench presets, as a user would, through
+the register bus, one write a reference cycle: CTRL with bypass and hold (a start with
+the forced codes that leaves the ring, the divider and the precharge off until the
+logic starts them), BAND_SET (the band that short runs of the ring at this corner
+choose), GAIN_SET (the code that the trim law gives for the K_VCO that the preset
+measured, model/loop_gain.py), PRE_SET (the precharge code nearest the preset's
+control voltage, kept for wake), LOCK_WIN = 4 and PRE_ACQ = 0 (the product's reset
+values are 32 and 64 cycles), and CHAN = N, whose write starts it; the filter starts at
+the control voltage that the preset measured for the channel (within 0.02 %), the bias
+reference at its operating point. The logic then drives every code and enable: it
+raises ren and den together on one ref_buf edge (edge 13 from the first, through
+S_PREACQ and S_RESTART), raises aen once the divider's first edge has been counted
+(S_ARM) and drops it on its own lock decision (two windows of 4 cycles with the exact
+div count and no aid pulse); the bench drives no enable. The aid path starts in step
+with the reference: the divider's first edge after den comes on the ring's N-th rising
+edge (its standby state is the state at a div edge, analog/div.sp) and the aid PFD is
+released at refd's next fall (analog/pfd.sp), so its first pairing is the next refd
+edge with the divider's first edge. Without more the ring would start within a few ps
+of that refd edge (the figure natural_start_ps: -10.5 ps at tt, N = 28 and +7.5 ps at
+tt, N = 20 on commit 9c8f2e3's blocks); each of CI's six runs starts from its own phase
+of the ring period instead, set by one jump of the reference from the edge after ren
+on (the divider's trigger edge against the first paired refd edge, positive when the
+ring is late): tt +7/16 (N = 28) and -5/16 (N = 20), ss -7/16 and +3/16, ff +5/16 and
+-3/16, so that the six cover both halves of the period and every corner has one start
+more than a quarter period from its lock point (benches/loop.py, START_FRAC; `make
+capture` sweeps eight phases at one corner). From the first paired refd edge, edge 28 on
+every reference edge comes 30 ps later (a reference phase step, ring early); the run is
+47 reference cycles from that edge, after the 14 of the logic's start, counts whose
+reasons are in benches/loop.py
 (AID_ACQ_CYCLES). Lock is judged at the lock point that the design holds (the ring's
 offset from refd where the main path's settled charge is zero at this gain code,
 measured in the same bench, lock_point_ps), not at refd: over the 8 cycles at the
