@@ -259,7 +259,6 @@ CAPTURE_RESOLUTION = 2e-12   # s, the asked bracket at the end of the bisection
 CAPTURE_LINEARITY = 5e-12
 PAC_PERIOD = 1.6e-9        # the PAC bank's cycle: pulses, hold, 1 ns of reset
 AID_PERIOD = 1.6e-9        # the aid deck's cycle
-AID_RELEASE = (0.15e-9, 0.35e-9)   # the aid deck's releasing reference pulse (rise, fall), before its first cycle
 # The gain codes whose PAC is simulated (the PAC bank), and the runs of codes between
 # which G_t is interpolated linearly in the code: the PAC's current is
 # 2.5 uA x (1 + g4) x (16 + g[3:0]) (analog/pac.sp), linear in the code from 0 to 15
@@ -1173,12 +1172,16 @@ def aid_run(bench, div_delay, offsets, name, currents=False):
     up2 width, dn2 width).
     """
     period = 1 / (TOP_CHANNEL * F_REF)
-    t_start = 0.5e-9
-    # A first reference pulse, before the measured cycles and with no divider edge: the
-    # aid PFD is released at the first falling edge of its reference input after en
-    # (analog/pfd.sp; en is held high here), so this pulse's fall releases it, and the
-    # first measured cycle pairs its own edges, as every later one does.
-    ref_pts, div_pts = [(0.0, 0)] + pulse_points(AID_RELEASE[0], AID_RELEASE[1])[1:], [(0.0, 0)]
+    # A first cycle before the measured ones, its reference and divider edges together
+    # (offset 0, inside the dead zone), not measured: the aid PFD is released at the
+    # first falling edge of its reference input after en (analog/pfd.sp; en is held high
+    # here), so whether the PFD's release latch comes out of the supply's ramp released
+    # or not, the first measured cycle pairs its own edges, as every later one does.
+    ref_pts, div_pts = [(0.0, 0)], [(0.0, 0)]
+    t_first = 0.5e-9
+    ref_pts += pulse_points(t_first, t_first + AID_PERIOD / 2)[1:]
+    div_pts += pulse_points(t_first + div_delay, t_first + div_delay + period)[1:]
+    t_start = t_first + AID_PERIOD
     for k, off in enumerate(offsets):
         t_ref = t_start + k * AID_PERIOD
         t_div = t_ref + off + div_delay
