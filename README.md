@@ -32,7 +32,8 @@ and Phase-to-Analog Converter" (sections II and III).
                                 └─► pfd ◄──div── div (TSPC, N = 20..28, m[4:0]) ◄──────────────┘
                                       │up2,dn2
                                       ▼
-                                     dzc ──upd,dnd──► pump2 ──► icp (same filter node)
+                                     dzc ──upda,dnda──► pump2 ──► icp (same filter node)
+                                      └──upda,dnda──► pstretch (x2) ──upd,dnd──► the logic
  ibias ─► vbn, vbp to every block that mirrors a current
 ```
 
@@ -53,14 +54,17 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs:
 vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window, logic and reset in
-CI's run of commit 7dc5a27 (below); detpump build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27
-(below); model
-build/signoff/model_C and loop build/signoff/loop6 (`--corner tt,ss,ff --at
-chan=20,28`), both on commit 913baef. CI's run of commit 7dc5a27 (`.ci/run` on a clean
-clone with an empty HOME, 8 cores, 2026-12-21) ended SIGNOFF OPEN, exit 0, every failure
-on signoff/pending, 11 of the 24 spec items passed, and printed every row's figure
-above again to the digits shown (its cells and benches are those of the runs named;
-the commits between change comments, docs and the time-outs).
+CI's run of commit 7dc5a27 (below) for window, and build/signoff/logic_idle and
+reset_idle on commit 91b1eb7 for logic and reset; detpump build/signoff/dp_ff and dp_tt
+(dd6142c) and, at ss, CI's run of 7dc5a27; model build/signoff/m3 (`--corner tt,ss,ff`)
+on commit e24929c; loop build/signoff/l3_tt28 (tt, N = 28, commit d197673) and, for the
+other runs, CI's run of commit 9b69b28 (the loop's deck and logic those of e24929c).
+That CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, from 15:00 on
+2026-12-21) ran the logic in every loop run; its bench model failed at every corner
+on that commit's aid deck (a releasing reference pulse that the aid PFD paired with
+the divider's first edge: "an offset beyond the dead zone passed no pulse"), mended in
+commit e24929c, whose bench model run m3 above gives every model row; no CI run was
+made on e24929c or later.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -71,19 +75,19 @@ the commits between change comments, docs and the time-outs).
 | static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.371 MHz (ff; ff 3.371 to 3.646); tt 4.601 to 5.538; ss 4.555 to 5.231 | M, bench model | met at every corner |
-| phase_margin after gain trim | at least 50 deg | 59.66 deg (ss); tt 60.91 to 62.20; ss 59.66 to 61.34; ff 60.06 to 60.83 | M, bench model | met at every corner |
-| relock from standby to 10 ps | at most 1.5 us | 1.248 us (ss); tt 0.648 to 0.948; ss 0.380 to 1.248; ff 0.476 to 0.948 | M, bench model | met at every corner |
-| cold_start with band search | at most 10 us | 8.514 us (ss); tt 7.930 to 7.938; ss 7.938 to 8.514; ff 7.630 to 7.938 | M, bench model | met at every corner |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.407 MHz (ff); 3.407 to 5.384 MHz over the 27 values (9 channels, 3 corners) | M, bench model | met at every corner |
+| phase_margin after gain trim | at least 50 deg | 59.88 deg (ss); 59.88 to 62.11 deg over the 27 values | M, bench model | met at every corner |
+| relock from standby to 10 ps | at most 1.5 us | 1.248 us (ss); 0.380 to 1.248 us over the 10 values | M, bench model | met at every corner |
+| cold_start with band search | at most 10 us | 8.514 us (ss); 7.634 to 8.514 us over the 11 values | M, bench model | met at every corner |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late) no slip, but -11.26 ps from the lock point before the step (worst 11.42 ps; the loop's overshoot, docs/failures/loop-late-start.md); locked after the step (worst 6.55 ps); fout 6.99929 GHz, band 3, gain code 11 | T, bench loop | missed: pending |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 20 from -5/16: locked (lock at cycle 8, 32 ns; +3.74 ps from refd; code 11); ss N = 28 from -7/16: locked (cycle 15, 60 ns; +0.13 ps; code 12); tt N = 28: 0 (above); ss N = 20 from +3/16: no value, the loop rests 11.2 ps early of the measured lock point (docs/failures/loop-lock-point-ss20.md); ff N = 20 from -3/16: 0, locked before the step (cycle 13, 52 ns; +3.67 ps from refd; code 7) and after it every edge within 3.63 ps of the lock point but -133 ppm off the channel, outside the judge's 1e-4; ff N = 28 from +5/16: no value, the pull-in overshot to -17.3 ps from the lock point and was still 9.1 ps early at the run's end (docs/failures/loop-pull-in-overshoot-ff.md) | T, bench loop | missed: pending |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 42.4 % (ss N = 28: 42.2 ns transistors, 24.3 ns model); tt N = 20 27.3 %; tt N = 28 18.2 %; ff N = 20 316.6 % (35.6 ns against the model's 148.4 ns); ss N = 20 and ff N = 28 no value (not settled) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed: pending |
-| spur at 250 MHz, ss | at most -32 dBc | ss N = 28 -77.5 dBc; ss N = 20 no value (the bench failed there; -70.3 dBc printed before); -77.5 to -70.8 dBc over the runs that ended | T, bench loop | missed (no value at ss, N = 20): pending |
-| spur_stretch | at most -35 dBc | as spur | T, bench loop | not measured at ss, N = 20 (stretch) |
-| power, locked at 7.0 GHz, tt, aid pump off | at most 20 mW | 0.991 mW (tt, N = 28, over the last 8 cycles); 0.72 to 1.06 mW over the runs that ended | T, bench loop | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code, a listed miss); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
+| lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late; the design's own start -10.5 ps), the logic acting: aen from cycle 2, the logic's lock at cycle 20 (aen low from 19), but before the step -11.18 ps from the lock point (worst 11.27 ps: the pull-in's overshoot, docs/failures/loop-late-start.md); the 30 ps step fired the logic's loss-of-lock test, a realign at cycle 32 (docs/failures/loop-step-loss-of-lock.md), after it worst 15.72 ps, -353 ppm; band 3, gain code 11, precharge code 4 kept; run build/signoff/l3_tt28 on commit d197673 | T, bench loop | missed: pending |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 0 (above); tt N = 20 from -5/16: locked before the step (the logic's lock at cycle 16, within 2.64 ps), after it within 2.76 ps but -163 ppm, outside the judge's 1e-4; ss N = 20 from +3/16: -15.39 ps from the lock point before the step, a realign after it, -335 ppm; ss N = 28, ff N = 20 and 28: as CI's run gives them (signoff/pending); runs: CI's run of commit 9b69b28 but tt N = 28 | T, bench loop | missed: pending |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 44.16 % (ss N = 20: 71.8 ns transistors, 40.1 ns model, with the realign); tt N = 20 29.15 %; tt N = 28 22.76 % (60.4 against 46.7 ns); the others as CI's run gives them (signoff/pending) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | ss N = 20 -73.67 dBc (CI's run of 9b69b28); tt N = 28 -72.59, tt N = 20 -67.93 dBc; ss N = 28 as CI's run gives it | T, bench loop | met at ss, N = 20 |
+| spur_stretch | at most -35 dBc | as spur | T, bench loop | as spur (stretch) |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.991 mW (tt, N = 28, over the last 8 cycles, run l3_tt28; aen high again there after the step's realign); 0.72 to 0.95 mW in the other runs that ended | T, bench loop | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code: code 7 from dC 32 where the set wants 9, a listed miss; its cause in docs/failures/trim-chord-slope.md); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
 Acquisition over the ring period. The APD's output has the error's sign over the whole
@@ -97,12 +101,17 @@ ps before refd there; signoff/pending, apd-wrap-turn-ss); at ff the bench stoppe
 its own grid check after its fill runs, so ff has no count from the bench (its points,
 read outside it with the check at 2.2 ps, give 0; docs/failures/apd-bench-fill-ff.md). The aid loop's dead zone ends
 inside bench model's capture (on the same ring) on both sides at
-every corner (bench model: dead_zone_margin_early_ps / _late_ps +15.36 / +24.60 at tt,
-+23.66 / +38.05 at ss, +10.88 / +14.57 at ff; runs build/signoff/model_C on 913baef),
+every corner (bench model: dead_zone_margin_early_ps / _late_ps +13.25 / +25.67 at tt,
++22.26 / +39.46 at ss, +9.90 / +15.57 at ff; `signoff sim signoff/eclap.toml model
+--corner tt,ss,ff -j 3`, run build/signoff/m3 on commit e24929c, schematic, with the
+divider's and the aid PFD's start of that commit; +15.36 / +24.60, +23.66 / +38.05,
++10.88 / +14.57 before it, runs build/signoff/model_C on 913baef),
 and while the aid path acts the hand-over gate (analog/aidgate.sp) holds the main
 pump's next pulse off, so that the two loops do not push against each other. In the
-transistor loop no run slipped a ring period (slips 0 in all six), and each pull-in
-had four or five aid pulses. What keeps four of the six runs from the rows is the
+transistor loop with the bench standing in for the logic (runs build/signoff/loop6 on
+913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
+five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped twice, both
+after the step's loss of lock and realign (docs/failures/loop-step-loss-of-lock.md). What keeps four of the six runs from the rows is the
 pull-in's overshoot and slow return (tt and ff at N = 28), the step's slow tail at ff,
 N = 20, and at ss, N = 20 a resting point 11 ps early of the lock point that the bench
 measures (lock_corners above).
@@ -209,32 +218,28 @@ spur): the component of the ring's phase at 250 MHz, with its mean frequency, ph
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
 Run time. CI's run of commit 7dc5a27 took 97.5 minutes from start to end on 8 cores
-(5853 s, its spec check 5750 s), within CI's 120, and its processes used 604
-core-minutes of CPU (user and system time of `.ci/run`'s whole process tree, GNU time);
-the two ff loop runs, the last to end, set its wall time. CI's run of commit 8af6ab4
-took 107 minutes and failed (bench loop gave no value at tt, N = 28 and ss, N = 20 on
-the blocks before the repairs of the APD, the dead-zone creator and the hand-over
-gate). The same benches on commit 913baef, run
-here one bench to a folder, 8 cores loaded to 8 to 9: bench loop's six runs (57
-reference cycles each) took 45 to 65 minutes of one core each at tt and ss (the
-closed-loop transient 2711 to 3904 s, 11.5 to 16.6 s a ns) and about 100 minutes at ff (the transient 5207 and 5369 s, 22.0 and 22.9 s a ns), whose
-step below 0 C is 2.005 ps; bench detpump 48 core-minutes a corner with a pool of one
-(ff 48.4, 48.5 minutes of wall time; ss 48.1 core-minutes, 25.8 minutes with a pool
-of two); bench model 16.4 (tt), 17.9 (ss) and 22.8 minutes (ff) of one process; bench
-vco and window about 12 and 7 core-minutes (CI's run of 2cd4cc3). That adds up to
-about 660 core-minutes (the loop 445 by the runs' wall times, detpump 143, model 57, vco and window about 19), above the 200 within which CI would end in 120 minutes
-on a 2-core machine: signoff/pending lists it (ci-budget). With 8 cores the six loop
-runs set CI's wall time: each starts at once and runs beside the detpump pools (two
-processes a corner, six in all) and the shorter benches. The loop deck's cost is its
-point count times its instances: a run's points are its length over the maximum step
-(2.836 ps at N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), at 3.5 Newton
-iterations a point, most of the time in the transistors' evaluation.
+(5853 s), within CI's 120, and its processes used 604 core-minutes of CPU (GNU time of
+`.ci/run`'s whole process tree); the two ff loop runs, the last to end, set its wall
+time. Since commit d197673 each loop run holds the logic's start (14 reference cycles,
+the ring stopped, about 0.65 of a running cycle's CPU) and 47 cycles after it, on a deck
+of 1180 instances (1066 with parallel duplicates merged; 1080 and 966 before the
+divider's and the aid PFD's start and the pulse stretchers): bench loop at tt, N = 28
+took 4280 s for its 246 ns transient, 17.4 s a ns (run l3_tt28, beside two other loop
+runs and a short one), and in CI's run of 9b69b28 tt, N = 20 4632 s (18.9 s a ns) and
+ss, N = 20 4191 s (17.1 s a ns); at ff the 2.005 ps step makes a run about 1.4 times
+as long, near bench loop's 110-minute time-out. The sum stays near the 604
+core-minutes above, above the 200 within which CI would end in 120 minutes on a 2-core
+machine: signoff/pending lists it (ci-budget). The loop deck's cost is its point count
+times its instances: a run's points are its length over the maximum step (2.836 ps at
+N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), most of the time in the transistors'
+evaluation.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 from the start 62.5 ps late (offset and vctl of every reference cycle) and the
 same run's offsets from the lock point, transistors against the sampled loop model,
 with the 30 ps reference step at edge 33 (bench loop, run build/signoff/loop6 on commit
-913baef; schematic), and docs/plots/tuning_tt.png, the tuning curves of every band at
+913baef, the bench then standing in for the logic; schematic; not redrawn from a run
+with the logic acting), and docs/plots/tuning_tt.png, the tuning curves of every band at
 tt 25 C (bench vco on commit 2b80c91; schematic).
 
 ## Sign-off
