@@ -110,8 +110,9 @@ and while the aid path acts the hand-over gate (analog/aidgate.sp) holds the mai
 pump's next pulse off, so that the two loops do not push against each other. In the
 transistor loop with the bench standing in for the logic (runs build/signoff/loop6 on
 913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
-five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped twice, both
-after the step's loss of lock and realign (docs/failures/loop-step-loss-of-lock.md). What keeps four of the six runs from the rows is the
+five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped a ring period twice during
+the pull-in before the step (net 0), and tt, N = 20 and ss, N = 20 (CI's run of 9b69b28)
+not at all. What keeps four of the six runs from the rows is the
 pull-in's overshoot and slow return (tt and ff at N = 28), the step's slow tail at ff,
 N = 20, and at ss, N = 20 a resting point 11 ps early of the lock point that the bench
 measures (lock_corners above).
