@@ -142,8 +142,8 @@ with the reference: the divider's first edge after den comes on the ring's N-th 
 edge (its standby state is the state at a div edge, analog/div.sp) and the aid PFD is
 released at refd's next fall (analog/pfd.sp), so its first pairing is the next refd
 edge with the divider's first edge. Without more the ring would start within a few ps
-of that refd edge (the figure natural_start_ps: -10.5 ps at tt, N = 28 and +7.5 ps at
-tt, N = 20 on commit 9c8f2e3's blocks); each of CI's six runs starts from its own phase
+of that refd edge (the figure natural_start_ps: -10.5 and +7.5 ps at tt, N = 28 and 20, -43.8
+and -18.5 at ss, +7.3 and +25.5 at ff, in CI's run of 9b69b28; schematic); each of CI's six runs starts from its own phase
 of the ring period instead, set by one jump of the reference from the edge after ren
 on (the divider's trigger edge against the first paired refd edge, positive when the
 ring is late): tt +7/16 (N = 28) and -5/16 (N = 20), ss -7/16 and +3/16, ff +5/16 and
