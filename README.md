@@ -82,8 +82,8 @@ made on e24929c or later.
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
 | lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late; the design's own start -10.5 ps), the logic acting: aen from cycle 2, the logic's lock at cycle 20 (aen low from 19), but before the step -11.18 ps from the lock point (worst 11.27 ps: the pull-in's overshoot, docs/failures/loop-late-start.md); the 30 ps step fired the logic's loss-of-lock test, a realign at cycle 32 (docs/failures/loop-step-loss-of-lock.md), after it worst 15.72 ps, -353 ppm; band 3, gain code 11, precharge code 4 kept; run build/signoff/l3_tt28 on commit d197673 | T, bench loop | missed: pending |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 0 (above); tt N = 20 from -5/16: locked before the step (the logic's lock at cycle 16, within 2.64 ps), after it within 2.76 ps but -163 ppm, outside the judge's 1e-4; ss N = 20 from +3/16: -15.39 ps from the lock point before the step, a realign after it, -335 ppm; ss N = 28 from -7/16 (the design's own start -43.8 ps): the logic's lock at cycle 16, then losses of lock and realigns at 18 and 38, worst 32.97 ps before the step and 46.99 after; ff N = 20 and 28: as CI's run gives them (signoff/pending); runs: CI's run of commit 9b69b28 but tt N = 28 | T, bench loop | missed: pending |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 44.16 % (ss N = 20: 71.8 ns transistors, 40.1 ns model, with the realign); tt N = 20 29.15 %; tt N = 28 22.76 % (60.4 against 46.7 ns); ss N = 28 no value (a realign under way at the step); ff as CI's run gives it (signoff/pending) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed: pending |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 0 (above); tt N = 20 from -5/16: locked before the step (the logic's lock at cycle 16, within 2.64 ps), after it within 2.76 ps but -163 ppm, outside the judge's 1e-4; ss N = 20 from +3/16: -15.39 ps from the lock point before the step, a realign after it, -335 ppm; ss N = 28 from -7/16 (the design's own start -43.8 ps): the logic's lock at cycle 16, then losses of lock and realigns at 18 and 38, worst 32.97 ps before the step and 46.99 after; ff N = 20 and 28: no value, both cut by bench loop's 110-minute time-out in CI's run; runs: CI's run of commit 9b69b28 but tt N = 28 | T, bench loop | missed: pending |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 44.16 % (ss N = 20: 71.8 ns transistors, 40.1 ns model, with the realign); tt N = 20 29.15 %; tt N = 28 22.76 % (60.4 against 46.7 ns); ss N = 28 no value (a realign under way at the step); ff no value (cut by the time-out) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed: pending |
 | spur at 250 MHz, ss | at most -32 dBc | -37.24 dBc (ss N = 28, over a span with a realign under way); ss N = 20 -73.67 dBc (both CI's run of 9b69b28); tt N = 28 -72.59, tt N = 20 -67.93 dBc | T, bench loop | met |
 | spur_stretch | at most -35 dBc | as spur | T, bench loop | met (stretch) |
 | power, locked at 7.0 GHz, tt | at most 20 mW | 0.991 mW (tt, N = 28, over the last 8 cycles, run l3_tt28; aen high again there after the step's realign); 0.72 to 0.95 mW in the other runs that ended | T, bench loop | met |
@@ -228,8 +228,9 @@ divider's and the aid PFD's start and the pulse stretchers): bench loop at tt, N
 took 4280 s for its 246 ns transient, 17.4 s a ns (run l3_tt28, beside two other loop
 runs and a short one), and in CI's run of 9b69b28 tt, N = 20 4632 s (18.9 s a ns) and
 ss, N = 20 4191 s (17.1 s a ns); at ff the 2.005 ps step makes a run about 1.4 times
-as long, near bench loop's 110-minute time-out. The sum stays near the 604
-core-minutes above, above the 200 within which CI would end in 120 minutes on a 2-core
+as long: in CI's run of 9b69b28 both ff runs were cut by bench loop's 110-minute
+time-out, and that run took 112 minutes on 8 cores (6732 s) and 546 core-minutes of CPU
+(GNU time of `.ci/run`'s process tree), its spec check 6601 s; that is above the 200 within which CI would end in 120 minutes on a 2-core
 machine: signoff/pending lists it (ci-budget). The loop deck's cost is its point count
 times its instances: a run's points are its length over the maximum step (2.836 ps at
 N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), most of the time in the transistors'
