@@ -481,8 +481,9 @@ def ring_step(bench):
 
 # ---------------------------------------------------------------- the main path (chain)
 
-def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns):
-    """The main path: ibias, refbuf, wingen, apd (refd also into the aid PFD), pac, pump into icp held.
+def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns, icp_level=ICP_LEVEL):
+    """The main path: ibias, refbuf, wingen, apd (refd also into the aid PFD), pac, pump into icp held
+    at icp_level (V; ICP_LEVEL unless a bench holds it at its own control voltage).
 
     cycles: the number of reference edges (50 % of the ref_in source at T0 + k T_REF).
     ring_at: the times (s) of the 50 % points of the ideal source's rising edges that
@@ -502,7 +503,7 @@ def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns):
              bench.x("pac", "pac", up="up", dn="dn", rst_pac="rst_pac", vbp="vbp", vp="vp", vn="vn", vdd="vdd",
                      vss="0", **{f"g{i}": f"g{i}" for i in range(pac_bits(bench))}),
              bench.x("pmp", "pump", vp="vp", vn="vn", pul="pul", pulb="pulb", icp="icp", vbn="vbn", vdd="vdd", vss="0"),
-             f"Vicp icp 0 {ICP_LEVEL}"]
+             f"Vicp icp 0 {icp_level}"]
     lines += ring_driver(ring_at)
     return "\n".join(lines) + "\n" + tran(bench.step, t_stop, data, columns)
 
@@ -553,13 +554,14 @@ def ring_driver(rises):
             "Cdvb dvb 0 {cwire}"]
 
 
-def ring_times(offsets, timing):
+def ring_times(offsets, timing, period=None):
     """Source edge times for one ring edge at each offset (s, ring minus refd) per cycle.
 
-    Each cycle's edge comes with the ring edges one 7.0 GHz period before and after
-    it (and one more before), as a running ring has them.
+    Each cycle's edge comes with the ring edges one ring period (period, s; the 7.0 GHz
+    period unless given) before and after it (and one more before), as a running ring
+    has them.
     """
-    period = 1 / (TOP_CHANNEL * F_REF)
+    period = 1 / (TOP_CHANNEL * F_REF) if period is None else period
     times = []
     for k, dt in enumerate(offsets):
         centre = T0 + k * T_REF + timing["refd_delay"] + dt - timing["drive_delay"]
