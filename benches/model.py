@@ -986,13 +986,14 @@ def scale_bank(bank, chain, ref):
 
 # ---------------------------------------------------------------- pump bank
 
-def stage_pump(bench, pairs, timing):
+def stage_pump(bench, pairs, timing, icp_level=ICP_LEVEL):
     """{key: charge (C) into icp in one settled reference cycle} for the pump fed DC levels (vp, vn).
 
     pairs: {key: (vp, vn)}. Each copy: vp and vn from DC sources (the held levels of a
     settled cycle), pul and pulb each through two inverters (2 + 2 and 6 + 6 fins, the
     window generator's pulse drivers) from ideal sources with the chain's pulse width,
-    icp held at ICP_LEVEL. One pulse from the operating point; the charge is that of
+    icp held at icp_level (V; ICP_LEVEL unless a bench holds it at its own control
+    voltage). One pulse from the operating point; the charge is that of
     the pulse and its edges (to 0.4 ns after pul falls) plus the current at the
     operating point over the rest of the reference period.
     """
@@ -1013,7 +1014,7 @@ def stage_pump(bench, pairs, timing):
                                                   (fall - 5e-12, 0), (fall + 5e-12, 1)], "vdd", (2, 6))
         lines += [bench.x(f"pm{tag}", "pump", vp=f"vp{tag}", vn=f"vn{tag}", pul=f"pl{tag}", pulb=f"pb{tag}",
                           icp=f"icp{tag}", vbn="vbn", vdd="vdd", vss="0"),
-                  f"Vicp{tag} icp{tag} 0 {ICP_LEVEL}"]
+                  f"Vicp{tag} icp{tag} 0 {icp_level}"]
         columns.append(f"i(vicp{tag})")
     data = bench.run("pump", "\n".join(lines) + "\n" + tran(bench.step, t_stop, "pump.txt", columns),
                      columns, t_end=t_stop)
