@@ -489,44 +489,125 @@ def bias_point(folder, head):
     return values
 
 
-def main_path_chain(bench, timing, code):
-    """The main path at the loop's gain code: one reference cycle at each of the ring
-    offsets 0 (twice: the first settles the PAC) and +-GT_OFFSET about refd, with the
-    model bench's deck (benches/model.py, chain_deck: ibias, refbuf, wingen, apd, pac,
-    pump into icp held, the aid PFD on refd, the ring node from a ring-sized driver)."""
-    offsets = [0.0, 0.0, model_bench.GT_OFFSET, -model_bench.GT_OFFSET]
-    names = ["settle", "zero", "plus", "minus"]
+# The main path's charge against the ring's offset at the loop's gain code, for the
+# real-number model (model/apd_pump_model.sv, its table qmain_*): one chain cycle at each
+# offset, both sides, over the span that the start and the step cover (the start lies up
+# to 7/16 of the ring period from refd, START_FRAC; the step takes the ring STEP early):
+# the offsets of SWEEP_PS and SWEEP_FRAC of the channel's ring period, each side, beside
+# the chain's 0 and +-GT_OFFSET. Each cycle's charge is that of a settled cycle at its
+# held levels (model_bench.stage_pump), so that the table holds no carry from the cycle
+# before it.
+SWEEP_PS = (20.0, 30.0, 45.0)
+SWEEP_FRAC = 0.45
+
+
+def sweep_offsets(n):
+    """The chain's offsets (s) beyond +-GT_OFFSET for the main path's table at channel n, in order."""
+    far = SWEEP_FRAC / (n * F_REF)
+    out = []
+    for o in [x * 1e-12 for x in SWEEP_PS] + [far]:
+        if not o > model_bench.GT_OFFSET:
+            raise spice.SimulationError(f"the sweep's offset {o * 1e12:.1f} ps lies inside +-GT_OFFSET")
+        out += [o, -o]
+    return out
+
+
+def main_path_chain(bench, timing, code, n, icp_level):
+    """The main path at the loop's gain code and the channel's ring period, the filter
+    node held at icp_level (the loop's control voltage): one reference cycle at each of
+    the ring offsets 0 (twice: the first settles the PAC), +-GT_OFFSET about refd and
+    sweep_offsets(n), with the model bench's deck (benches/model.py, chain_deck:
+    ibias, refbuf, wingen, apd, pac, pump into icp held, the aid PFD on refd, the ring
+    node from a ring-sized driver). Returns {name: the cycle's figures}; the sweep's
+    cycles are named sweep0, sweep1, ..."""
+    sweep = sweep_offsets(n)
+    offsets = [0.0, 0.0, model_bench.GT_OFFSET, -model_bench.GT_OFFSET] + sweep
+    names = ["settle", "zero", "plus", "minus"] + [f"sweep{k}" for k in range(len(sweep))]
     t_stop = model_bench.T0 + len(offsets) * T_REF - 0.1e-9
     cols = model_bench.CHAIN_COLUMNS
     data = bench.run("loop_chain", model_bench.chain_deck(
         bench, "Eclap loop bench: the main path at the gain code", "loop_chain.txt", len(offsets), code, t_stop,
-        model_bench.ring_times(offsets, timing), cols), cols, t_end=t_stop)
+        model_bench.ring_times(offsets, timing, period=1 / (n * F_REF)), cols, icp_level=icp_level),
+        cols, t_end=t_stop)
     chain = {}
     for k, name in enumerate(names):
         c = model_bench.cycle_figures(data, bench.vdd, k)
-        if name != "settle" and not c["captured"]:
+        if name in ("zero", "plus", "minus") and not c["captured"]:
             raise spice.SimulationError(f"the main path did not capture the ring edge at {c['dt'] * 1e12:+.1f} ps")
         chain[name] = c
     return chain
 
 
-def loop_model(n, code, kvco, netlist):
-    """The sampled loop model (model/loop_gain.py) at this corner, channel and gain code.
+# The aid path (pfd, dzc, pump2 and the hand-over gate's load; model_bench.aid_run's
+# deck at its 1 ps step) for the real-number model: one cycle at each of AID_PS (and
+# their negatives) about refd. The model's dead-zone creator passes, beyond a side's
+# dead zone, a pulse as wide as the offset's excess (model/README.md, "The aid path"),
+# so each side's dead zone is the offset less its pulse's width, taken as the mean over
+# that side's cycles that pulsed (each printed); the aid PFD's reset width and balance
+# point from the three cycles nearest 0 (the model bench's rule, stage_aid); the aid
+# pump's current from its two DC copies. Nine cycles in place of the model bench's 40
+# or so (its coarse pass and a 1 ps fill of each side's bracket): the dead zone's own
+# edge (where the pulses are a few ps wide and not yet linear) is not resolved here,
+# only the law that the model uses at the offsets that the loop meets.
+AID_PS = (0.0, 5.0, 35.0, 50.0)
+AID_FAR_FRAC = 0.45
+
+
+def aid_path(bench, n, div_delay):
+    """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, rows} of the aid path (s, A)."""
+    far = AID_FAR_FRAC / (n * F_REF)
+    offsets = []
+    for o in [x * 1e-12 for x in AID_PS] + [far]:
+        offsets += [o, -o] if o else [0.0]
+    rows, pfd_rows, _, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
+    return aid_figures(rows, pfd_rows, amps)
+
+
+def aid_figures(rows, pfd_rows, amps):
+    """The aid path's figures from aid_run's rows (measured offset, upd width, dnd width,
+    charge), pfd_rows (offset, up2 width, dn2 width) and amps (i_up, i_dn)."""
+    wrong = [(o, wu, wd) for o, wu, wd, _ in rows if (o > 0 and wd > 0) or (o < 0 and wu > 0)]
+    if wrong:
+        o, wu, wd = wrong[0]
+        raise spice.SimulationError(f"aid path: at {o * 1e12:+.1f} ps the wrong side pulsed "
+                                    f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
+    up = [o - wu for o, wu, wd, _ in rows if o > 0 and wu > 0]
+    dn = [-o - wd for o, wu, wd, _ in rows if o < 0 and wd > 0]
+    if not up or not dn:
+        raise spice.SimulationError("aid path: a side gave no pulse at any offset of the run "
+                                    f"(upd at {len(up)}, dnd at {len(dn)} offsets)")
+    near = sorted(pfd_rows, key=lambda r: abs(r[0]))[:3]
+    if len(near) < 3 or any(u <= 0 or d <= 0 for _, u, d in near):
+        raise spice.SimulationError("aid path: the PFD did not give both pulses at the offsets nearest 0")
+    pfd_offset = mm.zero_crossing([r[0] for r in near], [u - d for _, u, d in near])
+    zero = min(near, key=lambda r: abs(r[0]))
+    if amps is None or not (amps[0] > 0 and amps[1] > 0):
+        raise spice.SimulationError(f"aid path: the aid pump's currents {amps} are not both positive")
+    return {"dz_up": float(np.mean(up)), "dz_dn": float(np.mean(dn)), "dz_up_each": up, "dz_dn_each": dn,
+            "i_up": amps[0], "i_dn": amps[1], "pfd_offset": pfd_offset, "pfd_rst": min(zero[1], zero[2])}
+
+
+def loop_model(n, code, kvco, netlist, v0, div_delay):
+    """The sampled loop model (model/loop_gain.py) at this corner, channel and gain code,
+    and the measurements that the real-number model's parameter set takes from here.
 
     Its parameters are measured here by the model bench's stages (benches/model.py):
     the main path's timing (refd, the pump pulse's centre and width), the charge of a
-    settled cycle against the ring's offset at this gain code (the chain at 0 and
-    +-GT_OFFSET, then the pump fed each cycle's held levels), the pump's track-and-hold
-    carry, lpf's elements with its wire loads as the simulator holds them; K_VCO is
-    the preset's slope in the chosen band. Returns (the model, refd's delay after the
-    ref_in source's 50 % point, the parameters as figures). netlist: the cells' path
-    (the bench's merged cells).
+    settled cycle against the ring's offset at this gain code (the chain at 0,
+    +-GT_OFFSET and the sweep, then the pump fed each cycle's held levels, both with the
+    filter node at the preset's control voltage v0), the pump's track-and-hold carry,
+    lpf's elements with its wire loads as the simulator holds them, and the aid path
+    (aid_path, at the divider's delay div_delay that the preset measured); K_VCO is the
+    preset's slope in the chosen band. Returns (the model, the timing, the lock offset,
+    the parameters as figures, the stages' measurements). netlist: the cells' path (the
+    bench's merged cells).
     """
     bench = model_bench.Bench(netlist)
     timing = model_bench.stage_timing(bench)
-    chain = main_path_chain(bench, timing, code)
-    pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in ("zero", "plus", "minus")}
-    charges = model_bench.stage_pump(bench, pairs, timing)
+    chain = main_path_chain(bench, timing, code, n, v0)
+    names = [k for k in chain if k != "settle"]
+    pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names}
+    charges = model_bench.stage_pump(bench, pairs, timing, icp_level=v0)
     dts = [chain[name]["dt"] for name in ("zero", "plus", "minus")]
     slope, _ = mm.line_fit(dts, [charges[("chain", name)] for name in ("zero", "plus", "minus")])
     if not slope > 0:
@@ -539,6 +620,7 @@ def loop_model(n, code, kvco, netlist):
     wires = model_bench.lpf_wire_loads(bench.netlist.read_text(), filt)
     r1, c1, c2, r2, c3 = (filt[e] for e in model_bench.LPF_ELEMENTS)
     pul = timing["pul"]
+    aid = aid_path(bench, n, div_delay)
     try:
         loop = loop_gain.Loop(loop_gain.Filter(r1, c1, c2, r2, c3, c_n1=wires.get("n1", 0.0),
                                                c_icp=loop_gain.C_ICP_EXTRA + wires.get("icp", 0.0),
@@ -550,9 +632,22 @@ def loop_model(n, code, kvco, netlist):
     figures = {"model_gt_na_ps": slope / T_REF * 1e-3, "model_kvco_ghz_v": kvco / 1e9,
                "model_td_ns": (pul[1] - pul[0]) * 1e9, "model_pump_delay_ns": (pul[0] + pul[1]) / 2 * 1e9,
                "model_carry": carry, "model_bw_mhz": f_c / 1e6, "model_pm_deg": pm,
-               "model_lock_offset_ps": lock_offset * 1e12}
+               "model_lock_offset_ps": lock_offset * 1e12,
+               "aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
+               "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
+               "aid_pfd_offset_ps": aid["pfd_offset"] * 1e12, "aid_pfd_rst_ps": aid["pfd_rst"] * 1e12}
     print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
-    return loop, timing, lock_offset, figures
+    table = sorted((chain[name]["dt"], charges[("chain", name)]) for name in names)
+    print("model: the main path's settled charge a cycle at gain code "
+          f"{code}: " + ", ".join(f"{dt * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for dt, q in table), flush=True)
+    print("model: the aid path's dead zone by offset: up " + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_up_each"])
+          + " ps, down " + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_dn_each"]) + " ps", flush=True)
+    stage = {"timing": {k: (list(v) if isinstance(v, tuple) else v) for k, v in timing.items()
+                        if isinstance(v, (int, float, tuple))},
+             "qmain": table, "code": code, "filter": {e: filt[e] for e in model_bench.LPF_ELEMENTS},
+             "wires": wires, "aid": {k: v for k, v in aid.items()}, "carry": carry, "lock_offset": lock_offset,
+             "gt_a_per_s": slope / T_REF, "v0": v0, "div_delay": div_delay}
+    return loop, timing, lock_offset, figures, stage
 
 
 def model_run(loop, e0, cycles):
@@ -565,13 +660,16 @@ def model_run(loop, e0, cycles):
         raise spice.SimulationError(f"the loop model: {error}") from None
 
 
-def preset(folder, head, n, t_ren):
+def preset(folder, head, n, t_ren, record=None):
     """(band, vctl, ring edges after ren, index of the divider's trigger edge, den after ren) for N x 250 MHz.
 
     t_ren: the moment ren rises in the checks of stage b, the loop run's own (s from
     the start of a run from zero): the divider's first count after den depends on
     the state in which the power-up left its dynamic nodes, so the checks give it
     the loop's history, and den rises after ren as it will in the loop.
+    record: a dict, if given, that takes the chosen band's measured points with every
+    real load ("ring_points": [(vctl, frequency)], the loaded pair and each check run)
+    and the divider's delay after its trigger edge ("div_delay", s).
     """
     target = n * F_REF
     # a: every band, the ring and its output buffer alone, at two control voltages
@@ -637,6 +735,7 @@ def preset(folder, head, n, t_ren):
     (edges, divs), = run_copies(folder, head, "check", [(v0, band)], n, t_stop, t_ren, den_at)
     f0 = steady_frequency(edges)
     print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
+    points = [(VCTL_LO, f_lo), (VCTL_HI, f_hi), (v0, f0)]
     for step in range(PRESET_STEPS):
         if abs(f0 / target - 1) <= PRESET_TOL:
             break
@@ -645,6 +744,7 @@ def preset(folder, head, n, t_ren):
         (edges, divs), = run_copies(folder, head, f"check{step + 2}", [(v0, band)], n, t_stop, t_ren, den_at)
         f0 = steady_frequency(edges)
         print(f"preset: band {band} at {v0:.5f} V: {f0 / 1e9:.5f} GHz", flush=True)
+        points.append((v0, f0))
         if (f0 - f_prev) * (v0 - v_prev) > 0:
             slope = (f0 - f_prev) / (v0 - v_prev)
     # The preset only has to start the loop near lock: the loop pulls in the rest.
@@ -662,6 +762,10 @@ def preset(folder, head, n, t_ren):
     print(f"preset: band {band}, vctl {v0:.5f} V, ring {f0 / 1e9:.5f} GHz; ren and den together, the ring's "
           f"first rising edge {after[0] * 1e12:.1f} ps after them; divider rises on ring edge {count} after den, "
           f"{delay * 1e12:.1f} ps after the edge", flush=True)
+    if record is not None:
+        record["ring_points"] = sorted(points)
+        record["div_delay"] = delay
+        record["ring_start_after_ren"] = after[0]
     return band, v0, edges, trigger, den_rel, slope
 
 
@@ -829,6 +933,7 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f} "
                 + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", *AID_NODES,
+              *FILTER_NODES,
               "i(vdd)", "v(ren)", "v(den)", "v(aen)", "v(pen)", "v(lg_d_ren)", "v(lg_lock)"]
     probes += [f"v(lg_rd{i})" for i in range(8)]
     deck = folder / "loop.sp"
@@ -848,6 +953,27 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
 # dnda, into the aid pump and the hand-over gate), not the ports upd and dnd, which the
 # pulse stretchers drive for the logic (analog/pstretch.sp).
 AID_NODES = ("v(xdut.upda)", "v(xdut.dnda)")
+# The loop filter's other two nodes (lpf.sp: icp, and n1 between R1 and C1), beside
+# vctl: the state from which the real-number model is started (handover).
+FILTER_NODES = ("v(xdut.icp)", "v(xdut.xlpf.n1)")
+
+
+def write_stage(path, stage):
+    """The measurements that the real-number model's parameter set is written from, as
+    JSON (plain numbers, lists and dicts), so that the set can be rebuilt from a run."""
+    import json
+
+    def plain(x):
+        if isinstance(x, dict):
+            return {str(k): plain(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [plain(v) for v in x]
+        if isinstance(x, (np.integer,)):
+            return int(x)
+        if isinstance(x, (np.floating,)):
+            return float(x)
+        return x
+    path.write_text(json.dumps(plain(stage), indent=1) + "\n")
 MODEL_CYCLES = 120         # reference cycles of the model's run (it must settle within them)
 
 
@@ -1073,15 +1199,20 @@ def run_loop(head, folder, n, netlist, corner):
     print(f"logic: built {library} from rtl/ (ngspice vlnggen, Verilator)", flush=True)
     t_ren = T_SETTLE           # ren and den in the preset's checks
     bias = bias_point(folder, head)
-    band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren)
+    record = {}
+    band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren, record)
     code = gain_code(kvco, n)
     pre = precharge_code(v0)
     began = time.time()
-    loop, timing, lock_offset, model_figures = loop_model(n, code, kvco, netlist)
+    loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"])
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
     deck, t_stop, t_refd1, probes, start = loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre,
                                                      bias, phase_err0, library)
     began = time.time()
+    stage.update(band=band, ring_points=record["ring_points"], ring_start_after_ren=record["ring_start_after_ren"],
+                 start={k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in start.items()},
+                 n=n, corner=corner)
+    write_stage(folder / "model_stage.json", stage)
     spice.run(deck, folder / "loop.log")
     seconds = time.time() - began
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
