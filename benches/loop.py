@@ -168,11 +168,13 @@ import numpy as np
 import spice
 import loop_logic
 import loop_measure
+import loop_realnum
 import model_measure as mm
 import model as model_bench   # benches/model.py: its stages measure the main path for the model
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import loop_gain  # noqa: E402  (the trim law and the sampled loop model, in model/)
+import run_model  # noqa: E402  (the real-number model with the logic's RTL, in model/)
 
 T_REF = 4e-9
 F_REF = 250e6
@@ -646,7 +648,8 @@ def loop_model(n, code, kvco, netlist, v0, div_delay):
                         if isinstance(v, (int, float, tuple))},
              "qmain": table, "code": code, "filter": {e: filt[e] for e in model_bench.LPF_ELEMENTS},
              "wires": wires, "aid": {k: v for k, v in aid.items()}, "carry": carry, "lock_offset": lock_offset,
-             "gt_a_per_s": slope / T_REF, "v0": v0, "div_delay": div_delay}
+             "gt_a_per_s": slope / T_REF, "v0": v0, "div_delay": div_delay,
+             "c_icp_extra": loop_gain.C_ICP_EXTRA, "c_vctl_extra": loop_gain.C_VCTL_EXTRA}
     return loop, timing, lock_offset, figures, stage
 
 
@@ -1072,16 +1075,21 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
         if abs(figures["step_ps"] * 1e-12 + STEP) > 0.5 * STEP:
             raise spice.SimulationError(f"the step moved the ring's offset by {figures['step_ps']:+.1f} ps, "
                                         f"not about {-STEP * 1e12:.0f} ps")
-        model_e = model_run(loop, dev[0], max(MODEL_CYCLES, edges.size - 1))
-        figures["model_offset_end_ps"] = model_e[edges.size - 1] * 1e12
-        loop_measure.write_step_csv(folder / "step.csv", edges, dev, model_e[:edges.size])
         settle_t = loop_measure.settle_time(edges[STEP_CYCLE:], dev[STEP_CYCLE:])
-        settle_m = loop_measure.settle_time(np.arange(model_e.size - STEP_CYCLE) * T_REF, model_e[STEP_CYCLE:])
     except spice.SimulationError as error:
         return figures, f"the step's settling: {error}"
     figures["settle_ns"] = settle_t * 1e9
-    figures["settle_model_ns"] = settle_m * 1e9
-    figures["settle_err_pct"] = abs(settle_m - settle_t) / settle_t * 100
+    # the sampled linear model beside it, as a figure only (model_agreement reads the
+    # real-number model's, loop_realnum)
+    try:
+        linear = model_run(loop, dev[0], max(MODEL_CYCLES, edges.size - 1))
+        figures["linear_offset_end_ps"] = linear[edges.size - 1] * 1e12
+        settle_l = loop_measure.settle_time(np.arange(linear.size - STEP_CYCLE) * T_REF, linear[STEP_CYCLE:])
+        figures["settle_linear_ns"] = settle_l * 1e9
+        figures["settle_linear_err_pct"] = loop_realnum.settle_error_pct(settle_l, settle_t)
+    except spice.SimulationError as error:
+        print(f"settling: the sampled linear model's not measured: {error}", flush=True)
+    figures["_edges"], figures["_dev"], figures["_centre"] = edges, dev, centre
     return figures, None
 
 
@@ -1094,8 +1102,13 @@ FIGURES = ("start_frac", "start_ps", "natural_start_ps", "natural_start_frac", "
            "freq_err_after_ppm", "slips_before_step", "slips", "slips_net", "aid_pulses",
            "aid_pulses_after_aen", "aid_last_cycle",
            "phase_offset_ps", "refd_offset_ps", "refd_delay_ps", "fout_ghz", "power_mw", "spur_dbc",
-           "step_ps", "settle_ns", "settle_model_ns", "settle_err_pct",
-           "offset_end_ps", "model_offset_end_ps", "model_lock_offset_ps",
+           "step_ps", "settle_ns", "settle_model_ns", "settle_err_pct", "settle_linear_ns", "settle_linear_err_pct",
+           "offset_end_ps", "model_offset_end_ps", "linear_offset_end_ps", "model_lock_offset_ps",
+           "model_step_ps", "offset_handover_ps", "model_offset_handover_ps", "handover_freq_err_ppm",
+           "model_handover_freq_err_ppm", "model_handover_shift_ps", "model_handover_state", "handover_model_vctl_v",
+           "model_ren_edge", "model_ring_start_ps",
+           "aid_dead_zone_up_ps", "aid_dead_zone_dn_ps", "aid_i_up_ua", "aid_i_dn_ua", "aid_pfd_offset_ps",
+           "aid_pfd_rst_ps",
            "band", "gain_code", "pre_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
            "model_carry", "model_bw_mhz", "model_pm_deg")
 
@@ -1220,6 +1233,10 @@ def run_loop(head, folder, n, netlist, corner):
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
     logic, aid_off = logic_figures(data, t_refd1, start)
     figures, error = analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_off)
+    edges, dev, centre = (figures.pop(k, None) for k in ("_edges", "_dev", "_centre"))
+    if error is None:
+        error = real_number_model(folder, data, n, stage, edges, dev, centre, lock_offset, start, band, code, pre,
+                                  figures)
     figures.update(model_figures)
     figures.update(logic)
     figures["gain_code"] = code
@@ -1232,6 +1249,28 @@ def run_loop(head, folder, n, netlist, corner):
     figures["start_jump_ps"] = start["jump_ps"]
     figures["ren_edge"] = start["ren_edge"]
     return figures, error
+
+
+def real_number_model(folder, data, n, stage, edges, dev, centre, lock_offset, start, band, code, pre, figures):
+    """The real-number model's run beside the transistors (benches/loop_realnum.py): its
+    figures go into figures; returns None, or the reason why the model gave no
+    settling (printed by the bench in place of settle_model_ns and settle_err_pct)."""
+    writes = loop_logic.bus_program(n, band, code, pre, LOCK_WIN_LOADED, PRE_ACQ_LOADED)
+    began = time.time()
+    try:
+        out = loop_realnum.compare(folder, data, VDD, n, stage, edges, dev, centre, lock_offset, STEP_CYCLE,
+                                 start["ren_edge"], writes, FIRST_WRITE, RST_AT, REF_START - 0.5 * T_REF,
+                                 model_runner)
+    except (spice.SimulationError, run_model.ModelError) as error:
+        return f"the real-number model: {error}"
+    figures.update(out)
+    print(f"model: the real-number model's run took {time.time() - began:.0f} s (build and run)", flush=True)
+    return None
+
+
+def model_runner(params_path, n, refs_ps, writes, rst_ps, handover, folder):
+    """model/run_model.py's run_bench, the model built in folder."""
+    return run_model.run_bench(params_path, n, refs_ps, writes, rst_ps, handover=handover, folder=folder)
 
 
 def merged_cells(netlist, folder):

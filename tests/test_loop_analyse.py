@@ -93,7 +93,14 @@ def test_a_run_that_settles_at_the_lock_point_is_locked(tmp_path, bench):
     assert figures["lock_cycle"] == 1
     assert figures["aid_pulses"] == 2 and figures["aid_last_cycle"] == 2 and figures["aid_pulses_after_aen"] == 0
     assert figures["slips"] == 0
-    assert (tmp_path / "step.csv").is_file() and (tmp_path / "lock_vctl.csv").is_file()
+    # after the step -30, -15, -7.5 ps: the last sample outside 10 ps is the step's next
+    # one, and the band is crossed 2/3 of the way to the one after it: 1 2/3 cycles
+    assert figures["settle_ns"] == pytest.approx(4.0 * (1 + 2 / 3), abs=1e-3)
+    assert figures["settle_linear_ns"] > 0 and figures["settle_linear_err_pct"] >= 0
+    # the transistors' edges and offsets are handed on to the real-number model's stage
+    assert figures["_edges"].size >= COUNTS["CYCLES"] + 1
+    assert figures["_dev"][COUNTS["STEP_CYCLE"]] == pytest.approx(-30e-12, abs=0.3e-12)
+    assert (tmp_path / "lock_vctl.csv").is_file()
 
 
 @pytest.mark.parametrize("away_ps", [40.0, -40.0])
