@@ -66,7 +66,9 @@ def run(deck, log, minutes=None, check=None):
     """
     deck, log = Path(deck), Path(log)
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdin=subprocess.DEVNULL,
+        # ngspice works in the deck's folder (where its wrdata writes), so it is given the
+        # deck's name there: a relative path would be read from that folder a second time
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               timeout=None if minutes is None else minutes * 60)
     except FileNotFoundError:

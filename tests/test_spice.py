@@ -1,5 +1,7 @@
 """Known answers for the shared measurement code of the benches (benches/spice.py)."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -67,7 +69,16 @@ def test_an_aborted_run_fails(line):
 
 
 def test_a_clean_log_passes():
-    spice.check_log("Circuit: x\nNo. of Data Rows : 208\n")
+    # A clean batch log, with a measure named "error" (a value, not an error line)
+    clean = ("Circuit: x\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+             "Using SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 208\nerror = 1.5e-12\n")
+    assert spice.check_log(clean) is None
+    # the same log with one fatal line, anywhere in it, fails: the pass is the check's own
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 1e-9", "Error: no such vector v(x)"):
+        with pytest.raises(spice.SimulationError, match=re.escape(line)):
+            spice.check_log(f"{line}\n{clean}")
+        with pytest.raises(spice.SimulationError, match=re.escape(line)):
+            spice.check_log(f"{clean}{line}\n")
 
 
 def test_a_post_script_reads_its_log_past_a_singular_warning(tmp_path):
