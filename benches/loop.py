@@ -499,7 +499,7 @@ def bias_point(folder, head):
 # the chain's 0 and +-GT_OFFSET. Each cycle's charge is that of a settled cycle at its
 # held levels (model_bench.stage_pump), so that the table holds no carry from the cycle
 # before it.
-SWEEP_PS = (20.0, 30.0, 45.0)
+SWEEP_PS = (30.0, 45.0)
 SWEEP_FRAC = 0.45
 
 
@@ -541,28 +541,41 @@ def main_path_chain(bench, timing, code, n, icp_level):
 
 
 # The aid path (pfd, dzc, pump2 and the hand-over gate's load; model_bench.aid_run's
-# deck at its 1 ps step) for the real-number model: one cycle at each of AID_PS (and
-# their negatives) about refd. The model's dead-zone creator passes, beyond a side's
-# dead zone, a pulse as wide as the offset's excess (model/README.md, "The aid path"),
-# so each side's dead zone is the offset less its pulse's width, taken as the mean over
-# that side's cycles that pulsed (each printed); the aid PFD's reset width and balance
-# point from the three cycles nearest 0 (the model bench's rule, stage_aid); the aid
-# pump's current from its two DC copies. Nine cycles in place of the model bench's 40
-# or so (its coarse pass and a 1 ps fill of each side's bracket): the dead zone's own
-# edge (where the pulses are a few ps wide and not yet linear) is not resolved here,
-# only the law that the model uses at the offsets that the loop meets.
-AID_PS = (0.0, 5.0, 35.0, 50.0)
+# deck at its 1 ps step, the divider's delay that the preset measured on the loop's
+# own ring) for the real-number model: a coarse pass at AID_PS (and their negatives)
+# and AID_FAR_FRAC of the ring period about refd, with the aid pump's current from its
+# two DC copies, then a fill AID_FILL_STEP apart inside each side's bracket (the
+# largest offset that passed nothing to the smallest that passed a pulse,
+# model_bench.fine_offsets). Each side's dead zone by the model bench's rule
+# (model_measure.dead_zone: the offset at which the dead-zone creator first passes a
+# pulse, bracketed to the fill's step); the aid PFD's reset width and balance point
+# from the three cycles nearest 0. About 19 cycles (13 and the fill) in place of the model bench's 40
+# or so (its 1 ps fill): the dead zone to AID_FILL_STEP, not 1 ps. Beyond the dead
+# zone the creator's pulses grow about as fast as the offset but start some ps wide
+# (its own edge is not linear); the model passes them as wide as the offset's excess
+# over the dead zone (model/README.md, "The aid path"): offset less width at each
+# passing offset is printed (dz_up_each, dz_dn_each) to show the difference.
+AID_PS = (0.0, 5.0, 12.0, 20.0, 28.0, 36.0)
 AID_FAR_FRAC = 0.45
+AID_FILL_STEP = 2e-12
 
 
 def aid_path(bench, n, div_delay):
-    """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, rows} of the aid path (s, A)."""
+    """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, ...} of the aid path (s, A)."""
     far = AID_FAR_FRAC / (n * F_REF)
     offsets = []
     for o in [x * 1e-12 for x in AID_PS] + [far]:
         offsets += [o, -o] if o else [0.0]
-    rows, pfd_rows, _, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
-    return aid_figures(rows, pfd_rows, amps)
+    rows, pfd_rows, placed, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
+    try:
+        fine = (model_bench.fine_offsets(rows, placed, 1, AID_FILL_STEP)
+                + model_bench.fine_offsets(rows, placed, -1, AID_FILL_STEP))
+    except mm.MeasurementError as error:
+        raise spice.SimulationError(str(error)) from None
+    if fine:
+        rows2, pfd2, _, _ = model_bench.aid_run(bench, div_delay, fine, "loop_aid_fine")
+        rows, pfd_rows = rows + rows2, pfd_rows + pfd2
+    return aid_figures(sorted(rows), sorted(pfd_rows), amps)
 
 
 def aid_figures(rows, pfd_rows, amps):
@@ -573,11 +586,13 @@ def aid_figures(rows, pfd_rows, amps):
         o, wu, wd = wrong[0]
         raise spice.SimulationError(f"aid path: at {o * 1e12:+.1f} ps the wrong side pulsed "
                                     f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
-    up = [o - wu for o, wu, wd, _ in rows if o > 0 and wu > 0]
-    dn = [-o - wd for o, wu, wd, _ in rows if o < 0 and wd > 0]
-    if not up or not dn:
-        raise spice.SimulationError("aid path: a side gave no pulse at any offset of the run "
-                                    f"(upd at {len(up)}, dnd at {len(dn)} offsets)")
+    up_rows = [(max(o, 0.0), wu) for o, wu, wd, _ in rows if o > -1e-12]
+    dn_rows = [(max(-o, 0.0), wd) for o, wu, wd, _ in rows if o < 1e-12]
+    try:
+        dz_up = mm.dead_zone([r[0] for r in up_rows], [r[1] for r in up_rows])
+        dz_dn = mm.dead_zone([r[0] for r in dn_rows], [r[1] for r in dn_rows])
+    except mm.MeasurementError as error:
+        raise spice.SimulationError(f"aid path: {error}") from None
     near = sorted(pfd_rows, key=lambda r: abs(r[0]))[:3]
     if len(near) < 3 or any(u <= 0 or d <= 0 for _, u, d in near):
         raise spice.SimulationError("aid path: the PFD did not give both pulses at the offsets nearest 0")
@@ -585,7 +600,8 @@ def aid_figures(rows, pfd_rows, amps):
     zero = min(near, key=lambda r: abs(r[0]))
     if amps is None or not (amps[0] > 0 and amps[1] > 0):
         raise spice.SimulationError(f"aid path: the aid pump's currents {amps} are not both positive")
-    return {"dz_up": float(np.mean(up)), "dz_dn": float(np.mean(dn)), "dz_up_each": up, "dz_dn_each": dn,
+    return {"dz_up": dz_up, "dz_dn": dz_dn,
+            "dz_up_each": [o - w for o, w in up_rows if w > 0], "dz_dn_each": [o - w for o, w in dn_rows if w > 0],
             "i_up": amps[0], "i_dn": amps[1], "pfd_offset": pfd_offset, "pfd_rst": min(zero[1], zero[2])}
 
 

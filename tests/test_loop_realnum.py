@@ -122,29 +122,39 @@ def test_settle_error_both_orders():
 
 def test_sweep_offsets_both_sides():
     o = loop.sweep_offsets(28)
-    assert len(o) == 8 and sum(o) == pytest.approx(0.0, abs=1e-18)
+    assert len(o) == 6 and sum(o) == pytest.approx(0.0, abs=1e-18)
     assert max(o) == pytest.approx(0.45 / 7e9)
     assert loop.sweep_offsets(20)[-2] == pytest.approx(0.45 / 5e9)
 
 
-def aid_rows(dz_up=25e-12, dz_dn=20e-12):
+def aid_rows(dz_up=25e-12, dz_dn=20e-12, jump=6e-12):
+    """A creator whose pulses start `jump` wide at each side's dead zone and grow with the offset."""
     rows = []
-    for o in (0.0, 5e-12, -5e-12, 35e-12, -35e-12, 50e-12, -50e-12):
-        wu = max(o - dz_up, 0.0) if o > 0 else 0.0
-        wd = max(-o - dz_dn, 0.0) if o < 0 else 0.0
-        rows.append((o, wu, wd, 0.0))
-    pfd = [(0.0, 46e-12, 45e-12), (5e-12, 51e-12, 45e-12), (-5e-12, 45e-12, 50e-12)]
+    for o in np.arange(-50, 51, 2.0) * 1e-12:
+        wu = o - dz_up + jump if o > dz_up else 0.0
+        wd = -o - dz_dn + jump if -o > dz_dn else 0.0
+        rows.append((float(o), wu, wd, 0.0))
+    pfd = [(0.0, 46e-12, 45e-12), (2e-12, 48e-12, 45e-12), (-2e-12, 45e-12, 48e-12)]
     return rows, pfd
 
 
 def test_aid_figures_known():
     rows, pfd = aid_rows()
     a = loop.aid_figures(rows, pfd, (10e-6, 12e-6))
-    assert a["dz_up"] == pytest.approx(25e-12) and a["dz_dn"] == pytest.approx(20e-12)
+    # the first passing offsets 26 and 22 ps, bracketed by 24 and 20 ps: the line through
+    # the first two passing widths meets zero below the bracket, so the bracket's low end
+    assert a["dz_up"] == pytest.approx(24e-12) and a["dz_dn"] == pytest.approx(20e-12)
     a2 = loop.aid_figures(*aid_rows(20e-12, 25e-12), (10e-6, 12e-6))
-    assert a2["dz_up"] == pytest.approx(20e-12) and a2["dz_dn"] == pytest.approx(25e-12)
-    assert a["pfd_rst"] == pytest.approx(45e-12)
+    assert a2["dz_up"] == pytest.approx(20e-12) and a2["dz_dn"] == pytest.approx(24e-12)
+    # offset less width beyond the dead zone: the dead zone less the pulses' first width
+    assert a["dz_up_each"][-1] == pytest.approx(19e-12) and a["dz_dn_each"][0] == pytest.approx(14e-12)
+    assert a["pfd_rst"] == pytest.approx(45e-12) and a["pfd_offset"] == pytest.approx(-0.5e-12)
     assert a["i_up"] == 10e-6 and a["i_dn"] == 12e-6
+    # a linear creator: the dead zone where its widths meet zero
+    lin = [(o, max(o - 21e-12, 0.0) if o > 0 else 0.0, max(-o - 17e-12, 0.0) if o < 0 else 0.0, 0.0)
+           for o, *_ in rows]
+    a3 = loop.aid_figures(lin, pfd, (1e-6, 1e-6))
+    assert a3["dz_up"] == pytest.approx(21e-12) and a3["dz_dn"] == pytest.approx(17e-12)
 
 
 def test_aid_figures_fail():
