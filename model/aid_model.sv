@@ -9,9 +9,12 @@
 //   already set does nothing (pfd.sp's set stage: y is already low, and the reset's
 //   delay runs on). So the side that leads rises |o - pfd_offset_s| before the other,
 //   and up2 and dn2 are equally wide at o = pfd_offset_s. The PFD is held in reset
-//   while den is low (pfd.sp's en port, at the top joined to den): it starts in step
-//   with the divider; with pfd_reset_by_aen = 1 also while aen is low (then it watches
-//   nothing in lock).
+//   while den is low (pfd.sp's en port, at the top joined to den) and released at the
+//   first falling edge of refd after den rose (pfd.sp's release latches), so that the
+//   refd edge of the cycle on whose ref_buf edge den rose, refd(k), passes unpaired and
+//   the first pairing is refd(k+1) with the divider's first edge (the ring's N-th
+//   rising edge after den, div_model.sv); with pfd_reset_by_aen = 1 also while aen is
+//   low (then it watches nothing in lock).
 // Dead-zone creator (dzc.sp, the exclusive-pulse creator): first the exclusive parts
 //   ue = up2 AND NOT dn2 and de = dn2 AND NOT up2, each lasting from the leading edge
 //   to the lagging one (|o - pfd_offset_s| wide, whatever the PFD's reset width); then
@@ -49,6 +52,7 @@ module aid_model
 );
   int gen_pfd = 0, gen_ref = 0, gen_ue = 0, gen_de = 0;
   logic ue, de;
+  bit released = 0;     // den has seen a falling edge of refd (pfd.sp's release)
 
   initial begin
     up2 = 0; dn2 = 0; ue = 0; de = 0; upd = 0; dnd = 0;
@@ -77,12 +81,16 @@ module aid_model
 
   always @(posedge div) if (pfd_on()) set_dn();
 
-  // the PFD's reset: den low, or aen low with pfd_reset_by_aen
+  // the PFD's reset: den low or not yet released, or aen low with pfd_reset_by_aen
   function automatic bit pfd_on();
-    return den && (aen || opt("pfd_reset_by_aen", 0.0) == 0.0);
+    return den && released && (aen || opt("pfd_reset_by_aen", 0.0) == 0.0);
   endfunction
 
+  // the release: the first falling edge of refd after den rose
+  always @(negedge refd) if (den) released = 1;
+
   always @(negedge den) begin
+    released = 0;
     gen_ref++;
     clear();
   end

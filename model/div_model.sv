@@ -1,10 +1,13 @@
 // div_model: the aid path's programmable divider (analog/div.sp), N = m = 20..28.
 //
-// den's rise (on a ref_buf edge) starts the count: the first ring rising edge after
-// it is the trigger edge, and every N-th edge after that; div rises div_delay_s
-// after each trigger edge and stays high one ring period. den low stops the divider
-// and clears div. The ring's edges are the integer crossings of its phase, taken from
-// each piece that ring_model publishes, so div's edges come at their modelled times.
+// den's rise (on a ref_buf edge) starts the count from the divider's standby state,
+// the state of every 2/3 cell at a div edge (analog/div.sp, "Standby"): the first
+// trigger edge is the ring's N-th rising edge after den (the first rising edge after
+// den counts as the first, as the circuit's clock latch passes den only while the ring
+// is low), and every N-th edge after that; div rises div_delay_s after each trigger
+// edge and stays high one ring period. den low stops the divider and clears div. The
+// ring's edges are the integer crossings of its phase, taken from each piece that
+// ring_model publishes, so div's edges come at their modelled times.
 // Assertion code_range: m outside 20..28 (or unknown) while the divider runs.
 `timescale 1ps/1fs
 module div_model
@@ -63,7 +66,8 @@ module div_model
     gen++;
     if (den) begin
       running = 1;
-      kn = $ceil(ph0 + fr * ($realtime - t0));
+      // the ring's first rising edge after den is the first count; the N-th triggers
+      kn = $ceil(ph0 + fr * ($realtime - t0)) + ratio() - 1;
       scan();
     end else begin
       running = 0;

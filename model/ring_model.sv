@@ -6,12 +6,17 @@
 // advanced on the TICK grid with the frequency held over each tick at its value for
 // the control voltage at the tick's start; each tick the model publishes the piece
 // (t0, ph0, fr) that holds until t1, the next tick, so that the divider and the APD
-// take the ring's edge times from it. ren low stops the ring (fr = 0); ren's rise (on
-// a ref_buf edge) puts the first rising edge ring_start_s after refd, which follows
-// ref_buf by refd_delay_s. f_scale is a bench hook (a step
-// of the ring's frequency, as a supply or temperature step would give).
-// Assertions: vctl_window (vctl outside [vctl_min_v, vctl_max_v] while the ring runs
-// and the precharge is off); code_range (an unknown band code).
+// take the ring's edge times from it. ren low stops the ring (fr = 0): the circuit's
+// stopped ring is held high (analog/ring.sp: stage 1 is NAND(ring, ren)). ren's rise (on
+// a ref_buf edge) puts the first rising edge t_s after refd, which follows ref_buf by
+// refd_delay_s: t_s = ring_start_s if the set gives it, else one ring period at the
+// frequency the ring starts at (the held-high ring falls once, then rises: its first
+// rising edge comes about a period after ren, so that the divider's N-th edge comes
+// near refd(k+1), as the circuit's own start gives it: model/README.md). A start more
+// than half a period away is modelled as the held ring's first fall half a period
+// before the first rise, the ring stopped until then (no edge for the divider or the
+// APD before it). f_scale is a bench hook (a step of the ring's frequency, as a supply
+// or temperature step would give).
 `timescale 1ps/1fs
 module ring_model
   import eclap_model_pkg::*;
@@ -30,6 +35,10 @@ module ring_model
 );
   logic ren_seen = 1'b0;
   int   n_win = 0;
+  bit   pending = 0;      // ren is high and the held ring has not fallen yet
+  real  k_start = 0.0;    // the phase (an integer) of the first rising edge after ren
+  logic go = 1'b0;        // pulses when a pending start begins
+  int   gen_go = 0;
 
   initial begin
     t0 = 0.0;
@@ -47,17 +56,40 @@ module ring_model
     return ring_hz(int'(b), vctl) * f_scale * 1e-12;
   endfunction
 
-  always @(posedge tick or posedge ren or negedge ren) begin
-    real now, ph;
+  always @(posedge tick or posedge ren or negedge ren or posedge go) begin
+    real now, ph, f, t_first;
     now = $realtime;
     ph  = ph0 + fr * (now - t0);
     if (ren && !ren_seen) begin
-      // start: the first rising edge ring_start_s after ren's rise
-      fr = freq_now();
-      ph = $ceil(ph) - fr * (ps_opt("refd_delay_s", 55e-12) + ps_opt("ring_start_s", 30e-12));
+      // start: the first rising edge t_s after refd (header)
+      f = freq_now();
+      k_start = $ceil(ph);
+      t_first = now + ps_opt("refd_delay_s", 55e-12) +
+                (par.exists("ring_start_s") ? ps("ring_start_s") : ((f > 0.0) ? 1.0 / f : 0.0));
+      if (f > 0.0 && t_first - now > 0.5 / f) begin
+        // the held ring falls half a period before its first rise
+        pending = 1;
+        fr = 0.0;
+        gen_go++;
+        start_at(t_first - 0.5 / f, gen_go);
+      end else begin
+        pending = 0;
+        fr = f;
+        ph = k_start - f * (t_first - now);
+      end
+    end else if (ren && pending) begin
+      if (go) begin
+        pending = 0;
+        fr = freq_now();
+        ph = k_start - 0.5;
+      end else begin
+        fr = 0.0;
+      end
     end else if (ren) begin
       fr = freq_now();
     end else begin
+      pending = 0;
+      gen_go++;
       fr = 0.0;
     end
     ren_seen = ren;
@@ -71,6 +103,20 @@ module ring_model
         fail("vctl_window", $sformatf("vctl = %.4f V outside the control window", vctl));
     end
   end
+
+  // the pending start's moment: a pulse on go (dropped if ren fell meanwhile)
+  task automatic start_at(input real t, input int g);
+    fork
+      begin
+        #(t - $realtime);
+        if (g == gen_go && pending) begin
+          go = 1'b1;
+          #(0.001);
+          go = 1'b0;
+        end
+      end
+    join_none
+  endtask
 
   function automatic real ps_opt(input string name, input real dflt);
     return opt(name, dflt) * 1e12;

@@ -1,7 +1,10 @@
 // aid_tb: model/aid_model.sv (aid PFD and dead-zone creator) driven with one offset a
 // reference cycle, for tests/test_aid_model.py. Plusargs: +params=FILE (a parameter
 // file), +offsets=FILE (one offset in ps a line: the divider's trigger ring edge minus
-// refd), +double (each cycle a second div edge 60 ps after the first, while dn2 is set).
+// refd), +double (each cycle a second div edge 60 ps after the first, while dn2 is set),
+// +no_release (den rises 500 ps before the first row's refd edge, as on that cycle's
+// ref_buf edge; without it a reference cycle with no div edge comes first, whose refd
+// fall releases the PFD: analog/pfd.sp).
 // Output: "ROW o up2_ps dn2_ps upd_ps dnd_ps both" a cycle (widths of the cycle's
 // pulses, summed; both = 1 if upd and dnd were ever high at once), then
 // "END assertions = N".
@@ -33,10 +36,11 @@ module aid_tb;
     string pfile, ofile, line;
     int fd, errs;
     real offs[$], o, t0, ring;
-    bit dbl;
+    bit dbl, no_rel;
     if (!$value$plusargs("params=%s", pfile)) pfile = "";
     if (!$value$plusargs("offsets=%s", ofile)) ofile = "";
     dbl = $test$plusargs("double");
+    no_rel = $test$plusargs("no_release");
     errs = load(pfile);
     if (errs != 0) begin
       $display("END assertions = %0d", n_assert);
@@ -53,6 +57,12 @@ module aid_tb;
     ring = 1.0e12 / 7.0e9;
     #1000.0;
     den = 1;
+    if (!no_rel) begin
+      // the cycle of den's ref_buf edge: its refd passes unpaired, its fall releases
+      #500.0 refd = 1;
+      #(CYCLE_PS / 2) refd = 0;
+      #(CYCLE_PS - 500.0 - CYCLE_PS / 2);
+    end
     foreach (offs[k]) begin
       w_up2 = 0; w_dn2 = 0; w_upd = 0; w_dnd = 0; both = 0;
       t0 = $realtime + 500.0;

@@ -38,12 +38,14 @@ def params(folder, dz=DZ, off=OFF, rst=RST, dz_dn=None):
     return path
 
 
-def run(folder, offsets, pfile, double=False):
+def run(folder, offsets, pfile, double=False, no_release=False):
     ofile = folder / "offsets.txt"
     ofile.write_text("".join(f"{o}\n" for o in offsets))
     cmd = [str(folder / "obj" / "aid_tb"), f"+params={pfile}", f"+offsets={ofile}"]
     if double:
         cmd.append("+double")
+    if no_release:
+        cmd.append("+no_release")
     out = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
     assert out.returncode == 0, out.stdout[-2000:]
     rows, end = {}, None
@@ -136,3 +138,23 @@ def test_sides_of_unequal_dead_zones(tb):
 def test_missing_parameter_file_fails(tb):
     rows, end = run(tb, [45.0], tb / "no_such.params")
     assert end >= 1 and not rows
+
+
+
+
+def test_refd_of_dens_own_cycle_is_not_paired(tb):
+    # den rises 500 ps before refd(k), as on its ref_buf edge: the PFD is held in reset
+    # until refd(k)'s fall (analog/pfd.sp), so neither refd(k) nor a div edge of that
+    # cycle sets a side, and refd(k + 1) pairs with its div edge as ever. Released at den,
+    # refd(k) would pair with that div edge: upd 5.3 ps in the first row.
+    rows, end = run(tb, [45.0, 46.0], params(tb), no_release=True)
+    assert end == 0
+    assert rows[45.0] == (0.0, 0.0, 0.0, 0.0, 0)
+    up2, dn2, upd, dnd, both = rows[46.0]
+    assert up2 == pytest.approx(46.0 - OFF + RST, abs=0.01)
+    assert upd == pytest.approx(46.0 - DZ, abs=0.01)
+    assert dnd == 0 and both == 0
+    # with the release cycle first (the default) the first row pairs at once
+    rows, end = run(tb, [45.0], params(tb))
+    assert end == 0
+    assert rows[45.0][2] == pytest.approx(45.0 - DZ, abs=0.01)

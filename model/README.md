@@ -12,10 +12,10 @@ from it.
 | File | Block | What it computes |
 |---|---|---|
 | model/eclap_model_pkg.sv | (parameters) | reads the parameter file, holds the values, table look-up |
-| model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped while ren is low |
-| model/div_model.sv | div | counts ring edges from den's rise; div rises div_delay_s after every N-th edge, one ring period wide |
+| model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped (held high) while ren is low; its first rising edge after ren one ring period after refd, or ring_start_s after it |
+| model/div_model.sv | div | counts ring edges from den's rise: the first trigger edge is the ring's N-th rising edge after den (the state at a div edge as standby, analog/div.sp), then every N-th; div rises div_delay_s after each, one ring period wide |
 | model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
-| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low; the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
+| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low and released at refd's first fall after den (analog/pfd.sp); the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
 | model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
 | model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
 | model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
@@ -61,7 +61,7 @@ are now optional and not read: "The main path" below).
 | `div_delay_s` | s | yes | the divider's delay from its trigger ring edge to div's rise |
 | `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
 | `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
-| `ring_start_s` | s | no (30e-12) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd |
+| `ring_start_s` | s | no (one ring period) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd; without it, one ring period at the frequency the ring starts at |
 | `apd_outside_up` | - | no (0) | 0: a ring edge outside the capture, on either side and as far as half a ring period, gives q_sat_c with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
 | `pfd_offset_s` | s | no (1.7e-12) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
 | `pfd_rst_s` | s | no (46.4e-12) | the aid PFD's reset width t_rst (the width of up2 and dn2 when their edges coincide) |
@@ -71,8 +71,16 @@ are now optional and not read: "The main path" below).
 
 Defaults of the optional names: prechg_r_ohm from the settling of the precharge
 given in analog/prechg.sp's header (code 0 from 0.5 V into 11 pF in 265 ns at tt,
-schematic, bench bias): a source resistance of about 6 kohm; ring_start_s the
-30 ps start of the transistor loop bench (benches/loop.py); refd_delay_s the
+schematic, bench bias): a source resistance of about 6 kohm; ring_start_s one
+ring period, the circuit's own start: analog/ring.sp holds the stopped ring high, so
+after ren it falls once and then rises, about a period later, and with the divider's
+first count of N (analog/div.sp) its N-th edge comes near refd(k+1) (bench loop's
+natural_start_ps, the divider's trigger edge against that refd edge with the ring
+within 0.02 % of N x 250 MHz: -43.8 to +25.5 ps over CI's six runs of commit 9b69b28,
+schematic; the model's default gives 0 at that frequency); until commit efc4f2f the
+default was 30 ps, the start of a former transistor loop bench, which with a first
+count of N puts the trigger edge a ring period less 30 ps before refd(k+1)
+(docs/failures/model-div-first-count.md); refd_delay_s the
 window generator's timing plan (about 55 ps, docs/design.md); pfd_rst_s and
 pfd_offset_s the aid PFD's t_rst and balance point at tt in analog/pfd.sp's header
 (bench aidzone, schematic: 46.4 ps and +1.7 ps); apd_outside_up the behaviour of
@@ -86,8 +94,8 @@ window lines, which the model does not read.
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
 rise); the pump sources current into icp for dt > 0; the ring's frequency rises
 with vctl; band 0 is the fastest. The logic is clocked by ref_buf; the APD and the
-aid PFD compare with refd, refd_delay_s later; den and ren rise on ref_buf edges, so
-the divider's trigger edge is the first ring edge after ref_buf. The reference is
+aid PFD compare with refd, refd_delay_s later; den and ren rise on ref_buf edges, and
+the divider's first trigger edge is the ring's N-th rising edge after den. The reference is
 250 MHz (T_ref = 4 ns).
 
 Test sets that the project writes itself lie in tests/cases/*.params; they are
@@ -104,14 +112,30 @@ position inside a tick is lost (a smear of at most 50 ps against its 1.04 ns wid
 and the 0.8 ns delay); the lags of one tick (50 ps) and half a tick (25 ps) cost
 0.14 degree of phase at 5 MHz.
 
-The aid PFD is held in reset while den is low (the divider is stopped), so that the
-PFD and the divider start together on a ref_buf edge, as analog/pfd.sp's en port
-does at the top (joined to den); with pfd_reset_by_aen = 1 also while aen is low (not
-the circuit's wiring). The model's divider gives its first edge on the first ring edge
-after den (a first count of one); the logic raises aen only once it has counted that
-edge (state S_ARM of rtl/eclap_seq.sv), which the scenarios other than basic check
-(aen_after_div). A divider whose first count is longer, the circuit's case, is not
-modelled. The default keeps upd and dnd watching in lock (figures from
+The aid PFD is held in reset while den is low (the divider is stopped) and released at
+the first falling edge of refd after den rose, as analog/pfd.sp's release latches do at
+the top (en joined to den); with pfd_reset_by_aen = 1 also while aen is low (not the
+circuit's wiring). The divider starts from its standby state, the state at a div edge
+(analog/div.sp): its first trigger edge is the ring's N-th rising edge after den, then
+every N-th. The logic raises ren and den together on ref_buf edge k (the end of
+S_RESTART, rtl/eclap_seq.sv); the ring's first rising edge comes one ring period after
+refd(k) (ring_start_s's default), so the N-th comes near refd(k+1), which the released
+PFD pairs with it; refd(k) passes unpaired. The logic raises aen only once it has
+counted that edge (state S_ARM), which the scenarios other than basic check
+(aen_after_div). In the model den rises on the ref_buf edge itself, in the circuit 10 to
+30 ps after it through the logic's flop and bridges: a ring edge in between is the first
+count in the model and not in the circuit. Two consequences of the first count of N show
+in the model's runs (docs/failures/logic-realign-first-count.md): the trigger edge lies
+N x T_start - T_ref after refd(k+1), 40 ps for each percent the starting ring is slow of
+N x 250 MHz, so a start more than about 1.8 % off at 7 GHz (half a ring period in 4 ns)
+puts it on another ring edge than the one nearest refd(k+1); and a divider restarted
+alone while the ring runs (S_REALIGN, a loss of lock in S_LOCK) counts first the ring
+edge that refd(k) meets, so that near lock its trigger edge is the ring edge one period
+before the one nearest refd(k+1): the realign sets up the slip it is meant to remove.
+Until commit efc4f2f the model's divider gave its first edge on the first ring edge
+after den (a first count of one) and its PFD was released at den
+(docs/failures/model-div-first-count.md).
+The default keeps upd and dnd watching in lock (figures from
 the model with the first dead-zone creator, not re-run since): with
 pfd_reset_by_aen = 1 (tests/cases/tt_nominal.params with that line added, N = 20,
 scenario full, model) the 2 % step of the ring's frequency was found by the div count
