@@ -959,7 +959,7 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
     start = {"natural_ps": natural * 1e12, "natural_frac": natural * n * F_REF, "jump_ps": jump * 1e12,
              "ren_edge": e_ren, "pre_code": pre, "t_ren": t_ren, "first": first, "v0": v0,
-             "status_from": FIRST_WRITE + len(writes), "tail_from": tail_from}
+             "status_from": FIRST_WRITE + len(writes), "tail_from": tail_from, "t_refd1": t_refd1}
     print(f"loop: the logic raises ren and den on reference edge {e_ren} ({t_ren * 1e9:.4f} ns); the ring would "
           f"start {natural * 1e12:+.1f} ps from the refd edge it pairs with ({natural * n * F_REF:+.3f} of its "
           f"period); the reference comes {jump * 1e12:+.1f} ps later from edge {first} on, for the start "

@@ -63,8 +63,16 @@
 //              pulse or more (SLIP_PULSES = 12 for L = 32) mean that the divider's
 //              trigger edge is not the ring edge nearest refd (a slip during
 //              acquisition: the aid loop then holds the main loop off its lock point):
-//              S_REALIGN stops the divider alone for RESTART_CYCLES, with aen low, and
-//              restarts it on a ref_buf edge, through S_ARM again. Realigns are
+//              S_REALIGN stops the ring and the divider for RESTART_CYCLES, with aen
+//              low (the filter holds vctl), and restarts both together on a ref_buf
+//              edge, as S_RESTART does, through S_ARM again: the ring's first rising
+//              edge then comes ring-start after ren and the divider's first trigger
+//              edge, its N-th, where the design's own start puts it, near refd(k+1).
+//              A restart of the divider alone with the ring running would count the
+//              ring edge that refd(k) meets first (it comes after den for any lock
+//              point above about -25 ps), so its N-th edge would lie one ring period
+//              before refd(k+1): a realign would make a slip, not mend one
+//              (docs/failures/logic-realign-first-count.md). Realigns are
 //              counted (realigns, register KCNT_HI [7:4]; a loss of lock in S_LOCK
 //              counts as one too) and cleared only when an acquisition starts after
 //              S_RESTART (after a calibration, a bypass start or a wake), and bounded:
@@ -75,8 +83,8 @@
 //              and the div count keep watching: a window whose count is off by more
 //              than LOL_TOL (judged at its end), or LOL_EVENTS cycles with a pulse in
 //              one window (judged as soon as they are there), is a loss of lock: lol
-//              (sticky), no band search; the divider is stopped and restarted in step
-//              as in S_REALIGN, and counted as a realign (the realigns are not cleared:
+//              (sticky), no band search; the ring and the divider are stopped and
+//              restarted together as in S_REALIGN, and counted as a realign (the realigns are not cleared:
 //              once REALIGN_MAX are spent, the next loss of lock is S_ERR, so that lock,
 //              loss and relock can't cycle for ever), and the aid pump goes on
 //              through S_ARM. With the pump off, the aid PFD's pairing runs on while
@@ -248,8 +256,8 @@ module eclap_seq
     win_ev   <= '0;
   endtask
 
-  // the divider alone stopped for RESTART_CYCLES and restarted in step (S_REALIGN),
-  // the aid pump off; or, once REALIGN_MAX realigns (slips, S_ARMs without a divider
+  // the ring and the divider stopped for RESTART_CYCLES and restarted together
+  // (S_REALIGN), the aid pump off; or, once REALIGN_MAX realigns (slips, S_ARMs without a divider
   // edge and losses of lock since the last S_RESTART) are spent, S_ERR
   task automatic realign_or_fail();
     meas <= 1'b0;
@@ -260,6 +268,7 @@ module eclap_seq
     end else begin
       realigns <= realigns + 1'b1;
       state    <= S_REALIGN;
+      ren      <= 1'b0;
       den      <= 1'b0;
       timer    <= TIMER_W'(RESTART_CYCLES);
     end
@@ -575,7 +584,9 @@ module eclap_seq
           S_REALIGN: begin
             if (acq_timer != '0) acq_timer <= acq_timer - 1'b1;
             if (timer == '0) begin
+              // ring and divider together, as S_RESTART starts them
               state  <= S_ARM;
+              ren    <= 1'b1;
               den    <= 1'b1;
               arm_c0 <= dcount;
               timer  <= TIMER_W'(ARM_CYCLES);
@@ -587,8 +598,8 @@ module eclap_seq
                          (win_done && ((win_count > CNT_W'(win_len) + CNT_W'(LOL_TOL)) ||
                                        (win_count < CNT_W'(win_len) - CNT_W'(LOL_TOL)))))) begin
               // loss of lock: the aid PFD's pairing has run on with the pump off and
-              // may be far off by now; the divider (and with it the PFD) restarts in
-              // step, and the pump goes on through S_ARM. It counts as a realign:
+              // may be far off by now; the ring and the divider (and with it the PFD) restart
+              // together, and the pump goes on through S_ARM. It counts as a realign:
               // once REALIGN_MAX are spent, S_ERR (lock, loss, relock can't cycle
               // for ever)
               lol_event <= 1'b1;

@@ -53,12 +53,19 @@ Cause, two parts (the model's traces, +trace and +dbg_from_ns, model):
   to 21 ps a cycle (tt, N = 28) past half a period, and the realign that followed failed
   as above.
 
-Fix: open (the logic's; not changed here). The model, not the circuit, is what was run.
-A realign that restarts the ring with the divider (ren and den together, as S_RESTART
-does: the held ring's first rising edge comes about a period after ren) would place the
-trigger as the cold start does; so would raising den for a realign on an edge after the
-ring edge that refd(k) meets (the clock latch then takes the next one first). The cold
-start needs the ring within about 1.8 % (half a ring period at 7.0 GHz over 4 ns, less
-the start's own offset) when den rises: a longer PRE_ACQ after the trim or a precharge
-that settles faster. Until then the model's rows cold_start and relock rest on this
-model's runs, not on the former first count of one.
+Fix (rtl/eclap_seq.sv, S_REALIGN and the loss of lock in S_LOCK): a realign stops the
+ring and the divider together for RESTART_CYCLES (ren and den low, aen low, the filter
+holding vctl) and restarts both on one ref_buf edge, as S_RESTART does, so that the
+divider's first trigger edge, its N-th, comes where the design's own start puts it, near
+refd(k+1), whatever the lock point. On the same sets (`python3 model/run_model.py FILE N`,
+bench model's sets of run m3, model, working tree after commit d0d0173 with the fix):
+tt 7.954 / 0.656 us (N = 20), 7.954 / 0.656 (24), 7.950 / 0.960 (28); ss 8.258 / 0.656,
+8.258 / 0.960, 8.530 / 0.352; ff 7.650 / 0.656, 7.646 / 0.656, 7.646 / 0.656 us
+(coldstart_us / relock_us; no cal_err). Bench logic (`python3 benches/logic.py DIR`,
+model, the sets of tests/cases): failures = 1, the listed ff_fast/20/gain_code, as before
+the divider's change; cold start 7.338 to 8.226 us, relock 0.352 to 0.656 us over its
+27 runs. The reset test (`signoff sim signoff/eclap.toml reset --corner tt`): 0 unknown
+outputs. The cold start's frequency error at S_RESTART's end (the precharge not settled
+from the trim's high level) is unchanged: the realigns by restart take it up (the runs
+above need them); a longer PRE_ACQ after the trim was not tried. The transistor loop
+(bench loop) was not run on the fix before CI's run.
