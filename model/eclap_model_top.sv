@@ -24,11 +24,32 @@
 //                   and once REALIGN_MAX are spent the next loss is S_ERR; then the
 //                   way out by a CHAN write and a lock;
 //                   calerr, acqmax, realign and lolcount also ask for standby in
-//                   S_ERR (pen low, S_ERR kept) before the way out
+//                   S_ERR (pen low, S_ERR kept) before the way out;
+//                   bench: the run of the transistor loop bench (benches/loop.py,
+//                   benches/loop_logic.py) from its own reference and register writes,
+//                   with no check of its own: +refs, +writes, +handover below
+//   +refs=FILE      scenario bench: one ref_buf rising edge a line, its time in ps, in
+//                   order (spacings of 2 to 8 ns); ref_buf falls half way to the next
+//                   rise, refd follows each ref_buf edge by refd_delay_s; the run ends
+//                   half a reference period after the last rise
+//   +writes=FILE    scenario bench: a first line "rst_ps X" (rst_n rises at X ps, before
+//                   the ref_buf rise ahead of the first write), then one write a line,
+//                   "EDGE ADDR DATA" (decimal, EDGE increasing, counted from 0 = the
+//                   first line of +refs, at least 1): reg_we = 1, reg_addr and reg_wdata
+//                   stand from half way between rises EDGE - 1 and EDGE to half way
+//                   between EDGE and EDGE + 1 (or half a period after EDGE, the last),
+//                   so that rise EDGE takes the write; between writes reg_we is 0 and
+//                   reg_addr STATUS
+//   +handover=FILE  scenario bench, optional: one line "t_ps T icp_v A n1_v B vctl_v C
+//                   next_edge_ps E": at T the filter's nodes are set (icp, the R1-C1
+//                   node v1, vctl) and the ring's phase moved so that its next rising
+//                   edge comes at E, keeping the labels of its edges (lpf_model.sv,
+//                   ring_model.sv)
 //   +step_ps=X      scenario basic: a reference phase step of X ps after the cold
 //                   start's watched span (the later reference edges X ps later)
-//   +trace=FILE     one line a reference cycle: t_ns dt_ps vctl_v state lock ren b g p
-//                   f_ghz upd dnd
+//   +trace=FILE     one line a reference cycle, 1 fs after refd's rise: t_ns dt_ps
+//                   vctl_v state lock ren b g p f_ghz updnd refd_ps aen edge_seen icp_v
+//                   v1_v (model/README.md, "Scenarios")
 // Output lines: "FIG name = value", "EVENT name t_ns" (the moments between which
 // model/run_model.py takes the settling times from the trace), "CHECK name PASS|FAIL
 // detail", "ASSERT ..." and a last line "END assertions = N fails = M".
@@ -91,6 +112,10 @@ module eclap_model_top;
   real q_acc, run_i, t_on;
   real f_scale = 1.0;
   real q_kick = 0.0;
+  // a bench's hand-over (scenario bench): the filter's nodes, then the ring's phase
+  logic hv_lpf = 1'b0, hv_ring = 1'b0;
+  real hv_v1 = 0.0, hv_icp = 0.0, hv_vctl = 0.0, hv_edge = 0.0, hv_shift;
+  real own_v1, own_icp, own_vctl;
 
   // ---------------------------------------------------------------- the loop
   eclap_ctrl u_ctrl (
@@ -100,6 +125,7 @@ module eclap_model_top;
     .lock(lock), .lol(lol), .cal_err(cal_err));
 
   ring_model u_ring (.tick(tick), .vctl(vctl), .b(b), .ren(ren), .pen(pen), .f_scale(f_scale),
+                     .hv(hv_ring), .hv_edge(hv_edge), .hv_shift(hv_shift),
                      .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr), .seq(r_seq));
   div_model u_div (.den(den), .m(m), .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr),
                    .seq(r_seq), .div(div));
@@ -113,6 +139,8 @@ module eclap_model_top;
   prechg_model u_pre (.tick(tick), .pen(pen), .p(p), .v_pre(v_pre));
   lpf_model u_lpf (.tick(tick), .pen(pen), .v_pre(v_pre), .q_done(q_done), .pa(pa), .pb(pb),
                    .pi(pi), .q_acc(q_acc), .run_i(run_i), .t_on(t_on), .q_kick(q_kick),
+                   .hv(hv_lpf), .hv_v1(hv_v1), .hv_icp(hv_icp), .hv_vctl(hv_vctl),
+                   .own_v1(own_v1), .own_icp(own_icp), .own_vctl(own_vctl),
                    .v1(v1), .icp(icp), .vctl(vctl));
 
   // ---------------------------------------------------------------- sources
@@ -120,15 +148,26 @@ module eclap_model_top;
 
   real ref_delay = 0.0;      // added to every reference edge from now on (phase step)
   real t_ref_rise = -1.0;
+  real t_refd_rise = -1.0;   // the latest rise of refd
+  int  ref_mode = 0;         // 1: the periodic reference; 2: the edges of +refs (bench)
+  int  ref_idx = -1;         // the latest ref_buf rise, counted from 0
+  real refs[$];              // scenario bench: the ref_buf rises (ps)
+  always @(posedge refd) t_refd_rise = $realtime;
   initial begin : reference
     longint k;
     real t_next;
+    wait (ref_mode != 0);
+    if (ref_mode == 2) begin
+      ref_from_file();
+      disable reference;
+    end
     k = 1;
     forever begin
       t_next = k * T_REF_PS + ref_delay;
       #(t_next - $realtime);
       ref_buf = 1'b1;
       t_ref_rise = $realtime;
+      ref_idx++;
       #(opt("refd_delay_s", 55e-12) * 1e12);
       refd = 1'b1;
       #(T_REF_PS / 2.0 - opt("refd_delay_s", 55e-12) * 1e12);
@@ -234,9 +273,9 @@ module eclap_model_top;
       good_since = -1.0;
     end
     if (trace_fd != 0)
-      $fdisplay(trace_fd, "%.3f %.3f %.5f %0d %0d %0d %0d %0d %0d %.6f %b%b", $realtime / 1000.0,
-                ren ? dt_ps : 0.0, vctl, u_ctrl.u_seq.state, lock, ren, b, g, p, r_fr * 1e3,
-                upd, dnd);
+      $fdisplay(trace_fd, "%.3f %.3f %.5f %0d %0d %0d %0d %0d %0d %.6f %b%b %.3f %0d %0d %.6f %.6f",
+                $realtime / 1000.0, ren ? dt_ps : 0.0, vctl, u_ctrl.u_seq.state, lock, ren, b, g,
+                p, r_fr * 1e3, upd, dnd, t_refd_rise, aen, edge_seen, icp, v1);
   end
 
   // diagnostics: +dbg_from_ns=A +dbg_to_ns=B print the aid path's edges in [A, B]
@@ -382,6 +421,13 @@ module eclap_model_top;
       $display("END assertions = %0d", n_assert);
       $finish;
     end
+    if (scenario == "bench") begin
+      run_bench();
+      $display("END assertions = %0d fails = %0d", n_assert, fails);
+      if (trace_fd != 0) $fclose(trace_fd);
+      $finish;
+    end
+    ref_mode = 1;
 
     // ---- reset, with the inputs at defined levels
     rst_n = 1'b0;
@@ -1037,5 +1083,242 @@ module eclap_model_top;
     check_err_safe();
     check_err_standby();
     check_err_exit(1'b0, 1'b1);
+  endtask
+  // ---------------------------------------------------------------- scenario bench
+  // The run of the transistor loop bench (benches/loop.py with benches/loop_logic.py's
+  // register writes), driven from its files: the reference's ref_buf rises (+refs), the
+  // reset and the register writes (+writes) and, optionally, a hand-over of the filter's
+  // nodes and the ring's phase (+handover). No check of its own: the bench compares.
+  // Printed: FIG ren_edge (the ref_buf rise, from 0, on which ren first rose), ren_rises,
+  // and with a hand-over handover_shift_ps, handover_state and the model's own filter
+  // voltages just before it (handover_model_icp_v, _n1_v, _vctl_v).
+  int  wr_edge[$], wr_addr[$], wr_data[$];
+  real rst_at_ps = -1.0;
+  bit  hv_given = 0;
+  real hv_t_ps = 0.0;
+  int  ren_edge = -1, ren_rises = 0;
+  always @(posedge ren) begin
+    ren_rises++;
+    if (ren_edge < 0) ren_edge = ref_idx;
+  end
+
+  // the lines of a file, without comments and blank lines; 0 if it can't be opened
+  function automatic bit read_lines(input string fname, input string what, ref string lines[$]);
+    int fd, cut;
+    string line;
+    lines.delete();
+    fd = 0;
+    if (fname != "") fd = $fopen(fname, "r");
+    if (fd == 0) begin
+      fail("param", {"cannot open the ", what, " file '", fname, "'"});
+      return 0;
+    end
+    while ($fgets(line, fd)) begin
+      cut = -1;
+      for (int i = 0; i < line.len(); i++) if (line[i] == "#") begin cut = i; break; end
+      if (cut == 0) line = "";
+      else if (cut > 0) line = line.substr(0, cut - 1);
+      begin
+        string w[$];
+        split(line, w);
+        if (w.size() > 0) lines.push_back(line);
+      end
+    end
+    $fclose(fd);
+    return 1;
+  endfunction
+
+  function automatic bit is_whole(input string w);
+    if (w.len() == 0 || w.len() > 9) return 0;
+    for (int i = 0; i < w.len(); i++) if (w[i] < "0" || w[i] > "9") return 0;
+    return 1;
+  endfunction
+
+  function automatic int read_refs(input string fname);
+    string lines[$], w[$];
+    int n0;
+    n0 = n_assert;
+    if (!read_lines(fname, "refs", lines)) return 1;
+    foreach (lines[i]) begin
+      split(lines[i], w);
+      if (w.size() != 1 || !is_number(w[0])) begin
+        fail("param", $sformatf("refs line %0d: not one time in ps: '%s'", i + 1, lines[i]));
+        continue;
+      end
+      refs.push_back(w[0].atoreal());
+    end
+    if (n_assert == n0 && refs.size() < 2) fail("param", "refs: fewer than two ref_buf rises");
+    if (n_assert == n0 && !(refs[0] > 0.0)) fail("param", "refs: the first rise is not after 0 ps");
+    for (int i = 1; i < refs.size() && n_assert == n0; i++)
+      if (!(refs[i] - refs[i-1] >= T_REF_PS / 2.0 && refs[i] - refs[i-1] <= 2.0 * T_REF_PS))
+        fail("param", $sformatf("refs: rise %0d comes %.3f ps after rise %0d, not 2 to 8 ns",
+                                i, refs[i] - refs[i-1], i - 1));
+    return n_assert - n0;
+  endfunction
+
+  function automatic int read_writes(input string fname);
+    string lines[$], w[$];
+    int n0, e, a, d;
+    n0 = n_assert;
+    if (!read_lines(fname, "writes", lines)) return 1;
+    if (lines.size() == 0) begin
+      fail("param", "writes: empty (no rst_ps line)");
+      return 1;
+    end
+    split(lines[0], w);
+    if (w.size() != 2 || w[0] != "rst_ps" || !is_number(w[1]))
+      fail("param", $sformatf("writes line 1: not 'rst_ps X': '%s'", lines[0]));
+    else
+      rst_at_ps = w[1].atoreal();
+    for (int i = 1; i < lines.size(); i++) begin
+      split(lines[i], w);
+      if (w.size() != 3 || !is_whole(w[0]) || !is_whole(w[1]) || !is_whole(w[2])) begin
+        fail("param", $sformatf("writes line %0d: not 'EDGE ADDR DATA': '%s'", i + 1, lines[i]));
+        continue;
+      end
+      e = w[0].atoi();
+      a = w[1].atoi();
+      d = w[2].atoi();
+      if (e < 1 || e >= refs.size() || a > 15 || d > 255 ||
+          (wr_edge.size() > 0 && e <= wr_edge[$]))
+        fail("param", $sformatf("writes line %0d: edge %0d (1 to %0d, increasing), address %0d (0 to 15), data %0d (0 to 255)",
+                                i + 1, e, refs.size() - 1, a, d));
+      else begin
+        wr_edge.push_back(e);
+        wr_addr.push_back(a);
+        wr_data.push_back(d);
+      end
+    end
+    if (n_assert == n0 && !(rst_at_ps >= 0.0 &&
+                            (wr_edge.size() == 0 || rst_at_ps < refs[wr_edge[0] - 1])))
+      fail("param", $sformatf("writes: rst_n rises at %.3f ps, not from 0 to before the rise ahead of the first write",
+                              rst_at_ps));
+    return n_assert - n0;
+  endfunction
+
+  function automatic int read_handover(input string fname);
+    string lines[$], w[$];
+    int n0;
+    string keys[5] = '{"t_ps", "icp_v", "n1_v", "vctl_v", "next_edge_ps"};
+    real v[5];
+    n0 = n_assert;
+    if (!read_lines(fname, "handover", lines)) return 1;
+    if (lines.size() != 1) begin
+      fail("param", $sformatf("handover: %0d lines, one expected", lines.size()));
+      return 1;
+    end
+    split(lines[0], w);
+    if (w.size() != 10) begin
+      fail("param", {"handover: not 't_ps T icp_v A n1_v B vctl_v C next_edge_ps E': ", lines[0]});
+      return 1;
+    end
+    for (int k = 0; k < 5; k++) begin
+      if (w[2 * k] != keys[k] || !is_number(w[2 * k + 1])) begin
+        fail("param", $sformatf("handover: '%s %s' where '%s' and a number are expected",
+                                w[2 * k], w[2 * k + 1], keys[k]));
+        return 1;
+      end
+      v[k] = w[2 * k + 1].atoreal();
+    end
+    hv_t_ps = v[0];
+    hv_icp = v[1];
+    hv_v1 = v[2];
+    hv_vctl = v[3];
+    hv_edge = v[4];
+    if (!(hv_t_ps > refs[0] && hv_t_ps < refs[$]))
+      fail("param", $sformatf("handover at %.3f ps, not between the first and the last rise", hv_t_ps));
+    if (!(hv_edge > hv_t_ps))
+      fail("param", $sformatf("handover: the next edge at %.3f ps is not after its instant", hv_edge));
+    foreach (v[k]) if (k >= 1 && k <= 3 && !(v[k] >= 0.0 && v[k] <= 1.0))
+      fail("param", $sformatf("handover: %s = %g V, not 0 to 1 V", keys[k], v[k]));
+    hv_given = 1;
+    return n_assert - n0;
+  endfunction
+
+  // ref_buf from the rises of +refs: each falls half way to the next (the last half a
+  // period after it); refd follows each edge by refd_delay_s
+  task automatic ref_from_file();
+    real d, t_fall;
+    d = opt("refd_delay_s", 55e-12) * 1e12;
+    for (int i = 0; i < refs.size(); i++) begin
+      #(refs[i] - $realtime);
+      ref_idx = i;
+      ref_buf = 1'b1;
+      t_ref_rise = $realtime;
+      fork
+        begin
+          #(d);
+          refd = 1'b1;
+        end
+      join_none
+      t_fall = (i + 1 < refs.size()) ? (refs[i] + refs[i + 1]) / 2.0 : refs[i] + T_REF_PS / 2.0;
+      #(t_fall - $realtime);
+      ref_buf = 1'b0;
+      fork
+        begin
+          #(d);
+          refd = 1'b0;
+        end
+      join_none
+    end
+  endtask
+
+  // the write i's stand: from half way between rises e - 1 and e to half way between e
+  // and e + 1 (half a period after e for the last rise)
+  function automatic real mid_after(input int e);
+    return (e + 1 < refs.size()) ? (refs[e] + refs[e + 1]) / 2.0 : refs[e] + T_REF_PS / 2.0;
+  endfunction
+
+  task automatic bus_from_file();
+    foreach (wr_edge[i]) begin
+      #(mid_after(wr_edge[i] - 1) - $realtime);
+      reg_we = 1'b1;
+      reg_addr = 4'(wr_addr[i]);
+      reg_wdata = 8'(wr_data[i]);
+      #(mid_after(wr_edge[i]) - $realtime);
+      reg_we = 1'b0;
+      reg_addr = A_STATUS;
+      reg_wdata = '0;
+    end
+  endtask
+
+  task automatic handover_now();
+    #(hv_t_ps - $realtime);
+    // the filter's nodes first; the ring's phase 1 fs later, at the new control voltage
+    hv_lpf = 1'b1;
+    #(0.001);
+    hv_lpf = 1'b0;
+    hv_ring = 1'b1;
+    #(0.001);
+    hv_ring = 1'b0;
+    $display("FIG handover_state = %0d", u_ctrl.u_seq.state);
+    $display("FIG handover_model_icp_v = %.6f", own_icp);
+    $display("FIG handover_model_n1_v = %.6f", own_v1);
+    $display("FIG handover_model_vctl_v = %.6f", own_vctl);
+    $display("FIG handover_shift_ps = %.4f", hv_shift);
+  endtask
+
+  task automatic run_bench();
+    string f_refs, f_writes, f_hv;
+    int errs;
+    if (!$value$plusargs("refs=%s", f_refs)) f_refs = "";
+    if (!$value$plusargs("writes=%s", f_writes)) f_writes = "";
+    errs = read_refs(f_refs);
+    if (errs == 0) errs += read_writes(f_writes);
+    if (errs == 0 && $value$plusargs("handover=%s", f_hv)) errs += read_handover(f_hv);
+    if (errs != 0) return;
+    reg_addr = A_STATUS;
+    ref_mode = 2;
+    fork
+      begin
+        #(rst_at_ps);
+        rst_n = 1'b1;
+      end
+      bus_from_file();
+      if (hv_given) handover_now();
+    join_none
+    #(refs[$] + T_REF_PS / 2.0 - $realtime);
+    if (ren_edge >= 0) $display("FIG ren_edge = %0d", ren_edge);
+    $display("FIG ren_rises = %0d", ren_rises);
   endtask
 endmodule

@@ -13,6 +13,11 @@
 // exactly; the pulses' timing inside a step is lost (a smear of at most one step).
 // The filter steps on the falling edge of tick, half a step after the ring and the
 // pumps publish, so every block reads the others' values of the last edge.
+// Hand-over (a bench's, scenario bench of eclap_model_top.sv): a rise of hv sets v1, icp
+// and vctl to hv_v1, hv_icp and hv_vctl at that instant; own_v1, own_icp and own_vctl
+// give the filter's own state there, advanced exactly from its last step with the
+// charge delivered since; the next step then runs from the hand-over's instant (both
+// partial steps by the same exact update over their own length).
 `timescale 1ps/1fs
 module lpf_model
   import eclap_model_pkg::*;
@@ -28,6 +33,13 @@ module lpf_model
   input  real        run_i,
   input  real        t_on,
   input  real        q_kick,   // a bench's charge into icp (C), summed up
+  input  logic       hv,       // a bench's hand-over: the state set on its rise ...
+  input  real        hv_v1,    // ... to these (V)
+  input  real        hv_icp,
+  input  real        hv_vctl,
+  output real        own_v1,   // the filter's own state at the hand-over (V)
+  output real        own_icp,
+  output real        own_vctl,
   output real        v1,
   output real        icp,
   output real        vctl
@@ -36,6 +48,7 @@ module lpf_model
   real gam[2][3];
   bit  ready = 0;
   real q_last = 0.0;
+  real t_last = 0.0;        // the instant of the state (v1, icp, vctl)
 
   // exp(M) of a 4x4 matrix
   function automatic void expm4(input real a[4][4], output real e[4][4]);
@@ -66,6 +79,28 @@ module lpf_model
         for (int l = 0; l < 4; l++) tmp[i][j] += e[i][l] * e[l][j];
       end
       e = tmp;
+    end
+  endfunction
+
+  // the exact update over h ps with the precharge off (s = 0) or on (1)
+  function automatic void update(input real h_ps, input int s, output real ph[3][3],
+                                 output real ga[3]);
+    real r1, c1, c2, r2, c3, rp, h, m[4][4], e[4][4];
+    r1 = need("r1_ohm"); c1 = need("c1_f"); c2 = need("c2_f");
+    r2 = need("r2_ohm"); c3 = need("c3_f"); rp = opt("prechg_r_ohm", 6.0e3);
+    h  = h_ps * 1e-12;
+    for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) m[i][j] = 0.0;
+    m[0][0] = -1.0 / (r1 * c1);  m[0][1] = 1.0 / (r1 * c1);
+    m[1][0] = 1.0 / (r1 * c2);   m[1][1] = -(1.0 / r1 + 1.0 / r2) / c2;
+    m[1][2] = 1.0 / (r2 * c2);
+    if (s == 1) m[1][1] -= 1.0 / (rp * c2);
+    m[2][1] = 1.0 / (r2 * c3);   m[2][2] = -1.0 / (r2 * c3);
+    m[1][3] = 1.0 / c2;          // input: current into icp
+    for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) m[i][j] *= h;
+    expm4(m, e);
+    for (int i = 0; i < 3; i++) begin
+      for (int j = 0; j < 3; j++) ph[i][j] = e[i][j];
+      ga[i] = e[i][3];
     end
   endfunction
 
@@ -101,23 +136,54 @@ module lpf_model
     vctl = 0.0;
   end
 
-  always @(negedge tick) begin
-    real now, q, u, x0, x1, x2;
-    int  s;
-    if (!ready) begin
-      build();
-      q_last = 0.0;
-    end
+  // charge into icp up to now, from both pumps and the bench
+  function automatic real q_now();
+    real now;
     now = $realtime;
-    // charge into icp up to now, from both pumps and the bench
-    q = q_done + pulse_q(pa, pb, pi, now) + q_acc + run_i * (now - t_on) + q_kick;
-    u = (q - q_last) / (TICK_PS * 1e-12);
+    return q_done + pulse_q(pa, pb, pi, now) + q_acc + run_i * (now - t_on) + q_kick;
+  endfunction
+
+  // the state advanced from t_last to now
+  task automatic advance();
+    real now, q, u, h, x0, x1, x2, ph[3][3], ga[3];
+    int  s;
+    now = $realtime;
+    h = now - t_last;
+    if (h <= 0.0) return;
+    q = q_now();
+    u = (q - q_last) / (h * 1e-12);
     q_last = q;
     s = pen ? 1 : 0;
     if (pen) u = u + v_pre / opt("prechg_r_ohm", 6.0e3);
+    if (h > TICK_PS - 1e-6 && h < TICK_PS + 1e-6) begin
+      ph = phi[s];
+      ga = gam[s];
+    end else begin
+      update(h, s, ph, ga);
+    end
     x0 = v1; x1 = icp; x2 = vctl;
-    v1   = phi[s][0][0] * x0 + phi[s][0][1] * x1 + phi[s][0][2] * x2 + gam[s][0] * u;
-    icp  = phi[s][1][0] * x0 + phi[s][1][1] * x1 + phi[s][1][2] * x2 + gam[s][1] * u;
-    vctl = phi[s][2][0] * x0 + phi[s][2][1] * x1 + phi[s][2][2] * x2 + gam[s][2] * u;
+    v1   = ph[0][0] * x0 + ph[0][1] * x1 + ph[0][2] * x2 + ga[0] * u;
+    icp  = ph[1][0] * x0 + ph[1][1] * x1 + ph[1][2] * x2 + ga[1] * u;
+    vctl = ph[2][0] * x0 + ph[2][1] * x1 + ph[2][2] * x2 + ga[2] * u;
+    t_last = now;
+  endtask
+
+  always @(negedge tick) begin
+    if (!ready) begin
+      build();
+      q_last = 0.0;
+      t_last = $realtime - TICK_PS;
+    end
+    advance();
+  end
+
+  always @(posedge hv) begin
+    advance();
+    own_v1 = v1;
+    own_icp = icp;
+    own_vctl = vctl;
+    v1 = hv_v1;
+    icp = hv_icp;
+    vctl = hv_vctl;
   end
 endmodule

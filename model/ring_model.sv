@@ -17,6 +17,15 @@
 // before the first rise, the ring stopped until then (no edge for the divider or the
 // APD before it). f_scale is a bench hook (a step of the ring's frequency, as a supply
 // or temperature step would give).
+// Hand-over (scenario bench of eclap_model_top.sv): a rise of hv moves the running
+// ring's phase by less than half a cycle so that its next rising edge comes at hv_edge
+// (ps), at the frequency of the control voltage then: that edge is the model's own edge
+// nearest hv_edge (its label, the integer the phase crosses there, kept), so the edges
+// keep their labels and the divider counts none twice or not at all (div_model.sv
+// checks that no trigger label lies in the move); hv_shift is how far that edge moved
+// (ps, positive later) from its own time at the model's own frequency. An hv_edge not
+// after the hand-over, or a period or more after it at the new frequency, or a ring not
+// running, is an assertion (handover).
 `timescale 1ps/1fs
 module ring_model
   import eclap_model_pkg::*;
@@ -27,6 +36,9 @@ module ring_model
   input  logic       ren,
   input  logic       pen,
   input  real        f_scale,  // 1.0 but for a bench's frequency step
+  input  logic       hv,       // a bench's hand-over of the phase (header)
+  input  real        hv_edge,  // ps: where the next rising edge is to come
+  output real        hv_shift, // ps: how far the model's own next edge was moved
   output real        t0,       // ps: the piece of phase that holds from t0 to t1
   output real        t1,
   output real        ph0,      // cycles at t0
@@ -39,8 +51,10 @@ module ring_model
   real  k_start = 0.0;    // the phase (an integer) of the first rising edge after ren
   logic go = 1'b0;        // pulses when a pending start begins
   int   gen_go = 0;
+  real  hv_t = -1.0;      // the hand-over's instant (one a run)
 
   initial begin
+    hv_shift = 0.0;
     t0 = 0.0;
     t1 = TICK_PS;
     ph0 = 0.0;
@@ -56,11 +70,29 @@ module ring_model
     return ring_hz(int'(b), vctl) * f_scale * 1e-12;
   endfunction
 
-  always @(posedge tick or posedge ren or negedge ren or posedge go) begin
-    real now, ph, f, t_first;
+  always @(posedge tick or posedge ren or negedge ren or posedge go or posedge hv) begin
+    real now, ph, f, t_first, k_next, t_own;
     now = $realtime;
     ph  = ph0 + fr * (now - t0);
-    if (ren && !ren_seen) begin
+    if (hv && hv_t < 0.0 && ren && ren_seen && !pending && fr > 0.0) begin
+      // the hand-over: the phase nearest its own whose next edge comes at hv_edge
+      hv_t = now;
+      f = freq_now();
+      if (!(hv_edge > now && f > 0.0 && f * (hv_edge - now) < 1.0)) begin
+        fail("handover", $sformatf("next edge at %.3f ps asked at %.3f ps: not after it, or a period (%.3f ps) or more after it",
+                                   hv_edge, now, (f > 0.0) ? 1.0 / f : 0.0));
+      end else begin
+        k_next = $floor(ph + f * (hv_edge - now) + 0.5);   // the label of the edge moved
+        t_own = now + (k_next - ph) / fr;
+        hv_shift = hv_edge - t_own;
+        fr = f;
+        ph = k_next - f * (hv_edge - now);
+      end
+    end else if (hv && hv_t < 0.0) begin
+      hv_t = now;
+      fail("handover", "the ring is not running at the hand-over");
+      fr = ren && !pending ? freq_now() : 0.0;
+    end else if (ren && !ren_seen) begin
       // start: the first rising edge t_s after refd (header)
       f = freq_now();
       k_start = $ceil(ph);

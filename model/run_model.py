@@ -17,11 +17,16 @@ watched, watches 3 us more, and prints step_settle_ns as well: the time after th
 step from which the phase error stays within 10 % of the step of its final value
 (the mean over the last 1 us of that span; step_settle_ns).
 
-Other scripts may import run() and parse_output().
+Other scripts may import run() and parse_output(), and run_bench(): the model run as
+the transistor loop bench runs the transistors (scenario bench of
+model/eclap_model_top.sv: its reference edges, register writes and an optional
+hand-over of the filter's nodes and the ring's phase), which returns the run's figures
+and its per-cycle trace.
 """
 
 import argparse
 import math
+import numbers
 import re
 import shutil
 import subprocess
@@ -262,6 +267,184 @@ def figures_of(text, trace):
         result[name] = value
     result["assertions"] = assertions
     return result
+
+
+# ---------------------------------------------------------------- scenario bench
+# The trace's columns (one line a reference cycle, 1 fs after refd's rise), in order:
+# name and type. updnd is two digits (upd, dnd at that instant).
+TRACE_COLUMNS = (("t_ns", float), ("dt_ps", float), ("vctl_v", float), ("state", int),
+                 ("lock", int), ("ren", int), ("b", int), ("g", int), ("p", int),
+                 ("f_ghz", float), ("updnd", str), ("refd_ps", float), ("aen", int),
+                 ("edge_seen", int), ("icp_v", float), ("v1_v", float))
+BIT_COLUMNS = ("lock", "ren", "aen", "edge_seen")
+BENCH_FIGURES = ("ren_edge", "ren_rises")
+HANDOVER_FIGURES = ("handover_shift_ps", "handover_state", "handover_model_icp_v",
+                    "handover_model_n1_v", "handover_model_vctl_v")
+HANDOVER_KEYS = ("t_ps", "icp_v", "n1_v", "vctl_v", "next_edge_ps")
+T_REF_PS = 4000.0
+
+
+def read_bench_trace(path):
+    """The full trace of a run: a list of dicts, one a reference cycle, with the keys of
+    TRACE_COLUMNS (updnd split into upd and dnd). Every line must have every column, each
+    a finite number of its type; time must increase."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise ModelError(f"trace {path}: {err}") from None
+    rows = []
+    for k, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != len(TRACE_COLUMNS):
+            raise ModelError(f"trace line {k}: {len(words)} columns, {len(TRACE_COLUMNS)} expected")
+        row = {}
+        for (name, kind), word in zip(TRACE_COLUMNS, words):
+            if name == "updnd":
+                if len(word) != 2 or any(c not in "01" for c in word):
+                    raise ModelError(f"trace line {k}: upd and dnd {word!r} unreadable")
+                row["upd"], row["dnd"] = int(word[0]), int(word[1])
+                continue
+            try:
+                value = kind(word)
+            except ValueError:
+                raise ModelError(f"trace line {k} unreadable: {line!r}") from None
+            if kind is float and not math.isfinite(value):
+                raise ModelError(f"trace line {k}: {name} is not finite")
+            if name in BIT_COLUMNS and value not in (0, 1):
+                raise ModelError(f"trace line {k}: {name} = {value}, not 0 or 1")
+            row[name] = value
+        if rows and row["t_ns"] <= rows[-1]["t_ns"]:
+            raise ModelError(f"trace line {k}: time does not increase")
+        rows.append(row)
+    if not rows:
+        raise ModelError(f"trace {path} is empty")
+    return rows
+
+
+def _finite(name, value):
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(v):
+        raise ModelError(f"{name} = {value!r} is not finite")
+    return v
+
+
+def bench_files(folder, refs_ps, writes, rst_ps, handover=None):
+    """Writes the bench's inputs into folder: refs.txt (one ref_buf rise a line, ps),
+    writes.txt ("rst_ps X", then "EDGE ADDR DATA" a write) and, with a hand-over,
+    handover.txt. Returns their paths (refs, writes, handover or None). The inputs are
+    checked as the model checks them: rises increasing 2 to 8 ns apart; writes on rises
+    1 to the last, increasing, address 0 to 15, data 0 to 255; rst_n before the rise
+    ahead of the first write; a hand-over with every key, inside the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    refs = [_finite("ref_buf rise", r) for r in refs_ps]
+    if len(refs) < 2:
+        raise ModelError("fewer than two ref_buf rises")
+    if refs[0] <= 0:
+        raise ModelError("the first ref_buf rise is not after 0 ps")
+    for k in range(1, len(refs)):
+        if not T_REF_PS / 2 <= refs[k] - refs[k - 1] <= 2 * T_REF_PS:
+            raise ModelError(f"ref_buf rise {k} comes {refs[k] - refs[k - 1]:.3f} ps after rise {k - 1}, "
+                             "not 2 to 8 ns")
+    rst = _finite("rst_ps", rst_ps)
+    last = 0
+    lines = [f"rst_ps {rst:.6f}"]
+    for w in writes:
+        if len(w) != 3 or not all(isinstance(x, numbers.Integral) and not isinstance(x, bool) for x in w):
+            raise ModelError(f"write {w!r} is not (edge, address, data) in whole numbers")
+        edge, addr, data = (int(x) for x in w)
+        if not (last < edge < len(refs) and 0 <= addr <= 15 and 0 <= data <= 255):
+            raise ModelError(f"write {w!r}: edge 1 to {len(refs) - 1} and increasing, address 0 to 15, "
+                             "data 0 to 255")
+        last = edge
+        lines.append(f"{edge} {addr} {data}")
+    if not 0 <= rst or (writes and not rst < refs[int(writes[0][0]) - 1]):
+        raise ModelError(f"rst_n rises at {rst} ps, not from 0 to before the rise ahead of the first write")
+    (folder / "refs.txt").write_text("".join(f"{r:.6f}\n" for r in refs))
+    (folder / "writes.txt").write_text("\n".join(lines) + "\n")
+    hv_path = None
+    if handover is not None:
+        missing = [k for k in HANDOVER_KEYS if k not in handover]
+        if missing or set(handover) - set(HANDOVER_KEYS):
+            raise ModelError(f"the hand-over needs exactly {', '.join(HANDOVER_KEYS)}")
+        values = {k: _finite(k, handover[k]) for k in HANDOVER_KEYS}
+        if not refs[0] < values["t_ps"] < refs[-1] or not values["next_edge_ps"] > values["t_ps"]:
+            raise ModelError("the hand-over lies outside the run, or its next edge is not after it")
+        hv_path = folder / "handover.txt"
+        hv_path.write_text(" ".join(f"{k} {values[k]:.6f}" for k in HANDOVER_KEYS) + "\n")
+    return folder / "refs.txt", folder / "writes.txt", hv_path
+
+
+def bench_figures(text, handover):
+    """The figures of a scenario bench run, checked: no ASSERT line, the END line with 0
+    assertions, ren_edge and ren_rises (and with a hand-over its figures) present, the
+    integers whole. Returns a dict."""
+    asserts = [line for line in text.splitlines() if line.startswith("ASSERT")]
+    if asserts:
+        raise ModelError("model assertions: " + "; ".join(asserts[:5]))
+    figures, assertions, _ = parse_output(text)
+    if assertions != 0:
+        raise ModelError(f"{assertions} model assertions failed")
+    need = BENCH_FIGURES + (HANDOVER_FIGURES if handover else ())
+    missing = [n for n in need if n not in figures]
+    if missing:
+        raise ModelError("figures missing: " + ", ".join(missing))
+    for name in ("ren_edge", "ren_rises", "handover_state"):
+        if name in figures:
+            if figures[name] != int(figures[name]) or figures[name] < 0:
+                raise ModelError(f"figure {name} = {figures[name]} is not a whole number")
+            figures[name] = int(figures[name])
+    return figures
+
+
+def run_bench(params, chan, refs_ps, writes, rst_ps, handover=None, folder=None, exe=None):
+    """Runs the model as the transistor loop bench runs the transistors (scenario bench).
+
+    refs_ps: the ref_buf rises (ps), rise 0 first; writes: [(edge, address, data)], each
+    taken by rise `edge`; rst_ps: rst_n's rise; handover: None or a dict of t_ps, icp_v,
+    n1_v, vctl_v, next_edge_ps (model/README.md). The inputs are written into folder (a
+    new temporary folder, removed afterwards, when None); exe is a built model (build()),
+    built into the folder when None. Returns (figures, trace rows: read_bench_trace).
+    Raises ModelError on a non-zero exit, an ASSERT line, a missing figure or a garbled
+    trace line."""
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise ModelError(f"parameter file {params} not found")
+    chan = check_channel(str(chan))
+    temp = None
+    if folder is None:
+        temp = tempfile.mkdtemp(prefix="eclap_bench_")
+        folder = temp
+    folder = Path(folder)
+    try:
+        f_refs, f_writes, f_hv = bench_files(folder, refs_ps, writes, rst_ps, handover)
+        if exe is None:
+            exe = build(folder / "build")
+        trace_path = folder / "trace.txt"
+        if trace_path.exists():
+            trace_path.unlink()
+        cmd = [str(exe), f"+params={params}", f"+chan={chan}", "+scenario=bench",
+               f"+refs={f_refs}", f"+writes={f_writes}", f"+trace={trace_path}"]
+        if f_hv is not None:
+            cmd.append(f"+handover={f_hv}")
+        try:
+            proc = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  text=True, cwd=folder)
+        except OSError as err:
+            raise ModelError(f"the model could not be run: {err}") from None
+        (folder / "bench.log").write_text(proc.stdout)
+        if proc.returncode != 0:
+            raise ModelError(f"the model run exited with {proc.returncode}:\n"
+                             + "\n".join(proc.stdout.splitlines()[-20:]))
+        figures = bench_figures(proc.stdout, handover is not None)
+        rows = read_bench_trace(trace_path)
+        return figures, rows
+    finally:
+        if temp is not None:
+            shutil.rmtree(temp, ignore_errors=True)
 
 
 def check_channel(text):

@@ -169,6 +169,26 @@ FF = dict(TT, capture_early_s="-36e-12", capture_late_s="29e-12", window_early_s
           window_late_s="43e-12", dead_zone_s="85e-12", div_delay_s="46.6e-12",
           prechg_r_ohm="5.0e3", pfd_offset_s="4.2e-12")
 STEP = (3.10 / 9.45) ** (1 / 15)
+# bench_tt28: typical's ring, G_t, precharge and filter with today's APD and aid path at
+# tt as bench model measured them in run m3 (commit e24929c; schematic), typed in and
+# rounded: the APD's output outside the capture with the error's sign, unequal dead
+# zones, today's pump2 current, refd's delay; and the filter preset at the control
+# voltage where the band nearest 7.0 GHz at 0.35 V runs at 7.0 GHz (vctl_init_v), as
+# benches/loop.py presets it, for the model's scenario bench (tests/test_model_bench.py).
+BENCH = dict(TT, q_sat_c="1.24e-15", capture_early_s="-41e-12", capture_late_s="41e-12",
+             dead_zone_s="16e-12", dead_zone_dn_s="28e-12", aid_i_a="71e-6",
+             apd_outside_up="0", pfd_offset_s="-1.2e-12", pfd_rst_s="46e-12",
+             refd_delay_s="70e-12")
+BENCH_N = 28
+
+
+def lock_band(ring, n):
+    """The band nearest N x 250 MHz at 0.35 V and the control voltage (V) where it runs
+    at N x 250 MHz, linear between the table's points as the model reads it."""
+    target = n * 250e6
+    mid = [np.interp(0.35, VCTL, row) for row in ring]
+    band = int(np.argmin([abs(f - target) for f in mid]))
+    return band, float(np.interp(target, ring[band], VCTL))
 
 if __name__ == "__main__":
     write("tt_nominal", "typical: band bottoms 9.45 to 3.10 GHz, K_VCO 3.9 (5 GHz) to 5.3 GHz/V (7 GHz)",
@@ -191,5 +211,10 @@ if __name__ == "__main__":
           dict(TT, dead_zone_s="50e-12", apd_outside_up="0"))
     write("unreachable", "no band reaches 7.0 GHz: every band 0.55 times typical (top 6.1 GHz)",
           bands_k(0.55 * 9.45e9, STEP, *KVCO["tt"]), loop_gt("tt"), PRE_TT, "tt", TT)
+    ring = bands_k(9.45e9, STEP, *KVCO["tt"])
+    band, v_lock = lock_band(ring, BENCH_N)
+    write("bench_tt28", f"typical with today's APD and aid path, the filter preset for N = {BENCH_N} "
+          f"in band {band} ({v_lock:.5f} V), for the model's scenario bench",
+          ring, loop_gt("tt"), PRE_TT, "tt", dict(BENCH, vctl_init_v=f"{v_lock:.5f}"))
     for corner, ratios in spread().items():
         print(f"{corner}: G_t x T_d x R1 / tt's at codes 0, 16, 31: " + ", ".join(f"{r:.3f}" for r in ratios))

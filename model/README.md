@@ -17,8 +17,8 @@ from it.
 | model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
 | model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low and released at refd's first fall after den (analog/pfd.sp); the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
 | model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
-| model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
-| model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
+| model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high; a bench's hand-over of its nodes (scenario bench) |
+| model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source (periodic, or the transistor bench's edges in scenario bench); per-cycle phase error |
 | model/run_model.py | | builds and runs the model with the RTL for one parameter file and one channel |
 
 Assertions (each prints `ASSERT name: ...` and counts as a failure): `vctl_window`
@@ -27,7 +27,8 @@ precharge is off), `code_range` (m outside 20..28 while the divider runs; a tabl
 look-up outside its code range), `both_sides` (upd and dnd high at once, which the
 exclusive-pulse creator of analog/dzc.sp never gives; or a main pump pulse still
 running at the next refd edge), `param` (a parameter missing,
-repeated, unknown or out of its range).
+repeated, unknown or out of its range; a garbled input file of scenario bench),
+`handover` (scenario bench: a hand-over that the ring can't take, below).
 
 ## Parameter file: format (stable)
 
@@ -88,7 +89,9 @@ today's APD (analog/apd.sp: for a ring edge outside the capture its output has t
 error's sign). Bench model measures and writes all three at each corner, so the
 defaults serve hand-written sets only. The synthetic sets of tests/cases write out
 the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
-that they were made for, except repaired_apd (apd_outside_up 0); they still carry the
+that they were made for, except repaired_apd (apd_outside_up 0) and bench_tt28 (today's
+APD and aid path at tt as bench model's run m3 measured them, rounded, and vctl_init_v at
+the control voltage of N = 28 in band 6, for scenario bench); they still carry the
 window lines, which the model does not read.
 
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
@@ -260,8 +263,41 @@ CTRL.recal or a CHAN write, and a lock. `+scenario=lolcount`: after the cold sta
 lock, the same pulses in lock until the logic sees a loss of lock, then none until it
 relocks, again and again, until a loss of lock finds the realigns spent (S_ERR);
 standby in S_ERR; the way out by a CHAN write, and a lock. In every scenario but
-basic, REALIGNS is checked in every cycle against the realigns since the latest
+basic and bench, REALIGNS is checked in every cycle against the realigns since the latest
 S_RESTART.
+
+`+scenario=bench` (model/run_model.py's run_bench): the model run as the transistor loop
+bench (benches/loop.py with benches/loop_logic.py) runs the transistors, so that the two
+can be compared cycle by cycle; it runs no check of its own beyond the assertions.
+`+params=F +chan=N` as ever (the channel picks the per-channel values; the bench's own
+CHAN write sets the logic's); `+refs=FILE`: one ref_buf rising edge a line, its time in
+ps (the bench measures them on the transistors), increasing, 2 to 8 ns apart; ref_buf
+falls half way to the next rise, refd follows each ref_buf edge by refd_delay_s, and the
+run ends half a reference period after the last rise. `+writes=FILE`: a first line
+`rst_ps X` (rst_n rises at X ps, before the rise ahead of the first write), then one
+write a line, `EDGE ADDR DATA` (decimal; EDGE counted from 0, the first line of +refs,
+at least 1 and increasing): reg_we = 1, reg_addr and reg_wdata stand from half way
+between rises EDGE - 1 and EDGE to half way between EDGE and EDGE + 1 (half a reference
+period after EDGE for the last rise), so that rise EDGE takes the write; between writes
+reg_we is 0 and reg_addr STATUS, as benches/loop_logic.py's bus_sources drives the
+logic on the transistors. `+handover=FILE` (optional): one line `t_ps T icp_v A n1_v B
+vctl_v C next_edge_ps E`: at T (the bench picks a quiet instant half way between two
+refd edges) the filter's nodes are set to icp = A, v1 (the R1-C1 node) = B and vctl =
+C (lpf_model.sv: the model's own state at T is its last step advanced exactly to T),
+and 1 fs later the ring's phase is moved by less than half a cycle so that its next
+rising edge comes at E, at the frequency of the new vctl: the edge that comes at E is
+the model's own edge nearest E and keeps its label, so the divider's count and the APD
+see no edge added or lost (ring_model.sv; div_model.sv asserts `handover` if the move
+crosses a trigger label, and ring_model.sv if E is not after T, is a period or more
+after it, or the ring is not running). At N even, half way between refd edges lies a
+whole number of ring periods from refd, so near lock the model's own edge there may be
+just before T, and the edge moved to E the one that came just before it. Printed:
+`FIG ren_edge = K` (the ref_buf rise, counted from 0, on which ren first rose; missing
+if it never rose), `FIG ren_rises`, and with a hand-over `FIG handover_shift_ps` (how
+far the moved edge came from its own time at the model's own frequency, positive later),
+`FIG handover_state` (the sequencer's state code at T, as the trace prints it) and the
+model's own filter voltages at T just before the overwrite (`handover_model_icp_v`,
+`handover_model_n1_v`, `handover_model_vctl_v`); then the END line.
 
 Output lines: `FIG name = value` (band, gain, prechg, kvco_count, vctl_locked_v,
 cal_err, and realigns_NAME, the realigns of each acquisition read through register
@@ -270,9 +306,15 @@ lolcount), `EVENT name
 t_ns` (release, lock, cold_end, step, step_end, wake, relock,
 wake_end: the moments between which the settling times are taken), `CHECK name
 PASS|FAIL detail`, `ASSERT name: ...`, and last `END assertions = N fails = M`.
-`+trace=FILE` writes one line a reference cycle, 1 fs after refd: t_ns, dt_ps (0
-while the ring is stopped), vctl_v, the sequencer's state, lock, ren, b, g, p, the
-ring's frequency in GHz, upd and dnd. `+dbg_from_ns=A +dbg_to_ns=B` prints the aid
+`+trace=FILE` writes one line a reference cycle, 1 fs after refd's rise, 16 columns:
+t_ns (that instant), dt_ps (the ring's rising edge nearest refd minus refd; 0 while ren
+is low), vctl_v, state (u_ctrl.u_seq's state code, S_IDLE 0 to S_ARM 15 as
+rtl/eclap_pkg.sv numbers them), lock, ren, b, g, p, f_ghz (the ring's frequency then),
+updnd (two digits: upd and dnd at that instant), refd_ps (the cycle's refd rising edge,
+ps), aen, edge_seen (1 if the ring was running at that refd edge, so that dt_ps is its
+offset; 0 also in the cycle in which a started ring has not yet risen), icp_v and v1_v
+(the filter's icp and R1-C1 nodes). The first six columns are those that
+model/run_model.py's read_trace reads; read_bench_trace reads all of them. `+dbg_from_ns=A +dbg_to_ns=B` prints the aid
 path's edges and the logic's count windows between A and B ns.
 
 ## run_model.py
@@ -293,6 +335,19 @@ it the build; a run of the built model takes about 1.5 s.
 | `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.14 V x 256 / (N x 250 MHz) at typical: the chord from precharge code 7 to 14) |
 | `cal_err`, `assertions` | the logic's cal_err and the number of failed model assertions: both 0 when figures are printed |
 | `step_settle_ns` | with --step PS only: a reference phase step of PS ps (every later reference edge PS ps later) after the cold start's watched span; the time from the step after which the phase error stays within 10 % of PS of its final value (the mean over the last 1 us of a 3 us span) |
+
+`run_bench(params, chan, refs_ps, writes, rst_ps, handover=None, folder=None, exe=None)`
+runs scenario bench: refs_ps the ref_buf rises (ps), writes a list of (edge, address,
+data), rst_ps rst_n's rise, handover None or a dict of t_ps, icp_v, n1_v, vctl_v and
+next_edge_ps; it checks and writes the files into folder (a temporary one when None),
+runs exe (build() once and pass it; built into the folder when None) and returns the
+figures (a dict) and the trace's rows (read_bench_trace: one dict a reference cycle,
+keyed by the columns above, updnd as upd and dnd). It raises ModelError on an input it
+would not write, a non-zero exit, an ASSERT line, an END line missing or with
+assertions, a missing figure or a garbled trace line. Known answers in
+tests/test_model_bench.py (the set tests/cases/bench_tt28.params with bench loop's
+preset writes: ren on rise 13, a locked trace, a hand-over that sets the filter and the
+edge where asked, a 30 ps reference step that shows in dt within 1 ps).
 
 The settling times are computed in Python from the trace and the EVENT lines
 (run_model.settle_ns and settling, with tests in tests/test_run_model.py). The run
