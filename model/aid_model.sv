@@ -73,7 +73,7 @@ module aid_model
     automatic int g = gen_ref;
     fork
       begin
-        #(ps("div_delay_s") + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12);
+        #(chps("div_delay_s") + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12);
         if (pfd_on() && g == gen_ref) set_up();
       end
     join_none

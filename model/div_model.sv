@@ -5,7 +5,7 @@
 // trigger edge is the ring's N-th rising edge after den (the first rising edge after
 // den counts as the first, as the circuit's clock latch passes den only while the ring
 // is low), and every N-th edge after that; div rises div_delay_s after each trigger
-// edge and stays high one ring period. den low stops the divider and clears div. The
+// edge (div_delay_s at the channel) and stays high one ring period. den low stops the divider and clears div. The
 // ring's edges are the integer crossings of its phase, taken from each piece that
 // ring_model publishes, so div's edges come at their modelled times. A piece that
 // begins before the last trigger edge scheduled (a bench's hand-over of the ring's phase,
@@ -74,7 +74,7 @@ module div_model
       if (tk >= $realtime - 1e-6) begin
         id++;
         t_last_edge = tk;
-        pulse_at(tk + ps("div_delay_s"), 1.0 / fr, gen, id);
+        pulse_at(tk + chps("div_delay_s"), 1.0 / fr, gen, id);
       end
       kn = kn + ratio();
     end

@@ -411,6 +411,7 @@ module eclap_model_top;
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "basic";
     if ($value$plusargs("trace=%s", tfile)) trace_fd = $fopen(tfile, "w");
     if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 0.0;
+    chan_sel = chan;                      // the per-channel values are the channel's
     errs = load(pfile);
     if (errs != 0) begin
       $display("END assertions = %0d", n_assert);
@@ -676,7 +677,8 @@ module eclap_model_top;
   // control voltage, PRE_SET four codes away and the default PRE_ACQ: pen stays low
   // from the start to lock, and the filter's charge (C1 v1 + C2 icp + C3 vctl, as a
   // voltage over the three capacitors) has moved by S_ARM only by the main path's
-  // charge of the cycles with the ring stopped (q_sat_c a cycle up: apd_pump_model,
+  // charge of the cycles with the ring stopped (q_sat_c a cycle up, or the charge table's
+  // late end: apd_pump_model,
   // the ring stopped), within 0.3 mV; the precharge would have moved it towards
   // PRE_SET's level by a good part of the 80 mV in S_PREACQ's 65 cycles. Then OVR forcing a
   // band, a gain code and a precharge code, each alone (b, g and p are registers: each
@@ -799,13 +801,13 @@ module eclap_model_top;
     if (h == 1) watch(HOLD_PS, sa, lost_b, vm);
     check("bypass_hold", h == 1 && sa >= 0.0 && lost_b == 0 && by_pen == 0 && by_pre0 == 0 &&
                          by_run == 0 && by_codes == 0 && by_dv > -1.0 && by_stopped > PRE_ACQ_CYCLES &&
-                         rabs(by_dq - by_stopped * need("q_sat_c") /
+                         rabs(by_dq - by_stopped * q_stopped(int'(by_g)) /
                               (need("c1_f") + need("c2_f") + need("c3_f"))) < 0.3e-3 &&
                          u_ctrl.u_seq.pre_k == p_h && u_ctrl.u_seq.gain_k == g_lock &&
                          preacq_len.size() > 0 && preacq_len[$] == PRE_ACQ_CYCLES + 1,
           $sformatf("lock %b, within %.0f ps %b; %0d cycles with pen high, %0d in S_PRE0, %0d stopped cycles running, %0d with codes off; by S_ARM the filter's charge moved %.3f mV (%.3f mV from the main path's charge of %0d cycles with the ring stopped), vctl %.2f mV (PRE_SET %0d at %.3f V, vctl from %.4f V); kept p %0d g %0d; S_PREACQ %0d cycles",
                     lock, WITHIN_PS, sa >= 0.0, by_pen, by_pre0, by_run, by_codes, by_dq * 1e3,
-                    by_stopped * need("q_sat_c") / (need("c1_f") + need("c2_f") + need("c3_f")) * 1e3,
+                    by_stopped * q_stopped(int'(by_g)) / (need("c1_f") + need("c2_f") + need("c3_f")) * 1e3,
                     by_stopped, by_dv * 1e3,
                     p_h, pre_v[p_h], by_v0, u_ctrl.u_seq.pre_k, u_ctrl.u_seq.gain_k,
                     preacq_len.size() > 0 ? preacq_len[$] : -1));

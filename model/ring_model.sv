@@ -26,6 +26,9 @@
 // (ps, positive later) from its own time at the model's own frequency. An hv_edge not
 // after the hand-over, or a period or more after it at the new frequency, or a ring not
 // running, is an assertion (handover).
+// Assertions: vctl_window (vctl outside [vctl_min_v, vctl_max_v] while the ring runs
+// and the precharge is off); code_range (an unknown band code, or with ring_band_only a
+// band whose table the set does not give, asked while the ring runs); handover (above).
 `timescale 1ps/1fs
 module ring_model
   import eclap_model_pkg::*;
@@ -66,6 +69,11 @@ module ring_model
     if ($isunknown(b)) begin
       fail("code_range", "band code unknown");
       return 0.0;
+    end
+    if (band_only >= 0 && int'(b) != band_only) begin
+      fail("code_range", $sformatf("band %0d asked while running, but only band %0d's table is given (ring_band_only)",
+                                   b, band_only));
+      return ring_hz(band_only, vctl) * f_scale * 1e-12;
     end
     return ring_hz(int'(b), vctl) * f_scale * 1e-12;
   endfunction

@@ -3,8 +3,9 @@
 // (a parameter file), +rows=FILE (one cycle a line: "dt_ps code f_ghz pg", the ring's
 // rising edge nearest refd minus refd, the gain code, the ring's frequency; f_ghz 0: the
 // ring stopped), pg (0 or 1: the pump gate at the cycle's refd edge). Output: "ROW dt_ps
-// code f_ghz q_fc dt_model_ps edge_seen" a cycle (q_fc the charge of the cycle's pump
-// pulse), then "END assertions = N".
+// code f_ghz q_fc dt_model_ps edge_seen pa_ps pb_ps" a cycle (q_fc the charge of the
+// cycle's pump pulse, pa_ps and pb_ps its start and end after refd), then "END assertions
+// = N". +chan=N: the channel of the per-channel values (none by default).
 `timescale 1ps/1fs
 module apd_tb;
   import eclap_model_pkg::*;
@@ -30,6 +31,7 @@ module apd_tb;
     int codes[$], pgs[$];
     if (!$value$plusargs("params=%s", pfile)) pfile = "";
     if (!$value$plusargs("rows=%s", rfile)) rfile = "";
+    if (!$value$plusargs("chan=%d", chan_sel)) chan_sel = 0;
     errs = load(pfile);
     if (errs != 0) begin
       $display("END assertions = %0d", n_assert);
@@ -61,8 +63,8 @@ module apd_tb;
       ph0 = -offs[k] * fr;
       #(CYCLE_PS / 4) refd = 1;
       #1.0;
-      $display("ROW %.3f %0d %.3f %.6f %.3f %0d", offs[k], codes[k], freqs[k],
-               pi * (pb - pa) * 1e15, dt_ps, edge_seen);
+      $display("ROW %.3f %0d %.3f %.6f %.3f %0d %.3f %.3f", offs[k], codes[k], freqs[k],
+               pi * (pb - pa) * 1e15, dt_ps, edge_seen, pa - ($realtime - 1.0), pb - ($realtime - 1.0));
       #(CYCLE_PS / 4 - 1.0) refd = 0;
     end
     #(CYCLE_PS);

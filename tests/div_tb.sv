@@ -32,6 +32,7 @@ module div_tb;
     if (!$value$plusargs("den_off_ps=%f", t_off)) t_off = -1.0;
     if (!$value$plusargs("den_on_ps=%f", t_on)) t_on = -1.0;
     if (!$value$plusargs("stop_ps=%f", t_stop)) t_stop = 20000.0;
+    if (!$value$plusargs("chan=%d", chan_sel)) chan_sel = 0;
     m = 5'(n);
     if (load(pfile) != 0) begin
       $display("END assertions = %0d", n_assert);

@@ -44,6 +44,7 @@ module ring_tb;
     if (!$value$plusargs("vctl=%f", vctl)) vctl = 0.35;
     if (!$value$plusargs("ren_ps=%f", t_ren)) t_ren = 1000.0;
     if (!$value$plusargs("stop_ps=%f", t_stop)) t_stop = 2000.0;
+    if (!$value$plusargs("chan=%d", chan_sel)) chan_sel = 0;
     b = 4'(band);
     if (load(pfile) != 0) begin
       $display("END assertions = %0d", n_assert);

@@ -26,7 +26,7 @@ Q10 = 7881.456 * 10e-12 * 4e-9 * 1e15      # fC at +10 ps, code 16
 
 @pytest.fixture(scope="module")
 def tb(tmp_path_factory):
-    return model_tb.build(tmp_path_factory, "apd_tb", "apd_pump_model.sv", "APD model")
+    return model_tb.shared(tmp_path_factory, "apd_tb", "apd_pump_model.sv", "APD model")
 
 
 def params(folder, name, outside_up=0, window=(-45e-12, 48e-12), capture=None, extra=""):

@@ -19,7 +19,7 @@ D_DIV = 63.5
 
 @pytest.fixture(scope="module")
 def tb(tmp_path_factory):
-    return model_tb.build(tmp_path_factory, "div_tb", "div_model.sv", "divider model")
+    return model_tb.shared(tmp_path_factory, "div_tb", "div_model.sv", "divider model")
 
 
 def run(folder, pfile=BASE, **args):

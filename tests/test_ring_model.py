@@ -21,7 +21,7 @@ REN, REFD = 1000.0, 55.0
 
 @pytest.fixture(scope="module")
 def tb(tmp_path_factory):
-    return model_tb.build(tmp_path_factory, "ring_tb", "ring_model.sv", "ring model")
+    return model_tb.shared(tmp_path_factory, "ring_tb", "ring_model.sv", "ring model")
 
 
 def params(folder, name, extra=""):

@@ -24,7 +24,8 @@ from it.
 Assertions (each prints `ASSERT name: ...` and counts as a failure): `vctl_window`
 (the control voltage outside [vctl_min_v, vctl_max_v] while the ring runs and the
 precharge is off), `code_range` (m outside 20..28 while the divider runs; a table
-look-up outside its code range), `both_sides` (upd and dnd high at once, which the
+look-up outside its code range; with ring_band_only or gt_code_only, a band asked while
+the ring runs or a gain code in use whose values the set does not give), `both_sides` (upd and dnd high at once, which the
 exclusive-pulse creator of analog/dzc.sp never gives; or a main pump pulse still
 running at the next refd edge), `param` (a parameter missing,
 repeated, unknown or out of its range; a garbled input file of scenario bench),
@@ -41,29 +42,42 @@ value that is not a number is an error, and the model does not run. Another
 bench writes this file from block simulations at each corner: the names, units and
 meanings below are the interface, and they change only by adding optional names or
 by making a required name optional (window_early_s and window_late_s, once required,
-are now optional and not read: "The main path" below).
+are now optional and not read: "The main path" below; q_sat_c, capture_early_s and
+capture_late_s are required only without the main path's charge table, and
+prechg_v_<p> only for a code in use while pen is high).
 
 | Name | Unit | Required | Meaning |
 |---|---|---|---|
 | `ring_points` | - | yes | K, the number of control voltages in the ring's table (2 to 9) |
 | `ring_vctl_v_<k>` | V | yes, k = 0..K-1 | the table's control voltages, strictly increasing |
-| `ring_f_hz_<b>_<k>` | Hz | yes, b = 0..15, k = 0..K-1 | ring frequency in band b at ring_vctl_v_k (with its real loads); linear between points, extended by the end segments' slopes outside |
+| `ring_f_hz_<b>_<k>` | Hz | yes, b = 0..15, k = 0..K-1 (with ring_band_only B: b = B only, every other band absent) | ring frequency in band b at ring_vctl_v_k (with its real loads); linear between points, extended by the end segments' slopes outside |
+| `ring_band_only` | - | no | B (0 to 15, whole): only band B's ring_f_hz_B_k are given, the others absent (a set measured in the one band a bench runs); another band asked while the ring runs is an assertion (code_range) |
 | `vctl_min_v`, `vctl_max_v` | V | yes | the control window that the pump can hold |
-| `gt_a_per_s_<c>` | A/s | yes, c = 0..31 | G_t at gain code c: d(average pump current)/d(dt), dt = ring edge minus refd |
-| `q_sat_c` | C | yes | the largest net charge of the main pump in one reference cycle (either sign) |
-| `capture_early_s`, `capture_late_s` | s | yes | the capture edges: ring edges from capture_early_s (negative, before refd) to capture_late_s after refd give the linear response |
+| `gt_a_per_s_<c>` | A/s | yes, c = 0..31 (with gt_code_only C: c = C only, every other code absent) | G_t at gain code c: d(average pump current)/d(dt), dt = ring edge minus refd |
+| `gt_code_only` | - | no | C (0 to 31, whole): only gt_a_per_s_C is given, the others absent; another gain code in use (at a refd edge with the ring running) is an assertion (code_range) |
+| `gt_scale`, `gt_scale_ch<N>` | - | no (1) | multiplies every G_t (and the charge table's charge); per channel (below) |
+| `q_sat_c` | C | yes without the charge table (with it: not read) | the largest net charge of the main pump in one reference cycle, up (and down, unless q_sat_dn_c is given) |
+| `q_sat_dn_c` | C | no (q_sat_c) | the down side's saturated charge (its magnitude), for sets without the charge table |
+| `capture_early_s`, `capture_late_s` (and `_ch<N>`) | s | yes without the charge table (with it: not read) | the capture edges: ring edges from capture_early_s (negative, before refd) to capture_late_s after refd give the linear response; per channel (below) |
+| `lock_offset_s` | s | no (0) | without the charge table: the main path's charge inside the capture is G_t(c) x (dt - lock_offset) x T_ref, the static offset that the transistors hold (at every code unless lock_offset_s_<c> is given); must lie inside the capture |
+| `lock_offset_s_<c>` | s | no (lock_offset_s) | the same at gain code c = 0..31 |
+| `qmain_code` | - | no (with the table: yes) | C (0 to 31): the gain code at which the charge table was measured |
+| `qmain_points` | - | no (with the table: yes) | K (2 to 64): the table's points |
+| `qmain_dt_s_<k>` | s | with the table, k = 0..K-1 | the offsets (ring edge minus refd), strictly increasing |
+| `qmain_c_<k>` | C | with the table, k = 0..K-1 | the main pump's net charge into icp in one reference cycle at that offset (+ sourcing); qmain_c_0 < 0 < qmain_c_<K-1> (the ends with the error's sign) |
 | `window_early_s`, `window_late_s` | s | no (not read) | accepted so that sets written while they were required stay valid; the model reads neither and checks only that each is a number ("The main path") |
-| `pump_delay_s` | s | yes | the pump pulse's centre after refd |
-| `td_s` | s | yes | the pump pulse's width T_d |
+| `pump_delay_s` (and `_ch<N>`) | s | yes | the pump pulse's centre after refd; per channel (below) |
+| `td_s` (and `_ch<N>`) | s | yes | the pump pulse's width T_d; per channel (below) |
 | `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, each as wide as the offset's excess; dnd below -dead_zone_s too unless dead_zone_dn_s is given; must exceed pfd_offset_s (see "The aid path") |
 | `dead_zone_dn_s` | s | no (dead_zone_s) | the down side's dead zone: dnd passes for offsets below -dead_zone_dn_s, as wide as the excess; must exceed -pfd_offset_s |
 | `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
-| `prechg_v_<p>` | V | yes, p = 0..15 | the precharge level at code p |
-| `div_delay_s` | s | yes | the divider's delay from its trigger ring edge to div's rise |
+| `prechg_v_<p>` | V | no, p = 0..15 | the precharge level at code p; a code without one while pen is high (its rise or a change of code) is an assertion (param) |
+| `div_delay_s` (and `_ch<N>`) | s | yes | the divider's delay from its trigger ring edge to div's rise (the aid PFD's replica delays refd as much); per channel (below) |
+| `<name>_ch<N>` | as name | no | a per-channel value, N = 20..28, of div_delay_s, capture_early_s, capture_late_s, td_s, pump_delay_s and gt_scale: the model takes name_chN at its channel (+chan) if given, else the linear interpolation in N between the nearest given channels on each side, else the end one given (the nearest on the one side that has one), else name; each must meet name's own bounds |
 | `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
 | `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
 | `ring_start_s` | s | no (one ring period) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd; without it, one ring period at the frequency the ring starts at |
-| `apd_outside_up` | - | no (0) | 0: a ring edge outside the capture, on either side and as far as half a ring period, gives q_sat_c with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
+| `apd_outside_up` | - | no (0; with the charge table: not read) | 0: a ring edge outside the capture, on either side and as far as half a ring period, gives the saturated charge with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
 | `pfd_offset_s` | s | no (1.7e-12) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
 | `pfd_rst_s` | s | no (46.4e-12) | the aid PFD's reset width t_rst (the width of up2 and dn2 when their edges coincide) |
 | `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
@@ -154,10 +168,26 @@ model/run_model.py on a copy of the tree with the one constant changed).
 ## The main path
 
 model/apd_pump_model.sv takes, at each refd edge, dt = the ring's rising edge nearest
-refd minus refd, so that -T/2 < dt <= T/2 with T the ring's period at that moment.
-Inside the capture (capture_early_s to capture_late_s) the charge is G_t(g) x dt x
-T_ref, clamped at q_sat_c; outside it, with apd_outside_up = 0, q_sat_c with the sign
-of dt on either side; with the ring stopped, +q_sat_c.
+refd minus refd, so that -T/2 < dt <= T/2 with T the ring's period at that moment
+(the charge itself is eclap_model_pkg's q_main). Without the charge table: inside the
+capture (capture_early_s to capture_late_s) the charge is G_t(g) x (dt - lock_offset(g))
+x T_ref, clamped at +q_sat_c and -q_sat_dn_c; outside it, with apd_outside_up = 0, the
+saturated charge with the sign of dt on either side (+q_sat_c late, -q_sat_dn_c early);
+with the ring stopped, +q_sat_c. G_t(g) is gt_a_per_s_<g> times gt_scale at the channel.
+With the charge table (qmain_code C, qmain_points K, qmain_dt_s_<k>, qmain_c_<k>, a
+bench's measurement of the main path at one gain code): the charge is the table's at
+the cycle's dt, linear between its points and its end values beyond its ends, times
+G_t(g) / G_t(C) at another code g and times gt_scale at the channel, delivered as the
+same pulse (td_s wide, centred pump_delay_s after refd); with the ring stopped, the
+table's late end. The assumption at another code: the charge's shape over dt (its
+capture, saturation and zero crossing) is the measured code's, and only its size
+follows G_t, as the PAC's gain code scales the pump's amplitudes (analog/pac.sp); the
+table's zero crossing is then the lock offset at every code. q_sat_c, q_sat_dn_c, the
+capture, lock_offset_s* and apd_outside_up are not read with the table (each, if given,
+must still be a number of its own sign). The per-channel values (div_delay_s, the
+capture, td_s, pump_delay_s, gt_scale) are resolved at the channel when the file is
+read; a tool that runs the model without a channel (the block benches of tests/) gets
+each name itself.
 
 Why the model has no window. Today's APD (analog/apd.sp) follows ring edges inside its
 aperture, which is win delayed by four gates (wc closes its inputs), so it runs a little
