@@ -449,9 +449,12 @@ package eclap_model_pkg;
   endfunction
 
   // the charge of a cycle with the ring stopped (no edge): up, saturated; with the
-  // table its late end
+  // table its late end. A set that gives one code's G_t only (gt_code_only, bench
+  // loop's) gives no scale for another code while the ring is stopped (the logic's
+  // codes before its writes are the registers' reset values): that code's table then
+  // stands for every code, with no assertion (a running ring still asserts).
   function automatic real q_stopped(input int c);
-    if (has_table) return q_main(c, q_dt[q_k - 1]);
+    if (has_table) return q_main((gt_only >= 0) ? q_code : c, q_dt[q_k - 1]);
     return need("q_sat_c");
   endfunction
 
