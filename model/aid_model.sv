@@ -15,12 +15,13 @@
 //   the first pairing is refd(k+1) with the divider's first edge (the ring's N-th
 //   rising edge after den, div_model.sv); with pfd_reset_by_aen = 1 also while aen is
 //   low (then it watches nothing in lock).
-// Dead-zone creator (dzc.sp, the exclusive-pulse creator): first the exclusive parts
-//   ue = up2 AND NOT dn2 and de = dn2 AND NOT up2, each lasting from the leading edge
-//   to the lagging one (|o - pfd_offset_s| wide, whatever the PFD's reset width); then
-//   upd = ue AND (ue delayed by d_up), dnd = de AND (de delayed by d_dn): upd rises d_up
-//   after ue rises if ue is still high, and falls with ue. So upd is the part of the
-//   exclusive pulse beyond the delay, and upd and dnd are never high together.
+// Dead-zone creator (dzc.sp, the exclusive-pulse creator), each side from its own inputs
+//   as in the circuit: the exclusive parts ue = up2 AND NOT dn2 (up side) and
+//   de = dn2 AND NOT up2 (down side), each lasting from the leading edge to the lagging
+//   one (|o - pfd_offset_s| wide, whatever the PFD's reset width); then upd = ue AND (ue
+//   delayed by d_up), dnd = de AND (de delayed by d_dn): upd rises d_up after ue rises if
+//   ue is still high, and falls with ue. So upd is the part of the exclusive pulse beyond
+//   the delay; the two sides share no state, and a correct pair never has both high.
 //   dead_zone_s (dead_zone_dn_s) is the offset magnitude at which upd (o > 0) (dnd,
 //   o < 0) first passes, as the bench measures it; dead_zone_dn_s defaults to
 //   dead_zone_s (a creator alike on both sides). upd passes for o - pfd_offset_s > d_up
@@ -28,10 +29,11 @@
 //   d_dn = dead_zone_dn_s + pfd_offset_s, and the model passes upd for o > dead_zone_s
 //   and dnd for o < -dead_zone_dn_s. pfd_rst_s does not enter the creator (the
 //   exclusive part ends at the lagging edge, before the reset).
-// Aid pump: sources aid_i_a into icp while upd is high, sinks it while dnd is high,
-//   only while aen is high. Its charge up to any time: q_acc + (run: sign x i x (t -
-//   t_on)), published as (q_acc, run_i, t_on).
-// Assertion both_sides: upd and dnd high at once (the creator never makes both).
+// Aid pump: sources aid_i_a into icp while upd is high, sinks it while dnd is high (no
+//   net current with both), only while aen is high. Its charge up to any time: q_acc +
+//   run_i x (t - t_on), published as (q_acc, run_i, t_on).
+// Assertion both_sides: upd rising while dnd is high, or dnd while upd is (a correct
+//   creator never makes both; tests/faults/ holds a planted bug that does).
 //   eclap_model_pkg's check() refuses a creator delay d_up or d_dn not above zero
 //   (param: a dead zone that does not hold the balance point).
 `timescale 1ps/1fs
@@ -135,60 +137,87 @@ module aid_model
     creator();
   endtask
 
-  // ---- dead-zone creator: exclusive parts, then each passed beyond its delay
+  // ---- dead-zone creator (analog/dzc.sp): each side from its own inputs, as the
+  // circuit's up side (lag path, exclusive NAND, starved delay, AND: Nul*, Nuc*, Nue*,
+  // Nua*) and down side (Ndl*, Nde*, Nda*) each take up2 and dn2 themselves:
+  //   up:   ue = up2 AND NOT dn2,   upd = ue AND (ue delayed by d_up)
+  //   down: de = dn2 AND NOT up2,   dnd = de AND (de delayed by d_dn)
+  // Nothing joins the two sides, so a wrong side can raise its output while the other's
+  // is high; both_sides watches for it at every rise of upd or dnd.
   task automatic creator();
-    logic ue_n, de_n;
+    up_side();
+    dn_side();
+  endtask
+
+  task automatic up_side();
+    logic ue_n;
     ue_n = up2 && !dn2;
-    de_n = dn2 && !up2;
     if (ue_n && !ue) begin
       ue = 1'b1;
       gen_ue++;
-      arm(1, gen_ue);
+      arm_up(gen_ue);
     end else if (!ue_n && ue) begin
       ue = 1'b0;
       gen_ue++;
-      upd = 1'b0;
+      set_upd(1'b0);
     end
+  endtask
+
+  task automatic dn_side();
+    logic de_n;
+    de_n = dn2 && !up2;
     if (de_n && !de) begin
       de = 1'b1;
       gen_de++;
-      arm(0, gen_de);
+      arm_dn(gen_de);
     end else if (!de_n && de) begin
       de = 1'b0;
       gen_de++;
-      dnd = 1'b0;
+      set_dnd(1'b0);
     end
-    pump();
   endtask
 
-  // the output rises once its exclusive part has been high for the delay
-  task automatic arm(input bit is_up, input int g);
+  // each output rises once its exclusive part has been high for its delay
+  task automatic arm_up(input int g);
     fork
       begin
-        #(rmax(is_up ? d_up() : d_dn(), 0.0));
-        if (is_up && g == gen_ue && ue) begin
-          upd = 1'b1;
-          pump();
-        end
-        if (!is_up && g == gen_de && de) begin
-          dnd = 1'b1;
-          pump();
-        end
+        #(rmax(d_up(), 0.0));
+        if (g == gen_ue && ue) set_upd(1'b1);
       end
     join_none
   endtask
 
-  // ---- aid pump: bring the charge up to now, then take the new current
+  task automatic arm_dn(input int g);
+    fork
+      begin
+        #(rmax(d_dn(), 0.0));
+        if (g == gen_de && de) set_dnd(1'b1);
+      end
+    join_none
+  endtask
+
+  task automatic set_upd(input logic v);
+    if (v && !upd && dnd) fail("both_sides", "upd rose while dnd was high");
+    upd = v;
+    pump();
+  endtask
+
+  task automatic set_dnd(input logic v);
+    if (v && !dnd && upd) fail("both_sides", "dnd rose while upd was high");
+    dnd = v;
+    pump();
+  endtask
+
+  // ---- aid pump (analog/pump2.sp): its up switch sources aid_i_a while upd is high, its
+  // down switch sinks it while dnd is high (both at once: no net current), while aen is
+  // high; bring the charge up to now, then take the new current
   task automatic pump();
     real now;
     now = $realtime;
     q_acc = q_acc + run_i * (now - t_on);
     t_on = now;
-    if (upd && dnd) fail("both_sides", "upd and dnd high at once");
-    if (!aen)      run_i = 0.0;
-    else if (upd)  run_i = need("aid_i_a") * 1e-12;
-    else if (dnd)  run_i = -need("aid_i_a") * 1e-12;
-    else           run_i = 0.0;
+    if (!aen) run_i = 0.0;
+    else      run_i = ((upd ? 1.0 : 0.0) - (dnd ? 1.0 : 0.0)) * need("aid_i_a") * 1e-12;
   endtask
 
   always @(aen) pump();

@@ -23,7 +23,7 @@ DZ, OFF, RST = 39.7, 1.7, 46.7
 
 @pytest.fixture(scope="module")
 def tb(tmp_path_factory):
-    return model_tb.build(tmp_path_factory, "aid_tb", "aid_model.sv", "aid model")
+    return model_tb.shared(tmp_path_factory, "aid_tb", "aid_model.sv", "aid model")
 
 
 def params(folder, dz=DZ, off=OFF, rst=RST, dz_dn=None):

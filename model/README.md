@@ -25,9 +25,14 @@ Assertions (each prints `ASSERT name: ...` and counts as a failure): `vctl_windo
 (the control voltage outside [vctl_min_v, vctl_max_v] while the ring runs and the
 precharge is off), `code_range` (m outside 20..28 while the divider runs; a table
 look-up outside its code range; with ring_band_only or gt_code_only, a band asked while
-the ring runs or a gain code in use whose values the set does not give), `both_sides` (upd and dnd high at once, which the
-exclusive-pulse creator of analog/dzc.sp never gives; or a main pump pulse still
-running at the next refd edge), `param` (a parameter missing,
+the ring runs or a gain code in use whose values the set does not give), `both_sides`
+(upd rising while dnd is high or dnd while upd is, which the exclusive-pulse creator of
+analog/dzc.sp never gives: the model computes each side from up2 and dn2 on its own, as
+the circuit's two sides do, so that a wrong side can trip it; or a main pump pulse still
+running at the next refd edge, which a pulse placed wrong or a bench's reference period
+shorter than the pulse's end gives; tests/test_faults.py applies a planted bug of each
+kind, tests/faults/*.patch, to a copy of model/ and shows the assertion fire),
+`param` (a parameter missing,
 repeated, unknown or out of its range; a garbled input file of scenario bench),
 `handover` (scenario bench: a hand-over that the ring can't take, below).
 
@@ -237,8 +242,10 @@ lagging one. A rising edge on a side already set does nothing. The dead-zone cre
 takes the exclusive parts ue = up2 AND NOT dn2 and de = dn2 AND NOT up2, which last
 from the leading edge to the lagging one whatever pfd_rst_s is, and passes each
 beyond a delay: upd = ue AND (ue delayed by d_up), dnd = de AND (de delayed by d_dn),
-rising d_up (d_dn) after ue (de) and falling with it. upd and dnd are never high
-together.
+rising d_up (d_dn) after ue (de) and falling with it. Each side takes up2 and dn2 itself
+and the two share no state, as in the circuit; a correct pair is never high together,
+and both_sides watches every rise. The aid pump sources on upd and sinks on dnd (no net
+current with both).
 
 dead_zone_s and dead_zone_dn_s mean what bench model measures (benches/model.py,
 stage_aid): the offset magnitude at which upd (dnd) first passes, about refd, not about
