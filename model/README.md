@@ -394,3 +394,12 @@ the logic set cal_err, when lock or relock was not reached, or when the phase er
 is not within 10 ps at the end of a watched span. Every figure it prints comes from
 the model, not from the schematic. Other scripts may import run(), figures_of() and
 the functions above.
+
+## Which model makes which row
+
+| Row | Model | Bench that runs it, with its parameters |
+|---|---|---|
+| bandwidth, phase_margin | the sampled linear loop model (model/loop_gain.py) at the gain code that the trim picks | bench model (benches/model.py): its parameter file at the corner, every channel 20 to 28 |
+| relock, cold_start | this real-number model with the logic's RTL (scenario basic) | bench model: its parameter file at the corner (model_params.txt), every channel |
+| model_agreement | this real-number model with the logic's RTL (scenario bench), against the transistor loop | bench loop (benches/loop.py, benches/loop_realnum.py): a parameter set that bench loop measures at its own corner, channel and gain code (one band, one code, the main path's charge table, the aid path, the filter), the model started from the transistors' state half a reference period before the step (hand-over) and given the same 30 ps step; the sampled linear model's settling is printed beside it (settle_linear_ns, settle_linear_err_pct) |
+| logic_bench | this real-number model with the logic's RTL (scenarios full, calerr, acqmax, realign, lolcount) | bench logic (benches/logic.py): the synthetic sets of tests/cases |
