@@ -163,17 +163,31 @@ which the ring slipped a period (slips_before_step, slips), the aid pulses by cy
 (aid_pulses, aid_last_cycle) and the lock time from the first reference edge
 (lock_ns).
 
-Model against transistors (row model_agreement). The same bench measures, with the
-stages of bench model at the corner, the main path at its gain code (G_t, the pump
-pulse's centre and width, the track-and-hold carry, the lock point where a settled
-cycle's charge is zero) and lpf's elements, and with the preset's K_VCO builds the
-sampled loop model (model/loop_gain.py). The model starts where the transistors were
-at the first reference edge and takes the same step; the settling time of each is
-the time from the step until the offset stays within 10 ps of the lock point,
-interpolated between cycles. The model of this comparison is the linear sampled
-model, the one that the bandwidth and phase-margin rows come from, not the
-real-number SystemVerilog model, which needs every block's parameters (bench model)
-and is not run inside bench loop.
+Model against transistors (row model_agreement). The row compares the real-number
+model that makes the rows relock and cold_start (model/, with the logic's RTL, under
+Verilator; scenario bench) with the transistor loop, in the same bench
+(benches/loop_realnum.py). Bench loop measures, at its corner, channel and gain code,
+what the model reads: the chosen band's ring with every real load at the preset's
+points, the main path's settled charge a reference cycle against the ring's offset
+over the start's and the step's span (0, +-10, +-30, +-45 ps and 0.45 of the ring
+period, the filter node held at the preset's control voltage; saturation, the
+capture's edges and the lock offset are in this table), the pump pulse's width and
+centre, the divider's delay on the loop's own ring, lpf's elements with their wire
+loads, the aid path's dead zones (a coarse pass and a 2 ps fill), its PFD's balance
+and reset width and its pump's current, refd's delay and the ring's start after ren
+in the run itself. The model runs on the transistor run's own reference edges and
+register writes (its logic must raise ren on the same edge); half a reference period
+before the step's first refd edge its loop filter (icp, n1, vctl) and its ring's next
+edge are set to the transistors' (hand-over), so that it starts where they are, their
+offset and, through vctl, their frequency error included, and takes the same 30 ps
+step (every reference edge 30 ps later from refd edge 28: the ring then 30 ps early)
+at the same edge. The settling time of each is the time from the step until the
+offset stays within 10 ps of the lock point that the main path holds, interpolated
+between cycles (loop_measure.settle_time); settle_err_pct = |model - transistors| /
+transistors. The sampled linear model's settling from the same start is printed
+beside it (settle_linear_ns, settle_linear_err_pct), as a figure only. A model that
+gives no settling (one that does not settle within the run, an assertion, another ren
+edge) leaves the row without a value there, with the reason printed.
 
 How the detector and pump run with mismatch (bench detpump, benches/detpump.py; rows
 static_phase_error, mismatch_seeds and pulse_width). One copy of the main loop's
