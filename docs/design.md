@@ -155,3 +155,13 @@ split, and the figures that rest on the split (bench detpump's static phase erro
 the block headers' budgets) would not hold for it. Bench loop and bench model merge
 identical parallel instances into one line of m = k for speed, which is exact only
 because they draw no mismatch.
+
+## The reference phase step of bench loop
+
+Bench loop's step, the one that rows model_agreement (settling, model against
+transistors) and lock_corners (lock after it) read: from refd edge 28 (counted from the
+first edge that the aid PFD pairs) on, every ref_in edge comes 30 ps later, once; the
+ring, which had its edge at the lock point, then lies 30 ps early of refd (a negative
+offset: the APD's dn side, inside its capture, beyond the aid path's dead zone on that
+side at tt). Its settling is the time from that edge until every later offset stays
+within 10 ps of the lock point. The datasheet is to state the same.
