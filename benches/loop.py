@@ -531,13 +531,21 @@ def main_path_chain(bench, timing, code, n, icp_level):
         bench, "Eclap loop bench: the main path at the gain code", "loop_chain.txt", len(offsets), code, t_stop,
         model_bench.ring_times(offsets, timing, period=1 / (n * F_REF)), cols, icp_level=icp_level),
         cols, t_end=t_stop)
-    chain = {}
+    chain, errors = {}, []
     for k, name in enumerate(names):
-        c = model_bench.cycle_figures(data, bench.vdd, k)
+        try:
+            c = model_bench.cycle_figures(data, bench.vdd, k)
+        except mm.MeasurementError as error:
+            if not name.startswith("sweep"):
+                raise
+            # a cycle of the real-number model's table only: that model can't run
+            # (loop_realnum reports it), the rest of the bench goes on
+            errors.append(f"the main path's cycle at {offsets[k] * 1e12:+.1f} ps: {error}")
+            continue
         if name in ("zero", "plus", "minus") and not c["captured"]:
             raise spice.SimulationError(f"the main path did not capture the ring edge at {c['dt'] * 1e12:+.1f} ps")
         chain[name] = c
-    return chain
+    return chain, errors
 
 
 # The aid path (pfd, dzc, pump2 and the hand-over gate's load; model_bench.aid_run's
@@ -622,7 +630,7 @@ def loop_model(n, code, kvco, netlist, v0, div_delay):
     """
     bench = model_bench.Bench(netlist)
     timing = model_bench.stage_timing(bench)
-    chain = main_path_chain(bench, timing, code, n, v0)
+    chain, errors = main_path_chain(bench, timing, code, n, v0)
     names = [k for k in chain if k != "settle"]
     pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names}
     charges = model_bench.stage_pump(bench, pairs, timing, icp_level=v0)
@@ -638,7 +646,13 @@ def loop_model(n, code, kvco, netlist, v0, div_delay):
     wires = model_bench.lpf_wire_loads(bench.netlist.read_text(), filt)
     r1, c1, c2, r2, c3 = (filt[e] for e in model_bench.LPF_ELEMENTS)
     pul = timing["pul"]
-    aid = aid_path(bench, n, div_delay)
+    try:
+        aid = aid_path(bench, n, div_delay)
+    except (spice.SimulationError, mm.MeasurementError) as error:
+        # the real-number model's aid path only: that model can't run (loop_realnum
+        # reports it), the rest of the bench goes on
+        errors.append(f"the aid path: {error}")
+        aid = None
     try:
         loop = loop_gain.Loop(loop_gain.Filter(r1, c1, c2, r2, c3, c_n1=wires.get("n1", 0.0),
                                                c_icp=loop_gain.C_ICP_EXTRA + wires.get("icp", 0.0),
@@ -650,20 +664,25 @@ def loop_model(n, code, kvco, netlist, v0, div_delay):
     figures = {"model_gt_na_ps": slope / T_REF * 1e-3, "model_kvco_ghz_v": kvco / 1e9,
                "model_td_ns": (pul[1] - pul[0]) * 1e9, "model_pump_delay_ns": (pul[0] + pul[1]) / 2 * 1e9,
                "model_carry": carry, "model_bw_mhz": f_c / 1e6, "model_pm_deg": pm,
-               "model_lock_offset_ps": lock_offset * 1e12,
-               "aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
-               "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
-               "aid_pfd_offset_ps": aid["pfd_offset"] * 1e12, "aid_pfd_rst_ps": aid["pfd_rst"] * 1e12}
+               "model_lock_offset_ps": lock_offset * 1e12}
+    if aid is not None:
+        figures.update({"aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
+                        "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
+                        "aid_pfd_offset_ps": aid["pfd_offset"] * 1e12, "aid_pfd_rst_ps": aid["pfd_rst"] * 1e12})
     print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
+    for error in errors:
+        print(f"model: the real-number model's parameters: {error}", flush=True)
     table = sorted((chain[name]["dt"], charges[("chain", name)]) for name in names)
     print("model: the main path's settled charge a cycle at gain code "
           f"{code}: " + ", ".join(f"{dt * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for dt, q in table), flush=True)
-    print("model: the aid path's dead zone by offset: up " + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_up_each"])
-          + " ps, down " + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_dn_each"]) + " ps", flush=True)
+    if aid is not None:
+        print("model: the aid path's offset less width past the dead zone: up "
+              + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_up_each"])
+              + " ps, down " + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_dn_each"]) + " ps", flush=True)
     stage = {"timing": {k: (list(v) if isinstance(v, tuple) else v) for k, v in timing.items()
                         if isinstance(v, (int, float, tuple))},
              "qmain": table, "code": code, "filter": {e: filt[e] for e in model_bench.LPF_ELEMENTS},
-             "wires": wires, "aid": {k: v for k, v in aid.items()}, "carry": carry, "lock_offset": lock_offset,
+             "wires": wires, "aid": aid, "errors": errors, "carry": carry, "lock_offset": lock_offset,
              "gt_a_per_s": slope / T_REF, "v0": v0, "div_delay": div_delay,
              "c_icp_extra": loop_gain.C_ICP_EXTRA, "c_vctl_extra": loop_gain.C_VCTL_EXTRA}
     return loop, timing, lock_offset, figures, stage

@@ -201,6 +201,8 @@ def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_c
     the model's run (model/run_model.py, run_bench). Raises ModelRunError (or the
     model's own error) when the model can't run or gives no settling.
     """
+    if stage.get("errors"):
+        raise ModelRunError("its parameters were not all measured: " + "; ".join(stage["errors"]))
     time = data["time"]
     refs = rises(time, data["v(ref_buf)"], vdd, t_min)
     if refs.size <= e_ren or refs.size < edges.size:

@@ -233,3 +233,9 @@ def test_compare_fails_on_another_ren_edge(tmp_path):
 def test_compare_fails_when_the_model_does_not_settle(tmp_path):
     with pytest.raises(lm.ModelRunError):
         compare_case(tmp_path, model_ratio=0.99)
+
+
+def test_compare_fails_when_a_parameter_was_not_measured(tmp_path):
+    with pytest.raises(lm.ModelRunError, match="not all measured"):
+        lm.compare(tmp_path, {}, 0.7, 28, stage(errors=["the aid path: no pulse"]), np.zeros(3), np.zeros(3),
+                   60e-12, 0.0, 1, 2, [], 2, 0.5e-9, 0.5e-9, lambda *a: None)
