@@ -65,11 +65,14 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
 - pfd `en` is joined to `den`: the aid PFD is held in reset (up2 and dn2 low) until
   the divider is enabled, and then keeps running while the aid pump is off (`aen`
   low), so that `upd` and `dnd` still show the logic a loss of lock (analog/pfd.sp).
-  Released with `den`, the PFD takes the reference edge of that cycle before the
-  divider has counted; the logic therefore raises `aen` only once its synchronised div
-  count shows the divider's first edge after `den` (state S_ARM, rtl/eclap_seq.sv), so
-  that the aid pump acts only on pairings that begin after that edge, and at a loss of
-  lock it restarts the divider (and with it the PFD) in step before the pump goes on.
+  Released at refd's first fall after `den` rises, the PFD's first pairing is refd(k+1)
+  with the divider's first edge (its N-th counted ring edge after den); the logic
+  raises `aen` only once its synchronised div count shows that edge (state S_ARM,
+  rtl/eclap_seq.sv), and at a loss of lock or a realign it stops and restarts the ring
+  with the divider (and with it the PFD), as at a start, before the pump goes on: a
+  divider restarted alone with the ring running would count the ring edge that refd(k)
+  meets first and end its first count one ring period before refd(k+1)
+  (docs/failures/logic-realign-first-count.md).
   Which ring edge the divider's first count lands on stays the divider's (its reset
   state); a wrong one shows as a pairing slip, which the logic realigns at most 8 times
   between two restarts (register KCNT_HI [7:4] counts them, losses of lock with them)
