@@ -43,8 +43,9 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            offsets below; not a parameter: the model reads no window), the pump pulse
            (T_d, its centre), the PAC reset.
   capture  the APD's capture edges about refd, on the loop's own ring (benches/loopring.py):
-           the ring cell at 7.0 GHz (TOP_CHANNEL) in the band that bench loop's rule picks
-           from the ring stage's curves, started from the state that a power-up and 20 ns
+           the ring cell at 7.0 GHz (TOP_CHANNEL; again at 5.0 GHz below) in the band that
+           bench loop's rule picks from the ring stage's curves, started from the state that
+           a power-up and 20 ns
            of running leave (a settling run), at the control voltage where it runs within
            0.02 % of 7.0 GHz with the capture deck's loads (secant steps on short runs,
            the APD idle), with the vco bench's loads but the APD's (outbuf into 20 fF, a
@@ -64,23 +65,37 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            side is the first of 5, 15, 25, 35 ps past win's edge (within half a 7.0 GHz
            period less 10 ps) that the APD no longer follows (first_lost): its aperture
            runs a few gates past win's fall. Printed with it: the ring's band, control
-           voltage, frequency and duty (capture_ring_*)
+           voltage, frequency and duty (capture_ring_*). Writes capture_early_s and
+           capture_late_s (and _ch28), and ring_start_s: the ring's first rising edge
+           after ren in the last check run (from the settled state, ren a 20 ps edge
+           through 1 kohm), with ren REN_AFTER_REF_BUF (31 ps) after its ref_buf edge as
+           bench loop's logic raises it (benches/loop_logic.py), less refd's delay after
+           ref_buf (mm.ring_start)
   chain    the main path, one reference cycle at each offset of the ring edge from
            refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
            (halfway from the capture edge to win's edge, or 5 ps past win where the two
            lie closer than 3 ps; the early one sets apd_outside_up from the sign of its
-           charge); the PAC's held
-           levels, sampled between the APD's pulses and the pump pulse
+           charge); the PAC's held levels, sampled between the APD's pulses and the pump
+           pulse. The saturated cycles' settled charges at code 16 (the pump stage) give
+           q_sat_c (sat_hi, the up side) and q_sat_dn_c (sat_lo's magnitude, the down
+           side) (mm.saturated_charges)
   pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
            calibrated on the chain at code 16 (scale_bank)
   pump     the pump fed each code's held levels from DC sources: the charge of one
            settled reference cycle into icp (then G_t, the lock offset and the
-           saturated charge by code: gain_table, interpolate_codes)
+           saturated charge by code: gain_table, interpolate_codes); writes
+           gt_a_per_s_<c> and lock_offset_s_<c> (the offset at which code c's settled
+           charge is zero), c = 0..31
   filter   lpf's elements at this corner, as the simulator holds them
-  prechg   the precharge level of every code (operating points, pen high)
+  prechg   the precharge level of every code and its source resistance (operating
+           points, pen high; three copies a code: unloaded, PRECHG_LOAD (2 uA) drawn
+           from the node and fed into it): prechg_v_<p>, and prechg_r_ohm, the largest
+           of the codes' resistances (the level's change between the two loads over
+           their difference; each printed, prechg_r_kohm_<p>)
   div      the divider's delay from the ring edge that causes its output, and its
-           ratio, at 7.0 GHz and N = 28 (driven by the ring-sized source, loaded by
-           the aid PFD and 5 fF)
+           ratio, at 7.0 GHz and N = 28 (driven by the ring-sized source, its falls
+           half a ring period after its rises, loaded by the aid PFD and 5 fF):
+           div_delay_s (and _ch28)
   aid      aid PFD, dead-zone creator and aid pump (upd and dnd also on the hand-over
            gate's inputs), one offset a cycle, at a 1 ps step: coarse offsets, then 1 ps
            offsets inside each side's bracket (stage_aid): the dead zone on each side
@@ -90,6 +105,30 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            inside it on each side (dead_zone_margin_early_ps: -capture_early - the down
            side's dead zone; dead_zone_margin_late_ps: capture_late - the up side's;
            positive: inside)
+Then, after the rest (so that the run folder's file times show what they add):
+  window   the control window that the pump can hold (vctl_min_v, vctl_max_v): two
+           copies of the main pump on the bias reference, each with its pulse held open
+           (pul at vdd, pulb at 0 through 1 kohm), one with vp at the chain's held level
+           at offset 0 (code 16) and vn at 0 (the up current alone), one with vn at its
+           level and vp at 0 (the down current alone); their outputs on one node swept by
+           a .dc of a DC source from 0 to vdd in 5 mV steps, each current read by a 0 V
+           source; the window is where both currents stay within PUMP_SHARE (10 %) of
+           their values at 0.35 V, where G_t is measured (mm.pump_window; the reason for
+           10 % at PUMP_SHARE). Printed: pump_window_lo_v, pump_window_hi_v, each
+           current's own ends (pump_window_up_*, _dn_*) and the currents at 0.35 V
+  channels the capture, G_t and the divider's delay at N = 20 (5.0 GHz), the other end of
+           CHANNEL_ENDS: the capture stage again on the loop's ring in its band at 5.0
+           GHz (capture_ring, stage_capture; the capture deck's first reference edge moved
+           later by capture_t0 where the slower ring's second edge after ren needs it);
+           the chain's settling cycle and offsets 0 and +-GT_OFFSET with the ring's edges
+           a 5.0 GHz period apart and icp held at that ring's control voltage
+           (stage_chain_channel); the pump fed the held levels of both channels, icp at
+           each channel's control voltage (deck pump_ch); the divider at N = 20. Writes
+           capture_early_s_chN, capture_late_s_chN, div_delay_s_chN and gt_scale_chN
+           (G_t at channel N over gt_a_per_s_16, the table's at the chain's code) for
+           N = 20 and 28; prints T_d and its centre at both (td_ps_chN,
+           pump_delay_ps_chN: the chain's pulses, made by wingen from the reference
+           alone) and the ring's start at both (ring_start_ps_chN)
 Then the parameter file ($SIGNOFF_DIR/model_params.txt: parameters, the one place
 that names them) and the model step (run_model_step).
 
@@ -108,7 +147,8 @@ offset) and pump_q_settled_fc_* show the two side by side.
 What the model takes is written by `parameters`, in the names of the model's
 parameter file (model/README.md, "Parameter file"); what it does not take is printed
 as figures only: G_t in nA/ps and the lock offset of every code (gt_na_ps_gK,
-lock_offset_ps_gK, "_interpolated" for codes not simulated), both saturated charges,
+lock_offset_ps_gK, "_interpolated" for codes not simulated; the offsets are also
+written, lock_offset_s_<c>), both saturated charges in fC,
 the chain's offsets, pulse widths and held levels, the aid path's widths and charges
 at each offset, and each stage's run time (seconds_*, wall time of its ngspice runs).
 Every figure is `name = value`. Any failed simulation or measurement, and a missing
@@ -217,11 +257,15 @@ import vco  # noqa: E402
 import loopring  # noqa: E402
 import apd_measure  # noqa: E402  (the ring node's high share, as bench apd reads it)
 import model_measure as mm  # noqa: E402
+import loop_logic  # noqa: E402  (the logic's output timing in bench loop: ren after ref_buf)
 
 T_REF = 4e-9               # s, the reference period
 F_REF = 1 / T_REF
 CHANNELS = range(20, 29)
 TOP_CHANNEL = 28           # the ring edges of the chain are those of 7.0 GHz
+# The channels at which the capture, G_t and the divider's delay are measured at the
+# channel's own ring frequency (the model's NAME_chN names): the band's two ends.
+CHANNEL_ENDS = (20, TOP_CHANNEL)
 # rshunt: 1 Tohm from every node to ground, for the operating point at ff (-40 C), which
 # failed without it (docs/failures/model-cold-operating-point.md); it draws 0.7 pA at
 # most a node, which moves a held PAC level (27 fF) by 34 nV over its 1.3 ns hold.
@@ -244,7 +288,23 @@ AID_OPTIONS = "method=trap abstol=1e-10 klu rshunt=1e10"
 STEP_WARM = T_REF / 1017.5
 STEP_COLD = T_REF / 1999.5
 VCTL = [0.20, 0.30, 0.40, 0.50]        # control voltages of the ring stage (V)
-VCTL_WINDOW = (0.20, 0.50)             # the control window that the pump can hold (V)
+# The control window that the pump can hold (stage_window): where the main pump's up and
+# down currents, with their PAC levels held and the pulse held open, both stay within
+# PUMP_SHARE of their values at ICP_LEVEL (where G_t is measured). 10 %: a current 10 %
+# off moves G_t, and so the loop gain, by about as much (ln 0.105), inside the 0.12 (ln)
+# that the model's check of the gain trim allows for what the trim can't see
+# (TRIM_ALLOW, model/eclap_model_top.sv). WINDOW_STEP: the DC sweep's step over 0 to vdd.
+PUMP_SHARE = 0.10
+WINDOW_STEP = 5e-3
+# The precharge's source resistance (stage_prechg): each code's level at DC loads of
+# +-PRECHG_LOAD drawn from its node. 2 uA moves the level by about 10 to 17 mV at 5 to
+# 8.5 kohm: the small-signal resistance at the level, which sets the settling's tail
+# (analog/prechg.sp judges the settling within 5 mV of the level).
+PRECHG_LOAD = 2e-6
+# ren's rise (50 % point at the ring's port's source) after the ref_buf edge that raises it,
+# as bench loop's logic raises it: the bridges' ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2
+# (benches/loop_logic.py), then the same 20 ps edge through 1 kohm as the capture's ring decks
+REN_AFTER_REF_BUF = loop_logic.ADC_DELAY + loop_logic.COSIM_DELAY + loop_logic.DAC_EDGE / 2
 # Each control voltage: the window measured (two periods of the slowest ring, band 15 at
 # 0.20 V, 2.17 GHz at ss, fit in 1 ns; 0.8 ns held one rising edge at ss), after 0.45 ns
 # for the ring to settle from the step (the vco bench: within 0.5 ns), the first point
@@ -481,13 +541,14 @@ def ring_step(bench):
 
 # ---------------------------------------------------------------- the main path (chain)
 
-def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns, icp_level=ICP_LEVEL):
+def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns, icp_level=ICP_LEVEL, period=None):
     """The main path: ibias, refbuf, wingen, apd (refd also into the aid PFD), pac, pump into icp held
     at icp_level (V; ICP_LEVEL unless a bench holds it at its own control voltage).
 
     cycles: the number of reference edges (50 % of the ref_in source at T0 + k T_REF).
     ring_at: the times (s) of the 50 % points of the ideal source's rising edges that
-    drive the ring node (through two inverters of the ring's own sizes). The bias
+    drive the ring node (through two inverters of the ring's own sizes), each falling
+    half a ring period later (period, s: the 7.0 GHz period unless given). The bias
     reference, the PAC and the pump hang on the DC supply vdd and start from their
     operating point; refbuf, wingen, the APD, the aid PFD and the ring driver hang on
     vdl, 0 V at the operating point, ramped to vdd in the first 100 ps (the window
@@ -504,7 +565,7 @@ def chain_deck(bench, title, data, cycles, code, t_stop, ring_at, columns, icp_l
                      vss="0", **{f"g{i}": f"g{i}" for i in range(pac_bits(bench))}),
              bench.x("pmp", "pump", vp="vp", vn="vn", pul="pul", pulb="pulb", icp="icp", vbn="vbn", vdd="vdd", vss="0"),
              f"Vicp icp 0 {icp_level}"]
-    lines += ring_driver(ring_at)
+    lines += ring_driver(ring_at, period)
     return "\n".join(lines) + "\n" + tran(bench.step, t_stop, data, columns)
 
 
@@ -526,7 +587,7 @@ def aid_pfd_load(bench):
     return [bench.x("pfdq", "pfd", **nets), "Vdivq divq 0 0", "Cu2q up2q 0 1f", "Cd2q dn2q 0 1f"]
 
 
-def ring_driver(rises):
+def ring_driver(rises, period=None):
     """The ring node: an ideal 0/1 source (10 ps edges) through 1 kohm and two inverters.
 
     The second inverter has the sizes of the ring's stages (slvt, l = 40n, 80 fins a
@@ -534,9 +595,10 @@ def ring_driver(rises):
     the ring's inner node, so that the ring node's edges are about as fast as the ring's.
     The ring node carries the APD's ring input, the output buffer into 20 fF, a 2 + 2 fin
     inverter in place of the divider's clock input, and {cwire}. Each rising edge comes
-    with the falling edge half a 7.0 GHz period later.
+    with the falling edge half a ring period later (period, s: the 7.0 GHz period unless
+    given).
     """
-    half = 0.5 / (TOP_CHANNEL * F_REF)
+    half = 0.5 * (1 / (TOP_CHANNEL * F_REF) if period is None else period)
     points = [(0.0, 0)]
     for t in sorted(rises):
         points += [(t - 5e-12, 0), (t + 5e-12, 1), (t + half - 5e-12, 1), (t + half + 5e-12, 0)]
@@ -573,10 +635,12 @@ CHAIN_COLUMNS = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)", "v(pul)", "v(
                  "i(vicp)", "v(ref_in)", "v(ref_buf)"]
 
 
-def cycle_figures(data, vdd, k, sample_after_pul=False):
-    """One reference cycle k of a chain run: edges about refd, the pulses, the held levels."""
+def cycle_figures(data, vdd, k, sample_after_pul=False, t0=T0):
+    """One reference cycle k of a chain run: edges about refd, the pulses, the held levels.
+
+    t0: the deck's first reference edge (T0 unless the deck placed it later)."""
     time = data["time"]
-    t_nom = T0 + k * T_REF
+    t_nom = t0 + k * T_REF
     refd = mm.first_crossing(time, data["v(refd)"], vdd / 2, True, t_nom, t_nom + 0.5e-9)
     ring = spice.crossings(time, data["v(ring)"], vdd / 2, rising=True)
     if ring.size == 0:
@@ -639,60 +703,75 @@ def stage_timing(bench):
             "rst": (rst[0] - c["refd"], rst[1] - c["refd"]), "dt": c["dt"]}
 
 
-# The capture's ring: the loop's own ring cell at 7.0 GHz (TOP_CHANNEL), in the band that
-# bench loop's rule picks from this bench's ring stage and at the control voltage where
-# it runs at 7.0 GHz with the capture deck's loads (benches/loopring.py); a maximum step
-# of 50.37 steps a 7.0 GHz cycle (2.836 ps), or the bench's step where that is smaller
-# (below 0 C); the ring edge placed near refd is the K-th rising edge after ren,
+# The capture's ring: the loop's own ring cell at N x 250 MHz (TOP_CHANNEL, 7.0 GHz, and
+# the other of CHANNEL_ENDS, 5.0 GHz), in the band that bench loop's rule picks from this
+# bench's ring stage and at the control voltage where it runs at N x 250 MHz with the
+# capture deck's loads (benches/loopring.py); a maximum step of 50.37 steps a ring cycle
+# (2.836 ps at 7.0 GHz), or the bench's step where that is smaller (below 0 C, and at
+# 5.0 GHz); the ring edge placed near refd is the K-th rising edge after ren,
 # K = CAPTURE_EDGE, or one fewer where ren would come before CAPTURE_REN_MIN.
-CAPTURE_STEP = 1 / (50.37 * TOP_CHANNEL * F_REF)
+CAPTURE_STEPS_A_CYCLE = 50.37
+CAPTURE_STEP = 1 / (CAPTURE_STEPS_A_CYCLE * TOP_CHANNEL * F_REF)
 CAPTURE_EDGE = 3
 CAPTURE_REN_MIN = 50e-12
 
 
-def capture_ring(bench, curves):
-    """The loop's ring for the capture: {band, vctl, f, ic, rises (s after ren), duty, step, settle}.
+def channel_tag(n):
+    """The suffix of a channel's deck names and figures: none at TOP_CHANNEL (the names the
+    bench has always used there), _chN at any other."""
+    return "" if n == TOP_CHANNEL else f"_ch{n}"
+
+
+def capture_ring(bench, curves, n=TOP_CHANNEL):
+    """The loop's ring for the capture at channel n: {band, vctl, f, ic, rises (s after ren), duty,
+    step, settle, runs, period, start}.
 
     curves: the ring stage's {band: [f at VCTL]} (stand-in loads), read at the ends of
     bench loop's window for the band (loopring.pick_band); then the settling run and the
     secant on the control voltage with the ring, the APD idle and the PAC's input cells
-    (loopring), whose last run gives the ring's rising edges after ren.
+    (loopring), whose last run gives the ring's rising edges after ren; start: the
+    model's ring_start_s from its first one (mm.ring_start, ren REN_AFTER_REF_BUF after
+    its ref_buf edge; refd's delay after ref_buf is added by the caller).
     """
-    target = TOP_CHANNEL * F_REF
+    target = n * F_REF
+    tag = channel_tag(n)
     lo, hi = loopring.BAND_VCTL
     f_lo = {b: float(np.interp(lo, VCTL, f)) for b, f in curves.items()}
     f_hi = {b: float(np.interp(hi, VCTL, f)) for b, f in curves.items()}
     band, v, slope = loopring.pick_band(f_lo, f_hi, target)
-    step = min(bench.step, CAPTURE_STEP)
+    step = min(bench.step, 1 / (CAPTURE_STEPS_A_CYCLE * target))
     nodes = loopring.inner_nodes(bench.netlist.read_text(), "ring")
     text, cols = loopring.settle_deck(bench.head(f"Eclap model bench: the capture's ring, band {band}, from power-up"),
-                                      bench.x, band, v, nodes, step, "capture_settle.txt")
-    ic, settle = loopring.settled_state(bench.run("capture_settle", text, cols, t_end=loopring.SETTLE_END),
+                                      bench.x, band, v, nodes, step, f"capture_settle{tag}.txt")
+    ic, settle = loopring.settled_state(bench.run(f"capture_settle{tag}", text, cols, t_end=loopring.SETTLE_END),
                                         bench.vdd, nodes)
     last = {"k": 0}
 
     def measure(vctl):
         last["k"] += 1
-        name = f"capture_check{last['k']}"
+        name = f"capture_check{tag}{last['k']}" if tag else f"capture_check{last['k']}"
         deck = loopring.check_deck(bench.head(f"Eclap model bench: the capture's ring at {vctl:.5f} V, APD idle"),
                                    bench.x, band, vctl, ic, step, f"{name}.txt")
         last["data"] = bench.run(name, deck, ["v(ring)"], t_end=loopring.CHECK_END)
         f = loopring.check_frequency(last["data"], bench.vdd)
-        print(f"capture: ring band {band} at {vctl:.5f} V: {f / 1e9:.5f} GHz", flush=True)
+        print(f"capture: N = {n}: ring band {band} at {vctl:.5f} V: {f / 1e9:.5f} GHz", flush=True)
         return f
     vctl, f = loopring.secant(measure, v, slope, target)
     data = last["data"]
     rises = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2)
     falls = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2, rising=False)
     duty = apd_measure.duty(rises[rises > loopring.CHECK_FROM], falls)
-    return {"band": band, "vctl": vctl, "f": f, "ic": ic, "rises": rises - loopring.T_REN, "duty": duty,
-            "step": step, "settle": settle, "runs": last["k"] + 1}
+    after = rises - loopring.T_REN
+    return {"band": band, "vctl": vctl, "f": f, "ic": ic, "rises": after, "duty": duty,
+            "step": step, "settle": settle, "runs": last["k"] + 1, "period": 1 / target, "n": n,
+            "start_after_ren": mm.ring_start(after, 0.0, 0.0)}
 
 
 def capture_ren(dt, timing, ring):
     """ren's moment (s) that puts the ring's CAPTURE_EDGE-th rising edge after ren (or one
-    before it, where ren would come too early) dt after refd."""
-    t_refd = T0 + timing["refd_delay"]
+    before it, where ren would come too early) dt after refd (the deck's first reference
+    edge at ring["t0"], T0 unless given: capture_t0)."""
+    t_refd = ring.get("t0", T0) + timing["refd_delay"]
     for k in (CAPTURE_EDGE, CAPTURE_EDGE - 1):
         if k <= len(ring["rises"]):
             t_ren = t_refd + dt - ring["rises"][k - 1]
@@ -701,9 +780,10 @@ def capture_ren(dt, timing, ring):
     raise mm.MeasurementError(f"no ring start puts a settled ring edge {dt * 1e12:+.1f} ps from refd")
 
 
-def reference_front(bench):
-    """ref_in (a 250 MHz square through 200 ohm and a 10 fF pad), refbuf and wingen on vdl (deck lines)."""
-    return [f"Vref refs 0 pulse(0 {{vdd}} {T0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+def reference_front(bench, t0=T0):
+    """ref_in (a 250 MHz square through 200 ohm and a 10 fF pad, its first edge's 50 % point at
+    t0), refbuf and wingen on vdl (deck lines)."""
+    return [f"Vref refs 0 pulse(0 {{vdd}} {t0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
             "Rref refs ref_in 200", "Cpad ref_in 0 10f",
             bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
             "Crb ref_buf 0 5f",
@@ -717,13 +797,14 @@ def capture_deck(bench, title, data, t_stop, t_ren, ring, columns):
 
     As chain_deck but for the ring and the APD's load: the PAC and pump are left out (the
     APD drives only the PAC's input cells, two kit INVx2 in series a side, which stay),
-    with 20 fF on vbn and vbp for their bias gates.
+    with 20 fF on vbn and vbp for their bias gates. The first reference edge comes at
+    ring["t0"] (T0 unless given: capture_t0).
     """
     lines = [bench.head(title).rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
              "Cbn vbn 0 20f", "Cbp vbp 0 20f",
-             *reference_front(bench),
+             *reference_front(bench, ring.get("t0", T0)),
              "Cpul pul 0 4f", "Cpulb pulb 0 4f", "Crst rst_pac 0 3f",
              bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
              *aid_pfd_load(bench),
@@ -737,9 +818,10 @@ def stage_capture(bench, timing, ring):
     output follows the ring edge linearly; wrong: the runs outside the capture whose output had
     the wrong sign (wrong_sign_runs).
 
-    The ring edge is the loop's own ring's (capture_ring), each run one reference cycle
-    with the ring started so that its edge lies the asked offset from refd
-    (capture_ren); the offset used is the one measured. The APD's output outside its
+    The ring edge is the loop's own ring's (capture_ring, at its channel: ring["n"],
+    TOP_CHANNEL if not given), each run one reference cycle with the ring started so
+    that its edge lies the asked offset from refd (capture_ren); the offset used is the
+    one measured. The APD's output outside its
     capture has the error's sign (analog/apd.sp): one-sided (up for a late ring edge, dn
     for an early one), or, for an early edge that raced the window's opening, both
     sides pulsed with side x ending the reference side's pulse. So "taken" is not "both
@@ -748,16 +830,21 @@ def stage_capture(bench, timing, ring):
     on each side.
     """
     runs = {"count": 0}
+    n = ring.get("n", TOP_CHANNEL)
+    name = f"capture{channel_tag(n)}"
+    limit = outer_limit(1 / (n * F_REF))
+    t0 = capture_t0(timing, ring, limit)
+    ring = dict(ring, t0=t0)
 
     def cycle(dt):
         runs["count"] += 1
         # the APD has decided once the window has closed and its hold has begun
-        t_stop = T0 + timing["refd_delay"] + timing["win"][1] + 0.2e-9
+        t_stop = t0 + timing["refd_delay"] + timing["win"][1] + 0.2e-9
         cols = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)"]
-        data = bench.run("capture", capture_deck(bench, "Eclap model bench: APD capture on the loop's ring, one cycle",
-                                                 "capture.txt", t_stop, capture_ren(dt, timing, ring), ring, cols),
+        data = bench.run(name, capture_deck(bench, f"Eclap model bench: APD capture on the loop's ring, N = {n}, one cycle",
+                                            f"{name}.txt", t_stop, capture_ren(dt, timing, ring), ring, cols),
                          cols, t_end=t_stop)
-        return cycle_figures(data, bench.vdd, 0)
+        return cycle_figures(data, bench.vdd, 0, t0=t0)
 
     def width(p):
         return 0.0 if p is None else p[1] - p[0]
@@ -781,14 +868,14 @@ def stage_capture(bench, timing, ring):
         flag = mm.follows_line(c["up"], c["dn"], c["dt"], line, CAPTURE_LINEARITY)
         if not flag:
             lost.append((c["dt"], width(c["up"]), width(c["dn"])))
-        print(f"capture: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
+        print(f"capture: N = {n}: ring {c['dt'] * 1e12:+.2f} ps from refd: up {width(c['up']) * 1e12:.1f} ps, "
               f"dn {width(c['dn']) * 1e12:.1f} ps: {'taken' if flag else 'not taken'}", flush=True)
         return flag, c["dt"]
 
     lo_win, hi_win = timing["win"]
     edges = []
     for win_edge, sign in ((hi_win, 1), (lo_win, -1)):
-        outer = first_lost(win_edge, sign, taken)
+        outer = first_lost(win_edge, sign, taken, limit)
         # The bracket's inner end, a third of the way out to the outer offset, is taken
         # (checked at the end: the chain stage's offsets 0 and +-GT_OFFSET lie inside it)
         inside, outside = mm.bisect_edge(outer / 3, outer, taken, CAPTURE_RESOLUTION)
@@ -799,6 +886,27 @@ def stage_capture(bench, timing, ring):
                                           "from refd: the capture is narrower than the bisection assumes")
         edges.append((inside + outside) / 2)
     return min(edges), max(edges), runs["count"], line, wrong_sign_runs(lost)
+
+
+CAPTURE_T0_GRID = 50e-12
+
+
+def capture_t0(timing, ring, limit):
+    """The capture deck's first reference edge (s): T0, or later by whole CAPTURE_T0_GRID steps
+    where the ring's second rising edge after ren (ring["rises"]) could not otherwise lie at
+    the earliest offset the bisection may ask (-limit) with ren at CAPTURE_REN_MIN or later.
+
+    A slower ring's edges lie further apart after ren (at 5.0 GHz, tt: 240 and 442 ps,
+    against about 172 and 317 ps at 7.0 GHz), so the second edge needs an earlier ren than
+    a deck that starts at 0 allows.
+    """
+    rises = ring["rises"]
+    if len(rises) < CAPTURE_EDGE - 1:
+        raise mm.MeasurementError(f"the capture's ring gave {len(rises)} rising edges after ren")
+    need = CAPTURE_REN_MIN - (T0 + timing["refd_delay"] - limit - rises[CAPTURE_EDGE - 2])
+    if need <= 0:
+        return T0
+    return T0 + math.ceil(need / CAPTURE_T0_GRID - 1e-9) * CAPTURE_T0_GRID
 
 
 def wrong_sign_runs(rows):
@@ -820,26 +928,34 @@ def wrong_sign_runs(rows):
 # The outer end of the capture's bisection: the first of these offsets past win's edge
 # (each side) at which the APD no longer follows its line. The APD's aperture runs a few
 # gates past win's fall (wc, analog/apd.sp), so the capture may end just past win; the
-# offsets stay within half a 7.0 GHz period less 10 ps, where the ring edge nearest refd
-# is still the one placed.
+# offsets stay within half a ring period less 10 ps (outer_limit; OUTER_LIMIT at 7.0
+# GHz), where the ring edge nearest refd is still the one placed.
 OUTER_PAST_WIN = (5e-12, 15e-12, 25e-12, 35e-12)
-OUTER_LIMIT = 0.5 / (TOP_CHANNEL * F_REF) - 10e-12
 
 
-def first_lost(win_edge, sign, taken):
+def outer_limit(period):
+    """The largest offset magnitude (s) the capture's bisection asks on a ring of this period."""
+    return 0.5 * period - 10e-12
+
+
+OUTER_LIMIT = outer_limit(1 / (TOP_CHANNEL * F_REF))
+
+
+def first_lost(win_edge, sign, taken, limit=OUTER_LIMIT):
     """The first offset win_edge + sign x OUTER_PAST_WIN[k] (asked, s) at which taken(offset) is False.
 
     taken(offset) -> (flag, measured offset), one run each: at most len(OUTER_PAST_WIN)
-    runs. An offset beyond OUTER_LIMIT is asked at OUTER_LIMIT instead, once (at ss
-    win's fall lies within 5 ps of it). Fails if the APD still follows its line at
-    every offset asked (its capture would then reach half a ring period).
+    runs. An offset beyond limit (OUTER_LIMIT, that of 7.0 GHz, unless given) is asked
+    at limit instead, once (at ss and 7.0 GHz win's fall lies within 5 ps of it). Fails
+    if the APD still follows its line at every offset asked (its capture would then
+    reach half a ring period).
     """
     last = None
     for past in OUTER_PAST_WIN:
         outer = win_edge + sign * past
-        clipped = abs(outer) > OUTER_LIMIT
+        clipped = abs(outer) > limit
         if clipped:
-            outer = sign * OUTER_LIMIT
+            outer = sign * limit
         flag, last = taken(outer)
         if not flag:
             return outer
@@ -888,6 +1004,93 @@ def stage_chain(bench, timing, capture):
         cycles[name] = c
     cycles["code"] = code
     return cycles
+
+
+CHANNEL_CHAIN_NAMES = ["settle", "zero", "plus", "minus"]
+
+
+def stage_chain_channel(bench, timing, n, vctl):
+    """The main path at channel n: its settling cycle, then offsets 0, +GT_OFFSET, -GT_OFFSET.
+
+    As stage_chain's first four cycles (code 16, the chain's code), but the ring's edges
+    one N x 250 MHz period apart (ring_times, ring_driver: its neighbours and its falling
+    edge) and icp held at vctl, the control voltage at which the capture's ring runs at
+    N x 250 MHz: the held levels of that channel, which the pump bank turns into G_t
+    there (channel_gt). The cycles' pump pulses give T_d and its centre at the channel.
+    """
+    period = 1 / (n * F_REF)
+    offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET]
+    t_stop = T0 + len(offsets) * T_REF - 0.1e-9
+    code = 16 % 2 ** pac_bits(bench)
+    name = f"chain{channel_tag(n)}"
+    data = bench.run(name, chain_deck(bench, f"Eclap model bench: main path at N = {n}, one cycle an offset",
+                                      f"{name}.txt", len(offsets), code, t_stop,
+                                      ring_times(offsets, timing, period), CHAIN_COLUMNS, icp_level=vctl,
+                                      period=period),
+                     CHAIN_COLUMNS, t_end=t_stop)
+    cycles = {}
+    for k, key in enumerate(CHANNEL_CHAIN_NAMES):
+        c = cycle_figures(data, bench.vdd, k)
+        if key != "settle" and not c["captured"]:
+            raise mm.MeasurementError(f"chain at N = {n}: the ring edge at {c['dt'] * 1e12:+.1f} ps was not captured")
+        cycles[key] = c
+    cycles["code"] = code
+    return cycles
+
+
+def channel_gt(cycles, charges, key):
+    """G_t (A/s) of a channel's chain: the settled charges charges[(key, name)] at its offsets
+    'zero', 'plus', 'minus' against the offsets measured (the slope over T_REF)."""
+    names = ("zero", "plus", "minus")
+    slope, _ = mm.line_fit([cycles[name]["dt"] for name in names], [charges[(key, name)] for name in names])
+    if not slope > 0:
+        raise mm.MeasurementError(f"{key}: the charge does not rise with the ring's lag (slope {slope})")
+    return slope / T_REF
+
+
+def pulse_timing(cycles):
+    """(T_d, its centre after refd), s: the mean over a chain's measured cycles' pump pulses."""
+    pulses = [cycles[name]["pul"] for name in ("zero", "plus", "minus")]
+    return (float(np.mean([b - a for a, b in pulses])), float(np.mean([(a + b) / 2 for a, b in pulses])))
+
+
+# ---------------------------------------------------------------- the pump's window
+
+def stage_window(bench, levels):
+    """The control window that the pump can hold: {"lo", "hi", "up", "dn", "i_up", "i_dn"} (V, A).
+
+    levels: (vp, vn), the PAC's held levels at the chain's code (the chain's cycle at
+    offset 0). Two copies of the main pump (analog/pump.sp) on the bias reference, each
+    with its pulse held open (pul at vdd, pulb at 0, through 1 kohm): one with vp held at
+    its level and vn at 0 (the up current alone), one with vn at its level and vp at 0
+    (the down current alone). Their outputs join the swept node through 0 V sources that
+    read each current; a .dc sweep of the node from 0 to vdd in WINDOW_STEP. The window
+    is where both currents stay within PUMP_SHARE of their values at ICP_LEVEL
+    (mm.pump_window); i_up, i_dn: the currents there.
+    """
+    vp, vn = levels
+    lines = [bench.head("Eclap model bench: the pump's compliance, its pulse held open").rstrip("\n"),
+             "Vdd vdd 0 {vdd}",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             "Vpl pls 0 {vdd}", "Rpl pls pl 1k", "Vpb pbs 0 0", "Rpb pbs pb 1k",
+             f"Vvpu vpu 0 {vp:.6f}", "Vvnu vnu 0 0", "Vvpd vpd 0 0", f"Vvnd vnd 0 {vn:.6f}",
+             bench.x("pu", "pump", vp="vpu", vn="vnu", pul="pl", pulb="pb", icp="icpu", vbn="vbn", vdd="vdd", vss="0"),
+             bench.x("pd", "pump", vp="vpd", vn="vnd", pul="pl", pulb="pb", icp="icpd", vbn="vbn", vdd="vdd", vss="0"),
+             "Vamu icpu sw 0", "Vamd icpd sw 0", f"Vsw sw 0 {ICP_LEVEL}",
+             f".dc Vsw 0 {bench.vdd:.6f} {WINDOW_STEP:.6e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+             "wrdata window.txt i(vamu) i(vamd)", "quit", ".endc", ".end"]
+    bench.run("window", "\n".join(lines) + "\n", None, op_stepping=True)
+    data = mm.read_sweep(bench.folder / "window.txt", ["i(vamu)", "i(vamd)"])
+    if data["sweep"][-1] < bench.vdd * (1 - 1e-6):
+        raise mm.MeasurementError(f"the pump's sweep ended at {data['sweep'][-1]:.4f} V, before vdd")
+    # i(vamu): the current from icpu through the meter into the swept node, the up copy's
+    # sourced current; the down copy sinks, so its current through its meter is negative
+    i_up, i_dn = data["i(vamu)"], -data["i(vamd)"]
+    window = mm.pump_window(data["sweep"], i_up, i_dn, ICP_LEVEL, PUMP_SHARE)
+    window["i_up"] = float(np.interp(ICP_LEVEL, data["sweep"], i_up))
+    window["i_dn"] = float(np.interp(ICP_LEVEL, data["sweep"], i_dn))
+    return window
 
 
 # ---------------------------------------------------------------- PAC bank: every code
@@ -986,13 +1189,14 @@ def scale_bank(bank, chain, ref):
 
 # ---------------------------------------------------------------- pump bank
 
-def stage_pump(bench, pairs, timing):
+def stage_pump(bench, pairs, timing, icp_levels=None, name="pump"):
     """{key: charge (C) into icp in one settled reference cycle} for the pump fed DC levels (vp, vn).
 
     pairs: {key: (vp, vn)}. Each copy: vp and vn from DC sources (the held levels of a
     settled cycle), pul and pulb each through two inverters (2 + 2 and 6 + 6 fins, the
     window generator's pulse drivers) from ideal sources with the chain's pulse width,
-    icp held at ICP_LEVEL. One pulse from the operating point; the charge is that of
+    icp held at ICP_LEVEL, or at icp_levels[key] (V) for a key that it names; the deck
+    is written and run as NAME.sp. One pulse from the operating point; the charge is that of
     the pulse and its edges (to 0.4 ns after pul falls) plus the current at the
     operating point over the rest of the reference period.
     """
@@ -1013,9 +1217,9 @@ def stage_pump(bench, pairs, timing):
                                                   (fall - 5e-12, 0), (fall + 5e-12, 1)], "vdd", (2, 6))
         lines += [bench.x(f"pm{tag}", "pump", vp=f"vp{tag}", vn=f"vn{tag}", pul=f"pl{tag}", pulb=f"pb{tag}",
                           icp=f"icp{tag}", vbn="vbn", vdd="vdd", vss="0"),
-                  f"Vicp{tag} icp{tag} 0 {ICP_LEVEL}"]
+                  f"Vicp{tag} icp{tag} 0 {(icp_levels or {}).get(key, ICP_LEVEL):.6f}"]
         columns.append(f"i(vicp{tag})")
-    data = bench.run("pump", "\n".join(lines) + "\n" + tran(bench.step, t_stop, "pump.txt", columns),
+    data = bench.run(name, "\n".join(lines) + "\n" + tran(bench.step, t_stop, f"{name}.txt", columns),
                      columns, t_end=t_stop)
     out = {}
     for n, key in enumerate(keys):
@@ -1092,46 +1296,66 @@ def lpf_elements(netlist_text):
     return names
 
 
+# The precharge stage's loads: none (the level), then PRECHG_LOAD drawn from the node and
+# PRECHG_LOAD fed into it (the source resistance)
+PRECHG_LOADS = (("", 0.0), ("d", PRECHG_LOAD), ("f", -PRECHG_LOAD))
+
+
 def stage_prechg(bench):
-    """[level (V) of each code]: prechg with pen high into its node alone, at the operating point."""
+    """([level (V) of each code], [source resistance (ohm) of each code]): prechg with pen high.
+
+    Three copies a code, each into its own node, at the operating point: unloaded (the
+    level), with PRECHG_LOAD drawn from its node, and with PRECHG_LOAD fed into it (DC
+    current sources); the source resistance is the level's change between the two loads
+    over their difference (mm.source_resistance).
+    """
     pbits = [p for p in bench.cells.get("prechg", []) if re.fullmatch(r"p\d+", p)]
     if not pbits:
         raise mm.MeasurementError("the prechg cell has no code ports p0..")
     n = len(pbits)
-    lines = [bench.head("Eclap model bench: precharge levels").rstrip("\n"),
+    lines = [bench.head("Eclap model bench: precharge levels and source resistance").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}"]
     for code in range(2 ** n):
         lines += [f"Vp{code}_{i} p{code}_{i} 0 {'{vdd}' if b else '0'}" for i, b in enumerate(bits(code, n))]
-        lines.append(bench.x(f"pc{code}", "prechg", pen="pen", vctl=f"lv{code}", vdd="vdd", vss="0",
-                             **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
-        lines.append(f"Cl{code} lv{code} 0 1p")
+        for tag, load in PRECHG_LOADS:
+            node = f"lv{tag}{code}"
+            lines.append(bench.x(f"pc{tag}{code}", "prechg", pen="pen", vctl=node, vdd="vdd", vss="0",
+                                 **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
+            lines.append(f"Cl{tag}{code} {node} 0 1p")
+            if load:
+                # a current source from node to ground draws its current from the node
+                lines.append(f"Il{tag}{code} {node} 0 dc {load:.6e}")
     lines += [".control", "op"]
-    lines += [f"echo \"prechg_{code} = $&v(lv{code})\"" for code in range(2 ** n)]
+    lines += [f"echo \"prechg{tag}_{code} = $&v(lv{tag}{code})\"" for code in range(2 ** n) for tag, _ in PRECHG_LOADS]
     lines += ["quit", ".endc", ".end"]
     log = bench.run("prechg", "\n".join(lines) + "\n", None, op_stepping=True)
-    levels = []
-    for code in range(2 ** n):
-        match = re.search(rf"(?m)^prechg_{code} = (\S+)\s*$", log)
+
+    def level(tag, code):
+        match = re.search(rf"(?m)^prechg{tag}_{code} = (\S+)\s*$", log)
         if not match:
-            raise mm.MeasurementError(f"the precharge run printed no level for code {code}")
-        levels.append(float(match.group(1)))
+            raise mm.MeasurementError(f"the precharge run printed no level for code {code} (load '{tag}')")
+        return float(match.group(1))
+    levels = [level("", code) for code in range(2 ** n)]
     if np.any(np.diff(levels) <= 0):
         raise mm.MeasurementError(f"the precharge levels do not rise with the code: {levels}")
-    return levels
+    resistances = [mm.source_resistance([load for _, load in PRECHG_LOADS[1:]],
+                                        [level(tag, code) for tag, _ in PRECHG_LOADS[1:]])
+                   for code in range(2 ** n)]
+    return levels, resistances
 
 
 # ---------------------------------------------------------------- divider and aid path
 
-def stage_div(bench):
-    """(delay (s) from the causing ring edge to div's rising edge, the ratio counted) at 7.0 GHz, N = 28."""
-    n = TOP_CHANNEL
+def stage_div(bench, n=TOP_CHANNEL):
+    """(delay (s) from the causing ring edge to div's rising edge, the ratio counted) at N x 250 MHz,
+    divide ratio N (TOP_CHANNEL, 7.0 GHz, unless given)."""
     period = 1 / (n * F_REF)
     t_den = 0.3e-9 + 0.5 * period
     t_stop = t_den + 2.3 * n * period
     rises = [0.1e-9 + k * period for k in range(int((t_stop - 0.1e-9) / period) + 1)]
-    lines = [bench.head("Eclap model bench: divider delay").rstrip("\n"),
+    lines = [bench.head(f"Eclap model bench: divider delay, N = {n}").rstrip("\n"),
              "Vdd vdd 0 pwl(0 0 50p {vdd})", "Vdl vdl 0 pwl(0 0 50p {vdd})"]
-    lines += ring_driver(rises)
+    lines += ring_driver(rises, period)
     lines += [f"Vden dens 0 pwl(0 0 {t_den - 10e-12:.6e} 0 {t_den + 10e-12:.6e} {{vdd}})", "Rden dens den 1k"]
     lines += code_sources("m", bits(n, 5))
     lines += [bench.x("dv", "div", ring="ring", den="den", div="div", vdd="vdd", vss="0",
@@ -1143,7 +1367,9 @@ def stage_div(bench):
     lines += [bench.x("pf", "pfd", **nets), "Vrq refq 0 0", "Cu2 u2 0 1f", "Cd2 d2 0 1f"]
     cols = ["v(ring)", "v(div)"]
     step = min(bench.step, period / 50.37)
-    data = bench.run("div", "\n".join(lines) + "\n" + tran(step, t_stop, "div.txt", cols, uic=True), cols, t_end=t_stop)
+    name = f"div{channel_tag(n)}"
+    data = bench.run(name, "\n".join(lines) + "\n" + tran(step, t_stop, f"{name}.txt", cols, uic=True), cols,
+                     t_end=t_stop)
     ring = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2, rising=True)
     divs = spice.crossings(data["time"], data["v(div)"], bench.vdd / 2, rising=True)
     divs = divs[divs > t_den]
@@ -1362,13 +1588,26 @@ def interpolate_codes(measured, count):
 
 # ---------------------------------------------------------------- the parameter file
 
-def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, aid):
+def prechg_resistance(resistances):
+    """The precharge's source resistance for the model (ohm): the largest of the codes' (the
+    slowest settling that the logic can meet; the model takes one value for every code)."""
+    values = [float(r) for r in resistances]
+    if not values or not all(math.isfinite(r) and r > 0 for r in values):
+        raise mm.MeasurementError(f"the precharge's source resistances are not positive numbers: {values}")
+    return max(values)
+
+
+def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, aid, measured):
     """The model's parameters as {name: SI value}: the one place that names them.
 
     The names, units and meanings are those of the model's parameter file (model/
     README.md, "Parameter file"); the file accepts no other name, so what the model
-    does not read (each code's lock offset and saturated charges, the aid pump's
-    charge slope, the chain's own figures) is printed as figures only.
+    does not read (the saturated charges of other codes, the aid pump's charge slope,
+    the chain's own figures) is printed as figures only. capture, div_delay: those of
+    TOP_CHANNEL. measured: {"window": the pump's window (stage_window), "prechg_r":
+    [source resistance of each code], "ring_start": s, "channels": {N: {"capture":
+    (early, late), "div_delay": s, "gt_scale": G_t at N over the table's, at the
+    chain's code}}} for each of CHANNEL_ENDS.
     """
     p = {"ring_points": len(VCTL)}
     for k, v in enumerate(VCTL):
@@ -1376,11 +1615,17 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     for band, freqs in curves.items():
         for k, f in enumerate(freqs):
             p[f"ring_f_hz_{band}_{k}"] = f
-    p["vctl_min_v"], p["vctl_max_v"] = VCTL_WINDOW
+    window = measured["window"]
+    if not window["lo"] < ICP_LEVEL < window["hi"]:
+        raise mm.MeasurementError(f"the pump's window {window['lo']:.3f} to {window['hi']:.3f} V does not hold "
+                                  f"{ICP_LEVEL} V, where G_t is measured")
+    p["vctl_min_v"], p["vctl_max_v"] = window["lo"], window["hi"]
     for code, (gt, offset, q_hi, q_lo) in table.items():
         p[f"gt_a_per_s_{code}"] = gt
     ref = chain["code"]
-    p["q_sat_c"] = max(abs(table[ref][2]), abs(table[ref][3]))
+    # the saturated charges of the chain's code: a late ring edge (up, q_sat_c) and an early
+    # one (down, q_sat_dn_c, its magnitude)
+    p["q_sat_c"], p["q_sat_dn_c"] = mm.saturated_charges(table[ref][2], table[ref][3])
     p["capture_early_s"], p["capture_late_s"] = capture
     # no window_early_s, window_late_s: the model reads no window (model/README.md); win's
     # edges are printed as figures only (win_open_ps, win_close_ps)
@@ -1402,6 +1647,25 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["pfd_offset_s"] = aid["pfd_offset"]
     p["pfd_rst_s"] = aid["pfd_rst"]
     p["refd_delay_s"] = timing["refd_after_ref_buf"]
+    p["prechg_r_ohm"] = prechg_resistance(measured["prechg_r"])
+    p["ring_start_s"] = measured["ring_start"]
+    # each code's lock offset: where the main path's settled charge at that code is zero
+    for code in sorted(table):
+        p[f"lock_offset_s_{code}"] = table[code][1]
+    # the capture, the divider's delay and G_t at each channel's own ring frequency
+    channels = measured["channels"]
+    missing = [n for n in CHANNEL_ENDS if n not in channels]
+    if missing:
+        raise mm.MeasurementError(f"no per-channel figures for N = {missing}")
+    for n in CHANNEL_ENDS:
+        c = channels[n]
+        if not c["capture"][0] < 0 < c["capture"][1]:
+            raise mm.MeasurementError(f"the capture at N = {n} does not hold refd: {c['capture']}")
+        if not c["gt_scale"] > 0:
+            raise mm.MeasurementError(f"G_t's scale at N = {n} is {c['gt_scale']}")
+        p[f"capture_early_s_ch{n}"], p[f"capture_late_s_ch{n}"] = c["capture"]
+        p[f"div_delay_s_ch{n}"] = c["div_delay"]
+        p[f"gt_scale_ch{n}"] = c["gt_scale"]
     return p
 
 
@@ -1411,9 +1675,11 @@ def write_parameter_file(path, params):
 
 # ---------------------------------------------------------------- figures
 
-def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check, wrong=()):
+def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_chain, bank_check, wrong=(),
+           extra=None):
     """Every parameter of the file as a figure line (SI units, as in the file), then the
-    measurements behind them in the units their names give."""
+    measurements behind them in the units their names give; extra: {name: value} of the
+    further figures (channel_figures), printed before the run times."""
     for name, value in params.items():
         spice.print_figure(name, value)
     for code, (gt, offset, q_hi, q_lo) in table.items():
@@ -1468,6 +1734,8 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
     spice.print_figure("aid_i_dn_ua", aid["i_dn"] * 1e6)
     spice.print_figure("aid_q_slope_up_ua", aid["slope_up"] * 1e6)
     spice.print_figure("aid_q_slope_dn_ua", aid["slope_dn"] * 1e6)
+    for name, value in (extra or {}).items():
+        spice.print_figure(name, value)
     total = 0.0
     for name, seconds in bench.seconds.items():
         spice.print_figure(f"seconds_{name}", seconds)
@@ -1478,22 +1746,6 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
 # ---------------------------------------------------------------- the model step
 
 MODEL_FILES = (Path("model/loop_gain.py"), Path("model/run_model.py"))
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def parse_figures(text):
-    """{name: float} of every `name = number` line of a program's output."""
-    out = {}
-    for line in text.split("\n"):
-        match = FIGURE.match(line)
-        if match:
-            try:
-                out[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return out
-
-
 def run_model_step(params_path, folder, extra):
     """The model on the parameter file: per channel the codes, bw_mhz, pm_deg, relock_us, coldstart_us.
 
@@ -1589,7 +1841,59 @@ def pump_carry(chain, charges):
     return carry
 
 
+# ---------------------------------------------------------------- the channels' figures
+
+def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, divs, aid, timing):
+    """{name: value} of the figures behind the new parameters, in the units their names give.
+
+    window: stage_window's; prechg_r: each code's source resistance; rings, captures,
+    chains, divs: by channel (capture_ring, stage_capture's (early, late, runs, line,
+    wrong), the chain's cycles, stage_div's (delay, ratio)); gt_ch: G_t at each channel
+    (A/s); gt_ref: the table's G_t at the chain's code.
+    """
+    out = {"pump_window_lo_v": window["lo"], "pump_window_hi_v": window["hi"],
+           "pump_window_share_pct": PUMP_SHARE * 100,
+           "pump_i_up_mid_ua": window["i_up"] * 1e6, "pump_i_dn_mid_ua": window["i_dn"] * 1e6}
+    # each current's own ends, where the sweep bounds them (an up current sourced from vdd
+    # holds down to 0 V: no lower end of its own)
+    for side in ("up", "dn"):
+        for end in ("lo", "hi"):
+            if not window[side][f"{end}_held"]:
+                out[f"pump_window_{side}_{end}_v"] = window[side][end]
+    for code, r in enumerate(prechg_r):
+        out[f"prechg_r_kohm_{code}"] = r * 1e-3
+    out["gt_na_ps_ref"] = gt_ref * 1e-3
+    for n in CHANNEL_ENDS:
+        ring, (lo, hi, runs, line, wrong) = rings[n], captures[n]
+        start = mm.ring_start(ring["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])
+        early, late = mm.capture_margins(lo, hi, aid["dz_up"], aid["dz_dn"])
+        td, centre = pulse_timing(chains[n])
+        out.update({f"ring_start_ps_ch{n}": start * 1e12,
+                    f"capture_ring_first_rise_ps_ch{n}": ring["start_after_ren"] * 1e12,
+                    f"capture_ring_band_ch{n}": ring["band"], f"capture_ring_vctl_v_ch{n}": ring["vctl"],
+                    f"capture_ring_ghz_ch{n}": ring["f"] / 1e9, f"capture_ring_duty_ch{n}": ring["duty"],
+                    f"capture_early_ps_ch{n}": lo * 1e12, f"capture_late_ps_ch{n}": hi * 1e12,
+                    f"capture_runs_ch{n}": runs, f"capture_slope_ch{n}": line[0],
+                    f"capture_intercept_ps_ch{n}": line[1] * 1e12, f"capture_wrong_sign_runs_ch{n}": len(wrong),
+                    f"dead_zone_margin_early_ps_ch{n}": early * 1e12, f"dead_zone_margin_late_ps_ch{n}": late * 1e12,
+                    f"gt_na_ps_ch{n}": gt_ch[n] * 1e-3, f"gt_scale_pct_ch{n}": (gt_ch[n] / gt_ref - 1) * 100,
+                    f"td_ps_ch{n}": td * 1e12, f"pump_delay_ps_ch{n}": centre * 1e12,
+                    f"div_delay_ps_ch{n}": divs[n][0] * 1e12, f"div_ratio_ch{n}": divs[n][1]})
+        for name in ("zero", "plus", "minus"):
+            c = chains[n][name]
+            out[f"chain_dt_ps_{name}_ch{n}"] = c["dt"] * 1e12
+            out[f"chain_vp_v_{name}_ch{n}"] = c["vp"]
+            out[f"chain_vn_v_{name}_ch{n}"] = c["vn"]
+        for dt, up, dn in wrong:
+            print(f"capture: N = {n}: wrong sign at {dt * 1e12:+.2f} ps from refd: up {up * 1e12:.1f} ps, "
+                  f"dn {dn * 1e12:.1f} ps", flush=True)
+    return out
+
+
 # ---------------------------------------------------------------- main
+
+LOW_CHANNEL = CHANNEL_ENDS[0]
+
 
 def main():
     bench = Bench()
@@ -1599,10 +1903,11 @@ def main():
     timing = stage_timing(bench)
     print(f"timing: refd {timing['refd_delay'] * 1e12:.1f} ps after the ref_in source, window "
           f"{timing['win'][0] * 1e12:+.1f} to {timing['win'][1] * 1e12:+.1f} ps about refd", flush=True)
-    ring = capture_ring(bench, curves)
+    rings, captures = {}, {}
+    ring = rings[TOP_CHANNEL] = capture_ring(bench, curves)
     print(f"capture: the loop's ring in band {ring['band']} at {ring['vctl']:.5f} V, {ring['f'] / 1e9:.5f} GHz, "
           f"duty {ring['duty']:.4f}", flush=True)
-    lo, hi, runs, line, wrong = stage_capture(bench, timing, ring)
+    lo, hi, runs, line, wrong = captures[TOP_CHANNEL] = stage_capture(bench, timing, ring)
     print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
           f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
     chain = stage_chain(bench, timing, (lo, hi))
@@ -1621,13 +1926,40 @@ def main():
     q_chain = {name: (chain[name].get("q_cycle", float("nan")), charges[("chain", name)]) for name in names}
     bank_check = max(scales) / min(scales) - 1
     filt = stage_filter(bench)
-    prechg = stage_prechg(bench)
-    div_delay, ratio = stage_div(bench)
-    aid = stage_aid(bench, div_delay)
-    params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, div_delay, aid)
+    prechg, prechg_r = stage_prechg(bench)
+    divs = {TOP_CHANNEL: stage_div(bench)}
+    aid = stage_aid(bench, divs[TOP_CHANNEL][0])
+    # The stages added for the model's window and its per-channel names, after the rest, so
+    # that the run folder's file times show what they add: the pump's window, the ring,
+    # the capture, the chain and the divider at the other channel, the pump bank at both
+    # channels' control voltages.
+    window = stage_window(bench, (chain["zero"]["vp"], chain["zero"]["vn"]))
+    print(f"window: the pump holds {window['lo']:.3f} to {window['hi']:.3f} V (up and down within "
+          f"{PUMP_SHARE * 100:.0f} % of their values at {ICP_LEVEL} V)", flush=True)
+    ring = rings[LOW_CHANNEL] = capture_ring(bench, curves, LOW_CHANNEL)
+    print(f"capture: N = {LOW_CHANNEL}: the loop's ring in band {ring['band']} at {ring['vctl']:.5f} V, "
+          f"{ring['f'] / 1e9:.5f} GHz, duty {ring['duty']:.4f}", flush=True)
+    captures[LOW_CHANNEL] = stage_capture(bench, timing, ring)
+    chains = {TOP_CHANNEL: chain,
+              LOW_CHANNEL: stage_chain_channel(bench, timing, LOW_CHANNEL, rings[LOW_CHANNEL]["vctl"])}
+    ch_pairs, ch_icp = {}, {}
+    for n in CHANNEL_ENDS:
+        for name in ("zero", "plus", "minus"):
+            ch_pairs[(f"ch{n}", name)] = (chains[n][name]["vp"], chains[n][name]["vn"])
+            ch_icp[(f"ch{n}", name)] = rings[n]["vctl"]
+    ch_charges = stage_pump(bench, ch_pairs, timing, ch_icp, name="pump_ch")
+    gt_ch = {n: channel_gt(chains[n], ch_charges, f"ch{n}") for n in CHANNEL_ENDS}
+    divs[LOW_CHANNEL] = stage_div(bench, LOW_CHANNEL)
+    channels = {n: {"capture": captures[n][:2], "div_delay": divs[n][0], "gt_scale": gt_ch[n] / table[ref][0]}
+                for n in CHANNEL_ENDS}
+    more = {"window": window, "prechg_r": prechg_r, "channels": channels,
+            "ring_start": mm.ring_start(rings[TOP_CHANNEL]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
+    params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, divs[TOP_CHANNEL][0], aid, more)
     path = bench.folder / "model_params.txt"
     write_parameter_file(path, params)
-    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong)
+    extra = channel_figures(window, prechg_r, rings, captures, chains, gt_ch, table[ref][0], divs, aid, timing)
+    report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong, extra)
+    ring = rings[TOP_CHANNEL]
     for name, value in (("capture_ring_band", ring["band"]), ("capture_ring_vctl_v", ring["vctl"]),
                         ("capture_ring_ghz", ring["f"] / 1e9), ("capture_ring_duty", ring["duty"]),
                         ("capture_ring_runs", ring["runs"]),

@@ -241,6 +241,152 @@ def ring_edge_after(edges, t):
     return float(before[-1])
 
 
+# ---------------------------------------------------------------- the pump's window, the precharge, the start
+
+def read_sweep(path, names, scale="v-sweep"):
+    """Columns of a .dc run's file written by 'set wr_singlescale', 'set wr_vecnames' and 'wrdata'.
+
+    Returns {"sweep": the swept source's values, name: array for each name}. ngspice
+    heads the first column with `scale` ("v-sweep" for a voltage source). A missing or
+    empty file, other columns, a value that is not a finite number, fewer than three
+    rows or a sweep that does not rise at every row raise MeasurementError.
+    """
+    try:
+        with open(path) as stream:
+            head = stream.readline().split()
+            wanted = [scale, *names]
+            if [w.lower() for w in head] != [w.lower() for w in wanted]:
+                raise MeasurementError(f"{path} has the columns {head}, not {wanted}")
+            try:
+                data = np.loadtxt(stream, ndmin=2)
+            except ValueError as error:
+                raise MeasurementError(f"{path} holds a line that is not numbers: {error}") from None
+    except OSError:
+        raise MeasurementError(f"the simulator wrote no sweep file {path}") from None
+    if data.shape[0] < 3 or data.shape[1] != len(wanted):
+        raise MeasurementError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not {len(wanted)}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: the swept value does not rise at every row")
+    out = {"sweep": data[:, 0]}
+    out.update({name: data[:, k + 1] for k, name in enumerate(names)})
+    return out
+
+
+def current_window(volts, current, v_mid, share):
+    """{"lo", "hi", "lo_held", "hi_held"}: the span (V) about v_mid over which current stays within
+    share of its value at v_mid.
+
+    volts: the node's voltage at each point of a DC sweep, rising; current: the output
+    current there, as a magnitude (positive where the output drives its current).
+    Each end is where |current / current(v_mid) - 1| first exceeds share, going out
+    from v_mid, interpolated linearly between the sweep's points. An end that the sweep
+    does not reach (the current stays within the share out to the sweep's first or
+    last point: an up current sourced from the supply holds down to 0 V) is that
+    point, with lo_held (hi_held) True. Fails if v_mid is not inside the sweep or if
+    the current at v_mid is not positive (no output, or the wrong sign).
+    """
+    v, i = _arrays(volts, current)
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("the sweep's voltages do not rise at every point")
+    if not 0 < share < 1:
+        raise MeasurementError(f"the share {share} is not between 0 and 1")
+    if not v[0] < v_mid < v[-1]:
+        raise MeasurementError(f"the middle {v_mid:.4g} V is not inside the sweep {v[0]:.4g} to {v[-1]:.4g} V")
+    i_mid = float(np.interp(v_mid, v, i))
+    if not i_mid > 0:
+        raise MeasurementError(f"the current at {v_mid:.4g} V is {i_mid:.4g} A: no output current, or the wrong sign")
+    r = i / i_mid - 1
+
+    def edge(direction):
+        index = np.nonzero(v > v_mid)[0] if direction > 0 else np.nonzero(v < v_mid)[0][::-1]
+        v_prev, r_prev = v_mid, 0.0
+        for j in index:
+            if abs(r[j]) > share:
+                level = math.copysign(share, r[j])
+                return float(v_prev + (level - r_prev) / (r[j] - r_prev) * (v[j] - v_prev)), False
+            v_prev, r_prev = v[j], r[j]
+        return float(v_prev), True
+    lo, lo_held = edge(-1)
+    hi, hi_held = edge(1)
+    return {"lo": lo, "hi": hi, "lo_held": lo_held, "hi_held": hi_held}
+
+
+def pump_window(volts, i_up, i_dn, v_mid, share):
+    """{"lo", "hi", "up", "dn"}: the control window that the pump can hold, V.
+
+    up, dn: each current's own window (current_window: the up current sourced into the
+    node, the down current sunk from it, both as positive magnitudes); lo, hi: the span
+    in which both stay within share of their values at v_mid (the narrower ends). Fails
+    if an end of that span is one that the sweep did not reach for either current (the
+    window is then not bracketed).
+    """
+    up = current_window(volts, i_up, v_mid, share)
+    dn = current_window(volts, i_dn, v_mid, share)
+    lo = max((up, dn), key=lambda w: (w["lo"], not w["lo_held"]))
+    hi = min((up, dn), key=lambda w: (w["hi"], w["hi_held"]))
+    if lo["lo_held"] or hi["hi_held"]:
+        where = "bottom" if lo["lo_held"] else "top"
+        raise MeasurementError(f"both currents stay within {share * 100:.0f} % of their values at {v_mid:.3f} V "
+                               f"to the sweep's {where}: the window is not bracketed")
+    return {"lo": lo["lo"], "hi": hi["hi"], "up": up, "dn": dn}
+
+
+def source_resistance(loads, levels):
+    """Source resistance (ohm) from a source's levels (V) at two or more DC loads (A drawn from the node).
+
+    The least-squares slope of level against load, negated: a source whose level falls
+    as it is loaded has a positive resistance. Fails on fewer than two distinct loads,
+    a value that is not finite, or a level that does not fall with the load.
+    """
+    slope, _ = line_fit(loads, levels)
+    if not slope < 0:
+        raise MeasurementError(f"the level does not fall with the load drawn from it ({slope:.4g} V/A)")
+    return -slope
+
+
+def ring_start(rises_after_ren, ren_after_ref_buf, refd_after_ref_buf, limit=4e-9):
+    """The ring's first rising edge after ren, measured from refd (s): ring_start_s of the model.
+
+    rises_after_ren: the ring's rising edges (s) measured from ren's rise (its 50 %
+    point); ren_after_ref_buf: ren's rise after the ref_buf edge that raises it;
+    refd_after_ref_buf: refd's delay after that ref_buf edge. The first edge after ren
+    must come within limit (a reference period) of it; edges at or before ren are not
+    the start.
+    """
+    values = (ren_after_ref_buf, refd_after_ref_buf)
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in values):
+        raise MeasurementError("the ring's start needs finite delays of ren and refd")
+    rises = np.asarray(rises_after_ren, float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise MeasurementError("the ring's edges are not a list of finite times")
+    after = np.sort(rises[rises > 0])
+    if after.size == 0:
+        raise MeasurementError("the ring gave no rising edge after ren")
+    if after[0] > limit:
+        raise MeasurementError(f"the ring's first rising edge came {after[0] * 1e12:.0f} ps after ren, "
+                               f"beyond {limit * 1e12:.0f} ps")
+    return ren_after_ref_buf + float(after[0]) - refd_after_ref_buf
+
+
+def saturated_charges(q_late, q_early):
+    """(up side, down side's magnitude), C: the saturated charges of a late and an early ring edge.
+
+    q_late: the net charge of a cycle whose ring edge lies late, outside the capture
+    (the up side: it must source, positive); q_early: that of an early edge (the down
+    side), given as its magnitude. Fails on a value that is not finite, a late charge
+    that is not positive, or an early charge of zero.
+    """
+    if not all(isinstance(q, (int, float)) and math.isfinite(q) for q in (q_late, q_early)):
+        raise MeasurementError("the saturated charges are not two finite numbers")
+    if not q_late > 0:
+        raise MeasurementError(f"a late ring edge gave {q_late * 1e15:.3f} fC: the up side does not source")
+    if q_early == 0:
+        raise MeasurementError("an early ring edge gave no charge")
+    return float(q_late), float(abs(q_early))
+
+
 # ---------------------------------------------------------------- the parameter file
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")

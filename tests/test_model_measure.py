@@ -253,11 +253,6 @@ def test_scale_bank_maps_the_reference_code_onto_the_chain():
         model.scale_bank(bad, chain, 16)
 
 
-def test_parse_figures():
-    text = "noise\nbw_mhz = 4.5\nband = 3\nx = garbled\n  pm_deg=61.2 \n"
-    assert model.parse_figures(text) == {"bw_mhz": 4.5, "band": 3.0, "pm_deg": 61.2}
-
-
 def test_model_step_missing_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(model.spice.SimulationError, match="missing"):
@@ -339,25 +334,41 @@ def test_parameter_names_are_the_model_files():
     """parameters() writes every required name of the model's parameter file and no other."""
     curves = {b: [5e9 + b, 5.5e9, 6e9, 6.4e9] for b in range(16)}
     timing = {"win": (-44e-12, 49e-12), "pul": (0.22e-9, 1.25e-9), "refd_after_ref_buf": 68e-12}
-    table = {c: (3e3 + 100 * c, -1e-13, 2.8e-15, 2.9e-15) for c in range(32)}
+    table = {c: (3e3 + 100 * c, -1e-13 * (c + 1), 2.8e-15, 2.9e-15) for c in range(32)}
     chain = {"code": 16}
     filt = {"r1": 16.5e3, "c1": 16e-12, "c2": 0.3e-12, "r2": 13e3, "c3": 0.2e-12}
     aid = {"dz_up": 80e-12, "dz_dn": 84e-12, "i_up": 18e-6, "i_dn": 19e-6, "pfd_offset": 1e-12, "pfd_rst": 44e-12}
+    measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3, 9e3, 7e3], "ring_start": 133e-12,
+                "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.98},
+                             28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.01}}}
     p = model.parameters(curves, timing, (-38e-12, 36e-12), chain, table, filt, [0.2 + 0.02 * k for k in range(16)],
-                         62e-12, aid)
+                         62e-12, aid, measured)
     required = ({"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s", "capture_late_s",
                  "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
                  "div_delay_s", "r1_ohm", "c1_f", "c2_f", "r2_ohm", "c3_f"}
                 | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
-    optional = {"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
-                "refd_delay_s", "dead_zone_dn_s"}
+    optional = ({"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
+                 "refd_delay_s", "dead_zone_dn_s", "q_sat_dn_c"}
+                | {f"lock_offset_s_{c}" for c in range(32)}
+                | {f"{name}_ch{n}" for n in (20, 28)
+                   for name in ("capture_early_s", "capture_late_s", "div_delay_s", "gt_scale")})
     assert required <= set(p)
     assert set(p) <= required | optional
     assert p["pump_delay_s"] == pytest.approx(0.735e-9) and p["td_s"] == pytest.approx(1.03e-9)
     assert p["dead_zone_s"] == 80e-12 and p["dead_zone_dn_s"] == 84e-12   # up (late) and down (early) sides
-    assert p["q_sat_c"] == 2.9e-15 and p["apd_outside_up"] == 1
+    # q_sat_c the late (up) side's charge, q_sat_dn_c the early side's magnitude, not swapped
+    assert p["q_sat_c"] == 2.8e-15 and p["q_sat_dn_c"] == 2.9e-15 and p["apd_outside_up"] == 1
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
+    # measured in place of the former typed window and defaults
+    assert (p["vctl_min_v"], p["vctl_max_v"]) == (0.12, 0.59)
+    assert p["prechg_r_ohm"] == 9e3 and p["ring_start_s"] == 133e-12
+    # each code's own offset, by its code (not shifted by one)
+    assert p["lock_offset_s_7"] == pytest.approx(-8e-13) and p["lock_offset_s_0"] == pytest.approx(-1e-13)
+    assert len([k for k in p if k.startswith("lock_offset_s_")]) == 32
+    assert p["capture_early_s_ch20"] == -43e-12 and p["capture_late_s_ch20"] == 41e-12
+    assert p["div_delay_s_ch20"] == 68e-12 and p["div_delay_s_ch28"] == 62e-12
+    assert p["gt_scale_ch20"] == 0.98 and p["gt_scale_ch28"] == 1.01
     # the model reads no window: win's edges are figures only, not parameters
     assert "window_early_s" not in p and "window_late_s" not in p
 
@@ -485,7 +496,7 @@ def test_stage_capture_on_a_synthetic_apd(monkeypatch):
     monkeypatch.setattr(model, "capture_ren", lambda dt, timing, ring: dt)
     monkeypatch.setattr(model, "capture_deck", lambda bench, title, data, t_stop, t_ren, ring, cols: t_ren)
 
-    def figures(dt, vdd, k):
+    def figures(dt, vdd, k, t0=model.T0):
         up, dn = apd(dt)
         return {"dt": dt, "up": up, "dn": dn, "captured": up is not None and dn is not None}
 
@@ -498,7 +509,7 @@ def test_stage_capture_on_a_synthetic_apd(monkeypatch):
             return text
 
     timing = {"refd_delay": 100e-12, "win": (-45.8e-12, 48.0e-12)}
-    lo, hi, runs, line, wrong = model.stage_capture(FakeBench(), timing, {})
+    lo, hi, runs, line, wrong = model.stage_capture(FakeBench(), timing, {"rises": [172e-12, 317e-12, 461e-12]})
     assert lo == pytest.approx(-39e-12, abs=1.5e-12) and hi == pytest.approx(32e-12, abs=1.5e-12)
     assert line[0] == pytest.approx(1.0, rel=1e-6)
     assert [w[0] for w in wrong] == [pytest.approx(-50.8e-12)]
