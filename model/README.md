@@ -12,22 +12,24 @@ from it.
 | File | Block | What it computes |
 |---|---|---|
 | model/eclap_model_pkg.sv | (parameters) | reads the parameter file, holds the values, table look-up |
-| model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped while ren is low |
-| model/div_model.sv | div | counts ring edges from den's rise; div rises div_delay_s after every N-th edge, one ring period wide |
+| model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped (held high) while ren is low; its first rising edge after ren one ring period after refd, or ring_start_s after it |
+| model/div_model.sv | div | counts ring edges from den's rise: the first trigger edge is the ring's N-th rising edge after den (the state at a div edge as standby, analog/div.sp), then every N-th; div rises div_delay_s after each, one ring period wide |
 | model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
-| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low; the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
+| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low and released at refd's first fall after den (analog/pfd.sp); the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
 | model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
-| model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high |
-| model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source; per-cycle phase error |
+| model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high; a bench's hand-over of its nodes (scenario bench) |
+| model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source (periodic, or the transistor bench's edges in scenario bench); per-cycle phase error |
 | model/run_model.py | | builds and runs the model with the RTL for one parameter file and one channel |
 
 Assertions (each prints `ASSERT name: ...` and counts as a failure): `vctl_window`
 (the control voltage outside [vctl_min_v, vctl_max_v] while the ring runs and the
 precharge is off), `code_range` (m outside 20..28 while the divider runs; a table
-look-up outside its code range), `both_sides` (upd and dnd high at once, which the
+look-up outside its code range; with ring_band_only or gt_code_only, a band asked while
+the ring runs or a gain code in use whose values the set does not give), `both_sides` (upd and dnd high at once, which the
 exclusive-pulse creator of analog/dzc.sp never gives; or a main pump pulse still
 running at the next refd edge), `param` (a parameter missing,
-repeated, unknown or out of its range).
+repeated, unknown or out of its range; a garbled input file of scenario bench),
+`handover` (scenario bench: a hand-over that the ring can't take, below).
 
 ## Parameter file: format (stable)
 
@@ -40,29 +42,42 @@ value that is not a number is an error, and the model does not run. Another
 bench writes this file from block simulations at each corner: the names, units and
 meanings below are the interface, and they change only by adding optional names or
 by making a required name optional (window_early_s and window_late_s, once required,
-are now optional and not read: "The main path" below).
+are now optional and not read: "The main path" below; q_sat_c, capture_early_s and
+capture_late_s are required only without the main path's charge table, and
+prechg_v_<p> only for a code in use while pen is high).
 
 | Name | Unit | Required | Meaning |
 |---|---|---|---|
 | `ring_points` | - | yes | K, the number of control voltages in the ring's table (2 to 9) |
 | `ring_vctl_v_<k>` | V | yes, k = 0..K-1 | the table's control voltages, strictly increasing |
-| `ring_f_hz_<b>_<k>` | Hz | yes, b = 0..15, k = 0..K-1 | ring frequency in band b at ring_vctl_v_k (with its real loads); linear between points, extended by the end segments' slopes outside |
+| `ring_f_hz_<b>_<k>` | Hz | yes, b = 0..15, k = 0..K-1 (with ring_band_only B: b = B only, every other band absent) | ring frequency in band b at ring_vctl_v_k (with its real loads); linear between points, extended by the end segments' slopes outside |
+| `ring_band_only` | - | no | B (0 to 15, whole): only band B's ring_f_hz_B_k are given, the others absent (a set measured in the one band a bench runs); another band asked while the ring runs is an assertion (code_range) |
 | `vctl_min_v`, `vctl_max_v` | V | yes | the control window that the pump can hold |
-| `gt_a_per_s_<c>` | A/s | yes, c = 0..31 | G_t at gain code c: d(average pump current)/d(dt), dt = ring edge minus refd |
-| `q_sat_c` | C | yes | the largest net charge of the main pump in one reference cycle (either sign) |
-| `capture_early_s`, `capture_late_s` | s | yes | the capture edges: ring edges from capture_early_s (negative, before refd) to capture_late_s after refd give the linear response |
+| `gt_a_per_s_<c>` | A/s | yes, c = 0..31 (with gt_code_only C: c = C only, every other code absent) | G_t at gain code c: d(average pump current)/d(dt), dt = ring edge minus refd |
+| `gt_code_only` | - | no | C (0 to 31, whole): only gt_a_per_s_C is given, the others absent; another gain code in use (at a refd edge with the ring running) is an assertion (code_range) |
+| `gt_scale`, `gt_scale_ch<N>` | - | no (1) | multiplies every G_t (and the charge table's charge); per channel (below) |
+| `q_sat_c` | C | yes without the charge table (with it: not read) | the largest net charge of the main pump in one reference cycle, up (and down, unless q_sat_dn_c is given) |
+| `q_sat_dn_c` | C | no (q_sat_c) | the down side's saturated charge (its magnitude), for sets without the charge table |
+| `capture_early_s`, `capture_late_s` (and `_ch<N>`) | s | yes without the charge table (with it: not read) | the capture edges: ring edges from capture_early_s (negative, before refd) to capture_late_s after refd give the linear response; per channel (below) |
+| `lock_offset_s` | s | no (0) | without the charge table: the main path's charge inside the capture is G_t(c) x (dt - lock_offset) x T_ref, the static offset that the transistors hold (at every code unless lock_offset_s_<c> is given); must lie inside the capture |
+| `lock_offset_s_<c>` | s | no (lock_offset_s) | the same at gain code c = 0..31 |
+| `qmain_code` | - | no (with the table: yes) | C (0 to 31): the gain code at which the charge table was measured |
+| `qmain_points` | - | no (with the table: yes) | K (2 to 64): the table's points |
+| `qmain_dt_s_<k>` | s | with the table, k = 0..K-1 | the offsets (ring edge minus refd), strictly increasing |
+| `qmain_c_<k>` | C | with the table, k = 0..K-1 | the main pump's net charge into icp in one reference cycle at that offset (+ sourcing); qmain_c_0 < 0 < qmain_c_<K-1> (the ends with the error's sign) |
 | `window_early_s`, `window_late_s` | s | no (not read) | accepted so that sets written while they were required stay valid; the model reads neither and checks only that each is a number ("The main path") |
-| `pump_delay_s` | s | yes | the pump pulse's centre after refd |
-| `td_s` | s | yes | the pump pulse's width T_d |
+| `pump_delay_s` (and `_ch<N>`) | s | yes | the pump pulse's centre after refd; per channel (below) |
+| `td_s` (and `_ch<N>`) | s | yes | the pump pulse's width T_d; per channel (below) |
 | `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, each as wide as the offset's excess; dnd below -dead_zone_s too unless dead_zone_dn_s is given; must exceed pfd_offset_s (see "The aid path") |
 | `dead_zone_dn_s` | s | no (dead_zone_s) | the down side's dead zone: dnd passes for offsets below -dead_zone_dn_s, as wide as the excess; must exceed -pfd_offset_s |
 | `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
-| `prechg_v_<p>` | V | yes, p = 0..15 | the precharge level at code p |
-| `div_delay_s` | s | yes | the divider's delay from its trigger ring edge to div's rise |
+| `prechg_v_<p>` | V | no, p = 0..15 | the precharge level at code p; a code without one while pen is high (its rise or a change of code) is an assertion (param) |
+| `div_delay_s` (and `_ch<N>`) | s | yes | the divider's delay from its trigger ring edge to div's rise (the aid PFD's replica delays refd as much); per channel (below) |
+| `<name>_ch<N>` | as name | no | a per-channel value, N = 20..28, of div_delay_s, capture_early_s, capture_late_s, td_s, pump_delay_s and gt_scale: the model takes name_chN at its channel (+chan) if given, else the linear interpolation in N between the nearest given channels on each side, else the end one given (the nearest on the one side that has one), else name; each must meet name's own bounds |
 | `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
 | `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
-| `ring_start_s` | s | no (30e-12) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd |
-| `apd_outside_up` | - | no (0) | 0: a ring edge outside the capture, on either side and as far as half a ring period, gives q_sat_c with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
+| `ring_start_s` | s | no (one ring period) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd; without it, one ring period at the frequency the ring starts at |
+| `apd_outside_up` | - | no (0; with the charge table: not read) | 0: a ring edge outside the capture, on either side and as far as half a ring period, gives the saturated charge with the error's sign (today's APD); 1: +q_sat_c whichever side it is on (the first APD) |
 | `pfd_offset_s` | s | no (1.7e-12) | the offset (trigger ring edge minus refd) at which the aid PFD's up2 and dn2 are equally wide |
 | `pfd_rst_s` | s | no (46.4e-12) | the aid PFD's reset width t_rst (the width of up2 and dn2 when their edges coincide) |
 | `vctl_init_v` | V | no (0) | every filter node's voltage at the start (power-up) |
@@ -71,8 +86,16 @@ are now optional and not read: "The main path" below).
 
 Defaults of the optional names: prechg_r_ohm from the settling of the precharge
 given in analog/prechg.sp's header (code 0 from 0.5 V into 11 pF in 265 ns at tt,
-schematic, bench bias): a source resistance of about 6 kohm; ring_start_s the
-30 ps start of the transistor loop bench (benches/loop.py); refd_delay_s the
+schematic, bench bias): a source resistance of about 6 kohm; ring_start_s one
+ring period, the circuit's own start: analog/ring.sp holds the stopped ring high, so
+after ren it falls once and then rises, about a period later, and with the divider's
+first count of N (analog/div.sp) its N-th edge comes near refd(k+1) (bench loop's
+natural_start_ps, the divider's trigger edge against that refd edge with the ring
+within 0.02 % of N x 250 MHz: -43.8 to +25.5 ps over CI's six runs of commit 9b69b28,
+schematic; the model's default gives 0 at that frequency); until commit efc4f2f the
+default was 30 ps, the start of a former transistor loop bench, which with a first
+count of N puts the trigger edge a ring period less 30 ps before refd(k+1)
+(docs/failures/model-div-first-count.md); refd_delay_s the
 window generator's timing plan (about 55 ps, docs/design.md); pfd_rst_s and
 pfd_offset_s the aid PFD's t_rst and balance point at tt in analog/pfd.sp's header
 (bench aidzone, schematic: 46.4 ps and +1.7 ps); apd_outside_up the behaviour of
@@ -80,14 +103,16 @@ today's APD (analog/apd.sp: for a ring edge outside the capture its output has t
 error's sign). Bench model measures and writes all three at each corner, so the
 defaults serve hand-written sets only. The synthetic sets of tests/cases write out
 the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
-that they were made for, except repaired_apd (apd_outside_up 0); they still carry the
+that they were made for, except repaired_apd (apd_outside_up 0) and bench_tt28 (today's
+APD and aid path at tt as bench model's run m3 measured them, rounded, and vctl_init_v at
+the control voltage of N = 28 in band 6, for scenario bench); they still carry the
 window lines, which the model does not read.
 
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
 rise); the pump sources current into icp for dt > 0; the ring's frequency rises
 with vctl; band 0 is the fastest. The logic is clocked by ref_buf; the APD and the
-aid PFD compare with refd, refd_delay_s later; den and ren rise on ref_buf edges, so
-the divider's trigger edge is the first ring edge after ref_buf. The reference is
+aid PFD compare with refd, refd_delay_s later; den and ren rise on ref_buf edges, and
+the divider's first trigger edge is the ring's N-th rising edge after den. The reference is
 250 MHz (T_ref = 4 ns).
 
 Test sets that the project writes itself lie in tests/cases/*.params; they are
@@ -104,14 +129,30 @@ position inside a tick is lost (a smear of at most 50 ps against its 1.04 ns wid
 and the 0.8 ns delay); the lags of one tick (50 ps) and half a tick (25 ps) cost
 0.14 degree of phase at 5 MHz.
 
-The aid PFD is held in reset while den is low (the divider is stopped), so that the
-PFD and the divider start together on a ref_buf edge, as analog/pfd.sp's en port
-does at the top (joined to den); with pfd_reset_by_aen = 1 also while aen is low (not
-the circuit's wiring). The model's divider gives its first edge on the first ring edge
-after den (a first count of one); the logic raises aen only once it has counted that
-edge (state S_ARM of rtl/eclap_seq.sv), which the scenarios other than basic check
-(aen_after_div). A divider whose first count is longer, the circuit's case, is not
-modelled. The default keeps upd and dnd watching in lock (figures from
+The aid PFD is held in reset while den is low (the divider is stopped) and released at
+the first falling edge of refd after den rose, as analog/pfd.sp's release latches do at
+the top (en joined to den); with pfd_reset_by_aen = 1 also while aen is low (not the
+circuit's wiring). The divider starts from its standby state, the state at a div edge
+(analog/div.sp): its first trigger edge is the ring's N-th rising edge after den, then
+every N-th. The logic raises ren and den together on ref_buf edge k (the end of
+S_RESTART, rtl/eclap_seq.sv); the ring's first rising edge comes one ring period after
+refd(k) (ring_start_s's default), so the N-th comes near refd(k+1), which the released
+PFD pairs with it; refd(k) passes unpaired. The logic raises aen only once it has
+counted that edge (state S_ARM), which the scenarios other than basic check
+(aen_after_div). In the model den rises on the ref_buf edge itself, in the circuit 10 to
+30 ps after it through the logic's flop and bridges: a ring edge in between is the first
+count in the model and not in the circuit. Two consequences of the first count of N show
+in the model's runs (docs/failures/logic-realign-first-count.md): the trigger edge lies
+N x T_start - T_ref after refd(k+1), 40 ps for each percent the starting ring is slow of
+N x 250 MHz, so a start more than about 1.8 % off at 7 GHz (half a ring period in 4 ns)
+puts it on another ring edge than the one nearest refd(k+1); and a divider restarted
+alone while the ring runs (S_REALIGN, a loss of lock in S_LOCK) counts first the ring
+edge that refd(k) meets, so that near lock its trigger edge is the ring edge one period
+before the one nearest refd(k+1): the realign sets up the slip it is meant to remove.
+Until commit efc4f2f the model's divider gave its first edge on the first ring edge
+after den (a first count of one) and its PFD was released at den
+(docs/failures/model-div-first-count.md).
+The default keeps upd and dnd watching in lock (figures from
 the model with the first dead-zone creator, not re-run since): with
 pfd_reset_by_aen = 1 (tests/cases/tt_nominal.params with that line added, N = 20,
 scenario full, model) the 2 % step of the ring's frequency was found by the div count
@@ -127,10 +168,26 @@ model/run_model.py on a copy of the tree with the one constant changed).
 ## The main path
 
 model/apd_pump_model.sv takes, at each refd edge, dt = the ring's rising edge nearest
-refd minus refd, so that -T/2 < dt <= T/2 with T the ring's period at that moment.
-Inside the capture (capture_early_s to capture_late_s) the charge is G_t(g) x dt x
-T_ref, clamped at q_sat_c; outside it, with apd_outside_up = 0, q_sat_c with the sign
-of dt on either side; with the ring stopped, +q_sat_c.
+refd minus refd, so that -T/2 < dt <= T/2 with T the ring's period at that moment
+(the charge itself is eclap_model_pkg's q_main). Without the charge table: inside the
+capture (capture_early_s to capture_late_s) the charge is G_t(g) x (dt - lock_offset(g))
+x T_ref, clamped at +q_sat_c and -q_sat_dn_c; outside it, with apd_outside_up = 0, the
+saturated charge with the sign of dt on either side (+q_sat_c late, -q_sat_dn_c early);
+with the ring stopped, +q_sat_c. G_t(g) is gt_a_per_s_<g> times gt_scale at the channel.
+With the charge table (qmain_code C, qmain_points K, qmain_dt_s_<k>, qmain_c_<k>, a
+bench's measurement of the main path at one gain code): the charge is the table's at
+the cycle's dt, linear between its points and its end values beyond its ends, times
+G_t(g) / G_t(C) at another code g and times gt_scale at the channel, delivered as the
+same pulse (td_s wide, centred pump_delay_s after refd); with the ring stopped, the
+table's late end. The assumption at another code: the charge's shape over dt (its
+capture, saturation and zero crossing) is the measured code's, and only its size
+follows G_t, as the PAC's gain code scales the pump's amplitudes (analog/pac.sp); the
+table's zero crossing is then the lock offset at every code. q_sat_c, q_sat_dn_c, the
+capture, lock_offset_s* and apd_outside_up are not read with the table (each, if given,
+must still be a number of its own sign). The per-channel values (div_delay_s, the
+capture, td_s, pump_delay_s, gt_scale) are resolved at the channel when the file is
+read; a tool that runs the model without a channel (the block benches of tests/) gets
+each name itself.
 
 Why the model has no window. Today's APD (analog/apd.sp) follows ring edges inside its
 aperture, which is win delayed by four gates (wc closes its inputs), so it runs a little
@@ -236,8 +293,41 @@ CTRL.recal or a CHAN write, and a lock. `+scenario=lolcount`: after the cold sta
 lock, the same pulses in lock until the logic sees a loss of lock, then none until it
 relocks, again and again, until a loss of lock finds the realigns spent (S_ERR);
 standby in S_ERR; the way out by a CHAN write, and a lock. In every scenario but
-basic, REALIGNS is checked in every cycle against the realigns since the latest
+basic and bench, REALIGNS is checked in every cycle against the realigns since the latest
 S_RESTART.
+
+`+scenario=bench` (model/run_model.py's run_bench): the model run as the transistor loop
+bench (benches/loop.py with benches/loop_logic.py) runs the transistors, so that the two
+can be compared cycle by cycle; it runs no check of its own beyond the assertions.
+`+params=F +chan=N` as ever (the channel picks the per-channel values; the bench's own
+CHAN write sets the logic's); `+refs=FILE`: one ref_buf rising edge a line, its time in
+ps (the bench measures them on the transistors), increasing, 2 to 8 ns apart; ref_buf
+falls half way to the next rise, refd follows each ref_buf edge by refd_delay_s, and the
+run ends half a reference period after the last rise. `+writes=FILE`: a first line
+`rst_ps X` (rst_n rises at X ps, before the rise ahead of the first write), then one
+write a line, `EDGE ADDR DATA` (decimal; EDGE counted from 0, the first line of +refs,
+at least 1 and increasing): reg_we = 1, reg_addr and reg_wdata stand from half way
+between rises EDGE - 1 and EDGE to half way between EDGE and EDGE + 1 (half a reference
+period after EDGE for the last rise), so that rise EDGE takes the write; between writes
+reg_we is 0 and reg_addr STATUS, as benches/loop_logic.py's bus_sources drives the
+logic on the transistors. `+handover=FILE` (optional): one line `t_ps T icp_v A n1_v B
+vctl_v C next_edge_ps E`: at T (the bench picks a quiet instant half way between two
+refd edges) the filter's nodes are set to icp = A, v1 (the R1-C1 node) = B and vctl =
+C (lpf_model.sv: the model's own state at T is its last step advanced exactly to T),
+and 1 fs later the ring's phase is moved by less than half a cycle so that its next
+rising edge comes at E, at the frequency of the new vctl: the edge that comes at E is
+the model's own edge nearest E and keeps its label, so the divider's count and the APD
+see no edge added or lost (ring_model.sv; div_model.sv asserts `handover` if the move
+crosses a trigger label, and ring_model.sv if E is not after T, is a period or more
+after it, or the ring is not running). At N even, half way between refd edges lies a
+whole number of ring periods from refd, so near lock the model's own edge there may be
+just before T, and the edge moved to E the one that came just before it. Printed:
+`FIG ren_edge = K` (the ref_buf rise, counted from 0, on which ren first rose; missing
+if it never rose), `FIG ren_rises`, and with a hand-over `FIG handover_shift_ps` (how
+far the moved edge came from its own time at the model's own frequency, positive later),
+`FIG handover_state` (the sequencer's state code at T, as the trace prints it) and the
+model's own filter voltages at T just before the overwrite (`handover_model_icp_v`,
+`handover_model_n1_v`, `handover_model_vctl_v`); then the END line.
 
 Output lines: `FIG name = value` (band, gain, prechg, kvco_count, vctl_locked_v,
 cal_err, and realigns_NAME, the realigns of each acquisition read through register
@@ -246,9 +336,15 @@ lolcount), `EVENT name
 t_ns` (release, lock, cold_end, step, step_end, wake, relock,
 wake_end: the moments between which the settling times are taken), `CHECK name
 PASS|FAIL detail`, `ASSERT name: ...`, and last `END assertions = N fails = M`.
-`+trace=FILE` writes one line a reference cycle, 1 fs after refd: t_ns, dt_ps (0
-while the ring is stopped), vctl_v, the sequencer's state, lock, ren, b, g, p, the
-ring's frequency in GHz, upd and dnd. `+dbg_from_ns=A +dbg_to_ns=B` prints the aid
+`+trace=FILE` writes one line a reference cycle, 1 fs after refd's rise, 16 columns:
+t_ns (that instant), dt_ps (the ring's rising edge nearest refd minus refd; 0 while ren
+is low), vctl_v, state (u_ctrl.u_seq's state code, S_IDLE 0 to S_ARM 15 as
+rtl/eclap_pkg.sv numbers them), lock, ren, b, g, p, f_ghz (the ring's frequency then),
+updnd (two digits: upd and dnd at that instant), refd_ps (the cycle's refd rising edge,
+ps), aen, edge_seen (1 if the ring was running at that refd edge, so that dt_ps is its
+offset; 0 also in the cycle in which a started ring has not yet risen), icp_v and v1_v
+(the filter's icp and R1-C1 nodes). The first six columns are those that
+model/run_model.py's read_trace reads; read_bench_trace reads all of them. `+dbg_from_ns=A +dbg_to_ns=B` prints the aid
 path's edges and the logic's count windows between A and B ns.
 
 ## run_model.py
@@ -269,6 +365,19 @@ it the build; a run of the built model takes about 1.5 s.
 | `kvco_count` | the trim's count difference dC between its two precharge codes (K_VCO x 0.14 V x 256 / (N x 250 MHz) at typical: the chord from precharge code 7 to 14) |
 | `cal_err`, `assertions` | the logic's cal_err and the number of failed model assertions: both 0 when figures are printed |
 | `step_settle_ns` | with --step PS only: a reference phase step of PS ps (every later reference edge PS ps later) after the cold start's watched span; the time from the step after which the phase error stays within 10 % of PS of its final value (the mean over the last 1 us of a 3 us span) |
+
+`run_bench(params, chan, refs_ps, writes, rst_ps, handover=None, folder=None, exe=None)`
+runs scenario bench: refs_ps the ref_buf rises (ps), writes a list of (edge, address,
+data), rst_ps rst_n's rise, handover None or a dict of t_ps, icp_v, n1_v, vctl_v and
+next_edge_ps; it checks and writes the files into folder (a temporary one when None),
+runs exe (build() once and pass it; built into the folder when None) and returns the
+figures (a dict) and the trace's rows (read_bench_trace: one dict a reference cycle,
+keyed by the columns above, updnd as upd and dnd). It raises ModelError on an input it
+would not write, a non-zero exit, an ASSERT line, an END line missing or with
+assertions, a missing figure or a garbled trace line. Known answers in
+tests/test_model_bench.py (the set tests/cases/bench_tt28.params with bench loop's
+preset writes: ren on rise 13, a locked trace, a hand-over that sets the filter and the
+edge where asked, a 30 ps reference step that shows in dt within 1 ps).
 
 The settling times are computed in Python from the trace and the EVENT lines
 (run_model.settle_ns and settling, with tests in tests/test_run_model.py). The run
