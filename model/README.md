@@ -100,8 +100,14 @@ window generator's timing plan (about 55 ps, docs/design.md); pfd_rst_s and
 pfd_offset_s the aid PFD's t_rst and balance point at tt in analog/pfd.sp's header
 (bench aidzone, schematic: 46.4 ps and +1.7 ps); apd_outside_up the behaviour of
 today's APD (analog/apd.sp: for a ring edge outside the capture its output has the
-error's sign). Bench model measures and writes all three at each corner, so the
-defaults serve hand-written sets only. The synthetic sets of tests/cases write out
+error's sign). Bench model measures and writes each of them at each corner
+(benches/model.py): prechg_r_ohm the largest over the codes of the level's change
+between DC loads of 2 uA drawn from and fed into the node, over their difference;
+ring_start_s the first rising edge after ren of the loop's ring at 7.0 GHz in its
+capture stage (from its settled state, ren 31 ps after its ref_buf edge as bench loop's
+logic raises it), less refd's delay after ref_buf; refd_delay_s, pfd_rst_s,
+pfd_offset_s and apd_outside_up from its timing, aid and chain stages. So the defaults
+serve hand-written sets only. The synthetic sets of tests/cases write out
 the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
 that they were made for, except repaired_apd (apd_outside_up 0) and bench_tt28 (today's
 APD and aid path at tt as bench model's run m3 measured them, rounded, and vctl_init_v at
@@ -220,8 +226,8 @@ refd, a few ps before T/2 (bench apd, tt, N = 28, run build/signoff/apd_tt28: be
 +60 and +70 ps, T/2 = 71.6 ps), so for dt a few ps below +T/2 the circuit gives dn where
 the model gives up; the charge outside the capture is one q_sat_c, while the circuit's
 differs between the sides and between inside and outside the aperture (bench model
-prints both saturated charges it measures, q_sat_hi_fc and q_sat_lo_fc, and writes the
-larger). Known answers: tests/test_apd_model.py with tests/apd_tb.sv.
+writes both sides' saturated charges at gain code 16, q_sat_c from a late ring edge and
+q_sat_dn_c from an early one, and prints them as q_sat_hi_fc and q_sat_lo_fc). Known answers: tests/test_apd_model.py with tests/apd_tb.sv.
 
 `edge_seen` (an output of the model) is high while the ring runs: dt_ps is then the
 offset of its nearest edge; the top counts a cycle as within 10 ps only with it high.
