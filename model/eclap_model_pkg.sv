@@ -62,7 +62,15 @@ package eclap_model_pkg;
   // the names that take a per-channel value NAME_chN (N = CH_LO..CH_HI)
   function automatic bit per_channel(input string name);
     return name inside {"div_delay_s", "capture_early_s", "capture_late_s", "td_s",
-                        "pump_delay_s", "gt_scale"};
+                        "pump_delay_s", "gt_scale", "ring_start_s"};
+  endfunction
+
+  // NAME or any NAME_chN given
+  function automatic bit given_any(input string name);
+    if (par.exists(name)) return 1;
+    for (int n = CH_LO; n <= CH_HI; n++)
+      if (par.exists($sformatf("%s_ch%0d", name, n))) return 1;
+    return 0;
   endfunction
 
   // window_early_s and window_late_s: accepted (sets written while they were required
@@ -360,6 +368,7 @@ package eclap_model_pkg;
       eff["td_s"] = resolve("td_s", 0, 0.0);
       eff["pump_delay_s"] = resolve("pump_delay_s", 0, 0.0);
       eff["gt_scale"] = resolve("gt_scale", 1, 1.0);
+      if (given_any("ring_start_s")) eff["ring_start_s"] = resolve("ring_start_s", 0, 0.0);
       if (!has_table) begin
         eff["capture_early_s"] = resolve("capture_early_s", 0, 0.0);
         eff["capture_late_s"] = resolve("capture_late_s", 0, 0.0);

@@ -105,7 +105,7 @@ module ring_model
       f = freq_now();
       k_start = $ceil(ph);
       t_first = now + ps_opt("refd_delay_s", 55e-12) +
-                (par.exists("ring_start_s") ? ps("ring_start_s") : ((f > 0.0) ? 1.0 / f : 0.0));
+                (given_any("ring_start_s") ? chps("ring_start_s") : ((f > 0.0) ? 1.0 / f : 0.0));
       if (f > 0.0 && t_first - now > 0.5 / f) begin
         // the held ring falls half a period before its first rise
         pending = 1;
