@@ -238,6 +238,45 @@ the model's aid assertion both_sides at tt and on the window at ff
 (a list and the bisection's outer offset shared a name), fixed in 61e36d9. Earlier
 figures (the first APD and aid path, commits 717eec4 and f3761b7) are in the history of
 this file.
+
+The measured window, precharge resistance, start, both saturated charges, lock offsets
+and the figures at N = 20 and 28: `signoff sim signoff/eclap.toml model --corner tt -j 1
+--out build/signoff/bm15_tt` on commit 1000efc (schematic; the model step: the model of
+that commit, merged with its optional names), on a shared machine. Window 0.1239 to
+0.5860 V (the down current leaves 10 % at the bottom, the up current at the top; 1.034 and
+1.095 uA at 0.35 V, code 16's held levels); precharge 5.07 (code 0) to 10.33 kohm (code
+11), 8.26 and 9.29 at the trim's codes 7 and 14, prechg_r_ohm 10325; ring_start_s 129.5
+ps at 7.0 GHz (band 3 at 0.2923 V; its first rising edge 168.0 ps after ren, refd 69.5
+ps after ref_buf), 201.4 ps at 5.0 GHz (band 7 at 0.2805 V; 239.9 ps after ren): 0.906
+and 1.007 of a ring period, so one value can't hold both channels (the model takes no
+ring_start_s_chN); q_sat_c 1.219 fC, q_sat_dn_c 1.242 fC; lock_offset_s_<c> +1.62 (code 5)
+to +2.23 ps (code 31); capture -41.50 to +41.42 ps at
+N = 28 and -42.78 to +41.15 ps at N = 20 (15 runs each, up - dn = 1.036 and 1.031 x dt
++4.94 and +5.37 ps, no wrong-sign run; the N = 20 decks' reference 0.1 ns later,
+capture_t0); G_t at code 16 8.225 nA/ps in the table (0.35 V), 8.207 at N = 28 (icp at
+0.2923 V) and 8.392 at N = 20 (0.2805 V): gt_scale_ch28 0.9977, gt_scale_ch20 1.0203;
+divider 68.34 ps at N = 28 and 68.43 ps at N = 20; T_d 1023.85 and 1023.70 ps and its
+centre 741.10 and 741.00 ps in the chains' cycles at N = 28 and 20 (wingen's pulse
+from the reference alone: they do not move with the ring, and the bench writes no
+td_s_chN or pump_delay_s_chN; the timing stage's first cycle, which td_s and
+pump_delay_s take, gave 1022.78 and 733.98 ps); dead_zone_margin 13.25 / 25.67 ps at
+N = 28 and 14.54 / 25.39 at N = 20 (early / late). Run-folder file times: cells at
+20:26:14, the stages before the added ones ended at 20:42:36 (16.4 minutes), the added
+stages (window, the ring, capture, chain and divider at N = 20, pump_ch) ran to 20:46:15
+(3.6 minutes: 219 s of their decks' ngspice time, of 1199 s in all). The model step
+then stopped at N = 20 on the logic's cal_err (no lock after the wake): the merged
+model's divider counts N first, which the logic's realign can't yet follow
+(docs/failures/logic-realign-first-count.md); with every new name taken out of the file
+the merged model gives the same verdicts (cal_err at every channel but N = 27, there
+7.770 / 0.780 us), so no row figure came from this run
+(docs/failures/model-bench-merged-model-cal-err.md). The model step of the former model
+(commit efc4f2f's model/, bench model's run_model_step outside signoff on this run's
+file less the names that model does not know: the window, q_sat_c of the up side,
+prechg_r_ohm and ring_start_s as measured; model) gave bw_mhz 4.514 to 5.380, pm_deg
+61.34 to 62.43, relock_us 0.476 to 0.948, coldstart_us 7.934 to 7.938; with the typed
+window, the larger saturated charge and the defaults of prechg_r_ohm and ring_start_s
+in their place, 4.822 to 5.384, 61.34 to 62.11, 0.648 to 0.948 and 7.934 to 7.938.
+This form of the bench was not run at ss or ff.
 """
 
 import math
