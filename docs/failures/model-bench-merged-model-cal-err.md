@@ -23,5 +23,11 @@ this run's file, less the names it does not know, met every row at tt (bench mod
 run_model_step outside signoff: bw_mhz 4.514 to 5.380, pm_deg 61.34 to 62.43,
 relock_us 0.476 to 0.948, coldstart_us 7.934 to 7.938; model).
 
-Fix: open, in the logic (the note above). Bench model is unchanged by it; its rows at tt
-stand unmeasured on this model until the logic follows the first count of N.
+Fix: in the logic, a realign restarts the ring with the divider (rtl/eclap_seq.sv;
+docs/failures/logic-realign-first-count.md), and the model takes the ring's start after
+ren at each channel (ring_start_s_chN, which bench model now writes for N = 20 and 28:
+one 7.0 GHz start put N = 20's first pairing about 70 ps early, a relock of 1.520 us).
+On this run's file with ring_start_s_ch20 and _ch28 added by hand (`python3
+model/run_model.py FILE N`, model, the tree of the merge of these fixes): cold start
+7.950 / 7.950 / 7.946 us and relock 0.656 / 0.656 / 0.960 us at N = 20 / 24 / 28. Bench
+model itself was not re-run on the fixes before CI's run.
