@@ -66,7 +66,8 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            period less 10 ps) that the APD no longer follows (first_lost): its aperture
            runs a few gates past win's fall. Printed with it: the ring's band, control
            voltage, frequency and duty (capture_ring_*). Writes capture_early_s and
-           capture_late_s (and _ch28), and ring_start_s: the ring's first rising edge
+           capture_late_s (and _ch28), and ring_start_s (and _ch28; _ch20 from the
+           N = 20 ring): the ring's first rising edge
            after ren in the last check run (from the settled state, ren a 20 ps edge
            through 1 kohm), with ren REN_AFTER_REF_BUF (31 ps) after its ref_buf edge as
            bench loop's logic raises it (benches/loop_logic.py), less refd's delay after
@@ -248,8 +249,8 @@ that commit, merged with its optional names), on a shared machine. Window 0.1239
 11), 8.26 and 9.29 at the trim's codes 7 and 14, prechg_r_ohm 10325; ring_start_s 129.5
 ps at 7.0 GHz (band 3 at 0.2923 V; its first rising edge 168.0 ps after ren, refd 69.5
 ps after ref_buf), 201.4 ps at 5.0 GHz (band 7 at 0.2805 V; 239.9 ps after ren): 0.906
-and 1.007 of a ring period, so one value can't hold both channels (the model takes no
-ring_start_s_chN); q_sat_c 1.219 fC, q_sat_dn_c 1.242 fC; lock_offset_s_<c> +1.62 (code 5)
+and 1.007 of a ring period, so one value can't hold both channels (the bench now writes
+ring_start_s_ch20 and _ch28 as well); q_sat_c 1.219 fC, q_sat_dn_c 1.242 fC; lock_offset_s_<c> +1.62 (code 5)
 to +2.23 ps (code 31); capture -41.50 to +41.42 ps at
 N = 28 and -42.78 to +41.15 ps at N = 20 (15 runs each, up - dn = 1.036 and 1.031 x dt
 +4.94 and +5.37 ps, no wrong-sign run; the N = 20 decks' reference 0.1 ns later,
@@ -269,7 +270,11 @@ model's divider counts N first, which the logic's realign can't yet follow
 (docs/failures/logic-realign-first-count.md); with every new name taken out of the file
 the merged model gives the same verdicts (cal_err at every channel but N = 27, there
 7.770 / 0.780 us), so no row figure came from this run
-(docs/failures/model-bench-merged-model-cal-err.md). The model step of the former model
+(docs/failures/model-bench-merged-model-cal-err.md; mended since by the logic's realign,
+a restart of ring and divider, and ring_start_s_chN: on this run's file with both
+channels' starts the model gives cold start 7.946 to 7.950 us and relock 0.656 to 0.960
+us at N = 20, 24 and 28, `python3 model/run_model.py`, model; bench model not re-run on
+them before CI's run). The model step of the former model
 (commit efc4f2f's model/, bench model's run_model_step outside signoff on this run's
 file less the names that model does not know: the window, q_sat_c of the up side,
 prechg_r_ohm and ring_start_s as measured; model) gave bw_mhz 4.514 to 5.380, pm_deg
