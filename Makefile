@@ -7,8 +7,18 @@ CHAN ?= 28
 
 .PHONY: test unit signoff loop capture vco window model logic reset detpump budget wireload
 
-# The tests of the project's own measurement code, then the whole sign-off.
-test: unit signoff
+# The tests of the project's own measurement code and the whole sign-off, side by side
+# (the tests take one core for about 6 minutes, mostly the model's Verilator builds; the
+# sign-off's longest runs set CI's wall time, so the tests run beside them, not before):
+# the tests' output is printed once both have ended, and either one's failure fails.
+test:
+	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "== unit tests (pytest, run beside the sign-off): exit $$unit_status"; cat build/unit.log; \
+	echo "== signoff/pending: rows not met and parts not built"; cat signoff/pending; \
+	if [ $$unit_status -ne 0 ] && [ $$status -eq 0 ]; then status=$$unit_status; fi; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -279,9 +279,11 @@ On a fresh machine of this kind, from a clone of the project alone:
   writes the lock transient to `docs/plots/lock_tt.png` and the step's settling,
   transistors against the model, to `docs/plots/step_tt.png`.
   `make loop CORNER=ss CHAN=20` runs another corner and channel.
-- `make test` runs the tests of the project's own measurement code, then
-  `signoff run signoff/eclap.toml` whole, and prints `signoff/pending`. CI
-  (`.ci/run`) installs what the project uses and calls it.
+- `make test` runs the tests of the project's own measurement code (pytest, one core,
+  about 6 minutes on a loaded machine: the model's Verilator builds) beside
+  `signoff run signoff/eclap.toml` whole, prints the tests' output once both have
+  ended, then `signoff/pending`; either one's failure fails it. CI (`.ci/run`)
+  installs what the project uses and calls it.
 - `make capture` runs bench loop whole from eight starting phases spread over one
   ring period at tt, N = 28 then N = 20 (benches/capture.py, the table
   docs/capture.md): a sweep outside CI, 16 runs of about an hour of CPU each.
