@@ -1,5 +1,6 @@
 """Bench loop: Eclap's closed loop on transistors at one corner and one channel, and the
-loop model's settling against it.
+real-number model's settling against it (benches/loop_realnum.py), the sampled linear
+model's beside it.
 
 Run by signoff (bench `loop`, every leaf block in `cell`); it starts in the
 project's root, with $SIGNOFF_HEADER (models, corner, rscale, cscale),
@@ -57,12 +58,18 @@ printed CI's figures exactly.
    (benches/model.py; the main path ibias, refbuf, wingen, APD, PAC and pump into a
    held icp, the ring node from a ring-sized driver): the timing cycle (refd's delay
    from the ref_in source, which places the loop's reference, and the pump pulse's
-   centre and width), the main path at the ring offsets 0 and +-10 ps about refd and
-   the pump fed each cycle's held levels (G_t, the charge of a settled cycle against
-   the offset; the lock point, where that charge is zero; the track-and-hold carry),
-   and lpf's elements with its wire loads. With K_VCO from 1b they make the sampled
-   loop model (model/loop_gain.py, Loop and sampled_response), whose bandwidth and
-   phase margin are printed (model_bw_mhz, model_pm_deg) beside its parameters.
+   centre and width), the main path at the ring offsets 0, +-10 ps about refd and the
+   sweep (main_path_chain; the channel's ring period, the filter node held at the
+   preset's control voltage) and the pump fed each cycle's held levels (G_t, the
+   charge of a settled cycle against the offset, the real-number model's table; the
+   lock point, where that charge is zero; the track-and-hold carry), lpf's elements
+   with its wire loads, and the aid path (aid_path: dead zones, PFD, pump current).
+   With K_VCO from 1b they make the sampled loop model (model/loop_gain.py, Loop and
+   sampled_response), whose bandwidth and phase margin are printed (model_bw_mhz,
+   model_pm_deg) beside its parameters, and with the preset's ring points the
+   real-number model's parameter set (benches/loop_realnum.py; kept in
+   model_stage.json). A table cycle or an aid-path deck that can't be measured leaves
+   the real-number model without a run (the reason printed), not the bench.
 3. The loop: xdut of eclap from analog/eclap.sp, and the logic, eclap_ctrl, built from
    rtl/ in the run folder and acting through d_cosim (benches/loop_logic.py: the build,
    the bridges and their delays and thresholds). ref_in a 250 MHz 0-to-vdd square with
@@ -140,15 +147,20 @@ printed CI's figures exactly.
    whole reference periods, loop_measure.spur); step_ps (the offset's jump
    at the step). The settling: the offset of every reference cycle from the lock
    point that the main path holds (model_lock_offset_ps, step 2), in the transistors
-   and in the sampled model started where the transistors were at the first
-   reference edge and given the same step (so that the start's slow tail through
-   R1-C1 is in both); settle_ns and settle_model_ns, the time from the step's first
-   edge after which the offset stays within 10 ps of the lock point
-   (loop_measure.settle_time, interpolated between cycles); settle_err_pct =
+   and in the real-number model with the logic's RTL, run on the transistors' own
+   reference edges and register writes and set to their state half a reference
+   period before the step (benches/loop_realnum.py: the hand-over, its figures
+   offset_handover_ps, model_handover_*); settle_ns and settle_model_ns, the time
+   from the step's first edge after which the offset stays within 10 ps of the lock
+   point (loop_measure.settle_time, interpolated between cycles); settle_err_pct =
    |model - transistors| / transistors; offset_end_ps and model_offset_end_ps at
-   the last edge. In $SIGNOFF_DIR: lock_vctl.csv (offset and vctl of every
-   reference cycle) and step.csv (transistors and model from the lock point, every
-   cycle) for the plots (benches/plot_lock.py, benches/plot_step.py).
+   the last edge; the sampled linear model started where the transistors were at the
+   first reference edge beside it, as figures only (settle_linear_ns,
+   settle_linear_err_pct, linear_offset_end_ps). In $SIGNOFF_DIR: lock_vctl.csv
+   (offset and vctl of every reference cycle), model_params.txt and model/ (the
+   real-number model's set, inputs, trace) and step.csv (transistors and the
+   real-number model from the lock point, every cycle) for the plots
+   (benches/plot_lock.py, benches/plot_step.py).
 Any ngspice error, an aborted run, a logic that can't be built or does not start the
 ring where its probe run did, or missing or garbled data fails the bench. A loop that
 did not settle after the step, or slipped at it, has no settling time: the bench prints
