@@ -52,19 +52,15 @@ T: the schematic, every block as kit transistors with estimated wire loads
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
--40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs:
-vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window, logic and reset in
-CI's run of commit 7dc5a27 (below) for window, and build/signoff/logic_idle and
-reset_idle on commit 91b1eb7 for logic and reset; detpump build/signoff/dp_ff and dp_tt
-(dd6142c) and, at ss, CI's run of 7dc5a27; model build/signoff/m3 (`--corner tt,ss,ff`)
-on commit e24929c; loop build/signoff/l3_tt28 (tt, N = 28, commit d197673) and, for the
-other runs, CI's run of commit 9b69b28 (the loop's deck and logic those of e24929c).
-That CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, from 15:00 on
-2026-12-21) ran the logic in every loop run; its bench model failed at every corner
-on that commit's aid deck (a releasing reference pulse that the aid PFD paired with
-the divider's first edge: "an offset beyond the dead zone passed no pulse"), mended in
-commit e24929c, whose bench model run m3 above gives every model row; no CI run was
-made on e24929c or later.
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window, logic and reset in
+CI's run of commit c111066 (below) for window, and build/signoff/logic_idle and
+reset_idle on commit 91b1eb7 for logic and reset, re-run outside CI on the realign fix
+(bench logic failures 1, reset 0; docs/failures/logic-realign-first-count.md); detpump
+build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model and loop
+in CI's run of commit c111066 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+from 21:29 on 2026-12-21; SIGNOFF FAIL, exit 2 from .ci/run, 118.5 minutes, 622 core-minutes: its failures off the pending list of that commit were the four model rows at ss, since listed; every other failure was on it). The commits after it change README.md,
+signoff/pending, docs and benches/loop.py's header, and the Makefile (make test runs the
+tests beside the sign-off; run with stand-in commands only).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -75,18 +71,18 @@ made on e24929c or later.
 | static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.407 MHz (ff); 3.407 to 5.384 MHz over the 27 values (9 channels, 3 corners) | M, bench model | met at every corner |
-| phase_margin after gain trim | at least 50 deg | 59.88 deg (ss); 59.88 to 62.11 deg over the 27 values | M, bench model | met at every corner |
-| relock from standby to 10 ps | at most 1.5 us | 1.248 us (ss); 0.380 to 1.248 us over the 10 values | M, bench model | met at every corner |
-| cold_start with band search | at most 10 us | 8.514 us (ss); 7.634 to 8.514 us over the 11 values | M, bench model | met at every corner |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.399 MHz (ff); tt 4.514 to 5.380, ff 3.399 to 3.776 MHz over 9 channels each; ss not measured (bench model stopped on the late saturated cycle's sign, docs/failures/model-sat-late-sign-ss.md) | M, bench model (CI's run of commit c111066, measured window, precharge resistance, ring start and per-channel values) | met at tt and ff; ss not measured: pending |
+| phase_margin after gain trim | at least 50 deg | 60.10 deg (ff); tt 61.34 to 62.43 deg; ss not measured | M, bench model (CI's run of commit c111066) | met at tt and ff; ss: pending |
+| relock from standby to 10 ps | at most 1.5 us | 0.960 us (tt); tt 0.656 to 0.960, ff 0.352 to 0.656 us; ss not measured | M, bench model (CI's run of commit c111066; the realign by a restart of ring and divider, the model's divider counting N first as the circuit) | met at tt and ff; ss: pending |
+| cold_start with band search | at most 10 us | 7.954 us (tt); tt 7.946 to 7.954, ff 7.646 to 7.650 us; ss not measured | M, bench model (CI's run of commit c111066) | met at tt and ff; ss: pending |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late; the design's own start -10.5 ps), the logic acting: aen from cycle 2, the logic's lock at cycle 20 (aen low from 19), but before the step -11.18 ps from the lock point (worst 11.27 ps: the pull-in's overshoot, docs/failures/loop-late-start.md); the 30 ps step fired the logic's loss-of-lock test, a realign at cycle 32 (docs/failures/loop-step-loss-of-lock.md), after it worst 15.72 ps, -353 ppm; band 3, gain code 11, precharge code 4 kept; run build/signoff/l3_tt28 on commit d197673 | T, bench loop | missed: pending |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 0 (above); tt N = 20 from -5/16: locked before the step (the logic's lock at cycle 16, within 2.64 ps), after it within 2.76 ps but -163 ppm, outside the judge's 1e-4; ss N = 20 from +3/16: -15.39 ps from the lock point before the step, a realign after it, -335 ppm; ss N = 28 from -7/16 (the design's own start -43.8 ps): the logic's lock at cycle 16, then losses of lock and realigns at 18 and 38, worst 32.97 ps before the step and 46.99 after; ff N = 20 and 28: no value, both cut by bench loop's 110-minute time-out in CI's run; runs: CI's run of commit 9b69b28 but tt N = 28 | T, bench loop | missed: pending |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 44.16 % (ss N = 20: 71.8 ns transistors, 40.1 ns model, with the realign); tt N = 20 29.15 %; tt N = 28 22.76 % (60.4 against 46.7 ns); ss N = 28 no value (a realign under way at the step); ff no value (cut by the time-out) | M (the sampled loop model, its main-path parameters measured in the same bench) against T, bench loop | missed: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -37.24 dBc (ss N = 28, over a span with a realign under way); ss N = 20 -73.67 dBc (both CI's run of 9b69b28); tt N = 28 -72.59, tt N = 20 -67.93 dBc | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late; the design's own start -10.5 ps), the logic's lock at cycle 20, before the step -11.03 ps from the lock point (worst 11.12 ps: the pull-in's overshoot); the step's loss of lock, a realign by a restart of ring and divider (from 32), after it within 1.51 ps but +102 ppm, outside the judge's 1e-4; CI's run of commit c111066 | T, bench loop | missed: pending |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 0 (above); tt N = 20: locked before the step (within 2.69 ps), after it within 2.81 ps but -163 ppm; ss N = 20: -12.16 ps before the step, locked after the step's realign (within 8.94 ps, -84 ppm); ss N = 28: realigns at 18 and 44, worst 24.20 ps before the step, the ring stopped by the last at the end; ff N = 28: -14.99 ps before the step, after the step's realign within 5.13 ps but +266 ppm; ff N = 20: no value (bench loop stopped on a singular-matrix warning in its pump deck); CI's run of commit c111066 | T, bench loop | missed: pending |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | no value: tt N = 28 the real-number model did not settle within the run (transistors 31.48 ns); tt N = 20 and ss N = 20 the model refused the measured charge table (docs/failures/loop-model-table-ends.md); ss N = 28 the transistors did not settle; ff N = 28 the model did not settle (transistors 31.92 ns); ff N = 20 no run; the sampled linear model beside it 48.8 % (tt 28), 28.1 % (tt 20), 16.9 % (ss 20), figures only; attempts on run l5_tt28: 1.54 % with the stopped ring's charge measured (not landed; docs/failures/loop-model-stopped-ring-charge.md) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -62.62 dBc (ss N = 20); ss N = 28 -64.97 dBc; tt N = 28 -65.68, tt N = 20 -67.93 dBc; CI's run of commit c111066 | T, bench loop | met |
 | spur_stretch | at most -35 dBc | as spur | T, bench loop | met (stretch) |
-| power, locked at 7.0 GHz, tt | at most 20 mW | 0.991 mW (tt, N = 28, over the last 8 cycles, run l3_tt28; aen high again there after the step's realign); 0.72 to 0.95 mW in the other runs that ended | T, bench loop | met |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.992 mW (tt, N = 28, over the last 8 cycles, aen high again after the step's realign; CI's run of commit c111066) | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code: code 7 from dC 32 where the set wants 9, a listed miss; its cause in docs/failures/trim-chord-slope.md); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
@@ -232,23 +228,19 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit 7dc5a27 took 97.5 minutes from start to end on 8 cores
-(5853 s), within CI's 120, and its processes used 604 core-minutes of CPU (GNU time of
-`.ci/run`'s whole process tree); the two ff loop runs, the last to end, set its wall
-time. Since commit d197673 each loop run holds the logic's start (14 reference cycles,
-the ring stopped, about 0.65 of a running cycle's CPU) and 47 cycles after it, on a deck
-of 1180 instances (1066 with parallel duplicates merged; 1080 and 966 before the
-divider's and the aid PFD's start and the pulse stretchers): bench loop at tt, N = 28
-took 4280 s for its 246 ns transient, 17.4 s a ns (run l3_tt28, beside two other loop
-runs and a short one), and in CI's run of 9b69b28 tt, N = 20 4632 s (18.9 s a ns) and
-ss, N = 20 4191 s (17.1 s a ns); at ff the 2.005 ps step makes a run about 1.4 times
-as long: in CI's run of 9b69b28 both ff runs were cut by bench loop's 110-minute
-time-out, and that run took 112 minutes on 8 cores (6732 s) and 546 core-minutes of CPU
-(GNU time of `.ci/run`'s process tree), its spec check 6601 s; that is above the 200 within which CI would end in 120 minutes on a 2-core
-machine: signoff/pending lists it (ci-budget). The loop deck's cost is its point count
-times its instances: a run's points are its length over the maximum step (2.836 ps at
-N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), most of the time in the transistors'
-evaluation.
+Run time. CI's run of commit c111066 took 118.5 minutes from start to end on 8 cores (7107 s, GNU time of `.ci/run`; spec check 6727 s) and 622 core-minutes of CPU, the unit tests (374 s) before the sign-off. Each loop run holds the logic's start (14
+reference cycles, the ring stopped) and 47 cycles after it, on a deck of 1180 instances
+(1066 with parallel duplicates merged); in that run the closed-loop transients took 2973
+s (ss, N = 20), 3321 s (tt, 20) and 4099 s (tt, 28), and the model stages before them
+(the longer chain deck and the aid path's decks for the real-number model) 412 to 767 s
+(107 to 298 s before); the real-number model's Verilator build and run about 1.5 to 2.5
+minutes a run. The ff, N = 28 run (the 2.005 ps step below 0 C) ended within the time-out (its transient 5248 s, 21.4 s a ns); ff, N = 20 stopped before its transient. Bench loop's
+time-out is 114 minutes, not twice its loaded run time, which would pass CI's 120
+(signoff/pending, ci-budget). That run's unit tests ran before the sign-off (888 passed
+in 374 s); since commit c9fbbf8 they run beside it. The loop deck's cost is its point
+count times its instances: a run's points are its length over the maximum step (2.836
+ps at N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), most of the time in the
+transistors' evaluation.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 from the start 62.5 ps late (offset and vctl of every reference cycle) and the
