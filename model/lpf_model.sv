@@ -105,23 +105,12 @@ module lpf_model
   endfunction
 
   function automatic void build();
-    real r1, c1, c2, r2, c3, rp, h, m[4][4], e[4][4];
-    r1 = need("r1_ohm"); c1 = need("c1_f"); c2 = need("c2_f");
-    r2 = need("r2_ohm"); c3 = need("c3_f"); rp = opt("prechg_r_ohm", 6.0e3);
-    h  = TICK_PS * 1e-12;
+    real ph[3][3], ga[3];
     for (int s = 0; s < 2; s++) begin
-      for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) m[i][j] = 0.0;
-      m[0][0] = -1.0 / (r1 * c1);  m[0][1] = 1.0 / (r1 * c1);
-      m[1][0] = 1.0 / (r1 * c2);   m[1][1] = -(1.0 / r1 + 1.0 / r2) / c2;
-      m[1][2] = 1.0 / (r2 * c2);
-      if (s == 1) m[1][1] -= 1.0 / (rp * c2);
-      m[2][1] = 1.0 / (r2 * c3);   m[2][2] = -1.0 / (r2 * c3);
-      m[1][3] = 1.0 / c2;          // input: current into icp
-      for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) m[i][j] *= h;
-      expm4(m, e);
+      update(TICK_PS, s, ph, ga);
       for (int i = 0; i < 3; i++) begin
-        for (int j = 0; j < 3; j++) phi[s][i][j] = e[i][j];
-        gam[s][i] = e[i][3];
+        for (int j = 0; j < 3; j++) phi[s][i][j] = ph[i][j];
+        gam[s][i] = ga[i];
       end
     end
     v1 = opt("vctl_init_v", 0.0);
