@@ -11,8 +11,11 @@ then runs the model, one run a case:
   - scenario full for every parameter set of SETS at channels 20, 24 and 28: reset,
     cold start with band search and gain trim, lock, the logic's choices against the
     model's own truths (band nearest the channel, gain code, kept precharge code),
-    a reference phase step, standby and wake (no band search), the register block,
-    a loss of lock (a 2 % step of the ring's frequency) and its relock, the KCNT,
+    a 20 ps reference phase step, then bench loop's 30 ps step, tracked in lock (no
+    lol, no realign, no re-arm, ren and den high throughout), standby and wake (no
+    band search), the register block, a loss of lock (a 2 % step of the ring's
+    frequency: lol) and its relock, a stopped divider in lock (the count test:
+    lol and a restart before the aid pump goes on) and its relock, the KCNT,
     realign, LOCK_WIN and PRE_ACQ registers, a start with CTRL.bypass and forced codes
     (the calibration's band, the gain and precharge codes next to the calibration's;
     no band search, no trim, ring and divider stopped until S_RESTART ends, the codes
@@ -34,13 +37,16 @@ then runs the model, one run a case:
   - scenario realign (nominal set, channel 24): a pulse injected every cycle: S_ERR
     once REALIGN_MAX realigns are spent, then out by a CHAN write to a lock;
   - scenario lolcount (nominal set, channel 24): after the cold start's lock, pulses
-    injected in lock until a loss of lock, then none until the relock, again and
-    again: each loss counts as a realign, and the loss after REALIGN_MAX is S_ERR
-    (from S_LOCK, lol and cal_err set); then out by a CHAN write to a lock;
+    injected in lock until a loss of lock (the persistence test), then none until the
+    relock; then a long clean lock, after which REALIGNS reads 0; then losses again
+    and again: each a re-arm with ring and divider running, counted as an event, and
+    the loss after REALIGN_MAX is S_ERR (from S_LOCK, lol and cal_err set); then out
+    by a CHAN write to a lock;
   - in scenarios calerr, acqmax, realign and lolcount, standby asked for in S_ERR:
     pen low (the precharge off), S_ERR and cal_err kept, and pen high again without it;
-  - in every scenario, REALIGNS checked in every cycle against the realigns
-    (S_REALIGN entries) since the latest acquisition began after S_RESTART;
+  - in every scenario, REALIGNS checked in every cycle against the events (S_REALIGN
+    entries and re-arms from S_LOCK) since the latest acquisition began after
+    S_RESTART or the latest CLEAN_LOCK clean cycles of lock;
   - a garbled parameter file, which the model must refuse.
 Each check of a run prints `CHECK name PASS|FAIL detail`; every check of EXPECTED
 must appear in its run (a run that ends early fails the checks it did not reach).
@@ -51,9 +57,10 @@ The phase step's check asks only that the phase error be back within 10 ps befor
 the end of the 3 us watched after the step (the model's span, eclap_model_top.sv).
 Printed: one line for each failed check (`failed: CASE/CHECK detail`); for every full
 run an `info:` line with its cold-start, relock and step times, codes and the
-realigns of each acquisition (cold start, wake, loss of lock, bypass start, bypass
-start with hold, recalibration), and `coldstart_us = X` and `relock_us = X` lines (model figures,
-one a run, judged by no row of this bench); the realigns of every other run; then
+realigns of each acquisition at its lock (cold start, wake, loss of lock, stopped
+divider, bypass start, bypass start with hold, recalibration), and `coldstart_us = X`
+and `relock_us = X` lines (model figures, one a run, judged by no row of this bench);
+the realigns of every other run; then
 `failures = N`, the row's figure (0 to pass). The bench exits non-zero, with no
 `failures` line, when it can't run: a tool missing, the model's build failed, a
 run crashed (a non-zero exit or no END line) or a parameter set is missing.
@@ -73,22 +80,23 @@ sys.path.insert(0, str(ROOT / "model"))
 import run_model  # noqa: E402
 
 SETS = ["tt_nominal", "ss_slow", "ff_fast", "low_kvco", "high_kvco", "coarse_bands",
-        "repaired_apd"]
+        "repaired_apd", "bench_tt28"]
 CHANNELS = [20, 24, 28]
 CALERR_SET, CALERR_CHAN = "unreachable", 28
 FLAT = "flat_ring"           # written by this bench into its folder (cause kcnt)
 GARBLED = "garbled"          # written by this bench into its folder
 INJECT_SET, INJECT_CHAN = "tt_nominal", 24
-ACQUISITIONS = ["cold", "wake", "lol", "bypass", "hold", "recal"]   # realigns_<name> of a full run
+ACQUISITIONS = ["cold", "wake", "lol", "divstop", "bypass", "hold", "recal"]   # realigns_<name> of a full run
 
 # The checks that each scenario must print.
 EXPECTED = {
     "full": ["reset_outputs_safe", "band_nearest", "gain_code", "prechg_code",
-             "locked_aid_off", "locked_status", "phase_step_keeps_lock",
+             "locked_aid_off", "locked_status", "phase_step_keeps_lock", "phase_step_captured",
              "standby_outputs", "wake_no_band_search",
              "reg_id", "reg_band", "reg_gain", "reg_status", "reg_chan_range",
              "reg_kcnt", "reg_realign", "reg_timing_defaults",
-             "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "bypass_start",
+             "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "lol_div_stopped",
+             "bypass_start",
              "bypass_stopped", "bypass_codes", "bypass_hold",
              "reg_timing_short", "override_band", "override_release", "override_gain",
              "override_pre", "codes_registered", "standby_in_calibration", "pre_time",
@@ -102,12 +110,12 @@ EXPECTED = {
     "realign": ["reset_outputs_safe", "injected_no_lock", "realign_bound", "calerr_codes_safe",
                 "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                 "model_assertions"],
-    "lolcount": ["reset_outputs_safe", "lol_cycles_bound", "calerr_codes_safe",
+    "lolcount": ["reset_outputs_safe", "realigns_cleared", "lol_cycles_bound", "calerr_codes_safe",
                  "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                  "model_assertions"],
 }
-# Every scenario but basic checks that REALIGNS counts every realign since the latest
-# acquisition began after S_RESTART, losses of lock included.
+# Every scenario but basic checks that REALIGNS counts every event (S_REALIGN, re-arm from
+# lock) since the latest acquisition began after S_RESTART or the latest long clean lock.
 for _names in EXPECTED.values():
     _names.insert(_names.index("model_assertions"), "realigns_counted")
 

@@ -113,8 +113,9 @@ printed CI's figures exactly.
    and their reasons are at AID_ACQ_CYCLES below. The logic's figures: ren_edge,
    aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
    logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
-   sequencer's states by cycle are printed), realigns (KCNT_HI's realign count, read
-   over the last cycles) and realign_states (visits of S_REALIGN seen in STATUS).
+   sequencer's states by cycle are printed), realigns (KCNT_HI's event count, read
+   over the last cycles: restarts and re-arms from lock) and realign_states (visits of
+   S_REALIGN seen in STATUS; a re-arm from lock shows as S_LOCK then S_ACQ).
    Transient: .options method=trap, klu and abstol=1e-10 (as the window and APD
    benches, for -40 C); a maximum step of one 50.37th of the channel's ring period
    (3.971 ps at N = 20, 2.836 ps at N = 28), and below 0 C one 50.37th of the 7.0 GHz

@@ -35,7 +35,7 @@ cycle: reg_we, reg_addr and reg_wdata change midway between ref_buf's rising edg
 next rising edge; between writes and after the last one reg_we is low and reg_addr
 points at STATUS, which the bench reads over the whole run (lock, lol, cal_err,
 stopped, the sequencer's state), and for the last READ_TAIL cycles at KCNT_HI (the
-realign count in its upper four bits).
+event count, restarts and re-arms from lock, in its upper four bits).
 """
 
 import os

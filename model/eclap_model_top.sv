@@ -4,9 +4,11 @@
 //   +params=FILE    the parameter file (model/README.md)
 //   +chan=N         the channel, 20..28
 //   +scenario=NAME  basic: cold start, lock, standby, wake (model/run_model.py);
-//                   full: basic with the logic's checks, a reference phase step, a
-//                   register test, a loss of lock, bypass starts without and with
-//                   CTRL.hold and the overrides (benches/logic.py);
+//                   full: basic with the logic's checks, a 20 ps and then bench loop's
+//                   30 ps reference phase step (tracked in lock), a register test, a
+//                   loss of lock (a 2 % step of the ring), a stopped divider in lock,
+//                   bypass starts without and with CTRL.hold and the overrides
+//                   (benches/logic.py);
 //                   calerr: a calibration that can't succeed, and the way out of
 //                   S_ERR by a CHAN write (benches/logic.py; +expect_err=reach or
 //                   kcnt names the cause that the run must find);
@@ -20,9 +22,10 @@
 //                   CHAN write and a lock;
 //                   lolcount: after the cold start's lock, pulses injected into the
 //                   logic's upd input in lock until it sees a loss of lock, then none
-//                   until it relocks, again and again: each loss counts as a realign,
-//                   and once REALIGN_MAX are spent the next loss is S_ERR; then the
-//                   way out by a CHAN write and a lock;
+//                   until it relocks; a long clean lock, which clears REALIGNS; then
+//                   losses again and again: each a re-arm that stops nothing, counted
+//                   as an event, and once REALIGN_MAX are spent the next loss is S_ERR;
+//                   then the way out by a CHAN write and a lock;
 //                   calerr, acqmax, realign and lolcount also ask for standby in
 //                   S_ERR (pen low, S_ERR kept) before the way out;
 //                   bench: the run of the transistor loop bench (benches/loop.py,
@@ -71,6 +74,7 @@ module eclap_model_top;
   localparam real STBY_PS      = 2.0e6;     // time in standby
   localparam real STEP_PS      = 20.0;      // the reference phase step
   localparam real FSTEP        = 1.02;      // the ring's frequency step for a loss of lock
+  localparam real STEP_CAPT_PS = 30.0;      // the captured reference phase step (bench loop's)
   // The gain trim's target in the loop-gain analysis's terms (model/loop_gain.py):
   // GT_REF x rel(code) x K_VCO x R1 / (N x 250 MHz) nearest TRIM_TARGET in ratio, with
   // K_VCO the local slope at the lock point and rel the parameter set's own G_t by
@@ -99,6 +103,8 @@ module eclap_model_top;
   logic pen, ren, den, aen, lock, lol, cal_err;
   logic [4:0] m;
   logic div, up2, dn2, upd, dnd;
+  logic div_raw;             // the divider's output; div is it unless the divider is stopped
+  logic div_stuck = 1'b0;    // a stopped divider (div held low) until den falls
   logic pg;                  // the hand-over gate's output (wingen's pump gate)
   logic inj_up = 1'b0;       // pulses injected into the logic's upd input only
   int   inj_every = 0;       // 0: no injection; else a pulse every inj_every cycles
@@ -128,7 +134,11 @@ module eclap_model_top;
                      .hv(hv_ring), .hv_edge(hv_edge), .hv_shift(hv_shift),
                      .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr), .seq(r_seq));
   div_model u_div (.den(den), .m(m), .t0(r_t0), .t1(r_t1), .ph0(r_ph0), .fr(r_fr),
-                   .seq(r_seq), .div(div));
+                   .seq(r_seq), .div(div_raw));
+  // a stopped divider (run_div_stop): its output held low for the logic and the aid PFD
+  // alike, until den falls (a restart clears it)
+  assign div = div_raw && !div_stuck;
+  always @(negedge den) div_stuck = 1'b0;
   apd_pump_model u_apd (.refd(refd), .pg(pg), .g(g), .t0(r_t0), .ph0(r_ph0), .fr(r_fr),
                         .q_done(q_done), .pa(pa), .pb(pb), .pi(pi), .dt_ps(dt_ps),
                         .edge_seen(edge_seen), .cycle(cycle));
@@ -228,24 +238,48 @@ module eclap_model_top;
   int acq_cycles = 0;          // cycles from the first S_ARM to S_ERR or S_LOCK
   bit acq_on = 0, inj_started = 0;
   int realign_entries = 0;
-  int realign_at_restart = 0;  // realign_entries when the latest acquisition started
-  int realign_off = 0;         // cycles whose REALIGNS is not the realigns since then
+  int events = 0;              // the events that REALIGNS must show (below)
+  int realign_off = 0;         // cycles whose REALIGNS is not that count
   bit restarted = 0;
-  int lol_realigns = 0;        // losses of lock that went to S_REALIGN
+  int lol_restarts = 0;        // losses of lock that went to S_REALIGN (the count test)
+  int lol_rearms = 0;          // losses of lock re-armed in S_ACQ (the persistence test)
+  int clears = 0;              // clears after CLEAN_LOCK clean cycles of lock
+  int clean_m = 0;             // clean cycles of lock, as the sequencer counts them
+  bit ev_prev = 0;             // a pulse strobe (upd or dnd) in the cycle before this edge
   int run_len = 0;
   state_t st_prev = S_IDLE, err_from = S_IDLE;
   always @(posedge ref_buf) begin
     #(1.0);
     if (acq_on) acq_cycles++;
+    // clean cycles of lock: a cycle in S_LOCK with no strobe counts one, a strobe
+    // starts again, entering S_LOCK starts at 0; CLEAN_LOCK of them clear the count
+    if (u_ctrl.u_seq.state == S_LOCK && st_prev == S_LOCK) begin
+      if (ev_prev) clean_m = 0;
+      else if (clean_m == CLEAN_LOCK - 1) begin
+        clean_m = CLEAN_LOCK;
+        events = 0;
+        clears++;
+      end else if (clean_m != CLEAN_LOCK) clean_m++;
+    end else if (u_ctrl.u_seq.state == S_LOCK) begin
+      clean_m = 0;
+    end
+    ev_prev = u_ctrl.up_ev || u_ctrl.dn_ev;
     if (u_ctrl.u_seq.state == st_prev) begin
       run_len++;
     end else begin
       if (st_prev == S_PRE0) pre0_len.push_back(run_len);
       if (st_prev == S_PREACQ) preacq_len.push_back(run_len);
-      if (u_ctrl.u_seq.state == S_REALIGN) realign_entries++;
-      if (u_ctrl.u_seq.state == S_REALIGN && st_prev == S_LOCK) lol_realigns++;
+      if (u_ctrl.u_seq.state == S_REALIGN) begin
+        realign_entries++;
+        events++;
+      end
+      if (u_ctrl.u_seq.state == S_REALIGN && st_prev == S_LOCK) lol_restarts++;
+      if (u_ctrl.u_seq.state == S_ACQ && st_prev == S_LOCK) begin
+        lol_rearms++;
+        events++;
+      end
       if (u_ctrl.u_seq.state == S_ARM && st_prev == S_RESTART) begin
-        realign_at_restart = realign_entries;
+        events = 0;
         restarted = 1;
       end
       if (u_ctrl.u_seq.state == S_ERR) err_from = st_prev;
@@ -259,9 +293,10 @@ module eclap_model_top;
       run_len = 1;
       st_prev = u_ctrl.u_seq.state;
     end
-    // REALIGNS counts every S_REALIGN since the latest acquisition began after
-    // S_RESTART (slips, S_ARMs without a divider edge, losses of lock), cleared only there
-    if (restarted && int'(u_ctrl.u_seq.realigns) != realign_entries - realign_at_restart)
+    // REALIGNS counts every S_REALIGN (slips, S_ARMs without a divider edge, losses of
+    // frequency, fights in a re-armed acquisition) and every re-arm from S_LOCK since the
+    // latest acquisition began after S_RESTART or the latest CLEAN_LOCK clean cycles of lock
+    if (restarted && int'(u_ctrl.u_seq.realigns) != events)
       realign_off++;
   end
 
@@ -314,22 +349,30 @@ module eclap_model_top;
     data = reg_rdata;
   endtask
 
-  // the realigns of the acquisition that just locked, read through register KCNT_HI
+  // the realigns of the acquisition that locked last, read through register KCNT_HI
+  // at its lock (wait_lock; a long clean lock clears the count later)
+  int realigns_at_lock = -1;
   task automatic report_realigns(input string acq);
-    logic [7:0] rd;
-    reg_read(A_KCNT_HI, rd);
-    $display("FIG realigns_%s = %0d", acq, rd[7:4]);
+    $display("FIG realigns_%s = %0d", acq, realigns_at_lock);
   endtask
 
   // ---------------------------------------------------------------- waits
-  // wait until lock (1) or cal_err (2), or until max_ps have passed (0)
+  // wait until lock (1) or cal_err (2), or until max_ps have passed (0); at lock the
+  // realigns are read through KCNT_HI, half a cycle later
   task automatic wait_lock(input real max_ps, output int how);
     real t_end;
+    logic [7:0] rd;
     t_end = $realtime + max_ps;
     how = 0;
+    realigns_at_lock = -1;
     while ($realtime < t_end) begin
       @(posedge ref_buf);
-      if (lock) begin how = 1; return; end
+      if (lock) begin
+        how = 1;
+        reg_read(A_KCNT_HI, rd);
+        realigns_at_lock = int'(rd[7:4]);
+        return;
+      end
       if (cal_err) begin how = 2; return; end
     end
   endtask
@@ -477,9 +520,11 @@ module eclap_model_top;
         if (scenario == "full") checks_locked(vmean);
         if (scenario == "full") run_phase_step(STEP_PS);
         else if (step_ps != 0.0) run_phase_step(step_ps);
+        if (scenario == "full") run_phase_step_captured();
         run_standby_wake();
         if (scenario == "full") run_registers();
         if (scenario == "full") run_loss_of_lock();
+        if (scenario == "full") run_div_stop();
         if (scenario == "full") run_bypass_and_overrides();
         if (scenario == "full") run_standby_in_calibration();
       end
@@ -491,8 +536,8 @@ module eclap_model_top;
             $sformatf("%0d of %0d rises of aen before a div edge since den rose",
                       aen_before_div, aen_rises));
       check("realigns_counted", (restarted || scenario == "calerr") && realign_off == 0,
-            $sformatf("REALIGNS off the S_REALIGN entries since the latest S_RESTART in %0d cycles (%0d entries, %0d from S_LOCK)",
-                      realign_off, realign_entries, lol_realigns));
+            $sformatf("REALIGNS off the events since the latest S_RESTART or clean lock in %0d cycles (%0d S_REALIGN entries, %0d of them from S_LOCK; %0d re-arms from S_LOCK; %0d clears after a clean lock)",
+                      realign_off, realign_entries, lol_restarts, lol_rearms, clears));
       check("model_assertions", n_assert == 0, $sformatf("%0d failed", n_assert));
     end
     $display("FIG cal_err = %0d", cal_err);
@@ -557,6 +602,38 @@ module eclap_model_top;
             $sformatf("lock low in %0d cycles, lol %b", lost_s, lol));
     event_at("step", t_step);
     event_at("step_end", $realtime);
+  endtask
+
+  // the captured reference phase step of bench loop (every later reference edge
+  // STEP_CAPT_PS later, the ring that much early): the loop tracks it in lock, with no
+  // lol, no S_REALIGN and no re-arm (the sequencer in S_LOCK, lock high), ren and den
+  // high in every cycle, and the phase error within 10 ps at the end of the span
+  task automatic run_phase_step_captured();
+    real sa, vm;
+    int lost_s, stopped, left, pulses, e0;
+    e0 = realign_entries;
+    stopped = 0;
+    left = 0;
+    pulses = 0;
+    fork
+      begin : watch_capt
+        forever begin
+          @(posedge ref_buf);
+          #(1.0);
+          if (!ren || !den) stopped++;
+          if (u_ctrl.u_seq.state != S_LOCK) left++;
+          if (u_ctrl.up_ev || u_ctrl.dn_ev) pulses++;
+        end
+      end
+    join_none
+    ref_delay = ref_delay + STEP_CAPT_PS;
+    watch(HOLD_PS, sa, lost_s, vm);
+    disable watch_capt;
+    check("phase_step_captured", lost_s == 0 && !lol && stopped == 0 && left == 0 &&
+                                 realign_entries == e0 && sa >= 0.0,
+          $sformatf("a %.0f ps step: lock low in %0d cycles, lol %b, %0d cycles out of S_LOCK, %0d with ren or den low, %0d S_REALIGN, within %.0f ps at the end %b; %0d cycles with an aid pulse",
+                    STEP_CAPT_PS, lost_s, lol, left, stopped, realign_entries - e0, WITHIN_PS,
+                    sa >= 0.0, pulses));
   endtask
 
   task automatic run_standby_wake();
@@ -641,9 +718,12 @@ module eclap_model_top;
 
   task automatic run_loss_of_lock();
     real t0_lol, sa, vm;
-    int h, lost_l;
+    int h, lost_l, rearms0, restarts0, e0;
     logic saw_aen;
     t0_lol = $realtime;
+    rearms0 = lol_rearms;
+    restarts0 = lol_restarts;
+    e0 = realign_entries;
     f_scale = FSTEP;
     saw_aen = 0;
     h = 0;
@@ -653,19 +733,59 @@ module eclap_model_top;
       if (lol) h = 1;
       if (h && saw_aen) break;
     end
-    check("lol_detected", h == 1 && saw_aen, $sformatf("lol %b, aen rose %b, %.3f us after a %.0f %% step",
-                                                      lol, saw_aen, ($realtime - t0_lol) / 1e6,
-                                                      (FSTEP - 1.0) * 100.0));
+    check("lol_detected", h == 1 && saw_aen,
+          $sformatf("lol %b, aen rose %b, %.3f us after a %.0f %% step (%0d re-arm and %0d restart from S_LOCK)",
+                    lol, saw_aen, ($realtime - t0_lol) / 1e6, (FSTEP - 1.0) * 100.0,
+                    lol_rearms - rearms0, lol_restarts - restarts0));
     wait_lock(RELOCK_MAX_PS, h);
     if (h == 1) report_realigns("lol");
     if (h == 1) watch(HOLD_PS, sa, lost_l, vm);
     check("lol_relock", h == 1 && sa >= 0.0 && lost_l == 0 && b == b_lock,
-          $sformatf("lock %b, within %.0f ps %b, band %0d (was %0d)", lock, WITHIN_PS, sa >= 0.0,
-                    b, b_lock));
+          $sformatf("lock %b, within %.0f ps %b, band %0d (was %0d); %0d re-arm, %0d S_REALIGN on the way (%0d from S_LOCK)",
+                    lock, WITHIN_PS, sa >= 0.0, b, b_lock, lol_rearms - rearms0,
+                    realign_entries - e0, lol_restarts - restarts0));
     check("lol_sticky", lol, "lol stays set after relock");
     reg_write(A_STATUS, 8'h02);
     @(posedge ref_buf);
     check("lol_clear", !lol, "lol cleared by writing 1");
+  endtask
+
+  // a stopped divider in lock: div held low from a locked cycle on until den falls (a
+  // restart clears it). The count test must see it and restart ring and divider
+  // (S_REALIGN from S_LOCK) within 8 cycles, with aen low in every cycle until then (the
+  // aid pump never runs against a divider that is not there; the persistence test would
+  // take 14); lol set; then the relock, within 10 ps to the end of the span watched
+  task automatic run_div_stop();
+    int n, aen_on, h, lost_d, restarts0, rearms0;
+    real sa, vm;
+    restarts0 = lol_restarts;
+    rearms0 = lol_rearms;
+    @(posedge ref_buf);
+    #(1.0);
+    div_stuck = 1'b1;
+    n = 0;
+    aen_on = 0;
+    while (div_stuck && n < 64) begin
+      @(posedge ref_buf);
+      #(1.0);
+      n++;
+      if (aen) aen_on++;
+    end
+    // lock falls one edge after the state leaves S_LOCK
+    repeat (2) @(posedge ref_buf);
+    h = 0;
+    sa = -1.0;
+    lost_d = -1;
+    if (!div_stuck) wait_lock(RELOCK_MAX_PS, h);
+    if (h == 1) report_realigns("divstop");
+    if (h == 1) watch(HOLD_PS, sa, lost_d, vm);
+    check("lol_div_stopped", !div_stuck && n <= 8 && aen_on == 0 && lol &&
+                             lol_restarts == restarts0 + 1 && lol_rearms == rearms0 &&
+                             h == 1 && sa >= 0.0 && lost_d == 0,
+          $sformatf("den low %0d cycles after the divider stopped (%0d with aen high), %0d restart and %0d re-arm from S_LOCK, lol %b; relock %b, within %.0f ps %b, lock low in %0d cycles",
+                    n, aen_on, lol_restarts - restarts0, lol_rearms - rearms0, lol, h == 1,
+                    WITHIN_PS, sa >= 0.0, lost_d));
+    reg_write(A_STATUS, 8'h02);
   endtask
 
   // CTRL.bypass with forced codes: a start with no band search or trim (the transistor
@@ -1037,51 +1157,96 @@ module eclap_model_top;
     check_err_exit(scenario == "acqmax", 1'b1);
   endtask
 
-  // losses of lock made one after another (pulses injected into the logic's upd input
-  // in lock until the loss is seen, none until the relock): each counts as a realign,
-  // so that the REALIGN_MAX + 1 - r0-th loss (r0 the cold start's realigns) or sooner,
-  // if a relock took realigns of its own, is S_ERR from S_LOCK, with lol and cal_err
+  // pulses injected into the logic's upd input in lock (every cycle, from 8 locked
+  // cycles on) until the sequencer leaves S_LOCK, then none; lost: it left
+  task automatic inject_loss(output bit lost);
+    int n;
+    repeat (8) @(posedge ref_buf);
+    inj_every = 1;
+    n = 0;
+    while (u_ctrl.u_seq.state == S_LOCK && n < 100) begin
+      @(posedge ref_buf);
+      n++;
+    end
+    inj_every = 0;
+    lost = (u_ctrl.u_seq.state != S_LOCK);
+  endtask
+
+  // Losses of lock by the persistence test, made by pulses injected into the logic's
+  // upd input (the loop itself stays locked). First one loss and its relock, then lock
+  // held with no pulse: REALIGNS keeps its count through CLEAN_LOCK - 16 cycles of lock
+  // and reads 0 by CLEAN_LOCK + 16 (realigns_cleared). Then losses one after another,
+  // each after 8 cycles of lock: each is a re-arm (S_LOCK to S_ACQ, ren and den high
+  // throughout, no S_REALIGN from S_LOCK) and counts one, so that the REALIGN_MAX + 1-th
+  // loss, or sooner if a relock took realigns of its own, is S_ERR from S_LOCK, with
+  // lol and cal_err (lol_cycles_bound)
   task automatic run_lolcount(input int how_cold);
     logic [7:0] hi;
-    int h, losses, r_prev, r0, grew, n;
-    bit ok;
+    int h, losses, r_prev, r1, r_mid, grew, rearms0, restarts0, stopped;
+    bit ok, lost;
     if (how_cold != 1) begin
-      check("lol_cycles_bound", 0, how_cold == 2 ? "cal_err set at the cold start" :
+      check("realigns_cleared", 0, how_cold == 2 ? "cal_err set at the cold start" :
                                                     "no lock at the cold start");
+      check("lol_cycles_bound", 0, "no lock at the cold start");
       return;
     end
-    reg_read(A_KCNT_HI, hi);
-    r0 = int'(hi[7:4]);
-    r_prev = r0;
+    // one loss, relock, then a long clean lock
+    inject_loss(lost);
+    h = 0;
+    if (lost) wait_lock(RELOCK_MAX_PS, h);
+    r1 = realigns_at_lock;
+    r_mid = -1;
+    hi = '1;
+    if (h == 1) begin
+      repeat (CLEAN_LOCK - 16) @(posedge ref_buf);
+      reg_read(A_KCNT_HI, hi);
+      r_mid = int'(hi[7:4]);
+      repeat (32) @(posedge ref_buf);
+      reg_read(A_KCNT_HI, hi);
+    end
+    check("realigns_cleared", lost && h == 1 && lock && r1 >= 1 && r_mid == r1 && hi[7:4] == 4'd0,
+          $sformatf("loss %b, relock %b; REALIGNS %0d at the relock, %0d after %0d cycles of lock, %0d after %0d (CLEAN_LOCK %0d)",
+                    lost, h == 1, r1, r_mid, CLEAN_LOCK - 16, hi[7:4], CLEAN_LOCK + 16, CLEAN_LOCK));
+    if (h != 1 || !lock) begin
+      check("lol_cycles_bound", 0, "no lock before the losses");
+      return;
+    end
+    // losses one after another
+    r_prev = int'(hi[7:4]);
+    rearms0 = lol_rearms;
+    restarts0 = lol_restarts;
     losses = 0;
     grew = 0;
-    h = 1;
-    while (h == 1 && losses <= REALIGN_MAX) begin
-      repeat (8) @(posedge ref_buf);     // locked for a few cycles
-      inj_every = 1;
-      n = 0;
-      while (u_ctrl.u_seq.state == S_LOCK && n < 100) begin
-        @(posedge ref_buf);
-        n++;
+    stopped = 0;
+    fork
+      begin : watch_losses
+        forever begin
+          @(posedge ref_buf);
+          #(1.0);
+          if ((!ren || !den) && u_ctrl.u_seq.state != S_ERR) stopped++;
+        end
       end
-      inj_every = 0;
-      if (u_ctrl.u_seq.state == S_LOCK) break;   // no loss of lock seen: the check fails
+    join_none
+    while (h == 1 && losses <= REALIGN_MAX) begin
+      inject_loss(lost);
+      if (!lost) break;                  // no loss of lock seen: the check fails
       losses++;
       wait_lock(RELOCK_MAX_PS, h);
       if (h == 1) begin
-        reg_read(A_KCNT_HI, hi);
-        if (int'(hi[7:4]) >= r_prev + 1) grew++;
-        r_prev = int'(hi[7:4]);
+        if (realigns_at_lock >= r_prev + 1) grew++;
+        r_prev = realigns_at_lock;
       end
     end
+    disable watch_losses;
     reg_read(A_KCNT_HI, hi);
     $display("FIG realigns_%s = %0d", scenario, hi[7:4]);
     ok = h == 2 && err_from == S_LOCK && cal_err && lol && hi[7:4] == 4'(REALIGN_MAX) &&
-         lol_realigns == losses - 1 && grew == losses - 1 && losses >= 2 &&
-         losses <= REALIGN_MAX + 1 - r0;
+         lol_rearms - rearms0 == losses - 1 && lol_restarts == restarts0 && stopped == 0 &&
+         grew == losses - 1 && losses >= 2 && losses <= REALIGN_MAX + 1;
     check("lol_cycles_bound", ok,
-          $sformatf("%0d losses of lock (the cold start's realigns %0d), each relock's REALIGNS one more or above in %0d; S_ERR %b from state %0d, cal_err %b lol %b, REALIGNS %0d (REALIGN_MAX %0d)",
-                    losses, r0, grew, h == 2, err_from, cal_err, lol, hi[7:4], REALIGN_MAX));
+          $sformatf("%0d losses of lock from REALIGNS 0, %0d re-armed and %0d restarted from S_LOCK, %0d cycles with ren or den low before S_ERR, each relock's REALIGNS one more or above in %0d; S_ERR %b from state %0d, cal_err %b lol %b, REALIGNS %0d (REALIGN_MAX %0d)",
+                    losses, lol_rearms - rearms0, lol_restarts - restarts0, stopped, grew, h == 2,
+                    err_from, cal_err, lol, hi[7:4], REALIGN_MAX));
     check_err_safe();
     check_err_standby();
     check_err_exit(1'b0, 1'b1);

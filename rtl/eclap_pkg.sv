@@ -51,7 +51,7 @@ package eclap_pkg;
   // holds the filter at the kept code's level (pen high in S_STBY), so on wake there is
   // nothing left for it to settle, and S_RESTART's RESTART_CYCLES follow with pen still
   // high. The 8 cycles are a margin that no measurement sets; they cost 32 ns of the
-  // relock's 1.5 us (the logic bench's relocks 0.348 to 0.952 us, model; the run is
+  // relock's 1.5 us (the logic bench's relocks 0.354 to 0.962 us, model; the run is
   // named under lock detection below).
   localparam int PRE_WAKE_CYCLES = 8;
 
@@ -223,15 +223,14 @@ package eclap_pkg;
   localparam int PRE_REACH_STEPS = 1;
 
   // ---------------------------------------------------------------- lock detection
-  // The figures of the logic bench quoted below: `signoff sim signoff/eclap.toml logic
-  // --corner tt -j 1`, run build/signoff/logic_w5 on commit c41b424's RTL (model: the
-  // real-number loop with this RTL).
-  // Windows of LOCK_WIN cycles: lock after LOCK_GOOD windows in a row with the div
-  // count exactly LOCK_WIN and no upd/dnd pulse; loss of lock in a window whose count
-  // is off by more than LOL_TOL or that holds LOL_EVENTS pulses or more.
-  // LOCK_WIN is the reset value of register LOCK_WIN (the product's window; a
-  // transistor-level bench may load a shorter one); a value below LOCK_WIN_MIN acts as
-  // LOCK_WIN_MIN (the count's tolerance of LOL_TOL stays a small part of the window).
+  // The figures of the logic bench quoted in this section and below: `signoff sim
+  // signoff/eclap.toml logic --corner tt -j 1`, run build/signoff/logic24 on the working
+  // tree after commit d06b474 (model: the real-number loop with this RTL).
+  // Lock: windows of LOCK_WIN cycles; LOCK_GOOD windows in a row with the div count
+  // exactly LOCK_WIN and no cycle with an upd/dnd pulse. LOCK_WIN is the reset value of
+  // register LOCK_WIN (the product's window; a transistor-level bench may load a
+  // shorter one); a value below LOCK_WIN_MIN acts as LOCK_WIN_MIN. The loss-of-lock
+  // tests below count over spans of their own, whatever the register holds.
   localparam int LOCK_WIN     = 32;
   localparam int LOCK_WIN_MIN = 4;
   // LOCK_GOOD (2): lock, and with it the aid pump off, asks for two clean windows in a
@@ -240,26 +239,87 @@ package eclap_pkg;
   // stays there (at the 4.75 MHz target bandwidth the main loop's time constant is
   // about 34 ns, so the second window adds nearly four of them). Why 2 and not 3 is not
   // measured: no run has counted false locks against LOCK_GOOD; each window more adds
-  // 128 ns to every lock (the relock limit is 1.5 us, the logic bench's relocks
-  // 0.348 to 0.952 us, model).
+  // 128 ns to every lock (the relock limit is 1.5 us).
   localparam int LOCK_GOOD  = 2;
+  // LOL_TOL (1): the div count of a window with the right frequency is its length
+  // within 1 (a div edge next to a ref_buf edge falls on either side of it in the
+  // count's synchroniser); the slip test of S_ACQ takes such a count as right.
   localparam int LOL_TOL    = 1;
-  // LOL_EVENTS (2): in lock the error lies inside the aid path's dead zone, so that a
-  // locked loop gives no upd/dnd pulse at all. One pulse can be one disturbance that the
-  // main loop takes back (a relock costs 0.35 to 0.95 us), so one is not a loss; two in
-  // one window mean the error stays beyond the dead zone, and they are judged as soon
-  // as they are there: a persistent error pulses every cycle, so the loss is seen two
-  // cycles after the first pulse plus the catcher's two. A higher count would let the
-  // aid PFD's pairing, running on with the pump off, grow further before the restart
-  // (a 2 % step of the ring widens dnd by about 80 ps a cycle:
-  // docs/failures/logic-lol-stale-pairing.md).
-  localparam int LOL_EVENTS = 2;
+  // Loss of lock in S_LOCK, two tests with two answers (eclap_seq):
+  //  - persistence (a phase hit not taken back, or a drift): upd/dnd pulses in at
+  //    least LOL_PULSES of the last LOL_SPAN reference cycles, a sliding record of
+  //    cycles. Answer: lol, and the aid path re-armed (aen high, S_ACQ) with ring and
+  //    divider running: the loop tracks the hit, nothing is restarted.
+  //  - count (a confirmed loss of frequency): the div count since a frequency window
+  //    opened off the cycles since then by FREQ_TOL or more, judged in every cycle;
+  //    the window reopens every FREQ_WIN cycles. Answer: lol, and ring and divider
+  //    restarted together (S_REALIGN, as a slip), the aid pump on through S_ARM.
+  // Both run in S_LOCK and on through an acquisition re-armed from it; the count test
+  // wins when both fire in one cycle.
+  // LOL_PULSES of LOL_SPAN (8 of 16): in lock the error lies inside the aid path's
+  // dead zone and no cycle pulses. A phase hit that the main loop captures pulses only
+  // while its error lies beyond the dead zone, in its first cycles: bench loop's 30 ps
+  // reference step (0.2 UI at 7 GHz; the design notes, section "The reference phase
+  // step of bench loop") gives 2 cycles with a pulse in the model with today's aid path
+  // (set bench_tt28, dead zones 16 and 28 ps), and on transistors (bench loop, tt,
+  // N = 28, run l3_tt28 on commit d197673) at least the 2 that the former test took.
+  // The count is also held as low as that allows: a lost lock pulses in every cycle
+  // and fires the test 8 cycles after its first pulse plus the catchers' two, while the
+  // aid PFD, running on with the pump off, gathers the phase the loop loses (80 ps a
+  // cycle after a 2 % step of the ring); the re-armed pump starts on that pairing and
+  // pulls vctl down with it. With today's aid path (71 uA, set bench_tt28, N = 28) a
+  // 2 % step's re-arm took vctl from 0.2997 V down by 71 mV with 8, by 94 mV with 12
+  // (to 0.2054 V, and out of the control window for a moment), by 59 mV with 6; the
+  // former test's restart, by 34 mV (model, scenario full: scratch builds of the
+  // working tree after commit d06b474 with each count, and of commit d06b474's RTL
+  // with this bench). The record does not depend on LOCK_WIN: a bench that
+  // loads LOCK_WIN = 4 judges a step as the product does. Hysteresis against the lock
+  // test: lock asks LOCK_GOOD windows with no pulse at all; 1 to 7 cycles with a pulse
+  // in 16 keep lock.
+  localparam int LOL_SPAN   = 16;
+  localparam int LOL_PULSES = 8;
+  // FREQ_TOL (2) over FREQ_WIN (256): while the loop is locked the div count over any
+  // span equals the reference cycles within 1 (as LOL_TOL); 2 means a whole reference
+  // period of the divided clock gained or lost, 4 ns of phase, beyond any hit the main
+  // loop captures (its capture is below one ring period, 143 to 200 ps), so the test
+  // never fires on a phase hit. Judged in every cycle, a stopped divider is seen
+  // within about four cycles (two without a count, then the synchroniser's two), before
+  // the persistence test could turn the aid pump on against a divider that is not
+  // there. The window bounds how slow a drift it confirms: 2 counts within 256 cycles
+  // (1.024 us) is a frequency error of at least 1/256 to 3/256 (0.4 to 1.2 %); a
+  // smaller one is the persistence test's, which re-arms the aid loop to pull it in.
+  // Hysteresis against the lock test: lock asks a count of exactly LOCK_WIN in each
+  // window.
+  localparam int FREQ_WIN   = 256;
+  localparam int FREQ_TOL   = 2;
+  // REARM_FIGHT (64): in an acquisition re-armed from lock the slip test of S_ACQ is
+  // off (with LOCK_WIN = 4 it would take 2 cycles with a pulse in each of two windows
+  // of 4, which a captured hit's pulses can give). A fight there is the persistence
+  // record at LOL_PULSES of LOL_SPAN or more in REARM_FIGHT cycles in a row: the main
+  // loop holds a ring edge other than the divider's trigger edge (after a hit beyond its
+  // capture, or after a loss of frequency that the count test has not yet confirmed,
+  // when the divider has slipped ring periods against the main loop's edge), and ring
+  // and divider are restarted (S_REALIGN). 64 is the span that the slip test takes at
+  // the product's window (SLIP_WINS x LOCK_WIN), about eight time constants of the main
+  // loop: a captured hit's pulses are over long before. The 2 % step's re-arm ends in
+  // this restart in every full run of bench logic (run named above); with the test
+  // lengthened to 1000 cycles (and LOL_PULSES 12; scratch build of the working tree
+  // after commit d06b474) 18 of the 21 full runs of the seven synthetic sets stayed in
+  // the fight until it, and set repaired_apd's three relocked in 0.90 to 1.28 us.
+  localparam int REARM_FIGHT = 64;
+  // CLEAN_LOCK (256): after 256 cycles in a row in S_LOCK with no upd/dnd pulse
+  // (1.024 us, about 30 time constants of the main loop, four times the span of the
+  // lock test at the product's window) the realign count (register KCNT_HI [7:4]) is
+  // cleared, so that REALIGN_MAX bounds recent trouble: restarts and re-arms that
+  // follow one another with no clean microsecond of lock between them.
+  localparam int CLEAN_LOCK = 256;
   // Acquisition that has not locked after ACQ_MAX cycles (16 us) fails: cal_err on the
   // first acquisition after calibration, a new calibration after a loss of lock.
   // ACQ_MAX (4000): the 12-bit timer's largest round count (4095 at most). It lies far
-  // above what an acquisition needs: the logic bench's relocks take 87 to 238 cycles
-  // (0.348 to 0.952 us, model), and REALIGN_MAX realigns add at most 8 x (2 + 8 + 2 x 32)
-  // = 592 cycles (RESTART_CYCLES, ARM_CYCLES and two windows each), about 830 in all;
+  // above what an acquisition needs: the logic bench's relocks take 89 to 241 cycles
+  // (0.354 to 0.962 us, model), and REALIGN_MAX realigns add at most 8 x (2 + 8 + 2 x 32)
+  // = 592 cycles (RESTART_CYCLES, ARM_CYCLES and two windows each), about 830 in all (a
+  // re-arm from lock, at most REARM_FIGHT + 2 x 32 before its restart or its lock);
   // and 16 us is past the cold start's limit of 10 us, so an acquisition that reaches it
   // has failed the specification in any case. A smaller bound (1000 cycles, 4 us) would
   // report cal_err sooner; none is needed by the loop, and no run has tried one.
@@ -288,9 +348,10 @@ package eclap_pkg;
   localparam int IDLE_CYCLES = 2;
   // Pairing slip: SLIP_WINS windows in a row with the div count within LOL_TOL of
   // LOCK_WIN (the frequency is right; a div edge next to a ref_buf edge makes the count
-  // 31, 32 or 33) but SLIP_PULSES upd/dnd pulses or more (the divider's trigger edge is not the ring
-  // edge nearest refd, so the aid loop holds the main loop off its lock point): the
-  // divider alone is stopped for RESTART_CYCLES and restarted in step.
+  // 31, 32 or 33) but SLIP_PULSES upd/dnd pulses or more (the divider's trigger edge is
+  // not the ring edge nearest refd, so the aid loop holds the main loop off its lock
+  // point): ring and divider are stopped for RESTART_CYCLES and restarted in step
+  // (S_REALIGN). Not in an acquisition re-armed from lock (REARM_FIGHT there).
   localparam int SLIP_WINS = 2;
   // ... and a window holds at least SLIP_PULSES cycles with a pulse (a standing fight
   // pulses in most cycles; a pulse or two left from the pull-in is no slip). SLIP_PULSES
@@ -306,14 +367,14 @@ package eclap_pkg;
   // against those of a pull-in's tail (the logic bench's realign scenario injects a
   // pulse every cycle, the far side of it).
   localparam int SLIP_PULSES = 12;
-  // Realigns (S_REALIGN: slips, S_ARMs without a divider edge and losses of lock in
-  // S_LOCK) allowed between two acquisitions that start after S_RESTART (the count is
-  // cleared only there): the next slip, S_ARM without an edge or loss of lock is a
-  // failure (S_ERR, cal_err), so that lock, loss and relock can't cycle for ever. The
-  // logic bench's acquisitions
-  // took 0 to 4 before the bound existed and 0 to 4 with it (model; `signoff sim
-  // signoff/eclap.toml logic --corner tt -j 1` on commit b0416a6 and on the commit that
-  // brought the bound: the realign counts of its info lines).
+  // REALIGN_MAX (8): the acquisition's trouble events (register KCNT_HI [7:4]): each
+  // S_REALIGN (a slip, an S_ARM without a divider edge, a confirmed loss of frequency,
+  // a fight in a re-armed acquisition) and each re-arm from lock by the persistence
+  // test. The count is cleared when an acquisition starts after S_RESTART (calibration,
+  // bypass start, wake) and after CLEAN_LOCK clean cycles of lock; the event after
+  // REALIGN_MAX is a failure (S_ERR, cal_err), so that lock, loss and relock can't cycle
+  // for ever without a clean microsecond of lock between them. The logic bench's
+  // acquisitions take 0 to 5 (model, run named under lock detection above).
   localparam int REALIGN_MAX = 8;
   // S_ARM: the aid pump is turned on (aen) only once the synchronised div count shows
   // the divider's first edge after den rose; if none comes within ARM_CYCLES (a

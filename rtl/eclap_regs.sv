@@ -24,24 +24,30 @@
 //   0x5 PRE_SET  [3:0] forced precharge code                                        rw 7
 //   0x6 PRE_TIME [7:0] precharge settle time, units of PRE_TIME_UNIT (8) cycles;    rw 48
 //                0 reads as given and acts as 1
-//   0x7 LOCK_WIN [7:0] the lock detector's window, reference cycles (lock, loss   rw 32
-//                of lock and the slip test all count over it); below 4 reads as
-//                given and acts as 4. A window that is open keeps the length it
+//   0x7 LOCK_WIN [7:0] the lock detector's window, reference cycles (the lock   rw 32
+//                test and the acquisition's slip test count over it; the loss-of-
+//                lock tests count over spans of their own, eclap_pkg); below 4 reads
+//                as given and acts as 4. A window that is open keeps the length it
 //                opened with. The product's value is the reset value; a transistor
 //                loop bench may load a shorter one (the slip test needs
 //                ceil(3 L / 8) cycles with a pulse in a window of L)
 //   0x8 STATUS   [0] lock  [1] lol (sticky; write 1 to clear)  [2] cal_err          r/w1c
-//                [3] stopped (ring and divider off)  [7:4] the sequencer's state
+//                [3] stopped (ring and divider off)  [7:4] the sequencer's state.
+//                lol (reset 0): a loss-of-lock test fired in S_LOCK or in an
+//                acquisition re-armed from it (persistence: aid path re-armed, ring
+//                running; count: ring and divider restarted; eclap_seq's header)
 //   0x9 BAND     [3:0] the band chosen by the band search                           r
 //   0xA GAIN     [4:0] the gain code chosen by the trim                             r
 //   0xB PRE      [3:0] the precharge code kept for wake                             r
 //   0xC KCNT_LO  [7:0] the trim's count difference dC (K_VCO) ...                   r
 //   0xD KCNT_HI  [3:0] ... its upper bits                                           r
-//                [7:4] REALIGNS: the realigns (S_REALIGN: slips, S_ARMs without a
-//                divider edge, and losses of lock) since the latest acquisition
-//                started after S_RESTART (calibration, bypass start, wake), cleared
-//                only there (a loss of lock does not clear it); at most REALIGN_MAX
-//                (8): the next one is S_ERR, cal_err
+//                [7:4] REALIGNS (reset 0): the events (each S_REALIGN: a slip, an
+//                S_ARM without a divider edge, a confirmed loss of frequency, a
+//                fight in a re-armed acquisition; and each re-arm from lock) since
+//                the latest acquisition started after S_RESTART (calibration, bypass
+//                start, wake) or the latest CLEAN_LOCK (256) cycles in a row of lock
+//                with no aid pulse, where it is cleared; at most REALIGN_MAX (8):
+//                the next event is S_ERR, cal_err
 //   0xE PRE_ACQ  [7:0] the pre-acquisition wait (S_PREACQ: the precharge drives    rw 64
 //                the lock code before the restart), reference cycles; the state
 //                lasts PRE_ACQ + 1 cycles. The product's value is the reset value;

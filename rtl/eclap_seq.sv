@@ -28,10 +28,10 @@
 //              TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC is an accumulator, set
 //              for p = 0 as the scan starts and stepped by dC a code (the same integers
 //              as the product form, in 20 bits with the sign).
-// Area (yosys read_slang, synth -top eclap_ctrl, generic cells): 3180 cells and 351
-// flip-flops with the table and the accumulator, against 4258 and 328 with the
-// product forms of trim_take and the precharge residual (the RTL of commit cb22e85),
-// whose multipliers were most of it.
+// Area (yosys read_slang, synth -top eclap_ctrl, generic cells; working tree after
+// commit d06b474): 3644 cells and 410 flip-flops. The trim's table and accumulator stand
+// in for the product forms of trim_take and the precharge residual, whose multipliers
+// were most of the 4258 cells of the RTL of commit cb22e85.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
 //              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
@@ -58,40 +58,49 @@
 //   S_ACQ      the aid loop acquires (aen high). Windows of L cycles (register
 //              LOCK_WIN, reset value LOCK_WIN = 32; below LOCK_WIN_MIN acts as
 //              LOCK_WIN_MIN): LOCK_GOOD windows in a row with a div count of exactly L
-//              and no cycle with an upd/dnd pulse give lock. SLIP_WINS windows in a row
-//              with a count within LOL_TOL of L but with ceil(3 L / 8) cycles with a
-//              pulse or more (SLIP_PULSES = 12 for L = 32) mean that the divider's
-//              trigger edge is not the ring edge nearest refd (a slip during
-//              acquisition: the aid loop then holds the main loop off its lock point):
-//              S_REALIGN stops the ring and the divider for RESTART_CYCLES, with aen
-//              low (the filter holds vctl), and restarts both together on a ref_buf
-//              edge, as S_RESTART does, through S_ARM again: the ring's first rising
-//              edge then comes ring-start after ren and the divider's first trigger
-//              edge, its N-th, where the design's own start puts it, near refd(k+1).
-//              A restart of the divider alone with the ring running would count the
-//              ring edge that refd(k) meets first (it comes after den for any lock
+//              and no cycle with an upd/dnd pulse give lock. Slip: SLIP_WINS windows in
+//              a row with a count within LOL_TOL of L but ceil(3 L / 8) cycles with a
+//              pulse or more (SLIP_PULSES = 12 for L = 32): the divider's trigger edge is
+//              not the ring edge nearest refd, and the aid loop holds the main loop off
+//              its lock point. S_REALIGN then stops the ring and the divider for
+//              RESTART_CYCLES, aen low (the filter holds vctl), and restarts both
+//              together on a ref_buf edge, as S_RESTART does, through S_ARM again: the
+//              ring's first rising edge comes ring-start after ren and the divider's
+//              first trigger edge, its N-th, where the design's own start puts it, near
+//              refd(k+1). The divider restarted alone with the ring running would count
+//              the ring edge that refd(k) meets first (it comes after den for any lock
 //              point above about -25 ps), so its N-th edge would lie one ring period
-//              before refd(k+1): a realign would make a slip, not mend one
-//              (docs/failures/logic-realign-first-count.md). Realigns are
-//              counted (realigns, register KCNT_HI [7:4]; a loss of lock in S_LOCK
-//              counts as one too) and cleared only when an acquisition starts after
-//              S_RESTART (after a calibration, a bypass start or a wake), and bounded:
-//              after REALIGN_MAX of them the next slip, loss of lock or S_ARM without
-//              a divider edge is S_ERR, cal_err.
-//   S_LOCK     lock high, aen low: the aid pump is powered down; the divider keeps
-//              running, so that upd/dnd (the aid PFD and dead-zone creator stay on)
-//              and the div count keep watching: a window whose count is off by more
-//              than LOL_TOL (judged at its end), or LOL_EVENTS cycles with a pulse in
-//              one window (judged as soon as they are there), is a loss of lock: lol
-//              (sticky), no band search; the ring and the divider are stopped and
-//              restarted together as in S_REALIGN, and counted as a realign (the realigns are not cleared:
-//              once REALIGN_MAX are spent, the next loss of lock is S_ERR, so that lock,
-//              loss and relock can't cycle for ever), and the aid pump goes on
-//              through S_ARM. With the pump off, the aid PFD's pairing runs on while
-//              the error grows, and by the window's end a 2 % step of the ring had
-//              made dnd nearly a whole cycle wide; turned on with that pairing the
-//              pump drove vctl below the control window in two cycles
-//              (docs/failures/logic-lol-stale-pairing.md).
+//              before refd(k+1): a slip made, not mended
+//              (docs/failures/logic-realign-first-count.md).
+//              An acquisition re-armed from lock (S_LOCK, below) has no slip test: a
+//              short LOCK_WIN (a transistor bench loads 4) would take a captured hit's
+//              few pulses for one. There the count test of S_LOCK runs on, and a fight,
+//              the persistence record at LOL_PULSES of LOL_SPAN or more in REARM_FIGHT
+//              cycles in a row, restarts ring and divider as S_REALIGN does.
+//   Events     each S_REALIGN (a slip, an S_ARM without a divider edge, a confirmed
+//              loss of frequency, a fight) and each re-arm from lock counts one
+//              (realigns, register KCNT_HI [7:4]). The count is cleared when an
+//              acquisition starts after S_RESTART (a calibration, a bypass start, a
+//              wake) and after CLEAN_LOCK cycles in a row in S_LOCK with no pulse, so
+//              that it holds recent trouble only; with REALIGN_MAX spent, the next event
+//              is S_ERR, cal_err, so that lock, loss and relock can't cycle for ever.
+//   S_LOCK     lock high, aen low: the aid pump is powered down; the divider, the aid
+//              PFD and the dead-zone creator keep running, so that upd/dnd and the div
+//              count keep watching. Two loss-of-lock tests (eclap_pkg gives their numbers
+//              and reasons), both running on through an acquisition re-armed from here:
+//              persistence, cycles with a pulse in LOL_PULSES of the last LOL_SPAN (8 of
+//              16): a phase hit that the main loop has not taken back, or a drift. lol
+//              (sticky) is set and the aid path re-armed: S_ACQ with aen high, ring and
+//              divider running, nothing stopped; the aid pump starts on the aid PFD's
+//              running pairing. Count: the div count off the cycles since the frequency
+//              window opened by FREQ_TOL (2) or more, judged in every cycle, the window
+//              reopened every FREQ_WIN (256) cycles: a confirmed loss of frequency, or a
+//              stopped divider. lol is set, and ring and divider (and with them the aid
+//              PFD) are restarted together as in S_REALIGN, the pump on through S_ARM on
+//              a fresh pairing. When both fire in one cycle the count test's answer is
+//              taken. A phase hit that the main loop captures fires neither: it pulses
+//              in a few cycles and moves the divider's edge by far less than a
+//              reference period.
 // lock and cal_err are registers: lock is high in the cycle after each cycle in
 // S_LOCK, cal_err in the cycle after each cycle in S_ERR (one ref_buf edge after the
 // state, which STATUS [7:4] shows without that delay).
@@ -104,7 +113,7 @@
 // Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
 // beyond an end precharge code by more than PRE_REACH_STEPS steps, i.e. no band
 // reaches the channel; no lock within ACQ_MAX cycles of the first acquisition; or the
-// realigns spent, losses of lock counted with them):
+// events spent, above):
 // S_ERR, cal_err high, and the codes left safe: ring and divider stopped (no clock of
 // a wrong frequency goes out), aid pump off, the precharge holding P_MID (the control
 // voltage inside its window), gain code 0 (the lowest loop gain), the band the search
@@ -172,10 +181,14 @@ module eclap_seq
   output logic [GAIN_W-1:0] gain_k,    // chosen gain code
   output logic [PRE_W-1:0]  pre_k,     // kept precharge code
   output logic [CNT_W-1:0]  kcnt,      // dC of the trim
-  output logic [3:0]        realigns   // realigns of the latest acquisition
+  output logic [3:0]        realigns   // events since the latest S_RESTART or clean lock
 );
   localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
   localparam int EV_W = 8;  // cycles with a pulse counted in a window (saturating)
+  localparam int HN_W = $clog2(LOL_SPAN + 1);     // cycles with a pulse in the record
+  localparam int FW_W = $clog2(FREQ_WIN + 1);     // cycles of the frequency window
+  localparam int FT_W = $clog2(REARM_FIGHT + 1);  // cycles of a fight (re-armed)
+  localparam int CL_W = $clog2(CLEAN_LOCK + 1);   // clean cycles of lock
   // The precharge scan's residual: TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC,
   // below 2^18 in magnitude: 20 bits with the sign.
   localparam int ERR_W = 20;
@@ -196,6 +209,14 @@ module eclap_seq
   logic [1:0]         slip;             // windows in a row with the right count but pulses
   logic [WL_W-1:0]    win_len;          // length of the window that is open
   logic [CNT_W-1:0]   arm_c0;           // the div count when den rose (S_ARM)
+  // loss-of-lock tests (S_LOCK, and an acquisition re-armed from it)
+  logic               rearmed;          // this acquisition was re-armed from lock
+  logic [LOL_SPAN-1:0] hist;            // cycles with a pulse, the latest in bit 0
+  logic [HN_W-1:0]    hist_n;           // ones in hist
+  logic [FW_W-1:0]    fw_n;             // cycles counted by the frequency window
+  logic [CNT_W-1:0]   fw_c0;            // the div count when it opened
+  logic [FT_W-1:0]    fight_n;          // cycles in a row with the record full (re-armed)
+  logic [CL_W-1:0]    clean_n;          // cycles in a row in S_LOCK with no pulse
   // band search
   logic [BAND_W:0]    bs_lo, bs_hi;     // 0..16
   logic [CNT_W-1:0]   c_fast, c_slow;
@@ -213,6 +234,12 @@ module eclap_seq
   logic [TIMER_W-1:0] settle;
   logic [WL_W-1:0]    lwin;             // the lock window from its register
   logic [EV_W-1:0]    slip_thr;         // cycles with a pulse that make a slip window
+  logic               ev;               // a pulse in this cycle (upd or dnd)
+  logic [HN_W-1:0]    hist_now;         // cycles with a pulse in the last LOL_SPAN
+  logic               persist_hit;      // the persistence test: LOL_PULSES of LOL_SPAN
+  logic               fw_on;            // the frequency window runs
+  logic [CNT_W-1:0]   fw_diff;          // div count less cycles since it opened
+  logic               freq_lost;        // the count test: off by FREQ_TOL or more
 
   assign win_count = dcount - win_c0;
   assign win_done  = meas && (win_left == '0);
@@ -224,6 +251,16 @@ module eclap_seq
   assign lwin      = (lock_win < 8'(LOCK_WIN_MIN)) ? WL_W'(LOCK_WIN_MIN) : WL_W'(lock_win);
   // ceil(L x SLIP_PULSES / LOCK_WIN), LOCK_WIN a power of two (a shift): 12 for L = 32
   assign slip_thr  = EV_W'((14'(lwin) * 14'(SLIP_PULSES) + 14'(LOCK_WIN - 1)) >> $clog2(LOCK_WIN));
+  // the persistence record, this cycle's pulse included, and the count test: the div
+  // count since the frequency window opened against the cycles since then (modulo
+  // 2^CNT_W, read with its sign)
+  assign ev          = up_ev || dn_ev;
+  assign hist_now    = hist_n + HN_W'(ev) - HN_W'(hist[LOL_SPAN-1]);
+  assign persist_hit = (hist_now >= HN_W'(LOL_PULSES));
+  assign fw_on       = (state == S_LOCK) || (state == S_ACQ && rearmed);
+  assign fw_diff     = dcount - fw_c0 - CNT_W'(fw_n);
+  assign freq_lost   = fw_on && ($signed(fw_diff) >= $signed(CNT_W'(FREQ_TOL)) ||
+                                 $signed(fw_diff) <= -$signed(CNT_W'(FREQ_TOL)));
 
   // lock and cal_err are registers: the state's decode, one clk edge later
   always_ff @(posedge clk or negedge rst_n) begin
@@ -257,12 +294,12 @@ module eclap_seq
   endtask
 
   // the ring and the divider stopped for RESTART_CYCLES and restarted together
-  // (S_REALIGN), the aid pump off; or, once REALIGN_MAX realigns (slips, S_ARMs without a divider
-  // edge and losses of lock since the last S_RESTART) are spent, S_ERR
+  // (S_REALIGN), the aid pump off; or, once REALIGN_MAX events are spent, S_ERR
   task automatic realign_or_fail();
-    meas <= 1'b0;
-    slip <= '0;
-    aen  <= 1'b0;
+    meas    <= 1'b0;
+    slip    <= '0;
+    aen     <= 1'b0;
+    rearmed <= 1'b0;
     if (realigns == 4'(REALIGN_MAX)) begin
       state <= S_ERR;
     end else begin
@@ -274,11 +311,32 @@ module eclap_seq
     end
   endtask
 
+  // a loss of lock by the persistence test: the aid path re-armed (S_ACQ, aen high)
+  // with ring and divider running, counted as an event; once REALIGN_MAX are spent, S_ERR
+  task automatic rearm_or_fail();
+    meas    <= 1'b0;
+    slip    <= '0;
+    good    <= '0;
+    fight_n <= '0;
+    if (realigns == 4'(REALIGN_MAX)) begin
+      state <= S_ERR;
+      aen   <= 1'b0;
+    end else begin
+      realigns  <= realigns + 1'b1;
+      state     <= S_ACQ;
+      rearmed   <= 1'b1;
+      aen       <= 1'b1;
+      acq_timer <= TIMER_W'(ACQ_MAX);
+      timer     <= '0;
+    end
+  endtask
+
   // S_RESTART: ring and divider stopped; the precharge holds the kept code (pen_on),
   // or stays off (a bypass start with CTRL.hold)
   task automatic start_restart(input logic pen_on);
-    state <= S_RESTART;
-    meas  <= 1'b0;
+    state   <= S_RESTART;
+    meas    <= 1'b0;
+    rearmed <= 1'b0;
     timer <= TIMER_W'(RESTART_CYCLES);
     ren   <= 1'b0;
     den   <= 1'b0;
@@ -292,6 +350,7 @@ module eclap_seq
   task automatic start_cold();
     meas      <= 1'b0;
     aen       <= 1'b0;
+    rearmed   <= 1'b0;
     if (bypass) begin
       state     <= S_PREACQ;
       timer     <= TIMER_W'(pre_acq);
@@ -322,8 +381,9 @@ module eclap_seq
   endtask
 
   task automatic enter_standby();
-    state <= S_STBY;
-    meas  <= 1'b0;
+    state   <= S_STBY;
+    meas    <= 1'b0;
+    rearmed <= 1'b0;
     ren   <= 1'b0;
     den   <= 1'b0;
     aen   <= 1'b0;
@@ -368,6 +428,13 @@ module eclap_seq
       slip      <= '0;
       win_len   <= '0;
       arm_c0    <= '0;
+      rearmed   <= 1'b0;
+      hist      <= '0;
+      hist_n    <= '0;
+      fw_n      <= '0;
+      fw_c0     <= '0;
+      fight_n   <= '0;
+      clean_n   <= '0;
       realigns  <= '0;
       bs_lo     <= '0;
       bs_hi     <= '0;
@@ -399,6 +466,17 @@ module eclap_seq
         if ((up_ev || dn_ev) && win_ev != '1) win_ev <= win_ev + 1'b1;
       end
       if (!meas && timer != '0) timer <= timer - 1'b1;
+      // the persistence record, and the frequency window (reopened every FREQ_WIN)
+      hist   <= {hist[LOL_SPAN-2:0], ev};
+      hist_n <= hist_now;
+      if (fw_on) begin
+        if (fw_n == FW_W'(FREQ_WIN)) begin
+          fw_c0 <= dcount;
+          fw_n  <= FW_W'(1);
+        end else begin
+          fw_n <= fw_n + 1'b1;
+        end
+      end
 
       if (recal) begin
         if (standby) begin
@@ -555,22 +633,41 @@ module eclap_seq
               // no lock within ACQ_MAX cycles
               if (first_acq) state <= S_ERR;
               else           start_cold();
+            end else if (rearmed && freq_lost) begin
+              // re-armed from lock: a confirmed loss of frequency restarts ring and divider
+              lol_event <= 1'b1;
+              acq_timer <= acq_timer - 1'b1;
+              realign_or_fail();
+            end else if (rearmed && persist_hit && fight_n == FT_W'(REARM_FIGHT - 1)) begin
+              // re-armed from lock: a fight that outlasts any captured hit
+              acq_timer <= acq_timer - 1'b1;
+              realign_or_fail();
             end else begin
               acq_timer <= acq_timer - 1'b1;
+              if (rearmed) fight_n <= persist_hit ? fight_n + 1'b1 : '0;
               if (!meas && timer == '0) open_window(lwin);
               if (win_done) begin
                 open_window(lwin);
                 slip <= '0;
                 if (win_count == CNT_W'(win_len) && win_pulses == '0) begin
                   if (good == 2'(LOCK_GOOD - 1)) begin
+                    // lock: the windows stop; the loss-of-lock tests start afresh
                     state     <= S_LOCK;
+                    meas      <= 1'b0;
                     aen       <= 1'b0;
                     first_acq <= 1'b0;
+                    rearmed   <= 1'b0;
+                    hist      <= '0;
+                    hist_n    <= '0;
+                    fw_c0     <= dcount;
+                    fw_n      <= FW_W'(1);
+                    clean_n   <= '0;
                   end
                   good <= good + 1'b1;
                 end else begin
                   good <= '0;
-                  if (win_count <= CNT_W'(win_len) + CNT_W'(LOL_TOL) &&
+                  if (!rearmed &&
+                      win_count <= CNT_W'(win_len) + CNT_W'(LOL_TOL) &&
                       win_count >= CNT_W'(win_len) - CNT_W'(LOL_TOL) &&
                       win_pulses >= slip_thr) begin
                     slip <= slip + 1'b1;
@@ -594,20 +691,25 @@ module eclap_seq
           end
 
           S_LOCK: begin
-            if (meas && ((win_pulses >= EV_W'(LOL_EVENTS)) ||
-                         (win_done && ((win_count > CNT_W'(win_len) + CNT_W'(LOL_TOL)) ||
-                                       (win_count < CNT_W'(win_len) - CNT_W'(LOL_TOL)))))) begin
-              // loss of lock: the aid PFD's pairing has run on with the pump off and
-              // may be far off by now; the ring and the divider (and with it the PFD) restart
-              // together, and the pump goes on through S_ARM. It counts as a realign:
-              // once REALIGN_MAX are spent, S_ERR (lock, loss, relock can't cycle
-              // for ever)
+            if (freq_lost) begin
+              // a confirmed loss of frequency: ring and divider (and with them the aid
+              // PFD) restart together, the pump goes on through S_ARM
               lol_event <= 1'b1;
               acq_timer <= TIMER_W'(ACQ_MAX);
               good      <= '0;
               realign_or_fail();
-            end else if (win_done) begin
-              open_window(lwin);
+            end else if (persist_hit) begin
+              // a hit not taken back: the aid path re-armed, nothing stopped
+              lol_event <= 1'b1;
+              rearm_or_fail();
+            end else if (ev) begin
+              clean_n <= '0;
+            end else if (clean_n == CL_W'(CLEAN_LOCK - 1)) begin
+              // a long clean lock: the trouble before it is over
+              clean_n  <= CL_W'(CLEAN_LOCK);
+              realigns <= '0;
+            end else if (clean_n != CL_W'(CLEAN_LOCK)) begin
+              clean_n <= clean_n + 1'b1;
             end
           end
 
@@ -631,7 +733,8 @@ module eclap_seq
 
           S_ERR: begin
             // safe codes: see the header; standby turns the precharge off as well
-            meas <= 1'b0;
+            meas    <= 1'b0;
+            rearmed <= 1'b0;
             ren  <= 1'b0;
             den  <= 1'b0;
             aen  <= 1'b0;

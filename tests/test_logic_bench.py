@@ -207,3 +207,31 @@ def test_full_run_without_the_hold_start_is_a_failure(monkeypatch, tmp_path):
         return 0, realigns(logic.ACQUISITIONS) + full_run()
     monkeypatch.setattr(logic, "run_case", run_case_all)
     assert not [n for c, n, d in logic.run_all(tmp_path) if n == "realigns_shown"]
+
+
+def test_the_loss_of_lock_rule_has_its_checks():
+    # the captured 30 ps step, the stopped divider and the clear of the realign count
+    # after a long clean lock are checks that every run of their scenario must print
+    assert "phase_step_captured" in logic.EXPECTED["full"]
+    assert "lol_div_stopped" in logic.EXPECTED["full"]
+    assert "realigns_cleared" in logic.EXPECTED["lolcount"]
+    assert "divstop" in logic.ACQUISITIONS
+    text = full_run(fail=("phase_step_captured",), drop=("lol_div_stopped",))
+    assert sorted(n for n, _ in logic.parse_checks(text, "full")) == ["lol_div_stopped",
+                                                                     "phase_step_captured"]
+
+
+def test_a_set_makes_the_30ps_step_pulse():
+    # the captured step's check means something only where the step passes the aid
+    # path's dead zone on its side (the ring early: dnd, dead_zone_dn_s)
+    found = []
+    for pset in logic.SETS:
+        values = {}
+        for line in (ROOT / "tests" / "cases" / f"{pset}.params").read_text().splitlines():
+            parts = line.split()
+            if len(parts) == 2 and not parts[0].startswith("#"):
+                values[parts[0]] = parts[1]
+        dn = float(values.get("dead_zone_dn_s", values["dead_zone_s"]))
+        if dn < 30e-12:
+            found.append(pset)
+    assert found == ["bench_tt28"]

@@ -198,3 +198,29 @@ def test_logic_figures_count_realigns_and_refuse_a_ren_elsewhere(monkeypatch):
     start["t_ren"] += 5e-12
     with pytest.raises(L.LogicError):
         loop.logic_figures(data, 1e-9 + 14 * T + 60e-12, start)
+
+
+def test_the_fields_agree_with_the_rtl():
+    # addresses, STATUS bits, the state codes and KCNT_HI's realign field as the RTL
+    # defines them (rtl/eclap_pkg.sv, rtl/eclap_regs.sv)
+    from pathlib import Path
+    rtl = Path(__file__).resolve().parent.parent / "rtl"
+    pkg = (rtl / "eclap_pkg.sv").read_text()
+    regs = (rtl / "eclap_regs.sv").read_text()
+    addr = {n: int(v, 16) for n, v in re.findall(r"localparam logic \[3:0\] (A_\w+)\s*=\s*4'h([0-9A-Fa-f]);", pkg)}
+    for name in ("A_CTRL", "A_CHAN", "A_BAND_SET", "A_GAIN_SET", "A_PRE_SET", "A_LOCK_WIN", "A_STATUS",
+                 "A_KCNT_HI", "A_PRE_ACQ"):
+        assert addr[name] == getattr(L, name), name
+    bits = {n: int(v) for n, v in re.findall(r"localparam int ((?:ST|CTRL)_\w+)\s*=\s*(\d+);", pkg)}
+    assert (L.CTRL_RECAL, L.CTRL_BYPASS, L.CTRL_HOLD) == tuple(1 << bits[n] for n in
+                                                               ("CTRL_RECAL", "CTRL_BYPASS", "CTRL_HOLD"))
+    for k, name in enumerate(("ST_LOCK", "ST_LOL", "ST_CAL_ERR", "ST_STOPPED")):
+        fields = L.status_fields(np.array([1 << bits[name]]))
+        assert [int(f[0]) for f in fields[:4]] == [int(i == k) for i in range(4)], name
+    assert "reg_rdata[7:4]        = state;" in regs
+    assert [int(f[0]) for f in L.status_fields(np.array([0xE0]))] == [0, 0, 0, 0, 14]
+    states = {int(v): n for n, v in re.findall(r"(S_\w+)\s*=\s*4'd(\d+)", pkg)}
+    assert states == L.STATES
+    # KCNT_HI: the realign count in [7:4], which the bench reads as kcnt_hi >> 4
+    assert "A_KCNT_HI:  reg_rdata = {realigns, kcnt[CNT_W-1:8]};" in regs
+    assert "CNT_W   = 12;" in pkg

@@ -53,9 +53,10 @@ model or the linear loop model (model/). Nothing is drawn, so no figure comes fr
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window, logic and reset in
-CI's run of commit c111066 (below) for window, and build/signoff/logic_idle and
-reset_idle on commit 91b1eb7 for logic and reset, re-run outside CI on the realign fix
-(bench logic failures 1, reset 0; docs/failures/logic-realign-first-count.md); detpump
+CI's run of commit c111066 (below) for window, and build/signoff/logic24 and reset24
+on the working tree after commit d06b474 for logic and reset, run outside CI on the
+loss-of-lock rule of docs/failures/loop-step-loss-of-lock.md (bench logic failures 1,
+reset 0); detpump
 build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model and loop
 in CI's run of commit c111066 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 from 21:29 on 2026-12-21; SIGNOFF FAIL, exit 2 from .ci/run, 118.5 minutes, 622 core-minutes: its failures off the pending list of that commit were the four model rows at ss, since listed; every other failure was on it). The commits after it change README.md,

@@ -68,15 +68,14 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
   Released at refd's first fall after `den` rises, the PFD's first pairing is refd(k+1)
   with the divider's first edge (its N-th counted ring edge after den); the logic
   raises `aen` only once its synchronised div count shows that edge (state S_ARM,
-  rtl/eclap_seq.sv), and at a loss of lock or a realign it stops and restarts the ring
-  with the divider (and with it the PFD), as at a start, before the pump goes on: a
-  divider restarted alone with the ring running would count the ring edge that refd(k)
-  meets first and end its first count one ring period before refd(k+1)
-  (docs/failures/logic-realign-first-count.md).
+  rtl/eclap_seq.sv), and at a realign (a slip, or a confirmed loss of frequency) it
+  stops and restarts the ring with the divider (and with it the PFD), as at a start,
+  before the pump goes on: a divider restarted alone with the ring running would count
+  the ring edge that refd(k) meets first and end its first count one ring period
+  before refd(k+1) (docs/failures/logic-realign-first-count.md).
   Which ring edge the divider's first count lands on stays the divider's (its reset
-  state); a wrong one shows as a pairing slip, which the logic realigns at most 8 times
-  between two restarts (register KCNT_HI [7:4] counts them, losses of lock with them)
-  before it gives cal_err.
+  state); a wrong one shows as a pairing slip, which the logic realigns (section "Lock
+  and loss of lock" below).
 - The creator's outputs (the top's nets `upda` and `dnda`) drive pump2 and aidgate
   directly; the top's ports `upd` and `dnd`, the logic's inputs, are the outputs of two
   pulse stretchers (analog/pstretch.sp, one on each), which turn every creator pulse
@@ -89,6 +88,32 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
   that wakes needs it.
 - prechg drives the filter node `icp` (the node of C1 and C2), so that a preset
   reaches every capacitor of the filter and not only C3.
+
+## Lock and loss of lock
+
+The logic's rules (rtl/eclap_seq.sv's header; the numbers and their reasons in
+rtl/eclap_pkg.sv, section lock detection). Times in reference cycles (4 ns).
+
+| Test | Where | Rule | Answer |
+|---|---|---|---|
+| lock | S_ACQ | LOCK_GOOD (2) windows in a row of LOCK_WIN cycles, each with a div count of exactly LOCK_WIN and no cycle with an aid pulse | S_LOCK: lock high, aen low (the aid pump off) |
+| slip | S_ACQ after a start or a restart | SLIP_WINS (2) windows in a row with the count within 1 of LOCK_WIN but pulses in ceil(3 LOCK_WIN / 8) cycles or more | restart of ring and divider (S_REALIGN, then S_ARM) |
+| persistence | S_LOCK, and on in an acquisition re-armed from it | aid pulses in at least 8 of the last 16 cycles (a sliding record, whatever LOCK_WIN holds) | lol set; aid path re-armed: S_ACQ with aen high, ring and divider running, no restart |
+| count | S_LOCK, and on in a re-armed acquisition | the div count off the cycles since the frequency window opened by 2 or more, judged in every cycle, the window reopened every 256 cycles (a loss of 0.4 to 1.2 % of frequency within 1.024 us, a stopped divider within about 4 cycles) | lol set; restart of ring and divider (S_REALIGN, then S_ARM on a fresh pairing) |
+| fight | a re-armed acquisition (it has no slip test) | the persistence record at 8 of 16 or more in 64 cycles in a row | restart of ring and divider |
+
+A phase hit that the main loop captures fires none of them: bench loop's 30 ps step
+pulses in a few cycles (2 in the model with today's aid path) and moves the divider's
+edge by far less than a reference period. Lock and loss have hysteresis: lock asks for
+clean windows and an exact count; a loss for 8 cycles with a pulse in 16 or a count 2
+off. Each restart and each re-arm counts one event in register KCNT_HI [7:4]; the count
+clears when an acquisition starts after S_RESTART and after 256 cycles in a row of lock
+with no aid pulse, and the event after REALIGN_MAX (8) is S_ERR with cal_err.
+
+Registers and reset values: LOCK_WIN (0x7) 32 cycles, the lock test's and the slip
+test's window only; STATUS (0x8) lol 0, sticky, written 1 to clear, set by the
+persistence and the count tests; KCNT_HI (0xD) [7:4] 0, the event count. The tests'
+spans (16, 8, 256, 2, 64, 256) are constants of rtl/eclap_pkg.sv, not registers.
 
 ## Sense of every signal
 

@@ -289,8 +289,11 @@ not reach the aid pump.
 `+scenario=basic` (model/run_model.py): reset, cold start (band search, trim,
 acquisition), lock held 3 us, standby 2 us, wake, lock held 3 us.
 `+scenario=full` (benches/logic.py): the same, with the logic's checks, a 20 ps
-reference phase step, a register test (KCNT, the realign count, LOCK_WIN and PRE_ACQ),
-a loss of lock (the ring's frequency stepped by 2 %), a start with CTRL.bypass and
+reference phase step, then bench loop's 30 ps step, which the loop must track in lock
+(no lol, no realign or re-arm, ren and den high throughout), a register test (KCNT, the
+realign count, LOCK_WIN and PRE_ACQ), a loss of lock (the ring's frequency stepped by
+2 %: lol), a stopped divider in lock (div held low until den falls: the count test's
+lol and restart before aen rises, then the relock), a start with CTRL.bypass and
 short PRE_ACQ (8) and LOCK_WIN (16) (ring and divider stopped until S_RESTART ends, the
 codes of the *_SET registers), a bypass start with CTRL.hold (pen low from the start
 to lock; the filter's charge moved only by the main path's charge of the stopped
@@ -304,10 +307,12 @@ upd input only (60 ps wide, 300 ps after refd; the aid pump does not see them) e
 in S_ERR by ACQ_MAX or by the realign bound; standby in S_ERR; then the way out by
 CTRL.recal or a CHAN write, and a lock. `+scenario=lolcount`: after the cold start's
 lock, the same pulses in lock until the logic sees a loss of lock, then none until it
-relocks, again and again, until a loss of lock finds the realigns spent (S_ERR);
-standby in S_ERR; the way out by a CHAN write, and a lock. In every scenario but
-basic and bench, REALIGNS is checked in every cycle against the realigns since the latest
-S_RESTART.
+relocks; then lock held with no pulse until REALIGNS clears (CLEAN_LOCK cycles); then
+losses again and again, each a re-arm with ring and divider running, until a loss finds
+the events spent (S_ERR); standby in S_ERR; the way out by a CHAN write, and a lock. In
+every scenario but basic and bench, REALIGNS is checked in every cycle against the
+events (S_REALIGN entries and re-arms from S_LOCK) since the latest S_RESTART or the
+latest clear after a clean lock. The realigns_NAME figures are read at each lock.
 
 `+scenario=bench` (model/run_model.py's run_bench): the model run as the transistor loop
 bench (benches/loop.py with benches/loop_logic.py) runs the transistors, so that the two
@@ -344,8 +349,8 @@ model's own filter voltages at T just before the overwrite (`handover_model_icp_
 
 Output lines: `FIG name = value` (band, gain, prechg, kvco_count, vctl_locked_v,
 cal_err, and realigns_NAME, the realigns of each acquisition read through register
-KCNT_HI [7:4]: cold, wake, lol, bypass, hold, recal, exit, acqmax, realign,
-lolcount), `EVENT name
+KCNT_HI [7:4] at its lock: cold, wake, lol, divstop, bypass, hold, recal, exit, acqmax,
+realign, lolcount), `EVENT name
 t_ns` (release, lock, cold_end, step, step_end, wake, relock,
 wake_end: the moments between which the settling times are taken), `CHECK name
 PASS|FAIL detail`, `ASSERT name: ...`, and last `END assertions = N fails = M`.

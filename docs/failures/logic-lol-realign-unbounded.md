@@ -19,3 +19,7 @@ start, wake). The same run then ends in S_ERR from S_LOCK after 7 losses (the co
 start's 2 realigns and 6 losses make 8), and a CHAN write leads out to a lock; bench
 logic checks in every scenario and every cycle that REALIGNS equals the realigns since
 the latest S_RESTART.
+
+Later. The count now also clears after 256 cycles of lock with no aid pulse, and a
+loss of lock by the persistence test is a re-arm with the ring running, counted as an
+event like a realign; scenario lolcount checks both (docs/failures/loop-step-loss-of-lock.md).

@@ -28,3 +28,9 @@ model_assertions and lol_relock, lol 0.056 us after the step (model runs of the
 rebuilt model at ff_fast/20, ss_slow/20 and tt_nominal/24), and the whole bench
 (`signoff sim signoff/eclap.toml logic --corner tt -j 1`, commit 6a332f8, model) fails
 only ff_fast/20/gain_code, the trim's miss listed in signoff/pending.
+
+Later. The restart at every loss of lock stopped the ring on a captured reference step
+(docs/failures/loop-step-loss-of-lock.md); the loss-of-lock rule that replaced it
+restarts only on a confirmed loss of frequency and re-arms the aid pump on the running
+pairing otherwise, which brings this note's cause back in a smaller measure, bounded by
+firing the persistence test 10 cycles after a lost lock's first pulse (that note).
