@@ -268,16 +268,9 @@ def reference_source(t_first, period):
 
 def reference_edges(times):
     """ref_in's source with a rising 50 % point at each of `times` (s, rising), each pulse
-    high for half a reference period, the edges REF_EDGE long, as reference_source's."""
-    times = sorted(times)
-    if any(b - a < T_REF / 2 + 2 * REF_EDGE for a, b in zip(times, times[1:])):
-        raise spice.SimulationError("the reference's edges lie too close together")
-    points = ["0 0"]
-    for t in times:
-        for u, level in ((t - REF_EDGE / 2, "0"), (t + REF_EDGE / 2, "{vdd}"),
-                         (t + T_REF / 2 - REF_EDGE / 2, "{vdd}"), (t + T_REF / 2 + REF_EDGE / 2, "0")):
-            points.append(f"{u:.9e} {level}")
-    return f"Vref refs 0 pwl({' '.join(points)})"
+    high for half a reference period, the edges REF_EDGE long, as reference_source's
+    (loopring.reference_source)."""
+    return loopring.reference_source(times, T_REF, REF_EDGE)
 
 
 def run_deck(bench, band, vctl, t_first, period, t_end, data, title, reference=None):

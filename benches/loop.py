@@ -526,38 +526,34 @@ def sweep_offsets(n):
     return out
 
 
-def main_path_chain(bench, timing, code, n, icp_level):
-    """The main path at the loop's gain code and the channel's ring period, the filter
-    node held at icp_level (the loop's control voltage): one reference cycle at each of
-    the ring offsets 0 (twice: the first settles the PAC), +-GT_OFFSET about refd and
-    sweep_offsets(n), with the model bench's deck (benches/model.py, chain_deck:
-    ibias, refbuf, wingen, apd, pac, pump into icp held, the aid PFD on refd, the ring
-    node from a ring-sized driver). Returns {name: the cycle's figures}; the sweep's
-    cycles are named sweep0, sweep1, ..."""
+def main_path_chain(bench, timing, code, n, icp_level, band):
+    """The main path at the loop's gain code on the loop's own ring, the filter node held at
+    icp_level (the loop's control voltage): one reference cycle at each of the ring offsets
+    0 (twice: the first settles the PAC), +-GT_OFFSET about refd and sweep_offsets(n).
+
+    The ring: the ring cell in the preset's band at icp_level, running free from the state
+    that a power-up and 20 ns of running leave, with loopring's loads
+    (model_bench.loop_ring: the settling run and one check run, whose edges place the
+    reference); the deck: ibias, refbuf (the reference through 200 ohm and 10 fF),
+    wingen, apd, pac, pump into icp held, the aid PFD on refd
+    (model_bench.stage_ring_chain), each cycle's reference edge placed so that refd lies
+    its offset before a ring edge, the offset measured in the cycle. Returns ({name: the
+    cycle's figures}, errors, the ring, [(name, asked, measured)]); the sweep's cycles are
+    named sweep0, sweep1, ..."""
     sweep = sweep_offsets(n)
     offsets = [0.0, 0.0, model_bench.GT_OFFSET, -model_bench.GT_OFFSET] + sweep
     names = ["settle", "zero", "plus", "minus"] + [f"sweep{k}" for k in range(len(sweep))]
-    t_stop = model_bench.T0 + len(offsets) * T_REF - 0.1e-9
-    cols = model_bench.CHAIN_COLUMNS
-    data = bench.run("loop_chain", model_bench.chain_deck(
-        bench, "Eclap loop bench: the main path at the gain code", "loop_chain.txt", len(offsets), code, t_stop,
-        model_bench.ring_times(offsets, timing, period=1 / (n * F_REF)), cols, icp_level=icp_level),
-        cols, t_end=t_stop)
-    chain, errors = {}, []
-    for k, name in enumerate(names):
-        try:
-            c = model_bench.cycle_figures(data, bench.vdd, k)
-        except mm.MeasurementError as error:
-            if not name.startswith("sweep"):
-                raise
-            # a cycle of the real-number model's table only: that model can't run
-            # (loop_realnum reports it), the rest of the bench goes on
-            errors.append(f"the main path's cycle at {offsets[k] * 1e12:+.1f} ps: {error}")
-            continue
-        if name in ("zero", "plus", "minus") and not c["captured"]:
-            raise spice.SimulationError(f"the main path did not capture the ring edge at {c['dt'] * 1e12:+.1f} ps")
-        chain[name] = c
-    return chain, errors
+    ring = model_bench.loop_ring(bench, band, icp_level, n)
+    print(f"model: the loop's ring in band {band} at {icp_level:.5f} V: {ring['f'] / 1e9:.5f} GHz "
+          f"({(ring['f'] / (n * F_REF) - 1) * 100:+.3f} % off the channel with loopring's loads), duty "
+          f"{ring['duty']:.4f}, max step {ring['step'] * 1e12:.3f} ps", flush=True)
+    chain, errors, placed = model_bench.stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level,
+                                                         "loop_chain")
+    for name in ("zero", "plus", "minus"):
+        if not chain[name]["captured"]:
+            raise spice.SimulationError(f"the main path did not capture the ring edge at "
+                                        f"{chain[name]['dt'] * 1e12:+.1f} ps")
+    return chain, errors, ring, placed
 
 
 # The aid path (pfd, dzc, pump2 and the hand-over gate's load; model_bench.aid_run's
@@ -625,15 +621,16 @@ def aid_figures(rows, pfd_rows, amps):
             "i_up": amps[0], "i_dn": amps[1], "pfd_offset": pfd_offset, "pfd_rst": min(zero[1], zero[2])}
 
 
-def loop_model(n, code, kvco, netlist, v0, div_delay):
+def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     """The sampled loop model (model/loop_gain.py) at this corner, channel and gain code,
     and the measurements that the real-number model's parameter set takes from here.
 
     Its parameters are measured here by the model bench's stages (benches/model.py):
     the main path's timing (refd, the pump pulse's centre and width), the charge of a
-    settled cycle against the ring's offset at this gain code (the chain at 0,
-    +-GT_OFFSET and the sweep, then the pump fed each cycle's held levels, both with the
-    filter node at the preset's control voltage v0), the pump's track-and-hold carry,
+    settled cycle against the ring's offset at this gain code (the chain on the loop's
+    own ring in the preset's band at 0, +-GT_OFFSET and the sweep, main_path_chain, then
+    the pump fed each cycle's held levels, both with the filter node at the preset's
+    control voltage v0), the pump's track-and-hold carry,
     lpf's elements with its wire loads as the simulator holds them, and the aid path
     (aid_path, at the divider's delay div_delay that the preset measured); K_VCO is the
     preset's slope in the chosen band. Returns (the model, the timing, the lock offset,
@@ -642,7 +639,7 @@ def loop_model(n, code, kvco, netlist, v0, div_delay):
     """
     bench = model_bench.Bench(netlist)
     timing = model_bench.stage_timing(bench)
-    chain, errors = main_path_chain(bench, timing, code, n, v0)
+    chain, errors, ring, placed = main_path_chain(bench, timing, code, n, v0, band)
     names = [k for k in chain if k != "settle"]
     pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names}
     charges = model_bench.stage_pump(bench, pairs, timing, icp_level=v0)
@@ -676,12 +673,18 @@ def loop_model(n, code, kvco, netlist, v0, div_delay):
     figures = {"model_gt_na_ps": slope / T_REF * 1e-3, "model_kvco_ghz_v": kvco / 1e9,
                "model_td_ns": (pul[1] - pul[0]) * 1e9, "model_pump_delay_ns": (pul[0] + pul[1]) / 2 * 1e9,
                "model_carry": carry, "model_bw_mhz": f_c / 1e6, "model_pm_deg": pm,
-               "model_lock_offset_ps": lock_offset * 1e12}
+               "model_lock_offset_ps": lock_offset * 1e12, "model_ring_ghz": ring["f"] / 1e9,
+               "model_ring_duty": ring["duty"],
+               "model_place_worst_ps": max((m - a for _, a, m in placed), key=abs) * 1e12}
     if aid is not None:
         figures.update({"aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
                         "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
                         "aid_pfd_offset_ps": aid["pfd_offset"] * 1e12, "aid_pfd_rst_ps": aid["pfd_rst"] * 1e12})
     print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
+    # the loop's ring in the main path's chain: its frequency and duty there, and the largest
+    # miss of a cycle's measured offset against the one asked
+    for name in ("model_ring_ghz", "model_ring_duty", "model_place_worst_ps"):
+        spice.print_figure(name, figures[name])
     for error in errors:
         print(f"model: the real-number model's parameters: {error}", flush=True)
     table = sorted((chain[name]["dt"], charges[("chain", name)]) for name in names)
@@ -1264,7 +1267,8 @@ def run_loop(head, folder, n, netlist, corner):
     code = gain_code(kvco, n)
     pre = precharge_code(v0)
     began = time.time()
-    loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"])
+    loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"],
+                                                                 band)
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
     deck, t_stop, t_refd1, probes, start = loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre,
                                                      bias, phase_err0, library)

@@ -194,6 +194,16 @@ def check_deck(head, x, band, vctl, ring_ic, step, data, options=None):
     return "\n".join(lines) + "\n" + tran(step, CHECK_END, data, ["v(ring)"], options=options)
 
 
+def check_deck_long(head, x, band, vctl, ring_ic, step, data, t_end, options=None):
+    """check_deck run to t_end (s) in place of CHECK_END: the ring's edges for a deck that
+    places reference edges on them (edge_line) over many reference cycles."""
+    text = check_deck(head, x, band, vctl, ring_ic, step, data, options)
+    old = f"{step:.6e} {CHECK_END:.6e} 0 {step:.6e}"
+    if old not in text:
+        raise spice.SimulationError("the check deck has no transient line to lengthen")
+    return text.replace(old, f"{step:.6e} {t_end:.6e} 0 {step:.6e}")
+
+
 def check_frequency(data, vdd):
     """The ring's frequency (Hz) in a check deck's data, over CHECK_FROM to its end."""
     edges = spice.crossings(data["time"], data["v(ring)"], vdd / 2)
@@ -217,6 +227,65 @@ def secant(measure, v0, slope, target):
         raise spice.SimulationError(f"the ring runs at {f / 1e9:.4f} GHz, not {target / 1e9:.4f}, "
                                     f"after {PRESET_STEPS + 1} runs")
     return v, f
+
+
+def edge_line(rises, t_from):
+    """(t_a, T): the ring's rising edges after t_from as a straight line, edge j (counted from
+    the first after t_from) at t_a + j T, by least squares; fails as period() does (fewer
+    than 3 edges, an uneven train)."""
+    rises = np.asarray(rises, float)
+    use = rises[rises > t_from]
+    slope = period(use)
+    index = np.arange(use.size)
+    t_a = float(np.mean(use) - slope * np.mean(index))
+    return t_a, slope
+
+
+def reference_times(line, offsets, refd_delay, t_first, t_ref=4e-9):
+    """The reference source's rising 50 % points (s), one a cycle, that put refd offsets[k]
+    (s, ring minus refd) before a ring edge of the line (edge_line: (t_a, T)).
+
+    Cycle k's refd lies near t_first + k t_ref + refd_delay (refd_delay: refd after the
+    source's 50 % point): on the predicted ring edge nearest that moment plus its
+    offset, less the offset. So each reference period lies within half a ring period of
+    t_ref, and the ring, which runs free, carries its phase from cycle to cycle. Fails
+    on an edge before the line's first or on two edges closer than 3/4 t_ref.
+    """
+    t_a, ring_t = line
+    if not ring_t > 0:
+        raise spice.SimulationError("the ring's period is not positive")
+    times = []
+    for k, dt in enumerate(offsets):
+        if not abs(dt) < ring_t / 2:
+            raise spice.SimulationError(f"an offset of {dt * 1e12:+.1f} ps lies beyond half the ring's period")
+        want = t_first + k * t_ref + refd_delay + dt
+        j = int(round((want - t_a) / ring_t))
+        if j < 0:
+            raise spice.SimulationError("a reference edge lies before the ring's measured edges")
+        times.append(t_a + j * ring_t - dt - refd_delay)
+    if any(b - a < 0.75 * t_ref for a, b in zip(times, times[1:])):
+        raise spice.SimulationError("the reference's edges lie too close together")
+    return times
+
+
+REF_EDGE = 50e-12          # the reference source's rise and fall (as the benches' 250 MHz square)
+
+
+def reference_source(times, t_ref=4e-9, edge=REF_EDGE, name="Vref", node="refs"):
+    """A PWL source line with a rising 50 % point at each of times (s, rising), each pulse
+    high for half of t_ref, its edges `edge` long; fails on edges closer than half t_ref
+    and two edges."""
+    times = sorted(times)
+    if any(b - a < t_ref / 2 + 2 * edge for a, b in zip(times, times[1:])):
+        raise spice.SimulationError("the reference's edges lie too close together")
+    points = ["0 0"]
+    for t in times:
+        if t - edge / 2 <= 0:
+            raise spice.SimulationError("a reference edge lies at the deck's start")
+        for u, level in ((t - edge / 2, "0"), (t + edge / 2, "{vdd}"),
+                         (t + t_ref / 2 - edge / 2, "{vdd}"), (t + t_ref / 2 + edge / 2, "0")):
+            points.append(f"{u:.9e} {level}")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
 OPTIONS = "method=trap klu abstol=1e-10"

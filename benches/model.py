@@ -72,21 +72,34 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            through 1 kohm), with ren REN_AFTER_REF_BUF (31 ps) after its ref_buf edge as
            bench loop's logic raises it (benches/loop_logic.py), less refd's delay after
            ref_buf (mm.ring_start)
-  chain    the main path, one reference cycle at each offset of the ring edge from
-           refd: a settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides
-           (halfway from the capture edge to win's edge, or 5 ps past win where the two
-           lie closer than 3 ps; the early one sets apd_outside_up from the sign of its
-           charge); the PAC's held levels, sampled between the APD's pulses and the pump
-           pulse. The saturated cycles' settled charges at code 16 (the pump stage) give
-           q_sat_c (sat_hi, the up side) and q_sat_dn_c (sat_lo's magnitude, the down
-           side) (mm.saturated_charges)
+  chain    the main path on the loop's own ring (stage_ring_chain): the capture's ring cell
+           at 7.0 GHz running free in its band, at its control voltage, from its settled
+           state, with loopring's loads; ibias, refbuf (the reference through 200 ohm and
+           10 fF, its edges placed on the ring's edges: loopring.reference_times, from
+           the line of the capture's last check run, RING_LINE_END long), wingen, the
+           APD, the PAC at code 16 and the pump into icp held at the ring's control
+           voltage; one reference cycle at each offset of the ring edge from refd, as
+           measured in the cycle (a miss beyond PLACE_TOL of the ring period fails): a
+           settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides (halfway
+           from the capture edge to win's edge, or 5 ps past win where the two lie closer
+           than 3 ps); the PAC's held levels, sampled between the APD's pulses and the
+           pump pulse. The saturated cycles' settled charges at code 16 with icp at the
+           ring's control voltage (deck pump_ch) give q_sat_c (sat_hi's magnitude) and
+           q_sat_dn_c (sat_lo's), their signs printed (q_sat_late_sign,
+           q_sat_early_sign; apd_outside_up from the early one's): a late charge of the
+           down side's sign, which the model can't take (it gives +q_sat_c there), is
+           printed and counted (q_sat_signs_untaken), not a failure
+           (mm.saturated_charges)
   pac      the PAC at PAC_CODES fed pulses of the chain's widths (stand-in drivers),
            calibrated on the chain at code 16 (scale_bank)
   pump     the pump fed each code's held levels from DC sources: the charge of one
            settled reference cycle into icp (then G_t, the lock offset and the
            saturated charge by code: gain_table, interpolate_codes); writes
            gt_a_per_s_<c> and lock_offset_s_<c> (the offset at which code c's settled
-           charge is zero), c = 0..31
+           charge is zero), c = 0..31. The bias reference's nodes are set (.nodeset) to
+           its own operating point (bias_state: ibias alone), so that the copies'
+           operating point starts from a running bias (docs/failures/
+           loop-pump-deck-singular-ff.md)
   filter   lpf's elements at this corner, as the simulator holds them
   prechg   the precharge level of every code and its source resistance (operating
            points, pen high; three copies a code: unloaded, PRECHG_LOAD (2 uA) drawn
@@ -121,10 +134,16 @@ Then, after the rest (so that the run folder's file times show what they add):
            CHANNEL_ENDS: the capture stage again on the loop's ring in its band at 5.0
            GHz (capture_ring, stage_capture; the capture deck's first reference edge moved
            later by capture_t0 where the slower ring's second edge after ren needs it);
-           the chain's settling cycle and offsets 0 and +-GT_OFFSET with the ring's edges
-           a 5.0 GHz period apart and icp held at that ring's control voltage
-           (stage_chain_channel); the pump fed the held levels of both channels, icp at
-           each channel's control voltage (deck pump_ch); the divider at N = 20. Writes
+           the chain's settling cycle and offsets 0 and +-GT_OFFSET on that ring, icp
+           held at its control voltage (stage_chain_channel); the pump fed the held
+           levels of both channels, icp at each channel's control voltage (deck pump_ch:
+           G_t and the main path's lock point at each channel, lock_point_ps_chN, with
+           each aid dead-zone edge's margin from it, dead_zone_lock_margin_early_ps_chN
+           = lock point + the down side's dead zone, _late_ps_chN = the up side's less the
+           lock point, positive outside it, mm.lock_margins; at 7.0 GHz the saturated
+           cycles too); the divider at N = 20. After the model step the same margins
+           from the lock point that the model holds at each channel's chosen gain code
+           (lock_offset_s_<code>: lock_point_ps_nN, dead_zone_lock_margin_*_ps_nN). Writes
            capture_early_s_chN, capture_late_s_chN, div_delay_s_chN and gt_scale_chN
            (G_t at channel N over gt_a_per_s_16, the table's at the chain's code) for
            N = 20 and 28; prints T_d and its centre at both (td_ps_chN,
@@ -393,6 +412,7 @@ class Bench:
         self.options = OPTIONS_COLD if self.temp < 0 else OPTIONS
         self.cells = read_ports(self.netlist.read_text())
         self.seconds = {}
+        self.bias = None       # the bias reference's operating point (bias_state), once measured
 
     def merge_cells(self):
         """Read the cells from now on from cells_merged.spice in the run folder: the
@@ -679,12 +699,14 @@ CHAIN_COLUMNS = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)", "v(pul)", "v(
                  "i(vicp)", "v(ref_in)", "v(ref_buf)"]
 
 
-def cycle_figures(data, vdd, k, sample_after_pul=False, t0=T0):
+def cycle_figures(data, vdd, k, sample_after_pul=False, t0=T0, t_ref=None):
     """One reference cycle k of a chain run: edges about refd, the pulses, the held levels.
 
-    t0: the deck's first reference edge (T0 unless the deck placed it later)."""
+    t0: the deck's first reference edge (T0 unless the deck placed it later); t_ref: this
+    cycle's own reference edge (the source's 50 % point, s), for a deck whose reference
+    periods differ (the ring chain), in place of t0 + k T_REF."""
     time = data["time"]
-    t_nom = t0 + k * T_REF
+    t_nom = t0 + k * T_REF if t_ref is None else t_ref
     refd = mm.first_crossing(time, data["v(refd)"], vdd / 2, True, t_nom, t_nom + 0.5e-9)
     ring = spice.crossings(time, data["v(ring)"], vdd / 2, rising=True)
     if ring.size == 0:
@@ -768,21 +790,41 @@ def channel_tag(n):
 
 def capture_ring(bench, curves, n=TOP_CHANNEL):
     """The loop's ring for the capture at channel n: {band, vctl, f, ic, rises (s after ren), duty,
-    step, settle, runs, period, start}.
+    step, settle, runs, period, start, line}.
 
     curves: the ring stage's {band: [f at VCTL]} (stand-in loads), read at the ends of
     bench loop's window for the band (loopring.pick_band); then the settling run and the
-    secant on the control voltage with the ring, the APD idle and the PAC's input cells
-    (loopring), whose last run gives the ring's rising edges after ren; start: the
-    model's ring_start_s from its first one (mm.ring_start, ren REN_AFTER_REF_BUF after
-    its ref_buf edge; refd's delay after ref_buf is added by the caller).
+    secant on the control voltage (loop_ring).
     """
-    target = n * F_REF
-    tag = channel_tag(n)
     lo, hi = loopring.BAND_VCTL
     f_lo = {b: float(np.interp(lo, VCTL, f)) for b, f in curves.items()}
     f_hi = {b: float(np.interp(hi, VCTL, f)) for b, f in curves.items()}
-    band, v, slope = loopring.pick_band(f_lo, f_hi, target)
+    band, v, slope = loopring.pick_band(f_lo, f_hi, n * F_REF)
+    return loop_ring(bench, band, v, n, slope)
+
+
+# The check runs of the loop's ring run to RING_LINE_END: their rising edges from
+# loopring.CHECK_FROM on give the straight line (loopring.edge_line) on which the ring
+# chain places its reference edges, up to some 45 ns out.
+RING_LINE_END = 6e-9
+
+
+def loop_ring(bench, band, v, n, slope=None):
+    """The loop's ring at channel n in `band`: {band, vctl, f, ic, rises (s after ren), duty, step,
+    settle, runs, period, n, start_after_ren, line}.
+
+    The settling run, then check runs with the ring, the APD idle and the PAC's input cells
+    (loopring), to RING_LINE_END: with slope (Hz/V), the secant on the control voltage from
+    v until the ring runs within loopring.PRESET_TOL of N x 250 MHz (the capture's ring);
+    without, one run at v as given (bench loop's preset control voltage). The last run
+    gives the ring's rising edges after ren, its duty, and line: its edges from
+    loopring.CHECK_FROM as a straight line in the deck's time (loopring.edge_line);
+    start_after_ren: the model's ring_start_s from its first edge (mm.ring_start, ren
+    REN_AFTER_REF_BUF after its ref_buf edge; refd's delay after ref_buf is added by the
+    caller).
+    """
+    target = n * F_REF
+    tag = channel_tag(n)
     step = min(bench.step, 1 / (CAPTURE_STEPS_A_CYCLE * target))
     nodes = loopring.inner_nodes(bench.netlist.read_text(), "ring")
     text, cols = loopring.settle_deck(bench.head(f"Eclap model bench: the capture's ring, band {band}, from power-up"),
@@ -794,13 +836,16 @@ def capture_ring(bench, curves, n=TOP_CHANNEL):
     def measure(vctl):
         last["k"] += 1
         name = f"capture_check{tag}{last['k']}" if tag else f"capture_check{last['k']}"
-        deck = loopring.check_deck(bench.head(f"Eclap model bench: the capture's ring at {vctl:.5f} V, APD idle"),
-                                   bench.x, band, vctl, ic, step, f"{name}.txt")
-        last["data"] = bench.run(name, deck, ["v(ring)"], t_end=loopring.CHECK_END)
+        deck = loopring.check_deck_long(bench.head(f"Eclap model bench: the capture's ring at {vctl:.5f} V, APD idle"),
+                                        bench.x, band, vctl, ic, step, f"{name}.txt", RING_LINE_END)
+        last["data"] = bench.run(name, deck, ["v(ring)"], t_end=RING_LINE_END)
         f = loopring.check_frequency(last["data"], bench.vdd)
         print(f"capture: N = {n}: ring band {band} at {vctl:.5f} V: {f / 1e9:.5f} GHz", flush=True)
         return f
-    vctl, f = loopring.secant(measure, v, slope, target)
+    if slope is None:
+        vctl, f = v, measure(v)
+    else:
+        vctl, f = loopring.secant(measure, v, slope, target)
     data = last["data"]
     rises = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2)
     falls = spice.crossings(data["time"], data["v(ring)"], bench.vdd / 2, rising=False)
@@ -808,7 +853,8 @@ def capture_ring(bench, curves, n=TOP_CHANNEL):
     after = rises - loopring.T_REN
     return {"band": band, "vctl": vctl, "f": f, "ic": ic, "rises": after, "duty": duty,
             "step": step, "settle": settle, "runs": last["k"] + 1, "period": 1 / target, "n": n,
-            "start_after_ren": mm.ring_start(after, 0.0, 0.0)}
+            "start_after_ren": mm.ring_start(after, 0.0, 0.0),
+            "line": loopring.edge_line(rises, loopring.CHECK_FROM)}
 
 
 def capture_ren(dt, timing, ring):
@@ -824,10 +870,10 @@ def capture_ren(dt, timing, ring):
     raise mm.MeasurementError(f"no ring start puts a settled ring edge {dt * 1e12:+.1f} ps from refd")
 
 
-def reference_front(bench, t0=T0):
+def reference_front(bench, t0=T0, source=None):
     """ref_in (a 250 MHz square through 200 ohm and a 10 fF pad, its first edge's 50 % point at
-    t0), refbuf and wingen on vdl (deck lines)."""
-    return [f"Vref refs 0 pulse(0 {{vdd}} {t0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
+    t0, or the source line `source` on node refs), refbuf and wingen on vdl (deck lines)."""
+    return [source or f"Vref refs 0 pulse(0 {{vdd}} {t0 - 25e-12:.6e} 50p 50p 1.95n 4n)",
             "Rref refs ref_in 200", "Cpad ref_in 0 10f",
             bench.x("rb", "refbuf", ref_in="ref_in", ref_buf="ref_buf", vdd="vdl", vss="0"),
             "Crb ref_buf 0 5f",
@@ -1027,58 +1073,50 @@ def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
     return tuple(out)
 
 
-def stage_chain(bench, timing, capture):
-    """The main path at offsets 0, +-GT_OFFSET and both saturated sides: one cycle each (and one to settle)."""
+CHAIN_NAMES = ["settle", "zero", "plus", "minus", "sat_hi", "sat_lo"]
+
+
+def stage_chain(bench, timing, capture, ring):
+    """The main path on the loop's ring at TOP_CHANNEL (ring: capture_ring's), code 16, icp held
+    at the ring's control voltage: one reference cycle at each of the offsets settle (0, not
+    measured: it settles the PAC), 0, +-GT_OFFSET and both saturated sides
+    (saturated_offsets: a ring edge outside the capture), by stage_ring_chain."""
     sat_lo, sat_hi = saturated_offsets(capture, timing["win"])
     offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET, sat_hi, sat_lo]
-    names = ["settle", "zero", "plus", "minus", "sat_hi", "sat_lo"]
-    t_stop = T0 + len(offsets) * T_REF - 0.1e-9
     code = 16 % 2 ** pac_bits(bench)
-    data = bench.run("chain", chain_deck(bench, "Eclap model bench: main path, one cycle an offset", "chain.txt",
-                                         len(offsets), code, t_stop, ring_times(offsets, timing), CHAIN_COLUMNS),
-                     CHAIN_COLUMNS, t_end=t_stop)
-    cycles = {}
-    for k, name in enumerate(names):
-        c = cycle_figures(data, bench.vdd, k)
-        if name in ("zero", "plus", "minus") and not c["captured"]:
-            raise mm.MeasurementError(f"chain: the ring edge at {c['dt'] * 1e12:+.1f} ps was not captured")
-        # the saturated cycles lie outside the capture (stage_capture: up - dn off its line);
-        # the APD may still pulse on both sides there (an early edge that raced the
-        # window's opening), so both pulses are not a failure
-        cycles[name] = c
+    cycles, _, placed = stage_ring_chain(bench, timing, ring, code, offsets, CHAIN_NAMES, ring["vctl"], "chain")
+    for name in ("zero", "plus", "minus"):
+        if not cycles[name]["captured"]:
+            raise mm.MeasurementError(f"chain: the ring edge at {cycles[name]['dt'] * 1e12:+.1f} ps was not captured")
+    # the saturated cycles lie outside the capture (stage_capture: up - dn off its line);
+    # the APD may still pulse on both sides there (an early edge that raced the window's
+    # opening), so both pulses are not a failure
     cycles["code"] = code
+    cycles["placed"] = placed
     return cycles
 
 
 CHANNEL_CHAIN_NAMES = ["settle", "zero", "plus", "minus"]
 
 
-def stage_chain_channel(bench, timing, n, vctl):
-    """The main path at channel n: its settling cycle, then offsets 0, +GT_OFFSET, -GT_OFFSET.
-
-    As stage_chain's first four cycles (code 16, the chain's code), but the ring's edges
-    one N x 250 MHz period apart (ring_times, ring_driver: its neighbours and its falling
-    edge) and icp held at vctl, the control voltage at which the capture's ring runs at
-    N x 250 MHz: the held levels of that channel, which the pump bank turns into G_t
-    there (channel_gt). The cycles' pump pulses give T_d and its centre at the channel.
+def stage_chain_channel(bench, timing, ring):
+    """The main path on the loop's ring at its channel (ring: capture_ring's at ring["n"]): its
+    settling cycle, then offsets 0, +GT_OFFSET, -GT_OFFSET (code 16, the chain's code), icp
+    held at the ring's control voltage, by stage_ring_chain: the held levels of that
+    channel, which the pump bank turns into G_t and the lock point there (channel_gt,
+    channel_lock). The cycles' pump pulses give T_d and its centre at the channel.
     """
-    period = 1 / (n * F_REF)
     offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET]
-    t_stop = T0 + len(offsets) * T_REF - 0.1e-9
     code = 16 % 2 ** pac_bits(bench)
-    name = f"chain{channel_tag(n)}"
-    data = bench.run(name, chain_deck(bench, f"Eclap model bench: main path at N = {n}, one cycle an offset",
-                                      f"{name}.txt", len(offsets), code, t_stop,
-                                      ring_times(offsets, timing, period), CHAIN_COLUMNS, icp_level=vctl,
-                                      period=period),
-                     CHAIN_COLUMNS, t_end=t_stop)
-    cycles = {}
-    for k, key in enumerate(CHANNEL_CHAIN_NAMES):
-        c = cycle_figures(data, bench.vdd, k)
-        if key != "settle" and not c["captured"]:
-            raise mm.MeasurementError(f"chain at N = {n}: the ring edge at {c['dt'] * 1e12:+.1f} ps was not captured")
-        cycles[key] = c
+    n = ring["n"]
+    cycles, _, placed = stage_ring_chain(bench, timing, ring, code, offsets, CHANNEL_CHAIN_NAMES, ring["vctl"],
+                                         f"chain{channel_tag(n)}")
+    for key in CHANNEL_CHAIN_NAMES[1:]:
+        if not cycles[key]["captured"]:
+            raise mm.MeasurementError(f"chain at N = {n}: the ring edge at {cycles[key]['dt'] * 1e12:+.1f} ps "
+                                      "was not captured")
     cycles["code"] = code
+    cycles["placed"] = placed
     return cycles
 
 
@@ -1092,10 +1130,84 @@ def channel_gt(cycles, charges, key):
     return slope / T_REF
 
 
+def channel_lock(cycles, charges, key):
+    """The lock point (s, ring minus refd) of a channel's chain: where the line through the
+    settled charges charges[(key, name)] at 'zero', 'plus', 'minus' crosses zero."""
+    names = ("zero", "plus", "minus")
+    return mm.zero_crossing([cycles[name]["dt"] for name in names], [charges[(key, name)] for name in names])
+
+
 def pulse_timing(cycles):
     """(T_d, its centre after refd), s: the mean over a chain's measured cycles' pump pulses."""
     pulses = [cycles[name]["pul"] for name in ("zero", "plus", "minus")]
     return (float(np.mean([b - a for a, b in pulses])), float(np.mean([(a + b) / 2 for a, b in pulses])))
+
+
+# ---------------------------------------------------------------- the main path on the loop's ring
+
+# The ring chain: the main path as chain_deck has it, its ring node the loop's own ring cell
+# running free (loop_ring: its band, control voltage, settled state and loads), one
+# reference cycle an offset, the reference's edges placed on the ring's edges
+# (loopring.reference_times) from the line of the ring's check run; cycle k's reference
+# edge lies within half a ring period of RING_CHAIN_T0 + k T_REF (ren at loopring.T_REN:
+# the ring has run some five periods by the first).
+RING_CHAIN_T0 = 1.0e-9
+# A cycle's measured offset may lie this share of the ring period from the one asked (the
+# APD's pull on the ring at each reference edge, the line's error); beyond it the
+# placement failed and the bench stops (the ring edge nearest refd may be another).
+PLACE_TOL = 0.05
+
+
+def ring_chain_deck(bench, title, data, ring, code, ref_times, t_stop, icp_level, columns):
+    """The main path on the loop's ring: ibias, refbuf (ref_in from a PWL source with a rising
+    50 % point at each of ref_times, through 200 ohm and 10 fF), wingen, the APD (refd also
+    into the aid PFD), the PAC at `code`, the pump into icp held at icp_level (V), the ring
+    cell in ring["band"] at ring["vctl"] from its settled state with the loads of
+    loopring.ring_lines, at ring["step"]. Supplies as chain_deck's."""
+    lines = [bench.head(title).rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             *reference_front(bench, source=loopring.reference_source(ref_times, T_REF)),
+             bench.x("apd", "apd", ref_buf="refd", ring="ring", win="win", up="up", dn="dn", vdd="vdl", vss="0"),
+             *aid_pfd_load(bench),
+             *code_sources("g", bits(code, pac_bits(bench))),
+             bench.x("pac", "pac", up="up", dn="dn", rst_pac="rst_pac", vbp="vbp", vp="vp", vn="vn", vdd="vdd",
+                     vss="0", **{f"g{i}": f"g{i}" for i in range(pac_bits(bench))}),
+             bench.x("pmp", "pump", vp="vp", vn="vn", pul="pul", pulb="pulb", icp="icp", vbn="vbn", vdd="vdd", vss="0"),
+             f"Vicp icp 0 {icp_level:.6f}"]
+    lines += loopring.ring_lines(bench.x, ring["band"], ring["vctl"], ring["ic"])
+    return "\n".join(lines) + "\n" + tran(ring["step"], t_stop, data, columns)
+
+
+def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name):
+    """The main path on the loop's ring, one reference cycle at each of offsets (s, ring minus
+    refd; names: their keys, in order), at gain code `code`, icp held at icp_level (V).
+
+    Returns ({name: the cycle's figures (cycle_figures)}, errors, placement): a cycle that
+    can't be measured is left out with its reason in errors, if its name starts with
+    "sweep" (a point of the real-number model's table only), else it fails the stage;
+    placement: [(name, asked, measured)] (s). A measured offset more than PLACE_TOL of the
+    ring period from the one asked fails the stage (mm.check_placement).
+    """
+    times = loopring.reference_times(ring["line"], offsets, timing["refd_delay"], RING_CHAIN_T0)
+    t_stop = times[-1] + T_REF - 0.1e-9
+    data = bench.run(name, ring_chain_deck(bench, f"Eclap model bench: the main path on the loop's ring, "
+                                                  f"N = {ring['n']}, one cycle an offset", f"{name}.txt", ring,
+                                           code, times, t_stop, icp_level, CHAIN_COLUMNS),
+                     CHAIN_COLUMNS, t_end=t_stop)
+    cycles, errors, placed = {}, [], []
+    for k, (key, dt) in enumerate(zip(names, offsets)):
+        try:
+            c = cycle_figures(data, bench.vdd, k, t_ref=times[k])
+        except mm.MeasurementError as error:
+            if not key.startswith("sweep"):
+                raise
+            errors.append(f"the main path's cycle at {dt * 1e12:+.1f} ps: {error}")
+            continue
+        placed.append((key, dt, c["dt"]))
+        cycles[key] = c
+    mm.check_placement(placed, ring["line"][1], PLACE_TOL)
+    return cycles, errors, placed
 
 
 # ---------------------------------------------------------------- the pump's window
@@ -1233,6 +1345,44 @@ def scale_bank(bank, chain, ref):
 
 # ---------------------------------------------------------------- pump bank
 
+def bias_state(bench):
+    """{node: V} of the bias reference at its operating point, ibias alone (en high, instance
+    xib as in the benches' decks): vbn, vbp and the cell's inner nodes (xib.<node>). Run
+    once a bench (deck bias_op) and kept on it."""
+    known = getattr(bench, "bias", None)
+    if known:
+        return known
+    inner = loopring.inner_nodes(bench.netlist.read_text(), "ibias")
+    names = ["vbn", "vbp"] + [f"xib.{node}" for node in inner]
+    lines = [bench.head("Eclap model bench: the bias reference's operating point").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             ".control", "op"]
+    for k, node in enumerate(names):
+        lines += [f"let b{k} = v({node})", f"echo \"bias {node} = $&b{k}\""]
+    lines += ["quit", ".endc", ".end"]
+    state = read_bias(bench.run("bias_op", "\n".join(lines) + "\n", None, op_stepping=True), names, bench.vdd)
+    bench.bias = state
+    return state
+
+
+def read_bias(log, names, vdd):
+    """{node: V} from the bias deck's log lines `bias NODE = V`; fails on a node not printed, a
+    value that is not a finite number, or vbn outside (0.1 V, vdd - 0.1 V) (a bias that is
+    not running)."""
+    state = {}
+    for node in names:
+        found = re.findall(rf"(?m)^bias {re.escape(node)} = (\S+)\s*$", log)
+        try:
+            state[node] = float(found[-1])
+        except (IndexError, ValueError):
+            raise mm.MeasurementError(f"the bias reference's operating point printed no value of {node}") from None
+        if not math.isfinite(state[node]):
+            raise mm.MeasurementError(f"the bias reference's operating point gave {node} = {state[node]}")
+    if not 0.1 < state["vbn"] < vdd - 0.1:
+        raise mm.MeasurementError(f"the bias reference is not running at its operating point: vbn {state['vbn']} V")
+    return state
+
+
 def stage_pump(bench, pairs, timing, icp_levels=None, name="pump", icp_level=ICP_LEVEL):
     """{key: charge (C) into icp in one settled reference cycle} for the pump fed DC levels (vp, vn).
 
@@ -1243,14 +1393,19 @@ def stage_pump(bench, pairs, timing, icp_levels=None, name="pump", icp_level=ICP
     voltage), or at icp_levels[key] (V) for a key that it names; the deck is written
     and run as NAME.sp. One pulse from the operating point; the charge is that of
     the pulse and its edges (to 0.4 ns after pul falls) plus the current at the
-    operating point over the rest of the reference period.
+    operating point over the rest of the reference period. The bias reference's nodes are
+    set (.nodeset) to its own operating point (bias_state): at ff, -40 C, the operating
+    point of ten copies from a cold start once ran into values that are not numbers and
+    failed (docs/failures/loop-pump-deck-singular-ff.md).
     """
+    bias = bias_state(bench)
     rise = 0.2e-9
     fall = rise + (timing["pul"][1] - timing["pul"][0])
     t_stop = fall + 0.45e-9
     lines = [bench.head("Eclap model bench: the pump fed held levels").rstrip("\n"),
              "Vdd vdd 0 {vdd}",
-             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             ".nodeset " + " ".join(f"v({node})={v:.6f}" for node, v in bias.items())]
     columns = []
     keys = list(pairs)
     for n, key in enumerate(keys):
@@ -1652,7 +1807,8 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     TOP_CHANNEL. measured: {"window": the pump's window (stage_window), "prechg_r":
     [source resistance of each code], "ring_start": s, "channels": {N: {"capture":
     (early, late), "div_delay": s, "gt_scale": G_t at N over the table's, at the
-    chain's code}}} for each of CHANNEL_ENDS.
+    chain's code}}} for each of CHANNEL_ENDS, "saturation": mm.saturated_charges's answer
+    for the chain's saturated cycles (their magnitudes and the early side's sign).
     """
     p = {"ring_points": len(VCTL)}
     for k, v in enumerate(VCTL):
@@ -1667,10 +1823,10 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["vctl_min_v"], p["vctl_max_v"] = window["lo"], window["hi"]
     for code, (gt, offset, q_hi, q_lo) in table.items():
         p[f"gt_a_per_s_{code}"] = gt
-    ref = chain["code"]
-    # the saturated charges of the chain's code: a late ring edge (up, q_sat_c) and an early
-    # one (down, q_sat_dn_c, its magnitude)
-    p["q_sat_c"], p["q_sat_dn_c"] = mm.saturated_charges(table[ref][2], table[ref][3])
+    # the saturated charges of the chain's code at the loop's control voltage at TOP_CHANNEL:
+    # a late ring edge (q_sat_c) and an early one (q_sat_dn_c), their magnitudes
+    sat = measured["saturation"]
+    p["q_sat_c"], p["q_sat_dn_c"] = sat["q_sat_c"], sat["q_sat_dn_c"]
     p["capture_early_s"], p["capture_late_s"] = capture
     # no window_early_s, window_late_s: the model reads no window (model/README.md); win's
     # edges are printed as figures only (win_open_ps, win_close_ps)
@@ -1688,7 +1844,7 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["r1_ohm"], p["c1_f"], p["c2_f"], p["r2_ohm"], p["c3_f"] = (filt[e] for e in LPF_ELEMENTS)
     # optional names, measured here. apd_outside_up: 1 if an early ring edge outside the
     # capture (the sat_lo cycle) gave a positive (up) charge
-    p["apd_outside_up"] = 1 if table[ref][3] > 0 else 0
+    p["apd_outside_up"] = sat["apd_outside_up"]
     p["pfd_offset_s"] = aid["pfd_offset"]
     p["pfd_rst_s"] = aid["pfd_rst"]
     p["refd_delay_s"] = timing["refd_after_ref_buf"]
@@ -1841,6 +1997,13 @@ def run_model_step(params_path, folder, extra):
         spice.print_figure(f"pm_sampled_deg_n{n}", loop[3])
         spice.print_figure(f"relock_us_n{n}", figures["relock_us"])
         spice.print_figure(f"coldstart_us_n{n}", figures["coldstart_us"])
+        # the aid loop's dead-zone edges from the lock point that the model's main path
+        # holds at this channel's chosen gain code (lock_offset_s_<code>, positive: outside it)
+        lock = params[f"lock_offset_s_{int(figures['gain'])}"]
+        early, late = mm.lock_margins(lock, params["dead_zone_s"], params["dead_zone_dn_s"])
+        spice.print_figure(f"lock_point_ps_n{n}", lock * 1e12)
+        spice.print_figure(f"dead_zone_lock_margin_early_ps_n{n}", early * 1e12)
+        spice.print_figure(f"dead_zone_lock_margin_late_ps_n{n}", late * 1e12)
         spice.print_figure(f"seconds_model_n{n}", seconds)
 
 
@@ -1872,20 +2035,21 @@ def loop_figures(loop_gain, params, n, figures, carry):
     return f_c / 1e6, pm, f_s / 1e6, pm_s, kvco
 
 
-def pump_carry(chain, charges):
+def pump_carry(chain, charges, key="chain"):
     """The pump's track-and-hold carry from the chain: 1 - (first cycle's step) / (settled step).
 
     The chain's cycle 'plus' follows 'zero': its own charge (the first cycle at +GT_OFFSET)
     rose from the settled charge at zero by 1 - carry of the settled step (loop_gain's
-    hold model H = (1 - carry) / (1 - carry z^-1)).
+    hold model H = (1 - carry) / (1 - carry z^-1)). charges[(key, name)]: the settled
+    charges with icp where the chain held it.
     """
     first = chain["plus"].get("q_cycle")
     if first is None:
         raise mm.MeasurementError("the chain has no charge for its cycle 'plus'")
-    step = charges[("chain", "plus")] - charges[("chain", "zero")]
+    step = charges[(key, "plus")] - charges[(key, "zero")]
     if not step > 0:
         raise mm.MeasurementError("the settled charge does not rise from the offset 0 to +GT_OFFSET")
-    carry = 1 - (first - charges[("chain", "zero")]) / step
+    carry = 1 - (first - charges[(key, "zero")]) / step
     if not 0 <= carry < 1:
         raise mm.MeasurementError(f"the pump's track-and-hold carry {carry:.3f} is not in [0, 1)")
     return carry
@@ -1893,13 +2057,15 @@ def pump_carry(chain, charges):
 
 # ---------------------------------------------------------------- the channels' figures
 
-def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, divs, aid, timing):
+def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, divs, aid, timing, lock_ch, sat):
     """{name: value} of the figures behind the new parameters, in the units their names give.
 
     window: stage_window's; prechg_r: each code's source resistance; rings, captures,
     chains, divs: by channel (capture_ring, stage_capture's (early, late, runs, line,
     wrong), the chain's cycles, stage_div's (delay, ratio)); gt_ch: G_t at each channel
-    (A/s); gt_ref: the table's G_t at the chain's code.
+    (A/s); gt_ref: the table's G_t at the chain's code; lock_ch: the main path's lock
+    point at each channel (s, channel_lock); sat: (late charge, early charge, C, at
+    TOP_CHANNEL's control voltage, and mm.saturated_charges's answer).
     """
     out = {"pump_window_lo_v": window["lo"], "pump_window_hi_v": window["hi"],
            "pump_window_share_pct": PUMP_SHARE * 100,
@@ -1929,6 +2095,14 @@ def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, di
                     f"gt_na_ps_ch{n}": gt_ch[n] * 1e-3, f"gt_scale_pct_ch{n}": (gt_ch[n] / gt_ref - 1) * 100,
                     f"td_ps_ch{n}": td * 1e12, f"pump_delay_ps_ch{n}": centre * 1e12,
                     f"div_delay_ps_ch{n}": divs[n][0] * 1e12, f"div_ratio_ch{n}": divs[n][1]})
+        # the main path's lock point on the loop's ring at the chain's code, and each edge of
+        # the aid loop's dead zone from it (positive: outside it)
+        lock_early, lock_late = mm.lock_margins(lock_ch[n], aid["dz_up"], aid["dz_dn"])
+        placed = chains[n]["placed"]
+        out.update({f"lock_point_ps_ch{n}": lock_ch[n] * 1e12,
+                    f"dead_zone_lock_margin_early_ps_ch{n}": lock_early * 1e12,
+                    f"dead_zone_lock_margin_late_ps_ch{n}": lock_late * 1e12,
+                    f"chain_place_worst_ps_ch{n}": max((m - a for _, a, m in placed), key=abs) * 1e12})
         for name in ("zero", "plus", "minus"):
             c = chains[n][name]
             out[f"chain_dt_ps_{name}_ch{n}"] = c["dt"] * 1e12
@@ -1937,6 +2111,11 @@ def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, di
         for dt, up, dn in wrong:
             print(f"capture: N = {n}: wrong sign at {dt * 1e12:+.2f} ps from refd: up {up * 1e12:.1f} ps, "
                   f"dn {dn * 1e12:.1f} ps", flush=True)
+    # the saturated cycles at TOP_CHANNEL's control voltage, signed, with their signs
+    q_late, q_early, answer = sat
+    out.update({"q_sat_late_fc": q_late * 1e15, "q_sat_early_fc": q_early * 1e15,
+                "q_sat_late_sign": answer["late_sign"], "q_sat_early_sign": answer["early_sign"],
+                "q_sat_signs_untaken": len(answer["untaken"])})
     return out
 
 
@@ -1960,7 +2139,7 @@ def main():
     lo, hi, runs, line, wrong = captures[TOP_CHANNEL] = stage_capture(bench, timing, ring)
     print(f"capture: {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps about refd; up - dn = {line[0]:.3f} x dt "
           f"{line[1] * 1e12:+.2f} ps inside it", flush=True)
-    chain = stage_chain(bench, timing, (lo, hi))
+    chain = stage_chain(bench, timing, (lo, hi), ring)
     bank = stage_pac(bench, chain, timing)
     ref = chain["code"]
     levels, scales = scale_bank(bank, chain, ref)
@@ -1990,25 +2169,32 @@ def main():
     print(f"capture: N = {LOW_CHANNEL}: the loop's ring in band {ring['band']} at {ring['vctl']:.5f} V, "
           f"{ring['f'] / 1e9:.5f} GHz, duty {ring['duty']:.4f}", flush=True)
     captures[LOW_CHANNEL] = stage_capture(bench, timing, ring)
-    chains = {TOP_CHANNEL: chain,
-              LOW_CHANNEL: stage_chain_channel(bench, timing, LOW_CHANNEL, rings[LOW_CHANNEL]["vctl"])}
+    chains = {TOP_CHANNEL: chain, LOW_CHANNEL: stage_chain_channel(bench, timing, rings[LOW_CHANNEL])}
+    # the pump fed each channel's held levels with icp at that channel's control voltage:
+    # G_t and the lock point there, and at TOP_CHANNEL the saturated cycles and the carry
     ch_pairs, ch_icp = {}, {}
     for n in CHANNEL_ENDS:
-        for name in ("zero", "plus", "minus"):
+        for name in ("zero", "plus", "minus") + (("sat_hi", "sat_lo") if n == TOP_CHANNEL else ()):
             ch_pairs[(f"ch{n}", name)] = (chains[n][name]["vp"], chains[n][name]["vn"])
             ch_icp[(f"ch{n}", name)] = rings[n]["vctl"]
     ch_charges = stage_pump(bench, ch_pairs, timing, ch_icp, name="pump_ch")
     gt_ch = {n: channel_gt(chains[n], ch_charges, f"ch{n}") for n in CHANNEL_ENDS}
+    lock_ch = {n: channel_lock(chains[n], ch_charges, f"ch{n}") for n in CHANNEL_ENDS}
+    top = f"ch{TOP_CHANNEL}"
+    saturation = mm.saturated_charges(ch_charges[(top, "sat_hi")], ch_charges[(top, "sat_lo")])
+    for note in saturation["untaken"]:
+        print(f"model: a sign the model cannot take: {note}", flush=True)
     divs[LOW_CHANNEL] = stage_div(bench, LOW_CHANNEL)
     channels = {n: {"capture": captures[n][:2], "div_delay": divs[n][0], "gt_scale": gt_ch[n] / table[ref][0],
                     "ring_start": mm.ring_start(rings[n]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
                 for n in CHANNEL_ENDS}
-    more = {"window": window, "prechg_r": prechg_r, "channels": channels,
+    more = {"window": window, "prechg_r": prechg_r, "channels": channels, "saturation": saturation,
             "ring_start": mm.ring_start(rings[TOP_CHANNEL]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
     params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, divs[TOP_CHANNEL][0], aid, more)
     path = bench.folder / "model_params.txt"
     write_parameter_file(path, params)
-    extra = channel_figures(window, prechg_r, rings, captures, chains, gt_ch, table[ref][0], divs, aid, timing)
+    extra = channel_figures(window, prechg_r, rings, captures, chains, gt_ch, table[ref][0], divs, aid, timing,
+                            lock_ch, (ch_charges[(top, "sat_hi")], ch_charges[(top, "sat_lo")], saturation))
     report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong, extra)
     ring = rings[TOP_CHANNEL]
     for name, value in (("capture_ring_band", ring["band"]), ("capture_ring_vctl_v", ring["vctl"]),
@@ -2019,7 +2205,7 @@ def main():
         spice.print_figure(name, value)
     print(f"model: parameters written to {path}", flush=True)
     wires = lpf_wire_loads(bench.netlist.read_text(), filt)
-    extra = {"pump_carry": pump_carry(chain, charges), "lpf_cw_n1_f": wires.get("n1", 0.0),
+    extra = {"pump_carry": pump_carry(chain, ch_charges, top), "lpf_cw_n1_f": wires.get("n1", 0.0),
              "lpf_cw_vctl_f": wires.get("vctl", 0.0), "lpf_cw_icp_f": wires.get("icp", 0.0)}
     run_model_step(path, bench.folder, extra)
     return 0

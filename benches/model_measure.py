@@ -241,6 +241,30 @@ def ring_edge_after(edges, t):
     return float(before[-1])
 
 
+
+def check_placement(placed, period, share):
+    """Fail unless every cycle's measured offset lies within share of the ring's period of the
+    one asked. placed: [(name, asked, measured)] (s); period: the ring's (s). Returns the
+    largest miss (s, signed: measured - asked)."""
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise MeasurementError(f"the ring's period {period} is not a positive number")
+    if not 0 < share < 0.5:
+        raise MeasurementError(f"the placement's share {share} is not between 0 and 0.5")
+    if not placed:
+        raise MeasurementError("no cycle was placed")
+    worst = 0.0
+    for name, asked, measured in placed:
+        if not (math.isfinite(asked) and math.isfinite(measured)):
+            raise MeasurementError(f"cycle {name}: an offset that is not finite")
+        miss = measured - asked
+        if abs(miss) > share * period:
+            raise MeasurementError(f"cycle {name}: the ring edge lies {measured * 1e12:+.2f} ps from refd, "
+                                   f"{miss * 1e12:+.2f} ps from the {asked * 1e12:+.2f} ps asked "
+                                   f"(beyond {share * period * 1e12:.1f} ps)")
+        if abs(miss) > abs(worst):
+            worst = miss
+    return worst
+
 # ---------------------------------------------------------------- the pump's window, the precharge, the start
 
 def read_sweep(path, names, scale="v-sweep"):
@@ -371,20 +395,44 @@ def ring_start(rises_after_ren, ren_after_ref_buf, refd_after_ref_buf, limit=4e-
 
 
 def saturated_charges(q_late, q_early):
-    """(up side, down side's magnitude), C: the saturated charges of a late and an early ring edge.
+    """The saturated charges of a late and an early ring edge outside the capture, with the
+    signs that the circuit gave: {"q_sat_c", "q_sat_dn_c", "late_sign", "early_sign",
+    "apd_outside_up", "untaken"}.
 
-    q_late: the net charge of a cycle whose ring edge lies late, outside the capture
-    (the up side: it must source, positive); q_early: that of an early edge (the down
-    side), given as its magnitude. Fails on a value that is not finite, a late charge
-    that is not positive, or an early charge of zero.
+    q_late: the net charge (C) of a cycle whose ring edge lies late, outside the capture;
+    q_early: that of an early edge. q_sat_c, q_sat_dn_c: their magnitudes, as the model
+    takes them; apd_outside_up 1 if the early edge gave a positive (up) charge, else 0.
+    The model gives a late edge outside the capture +q_sat_c whatever the circuit gives:
+    a negative late charge is a sign it cannot take, listed in untaken (the reason as
+    text), not a failure. Fails on a value that is not finite and on a charge of zero.
     """
     if not all(isinstance(q, (int, float)) and math.isfinite(q) for q in (q_late, q_early)):
         raise MeasurementError("the saturated charges are not two finite numbers")
-    if not q_late > 0:
-        raise MeasurementError(f"a late ring edge gave {q_late * 1e15:.3f} fC: the up side does not source")
-    if q_early == 0:
-        raise MeasurementError("an early ring edge gave no charge")
-    return float(q_late), float(abs(q_early))
+    if q_late == 0 or q_early == 0:
+        raise MeasurementError(f"a saturated cycle gave no charge (late {q_late:g} C, early {q_early:g} C)")
+    untaken = []
+    if q_late < 0:
+        untaken.append(f"a late ring edge outside the capture gave {q_late * 1e15:+.3f} fC (the down side's sign); "
+                       "the model gives +q_sat_c there")
+    return {"q_sat_c": float(abs(q_late)), "q_sat_dn_c": float(abs(q_early)),
+            "late_sign": 1 if q_late > 0 else -1, "early_sign": 1 if q_early > 0 else -1,
+            "apd_outside_up": 1 if q_early > 0 else 0, "untaken": untaken}
+
+
+def lock_margins(lock, dz_up, dz_dn):
+    """(early margin, late margin), s: how far each edge of the aid loop's dead zone lies from
+    the main path's lock point, outward (positive: the edge lies outside the lock point).
+
+    lock: the lock point (s, ring minus refd); dz_up, dz_dn > 0: the dead zone's magnitude
+    on the late side (upd) and the early side (dnd), about refd. Late margin = dz_up -
+    lock; early margin = lock + dz_dn.
+    """
+    values = (lock, dz_up, dz_dn)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise MeasurementError("the lock margins need three finite numbers")
+    if not (dz_up > 0 and dz_dn > 0):
+        raise MeasurementError("a dead zone must be a positive magnitude")
+    return lock + dz_dn, dz_up - lock
 
 
 # ---------------------------------------------------------------- the parameter file

@@ -134,3 +134,58 @@ def test_tran_lines():
     text = loopring.tran(2.836e-12, 1e-9, "x.txt", ["v(ring)"], uic=True)
     assert ".tran 2.836000e-12 1.000000e-09 0 2.836000e-12 uic" in text
     assert "method=trap" in text and "wrdata x.txt v(ring)" in text
+
+
+def test_edge_line_known_train_and_garbled():
+    rises = 0.35e-9 + np.arange(40) * 142.857e-12
+    t_a, period = loopring.edge_line(rises, 0.8e-9)
+    first = rises[rises > 0.8e-9][0]
+    assert period == pytest.approx(142.857e-12, rel=1e-9)
+    assert t_a == pytest.approx(first, abs=1e-16)             # edge 0 is the first after t_from
+    with pytest.raises(spice.SimulationError):
+        loopring.edge_line(rises[:6], 0.8e-9)                 # two edges after t_from
+    with pytest.raises(spice.SimulationError):
+        loopring.edge_line(np.delete(rises, 20), 0.8e-9)      # a missing edge
+
+
+def test_reference_times_put_refd_at_each_offset_before_a_ring_edge():
+    period = 1 / 7e9
+    line = (0.9e-9, period)
+    refd_delay = 69e-12
+    offsets = [0.0, 10e-12, -10e-12, 0.45 * period, -0.45 * period, 30e-12]
+    times = loopring.reference_times(line, offsets, refd_delay, 1.0e-9)
+    for k, (t, dt) in enumerate(zip(times, offsets)):
+        refd = t + refd_delay
+        ring = line[0] + np.arange(400) * period
+        near = ring[np.argmin(np.abs(ring - refd))]
+        assert near - refd == pytest.approx(dt, abs=1e-16)    # ring late by dt: not -dt
+        # each cycle within half a ring period of its nominal place
+        assert abs(refd - (1.0e-9 + k * 4e-9 + refd_delay)) <= period / 2 + 1e-15
+    # the sign: a late offset puts refd earlier against the same ring edge
+    a = loopring.reference_times(line, [10e-12], refd_delay, 1.0e-9)[0]
+    b = loopring.reference_times(line, [-10e-12], refd_delay, 1.0e-9)[0]
+    assert a < b
+    with pytest.raises(spice.SimulationError):
+        loopring.reference_times(line, [0.6 * period], refd_delay, 1.0e-9)   # past half a period
+    with pytest.raises(spice.SimulationError):
+        loopring.reference_times((5e-9, period), [0.0], refd_delay, 1.0e-9)  # before the line's edges
+    with pytest.raises(spice.SimulationError):
+        loopring.reference_times((0.9e-9, 0.0), [0.0], refd_delay, 1.0e-9)
+
+
+def test_reference_source_line():
+    line = loopring.reference_source([1.0e-9, 4.98e-9])
+    assert line.startswith("Vref refs 0 pwl(0 0 ")
+    assert "9.750000000e-10 0 1.025000000e-09 {vdd}" in line
+    assert "2.975000000e-09 {vdd} 3.025000000e-09 0" in line
+    assert "4.955000000e-09 0 5.005000000e-09 {vdd}" in line
+    with pytest.raises(spice.SimulationError):
+        loopring.reference_source([1.0e-9, 2.5e-9])
+    with pytest.raises(spice.SimulationError):
+        loopring.reference_source([0.01e-9])
+
+
+def test_check_deck_long_runs_to_its_end():
+    text = loopring.check_deck_long("* head\n", instance, 3, 0.3, None, 2.836e-12, "c.txt", 6e-9)
+    assert ".tran 2.836000e-12 6.000000e-09 0 2.836000e-12" in text
+    assert f"{loopring.CHECK_END:.6e}" not in text.split(".tran")[1]

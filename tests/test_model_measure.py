@@ -340,7 +340,8 @@ def test_parameter_names_are_the_model_files():
     aid = {"dz_up": 80e-12, "dz_dn": 84e-12, "i_up": 18e-6, "i_dn": 19e-6, "pfd_offset": 1e-12, "pfd_rst": 44e-12}
     measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3, 9e3, 7e3], "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.98},
-                             28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.01}}}
+                             28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.01}},
+                "saturation": mm.saturated_charges(2.8e-15, 2.9e-15)}
     p = model.parameters(curves, timing, (-38e-12, 36e-12), chain, table, filt, [0.2 + 0.02 * k for k in range(16)],
                          62e-12, aid, measured)
     required = ({"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s", "capture_late_s",
@@ -556,3 +557,22 @@ def test_capture_margins_by_side():
 def test_capture_margins_reject_garbled_input(args):
     with pytest.raises(mm.MeasurementError):
         mm.capture_margins(*args)
+
+
+def test_check_placement_within_and_beyond_its_share():
+    period = 1 / 7e9
+    rows = [("zero", 0.0, 0.4e-12), ("plus", 10e-12, 9.1e-12), ("far", 64e-12, 66e-12)]
+    assert mm.check_placement(rows, period, 0.05) == pytest.approx(2e-12)
+    # the largest miss by magnitude, whichever sign and order
+    assert mm.check_placement(rows[::-1] + [("x", 0.0, -3e-12)], period, 0.05) == pytest.approx(-3e-12)
+    # the nearest edge is another one (a whole period off) or the edge drifted past the share
+    with pytest.raises(mm.MeasurementError):
+        mm.check_placement([("far", 64e-12, 64e-12 - period)], period, 0.05)
+    with pytest.raises(mm.MeasurementError):
+        mm.check_placement([("far", 64e-12, 72e-12)], period, 0.05)
+    with pytest.raises(mm.MeasurementError):
+        mm.check_placement([], period, 0.05)
+    with pytest.raises(mm.MeasurementError):
+        mm.check_placement([("zero", 0.0, float("nan"))], period, 0.05)
+    with pytest.raises(mm.MeasurementError):
+        mm.check_placement(rows, -period, 0.05)

@@ -213,14 +213,42 @@ def test_ring_start_from_refd():
 
 
 def test_saturated_charges_by_side():
-    assert mm.saturated_charges(0.78e-15, -1.20e-15) == (0.78e-15, 1.20e-15)
-    assert mm.saturated_charges(1.69e-15, -0.96e-15) == (1.69e-15, 0.96e-15)   # the other side larger
-    with pytest.raises(mm.MeasurementError):
-        mm.saturated_charges(-0.78e-15, 1.20e-15)         # swapped: the late side sinks
+    sat = mm.saturated_charges(0.78e-15, -1.20e-15)
+    assert (sat["q_sat_c"], sat["q_sat_dn_c"]) == (0.78e-15, 1.20e-15)
+    assert (sat["late_sign"], sat["early_sign"], sat["apd_outside_up"]) == (1, -1, 0) and sat["untaken"] == []
+    sat = mm.saturated_charges(1.69e-15, -0.96e-15)                        # the other side larger
+    assert (sat["q_sat_c"], sat["q_sat_dn_c"]) == (1.69e-15, 0.96e-15)
+    # the late side sinks (the down side's sign): its magnitude, its sign, and a note that
+    # the model can't take it, not a failure
+    sat = mm.saturated_charges(-2.259e-15, -1.116e-15)
+    assert (sat["q_sat_c"], sat["q_sat_dn_c"]) == (2.259e-15, 1.116e-15)
+    assert sat["late_sign"] == -1 and sat["early_sign"] == -1 and len(sat["untaken"]) == 1
+    assert "-2.259 fC" in sat["untaken"][0]
+    # an early edge that gives up: apd_outside_up, a sign the model takes
+    sat = mm.saturated_charges(0.78e-15, 1.20e-15)
+    assert sat["apd_outside_up"] == 1 and sat["early_sign"] == 1 and sat["untaken"] == []
     with pytest.raises(mm.MeasurementError):
         mm.saturated_charges(0.78e-15, 0.0)
     with pytest.raises(mm.MeasurementError):
+        mm.saturated_charges(0.0, -1e-15)
+    with pytest.raises(mm.MeasurementError):
         mm.saturated_charges(None, -1e-15)
+    with pytest.raises(mm.MeasurementError):
+        mm.saturated_charges(float("nan"), -1e-15)
+
+
+def test_lock_margins_by_side():
+    # lock point 5.1 ps early; dead zone 9.8 ps late, 33 ps early about refd
+    early, late = mm.lock_margins(-5.1e-12, 9.8e-12, 33e-12)
+    assert early == pytest.approx(27.9e-12) and late == pytest.approx(14.9e-12)
+    # a late lock point: the late edge nearer, the early one further
+    early, late = mm.lock_margins(+3.9e-12, 9.8e-12, 33e-12)
+    assert early == pytest.approx(36.9e-12) and late == pytest.approx(5.9e-12)
+    # the late edge inside the lock point: a negative margin, not a failure
+    assert mm.lock_margins(12e-12, 9.8e-12, 33e-12)[1] == pytest.approx(-2.2e-12)
+    for bad in ((None, 9.8e-12, 33e-12), (0.0, -9.8e-12, 33e-12), (0.0, 9.8e-12, 0.0), (float("inf"), 1e-12, 1e-12)):
+        with pytest.raises(mm.MeasurementError):
+            mm.lock_margins(*bad)
 
 
 def test_channel_gt_and_pulse_timing():
@@ -293,7 +321,8 @@ def params_inputs():
     aid = {"dz_up": 17e-12, "dz_dn": 27e-12, "i_up": 67e-6, "i_dn": 75e-6, "pfd_offset": 1e-12, "pfd_rst": 46e-12}
     measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3], "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.99},
-                             28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.0}}}
+                             28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.0}},
+                "saturation": mm.saturated_charges(0.8e-15, -1.2e-15)}
     return [curves, timing, (-42e-12, 42e-12), {"code": 16}, table, filt, [0.2 + 0.02 * k for k in range(16)],
             62e-12, aid, measured]
 

@@ -1,0 +1,203 @@
+"""Known answers for the main path on the loop's own ring (benches/model.py, stage_ring_chain and
+its users in bench model and bench loop), no simulator."""
+
+import numpy as np
+import pytest
+
+import loop
+import loopring
+import model
+import model_measure as mm
+import spice
+
+VDD = 0.7
+PERIOD = 1 / 7e9
+LINE = (0.93e-9, PERIOD)          # the ring's rising edges in the deck's time
+REFD_DELAY = 69e-12
+
+CELLS = {"ibias": ["en", "vbn", "vbp", "vdd", "vss"], "refbuf": ["ref_in", "ref_buf", "vdd", "vss"],
+         "wingen": ["ref_buf", "vc", "win", "refd", "pul", "pulb", "rst_pac", "pg", "vdd", "vss"],
+         "apd": ["ref_buf", "ring", "win", "up", "dn", "vdd", "vss"],
+         "pfd": ["ref_buf", "div", "en", "up2", "dn2", "vdd", "vss"],
+         "pac": ["up", "dn", "rst_pac", "g0", "g1", "g2", "g3", "g4", "vbp", "vp", "vn", "vdd", "vss"],
+         "pump": ["vp", "vn", "pul", "pulb", "icp", "vbn", "vdd", "vss"],
+         "ring": ["vctl", "b0", "b1", "b2", "b3", "ren", "ring", "vdd", "vss"],
+         "outbuf": ["ring", "clk_out", "vdd", "vss"]}
+
+
+class FakeBench:
+    """Deck text from the real line builders; runs nothing (run returns the deck's text)."""
+    vdd = VDD
+    cells = CELLS
+
+    def __init__(self):
+        self.decks = {}
+
+    def head(self, title, options=None):
+        return f"* {title}\n.options rshunt=1e12\n"
+
+    def x(self, name, cell, **nets):
+        return model.instance(CELLS, name, cell, nets)
+
+    def run(self, name, text, columns, t_end=None, op_stepping=True):
+        self.decks[name] = text
+        return {"text": text}
+
+
+def ring(n=28, vctl=0.29):
+    return {"band": 3, "vctl": vctl, "ic": {"n1": 0.68, "d10": 0.39}, "step": 2.836e-12, "line": LINE, "n": n,
+            "f": 1 / LINE[1], "duty": 0.504}
+
+
+def nearest_offset(t_ref, miss=0.0):
+    """The ring edge nearest refd (the line's), minus refd: what a cycle measures."""
+    refd = t_ref + REFD_DELAY
+    edges = LINE[0] + np.arange(500) * LINE[1]
+    return float(edges[np.argmin(np.abs(edges - refd))] - refd) + miss
+
+
+def test_ring_chain_deck_holds_the_loops_ring_and_the_placed_reference():
+    times = loopring.reference_times(LINE, [0.0, 10e-12], REFD_DELAY, model.RING_CHAIN_T0)
+    text = model.ring_chain_deck(FakeBench(), "t", "d.txt", ring(), 11, times, 9e-9, 0.2904, model.CHAIN_COLUMNS)
+    assert "Vref refs 0 pwl(0 0 " in text and "pulse(" not in text.split("Vref")[1].split("\n")[0]
+    assert f"{times[1] - 25e-12:.9e} 0 {times[1] + 25e-12:.9e} {{vdd}}" in text
+    assert "xring vctl b0 b1 b2 b3 ren ring vdd 0 ring" in text          # the ring cell drives the ring node
+    assert "Vrg " not in text                                             # no ideal source on the ring node
+    assert "Vicp icp 0 0.290400" in text
+    assert ".ic v(xring.n1)=0.680000 v(xring.d10)=0.390000" in text
+    assert ".tran 2.836000e-12 9.000000e-09 0 2.836000e-12" in text
+    # gain code 11 = 01011: g0, g1, g3 high
+    assert "Vg0 g0s 0 {vdd}" in text and "Vg2 g2s 0 0" in text and "Vg3 g3s 0 {vdd}" in text
+
+
+def test_cycle_figures_takes_the_cycles_own_reference_edge():
+    from test_model_measure import chain_cycle
+    t_ref = model.T0 + 0.6e-9
+    data = chain_cycle(10e-12, 48e-12, 38e-12, 0.427, 0.397, t_refd=t_ref + 100e-12)
+    with pytest.raises(mm.MeasurementError):
+        model.cycle_figures(data, VDD, 0)                     # no refd within 0.5 ns of T0
+    c = model.cycle_figures(data, VDD, 0, t_ref=t_ref)
+    assert c["refd"] == pytest.approx(t_ref + 100e-12, abs=0.1e-12)
+    assert c["dt"] == pytest.approx(10e-12, abs=0.05e-12)
+
+
+def run_stage(monkeypatch, names, offsets, miss=None, broken=()):
+    """stage_ring_chain with cycle_figures standing in: each cycle measures the line's edge
+    nearest its refd (plus miss[name]); a cycle named in broken raises."""
+    seen = {}
+
+    def figures(data, vdd, k, sample_after_pul=False, t0=model.T0, t_ref=None):
+        name = names[k]
+        if name in broken:
+            raise mm.MeasurementError("no pump pulse")
+        seen[name] = t_ref
+        dt = nearest_offset(t_ref, (miss or {}).get(name, 0.0))
+        return {"dt": dt, "captured": True, "vp": 0.4, "vn": 0.4, "refd": t_ref + REFD_DELAY}
+
+    monkeypatch.setattr(model, "cycle_figures", figures)
+    bench = FakeBench()
+    out = model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY}, ring(), 16, offsets, names, 0.29, "chain_x")
+    return out, seen, bench
+
+
+def test_stage_ring_chain_places_and_measures_every_offset(monkeypatch):
+    names = ["settle", "zero", "plus", "minus", "sweep0", "sweep1"]
+    offsets = [0.0, 0.0, 10e-12, -10e-12, 0.45 * PERIOD, -0.45 * PERIOD]
+    (cycles, errors, placed), seen, bench = run_stage(monkeypatch, names, offsets)
+    assert errors == [] and list(cycles) == names
+    for (name, asked, measured), dt in zip(placed, offsets):
+        assert asked == dt and measured == pytest.approx(dt, abs=1e-16)   # not -dt: ring late is +
+    # each cycle's own reference edge, in order, about one reference period apart
+    gaps = np.diff([seen[name] for name in names])
+    assert np.all(np.abs(gaps - model.T_REF) <= PERIOD)
+    assert "Vref refs 0 pwl(" in bench.decks["chain_x"]
+
+
+def test_stage_ring_chain_keeps_a_sweep_cycle_out_and_fails_on_a_main_one(monkeypatch):
+    names = ["settle", "zero", "plus", "minus", "sweep0"]
+    offsets = [0.0, 0.0, 10e-12, -10e-12, 30e-12]
+    (cycles, errors, placed), _, _ = run_stage(monkeypatch, names, offsets, broken=("sweep0",))
+    assert "sweep0" not in cycles and len(errors) == 1 and "+30.0 ps" in errors[0]
+    with pytest.raises(mm.MeasurementError):
+        run_stage(monkeypatch, names, offsets, broken=("plus",))
+
+
+def test_stage_ring_chain_fails_on_an_edge_placed_too_far(monkeypatch):
+    names = ["settle", "zero", "plus", "minus"]
+    offsets = [0.0, 0.0, 10e-12, -10e-12]
+    run_stage(monkeypatch, names, offsets, miss={"plus": 0.04 * PERIOD})        # within 5 %
+    with pytest.raises(mm.MeasurementError):
+        run_stage(monkeypatch, names, offsets, miss={"plus": 0.06 * PERIOD})
+    with pytest.raises(mm.MeasurementError):
+        run_stage(monkeypatch, names, offsets, miss={"minus": -PERIOD})         # the next edge
+
+
+def test_bench_models_chains_on_the_loops_ring(monkeypatch):
+    calls = []
+
+    def stage(bench, timing, ring_, code, offsets, names, icp_level, name):
+        calls.append((name, list(names), list(offsets), icp_level, code))
+        return ({k: {"dt": o, "captured": True} for k, o in zip(names, offsets)}, [],
+                [(k, o, o) for k, o in zip(names, offsets)])
+
+    monkeypatch.setattr(model, "stage_ring_chain", stage)
+    timing = {"refd_delay": REFD_DELAY, "win": (-45e-12, 48e-12)}
+    bench = FakeBench()
+    chain = model.stage_chain(bench, timing, (-40e-12, 41e-12), ring(28, 0.2904))
+    name, names, offsets, icp, code = calls[-1]
+    assert name == "chain" and names == model.CHAIN_NAMES and code == 16
+    assert icp == 0.2904                                      # the loop's control voltage, not 0.35 V
+    assert offsets[4] == pytest.approx(44.5e-12) and offsets[5] == pytest.approx(-42.5e-12)
+    assert chain["code"] == 16 and len(chain["placed"]) == 6
+    low = model.stage_chain_channel(bench, timing, ring(20, 0.2805))
+    name, names, offsets, icp, code = calls[-1]
+    assert name == "chain_ch20" and names == model.CHANNEL_CHAIN_NAMES and icp == 0.2805
+    assert low["code"] == 16
+
+
+def test_channel_lock_and_carry_by_key():
+    cycles = {"zero": {"dt": 0.5e-12, "q_cycle": None}, "plus": {"dt": 10.5e-12}, "minus": {"dt": -9.5e-12}}
+    gt = 7.4e3
+    lock = -5.1e-12
+    charges = {("ch28", name): gt * model.T_REF * (c["dt"] - lock) for name, c in cycles.items()}
+    assert model.channel_lock(cycles, charges, "ch28") == pytest.approx(lock, abs=1e-16)
+    assert model.channel_lock(cycles, {k: -q for k, q in charges.items()}, "ch28") == pytest.approx(lock, abs=1e-16)
+    # the carry from the chain's own cycle 'plus' against the settled charges of that key
+    step = charges[("ch28", "plus")] - charges[("ch28", "zero")]
+    cycles["plus"]["q_cycle"] = charges[("ch28", "zero")] + 0.72 * step
+    assert model.pump_carry(cycles, charges, "ch28") == pytest.approx(0.28)
+    with pytest.raises(KeyError):
+        model.pump_carry(cycles, charges)                     # no settled charges under "chain"
+
+
+def test_loop_main_path_chain_on_the_presets_ring(monkeypatch):
+    got = {}
+
+    def loop_ring(bench, band, v, n, slope=None):
+        got["ring"] = (band, v, n, slope)
+        return dict(ring(n, v), f=6.99e9)
+
+    def stage(bench, timing, ring_, code, offsets, names, icp_level, name):
+        got["stage"] = (code, list(offsets), list(names), icp_level, name)
+        return ({k: {"dt": o, "captured": True} for k, o in zip(names, offsets)}, [],
+                [(k, o, o + 0.2e-12) for k, o in zip(names, offsets)])
+
+    monkeypatch.setattr(model, "loop_ring", loop_ring)
+    monkeypatch.setattr(model, "stage_ring_chain", stage)
+    chain, errors, ring_, placed = loop.main_path_chain(FakeBench(), {}, 11, 20, 0.27868, 7)
+    assert got["ring"] == (7, 0.27868, 20, None)              # the preset's band and vctl, no secant
+    code, offsets, names, icp, name = got["stage"]
+    assert code == 11 and icp == 0.27868 and name == "loop_chain"
+    assert offsets[:4] == [0.0, 0.0, model.GT_OFFSET, -model.GT_OFFSET]
+    # the table's far points at 0.45 of the channel's period (90 ps at 5.0 GHz), both sides
+    assert offsets[4:] == [pytest.approx(x) for x in (30e-12, -30e-12, 45e-12, -45e-12, 90e-12, -90e-12)]
+    assert names[4:] == [f"sweep{k}" for k in range(6)] and errors == []
+
+    def uncaptured(bench, timing, ring_, code, offsets, names, icp_level, name):
+        cycles, e, p = stage(bench, timing, ring_, code, offsets, names, icp_level, name)
+        cycles["plus"]["captured"] = False
+        return cycles, e, p
+
+    monkeypatch.setattr(model, "stage_ring_chain", uncaptured)
+    with pytest.raises(spice.SimulationError):
+        loop.main_path_chain(FakeBench(), {}, 11, 20, 0.27868, 7)
