@@ -56,11 +56,15 @@ printed CI's figures exactly.
    block; the bench stands in for the logic's own trim, which counts the divider.
 2. The model's parameters at this corner and gain code, by the stages of bench model
    (benches/model.py; the main path ibias, refbuf, wingen, APD, PAC and pump into a
-   held icp, the ring node from a ring-sized driver): the timing cycle (refd's delay
-   from the ref_in source, which places the loop's reference, and the pump pulse's
-   centre and width), the main path at the ring offsets 0, +-10 ps about refd and the
-   sweep (main_path_chain; the channel's ring period, the filter node held at the
-   preset's control voltage) and the pump fed each cycle's held levels (G_t, the
+   held icp): the timing cycle (refd's delay from the ref_in source, which places the
+   loop's reference and the chain's, and the pump pulse's centre and width; the ring
+   node there from a ring-sized driver), the main path on the loop's own ring (the ring
+   cell in the preset's band at the preset's control voltage, running free; each
+   cycle's reference edge placed on its edges) at the ring offsets 0, +-10 ps about
+   refd and the sweep, as measured in each cycle (main_path_chain; the filter node held
+   at the preset's control voltage; the ring's frequency and duty there and the largest
+   miss of an offset against the one asked printed: model_ring_ghz, model_ring_duty,
+   model_place_worst_ps) and the pump fed each cycle's held levels (G_t, the
    charge of a settled cycle against the offset, the real-number model's table; the
    lock point, where that charge is zero; the track-and-hold carry), lpf's elements
    with its wire loads, and the aid path (aid_path: dead zones, PFD, pump current).
@@ -543,7 +547,7 @@ def main_path_chain(bench, timing, code, n, icp_level, band):
     sweep = sweep_offsets(n)
     offsets = [0.0, 0.0, model_bench.GT_OFFSET, -model_bench.GT_OFFSET] + sweep
     names = ["settle", "zero", "plus", "minus"] + [f"sweep{k}" for k in range(len(sweep))]
-    ring = model_bench.loop_ring(bench, band, icp_level, n)
+    ring = model_bench.loop_ring(bench, band, icp_level, n, prefix="loop_ring")
     print(f"model: the loop's ring in band {band} at {icp_level:.5f} V: {ring['f'] / 1e9:.5f} GHz "
           f"({(ring['f'] / (n * F_REF) - 1) * 100:+.3f} % off the channel with loopring's loads), duty "
           f"{ring['duty']:.4f}, max step {ring['step'] * 1e12:.3f} ps", flush=True)

@@ -301,6 +301,21 @@ prechg_r_ohm and ring_start_s as measured; model) gave bw_mhz 4.514 to 5.380, pm
 window, the larger saturated charge and the defaults of prechg_r_ohm and ring_start_s
 in their place, 4.822 to 5.384, 61.34 to 62.11, 0.648 to 0.948 and 7.934 to 7.938.
 This form of the bench was not run at ss or ff.
+
+The chains on the loop's own ring (stage_ring_chain): `signoff sim signoff/eclap.toml
+model --corner C -j 1 --out build/signoff/model24_C` on commit 79d1b68 (schematic; the
+model step: model; three at once on a shared machine). Lock point at code 16 on the
+loop's ring (lock_point_ps_ch28 / _ch20): -5.05 / -5.30 ps at tt, -6.62 / -7.33 at ss,
+-2.41 / -2.81 at ff; saturated charges at 7.0 GHz's control voltage +2.583 / -1.087 fC
+(tt), +2.403 / -1.012 (ss), +1.739 / -0.902 (ff), signs as the model takes them;
+G_t at code 16 8.449, 6.504 and 6.963 nA/ps; the aid dead zone's edges from the lock
+point at the model's chosen codes: late 20.6, 20.1 to 20.4 and 20.7 to 20.8 ps, early
+23.4, 26.6 to 26.9 and 22.5 to 22.6 ps (tt, ss, ff); each chain cycle within 0.92 ps of
+its asked offset. Characterisation 1229, 1224 and 1621 s of ngspice (the chain 220, 200
+and 305 s, at N = 20 109, 97 and 151 s). Model step: bandwidth 4.776 to 5.558, 4.696 to
+5.456 and 3.499 to 3.764 MHz, phase margin 60.64 to 61.80, 59.43 to 61.35 and 60.32 to
+60.97 deg, relock 0.352 to 1.568, 1.088 to 2.000 and 0.352 to 0.960 us, cold start
+7.950 to 8.682, 8.658 to 9.294 and 7.646 to 7.650 us.
 """
 
 import math
@@ -809,7 +824,7 @@ def capture_ring(bench, curves, n=TOP_CHANNEL):
 RING_LINE_END = 6e-9
 
 
-def loop_ring(bench, band, v, n, slope=None):
+def loop_ring(bench, band, v, n, slope=None, prefix="capture"):
     """The loop's ring at channel n in `band`: {band, vctl, f, ic, rises (s after ren), duty, step,
     settle, runs, period, n, start_after_ren, line}.
 
@@ -821,26 +836,26 @@ def loop_ring(bench, band, v, n, slope=None):
     loopring.CHECK_FROM as a straight line in the deck's time (loopring.edge_line);
     start_after_ren: the model's ring_start_s from its first edge (mm.ring_start, ren
     REN_AFTER_REF_BUF after its ref_buf edge; refd's delay after ref_buf is added by the
-    caller).
+    caller). prefix: the decks' and the printed lines' name (capture_settle, capture_check1, ...).
     """
     target = n * F_REF
     tag = channel_tag(n)
     step = min(bench.step, 1 / (CAPTURE_STEPS_A_CYCLE * target))
     nodes = loopring.inner_nodes(bench.netlist.read_text(), "ring")
-    text, cols = loopring.settle_deck(bench.head(f"Eclap model bench: the capture's ring, band {band}, from power-up"),
-                                      bench.x, band, v, nodes, step, f"capture_settle{tag}.txt")
-    ic, settle = loopring.settled_state(bench.run(f"capture_settle{tag}", text, cols, t_end=loopring.SETTLE_END),
+    text, cols = loopring.settle_deck(bench.head(f"Eclap model bench: the loop's ring, band {band}, from power-up"),
+                                      bench.x, band, v, nodes, step, f"{prefix}_settle{tag}.txt")
+    ic, settle = loopring.settled_state(bench.run(f"{prefix}_settle{tag}", text, cols, t_end=loopring.SETTLE_END),
                                         bench.vdd, nodes)
     last = {"k": 0}
 
     def measure(vctl):
         last["k"] += 1
-        name = f"capture_check{tag}{last['k']}" if tag else f"capture_check{last['k']}"
-        deck = loopring.check_deck_long(bench.head(f"Eclap model bench: the capture's ring at {vctl:.5f} V, APD idle"),
+        name = f"{prefix}_check{tag}{last['k']}" if tag else f"{prefix}_check{last['k']}"
+        deck = loopring.check_deck_long(bench.head(f"Eclap model bench: the loop's ring at {vctl:.5f} V, APD idle"),
                                         bench.x, band, vctl, ic, step, f"{name}.txt", RING_LINE_END)
         last["data"] = bench.run(name, deck, ["v(ring)"], t_end=RING_LINE_END)
         f = loopring.check_frequency(last["data"], bench.vdd)
-        print(f"capture: N = {n}: ring band {band} at {vctl:.5f} V: {f / 1e9:.5f} GHz", flush=True)
+        print(f"{prefix}: N = {n}: ring band {band} at {vctl:.5f} V: {f / 1e9:.5f} GHz", flush=True)
         return f
     if slope is None:
         vctl, f = v, measure(v)

@@ -173,8 +173,8 @@ def test_channel_lock_and_carry_by_key():
 def test_loop_main_path_chain_on_the_presets_ring(monkeypatch):
     got = {}
 
-    def loop_ring(bench, band, v, n, slope=None):
-        got["ring"] = (band, v, n, slope)
+    def loop_ring(bench, band, v, n, slope=None, prefix="capture"):
+        got["ring"] = (band, v, n, slope, prefix)
         return dict(ring(n, v), f=6.99e9)
 
     def stage(bench, timing, ring_, code, offsets, names, icp_level, name):
@@ -185,7 +185,7 @@ def test_loop_main_path_chain_on_the_presets_ring(monkeypatch):
     monkeypatch.setattr(model, "loop_ring", loop_ring)
     monkeypatch.setattr(model, "stage_ring_chain", stage)
     chain, errors, ring_, placed = loop.main_path_chain(FakeBench(), {}, 11, 20, 0.27868, 7)
-    assert got["ring"] == (7, 0.27868, 20, None)              # the preset's band and vctl, no secant
+    assert got["ring"] == (7, 0.27868, 20, None, "loop_ring")  # the preset's band and vctl, no secant
     code, offsets, names, icp, name = got["stage"]
     assert code == 11 and icp == 0.27868 and name == "loop_chain"
     assert offsets[:4] == [0.0, 0.0, model.GT_OFFSET, -model.GT_OFFSET]
@@ -201,3 +201,98 @@ def test_loop_main_path_chain_on_the_presets_ring(monkeypatch):
     monkeypatch.setattr(model, "stage_ring_chain", uncaptured)
     with pytest.raises(spice.SimulationError):
         loop.main_path_chain(FakeBench(), {}, 11, 20, 0.27868, 7)
+
+
+IBIAS = """.subckt ibias en vbn vbp vdd vss
+Nm0 vbn vbn vss vss nmos_rvt l=40n nfin=2
+Nm1 nb nb vss vss nmos_rvt l=50n nfin=16
+R1 ns vss {6.35k*rscale}
+Nsa st vbn sx vdd pmos_rvt l=100n nfin=1
+.ends ibias
+"""
+
+
+def test_read_bias_known_log_and_garbled():
+    names = ["vbn", "vbp", "xib.nb", "xib.ns"]
+    log = "note\nbias vbn = 4.199898e-01\nbias vbp = 0.2803549\nbias xib.nb = 0.342057\nbias xib.ns = 0.0515963\n"
+    state = model.read_bias(log, names, 0.735)
+    assert state == {"vbn": pytest.approx(0.4199898), "vbp": pytest.approx(0.2803549),
+                     "xib.nb": pytest.approx(0.342057), "xib.ns": pytest.approx(0.0515963)}
+    with pytest.raises(mm.MeasurementError):
+        model.read_bias(log.replace("bias xib.ns = 0.0515963\n", ""), names, 0.735)    # a node not printed
+    with pytest.raises(mm.MeasurementError):
+        model.read_bias(log.replace("0.342057", "nan"), names, 0.735)
+    with pytest.raises(mm.MeasurementError):
+        model.read_bias(log.replace("4.199898e-01", "3.2e-05"), names, 0.735)         # the bias is off
+
+
+def test_stage_pump_starts_its_bias_at_the_operating_point(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(IBIAS)
+    bench = FakeBench()
+    bench.netlist = netlist
+    bench.bias = None
+    bench.step = 2.0e-12
+    printed = "\n".join(f"bias {k} = {v}" for k, v in (("vbn", 0.42), ("vbp", 0.28), ("xib.nb", 0.342),
+                                                        ("xib.ns", 0.0516), ("xib.st", 0.0007), ("xib.sx", 0.734)))
+    runs = []
+
+    def run(name, text, columns, t_end=None, op_stepping=True):
+        runs.append(name)
+        bench.decks[name] = text
+        if name == "bias_op":
+            return printed
+        time = np.linspace(0, t_end, 50)
+        return {"time": time, **{c: np.full_like(time, 1e-9) for c in columns}}
+
+    bench.run = run
+    timing = {"pul": (0.73e-9, 1.76e-9)}
+    q = model.stage_pump(bench, {("chain", "zero"): (0.40, 0.41)}, timing, icp_level=0.29)
+    deck = bench.decks["pump"]
+    assert ".nodeset v(vbn)=0.420000 v(vbp)=0.280000 v(xib.nb)=0.342000 v(xib.ns)=0.051600" in deck
+    assert "Vicpk0 icpk0 0 0.290000" in deck
+    assert q[("chain", "zero")] == pytest.approx(1e-9 * model.T_REF, rel=1e-6)
+    # the bias deck asks for every inner node of the cell, and runs once a bench
+    assert all(f"v(xib.{node})" in bench.decks["bias_op"] for node in ("nb", "ns", "st", "sx"))
+    model.stage_pump(bench, {("chain", "zero"): (0.40, 0.41)}, timing, name="pump2")
+    assert runs == ["bias_op", "pump", "pump2"]
+
+
+def square_wave(time, period, high, t0):
+    phase = np.mod(time - t0, period)
+    return np.where((time >= t0) & (phase < high), VDD, 0.0)
+
+
+def test_loop_ring_at_a_given_control_voltage_and_by_secant(tmp_path):
+    """loop_ring on a ring made of rules: 7.0 GHz at 0.29 V, 10 GHz a volt; duty 0.52."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vctl b0 b1 b2 b3 ren ring vdd vss\nNn1 n1 ring vss vss nmos_rvt l=20n nfin=2\n"
+                       "Np1 ring n1 vdd vdd pmos_rvt l=20n nfin=2\n.ends ring\n")
+    bench = FakeBench()
+    bench.netlist, bench.step = netlist, 3.931e-12
+    asked = []
+
+    def run(name, text, columns, t_end=None, op_stepping=True):
+        time = np.arange(0, t_end, 0.2e-12)
+        if name.startswith("capture_settle"):
+            stop = loopring.SETTLE_END - loopring.SETTLE_STOP_BEFORE
+            ring_ = np.where(time < stop, square_wave(time, 1 / 7e9, 0.52 / 7e9, 0.3e-9), VDD)
+            return {"time": time, "v(ring)": ring_, "v(xring.n1)": np.full_like(time, 0.1)}
+        vctl = float(text.split("Vctl vctls 0 ")[1].split()[0])
+        asked.append((name, vctl, t_end))
+        f = 7e9 + 10e9 * (vctl - 0.29)
+        return {"time": time, "v(ring)": square_wave(time, 1 / f, 0.52 / f, loopring.T_REN + 0.17e-9)}
+
+    bench.run = run
+    ring_ = model.loop_ring(bench, 3, 0.29, 28)
+    assert [a[0] for a in asked] == ["capture_check1"]                  # one check, at the vctl given
+    assert asked[0][1] == pytest.approx(0.29) and asked[0][2] == model.RING_LINE_END
+    assert ring_["f"] == pytest.approx(7e9, rel=1e-4) and ring_["duty"] == pytest.approx(0.52, abs=0.01)
+    assert ring_["step"] == pytest.approx(1 / (model.CAPTURE_STEPS_A_CYCLE * 7e9))   # 50 steps a cycle
+    t_a, period = ring_["line"]
+    assert period == pytest.approx(1 / 7e9, rel=1e-4)
+    assert t_a > loopring.CHECK_FROM and t_a - loopring.CHECK_FROM < period   # the first edge after CHECK_FROM
+    # by secant from a wrong estimate: runs until within PRESET_TOL of 7.0 GHz
+    asked.clear()
+    ring_ = model.loop_ring(bench, 3, 0.27, 28, slope=10e9)
+    assert len(asked) >= 2 and ring_["vctl"] == pytest.approx(0.29, abs=1e-4)

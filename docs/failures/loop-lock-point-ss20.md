@@ -28,5 +28,11 @@ place the loop's resting point early of the chain's. Not yet run: the chain stag
 the loop's own ring (benches/loopring.py, as bench model's capture stage and bench apd
 now are), or the loop's edge rate measured at ss, N = 20.
 
-Fix. None yet; the rows lock_corners, spur and model_agreement at ss, N = 20 stay on
-signoff/pending with this run's figures.
+Fix. The chain ran on the fixture. On the loop's own ring (bench loop's main_path_chain
+since commit 79d1b68: the ring cell free-running in the preset's band, the reference
+placed on its edges) the lock point at ss, N = 20 is -7.60 ps from refd (band 3,
+0.30750 V, gain code 9; scratch run of the bench's stages on the working tree after
+commit d06b474, schematic), where this run's loop rested at -7.5 ps after its step; the
+former chain on the same cells gave +0.76 ps, its cycles landing 12.7 ps late of the
+offsets asked (docs/failures/loop-lock-point-fixture.md). The closed loop was not re-run
+here.

@@ -24,6 +24,12 @@ circuit's does not give the logic (the creator's width law, docs/failures/
 model-aid-creator-width.md, and the stretchers' minimum pulse are candidates; not
 separated).
 
-Fix. Not made: the model must take the table's signs as measured (the APD's no-edge
-answer included), and its aid path's pulses near the dead zone must follow the circuit's
-before the comparison can run at N = 20.
+Fix. The ends' signs were the chain fixture's (docs/failures/loop-lock-point-fixture.md):
+the chain drove the ring node from an ideal source that at N = 20 fell 71.4 ps after each
+rise, so a ring edge 90 ps early left the ring low at refd and read as late. On the
+loop's own ring (bench loop's main_path_chain since commit 79d1b68) the table's ends
+have the error's sign at every corner and channel: -0.591 to -1.732 fC at -0.45 of the
+ring period, +1.005 to +2.365 fC at +0.45 (scratch runs of the bench's stages up to its
+transient, schematic; the table per corner in that failure note). The model's
+assertion on the ends stays: a table of the other sign is still refused. Its aid path's
+pulses near the dead zone (above) are not part of this fix.
