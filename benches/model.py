@@ -1171,6 +1171,7 @@ RING_CHAIN_T0 = 1.0e-9
 # APD's pull on the ring at each reference edge, the line's error); beyond it the
 # placement failed and the bench stops (the ring edge nearest refd may be another).
 PLACE_TOL = 0.05
+RING_CHAIN_TAIL = 0.3e-9
 
 
 def ring_chain_deck(bench, title, data, ring, code, ref_times, t_stop, icp_level, columns):
@@ -1202,10 +1203,13 @@ def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name)
     can't be measured is left out with its reason in errors, if its name starts with
     "sweep" (a point of the real-number model's table only), else it fails the stage;
     placement: [(name, asked, measured)] (s). A measured offset more than PLACE_TOL of the
-    ring period from the one asked fails the stage (mm.check_placement).
+    ring period from the one asked fails the stage (mm.check_placement). The deck ends
+    RING_CHAIN_TAIL after the last cycle's pump pulse: that cycle has its held levels and
+    its pulse but no PAC reset and no charge of its own (q_cycle).
     """
     times = loopring.reference_times(ring["line"], offsets, timing["refd_delay"], RING_CHAIN_T0)
-    t_stop = times[-1] + T_REF - 0.1e-9
+    # the last cycle's held levels and pump pulse, not its PAC reset: RING_CHAIN_TAIL after its pulse
+    t_stop = times[-1] + timing["refd_delay"] + timing["pul"][1] + RING_CHAIN_TAIL
     data = bench.run(name, ring_chain_deck(bench, f"Eclap model bench: the main path on the loop's ring, "
                                                   f"N = {ring['n']}, one cycle an offset", f"{name}.txt", ring,
                                            code, times, t_stop, icp_level, CHAIN_COLUMNS),

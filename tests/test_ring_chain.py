@@ -96,7 +96,8 @@ def run_stage(monkeypatch, names, offsets, miss=None, broken=()):
 
     monkeypatch.setattr(model, "cycle_figures", figures)
     bench = FakeBench()
-    out = model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY}, ring(), 16, offsets, names, 0.29, "chain_x")
+    out = model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY, "pul": (0.22e-9, 1.25e-9)}, ring(), 16, offsets,
+                                 names, 0.29, "chain_x")
     return out, seen, bench
 
 
@@ -111,6 +112,9 @@ def test_stage_ring_chain_places_and_measures_every_offset(monkeypatch):
     gaps = np.diff([seen[name] for name in names])
     assert np.all(np.abs(gaps - model.T_REF) <= PERIOD)
     assert "Vref refs 0 pwl(" in bench.decks["chain_x"]
+    # the deck ends RING_CHAIN_TAIL after the last cycle's pump pulse, not a whole period later
+    t_stop = float(bench.decks["chain_x"].split(".tran ")[1].split()[1])
+    assert t_stop == pytest.approx(seen["sweep1"] + REFD_DELAY + 1.25e-9 + model.RING_CHAIN_TAIL, rel=1e-6)
 
 
 def test_stage_ring_chain_keeps_a_sweep_cycle_out_and_fails_on_a_main_one(monkeypatch):
