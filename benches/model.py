@@ -312,7 +312,9 @@ G_t at code 16 8.449, 6.504 and 6.963 nA/ps; the aid dead zone's edges from the 
 point at the model's chosen codes: late 20.6, 20.1 to 20.4 and 20.7 to 20.8 ps, early
 23.4, 26.6 to 26.9 and 22.5 to 22.6 ps (tt, ss, ff); each chain cycle within 0.92 ps of
 its asked offset. Characterisation 1229, 1224 and 1621 s of ngspice (the chain 220, 200
-and 305 s, at N = 20 109, 97 and 151 s). Model step: bandwidth 4.776 to 5.558, 4.696 to
+and 305 s, at N = 20 109, 97 and 151 s). Runs model25_C on commit 4fca725 (the chain's
+deck ending after its last pump pulse) gave all 647 figures but the run times the same;
+characterisation 1179, 1157 and 1570 s (the chain 179, 161 and 242 s). Model step: bandwidth 4.776 to 5.558, 4.696 to
 5.456 and 3.499 to 3.764 MHz, phase margin 60.64 to 61.80, 59.43 to 61.35 and 60.32 to
 60.97 deg, relock 0.352 to 1.568, 1.088 to 2.000 and 0.352 to 0.960 us, cold start
 7.950 to 8.682, 8.658 to 9.294 and 7.646 to 7.650 us.

@@ -59,7 +59,7 @@ reset_idle on commit 91b1eb7 for logic and reset, re-run outside CI on the reali
 build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model in runs
 build/signoff/model24_tt, model24_ss and model24_ff on commit 79d1b68 (`signoff sim
 signoff/eclap.toml model --corner C -j 1`, three at once on a machine shared with other
-simulations); loop in CI's run of commit c111066 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+simulations; model25_C on commit 4fca725 gave the same figures); loop in CI's run of commit c111066 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 from 21:29 on 2026-12-21; SIGNOFF FAIL, exit 2 from .ci/run, 118.5 minutes, 622 core-minutes: its failures off the pending list of that commit were the four model rows at ss, since listed; every other failure was on it). The commits after it change README.md,
 signoff/pending, docs and benches/loop.py's header, and the Makefile (make test runs the
 tests beside the sign-off; run with stand-in commands only).

@@ -40,6 +40,20 @@ put every cycle within 0.92 ps of the one asked. G_t (the slope through 0 and +-
 came out 2.5 to 5.5 % higher on the loop's ring (tt, N = 28: 7.405 against 7.134
 nA/ps; ss, N = 28: 6.516 against 6.178).
 
+Bench model's chain at gain code 16, icp at 0.35 V (its table), N = 28, the same cells:
+the former chain (commit d06b474's benches/model.py in a scratch driver, its saturated
+offsets from the capture of the run below) against `signoff sim signoff/eclap.toml
+model --corner C -j 1 --out build/signoff/model24_C` on commit 79d1b68 (schematic):
+
+| corner | G_t, former / loop's ring (nA/ps) | lock offset (ps) | late saturated (fC) | early saturated (fC) |
+|---|---|---|---|---|
+| tt | 8.225 / 8.449 (+2.7 %) | +1.64 / -4.89 | +1.219 / +2.571 | -1.242 / -1.099 |
+| ss | 6.297 / 6.504 (+3.3 %) | +4.41 / -6.26 | -2.259 / +2.391 | -1.116 / -1.026 |
+| ff | 6.782 / 6.963 (+2.7 %) | +1.55 / -2.47 | +0.993 / +1.744 | -0.915 / -0.898 |
+
+So the fixture moved G_t by code by about 3 %, the lock offsets by -4 to -11 ps and the
+late saturation by a factor of 1.8 to 2.1 (and its sign at ss).
+
 Fix. Both benches' chains run the ring cell itself (benches/loopring.py, as bench
 model's capture and bench apd): free-running in the loop's band at the loop's control
 voltage from the state that a power-up and 20 ns of running leave, with loopring's
@@ -49,4 +63,12 @@ loads; each cycle's reference edge placed on the ring's own edges from the line 
 G_t by code, lock offsets and saturated charges, now come from that chain. Cost: the
 chain deck took 1.4 to 2.1 times the former's (tt, N = 28: 365 against 176 s; ff, N =
 28: 542 against 301 s; scratch, on a machine shared with other simulations) plus 16 to
-46 s for the ring's settling and check runs.
+50 s for the ring's settling and check runs. Bench loop's model stage (timing, ring,
+chain, pump, filter, aid path) took 780 / 641 / 851 s at tt / ss / ff, N = 28 and 595 /
+561 / 805 s at N = 20 (the chain 452, 229 to 536 s; scratch runs of the bench's stages
+up to its transient, commit 79d1b68, three at once beside other simulations; ss, N =
+28 without the aid path's fill deck, docs/failures/loop-aid-grid-ss28.md).
+
+Effect on the model's rows: with the late saturation measured on the loop's ring the
+model's logic realigns more often after its wake, and relock rises past 1.5 us at tt
+and ss (signoff/pending, relock).
