@@ -534,7 +534,9 @@ def sweep_offsets(n):
 def main_path_chain(bench, timing, code, n, icp_level, band):
     """The main path at the loop's gain code on the loop's own ring, the filter node held at
     icp_level (the loop's control voltage): one reference cycle at each of the ring offsets
-    0 (twice: the first settles the PAC), +-GT_OFFSET about refd and sweep_offsets(n).
+    0 (twice: the first settles the PAC), +-GT_OFFSET about refd and sweep_offsets(n), then
+    one with the ring stopped (ren low, the node where the cell holds it: the cycles of
+    S_RESTART, S_REALIGN and standby, named model_bench.STOPPED).
 
     The ring: the ring cell in the preset's band at icp_level, running free from the state
     that a power-up and 20 ns of running leave, with loopring's loads
@@ -553,7 +555,7 @@ def main_path_chain(bench, timing, code, n, icp_level, band):
           f"({(ring['f'] / (n * F_REF) - 1) * 100:+.3f} % off the channel with loopring's loads), duty "
           f"{ring['duty']:.4f}, max step {ring['step'] * 1e12:.3f} ps", flush=True)
     chain, errors, placed = model_bench.stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level,
-                                                         "loop_chain")
+                                                         "loop_chain", stopped=model_bench.STOPPED)
     for name in ("zero", "plus", "minus"):
         if not chain[name]["captured"]:
             raise spice.SimulationError(f"the main path did not capture the ring edge at "
@@ -635,7 +637,8 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     settled cycle against the ring's offset at this gain code (the chain on the loop's
     own ring in the preset's band at 0, +-GT_OFFSET and the sweep, main_path_chain, then
     the pump fed each cycle's held levels, both with the filter node at the preset's
-    control voltage v0), the pump's track-and-hold carry,
+    control voltage v0), the charge of a cycle with the ring stopped (the chain's last
+    cycle, the same way: q_stopped), the pump's track-and-hold carry,
     lpf's elements with its wire loads as the simulator holds them, and the aid path
     (aid_path, at the divider's delay div_delay that the preset measured); K_VCO is the
     preset's slope in the chosen band. Returns (the model, the timing, the lock offset,
@@ -645,9 +648,11 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     bench = model_bench.Bench(netlist)
     timing = model_bench.stage_timing(bench)
     chain, errors, ring, placed = main_path_chain(bench, timing, code, n, v0, band)
-    names = [k for k in chain if k != "settle"]
-    pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names}
+    names = [k for k in chain if k not in ("settle", model_bench.STOPPED)]
+    pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names + [model_bench.STOPPED]}
     charges = model_bench.stage_pump(bench, pairs, timing, icp_level=v0)
+    # the cycle with the ring stopped, at this code and control voltage (the model's q_stopped_c)
+    q_stopped = mm.stopped_charges({n: charges[("chain", model_bench.STOPPED)]})[n]
     dts = [chain[name]["dt"] for name in ("zero", "plus", "minus")]
     slope, _ = mm.line_fit(dts, [charges[("chain", name)] for name in ("zero", "plus", "minus")])
     if not slope > 0:
@@ -678,7 +683,8 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     figures = {"model_gt_na_ps": slope / T_REF * 1e-3, "model_kvco_ghz_v": kvco / 1e9,
                "model_td_ns": (pul[1] - pul[0]) * 1e9, "model_pump_delay_ns": (pul[0] + pul[1]) / 2 * 1e9,
                "model_carry": carry, "model_bw_mhz": f_c / 1e6, "model_pm_deg": pm,
-               "model_lock_offset_ps": lock_offset * 1e12, "model_ring_ghz": ring["f"] / 1e9,
+               "model_lock_offset_ps": lock_offset * 1e12, "model_q_stopped_fc": q_stopped * 1e15,
+               "model_ring_ghz": ring["f"] / 1e9,
                "model_ring_duty": ring["duty"],
                "model_place_worst_ps": max((m - a for _, a, m in placed), key=abs) * 1e12}
     if aid is not None:
@@ -688,7 +694,7 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
     # the loop's ring in the main path's chain: its frequency and duty there, and the largest
     # miss of a cycle's measured offset against the one asked
-    for name in ("model_ring_ghz", "model_ring_duty", "model_place_worst_ps"):
+    for name in ("model_ring_ghz", "model_ring_duty", "model_place_worst_ps", "model_q_stopped_fc"):
         spice.print_figure(name, figures[name])
     for error in errors:
         print(f"model: the real-number model's parameters: {error}", flush=True)
@@ -703,6 +709,7 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
                         if isinstance(v, (int, float, tuple))},
              "qmain": table, "code": code, "filter": {e: filt[e] for e in model_bench.LPF_ELEMENTS},
              "wires": wires, "aid": aid, "errors": errors, "carry": carry, "lock_offset": lock_offset,
+             "q_stopped": q_stopped,
              "gt_a_per_s": slope / T_REF, "v0": v0, "div_delay": div_delay,
              "c_icp_extra": loop_gain.C_ICP_EXTRA, "c_vctl_extra": loop_gain.C_VCTL_EXTRA}
     return loop, timing, lock_offset, figures, stage

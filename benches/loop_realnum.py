@@ -8,7 +8,9 @@ and given the same reference step, for the row model_agreement.
    points (ring_band_only: the other bands are not measured and not read), the gain
    code's G_t (gt_code_only) and the main path's settled charge a reference cycle
    against the ring's offset from refd over the span of the start and the step
-   (qmain_*: saturation, the capture's edges and the lock offset are in it), the pump
+   (qmain_*: saturation, the capture's edges and the lock offset are in it), the charge
+   of a cycle with the ring stopped at that code and control voltage (q_stopped_c,
+   q_stopped_code: the cycles of S_RESTART and S_REALIGN), the pump
    pulse's width and centre, the divider's delay after its trigger edge at this
    channel's ring frequency, the filter's elements with the wire loads and the extra
    node capacitances of the sampled model (model/loop_gain.py, C_ICP_EXTRA and
@@ -93,6 +95,8 @@ def parameter_set(stage, refd_delay, ring_start):
             p[f"qmain_dt_s_{k}"] = dt
         for k, (_, q) in enumerate(qmain):
             p[f"qmain_c_{k}"] = q
+        p["q_stopped_code"] = code
+        p["q_stopped_c"] = float(stage["q_stopped"])
         p["pump_delay_s"] = (float(pul[0]) + float(pul[1])) / 2
         p["td_s"] = float(pul[1]) - float(pul[0])
         p["dead_zone_s"] = float(aid["dz_up"])

@@ -716,32 +716,39 @@ CHAIN_COLUMNS = ["v(ring)", "v(refd)", "v(win)", "v(up)", "v(dn)", "v(pul)", "v(
                  "i(vicp)", "v(ref_in)", "v(ref_buf)"]
 
 
-def cycle_figures(data, vdd, k, sample_after_pul=False, t0=T0, t_ref=None):
+def cycle_figures(data, vdd, k, sample_after_pul=False, t0=T0, t_ref=None, ring_edge=True):
     """One reference cycle k of a chain run: edges about refd, the pulses, the held levels.
 
     t0: the deck's first reference edge (T0 unless the deck placed it later); t_ref: this
     cycle's own reference edge (the source's 50 % point, s), for a deck whose reference
-    periods differ (the ring chain), in place of t0 + k T_REF."""
+    periods differ (the ring chain), in place of t0 + k T_REF. ring_edge False: a cycle
+    with the ring stopped (dt None, not captured; with neither APD pulse the held levels
+    are sampled halfway from win's close to the pump pulse)."""
     time = data["time"]
     t_nom = t0 + k * T_REF if t_ref is None else t_ref
     refd = mm.first_crossing(time, data["v(refd)"], vdd / 2, True, t_nom, t_nom + 0.5e-9)
-    ring = spice.crossings(time, data["v(ring)"], vdd / 2, rising=True)
-    if ring.size == 0:
-        raise mm.MeasurementError(f"cycle {k}: the ring node has no rising edge")
-    near = float(ring[np.argmin(np.abs(ring - refd))])
+    dt = None
+    if ring_edge:
+        ring = spice.crossings(time, data["v(ring)"], vdd / 2, rising=True)
+        if ring.size == 0:
+            raise mm.MeasurementError(f"cycle {k}: the ring node has no rising edge")
+        dt = float(ring[np.argmin(np.abs(ring - refd))]) - refd
     win = mm.pulse(time, data["v(win)"], vdd, refd - 0.3e-9, refd + 0.1e-9)
     if win is None:
         raise mm.MeasurementError(f"cycle {k}: the window did not open")
     up = mm.pulse(time, data["v(up)"], vdd, win[0] - 20e-12, win[1] + 0.2e-9)
     dn = mm.pulse(time, data["v(dn)"], vdd, win[0] - 20e-12, win[1] + 0.2e-9)
-    out = {"refd": refd, "dt": near - refd, "win": (win[0] - refd, win[1] - refd), "up": up, "dn": dn,
-           "captured": mm.captured(up, dn)}
+    out = {"refd": refd, "dt": dt, "win": (win[0] - refd, win[1] - refd), "up": up, "dn": dn,
+           "captured": ring_edge and mm.captured(up, dn)}
     t_end = time[-1]
     if t_end > refd + 0.5e-9:
         pul = mm.pulse(time, data["v(pul)"], vdd, refd, refd + 1e-9)
         if pul is None:
             raise mm.MeasurementError(f"cycle {k}: no pump pulse")
-        done = max(x[1] for x in (up, dn) if x is not None)
+        ends = [x[1] for x in (up, dn) if x is not None]
+        if not ends and ring_edge:
+            raise mm.MeasurementError(f"cycle {k}: the APD gave neither pulse")
+        done = max(ends) if ends else win[1]
         if not done < pul[0]:
             raise mm.MeasurementError(f"cycle {k}: the APD's pulses end {1e12 * (done - pul[0]):.1f} ps "
                                       "after the pump pulse opens")
@@ -1091,17 +1098,20 @@ def saturated_offsets(capture, window, gap=3e-12, beyond=5e-12):
 
 
 CHAIN_NAMES = ["settle", "zero", "plus", "minus", "sat_hi", "sat_lo"]
+STOPPED = "stopped"        # the chains' cycle with the ring stopped (stage_ring_chain)
 
 
 def stage_chain(bench, timing, capture, ring):
     """The main path on the loop's ring at TOP_CHANNEL (ring: capture_ring's), code 16, icp held
     at the ring's control voltage: one reference cycle at each of the offsets settle (0, not
     measured: it settles the PAC), 0, +-GT_OFFSET and both saturated sides
-    (saturated_offsets: a ring edge outside the capture), by stage_ring_chain."""
+    (saturated_offsets: a ring edge outside the capture), then one with the ring stopped
+    (STOPPED), by stage_ring_chain."""
     sat_lo, sat_hi = saturated_offsets(capture, timing["win"])
     offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET, sat_hi, sat_lo]
     code = 16 % 2 ** pac_bits(bench)
-    cycles, _, placed = stage_ring_chain(bench, timing, ring, code, offsets, CHAIN_NAMES, ring["vctl"], "chain")
+    cycles, _, placed = stage_ring_chain(bench, timing, ring, code, offsets, CHAIN_NAMES, ring["vctl"], "chain",
+                                         stopped=STOPPED)
     for name in ("zero", "plus", "minus"):
         if not cycles[name]["captured"]:
             raise mm.MeasurementError(f"chain: the ring edge at {cycles[name]['dt'] * 1e12:+.1f} ps was not captured")
@@ -1118,16 +1128,17 @@ CHANNEL_CHAIN_NAMES = ["settle", "zero", "plus", "minus"]
 
 def stage_chain_channel(bench, timing, ring):
     """The main path on the loop's ring at its channel (ring: capture_ring's at ring["n"]): its
-    settling cycle, then offsets 0, +GT_OFFSET, -GT_OFFSET (code 16, the chain's code), icp
-    held at the ring's control voltage, by stage_ring_chain: the held levels of that
-    channel, which the pump bank turns into G_t and the lock point there (channel_gt,
-    channel_lock). The cycles' pump pulses give T_d and its centre at the channel.
+    settling cycle, then offsets 0, +GT_OFFSET, -GT_OFFSET (code 16, the chain's code) and a
+    cycle with the ring stopped (STOPPED), icp held at the ring's control voltage, by
+    stage_ring_chain: the held levels of that channel, which the pump bank turns into G_t,
+    the lock point and the stopped ring's charge there (channel_gt, channel_lock). The
+    cycles' pump pulses give T_d and its centre at the channel.
     """
     offsets = [0.0, 0.0, GT_OFFSET, -GT_OFFSET]
     code = 16 % 2 ** pac_bits(bench)
     n = ring["n"]
     cycles, _, placed = stage_ring_chain(bench, timing, ring, code, offsets, CHANNEL_CHAIN_NAMES, ring["vctl"],
-                                         f"chain{channel_tag(n)}")
+                                         f"chain{channel_tag(n)}", stopped=STOPPED)
     for key in CHANNEL_CHAIN_NAMES[1:]:
         if not cycles[key]["captured"]:
             raise mm.MeasurementError(f"chain at N = {n}: the ring edge at {cycles[key]['dt'] * 1e12:+.1f} ps "
@@ -1174,14 +1185,22 @@ RING_CHAIN_T0 = 1.0e-9
 # placement failed and the bench stops (the ring edge nearest refd may be another).
 PLACE_TOL = 0.05
 RING_CHAIN_TAIL = 0.3e-9
+# The stopped ring's cycle (stage_ring_chain, stopped): the ring cell's ren falls
+# STOP_AFTER_PULSE after the last running cycle's pump pulse (the logic's ren low, as in
+# S_RESTART, S_REALIGN and standby: stage 1, NAND(ring, ren), holds the node), about 2.5
+# ns before the next refd; that cycle has no ring edge. The ring node must not cross
+# vdd/2 from STOP_STILL after ren's fall to the deck's end.
+STOP_AFTER_PULSE = 0.2e-9
+STOP_STILL = 0.5e-9
 
 
-def ring_chain_deck(bench, title, data, ring, code, ref_times, t_stop, icp_level, columns):
+def ring_chain_deck(bench, title, data, ring, code, ref_times, t_stop, icp_level, columns, t_ren_off=None):
     """The main path on the loop's ring: ibias, refbuf (ref_in from a PWL source with a rising
     50 % point at each of ref_times, through 200 ohm and 10 fF), wingen, the APD (refd also
     into the aid PFD), the PAC at `code`, the pump into icp held at icp_level (V), the ring
     cell in ring["band"] at ring["vctl"] from its settled state with the loads of
-    loopring.ring_lines, at ring["step"]. Supplies as chain_deck's."""
+    loopring.ring_lines, at ring["step"]; ren falls at t_ren_off (s) if given. Supplies as
+    chain_deck's."""
     lines = [bench.head(title).rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
@@ -1193,11 +1212,11 @@ def ring_chain_deck(bench, title, data, ring, code, ref_times, t_stop, icp_level
                      vss="0", **{f"g{i}": f"g{i}" for i in range(pac_bits(bench))}),
              bench.x("pmp", "pump", vp="vp", vn="vn", pul="pul", pulb="pulb", icp="icp", vbn="vbn", vdd="vdd", vss="0"),
              f"Vicp icp 0 {icp_level:.6f}"]
-    lines += loopring.ring_lines(bench.x, ring["band"], ring["vctl"], ring["ic"])
+    lines += loopring.ring_lines(bench.x, ring["band"], ring["vctl"], ring["ic"], t_stop=t_ren_off)
     return "\n".join(lines) + "\n" + tran(ring["step"], t_stop, data, columns)
 
 
-def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name):
+def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name, stopped=None):
     """The main path on the loop's ring, one reference cycle at each of offsets (s, ring minus
     refd; names: their keys, in order), at gain code `code`, icp held at icp_level (V).
 
@@ -1208,13 +1227,24 @@ def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name)
     ring period from the one asked fails the stage (mm.check_placement). The deck ends
     RING_CHAIN_TAIL after the last cycle's pump pulse: that cycle has its held levels and
     its pulse but no PAC reset and no charge of its own (q_cycle).
+
+    stopped: a name, or None. Given, one cycle more, one reference period after the last
+    offset's, with the ring stopped as the logic stops it (ren low from STOP_AFTER_PULSE
+    after the last offset's pump pulse): its figures under that name (cycle_figures with
+    no ring edge; "ring_v": the ring node's (mean, lowest, highest) level over that span,
+    mm.ring_still, which fails if the node crossed vdd/2 from STOP_STILL after ren's fall
+    on; "ren_off_before_refd": s).
     """
     times = loopring.reference_times(ring["line"], offsets, timing["refd_delay"], RING_CHAIN_T0)
+    t_ren_off = None
+    if stopped is not None:
+        t_ren_off = times[-1] + timing["refd_delay"] + timing["pul"][1] + STOP_AFTER_PULSE
+        times = times + [times[-1] + T_REF]
     # the last cycle's held levels and pump pulse, not its PAC reset: RING_CHAIN_TAIL after its pulse
     t_stop = times[-1] + timing["refd_delay"] + timing["pul"][1] + RING_CHAIN_TAIL
     data = bench.run(name, ring_chain_deck(bench, f"Eclap model bench: the main path on the loop's ring, "
                                                   f"N = {ring['n']}, one cycle an offset", f"{name}.txt", ring,
-                                           code, times, t_stop, icp_level, CHAIN_COLUMNS),
+                                           code, times, t_stop, icp_level, CHAIN_COLUMNS, t_ren_off),
                      CHAIN_COLUMNS, t_end=t_stop)
     cycles, errors, placed = {}, [], []
     for k, (key, dt) in enumerate(zip(names, offsets)):
@@ -1228,6 +1258,12 @@ def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name)
         placed.append((key, dt, c["dt"]))
         cycles[key] = c
     mm.check_placement(placed, ring["line"][1], PLACE_TOL)
+    if stopped is not None:
+        k = len(offsets)
+        c = cycle_figures(data, bench.vdd, k, t_ref=times[k], ring_edge=False)
+        c["ring_v"] = mm.ring_still(data["time"], data["v(ring)"], bench.vdd, t_ren_off + STOP_STILL, t_stop)
+        c["ren_off_before_refd"] = c["refd"] - t_ren_off
+        cycles[stopped] = c
     return cycles, errors, placed
 
 
@@ -1829,7 +1865,9 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     [source resistance of each code], "ring_start": s, "channels": {N: {"capture":
     (early, late), "div_delay": s, "gt_scale": G_t at N over the table's, at the
     chain's code}}} for each of CHANNEL_ENDS, "saturation": mm.saturated_charges's answer
-    for the chain's saturated cycles (their magnitudes and the early side's sign).
+    for the chain's saturated cycles (their magnitudes and the early side's sign),
+    "stopped": {N: the settled charge (C) of the chain's cycle with the ring stopped at
+    channel N's control voltage}, "chain_code": the chains' gain code.
     """
     p = {"ring_points": len(VCTL)}
     for k, v in enumerate(VCTL):
@@ -1848,6 +1886,17 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     # a late ring edge (q_sat_c) and an early one (q_sat_dn_c), their magnitudes
     sat = measured["saturation"]
     p["q_sat_c"], p["q_sat_dn_c"] = sat["q_sat_c"], sat["q_sat_dn_c"]
+    # the stopped ring's cycle at the chain's code, at each channel's control voltage
+    # (q_stopped_c_chN; q_stopped_c: TOP_CHANNEL's, for a tool that runs the model without
+    # a channel), signed as the circuit gave it
+    stopped = mm.stopped_charges(measured["stopped"])
+    missing = [n for n in CHANNEL_ENDS if n not in stopped]
+    if missing:
+        raise mm.MeasurementError(f"no stopped ring's charge at N = {missing}")
+    p["q_stopped_code"] = measured["chain_code"]
+    p["q_stopped_c"] = stopped[TOP_CHANNEL]
+    for n in CHANNEL_ENDS:
+        p[f"q_stopped_c_ch{n}"] = stopped[n]
     p["capture_early_s"], p["capture_late_s"] = capture
     # no window_early_s, window_late_s: the model reads no window (model/README.md); win's
     # edges are printed as figures only (win_open_ps, win_close_ps)
@@ -2078,7 +2127,8 @@ def pump_carry(chain, charges, key="chain"):
 
 # ---------------------------------------------------------------- the channels' figures
 
-def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, divs, aid, timing, lock_ch, sat):
+def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, divs, aid, timing, lock_ch, sat,
+                    stopped=None):
     """{name: value} of the figures behind the new parameters, in the units their names give.
 
     window: stage_window's; prechg_r: each code's source resistance; rings, captures,
@@ -2086,7 +2136,8 @@ def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, di
     wrong), the chain's cycles, stage_div's (delay, ratio)); gt_ch: G_t at each channel
     (A/s); gt_ref: the table's G_t at the chain's code; lock_ch: the main path's lock
     point at each channel (s, channel_lock); sat: (late charge, early charge, C, at
-    TOP_CHANNEL's control voltage, and mm.saturated_charges's answer).
+    TOP_CHANNEL's control voltage, and mm.saturated_charges's answer); stopped: {N: the
+    stopped ring's settled charge (C)}, its cycle chains[N][STOPPED].
     """
     out = {"pump_window_lo_v": window["lo"], "pump_window_hi_v": window["hi"],
            "pump_window_share_pct": PUMP_SHARE * 100,
@@ -2137,6 +2188,21 @@ def channel_figures(window, prechg_r, rings, captures, chains, gt_ch, gt_ref, di
     out.update({"q_sat_late_fc": q_late * 1e15, "q_sat_early_fc": q_early * 1e15,
                 "q_sat_late_sign": answer["late_sign"], "q_sat_early_sign": answer["early_sign"],
                 "q_sat_signs_untaken": len(answer["untaken"])})
+    # the cycle with the ring stopped (ren low, the node where the cell holds it) at each
+    # channel: its charge, the APD's pulses, the held levels, the ring node's level
+    for n, q in (stopped or {}).items():
+        c = chains[n][STOPPED]
+        mean, lo, hi = c["ring_v"]
+        out.update({f"q_stopped_fc_ch{n}": q * 1e15,
+                    f"chain_stopped_up_ps_ch{n}": 0.0 if c["up"] is None else (c["up"][1] - c["up"][0]) * 1e12,
+                    f"chain_stopped_dn_ps_ch{n}": 0.0 if c["dn"] is None else (c["dn"][1] - c["dn"][0]) * 1e12,
+                    f"chain_stopped_vp_v_ch{n}": c["vp"], f"chain_stopped_vn_v_ch{n}": c["vn"],
+                    f"chain_stopped_ring_v_ch{n}": mean, f"chain_stopped_ring_lo_v_ch{n}": lo,
+                    f"chain_stopped_ring_hi_v_ch{n}": hi,
+                    f"chain_stopped_ren_off_ps_ch{n}": c["ren_off_before_refd"] * 1e12})
+        if n == TOP_CHANNEL:
+            # against the early saturated cycle (side x's dn) at the same control voltage
+            out["q_stopped_over_early"] = q / q_early
     return out
 
 
@@ -2195,7 +2261,7 @@ def main():
     # G_t and the lock point there, and at TOP_CHANNEL the saturated cycles and the carry
     ch_pairs, ch_icp = {}, {}
     for n in CHANNEL_ENDS:
-        for name in ("zero", "plus", "minus") + (("sat_hi", "sat_lo") if n == TOP_CHANNEL else ()):
+        for name in ("zero", "plus", "minus", STOPPED) + (("sat_hi", "sat_lo") if n == TOP_CHANNEL else ()):
             ch_pairs[(f"ch{n}", name)] = (chains[n][name]["vp"], chains[n][name]["vn"])
             ch_icp[(f"ch{n}", name)] = rings[n]["vctl"]
     ch_charges = stage_pump(bench, ch_pairs, timing, ch_icp, name="pump_ch")
@@ -2209,13 +2275,15 @@ def main():
     channels = {n: {"capture": captures[n][:2], "div_delay": divs[n][0], "gt_scale": gt_ch[n] / table[ref][0],
                     "ring_start": mm.ring_start(rings[n]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
                 for n in CHANNEL_ENDS}
+    stopped = {n: ch_charges[(f"ch{n}", STOPPED)] for n in CHANNEL_ENDS}
     more = {"window": window, "prechg_r": prechg_r, "channels": channels, "saturation": saturation,
+            "stopped": stopped, "chain_code": ref,
             "ring_start": mm.ring_start(rings[TOP_CHANNEL]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
     params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, divs[TOP_CHANNEL][0], aid, more)
     path = bench.folder / "model_params.txt"
     write_parameter_file(path, params)
     extra = channel_figures(window, prechg_r, rings, captures, chains, gt_ch, table[ref][0], divs, aid, timing,
-                            lock_ch, (ch_charges[(top, "sat_hi")], ch_charges[(top, "sat_lo")], saturation))
+                            lock_ch, (ch_charges[(top, "sat_hi")], ch_charges[(top, "sat_lo")], saturation), stopped)
     report(params, chain, measured, table, aid, timing, runs, bench, q_chain, bank_check, wrong, extra)
     ring = rings[TOP_CHANNEL]
     for name, value in (("capture_ring_band", ring["band"]), ("capture_ring_vctl_v", ring["vctl"]),

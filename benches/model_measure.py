@@ -111,6 +111,40 @@ def captured(up, dn):
     return up is not None and dn is not None
 
 
+def ring_still(time, volts, vdd, t_from, t_to):
+    """(mean, lowest, highest) of a stopped ring's node (V) from t_from to t_to, which the
+    data must cover with at least two samples; fails if the node crosses vdd/2 there (the
+    ring did not stop) or is not finite."""
+    time, volts = _arrays(time, volts)
+    if not (t_from < t_to and time[0] <= t_from and t_to <= time[-1] * (1 + 1e-12)):
+        raise MeasurementError(f"the stopped ring's span {t_from:.4g} to {t_to:.4g} s is not inside the data "
+                               f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time >= t_from) & (time <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("the stopped ring's span holds fewer than two samples")
+    v = volts[inside]
+    edges = np.concatenate([crossings(time, volts, vdd / 2, rising=True), crossings(time, volts, vdd / 2, rising=False)])
+    moved = edges[(edges >= t_from) & (edges <= t_to)]
+    if moved.size:
+        raise MeasurementError(f"the ring node crossed {vdd / 2:.3f} V at {moved.min():.4g} s, after it was to be "
+                               "stopped")
+    return float(np.mean(v)), float(np.min(v)), float(np.max(v))
+
+
+def stopped_charges(charges, limit=1e-13):
+    """{channel: C} of the cycles with the ring stopped, checked: each a finite number of
+    magnitude below limit (100 fC: some 40 times a saturated cycle's; beyond it a unit
+    slip). Either sign is the circuit's and is kept."""
+    if not charges:
+        raise MeasurementError("no stopped ring's charge was measured")
+    out = {}
+    for n, q in charges.items():
+        if not (isinstance(q, (int, float)) and math.isfinite(q) and abs(q) < limit):
+            raise MeasurementError(f"the stopped ring's charge at N = {n} is {q!r}, not a charge of one cycle")
+        out[n] = float(q)
+    return out
+
+
 def follows_line(up, dn, dt, line, tolerance):
     """True if the detector's output at offset dt follows its linear response: it took the edge.
 

@@ -14,7 +14,10 @@
 //                                              dt (apd_outside_up = 0, the default:
 //                                              today's APD), or +q_sat_c whichever
 //                                              side (1: the first APD)
-//   the ring stopped (no edge at all):         Q = +q_sat_c (the table's late end)
+//   the ring stopped (ren low: no edge, the    Q = q_stopped_c at the channel, times
+//   ring node held high):                      G_t(g) / G_t(q_stopped_code); without
+//                                              it (sets written before the name)
+//                                              +q_sat_c, or the table's late end
 // G_t(g) includes gt_scale at the channel; the capture, td_s and pump_delay_s are the
 // channel's (per-channel values, eclap_model_pkg's resolve).
 // Today's APD (analog/apd.sp) gives the error's sign over the whole ring period outside

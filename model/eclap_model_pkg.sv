@@ -34,6 +34,7 @@ package eclap_model_pkg;
   bit  has_table = 0;      // the main path's charge table (qmain_*) is given
   int  q_k = 0;            // its points, code, offsets (ps) and charges (C)
   int  q_code = 0;
+  int  stop_code = -1;     // q_stopped_code: the code of the stopped ring's charge, or -1 (not given)
   real q_dt[MAXQ];
   real q_c[MAXQ];
   // the channel that the per-channel values are taken at (set before load(); 0: none,
@@ -62,7 +63,7 @@ package eclap_model_pkg;
   // the names that take a per-channel value NAME_chN (N = CH_LO..CH_HI)
   function automatic bit per_channel(input string name);
     return name inside {"div_delay_s", "capture_early_s", "capture_late_s", "td_s",
-                        "pump_delay_s", "gt_scale", "ring_start_s"};
+                        "pump_delay_s", "gt_scale", "ring_start_s", "q_stopped_c"};
   endfunction
 
   // NAME or any NAME_chN given
@@ -82,14 +83,17 @@ package eclap_model_pkg;
                         "window_early_s", "window_late_s", "dead_zone_dn_s",
                         "q_sat_c", "capture_early_s", "capture_late_s",
                         "ring_band_only", "gt_code_only", "qmain_code", "qmain_points",
-                        "q_sat_dn_c", "lock_offset_s", "gt_scale"};
+                        "q_sat_dn_c", "lock_offset_s", "gt_scale", "q_stopped_c",
+                        "q_stopped_code"};
   endfunction
 
   // names whose value may be zero or negative (every other value must be positive)
   function automatic bit signed_ok(input string name);
     if (name inside {"capture_early_s", "window_early_s", "window_late_s", "pfd_offset_s",
                      "vctl_init_v", "apd_outside_up", "pfd_reset_by_aen", "ring_band_only",
-                     "gt_code_only", "qmain_code", "lock_offset_s"}) return 1;
+                     "gt_code_only", "qmain_code", "lock_offset_s", "q_stopped_c",
+                     "q_stopped_code"}) return 1;
+    if (name.len() > 12 && name.substr(0, 11) == "q_stopped_c_") return 1;
     if (name.len() > 16 && name.substr(0, 15) == "capture_early_s_") return 1;
     if (name.len() > 14 && name.substr(0, 13) == "lock_offset_s_") return 1;
     if (name.len() > 9 && name.substr(0, 8) == "qmain_dt_") return 1;
@@ -356,6 +360,17 @@ package eclap_model_pkg;
       void'(resolve("capture_early_s", 0, 0.0));
       void'(resolve("capture_late_s", 0, 0.0));
     end
+    // the stopped ring's charge: q_stopped_c (or q_stopped_c_chN) with its gain code
+    stop_code = -1;
+    if (given_any("q_stopped_c") || par.exists("q_stopped_code")) begin
+      if (!par.exists("q_stopped_code")) fail("param", "q_stopped_c is given without q_stopped_code");
+      else if (!given_any("q_stopped_c")) fail("param", "q_stopped_code is given without q_stopped_c");
+      else begin
+        stop_code = whole_in("q_stopped_code", 0, NG - 1);
+        if (gt_only >= 0 && stop_code >= 0 && stop_code != gt_only)
+          fail("param", "gt_code_only and q_stopped_code differ: the stopped charge's code has no G_t");
+      end
+    end
     begin
       string req[$] = '{"vctl_min_v", "vctl_max_v", "pump_delay_s", "td_s", "dead_zone_s", "aid_i_a",
                         "div_delay_s", "r1_ohm", "c1_f", "c2_f", "r2_ohm", "c3_f"};
@@ -369,6 +384,12 @@ package eclap_model_pkg;
       eff["pump_delay_s"] = resolve("pump_delay_s", 0, 0.0);
       eff["gt_scale"] = resolve("gt_scale", 1, 1.0);
       if (given_any("ring_start_s")) eff["ring_start_s"] = resolve("ring_start_s", 0, 0.0);
+      if (stop_code >= 0) eff["q_stopped_c"] = resolve("q_stopped_c", 0, 0.0);
+      // a charge of 100 fC or more a cycle (some 40 times the saturated charges) is a unit slip
+      foreach (par[name])
+        if ((name == "q_stopped_c" || (name.len() > 12 && name.substr(0, 11) == "q_stopped_c_")) &&
+            !(rabs(par[name]) < 1e-13))
+          fail("param", $sformatf("%s = %g C: not a charge of one reference cycle", name, par[name]));
       if (!has_table) begin
         eff["capture_early_s"] = resolve("capture_early_s", 0, 0.0);
         eff["capture_late_s"] = resolve("capture_late_s", 0, 0.0);
@@ -457,12 +478,20 @@ package eclap_model_pkg;
     return (dt_ps < 0.0) ? -qdn : qsat;
   endfunction
 
-  // the charge of a cycle with the ring stopped (no edge): up, saturated; with the
-  // table its late end. A set that gives one code's G_t only (gt_code_only, bench
-  // loop's) gives no scale for another code while the ring is stopped (the logic's
-  // codes before its writes are the registers' reset values): that code's table then
-  // stands for every code, with no assertion (a running ring still asserts).
+  // The charge of a cycle with the ring stopped (ren low: no edge, the ring node held
+  // high). With q_stopped_c: the measured charge at the channel (its per-channel value;
+  // measured at the channel's control voltage, so gt_scale does not multiply it) times
+  // G_t(c) / G_t(q_stopped_code) at another code, as the PAC's code scales the pump's
+  // amplitudes. Without it (sets written before the name): +q_sat_c, or the table's late
+  // end. A set that gives one code's G_t only (gt_code_only, bench loop's) gives no scale
+  // for another code while the ring is stopped (the logic's codes before its writes are
+  // the registers' reset values): that code's charge then stands for every code, with no
+  // assertion (a running ring still asserts).
   function automatic real q_stopped(input int c);
+    if (stop_code >= 0) begin
+      if (gt_only >= 0 || c == stop_code) return chv("q_stopped_c");
+      return chv("q_stopped_c") * gt[c] / gt[stop_code];
+    end
     if (has_table) return q_main((gt_only >= 0) ? q_code : c, q_dt[q_k - 1]);
     return need("q_sat_c");
   endfunction

@@ -797,9 +797,9 @@ module eclap_model_top;
   // control voltage, PRE_SET four codes away and the default PRE_ACQ: pen stays low
   // from the start to lock, and the filter's charge (C1 v1 + C2 icp + C3 vctl, as a
   // voltage over the three capacitors) has moved by S_ARM only by the main path's
-  // charge of the cycles with the ring stopped (q_sat_c a cycle up, or the charge table's
-  // late end: apd_pump_model,
-  // the ring stopped), within 0.3 mV; the precharge would have moved it towards
+  // charge of the cycles with the ring stopped (eclap_model_pkg's q_stopped at the code:
+  // q_stopped_c, or for a set without it q_sat_c a cycle up or the charge table's late
+  // end), within 0.3 mV; the precharge would have moved it towards
   // PRE_SET's level by a good part of the 80 mV in S_PREACQ's 65 cycles. Then OVR forcing a
   // band, a gain code and a precharge code, each alone (b, g and p are registers: each
   // is read one ref_buf edge after the write).
@@ -1052,8 +1052,8 @@ module eclap_model_top;
 
   // standby in S_ERR: pen low (the ladder's current off), ring, divider and aid pump
   // off, the state S_ERR and cal_err kept, for 64 cycles; standby low again: pen high,
-  // S_ERR and cal_err still. 64 cycles, since the floating filter rises by the main
-  // path's charge of each stopped cycle (eclap_seq's header)
+  // S_ERR and cal_err still. 64 cycles, since the floating filter moves by the main
+  // path's charge of each stopped cycle (q_stopped; eclap_seq's header: up)
   task automatic check_err_standby();
     int bad_on, bad_off, n;
     reg_write(A_CTRL, 8'h01);

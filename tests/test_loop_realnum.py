@@ -21,7 +21,8 @@ def stage(**over):
          "wires": {"n1": 0.15e-15, "icp": 0.3e-15, "vctl": 0.45e-15},
          "aid": {"dz_up": 25e-12, "dz_dn": 20e-12, "i_up": 10e-6, "i_dn": 12e-6, "pfd_offset": 1e-12,
                  "pfd_rst": 45e-12},
-         "div_delay": 73e-12, "gt_a_per_s": 7.2e3, "v0": 0.29, "c_icp_extra": 20e-15, "c_vctl_extra": 6e-15}
+         "div_delay": 73e-12, "gt_a_per_s": 7.2e3, "v0": 0.29, "c_icp_extra": 20e-15, "c_vctl_extra": 6e-15,
+         "q_stopped": -1.049e-15}
     s.update(over)
     return s
 
@@ -44,9 +45,11 @@ def test_parameter_set_known_values():
     assert p["c3_f"] == pytest.approx(0.4e-12 + 6e-15 + 0.45e-15)
     assert p["refd_delay_s"] == 69e-12 and p["ring_start_s"] == 30e-12 and p["vctl_init_v"] == 0.29
     assert not any(k.startswith("prechg_v") for k in p)
+    # the stopped ring's charge at the loop's code, its sign kept
+    assert p["q_stopped_c"] == -1.049e-15 and p["q_stopped_code"] == 11
 
 
-@pytest.mark.parametrize("drop", ["band", "qmain", "aid", "div_delay", "c_icp_extra"])
+@pytest.mark.parametrize("drop", ["band", "qmain", "aid", "div_delay", "c_icp_extra", "q_stopped"])
 def test_parameter_set_missing_fails(drop):
     s = stage()
     del s[drop]
@@ -57,6 +60,10 @@ def test_parameter_set_missing_fails(drop):
 def test_parameter_set_garbled_fails():
     with pytest.raises(lm.ModelRunError):
         lm.parameter_set(stage(v0="x"), 69e-12, 30e-12)
+    with pytest.raises(lm.ModelRunError):
+        lm.parameter_set(stage(q_stopped="x"), 69e-12, 30e-12)
+    with pytest.raises(lm.ModelRunError):
+        lm.parameter_set(stage(q_stopped=float("nan")), 69e-12, 30e-12)
     with pytest.raises(lm.ModelRunError):
         lm.parameter_set(stage(), float("nan"), 30e-12)
     with pytest.raises(lm.ModelRunError):

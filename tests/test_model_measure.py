@@ -322,6 +322,53 @@ def test_cycle_figures_outside_capture_and_missing_window():
         model.cycle_figures(data, VDD, 0)
 
 
+def test_cycle_figures_with_the_ring_stopped():
+    """ring_edge False: the ring node held high, the APD's dn alone (side x); no offset, the
+    held levels sampled as in any cycle; with neither pulse, halfway from win's close."""
+    data = chain_cycle(0.0, 0, 64e-12, 0.30, 0.45)
+    data["v(ring)"] = np.full_like(data["time"], VDD)
+    with pytest.raises(mm.MeasurementError):
+        model.cycle_figures(data, VDD, 0)                       # a running cycle needs a ring edge
+    c = model.cycle_figures(data, VDD, 0, ring_edge=False)
+    assert c["dt"] is None and not c["captured"] and c["up"] is None
+    assert (c["dn"][1] - c["dn"][0]) == pytest.approx(64e-12, abs=0.1e-12)
+    assert (c["vp"], c["vn"]) == (pytest.approx(0.30), pytest.approx(0.45))   # not swapped
+    assert c["t_sample"] == pytest.approx((c["dn"][1] - c["refd"] + 220e-12) / 2, abs=0.5e-12)
+    quiet = chain_cycle(0.0, 0, 0, 0.30, 0.45)
+    quiet["v(ring)"] = np.full_like(quiet["time"], VDD)
+    with pytest.raises(mm.MeasurementError):
+        model.cycle_figures(quiet, VDD, 0, ring_edge=True)
+    c = model.cycle_figures(quiet, VDD, 0, ring_edge=False)
+    assert c["up"] is None and c["dn"] is None
+    assert c["t_sample"] == pytest.approx((49e-12 + 220e-12) / 2, abs=0.5e-12)
+
+
+def test_ring_still_known_levels_and_a_ring_that_runs():
+    time = np.arange(0, 4e-9, 1e-12)
+    held = np.where(time < 1e-9, VDD * (np.sin(2 * np.pi * 7e9 * time) > 0), 0.69)
+    mean, lo, hi = mm.ring_still(time, held, VDD, 1.5e-9, 3.5e-9)
+    assert (mean, lo, hi) == (pytest.approx(0.69), pytest.approx(0.69), pytest.approx(0.69))
+    low = np.where(time < 1e-9, held, 0.02)                 # held low: a level, not a failure
+    assert mm.ring_still(time, low, VDD, 1.5e-9, 3.5e-9)[0] == pytest.approx(0.02)
+    with pytest.raises(mm.MeasurementError):
+        mm.ring_still(time, held, VDD, 0.5e-9, 3.5e-9)     # it still ran in the span
+    late = held.copy()
+    late[(time > 2e-9) & (time < 2.05e-9)] = 0.1           # one edge after the stop
+    with pytest.raises(mm.MeasurementError):
+        mm.ring_still(time, late, VDD, 1.5e-9, 3.5e-9)
+    with pytest.raises(mm.MeasurementError):
+        mm.ring_still(time, held, VDD, 1.5e-9, 5e-9)       # beyond the data
+    with pytest.raises(mm.MeasurementError):
+        mm.ring_still(time, np.where(time > 3e-9, np.nan, held), VDD, 1.5e-9, 3.5e-9)
+
+
+def test_stopped_charges_keep_their_sign():
+    assert mm.stopped_charges({20: -1.0e-15, 28: 0.5e-15}) == {20: -1.0e-15, 28: 0.5e-15}
+    for bad in ({}, {28: float("nan")}, {28: 2e-13}, {28: -2e-13}, {28: "x"}, {28: None}):
+        with pytest.raises(mm.MeasurementError):
+            mm.stopped_charges(bad)
+
+
 def test_saturated_offsets_inside_the_window_outside_the_capture():
     lo, hi = model.saturated_offsets((-38e-12, 36e-12), (-44.6e-12, 49e-12))
     assert lo == pytest.approx(-41.3e-12) and hi == pytest.approx(42.5e-12)
@@ -341,7 +388,8 @@ def test_parameter_names_are_the_model_files():
     measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3, 9e3, 7e3], "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.98},
                              28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.01}},
-                "saturation": mm.saturated_charges(2.8e-15, 2.9e-15)}
+                "saturation": mm.saturated_charges(2.8e-15, 2.9e-15),
+                "stopped": {20: -0.9e-15, 28: -1.1e-15}, "chain_code": 16}
     p = model.parameters(curves, timing, (-38e-12, 36e-12), chain, table, filt, [0.2 + 0.02 * k for k in range(16)],
                          62e-12, aid, measured)
     required = ({"ring_points", "vctl_min_v", "vctl_max_v", "q_sat_c", "capture_early_s", "capture_late_s",
@@ -350,7 +398,8 @@ def test_parameter_names_are_the_model_files():
                 | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
     optional = ({"prechg_r_ohm", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
-                 "refd_delay_s", "dead_zone_dn_s", "q_sat_dn_c"}
+                 "refd_delay_s", "dead_zone_dn_s", "q_sat_dn_c", "q_stopped_c", "q_stopped_code",
+                 "q_stopped_c_ch20", "q_stopped_c_ch28"}
                 | {f"lock_offset_s_{c}" for c in range(32)}
                 | {f"{name}_ch{n}" for n in (20, 28)
                    for name in ("capture_early_s", "capture_late_s", "div_delay_s", "gt_scale")})
@@ -372,6 +421,9 @@ def test_parameter_names_are_the_model_files():
     assert p["gt_scale_ch20"] == 0.98 and p["gt_scale_ch28"] == 1.01
     # the model reads no window: win's edges are figures only, not parameters
     assert "window_early_s" not in p and "window_late_s" not in p
+    # the stopped ring's charge by channel, signed, not swapped; the plain name TOP_CHANNEL's
+    assert (p["q_stopped_c_ch20"], p["q_stopped_c_ch28"], p["q_stopped_c"]) == (-0.9e-15, -1.1e-15, -1.1e-15)
+    assert p["q_stopped_code"] == 16
 
 
 def test_fine_offsets_fill_each_sides_bracket():

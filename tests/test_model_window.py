@@ -322,7 +322,8 @@ def params_inputs():
     measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3], "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.99},
                              28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.0}},
-                "saturation": mm.saturated_charges(0.8e-15, -1.2e-15)}
+                "saturation": mm.saturated_charges(0.8e-15, -1.2e-15),
+                "stopped": {20: -1.0e-15, 28: 0.4e-15}, "chain_code": 16}
     return [curves, timing, (-42e-12, 42e-12), {"code": 16}, table, filt, [0.2 + 0.02 * k for k in range(16)],
             62e-12, aid, measured]
 
@@ -345,4 +346,16 @@ def test_parameters_today_apd_and_rejections():
     args = params_inputs()
     args[-1]["channels"][28]["gt_scale"] = 0.0
     with pytest.raises(mm.MeasurementError):
+        model.parameters(*args)
+    # the stopped ring's charge: either sign kept as measured; a channel missing, a value
+    # that is not a charge, or none at all fails
+    assert (p["q_stopped_c_ch20"], p["q_stopped_c_ch28"], p["q_stopped_c"]) == (-1.0e-15, 0.4e-15, 0.4e-15)
+    for bad in ({28: 0.4e-15}, {20: -1e-15, 28: float("nan")}, {20: -1e-15, 28: 1.2e-12}, {}):
+        args = params_inputs()
+        args[-1]["stopped"] = bad
+        with pytest.raises(mm.MeasurementError):
+            model.parameters(*args)
+    args = params_inputs()
+    del args[-1]["stopped"]
+    with pytest.raises(KeyError):
         model.parameters(*args)

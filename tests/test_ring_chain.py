@@ -139,23 +139,26 @@ def test_stage_ring_chain_fails_on_an_edge_placed_too_far(monkeypatch):
 def test_bench_models_chains_on_the_loops_ring(monkeypatch):
     calls = []
 
-    def stage(bench, timing, ring_, code, offsets, names, icp_level, name):
-        calls.append((name, list(names), list(offsets), icp_level, code))
-        return ({k: {"dt": o, "captured": True} for k, o in zip(names, offsets)}, [],
-                [(k, o, o) for k, o in zip(names, offsets)])
+    def stage(bench, timing, ring_, code, offsets, names, icp_level, name, stopped=None):
+        calls.append((name, list(names), list(offsets), icp_level, code, stopped))
+        cycles = {k: {"dt": o, "captured": True} for k, o in zip(names, offsets)}
+        cycles[stopped] = {"dt": None, "captured": False}
+        return cycles, [], [(k, o, o) for k, o in zip(names, offsets)]
 
     monkeypatch.setattr(model, "stage_ring_chain", stage)
     timing = {"refd_delay": REFD_DELAY, "win": (-45e-12, 48e-12)}
     bench = FakeBench()
     chain = model.stage_chain(bench, timing, (-40e-12, 41e-12), ring(28, 0.2904))
-    name, names, offsets, icp, code = calls[-1]
+    name, names, offsets, icp, code, stopped = calls[-1]
     assert name == "chain" and names == model.CHAIN_NAMES and code == 16
+    assert stopped == model.STOPPED and model.STOPPED in chain       # the stopped ring's cycle too
     assert icp == 0.2904                                      # the loop's control voltage, not 0.35 V
     assert offsets[4] == pytest.approx(44.5e-12) and offsets[5] == pytest.approx(-42.5e-12)
     assert chain["code"] == 16 and len(chain["placed"]) == 6
     low = model.stage_chain_channel(bench, timing, ring(20, 0.2805))
-    name, names, offsets, icp, code = calls[-1]
+    name, names, offsets, icp, code, stopped = calls[-1]
     assert name == "chain_ch20" and names == model.CHANNEL_CHAIN_NAMES and icp == 0.2805
+    assert stopped == model.STOPPED and model.STOPPED in low
     assert low["code"] == 16
 
 
@@ -181,8 +184,9 @@ def test_loop_main_path_chain_on_the_presets_ring(monkeypatch):
         got["ring"] = (band, v, n, slope, prefix)
         return dict(ring(n, v), f=6.99e9)
 
-    def stage(bench, timing, ring_, code, offsets, names, icp_level, name):
+    def stage(bench, timing, ring_, code, offsets, names, icp_level, name, stopped=None):
         got["stage"] = (code, list(offsets), list(names), icp_level, name)
+        got["stopped"] = stopped
         return ({k: {"dt": o, "captured": True} for k, o in zip(names, offsets)}, [],
                 [(k, o, o + 0.2e-12) for k, o in zip(names, offsets)])
 
@@ -196,9 +200,10 @@ def test_loop_main_path_chain_on_the_presets_ring(monkeypatch):
     # the table's far points at 0.45 of the channel's period (90 ps at 5.0 GHz), both sides
     assert offsets[4:] == [pytest.approx(x) for x in (30e-12, -30e-12, 45e-12, -45e-12, 90e-12, -90e-12)]
     assert names[4:] == [f"sweep{k}" for k in range(6)] and errors == []
+    assert got["stopped"] == model.STOPPED                      # one cycle more, the ring stopped
 
-    def uncaptured(bench, timing, ring_, code, offsets, names, icp_level, name):
-        cycles, e, p = stage(bench, timing, ring_, code, offsets, names, icp_level, name)
+    def uncaptured(bench, timing, ring_, code, offsets, names, icp_level, name, stopped=None):
+        cycles, e, p = stage(bench, timing, ring_, code, offsets, names, icp_level, name, stopped)
         cycles["plus"]["captured"] = False
         return cycles, e, p
 
@@ -300,3 +305,56 @@ def test_loop_ring_at_a_given_control_voltage_and_by_secant(tmp_path):
     asked.clear()
     ring_ = model.loop_ring(bench, 3, 0.27, 28, slope=10e9)
     assert len(asked) >= 2 and ring_["vctl"] == pytest.approx(0.29, abs=1e-4)
+
+
+# ---------------------------------------------------------------- the cycle with the ring stopped
+
+def test_stage_ring_chain_adds_the_stopped_rings_cycle(monkeypatch):
+    """stopped: one cycle more, a reference period after the last offset's, ren falling
+    STOP_AFTER_PULSE after that cycle's pump pulse; its figures by cycle_figures with no
+    ring edge, the ring node's level by mm.ring_still from STOP_STILL after ren's fall."""
+    names = ["settle", "zero", "plus", "minus"]
+    offsets = [0.0, 0.0, 10e-12, -10e-12]
+    seen, still = {}, {}
+
+    def figures(data, vdd, k, sample_after_pul=False, t0=model.T0, t_ref=None, ring_edge=True):
+        if not ring_edge:
+            seen["stopped"] = (k, t_ref)
+            return {"dt": None, "captured": False, "vp": 0.30, "vn": 0.45, "refd": t_ref + REFD_DELAY}
+        seen[names[k]] = t_ref
+        return {"dt": nearest_offset(t_ref), "captured": True, "vp": 0.4, "vn": 0.4, "refd": t_ref + REFD_DELAY}
+
+    def ring_still(time, volts, vdd, t_from, t_to):
+        still["span"] = (t_from, t_to)
+        return (0.699, 0.698, 0.700)
+
+    monkeypatch.setattr(model, "cycle_figures", figures)
+    monkeypatch.setattr(model.mm, "ring_still", ring_still)
+    bench = FakeBench()
+    bench.run = lambda name, text, columns, t_end=None, op_stepping=True: (bench.decks.__setitem__(name, text)
+                                                                           or {"time": np.arange(3),
+                                                                               "v(ring)": np.zeros(3)})
+    pul = (0.22e-9, 1.25e-9)
+    cycles, errors, placed = model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY, "pul": pul}, ring(), 16,
+                                                    offsets, names, 0.29, "chain_s", stopped="stopped")
+    assert list(cycles) == names + ["stopped"] and [p[0] for p in placed] == names   # not placed
+    k, t_ref = seen["stopped"]
+    assert k == 4 and t_ref == pytest.approx(seen["minus"] + model.T_REF, rel=1e-12)
+    t_off = seen["minus"] + REFD_DELAY + pul[1] + model.STOP_AFTER_PULSE
+    deck = bench.decks["chain_s"]
+    ren = deck.split("Vren rens 0 pwl(")[1].split(")")[0].split()
+    # ren rises at T_REN and falls about t_off (20 ps edges), low to the end
+    assert float(ren[-4]) == pytest.approx(t_off - 10e-12, abs=1e-13) and ren[-3] == "{vdd}"
+    assert float(ren[-2]) == pytest.approx(t_off + 10e-12, abs=1e-13) and ren[-1] == "0"
+    t_stop = float(deck.split(".tran ")[1].split()[1])
+    assert t_stop == pytest.approx(t_ref + REFD_DELAY + pul[1] + model.RING_CHAIN_TAIL, rel=1e-6)
+    assert still["span"] == (pytest.approx(t_off + model.STOP_STILL), pytest.approx(t_stop))
+    assert cycles["stopped"]["ring_v"] == (0.699, 0.698, 0.700)
+    assert cycles["stopped"]["ren_off_before_refd"] == pytest.approx(t_ref + REFD_DELAY - t_off)
+    assert 2.4e-9 < cycles["stopped"]["ren_off_before_refd"] < 2.6e-9
+    # without stopped: no ren fall, no extra cycle
+    seen.clear()
+    cycles, _, _ = model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY, "pul": pul}, ring(), 16, offsets, names,
+                                          0.29, "chain_r")
+    assert "stopped" not in cycles and "stopped" not in seen
+    assert bench.decks["chain_r"].split("Vren rens 0 pwl(")[1].split(")")[0].split()[-1] == "{vdd}"

@@ -14,7 +14,7 @@ from it.
 | model/eclap_model_pkg.sv | (parameters) | reads the parameter file, holds the values, table look-up |
 | model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped (held high) while ren is low; its first rising edge after ren one ring period after refd, or ring_start_s after it |
 | model/div_model.sv | div | counts ring edges from den's rise: the first trigger edge is the ring's N-th rising edge after den (the state at a div edge as standby, analog/div.sp), then every N-th; div rises div_delay_s after each, one ring period wide |
-| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
+| model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign; with the ring stopped q_stopped_c), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
 | model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low and released at refd's first fall after den (analog/pfd.sp); the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
 | model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
 | model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high; a bench's hand-over of its nodes (scenario bench) |
@@ -70,6 +70,8 @@ prechg_v_<p> only for a code in use while pen is high).
 | `qmain_points` | - | no (with the table: yes) | K (2 to 64): the table's points |
 | `qmain_dt_s_<k>` | s | with the table, k = 0..K-1 | the offsets (ring edge minus refd), strictly increasing |
 | `qmain_c_<k>` | C | with the table, k = 0..K-1 | the main pump's net charge into icp in one reference cycle at that offset (+ sourcing); qmain_c_0 < 0 < qmain_c_<K-1> (the ends with the error's sign) |
+| `q_stopped_c` (and `_ch<N>`) | C | no (the former rule: +q_sat_c, or the charge table's late end) | the main path's net charge into icp in one reference cycle with the ring stopped (ren low: no ring edge, the ring node where the ring cell holds it, high), measured at gain code q_stopped_code and at the channel's control voltage, either sign (+ sourcing); its magnitude below 100 fC; per channel (below); "The main path" below |
+| `q_stopped_code` | - | with q_stopped_c (and only with it) | C (0 to 31): the gain code at which q_stopped_c was measured; with gt_code_only the same code |
 | `window_early_s`, `window_late_s` | s | no (not read) | accepted so that sets written while they were required stay valid; the model reads neither and checks only that each is a number ("The main path") |
 | `pump_delay_s` (and `_ch<N>`) | s | yes | the pump pulse's centre after refd; per channel (below) |
 | `td_s` (and `_ch<N>`) | s | yes | the pump pulse's width T_d; per channel (below) |
@@ -78,7 +80,7 @@ prechg_v_<p> only for a code in use while pen is high).
 | `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
 | `prechg_v_<p>` | V | no, p = 0..15 | the precharge level at code p; a code without one while pen is high (its rise or a change of code) is an assertion (param) |
 | `div_delay_s` (and `_ch<N>`) | s | yes | the divider's delay from its trigger ring edge to div's rise (the aid PFD's replica delays refd as much); per channel (below) |
-| `<name>_ch<N>` | as name | no | a per-channel value, N = 20..28, of div_delay_s, capture_early_s, capture_late_s, td_s, pump_delay_s and gt_scale: the model takes name_chN at its channel (+chan) if given, else the linear interpolation in N between the nearest given channels on each side, else the end one given (the nearest on the one side that has one), else name; each must meet name's own bounds |
+| `<name>_ch<N>` | as name | no | a per-channel value, N = 20..28, of div_delay_s, capture_early_s, capture_late_s, td_s, pump_delay_s, gt_scale, ring_start_s and q_stopped_c: the model takes name_chN at its channel (+chan) if given, else the linear interpolation in N between the nearest given channels on each side, else the end one given (the nearest on the one side that has one), else name; each must meet name's own bounds |
 | `r1_ohm`, `c1_f`, `c2_f`, `r2_ohm`, `c3_f` | ohm, F | yes | the loop filter: icp -R1- C1 to vss, C2 from icp to vss, icp -R2- vctl, C3 from vctl to vss |
 | `prechg_r_ohm` | ohm | no (6.0e3) | the precharge's source resistance into icp while pen is high |
 | `ring_start_s` | s | no (one ring period) | the ring's first rising edge after ren rises on a ref_buf edge, measured from refd; without it, one ring period at the frequency the ring starts at |
@@ -184,13 +186,14 @@ refd minus refd, so that -T/2 < dt <= T/2 with T the ring's period at that momen
 capture (capture_early_s to capture_late_s) the charge is G_t(g) x (dt - lock_offset(g))
 x T_ref, clamped at +q_sat_c and -q_sat_dn_c; outside it, with apd_outside_up = 0, the
 saturated charge with the sign of dt on either side (+q_sat_c late, -q_sat_dn_c early);
-with the ring stopped, +q_sat_c. G_t(g) is gt_a_per_s_<g> times gt_scale at the channel.
+with the ring stopped, the stopped ring's charge (below). G_t(g) is gt_a_per_s_<g> times
+gt_scale at the channel.
 With the charge table (qmain_code C, qmain_points K, qmain_dt_s_<k>, qmain_c_<k>, a
 bench's measurement of the main path at one gain code): the charge is the table's at
 the cycle's dt, linear between its points and its end values beyond its ends, times
 G_t(g) / G_t(C) at another code g and times gt_scale at the channel, delivered as the
 same pulse (td_s wide, centred pump_delay_s after refd); with the ring stopped, the
-table's late end. The assumption at another code: the charge's shape over dt (its
+stopped ring's charge (below). The assumption at another code: the charge's shape over dt (its
 capture, saturation and zero crossing) is the measured code's, and only its size
 follows G_t, as the PAC's gain code scales the pump's amplitudes (analog/pac.sp); the
 table's zero crossing is then the lock offset at every code. q_sat_c, q_sat_dn_c, the
