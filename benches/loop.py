@@ -61,7 +61,9 @@ printed CI's figures exactly.
    node there from a ring-sized driver), the main path on the loop's own ring (the ring
    cell in the preset's band at the preset's control voltage, running free; each
    cycle's reference edge placed on its edges) at the ring offsets 0, +-10 ps about
-   refd and the sweep, as measured in each cycle (main_path_chain; the filter node held
+   refd and the sweep, as measured in each cycle, then one cycle with the ring stopped
+   (ren low; its settled charge, model_q_stopped_fc, the real-number model's
+   q_stopped_c) (main_path_chain; the filter node held
    at the preset's control voltage; the ring's frequency and duty there and the largest
    miss of an offset against the one asked printed: model_ring_ghz, model_ring_duty,
    model_place_worst_ps) and the pump fed each cycle's held levels (G_t, the

@@ -82,8 +82,15 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            measured in the cycle (a miss beyond PLACE_TOL of the ring period fails): a
            settling cycle, 0, +GT_OFFSET, -GT_OFFSET, and both saturated sides (halfway
            from the capture edge to win's edge, or 5 ps past win where the two lie closer
-           than 3 ps); the PAC's held levels, sampled between the APD's pulses and the
-           pump pulse. The saturated cycles' settled charges at code 16 with icp at the
+           than 3 ps), then one cycle with the ring stopped as the logic stops it (ren low
+           from STOP_AFTER_PULSE after the last offset's pump pulse, about 2.5 ns before
+           that cycle's refd: the ring cell holds its node; a crossing of vdd/2 from
+           STOP_STILL after ren's fall fails); the PAC's held levels, sampled between the
+           APD's pulses and the pump pulse. The stopped cycle's settled charge at code 16
+           with icp at the ring's control voltage (deck pump_ch) gives q_stopped_c (and
+           _ch28; q_stopped_code 16), signed as measured: the charge of every reference
+           cycle without a ring edge (S_RESTART, S_REALIGN, standby). The saturated cycles'
+           settled charges at code 16 with icp at the
            ring's control voltage (deck pump_ch) give q_sat_c (sat_hi's magnitude) and
            q_sat_dn_c (sat_lo's), their signs printed (q_sat_late_sign,
            q_sat_early_sign; apd_outside_up from the early one's): a late charge of the
@@ -134,8 +141,9 @@ Then, after the rest (so that the run folder's file times show what they add):
            CHANNEL_ENDS: the capture stage again on the loop's ring in its band at 5.0
            GHz (capture_ring, stage_capture; the capture deck's first reference edge moved
            later by capture_t0 where the slower ring's second edge after ren needs it);
-           the chain's settling cycle and offsets 0 and +-GT_OFFSET on that ring, icp
-           held at its control voltage (stage_chain_channel); the pump fed the held
+           the chain's settling cycle, offsets 0 and +-GT_OFFSET and the stopped ring's
+           cycle on that ring, icp held at its control voltage (stage_chain_channel:
+           q_stopped_c_ch20); the pump fed the held
            levels of both channels, icp at each channel's control voltage (deck pump_ch:
            G_t and the main path's lock point at each channel, lock_point_ps_chN, with
            each aid dead-zone edge's margin from it, dead_zone_lock_margin_early_ps_chN
@@ -1261,7 +1269,9 @@ def stage_ring_chain(bench, timing, ring, code, offsets, names, icp_level, name,
     if stopped is not None:
         k = len(offsets)
         c = cycle_figures(data, bench.vdd, k, t_ref=times[k], ring_edge=False)
-        c["ring_v"] = mm.ring_still(data["time"], data["v(ring)"], bench.vdd, t_ren_off + STOP_STILL, t_stop)
+        # to the data's end: the deck's .tran line rounds t_stop to 7 digits, which may lie below it
+        t_to = min(t_stop, float(data["time"][-1]))
+        c["ring_v"] = mm.ring_still(data["time"], data["v(ring)"], bench.vdd, t_ren_off + STOP_STILL, t_to)
         c["ren_off_before_refd"] = c["refd"] - t_ren_off
         cycles[stopped] = c
     return cycles, errors, placed

@@ -301,3 +301,80 @@ def test_per_channel_divider_delay(div):
 ])
 def test_per_channel_garbled_fails(apd, add, chan):
     refused(apd, "apd_tb", make(apd, [], add), [f"+chan={chan}"], rows=[(10.0, 16, 7.0)])
+
+
+# ---------------------------------------------------------------- q_stopped_c, the stopped ring
+
+STOP = "q_stopped_c -1.05e-15\nq_stopped_code 16\n"
+
+
+def test_stopped_charge_is_read_and_scaled_by_code(apd):
+    # f_ghz 0: the ring stopped; a late edge outside the capture keeps +q_sat_c
+    rows = [(0.0, 16, 0.0), (0.0, 31, 0.0), (10.0, 16, 7.0), (50.0, 16, 7.0), (-50.0, 16, 7.0)]
+    got, end, _ = charges(apd, make(apd, [], STOP), rows)
+    assert end == 0
+    assert [g[0] for g in got] == pytest.approx([-1.05, -1.05 * G31 / G16, G16 * 10 * Q, QSAT, -QSAT], abs=1e-5)
+    # measured at code 31: code 16 takes G_t(16) / G_t(31) of it, not the other way round
+    got, end, _ = charges(apd, make(apd, [], "q_stopped_c -2e-15\nq_stopped_code 31\n"), rows[:2])
+    assert end == 0 and [g[0] for g in got] == pytest.approx([-2 * G16 / G31, -2.0], abs=1e-5)
+    # either sign, and zero, as measured
+    got, _, _ = charges(apd, make(apd, [], "q_stopped_c 0.7e-15\nq_stopped_code 16\n"), rows[:1])
+    assert got[0][0] == pytest.approx(0.7, abs=1e-5)
+    got, _, _ = charges(apd, make(apd, [], "q_stopped_c 0\nq_stopped_code 16\n"), rows[:1])
+    assert got[0][0] == pytest.approx(0.0, abs=1e-9)
+    # held by the hand-over gate: no charge, as any cycle
+    got, end, _ = charges(apd, make(apd, [], STOP), [(0.0, 16, 0.0, 0)])
+    assert end == 0 and got[0][0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_without_the_stopped_charge_the_former_rule(apd):
+    got, end, _ = charges(apd, make(apd), [(0.0, 16, 0.0), (0.0, 31, 0.0)])
+    assert end == 0 and [g[0] for g in got] == pytest.approx([QSAT, QSAT], abs=1e-5)
+
+
+def test_stopped_charge_with_the_table(apd):
+    rows = [(0.0, 16, 0.0), (0.0, 31, 0.0), (25.0, 16, 7.0)]
+    got, end, _ = charges(apd, make(apd, [UNREAD], TABLE + "q_stopped_c -0.8e-15\nq_stopped_code 16\n"), rows)
+    assert end == 0 and [g[0] for g in got] == pytest.approx([-0.8, -0.8 * G31 / G16, 0.6], abs=1e-5)
+    # gt_scale multiplies the table's charges, not the stopped ring's (measured at the channel)
+    got, end, _ = charges(apd, make(apd, [UNREAD], TABLE + "gt_scale 0.5\nq_stopped_c -0.8e-15\nq_stopped_code 16\n"),
+                          rows[:1] + rows[2:])
+    assert end == 0 and [g[0] for g in got] == pytest.approx([-0.8, 0.3], abs=1e-5)
+    # one code's G_t only (bench loop's set): that code's charge at every code while stopped
+    only = make(apd, [UNREAD, OTHER_CODES], TABLE + "gt_code_only 16\nq_stopped_c -0.8e-15\nq_stopped_code 16\n")
+    got, end, _ = charges(apd, only, [(0.0, 17, 0.0), (0.0, 16, 0.0)])
+    assert end == 0 and [g[0] for g in got] == pytest.approx([-0.8, -0.8], abs=1e-5)
+    refused(apd, "apd_tb", make(apd, [UNREAD, OTHER_CODES],
+                                TABLE + "gt_code_only 16\nq_stopped_c -0.8e-15\nq_stopped_code 17\n"),
+            rows=[(0.0, 16, 0.0)])
+
+
+@pytest.mark.parametrize("chan, q", [(24, -1.2), (22, -1.05), (20, -0.9), (28, -1.5), (None, -1.1)])
+def test_stopped_charge_per_channel(apd, chan, q):
+    add = "q_stopped_c -1.1e-15\nq_stopped_c_ch20 -0.9e-15\nq_stopped_c_ch28 -1.5e-15\nq_stopped_code 16\n"
+    got, end, _ = charges(apd, make(apd, [], add), [(0.0, 16, 0.0)], chan=chan)
+    assert end == 0 and got[0][0] == pytest.approx(q, abs=1e-5)
+
+
+@pytest.mark.parametrize("add", [
+    "q_stopped_c -1e-15\n",                                   # no code
+    "q_stopped_code 16\n",                                    # a code and no charge
+    "q_stopped_c -1e-15\nq_stopped_code 32\n",
+    "q_stopped_c -1e-15\nq_stopped_code 2.5\n",
+    "q_stopped_c -1e-15x\nq_stopped_code 16\n",
+    "q_stopped_c -1.05\nq_stopped_code 16\n",                 # fC written as C: a unit slip
+    "q_stopped_c 2e-13\nq_stopped_code 16\n",
+    "q_stopped_c -1e-15\nq_stopped_c_ch29 -1e-15\nq_stopped_code 16\n",
+    "q_stopped_c -1e-15\nq_stopped_c -1.1e-15\nq_stopped_code 16\n",
+    "q_stopped_c -1e-15\nq_stopped_c_ch20 -1e-11\nq_stopped_code 16\n",
+])
+def test_stopped_charge_garbled_fails(apd, add):
+    refused(apd, "apd_tb", make(apd, [], add), rows=[(0.0, 16, 0.0)], args=["+chan=24"])
+
+
+def test_stopped_charge_per_channel_only_needs_a_channel(apd):
+    # only the channels' values: fine at a channel, refused without one (no q_stopped_c itself)
+    add = "q_stopped_c_ch20 -0.9e-15\nq_stopped_c_ch28 -1.5e-15\nq_stopped_code 16\n"
+    got, end, _ = charges(apd, make(apd, [], add), [(0.0, 16, 0.0)], chan=26)
+    assert end == 0 and got[0][0] == pytest.approx(-1.35, abs=1e-5)
+    refused(apd, "apd_tb", make(apd, [], add), rows=[(0.0, 16, 0.0)])

@@ -332,8 +332,9 @@ def test_stage_ring_chain_adds_the_stopped_rings_cycle(monkeypatch):
     monkeypatch.setattr(model.mm, "ring_still", ring_still)
     bench = FakeBench()
     bench.run = lambda name, text, columns, t_end=None, op_stepping=True: (bench.decks.__setitem__(name, text)
-                                                                           or {"time": np.arange(3),
+                                                                           or {"time": np.array(end),
                                                                                "v(ring)": np.zeros(3)})
+    end = [0.0, 1e-9, 1.0]
     pul = (0.22e-9, 1.25e-9)
     cycles, errors, placed = model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY, "pul": pul}, ring(), 16,
                                                     offsets, names, 0.29, "chain_s", stopped="stopped")
@@ -349,6 +350,11 @@ def test_stage_ring_chain_adds_the_stopped_rings_cycle(monkeypatch):
     t_stop = float(deck.split(".tran ")[1].split()[1])
     assert t_stop == pytest.approx(t_ref + REFD_DELAY + pul[1] + model.RING_CHAIN_TAIL, rel=1e-6)
     assert still["span"] == (pytest.approx(t_off + model.STOP_STILL), pytest.approx(t_stop))
+    # data that ends a little before t_stop (the .tran line's rounding): to the data's end
+    end[2] = t_stop - 5e-15
+    model.stage_ring_chain(bench, {"refd_delay": REFD_DELAY, "pul": pul}, ring(), 16, offsets, names, 0.29,
+                           "chain_s2", stopped="stopped")
+    assert still["span"][1] == t_stop - 5e-15
     assert cycles["stopped"]["ring_v"] == (0.699, 0.698, 0.700)
     assert cycles["stopped"]["ren_off_before_refd"] == pytest.approx(t_ref + REFD_DELAY - t_off)
     assert 2.4e-9 < cycles["stopped"]["ren_off_before_refd"] < 2.6e-9
