@@ -326,6 +326,18 @@ characterisation 1179, 1157 and 1570 s (the chain 179, 161 and 242 s). Model ste
 5.456 and 3.499 to 3.764 MHz, phase margin 60.64 to 61.80, 59.43 to 61.35 and 60.32 to
 60.97 deg, relock 0.352 to 1.568, 1.088 to 2.000 and 0.352 to 0.960 us, cold start
 7.950 to 8.682, 8.658 to 9.294 and 7.646 to 7.650 us.
+
+With the stopped ring's cycle in both chains: `signoff sim signoff/eclap.toml model
+--corner C -j 1 --out build/signoff/model24b_C` on commit 2ca2a8b (schematic; the model
+step: model, with the logic's loss-of-lock RTL; three at once on a shared machine, 25.5,
+25.0 and 32.2 minutes). q_stopped_c at code 16, N = 28 / N = 20: -1.537 / -1.531 fC
+(tt), -2.000 / -1.997 (ss), -0.907 / -0.884 (ff): dn alone, 58.2, 79.3 and 45.1 ps, the
+ring node at the supply; 1.41, 1.98 and 1.01 times the early saturated cycle's charge.
+The chain decks took 205, 228 and 345 s at N = 28 and 125, 124 and 195 s at N = 20.
+Model step: bandwidth 4.776 to 5.558, 4.696 to 5.456 and 3.654 to 3.764 MHz, phase
+margin 60.64 to 61.81, 59.43 to 61.35 and 60.72 to 60.97 deg, relock 0.658 to 0.962,
+0.658 to 1.266 and 0.658 to 0.962 us, cold start 7.948 to 7.956, 7.994 to 8.532 and
+7.648 to 7.652 us (docs/failures/model-relock-stopped-ring-charge.md).
 """
 
 import math

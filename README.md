@@ -53,14 +53,14 @@ model or the linear loop model (model/). Nothing is drawn, so no figure comes fr
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window, logic and reset in
-CI's run of commit c111066 (below) for window, and build/signoff/logic24 and reset24
-on the working tree after commit d06b474 for logic and reset, run outside CI on the
-loss-of-lock rule of docs/failures/loop-step-loss-of-lock.md (bench logic failures 1,
-reset 0); detpump
+CI's run of commit c111066 (below) for window, and build/signoff/logic24b and reset24b
+on commit 2ca2a8b (2026-12-22; `signoff sim signoff/eclap.toml logic --corner tt -j 1`
+and `... reset --corner tt -j 1`) for logic and reset, run outside CI (bench logic
+failures 1, the listed ff_fast/20/gain_code; reset 0); detpump
 build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model in runs
-build/signoff/model24_tt, model24_ss and model24_ff on commit 79d1b68 (`signoff sim
+build/signoff/model24b_tt, model24b_ss and model24b_ff on commit 2ca2a8b (`signoff sim
 signoff/eclap.toml model --corner C -j 1`, three at once on a machine shared with other
-simulations; model25_C on commit 4fca725 gave the same figures); loop in CI's run of commit c111066 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+simulations, 2026-12-22: 25.5, 25.0 and 32.2 minutes); loop in CI's run of commit c111066 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 from 21:29 on 2026-12-21; SIGNOFF FAIL, exit 2 from .ci/run, 118.5 minutes, 622 core-minutes: its failures off the pending list of that commit were the four model rows at ss, since listed; every other failure was on it). The commits after it change README.md,
 signoff/pending, docs and benches/loop.py's header, and the Makefile (make test runs the
 tests beside the sign-off; run with stand-in commands only).
@@ -74,10 +74,10 @@ tests beside the sign-off; run with stand-in commands only).
 | static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.499 MHz (ff); tt 4.776 to 5.558, ss 4.696 to 5.456, ff 3.499 to 3.764 MHz over 9 channels each | M, bench model (runs build/signoff/model24_tt, _ss, _ff on commit 79d1b68: the main path on the loop's own ring; measured window, precharge resistance, ring start and per-channel values) | met |
-| phase_margin after gain trim | at least 50 deg | 59.43 deg (ss); tt 60.64 to 61.80, ss 59.43 to 61.35, ff 60.32 to 60.97 deg | M, bench model (runs model24_C on commit 79d1b68) | met |
-| relock from standby to 10 ps | at most 1.5 us | 2.000 us (ss, N = 21); tt 0.352 to 1.568 (1.568 at N = 26 and 27), ss 1.088 to 2.000, ff 0.352 to 0.960 us | M, bench model (runs model24_C on commit 79d1b68; the model's logic realigns 1 to 5 times after the wake, with the late saturated charge measured on the loop's ring) | missed at tt and ss: pending |
-| cold_start with band search | at most 10 us | 9.294 us (ss); tt 7.950 to 8.682, ss 8.658 to 9.294, ff 7.646 to 7.650 us | M, bench model (runs model24_C on commit 79d1b68) | met |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 3.654 MHz (ff); tt 4.776 to 5.558, ss 4.696 to 5.456, ff 3.654 to 3.764 MHz over 9 channels each | M, bench model (runs build/signoff/model24b_tt, _ss, _ff on commit 2ca2a8b, 2026-12-22: the main path on the loop's own ring, the stopped ring's charge measured; measured window, precharge resistance, ring start and per-channel values) | met |
+| phase_margin after gain trim | at least 50 deg | 59.43 deg (ss); tt 60.64 to 61.81, ss 59.43 to 61.35, ff 60.72 to 60.97 deg | M, bench model (runs model24b_C on commit 2ca2a8b) | met |
+| relock from standby to 10 ps | at most 1.5 us | 1.266 us (ss, N = 20, 22 and 27); tt 0.658 to 0.962, ss 0.658 to 1.266, ff 0.658 to 0.962 us | M, bench model (runs model24b_C on commit 2ca2a8b; the stopped ring's cycles take the measured q_stopped_c, -1.537 / -2.000 / -0.907 fC at tt / ss / ff; the model's logic realigns 1 to 3 times after the wake) | met |
+| cold_start with band search | at most 10 us | 8.532 us (ss); tt 7.948 to 7.956, ss 7.994 to 8.532, ff 7.648 to 7.652 us | M, bench model (runs model24b_C on commit 2ca2a8b) | met |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
 | lock_typical: locked at tt, N = 28 | 1 | 0: from +7/16 of the ring period (62.5 ps late; the design's own start -10.5 ps), the logic's lock at cycle 20, before the step -11.03 ps from the lock point (worst 11.12 ps: the pull-in's overshoot); the step's loss of lock, a realign by a restart of ring and divider (from 32), after it within 1.51 ps but +102 ppm, outside the judge's 1e-4; CI's run of commit c111066 | T, bench loop | missed: pending |

@@ -203,6 +203,31 @@ capture, td_s, pump_delay_s, gt_scale) are resolved at the channel when the file
 read; a tool that runs the model without a channel (the block benches of tests/) gets
 each name itself.
 
+The stopped ring. While ren is low (S_RESTART, S_REALIGN, standby, a bypass start's
+S_PREACQ, S_ERR) analog/ring.sp holds its node high (stage 1 is NAND(ring, ren)), so the
+APD finds the ring high at refd and no edge: it answers as for an early edge, from its
+side x (dn), not with the table's late end. With q_stopped_c the model gives every
+reference cycle without a ring edge Q = q_stopped_c at the channel (its per-channel value)
+x G_t(g) / G_t(q_stopped_code), gt_scale not applied (the value is measured at the
+channel's own control voltage); with gt_code_only, q_stopped_c at every code (as the
+table, above). The scale by G_t is the assumption of the table at another code: the
+PAC's code scales the pump's amplitudes. Without q_stopped_c (sets written before it) a
+stopped cycle keeps the former rule, +q_sat_c or the table's late end. Bench model
+writes q_stopped_c, q_stopped_c_ch20, q_stopped_c_ch28 and q_stopped_code 16 from one
+cycle more at the end of its chains (benches/model.py, stage_ring_chain): the ring
+cell's ren falls 0.2 ns after the last running cycle's pump pulse, some 2.5 ns before
+that cycle's refd, the rest of the deck as in the chain, and the pump fed that cycle's
+held levels gives its settled charge with icp at the channel's control voltage; bench
+loop does the same at its gain code and control voltage (benches/loop.py,
+main_path_chain; loop_realnum writes q_stopped_c and q_stopped_code). Measured (bench
+model, runs build/signoff/model24b_C on commit 2ca2a8b, schematic): at code 16, N = 28
+/ N = 20, -1.537 / -1.531 fC at tt, -2.000 / -1.997 at ss, -0.907 / -0.884 at ff, dn
+alone (58, 79 and 45 ps), the ring node at the supply. Not modelled: the
+model stops the ring at ren's fall on the ref_buf edge, so the refd edge of that same
+cycle already finds no edge; in the circuit ren falls some 31 ps after ref_buf and a ring
+that is low then completes its rising edge (stage 1's NAND is already high), so near
+lock that refd edge can still meet a ring edge (one cycle a stop; not measured).
+
 Why the model has no window. Today's APD (analog/apd.sp) follows ring edges inside its
 aperture, which is win delayed by four gates (wc closes its inputs), so it runs a little
 past win's fall; inside the aperture but outside the capture both PFD sides set and the

@@ -70,5 +70,7 @@ up to its transient, commit 79d1b68, three at once beside other simulations; ss,
 28 without the aid path's fill deck, docs/failures/loop-aid-grid-ss28.md).
 
 Effect on the model's rows: with the late saturation measured on the loop's ring the
-model's logic realigns more often after its wake, and relock rises past 1.5 us at tt
-and ss (signoff/pending, relock).
+model's logic realigned more often after its wake, and relock rose past 1.5 us at tt
+and ss; the cause was the model's stopped ring, which took the late saturated charge,
+and with the stopped ring's charge measured relock is met at every corner
+(docs/failures/model-relock-stopped-ring-charge.md).

@@ -33,7 +33,16 @@ CI's run of c111066, which runs the model as in the first):
 3. The stopped ring's charge measured as above, -1.049 fC: settle_model_ns 31.96 against
    31.48: 1.54 %; the restart's first offset -8.5 ps against -7.9.
 
-Fix, to land with a CI run: bench loop measures the held-high cycle in its chain deck
-(one cycle more) and writes qmain_stopped_c; the model takes it for every cycle without
-a ring edge; bench model likewise, where the ring is stopped in S_RESTART and standby.
+Fix (landed in code; no CI run yet): bench loop's chain deck ends with one cycle with
+the ring cell's ren low (benches/loop.py, main_path_chain; the node held where the cell
+holds it), and the pump fed that cycle's held levels gives q_stopped_c at the loop's code
+and control voltage, which loop_realnum writes with q_stopped_code; the model takes it
+for every cycle without a ring edge (model/README.md, "The main path"); bench model
+likewise at code 16 and both channels. Bench loop's stages at tt, N = 28 (`signoff sim
+signoff/eclap.toml loop --corner tt --at chan=28 -j 1 --out build/signoff/loop24b_tt28`
+on commit 2ca2a8b, schematic): band 3, code 11, 0.29038 V, q_stopped_c -1.291 fC
+(model_q_stopped_fc), against the scratch deck's -1.049 fC above (the former chain,
+its ring node from the ring-sized driver, on the cells of run l5_tt28) and the table's early end
+-1.32 fC at -63.7 ps; bench model's -1.537 fC at code 16 (run model24b_tt) scaled by G_t
+to code 11 gives -1.347 fC, 4.4 % more.
 The sampled linear model from the same start gave 46.83 ns (48.8 %): it has no realign.
