@@ -364,3 +364,53 @@ def test_stage_ring_chain_adds_the_stopped_rings_cycle(monkeypatch):
                                           0.29, "chain_r")
     assert "stopped" not in cycles and "stopped" not in seen
     assert bench.decks["chain_r"].split("Vren rens 0 pwl(")[1].split(")")[0].split()[-1] == "{vdd}"
+
+
+def test_loop_model_takes_the_stopped_rings_charge_apart_from_the_table(monkeypatch, tmp_path):
+    """bench loop's loop_model: the stopped cycle's settled charge (its held levels through the
+    pump, at the loop's control voltage) is stage["q_stopped"], signed, and no point of the
+    table; a charge that is not one of a cycle fails."""
+    gt, lock = 7.4e3, -5.1e-12
+    offsets = {"zero": 0.5e-12, "plus": 10.5e-12, "minus": -9.5e-12, "sweep0": 30e-12, "sweep1": -30e-12}
+    chain = {name: {"dt": dt, "captured": True, "vp": 0.40 + dt * 1e9, "vn": 0.40} for name, dt in offsets.items()}
+    chain["settle"] = {"dt": 0.0, "captured": True, "vp": 0.4, "vn": 0.4}
+    chain[model.STOPPED] = {"dt": None, "captured": False, "vp": 0.31, "vn": 0.46}
+    stopped_q = [-1.29e-15]
+
+    def pump(bench, pairs, timing, icp_levels=None, name="pump", icp_level=model.ICP_LEVEL):
+        assert icp_level == 0.29038
+        out = {}
+        for key, (vp, vn) in pairs.items():
+            name_ = key[1]
+            out[key] = stopped_q[0] if name_ == model.STOPPED else gt * model.T_REF * (offsets[name_] - lock)
+        return out
+
+    chain["plus"]["q_cycle"] = pump(None, {("chain", "zero"): (0, 0)}, None, icp_level=0.29038)[("chain", "zero")] \
+        + 0.72 * gt * model.T_REF * 10e-12
+    monkeypatch.setattr(model, "stage_timing", lambda bench: {"pul": (0.22e-9, 1.25e-9), "refd_delay": 0.1e-9})
+    monkeypatch.setattr(loop, "main_path_chain",
+                        lambda bench, timing, code, n, v0, band: (chain, [], {"f": 6.99e9, "duty": 0.504},
+                                                                  [("zero", 0.0, 0.5e-12)]))
+    monkeypatch.setattr(model, "stage_pump", pump)
+    monkeypatch.setattr(model, "stage_filter", lambda bench: {"r1": 6e3, "c1": 28e-12, "c2": 0.6e-12, "r2": 4e3,
+                                                              "c3": 0.4e-12})
+    monkeypatch.setattr(model, "lpf_wire_loads", lambda text, filt: {"n1": 0.15e-15})
+    monkeypatch.setattr(loop, "aid_path", lambda bench, n, d: {"dz_up": 10e-12, "dz_dn": 33e-12, "i_up": 67e-6,
+                                                               "i_dn": 76e-6, "pfd_offset": -6e-12, "pfd_rst": 46e-12,
+                                                               "dz_up_each": [], "dz_dn_each": []})
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lpf icp vctl vss\n.ends lpf\n")
+
+    def bench_of(path):
+        bench = FakeBench()
+        bench.netlist = path
+        return bench
+
+    monkeypatch.setattr(model, "Bench", bench_of)
+    _, _, lock_offset, figures, stage = loop.loop_model(28, 11, 5.35e9, netlist, 0.29038, 73e-12, 3)
+    assert stage["q_stopped"] == -1.29e-15 and figures["model_q_stopped_fc"] == pytest.approx(-1.29)
+    assert [dt for dt, _ in stage["qmain"]] == sorted(offsets.values())      # no stopped point in the table
+    assert lock_offset == pytest.approx(lock, abs=1e-16)
+    stopped_q[0] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        loop.loop_model(28, 11, 5.35e9, netlist, 0.29038, 73e-12, 3)
