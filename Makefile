@@ -5,7 +5,7 @@ CONFIG := signoff/eclap.toml
 CORNER ?= tt
 CHAN ?= 28
 
-.PHONY: test unit signoff loop capture vco window model logic reset detpump budget wireload
+.PHONY: test unit signoff loop loop-plots capture vco window model logic reset detpump budget wireload
 
 # The tests of the project's own measurement code and the whole sign-off, side by side
 # (the tests take one core for about 6 minutes, mostly the model's Verilator builds; the
@@ -27,15 +27,22 @@ signoff:
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: rows not met and parts not built"; cat signoff/pending; exit $$status
 
-# The locked loop on transistors at one corner and channel, its lock-transient plot, and
-# the plot of its settling after the reference phase step against the loop model's.
-LOOP_RUN = build/signoff/eclap.sim.loop/spec/loop/$(CORNER)_chan_$(CHAN)
+# The loop on transistors at one corner and channel (bench loop), then its two plots
+# (loop-plots) from the run's records: the lock transient (lock_vctl.csv) and the
+# settling after the reference phase step, transistors against the real-number model
+# where it ran (step.csv), both at the scale of the lock window. loop-plots alone plots
+# an earlier run (LOOP_RUN: its run folder, less the channel's ".0"). A run of the bench
+# that wrote no record fails here.
+LOOP_RUN ?= build/signoff/eclap.sim.loop/spec/loop/$(CORNER)_chan_$(CHAN)
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at chan=$(CHAN)
+	$(MAKE) loop-plots CORNER=$(CORNER) CHAN=$(CHAN)
+
+loop-plots:
 	$(PYTHON) benches/plot_lock.py $$(ls $(LOOP_RUN)*/lock_vctl.csv | head -n 1) \
 	  docs/plots/lock_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN), schematic (transistors with estimated wire loads)"
 	$(PYTHON) benches/plot_step.py $$(ls $(LOOP_RUN)*/step.csv | head -n 1) \
-	  docs/plots/step_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN): transistors (schematic) and the sampled loop model, 30 ps reference step at edge 33"
+	  docs/plots/step_$(CORNER).png "bench loop, $(CORNER), N = $(CHAN): transistors (schematic) and the real-number model, 30 ps reference step"
 
 # The loop's acquisition from eight starting phases spread over one ring period, at
 # tt, N = 28 then N = 20: bench loop whole from each start (ECLAP_LOOP_START), a pool

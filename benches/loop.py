@@ -106,11 +106,18 @@ printed CI's figures exactly.
    start_ps) with phase_err0_ps, the ring minus refd at the first paired edge as the
    run gave it (the bench fails if that lies more than START_CHECK, a tenth of the
    ring period, from the start it set: a wrong edge or sign), and fails if the logic
-   raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (28, counted
+   raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (counted
    from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
    the reference phase step, with the aid pump off if the logic has locked by then.
-   The run ends CYCLES (47) reference cycles after the first paired edge; the counts
-   and their reasons are at AID_ACQ_CYCLES below. The logic's figures: ren_edge,
+   The run ends CYCLES reference cycles after the first paired edge. STEP_CYCLE and
+   CYCLES are set before the transient from the sampled loop model with this run's
+   parameters (benches/loop_counts.py: from the aid path's hand-over at its dead
+   zone's edge on the start's side, with the larger of the frequency error that its
+   charge can leave and the largest measured at a hand-over, until every later
+   PRE_SPAN-cycle window would pass the judge, and from the step until every later
+   SPAN-cycle window would, each with a margin), printed with
+   their inputs (count_*) and the run's estimated length against the bench's
+   time-out, which they are not cut to meet. The logic's figures: ren_edge,
    aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
    logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
    sequencer's states by cycle are printed), realigns (KCNT_HI's realign count, read
@@ -128,8 +135,8 @@ printed CI's figures exactly.
    span every ring edge within 10 ps of it and the ring's frequency within 1e-4 of
    N x 250 MHz (loop_measure.judge); a loop held at another offset (a false lock, the
    next ring edge) is not locked. locked (1 only if locked over the last SPAN (8)
-   cycles, 16 to 23 after the step, locked_after_step, and over the PRE_SPAN (4)
-   cycles before the step, locked_before_step); for each span the mean and the
+   cycles, locked_after_step, and over the PRE_SPAN (4) cycles before the step,
+   locked_before_step); for each span the mean and the
    largest offset from the lock point and the frequency error
    (lock_offset_before_ps, lock_worst_before_ps, freq_err_before_ppm; the same
    _after_); lock_ns and lock_cycle (from the first reference edge, the first edge
@@ -157,10 +164,11 @@ printed CI's figures exactly.
    the last edge; the sampled linear model started where the transistors were at the
    first reference edge beside it, as figures only (settle_linear_ns,
    settle_linear_err_pct, linear_offset_end_ps). In $SIGNOFF_DIR: lock_vctl.csv
-   (offset and vctl of every reference cycle), model_params.txt and model/ (the
-   real-number model's set, inputs, trace) and step.csv (transistors and the
-   real-number model from the lock point, every cycle) for the plots
-   (benches/plot_lock.py, benches/plot_step.py).
+   (offset, offset from the lock point and vctl of every reference cycle),
+   model_params.txt and model/ (the real-number model's set, inputs, trace) and
+   step.csv (every cycle's offset from the lock point in the transistors, and in the
+   real-number model where it ran, else marked absent), written whenever the run
+   reaches its analysis, for the plots (benches/plot_lock.py, benches/plot_step.py).
 Any ngspice error, an aborted run, a logic that can't be built or does not start the
 ring where its probe run did, or missing or garbled data fails the bench. A loop that
 did not settle after the step, or slipped at it, has no settling time: the bench prints
@@ -179,6 +187,7 @@ import numpy as np
 
 import spice
 import loop_logic
+import loop_counts
 import loop_measure
 import loop_realnum
 import model_measure as mm
@@ -212,80 +221,26 @@ START_FRAC = {("tt", 28): +7 / 16, ("tt", 20): -5 / 16,
 START_VARIABLE = "ECLAP_LOOP_START"
 START_LIMIT = 0.5          # |fraction| below this: the trigger edge is the ring edge nearest refd
 START_CHECK = 0.1          # the run's ring - refd at the first edge lies within this share of the period of the start
-# The run, by counts of reference cycles: the acquisition from the start, the lock
-# judged before the step, a reference phase step (from refd edge STEP_CYCLE on every
-# ref_in edge comes STEP later, so the ring is STEP early, inside the APD's capture on
-# its early side), its settling, and the lock judged at the run's end. Lock is judged
-# at the design's lock point with the ring's frequency within 1e-4 of N x 250 MHz
-# (loop_measure.judge), so every judged span must come after the loop's settling has
-# slowed below 0.4 ps of drift a reference cycle, not only after it has entered
-# +-10 ps. The counts:
-# - AID_ACQ_CYCLES, the aid loop's pull-in from the farthest start (7/16 of the ring
-#   period from refd): measured on transistors at tt, N = 28 (a probe of this bench's
-#   deck started 62.2 ps early, 20 cycles, aen high to edge 16, the former step at
-#   edge 11; schematic, the blocks of commit ea75d11, docs/failures/loop-late-start.md):
-#   the aid path (dnd about 20 ps wide) and the main path (dn)
-#   took the ring from -62.2 to -53.8 ps in four cycles, where the aid path fell
-#   silent, and the saturated main path took it on to -38.0 ps, the capture's edge
-#   (-39 ps at tt), at cycle 10. So 10 cycles to the capture's edge. With the dead
-#   zone inside the capture and the main pump held off while the aid path acts, the
-#   aid path alone carries the ring that far; its charge a cycle grows with the error
-#   beyond its dead zone, so the count stands until a run of the repaired blocks
-#   shows another.
-# - MAIN_SETTLE_CYCLES, from the capture's edge to a lock that the judge accepts over
-#   PRE_SPAN cycles: the sampled loop model (model/loop_gain.py) with this bench's
-#   parameters at tt, N = 28 (G_t 7.226 nA/ps at code 11, K_VCO 5.303 GHz/V, T_d
-#   1.023 ns, pulse centre 0.734 ns, carry 0.282; the model stage of
-#   `signoff sim signoff/eclap.toml loop --corner tt --at chan=28 -j 1` on the working
-#   tree after commit ea75d11): from 40 and 50 ps the first 4-cycle window within
-#   10 ps of the lock point and 1e-4 of the channel, and every later one, starts 18
-#   and 19 cycles on. 19.
-# - POST_SETTLE_CYCLES, from the step to the first of the SPAN judged cycles at the
-#   run's end: the same model gives 16 for a 30 ps step and an 8-cycle window (the
-#   window that starts 10 cycles after the step, this bench's former one, drifts
-#   2.8e-4, as the transistors did in CI's run of 2cd4cc3: fout 6.99802 GHz).
-# So the step comes at AID_ACQ + MAIN_SETTLE + PRE_SPAN = 33, aen falls 1 ns after the
-# edge before it (the aid pump powered down as the logic does once locked, the
-# divider, the aid PFD and the dead-zone creator still running), and the run ends
-# POST_SETTLE + SPAN = 24 cycles after the step, which also leaves the settling time
-# (at most 15 cycles in CI's runs) its two settled samples (loop_measure.settle_time).
-# 57 cycles in place of the former 28: 29 cycles more, about 27 minutes more CPU a run
-# at tt, N = 28 (55.6 s a reference cycle: the whole bench took 62.1 minutes, its
-# transient 3266 s for 235 ns, in `signoff sim signoff/eclap.toml loop --corner tt
-# --at chan=28 -j 1` on commit 52d6ef2, one thread on a machine loaded by other
-# simulations) and about 1.4 times that at ff's 2.005 ps step. The same model with the slower corners'
-# loops (ss, N = 28: the parameters of docs/failures/loop-model-agreement-ss28.md,
-# 3.96 MHz, and at 0.75 of that gain, the transistors' pace there, 3.04 MHz; ff: tt's
-# gain at 0.7 and 0.8 with ff's R and C, 3.22 and 3.62 MHz, near bench model's 3.24 to
-# 3.66 MHz; none of them measured in this bench) needs 19 to 25 cycles after the step,
-# and 23 to 30 from a capture's edge of 40 to 50 ps (ff at 3.22 MHz up to 50: its slow
-# tail overshoots past 10 ps): there the counts below leave the judge short, and a
-# run that ends before its drift has slowed below 1e-4 reads as not locked. Counts
-# for those corners (about 75 cycles) would put ff's run past CI's time-out.
-# With the logic in the run (since the bench no longer stands in for ren, den and aen)
-# the run holds LOGIC_CYCLES more reference cycles before the first paired refd edge:
-# the register block's reset (2 edges), the seven writes of the preset, S_PREACQ
-# (1 cycle) and S_RESTART, then ren and den (logic_probe: on edge 13, the first paired
-# refd edge 14), with the ring stopped: 11.5 s a ns of CPU against 17.6 with the ring
-# running (the tt, N = 28 loop deck of run build/signoff/loop6 on commit 913baef cut to
-# 16 ns, with ren held low and as run, one thread each, side by side), so 14 such
-# cycles cost about 9 of the closed loop's, against the former start's 3 ns before ren
-# and about a cycle from ren to the first refd edge; and the loop deck holds 1138
-# transistor instances in place of 1080 (the divider's and the aid PFD's start, the
-# two pulse stretchers). To keep CI's ff runs (about 97 minutes on commit 913baef, at
-# 57 cycles) within the bench's time-out, MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are
-# 5 cycles shorter than the counts above give (19 and 16): the main path's settling
-# before the step and after it are judged 5 cycles sooner, which makes lock harder to
-# reach, not easier. The logic now powers the aid pump down on its own lock decision
-# (two windows of LOCK_WIN_LOADED cycles with no aid pulse), before the former cycle 32
-# wherever it locks.
-AID_ACQ_CYCLES = 10        # the aid loop's pull-in from the farthest start to the capture's edge
-MAIN_SETTLE_CYCLES = 14    # the main path from the capture's edge to the judged span before the step
-POST_SETTLE_CYCLES = 11    # from the step to the first judged cycle at the run's end
-PRE_SPAN = 4               # cycles before the step over which the lock before it is judged
-SPAN = 8                   # the last cycles over which lock, power and spur are judged
-STEP_CYCLE = AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN   # the first refd edge of the step (28)
-CYCLES = STEP_CYCLE + POST_SETTLE_CYCLES + SPAN                # reference cycles from the first paired refd edge (47)
+# The run, by counts of reference cycles from the first paired refd edge (0): the aid
+# loop's pull-in from the start (AID_ACQ_CYCLES), the main path's settling from the
+# hand-over (MAIN_SETTLE_CYCLES), the lock judged over PRE_SPAN cycles, a reference
+# phase step at STEP_CYCLE (from that refd edge on every ref_in edge comes STEP later,
+# so the ring is STEP early, inside the APD's capture on its early side), its settling
+# (POST_SETTLE_CYCLES) and the lock judged over the last SPAN cycles (CYCLES in all).
+# MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are set in each run, before the transient,
+# from the sampled loop model with this run's measured parameters by the judge's own
+# rule (benches/loop_counts.py, where the rule, its margin and AID_ACQ_CYCLES's
+# measurement are stated); a count that would take the run past the bench's time-out
+# is printed as such, not cut. The run holds the logic's start before cycle 0: the
+# register block's reset, the preset's writes, S_PREACQ and S_RESTART, then ren and den
+# (about 14 reference cycles with the ring stopped, logic_probe).
+AID_ACQ_CYCLES = loop_counts.AID_ACQ_CYCLES
+PRE_SPAN = loop_counts.PRE_SPAN
+SPAN = loop_counts.SPAN
+MAIN_SETTLE_CYCLES = None  # set by set_counts
+POST_SETTLE_CYCLES = None
+STEP_CYCLE = None          # AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN
+CYCLES = None              # STEP_CYCLE + POST_SETTLE_CYCLES + SPAN
 # The logic's start (loop_logic): the reference from REF_START, rst_n at RST_AT (before
 # the first edge, so the register block leaves reset on edge 1 and takes the first
 # write on edge FIRST_WRITE), the preset's writes with the lock detector's window and
@@ -1105,17 +1060,24 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
     if pre["lock_ns"] is not None:
         figures["lock_cycle"] = int(round(pre["lock_ns"] * 1e-9 / T_REF))
     figures["locked"] = int(figures["locked"] and pre["locked"])
+    # the ring's frequency error at the counts' hand-over (the judge's slope over the
+    # PRE_SPAN cycles from AID_ACQ_CYCLES), against the one that the counts assumed
+    hand = loop_measure.judge(ring, edges, offsets, lock_point, n, AID_ACQ_CYCLES, PRE_SPAN)
+    figures["handover_freq_err_measured_ppm"] = hand["freq_err"] * 1e6
     loop_measure.write_lock_csv(folder / "lock_vctl.csv", figures["edges"], figures["offsets"],
-                                time, data["v(xdut.vctl)"])
+                                time, data["v(xdut.vctl)"], lock_point)
     # The step. The transistors' offsets and the model's, both from the lock point that
     # the main path holds (lock_offset, measured on the chain at this gain code): the
     # model starts where the transistors were at the first reference edge and is given
     # the same step, so the start's own slow tail (R1-C1) is in both. The settling time
     # of each: from the step's first edge until the offset stays within +-10 ps of the
     # lock point (loop_measure.settle_time).
+    dev = offsets - lock_point               # offsets are ring minus ref_buf
+    # the record for the step's plot, the transistors alone (the real-number model's
+    # stage writes it again with the model's column where the model ran)
+    loop_measure.write_step_csv(folder / "step.csv", edges, dev, None, STEP_CYCLE)
     if abs(edges[STEP_CYCLE] - edges[STEP_CYCLE - 1] - T_REF - STEP) > 2e-12:
         raise spice.SimulationError("the reference edge of the step is not where the bench placed it")
-    dev = offsets - lock_point               # offsets are ring minus ref_buf
     figures["step_ps"] = (offsets[STEP_CYCLE] - offsets[STEP_CYCLE - 1]) * 1e12
     figures["offset_end_ps"] = dev[-1] * 1e12
     try:
@@ -1156,6 +1118,10 @@ FIGURES = ("start_frac", "start_ps", "natural_start_ps", "natural_start_frac", "
            "model_ren_edge", "model_ring_start_ps",
            "aid_dead_zone_up_ps", "aid_dead_zone_dn_ps", "aid_i_up_ua", "aid_i_dn_ua", "aid_pfd_offset_ps",
            "aid_pfd_rst_ps",
+           "count_aid_acq_cycles", "count_main_settle_cycles", "count_post_settle_cycles", "count_main_settle_model",
+           "count_post_settle_model", "count_step_cycle", "count_cycles", "count_handover_ps",
+           "count_handover_from_lock_ps", "count_aid_move_ps", "count_handover_freq_err_ppm", "count_handover_freq_bound_ppm", "count_preset_err_ppm",
+           "count_margin", "handover_freq_err_measured_ppm",
            "band", "gain_code", "pre_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
            "model_carry", "model_bw_mhz", "model_pm_deg")
 
@@ -1248,9 +1214,35 @@ def logic_figures(data, t_refd1, start):
     return figures, aid_off
 
 
+def set_counts(counts):
+    """The run's counts (loop_counts.counts) into the module's, for the deck and the analysis."""
+    global MAIN_SETTLE_CYCLES, POST_SETTLE_CYCLES, STEP_CYCLE, CYCLES
+    if counts["step_cycle"] != AID_ACQ_CYCLES + counts["main_settle_cycles"] + PRE_SPAN \
+            or counts["cycles"] != counts["step_cycle"] + counts["post_settle_cycles"] + SPAN:
+        raise spice.SimulationError("counts: the step's cycle or the run's length does not add up")
+    MAIN_SETTLE_CYCLES, POST_SETTLE_CYCLES = counts["main_settle_cycles"], counts["post_settle_cycles"]
+    STEP_CYCLE, CYCLES = counts["step_cycle"], counts["cycles"]
+
+
+def run_counts(loop, n, phase_err0, lock_offset, aid, preset_edges):
+    """The run's counts from the sampled loop model of this run (loop_counts.counts): the
+    start, the lock point, the aid stage's dead zone (aid None: not measured) and the
+    preset's frequency error from its last run's ring edges. Sets them and returns them."""
+    error = steady_frequency(preset_edges) / (n * F_REF) - 1
+    try:
+        counts = loop_counts.counts(loop, phase_err0, lock_offset, aid["dz_up"] if aid else None,
+                                    aid["dz_dn"] if aid else None, error, STEP)
+    except loop_gain.LoopModelError as problem:
+        raise spice.SimulationError(f"counts: the loop model: {problem}") from None
+    print(loop_counts.describe(counts), flush=True)
+    set_counts(counts)
+    return counts
+
+
 def run_loop(head, folder, n, netlist, corner):
     """The whole bench from a deck head (corner and cells) and the cells' path (the same
     cells, for the model's stages); returns the figures."""
+    began_run = time.time()
     frac, source = start_fraction(corner, n)
     phase_err0 = frac / (n * F_REF)
     print(f"start: the divider's trigger edge {frac:+.4f} of the ring period ({phase_err0 * 1e12:+.2f} ps) "
@@ -1266,8 +1258,11 @@ def run_loop(head, folder, n, netlist, corner):
     began = time.time()
     loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"])
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
+    counts = run_counts(loop, n, phase_err0, lock_offset, stage["aid"], edges)
     deck, t_stop, t_refd1, probes, start = loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre,
                                                      bias, phase_err0, library)
+    print(loop_counts.run_estimate(t_stop, max_step(n), time.time() - began_run, loop_counts.bench_timeout())[3],
+          flush=True)
     began = time.time()
     stage.update(band=band, ring_points=record["ring_points"], ring_start_after_ren=record["ring_start_after_ren"],
                  start={k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in start.items()},
@@ -1285,6 +1280,9 @@ def run_loop(head, folder, n, netlist, corner):
         error = real_number_model(folder, data, n, stage, edges, dev, centre, lock_offset, start, band, code, pre,
                                   figures)
     figures.update(model_figures)
+    figures.update(loop_counts.figures(counts))
+    if "handover_freq_err_measured_ppm" in figures:
+        print(loop_counts.check_handover(counts, figures["handover_freq_err_measured_ppm"] * 1e-6), flush=True)
     figures.update(logic)
     figures["gain_code"] = code
     figures["band"] = band

@@ -320,27 +320,72 @@ def spur(ring_edges, start, periods, f_ref=F_REF):
     return float(20 * np.log10(amplitude / 2))
 
 
-def write_lock_csv(path, edges, offset, time, vctl, every=1):
-    """One row a reference cycle (every `every`-th): time (ns), offset (ps), vctl (V) at that edge."""
+LOCK_COLUMNS = ("time_ns", "offset_ps", "from_lock_ps", "vctl_v")
+
+
+def write_lock_csv(path, edges, offset, time, vctl, lock_point, every=1):
+    """One row a reference cycle (every `every`-th): time (ns), offset (ring minus
+    ref_buf, ps), the same from the lock point (lock_point, s, ring minus ref_buf) and
+    vctl (V) at that edge."""
     edges, offset = _finite("edges", edges), _finite("offsets", offset)
+    if edges.size != offset.size:
+        raise spice.SimulationError("the lock record's edges and offsets differ in length")
+    if not np.isfinite(lock_point):
+        raise spice.SimulationError("the lock record's lock point is not a number")
     vctl_at = np.interp(edges, _finite("time", time), _finite("vctl", vctl))
     with open(path, "w", newline="") as stream:
         out = csv.writer(stream)
-        out.writerow(["time_ns", "offset_ps", "vctl_v"])
+        out.writerow(LOCK_COLUMNS)
         for k in range(0, edges.size, max(1, int(every))):
-            out.writerow([f"{edges[k] * 1e9:.4f}", f"{offset[k] * 1e12:.3f}", f"{vctl_at[k]:.5f}"])
+            out.writerow([f"{edges[k] * 1e9:.4f}", f"{offset[k] * 1e12:.3f}",
+                          f"{(offset[k] - lock_point) * 1e12:.3f}", f"{vctl_at[k]:.5f}"])
+
+
+ABSENT = "absent"      # a model's value that does not exist in a record
+
+
+def _read_rows(path, columns, what):
+    """The rows of a record written with header `columns` (lists of text); a missing
+    file, another header, a row of another length or fewer than two rows raises."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.reader(stream))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise spice.SimulationError(f"can't read {path}: {error}") from None
+    if not rows or tuple(c.strip() for c in rows[0]) != tuple(columns):
+        raise spice.SimulationError(f"{path} is not a {what}: its header is not {', '.join(columns)}")
+    body = rows[1:]
+    if len(body) < 2:
+        raise spice.SimulationError(f"{path} holds {len(body)} rows: too few for a {what}")
+    if any(len(r) != len(columns) for r in body):
+        raise spice.SimulationError(f"{path}: a row of another length than its header")
+    return body
+
+
+def _column(path, body, index, name, absent=False):
+    """A column of finite numbers; NaN where `absent` allows the word ABSENT."""
+    out = []
+    for row in body:
+        text = row[index].strip()
+        if absent and text == ABSENT:
+            out.append(np.nan)
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise spice.SimulationError(f"{path}: {name} is {text!r}, not a number") from None
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{path}: {name} is {text!r}, not a number")
+        out.append(value)
+    return np.array(out)
 
 
 def read_lock_csv(path):
-    """The columns of write_lock_csv as arrays; a missing or garbled file raises."""
-    try:
-        data = np.genfromtxt(path, delimiter=",", names=True)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"can't read {path}: {error}") from None
-    if data.dtype.names != ("time_ns", "offset_ps", "vctl_v") or data.size < 2:
-        raise spice.SimulationError(f"{path} is not a lock record")
-    for name in data.dtype.names:
-        _finite(name, data[name])
+    """The columns of write_lock_csv ({name: array}); a missing or garbled file raises."""
+    body = _read_rows(path, LOCK_COLUMNS, "lock record")
+    data = {name: _column(path, body, k, name) for k, name in enumerate(LOCK_COLUMNS)}
+    if np.any(np.diff(data["time_ns"]) <= 0):
+        raise spice.SimulationError(f"{path}: the times do not rise")
     return data
 
 
@@ -401,32 +446,41 @@ def acquisition(ring_edges, edges, offset, first_ref, until, cycles, lock_point,
     return verdict
 
 
-STEP_COLUMNS = ("cycle", "time_ns", "transistors_ps", "model_ps")
+STEP_COLUMNS = ("cycle", "time_ns", "step", "transistors_ps", "model_ps")
 
 
-def write_step_csv(path, times, transistors, model):
-    """One row a reference cycle after the step: cycle, time from the step (ns), the
-    transistors' and the model's offset from the settled value (ps)."""
-    times, transistors, model = (_finite(n, v) for n, v in (("step times", times), ("step offsets", transistors),
-                                                             ("model offsets", model)))
-    if not times.size == transistors.size == model.size:
+def write_step_csv(path, times, transistors, model, step_cycle):
+    """One row a reference cycle of the run: the cycle (from the first, 0), its time from
+    the first (ns), 1 from the step's cycle step_cycle on (else 0), the transistors' and
+    the model's offset from the lock point (ps); model None, or NaN in it, is written
+    ABSENT (the model gave no value there)."""
+    times, transistors = _finite("step times", times), _finite("step offsets", transistors)
+    model = np.full(times.size, np.nan) if model is None else np.asarray(model, float)
+    if model.ndim != 1 or not times.size == transistors.size == model.size:
         raise spice.SimulationError("the step record's columns differ in length")
+    if np.any(np.isinf(model)):
+        raise spice.SimulationError("the model's offsets hold an infinite value")
+    if int(step_cycle) != step_cycle or not 0 < step_cycle < times.size:
+        raise spice.SimulationError(f"the step's cycle {step_cycle} lies outside the record's {times.size} cycles")
     with open(path, "w", newline="") as stream:
         out = csv.writer(stream)
         out.writerow(STEP_COLUMNS)
         for k in range(times.size):
-            out.writerow([k, f"{(times[k] - times[0]) * 1e9:.4f}", f"{transistors[k] * 1e12:.3f}",
-                          f"{model[k] * 1e12:.3f}"])
+            out.writerow([k, f"{(times[k] - times[0]) * 1e9:.4f}", int(k >= step_cycle),
+                          f"{transistors[k] * 1e12:.3f}", ABSENT if np.isnan(model[k]) else f"{model[k] * 1e12:.3f}"])
 
 
 def read_step_csv(path):
-    """The columns of write_step_csv as arrays; a missing or garbled file raises."""
-    try:
-        data = np.genfromtxt(path, delimiter=",", names=True)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"can't read {path}: {error}") from None
-    if data.dtype.names != STEP_COLUMNS or data.size < 2:
-        raise spice.SimulationError(f"{path} is not a step record")
-    for name in data.dtype.names:
-        _finite(name, data[name])
+    """The columns of write_step_csv ({name: array}, the model's NaN where absent); a
+    missing or garbled file (cycles not 0, 1, 2, ..., times that do not rise, a step
+    column that is not 0 before the step and 1 from it) raises."""
+    body = _read_rows(path, STEP_COLUMNS, "step record")
+    data = {name: _column(path, body, k, name, absent=(name == "model_ps")) for k, name in enumerate(STEP_COLUMNS)}
+    if np.any(data["cycle"] != np.arange(len(body))):
+        raise spice.SimulationError(f"{path}: the cycles are not 0, 1, 2, ...")
+    if np.any(np.diff(data["time_ns"]) <= 0):
+        raise spice.SimulationError(f"{path}: the times do not rise")
+    step = data["step"]
+    if np.any((step != 0) & (step != 1)) or np.any(np.diff(step) < 0) or step[0] != 0 or step[-1] != 1:
+        raise spice.SimulationError(f"{path}: the step column is not 0 before the step and 1 from it")
     return data

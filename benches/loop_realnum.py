@@ -224,6 +224,8 @@ def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_c
     if np.any(np.abs(t_m - (edges + centre)) > 0.25 * T_REF):
         raise ModelRunError("the model's refd edges are not the transistors'")
     dev_m = dt_m - lock_offset
+    # the step's record with the model's column, whether the model settles or not
+    loop_measure.write_step_csv(folder / "step.csv", edges, dev, dev_m, step_cycle)
     settle_t = loop_measure.settle_time(edges[step_cycle:], dev[step_cycle:])
     try:
         settle_m = loop_measure.settle_time(t_m[step_cycle:], dev_m[step_cycle:])
@@ -244,5 +246,4 @@ def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_c
     k_h = int(np.argmin(np.abs(np.array([float(r["refd_ps"]) for r in rows]) * 1e-12 - t_step)))
     if "f_ghz" in rows[k_h]:
         out["model_handover_freq_err_ppm"] = (float(rows[k_h]["f_ghz"]) * 1e9 / (n / T_REF) - 1) * 1e6
-    loop_measure.write_step_csv(folder / "step.csv", edges, dev, dev_m)
     return out

@@ -352,17 +352,30 @@ def test_the_lock_record_round_trip(tmp_path):
     edges = ref_edges_for(5) + 1e-9
     path = tmp_path / "lock.csv"
     lm.write_lock_csv(path, edges, np.array([30, 20, 10, 5, 1]) * 1e-12, np.array([0, 30e-9]),
-                      np.array([0.3, 0.6]))
+                      np.array([0.3, 0.6]), lock_point=4e-12)
     data = lm.read_lock_csv(path)
     assert data["offset_ps"] == pytest.approx([30, 20, 10, 5, 1])
+    # the offsets from the lock point: ring minus ref_buf less the lock point, signed
+    assert data["from_lock_ps"] == pytest.approx([26, 16, 6, 1, -3])
     assert data["vctl_v"][0] == pytest.approx(0.3 + 0.3 * 1 / 30, abs=1e-5)
 
 
-def test_a_garbled_lock_record_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    "time_ns,offset_ps,from_lock_ps,vctl_v\n1,x,1,0.3\n2,3,1,0.4\n",      # a value that is no number
+    "time_ns,offset_ps,from_lock_ps,vctl_v\n1,2,1,0.3\n2,3,nan,0.4\n",    # not finite
+    "time_ns,offset_ps,vctl_v\n1,2,0.3\n2,3,0.4\n",                     # the former header
+    "time_ns,offset_ps,from_lock_ps,vctl_v\n1,2,1,0.3\n",               # one row
+    "time_ns,offset_ps,from_lock_ps,vctl_v\n1,2,1,0.3\n2,3,1\n",         # a short row
+    "time_ns,offset_ps,from_lock_ps,vctl_v\n2,2,1,0.3\n1,3,1,0.4\n",     # time runs backwards
+    ""])
+def test_a_garbled_lock_record_fails(tmp_path, text):
     path = tmp_path / "lock.csv"
-    path.write_text("time_ns,offset_ps,vctl_v\n1,x,0.3\n2,3,0.4\n")
+    path.write_text(text)
     with pytest.raises(spice.SimulationError):
         lm.read_lock_csv(path)
+
+
+def test_a_missing_lock_record_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         lm.read_lock_csv(tmp_path / "none.csv")
 
@@ -557,15 +570,51 @@ def test_too_few_cycles_before_a_step_fail():
 
 def test_the_step_record_round_trip(tmp_path):
     t = np.arange(6) * T_REF
-    lm.write_step_csv(tmp_path / "s.csv", t, decay(-30, 4.0, 6), decay(-30, 5.0, 6))
+    lm.write_step_csv(tmp_path / "s.csv", t, decay(-30, 4.0, 6), decay(-30, 5.0, 6), step_cycle=2)
     data = lm.read_step_csv(tmp_path / "s.csv")
     assert data["time_ns"][1] == pytest.approx(4.0)
+    assert list(data["step"]) == [0, 0, 1, 1, 1, 1]
     assert data["transistors_ps"][0] == pytest.approx(-30.0)
     assert data["model_ps"][2] == pytest.approx(-30 * np.exp(-2 / 5.0), abs=1e-3)
 
 
-def test_a_garbled_step_record_fails(tmp_path):
-    (tmp_path / "s.csv").write_text("cycle,time_ns,transistors_ps,model_ps\n0,0,abc,1\n1,4,2,2\n")
+def test_a_step_record_without_the_model_marks_it_absent(tmp_path):
+    t = np.arange(6) * T_REF
+    lm.write_step_csv(tmp_path / "s.csv", t, decay(-30, 4.0, 6), None, step_cycle=3)
+    assert "absent" in (tmp_path / "s.csv").read_text()
+    data = lm.read_step_csv(tmp_path / "s.csv")
+    assert np.all(np.isnan(data["model_ps"])) and data["transistors_ps"][5] == pytest.approx(-30 * np.exp(-5 / 4), abs=1e-3)
+    # a model with values in some cycles only keeps them there
+    model = decay(-30, 5.0, 6)
+    model[:2] = np.nan
+    lm.write_step_csv(tmp_path / "m.csv", t, decay(-30, 4.0, 6), model, step_cycle=3)
+    data = lm.read_step_csv(tmp_path / "m.csv")
+    assert np.isnan(data["model_ps"][:2]).all() and data["model_ps"][2] == pytest.approx(-30 * np.exp(-0.4), abs=1e-3)
+
+
+@pytest.mark.parametrize("step_cycle", [0, 6, 2.5])
+def test_a_step_outside_the_record_fails(tmp_path, step_cycle):
+    t = np.arange(6) * T_REF
+    with pytest.raises(spice.SimulationError):
+        lm.write_step_csv(tmp_path / "s.csv", t, decay(-30, 4.0, 6), None, step_cycle=step_cycle)
+
+
+HEAD = "cycle,time_ns,step,transistors_ps,model_ps\n"
+
+
+@pytest.mark.parametrize("text", [
+    HEAD + "0,0,0,abc,1\n1,4,1,2,2\n",             # the transistors' value no number
+    HEAD + "0,0,0,1,absent\n1,4,1,absent,2\n",     # the transistors' value absent
+    HEAD + "0,0,0,1,none\n1,4,1,2,2\n",            # the model's value neither a number nor absent
+    HEAD + "0,0,0,1,1\n2,4,1,2,2\n",               # a cycle missing
+    HEAD + "0,0,0,1,1\n1,4,0,2,2\n",               # no step
+    HEAD + "0,0,1,1,1\n1,4,0,2,2\n",               # the step before the start
+    HEAD + "0,4,0,1,1\n1,4,1,2,2\n",               # times that do not rise
+    HEAD + "0,0,0,1,1\n",                           # one row
+    "cycle,time_ns,transistors_ps,model_ps\n0,0,1,1\n1,4,2,2\n",   # the former header
+    ""])
+def test_a_garbled_step_record_fails(tmp_path, text):
+    (tmp_path / "s.csv").write_text(text)
     with pytest.raises(spice.SimulationError):
         lm.read_step_csv(tmp_path / "s.csv")
 

@@ -243,11 +243,13 @@ ps at N = 28, 3.971 ps at N = 20, 2.005 ps below 0 C), most of the time in the
 transistors' evaluation.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
-N = 28 from the start 62.5 ps late (offset and vctl of every reference cycle) and the
-same run's offsets from the lock point, transistors against the sampled loop model,
-with the 30 ps reference step at edge 33 (bench loop, run build/signoff/loop6 on commit
-913baef, the bench then standing in for the logic; schematic; not redrawn from a run
-with the logic acting), and docs/plots/tuning_tt.png, the tuning curves of every band at
+N = 28 from the start 62.5 ps late (the offset from the lock point and vctl of every
+reference cycle, at the scale of the lock window, far excursions on the axis's edge)
+and the same run's offsets, transistors against the real-number model, with the 30 ps
+reference step at edge 29 (bench loop with the logic acting, `signoff sim
+signoff/eclap.toml loop --corner tt --at chan=28 -j 1`, run build/signoff/tt28_full,
+the working tree after commit d06b474 with the counts from the loop model; schematic;
+`make loop-plots` on its records), and docs/plots/tuning_tt.png, the tuning curves of every band at
 tt 25 C (bench vco on commit 2b80c91; schematic).
 
 ## Sign-off
@@ -269,8 +271,9 @@ On a fresh machine of this kind, from a clone of the project alone:
   (`locked`, `lock_ns`, `refd_offset_ps`, `fout_ghz`, `power_mw`, `spur_dbc`,
   `settle_ns`, `settle_model_ns`, `settle_err_pct` and the model's parameters) and
   writes the lock transient to `docs/plots/lock_tt.png` and the step's settling,
-  transistors against the model, to `docs/plots/step_tt.png`.
-  `make loop CORNER=ss CHAN=20` runs another corner and channel.
+  transistors against the real-number model, to `docs/plots/step_tt.png`.
+  `make loop CORNER=ss CHAN=20` runs another corner and channel; `make loop-plots
+  LOOP_RUN=FOLDER` plots an earlier run.
 - `make test` runs the tests of the project's own measurement code (pytest, one core,
   about 6 minutes on a loaded machine: the model's Verilator builds) beside
   `signoff run signoff/eclap.toml` whole, prints the tests' output once both have
