@@ -71,3 +71,43 @@ MOS-capacitor inner nodes of wingen, the APD and the divider sit 0.05 to 0.12 V 
 ground or above vdd (charge coupled onto nodes that the cold devices barely leak).
 So the node tolerance was one obstacle at 11.54 ns and not the one at 39.53 ns; the
 cause there is not found. Nothing changed in the bench: 2.005 ps below 0 C stands.
+
+Fourth look, on the loop deck that bench loop wrote at ff, N = 28 (`signoff sim
+signoff/eclap.toml loop --corner ff --at chan=28 -j 1 --out build/signoff/ff28_deck`,
+the working tree after commit d06b474, stopped once loop.sp existed; its preset at
+2.005 ps, 47 cycles, 245.6 ns, ren at 53.06 ns) and on decks of the same bench at ff,
+N = 20, whose own run stops earlier (the pump deck's singular matrix, loop-pump-deck-
+singular-ff.md), written by the bench's own functions (bias point, preset, timing
+stage, loop_deck) without the model's pump stage, with the counts 55 and 30 (107
+cycles, 485.7 ns; build/deck_ff20, preset at 2.005 ps, and build/deck_ff20_2836,
+preset at 2.836 ps with rshunt=1e9 in every deck). Each copy run by ngspice alone,
+one thread, from the kit's start-up file as signoff writes it
+(studies/cold_step.py); schematic; the machine loaded by other work (load 4 to 8 on
+8 cores), so every s a ns below is a loaded figure. The transient's cost, the deck as
+written (options method=trap klu abstol=1e-10):
+- ff, N = 28, to 60 ns (53 ns of them with the ring stopped): 2.005 ps 30,606 points,
+  832.9 s, 13.88 s a ns; 2.836 ps 22,147 points, 599.5 s, 9.99 s a ns; 3.971 ps 16,736
+  points, 514.0 s, 8.57 s a ns; all three reached 60 ns.
+- ff, N = 20, 2.836 ps, to 140 ns: reached its end, 54,196 points (2,369 rejected),
+  1878.3 s, 13.42 s a ns.
+- ff, N = 28, 3.971 ps, the whole 245.5 ns: stopped at 81.023 ns (1685.6 s, 20.8 s a
+  ns), "Timestep too small", after six singular-matrix warnings, the first at
+  n.xdut.xwingen.nn_w2_c#di (a MOS capacitor's inner drain in the model).
+The same 2.836 ps run against the 2.005 ps one over the same 60 ns (the same deck, so
+the preset's control voltage is the 2.005 ps run's): the ring's edges move apart by
+0.12 ps a ring period, +5.94 ps at the 48th edge after ren, vctl by at most 0.18 mV.
+That is the trapezoidal rule's own period error (about h^2: the ring runs 0.085 % slower
+at 2.836 ps than at 2.005 ps, as the 0.17 % from 2.836 to 3.971 ps that the preset
+absorbs), not a collapse; a deck whose preset ran at its own step has the control
+voltage for it.
+Stress runs, ff, N = 20 at 3.971 ps (40 % above the step sought), to 100 ns: the deck
+as written stopped at 0.356 ns, in the power-up from uic ("Timestep too small, cause
+unrecorded"), and so did rshunt=1e10 (singular matrix at n.xdut.xpump.nmn_a#di first)
+and gmin=1e-11; rshunt=1e9 ran past it (to 2 ns: 19.8 s) and stopped at 59.145 ns
+(singular matrix at n.xdut.xprechg.nb11n#t, a model's thermal node, first; 853 s);
+vntol=1e-5 stopped at 55.390 ns (no singular-matrix warning; 841 s); method=gear
+maxord=2 trtol=1 stopped at 41.111 ns (singular matrix at xdut.xpac.sd first; 714 s);
+rshunt=1e9 with vntol=1e-5 stopped at 41.111 ns too (singular at
+n.xdut.xpump.nmn_a#di; 507 s). The stops lie 0.1 to 2.3 ns after a reference edge or
+ren, as before, and every one is a Newton failure at one time point (the step cut to
+4.96e-24 s there).
