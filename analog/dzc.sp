@@ -11,132 +11,119 @@
 *
 * Ports: up2, dn2 (from the aid PFD), vdz (delay bias: at the top tied to vbn, the
 * gate of the unit NMOS diode of ibias), upd, dnd (to the aid pump, the hand-over gate
-* and the logic's lock and loss-of-lock detection), vdd, vss.
+* and the two pulse stretchers that feed the logic's lock and loss-of-lock watch), vdd,
+* vss.
 *
 * Offsets are the aid PFD's: o = the ring edge that causes div minus refd (positive: the
-* ring late, upd). The dead zone of a side is the offset at which upd (dnd) first reaches
-* vdd/2, as bench model's aid stage and bench aidzone measure it (its magnitude for dnd).
+* ring late, upd). A side's edge is the offset at which upd (dnd) first reaches vdd/2;
+* its width is the edge's distance from the aid PFD's balance point.
 *
-* Choice. Two bounds on each side, at tt, ss and ff:
-* - Inside the APD's capture by at least 5 ps (bench model's capture, runs
-*   build/signoff/model_C_base, `signoff sim signoff/eclap.toml model --corner C -j 1` on
-*   the working tree of commit ea75d11, schematic: tt -41.3 to +45.2 ps, ss -59.4 to
-*   +22.5 ps, ff -30.6 to +37.0 ps), so that the aid loop falls silent where the main
-*   path's output still follows the error: up at most 40.2 (tt), 17.5 (ss), 32.0 ps
-*   (ff); down at most 36.3, 54.4, 25.6 ps.
-* - Wide enough that no upd or dnd passes at lock: the loop's lock point L (the ring's
-*   offset from refd in bench loop's six runs of the README's CI run: -6.20 and -7.06 ps
-*   at tt, -2.86 and -7.78 at ss, -7.74 and -8.00 at ff, N = 28 and 20) moved by the
-*   specification's static phase error of 15 ps either way must stay inside: up above
-*   L + 15 ps (8.8 tt, 12.1 ss, 7.3 ff), down above 15 ps - L (22.1, 22.8, 23.0). The
-*   offsets o already hold the aid PFD's balance and the divider replica's error, since
-*   both benches measure o from the causing ring edge with the divider's own delay.
-* The lock point lies early, so the down side needs the wider zone; and at ss the late
-* edge of the capture (the APD's late side compresses there) leaves the up side 5.4 ps
-* of room. So the zone is unequal, about 14 to 20 ps late and 24 to 32 ps early, and
-* each side's trend over the corners is set apart.
-* The first creator of this kind (the exclusive part ANDed with itself delayed by a
-* lightly starved inverter) gave 39.7 / 44.5 ps (up / down) at tt and 55.9 / 57.9 ps at
-* ss in bench model (runs model_tt_base, model_ss_base above): its 2-fin output inverter
-* into the logic's 3 fF ate some 20 ps of every pulse near the edge, and its starved part
-* was a few ps, so the zone followed the gates (docs/failures/dzc-output-drive.md).
+* The zone about the lock point. The aid loop acts while the ring is far from lock and
+* falls silent where the main loop holds it, and hands over where the main path's
+* charge still follows the error (inside the APD's capture). So each edge lies at least
+* 15 ps from the lock point L (the specification lets the static phase error, the lock
+* point's offset on one die, reach 15 ps) and at least 5 ps inside the capture, and both
+* are aimed at 20 to 24 ps from L: the narrowest capture (ff) leaves 32 to 36 ps a side
+* from L there. L is the ring's
+* offset at which the main path's settled charge is zero on the loop's own ring (a
+* chain of the main path with the ring cell running, bench loop's preset and gain code,
+* the working tree after commit d06b474; schematic), the capture that of bench model's
+* capture stage on the loop's ring:
+*          L, N = 28 / 20 (ps)   capture, N = 28 (ps)
+*   tt     -5.10 / -5.28         -41.50 to +41.42
+*   ss     -6.82 / -7.60         -55.41 to +53.30
+*   ff     -2.25 / -2.56         -34.67 to +34.13
+* The two sides are alike, so the zone is symmetric about the PFD's balance, and the
+* PFD's reference replica puts the balance on L at every corner (analog/pfd.sp,
+* "Balance point"): the zone follows L over the corners, and one width, set by the
+* starved delay, serves both sides. The former creator had unequal sides (chosen so
+* that a lock point 3 to 8 ps early, moved by 15 ps either way, stayed inside) and lay
+* lopsided about L (docs/failures/dzc-dead-zone-lopsided.md).
 *
-* Each side (up: Nul*, Nuc*, Nue*, Nua*; down: Ndl*, Nde*, Nda*):
-* - Lag path: the lagging input (dn2 for the up side) through three inverters, an odd
-*   count, into the exclusive part's NAND: the exclusive part ueb = NAND(up2, NOT dn2
-*   delayed) lasts from up2's rise to dn2's rise plus the lag path's delay L, so L
-*   narrows the dead zone. It is a gate delay: about 1.4 times longer at ss and 0.75
-*   times at ff than at tt. After the PFD's reset up2 falls with dn2 and ends ueb at once
-*   (the NAND's PMOS on up2), so the lag path's delay makes no pulse after the reset.
+* Each side (up: Nul*, Nue*, Nua*; down: Ndl*, Nde*, Nda*; alike):
+* - Lag path: the lagging input (dn2 for the up side) through three 2-fin inverters, an
+*   odd count, into the exclusive part's NAND: the exclusive part ueb = NAND(up2, NOT dn2
+*   delayed) lasts from up2's rise to dn2's rise plus the lag path's delay L_g, so L_g
+*   narrows the zone. After the PFD's reset up2 falls with dn2 and ends ueb at once (the
+*   NAND's PMOS on up2), so the lag path's delay makes no pulse after the reset.
 * - ue = NOT ueb; a starved delay S of ue's rise: ua, precharged by Nua1 while ue is low,
 *   discharged through the starving devices (gate vdz, l = 40n, on top so that their
 *   source node, not ua, is the one discharged at rest) and the switch Nua3 once ue rises;
 *   ud = NOT ua. Nua1 resets ua at once when ue falls. S follows the bias current
 *   (ibias: 10.0 uA tt, 11.3 ss, 9.3 ff), shorter at ss and longer at ff, against the
-*   gates.
+*   gates of L_g and the output.
 * - AND: unb = NAND(ud, ue), upd = NOT unb: upd rises once the delay has run out and falls
 *   with ue. Its NAND 3 fins and its output inverter 8 (PMOS) and 6 (NMOS) fins drive the
-*   aid pump's input, the hand-over gate and the logic's 3 to 5 fF with edges of a few ps,
-*   so that the output stage takes little of a narrow pulse.
-* The dead zone of a side is about B + S - L, with B the floor of the exclusive part,
-* the AND and the output stage (20 to 26 ps over the corners with S = 0 and one lag
-* inverter: scratch runs below).
-* Sizes. Up side: twelve starving devices (S about 11 ps at tt, 10 at ss, 12 at ff) and
-*   a lag path of three 1-fin inverters loaded by two 2-fin MOS capacitors (Nuc0, Nuc1),
-*   so that L, the gate-like part, grows at ss by about as much as S shrinks: the up side
-*   is lowest at ss, where its room is least. Down side: four starving devices (S about
-*   14 to 16 ps) and three 2-fin inverters (L about 9 ps at tt): the zone is widest at
-*   ss, where the capture is widest, and narrowest at ff, where it is narrowest. The
-*   exclusive parts' gates 2 fins, the rest as above.
-* MOS capacitors (not ideal ones) keep the delay free of the capacitor corner (cscale).
-* Their drains go to vss through 1-ohm straps (Ruc0, Ruc1): a MOS capacitor with drain
-* and source on one node gives ngspice a singular matrix with this kit's models. The
-* straps are a simulator aid, not part of the circuit that would be drawn, where drain
-* and source join vss directly: they carry no DC current and add 1 ohm in series with a
-* capacitor of a fraction of a fF.
-* Devices: 48 transistors (two of them MOS capacitors; the starving devices as one
-* instance of m = 12 and one of m = 4: without mismatch, equal to so many in parallel).
+*   aid pump's input, the hand-over gate and a stretcher with edges of a few ps, so that
+*   the output stage takes little of a narrow pulse (docs/failures/dzc-output-drive.md).
+* A side's width is about B + S - L_g, B the floor of the exclusive part, the AND and the
+* output stage.
+* Sizes. Eight starving devices a side (one instance of m = 8): 20 to 24 ps a side over
+* the corners (Figures); four gave about 24.5 ps at tt and ss (bench model's aid deck with
+* the top's loads on upd and dnd, studies/aid_zone.py, step model --top-loads, the
+* working tree after commit d06b474; schematic). Three 2-fin lag inverters a side, as the
+* former down side had: its width stayed within 22.9 to 24.1 ps over the corners (four
+* starving devices, the same deck), where the former up side's 1-fin inverters, slow at
+* ss, gave 22.4 (tt), 19.6 (ss) and 25.9 ps (ff) with three starving devices, and one
+* inverter with six starving devices 33.5 ps at ss. The exclusive parts' gates 2 fins.
+* Devices: 46 transistors (the starving devices as one instance of m = 8 a side: without
+* mismatch, equal to so many in parallel).
 *
-* Figures, from the schematic (transistors with estimated wire loads).
-* Bench model's aid stage (`signoff sim signoff/eclap.toml model --corner C -j 1 --out
-* build/signoff/model_C`, commit 1668275; benches/model.py, stage_aid: the aid PFD, this
-* creator, the aid pump and the hand-over gate's inputs, the PFD's inputs driven through
-* inverters, upd and dnd into 3 fF, icp held at 0.35 V, a 1 ps step, coarse offsets then
-* 1 ps offsets in each side's bracket), against the same runs' capture:
-*              dead zone (ps)   capture (ps)      margin (ps)      aid PFD (ps)
-*              up     down      early    late     early   late     balance  t_rst
-*   tt        17.07   26.93    -41.28   +45.23   14.35   28.16    +0.21    45.6
-*   ss        15.26   31.74    -59.37   +22.46   27.64    7.20    -2.63    66.3
-*   ff        19.83   23.57    -30.57   +37.02    7.00   17.19    +3.40    33.1
-*   (dead_zone_up_ps, dead_zone_dn_ps, capture_early_s, capture_late_s,
-*   dead_zone_margin_early_ps, dead_zone_margin_late_ps, pfd_offset_s, pfd_rst_s). The
-*   lock bound above holds with 8.3 (tt), 3.1 (ss) and 12.6 ps (ff) on the up side and
-*   4.9, 9.0 and 0.6 ps on the down side: the early side at ff is the tightest, both
-*   against the capture (7.0 ps) and against the lock point moved 15 ps early (0.6 ps).
-*   Before (runs model_C_base on the working tree of commit ea75d11, the first
-*   exclusive-pulse creator): 39.7 / 44.5 ps (tt), 55.9 / 57.9 (ss), 30.3 / 26.5 (ff);
-*   margins -3.2 / +5.5, +1.5 / -33.4, +4.1 / +6.7 ps (early / late).
-*   On the symmetric-edge ring with the capture on the loop's own ring (the same bench
-*   on commit 913baef, runs build/signoff/model_C in a clone of it): the dead zones as
-*   above to the digit; capture -42.29 / +41.67 (tt), -55.40 / +53.31 (ss), -34.45 /
-*   +34.39 ps (ff); margins +15.36 / +24.60, +23.66 / +38.05, +10.88 / +14.57 ps
-*   (early / late): inside on both sides at every corner, the tightest the early side
-*   at ff (10.9 ps).
-* Bench aidzone (`signoff sim signoff/eclap.toml aidzone --corner C -j 1 --out
-* build/signoff/aidzone_C`, commit 1668275; the real divider and aid PFD, refd from
-* refbuf and wingen, ibias, the hand-over gate on pg, ring at 7 GHz, N = 28; offsets 5 ps
-* apart near the dead zone, so each edge is bracketed to 5 ps; benches/aid_measure.py):
-*              dz_ps (bracket)          dz_dn_ps (bracket)       aid_offset_ps  trst_ps
-*   tt        17.88 (17.88 to 22.90)   24.50 (22.13 to 27.11)   +1.41          46.07
-*   ss        15.43 (12.91 to 17.92)   30.60 (27.09 to 32.09)   -1.72          68.14
-*   ff        not run to its end (stopped)
-*   No upd or dnd in the enable cycles (+5 and -10 ps) at any corner; en_pair_err_ps 2.03
-*   (tt), 2.04 (ss).
-* Charge (the aid pump's, in the cycle of the pulse; bench aidzone): the first pulses
-* past the edge move nothing: tt upd 14.1 ps and dnd 5.9 ps (2e-5 fC), ss upd 6.4 and
-* 19.3 ps and dnd 4.3 and 18.8 ps (0.0039 fC, the pump's leakage with aen high, as in
-* every cycle without a pulse); the first charges: tt 1.36 fC (upd 22.1 ps)
-* and -0.29 fC (dnd 17.2 ps); ss 1.15 fC (27.7 ps) and -1.33 fC (27.5 ps).
-* Design runs (the aid stage's deck run outside signoff by a scratch script on the
-* corners' headers, without the gate's load, the working tree after commit ea75d11):
-* up 15.8 / 14.2 / 19.3 ps, down 27.3 / 31.8 / 23.6 ps (tt / ss / ff); the floor B (one
-* 2-fin lag inverter, no starving device, 5 ps offsets): up 20.7 / 25.9 / 19.0 ps, down
-* 19.7 / - / 11.0 ps.
+* Figures, from the schematic (transistors with estimated wire loads), the working tree
+* after commit d06b474 with this circuit and analog/pfd.sp's replica.
+* The top's context (`python3 studies/aid_zone.py C ring --n N --offsets ...`, runs
+* build/aid_zone/C_ring_FN: the ring cell at N x 250 MHz in the loop's band, from its
+* settled state, the real divider with den raised with ren, outbuf into 20 fF, the APD
+* with the PAC's input cells, refbuf with the reference through 200 ohm and 10 fF,
+* wingen, the aid PFD on refd with en = den, this creator into the aid pump (aen high,
+* icp held at the ring's control voltage), the hand-over gate on wingen's pg and both
+* pulse stretchers into 5 fF, as at the top; after the PFD's first pairing each reference
+* edge placed so that the causing ring edge lies at the asked offset, 1 ps apart near
+* each edge; every offset measured in the run):
+*        N   up edge (ps)         down edge (ps)         balance  from L       inside capture
+*   tt  28   +16.0 (15.3, 16.3)   -26.3 (-26.3, -27.3)   -4.70    21.1, 21.2   25.4, 15.3
+*   ss  28   +16.0 (16.0, 17.0)   -30.1 (-30.1, -31.2)   -6.43    22.8, 23.3   37.3, 25.3
+*   ff  28   +17.7 (17.7, 18.6)   -24.2 (-24.2, -25.3)   -2.89    19.9, 22.0   16.5, 10.4
+*   tt  20   +15.7 (15.4, 16.3)   -26.2 (-25.8, -26.9)   -4.86    21.0, 20.9   25.5, 16.6
+*   ss  20   +16.8 (16.8, 17.9)   -29.3 (-29.3, -30.3)   -5.73    24.4, 21.7   36.6, 26.1
+*   ff  20   +17.1 (17.1, 18.1)   -24.1 (-24.1, -25.0)   -3.20    19.7, 21.5   17.0, 10.6
+*   (at N = 20 the capture of tt from bench model's N = 20 capture, -42.78 to +41.15 ps;
+*   at ss and ff the N = 28 capture, N = 20's not measured.)
+*   (edge: model_measure.dead_zone on the cycles' widths; in brackets the largest offset
+*   magnitude that passed nothing and the smallest that passed a pulse; "from L" and
+*   "inside capture" from the edge.) Widths from the balance 20.0 to 23.7 ps. The APD's up - dn zero on the same
+*   runs' ring: -4.81 (tt), -6.56 (ss), -3.41 ps (ff) at N = 28, within 0.7 ps of L.
+* Aid charge a cycle past each edge (the same runs; the main path's saturated charge is
+*   about 1.2 fC a cycle): the first pulses past an edge, up to about 12 ps wide, move
+*   nothing through the aid pump (its switch does not turn on); the charge starts 3 to 5
+*   ps past the edge at ff (up: 0.42 fC at 4.6 ps past, 0.84 at 6.4, 1.11 fC at 8.3;
+*   down: 0.45 fC at 4.2 ps past, 1.02 at 6.2, 1.38 fC at 8.3), 4.6 ps or more past it at
+*   tt (0.024 fC at 4.6 ps past the up edge) and beyond 3 ps at ss (nothing within the
+*   3 ps swept). At N = 20: tt up 0 to 3.2 ps past, +0.07 fC at 5.0, +0.68 at 6.9, +0.95 at
+*   8.7; down 0 to 3.8 ps past, -0.13 at 4.8, -0.51 at 5.9, -0.98 at 7.9, -1.31 fC at 10.1;
+*   ss up 0 to 4.5 ps past, +0.12 at 6.6, +0.64 at 8.7, +0.91 fC at 10.8; down 0 to 5.0
+*   ps past, -0.36 at 7.0, -0.85 fC at 8.9; ff up 0 to 3.0 ps past, +0.02 at 4.0, +0.50
+*   at 5.0, +0.91 fC at 7.1; down 0 to 2.6 ps past, -0.34 at 4.4, -0.92 at 6.2, -1.25 fC
+*   at 8.0 ps past (ff, N = 20: run build/aid_zone/ff_ring_F20, its sweep's data read
+*   again by the study's own functions after the run's end).
+*   The stretchers gave a full output (112.8 ps tt, 155.2 ss, 84.6 ps ff) for every pulse
+*   of 5.6 ps and wider in these runs, and every pulse that moved charge was stretched.
+* Bench model's aid stage (model_bench.stage_div and stage_aid, the bench's own code,
+*   run by `python3 studies/aid_zone.py C bench`, runs build/aid_zone/C_bench): not run on this circuit.
+*   Its deck carries 3 fF on upd and dnd and drives the PFD from inverters, and
+*   stage_div's divider delay is 4.9 (tt) to 8.0 ps (ss) shorter than on the loop's
+*   ring, so these are not the top's edges (docs/failures/model-aid-deck-context.md).
 * Not run: mismatch, doubled wire loads, temperatures other than the corners' own.
 
 .subckt dzc up2 dn2 vdz upd dnd vdd vss
 * ==== up side (upd: the ring late, div lags refd)
-* ---- lag path: dn2 through three 1-fin inverters, loaded by two MOS capacitors
-Nul0n ul0 dn2 vss vss nmos_rvt l=20n nfin=1
-Nul0p ul0 dn2 vdd vdd pmos_rvt l=20n nfin=1
-Nul1n ul1 ul0 vss vss nmos_rvt l=20n nfin=1
-Nul1p ul1 ul0 vdd vdd pmos_rvt l=20n nfin=1
-Nul2n ul2 ul1 vss vss nmos_rvt l=20n nfin=1
-Nul2p ul2 ul1 vdd vdd pmos_rvt l=20n nfin=1
-Nuc0 uc0 ul0 vss vss nmos_rvt l=20n nfin=2
-Ruc0 uc0 vss {1*rscale}
-Nuc1 uc1 ul1 vss vss nmos_rvt l=20n nfin=2
-Ruc1 uc1 vss {1*rscale}
+* ---- lag path: dn2 through three 2-fin inverters
+Nul0n ul0 dn2 vss vss nmos_rvt l=20n nfin=2
+Nul0p ul0 dn2 vdd vdd pmos_rvt l=20n nfin=2
+Nul1n ul1 ul0 vss vss nmos_rvt l=20n nfin=2
+Nul1p ul1 ul0 vdd vdd pmos_rvt l=20n nfin=2
+Nul2n ul2 ul1 vss vss nmos_rvt l=20n nfin=2
+Nul2p ul2 ul1 vdd vdd pmos_rvt l=20n nfin=2
 * ---- exclusive part: ueb = NAND(up2, ul2), ue = NOT ueb
 Nue1 ueb up2 ue_s vss nmos_rvt l=20n nfin=2
 Nue2 ue_s ul2 vss vss nmos_rvt l=20n nfin=2
@@ -147,7 +134,7 @@ Nue6 ue ueb vdd vdd pmos_rvt l=20n nfin=2
 * ---- delay: ua precharged by Nua1, discharged through the starving devices Nua2 (gate
 *      vdz) and the switch Nua3 once ue is high; ud = NOT ua
 Nua1 ua ue vdd vdd pmos_rvt l=20n nfin=1
-Nua2 ua vdz us vss nmos_rvt l=40n nfin=1 m=12
+Nua2 ua vdz us vss nmos_rvt l=40n nfin=1 m=8
 Nua3 us ue vss vss nmos_rvt l=20n nfin=2
 Nua4 ud ua vss vss nmos_rvt l=20n nfin=2
 Nua5 ud ua vdd vdd pmos_rvt l=20n nfin=2
@@ -173,9 +160,10 @@ Nde3 deb dn2 vdd vdd pmos_rvt l=20n nfin=2
 Nde4 deb dl2 vdd vdd pmos_rvt l=20n nfin=2
 Nde5 de deb vss vss nmos_rvt l=20n nfin=2
 Nde6 de deb vdd vdd pmos_rvt l=20n nfin=2
-* ---- delay: four starving devices
+* ---- delay: da precharged by Nda1, discharged through the starving devices Nda2 (gate
+*      vdz) and the switch Nda3 once de is high; dd = NOT da
 Nda1 da de vdd vdd pmos_rvt l=20n nfin=1
-Nda2 da vdz ds vss nmos_rvt l=40n nfin=1 m=4
+Nda2 da vdz ds vss nmos_rvt l=40n nfin=1 m=8
 Nda3 ds de vss vss nmos_rvt l=20n nfin=2
 Nda4 dd da vss vss nmos_rvt l=20n nfin=2
 Nda5 dd da vdd vdd pmos_rvt l=20n nfin=2
@@ -190,8 +178,6 @@ Nda11 dnd dnb vdd vdd pmos_rvt l=20n nfin=8
 C1 ul0 vss {cwire}
 C2 ul1 vss {cwire}
 C3 ul2 vss {cwire}
-C4 uc0 vss {cwire}
-C5 uc1 vss {cwire}
 C6 ueb vss {cwire}
 C7 ue_s vss {cwire}
 C8 ue vss {cwire}

@@ -48,26 +48,37 @@
 * still show the logic a loss of lock. In the benches aidzone and loop the enable is
 * driven as the bench says.
 *
-* Reference replica (Nr1-Nr17, Nrc1, Nrc2). The divider's output follows the ring
+* Reference replica (Nr1-Nr17, Nrc1, Nrc2, Crc). The divider's output follows the ring
 * edge that causes it by a fixed delay D_div (its clock gate, one TSPC output stage,
-* a NOR, a NAND with its output latch and an inverter). The main loop puts that ring
-* edge on refd, so without care the aid loop would see div late by D_div at main-loop lock, a standing up2
-* pulse that the dead zone would have to swallow at every corner. The reference
-* therefore passes the same six kinds of stage before it sets up2: a NAND with one
-* input tied high (the divider's clock gate), an inverter (its clock driver), an
-* inverter with a two-NMOS pull-down (the TSPC output stage), an inverter with a
-* two-PMOS pull-up (the NOR), a NAND with one input tied high (Nr12, Nr13, Nr16,
-* Nr17: the divider's output NAND, whose latch input g is high while it runs; the
-* tied PMOS Nr17 off, as the divider's Nob6 is; minimum fins for the divider's 2-fin
-* NAND, as the replica's former inverter had for the divider's 2-fin one) and an
-* inverter, the last loaded by the MOS pair
-* Nrc1/Nrc2 (l=40n nfin=10 each) in place of the logic's 5 fF on div. The kinds of
-* stage matter more than their sizes: the replica then follows the divider over the
-* corners (their ratio stays within a few percent at ss and ff), where a chain of
-* plain inverters would not (scratch decks outside signoff, with the pair at
-* nfin=12: replica 62.4, 85.5, 47.2 ps against the divider's 61.9, 87.3, 45.5 ps at
-* tt, ss, ff). The pair's size sets the balance point: nfin=10
-* (docs/failures/pfd-replica-offset-sign.md).
+* a NOR, a NAND with its output latch and an inverter). The reference passes the same
+* six kinds of stage before it sets up2: a NAND with one input tied high (the
+* divider's clock gate), an inverter (its clock driver), an inverter with a two-NMOS
+* pull-down (the TSPC output stage), an inverter with a two-PMOS pull-up (the NOR), a
+* NAND with one input tied high (Nr12, Nr13, Nr16, Nr17: the divider's output NAND,
+* whose latch input g is high while it runs; the tied PMOS Nr17 off, as the divider's
+* Nob6 is) and an inverter, all minimum, so that the replica follows the divider's
+* gates over the corners, where a chain of plain inverters would not.
+* Balance point. The aid PFD balances (up2 as wide as dn2) where the causing ring edge
+* lies D_rep - D_div from refd. The dead-zone creator's sides are alike
+* (analog/dzc.sp), so its zone is centred on that balance, and the balance must lie on
+* the main loop's lock point L (the ring's offset at which the main path's settled
+* charge is zero on the loop's own ring: -5.10 / -5.28 ps at tt, -6.82 / -7.60 at ss,
+* -2.25 / -2.56 at ff, N = 28 / 20, a chain of the main path on the running ring,
+* schematic; the APD's up - dn zero on the running ring in this circuit's own runs
+* below agrees within 0.7 ps). L follows the gates too (it is the APD's
+* asymmetry), about -6.6 % of D_div at every corner. The last stage's load sets both
+* the balance and how it moves over the corners:
+* - the MOS pair Nrc1/Nrc2 (l=40n nfin=6 each): its share of the replica's delay moves
+*   less than the divider's gates (x1.26 at ss and x0.86 at ff of its typical value, a
+*   pair of nfin=10 giving 30.0 ps at tt);
+* - Crc, 0.40 fF written {C*cscale}: a capacitor that follows the C corner as the
+*   divider's wire loads do, whose share moves more (x1.64 and x0.60; 1.2 fF gave 28.9
+*   ps at tt).
+* With the pair alone (nfin=10, the former load) the balance lay 3.1 ps late of L at
+* tt, 1.4 ps early at ss and 4.1 ps late at ff on the real ring
+* (docs/failures/dzc-dead-zone-lopsided.md); the mix puts it within 1 ps of L at each
+* corner (Figures), so the zone moves with L over the corners and the creator needs no
+* corner trend of its own.
 * The MOS capacitors' drains reach their rails through 1-ohm straps (Rrc1, Rrc2): a
 * MOS capacitor with drain and source on one node gives ngspice a singular matrix
 * with this kit's models. They are a simulator aid, not part of the circuit that
@@ -101,80 +112,55 @@
 * itself); the dead-zone creator that follows passes only the part of the leading
 * pulse that outlasts the lagging one by more than its dead zone.
 *
-* Devices: 67 transistors (replica 17 and its two capacitors, release 20, set stages
-* 9 each, reset 10).
+* Devices: 67 transistors (replica 17 and its two MOS capacitors, release 20, set stages
+* 9 each, reset 10) and the capacitor Crc.
 *
-* Figures of this circuit, from the schematic (transistors with estimated wire loads):
-* scratch decks outside signoff (ngspice 45, one run a case, working tree after commit
-* b9c7fc5 with this circuit and analog/div.sp's start; the deck is described in
-* analog/div.sp's figures: the ring, the divider, refbuf with the 250 MHz reference
-* through 200 ohm and 10 fF, wingen, this PFD on refd and the dead-zone creator; ren
-* and den rising together 20.6 ps after a ref_buf edge; the reference shifted by
-* +100 or -100 ps after den; offset = causing ring edge minus refd).
+* Figures, from the schematic (transistors with estimated wire loads).
+* This circuit in the top's context (`python3 studies/aid_zone.py C ring --n N --offsets
+* ...`, runs build/aid_zone/C_ring_FN, the working tree after commit d06b474 with this
+* circuit and analog/dzc.sp's: the ring cell at N x 250 MHz from its settled state, the
+* real divider, refbuf with the reference through 200 ohm and 10 fF, wingen, this PFD on
+* refd with en = den, the creator, the aid pump, the hand-over gate and the stretchers;
+* ren and den rising together 31 ps after a ref_buf edge; balance from the four cycles
+* nearest 0, t_rst the shorter of up2 and dn2 there, D_div the divider's delay in the run):
+*        N   balance (ps)  L (ps)   t_rst (ps)  D_div (ps)
+*   tt  28   -4.70         -5.10    46.8        73.21
+*   tt  20   -4.86         -5.28    46.8        73.37
+*   ss  28   -6.43         -6.82    66.5       102.60
+*   ss  20   -5.73         -7.60    -          101.92
+*   ff  28   -2.89         -2.25    -           53.89
+*   ff  20   -3.20         -2.56    34.1        54.19
+*   (-: not read from that run. L: analog/dzc.sp, "The zone about the lock point".) In each run the PFD's first
+*   pairing was refd(k+1) with the divider's first edge (the 28th or 20th ring edge after
+*   den, at the offset asked), refd(k) passed unpaired, and up2 and dn2 stayed below
+*   0.8 mV from 0.3 ns to that pairing.
+* Release and first pairing, in detail (the release latches, the set stages and the
+* reset are as they were then; the replica's last load has changed since): scratch decks
+* outside signoff (ngspice 45, one run a case, the working tree after commit b9c7fc5; the
+* deck described in analog/div.sp's figures: the ring, the divider, refbuf with the
+* 250 MHz reference through 200 ohm and 10 fF, wingen, this PFD on refd and the
+* dead-zone creator; ren and den rising together 20.6 ps after a ref_buf edge; the
+* reference shifted by +100 or -100 ps after den).
 * - release: refd(k) rose 48.6 ps after den and was not paired; pen rose 28.9 ps after
-*   refd(k)'s fall; up2 and dn2 below 0.1 mV from 1 ns to the release (tt).
+*   refd(k)'s fall at tt (40.7 ps at ss, 21.1 ps at ff); up2 and dn2 below 0.1 mV from
+*   1 ns to the release.
 * - first pairing, tt: N = 28 (6.966 GHz), offset -103.4 ps: dn2 144.3 ps, up2
 *   47.9 ps (the reset width); offset +96.6 ps: up2 145.5 ps, dn2 45.6 ps. N = 20
 *   (4.988 GHz), offset -91.1 ps: dn2 137.2, up2 47.9 ps; +108.9 ps: up2 157.5, dn2
-*   45.6 ps. Each of the three cycles after it paired refd(j) with the divider edge
-*   of the same cycle (widths following the ring's drift of 19.4 ps a cycle at
-*   N = 28, 9.4 ps at N = 20): no cycle-off pairing. Over the cycles with offsets
-*   within 70 ps (three: -64.8, -45.4, -63.0 ps), up2 - dn2 exceeded the offset by
-*   1.8 to 2.7 ps: the balance point
-*   lies about 2 to 3 ps early, the replica's NAND and the divider's within a few ps
-*   of each other at tt.
-* - ss (0.665 V, 125 C, R and C +15 %; N = 28, band 0, 0.30 V, 6.874 GHz; the
-*   reference shifted by +100 and -100 ps after den): the release 40.7 ps after
-*   refd(k)'s fall, up2 and dn2 below 0.1 mV before it; the first pairing refd(k+1)
-*   with the divider's first edge (offset -82.7 ps: dn2 137.0 ps, up2 67.5 ps;
-*   +117.3 ps: up2 190.3 ps, dn2 64.6 ps), and the three cycles after it paired in
-*   their own cycles (the ring's drift 73.3 ps a cycle).
-*   There up2 - dn2 exceeded the offset by 7.9 to 8.6 ps at offsets -9.4, +63.8 and
-*   +117.3 ps:
-*   the balance point lies about 8 ps early at ss (-1.3 ps in bench aidzone on the
-*   former circuit, a bench whose ring is a kit inverter), an open point
-*   (docs/failures/pfd-balance-ss.md).
-* - ff (0.735 V, -40 C, R and C -15 %; N = 28, band 8, 0.389 V, 6.978 GHz; shifted
-*   +100 and -100 ps): the release 21.1 ps after refd(k)'s fall; the first pairing
-*   refd(k+1) with the divider's first edge (offset -92.1 ps: dn2 127.1, up2 34.9 ps;
-*   +107.9 ps: up2 140.5, dn2 33.3 ps), the three cycles after it in their own
-*   cycles; up2 - dn2 within 1.8 ps of the offset at -67.4 and -55.0 ps.
+*   45.6 ps. ss (N = 28, 6.874 GHz): -82.7 ps: dn2 137.0, up2 67.5 ps; +117.3 ps: up2
+*   190.3, dn2 64.6 ps. ff (N = 28, 6.978 GHz): -92.1 ps: dn2 127.1, up2 34.9 ps;
+*   +107.9 ps: up2 140.5, dn2 33.3 ps. At each, the three cycles after it paired
+*   refd(j) with the divider edge of the same cycle: no cycle-off pairing.
 * - start phase, tt, N = 28, the reference shifted by -1.2 and +1.2 ns after den: at
 *   -1.2 ns refd(k+1) came 0.8 ns after the release and the divider's first edge
 *   (causing ring edge) 1196.5 ps after refd(k+1): up2 1245.5 ps, dn2 45.6 ps; at
 *   +1.2 ns the divider's first edge came 2.0 ns after the release and 1203.4 ps
 *   before refd(k+1): dn2 1243.1 ps, up2 48.3 ps; in both the next three cycles kept
 *   the pairing (no cycle-off pairing whichever edge came first).
-* The figures below are of the former circuit (en released the PFD at once; the
-* replica without the NAND stage) and bench aidzone has not been rerun on this one:
-* its deck now raises the enable in refd(-1)'s high half, so that the release comes
-* 2 ns before the first paired edges (a 1 ns run of the updated deck parses and runs;
-* its figures are not measured).
-* Figures of the former circuit, from the schematic, bench aidzone
-* (`signoff sim signoff/eclap.toml aidzone --corner C -j 1`; the PFD driven by refd
-* from refbuf and wingen, as at the top; the real divider on div; ring at 7 GHz,
-* N = 28; offset = causing ring edge minus refd edge; figures by
-* benches/aid_measure.py). tt: run build/signoff/aidzone2_tt (figures as commit
-* 524d70b's header gave them; its circuit is this one, with en then named aen); ss
-* (0.665 V, 125 C): run build/signoff/aidzone_ss; ff (0.735 V, -40 C): run
-* build/signoff/aidzone_ff (both commit 6a6cc96). At ss the post script stopped on the
-* dead zone (analog/dzc.sp) before it printed; the ss figures below are computed from
-* that run's aid_point lines by benches/aid_measure.py's own definitions.
-* - enable: with en low, a lone refd edge left up2 and dn2 at 0 (tt, ss, ff); with en
-*   raised 1.48 ns before the first paired edges, the first two cycles paired refd
-*   with the divider edge of the same cycle and passed no upd or dnd: up2 - dn2 within
-*   2.2 ps of the offset at tt (offsets +12.8, -17.0 ps) and at ss (+12.9, -17.0 ps),
-*   within 4.7 ps at ff (+12.7, -17.0 ps); aid pump charge below 1e-4 fC at tt and ff,
-*   0.0039 fC at ss, the same as in every cycle without a pulse there (about 3 nA over
-*   the 1.2 ns window). At tt the same in the earlier run build/signoff/aidzone_tt.
-* - t_rst (the shorter of up2 and dn2 at offset 0): 46.4 ps tt, 68.6 ps ss, 32.8 ps ff.
-* - balance (the offset at which up2 and dn2 are equally wide, from the cycles at +-20
-*   ps): +1.7 ps tt, -1.3 ps ss, +4.4 ps ff; so the aid loop balances with the ring
-*   edge that makes div within 5 ps of refd, the main loop's lock point, at every
-*   corner.
-* The first design's figures (bench aid of commit fe44574, the PFD driven by a kit
-* inverter in place of refd): t_rst 44.8 ps tt, 63.6 ps ss, 32.8 ps ff; balance +1.2,
-* -2.3, +4.2 ps.
+* The former load (the MOS pair alone, nfin=10), the same ring deck on the working tree
+* after commit d06b474: balance -2.0 (tt, from the probe's three cycles at -22 to -46
+* ps), -8.23 (ss, the four cycles nearest zero), +1.9 ps (ff, two cycles at -4 and -12
+* ps).
 * Not run: mismatch, doubled wire loads.
 
 .subckt pfd ref_buf div en up2 dn2 vdd vss
@@ -196,10 +182,11 @@ Nr13 r5 r4 vdd vdd pmos_rvt l=20n nfin=1
 Nr17 r5 vdd vdd vdd pmos_rvt l=20n nfin=1
 Nr14 rd r5 vss vss nmos_rvt l=20n nfin=1
 Nr15 rd r5 vdd vdd pmos_rvt l=20n nfin=1
-Nrc1 rcn rd vss vss nmos_rvt l=40n nfin=10
+Nrc1 rcn rd vss vss nmos_rvt l=40n nfin=6
 Rrc1 rcn vss {1*rscale}
-Nrc2 rcp rd vdd vdd pmos_rvt l=40n nfin=10
+Nrc2 rcp rd vdd vdd pmos_rvt l=40n nfin=6
 Rrc2 rcp vdd {1*rscale}
+Crc rd vss {0.40f*cscale}
 * ---- release: pen = en, passed on at the first falling edge of ref_buf (refd at the
 *      top) after en rose, cleared with en: ra = en AND (ref high since en), an AOI21
 *      latch; pen = ra AND (ref low since ra), a second one

@@ -31,9 +31,9 @@
 * catches every pulse that moves charge here (its scratch figures, analog/aidgate.sp:
 * this pump moved nothing for upd of 11 ps and less at tt and dnd of 16 ps and less at
 * ss, while the gate caught 7 and 8 ps).
-* Inside the dead zone (analog/dzc.sp: 14 to 20 ps late, 24 to 32 ps early over the
-* corners, inside the APD's capture) the aid pump is silent and the main loop alone
-* acts. While aen is low the aid pump is powered down (below): upd and dnd, which keep
+* Inside the dead zone (analog/dzc.sp: 20 to 23 ps either side of the main loop's lock
+* point at every corner, inside the APD's capture) the aid pump is silent and the main
+* loop alone acts. While aen is low the aid pump is powered down (below): upd and dnd, which keep
 * running for the logic's loss-of-lock watch, move nothing, and only its leakage reaches
 * icp. Beyond the dead zone the aid loop's gain (I2 a second of pulse width: 67 to 76 aC
 * a ps at tt, 56 to 76 at ss, 70 to 73 at ff, up and down at icp = 0.35 V) is 2.4 to 3.2
@@ -42,6 +42,21 @@
 * cycle, from G_t 5.95 to 6.98, 7.68 to 10.66 and 4.43 to 4.71 nA/ps in analog/lpf.sp's
 * tables, the model's figures on the schematic's inputs); with the main pump held, the
 * aid loop acts alone there, faster, until the error is inside the dead zone.
+* Charge at the zone's edges. The creator's pulses start a few ps wide past its edge and
+* grow about 1.5 to 3 ps a ps of offset; up to about 12 ps wide this pump moves nothing
+* (its 12-fin switches do not turn on), so its charge starts 3 to 6 ps past the edge and
+* reaches the main path's saturated charge (about 1.2 fC a cycle) some 8 to 10 ps past it
+* (analog/dzc.sp, Figures). So the hand-over is no step: just past an edge the aid loop
+* gives less than the main path would at saturation, and its charge a cycle grows from
+* there. The eight units stay: in a cycle model of the loop (the sampled linear main
+* loop of model/loop_gain.py, saturated outside the capture, with this zone's measured
+* charge table and the hand-over gate; studies/aid_handover.py on the tt rows of
+* build/aid_zone/tt_modeltop_vF moved by the ring deck's balance, G_t 6.5 nA/ps, K_VCO
+* 5.0 GHz/V, N = 28; model) the loop's peak past the lock point from starts 30 to 62.5 ps
+* early or late lay within 0.6 ps of the linear model's own from the same start (4.6 to
+* 10.4 ps against 4.7 and 9.8), and it came within 2 ps of the lock point no more than 3
+* cycles after the linear model did; with half the aid charge the peak came 0.3 to 0.7 ps
+* lower and the 2 ps settling up to 7 cycles later.
 * Over the control window the current falls where its source runs out of drain
 * voltage (up near icp = 0.5 V, down near 0.2 V); bench aidzone prints it at both ends.
 *

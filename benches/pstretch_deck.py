@@ -14,13 +14,14 @@ OUT = Path("benches/pstretch.sp")
 # Offsets d (ps) of the lagging PFD output after the leading one, one pulse pair each, in
 # ascending order per side (the deck's minimum-pulse logic needs the order). The fine
 # steps span the creator's dead-zone edge and the aid pump's first charge at tt, ss and ff
-# (scratch sweeps of the creator and the aid pump: upd first reaches vdd/2 at about 11 to
-# 14 ps of offset, dnd at 24 to 26 ps; 0.1 fC at about 17 to 18 ps and 29 to 30 ps), the
-# coarse ones reach a few ns.
-FINE_UP = [10.0 + 0.5 * i for i in range(23)]       # 10.0 .. 21.0 ps
-FINE_DN = [22.0 + 0.5 * i for i in range(23)]       # 22.0 .. 33.0 ps
-LADDER = {"up": FINE_UP + [25.0, 40.0, 100.0, 300.0, 3000.0],
-          "dn": FINE_DN + [40.0, 60.0, 100.0, 300.0, 3000.0]}
+# (the symmetric creator, analog/dzc.sp: upd and dnd first reach vdd/2 at about 20.5 to
+# 22.5 ps of lead, 0.1 fC some 4 to 7 ps further, in scratch runs of bench model's aid
+# deck with the stretchers on upd and dnd, studies/aid_zone.py), the coarse ones reach a
+# few ns.
+FINE_UP = [19.0 + 0.5 * i for i in range(23)]       # 19.0 .. 30.0 ps
+FINE_DN = [19.0 + 0.5 * i for i in range(23)]       # 19.0 .. 30.0 ps
+LADDER = {"up": FINE_UP + [35.0, 60.0, 100.0, 300.0, 3000.0],
+          "dn": FINE_DN + [35.0, 60.0, 100.0, 300.0, 3000.0]}
 
 T0 = 3.0e-9          # first pulse pair: the bias reference settled (see the deck's header)
 GAP = 0.6e-9         # from one pair's reset to the next pair's leading edge

@@ -54,8 +54,8 @@ def test_sources_are_monotonic_pwl():
 
 
 def test_a_lead_and_lag_pair_gives_the_offset():
-    """The first up pair: up2's source falls at T0, dn2's at T0 + d (10 ps), both rise
-    T_RST after the lag (sources are inverted by the kit inverters)."""
+    """The first up pair: up2's source falls at T0, dn2's at T0 + d (the ladder's first up
+    offset), both rise T_RST after the lag (sources are inverted by the kit inverters)."""
     text = gen.deck()
     def pts(name):
         line = next(l for l in text.splitlines() if l.startswith(name + " "))
@@ -66,15 +66,15 @@ def test_a_lead_and_lag_pair_gives_the_offset():
     t_up = next(t for (t, v), (_, v0) in zip(up[1:], up) if v == "0" and v0 == "{vdd}")
     t_dn = next(t for (t, v), (_, v0) in zip(dn[1:], dn) if v == "0" and v0 == "{vdd}")
     assert t_up == pytest.approx(gen.T0 + gen.EDGE)
-    assert t_dn - t_up == pytest.approx(10e-12)
+    assert t_dn - t_up == pytest.approx(gen.LADDER["up"][0] * 1e-12)
     # on the down side the order is swapped: dn2 leads
     n_up = len(gen.LADDER["up"])
     ps, _ = gen.pairs()
     side, d, t = ps[n_up]
-    assert side == "dn" and d == pytest.approx(22e-12)
+    assert side == "dn" and d == pytest.approx(gen.LADDER["dn"][0] * 1e-12)
     falls_dn = [t1 for (t1, v), (_, v0) in zip(dn[1:], dn) if v == "0" and v0 == "{vdd}"]
     falls_up = [t1 for (t1, v), (_, v0) in zip(up[1:], up) if v == "0" and v0 == "{vdd}"]
-    assert falls_up[n_up] - falls_dn[n_up] == pytest.approx(22e-12)
+    assert falls_up[n_up] - falls_dn[n_up] == pytest.approx(gen.LADDER["dn"][0] * 1e-12)
 
 
 def test_every_figure_is_printed_for_both_sides():

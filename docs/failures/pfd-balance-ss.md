@@ -18,8 +18,12 @@ of analog/ring.sp with its own edges, where bench aidzone clocks the divider fro
 kit inverter). D_div in this deck is 73.4 ps at tt (bench aid: 70.8 ps) and 102.8 ps
 at ss.
 
-Fix. Not done. Next: bench aidzone at tt and ss on this circuit (its deck is updated
-for the release) gives the balance in the bench that the header's figures come from;
-if the shift is the circuit's, a gate load on the replica's r3 equal in kind to the
-latch input on qbb0 brings the replica back in step. The dead zone (analog/dzc.sp)
-must hold its margins with whatever balance remains.
+Fix. Measured against the lock point rather than refd (the main path's settled charge
+zero on the loop's own ring: -5.1, -6.8 and -2.3 ps at tt, ss and ff, N = 28) the same
+circuit's balance on the real ring (studies/aid_zone.py, step ring, the working tree
+after commit d06b474: -2.0, -8.2 and +1.9 ps) lay 3.1 ps late, 1.4 ps early and 4.1 ps
+late: the lock point itself moves with the gates, and the replica's last load, a MOS
+pair alone, moved less over the corners than the divider did. The load is now a
+smaller MOS pair beside a capacitor that follows the C corner, which puts the balance
+within 1 ps of the lock point at each corner (analog/pfd.sp, "Balance point";
+docs/failures/dzc-dead-zone-lopsided.md).

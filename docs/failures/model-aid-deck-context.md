@@ -1,0 +1,32 @@
+# model: the aid deck measures the dead zone outside the top's context
+
+Symptom. On one circuit (the former creator and replica; ss, N = 28; schematic) bench
+model's aid deck (model_bench.aid_run) at the divider delay of the loop's ring (102.6
+ps) gave a late edge of +6.00 ps, an early edge of -41.15 ps and a PFD balance of
+-12.39 ps (run build/aid_zone/ss_model_base); the deck of the top's context
+(studies/aid_zone.py, step ring: ring, divider, refbuf, wingen, creator, aid pump,
+hand-over gate, stretchers) gave +3.6 to +4.6 ps, an early edge between -10 and -37.3
+ps (dnd already 17 ps wide at -37.3 ps, where the aid deck passed nothing) and -8.23 ps
+(run build/aid_zone/ss_ring_base). At bench model's own divider delay (stage_div, 94.63
+ps) the late edge read +13.85 ps (run build/aid_zone/ss_model_28).
+
+Cause. Three differences from the top:
+- upd and dnd each carry 3 fF, the logic's input before the pulse stretchers took it
+  over; at the top they drive the aid pump, the hand-over gate and a stretcher's
+  0.14 to 0.19 fF. The 3 fF slows the creator's output near its edge, so each side
+  reads 3 to 6 ps wider (ss the most). With the stretchers patched in for the 3 fF
+  (studies/aid_zone.py, step model --top-loads) each side's width from the balance
+  agreed with the ring deck's within about 1 ps at tt (16.0 / 19.2 against 16.2 to
+  18.3 / 17.5 to 19.5 ps, a scratch creator, runs build/aid_zone/tt_modeltop_vA and
+  tt_ring_vA).
+- The PFD's reference comes from two inverters, not from wingen's refd with its
+  loads; the balance reads 3.0 (tt), 4.2 (ss) and about 2.3 ps (ff) earlier.
+- stage_div drives the divider from an ideal source through ring-sized inverters; its
+  delay is 4.9 ps (tt: 68.34 against 73.22) and 8.0 ps (ss: 94.63 against 102.60)
+  shorter than on the loop's ring, and every edge of the stage moves later by as much.
+
+Fix. Not made yet (listed on signoff/pending, model-aid-deck-context). Needed: the
+stretchers (or their input's load) in place of the 3 fF, the reference through refbuf
+and wingen, and the divider's delay measured on the loop's ring (bench loop's preset
+does so). Until then the stage's dead zones are not the top's: the creator's figures
+in analog/dzc.sp come from the ring deck.
