@@ -109,7 +109,12 @@
 *   The stretchers gave a full output (112.8 ps tt, 155.2 ss, 84.6 ps ff) for every pulse
 *   of 5.6 ps and wider in these runs, and every pulse that moved charge was stretched.
 * Bench model's aid stage (model_bench.stage_div and stage_aid, the bench's own code,
-*   run by `python3 studies/aid_zone.py C bench`, runs build/aid_zone/C_bench): not run on this circuit.
+*   at ss on this circuit: `signoff sim signoff/eclap.toml model --corner ss -j 1 --out
+*   build/signoff/w24_model_ss`, the working tree of commit 30c5099; schematic): up
+*   +25.85 ps, down -32.16 ps, balance -2.71 ps; margins from the lock point (the bench's
+*   own, -6.62 ps at N = 28) 32.47 / 25.54 ps, inside the capture 27.46 / 23.26 ps (late /
+*   early). Bench aidzone at ss (run build/signoff/w24_aidzone_ss, same tree; its ring a
+*   kit inverter at 7 GHz): 24.75 / 32.09 ps, balance -2.48 ps.
 *   Its deck carries 3 fF on upd and dnd and drives the PFD from inverters, and
 *   stage_div's divider delay is 4.9 (tt) to 8.0 ps (ss) shorter than on the loop's
 *   ring, so these are not the top's edges (docs/failures/model-aid-deck-context.md).

@@ -119,7 +119,8 @@ printed CI's figures exactly.
    CYCLES are set before the transient from the sampled loop model with this run's
    parameters (benches/loop_counts.py: from the aid path's hand-over at its dead
    zone's edge on the start's side, with the larger of the frequency error that its
-   charge can leave and the largest measured at a hand-over, until every later
+   charge can leave and the one that brings the model's own judged frequency error over
+   the hand-over's cycles to the largest that the judge measured there, until every later
    PRE_SPAN-cycle window would pass the judge, and from the step until every later
    SPAN-cycle window would, each with a margin), printed with
    their inputs (count_*) and the run's estimated length against the bench's
@@ -130,12 +131,14 @@ printed CI's figures exactly.
    over the last cycles: restarts and re-arms from lock) and realign_states (visits of
    S_REALIGN seen in STATUS; a re-arm from lock shows as S_LOCK then S_ACQ).
    Transient: .options method=trap, klu and abstol=1e-10 (as the window and APD
-   benches, for -40 C); a maximum step of one 50.37th of the channel's ring period
-   (3.971 ps at N = 20, 2.836 ps at N = 28), and below 0 C one 50.37th of the 7.0 GHz
-   period over sqrt(2) (2.005 ps) at every channel, where larger steps let ngspice's
-   step collapse (docs/failures/loop-cold-timestep.md); the preset runs use the same
-   step, since the step's own period error, a fraction of a ps a cycle, would
-   otherwise offset the preset; one ngspice process, only the probes saved.
+   benches, for -40 C); a maximum step of one 50.37th of the N = 20 ring period at
+   every channel (3.971 ps: 36 steps a ring period at N = 28), and below 0 C one
+   50.37th of the 7.0 GHz period over sqrt(2) (2.005 ps) at every channel, where larger
+   steps let ngspice's step collapse (docs/failures/loop-cold-timestep.md); the preset
+   runs use the same step, since the step's own period error (the lone ring's period
+   +0.17 % at 3.971 ps against 2.836 ps at N = 28) would otherwise offset the preset,
+   and the loop, locked to the reference, takes the rest out through vctl; one ngspice
+   process, only the probes saved (docs/failures/loop-step-n28.md).
 4. Figures (benches/loop_measure.py). Lock is judged at the lock point that the
    design holds, model_lock_offset_ps from refd (step 2: where the main path's settled
    charge is zero at this gain code), printed again as lock_point_ps: over a judged
@@ -272,6 +275,7 @@ STEP = 30e-12
 # the fifth reference edge at every corner (docs/failures/loop-step-breakpoint.md).
 STEPS_A_CYCLE = 50.37
 TOP_CHANNEL = 28           # below 0 C the step is that of the top channel's ring period at every channel
+STEP_CHANNEL = 20          # above 0 C the step is that of this channel's ring period at every channel
 COLD_STEP_DIVIDER = 2 ** 0.5   # below 0 C (a reference period is then 1994.6 steps, not a whole count)
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
@@ -355,17 +359,24 @@ T_REN = 0.2e-9             # ren's rising edge in the preset's band runs (no div
 
 
 def max_step(n):
-    """The maximum time step (s): one STEPS_A_CYCLE-th of the channel's ring period
-    (3.971 ps at N = 20, 2.836 ps at N = 28); below 0 C one STEPS_A_CYCLE-th of the
-    7.0 GHz period divided by COLD_STEP_DIVIDER (2.005 ps) at every channel.
+    """The maximum time step (s): one STEPS_A_CYCLE-th of the N = STEP_CHANNEL ring
+    period at every channel (3.971 ps; the channel n is checked, not used); below 0 C
+    one STEPS_A_CYCLE-th of the 7.0 GHz period divided by COLD_STEP_DIVIDER (2.005 ps)
+    at every channel.
+
+    At N = 28 the step was one STEPS_A_CYCLE-th of that channel's period (2.836 ps); the
+    run's cost is its points, so 3.971 ps makes it 1.4 times cheaper, and the step's own
+    period error (+0.17 % on the lone ring) is the preset's (docs/failures/loop-step-n28.md).
 
     At -40 C, steps of 3.97 ps and 2.836 ps let ngspice's step collapse after a
     reference edge in three runs of five; the earlier runs at 2 ps went through
     (docs/failures/loop-cold-timestep.md).
     """
+    if isinstance(n, bool) or not (isinstance(n, (int, np.integer)) and 20 <= n <= TOP_CHANNEL):
+        raise spice.SimulationError(f"max_step: channel {n!r} is not one of N = 20 to {TOP_CHANNEL}")
     if TEMP < 0:
         return 1 / (STEPS_A_CYCLE * TOP_CHANNEL * F_REF) / COLD_STEP_DIVIDER
-    return 1 / (STEPS_A_CYCLE * n * F_REF)
+    return 1 / (STEPS_A_CYCLE * STEP_CHANNEL * F_REF)
 
 
 def write_deck(path, head, body, t_stop, probes, data_name, n):
@@ -1137,7 +1148,8 @@ FIGURES = ("start_frac", "start_ps", "natural_start_ps", "natural_start_frac", "
            "aid_pfd_rst_ps",
            "count_aid_acq_cycles", "count_main_settle_cycles", "count_post_settle_cycles", "count_main_settle_model",
            "count_post_settle_model", "count_step_cycle", "count_cycles", "count_handover_ps",
-           "count_handover_from_lock_ps", "count_aid_move_ps", "count_handover_freq_err_ppm", "count_handover_freq_bound_ppm", "count_preset_err_ppm",
+           "count_handover_from_lock_ps", "count_aid_move_ps", "count_handover_freq_err_ppm", "count_handover_freq_bound_ppm",
+           "count_handover_freq_floor_ppm", "count_handover_judged_ppm", "count_preset_err_ppm",
            "count_margin", "handover_freq_err_measured_ppm",
            "band", "gain_code", "pre_code", "model_gt_na_ps", "model_kvco_ghz_v", "model_td_ns", "model_pump_delay_ns",
            "model_carry", "model_bw_mhz", "model_pm_deg")

@@ -23,10 +23,12 @@ every ring edge within 10 ps of the lock point, the ring within 1e-4 of N x 250 
   leaves less), taken at t_h = 0 for p > 0 and at AID_ACQ_CYCLES for p < 0. The
   stopped ring's drift before ren is a start error of the same kind that the bench
   measures only in the transient (vctl_drift_ren_mv), so the error used is at least
-  HANDOVER_ERR_FLOOR, the largest measured at a hand-over; the bench prints each
-  run's own (the judge's frequency error over the hand-over's PRE_SPAN cycles)
-  against it (check_handover). The model is run at ERR_SHARES of that error and the
-  worst count is taken. Where the aid stage gave no dead zone, the hand-over is the
+  the one that makes the model's own judged frequency error over the PRE_SPAN cycles
+  from the hand-over (the judge's least-squares slope, which holds the main path's
+  own pull as well as the filter's offset) HANDOVER_ERR_FLOOR, the largest that the
+  judge measured at a hand-over (floor_share); the bench prints each run's own
+  against the model's judged one at the error used (check_handover). The model is run
+  at ERR_SHARES of that error and the worst count is taken. Where the aid stage gave no dead zone, the hand-over is the
   start itself and the move that of a move from the start to the lock point.
 - main_settle: from the hand-over, cycles until every later PRE_SPAN-cycle window
   passes the judge, times 1 + MARGIN, rounded up.
@@ -60,13 +62,18 @@ F_REF = 250e6
 # docs/failures/loop-late-start.md) reached -38.0 ps, the capture's edge, at cycle 10,
 # the aid path silent from cycle 4 (-53.8 ps). The hand-over is placed at cycle 10.
 AID_ACQ_CYCLES = 10
-# The frequency error at hand-over used at least, a share of the channel towards the
-# lock point: bench loop at tt, N = 28 (`signoff sim signoff/eclap.toml loop --corner
-# tt --at chan=28 -j 1`, run build/signoff/tt28_full, the working tree after commit
-# d06b474 with these counts; schematic) gave +602.9 ppm over cycles 10 to 13 (the
-# judge's least-squares slope), 2.9 times the charge bound there (206.6 ppm), after
-# the stopped ring's drift of -1.67 mV (vctl_drift_ren_mv, -1280 ppm of the channel at
-# its K_VCO) that the aid path had to take out first.
+# The judged frequency error at hand-over that the model's start must reach at least,
+# a share of the channel towards the lock point: bench loop at tt, N = 28 (`signoff
+# sim signoff/eclap.toml loop --corner tt --at chan=28 -j 1`, run
+# build/signoff/tt28_full, the working tree after commit d06b474 with these counts;
+# schematic) gave +602.9 ppm over cycles 10 to 13 (the judge's least-squares slope),
+# after the stopped ring's drift of -1.67 mV (vctl_drift_ren_mv, -1280 ppm of the
+# channel at its K_VCO) that the aid path had to take out first. It is a judged slope,
+# so the model's start is matched to it by its own judged slope (floor_share), not
+# taken as the filter's offset alone: from the same hand-over the model with no offset
+# at all already gives a judged slope of some 340 ppm at tt, N = 28 (the main path's
+# pull at 22 ps from the lock point), which the former use counted twice
+# (docs/failures/loop-step-n28.md).
 HANDOVER_ERR_FLOOR = 602.9e-6
 PRE_SPAN = 4               # judged cycles before the step
 SPAN = 8                   # judged cycles at the run's end
@@ -134,18 +141,49 @@ def response(loop, e0, dv, cycles, kicks=None):
     return e
 
 
+def model_ring(e, n):
+    """The model's ring edges (reference edge k's nearest ring edge e_k after it, n ring
+    edges a reference cycle between them) and the reference edges used (s)."""
+    k = np.arange(np.asarray(e).size)
+    nearest = k * T_REF + np.asarray(e, float)
+    if np.any(np.diff(nearest) <= 0):
+        raise spice.SimulationError("counts: the model's ring edges do not rise in time")
+    frac = np.arange(n) / n
+    ring = np.concatenate([(nearest[:-1, None] + np.diff(nearest)[:, None] * frac).ravel(), nearest[-1:]])
+    return ring, k * T_REF
+
+
+def judged_freq_err(loop, e_h, dv):
+    """The judge's frequency error (a share of the channel, signed as loop_measure.judge
+    gives it) over the PRE_SPAN cycles from the hand-over of the model started e_h from
+    the lock point with every filter node dv off."""
+    e = response(loop, e_h, dv, PRE_SPAN)
+    ring, used = model_ring(e, loop.n)
+    value = loop_measure.judge(ring, used, e, 0.0, loop.n, 0, PRE_SPAN)["freq_err"]
+    return _number("the model's judged frequency error", value)
+
+
+def floor_share(loop, e_h, toward):
+    """The filter's offset at hand-over (a share of the channel towards the lock point,
+    not below 0) at which the model's judged frequency error over the PRE_SPAN cycles
+    from the hand-over reaches HANDOVER_ERR_FLOOR towards the lock point. The judged
+    error is linear in the offset: from the model with none and with the floor itself
+    as the offset, the share that reaches the floor."""
+    unit = toward * HANDOVER_ERR_FLOOR * loop.f_vco / loop.kvco
+    f0 = judged_freq_err(loop, e_h, 0.0)
+    f1 = judged_freq_err(loop, e_h, unit)
+    if f1 == f0:
+        raise spice.SimulationError("counts: the model's judged frequency error does not move with the filter's offset")
+    s = np.sign(f1 - f0)
+    return max(0.0, (s * HANDOVER_ERR_FLOOR - f0) / (f1 - f0) * HANDOVER_ERR_FLOOR)
+
+
 def windows_pass(e, n, count):
     """For each window of `count` cycles starting at 0 .. len(e) - count: True if
     loop_measure.judge passes it, the model's ring edges placed e_k after reference
     edge k (e from the lock point) with n ring edges a reference cycle between them."""
     e = np.asarray(e, float)
-    k = np.arange(e.size)
-    nearest = k * T_REF + e
-    if np.any(np.diff(nearest) <= 0):
-        raise spice.SimulationError("counts: the model's ring edges do not rise in time")
-    frac = np.arange(n) / n
-    ring = np.concatenate([(nearest[:-1, None] + np.diff(nearest)[:, None] * frac).ravel(), nearest[-1:]])
-    used = k * T_REF
+    ring, used = model_ring(e, n)
     out = []
     for first in range(e.size - count + 1):
         out.append(bool(loop_measure.judge(ring, used, e, 0.0, n, first, count)["locked"]))
@@ -189,7 +227,9 @@ def counts(loop, start, lock_offset, dz_up, dz_dn, preset_err=0.0, step=30e-12):
     # earlier, vctl above its lock value: de/dt = -K_VCO vctl / f_vco)
     toward = np.sign(moved) if moved != 0 else (np.sign(e_h) if e_h != 0 else 1.0)
     bound = handover_freq_err(loop.filt, moved, preset_err * (toward if moved == 0 else 1.0))
-    err = max(abs(bound) if moved == 0 else bound, HANDOVER_ERR_FLOOR)
+    floor = floor_share(loop, e_h, toward)
+    err = max(abs(bound) if moved == 0 else bound, floor)
+    judged = judged_freq_err(loop, e_h, toward * err * loop.f_vco / loop.kvco)
     cases = []
     for share in ERR_SHARES:
         dv = toward * share * err * loop.f_vco / loop.kvco
@@ -212,7 +252,7 @@ def counts(loop, start, lock_offset, dz_up, dz_dn, preset_err=0.0, step=30e-12):
             "main_settle_model": main_model, "post_settle_model": post_model,
             "main_settle_each": [c[2] for c in cases], "post_settle_each": posts,
             "handover": h, "handover_from_lock": e_h, "aid_move": moved, "handover_freq_err": err,
-            "handover_freq_bound": bound,
+            "handover_freq_bound": bound, "handover_freq_floor": floor, "handover_judged": judged,
             "preset_err": float(preset_err), "dead_zone": dz_up is not None or dz_dn is not None,
             "toward": float(toward)}
 
@@ -226,6 +266,8 @@ def figures(c):
             "count_handover_from_lock_ps": c["handover_from_lock"] * 1e12,
             "count_aid_move_ps": c["aid_move"] * 1e12, "count_handover_freq_err_ppm": c["handover_freq_err"] * 1e6,
             "count_handover_freq_bound_ppm": c["handover_freq_bound"] * 1e6,
+            "count_handover_freq_floor_ppm": c["handover_freq_floor"] * 1e6,
+            "count_handover_judged_ppm": c["handover_judged"] * 1e6,
             "count_preset_err_ppm": c["preset_err"] * 1e6, "count_margin": MARGIN}
 
 
@@ -238,7 +280,9 @@ def describe(c):
             f"from the lock point; the aid path moved the ring {c['aid_move'] * 1e12:+.2f} ps), frequency error at "
             f"hand-over {c['handover_freq_err'] * 1e6:+.0f} ppm towards the lock point (the aid charge's bound "
             f"{c['handover_freq_bound'] * 1e6:+.0f} ppm with the preset's {c['preset_err'] * 1e6:+.0f} ppm of the "
-            f"channel in it, the floor {HANDOVER_ERR_FLOOR * 1e6:.0f} ppm); the model passes every later {PRE_SPAN}-cycle window from "
+            f"channel in it; {c['handover_freq_floor'] * 1e6:.0f} ppm brings the model's judged error over the "
+            f"hand-over's {PRE_SPAN} cycles to the floor of {HANDOVER_ERR_FLOOR * 1e6:.0f} ppm; judged at the error "
+            f"used {c['handover_judged'] * 1e6:+.0f} ppm); the model passes every later {PRE_SPAN}-cycle window from "
             f"cycle {c['main_settle_model']} after the hand-over (by share of that error {shares}) and every later "
             f"{SPAN}-cycle window from cycle {c['post_settle_model']} after the step ({posts}); with the margin of "
             f"{MARGIN:.0%}: AID_ACQ {c['aid_acq_cycles']}, MAIN_SETTLE {c['main_settle_cycles']}, PRE_SPAN "
@@ -247,15 +291,16 @@ def describe(c):
 
 
 def check_handover(c, measured):
-    """A line for the log: the transistors' frequency error at the hand-over (a share of
-    the channel, signed, positive fast) against the one that the counts assumed."""
+    """A line for the log: the transistors' judged frequency error at the hand-over (a
+    share of the channel, signed as the judge gives it) against the model's own judged
+    one over the same cycles at the error that the counts used (handover_judged)."""
     measured = _number("the measured frequency error", measured)
-    toward = c["toward"]
-    text = (f"counts: the transistors' frequency error over cycles {c['aid_acq_cycles']} to "
-            f"{c['aid_acq_cycles'] + PRE_SPAN - 1} (the hand-over's) is {measured * 1e6:+.0f} ppm, "
-            f"{toward * measured * 1e6:+.0f} ppm towards the lock point, against at most "
-            f"{c['handover_freq_err'] * 1e6:+.0f} ppm in the counts")
-    if toward * measured > max(c["handover_freq_err"], 0.0) or toward * measured < min(c["handover_freq_err"], 0.0):
+    judged = _number("the model's judged frequency error", c["handover_judged"])
+    text = (f"counts: the transistors' judged frequency error over cycles {c['aid_acq_cycles']} to "
+            f"{c['aid_acq_cycles'] + PRE_SPAN - 1} (the hand-over's) is {measured * 1e6:+.0f} ppm, against "
+            f"{judged * 1e6:+.0f} ppm from the model at the error that the counts used "
+            f"({c['handover_freq_err'] * 1e6:+.0f} ppm of filter offset towards the lock point)")
+    if abs(measured) > abs(judged) or (measured != 0 and np.sign(measured) != np.sign(judged)):
         text += "\ncounts: finding: the transistors' frequency error at hand-over lies outside the counts' assumption"
     return text
 

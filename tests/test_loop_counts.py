@@ -99,6 +99,9 @@ def halving(e0, dv, cycles, kicks=None):
 
 def test_the_counts_of_a_known_loop(tt28, monkeypatch):
     monkeypatch.setattr(lc, "response", lambda loop, e0, dv, cycles, kicks=None: halving(e0, dv, cycles, kicks))
+    # the stand-in ignores the filter's offset, so the floor can't be matched through it
+    monkeypatch.setattr(lc, "floor_share", lambda loop, e_h, toward: 0.0)
+    monkeypatch.setattr(lc, "judged_freq_err", lambda loop, e_h, dv: 0.0)
     # a start 62.5 ps late, the dead zone's edge 81 ps late of the lock point (-1 ps):
     # the hand-over 80 ps from the lock point, the judge from cycle 6 (above); with the
     # 25 % margin 8 cycles, the step at 8 + 4 after the hand-over; after the 30 ps step
@@ -123,7 +126,7 @@ def test_the_counts_from_the_model_itself(tt28):
     err = c["handover_freq_err"]
     bound = 52.7e-12 * (tt28.filt.ca + tt28.filt.cb + tt28.filt.cc) / (tt28.filt.r1 * tt28.filt.ca ** 2) + 1e-5
     assert c["handover_freq_bound"] == pytest.approx(bound)
-    assert err == pytest.approx(max(bound, lc.HANDOVER_ERR_FLOOR))
+    assert err == pytest.approx(max(bound, lc.floor_share(tt28, 8.47e-12, 1.0)))
 
     def first_ok(e, count):
         # by hand: every later window within 10 ps, its least-squares drift within 1e-4
@@ -244,10 +247,12 @@ def test_the_bench_takes_the_counts_only_if_they_add_up(tt28, monkeypatch):
 def test_the_hand_overs_measured_error_against_the_counts(tt28):
     c = lc.counts(tt28, 62.5e-12, 1.33e-12, 9.8e-12, 33e-12, 0.0, 30e-12)
     # a late start: a ring fast by less than the bound is within the assumption
-    text = lc.check_handover(c, 0.5 * c["handover_freq_err"])
+    text = lc.check_handover(c, 0.5 * c["handover_judged"])
     assert "finding" not in text and "towards the lock point" in text
-    assert "finding" in lc.check_handover(c, 1.5 * c["handover_freq_err"])
-    assert "finding" in lc.check_handover(c, -1.5 * c["handover_freq_err"])
+    assert "finding" in lc.check_handover(c, 1.5 * c["handover_judged"])
+    assert "finding" in lc.check_handover(c, -0.5 * c["handover_judged"])
+    with pytest.raises(spice.SimulationError):
+        lc.check_handover(dict(c, handover_judged="x"), 1e-4)
     with pytest.raises(spice.SimulationError):
         lc.check_handover(c, float("nan"))
 
@@ -257,7 +262,35 @@ def test_the_error_used_is_the_bound_or_the_measured_floor_whichever_is_larger(t
     monkeypatch.setattr(lc, "HANDOVER_ERR_FLOOR", floor)
     c = lc.counts(tt28, 62.5e-12, 1.33e-12, 9.8e-12, 33e-12, 0.0, 30e-12)
     assert c["handover_freq_bound"] == pytest.approx(3.25e-4, rel=0.02)
-    assert c["handover_freq_err"] == max(c["handover_freq_bound"], floor)
-    # a start inside the dead zone: the preset's error, either sign, or the floor
+    assert c["handover_freq_err"] == max(c["handover_freq_bound"], c["handover_freq_floor"])
+    assert c["handover_freq_floor"] == lc.floor_share(tt28, c["handover_from_lock"], 1.0)
+    # a start inside the dead zone: the preset's error, either sign, or the floor's share
     c = lc.counts(tt28, 5e-12, 1.33e-12, 9.8e-12, 33e-12, -2e-4, 30e-12)
-    assert c["aid_move"] == 0 and c["handover_freq_err"] == max(2e-4, floor)
+    assert c["aid_move"] == 0 and c["handover_freq_err"] == max(2e-4, c["handover_freq_floor"])
+
+
+@pytest.mark.parametrize("toward", [1.0, -1.0])
+def test_the_floors_share_brings_the_models_judged_error_to_the_floor(tt28, toward):
+    """Late (toward +1, the ring fast) and early (-1, slow) hand-overs 22 ps from the lock
+    point: at the share found the model's own judged error over the hand-over's cycles is
+    the floor, with the hand-over's sign; the share is less than the floor itself, since
+    the main path's own pull is in the judged error already (here about 300 ppm)."""
+    e_h = toward * 22e-12
+    share = lc.floor_share(tt28, e_h, toward)
+    assert 0 < share < lc.HANDOVER_ERR_FLOOR
+    judged = lc.judged_freq_err(tt28, e_h, toward * share * tt28.f_vco / tt28.kvco)
+    assert judged == pytest.approx(toward * lc.HANDOVER_ERR_FLOOR, rel=1e-3)   # the judge: nearly linear
+    # the model's own pull with no offset: the same sign, a large part of the floor
+    own = lc.judged_freq_err(tt28, e_h, 0.0)
+    assert np.sign(own) == toward and 1e-4 < abs(own) < lc.HANDOVER_ERR_FLOOR
+
+
+def test_a_floor_below_the_models_own_pull_asks_no_offset(tt28, monkeypatch):
+    monkeypatch.setattr(lc, "HANDOVER_ERR_FLOOR", 1e-5)
+    assert lc.floor_share(tt28, 22e-12, 1.0) == 0.0
+
+
+def test_a_judge_that_gives_no_number_fails(tt28, monkeypatch):
+    monkeypatch.setattr(lc.loop_measure, "judge", lambda *a, **k: {"freq_err": float("nan"), "locked": False})
+    with pytest.raises(spice.SimulationError):
+        lc.floor_share(tt28, 22e-12, 1.0)

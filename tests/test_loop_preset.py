@@ -239,3 +239,22 @@ def test_a_divider_that_never_rises_fails(fake, tmp_path):
     ring = Ring(divider=False)
     with pytest.raises(spice.SimulationError, match="divider gave no rising edge"):
         run_preset(ring, fake, tmp_path)
+
+
+def test_max_step_is_the_n20_period_share_above_0c_at_every_channel(monkeypatch):
+    """Above 0 C one 50.37th of the 5.0 GHz period (3.971 ps) at N = 20 and at N = 28 alike;
+    below 0 C one 50.37th of the 7.0 GHz period over sqrt(2) (2.005 ps)."""
+    monkeypatch.setattr(loop, "TEMP", 25.0)
+    assert loop.max_step(20) == pytest.approx(3.9706e-12, rel=1e-4)
+    assert loop.max_step(28) == pytest.approx(3.9706e-12, rel=1e-4)
+    assert loop.max_step(np.int64(24)) == loop.max_step(20)
+    monkeypatch.setattr(loop, "TEMP", -40.0)
+    assert loop.max_step(20) == pytest.approx(2.0054e-12, rel=1e-4)
+    assert loop.max_step(28) == pytest.approx(2.0054e-12, rel=1e-4)
+
+
+@pytest.mark.parametrize("bad", [19, 29, 28.0, "28", None, True])
+def test_max_step_refuses_a_channel_that_is_not_one(monkeypatch, bad):
+    monkeypatch.setattr(loop, "TEMP", 25.0)
+    with pytest.raises(spice.SimulationError):
+        loop.max_step(bad)

@@ -98,14 +98,20 @@ ps, the decision's turn 0.5 ps before refd; run build/signoff/apd_tt28 on commit
 push the wrong way only slips one ring period a few ps sooner (the decision turns 5.6
 ps before refd there; signoff/pending, apd-wrap-turn-ss); at ff the bench stopped on
 its own grid check after its fill runs, so ff has no count from the bench (its points,
-read outside it with the check at 2.2 ps, give 0; docs/failures/apd-bench-fill-ff.md). The aid loop's dead zone ends
-inside bench model's capture (on the same ring) on both sides at
-every corner (bench model: dead_zone_margin_early_ps / _late_ps +13.25 / +25.67 at tt,
-+22.26 / +39.46 at ss, +9.90 / +15.57 at ff; `signoff sim signoff/eclap.toml model
---corner tt,ss,ff -j 3`, run build/signoff/m3 on commit e24929c, schematic, with the
-divider's and the aid PFD's start of that commit; +15.36 / +24.60, +23.66 / +38.05,
-+10.88 / +14.57 before it, runs build/signoff/model_C on 913baef),
-and while the aid path acts the hand-over gate (analog/aidgate.sp) holds the main
+read outside it with the check at 2.2 ps, give 0; docs/failures/apd-bench-fill-ff.md). The aid loop's dead zone lies about the
+lock point that the main loop holds, not about refd: the dead-zone creator's two sides are
+alike and the aid PFD's reference replica puts its balance within 1 ps of the lock point
+at every corner, so each edge lies 19.7 to 24.4 ps from the lock point and 10.4 to 37.3
+ps inside the capture at tt, ss and ff, N = 20 and 28 (a deck of the top's context:
+the ring cell running, the real divider, refbuf, wingen, the aid PFD, the creator, the
+aid pump, the hand-over gate and both stretchers; `python3 studies/aid_zone.py C ring
+--n N`, the working tree after commit d06b474 with this circuit; schematic; figures in
+analog/dzc.sp), and just past an edge the aid pump moves nothing for 3 to 5 ps of
+offset, so the hand-over leaves the main loop no step of charge. Bench model's own aid
+deck reads the zone outside that context (at ss +25.85 / -32.16 ps, run
+build/signoff/w24_model_ss on commit 30c5099; signoff/pending, model-aid-deck-context);
+its printed margins from the lock point and the capture are that deck's.
+While the aid path acts the hand-over gate (analog/aidgate.sp) holds the main
 pump's next pulse off, so that the two loops do not push against each other. In the
 transistor loop with the bench standing in for the logic (runs build/signoff/loop6 on
 913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
@@ -136,7 +142,10 @@ reference at its operating point. The logic then drives every code and enable: i
 raises ren and den together on one ref_buf edge (edge 13 from the first, through
 S_PREACQ and S_RESTART), raises aen once the divider's first edge has been counted
 (S_ARM) and drops it on its own lock decision (two windows of 4 cycles with the exact
-div count and no aid pulse); the bench drives no enable. The aid path starts in step
+div count and no aid pulse); the bench drives no enable. Once locked, the logic's loss-of-lock
+tests never stop the ring or the divider on a reference hit: aid pulses in 8 of the
+last 16 cycles set lol and re-arm the aid path; only the divider's count off by 2 or
+more within a 256-cycle window (a loss of frequency) restarts them (docs/design.md). The aid path starts in step
 with the reference: the divider's first edge after den comes on the ring's N-th rising
 edge (its standby state is the state at a div edge, analog/div.sp) and the aid PFD is
 released at refd's next fall (analog/pfd.sp), so its first pairing is the next refd
@@ -148,11 +157,21 @@ on (the divider's trigger edge against the first paired refd edge, positive when
 ring is late): tt +7/16 (N = 28) and -5/16 (N = 20), ss -7/16 and +3/16, ff +5/16 and
 -3/16, so that the six cover both halves of the period and every corner has one start
 more than a quarter period from its lock point (benches/loop.py, START_FRAC; `make
-capture` sweeps eight phases at one corner). From the first paired refd edge, edge 28 on
-every reference edge comes 30 ps later (a reference phase step, ring early); the run is
-47 reference cycles from that edge, after the 14 of the logic's start, counts whose
-reasons are in benches/loop.py
-(AID_ACQ_CYCLES). Lock is judged at the lock point that the design holds (the ring's
+capture` sweeps eight phases at one corner). The run's counts come from the sampled loop
+model of the same run, with the parameters that its model stage measured
+(benches/loop_counts.py): the aid path's pull-in (10 cycles, measured on transistors),
+the main path's settling from the hand-over at the dead zone's edge on the start's side
+until every later 4-cycle window would pass the judge, the 4 judged cycles, then a
+reference phase step (every reference edge 30 ps later from that edge on, the ring
+early), its settling until every later 8-cycle window would pass, and the 8 judged
+cycles; each settling with a 25 % margin (the transistors settled 18.2 % slower than
+the sampled model after the step at tt), the model started off the channel by the
+larger of the frequency error that the aid path's charge can leave and the one that
+brings the model's own judged frequency error over the hand-over's 4 cycles to the
+602.9 ppm that the judge measured at a hand-over (tt, N = 28); at tt the model gives 64
+cycles at N = 28 and 63 at N = 20 (from run build/signoff/l24d_tt's parameters, commit
+30c5099; docs/failures/loop-step-n28.md), each printed with its inputs
+(count_*) and never cut to fit the time-out. Lock is judged at the lock point that the design holds (the ring's
 offset from refd where the main path's settled charge is zero at this gain code,
 measured in the same bench, lock_point_ps), not at refd: over the 8 cycles at the
 run's end and the 4 before the step, every ring edge within 10 ps of the lock point

@@ -25,8 +25,26 @@ Cause. Three differences from the top:
   delay is 4.9 ps (tt: 68.34 against 73.22) and 8.0 ps (ss: 94.63 against 102.60)
   shorter than on the loop's ring, and every edge of the stage moves later by as much.
 
-Fix. Not made yet (listed on signoff/pending, model-aid-deck-context). Needed: the
+Fix. Not made yet (signoff/pending, model-aid-deck-context). Needed: the
 stretchers (or their input's load) in place of the 3 fF, the reference through refbuf
 and wingen, and the divider's delay measured on the loop's ring (bench loop's preset
 does so). Until then the stage's dead zones are not the top's: the creator's figures
-in analog/dzc.sp come from the ring deck.
+in analog/dzc.sp come from the ring deck. On the circuit of commit 30c5099 the gap is
+large at ss: bench model's deck gave +25.85 / -32.16 ps and a balance of -2.71 ps (run
+build/signoff/w24_model_ss) where the ring deck gives +16.0 / -30.1 and -6.43 ps.
+
+A first try (not landed): the deck with the aid pump, the hand-over gate and both
+stretchers into 5 fF on upd and dnd, the reference through 200 ohm, 10 fF, refbuf and
+wingen's refd with the APD's input gates on it, 4 ns cycles, the divider's delay measured
+on the capture's running ring (`python3 studies/aid_zone.py C bench` on that deck, N =
+28, schematic) gave up / down / balance +13.60 / -28.40 / -7.31 ps at tt, +12.77 / -32.82
+/ -9.68 at ss and +16.09 / -25.48 / -4.77 at ff: each side's width from the balance
+within 0.6 ps of the ring deck's, the whole zone 1.3 to 3.3 ps early. What is left
+is the drive of the aid PFD's divider input, an ideal source through inverters whose
+rise (20 to 80 %) is 24.4 / 37.9 / 16.1 ps at tt / ss / ff against the real divider's
+20.6 / 31.6 / 13.7 ps; two scratch runs at tt moved the balance about 0.6 ps a ps of
+rise. That deck took about 31 to 37 minutes a corner (2.5 times the points, 1.75 times
+the devices): five times the present stage, in bench model and in each of bench loop's
+runs, where CI's cost is already past its aim (signoff/pending, ci-budget). Not landed
+for that cost; a cheaper deck of the same context (the 1.6 ns cycles kept, the
+divider's own output stage on the PFD's input) is the next step.
