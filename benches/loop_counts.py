@@ -63,18 +63,20 @@ F_REF = 250e6
 # the aid path silent from cycle 4 (-53.8 ps). The hand-over is placed at cycle 10.
 AID_ACQ_CYCLES = 10
 # The judged frequency error at hand-over that the model's start must reach at least,
-# a share of the channel towards the lock point: bench loop at tt, N = 28 (`signoff
-# sim signoff/eclap.toml loop --corner tt --at chan=28 -j 1`, run
-# build/signoff/tt28_full, the working tree after commit d06b474 with these counts;
-# schematic) gave +602.9 ppm over cycles 10 to 13 (the judge's least-squares slope),
-# after the stopped ring's drift of -1.67 mV (vctl_drift_ren_mv, -1280 ppm of the
-# channel at its K_VCO) that the aid path had to take out first. It is a judged slope,
-# so the model's start is matched to it by its own judged slope (floor_share), not
-# taken as the filter's offset alone: from the same hand-over the model with no offset
-# at all already gives a judged slope of some 340 ppm at tt, N = 28 (the main path's
-# pull at 22 ps from the lock point), which the former use counted twice
+# a share of the channel towards the lock point, the largest that the judge measured
+# at a hand-over: bench loop at tt, N = 28 from the start 62.5 ps late (`signoff sim
+# build/probe/eclap_probe.toml loop --corner tt -j 2`, signoff/eclap.toml with a longer
+# time-out, run build/signoff/l24d_tt on commit 30c5099, 97 cycles at 2.836 ps;
+# schematic) gave +641.1 ppm over cycles 10 to 13 (the judge's least-squares slope),
+# after the stopped ring's drift of -1.67 mV (vctl_drift_ren_mv) that the aid path had to
+# take out first; at N = 20 from 62.5 ps early -471.5 ppm; on the former aid path (run
+# build/signoff/tt28_full, d06b474) +602.9 ppm. It is a judged slope, so the model's
+# start is matched to it by its own judged slope (floor_share), not taken as the
+# filter's offset alone: from the same hand-over the model with no offset at all
+# already gives a judged slope of some 340 ppm at tt, N = 28 (the main path's pull at
+# 22 ps from the lock point), which the former use counted twice
 # (docs/failures/loop-step-n28.md).
-HANDOVER_ERR_FLOOR = 602.9e-6
+HANDOVER_ERR_FLOOR = 641.1e-6
 PRE_SPAN = 4               # judged cycles before the step
 SPAN = 8                   # judged cycles at the run's end
 MARGIN = 0.25              # on the model's cycles (see above)

@@ -168,9 +168,9 @@ cycles; each settling with a 25 % margin (the transistors settled 18.2 % slower 
 the sampled model after the step at tt), the model started off the channel by the
 larger of the frequency error that the aid path's charge can leave and the one that
 brings the model's own judged frequency error over the hand-over's 4 cycles to the
-602.9 ppm that the judge measured at a hand-over (tt, N = 28); at tt the model gives 64
-cycles at N = 28 and 63 at N = 20 (from run build/signoff/l24d_tt's parameters, commit
-30c5099; docs/failures/loop-step-n28.md), each printed with its inputs
+641.1 ppm, the largest that the judge measured at a hand-over (tt, N = 28, run
+build/signoff/l24d_tt on commit 30c5099); from that run's parameters the model gives 75
+cycles at tt, N = 28 and 63 at N = 20 (docs/failures/loop-step-n28.md), each printed with its inputs
 (count_*) and never cut to fit the time-out. Lock is judged at the lock point that the design holds (the ring's
 offset from refd where the main path's settled charge is zero at this gain code,
 measured in the same bench, lock_point_ps), not at refd: over the 8 cycles at the

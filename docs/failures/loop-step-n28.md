@@ -23,14 +23,15 @@ N = 28, 1.4 times the points of N = 20's 3.971 ps.
 
 Fix. The floor is matched as a judged slope: the model starts off the channel by the
 offset at which its own judged error over the hand-over's 4 cycles reaches the floor
-(benches/loop_counts.py, floor_share: 272 ppm at tt, N = 28 and 181 ppm at N = 20, from
-run l24d_tt's parameters), or the aid charge's bound where that is larger; the bench's
-check of each run's measured slope at hand-over compares it with the model's judged
-one at that offset. At tt the counts go from 97 to 64 cycles (N = 28) and from 100 to
-63 (N = 20), the margin of 25 % kept; in run l24d_tt at N = 20 (100 cycles) the
-transistors passed the judge from cycle 8 and settled 29.2 ns after the step, and the
-judged slope at hand-over was -471.5 ppm against the floor's 602.9 (lock figures: README,
-Results). And the step: one 50.37th of the N = 20 ring period at every channel above 0 C (3.971 ps; 36
+(benches/loop_counts.py, floor_share), or the aid charge's bound where that is larger;
+the bench's check of each run's measured slope at hand-over compares it with the
+model's judged one at that offset. Run l24d_tt (100 and 97 cycles, the former counts)
+measured the judged slope at hand-over at -471.5 ppm (N = 20, from 62.5 ps early) and
++641.1 ppm (N = 28, from 62.5 ps late): the floor is now 641.1 ppm. From that run's
+parameters the offsets are 312 ppm (N = 28) and 220 ppm (N = 20), and the counts 75
+cycles at N = 28 and 63 at N = 20, the margin of 25 % kept. In that run the transistors
+passed the judge from cycle 12 (N = 28) and 8 (N = 20), and settled 32.1 and 29.2 ns
+after the step (lock figures: README, Results). And the step: one 50.37th of the N = 20 ring period at every channel above 0 C (3.971 ps; 36
 steps a ring period at N = 28). The step's own period error moves the lone ring's
 period by +0.17 % from 2.836 to 3.971 ps (docs/failures/loop-cold-timestep.md, fourth
 look); the preset runs at the same step, so its control voltage carries it, and the
