@@ -21,3 +21,11 @@ folder was not read; that run did not reach the model comparison there).
 Fix. Not made (the aid path's stage; its cells are being changed). A coarse pass that
 reaches past the down side's dead zone after the skew (for example offsets placed from
 the skew measured in the same pass, as the fill does) would bracket it.
+
+In CI's run of commit 71787ab (the symmetric dead zone, the counts from the loop model)
+the same stage printed "fewer than two offsets pass a pulse: the dead zone is beyond the
+sweep" at ss, N = 28. Without a dead zone the counts hand over at the start itself
+(-55.7 ps from the lock point, outside the capture), which gave 99 cycles (117,800 points
+at 3.971 ps); bench loop's 114-minute time-out cut that run, so the rows spur and
+lock_corners got no value there (signoff/pending). The fix above stands; with the
+bench deck's down edge (-32.2 ps at ss, bench model) the counts would be about 75.
