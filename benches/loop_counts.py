@@ -155,6 +155,11 @@ def model_ring(e, n):
     return ring, k * T_REF
 
 
+def filter_offset(loop, share):
+    """The filter's offset (V, every node) that puts the ring a share of the channel off it."""
+    return share * loop.f_vco / loop.kvco
+
+
 def judged_freq_err(loop, e_h, dv):
     """The judge's frequency error (a share of the channel, signed as loop_measure.judge
     gives it) over the PRE_SPAN cycles from the hand-over of the model started e_h from
@@ -169,9 +174,10 @@ def floor_share(loop, e_h, toward):
     """The filter's offset at hand-over (a share of the channel towards the lock point,
     not below 0) at which the model's judged frequency error over the PRE_SPAN cycles
     from the hand-over reaches HANDOVER_ERR_FLOOR towards the lock point. The judged
-    error is linear in the offset: from the model with none and with the floor itself
-    as the offset, the share that reaches the floor."""
-    unit = toward * HANDOVER_ERR_FLOOR * loop.f_vco / loop.kvco
+    error is nearly linear in the offset (the judge's least-squares slope of the ring's
+    edges; within about 1e-4 of the floor here): from the model with none and with the
+    floor itself as the offset, the share that reaches the floor."""
+    unit = filter_offset(loop, toward * HANDOVER_ERR_FLOOR)
     f0 = judged_freq_err(loop, e_h, 0.0)
     f1 = judged_freq_err(loop, e_h, unit)
     if f1 == f0:
@@ -231,10 +237,10 @@ def counts(loop, start, lock_offset, dz_up, dz_dn, preset_err=0.0, step=30e-12):
     bound = handover_freq_err(loop.filt, moved, preset_err * (toward if moved == 0 else 1.0))
     floor = floor_share(loop, e_h, toward)
     err = max(abs(bound) if moved == 0 else bound, floor)
-    judged = judged_freq_err(loop, e_h, toward * err * loop.f_vco / loop.kvco)
+    judged = judged_freq_err(loop, e_h, filter_offset(loop, toward * err))
     cases = []
     for share in ERR_SHARES:
-        dv = toward * share * err * loop.f_vco / loop.kvco
+        dv = filter_offset(loop, toward * share * err)
         e = response(loop, e_h, dv, HORIZON)
         main = settled_from(windows_pass(e, loop.n, PRE_SPAN), f"over {PRE_SPAN} cycles from the hand-over")
         cases.append((share, dv, main))
