@@ -537,7 +537,11 @@ def main_path_chain(bench, timing, code, n, icp_level, band):
 # and AID_FAR_FRAC of the ring period about refd, with the aid pump's current from its
 # two DC copies, then a fill AID_FILL_STEP apart inside each side's bracket (the
 # largest offset that passed nothing to the smallest that passed a pulse,
-# model_bench.fine_offsets). Each side's dead zone by the model bench's rule
+# model_bench.fine_offsets), and where a side's coarse pass has one passing offset only
+# (the drive's skew, which the cycles' own edges measure, took the rest inside the dead
+# zone: 24 ps at ss, N = 28 in CI's run of commit 71787ab, docs/failures/
+# loop-aid-grid-ss28.md) one more AID_FILL_STEP past it (model_bench.beyond_offsets),
+# so that the dead zone has its two passing offsets. Each side's dead zone by the model bench's rule
 # (model_measure.dead_zone: the offset at which the dead-zone creator first passes a
 # pulse, bracketed to the fill's step); the aid PFD's reset width and balance point
 # from the three cycles nearest 0. About 19 cycles (13 and the fill) in place of the model bench's 40
@@ -559,8 +563,8 @@ def aid_path(bench, n, div_delay):
         offsets += [o, -o] if o else [0.0]
     rows, pfd_rows, placed, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
     try:
-        fine = (model_bench.fine_offsets(rows, placed, 1, AID_FILL_STEP)
-                + model_bench.fine_offsets(rows, placed, -1, AID_FILL_STEP))
+        fine = [o for side in (1, -1) for o in model_bench.fine_offsets(rows, placed, side, AID_FILL_STEP)
+                + model_bench.beyond_offsets(rows, placed, side, AID_FILL_STEP)]
     except mm.MeasurementError as error:
         raise spice.SimulationError(str(error)) from None
     if fine:

@@ -1771,6 +1771,24 @@ def fine_offsets(rows, placed, side, step=None):
     return [side * (lo + j * step) - skew for j in range(1, count + 1)]
 
 
+def beyond_offsets(rows, placed, side, step, need=2):
+    """Nominal offsets (s) past the smallest passing |offset| of one side, `step` apart.
+
+    The dead zone (model_measure.dead_zone) is the line through the widths at the two
+    smallest offsets that pass a pulse; where the coarse pass (rows and placed as for
+    fine_offsets) has fewer than `need` passing offsets on a side (the drive's skew took
+    the rest inside the dead zone), the fill cannot add one, since it lies inside the
+    bracket: these offsets lie beyond it, in measured terms the smallest passing one
+    plus 1, 2, .. steps, less the skew. None where the side has `need` already.
+    """
+    skew = float(np.mean([m - n for n, m in placed]))
+    col = 1 if side > 0 else 2
+    active = sorted(abs(r[0]) for r in rows if r[0] * side > 0 and r[col] > 0)
+    if not active or len(active) >= need:
+        return []
+    return [side * (active[0] + j * step) - skew for j in range(1, need - len(active) + 1)]
+
+
 def stage_aid(bench, div_delay):
     """Dead zone (up and down, s) and the aid pump's current (A) and charge slope.
 

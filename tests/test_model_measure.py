@@ -453,6 +453,32 @@ def test_fine_offsets_fill_each_sides_bracket():
         model.fine_offsets(bad, placed + [(-3 * ps, 12 * ps), (-1 * ps, 14 * ps)], 1)
 
 
+def test_beyond_offsets_past_a_sides_only_passing_offset():
+    ps = 1e-12
+    # the drive adds 24 ps to every nominal offset (as at ss, N = 28): the down side's
+    # only passing offset is the far one, -64 nominal (-40 measured)
+    nominal = [0.0, 12 * ps, -12 * ps, 36 * ps, -36 * ps, 64 * ps, -64 * ps]
+    def widths(o):
+        return (max(o - 20 * ps, 0.0), max(-o - 38 * ps, 0.0))
+    rows = [(n + 24 * ps, *widths(n + 24 * ps), 0.0) for n in nominal]
+    placed = [(n, n + 24 * ps) for n in nominal]
+    # down: one passing offset (-40 measured): one more 2 ps past it, -42 measured, nominal 24 ps less
+    assert model.beyond_offsets(rows, placed, -1, 2 * ps) == pytest.approx([-66 * ps])
+    # three wanted: two more, 2 and 4 ps past it
+    assert model.beyond_offsets(rows, placed, -1, 2 * ps, need=3) == pytest.approx([-66 * ps, -68 * ps])
+    # up: +36, +60 and +88 measured pass already: nothing to add
+    assert model.beyond_offsets(rows, placed, 1, 2 * ps) == []
+    # in the other order the same
+    assert model.beyond_offsets(rows[::-1], placed[::-1], -1, 2 * ps) == pytest.approx([-66 * ps])
+    # a side with no passing offset at all: nothing here (fine_offsets fails there)
+    quiet = [(r[0], r[1], 0.0, 0.0) for r in rows]
+    assert model.beyond_offsets(quiet, placed, -1, 2 * ps) == []
+    # the up side of a drive with no skew, one passing offset at +30: +33 with a 3 ps step
+    rows0 = [(0.0, 0.0, 0.0, 0.0), (20 * ps, 0.0, 0.0, 0.0), (30 * ps, 4 * ps, 0.0, 0.0), (-30 * ps, 0.0, 2 * ps, 0.0)]
+    placed0 = [(r[0], r[0]) for r in rows0]
+    assert model.beyond_offsets(rows0, placed0, 1, 3 * ps) == pytest.approx([33 * ps])
+
+
 def test_first_lost_steps_past_win_until_the_apd_lets_go():
     asked = []
 

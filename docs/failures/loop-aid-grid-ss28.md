@@ -18,14 +18,16 @@ no passing offset on that side there is no bracket to fill (model_bench.fine_off
 Whether CI's run of commit c111066 met the same at ss, N = 28 is not known (its run
 folder was not read; that run did not reach the model comparison there).
 
-Fix. Not made (the aid path's stage; its cells are being changed). A coarse pass that
-reaches past the down side's dead zone after the skew (for example offsets placed from
-the skew measured in the same pass, as the fill does) would bracket it.
-
-In CI's run of commit 71787ab (the symmetric dead zone, the counts from the loop model)
-the same stage printed "fewer than two offsets pass a pulse: the dead zone is beyond the
-sweep" at ss, N = 28. Without a dead zone the counts hand over at the start itself
-(-55.7 ps from the lock point, outside the capture), which gave 99 cycles (117,800 points
-at 3.971 ps); bench loop's 114-minute time-out cut that run, so the rows spur and
-lock_corners got no value there (signoff/pending). The fix above stands; with the
-bench deck's down edge (-32.2 ps at ss, bench model) the counts would be about 75.
+Fix. The coarse pass there (CI's run of commit 71787ab, its loop_aid deck read again)
+landed every cycle 24.19 ps late of its nominal offset, so the down side's offsets
+measured -3.81, -11.81 and -40.10 ps, and only the last (the far one, 0.45 of the ring
+period) passed a pulse (2.95 ps wide); the fill then lay inside the bracket -11.81 to
+-40.10 ps, where nothing passes, and the dead zone's rule (the line through the two
+smallest passing offsets) had one. The fill now also takes one offset 2 ps past a side's
+only passing offset, placed from the skew measured in the same pass
+(benches/model.py, beyond_offsets; benches/loop.py, aid_path). In run
+build/signoff/l25_ss28 (`signoff sim` of a copy of signoff/eclap.toml with a longer
+time-out, `loop --corner ss --at chan=28 -j 1`, the working tree after commit dfd3515,
+schematic) the aid stage gave the dead zone +17.84 / -39.60 ps from refd (the aid
+PFD's balance -11.18 ps), the counts handed over at -39.60 ps from refd (-32.82 ps from
+the lock point) and asked for 78 cycles (96,018 points at 3.971 ps, in place of 99).
