@@ -53,17 +53,15 @@ model or the linear loop model (model/). Nothing is drawn, so no figure comes fr
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window in CI's run of
-commit 71787ab (below), logic and reset in build/signoff/logic24b and reset24b
+commit e0e26bd (below), logic and reset in build/signoff/logic24b and reset24b
 on commit 2ca2a8b (2026-12-22; `signoff sim signoff/eclap.toml logic --corner tt -j 1`
 and `... reset --corner tt -j 1`) for logic and reset, run outside CI (bench logic
 failures 1, the listed ff_fast/20/gain_code; reset 0); detpump
 build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model and loop in
-CI's run of commit 71787ab (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-nothing else on the machine, from 14:44 on 2026-12-22; SIGNOFF FAIL, exit 2 from
-.ci/run, 114.1 minutes, 596 core-minutes: its one failure off the pending list of that
-commit was spur, which got no value at ss, N = 28, a run cut by bench loop's time-out,
-since listed; every other failure was on it). The commits after it change README.md,
-signoff/pending, docs/failures and the two loop plots.
+CI's run of commit e0e26bd (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+nothing else on the machine, from 19:57 on 2026-12-22; SIGNOFF OPEN, exit 0 from
+.ci/run, 114.1 minutes, 574 core-minutes: every failure on the pending list). The
+commits after it change README.md and signoff/pending.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -74,18 +72,18 @@ signoff/pending, docs/failures and the two loop plots.
 | static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 5.557 MHz (tt), 3.654 MHz (ff); 27 values from 3.654 to 5.557 MHz over 9 channels at each corner | M, bench model (CI's run of commit 71787ab: the main path on the loop's own ring, the stopped ring's charge measured) | met |
-| phase_margin after gain trim | at least 50 deg | 59.43 deg (ss); 27 values from 59.43 to 61.80 deg | M, bench model (CI's run of commit 71787ab) | met |
-| relock from standby to 10 ps | at most 1.5 us | 0.962 us (tt); 7 values from 0.354 to 0.962 us | M, bench model (CI's run of commit 71787ab; the stopped ring's cycles take the measured q_stopped_c) | met |
-| cold_start with band search | at most 10 us | 8.532 us (ss); 12 values from 7.648 to 8.532 us | M, bench model (CI's run of commit 71787ab) | met |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 5.557 MHz (tt), 3.654 MHz (ff); 27 values from 3.654 to 5.557 MHz over 9 channels at each corner | M, bench model (CI's run of commit e0e26bd: the main path on the loop's own ring, the stopped ring's charge measured) | met |
+| phase_margin after gain trim | at least 50 deg | 59.43 deg (ss); 27 values from 59.43 to 61.80 deg | M, bench model (CI's run of commit e0e26bd) | met |
+| relock from standby to 10 ps | at most 1.5 us | 0.962 us (tt); 7 values from 0.354 to 0.962 us | M, bench model (CI's run of commit e0e26bd; the stopped ring's cycles take the measured q_stopped_c) | met |
+| cold_start with band search | at most 10 us | 8.532 us (ss); 12 values from 7.648 to 8.532 us | M, bench model (CI's run of commit e0e26bd) | met |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: from 62.5 ps late, 75 cycles, the logic's lock at cycle 20; before the step within 7.29 ps of the lock point (-5.09 ps from refd), -23 ppm; after it within 0.93 ps, -32 ppm; realigns 0, lol 0, no slip; CI's run of commit 71787ab (run build/signoff/l24d_tt on commit 30c5099 at 2.836 ps and 97 cycles: within 0.69 and 4.04 ps, realigns 0) | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 1 (above); tt N = 20: 1 (within 9.05 and 8.16 ps); ss N = 20: 1 (within 2.39 and 2.71 ps); realigns 0 and lol 0 in all three; ss N = 28, ff N = 20 and 28: no value, cut by bench loop's 114-minute time-out (ss, N = 28: 99 cycles, the aid stage's grid found no dead zone there; ff: the 2.005 ps step); CI's run of commit 71787ab | T, bench loop | missed: pending |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 28.66 % (tt, N = 28: 28.60 against 40.09 ns); tt N = 20 8.08 %, ss N = 20 1.59 %; ss N = 28 and ff no value (time-out); CI's run of commit 71787ab; run l24d_tt: 3.10 % (tt 28), 10.90 % (tt 20) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
-| spur at 250 MHz, ss | at most -32 dBc | ss N = 20 -66.03 dBc; ss N = 28 no value (the run cut by the time-out); tt N = 28 -76.41, tt N = 20 -67.98 dBc; CI's run of commit 71787ab | T, bench loop | missed (no value at ss, N = 28): pending |
-| spur_stretch | at most -35 dBc | as spur | T, bench loop | not measured at ss, N = 28 (stretch) |
-| power, locked at 7.0 GHz, tt | at most 20 mW | 0.993 mW (tt, N = 28, over the last 8 cycles; CI's run of commit 71787ab) | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 1: from 62.5 ps late, 75 cycles, the logic's lock at cycle 20; before the step within 7.29 ps of the lock point (-5.09 ps from refd), -23 ppm; after it within 0.93 ps, -32 ppm; realigns 0, lol 0, no slip; CI's run of commit e0e26bd (the same figures in CI's run of 71787ab; run build/signoff/l24d_tt on commit 30c5099 at 2.836 ps and 97 cycles: within 0.69 and 4.04 ps, realigns 0) | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 1 (above); tt N = 20: 1 (within 9.05 and 8.16 ps); ss N = 20: 1 (within 2.39 and 2.71 ps); ss N = 28: 1 (78 cycles, within 5.56 and 6.42 ps); realigns 0 and lol 0 in all four; ff N = 20 and 28: no value, cut by bench loop's 114-minute time-out (the 2.005 ps step and 110 and 111 cycles); CI's run of commit e0e26bd | T, bench loop | missed: pending |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 261.0 % (ss, N = 28: 99.61 against 27.59 ns); tt N = 28 28.66 % (28.60 against 40.09 ns), tt N = 20 8.08 %, ss N = 20 1.59 %; ff no value (time-out); CI's run of commit e0e26bd; run l24d_tt: 3.10 % (tt 28), 10.90 % (tt 20) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -66.03 dBc (ss, N = 20); ss N = 28 -84.81 dBc; tt N = 28 -76.41, tt N = 20 -67.98 dBc; CI's run of commit e0e26bd | T, bench loop | met |
+| spur_stretch | at most -35 dBc | as spur | T, bench loop | met (stretch) |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.993 mW (tt, N = 28, over the last 8 cycles; CI's run of commit e0e26bd) | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code: code 7 from dC 32 where the set wants 9, a listed miss; its cause in docs/failures/trim-chord-slope.md); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
@@ -117,10 +115,11 @@ transistor loop with the bench standing in for the logic (runs build/signoff/loo
 913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
 five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped a ring period twice during
 the pull-in before the step (net 0), and tt, N = 20 and ss, N = 20 (CI's run of 9b69b28)
-not at all. In CI's run of commit 71787ab (the dead zone about the lock point, the
-loss-of-lock test that re-arms, the counts from the loop model) the three runs that
-ended (tt, N = 28 and 20, ss, N = 20) locked with realigns 0, lol 0 and no slip; the
-other three were cut by the time-out (lock_corners above).
+not at all. In CI's run of commit e0e26bd (the dead zone about the lock point, the
+loss-of-lock test that re-arms, the counts from the loop model) the four runs that
+ended (tt and ss, N = 28 and 20) locked with realigns 0, lol 0 and no slip; the two ff
+runs were cut by the time-out (lock_corners above), so realigns 0 is shown for those
+four only.
 
 How the loop runs (benches/loop.py). Every analog block is transistors, and the logic
 acts: eclap_ctrl is built from rtl/ in the run folder (ngspice's vlnggen script:
@@ -250,15 +249,16 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit 71787ab took 114.1 minutes from start to end on 8 cores,
-nothing else on the machine (GNU time of `.ci/run`: 1:54:04; 35,634 s user and 147 s
-system, 596 core-minutes; the spec check 6840 s), set by bench loop's 114-minute
-time-out, which cut ss, N = 28 and both ff runs; the unit tests ran beside the sign-off
-(999 passed in 744 s). Each loop run holds the logic's start (14 reference cycles, the
-ring stopped) and the cycles that the loop model asks for (63 to 99 at tt and ss), on a
-deck of 1180 instances; the closed-loop transients took 4161 s (tt, N = 20, 80,400
-points), 4204 s (ss, 20) and 5208 s (tt, 28, 92,900 points): 48 to 56 ms a point at
-3.971 ps, after 21 to 23 minutes of preset and model stage. Bench loop's time-out is
+Run time. CI's run of commit e0e26bd took 114.1 minutes from start to end on 8 cores,
+nothing else on the machine (GNU time of `.ci/run`: 1:54:04; 34,296 s user and 126 s
+system, 574 core-minutes; the spec check 6840 s), set by bench loop's 114-minute
+time-out, which cut both ff runs; the tt and ss loop runs ended 87 to 93 minutes after
+the start; the unit tests ran beside the sign-off (1000 passed in 592 s). Each loop run
+holds the logic's start (14 reference cycles, the ring stopped) and the cycles that the
+loop model asks for (63 to 78 at tt and ss, 110 and 111 at ff), on a deck of 1180
+instances; the closed-loop transients took 3677 s (ss, N = 20, 87,700 points), 3779 s
+(tt, 20), 4133 s (ss, 28) and 4564 s (tt, 28, 92,900 points): 42 to 49 ms a point at
+3.971 ps, after 16 to 18 minutes of preset and model stage. Bench loop's time-out is
 114 minutes, not twice its loaded run time, which would pass CI's 120; the aim of 75
 minutes and 450 core-minutes is not met (signoff/pending, ci-budget). A run's cost is
 its points (its length over the maximum step: 3.971 ps above 0 C, 2.005 ps below)
@@ -268,7 +268,8 @@ Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at 
 N = 28 from the start 62.5 ps late (the offset from the lock point and vctl of every
 reference cycle, at the scale of the lock window) and the same run's offsets,
 transistors against the real-number model, with the 30 ps reference step at edge 47
-(bench loop with the logic acting, tt, N = 28 of CI's run of commit 71787ab; schematic;
+(bench loop with the logic acting, tt, N = 28 of CI's run of commit e0e26bd, the same
+plots as from CI's run of 71787ab; schematic;
 `make loop-plots` on its records), and docs/plots/tuning_tt.png, the tuning curves of every band at
 tt 25 C (bench vco on commit 2b80c91; schematic).
 

@@ -31,3 +31,8 @@ time-out, `loop --corner ss --at chan=28 -j 1`, the working tree after commit df
 schematic) the aid stage gave the dead zone +17.84 / -39.60 ps from refd (the aid
 PFD's balance -11.18 ps), the counts handed over at -39.60 ps from refd (-32.82 ps from
 the lock point) and asked for 78 cycles (96,018 points at 3.971 ps, in place of 99).
+CI's run of commit e0e26bd (`.ci/run` on a clean clone, 8 cores, nothing else on the
+machine, schematic, the logic acting) gave the same figures there: ss, N = 28 locked
+with realigns 0, lol 0 and no slip (within 5.56 ps of the lock point before the step
+and 6.42 ps after), spur -84.81 dBc, and the run ended 87 minutes after CI's start,
+within bench loop's time-out.
