@@ -1746,6 +1746,20 @@ def aid_run(bench, div_delay, offsets, name, currents=False):
     return rows, pfd_rows, placed, amps
 
 
+def side_offsets(rows, placed, side):
+    """(skew, quiet, passing) of one side of a coarse pass, for fine_offsets and beyond_offsets.
+
+    skew: the drive's, the mean of measured less nominal over placed; quiet and passing:
+    the |measured offset| of that side's rows that passed no pulse (0 counted on both
+    sides) and that passed one (upd for side +1, dnd for -1).
+    """
+    skew = float(np.mean([m - n for n, m in placed]))
+    col = 1 if side > 0 else 2
+    quiet = [abs(r[0]) for r in rows if r[0] * side >= 0 and r[col] <= 0]
+    passing = [abs(r[0]) for r in rows if r[0] * side > 0 and r[col] > 0]
+    return skew, quiet, passing
+
+
 def fine_offsets(rows, placed, side, step=None):
     """Nominal offsets (s) that fill the bracket of one side's dead zone at AID_FINE_STEP.
 
@@ -1755,10 +1769,7 @@ def fine_offsets(rows, placed, side, step=None):
     passed nothing to the smallest that passed a pulse; the fine offsets lie inside it.
     """
     step = AID_FINE_STEP if step is None else step
-    skew = float(np.mean([m - n for n, m in placed]))
-    col = 1 if side > 0 else 2
-    quiet = [abs(r[0]) for r in rows if r[0] * side >= 0 and r[col] <= 0]
-    active = [abs(r[0]) for r in rows if r[0] * side > 0 and r[col] > 0]
+    skew, quiet, active = side_offsets(rows, placed, side)
     if not quiet or not active:
         raise mm.MeasurementError(f"aid path: the coarse offsets do not bracket the {'up' if side > 0 else 'down'} "
                                   "side's dead zone")
@@ -1781,12 +1792,10 @@ def beyond_offsets(rows, placed, side, step, need=2):
     bracket: these offsets lie beyond it, in measured terms the smallest passing one
     plus 1, 2, .. steps, less the skew. None where the side has `need` already.
     """
-    skew = float(np.mean([m - n for n, m in placed]))
-    col = 1 if side > 0 else 2
-    active = sorted(abs(r[0]) for r in rows if r[0] * side > 0 and r[col] > 0)
+    skew, _, active = side_offsets(rows, placed, side)
     if not active or len(active) >= need:
         return []
-    return [side * (active[0] + j * step) - skew for j in range(1, need - len(active) + 1)]
+    return [side * (min(active) + j * step) - skew for j in range(1, need - len(active) + 1)]
 
 
 def stage_aid(bench, div_delay):
