@@ -61,7 +61,9 @@ build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model a
 CI's run of commit e0e26bd (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 nothing else on the machine, from 19:57 on 2026-12-22; SIGNOFF OPEN, exit 0 from
 .ci/run, 114.1 minutes, 574 core-minutes: every failure on the pending list). The
-commits after it change README.md and signoff/pending.
+commits after it change README.md, signoff/pending and a failure note, and give two
+aid-path offset routines of benches/model.py one shared helper (the same offsets; unit
+tests only, no CI run of those commits).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
