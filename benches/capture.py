@@ -19,7 +19,10 @@ about 0.7 of that at N = 20 (a 3.971 ps step against 2.836): some 14 core-hours 
 the sweep, about two hours on 8 cores.
 
 From each run's log it takes bench loop's printed figures (loop.FIGURES) and writes
-the table TABLE (docs/capture.md): the start, the cycles to lock (lock_cycle: the
+the table TABLE (docs/capture.md): the start asked, the start got (start_got_frac and
+start_got_ps: the ring edge nearest the place that the bench set for the trigger edge,
+which may lie a little past half a ring period when one near it is asked; bench loop
+judges the run from it) and the ring edge nearest refd (phase_err0_ps), the cycles to lock (lock_cycle: the
 first reference cycle from which every ring edge up to the step stays within 10 ps
 of the lock point), the offset reached before the step against the design's lock
 point (lock_point_ps, the offset from refd at which the main path's settled charge
@@ -51,8 +54,8 @@ TABLE = Path("docs/capture.md")
 JOBS_VARIABLE = "ECLAP_JOBS"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # the figures that a row of the table needs from a run that got as far as its loop
-NEEDED = ("start_frac", "phase_err0_ps", "lock_point_ps", "locked", "locked_before_step",
-          "lock_offset_before_ps", "slips_before_step", "slips", "aid_pulses")
+NEEDED = ("start_frac", "start_got_frac", "start_got_ps", "phase_err0_ps", "lock_point_ps", "locked",
+          "locked_before_step", "lock_offset_before_ps", "slips_before_step", "slips", "aid_pulses")
 
 
 class CaptureError(RuntimeError):
@@ -113,8 +116,10 @@ def row(n, frac, figures, failure, command):
     """One row of the table: a dict of the table's columns (text), and whether the start
     locked. failure: the reason the run failed (None when it ran through)."""
     missing = [name for name in NEEDED if name not in figures]
-    cells = {"n": str(n), "start": f"{frac:+.4f}", "start_ps": "-", "lock_cycle": "-", "reached": "-",
-             "design": "-", "slips": "-", "aid_last": "-", "locked": "-", "command": command}
+    cells = {"n": str(n), "start": f"{frac:+.4f}", "start_got": "-", "start_ps": "-", "lock_cycle": "-",
+             "reached": "-", "design": "-", "slips": "-", "aid_last": "-", "locked": "-", "command": command}
+    if "start_got_frac" in figures and "start_got_ps" in figures:
+        cells["start_got"] = f"{figures['start_got_frac']:+.4f} ({figures['start_got_ps']:+.1f} ps)"
     if "phase_err0_ps" in figures:
         cells["start_ps"] = f"{figures['phase_err0_ps']:+.1f}"
     if "start_frac" in figures and abs(figures["start_frac"] - frac) > 1e-6:
@@ -137,7 +142,8 @@ def row(n, frac, figures, failure, command):
     return cells, locked
 
 
-COLUMNS = (("n", "N"), ("start", "start (of the ring period)"), ("start_ps", "ring - refd at edge 0 (ps)"),
+COLUMNS = (("n", "N"), ("start", "start asked (of the ring period)"),
+           ("start_got", "start got (of the ring period, ps)"), ("start_ps", "nearest ring edge - refd at edge 0 (ps)"),
            ("lock_cycle", "cycles to lock"), ("reached", "offset reached before the step, ps from refd "
                                                            "(from the lock point)"),
            ("design", "design's lock point (ps from refd)"), ("slips", "slips before the step (whole run)"),
@@ -151,8 +157,12 @@ def table(rows, commit, date):
              f"Run on {commit}, {date}. Every figure comes from the schematic (the kit's transistors "
              "with estimated wire loads, 0.15 fF a local net): bench loop at tt (0.70 V, 25 C), "
              "each run its own preset, model stage and closed-loop transient with the reference step.", "",
-             "Start: the divider's trigger edge against the first refd edge, a fraction of the ring "
-             "period (positive: the ring late), from the preset frequency. Cycles to lock: the first "
+             "Start asked: the divider's trigger edge against the first refd edge, a fraction of the ring "
+             "period (positive: the ring late), placed from the preset's ring. Start got: the ring edge "
+             "nearest that place in the run, from the first refd edge (bench loop's start_got_frac and "
+             "start_got_ps; the run fails beyond a tenth of the period from the one asked). It may lie "
+             "past half a period, where the ring edge nearest refd (the next column) is the one on the "
+             "other side, and the ring's move back inside half a period counts as one slip. Cycles to lock: the first "
              "reference cycle (from 0) from which every ring edge up to the step lies within 10 ps of "
              "the design's lock point (the offset from refd at which the main path's settled charge is "
              "zero, measured in the same run). Offset reached: the mean over the cycles judged before "

@@ -71,8 +71,10 @@ printed CI's figures exactly.
    lock point, where that charge is zero; the track-and-hold carry), lpf's elements
    with its wire loads, and the aid path (aid_path: dead zones, PFD, pump current).
    With K_VCO from 1b they make the sampled loop model (model/loop_gain.py, Loop and
-   sampled_response), whose bandwidth and phase margin are printed (model_bw_mhz,
-   model_pm_deg) beside its parameters, and with the preset's ring points the
+   sampled_response), whose bandwidth and phase margin after trim are printed as
+   figures (model_bw_mhz, model_pm_deg) with the gain code (gain_code) as soon as the
+   stage ends, one line each, so that a run that fails or is cut after it has them
+   too (report_trim), and with the preset's ring points the
    real-number model's parameter set (benches/loop_realnum.py; kept in
    model_stage.json). A table cycle or an aid-path deck that can't be measured leaves
    the real-number model without a run (the reason printed), not the bench.
@@ -109,10 +111,16 @@ printed CI's figures exactly.
    ring would start natural_start_ps from that refd edge: the design's own start at
    this corner and channel, printed with the jump (start_jump_ps). The bench states
    the start in its log before it runs the loop and prints it as figures (start_frac,
-   start_ps) with phase_err0_ps, the ring minus refd at the first paired edge as the
-   run gave it (the bench fails if that lies more than START_CHECK, a tenth of the
-   ring period, from the start it set: a wrong edge or sign), and fails if the logic
-   raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (counted
+   start_ps: the start asked) with the start it got (start_got_frac, start_got_ps:
+   the ring edge nearest the place set for the trigger edge, from the first paired
+   refd edge, start_got; the bench fails if that lies more than START_CHECK, a tenth
+   of the ring period, from the start asked: a wrong edge, sign or jump) and
+   phase_err0_ps, the ring edge nearest that refd edge, minus it (the same edge
+   unless the start got lies past half a ring period: the ring in the loop run is not
+   the preset's to the ps, and a start asked near half a period may land past it,
+   where the nearest edge is the one before or after, on the other side; the run
+   goes on from the start it got, docs/failures/loop-start-past-half-period.md), and
+   fails if the logic raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (counted
    from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
    the reference phase step, with the aid pump off if the logic has locked by then.
    The run ends CYCLES reference cycles after the first paired edge. STEP_CYCLE and
@@ -230,7 +238,7 @@ START_FRAC = {("tt", 28): +7 / 16, ("tt", 20): -5 / 16,
 # frequency and the divider's trigger edge.
 START_VARIABLE = "ECLAP_LOOP_START"
 START_LIMIT = 0.5          # |fraction| below this: the trigger edge is the ring edge nearest refd
-START_CHECK = 0.1          # the run's ring - refd at the first edge lies within this share of the period of the start
+START_CHECK = 0.1          # the start got (start_got) lies within this share of the period of the start asked
 # The run, by counts of reference cycles from the first paired refd edge (0): the aid
 # loop's pull-in from the start (AID_ACQ_CYCLES), the main path's settling from the
 # hand-over (MAIN_SETTLE_CYCLES), the lock judged over PRE_SPAN cycles, a reference
@@ -926,6 +934,29 @@ quit
     return k, latency
 
 
+def start_placement(e_ren, latency, d_rb, d_refd, trigger_after_ren, phase_err0):
+    """Where the start puts the reference: (t_ren, first, natural, t_refd1, jump), s.
+
+    e_ren and latency: the ref_buf edge (from 0) on which the logic raises ren and ren's
+    50 % point after it (logic_probe); d_rb and d_refd: ref_buf's and refd's delays after
+    ref_in's 50 % point (the model stage's timing); trigger_after_ren: the divider's
+    trigger edge after ren in the preset's last check; phase_err0: the start asked (the
+    trigger edge after the first paired refd edge, positive late). t_ren: ren's rise in
+    the run; first: the reference edge paired with the trigger edge (e_ren + 1);
+    natural: the trigger edge after that refd edge without a jump; t_refd1: the first
+    paired refd edge that the start asks; jump: what every reference edge from `first`
+    on comes later by. The same place for every start asked (-START_LIMIT to
+    START_LIMIT of the ring period): the run then judges the start it got (start_got).
+    """
+    t_ren = REF_START + e_ren * T_REF + d_rb + latency
+    t_trigger = t_ren + trigger_after_ren
+    first = e_ren + 1                           # the reference edge paired with the trigger edge
+    natural = t_trigger - (REF_START + first * T_REF + d_refd)
+    t_refd1 = t_trigger - phase_err0
+    jump = t_refd1 - d_refd - (REF_START + first * T_REF)
+    return t_ren, first, natural, t_refd1, jump
+
+
 def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias, phase_err0, library):
     """The closed-loop deck with the logic acting; returns (deck, t_stop, t of the first
     paired refd edge, probes, the start's figures).
@@ -945,12 +976,7 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     d_refd, d_rb = timing["refd_delay"], timing["refd_delay"] - timing["refd_after_ref_buf"]
     writes = loop_logic.bus_program(n, band, code, pre, LOCK_WIN_LOADED, PRE_ACQ_LOADED)
     e_ren, latency = logic_probe(folder, head, library, writes, d_rb)
-    t_ren = REF_START + e_ren * T_REF + d_rb + latency
-    t_trigger = t_ren + edges[trigger]
-    first = e_ren + 1                           # the reference edge paired with the trigger edge
-    natural = t_trigger - (REF_START + first * T_REF + d_refd)
-    t_refd1 = t_trigger - phase_err0
-    jump = t_refd1 - d_refd - (REF_START + first * T_REF)
+    t_ren, first, natural, t_refd1, jump = start_placement(e_ren, latency, d_rb, d_refd, edges[trigger], phase_err0)
     if abs(jump) > MAX_JUMP:
         raise spice.SimulationError(f"the start needs the reference {jump * 1e12:+.1f} ps off its period, "
                                     f"beyond {MAX_JUMP * 1e9:.1f} ns")
@@ -1014,6 +1040,57 @@ def write_stage(path, stage):
 MODEL_CYCLES = 120         # reference cycles of the model's run (it must settle within them)
 
 
+def start_got(ring_edges, refd1, phase_err0, n):
+    """The start that the run got (s, positive late): the ring edge nearest the place
+    where the bench set the divider's trigger edge (refd1 + phase_err0: refd1 the run's
+    first paired refd edge, phase_err0 the start asked), less refd1.
+
+    The ring edge nearest refd1 itself (phase_err0_ps) is that edge only while the start
+    lies within half a ring period of refd1: a start asked near half a period that lands
+    past it has the ring edge before (or after) it nearest, on the other side. This is
+    the trigger edge's own place, on the side asked, so a start that lands a little past
+    half a period is judged as the start it got. The run fails if that edge lies more
+    than START_CHECK of the ring period from the start asked (a wrong edge, sign or
+    jump), or if the ring has no edge on one side of that place, or an input is not a
+    finite number."""
+    ring = np.asarray(ring_edges, float)
+    if not (np.isfinite(refd1) and np.isfinite(phase_err0)) or not np.all(np.isfinite(ring)):
+        raise spice.SimulationError("the start: the ring's edges, the first refd edge or the start asked "
+                                    "is not a number")
+    if ring.size < 2 or np.any(np.diff(ring) <= 0):
+        raise spice.SimulationError(f"the start: the ring gave {ring.size} rising edges, not two or more in order")
+    period = 1 / (n * F_REF)
+    aim = refd1 + phase_err0
+    if not ring[0] < aim < ring[-1]:
+        raise spice.SimulationError(f"the start: no ring edge on each side of the place set for the trigger edge "
+                                    f"({aim * 1e9:.4f} ns)")
+    after = int(np.searchsorted(ring, aim))
+    late, early = ring[after], ring[after - 1]
+    got = float((late if late - aim < aim - early else early) - refd1)
+    if abs(got - phase_err0) > START_CHECK * period:
+        raise spice.SimulationError(f"the start: the ring edge nearest the place set for the trigger edge lies "
+                                    f"{got * 1e12:+.1f} ps from the first refd edge, not within "
+                                    f"{START_CHECK * period * 1e12:.1f} ps of the {phase_err0 * 1e12:+.1f} ps "
+                                    "that the bench set (a wrong edge, sign or jump)")
+    return got
+
+
+def start_line(phase_err0, got, nearest, n):
+    """The log's line on the start: asked and got (s and fractions of the ring period),
+    and where the ring edge nearest the first refd edge (nearest, s) lies when the start
+    got lies past half a ring period (the other side)."""
+    f = n * F_REF
+    text = (f"start: asked {phase_err0 * f:+.4f} of the ring period ({phase_err0 * 1e12:+.2f} ps), got "
+            f"{got * f:+.4f} ({got * 1e12:+.2f} ps, {(got - phase_err0) * 1e12:+.2f} ps off the one asked)")
+    if abs(nearest - got) > 0.5 / f:
+        text += (f"; past half a ring period: the ring edge nearest the first refd edge lies "
+                 f"{nearest * 1e12:+.2f} ps from it, on the other side (phase_err0_ps); once the ring "
+                 "moves back inside half a period, the count of slips (by the nearest edge) holds that "
+                 "move as one slip")
+    return text
+
+
+
 def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_off_cycle=None):
     """The loop's figures: the start, the acquisition and the lock before the step at the
     lock point, lock, offset, power and spur over the last SPAN cycles, and the settling
@@ -1049,9 +1126,10 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
     if used.size == 0 or abs(used[0] - t_refd1) > 0.5 * T_REF:
         raise spice.SimulationError("the first refd edge is not where the bench placed it")
     figures["phase_err0_ps"] = off[0] * 1e12
-    if abs(off[0] - phase_err0) > START_CHECK / (n * F_REF):
-        raise spice.SimulationError(f"the ring was {off[0] * 1e12:+.1f} ps from the first refd edge, not the "
-                                    f"{phase_err0 * 1e12:+.1f} ps that the bench set")
+    got = start_got(ring, used[0], phase_err0, n)
+    figures["start_got_ps"] = got * 1e12
+    figures["start_got_frac"] = got * n * F_REF
+    print(start_line(phase_err0, got, off[0], n), flush=True)
     figures["lock_point_ps"] = lock_offset * 1e12
     figures["locked_after_step"] = figures["locked"]
     figures["lock_offset_after_ps"] = figures["lock_offset_ps"]
@@ -1134,7 +1212,7 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
     return figures, None
 
 
-FIGURES = ("start_frac", "start_ps", "natural_start_ps", "natural_start_frac", "start_jump_ps", "ren_edge",
+FIGURES = ("start_frac", "start_ps", "start_got_frac", "start_got_ps", "natural_start_ps", "natural_start_frac", "start_jump_ps", "ren_edge",
            "phase_err0_ps", "lock_point_ps", "aen_on_cycle", "aen_off_cycle", "aen_rises", "aen_falls",
            "vctl_drift_ren_mv", "logic_lock_cycle", "logic_locked_end", "realigns", "realign_states", "lol",
            "cal_err",
@@ -1159,13 +1237,38 @@ FIGURES = ("start_frac", "start_ps", "natural_start_ps", "natural_start_frac", "
            "model_carry", "model_bw_mhz", "model_pm_deg")
 
 
+# The gain code and the sampled loop model's bandwidth and phase margin at it (the loop
+# after trim): printed as figures as soon as the model stage has them (report_trim),
+# before the counts, the deck and the closed-loop run, so that every run that gets
+# past its model stage has them once, one line each, a run that fails or is cut later
+# (its start, its transient, its analysis, the time-out) too; report() leaves them out.
+TRIM_FIGURES = ("gain_code", "model_bw_mhz", "model_pm_deg")
+
+
+def report_trim(code, model_figures):
+    """Print the gain code and the loop model's model_bw_mhz and model_pm_deg at it, one
+    line each; a figure missing or not a finite number fails."""
+    values = {"gain_code": code, **{k: model_figures.get(k) for k in TRIM_FIGURES[1:]}}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not np.isfinite(value):
+            raise spice.SimulationError(f"the loop model after trim: {name} is {value!r}, not a number")
+    print(f"model: after trim, gain code {code}: the sampled loop model's bandwidth "
+          f"{values['model_bw_mhz']:.4g} MHz, phase margin {values['model_pm_deg']:.4g} degrees", flush=True)
+    for name, value in values.items():
+        spice.print_figure(name, value)
+
+
 def report(figures):
+    """Print the run's figures (FIGURES but TRIM_FIGURES, which report_trim printed)."""
     spice.print_figure("locked", figures["locked"])
     if figures["lock_ns"] is not None:
         spice.print_figure("lock_ns", figures["lock_ns"])
     else:
         print("lock_ns: not locked before the step", flush=True)
     for name in FIGURES:
+        if name in TRIM_FIGURES:
+            continue
         if name in figures:
             spice.print_figure(name, figures[name])
         else:
@@ -1292,6 +1395,7 @@ def run_loop(head, folder, n, netlist, corner):
     loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"],
                                                                  band)
     print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
+    report_trim(code, model_figures)
     counts = run_counts(loop, n, phase_err0, lock_offset, stage["aid"], edges)
     deck, t_stop, t_refd1, probes, start = loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre,
                                                      bias, phase_err0, library)

@@ -148,6 +148,26 @@ def test_a_start_elsewhere_than_the_bench_set_fails(tmp_path, bench):
         loop.analyse(tmp_path, waveforms(settled(20.0)), N, T1, {"vbn": 0.44}, bench, LOCK_OFFSET, -40e-12)
 
 
+@pytest.mark.parametrize("asked_frac, got_frac", [(+0.47, +0.528), (-0.47, -0.528), (+0.4375, +0.4585)])
+def test_a_start_that_lands_past_half_a_period_is_judged_as_the_start_it_got(tmp_path, bench, asked_frac, got_frac):
+    # the ring's edge lies got_frac of its period from the first refd edge; the bench asked asked_frac
+    got = got_frac * T_O
+    data = waveforms(settled(got / 1e-12 - LOCK_OFFSET / 1e-12))
+    figures, error = loop.analyse(tmp_path, data, N, T1, {"vbn": 0.44}, bench, LOCK_OFFSET, asked_frac * T_O,
+                                  AID_OFF_CYCLE)
+    assert error is None and figures["locked"] == 1
+    assert figures["start_got_ps"] == pytest.approx(got / 1e-12, abs=0.2)
+    assert figures["start_got_frac"] == pytest.approx(got_frac, abs=0.002)
+    if abs(got_frac) > 0.5:
+        # the ring edge nearest refd is the other side's, and the ring's move back inside
+        # half a period is counted as one slip by the nearest edge
+        assert figures["phase_err0_ps"] == pytest.approx((got - np.sign(got) * T_O) / 1e-12, abs=0.2)
+        assert figures["slips_before_step"] == 1 and figures["slips_net"] == np.sign(got)
+    else:
+        assert figures["phase_err0_ps"] == figures["start_got_ps"]
+        assert figures["slips"] == 0
+
+
 def test_a_run_cut_short_fails(tmp_path, bench):
     data = waveforms(settled(20.0))
     keep = data["time"] < T1 + 9 * T_REF
