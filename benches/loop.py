@@ -306,6 +306,7 @@ PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2
 T_SETTLE = 3e-9
 BIAS_TOL = 2e-3
 BIAS_NODES = ("vbn", "vbp", "xibias.nb", "xibias.pb", "xibias.ns")
+BIAS_DECK = "loop_bias_op"   # bias_point's deck and log in the run folder (not the model stage's bias_op)
 
 
 def bits(value, count):
@@ -460,6 +461,9 @@ def bias_point(folder, head):
 
     Its outputs drive only gates at the top, so this is also its point in the whole
     IP (the window bench found vbn the same both ways at tt, benches/window.sp).
+    The deck is BIAS_DECK.sp: the model stage's own bias deck (model_bench.bias_state,
+    for its pump deck's .nodeset, with its options and every inner node) is bias_op.sp
+    in the same folder, which wrote over this one's deck and log while both had that name.
     """
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "xibias vdd vbn vbp vdd vss ibias",
             ".options rshunt=1e12", ".control", "op"]
@@ -467,9 +471,9 @@ def bias_point(folder, head):
     for k, name in enumerate(nodes):
         body += [f"let bias{k} = v({name})", f"echo \"bias {name} = $&bias{k}\""]
     body += ["quit", ".endc", ".end"]
-    deck = folder / "bias_op.sp"
+    deck = folder / f"{BIAS_DECK}.sp"
     deck.write_text(head + "\n".join(body) + "\n")
-    text = spice.run(deck, folder / "bias_op.log")
+    text = spice.run(deck, folder / f"{BIAS_DECK}.log")
     values = {}
     for name in nodes:
         found = [line.split("=", 1)[1].strip() for line in text.splitlines()

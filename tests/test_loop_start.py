@@ -288,3 +288,27 @@ def test_a_run_that_fails_after_its_model_stage_has_printed_the_trim_figures(mon
         loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "tt")
     lines = figure_lines(capsys.readouterr().out)
     assert lines == [("gain_code", "11"), ("model_bw_mhz", "5.169"), ("model_pm_deg", "61.53")]
+
+
+# ---------------------------------------------------------------- the bias deck's name
+
+def test_the_bias_point_has_a_deck_of_its_own(tmp_path, monkeypatch):
+    # the model stage's bias_state writes bias_op.sp and bias_op.log in the same folder
+    ran = []
+
+    def fake_run(deck, log):
+        ran.append((deck.name, log.name))
+        return "\n".join(f"bias {name} = {0.44 if name == 'vbn' else 0.3}" for name in loop.BIAS_NODES)
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    values = loop.bias_point(tmp_path, "* head\n")
+    assert ran == [("loop_bias_op.sp", "loop_bias_op.log")]
+    assert (tmp_path / "loop_bias_op.sp").is_file() and not (tmp_path / "bias_op.sp").exists()
+    assert values["vbn"] == 0.44 and values["xibias.ns"] == 0.3
+
+
+def test_a_bias_point_that_printed_no_value_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "run", lambda deck, log: "bias vbn = 0.44\n")
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    with pytest.raises(spice.SimulationError):
+        loop.bias_point(tmp_path, "* head\n")
