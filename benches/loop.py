@@ -120,8 +120,8 @@ printed CI's figures exactly.
    the preset's to the ps, and a start asked near half a period may land past it,
    where the nearest edge is the one before or after, on the other side; the run
    goes on from the start it got, docs/failures/loop-start-past-half-period.md), and
-   fails if the logic raised ren elsewhere than in its probe run. From refd edge STEP_CYCLE (counted
-   from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
+   fails if the logic raised ren elsewhere than in its probe run. From refd edge
+   STEP_CYCLE (counted from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
    the reference phase step, with the aid pump off if the logic has locked by then.
    The run ends CYCLES reference cycles after the first paired edge. STEP_CYCLE and
    CYCLES are set before the transient from the sampled loop model with this run's
@@ -1094,7 +1094,6 @@ def start_line(phase_err0, got, nearest, n):
     return text
 
 
-
 def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_off_cycle=None):
     """The loop's figures: the start, the acquisition and the lock before the step at the
     lock point, lock, offset, power and spur over the last SPAN cycles, and the settling
@@ -1216,8 +1215,9 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
     return figures, None
 
 
-FIGURES = ("start_frac", "start_ps", "start_got_frac", "start_got_ps", "natural_start_ps", "natural_start_frac", "start_jump_ps", "ren_edge",
-           "phase_err0_ps", "lock_point_ps", "aen_on_cycle", "aen_off_cycle", "aen_rises", "aen_falls",
+FIGURES = ("start_frac", "start_ps", "start_got_frac", "start_got_ps", "natural_start_ps", "natural_start_frac",
+           "start_jump_ps", "ren_edge", "phase_err0_ps", "lock_point_ps", "aen_on_cycle", "aen_off_cycle",
+           "aen_rises", "aen_falls",
            "vctl_drift_ren_mv", "logic_lock_cycle", "logic_locked_end", "realigns", "realign_states", "lol",
            "cal_err",
            "locked_before_step", "lock_cycle", "lock_offset_before_ps", "lock_worst_before_ps",
