@@ -12,10 +12,16 @@ then runs the model, one run a case:
     cold start with band search and gain trim, lock, the logic's choices against the
     model's own truths (band nearest the channel, gain code, kept precharge code),
     a 20 ps reference phase step, then bench loop's 30 ps step, tracked in lock (no
-    lol, no realign, no re-arm, ren and den high throughout), standby and wake (no
+    lol, no realign, no re-arm, ren and den high throughout), then a step past the
+    aid path's dead zone (20 ps beyond its nearer side from the locked phase error:
+    at least one cycle with an aid pulse, no restart, ren and den high throughout,
+    lock and within 10 ps at the end, tracked or re-armed), standby and wake (no
     band search), the register block, a loss of lock (a 2 % step of the ring's
-    frequency: lol) and its relock, a stopped divider in lock (the count test:
-    lol and a restart before the aid pump goes on) and its relock, the KCNT,
+    frequency: lol and a re-arm, with no restart and ren and den high until the
+    relock) and its relock, a stopped divider in lock (the count test:
+    lol and a restart before the aid pump goes on) and its relock, a stopped
+    divider in an ordinary acquisition after that restart (the stall test: a
+    restart within DIV_STALL + 3 cycles) and its relock, the KCNT,
     realign, LOCK_WIN and PRE_ACQ registers, a start with CTRL.bypass and forced codes
     (the calibration's band, the gain and precharge codes next to the calibration's;
     no band search, no trim, ring and divider stopped until S_RESTART ends, the codes
@@ -38,7 +44,8 @@ then runs the model, one run a case:
     once REALIGN_MAX realigns are spent, then out by a CHAN write to a lock;
   - scenario lolcount (nominal set, channel 24): after the cold start's lock, pulses
     injected in lock until a loss of lock (the persistence test), then none until the
-    relock; then a long clean lock, after which REALIGNS reads 0; then losses again
+    relock; then lock held, REALIGNS one less after each 256-cycle window of it (the
+    decay), until it reads 0; then losses again
     and again: each a re-arm with ring and divider running, counted as an event, and
     the loss after REALIGN_MAX is S_ERR (from S_LOCK, lol and cal_err set); then out
     by a CHAN write to a lock;
@@ -46,7 +53,7 @@ then runs the model, one run a case:
     pen low (the precharge off), S_ERR and cal_err kept, and pen high again without it;
   - in every scenario, REALIGNS checked in every cycle against the events (S_REALIGN
     entries and re-arms from S_LOCK) since the latest acquisition began after
-    S_RESTART or the latest CLEAN_LOCK clean cycles of lock;
+    S_RESTART, less one for each FREQ_WIN window of lock with the div count exact;
   - a garbled parameter file, which the model must refuse.
 Each check of a run prints `CHECK name PASS|FAIL detail`; every check of EXPECTED
 must appear in its run (a run that ends early fails the checks it did not reach).
@@ -92,10 +99,12 @@ ACQUISITIONS = ["cold", "wake", "lol", "divstop", "bypass", "hold", "recal"]   #
 EXPECTED = {
     "full": ["reset_outputs_safe", "band_nearest", "gain_code", "prechg_code",
              "locked_aid_off", "locked_status", "phase_step_keeps_lock", "phase_step_captured",
+             "phase_step_past_dead_zone",
              "standby_outputs", "wake_no_band_search",
              "reg_id", "reg_band", "reg_gain", "reg_status", "reg_chan_range",
              "reg_kcnt", "reg_realign", "reg_timing_defaults",
              "lol_detected", "lol_relock", "lol_sticky", "lol_clear", "lol_div_stopped",
+             "acq_div_stopped",
              "bypass_start",
              "bypass_stopped", "bypass_codes", "bypass_hold",
              "reg_timing_short", "override_band", "override_release", "override_gain",
@@ -115,7 +124,7 @@ EXPECTED = {
                  "model_assertions"],
 }
 # Every scenario but basic checks that REALIGNS counts every event (S_REALIGN, re-arm from
-# lock) since the latest acquisition began after S_RESTART or the latest long clean lock.
+# lock) since the latest acquisition began after S_RESTART, less the decay's windows of lock.
 for _names in EXPECTED.values():
     _names.insert(_names.index("model_assertions"), "realigns_counted")
 

@@ -243,27 +243,35 @@ module eclap_model_top;
   bit restarted = 0;
   int lol_restarts = 0;        // losses of lock that went to S_REALIGN (the count test)
   int lol_rearms = 0;          // losses of lock re-armed in S_ACQ (the persistence test)
-  int clears = 0;              // clears after CLEAN_LOCK clean cycles of lock
-  int clean_m = 0;             // clean cycles of lock, as the sequencer counts them
-  bit ev_prev = 0;             // a pulse strobe (upd or dnd) in the cycle before this edge
+  int clears = 0;              // events taken off by the decay (windows of lock, below)
+  int dec_n = 0;               // cycles of the decay's window, as the sequencer counts them
+  int dec_c0 = 0;              // the synchronised div count when it opened
+  int dc_prev = 0;             // the synchronised div count before this edge
   int run_len = 0;
   state_t st_prev = S_IDLE, err_from = S_IDLE;
   always @(posedge ref_buf) begin
     #(1.0);
     if (acq_on) acq_cycles++;
-    // clean cycles of lock: a cycle in S_LOCK with no strobe counts one, a strobe
-    // starts again, entering S_LOCK starts at 0; CLEAN_LOCK of them clear the count
+    // the decay: windows of FREQ_WIN cycles from each entry to S_LOCK on; a window that
+    // ends with the sequencer still in S_LOCK and the synchronised div count exactly
+    // FREQ_WIN over it takes one event off (the count taken before each edge, as the
+    // sequencer takes it)
     if (u_ctrl.u_seq.state == S_LOCK && st_prev == S_LOCK) begin
-      if (ev_prev) clean_m = 0;
-      else if (clean_m == CLEAN_LOCK - 1) begin
-        clean_m = CLEAN_LOCK;
-        events = 0;
-        clears++;
-      end else if (clean_m != CLEAN_LOCK) clean_m++;
+      if (dec_n == FREQ_WIN) begin
+        if (((dc_prev - dec_c0) & ((1 << CNT_W) - 1)) == FREQ_WIN && events > 0) begin
+          events--;
+          clears++;
+        end
+        dec_c0 = dc_prev;
+        dec_n = 1;
+      end else begin
+        dec_n++;
+      end
     end else if (u_ctrl.u_seq.state == S_LOCK) begin
-      clean_m = 0;
+      dec_c0 = dc_prev;
+      dec_n = 1;
     end
-    ev_prev = u_ctrl.up_ev || u_ctrl.dn_ev;
+    dc_prev = int'(u_ctrl.dcount);
     if (u_ctrl.u_seq.state == st_prev) begin
       run_len++;
     end else begin
@@ -294,8 +302,8 @@ module eclap_model_top;
       st_prev = u_ctrl.u_seq.state;
     end
     // REALIGNS counts every S_REALIGN (slips, S_ARMs without a divider edge, losses of
-    // frequency, fights in a re-armed acquisition) and every re-arm from S_LOCK since the
-    // latest acquisition began after S_RESTART or the latest CLEAN_LOCK clean cycles of lock
+    // frequency by the count or the stall test) and every re-arm from S_LOCK since the
+    // latest acquisition began after S_RESTART, less one for each window of the decay
     if (restarted && int'(u_ctrl.u_seq.realigns) != events)
       realign_off++;
   end
@@ -521,10 +529,12 @@ module eclap_model_top;
         if (scenario == "full") run_phase_step(STEP_PS);
         else if (step_ps != 0.0) run_phase_step(step_ps);
         if (scenario == "full") run_phase_step_captured();
+        if (scenario == "full") run_phase_step_past_dz();
         run_standby_wake();
         if (scenario == "full") run_registers();
         if (scenario == "full") run_loss_of_lock();
         if (scenario == "full") run_div_stop();
+        if (scenario == "full") run_div_stop_acq();
         if (scenario == "full") run_bypass_and_overrides();
         if (scenario == "full") run_standby_in_calibration();
       end
@@ -536,7 +546,7 @@ module eclap_model_top;
             $sformatf("%0d of %0d rises of aen before a div edge since den rose",
                       aen_before_div, aen_rises));
       check("realigns_counted", (restarted || scenario == "calerr") && realign_off == 0,
-            $sformatf("REALIGNS off the events since the latest S_RESTART or clean lock in %0d cycles (%0d S_REALIGN entries, %0d of them from S_LOCK; %0d re-arms from S_LOCK; %0d clears after a clean lock)",
+            $sformatf("REALIGNS off the events since the latest S_RESTART, less the decay, in %0d cycles (%0d S_REALIGN entries, %0d of them from S_LOCK; %0d re-arms from S_LOCK; %0d taken off by windows of lock)",
                       realign_off, realign_entries, lol_restarts, lol_rearms, clears));
       check("model_assertions", n_assert == 0, $sformatf("%0d failed", n_assert));
     end
@@ -636,6 +646,58 @@ module eclap_model_top;
                     sa >= 0.0, pulses));
   endtask
 
+  // a reference phase step past the aid path's dead zone: from the locked phase error
+  // dt (the ring edge nearest refd less refd, the divider's trigger edge in lock), the
+  // step that puts the aid PFD's offset DZ_PAST_PS beyond the nearer side of its dead
+  // zone (dead_zone_s for upd, dead_zone_dn_s for dnd; a later reference, a positive
+  // step, makes the divider early: dnd), so that the first cycles after it pulse. A
+  // phase hit restarts nothing: ren and den high in every cycle of the span and no
+  // S_REALIGN; at least one cycle with an aid pulse; the loop in lock at the end and
+  // within 10 ps. It may be tracked in lock or re-armed by the persistence test (lol,
+  // then cleared here); which is printed. The step is also printed: at N = 24 and 28
+  // it is past half a ring period in the sets whose dead zone is 78 ps or more, so the
+  // main loop takes the neighbouring ring edge and the aid loop must win it back
+  localparam real DZ_PAST_PS = 20.0;
+  task automatic run_phase_step_past_dz();
+    real sa, vm, dz_up, dz_dn, o0, need_up, need_dn, step;
+    int lost_s, stopped, left, pulses, e0, r0;
+    bit lol0;
+    dz_up = need("dead_zone_s") * 1e12;
+    dz_dn = opt("dead_zone_dn_s", need("dead_zone_s")) * 1e12;
+    o0 = dt_ps;
+    need_dn = dz_dn + o0;        // a later reference moves the offset from o0 down
+    need_up = dz_up - o0;
+    step = (need_dn <= need_up) ? need_dn + DZ_PAST_PS : -(need_up + DZ_PAST_PS);
+    e0 = realign_entries;
+    r0 = lol_rearms;
+    lol0 = lol;
+    stopped = 0;
+    left = 0;
+    pulses = 0;
+    fork
+      begin : watch_dz
+        forever begin
+          @(posedge ref_buf);
+          #(1.0);
+          if (!ren || !den) stopped++;
+          if (u_ctrl.u_seq.state != S_LOCK) left++;
+          if (u_ctrl.up_ev || u_ctrl.dn_ev) pulses++;
+        end
+      end
+    join_none
+    ref_delay = ref_delay + step;
+    watch(HOLD_PS, sa, lost_s, vm);
+    disable watch_dz;
+    check("phase_step_past_dead_zone", !lol0 && pulses > 0 && stopped == 0 &&
+                                       realign_entries == e0 && lock && sa >= 0.0,
+          $sformatf("a %.1f ps step (dt %.1f ps in lock, dead zone %.0f up / %.0f down ps): %0d cycles with an aid pulse, %0d with ren or den low, %0d S_REALIGN; %s (%0d cycles out of S_LOCK, lol %b); lock %b and within %.0f ps %b at the end",
+                    step, o0, dz_up, dz_dn, pulses, stopped, realign_entries - e0,
+                    lol_rearms > r0 ? "re-armed" : "tracked in lock", left, lol, lock,
+                    WITHIN_PS, sa >= 0.0));
+    reg_write(A_STATUS, 8'h02);
+    @(posedge ref_buf);
+  endtask
+
   task automatic run_standby_wake();
     int changed_band, band_search;
     real sa, vm;
@@ -716,14 +778,29 @@ module eclap_model_top;
     check("reg_chan_range", m == 5'(chan) && lock, $sformatf("m = %0d after writing 31", m));
   endtask
 
+  // a loss of lock (the ring's frequency stepped by FSTEP in lock): lol, and the
+  // persistence test's answer, a re-arm (S_LOCK to S_ACQ, aen high) with no restart:
+  // ren and den high in every cycle and no S_REALIGN from the step to the relock
+  // (lol_detected); then the relock, within 10 ps to the end of the span (lol_relock)
   task automatic run_loss_of_lock();
     real t0_lol, sa, vm;
-    int h, lost_l, rearms0, restarts0, e0;
-    logic saw_aen;
+    int h, lost_l, rearms0, restarts0, e0, stopped, rearms_d, restarts_d, realigns_d;
+    logic saw_aen, lol0;
     t0_lol = $realtime;
     rearms0 = lol_rearms;
     restarts0 = lol_restarts;
     e0 = realign_entries;
+    lol0 = lol;
+    stopped = 0;
+    fork
+      begin : watch_lol
+        forever begin
+          @(posedge ref_buf);
+          #(1.0);
+          if (!ren || !den) stopped++;
+        end
+      end
+    join_none
     f_scale = FSTEP;
     saw_aen = 0;
     h = 0;
@@ -733,17 +810,28 @@ module eclap_model_top;
       if (lol) h = 1;
       if (h && saw_aen) break;
     end
-    check("lol_detected", h == 1 && saw_aen,
-          $sformatf("lol %b, aen rose %b, %.3f us after a %.0f %% step (%0d re-arm and %0d restart from S_LOCK)",
-                    lol, saw_aen, ($realtime - t0_lol) / 1e6, (FSTEP - 1.0) * 100.0,
-                    lol_rearms - rearms0, lol_restarts - restarts0));
-    wait_lock(RELOCK_MAX_PS, h);
+    if (h == 1 && saw_aen) wait_lock(RELOCK_MAX_PS, h);
+    else h = 0;
+    disable watch_lol;
+    rearms_d = lol_rearms - rearms0;
+    restarts_d = lol_restarts - restarts0;
+    realigns_d = realign_entries - e0;
+    check("lol_detected", !lol0 && lol && saw_aen && rearms_d >= 1 && restarts_d == 0 &&
+                          realigns_d == 0 && stopped == 0 && h == 1,
+          $sformatf("lol %b (before the step %b), aen rose %b, after a %.0f %% step %0d re-arm and %0d restart from S_LOCK, %0d S_REALIGN and %0d cycles with ren or den low until the relock (%b, %.3f us after the step)",
+                    lol, lol0, saw_aen, (FSTEP - 1.0) * 100.0, rearms_d, restarts_d,
+                    realigns_d, stopped, h == 1, ($realtime - t0_lol) / 1e6));
     if (h == 1) report_realigns("lol");
+    sa = -1.0;
+    lost_l = -1;
     if (h == 1) watch(HOLD_PS, sa, lost_l, vm);
     check("lol_relock", h == 1 && sa >= 0.0 && lost_l == 0 && b == b_lock,
           $sformatf("lock %b, within %.0f ps %b, band %0d (was %0d); %0d re-arm, %0d S_REALIGN on the way (%0d from S_LOCK)",
                     lock, WITHIN_PS, sa >= 0.0, b, b_lock, lol_rearms - rearms0,
                     realign_entries - e0, lol_restarts - restarts0));
+    // no relock: wait for the lock of what followed (a re-armed acquisition's time-out
+    // starts a calibration), so that the cases after this one start from lock
+    if (h != 1) wait_lock(COLD_MAX_PS, h);
     check("lol_sticky", lol, "lol stays set after relock");
     reg_write(A_STATUS, 8'h02);
     @(posedge ref_buf);
@@ -785,6 +873,62 @@ module eclap_model_top;
           $sformatf("den low %0d cycles after the divider stopped (%0d with aen high), %0d restart and %0d re-arm from S_LOCK, lol %b; relock %b, within %.0f ps %b, lock low in %0d cycles",
                     n, aen_on, lol_restarts - restarts0, lol_rearms - rearms0, lol, h == 1,
                     WITHIN_PS, sa >= 0.0, lost_d));
+    reg_write(A_STATUS, 8'h02);
+  endtask
+
+  // a stopped divider in an acquisition after a restart: the divider stopped in lock
+  // (the count test's restart, as above), then, once the sequencer has come through
+  // S_REALIGN and S_ARM into S_ACQ (an ordinary acquisition, with no count test) and
+  // has spent 4 cycles there with aen high, stopped again: the stall test must restart
+  // ring and divider (den low) within DIV_STALL + 3 cycles of the stop (DIV_STALL
+  // cycles with no count, after the synchroniser's two and the edge that sees it),
+  // then the relock, within 10 ps to the end of the span watched
+  task automatic run_div_stop_acq();
+    int n, k, h, lost_d, aen_on, e0;
+    real sa, vm;
+    bit in_acq;
+    @(posedge ref_buf);
+    #(1.0);
+    div_stuck = 1'b1;
+    k = 0;
+    while (div_stuck && k < 64) begin
+      @(posedge ref_buf);
+      #(1.0);
+      k++;
+    end
+    // through S_REALIGN and S_ARM into S_ACQ, then 4 cycles of it
+    k = 0;
+    while (u_ctrl.u_seq.state != S_ACQ && k < 64) begin
+      @(posedge ref_buf);
+      #(1.0);
+      k++;
+    end
+    repeat (4) @(posedge ref_buf);
+    #(1.0);
+    in_acq = (u_ctrl.u_seq.state == S_ACQ) && aen && !div_stuck && !u_ctrl.u_seq.rearmed;
+    e0 = realign_entries;
+    n = 0;
+    aen_on = 0;
+    if (in_acq) begin
+      div_stuck = 1'b1;
+      while (div_stuck && n < 64) begin
+        @(posedge ref_buf);
+        #(1.0);
+        n++;
+        if (aen) aen_on++;
+      end
+    end
+    repeat (2) @(posedge ref_buf);
+    h = 0;
+    sa = -1.0;
+    lost_d = -1;
+    if (in_acq && !div_stuck) wait_lock(RELOCK_MAX_PS, h);
+    if (h == 1) watch(HOLD_PS, sa, lost_d, vm);
+    check("acq_div_stopped", in_acq && !div_stuck && n <= DIV_STALL + 3 &&
+                             realign_entries > e0 && h == 1 && sa >= 0.0 && lost_d == 0,
+          $sformatf("in an ordinary S_ACQ after a restart %b; den low %0d cycles after the divider stopped (bound %0d; %0d with aen high), %0d S_REALIGN; relock %b, within %.0f ps %b, lock low in %0d cycles",
+                    in_acq, n, DIV_STALL + 3, aen_on, realign_entries - e0, h == 1, WITHIN_PS,
+                    sa >= 0.0, lost_d));
     reg_write(A_STATUS, 8'h02);
   endtask
 
@@ -1174,15 +1318,16 @@ module eclap_model_top;
 
   // Losses of lock by the persistence test, made by pulses injected into the logic's
   // upd input (the loop itself stays locked). First one loss and its relock, then lock
-  // held with no pulse: REALIGNS keeps its count through CLEAN_LOCK - 16 cycles of lock
-  // and reads 0 by CLEAN_LOCK + 16 (realigns_cleared). Then losses one after another,
+  // held: REALIGNS keeps its count through FREQ_WIN - 16 cycles of lock, reads one less
+  // by FREQ_WIN + 16 and 0 once as many windows as it held have passed (the decay;
+  // realigns_cleared). Then losses one after another,
   // each after 8 cycles of lock: each is a re-arm (S_LOCK to S_ACQ, ren and den high
   // throughout, no S_REALIGN from S_LOCK) and counts one, so that the REALIGN_MAX + 1-th
   // loss, or sooner if a relock took realigns of its own, is S_ERR from S_LOCK, with
   // lol and cal_err (lol_cycles_bound)
   task automatic run_lolcount(input int how_cold);
     logic [7:0] hi;
-    int h, losses, r_prev, r1, r_mid, grew, rearms0, restarts0, stopped;
+    int h, losses, r_prev, r1, r_mid, r_one, grew, rearms0, restarts0, stopped;
     bit ok, lost;
     if (how_cold != 1) begin
       check("realigns_cleared", 0, how_cold == 2 ? "cal_err set at the cold start" :
@@ -1197,16 +1342,22 @@ module eclap_model_top;
     r1 = realigns_at_lock;
     r_mid = -1;
     hi = '1;
+    r_one = -1;
     if (h == 1) begin
-      repeat (CLEAN_LOCK - 16) @(posedge ref_buf);
+      repeat (FREQ_WIN - 16) @(posedge ref_buf);
       reg_read(A_KCNT_HI, hi);
       r_mid = int'(hi[7:4]);
       repeat (32) @(posedge ref_buf);
       reg_read(A_KCNT_HI, hi);
+      r_one = int'(hi[7:4]);
+      if (r1 > 1) repeat ((r1 - 1) * FREQ_WIN) @(posedge ref_buf);
+      reg_read(A_KCNT_HI, hi);
     end
-    check("realigns_cleared", lost && h == 1 && lock && r1 >= 1 && r_mid == r1 && hi[7:4] == 4'd0,
-          $sformatf("loss %b, relock %b; REALIGNS %0d at the relock, %0d after %0d cycles of lock, %0d after %0d (CLEAN_LOCK %0d)",
-                    lost, h == 1, r1, r_mid, CLEAN_LOCK - 16, hi[7:4], CLEAN_LOCK + 16, CLEAN_LOCK));
+    check("realigns_cleared", lost && h == 1 && lock && r1 >= 1 && r_mid == r1 &&
+                              r_one == r1 - 1 && hi[7:4] == 4'd0,
+          $sformatf("loss %b, relock %b; REALIGNS %0d at the relock, %0d after %0d cycles of lock, %0d after %0d, %0d after %0d (one less a window of FREQ_WIN %0d)",
+                    lost, h == 1, r1, r_mid, FREQ_WIN - 16, r_one, FREQ_WIN + 16, hi[7:4],
+                    (r1 > 1 ? r1 - 1 : 0) * FREQ_WIN + FREQ_WIN + 16, FREQ_WIN));
     if (h != 1 || !lock) begin
       check("lol_cycles_bound", 0, "no lock before the losses");
       return;

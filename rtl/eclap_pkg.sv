@@ -249,13 +249,18 @@ package eclap_pkg;
   //  - persistence (a phase hit not taken back, or a drift): upd/dnd pulses in at
   //    least LOL_PULSES of the last LOL_SPAN reference cycles, a sliding record of
   //    cycles. Answer: lol, and the aid path re-armed (aen high, S_ACQ) with ring and
-  //    divider running: the loop tracks the hit, nothing is restarted.
+  //    divider running: the loop tracks the hit, nothing is restarted, and nothing
+  //    that follows from the persistence record alone restarts them later.
   //  - count (a confirmed loss of frequency): the div count since a frequency window
   //    opened off the cycles since then by FREQ_TOL or more, judged in every cycle;
-  //    the window reopens every FREQ_WIN cycles. Answer: lol, and ring and divider
-  //    restarted together (S_REALIGN, as a slip), the aid pump on through S_ARM.
-  // Both run in S_LOCK and on through an acquisition re-armed from it; the count test
-  // wins when both fire in one cycle.
+  //    the window reopens every FREQ_WIN cycles; or no div count at all for DIV_STALL
+  //    cycles (the stall test, below). Answer: lol, and ring and divider restarted
+  //    together (S_REALIGN, as a slip), the aid pump on through S_ARM.
+  // The count test runs in S_LOCK and on through an acquisition re-armed from it, the
+  // stall test in every acquisition and in S_LOCK; a count or stall test wins when it
+  // fires in the same cycle as the persistence test. These two are the only ways from
+  // lock to a restart of ring and divider; the one other way out of a re-armed
+  // acquisition is its time-out (ACQ_MAX: a new calibration, with lol).
   // LOL_PULSES of LOL_SPAN (8 of 16): in lock the error lies inside the aid path's
   // dead zone and no cycle pulses. A phase hit that the main loop captures pulses only
   // while its error lies beyond the dead zone, in its first cycles: bench loop's 30 ps
@@ -292,34 +297,55 @@ package eclap_pkg;
   // window.
   localparam int FREQ_WIN   = 256;
   localparam int FREQ_TOL   = 2;
-  // REARM_FIGHT (64): in an acquisition re-armed from lock the slip test of S_ACQ is
-  // off (with LOCK_WIN = 4 it would take 2 cycles with a pulse in each of two windows
-  // of 4, which a captured hit's pulses can give). A fight there is the persistence
-  // record at LOL_PULSES of LOL_SPAN or more in REARM_FIGHT cycles in a row: the main
-  // loop holds a ring edge other than the divider's trigger edge (after a hit beyond its
-  // capture, or after a loss of frequency that the count test has not yet confirmed,
-  // when the divider has slipped ring periods against the main loop's edge), and ring
-  // and divider are restarted (S_REALIGN). 64 is the span that the slip test takes at
-  // the product's window (SLIP_WINS x LOCK_WIN), about eight time constants of the main
-  // loop: a captured hit's pulses are over long before. The 2 % step's re-arm ends in
-  // this restart in every full run of bench logic (run named above); with the test
-  // lengthened to 1000 cycles (and LOL_PULSES 12; scratch build of the working tree
-  // after commit d06b474) 18 of the 21 full runs of the seven synthetic sets stayed in
-  // the fight until it, and set repaired_apd's three relocked in 0.90 to 1.28 us.
-  localparam int REARM_FIGHT = 64;
-  // CLEAN_LOCK (256): after 256 cycles in a row in S_LOCK with no upd/dnd pulse
-  // (1.024 us, about 30 time constants of the main loop, four times the span of the
-  // lock test at the product's window) the realign count (register KCNT_HI [7:4]) is
-  // cleared, so that REALIGN_MAX bounds recent trouble: restarts and re-arms that
-  // follow one another with no clean microsecond of lock between them.
-  localparam int CLEAN_LOCK = 256;
+  // DIV_STALL (3): the stall test, judged in every cycle of S_ACQ (every acquisition:
+  // after S_RESTART, after S_REALIGN, re-armed from lock) and of S_LOCK: the
+  // synchronised div count unchanged in DIV_STALL cycles in a row is a stopped divider
+  // or ring (the divider counts the ring's edges), a confirmed loss of frequency; the
+  // answer is S_REALIGN (ring and divider restarted together, the aid pump off until
+  // S_ARM sees the divider's first edge), counted as an event; with lol if the
+  // acquisition was re-armed from lock or the state is S_LOCK. An ordinary acquisition
+  // has no count test (its frequency is not yet right), so without this test a divider
+  // stopped there left the aid pump on for ACQ_MAX cycles. A running divider's count
+  // shows a change at the first or second ref_buf edge after each div edge (an edge
+  // next to a ref_buf edge is taken on either side), so with a div period below two
+  // reference periods (a ring above half the channel's frequency, far beyond what any
+  // acquisition swings: the band search puts the channel inside the chosen band's
+  // window) no more than 2 cycles in a row show no change; 3 is the least that no
+  // running divider gives. A stopped divider is restarted DIV_STALL + 3 edges after it
+  // stopped at most (its last edge's two in the synchroniser, then the edge that
+  // acts); all that time the aid pump runs (aen high) against refd alone and pumps up:
+  // with set bench_tt28's aid pump vctl rose from 0.27 V to 0.71 V in those cycles, out
+  // of the control window for a moment (the logic bench's acq_div_stopped case; run
+  // named in the design notes' loss-of-lock section), and no count test can act sooner
+  // than the synchroniser lets it. In S_LOCK the count test sees a stopped divider
+  // first (about four cycles) with the aid pump off. Elsewhere the time a ring and a
+  // divider run is bounded too: S_ARM by ARM_CYCLES; a calibration (S_PRE0 to S_PCODE)
+  // by its own length, where a stopped divider counts 0 in every window and the
+  // trim's dC below KCNT_MIN is S_ERR.
+  localparam int DIV_STALL = 3;
+  // Decay of the event count (register KCNT_HI [7:4], REALIGN_MAX below): each
+  // frequency window (FREQ_WIN, 256 cycles, 1.024 us) that ends in S_LOCK with the div
+  // count exactly FREQ_WIN, the lock test's own criterion of a right frequency, takes
+  // one event off the count, whatever pulses the window held below the persistence
+  // test's LOL_PULSES. The windows restart at each entry to S_LOCK, so a window that
+  // ends in S_LOCK lies wholly in lock. So the count reaches REALIGN_MAX only while
+  // events come faster than one in each 1.024 us of lock: lock, loss and relock that
+  // cycle for ever still end in S_ERR, but sporadic losses with lock between them, or a
+  // lock that pulses now and then (up to 7 cycles with a pulse in 16) but keeps its
+  // count, decay. The former rule (the count cleared only after 256 cycles of lock with
+  // no pulse at all) let such a lock hold its count for ever and walk it to S_ERR.
+  // FREQ_WIN serves as the window since the count test keeps it already (no counter
+  // more); one event per window is the rate that a lock as long as the count test's
+  // window can bear, about four times the lock test's two windows at the product's
+  // LOCK_WIN.
   // Acquisition that has not locked after ACQ_MAX cycles (16 us) fails: cal_err on the
   // first acquisition after calibration, a new calibration after a loss of lock.
   // ACQ_MAX (4000): the 12-bit timer's largest round count (4095 at most). It lies far
   // above what an acquisition needs: the logic bench's relocks take 89 to 241 cycles
   // (0.354 to 0.962 us, model), and REALIGN_MAX realigns add at most 8 x (2 + 8 + 2 x 32)
-  // = 592 cycles (RESTART_CYCLES, ARM_CYCLES and two windows each), about 830 in all (a
-  // re-arm from lock, at most REARM_FIGHT + 2 x 32 before its restart or its lock);
+  // = 592 cycles (RESTART_CYCLES, ARM_CYCLES and two windows each), about 830 in all;
+  // a re-arm from lock has no restart of its own, so its acquisition ends in lock, in a
+  // restart by the count or stall test, or in this time-out (a new calibration, lol);
   // and 16 us is past the cold start's limit of 10 us, so an acquisition that reaches it
   // has failed the specification in any case. A smaller bound (1000 cycles, 4 us) would
   // report cal_err sooner; none is needed by the loop, and no run has tried one.
@@ -351,7 +377,9 @@ package eclap_pkg;
   // 31, 32 or 33) but SLIP_PULSES upd/dnd pulses or more (the divider's trigger edge is
   // not the ring edge nearest refd, so the aid loop holds the main loop off its lock
   // point): ring and divider are stopped for RESTART_CYCLES and restarted in step
-  // (S_REALIGN). Not in an acquisition re-armed from lock (REARM_FIGHT there).
+  // (S_REALIGN). Only in an acquisition that began after S_RESTART or S_REALIGN, not
+  // in one re-armed from lock: there a standing fight is left to the aid loop, which
+  // must win it (the design notes' start of the aid path), and to ACQ_MAX.
   localparam int SLIP_WINS = 2;
   // ... and a window holds at least SLIP_PULSES cycles with a pulse (a standing fight
   // pulses in most cycles; a pulse or two left from the pull-in is no slip). SLIP_PULSES
@@ -368,13 +396,14 @@ package eclap_pkg;
   // pulse every cycle, the far side of it).
   localparam int SLIP_PULSES = 12;
   // REALIGN_MAX (8): the acquisition's trouble events (register KCNT_HI [7:4]): each
-  // S_REALIGN (a slip, an S_ARM without a divider edge, a confirmed loss of frequency,
-  // a fight in a re-armed acquisition) and each re-arm from lock by the persistence
-  // test. The count is cleared when an acquisition starts after S_RESTART (calibration,
-  // bypass start, wake) and after CLEAN_LOCK clean cycles of lock; the event after
-  // REALIGN_MAX is a failure (S_ERR, cal_err), so that lock, loss and relock can't cycle
-  // for ever without a clean microsecond of lock between them. The logic bench's
-  // acquisitions take 0 to 5 (model, run named under lock detection above).
+  // S_REALIGN (a slip, an S_ARM without a divider edge, a confirmed loss of frequency
+  // by the count or the stall test) and each re-arm from lock by the persistence test.
+  // The count is cleared when an acquisition starts after S_RESTART (calibration,
+  // bypass start, wake) and falls by one with each frequency window of lock with the
+  // count exact (the decay above); the event after REALIGN_MAX is a failure
+  // (S_ERR, cal_err), so that lock, loss and relock can't cycle for ever faster than
+  // one event in each 1.024 us of lock. The logic bench's acquisitions take 0 to 5
+  // (model, run named under lock detection above).
   localparam int REALIGN_MAX = 8;
   // S_ARM: the aid pump is turned on (aen) only once the synchronised div count shows
   // the divider's first edge after den rose; if none comes within ARM_CYCLES (a

@@ -187,8 +187,7 @@ module eclap_seq
   localparam int EV_W = 8;  // cycles with a pulse counted in a window (saturating)
   localparam int HN_W = $clog2(LOL_SPAN + 1);     // cycles with a pulse in the record
   localparam int FW_W = $clog2(FREQ_WIN + 1);     // cycles of the frequency window
-  localparam int FT_W = $clog2(REARM_FIGHT + 1);  // cycles of a fight (re-armed)
-  localparam int CL_W = $clog2(CLEAN_LOCK + 1);   // clean cycles of lock
+  localparam int ST_W = $clog2(DIV_STALL + 1);    // cycles in a row with no div count
   // The precharge scan's residual: TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC,
   // below 2^18 in magnitude: 20 bits with the sign.
   localparam int ERR_W = 20;
@@ -215,8 +214,8 @@ module eclap_seq
   logic [HN_W-1:0]    hist_n;           // ones in hist
   logic [FW_W-1:0]    fw_n;             // cycles counted by the frequency window
   logic [CNT_W-1:0]   fw_c0;            // the div count when it opened
-  logic [FT_W-1:0]    fight_n;          // cycles in a row with the record full (re-armed)
-  logic [CL_W-1:0]    clean_n;          // cycles in a row in S_LOCK with no pulse
+  logic [CNT_W-1:0]   stall_c;          // the div count as it last changed
+  logic [ST_W-1:0]    stall_n;          // cycles in a row since then with no change
   // band search
   logic [BAND_W:0]    bs_lo, bs_hi;     // 0..16
   logic [CNT_W-1:0]   c_fast, c_slow;
@@ -240,6 +239,8 @@ module eclap_seq
   logic               fw_on;            // the frequency window runs
   logic [CNT_W-1:0]   fw_diff;          // div count less cycles since it opened
   logic               freq_lost;        // the count test: off by FREQ_TOL or more
+  logic               div_stalled;      // no div count in DIV_STALL cycles in a row
+  logic               fw_clean;         // a frequency window ends with the count exact
 
   assign win_count = dcount - win_c0;
   assign win_done  = meas && (win_left == '0);
@@ -261,6 +262,13 @@ module eclap_seq
   assign fw_diff     = dcount - fw_c0 - CNT_W'(fw_n);
   assign freq_lost   = fw_on && ($signed(fw_diff) >= $signed(CNT_W'(FREQ_TOL)) ||
                                  $signed(fw_diff) <= -$signed(CNT_W'(FREQ_TOL)));
+  // the stall test (S_ACQ and S_LOCK): the synchronised count has not changed in this
+  // cycle nor in the DIV_STALL - 1 before it
+  assign div_stalled = (state == S_ACQ || state == S_LOCK) && (dcount == stall_c) &&
+                       (stall_n >= ST_W'(DIV_STALL - 1));
+  // the decay of the event count: a frequency window of S_LOCK that ends with the div
+  // count exactly FREQ_WIN, the lock test's own criterion
+  assign fw_clean    = (state == S_LOCK) && (fw_n == FW_W'(FREQ_WIN)) && (fw_diff == '0);
 
   // lock and cal_err are registers: the state's decode, one clk edge later
   always_ff @(posedge clk or negedge rst_n) begin
@@ -317,7 +325,6 @@ module eclap_seq
     meas    <= 1'b0;
     slip    <= '0;
     good    <= '0;
-    fight_n <= '0;
     if (realigns == 4'(REALIGN_MAX)) begin
       state <= S_ERR;
       aen   <= 1'b0;
@@ -433,8 +440,8 @@ module eclap_seq
       hist_n    <= '0;
       fw_n      <= '0;
       fw_c0     <= '0;
-      fight_n   <= '0;
-      clean_n   <= '0;
+      stall_c   <= '0;
+      stall_n   <= '0;
       realigns  <= '0;
       bs_lo     <= '0;
       bs_hi     <= '0;
@@ -468,6 +475,13 @@ module eclap_seq
       if (!meas && timer != '0) timer <= timer - 1'b1;
       // the persistence record, and the frequency window (reopened every FREQ_WIN)
       hist   <= {hist[LOL_SPAN-2:0], ev};
+      // the stall test's record: the count as it last changed, and the cycles since
+      if (dcount != stall_c) begin
+        stall_c <= dcount;
+        stall_n <= '0;
+      end else if (stall_n != ST_W'(DIV_STALL)) begin
+        stall_n <= stall_n + 1'b1;
+      end
       hist_n <= hist_now;
       if (fw_on) begin
         if (fw_n == FW_W'(FREQ_WIN)) begin
@@ -630,21 +644,19 @@ module eclap_seq
 
           S_ACQ: begin
             if (acq_timer == '0) begin
-              // no lock within ACQ_MAX cycles
+              // no lock within ACQ_MAX cycles; after a re-arm from lock a loss of lock
+              lol_event <= rearmed;
               if (first_acq) state <= S_ERR;
               else           start_cold();
-            end else if (rearmed && freq_lost) begin
-              // re-armed from lock: a confirmed loss of frequency restarts ring and divider
-              lol_event <= 1'b1;
-              acq_timer <= acq_timer - 1'b1;
-              realign_or_fail();
-            end else if (rearmed && persist_hit && fight_n == FT_W'(REARM_FIGHT - 1)) begin
-              // re-armed from lock: a fight that outlasts any captured hit
+            end else if (freq_lost || div_stalled) begin
+              // a confirmed loss of frequency (re-armed from lock: the count test) or a
+              // stopped divider (any acquisition: the stall test) restarts ring and
+              // divider; re-armed from lock, a loss of lock
+              lol_event <= rearmed;
               acq_timer <= acq_timer - 1'b1;
               realign_or_fail();
             end else begin
               acq_timer <= acq_timer - 1'b1;
-              if (rearmed) fight_n <= persist_hit ? fight_n + 1'b1 : '0;
               if (!meas && timer == '0) open_window(lwin);
               if (win_done) begin
                 open_window(lwin);
@@ -661,7 +673,6 @@ module eclap_seq
                     hist_n    <= '0;
                     fw_c0     <= dcount;
                     fw_n      <= FW_W'(1);
-                    clean_n   <= '0;
                   end
                   good <= good + 1'b1;
                 end else begin
@@ -691,9 +702,10 @@ module eclap_seq
           end
 
           S_LOCK: begin
-            if (freq_lost) begin
-              // a confirmed loss of frequency: ring and divider (and with them the aid
-              // PFD) restart together, the pump goes on through S_ARM
+            if (freq_lost || div_stalled) begin
+              // a confirmed loss of frequency (the count test, or the stall test): ring
+              // and divider (and with them the aid PFD) restart together, the pump goes
+              // on through S_ARM
               lol_event <= 1'b1;
               acq_timer <= TIMER_W'(ACQ_MAX);
               good      <= '0;
@@ -702,14 +714,9 @@ module eclap_seq
               // a hit not taken back: the aid path re-armed, nothing stopped
               lol_event <= 1'b1;
               rearm_or_fail();
-            end else if (ev) begin
-              clean_n <= '0;
-            end else if (clean_n == CL_W'(CLEAN_LOCK - 1)) begin
-              // a long clean lock: the trouble before it is over
-              clean_n  <= CL_W'(CLEAN_LOCK);
-              realigns <= '0;
-            end else if (clean_n != CL_W'(CLEAN_LOCK)) begin
-              clean_n <= clean_n + 1'b1;
+            end else if (fw_clean && realigns != '0) begin
+              // a frequency window of lock with the count exact: one event less
+              realigns <= realigns - 1'b1;
             end
           end
 
