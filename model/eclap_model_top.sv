@@ -5,8 +5,10 @@
 //   +chan=N         the channel, 20..28
 //   +scenario=NAME  basic: cold start, lock, standby, wake (model/run_model.py);
 //                   full: basic with the logic's checks, a 20 ps and then bench loop's
-//                   30 ps reference phase step (tracked in lock), a register test, a
-//                   loss of lock (a 2 % step of the ring), a stopped divider in lock,
+//                   30 ps reference phase step (tracked in lock), a step past the aid
+//                   path's dead zone (no restart), a register test, a loss of lock (a
+//                   2 % step of the ring: a re-arm, no restart), a stopped divider in
+//                   lock, then in the ordinary acquisition after its restart,
 //                   bypass starts without and with CTRL.hold and the overrides
 //                   (benches/logic.py);
 //                   calerr: a calibration that can't succeed, and the way out of

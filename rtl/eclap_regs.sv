@@ -35,19 +35,21 @@
 //                [3] stopped (ring and divider off)  [7:4] the sequencer's state.
 //                lol (reset 0): a loss-of-lock test fired in S_LOCK or in an
 //                acquisition re-armed from it (persistence: aid path re-armed, ring
-//                running; count: ring and divider restarted; eclap_seq's header)
+//                running; count or stall: ring and divider restarted), or a re-armed
+//                acquisition timed out (a new calibration); eclap_seq's header. A loss
+//                in the same cycle as the write that clears it wins
 //   0x9 BAND     [3:0] the band chosen by the band search                           r
 //   0xA GAIN     [4:0] the gain code chosen by the trim                             r
 //   0xB PRE      [3:0] the precharge code kept for wake                             r
 //   0xC KCNT_LO  [7:0] the trim's count difference dC (K_VCO) ...                   r
 //   0xD KCNT_HI  [3:0] ... its upper bits                                           r
 //                [7:4] REALIGNS (reset 0): the events (each S_REALIGN: a slip, an
-//                S_ARM without a divider edge, a confirmed loss of frequency, a
-//                fight in a re-armed acquisition; and each re-arm from lock) since
-//                the latest acquisition started after S_RESTART (calibration, bypass
-//                start, wake) or the latest CLEAN_LOCK (256) cycles in a row of lock
-//                with no aid pulse, where it is cleared; at most REALIGN_MAX (8):
-//                the next event is S_ERR, cal_err
+//                S_ARM without a divider edge, a confirmed loss of frequency by the
+//                count or the stall test; and each re-arm from lock) since the latest
+//                acquisition started after S_RESTART (calibration, bypass start,
+//                wake), where it is cleared, less one for each FREQ_WIN (256) window
+//                of lock with the div count exact; at most REALIGN_MAX (8): the next
+//                event is S_ERR, cal_err
 //   0xE PRE_ACQ  [7:0] the pre-acquisition wait (S_PREACQ: the precharge drives    rw 64
 //                the lock code before the restart), reference cycles; the state
 //                lasts PRE_ACQ + 1 cycles. The product's value is the reset value;

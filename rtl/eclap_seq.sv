@@ -28,8 +28,9 @@
 //              TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC is an accumulator, set
 //              for p = 0 as the scan starts and stepped by dC a code (the same integers
 //              as the product form, in 20 bits with the sign).
-// Area (yosys read_slang, synth -top eclap_ctrl, generic cells; working tree after
-// commit d06b474): 3644 cells and 410 flip-flops. The trim's table and accumulator stand
+// Area (yosys read_slang, synth -top eclap_ctrl, generic cells; bench logic's
+// rtl_synthesis, run build/signoff/lol30_logic on commit e31c2e9 (later commits change comments and documents only)): 3525 cells and 408
+// flip-flops (3644 and 410 on commit d06b474, with the fight and clean-lock counters). The trim's table and accumulator stand
 // in for the product forms of trim_take and the precharge residual, whose multipliers
 // were most of the 4258 cells of the RTL of commit cb22e85.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
@@ -74,16 +75,29 @@
 //              (docs/failures/logic-realign-first-count.md).
 //              An acquisition re-armed from lock (S_LOCK, below) has no slip test: a
 //              short LOCK_WIN (a transistor bench loads 4) would take a captured hit's
-//              few pulses for one. There the count test of S_LOCK runs on, and a fight,
-//              the persistence record at LOL_PULSES of LOL_SPAN or more in REARM_FIGHT
-//              cycles in a row, restarts ring and divider as S_REALIGN does.
+//              few pulses for one, and a re-arm must not restart ring and divider on
+//              the aid pulses alone. There the count test of S_LOCK runs on; the
+//              acquisition ends in lock, in a restart by the count or the stall test
+//              (a confirmed loss of frequency, lol), or in the time-out (below, lol).
+//              Stall, in every acquisition: the synchronised div count unchanged in
+//              DIV_STALL (3) cycles in a row, a stopped divider or ring (no running
+//              divider with a period below two reference periods gives more than 2):
+//              S_REALIGN, as a slip, DIV_STALL + 3 edges after the stop at most (the
+//              aid pump runs against refd alone until then). Time-out: no lock within
+//              ACQ_MAX cycles of S_RESTART's end or of the re-arm: S_ERR after the
+//              first acquisition of a calibration, else a new calibration (lol set if
+//              the acquisition was re-armed from lock).
 //   Events     each S_REALIGN (a slip, an S_ARM without a divider edge, a confirmed
-//              loss of frequency, a fight) and each re-arm from lock counts one
-//              (realigns, register KCNT_HI [7:4]). The count is cleared when an
-//              acquisition starts after S_RESTART (a calibration, a bypass start, a
-//              wake) and after CLEAN_LOCK cycles in a row in S_LOCK with no pulse, so
-//              that it holds recent trouble only; with REALIGN_MAX spent, the next event
-//              is S_ERR, cal_err, so that lock, loss and relock can't cycle for ever.
+//              loss of frequency by the count or the stall test) and each re-arm from
+//              lock counts one (realigns, register KCNT_HI [7:4]). The count is cleared
+//              when an acquisition starts after S_RESTART (a calibration, a bypass
+//              start, a wake) and falls by one at the end of each frequency window
+//              (FREQ_WIN, 256 cycles) of S_LOCK with the div count exactly FREQ_WIN,
+//              the lock test's criterion, whatever pulses the window held (fewer than
+//              the persistence test's); with REALIGN_MAX (8) spent, the next event is
+//              S_ERR, cal_err: lock, loss and relock can't cycle for ever faster than
+//              one event in each 1.024 us of lock, and sporadic losses, or pulses now
+//              and then in a lock that keeps its count, do not walk the count there.
 //   S_LOCK     lock high, aen low: the aid pump is powered down; the divider, the aid
 //              PFD and the dead-zone creator keep running, so that upd/dnd and the div
 //              count keep watching. Two loss-of-lock tests (eclap_pkg gives their numbers
@@ -94,13 +108,15 @@
 //              divider running, nothing stopped; the aid pump starts on the aid PFD's
 //              running pairing. Count: the div count off the cycles since the frequency
 //              window opened by FREQ_TOL (2) or more, judged in every cycle, the window
-//              reopened every FREQ_WIN (256) cycles: a confirmed loss of frequency, or a
-//              stopped divider. lol is set, and ring and divider (and with them the aid
-//              PFD) are restarted together as in S_REALIGN, the pump on through S_ARM on
-//              a fresh pairing. When both fire in one cycle the count test's answer is
-//              taken. A phase hit that the main loop captures fires neither: it pulses
-//              in a few cycles and moves the divider's edge by far less than a
-//              reference period.
+//              reopened every FREQ_WIN (256) cycles, and the stall test (above): a
+//              confirmed loss of frequency, or a stopped divider. lol is set, and ring
+//              and divider (and with them the aid PFD) are restarted together as in
+//              S_REALIGN, the pump on through S_ARM on a fresh pairing. When both fire
+//              in one cycle the count test's answer is taken. These are the only
+//              restarts from lock: a phase hit, captured or not, restarts nothing (a
+//              captured one pulses in a few cycles and moves the divider's edge by far
+//              less than a reference period; one beyond the main loop's capture is
+//              re-armed and left to the aid loop).
 // lock and cal_err are registers: lock is high in the cycle after each cycle in
 // S_LOCK, cal_err in the cycle after each cycle in S_ERR (one ref_buf edge after the
 // state, which STATUS [7:4] shows without that delay).
@@ -181,7 +197,7 @@ module eclap_seq
   output logic [GAIN_W-1:0] gain_k,    // chosen gain code
   output logic [PRE_W-1:0]  pre_k,     // kept precharge code
   output logic [CNT_W-1:0]  kcnt,      // dC of the trim
-  output logic [3:0]        realigns   // events since the latest S_RESTART or clean lock
+  output logic [3:0]        realigns   // events since the latest S_RESTART, less the decay
 );
   localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
   localparam int EV_W = 8;  // cycles with a pulse counted in a window (saturating)

@@ -210,8 +210,8 @@ def test_full_run_without_the_hold_start_is_a_failure(monkeypatch, tmp_path):
 
 
 def test_the_loss_of_lock_rule_has_its_checks():
-    # the captured 30 ps step, the stopped divider and the clear of the realign count
-    # after a long clean lock are checks that every run of their scenario must print
+    # the captured 30 ps step, the stopped divider and the decay of the realign count
+    # in lock are checks that every run of their scenario must print
     assert "phase_step_captured" in logic.EXPECTED["full"]
     assert "lol_div_stopped" in logic.EXPECTED["full"]
     assert "realigns_cleared" in logic.EXPECTED["lolcount"]
@@ -219,6 +219,23 @@ def test_the_loss_of_lock_rule_has_its_checks():
     text = full_run(fail=("phase_step_captured",), drop=("lol_div_stopped",))
     assert sorted(n for n, _ in logic.parse_checks(text, "full")) == ["lol_div_stopped",
                                                                      "phase_step_captured"]
+
+
+def test_the_restart_rule_has_its_checks():
+    # a step past the dead zone with no restart, and a stopped divider in an ordinary
+    # acquisition after a restart (the stall test), are checks of every full run; a
+    # failed one and a missing one each count, in either order of the two
+    assert "phase_step_past_dead_zone" in logic.EXPECTED["full"]
+    assert "acq_div_stopped" in logic.EXPECTED["full"]
+    full = logic.EXPECTED["full"]
+    assert full.index("phase_step_captured") < full.index("phase_step_past_dead_zone")
+    assert full.index("lol_div_stopped") < full.index("acq_div_stopped")
+    for fail, drop in (("phase_step_past_dead_zone", "acq_div_stopped"),
+                       ("acq_div_stopped", "phase_step_past_dead_zone")):
+        failed = logic.parse_checks(full_run(fail=(fail,), drop=(drop,)), "full")
+        assert sorted(n for n, _ in failed) == sorted([fail, drop])
+        assert [d for n, d in failed if n == drop] == [
+            "not reached: the run ended before this check"]
 
 
 def test_a_set_makes_the_30ps_step_pulse():

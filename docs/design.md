@@ -100,20 +100,50 @@ rtl/eclap_pkg.sv, section lock detection). Times in reference cycles (4 ns).
 | slip | S_ACQ after a start or a restart | SLIP_WINS (2) windows in a row with the count within 1 of LOCK_WIN but pulses in ceil(3 LOCK_WIN / 8) cycles or more | restart of ring and divider (S_REALIGN, then S_ARM) |
 | persistence | S_LOCK, and on in an acquisition re-armed from it | aid pulses in at least 8 of the last 16 cycles (a sliding record, whatever LOCK_WIN holds) | lol set; aid path re-armed: S_ACQ with aen high, ring and divider running, no restart |
 | count | S_LOCK, and on in a re-armed acquisition | the div count off the cycles since the frequency window opened by 2 or more, judged in every cycle, the window reopened every 256 cycles (a loss of 0.4 to 1.2 % of frequency within 1.024 us, a stopped divider within about 4 cycles) | lol set; restart of ring and divider (S_REALIGN, then S_ARM on a fresh pairing) |
-| fight | a re-armed acquisition (it has no slip test) | the persistence record at 8 of 16 or more in 64 cycles in a row | restart of ring and divider |
+| stall | every S_ACQ (after a start, after a restart, re-armed) and S_LOCK | the synchronised div count unchanged in 3 cycles in a row (no running divider with a period below two reference periods gives more than 2) | restart of ring and divider; lol set if re-armed from lock or in S_LOCK |
+| time-out | S_ACQ | no lock within ACQ_MAX (4000) cycles | the first acquisition after a calibration: S_ERR; any other: a new calibration, lol set if it was re-armed from lock |
 
-A phase hit that the main loop captures fires none of them: bench loop's 30 ps step
-pulses in a few cycles (2 in the model with today's aid path) and moves the divider's
-edge by far less than a reference period. Lock and loss have hysteresis: lock asks for
-clean windows and an exact count; a loss for 8 cycles with a pulse in 16 or a count 2
-off. Each restart and each re-arm counts one event in register KCNT_HI [7:4]; the count
-clears when an acquisition starts after S_RESTART and after 256 cycles in a row of lock
-with no aid pulse, and the event after REALIGN_MAX (8) is S_ERR with cal_err.
+A restart of ring and divider comes from lock only on a confirmed loss of frequency:
+the count test or the stall test. The persistence test's re-arm keeps ring and divider
+running, and nothing in the re-armed acquisition restarts them on the persistence
+record alone: it ends in lock, in a count or stall restart, or in the time-out. The
+slip test (a restart with the frequency right) acts only in an acquisition that began
+after S_RESTART or S_REALIGN, where it mends the divider's trigger edge of a start.
+A phase hit that the main loop captures fires none of the tests: bench loop's 30 ps
+step pulses in a few cycles (2 in the model with today's aid path) and moves the
+divider's edge by far less than a reference period. Lock and loss have hysteresis: lock
+asks for clean windows and an exact count; a loss for 8 cycles with a pulse in 16 or a
+count 2 off.
+
+Events: each S_REALIGN (slip, S_ARM without a divider edge, count or stall restart)
+and each re-arm counts one in register KCNT_HI [7:4]. The count clears when an
+acquisition starts after S_RESTART, and falls by one at the end of each 256-cycle
+frequency window of S_LOCK whose div count is exactly 256 (the lock test's criterion),
+whatever pulses it held below the persistence test's 8 of 16. The event after
+REALIGN_MAX (8) is S_ERR with cal_err, so events faster than one in each 1.024 us of
+lock end there, and sporadic ones do not.
+
+What the model shows of this rule (bench logic, `signoff sim signoff/eclap.toml logic
+--corner tt -j 1`, run build/signoff/lol30_logic on commit e31c2e9 (later commits change comments and documents only); model, not
+schematic): with set bench_tt28 (today's aid path, dead zones 16 and 28 ps) the 2 %
+step of the ring is re-armed and relocks with no restart at N = 20, 24 and 28, and a
+step 20 ps past the dead zone is tracked in lock or re-armed and relocks. In none of the
+24 full runs did a phase step or the 2 % step stop ring or divider. With the seven
+synthetic sets (dead zones 50 to 95 ps) the 2 % step's re-arm does not relock within
+20 us in any of their 21 runs: the main loop holds a ring edge other than the
+divider's trigger edge, the aid loop, whose dead zone is near half a ring period (71
+to 100 ps), can't pull it back, and the frequency stays right, so neither the count
+nor the stall test fires; the acquisition ends at ACQ_MAX in a new calibration. The
+fight restart that ended this stand-off (64 cycles of the persistence record in a
+re-armed acquisition) has gone with the rule; docs/failures/logic-restart-on-phase-hit.md
+has the figures.
 
 Registers and reset values: LOCK_WIN (0x7) 32 cycles, the lock test's and the slip
-test's window only; STATUS (0x8) lol 0, sticky, written 1 to clear, set by the
-persistence and the count tests; KCNT_HI (0xD) [7:4] 0, the event count. The tests'
-spans (16, 8, 256, 2, 64, 256) are constants of rtl/eclap_pkg.sv, not registers.
+test's window only; STATUS (0x8) lol 0, sticky, written 1 to clear (a loss in the same
+cycle as the clear wins), set by the persistence, count and stall tests from lock or a
+re-armed acquisition and by a re-armed acquisition's time-out; KCNT_HI (0xD) [7:4] 0,
+the event count. The tests' spans (16, 8, 256, 2, 3, 256) are constants of
+rtl/eclap_pkg.sv, not registers.
 
 ## Sense of every signal
 

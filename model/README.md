@@ -318,10 +318,13 @@ not reach the aid pump.
 acquisition), lock held 3 us, standby 2 us, wake, lock held 3 us.
 `+scenario=full` (benches/logic.py): the same, with the logic's checks, a 20 ps
 reference phase step, then bench loop's 30 ps step, which the loop must track in lock
-(no lol, no realign or re-arm, ren and den high throughout), a register test (KCNT, the
-realign count, LOCK_WIN and PRE_ACQ), a loss of lock (the ring's frequency stepped by
-2 %: lol), a stopped divider in lock (div held low until den falls: the count test's
-lol and restart before aen rises, then the relock), a start with CTRL.bypass and
+(no lol, no realign or re-arm, ren and den high throughout), a step 20 ps past the
+aid path's dead zone (aid pulses, no restart, lock at the end), a register test (KCNT,
+the realign count, LOCK_WIN and PRE_ACQ), a loss of lock (the ring's frequency stepped
+by 2 %: lol and a re-arm, with no restart until the relock), a stopped divider in lock
+(div held low until den falls: the count test's lol and restart before aen rises, then
+the relock), a stopped divider in the ordinary acquisition after that restart (the
+stall test's restart within DIV_STALL + 3 cycles), a start with CTRL.bypass and
 short PRE_ACQ (8) and LOCK_WIN (16) (ring and divider stopped until S_RESTART ends, the
 codes of the *_SET registers), a bypass start with CTRL.hold (pen low from the start
 to lock; the filter's charge moved only by the main path's charge of the stopped
@@ -335,12 +338,12 @@ upd input only (60 ps wide, 300 ps after refd; the aid pump does not see them) e
 in S_ERR by ACQ_MAX or by the realign bound; standby in S_ERR; then the way out by
 CTRL.recal or a CHAN write, and a lock. `+scenario=lolcount`: after the cold start's
 lock, the same pulses in lock until the logic sees a loss of lock, then none until it
-relocks; then lock held with no pulse until REALIGNS clears (CLEAN_LOCK cycles); then
+relocks; then lock held until REALIGNS reads 0 (one less each 256-cycle window); then
 losses again and again, each a re-arm with ring and divider running, until a loss finds
 the events spent (S_ERR); standby in S_ERR; the way out by a CHAN write, and a lock. In
 every scenario but basic and bench, REALIGNS is checked in every cycle against the
-events (S_REALIGN entries and re-arms from S_LOCK) since the latest S_RESTART or the
-latest clear after a clean lock. The realigns_NAME figures are read at each lock.
+events (S_REALIGN entries and re-arms from S_LOCK) since the latest S_RESTART, less one
+for each 256-cycle window of lock with the div count exact. The realigns_NAME figures are read at each lock.
 
 `+scenario=bench` (model/run_model.py's run_bench): the model run as the transistor loop
 bench (benches/loop.py with benches/loop_logic.py) runs the transistors, so that the two
