@@ -29,9 +29,10 @@
 //              for p = 0 as the scan starts and stepped by dC a code (the same integers
 //              as the product form, in 20 bits with the sign).
 // Area (yosys read_slang, synth -top eclap_ctrl, generic cells; bench logic's
-// rtl_synthesis, run build/signoff/lol30_logic on commit e31c2e9 (later commits change comments and documents only)): 3525 cells and 408
-// flip-flops (3644 and 410 on commit d06b474, with the fight and clean-lock counters). The trim's table and accumulator stand
-// in for the product forms of trim_take and the precharge residual, whose multipliers
+// rtl_synthesis, run build/signoff/lol30_logic, the RTL of commit e31c2e9; later commits
+// change comments only): 3525 cells and 408 flip-flops (3644 and 410 on commit d06b474,
+// with the fight and clean-lock counters). The trim's table and accumulator stand in for
+// the product forms of trim_take and the precharge residual, whose multipliers
 // were most of the 4258 cells of the RTL of commit cb22e85.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
 //              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).

@@ -124,19 +124,20 @@ REALIGN_MAX (8) is S_ERR with cal_err, so events faster than one in each 1.024 u
 lock end there, and sporadic ones do not.
 
 What the model shows of this rule (bench logic, `signoff sim signoff/eclap.toml logic
---corner tt -j 1`, run build/signoff/lol30_logic on commit e31c2e9 (later commits change comments and documents only); model, not
-schematic): with set bench_tt28 (today's aid path, dead zones 16 and 28 ps) the 2 %
-step of the ring is re-armed and relocks with no restart at N = 20, 24 and 28, and a
-step 20 ps past the dead zone is tracked in lock or re-armed and relocks. In none of the
-24 full runs did a phase step or the 2 % step stop ring or divider. With the seven
-synthetic sets (dead zones 50 to 95 ps) the 2 % step's re-arm does not relock within
-20 us in any of their 21 runs: the main loop holds a ring edge other than the
-divider's trigger edge, the aid loop, whose dead zone is near half a ring period (71
-to 100 ps), can't pull it back, and the frequency stays right, so neither the count
-nor the stall test fires; the acquisition ends at ACQ_MAX in a new calibration. The
-fight restart that ended this stand-off (64 cycles of the persistence record in a
-re-armed acquisition) has gone with the rule; docs/failures/logic-restart-on-phase-hit.md
-has the figures.
+--corner tt -j 1`, run build/signoff/lol30_logic, the RTL, model and bench of commit
+e31c2e9, later commits changing comments and documents only; model, not schematic).
+In none of the 24 full runs did a phase step or the 2 % step of the ring stop ring or
+divider. With set bench_tt28 (today's aid path, dead zones 16 and 28 ps) and set
+repaired_apd (50 ps) the 2 % step is re-armed and relocks at N = 20, 24 and 28 (0.95
+to 2.36 us from the step), and a step 20 ps past the dead zone is tracked in lock or
+re-armed and relocks. With the six sets whose dead zone is 78 to 95 ps, near or past
+half a ring period (71 to 100 ps), the 2 % step's re-arm does not relock within 20 us
+in any of their 18 runs: the main loop holds a ring edge other than the divider's
+trigger edge, the aid loop can't pull it back, and the frequency stays right, so
+neither the count nor the stall test fires; the acquisition ends at ACQ_MAX in a new
+calibration. The fight restart that ended this stand-off (64 cycles of the persistence
+record in a re-armed acquisition) has gone with the rule;
+docs/failures/logic-restart-on-phase-hit.md has the figures.
 
 Registers and reset values: LOCK_WIN (0x7) 32 cycles, the lock test's and the slip
 test's window only; STATUS (0x8) lol 0, sticky, written 1 to clear (a loss in the same

@@ -67,9 +67,12 @@ documents only after e31c2e9): failures = 73.
   The step past the dead
   zone (-36 ps) is tracked in lock at N = 20 and re-armed (65 cycles out of S_LOCK)
   and relocked at N = 24 and 28.
-- The seven synthetic sets (dead zones 50 to 95 ps, the older aid path): in all 21
-  runs the 2 % step's re-arm does not relock within 20 us (lol_detected, lol_relock,
-  realigns_shown fail); in 13 of 21 the step past the dead zone does not relock
+- Set repaired_apd (dead zone 50 ps): the 2 % step is re-armed and relocks with no
+  restart, 1.466, 1.082 and 0.954 us from the step at N = 20, 24, 28.
+- The six sets whose dead zone is 78 to 95 ps (the older aid path; half a ring period
+  is 71 to 100 ps over N = 28 to 20): in all 18 runs the 2 % step's re-arm does not
+  relock within 20 us (lol_detected, lol_relock, realigns_shown fail). Of the seven
+  synthetic sets' 21 runs, in 13 the step past the dead zone does not relock
   within 3 us (every 98 ps step, and ss_slow's 115 ps step at N = 28); it is tracked
   in lock in the other 8 (ff_fast's -105 ps steps, ss_slow's -115 ps at N = 20 and
   24, repaired_apd's 70 ps). No run restarted ring or divider on either step. The trace
@@ -90,7 +93,11 @@ documents only after e31c2e9): failures = 73.
 - lolcount: realigns_cleared "REALIGNS 3 at the relock, 3 after 240 cycles of lock,
   2 after 272, 0 after 784"; lol_cycles_bound: 9 losses, 8 re-armed and 0 restarted,
   S_ERR from S_LOCK at REALIGN_MAX.
-- Listed misses: ff_fast/20/gain_code (the trim, as before), and the failures above.
+- The 73 failures: ff_fast/20/gain_code (the trim's, as before); lol_detected,
+  lol_relock and realigns_shown in the 18 runs of the six sets with 78 to 95 ps dead
+  zones (54); phase_step_past_dead_zone in 13 runs; model_assertions (vctl_window in
+  the acq_div_stopped case) in bench_tt28 at N = 20, 24, 28, low_kvco at N = 24 and
+  coarse_bands at N = 28 (5). All stay in bench logic as listed misses.
 - Area (bench logic's yosys synth, generic cells): 3525 cells and 408 flip-flops
   (3644 and 410 in run lol30_base); no latch.
 
