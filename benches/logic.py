@@ -45,7 +45,9 @@ then runs the model, one run a case:
   - scenario lolcount (nominal set, channel 24): after the cold start's lock, pulses
     injected in lock until a loss of lock (the persistence test), then none until the
     relock; then lock held, REALIGNS one less after each 256-cycle window of it (the
-    decay), until it reads 0; then losses again
+    decay), until it reads 0; then two losses and a lock with pulses injected in 7 of
+    every 16 cycles (below the persistence test's 8): no re-arm, and REALIGNS decays to
+    0 all the same; then losses again
     and again: each a re-arm with ring and divider running, counted as an event, and
     the loss after REALIGN_MAX is S_ERR (from S_LOCK, lol and cal_err set); then out
     by a CHAN write to a lock;
@@ -119,7 +121,8 @@ EXPECTED = {
     "realign": ["reset_outputs_safe", "injected_no_lock", "realign_bound", "calerr_codes_safe",
                 "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                 "model_assertions"],
-    "lolcount": ["reset_outputs_safe", "realigns_cleared", "lol_cycles_bound", "calerr_codes_safe",
+    "lolcount": ["reset_outputs_safe", "realigns_cleared", "realigns_decay_pulsed",
+                 "lol_cycles_bound", "calerr_codes_safe",
                  "calerr_vctl_held", "err_standby", "err_exit", "den_in_step", "aen_after_div",
                  "model_assertions"],
 }

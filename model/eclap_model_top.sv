@@ -110,6 +110,7 @@ module eclap_model_top;
   logic pg;                  // the hand-over gate's output (wingen's pump gate)
   logic inj_up = 1'b0;       // pulses injected into the logic's upd input only
   int   inj_every = 0;       // 0: no injection; else a pulse every inj_every cycles
+  int   inj_burst = 0;       // 0: none; else a pulse in the first inj_burst of every 16
 
   real vctl, icp, v1, v_pre;
   real r_t0, r_t1, r_ph0, r_fr;
@@ -223,9 +224,10 @@ module eclap_model_top;
   localparam real INJ_PS = 60.0, INJ_AT_PS = 300.0;
   int inj_count = 0;
   always @(posedge refd) begin
-    if (inj_every > 0) begin
+    if (inj_every > 0 || inj_burst > 0) begin
       inj_count++;
-      if (inj_count % inj_every == 0) begin
+      if ((inj_every > 0 && inj_count % inj_every == 0) ||
+          (inj_burst > 0 && inj_count % 16 < inj_burst)) begin
         #(INJ_AT_PS);
         inj_up = 1'b1;
         #(INJ_PS);
@@ -1322,14 +1324,16 @@ module eclap_model_top;
   // upd input (the loop itself stays locked). First one loss and its relock, then lock
   // held: REALIGNS keeps its count through FREQ_WIN - 16 cycles of lock, reads one less
   // by FREQ_WIN + 16 and 0 once as many windows as it held have passed (the decay;
-  // realigns_cleared). Then losses one after another,
+  // realigns_cleared). Then two losses and a lock with pulses injected in 7 of every 16
+  // cycles, whose count decays all the same (realigns_decay_pulsed). Then losses one
+  // after another,
   // each after 8 cycles of lock: each is a re-arm (S_LOCK to S_ACQ, ren and den high
   // throughout, no S_REALIGN from S_LOCK) and counts one, so that the REALIGN_MAX + 1-th
   // loss, or sooner if a relock took realigns of its own, is S_ERR from S_LOCK, with
   // lol and cal_err (lol_cycles_bound)
   task automatic run_lolcount(input int how_cold);
     logic [7:0] hi;
-    int h, losses, r_prev, r1, r_mid, r_one, grew, rearms0, restarts0, stopped;
+    int h, losses, r_prev, r1, r_mid, r_one, r2, left, rearms1, grew, rearms0, restarts0, stopped;
     bit ok, lost;
     if (how_cold != 1) begin
       check("realigns_cleared", 0, how_cold == 2 ? "cal_err set at the cold start" :
@@ -1360,6 +1364,50 @@ module eclap_model_top;
           $sformatf("loss %b, relock %b; REALIGNS %0d at the relock, %0d after %0d cycles of lock, %0d after %0d, %0d after %0d (one less a window of FREQ_WIN %0d)",
                     lost, h == 1, r1, r_mid, FREQ_WIN - 16, r_one, FREQ_WIN + 16, hi[7:4],
                     (r1 > 1 ? r1 - 1 : 0) * FREQ_WIN + FREQ_WIN + 16, FREQ_WIN));
+    // two losses in a row, then lock held with pulses injected in 7 of every 16 cycles
+    // (below the persistence test's 8 of 16: a lock that pulses now and then): no re-arm,
+    // lock high throughout, and REALIGNS still one less after each window of FREQ_WIN
+    // cycles, 0 after as many windows as it held (realigns_decay_pulsed)
+    r2 = -1;
+    left = -1;
+    rearms1 = lol_rearms;
+    hi = '1;
+    if (h == 1 && lock) begin
+      inject_loss(lost);
+      h = 0;
+      if (lost) wait_lock(RELOCK_MAX_PS, h);
+      if (h == 1) inject_loss(lost);
+      h = 0;
+      if (lost) wait_lock(RELOCK_MAX_PS, h);
+      r2 = realigns_at_lock;
+      rearms1 = lol_rearms;
+      if (h == 1) begin
+        left = 0;
+        inj_burst = 7;
+        fork
+          begin : watch_pulsed
+            forever begin
+              @(posedge ref_buf);
+              #(1.0);
+              if (u_ctrl.u_seq.state != S_LOCK || !lock) left++;
+            end
+          end
+        join_none
+        repeat (FREQ_WIN - 16) @(posedge ref_buf);
+        reg_read(A_KCNT_HI, hi);
+        r_mid = int'(hi[7:4]);
+        repeat ((r2 > 0 ? r2 : 1) * FREQ_WIN) @(posedge ref_buf);
+        disable watch_pulsed;
+        inj_burst = 0;
+        repeat (2) @(posedge ref_buf);
+        reg_read(A_KCNT_HI, hi);
+      end
+    end
+    check("realigns_decay_pulsed", h == 1 && r2 >= 2 && left == 0 && lol_rearms == rearms1 &&
+                                   r_mid == r2 && hi[7:4] == 4'd0 && lock,
+          $sformatf("relock %b after two losses, REALIGNS %0d; with pulses in 7 of every 16 cycles of lock %0d after %0d cycles, %0d after %0d; %0d cycles out of S_LOCK or lock low, %0d re-arms",
+                    h == 1, r2, r_mid, FREQ_WIN - 16, hi[7:4],
+                    (r2 > 0 ? r2 : 1) * FREQ_WIN + FREQ_WIN - 14, left, lol_rearms - rearms1));
     if (h != 1 || !lock) begin
       check("lol_cycles_bound", 0, "no lock before the losses");
       return;

@@ -223,10 +223,12 @@ def test_the_loss_of_lock_rule_has_its_checks():
 
 def test_the_restart_rule_has_its_checks():
     # a step past the dead zone with no restart, and a stopped divider in an ordinary
-    # acquisition after a restart (the stall test), are checks of every full run; a
-    # failed one and a missing one each count, in either order of the two
+    # acquisition after a restart (the stall test), are checks of every full run, the
+    # decay of the event count in a lock that pulses one of scenario lolcount; a failed
+    # one and a missing one each count, in either order of the two
     assert "phase_step_past_dead_zone" in logic.EXPECTED["full"]
     assert "acq_div_stopped" in logic.EXPECTED["full"]
+    assert "realigns_decay_pulsed" in logic.EXPECTED["lolcount"]
     full = logic.EXPECTED["full"]
     assert full.index("phase_step_captured") < full.index("phase_step_past_dead_zone")
     assert full.index("lol_div_stopped") < full.index("acq_div_stopped")

@@ -124,8 +124,9 @@ REALIGN_MAX (8) is S_ERR with cal_err, so events faster than one in each 1.024 u
 lock end there, and sporadic ones do not.
 
 What the model shows of this rule (bench logic, `signoff sim signoff/eclap.toml logic
---corner tt -j 1`, run build/signoff/lol30_logic, the RTL, model and bench of commit
-e31c2e9, later commits changing comments and documents only; model, not schematic).
+--corner tt -j 1`, run build/signoff/lol30_logic: the RTL of commit e31c2e9, later
+commits changing its comments only, with the branch's model and bench; model, not
+schematic).
 In none of the 24 full runs did a phase step or the 2 % step of the ring stop ring or
 divider. With set bench_tt28 (today's aid path, dead zones 16 and 28 ps) and set
 repaired_apd (50 ps) the 2 % step is re-armed and relocks at N = 20, 24 and 28 (0.95

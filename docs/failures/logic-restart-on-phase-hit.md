@@ -43,12 +43,23 @@ phase_step_past_dead_zone steps the reference 20 ps past the nearer side of the 
 path's dead zone from the locked phase error (aid pulses required, no restart, lock
 and within 10 ps at the end); acq_div_stopped stops the divider in the ordinary
 acquisition that follows a count restart and asks for den low within DIV_STALL + 3
-cycles; realigns_cleared and the model's event mirror follow the decay.
+cycles; realigns_cleared and the model's event mirror follow the decay, and
+realigns_decay_pulsed (scenario lolcount) holds lock with pulses injected into the
+logic's upd input in 7 of every 16 cycles after two losses and asks for no re-arm and
+REALIGNS falling to 0. The same bench and model built with the RTL of commit f9b764a
+(scratch copy of the tree, rtl/eclap_seq.sv, eclap_pkg.sv and eclap_regs.sv of
+f9b764a with DIV_STALL added for the model to compile; `python3 benches/logic.py`,
+model) fail these checks as they should: lol_detected in all 24 full runs (bench_tt28,
+N = 24: "2 S_REALIGN and 6 cycles with ren or den low"), acq_div_stopped in all 24
+("den low 64 cycles after the divider stopped ... 64 with aen high"),
+realigns_decay_pulsed ("2 after 754" cycles) and realigns_counted; failures = 116
+there, 2 of them the lint's warning on the unused DIV_STALL.
 
 Runs (bench logic, `signoff sim signoff/eclap.toml logic --corner tt -j 1`, model):
-build/signoff/lol30_try2 on the tree of commit e31c2e9 and build/signoff/lol30_logic
-on the final commit of the branch (the same RTL, model and bench; comments and
-documents only after e31c2e9): failures = 73.
+build/signoff/lol30_try2 on the tree of commit e31c2e9, and build/signoff/lol30_logic
+on the branch's last commit (the same RTL, whose later commits change comments only;
+the model and bench with the check realigns_decay_pulsed added): failures = 73 in
+both, the same failed checks.
 - Set bench_tt28 (today's aid path, dead zones 16 up and 28 ps down): at N = 20, 24
   and 28 the 2 % step is re-armed and relocks with no restart, 2.362 us from the step
   to lock, "0 S_REALIGN and 0 cycles with ren or den low". That relock is slower than
@@ -91,7 +102,9 @@ documents only after e31c2e9): failures = 73.
   N = 24: 0.27 V to 0.71 V in 6 cycles, then the restart holds it and the loop
   relocks). No test on the div count can act sooner than the synchroniser allows.
 - lolcount: realigns_cleared "REALIGNS 3 at the relock, 3 after 240 cycles of lock,
-  2 after 272, 0 after 784"; lol_cycles_bound: 9 losses, 8 re-armed and 0 restarted,
+  2 after 272, 0 after 784"; realigns_decay_pulsed "REALIGNS 2; with pulses in 7 of
+  every 16 cycles of lock 2 after 240 cycles, 0 after 754; 0 cycles out of S_LOCK or
+  lock low, 0 re-arms"; lol_cycles_bound: 9 losses, 8 re-armed and 0 restarted,
   S_ERR from S_LOCK at REALIGN_MAX.
 - The 73 failures: ff_fast/20/gain_code (the trim's, as before); lol_detected,
   lol_relock and realigns_shown in the 18 runs of the six sets with 78 to 95 ps dead
@@ -100,6 +113,8 @@ documents only after e31c2e9): failures = 73.
   coarse_bands at N = 28 (5). All stay in bench logic as listed misses.
 - Area (bench logic's yosys synth, generic cells): 3525 cells and 408 flip-flops
   (3644 and 410 in run lol30_base); no latch.
+- Bench reset (`signoff sim signoff/eclap.toml reset --corner tt -j 1`, run
+  build/signoff/lol30_reset, final commit): unknown_outputs = 0.
 
 Open. Whether to keep the rule (no restart without a confirmed loss of frequency)
 with an aid path whose dead zone is wider than half a ring period is the aid path's
