@@ -89,7 +89,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import run_model  # noqa: E402
 
 SETS = ["tt_nominal", "ss_slow", "ff_fast", "low_kvco", "high_kvco", "coarse_bands",
-        "repaired_apd", "bench_tt28"]
+        "repaired_apd", "bench_tt28", "bench_ss28", "bench_ff28"]
 CHANNELS = [20, 24, 28]
 CALERR_SET, CALERR_CHAN = "unreachable", 28
 FLAT = "flat_ring"           # written by this bench into its folder (cause kcnt)

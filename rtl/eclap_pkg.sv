@@ -312,12 +312,32 @@ package eclap_pkg;
   // acquisition swings: the band search puts the channel inside the chosen band's
   // window) no more than 2 cycles in a row show no change; 3 is the least that no
   // running divider gives. A stopped divider is restarted DIV_STALL + 3 edges after it
-  // stopped at most (its last edge's two in the synchroniser, then the edge that
-  // acts); all that time the aid pump runs (aen high) against refd alone and pumps up:
-  // with set bench_tt28's aid pump vctl rose from 0.27 V to 0.71 V in those cycles, out
-  // of the control window for a moment (the logic bench's acq_div_stopped case; run
-  // named in the design notes' loss-of-lock section), and no count test can act sooner
-  // than the synchroniser lets it. In S_LOCK the count test sees a stopped divider
+  // stopped at most (its last edge's two in the synchroniser, then the edge that acts).
+  // The hush (S_ACQ): a missing divider edge leaves the aid PFD's up2 high from refd on,
+  // and the aid pump's current through the filter's R1 lifts vctl at once (aid_i_a x R1:
+  // 71 uA x 6 kohm = 0.43 V in set bench_tt28), so the aid pump can't wait for the
+  // confirmation. aen falls at the first cycle of S_ACQ whose synchronised div count did
+  // not advance while the aid PFD's up side pulsed (up_ev), and rises again at the next
+  // cycle whose count advanced; after the stall's restart S_ARM raises it, as at any
+  // start. The up pulse is needed as well: a running divider whose edge lies next to a
+  // ref_buf edge is taken on either side of it, so a cycle with no count comes with a
+  // running divider too. In bench logic (model) the count alone hushed 1 to 9 cycles of
+  // each full run besides the stopped divider's two, all in acquisitions (ordinary or
+  // re-armed) whose divider had taken the ring edge about one ring period before the
+  // main loop's: refd's and the divider's delays (101.6 to 144.5 ps over the sets) then
+  // put div within about 12 ps of ref_buf's edge, and no up pulse came in those cycles;
+  // with the up pulse the hush acted only on the stopped divider of case
+  // acq_div_stopped, and every run's trace matched the former logic's up to that case
+  // (runs named in the design notes' loss-of-lock section). The aid pump's
+  // run on a stopped divider falls from about 20 ns (five ref_buf edges: DIV_STALL + 2)
+  // to about 12 ns: up2 rises at refd, and the third ref_buf edge after it, the first at
+  // which the sequencer sees the missing count through the synchroniser's two
+  // registers, drops aen. No register that reads the synchronised count can act sooner.
+  // vctl still leaves the control window in most of those cases: in bench logic it
+  // crossed 0.50 V 2.9 to 11.2 ns after up2 rose (set bench_tt28: 0.27 V to a peak of
+  // 0.61 V at N = 24, 0.69 V before the hush), before any such register can act; that
+  // excursion is the aid pump's proportional step against the lock voltage's margin to
+  // the window's edge, not a count test's delay. In S_LOCK the count test sees a stopped divider
   // first (about four cycles) with the aid pump off. Elsewhere the time a ring and a
   // divider run is bounded too: S_ARM by ARM_CYCLES; a calibration (S_PRE0 to S_PCODE)
   // by its own length, where a stopped divider counts 0 in every window and the

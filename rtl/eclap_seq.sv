@@ -29,9 +29,9 @@
 //              for p = 0 as the scan starts and stepped by dC a code (the same integers
 //              as the product form, in 20 bits with the sign).
 // Area (yosys read_slang, synth -top eclap_ctrl, generic cells; bench logic's
-// rtl_synthesis, run build/signoff/lol30_logic, the RTL of commit e31c2e9; later commits
-// change comments only): 3525 cells and 408 flip-flops (3644 and 410 on commit d06b474,
-// with the fight and clean-lock counters). The trim's table and accumulator stand in for
+// rtl_synthesis, run build/signoff/lol30b_logic, the branch's RTL with the hush): 3578
+// cells and 408 flip-flops (3525 and 408 in run lol30_logic, before the hush; 3644 and
+// 410 on commit d06b474, with the fight and clean-lock counters). The trim's table and accumulator stand in for
 // the product forms of trim_take and the precharge residual, whose multipliers
 // were most of the 4258 cells of the RTL of commit cb22e85.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
@@ -83,8 +83,17 @@
 //              Stall, in every acquisition: the synchronised div count unchanged in
 //              DIV_STALL (3) cycles in a row, a stopped divider or ring (no running
 //              divider with a period below two reference periods gives more than 2):
-//              S_REALIGN, as a slip, DIV_STALL + 3 edges after the stop at most (the
-//              aid pump runs against refd alone until then). Time-out: no lock within
+//              S_REALIGN, as a slip, DIV_STALL + 3 edges after the stop at most.
+//              Hush, in every acquisition: aen falls at the first cycle whose
+//              synchronised div count did not advance while the aid PFD's up side
+//              pulsed (a missing divider edge leaves up2 high, and the aid pump's
+//              current through R1 lifts vctl at once), and rises again at the next
+//              cycle whose count advanced; a cycle with no count and no up pulse (a
+//              running divider whose edge lies next to a ref_buf edge) leaves aen as it
+//              is. A stopped divider's aid pump then runs about 12 ns (up2's rise to
+//              the third ref_buf edge after it, the synchroniser's two and the
+//              sequencer's: none can act sooner) in place of about 20 ns; after the
+//              stall's restart S_ARM raises aen as at any start. Time-out: no lock within
 //              ACQ_MAX cycles of S_RESTART's end or of the re-arm: S_ERR after the
 //              first acquisition of a calibration, else a new calibration (lol set if
 //              the acquisition was re-armed from lock).
@@ -257,6 +266,7 @@ module eclap_seq
   logic [CNT_W-1:0]   fw_diff;          // div count less cycles since it opened
   logic               freq_lost;        // the count test: off by FREQ_TOL or more
   logic               div_stalled;      // no div count in DIV_STALL cycles in a row
+  logic               div_moved;        // the div count changed in this cycle
   logic               fw_clean;         // a frequency window ends with the count exact
 
   assign win_count = dcount - win_c0;
@@ -283,6 +293,8 @@ module eclap_seq
   // cycle nor in the DIV_STALL - 1 before it
   assign div_stalled = (state == S_ACQ || state == S_LOCK) && (dcount == stall_c) &&
                        (stall_n >= ST_W'(DIV_STALL - 1));
+  // the synchronised count changed in this cycle (S_ACQ's aid pump follows it)
+  assign div_moved   = (dcount != stall_c);
   // the decay of the event count: a frequency window of S_LOCK that ends with the div
   // count exactly FREQ_WIN, the lock test's own criterion
   assign fw_clean    = (state == S_LOCK) && (fw_n == FW_W'(FREQ_WIN)) && (fw_diff == '0);
@@ -674,6 +686,12 @@ module eclap_seq
               realign_or_fail();
             end else begin
               acq_timer <= acq_timer - 1'b1;
+              // the hush (eclap_pkg, DIV_STALL): the aid pump off at the first cycle whose
+              // synchronised div count did not advance while the aid PFD's up side
+              // pulsed (a missing divider edge leaves up2 high), on again at the next
+              // count; a cycle with no count and no up pulse leaves aen as it is
+              if (div_moved)  aen <= 1'b1;
+              else if (up_ev) aen <= 1'b0;
               if (!meas && timer == '0) open_window(lwin);
               if (win_done) begin
                 open_window(lwin);

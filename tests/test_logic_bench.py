@@ -253,4 +253,4 @@ def test_a_set_makes_the_30ps_step_pulse():
         dn = float(values.get("dead_zone_dn_s", values["dead_zone_s"]))
         if dn < 30e-12:
             found.append(pset)
-    assert found == ["bench_tt28"]
+    assert found == ["bench_tt28", "bench_ff28"]

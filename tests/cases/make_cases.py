@@ -180,6 +180,27 @@ BENCH = dict(TT, q_sat_c="1.24e-15", capture_early_s="-41e-12", capture_late_s="
              apd_outside_up="0", pfd_offset_s="-1.2e-12", pfd_rst_s="46e-12",
              refd_delay_s="70e-12")
 BENCH_N = 28
+# bench_ss28, bench_ff28: bench_tt28's recipe at ss and ff (N = 28), with today's aid
+# path at the corner. From analog/dzc.sp's Figures (the schematic in the top's context,
+# studies/aid_zone.py, runs build/aid_zone/{ss,ff}_ring_F28, the working tree after commit
+# d06b474), at N = 28: the dead zone's up and down edges (dead_zone_s, dead_zone_dn_s),
+# the creator's balance as the aid PFD's balance point (pfd_offset_s), and the capture
+# edges as those edges plus the table's "inside capture" margins (capture_late_s,
+# capture_early_s; at tt the same sum gives +41.4 / -41.6 ps, bench_tt28's +-41 ps).
+# From analog/pump2.sp's Figures (bench aidzone, runs build/signoff/aidzone_ss and
+# aidzone_ff, commit 6a6cc96; schematic): today's aid pump current i2_ua (aid_i_a), where
+# ss_slow and ff_fast carry the first design's two-unit pump (17 and 18 uA).
+# apd_outside_up 0: today's APD, as in bench_tt28 (a property of the circuit, not a
+# corner's figure). Bench model's run m3, bench_tt28's source for q_sat_c, pfd_rst_s and
+# refd_delay_s, is not written down at ss and ff: those and every other value (ring, G_t,
+# precharge levels, filter, T_d, window, div_delay_s, prechg_r_ohm) are ss_slow's and
+# ff_fast's (SS and FF above; refd_delay_s not given there, so the model's 55 ps).
+BENCH_SS = dict(SS, capture_early_s="-55.4e-12", capture_late_s="53.3e-12",
+                dead_zone_s="16.0e-12", dead_zone_dn_s="30.1e-12", aid_i_a="65.8e-6",
+                apd_outside_up="0", pfd_offset_s="-6.43e-12")
+BENCH_FF = dict(FF, capture_early_s="-34.6e-12", capture_late_s="34.2e-12",
+                dead_zone_s="17.7e-12", dead_zone_dn_s="24.2e-12", aid_i_a="71.4e-6",
+                apd_outside_up="0", pfd_offset_s="-2.89e-12")
 
 
 def lock_band(ring, n):
@@ -216,5 +237,15 @@ if __name__ == "__main__":
     write("bench_tt28", f"typical with today's APD and aid path, the filter preset for N = {BENCH_N} "
           f"in band {band} ({v_lock:.5f} V), for the model's scenario bench",
           ring, loop_gt("tt"), PRE_TT, "tt", dict(BENCH, vctl_init_v=f"{v_lock:.5f}"))
+    for name, src, corner, scale, pre, extra in (
+            ("bench_ss28", "ss_slow", "ss", 0.69, PRE_SS, BENCH_SS),
+            ("bench_ff28", "ff_fast", "ff", 1.52, PRE_FF, BENCH_FF)):
+        ring = bands_k(scale * 9.45e9, STEP, *KVCO[corner])
+        band, v_lock = lock_band(ring, BENCH_N)
+        write(name, f"{src}'s ring, G_t, precharge and filter with today's aid path at {corner} "
+              f"(analog/dzc.sp's and pump2.sp's Figures) and today's APD, the filter preset for "
+              f"N = {BENCH_N} in band {band} ({v_lock:.5f} V); the other values {src}'s "
+              f"(tests/cases/make_cases.py, BENCH_{corner.upper()})",
+              ring, loop_gt(corner), pre, corner, dict(extra, vctl_init_v=f"{v_lock:.5f}"))
     for corner, ratios in spread().items():
         print(f"{corner}: G_t x T_d x R1 / tt's at codes 0, 16, 31: " + ", ".join(f"{r:.3f}" for r in ratios))

@@ -100,7 +100,7 @@ both, the same failed checks.
   coarse_bands N = 28 the aid pump, running against refd alone in those cycles,
   takes vctl past 0.50 V (ASSERT vctl_window, model_assertions fails; bench_tt28,
   N = 24: 0.27 V to 0.71 V in 6 cycles, then the restart holds it and the loop
-  relocks). No test on the div count can act sooner than the synchroniser allows.
+  relocks). The hush (below) has since taken aen low 2 cycles sooner.
 - lolcount: realigns_cleared "REALIGNS 3 at the relock, 3 after 240 cycles of lock,
   2 after 272, 0 after 784"; realigns_decay_pulsed "REALIGNS 2; with pulses in 7 of
   every 16 cycles of lock 2 after 240 cycles, 0 after 754; 0 cycles out of S_LOCK or
@@ -115,6 +115,100 @@ both, the same failed checks.
   (3644 and 410 in run lol30_base); no latch.
 - Bench reset (`signoff sim signoff/eclap.toml reset --corner tt -j 1`, run
   build/signoff/lol30_reset, final commit): unknown_outputs = 0.
+
+## The stopped divider in an acquisition: the hush
+
+Symptom. In case acq_div_stopped (a divider stopped 4 cycles into an ordinary
+acquisition) the aid pump ran on a stopped divider until the stall test's restart: 4
+cycles with aen high, about 20 ns from up2's rise, and vctl left the control window
+(model assertion vctl_window) in 5 runs (run lol30_logic, above).
+
+Cause. A missing divider edge leaves the aid PFD's up2 high from refd on, and the aid
+pump's current through the filter's R1 lifts vctl at once: aid_i_a x R1 = 71 uA x 6
+kohm = 0.43 V in set bench_tt28 (65.8 uA x 6.9 kohm = 0.45 V in bench_ss28, 71.4 uA
+x 5.1 kohm = 0.36 V in bench_ff28), filtered by R2 and C3 within about 2 ns. The
+stall test must wait for DIV_STALL cycles with no count, since a running divider shows
+cycles with no count too.
+
+Attempts (bench logic, `signoff sim signoff/eclap.toml logic --corner tt -j 1`; model):
+1. aen low at the first cycle of S_ACQ whose synchronised div count did not advance,
+   high again at the next that did (run build/signoff/lol30b_try1, working tree after
+   commit ccb40fe with that change). On the stopped divider aen fell 2 cycles sooner
+   (acq_div_stopped "2 with aen high" in place of 4) and low_kvco at N = 24 stayed in
+   the window; but it also hushed 1 to 9 cycles of every full run elsewhere, all in
+   acquisitions (ordinary or re-armed) whose divider had taken the ring edge about one
+   ring period before the main loop's: refd's and the divider's delays (101.6 to 144.5
+   ps over the sets) then put div within about 12 ps of ref_buf's edge, which the
+   synchroniser takes on either side (traces; `+dbg_from_ns` on that run's model build,
+   for instance tt_nominal N = 20 at 16.78 us: div edges from 5 ps before to 10 ps
+   after ref_buf's). No printed time or realign count changed, but the traces did from the
+   first such cycle on (bench_tt28, N = 24: at 7.144 us in the cold start).
+2. The same, asking in addition for an aid up pulse in that cycle (up_ev: a missing
+   divider edge leaves up2 high; a divider a ring period early pulses dnd, not upd):
+   aen falls at the first cycle with no count and an up pulse, rises at the next cycle
+   with a count (run build/signoff/lol30b_try3). It hushed only the stopped divider:
+   every trace of the eight former sets matches, line for line, the trace of a run of
+   commit ccb40fe (`python3 benches/logic.py` in a scratch copy of that commit, which
+   gave run lol30_logic's 73 failures and traces again) up to case acq_div_stopped,
+   and the four injected cases' and two calerr cases' traces match whole; every
+   printed cold-start, relock and step time and realign count is the same, and the
+   former sets' failures are that run's, detail for detail, less
+   low_kvco/24/model_assertions. This is
+   the fix (rtl/eclap_seq.sv, S_ACQ; rtl/eclap_pkg.sv, DIV_STALL's text).
+3. Sooner than that no logic can act: the missing edge is sampled by ref_buf's next
+   edge into the synchroniser's first register, reaches its second at the edge after,
+   and the sequencer at the third, about 11.9 ns after up2 rose (at bench_tt28's 70 ps
+   refd delay). vctl crossed 0.50 V 2.9 to 11.2 ns after up2 rose in the runs whose
+   first assertion this is; even a register reading the synchroniser's first stage
+   (which may be metastable, so not used) would act at about 7.9 ns, after 7 of those 8
+   crossings.
+
+Figures (run build/signoff/lol30b_logic, the branch's last commit; vctl peaks read
+from the trace's one sample a cycle, before the hush from run lol30_logic): bench_tt28
+N = 20 / 24 / 28 0.665 / 0.614 / 0.623 V (0.737 / 0.686 / 0.694 V before), crossing
+4.84 / 6.39 / 6.14 ns after up2 rose; low_kvco N = 24 0.486 V (0.505), no assertion;
+coarse_bands N = 28 0.503 V (0.521), crossing 11.17 ns; bench_ss28 N = 24 / 28 0.605 /
+0.612 V, 7.06 / 6.81 ns; bench_ff28 N = 24 / 28 0.712 / 0.634 V, 2.86 / 4.81 ns;
+bench_ss28 and bench_ff28 at N = 20 0.544 and 0.588 V (their first assertion is the
+2 % step's, below). acq_div_stopped passes in all 30 full runs (den low 5 cycles after
+the stop, 2 with aen high).
+
+Open. The excursion that is left is the aid pump's proportional step against the
+lock voltage's margin to the window's edge, within about 3 to 12 ns of a missing
+divider edge: a matter of the aid path (its current, R1, or a bound on up2's width),
+not of the logic; the vctl_window assertions of these runs stay as listed misses.
+
+## Sets bench_ss28 and bench_ff28, and the failures by cause
+
+Sets bench_ss28 and bench_ff28 (tests/cases/make_cases.py, BENCH_SS and BENCH_FF; the
+file names its sources) carry today's aid path at ss and ff from analog/dzc.sp's
+Figures at N = 28 (dead zone +16.0 / -30.1 ps and +17.7 / -24.2 ps, the balance as
+pfd_offset_s, the capture edges from the table's margins), today's aid pump current
+from analog/pump2.sp's Figures (65.8 and 71.4 uA) and today's APD (apd_outside_up 0);
+the rest is ss_slow's and ff_fast's, since bench model's run m3, bench_tt28's source,
+is not written down at ss and ff. In run lol30b_logic both relock the 2 % step with a
+re-arm and no restart at N = 20, 24 and 28 (3.002 us at ss, 1.722 us at ff from the
+step, "0 S_REALIGN and 0 cycles with ren or den low"), track the step past the dead
+zone in lock (-36.0 and -37.7 ps steps), and pass lol_div_stopped and acq_div_stopped.
+
+The failures of run lol30b_logic (bench logic on the branch's last commit: failures =
+79), by cause:
+- Dead zones of 78 to 95 ps, near or past half a ring period (the six sets tt_nominal,
+  ss_slow, ff_fast, low_kvco, high_kvco, coarse_bands; above): lol_detected, lol_relock
+  and realigns_shown in all 18 of their runs (54), phase_step_past_dead_zone in 13
+  (every 98 ps step, and ss_slow's 115 ps step at N = 28): 67. None with today's aid
+  path (bench_tt28, bench_ss28, bench_ff28) or repaired_apd.
+- The gain trim (outside this rule): gain_code at ff_fast N = 20 and at bench_ff28
+  N = 20, which has ff_fast's ring and G_t ("code 7 (0.6467 of code 16), ideal 0.7444
+  (code 9)" in both): 2.
+- The aid pump's step on a stopped divider in an acquisition (above): model_assertions
+  (vctl_window) in bench_tt28 at N = 20, 24, 28, coarse_bands at N = 28, bench_ss28 and
+  bench_ff28 at N = 24 and 28: 8.
+- The same, and besides it the re-armed aid pump's step after the 2 % step from a lock
+  voltage near the window's floor: model_assertions in bench_ss28 and bench_ff28 at
+  N = 20 (lock at 0.262 and 0.272 V; vctl 0.1998 V at 26.389 us and 0.1993 V at
+  25.473 us, while the re-arm's dnd pulses sink the aid pump's current through R1; the
+  trace's lowest sample 0.181 V at ss): 2.
 
 Open. Whether to keep the rule (no restart without a confirmed loss of frequency)
 with an aid path whose dead zone is wider than half a ring period is the aid path's
