@@ -337,11 +337,11 @@ package eclap_pkg;
   // crossed 0.50 V 2.9 to 11.2 ns after up2 rose (set bench_tt28: 0.27 V to a peak of
   // 0.61 V at N = 24, 0.69 V before the hush), before any such register can act; that
   // excursion is the aid pump's proportional step against the lock voltage's margin to
-  // the window's edge, not a count test's delay. In S_LOCK the count test sees a stopped divider
-  // first (about four cycles) with the aid pump off. Elsewhere the time a ring and a
-  // divider run is bounded too: S_ARM by ARM_CYCLES; a calibration (S_PRE0 to S_PCODE)
-  // by its own length, where a stopped divider counts 0 in every window and the
-  // trim's dC below KCNT_MIN is S_ERR.
+  // the window's edge, not a count test's delay. In S_LOCK the count test sees a
+  // stopped divider first (about four cycles) with the aid pump off. Elsewhere the time
+  // a ring and a divider run is bounded too: S_ARM by ARM_CYCLES; a calibration (S_PRE0
+  // to S_PCODE) by its own length, where a stopped divider counts 0 in every window and
+  // the trim's dC below KCNT_MIN is S_ERR.
   localparam int DIV_STALL = 3;
   // Decay of the event count (register KCNT_HI [7:4], REALIGN_MAX below): each
   // frequency window (FREQ_WIN, 256 cycles, 1.024 us) that ends in S_LOCK with the div

@@ -31,9 +31,9 @@
 // Area (yosys read_slang, synth -top eclap_ctrl, generic cells; bench logic's
 // rtl_synthesis, run build/signoff/lol30b_logic, the branch's RTL with the hush): 3578
 // cells and 408 flip-flops (3525 and 408 in run lol30_logic, before the hush; 3644 and
-// 410 on commit d06b474, with the fight and clean-lock counters). The trim's table and accumulator stand in for
-// the product forms of trim_take and the precharge residual, whose multipliers
-// were most of the 4258 cells of the RTL of commit cb22e85.
+// 410 on commit d06b474, with the fight and clean-lock counters). The trim's table and
+// accumulator stand in for the product forms of trim_take and the precharge residual,
+// whose multipliers were most of the 4258 cells of the RTL of commit cb22e85.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
 //              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on

@@ -145,26 +145,27 @@ The hush, and sets bench_ss28 and bench_ff28 (today's aid path at ss and ff, N =
 dead zones 16.0 / 30.1 and 17.7 / 24.2 ps from analog/dzc.sp's Figures; bench logic,
 run build/signoff/lol30b_logic, the branch's last commit; model, not schematic). The
 hush acts in no run before case acq_div_stopped: every trace of the eight former sets
-and of the four injected cases matches, line for line, that of a run of the RTL
-without it (commit ccb40fe, `python3 benches/logic.py` in a scratch copy of that
-commit) up to that case, and every cold-start, relock and step time and every
-acquisition's realign count printed is the same; the starts' checks (den_in_step,
-aen_after_div, bypass_start, bypass_hold, reset_outputs_safe) pass in every run. With
-the divider count alone as its trigger (no up pulse asked; run lol30b_try1) it had
-hushed 1 to 9 cycles of each full run besides the stopped divider's, where a divider
-taken one ring period early had its edge within about 12 ps of ref_buf's. On the
-stopped divider it takes aen low 2 reference cycles sooner (2 cycles with aen high in
-place of 4; about 12 ns of the aid pump against refd alone in place of about 20 ns),
-the least that the synchroniser allows: vctl peaks at 0.61 V in place of 0.69 V with
-set bench_tt28 at N = 24, and stays inside the control window with low_kvco at
-N = 24 (0.486 V in place of 0.505 V; peaks read from the trace's one sample a
-cycle). In 10 runs vctl still goes past 0.50 V (peaks 0.503 to 0.712 V; model
-assertion vctl_window: bench_tt28, bench_ss28 and bench_ff28 at every N, coarse_bands
-at N = 28), in the 8 whose first assertion it is 2.9 to 11.2 ns after up2 rose: before
-the sequencer can know of the missing edge, about 11.9 ns after it. Sets bench_ss28 and bench_ff28 relock the 2 % step with a re-arm and no
-restart at N = 20, 24 and 28 (3.002 and 1.722 us from the step) and track the step past
-the dead zone in lock; at N = 20 their re-arm takes vctl below 0.20 V for a moment
-(the aid pump's step through R1 from a lock voltage of 0.262 and 0.272 V).
+matches, line for line, that of a run of the RTL without it (commit ccb40fe,
+`python3 benches/logic.py` in a scratch copy of that commit) up to that case, and those of the
+five other cases (calerr, acqmax, realign, lolcount) match whole; every cold-start,
+relock and step time and every acquisition's realign count printed is the same; the
+starts' checks (den_in_step, aen_after_div, bypass_start, bypass_hold,
+reset_outputs_safe) pass in every run. With the divider count alone as its trigger (no
+up pulse asked; run lol30b_try1) it had hushed 1 to 9 cycles of each full run besides
+the stopped divider's, where a divider taken one ring period early had its edge within
+about 12 ps of ref_buf's. On the stopped divider it takes aen low 2 reference cycles
+sooner (2 cycles with aen high in place of 4; about 12 ns of the aid pump against refd
+alone in place of about 20 ns), the least that the synchroniser allows: vctl peaks at
+0.61 V in place of 0.69 V with set bench_tt28 at N = 24, and stays inside the control
+window with low_kvco at N = 24 (0.486 V in place of 0.505 V; peaks read from the
+trace's one sample a cycle). In 10 runs vctl still goes past 0.50 V (peaks 0.503 to
+0.712 V; model assertion vctl_window: bench_tt28, bench_ss28 and bench_ff28 at every
+N, coarse_bands at N = 28), in the 8 whose first assertion it is 2.9 to 11.2 ns after
+up2 rose: before the sequencer can know of the missing edge, about 11.9 ns after it.
+Sets bench_ss28 and bench_ff28 relock the 2 % step with a re-arm and no restart at N =
+20, 24 and 28 (3.002 and 1.722 us from the step) and track the step past the dead zone
+in lock; at N = 20 their re-arm takes vctl below 0.20 V for a moment (the aid pump's
+step through R1 from a lock voltage of 0.262 and 0.272 V).
 
 Registers and reset values: LOCK_WIN (0x7) 32 cycles, the lock test's and the slip
 test's window only; STATUS (0x8) lol 0, sticky, written 1 to clear (a loss in the same

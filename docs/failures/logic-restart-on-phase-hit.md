@@ -150,7 +150,7 @@ Attempts (bench logic, `signoff sim signoff/eclap.toml logic --corner tt -j 1`; 
    every trace of the eight former sets matches, line for line, the trace of a run of
    commit ccb40fe (`python3 benches/logic.py` in a scratch copy of that commit, which
    gave run lol30_logic's 73 failures and traces again) up to case acq_div_stopped,
-   and the four injected cases' and two calerr cases' traces match whole; every
+   and the three injected cases' and two calerr cases' traces match whole; every
    printed cold-start, relock and step time and realign count is the same, and the
    former sets' failures are that run's, detail for detail, less
    low_kvco/24/model_assertions. This is
