@@ -28,10 +28,12 @@
 //              TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC is an accumulator, set
 //              for p = 0 as the scan starts and stepped by dC a code (the same integers
 //              as the product form, in 20 bits with the sign).
-// Area (yosys read_slang, synth -top eclap_ctrl, generic cells; working tree after
-// commit d06b474): 3644 cells and 410 flip-flops. The trim's table and accumulator stand
-// in for the product forms of trim_take and the precharge residual, whose multipliers
-// were most of the 4258 cells of the RTL of commit cb22e85.
+// Area (yosys read_slang, synth -top eclap_ctrl, generic cells; bench logic's
+// rtl_synthesis, run build/signoff/lol30b_logic, the branch's RTL with the hush): 3578
+// cells and 408 flip-flops (3525 and 408 in run lol30_logic, before the hush; 3644 and
+// 410 on commit d06b474, with the fight and clean-lock counters). The trim's table and
+// accumulator stand in for the product forms of trim_take and the precharge residual,
+// whose multipliers were most of the 4258 cells of the RTL of commit cb22e85.
 //   S_PREACQ   the precharge drives that code for PRE_ACQ + 1 cycles (register PRE_ACQ,
 //              reset value PRE_ACQ_CYCLES = 64); a bypass start enters here (below).
 //   S_RESTART  ring and divider stopped for RESTART_CYCLES; then ren and den rise on
@@ -74,16 +76,38 @@
 //              (docs/failures/logic-realign-first-count.md).
 //              An acquisition re-armed from lock (S_LOCK, below) has no slip test: a
 //              short LOCK_WIN (a transistor bench loads 4) would take a captured hit's
-//              few pulses for one. There the count test of S_LOCK runs on, and a fight,
-//              the persistence record at LOL_PULSES of LOL_SPAN or more in REARM_FIGHT
-//              cycles in a row, restarts ring and divider as S_REALIGN does.
+//              few pulses for one, and a re-arm must not restart ring and divider on
+//              the aid pulses alone. There the count test of S_LOCK runs on; the
+//              acquisition ends in lock, in a restart by the count or the stall test
+//              (a confirmed loss of frequency, lol), or in the time-out (below, lol).
+//              Stall, in every acquisition: the synchronised div count unchanged in
+//              DIV_STALL (3) cycles in a row, a stopped divider or ring (no running
+//              divider with a period below two reference periods gives more than 2):
+//              S_REALIGN, as a slip, DIV_STALL + 3 edges after the stop at most.
+//              Hush, in every acquisition: aen falls at the first cycle whose
+//              synchronised div count did not advance while the aid PFD's up side
+//              pulsed (a missing divider edge leaves up2 high, and the aid pump's
+//              current through R1 lifts vctl at once), and rises again at the next
+//              cycle whose count advanced; a cycle with no count and no up pulse (a
+//              running divider whose edge lies next to a ref_buf edge) leaves aen as it
+//              is. A stopped divider's aid pump then runs about 12 ns (up2's rise to
+//              the third ref_buf edge after it, the synchroniser's two and the
+//              sequencer's: none can act sooner) in place of about 20 ns; after the
+//              stall's restart S_ARM raises aen as at any start. Time-out: no lock within
+//              ACQ_MAX cycles of S_RESTART's end or of the re-arm: S_ERR after the
+//              first acquisition of a calibration, else a new calibration (lol set if
+//              the acquisition was re-armed from lock).
 //   Events     each S_REALIGN (a slip, an S_ARM without a divider edge, a confirmed
-//              loss of frequency, a fight) and each re-arm from lock counts one
-//              (realigns, register KCNT_HI [7:4]). The count is cleared when an
-//              acquisition starts after S_RESTART (a calibration, a bypass start, a
-//              wake) and after CLEAN_LOCK cycles in a row in S_LOCK with no pulse, so
-//              that it holds recent trouble only; with REALIGN_MAX spent, the next event
-//              is S_ERR, cal_err, so that lock, loss and relock can't cycle for ever.
+//              loss of frequency by the count or the stall test) and each re-arm from
+//              lock counts one (realigns, register KCNT_HI [7:4]). The count is cleared
+//              when an acquisition starts after S_RESTART (a calibration, a bypass
+//              start, a wake) and falls by one at the end of each frequency window
+//              (FREQ_WIN, 256 cycles) of S_LOCK with the div count exactly FREQ_WIN,
+//              the lock test's criterion, whatever pulses the window held (fewer than
+//              the persistence test's); with REALIGN_MAX (8) spent, the next event is
+//              S_ERR, cal_err: lock, loss and relock can't cycle for ever faster than
+//              one event in each 1.024 us of lock, and sporadic losses, or pulses now
+//              and then in a lock that keeps its count, do not walk the count there.
 //   S_LOCK     lock high, aen low: the aid pump is powered down; the divider, the aid
 //              PFD and the dead-zone creator keep running, so that upd/dnd and the div
 //              count keep watching. Two loss-of-lock tests (eclap_pkg gives their numbers
@@ -94,13 +118,15 @@
 //              divider running, nothing stopped; the aid pump starts on the aid PFD's
 //              running pairing. Count: the div count off the cycles since the frequency
 //              window opened by FREQ_TOL (2) or more, judged in every cycle, the window
-//              reopened every FREQ_WIN (256) cycles: a confirmed loss of frequency, or a
-//              stopped divider. lol is set, and ring and divider (and with them the aid
-//              PFD) are restarted together as in S_REALIGN, the pump on through S_ARM on
-//              a fresh pairing. When both fire in one cycle the count test's answer is
-//              taken. A phase hit that the main loop captures fires neither: it pulses
-//              in a few cycles and moves the divider's edge by far less than a
-//              reference period.
+//              reopened every FREQ_WIN (256) cycles, and the stall test (above): a
+//              confirmed loss of frequency, or a stopped divider. lol is set, and ring
+//              and divider (and with them the aid PFD) are restarted together as in
+//              S_REALIGN, the pump on through S_ARM on a fresh pairing. When both fire
+//              in one cycle the count test's answer is taken. These are the only
+//              restarts from lock: a phase hit, captured or not, restarts nothing (a
+//              captured one pulses in a few cycles and moves the divider's edge by far
+//              less than a reference period; one beyond the main loop's capture is
+//              re-armed and left to the aid loop).
 // lock and cal_err are registers: lock is high in the cycle after each cycle in
 // S_LOCK, cal_err in the cycle after each cycle in S_ERR (one ref_buf edge after the
 // state, which STATUS [7:4] shows without that delay).
@@ -181,14 +207,13 @@ module eclap_seq
   output logic [GAIN_W-1:0] gain_k,    // chosen gain code
   output logic [PRE_W-1:0]  pre_k,     // kept precharge code
   output logic [CNT_W-1:0]  kcnt,      // dC of the trim
-  output logic [3:0]        realigns   // events since the latest S_RESTART or clean lock
+  output logic [3:0]        realigns   // events since the latest S_RESTART, less the decay
 );
   localparam int WL_W = 9;  // window length counter (TRIM_WIN = 256 at most)
   localparam int EV_W = 8;  // cycles with a pulse counted in a window (saturating)
   localparam int HN_W = $clog2(LOL_SPAN + 1);     // cycles with a pulse in the record
   localparam int FW_W = $clog2(FREQ_WIN + 1);     // cycles of the frequency window
-  localparam int FT_W = $clog2(REARM_FIGHT + 1);  // cycles of a fight (re-armed)
-  localparam int CL_W = $clog2(CLEAN_LOCK + 1);   // clean cycles of lock
+  localparam int ST_W = $clog2(DIV_STALL + 1);    // cycles in a row with no div count
   // The precharge scan's residual: TRIM_DP x (cA - TRIM_WIN) + (p - TRIM_P_LO) x dC,
   // below 2^18 in magnitude: 20 bits with the sign.
   localparam int ERR_W = 20;
@@ -215,8 +240,8 @@ module eclap_seq
   logic [HN_W-1:0]    hist_n;           // ones in hist
   logic [FW_W-1:0]    fw_n;             // cycles counted by the frequency window
   logic [CNT_W-1:0]   fw_c0;            // the div count when it opened
-  logic [FT_W-1:0]    fight_n;          // cycles in a row with the record full (re-armed)
-  logic [CL_W-1:0]    clean_n;          // cycles in a row in S_LOCK with no pulse
+  logic [CNT_W-1:0]   stall_c;          // the div count as it last changed
+  logic [ST_W-1:0]    stall_n;          // cycles in a row since then with no change
   // band search
   logic [BAND_W:0]    bs_lo, bs_hi;     // 0..16
   logic [CNT_W-1:0]   c_fast, c_slow;
@@ -240,6 +265,9 @@ module eclap_seq
   logic               fw_on;            // the frequency window runs
   logic [CNT_W-1:0]   fw_diff;          // div count less cycles since it opened
   logic               freq_lost;        // the count test: off by FREQ_TOL or more
+  logic               div_stalled;      // no div count in DIV_STALL cycles in a row
+  logic               div_moved;        // the div count changed in this cycle
+  logic               fw_clean;         // a frequency window ends with the count exact
 
   assign win_count = dcount - win_c0;
   assign win_done  = meas && (win_left == '0);
@@ -261,6 +289,15 @@ module eclap_seq
   assign fw_diff     = dcount - fw_c0 - CNT_W'(fw_n);
   assign freq_lost   = fw_on && ($signed(fw_diff) >= $signed(CNT_W'(FREQ_TOL)) ||
                                  $signed(fw_diff) <= -$signed(CNT_W'(FREQ_TOL)));
+  // the stall test (S_ACQ and S_LOCK): the synchronised count has not changed in this
+  // cycle nor in the DIV_STALL - 1 before it
+  assign div_stalled = (state == S_ACQ || state == S_LOCK) && (dcount == stall_c) &&
+                       (stall_n >= ST_W'(DIV_STALL - 1));
+  // the synchronised count changed in this cycle (S_ACQ's aid pump follows it)
+  assign div_moved   = (dcount != stall_c);
+  // the decay of the event count: a frequency window of S_LOCK that ends with the div
+  // count exactly FREQ_WIN, the lock test's own criterion
+  assign fw_clean    = (state == S_LOCK) && (fw_n == FW_W'(FREQ_WIN)) && (fw_diff == '0);
 
   // lock and cal_err are registers: the state's decode, one clk edge later
   always_ff @(posedge clk or negedge rst_n) begin
@@ -317,7 +354,6 @@ module eclap_seq
     meas    <= 1'b0;
     slip    <= '0;
     good    <= '0;
-    fight_n <= '0;
     if (realigns == 4'(REALIGN_MAX)) begin
       state <= S_ERR;
       aen   <= 1'b0;
@@ -433,8 +469,8 @@ module eclap_seq
       hist_n    <= '0;
       fw_n      <= '0;
       fw_c0     <= '0;
-      fight_n   <= '0;
-      clean_n   <= '0;
+      stall_c   <= '0;
+      stall_n   <= '0;
       realigns  <= '0;
       bs_lo     <= '0;
       bs_hi     <= '0;
@@ -468,6 +504,13 @@ module eclap_seq
       if (!meas && timer != '0) timer <= timer - 1'b1;
       // the persistence record, and the frequency window (reopened every FREQ_WIN)
       hist   <= {hist[LOL_SPAN-2:0], ev};
+      // the stall test's record: the count as it last changed, and the cycles since
+      if (dcount != stall_c) begin
+        stall_c <= dcount;
+        stall_n <= '0;
+      end else if (stall_n != ST_W'(DIV_STALL)) begin
+        stall_n <= stall_n + 1'b1;
+      end
       hist_n <= hist_now;
       if (fw_on) begin
         if (fw_n == FW_W'(FREQ_WIN)) begin
@@ -630,21 +673,25 @@ module eclap_seq
 
           S_ACQ: begin
             if (acq_timer == '0) begin
-              // no lock within ACQ_MAX cycles
+              // no lock within ACQ_MAX cycles; after a re-arm from lock a loss of lock
+              lol_event <= rearmed;
               if (first_acq) state <= S_ERR;
               else           start_cold();
-            end else if (rearmed && freq_lost) begin
-              // re-armed from lock: a confirmed loss of frequency restarts ring and divider
-              lol_event <= 1'b1;
-              acq_timer <= acq_timer - 1'b1;
-              realign_or_fail();
-            end else if (rearmed && persist_hit && fight_n == FT_W'(REARM_FIGHT - 1)) begin
-              // re-armed from lock: a fight that outlasts any captured hit
+            end else if (freq_lost || div_stalled) begin
+              // a confirmed loss of frequency (re-armed from lock: the count test) or a
+              // stopped divider (any acquisition: the stall test) restarts ring and
+              // divider; re-armed from lock, a loss of lock
+              lol_event <= rearmed;
               acq_timer <= acq_timer - 1'b1;
               realign_or_fail();
             end else begin
               acq_timer <= acq_timer - 1'b1;
-              if (rearmed) fight_n <= persist_hit ? fight_n + 1'b1 : '0;
+              // the hush (eclap_pkg, DIV_STALL): the aid pump off at the first cycle whose
+              // synchronised div count did not advance while the aid PFD's up side
+              // pulsed (a missing divider edge leaves up2 high), on again at the next
+              // count; a cycle with no count and no up pulse leaves aen as it is
+              if (div_moved)  aen <= 1'b1;
+              else if (up_ev) aen <= 1'b0;
               if (!meas && timer == '0) open_window(lwin);
               if (win_done) begin
                 open_window(lwin);
@@ -661,7 +708,6 @@ module eclap_seq
                     hist_n    <= '0;
                     fw_c0     <= dcount;
                     fw_n      <= FW_W'(1);
-                    clean_n   <= '0;
                   end
                   good <= good + 1'b1;
                 end else begin
@@ -691,9 +737,10 @@ module eclap_seq
           end
 
           S_LOCK: begin
-            if (freq_lost) begin
-              // a confirmed loss of frequency: ring and divider (and with them the aid
-              // PFD) restart together, the pump goes on through S_ARM
+            if (freq_lost || div_stalled) begin
+              // a confirmed loss of frequency (the count test, or the stall test): ring
+              // and divider (and with them the aid PFD) restart together, the pump goes
+              // on through S_ARM
               lol_event <= 1'b1;
               acq_timer <= TIMER_W'(ACQ_MAX);
               good      <= '0;
@@ -702,14 +749,9 @@ module eclap_seq
               // a hit not taken back: the aid path re-armed, nothing stopped
               lol_event <= 1'b1;
               rearm_or_fail();
-            end else if (ev) begin
-              clean_n <= '0;
-            end else if (clean_n == CL_W'(CLEAN_LOCK - 1)) begin
-              // a long clean lock: the trouble before it is over
-              clean_n  <= CL_W'(CLEAN_LOCK);
-              realigns <= '0;
-            end else if (clean_n != CL_W'(CLEAN_LOCK)) begin
-              clean_n <= clean_n + 1'b1;
+            end else if (fw_clean && realigns != '0) begin
+              // a frequency window of lock with the count exact: one event less
+              realigns <= realigns - 1'b1;
             end
           end
 
