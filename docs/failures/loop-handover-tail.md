@@ -37,10 +37,15 @@ from its nearest passing cycle at -26.49 ps, with no quiet cycle between -0.03 a
   tt down  0 to 3.8: 0;  4.8: 0.22;   5.8: 0.62;  7.8: 1.09;  9.8: 1.42; 13.8: 1.95; 18.8: 2.49; 28.8: 3.44
   ff up    0 to 4.2: 0;  5.1: 0.095;  5.9: 0.51;  6.8: 0.71;  8.7: 1.01; 10.5: 1.25; 14.4: 1.64; 29.1: 2.83
   ff down  0 to 3.7: 0;  4.8: 0.047;  5.8: 0.53;  6.9: 0.84;  7.9: 1.06; 11.0: 1.58; 17.1: 2.32; 32.2: 3.75
-(ss: analog/dzc.sp's Figures, nothing within the 3 ps swept past each edge at N = 28;
-not run again.) So everything that the aid pump gives within about 8 ps of an edge is
-about 1 fC: 26 ppm at tt and 35 ppm at ff, against the 311 and 353 ppm that bench
-loop's counts used.
+  ss up    0 to 6.9: 0;  7.9: 0.027;  9.0: 0.25; 11.0: 0.70; 13.1: 0.94; 17.1: 1.29; 22.2: 1.65; 32.3: 2.28
+  ss down  0 to 4.2: 0;  5.3: 0.054;  7.3: 0.60;  9.4: 1.02; 13.4: 1.57; 18.4: 2.11; 28.5: 3.00
+(ss: run build/aid_zone/ss_ring_28_tail, band 0, 0.333 V, the ring found at 0.3207 V;
+edges +14.25 / -30.43 ps, analog/dzc.sp's +16.0 / -30.1; its up edge extrapolated, the
+first offset asked, +17.99 ps, already passing 8.6 ps of upd; each row less the 0.008 fC
+that the pump put into icp in every cycle's window there, pulse or none.) So everything
+that the aid pump gives within about 8 ps of an edge is at most about 1 fC a cycle (0.03
+to 1.09 fC at 7.3 to 8.4 ps past): 26 ppm at tt and 35 ppm at ff, against the 311 and
+353 ppm that bench loop's counts used.
 
 The tail against the error, bench loop's own counts model (benches/loop_counts.py,
 response, windows_pass, settled_from and counts with the error forced and the judged
@@ -76,14 +81,26 @@ the lock point:
   2. no charge within those spans    -9.71      +8.62     -10.09     -14.64     +14.71
   3. all aid charge halved           -8.97      +7.97      -9.28     -13.14     +13.34
      (pull-in: the last aid pulse in cycles 10, 6, 7, 8, 7, against 5, 3, 3, 4, 3 today)
-(The cycle model's today is within 1.3 ps of the transistors' -10.9 ps at tt, 28 and
--11.6 ps at ff, 28 from +46.9 ps; its +64.8 ps start stands in for the late held-out
-starts; the tables end at +-45 to +-55 ps, and the model holds the last row's charge
-beyond.) Today's pull-ins in that model: the last pulses that move charge come 5.4 to
-14.4 ps past the edge, 0.07 to 1.56 fC (tt +67.6: ... 24.3 ps past 2.09 fC, 14.4 ps 1.36
-fC, 5.4 ps 0.07 fC; tt -57.4: 18.7 ps 2.48 fC, 6.8 ps 0.86 fC; ff +46.9: 19.7 ps 2.10
-fC, 9.6 ps 1.13 fC; ff +64.8: 25.7 ps 2.56 fC, 13.6 ps 1.56 fC; ff -64.8: 20.8 ps 2.70
-fC, 7.1 ps 0.90 fC); the hand-over's first cycle then lies 0.6 to 2.7 ps inside the
+At ss (`--lock=-6.82 --gt 8.88 --kvco 4.15 --corner ss --carry 0.25 --delay 0.853 --td
+1.180 --capture=-55.41,53.30 --qsat 1.2,1.2`, G_t and K_VCO of analog/lpf.sp's table at
+N = 28, 5.37 MHz; the saturated charge not measured there, 1.2 fC taken), from +55.7 /
+-55.7 ps: today -6.53 / +6.96, 1 (within 10.0 ps) -6.53 / +6.93, 2 -6.53 / +6.91, 3
+-6.11 / +6.49 (last aid pulse in cycles 14 and 8 against 6 and 4); the linear loop alone
+-7.69 / +7.69. With G_t 6.70 nA/ps and K_VCO 3.95 GHz/V (3.96 MHz, the parameters of
+bench loop at ss, N = 28 in docs/failures/loop-model-agreement-ss28.md): today -7.49 /
++7.86, 2 -7.49 / +7.83, 3 -6.83 / +7.23; the linear loop alone -7.82 / +7.82. The
+transistors' +11.2 ps at ss, 28 lies 3 to 4 ps beyond every one of these: there the
+transistor loop has been slower than its sampled model before (that note: a loop gain
+about 0.75 of the model's would match), and no aid variant moves the model's tail by
+more than 0.7 ps.
+(At tt and ff the cycle model's today is within 1.3 ps of the transistors' -10.9 ps at
+tt, 28 and -11.6 ps at ff, 28 from +46.9 ps; its +64.8 ps start stands in for the late
+held-out starts; the tables end at +-45 to +-55 ps, and the model holds the last row's
+charge beyond.) Today's pull-ins in that model: the last pulses that move charge come
+5.4 to 14.4 ps past the edge, 0.07 to 1.56 fC (tt +67.6: ... 24.3 ps past 2.09 fC, 14.4
+ps 1.36 fC, 5.4 ps 0.07 fC; tt -57.4: 18.7 ps 2.48 fC, 6.8 ps 0.86 fC; ff +46.9: 19.7 ps
+2.10 fC, 9.6 ps 1.13 fC; ff +64.8: 25.7 ps 2.56 fC, 13.6 ps 1.56 fC; ff -64.8: 20.8 ps
+2.70 fC, 7.1 ps 0.90 fC); the hand-over's first cycle then lies 0.6 to 2.7 ps inside the
 edge. 1 and 2 move the tail by at most 0.6 ps: the small pulses are few, and where they
 are, the charge that they no longer give is given by the main path after the hand-over
 instead (the move is the same; 1 fC less at the hand-over is 4.2 ps more to move and 26
