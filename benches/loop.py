@@ -188,6 +188,7 @@ it did measure (lock, power, spur) are judged on them and model_agreement, which
 settle_err_pct, has no value at that run and fails there (a row with no figure fails).
 """
 
+import math
 import os
 import sys
 import time
@@ -205,6 +206,8 @@ import model as model_bench   # benches/model.py: its stages measure the main pa
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import loop_gain  # noqa: E402  (the trim law and the sampled loop model, in model/)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+import make_trim_pkg  # noqa: E402  (the logic's gain trim law, in rtl/)
 import run_model  # noqa: E402  (the real-number model with the logic's RTL, in model/)
 
 T_REF = 4e-9
@@ -282,13 +285,18 @@ BANDS = 16
 PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
 PRESET_STEPS = 4           # secant runs allowed to reach it
 TOP = Path("analog/eclap.sp")
-PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen "
+# The logic's trim window and smallest dC (rtl/eclap_pkg.sv's TRIM_WIN and KCNT_MIN), for gain_code
+TRIM_WIN = 256
+TRIM_KCNT_MIN = 4
+PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen ts "
          "m0 m1 m2 m3 m4 ren den aen vdd vss")
-# The gain code: the one that the logic's trim law picks (model/loop_gain.py,
-# trim_code: the code that holds beta x K_VCO x R1 at its target) for this channel and
-# the K_VCO that the preset measured in the chosen band (its last secant slope, or the
-# loaded pair's chord), as the logic would load it through its register block; the
-# bench stands in for the logic's own trim, which counts the divider instead.
+# The gain code: the one that the logic's trim would take at this corner (gain_code:
+# the count difference of its two windows from the K_VCO that the preset measured in
+# the chosen band, its last secant slope or the loaded pair's chord, and the
+# precharge's current step measured at the corner by a short deck, through the logic's
+# own law, rtl/make_trim_pkg.py's pick), as the logic would load it through its
+# register block; the bench stands in for the logic's own trim, which counts the
+# divider instead.
 # Every run starts from zero on every node (uic) but the filter's and, in the loop run,
 # the bias reference's: its nodes start at their operating point (bias_point), so the
 # logic has only its own power-up (well under a nanosecond) before ren rises at T_SETTLE.
@@ -806,14 +814,39 @@ def preset(folder, head, n, t_ren, record=None):
     return band, v0, edges, trigger, den_rel, slope
 
 
-def gain_code(kvco, n):
-    """The trim law's gain code for the preset's K_VCO (Hz/V) at channel n."""
-    try:
-        code, room = loop_gain.trim_code(kvco, n)
-    except loop_gain.LoopModelError as error:
-        raise spice.SimulationError(f"the gain trim has no code for K_VCO {kvco / 1e9:.3f} GHz/V: {error}") from None
-    print(f"preset: K_VCO {kvco / 1e9:.3f} GHz/V in the chosen band, gain code {code} "
-          f"({room:.1f} codes of room)", flush=True)
+def gain_code(kvco, n, netlist=None, step=None):
+    """The gain code that the logic's trim takes at this corner for the preset's K_VCO (Hz/V,
+    the local slope near lock) at channel n: the count difference that its two windows
+    would give, dC = K_chord x S x TRIM_WIN / (N x 250 MHz) with K_chord = K_VCO / RHO
+    and S the precharge's current step at this corner (step, V; None: measured here by
+    the model bench's short deck, stage_prechg_step, on the cells of netlist), rounded to
+    the nearest count, then the logic's own law (rtl/make_trim_pkg.py's pick). Printed
+    with the bandwidth that the trim law predicts for it (loop_gain.trim_estimate:
+    typical G_t and the design's R1)."""
+    if not (kvco > 0 and n > 0 and math.isfinite(kvco)):
+        raise spice.SimulationError(f"the gain trim has no code for K_VCO {kvco / 1e9:.3f} GHz/V at N = {n}")
+    if step is None:
+        try:
+            _, step = model_bench.stage_prechg_step(model_bench.Bench(netlist))
+        except mm.MeasurementError as error:
+            raise spice.SimulationError(f"the trim's step: {error}") from None
+    if not 0 < step < 1:
+        raise spice.SimulationError(f"the trim's step {step} V is not a step")
+    nums = make_trim_pkg.trim_numbers()
+    dc = round(kvco / make_trim_pkg.RHO * step * TRIM_WIN / (n * F_REF))
+    usable = nums["usable"]
+    table = loop_gain.RELATIVE_GAIN
+    wanted = make_trim_pkg.product(nums["per_v"], TRIM_WIN, nums["step_uv"]) / max(dc, 1) / (1 << make_trim_pkg.TRIM_Q)
+    lo = table[usable[0]] * (table[usable[0]] / table[usable[1]]) ** 0.5
+    hi = table[usable[-1]] * (table[usable[-1]] / table[usable[-2]]) ** 0.5
+    if dc < TRIM_KCNT_MIN or dc >= 1 << 12 or not lo <= wanted <= hi:
+        raise spice.SimulationError(f"the gain trim has no code for K_VCO {kvco / 1e9:.3f} GHz/V at N = {n}: "
+                                    f"dC {dc}, wanted relative gain {wanted:.3f} outside {lo:.3f} to {hi:.3f}")
+    code = make_trim_pkg.pick(dc, nums, TRIM_WIN)
+    bw = loop_gain.trim_estimate(code, kvco, n) / (2 * math.pi)
+    print(f"preset: K_VCO {kvco / 1e9:.3f} GHz/V in the chosen band, trim step {step * 1e3:.2f} mV at this "
+          f"corner, dC {dc}: gain code {code} (the logic's trim law), predicted bandwidth {bw / 1e6:.2f} MHz "
+          f"(trim estimate, typical G_t and R1)", flush=True)
     return code
 
 
@@ -958,7 +991,9 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     ref = reference_edges(count, first, jump, first + STEP_CYCLE, STEP)
     t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
     pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in reference_points(ref))
-    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
+    # ts, the gain trim's current step, tied low: the run starts bypassed (no trim), and
+    # the logic's ts is not in the co-simulation's output vector (rtl/eclap_ctrl_cosim.sv)
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vts ts 0 0",
             f"Vref ref_s 0 PWL({pwl})",
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
             f".include {(Path.cwd() / TOP).resolve()}",
@@ -1286,7 +1321,7 @@ def run_loop(head, folder, n, netlist, corner):
     bias = bias_point(folder, head)
     record = {}
     band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren, record)
-    code = gain_code(kvco, n)
+    code = gain_code(kvco, n, netlist)
     pre = precharge_code(v0)
     began = time.time()
     loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"],

@@ -1578,49 +1578,121 @@ def lpf_elements(netlist_text):
 # The precharge stage's loads: none (the level), then PRECHG_LOAD drawn from the node and
 # PRECHG_LOAD fed into it (the source resistance)
 PRECHG_LOADS = (("", 0.0), ("d", PRECHG_LOAD), ("f", -PRECHG_LOAD))
+# The precharge code whose tap takes the trim's current step (analog/prechg.sp; the
+# model's PRE_STEP_CODE, rtl/eclap_pkg.sv's TRIM_P_LO)
+PRECHG_STEP_CODE = 4
 
 
 def stage_prechg(bench):
-    """([level (V) of each code], [source resistance (ohm) of each code]): prechg with pen high.
+    """([level (V) of each code], [source resistance (ohm) of each code], the trim's step (V)):
+    prechg with pen high.
 
     Three copies a code, each into its own node, at the operating point: unloaded (the
     level), with PRECHG_LOAD drawn from its node, and with PRECHG_LOAD fed into it (DC
     current sources); the source resistance is the level's change between the two loads
-    over their difference (mm.source_resistance).
+    over their difference (mm.source_resistance). The copies have ts low; one more copy
+    at the trim's code (PRECHG_STEP_CODE) has ts high, unloaded: the trim's current step
+    is its level less the code's (prechg_step_v). The bias reference (xib, en high) gives
+    vbp to every copy, its nodes set (.nodeset) to its own operating point (bias_state).
     """
     pbits = [p for p in bench.cells.get("prechg", []) if re.fullmatch(r"p\d+", p)]
     if not pbits:
         raise mm.MeasurementError("the prechg cell has no code ports p0..")
+    ports = set(bench.cells.get("prechg", []))
+    if not {"ts", "vbp"} <= ports:
+        raise mm.MeasurementError("the prechg cell has no ports ts and vbp (the trim's current step)")
     n = len(pbits)
-    lines = [bench.head("Eclap model bench: precharge levels and source resistance").rstrip("\n"),
-             "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}"]
+    bias = bias_state(bench)
+    lines = [bench.head("Eclap model bench: precharge levels, source resistance and the trim's step").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}", "Vts tson 0 {vdd}",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             ".nodeset " + " ".join(f"v({node})={v:.6f}" for node, v in bias.items())]
+    copies = [(tag, code, load, "0") for code in range(2 ** n) for tag, load in PRECHG_LOADS]
+    copies.append(("s", PRECHG_STEP_CODE, 0.0, "tson"))
     for code in range(2 ** n):
         lines += [f"Vp{code}_{i} p{code}_{i} 0 {'{vdd}' if b else '0'}" for i, b in enumerate(bits(code, n))]
-        for tag, load in PRECHG_LOADS:
-            node = f"lv{tag}{code}"
-            lines.append(bench.x(f"pc{tag}{code}", "prechg", pen="pen", vctl=node, vdd="vdd", vss="0",
-                                 **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
-            lines.append(f"Cl{tag}{code} {node} 0 1p")
-            if load:
-                # a current source from node to ground draws its current from the node
-                lines.append(f"Il{tag}{code} {node} 0 dc {load:.6e}")
+    for tag, code, load, ts in copies:
+        node = f"lv{tag}{code}"
+        lines.append(bench.x(f"pc{tag}{code}", "prechg", pen="pen", ts=ts, vbp="vbp", vctl=node, vdd="vdd",
+                             vss="0", **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
+        lines.append(f"Cl{tag}{code} {node} 0 1p")
+        if load:
+            # a current source from node to ground draws its current from the node
+            lines.append(f"Il{tag}{code} {node} 0 dc {load:.6e}")
     lines += [".control", "op"]
-    lines += [f"echo \"prechg{tag}_{code} = $&v(lv{tag}{code})\"" for code in range(2 ** n) for tag, _ in PRECHG_LOADS]
+    lines += [f"echo \"prechg{tag}_{code} = $&v(lv{tag}{code})\"" for tag, code, _, _ in copies]
     lines += ["quit", ".endc", ".end"]
     log = bench.run("prechg", "\n".join(lines) + "\n", None, op_stepping=True)
+    return read_prechg(log, n, bench.vdd)
 
+
+def stage_prechg_step(bench):
+    """(level (V) at PRECHG_STEP_CODE, the trim's current step (V)): a short deck, two copies
+    of prechg at the trim's code with pen high, ts low and ts high, unloaded, and the bias
+    reference (xib) for vbp, its nodes set to its own operating point (bias_state)."""
+    pbits = [p for p in bench.cells.get("prechg", []) if re.fullmatch(r"p\d+", p)]
+    ports = set(bench.cells.get("prechg", []))
+    if not pbits or not {"ts", "vbp"} <= ports:
+        raise mm.MeasurementError("the prechg cell has no code ports p0.. or no ports ts and vbp")
+    n = len(pbits)
+    bias = bias_state(bench)
+    lines = [bench.head("Eclap model bench: the trim's current step").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}", "Vts tson 0 {vdd}",
+             bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
+             ".nodeset " + " ".join(f"v({node})={v:.6f}" for node, v in bias.items())]
+    lines += [f"Vq{i} q{i} 0 {'{vdd}' if b else '0'}" for i, b in enumerate(bits(PRECHG_STEP_CODE, n))]
+    for tag, ts in (("o", "0"), ("s", "tson")):
+        lines += [bench.x(f"pc{tag}", "prechg", pen="pen", ts=ts, vbp="vbp", vctl=f"lv{tag}", vdd="vdd", vss="0",
+                          **{f"p{i}": f"q{i}" for i in range(n)}), f"Cl{tag} lv{tag} 0 1p"]
+    lines += [".control", "op", "echo \"step_lo = $&v(lvo)\"", "echo \"step_hi = $&v(lvs)\"",
+              "quit", ".endc", ".end"]
+    log = bench.run("prechg_step", "\n".join(lines) + "\n", None, op_stepping=True)
+    return read_step(log, bench.vdd)
+
+
+def read_step(log, vdd):
+    """(level, step) from stage_prechg_step's log: fails on a value not printed or not a
+    number, and on a step that is not positive or exceeds half the supply."""
+    values = []
+    for name in ("step_lo", "step_hi"):
+        match = re.search(rf"(?m)^{name} = (\S+)\s*$", log)
+        try:
+            value = float(match.group(1)) if match else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
+            raise mm.MeasurementError(f"the trim's step run printed no {name}")
+        values.append(value)
+    step = values[1] - values[0]
+    if not 0 < step < vdd / 2:
+        raise mm.MeasurementError(f"the trim's current step is {step * 1e3:.2f} mV (not between 0 and half the supply)")
+    return values[0], step
+
+
+def read_prechg(log, n, vdd):
+    """(levels, resistances, step) from the precharge deck's log (stage_prechg): fails on a
+    level not printed or not a number, levels that do not rise with the code, or a step
+    that is not positive or exceeds half the supply."""
     def level(tag, code):
         match = re.search(rf"(?m)^prechg{tag}_{code} = (\S+)\s*$", log)
-        if not match:
+        try:
+            value = float(match.group(1)) if match else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
             raise mm.MeasurementError(f"the precharge run printed no level for code {code} (load '{tag}')")
-        return float(match.group(1))
+        return value
     levels = [level("", code) for code in range(2 ** n)]
     if np.any(np.diff(levels) <= 0):
         raise mm.MeasurementError(f"the precharge levels do not rise with the code: {levels}")
     resistances = [mm.source_resistance([load for _, load in PRECHG_LOADS[1:]],
                                         [level(tag, code) for tag, _ in PRECHG_LOADS[1:]])
                    for code in range(2 ** n)]
-    return levels, resistances
+    step = level("s", PRECHG_STEP_CODE) - levels[PRECHG_STEP_CODE]
+    if not 0 < step < vdd / 2:
+        raise mm.MeasurementError(f"the trim's current step at code {PRECHG_STEP_CODE} is {step * 1e3:.2f} mV "
+                                  f"(not between 0 and half the supply)")
+    return levels, resistances, step
 
 
 # ---------------------------------------------------------------- divider and aid path
@@ -1968,6 +2040,7 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["pfd_rst_s"] = aid["pfd_rst"]
     p["refd_delay_s"] = timing["refd_after_ref_buf"]
     p["prechg_r_ohm"] = prechg_resistance(measured["prechg_r"])
+    p["prechg_step_v"] = measured["prechg_step"]
     p["ring_start_s"] = measured["ring_start"]
     # each code's lock offset: where the main path's settled charge at that code is zero
     for code in sorted(table):
@@ -2102,6 +2175,13 @@ def run_model_step(params_path, folder, extra):
         bw, pm, bw_s, pm_s, kvco = loop_figures(loop_gain, params, n, figures, params["pump_carry"])
         rows.append((n, figures, (bw, pm, bw_s, pm_s, kvco), clock.time() - began))
     spice.print_figure("pump_carry", params["pump_carry"])
+    # one line a channel: the codes that the logic's band search and trim took, and the
+    # loop's bandwidth and phase margin there (the delay model; the same figures below)
+    for n, figures, loop, seconds in rows:
+        print(f"after trim: N = {n}: band {int(figures['band'])}, gain code {int(figures['gain'])} "
+              f"(dC {int(figures['kvco_count'])}), precharge code {int(figures['prechg'])}; "
+              f"K_VCO {loop[4] / 1e9:.3f} GHz/V at lock, bandwidth {loop[0]:.3f} MHz, "
+              f"phase margin {loop[1]:.1f} deg", flush=True)
     for name in ("bw_mhz", "pm_deg", "relock_us", "coldstart_us"):
         for n, figures, loop, seconds in rows:
             value = {"bw_mhz": loop[0], "pm_deg": loop[1]}.get(name, figures.get(name))
@@ -2291,7 +2371,7 @@ def main():
     q_chain = {name: (chain[name].get("q_cycle", float("nan")), charges[("chain", name)]) for name in names}
     bank_check = max(scales) / min(scales) - 1
     filt = stage_filter(bench)
-    prechg, prechg_r = stage_prechg(bench)
+    prechg, prechg_r, prechg_step = stage_prechg(bench)
     divs = {TOP_CHANNEL: stage_div(bench)}
     aid = stage_aid(bench, divs[TOP_CHANNEL][0])
     # The stages added for the model's window and its per-channel names, after the rest, so
@@ -2325,7 +2405,7 @@ def main():
                     "ring_start": mm.ring_start(rings[n]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
                 for n in CHANNEL_ENDS}
     stopped = {n: ch_charges[(f"ch{n}", STOPPED)] for n in CHANNEL_ENDS}
-    more = {"window": window, "prechg_r": prechg_r, "channels": channels, "saturation": saturation,
+    more = {"window": window, "prechg_r": prechg_r, "prechg_step": prechg_step, "channels": channels, "saturation": saturation,
             "stopped": stopped, "chain_code": ref,
             "ring_start": mm.ring_start(rings[TOP_CHANNEL]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
     params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, divs[TOP_CHANNEL][0], aid, more)
@@ -2341,6 +2421,7 @@ def main():
                         ("capture_ring_settle_period_early_ps", ring["settle"][0] * 1e12),
                         ("capture_ring_settle_period_late_ps", ring["settle"][1] * 1e12)):
         spice.print_figure(name, value)
+    spice.print_figure("prechg_step_mv", prechg_step * 1e3)
     print(f"model: parameters written to {path}", flush=True)
     wires = lpf_wire_loads(bench.netlist.read_text(), filt)
     extra = {"pump_carry": pump_carry(chain, ch_charges, top), "lpf_cw_n1_f": wires.get("n1", 0.0),

@@ -76,16 +76,15 @@ module eclap_model_top;
   localparam real FSTEP        = 1.02;      // the ring's frequency step for a loss of lock
   localparam real STEP_CAPT_PS = 30.0;      // the captured reference phase step (bench loop's)
   // The gain trim's target in the loop-gain analysis's terms (model/loop_gain.py):
-  // GT_REF x rel(code) x K_VCO x R1 / (N x 250 MHz) nearest TRIM_TARGET in ratio, with
-  // K_VCO the local slope at the lock point and rel the parameter set's own G_t by
-  // code relative to code 16. Typed here apart from eclap_pkg's generated constants, so
-  // that a slip in either is caught.
+  // G_t(code) x K_VCO x R1 / (N x 250 MHz) nearest TRIM_TARGET in ratio, with K_VCO the
+  // local slope at the lock point and G_t and R1 the parameter set's own (gt_a_per_s_<c>,
+  // r1_ohm), so that the check asks for the set's beta x K_VCO x R1 at the target. Typed
+  // here apart from eclap_pkg's generated constants, so that a slip in either is caught.
   localparam real TRIM_TARGET_RAD_S = 2.0 * 3.14159265358979 * 4.75e6;
-  localparam real TRIM_GT_REF       = 7.8813e3;   // A/s, G_t of code 16 at typical
-  localparam real TRIM_R1           = 6.0e3;      // ohm, the design's R1
   // Allowance, in ln of the relative gain, for what the trim's measurement can't see:
-  // the chord between its two precharge levels against the local slope, and one count
-  // of dC (about 4 % of 25 counts).
+  // the chord between its two levels against the local slope, the set's G_t x R1 against
+  // its current step (the step follows the bias current times R, G_t x R1 not wholly),
+  // and one count of dC (about 3 % of 30 counts).
   localparam real TRIM_ALLOW        = 0.12;
 
   // ---------------------------------------------------------------- signals
@@ -100,7 +99,7 @@ module eclap_model_top;
   logic [3:0] b;
   logic [4:0] g;
   logic [3:0] p;
-  logic pen, ren, den, aen, lock, lol, cal_err;
+  logic pen, ts, ren, den, aen, lock, lol, cal_err;
   logic [4:0] m;
   logic div, up2, dn2, upd, dnd;
   logic div_raw;             // the divider's output; div is it unless the divider is stopped
@@ -127,7 +126,7 @@ module eclap_model_top;
   eclap_ctrl u_ctrl (
     .ref_buf(ref_buf), .rst_n(rst_n), .div(div), .upd(upd | inj_up), .dnd(dnd),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .b(b), .g(g), .p(p), .pen(pen), .m(m), .ren(ren), .den(den), .aen(aen),
+    .b(b), .g(g), .p(p), .pen(pen), .ts(ts), .m(m), .ren(ren), .den(den), .aen(aen),
     .lock(lock), .lol(lol), .cal_err(cal_err));
 
   ring_model u_ring (.tick(tick), .vctl(vctl), .b(b), .ren(ren), .pen(pen), .f_scale(f_scale),
@@ -146,7 +145,7 @@ module eclap_model_top;
                    .upd(upd), .dnd(dnd), .q_acc(q_acc), .run_i(run_i), .t_on(t_on));
   // the hand-over gate: a cycle with an aid pulse (aen high) holds the next pump pulse off
   aidgate_model u_gate (.ref_buf(ref_buf), .refd(refd), .upd(upd), .dnd(dnd), .aen(aen), .pg(pg));
-  prechg_model u_pre (.tick(tick), .pen(pen), .p(p), .v_pre(v_pre));
+  prechg_model u_pre (.tick(tick), .pen(pen), .ts(ts), .p(p), .v_pre(v_pre));
   lpf_model u_lpf (.tick(tick), .pen(pen), .v_pre(v_pre), .q_done(q_done), .pa(pa), .pb(pb),
                    .pi(pi), .q_acc(q_acc), .run_i(run_i), .t_on(t_on), .q_kick(q_kick),
                    .hv(hv_lpf), .hv_v1(hv_v1), .hv_icp(hv_icp), .hv_vctl(hv_vctl),
@@ -561,7 +560,8 @@ module eclap_model_top;
     // K_VCO of the chosen band: the local slope of the ring's table at the locked
     // control voltage (the model's ring is linear between its points)
     k_true = ring_slope(int'(b), vmean);
-    rel_ideal = TRIM_TARGET_RAD_S * chan * 250.0e6 / (TRIM_GT_REF * k_true * TRIM_R1);
+    // the set's own G_t of code 16 and R1: the code that holds the set's beta x K_VCO x R1
+    rel_ideal = TRIM_TARGET_RAD_S * chan * 250.0e6 / (gt[16] * k_true * par["r1_ohm"]);
     // the nearest code in ratio among the set's usable codes (each above every lower one)
     gbest = 0;
     eb = 1e30;

@@ -30,7 +30,7 @@ def pkg_int(name, text=None):
 
 
 WIN = pkg_int("TRIM_WIN")
-DV = (pkg_int("TRIM_P_HI") - pkg_int("TRIM_P_LO")) * pkg_int("PRE_LSB_UV") * 1e-6
+DV = pkg_int("TRIM_STEP_UV") * 1e-6          # the trim's current step at typical (V)
 KCNT_MIN = pkg_int("KCNT_MIN")
 R1 = lg.design_r1()
 
@@ -67,9 +67,14 @@ def test_generated_numbers_known_answer():
     assert nums["thr"][14] == round(math.sqrt(0.9686 * 1.0) * (1 << 14))
     # 2 pi x 4.75 MHz x 2^14 / (7.8813 nA/ps x 6 kohm x RHO), typed apart from loop_gain
     assert nums["per_v"] == pytest.approx(2 * math.pi * 4.75e6 * 16384 / (7.8813e3 * 6e3 * mk.RHO), abs=1)
-    # TRIM_PRODUCT as the package computes it: about 22.6 x 2^14 / RHO
-    prod = mk.product(nums["per_v"], WIN, 7, 20000)
-    assert prod / 16384 == pytest.approx(2 * math.pi * 4.75e6 * 0.14 * 256 / (7.8813e3 * 6e3 * mk.RHO), rel=1e-4)
+    # TRIM_PRODUCT as the package computes it: S x 256 x 2 pi x 4.75 MHz / (GT_REF x R1 x RHO)
+    prod = mk.product(nums["per_v"], WIN, mk.STEP_UV)
+    assert prod / 16384 == pytest.approx(2 * math.pi * 4.75e6 * mk.STEP_UV * 1e-6 * 256 / (7.8813e3 * 6e3 * mk.RHO),
+                                         rel=1e-4)
+    # twice the step, twice the product; the scan's step in quarter codes, S / 20 mV x 4
+    assert mk.product(nums["per_v"], WIN, 2 * mk.STEP_UV) == pytest.approx(2 * prod, abs=1)
+    assert nums["scan_q"] == round(4 * mk.STEP_UV / 20000)
+    assert pkg_int("TRIM_SCAN_SC") == 4 and nums["scan_q"] == 23      # 114.72 mV / 20 mV x 4 = 22.94
 
 
 def test_generator_refuses_missing_marks():
@@ -87,6 +92,8 @@ def test_generator_refuses_a_garbled_table_or_target():
         mk.trim_numbers(rho=0.0)
     with pytest.raises(mk.TrimError):
         mk.trim_numbers(target=-1.0)
+    with pytest.raises(mk.TrimError):
+        mk.trim_numbers(step_uv=0)
 
 
 def test_a_changed_section_is_seen():
@@ -99,7 +106,8 @@ def test_a_changed_section_is_seen():
 
 @pytest.fixture(scope="module")
 def rtl_picks(tmp_path_factory):
-    """{dc: code} from the RTL (Verilator), and its TRIM_PRODUCT."""
+    """({dc: code} from the RTL (Verilator), its TRIM_PRODUCT), and its TRIM_SCAN_Q kept in
+    parse_picks' SCANQ."""
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH: the RTL's trim can't be run")
     folder = tmp_path_factory.mktemp("trim")
@@ -111,6 +119,9 @@ def rtl_picks(tmp_path_factory):
                          stderr=subprocess.STDOUT, text=True, cwd=folder)
     assert run.returncode == 0, run.stdout[-2000:]
     return parse_picks(run.stdout)
+
+
+SCANQ = {}
 
 
 def parse_picks(text):
@@ -126,6 +137,8 @@ def parse_picks(text):
             picks[dc] = code
         elif fields[0] == "PRODUCT" and len(fields) == 2:
             product = int(fields[1])
+        elif fields[0] == "SCANQ" and len(fields) == 2:
+            SCANQ["q"] = int(fields[1])
         elif fields[0] == "END":
             end = True
         else:
@@ -146,10 +159,14 @@ def test_parse_picks_refuses_garbled_output(text):
         parse_picks(text)
 
 
+def test_rtl_scan_step_is_the_generators(rtl_picks):
+    # the package's own rounding of 4 x TRIM_STEP_UV / PRE_LSB_UV, as the generator's
+    assert SCANQ["q"] == mk.trim_numbers()["scan_q"] == 23
+
+
 def test_rtl_product_is_the_generators(rtl_picks):
     _, product = rtl_picks
-    assert product == mk.product(mk.trim_numbers()["per_v"], WIN, pkg_int("TRIM_P_HI") - pkg_int("TRIM_P_LO"),
-                                 pkg_int("PRE_LSB_UV"))
+    assert product == mk.product(mk.trim_numbers()["per_v"], WIN, pkg_int("TRIM_STEP_UV"))
 
 
 def test_rtl_takes_trim_codes_choice(rtl_picks):
@@ -204,8 +221,9 @@ def test_rtl_both_sides_of_the_ends(rtl_picks, n):
     lo, hi = ok[0], ok[-1]
     assert ok == list(range(lo, hi + 1))
     # low dC: a low K_VCO, the highest gain (trim_code accepts up to half a code's step
-    # beyond the end, so its lowest reachable dC may give the code below the end)
-    assert trim_code(k_local_of(lo, n), n)[0] in (30, 31)
+    # beyond the end, and one count there, about dC 11, is 9 % of gain, three to four of
+    # the top codes' steps: the lowest reachable dC may give a code up to four below the end)
+    assert 27 <= trim_code(k_local_of(lo, n), n)[0] <= 31
     assert picks[lo] == trim_code(k_local_of(lo, n), n)[0]
     assert not reachable(lo - 1) and picks[lo - 1] == 31 and picks[1] == 31
     # high dC: a high K_VCO, the lowest gain
@@ -227,23 +245,26 @@ def write_tuning(path, bands):
 
 
 def test_chord_rows_known_answer(tmp_path):
-    # a band that bends: slope a + 2 b (v - 0.2); chord over 0.341..0.481 is a + b (0.141 + 0.281)
+    # a band that bends: slope a + 2 b (v - 0.2); the chord over v_lo .. v_lo + S is
+    # a + b (x_lo + x_hi), x = v - 0.2
     a, b = 6e9, -6e9
     bands = [(f0, a, b) for f0 in (3.9e9, 4.6e9, 5.4e9, 6.2e9, 7.0e9)]
     write_tuning(tmp_path / "tuning.csv", bands)
-    rows = {r["n"]: r for r in mk.chord_rows(tmp_path / "tuning.csv", channels=[20, 24])}
+    rows = {r["n"]: r for r in mk.chord_rows(tmp_path / "tuning.csv", v_lo=0.281, step=0.12, v_mid=0.341,
+                                             channels=[20, 24])}
     r = rows[20]
-    # N = 20 (5 GHz): the band whose level at 0.341 V is nearest 5 GHz is band 1 (4.6 GHz bottom)
+    # N = 20 (5 GHz): the band whose level at 0.341 V (the band search's) is nearest 5 GHz
+    # is band 1 (4.6 GHz bottom)
     assert r["band"] == 1
-    f_lo = 4.6e9 + a * 0.141 + b * 0.141 ** 2
-    assert abs(f_lo - 5e9) < abs(3.9e9 + a * 0.141 + b * 0.141 ** 2 - 5e9)
+    f_mid = 4.6e9 + a * 0.141 + b * 0.141 ** 2
+    assert abs(f_mid - 5e9) < abs(3.9e9 + a * 0.141 + b * 0.141 ** 2 - 5e9)
     # its lock point solves 4.6e9 + a x + b x^2 = 5e9, x = v - 0.2
     x = (-a + math.sqrt(a * a + 4 * b * 0.4e9)) / (2 * b)
     assert r["vlock"] == pytest.approx(0.2 + x, abs=1e-6)
     assert r["k_local"] == pytest.approx(a + 2 * b * x, rel=1e-6)
-    assert r["chord"] == pytest.approx(a + b * (0.141 + 0.281), rel=1e-6)
-    assert r["rho"] == pytest.approx((a + 2 * b * x) / (a + b * 0.422), rel=1e-6)
-    assert r["dc"] == pytest.approx(r["chord"] * 0.14 * 256 / 5e9, rel=1e-6)
+    assert r["chord"] == pytest.approx(a + b * (0.081 + 0.201), rel=1e-6)
+    assert r["rho"] == pytest.approx((a + 2 * b * x) / (a + b * 0.282), rel=1e-6)
+    assert r["dc"] == pytest.approx(r["chord"] * 0.12 * 256 / 5e9, rel=1e-6)
     assert r["code"] == trim_code(r["k_local"], 20)[0]
     assert r["rtl"] == (mk.pick(math.floor(r["dc"])), mk.pick(math.ceil(r["dc"])))
 
