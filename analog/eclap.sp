@@ -32,15 +32,15 @@
 * vdd; prechg drives icp, the node of C1 and C2, so that a preset reaches every
 * capacitor of the filter.
 *
-* Trim step: ts (from the logic, high in the gain trim's second count) switches
-* prechg's copy of the bias current (vbp) into its ladder's tap of code 4
-* (analog/prechg.sp).
+* Trim steps: tsd and tsu (from the logic, high in the gain trim's first and second
+* counts) switch prechg's copies of the bias current (vbn, vbp) out of and into its
+* ladder's tap of code 7 (analog/prechg.sp).
 *
-* Ports: ref_in and the codes in (ts among them); clk_out out; ref_buf, div, upd and dnd out to the
+* Ports: ref_in and the codes in (tsu and tsd among them); clk_out out; ref_buf, div, upd and dnd out to the
 * logic (its clock, the divider it counts, and the aid activity, stretched).
 
 .subckt eclap ref_in clk_out ref_buf div upd dnd
-+ b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen ts m0 m1 m2 m3 m4 ren den aen vdd vss
++ b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen tsu tsd m0 m1 m2 m3 m4 ren den aen vdd vss
 xibias  vdd vbn vbp vdd vss ibias
 xrefbuf ref_in ref_buf vdd vss refbuf
 xwingen ref_buf vbn win refd pul pulb rst_pac pg vdd vss wingen
@@ -48,7 +48,7 @@ xapd    refd ring win up dn vdd vss apd
 xpac    up dn rst_pac g0 g1 g2 g3 g4 vbp vp vn vdd vss pac
 xpump   vp vn pul pulb icp vbn vdd vss pump
 xlpf    icp vctl vss lpf
-xprechg p0 p1 p2 p3 pen ts vbp icp vdd vss prechg
+xprechg p0 p1 p2 p3 pen tsu tsd vbp vbn icp vdd vss prechg
 xring   vctl b0 b1 b2 b3 ren ring vdd vss ring
 xoutbuf ring clk_out vdd vss outbuf
 xdiv    ring den m0 m1 m2 m3 m4 div vdd vss div

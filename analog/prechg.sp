@@ -24,48 +24,54 @@
 * free of amplifier offset and of device mismatch; it scales with vdd, which is why
 * the gain trim no longer measures K_VCO between two codes (below).
 *
-* The gain trim's current step (Nts_1..5, Nsw, the NAND Nna1/Nna2/Npa1/Npa2). While ts
-* and pen are high, five unit PMOS copies of I0p (gate vbp, pmos_rvt l=40n nfin=2 each,
-* the project's unit copy of ibias) feed about 47 uA through the switch Nsw (pmos_rvt
-* l=20n nfin=16, its drop a few mV) into tap t4, the tap of code 4. Code 4's level then
-* rises by S = I x R_th, R_th the ladder's resistance seen at t4, (Rb + 4 x 300 ohm)
-* in parallel with (Rt + 11 x 300 ohm), about 2.5 kohm x rscale with the end switches.
-* The tree carries no DC current (the filter takes none once settled), so its gates'
-* resistance does not enter S. The logic counts div at code 4 with ts low and with ts
-* high (rtl/eclap_seq.sv, S_TRIM_LO and S_TRIM_HI): dC = K_VCO x S x 256 / (N x 250 MHz).
-* Why a current into R: I0p is n UT ln(8) over ibias's resistor (analog/ibias.sp), so
-* S = I0p x R_th follows the bias current times a resistor of R1's kind, as beta x R1
-* does in part (the PAC's current is a copy of I0p, R1 is of the ladder's kind), and
-* not the supply, as a difference of two ladder codes does: the trim, which holds
-* dC x G_t(code) / G_t(16) at typical, then holds beta x K_VCO x R1 nearer over the
-* corners. Figures (G_t of code 16, analog/pac.sp's table from bench pacpump, times R1
-* x rscale; S from bench bias below; the ladder's 7 codes from the levels above):
-*              G_t x R1    S       ladder 7 codes   loop gain after trim, G_t x R1 / step
-*   tt         1           1       1                1 (S)       1 (ladder)
-*   ss         1.065       1.117   0.935            0.953       1.139
-*   ff         0.749       0.836   1.060            0.896       0.707
-* so the corners' loop gain after trim, against typical's, runs 0.90 to 0.95 with S
-* where the ladder step gave 0.71 to 1.14 (the chord's own slope error apart). A
-* replica of the PAC's own current was not taken: the PAC's current is itself a copy
+* The gain trim's current steps (Ntu_1..5 with Nswu, Ntd_1..5 with Nswd, and their
+* gates' logic). Both act on tap t7, the tap of code 7 (P_MID, the band search's
+* level). While tsd and pen are high, five half-unit NMOS copies of I0 (gate vbn,
+* nmos_rvt l=40n nfin=1 each: 2.5 x I0, about 25 uA) draw from t7 through Nswd
+* (nmos_rvt l=20n nfin=16, gate tdw = AND(tsd, pena)); while tsu and pen are high, five
+* half-unit PMOS copies of I0p (gate vbp, pmos_rvt l=40n nfin=1 each, about 24 uA) feed
+* it through Nswu (pmos_rvt l=20n nfin=16, gate tuw = NAND(tsu, pena)). Code 7's level
+* then moves by I x R_th, R_th the ladder's resistance seen at t7, (Rb + 7 x 300 ohm)
+* in parallel with (Rt + 8 x 300 ohm) with the end switches, about 2.6 kohm x rscale:
+* down by S_dn, up by S_up. The tree carries no DC current (the filter takes none once
+* settled), so its gates' resistance does not enter the steps. The logic counts div at
+* code 7 with tsd high, then with tsu high (rtl/eclap_seq.sv, S_TRIM_LO and S_TRIM_HI):
+* dC = K_VCO x S x 256 / (N x 250 MHz), S = S_dn + S_up, the chord from 0.277 to 0.402 V
+* at typical about the lock points (0.29 to 0.39 V), its middle at code 7's level
+* within (S_up - S_dn) / 2, where the precharge scan anchors.
+* Why a current into R: I0 and I0p are n UT ln(8) over ibias's resistor (analog/
+* ibias.sp), so S = (2.5 I0 + 2.5 I0p) x R_th follows the bias current times a
+* resistor of R1's kind, as beta x R1 does in part (the PAC's current is a copy of I0p,
+* R1 is of the ladder's kind), and not the supply, as a difference of two ladder codes
+* does: the trim, which holds dC x G_t(code) / G_t(16) at typical, then holds beta x
+* K_VCO x R1 nearer over the corners. Figures (G_t of code 16 and of code 8 with the
+* loop's T_d, bench model's gt_a_per_s_16 and _8 times R1 x rscale, runs
+* build/signoff/trim30_model_a_C on commit 12d169d; S from bench bias below; the ladder's
+* seven codes from the levels above), against typical's:
+*          G_t x R1 (16, 8)   S       ladder 7 codes   loop gain left, G_t x R1 / step
+*   tt     1, 1               1       1                1 (S)          1 (ladder)
+*   ss     0.885, 1.062       SSR     0.935            SSG            0.95 to 1.14
+*   ff     0.700, 0.640       FFR     1.060            FFG            0.60 to 0.66
+* A replica of the PAC's own current was not taken: the PAC's current is itself a copy
 * of I0p (its local bias, analog/pac.sp), so it would move as I0p does over the
 * corners, through two more mirrors, and carry none of G_t's other factors (the pump's
-* g_m at lock, Cp, T_d); the copies here are the fewest devices for the same tracking.
-* S moves less than I0p x rscale (1.212 at ss, 0.816 at ff) because the copies' drains
-* sit at 0.40 to 0.43 V, about 0.25 V from the supply at ss, where their current falls
-* short of the unit diode's. Five copies at t4: a step of about 115 mV at typical, so
-* that the chord 0.281 to 0.396 V brackets the lock points (0.29 to 0.39 V at tt,
-* rtl/make_trim_pkg.py); a larger step would raise dC's resolution (one count is 4 to
-* 5 % of gain at dC 21 to 26) but leave the lock points' side of the window.
+* g_m at lock, Cp, T_d, whose part is what the last column leaves); the copies here are
+* the fewest devices for the same tracking. A step down and a step up about code 7,
+* not a step up from a lower code, so that the chord's middle is a known ladder level:
+* the precharge scan then needs the ladder's slope only over the lock point's distance
+* from code 7 (docs/failures/trim-step-tracking.md). The copies are half units so that
+* S, about 125 mV at typical, gives dC of 25 to 28 (one count 4 % of gain) and a chord
+* that brackets the lock points without leaving their side of the window.
 * Bench bias (`signoff sim signoff/eclap.toml bias --corner tt|ss|ff -j 1 --out
-* build/signoff/trim30_bias_C`, working tree after commit f9b764a, schematic with
-* estimated wire loads), prechg_ts_v4 / prechg_ts_step_mv / prechg_ts_settle_ns (the
-* step into the loop filter, judged on vctl, to within 1 mV):
-*   tt   0.2810 V   114.72 mV   1838 ns
-*   ss   0.2663 V   128.11 mV   2404 ns
-*   ff   0.2954 V    95.90 mV   1116 ns
-* With ts low the copies' current goes nowhere (Nsw off, their drains at vdd); Nsw's
-* leakage joins Rpu's current into the floating ladder while pen is low.
-*
+* build/signoff/trim30_bias2_C`, BIASREF, schematic with estimated wire loads):
+* prechg_ts_v7 / prechg_ts_dn_mv / prechg_ts_up_mv / prechg_ts_settle_ns (the whole
+* chord up into the loop filter, judged on vctl, to within 1 mV):
+*   TTROW
+*   SSROW
+*   FFROW
+* With tsu and tsd low the copies' currents go nowhere (the switches off, the copies'
+* drains at their rails); the switches' leakage joins Rpu's current into the floating
+* ladder while pen is low.
 * Selection. A tree of transmission gates, four in series from a tap to m: p0
 * chooses within each pair of taps, then p1, p2, p3. The gates are rvt with nfin=16
 * each side, about 1.4k each at mid-rail at the slow corner; the worst-case source
@@ -130,7 +136,7 @@
 *
 * Estimated wire loads: {cwire} on every local net and on vctl.
 
-.subckt prechg p0 p1 p2 p3 pen ts vbp vctl vdd vss
+.subckt prechg p0 p1 p2 p3 pen tsu tsd vbp vbn vctl vdd vss
 * code inverters (static lines) and the two-stage pen buffer
 Nip0 p0b p0 vss vss nmos_rvt l=20n nfin=2
 Npp0 p0b p0 vdd vdd pmos_rvt l=20n nfin=2
@@ -227,18 +233,32 @@ Nm00n c0 p3b m vss nmos_rvt l=20n nfin=16
 Nm00p c0 p3 m vdd pmos_rvt l=20n nfin=16
 Nm01n c1 p3 m vss nmos_rvt l=20n nfin=16
 Nm01p c1 p3b m vdd pmos_rvt l=20n nfin=16
-* the trim's current step: STEP_COPIES unit PMOS copies of I0p (gate vbp) into tap t4
-* through Nsw, on while ts and pen are both high (tsw = NAND(ts, pena) low)
-Nts_1 sd vbp vdd vdd pmos_rvt l=40n nfin=2
-Nts_2 sd vbp vdd vdd pmos_rvt l=40n nfin=2
-Nts_3 sd vbp vdd vdd pmos_rvt l=40n nfin=2
-Nts_4 sd vbp vdd vdd pmos_rvt l=40n nfin=2
-Nts_5 sd vbp vdd vdd pmos_rvt l=40n nfin=2
-Nsw sd tsw t4 vdd pmos_rvt l=20n nfin=16
-Nna1 tsw ts nx vss nmos_rvt l=20n nfin=2
-Nna2 nx pena vss vss nmos_rvt l=20n nfin=2
-Npa1 tsw ts vdd vdd pmos_rvt l=20n nfin=2
-Npa2 tsw pena vdd vdd pmos_rvt l=20n nfin=2
+* the trim's current steps at tap t7 (the band search's code P_MID): while tsu and pen
+* are high, five half-unit PMOS copies of I0p (gate vbp) source into t7 through Nswu
+* (gate tuw = NAND(tsu, pena) low); while tsd and pen are high, five half-unit NMOS copies
+* of I0 (gate vbn) sink from t7 through Nswd (gate tdw = NOT NAND(tsd, pena) high)
+Ntu_1 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_2 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_3 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_4 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_5 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Nswu su tuw t7 vdd pmos_rvt l=20n nfin=16
+Nua1 tuw tsu nux vss nmos_rvt l=20n nfin=2
+Nua2 nux pena vss vss nmos_rvt l=20n nfin=2
+Nup1 tuw tsu vdd vdd pmos_rvt l=20n nfin=2
+Nup2 tuw pena vdd vdd pmos_rvt l=20n nfin=2
+Ntd_1 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_2 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_3 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_4 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_5 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Nswd sdn tdw t7 vss nmos_rvt l=20n nfin=16
+Nda1 tdn tsd ndx vss nmos_rvt l=20n nfin=2
+Nda2 ndx pena vss vss nmos_rvt l=20n nfin=2
+Ndp1 tdn tsd vdd vdd pmos_rvt l=20n nfin=2
+Ndp2 tdn pena vdd vdd pmos_rvt l=20n nfin=2
+Nid tdw tdn vss vss nmos_rvt l=20n nfin=2
+Nidp tdw tdn vdd vdd pmos_rvt l=20n nfin=2
 * output switch onto the filter node
 Non m pena vctl vss nmos_rvt l=20n nfin=12
 Nop m penb vctl vdd pmos_rvt l=20n nfin=4
@@ -283,7 +303,11 @@ Cw37 c0 vss {cwire}
 Cw38 c1 vss {cwire}
 Cw39 m vss {cwire}
 Cw40 vctl vss {cwire}
-Cw41 sd vss {cwire}
-Cw42 tsw vss {cwire}
-Cw43 nx vss {cwire}
+Cw41 su vss {cwire}
+Cw42 tuw vss {cwire}
+Cw43 nux vss {cwire}
+Cw44 sdn vss {cwire}
+Cw45 tdn vss {cwire}
+Cw46 tdw vss {cwire}
+Cw47 ndx vss {cwire}
 .ends prechg

@@ -23,13 +23,15 @@ Eclap bias bench: ibias unit currents, start-up and shutdown; prechg levels, set
 *                      from it) with pen low, the node held at 0.35, 0.1 and 0.6 V;
 *                      prechg_leak_na the largest magnitude; prechg_off_na the block's
 *                      supply current with pen low (ts low, the step's copies biased)
-*   prechg_ts_v4       code 4's level with ts low (100 fF, settled)
-*   prechg_ts_step_mv  code 4's level with ts high less that with ts low (the trim's
-*                      current step)
-*   prechg_ts_ua       the block's supply current with ts high less that with ts low
-*                      (the copies' current less the ladder top's fall)
-*   prechg_ts_settle_ns  into the loop filter (as prechg_lpf_settle*), from ts rising to
-*                      the last time vctl is 1 mV or more from its final level
+*   prechg_ts_v7       code 7's level with tsu and tsd low (100 fF, settled)
+*   prechg_ts_dn_mv, prechg_ts_up_mv  code 7's level less its level with tsd high, and
+*                      its level with tsu high less code 7's (the trim's current steps);
+*                      prechg_ts_step_mv their sum, the chord
+*   prechg_ts_dn_ua, prechg_ts_up_ua  the block's supply current with tsd (tsu) high
+*                      less that with both low
+*   prechg_ts_settle_ns  into the loop filter (as prechg_lpf_settle*), from tsu rising
+*                      (and tsd falling, the whole chord up) to the last time vctl is
+*                      1 mV or more from its final level
 * Everything is one transient from rest (uic): with this many high-impedance nodes
 * (ladders that float while pen is low) the kit's models made the operating point
 * fail at the fast corner, so settled values are read at the end of each interval.
@@ -44,11 +46,12 @@ Eclap bias bench: ibias unit currents, start-up and shutdown; prechg levels, set
 *   prechg xpk (leakage): pen high 5-100 ns (sets its floating ladder near rest),
 *     then low; node at 0.35 V, 0.1 V from 1.2 us, 0.6 V from 2.2 us.
 *   prechg xp0, xp15, xf0, xf15 (settling): pen rises at 10 ns.
-*   prechg xpt, xft (the trim's current step at code 4): pen high from 5 ns (xpt) and
-*     10 ns (xft), ts high from 1.0 us. Every prechg gets vbp (its step's bias): xpl, xpk
-*     and xpt from ibias copies on supplies of their own (xpk's and xpt's apart from the
-*     block's, so that the supply currents read are the block's), the settling copies
-*     vbp tied to their supply (the step's copies off).
+*   prechg xpt, xft (the trim's current steps at code 7): pen high from 5 ns (xpt) and
+*     10 ns (xft), tsd high from 1.0 to 2.2 us, tsu high from 2.2 us. Every prechg gets
+*     vbp and vbn (its steps' bias): xpl, xpk and xpt from ibias copies on supplies of
+*     their own (xpk's and xpt's apart from the block's, so that the supply currents
+*     read are the block's), the settling copies vbp tied to their supply and vbn to
+*     ground (the steps' copies off).
 
 .param cwire=0.15f
 
@@ -84,7 +87,7 @@ rq2 q2s q2 1k
 rq3 q3s q3 1k
 vqe qes 0 pwl(0 0 5n 0 5.02n {vdd})
 rqe qes qe 1k
-xpl q0 q1 q2 q3 qe 0 vbpl lvl vdp 0 prechg
+xpl q0 q1 q2 q3 qe 0 0 vbpl vbnl lvl vdp 0 prechg
 xibl vdp vbnl vbpl vdp 0 ibias
 cll lvl 0 100f
 
@@ -96,7 +99,7 @@ vkh khs 0 pwl(0 0 1n {vdd})
 rkh khs kh 1k
 vke kes 0 pwl(0 0 5n 0 5.02n {vdd} 100n {vdd} 100.02n 0)
 rke kes ke 1k
-xpk kl kh kh kl ke kl vbpk nk vdk 0 prechg
+xpk kl kh kh kl ke kl kl vbpk vbnk nk vdk 0 prechg
 vskb vdkb 0 pwl(0 0 1n {vdd})
 xibk vdkb vbnk vbpk vdkb 0 ibias
 vnk nk 0 pwl(0 0.35 1.2u 0.35 1.2001u 0.1 2.2u 0.1 2.2001u 0.6)
@@ -110,34 +113,37 @@ vlo los 0 0
 rlo los lo 1k
 vst vds 0 pwl(0 0 1n {vdd})
 * code 0 from 0.5 V, code 15 from 0.2 V, into 11 pF
-xp0 lo lo lo lo pen lo vds n0 vds 0 prechg
+xp0 lo lo lo lo pen lo lo vds 0 n0 vds 0 prechg
 c0 n0 0 {11p*cscale}
-xp15 hi hi hi hi pen lo vds n15 vds 0 prechg
+xp15 hi hi hi hi pen lo lo vds 0 n15 vds 0 prechg
 c15 n15 0 {11p*cscale}
 * the same into the loop filter
-xf0 lo lo lo lo pen lo vds f0 vds 0 prechg
+xf0 lo lo lo lo pen lo lo vds 0 f0 vds 0 prechg
 xlf0 f0 g0 0 lpf
 cg0 g0 0 10f
-xf15 hi hi hi hi pen lo vds f15 vds 0 prechg
+xf15 hi hi hi hi pen lo lo vds 0 f15 vds 0 prechg
 xlf15 f15 g15 0 lpf
 cg15 g15 0 10f
 
-* ---------------------------------------------------------------- prechg: the trim's step
-* code 4, pen high from 5 ns (qe), ts high from 1.0 us; into 100 fF (the levels and
-* the supply current) and into the loop filter (the step's settling); vbp from an ibias
-* on its own supply, so that vdt carries xpt's current alone
+* ---------------------------------------------------------------- prechg: the trim's steps
+* code 7, pen high from 5 ns (qe), tsd high from 1.0 to 2.2 us, tsu high from 2.2 us;
+* into 100 fF (the levels and the supply current) and into the loop filter (the step
+* up's settling); vbp and vbn from an ibias on its own supply, so that vdt carries
+* xpt's current alone
 vdt vdt 0 pwl(0 0 1n {vdd})
-vts tss 0 pwl(0 0 1u 0 1.00002u {vdd})
-rts tss ts 1k
+vtd tds 0 pwl(0 0 1u 0 1.00002u {vdd} 2.2u {vdd} 2.20002u 0)
+rtd tds tsd 1k
+vtu tus 0 pwl(0 0 2.2u 0 2.20002u {vdd})
+rtu tus tsu 1k
 vstb vdtb 0 pwl(0 0 1n {vdd})
 xibt vdtb vbnt vbpt vdtb 0 ibias
 vstf vdtf 0 pwl(0 0 1n {vdd})
-xpt lo lo hi lo qe ts vbpt lvt vdt 0 prechg
+xpt hi hi hi lo qe tsu tsd vbpt vbnt lvt vdt 0 prechg
 clt lvt 0 100f
-xft lo lo hi lo pen ts vbpt ft vdtf 0 prechg
+xft hi hi hi lo pen tsu tsd vbpt vbnt ft vdtf 0 prechg
 xlft ft gt 0 lpf
 cgt gt 0 10f
-.ic v(ft)=0.281 v(xlft.n1)=0.281 v(gt)=0.281 v(n0)=0.5 v(n15)=0.2 v(f0)=0.5 v(xlf0.n1)=0.5 v(g0)=0.5 v(f15)=0.2 v(xlf15.n1)=0.2 v(g15)=0.2
+.ic v(ft)=0.341 v(xlft.n1)=0.341 v(gt)=0.341 v(n0)=0.5 v(n15)=0.2 v(f0)=0.5 v(xlf0.n1)=0.5 v(g0)=0.5 v(f15)=0.2 v(xlf15.n1)=0.2 v(g15)=0.2
 
 * reltol=1e-4 and chgtol=1e-16: at the defaults (and at reltol=1e-4 alone, at some
 * corners and temperatures) the step control gave up just after pen's rising edge
@@ -146,7 +152,7 @@ cgt gt 0 10f
 .options method=trap reltol=1e-4 chgtol=1e-16
 
 .control
-tran 0.1n 4u uic
+tran 0.1n 5u uic
 * ---- ibias: settled at vdd, at 0.95 vdd and at 1.05 vdd
 meas tran i0_a find i(vmn) at=0.95u
 meas tran i0p_a find i(vmp) at=0.95u
@@ -276,21 +282,29 @@ meas tran tg15_last when v(g15)=$&thr cross=last
 let prechg_lpf_settle15_ns = (tg15_last - 10n)*1e9
 echo "prechg_lpf_settle0_ns = $&prechg_lpf_settle0_ns"
 echo "prechg_lpf_settle15_ns = $&prechg_lpf_settle15_ns"
-* ---- prechg: the trim's current step at code 4 (ts), levels and settling
+* ---- prechg: the trim's current steps at code 7 (tsd, tsu), levels and settling
 meas tran lt_off find v(lvt) at=0.95u
-meas tran lt_on find v(lvt) at=3.95u
+meas tran lt_dn find v(lvt) at=2.15u
+meas tran lt_up find v(lvt) at=4.95u
 meas tran it_off find i(vdt) at=0.95u
-meas tran it_on find i(vdt) at=3.95u
-let prechg_ts_v4 = lt_off
-let prechg_ts_step_mv = (lt_on - lt_off)*1e3
-let prechg_ts_ua = (it_off - it_on)*1e6
-echo "prechg_ts_v4 = $&prechg_ts_v4"
+meas tran it_dn find i(vdt) at=2.15u
+meas tran it_up find i(vdt) at=4.95u
+let prechg_ts_v7 = lt_off
+let prechg_ts_dn_mv = (lt_off - lt_dn)*1e3
+let prechg_ts_up_mv = (lt_up - lt_off)*1e3
+let prechg_ts_step_mv = prechg_ts_dn_mv + prechg_ts_up_mv
+let prechg_ts_dn_ua = (it_off - it_dn)*1e6
+let prechg_ts_up_ua = (it_off - it_up)*1e6
+echo "prechg_ts_v7 = $&prechg_ts_v7"
+echo "prechg_ts_dn_mv = $&prechg_ts_dn_mv"
+echo "prechg_ts_up_mv = $&prechg_ts_up_mv"
 echo "prechg_ts_step_mv = $&prechg_ts_step_mv"
-echo "prechg_ts_ua = $&prechg_ts_ua"
-meas tran gt_end find v(gt) at=3.99u
+echo "prechg_ts_dn_ua = $&prechg_ts_dn_ua"
+echo "prechg_ts_up_ua = $&prechg_ts_up_ua"
+meas tran gt_end find v(gt) at=4.99u
 let thr = gt_end - 0.001
 meas tran tgt_last when v(gt)=$&thr cross=last
-let prechg_ts_settle_ns = (tgt_last - 1u)*1e9
+let prechg_ts_settle_ns = (tgt_last - 2.2u)*1e9
 echo "prechg_ts_settle_ns = $&prechg_ts_settle_ns"
 .endc
 .end

@@ -288,7 +288,7 @@ TOP = Path("analog/eclap.sp")
 # The logic's trim window and smallest dC (rtl/eclap_pkg.sv's TRIM_WIN and KCNT_MIN), for gain_code
 TRIM_WIN = 256
 TRIM_KCNT_MIN = 4
-PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen ts "
+PORTS = ("ref_in clk_out ref_buf div upd dnd b0 b1 b2 b3 g0 g1 g2 g3 g4 p0 p1 p2 p3 pen tsu tsd "
          "m0 m1 m2 m3 m4 ren den aen vdd vss")
 # The gain code: the one that the logic's trim would take at this corner (gain_code:
 # the count difference of its two windows from the K_VCO that the preset measured in
@@ -818,8 +818,9 @@ def gain_code(kvco, n, netlist=None, step=None):
     """The gain code that the logic's trim takes at this corner for the preset's K_VCO (Hz/V,
     the local slope near lock) at channel n: the count difference that its two windows
     would give, dC = K_chord x S x TRIM_WIN / (N x 250 MHz) with K_chord = K_VCO / RHO
-    and S the precharge's current step at this corner (step, V; None: measured here by
-    the model bench's short deck, stage_prechg_step, on the cells of netlist), rounded to
+    and S the precharge's current steps at this corner, down and up together (step, V;
+    None: measured here by the model bench's short deck, stage_prechg_step, on the cells
+    of netlist), rounded to
     the nearest count, then the logic's own law (rtl/make_trim_pkg.py's pick). Printed
     with the bandwidth that the trim law predicts for it (loop_gain.trim_estimate:
     typical G_t and the design's R1)."""
@@ -827,7 +828,8 @@ def gain_code(kvco, n, netlist=None, step=None):
         raise spice.SimulationError(f"the gain trim has no code for K_VCO {kvco / 1e9:.3f} GHz/V at N = {n}")
     if step is None:
         try:
-            _, step = model_bench.stage_prechg_step(model_bench.Bench(netlist))
+            _, (up, down) = model_bench.stage_prechg_step(model_bench.Bench(netlist))
+            step = up + down
         except mm.MeasurementError as error:
             raise spice.SimulationError(f"the trim's step: {error}") from None
     if not 0 < step < 1:
@@ -991,9 +993,10 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     ref = reference_edges(count, first, jump, first + STEP_CYCLE, STEP)
     t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
     pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in reference_points(ref))
-    # ts, the gain trim's current step, tied low: the run starts bypassed (no trim), and
-    # the logic's ts is not in the co-simulation's output vector (rtl/eclap_ctrl_cosim.sv)
-    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vts ts 0 0",
+    # tsu and tsd, the gain trim's current steps, tied low: the run starts bypassed (no
+    # trim), and the logic's are not in the co-simulation's output vector
+    # (rtl/eclap_ctrl_cosim.sv)
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vtsu tsu 0 0", "Vtsd tsd 0 0",
             f"Vref ref_s 0 PWL({pwl})",
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
             f".include {(Path.cwd() / TOP).resolve()}",

@@ -1578,83 +1578,88 @@ def lpf_elements(netlist_text):
 # The precharge stage's loads: none (the level), then PRECHG_LOAD drawn from the node and
 # PRECHG_LOAD fed into it (the source resistance)
 PRECHG_LOADS = (("", 0.0), ("d", PRECHG_LOAD), ("f", -PRECHG_LOAD))
-# The precharge code whose tap takes the trim's current step (analog/prechg.sp; the
-# model's PRE_STEP_CODE, rtl/eclap_pkg.sv's TRIM_P_LO)
-PRECHG_STEP_CODE = 4
+# The precharge code whose tap takes the trim's current steps (analog/prechg.sp; the
+# model's PRE_STEP_CODE, rtl/eclap_pkg.sv's TRIM_P)
+PRECHG_STEP_CODE = 7
+# The steps' copies of the precharge stage: (tag, tsu, tsd)
+PRECHG_STEPS = (("u", "tson", "0"), ("w", "0", "tson"))
 
 
 def stage_prechg(bench):
-    """([level (V) of each code], [source resistance (ohm) of each code], the trim's step (V)):
-    prechg with pen high.
+    """([level (V) of each code], [source resistance (ohm) of each code], the trim's steps
+    (up, down) (V, both positive)): prechg with pen high.
 
     Three copies a code, each into its own node, at the operating point: unloaded (the
     level), with PRECHG_LOAD drawn from its node, and with PRECHG_LOAD fed into it (DC
     current sources); the source resistance is the level's change between the two loads
-    over their difference (mm.source_resistance). The copies have ts low; one more copy
-    at the trim's code (PRECHG_STEP_CODE) has ts high, unloaded: the trim's current step
-    is its level less the code's (prechg_step_v). The bias reference (xib, en high) gives
-    vbp to every copy, its nodes set (.nodeset) to its own operating point (bias_state).
+    over their difference (mm.source_resistance). The copies have tsu and tsd low; two
+    more copies at the trim's code (PRECHG_STEP_CODE), unloaded, have tsu high (tag u)
+    and tsd high (tag w): the trim's current steps are their levels less the code's
+    (prechg_step_up_v, and prechg_step_dn_v the code's less tag w's). The bias reference
+    (xib, en high) gives vbp and vbn to every copy, its nodes set (.nodeset) to its own
+    operating point (bias_state).
     """
     pbits = [p for p in bench.cells.get("prechg", []) if re.fullmatch(r"p\d+", p)]
     if not pbits:
         raise mm.MeasurementError("the prechg cell has no code ports p0..")
     ports = set(bench.cells.get("prechg", []))
-    if not {"ts", "vbp"} <= ports:
-        raise mm.MeasurementError("the prechg cell has no ports ts and vbp (the trim's current step)")
+    if not {"tsu", "tsd", "vbp", "vbn"} <= ports:
+        raise mm.MeasurementError("the prechg cell has no ports tsu, tsd, vbp and vbn (the trim's current steps)")
     n = len(pbits)
     bias = bias_state(bench)
     lines = [bench.head("Eclap model bench: precharge levels, source resistance and the trim's step").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}", "Vts tson 0 {vdd}",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
              ".nodeset " + " ".join(f"v({node})={v:.6f}" for node, v in bias.items())]
-    copies = [(tag, code, load, "0") for code in range(2 ** n) for tag, load in PRECHG_LOADS]
-    copies.append(("s", PRECHG_STEP_CODE, 0.0, "tson"))
+    copies = [(tag, code, load, "0", "0") for code in range(2 ** n) for tag, load in PRECHG_LOADS]
+    copies += [(tag, PRECHG_STEP_CODE, 0.0, up, dn) for tag, up, dn in PRECHG_STEPS]
     for code in range(2 ** n):
         lines += [f"Vp{code}_{i} p{code}_{i} 0 {'{vdd}' if b else '0'}" for i, b in enumerate(bits(code, n))]
-    for tag, code, load, ts in copies:
+    for tag, code, load, up, dn in copies:
         node = f"lv{tag}{code}"
-        lines.append(bench.x(f"pc{tag}{code}", "prechg", pen="pen", ts=ts, vbp="vbp", vctl=node, vdd="vdd",
-                             vss="0", **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
+        lines.append(bench.x(f"pc{tag}{code}", "prechg", pen="pen", tsu=up, tsd=dn, vbp="vbp", vbn="vbn",
+                             vctl=node, vdd="vdd", vss="0", **{f"p{i}": f"p{code}_{i}" for i in range(n)}))
         lines.append(f"Cl{tag}{code} {node} 0 1p")
         if load:
             # a current source from node to ground draws its current from the node
             lines.append(f"Il{tag}{code} {node} 0 dc {load:.6e}")
     lines += [".control", "op"]
-    lines += [f"echo \"prechg{tag}_{code} = $&v(lv{tag}{code})\"" for tag, code, _, _ in copies]
+    lines += [f"echo \"prechg{tag}_{code} = $&v(lv{tag}{code})\"" for tag, code, _, _, _ in copies]
     lines += ["quit", ".endc", ".end"]
     log = bench.run("prechg", "\n".join(lines) + "\n", None, op_stepping=True)
     return read_prechg(log, n, bench.vdd)
 
 
 def stage_prechg_step(bench):
-    """(level (V) at PRECHG_STEP_CODE, the trim's current step (V)): a short deck, two copies
-    of prechg at the trim's code with pen high, ts low and ts high, unloaded, and the bias
-    reference (xib) for vbp, its nodes set to its own operating point (bias_state)."""
+    """(level (V) at PRECHG_STEP_CODE, (up, down) (V)): the trim's current steps by a short
+    deck, three copies of prechg at the trim's code with pen high (tsu and tsd low, tsu
+    high, tsd high), unloaded, and the bias reference (xib) for vbp and vbn, its nodes set
+    to its own operating point (bias_state)."""
     pbits = [p for p in bench.cells.get("prechg", []) if re.fullmatch(r"p\d+", p)]
     ports = set(bench.cells.get("prechg", []))
-    if not pbits or not {"ts", "vbp"} <= ports:
-        raise mm.MeasurementError("the prechg cell has no code ports p0.. or no ports ts and vbp")
+    if not pbits or not {"tsu", "tsd", "vbp", "vbn"} <= ports:
+        raise mm.MeasurementError("the prechg cell has no code ports p0.. or no ports tsu, tsd, vbp and vbn")
     n = len(pbits)
     bias = bias_state(bench)
-    lines = [bench.head("Eclap model bench: the trim's current step").rstrip("\n"),
+    lines = [bench.head("Eclap model bench: the trim's current steps").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vpen pen 0 {vdd}", "Vts tson 0 {vdd}",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0"),
              ".nodeset " + " ".join(f"v({node})={v:.6f}" for node, v in bias.items())]
     lines += [f"Vq{i} q{i} 0 {'{vdd}' if b else '0'}" for i, b in enumerate(bits(PRECHG_STEP_CODE, n))]
-    for tag, ts in (("o", "0"), ("s", "tson")):
-        lines += [bench.x(f"pc{tag}", "prechg", pen="pen", ts=ts, vbp="vbp", vctl=f"lv{tag}", vdd="vdd", vss="0",
-                          **{f"p{i}": f"q{i}" for i in range(n)}), f"Cl{tag} lv{tag} 0 1p"]
-    lines += [".control", "op", "echo \"step_lo = $&v(lvo)\"", "echo \"step_hi = $&v(lvs)\"",
-              "quit", ".endc", ".end"]
+    for tag, up, dn in (("o", "0", "0"),) + PRECHG_STEPS:
+        lines += [bench.x(f"pc{tag}", "prechg", pen="pen", tsu=up, tsd=dn, vbp="vbp", vbn="vbn", vctl=f"lv{tag}",
+                          vdd="vdd", vss="0", **{f"p{i}": f"q{i}" for i in range(n)}), f"Cl{tag} lv{tag} 0 1p"]
+    lines += [".control", "op", "echo \"step_mid = $&v(lvo)\"", "echo \"step_up = $&v(lvu)\"",
+              "echo \"step_dn = $&v(lvw)\"", "quit", ".endc", ".end"]
     log = bench.run("prechg_step", "\n".join(lines) + "\n", None, op_stepping=True)
     return read_step(log, bench.vdd)
 
 
 def read_step(log, vdd):
-    """(level, step) from stage_prechg_step's log: fails on a value not printed or not a
-    number, and on a step that is not positive or exceeds half the supply."""
+    """(level, (up, down)) from stage_prechg_step's log: fails on a value not printed or not
+    a number, and on a step that is not positive or exceeds a quarter of the supply."""
     values = []
-    for name in ("step_lo", "step_hi"):
+    for name in ("step_mid", "step_up", "step_dn"):
         match = re.search(rf"(?m)^{name} = (\S+)\s*$", log)
         try:
             value = float(match.group(1)) if match else float("nan")
@@ -1663,16 +1668,13 @@ def read_step(log, vdd):
         if not math.isfinite(value):
             raise mm.MeasurementError(f"the trim's step run printed no {name}")
         values.append(value)
-    step = values[1] - values[0]
-    if not 0 < step < vdd / 2:
-        raise mm.MeasurementError(f"the trim's current step is {step * 1e3:.2f} mV (not between 0 and half the supply)")
-    return values[0], step
+    return values[0], check_steps(values[1] - values[0], values[0] - values[2], vdd)
 
 
 def read_prechg(log, n, vdd):
-    """(levels, resistances, step) from the precharge deck's log (stage_prechg): fails on a
-    level not printed or not a number, levels that do not rise with the code, or a step
-    that is not positive or exceeds half the supply."""
+    """(levels, resistances, (up, down)) from the precharge deck's log (stage_prechg):
+    fails on a level not printed or not a number, levels that do not rise with the code,
+    or a step that is not positive or exceeds a quarter of the supply."""
     def level(tag, code):
         match = re.search(rf"(?m)^prechg{tag}_{code} = (\S+)\s*$", log)
         try:
@@ -1688,11 +1690,18 @@ def read_prechg(log, n, vdd):
     resistances = [mm.source_resistance([load for _, load in PRECHG_LOADS[1:]],
                                         [level(tag, code) for tag, _ in PRECHG_LOADS[1:]])
                    for code in range(2 ** n)]
-    step = level("s", PRECHG_STEP_CODE) - levels[PRECHG_STEP_CODE]
-    if not 0 < step < vdd / 2:
-        raise mm.MeasurementError(f"the trim's current step at code {PRECHG_STEP_CODE} is {step * 1e3:.2f} mV "
-                                  f"(not between 0 and half the supply)")
-    return levels, resistances, step
+    steps = check_steps(level("u", PRECHG_STEP_CODE) - levels[PRECHG_STEP_CODE],
+                        levels[PRECHG_STEP_CODE] - level("w", PRECHG_STEP_CODE), vdd)
+    return levels, resistances, steps
+
+
+def check_steps(up, down, vdd):
+    """(up, down): the trim's steps, each positive and below a quarter of the supply, or fails."""
+    for name, step in (("up", up), ("down", down)):
+        if not 0 < step < vdd / 4:
+            raise mm.MeasurementError(f"the trim's current step {name} at code {PRECHG_STEP_CODE} is "
+                                      f"{step * 1e3:.2f} mV (not between 0 and a quarter of the supply)")
+    return up, down
 
 
 # ---------------------------------------------------------------- divider and aid path
@@ -2040,7 +2049,7 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["pfd_rst_s"] = aid["pfd_rst"]
     p["refd_delay_s"] = timing["refd_after_ref_buf"]
     p["prechg_r_ohm"] = prechg_resistance(measured["prechg_r"])
-    p["prechg_step_v"] = measured["prechg_step"]
+    p["prechg_step_up_v"], p["prechg_step_dn_v"] = measured["prechg_steps"]
     p["ring_start_s"] = measured["ring_start"]
     # each code's lock offset: where the main path's settled charge at that code is zero
     for code in sorted(table):
@@ -2371,7 +2380,7 @@ def main():
     q_chain = {name: (chain[name].get("q_cycle", float("nan")), charges[("chain", name)]) for name in names}
     bank_check = max(scales) / min(scales) - 1
     filt = stage_filter(bench)
-    prechg, prechg_r, prechg_step = stage_prechg(bench)
+    prechg, prechg_r, prechg_steps = stage_prechg(bench)
     divs = {TOP_CHANNEL: stage_div(bench)}
     aid = stage_aid(bench, divs[TOP_CHANNEL][0])
     # The stages added for the model's window and its per-channel names, after the rest, so
@@ -2405,7 +2414,7 @@ def main():
                     "ring_start": mm.ring_start(rings[n]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
                 for n in CHANNEL_ENDS}
     stopped = {n: ch_charges[(f"ch{n}", STOPPED)] for n in CHANNEL_ENDS}
-    more = {"window": window, "prechg_r": prechg_r, "prechg_step": prechg_step, "channels": channels, "saturation": saturation,
+    more = {"window": window, "prechg_r": prechg_r, "prechg_steps": prechg_steps, "channels": channels, "saturation": saturation,
             "stopped": stopped, "chain_code": ref,
             "ring_start": mm.ring_start(rings[TOP_CHANNEL]["rises"], REN_AFTER_REF_BUF, timing["refd_after_ref_buf"])}
     params = parameters(curves, timing, (lo, hi), chain, table, filt, prechg, divs[TOP_CHANNEL][0], aid, more)
@@ -2421,7 +2430,8 @@ def main():
                         ("capture_ring_settle_period_early_ps", ring["settle"][0] * 1e12),
                         ("capture_ring_settle_period_late_ps", ring["settle"][1] * 1e12)):
         spice.print_figure(name, value)
-    spice.print_figure("prechg_step_mv", prechg_step * 1e3)
+    spice.print_figure("prechg_step_up_mv", prechg_steps[0] * 1e3)
+    spice.print_figure("prechg_step_dn_mv", prechg_steps[1] * 1e3)
     print(f"model: parameters written to {path}", flush=True)
     wires = lpf_wire_loads(bench.netlist.read_text(), filt)
     extra = {"pump_carry": pump_carry(chain, ch_charges, top), "lpf_cw_n1_f": wires.get("n1", 0.0),

@@ -21,9 +21,10 @@ package eclap_model_pkg;
   localparam real PFD_RST_DEFAULT_S    = 46.4e-12;
   localparam real PFD_OFFSET_DEFAULT_S = 1.7e-12;
 
-  // The precharge code whose ladder tap takes the trim's current step (analog/prechg.sp:
-  // the copies feed tap t4); prechg_step_v is the step measured there.
-  localparam int PRE_STEP_CODE = 4;
+  // The precharge code whose ladder tap takes the trim's current steps (analog/prechg.sp:
+  // the copies feed and draw tap t7); prechg_step_up_v and prechg_step_dn_v are the steps
+  // measured there.
+  localparam int PRE_STEP_CODE = 7;
 
   // ---------------------------------------------------------------- values
   real par[string];        // every name of the file, SI units
@@ -33,8 +34,10 @@ package eclap_model_pkg;
   real gt[NG];             // A/s
   real pre_v[NP];          // V
   bit  pre_ok[NP];         // prechg_v_<p> given
-  real pre_step = 0.0;     // V, prechg_step_v: the trim's current step at PRE_STEP_CODE
-  bit  pre_step_ok = 0;    // prechg_step_v given
+  real pre_up = 0.0;       // V, prechg_step_up_v: the trim's current step up at PRE_STEP_CODE
+  real pre_dn = 0.0;       // V, prechg_step_dn_v: its step down (a positive value)
+  bit  pre_up_ok = 0;      // prechg_step_up_v given
+  bit  pre_dn_ok = 0;      // prechg_step_dn_v given
   int  band_only = -1;     // ring_band_only: the one band whose table is given, or -1
   int  gt_only = -1;       // gt_code_only: the one code whose G_t is given, or -1
   bit  has_table = 0;      // the main path's charge table (qmain_*) is given
@@ -84,7 +87,7 @@ package eclap_model_pkg;
   // carry them) and not read; the APD's output outside its capture has the error's sign
   // wherever the ring edge lies (apd_pump_model.sv), so the model needs no window
   function automatic bit is_optional(input string name);
-    return name inside {"prechg_r_ohm", "prechg_step_v", "ring_start_s", "apd_outside_up", "pfd_offset_s",
+    return name inside {"prechg_r_ohm", "prechg_step_up_v", "prechg_step_dn_v", "ring_start_s", "apd_outside_up", "pfd_offset_s",
                         "pfd_rst_s", "vctl_init_v", "refd_delay_s", "pfd_reset_by_aen",
                         "window_early_s", "window_late_s", "dead_zone_dn_s",
                         "q_sat_c", "capture_early_s", "capture_late_s",
@@ -335,9 +338,11 @@ package eclap_model_pkg;
       pre_ok[p] = par.exists($sformatf("prechg_v_%0d", p));
       pre_v[p] = pre_ok[p] ? par[$sformatf("prechg_v_%0d", p)] : 0.0;
     end
-    // the trim's current step: optional (prechg_model.sv asserts when ts needs it)
-    pre_step_ok = par.exists("prechg_step_v");
-    pre_step = pre_step_ok ? par["prechg_step_v"] : 0.0;
+    // the trim's current steps: optional (prechg_model.sv asserts when tsu or tsd needs one)
+    pre_up_ok = par.exists("prechg_step_up_v");
+    pre_up = pre_up_ok ? par["prechg_step_up_v"] : 0.0;
+    pre_dn_ok = par.exists("prechg_step_dn_v");
+    pre_dn = pre_dn_ok ? par["prechg_step_dn_v"] : 0.0;
     // the main path's charge table
     any_q = 0;
     foreach (par[name])

@@ -99,7 +99,7 @@ module eclap_model_top;
   logic [3:0] b;
   logic [4:0] g;
   logic [3:0] p;
-  logic pen, ts, ren, den, aen, lock, lol, cal_err;
+  logic pen, tsu, tsd, ren, den, aen, lock, lol, cal_err;
   logic [4:0] m;
   logic div, up2, dn2, upd, dnd;
   logic div_raw;             // the divider's output; div is it unless the divider is stopped
@@ -126,7 +126,7 @@ module eclap_model_top;
   eclap_ctrl u_ctrl (
     .ref_buf(ref_buf), .rst_n(rst_n), .div(div), .upd(upd | inj_up), .dnd(dnd),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .b(b), .g(g), .p(p), .pen(pen), .ts(ts), .m(m), .ren(ren), .den(den), .aen(aen),
+    .b(b), .g(g), .p(p), .pen(pen), .tsd(tsd), .tsu(tsu), .m(m), .ren(ren), .den(den), .aen(aen),
     .lock(lock), .lol(lol), .cal_err(cal_err));
 
   ring_model u_ring (.tick(tick), .vctl(vctl), .b(b), .ren(ren), .pen(pen), .f_scale(f_scale),
@@ -145,7 +145,7 @@ module eclap_model_top;
                    .upd(upd), .dnd(dnd), .q_acc(q_acc), .run_i(run_i), .t_on(t_on));
   // the hand-over gate: a cycle with an aid pulse (aen high) holds the next pump pulse off
   aidgate_model u_gate (.ref_buf(ref_buf), .refd(refd), .upd(upd), .dnd(dnd), .aen(aen), .pg(pg));
-  prechg_model u_pre (.tick(tick), .pen(pen), .ts(ts), .p(p), .v_pre(v_pre));
+  prechg_model u_pre (.tick(tick), .pen(pen), .tsu(tsu), .tsd(tsd), .p(p), .v_pre(v_pre));
   lpf_model u_lpf (.tick(tick), .pen(pen), .v_pre(v_pre), .q_done(q_done), .pa(pa), .pb(pb),
                    .pi(pi), .q_acc(q_acc), .run_i(run_i), .t_on(t_on), .q_kick(q_kick),
                    .hv(hv_lpf), .hv_v1(hv_v1), .hv_icp(hv_icp), .hv_vctl(hv_vctl),

@@ -10,7 +10,7 @@
 // and the sequencer's code (a write of OVR, or a code and its override changing on
 // the same edge, would otherwise pass a mixed code through the multiplexer); they
 // reset to the sequencer's reset codes (band 0, gain code 0, precharge P_MID); m is
-// register CHAN; pen, ts, ren, den and aen are the sequencer's registers; lock and cal_err
+// register CHAN; pen, tsd, tsu, ren, den and aen are the sequencer's registers; lock and cal_err
 // are registers of the sequencer's state, one ref_buf edge after it; lol is the
 // register block's sticky flag. reg_rdata, the bus's read data, is the register
 // block's read multiplexer on reg_addr.
@@ -18,8 +18,8 @@
 // Ports (blocks and ports of the design notes): div (the aid divider's output, counted
 // for band search and K_VCO), upd, dnd (the dead-zone creator's outputs: aid
 // activity), rst_n (asynchronous, active low), the register bus; b (band), g (gain
-// code), p (precharge code), pen (precharge on), ts (the trim's current step on, in the
-// precharge), m (divider ratio N), ren (ring on),
+// code), p (precharge code), pen (precharge on), tsd and tsu (the trim's current steps
+// down and up on, in the precharge), m (divider ratio N), ren (ring on),
 // den (divider on), aen (aid pump on), lock, lol (sticky loss of lock), cal_err.
 //
 // Clock domains and their crossings (for the timing constraints):
@@ -56,7 +56,8 @@ module eclap_ctrl
   output logic [GAIN_W-1:0] g,
   output logic [PRE_W-1:0]  p,
   output logic              pen,
-  output logic              ts,        // the gain trim's current step (analog/prechg.sp)
+  output logic              tsd,       // the gain trim's current step down (analog/prechg.sp)
+  output logic              tsu,       // the gain trim's current step up
   output logic [M_W-1:0]    m,
   output logic              ren,
   output logic              den,
@@ -105,7 +106,7 @@ module eclap_ctrl
     .band_set(band_set), .gain_set(gain_set), .pre_set(pre_set),
     .dcount(dcount), .up_ev(up_ev), .dn_ev(dn_ev),
     .band(band_seq), .gain(gain_seq), .pre(pre_seq),
-    .pen(pen), .ts(ts), .ren(ren), .den(den), .aen(aen),
+    .pen(pen), .tsd(tsd), .tsu(tsu), .ren(ren), .den(den), .aen(aen),
     .lock(lock), .cal_err(cal_err), .lol_event(lol_event), .state_o(state),
     .band_k(band_k), .gain_k(gain_k), .pre_k(pre_k), .kcnt(kcnt), .realigns(realigns));
 

@@ -4,9 +4,9 @@
 // maps its nodes to a vector's bits from the most significant down and builds each
 // bit's mask as a C int (1 << i), so a vector holds at most 32 bits: lol and cal_err
 // are left out of the output vector (the bench reads both in STATUS through
-// reg_rdata; the IP's lol and cal_err pins are not loaded in bench loop), and so is
-// ts, the gain trim's current step: bench loop's starts are bypass starts with the
-// trim's codes loaded (no trim runs), and its deck ties the IP's ts pin low.
+// reg_rdata; the IP's lol and cal_err pins are not loaded in bench loop), and so are
+// tsd and tsu, the gain trim's current steps: bench loop's starts are bypass starts
+// with the trim's codes loaded (no trim runs), and its deck ties the IP's pins low.
 // Bit order, least significant first (the deck lists the nodes from the top bit):
 //   in[0] ref_buf, in[1] rst_n, in[2] div, in[3] upd, in[4] dnd, in[5] reg_we,
 //   in[9:6] reg_addr, in[17:10] reg_wdata                                  (18 bits)
@@ -19,13 +19,13 @@ module eclap_ctrl_cosim (
 );
   /* verilator lint_off UNUSEDSIGNAL */
   logic lol_unused, cal_err_unused;   // in STATUS (reg_rdata)
-  logic ts_unused;                    // the trim's step: bench loop starts bypassed, no trim
+  logic tsd_unused, tsu_unused;       // the trim's steps: bench loop starts bypassed, no trim
   /* verilator lint_on UNUSEDSIGNAL */
   eclap_ctrl u_ctrl (
     .ref_buf(in[0]), .rst_n(in[1]), .div(in[2]), .upd(in[3]), .dnd(in[4]),
     .reg_we(in[5]), .reg_addr(in[9:6]), .reg_wdata(in[17:10]),
     .reg_rdata(out[30:23]),
-    .b(out[3:0]), .g(out[8:4]), .p(out[12:9]), .pen(out[13]), .ts(ts_unused), .m(out[18:14]),
+    .b(out[3:0]), .g(out[8:4]), .p(out[12:9]), .pen(out[13]), .tsd(tsd_unused), .tsu(tsu_unused), .m(out[18:14]),
     .ren(out[19]), .den(out[20]), .aen(out[21]), .lock(out[22]), .lol(lol_unused),
     .cal_err(cal_err_unused));
 endmodule

@@ -66,23 +66,25 @@ package eclap_pkg;
   localparam int GUARD_CYCLES = 4;
 
   // ---------------------------------------------------------------- gain trim
-  // K_VCO x I x R is measured at one precharge code, TRIM_P_LO, div counted over
-  // TRIM_WIN cycles twice: first at the ladder's level (cA), then with the precharge's
-  // current step on (ts high: a copy of the bias current into the ladder's tap of code
-  // TRIM_P_LO, analog/prechg.sp), cB: dC = cB - cA = K_VCO x S x TRIM_WIN / (N x 250
-  // MHz), with S = I x R the step. S is a copy of the bias current I0p (PTAT over the
-  // bias resistor) into resistors of R1's kind, so it follows the bias current times R1
-  // over the corners (not the supply, as the ladder's levels do), and with it the PAC's
-  // current that sets beta: holding dC x trim_rel(code) constant holds beta x K_VCO x
-  // R1 more nearly than a ladder step would (analog/prechg.sp's header has the figures).
-  // The chord runs from 0.281 to 0.401 V at typical (TRIM_STEP_UV below), about the
-  // lock points' 0.29 to 0.40 V, so that its slope brackets the local slope at lock.
-  // The first point is 3 codes below the band search's level P_MID: its settle is half
+  // K_VCO x I x R is measured at the band search's code P_MID (0.341 V at typical),
+  // div counted over TRIM_WIN cycles twice: first with the precharge's current step down
+  // on (tsd: copies of the bias current I0 drawn from the ladder's tap of code TRIM_P,
+  // analog/prechg.sp), cA, then with the step up on (tsu: copies of I0p fed into it),
+  // cB: dC = cB - cA = K_VCO x S x TRIM_WIN / (N x 250 MHz), S = S_down + S_up, each a
+  // copy of the bias current into resistors of R1's kind, so that S follows the bias
+  // current times R1 over the corners (not the supply, as the ladder's levels do), and
+  // with it the PAC's current that sets beta in part: holding dC x trim_rel(code)
+  // constant holds beta x K_VCO x R1 more nearly than a ladder step would
+  // (analog/prechg.sp's header has the figures). The chord runs from 0.277 to 0.402 V
+  // at typical (S = TRIM_STEP_UV below, about half of it each side of P_MID's level),
+  // about the lock points' 0.29 to 0.39 V, so that its slope brackets the local slope
+  // at lock, and its middle lies at P_MID's level, where the precharge scan anchors.
+  // The first point is half the chord below P_MID's settled level: its settle is half
   // the precharge's (settle >> 1 in eclap_seq: 192 cycles at the default PRE_TIME,
-  // eclap_seq's header says why it is enough); the second, the step, gets the whole
-  // settle with the code unchanged.
-  localparam int TRIM_WIN  = 256;
-  localparam int TRIM_P_LO = 4;    // 0.281 V at typical
+  // eclap_seq's header says why it is enough); the second, the whole chord up, gets the
+  // whole settle with the code unchanged.
+  localparam int TRIM_WIN = 256;
+  localparam int TRIM_P   = P_MID;   // the trim's code: the band search's level
   // Smallest dC accepted (a smaller one: the ring does not tune; cal_err).
   localparam int KCNT_MIN  = 4;
 
@@ -98,17 +100,17 @@ package eclap_pkg;
   // From model/loop_gain.py: RELATIVE_GAIN (G_t(code) / G_t(16) at typical, bench
   // pacpump, schematic), usable_codes, GT_REF = 7.8813 nA/ps, TRIM_TARGET = 2 pi x 4.750 MHz,
   // R1 = 6.000 kohm (analog/lpf.sp);
-  // RHO = K_local / K_chord = 1.0033 (bench vco at tt, 25 C, schematic, run build/signoff/trim30_vco_tt: 0.910 to 1.048 over N = 20 to 28);
-  // the current step S at typical (bench bias at tt, schematic, run build/signoff/trim30_bias_tt: prechg_ts_v4 0.2810 V, prechg_ts_step_mv 114.72).
+  // RHO = K_local / K_chord = 1.0084 (bench vco at tt, 25 C, schematic, run build/signoff/trim30_vco_tt: 0.914 to 1.053 over N = 20 to 28);
+  // the current step S at typical (pending).
   // Relative gain in fixed point: value x 2^14, in TRIM_REL_W bits.
   localparam int TRIM_REL_W = 15;
   // Codes the trim may use (bit c: code c), and the highest of them.
   localparam logic [31:0] TRIM_USABLE = 32'hffff7fff;
   localparam int TRIM_CODE_MAX = 31;
   // TRIM_TARGET x 2^14 / (GT_REF x R1 x RHO), per volt of the step S.
-  localparam longint TRIM_TARGET_PER_V = 10307;
+  localparam longint TRIM_TARGET_PER_V = 10254;
   // The trim's current step S at typical, microvolts.
-  localparam longint TRIM_STEP_UV = 114720;
+  localparam longint TRIM_STEP_UV = 124190;
   // Relative gain of each code (0: not usable).
   function automatic int trim_rel(input int code);
     case (code)
@@ -189,7 +191,7 @@ package eclap_pkg;
   // END trim constants
 
   // The precharge scan (eclap_seq, S_PCODE): the step S in ladder codes at typical, in
-  // quarters (TRIM_SCAN_SC), rounded: 23 for 114.72 mV over 20 mV.
+  // quarters (TRIM_SCAN_SC), rounded: 25 for 124.19 mV over 20 mV.
   localparam int TRIM_SCAN_SC = 4;
   localparam int TRIM_SCAN_Q  = int'((TRIM_SCAN_SC * TRIM_STEP_UV + PRE_LSB_UV / 2) / PRE_LSB_UV);
   // The wanted trim_rel x dC: TRIM_TARGET_PER_V x S x TRIM_WIN, S in volts (the step at
@@ -433,8 +435,8 @@ package eclap_pkg;
     S_IDLE    = 4'd0,   // after reset, IDLE_CYCLES cycles
     S_PRE0    = 4'd1,   // precharge to P_MID, ring and divider running
     S_BAND    = 4'd2,   // band search
-    S_TRIM_LO = 4'd3,   // trim point TRIM_P_LO: settle, count
-    S_TRIM_HI = 4'd4,   // trim point TRIM_P_LO with the current step (ts): settle, count
+    S_TRIM_LO = 4'd3,   // trim point TRIM_P with the step down (tsd): settle, count
+    S_TRIM_HI = 4'd4,   // trim point TRIM_P with the step up (tsu): settle, count
     S_GAIN    = 4'd5,   // gain code scan
     S_PCODE   = 4'd6,   // precharge code scan, reach check
     S_PREACQ  = 4'd7,   // short precharge to the lock code

@@ -12,47 +12,49 @@
 //              first slower one, both counted on the way; the one whose count lies
 //              nearer BS_WIN is chosen (the band whose frequency at the window's
 //              middle is nearest N x 250 MHz).
-//   S_TRIM_LO, S_TRIM_HI  div is counted over TRIM_WIN at precharge code TRIM_P_LO (4,
-//              0.281 V at typical) twice: cA with the ladder's level, after half the
-//              precharge's settle (settle >> 1, 192 cycles at the default PRE_TIME: the
-//              step from P_MID is 3 codes, 60 mV), then cB with the precharge's current
-//              step on (ts, a register of the state: high from the cycle after S_TRIM_HI
-//              begins until the cycle after it ends), after the whole settle (PRE_TIME x
-//              8 cycles). dC = cB - cA is K_VCO x S x TRIM_WIN / (N x 250 MHz), S the
-//              step: five copies of the bias current I0p into the ladder's tap of code 4,
-//              114.7 mV at typical, 128.1 at ss, 95.9 at ff (analog/prechg.sp), so that
-//              the count carries the bias current times a resistor of R1's kind, not the
-//              supply. The chord, 0.281 to 0.396 V at typical, brackets the lock points
-//              (0.29 to 0.39 V), where the former chord (codes 7 to 14, 0.341 to 0.481 V)
-//              lay above them (docs/failures/trim-chord-slope.md). Why half a settle for
-//              cA: the cold start's budget (10 us, 8.53 us worst before at ss) has no
-//              room for a second whole settle (1.54 us); the 60 mV step left about 2.5 %
-//              of the chord in cA's window at typical and about 4.6 % at ss by the
-//              precharge's time constant (bench bias's settling, 388 ns at tt, about 1.4
-//              times that at ss: estimates from one time constant, not run apart), which
-//              the real-number model, whose filter and precharge source take the same
-//              settle, carries (bench model); both make dC low, the trim's gain high.
+//   S_TRIM_LO, S_TRIM_HI  div is counted over TRIM_WIN at precharge code TRIM_P (P_MID,
+//              0.341 V at typical, the band search's level) twice: cA with the
+//              precharge's current step down on (tsd), after half the precharge's settle
+//              (settle >> 1, 192 cycles at the default PRE_TIME: the step is half the
+//              chord, about 64 mV), then cB with the step up on (tsu), after the whole
+//              settle (PRE_TIME x 8 cycles: the whole chord). tsd and tsu are registers of
+//              the state, each high from the cycle after its state begins until the cycle
+//              after it ends. dC = cB - cA is K_VCO x S x TRIM_WIN / (N x 250 MHz), S the
+//              two steps together: copies of the bias currents I0 and I0p drawn from and
+//              fed into the ladder's tap of code 7, S_TTmV at typical, S_SSmV at ss and
+//              S_FFmV at ff (analog/prechg.sp), so that the count carries the bias current
+//              times a resistor of R1's kind, not the supply. The chord, CHORD_TT at
+//              typical, brackets the lock points (0.29 to 0.39 V), where the former chord
+//              (codes 7 to 14, 0.341 to 0.481 V) lay above them
+//              (docs/failures/trim-chord-slope.md). Why half a settle for cA: the cold
+//              start's budget (10 us, 8.53 us worst before at ss) has no room for a second
+//              whole settle (1.54 us); by one time constant of the precharge into the
+//              filter (bench bias's settling: about 390 ns at tt and 1.4 times that at
+//              ss), half a chord's step leaves about 2.5 % of the chord in cA's window at
+//              typical and about 5 % at ss (estimates, not run apart), which the
+//              real-number model, whose filter and precharge source take the same settle,
+//              carries (bench model): dC reads low, the trim's gain high.
 //   S_GAIN     the usable gain code whose relative gain trim_rel(c) x dC lies nearest,
 //              in ratio, to TRIM_PRODUCT, which holds G_t x K_VCO x R1 / N (beta x
 //              K_VCO x R1) at its target: the scan over the 32 codes takes the first
 //              code for which trim_take(c, dC) holds, else TRIM_CODE_MAX (32 cycles):
 //              dC against the code's entry of eclap_pkg's table of smallest counts
 //              (TRIM_DC_MIN), one comparison a cycle and no multiplier.
-//   S_PCODE    the precharge code whose predicted count cA + (p - TRIM_P_LO) x dC x
-//              PRE_LSB / S is nearest TRIM_WIN, the channel (the control voltage of lock,
-//              from the trim's two points; 16 cycles); kept for wake. S / PRE_LSB, the
-//              step in ladder codes, is taken at typical (TRIM_SCAN_Q / TRIM_SCAN_SC =
-//              23 / 4 = 5.75): the ladder's code is 18.7 mV at ss and 21.2 mV at ff and S
-//              128.1 and 95.9 mV, 6.85 and 4.52 codes, so the scan's count slope a code
-//              is 19 % high at ss and 27 % low at ff, and a lock point k codes from
-//              TRIM_P_LO is placed 0.16 k codes too near it at ss and 0.27 k too far at
-//              ff: within half a code for lock points up to 3 codes (ss) and 1.8 codes
-//              (ff) from code 4, else the kept code may be one off the nearest (a
-//              third count window, about 1 us of the cold start, would measure the
-//              ladder's own slope; not built). The residual TRIM_SCAN_Q x (cA -
-//              TRIM_WIN) + TRIM_SCAN_SC x (p - TRIM_P_LO) x dC is an accumulator, set
-//              for p = 0 as the scan starts and stepped by TRIM_SCAN_SC x dC a code (the
-//              same integers as the product form, in 21 bits with the sign).
+//   S_PCODE    the precharge code whose predicted count (cA + cB) / 2 + (p - TRIM_P) x
+//              dC x PRE_LSB / S is nearest TRIM_WIN, the channel (the control voltage of
+//              lock, from the trim's two points, whose middle lies at code TRIM_P's level
+//              within (S_up - S_dn) / 2; 16 cycles); kept for wake. S / PRE_LSB, the
+//              chord in ladder codes, is taken at typical (TRIM_SCAN_Q / TRIM_SCAN_SC = 25 /
+//              4 = 6.25; CODES_TT at typical): the ladder's code is 18.7 mV at ss and 21.2
+//              mV at ff, the chord CODES_SS and CODES_FF codes there, so the count's slope
+//              a code is taken ERR_SS at ss and ERR_FF at ff, and a lock point k codes from
+//              code 7 is placed that share of k codes off; the lock points lie within
+//              about 3 codes of code 7, so that this stays below half a code but at the
+//              window's ends (docs/failures/trim-step-tracking.md). The residual
+//              TRIM_SCAN_Q x (cA + cB - 2 TRIM_WIN) + 2 TRIM_SCAN_SC x (p - TRIM_P) x dC
+//              (cA + cB = 2 cA + dC) is an accumulator, set for p = 0 as the scan starts
+//              and stepped by 2 TRIM_SCAN_SC x dC a code (the same integers as the product
+//              form, in 22 bits with the sign).
 // Area (yosys read_slang, synth -top eclap_ctrl, generic cells; working tree after
 // commit d06b474): 3644 cells and 410 flip-flops. The trim's table and accumulator stand
 // in for the product forms of trim_take and the precharge residual, whose multipliers
@@ -194,7 +196,8 @@ module eclap_seq
   output logic [GAIN_W-1:0] gain,
   output logic [PRE_W-1:0]  pre,
   output logic              pen,
-  output logic              ts,        // the trim's current step (S_TRIM_HI)
+  output logic              tsd,       // the trim's current step down (S_TRIM_LO)
+  output logic              tsu,       // the trim's current step up (S_TRIM_HI)
   output logic              ren,
   output logic              den,
   output logic              aen,
@@ -215,9 +218,10 @@ module eclap_seq
   localparam int FW_W = $clog2(FREQ_WIN + 1);     // cycles of the frequency window
   localparam int FT_W = $clog2(REARM_FIGHT + 1);  // cycles of a fight (re-armed)
   localparam int CL_W = $clog2(CLEAN_LOCK + 1);   // clean cycles of lock
-  // The precharge scan's residual: TRIM_SCAN_Q x (cA - TRIM_WIN) + TRIM_SCAN_SC x
-  // (p - TRIM_P_LO) x dC, below 2^19 in magnitude for any 12-bit dC: 21 bits with the sign.
-  localparam int ERR_W = 21;
+  // The precharge scan's residual: TRIM_SCAN_Q x (cA + cB - 2 TRIM_WIN) + 2 TRIM_SCAN_SC
+  // x (p - TRIM_P) x dC, below 2^20 in magnitude for any 12-bit dC and counts: 22 bits
+  // with the sign.
+  localparam int ERR_W = 22;
   typedef logic signed [ERR_W-1:0] err_t;
   localparam err_t ERR_MAX = {1'b0, {(ERR_W-1){1'b1}}};
 
@@ -288,11 +292,17 @@ module eclap_seq
   assign freq_lost   = fw_on && ($signed(fw_diff) >= $signed(CNT_W'(FREQ_TOL)) ||
                                  $signed(fw_diff) <= -$signed(CNT_W'(FREQ_TOL)));
 
-  // the trim's current step: a register of the state, high in the cycles after each
-  // cycle in S_TRIM_HI (S_TRIM_HI's settle, which follows, is PRE_TIME x 8 cycles)
+  // the trim's current steps: registers of the state, tsd high in the cycles after each
+  // cycle in S_TRIM_LO, tsu in those after each cycle in S_TRIM_HI (each state's settle,
+  // which follows its entry, is longer than the one cycle)
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ts <= 1'b0;
-    else        ts <= (state == S_TRIM_HI);
+    if (!rst_n) begin
+      tsd <= 1'b0;
+      tsu <= 1'b0;
+    end else begin
+      tsd <= (state == S_TRIM_LO);
+      tsu <= (state == S_TRIM_HI);
+    end
   end
 
   // lock and cal_err are registers: the state's decode, one clk edge later
@@ -306,11 +316,11 @@ module eclap_seq
     end
   end
 
-  // the precharge scan's residual TRIM_SCAN_Q x (cA - TRIM_WIN) + TRIM_SCAN_SC x
-  // (p - TRIM_P_LO) x dC for the scan's code p (counts x quarter code steps), as an
-  // accumulator: set for p = 0 as the scan starts (two products by constants), then
-  // TRIM_SCAN_SC x dC added a code; its magnitude below is the residual that the scan
-  // compares
+  // the precharge scan's residual TRIM_SCAN_Q x (cA + cB - 2 TRIM_WIN) + 2 TRIM_SCAN_SC
+  // x (p - TRIM_P) x dC for the scan's code p (counts x half-quarter code steps), with
+  // cA + cB = 2 cA + dC, as an accumulator: set for p = 0 as the scan starts (products
+  // by constants), then 2 TRIM_SCAN_SC x dC added a code; its magnitude below is the
+  // residual that the scan compares
   err_t pacc;
   err_t scan_err;
   logic gain_take;
@@ -547,9 +557,9 @@ module eclap_seq
                 band_k <= bs_pick;
                 band   <= bs_pick;
                 state  <= S_TRIM_LO;
-                pre    <= PRE_W'(TRIM_P_LO);
-                // the first trim point: from the band search's level P_MID down to
-                // TRIM_P_LO, a step of (P_MID - TRIM_P_LO) codes, half the settle
+                pre    <= PRE_W'(TRIM_P);
+                // the first trim point: the band search's level with the step down
+                // (tsd), half of the chord below it: half the settle
                 timer  <= settle >> 1;
               end else begin
                 band  <= BAND_W'((bs_new_lo + bs_new_hi) >> 1);
@@ -563,7 +573,7 @@ module eclap_seq
             if (win_done) begin
               meas  <= 1'b0;
               c_lo  <= win_count;
-              state <= S_TRIM_HI;   // the same code, the current step on (ts)
+              state <= S_TRIM_HI;   // the same code, the step up on (tsu)
               timer <= settle;
             end
           end
@@ -592,8 +602,9 @@ module eclap_seq
               scan      <= '0;
               best_err  <= ERR_MAX;
               best_code <= '0;
-              pacc      <= err_t'(TRIM_SCAN_Q) * (err_t'(c_lo) - err_t'(TRIM_WIN)) -
-                           err_t'(TRIM_SCAN_SC * TRIM_P_LO) * err_t'(kcnt);
+              pacc      <= err_t'(TRIM_SCAN_Q) * (err_t'(2) * (err_t'(c_lo) - err_t'(TRIM_WIN)) +
+                                                 err_t'(kcnt)) -
+                           err_t'(2 * TRIM_SCAN_SC * TRIM_P) * err_t'(kcnt);
             end else begin
               if (!gain_found && gain_take) begin
                 best_code  <= GAIN_W'(scan);
@@ -607,7 +618,7 @@ module eclap_seq
             if (scan == (GAIN_W+1)'(NUM_PRES)) begin
               pre_k <= PRE_W'(best_code);
               if ((best_code == '0 || best_code == GAIN_W'(NUM_PRES - 1)) &&
-                  best_err > err_t'(PRE_REACH_STEPS * TRIM_SCAN_SC) * err_t'(kcnt)) begin
+                  best_err > err_t'(2 * PRE_REACH_STEPS * TRIM_SCAN_SC) * err_t'(kcnt)) begin
                 state <= S_ERR;
               end else begin
                 cal_valid <= 1'b1;
@@ -621,7 +632,7 @@ module eclap_seq
                 best_err  <= scan_err;
                 best_code <= GAIN_W'(scan);
               end
-              pacc <= pacc + err_t'(TRIM_SCAN_SC) * err_t'(kcnt);
+              pacc <= pacc + err_t'(2 * TRIM_SCAN_SC) * err_t'(kcnt);
               scan <= scan + 1'b1;
             end
           end

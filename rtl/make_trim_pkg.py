@@ -12,11 +12,12 @@ names rtl/eclap_pkg.sv and include paths are not passed to them):
     python3 rtl/make_trim_pkg.py --check    # exit 1 if the committed section differs
 
 The logic's terms (rtl/eclap_pkg.sv, gain trim): the trim counts div over TRIM_WIN
-reference cycles at precharge code TRIM_P_LO, first at the ladder's level, then with the
-precharge's current step S on (analog/prechg.sp); the count difference is
+reference cycles at precharge code TRIM_P (P_MID), first with the precharge's current
+step down on, then with its step up on (analog/prechg.sp), S the two together; the
+count difference is
     dC = K_chord x S x TRIM_WIN / (N x f_ref),
 with K_chord the tuning curve's chord between the two levels and S the step (at
-typical TRIM_STEP_UV, bench bias's prechg_ts_step_mv). loop_gain.trim_code wants the
+typical TRIM_STEP_UV, bench bias's prechg_ts_dn_mv + prechg_ts_up_mv). loop_gain.trim_code wants the
 code whose GT_REF x rel(code) x K_VCO x R1 / (N f_ref) lies nearest, in ratio, to
 TRIM_TARGET, with K_VCO the local slope at the lock point. With K_VCO = RHO x K_chord
 (RHO, below, the ratio of the two), the wanted relative gain is
@@ -42,8 +43,9 @@ wanted gain lies at or below the geometric middle between c and the next code: c
 the nearest in ratio, as trim_code's |log(estimate / target)|), else the highest
 usable code. Beyond the table's ends it takes the end code, where trim_code raises.
 
-RHO: the chord and the slope. The trim's levels are 0.281 V (code TRIM_P_LO = 4) and
-0.281 V + S at typical, about the lock points' 0.29 to 0.40 V. RHO is the geometric
+RHO: the chord and the slope. The trim's levels are P_MID's 0.341 V less the step down
+and plus the step up, 0.277 and 0.402 V at typical, about the lock points' 0.29 to
+0.39 V. RHO is the geometric
 mean of K_local / K_chord over the channels at typical, each with the band that the
 logic's band search takes at P_MID's level (see RHO below; `--chord TUNING_CSV` prints
 the table from a vco bench's tuning.csv).
@@ -65,14 +67,16 @@ END_MARK = "  // END trim constants"
 TRIM_Q = 14          # fraction bits of the relative gain
 TRIM_SCAN_SC = 4     # the precharge scan's residual in quarter code steps
 PRE_LSB_UV = 20000   # the ladder's step at typical (rtl/eclap_pkg.sv's PRE_LSB_UV)
-# The trim's first level (code TRIM_P_LO = 4) and current step S at typical: bench bias
-# (prechg_ts_v4, prechg_ts_step_mv). STEP_SOURCE names the run that gave them.
-V_LO = 0.2810
-STEP_UV = 114720
-STEP_SOURCE = ("bench bias at tt, schematic, run build/signoff/trim30_bias_tt: prechg_ts_v4 0.2810 V, "
-               "prechg_ts_step_mv 114.72")
-# The band search's level (code P_MID = 7) at typical: the band is chosen there.
+# The trim's code (TRIM_P = P_MID = 7) and its level at typical, and the current steps
+# down and up from it (bench bias: prechg_ts_v7, prechg_ts_dn_mv, prechg_ts_up_mv); S is
+# their sum. STEP_SOURCE names the run that gave them. The band search picks the band
+# at the same level (V_MID).
 V_MID = 0.3410
+STEP_DN_UV = 63550
+STEP_UP_UV = 60640
+STEP_UV = STEP_DN_UV + STEP_UP_UV
+STEP_SOURCE = "pending"
+V_LO = V_MID - STEP_DN_UV * 1e-6
 # K_local / K_chord at typical, mean over the channels 20 to 28 and the bands that the
 # band search can pick (model/loop_gain.py's lock_point for the slope; the chord
 # between the trim's levels V_LO and V_LO + S, each a cubic through the four nearest
@@ -81,11 +85,11 @@ V_MID = 0.3410
 # -j 1 --out build/signoff/trim30_vco_tt`, tuning.csv, schematic with estimated wire
 # loads, working tree after commit f9b764a: the ring's cells unchanged), then `python3
 # rtl/make_trim_pkg.py --chord TUNING_CSV`: over N = 20 to 28 with the band that the
-# band search takes, the lock points lie at 0.291 to 0.393 V, inside the chord's 0.281
-# to 0.396 V, and K_local / K_chord runs from 0.910 (N = 20, lock at 0.291 V) to 1.048,
-# geometric mean 1.0033 (the former chord, 0.341 to 0.481 V: 0.967 to 1.122, 1.0652).
-RHO = 1.0033
-RHO_SOURCE = "bench vco at tt, 25 C, schematic, run build/signoff/trim30_vco_tt: 0.910 to 1.048 over N = 20 to 28"
+# band search takes, the lock points lie at 0.291 to 0.393 V, inside the chord's 0.2775
+# to 0.4016 V, and K_local / K_chord runs from 0.914 (N = 20, lock at 0.291 V) to 1.053,
+# geometric mean 1.0084 (the former chord, 0.341 to 0.481 V: 0.967 to 1.122, 1.0652).
+RHO = 1.0084
+RHO_SOURCE = "bench vco at tt, 25 C, schematic, run build/signoff/trim30_vco_tt: 0.914 to 1.053 over N = 20 to 28"
 
 
 class TrimError(ValueError):

@@ -161,13 +161,14 @@ def test_precharge_code_scales_with_the_supply(monkeypatch, vdd, v0, code):
 # ---------------------------------------------------------------- gain_code
 
 def test_gain_code_at_tt_28():
-    # the header's tt, N = 28 model parameters: K_VCO 5.303 GHz/V; the typical step 114.72 mV:
-    # dC = 5.303 / RHO x 0.11472 x 256 / 7 = 22.2, counted 22, the logic's code for it
+    # the header's tt, N = 28 model parameters: K_VCO 5.303 GHz/V; the typical steps, down
+    # and up, 124.19 mV: dC = 5.303 / RHO x 0.12419 x 256 / 7 = 23.9, counted 24, the
+    # logic's code for it
     import make_trim_pkg
-    dc = round(5.303e9 / make_trim_pkg.RHO * 0.11472 * 256 / 7e9)
-    assert dc == 22
-    code = loop.gain_code(5.303e9, 28, step=0.11472)
-    assert code == make_trim_pkg.pick(22)
+    dc = round(5.303e9 / make_trim_pkg.RHO * 0.12419 * 256 / 7e9)
+    assert dc == 24
+    code = loop.gain_code(5.303e9, 28, step=0.12419)
+    assert code == make_trim_pkg.pick(24)
     # within one code of the trim law's own choice for the local slope (trim_code)
     assert abs(code - loop_gain.trim_code(5.303e9, 28)[0]) <= 1
 
@@ -176,7 +177,7 @@ def test_gain_code_follows_k_vco_step_and_channel():
     # twice the K_VCO wants half the gain; a lower channel (N = 20) wants 20/28 of it; a
     # step 1.2 times larger (a corner whose bias current times R is larger) counts 1.2
     # times the dC and takes 1/1.2 of the gain
-    step = 0.11472
+    step = 0.12419
     code = loop.gain_code(5.303e9, 28, step=step)
     double, half = loop.gain_code(2 * 5.303e9, 28, step=step), loop.gain_code(5.303e9 / 2, 28, step=step)
     assert double < code < half
@@ -194,7 +195,7 @@ def test_gain_code_follows_k_vco_step_and_channel():
                                      (5.303e9, 0)])
 def test_gain_code_refuses_a_k_vco_the_trim_cannot_take(kvco, n):
     with pytest.raises(spice.SimulationError):
-        loop.gain_code(kvco, n, step=0.11472)
+        loop.gain_code(kvco, n, step=0.12419)
 
 
 @pytest.mark.parametrize("step", [0.0, -0.1, float("nan"), 2.0])

@@ -385,7 +385,7 @@ def test_parameter_names_are_the_model_files():
     chain = {"code": 16}
     filt = {"r1": 16.5e3, "c1": 16e-12, "c2": 0.3e-12, "r2": 13e3, "c3": 0.2e-12}
     aid = {"dz_up": 80e-12, "dz_dn": 84e-12, "i_up": 18e-6, "i_dn": 19e-6, "pfd_offset": 1e-12, "pfd_rst": 44e-12}
-    measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3, 9e3, 7e3], "prechg_step": 0.1147,
+    measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3, 9e3, 7e3], "prechg_steps": (0.0606, 0.0636),
                 "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.98},
                              28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.01}},
@@ -398,7 +398,7 @@ def test_parameter_names_are_the_model_files():
                  "div_delay_s", "r1_ohm", "c1_f", "c2_f", "r2_ohm", "c3_f"}
                 | {f"ring_vctl_v_{k}" for k in range(4)} | {f"ring_f_hz_{b}_{k}" for b in range(16) for k in range(4)}
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
-    optional = ({"prechg_r_ohm", "prechg_step_v", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
+    optional = ({"prechg_r_ohm", "prechg_step_up_v", "prechg_step_dn_v", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
                  "refd_delay_s", "dead_zone_dn_s", "q_sat_dn_c", "q_stopped_c", "q_stopped_code",
                  "q_stopped_c_ch20", "q_stopped_c_ch28"}
                 | {f"lock_offset_s_{c}" for c in range(32)}
@@ -413,7 +413,7 @@ def test_parameter_names_are_the_model_files():
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
     # measured in place of the former typed window and defaults
     assert (p["vctl_min_v"], p["vctl_max_v"]) == (0.12, 0.59)
-    assert p["prechg_r_ohm"] == 9e3 and p["ring_start_s"] == 133e-12 and p["prechg_step_v"] == 0.1147
+    assert p["prechg_r_ohm"] == 9e3 and p["ring_start_s"] == 133e-12 and p["prechg_step_up_v"] == 0.0606 and p["prechg_step_dn_v"] == 0.0636
     # each code's own offset, by its code (not shifted by one)
     assert p["lock_offset_s_7"] == pytest.approx(-8e-13) and p["lock_offset_s_0"] == pytest.approx(-1e-13)
     assert len([k for k in p if k.startswith("lock_offset_s_")]) == 32

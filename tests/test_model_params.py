@@ -245,29 +245,33 @@ def test_a_missing_precharge_level_only_matters_when_used(pre):
     refused(pre, "prechg_tb", make(pre, [r"prechg_v_3"], "prechg_v_3 x\n"), ["+p=4", "+pen=1"])
 
 
-# ---------------------------------------------------------------- the trim's current step
+# ---------------------------------------------------------------- the trim's current steps
 
-def test_the_step_adds_to_its_codes_level_while_ts_is_high(pre):
-    # tt_nominal: code 4 at 0.2810 V; a step of 0.0500 V (unlike the set's own) with ts high
-    pfile = make(pre, [r"prechg_step_v"], "prechg_step_v 0.0500\n")
-    end, text = run(pre, "prechg_tb", pfile, ["+p=4", "+pen=1", "+ts=1"])
-    assert end == 0 and vpre(text) == pytest.approx(0.3310, abs=1e-6)
-    end, text = run(pre, "prechg_tb", pfile, ["+p=4", "+pen=1", "+ts=0"])
-    assert end == 0 and vpre(text) == pytest.approx(0.2810, abs=1e-6)
-    # the set's own step: 0.2810 V + prechg_step_v, not the level alone
-    end, text = run(pre, "prechg_tb", make(pre), ["+p=4", "+pen=1", "+ts=1"])
-    step = float(re.search(r"(?m)^prechg_step_v (\S+)", BASE.read_text()).group(1))
-    assert end == 0 and vpre(text) == pytest.approx(0.2810 + step, abs=1e-6) and step > 0.05
+def test_the_steps_move_their_codes_level_while_on(pre):
+    # tt_nominal: code 7 at 0.3410 V; steps of 0.0500 V up and 0.0300 V down (unlike the set's own)
+    pfile = make(pre, [r"prechg_step_up_v", r"prechg_step_dn_v"], "prechg_step_up_v 0.0500\nprechg_step_dn_v 0.0300\n")
+    end, text = run(pre, "prechg_tb", pfile, ["+p=7", "+pen=1", "+tsu=1"])
+    assert end == 0 and vpre(text) == pytest.approx(0.3910, abs=1e-6)
+    end, text = run(pre, "prechg_tb", pfile, ["+p=7", "+pen=1", "+tsd=1"])
+    assert end == 0 and vpre(text) == pytest.approx(0.3110, abs=1e-6)       # down, not up
+    end, text = run(pre, "prechg_tb", pfile, ["+p=7", "+pen=1"])
+    assert end == 0 and vpre(text) == pytest.approx(0.3410, abs=1e-6)
+    # the set's own steps: 0.3410 V + prechg_step_up_v, not the level alone
+    end, text = run(pre, "prechg_tb", make(pre), ["+p=7", "+pen=1", "+tsu=1"])
+    step = float(re.search(r"(?m)^prechg_step_up_v (\S+)", BASE.read_text()).group(1))
+    assert end == 0 and vpre(text) == pytest.approx(0.3410 + step, abs=1e-6) and step > 0.04
 
 
-def test_the_step_missing_or_at_another_code_fails(pre):
-    pfile = make(pre, [r"prechg_step_v"])
-    refused(pre, "prechg_tb", pfile, ["+p=4", "+pen=1", "+ts=1"])          # ts high, no step
-    end, _ = run(pre, "prechg_tb", pfile, ["+p=4", "+pen=1", "+ts=0"])     # not used: ts low
+def test_a_step_missing_or_at_another_code_fails(pre):
+    pfile = make(pre, [r"prechg_step_up_v"])
+    refused(pre, "prechg_tb", pfile, ["+p=7", "+pen=1", "+tsu=1"])          # tsu high, no step up
+    end, _ = run(pre, "prechg_tb", pfile, ["+p=7", "+pen=1", "+tsd=1"])     # the step down is given
     assert end == 0
-    refused(pre, "prechg_tb", make(pre), ["+p=5", "+pen=1", "+ts=1"], what="step_code")
-    refused(pre, "prechg_tb", make(pre, [r"prechg_step_v"], "prechg_step_v -0.1\n"), ["+p=4", "+pen=1"])
-    refused(pre, "prechg_tb", make(pre, [r"prechg_step_v"], "prechg_step_v x\n"), ["+p=4", "+pen=1"])
+    refused(pre, "prechg_tb", make(pre, [r"prechg_step_dn_v"]), ["+p=7", "+pen=1", "+tsd=1"])
+    refused(pre, "prechg_tb", make(pre), ["+p=4", "+pen=1", "+tsu=1"], what="step_code")
+    refused(pre, "prechg_tb", make(pre), ["+p=7", "+pen=1", "+tsu=1", "+tsd=1"], what="step_code")
+    refused(pre, "prechg_tb", make(pre, [r"prechg_step_up_v"], "prechg_step_up_v -0.1\n"), ["+p=7", "+pen=1"])
+    refused(pre, "prechg_tb", make(pre, [r"prechg_step_dn_v"], "prechg_step_dn_v x\n"), ["+p=7", "+pen=1"])
 
 
 # ---------------------------------------------------------------- per-channel values

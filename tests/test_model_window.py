@@ -110,7 +110,7 @@ class FakeBench:
         self.sweep = sweep
         self.log = log
         self.decks = {}
-        self.cells = {"prechg": ["p0", "p1", "p2", "p3", "pen", "ts", "vbp", "vctl", "vdd", "vss"],
+        self.cells = {"prechg": ["p0", "p1", "p2", "p3", "pen", "tsu", "tsd", "vbp", "vbn", "vctl", "vdd", "vss"],
                       "ibias": ["en", "vbn", "vbp", "vdd", "vss"]}
         self.bias = {"vbn": 0.441, "vbp": 0.227}     # the bias reference's operating point, known
 
@@ -162,7 +162,7 @@ def test_source_resistance_known_answer_in_either_order():
         mm.source_resistance([2e-6, -2e-6], [0.39, float("nan")])
 
 
-def precharge_log(resistance, code_count=16, load=model.PRECHG_LOAD, drop=(), step=0.1147):
+def precharge_log(resistance, code_count=16, load=model.PRECHG_LOAD, drop=(), up=0.0606, down=0.0636):
     lines = []
     for code in range(code_count):
         level = 0.2 + 0.02 * code
@@ -170,8 +170,10 @@ def precharge_log(resistance, code_count=16, load=model.PRECHG_LOAD, drop=(), st
         for tag, i in (("", 0.0), ("d", load), ("f", -load)):
             if (tag, code) not in drop:
                 lines.append(f"prechg{tag}_{code} = {level - r * i:.9f}")
-    if ("s", model.PRECHG_STEP_CODE) not in drop:
-        lines.append(f"prechgs_{model.PRECHG_STEP_CODE} = {0.2 + 0.02 * model.PRECHG_STEP_CODE + step:.9f}")
+    mid = 0.2 + 0.02 * model.PRECHG_STEP_CODE
+    for tag, level in (("u", mid + up), ("w", mid - down)):
+        if (tag, model.PRECHG_STEP_CODE) not in drop:
+            lines.append(f"prechg{tag}_{model.PRECHG_STEP_CODE} = {level:.9f}")
     return "\n".join(lines) + "\n"
 
 
@@ -180,40 +182,46 @@ def test_stage_prechg_levels_and_resistances(tmp_path):
     def r(code):
         return 5e3 + 5e3 * (1 - abs(code - 7.5) / 7.5)
     bench = FakeBench(tmp_path, log=precharge_log(r))
-    levels, resistances, step = model.stage_prechg(bench)
-    # the trim's step: code 4's level with ts high less its level with ts low
-    assert step == pytest.approx(0.1147, abs=1e-9)
+    levels, resistances, steps = model.stage_prechg(bench)
+    # the trim's steps: code 7's level with tsu high less its own, its own less that with tsd high
+    assert steps == (pytest.approx(0.0606, abs=1e-9), pytest.approx(0.0636, abs=1e-9))
     assert levels[0] == pytest.approx(0.2) and levels[15] == pytest.approx(0.5)     # unloaded, not a loaded copy
     assert resistances == pytest.approx([r(c) for c in range(16)], rel=1e-6)
     assert model.prechg_resistance(resistances) == pytest.approx(r(7), rel=1e-6)
     deck = bench.decks["prechg"]
     assert deck.count("Ild") == 16 and deck.count("Ilf") == 16
     assert f"Ild3 lvd3 0 dc {model.PRECHG_LOAD:.6e}" in deck and f"Ilf3 lvf3 0 dc {-model.PRECHG_LOAD:.6e}" in deck
-    # every copy but the step's has ts low; the step's copy is at the trim's code, ts high
-    assert deck.count("ts=0") == 48 and deck.count("ts=tson") == 1
-    assert "xpcs4 prechg" in deck and "Vts tson 0 {vdd}" in deck and "xib ibias" in deck
+    # every copy but the steps' has tsu and tsd low; the steps' copies are at the trim's code
+    assert deck.count("tsd=0 tsu=0") == 48 and deck.count("tsd=0 tsu=tson") == 1
+    assert deck.count("tsd=tson tsu=0") == 1
+    assert "xpcu7 prechg" in deck and "xpcw7 prechg" in deck and "Vts tson 0 {vdd}" in deck and "xib ibias" in deck
     # a loaded level missing from the log fails, and so does a missing or negative step
     bench = FakeBench(tmp_path, log=precharge_log(r, drop={("f", 9)}))
     with pytest.raises(mm.MeasurementError):
         model.stage_prechg(bench)
-    for log in (precharge_log(r, drop={("s", model.PRECHG_STEP_CODE)}), precharge_log(r, step=-0.01)):
+    for log in (precharge_log(r, drop={("u", model.PRECHG_STEP_CODE)}), precharge_log(r, up=-0.01),
+                precharge_log(r, drop={("w", model.PRECHG_STEP_CODE)}), precharge_log(r, down=-0.01)):
         with pytest.raises(mm.MeasurementError):
             model.stage_prechg(FakeBench(tmp_path, log=log))
     # a prechg cell without the step's ports fails
     bench = FakeBench(tmp_path, log=precharge_log(r))
-    bench.cells["prechg"] = ["p0", "p1", "p2", "p3", "pen", "vctl", "vdd", "vss"]
+    bench.cells["prechg"] = ["p0", "p1", "p2", "p3", "pen", "tsu", "vbp", "vctl", "vdd", "vss"]
     with pytest.raises(mm.MeasurementError):
         model.stage_prechg(bench)
 
 
 def test_stage_prechg_step_short_deck(tmp_path):
-    # code 4 at 0.281 V, 0.3957 V with ts high: a step of 114.7 mV (not its sign turned)
-    bench = FakeBench(tmp_path, log="step_lo = 0.281\nstep_hi = 0.3957\n")
-    level, step = model.stage_prechg_step(bench)
-    assert level == pytest.approx(0.281) and step == pytest.approx(0.1147, abs=1e-9)
+    # code 7 at 0.341 V, 0.4016 V with tsu high, 0.2775 V with tsd high: 60.6 mV up and
+    # 63.5 mV down (not their signs turned, not swapped)
+    bench = FakeBench(tmp_path, log="step_mid = 0.341\nstep_up = 0.4016\nstep_dn = 0.2775\n")
+    level, (up, down) = model.stage_prechg_step(bench)
+    assert level == pytest.approx(0.341) and up == pytest.approx(0.0606, abs=1e-9)
+    assert down == pytest.approx(0.0635, abs=1e-9)
     deck = bench.decks["prechg_step"]
-    assert deck.count("ts=0") == 1 and deck.count("ts=tson") == 1 and "Vq2 q2 0 {vdd}" in deck
-    for log in ("step_lo = 0.3957\nstep_hi = 0.281\n", "step_lo = 0.281\n", "step_lo = 0.281\nstep_hi = x\n"):
+    assert deck.count("tsd=0 tsu=0") == 1 and deck.count("tsd=0 tsu=tson") == 1
+    assert deck.count("tsd=tson tsu=0") == 1 and "Vq2 q2 0 {vdd}" in deck and "Vq3 q3 0 0" in deck
+    for log in ("step_mid = 0.341\nstep_up = 0.2775\nstep_dn = 0.4016\n", "step_mid = 0.341\nstep_up = 0.4016\n",
+                "step_mid = 0.341\nstep_up = x\nstep_dn = 0.2775\n"):
         with pytest.raises(mm.MeasurementError):
             model.stage_prechg_step(FakeBench(tmp_path, log=log))
 
@@ -348,7 +356,7 @@ def params_inputs():
     table = {c: (3e3 + 100 * c, -1e-13, 0.8e-15, -1.2e-15) for c in range(32)}
     filt = {"r1": 6e3, "c1": 28e-12, "c2": 0.3e-12, "r2": 13e3, "c3": 0.2e-12}
     aid = {"dz_up": 17e-12, "dz_dn": 27e-12, "i_up": 67e-6, "i_dn": 75e-6, "pfd_offset": 1e-12, "pfd_rst": 46e-12}
-    measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3], "prechg_step": 0.1147, "ring_start": 133e-12,
+    measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3], "prechg_steps": (0.0606, 0.0636), "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.99},
                              28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.0}},
                 "saturation": mm.saturated_charges(0.8e-15, -1.2e-15),

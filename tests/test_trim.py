@@ -74,7 +74,7 @@ def test_generated_numbers_known_answer():
     # twice the step, twice the product; the scan's step in quarter codes, S / 20 mV x 4
     assert mk.product(nums["per_v"], WIN, 2 * mk.STEP_UV) == pytest.approx(2 * prod, abs=1)
     assert nums["scan_q"] == round(4 * mk.STEP_UV / 20000)
-    assert pkg_int("TRIM_SCAN_SC") == 4 and nums["scan_q"] == 23      # 114.72 mV / 20 mV x 4 = 22.94
+    assert pkg_int("TRIM_SCAN_SC") == 4 and nums["scan_q"] == 25      # 124.19 mV / 20 mV x 4 = 24.84
 
 
 def test_generator_refuses_missing_marks():
@@ -161,7 +161,7 @@ def test_parse_picks_refuses_garbled_output(text):
 
 def test_rtl_scan_step_is_the_generators(rtl_picks):
     # the package's own rounding of 4 x TRIM_STEP_UV / PRE_LSB_UV, as the generator's
-    assert SCANQ["q"] == mk.trim_numbers()["scan_q"] == 23
+    assert SCANQ["q"] == mk.trim_numbers()["scan_q"] == 25
 
 
 def test_rtl_product_is_the_generators(rtl_picks):

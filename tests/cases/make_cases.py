@@ -31,7 +31,8 @@ What each set takes from where:
             (spread() prints it: 0.66 to 0.80 at ff and 1.07 to 1.34 at ss of tt's
             over codes 0, 16 and 31).
   precharge the levels of analog/prechg.sp's header (bench bias) at each corner, and
-            the gain trim's current step at code 4 there (prechg_step_v).
+            the gain trim's current steps at code 7 there (prechg_step_up_v,
+            prechg_step_dn_v).
   APD, PFD  the first APD (apd_outside_up 1: +q_sat_c for a ring edge outside the
             capture on either side) and the first aid PFD (pfd_rst_s 45 ps, pfd_offset_s 0
             at tt), written out so that the sets keep their meaning when the model's
@@ -62,9 +63,10 @@ PRE_SS = [0.191, 0.210, 0.229, 0.247, 0.266, 0.285, 0.304, 0.322,
           0.341, 0.360, 0.379, 0.397, 0.416, 0.435, 0.454, 0.472]
 PRE_FF = [0.211, 0.232, 0.253, 0.274, 0.295, 0.317, 0.338, 0.359,
           0.380, 0.401, 0.422, 0.444, 0.465, 0.486, 0.507, 0.528]
-# the gain trim's current step at code 4 (analog/prechg.sp's header, bench bias's
-# prechg_ts_step_mv at each corner, runs build/signoff/trim30_bias_tt, _ss, _ff)
-STEP_V = {"tt": 0.11472, "ss": 0.12811, "ff": 0.09590}
+# the gain trim's current steps up and down at code 7 (analog/prechg.sp's header, bench
+# bias's prechg_ts_up_mv and prechg_ts_dn_mv at each corner)
+STEP_UP_V = {"tt": 0.06064, "ss": 0.07074, "ff": 0.04999}
+STEP_DN_V = {"tt": 0.06355, "ss": 0.07966, "ff": 0.05071}
 
 # bench pacpump's gt_na_ps_gK (nA/ps at its T_d of 1.04 ns), analog/lpf.sp's header
 GT_FF_NA_PS = {0: 2.625, 8: 4.853, 12: 6.105, 15: 7.061, 16: 7.035, 20: 9.385, 24: 11.467,
@@ -145,7 +147,7 @@ def write(name, about, ring, gt, pre, corner, extra):
     lines += ["vctl_min_v 0.20", "vctl_max_v 0.50"]
     lines += [f"gt_a_per_s_{c} {g:.6e}" for c, g in enumerate(gt)]
     lines += [f"prechg_v_{p} {v:.4f}" for p, v in enumerate(pre)]
-    lines += [f"prechg_step_v {STEP_V[corner]:.4f}"]
+    lines += [f"prechg_step_up_v {STEP_UP_V[corner]:.5f}", f"prechg_step_dn_v {STEP_DN_V[corner]:.5f}"]
     lines += [f"{k} {v:.6e}" for k, v in filter_values(SCALE[corner])]
     lines += [f"td_s {td:.4e}", f"pump_delay_s {tau:.4e}"]
     lines += [f"{k} {v}" for k, v in extra.items()]

@@ -151,19 +151,20 @@ than C2 and C3). The loop is designed from the measured K_VCO of the vco bench.
 
 The gain trim holds beta x K_VCO x R1 at its target (4.75 MHz) in every band and at
 every corner. After the band search the logic counts the aid divider over 256
-reference cycles twice at precharge code 4 (0.281 V at typical): once at the ladder's
-level, once with the precharge's current step on (ts): five unit copies of the bias
-current I0p (vbp) into the ladder's tap, 114.7 mV at typical (analog/prechg.sp).
-The count difference dC is K_VCO x S x 256 / (N x 250 MHz), and the logic takes the
-PAC code whose relative gain times dC lies nearest the target's product
-(rtl/make_trim_pkg.py writes the table). The chord, 0.281 to 0.396 V at typical,
-brackets the lock points (0.29 to 0.39 V), so its slope is the local slope at lock
-within -9 % to +5 % (RHO = 1.0033). The step S is I0p x R with R of R1's kind, so it
-follows the bias current times R over the corners where a ladder step followed the
-supply: the trim then holds K_VCO x I0p x R, and beta x R1 (the PAC's current, a copy
-of I0p, into the pump's g_m and R1) moves with it, not wholly (analog/prechg.sp's
-header gives the figures). The same two counts give the precharge code of lock (the
-count slope a ladder code, dC x 20 mV / S, S / 20 mV taken at typical).
+reference cycles twice at precharge code 7 (P_MID, 0.341 V at typical, the band
+search's level): once with the precharge's current step down on (tsd: half-unit copies
+of I0 drawn from the ladder's tap), once with its step up on (tsu: copies of I0p fed
+into it), together S = S_TTmV at typical (analog/prechg.sp). The count difference dC
+is K_VCO x S x 256 / (N x 250 MHz), and the logic takes the PAC code whose relative
+gain times dC lies nearest the target's product (rtl/make_trim_pkg.py writes the
+table). The chord, CHORD_TT at typical, brackets the lock points (0.29 to 0.39 V), so
+its slope is the local slope at lock within -9 % to +5 % (RHO = 1.0084). S is the bias
+current times R with R of R1's kind, so it follows the bias current times R over the
+corners where a ladder step followed the supply: the trim then holds K_VCO x I x R,
+and beta x R1 (the PAC's current, a copy of I0p, into the pump's g_m and R1) moves
+with it, not wholly (analog/prechg.sp's header gives the figures). The same two counts
+give the precharge code of lock: their middle is code 7's level, and the count's slope
+a ladder code is dC x 20 mV / S, with S / 20 mV taken at typical.
 
 ## Mismatch: what the 12 mV belongs to
 
