@@ -50,8 +50,8 @@
 * seven codes from the levels above), against typical's:
 *          G_t x R1 (16, 8)   S       ladder 7 codes   loop gain left, G_t x R1 / step
 *   tt     1, 1               1       1                1 (S)          1 (ladder)
-*   ss     0.885, 1.062       SSR     0.935            SSG            0.95 to 1.14
-*   ff     0.700, 0.640       FFR     1.060            FFG            0.60 to 0.66
+*   ss     0.885, 1.062       1.211   0.935            0.73 to 0.88   0.95 to 1.14
+*   ff     0.700, 0.640       0.811   1.060            0.79 to 0.86   0.60 to 0.66
 * A replica of the PAC's own current was not taken: the PAC's current is itself a copy
 * of I0p (its local bias, analog/pac.sp), so it would move as I0p does over the
 * corners, through two more mirrors, and carry none of G_t's other factors (the pump's
@@ -63,12 +63,18 @@
 * S, about 125 mV at typical, gives dC of 25 to 28 (one count 4 % of gain) and a chord
 * that brackets the lock points without leaving their side of the window.
 * Bench bias (`signoff sim signoff/eclap.toml bias --corner tt|ss|ff -j 1 --out
-* build/signoff/trim30_bias2_C`, BIASREF, schematic with estimated wire loads):
+* build/signoff/trim30_bias2_C`, commit abc1c9a, schematic with estimated wire loads):
 * prechg_ts_v7 / prechg_ts_dn_mv / prechg_ts_up_mv / prechg_ts_settle_ns (the whole
 * chord up into the loop filter, judged on vctl, to within 1 mV):
-*   TTROW
-*   SSROW
-*   FFROW
+*   tt   0.3410 V   63.55 mV   60.64 mV   1878 ns   (S 124.19 mV: 0.2775 to 0.4016 V)
+*   ss   0.3225 V   79.66 mV   70.74 mV   2370 ns   (S 150.41 mV: 0.2428 to 0.3932 V)
+*   ff   0.3589 V   50.71 mV   49.99 mV   1189 ns   (S 100.69 mV: 0.3082 to 0.4089 V)
+* The block's supply current rises by 11.8 / 12.6 / 11.2 uA with tsd high and by 11.9 /
+* 11.9 / 11.6 uA with tsu high (tt / ss / ff; prechg_ts_dn_ua, prechg_ts_up_ua: the
+* copies' current less the ladder's change), during the trim's two counts only.
+* The copies' currents fall short of I0 x rscale and I0p x rscale by the drains'
+* headroom: S moves x1.211 at ss and x0.811 at ff against (I0 + I0p) x rscale's
+* x1.255 and x0.803 (ibias's figures).
 * With tsu and tsd low the copies' currents go nowhere (the switches off, the copies'
 * drains at their rails); the switches' leakage joins Rpu's current into the floating
 * ladder while pen is low.
@@ -102,8 +108,9 @@
 * Rpu (10 Mohm from vdd, always connected) feeds it (40 to 63 nA by hand, below); that
 * keeps the floating state defined at every temperature (with leakage alone it sat
 * anywhere from 0.1 V to 0.63 V), costs about 70 nA with pen high (a few microvolts at
-* lb), and is most of what the block draws with pen low (47 / 81 / 55 nA at tt / ss /
-* ff, bench bias).
+* lb), and is most of what the block draws with pen low (48 / 98 / 56 nA at tt / ss /
+* ff, bench bias, run build/signoff/trim30_bias2_C on commit abc1c9a; 47 / 81 / 55 before
+* the trim's steps, whose off switches leak the difference at ss).
 * The NMOS of the output switch then has its gate at least 0.1 V below its source
 * for any node voltage of 0.1 V or more, and the PMOS sees its gate at vdd. Current
 * into the node held at 0.1 / 0.35 / 0.6 V (bench bias; negative: drawn from it):

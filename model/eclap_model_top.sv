@@ -80,7 +80,7 @@ module eclap_model_top;
   // local slope at the lock point and G_t and R1 the parameter set's own (gt_a_per_s_<c>,
   // r1_ohm), so that the check asks for the set's beta x K_VCO x R1 at the target. Typed
   // here apart from eclap_pkg's generated constants, so that a slip in either is caught.
-  localparam real TRIM_TARGET_RAD_S = 2.0 * 3.14159265358979 * 4.75e6;
+  localparam real TRIM_TARGET_RAD_S = 2.0 * 3.14159265358979 * 4.35e6;
   // Allowance, in ln of the relative gain, for what the trim's measurement can't see:
   // the chord between its two levels against the local slope, the set's G_t x R1 against
   // its current step (the step follows the bias current times R, G_t x R1 not wholly),

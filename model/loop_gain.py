@@ -563,11 +563,17 @@ RELATIVE_GAIN = (
     1.5131, 1.5513, 1.5888, 1.6257, 1.6622, 1.6981, 1.7335, 1.7685)
 # The target of beta x K_VCO x R1 (rad/s), in the logic's terms (GT_REF, RELATIVE_GAIN,
 # R1 of this design, the measured K_VCO). Chosen so that, after the trim, the lowest
-# and the highest crossover over the three corners, every channel and every band that
-# the preset can pick lie equally far, in ratio, inside the specification's 3 to
-# 6 MHz (analog/lpf.sp's table): the corners move G_t x T_d x R1, which the trim
-# can't see, to about 0.72 (ff) and 1.18 (ss) of tt's.
-F_TARGET = 4.75e6
+# and the highest crossover over the three corners and every channel lie equally far,
+# in ratio, inside the aim of 4 to 5.5 MHz (within the specification's 3 to 6 MHz).
+# With the trim's current steps (analog/prechg.sp) the trim holds K_VCO x I x R, and
+# the corners leave G_t x R1 / S at 0.73 to 0.88 (ss) and 0.79 to 0.86 (ff) of tt's;
+# at 4.75 MHz bench model gave 4.41 (ff) to 5.95 MHz (tt) over the three corners and
+# nine channels (runs build/signoff/trim30_model_b_tt, _ss, _ff, commit abc1c9a, the
+# real-number model with the RTL on the blocks measured at each corner, schematic), so
+# 4.75 x sqrt(4 x 5.5 / (4.41 x 5.95)) = 4.35 MHz. (Before the steps, with a ladder
+# step that followed the supply, 4.75 MHz centred 0.72 (ff) to 1.18 (ss) of tt's in 3
+# to 6 MHz; analog/lpf.sp's tables were made at 4.75 MHz.)
+F_TARGET = 4.35e6
 TRIM_TARGET = 2 * math.pi * F_TARGET
 
 

@@ -21,9 +21,9 @@
 //              the state, each high from the cycle after its state begins until the cycle
 //              after it ends. dC = cB - cA is K_VCO x S x TRIM_WIN / (N x 250 MHz), S the
 //              two steps together: copies of the bias currents I0 and I0p drawn from and
-//              fed into the ladder's tap of code 7, S_TTmV at typical, S_SSmV at ss and
-//              S_FFmV at ff (analog/prechg.sp), so that the count carries the bias current
-//              times a resistor of R1's kind, not the supply. The chord, CHORD_TT at
+//              fed into the ladder's tap of code 7, 124.2 mV at typical, 150.4 mV at ss and
+//              100.7 mV at ff (analog/prechg.sp), so that the count carries the bias current
+//              times a resistor of R1's kind, not the supply. The chord, 0.277 to 0.402 V at
 //              typical, brackets the lock points (0.29 to 0.39 V), where the former chord
 //              (codes 7 to 14, 0.341 to 0.481 V) lay above them
 //              (docs/failures/trim-chord-slope.md). Why half a settle for cA: the cold
@@ -45,10 +45,10 @@
 //              lock, from the trim's two points, whose middle lies at code TRIM_P's level
 //              within (S_up - S_dn) / 2; 16 cycles); kept for wake. S / PRE_LSB, the
 //              chord in ladder codes, is taken at typical (TRIM_SCAN_Q / TRIM_SCAN_SC = 25 /
-//              4 = 6.25; CODES_TT at typical): the ladder's code is 18.7 mV at ss and 21.2
-//              mV at ff, the chord CODES_SS and CODES_FF codes there, so the count's slope
-//              a code is taken ERR_SS at ss and ERR_FF at ff, and a lock point k codes from
-//              code 7 is placed that share of k codes off; the lock points lie within
+//              4 = 6.25; 6.21 at typical): the ladder's code is 18.7 mV at ss and 21.2
+//              mV at ff, the chord 8.03 and 4.76 codes there, so the count's slope a code
+//              is taken 28 % high at ss and 24 % low at ff, and a lock point k codes from
+//              code 7 is placed 0.22 k codes too near it at ss and 0.31 k too far at ff; the lock points lie within
 //              about 3 codes of code 7, so that this stays below half a code but at the
 //              window's ends (docs/failures/trim-step-tracking.md). The residual
 //              TRIM_SCAN_Q x (cA + cB - 2 TRIM_WIN) + 2 TRIM_SCAN_SC x (p - TRIM_P) x dC

@@ -75,7 +75,8 @@ V_MID = 0.3410
 STEP_DN_UV = 63550
 STEP_UP_UV = 60640
 STEP_UV = STEP_DN_UV + STEP_UP_UV
-STEP_SOURCE = "pending"
+STEP_SOURCE = ("bench bias at tt, schematic, run build/signoff/trim30_bias2_tt: prechg_ts_v7 0.3410 V, "
+               "prechg_ts_dn_mv 63.55, prechg_ts_up_mv 60.64")
 V_LO = V_MID - STEP_DN_UV * 1e-6
 # K_local / K_chord at typical, mean over the channels 20 to 28 and the bands that the
 # band search can pick (model/loop_gain.py's lock_point for the slope; the chord

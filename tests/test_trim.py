@@ -65,11 +65,11 @@ def test_generated_numbers_known_answer():
     assert nums["rel"][15] == 0 and nums["thr"][15] == 0 and nums["thr"][31] == 0
     # the boundary between codes 14 and 16 is their geometric mean
     assert nums["thr"][14] == round(math.sqrt(0.9686 * 1.0) * (1 << 14))
-    # 2 pi x 4.75 MHz x 2^14 / (7.8813 nA/ps x 6 kohm x RHO), typed apart from loop_gain
-    assert nums["per_v"] == pytest.approx(2 * math.pi * 4.75e6 * 16384 / (7.8813e3 * 6e3 * mk.RHO), abs=1)
-    # TRIM_PRODUCT as the package computes it: S x 256 x 2 pi x 4.75 MHz / (GT_REF x R1 x RHO)
+    # 2 pi x 4.35 MHz x 2^14 / (7.8813 nA/ps x 6 kohm x RHO), typed apart from loop_gain
+    assert nums["per_v"] == pytest.approx(2 * math.pi * 4.35e6 * 16384 / (7.8813e3 * 6e3 * mk.RHO), abs=1)
+    # TRIM_PRODUCT as the package computes it: S x 256 x 2 pi x 4.35 MHz / (GT_REF x R1 x RHO)
     prod = mk.product(nums["per_v"], WIN, mk.STEP_UV)
-    assert prod / 16384 == pytest.approx(2 * math.pi * 4.75e6 * mk.STEP_UV * 1e-6 * 256 / (7.8813e3 * 6e3 * mk.RHO),
+    assert prod / 16384 == pytest.approx(2 * math.pi * 4.35e6 * mk.STEP_UV * 1e-6 * 256 / (7.8813e3 * 6e3 * mk.RHO),
                                          rel=1e-4)
     # twice the step, twice the product; the scan's step in quarter codes, S / 20 mV x 4
     assert mk.product(nums["per_v"], WIN, 2 * mk.STEP_UV) == pytest.approx(2 * prod, abs=1)
@@ -191,15 +191,17 @@ def test_rtl_takes_trim_codes_choice(rtl_picks):
 
 
 def test_rtl_known_answer_at_typical():
-    """analog/lpf.sp's tt row N = 28, band 4: K_VCO 5.05 GHz/V, trim_code 12."""
-    assert trim_code(5.05e9, 28)[0] == 12
+    """analog/lpf.sp's tt row N = 28, band 4: K_VCO 5.05 GHz/V; at the 4.35 MHz target the
+    wanted relative gain is 2 pi x 4.35 MHz x 7 GHz / (7.8813 nA/ps x 5.05 GHz/V x 6 kohm)
+    = 0.801: code 10 (0.7980), where the table's 4.75 MHz gave code 12."""
+    assert trim_code(5.05e9, 28)[0] == 10
 
 
 def test_rtl_known_answer_dc(rtl_picks):
     picks, _ = rtl_picks
-    # K 5.05 GHz/V at N = 28, chord = slope / RHO: dC about 25.9 / RHO
+    # K 5.05 GHz/V at N = 28, chord = slope / RHO: dC about 22.9 / RHO
     dc = round(5.05e9 / mk.RHO * DV * WIN / (28 * lg.F_REF))
-    assert abs(picks[dc] - 12) <= 1
+    assert dc == 23 and abs(picks[dc] - 10) <= 1
     # half the dC wants twice the gain: a code about 10 higher, not the same
     assert picks[dc // 2] >= picks[dc] + 8
 

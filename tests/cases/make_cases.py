@@ -64,7 +64,8 @@ PRE_SS = [0.191, 0.210, 0.229, 0.247, 0.266, 0.285, 0.304, 0.322,
 PRE_FF = [0.211, 0.232, 0.253, 0.274, 0.295, 0.317, 0.338, 0.359,
           0.380, 0.401, 0.422, 0.444, 0.465, 0.486, 0.507, 0.528]
 # the gain trim's current steps up and down at code 7 (analog/prechg.sp's header, bench
-# bias's prechg_ts_up_mv and prechg_ts_dn_mv at each corner)
+# bias's prechg_ts_up_mv and prechg_ts_dn_mv at each corner, runs
+# build/signoff/trim30_bias2_tt, _ss, _ff)
 STEP_UP_V = {"tt": 0.06064, "ss": 0.07074, "ff": 0.04999}
 STEP_DN_V = {"tt": 0.06355, "ss": 0.07966, "ff": 0.05071}
 

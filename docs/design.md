@@ -149,15 +149,15 @@ K_PAC = I_PAC / Cp (V/s), g_m the pump's transconductance at the locked VP.
 The open-loop unity-gain frequency is about beta x K_VCO x R1 (C1 much larger
 than C2 and C3). The loop is designed from the measured K_VCO of the vco bench.
 
-The gain trim holds beta x K_VCO x R1 at its target (4.75 MHz) in every band and at
+The gain trim holds beta x K_VCO x R1 at its target (4.35 MHz, model/loop_gain.py) in every band and at
 every corner. After the band search the logic counts the aid divider over 256
 reference cycles twice at precharge code 7 (P_MID, 0.341 V at typical, the band
 search's level): once with the precharge's current step down on (tsd: half-unit copies
 of I0 drawn from the ladder's tap), once with its step up on (tsu: copies of I0p fed
-into it), together S = S_TTmV at typical (analog/prechg.sp). The count difference dC
+into it), together S = 124.2 mV at typical (analog/prechg.sp). The count difference dC
 is K_VCO x S x 256 / (N x 250 MHz), and the logic takes the PAC code whose relative
 gain times dC lies nearest the target's product (rtl/make_trim_pkg.py writes the
-table). The chord, CHORD_TT at typical, brackets the lock points (0.29 to 0.39 V), so
+table). The chord, 0.277 to 0.402 V at typical, brackets the lock points (0.29 to 0.39 V), so
 its slope is the local slope at lock within -9 % to +5 % (RHO = 1.0084). S is the bias
 current times R with R of R1's kind, so it follows the bias current times R over the
 corners where a ladder step followed the supply: the trim then holds K_VCO x I x R,

@@ -53,30 +53,26 @@ loop's K_VCO for 4.755 GHz/V, 1.122 times the true local slope, and asks for a g
 are most of it; a dV taken from the supply (the ladder's step scales with vdd) or a
 second pair of counts about the lock point (above) would remove them. Not done here.
 
-## What the bracketing chord and the current step remove
+## What the bracketing chord and the current steps remove
 
-Fix (the trim of commit 12d169d; the former trim above is its "before"). The trim
-counts twice at precharge code 4 (0.281 V at typical), once at the ladder's level and
-once with the precharge's current step on: five unit copies of the bias current I0p
-into the ladder's tap (analog/prechg.sp), 114.72 / 128.11 / 95.90 mV at tt / ss / ff
-(bench bias, runs build/signoff/trim30_bias_tt, _ss, _ff, working tree after commit
-f9b764a, schematic). The chord, 0.281 to 0.396 V at typical, brackets the lock points.
+Fix (the trim of commit abc1c9a; the former trim above is its "before"). The trim
+counts twice at precharge code 7 (P_MID, 0.341 V at typical, the band search's level),
+once with the precharge's current step down on and once with its step up on: half-unit
+copies of I0 drawn from the ladder's tap and of I0p fed into it (analog/prechg.sp),
+together S = 124.19 / 150.41 / 100.69 mV at tt / ss / ff (bench bias, runs
+build/signoff/trim30_bias2_tt, _ss, _ff on commit abc1c9a, schematic). The chord, 0.277
+to 0.402 V at typical, brackets the lock points; its middle is code 7's level.
 - The chord's error: on the same kind of tuning curve (bench vco at tt, 25 C, run
-  build/signoff/trim30_vco_tt, schematic, the ring's cells unchanged), `python3
-  rtl/make_trim_pkg.py --chord TUNING_CSV` gives K_local / K_chord 0.910 to 1.048 over
-  N = 20 to 28, geometric mean RHO = 1.0033, where the former chord gave 0.967 to
-  1.122 and 1.0652. The lock points, 0.291 to 0.393 V, lie inside the chord at every
-  channel; N = 20 (band 7, lock at 0.291 V, 10 mV above the chord's start) is the
-  low end, as N = 24 was before.
-- The supply's ratio: gone. The step is I0p x R (R of R1's kind), not a difference of
-  ladder levels, which moved as vdd (x0.935 at ss, x1.06 at ff). In its place the
-  step moves as the bias current times R: x1.117 at ss, x0.836 at ff.
-- Bandwidth after trim (bench model, the real-number model with the RTL and
-  model/loop_gain.py on each corner's measured blocks; runs
-  build/signoff/trim30_model_a_tt, _ss, _ff on commit 12d169d, schematic): tt 4.99
-  to 5.75 MHz, ss 4.65 to 5.37, ff 4.22 to 4.61 (before, CI's run: tt 5.05 to 5.56,
-  ss 4.83 to 5.44, ff 3.47 to 3.76); phase margin 59.7 to 62.1 deg; cold start 8.10 /
-  8.98 / 8.40 us worst at ff / ss / tt (the first count's own settle, 192 cycles, adds
-  0.77 us), relock 0.962 / 1.266 / 0.962 us.
+  build/signoff/trim30_vco_tt, working tree after commit f9b764a, schematic, the ring's
+  cells unchanged since), `python3 rtl/make_trim_pkg.py --chord TUNING_CSV` gives
+  K_local / K_chord 0.914 to 1.053 over N = 20 to 28, geometric mean RHO = 1.0084, where
+  the former chord gave 0.967 to 1.122 and 1.0652. The lock points, 0.291 to 0.393 V,
+  lie inside the chord at every channel; N = 20 (band 7, lock at 0.291 V, 14 mV above
+  the chord's start) is the low end, as N = 24 was before.
+- The supply's ratio: gone. S is the bias current times R (R of R1's kind), not a
+  difference of ladder levels, which moved as vdd (x0.935 at ss, x1.06 at ff); S moves
+  x1.211 at ss and x0.811 at ff.
+- Bandwidth after trim: see docs/failures/trim-step-tracking.md (bench model at each
+  corner) for this trim and for the first form of it (a step up from code 4).
 - ff_fast/20/gain_code in bench logic: still a miss, with a different cause, now that
   the check's truth takes each set's own G_t and R1 (docs/failures/trim-step-tracking.md).
