@@ -1,10 +1,12 @@
 * prechg: preset of the loop-filter node from a 4-bit code (resistor ladder,
-* transmission-gate tree, strong output switch)
+* transmission-gate tree, strong output switch), and the gain trim's current steps
+* at code 7
 *
 * Ports: p0..p3 (code, p0 the least significant bit, high = 1), pen (high = drive
-* the node), ts (high = the gain trim's current step on, with pen), vbp (the unit PMOS
-* bias of ibias, for the step's copies), vctl (the node driven; the top joins it to
-* icp, the node of C1 and C2 of the loop filter), vdd, vss.
+* the node), tsu and tsd (high = the gain trim's current step up or down on, with pen),
+* vbp and vbn (the unit PMOS and NMOS bias of ibias, for the steps' copies), vctl (the
+* node driven; the top joins it to icp, the node of C1 and C2 of the loop filter), vdd,
+* vss.
 *
 * Levels. A ladder from vdd to vss, switched at both ends by pen: Rb = 2.83k at the
 * bottom, fifteen 300-ohm steps between the taps t0..t15, Rt = 2.73k at the top
@@ -117,6 +119,9 @@
 *   tt  +0.002 / -0.007 / -0.049 nA;  ss  +0.14 / -0.016 / -0.60 nA;
 *   ff  0.000 / -0.009 / -0.065 nA;  tt at 125 C (--at temp=125)  +0.22 / -0.028 /
 *   -0.34 nA, with 108 nA drawn from the supply.
+*   With the trim's steps' devices (copies biased, switches off; runs
+*   build/signoff/trim30_bias2_C, commit abc1c9a): tt +0.002 / -0.007 / -0.049 nA, ss
+*   +0.14 / -0.015 / -0.59 nA, ff 0.000 / -0.009 / -0.065 nA (tt at 125 C not re-run).
 *
 * Rpu (10 Mohm x rscale, vdd to lb) is part of the circuit, not a simulator aid: it
 * models the weak pull-up current, tens of nA, that holds the idle ladder at Nld's

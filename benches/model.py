@@ -112,7 +112,9 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            points, pen high; three copies a code: unloaded, PRECHG_LOAD (2 uA) drawn
            from the node and fed into it): prechg_v_<p>, and prechg_r_ohm, the largest
            of the codes' resistances (the level's change between the two loads over
-           their difference; each printed, prechg_r_kohm_<p>)
+           their difference; each printed, prechg_r_kohm_<p>); two more copies at code
+           7 with the trim's current step up (tsu) and down (tsd) on: prechg_step_up_v
+           and prechg_step_dn_v (printed prechg_step_up_mv, prechg_step_dn_mv)
   div      the divider's delay from the ring edge that causes its output, and its
            ratio, at 7.0 GHz and N = 28 (driven by the ring-sized source, its falls
            half a ring period after its rises, loaded by the aid PFD and 5 fF):
@@ -187,7 +189,9 @@ search and gain trim, cold start, standby and wake on the real-number model) giv
 the chosen band, gain and precharge codes, coldstart_us and relock_us;
 model/loop_gain.py's delay model gives bw_mhz and pm_deg at the chosen band and code
 (K_VCO at the lock point of that band's tuning curve), its sampled model
-bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison. The loop model takes the
+bw_sampled_mhz_nN and pm_sampled_deg_nN for comparison; one line a channel, `after
+trim: N = ...`, gives the band, the gain code the logic took (and its dC), the kept
+precharge code, K_VCO at lock, the bandwidth and the phase margin. The loop model takes the
 track-and-hold carry measured here (pump_carry: 0.260 at tt, run build/signoff/model_tt4)
 in place of its default.
 

@@ -84,7 +84,7 @@ module eclap_model_top;
   // Allowance, in ln of the relative gain, for what the trim's measurement can't see:
   // the chord between its two levels against the local slope, the set's G_t x R1 against
   // its current step (the step follows the bias current times R, G_t x R1 not wholly),
-  // and one count of dC (about 3 % of 30 counts).
+  // and one count of dC (about 4 % of 25 counts).
   localparam real TRIM_ALLOW        = 0.12;
 
   // ---------------------------------------------------------------- signals

@@ -36,10 +36,13 @@ package eclap_pkg;
   // PRE_TIME): 48 x 8 = 384 cycles, 1.54 us. The precharge charges C1 through R1 and its
   // own source resistance (about 6 kohm at typical, 7.5 kohm at ss, 5 kohm at ff,
   // analog/prechg.sp header): (6 + 6) kohm x 28 pF = 336 ns at typical, 480 ns at ss
-  // and 245 ns at ff with R and C spread 15 %. The trim's second point is a 140 mV step
-  // and its dC is K_VCO x the step actually reached: 1.54 us is 4.6 time constants at
-  // typical (1 % short), 3.2 at ss (4 %), 6.3 at ff. The earlier 1.02 us left it 5 %
-  // short at typical and 12 % at ss, which the trim took for a lower K_VCO
+  // and 245 ns at ff with R and C spread 15 %. The trim's second point is the whole
+  // chord up (124 mV at typical, 150 mV at ss) and its dC is K_VCO x the step actually
+  // reached: 1.54 us is 4.6 time constants at typical by that estimate, 3.2 at ss, 6.3
+  // at ff (bench bias's settling of the chord into the filter to within 1 mV, 1878 /
+  // 2370 / 1189 ns at tt / ss / ff, analog/prechg.sp, is longer: about 1.5 % of the
+  // chord is left at typical as the window opens). The earlier 1.02 us left a 140 mV
+  // step 5 % short at typical and 12 % at ss, which the trim took for a lower K_VCO
   // (docs/failures/trim-precharge-settle.md).
   localparam int PRE_TIME_UNIT    = 8;
   localparam int PRE_TIME_DEFAULT = 48;

@@ -1,7 +1,8 @@
 """The whole model (model/*.sv with the logic's RTL) with the stopped ring's charge
 (q_stopped_c): the check bypass_hold of scenario full follows it. The set:
-tests/cases/bench_tt28.params (C1 + C2 + C3 = 29 pF, G_t 6289.254 A/s at code 10 and
-7881.456 at code 16), with and without q_stopped_c."""
+tests/cases/bench_tt28.params (C1 + C2 + C3 = 29 pF, G_t 5952.472 A/s at code 9 and
+7881.456 at code 16), with and without q_stopped_c. At N = 24 the trim keeps code 9
+(the trim's target 4.35 MHz, model/loop_gain.py; code 10 at the former 4.75 MHz)."""
 
 import re
 import subprocess
@@ -17,7 +18,7 @@ import run_model as rm  # noqa: E402
 
 SET = ROOT / "tests" / "cases" / "bench_tt28.params"
 C_SUM = 28e-12 + 0.6e-12 + 0.4e-12
-GT = {10: 6289.254, 16: 7881.456}
+GT = {9: 5952.472, 16: 7881.456}
 HOLD = re.compile(r"^CHECK bypass_hold (PASS|FAIL) .*moved (\S+) mV \((\S+) mV from the main path's charge of "
                   r"(\d+) cycles with the ring stopped\).* kept p \d+ g (\d+);", re.M)
 
@@ -41,7 +42,7 @@ def hold(exe, folder, add):
 def test_bypass_hold_follows_the_stopped_charge(exe, tmp_path):
     verdict, moved, expect, cycles, code = hold(exe, tmp_path, "q_stopped_c -1.05e-15\nq_stopped_code 16\n")
     q = -1.05e-15 * GT[code] / GT[16]                 # scaled from code 16 to the kept code
-    assert code == 10 and cycles > 64
+    assert code == 9 and cycles > 64
     assert expect == pytest.approx(cycles * q / C_SUM * 1e3, abs=2e-3)      # down, not up
     assert verdict == "PASS" and moved < 0 and abs(moved - expect) < 0.3
 
