@@ -11,8 +11,8 @@ Five unit copies of I0p into the ladder's tap of code 4: the logic counted at co
 (0.281 V at typical, after half a settle from the band search's code 7) and at code 4
 with the step on; S = 114.72 / 128.11 / 95.90 mV at tt / ss / ff (bench bias, runs
 build/signoff/trim30_bias_C, working tree after commit f9b764a, schematic); RHO 1.0033.
-Bench model (runs build/signoff/trim30_model_a_tt, _ss, _ff, commit 12d169d's
-circuits and RTL, schematic blocks, real-number model): bandwidth tt 4.99 to 5.75 MHz,
+Bench model (runs build/signoff/trim30_model_a_tt, _ss, _ff, on the working tree
+that was then committed as 12d169d, schematic blocks, real-number model): bandwidth tt 4.99 to 5.75 MHz,
 ss 4.65 to 5.37, ff 4.22 to 4.61; phase margin 59.7 to 62.1 deg; cold start 8.40 /
 8.98 / 8.10 us and relock 0.962 / 1.266 / 0.962 us worst at tt / ss / ff.
 Symptom: the kept precharge code (S_PCODE) one code below the nearest at 7 of 9
