@@ -1,9 +1,12 @@
 * prechg: preset of the loop-filter node from a 4-bit code (resistor ladder,
-* transmission-gate tree, strong output switch)
+* transmission-gate tree, strong output switch), and the gain trim's current steps
+* at code 7
 *
 * Ports: p0..p3 (code, p0 the least significant bit, high = 1), pen (high = drive
-* the node), vctl (the node driven; the top joins it to icp, the node of C1 and C2
-* of the loop filter), vdd, vss.
+* the node), tsu and tsd (high = the gain trim's current step up or down on, with pen),
+* vbp and vbn (the unit PMOS and NMOS bias of ibias, for the steps' copies), vctl (the
+* node driven; the top joins it to icp, the node of C1 and C2 of the loop filter), vdd,
+* vss.
 *
 * Levels. A ladder from vdd to vss, switched at both ends by pen: Rb = 2.83k at the
 * bottom, fifteen 300-ohm steps between the taps t0..t15, Rt = 2.73k at the top
@@ -20,9 +23,63 @@
 *   tt (0.70 V, 25 C): 20.0 mV a step; ss (0.665 V, 125 C): 18.7 mV; ff (0.735 V,
 *   -40 C): 21.2 mV.
 * Since the levels are ratios of one ladder, the difference between two codes is
-* free of amplifier offset and of device mismatch (the gain trim measures K_VCO
-* between two codes); it scales with vdd.
+* free of amplifier offset and of device mismatch; it scales with vdd, which is why
+* the gain trim no longer measures K_VCO between two codes (below).
 *
+* The gain trim's current steps (Ntu_1..5 with Nswu, Ntd_1..5 with Nswd, and their
+* gates' logic). Both act on tap t7, the tap of code 7 (P_MID, the band search's
+* level). While tsd and pen are high, five half-unit NMOS copies of I0 (gate vbn,
+* nmos_rvt l=40n nfin=1 each: 2.5 x I0, about 25 uA) draw from t7 through Nswd
+* (nmos_rvt l=20n nfin=16, gate tdw = AND(tsd, pena)); while tsu and pen are high, five
+* half-unit PMOS copies of I0p (gate vbp, pmos_rvt l=40n nfin=1 each, about 24 uA) feed
+* it through Nswu (pmos_rvt l=20n nfin=16, gate tuw = NAND(tsu, pena)). Code 7's level
+* then moves by I x R_th, R_th the ladder's resistance seen at t7, (Rb + 7 x 300 ohm)
+* in parallel with (Rt + 8 x 300 ohm) with the end switches, about 2.6 kohm x rscale:
+* down by S_dn, up by S_up. The tree carries no DC current (the filter takes none once
+* settled), so its gates' resistance does not enter the steps. The logic counts div at
+* code 7 with tsd high, then with tsu high (rtl/eclap_seq.sv, S_TRIM_LO and S_TRIM_HI):
+* dC = K_VCO x S x 256 / (N x 250 MHz), S = S_dn + S_up, the chord from 0.277 to 0.402 V
+* at typical about the lock points (0.29 to 0.39 V), its middle at code 7's level
+* within (S_up - S_dn) / 2, where the precharge scan anchors.
+* Why a current into R: I0 and I0p are n UT ln(8) over ibias's resistor (analog/
+* ibias.sp), so S = (2.5 I0 + 2.5 I0p) x R_th follows the bias current times a
+* resistor of R1's kind, as beta x R1 does in part (the PAC's current is a copy of I0p,
+* R1 is of the ladder's kind), and not the supply, as a difference of two ladder codes
+* does: the trim, which holds dC x G_t(code) / G_t(16) at typical, then holds beta x
+* K_VCO x R1 nearer over the corners. Figures (G_t of code 16 and of code 8 with the
+* loop's T_d, bench model's gt_a_per_s_16 and _8 times R1 x rscale, runs
+* build/signoff/trim30_model_a_C on commit 12d169d; S from bench bias below; the ladder's
+* seven codes from the levels above), against typical's:
+*          G_t x R1 (16, 8)   S       ladder 7 codes   loop gain left, G_t x R1 / step
+*   tt     1, 1               1       1                1 (S)          1 (ladder)
+*   ss     0.885, 1.062       1.211   0.935            0.73 to 0.88   0.95 to 1.14
+*   ff     0.700, 0.640       0.811   1.060            0.79 to 0.86   0.60 to 0.66
+* A replica of the PAC's own current was not taken: the PAC's current is itself a copy
+* of I0p (its local bias, analog/pac.sp), so it would move as I0p does over the
+* corners, through two more mirrors, and carry none of G_t's other factors (the pump's
+* g_m at lock, Cp, T_d, whose part is what the last column leaves); the copies here are
+* the fewest devices for the same tracking. A step down and a step up about code 7,
+* not a step up from a lower code, so that the chord's middle is a known ladder level:
+* the precharge scan then needs the ladder's slope only over the lock point's distance
+* from code 7 (docs/failures/trim-step-tracking.md). The copies are half units so that
+* S, about 125 mV at typical, gives dC of 25 to 28 (one count 4 % of gain) and a chord
+* that brackets the lock points without leaving their side of the window.
+* Bench bias (`signoff sim signoff/eclap.toml bias --corner tt|ss|ff -j 1 --out
+* build/signoff/trim30_bias2_C`, commit abc1c9a, schematic with estimated wire loads):
+* prechg_ts_v7 / prechg_ts_dn_mv / prechg_ts_up_mv / prechg_ts_settle_ns (the whole
+* chord up into the loop filter, judged on vctl, to within 1 mV):
+*   tt   0.3410 V   63.55 mV   60.64 mV   1878 ns   (S 124.19 mV: 0.2775 to 0.4016 V)
+*   ss   0.3225 V   79.66 mV   70.74 mV   2370 ns   (S 150.41 mV: 0.2428 to 0.3932 V)
+*   ff   0.3589 V   50.71 mV   49.99 mV   1189 ns   (S 100.69 mV: 0.3082 to 0.4089 V)
+* The block's supply current rises by 11.8 / 12.6 / 11.2 uA with tsd high and by 11.9 /
+* 11.9 / 11.6 uA with tsu high (tt / ss / ff; prechg_ts_dn_ua, prechg_ts_up_ua: the
+* copies' current less the ladder's change), during the trim's two counts only.
+* The copies' currents fall short of I0 x rscale and I0p x rscale by the drains'
+* headroom: S moves x1.211 at ss and x0.811 at ff against (I0 + I0p) x rscale's
+* x1.255 and x0.803 (ibias's figures).
+* With tsu and tsd low the copies' currents go nowhere (the switches off, the copies'
+* drains at their rails); the switches' leakage joins Rpu's current into the floating
+* ladder while pen is low.
 * Selection. A tree of transmission gates, four in series from a tap to m: p0
 * chooses within each pair of taps, then p1, p2, p3. The gates are rvt with nfin=16
 * each side, about 1.4k each at mid-rail at the slow corner; the worst-case source
@@ -53,14 +110,18 @@
 * Rpu (10 Mohm from vdd, always connected) feeds it (40 to 63 nA by hand, below); that
 * keeps the floating state defined at every temperature (with leakage alone it sat
 * anywhere from 0.1 V to 0.63 V), costs about 70 nA with pen high (a few microvolts at
-* lb), and is most of what the block draws with pen low (47 / 81 / 55 nA at tt / ss /
-* ff, bench bias).
+* lb), and is most of what the block draws with pen low (48 / 98 / 56 nA at tt / ss /
+* ff, bench bias, run build/signoff/trim30_bias2_C on commit abc1c9a; 47 / 81 / 55 before
+* the trim's steps, whose off switches leak the difference at ss).
 * The NMOS of the output switch then has its gate at least 0.1 V below its source
 * for any node voltage of 0.1 V or more, and the PMOS sees its gate at vdd. Current
 * into the node held at 0.1 / 0.35 / 0.6 V (bench bias; negative: drawn from it):
 *   tt  +0.002 / -0.007 / -0.049 nA;  ss  +0.14 / -0.016 / -0.60 nA;
 *   ff  0.000 / -0.009 / -0.065 nA;  tt at 125 C (--at temp=125)  +0.22 / -0.028 /
 *   -0.34 nA, with 108 nA drawn from the supply.
+*   With the trim's steps' devices (copies biased, switches off; runs
+*   build/signoff/trim30_bias2_C, commit abc1c9a): tt +0.002 / -0.007 / -0.049 nA, ss
+*   +0.14 / -0.015 / -0.59 nA, ff 0.000 / -0.009 / -0.065 nA (tt at 125 C not re-run).
 *
 * Rpu (10 Mohm x rscale, vdd to lb) is part of the circuit, not a simulator aid: it
 * models the weak pull-up current, tens of nA, that holds the idle ladder at Nld's
@@ -87,7 +148,7 @@
 *
 * Estimated wire loads: {cwire} on every local net and on vctl.
 
-.subckt prechg p0 p1 p2 p3 pen vctl vdd vss
+.subckt prechg p0 p1 p2 p3 pen tsu tsd vbp vbn vctl vdd vss
 * code inverters (static lines) and the two-stage pen buffer
 Nip0 p0b p0 vss vss nmos_rvt l=20n nfin=2
 Npp0 p0b p0 vdd vdd pmos_rvt l=20n nfin=2
@@ -184,6 +245,32 @@ Nm00n c0 p3b m vss nmos_rvt l=20n nfin=16
 Nm00p c0 p3 m vdd pmos_rvt l=20n nfin=16
 Nm01n c1 p3 m vss nmos_rvt l=20n nfin=16
 Nm01p c1 p3b m vdd pmos_rvt l=20n nfin=16
+* the trim's current steps at tap t7 (the band search's code P_MID): while tsu and pen
+* are high, five half-unit PMOS copies of I0p (gate vbp) source into t7 through Nswu
+* (gate tuw = NAND(tsu, pena) low); while tsd and pen are high, five half-unit NMOS copies
+* of I0 (gate vbn) sink from t7 through Nswd (gate tdw = NOT NAND(tsd, pena) high)
+Ntu_1 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_2 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_3 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_4 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Ntu_5 su vbp vdd vdd pmos_rvt l=40n nfin=1
+Nswu su tuw t7 vdd pmos_rvt l=20n nfin=16
+Nua1 tuw tsu nux vss nmos_rvt l=20n nfin=2
+Nua2 nux pena vss vss nmos_rvt l=20n nfin=2
+Nup1 tuw tsu vdd vdd pmos_rvt l=20n nfin=2
+Nup2 tuw pena vdd vdd pmos_rvt l=20n nfin=2
+Ntd_1 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_2 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_3 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_4 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Ntd_5 sdn vbn vss vss nmos_rvt l=40n nfin=1
+Nswd sdn tdw t7 vss nmos_rvt l=20n nfin=16
+Nda1 tdn tsd ndx vss nmos_rvt l=20n nfin=2
+Nda2 ndx pena vss vss nmos_rvt l=20n nfin=2
+Ndp1 tdn tsd vdd vdd pmos_rvt l=20n nfin=2
+Ndp2 tdn pena vdd vdd pmos_rvt l=20n nfin=2
+Nid tdw tdn vss vss nmos_rvt l=20n nfin=2
+Nidp tdw tdn vdd vdd pmos_rvt l=20n nfin=2
 * output switch onto the filter node
 Non m pena vctl vss nmos_rvt l=20n nfin=12
 Nop m penb vctl vdd pmos_rvt l=20n nfin=4
@@ -228,4 +315,11 @@ Cw37 c0 vss {cwire}
 Cw38 c1 vss {cwire}
 Cw39 m vss {cwire}
 Cw40 vctl vss {cwire}
+Cw41 su vss {cwire}
+Cw42 tuw vss {cwire}
+Cw43 nux vss {cwire}
+Cw44 sdn vss {cwire}
+Cw45 tdn vss {cwire}
+Cw46 tdw vss {cwire}
+Cw47 ndx vss {cwire}
 .ends prechg

@@ -52,3 +52,27 @@ loop's K_VCO for 4.755 GHz/V, 1.122 times the true local slope, and asks for a g
 (0.6467 against 0.6692), which the trim's table can't see either. Item (1) and (2)
 are most of it; a dV taken from the supply (the ladder's step scales with vdd) or a
 second pair of counts about the lock point (above) would remove them. Not done here.
+
+## What the bracketing chord and the current steps remove
+
+Fix (the trim of commit abc1c9a; the former trim above is its "before"). The trim
+counts twice at precharge code 7 (P_MID, 0.341 V at typical, the band search's level),
+once with the precharge's current step down on and once with its step up on: half-unit
+copies of I0 drawn from the ladder's tap and of I0p fed into it (analog/prechg.sp),
+together S = 124.19 / 150.41 / 100.69 mV at tt / ss / ff (bench bias, runs
+build/signoff/trim30_bias2_tt, _ss, _ff on commit abc1c9a, schematic). The chord, 0.277
+to 0.402 V at typical, brackets the lock points; its middle is code 7's level.
+- The chord's error: on the same kind of tuning curve (bench vco at tt, 25 C, run
+  build/signoff/trim30_vco_tt, working tree after commit f9b764a, schematic, the ring's
+  cells unchanged since), `python3 rtl/make_trim_pkg.py --chord TUNING_CSV` gives
+  K_local / K_chord 0.914 to 1.053 over N = 20 to 28, geometric mean RHO = 1.0084, where
+  the former chord gave 0.967 to 1.122 and 1.0652. The lock points, 0.291 to 0.393 V,
+  lie inside the chord at every channel; N = 20 (band 7, lock at 0.291 V, 14 mV above
+  the chord's start) is the low end, as N = 24 was before.
+- The supply's ratio: gone. S is the bias current times R (R of R1's kind), not a
+  difference of ladder levels, which moved as vdd (x0.935 at ss, x1.06 at ff); S moves
+  x1.211 at ss and x0.811 at ff.
+- Bandwidth after trim: see docs/failures/trim-step-tracking.md (bench model at each
+  corner) for this trim and for the first form of it (a step up from code 4).
+- ff_fast/20/gain_code in bench logic: still a miss, with a different cause, now that
+  the check's truth takes each set's own G_t and R1 (docs/failures/trim-step-tracking.md).
