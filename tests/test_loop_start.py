@@ -268,7 +268,7 @@ def fake_stages(monkeypatch, tmp_path, fail_at):
     monkeypatch.setattr(loop.loop_logic, "build", lambda folder: folder / "lib.so")
     monkeypatch.setattr(loop, "bias_point", lambda folder, head: {"vbn": 0.44})
     monkeypatch.setattr(loop, "preset", preset)
-    monkeypatch.setattr(loop, "gain_code", lambda kvco, n: 11)
+    monkeypatch.setattr(loop, "gain_code", lambda kvco, n, netlist: 11)
     monkeypatch.setattr(loop, "loop_model",
                         lambda *args: (object(), {}, -2 * PS, dict(MODEL_FIGURES), dict(stage)))
     monkeypatch.setattr(loop, "run_counts", fail("counts") if fail_at == "counts" else lambda *args: {})

@@ -30,7 +30,7 @@ module reset_tb;
   logic [4:0] g;
   logic [3:0] p;
   logic [4:0] m;
-  logic pen, ren, den, aen, lock, lol, cal_err;
+  logic pen, tsd, tsu, ren, den, aen, lock, lol, cal_err;
   int   pattern, unknown;
   bit   clock_on = 0;
   bit   sweeping = 0, toggling = 0;
@@ -50,7 +50,7 @@ module reset_tb;
   eclap_ctrl u_ctrl (
     .ref_buf(ref_buf), .rst_n(rst_n), .div(div_in), .upd(upd_in), .dnd(dnd_in),
     .reg_we(we_in), .reg_addr(addr_in), .reg_wdata(held[15:8]),
-    .reg_rdata(reg_rdata), .b(b), .g(g), .p(p), .pen(pen), .m(m), .ren(ren), .den(den),
+    .reg_rdata(reg_rdata), .b(b), .g(g), .p(p), .pen(pen), .tsd(tsd), .tsu(tsu), .m(m), .ren(ren), .den(den),
     .aen(aen), .lock(lock), .lol(lol), .cal_err(cal_err));
 
   always #(T_REF / 2.0) if (clock_on) ref_buf = ~ref_buf;
@@ -112,6 +112,8 @@ module reset_tb;
     judge_bits(point, "p", 8'(p), 4);
     judge_bits(point, "m", 8'(m), 5);
     judge_bits(point, "pen", 8'(pen), 1);
+    judge_bits(point, "tsd", 8'(tsd), 1);
+    judge_bits(point, "tsu", 8'(tsu), 1);
     judge_bits(point, "ren", 8'(ren), 1);
     judge_bits(point, "den", 8'(den), 1);
     judge_bits(point, "aen", 8'(aen), 1);
