@@ -99,7 +99,12 @@
 *   Capacitance outside the block in the model: 20 fF on icp (drains of the pumps'
 *   and the precharge's output switches), 6 fF on vctl (the ring), an estimate.
 *
-* Gain trim (model/loop_gain.py, trim_code). The logic knows the table of relative
+* Gain trim: this section and its tables describe the former trim, a count between two
+* ladder codes (a fraction of the supply) at the target 2 pi x 4.75 MHz; the present trim
+* counts a current step about code 7 at the target 2 pi x 4.35 MHz (analog/prechg.sp,
+* rtl/eclap_seq.sv, docs/design.md), and bench model prints its codes and crossovers a
+* channel (`after trim:`). Kept for the filter's choice of R1, which it explains.
+* The former trim (model/loop_gain.py, trim_code). The logic knew the table of relative
 * gain by code measured at tt (RELATIVE_GAIN), G_t at code 16 at tt with its T_d
 * (GT_REF), R1 = 6 kohm, the channel N and its own K_VCO of the chosen band; it picks
 * the usable code whose GT_REF x RELATIVE_GAIN[code] x K_VCO x R1 / (N x 250 MHz)

@@ -43,50 +43,45 @@ topology and the reason for each size.
 
 ## Results
 
-Every figure below marked T or M names the run that made it: `signoff sim
-signoff/eclap.toml BENCH --corner C` (the same benches and locked limits that `.ci/run`,
-that is `make test`, runs whole through `signoff run signoff/eclap.toml`), on 8 cores,
-on 2026-12-21 unless the row names another day, with the run folder and commit.
+Every figure below marked T or M names the run that made it: the table's come from
+CI's run named under it (`.ci/run`, that is `make test`, runs `signoff run
+signoff/eclap.toml` whole); figures elsewhere name their own run, `signoff sim
+signoff/eclap.toml BENCH --corner C` (the same benches and locked limits) on 8 cores,
+with the run folder and commit.
 T: the schematic, every block as kit transistors with estimated wire loads
 (0.15 fF a local net), ideal R and C spread by the corners; M: the real-number
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
--40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: vco on commit 2b80c91 (the symmetric-edge ring, 2026-12-20); window in CI's run of
-commit e0e26bd (below), logic and reset in build/signoff/logic24b and reset24b
-on commit 2ca2a8b (2026-12-22; `signoff sim signoff/eclap.toml logic --corner tt -j 1`
-and `... reset --corner tt -j 1`) for logic and reset, run outside CI (bench logic
-failures 1, the listed ff_fast/20/gain_code; reset 0); detpump
-build/signoff/dp_ff and dp_tt (dd6142c) and, at ss, CI's run of 7dc5a27; model and loop in
-CI's run of commit e0e26bd (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-nothing else on the machine, from 19:57 on 2026-12-22; SIGNOFF OPEN, exit 0 from
-.ci/run, 114.1 minutes, 574 core-minutes: every failure on the pending list). The
-commits after it change README.md, signoff/pending and a failure note, and give two
-aid-path offset routines of benches/model.py one shared helper (the same offsets; unit
-tests only, no CI run of those commits).
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit fa3ba87
+(`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on the machine,
+from 05:19 on 2026-12-23; SIGNOFF OPEN, exit 0 from .ci/run, 50.4 minutes, 266
+core-minutes: every failure on the pending list; 14 of the 24 rows met). The commits
+after it change README.md, signoff/pending, a comment in analog/lpf.sp and failure notes
+only.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
-| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.498 GHz (ff, -40 C); 3.023 GHz at tt 25 C | T, bench vco | met |
-| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.687 GHz (ss, 125 C); 10.808 GHz at tt 25 C | T, bench vco | met |
-| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 40.0 % (ss, -40 C), 135 pairs over 9 points | T, bench vco | met |
+| range_low: lowest frequency, slowest band (15) at vctl = 0.20 V | at most 5.0 GHz | 4.494 GHz (ff, -40 C); 3.020 GHz at tt 25 C | T, bench vco | met |
+| range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.681 GHz (ss, 125 C); 10.800 GHz at tt 25 C | T, bench vco | met |
+| band_overlap: adjacent bands, share of the narrower span | at least 20 % | 39.98 % (ss, -40 C), 135 pairs over 9 points | T, bench vco | met |
 | window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V) | T, bench detpump | missed at ff: pending |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V); the same to the printed digit in CI's run of fa3ba87 | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
-| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 5.557 MHz (tt), 3.654 MHz (ff); 27 values from 3.654 to 5.557 MHz over 9 channels at each corner | M, bench model (CI's run of commit e0e26bd: the main path on the loop's own ring, the stopped ring's charge measured) | met |
-| phase_margin after gain trim | at least 50 deg | 59.43 deg (ss); 27 values from 59.43 to 61.80 deg | M, bench model (CI's run of commit e0e26bd) | met |
-| relock from standby to 10 ps | at most 1.5 us | 0.962 us (tt); 7 values from 0.354 to 0.962 us | M, bench model (CI's run of commit e0e26bd; the stopped ring's cycles take the measured q_stopped_c) | met |
-| cold_start with band search | at most 10 us | 8.532 us (ss); 12 values from 7.648 to 8.532 us | M, bench model (CI's run of commit e0e26bd) | met |
+| bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 5.557 MHz (tt, N = 23), 4.044 MHz (ff, N = 23); 27 values: tt 4.565 to 5.557, ss 4.424 to 5.120, ff 4.044 to 4.442 MHz, each with the gain code that the logic's current-step trim took (bench model's `after trim:` lines, one a channel) | M, bench model | met |
+| phase_margin after gain trim | at least 50 deg | 60.32 deg (ss); 27 values from 60.32 to 62.04 deg | M, bench model | met |
+| relock from standby to 10 ps | at most 1.5 us | 1.266 us (ss, N = 26, where the kept precharge code is one below the nearest: docs/failures/trim-step-tracking.md); 8 values from 0.354 to 1.266 us | M, bench model (the stopped ring's cycles take the measured q_stopped_c) | met |
+| cold_start with band search | at most 10 us | 8.998 us (ss); 16 values from 7.796 to 8.998 us | M, bench model | met |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: from 62.5 ps late, 75 cycles, the logic's lock at cycle 20; before the step within 7.29 ps of the lock point (-5.09 ps from refd), -23 ppm; after it within 0.93 ps, -32 ppm; realigns 0, lol 0, no slip; CI's run of commit e0e26bd (the same figures in CI's run of 71787ab; run build/signoff/l24d_tt on commit 30c5099 at 2.836 ps and 97 cycles: within 0.69 and 4.04 ps, realigns 0) | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | tt N = 28: 1 (above); tt N = 20: 1 (within 9.05 and 8.16 ps); ss N = 20: 1 (within 2.39 and 2.71 ps); ss N = 28: 1 (78 cycles, within 5.56 and 6.42 ps); realigns 0 and lol 0 in all four; ff N = 20 and 28: no value, cut by bench loop's 114-minute time-out (the 2.005 ps step and 110 and 111 cycles); CI's run of commit e0e26bd | T, bench loop | missed: pending |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 261.0 % (ss, N = 28: 99.61 against 27.59 ns); tt N = 28 28.66 % (28.60 against 40.09 ns), tt N = 20 8.08 %, ss N = 20 1.59 %; ff no value (time-out); CI's run of commit e0e26bd; run l24d_tt: 3.10 % (tt 28), 10.90 % (tt 20) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -66.03 dBc (ss, N = 20); ss N = 28 -84.81 dBc; tt N = 28 -76.41, tt N = 20 -67.98 dBc; CI's run of commit e0e26bd | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 1: asked 62.5 ps late, got 65.75 ps (+0.460 of the period), 87 cycles, gain code 9 (loop model 4.78 MHz), the logic's lock at cycle 20; before the step within 6.97 ps of the lock point (-5.11 ps from refd), -33 ppm; after it within 1.64 ps, -26 ppm; realigns 0, lol 0, no slip | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | 1 in all six runs, realigns 0, lol 0, no slip: tt N = 28 (above); tt N = 20 (64 cycles, code 9, 4.84 MHz; within 9.01 and 8.42 ps); ss N = 20 (84 cycles, code 5, 4.90 MHz; within 2.96 and 2.33 ps); ss N = 28 (92 cycles, code 7, 4.42 MHz; within 4.74 and 5.17 ps); ff N = 20 (97 cycles, code 9, 3.87 MHz; within 3.31 and 5.64 ps); ff N = 28 (102 cycles, code 11, 3.94 MHz; within 4.23 and 5.29 ps) | T, bench loop | met |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 240.5 % (ss, N = 28: 106.77 against 31.35 ns); tt N = 28 29.27 % (28.95 against 40.94 ns); tt N = 20 7.64 %, ss N = 20 0.05 %, ff N = 20 2.56 %, ff N = 28 2.10 % (met there); the sampled linear model beside it 0.6 to 16.0 % | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -66.67 dBc (ss, N = 20); ss N = 28 -74.01 dBc; tt N = 28 -81.68, tt N = 20 -75.28, ff N = 28 -65.63, ff N = 20 -67.73 dBc | T, bench loop | met |
 | spur_stretch | at most -35 dBc | as spur | T, bench loop | met (stretch) |
-| power, locked at 7.0 GHz, tt | at most 20 mW | 0.993 mW (tt, N = 28, over the last 8 cycles; CI's run of commit e0e26bd) | T, bench loop | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 1 failure (ff_fast/20/gain_code: code 7 from dC 32 where the set wants 9, a listed miss; its cause in docs/failures/trim-chord-slope.md); reset: 0 | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.987 mW (tt, N = 28, over the last 8 cycles); ff N = 28 1.497 mW | T, bench loop | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 90 failed checks, listed misses by cause (signoff/pending, logic_bench): 69 in the six older parameter sets whose aid dead zones (78 to 95 ps) lie near half a ring period, 11 of the gain trim at the ff and coarse-band sets, 10 model assertions in the stopped-divider case; reset: 0 (the trim's new outputs tsd and tsu judged) | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
 Acquisition over the ring period. The APD's output has the error's sign over the whole
@@ -117,11 +112,27 @@ transistor loop with the bench standing in for the logic (runs build/signoff/loo
 913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
 five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped a ring period twice during
 the pull-in before the step (net 0), and tt, N = 20 and ss, N = 20 (CI's run of 9b69b28)
-not at all. In CI's run of commit e0e26bd (the dead zone about the lock point, the
-loss-of-lock test that re-arms, the counts from the loop model) the four runs that
-ended (tt and ss, N = 28 and 20) locked with realigns 0, lol 0 and no slip; the two ff
-runs were cut by the time-out (lock_corners above), so realigns 0 is shown for those
-four only.
+not at all. In CI's run of commit fa3ba87 (the dead zone about the lock point, the
+loss-of-lock rule that restarts only on a confirmed loss of frequency, the
+current-step trim, the counts from the loop model) all six runs locked with realigns
+0, lol 0 and no slip, the two ff runs included (102 and 97 cycles at the 2.005 ps
+step). After the hand-over the phase still overshoots the lock point: -11.3 ps (tt,
+N = 28), +10.0 (tt, 20), +10.7 (ss, 28), -5.5 (ss, 20), -10.9 (ff, 28) and +8.5 ps
+(ff, 20) in that run (lock_vctl.csv, from_lock_ps), back within the 10 ps window
+before the judged cycles; this tail is the main loop's own overshoot from where the
+aid path hands over, not the aid pump's last charge (docs/failures/loop-handover-tail.md;
+signoff/pending, loop-handover-tail).
+
+Starts (benches/loop.py, start_placement and start_got). A start is placed by one jump
+of the reference from the preset's trigger edge and then judged as the start it got:
+the ring edge nearest the place set for the trigger edge, printed as start_got_frac
+and start_got_ps beside the start asked (tt, N = 28 in CI's run of fa3ba87: asked
++0.4375 of the ring period, got +0.4603); the run fails only if that edge lies more
+than a tenth of the period from the start asked, so a start asked near half a period
+that lands just past it, on the other side, is run and judged as it landed
+(docs/failures/loop-start-past-half-period.md). The gain code, the loop model's
+bandwidth and phase margin after trim (gain_code, model_bw_mhz, model_pm_deg) are
+printed as soon as the model stage ends, so a run that fails later still has them.
 
 How the loop runs (benches/loop.py). Every analog block is transistors, and the logic
 acts: eclap_ctrl is built from rtl/ in the run folder (ngspice's vlnggen script:
@@ -134,8 +145,9 @@ drawn pulse stretchers (analog/pstretch.sp). The bench presets, as a user would,
 the register bus, one write a reference cycle: CTRL with bypass and hold (a start with
 the forced codes that leaves the ring, the divider and the precharge off until the
 logic starts them), BAND_SET (the band that short runs of the ring at this corner
-choose), GAIN_SET (the code that the trim law gives for the K_VCO that the preset
-measured, model/loop_gain.py), PRE_SET (the precharge code nearest the preset's
+choose), GAIN_SET (the code that the logic's own trim law takes from the K_VCO that
+the preset measured and the trim's current step that a short deck measures at the
+corner, model/loop_gain.py: the bench stands in for the trim's two counts), PRE_SET (the precharge code nearest the preset's
 control voltage, kept for wake), LOCK_WIN = 4 and PRE_ACQ = 0 (the product's reset
 values are 32 and 64 cycles), and CHAN = N, whose write starts it; the filter starts at
 the control voltage that the preset measured for the channel (within 0.02 %), the bias
@@ -143,10 +155,16 @@ reference at its operating point. The logic then drives every code and enable: i
 raises ren and den together on one ref_buf edge (edge 13 from the first, through
 S_PREACQ and S_RESTART), raises aen once the divider's first edge has been counted
 (S_ARM) and drops it on its own lock decision (two windows of 4 cycles with the exact
-div count and no aid pulse); the bench drives no enable. Once locked, the logic's loss-of-lock
-tests never stop the ring or the divider on a reference hit: aid pulses in 8 of the
-last 16 cycles set lol and re-arm the aid path; only the divider's count off by 2 or
-more within a 256-cycle window (a loss of frequency) restarts them (docs/design.md). The aid path starts in step
+div count and no aid pulse); the bench drives no enable. The logic's loss-of-lock
+tests never stop the ring or the divider on a reference hit: in lock, aid pulses in 8
+of the last 16 cycles set lol and re-arm the aid path, ring and divider running; only a
+confirmed loss of frequency restarts them, in lock and in every acquisition: the
+divider's count off by 2 or more within a 256-cycle window, or no div count for 3
+cycles in a row (a stopped divider or ring; in an acquisition aen falls at the first
+such cycle with an up pulse, so that the aid pump does not run on). The event count
+that ends in S_ERR falls by one for each 256-cycle window of lock with the exact div
+count, so that sporadic pulses in lock do not walk it there (docs/design.md, "Lock and
+loss of lock"; docs/failures/logic-restart-on-phase-hit.md). The aid path starts in step
 with the reference: the divider's first edge after den comes on the ring's N-th rising
 edge (its standby state is the state at a div edge, analog/div.sp) and the aid PFD is
 released at refd's next fall (analog/pfd.sp), so its first pairing is the next refd
@@ -181,6 +199,25 @@ on the next ring edge) is not locked. The bench also prints the reference cycles
 which the ring slipped a period (slips_before_step, slips), the aid pulses by cycle
 (aid_pulses, aid_last_cycle) and the lock time from the first reference edge
 (lock_ns).
+
+The gain trim (rtl/eclap_seq.sv, analog/prechg.sp, docs/design.md). After the band
+search the logic counts the divider over 256 reference cycles twice at the band
+search's precharge level (code 7): first with a current step down, then with one up,
+copies of the bias reference's unit current drawn from and fed into that tap of the
+ladder (prechg's tsd and tsu), so that the two levels differ by S = I x R, the bias
+reference's current (which moves as 1/R and with temperature, analog/ibias.sp) times
+the ladder's own resistance (an ideal resistor spread by the corner, as R1), not by a
+fraction of the supply; the chord brackets the loop's lock points (about 0.28 to 0.40 V
+at tt). The count difference dC = K_VCO x S x 256 / (N x 250 MHz) then carries K_VCO,
+the bias current's corner and R1's kind, and the logic takes the gain code whose
+relative gain times dC lies nearest the target's product (4.35 MHz; rtl/make_trim_pkg.py
+writes the table from model/loop_gain.py, with RHO = 1.0084, the chord's mean slope
+ratio at tt). S is 124.19 / 150.41 / 100.69 mV at tt / ss / ff (bench bias, runs
+build/signoff/trim30_bias2_C on commit abc1c9a; schematic). The step does not follow
+the pump's g_m, Cp and T_d, so the loop gain after trim is 0.92 (ss) and 0.83 (ff) of
+typical's, where the former step, a difference of two ladder codes (a fraction of the
+supply), gave 0.97 and 0.68 and a 3.5 MHz loop at ff (signoff/pending,
+trim-step-tracking; docs/failures/trim-step-tracking.md).
 
 Model against transistors (row model_agreement). The row compares the real-number
 model that makes the rows relock and cold_start (model/, with the logic's RTL, under
@@ -251,28 +288,32 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit e0e26bd took 114.1 minutes from start to end on 8 cores,
-nothing else on the machine (GNU time of `.ci/run`: 1:54:04; 34,296 s user and 126 s
-system, 574 core-minutes; the spec check 6840 s), set by bench loop's 114-minute
-time-out, which cut both ff runs; the tt and ss loop runs ended 87 to 93 minutes after
-the start; the unit tests ran beside the sign-off (1000 passed in 592 s). Each loop run
-holds the logic's start (14 reference cycles, the ring stopped) and the cycles that the
-loop model asks for (63 to 78 at tt and ss, 110 and 111 at ff), on a deck of 1180
-instances; the closed-loop transients took 3677 s (ss, N = 20, 87,700 points), 3779 s
-(tt, 20), 4133 s (ss, 28) and 4564 s (tt, 28, 92,900 points): 42 to 49 ms a point at
-3.971 ps, after 16 to 18 minutes of preset and model stage. Bench loop's time-out is
-114 minutes, not twice its loaded run time, which would pass CI's 120; the aim of 75
-minutes and 450 core-minutes is not met (signoff/pending, ci-budget). A run's cost is
-its points (its length over the maximum step: 3.971 ps above 0 C, 2.005 ps below)
-times its instances, most of the time in the transistors' evaluation.
+Run time. CI's run of commit fa3ba87 took 50.4 minutes from start to end on 8 cores,
+nothing else on the machine (GNU time of `.ci/run`: 50:26; 15,896 s user and 38 s
+system, 266 core-minutes; the spec check 3024 s), set by the ff, N = 28 loop run, which
+ended 50.4 minutes after the start, 64 minutes inside bench loop's 114-minute
+time-out; the tt and ss loop runs ended 25 to 32 minutes after the start, detpump 8 to
+14, model 16 to 24; the unit tests ran beside the sign-off (1062 passed in 281 s).
+Each loop run holds the logic's start (14 reference cycles, the ring stopped) and the
+cycles that the loop model asks for (64 to 92 at tt and ss, 102 and 97 at ff); its
+preset and model stage took 4.5 to 5 minutes (its parameters 273 to 307 s), and the
+closed-loop transients 1064 s (tt, N = 20), 1180 (ss, 20), 1352 (ss, 28), 1482 (tt,
+28: 406 ns at 3.971 ps, 3.65 s a ns), 2321 (ff, 20) and 2482 s (ff, 28: 466 ns at
+2.005 ps, 5.33 s a ns). For comparison, the README's former CI run (commit e0e26bd,
+on another machine of this kind, its runs longer and beside heavier load) took 10.9 to
+12.8 s a ns for its tt and ss transients; machines of this kind differ by up to 1.45
+times, and on one that much slower the ff, N = 28 run would end near 73 minutes,
+still a quarter inside the time-out. A run's cost is its
+points (its length over the maximum step: 3.971 ps above 0 C, 2.005 ps below) times
+its instances, most of the time in the transistors' evaluation.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
-N = 28 from the start 62.5 ps late (the offset from the lock point and vctl of every
-reference cycle, at the scale of the lock window) and the same run's offsets,
-transistors against the real-number model, with the 30 ps reference step at edge 47
-(bench loop with the logic acting, tt, N = 28 of CI's run of commit e0e26bd, the same
-plots as from CI's run of 71787ab; schematic;
-`make loop-plots` on its records), and docs/plots/tuning_tt.png, the tuning curves of every band at
+N = 28 from the start asked 62.5 ps late (got 65.75 ps; the offset from the lock point
+and vctl of every reference cycle, at the scale of the lock window) and the same run's
+offsets, transistors against the real-number model, with the 30 ps reference step at
+refd edge 56 (bench loop with the logic acting, tt, N = 28 of CI's run of commit
+fa3ba87; schematic; the commands of `make loop-plots
+LOOP_RUN=build/signoff/eclap/spec/loop/tt_chan_28` on that run's records), and docs/plots/tuning_tt.png, the tuning curves of every band at
 tt 25 C (bench vco on commit 2b80c91; schematic).
 
 ## Sign-off

@@ -118,8 +118,10 @@ serve hand-written sets only. The synthetic sets of tests/cases write out
 the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
 that they were made for, except repaired_apd (apd_outside_up 0) and bench_tt28 (today's
 APD and aid path at tt as bench model's run m3 measured them, rounded, and vctl_init_v at
-the control voltage of N = 28 in band 6, for scenario bench); they still carry the
-window lines, which the model does not read.
+the control voltage of N = 28 in band 6, for scenario bench), bench_ss28 and bench_ff28
+(today's aid path at ss and ff from analog/dzc.sp's and pump2.sp's Figures, apd_outside_up
+0, the other parameters from ss_slow and ff_fast: tests/cases/make_cases.py names each
+source); they still carry the window lines, which the model does not read.
 
 Conventions: dt > 0 means the ring is late (the APD's up, the frequency must
 rise); the pump sources current into icp for dt > 0; the ring's frequency rises

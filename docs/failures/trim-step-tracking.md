@@ -104,3 +104,28 @@ bias current; the steps made here remove the supply's ratio and bracket the lock
 points, and leave the corners' loop gain after trim at 0.92 (ss) and 0.83 (ff) of tt's (geometric means of the nine channels'
 bandwidth, runs build/signoff/trim30_model_C) of tt's (bench
 model) where the ladder's step left 0.97 (ss) and 0.68 (ff) (CI's run before the change).
+
+## Bench loop's stand-in for the trim's counts
+
+Symptom. In CI's run of commit fa3ba87 the gain codes that bench loop preset (its
+gain_code: the preset's local K_VCO at the lock point over RHO, times the step measured
+at the corner, rounded, then the logic's own pick) differ from the codes that the
+logic's trim took in bench model's real-number model at the same corner, channel and
+band: dC 24 against 25 at tt, N = 28 (code 9 against 8); 24 against 27 at tt, N = 20 (9 against 7); 32 against 26 at ss, N = 20
+(5 against 8); 27 against 24 at ss, N = 28 (7 against 9); 24 against 23 at ff, N = 20
+(9 against 10); 22 against 21 at ff, N = 28 (11 against 12). Bandwidth after trim,
+N = 20 and 28: bench loop's loop model at the bench's codes 4.84 and 4.78 MHz (tt), 4.90
+and 4.42 (ss), 3.87 and 3.94 (ff); bench model at the logic's codes 4.57 and 4.81 (tt),
+5.12 and 4.59 (ss), 4.15 and 4.22 MHz (ff). All six transistor runs locked.
+
+Cause, in part. The logic's first count follows a half settle (192 cycles) from code 7
+to the step down, and the precharge into the loop filter settles to 1 mV in 1878 /
+2370 / 1189 ns at tt / ss / ff (bench bias, runs build/signoff/trim30_bias2_C), so the
+first point is short of its level, most at ss, and dC is low there; the logic also
+counts the chord about code 7, where the stand-in takes the local slope at the lock
+point. Neither part was measured on its own.
+
+Fix: none yet (signoff/pending, trim-step-tracking). A stand-in that runs the trim's
+two counts on the loop's own ring and precharge at the corner, or a full settle
+before the first count (about 0.8 us more of cold start: 9.8 us at ss against the
+specification's 10 us), are the two ways found.
