@@ -57,8 +57,10 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on the machine,
 from 05:19 on 2026-12-23; SIGNOFF OPEN, exit 0 from .ci/run, 50.4 minutes, 266
 core-minutes: every failure on the pending list; 14 of the 24 rows met). The commits
-after it change README.md, signoff/pending, a comment in analog/lpf.sp and failure notes
-only.
+after it change text (README.md, signoff/pending, model/README.md, a comment in
+analog/lpf.sp, a failure note), the two loop plots (made from that run's records) and
+bench loop's time-out in signoff/eclap.toml (114 to 110 minutes, more than twice that
+run's longest loop run); no CI was run on them.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -291,8 +293,8 @@ and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 Run time. CI's run of commit fa3ba87 took 50.4 minutes from start to end on 8 cores,
 nothing else on the machine (GNU time of `.ci/run`: 50:26; 15,896 s user and 38 s
 system, 266 core-minutes; the spec check 3024 s), set by the ff, N = 28 loop run, which
-ended 50.4 minutes after the start, 64 minutes inside bench loop's 114-minute
-time-out; the tt and ss loop runs ended 25 to 32 minutes after the start, detpump 8 to
+ended 50.4 minutes after the start, inside bench loop's time-out (114 minutes in
+that run; 110 since, more than twice that run's longest); the tt and ss loop runs ended 25 to 32 minutes after the start, detpump 8 to
 14, model 16 to 24; the unit tests ran beside the sign-off (1062 passed in 281 s).
 Each loop run holds the logic's start (14 reference cycles, the ring stopped) and the
 cycles that the loop model asks for (64 to 92 at tt and ss, 102 and 97 at ff); its
