@@ -47,5 +47,5 @@ pass and fail the check as they did. make capture (benches/capture.py) lists the
 got beside the one asked and the nearest edge, and fails a row whose log lacks it.
 
 Not done: no run from a start near half a ring period was repeated here (a whole
-transient takes an hour or more on one core); the held-out starts remain for the next
-review's runs.
+transient takes an hour or more on one core); such starts remain to be run, as make
+capture's eight starts do (signoff/pending, capture).
