@@ -918,14 +918,16 @@ def start_fraction(corner, n, environ=os.environ):
     return START_FRAC[(corner, n)], "the bench's table"
 
 
-def logic_probe(folder, head, library, writes, d_rb):
+def logic_probe(folder, head, library, writes, d_rb, pen_early=False):
     """The logic alone on the loop run's reference and register writes (no IP): the
     ref_buf edge on which it raises ren, and ren's 50 % point after that edge (s).
 
     ref_buf here is a square rising through vdd / 2 at the loop run's ref_buf edges
     (REF_START + k T_REF + d_rb, before any jump: ren rises before it); div, upd and
     dnd are held low, as the stopped divider and the aid PFD in reset hold them before
-    ren. The logic must raise ren once, and keep den with it."""
+    ren. The logic must raise ren once, and keep den with it, and raise neither aen nor,
+    unless pen_early (a start without CTRL.hold: the precharge drives the filter in
+    S_PREACQ and S_RESTART), pen before it."""
     count = PROBE_EDGES
     edges = REF_START + T_REF * np.arange(count) + d_rb
     points = [(0.0, 0)]
@@ -961,7 +963,7 @@ quit
     if ren.size != 1 or den.size != 1 or abs(ren[0] - den[0]) > 1e-13:
         raise loop_logic.LogicError(f"the logic raised ren {ren.size} and den {den.size} times in its probe run, "
                                     "not once together")
-    for name in ("v(lg_d_pen)", "v(lg_d_aen)"):
+    for name in ("v(lg_d_aen)",) + (() if pen_early else ("v(lg_d_pen)",)):
         if np.max(data[name]) > VDD / 2:
             raise loop_logic.LogicError(f"the logic raised {name[5:-1]} before ren in its probe run")
     k = int(np.searchsorted(edges, ren[0]) - 1)
@@ -996,9 +998,18 @@ def start_placement(e_ren, latency, d_rb, d_refd, trigger_after_ren, phase_err0)
     return t_ren, first, natural, t_refd1, jump
 
 
-def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias, phase_err0, library):
+def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias, phase_err0, library,
+              writes=None, filter_v=None):
     """The closed-loop deck with the logic acting; returns (deck, t_stop, t of the first
     paired refd edge, probes, the start's figures).
+
+    writes: the register writes (default: bus_program's, a bypass start with hold, the
+    bench's lock window and pre-acquisition wait); a list without CTRL.hold lets the
+    logic raise pen before ren (logic_probe's pen_early). phase_err0 None: no jump, the
+    design's own start (the wake's, bench wake). filter_v: the filter's three nodes'
+    start (default v0, the preset's control voltage). The run holds CYCLES reference
+    cycles from the first paired refd edge, the reference step at STEP_CYCLE when that
+    lies inside them.
 
     The reference runs from REF_START; rst_n rises at RST_AT; the bench writes its
     preset through the register bus (loop_logic.bus_program), and the logic raises ren
@@ -1013,8 +1024,14 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     if trigger >= edges.size:
         raise spice.SimulationError("the preset run holds too few ring edges")
     d_refd, d_rb = timing["refd_delay"], timing["refd_delay"] - timing["refd_after_ref_buf"]
-    writes = loop_logic.bus_program(n, band, code, pre, LOCK_WIN_LOADED, PRE_ACQ_LOADED)
-    e_ren, latency = logic_probe(folder, head, library, writes, d_rb)
+    if writes is None:
+        writes = loop_logic.bus_program(n, band, code, pre, LOCK_WIN_LOADED, PRE_ACQ_LOADED)
+    hold = any(a == loop_logic.A_CTRL and d & loop_logic.CTRL_HOLD for a, d in writes)
+    filter_v = v0 if filter_v is None else filter_v
+    e_ren, latency = logic_probe(folder, head, library, writes, d_rb, pen_early=not hold)
+    if phase_err0 is None:
+        # the design's own start: the reference without a jump
+        phase_err0 = start_placement(e_ren, latency, d_rb, d_refd, edges[trigger], 0.0)[2]
     t_ren, first, natural, t_refd1, jump = start_placement(e_ren, latency, d_rb, d_refd, edges[trigger], phase_err0)
     if abs(jump) > MAX_JUMP:
         raise spice.SimulationError(f"the start needs the reference {jump * 1e12:+.1f} ps off its period, "
@@ -1035,7 +1052,7 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     body += loop_logic.bridge_lines(library)
     tail_from = int(np.searchsorted(ref, t_stop - 1.5 * T_REF))
     body += loop_logic.bus_sources(ref + d_rb, writes, FIRST_WRITE, RST_AT, tail_from)
-    body.append(f".ic v(xdut.icp)={v0:.6f} v(xdut.vctl)={v0:.6f} v(xdut.xlpf.n1)={v0:.6f} "
+    body.append(f".ic v(xdut.icp)={filter_v:.6f} v(xdut.vctl)={filter_v:.6f} v(xdut.xlpf.n1)={filter_v:.6f} "
                 + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", *AID_NODES,
               *FILTER_NODES,
@@ -1044,13 +1061,14 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     deck = folder / "loop.sp"
     write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
     start = {"natural_ps": natural * 1e12, "natural_frac": natural * n * F_REF, "jump_ps": jump * 1e12,
-             "ren_edge": e_ren, "pre_code": pre, "t_ren": t_ren, "first": first, "v0": v0,
+             "ren_edge": e_ren, "pre_code": pre, "t_ren": t_ren, "first": first, "v0": filter_v,
              "status_from": FIRST_WRITE + len(writes), "tail_from": tail_from, "t_refd1": t_refd1}
     print(f"loop: the logic raises ren and den on reference edge {e_ren} ({t_ren * 1e9:.4f} ns); the ring would "
           f"start {natural * 1e12:+.1f} ps from the refd edge it pairs with ({natural * n * F_REF:+.3f} of its "
           f"period); the reference comes {jump * 1e12:+.1f} ps later from edge {first} on, for the start "
-          f"{phase_err0 * 1e12:+.1f} ps; {CYCLES} reference cycles from there to {t_stop * 1e9:.1f} ns, the "
-          f"reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}", flush=True)
+          f"{phase_err0 * 1e12:+.1f} ps; {CYCLES} reference cycles from there to {t_stop * 1e9:.1f} ns"
+          + (f", the reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}" if STEP_CYCLE < CYCLES
+             else ", no reference step"), flush=True)
     return deck, t_stop, t_refd1, probes, start
 
 

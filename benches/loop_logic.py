@@ -144,21 +144,23 @@ def out_node(bit, prefix="lg"):
     return f"{prefix}_d_{bit}" if bit in TO_PORTS else f"{prefix}_{bit}"
 
 
-def bus_program(n, band, gain, pre, lock_win, pre_acq):
+def bus_program(n, band, gain, pre, lock_win, pre_acq, hold=True):
     """The preset's writes, in order: [(address, data)] (one a reference cycle).
 
     CTRL first (bypass and hold, with recal): the cold start that the sequencer begins
     out of reset is replaced at once by a bypass start that leaves the ring, the
     divider and the precharge off and waits PRE_ACQ's reset value in S_PREACQ; then
     the codes, the lock window and the pre-acquisition wait; last CHAN, whose write of
-    a valid N restarts the start with every code in place."""
+    a valid N restarts the start with every code in place. hold False leaves CTRL.hold
+    out: the start of a wake, the precharge driving the filter at PRE_SET's code in
+    S_PREACQ and S_RESTART until S_ARM (rtl/eclap_seq.sv, bypass start)."""
     for name, value, top in (("band", band, 15), ("gain", gain, 31), ("pre", pre, 15), ("lock_win", lock_win, 255),
                              ("pre_acq", pre_acq, 255), ("n", n, 28)):
         if not (isinstance(value, (int, np.integer)) and 0 <= value <= top):
             raise LogicError(f"the preset's {name} is {value!r}, outside 0 to {top}")
     if not 20 <= n <= 28:
         raise LogicError(f"channel {n} is outside 20 to 28")
-    return [(A_CTRL, CTRL_BYPASS | CTRL_HOLD | CTRL_RECAL), (A_BAND_SET, band), (A_GAIN_SET, gain),
+    return [(A_CTRL, CTRL_BYPASS | (CTRL_HOLD if hold else 0) | CTRL_RECAL), (A_BAND_SET, band), (A_GAIN_SET, gain),
             (A_PRE_SET, pre), (A_LOCK_WIN, lock_win), (A_PRE_ACQ, pre_acq), (A_CHAN, n)]
 
 

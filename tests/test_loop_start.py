@@ -97,7 +97,7 @@ def test_ci_starts_write_the_same_reference_source_as_before(tmp_path, monkeypat
     for trial in range(5):
         edges, trigger, d_refd, d_after = synthetic_preset(n, rng)
         e_ren, latency = 13, rng.uniform(20e-12, 60e-12)
-        monkeypatch.setattr(loop, "logic_probe", lambda *args: (e_ren, latency))
+        monkeypatch.setattr(loop, "logic_probe", lambda *args, **kwargs: (e_ren, latency))
         timing = {"refd_delay": d_refd, "refd_after_ref_buf": d_after}
         phase = frac / (n * loop.F_REF)
         folder = tmp_path / f"t{trial}"
