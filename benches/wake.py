@@ -154,6 +154,17 @@ def judge_wake(transistors_locked, logic_locked_end, cal_err):
     return int(transistors_locked == 1 and logic_locked_end == 1 and cal_err == 0)
 
 
+def running_slips(slip, edges, time_, ren, vdd):
+    """(slips, their signed sum) over the pairs of consecutive reference edges between
+    which ren stayed high: slip[k] is the pair (edges[k], edges[k + 1]) (loop_measure.slips)."""
+    slip, edges = np.asarray(slip), np.asarray(edges, float)
+    if slip.size != edges.size - 1:
+        raise spice.SimulationError(f"slips: {slip.size} pairs for {edges.size} reference edges")
+    low = np.asarray(time_)[np.asarray(ren) < vdd / 2]
+    keep = np.array([not np.any((low >= a) & (low <= b)) for a, b in zip(edges[:-1], edges[1:])], bool)
+    return int(np.count_nonzero(slip[keep])), int(slip[keep].sum())
+
+
 def analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic):
     """The wake's figures from the run's waveforms (the module's docstring, step 4)."""
     time_ = data["time"]
@@ -181,9 +192,10 @@ def analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic):
     edges, offsets = figures["edges"], figures["offsets"]
     if edges.size < WAKE_CYCLES + 1:
         raise spice.SimulationError(f"the run holds {edges.size} reference cycles, not {WAKE_CYCLES + 1}")
+    # slips between consecutive cycles with the ring running through both (ren high at
+    # both edges and no fall between): a restart's stop is no slip
     slip = loop_measure.slips(ring, edges, offsets, n)
-    figures["slips"] = int(np.count_nonzero(slip))
-    figures["slips_net"] = int(slip.sum())
+    figures["slips"], figures["slips_net"] = running_slips(slip, edges, time_, data["v(ren)"], vdd)
     pulses = np.concatenate([loop_measure.pulse_cycles(time_, data[name], vdd, edges + centre)
                              for name in loop.AID_NODES])
     figures["aid_pulses"] = int(pulses.size)

@@ -130,7 +130,7 @@ def waveforms(dev_of_cycle, cycles, pulses=()):
     return {"time": t, "v(xdut.ring)": square(ring, t, 0.5 * T_O), "v(ref_buf)": square(ref_buf, t, 2e-9),
             "v(xdut.refd)": square(refd, t, 1e-9), "v(xdut.vctl)": np.full(t.size, 0.38),
             "v(xdut.vbn)": np.full(t.size, 0.44), loop.AID_NODES[0]: square(upd, t, 8e-12),
-            loop.AID_NODES[1]: np.zeros(t.size), "i(vdd)": np.full(t.size, -1e-3)}
+            loop.AID_NODES[1]: np.zeros(t.size), "i(vdd)": np.full(t.size, -1e-3), "v(ren)": np.full(t.size, VDD)}
 
 
 @pytest.fixture
@@ -197,3 +197,18 @@ def test_analyse_missing_column_fails(short_run):
     del data["v(xdut.refd)"]
     with pytest.raises((spice.SimulationError, KeyError)):
         wake.analyse(short_run, data, N, T1, {"vbn": 0.44}, LOCK_OFFSET, START, LOGIC)
+
+
+def test_running_slips_leave_restarts_out():
+    # pairs 0..4; ren low between edges 2 and 3 (a restart): its pair is not counted
+    edges = np.arange(6) * T_REF
+    time_ = np.linspace(0, 5 * T_REF, 5001)
+    ren = np.where((time_ > 2.2 * T_REF) & (time_ < 2.6 * T_REF), 0.0, VDD)
+    slip = np.array([0, 1, -30, 0, -1])
+    assert wake.running_slips(slip, edges, time_, ren, VDD) == (2, 0)
+    assert wake.running_slips(slip, edges, time_, np.full(time_.size, VDD), VDD) == (3, -30)
+
+
+def test_running_slips_refuse_a_count_mismatch():
+    with pytest.raises(spice.SimulationError):
+        wake.running_slips(np.zeros(3), np.arange(6) * T_REF, np.zeros(3), np.zeros(3), VDD)
