@@ -23,12 +23,23 @@ def test_ladder_ascends_and_spans_the_edge_to_a_few_ns():
         assert max(d) >= 3000.0
         fine = [b - a for a, b in zip(d, d[1:]) if b < 25.0]
         assert fine and max(fine) <= 0.5
-    assert len(gen.LADDER["up"]) == len(gen.LADDER["dn"]) == 28
+    assert len(gen.LADDER["up"]) == len(gen.LADDER["dn"]) == 69
+
+
+def test_fine_steps_reach_past_the_gates_filter():
+    # 0.5 ps steps from the dead zone's edge to 50 ps of lead (creator pulses of about
+    # 43 ps, past the hand-over gate's w_g at every corner and the 40 ps every pulse
+    # must hold), then coarser
+    for side in ("up", "dn"):
+        d = gen.LADDER[side]
+        fine = [x for x in d if x <= 50.0]
+        assert fine[0] <= 19.0 and fine[-1] == 50.0
+        assert max(b - a for a, b in zip(fine, fine[1:])) <= 0.5
 
 
 def test_pairs_in_time_order_and_windows_apart():
     ps, t_stop = gen.pairs()
-    assert len(ps) == 56
+    assert len(ps) == 138
     assert ps[0][2] == gen.T0
     windows = [(t - gen.WIN_PRE, t + d + gen.T_RST + gen.WIN_POST) for _, d, t in ps]
     for (_, b0), (_, _, t1) in zip(windows, ps[1:]):
@@ -41,7 +52,7 @@ def test_pairs_in_time_order_and_windows_apart():
     assert windows[-1][1] <= t_stop
     # the up side first, then the down side
     sides = [s for s, _, _ in ps]
-    assert sides == ["up"] * 28 + ["dn"] * 28
+    assert sides == ["up"] * 69 + ["dn"] * 69
 
 
 def test_sources_are_monotonic_pwl():
@@ -82,7 +93,10 @@ def test_every_figure_is_printed_for_both_sides():
     for side in ("up", "dn"):
         for name in ("wq_ps", "wq_below_ps", "wmin_ps", "wnone_ps", "wnone_pout_v", "margin_ps",
                      "missed_n", "partial_n", "wout_min_ps", "wout_max_ps", "endaft_max_ps",
-                     "unended_n"):
+                     "unended_n", "caught_n", "wg_ps", "wg_q_fc", "wg_below_ps",
+                     "wg_below_q_fc", "free_max_ps", "free_max_q_fc", "free_above_n",
+                     "hold_qmin_fc", "hold_noq_n", "hold_nopulse_n", "wide_missed_n"):
             assert f'echo "{side}_{name} = $&{side}_{name}"' in text
     assert 'echo "cin_ff = $&cin_ff"' in text
+    assert "v(pgq)" in text and "find v(pgq)" in text
     assert "uic" in text and "tran 0.5p" in text

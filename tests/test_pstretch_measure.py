@@ -1,6 +1,7 @@
 """Bench pstretch's measurement loop (benches/pstretch_deck.py, measure), run by ngspice on
 synthetic waveforms with known answers: PWL sources stand in for the stretcher's input
-and output and a current source for the aid pump's charge into icp. Each case is a short
+and output and for the hand-over gate's pg, and a current source for the aid pump's
+charge into icp. Each case is a short
 ladder of pairs; the figures must come out as drawn, a worst picked in either order, and
 a missing vector or a run cut short must show as an ngspice error (which voids a signoff
 run), never as a clean set of figures."""
@@ -31,12 +32,16 @@ def trapezoid(points, t0, t1, v):
 
 
 def case_deck(pulses, drop=None, t_stop=None):
-    """pulses: [(w_in_ps, w_out_ps, q_fc)] for pairs k = 0, 1, ...; w 0 = no pulse. The
-    input pulse starts 30 ps after the pair's lead, the output 10 ps after the input, the
-    charge (a 1 uA pulse of q / 1 uA) 40 ps after the lead."""
-    vin, vout, iq = [(0, 0.0)], [(0, 0.0)], [(0, 0.0)]
+    """pulses: [(w_in_ps, w_out_ps, q_fc[, held])] for pairs k = 0, 1, ...; w 0 = no pulse.
+    The input pulse starts 30 ps after the pair's lead, the output 10 ps after the input,
+    the charge (a 10 uA pulse of q / 10 uA) 40 ps after the lead; held 1 pulls pg low from
+    0.1 to 0.9 ns after the lead (over the window's end, 0.61 ns after it), else pg stays
+    at vdd."""
+    vin, vout, iq, vpg = [(0, 0.0)], [(0, 0.0)], [(0, 0.0)], [(0, VDD)]
     sel = []
-    for k, (w_in, w_out, q) in enumerate(pulses):
+    for k, pulse in enumerate(pulses):
+        w_in, w_out, q = pulse[:3]
+        held = pulse[3] if len(pulse) > 3 else 0
         t = T0 + k * STEP
         sel.append((D, t))
         if w_in > 0:
@@ -44,18 +49,21 @@ def case_deck(pulses, drop=None, t_stop=None):
         if w_out > 0:
             trapezoid(vout, t + 40e-12, t + 40e-12 + w_out * 1e-12, VDD)
         if q != 0:
-            i = 1e-6 if q > 0 else -1e-6
-            dur = abs(q) * 1e-15 / 1e-6
+            i = 1e-5 if q > 0 else -1e-5
+            dur = abs(q) * 1e-15 / 1e-5
             trapezoid(iq, t + 40e-12, t + 40e-12 + dur, i)
+        if held:
+            vpg += [(t + 0.1e-9 - 1e-12, VDD), (t + 0.1e-9 + 1e-12, 0.0),
+                    (t + 0.9e-9 - 1e-12, 0.0), (t + 0.9e-9 + 1e-12, VDD)]
     t_end = t_stop if t_stop else T0 + len(pulses) * STEP + 1e-9
     pwl = lambda pts: " ".join(f"{t:.7e} {v:.7e}" for t, v in pts)
     lines = ["pstretch measurement case", f"vvdd vdd 0 {VDD}",
              f"vin upd 0 pwl({pwl(vin)})", f"vout upq 0 pwl({pwl(vout)})",
-             "vicp icp 0 0.35", f"iq 0 icp pwl({pwl(iq)})",
+             "vicp icp 0 0.35", f"iq 0 icp pwl({pwl(iq)})", f"vpg pgq 0 pwl({pwl(vpg)})",
              ".control", f"tran 0.5p {t_end:.7e} 0 0.5p",
              "let vh = vecmax(v(vdd))/2",
              "meas tran ib0 avg i(vicp) from=2.4e-9 to=2.9e-9"]
-    lines += gen.measure("up", "upd", "upq", sel)
+    lines += gen.measure("up", "upd", "upq", sel, "pgq")
     lines += ["echo \"case_done\"", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
     if drop:
@@ -150,3 +158,65 @@ def test_run_cut_short_is_an_error(tmp_path):
     text = case_deck([(10, 80, 0.3), (20, 80, 0.3)], t_stop=T0 + STEP + 0.2e-9)
     rc, out, f = run(tmp_path, text)
     assert re.search(r"error|out of interval|failed", out, re.I), out[-2000:]
+
+
+def test_gate_known_ladder(tmp_path):
+    # no pulse; 10 ps moving 0.1 fC not held; 20 ps moving 0.3 fC held (a hold without
+    # charge); 30 ps moving 0.8 fC not held (above w_g); 45 ps moving 1.5 fC held; 50 ps
+    # moving 2 fC not held (a wide pulse missed)
+    rc, out, f = run(tmp_path, case_deck([(0, 0, 0, 0), (10, 80, 0.1, 0), (20, 80, 0.3, 1),
+                                          (30, 80, 0.8, 0), (45, 80, 1.5, 1), (50, 80, 2.0, 0)]))
+    assert rc == 0 and "case_done" in out, out[-2000:]
+    assert f["caught_n"] == 2
+    assert f["wg_ps"] == pytest.approx(20, abs=0.05)
+    assert f["wg_q_fc"] == pytest.approx(0.3, abs=0.005)
+    assert f["wg_below_ps"] == pytest.approx(10, abs=0.05)
+    assert f["wg_below_q_fc"] == pytest.approx(0.1, abs=0.005)
+    assert f["free_max_ps"] == pytest.approx(50, abs=0.05)
+    assert f["free_max_q_fc"] == pytest.approx(2.0, abs=0.01)
+    assert f["free_above_n"] == 2
+    assert f["hold_qmin_fc"] == pytest.approx(0.3, abs=0.005)
+    assert f["hold_noq_n"] == 1
+    assert f["hold_nopulse_n"] == 0
+    assert f["wide_missed_n"] == 1
+    held = re.findall(r"^pstretch_point up \d+ (?:\S+ ){7}(\S+) (\S+)$", out, re.M)
+    assert [h for h, _ in held] == ["0", "0", "1", "0", "1", "0"]
+    assert float(held[2][1]) == pytest.approx(0, abs=1e-3)
+    assert float(held[1][1]) == pytest.approx(VDD, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(30, 22), (22, 30)])
+def test_gate_narrowest_hold_in_both_orders(tmp_path, order):
+    # two held pulses in either order, one free pulse between them in width (26 ps):
+    # w_g is the narrower held one, the free one lies above it; charges are magnitudes
+    a, b = order
+    qa, qb = (-1.2 if a == 30 else -0.7), (-1.2 if b == 30 else -0.7)
+    rc, out, f = run(tmp_path, case_deck([(a, 80, qa, 1), (26, 80, -0.9, 0), (b, 80, qb, 1),
+                                          (15, 80, -0.2, 0)]))
+    assert rc == 0 and "case_done" in out, out[-2000:]
+    assert f["wg_ps"] == pytest.approx(22, abs=0.05)
+    assert f["wg_q_fc"] == pytest.approx(0.7, abs=0.005)
+    assert f["hold_qmin_fc"] == pytest.approx(0.7, abs=0.005)
+    assert f["free_above_n"] == 1
+    assert f["wg_below_ps"] == pytest.approx(15, abs=0.05)
+    assert f["wg_below_q_fc"] == pytest.approx(0.2, abs=0.005)
+    assert f["free_max_ps"] == pytest.approx(26, abs=0.05)
+    assert f["hold_noq_n"] == 0 and f["wide_missed_n"] == 0
+
+
+def test_gate_hold_without_pulse_and_no_hold(tmp_path):
+    # a pair held with no pulse counts as such and sets no w_g; nothing else is held
+    rc, out, f = run(tmp_path, case_deck([(0, 0, 0, 1), (12, 80, 0.2, 0), (41, 80, 1.4, 0)]))
+    assert rc == 0 and "case_done" in out, out[-2000:]
+    assert f["hold_nopulse_n"] == 1
+    assert f["caught_n"] == 0
+    assert f["wg_ps"] == -1 and f["wg_q_fc"] == -1 and f["hold_qmin_fc"] == -1
+    assert f["wg_below_ps"] == -1 and f["free_above_n"] == 0
+    assert f["free_max_ps"] == pytest.approx(41, abs=0.05)
+    assert f["wide_missed_n"] == 1
+
+
+def test_missing_pg_vector_is_an_error(tmp_path):
+    text = case_deck([(0, 0, 0), (10, 80, 0.3, 1)], drop="vpg pgq 0")
+    rc, out, f = run(tmp_path, text)
+    assert re.search(r"error", out, re.I), "a missing pg must show as an ngspice error"
