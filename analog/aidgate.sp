@@ -131,9 +131,46 @@ Nw1 wn rbp w_s vss nmos_rvt l=20n nfin=2
 Nw2 w_s refdb vss vss nmos_rvt l=20n nfin=2
 Nw3 wn rbp vdd vdd pmos_rvt l=20n nfin=1
 Nw4 wn refdb vdd vdd pmos_rvt l=20n nfin=1
-* ---- catcher: cb low = caught (upd or dnd with aen high); cleared by wn low or aen low
-Ns1 cb upd s_f vss nmos_lvt l=20n nfin=4
-Ns2 cb dnd s_f vss nmos_lvt l=20n nfin=4
+* ---- width filters: fub = NOT upd, fuf = NOT fub (the fast copy), fud = fuf through six
+*      inverters (the delayed copy); the down side alike (fdb, fdf, fdd)
+Nfu1 fub upd vss vss nmos_rvt l=20n nfin=1
+Nfu2 fub upd vdd vdd pmos_rvt l=20n nfin=1
+Nfu3 fuf fub vss vss nmos_rvt l=20n nfin=2
+Nfu4 fuf fub vdd vdd pmos_rvt l=20n nfin=2
+Nfu5 fu1 fuf vss vss nmos_slvt l=20n nfin=1
+Nfu6 fu1 fuf vdd vdd pmos_slvt l=20n nfin=1
+Nfu7 fu2 fu1 vss vss nmos_slvt l=20n nfin=2
+Nfu8 fu2 fu1 vdd vdd pmos_slvt l=20n nfin=2
+Nfu9 fu3 fu2 vss vss nmos_slvt l=20n nfin=2
+Nfu10 fu3 fu2 vdd vdd pmos_slvt l=20n nfin=2
+Nfu11 fu4 fu3 vss vss nmos_slvt l=20n nfin=2
+Nfu12 fu4 fu3 vdd vdd pmos_slvt l=20n nfin=2
+Nfu13 fu5 fu4 vss vss nmos_slvt l=20n nfin=2
+Nfu14 fu5 fu4 vdd vdd pmos_slvt l=20n nfin=2
+Nfu15 fud fu5 vss vss nmos_slvt l=20n nfin=2
+Nfu16 fud fu5 vdd vdd pmos_slvt l=20n nfin=2
+Nfd1 fdb dnd vss vss nmos_rvt l=20n nfin=1
+Nfd2 fdb dnd vdd vdd pmos_rvt l=20n nfin=1
+Nfd3 fdf fdb vss vss nmos_rvt l=20n nfin=2
+Nfd4 fdf fdb vdd vdd pmos_rvt l=20n nfin=2
+Nfd5 fd1 fdf vss vss nmos_slvt l=20n nfin=1
+Nfd6 fd1 fdf vdd vdd pmos_slvt l=20n nfin=1
+Nfd7 fd2 fd1 vss vss nmos_slvt l=20n nfin=2
+Nfd8 fd2 fd1 vdd vdd pmos_slvt l=20n nfin=2
+Nfd9 fd3 fd2 vss vss nmos_slvt l=20n nfin=2
+Nfd10 fd3 fd2 vdd vdd pmos_slvt l=20n nfin=2
+Nfd11 fd4 fd3 vss vss nmos_slvt l=20n nfin=2
+Nfd12 fd4 fd3 vdd vdd pmos_slvt l=20n nfin=2
+Nfd13 fd5 fd4 vss vss nmos_slvt l=20n nfin=2
+Nfd14 fd5 fd4 vdd vdd pmos_slvt l=20n nfin=2
+Nfd15 fdd fd5 vss vss nmos_slvt l=20n nfin=2
+Nfd16 fdd fd5 vdd vdd pmos_slvt l=20n nfin=2
+* ---- catcher: cb low = caught (fuf AND fud, or fdf AND fdd, with aen high); cleared by
+*      wn low or aen low
+Ns1 cb fuf s_u vss nmos_lvt l=20n nfin=4
+Ns1b s_u fud s_f vss nmos_lvt l=20n nfin=4
+Ns2 cb fdf s_d vss nmos_lvt l=20n nfin=4
+Ns2b s_d fdd s_f vss nmos_lvt l=20n nfin=4
 Ns3 s_f aen vss vss nmos_rvt l=20n nfin=8
 Nr1 cb wn vdd vdd pmos_rvt l=20n nfin=2
 Nr2 cb aen vdd vdd pmos_rvt l=20n nfin=2
@@ -182,4 +219,22 @@ C16 l3 vss {cwire}
 C17 l4 vss {cwire}
 C18 pg vss {cwire}
 C19 k_p vss {cwire}
+C20 s_u vss {cwire}
+C21 s_d vss {cwire}
+C22 fub vss {cwire}
+C23 fuf vss {cwire}
+C24 fu1 vss {cwire}
+C25 fu2 vss {cwire}
+C26 fu3 vss {cwire}
+C27 fu4 vss {cwire}
+C28 fu5 vss {cwire}
+C29 fud vss {cwire}
+C30 fdb vss {cwire}
+C31 fdf vss {cwire}
+C32 fd1 vss {cwire}
+C33 fd2 vss {cwire}
+C34 fd3 vss {cwire}
+C35 fd4 vss {cwire}
+C36 fd5 vss {cwire}
+C37 fdd vss {cwire}
 .ends aidgate
