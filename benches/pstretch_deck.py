@@ -18,8 +18,8 @@ OUT = Path("benches/pstretch.sp")
 # 22.5 ps of lead, 0.1 fC some 4 to 7 ps further, in scratch runs of bench model's aid
 # deck with the stretchers on upd and dnd, studies/aid_zone.py), and on to the hand-over
 # gate's width filter, which holds the main pump from creator pulses of about 20 to 36 ps
-# over the corners (about 27 to 43 ps of lead; analog/aidgate.sp) and from every pulse
-# of 40 ps (about 47 ps of lead); the coarse ones reach a few ns.
+# over the corners (about 27 to 43 ps of offset; analog/aidgate.sp) and from every
+# pulse of 40 ps (about 47 ps of offset); the coarse ones reach a few ns.
 FINE_UP = [19.0 + 0.5 * i for i in range(63)]       # 19.0 .. 50.0 ps
 FINE_DN = [19.0 + 0.5 * i for i in range(63)]       # 19.0 .. 50.0 ps
 COARSE = [55.0, 60.0, 80.0, 100.0, 300.0, 3000.0]
@@ -56,8 +56,8 @@ HEADER = """Eclap pstretch bench: the pulse stretcher on the dead-zone creator's
 * zone. d steps over the ladder (69 pairs a side, the up side first): 0.5 ps steps
 * from 19 to 50 ps, across the dead zone's edge, the aid pump's first charge and the
 * hand-over gate's width filter at every corner, then 55 ps to 3 ns. The gate's clocks
-* per pair: ref_buf rises 250 ps before the lead and falls 50 ps after it (its latch
-* transparent from then on), refd from 150 ps before to 150 ps after the lead; so the
+* per pair: ref_buf rises 250 ps before the leading edge and falls 50 ps after it (its
+* latch transparent from then on), refd from 150 ps before to 150 ps after it; so the
 * clear window ends before the pair's pulse, and the next pair's ref_buf rise (0.35 ns
 * after this pair's reset) closes the latch on what this pair set.
 * The run is that count of pairs; no time bound.

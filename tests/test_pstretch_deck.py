@@ -27,7 +27,7 @@ def test_ladder_ascends_and_spans_the_edge_to_a_few_ns():
 
 
 def test_fine_steps_reach_past_the_gates_filter():
-    # 0.5 ps steps from the dead zone's edge to 50 ps of lead (creator pulses of about
+    # 0.5 ps steps from the dead zone's edge to 50 ps of offset (creator pulses of about
     # 43 ps, past the hand-over gate's w_g at every corner and the 40 ps every pulse
     # must hold), then coarser
     for side in ("up", "dn"):

@@ -33,10 +33,10 @@ def trapezoid(points, t0, t1, v):
 
 def case_deck(pulses, drop=None, t_stop=None):
     """pulses: [(w_in_ps, w_out_ps, q_fc[, held])] for pairs k = 0, 1, ...; w 0 = no pulse.
-    The input pulse starts 30 ps after the pair's lead, the output 10 ps after the input,
-    the charge (a 10 uA pulse of q / 10 uA) 40 ps after the lead; held 1 pulls pg low from
-    0.1 to 0.9 ns after the lead (over the window's end, 0.61 ns after it), else pg stays
-    at vdd."""
+    The input pulse starts 30 ps after the pair's leading edge, the output 10 ps after the
+    input, the charge (a 10 uA pulse of q / 10 uA) 40 ps after the leading edge; held 1
+    pulls pg low from 0.1 to 0.9 ns after it (over the window's end, 0.61 ns after it),
+    else pg stays at vdd."""
     vin, vout, iq, vpg = [(0, 0.0)], [(0, 0.0)], [(0, 0.0)], [(0, VDD)]
     sel = []
     for k, pulse in enumerate(pulses):
