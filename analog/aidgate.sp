@@ -3,32 +3,54 @@
 * Purpose. The main loop takes the ring edge nearest refd, the aid loop the divided
 * edge; where they disagree on the direction (after a slip of one ring period, or from
 * a start far from lock) the stronger wins, and the two can hold each other while the
-* aid pump is on (docs/failures/loop-aid-pairing-fight.md). The gate lets the aid loop
-* win outright: while aen is high, every reference cycle in which the dead-zone creator
-* passes a pulse (upd or dnd) holds the main pump's next pulse off, through wingen's
-* pump gate input pg (wingen: ps = NAND3(k1, NOT k5, pg); pg low holds ps high, so no
-* pump pulse starts). Inside the dead zone, which ends inside the APD's capture
-* (analog/dzc.sp), no pulse passes and the main pump runs every cycle. With aen low the
-* gate is cleared and pg is high, whatever upd and dnd do (they keep watching for loss
-* of lock then).
+* aid pump is on (docs/failures/loop-aid-pairing-fight.md). They disagree only where the
+* aid error exceeds half a ring period (71 ps at 7 GHz, 100 ps at 5 GHz), where the
+* dead-zone creator's pulses are about 50 ps wide and more. The gate lets the aid loop
+* win there outright: while aen is high, every reference cycle in which the creator
+* passes a pulse (upd or dnd) wider than the gate's width filter, w_g, holds the main
+* pump's next pulse off, through wingen's pump gate input pg (wingen: ps = NAND3(k1,
+* NOT k5, pg); pg low holds ps high, so no pump pulse starts). w_g is about 27 ps at tt,
+* 35 ps at ss and 22 ps at ff (Figures): every pulse of 40 ps and more holds the main
+* pump, and the narrower pulses of the aid errors just past the dead zone's edges do
+* not. There the main and the aid loop push the same way, and the main loop, inside its
+* capture, pulls the phase in within a few cycles, where the aid loop alone puts its
+* charge into frequency only; and the aid pump moves less than 0.1 fC on pulses
+* narrower than w_q (9.3 ps at ff to 17.2 ps at ss), so a gate that held the main pump
+* from the narrowest pulses on left the phase at rest just outside the dead zone with
+* neither loop acting (docs/failures/aidgate-holds-uncharged.md). The narrowest pulse
+* that holds the main pump moves 1.65 to 2.35 fC through the aid pump at every corner
+* (Figures). Inside the dead zone, which ends inside the APD's capture (analog/dzc.sp),
+* no pulse passes and the main pump runs every cycle. With aen low the gate is cleared
+* and pg is high, whatever upd and dnd do (they keep watching for loss of lock then).
 *
 * Ports: upd, dnd (from the dead-zone creator), aen (the aid pump's enable, high = on),
 * ref_buf (the buffered reference, the logic's clock), refd (the window's centre edge,
 * from wingen), pg (to wingen's pump gate: high lets the pump pulse through), vdd, vss.
 *
 * Topology.
-* - Catcher. Node cb is pulled low by upd or dnd (Ns1, Ns2, lvt, 4 fins each, above Ns3,
-*   gate aen, 8 fins), so it catches a pulse while aen is high; c = NOT cb (Nk1/Nk2, its
-*   PMOS lvt) and the keeper Nk3-Nk6 hold it (two stacked weak PMOS, l=40n, hold it
-*   clear; an NMOS pair holds it caught, off during the clear window so that the clear
-*   does not fight it). It is cleared (cb pulled high by Nr1, 2 fins) in the clear window
-*   wn, and held clear (Nr2, 2 fins) while aen is low.
+* - Width filters (the technique of the dead-zone creator's exclusive part, analog/dzc.sp:
+*   a pulse ANDed with a delayed copy of itself passes only its part that outlasts the
+*   delay). upd enters one inverter (Nfu1/Nfu2), fub; a second one (Nfu3/Nfu4) gives the
+*   fast copy fuf, and six more inverters (Nfu5-Nfu16, an even count) the delayed copy
+*   fud. The AND is the catcher's set stack: Ns1 (gate fuf) over Ns1b (gate fud), so cb is
+*   pulled low only while both are high, from fud's rise (the chain's delay after fuf's)
+*   to fuf's fall (the pulse's end, two inverters later). A pulse shorter than the delay
+*   leaves the two never high together; one a few ps longer gives the set too short an
+*   overlap to take, and the keeper restores cb. So the catcher is set by pulses wider
+*   than w_g, the chain's rising delay plus the set's own minimum overlap. The down side
+*   alike: Nfd1-Nfd16 (fdb, fdf, fdd), Ns2 over Ns2b.
+* - Catcher. The two set stacks share the foot Ns3 (gate aen, 8 fins), so cb is caught
+*   only while aen is high; c = NOT cb (Nk1/Nk2, its PMOS lvt) and the keeper Nk3-Nk6 hold
+*   it (two stacked weak PMOS, l=40n, hold it clear; an NMOS pair holds it caught, off
+*   during the clear window so that the clear does not fight it). It is cleared (cb pulled
+*   high by Nr1, 2 fins) in the clear window wn, and held clear (Nr2, 2 fins) while aen is
+*   low.
 * - Clear window. wn = NAND(rbp, NOT refd): low from ref_buf's rise (two inverters, rbb
 *   and rbp, then the NAND) to refd's rise (an inverter, then the NAND). Every aid pulse
 *   ends after refd: dnd ends at the aid PFD's up2 edge, the divider replica's delay
 *   after refd (45 to 86 ps over the corners, analog/pfd.sp), and upd starts after it;
-*   so no pulse lies wholly inside the window, and a pulse still high at its end sets
-*   the catcher again.
+*   so no pulse lies wholly inside the window, and a pulse still high at its end (both
+*   copies high) sets the catcher again.
 * - Latch. db = NAND(c, aen) enters a latch of clocked inverters (Nl1-Nl10) that is
 *   transparent while ref_buf is low (rbb high, rbp low) and holds while ref_buf is high;
 *   pg = NOT ln (Np1/Np2). So pg is steady while ref_buf is high, over the whole pump
@@ -41,7 +63,8 @@
 * to +1.30 ns, T_d 1.03 ns; at ss up to T_d = 0.30 T_ref, ending by about +1.55 ns):
 * - aid pulses of cycle k: dnd from its start (anywhere before) to up2's rise at refd +
 *   D_div (about +135 ps at tt); upd from up2's rise plus the creator's delay to div's
-*   edge. They set the catcher.
+*   edge. Those wider than w_g set the catcher, from w_g after their start to their end
+*   plus two inverters.
 * - ref_buf falls (+2 ns): the latch opens, pg = NOT (caught AND aen).
 * - ref_buf rises (cycle k+1, +4 ns): the latch closes; the clear window runs to refd.
 * - the pump pulse of cycle k+1 (+4.26 to +5.30 ns) is held when pg is low.
@@ -50,10 +73,10 @@
 * pump pulse cannot be held cleanly: upd can end as late as div's edge, up to half a
 * ring period (71 to 100 ps) past refd plus D_div, within some tens of ps of the pump
 * pulse's start at ss. A dnd that starts before ref_buf's rise and lasts past the clear
-* window (div leading refd by more than refd's delay after ref_buf plus the replica's and
-* the creator's, about 160 ps at tt: the ring far off its edge) holds two pump pulses; one
-* that starts inside the window is caught after it and holds the pump pulse of the cycle
-* after.
+* window by more than w_g (div leading refd by more than refd's delay after ref_buf plus
+* the replica's and the creator's, about 160 ps at tt, and w_g more: the ring far off its
+* edge) holds two pump pulses; one that starts inside the window is caught after it and
+* holds the pump pulse of the cycle after.
 * aen low clears the catcher at once and makes db high; pg follows at ref_buf's next
 * fall, so a pump pulse already held when aen falls stays held, and no pump pulse is
 * cut short by aen at any moment of the cycle. After power-up pg is high from the first
@@ -62,61 +85,108 @@
 * pump pulse inside ref_buf's high half, as wingen's pulse chain already needs
 * (analog/wingen.sp).
 *
-* Sizes. The catcher must catch every pulse that moves charge through the aid pump,
-* whose input is an rvt NAND of two 2-fin devices in series driving two more gates
-* before its 12-fin switch (analog/pump2.sp). So its set devices are lvt (a lower
-* threshold: they conduct on a runt that the pump's rvt NAND does not pass) and 4 fins,
-* over an 8-fin foot that hardly slows them, and its sense inverter switches high (PMOS
-* lvt 2 fins against an rvt 1-fin NMOS), so that c rises, and the hold takes over, once
-* cb has fallen part of the way; the keeper is two stacked l=40n 1-fin PMOS, weak
-* enough to lose to the set devices at once and strong enough to hold cb high against
-* their leakage. In scratch runs (Figures) a first catcher of rvt 2-fin set devices, a
-* 1-fin l=40n keeper and an rvt inverter let through a 14 ps upd that moved 0.60 fC
-* through the aid pump: cb fell to 0.24 V, c reached only 0.26 V, and the keeper
-* restored cb. Each input adds a 4-fin gate to upd's or dnd's load (beside the aid
-* pump's 2 + 2 fins and the logic's 3 to 5 fF). Nr1 and Nr2 at 2 fins overcome the
-* caught state's 1-fin hold within the window. The latch, the clock inverters and the
-* window's gates 1 fin (the NAND's NMOS 2 fins): they switch at most twice a cycle and
-* drive a few fins each. Np1/Np2 at 2 fins drive pg: wingen's NAND3 input (2 + 2 fins)
-* and the wire. Loads on the inputs: ref_buf and refd one 1 + 1 fin inverter each, aen
-* 8 + 2 + 1 + 1 fins.
+* Sizes.
+* - w_g. It must lie at least 10 ps above the aid pump's w_q at each corner (the
+*   narrowest pulse that moves 0.1 fC: 9.3 ps at ff to 17.2 ps at ss, Figures), so that
+*   the narrowest pulse that holds the main pump has moved substantial charge through
+*   the aid pump (0.5 fC or more), and below 38 ps, so that every pulse of 40 ps holds
+*   it; aimed at 24 to 30 ps at tt, 30 to 36 at ss and 20 to 26 at ff. The aid pump's
+*   w_q is set by its input chain (an rvt NAND and two inverters before its 12-fin
+*   switch, analog/pump2.sp), a chain of gate delays, so w_g is one too: it is longer at
+*   ss and shorter at ff, as w_q is. The chain's inverters are slvt: of the three
+*   flavours tried the slvt delay spreads least over the corners (a 1-fin inverter's
+*   delay in a chain: 3.1, 3.9, 5.1 ps at ff, tt, ss, 1.66 from ff to ss, against 1.72
+*   for lvt and 1.83 for rvt; scratch deck), and the window for w_g leaves little room
+*   for a spread from ff to ss (20 ps at ff against 36 at ss: 1.8 at most). Six
+*   inverters, the first 1 fin (driven by fuf beside the set device, it loads fuf little,
+*   and drives 2 fins, which adds delay), the others 2 fins (so that the estimated
+*   0.15 fF of wire a net counts less than with 1 fin): w_g 27.4 ps (tt), 35.2 (ss),
+*   21.8 (ff) in bench pstretch. In the scratch deck of the gate alone (Figures), where
+*   these six gave about 26 / 35 / 22 ps (tt / ss / ff), four slvt inverters (1, 1, 1,
+*   2 fins) gave about 22 / 30 / 18 ps, six of 2 fins 25 / 33 / 20 ps, four lvt ones
+*   (1, 1, 1, 2 fins) 25 / 34 / 20 ps, and the AND as an rvt NOR of the inverted input
+*   and its inverted delayed copy in place of the set stack (six slvt inverters)
+*   27 / 37 / 22 ps; eight slvt inverters of 4 fins (the first 2) gave the same w_g as
+*   these six and 0.7 to 2.4 ps less of a rise with doubled wire loads, for twice the
+*   leakage.
+* - Input. Nfu1/Nfu2 (and Nfd1/Nfd2) rvt, 1 fin each: the whole load of the gate on the
+*   creator's output, the least that a static gate can be, where the former catcher put
+*   a 4-fin lvt set device there (its charge over upd's rise a third of the former's,
+*   Figures); a lighter load also lets the aid pump move its first charge on a narrower
+*   pulse (w_q up to 1.05 ps lower than with the former gate, one or two steps of bench
+*   pstretch's ladder; analog/pstretch.sp). Nfu3/Nfu4 2 fins:
+*   fuf drives the set device (4 fins) and the chain's first inverter.
+* - Set stacks. Ns1, Ns1b (Ns2, Ns2b) lvt, 4 fins, over the 8-fin foot: in series they
+*   still overcome the keeper at once, and they are the set devices of the former
+*   catcher, where a first catcher of rvt 2-fin set devices had been too weak
+*   (docs/failures/aidgate-catch-narrow.md). At each pulse's start cb dips, to 0.58 V at
+*   ss and 0.62 V at tt on the pulses that pass, whether a caught pulse came before or
+*   not (the charge of the stacks' middle node s_u or s_d, which Ns1b's or Ns2b's
+*   leakage can leave low between pulses, and the set device's coupling), and that sets
+*   nothing (Figures).
+* - Sense inverter: PMOS lvt 2 fins against an rvt 1-fin NMOS, so that c rises, and the
+*   hold takes over, once cb has fallen part of the way; the keeper is two stacked l=40n
+*   1-fin PMOS, weak enough to lose to the set stack at once and strong enough to hold cb
+*   high against its leakage. Nr1 and Nr2 at 2 fins overcome the caught state's 1-fin hold
+*   within the window. The latch, the clock inverters and the window's gates 1 fin (the
+*   NAND's NMOS 2 fins): they switch at most twice a cycle and drive a few fins each.
+*   Np1/Np2 at 2 fins drive pg: wingen's NAND3 input (2 + 2 fins) and the wire. Loads on
+*   the inputs: upd and dnd one 1 + 1 fin inverter each, ref_buf and refd one 1 + 1 fin
+*   inverter each, aen 8 + 2 + 1 + 1 fins.
+* - Leakage: the slvt chains leak while idle (the devices that switch at the pulse's
+*   start are those off between pulses): 37 nA at tt, 0.56 uA at ss (125 C), 2.6 nA at
+*   ff (-40 C) for the whole gate, against 0.30 nA, 13 nA and 0.085 nA before (Figures).
 *
-* Devices: 37 transistors.
+* Devices: 71 transistors.
 *
 * Figures, from the schematic (transistors with estimated wire loads).
-* Catch against the aid pump (scratch deck outside signoff: this gate and the aid pump
-* alone, the real ibias, icp held at 0.35 V, ref_buf and refd from ideal 4 ns squares
-* through inverters, refd 70 ps after ref_buf; one pulse on upd (dnd) 150 ps after refd
-* in every other cycle, from an 8 + 6 fin inverter like the creator's output into 3 fF;
-* widths at vdd/2 on upd (dnd), 1 ps steps; the working tree after commit 15d06ac):
-*   tt, upd: caught from 7 ps (0.44 V peak) on; a runt of 0.36 V peak (1.5 ps at vdd/2)
-*     and lower ones not caught. The aid pump moved no charge at 11 ps (0.55 V peak) and
-*     below, 0.60 fC at 14 ps.
-*   ss, dnd: caught from 8 ps (0.41 V peak) on; a runt of 0.33 V peak not caught. The aid
-*     pump moved nothing beyond its leakage (0.013 fC a cycle) at 16 ps (0.52 V peak)
-*     and below, -0.75 fC at 23.5 ps.
-*   So every pulse that moves charge through the aid pump sets the gate, and the pulses
-*   that pass without setting it move none (against the main path's 0.3 fC a cycle at
-*   +10 ps, G_t 7.9 nA/ps at code 16, tt).
-* Bench aidzone (`signoff sim signoff/eclap.toml aidzone --corner C -j 1 --out
-* build/signoff/aidzone_C`, commit 1668275; the real divider, aid PFD, dead-zone creator
-* and aid pump, refd and the pump pulse from refbuf and wingen, this gate on wingen's pg;
-* benches/aid_measure.py, gate_* figures): every pump pulse after a cycle with upd or
-* dnd of 14.1 ps (tt) and 18.8 ps (ss) or more was held (pul 0) and no other
-* (gate_false_n 0, gate_runt_holds_n 0). The pulses that passed without setting the gate,
-* at the dead zone's edge: tt dnd 5.9 ps, ss upd 6.4 ps and dnd 4.3 ps; the aid
-* pump's charge in their cycles 2e-5 fC (tt), 0.0039 fC (ss: its own leakage with aen
-* high, as in every cycle without a pulse), against the main path's 0.32 fC at
-* +10 ps (G_t 7.9 nA/ps at code 16, tt): the bench counts them as gate_missed_n 1 (tt)
-* and 2 (ss), every pulse that reaches vdd/2 being counted. With aen low
-* (cycles 21 and 22: upd 53.8 and dnd 50.8 ps at tt, 61.4 and 51.3 ps at ss) pg stayed
-* high and the pump pulses ran. The pump pulse when it ran: 1021.4 ps (tt), 1174.0 ps
-* (ss) wide. The run at ff was stopped before its end: no figures at ff.
+* Bench pstretch (`signoff sim signoff/eclap.toml pstretch --corner C -j 1 --out
+* build/signoff/gate_C`, commit 039c111; the creator, the aid pump (icp at 0.35 V), this
+* gate (aen high, pg on 1 fF, its clear window before each pulse pair) and both pulse
+* stretchers as at the top, the real ibias; the aid PFD's outputs from kit inverters, 69
+* pulse pairs a side, offsets 0.5 ps apart from 19 to 50 ps, then 55 ps to 3 ns; widths
+* at vdd/2 on upd and dnd; pg read at each pair's window end, when the latch holds what
+* the pair set; benches/pstretch.sp says what each figure means), up / down:
+*        w_g (ps)       its |q| (fC)  widest not held (ps, |q| fC)   w_q (ps)     w_g - w_q
+*   tt   27.39 27.37    1.76 2.26     26.86 1.72   26.83 2.21        12.98 12.22  14.4 15.2
+*   ss   35.22 35.20    1.65 2.35     34.68 1.62   34.66 2.30        17.24 16.46  18.0 18.7
+*   ff   21.82 21.82    1.77 2.12     21.30 1.72   21.29 2.06         9.32  9.31  12.5 12.5
+*   (S_wg_ps, S_wg_q_fc, S_wg_below_ps and S_wg_below_q_fc, S_wq_ps.) Every pulse from w_g
+*   on held the main pump, none below it (S_free_above_n 0), and so every pulse of 40 ps
+*   and more (S_wide_missed_n 0); no pair without a pulse held it (S_hold_nopulse_n 0); no
+*   held pulse moved less than 0.5 fC (S_hold_noq_n 0; the least, S_hold_qmin_fc, is w_g's
+*   own charge). Held pairs a side: 30 (tt), 19 (ss), 36 (ff) of 69.
+*   The same bench with the former gate (an lvt 4-fin set device on each input, no
+*   filter; commit 46a23ed, ss, run build/signoff/gate_base_ss): held from 7.63 / 7.66 ps
+*   on (4e-6 fC), 14 / 12 held pulses under 0.5 fC (S_hold_noq_n), the widest 19.75 /
+*   18.24 ps (0.49 / 0.41 fC); w_q 18.26 / 16.72 ps.
+* Scratch decks (ngspice outside signoff on the corners' model files: this gate alone,
+*   upd or dnd from a 2-fin and an 8 + 6 fin inverter like the creator's output into
+*   1 fF, ref_buf and refd from inverters 250 and 150 ps before each pulse as in bench
+*   pstretch; commit 039c111's circuit; 1 ps steps): w_g between 25.9 and 26.9 ps (tt),
+*   34.2 and 35.2 (ss), 21.2 and 22.2 (ff), the same when each test pulse followed a
+*   caught 40 ps pulse; cb's lowest on the pulses narrower than the chain's delay 0.62 V
+*   (tt) and 0.58 V (ss) in both orders, 0.29 V on the widest pulse that passed at ff,
+*   from which the keeper restored it. Charge that one input draws over upd's 10 to
+*   90 % rise, over vdd: 0.066 (tt), 0.058 (ss), 0.078 fF (ff), against 0.195, 0.168 and
+*   0.236 fF with the former gate (the stretcher's input: 0.14 to 0.19 fF, bench
+*   pstretch's cin_ff). Supply current of the gate at rest (aen high, upd, dnd, ref_buf
+*   and refd low): 37.2 nA (tt), 560 nA (ss), 2.56 nA (ff), against 0.30, 13.2 and
+*   0.085 nA with the former gate. Doubled wire loads inside the gate alone (cwire =
+*   0.3 fF on its nets, the driver unchanged): w_g between 34.9 and 35.4 ps (tt), 46.2
+*   and 47.2 (ss), 27.2 and 27.7 (ff): at ss a pulse of 40 ps would no longer hold the
+*   main pump. With doubled wire loads the aid pump's w_q moves as far (27.4 / 25.8 ps
+*   at ss, analog/pstretch.sp), so the whole band moves; the bench has not been run so.
 * The first catcher (rvt 2-fin set devices, a 1-fin keeper, an rvt sense inverter) let
-* a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md); in
-* bench aidzone at tt (commit 15d06ac, run build/signoff/aidzone_tt_gate) it let three
-* pulses through, the widest 17.35 ps with 0.55 fC.
-* Not run: mismatch, doubled wire loads, a reference duty cycle other than 50 %.
+* a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md); the
+* catcher after it, with no width filter (lvt 4-fin set devices on upd and dnd), set on
+* pulses from 7 ps (tt) and 8 ps (ss) on in a scratch deck and from 7.63 ps in bench
+* pstretch at ss (above), which moved nothing through the aid pump
+* (docs/failures/aidgate-holds-uncharged.md).
+* Not run: mismatch (the chain's delay and the set's threshold, so w_g, move with it),
+* doubled wire loads in a bench (above: the gate alone), a reference duty cycle other
+* than 50 %, temperatures other than the corners' own, bench aidzone, the whole loop
+* (bench loop) with this gate.
 
 .subckt aidgate upd dnd aen ref_buf refd pg vdd vss
 * ---- clocks: rbb = NOT ref_buf, rbp = NOT rbb; refdb = NOT refd

@@ -43,9 +43,11 @@
 *   series (analog/pump2.sp); an lvt set device conducts on a runt that the pump's NAND
 *   does not pass, and 2 fins overcome the pull-up (two 1-fin rvt devices in series,
 *   turning off as in rises) at once. The input's load is Ns and Npi: 0.14 to 0.19 fF of
-*   charge over vdd (Figures, cin_ff), beside the pump's 2 + 2 fins and the gate's 4-fin
-*   lvt set device, and far less than the 3 to 5 fF of the logic's input that the
-*   creator's outputs drove at the top before this cell. Still, near the dead zone's
+*   charge over vdd (Figures, cin_ff), beside the pump's 2 + 2 fins and the hand-over
+*   gate's 1 + 1 fin input inverter (0.06 to 0.08 fF; a 4-fin lvt set device before
+*   commit 039c111, 0.17 to 0.24 fF, analog/aidgate.sp), and far less than the 3 to
+*   5 fF of the logic's input that the creator's outputs drove at the top before this
+*   cell. Still, near the dead zone's
 *   edge it moves the aid pump's charge by tens of percent (Figures; a 1-fin set device
 *   moved it less but left less margin against w_q at ff:
 *   docs/failures/pstretch-input-load.md).
@@ -74,56 +76,65 @@
 *
 * Figures, from the schematic (transistors with estimated wire loads).
 * Bench pstretch (`signoff sim signoff/eclap.toml pstretch --corner C -j 1 --out
-* build/signoff/ps_C`, the working tree after commit b9c7fc5 with this cell; the creator,
-* the aid pump (icp at 0.35 V) and the hand-over gate as at the top, the real ibias, this
-* cell on upd and on dnd into 5 fF each; the aid PFD's outputs from kit inverters, 28
-* pulse pairs a side, offsets 0.5 ps apart across the dead zone's edge, then 25 ps to
-* 3 ns; widths at vdd/2; benches/pstretch.sp says what each figure means):
+* build/signoff/gate_C`, commit 039c111 with this cell and the hand-over gate's width
+* filter; the creator, the aid pump (icp at 0.35 V) and the hand-over gate as at the top,
+* the real ibias, this cell on upd and on dnd into 5 fF each; the aid PFD's outputs from
+* kit inverters, 69 pulse pairs a side, offsets 0.5 ps apart from 19 to 50 ps, then 55 ps
+* to 3 ns; widths at vdd/2; benches/pstretch.sp says what each figure means):
 *              w_q (ps)       below w_q (ps, fC)   minimum (ps)  no output (ps) margin (ps)
 *              up     dn      up          dn       up     dn      up     dn       up    dn
-*   tt        13.00  12.68   12.24 0.022  11.92 0.052  6.54   6.12  5.19   4.68   6.46  6.56
-*   ss        18.29  16.60   17.51 0.099  15.80 0.031  8.94   8.88  7.61   7.56   9.35  7.72
-*   ff         9.84   9.97    9.09 0.017   9.23 0.097  5.55   4.64  4.35   3.18   4.29  5.33
+*   tt        12.98  12.22   12.24 0.063  11.47 0.054  5.85   5.88  4.33   4.38   7.13  6.34
+*   ss        17.24  16.46   16.48 0.038  15.69 0.071  7.96   7.99  6.47   6.49   9.28  8.47
+*   ff         9.32   9.31    8.60 0.002   8.59 0.039  5.19   5.22  3.92   3.96   4.13  4.09
 *   (up_wq_ps, up_wq_below_ps and the charge of that pulse, up_wmin_ps, up_wnone_ps,
 *   up_margin_ps; dn_ the same.) w_q is the narrowest pulse of the ladder that moved
 *   0.1 fC or more through the aid pump, the one below it the widest that moved less;
 *   the minimum is the narrowest input from which every wider pulse gave a full output
 *   (at least 70 ps); "no output" the widest input whose output did not reach vdd/2
-*   (its output's peak at most 0.28 mV at any corner). missed_n 0 (every pulse of
+*   (its output's peak at most 0.16 mV at any corner). missed_n 0 (every pulse of
 *   0.1 fC or more gave a full output), partial_n 0 (no output between vdd/2 and
-*   70 ps) and unended_n 0 on both sides at every corner. Output (wout_min_ps for inputs
-*   up to 40 ps; the longest input's output; endaft_max_ps, the latest end after the
-*   input's, from the narrowest full pulse; the 3 ns input's output end after it):
-*   tt 112.75 ps, 3029.45 ps for 2998.87, 152.1 ps, 67.6 ps
-*   ss 155.11 ps, 3049.52 ps for 3004.22, 203.1 ps, 97.9 ps
-*   ff  84.54 ps, 3016.01 ps for 2994.58, 110.5 ps, 48.1 ps
-*   so at least 70 ps at every corner and gone at most 0.21 ns after the input's end,
+*   70 ps) and unended_n 0 on both sides at every corner. Output (wout_min_ps, the
+*   narrowest full output; the longest input's output; endaft_max_ps, the latest end
+*   after the input's, from the narrowest full pulse; the 3 ns input's output end after
+*   it):
+*   tt 112.74 ps, 3019.97 ps for 2989.18, 154.1 ps, 67.6 ps
+*   ss 155.10 ps, 3037.31 ps for 2991.74, 210.9 ps, 98.0 ps
+*   ff  84.54 ps, 3008.15 ps for 2986.55, 106.3 ps, 48.2 ps
+*   so at least 70 ps at every corner and gone at most 0.22 ns after the input's end,
 *   inside 1.5 ns. cin_ff 0.162 (tt), 0.143 (ss), 0.191 fF (ff). ps_idle_na (both
-*   stretchers, before the first pulse, leakage): 1.74 (tt), 52.5 (ss, 125 C), 0.21 nA
+*   stretchers, before the first pulse, leakage): 1.73 (tt), 52.4 (ss, 125 C), 0.21 nA
 *   (ff). Run times (one thread, 8 cores loaded by other simulations, run-folder file
-*   times): 13.0 (tt), 12.8 (ss), 14.0 minutes (ff).
+*   times): 14.2 (tt), 14.4 (ss), 14.9 minutes (ff).
+*   With the former hand-over gate (a 4-fin lvt set device on each of upd and dnd in
+*   place of its 1-fin input inverter; 28 pairs a side; runs build/signoff/ps_C, the
+*   working tree after commit b9c7fc5): w_q 13.00 / 12.68 (tt), 18.29 / 16.60 (ss),
+*   9.84 / 9.97 ps (ff), minimum 6.54 / 6.12, 8.94 / 8.88, 5.55 / 4.64 ps, margin 6.46 /
+*   6.56, 9.35 / 7.72, 4.29 / 5.33 ps, the narrowest outputs within 0.1 ps of these; so
+*   the lighter gate moved w_q by up to 1.05 ps (ss, up) and the minimum by up to 0.98 ps,
+*   about one or two steps of the ladder, and the narrowest margin from 4.29 to 4.09 ps
+*   (ff).
 * 0.1 fC on C1 = 28 pF (analog/lpf.sp) is 3.6 uV of control voltage, about 19 kHz of the
 *   ring at a K_VCO of 5.3 GHz/V: a pulse that moves less does nothing the logic needs
 *   to see; one that moves 0.1 fC or more is aid activity that moves the loop.
-* Scratch sweeps (the creator, the aid pump and the hand-over gate with this cell's input
-*   stage on upd and dnd, up2/dn2 from PWL sources through two hand-written inverters,
-*   offsets 0.5 ps apart; ngspice outside signoff on the corners' model files, the
-*   working tree after commit b9c7fc5; another driver than the bench's, so the figures
+* Scratch sweeps (the creator, the aid pump and the former hand-over gate with this
+*   cell's input stage on upd and dnd, up2/dn2 from PWL sources through two hand-written
+*   inverters, offsets 0.5 ps apart; ngspice outside signoff on the corners' model files,
+*   the working tree after commit b9c7fc5; another driver than the bench's, so the figures
 *   differ from it by tenths of a ps): w_q interpolated to 0.1 fC 12.7 / 12.2 ps (tt,
 *   up / down), 17.5 / 16.5 ps (ss), 9.4 / 9.2 ps (ff); the first full output at 6.9 /
 *   7.1 ps (tt), 9.0 / 8.2 ps (ss), 4.6 / 5.6 ps (ff), none at 5.6 / 5.8, 7.5 / 6.4,
 *   3.0 / 4.3 ps.
 * Load: cin_ff (the charge that one stretcher's input draws over upd's 10 to 90 % rise,
 *   over vdd) 0.14 to 0.19 fF (bench pstretch, above). Its effect on the aid pump's
-*   charge near w_q (scratch decks with two copies of the creator, the pump and the gate
-*   on the same sources and bias, one with this cell, the same commit): -30 % (tt, up,
+*   charge near w_q (scratch decks with two copies of the creator, the pump and the former
+*   gate on the same sources and bias, one with this cell, the same commit): -30 % (tt, up,
 *   0.128 against 0.183 fC), -44 % and -56 % (ss, up and down, near 0.11 fC), -61 % (ff,
 *   down, 0.039 against 0.098 fC); -15 to -25 % one pair (0.5 ps of offset) further. The
 *   bound of 5 % is not met (docs/failures/pstretch-input-load.md); the aid pump's first
 *   charge moves by 0.1 to 0.2 ps of offset.
 * Doubled wire loads (cwire = 0.3 fF on every local net of the bench's blocks: the bench's
-*   own deck, run.sp of build/signoff/ps_C from the runs above with that one parameter
-*   changed, ngspice outside signoff, ss and ff; schematic), up / down:
+*   own deck, run.sp of build/signoff/ps_C from the former gate's runs above with that
+*   one parameter changed, ngspice outside signoff, ss and ff; schematic), up / down:
 *   ss: w_q 27.40 / 25.78 ps (below it 21.73 / 14.37 ps), minimum 10.71 / 12.01 ps, no
 *       output at 9.34 / 10.67 ps, margin 16.69 / 13.77 ps; outputs 205.7 ps, gone at
 *       most 274 ps after the input's end.
@@ -134,8 +145,8 @@
 *       or minimum there (dn_margin_ps printed 0). Outputs 107.0 ps, gone at most 147 ps
 *       after the input's end.
 *   missed_n 0 and partial_n 0 on both sides at both corners.
-* The bench's tt run repeated on commit efb6dc7 (`--out build/signoff/ps_tt_c`) gave
-*   every figure above to the digit.
+* The former gate's tt run repeated on commit efb6dc7 (`--out build/signoff/ps_tt_c`) gave
+*   every figure of that run to the digit.
 * Not run: mismatch, temperatures other than the corners' own, a
 *   second pulse within T_d after an output's end, the whole loop (bench loop) with
 *   this cell.

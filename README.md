@@ -108,8 +108,13 @@ offset, so the hand-over leaves the main loop no step of charge. Bench model's o
 deck reads the zone outside that context (at ss +25.85 / -32.16 ps, run
 build/signoff/w24_model_ss on commit 30c5099; signoff/pending, model-aid-deck-context);
 its printed margins from the lock point and the capture are that deck's.
-While the aid path acts the hand-over gate (analog/aidgate.sp) holds the main
-pump's next pulse off, so that the two loops do not push against each other. In the
+While the aid path passes pulses wider than the hand-over gate's width filter (about
+27 ps at tt, 35 at ss, 22 at ff; every pulse of 40 ps and more), the gate
+(analog/aidgate.sp) holds the main pump's next pulse off, so that the two loops do not
+push against each other where they can (past half a ring period of aid error); the
+narrower pulses just past the dead zone's edges leave the main pump running beside the
+aid pump, both pushing the same way (docs/failures/aidgate-holds-uncharged.md). The
+loop runs below predate that filter. In the
 transistor loop with the bench standing in for the logic (runs build/signoff/loop6 on
 913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
 five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped a ring period twice during

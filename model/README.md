@@ -313,6 +313,10 @@ aid pulse, as in the circuit. Known answers: tests/test_aidgate_model.py with
 tests/aidgate_tb.sv, and the hold in tests/test_apd_model.py. The pulses injected into
 the logic's upd input (scenarios acqmax and realign) do not reach the gate, as they do
 not reach the aid pump.
+The model does not have the circuit's width filter (commit 039c111): on transistors only
+an aid pulse wider than w_g (27.4 ps at tt, 35.2 at ss, 21.8 at ff, bench pstretch)
+holds the main pump's next pulse, where the model holds it on every aid pulse
+(docs/failures/aidgate-holds-uncharged.md).
 
 ## Scenarios of model/eclap_model_top.sv
 
