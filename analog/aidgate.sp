@@ -177,6 +177,21 @@
 *   and 47.2 (ss), 27.2 and 27.7 (ff): at ss a pulse of 40 ps would no longer hold the
 *   main pump. With doubled wire loads the aid pump's w_q moves as far (27.4 / 25.8 ps
 *   at ss, analog/pstretch.sp), so the whole band moves; the bench has not been run so.
+* Bench aidzone at tt (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1 --out
+*   build/signoff/gate_aidzone_tt`, the working tree after commit 039c111; the real
+*   divider, aid PFD, dead-zone creator and aid pump, refd and the pump pulse from refbuf
+*   and wingen, this gate on wingen's pg; benches/aid_measure.py, gate_* figures): no
+*   pump pulse held without a pulse before it (gate_false_n 0, gate_runt_holds_n 0); the
+*   pump pulse after the dnd of 27.87 ps (gate_caught_min_ps, -2.33 fC) and after every
+*   wider pulse with aen high in both cycles was held (upd 28.59, 49.41, 89.41 ps; dnd
+*   48.83 ps; after the last aen-high cycle's dnd of 88.91 ps aen fell while the latch
+*   was open, so pg rose at once and the next pump pulse ran); the four narrower pulses
+*   left the next pump pulse running (gate_missed_n 4, which counts every pulse that
+*   reaches vdd/2): upd 14.88 and dnd 13.69 ps at the zone's edges (2e-5 fC
+*   through the aid pump), upd 22.47 ps (1.41 fC) and dnd 21.62 ps (1.64 fC,
+*   gate_free_q2_fc; gate_free_max_ps 22.47). With aen low (cycles 21 and 22: upd 49.28
+*   and dnd 48.72 ps) pg stayed high and the pump pulses ran; the pump pulse when it ran
+*   1021.16 ps or wider (pul_ps). Run time 21.5 minutes (run-folder file times).
 * The first catcher (rvt 2-fin set devices, a 1-fin keeper, an rvt sense inverter) let
 * a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md); the
 * catcher after it, with no width filter (lvt 4-fin set devices on upd and dnd), set on
@@ -185,8 +200,8 @@
 * (docs/failures/aidgate-holds-uncharged.md).
 * Not run: mismatch (the chain's delay and the set's threshold, so w_g, move with it),
 * doubled wire loads in a bench (above: the gate alone), a reference duty cycle other
-* than 50 %, temperatures other than the corners' own, bench aidzone, the whole loop
-* (bench loop) with this gate.
+* than 50 %, temperatures other than the corners' own, bench aidzone at ss and ff, the
+* whole loop (bench loop) with this gate.
 
 .subckt aidgate upd dnd aen ref_buf refd pg vdd vss
 * ---- clocks: rbb = NOT ref_buf, rbp = NOT rbb; refdb = NOT refd

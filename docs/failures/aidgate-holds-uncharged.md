@@ -39,7 +39,12 @@ chain is. In the same bench (runs build/signoff/gate_C, commit 039c111): w_g 27.
 fC, w_q 9.32 / 9.31), up / down; every wider pulse held, every pulse of 40 ps and more
 among them, none narrower, no pair without a pulse, and no held pulse under 0.5 fC. The
 input load fell to a 1 + 1 fin inverter (a third of the former 4-fin set device's charge
-over upd's rise in a scratch deck), which also brought w_q down by up to 1.0 ps.
+over upd's rise in a scratch deck), which also brought w_q down by up to 1.0 ps. Bench
+aidzone at tt (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1 --out
+build/signoff/gate_aidzone_tt`, the working tree after commit 039c111): no pump pulse
+held without a pulse before it (gate_false_n 0, gate_runt_holds_n 0), the narrowest held
+27.87 ps, and four narrower pulses passed with the main pump running (gate_missed_n 4:
+13.69 and 14.88 ps moving nothing, 21.62 and 22.47 ps moving 1.64 and 1.41 fC).
 
 Left. With doubled wire loads inside the gate (a scratch deck of the gate alone) w_g rose
 to about 35 ps (tt), 47 (ss) and 27 ps (ff), so at ss a 40 ps pulse would pass; the aid
