@@ -551,61 +551,81 @@ def main_path_chain(bench, timing, code, n, icp_level, band):
     return chain, errors, ring, placed
 
 
-# The aid path (pfd, dzc, pump2 and the hand-over gate's load; model_bench.aid_run's
-# deck at its 1 ps step, the divider's delay that the preset measured on the loop's
-# own ring) for the real-number model: a coarse pass at AID_PS (and their negatives)
-# and AID_FAR_FRAC of the ring period about refd, with the aid pump's current from its
-# two DC copies, then a fill AID_FILL_STEP apart inside each side's bracket (the
-# largest offset that passed nothing to the smallest that passed a pulse,
-# model_bench.fine_offsets), and where a side's coarse pass has one passing offset only
-# (the drive's skew, which the cycles' own edges measure, took the rest inside the dead
-# zone: 24 ps at ss, N = 28 in CI's run of commit 71787ab, docs/failures/
-# loop-aid-grid-ss28.md) one more AID_FILL_STEP past it (model_bench.beyond_offsets),
-# so that the dead zone has its two passing offsets. Each side's dead zone by the model bench's rule
-# (model_measure.dead_zone: the offset at which the dead-zone creator first passes a
-# pulse, bracketed to the fill's step); the aid PFD's reset width and balance point
-# from the three cycles nearest 0. About 19 cycles (13 and the fill) in place of the model bench's 40
-# or so (its 1 ps fill): the dead zone to AID_FILL_STEP, not 1 ps. Beyond the dead
-# zone the creator's pulses grow about as fast as the offset but start some ps wide
-# (its own edge is not linear); the model passes them as wide as the offset's excess
-# over the dead zone (model/README.md, "The aid path"): offset less width at each
-# passing offset is printed (dz_up_each, dz_dn_each) to show the difference.
-AID_PS = (0.0, 5.0, 12.0, 20.0, 28.0, 36.0)
+# The aid path (pfd, dzc, pump2, the hand-over gate on its own clocks and the two pulse
+# stretchers on upd and dnd; model_bench.aid_run's deck at its 1 ps step, the divider's
+# delay that the preset measured on the loop's own ring) for the real-number model: a
+# coarse pass at AID_PS (and their negatives) and AID_FAR_FRAC of the ring period about
+# refd, with the aid pump's current from its two DC copies, then a fill AID_FILL_STEP
+# apart on each side from the largest offset that passed nothing to the smallest that
+# passed a pulse, moved clear charge and set the gate (model_bench.fill_offsets), and
+# where a side's coarse pass has one passing offset only (the drive's skew, which the
+# cycles' own edges measure, took the rest inside the dead zone: 24 ps at ss, N = 28 in
+# CI's run of commit 71787ab, docs/failures/loop-aid-grid-ss28.md) one more
+# AID_FILL_STEP past it (model_bench.beyond_offsets), so that the dead zone has its two
+# passing offsets; then the offsets that bring the aid pump's onset and the gate's catch
+# to about 1 ps of pulse width (model_bench.refine_offsets), as the model bench does.
+# Each side's dead zone by the model bench's rule (model_measure.dead_zone: the offset
+# at which the dead-zone creator first passes a pulse, bracketed to the fill's step),
+# its first width, lost width and catch width by model_bench.aid_side (the model's
+# aid_w0_s, aid_wp_s, gate_w_s and the _dn_ names); the aid PFD's reset width and
+# balance point from the three cycles nearest 0. AID_PS reaches 56 ps so that two
+# offsets or more lie 20 ps past each side's dead zone (the first width's rows) below
+# the far offset. Offset less width at each passing offset is printed (dz_up_each,
+# dz_dn_each): past the dead zone the creator's pulses are some ps wider than the
+# offset's excess, the first width.
+AID_PS = (0.0, 5.0, 12.0, 20.0, 28.0, 36.0, 48.0, 56.0)
+# the aid path's widths that bench loop prints as figures (the model's parameter set takes
+# them through model_stage.json)
+AID_WIDTH_FIGURES = ("aid_w0_up_ps", "aid_w0_dn_ps", "aid_wp_up_ps", "aid_wp_dn_ps", "gate_w_up_ps", "gate_w_dn_ps")
 AID_FAR_FRAC = 0.45
 AID_FILL_STEP = 2e-12
 
 
 def aid_path(bench, n, div_delay):
-    """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, ...} of the aid path (s, A)."""
+    """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, sides, ...} of the aid path (s, A)."""
     far = AID_FAR_FRAC / (n * F_REF)
     offsets = []
-    for o in [x * 1e-12 for x in AID_PS] + [far]:
+    for o in sorted(set([x * 1e-12 for x in AID_PS if x * 1e-12 < far] + [far])):
         offsets += [o, -o] if o else [0.0]
     rows, pfd_rows, placed, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
     try:
-        fine = [o for side in (1, -1) for o in model_bench.fine_offsets(rows, placed, side, AID_FILL_STEP)
-                + model_bench.beyond_offsets(rows, placed, side, AID_FILL_STEP)]
+        fine = []
+        for side in (1, -1):
+            fill = model_bench.fill_offsets(rows, placed, side, AID_FILL_STEP)
+            fine += fill + [o for o in model_bench.beyond_offsets(rows, placed, side, AID_FILL_STEP)
+                            if all(abs(o - f) >= AID_FILL_STEP / 2 for f in fill)]
     except mm.MeasurementError as error:
         raise spice.SimulationError(str(error)) from None
     if fine:
         rows2, pfd2, _, _ = model_bench.aid_run(bench, div_delay, fine, "loop_aid_fine")
         rows, pfd_rows = rows + rows2, pfd_rows + pfd2
+    more = model_bench.refine_offsets(rows, placed, 1) + model_bench.refine_offsets(rows, placed, -1)
+    if more:
+        rows3, pfd3, _, _ = model_bench.aid_run(bench, div_delay, more, "loop_aid_refine")
+        rows, pfd_rows = rows + rows3, pfd_rows + pfd3
     return aid_figures(sorted(rows), sorted(pfd_rows), amps)
 
 
 def aid_figures(rows, pfd_rows, amps):
-    """The aid path's figures from aid_run's rows (measured offset, upd width, dnd width,
-    charge), pfd_rows (offset, up2 width, dn2 width) and amps (i_up, i_dn)."""
-    wrong = [(o, wu, wd) for o, wu, wd, _ in rows if (o > 0 and wd > 0) or (o < 0 and wu > 0)]
+    """The aid path's figures from aid_run's rows (model_bench.AidRow: measured offset, upd
+    width, dnd width, charge, held, start), pfd_rows (offset, up2 width, dn2 width) and
+    amps (i_up, i_dn)."""
+    try:
+        rows = [model_bench.AidRow(*r) for r in rows]
+    except TypeError as error:
+        raise spice.SimulationError(f"aid path: a row is not (offset, upd, dnd, q, held, start): {error}") from None
+    wrong = [(o, wu, wd) for o, wu, wd, *_ in rows if (o > 0 and wd > 0) or (o < 0 and wu > 0)]
     if wrong:
         o, wu, wd = wrong[0]
         raise spice.SimulationError(f"aid path: at {o * 1e12:+.1f} ps the wrong side pulsed "
                                     f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
-    up_rows = [(max(o, 0.0), wu) for o, wu, wd, _ in rows if o > -1e-12]
-    dn_rows = [(max(-o, 0.0), wd) for o, wu, wd, _ in rows if o < 1e-12]
+    up_rows = [(max(r[0], 0.0), r[1]) for r in rows if r[0] > -1e-12]
+    dn_rows = [(max(-r[0], 0.0), r[2]) for r in rows if r[0] < 1e-12]
     try:
         dz_up = mm.dead_zone([r[0] for r in up_rows], [r[1] for r in up_rows])
         dz_dn = mm.dead_zone([r[0] for r in dn_rows], [r[1] for r in dn_rows])
+        sides = model_bench.check_aid_widths({"up": model_bench.aid_side(rows, 1, dz_up),
+                                              "dn": model_bench.aid_side(rows, -1, dz_dn)})
     except mm.MeasurementError as error:
         raise spice.SimulationError(f"aid path: {error}") from None
     near = sorted(pfd_rows, key=lambda r: abs(r[0]))[:3]
@@ -617,7 +637,8 @@ def aid_figures(rows, pfd_rows, amps):
         raise spice.SimulationError(f"aid path: the aid pump's currents {amps} are not both positive")
     return {"dz_up": dz_up, "dz_dn": dz_dn,
             "dz_up_each": [o - w for o, w in up_rows if w > 0], "dz_dn_each": [o - w for o, w in dn_rows if w > 0],
-            "i_up": amps[0], "i_dn": amps[1], "pfd_offset": pfd_offset, "pfd_rst": min(zero[1], zero[2])}
+            "i_up": amps[0], "i_dn": amps[1], "pfd_offset": pfd_offset, "pfd_rst": min(zero[1], zero[2]),
+            "sides": sides}
 
 
 def loop_model(n, code, kvco, netlist, v0, div_delay, band):
@@ -683,6 +704,7 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
         figures.update({"aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
                         "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
                         "aid_pfd_offset_ps": aid["pfd_offset"] * 1e12, "aid_pfd_rst_ps": aid["pfd_rst"] * 1e12})
+        figures.update({k: v for k, v in model_bench.aid_width_figures(aid["sides"]).items() if k in AID_WIDTH_FIGURES})
     print("model: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()), flush=True)
     # the loop's ring in the main path's chain: its frequency and duty there, and the largest
     # miss of a cycle's measured offset against the one asked
@@ -1287,7 +1309,8 @@ FIGURES = ("start_frac", "start_ps", "start_got_frac", "start_got_ps", "natural_
            "model_handover_freq_err_ppm", "model_handover_shift_ps", "model_handover_state", "handover_model_vctl_v",
            "model_ren_edge", "model_ring_start_ps",
            "aid_dead_zone_up_ps", "aid_dead_zone_dn_ps", "aid_i_up_ua", "aid_i_dn_ua", "aid_pfd_offset_ps",
-           "aid_pfd_rst_ps",
+           "aid_pfd_rst_ps", "aid_w0_up_ps", "aid_w0_dn_ps", "aid_wp_up_ps", "aid_wp_dn_ps", "gate_w_up_ps",
+           "gate_w_dn_ps",
            "count_aid_acq_cycles", "count_main_settle_cycles", "count_post_settle_cycles", "count_main_settle_model",
            "count_post_settle_model", "count_step_cycle", "count_cycles", "count_handover_ps",
            "count_handover_from_lock_ps", "count_aid_move_ps", "count_handover_freq_err_ppm", "count_handover_freq_bound_ppm",

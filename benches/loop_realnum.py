@@ -14,7 +14,8 @@ and given the same reference step, for the row model_agreement.
    pulse's width and centre, the divider's delay after its trigger edge at this
    channel's ring frequency, the filter's elements with the wire loads and the extra
    node capacitances of the sampled model (model/loop_gain.py, C_ICP_EXTRA and
-   C_VCTL_EXTRA), the aid path's dead zones, PFD and pump current, refd's delay after
+   C_VCTL_EXTRA), the aid path's dead zones, PFD and pump current, each side's first
+   width, lost width and catch width (aid_w0_s, aid_wp_s, gate_w_s and the _dn_ names), refd's delay after
    ref_buf and the ring's start after ren measured in the transistor run itself. Not
    measured here and not read by this run: the precharge (the bench starts with
    CTRL.hold, so pen stays low; no prechg_v_* is written), the other bands and codes.
@@ -102,6 +103,12 @@ def parameter_set(stage, refd_delay, ring_start):
         p["dead_zone_s"] = float(aid["dz_up"])
         p["dead_zone_dn_s"] = float(aid["dz_dn"])
         p["aid_i_a"] = (float(aid["i_up"]) + float(aid["i_dn"])) / 2
+        # each side's first width, lost width and catch width (bench model's names,
+        # benches/model.py aid_width_parameters)
+        sides = aid["sides"]
+        for name, key in (("aid_w0", "w0"), ("aid_wp", "wp"), ("gate_w", "gw")):
+            p[f"{name}_s"] = float(sides["up"][key])
+            p[f"{name}_dn_s"] = float(sides["dn"][key])
         p["div_delay_s"] = float(stage["div_delay"])
         p["r1_ohm"] = float(filt["r1"])
         p["c1_f"] = float(filt["c1"]) + float(wires.get("n1", 0.0))

@@ -350,6 +350,7 @@ import re
 import subprocess
 import sys
 import time as clock
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -435,6 +436,33 @@ PAC_SEGMENTS = [(0, 15), (16, 31)]
 AID_OFFSETS = [0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 80e-12, 100e-12, 130e-12, 160e-12, 200e-12]
 AID_FINE_STEP = 1e-12
 AID_STEP = 1e-12
+# The hand-over gate's clock in the aid deck (aid_run): its ref_buf rises AID_GATE_LEAD
+# before each cycle's reference edge (the clear window, as at the top, where ref_buf leads
+# refd by 55 to 90 ps: here longer, so that the catcher is surely cleared) and falls
+# AID_GATE_FALL after it, past the latest aid pulse's end (upd ends at the div edge, at
+# most 200 ps of offset plus the divider's delay and the creator's first width after the
+# reference edge); pg is read AID_GATE_READ after the reference edge, with the latch
+# transparent, 100 ps before the next rise.
+AID_GATE_LEAD = 300e-12
+AID_GATE_FALL = 650e-12
+AID_GATE_READ = 1.2e-9
+# Each side's widths (aid_side). AID_Q_CLEAR: a cycle's aid charge from which a pulse
+# moves clear charge (the pulse stretcher's w_q, analog/pstretch.sp: below it the loop
+# moves by less than 19 kHz; the aid pump's leakage with aen high is 0.0001 to 0.005 fC
+# a cycle). AID_WP_SPAN: the onset line (the lost width) runs through the clear rows
+# within this of the narrowest. AID_W0_PAST: the first width from the offsets this far
+# or more past the dead zone, where the pulses grow as fast as the offset. AID_BRACKET:
+# the onset and catch brackets are refined to about this much pulse width, with at most
+# AID_REFINE_MOST offsets a bracket (AID_EDGE_MOST where it reaches down to the dead
+# zone's edge), none within AID_REFINE_NEAR of a row (their figure names take the offset
+# in tenths of a ps).
+AID_Q_CLEAR = 0.1e-15
+AID_WP_SPAN = 3e-12
+AID_W0_PAST = 20e-12
+AID_BRACKET = 1e-12
+AID_REFINE_MOST = 6
+AID_EDGE_MOST = 3
+AID_REFINE_NEAR = 0.15e-12
 
 
 class Bench:
@@ -1746,6 +1774,13 @@ def stage_div(bench, n=TOP_CHANNEL):
     return float(delays[0]), ratio
 
 
+# One row of the aid deck (aid_run): the measured offset (s), upd's and dnd's widths at
+# vdd/2 (s, 0 for no pulse), the charge into icp over the cycle (C), whether the hand-over
+# gate held (1: its pg low after the cycle; 0: high), and the start of the cycle's pulse
+# (upd's or dnd's rise) after the reference input's edge (s; nan for no pulse).
+AidRow = namedtuple("AidRow", "offset upd dnd q held start")
+
+
 def aid_run(bench, div_delay, offsets, name, currents=False):
     """One deck of the aid path, one nominal offset (s) a cycle of AID_PERIOD: rows.
 
@@ -1755,52 +1790,68 @@ def aid_run(bench, div_delay, offsets, name, currents=False):
     of a cycle is the ring edge that causes div minus refd: the div input's edge less
     div_delay, minus the reference input's edge, as measured (the 5 fF on div delays its
     edge by some ps against the nominal offset). The dead-zone creator takes vbn; the aid
-    pump drives icp held at ICP_LEVEL, aen high; upd and dnd also drive the hand-over
-    gate's inputs (a load here) and 3 fF each (the logic). Every block is cleared within
-    the cycle (the PFD resets once both edges are in). With currents, a second aid pump with upd
-    held high and a third with dnd held high give the pump's current.
-    Returns (rows, pfd_rows, nominal-to-measured rows, (i_up, i_dn) or None): rows
-    (measured offset, upd width, dnd width, charge into icp), pfd_rows (measured offset,
-    up2 width, dn2 width).
+    pump drives icp held at ICP_LEVEL, aen high. upd and dnd carry the top's loads
+    (analog/eclap.sp): the hand-over gate's inputs and a pulse stretcher each (pstretch,
+    its output into 5 fF, the logic's input). The gate has clocks of its own: its refd is
+    the PFD's reference input, its ref_buf a clock through two inverters (1 + 1 and 2 + 2
+    fins) that rises AID_GATE_LEAD before each cycle's reference edge (its clear window
+    then runs to that edge, as at the top) and falls AID_GATE_FALL after it, past the
+    latest aid pulse's end; the latch then follows the catcher, and pg, read
+    AID_GATE_READ after the reference edge, says whether the gate held (pg low: the main
+    pump's next pulse would be held off). Every block is cleared within the cycle (the
+    PFD resets once both edges are in; the gate's catcher in the next clear window).
+    With currents, a second aid pump with upd held high and a third with dnd held high
+    give the pump's current.
+    Returns (rows, pfd_rows, nominal-to-measured rows, (i_up, i_dn) or None): rows, one
+    AidRow a cycle (measured offset, upd width, dnd width, charge into icp, held, the
+    pulse's start after the reference edge), pfd_rows (measured offset, up2 width, dn2
+    width).
     """
     period = 1 / (TOP_CHANNEL * F_REF)
     # A first cycle before the measured ones, its reference and divider edges together
     # (offset 0, inside the dead zone), not measured: the aid PFD is released at the
     # first falling edge of its reference input after en (analog/pfd.sp; en is held high
     # here), so whether the PFD's release latch comes out of the supply's ramp released
-    # or not, the first measured cycle pairs its own edges, as every later one does.
-    ref_pts, div_pts = [(0.0, 0)], [(0.0, 0)]
+    # or not, the first measured cycle pairs its own edges, as every later one does; its
+    # clear window clears the gate's catcher, whatever state the ramp left it in.
+    ref_pts, div_pts, clk_pts = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)]
     t_first = 0.5e-9
     ref_pts += pulse_points(t_first, t_first + AID_PERIOD / 2)[1:]
     div_pts += pulse_points(t_first + div_delay, t_first + div_delay + period)[1:]
+    clk_pts += pulse_points(t_first - AID_GATE_LEAD, t_first + AID_GATE_FALL)[1:]
     t_start = t_first + AID_PERIOD
     for k, off in enumerate(offsets):
         t_ref = t_start + k * AID_PERIOD
         t_div = t_ref + off + div_delay
         ref_pts += pulse_points(t_ref, t_ref + AID_PERIOD / 2)[1:]
         div_pts += pulse_points(t_div, t_div + period)[1:]
+        clk_pts += pulse_points(t_ref - AID_GATE_LEAD, t_ref + AID_GATE_FALL)[1:]
     t_stop = t_start + len(offsets) * AID_PERIOD
     lines = [bench.head("Eclap model bench: aid path dead zone and pump", AID_OPTIONS).rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vdl vdl 0 pwl(0 0 100p {vdd})",
              bench.x("ib", "ibias", en="vdd", vbn="vbn", vbp="vbp", vdd="vdd", vss="0")]
     lines += driven("rq", "refq", ref_pts, "vdl", (2, 4))
     lines += driven("dq", "divq", div_pts, "vdl", (2, 4))
+    lines += driven("gq", "rbq", clk_pts, "vdl", (1, 2))
     lines.append("Cdivq divq 0 5f")
     nets = {"ref_buf": "refq", "div": "divq", "up2": "up2", "dn2": "dn2", "vdd": "vdl", "vss": "0"}
     for p in bench.cells.get("pfd", []):
         nets.setdefault(p, "vdl")   # an enable or reset port: the enabled state (aen high)
     lines += [bench.x("pf", "pfd", **nets),
               bench.x("dz", "dzc", up2="up2", dn2="dn2", vdz="vbn", upd="upd", dnd="dnd", vdd="vdl", vss="0"),
-              "Cupd upd 0 3f", "Cdnd dnd 0 3f",
+              # the top's loads on upd and dnd besides the pump and the gate: a pulse
+              # stretcher each (analog/eclap.sp's xpsu and xpsd), its output into 5 fF; on
+              # the ramped supply, so that the operating point (vdl at 0) finds their state
+              # loops at rest (docs/failures/pstretch-operating-point.md)
+              bench.x("psu", "pstretch", **{"in": "upd", "out": "upl", "vdd": "vdl", "vss": "0"}), "Cupl upl 0 5f",
+              bench.x("psd", "pstretch", **{"in": "dnd", "out": "dnl", "vdd": "vdl", "vss": "0"}), "Cdnl dnl 0 5f",
               bench.x("p2", "pump2", upd="upd", dnd="dnd", aen="vdd", icp="icp", vbn="vbn", vbp="vbp",
                       vdd="vdd", vss="0"),
-              f"Vicp icp 0 {ICP_LEVEL}"]
-    if "aidgate" in bench.cells:
-        # the hand-over gate on upd and dnd, as at the top: here a load only (its clocks on
-        # the reference input, its pg on nothing but its own wire load)
-        lines.append(bench.x("ag", "aidgate", upd="upd", dnd="dnd", aen="vdd", ref_buf="refq", refd="refq",
-                             pg="pgq", vdd="vdl", vss="0"))
-    cols = ["v(refq)", "v(divq)", "v(upd)", "v(dnd)", "v(up2)", "v(dn2)", "i(vicp)"]
+              f"Vicp icp 0 {ICP_LEVEL}",
+              # the hand-over gate as at the top, on its own clocks (above); pg on its own wire load
+              bench.x("ag", "aidgate", upd="upd", dnd="dnd", aen="vdd", ref_buf="rbq", refd="refq",
+                      pg="pgq", vdd="vdl", vss="0")]
+    cols = ["v(refq)", "v(divq)", "v(upd)", "v(dnd)", "v(up2)", "v(dn2)", "v(pgq)", "i(vicp)"]
     if currents:
         # the DC current: a second aid pump, upd high (source), then a third, dnd high (sink)
         lines += [bench.x("p2u", "pump2", upd="vdd", dnd="0", aen="vdd", icp="icu", vbn="vbn", vbp="vbp",
@@ -1819,12 +1870,16 @@ def aid_run(bench, div_delay, offsets, name, currents=False):
                                t0 + off + div_delay + 0.2e-9)
         measured = td - div_delay - tr
         span = (t0 - 0.35e-9, t0 + 0.9e-9)
-        widths = {}
+        widths, starts = {}, []
         for net in ("upd", "dnd", "up2", "dn2"):
             p = mm.pulse(time, data[f"v({net})"], bench.vdd, *span)
             widths[net] = 0.0 if p is None else p[1] - p[0]
+            if p is not None and net in ("upd", "dnd"):
+                starts.append(p[0] - tr)
         q = mm.charge(time, data["i(vicp)"], t0 - 0.35e-9, t0 - 0.35e-9 + AID_PERIOD)
-        rows.append((measured, widths["upd"], widths["dnd"], q))
+        held = mm.held(time, data["v(pgq)"], bench.vdd, t0 + AID_GATE_READ)
+        start = min(starts) if starts else float("nan")
+        rows.append(AidRow(measured, widths["upd"], widths["dnd"], q, held, start))
         pfd_rows.append((measured, widths["up2"], widths["dn2"]))
         placed.append((off, measured))
     amps = (float(data["i(vicu)"][0]), -float(data["i(vicd)"][0])) if currents else None
@@ -1883,41 +1938,193 @@ def beyond_offsets(rows, placed, side, step, need=2):
     return [side * (min(active) + j * step) - skew for j in range(1, need - len(active) + 1)]
 
 
-def stage_aid(bench, div_delay):
-    """Dead zone (up and down, s) and the aid pump's current (A) and charge slope.
+def side_rows(rows, side):
+    """The rows of one side (AidRow): offset >= 0 for the up side (+1), <= 0 for the down
+    side (-1), the offset 0 on both."""
+    return [r for r in rows if side * r[0] > -1e-15]
 
-    Two decks (aid_run): the coarse offsets AID_OFFSETS (+ and -) with the aid pump's
-    current, then the fine offsets AID_FINE_STEP apart inside each side's bracket
-    (fine_offsets), so that the dead zone, the offset at which upd (dnd) first passes,
-    is bracketed to AID_FINE_STEP; the rows of both decks make the figures. Both at
-    AID_STEP, the narrow pulses near the dead zone's edge (a few ps) needing finer steps
-    than the bench's STEP_WARM (at 3.93 ps the dead-zone creator's pulses near its edge
-    came out up to 5 ps narrower than at 0.5 ps, and the dead zone 3.5 ps wider: scratch
-    runs of the stage's own deck, tt, schematic).
+
+def side_done(row, side, q_clear=None):
+    """True where the row's pulse on `side` passed, moved a clear charge of the side's sign
+    and set the hand-over gate: the side's three edges (dead zone, lost width, catch
+    width) all lie below its offset."""
+    q_clear = AID_Q_CLEAR if q_clear is None else q_clear
+    col = 1 if side > 0 else 2
+    return row[col] > 0 and side * row[3] >= q_clear and row[4] == 1
+
+
+def fill_offsets(rows, placed, side, step=None, q_clear=None):
+    """Nominal offsets (s) `step` apart (AID_FINE_STEP) from the largest |offset| of one side
+    that passed nothing to the smallest that passed a pulse, moved a clear charge and set
+    the gate (side_done): they fill the dead zone's bracket, the aid pump's onset and the
+    gate's catch in one pass. rows (AidRow), placed: the coarse pass's (nominal, measured)
+    pairs (side_offsets: the skew); offsets already measured are not repeated (none
+    within half a step of a row of that side).
+    """
+    step = AID_FINE_STEP if step is None else step
+    name = "up" if side > 0 else "down"
+    skew, quiet, active = side_offsets(rows, placed, side)
+    if not quiet or not active:
+        raise mm.MeasurementError(f"aid path: the coarse offsets do not bracket the {name} side's dead zone")
+    done = [abs(r[0]) for r in rows if side * r[0] > 0 and side_done(r, side, q_clear)]
+    if not done:
+        raise mm.MeasurementError(f"aid path: no offset on the {name} side passed a pulse that moved "
+                                  f"{(AID_Q_CLEAR if q_clear is None else q_clear) * 1e15:.2f} fC and set the gate")
+    lo, hi = max(quiet), min(done)
+    if not lo < hi:
+        raise mm.MeasurementError("aid path: a pulse at a smaller offset than one without: not monotonic")
+    have = [abs(r[0]) for r in side_rows(rows, side)]
+    out, j = [], 1
+    while lo + j * step <= hi - step / 2:
+        x = lo + j * step
+        if all(abs(x - m) >= step / 2 for m in have):
+            out.append(side * x - skew)
+        j += 1
+    return out
+
+
+def refine_offsets(rows, placed, side, target=None, most=None, q_clear=None):
+    """Nominal offsets (s) inside the aid pump's onset bracket and the gate's catch bracket of
+    one side where they span more than `target` (AID_BRACKET) of pulse width.
+
+    Each bracket is a pair of rows with pulses on that side: the widest that moved less
+    than q_clear and the narrowest that moved more (onset), the widest that did not set the
+    gate and the narrowest that did (catch). Near the dead zone's edge the pulses grow 2 to
+    4 ps a ps of offset, so a 1 ps fill leaves brackets of 2 to 4 ps; the offsets added lie
+    evenly between the pair's offsets, enough (at most `most`, AID_REFINE_MOST) for gaps
+    of about `target`. Where no passing pulse lies below the bracket (every one moved clear
+    charge, or set the gate), its low end is the largest offset that passed nothing, and at
+    most AID_EDGE_MOST offsets go between the two (the creator's first pulses jump from
+    nothing to some ps: the gap may not close). No offset within AID_REFINE_NEAR of a row
+    or of another added one.
+    """
+    target = AID_BRACKET if target is None else target
+    most = AID_REFINE_MOST if most is None else most
+    q_clear = AID_Q_CLEAR if q_clear is None else q_clear
+    skew, _, _ = side_offsets(rows, placed, side)
+    col = 1 if side > 0 else 2
+    mine = side_rows(rows, side)
+    pulsed = [r for r in mine if r[col] > 0]
+    have = [abs(r[0]) for r in mine]
+    out = []
+    for good in (lambda r: side * r[3] >= q_clear, lambda r: r[4] == 1):
+        yes = [r for r in pulsed if good(r)]
+        no = [r for r in pulsed if not good(r)]
+        if not yes:
+            continue
+        b = min(yes, key=lambda r: r[col])
+        cap = most
+        if no:
+            a = max(no, key=lambda r: r[col])
+        else:
+            quiet = [r for r in mine if r[col] <= 0 and abs(r[0]) < abs(b[0])]
+            if not quiet:
+                continue
+            a = max(quiet, key=lambda r: abs(r[0]))
+            cap = min(most, AID_EDGE_MOST)
+        gap = b[col] - a[col]
+        if not gap > target:
+            continue
+        n = min(cap, int(math.ceil(gap / target - 1e-9)) - 1)
+        oa, ob = abs(a[0]), abs(b[0])
+        for j in range(1, n + 1):
+            x = oa + (ob - oa) * j / (n + 1)
+            if all(abs(x - m) >= AID_REFINE_NEAR for m in have + [abs(o + skew) for o in out]):
+                out.append(side * x - skew)
+    return out
+
+
+def aid_side(rows, side, zone):
+    """The aid path's widths on one side from the rows (AidRow) and its dead zone (s).
+
+    {"w0": the creator's first width (mm.aid_first_width over offsets AID_W0_PAST or more
+    past the dead zone), "w0_spread", "w0_rows", "wp": the aid pump's lost width
+    (mm.aid_lost_width: the onset line's zero, the rows moving AID_Q_CLEAR within
+    AID_WP_SPAN of the narrowest), "wp_lo", "wp_hi" (its bracket: widest pulse below
+    AID_Q_CLEAR, narrowest above), "wp_slope", "wp_rows", "wp_all_zero", "wp_far_zero",
+    "gw": the gate's catch width (mm.gate_catch_width), "gw_lo", "gw_hi", "runt_holds":
+    cycles with no pulse on that side at vdd/2 after which the gate held}. The rows that
+    bracket the catch width must have started after the reference edge (outside the
+    gate's clear window), else the bracket would measure the window, not the gate.
+    """
+    col = 1 if side > 0 else 2
+    mine = side_rows(rows, side)
+    offsets = [max(side * r[0], 0.0) for r in mine]
+    widths = [r[col] for r in mine]
+    w0, spread, count = mm.aid_first_width(offsets, widths, zone, AID_W0_PAST)
+    lost = mm.aid_lost_width(widths, [r[3] for r in mine], side, AID_Q_CLEAR, AID_WP_SPAN)
+    gw, lo, hi = mm.gate_catch_width(widths, [r[4] for r in mine])
+    for edge in (lo, hi):
+        for r in mine:
+            if edge > 0 and r[col] == edge and not r[5] > 0:
+                raise mm.MeasurementError(f"aid path: the gate's catch bracket lies on a pulse that started "
+                                          f"{r[5] * 1e12:+.2f} ps from the reference edge, inside the clear window")
+    runts = sum(1 for r in mine if r[col] <= 0 and r[4] == 1)
+    # where each edge lies in offset: the circuit's (the narrowest pulse that moved clear
+    # charge, the narrowest that set the gate) and the model's on these parameters (its
+    # pulses are aid_w0 + excess wide from the dead zone on)
+    at = {w: o for o, w in zip(offsets, widths) if w > 0}
+    return {"w0": w0, "w0_spread": spread, "w0_rows": count, "wp": lost["wp"], "wp_lo": lost["lo"],
+            "wp_hi": lost["hi"], "wp_slope": lost["slope"], "wp_rows": lost["rows"], "wp_all_zero": lost["all_zero"],
+            "wp_far_zero": lost["far_zero"], "gw": gw, "gw_lo": lo, "gw_hi": hi, "runt_holds": runts,
+            "wp_offset": at[lost["hi"]], "wp_model_offset": zone + max(lost["wp"] - w0, 0.0),
+            "gw_offset": at[hi], "gw_model_offset": zone + max(gw - w0, 0.0)}
+
+
+def check_aid_widths(sides):
+    """The per-side widths that the model's parameter file takes, each from 0 to 1 ns (the
+    model's check), or an error naming the one out of range."""
+    for name, side in sides.items():
+        for key in ("w0", "wp", "gw"):
+            v = side[key]
+            if not (isinstance(v, float) and math.isfinite(v) and 0 <= v < 1e-9):
+                raise mm.MeasurementError(f"aid path: the {name} side's {key} is {v!r} s, not a width from 0 to 1 ns")
+    return sides
+
+
+def stage_aid(bench, div_delay):
+    """Dead zone (up and down, s), the aid pump's current (A) and charge slope, and each
+    side's first width, lost width and catch width (aid_side).
+
+    Three decks (aid_run): the coarse offsets AID_OFFSETS (+ and -) with the aid pump's
+    current; the fill AID_FINE_STEP apart on each side from its largest quiet offset to
+    its first that passes, moves clear charge and sets the gate (fill_offsets), so that
+    the dead zone, the offset at which upd (dnd) first passes, is bracketed to
+    AID_FINE_STEP; then the offsets inside the onset and catch brackets that still span
+    more than AID_BRACKET of width (refine_offsets), none if none do. The rows of all
+    decks make the figures. All at AID_STEP, the narrow pulses near the dead zone's edge
+    (a few ps) needing finer steps than the bench's STEP_WARM (at 3.93 ps the dead-zone
+    creator's pulses near its edge came out up to 5 ps narrower than at 0.5 ps, and the
+    dead zone 3.5 ps wider: scratch runs of the stage's own deck, tt, schematic).
     """
     offsets = []
     for o in AID_OFFSETS:
         offsets += [o, -o] if o else [0.0]
     rows, pfd_rows, placed, amps = aid_run(bench, div_delay, offsets, "aid", currents=True)
-    fine = fine_offsets(rows, placed, 1) + fine_offsets(rows, placed, -1)
+    fine = fill_offsets(rows, placed, 1) + fill_offsets(rows, placed, -1)
     if fine:
         rows2, pfd2, _, _ = aid_run(bench, div_delay, fine, "aid_fine")
         rows, pfd_rows = rows + rows2, pfd_rows + pfd2
+    more = refine_offsets(rows, placed, 1) + refine_offsets(rows, placed, -1)
+    if more:
+        rows3, pfd3, _, _ = aid_run(bench, div_delay, more, "aid_refine")
+        rows, pfd_rows = rows + rows3, pfd_rows + pfd3
     rows = sorted(rows)
     pfd_rows = sorted(pfd_rows)
-    up_rows = [(o, wu) for o, wu, wd, q in rows if o > -1e-12]
-    dn_rows = [(-o, wd) for o, wu, wd, q in rows if o < 1e-12]
-    wrong = [(o, wu, wd) for o, wu, wd, q in rows if (o > 0 and wd > 0) or (o < 0 and wu > 0)]
+    up_rows = [(r[0], r[1]) for r in rows if r[0] > -1e-12]
+    dn_rows = [(-r[0], r[2]) for r in rows if r[0] < 1e-12]
+    wrong = [r[:3] for r in rows if (r[0] > 0 and r[2] > 0) or (r[0] < 0 and r[1] > 0)]
     if wrong:
         o, wu, wd = wrong[0]
         raise mm.MeasurementError(f"aid path: at an offset of {o * 1e12:+.1f} ps the wrong side pulsed "
                                   f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
     dz_up = mm.dead_zone([max(r[0], 0.0) for r in up_rows], [r[1] for r in up_rows])
     dz_dn = mm.dead_zone([max(r[0], 0.0) for r in dn_rows], [r[1] for r in dn_rows])
+    sides = check_aid_widths({"up": aid_side(rows, 1, dz_up), "dn": aid_side(rows, -1, dz_dn)})
     i_up, i_dn = amps
     # charge slope past the dead zone: the two largest offsets on each side
-    far_up = sorted([(o, q) for o, wu, wd, q in rows if o > 0])[-2:]
-    far_dn = sorted([(o, q) for o, wu, wd, q in rows if o < 0])[:2]
+    far_up = sorted([(r[0], r[3]) for r in rows if r[0] > 0])[-2:]
+    far_dn = sorted([(r[0], r[3]) for r in rows if r[0] < 0])[:2]
     slope_up, _ = mm.line_fit([r[0] for r in far_up], [r[1] for r in far_up])
     slope_dn, _ = mm.line_fit([r[0] for r in far_dn], [r[1] for r in far_dn])
     # the PFD's own reset width and balance point: its pulses at the four offsets nearest 0
@@ -1931,7 +2138,8 @@ def stage_aid(bench, div_delay):
     zero = min(near, key=lambda r: abs(r[0]))
     pfd_rst = min(zero[1], zero[2])
     return {"dz_up": dz_up, "dz_dn": dz_dn, "i_up": i_up, "i_dn": i_dn, "slope_up": slope_up,
-            "slope_dn": slope_dn, "rows": rows, "pfd_offset": pfd_offset, "pfd_rst": pfd_rst}
+            "slope_dn": slope_dn, "rows": rows, "pfd_offset": pfd_offset, "pfd_rst": pfd_rst, "sides": sides,
+            "decks": 1 + bool(fine) + bool(more), "cycles": len(rows)}
 
 
 # ---------------------------------------------------------------- derived: G_t by code
@@ -2042,6 +2250,7 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
     p["dead_zone_s"] = aid["dz_up"]
     p["dead_zone_dn_s"] = aid["dz_dn"]
     p["aid_i_a"] = (aid["i_up"] + aid["i_dn"]) / 2
+    p.update(aid_width_parameters(aid["sides"]))
     for code, level in enumerate(prechg):
         p[f"prechg_v_{code}"] = level
     p["div_delay_s"] = div_delay
@@ -2078,6 +2287,45 @@ def parameters(curves, timing, capture, chain, table, filt, prechg, div_delay, a
         if "ring_start" in c:
             p[f"ring_start_s_ch{n}"] = c["ring_start"]
     return p
+
+
+def aid_width_parameters(sides):
+    """The model's names for each side's widths (aid_side): the creator's first width
+    (aid_w0_s up, aid_w0_dn_s down), the aid pump's lost width (aid_wp_s, aid_wp_dn_s)
+    and the hand-over gate's catch width (gate_w_s, gate_w_dn_s), in s."""
+    up, dn = sides["up"], sides["dn"]
+    return {"aid_w0_s": up["w0"], "aid_w0_dn_s": dn["w0"], "aid_wp_s": up["wp"], "aid_wp_dn_s": dn["wp"],
+            "gate_w_s": up["gw"], "gate_w_dn_s": dn["gw"]}
+
+
+def aid_width_figures(sides):
+    """{figure name: value} of each side's widths and their brackets, in ps (and counts)."""
+    out = {}
+    for name in ("up", "dn"):
+        d = sides[name]
+        out.update({f"aid_w0_{name}_ps": d["w0"] * 1e12, f"aid_w0_{name}_spread_ps": d["w0_spread"] * 1e12,
+                    f"aid_w0_{name}_rows": d["w0_rows"],
+                    f"aid_wp_{name}_ps": d["wp"] * 1e12, f"aid_wp_{name}_below_ps": d["wp_lo"] * 1e12,
+                    f"aid_wp_{name}_above_ps": d["wp_hi"] * 1e12,
+                    f"aid_wp_{name}_bracket_ps": (d["wp_hi"] - d["wp_lo"]) * 1e12,
+                    f"aid_wp_{name}_slope_ua": d["wp_slope"] * 1e6, f"aid_wp_{name}_rows": d["wp_rows"],
+                    f"gate_w_{name}_ps": d["gw"] * 1e12, f"gate_w_{name}_below_ps": d["gw_lo"] * 1e12,
+                    f"gate_w_{name}_above_ps": d["gw_hi"] * 1e12,
+                    f"gate_w_{name}_bracket_ps": (d["gw_hi"] - d["gw_lo"]) * 1e12,
+                    f"gate_runt_holds_{name}_n": d["runt_holds"],
+                    # the offsets (magnitudes) of the first clear charge and the first hold:
+                    # the circuit's rows, and the model's on these parameters
+                    f"aid_onset_{name}_ps": d["wp_offset"] * 1e12,
+                    f"aid_onset_model_{name}_ps": d["wp_model_offset"] * 1e12,
+                    f"gate_onset_{name}_ps": d["gw_offset"] * 1e12,
+                    f"gate_onset_model_{name}_ps": d["gw_model_offset"] * 1e12})
+        # the line of charge against width through every clear row, and through those wider
+        # than 40 ps: where each meets zero (beside the onset line's aid_wp)
+        if d["wp_all_zero"] is not None:
+            out[f"aid_q_zero_all_{name}_ps"] = d["wp_all_zero"] * 1e12
+        if d["wp_far_zero"] is not None:
+            out[f"aid_q_zero_far_{name}_ps"] = d["wp_far_zero"] * 1e12
+    return out
 
 
 def write_parameter_file(path, params):
@@ -2128,15 +2376,20 @@ def report(params, chain, measured, table, aid, timing, capture_runs, bench, q_c
     spice.print_figure("rst_pac_rise_ps", timing["rst"][0] * 1e12)
     spice.print_figure("rst_pac_fall_ps", timing["rst"][1] * 1e12)
     spice.print_figure("td_ratio", params["td_s"] / T_REF)
-    for off, wu, wd, q in aid["rows"]:
-        # the offset in tenths of a ps: p16_3 is +16.3 ps (the fine offsets lie 1 ps apart)
+    for off, wu, wd, q, held, start in aid["rows"]:
+        # the offset in tenths of a ps: p16_3 is +16.3 ps (the fine offsets lie 1 ps apart,
+        # the refined ones at least AID_REFINE_NEAR from any other)
         tenths = round(abs(off) * 1e13)
         tag = f"{'p' if off >= 0 else 'm'}{tenths // 10}_{tenths % 10}"
         spice.print_figure(f"aid_upd_ps_{tag}", wu * 1e12)
         spice.print_figure(f"aid_dnd_ps_{tag}", wd * 1e12)
         spice.print_figure(f"aid_q_fc_{tag}", q * 1e15)
+        spice.print_figure(f"aid_held_{tag}", held)
     spice.print_figure("dead_zone_up_ps", aid["dz_up"] * 1e12)
     spice.print_figure("dead_zone_dn_ps", aid["dz_dn"] * 1e12)
+    for name, value in aid_width_figures(aid["sides"]).items():
+        spice.print_figure(name, value)
+    spice.print_figure("aid_cycles", aid["cycles"])
     # the aid loop must fall silent inside the main path's capture on both sides
     early, late = mm.capture_margins(params["capture_early_s"], params["capture_late_s"], aid["dz_up"], aid["dz_dn"])
     spice.print_figure("dead_zone_margin_early_ps", early * 1e12)

@@ -66,6 +66,17 @@ def value_at(time, values, t):
     return float(np.interp(t, time, values))
 
 
+def held(time, volts, vdd, t):
+    """1 if the hand-over gate's pg is low at t (the gate held: the main pump's next pulse
+    off), 0 if high; a level between 30 and 70 % of vdd (a latch not settled) is an error."""
+    v = value_at(time, volts, t)
+    if v < 0.3 * vdd:
+        return 1
+    if v > 0.7 * vdd:
+        return 0
+    raise MeasurementError(f"pg is at {v:.3f} V at {t:.4g} s, neither low nor high (vdd {vdd:.3f} V)")
+
+
 def charge(time, current, t_from, t_to):
     """Integral of current from t_from to t_to (trapezoids on the samples, the ends interpolated)."""
     time, current = _arrays(time, current)
@@ -221,6 +232,128 @@ def dead_zone(offsets, widths):
     zone = o[a] - w[a] / slope
     low = o[first - 1]
     return float(min(max(zone, low), o[a]))
+
+
+def _side_arrays(what, *columns):
+    """The columns as equal one-dimensional float arrays of finite values, or an error."""
+    arrays = [np.asarray(c, float) for c in columns]
+    if any(a.ndim != 1 or a.shape != arrays[0].shape for a in arrays):
+        raise MeasurementError(f"{what}: the columns are not equal one-dimensional lists")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasurementError(f"{what}: a value that is not finite")
+    return arrays
+
+
+def aid_first_width(offsets, widths, zone, past):
+    """The dead-zone creator's first width on one side (s): each pulse's width less the
+    offset's excess over the dead zone, averaged over the offsets `past` or more beyond it.
+
+    offsets: magnitudes (s) on that side; widths: the output's width at each (s, 0 for no
+    pulse); zone: that side's dead zone (dead_zone), past: s. Well past the edge the
+    circuit's pulses grow as fast as the offset and are some ps wider than its excess
+    (the lag path's delay and the gates' own edges, analog/dzc.sp), so that width less
+    excess is about constant there; the model's creator takes it as aid_w0.
+    Returns (mean, spread: largest less smallest of them, count). At least two offsets
+    must lie that far past the edge, each with a pulse wider than zero.
+    """
+    o, w = _side_arrays("first width", offsets, widths)
+    if not (math.isfinite(zone) and zone > 0 and past >= 0):
+        raise MeasurementError(f"first width: the dead zone {zone} must be positive and past {past} not negative")
+    if np.any(o < 0) or np.any(w < 0):
+        raise MeasurementError("first width: offsets and widths must be magnitudes")
+    far = o - zone >= past
+    if np.count_nonzero(far) < 2:
+        raise MeasurementError(f"first width: {np.count_nonzero(far)} offsets lie {past * 1e12:.1f} ps or more past "
+                               f"the dead zone ({zone * 1e12:.2f} ps), two needed")
+    if np.any(w[far] <= 0):
+        raise MeasurementError("first width: an offset well past the dead zone passed no pulse")
+    each = w[far] - (o[far] - zone)
+    return float(np.mean(each)), float(np.ptp(each)), int(each.size)
+
+
+def aid_lost_width(widths, charges, sign, q_clear, span):
+    """The aid pump's lost width on one side (s): where the line of charge against pulse width
+    through the rows that move a clear charge, near the charge's onset, meets zero.
+
+    widths: that side's pulse widths (s, 0 for no pulse); charges: each cycle's charge into
+    icp (C, + sourcing); sign: +1 for the up side (upd sources), -1 for the down side;
+    q_clear: the charge (C, in the side's sense) from which a row moves clear charge;
+    span: the line takes the clear rows from the narrowest one to `span` wider. A clear
+    charge of the other sign (a swapped side or sign) is an error. The circuit moves
+    nothing below some width (its switch does not turn on), then its charge rises
+    faster than its current times the width and joins that line further out: the line
+    near the onset says where the charge starts (the model's aid_wp), the rows far out
+    say how it goes on (far_zero, below).
+    Returns {"wp": zero of the onset line, "slope": its slope (C/s), "rows": its count,
+    "lo": the widest pulse below q_clear (0 if none), "hi": the narrowest clear one,
+    "all_zero": the zero of the line through every clear row, "far_zero": through the
+    clear rows wider than 40 ps (None if fewer than two)}.
+    """
+    w, q = _side_arrays("lost width", widths, charges)
+    if sign not in (1, -1) or not (q_clear > 0 and span > 0):
+        raise MeasurementError(f"lost width: sign {sign} must be +1 or -1, q_clear and span positive")
+    if np.any(w < 0):
+        raise MeasurementError("lost width: a negative pulse width")
+    q = sign * q
+    wrong = (q <= -q_clear)
+    if np.any(wrong):
+        raise MeasurementError(f"lost width: {np.count_nonzero(wrong)} rows moved a clear charge of the other "
+                               f"side's sign (the widest {w[wrong].max() * 1e12:.2f} ps): a swapped side or sign")
+    if np.any((w <= 0) & (q >= q_clear)):
+        raise MeasurementError("lost width: a cycle with no pulse moved a clear charge")
+    clear = (w > 0) & (q >= q_clear)
+    if np.count_nonzero(clear) < 2:
+        raise MeasurementError(f"lost width: {np.count_nonzero(clear)} rows move {q_clear * 1e15:.2f} fC or more, "
+                               "two needed")
+    faint = (w > 0) & ~clear
+    hi = float(w[clear].min())
+    lo = float(w[faint].max()) if np.any(faint) else 0.0
+    if not lo < hi:
+        raise MeasurementError(f"lost width: a {lo * 1e12:.2f} ps pulse moved less than a narrower one that moved "
+                               f"{q_clear * 1e15:.2f} fC: the charge does not grow with the width")
+    near = clear & (w <= hi + span)
+    if np.count_nonzero(near) < 2:
+        raise MeasurementError(f"lost width: one clear row within {span * 1e12:.1f} ps of the narrowest, two needed")
+    slope, icpt = line_fit(w[near], q[near])
+    if not slope > 0:
+        raise MeasurementError("lost width: the charge does not rise with the width near its onset")
+    a_all, b_all = line_fit(w[clear], q[clear])
+    wide = clear & (w > 40e-12)
+    far_zero = None
+    if np.count_nonzero(wide) >= 2 and np.ptp(w[wide]) > 0:
+        a_far, b_far = line_fit(w[wide], q[wide])
+        far_zero = -b_far / a_far if a_far > 0 else None
+    return {"wp": -icpt / slope, "slope": slope, "rows": int(np.count_nonzero(near)), "lo": lo, "hi": hi,
+            "all_zero": -b_all / a_all if a_all > 0 else None, "far_zero": far_zero}
+
+
+def gate_catch_width(widths, held):
+    """The hand-over gate's catch width on one side (s): midway between the widest pulse
+    that did not set it and the narrowest that did.
+
+    widths: that side's pulse widths (s, 0 for no pulse); held: 1 where the gate held
+    after the cycle, 0 where it did not. Only rows with a pulse count (a hold with no
+    pulse at vdd/2, a runt caught, is for the caller to count). Returns (catch width,
+    widest not held (0 if every pulse held), narrowest held). No pulse held, a held
+    value other than 0 or 1, or a pulse not held that is wider than one held (not
+    monotonic) is an error.
+    """
+    w, h = _side_arrays("catch width", widths, held)
+    if np.any(w < 0):
+        raise MeasurementError("catch width: a negative pulse width")
+    if not np.all((h == 0) | (h == 1)):
+        raise MeasurementError("catch width: held must be 0 or 1 in every row")
+    pulsed = w > 0
+    caught = pulsed & (h == 1)
+    missed = pulsed & (h == 0)
+    if not np.any(caught):
+        raise MeasurementError("catch width: the gate held after no pulse: its catch width is beyond the sweep")
+    hi = float(w[caught].min())
+    lo = float(w[missed].max()) if np.any(missed) else 0.0
+    if not lo < hi:
+        raise MeasurementError(f"catch width: a {lo * 1e12:.2f} ps pulse did not set the gate, a narrower "
+                               f"{hi * 1e12:.2f} ps one did: not monotonic")
+    return (lo + hi) / 2, lo, hi
 
 
 def capture_margins(capture_early, capture_late, dz_up, dz_dn):

@@ -29,13 +29,36 @@
 //   d_dn = dead_zone_dn_s + pfd_offset_s, and the model passes upd for o > dead_zone_s
 //   and dnd for o < -dead_zone_dn_s. pfd_rst_s does not enter the creator (the
 //   exclusive part ends at the lagging edge, before the reset).
-// Aid pump: sources aid_i_a into icp while upd is high, sinks it while dnd is high (no
-//   net current with both), only while aen is high. Its charge up to any time: q_acc +
-//   run_i x (t - t_on), published as (q_acc, run_i, t_on).
+// The creator's first width aid_w0_s (up) and aid_w0_dn_s (down, default aid_w0_s;
+//   both default 0): in the circuit each side's exclusive part takes the lagging input
+//   through its lag path (dzc.sp: three inverters into the exclusive NAND), so it ends
+//   L_g after the lagging edge, and a pulse that passes reaches vdd/2 only some ps wide
+//   (its gates' own edges): past the edge upd and dnd are some 5 to 14 ps wider than the
+//   offset's excess (docs/failures/model-aid-creator-width.md). The model keeps the
+//   pass rule above (the output rises d_up after ue if ue is still high: the dead zone,
+//   where pulses first pass, does not move) and ends the output aid_w0 after the lagging
+//   edge (upd: dn2's rise; dnd: up2's), or at once if the PFD's reset comes first (up2
+//   and dn2 low: the exclusive NAND's input, as in the circuit). So a passing pulse is
+//   aid_w0 + (|o| - dead zone) wide, ending aid_w0 after the lagging edge; with
+//   aid_w0 = 0 it falls with ue, as before the parameter. Bench model measures aid_w0
+//   a side as the mean of the width less the excess over the rows 20 ps or more past
+//   the dead zone (benches/model.py, stage_aid).
+// Aid pump: sources aid_i_a into icp while its up switch is on, sinks it while its down
+//   switch is on (no net current with both), only while aen is high. The up switch
+//   goes on aid_wp_s after upd's rise if upd is still high, and off at upd's fall; the
+//   down switch alike on dnd with aid_wp_dn_s (default aid_wp_s; both default 0: the
+//   switch follows its input). So a pulse w wide moves aid_i_a x max(0, w - aid_wp):
+//   in the circuit (pump2.sp) the switch drive does not turn the 12-fin switch on for
+//   pulses narrower than about 11 to 18 ps, and a wider one moves about I2 x (w - w_p).
+//   Bench model measures aid_wp a side as the zero of the line of charge against width
+//   through the rows that move a clear charge (benches/model.py, stage_aid). An aen
+//   rise while a pulse is high counts from the pulse's rise, not from aen's. Its charge
+//   up to any time: q_acc + run_i x (t - t_on), published as (q_acc, run_i, t_on).
 // Assertion both_sides: upd rising while dnd is high, or dnd while upd is (a correct
 //   creator never makes both; tests/faults/ holds a planted bug that does).
 //   eclap_model_pkg's check() refuses a creator delay d_up or d_dn not above zero
-//   (param: a dead zone that does not hold the balance point).
+//   (param: a dead zone that does not hold the balance point), and a negative aid_w0_s,
+//   aid_w0_dn_s, aid_wp_s or aid_wp_dn_s.
 `timescale 1ps/1fs
 module aid_model
   import eclap_model_pkg::*;
@@ -52,8 +75,9 @@ module aid_model
   output real  run_i,   // C/ps flowing into icp since t_on (+ source, - sink, 0 off)
   output real  t_on
 );
-  int gen_pfd = 0, gen_ref = 0, gen_ue = 0, gen_de = 0;
+  int gen_pfd = 0, gen_ref = 0, gen_ue = 0, gen_de = 0, gen_su = 0, gen_sd = 0;
   logic ue, de;
+  bit up_on = 0, dn_on = 0;   // the aid pump's switches (on aid_wp after their input's rise)
   bit released = 0;     // den has seen a falling edge of refd (pfd.sp's release)
 
   initial begin
@@ -67,6 +91,20 @@ module aid_model
   endfunction
   function automatic real d_dn();
     return opt("dead_zone_dn_s", need("dead_zone_s")) * 1e12 + opt("pfd_offset_s", PFD_OFFSET_DEFAULT_S) * 1e12;
+  endfunction
+  // the creator's first width (ps): its output ends this long after the lagging edge
+  function automatic real w0_up();
+    return opt("aid_w0_s", 0.0) * 1e12;
+  endfunction
+  function automatic real w0_dn();
+    return opt("aid_w0_dn_s", opt("aid_w0_s", 0.0)) * 1e12;
+  endfunction
+  // the aid pump's lost width (ps): its switch goes on this long after its input's rise
+  function automatic real wp_up();
+    return opt("aid_wp_s", 0.0) * 1e12;
+  endfunction
+  function automatic real wp_dn();
+    return opt("aid_wp_dn_s", opt("aid_wp_s", 0.0)) * 1e12;
   endfunction
 
   // ---- PFD
@@ -142,8 +180,10 @@ module aid_model
   // Nua*) and down side (Ndl*, Nde*, Nda*) each take up2 and dn2 themselves:
   //   up:   ue = up2 AND NOT dn2,   upd = ue AND (ue delayed by d_up)
   //   down: de = dn2 AND NOT up2,   dnd = de AND (de delayed by d_dn)
-  // Nothing joins the two sides, so a wrong side can raise its output while the other's
-  // is high; both_sides watches for it at every rise of upd or dnd.
+  // with the output's end moved aid_w0 past the lagging edge (the lag path; header), cut
+  // at once by the PFD's reset. Nothing joins the two sides, so a wrong side can raise
+  // its output while the other's is high; both_sides watches for it at every rise of
+  // upd or dnd.
   task automatic creator();
     up_side();
     dn_side();
@@ -159,8 +199,12 @@ module aid_model
     end else if (!ue_n && ue) begin
       ue = 1'b0;
       gen_ue++;
-      set_upd(1'b0);
+      // the lagging edge (dn2 with up2 still high): upd ends aid_w0 later
+      if (up2 && w0_up() > 0.0) lag_up(gen_ue);
+      else set_upd(1'b0);
     end
+    // the PFD's reset (up2 low) ends upd at once
+    if (!up2 && upd) set_upd(1'b0);
   endtask
 
   task automatic dn_side();
@@ -173,8 +217,29 @@ module aid_model
     end else if (!de_n && de) begin
       de = 1'b0;
       gen_de++;
-      set_dnd(1'b0);
+      if (dn2 && w0_dn() > 0.0) lag_dn(gen_de);
+      else set_dnd(1'b0);
     end
+    if (!dn2 && dnd) set_dnd(1'b0);
+  endtask
+
+  // an output's end aid_w0 after the lagging edge, unless a new exclusive part began
+  task automatic lag_up(input int g);
+    fork
+      begin
+        #(w0_up());
+        if (g == gen_ue && upd) set_upd(1'b0);
+      end
+    join_none
+  endtask
+
+  task automatic lag_dn(input int g);
+    fork
+      begin
+        #(w0_dn());
+        if (g == gen_de && dnd) set_dnd(1'b0);
+      end
+    join_none
   endtask
 
   // each output rises once its exclusive part has been high for its delay
@@ -198,26 +263,63 @@ module aid_model
 
   task automatic set_upd(input logic v);
     if (v && !upd && dnd) fail("both_sides", "upd rose while dnd was high");
-    upd = v;
+    if (v != upd) begin
+      upd = v;
+      gen_su++;
+      if (!v) up_on = 1'b0;
+      else if (wp_up() <= 0.0) up_on = 1'b1;
+      else switch_up(gen_su);
+    end
     pump();
   endtask
 
   task automatic set_dnd(input logic v);
     if (v && !dnd && upd) fail("both_sides", "dnd rose while upd was high");
-    dnd = v;
+    if (v != dnd) begin
+      dnd = v;
+      gen_sd++;
+      if (!v) dn_on = 1'b0;
+      else if (wp_dn() <= 0.0) dn_on = 1'b1;
+      else switch_dn(gen_sd);
+    end
     pump();
   endtask
 
-  // ---- aid pump (analog/pump2.sp): its up switch sources aid_i_a while upd is high, its
-  // down switch sinks it while dnd is high (both at once: no net current), while aen is
-  // high; bring the charge up to now, then take the new current
+  // a switch goes on aid_wp after its input's rise, if the input is still high
+  task automatic switch_up(input int g);
+    fork
+      begin
+        #(wp_up());
+        if (g == gen_su && upd) begin
+          up_on = 1'b1;
+          pump();
+        end
+      end
+    join_none
+  endtask
+
+  task automatic switch_dn(input int g);
+    fork
+      begin
+        #(wp_dn());
+        if (g == gen_sd && dnd) begin
+          dn_on = 1'b1;
+          pump();
+        end
+      end
+    join_none
+  endtask
+
+  // ---- aid pump (analog/pump2.sp): its up switch sources aid_i_a while on, its down
+  // switch sinks it while on (both at once: no net current), while aen is high; bring
+  // the charge up to now, then take the new current
   task automatic pump();
     real now;
     now = $realtime;
     q_acc = q_acc + run_i * (now - t_on);
     t_on = now;
     if (!aen) run_i = 0.0;
-    else      run_i = ((upd ? 1.0 : 0.0) - (dnd ? 1.0 : 0.0)) * need("aid_i_a") * 1e-12;
+    else      run_i = ((up_on ? 1.0 : 0.0) - (dn_on ? 1.0 : 0.0)) * need("aid_i_a") * 1e-12;
   endtask
 
   always @(aen) pump();

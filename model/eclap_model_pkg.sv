@@ -93,7 +93,16 @@ package eclap_model_pkg;
                         "q_sat_c", "capture_early_s", "capture_late_s",
                         "ring_band_only", "gt_code_only", "qmain_code", "qmain_points",
                         "q_sat_dn_c", "lock_offset_s", "gt_scale", "q_stopped_c",
-                        "q_stopped_code"};
+                        "q_stopped_code", "aid_w0_s", "aid_w0_dn_s", "aid_wp_s", "aid_wp_dn_s",
+                        "gate_w_s", "gate_w_dn_s"};
+  endfunction
+
+  // widths that may be zero (their default, today's behaviour) but not negative, and
+  // below 1 ns (a value in ps written as seconds is refused): the creator's first width,
+  // the aid pump's lost width, the hand-over gate's catch width (aid_model.sv,
+  // aidgate_model.sv)
+  function automatic bit width_name(input string name);
+    return name inside {"aid_w0_s", "aid_w0_dn_s", "aid_wp_s", "aid_wp_dn_s", "gate_w_s", "gate_w_dn_s"};
   endfunction
 
   // names whose value may be zero or negative (every other value must be positive)
@@ -410,7 +419,10 @@ package eclap_model_pkg;
       end
       if (!(par["vctl_min_v"] < par["vctl_max_v"])) fail("param", "vctl_min_v >= vctl_max_v");
       foreach (par[name])
-        if (!signed_ok(name) && par[name] <= 0.0) fail("param", {name, " must be positive"});
+        if (width_name(name)) begin
+          if (!(par[name] >= 0.0 && par[name] < 1e-9))
+            fail("param", $sformatf("%s = %g s: a width from 0 to 1 ns", name, par[name]));
+        end else if (!signed_ok(name) && par[name] <= 0.0) fail("param", {name, " must be positive"});
       foreach (par[name])
         if (name.len() >= 15 && name.substr(0, 14) == "capture_early_s" && par[name] >= 0.0)
           fail("param", {name, " must be negative (before refd)"});

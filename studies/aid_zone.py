@@ -10,8 +10,9 @@ estimated wire loads, 0.15 fF a local net; the cells read from analog/ as they s
          the line of the width difference up - dn against the offset, and its zero,
          the estimate of the lock point (the main path's own offsets left out).
   model  bench model's aid deck (model_bench.aid_run: the aid PFD, the dead-zone
-         creator, the aid pump into icp held at 0.35 V, the hand-over gate's load; the
-         PFD's inputs driven through inverters) at the divider's delay that
+         creator, the aid pump into icp held at 0.35 V, the hand-over gate on its own
+         clocks and the two pulse stretchers on upd and dnd; the PFD's inputs driven
+         through inverters) at the divider's delay that
          model_bench.stage_div measures at N (or --div-delay): coarse offsets, then a
          fill at --fill ps inside each side's bracket. Prints every cycle (offset, upd,
          dnd, aid pump charge), each side's edge (model_measure.dead_zone), the PFD's
@@ -184,30 +185,12 @@ def edges(rows, pfd_rows=None):
     return tuple(out)
 
 
-TOP_LOADS = ("xpsu upd upl vdl 0 pstretch\nCupl upl 0 5f\nxpsd dnd dnl vdl 0 pstretch\nCdnl dnl 0 5f")
-
-
-def top_loads(bench):
-    """From now on the aid decks load upd and dnd as the top does (a pulse stretcher each, its
-    output into 5 fF) in place of aid_run's 3 fF each (the logic's input before the stretchers)."""
-    run = bench.run
-
-    def patched(name, text, columns, t_end=None, op_stepping=True):
-        if name.startswith("aid"):
-            old = "Cupd upd 0 3f\nCdnd dnd 0 3f"
-            if old not in text:
-                raise StudyError("aid_run's deck no longer loads upd and dnd with 3 fF as this study expects")
-            text = text.replace(old, TOP_LOADS)
-        return run(name, text, columns, t_end, op_stepping)
-    bench.run = patched
-
-
 def bench_aid(bench, n):
     """Bench model's own aid stage (model_bench.stage_div, then model_bench.stage_aid), its figures."""
     div_delay, ratio = model_bench.stage_div(bench, n)
     print(f"div: N = {n}: delay {div_delay * 1e12:.2f} ps (stage_div), ratio {ratio}", flush=True)
     aid = model_bench.stage_aid(bench, div_delay)
-    for o, wu, wd, q in aid["rows"]:
+    for o, wu, wd, q, *_ in aid["rows"]:
         print(f"row: {o * 1e12:+8.2f} ps  upd {wu * 1e12:7.2f}  dnd {wd * 1e12:7.2f} ps  q {q * 1e15:+8.4f} fC", flush=True)
     print(f"bench aid: dead_zone_up {aid['dz_up'] * 1e12:.2f} ps, dead_zone_dn {aid['dz_dn'] * 1e12:.2f} ps, "
           f"pfd_offset {aid['pfd_offset'] * 1e12:+.2f} ps, pfd_rst {aid['pfd_rst'] * 1e12:.2f} ps, "
@@ -392,7 +375,8 @@ def main(argv=None):
     p.add_argument("--cells", help="a folder of CELL.sp files that stand in for analog/'s")
     p.add_argument("--probe-from", help="ring: a folder whose ring_probe.txt (same corner, N, band, vctl) "
                    "stands in for the probe run")
-    p.add_argument("--top-loads", action="store_true", help="model: upd and dnd loaded as at the top")
+    p.add_argument("--top-loads", action="store_true",
+                   help="(obsolete: model_bench.aid_run's deck has the top's loads on upd and dnd itself)")
     a = p.parse_args(argv)
     folder = Path(a.out or ROOT / "build" / "aid_zone" / f"{a.corner}_{a.step}_{a.n}").resolve()
     bench = setup(a.corner, folder, a.cells)
@@ -405,7 +389,7 @@ def main(argv=None):
         bench_aid(bench, a.n)
     elif a.step == "model":
         if a.top_loads:
-            top_loads(bench)
+            print("--top-loads: aid_run's deck already loads upd and dnd as the top does", flush=True)
         model(bench, a.n, div_delay, offsets, a.fill)
     else:
         ring_step(bench, a.n, a.band, a.vctl, offsets, a.probe_from)

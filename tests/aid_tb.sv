@@ -5,9 +5,9 @@
 // +no_release (den rises 500 ps before the first row's refd edge, as on that cycle's
 // ref_buf edge; without it a reference cycle with no div edge comes first, whose refd
 // fall releases the PFD: analog/pfd.sp).
-// Output: "ROW o up2_ps dn2_ps upd_ps dnd_ps both" a cycle (widths of the cycle's
-// pulses, summed; both = 1 if upd and dnd were ever high at once), then
-// "END assertions = N".
+// Output: "ROW o up2_ps dn2_ps upd_ps dnd_ps both q_fc" a cycle (widths of the cycle's
+// pulses, summed; both = 1 if upd and dnd were ever high at once; q_fc the aid pump's
+// charge into icp over the cycle, fC, aen high throughout), then "END assertions = N".
 `timescale 1ps/1fs
 module aid_tb;
   import eclap_model_pkg::*;
@@ -35,7 +35,7 @@ module aid_tb;
   initial begin
     string pfile, ofile, line;
     int fd, errs;
-    real offs[$], o, t0, ring;
+    real offs[$], o, t0, ring, q0;
     bit dbl, no_rel;
     if (!$value$plusargs("params=%s", pfile)) pfile = "";
     if (!$value$plusargs("offsets=%s", ofile)) ofile = "";
@@ -65,6 +65,7 @@ module aid_tb;
     end
     foreach (offs[k]) begin
       w_up2 = 0; w_dn2 = 0; w_upd = 0; w_dnd = 0; both = 0;
+      q0 = q_acc + run_i * ($realtime - t_on);
       t0 = $realtime + 500.0;
       fork
         begin
@@ -81,7 +82,8 @@ module aid_tb;
         end
       join
       #(CYCLE_PS - 500.0 - CYCLE_PS / 2);
-      $display("ROW %.3f %.3f %.3f %.3f %.3f %0d", offs[k], w_up2, w_dn2, w_upd, w_dnd, both);
+      $display("ROW %.3f %.3f %.3f %.3f %.3f %0d %.6f", offs[k], w_up2, w_dn2, w_upd, w_dnd, both,
+               (q_acc + run_i * ($realtime - t_on) - q0) * 1e15);
     end
     $display("END assertions = %0d", n_assert);
     $finish;

@@ -6,9 +6,11 @@
 // every 4000 ps, refd 70 ps after it, both high for half a cycle. Output:
 // "ROW k pg" a cycle, pg as it stands 300 ps after ref_buf's rise (where the pump
 // pulse starts) and "LOW k t" for any change of pg while ref_buf is high (a pump pulse
-// cut), then "END".
+// cut), then "END". +gate_w_ps=W and +gate_w_dn_ps=W set the catch widths gate_w_s and
+// gate_w_dn_s (ps; without them the model's defaults apply).
 `timescale 1ps/1fs
 module aidgate_tb;
+  import eclap_model_pkg::*;
   localparam real CYCLE_PS = 4000.0, REFD_PS = 70.0;
   logic ref_buf = 0, refd = 0, upd = 0, dnd = 0, aen = 0;
   logic pg;
@@ -21,7 +23,9 @@ module aidgate_tb;
   initial begin
     string rfile, line, what;
     int fd, a, n;
-    real at, width;
+    real at, width, gw;
+    if ($value$plusargs("gate_w_ps=%f", gw)) par["gate_w_s"] = gw * 1e-12;
+    if ($value$plusargs("gate_w_dn_ps=%f", gw)) par["gate_w_dn_s"] = gw * 1e-12;
     if (!$value$plusargs("rows=%s", rfile)) rfile = "";
     fd = $fopen(rfile, "r");
     if (fd == 0) begin

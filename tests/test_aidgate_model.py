@@ -2,6 +2,8 @@
 tests/aidgate_tb.sv under Verilator: an aid pulse (upd or dnd) in a cycle with aen high
 holds the pump pulse of the next cycle (pg low 300 ps after ref_buf's rise, where the
 pump pulse starts); pg never changes while ref_buf is high; with aen low nothing holds.
+With a catch width (gate_w_s, gate_w_dn_s) only a pulse that has lasted it, outside the
+clear window (ref_buf's rise to refd's, 70 ps later in the bench), sets the catcher.
 """
 
 import subprocess
@@ -16,11 +18,17 @@ def tb(tmp_path_factory):
     return model_tb.build(tmp_path_factory, "aidgate_tb", "aidgate_model.sv", "gate model")
 
 
-def run(folder, rows, name="rows.txt"):
-    """rows: (aen, what, at ps, width ps) a cycle; returns ([pg a cycle], [cuts], text)."""
+def run(folder, rows, name="rows.txt", gate_w=None, gate_w_dn=None):
+    """rows: (aen, what, at ps, width ps) a cycle; gate_w, gate_w_dn: the catch widths (ps,
+    None: not given); returns ([pg a cycle], [cuts], end seen, text)."""
     path = folder / name
     path.write_text("".join(f"{a} {w} {t} {d}\n" for a, w, t, d in rows))
-    out = subprocess.run([str(folder / "obj" / "aidgate_tb"), f"+rows={path}"],
+    cmd = [str(folder / "obj" / "aidgate_tb"), f"+rows={path}"]
+    if gate_w is not None:
+        cmd.append(f"+gate_w_ps={gate_w}")
+    if gate_w_dn is not None:
+        cmd.append(f"+gate_w_dn_ps={gate_w_dn}")
+    out = subprocess.run(cmd,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
     assert out.returncode == 0, out.stdout[-2000:]
     pg, cuts, end = [], [], False
@@ -80,3 +88,52 @@ def test_missing_rows_file_fails(tb):
     out = subprocess.run([str(tb / "obj" / "aidgate_tb"), f"+rows={tb / 'none.txt'}"],
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=tb)
     assert "ERROR" in out.stdout and "END" not in out.stdout
+
+
+# ---------------------------------------------------------------- the catch width
+
+WIDTHS = [(1, "up", 150, 1), NONE, (1, "up", 150, 7), NONE, (1, "up", 150, 9), NONE,
+          (1, "dn", 100, 1), NONE, (1, "dn", 100, 7), NONE, (1, "dn", 100, 9), NONE]
+
+
+def test_defaults_hold_on_any_pulse(tb):
+    # no catch width, or 0: a 1 ps pulse holds the next cycle as a 9 ps one does
+    for kw in ({}, {"gate_w": 0.0}, {"gate_w": 0.0, "gate_w_dn": 0.0}):
+        pg, cuts, end, text = run(tb, WIDTHS, **kw)
+        assert end, text
+        assert pg == [1, 0] * 6 and cuts == []
+
+
+def test_catch_width_holds_only_pulses_that_last_it(tb):
+    # gate_w 8 ps on both sides: 1 and 7 ps pass unheld, 9 ps holds
+    pg, cuts, end, text = run(tb, WIDTHS, gate_w=8.0)
+    assert end, text
+    assert pg == [1, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0] and cuts == []
+    # 30 ps: none of them; a 31 ps dnd and a 100 ps upd do
+    pg, cuts, end, _ = run(tb, WIDTHS + [(1, "dn", 100, 31), NONE, (1, "up", 150, 100), NONE], gate_w=30.0)
+    assert end and pg == [1] * 13 + [0, 1, 0] and cuts == []
+
+
+def test_catch_widths_of_each_side(tb):
+    # unequal widths, whichever way round: a 12 ps pulse holds on the side whose width is
+    # 10 ps and not on the one whose width is 20 ps
+    rows = [(1, "up", 150, 12), NONE, (1, "dn", 100, 12), NONE]
+    pg, cuts, end, _ = run(tb, rows, gate_w=10.0, gate_w_dn=20.0)
+    assert end and pg == [1, 0, 1, 1] and cuts == []
+    pg, cuts, end, _ = run(tb, rows, gate_w=20.0, gate_w_dn=10.0)
+    assert end and pg == [1, 1, 1, 0] and cuts == []
+    # gate_w_dn_s alone leaves the up side at the default (any pulse)
+    pg, cuts, end, _ = run(tb, rows, gate_w_dn=20.0)
+    assert end and pg == [1, 0, 1, 1] and cuts == []
+    # gate_w_s alone sets the down side's too
+    pg, cuts, end, _ = run(tb, rows, gate_w=20.0)
+    assert end and pg == [1, 1, 1, 1] and cuts == []
+
+
+def test_catch_width_across_the_clear_window(tb):
+    # gate_w 30 ps, the window from ref_buf's rise to refd's (70 ps): a dnd from 20 to
+    # 120 ps has lasted 30 ps inside the window and sets the catcher at its end; one from
+    # 60 to 85 ps (25 ps) never lasts 30; one from 60 to 95 ps lasts 30 at 90 ps, outside
+    pg, cuts, end, _ = run(tb, [(1, "dn", 20, 100), NONE, (1, "dn", 60, 25), NONE, (1, "dn", 60, 35), NONE],
+                           gate_w=30.0)
+    assert end and pg == [1, 0, 1, 1, 1, 0] and cuts == []

@@ -20,7 +20,9 @@ def stage(**over):
          "filter": {"r1": 6e3, "c1": 28e-12, "c2": 0.6e-12, "r2": 4e3, "c3": 0.4e-12},
          "wires": {"n1": 0.15e-15, "icp": 0.3e-15, "vctl": 0.45e-15},
          "aid": {"dz_up": 25e-12, "dz_dn": 20e-12, "i_up": 10e-6, "i_dn": 12e-6, "pfd_offset": 1e-12,
-                 "pfd_rst": 45e-12},
+                 "pfd_rst": 45e-12,
+                 "sides": {"up": {"w0": 10e-12, "wp": 12e-12, "gw": 5e-12},
+                           "dn": {"w0": 11e-12, "wp": 16e-12, "gw": 7e-12}}},
          "div_delay": 73e-12, "gt_a_per_s": 7.2e3, "v0": 0.29, "c_icp_extra": 20e-15, "c_vctl_extra": 6e-15,
          "q_stopped": -1.049e-15}
     s.update(over)
@@ -40,6 +42,9 @@ def test_parameter_set_known_values():
     assert p["pump_delay_s"] == pytest.approx(0.725e-9) and p["td_s"] == pytest.approx(1.05e-9)
     assert p["dead_zone_s"] == 25e-12 and p["dead_zone_dn_s"] == 20e-12   # up and down not swapped
     assert p["aid_i_a"] == pytest.approx(11e-6)
+    # each side's widths: the up side's on the plain names, the down side's on _dn_, not swapped
+    assert (p["aid_w0_s"], p["aid_w0_dn_s"], p["aid_wp_s"], p["aid_wp_dn_s"], p["gate_w_s"], p["gate_w_dn_s"]) == \
+        (10e-12, 11e-12, 12e-12, 16e-12, 5e-12, 7e-12)
     assert p["c1_f"] == pytest.approx(28e-12 + 0.15e-15)
     assert p["c2_f"] == pytest.approx(0.6e-12 + 20e-15 + 0.3e-15)
     assert p["c3_f"] == pytest.approx(0.4e-12 + 6e-15 + 0.45e-15)
@@ -58,6 +63,20 @@ def test_parameter_set_missing_fails(drop):
 
 
 def test_parameter_set_garbled_fails():
+    # the aid path's widths: a side or a width missing, or a width that is not a number
+    for bad in ({"up": {"w0": 10e-12, "wp": 12e-12, "gw": 5e-12}},
+                {"up": {"w0": 10e-12, "wp": 12e-12}, "dn": {"w0": 11e-12, "wp": 16e-12, "gw": 7e-12}},
+                {"up": {"w0": "x", "wp": 12e-12, "gw": 5e-12}, "dn": {"w0": 11e-12, "wp": 16e-12, "gw": 7e-12}},
+                {"up": {"w0": float("nan"), "wp": 12e-12, "gw": 5e-12},
+                 "dn": {"w0": 11e-12, "wp": 16e-12, "gw": 7e-12}}):
+        s = stage()
+        s["aid"] = dict(s["aid"], sides=bad)
+        with pytest.raises(lm.ModelRunError):
+            lm.parameter_set(s, 69e-12, 30e-12)
+    s = stage()
+    del s["aid"]["sides"]
+    with pytest.raises(lm.ModelRunError):
+        lm.parameter_set(s, 69e-12, 30e-12)
     with pytest.raises(lm.ModelRunError):
         lm.parameter_set(stage(v0="x"), 69e-12, 30e-12)
     with pytest.raises(lm.ModelRunError):
@@ -134,13 +153,19 @@ def test_sweep_offsets_both_sides():
     assert loop.sweep_offsets(20)[-2] == pytest.approx(0.45 / 5e9)
 
 
-def aid_rows(dz_up=25e-12, dz_dn=20e-12, jump=6e-12):
-    """A creator whose pulses start `jump` wide at each side's dead zone and grow with the offset."""
+def aid_rows(dz_up=25e-12, dz_dn=20e-12, jump=6e-12, wp=(10e-12, 14e-12), gw=(9e-12, 12e-12),
+             amps=(10e-6, 12e-6)):
+    """A creator whose pulses start `jump` wide at each side's dead zone and grow with the
+    offset; a pump that moves amps x (width - wp) past its lost width wp (up, down); a gate
+    that holds after a pulse of gw or wider (up, down); every pulse starting 100 ps after
+    the reference edge. Rows (offset, upd, dnd, q, held, start) 2 ps apart, -50 to +56 ps."""
     rows = []
-    for o in np.arange(-50, 51, 2.0) * 1e-12:
+    for o in np.arange(-50, 57, 2.0) * 1e-12:
         wu = o - dz_up + jump if o > dz_up else 0.0
         wd = -o - dz_dn + jump if -o > dz_dn else 0.0
-        rows.append((float(o), wu, wd, 0.0))
+        q = amps[0] * max(wu - wp[0], 0.0) - amps[1] * max(wd - wp[1], 0.0)
+        held = int((wu > 0 and wu >= gw[0]) or (wd > 0 and wd >= gw[1]))
+        rows.append((float(o), wu, wd, q, held, 100e-12 if wu or wd else float("nan")))
     pfd = [(0.0, 46e-12, 45e-12), (2e-12, 48e-12, 45e-12), (-2e-12, 45e-12, 48e-12)]
     return rows, pfd
 
@@ -157,9 +182,20 @@ def test_aid_figures_known():
     assert a["dz_up_each"][-1] == pytest.approx(19e-12) and a["dz_dn_each"][0] == pytest.approx(14e-12)
     assert a["pfd_rst"] == pytest.approx(45e-12) and a["pfd_offset"] == pytest.approx(-0.5e-12)
     assert a["i_up"] == 10e-6 and a["i_dn"] == 12e-6
+    # each side's widths: first width (width less the excess over the dead zone found:
+    # 6 - 1 ps up, 6 ps down), lost width (10 and 14 ps), catch width (between 7 and 9
+    # ps up, 10 and 12 ps down)
+    up, dn = a["sides"]["up"], a["sides"]["dn"]
+    assert up["w0"] == pytest.approx(5e-12) and dn["w0"] == pytest.approx(6e-12)
+    assert up["wp"] == pytest.approx(10e-12) and dn["wp"] == pytest.approx(14e-12)
+    assert up["gw"] == pytest.approx(8e-12) and dn["gw"] == pytest.approx(11e-12)
+    # the sides' values the other way round (catch between 11 and 13 ps up, 8 and 10 down)
+    b = loop.aid_figures(*aid_rows(wp=(14e-12, 10e-12), gw=(12e-12, 9e-12)), (10e-6, 12e-6))
+    assert b["sides"]["up"]["wp"] == pytest.approx(14e-12) and b["sides"]["dn"]["wp"] == pytest.approx(10e-12)
+    assert b["sides"]["up"]["gw"] == pytest.approx(12e-12) and b["sides"]["dn"]["gw"] == pytest.approx(9e-12)
     # a linear creator: the dead zone where its widths meet zero
-    lin = [(o, max(o - 21e-12, 0.0) if o > 0 else 0.0, max(-o - 17e-12, 0.0) if o < 0 else 0.0, 0.0)
-           for o, *_ in rows]
+    lin = [(o, max(o - 21e-12, 0.0) if o > 0 else 0.0, max(-o - 17e-12, 0.0) if o < 0 else 0.0, q, held, st)
+           for o, _, _, q, held, st in rows]
     a3 = loop.aid_figures(lin, pfd, (1e-6, 1e-6))
     assert a3["dz_up"] == pytest.approx(21e-12) and a3["dz_dn"] == pytest.approx(17e-12)
 
@@ -167,13 +203,19 @@ def test_aid_figures_known():
 def test_aid_figures_fail():
     rows, pfd = aid_rows()
     with pytest.raises(Exception):
-        loop.aid_figures(rows + [(40e-12, 0.0, 3e-12, 0.0)], pfd, (1e-6, 1e-6))     # the wrong side pulsed
+        loop.aid_figures(rows + [(40e-12, 0.0, 3e-12, 0.0, 1, 1e-10)], pfd, (1e-6, 1e-6))   # the wrong side pulsed
     with pytest.raises(Exception):
         loop.aid_figures([r for r in rows if r[0] >= 0], pfd, (1e-6, 1e-6))       # no down pulse at all
     with pytest.raises(Exception):
         loop.aid_figures(rows, [(0.0, 46e-12, 0.0)] + pfd[1:], (1e-6, 1e-6))      # no dn2 near zero
     with pytest.raises(Exception):
         loop.aid_figures(rows, pfd, None)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.aid_figures([r[:4] for r in rows], pfd, (1e-6, 1e-6))                     # rows without held, start
+    with pytest.raises(loop.spice.SimulationError):
+        loop.aid_figures([r[:4] + (0, r[5]) for r in rows], pfd, (1e-6, 1e-6))          # the gate never held
+    with pytest.raises(loop.spice.SimulationError):
+        loop.aid_figures([r[:3] + (-r[3],) + r[4:] for r in rows], pfd, (1e-6, 1e-6))   # the charge's sign swapped
 
 
 def compare_case(tmp_path, model_ren=2, model_ratio=0.6):

@@ -384,7 +384,8 @@ def test_parameter_names_are_the_model_files():
     table = {c: (3e3 + 100 * c, -1e-13 * (c + 1), 2.8e-15, 2.9e-15) for c in range(32)}
     chain = {"code": 16}
     filt = {"r1": 16.5e3, "c1": 16e-12, "c2": 0.3e-12, "r2": 13e3, "c3": 0.2e-12}
-    aid = {"dz_up": 80e-12, "dz_dn": 84e-12, "i_up": 18e-6, "i_dn": 19e-6, "pfd_offset": 1e-12, "pfd_rst": 44e-12}
+    aid = {"dz_up": 80e-12, "dz_dn": 84e-12, "i_up": 18e-6, "i_dn": 19e-6, "pfd_offset": 1e-12, "pfd_rst": 44e-12,
+           "sides": {"up": {"w0": 10e-12, "wp": 12e-12, "gw": 5e-12}, "dn": {"w0": 11e-12, "wp": 16e-12, "gw": 7e-12}}}
     measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3, 9e3, 7e3], "prechg_steps": (0.0606, 0.0636),
                 "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.98},
@@ -400,7 +401,8 @@ def test_parameter_names_are_the_model_files():
                 | {f"gt_a_per_s_{c}" for c in range(32)} | {f"prechg_v_{k}" for k in range(16)})
     optional = ({"prechg_r_ohm", "prechg_step_up_v", "prechg_step_dn_v", "ring_start_s", "apd_outside_up", "pfd_offset_s", "pfd_rst_s", "vctl_init_v",
                  "refd_delay_s", "dead_zone_dn_s", "q_sat_dn_c", "q_stopped_c", "q_stopped_code",
-                 "q_stopped_c_ch20", "q_stopped_c_ch28"}
+                 "q_stopped_c_ch20", "q_stopped_c_ch28", "aid_w0_s", "aid_w0_dn_s", "aid_wp_s", "aid_wp_dn_s",
+                 "gate_w_s", "gate_w_dn_s"}
                 | {f"lock_offset_s_{c}" for c in range(32)}
                 | {f"{name}_ch{n}" for n in (20, 28)
                    for name in ("capture_early_s", "capture_late_s", "div_delay_s", "gt_scale")})
@@ -408,6 +410,9 @@ def test_parameter_names_are_the_model_files():
     assert set(p) <= required | optional
     assert p["pump_delay_s"] == pytest.approx(0.735e-9) and p["td_s"] == pytest.approx(1.03e-9)
     assert p["dead_zone_s"] == 80e-12 and p["dead_zone_dn_s"] == 84e-12   # up (late) and down (early) sides
+    # each side's widths under the model's names, the up side's on the plain name
+    assert (p["aid_w0_s"], p["aid_w0_dn_s"], p["aid_wp_s"], p["aid_wp_dn_s"], p["gate_w_s"], p["gate_w_dn_s"]) == \
+        (10e-12, 11e-12, 12e-12, 16e-12, 5e-12, 7e-12)
     # q_sat_c the late (up) side's charge, q_sat_dn_c the early side's magnitude, not swapped
     assert p["q_sat_c"] == 2.8e-15 and p["q_sat_dn_c"] == 2.9e-15 and p["apd_outside_up"] == 1
     assert p["capture_early_s"] < 0 < p["capture_late_s"]
@@ -655,3 +660,192 @@ def test_check_placement_within_and_beyond_its_share():
         mm.check_placement([("zero", 0.0, float("nan"))], period, 0.05)
     with pytest.raises(mm.MeasurementError):
         mm.check_placement(rows, -period, 0.05)
+
+
+# ---------------------------------------------------------------- the aid path's widths
+
+PS = 1e-12
+
+
+def synth_side(x, zone, w0, grow):
+    """A creator's pulse width at offset magnitude x: nothing inside the dead zone `zone`,
+    then w0 + excess less a start-up shortfall that decays over `grow` (3 ps wide at the
+    edge for w0 = 10 ps, within 0.1 ps of w0 + excess 20 ps past it)."""
+    e = x - zone
+    return 0.0 if e <= 0 else e + w0 - (w0 - 3 * PS) * np.exp(-e / grow)
+
+
+def synth_aid_run(skew=0.3 * PS, up=(18.3 * PS, 10 * PS, 12 * PS, 5 * PS, 70e-6),
+                  dn=(24.6 * PS, 11 * PS, 16 * PS, 6.5 * PS, 75e-6), start=100 * PS):
+    """A stand-in for model.aid_run: each side (dead zone, first width, lost width, catch
+    width, current); the drive adds `skew` to every nominal offset; the pump moves
+    current x (width - lost width) past it, sourcing up, sinking down; the gate holds
+    after a pulse at least its catch width wide."""
+    calls = []
+
+    def run(bench, div_delay, offsets, name, currents=False):
+        calls.append((name, list(offsets)))
+        rows, pfd, placed = [], [], []
+        for n in offsets:
+            o = n + skew
+            wu = synth_side(o, up[0], up[1], 4 * PS) if o > 0 else 0.0
+            wd = synth_side(-o, dn[0], dn[1], 4 * PS) if o < 0 else 0.0
+            q = up[4] * max(wu - up[2], 0.0) - dn[4] * max(wd - dn[2], 0.0)
+            held = int((wu > 0 and wu >= up[3]) or (wd > 0 and wd >= dn[3]))
+            rows.append(model.AidRow(o, wu, wd, q, held, start if (wu or wd) else float("nan")))
+            pfd.append((o, 46 * PS + max(o - 1 * PS, 0.0), 46 * PS + max(1 * PS - o, 0.0)))
+            placed.append((n, o))
+        return rows, pfd, placed, ((up[4], dn[4]) if currents else None)
+    return run, calls
+
+
+def test_stage_aid_measures_each_sides_widths(monkeypatch):
+    run, calls = synth_aid_run()
+    monkeypatch.setattr(model, "aid_run", run)
+    aid = model.stage_aid(None, 62 * PS)
+    # coarse, fill, refinement: three decks
+    assert [c[0] for c in calls] == ["aid", "aid_fine", "aid_refine"] and aid["decks"] == 3
+    up, dn = aid["sides"]["up"], aid["sides"]["dn"]
+    # the dead zone to the fill's 1 ps
+    assert abs(aid["dz_up"] - 18.3 * PS) < 1 * PS and abs(aid["dz_dn"] - 24.6 * PS) < 1 * PS
+    # first widths: the far widths less the excess over the measured dead zone
+    assert up["w0"] == pytest.approx(10 * PS + (aid["dz_up"] - 18.3 * PS), abs=0.05 * PS)
+    assert dn["w0"] == pytest.approx(11 * PS + (aid["dz_dn"] - 24.6 * PS), abs=0.05 * PS)
+    # lost widths: a straight charge line meets zero at them
+    assert up["wp"] == pytest.approx(12 * PS, abs=0.01 * PS) and dn["wp"] == pytest.approx(16 * PS, abs=0.01 * PS)
+    # catch widths, bracketed to about 1 ps of width after the refinement
+    assert up["gw_lo"] < 5 * PS <= up["gw_hi"] and up["gw_hi"] - up["gw_lo"] <= 1.05 * PS
+    assert dn["gw_lo"] < 6.5 * PS <= dn["gw_hi"] and dn["gw_hi"] - dn["gw_lo"] <= 1.05 * PS
+    assert up["wp_hi"] - up["wp_lo"] <= 1.05 * PS and dn["wp_hi"] - dn["wp_lo"] <= 1.05 * PS
+    # the parameter names and the figures of both sides, not swapped
+    p = model.aid_width_parameters(aid["sides"])
+    assert (p["aid_w0_s"], p["aid_wp_s"], p["gate_w_s"]) == (up["w0"], up["wp"], up["gw"])
+    assert (p["aid_w0_dn_s"], p["aid_wp_dn_s"], p["gate_w_dn_s"]) == (dn["w0"], dn["wp"], dn["gw"])
+    f = model.aid_width_figures(aid["sides"])
+    assert f["aid_wp_up_ps"] == pytest.approx(12.0, abs=0.01) and f["aid_wp_dn_ps"] == pytest.approx(16.0, abs=0.01)
+    assert f["gate_runt_holds_up_n"] == 0 and f["aid_cycles" if False else "aid_w0_up_rows"] >= 2
+    # no offset measured twice, and none of the fill within half a step of a coarse one
+    offs = [o for _, group in calls for o in group]
+    assert len(offs) == len(set(round(o / PS, 3) for o in offs))
+
+
+def test_stage_aid_other_order_of_sides(monkeypatch):
+    # the sides' values swapped: each side keeps its own
+    run, _ = synth_aid_run(up=(24.6 * PS, 11 * PS, 16 * PS, 6.5 * PS, 75e-6),
+                           dn=(18.3 * PS, 10 * PS, 12 * PS, 5 * PS, 70e-6))
+    monkeypatch.setattr(model, "aid_run", run)
+    aid = model.stage_aid(None, 62 * PS)
+    assert aid["sides"]["up"]["wp"] == pytest.approx(16 * PS, abs=0.01 * PS)
+    assert aid["sides"]["dn"]["wp"] == pytest.approx(12 * PS, abs=0.01 * PS)
+    assert aid["sides"]["up"]["gw_lo"] < 6.5 * PS <= aid["sides"]["up"]["gw_hi"]
+    assert aid["sides"]["dn"]["gw_lo"] < 5 * PS <= aid["sides"]["dn"]["gw_hi"]
+
+
+def test_stage_aid_fails_on_a_gate_that_never_holds(monkeypatch):
+    run, _ = synth_aid_run(up=(18.3 * PS, 10 * PS, 12 * PS, 900 * PS, 70e-6))
+    monkeypatch.setattr(model, "aid_run", run)
+    with pytest.raises(mm.MeasurementError):
+        model.stage_aid(None, 62 * PS)
+
+
+def test_stage_aid_fails_on_a_pulse_inside_the_clear_window(monkeypatch):
+    # every pulse starting before the reference edge: the catch bracket would measure the window
+    run, _ = synth_aid_run(start=-20 * PS)
+    monkeypatch.setattr(model, "aid_run", run)
+    with pytest.raises(mm.MeasurementError):
+        model.stage_aid(None, 62 * PS)
+
+
+def test_first_width_known_and_failing():
+    o = np.array([0, 10, 20, 30, 45, 60, 100]) * PS
+    w = np.array([0, 0, 5, 21, 36, 51, 91]) * PS        # w = o - 20 + 11 from 30 ps on
+    w0, spread, n = mm.aid_first_width(o, w, 20 * PS, 20 * PS)
+    assert w0 == pytest.approx(11 * PS) and spread == pytest.approx(0.0, abs=1e-18) and n == 3
+    # past 10 ps: the 30 ps row counts too (still 11 ps)
+    assert mm.aid_first_width(o, w, 20 * PS, 10 * PS)[2] == 4
+    # in the other order the same
+    assert mm.aid_first_width(o[::-1], w[::-1], 20 * PS, 20 * PS)[0] == pytest.approx(11 * PS)
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_first_width(o, w, 20 * PS, 70 * PS)              # one row that far past
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_first_width(o, np.where(o > 50 * PS, 0.0, w), 20 * PS, 20 * PS)   # no pulse well past
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_first_width(o, w[:-1], 20 * PS, 20 * PS)         # columns of unequal length
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_first_width(o, np.where(o > 90 * PS, np.nan, w), 20 * PS, 20 * PS)
+
+
+def test_lost_width_known_sides_and_signs():
+    w = np.array([0, 3, 8, 12, 14, 16, 18, 60, 100]) * PS
+    q = 70e-6 * np.clip(w - 12 * PS, 0, None)               # 0.07 fC a ps past 12 ps
+    up = mm.aid_lost_width(w, q, 1, 0.1e-15, 3 * PS)
+    assert up["wp"] == pytest.approx(12 * PS) and up["slope"] == pytest.approx(70e-6)
+    assert up["lo"] == pytest.approx(12 * PS) and up["hi"] == pytest.approx(14 * PS)
+    assert up["all_zero"] == pytest.approx(12 * PS) and up["far_zero"] == pytest.approx(12 * PS)
+    # the down side sinks: the same line with the sign turned
+    dn = mm.aid_lost_width(w, -q, -1, 0.1e-15, 3 * PS)
+    assert dn["wp"] == pytest.approx(12 * PS)
+    # a swapped side or sign fails, not a zero
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_lost_width(w, -q, 1, 0.1e-15, 3 * PS)
+    # a steep onset that joins the current's line further out: the onset line's zero is
+    # the onset, the far line's the current's
+    steep = np.where(w < 20 * PS, 200e-6 * np.clip(w - 12 * PS, 0, None), 70e-6 * w)
+    s = mm.aid_lost_width(w, steep, 1, 0.1e-15, 3 * PS)
+    assert s["wp"] == pytest.approx(12 * PS) and s["far_zero"] == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_lost_width(w, np.zeros_like(w), 1, 0.1e-15, 3 * PS)      # no clear charge
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_lost_width(w[:-1], q, 1, 0.1e-15, 3 * PS)                 # unequal columns
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_lost_width(w, np.where(w == 16 * PS, 0.0, q), 1, 0.1e-15, 3 * PS)   # not monotonic
+    with pytest.raises(mm.MeasurementError):
+        mm.aid_lost_width(w, q, 0, 0.1e-15, 3 * PS)                       # no side
+
+
+def test_catch_width_known_and_failing():
+    w = np.array([0, 2, 4, 6, 8, 12]) * PS
+    h = np.array([1, 0, 0, 1, 1, 1])              # a runt at 0 ps held: not counted here
+    assert mm.gate_catch_width(w, h) == pytest.approx((5 * PS, 4 * PS, 6 * PS))
+    assert mm.gate_catch_width(w[::-1], h[::-1]) == pytest.approx((5 * PS, 4 * PS, 6 * PS))
+    # every pulse held: the bracket's low end is no pulse (0)
+    assert mm.gate_catch_width(w, np.ones(6)) == pytest.approx((1 * PS, 0.0, 2 * PS))
+    with pytest.raises(mm.MeasurementError):
+        mm.gate_catch_width(w, np.zeros(6))                         # never held
+    with pytest.raises(mm.MeasurementError):
+        mm.gate_catch_width(w, [0, 0, 1, 0, 1, 1])                  # not monotonic
+    with pytest.raises(mm.MeasurementError):
+        mm.gate_catch_width(w, [0, 0, 0, 2, 1, 1])                  # held not 0 or 1
+    with pytest.raises(mm.MeasurementError):
+        mm.gate_catch_width(w, h[:-1])
+
+
+def test_held_reads_pg():
+    t = np.arange(0, 1e-9, 1e-12)
+    low, high, mid = np.zeros_like(t), np.full_like(t, VDD), np.full_like(t, VDD / 2)
+    assert mm.held(t, low, VDD, 0.5e-9) == 1 and mm.held(t, high, VDD, 0.5e-9) == 0
+    with pytest.raises(mm.MeasurementError):
+        mm.held(t, mid, VDD, 0.5e-9)
+    with pytest.raises(mm.MeasurementError):
+        mm.held(t, low, VDD, 2e-9)                                   # no data there
+
+
+def test_fill_and_refine_offsets():
+    run, _ = synth_aid_run(skew=2 * PS)
+    nominal = [0.0] + [s * o * PS for o in (10, 20, 30, 40, 60) for s in (1, -1)]
+    rows, _, placed, _ = run(None, 0.0, nominal, "aid")
+    # up: quiet at 12 ps measured, the first row that moves clear charge and holds at 32
+    # (the one at 22, 10.9 ps wide, moves nothing): 13 .. 31 measured but 22, nominal 2 ps less
+    up = model.fill_offsets(rows, placed, 1)
+    assert up == pytest.approx([(x - 2) * PS for x in range(13, 32) if x != 22])
+    # down: quiet at -18, done at -38 (-28 passes 11 ps and moves nothing)
+    dn = model.fill_offsets(rows, placed, -1)
+    assert dn == pytest.approx([-(x + 2) * PS for x in range(19, 38) if x != 28])
+    assert model.fill_offsets(rows[::-1], placed[::-1], 1) == pytest.approx(up)
+    rows2, _, _, _ = run(None, 0.0, up + dn, "aid_fine")
+    more = model.refine_offsets(rows + rows2, placed, 1) + model.refine_offsets(rows + rows2, placed, -1)
+    assert more and all(abs(o + 2 * PS) > 12 * PS for o in more)
+    with pytest.raises(mm.MeasurementError):
+        model.fill_offsets([r._replace(held=0) for r in rows], placed, 1)   # nothing holds: no end
+    with pytest.raises(mm.MeasurementError):
+        model.fill_offsets([r._replace(upd=0.0) for r in rows], placed, 1)  # no pulse at all

@@ -355,7 +355,8 @@ def params_inputs():
     timing = {"win": (-44e-12, 49e-12), "pul": (0.22e-9, 1.25e-9), "refd_after_ref_buf": 68e-12}
     table = {c: (3e3 + 100 * c, -1e-13, 0.8e-15, -1.2e-15) for c in range(32)}
     filt = {"r1": 6e3, "c1": 28e-12, "c2": 0.3e-12, "r2": 13e3, "c3": 0.2e-12}
-    aid = {"dz_up": 17e-12, "dz_dn": 27e-12, "i_up": 67e-6, "i_dn": 75e-6, "pfd_offset": 1e-12, "pfd_rst": 46e-12}
+    aid = {"dz_up": 17e-12, "dz_dn": 27e-12, "i_up": 67e-6, "i_dn": 75e-6, "pfd_offset": 1e-12, "pfd_rst": 46e-12,
+           "sides": {"up": {"w0": 10e-12, "wp": 12e-12, "gw": 5e-12}, "dn": {"w0": 11e-12, "wp": 16e-12, "gw": 7e-12}}}
     measured = {"window": {"lo": 0.12, "hi": 0.59}, "prechg_r": [6e3], "prechg_steps": (0.0606, 0.0636), "ring_start": 133e-12,
                 "channels": {20: {"capture": (-43e-12, 41e-12), "div_delay": 68e-12, "gt_scale": 0.99},
                              28: {"capture": (-42e-12, 42e-12), "div_delay": 62e-12, "gt_scale": 1.0}},
