@@ -568,12 +568,12 @@ def main_path_chain(bench, timing, code, n, icp_level, band):
 # at which the dead-zone creator first passes a pulse, bracketed to the fill's step),
 # its first width, lost width and catch width by model_bench.aid_side (the model's
 # aid_w0_s, aid_wp_s, gate_w_s and the _dn_ names); the aid PFD's reset width and
-# balance point from the three cycles nearest 0. AID_PS reaches 56 ps so that two
-# offsets or more lie 20 ps past each side's dead zone (the first width's rows) below
-# the far offset. Offset less width at each passing offset is printed (dz_up_each,
-# dz_dn_each): past the dead zone the creator's pulses are some ps wider than the
-# offset's excess, the first width.
-AID_PS = (0.0, 5.0, 12.0, 20.0, 28.0, 36.0, 48.0, 56.0)
+# balance point from the three cycles nearest 0. The fill also takes, where a side has
+# fewer than two coarse offsets 20 ps or more past its first passing one (the first
+# width's rows), offsets there (model_bench.far_offsets). Offset less width at each
+# passing offset is printed (dz_up_each, dz_dn_each): past the dead zone the creator's
+# pulses are some ps wider than the offset's excess, the first width.
+AID_PS = (0.0, 5.0, 12.0, 20.0, 28.0, 36.0)
 # the aid path's widths that bench loop prints as figures (the model's parameter set takes
 # them through model_stage.json)
 AID_WIDTH_FIGURES = ("aid_w0_up_ps", "aid_w0_dn_ps", "aid_wp_up_ps", "aid_wp_dn_ps", "gate_w_up_ps", "gate_w_dn_ps")
@@ -585,7 +585,7 @@ def aid_path(bench, n, div_delay):
     """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, sides, ...} of the aid path (s, A)."""
     far = AID_FAR_FRAC / (n * F_REF)
     offsets = []
-    for o in sorted(set([x * 1e-12 for x in AID_PS if x * 1e-12 < far] + [far])):
+    for o in [x * 1e-12 for x in AID_PS] + [far]:
         offsets += [o, -o] if o else [0.0]
     rows, pfd_rows, placed, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
     try:
@@ -594,6 +594,7 @@ def aid_path(bench, n, div_delay):
             fill = model_bench.fill_offsets(rows, placed, side, AID_FILL_STEP)
             fine += fill + [o for o in model_bench.beyond_offsets(rows, placed, side, AID_FILL_STEP)
                             if all(abs(o - f) >= AID_FILL_STEP / 2 for f in fill)]
+            fine += model_bench.far_offsets(rows, placed, side)
     except mm.MeasurementError as error:
         raise spice.SimulationError(str(error)) from None
     if fine:
@@ -624,8 +625,14 @@ def aid_figures(rows, pfd_rows, amps):
     try:
         dz_up = mm.dead_zone([r[0] for r in up_rows], [r[1] for r in up_rows])
         dz_dn = mm.dead_zone([r[0] for r in dn_rows], [r[1] for r in dn_rows])
-        sides = model_bench.check_aid_widths({"up": model_bench.aid_side(rows, 1, dz_up),
-                                              "dn": model_bench.aid_side(rows, -1, dz_dn)})
+    except mm.MeasurementError as error:
+        raise spice.SimulationError(f"aid path: {error}") from None
+    if amps is None or not (amps[0] > 0 and amps[1] > 0):
+        raise spice.SimulationError(f"aid path: the aid pump's currents {amps} are not both positive")
+    current = (float(amps[0]) + float(amps[1])) / 2
+    try:
+        sides = model_bench.check_aid_widths({"up": model_bench.aid_side(rows, 1, dz_up, current),
+                                              "dn": model_bench.aid_side(rows, -1, dz_dn, current)})
     except mm.MeasurementError as error:
         raise spice.SimulationError(f"aid path: {error}") from None
     near = sorted(pfd_rows, key=lambda r: abs(r[0]))[:3]

@@ -119,11 +119,17 @@ Stages, each a deck written and run in $SIGNOFF_DIR:
            ratio, at 7.0 GHz and N = 28 (driven by the ring-sized source, its falls
            half a ring period after its rises, loaded by the aid PFD and 5 fF):
            div_delay_s (and _ch28)
-  aid      aid PFD, dead-zone creator and aid pump (upd and dnd also on the hand-over
-           gate's inputs), one offset a cycle, at a 1 ps step: coarse offsets, then 1 ps
-           offsets inside each side's bracket (stage_aid): the dead zone on each side
-           (both written: dead_zone_s up, dead_zone_dn_s down), the PFD's reset width
-           and balance point, the aid pump's current (a second and third pump with upd,
+  aid      aid PFD, dead-zone creator and aid pump, upd and dnd with the top's loads
+           (the hand-over gate's inputs and the two pulse stretchers, each into 5 fF),
+           the gate on a clock of its own so that pg tells after each cycle whether it
+           held; one offset a cycle, at a 1 ps step: coarse offsets, then 1 ps offsets
+           on each side from its largest quiet offset to its first that moves clear
+           charge and holds the gate, then offsets that bring the aid pump's onset and
+           the gate's catch to about 1 ps of pulse width (stage_aid): the dead zone on
+           each side (both written: dead_zone_s up, dead_zone_dn_s down), each side's
+           first width (aid_w0_s, aid_w0_dn_s), lost width (aid_wp_s, aid_wp_dn_s) and
+           catch width (gate_w_s, gate_w_dn_s; aid_side), the PFD's reset width and
+           balance point, the aid pump's current (a second and third pump with upd,
            dnd held high); with the capture, the margin by which the dead zone ends
            inside it on each side (dead_zone_margin_early_ps: -capture_early - the down
            side's dead zone; dead_zone_margin_late_ps: capture_late - the up side's;
@@ -462,6 +468,9 @@ AID_W0_PAST = 20e-12
 AID_BRACKET = 1e-12
 AID_REFINE_MOST = 6
 AID_EDGE_MOST = 3
+# far_offsets: offsets added 20 ps past the smallest passing one and then this far apart,
+# where a coarse pass has fewer than two rows that far out on a side
+AID_FAR_STEP = 10e-12
 AID_REFINE_NEAR = 0.15e-12
 
 
@@ -1983,6 +1992,26 @@ def fill_offsets(rows, placed, side, step=None, q_clear=None):
     return out
 
 
+def far_offsets(rows, placed, side, past=None, need=2, step=None):
+    """Nominal offsets (s) at least `past` (AID_W0_PAST) beyond the smallest passing |offset|
+    of one side, where the coarse pass (rows, placed as for fill_offsets) has fewer than
+    `need` there: the first width (aid_side) takes the rows that far past the dead zone,
+    and a drive's skew can pull a short coarse pass's far offsets inside (24 ps at ss,
+    N = 28 in bench loop: docs/failures/loop-aid-grid-ss28.md). In measured terms the
+    smallest passing offset plus `past`, then `step` (AID_FAR_STEP) apart, less the skew;
+    none where the side has `need` already or passes nothing (fill_offsets fails there).
+    The aid deck's divider input is a source, so these may lie past half a ring period.
+    """
+    past = AID_W0_PAST if past is None else past
+    step = AID_FAR_STEP if step is None else step
+    skew, _, active = side_offsets(rows, placed, side)
+    if not active:
+        return []
+    edge = min(active)
+    have = sum(1 for x in active if x >= edge + past)
+    return [side * (edge + past + j * step) - skew for j in range(need - have)]
+
+
 def refine_offsets(rows, placed, side, target=None, most=None, q_clear=None):
     """Nominal offsets (s) inside the aid pump's onset bracket and the gate's catch bracket of
     one side where they span more than `target` (AID_BRACKET) of pulse width.
@@ -1991,8 +2020,8 @@ def refine_offsets(rows, placed, side, target=None, most=None, q_clear=None):
     than q_clear and the narrowest that moved more (onset), the widest that did not set the
     gate and the narrowest that did (catch). Near the dead zone's edge the pulses grow 2 to
     4 ps a ps of offset, so a 1 ps fill leaves brackets of 2 to 4 ps; the offsets added lie
-    evenly between the pair's offsets, enough (at most `most`, AID_REFINE_MOST) for gaps
-    of about `target`. Where no passing pulse lies below the bracket (every one moved clear
+    evenly between the pair's offsets, one more than gaps of `target` would need (at most
+    `most`, AID_REFINE_MOST). Where no passing pulse lies below the bracket (every one moved clear
     charge, or set the gate), its low end is the largest offset that passed nothing, and at
     most AID_EDGE_MOST offsets go between the two (the creator's first pulses jump from
     nothing to some ps: the gap may not close). No offset within AID_REFINE_NEAR of a row
@@ -2025,7 +2054,9 @@ def refine_offsets(rows, placed, side, target=None, most=None, q_clear=None):
         gap = b[col] - a[col]
         if not gap > target:
             continue
-        n = min(cap, int(math.ceil(gap / target - 1e-9)) - 1)
+        # one offset more than an even spacing asks: the width is not linear in the offset
+        # near the edge, and a bracket just over `target` would stay over it
+        n = min(cap, int(math.ceil(gap / target - 1e-9)))
         oa, ob = abs(a[0]), abs(b[0])
         for j in range(1, n + 1):
             x = oa + (ob - oa) * j / (n + 1)
@@ -2034,8 +2065,9 @@ def refine_offsets(rows, placed, side, target=None, most=None, q_clear=None):
     return out
 
 
-def aid_side(rows, side, zone):
-    """The aid path's widths on one side from the rows (AidRow) and its dead zone (s).
+def aid_side(rows, side, zone, current):
+    """The aid path's widths on one side from the rows (AidRow), its dead zone (s) and the
+    model's aid pump current (A, aid_i_a).
 
     {"w0": the creator's first width (mm.aid_first_width over offsets AID_W0_PAST or more
     past the dead zone), "w0_spread", "w0_rows", "wp": the aid pump's lost width
@@ -2062,12 +2094,15 @@ def aid_side(rows, side, zone):
     runts = sum(1 for r in mine if r[col] <= 0 and r[4] == 1)
     # where each edge lies in offset: the circuit's (the narrowest pulse that moved clear
     # charge, the narrowest that set the gate) and the model's on these parameters (its
-    # pulses are aid_w0 + excess wide from the dead zone on)
+    # pulses are aid_w0 + excess wide from the dead zone on; it moves AID_Q_CLEAR from a
+    # width of aid_wp + AID_Q_CLEAR / aid_i_a)
+    if not (isinstance(current, float) and current > 0):
+        raise mm.MeasurementError(f"aid path: the model's aid current {current!r} is not a positive number")
     at = {w: o for o, w in zip(offsets, widths) if w > 0}
     return {"w0": w0, "w0_spread": spread, "w0_rows": count, "wp": lost["wp"], "wp_lo": lost["lo"],
             "wp_hi": lost["hi"], "wp_slope": lost["slope"], "wp_rows": lost["rows"], "wp_all_zero": lost["all_zero"],
             "wp_far_zero": lost["far_zero"], "gw": gw, "gw_lo": lo, "gw_hi": hi, "runt_holds": runts,
-            "wp_offset": at[lost["hi"]], "wp_model_offset": zone + max(lost["wp"] - w0, 0.0),
+            "wp_offset": at[lost["hi"]], "wp_model_offset": zone + max(lost["wp"] + AID_Q_CLEAR / current - w0, 0.0),
             "gw_offset": at[hi], "gw_model_offset": zone + max(gw - w0, 0.0)}
 
 
@@ -2090,7 +2125,8 @@ def stage_aid(bench, div_delay):
     current; the fill AID_FINE_STEP apart on each side from its largest quiet offset to
     its first that passes, moves clear charge and sets the gate (fill_offsets), so that
     the dead zone, the offset at which upd (dnd) first passes, is bracketed to
-    AID_FINE_STEP; then the offsets inside the onset and catch brackets that still span
+    AID_FINE_STEP (with far_offsets, which AID_OFFSETS's reach to 200 ps leaves empty);
+    then the offsets inside the onset and catch brackets that still span
     more than AID_BRACKET of width (refine_offsets), none if none do. The rows of all
     decks make the figures. All at AID_STEP, the narrow pulses near the dead zone's edge
     (a few ps) needing finer steps than the bench's STEP_WARM (at 3.93 ps the dead-zone
@@ -2101,7 +2137,7 @@ def stage_aid(bench, div_delay):
     for o in AID_OFFSETS:
         offsets += [o, -o] if o else [0.0]
     rows, pfd_rows, placed, amps = aid_run(bench, div_delay, offsets, "aid", currents=True)
-    fine = fill_offsets(rows, placed, 1) + fill_offsets(rows, placed, -1)
+    fine = [o for side in (1, -1) for o in fill_offsets(rows, placed, side) + far_offsets(rows, placed, side)]
     if fine:
         rows2, pfd2, _, _ = aid_run(bench, div_delay, fine, "aid_fine")
         rows, pfd_rows = rows + rows2, pfd_rows + pfd2
@@ -2120,8 +2156,9 @@ def stage_aid(bench, div_delay):
                                   f"(upd {wu * 1e12:.1f} ps, dnd {wd * 1e12:.1f} ps)")
     dz_up = mm.dead_zone([max(r[0], 0.0) for r in up_rows], [r[1] for r in up_rows])
     dz_dn = mm.dead_zone([max(r[0], 0.0) for r in dn_rows], [r[1] for r in dn_rows])
-    sides = check_aid_widths({"up": aid_side(rows, 1, dz_up), "dn": aid_side(rows, -1, dz_dn)})
     i_up, i_dn = amps
+    current = (i_up + i_dn) / 2
+    sides = check_aid_widths({"up": aid_side(rows, 1, dz_up, current), "dn": aid_side(rows, -1, dz_dn, current)})
     # charge slope past the dead zone: the two largest offsets on each side
     far_up = sorted([(r[0], r[3]) for r in rows if r[0] > 0])[-2:]
     far_dn = sorted([(r[0], r[3]) for r in rows if r[0] < 0])[:2]

@@ -723,7 +723,15 @@ def test_stage_aid_measures_each_sides_widths(monkeypatch):
     assert (p["aid_w0_dn_s"], p["aid_wp_dn_s"], p["gate_w_dn_s"]) == (dn["w0"], dn["wp"], dn["gw"])
     f = model.aid_width_figures(aid["sides"])
     assert f["aid_wp_up_ps"] == pytest.approx(12.0, abs=0.01) and f["aid_wp_dn_ps"] == pytest.approx(16.0, abs=0.01)
-    assert f["gate_runt_holds_up_n"] == 0 and f["aid_cycles" if False else "aid_w0_up_rows"] >= 2
+    assert f["gate_runt_holds_up_n"] == 0 and f["aid_w0_up_rows"] >= 2
+    # the model's first clear charge (0.1 fC at the mean current, 72.5 uA: 1.379 ps past
+    # aid_wp) in offset, against the circuit's first row that moved it
+    want = aid["dz_up"] + up["wp"] + 0.1e-15 / 72.5e-6 - up["w0"]
+    assert f["aid_onset_model_up_ps"] == pytest.approx(want * 1e12, abs=1e-6)
+    clear = min(abs(r[0]) for r in aid["rows"] if r[0] > 0 and r[3] >= 0.1e-15)
+    assert f["aid_onset_up_ps"] == pytest.approx(clear * 1e12, abs=1e-6)
+    held = min(abs(r[0]) for r in aid["rows"] if r[0] < 0 and r[2] > 0 and r[4] == 1)
+    assert f["gate_onset_dn_ps"] == pytest.approx(held * 1e12, abs=1e-6)
     # no offset measured twice, and none of the fill within half a step of a coarse one
     offs = [o for _, group in calls for o in group]
     assert len(offs) == len(set(round(o / PS, 3) for o in offs))
@@ -849,3 +857,46 @@ def test_fill_and_refine_offsets():
         model.fill_offsets([r._replace(held=0) for r in rows], placed, 1)   # nothing holds: no end
     with pytest.raises(mm.MeasurementError):
         model.fill_offsets([r._replace(upd=0.0) for r in rows], placed, 1)  # no pulse at all
+
+
+def test_aid_side_needs_its_inputs():
+    run, _ = synth_aid_run()
+    nominal = [0.0] + [s * o * PS for o in range(10, 70, 1) for s in (1, -1)]
+    rows, _, _, _ = run(None, 0.0, nominal, "aid")
+    d = model.aid_side(rows, 1, 18.3 * PS, 72.5e-6)
+    assert d["wp"] == pytest.approx(12 * PS, abs=0.01 * PS)
+    for current in (None, 0.0, float("nan"), "72.5e-6"):
+        with pytest.raises(mm.MeasurementError):
+            model.aid_side(rows, 1, 18.3 * PS, current)
+    with pytest.raises(mm.MeasurementError):
+        model.aid_side([r for r in rows if r[0] < 30 * PS], 1, 18.3 * PS, 72.5e-6)   # nothing well past the edge
+    # the checked widths: one out of its range names itself
+    with pytest.raises(mm.MeasurementError):
+        model.check_aid_widths({"up": dict(d, w0=-1e-12), "dn": d})
+    with pytest.raises(mm.MeasurementError):
+        model.check_aid_widths({"up": d, "dn": dict(d, gw=2e-9)})
+    assert model.check_aid_widths({"up": d, "dn": d})["up"] is d
+
+
+def test_far_offsets_where_the_coarse_pass_stops_short():
+    # a drive 24 ps late of every nominal offset, coarse offsets to 64 ps: the down side
+    # passes at -40 measured only (its dead zone near 38 ps), so two offsets are added at
+    # -60 and -70 measured (20 ps past it, then 10 ps on), nominal 24 ps less
+    nominal = [0.0, 12 * PS, -12 * PS, 36 * PS, -36 * PS, 64 * PS, -64 * PS]
+    def widths(o):
+        return (max(o - 20 * PS, 0.0), max(-o - 38 * PS, 0.0))
+    rows = [model.AidRow(n + 24 * PS, *widths(n + 24 * PS), 0.0, 0, float("nan")) for n in nominal]
+    placed = [(n, n + 24 * PS) for n in nominal]
+    assert model.far_offsets(rows, placed, -1) == pytest.approx([-84 * PS, -94 * PS])
+    # up: passing from +24 measured (0 nominal) on, +60 and +88 20 ps or more past it: none
+    assert model.far_offsets(rows, placed, 1) == []
+    # with the +88 row gone, one more at +44 measured
+    assert model.far_offsets(rows[:-2] + rows[-1:], placed[:-2] + placed[-1:], 1) == pytest.approx([20 * PS])
+    assert model.far_offsets(rows[::-1], placed[::-1], -1) == pytest.approx([-84 * PS, -94 * PS])
+    # a side that passes nothing: none here
+    assert model.far_offsets([r._replace(dnd=0.0) for r in rows], placed, -1) == []
+    # bench model's own coarse offsets reach 200 ps: nothing to add
+    run, _ = synth_aid_run()
+    offs = [0.0] + [s * o for o in model.AID_OFFSETS[1:] for s in (1, -1)]
+    r2, _, p2, _ = run(None, 0.0, offs, "aid")
+    assert model.far_offsets(r2, p2, 1) == [] and model.far_offsets(r2, p2, -1) == []

@@ -397,7 +397,19 @@ def test_loop_model_takes_the_stopped_rings_charge_apart_from_the_table(monkeypa
     monkeypatch.setattr(model, "lpf_wire_loads", lambda text, filt: {"n1": 0.15e-15})
     monkeypatch.setattr(loop, "aid_path", lambda bench, n, d: {"dz_up": 10e-12, "dz_dn": 33e-12, "i_up": 67e-6,
                                                                "i_dn": 76e-6, "pfd_offset": -6e-12, "pfd_rst": 46e-12,
-                                                               "dz_up_each": [], "dz_dn_each": []})
+                                                               "dz_up_each": [], "dz_dn_each": [],
+                                                               "sides": {k: {"w0": 10e-12, "w0_spread": 0.2e-12,
+                                                                             "w0_rows": 3, "wp": 12e-12,
+                                                                             "wp_lo": 11.5e-12, "wp_hi": 12.5e-12,
+                                                                             "wp_slope": 2e-4, "wp_rows": 3,
+                                                                             "wp_all_zero": 5e-12, "wp_far_zero": 0.0,
+                                                                             "gw": 5e-12, "gw_lo": 4.5e-12,
+                                                                             "gw_hi": 5.5e-12, "runt_holds": 0,
+                                                                             "wp_offset": 22e-12,
+                                                                             "wp_model_offset": 20e-12,
+                                                                             "gw_offset": 19e-12,
+                                                                             "gw_model_offset": 18e-12}
+                                                                         for k in ("up", "dn")}})
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lpf icp vctl vss\n.ends lpf\n")
 

@@ -15,8 +15,8 @@ from it.
 | model/ring_model.sv | ring | phase in cycles, d(phase)/dt = f_band(vctl); stopped (held high) while ren is low; its first rising edge after ren one ring period after refd, or ring_start_s after it |
 | model/div_model.sv | div | counts ring edges from den's rise: the first trigger edge is the ring's N-th rising edge after den (the state at a div edge as standby, analog/div.sp), then every N-th; div rises div_delay_s after each, one ring period wide |
 | model/apd_pump_model.sv | apd + pac + pump | the main path's net charge a reference cycle against the ring's offset from refd: G_t(code) x dt x T_ref inside the capture, saturated at q_sat_c (outside the capture q_sat_c with the error's sign; with the ring stopped q_stopped_c), delivered as a current pulse of td_s centred pump_delay_s after refd ("The main path" below); no charge in a cycle whose refd edge finds the hand-over gate's pg low |
-| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low and released at refd's first fall after den (analog/pfd.sp); the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side; aid pump of aid_i_a while aen is high |
-| model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
+| model/aid_model.sv | pfd + dzc + pump2 | a tri-state PFD (div against refd delayed by the divider's replica), held in reset while den is low and released at refd's first fall after den (analog/pfd.sp); the exclusive-pulse dead-zone creator (ue = up2 AND NOT dn2, upd = ue AND ue delayed; dnd alike), with a dead zone of its own on each side and a first width (the output ends aid_w0_s after the lagging edge); aid pump of aid_i_a while aen is high, its switch on from aid_wp_s after its input's rise |
+| model/aidgate_model.sv | aidgate | the hand-over gate: an aid pulse (upd or dnd) that lasts gate_w_s in a reference cycle with aen high holds the main pump's pulse of the next cycle (pg low); "The hand-over gate" below |
 | model/lpf_model.sv | lpf and prechg's drive | R1-C1, C2, R2-C3 as an exact state update over each tick (matrix exponential), the precharge as a source of prechg_v(code) behind prechg_r_ohm while pen is high; a bench's hand-over of its nodes (scenario bench) |
 | model/eclap_model_top.sv | the loop | the blocks and eclap_ctrl joined as analog/eclap.sp joins them; reference source (periodic, or the transistor bench's edges in scenario bench); per-cycle phase error |
 | model/run_model.py | | builds and runs the model with the RTL for one parameter file and one channel |
@@ -78,6 +78,12 @@ prechg_v_<p> only for a code in use while pen is high).
 | `dead_zone_s` | s | yes | the aid path's dead zone as an offset (the divider's trigger ring edge minus refd): upd passes for offsets above +dead_zone_s, each as wide as the offset's excess; dnd below -dead_zone_s too unless dead_zone_dn_s is given; must exceed pfd_offset_s (see "The aid path") |
 | `dead_zone_dn_s` | s | no (dead_zone_s) | the down side's dead zone: dnd passes for offsets below -dead_zone_dn_s, as wide as the excess; must exceed -pfd_offset_s |
 | `aid_i_a` | A | yes | the aid pump's current, sourced on upd, sunk on dnd, while aen is high |
+| `aid_w0_s` | s | no (0) | the dead-zone creator's first width, up side: a passing upd is aid_w0_s + (o - dead_zone_s) wide, ending aid_w0_s after dn2's rise (the lag path), or at the PFD's reset if that comes first; the dead zone does not move; 0 to 1 ns. Bench model: the mean of width less excess over the rows 20 ps or more past the dead zone ("The aid path") |
+| `aid_w0_dn_s` | s | no (aid_w0_s) | the same for dnd, ending after up2's rise |
+| `aid_wp_s` | s | no (0) | the aid pump's lost width, up side: its switch goes on aid_wp_s after upd's rise if upd is still high, off at its fall, so a pulse w wide sources aid_i_a x max(0, w - aid_wp_s); 0 to 1 ns. Bench model: the zero of the charge-against-width line through the rows that move 0.1 fC or more within 3 ps of the narrowest such ("The aid path") |
+| `aid_wp_dn_s` | s | no (aid_wp_s) | the same for dnd (sinking) |
+| `gate_w_s` | s | no (0) | the hand-over gate's catch width for upd: the catcher is set only by an upd that has stayed high gate_w_s, with aen high and outside the clear window; 0 to 1 ns. Bench model: midway between the widest upd that did not set the gate and the narrowest that did ("The hand-over gate") |
+| `gate_w_dn_s` | s | no (gate_w_s) | the same for dnd |
 | `prechg_v_<p>` | V | no, p = 0..15 | the precharge level at code p; a code without one while pen is high (its rise or a change of code) is an assertion (param) |
 | `div_delay_s` (and `_ch<N>`) | s | yes | the divider's delay from its trigger ring edge to div's rise (the aid PFD's replica delays refd as much); per channel (below) |
 | `<name>_ch<N>` | as name | no | a per-channel value, N = 20..28, of div_delay_s, capture_early_s, capture_late_s, td_s, pump_delay_s, gt_scale, ring_start_s and q_stopped_c: the model takes name_chN at its channel (+chan) if given, else the linear interpolation in N between the nearest given channels on each side, else the end one given (the nearest on the one side that has one), else name; each must meet name's own bounds |
@@ -114,7 +120,10 @@ ring_start_s the first rising edge after ren of the loop's ring at 7.0 GHz in it
 capture stage (from its settled state, ren 31 ps after its ref_buf edge as bench loop's
 logic raises it), less refd's delay after ref_buf; refd_delay_s, pfd_rst_s,
 pfd_offset_s and apd_outside_up from its timing, aid and chain stages. So the defaults
-serve hand-written sets only. The synthetic sets of tests/cases write out
+serve hand-written sets only. aid_w0_s, aid_wp_s and gate_w_s (and their _dn_ names)
+default to 0, the model before them: a passing pulse as wide as the offset's excess, the
+aid pump on for the whole pulse, the gate set by any pulse; the sets of tests/cases carry
+none of them and run as before. The synthetic sets of tests/cases write out
 the first APD's and PFD's values (apd_outside_up 1, pfd_rst_s 45 ps, pfd_offset_s 0)
 that they were made for, except repaired_apd (apd_outside_up 0) and bench_tt28 (today's
 APD and aid path at tt as bench model's run m3 measured them, rounded, and vctl_init_v at
@@ -290,7 +299,34 @@ gives them unequal, the early side wider: the loop's lock point lies a few ps ea
 So the delays are d_up = dead_zone_s - pfd_offset_s and d_dn = dead_zone_dn_s +
 pfd_offset_s: upd passes for o > dead_zone_s, o - dead_zone_s wide, and dnd for
 o < -dead_zone_dn_s, -o - dead_zone_dn_s wide, whatever pfd_offset_s and pfd_rst_s are
-(known answers in tests/test_aid_model.py, with tests/aid_tb.sv). A set without
+(known answers in tests/test_aid_model.py, with tests/aid_tb.sv).
+
+The circuit's pulses are wider than that past the edge (docs/failures/
+model-aid-creator-width.md): each side's exclusive part takes the lagging input through
+its lag path (three inverters), and a pulse that passes reaches vdd/2 only some ps wide.
+With aid_w0_s (aid_w0_dn_s) the model's output still rises d_up (d_dn) after the
+exclusive part if that is still high, so the dead zone does not move, and falls aid_w0
+after the lagging edge (dn2's rise for upd, up2's for dnd), at once if the PFD's reset
+comes first: a passing pulse is aid_w0 + (|o| - dead zone) wide. The aid pump's switch
+goes on aid_wp_s (aid_wp_dn_s) after its input's rise if the input is still high and off
+at its fall, so a pulse w wide moves aid_i_a x max(0, w - aid_wp) (the circuit's switch
+drive does not turn on for the narrowest pulses). Bench model measures each side from
+its aid deck (benches/model.py, stage_aid: the aid PFD, the creator with the top's loads
+on upd and dnd, the two pulse stretchers and the hand-over gate on a clock of its own,
+the aid pump into icp held at 0.35 V): aid_w0 the mean of width less the excess over the
+measured dead zone over the rows 20 ps or more past it; aid_wp the zero of the line of
+charge against width through the rows that move 0.1 fC or more, from the narrowest such
+to 3 ps wider. The circuit's charge rises faster than aid_i_a x width just past its
+onset and joins the line of its current further out (docs/failures/
+model-aid-pump-onset.md), so the model's aid_i_a x (w - aid_wp) has the circuit's onset
+and less than its charge far out, by aid_i_a x (aid_wp - the far line's zero); bench
+model prints both lines' zeros beside aid_wp (aid_q_zero_far_up_ps, aid_q_zero_all_up_ps
+and the _dn_ ones). Near the edge the circuit's pulses are narrower than aid_w0 + excess
+(aid_w0 is measured far out), so the model's pulses reach a given width at a smaller
+offset than the circuit's: bench model prints the offset at which each side first moves
+clear charge and first holds the gate, in the circuit (aid_onset_up_ps,
+gate_onset_up_ps) and in the model on the parameters it wrote (aid_onset_model_up_ps,
+gate_onset_model_up_ps). A set without
 dead_zone_dn_s has one dead zone on both sides, as the sets of tests/cases do. The first creator ANDed up2 with itself delayed by dead_zone_s +
 pfd_rst_s: its upd passed for o > dead_zone_s + pfd_offset_s (the balance point's
 offset dropped), and an edge on a side already set restarted the reset's delay, which
@@ -298,8 +334,10 @@ let both outputs rise (docs/failures/model-aid-reset-restarted.md).
 
 ## The hand-over gate
 
-model/aidgate_model.sv follows analog/aidgate.sp, as a fixed rule with no parameter: a
-catcher is set while upd or dnd is high with aen high, and cleared while aen is low and
+model/aidgate_model.sv follows analog/aidgate.sp: a catcher is set by an upd (dnd)
+that has stayed high for gate_w_s (gate_w_dn_s; default 0: at its rise) while aen is
+high, outside the clear window (a pulse that has lasted its width by the window's end
+sets it then), and cleared while aen is low and
 in the clear window from each rise of ref_buf to the rise of refd (refd_delay_s later);
 a latch, transparent while ref_buf is low and holding while it is high, gives
 pg = NOT (caught AND aen). model/apd_pump_model.sv delivers no charge in a cycle whose
@@ -309,7 +347,15 @@ pump's pulse of the next reference cycle; a dnd that spans a clear window (div l
 refd by more than refd_delay_s plus the replica's delay) holds two; with aen low nothing
 is held, from the next fall of ref_buf on. The model's aid pulses come at the times of
 "The aid path" above, after refd, so a cycle's own pump pulse is never held by its own
-aid pulse, as in the circuit. Known answers: tests/test_aidgate_model.py with
+aid pulse, as in the circuit. The circuit's catcher needs some ps of pulse (its set
+devices against the keeper); a width filter at its inputs is to put that at 20 to 36 ps
+over the corners. Bench model measures each side's gate_w in its aid deck, the gate's
+ref_buf a clock of its own rising 300 ps before each cycle's reference edge (the clear
+window) and falling 650 ps after it, past every aid pulse, pg read 1.2 ns after the
+edge: midway between the widest pulse after which pg stayed high and the narrowest
+after which it was low, bracketed to about 1 ps of width by extra offsets where the
+creator's pulses allow (gate_w_up_below_ps, gate_w_up_above_ps; where every pulse that
+passes sets the gate, the low end is 0). Known answers: tests/test_aidgate_model.py with
 tests/aidgate_tb.sv, and the hold in tests/test_apd_model.py. The pulses injected into
 the logic's upd input (scenarios acqmax and realign) do not reach the gate, as they do
 not reach the aid pump.
