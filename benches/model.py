@@ -2054,10 +2054,11 @@ def refine_offsets(rows, placed, side, target=None, most=None, q_clear=None):
         gap = b[col] - a[col]
         if not gap > target:
             continue
-        # one offset more than an even spacing asks: the width is not linear in the offset
-        # near the edge, and a bracket just over `target` would stay over it
-        n = min(cap, int(math.ceil(gap / target - 1e-9)))
+        # one offset more than an even spacing asks (the width is not linear in the offset
+        # near the edge, and a bracket just over `target` would stay over it), and no more
+        # than keep them AID_REFINE_NEAR apart
         oa, ob = abs(a[0]), abs(b[0])
+        n = min(cap, int(math.ceil(gap / target - 1e-9)), int(abs(ob - oa) / AID_REFINE_NEAR + 1e-9) - 1)
         for j in range(1, n + 1):
             x = oa + (ob - oa) * j / (n + 1)
             if all(abs(x - m) >= AID_REFINE_NEAR for m in have + [abs(o + skew) for o in out]):

@@ -900,3 +900,17 @@ def test_far_offsets_where_the_coarse_pass_stops_short():
     offs = [0.0] + [s * o for o in model.AID_OFFSETS[1:] for s in (1, -1)]
     r2, _, p2, _ = run(None, 0.0, offs, "aid")
     assert model.far_offsets(r2, p2, 1) == [] and model.far_offsets(r2, p2, -1) == []
+
+
+def test_refine_offsets_stay_apart():
+    # a catch bracket of 2.5 to 7.5 ps of width over 1 ps of offset (the dead zone's edge
+    # at ss): as many offsets as keep AID_REFINE_NEAR (0.15 ps) apart, 5 here, evenly
+    rows = [model.AidRow(o * PS, 0.0, w * PS, 0.0, h, 100 * PS)
+            for o, w, h in ((0.0, 0.0, 0), (-25.7, 0.0, 0), (-26.7, 2.5, 0), (-27.7, 7.5, 1), (-40.0, 20.0, 1))]
+    placed = [(r[0], r[0]) for r in rows]
+    out = model.refine_offsets(rows, placed, -1, q_clear=1.0)      # the onset: no row moves 1 C
+    assert out == pytest.approx([-(26.7 + k / 6) * PS for k in range(1, 6)])
+    assert min(abs(a - b) for a in out + [-26.7 * PS, -27.7 * PS] for b in out if a != b) >= 0.15 * PS
+    # the same bracket 0.3 ps of offset wide: one offset, midway
+    rows[3] = rows[3]._replace(offset=-27.0 * PS)
+    assert model.refine_offsets(rows, [(r[0], r[0]) for r in rows], -1, q_clear=1.0) == pytest.approx([-26.85 * PS])
