@@ -33,12 +33,13 @@
 //   both default 0): in the circuit each side's exclusive part takes the lagging input
 //   through its lag path (dzc.sp: three inverters into the exclusive NAND), so it ends
 //   L_g after the lagging edge, and a pulse that passes reaches vdd/2 only some ps wide
-//   (its gates' own edges): 20 ps and more past the edge upd and dnd are 8.0 to 15.5 ps
+//   (its gates' own edges): 20 ps and more past the edge upd and dnd are 8.0 to 15.6 ps
 //   wider than the offset's excess (bench model's aid_w0_up_ps and aid_w0_dn_ps over the
-//   corners), the first pulses past it 2 to 5 ps wide, growing 2 to 5 ps a ps of offset
-//   (docs/failures/model-aid-creator-width.md). The model keeps the
-//   pass rule above (the output rises d_up after ue if ue is still high: the dead zone,
-//   where pulses first pass, does not move) and ends the output aid_w0 after the lagging
+//   corners, runs build/signoff/m36_C on commit 871f73b, schematic), the first pulses
+//   past it 0.7 to 5.3 ps wide, growing 2 to 5 ps a ps of offset
+//   (docs/failures/model-aid-creator-width.md). The model keeps the pass rule above
+//   (the output rises d_up after ue if ue is still high: the dead zone, where pulses
+//   first pass, does not move) and ends the output aid_w0 after the lagging
 //   edge (upd: dn2's rise; dnd: up2's), or at once if the PFD's reset comes first (up2
 //   and dn2 low: the exclusive NAND's input, as in the circuit). So a passing pulse is
 //   aid_w0 + (|o| - dead zone) wide, ending aid_w0 after the lagging edge; with
@@ -51,9 +52,10 @@
 //   down switch alike on dnd with aid_wp_dn_s (default aid_wp_s; both default 0: the
 //   switch follows its input). So a pulse w wide moves aid_i_a x max(0, w - aid_wp).
 //   In the circuit (pump2.sp) the switch drive does not turn the 12-fin switch on for
-//   the narrowest pulses (nothing below 9 to 17 ps over the corners); past that its
-//   charge rises 0.18 to 0.26 fC a ps of pulse until it joins about I2 x w further out,
-//   so the model has the circuit's onset and less than its charge for wide pulses
+//   the narrowest pulses (nothing below 9 to 17 ps over the corners, the same runs);
+//   past that its charge rises 0.18 to 0.26 fC a ps of pulse until it joins about I2 x w
+//   further out, so the model has the circuit's onset and less than its charge for wide
+//   pulses
 //   (docs/failures/model-aid-pump-onset.md). Bench model measures aid_wp a side as the
 //   zero of the line of charge against width through the rows that move 0.1 fC or more,
 //   from the narrowest such to 3 ps wider (benches/model.py, stage_aid). An aen

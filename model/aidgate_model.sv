@@ -16,7 +16,8 @@
 // The catch width: the circuit's catcher takes a pulse only once it has lasted some ps
 // (its set devices must pull cb down past the sense inverter's threshold against the
 // keeper: 3.9 to 7.0 ps over the corners in bench model's aid deck, gate_w_up_ps and
-// gate_w_dn_ps; 7 to 8 ps in analog/aidgate.sp's scratch deck; a width filter at the
+// gate_w_dn_ps of runs build/signoff/m36_C on commit 871f73b, schematic; 7 to 8 ps in
+// analog/aidgate.sp's scratch deck; a width filter at the
 // gate's inputs is to set it at about 20 to 36 ps over the corners). gate_w_s (up) and
 // gate_w_dn_s (down, default gate_w_s) are optional (default 0: any pulse sets the
 // catcher at its rise, the gate before the parameter); eclap_model_pkg's check() refuses

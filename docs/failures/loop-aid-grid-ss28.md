@@ -36,3 +36,11 @@ machine, schematic, the logic acting) gave the same figures there: ss, N = 28 lo
 with realigns 0, lol 0 and no slip (within 5.56 ps of the lock point before the step
 and 6.42 ps after), spur -84.81 dBc, and the run ended 87 minutes after CI's start,
 within bench loop's time-out.
+
+Later (the aid path's widths). Bench loop's aid path now also measures each side's first
+width from the rows 20 ps or more past the dead zone (benches/model.py, aid_side). With a
+skew of 24 ps that coarse pass's down side would have had no such row (its far offset
+measured -40 ps against a dead zone near 33 ps), and the real-number model no aid path
+again: the fill takes two offsets there where a side has fewer than two
+(model_bench.far_offsets; the aid deck's divider input is a source, so they may lie past
+half a ring period). Not yet run in bench loop.

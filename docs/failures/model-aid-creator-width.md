@@ -21,3 +21,17 @@ gives it the first passing offset (the model bench's rule), so that the model's 
 and loss-of-lock tests see pulses where the circuit gives them, and its aid pull-in is
 weaker than the circuit's by about 13 ps of pulse a cycle. A second parameter (the
 pulse's width at the dead zone's edge) would take it in.
+
+Fix (later). The model takes that second parameter: aid_w0_s and aid_w0_dn_s, the
+creator's first width a side (model/aid_model.sv: a passing pulse ends aid_w0 after the
+lagging edge, the dead zone where it was), which bench model measures as the mean of
+width less the excess over its dead zone over the rows 20 ps or more past it, in an aid
+deck that now carries the top's loads on upd and dnd (the two pulse stretchers into 5
+fF, in place of 3 fF each): 10.49 / 11.08 ps (tt, up / down), 14.69 / 15.59 ps (ss),
+8.02 / 8.06 ps (ff), each within 0.06 to 0.43 ps over its rows (`signoff sim
+signoff/eclap.toml model --corner C -j 1 --out build/signoff/m36_C`, commit 871f73b;
+schematic). Bench loop's aid path measures and hands them to its real-number model the
+same way (benches/loop.py aid_figures, benches/loop_realnum.py parameter_set; not run
+with this change). The first pulses past the edge are narrower than aid_w0 + excess
+(0.7 to 5.3 ps at the edge): what that does to the band where the gate holds and the aid
+pump moves nothing is in docs/failures/model-aid-band-offsets.md.

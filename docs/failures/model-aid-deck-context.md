@@ -48,3 +48,14 @@ the devices): five times the present stage, in bench model and in each of bench 
 runs, where CI's cost is already past its aim (signoff/pending, ci-budget). Not landed
 for that cost; a cheaper deck of the same context (the 1.6 ns cycles kept, the
 divider's own output stage on the PFD's input) is the next step.
+
+The loads (later). Bench model's aid deck now carries the top's loads on upd and dnd:
+the hand-over gate (on its own clock, so that it also tells whether it held) and the
+two pulse stretchers, each into 5 fF, in place of 3 fF each. Its dead zones moved from
++21.75 / -28.25 (tt), +25.85 / -32.16 (ss) and +21.56 / -25.44 ps (ff) (the former
+deck, benches/model.py of commit 2671cc6, scratch runs at the divider delays below) to
++17.46 / -24.64, +19.27 / -26.54 and +18.97 / -22.83 ps (`signoff sim
+signoff/eclap.toml model --corner C -j 1 --out build/signoff/m36_C`, commit 871f73b,
+divider delays 68.3, 94.6 and 50.5 ps; schematic), against the top's context's +16.0 /
+-26.3, +16.0 / -30.1 and +17.7 / -24.2 ps (analog/dzc.sp, Figures, N = 28). The
+reference from inverters and stage_div's shorter divider delay remain.
