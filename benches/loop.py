@@ -69,7 +69,8 @@ printed CI's figures exactly.
    model_place_worst_ps) and the pump fed each cycle's held levels (G_t, the
    charge of a settled cycle against the offset, the real-number model's table; the
    lock point, where that charge is zero; the track-and-hold carry), lpf's elements
-   with its wire loads, and the aid path (aid_path: dead zones, PFD, pump current).
+   with its wire loads, and the aid path (aid_path: dead zones, PFD, pump current,
+   each side's first width, lost width and catch width).
    With K_VCO from 1b they make the sampled loop model (model/loop_gain.py, Loop and
    sampled_response), whose bandwidth and phase margin after trim are printed as
    figures (model_bw_mhz, model_pm_deg) with the gain code (gain_code) as soon as the
