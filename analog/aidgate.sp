@@ -222,34 +222,26 @@ Nfu1 fub upd vss vss nmos_rvt l=20n nfin=1
 Nfu2 fub upd vdd vdd pmos_rvt l=20n nfin=1
 Nfu3 fuf fub vss vss nmos_rvt l=20n nfin=2
 Nfu4 fuf fub vdd vdd pmos_rvt l=20n nfin=2
-Nfu5 fu1 fuf vss vss nmos_slvt l=20n nfin=1
-Nfu6 fu1 fuf vdd vdd pmos_slvt l=20n nfin=1
-Nfu7 fu2 fu1 vss vss nmos_slvt l=20n nfin=2
-Nfu8 fu2 fu1 vdd vdd pmos_slvt l=20n nfin=2
-Nfu9 fu3 fu2 vss vss nmos_slvt l=20n nfin=2
-Nfu10 fu3 fu2 vdd vdd pmos_slvt l=20n nfin=2
-Nfu11 fu4 fu3 vss vss nmos_slvt l=20n nfin=2
-Nfu12 fu4 fu3 vdd vdd pmos_slvt l=20n nfin=2
-Nfu13 fu5 fu4 vss vss nmos_slvt l=20n nfin=2
-Nfu14 fu5 fu4 vdd vdd pmos_slvt l=20n nfin=2
-Nfu15 fud fu5 vss vss nmos_slvt l=20n nfin=2
-Nfu16 fud fu5 vdd vdd pmos_slvt l=20n nfin=2
+Nfu5 fu1 fuf vss vss nmos_rvt l=20n nfin=1
+Nfu6 fu1 fuf vdd vdd pmos_rvt l=20n nfin=1
+Nfu7 fuc1 fu1 vss vss nmos_rvt l=20n nfin=6
+Nfu8 fud fu1 vss vss nmos_rvt l=20n nfin=1
+Nfu9 fud fu1 vdd vdd pmos_rvt l=20n nfin=1
+Nfu10 fuc2 fud vss vss nmos_rvt l=20n nfin=6
+Rfu1 fuc1 vss {1*rscale}
+Rfu2 fuc2 vss {1*rscale}
 Nfd1 fdb dnd vss vss nmos_rvt l=20n nfin=1
 Nfd2 fdb dnd vdd vdd pmos_rvt l=20n nfin=1
 Nfd3 fdf fdb vss vss nmos_rvt l=20n nfin=2
 Nfd4 fdf fdb vdd vdd pmos_rvt l=20n nfin=2
-Nfd5 fd1 fdf vss vss nmos_slvt l=20n nfin=1
-Nfd6 fd1 fdf vdd vdd pmos_slvt l=20n nfin=1
-Nfd7 fd2 fd1 vss vss nmos_slvt l=20n nfin=2
-Nfd8 fd2 fd1 vdd vdd pmos_slvt l=20n nfin=2
-Nfd9 fd3 fd2 vss vss nmos_slvt l=20n nfin=2
-Nfd10 fd3 fd2 vdd vdd pmos_slvt l=20n nfin=2
-Nfd11 fd4 fd3 vss vss nmos_slvt l=20n nfin=2
-Nfd12 fd4 fd3 vdd vdd pmos_slvt l=20n nfin=2
-Nfd13 fd5 fd4 vss vss nmos_slvt l=20n nfin=2
-Nfd14 fd5 fd4 vdd vdd pmos_slvt l=20n nfin=2
-Nfd15 fdd fd5 vss vss nmos_slvt l=20n nfin=2
-Nfd16 fdd fd5 vdd vdd pmos_slvt l=20n nfin=2
+Nfd5 fd1 fdf vss vss nmos_rvt l=20n nfin=1
+Nfd6 fd1 fdf vdd vdd pmos_rvt l=20n nfin=1
+Nfd7 fdc1 fd1 vss vss nmos_rvt l=20n nfin=6
+Nfd8 fdd fd1 vss vss nmos_rvt l=20n nfin=1
+Nfd9 fdd fd1 vdd vdd pmos_rvt l=20n nfin=1
+Nfd10 fdc2 fdd vss vss nmos_rvt l=20n nfin=6
+Rfd1 fdc1 vss {1*rscale}
+Rfd2 fdc2 vss {1*rscale}
 * ---- catcher: cb low = caught (fuf AND fud, or fdf AND fdd, with aen high); cleared by
 *      wn low or aen low
 Ns1 cb fuf s_u vss nmos_lvt l=20n nfin=4
@@ -308,18 +300,14 @@ C20 s_u vss {cwire}
 C21 s_d vss {cwire}
 C22 fub vss {cwire}
 C23 fuf vss {cwire}
-C24 fu1 vss {cwire}
-C25 fu2 vss {cwire}
-C26 fu3 vss {cwire}
-C27 fu4 vss {cwire}
-C28 fu5 vss {cwire}
 C29 fud vss {cwire}
 C30 fdb vss {cwire}
 C31 fdf vss {cwire}
-C32 fd1 vss {cwire}
-C33 fd2 vss {cwire}
-C34 fd3 vss {cwire}
-C35 fd4 vss {cwire}
-C36 fd5 vss {cwire}
 C37 fdd vss {cwire}
+C24 fu1 vss {cwire}
+C25 fuc1 vss {cwire}
+C26 fuc2 vss {cwire}
+C32 fd1 vss {cwire}
+C33 fdc1 vss {cwire}
+C34 fdc2 vss {cwire}
 .ends aidgate
