@@ -10,7 +10,7 @@
 * passes a pulse (upd or dnd) wider than the gate's width filter, w_g, holds the main
 * pump's next pulse off, through wingen's pump gate input pg (wingen: ps = NAND3(k1,
 * NOT k5, pg); pg low holds ps high, so no pump pulse starts). w_g is about 27 ps at tt,
-* 35 ps at ss and 22 ps at ff (Figures): every pulse of 40 ps and more holds the main
+* 35 ps at ss and 21 ps at ff (Figures): every pulse of 40 ps and more holds the main
 * pump, and the narrower pulses of the aid errors just past the dead zone's edges do
 * not. There the main and the aid loop push the same way, and the main loop, inside its
 * capture, pulls the phase in within a few cycles, where the aid loop alone puts its
@@ -31,14 +31,14 @@
 * - Width filters (the technique of the dead-zone creator's exclusive part, analog/dzc.sp:
 *   a pulse ANDed with a delayed copy of itself passes only its part that outlasts the
 *   delay). upd enters one inverter (Nfu1/Nfu2), fub; a second one (Nfu3/Nfu4) gives the
-*   fast copy fuf, and six more inverters (Nfu5-Nfu16, an even count) the delayed copy
-*   fud. The AND is the catcher's set stack: Ns1 (gate fuf) over Ns1b (gate fud), so cb is
+*   fast copy fuf, and two more inverters (Nfu5/Nfu6, then Nfu8/Nfu9), each output
+*   loaded by a 6-fin NMOS capacitor (Nfu7, Nfu10), the delayed copy fud. The AND is the catcher's set stack: Ns1 (gate fuf) over Ns1b (gate fud), so cb is
 *   pulled low only while both are high, from fud's rise (the chain's delay after fuf's)
 *   to fuf's fall (the pulse's end, two inverters later). A pulse shorter than the delay
 *   leaves the two never high together; one a few ps longer gives the set too short an
 *   overlap to take, and the keeper restores cb. So the catcher is set by pulses wider
 *   than w_g, the chain's rising delay plus the set's own minimum overlap. The down side
-*   alike: Nfd1-Nfd16 (fdb, fdf, fdd), Ns2 over Ns2b.
+*   alike: Nfd1-Nfd10 (fdb, fdf, fd1, fdd), Ns2 over Ns2b.
 * - Catcher. The two set stacks share the foot Ns3 (gate aen, 8 fins), so cb is caught
 *   only while aen is high; c = NOT cb (Nk1/Nk2, its PMOS lvt) and the keeper Nk3-Nk6 hold
 *   it (two stacked weak PMOS, l=40n, hold it clear; an NMOS pair holds it caught, off
@@ -93,22 +93,22 @@
 *   it; aimed at 24 to 30 ps at tt, 30 to 36 at ss and 20 to 26 at ff. The aid pump's
 *   w_q is set by its input chain (an rvt NAND and two inverters before its 12-fin
 *   switch, analog/pump2.sp), a chain of gate delays, so w_g is one too: it is longer at
-*   ss and shorter at ff, as w_q is. The chain's inverters are slvt: of the three
-*   flavours tried the slvt delay spreads least over the corners (a 1-fin inverter's
-*   delay in a chain: 3.1, 3.9, 5.1 ps at ff, tt, ss, 1.66 from ff to ss, against 1.72
-*   for lvt and 1.83 for rvt; scratch deck), and the window for w_g leaves little room
-*   for a spread from ff to ss (20 ps at ff against 36 at ss: 1.8 at most). Six
-*   inverters, the first 1 fin (driven by fuf beside the set device, it loads fuf little,
-*   and drives 2 fins, which adds delay), the others 2 fins (so that the estimated
-*   0.15 fF of wire a net counts less than with 1 fin): w_g 27.4 ps (tt), 35.2 (ss),
-*   21.8 (ff) in bench pstretch. In the scratch deck of the gate alone (Figures), where
-*   these six gave about 26 / 35 / 22 ps (tt / ss / ff), four slvt inverters (1, 1, 1,
-*   2 fins) gave about 22 / 30 / 18 ps, six of 2 fins 25 / 33 / 20 ps, four lvt ones
-*   (1, 1, 1, 2 fins) 25 / 34 / 20 ps, and the AND as an rvt NOR of the inverted input
-*   and its inverted delayed copy in place of the set stack (six slvt inverters)
-*   27 / 37 / 22 ps; eight slvt inverters of 4 fins (the first 2) gave the same w_g as
-*   these six and 0.7 to 2.4 ps less of a rise with doubled wire loads, for twice the
-*   leakage.
+*   ss and shorter at ff, as w_q is, and the window leaves little room for a spread
+*   from ff to ss (20 ps at ff against 36 at ss: 1.8 at most). The delayed copy comes
+*   from two rvt 1-fin inverters, each driving a 6-fin NMOS capacitor (gate on the node,
+*   drain strapped to vss through 1 ohm, Rfu1, Rfu2, as in analog/pstretch.sp's delay
+*   line: a MOS capacitor with drain and source on one node gives ngspice a singular
+*   matrix with this kit's models): w_g 26.9 ps (tt), 35.2 (ss), 20.8 (ff) in bench
+*   pstretch, 1.70 from ff to ss. With 4-fin capacitors w_g was about 25 ps at tt, with
+*   8-fin about 30, and with 3-fin about 24 (scratch runs of bench pstretch's deck at a
+*   3.971 ps step, tt). Six unloaded slvt inverters (1, 2, 2, 2, 2, 2 fins), whose
+*   delay spreads least over the corners (1.66 from ff to ss for a 1-fin inverter in a
+*   chain, against 1.72 for lvt and 1.83 for rvt; scratch deck), gave the same w_g
+*   (27.4 / 35.2 / 21.8 ps in bench pstretch, commit 039c111), but their fast nodes let
+*   ngspice's step collapse ("timestep too small") at the loop's maximum step of 3.971
+*   ps: bench wake at tt stopped at 309 ns, and bench pstretch's deck run at that step
+*   stopped at 15.9 ns (16.5 ns with lvt inverters), where the former gate and the loaded
+*   chain ran through (scratch runs, tt, the deck of run build/signoff/gate_tt).
 * - Input. Nfu1/Nfu2 (and Nfd1/Nfd2) rvt, 1 fin each: the whole load of the gate on the
 *   creator's output, the least that a static gate can be, where the former catcher put
 *   a 4-fin lvt set device there (its charge over upd's rise a third of the former's,
@@ -123,7 +123,8 @@
 *   ss and 0.62 V at tt on the pulses that pass, whether a caught pulse came before or
 *   not (the charge of the stacks' middle node s_u or s_d, which Ns1b's or Ns2b's
 *   leakage can leave low between pulses, and the set device's coupling), and that sets
-*   nothing (Figures).
+*   nothing (a scratch deck of the gate alone with the unloaded slvt chain, commit
+*   039c111; not measured apart with this chain).
 * - Sense inverter: PMOS lvt 2 fins against an rvt 1-fin NMOS, so that c rises, and the
 *   hold takes over, once cb has fallen part of the way; the keeper is two stacked l=40n
 *   1-fin PMOS, weak enough to lose to the set stack at once and strong enough to hold cb
@@ -133,65 +134,41 @@
 *   Np1/Np2 at 2 fins drive pg: wingen's NAND3 input (2 + 2 fins) and the wire. Loads on
 *   the inputs: upd and dnd one 1 + 1 fin inverter each, ref_buf and refd one 1 + 1 fin
 *   inverter each, aen 8 + 2 + 1 + 1 fins.
-* - Leakage: the slvt chains leak while idle (the devices that switch at the pulse's
-*   start are those off between pulses): 37 nA at tt, 0.56 uA at ss (125 C), 2.6 nA at
-*   ff (-40 C) for the whole gate, against 0.30 nA, 13 nA and 0.085 nA before (Figures).
+* - Leakage: 0.49 nA at tt and 21 nA at ss (125 C) for the whole gate at rest (aen high,
+*   upd, dnd, ref_buf and refd low; under 1 pA at ff, -40 C), against 0.31 nA and 13 nA
+*   before (Figures).
 *
-* Devices: 71 transistors.
+* Devices: 59 transistors (four of them MOS capacitors).
 *
 * Figures, from the schematic (transistors with estimated wire loads).
 * Bench pstretch (`signoff sim signoff/eclap.toml pstretch --corner C -j 1 --out
-* build/signoff/gate_C`, commit 039c111; the creator, the aid pump (icp at 0.35 V), this
+* build/signoff/gate2_C`, commit 9f9e5b2; the creator, the aid pump (icp at 0.35 V), this
 * gate (aen high, pg on 1 fF, its clear window before each pulse pair) and both pulse
 * stretchers as at the top, the real ibias; the aid PFD's outputs from kit inverters, 69
 * pulse pairs a side, offsets 0.5 ps apart from 19 to 50 ps, then 55 ps to 3 ns; widths
 * at vdd/2 on upd and dnd; pg read at each pair's window end, when the latch holds what
 * the pair set; benches/pstretch.sp says what each figure means), up / down:
 *        w_g (ps)       its |q| (fC)  widest not held (ps, |q| fC)   w_q (ps)     w_g - w_q
-*   tt   27.39 27.37    1.76 2.26     26.86 1.72   26.83 2.21        12.98 12.22  14.4 15.2
+*   tt   26.86 26.83    1.72 2.21     26.32 1.68   26.30 2.15        12.98 12.22  13.9 14.6
 *   ss   35.22 35.20    1.65 2.35     34.68 1.62   34.66 2.30        17.24 16.46  18.0 18.7
-*   ff   21.82 21.82    1.77 2.12     21.30 1.72   21.29 2.06         9.32  9.31  12.5 12.5
+*   ff   20.77 20.76    1.68 2.00     20.24 1.63   20.23 1.95         9.32  9.31  11.5 11.5
 *   (S_wg_ps, S_wg_q_fc, S_wg_below_ps and S_wg_below_q_fc, S_wq_ps.) Every pulse from w_g
 *   on held the main pump, none below it (S_free_above_n 0), and so every pulse of 40 ps
 *   and more (S_wide_missed_n 0); no pair without a pulse held it (S_hold_nopulse_n 0); no
 *   held pulse moved less than 0.5 fC (S_hold_noq_n 0; the least, S_hold_qmin_fc, is w_g's
-*   own charge). Held pairs a side: 30 (tt), 19 (ss), 36 (ff) of 69.
+*   own charge). Held pairs a side: 31 (tt), 19 (ss), 38 (ff) of 69. The stretchers'
+*   figures of the same runs are analog/pstretch.sp's.
 *   The same bench with the former gate (an lvt 4-fin set device on each input, no
 *   filter; commit 46a23ed, ss, run build/signoff/gate_base_ss): held from 7.63 / 7.66 ps
 *   on (4e-6 fC), 14 / 12 held pulses under 0.5 fC (S_hold_noq_n), the widest 19.75 /
 *   18.24 ps (0.49 / 0.41 fC); w_q 18.26 / 16.72 ps.
-* Scratch decks (ngspice outside signoff on the corners' model files: this gate alone,
-*   upd or dnd from a 2-fin and an 8 + 6 fin inverter like the creator's output into
-*   1 fF, ref_buf and refd from inverters 250 and 150 ps before each pulse as in bench
-*   pstretch; commit 039c111's circuit; 1 ps steps): w_g between 25.9 and 26.9 ps (tt),
-*   34.2 and 35.2 (ss), 21.2 and 22.2 (ff), the same when each test pulse followed a
-*   caught 40 ps pulse; cb's lowest on the pulses narrower than the chain's delay 0.62 V
-*   (tt) and 0.58 V (ss) in both orders, 0.29 V on the widest pulse that passed at ff,
-*   from which the keeper restored it. Charge that one input draws over upd's 10 to
-*   90 % rise, over vdd: 0.066 (tt), 0.058 (ss), 0.078 fF (ff), against 0.195, 0.168 and
-*   0.236 fF with the former gate (the stretcher's input: 0.14 to 0.19 fF, bench
-*   pstretch's cin_ff). Supply current of the gate at rest (aen high, upd, dnd, ref_buf
-*   and refd low): 37.2 nA (tt), 560 nA (ss), 2.56 nA (ff), against 0.30, 13.2 and
-*   0.085 nA with the former gate. Doubled wire loads inside the gate alone (cwire =
-*   0.3 fF on its nets, the driver unchanged): w_g between 34.9 and 35.4 ps (tt), 46.2
-*   and 47.2 (ss), 27.2 and 27.7 (ff): at ss a pulse of 40 ps would no longer hold the
-*   main pump. With doubled wire loads the aid pump's w_q moves as far (27.4 / 25.8 ps
-*   at ss, analog/pstretch.sp), so the whole band moves; the bench has not been run so.
-* Bench aidzone at tt (`signoff sim signoff/eclap.toml aidzone --corner tt -j 1 --out
-*   build/signoff/gate_aidzone_tt`, the working tree after commit 039c111; the real
-*   divider, aid PFD, dead-zone creator and aid pump, refd and the pump pulse from refbuf
-*   and wingen, this gate on wingen's pg; benches/aid_measure.py, gate_* figures): no
-*   pump pulse held without a pulse before it (gate_false_n 0, gate_runt_holds_n 0); the
-*   pump pulse after the dnd of 27.87 ps (gate_caught_min_ps, -2.33 fC) and after every
-*   wider pulse with aen high in both cycles was held (upd 28.59, 49.41, 89.41 ps; dnd
-*   48.83 ps; after the last aen-high cycle's dnd of 88.91 ps aen fell while the latch
-*   was open, so pg rose at once and the next pump pulse ran); the four narrower pulses
-*   left the next pump pulse running (gate_missed_n 4, which counts every pulse that
-*   reaches vdd/2): upd 14.88 and dnd 13.69 ps at the zone's edges (2e-5 fC
-*   through the aid pump), upd 22.47 ps (1.41 fC) and dnd 21.62 ps (1.64 fC,
-*   gate_free_q2_fc; gate_free_max_ps 22.47). With aen low (cycles 21 and 22: upd 49.28
-*   and dnd 48.72 ps) pg stayed high and the pump pulses ran; the pump pulse when it ran
-*   1021.16 ps or wider (pul_ps). Run time 21.5 minutes (run-folder file times).
+* Input load (scratch deck of the gate with the unloaded slvt chain, commit 039c111; the
+*   input inverter, which is the whole load, is the same here): the charge that one input
+*   draws over upd's 10 to 90 % rise, over vdd, 0.066 (tt), 0.058 (ss), 0.078 fF (ff),
+*   against 0.195, 0.168 and 0.236 fF with the former gate (the stretcher's input: 0.14
+*   to 0.19 fF, bench pstretch's cin_ff).
+* Leakage (an operating point of this gate alone on the corner's model file, aen high,
+*   every other input low; the gate of commit f7fe324 the same way): above.
 * The first catcher (rvt 2-fin set devices, a 1-fin keeper, an rvt sense inverter) let
 * a 14 ps upd through that moved 0.60 fC (docs/failures/aidgate-catch-narrow.md); the
 * catcher after it, with no width filter (lvt 4-fin set devices on upd and dnd), set on
@@ -199,9 +176,15 @@
 * pstretch at ss (above), which moved nothing through the aid pump
 * (docs/failures/aidgate-holds-uncharged.md).
 * Not run: mismatch (the chain's delay and the set's threshold, so w_g, move with it),
-* doubled wire loads in a bench (above: the gate alone), a reference duty cycle other
-* than 50 %, temperatures other than the corners' own, bench aidzone at ss and ff, the
-* whole loop (bench loop) with this gate.
+* doubled wire loads (the unloaded slvt chain's w_g rose to about 35 ps at tt, 47 at ss
+* and 27 at ff in a scratch deck of the gate alone, so that at ss a 40 ps pulse would
+* pass; the aid pump's w_q rises as far there, analog/pstretch.sp; this chain's MOS
+* capacitors carry most of each node's load, so its rise should be smaller, but that was
+* not run), a reference duty cycle other than 50 %, temperatures other than the corners'
+* own, bench aidzone with this chain (with the unloaded slvt chain, commit d66f812, run
+* build/signoff/gate_aidzone_tt: gate_false_n 0, gate_runt_holds_n 0, the narrowest held
+* pulse 27.87 ps, four pulses of 13.7 to 22.5 ps passed without holding, two of them
+* moving 1.41 and 1.64 fC beside the main pump).
 
 .subckt aidgate upd dnd aen ref_buf refd pg vdd vss
 * ---- clocks: rbb = NOT ref_buf, rbp = NOT rbb; refdb = NOT refd

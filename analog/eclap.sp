@@ -18,7 +18,7 @@
 * Hand-over: aidgate (analog/aidgate.sp) watches upda and dnda while aen is high and
 * holds the main pump's next pulse off (wingen's pump gate pg) after every reference
 * cycle in which one passed a pulse wider than its width filter (about 27 ps at tt, 35
-* at ss, 22 at ff; every pulse of 40 ps and more), so that the aid loop wins wherever the
+* at ss, 21 at ff; every pulse of 40 ps and more), so that the aid loop wins wherever the
 * two loops can push against each other (past half a ring period of aid error); the
 * narrower pulses just past the dead zone leave the main pump running, pushing the same
 * way as the aid pump. With aen low it is cleared and pg is high.

@@ -77,7 +77,8 @@
 * Figures, from the schematic (transistors with estimated wire loads).
 * Bench pstretch (`signoff sim signoff/eclap.toml pstretch --corner C -j 1 --out
 * build/signoff/gate_C`, commit 039c111 with this cell and the hand-over gate's width
-* filter; the creator, the aid pump (icp at 0.35 V) and the hand-over gate as at the top,
+* filter of unloaded slvt inverters; the same figures to the digit in runs
+* build/signoff/gate2_C, commit 9f9e5b2, the filter's delay from loaded rvt inverters; the creator, the aid pump (icp at 0.35 V) and the hand-over gate as at the top,
 * the real ibias, this cell on upd and on dnd into 5 fF each; the aid PFD's outputs from
 * kit inverters, 69 pulse pairs a side, offsets 0.5 ps apart from 19 to 50 ps, then 55 ps
 * to 3 ns; widths at vdd/2; benches/pstretch.sp says what each figure means):

@@ -25,13 +25,13 @@
 * tt, N = 28, started 60 ps late: held at -64 to -67 ps of the divided edge while aen was
 * high). Since the hand-over gate (analog/aidgate.sp), that comparison is moot while aen
 * is high: after every reference cycle in which upd or dnd passes a pulse wider than the
-* gate's width filter (w_g: 27.4 ps at tt, 35.2 at ss, 21.8 at ff in bench pstretch),
+* gate's width filter (w_g: 26.9 ps at tt, 35.2 at ss, 20.8 at ff in bench pstretch),
 * the gate holds the main pump's next pulse off, so that wherever the loops can fight
 * (past half a ring period of aid error, where the creator's pulses are about 50 ps and
 * wider) the main pump is silent from the next cycle on, and the aid loop wins whatever
 * charge the main path would give. Only the aid pulse's own cycle, whose pump pulse
 * starts after it, sees both. Narrower pulses, just past the dead zone's edges, leave the
-* main pump running beside this one: both push the same way there. w_g lies 12.5 to 18.7
+* main pump running beside this one: both push the same way there. w_g lies 11.5 to 18.7
 * ps above this pump's w_q (the narrowest pulse that moves 0.1 fC) at every corner, and
 * the narrowest pulse that holds the main pump moves 1.65 to 2.35 fC here (bench
 * pstretch, analog/aidgate.sp's Figures).

@@ -109,7 +109,7 @@ deck reads the zone outside that context (at ss +25.85 / -32.16 ps, run
 build/signoff/w24_model_ss on commit 30c5099; signoff/pending, model-aid-deck-context);
 its printed margins from the lock point and the capture are that deck's.
 While the aid path passes pulses wider than the hand-over gate's width filter (about
-27 ps at tt, 35 at ss, 22 at ff; every pulse of 40 ps and more), the gate
+27 ps at tt, 35 at ss, 21 at ff; every pulse of 40 ps and more), the gate
 (analog/aidgate.sp) holds the main pump's next pulse off, so that the two loops do not
 push against each other where they can (past half a ring period of aid error); the
 narrower pulses just past the dead zone's edges leave the main pump running beside the

@@ -29,11 +29,12 @@ where the creator's pulses are about 50 ps wide and more. Below that both push t
 way, and holding the main pump only removes the stronger of the two.
 
 Fix. A width filter at each input (analog/aidgate.sp): the input through one 1-fin rvt
-inverter and a second one gives a fast copy, six slvt inverters after it a delayed copy,
+inverter and a second one gives a fast copy, more inverters after it a delayed copy,
 and the two in series in the catcher's set stack make the AND, so only pulses wider than
 the chain's delay plus the set's minimum overlap (w_g) set the catcher. The delay is made
 of gate delays, so w_g is longer at ss and shorter at ff, as the aid pump's own input
-chain is. In the same bench (runs build/signoff/gate_C, commit 039c111): w_g 27.39 /
+chain is. With six unloaded slvt inverters for the delay, in the same bench (runs
+build/signoff/gate_C, commit 039c111): w_g 27.39 /
 27.37 ps at tt (1.76 / 2.26 fC through the aid pump, w_q 12.98 / 12.22 ps), 35.22 /
 35.20 ps at ss (1.65 / 2.35 fC, w_q 17.24 / 16.46), 21.82 / 21.82 ps at ff (1.77 / 2.12
 fC, w_q 9.32 / 9.31), up / down; every wider pulse held, every pulse of 40 ps and more
@@ -46,9 +47,19 @@ held without a pulse before it (gate_false_n 0, gate_runt_holds_n 0), the narrow
 27.87 ps, and four narrower pulses passed with the main pump running (gate_missed_n 4:
 13.69 and 14.88 ps moving nothing, 21.62 and 22.47 ps moving 1.64 and 1.41 fC).
 
-Left. With doubled wire loads inside the gate (a scratch deck of the gate alone) w_g rose
-to about 35 ps (tt), 47 (ss) and 27 ps (ff), so at ss a 40 ps pulse would pass; the aid
-pump's w_q rises as far there (analog/pstretch.sp). The bench has not been run with
-doubled loads, nor with mismatch, and the closed loop (bench loop) has not been run with
-this gate. The real-number model's gate (model/aidgate_model.sv) still holds on every aid
-pulse, so the model does not have the filter.
+The slvt chain failed in the closed loop: its fast nodes let ngspice's step collapse
+at the loop's maximum step of 3.971 ps ("timestep too small": bench wake at tt stopped
+at 309 ns on commit 301ba0a; bench pstretch's deck at that step stopped at 15.9 ns, and
+at 16.5 ns with lvt inverters, where the former gate ran through; scratch runs of the
+deck of run build/signoff/gate_tt). The delay now comes from two 1-fin rvt inverters,
+each loaded by a 6-fin MOS capacitor, as in the pulse stretcher's delay line: the same
+deck at 3.971 ps (2.005 ps at ff) ran through at every corner, and bench pstretch
+(`signoff sim signoff/eclap.toml pstretch --corner C -j 1 --out build/signoff/gate2_C`,
+commit 9f9e5b2) gave w_g 26.86 / 26.83 ps at tt (1.72 / 2.21 fC), 35.22 / 35.20 ps at
+ss (1.65 / 2.35 fC) and 20.77 / 20.76 ps at ff (1.68 / 2.00 fC), up / down, with the
+same counts of zero, and the stretchers' figures unchanged to the digit.
+
+Left. With doubled wire loads inside the gate (a scratch deck of the gate alone with the
+slvt chain) w_g rose to about 35 ps (tt), 47 (ss) and 27 ps (ff), so at ss a 40 ps pulse
+would pass; the aid pump's w_q rises as far there (analog/pstretch.sp). The loaded chain
+has not been run with doubled loads, nor with mismatch, nor in bench aidzone.
