@@ -348,8 +348,8 @@ refd by more than refd_delay_s plus the replica's delay) holds two; with aen low
 is held, from the next fall of ref_buf on. The model's aid pulses come at the times of
 "The aid path" above, after refd, so a cycle's own pump pulse is never held by its own
 aid pulse, as in the circuit. The circuit's catcher needs some ps of pulse (its set
-devices against the keeper); a width filter at its inputs is to put that at 20 to 36 ps
-over the corners. Bench model measures each side's gate_w in its aid deck, the gate's
+devices against the keeper); the width filter at its inputs puts it at 20.8 to 35.2 ps
+over the corners (bench pstretch, analog/aidgate.sp's Figures). Bench model measures each side's gate_w in its aid deck, the gate's
 ref_buf a clock of its own rising 300 ps before each cycle's reference edge (the clear
 window) and falling 650 ps after it, past every aid pulse, pg read 1.2 ns after the
 edge: midway between the widest pulse after which pg stayed high and the narrowest
@@ -359,10 +359,6 @@ passes sets the gate, the low end is 0). Known answers: tests/test_aidgate_model
 tests/aidgate_tb.sv, and the hold in tests/test_apd_model.py. The pulses injected into
 the logic's upd input (scenarios acqmax and realign) do not reach the gate, as they do
 not reach the aid pump.
-The model does not have the circuit's width filter (commit 039c111): on transistors only
-an aid pulse wider than w_g (27.4 ps at tt, 35.2 at ss, 21.8 at ff, bench pstretch)
-holds the main pump's next pulse, where the model holds it on every aid pulse
-(docs/failures/aidgate-holds-uncharged.md).
 
 ## Scenarios of model/eclap_model_top.sv
 
