@@ -555,7 +555,7 @@ def main_path_chain(bench, timing, code, n, icp_level, band):
 # The aid path (pfd, dzc, pump2, the hand-over gate on its own clocks and the two pulse
 # stretchers on upd and dnd; model_bench.aid_run's deck at its 1 ps step, the divider's
 # delay that the preset measured on the loop's own ring) for the real-number model: a
-# coarse pass at AID_PS (and their negatives) and AID_FAR_FRAC of the ring period about
+# coarse pass at AID_PS (and their negatives) and AID_FAR_FRACS of the ring period about
 # refd, with the aid pump's current from its two DC copies, then a fill AID_FILL_STEP
 # apart on each side from the largest offset that passed nothing to the smallest that
 # passed a pulse, moved clear charge and set the gate (model_bench.fill_offsets), and
@@ -578,15 +578,21 @@ AID_PS = (0.0, 5.0, 12.0, 20.0, 28.0, 36.0)
 # the aid path's widths that bench loop prints as figures (the model's parameter set takes
 # them through model_stage.json)
 AID_WIDTH_FIGURES = ("aid_w0_up_ps", "aid_w0_dn_ps", "aid_wp_up_ps", "aid_wp_dn_ps", "gate_w_up_ps", "gate_w_dn_ps")
-AID_FAR_FRAC = 0.45
+# The far offsets: 0.45 and 0.7 of the ring period. The second holds the hand-over gate's
+# catch on each side at every corner: its width filter passes pulses from 35.2 ps at ss
+# (analog/aidgate.sp), which needs an offset some 45 ps past the dead zone's edge, and the
+# drive's skew took the first far offset 24 ps inside at ss, N = 28 (the down side's
+# -64 ps measured -40 ps, its pulse too narrow to hold: run build/signoff/loop_g2_ss28,
+# the working tree of commit 9f9e5b2, 'no offset on the down side ... set the gate').
+AID_FAR_FRACS = (0.45, 0.7)
 AID_FILL_STEP = 2e-12
 
 
 def aid_path(bench, n, div_delay):
     """{dz_up, dz_dn, i_up, i_dn, pfd_offset, pfd_rst, sides, ...} of the aid path (s, A)."""
-    far = AID_FAR_FRAC / (n * F_REF)
+    far = [frac / (n * F_REF) for frac in AID_FAR_FRACS]
     offsets = []
-    for o in [x * 1e-12 for x in AID_PS] + [far]:
+    for o in [x * 1e-12 for x in AID_PS] + far:
         offsets += [o, -o] if o else [0.0]
     rows, pfd_rows, placed, amps = model_bench.aid_run(bench, div_delay, offsets, "loop_aid", currents=True)
     try:
