@@ -30,9 +30,12 @@ S_ACQ. The bench starts the loop that way:
      whose residual TRIM_SCAN_Q x (cA + cB - 2 TRIM_WIN) + 2 TRIM_SCAN_SC x (p - TRIM_P)
      x dC is smallest in magnitude, the first of equals, with the integers of
      rtl/eclap_pkg.sv).
-2. The model stage at that gain code (benches/loop.py, loop_model, at the preset's
-   control voltage): the timing, and the lock point that the main path holds, which
-   the judge takes.
+2. The lock point (lock_point): the main path's timing (benches/model.py, stage_timing)
+   and its settled charge a reference cycle at that gain code on the loop's own ring at
+   the preset's control voltage, at the ring offsets 0 and +-GT_OFFSET about refd (the
+   chain of bench loop's model stage, benches/loop.py main_path_chain, without its
+   sweep, its stopped cycle and the aid path, then the pump fed each cycle's held
+   levels): the offset where that charge is zero, which the judge takes, and G_t.
 3. The run: the filter's three nodes (icp, the C1 node, vctl) start at the kept
    precharge code's level (this corner's, step 1), not at the lock voltage; the bench
    writes CTRL with bypass and without hold, BAND_SET, GAIN_SET, PRE_SET (the codes of
@@ -42,7 +45,9 @@ S_ACQ. The bench starts the loop that way:
    starts where the design starts it at this corner (natural_start_ps, from the
    preset's run at the lock voltage; start_got_ps, the ring edge nearest the first
    paired refd edge in the run). The run holds WAKE_CYCLES reference cycles from the
-   first paired refd edge (with the logic's start before it, the ring stopped).
+   first paired refd edge (with the logic's start before it, the ring stopped), or
+   $ECLAP_WAKE_CYCLES of them (a longer run of its own, make wake; CI's runs do not set
+   it).
 4. Figures (printed as "name = value"): locked (1 only if, over the last SPAN cycles,
    every ring edge lies within 10 ps of the lock point and the frequency within 1e-4
    of N x 250 MHz (loop_measure.judge), and the logic holds lock at the run's end
@@ -72,6 +77,7 @@ import loop
 import loop_logic
 import loop_measure
 import model as model_bench
+import model_measure as mm
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
 import make_trim_pkg  # noqa: E402  (the logic's gain trim law, in rtl/)
@@ -81,7 +87,8 @@ F_REF = loop.F_REF
 # The run: WAKE_CYCLES reference cycles from the first paired refd edge; the judge's
 # span is bench loop's (SPAN, 8 cycles). The lock window: LOCK_GOOD (2) windows of 8
 # cycles with no aid pulse give lock, and the slip test's windows are the same 8.
-WAKE_CYCLES = 96
+WAKE_CYCLES = 80
+CYCLES_VARIABLE = "ECLAP_WAKE_CYCLES"
 WAKE_LOCK_WIN = 8
 WAKE_PRE_ACQ = 0
 SPAN = loop.SPAN
@@ -145,6 +152,47 @@ def wake_codes(folder, head, n, band, netlist, t_ren):
             "v_lo": v_lo, "v_hi": v_hi, "f_lo": f_lo, "f_hi": f_hi}
 
 
+def wake_cycles(environ=os.environ):
+    """The run's count: WAKE_CYCLES, or a whole number of its own (SPAN + 2 to 1000) in
+    $ECLAP_WAKE_CYCLES; anything else there fails."""
+    text = environ.get(CYCLES_VARIABLE)
+    if text is None or text.strip() == "":
+        return WAKE_CYCLES
+    try:
+        count = int(text)
+    except ValueError:
+        raise spice.SimulationError(f"${CYCLES_VARIABLE} is {text!r}, not a count of reference cycles") from None
+    if not SPAN + 2 <= count <= 1000:
+        raise spice.SimulationError(f"${CYCLES_VARIABLE} is {count}: the run takes {SPAN + 2} to 1000 cycles")
+    return count
+
+
+def lock_point(netlist, code, n, v0, band):
+    """(timing, lock offset (s, the ring minus refd), G_t (A/s)): the module's docstring, step 2."""
+    bench = model_bench.Bench(netlist)
+    timing = model_bench.stage_timing(bench)
+    ring = model_bench.loop_ring(bench, band, v0, n, prefix="loop_ring")
+    names = ["settle", "zero", "plus", "minus"]
+    offsets = [0.0, 0.0, model_bench.GT_OFFSET, -model_bench.GT_OFFSET]
+    chain, _, _ = model_bench.stage_ring_chain(bench, timing, ring, code, offsets, names, v0, "loop_chain")
+    for name in names[1:]:
+        if not chain[name]["captured"]:
+            raise spice.SimulationError(f"the main path did not capture the ring edge at "
+                                        f"{chain[name]['dt'] * 1e12:+.1f} ps")
+    pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names[1:]}
+    charges = model_bench.stage_pump(bench, pairs, timing, icp_level=v0)
+    dts = [chain[name]["dt"] for name in names[1:]]
+    qs = [charges[("chain", name)] for name in names[1:]]
+    slope, _ = mm.line_fit(dts, qs)
+    if not slope > 0:
+        raise spice.SimulationError(f"the main path's charge does not rise with the ring's lag ({slope} C/s)")
+    lock = mm.zero_crossing(dts, qs)
+    print(f"wake: the main path's settled charge a cycle at gain code {code}: "
+          + ", ".join(f"{d * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for d, q in sorted(zip(dts, qs)))
+          + f"; G_t {slope / T_REF * 1e-3:.3f} nA/ps, lock point {lock * 1e12:+.2f} ps from refd", flush=True)
+    return timing, lock, slope / T_REF
+
+
 def judge_wake(transistors_locked, logic_locked_end, cal_err):
     """locked: 1 only if the transistors held lock over the judged span and the logic
     holds lock at the end with no cal_err; anything else, or a value that is not 0 or 1, fails."""
@@ -165,7 +213,7 @@ def running_slips(slip, edges, time_, ren, vdd):
     return int(np.count_nonzero(slip[keep])), int(slip[keep].sum())
 
 
-def analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic):
+def analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic, cycles=None):
     """The wake's figures from the run's waveforms (the module's docstring, step 4)."""
     time_ = data["time"]
     vdd = loop.VDD
@@ -190,8 +238,9 @@ def analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic):
     figures["start_got_ps"] = off[0] * 1e12
     figures["start_got_frac"] = off[0] * n * F_REF
     edges, offsets = figures["edges"], figures["offsets"]
-    if edges.size < WAKE_CYCLES + 1:
-        raise spice.SimulationError(f"the run holds {edges.size} reference cycles, not {WAKE_CYCLES + 1}")
+    cycles = WAKE_CYCLES if cycles is None else cycles
+    if edges.size < cycles + 1:
+        raise spice.SimulationError(f"the run holds {edges.size} reference cycles, not {cycles + 1}")
     # slips between consecutive cycles with the ring running through both (ren high at
     # both edges and no fall between): a restart's stop is no slip
     slip = loop_measure.slips(ring, edges, offsets, n)
@@ -238,10 +287,11 @@ def report(figures):
 
 def run_wake(head, folder, n, netlist, corner):
     """The whole bench (the module's docstring); returns the figures."""
-    loop.CYCLES = WAKE_CYCLES
-    loop.STEP_CYCLE = WAKE_CYCLES + 1        # beyond the run: no reference step
+    cycles = wake_cycles()
+    loop.CYCLES = cycles
+    loop.STEP_CYCLE = cycles + 3             # past the run's reference edges: no reference step
     print(f"wake: corner {corner}, N = {n}: a wake from standby with the calibration's kept codes, "
-          f"{WAKE_CYCLES} reference cycles from the first paired refd edge", flush=True)
+          f"{cycles} reference cycles from the first paired refd edge", flush=True)
     library = loop_logic.build(folder)
     print(f"logic: built {library} from rtl/ (ngspice vlnggen, Verilator)", flush=True)
     t_ren = loop.T_SETTLE
@@ -252,8 +302,8 @@ def run_wake(head, folder, n, netlist, corner):
     code, pre = codes["gain"], codes["pre"]
     level = codes["levels"][pre]
     began = time.time()
-    _, timing, lock_offset, model_figures, _ = loop.loop_model(n, code, kvco, netlist, v0, record["div_delay"], band)
-    print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
+    timing, lock_offset, gt = lock_point(netlist, code, n, v0, band)
+    print(f"wake: the lock point took {time.time() - began:.0f} s of ngspice and Python", flush=True)
     writes = loop_logic.bus_program(n, band, code, pre, WAKE_LOCK_WIN, WAKE_PRE_ACQ, hold=False)
     deck, t_stop, t_refd1, probes, start = loop.loop_deck(folder, head, n, band, v0, edges, trigger, timing, code,
                                                           pre, bias, None, library, writes=writes, filter_v=level)
@@ -268,7 +318,7 @@ def run_wake(head, folder, n, netlist, corner):
           f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
     logic, _ = loop.logic_figures(data, t_refd1, start)
-    figures = analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic)
+    figures = analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic, cycles)
     figures.update(logic)
     figures["locked"] = judge_wake(figures["transistors_locked"], logic["logic_locked_end"], logic["cal_err"])
     figures.update({"band": band, "gain_code": code, "pre_code": pre, "trim_count_lo": codes["ca"],
@@ -277,8 +327,8 @@ def run_wake(head, folder, n, netlist, corner):
                     "wake_freq_err_ppm": (level - v0) * kvco / (n * F_REF) * 1e6,
                     "natural_start_ps": start["natural_ps"], "natural_start_frac": start["natural_frac"],
                     "ren_edge": start["ren_edge"]})
-    for name in ("model_kvco_ghz_v", "model_gt_na_ps", "model_lock_offset_ps"):
-        figures[name] = model_figures[name]
+    figures.update({"model_kvco_ghz_v": kvco / 1e9, "model_gt_na_ps": gt * 1e-3,
+                    "model_lock_offset_ps": lock_offset * 1e12})
     return figures
 
 

@@ -212,3 +212,17 @@ def test_running_slips_leave_restarts_out():
 def test_running_slips_refuse_a_count_mismatch():
     with pytest.raises(spice.SimulationError):
         wake.running_slips(np.zeros(3), np.arange(6) * T_REF, np.zeros(3), np.zeros(3), VDD)
+
+
+# ---------------------------------------------------------------- the count
+
+def test_wake_cycles_default_and_own():
+    assert wake.wake_cycles({}) == wake.WAKE_CYCLES
+    assert wake.wake_cycles({"ECLAP_WAKE_CYCLES": " "}) == wake.WAKE_CYCLES
+    assert wake.wake_cycles({"ECLAP_WAKE_CYCLES": "240"}) == 240
+
+
+@pytest.mark.parametrize("text", ["2", "1001", "12.5", "many", "-40"])
+def test_wake_cycles_refuse(text):
+    with pytest.raises(spice.SimulationError):
+        wake.wake_cycles({"ECLAP_WAKE_CYCLES": text})
