@@ -5,7 +5,7 @@ CONFIG := signoff/eclap.toml
 CORNER ?= tt
 CHAN ?= 28
 
-.PHONY: test unit signoff loop loop-plots capture vco window model logic reset detpump budget wireload
+.PHONY: test unit signoff loop loop-plots capture wake vco window model logic reset detpump budget wireload
 
 # The tests of the project's own measurement code and the whole sign-off, side by side
 # (the tests take one core for about 6 minutes, mostly the model's Verilator builds; the
@@ -50,6 +50,18 @@ loop-plots:
 # sweep outside CI: 16 runs of about 45 (N = 20) to 62 (N = 28) minutes of CPU each.
 capture:
 	$(PYTHON) benches/capture.py
+
+# The wake from standby on transistors (bench wake, benches/wake.py) at one corner and
+# N = 28, run longer than CI's 80 reference cycles: WAKE_CYCLES of them (ECLAP_WAKE_CYCLES),
+# 200 by default, about 76 minutes at ff with nothing else on the machine. The run's
+# time-out is the bench's 90 minutes times three, from a configuration written to build/
+# for this run only (it includes signoff/eclap.toml and adds patience = 3).
+WAKE_CYCLES ?= 200
+wake:
+	@mkdir -p build
+	printf 'include = "signoff/eclap.toml"\nname = "eclap"\npatience = 3\n' > build/wake_long.toml
+	ECLAP_WAKE_CYCLES=$(WAKE_CYCLES) signoff sim build/wake_long.toml wake --corner $(CORNER) --at chan=28 \
+	  --out build/signoff/wake_long_$(CORNER)
 
 # Tuning curves of every band, and their plot.
 vco:

@@ -58,8 +58,10 @@ S_ACQ. The bench starts the loop that way:
    lol, cal_err, slips, aid_pulses, aid_last_cycle, the logic's states by cycle (the
    log), the codes and counts of step 1, wake_level_v (the kept level) against the
    preset's lock voltage (wake_vctl_err_mv, wake_freq_err_ppm through the preset's
-   K_VCO), the start, lock_offset_ps and lock_worst_ps over the last SPAN cycles, and
-   lock_vctl.csv in $SIGNOFF_DIR (every cycle's offset and vctl).
+   K_VCO, kvco_ghz_v), the lock point (lock_point_ps) and G_t (gt_na_ps) of step 2, the
+   start, lock_offset_ps and lock_worst_ps over the last SPAN cycles, and
+   lock_vctl.csv in $SIGNOFF_DIR (every cycle's offset and vctl). slips counts only
+   the pairs of cycles between which ren stayed high (a restart's stop is no slip).
 Any ngspice error, an aborted run, a logic that can't be built or does not start the
 ring where its probe run did, or missing or garbled data fails the bench.
 """
@@ -272,8 +274,8 @@ FIGURES = ("locked", "transistors_locked", "logic_locked_end", "lock_ns", "lock_
            "lock_offset_ps", "lock_worst_ps", "freq_err_ppm", "refd_offset_ps", "lock_point_ps", "fout_ghz",
            "start_got_ps", "start_got_frac", "natural_start_ps", "natural_start_frac", "ren_edge",
            "vctl_drift_ren_mv", "band", "gain_code", "pre_code", "trim_count_lo", "trim_count_hi", "trim_dc",
-           "wake_level_v", "lock_vctl_v", "wake_vctl_err_mv", "wake_freq_err_ppm", "model_kvco_ghz_v",
-           "model_gt_na_ps", "model_lock_offset_ps")
+           "wake_level_v", "lock_vctl_v", "wake_vctl_err_mv", "wake_freq_err_ppm", "kvco_ghz_v",
+           "gt_na_ps")
 
 
 def report(figures):
@@ -320,15 +322,13 @@ def run_wake(head, folder, n, netlist, corner):
     logic, _ = loop.logic_figures(data, t_refd1, start)
     figures = analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic, cycles)
     figures.update(logic)
-    figures["locked"] = judge_wake(figures["transistors_locked"], logic["logic_locked_end"], logic["cal_err"])
     figures.update({"band": band, "gain_code": code, "pre_code": pre, "trim_count_lo": codes["ca"],
                     "trim_count_hi": codes["cb"], "trim_dc": codes["dc"], "wake_level_v": level, "lock_vctl_v": v0,
                     "wake_vctl_err_mv": (level - v0) * 1e3,
                     "wake_freq_err_ppm": (level - v0) * kvco / (n * F_REF) * 1e6,
                     "natural_start_ps": start["natural_ps"], "natural_start_frac": start["natural_frac"],
                     "ren_edge": start["ren_edge"]})
-    figures.update({"model_kvco_ghz_v": kvco / 1e9, "model_gt_na_ps": gt * 1e-3,
-                    "model_lock_offset_ps": lock_offset * 1e12})
+    figures.update({"kvco_ghz_v": kvco / 1e9, "gt_na_ps": gt * 1e-3})
     return figures
 
 

@@ -39,3 +39,31 @@ dead zone before C1's node has bled its excess. The real-number model, which mak
 row relock, had no such band (its creator, gate and aid pump move charge in proportion
 to the width past the dead zone), and bench loop's runs start at the exact lock voltage
 with the phase placed by a reference jump, so no bench had shown it.
+
+Fix. The hand-over gate now holds the main pump only after a creator pulse wider than
+its width filter's w_g, 26.9 ps at tt, 35.2 at ss and 20.8 at ff, where the aid pump has
+already moved 1.65 fC or more (analog/aidgate.sp; docs/failures/aidgate-holds-uncharged.md);
+narrower pulses leave the main pump running beside the aid pump, both pushing the same
+way. The real-number model's creator, aid pump and gate take the circuit's first width,
+lost width and catch width (model/aid_model.sv, model/aidgate_model.sv). Bench wake on
+commit 9f9e5b2 with its count set to 140 reference cycles in a scratch copy of the tree
+(`signoff sim CONFIG wake --corner C --at chan=28 -j 1`, runs build/signoff/wake_g2_C
+there, 8 cores loaded to 8 or 9; schematic):
+- ss: no restart; the creator's 24 ps dnd pulses at cycle 5 no longer held the main pump,
+  the phase was inside the dead zone by cycle 8, the logic locked at cycle 32 and the
+  ring lay within 10 ps of the lock point from cycle 47 (3.3 ps at the end): locked 1.
+- tt: the stall is gone, but the kept level's 8.4 mV above lock on C1's node drains only
+  through the loop, with R1-C1's time constant (168 ns, 42 cycles): to hold the
+  frequency while it drains the loop needs a steady pump charge of about the excess
+  times T_ref / R1 (5.6 fC a cycle at the start), so the phase runs out past half a ring
+  period (a slip, with the main pump rightly held) and the slip test restarts ring and
+  divider every 28 cycles (at 24, 52, 80 and 108); after each restart the phase settles
+  where the main and aid pumps' pull meets the excess left (25 ps early of the lock
+  point with 1.2 mV left, dnd pulses of 10 to 13 ps that hold nothing), and moves in as
+  it drains. The logic locked at cycle 136; at the run's end the ring lay 19 ps early of
+  the lock point, closing by about 0.3 ps a cycle (locked 0 in 140 cycles).
+- ff: kept level 10.8 mV above lock; see signoff/pending (wake_lock) for its figures.
+The cause left at tt and ff is the precharge ladder's step (about 20 mV, so a kept
+level up to half of it off the lock voltage) against R1-C1's drain, not the gate: the
+wake then relocks in some hundreds of nanoseconds, which bench wake's 80 cycles in CI do
+not reach (signoff/pending, wake_lock).
