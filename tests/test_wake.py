@@ -8,6 +8,7 @@ import loop
 import loop_logic
 import spice
 import wake
+from test_loop_analyse import square  # the same 0-to-VDD edges as bench loop's analysis tests
 
 T_REF = 4e-9
 VDD = 0.7
@@ -107,15 +108,6 @@ def test_wake_writes_leave_hold_out():
 
 
 # ---------------------------------------------------------------- the analysis
-
-def square(edges, t, high, rise=4e-12):
-    points = [(t[0], 0.0)]
-    for e in edges:
-        points += [(e - rise / 2, 0.0), (e + rise / 2, VDD), (e + high - rise / 2, VDD), (e + high + rise / 2, 0.0)]
-    points.append((t[-1], 0.0))
-    x, y = zip(*points)
-    return np.interp(t, x, y)
-
 
 def waveforms(dev_of_cycle, cycles, pulses=()):
     """A run whose ring edge lies dev_of_cycle(k) (s) from the lock point in reference cycle k."""
