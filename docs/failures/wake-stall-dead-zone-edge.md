@@ -62,8 +62,13 @@ there, 8 cores loaded to 8 or 9; schematic):
   point with 1.2 mV left, dnd pulses of 10 to 13 ps that hold nothing), and moves in as
   it drains. The logic locked at cycle 136; at the run's end the ring lay 19 ps early of
   the lock point, closing by about 0.3 ps a cycle (locked 0 in 140 cycles).
-- ff: kept level 10.8 mV above lock; see signoff/pending (wake_lock) for its figures.
+- ff: kept level 10.8 mV above lock: the same drain with R1-C1's 121 ns, three restarts;
+  the logic locked at cycle 108 and the ring lay within 10 ps of the lock point from
+  cycle 131 (9.1 ps worst over the last 8 cycles): locked 1.
+- tt run to 200 cycles (`make wake CORNER=tt`, run build/signoff/wake_long_tt, the working
+  tree after commit c501c78): locked 1, the logic's lock at cycle 136 (548 ns after ren)
+  and the ring within 10 ps from cycle 163 (5.4 ps worst over the last 8).
 The cause left at tt and ff is the precharge ladder's step (about 20 mV, so a kept
 level up to half of it off the lock voltage) against R1-C1's drain, not the gate: the
-wake then relocks in some hundreds of nanoseconds, which bench wake's 80 cycles in CI do
-not reach (signoff/pending, wake_lock).
+wake then relocks in 0.5 to 0.7 us, within the specification's 1.5 us, which bench
+wake's 80 cycles in CI do not reach at tt and ff (signoff/pending, wake_lock).
