@@ -13,12 +13,12 @@
 //   latch    transparent while ref_buf is low: pg = NOT (caught AND aen); held while
 //            ref_buf is high, so that pg is steady over the pump pulse (which wingen starts
 //            after ref_buf's rise and ends before its fall).
-// The catch width: the circuit's catcher takes a pulse only once it has lasted some ps
-// (its set devices must pull cb down past the sense inverter's threshold against the
-// keeper: 3.9 to 7.0 ps over the corners in bench model's aid deck, gate_w_up_ps and
-// gate_w_dn_ps of runs build/signoff/m36_C on commit 871f73b, schematic; 7 to 8 ps in
-// analog/aidgate.sp's scratch deck; a width filter at the
-// gate's inputs is to set it at about 20 to 36 ps over the corners). gate_w_s (up) and
+// The catch width: the circuit's gate takes a pulse only once it has lasted w_g, its width
+// filter's delay plus the catcher's own minimum (analog/aidgate.sp: 26.9 / 35.2 / 20.8 ps at
+// tt / ss / ff in bench pstretch); bench model's aid deck gives gate_w_up_ps and
+// gate_w_dn_ps of 27.06 / 26.56 (tt), 34.83 / 34.74 (ss) and 20.88 / 20.63 ps (ff) (runs
+// build/signoff/m2_C on commit 71aec7d, schematic; the catcher alone, before the filter,
+// took 3.9 to 7.0 ps in runs m36_C on commit 871f73b). gate_w_s (up) and
 // gate_w_dn_s (down, default gate_w_s) are optional (default 0: any pulse sets the
 // catcher at its rise, the gate before the parameter); eclap_model_pkg's check() refuses
 // a negative value. Bench model measures each side's as the midpoint between the widest
