@@ -70,7 +70,9 @@ printed CI's figures exactly.
    charge of a settled cycle against the offset, the real-number model's table; the
    lock point, where that charge is zero; the track-and-hold carry), lpf's elements
    with its wire loads, and the aid path (aid_path: dead zones, PFD, pump current,
-   each side's first width, lost width and catch width).
+   each side's first width, lost width and catch width; its decks run in a second
+   ngspice process beside the main path's, so that the stage takes the longer of the
+   two and not their sum).
    With K_VCO from 1b they make the sampled loop model (model/loop_gain.py, Loop and
    sampled_response), whose bandwidth and phase margin after trim are printed as
    figures (model_bw_mhz, model_pm_deg) with the gain code (gain_code) as soon as the
@@ -197,6 +199,7 @@ it did measure (lock, power, spur) are judged on them and model_agreement, which
 settle_err_pct, has no value at that run and fails there (a row with no figure fails).
 """
 
+import concurrent.futures
 import math
 import os
 import sys
@@ -667,13 +670,32 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     control voltage v0), the charge of a cycle with the ring stopped (the chain's last
     cycle, the same way: q_stopped), the pump's track-and-hold carry,
     lpf's elements with its wire loads as the simulator holds them, and the aid path
-    (aid_path, at the divider's delay div_delay that the preset measured); K_VCO is the
-    preset's slope in the chosen band. Returns (the model, the timing, the lock offset,
+    (aid_path, at the divider's delay div_delay that the preset measured; its decks run
+    in one ngspice process beside the main path's, from a bench of their own on the same
+    cells and folder, since neither reads the other's figures); K_VCO is the preset's
+    slope in the chosen band. Returns (the model, the timing, the lock offset,
     the parameters as figures, the stages' measurements). netlist: the cells' path (the
     bench's merged cells).
     """
     bench = model_bench.Bench(netlist)
     timing = model_bench.stage_timing(bench)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as beside:
+        aid_run = beside.submit(aid_path, model_bench.Bench(netlist), n, div_delay)
+        loop, lock_offset, figures, stage = main_path_model(bench, timing, n, code, kvco, v0, band)
+        try:
+            aid = aid_run.result()
+        except (spice.SimulationError, mm.MeasurementError) as error:
+            # the real-number model's aid path only: that model can't run (loop_realnum
+            # reports it), the rest of the bench goes on
+            stage["errors"].append(f"the aid path: {error}")
+            aid = None
+    stage["div_delay"] = div_delay
+    return report_model(loop, timing, lock_offset, figures, stage, aid)
+
+
+def main_path_model(bench, timing, n, code, kvco, v0, band):
+    """loop_model's main path: the chain, the pump, the filter and the sampled loop model.
+    Returns (the model, the lock offset, the figures, the stage's measurements)."""
     chain, errors, ring, placed = main_path_chain(bench, timing, code, n, v0, band)
     names = [k for k in chain if k not in ("settle", model_bench.STOPPED)]
     pairs = {("chain", name): (chain[name]["vp"], chain[name]["vn"]) for name in names + [model_bench.STOPPED]}
@@ -693,13 +715,6 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     r1, c1, c2, r2, c3 = (filt[e] for e in model_bench.LPF_ELEMENTS)
     pul = timing["pul"]
     try:
-        aid = aid_path(bench, n, div_delay)
-    except (spice.SimulationError, mm.MeasurementError) as error:
-        # the real-number model's aid path only: that model can't run (loop_realnum
-        # reports it), the rest of the bench goes on
-        errors.append(f"the aid path: {error}")
-        aid = None
-    try:
         loop = loop_gain.Loop(loop_gain.Filter(r1, c1, c2, r2, c3, c_n1=wires.get("n1", 0.0),
                                                c_icp=loop_gain.C_ICP_EXTRA + wires.get("icp", 0.0),
                                                c_vctl=loop_gain.C_VCTL_EXTRA + wires.get("vctl", 0.0)),
@@ -714,6 +729,21 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
                "model_ring_ghz": ring["f"] / 1e9,
                "model_ring_duty": ring["duty"],
                "model_place_worst_ps": max((m - a for _, a, m in placed), key=abs) * 1e12}
+    table = sorted((chain[name]["dt"], charges[("chain", name)]) for name in names)
+    stage = {"timing": {k: (list(v) if isinstance(v, tuple) else v) for k, v in timing.items()
+                        if isinstance(v, (int, float, tuple))},
+             "qmain": table, "code": code, "filter": {e: filt[e] for e in model_bench.LPF_ELEMENTS},
+             "wires": wires, "errors": errors, "carry": carry, "lock_offset": lock_offset,
+             "q_stopped": q_stopped,
+             "gt_a_per_s": slope / T_REF, "v0": v0,
+             "c_icp_extra": loop_gain.C_ICP_EXTRA, "c_vctl_extra": loop_gain.C_VCTL_EXTRA}
+    return loop, lock_offset, figures, stage
+
+
+def report_model(loop, timing, lock_offset, figures, stage, aid):
+    """loop_model's figures and prints, the aid path's (None: not measured) with the main
+    path's; returns loop_model's tuple."""
+    stage["aid"] = aid
     if aid is not None:
         figures.update({"aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
                         "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
@@ -724,22 +754,15 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     # miss of a cycle's measured offset against the one asked
     for name in ("model_ring_ghz", "model_ring_duty", "model_place_worst_ps", "model_q_stopped_fc"):
         spice.print_figure(name, figures[name])
-    for error in errors:
+    for error in stage["errors"]:
         print(f"model: the real-number model's parameters: {error}", flush=True)
-    table = sorted((chain[name]["dt"], charges[("chain", name)]) for name in names)
     print("model: the main path's settled charge a cycle at gain code "
-          f"{code}: " + ", ".join(f"{dt * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for dt, q in table), flush=True)
+          f"{stage['code']}: " + ", ".join(f"{dt * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for dt, q in stage["qmain"]),
+          flush=True)
     if aid is not None:
         print("model: the aid path's offset less width past the dead zone: up "
               + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_up_each"])
               + " ps, down " + ", ".join(f"{x * 1e12:.2f}" for x in aid["dz_dn_each"]) + " ps", flush=True)
-    stage = {"timing": {k: (list(v) if isinstance(v, tuple) else v) for k, v in timing.items()
-                        if isinstance(v, (int, float, tuple))},
-             "qmain": table, "code": code, "filter": {e: filt[e] for e in model_bench.LPF_ELEMENTS},
-             "wires": wires, "aid": aid, "errors": errors, "carry": carry, "lock_offset": lock_offset,
-             "q_stopped": q_stopped,
-             "gt_a_per_s": slope / T_REF, "v0": v0, "div_delay": div_delay,
-             "c_icp_extra": loop_gain.C_ICP_EXTRA, "c_vctl_extra": loop_gain.C_VCTL_EXTRA}
     return loop, timing, lock_offset, figures, stage
 
 
