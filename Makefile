@@ -11,10 +11,12 @@ CHAN ?= 28
 # (the tests take one core for about 6 minutes, mostly the model's Verilator builds; the
 # sign-off's longest runs set CI's wall time, so the tests run beside them, not before):
 # the tests' output is printed once both have ended, and either one's failure fails.
+# ECLAP_JOBS=1: bench detpump's pool one ngspice process a corner, since signoff's own
+# runs (eight at once on 8 cores, six of them bench loop's) already fill the machine.
 test:
 	@mkdir -p build; status=0; \
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	ECLAP_JOBS=1 signoff run $(CONFIG) || status=$$?; \
 	wait $$unit; unit_status=$$?; \
 	echo "== unit tests (pytest, run beside the sign-off): exit $$unit_status"; cat build/unit.log; \
 	echo "== signoff/pending: rows not met and parts not built"; cat signoff/pending; \
@@ -52,16 +54,11 @@ capture:
 	$(PYTHON) benches/capture.py
 
 # The wake from standby on transistors (bench wake, benches/wake.py) at one corner and
-# N = 28, run longer than CI's 80 reference cycles: WAKE_CYCLES of them (ECLAP_WAKE_CYCLES),
-# 200 by default, about 76 minutes at ff with nothing else on the machine. The run's
-# time-out is the bench's 90 minutes times three, from a configuration written to build/
-# for this run only (it includes signoff/eclap.toml and adds patience = 3).
-WAKE_CYCLES ?= 200
+# N = 28: 200 reference cycles (the bench's WAKE_CYCLES), or WAKE_CYCLES=K of them. No
+# row reads the bench, so CI does not run it (signoff/eclap.toml says why).
 wake:
-	@mkdir -p build
-	printf 'include = "signoff/eclap.toml"\nname = "eclap"\npatience = 3\n' > build/wake_long.toml
-	ECLAP_WAKE_CYCLES=$(WAKE_CYCLES) signoff sim build/wake_long.toml wake --corner $(CORNER) --at chan=28 \
-	  --out build/signoff/wake_long_$(CORNER)
+	ECLAP_WAKE_CYCLES=$(WAKE_CYCLES) signoff sim $(CONFIG) wake --corner $(CORNER) --at chan=28 \
+	  --out build/signoff/wake_$(CORNER)
 
 # Tuning curves of every band, and their plot.
 vco:

@@ -46,8 +46,7 @@ S_ACQ. The bench starts the loop that way:
    preset's run at the lock voltage; start_got_ps, the ring edge nearest the first
    paired refd edge in the run). The run holds WAKE_CYCLES reference cycles from the
    first paired refd edge (with the logic's start before it, the ring stopped), or
-   $ECLAP_WAKE_CYCLES of them (a longer run of its own, make wake; CI's runs do not set
-   it).
+   $ECLAP_WAKE_CYCLES of them (make wake WAKE_CYCLES=K).
 4. Figures (printed as "name = value"): locked (1 only if, over the last SPAN cycles,
    every ring edge lies within 10 ps of the lock point and the frequency within 1e-4
    of N x 250 MHz (loop_measure.judge), and the logic holds lock at the run's end
@@ -86,10 +85,12 @@ import make_trim_pkg  # noqa: E402  (the logic's gain trim law, in rtl/)
 
 T_REF = loop.T_REF
 F_REF = loop.F_REF
-# The run: WAKE_CYCLES reference cycles from the first paired refd edge; the judge's
-# span is bench loop's (SPAN, 8 cycles). The lock window: LOCK_GOOD (2) windows of 8
-# cycles with no aid pulse give lock, and the slip test's windows are the same 8.
-WAKE_CYCLES = 80
+# The run: WAKE_CYCLES reference cycles from the first paired refd edge (800 ns, past
+# the latest relock of the runs made, the ring within 10 ps of the lock point from cycle
+# 163 at tt, plus the judge's span); the judge's span is bench loop's (SPAN, 8 cycles).
+# The lock window: LOCK_GOOD (2) windows of 8 cycles with no aid pulse give lock, and
+# the slip test's windows are the same 8.
+WAKE_CYCLES = 200
 CYCLES_VARIABLE = "ECLAP_WAKE_CYCLES"
 WAKE_LOCK_WIN = 8
 WAKE_PRE_ACQ = 0

@@ -207,15 +207,15 @@ which the ring slipped a period (slips_before_step, slips), the aid pulses by cy
 (aid_pulses, aid_last_cycle) and the lock time from the first reference edge
 (lock_ns).
 
-A wake from standby (bench wake, benches/wake.py; row wake_lock of signoff/eclap.toml, at
-every corner, N = 28). The same loop and logic, started as the logic starts a wake:
+A wake from standby (bench wake, benches/wake.py, `make wake CORNER=C`, N = 28; not part
+of CI, signoff/pending says why). The same loop and logic, started as the logic starts a wake:
 the codes that its calibration takes on this corner's ring (the preset's band; the
 trim's two counts from runs of the ring at the precharge's two trim levels, measured at
 the corner, through the logic's gain law and its precharge scan, in integers), the
 filter at the kept precharge code's level, CTRL with bypass and without hold (the
 precharge drives the filter through S_PREACQ and S_RESTART, until S_ARM), LOCK_WIN = 8,
-no reference jump (the ring starts where the design starts it) and no phase step; 80
-reference cycles in CI (`make wake CORNER=C` runs WAKE_CYCLES, 200 by default). locked
+no reference jump (the ring starts where the design starts it) and no phase step; 200
+reference cycles (WAKE_CYCLES; `make wake WAKE_CYCLES=K` runs K). locked
 is 1 only if the logic holds lock at the run's end, with no cal_err, and the ring lies
 within 10 ps of the lock point and within 1e-4 of the channel over its last 8 cycles.
 The kept level lies up to half the ladder's step (about 10 mV) from the lock voltage:
@@ -225,8 +225,10 @@ constant (168 ns at tt). Runs of 140 cycles on commit 9f9e5b2 (the bench's count
 140 in a scratch copy, runs build/signoff/wake_g2_C, schematic): ss locked with no
 restart (the logic's lock at cycle 32, within 10 ps from cycle 47); ff after three
 slip-test restarts while the excess drained (the logic's lock at cycle 108, within
-10 ps from 131); tt after four (the logic's lock at cycle 136, the ring 19 ps early of
-the lock point at cycle 140 and closing). The hand-over gate's width filter cured a
+10 ps from 131). tt in 200 cycles (`make wake CORNER=tt` with the former make target,
+run build/signoff/wake_long_tt, the working tree after commit c501c78, schematic):
+locked 1 after four restarts (the logic's lock at cycle 136, 548 ns after ren; the ring
+within 10 ps of the lock point from cycle 163). The hand-over gate's width filter cured a
 stall at the dead zone's edge that the same bench had shown first
 (docs/failures/wake-stall-dead-zone-edge.md).
 

@@ -1,0 +1,41 @@
+# CI: past its 120 minutes on a slower machine, once bench wake had a row
+
+Symptom. CI's run of commit fcba98f (bench wake with its row wake_lock at tt, ss and ff,
+80 reference cycles) failed: exit 2 after 9857 s. Only a part of its output is on record
+(the pending list and make's error), so which check failed is not known. A second CI run
+of the same commit on this project's machine (8 cores, nothing else on it) was stopped
+at 72 minutes, once its cost was plain: tt, N = 20's closed-loop transient took 3228 s
+for 378 ns (8.55 s a ns) and ss, N = 20's 3194 s for 422 ns (7.58 s a ns), against 3.65
+s a ns for tt, N = 28 in CI's run of commit fa3ba87; bench loop's stages before the
+transient took 17 to 21 minutes (4.5 to 5 in that run); bench wake's three runs started
+only at 70 to 72 minutes, when the other benches' runs had ended, since signoff starts
+the rows' runs in their order and wake_lock stood last.
+
+Cause. The machine, and a row that CI had no room for. A scratch copy of that CI's
+loop decks, run alone on the machine three at a time (one thread each): tt, N = 28
+7.2 s a ns with the ring running, ff, N = 28 11.25 s a ns (the deck to 90 and to
+150 ns); the same deck with the hand-over gate of commit fa3ba87 in place of today's,
+and with the width filter's MOS capacitors as linear ones, took the same time to the
+second (524, 529 and 528 s for 90 ns at tt), so the gate's width filter costs nothing
+here. On this machine an ff loop run is about 84 minutes of transient alone, near
+105 minutes in CI with the loop's stages before it: past bench loop's time-out of 110
+minutes once the machine is also running bench wake's three runs, which would end
+well after CI's 120 minutes.
+
+Fix.
+- Bench wake has no row: CI does not run it (`make wake CORNER=C` does, 200 cycles by
+  default; signoff/pending, wake, holds its figures). Its three runs of 856 ns would
+  cost more than CI's six loop runs leave.
+- Bench loop's aid stage runs beside the main path's chain, pump and filter decks, in a
+  second ngspice process (benches/loop.py, loop_model): the model stage takes the
+  longer of the two, 323 s at tt, N = 20 and 273 s at ff, N = 28, the two runs at once
+  on the machine with the unit tests for part of it (runs build/signoff/par_tt20 and par_ff28, the working tree
+  after commit fcba98f), and its figures are the same to the last digit as CI's run of
+  fcba98f at tt, N = 20 (model_stage.json equal).
+- In CI, bench detpump's pool is one ngspice process a corner (ECLAP_JOBS=1 in make
+  test): signoff's eight runs at once already fill the 8 cores.
+- Bench loop's time-out is 118 minutes, so that an ff run on this machine ends inside
+  it, under CI's 120 minutes with CI's own steps.
+
+What is left: on a machine slower than this one, the ff loop runs would pass 118
+minutes; the cost at -40 C is the 2.005 ps step (docs/failures/loop-cold-timestep.md).
