@@ -11,12 +11,10 @@ CHAN ?= 28
 # (the tests take one core for about 6 minutes, mostly the model's Verilator builds; the
 # sign-off's longest runs set CI's wall time, so the tests run beside them, not before):
 # the tests' output is printed once both have ended, and either one's failure fails.
-# ECLAP_JOBS=1: bench detpump's pool one ngspice process a corner, since signoff's own
-# runs (eight at once on 8 cores, six of them bench loop's) already fill the machine.
 test:
 	@mkdir -p build; status=0; \
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	ECLAP_JOBS=1 signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	wait $$unit; unit_status=$$?; \
 	echo "== unit tests (pytest, run beside the sign-off): exit $$unit_status"; cat build/unit.log; \
 	echo "== signoff/pending: rows not met and parts not built"; cat signoff/pending; \

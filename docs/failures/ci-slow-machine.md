@@ -32,8 +32,6 @@ Fix.
   on the machine with the unit tests for part of it (runs build/signoff/par_tt20 and par_ff28, the working tree
   after commit fcba98f), and its figures are the same to the last digit as CI's run of
   fcba98f at tt, N = 20 (model_stage.json equal).
-- In CI, bench detpump's pool is one ngspice process a corner (ECLAP_JOBS=1 in make
-  test): signoff's eight runs at once already fill the 8 cores.
 - Bench loop's time-out is 118 minutes, so that an ff run on this machine ends inside
   it, under CI's 120 minutes with CI's own steps.
 
