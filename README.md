@@ -53,14 +53,12 @@ T: the schematic, every block as kit transistors with estimated wire loads
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
--40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit fa3ba87
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit a3929cd
 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on the machine,
-from 05:19 on 2026-12-23; SIGNOFF OPEN, exit 0 from .ci/run, 50.4 minutes, 266
+from 08:51 on 2026-12-24; SIGNOFF OPEN, exit 0 from .ci/run, 98.2 minutes, 548
 core-minutes: every failure on the pending list; 14 of the 24 rows met). The commits
-after it change text (README.md, signoff/pending, model/README.md, a comment in
-analog/lpf.sp, a failure note), the two loop plots (made from that run's records) and
-bench loop's time-out in signoff/eclap.toml (114 to 110 minutes, more than twice that
-run's longest loop run); no CI was run on them.
+after it change text only (README.md, signoff/pending, failure notes); no CI was run on
+them.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -68,19 +66,19 @@ run's longest loop run); no CI was run on them.
 | range_high: highest frequency, fastest band (0) at vctl = 0.50 V | at least 7.0 GHz | 7.681 GHz (ss, 125 C); 10.800 GHz at tt 25 C | T, bench vco | met |
 | band_overlap: adjacent bands, share of the narrower span | at least 20 % | 39.98 % (ss, -40 C), 135 pairs over 9 points | T, bench vco | met |
 | window_width: APD window at half swing | at most 142.85 ps | 119.35 ps (ss, 125 C); 92.85 ps at tt 25 C; 75.22 ps at ff -40 C | T, bench window | met at all 9 points |
-| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V); the same to the printed digit in CI's run of fa3ba87 | T, bench detpump | missed at ff: pending |
+| static_phase_error, 20 fixed mismatch seeds, untrimmed, from ref_in less the nominal copy's | at most 15 ps | 16.03 ps (ff, seed 15; seed 1 +15.85 ps), one sigma 8.46 ps; ss 13.16 ps (seed 15), one sigma 6.42 ps; tt 13.77 ps (seed 15), one sigma 6.96 ps; gain code 8 at the loop's control voltage (tt 0.289, ss 0.318, ff 0.389 V); the same to the printed digit in CI's runs of fa3ba87 and a3929cd | T, bench detpump | missed at ff: pending |
 | mismatch_seeds: seeds that gave a static phase error | at least 20 | 20 at tt, ss and ff | T, bench detpump | met at every corner |
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 5.557 MHz (tt, N = 23), 4.044 MHz (ff, N = 23); 27 values: tt 4.565 to 5.557, ss 4.424 to 5.120, ff 4.044 to 4.442 MHz, each with the gain code that the logic's current-step trim took (bench model's `after trim:` lines, one a channel) | M, bench model | met |
 | phase_margin after gain trim | at least 50 deg | 60.32 deg (ss); 27 values from 60.32 to 62.04 deg | M, bench model | met |
-| relock from standby to 10 ps | at most 1.5 us | 1.266 us (ss, N = 26, where the kept precharge code is one below the nearest: docs/failures/trim-step-tracking.md); 8 values from 0.354 to 1.266 us | M, bench model (the stopped ring's cycles take the measured q_stopped_c) | met |
-| cold_start with band search | at most 10 us | 8.998 us (ss); 16 values from 7.796 to 8.998 us | M, bench model | met |
+| relock from standby to 10 ps | at most 1.5 us | 1.090 us (ss, N = 26); 27 runs from 0.482 to 1.090 us (tt 0.482 to 0.914, ss 0.482 to 1.090, ff 0.482 to 0.786) | M, bench model (the stopped ring's cycles take the measured q_stopped_c) | met |
+| cold_start with band search | at most 10 us | 8.984 us (ss); 27 runs from 7.796 to 8.984 us | M, bench model | met |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: asked 62.5 ps late, got 65.75 ps (+0.460 of the period), 87 cycles, gain code 9 (loop model 4.78 MHz), the logic's lock at cycle 20; before the step within 6.97 ps of the lock point (-5.11 ps from refd), -33 ppm; after it within 1.64 ps, -26 ppm; realigns 0, lol 0, no slip | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | 1 in all six runs, realigns 0, lol 0, no slip: tt N = 28 (above); tt N = 20 (64 cycles, code 9, 4.84 MHz; within 9.01 and 8.42 ps); ss N = 20 (84 cycles, code 5, 4.90 MHz; within 2.96 and 2.33 ps); ss N = 28 (92 cycles, code 7, 4.42 MHz; within 4.74 and 5.17 ps); ff N = 20 (97 cycles, code 9, 3.87 MHz; within 3.31 and 5.64 ps); ff N = 28 (102 cycles, code 11, 3.94 MHz; within 4.23 and 5.29 ps) | T, bench loop | met |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 240.5 % (ss, N = 28: 106.77 against 31.35 ns); tt N = 28 29.27 % (28.95 against 40.94 ns); tt N = 20 7.64 %, ss N = 20 0.05 %, ff N = 20 2.56 %, ff N = 28 2.10 % (met there); the sampled linear model beside it 0.6 to 16.0 % | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -66.67 dBc (ss, N = 20); ss N = 28 -74.01 dBc; tt N = 28 -81.68, tt N = 20 -75.28, ff N = 28 -65.63, ff N = 20 -67.73 dBc | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 1: asked 62.5 ps late, got 65.75 ps (+0.460 of the period), 89 cycles, gain code 9 (loop model 4.78 MHz), the logic's lock at cycle 20; before the step within 6.65 ps of the lock point, -23 ppm; after it within 1.87 ps, -27 ppm; realigns 0, lol 0, no slip | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | 1 in all six runs, realigns 0, lol 0, no slip: tt N = 28 (above); tt N = 20 (code 9, 4.84 MHz; within 6.08 and 6.97 ps before and after the step); ss N = 20 (code 5, 4.90 MHz; within 2.45 and 2.41 ps); ss N = 28 (code 7, 4.42 MHz; within 3.75 and 4.65 ps); ff N = 20 (code 9, 3.87 MHz; within 3.02 and 5.60 ps); ff N = 28 (code 11, 3.94 MHz; within 4.14 and 5.26 ps); runs of 378 to 466 ns | T, bench loop | met |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 169.58 % (tt, N = 28: 108.44 against 40.22 ns); ss N = 28 17.04 % (27.13 against 32.70 ns), tt N = 20 9.04 %, ss N = 20 0.73 %, ff N = 20 3.29 %, ff N = 28 2.08 % (met there); the sampled linear model beside it 0.44 to 8.32 % (tt, N = 28 1.43 %) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -66.30 dBc (ss, N = 20); ss N = 28 -81.04 dBc; tt N = 28 -73.35, tt N = 20 -75.15, ff N = 28 -65.42, ff N = 20 -68.09 dBc | T, bench loop | met |
 | spur_stretch | at most -35 dBc | as spur | T, bench loop | met (stretch) |
 | power, locked at 7.0 GHz, tt | at most 20 mW | 0.987 mW (tt, N = 28, over the last 8 cycles); ff N = 28 1.497 mW | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 90 failed checks, listed misses by cause (signoff/pending, logic_bench): 69 in the six older parameter sets whose aid dead zones (78 to 95 ps) lie near half a ring period, 11 of the gain trim at the ff and coarse-band sets, 10 model assertions in the stopped-divider case; reset: 0 (the trim's new outputs tsd and tsu judged) | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
@@ -114,18 +112,21 @@ While the aid path passes pulses wider than the hand-over gate's width filter (a
 push against each other where they can (past half a ring period of aid error); the
 narrower pulses just past the dead zone's edges leave the main pump running beside the
 aid pump, both pushing the same way (docs/failures/aidgate-holds-uncharged.md). The
-loop runs below predate that filter. In the
+loop runs below predate that filter, but for CI's run of a3929cd. In the
 transistor loop with the bench standing in for the logic (runs build/signoff/loop6 on
 913baef) no run slipped a ring period (slips 0 in all six), and each pull-in had four or
 five aid pulses; with the logic acting, the tt, N = 28 run (l3_tt28) slipped a ring period twice during
 the pull-in before the step (net 0), and tt, N = 20 and ss, N = 20 (CI's run of 9b69b28)
-not at all. In CI's run of commit fa3ba87 (the dead zone about the lock point, the
+not at all. In CI's run of commit a3929cd (the dead zone about the lock point, the
 loss-of-lock rule that restarts only on a confirmed loss of frequency, the
-current-step trim, the counts from the loop model) all six runs locked with realigns
-0, lol 0 and no slip, the two ff runs included (102 and 97 cycles at the 2.005 ps
-step). After the hand-over the phase still overshoots the lock point: -11.3 ps (tt,
-N = 28), +10.0 (tt, 20), +10.7 (ss, 28), -5.5 (ss, 20), -10.9 (ff, 28) and +8.5 ps
-(ff, 20) in that run (lock_vctl.csv, from_lock_ps), back within the 10 ps window
+current-step trim, the counts from the loop model, the hand-over gate's width filter)
+all six runs locked with realigns 0, lol 0 and no slip, the two ff runs included (454
+and 466 ns at the 2.005 ps step). After the hand-over the phase still overshoots the
+lock point: -12.1 ps (tt, N = 28), +11.1 (tt, 20), +11.1 (ss, 28), -7.3 (ss, 20),
+-11.2 (ff, 28) and +8.5 ps (ff, 20) in that run (lock_vctl.csv, from_lock_ps: the
+extreme past the lock point between its first crossing and the step; CI's run of
+fa3ba87 gave -11.3, +10.0, +10.7, -5.5, -10.9 and +8.5 ps from the same file), back
+within the 10 ps window
 before the judged cycles; this tail is the main loop's own overshoot from where the
 aid path hands over, not the aid pump's last charge (docs/failures/loop-handover-tail.md;
 signoff/pending, loop-handover-tail).
@@ -133,8 +134,8 @@ signoff/pending, loop-handover-tail).
 Starts (benches/loop.py, start_placement and start_got). A start is placed by one jump
 of the reference from the preset's trigger edge and then judged as the start it got:
 the ring edge nearest the place set for the trigger edge, printed as start_got_frac
-and start_got_ps beside the start asked (tt, N = 28 in CI's run of fa3ba87: asked
-+0.4375 of the ring period, got +0.4603); the run fails only if that edge lies more
+and start_got_ps beside the start asked (tt, N = 28 in CI's runs of fa3ba87 and a3929cd:
+asked +0.4375 of the ring period, got +0.4603); the run fails only if that edge lies more
 than a tenth of the period from the start asked, so a start asked near half a period
 that lands just past it, on the other side, is run and judged as it landed
 (docs/failures/loop-start-past-half-period.md). The gain code, the loop model's
@@ -320,31 +321,32 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit fa3ba87 took 50.4 minutes from start to end on 8 cores,
-nothing else on the machine (GNU time of `.ci/run`: 50:26; 15,896 s user and 38 s
-system, 266 core-minutes; the spec check 3024 s), set by the ff, N = 28 loop run, which
-ended 50.4 minutes after the start, inside bench loop's time-out (114 minutes in
-that run; 110 since, more than twice that run's longest); the tt and ss loop runs ended 25 to 32 minutes after the start, detpump 8 to
-14, model 16 to 24; the unit tests ran beside the sign-off (1062 passed in 281 s).
-Each loop run holds the logic's start (14 reference cycles, the ring stopped) and the
-cycles that the loop model asks for (64 to 92 at tt and ss, 102 and 97 at ff); its
-preset and model stage took 4.5 to 5 minutes (its parameters 273 to 307 s), and the
-closed-loop transients 1064 s (tt, N = 20), 1180 (ss, 20), 1352 (ss, 28), 1482 (tt,
-28: 406 ns at 3.971 ps, 3.65 s a ns), 2321 (ff, 20) and 2482 s (ff, 28: 466 ns at
-2.005 ps, 5.33 s a ns). For comparison, the README's former CI run (commit e0e26bd,
-on another machine of this kind, its runs longer and beside heavier load) took 10.9 to
-12.8 s a ns for its tt and ss transients; machines of this kind differ by up to 1.45
-times, and on one that much slower the ff, N = 28 run would end near 73 minutes,
-still a quarter inside the time-out. A run's cost is its
-points (its length over the maximum step: 3.971 ps above 0 C, 2.005 ps below) times
-its instances, most of the time in the transistors' evaluation.
+Run time. CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,
+nothing else on the machine (GNU time of `.ci/run`: 1:38:13; 32,740 s user and 112 s
+system, 548 core-minutes; the spec check 5891 s), set by the ff, N = 28 loop run, which
+ended 98.2 minutes after the start, inside bench loop's time-out of 118 minutes; ff,
+N = 20 ended at 93.5 minutes, the tt and ss loop runs at 57 to 65, detpump at 15 to
+26, model at 32 to 52, logic at 58; the unit tests ran beside the sign-off (1139 passed
+in 491 s). Each loop run holds the logic's start (14 reference cycles, the ring
+stopped) and the cycles that the loop model asks for; its preset and model stage took
+11 to 16 minutes (its parameters 460 to 629 s, the aid path's decks beside the main
+path's), and the closed-loop transients 2585 s (ss, N = 20: 422 ns, 6.13 s a ns), 2613
+(tt, 20: 378 ns), 2883 (ss, 28: 446 ns), 3169 (tt, 28: 414 ns, 7.66 s a ns), 4595 (ff,
+20: 454 ns) and 5035 s (ff, 28: 466 ns at 2.005 ps, 10.81 s a ns). Machines of this
+kind differ: CI's run of commit fa3ba87 took 50.4 minutes (266 core-minutes) on one
+where tt, N = 28's transient ran at 3.65 s a ns and ff, N = 28's at 5.33, and the
+README's earlier CI run (commit e0e26bd) took 114 minutes, its tt and ss transients at
+10.9 to 12.8 s a ns beside heavier load; on a machine 1.2 times slower than this run's
+the ff runs would pass bench loop's time-out (docs/failures/ci-slow-machine.md). A
+run's cost is its points (its length over the maximum step: 3.971 ps above 0 C, 2.005
+ps below) times its instances, most of the time in the transistors' evaluation.
 
 Plots: docs/plots/lock_tt.png and docs/plots/step_tt.png, the lock transient at tt,
 N = 28 from the start asked 62.5 ps late (got 65.75 ps; the offset from the lock point
 and vctl of every reference cycle, at the scale of the lock window) and the same run's
 offsets, transistors against the real-number model, with the 30 ps reference step at
-refd edge 56 (bench loop with the logic acting, tt, N = 28 of CI's run of commit
-fa3ba87; schematic; the commands of `make loop-plots
+refd edge 58 (bench loop with the logic acting, tt, N = 28 of CI's run of commit
+a3929cd; schematic; the commands of `make loop-plots
 LOOP_RUN=build/signoff/eclap/spec/loop/tt_chan_28` on that run's records), and docs/plots/tuning_tt.png, the tuning curves of every band at
 tt 25 C (bench vco on commit 2b80c91; schematic).
 

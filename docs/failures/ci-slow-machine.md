@@ -35,5 +35,10 @@ Fix.
 - Bench loop's time-out is 118 minutes, so that an ff run on this machine ends inside
   it, under CI's 120 minutes with CI's own steps.
 
-What is left: on a machine slower than this one, the ff loop runs would pass 118
+CI's run of commit a3929cd on the same machine, with these: SIGNOFF OPEN, exit 0, 98.2
+minutes, 548 core-minutes; ff, N = 28 ended at 98.2 minutes (its transient 5035 s,
+10.81 s a ns), ff, N = 20 at 93.5, the tt and ss runs at 57 to 65; tt, N = 20's
+transient 6.92 s a ns against 8.55 with bench wake's runs queued behind.
+
+What is left: on a machine 1.2 times slower than this one, the ff loop runs would pass 118
 minutes; the cost at -40 C is the 2.005 ps step (docs/failures/loop-cold-timestep.md).
