@@ -382,7 +382,8 @@ On a fresh machine of this kind, from a clone of the project alone:
   docs/capture.md): a sweep outside CI, 16 runs of about an hour of CPU each.
 - `make wake CORNER=C` runs bench wake at N = 28: the transistor loop from a wake out
   of standby with the logic acting, 200 reference cycles (WAKE_CYCLES=K for K); not in
-  CI, about 165 minutes of one core at ff on the machine of CI's run of a3929cd.
+  CI; at ff about 165 minutes of one core on the machine of CI's run of a3929cd (an
+  estimate from a loop deck's 11.25 s a ns there; no 200-cycle run at ff was made).
 - `signoff sim signoff/eclap.toml apd --corner C --at chan=N` runs bench apd: the APD
   on the loop's own ring, free-running in the loop's band at N x 250 MHz, its edge
   stepped 1.8 ps a reference cycle over a whole ring period about refd (the capture
