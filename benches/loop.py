@@ -689,8 +689,8 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
             # reports it), the rest of the bench goes on
             stage["errors"].append(f"the aid path: {error}")
             aid = None
-    stage["div_delay"] = div_delay
-    return report_model(loop, timing, lock_offset, figures, stage, aid)
+    stage.update(aid=aid, div_delay=div_delay)
+    return report_model(loop, timing, lock_offset, figures, stage)
 
 
 def main_path_model(bench, timing, n, code, kvco, v0, band):
@@ -740,10 +740,10 @@ def main_path_model(bench, timing, n, code, kvco, v0, band):
     return loop, lock_offset, figures, stage
 
 
-def report_model(loop, timing, lock_offset, figures, stage, aid):
-    """loop_model's figures and prints, the aid path's (None: not measured) with the main
-    path's; returns loop_model's tuple."""
-    stage["aid"] = aid
+def report_model(loop, timing, lock_offset, figures, stage):
+    """loop_model's figures and prints, the aid path's (stage["aid"], None: not measured)
+    with the main path's; returns loop_model's tuple."""
+    aid = stage["aid"]
     if aid is not None:
         figures.update({"aid_dead_zone_up_ps": aid["dz_up"] * 1e12, "aid_dead_zone_dn_ps": aid["dz_dn"] * 1e12,
                         "aid_i_up_ua": aid["i_up"] * 1e6, "aid_i_dn_ua": aid["i_dn"] * 1e6,
