@@ -52,10 +52,16 @@ capture:
 	$(PYTHON) benches/capture.py
 
 # The wake from standby on transistors (bench wake, benches/wake.py) at one corner and
-# N = 28: 200 reference cycles (the bench's WAKE_CYCLES), or WAKE_CYCLES=K of them. No
-# row reads the bench, so CI does not run it (signoff/eclap.toml says why).
+# N = 28, WAKE_CYCLES reference cycles (ECLAP_WAKE_CYCLES), 200 by default, longer than
+# the bench's own 80. The run's time-out is the bench's 90 minutes times three, from a
+# configuration written to build/ for this run only (it includes signoff/eclap.toml and
+# adds patience = 3). No row reads the bench, so CI does not run it (signoff/eclap.toml
+# says why).
+WAKE_CYCLES ?= 200
 wake:
-	ECLAP_WAKE_CYCLES=$(WAKE_CYCLES) signoff sim $(CONFIG) wake --corner $(CORNER) --at chan=28 \
+	@mkdir -p build
+	printf 'include = "signoff/eclap.toml"\nname = "eclap"\npatience = 3\n' > build/wake_long.toml
+	ECLAP_WAKE_CYCLES=$(WAKE_CYCLES) signoff sim build/wake_long.toml wake --corner $(CORNER) --at chan=28 \
 	  --out build/signoff/wake_$(CORNER)
 
 # Tuning curves of every band, and their plot.

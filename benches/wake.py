@@ -85,12 +85,13 @@ import make_trim_pkg  # noqa: E402  (the logic's gain trim law, in rtl/)
 
 T_REF = loop.T_REF
 F_REF = loop.F_REF
-# The run: WAKE_CYCLES reference cycles from the first paired refd edge (800 ns, past
-# the latest relock of the runs made, the ring within 10 ps of the lock point from cycle
-# 163 at tt, plus the judge's span); the judge's span is bench loop's (SPAN, 8 cycles).
-# The lock window: LOCK_GOOD (2) windows of 8 cycles with no aid pulse give lock, and
-# the slip test's windows are the same 8.
-WAKE_CYCLES = 200
+# The run: WAKE_CYCLES reference cycles from the first paired refd edge, the count that
+# fits the bench's time-out (signoff/eclap.toml); make wake runs 200 (past the latest
+# relock of the runs made, the ring within 10 ps of the lock point from cycle 163 at
+# tt, plus the judge's span). The judge's span is bench loop's (SPAN, 8 cycles). The
+# lock window: LOCK_GOOD (2) windows of 8 cycles with no aid pulse give lock, and the
+# slip test's windows are the same 8.
+WAKE_CYCLES = 80
 CYCLES_VARIABLE = "ECLAP_WAKE_CYCLES"
 WAKE_LOCK_WIN = 8
 WAKE_PRE_ACQ = 0

@@ -215,8 +215,8 @@ trim's two counts from runs of the ring at the precharge's two trim levels, meas
 the corner, through the logic's gain law and its precharge scan, in integers), the
 filter at the kept precharge code's level, CTRL with bypass and without hold (the
 precharge drives the filter through S_PREACQ and S_RESTART, until S_ARM), LOCK_WIN = 8,
-no reference jump (the ring starts where the design starts it) and no phase step; 200
-reference cycles (WAKE_CYCLES; `make wake WAKE_CYCLES=K` runs K). locked
+no reference jump (the ring starts where the design starts it) and no phase step; 80
+reference cycles (WAKE_CYCLES), and 200 through `make wake` (WAKE_CYCLES=K runs K). locked
 is 1 only if the logic holds lock at the run's end, with no cal_err, and the ring lies
 within 10 ps of the lock point and within 1e-4 of the channel over its last 8 cycles.
 The kept level lies up to half the ladder's step (about 10 mV) from the lock voltage:
@@ -324,7 +324,7 @@ and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 Run time. CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,
 nothing else on the machine (GNU time of `.ci/run`: 1:38:13; 32,740 s user and 112 s
 system, 548 core-minutes; the spec check 5891 s), set by the ff, N = 28 loop run, which
-ended 98.2 minutes after the start, inside bench loop's time-out of 118 minutes; ff,
+ended 98.2 minutes after the start, inside bench loop's time-out of 110 minutes; ff,
 N = 20 ended at 93.5 minutes, the tt and ss loop runs at 57 to 65, detpump at 15 to
 26, model at 32 to 52, logic at 58; the unit tests ran beside the sign-off (1139 passed
 in 491 s). Each loop run holds the logic's start (14 reference cycles, the ring
@@ -336,8 +336,9 @@ path's), and the closed-loop transients 2585 s (ss, N = 20: 422 ns, 6.13 s a ns)
 kind differ: CI's run of commit fa3ba87 took 50.4 minutes (266 core-minutes) on one
 where tt, N = 28's transient ran at 3.65 s a ns and ff, N = 28's at 5.33, and the
 README's earlier CI run (commit e0e26bd) took 114 minutes, its tt and ss transients at
-10.9 to 12.8 s a ns beside heavier load; on a machine 1.2 times slower than this run's
-the ff runs would pass bench loop's time-out (docs/failures/ci-slow-machine.md). A
+10.9 to 12.8 s a ns beside heavier load; on a machine 1.12 times slower than this run's
+the ff runs would pass bench loop's time-out (signoff/pending, loop-ff-cost;
+docs/failures/ci-slow-machine.md). A
 run's cost is its points (its length over the maximum step: 3.971 ps above 0 C, 2.005
 ps below) times its instances, most of the time in the transistors' evaluation.
 

@@ -32,13 +32,14 @@ Fix.
   on the machine with the unit tests for part of it (runs build/signoff/par_tt20 and par_ff28, the working tree
   after commit fcba98f), and its figures are the same to the last digit as CI's run of
   fcba98f at tt, N = 20 (model_stage.json equal).
-- Bench loop's time-out is 118 minutes, so that an ff run on this machine ends inside
-  it, under CI's 120 minutes with CI's own steps.
+- Bench loop's time-out stays 110 minutes (118 in the CI run below; the sign-off's
+  check of time-outs that reach CI's own 120 minutes named it, since a hung run would
+  then end CI instead of failing its rows).
 
 CI's run of commit a3929cd on the same machine, with these: SIGNOFF OPEN, exit 0, 98.2
 minutes, 548 core-minutes; ff, N = 28 ended at 98.2 minutes (its transient 5035 s,
 10.81 s a ns), ff, N = 20 at 93.5, the tt and ss runs at 57 to 65; tt, N = 20's
 transient 6.92 s a ns against 8.55 with bench wake's runs queued behind.
 
-What is left: on a machine 1.2 times slower than this one, the ff loop runs would pass 118
-minutes; the cost at -40 C is the 2.005 ps step (docs/failures/loop-cold-timestep.md).
+What is left: on a machine 1.12 times slower than this one, the ff loop runs would pass 110
+minutes (signoff/pending, loop-ff-cost); the cost at -40 C is the 2.005 ps step (docs/failures/loop-cold-timestep.md).

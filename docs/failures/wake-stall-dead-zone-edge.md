@@ -70,6 +70,6 @@ there, 8 cores loaded to 8 or 9; schematic):
   and the ring within 10 ps from cycle 163 (5.4 ps worst over the last 8).
 The cause left at tt and ff is the precharge ladder's step (about 20 mV, so a kept
 level up to half of it off the lock voltage) against R1-C1's drain, not the gate: the
-wake then relocks in 0.5 to 0.7 us, within the specification's 1.5 us. Bench wake's
-count is 200 cycles since; its runs are not part of CI, whose machine its three runs
+wake then relocks in 0.5 to 0.7 us, within the specification's 1.5 us. `make wake`
+runs bench wake for 200 cycles since; its runs are not part of CI, whose machine its three runs
 do not fit beside bench loop's six (signoff/pending, wake).
