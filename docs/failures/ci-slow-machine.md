@@ -41,5 +41,17 @@ minutes, 548 core-minutes; ff, N = 28 ended at 98.2 minutes (its transient 5035 
 10.81 s a ns), ff, N = 20 at 93.5, the tt and ss runs at 57 to 65; tt, N = 20's
 transient 6.92 s a ns against 8.55 with bench wake's runs queued behind.
 
-What is left: on a machine 1.12 times slower than this one, the ff loop runs would pass 110
-minutes (signoff/pending, loop-ff-cost); the cost at -40 C is the 2.005 ps step (docs/failures/loop-cold-timestep.md).
+What is left. CI's run of commit aa2643e (bench loop's time-out 110 minutes, bench wake
+without a row; a clean clone, an empty HOME, 8 cores, nothing else on the machine, from
+11:23 on 2026-12-24) ran on a slower machine (8 cores of a 2.0 GHz server processor under
+a hypervisor; steal time 0.3 % of the CPU time since its boot) and failed for time: SIGNOFF FAIL, exit 2, 110.2
+minutes, 587 core-minutes. Its loop transients took 1.73 times as long a ns as in
+a3929cd's run (tt, N = 20 12.00 s a ns, ss, N = 20 10.58, ss, N = 28 10.95), its presets
+and model stages 21 to 24 minutes, and bench loop's time-out cut tt, N = 28 and both ff
+runs in their transients (at that ratio they would have ended about 112, 159 and 169
+minutes after the start, an estimate); the three runs that ended locked and gave
+a3929cd's figures to the printed digit. So CI's cost has to fall by about 1.6 times for
+such a machine (signoff/pending, loop-cost): the cost at -40 C is the 2.005 ps step
+(docs/failures/loop-cold-timestep.md, where cshunt and a grounded thermal terminal were
+tried on that run's decks), and every run's length is the logic's start and the counts
+that the loop model asks for.

@@ -111,3 +111,26 @@ rshunt=1e9 with vntol=1e-5 stopped at 41.111 ns too (singular at
 n.xdut.xpump.nmn_a#di; 507 s). The stops lie 0.1 to 2.3 ns after a reference edge or
 ren, as before, and every one is a Newton failure at one time point (the step cut to
 4.96e-24 s there).
+
+Fifth look, on the loop decks that bench loop wrote at ff, N = 20 and N = 28 in CI's run
+of commit aa2643e (their loop.sp, run by `python3 studies/cold_step.py` with the maximum
+step 3.971 ps, to 100 ns, ngspice alone with one thread each, up to eight at once on the
+machine; schematic). ngspice's own analysis times there read above the CPU time that
+`ps` gave the same processes, so none is quoted.
+- The decks as written: N = 20 stopped at 0.356 ns in the power-up from uic, as before
+  (first singular-matrix line at a thermal node, n.xdut.xprechg.nb31p#t); N = 28 ran
+  through the power-up and stopped at 63.063 ns (first at n.xdut.xring.np2#t), 17,979
+  points.
+- `.options cshunt` (a capacitor from every node to ground) of 1e-18 F: N = 20 stopped at
+  0.356 ns. 1e-17 F: N = 20 ran through the power-up and stopped at 53.321 ns, N = 28
+  at 79.046 ns. 1e-16 F (two thirds of a local net's wire load): N = 20 stopped at
+  81.255 ns. Each a Newton failure at one time point, the step cut to 4.96e-24 s.
+- The kit's devices with their fifth, thermal terminal tied to ground (the models set
+  shmod = 0, so the terminal carries nothing; left open, ngspice gives each instance an
+  inner node #t): a lone inverter at -40 C gave the same edges to seven digits with the
+  terminal open or grounded, and the loop decks with every instance so written stopped
+  at the same times as the decks as written, 0.356 ns (N = 20) and 63.0628 ns (N = 28),
+  now with the first singular-matrix line at a drain's inner node (#di). At 2.005 ps to
+  30 ns, N = 28, the two took the same 15,247 points and ran within 2 % of each other's
+  time. The open thermal terminals are not the cause.
+Nothing changed in the bench: 2.005 ps below 0 C stands.
