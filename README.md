@@ -344,8 +344,8 @@ where tt, N = 28's transient ran at 3.65 s a ns and ff, N = 28's at 5.33, and th
 README's earlier CI run (commit e0e26bd) took 114 minutes, its tt and ss transients at
 10.9 to 12.8 s a ns beside heavier load; on a machine 1.12 times slower than this run's
 the ff runs would pass bench loop's time-out (signoff/pending, loop-cost;
-docs/failures/ci-slow-machine.md), and CI's run of commit aa2643e on such a machine
-failed for time: 110.2 minutes (GNU time 1:50:12; 35,084 s user and 136 s system, 587
+docs/failures/ci-slow-machine.md), and CI's run of commit aa2643e, alone on a machine
+whose loop transients took 1.73 times as long a ns, failed for time: 110.2 minutes (GNU time 1:50:12; 35,084 s user and 136 s system, 587
 core-minutes; the spec check 6600 s, ended by bench loop's time-out), the closed-loop
 transients 4459 s (ss, N = 20: 422 ns, 10.58 s a ns), 4531 (tt, 20: 378 ns, 12.00 s a
 ns) and 4880 s (ss, 28: 446 ns, 10.95 s a ns), the preset and model stage 21 to 24
