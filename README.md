@@ -350,8 +350,13 @@ core-minutes; the spec check 6600 s, ended by bench loop's time-out), the closed
 transients 4459 s (ss, N = 20: 422 ns, 10.58 s a ns), 4531 (tt, 20: 378 ns, 12.00 s a
 ns) and 4880 s (ss, 28: 446 ns, 10.95 s a ns), the preset and model stage 21 to 24
 minutes; tt, N = 28 and both ff runs were still in their transients when the time-out
-cut them (at 1.73 times a3929cd's s a ns about 112, 159 and 169 minutes in all, an
-estimate); the unit tests 1139 passed in 863 s. A
+cut them; run on their own afterwards (`signoff sim` of bench loop with patience 3 from
+a configuration in build/, the three at once on the same machine with up to five
+ngspice studies beside them, runs build/signoff/long_tt28, long_ff20 and long_ff28 on
+commit aa2643e; schematic) they took 103.6, 156.3 and 163.4 minutes (transients 4901 s
+for 414 ns, 7734 s for 454 ns and 8344 s for 466 ns: 11.85, 17.05 and 17.92 s a ns),
+locked with realigns 0 and gave CI's figures of a3929cd (model_agreement 169.58, 3.29
+and 2.08 %); the unit tests 1139 passed in 863 s. A
 run's cost is its points (its length over the maximum step: 3.971 ps above 0 C, 2.005
 ps below) times its instances, most of the time in the transistors' evaluation.
 

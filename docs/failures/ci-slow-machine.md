@@ -48,9 +48,13 @@ a hypervisor; steal time 0.3 % of the CPU time since its boot) and failed for ti
 minutes, 587 core-minutes. Its loop transients took 1.73 times as long a ns as in
 a3929cd's run (tt, N = 20 12.00 s a ns, ss, N = 20 10.58, ss, N = 28 10.95), its presets
 and model stages 21 to 24 minutes, and bench loop's time-out cut tt, N = 28 and both ff
-runs in their transients (at that ratio they would have ended about 112, 159 and 169
-minutes after the start, an estimate); the three runs that ended locked and gave
-a3929cd's figures to the printed digit. So CI's cost has to fall by about 1.6 times for
+runs in their transients; the three runs that ended locked and gave a3929cd's figures
+to the printed digit. Run on their own afterwards on the same machine (`signoff sim` of
+bench loop with patience 3 from a configuration in build/, the three at once with up to
+five ngspice studies beside them; runs build/signoff/long_tt28, long_ff20 and long_ff28
+on commit aa2643e; schematic), the three cut runs took 103.6 (tt, N = 28), 156.3 (ff,
+N = 20) and 163.4 minutes (ff, N = 28), their transients 11.85, 17.05 and 17.92 s a ns,
+and locked with a3929cd's figures. So CI's cost has to fall by about 1.6 times for
 such a machine (signoff/pending, loop-cost): the cost at -40 C is the 2.005 ps step
 (docs/failures/loop-cold-timestep.md, where cshunt and a grounded thermal terminal were
 tried on that run's decks), and every run's length is the logic's start and the counts

@@ -133,4 +133,12 @@ machine; schematic). ngspice's own analysis times there read above the CPU time 
   now with the first singular-matrix line at a drain's inner node (#di). At 2.005 ps to
   30 ns, N = 28, the two took the same 15,247 points and ran within 2 % of each other's
   time. The open thermal terminals are not the cause.
+- rshunt=1e9 with cshunt=1e-17 at 3.971 ps: N = 20 stopped at 57.225 ns.
+- At 2.836 ps the decks as written, and with method=gear maxord=2, reached 120 ns at
+  N = 20 and 28 (gear in 12 to 23 % more points); the decks as written at 2.836 ps then
+  ran their whole lengths, 453.6 ns (N = 20, 180,680 points) and 465.5 ns (N = 28,
+  192,575 points), with no stop, where the 2.005 ps runs of the same decks take 226,000
+  and 232,000 points or more: about 1.3 times fewer points. The run after commit
+  30155c5's CI stopped at 2.836 ps at 51.26 ns (ff, N = 28, above), so two whole runs
+  are not a cure.
 Nothing changed in the bench: 2.005 ps below 0 C stands.
