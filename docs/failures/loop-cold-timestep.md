@@ -131,8 +131,8 @@ machine; schematic). ngspice's own analysis times there read above the CPU time 
   terminal open or grounded, and the loop decks with every instance so written stopped
   at the same times as the decks as written, 0.356 ns (N = 20) and 63.0628 ns (N = 28),
   now with the first singular-matrix line at a drain's inner node (#di). At 2.005 ps to
-  30 ns, N = 28, the two took the same 15,247 points and ran within 2 % of each other's
-  time. The open thermal terminals are not the cause.
+  30 ns, N = 28, the two took the same 15,247 points. The open thermal terminals are
+  not the cause.
 - rshunt=1e9 with cshunt=1e-17 at 3.971 ps: N = 20 stopped at 57.225 ns.
 - At 2.836 ps the decks as written, and with method=gear maxord=2, reached 120 ns at
   N = 20 and 28 (gear in 12 to 23 % more points); the decks as written at 2.836 ps then
