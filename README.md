@@ -57,14 +57,9 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on the machine,
 from 08:51 on 2026-12-24; SIGNOFF OPEN, exit 0 from .ci/run, 98.2 minutes, 548
 core-minutes: every failure on the pending list; 14 of the 24 rows met). CI's run of
-commit aa2643e (the same, from 11:23 on 2026-12-24, on a slower machine: its loop
-transients 1.73 times as long a ns) failed for time: SIGNOFF FAIL, exit 2, 110.2
-minutes; bench loop's tt, N = 28 and both ff runs were cut by the bench's time-out of
-110 minutes, so lock_typical, power and three runs each of lock_corners and
-model_agreement had no value there; every figure that it did give (the other three loop
-runs, detpump, model, vco, window, logic, reset) was a3929cd's to the printed digit
-(Run time below; signoff/pending, loop-cost). The commits after aa2643e change text
-only.
+commit aa2643e, on a slower machine, failed for time (SIGNOFF FAIL, exit 2; Run time
+below; signoff/pending, loop-cost); every figure that it gave was a3929cd's to the
+printed digit. The commits after aa2643e change text only.
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -344,9 +339,12 @@ where tt, N = 28's transient ran at 3.65 s a ns and ff, N = 28's at 5.33, and th
 README's earlier CI run (commit e0e26bd) took 114 minutes, its tt and ss transients at
 10.9 to 12.8 s a ns beside heavier load; on a machine 1.12 times slower than this run's
 the ff runs would pass bench loop's time-out (signoff/pending, loop-cost;
-docs/failures/ci-slow-machine.md), and CI's run of commit aa2643e, alone on a machine
-whose loop transients took 1.73 times as long a ns, failed for time: 110.2 minutes (GNU time 1:50:12; 35,084 s user and 136 s system, 587
-core-minutes; the spec check 6600 s, ended by bench loop's time-out), the closed-loop
+docs/failures/ci-slow-machine.md), and CI's run of commit aa2643e (from 11:23 on
+2026-12-24), alone on a machine whose loop transients took 1.73 times as long a ns,
+failed for time: SIGNOFF FAIL, exit 2, 110.2 minutes (GNU time 1:50:12; 35,084 s user
+and 136 s system, 587 core-minutes; the spec check 6600 s, ended by bench loop's
+time-out), lock_typical, power and three runs each of lock_corners and model_agreement
+without a value, the closed-loop
 transients 4459 s (ss, N = 20: 422 ns, 10.58 s a ns), 4531 (tt, 20: 378 ns, 12.00 s a
 ns) and 4880 s (ss, 28: 446 ns, 10.95 s a ns), the preset and model stage 21 to 24
 minutes; tt, N = 28 and both ff runs were still in their transients when the time-out

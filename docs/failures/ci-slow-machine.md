@@ -43,9 +43,9 @@ transient 6.92 s a ns against 8.55 with bench wake's runs queued behind.
 
 What is left. CI's run of commit aa2643e (bench loop's time-out 110 minutes, bench wake
 without a row; a clean clone, an empty HOME, 8 cores, nothing else on the machine, from
-11:23 on 2026-12-24) ran on a slower machine (8 cores of a 2.0 GHz server processor under
-a hypervisor; steal time 0.3 % of the CPU time since its boot) and failed for time: SIGNOFF FAIL, exit 2, 110.2
-minutes, 587 core-minutes. Its loop transients took 1.73 times as long a ns as in
+11:23 on 2026-12-24) ran on a slower machine (8 cores of a 2.0 GHz server processor
+under a hypervisor; steal time 0.3 % of the CPU time since its boot) and failed for
+time: SIGNOFF FAIL, exit 2, 110.2 minutes, 587 core-minutes. Its loop transients took 1.73 times as long a ns as in
 a3929cd's run (tt, N = 20 12.00 s a ns, ss, N = 20 10.58, ss, N = 28 10.95), its presets
 and model stages 21 to 24 minutes, and bench loop's time-out cut tt, N = 28 and both ff
 runs in their transients; the three runs that ended locked and gave a3929cd's figures
