@@ -126,16 +126,21 @@ printed CI's figures exactly.
    fails if the logic raised ren elsewhere than in its probe run. From refd edge
    STEP_CYCLE (counted from the first paired one, 0) on, every reference edge comes STEP (30 ps) later:
    the reference phase step, with the aid pump off if the logic has locked by then.
-   The run ends CYCLES reference cycles after the first paired edge. STEP_CYCLE and
-   CYCLES are set before the transient from the sampled loop model with this run's
-   parameters (benches/loop_counts.py: from the aid path's hand-over at its dead
-   zone's edge on the start's side, with the larger of the frequency error that its
-   charge can leave and the one that brings the model's own judged frequency error over
-   the hand-over's cycles to the largest that the judge measured there, until every later
-   PRE_SPAN-cycle window would pass the judge, and from the step until every later
-   SPAN-cycle window would, each with a margin), printed with
-   their inputs (count_*) and the run's estimated length against the bench's
-   time-out, which they are not cut to meet. The logic's figures: ren_edge,
+   The run ends CYCLES reference cycles after the first paired edge. The run itself
+   chooses STEP_CYCLE and CYCLES (benches/loop_drive.py, in a process of its own with
+   ngspice's shared library, stopped once a reference cycle): the step from the cycle
+   after the last PRE_SPAN cycles have all lain within 7 ps of the lock point with
+   the ring within 1e-4 of the channel (loop_measure.judge) and the logic's lock up
+   and aen low, but not before the step's cycle that the sampled loop model of the
+   same run gives (benches/loop_counts.py: from the aid path's hand-over at its dead
+   zone's edge on the start's side, until every later PRE_SPAN-cycle window would pass
+   the judge, with a margin; count_step_cycle); and the end 3 cycles after the last
+   SPAN cycles from the step on have passed the judge; at the latest the step from
+   cycle STEP_LAST + 1 and the end POST_LAST + 3 cycles after the step (printed as
+   step_cycle and cycles). The model stage (step 2) runs beside the run, which needs
+   its lock point and that count only from cycle AID_ACQ_CYCLES + PRE_SPAN - 1 on and
+   waits for them there. The model's other counts are printed with their inputs
+   (count_*), as figures. The logic's figures: ren_edge,
    aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
    logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
    sequencer's states by cycle are printed), realigns (KCNT_HI's event count, read
@@ -149,7 +154,8 @@ printed CI's figures exactly.
    runs use the same step, since the step's own period error (the lone ring's period
    +0.17 % at 3.971 ps against 2.836 ps at N = 28) would otherwise offset the preset,
    and the loop, locked to the reference, takes the rest out through vctl; one ngspice
-   process, only the probes saved (docs/failures/loop-step-n28.md).
+   (the shared library in loop_drive's process, one thread), only the probes saved
+   (docs/failures/loop-step-n28.md).
 4. Figures (benches/loop_measure.py). Lock is judged at the lock point that the
    design holds, model_lock_offset_ps from refd (step 2: where the main path's settled
    charge is zero at this gain code), printed again as lock_point_ps: over a judged
@@ -200,8 +206,10 @@ settle_err_pct, has no value at that run and fails there (a row with no figure f
 """
 
 import concurrent.futures
+import json
 import math
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -211,6 +219,7 @@ import numpy as np
 import spice
 import loop_logic
 import loop_counts
+import loop_drive
 import loop_measure
 import loop_realnum
 import model_measure as mm
@@ -247,25 +256,34 @@ START_VARIABLE = "ECLAP_LOOP_START"
 START_LIMIT = 0.5          # |fraction| below this: the trigger edge is the ring edge nearest refd
 START_CHECK = 0.1          # the start got (start_got) lies within this share of the period of the start asked
 # The run, by counts of reference cycles from the first paired refd edge (0): the aid
-# loop's pull-in from the start (AID_ACQ_CYCLES), the main path's settling from the
-# hand-over (MAIN_SETTLE_CYCLES), the lock judged over PRE_SPAN cycles, a reference
-# phase step at STEP_CYCLE (from that refd edge on every ref_in edge comes STEP later,
-# so the ring is STEP early, inside the APD's capture on its early side), its settling
-# (POST_SETTLE_CYCLES) and the lock judged over the last SPAN cycles (CYCLES in all).
-# MAIN_SETTLE_CYCLES and POST_SETTLE_CYCLES are set in each run, before the transient,
-# from the sampled loop model with this run's measured parameters by the judge's own
-# rule (benches/loop_counts.py, where the rule, its margin and AID_ACQ_CYCLES's
-# measurement are stated); a count that would take the run past the bench's time-out
-# is printed as such, not cut. The run holds the logic's start before cycle 0: the
-# register block's reset, the preset's writes, S_PREACQ and S_RESTART, then ren and den
-# (about 14 reference cycles with the ring stopped, logic_probe).
+# loop's pull-in from the start and the main path's settling from the hand-over, the
+# lock judged over PRE_SPAN cycles, a reference phase step at STEP_CYCLE (from that refd
+# edge on every ref_in edge comes STEP later, so the ring is STEP early, inside the APD's
+# capture on its early side), its settling and the lock judged over the last SPAN cycles
+# (CYCLES in all). The run chooses STEP_CYCLE and CYCLES itself while it runs
+# (benches/loop_drive.py): the step from the cycle after the loop has locked by the
+# bench's own judge, every judged cycle within 7 ps, and not before the step's cycle of
+# the sampled loop model's counts (benches/loop_counts.py, printed as figures count_*),
+# and the end once it has settled again; STEP_LAST and POST_LAST bound them (a loop
+# that does not lock gets the step after cycle STEP_LAST, and a run that does not settle
+# again ends POST_LAST cycles after the step, plus the driver's END_EXTRA). The run
+# holds the logic's start before cycle 0: the register block's reset, the preset's
+# writes, S_PREACQ and S_RESTART, then ren and den (about 14 reference cycles with the
+# ring stopped, logic_probe).
 AID_ACQ_CYCLES = loop_counts.AID_ACQ_CYCLES
 PRE_SPAN = loop_counts.PRE_SPAN
 SPAN = loop_counts.SPAN
-MAIN_SETTLE_CYCLES = None  # set by set_counts
-POST_SETTLE_CYCLES = None
-STEP_CYCLE = None          # AID_ACQ_CYCLES + MAIN_SETTLE_CYCLES + PRE_SPAN
-CYCLES = None              # STEP_CYCLE + POST_SETTLE_CYCLES + SPAN
+STEP_CYCLE = None          # set by set_run (or by bench wake, whose run has no step)
+CYCLES = None
+# The bounds: the largest step cycle of the sampled model's counts in CI's runs of
+# commits fa3ba87 and a3929cd was 67 (AID_ACQ_CYCLES + MAIN_SETTLE + PRE_SPAN), and the
+# judge passed the last 8 cycles 24 cycles after the step in the driven runs (ss, N = 20
+# and 28; run build/signoff/v_C_N of the working tree after commit 16035ba).
+STEP_LAST = 100
+POST_LAST = 40
+STEP_SELECT = "Vstepsel"   # the driven deck's DC source that moves the reference to ref_b
+DRIVE_RESULT = "loop_drive.json"
+DRIVE_LOCK = "lock_point.json"
 # The logic's start (loop_logic): the reference from REF_START, rst_n at RST_AT (before
 # the first edge, so the register block leaves reset on edge 1 and takes the first
 # write on edge FIRST_WRITE), the preset's writes with the lock detector's window and
@@ -389,9 +407,11 @@ def max_step(n):
     run's cost is its points, so 3.971 ps makes it 1.4 times cheaper, and the step's own
     period error (+0.17 % on the lone ring) is the preset's (docs/failures/loop-step-n28.md).
 
-    At -40 C, steps of 3.97 ps and 2.836 ps let ngspice's step collapse after a
-    reference edge in three runs of five; the earlier runs at 2 ps went through
-    (docs/failures/loop-cold-timestep.md).
+    At -40 C a step of 3.971 ps let ngspice's step collapse after a reference edge in
+    every run tried, and 2.836 ps in one run of several; the runs at 2 ps went through
+    (docs/failures/loop-cold-timestep.md). 2.836 ps also moves the preset's divider
+    delay, and with it the aid stage of the bench's model stage failed its lost width
+    at ff, N = 20 (docs/failures/ci-slow-machine.md).
     """
     if isinstance(n, bool) or not (isinstance(n, (int, np.integer)) and 20 <= n <= TOP_CHANNEL):
         raise spice.SimulationError(f"max_step: channel {n!r} is not one of N = 20 to {TOP_CHANNEL}")
@@ -400,8 +420,11 @@ def max_step(n):
     return 1 / (STEPS_A_CYCLE * STEP_CHANNEL * F_REF)
 
 
-def write_deck(path, head, body, t_stop, probes, data_name, n):
+def write_deck(path, head, body, t_stop, probes, data_name, n, run=True):
+    """The deck; run False leaves the run, the data and the quit out of its control block
+    (the driven loop run: benches/loop_drive.py runs it and writes the data)."""
     step = max_step(n)
+    commands = f"run\nwrdata {data_name} {' '.join(probes)}\nquit\n" if run else ""
     text = head + "\n".join(body) + f"""
 .options method=trap klu abstol=1e-10
 .save {' '.join(probes)}
@@ -410,10 +433,7 @@ def write_deck(path, head, body, t_stop, probes, data_name, n):
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-run
-wrdata {data_name} {' '.join(probes)}
-quit
-.endc
+{commands}.endc
 .end
 """
     Path(path).write_text(text)
@@ -658,7 +678,7 @@ def aid_figures(rows, pfd_rows, amps):
             "sides": sides}
 
 
-def loop_model(n, code, kvco, netlist, v0, div_delay, band):
+def loop_model(n, code, kvco, netlist, v0, div_delay, band, timing=None):
     """The sampled loop model (model/loop_gain.py) at this corner, channel and gain code,
     and the measurements that the real-number model's parameter set takes from here.
 
@@ -675,10 +695,12 @@ def loop_model(n, code, kvco, netlist, v0, div_delay, band):
     cells and folder, since neither reads the other's figures); K_VCO is the preset's
     slope in the chosen band. Returns (the model, the timing, the lock offset,
     the parameters as figures, the stages' measurements). netlist: the cells' path (the
-    bench's merged cells).
+    bench's merged cells). timing: the timing stage's figures, where the caller has
+    measured them already (model_bench.stage_timing on the same cells).
     """
     bench = model_bench.Bench(netlist)
-    timing = model_bench.stage_timing(bench)
+    if timing is None:
+        timing = model_bench.stage_timing(bench)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as beside:
         aid_run = beside.submit(aid_path, model_bench.Bench(netlist), n, div_delay)
         loop, lock_offset, figures, stage = main_path_model(bench, timing, n, code, kvco, v0, band)
@@ -1058,7 +1080,7 @@ def start_placement(e_ren, latency, d_rb, d_refd, trigger_after_ren, phase_err0)
 
 
 def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias, phase_err0, library,
-              writes=None, filter_v=None):
+              writes=None, filter_v=None, driven=False):
     """The closed-loop deck with the logic acting; returns (deck, t_stop, t of the first
     paired refd edge, probes, the start's figures).
 
@@ -1068,7 +1090,13 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     design's own start (the wake's, bench wake). filter_v: the filter's three nodes'
     start (default v0, the preset's control voltage). The run holds CYCLES reference
     cycles from the first paired refd edge, the reference step at STEP_CYCLE when that
-    lies inside them.
+    lies inside them. driven: the deck for benches/loop_drive.py, which chooses the
+    step's cycle and the run's length while it runs (STEP_LAST, POST_LAST bound them):
+    the reference ref_s is then ref_a + sel x (ref_b - ref_a), ref_b every edge of
+    ref_a STEP later and sel the DC source STEP_SELECT at 0 V, the .tran reaches the
+    longest run those bounds allow, the bus's KCNT_HI tail comes from DC sources that
+    the driver sets (loop_logic.bus_sources), and the control block runs nothing; the
+    driver's configuration is returned as a sixth item.
 
     The reference runs from REF_START; rst_n rises at RST_AT; the bench writes its
     preset through the register bus (loop_logic.bus_program), and the logic raises ren
@@ -1095,22 +1123,32 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
     if abs(jump) > MAX_JUMP:
         raise spice.SimulationError(f"the start needs the reference {jump * 1e12:+.1f} ps off its period, "
                                     f"beyond {MAX_JUMP * 1e9:.1f} ns")
-    count = first + CYCLES + 3
-    ref = reference_edges(count, first, jump, first + STEP_CYCLE, STEP)
-    t_stop = t_refd1 + CYCLES * T_REF + STEP + 0.5e-9
-    pwl = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in reference_points(ref))
+    cycles = (STEP_LAST + 1 + POST_LAST + loop_drive.END_EXTRA) if driven else CYCLES
+    count = first + cycles + 3
+    if driven:
+        ref = reference_edges(count, first, jump, count, 0.0)
+        sources = [f"Vrefa ref_a 0 PWL({pwl_text(ref)})", f"Vrefb ref_b 0 PWL({pwl_text(ref + STEP)})",
+                   f"{STEP_SELECT} ref_sel 0 dc 0", "Bref ref_s 0 V = v(ref_a) + v(ref_sel) * (v(ref_b) - v(ref_a))"]
+    else:
+        ref = reference_edges(count, first, jump, first + STEP_CYCLE, STEP)
+        sources = [f"Vref ref_s 0 PWL({pwl_text(ref)})"]
+    t_stop = t_refd1 + cycles * T_REF + STEP + 0.5e-9
     # tsu and tsd, the gain trim's current steps, tied low: the run starts bypassed (no
     # trim), and the logic's are not in the co-simulation's output vector
     # (rtl/eclap_ctrl_cosim.sv)
-    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vtsu tsu 0 0", "Vtsd tsd 0 0",
-            f"Vref ref_s 0 PWL({pwl})",
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vtsu tsu 0 0", "Vtsd tsd 0 0", *sources,
             "Rref ref_s ref_in 200", "Cpad ref_in 0 10f",
             f".include {(Path.cwd() / TOP).resolve()}",
             f"xdut {PORTS} eclap",
             "Cclk clk_out 0 20f", "Crb ref_buf 0 5f", "Cdiv div 0 5f", "Cupd upd 0 5f", "Cdnd dnd 0 5f"]
     body += loop_logic.bridge_lines(library)
-    tail_from = int(np.searchsorted(ref, t_stop - 1.5 * T_REF))
-    body += loop_logic.bus_sources(ref + d_rb, writes, FIRST_WRITE, RST_AT, tail_from)
+    if driven:
+        tail_from = None
+        bus, tail = loop_logic.bus_sources(ref + d_rb, writes, FIRST_WRITE, RST_AT, None, vdd=VDD)
+        body += bus
+    else:
+        tail_from = int(np.searchsorted(ref, t_stop - 1.5 * T_REF))
+        body += loop_logic.bus_sources(ref + d_rb, writes, FIRST_WRITE, RST_AT, tail_from)
     body.append(f".ic v(xdut.icp)={filter_v:.6f} v(xdut.vctl)={filter_v:.6f} v(xdut.xlpf.n1)={filter_v:.6f} "
                 + " ".join(f"v(xdut.{name})={value:.6f}" for name, value in bias.items()))
     probes = ["v(xdut.ring)", "v(ref_buf)", "v(xdut.refd)", "v(xdut.vctl)", "v(xdut.vbn)", *AID_NODES,
@@ -1118,17 +1156,35 @@ def loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre, bias
               "i(vdd)", "v(ren)", "v(den)", "v(aen)", "v(pen)", "v(lg_d_ren)", "v(lg_lock)"]
     probes += [f"v(lg_rd{i})" for i in range(8)]
     deck = folder / "loop.sp"
-    write_deck(deck, head, body, t_stop, probes, "loop.txt", n)
+    write_deck(deck, head, body, t_stop, probes, "loop.txt", n, run=not driven)
     start = {"natural_ps": natural * 1e12, "natural_frac": natural * n * F_REF, "jump_ps": jump * 1e12,
              "ren_edge": e_ren, "pre_code": pre, "t_ren": t_ren, "first": first, "v0": filter_v,
              "status_from": FIRST_WRITE + len(writes), "tail_from": tail_from, "t_refd1": t_refd1}
-    print(f"loop: the logic raises ren and den on reference edge {e_ren} ({t_ren * 1e9:.4f} ns); the ring would "
-          f"start {natural * 1e12:+.1f} ps from the refd edge it pairs with ({natural * n * F_REF:+.3f} of its "
-          f"period); the reference comes {jump * 1e12:+.1f} ps later from edge {first} on, for the start "
-          f"{phase_err0 * 1e12:+.1f} ps; {CYCLES} reference cycles from there to {t_stop * 1e9:.1f} ns"
-          + (f", the reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}" if STEP_CYCLE < CYCLES
-             else ", no reference step"), flush=True)
-    return deck, t_stop, t_refd1, probes, start
+    said = (f"loop: the logic raises ren and den on reference edge {e_ren} ({t_ren * 1e9:.4f} ns); the ring would "
+            f"start {natural * 1e12:+.1f} ps from the refd edge it pairs with ({natural * n * F_REF:+.3f} of its "
+            f"period); the reference comes {jump * 1e12:+.1f} ps later from edge {first} on, for the start "
+            f"{phase_err0 * 1e12:+.1f} ps")
+    if not driven:
+        print(said + f"; {CYCLES} reference cycles from there to {t_stop * 1e9:.1f} ns"
+              + (f", the reference {STEP * 1e12:.0f} ps later from refd edge {STEP_CYCLE}" if STEP_CYCLE < CYCLES
+                 else ", no reference step"), flush=True)
+        return deck, t_stop, t_refd1, probes, start
+    print(said + f"; the reference {STEP * 1e12:.0f} ps later from the cycle after the loop has locked (at the "
+          f"latest from refd edge {STEP_LAST + 1}), the run's end once it has settled again (at the latest "
+          f"{POST_LAST + loop_drive.END_EXTRA} cycles after the step, {t_stop * 1e9:.1f} ns)", flush=True)
+    config = {"folder": str(folder.resolve()), "deck": deck.name, "log": "loop.log", "data": "loop.txt",
+              "result": DRIVE_RESULT, "lock": DRIVE_LOCK, "probes": probes, "ring": "v(xdut.ring)",
+              "ref_buf": "v(ref_buf)", "refd": "v(xdut.refd)", "lock_flag": "v(lg_lock)", "aen": "v(aen)",
+              "select": STEP_SELECT, "tail": tail, "t_ref": T_REF, "vdd": VDD, "n": int(n), "step": STEP,
+              "t_refd1": float(t_refd1), "first": int(first), "ref_in": [float(x) for x in ref],
+              "ref_buf_delay": float(d_rb), "bus_edge": 20e-12, "pre_span": PRE_SPAN, "span": SPAN,
+              "step_last": STEP_LAST, "post_last": POST_LAST, "first_check": AID_ACQ_CYCLES + PRE_SPAN - 1}
+    return deck, t_stop, t_refd1, probes, start, config
+
+
+def pwl_text(edges):
+    """ref_in's PWL points (reference_points) as a source's text, the high level {vdd}."""
+    return " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in reference_points(edges))
 
 
 # The aid pulses counted: the dead-zone creator's own outputs (the top's nets upda and
@@ -1348,6 +1404,7 @@ FIGURES = ("start_frac", "start_ps", "start_got_frac", "start_got_ps", "natural_
            "aid_dead_zone_up_ps", "aid_dead_zone_dn_ps", "aid_i_up_ua", "aid_i_dn_ua", "aid_pfd_offset_ps",
            "aid_pfd_rst_ps", "aid_w0_up_ps", "aid_w0_dn_ps", "aid_wp_up_ps", "aid_wp_dn_ps", "gate_w_up_ps",
            "gate_w_dn_ps",
+           "step_cycle", "cycles",
            "count_aid_acq_cycles", "count_main_settle_cycles", "count_post_settle_cycles", "count_main_settle_model",
            "count_post_settle_model", "count_step_cycle", "count_cycles", "count_handover_ps",
            "count_handover_from_lock_ps", "count_aid_move_ps", "count_handover_freq_err_ppm", "count_handover_freq_bound_ppm",
@@ -1359,9 +1416,9 @@ FIGURES = ("start_frac", "start_ps", "start_got_frac", "start_got_ps", "natural_
 
 # The gain code and the sampled loop model's bandwidth and phase margin at it (the loop
 # after trim): printed as figures as soon as the model stage has them (report_trim),
-# before the counts, the deck and the closed-loop run, so that every run that gets
+# before the counts and while the closed-loop run goes on, so that every run that gets
 # past its model stage has them once, one line each, a run that fails or is cut later
-# (its start, its transient, its analysis, the time-out) too; report() leaves them out.
+# (its transient, its analysis, the time-out) too; report() leaves them out.
 TRIM_FIGURES = ("gain_code", "model_bw_mhz", "model_pm_deg")
 
 
@@ -1470,20 +1527,18 @@ def logic_figures(data, t_refd1, start):
     return figures, aid_off
 
 
-def set_counts(counts):
-    """The run's counts (loop_counts.counts) into the module's, for the deck and the analysis."""
-    global MAIN_SETTLE_CYCLES, POST_SETTLE_CYCLES, STEP_CYCLE, CYCLES
+def check_counts(counts):
+    """The sampled loop model's counts (loop_counts.counts) checked for sums that add up."""
     if counts["step_cycle"] != AID_ACQ_CYCLES + counts["main_settle_cycles"] + PRE_SPAN \
             or counts["cycles"] != counts["step_cycle"] + counts["post_settle_cycles"] + SPAN:
         raise spice.SimulationError("counts: the step's cycle or the run's length does not add up")
-    MAIN_SETTLE_CYCLES, POST_SETTLE_CYCLES = counts["main_settle_cycles"], counts["post_settle_cycles"]
-    STEP_CYCLE, CYCLES = counts["step_cycle"], counts["cycles"]
 
 
 def run_counts(loop, n, phase_err0, lock_offset, aid, preset_edges):
-    """The run's counts from the sampled loop model of this run (loop_counts.counts): the
-    start, the lock point, the aid stage's dead zone (aid None: not measured) and the
-    preset's frequency error from its last run's ring edges. Sets them and returns them."""
+    """The counts that the sampled loop model of this run asks for (loop_counts.counts),
+    printed as figures beside the driven run's own (count_*): the start, the lock point,
+    the aid stage's dead zone (aid None: not measured) and the preset's frequency error
+    from its last run's ring edges. Returns them."""
     error = steady_frequency(preset_edges) / (n * F_REF) - 1
     try:
         counts = loop_counts.counts(loop, phase_err0, lock_offset, aid["dz_up"] if aid else None,
@@ -1491,13 +1546,18 @@ def run_counts(loop, n, phase_err0, lock_offset, aid, preset_edges):
     except loop_gain.LoopModelError as problem:
         raise spice.SimulationError(f"counts: the loop model: {problem}") from None
     print(loop_counts.describe(counts), flush=True)
-    set_counts(counts)
+    check_counts(counts)
     return counts
 
 
 def run_loop(head, folder, n, netlist, corner):
     """The whole bench from a deck head (corner and cells) and the cells' path (the same
-    cells, for the model's stages); returns the figures."""
+    cells, for the model's stages); returns the figures.
+
+    After the preset and the timing stage, the closed-loop run (benches/loop_drive.py,
+    a process of its own) and the model stage (loop_model) run side by side: the run
+    needs the lock point only once the loop may have locked, and waits for it there
+    (DRIVE_LOCK, written here when the stage ends, or its error)."""
     began_run = time.time()
     frac, source = start_fraction(corner, n)
     phase_err0 = frac / (n * F_REF)
@@ -1511,32 +1571,58 @@ def run_loop(head, folder, n, netlist, corner):
     band, v0, edges, trigger, den_rel, kvco = preset(folder, head, n, t_ren, record)
     code = gain_code(kvco, n, netlist)
     pre = precharge_code(v0)
-    began = time.time()
-    loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0, record["div_delay"],
-                                                                 band)
-    print(f"model: its parameters took {time.time() - began:.0f} s of ngspice and Python", flush=True)
-    report_trim(code, model_figures)
-    counts = run_counts(loop, n, phase_err0, lock_offset, stage["aid"], edges)
-    deck, t_stop, t_refd1, probes, start = loop_deck(folder, head, n, band, v0, edges, trigger, timing, code, pre,
-                                                     bias, phase_err0, library)
-    print(loop_counts.run_estimate(t_stop, max_step(n), time.time() - began_run, loop_counts.bench_timeout())[3],
+    timing = model_bench.stage_timing(model_bench.Bench(netlist))
+    deck, t_max, t_refd1, probes, start, config = loop_deck(folder, head, n, band, v0, edges, trigger, timing,
+                                                            code, pre, bias, phase_err0, library, driven=True)
+    print(f"loop: the longest run that the bounds allow is {t_max * 1e9:.1f} ns, {t_max / max_step(n):.0f} "
+          f"maximum steps of {max_step(n) * 1e12:.3f} ps ({(time.time() - began_run) / 60:.1f} minutes so far)",
           flush=True)
+    (folder / DRIVE_LOCK).unlink(missing_ok=True)
+    (folder / DRIVE_RESULT).unlink(missing_ok=True)
+    config_path = folder / "loop_drive_config.json"
+    config_path.write_text(json.dumps(config))
     began = time.time()
-    stage.update(band=band, ring_points=record["ring_points"], ring_start_after_ren=record["ring_start_after_ren"],
-                 start={k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in start.items()},
-                 n=n, corner=corner)
-    write_stage(folder / "model_stage.json", stage)
-    spice.run(deck, folder / "loop.log")
+    with open(folder / "loop_drive.log", "w") as drive_log:
+        child = subprocess.Popen([sys.executable, str(Path(loop_drive.__file__).resolve()), str(config_path)],
+                                 stdin=subprocess.DEVNULL, stdout=drive_log, stderr=subprocess.STDOUT)
+    try:
+        began_model = time.time()
+        try:
+            loop, timing, lock_offset, model_figures, stage = loop_model(n, code, kvco, netlist, v0,
+                                                                         record["div_delay"], band, timing)
+            print(f"model: its parameters took {time.time() - began_model:.0f} s of ngspice and Python, beside "
+                  f"the closed-loop run", flush=True)
+            report_trim(code, model_figures)
+            counts = run_counts(loop, n, phase_err0, lock_offset, stage["aid"], edges)
+        except (spice.SimulationError, mm.MeasurementError) as error:
+            write_lock(folder, {"error": str(error)})
+            raise
+        write_lock(folder, {"lock_offset": float(lock_offset), "earliest_step": int(counts["step_cycle"])})
+        stage.update(band=band, ring_points=record["ring_points"],
+                     ring_start_after_ren=record["ring_start_after_ren"],
+                     start={k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in start.items()},
+                     n=n, corner=corner)
+        write_stage(folder / "model_stage.json", stage)
+        status = child.wait()
+    finally:
+        if child.poll() is None:
+            child.kill()
+            child.wait()
+    driven = drive_result(folder, status)
     seconds = time.time() - began
+    t_stop = driven["t_stop"]
+    set_run(driven)
+    start["tail_from"] = driven["tail_from"]
     print(f"loop: the closed-loop run took {seconds:.0f} s for {t_stop * 1e9:.0f} ns, "
-          f"{seconds / (t_stop * 1e9):.2f} s a ns", flush=True)
+          f"{seconds / (t_stop * 1e9):.2f} s a ns; the step from cycle {STEP_CYCLE} ({driven['step_reason']}), "
+          f"{CYCLES} cycles ({driven['end_reason']})", flush=True)
     data = spice.read_wrdata(folder / "loop.txt", probes, t_end=t_stop)
     logic, aid_off = logic_figures(data, t_refd1, start)
     figures, error = analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_off)
     edges, dev, centre = (figures.pop(k, None) for k in ("_edges", "_dev", "_centre"))
     if error is None:
         error = real_number_model(folder, data, n, stage, edges, dev, centre, lock_offset, start, band, code, pre,
-                                  figures)
+                                  figures, counts)
     figures.update(model_figures)
     figures.update(loop_counts.figures(counts))
     if "handover_freq_err_measured_ppm" in figures:
@@ -1551,19 +1637,61 @@ def run_loop(head, folder, n, netlist, corner):
     figures["natural_start_frac"] = start["natural_frac"]
     figures["start_jump_ps"] = start["jump_ps"]
     figures["ren_edge"] = start["ren_edge"]
+    figures["step_cycle"] = STEP_CYCLE
+    figures["cycles"] = CYCLES
     return figures, error
 
 
-def real_number_model(folder, data, n, stage, edges, dev, centre, lock_offset, start, band, code, pre, figures):
+def write_lock(folder, content):
+    """The lock point's file for the driven run (DRIVE_LOCK), written whole or not at all."""
+    part = folder / (DRIVE_LOCK + ".part")
+    part.write_text(json.dumps(content))
+    part.replace(folder / DRIVE_LOCK)
+
+
+def drive_result(folder, status):
+    """The driven run's result (DRIVE_RESULT) once its process has ended with status; its
+    ngspice log is checked as spice.run checks one. Anything amiss raises."""
+    log = folder / "loop.log"
+    if log.is_file():
+        spice.check_log(log.read_text(errors="replace"), str(log))
+    path = folder / DRIVE_RESULT
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"the closed-loop run (exit {status}) left no result: {error}; "
+                                    f"see {folder / 'loop_drive.log'}") from None
+    if "error" in result or status != 0:
+        raise spice.SimulationError(f"the closed-loop run (exit {status}): {result.get('error', 'no reason given')}")
+    for key in ("step_cycle", "cycles", "t_stop", "tail_from", "step_reason", "end_reason"):
+        if key not in result:
+            raise spice.SimulationError(f"the closed-loop run's result has no {key}")
+    return result
+
+
+def set_run(driven):
+    """The step's cycle and the run's cycles that the driven run chose, for the analysis."""
+    global STEP_CYCLE, CYCLES
+    step, cycles = driven["step_cycle"], driven["cycles"]
+    if not (isinstance(step, int) and isinstance(cycles, int) and PRE_SPAN <= step < cycles - SPAN):
+        raise spice.SimulationError(f"the closed-loop run chose the step at {step!r} and {cycles!r} cycles")
+    STEP_CYCLE, CYCLES = step, cycles
+
+
+def real_number_model(folder, data, n, stage, edges, dev, centre, lock_offset, start, band, code, pre, figures,
+                      counts=None):
     """The real-number model's run beside the transistors (benches/loop_realnum.py): its
     figures go into figures; returns None, or the reason why the model gave no
-    settling (printed by the bench in place of settle_model_ns and settle_err_pct)."""
+    settling (printed by the bench in place of settle_model_ns and settle_err_pct).
+    counts: the sampled loop model's (loop_counts.counts): the model runs their cycles
+    after the step (cycles less step_cycle) past the run's step, at least."""
     writes = loop_logic.bus_program(n, band, code, pre, LOCK_WIN_LOADED, PRE_ACQ_LOADED)
     began = time.time()
+    last = None if counts is None else STEP_CYCLE + counts["cycles"] - counts["step_cycle"]
     try:
         out = loop_realnum.compare(folder, data, VDD, n, stage, edges, dev, centre, lock_offset, STEP_CYCLE,
                                  start["ren_edge"], writes, FIRST_WRITE, RST_AT, REF_START - 0.5 * T_REF,
-                                 model_runner)
+                                 model_runner, model_last=last)
     except (spice.SimulationError, run_model.ModelError) as error:
         return f"the real-number model: {error}"
     figures.update(out)

@@ -1,4 +1,6 @@
-"""Bench loop's counts of reference cycles, from the sampled loop model of the same run.
+"""Bench loop's counts of reference cycles, from the sampled loop model of the same run:
+printed as figures (count_*) beside the counts that the driven run takes itself
+(benches/loop_drive.py), which set the run.
 
 The run, from the first paired refd edge (cycle 0): the aid loop's pull-in
 (AID_ACQ_CYCLES), the main path's settling from the hand-over (main_settle), the
@@ -311,50 +313,3 @@ def check_handover(c, measured):
     if abs(measured) > abs(judged) or (measured != 0 and np.sign(measured) != np.sign(judged)):
         text += "\ncounts: finding: the transistors' frequency error at hand-over lies outside the counts' assumption"
     return text
-
-
-# The cost of the closed-loop transient, for the estimate of a run's length against the
-# bench's time-out: CPU seconds a time point of the whole loop deck (its points are its
-# length over the maximum step, POINT_EXCESS more for the sources' breakpoints), from
-# the tt, N = 28 run of CI on commit d06b474 with nothing else on the machine (1734 s,
-# 89,311 points for 245.6 ns at 2.836 ps) and the same deck in CI's run of commit
-# c111066 on a machine loaded by other simulations (4099 s); schematic. TAIL_S: the
-# real-number model's build and run after the transient (1.5 to 2.5 minutes, README).
-S_A_POINT_ALONE = 1734 / 89311
-S_A_POINT_LOADED = 4099 / 89311
-POINT_EXCESS = 89311 / (245.6e-9 / 2.836e-12)
-TAIL_S = 150.0
-CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "eclap.toml"
-
-
-def bench_timeout(path=CONFIG, bench="loop"):
-    """The bench's time-out in minutes from the project's configuration ([[bench]] minutes)."""
-    import tomllib
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"counts: can't read the time-out from {path}: {error}") from None
-    for entry in table.get("bench", []):
-        if entry.get("name") == bench:
-            return _number(f"bench {bench}'s minutes", entry.get("minutes"), True)
-    raise spice.SimulationError(f"counts: {path} gives bench {bench} no time-out")
-
-
-def run_estimate(t_stop, step, elapsed_s, timeout_min):
-    """(minutes alone, minutes loaded, transient points, text) of the whole run: the time
-    so far, the transient's points at S_A_POINT_ALONE and _LOADED, and TAIL_S."""
-    t_stop, step = _number("the run's length", t_stop, True), _number("the maximum step", step, True)
-    elapsed_s, timeout_min = _number("the time so far", elapsed_s), _number("the time-out", timeout_min, True)
-    points = t_stop / step * POINT_EXCESS
-    alone = (elapsed_s + points * S_A_POINT_ALONE + TAIL_S) / 60
-    loaded = (elapsed_s + points * S_A_POINT_LOADED + TAIL_S) / 60
-    text = (f"counts: the run is {t_stop * 1e9:.1f} ns, about {points:.0f} points at {step * 1e12:.3f} ps: about "
-            f"{alone:.0f} minutes in all ({elapsed_s / 60:.1f} so far) with nothing else on the machine and "
-            f"{loaded:.0f} minutes loaded as in CI's run of commit c111066; the bench's time-out is "
-            f"{timeout_min:g} minutes")
-    if alone > timeout_min:
-        text += ("\ncounts: finding: the counts from the loop model take this run past the bench's time-out even "
-                 "with nothing else on the machine; they are not cut")
-    elif loaded > timeout_min:
-        text += "\ncounts: on a machine loaded as in that run this run would pass the time-out; the counts are not cut"
-    return alone, loaded, points, text

@@ -164,18 +164,30 @@ def bus_program(n, band, gain, pre, lock_win, pre_acq, hold=True):
             (A_PRE_SET, pre), (A_LOCK_WIN, lock_win), (A_PRE_ACQ, pre_acq), (A_CHAN, n)]
 
 
-def bus_sources(edges, writes, first_write, rst_at, read_tail_from, prefix="lg", t_edge=20e-12):
+def bus_sources(edges, writes, first_write, rst_at, read_tail_from, prefix="lg", t_edge=20e-12, vdd=None):
     """PWL sources of rst_n and the register bus (deck lines).
 
     edges: the reference's rising edges at ref_buf (s, every cycle of the run, in
     order); write i is taken by edges[first_write + i]: its values stand from
     BUS_PHASE of a period after edges[first_write + i - 1] to as long after
     edges[first_write + i]. After the writes the address is STATUS, from edge index
-    read_tail_from on KCNT_HI. rst_n rises at rst_at."""
+    read_tail_from on KCNT_HI. rst_n rises at rst_at.
+
+    read_tail_from None: the run's length is decided while it runs (bench loop's
+    driven run, benches/loop_drive.py), so the address stays at STATUS in the PWL
+    sources, and each address bit that KCNT_HI sets otherwise gets a DC source in
+    series below its PWL source, at 0 V, which the run's driver sets to the difference
+    (+-vdd, the number vdd) once it has chosen the tail's edge. Returns (lines,
+    [(the DC source's name, its value for the tail)]) then, and the lines alone
+    otherwise."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
         raise LogicError("the reference's edges do not rise in time")
-    if first_write < 1 or first_write + len(writes) > read_tail_from or read_tail_from >= edges.size:
+    driven = read_tail_from is None
+    if driven and not (isinstance(vdd, (int, float)) and vdd > 0):
+        raise LogicError(f"a tail set while the run goes needs the supply as a number, not {vdd!r}")
+    if first_write < 1 or first_write + len(writes) >= edges.size or (
+            not driven and (first_write + len(writes) > read_tail_from or read_tail_from >= edges.size)):
         raise LogicError("the writes, the status reads and the run's edges do not fit")
     if not rst_at < edges[first_write - 1]:
         raise LogicError("rst_n rises after the first write")
@@ -184,23 +196,41 @@ def bus_sources(edges, writes, first_write, rst_at, read_tail_from, prefix="lg",
         return edges[k] + BUS_PHASE * (edges[k + 1] - edges[k]) if k + 1 < edges.size else edges[k] + BUS_PHASE * 4e-9
 
     # value of each bus bit in each interval [change_k, change_k+1)
-    changes = [mid(first_write + i - 1) for i in range(len(writes) + 1)] + [mid(read_tail_from - 1)]
+    changes = [mid(first_write + i - 1) for i in range(len(writes) + 1)]
     values = []
     for i, (addr, data) in enumerate(writes):
         values.append({"we": 1, **{f"ad{b}": (addr >> b) & 1 for b in range(4)},
                        **{f"wd{b}": (data >> b) & 1 for b in range(8)}})
     idle = {"we": 0, **{f"ad{b}": (A_STATUS >> b) & 1 for b in range(4)}, **{f"wd{b}": 0 for b in range(8)}}
     tail = {"we": 0, **{f"ad{b}": (A_KCNT_HI >> b) & 1 for b in range(4)}, **{f"wd{b}": 0 for b in range(8)}}
-    values += [idle, tail]
+    values.append(idle)
+    if not driven:
+        changes.append(mid(read_tail_from - 1))
+        values.append(tail)
     lines = [f"V{prefix}_rst {prefix}_s_rst_n 0 PWL(0 0 {rst_at - t_edge / 2:.6e} 0 {rst_at + t_edge / 2:.6e} {{vdd}})"]
+    steps = []
     for bit in BUS[1:]:
         points = [(0.0, idle[bit])]
         for t, v in zip(changes, values):
             if v[bit] != points[-1][1]:
                 points += [(t - t_edge / 2, points[-1][1]), (t + t_edge / 2, v[bit])]
         text = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"V{prefix}_{bit} {prefix}_s_{bit} 0 PWL({text})")
-    return lines
+        low = f"{prefix}_t_{bit}" if driven and tail[bit] != idle[bit] else "0"
+        lines.append(f"V{prefix}_{bit} {prefix}_s_{bit} {low} PWL({text})")
+        if low != "0":
+            lines.append(f"V{prefix}t_{bit} {low} 0 dc 0")
+            steps.append((f"v{prefix}t_{bit}", (tail[bit] - idle[bit]) * float(vdd)))
+    return (lines, steps) if driven else lines
+
+
+def bus_mid(edges, k):
+    """The time at which the bus moves between edges[k] and edges[k + 1] (BUS_PHASE of
+    that period after edges[k]; after the last edge, of a 4 ns period)."""
+    edges = np.asarray(edges, dtype=float)
+    if not 0 <= k < edges.size:
+        raise LogicError(f"edge {k} is not one of the run's {edges.size}")
+    return float(edges[k] + BUS_PHASE * (edges[k + 1] - edges[k]) if k + 1 < edges.size
+                 else edges[k] + BUS_PHASE * 4e-9)
 
 
 def read_bits(time, columns, vdd, at):

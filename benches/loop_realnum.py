@@ -22,7 +22,11 @@ and given the same reference step, for the row model_agreement.
    The control window is the preset's (VCTL_LO - 0.05 to VCTL_HI + 0.05 V, the range
    its secant may take): the model asserts if vctl leaves it.
 2. The run (model_run): the model's reference is the transistor run's own ref_buf
-   edges (measured), the register writes those of the bench (the same edges), rst_n
+   edges (measured), and where the transistors' run ends before cycle model_last (the
+   step's cycle plus the cycles after the step that the sampled loop model's counts
+   give: the driven run ends a few cycles after it has settled again), more at the
+   reference's period past its last edge to that cycle, so that the model's settling
+   is judged over the span that the counts give after the step, the register writes those of the bench (the same edges), rst_n
    at the same time; the model's logic then starts the loop as the transistors' did
    (its ren must rise on the same reference edge). Half a reference period before the
    step's first refd edge (a quiet instant: the pump pulse of the cycle before has
@@ -198,7 +202,7 @@ def ring_frequency_at(time, data, vdd, t, periods=4):
 
 
 def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_cycle, e_ren, writes,
-            first_write, rst_at, t_min, runner):
+            first_write, rst_at, t_min, runner, model_last=None):
     """The real-number model beside the transistor run, the same step; returns its figures.
 
     data: the transistor run's probes; edges, dev: the transistors' reference edges
@@ -209,8 +213,10 @@ def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_c
     reference edges first_write, first_write + 1, ...; rst_at: rst_n's rise (s);
     t_min: ref_buf edges before it are the power-up's, not the reference's.
     runner(params_path, n, refs_ps, writes, rst_ps, handover, folder) -> (figures, rows):
-    the model's run (model/run_model.py, run_bench). Raises ModelRunError (or the
-    model's own error) when the model can't run or gives no settling.
+    the model's run (model/run_model.py, run_bench). model_last: the last cycle (index
+    in edges' count) that the model runs to, past the transistors' last where it is
+    larger (None: the transistors' last). Raises ModelRunError (or the model's own
+    error) when the model can't run or gives no settling.
     """
     if stage.get("errors"):
         raise ModelRunError("its parameters were not all measured: " + "; ".join(stage["errors"]))
@@ -227,11 +233,17 @@ def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_c
     state = handover_state(time, data, vdd, t_step - T_REF / 2)
     f_t = ring_frequency_at(time, data, vdd, t_step - T_REF / 2)
     bus = [(first_write + i, addr, value) for i, (addr, value) in enumerate(writes)]
+    # past the transistors' last reference edge the model's reference goes on at the
+    # reference's own period (it is periodic after the step), to cycle model_last
+    extra = 0 if model_last is None else max(0, int(model_last) - (edges.size - 1))
+    refs = refs[:np.searchsorted(refs, float(edges[-1]) + 0.5 * T_REF)]
+    refs = np.concatenate([refs, refs[-1] + T_REF * np.arange(1, extra + 1)])
     figures, rows = runner(path, n, list(refs * 1e12), bus, rst_at * 1e12, state, folder / "model")
     if int(figures.get("ren_edge", -1)) != e_ren:
         raise ModelRunError(f"the model's logic raised ren on reference edge {figures.get('ren_edge')}, "
                             f"the transistors' on {e_ren}")
-    t_m, dt_m = model_offsets(rows, float(edges[0]) + centre, edges.size)
+    t_all, dt_all = model_offsets(rows, float(edges[0]) + centre, edges.size + extra)
+    t_m, dt_m = t_all[:edges.size], dt_all[:edges.size]
     if np.any(np.abs(t_m - (edges + centre)) > 0.25 * T_REF):
         raise ModelRunError("the model's refd edges are not the transistors'")
     dev_m = dt_m - lock_offset
@@ -239,7 +251,7 @@ def compare(folder, data, vdd, n, stage, edges, dev, centre, lock_offset, step_c
     loop_measure.write_step_csv(folder / "step.csv", edges, dev, dev_m, step_cycle)
     settle_t = loop_measure.settle_time(edges[step_cycle:], dev[step_cycle:])
     try:
-        settle_m = loop_measure.settle_time(t_m[step_cycle:], dev_m[step_cycle:])
+        settle_m = loop_measure.settle_time(t_all[step_cycle:], dt_all[step_cycle:] - lock_offset)
     except spice.SimulationError as error:
         raise ModelRunError(f"the model's settling: {error}") from None
     out = {"settle_model_ns": settle_m * 1e9, "settle_err_pct": settle_error_pct(settle_m, settle_t),

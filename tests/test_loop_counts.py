@@ -210,38 +210,25 @@ def test_a_loop_that_never_passes_fails(tt28, monkeypatch):
         lc.counts(tt28, 62.5e-12, 1.33e-12, 9.8e-12, 33e-12)
 
 
-def test_the_runs_estimate_against_the_time_out():
-    # 283.6 ns at 2.836 ps: 100,000 points and the breakpoints' excess
-    alone, loaded, points, text = lc.run_estimate(283.6e-9, 2.836e-12, 600.0, 114)
-    assert points == pytest.approx(1e5 * lc.POINT_EXCESS)
-    assert alone == pytest.approx((600 + points * 1734 / 89311 + lc.TAIL_S) / 60)
-    assert loaded > alone and "finding" not in text
-    *_, text = lc.run_estimate(600e-9, 2.005e-12, 900.0, 114)
-    assert "finding" in text and "not cut" in text
-    with pytest.raises(spice.SimulationError):
-        lc.run_estimate(float("nan"), 2.836e-12, 600.0, 114)
-
-
-def test_the_time_out_is_read_from_the_configuration(tmp_path):
-    assert lc.bench_timeout() > 0
-    (tmp_path / "c.toml").write_text('[[bench]]\nname = "loop"\nminutes = 99\n')
-    assert lc.bench_timeout(tmp_path / "c.toml") == 99
-    (tmp_path / "d.toml").write_text('[[bench]]\nname = "model"\nminutes = 9\n')
-    with pytest.raises(spice.SimulationError):
-        lc.bench_timeout(tmp_path / "d.toml")
-    with pytest.raises(spice.SimulationError):
-        lc.bench_timeout(tmp_path / "none.toml")
-
-
-def test_the_bench_takes_the_counts_only_if_they_add_up(tt28, monkeypatch):
-    for name in ("MAIN_SETTLE_CYCLES", "POST_SETTLE_CYCLES", "STEP_CYCLE", "CYCLES"):
-        monkeypatch.setattr(loop, name, None)
+def test_the_bench_checks_that_the_models_counts_add_up(tt28):
     c = lc.counts(tt28, 62.5e-12, 1.33e-12, 9.8e-12, 33e-12, 0.0, loop.STEP)
-    loop.set_counts(c)
-    assert loop.STEP_CYCLE == c["step_cycle"] and loop.CYCLES == c["cycles"]
-    assert loop.CYCLES == loop.STEP_CYCLE + loop.POST_SETTLE_CYCLES + loop.SPAN
+    loop.check_counts(c)
     with pytest.raises(spice.SimulationError):
-        loop.set_counts(dict(c, cycles=c["cycles"] - 1))
+        loop.check_counts(dict(c, cycles=c["cycles"] - 1))
+    with pytest.raises(spice.SimulationError):
+        loop.check_counts(dict(c, step_cycle=c["step_cycle"] + 1))
+
+
+def test_the_bench_takes_the_driven_runs_step_and_length(monkeypatch):
+    for name in ("STEP_CYCLE", "CYCLES"):
+        monkeypatch.setattr(loop, name, None)
+    loop.set_run({"step_cycle": 40, "cycles": 62})
+    assert (loop.STEP_CYCLE, loop.CYCLES) == (40, 62)
+    # a step inside the judged span before it, a run too short to judge after it, or
+    # counts that are not whole numbers are refused
+    for step, cycles in ((loop.PRE_SPAN - 1, 62), (40, 40 + loop.SPAN), (40.0, 62), (40, "62")):
+        with pytest.raises(spice.SimulationError):
+            loop.set_run({"step_cycle": step, "cycles": cycles})
 
 
 def test_the_hand_overs_measured_error_against_the_counts(tt28):

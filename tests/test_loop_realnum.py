@@ -218,7 +218,7 @@ def test_aid_figures_fail():
         loop.aid_figures([r[:3] + (-r[3],) + r[4:] for r in rows], pfd, (1e-6, 1e-6))   # the charge's sign swapped
 
 
-def compare_case(tmp_path, model_ren=2, model_ratio=0.6):
+def compare_case(tmp_path, model_ren=2, model_ratio=0.6, model_last=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     n, vdd, centre, lock_offset = 28, 0.7, 60e-12, -5e-12
     t_o = 1 / (n * 250e6)
@@ -236,14 +236,16 @@ def compare_case(tmp_path, model_ren=2, model_ratio=0.6):
 
     def runner(path, chan, refs_ps, bus, rst_ps, handover, folder):
         seen.update(path=path, chan=chan, refs=refs_ps, bus=bus, rst=rst_ps, handover=handover)
-        dm = np.where(k >= step_cycle, -30e-12 * model_ratio ** (k - step_cycle), 0.0)
+        model_refs = np.array(refs_ps[3:]) * 1e-12           # the model's own, past the transistors' too
+        km = np.arange(model_refs.size)
+        dm = np.where(km >= step_cycle, -30e-12 * model_ratio ** (km - step_cycle), 0.0)
         rows = [{"refd_ps": (r + centre) * 1e12, "dt_ps": 0.0, "f_ghz": 7.0} for r in refs[:3]]
         rows += [{"refd_ps": (e + centre) * 1e12, "dt_ps": (lock_offset + d) * 1e12, "f_ghz": 7.0007}
-                 for e, d in zip(edges, dm)]
+                 for e, d in zip(model_refs, dm)]
         return {"ren_edge": model_ren, "handover_state": 5}, rows
 
     out = lm.compare(tmp_path, data, vdd, n, stage(), edges, dev, centre, lock_offset, step_cycle, 2,
-                     [(1, 9), (2, 3)], 2, 0.5e-9, 0.5e-9, runner)
+                     [(1, 9), (2, 3)], 2, 0.5e-9, 0.5e-9, runner, model_last=model_last)
     return out, seen, edges, centre
 
 
@@ -288,3 +290,26 @@ def test_compare_fails_when_a_parameter_was_not_measured(tmp_path):
     with pytest.raises(lm.ModelRunError, match="not all measured"):
         lm.compare(tmp_path, {}, 0.7, 28, stage(errors=["the aid path: no pulse"]), np.zeros(3), np.zeros(3),
                    60e-12, 0.0, 1, 2, [], 2, 0.5e-9, 0.5e-9, lambda *a: None)
+
+
+def test_a_model_that_settles_past_the_transistors_run_is_measured_on_its_own_cycles(tmp_path):
+    # -30 ps x 0.96^j stays within 10 ps from j = 27, past the transistors' 8 cycles after
+    # the step and inside the model's run to cycle 5 + 40
+    out, seen, edges, centre = compare_case(tmp_path, model_ratio=0.96, model_last=45)
+    assert len(seen["refs"]) == 3 + 46
+    # past the transistors' last ref_buf edge the model's reference goes on at its period
+    assert np.diff(seen["refs"][15:]) == pytest.approx(4000.0, abs=1e-6)
+    j = int(np.ceil(np.log(10 / 30) / np.log(0.96)))
+    assert edges.size - 5 < j < 40
+    assert out["settle_model_ns"] == pytest.approx(4.0 * (j - 1) + 4.0 * (30 * 0.96 ** (j - 1) - 10)
+                                                   / (30 * 0.96 ** (j - 1) - 30 * 0.96 ** j), abs=0.01)
+    # its offset at the transistors' last edge, not at its own last
+    assert out["model_offset_end_ps"] == pytest.approx(-30 * 0.96 ** (edges.size - 1 - 5), abs=1e-6)
+
+
+def test_a_model_that_has_not_settled_by_its_last_cycle_gives_no_settling(tmp_path):
+    with pytest.raises(lm.ModelRunError, match="settling"):
+        compare_case(tmp_path, model_ratio=0.96, model_last=20)
+    # a model_last inside the transistors' run changes nothing
+    out, seen, _, _ = compare_case(tmp_path / "b", model_last=3)
+    assert len(seen["refs"]) == 16 and out["settle_model_ns"] == pytest.approx(4.0 * (2 + 0.8 / 4.32), abs=2e-3)

@@ -5,13 +5,13 @@ start was judged from the run, for CI's six starts), the start that a run got
 loop model's figures after trim printed before the closed-loop run (report_trim,
 run_loop), on synthetic inputs with known answers. No ngspice runs."""
 
+import json
 import re
 
 import numpy as np
 import pytest
 
 import loop
-import loop_counts
 import spice
 
 PS = 1e-12
@@ -253,8 +253,27 @@ def test_report_leaves_the_trim_figures_out(capsys):
     assert len(names) == len(set(names))
 
 
+class FakeChild:
+    """The driven run's process, replaced: it ends with `status` and leaves `result`."""
+
+    def __init__(self, folder, status, result):
+        self.folder, self.status, self.result, self.killed = folder, status, result, False
+
+    def wait(self):
+        (self.folder / loop.DRIVE_RESULT).write_text(json.dumps(self.result))
+        return self.status
+
+    def poll(self):
+        return self.status
+
+    def kill(self):
+        self.killed = True
+
+
 def fake_stages(monkeypatch, tmp_path, fail_at):
-    """run_loop's stages replaced by fakes; the stage named fail_at raises."""
+    """run_loop's stages replaced by fakes; the stage named fail_at raises (the
+    transient: the driven run's process ends with an error). Returns the list into which
+    the fake child process is put."""
     def fail(name):
         def raise_it(*args, **kwargs):
             raise spice.SimulationError(f"{name} failed (fake)")
@@ -264,30 +283,90 @@ def fake_stages(monkeypatch, tmp_path, fail_at):
         record.update(div_delay=60 * PS, ring_points=[(0.33, 7e9)], ring_start_after_ren=20 * PS)
         return 5, 0.33, np.arange(60) * period(n), 27, 0.0, 5.3e9
 
+    children = []
+
+    def popen(*args, **kwargs):
+        children.append(FakeChild(tmp_path, 1 if fail_at == "transient" else 0,
+                                  {"error": "the transient failed (fake)"} if fail_at == "transient" else
+                                  {"step_cycle": 40, "cycles": 62, "t_stop": 300e-9, "tail_from": 80,
+                                   "step_reason": "judged", "end_reason": "judged"}))
+        return children[-1]
+
     stage = {"aid": None}
     monkeypatch.setattr(loop.loop_logic, "build", lambda folder: folder / "lib.so")
     monkeypatch.setattr(loop, "bias_point", lambda folder, head: {"vbn": 0.44})
     monkeypatch.setattr(loop, "preset", preset)
     monkeypatch.setattr(loop, "gain_code", lambda kvco, n, netlist: 11)
+    monkeypatch.setattr(loop.model_bench, "stage_timing", lambda bench: {"refd_delay": 80 * PS})
+    monkeypatch.setattr(loop.model_bench, "Bench", lambda netlist: object())
     monkeypatch.setattr(loop, "loop_model",
                         lambda *args: (object(), {}, -2 * PS, dict(MODEL_FIGURES), dict(stage)))
-    monkeypatch.setattr(loop, "run_counts", fail("counts") if fail_at == "counts" else lambda *args: {})
+    monkeypatch.setattr(loop, "run_counts", fail("counts") if fail_at == "counts" else
+                        lambda *args: {"step_cycle": 40})
     monkeypatch.setattr(loop, "loop_deck", fail("deck") if fail_at == "deck" else
-                        lambda *args: (tmp_path / "loop.sp", 400e-9, 60e-9, [], {"natural_ps": 1.0}))
-    monkeypatch.setattr(loop_counts, "run_estimate", lambda *args: (0, 0, 0, "counts: estimate (fake)"))
-    monkeypatch.setattr(loop_counts, "bench_timeout", lambda *args: 114)
-    monkeypatch.setattr(loop.spice, "run", fail("the transient"))
+                        lambda *args, **kwargs: (tmp_path / "loop.sp", 400e-9, 60e-9, [], {"natural_ps": 1.0},
+                                                 {"fake": 1}))
+    monkeypatch.setattr(loop.subprocess, "Popen", popen)
+    monkeypatch.setattr(loop.spice, "read_wrdata", fail("the data"))
+    return children
 
 
-@pytest.mark.parametrize("fail_at", ["counts", "deck", "transient"])
+@pytest.mark.parametrize("fail_at", ["counts", "transient"])
 def test_a_run_that_fails_after_its_model_stage_has_printed_the_trim_figures(monkeypatch, tmp_path, capsys,
                                                                                fail_at):
     monkeypatch.delenv(loop.START_VARIABLE, raising=False)
-    fake_stages(monkeypatch, tmp_path, fail_at)
+    children = fake_stages(monkeypatch, tmp_path, fail_at)
     with pytest.raises(spice.SimulationError, match="fake"):
         loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "tt")
     lines = figure_lines(capsys.readouterr().out)
     assert lines == [("gain_code", "11"), ("model_bw_mhz", "5.169"), ("model_pm_deg", "61.53")]
+    # the lock point and the model's step cycle went to the driven run, or the error
+    sent = json.loads((tmp_path / loop.DRIVE_LOCK).read_text())
+    if fail_at == "counts":
+        assert "counts failed" in sent["error"]
+    else:
+        assert sent == {"lock_offset": -2 * PS, "earliest_step": 40}
+    assert len(children) == 1
+
+
+def test_a_run_whose_deck_fails_starts_no_closed_loop_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv(loop.START_VARIABLE, raising=False)
+    children = fake_stages(monkeypatch, tmp_path, "deck")
+    with pytest.raises(spice.SimulationError, match="fake"):
+        loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "tt")
+    assert children == [] and figure_lines(capsys.readouterr().out) == []
+
+
+def test_a_model_stage_that_fails_gives_the_driven_run_its_error(monkeypatch, tmp_path):
+    monkeypatch.delenv(loop.START_VARIABLE, raising=False)
+    children = fake_stages(monkeypatch, tmp_path, "none")
+
+    def model_fails(*args):
+        raise spice.SimulationError("the chain failed (fake)")
+    monkeypatch.setattr(loop, "loop_model", model_fails)
+    with pytest.raises(spice.SimulationError, match="chain failed"):
+        loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "tt")
+    assert "chain failed" in json.loads((tmp_path / loop.DRIVE_LOCK).read_text())["error"]
+    assert len(children) == 1
+
+
+def test_the_driven_runs_result_is_read_and_checked(tmp_path):
+    good = {"step_cycle": 40, "cycles": 62, "t_stop": 300e-9, "tail_from": 80, "step_reason": "judged",
+            "end_reason": "judged"}
+    (tmp_path / loop.DRIVE_RESULT).write_text(json.dumps(good))
+    assert loop.drive_result(tmp_path, 0) == good
+    with pytest.raises(spice.SimulationError):
+        loop.drive_result(tmp_path, 1)                       # a non-zero exit fails whatever it wrote
+    (tmp_path / loop.DRIVE_RESULT).write_text(json.dumps({k: v for k, v in good.items() if k != "tail_from"}))
+    with pytest.raises(spice.SimulationError):
+        loop.drive_result(tmp_path, 0)
+    (tmp_path / loop.DRIVE_RESULT).write_text("{not json")
+    with pytest.raises(spice.SimulationError):
+        loop.drive_result(tmp_path, 0)
+    (tmp_path / loop.DRIVE_RESULT).write_text(json.dumps(good))
+    (tmp_path / "loop.log").write_text("doAnalyses: TRAN: Timestep too small; time = 1e-8\n")
+    with pytest.raises(spice.SimulationError, match="(?i)timestep too small"):
+        loop.drive_result(tmp_path, 0)
 
 
 # ---------------------------------------------------------------- the bias deck's name

@@ -185,22 +185,22 @@ on (the divider's trigger edge against the first paired refd edge, positive when
 ring is late): tt +7/16 (N = 28) and -5/16 (N = 20), ss -7/16 and +3/16, ff +5/16 and
 -3/16, so that the six cover both halves of the period and every corner has one start
 more than a quarter period from its lock point (benches/loop.py, START_FRAC; `make
-capture` sweeps eight phases at one corner). The run's counts come from the sampled loop
-model of the same run, with the parameters that its model stage measured
-(benches/loop_counts.py): the aid path's pull-in (10 cycles, measured on transistors),
-the main path's settling from the hand-over at the dead zone's edge on the start's side
-until every later 4-cycle window would pass the judge, the 4 judged cycles, then a
-reference phase step (every reference edge 30 ps later from that edge on, the ring
-early), its settling until every later 8-cycle window would pass, and the 8 judged
-cycles; each settling with a 25 % margin (the transistors settled 18.2 % slower than
-the sampled model after the step at tt), the model started off the channel by the
-larger of the frequency error that the aid path's charge can leave and the one that
-brings the model's own judged frequency error over the hand-over's 4 cycles to the
-641.1 ppm, the largest that the judge measured at a hand-over (tt, N = 28, run
-build/signoff/l24d_tt on commit 30c5099); from that run's parameters the model gives 75
-cycles at tt, N = 28 and 63 at N = 20 (docs/failures/loop-step-n28.md), each printed with its inputs
-(count_*) and never cut to fit the time-out. Lock is judged at the lock point that the design holds (the ring's
-offset from refd where the main path's settled charge is zero at this gain code,
+capture` sweeps eight phases at one corner). The run chooses its own step and end while
+it runs (benches/loop_drive.py: ngspice's shared library, stopped once a reference
+cycle): the reference phase step (every reference edge 30 ps later from that edge on,
+the ring early) from the cycle after the last 4 cycles have all lain within 7 ps of the
+lock point with the ring within 1e-4 of N x 250 MHz and the logic's lock up (aen low,
+the aid pump off), so that the main loop's slow tail after the hand-over has turned
+back well inside the 10 ps window, and not before the step's cycle that the sampled
+loop model of the same run gives (benches/loop_counts.py: the aid path's pull-in, then
+the main path's settling from the hand-over at the dead zone's edge until every later
+4-cycle window would pass the judge, with a 25 % margin; count_step_cycle), since the
+real-number model matches the transistors' settling only once the tail has decayed that
+far; the end 3 cycles after the last 8 cycles from the step on have passed the judge
+(at the latest the step after cycle 100 and the end 43 cycles after it). The model
+stage runs beside the run, which waits for its lock point and that count at cycle 13.
+The model's other counts are printed as figures (count_*). Lock is judged at the lock point
+that the design holds (the ring's offset from refd where the main path's settled charge is zero at this gain code,
 measured in the same bench, lock_point_ps), not at refd: over the 8 cycles at the
 run's end and the 4 before the step, every ring edge within 10 ps of the lock point
 and the ring within 1e-4 of N x 250 MHz; a loop held at another offset (a false lock

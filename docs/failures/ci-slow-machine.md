@@ -59,3 +59,47 @@ such a machine (signoff/pending, loop-cost): the cost at -40 C is the 2.005 ps s
 (docs/failures/loop-cold-timestep.md, where cshunt and a grounded thermal terminal were
 tried on that run's decks), and every run's length is the logic's start and the counts
 that the loop model asks for.
+
+Second fix: the run chooses its own step and end, and the model stage runs beside it.
+- Bench loop's closed-loop run is driven cycle by cycle (benches/loop_drive.py: ngspice's
+  shared library, the transient stopped once a reference cycle and resumed): the
+  reference step from the cycle after the last 4 cycles have lain within 7 ps of the
+  lock point with the logic's lock up and aen low, and not before the step's cycle of
+  the sampled loop model's counts; the end 3 cycles after the last 8 cycles from the
+  step on have passed the judge. The run then needs the model stage only for its lock
+  point and that count, so the stage (the main path's chain, pump and filter, and the
+  aid path) runs beside the transient instead of before it. The real-number model runs
+  the counts' cycles after the step at least, past the transistors' end where it comes
+  sooner.
+- The driven deck costs what the static one did: the tt, N = 28 decks of both kinds
+  run to 80 ns side by side with `ngspice -b` took 832.4 and 835.4 s (22,536 and 22,895
+  points; the second reference source's breakpoints add 1.6 %), and each stop and
+  resume of the whole loop about 1.1 s (the same deck to 12 ns in the shared library,
+  eleven stops against none: 129.6 against 117.4 s).
+- Runs of the first form (the step at 7 ps alone, with no count; the real-number model
+  on the transistors' cycles only; 2.836 ps below 0 C), on the working tree after
+  commit 16035ba (`signoff sim` of bench loop with patience 3 from a configuration in
+  build/, the six at once on 8 cores with up to two probe decks beside them; runs
+  build/signoff/v_C_N of a copy of the tree; schematic): ss, N = 20 locked, the step
+  from cycle 26 (the model's count 61), 53 cycles against the former 91,
+  settle_err_pct 0.88 %; tt, N = 20 locked, the step from 50 (count 52),
+  settle_err_pct 12.26 %; ss, N = 28 locked, the step from 49 (count 67), 76 cycles
+  against 97, but the real-number model had not settled at the run's end: after the
+  step the transistors came back to +6.5 ps of the lock point and the model to +11.1
+  ps (step.csv), where with the step at cycle 67 (the tail 3.2 ps from the lock point,
+  CI's run of a3929cd) it settled within 17.04 %. The tail after the hand-over
+  (signoff/pending, loop-handover-tail) decays for tens of cycles after it lies within
+  7 ps, and the model follows the transistors' settling only once it has decayed as far
+  as the count lets it; so the step waits for both, the 7 ps test and the count. ff,
+  N = 20 locked (the step from 43), but at 2.836 ps the preset's divider delay moved and
+  the aid stage of the model stage failed its lost width ("one clear row within 3.0 ps
+  of the narrowest, two needed"), so the real-number model did not run; below 0 C the
+  step stays 2.005 ps. The end's test (the judge over the last 8 cycles, its frequency
+  within 1e-4) passed 24 cycles after the step at ss, N = 20 and 28, where the counts
+  gave 30.
+- The loop runs' cost is most of CI's and the machine's speed sets it: in these runs
+  the transients took 12.6 to 15.4 s a ns at tt and ss and about 20 s a ns at ff at
+  2.836 ps once the model stages had ended (8 cores, six runs), against 10.6 to 12.0
+  (tt, ss) and 17.9 (ff at 2.005 ps) on the same machine earlier that day; a whole run,
+  its preset and model stage included, is about 25 to 33 minutes of CPU before the
+  transient's 60 to 90.
