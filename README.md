@@ -56,10 +56,17 @@ layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 -40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit a3929cd
 (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on the machine,
 from 08:51 on 2026-12-24; SIGNOFF OPEN, exit 0 from .ci/run, 98.2 minutes, 548
-core-minutes: every failure on the pending list; 14 of the 24 rows met). CI's run of
-commit aa2643e, on a slower machine, failed for time (SIGNOFF FAIL, exit 2; Run time
-below; signoff/pending, loop-cost); every figure that it gave was a3929cd's to the
-printed digit. The commits after aa2643e change text only.
+core-minutes: every failure on the pending list; 14 of the 24 rows met). CI's runs of
+commits aa2643e and 9a7de8c, on a slower machine, failed for time (SIGNOFF FAIL, exit
+2: both ff loop runs cut by bench loop's time-out, and in aa2643e's tt, N = 28 too; Run
+time below; signoff/pending, loop-cost). Every figure that aa2643e's run gave was
+a3929cd's to the printed digit. 9a7de8c's run (the closed-loop run choosing its own
+step and end) gave, where its runs ended: lock 1 at tt and ss, both channels, spur
+-80.36 dBc at ss, N = 28 and -67.74 at ss, N = 20, power 0.987 mW at tt, N = 28,
+settle_err_pct 11.86 % (tt, 20), 2.26 % (ss, 20) and 180.57 % (tt, 28), and at ss, N =
+28 no settling of the real-number model (signoff/pending, model_agreement); bench
+model, detpump, vco, window, logic and reset gave the figures of a3929cd's rows to the printed
+digit (the same code).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -354,7 +361,20 @@ ngspice studies beside them, runs build/signoff/long_tt28, long_ff20 and long_ff
 commit aa2643e; schematic) they took 103.6, 156.3 and 163.4 minutes (transients 4901 s
 for 414 ns, 7734 s for 454 ns and 8344 s for 466 ns: 11.85, 17.05 and 17.92 s a ns),
 locked with realigns 0 and gave CI's figures of a3929cd (model_agreement 169.58, 3.29
-and 2.08 %); the unit tests 1139 passed in 863 s. A
+and 2.08 %); the unit tests 1139 passed in 863 s. CI's run of commit 9a7de8c (the
+driven run, its model stage beside it; the same machine, alone on it, from 20:52 on
+2026-12-24) failed for time as well: SIGNOFF FAIL, exit 2, 110.1 minutes (GNU time
+1:50:05; 39,920 s user and 161 s system, 668 core-minutes; the spec check 6600 s), the
+unit tests 1161 passed in 1083 s. tt, N = 28 now ended inside the time-out, at 110
+minutes (the step from cycle 61, 90 cycles, transient 6204 s for 418 ns, 14.86 s a ns),
+so lock_typical and power had their values again; ss, N = 20, tt, N = 20 and ss, N =
+28 ended at 91, 96 and 101 minutes (86, 79 and 94 cycles; 12.78, 14.02 and 13.12 s a
+ns), all four locked with realigns 0; both ff runs were still before their step (at
+cycles 51 and 53, N = 20 and 28, where the counts of the runs long_ff20 and long_ff28
+put the step at 66 and the run's end at 99 and 102) when the time-out cut them, their
+transients having run from 18 and 11 minutes at about 21 s a ns; the model stages took
+1475 to 1960 s beside the transients, with the load at 18 to 19 on 8 cores for CI's
+first 25 minutes. A
 run's cost is its points (its length over the maximum step: 3.971 ps above 0 C, 2.005
 ps below) times its instances, most of the time in the transistors' evaluation.
 

@@ -60,7 +60,7 @@ such a machine (signoff/pending, loop-cost): the cost at -40 C is the 2.005 ps s
 tried on that run's decks), and every run's length is the logic's start and the counts
 that the loop model asks for.
 
-Second fix: the run chooses its own step and end, and the model stage runs beside it.
+Second attempt: the run chooses its own step and end, and the model stage runs beside it.
 - Bench loop's closed-loop run is driven cycle by cycle (benches/loop_drive.py: ngspice's
   shared library, the transient stopped once a reference cycle and resumed): the
   reference step from the cycle after the last 4 cycles have lain within 7 ps of the
@@ -103,3 +103,22 @@ Second fix: the run chooses its own step and end, and the model stage runs besid
   (tt, ss) and 17.9 (ff at 2.005 ps) on the same machine earlier that day; a whole run,
   its preset and model stage included, is about 25 to 33 minutes of CPU before the
   transient's 60 to 90.
+
+CI's run of commit 9a7de8c (this form: the step at 7 ps and not before the count, the
+end by the judge, the model stage beside the transient, 2.005 ps below 0 C; a clean
+clone, an empty HOME, 8 cores, nothing else on the machine, from 20:52 on 2026-12-24)
+failed for time again: SIGNOFF FAIL, exit 2, 110.1 minutes, 668 core-minutes. tt,
+N = 28 now ended inside the time-out (at 110 minutes; the step from cycle 61, 90
+cycles; lock_typical and power had values again), ss, N = 20, tt, N = 20 and ss, N = 28
+at 91, 96 and 101 minutes, all four locked; the ff runs were cut before their step, at
+cycles 51 and 53, their transients at about 21 s a ns. The load stood at 18 to 19 on 8
+cores for the first 25 minutes (six transients, twelve model-stage processes, detpump,
+the unit tests), so the transients ran at half speed while the model stages ran beside
+them: the stage beside the run takes the same CPU as before and CI is bound by its
+CPU on this machine (668 core-minutes is 84 minutes of all 8 cores). At ss, N = 28,
+with the step at the count's cycle 67 as in a3929cd's run, the real-number model
+peaked at +10.28 ps of the lock point (the transistors +4.67 ps) and had not settled
+at the run's end, where in a3929cd's run it settled within 17.04 %: here the model's
+overshoot passed the 10 ps window by 0.28 ps. What is left is in signoff/pending,
+loop-cost: the hand-over tail and the cold step.
+
