@@ -277,8 +277,8 @@ STEP_CYCLE = None          # set by set_run (or by bench wake, whose run has no 
 CYCLES = None
 # The bounds: the largest step cycle of the sampled model's counts in CI's runs of
 # commits fa3ba87 and a3929cd was 67 (AID_ACQ_CYCLES + MAIN_SETTLE + PRE_SPAN), and the
-# judge passed the last 8 cycles 24 cycles after the step in the driven runs (ss, N = 20
-# and 28; run build/signoff/v_C_N of the working tree after commit 16035ba).
+# driven runs ended 25 to 29 cycles after the step in CI's run of commit 9a7de8c (tt and
+# ss, N = 20 and 28).
 STEP_LAST = 100
 POST_LAST = 40
 STEP_SELECT = "Vstepsel"   # the driven deck's DC source that moves the reference to ref_b
