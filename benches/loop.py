@@ -1291,7 +1291,7 @@ def analyse(folder, data, n, t_refd1, bias, loop, lock_offset, phase_err0, aid_o
                                     f"point's {bias['vbn']:.5f} V: the bias reference had not settled")
     # refd's delay from ref_buf in this run (before the step), the centre of the
     # nearest-edge search; the lock point that the design holds lies lock_offset from it
-    centre = float(np.median(refd_at[:5] - ref_buf[np.searchsorted(ref_buf, refd_at[:5]) - 1]))
+    centre = loop_measure.refd_centre(ref_buf, refd_at)
     lock_point = centre + lock_offset        # from ref_buf
     figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)",
                                    VDD, n, SPAN, lock_point, centre, start=t_refd1 - 0.5 * T_REF)

@@ -65,6 +65,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_logic  # noqa: E402
 import loop_measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -92,10 +93,7 @@ def cycle_offsets(time, ring, ref_buf, refd, vdd, t_refd1, t_ref, cycles):
     rd = rd[rd > t_refd1 - 0.5 * t_ref]
     if rb.size < 1 or rd.size < 5:
         raise DriveError("fewer than five refd edges after the first paired one")
-    before = np.searchsorted(rb, rd[:5]) - 1
-    if np.any(before < 0):
-        raise DriveError("a refd edge comes before every ref_buf edge")
-    centre = float(np.median(rd[:5] - rb[before]))
+    centre = loop_measure.refd_centre(rb, rd)
     first = t_refd1 - centre
     if abs(rb[0] - first) > 0.25 * t_ref:
         raise DriveError("the first ref_buf edge is not the first paired refd edge's")
@@ -335,10 +333,9 @@ def drive(config):
                 break
             k += 1
         t_stop = run_end(t_refd1, cycles, t_ref, step)
-        tail_from = tail_edge(ref_in + np.where(np.arange(ref_in.size) >= first + step_cycle, step, 0.0),
-                              t_stop, t_ref)
-        rb = ref_in + ref_buf_delay + np.where(np.arange(ref_in.size) >= first + step_cycle, step, 0.0)
-        t_tail = bus_mid(rb, tail_from - 1) - config["bus_edge"] / 2
+        ref = ref_in + np.where(np.arange(ref_in.size) >= first + step_cycle, step, 0.0)   # as run, stepped
+        tail_from = tail_edge(ref, t_stop, t_ref)
+        t_tail = loop_logic.bus_mid(ref + ref_buf_delay, tail_from - 1) - config["bus_edge"] / 2
         if not t_tail > ng.now():
             raise DriveError("the KCNT_HI read's bus edge lies before the run's end was chosen")
         run_to(t_tail)
@@ -351,12 +348,6 @@ def drive(config):
         ng.command(f"wrdata {config['data']} {' '.join(config['probes'])}")
         result.update(cycles=cycles, t_stop=t_stop, tail_from=tail_from, seconds=clock.time() - began)
     return result
-
-
-def bus_mid(edges, k):
-    """loop_logic.bus_mid (imported late: the module builds the logic's paths)."""
-    import loop_logic
-    return loop_logic.bus_mid(edges, k)
 
 
 def main(argv):

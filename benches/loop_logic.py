@@ -192,11 +192,8 @@ def bus_sources(edges, writes, first_write, rst_at, read_tail_from, prefix="lg",
     if not rst_at < edges[first_write - 1]:
         raise LogicError("rst_n rises after the first write")
 
-    def mid(k):
-        return edges[k] + BUS_PHASE * (edges[k + 1] - edges[k]) if k + 1 < edges.size else edges[k] + BUS_PHASE * 4e-9
-
     # value of each bus bit in each interval [change_k, change_k+1)
-    changes = [mid(first_write + i - 1) for i in range(len(writes) + 1)]
+    changes = [bus_mid(edges, first_write + i - 1) for i in range(len(writes) + 1)]
     values = []
     for i, (addr, data) in enumerate(writes):
         values.append({"we": 1, **{f"ad{b}": (addr >> b) & 1 for b in range(4)},
@@ -205,7 +202,7 @@ def bus_sources(edges, writes, first_write, rst_at, read_tail_from, prefix="lg",
     tail = {"we": 0, **{f"ad{b}": (A_KCNT_HI >> b) & 1 for b in range(4)}, **{f"wd{b}": 0 for b in range(8)}}
     values.append(idle)
     if not driven:
-        changes.append(mid(read_tail_from - 1))
+        changes.append(bus_mid(edges, read_tail_from - 1))
         values.append(tail)
     lines = [f"V{prefix}_rst {prefix}_s_rst_n 0 PWL(0 0 {rst_at - t_edge / 2:.6e} 0 {rst_at + t_edge / 2:.6e} {{vdd}})"]
     steps = []

@@ -71,6 +71,18 @@ def rising_edges(time, volts, vdd):
     return spice.crossings(time, volts, vdd / 2)
 
 
+def refd_centre(ref_edges, refd_edges, count=5):
+    """refd's delay after ref_buf in a run (s): the median, over the first `count` refd
+    edges, of each less the ref_buf edge before it. A refd edge with no ref_buf edge
+    before it, or no refd edge, raises."""
+    ref = _finite("reference edges", ref_edges)
+    refd = _finite("refd edges", refd_edges)[:count]
+    before = np.searchsorted(ref, refd) - 1
+    if np.any(before < 0):
+        raise spice.SimulationError("a refd edge comes before every ref_buf edge")
+    return float(np.median(refd - ref[before]))
+
+
 def offsets(ring_edges, ref_edges, centre=0.0):
     """(reference edges used, offset of the nearest ring edge, ring minus reference, s).
 

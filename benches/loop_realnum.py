@@ -26,9 +26,10 @@ and given the same reference step, for the row model_agreement.
    step's cycle plus the cycles after the step that the sampled loop model's counts
    give: the driven run ends a few cycles after it has settled again), more at the
    reference's period past its last edge to that cycle, so that the model's settling
-   is judged over the span that the counts give after the step, the register writes those of the bench (the same edges), rst_n
-   at the same time; the model's logic then starts the loop as the transistors' did
-   (its ren must rise on the same reference edge). Half a reference period before the
+   is judged over the span that the counts give after the step; the register writes
+   those of the bench (the same edges), rst_n at the same time; the model's logic then
+   starts the loop as the transistors' did (its ren must rise on the same reference
+   edge). Half a reference period before the
    step's first refd edge (a quiet instant: the pump pulse of the cycle before has
    ended) the model's state is set to the transistors' (handover): the filter's three
    nodes (icp, n1, vctl) and the ring's next rising edge, so that the model starts

@@ -231,7 +231,7 @@ def analyse(folder, data, n, t_refd1, bias, lock_offset, start, logic, cycles=No
     if abs(vbn - bias["vbn"]) > loop.BIAS_TOL:
         raise spice.SimulationError(f"vbn is {vbn:.5f} V at the first reference edge, not the operating "
                                     f"point's {bias['vbn']:.5f} V: the bias reference had not settled")
-    centre = float(np.median(refd_at[:5] - ref_buf[np.searchsorted(ref_buf, refd_at[:5]) - 1]))
+    centre = loop_measure.refd_centre(ref_buf, refd_at)
     lock_point = centre + lock_offset
     figures = loop_measure.measure(data, "v(xdut.ring)", "v(ref_buf)", "i(vdd)", vdd, n, SPAN, lock_point,
                                    centre, start=t_refd1 - 0.5 * T_REF)

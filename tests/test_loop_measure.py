@@ -622,3 +622,17 @@ def test_a_garbled_step_record_fails(tmp_path, text):
 def test_a_missing_step_record_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         lm.read_step_csv(tmp_path / "none.csv")
+
+
+def test_refd_centre_is_the_median_delay_after_the_ref_buf_edge_before():
+    ref = 1e-9 + 4e-9 * np.arange(8)
+    delays = np.array([60, 61, 59, 90, 60, 200, 200]) * 1e-12      # the first five count
+    assert lm.refd_centre(ref, ref[:7] + delays) == pytest.approx(60e-12)
+    # the edge before is ref_buf's own, not the nearest: refd edges late by most of a period
+    assert lm.refd_centre(ref, ref[:5] + 3.9e-9) == pytest.approx(3.9e-9)
+    with pytest.raises(spice.SimulationError):
+        lm.refd_centre(ref, np.concatenate([[0.5e-9], ref[:4] + 60e-12]))   # a refd edge before every ref_buf edge
+    with pytest.raises(spice.SimulationError):
+        lm.refd_centre(ref, [])
+    with pytest.raises(spice.SimulationError):
+        lm.refd_centre(ref, ref[:5] + np.array([60, np.nan, 60, 60, 60]) * 1e-12)
