@@ -131,16 +131,16 @@ printed CI's figures exactly.
    ngspice's shared library, stopped once a reference cycle): the step from the cycle
    after the last PRE_SPAN cycles have all lain within 7 ps of the lock point with
    the ring within 1e-4 of the channel (loop_measure.judge) and the logic's lock up
-   and aen low, but not before the step's cycle that the sampled loop model of the
-   same run gives (benches/loop_counts.py: from the aid path's hand-over at its dead
-   zone's edge on the start's side, until every later PRE_SPAN-cycle window would pass
-   the judge, with a margin; count_step_cycle); and the end 3 cycles after the last
-   SPAN cycles from the step on have passed the judge; at the latest the step from
-   cycle STEP_LAST + 1 and the end POST_LAST + 3 cycles after the step (printed as
-   step_cycle and cycles). The model stage (step 2) runs beside the run, which needs
-   its lock point and that count only from cycle AID_ACQ_CYCLES + PRE_SPAN - 1 on and
-   waits for them there. The model's other counts are printed with their inputs
-   (count_*), as figures. The logic's figures: ren_edge,
+   and aen low; and the end 3 cycles after the last SPAN cycles from the step on have
+   passed the judge; at the latest the step from cycle STEP_LAST + 1 and the end
+   POST_LAST + 3 cycles after the step (printed as step_cycle and cycles). The model
+   stage (step 2) runs beside the run, which needs its lock point only from cycle
+   AID_ACQ_CYCLES + PRE_SPAN - 1 on and waits for it there. The sampled loop model's
+   counts for the same run (benches/loop_counts.py: the step's cycle from the aid
+   path's hand-over at its dead zone's edge on the start's side until every later
+   PRE_SPAN-cycle window would pass the judge, with a margin, and the run's length)
+   are printed with their inputs (count_*), as figures, beside the run's own. Below
+   0 C the run's process runs at niceness COLD_NICE. The logic's figures: ren_edge,
    aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
    logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
    sequencer's states by cycle are printed), realigns (KCNT_HI's event count, read
@@ -262,9 +262,8 @@ START_CHECK = 0.1          # the start got (start_got) lies within this share of
 # capture on its early side), its settling and the lock judged over the last SPAN cycles
 # (CYCLES in all). The run chooses STEP_CYCLE and CYCLES itself while it runs
 # (benches/loop_drive.py): the step from the cycle after the loop has locked by the
-# bench's own judge, every judged cycle within 7 ps, and not before the step's cycle of
-# the sampled loop model's counts (benches/loop_counts.py, printed as figures count_*),
-# and the end once it has settled again; STEP_LAST and POST_LAST bound them (a loop
+# bench's own judge, every judged cycle within 7 ps, and the end once it has settled
+# again; STEP_LAST and POST_LAST bound them (a loop
 # that does not lock gets the step after cycle STEP_LAST, and a run that does not settle
 # again ends POST_LAST cycles after the step, plus the driver's END_EXTRA). The run
 # holds the logic's start before cycle 0: the register block's reset, the preset's
@@ -310,6 +309,15 @@ STEPS_A_CYCLE = 50.37
 TOP_CHANNEL = 28           # below 0 C the step is that of the top channel's ring period at every channel
 STEP_CHANNEL = 20          # above 0 C the step is that of this channel's ring period at every channel
 COLD_STEP_DIVIDER = 2 ** 0.5   # below 0 C (a reference period is then 1994.6 steps, not a whole count)
+# Below 0 C the closed-loop run's process runs at this niceness. With the step of 2.005
+# ps its transient costs about twice as much a ns as with 3.971 ps (19.3 s a ns at
+# ff, N = 28 against 9.1 for ff, N = 20's deck at 3.971 ps, each alone on the machine
+# of CI's run of commit 9a7de8c: docs/failures/loop-cold-timestep.md, sixth look), and
+# on that machine neither ff run can end within the bench's time-out at any priority
+# (CI's run cut them at cycles 51 and 53; signoff/pending, lock_corners); at nice 0
+# they took two of the eight cores from the other rows' runs, which then ended 91 to
+# 110 minutes after CI's start. At this niceness they take what the other runs leave.
+COLD_NICE = 10
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
 PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
@@ -1582,9 +1590,13 @@ def run_loop(head, folder, n, netlist, corner):
     config_path = folder / "loop_drive_config.json"
     config_path.write_text(json.dumps(config))
     began = time.time()
+    nice = drive_niceness(TEMP)
+    if nice:
+        print(f"loop: the closed-loop run at niceness {nice} (below 0 C)", flush=True)
     with open(folder / "loop_drive.log", "w") as drive_log:
         child = subprocess.Popen([sys.executable, str(Path(loop_drive.__file__).resolve()), str(config_path)],
-                                 stdin=subprocess.DEVNULL, stdout=drive_log, stderr=subprocess.STDOUT)
+                                 stdin=subprocess.DEVNULL, stdout=drive_log, stderr=subprocess.STDOUT,
+                                 preexec_fn=(lambda: os.nice(nice)) if nice else None)
     try:
         began_model = time.time()
         try:
@@ -1597,7 +1609,7 @@ def run_loop(head, folder, n, netlist, corner):
         except (spice.SimulationError, mm.MeasurementError) as error:
             write_lock(folder, {"error": str(error)})
             raise
-        write_lock(folder, {"lock_offset": float(lock_offset), "earliest_step": int(counts["step_cycle"])})
+        write_lock(folder, {"lock_offset": float(lock_offset)})
         stage.update(band=band, ring_points=record["ring_points"],
                      ring_start_after_ren=record["ring_start_after_ren"],
                      start={k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in start.items()},
@@ -1640,6 +1652,14 @@ def run_loop(head, folder, n, netlist, corner):
     figures["step_cycle"] = STEP_CYCLE
     figures["cycles"] = CYCLES
     return figures, error
+
+
+def drive_niceness(temp):
+    """The niceness of the closed-loop run's process at temp (C): COLD_NICE below 0 C,
+    where the step is 2.005 ps, else 0."""
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise spice.SimulationError(f"drive_niceness: the temperature {temp!r} is not a number")
+    return COLD_NICE if temp < 0 else 0
 
 
 def write_lock(folder, content):

@@ -17,20 +17,19 @@ time > T`, then `resume`), where it reads the probes that it needs and decides:
   judges before the step, all within STEP_WORST_PS (7 ps) of the lock point and the
   ring's frequency within 1e-4 of N x 250 MHz (loop_measure.judge, the bench's own
   judge, at the lock point that the bench's model stage measured), with the logic's
-  lock up and aen low (the aid pump off), and k + 1 at or past the step's cycle that
-  the sampled loop model's counts give (benches/loop_counts.py). The lock point and
-  that cycle come in the file LOCK, which bench loop writes when its model stage
-  ends; the script first needs them at cycle FIRST_CHECK (the aid path's pull-in and
-  a judged span) and waits for them there. When the tests hold, or at cycle STEP_LAST
-  whatever they show, it sets sel to 1: every reference edge from cycle k + 1 on comes
-  STEP later, and the step's cycle is k + 1. The lock window is 10 ps; the step waits
-  for 7, so that the main loop's slow tail after the aid path's hand-over (the phase
-  8 to 11 ps from the lock point for up to 25 cycles, signoff/pending,
-  loop-handover-tail) has turned back well inside it, and for the model's count,
-  after which the tail has decayed as far as in the runs whose settling the
-  real-number model matched (a step taken at 7 ps, 18 cycles before the count, left
-  the model 11.1 ps from the lock point where the transistors came back to 6.5 ps, ss,
-  N = 28: docs/failures/ci-slow-machine.md).
+  lock up and aen low (the aid pump off). The lock point comes in the file LOCK,
+  which bench loop writes when its model stage ends; the script first needs it at
+  cycle FIRST_CHECK (the aid path's pull-in and a judged span) and waits for it
+  there. When the tests hold, or at cycle STEP_LAST whatever they show, it sets sel
+  to 1: every reference edge from cycle k + 1 on comes STEP later, and the step's
+  cycle is k + 1. The lock window is 10 ps; the step waits for 7, so that the main
+  loop's slow tail after the aid path's hand-over (signoff/pending,
+  loop-handover-tail) has turned back well inside it (the tail in CI's run of commit
+  9a7de8c: beyond 7 ps for 35 to 38 cycles at tt and ff, N = 28). It does not wait
+  for the step's cycle of the sampled loop model's counts as well: in that run, which
+  did, the real-number model still did not settle at ss, N = 28, and the wait put the
+  step at cycle 61 at ss, N = 20, where a run without it put it at 26 (the runs of
+  the first form in docs/failures/ci-slow-machine.md).
 - The end. From the step's cycle on, at the same point of each cycle, the last SPAN
   cycles within 10 ps of the lock point and the frequency within 1e-4 (the
   judge): the run has settled and holds lock. It then ends END_EXTRA (3) cycles later
@@ -238,8 +237,8 @@ def vector_name(probe):
 
 
 def wait_lock_point(path, parent):
-    """(the lock point, the earliest step cycle) from the file that bench loop writes
-    when its model stage ends."""
+    """The lock point (s from refd's centre) from the file that bench loop writes when
+    its model stage ends."""
     while not path.is_file():
         if os.getppid() != parent:
             raise DriveError("bench loop ended before its model stage gave the lock point")
@@ -247,12 +246,10 @@ def wait_lock_point(path, parent):
     content = json.loads(path.read_text())
     if "error" in content:
         raise DriveError(f"the model stage gave no lock point: {content['error']}")
-    value, earliest = float(content["lock_offset"]), content["earliest_step"]
-    if not np.isfinite(value):
-        raise DriveError("the lock point is not a number")
-    if isinstance(earliest, bool) or not isinstance(earliest, int) or earliest < 1:
-        raise DriveError(f"the earliest step cycle {earliest!r} is not a count")
-    return value, earliest
+    value = content.get("lock_offset") if isinstance(content, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise DriveError(f"the lock point {value!r} is not a number")
+    return float(value)
 
 
 def drive(config):
@@ -297,7 +294,7 @@ def drive(config):
             count = pre_span if ahead else span
             if k >= config["first_check"] and k + 1 >= count and (ahead or k - count + 1 >= step_cycle):
                 if lock_point is None:
-                    lock_point, earliest = wait_lock_point(folder / config["lock"], parent)
+                    lock_point = wait_lock_point(folder / config["lock"], parent)
                 t = ng.vector("time")
                 ring_e, centre, edges, offs = cycle_offsets(
                     t, ng.vector(vector_name(config["ring"])), ng.vector(vector_name(config["ref_buf"])),
@@ -308,7 +305,7 @@ def drive(config):
                 if ahead:
                     locked = float(ng.vector(vector_name(config["lock_flag"]))[-1]) > vdd / 2
                     aid = float(ng.vector(vector_name(config["aen"]))[-1]) > vdd / 2
-                    ready = step_ready(judged, locked, aid) and k + 1 >= earliest
+                    ready = step_ready(judged, locked, aid)
                     record.update(logic_lock=int(locked), aen=int(aid), ready=int(ready))
                 else:
                     ready = end_ready(judged)

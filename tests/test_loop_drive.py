@@ -149,11 +149,10 @@ def test_the_lock_points_file(tmp_path):
     import json
     import os
     path = tmp_path / "lock.json"
-    path.write_text(json.dumps({"lock_offset": -2e-12, "earliest_step": 61}))
-    assert D.wait_lock_point(path, os.getppid()) == (-2e-12, 61)
-    for bad in ({"error": "the chain failed"}, {"lock_offset": float("nan"), "earliest_step": 61},
-                {"lock_offset": -2e-12, "earliest_step": 61.0}, {"lock_offset": -2e-12, "earliest_step": True},
-                {"lock_offset": -2e-12, "earliest_step": 0}):
+    path.write_text(json.dumps({"lock_offset": -2e-12}))
+    assert D.wait_lock_point(path, os.getppid()) == -2e-12
+    for bad in ({"error": "the chain failed"}, {"lock_offset": float("nan")}, {"lock_offset": "-2e-12"},
+                {"lock_offset": True}, {"lock_offset": None}, {}):
         path.write_text(json.dumps(bad))
         with pytest.raises(D.DriveError):
             D.wait_lock_point(path, os.getppid())

@@ -290,6 +290,7 @@ def fake_stages(monkeypatch, tmp_path, fail_at):
                                   {"error": "the transient failed (fake)"} if fail_at == "transient" else
                                   {"step_cycle": 40, "cycles": 62, "t_stop": 300e-9, "tail_from": 80,
                                    "step_reason": "judged", "end_reason": "judged"}))
+        children[-1].kwargs = kwargs
         return children[-1]
 
     stage = {"aid": None}
@@ -320,12 +321,12 @@ def test_a_run_that_fails_after_its_model_stage_has_printed_the_trim_figures(mon
         loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "tt")
     lines = figure_lines(capsys.readouterr().out)
     assert lines == [("gain_code", "11"), ("model_bw_mhz", "5.169"), ("model_pm_deg", "61.53")]
-    # the lock point and the model's step cycle went to the driven run, or the error
+    # the lock point went to the driven run, or the error
     sent = json.loads((tmp_path / loop.DRIVE_LOCK).read_text())
     if fail_at == "counts":
         assert "counts failed" in sent["error"]
     else:
-        assert sent == {"lock_offset": -2 * PS, "earliest_step": 40}
+        assert sent == {"lock_offset": -2 * PS}
     assert len(children) == 1
 
 
@@ -348,6 +349,22 @@ def test_a_model_stage_that_fails_gives_the_driven_run_its_error(monkeypatch, tm
         loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "tt")
     assert "chain failed" in json.loads((tmp_path / loop.DRIVE_LOCK).read_text())["error"]
     assert len(children) == 1
+
+
+def test_the_cold_corners_driven_run_is_started_at_its_niceness(monkeypatch, tmp_path):
+    assert loop.drive_niceness(25.0) == 0 and loop.drive_niceness(0) == 0 and loop.drive_niceness(125) == 0
+    assert loop.drive_niceness(-40.0) == loop.COLD_NICE > 0
+    for bad in (float("nan"), None, "-40", True):
+        with pytest.raises(spice.SimulationError):
+            loop.drive_niceness(bad)
+    monkeypatch.delenv(loop.START_VARIABLE, raising=False)
+    for temp, niced in ((-40.0, True), (25.0, False)):
+        monkeypatch.setattr(loop, "TEMP", temp)
+        children = fake_stages(monkeypatch, tmp_path, "transient")
+        with pytest.raises(spice.SimulationError, match="fake"):
+            loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "ff" if niced else "tt")
+        hook = children[0].kwargs.get("preexec_fn")
+        assert (hook is not None) == niced
 
 
 def test_the_driven_runs_result_is_read_and_checked(tmp_path):

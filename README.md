@@ -198,15 +198,17 @@ cycle): the reference phase step (every reference edge 30 ps later from that edg
 the ring early) from the cycle after the last 4 cycles have all lain within 7 ps of the
 lock point with the ring within 1e-4 of N x 250 MHz and the logic's lock up (aen low,
 the aid pump off), so that the main loop's slow tail after the hand-over has turned
-back well inside the 10 ps window, and not before the step's cycle that the sampled
-loop model of the same run gives (benches/loop_counts.py: the aid path's pull-in, then
-the main path's settling from the hand-over at the dead zone's edge until every later
-4-cycle window would pass the judge, with a 25 % margin; count_step_cycle), since the
-real-number model matches the transistors' settling only once the tail has decayed that
-far; the end 3 cycles after the last 8 cycles from the step on have passed the judge
-(at the latest the step after cycle 100 and the end 43 cycles after it). The model
-stage runs beside the run, which waits for its lock point and that count at cycle 13.
-The model's other counts are printed as figures (count_*). Lock is judged at the lock point
+back well inside the 10 ps window; the end 3 cycles after the last 8 cycles from the
+step on have passed the judge (at the latest the step after cycle 100 and the end 43
+cycles after it). Below 0 C the run's process runs at niceness 10 (benches/loop.py,
+COLD_NICE: there its transient costs about twice a warm corner's, and on this
+machine the ff runs can't end within the bench's time-out; signoff/pending,
+lock_corners). The model stage runs beside the run, which waits for its lock point at
+cycle 13. The sampled loop model's counts for the same run (benches/loop_counts.py:
+the aid path's pull-in, then the main path's settling from the hand-over at the dead
+zone's edge until every later 4-cycle window would pass the judge, with a 25 % margin,
+and the settling after the step) are printed as figures (count_*) beside the run's
+own; the real-number model runs at least their cycles after the step. Lock is judged at the lock point
 that the design holds (the ring's offset from refd where the main path's settled charge is zero at this gain code,
 measured in the same bench, lock_point_ps), not at refd: over the 8 cycles at the
 run's end and the 4 before the step, every ring edge within 10 ps of the lock point

@@ -122,3 +122,20 @@ at the run's end, where in a3929cd's run it settled within 17.04 %: here the mod
 overshoot passed the 10 ps window by 0.28 ps. What is left is in signoff/pending,
 loop-cost: the hand-over tail and the cold step.
 
+
+Third attempt: no wait for the count, and the cold corner's runs at a lower priority.
+- The step no longer waits for the step's cycle of the sampled model's counts as well
+  as for the 7 ps test (benches/loop_drive.py): in CI's run of commit 9a7de8c that wait
+  did not give ss, N = 28 a settling of the real-number model, and it put the step at
+  cycle 61 at ss, N = 20, where the 7 ps test alone put it at 26 (the runs of the first
+  form above). The counts stay figures (count_*), and the real-number model still runs
+  at least their cycles after the step.
+- Below 0 C the closed-loop run's process runs at niceness 10 (benches/loop.py,
+  COLD_NICE). The ff runs can't end inside the time-out on this machine whatever their
+  priority: their deck at ff, N = 28 took 19.3 s a ns at the 2.005 ps step alone
+  (docs/failures/loop-cold-timestep.md, sixth look), so a run of 70 to 110 cycles is
+  1.8 to 2.7 hours of transient; at nice 0 they held two of the eight cores that the
+  other rows' runs needed to end inside it. lock_corners at ff is on signoff/pending.
+- A larger step while the ring is stopped, before ren (the logic's first 53 ns, about
+  an eighth of a run), was tried and dropped: at 10 and 20 ps the step collapsed at tt
+  as at ff (docs/failures/loop-cold-timestep.md, sixth look).

@@ -142,3 +142,35 @@ machine; schematic). ngspice's own analysis times there read above the CPU time 
   30155c5's CI stopped at 2.836 ps at 51.26 ns (ff, N = 28, above), so two whole runs
   are not a cure.
 Nothing changed in the bench: 2.005 ps below 0 C stands.
+
+Sixth look, on the loop decks that bench loop wrote in CI's run of commit 9a7de8c (their
+loop.sp, copies with only the lines named changed, ngspice alone with one thread, at
+most six at once on the machine; schematic).
+- What the step costs: ff, N = 28 to 10 ns at 2.005 ps (`ngspice -b`): 192.6 s of
+  transient, 5127 points, 13,362 iterations (19.3 s a ns, 37.6 ms a point). ff, N = 20
+  to 3 ns at 3.971 ps: 27.2 s, 837 points (9.1 s a ns), and with `.options xtrtol=7`
+  26.7 s, 801 points (ngspice cuts trtol to 1 when a deck holds XSPICE 'A' devices,
+  here the logic's bridges and d_cosim: "Reducing trtol to 1 for xspice 'A' devices" in
+  every log). The maximum step, not the truncation error, sets the points.
+- A larger step while the ring is stopped (the logic's start, the first 53 ns): with
+  the maximum step at 20 ps to 52 ns, ff, N = 28 stopped at 0.083 ns and tt, N = 28 at
+  0.151 ns, "Timestep too small ... cause unrecorded", in the power-up from uic. The
+  tt, N = 28 deck in ngspice's shared library with its step held to 3.971 ps up to 1 ns
+  and from 51 ns by a callback of ngSpice_Init_Sync, and 10 ps between (a scratch
+  driver, not kept): stopped at 1.077 ns, 52 ps after the first reference edge's ramp.
+  So the start can't take a larger step either, at tt as at ff; the idea is dropped.
+- Where (the same shared-library run, tt, N = 28, 10 ps from 1 ns): with the logic's
+  bridges and d_cosim replaced by 0 V sources on their outputs it stopped at 1.040 ns,
+  "trouble with node ref_in", so the co-simulation is not the cause; with the top cut
+  to ibias, refbuf and wingen (the other blocks' lines commented out, rshunt=1e12 for
+  the nodes so left open) at the same time; with abstol at its default, itl4=100,
+  Sparse, vntol=1e-4, or the reference from one PWL source in place of the B source, at
+  1.036 to 1.110 ns; with method=gear maxord=2 at 1.036 ns ("trouble with node
+  xdut.xrefbuf.a3"). A deck of ibias, refbuf and wingen alone, the reference through
+  200 ohm and 10 fF, the maximum step 10 ps from the start (`ngspice -b`): stopped at
+  26 ps in its power-up ("trouble with node ref_in"), and so did it with wingen's bias
+  from a source, with the common drain of wingen's MOS capacitors (cst, 1 ohm to vss)
+  tied to vss, and with that resistor at 1 kohm or 1 mohm; refbuf with 5 fF in place of
+  wingen ran through 6 ns, and so did the deck with rshunt=1e12. So the collapse lies
+  where refbuf's last stage drives wingen's inputs; not pinned down further. Nothing
+  changed in the bench: 2.005 ps below 0 C stands.
