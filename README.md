@@ -53,20 +53,18 @@ T: the schematic, every block as kit transistors with estimated wire loads
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
--40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit a3929cd
-(`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else on the machine,
-from 08:51 on 2026-12-24; SIGNOFF OPEN, exit 0 from .ci/run, 98.2 minutes, 548
-core-minutes: every failure on the pending list; 14 of the 24 rows met). CI's runs of
-commits aa2643e and 9a7de8c, on a slower machine, failed for time (SIGNOFF FAIL, exit
-2: both ff loop runs cut by bench loop's time-out, and in aa2643e's tt, N = 28 too; Run
-time below; signoff/pending, loop-cost). Every figure that aa2643e's run gave was
-a3929cd's to the printed digit. 9a7de8c's run (the closed-loop run choosing its own
-step and end) gave, where its runs ended: lock 1 at tt and ss, both channels, spur
--80.36 dBc at ss, N = 28 and -67.74 at ss, N = 20, power 0.987 mW at tt, N = 28,
-settle_err_pct 11.86 % (tt, 20), 2.26 % (ss, 20) and 180.57 % (tt, 28), and at ss, N =
-28 no settling of the real-number model (signoff/pending, model_agreement); bench
-model, detpump, vco, window, logic and reset gave the figures of a3929cd's rows to the printed
-digit (the same code).
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit 2ea7115 (`.ci/run` on a
+clean clone with an empty HOME, 8 cores, nothing else on the machine, from 01:30 on
+2026-12-25; SIGNOFF OPEN, exit 0 from .ci/run, 110.1 minutes, 592 core-minutes: every
+failure on the pending list; 13 of the 24 rows met), except the ff loop runs, which
+bench loop's time-out cut in that run (signoff/pending, lock_corners): their figures
+come from CI's run of commit a3929cd (from 08:51 on 2026-12-24, on a machine whose
+loop transients took 0.58 times as long a ns; SIGNOFF OPEN, exit 0, 98.2 minutes, 548
+core-minutes; 14 rows met), and each says so. In 2ea7115's run bench model, detpump,
+vco, window, logic and reset gave a3929cd's figures to the printed digit (the same
+code). CI's runs of commits aa2643e and 9a7de8c, on this slower machine, failed for
+time (SIGNOFF FAIL, exit 2: both ff loop runs cut by bench loop's time-out, and in
+aa2643e's tt, N = 28 too; Run time below).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -83,12 +81,12 @@ digit (the same code).
 | cold_start with band search | at most 10 us | 8.984 us (ss); 27 runs from 7.796 to 8.984 us | M, bench model | met |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |
-| lock_typical: locked at tt, N = 28 | 1 | 1: asked 62.5 ps late, got 65.75 ps (+0.460 of the period), 89 cycles, gain code 9 (loop model 4.78 MHz), the logic's lock at cycle 20; before the step within 6.65 ps of the lock point, -23 ppm; after it within 1.87 ps, -27 ppm; realigns 0, lol 0, no slip | T, bench loop | met |
-| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | 1 in all six runs, realigns 0, lol 0, no slip: tt N = 28 (above); tt N = 20 (code 9, 4.84 MHz; within 6.08 and 6.97 ps before and after the step); ss N = 20 (code 5, 4.90 MHz; within 2.45 and 2.41 ps); ss N = 28 (code 7, 4.42 MHz; within 3.75 and 4.65 ps); ff N = 20 (code 9, 3.87 MHz; within 3.02 and 5.60 ps); ff N = 28 (code 11, 3.94 MHz; within 4.14 and 5.26 ps); runs of 378 to 466 ns | T, bench loop | met |
-| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 169.58 % (tt, N = 28: 108.44 against 40.22 ns); ss N = 28 17.04 % (27.13 against 32.70 ns), tt N = 20 9.04 %, ss N = 20 0.73 %, ff N = 20 3.29 %, ff N = 28 2.08 % (met there); the sampled linear model beside it 0.44 to 8.32 % (tt, N = 28 1.43 %) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
-| spur at 250 MHz, ss | at most -32 dBc | -66.30 dBc (ss, N = 20); ss N = 28 -81.04 dBc; tt N = 28 -73.35, tt N = 20 -75.15, ff N = 28 -65.42, ff N = 20 -68.09 dBc | T, bench loop | met |
+| lock_typical: locked at tt, N = 28 | 1 | 1: asked 62.5 ps late, got 65.45 ps (+0.458 of the period), 90 cycles (the step from cycle 61), gain code 9 (loop model 4.78 MHz), the logic's lock at cycle 20; before the step within 6.88 ps of the lock point, -38 ppm; after it within 2.63 ps, -59 ppm; realigns 0, lol 0, no slip | T, bench loop | met |
+| lock_corners: locked at every corner, N = 20 and 28, before and after the step | 1 | 1 in the four runs that ended, realigns 0, lol 0, no slip: tt N = 28 (above); tt N = 20 (code 9, 4.84 MHz; within 6.91 and 7.97 ps before and after the step; 75 cycles); ss N = 20 (code 5, 4.90 MHz; within 6.85 and 1.05 ps; 50 cycles); ss N = 28 (code 7, 4.42 MHz; within 6.83 and 6.67 ps; 73 cycles); ff: no value, both runs cut by bench loop's 110-minute time-out at cycle 48, before their step; in a3929cd's run ff N = 20 (code 9, 3.87 MHz; within 3.02 and 5.60 ps) and ff N = 28 (code 11, 3.94 MHz; within 4.14 and 5.26 ps) locked | T, bench loop | met at tt and ss; ff no value in CI on this machine: pending |
+| model_agreement: settling after a 30 ps reference step, model against transistors | at most 20 % | 180.57 % (tt, N = 28: 115.64 against 41.22 ns); ss N = 28 no settling of the model (it ends at +11.27 ps of the lock point, the transistors at +6.58 ps); tt N = 20 10.88 %, ss N = 20 0.88 % (met there); ff no value (cut); in a3929cd's run ff N = 20 3.29 %, ff N = 28 2.08 %; the sampled linear model beside it 2.75 to 12.94 % (tt, N = 28 5.32 %) | M (the real-number model with the logic's RTL, its parameters measured in the same bench, started from the transistors' state half a cycle before the step) against T, bench loop | missed: pending |
+| spur at 250 MHz, ss | at most -32 dBc | -68.86 dBc (ss, N = 20); ss N = 28 -83.89 dBc; tt N = 28 -69.53, tt N = 20 -69.57 dBc; in a3929cd's run ff N = 28 -65.42, ff N = 20 -68.09 dBc | T, bench loop | met |
 | spur_stretch | at most -35 dBc | as spur | T, bench loop | met (stretch) |
-| power, locked at 7.0 GHz, tt | at most 20 mW | 0.987 mW (tt, N = 28, over the last 8 cycles); ff N = 28 1.497 mW | T, bench loop | met |
+| power, locked at 7.0 GHz, tt | at most 20 mW | 0.987 mW (tt, N = 28, over the last 8 cycles); tt N = 20 0.951, ss N = 20 0.715, ss N = 28 0.728 mW; in a3929cd's run ff N = 28 1.497 mW | T, bench loop | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | logic: 90 failed checks, listed misses by cause (signoff/pending, logic_bench): 69 in the six older parameter sets whose aid dead zones (78 to 95 ps) lie near half a ring period, 11 of the gain trim at the ff and coarse-band sets, 10 model assertions in the stopped-divider case; reset: 0 (the trim's new outputs tsd and tsu judged) | logic (Verilator, Icarus) | logic_bench missed: pending; logic_reset met |
 | flow rows: setup and hold slack at slow and fast, derate, route violations | slack at least 0, derate at least 5 %, 0 violations | none | logic's flow | not built: pending |
 
@@ -331,7 +329,19 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,
+Run time. CI's run of commit 2ea7115 (this machine, alone on it, from 01:30 on
+2026-12-25) took 110.1 minutes from start to end on 8 cores (GNU time of `.ci/run`:
+1:50:04; 35,388 s user and 152 s system, 592 core-minutes; the spec check 6600 s), set
+by bench loop's time-out of 110 minutes, which cut both ff runs (their closed-loop
+transients at niceness 10, from 12 and 17 minutes after the start) at cycle 48, before
+their step; ss, N = 20 ended 59.3 minutes after the start, ss, N =
+28 at 78.1, tt, N = 20 at 84.0 and tt, N = 28 at 99.7 (50, 73, 75 and 90 cycles; their
+transients 3145 s for 258 ns, 4299 s for 350 ns, 4481 s for 358 ns and 5595 s for 418
+ns, 12.21 to 13.40 s a ns), detpump at 32 to 49, model at 58 to 90, vco at 61 to 76,
+window at 77 to 80, logic at 84; the model stages took 947 to 1510 s beside the
+transients; the unit tests ran beside the sign-off (1163 passed in 1038 s). On this
+machine CI ends at bench loop's time-out while the ff runs can't end inside it; every
+other run ended within 100 minutes. Earlier runs: CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,
 nothing else on the machine (GNU time of `.ci/run`: 1:38:13; 32,740 s user and 112 s
 system, 548 core-minutes; the spec check 5891 s), set by the ff, N = 28 loop run, which
 ended 98.2 minutes after the start, inside bench loop's time-out of 110 minutes; ff,

@@ -139,3 +139,18 @@ Third attempt: no wait for the count, and the cold corner's runs at a lower prio
 - A larger step while the ring is stopped, before ren (the logic's first 53 ns, about
   an eighth of a run), was tried and dropped: at 10 and 20 ps the step collapsed at tt
   as at ff (docs/failures/loop-cold-timestep.md, sixth look).
+
+CI's run of commit 2ea7115 (this form; a clean clone, an empty HOME, 8 cores, nothing
+else on the machine, from 01:30 on 2026-12-25): SIGNOFF OPEN, exit 0, 110.1 minutes
+(GNU time 1:50:04), 592 core-minutes. The steps came at cycles 24 (ss, N = 20), 47 (ss,
+28), 48 (tt, 20) and 61 (tt, 28; its tail lay beyond 7 ps until then, so the count of
+58 had not held it), and those runs ended at 59.3, 78.1, 84.0 and 99.7 minutes (50, 73,
+75 and 90 cycles), all locked with realigns 0; every other bench had ended by 89.9
+minutes, where in 9a7de8c's run the last ended at 110. The ff runs, at niceness 10, took
+a quarter to half a core each while the others ran and were cut at cycle 48, before their
+step; lock_corners at ff has no value in CI on this machine (signoff/pending). Bench
+loop's time-out sets CI's wall time here as long as the ff runs can't end inside it.
+The warm runs' transients still took 12.2 to 13.4 s a ns with each at a whole core
+once the model stages had ended, against 6.1 to 7.7 in a3929cd's run: the machine, not
+the share of it. At ss, N = 28 the real-number model ended at +11.27 ps of the lock
+point where the transistors came back to +6.58 ps, unsettled as with the count's wait.
