@@ -163,6 +163,11 @@
 // nearest to the lock voltage, through standby (the ladder
 // draws about 67 uA, analog/prechg.sp). Wake: PRE_WAKE_CYCLES more of precharge,
 // then S_RESTART and S_ACQ, no band search (a cold start if no calibration was kept).
+// The kept codes, and lock itself, hold the channel only near the temperature and
+// supply of their calibration: after a move toward the other end of either range the
+// kept band may not reach the channel, and the wake's acquisition then ends only at
+// its ACQ_MAX time-out, in a new calibration (from lock: a loss of lock, then the
+// acquisition's time-out and a new calibration). CTRL.recal after such a move avoids it.
 // Calibration that can't succeed (dC below KCNT_MIN; the channel's control voltage
 // beyond an end precharge code by more than PRE_REACH_STEPS steps, i.e. no band
 // reaches the channel; no lock within ACQ_MAX cycles of the first acquisition; or the

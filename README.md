@@ -77,7 +77,7 @@ aa2643e's tt, N = 28 too; Run time below).
 | pulse_width (stretch): T_d / T_ref | 0.247 to 0.273 | ff 0.2201 to 0.2488 (19 of 20 outside), ss 0.2850 to 0.3081 (all outside), tt 0.2445 to 0.2679 (1 outside) | T, bench detpump | missed (stretch, gates nothing) |
 | bandwidth after gain trim, N = 20 to 28 | 3 to 6 MHz | 5.557 MHz (tt, N = 23), 4.044 MHz (ff, N = 23); 27 values: tt 4.565 to 5.557, ss 4.424 to 5.120, ff 4.044 to 4.442 MHz, each with the gain code that the logic's current-step trim took (bench model's `after trim:` lines, one a channel) | M, bench model | met |
 | phase_margin after gain trim | at least 50 deg | 60.32 deg (ss); 27 values from 60.32 to 62.04 deg | M, bench model | met |
-| relock from standby to 10 ps | at most 1.5 us | 1.090 us (ss, N = 26); 27 runs from 0.482 to 1.090 us (tt 0.482 to 0.914, ss 0.482 to 1.090, ff 0.482 to 0.786) | M, bench model (the stopped ring's cycles take the measured q_stopped_c) | met |
+| relock from standby to 10 ps | at most 1.5 us | 1.090 us (ss, N = 26); 27 runs from 0.482 to 1.090 us (tt 0.482 to 0.914, ss 0.482 to 1.090, ff 0.482 to 0.786), each waking at the temperature and supply of its calibration: the kept codes, and lock itself, hold the channel only near those; after a move toward the other end of either range the kept band may not reach the channel, and the loop then reaches it only through the acquisition's 16 us time-out and a new calibration, which CTRL.recal after the move avoids (docs/design.md, Standby and wake) | M, bench model (the stopped ring's cycles take the measured q_stopped_c) | met |
 | cold_start with band search | at most 10 us | 8.984 us (ss); 27 runs from 7.796 to 8.984 us | M, bench model | met |
 | jitter, 10 kHz to 100 MHz | at most 4 ps rms | none | M with budget | not built: pending |
 | jitter_stretch | at most 3 ps rms | none | M with budget | not built (stretch) |

@@ -86,6 +86,13 @@ Top-level joins (analog/eclap.sp) that the ports alone do not show:
   which the stretchers' outputs exceed.
 - ibias `en` is tied to `vdd`: the reference stays on in standby, since every block
   that wakes needs it.
+- The logic's inputs `ref_buf`, `div`, `upd` and `dnd` are each to see 5 fF: the
+  logic's input and its wire, the load that bench loop puts on each (the window and
+  APD benches load `ref_buf` with a 28 fF stand-in for the logic's clock tree instead;
+  analog/refbuf.sp names that as a known limitation). The aid PFD's reference replica
+  is matched to the divider's delay into that load (analog/pfd.sp, analog/div.sp), so
+  a lighter or heavier load on `div` moves the aid path's dead zone off the main
+  loop's lock point.
 - prechg drives the filter node `icp` (the node of C1 and C2), so that a preset
   reaches every capacitor of the filter and not only C3.
 
@@ -166,6 +173,16 @@ Sets bench_ss28 and bench_ff28 relock the 2 % step with a re-arm and no restart 
 20, 24 and 28 (3.002 and 1.722 us from the step) and track the step past the dead zone
 in lock; at N = 20 their re-arm takes vctl below 0.20 V for a moment (the aid pump's
 step through R1 from a lock voltage of 0.262 and 0.272 V).
+
+Standby and wake (rtl/eclap_seq.sv's header). Standby keeps the band, gain and
+precharge codes, and a wake restarts the loop on them with no band search. Those
+codes, and lock itself, hold the channel only near the temperature and supply at which
+they were calibrated. After a move toward the other end of either range, the kept
+band may no longer reach the channel. A wake's acquisition then ends only at its
+time-out (ACQ_MAX, 16 us), in a new calibration; a loop that loses the channel while
+locked reaches it again only through a loss of lock, then the acquisition's time-out
+and a new calibration. A recalibration (CTRL.recal) after such a move, before
+the wake, avoids that.
 
 Registers and reset values: LOCK_WIN (0x7) 32 cycles, the lock test's and the slip
 test's window only; STATUS (0x8) lol 0, sticky, written 1 to clear (a loss in the same
