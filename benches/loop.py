@@ -140,7 +140,7 @@ printed CI's figures exactly.
    path's hand-over at its dead zone's edge on the start's side until every later
    PRE_SPAN-cycle window would pass the judge, with a margin, and the run's length)
    are printed with their inputs (count_*), as figures, beside the run's own. Below
-   0 C the run's process runs at niceness COLD_NICE. The logic's figures: ren_edge,
+   0 C the whole bench runs at niceness COLD_NICE. The logic's figures: ren_edge,
    aen_on_cycle, aen_off_cycle, aen_rises, aen_falls, logic_lock_cycle (lock's rise),
    logic_locked_end, lol, cal_err (STATUS, read once a cycle after the writes; the
    sequencer's states by cycle are printed), realigns (KCNT_HI's event count, read
@@ -309,15 +309,17 @@ STEPS_A_CYCLE = 50.37
 TOP_CHANNEL = 28           # below 0 C the step is that of the top channel's ring period at every channel
 STEP_CHANNEL = 20          # above 0 C the step is that of this channel's ring period at every channel
 COLD_STEP_DIVIDER = 2 ** 0.5   # below 0 C (a reference period is then 1994.6 steps, not a whole count)
-# Below 0 C the closed-loop run's process runs at this niceness. With the step of 2.005
-# ps its transient costs about twice as much a ns as with 3.971 ps (19.3 s a ns at
-# ff, N = 28 against 9.1 for ff, N = 20's deck at 3.971 ps, each alone on the machine
-# of CI's run of commit 9a7de8c: docs/failures/loop-cold-timestep.md, sixth look), and
-# on that machine neither ff run can end within the bench's time-out at any priority
-# (CI's run cut them at cycles 51 and 53; signoff/pending, lock_corners); at nice 0
-# they took two of the eight cores from the other rows' runs, which then ended 91 to
-# 110 minutes after CI's start. At this niceness they take what the other runs leave.
-COLD_NICE = 10
+# Below 0 C the whole bench (its stages and the closed-loop run, every process it
+# starts) runs at this niceness. With the step of 2.005 ps its transient costs about
+# twice as much a ns as with 3.971 ps (19.3 s a ns at ff, N = 28 against 9.1 for ff,
+# N = 20's deck at 3.971 ps, each alone on the machine of CI's run of commit 9a7de8c:
+# docs/failures/loop-cold-timestep.md, sixth look), and on that machine neither ff run
+# can end within the bench's time-out at any priority (CI's runs of 9a7de8c and
+# 2ea7115 cut them at cycles 48 to 53; signoff/pending, lock_corners). At niceness 0
+# they took two of the eight cores from the other rows' runs, and with only their
+# closed-loop runs at niceness 10 (2ea7115, e537c97) still about one; at 19 they take
+# what the other runs leave.
+COLD_NICE = 19
 VCTL_LO, VCTL_HI = 0.25, 0.45   # the control window that the preset keeps to (V)
 BANDS = 16
 PRESET_TOL = 2e-4          # the preset ring's frequency error aimed at
@@ -1590,13 +1592,9 @@ def run_loop(head, folder, n, netlist, corner):
     config_path = folder / "loop_drive_config.json"
     config_path.write_text(json.dumps(config))
     began = time.time()
-    nice = drive_niceness(TEMP)
-    if nice:
-        print(f"loop: the closed-loop run at niceness {nice} (below 0 C)", flush=True)
     with open(folder / "loop_drive.log", "w") as drive_log:
         child = subprocess.Popen([sys.executable, str(Path(loop_drive.__file__).resolve()), str(config_path)],
-                                 stdin=subprocess.DEVNULL, stdout=drive_log, stderr=subprocess.STDOUT,
-                                 preexec_fn=(lambda: os.nice(nice)) if nice else None)
+                                 stdin=subprocess.DEVNULL, stdout=drive_log, stderr=subprocess.STDOUT)
     try:
         began_model = time.time()
         try:
@@ -1654,12 +1652,22 @@ def run_loop(head, folder, n, netlist, corner):
     return figures, error
 
 
-def drive_niceness(temp):
-    """The niceness of the closed-loop run's process at temp (C): COLD_NICE below 0 C,
-    where the step is 2.005 ps, else 0."""
+def bench_niceness(temp):
+    """The bench's niceness at temp (C): COLD_NICE below 0 C, where the step is 2.005 ps,
+    else 0."""
     if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
-        raise spice.SimulationError(f"drive_niceness: the temperature {temp!r} is not a number")
+        raise spice.SimulationError(f"bench_niceness: the temperature {temp!r} is not a number")
     return COLD_NICE if temp < 0 else 0
+
+
+def lower_priority(temp, renice=os.nice):
+    """Gives this process (and so every process it starts later) bench_niceness(temp)
+    more niceness through renice, printed; returns the niceness added."""
+    nice = bench_niceness(temp)
+    if nice:
+        renice(nice)
+        print(f"loop: the bench runs at niceness {nice} (below 0 C)", flush=True)
+    return nice
 
 
 def write_lock(folder, content):
@@ -1744,6 +1752,7 @@ def main():
         header, netlist, folder = spice.sign_off_inputs()
         VDD = environment_number("SIGNOFF_VDD")
         TEMP = environment_number("SIGNOFF_TEMP")
+        lower_priority(TEMP)
         n = channel()
         corner = os.environ.get("SIGNOFF_CORNER", "")
         if not TOP.is_file():

@@ -290,7 +290,6 @@ def fake_stages(monkeypatch, tmp_path, fail_at):
                                   {"error": "the transient failed (fake)"} if fail_at == "transient" else
                                   {"step_cycle": 40, "cycles": 62, "t_stop": 300e-9, "tail_from": 80,
                                    "step_reason": "judged", "end_reason": "judged"}))
-        children[-1].kwargs = kwargs
         return children[-1]
 
     stage = {"aid": None}
@@ -351,20 +350,19 @@ def test_a_model_stage_that_fails_gives_the_driven_run_its_error(monkeypatch, tm
     assert len(children) == 1
 
 
-def test_the_cold_corners_driven_run_is_started_at_its_niceness(monkeypatch, tmp_path):
-    assert loop.drive_niceness(25.0) == 0 and loop.drive_niceness(0) == 0 and loop.drive_niceness(125) == 0
-    assert loop.drive_niceness(-40.0) == loop.COLD_NICE > 0
+def test_the_cold_corners_bench_runs_at_its_niceness():
+    assert loop.bench_niceness(25.0) == 0 and loop.bench_niceness(0) == 0 and loop.bench_niceness(125) == 0
+    assert loop.bench_niceness(-40.0) == loop.COLD_NICE > 0
     for bad in (float("nan"), None, "-40", True):
         with pytest.raises(spice.SimulationError):
-            loop.drive_niceness(bad)
-    monkeypatch.delenv(loop.START_VARIABLE, raising=False)
-    for temp, niced in ((-40.0, True), (25.0, False)):
-        monkeypatch.setattr(loop, "TEMP", temp)
-        children = fake_stages(monkeypatch, tmp_path, "transient")
-        with pytest.raises(spice.SimulationError, match="fake"):
-            loop.run_loop("* head\n", tmp_path, 28, tmp_path / "cells.spice", "ff" if niced else "tt")
-        hook = children[0].kwargs.get("preexec_fn")
-        assert (hook is not None) == niced
+            loop.bench_niceness(bad)
+    calls = []
+    assert loop.lower_priority(-40.0, calls.append) == loop.COLD_NICE and calls == [loop.COLD_NICE]
+    calls.clear()
+    assert loop.lower_priority(25.0, calls.append) == 0 and calls == []
+    with pytest.raises(spice.SimulationError):
+        loop.lower_priority(float("nan"), calls.append)
+    assert calls == []
 
 
 def test_the_driven_runs_result_is_read_and_checked(tmp_path):

@@ -64,7 +64,9 @@ core-minutes; 14 rows met), and each says so. In 2ea7115's run bench model, detp
 vco, window, logic and reset gave a3929cd's figures to the printed digit (the same
 code). CI's runs of commits aa2643e and 9a7de8c, on this slower machine, failed for
 time (SIGNOFF FAIL, exit 2: both ff loop runs cut by bench loop's time-out, and in
-aa2643e's tt, N = 28 too; Run time below).
+aa2643e's tt, N = 28 too), and CI's run of commit e537c97 (the code of 2ea7115) in an
+hour when the machine ran 1.3 times slower was stopped at 113 minutes, past its
+finish within 120 (Run time below).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -198,7 +200,7 @@ lock point with the ring within 1e-4 of N x 250 MHz and the logic's lock up (aen
 the aid pump off), so that the main loop's slow tail after the hand-over has turned
 back well inside the 10 ps window; the end 3 cycles after the last 8 cycles from the
 step on have passed the judge (at the latest the step after cycle 100 and the end 43
-cycles after it). Below 0 C the run's process runs at niceness 10 (benches/loop.py,
+cycles after it). Below 0 C the whole bench runs at niceness 19 (benches/loop.py,
 COLD_NICE: there its transient costs about twice a warm corner's, and on this
 machine the ff runs can't end within the bench's time-out; signoff/pending,
 lock_corners). The model stage runs beside the run, which waits for its lock point at
@@ -341,7 +343,19 @@ ns, 12.21 to 13.40 s a ns), detpump at 32 to 49, model at 58 to 90, vco at 61 to
 window at 77 to 80, logic at 84; the model stages took 947 to 1510 s beside the
 transients; the unit tests ran beside the sign-off (1163 passed in 1038 s). On this
 machine CI ends at bench loop's time-out while the ff runs can't end inside it; every
-other run ended within 100 minutes. Earlier runs: CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,
+other run ended within 100 minutes. CI's run of commit e537c97 (documents only after
+2ea7115's code; the same machine, alone on it, from 03:29 on 2026-12-25) met the
+machine in a slower hour: the loop transients took 16.0 to 16.5 s a ns (12.2 to 13.4 in
+2ea7115's run), detpump's tt and ss runs 45.5 and 47.5 minutes (32 and 33), and the
+loop runs' stages before the transient 8 to 25 minutes (4.5 to 17); ss, N = 20 and ss,
+N = 28 ended at 81.6 and 103.3 minutes, locked, with the same steps, cycles and figures
+as in 2ea7115's run; tt, N = 20's transient ended at 108.4 minutes (the same step and
+cycles) and bench loop's time-out cut its analysis; the time-out cut tt, N = 28 at
+cycle 70, after its step at 61 (lock_typical and power without a value:
+signoff/pending), and both ff runs at cycle 26; bench model's ff run, started at 81.6 minutes when a slot
+freed, was still running at 113 minutes, so CI would have passed its 120 minutes, and
+it was stopped there. Since then the whole ff bench runs at niceness 19, not only its
+closed-loop run at 10 (benches/loop.py, COLD_NICE). Earlier runs: CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,
 nothing else on the machine (GNU time of `.ci/run`: 1:38:13; 32,740 s user and 112 s
 system, 548 core-minutes; the spec check 5891 s), set by the ff, N = 28 loop run, which
 ended 98.2 minutes after the start, inside bench loop's time-out of 110 minutes; ff,

@@ -154,3 +154,20 @@ The warm runs' transients still took 12.2 to 13.4 s a ns with each at a whole co
 once the model stages had ended, against 6.1 to 7.7 in a3929cd's run: the machine, not
 the share of it. At ss, N = 28 the real-number model ended at +11.27 ps of the lock
 point where the transistors came back to +6.58 ps, unsettled as with the count's wait.
+
+CI's run of commit e537c97 (2ea7115's code, documents changed; the same machine, alone
+on it, from 03:29 on 2026-12-25) met the machine in a slower hour and was stopped at
+113 minutes, once it could not end within CI's 120: the loop transients took 16.0 to
+16.5 s a ns (12.2 to 13.4 two hours before), detpump's tt and ss runs 45.5 and 47.5
+minutes (32 and 33), the loop runs' stages before the transient 8 to 25 minutes (4.5 to
+17). ss, N = 20 and 28 ended at 81.6 and 103.3 minutes with 2ea7115's figures; the
+time-out cut tt, N = 20 in its analysis (its transient ended at 108.4), tt, N = 28 at
+cycle 70 (after its step at 61) and both ff runs at cycle 26; bench model's ff run got a
+slot only at 81.6 minutes and was still running at 113. The cause is the slots as well
+as the CPU: signoff runs eight at a time, the six loop runs hold six of them, so
+detpump, model, vco, window and logic run two at a time until a loop run ends, and the
+two ff runs, which can't end here, hold theirs for the whole time-out. Change: the
+whole ff bench (its presets and model stage too, not only the closed-loop run) now runs
+at niceness 19, so that it takes no CPU while the others run (at 10 the two took about
+one core between them); its slots stay held. lock_typical and power, which this run
+left without a value, are on signoff/pending with 2ea7115's figures.
