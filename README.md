@@ -53,11 +53,13 @@ T: the schematic, every block as kit transistors with estimated wire loads
 model or the linear loop model (model/). Nothing is drawn, so no figure comes from an extracted
 layout. Corners: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +15 %), ff
 (0.735 V, -40 C, R and C -15 %); rows with a temperature list run each corner at
--40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit 2ea7115 (`.ci/run` on a
-clean clone with an empty HOME, 8 cores, nothing else on the machine, from 01:30 on
-2026-12-25; SIGNOFF OPEN, exit 0 from .ci/run, 110.1 minutes, 592 core-minutes: every
-failure on the pending list; 13 of the 24 rows met), except the ff loop runs, which
-bench loop's time-out cut in that run (signoff/pending, lock_corners): their figures
+-40, 25 and 125 C. "Worst" is the worst value over every run of the row. Runs: every row in CI's run of commit a3f23ee (`.ci/run` on a
+clean clone with an empty HOME, 8 cores, nothing else on the machine, from 05:35 on
+2026-12-25; SIGNOFF OPEN, exit 0 from .ci/run, 110.1 minutes, 573 core-minutes: every
+failure on the pending list; 13 of the 24 rows met), which gave every figure of CI's
+run of commit 2ea7115 (from 01:30 that day; SIGNOFF OPEN, exit 0, 110.1 minutes, 592
+core-minutes) to the printed digit, except the ff loop runs, which bench loop's
+time-out cut in both runs (signoff/pending, lock_corners): their figures
 come from CI's run of commit a3929cd (from 08:51 on 2026-12-24, on a machine whose
 loop transients took 0.58 times as long a ns; SIGNOFF OPEN, exit 0, 98.2 minutes, 548
 core-minutes; 14 rows met), and each says so. In 2ea7115's run bench model, detpump,
@@ -65,8 +67,8 @@ vco, window, logic and reset gave a3929cd's figures to the printed digit (the sa
 code). CI's runs of commits aa2643e and 9a7de8c, on this slower machine, failed for
 time (SIGNOFF FAIL, exit 2: both ff loop runs cut by bench loop's time-out, and in
 aa2643e's tt, N = 28 too), and CI's run of commit e537c97 (the code of 2ea7115) in an
-hour when the machine ran 1.3 times slower was stopped at 113 minutes, past its
-finish within 120 (Run time below).
+hour when the machine ran 1.3 times slower was stopped at 113 minutes, once it could
+not end within 120 (Run time below).
 
 | Row | Limit | Worst figure (where) | From | Status |
 |---|---|---|---|---|
@@ -331,8 +333,18 @@ Spur: from the ring's edge times over the judged cycles (benches/loop_measure.py
 spur): the component of the ring's phase at 250 MHz, with its mean frequency, phase
 and a quadratic drift fitted out, as a narrow-band phase-modulation sideband.
 
-Run time. CI's run of commit 2ea7115 (this machine, alone on it, from 01:30 on
-2026-12-25) took 110.1 minutes from start to end on 8 cores (GNU time of `.ci/run`:
+Run time. CI's run of commit a3f23ee (this machine, alone on it, from 05:35 on
+2026-12-25; the whole ff bench at niceness 19) took 110.1 minutes from start to end on
+8 cores (GNU time of `.ci/run`: 1:50:05; 34,229 s user and 142 s system, 573
+core-minutes; the spec check 6600 s), set by bench loop's time-out, which cut both ff
+runs at cycle 37, before their step (their closed-loop transients from 34 and 41
+minutes after the start); ss, N = 20 ended at 52.6 minutes, ss, N = 28 at 72.1, tt, N =
+20 at 75.3 and tt, N = 28 at 91.4 (their transients 2779 s for 258 ns, 3966 s for 350
+ns, 3977 s for 358 ns and 5112 s for 418 ns, 10.79 to 12.24 s a ns), detpump at 25 to
+42, model at 51 to 80, vco at 54 to 67, window at 68 to 71, logic at 75; the unit tests
+ran beside the sign-off (1163 passed in 890 s); every run but the ff runs had ended by
+91.4 minutes. CI's run of commit 2ea7115 (the same machine, alone on it, from 01:30 on
+2026-12-25; the ff runs' closed-loop transients at niceness 10) took 110.1 minutes from start to end on 8 cores (GNU time of `.ci/run`:
 1:50:04; 35,388 s user and 152 s system, 592 core-minutes; the spec check 6600 s), set
 by bench loop's time-out of 110 minutes, which cut both ff runs (their closed-loop
 transients at niceness 10, from 12 and 17 minutes after the start) at cycle 48, before
@@ -351,8 +363,8 @@ loop runs' stages before the transient 8 to 25 minutes (4.5 to 17); ss, N = 20 a
 N = 28 ended at 81.6 and 103.3 minutes, locked, with the same steps, cycles and figures
 as in 2ea7115's run; tt, N = 20's transient ended at 108.4 minutes (the same step and
 cycles) and bench loop's time-out cut its analysis; the time-out cut tt, N = 28 at
-cycle 70, after its step at 61 (lock_typical and power without a value:
-signoff/pending), and both ff runs at cycle 26; bench model's ff run, started at 81.6 minutes when a slot
+cycle 70, after its step at 61 (lock_typical and power without a value in that run:
+signoff/pending, loop-cost), and both ff runs at cycle 26; bench model's ff run, started at 81.6 minutes when a slot
 freed, was still running at 113 minutes, so CI would have passed its 120 minutes, and
 it was stopped there. Since then the whole ff bench runs at niceness 19, not only its
 closed-loop run at 10 (benches/loop.py, COLD_NICE). Earlier runs: CI's run of commit a3929cd took 98.2 minutes from start to end on 8 cores,

@@ -169,5 +169,14 @@ detpump, model, vco, window and logic run two at a time until a loop run ends, a
 two ff runs, which can't end here, hold theirs for the whole time-out. Change: the
 whole ff bench (its presets and model stage too, not only the closed-loop run) now runs
 at niceness 19, so that it takes no CPU while the others run (at 10 the two took about
-one core between them); its slots stay held. lock_typical and power, which this run
-left without a value, are on signoff/pending with 2ea7115's figures.
+one core between them); its slots stay held.
+
+CI's run of commit a3f23ee (this change; the same machine, alone on it, from 05:35 on
+2026-12-25, a faster hour): SIGNOFF OPEN, exit 0, 110.1 minutes (GNU time 1:50:05), 573
+core-minutes, with 2ea7115's figures to the printed digit. The warm loop runs ended at
+52.6 to 91.4 minutes (transients 10.79 to 12.24 s a ns), detpump, model, vco, window and
+logic by 79.9; the ff runs, at niceness 19, began their closed-loop transients only at
+34 and 41 minutes and were cut at cycle 37. lock_typical and power had their values
+again, so they are not on signoff/pending. In an hour like e537c97's this form has not
+been run: its two ff runs still hold two of signoff's eight slots for the whole
+time-out, so CI may still not end within its 120 minutes (signoff/pending, loop-cost).
